@@ -1,0 +1,44 @@
+# Avens: build and verify every cell in every slice, then write reports/status.md.
+#   make -j$(nproc)        the main job (creates .venv itself)
+#   make test              the main job, then the test suite (damaged copies included); what CI runs
+#   make cell C=inv_1 S=avens_s8   one cell in one slice
+PY      := .venv/bin/python
+SLICES  ?= avens_s8
+CELLS    = $(shell $(PY) -m avens cells)
+SOURCES := $(shell find avens tb -name '*.py' -o -name '*.spice') $(wildcard schematics/* models/*) pyproject.toml
+RESULTS  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),build/$(s)/$(c)/result.json))
+
+.PHONY: all venv verify report test cell clean
+all: report
+
+venv: $(PY)
+$(PY): pyproject.toml
+	python3.11 -m venv .venv
+	.venv/bin/pip install -q -e .
+	touch $(PY)
+
+build/.start: | $(PY)
+	mkdir -p build && date +%s > $@
+
+# build/<slice>/<cell>/result.json: stem is <slice>/<cell>
+build/%/result.json: $(SOURCES) | build/.start
+	$(PY) -m avens verify $(notdir $*) $(patsubst %/,%,$(dir $*)) || true
+
+verify: $(PY)
+	$(MAKE) --no-print-directory results
+
+.PHONY: results
+results: $(RESULTS)
+
+report: verify
+	$(PY) -m avens report $(SLICES)
+	rm -f build/.start
+
+test: report
+	$(PY) -m pytest -q
+
+cell: $(PY)
+	$(PY) -m avens verify $(C) $(S)
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+"""python -m avens verify CELL SLICE | gds CELL SLICE | report | cells"""
+import json
+import sys
+
+from . import AvensError
+
+
+def main(argv):
+    from .cells import CELLS
+    if not argv or argv[0] in ("-h", "--help"):
+        print(__doc__)
+        return 0
+    cmd, args = argv[0], argv[1:]
+    if cmd == "cells":
+        print(" ".join(CELLS))
+        return 0
+    if cmd in ("verify", "gds"):
+        if len(args) != 2:
+            raise AvensError(f"usage: python -m avens {cmd} CELL SLICE")
+        from . import flow
+        from .cells import function
+        from .slices import get_slice
+        function(args[0])
+        get_slice(args[1])
+        if cmd == "gds":
+            print(flow.write_gds(*args))
+            return 0
+        res = flow.verify(*args)
+        print(f"{args[1]}__{args[0]}: {'PASS' if res['ok'] else 'FAIL'} ({res['seconds']} s)")
+        return 0 if res["ok"] else 1
+    if cmd == "report":
+        from .report import status
+        return status(*args)
+    raise AvensError(f"unknown command {cmd!r}")
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except AvensError as e:
+        print(f"avens: error: {e}", file=sys.stderr)
+        sys.exit(2)

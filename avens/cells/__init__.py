@@ -1,0 +1,48 @@
+"""One module per cell: `build(slice_name) -> layout.Cell`, the cell's layout recipe and nothing else.
+
+CELLS maps cell name -> module name; a module may serve several drives (inv_1/2/4) through a parameter.
+"""
+import importlib
+
+from .. import AvensError
+
+CELLS = {
+    "inv_1": ("inv", {"nf": 1}), "inv_2": ("inv", {"nf": 2}), "inv_4": ("inv", {"nf": 4}),
+    "buf_1": ("buf", {}),
+    "tieh": ("tie", {"out": "HI"}), "tiel": ("tie", {"out": "LO"}),
+    "tap": ("tap", {}),
+    "fill_1": ("fill", {"cols": 1}), "fill_2": ("fill", {"cols": 2}),
+    "fill_4": ("fill", {"cols": 4}), "fill_8": ("fill", {"cols": 8}),
+}
+
+
+def build(cell, slice_name):
+    if cell not in CELLS:
+        raise AvensError(f"unknown cell {cell!r}; known: {', '.join(CELLS)}")
+    mod, params = CELLS[cell]
+    return importlib.import_module(f"{__name__}.{mod}").build(cell, slice_name, **params)
+
+# What each cell does, for the checks (function lives in models/<cell>.v; this is only the pin roles).
+# check: logic (vectors vs model) | tie | tap | fill.  period: vector period in s per corner at 0.5 V.
+PERIOD = {"tt": 200e-9, "ss": 2e-6}
+FUNCTION = {
+    "inv_1": {"inputs": ["A"], "outputs": ["Y"], "check": "logic"},
+    "inv_2": {"inputs": ["A"], "outputs": ["Y"], "check": "logic"},
+    "inv_4": {"inputs": ["A"], "outputs": ["Y"], "check": "logic"},
+    "buf_1": {"inputs": ["A"], "outputs": ["X"], "check": "logic"},
+    "tieh": {"inputs": [], "outputs": ["HI"], "check": "tie"},
+    "tiel": {"inputs": [], "outputs": ["LO"], "check": "tie"},
+    "tap": {"inputs": [], "outputs": [], "check": "tap"},
+    "fill_1": {"inputs": [], "outputs": [], "check": "fill"},
+    "fill_2": {"inputs": [], "outputs": [], "check": "fill"},
+    "fill_4": {"inputs": [], "outputs": [], "check": "fill"},
+    "fill_8": {"inputs": [], "outputs": [], "check": "fill"},
+}
+
+
+def function(cell):
+    if cell not in FUNCTION:
+        raise AvensError(f"unknown cell {cell!r}; known: {', '.join(FUNCTION)}")
+    f = dict(FUNCTION[cell])
+    f.setdefault("period", PERIOD)
+    return f

@@ -1,0 +1,161 @@
+"""The proofs of SPEC 4 for one cell in one slice, built on the thin tool wrappers."""
+import re
+from pathlib import Path
+from string import Template
+
+from . import AvensError, ROOT
+from .verify import icarus, ngspice
+from .verify._run import pdk_root
+
+VDD = 0.5
+LOAD = 5e-15
+CORNERS = ("tt", "ss")
+
+
+def subckt_ports(spice, name):
+    text = Path(spice).read_text().replace("\n+", " ")
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise AvensError(f"no .subckt {name} in {Path(spice).name}")
+    return [p for p in m.group(1).split() if "=" not in p]
+
+
+def node(port, fn):
+    if port in ("VPWR", "VPB"):
+        return "vpwr"
+    if port in ("VGND", "VNB"):
+        return "vgnd"
+    if port in fn["inputs"]:
+        return f"in_{port.lower()}"
+    if port in fn["outputs"]:
+        return f"out_{port.lower()}"
+    raise AvensError(f"extracted port {port} is not a pin of the cell")
+
+
+def gray_vectors(inputs):
+    n = len(inputs)
+    seq = [i ^ (i >> 1) for i in range(2 ** n)] + [0]          # whole Gray cycle, back to the start
+    return [{inp: (g >> (n - 1 - k)) & 1 for k, inp in enumerate(inputs)} for g in seq]
+
+
+def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD):
+    """All vectors in Gray order on the extracted netlist; compare with the Verilog model at each vector end."""
+    top = f"{lib}__{cell}"
+    ports = subckt_ports(netlist, top)
+    T = fn["period"][corner]
+    tr, guard = T / 100, T / 100
+    vecs = gray_vectors(fn["inputs"])
+    src = []
+    for inp in fn["inputs"]:
+        pts = [(0.0, vecs[0][inp] * vdd)]
+        for k in range(1, len(vecs)):
+            if vecs[k][inp] != vecs[k - 1][inp]:
+                pts += [(k * T, vecs[k - 1][inp] * vdd), (k * T + tr, vecs[k][inp] * vdd)]
+        src.append(f"V{inp} in_{inp.lower()} 0 PWL(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in pts) + ")")
+    loads = [f"CL{o} out_{o.lower()} 0 {LOAD:g}" for o in fn["outputs"]]
+    meas = [f".meas tran v_{o.lower()}_{k} FIND v(out_{o.lower()}) AT={(k + 1) * T - guard:.6g}"
+            for k in range(len(vecs)) for o in fn["outputs"]]
+    probes = " ".join(f"v(in_{i.lower()})" for i in fn["inputs"]) + " " + " ".join(f"v(out_{o.lower()})" for o in fn["outputs"])
+    wave = f"wave_{corner}.txt"
+    deck = Template((ROOT / "tb/logic.spice").read_text()).substitute(
+        cell=cell, lib=lib, corner=corner, vdd=vdd, load=LOAD, period=T, guard=guard, pdk=pdk_root(),
+        netlist=Path(netlist).resolve(), sources="\n".join(src), ports=" ".join(node(p, fn) for p in ports),
+        subckt=top, loads="\n".join(loads), meas="\n".join(meas), step=T / 400, stop=len(vecs) * T,
+        wave=wave, probes=probes)
+    m, _ = ngspice.simulate(deck, workdir, f"tran_{corner}")
+    expect = icarus.expected(cell, fn["inputs"], fn["outputs"], vecs, Path(workdir) / "model", model=model)
+    wavecols = ngspice.read_wave(Path(workdir) / wave)
+    fails, levels = [], {o: {"high": None, "low": None} for o in fn["outputs"]}
+    for k, (v, e) in enumerate(zip(vecs, expect)):
+        for o in fn["outputs"]:
+            key = f"v_{o.lower()}_{k}"
+            if key not in m:
+                raise AvensError(f"ngspice gave no measure {key} for {cell}")
+            val, want = m[key], e[o]
+            if want not in (0, 1):
+                fails.append(f"vector {k} {v}: model {o}={want}")
+                continue
+            lv = levels[o]
+            if want == 1:
+                lv["high"] = val if lv["high"] is None else min(lv["high"], val)
+                ok = val >= 0.95 * vdd
+            else:
+                lv["low"] = val if lv["low"] is None else max(lv["low"], val)
+                ok = val <= 0.05 * vdd
+            if not ok:
+                fails.append(f"vector {k} {''.join(str(v[i]) for i in fn['inputs'])}: {o}={val:.3f} V, model {want}")
+    delay, arc = worst_delay(wavecols, vecs, fn, T, vdd)
+    energy = cycle_energy(wavecols, T, len(vecs), vdd)
+    return {"ok": not fails, "fails": fails, "levels": levels, "delay": delay, "arc": arc,
+            "energy_per_vector": energy, "period": T}
+
+
+def _cross(t, y, level, t0, t1):
+    for i in range(1, len(t)):
+        if t[i] < t0 or t[i - 1] > t1:
+            continue
+        if (y[i - 1] - level) * (y[i] - level) <= 0 and y[i] != y[i - 1]:
+            return t[i - 1] + (level - y[i - 1]) * (t[i] - t[i - 1]) / (y[i] - y[i - 1])
+    return None
+
+
+def worst_delay(w, vecs, fn, T, vdd):
+    t = w["time"]
+    worst, arc = 0.0, ""
+    for k in range(1, len(vecs)):
+        changed = [i for i in fn["inputs"] if vecs[k][i] != vecs[k - 1][i]]
+        if not changed:
+            continue
+        i = changed[0]
+        tin = _cross(t, w[f"v(in_{i.lower()})"], vdd / 2, k * T, (k + 1) * T)
+        for o in fn["outputs"]:
+            tout = _cross(t, w[f"v(out_{o.lower()})"], vdd / 2, k * T, (k + 1) * T)
+            if tin is not None and tout is not None and tout - tin > worst:
+                worst, arc = tout - tin, f"{i}{'r' if vecs[k][i] else 'f'}->{o}"
+    return worst, arc
+
+
+def cycle_energy(w, T, n, vdd):
+    """Energy drawn from VDD over the whole Gray cycle (vectors 1..n-1), per vector."""
+    t, i = w["time"], w["i(vdd)"] if "i(vdd)" in w else w[[k for k in w if k.lower().startswith("i(")][0]]
+    e = 0.0
+    for a in range(1, len(t)):
+        if t[a - 1] >= T:
+            e += -0.5 * (i[a] + i[a - 1]) * vdd * (t[a] - t[a - 1])
+    return e / max(1, n - 1)
+
+
+def tie_dc(cell, lib, fn, netlist, workdir, corner, vdd=VDD, rload=1e9):
+    """Tie output with a stated load: rload to the opposite rail; must hold within 5% of its rail."""
+    top = f"{lib}__{cell}"
+    ports = subckt_ports(netlist, top)
+    (o,) = fn["outputs"]
+    high = o == "HI"
+    loads = [f"RL out_{o.lower()} {'vgnd' if high else 'vpwr'} {rload:g}", f"CL out_{o.lower()} 0 {LOAD:g}"]
+    deck = Template((ROOT / "tb/dc.spice").read_text()).substitute(
+        cell=cell, lib=lib, corner=corner, vdd=vdd, pdk=pdk_root(), netlist=Path(netlist).resolve(),
+        ports=" ".join(node(p, fn) for p in ports), subckt=top, loads="\n".join(loads),
+        prints=f"let vout=v(out_{o.lower()})\necho AVENS_VOUT $&vout")
+    _, out = ngspice.simulate(deck, workdir, f"dc_{corner}")
+    m = re.search(r"AVENS_VOUT\s+([-+0-9.eE]+)", out)
+    if not m:
+        raise AvensError(f"ngspice printed no output level for {cell}")
+    v = float(m.group(1))
+    ok = v >= 0.95 * vdd if high else v <= 0.05 * vdd
+    return {"ok": ok, "fails": [] if ok else [f"{o}={v:.3f} V under {rload:g} ohm"],
+            "levels": {o: {"high" if high else "low": v}}, "load": f"{rload / 1e6:g} Mohm to the other rail + 5 fF"}
+
+
+def body_ties(netlist, top):
+    """In an extracted assembly of inverters, every device body is its source's rail node: the nfet body
+    the node of the nfet source (VGND), the pfet body that of the pfet source (VPWR).  Without a tap
+    the body is a node of its own (the well or the substrate) and the check fails."""
+    bad = []
+    text = Path(netlist).read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        f = line.split()
+        if f and f[0].upper().startswith("X") and len(f) > 5 and "sky130_fd_pr__" in line:
+            source, body = f[3], f[4]
+            if body != source:
+                bad.append(f"{f[0]} body on {body}, source on {source}")
+    return bad

@@ -1,0 +1,67 @@
+"""The three bit slices as data (all lengths in nm).
+
+A slice fixes everything vertical that cells must agree on so that they abut and stack:
+rails, well/implant/LVTN edges, device rows, the gate-pad band and the li1 pin tracks.
+Cells are drawn once against the source slice `avens_s8`; the taller slices are the same
+fields with other numbers (issue 3 retargets cells onto them).
+"""
+from dataclasses import dataclass, field
+
+from . import AvensError
+
+COLUMN = 460        # column grid, x pitch of the met1 routing grid
+TRACK = 340         # y pitch of the met1 routing grid (0.34 um)
+
+
+@dataclass(frozen=True)
+class Slice:
+    name: str
+    pitches: int            # height in 0.34 um tracks
+    nwell_y0: int           # n-well lower edge (n-well runs to the top edge and merges with the mirrored bit)
+    implant_y: int          # nsdm below, psdm above (logic cells); the tap cell inverts them
+    lvtn_y1: int            # LVTN covers 0..lvtn_y1 (nfet row)
+    n_diff_y0: int          # nfet diffusion lower edge
+    p_diff_y1: int          # pfet diffusion upper edge
+    pad_y: int              # centre of the poly-contact (gate pad) row
+    pin_tracks: tuple = field(default=())   # y of the li1 pin tracks (met1 grid rows)
+    rail_w: int = 480       # met1 rail width, centred on each edge
+    li_rail_w: int = 170    # li1 rail, centred on each edge
+
+    @property
+    def height(self):
+        return self.pitches * TRACK
+
+    @property
+    def n_w_max(self):
+        """Widest nfet the row holds (difftap.9 to the n-well)."""
+        return self.nwell_y0 - 340 - self.n_diff_y0
+
+    @property
+    def p_w_max(self):
+        """Widest pfet: the p row may grow down to the gate-pad band (licon.14)."""
+        return self.p_diff_y1 - (self.pad_y + 85 + 190)
+
+    def npc_band(self):
+        return (self.pad_y - 85 - 100, self.pad_y + 85 + 100)
+
+    def lib(self):
+        return self.name
+
+
+SLICES = {
+    "avens_s8": Slice("avens_s8", 8, nwell_y0=1305, implant_y=1070, lvtn_y1=985,
+                      n_diff_y0=235, p_diff_y1=2720 - 235, pad_y=1020, pin_tracks=(1190,)),
+    "avens_s10": Slice("avens_s10", 10, nwell_y0=1645, implant_y=1410, lvtn_y1=1325,
+                       n_diff_y0=235, p_diff_y1=3400 - 235, pad_y=1360, pin_tracks=(1190, 1530)),
+    "avens_s12": Slice("avens_s12", 12, nwell_y0=1985, implant_y=1750, lvtn_y1=1665,
+                       n_diff_y0=235, p_diff_y1=4080 - 235, pad_y=1700, pin_tracks=(1530, 1870)),
+}
+
+SOURCE = "avens_s8"
+
+
+def get_slice(name):
+    try:
+        return SLICES[name]
+    except KeyError:
+        raise AvensError(f"unknown slice {name!r}; known: {', '.join(SLICES)}") from None

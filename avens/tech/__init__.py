@@ -1,0 +1,2 @@
+from .layers import LAYERS, gds_layer
+from .rules import RULES, rule

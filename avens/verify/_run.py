@@ -1,0 +1,36 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from .. import AvensError
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "sky130A").is_dir():
+        raise AvensError("PDK_ROOT is not set to a folder holding sky130A")
+    return Path(root)
+
+
+def need(tool):
+    path = shutil.which(tool)
+    if not path:
+        raise AvensError(f"required tool '{tool}' not found on PATH")
+    return path
+
+
+def run(cmd, cwd, log, timeout=1800, stdin=subprocess.DEVNULL):
+    """Run cmd in cwd, keep stdout+stderr in log; return the text."""
+    need(cmd[0])
+    cwd = Path(cwd)
+    cwd.mkdir(parents=True, exist_ok=True)
+    p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=stdin,
+                       text=True, errors="replace", timeout=timeout)
+    Path(log).write_text(p.stdout)
+    return p.stdout, p.returncode
+
+
+def tail(text, n=5):
+    lines = [l for l in text.strip().splitlines() if l.strip()]
+    return " | ".join(lines[-n:])

@@ -1,0 +1,21 @@
+"""xschem: netlist a hand-drawn schematic (LVS form)."""
+from pathlib import Path
+
+from .. import AvensError, ROOT
+from ._run import pdk_root, run, tail
+
+
+def netlist(cell, workdir):
+    pdk_root()
+    sch = ROOT / "schematics" / f"{cell}.sch"
+    if not sch.exists():
+        raise AvensError(f"no schematic schematics/{cell}.sch")
+    workdir = Path(workdir).resolve()
+    out = workdir / f"{cell}.spice"
+    if out.exists():
+        out.unlink()
+    log, _ = run(["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile", str(ROOT / "schematics/xschemrc"),
+                  "-o", str(workdir), str(sch)], workdir, workdir / f"xschem_{cell}.log")
+    if not out.exists() or f".subckt {cell}" not in out.read_text():
+        raise AvensError(f"xschem did not netlist {cell}: {tail(log)}")
+    return out

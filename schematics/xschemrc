@@ -1,0 +1,4 @@
+# Avens xschem rc: pass with --rcfile. Requires PDK_ROOT in the environment.
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+set bespice_listen_port {}
+set lvs_netlist 1

@@ -1,0 +1,19 @@
+* Avens logic bench: $cell in $lib, corner $corner, VDD=$vdd V, 25 C, $load F per output
+* Gray-order vectors, period $period s; levels measured $guard s before the end of each vector.
+.lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner
+.include $netlist
+.option temp=25 tnom=25
+.option gmin=1e-15
+VDD vpwr 0 $vdd
+VSS vgnd 0 0
+$sources
+XDUT $ports $subckt
+$loads
+$meas
+.control
+set wr_singlescale
+set wr_vecnames
+tran $step $stop
+wrdata $wave $probes i(VDD)
+.endc
+.end
