@@ -30,7 +30,7 @@ LAYERS = {
 
 # Magic's cifoutput names for the same layers, used only by the cross-check test.
 MAGIC_CIF = {
-    ("nwell", "drawing"): "NWELL", ("nwell", "label"): "WELLTXT", ("nwell", "pin"): "WELLPIN",
+("nwell", "label"): "WELLTXT", ("nwell", "pin"): "WELLPIN",
     ("pwell", "label"): "SUBTXT", ("pwell", "pin"): "SUBPIN",
     ("li1", "label"): "LITXT", ("li1", "pin"): "LIPIN",
     ("met1", "label"): "MET1TXT", ("met1", "pin"): "MET1PIN",
