@@ -3,7 +3,7 @@
 #   make test              the main job, then the test suite (damaged copies included); what CI runs
 #   make cell C=inv_1 S=avens_s8   one cell in one slice
 PY      := .venv/bin/python
-SLICES  ?= avens_s8
+SLICES  ?= avens_s8 avens_s10 avens_s12
 CELLS    = $(shell $(PY) -m avens cells)
 SOURCES := $(shell find avens tb -name '*.py' -o -name '*.spice') $(wildcard schematics/* models/*) pyproject.toml
 RESULTS  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),build/$(s)/$(c)/result.json))

@@ -6,8 +6,8 @@ the bit above and its VGND rail with the bit below (the only way rails are share
 """
 import gdstk
 
-from .cells import build
-from .export.gds import to_gdstk
+from .compact import layout as build
+from .export.gds import STAMP, to_gdstk
 
 
 class Assembly:
@@ -62,5 +62,5 @@ class Assembly:
         for c in {self.cell.name: self.cell, self.tap.name: self.tap}.values():
             lib.add(c)
         lib.add(top)
-        lib.write_gds(str(path))
+        lib.write_gds(str(path), timestamp=STAMP)
         return top.name

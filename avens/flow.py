@@ -6,7 +6,8 @@ from pathlib import Path
 
 from . import AvensError, ROOT
 from .assemble import Assembly
-from .cells import build, function
+from .cells import function
+from .compact import layout as build
 from .checks import CORNERS, body_ties, logic_sim, tie_dc
 from .export.gds import write
 from .slices import get_slice

@@ -44,13 +44,14 @@ class Device:
 
 class Cell:
     def __init__(self, name, slice_name, ncols, kind="logic"):
-        self.slice = get_slice(slice_name)
+        self.slice = slice_name if not isinstance(slice_name, str) else get_slice(slice_name)
+        slice_name = self.slice.name
         self.name = name
         self.ncols = ncols
         self.kind = kind            # logic | tap | fill
         self.width = ncols * COLUMN
         self.design = Design(name=f"{slice_name}__{name}", libname=slice_name)
-        self.pgrid = placement_grid(slice_name)
+        self.pgrid = placement_grid(self.slice)
         self.pins = {}
         self.devices = []
         self._n = 0
@@ -179,13 +180,21 @@ class Cell:
         y = self.slice.pin_tracks[0] if y is None else y
         if y not in self.slice.pin_tracks:
             raise AvensError(f"{self.name}: pin {name} y={y} is not a pin track of {self.slice.name}")
-        x, y = grid_point(self.slice.name, col, track_row(y))
+        x, y = grid_point(self.slice, col, track_row(y))
         self.add(_rect(x - HALF, y - HALF, x + HALF, y + HALF, "li1", "pin", net=name))
         self.add(Text(xy=[x, y], layer=["li1", "label"], text=name))
         self.pins[name] = (x, y)
 
     # -- slice-owned layers ---------------------------------------------------------------------------
     def finish(self):
+        """Add what the slice owns; their element names are kept in self.slice_owned (the compactor
+        regenerates them on the target slice instead of moving them)."""
+        before = set(self.design.elements.keys())
+        self._finish()
+        self.slice_owned = set(self.design.elements.keys()) - before
+        return self
+
+    def _finish(self):
         s, W, H = self.slice, self.width, self.slice.height
         hr, hl = s.rail_w // 2, s.li_rail_w // 2
         for y, net in ((0, "VGND"), (H, "VPWR")):
@@ -209,7 +218,6 @@ class Cell:
             self.add(Text(xy=[W // 2, (s.nwell_y0 + H) // 2], layer=["nwell", "pin"], text="VPB"))
             self.add(Text(xy=[W // 2, s.n_diff_y0 // 2 + 60], layer=["pwell", "pin"], text="VNB"))
         self.rect("prBoundary", 0, 0, W, H)
-        return self
 
     def tap_cell(self):
         """The slice's tap: a p-tap on VGND under psdm and an n-tap on VPWR under nsdm, in the n-well."""

@@ -1,6 +1,7 @@
 """The three bit slices as data (all lengths in nm).
 
-A slice fixes everything vertical that cells must agree on so that they abut and stack:
+The n-well and implant edges move with the top (VPWR) rail, LVTN with the bottom (VGND) rail; the
+gate-pad row and the pin tracks sit in the middle.  A slice fixes everything vertical that cells must agree on so that they abut and stack:
 rails, well/implant/LVTN edges, device rows, the gate-pad band and the li1 pin tracks.
 Cells are drawn once against the source slice `avens_s8`; the taller slices are the same
 fields with other numbers (issue 3 retargets cells onto them).
@@ -51,10 +52,10 @@ class Slice:
 SLICES = {
     "avens_s8": Slice("avens_s8", 8, nwell_y0=1305, implant_y=1070, lvtn_y1=985,
                       n_diff_y0=235, p_diff_y1=2720 - 235, pad_y=1020, pin_tracks=(1190,)),
-    "avens_s10": Slice("avens_s10", 10, nwell_y0=1645, implant_y=1410, lvtn_y1=1325,
-                       n_diff_y0=235, p_diff_y1=3400 - 235, pad_y=1360, pin_tracks=(1190, 1530)),
-    "avens_s12": Slice("avens_s12", 12, nwell_y0=1985, implant_y=1750, lvtn_y1=1665,
-                       n_diff_y0=235, p_diff_y1=4080 - 235, pad_y=1700, pin_tracks=(1530, 1870)),
+    "avens_s10": Slice("avens_s10", 10, nwell_y0=1305 + 680, implant_y=1070 + 680, lvtn_y1=985,
+                       n_diff_y0=235, p_diff_y1=3400 - 235, pad_y=1360, pin_tracks=(1530, 1870)),
+    "avens_s12": Slice("avens_s12", 12, nwell_y0=1305 + 1360, implant_y=1070 + 1360, lvtn_y1=985,
+                       n_diff_y0=235, p_diff_y1=4080 - 235, pad_y=1700, pin_tracks=(1870, 2210)),
 }
 
 SOURCE = "avens_s8"

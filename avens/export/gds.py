@@ -7,6 +7,9 @@ from laygo2.object.physical import Rect, Text
 
 from ..tech.layers import gds_layer
 
+import datetime
+
+STAMP = datetime.datetime(2026, 1, 1)   # fixed GDS header time: the same source gives the same bytes
 UNIT, PREC = 1e-6, 1e-9          # user unit 1 um, database unit 1 nm; laygo2 coordinates are nm
 
 
@@ -34,5 +37,5 @@ def write(cells, path, extra=()):
         lib.add(c)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(path))
+    lib.write_gds(str(path), timestamp=STAMP)
     return path

@@ -13,17 +13,21 @@ from ..slices import COLUMN, TRACK, get_slice
 from .rules import rule
 
 
+def _slice(s):
+    return get_slice(s) if isinstance(s, str) else s
+
+
 @lru_cache(maxsize=None)
 def placement_grid(slice_name):
-    s = get_slice(slice_name)
-    return PlacementGrid(name=f"{slice_name}_place",
+    s = _slice(slice_name)
+    return PlacementGrid(name=f"{s.name}_place",
                          vgrid=OneDimGrid(name="px", scope=[0, COLUMN // 2], elements=[0]),
                          hgrid=OneDimGrid(name="py", scope=[0, s.height], elements=[0]))
 
 
 @lru_cache(maxsize=None)
 def routing_grid(slice_name, layer="met1"):
-    get_slice(slice_name)
+    slice_name = _slice(slice_name).name
     w = rule("m1.1") * 2 if layer == "met1" else rule("li.1")
     cm = lambda v: CircularMapping(np.array([v]))
     return RoutingGrid(name=f"{slice_name}_{layer}",
@@ -40,7 +44,7 @@ def routing_grid(slice_name, layer="met1"):
 
 def grid_point(slice_name, col, row):
     """Physical (x, y) of met1 routing-grid point (col, row)."""
-    xy = routing_grid(slice_name).abs2phy[int(col), int(row)]
+    xy = routing_grid(_slice(slice_name)).abs2phy[int(col), int(row)]
     return int(xy[0]), int(xy[1])
 
 
