@@ -2,12 +2,17 @@
 
 The abutment array is three bits: the middle bit holds tap | cell | cell mirrored in x | tap; the bits
 above and below are its mirror images about the x axis, so the middle bit shares its VPWR rail with
-the bit above and its VGND rail with the bit below (the only way rails are shared).
+the bit above and its VGND rail with the bit below (the only way rails are shared).  A cell wider than LU_ABUT meets its mirror through a tap: without one, the
+diffusion next to the abutment would be out of latch-up reach of both taps (the placer must do the same).
 """
 import gdstk
 
 from .compact import layout as build
 from .export.gds import STAMP, to_gdstk
+
+
+LU = 15.0                # um: the kit's latch-up distance from any diffusion to its tap (Magic LU.2, LU.3)
+LU_ABUT = LU - 1.0       # cells wider than this meet their mirror through a tap
 
 
 class Assembly:
@@ -25,6 +30,8 @@ class Assembly:
         x = 0.0
         items = [(self.tap, self.tw, False), (self.cell, self.cw, False)]
         if mirror_second:
+            if self.cw > LU_ABUT:          # a diffusion at the abutment would sit beyond LU.2/LU.3 of both taps
+                items.append((self.tap, self.tw, False))
             items.append((self.cell, self.cw, True))
         items.append((self.tap, self.tw, False))
         for c, w, my in items:

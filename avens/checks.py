@@ -53,6 +53,8 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD):
                 pts += [(k * T, vecs[k - 1][inp] * vdd), (k * T + tr, vecs[k][inp] * vdd)]
         src.append(f"V{inp} in_{inp.lower()} 0 PWL(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in pts) + ")")
     loads = [f"CL{o} out_{o.lower()} 0 {LOAD:g}" for o in fn["outputs"]]
+    for o, (src_in, r) in fn.get("hold", {}).items():        # a stated resistor holds a tri-stated output
+        loads.append(f"RH{o} out_{o.lower()} in_{src_in.lower()} {r[corner]:g}")
     meas = [f".meas tran v_{o.lower()}_{k} FIND v(out_{o.lower()}) AT={(k + 1) * T - guard:.6g}"
             for k in range(len(vecs)) for o in fn["outputs"]]
     probes = " ".join(f"v(in_{i.lower()})" for i in fn["inputs"]) + " " + " ".join(f"v(out_{o.lower()})" for o in fn["outputs"])
@@ -72,6 +74,8 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD):
             if key not in m:
                 raise AvensError(f"ngspice gave no measure {key} for {cell}")
             val, want = m[key], e[o]
+            if want == "z" and o in fn.get("hold", {}):
+                want = v[fn["hold"][o][0]]            # high impedance: the held level must stay
             if want not in (0, 1):
                 fails.append(f"vector {k} {v}: model {o}={want}")
                 continue
@@ -84,6 +88,12 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD):
                 ok = val <= 0.05 * vdd
             if not ok:
                 fails.append(f"vector {k} {''.join(str(v[i]) for i in fn['inputs'])}: {o}={val:.3f} V, model {want}")
+        if fn.get("adder"):                           # COUT = AB + (A^B)CIN, from the inputs alone
+            a, b, ci = (v[i] for i in fn["inputs"])
+            want = (a & b) | ((a ^ b) & ci)
+            val = m[f"v_cout_{k}"]
+            if (val >= 0.5 * vdd) != bool(want):
+                fails.append(f"vector {k} {a}{b}{ci}: COUT={val:.3f} V but AB+(A^B)CIN={want}")
     delay, arc = worst_delay(wavecols, vecs, fn, T, vdd)
     energy = cycle_energy(wavecols, T, len(vecs), vdd)
     return {"ok": not fails, "fails": fails, "levels": levels, "delay": delay, "arc": arc,
@@ -159,3 +169,25 @@ def body_ties(netlist, top):
             if body != source:
                 bad.append(f"{f[0]} body on {body}, source on {source}")
     return bad
+
+
+def schmitt_dc(cell, lib, fn, netlist, workdir, corner, vdd=VDD):
+    """Quasi-static triangle up and down: VIH, VIL and the hysteresis width (>= 5% of VDD)."""
+    top = f"{lib}__{cell}"
+    ports = subckt_ports(netlist, top)
+    out = fn["schmitt"]
+    ramp = 50 * fn["period"][corner]
+    inverting = out == "Y"
+    deck = Template((ROOT / "tb/schmitt.spice").read_text()).substitute(
+        cell=cell, lib=lib, corner=corner, vdd=vdd, pdk=pdk_root(), netlist=Path(netlist).resolve(),
+        ports=" ".join(node(p, fn) for p in ports), subckt=top, load=LOAD,
+        loads=f"CL out_{out.lower()} 0 {LOAD:g}", ramp=f"{ramp:g}", ramp2=f"{2 * ramp:g}",
+        out=f"out_{out.lower()}", half=vdd / 2, updir="FALL" if inverting else "RISE",
+        downdir="RISE" if inverting else "FALL", step=f"{ramp / 2000:g}")
+    m, _ = ngspice.simulate(deck, workdir, f"schmitt_{corner}")
+    if "vih" not in m or "vil" not in m:
+        raise AvensError(f"ngspice gave no VIH/VIL for {cell} at {corner}")
+    width = m["vih"] - m["vil"]
+    ok = width >= 0.05 * vdd
+    return {"ok": ok, "vih": m["vih"], "vil": m["vil"], "width": width,
+            "fails": [] if ok else [f"hysteresis {width * 1000:.1f} mV < 5% of VDD"]}

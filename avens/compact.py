@@ -30,6 +30,7 @@ from .cells import build, CELLS
 from .layout import Cell, Device, _rect
 from .slices import SOURCE, get_slice
 from .tech.rules import rule
+from .templates import HALF
 
 SPACING = {  # (lower/left layer, upper/right layer) -> rule; symmetric
     ("li1", "li1"): "li.3", ("met1", "met1"): "m1.2", ("poly", "poly"): "poly.2",
@@ -248,12 +249,19 @@ def compact(cell_name, target, force=None, bypass=False):
             fixed[y] = y
         elif y >= s.height - hr:
             fixed[y] = t.height - (s.height - y)
-    pin_map = dict(zip(s.pin_tracks, t.pin_tracks))
+    # routing tracks: li1/met1/mcon edges at a node, wire or via-pad offset from a source track move
+    # with that track (the slot router's nodes, the pins)
+    offsets = {HALF, rule("m1.1") // 2, HALF + rule("m1.4")}
+    for sh in allsh:
+        if sh.layer not in ("li1", "met1", "mcon") or sh.key in owned:
+            continue
+        for y in (sh.y0, sh.y1):
+            for ts, tt in zip(s.pin_tracks, t.pin_tracks):
+                if abs(y - ts) in offsets:
+                    fixed[y] = tt + (y - ts)
     for name, (px, py) in src.pins.items():
-        if py not in pin_map:
-            raise AvensError(f"{t.name}__{cell_name}: pin {name} track {py} has no counterpart in {t.name}")
-        fixed[py - 85] = pin_map[py] - 85
-        fixed[py + 85] = pin_map[py] + 85
+        if py not in s.pin_tracks:
+            raise AvensError(f"{t.name}__{cell_name}: pin {name} is off the pin tracks of {s.name}")
     fixed[s.pad_y - 85] = t.pad_y - 85            # gate-pad row
     fixed[s.pad_y + 85] = t.pad_y + 85
     for y, v in fixed.items():

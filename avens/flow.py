@@ -8,7 +8,7 @@ from . import AvensError, ROOT
 from .assemble import Assembly
 from .cells import function
 from .compact import layout as build
-from .checks import CORNERS, body_ties, logic_sim, tie_dc
+from .checks import CORNERS, body_ties, logic_sim, schmitt_dc, tie_dc
 from .export.gds import write
 from .slices import get_slice
 from .verify import klayout, magic, netgen, originality, xschem
@@ -59,6 +59,8 @@ def verify(cell, lib, model=None):
         sd = d / "sim" / corner
         if fn["check"] == "logic":
             res["sim"][corner] = logic_sim(cell, lib, fn, pex, sd, corner, model=model)
+            if fn.get("schmitt"):
+                res["sim"][f"hyst_{corner}"] = schmitt_dc(cell, lib, fn, pex, sd, corner)
         elif fn["check"] == "tie":
             res["sim"][corner] = tie_dc(cell, lib, fn, pex, sd, corner)
     if fn["check"] == "tap":

@@ -3,6 +3,8 @@
 The n-well and implant edges move with the top (VPWR) rail, LVTN with the bottom (VGND) rail; the
 gate-pad row and the pin tracks sit in the middle.  A slice fixes everything vertical that cells must agree on so that they abut and stack:
 rails, well/implant/LVTN edges, device rows, the gate-pad band and the li1 pin tracks.
+Pin tracks are listed in the same order of roles in every slice (pad row, lower middle, upper
+middle, n row, lower p row, upper p row), so the compactor maps track i onto track i.
 Cells are drawn once against the source slice `avens_s8`; the taller slices are the same
 fields with other numbers (issue 3 retargets cells onto them).
 """
@@ -24,9 +26,15 @@ class Slice:
     n_diff_y0: int          # nfet diffusion lower edge
     p_diff_y1: int          # pfet diffusion upper edge
     pad_y: int              # centre of the poly-contact (gate pad) row
-    pin_tracks: tuple = field(default=())   # y of the li1 pin tracks (met1 grid rows)
+    pin_tracks: tuple = field(default=())   # y of the li1 pin tracks (met1 grid rows); [0] is the pad row
+    split_pads: tuple = field(default=())   # licon centres of split-gate pads (n below, p above)
     rail_w: int = 480       # met1 rail width, centred on each edge
     li_rail_w: int = 170    # li1 rail, centred on each edge
+
+    @property
+    def route_rows(self):
+        """Rows of the slot router (every pin track), bottom to top."""
+        return tuple(sorted(self.pin_tracks))
 
     @property
     def height(self):
@@ -51,11 +59,14 @@ class Slice:
 
 SLICES = {
     "avens_s8": Slice("avens_s8", 8, nwell_y0=1305, implant_y=1070, lvtn_y1=985,
-                      n_diff_y0=235, p_diff_y1=2720 - 235, pad_y=1020, pin_tracks=(1190,)),
+                      n_diff_y0=235, p_diff_y1=2720 - 235, pad_y=1020,
+                      pin_tracks=(1190, 850, 1530, 510, 1870, 2210), split_pads=(930, 1410)),
     "avens_s10": Slice("avens_s10", 10, nwell_y0=1305 + 680, implant_y=1070 + 680, lvtn_y1=985,
-                       n_diff_y0=235, p_diff_y1=3400 - 235, pad_y=1360, pin_tracks=(1530, 1870)),
+                       n_diff_y0=235, p_diff_y1=3400 - 235, pad_y=1360,
+                       pin_tracks=(1530, 1190, 1870, 510, 2550, 2890), split_pads=(1270, 2090)),
     "avens_s12": Slice("avens_s12", 12, nwell_y0=1305 + 1360, implant_y=1070 + 1360, lvtn_y1=985,
-                       n_diff_y0=235, p_diff_y1=4080 - 235, pad_y=1700, pin_tracks=(1870, 2210)),
+                       n_diff_y0=235, p_diff_y1=4080 - 235, pad_y=1700,
+                       pin_tracks=(1870, 1530, 2210, 510, 3230, 3570), split_pads=(1610, 2770)),
 }
 
 SOURCE = "avens_s8"

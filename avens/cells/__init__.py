@@ -10,6 +10,9 @@ CELLS = {
     "inv_1": ("inv", {"nf": 1}), "inv_2": ("inv", {"nf": 2}), "inv_4": ("inv", {"nf": 4}),
     "buf_1": ("buf", {}),
     "tieh": ("tie", {"out": "HI"}), "tiel": ("tie", {"out": "LO"}),
+    "xor2": ("xor2", {}), "xnor2": ("xor2", {"xnor": True}), "ha": ("ha", {}), "maj3": ("maj3", {}),
+    "tinv": ("tinv", {}), "fa_mirror28": ("fa_mirror28", {}),
+    "schmitt_inv": ("schmitt", {}), "schmitt_buf": ("schmitt", {"buf": True}),
     "tap": ("tap", {}),
     "fill_1": ("fill", {"cols": 1}), "fill_2": ("fill", {"cols": 2}),
     "fill_4": ("fill", {"cols": 4}), "fill_8": ("fill", {"cols": 8}),
@@ -25,6 +28,7 @@ def build(cell, slice_name):
 # What each cell does, for the checks (function lives in models/<cell>.v; this is only the pin roles).
 # check: logic (vectors vs model) | tie | tap | fill.  period: vector period in s per corner at 0.5 V.
 PERIOD = {"tt": 200e-9, "ss": 2e-6}
+SLOW = {"tt": 2e-6, "ss": 20e-6}        # cells with stacks and two stages
 FUNCTION = {
     "inv_1": {"inputs": ["A"], "outputs": ["Y"], "check": "logic"},
     "inv_2": {"inputs": ["A"], "outputs": ["Y"], "check": "logic"},
@@ -32,6 +36,18 @@ FUNCTION = {
     "buf_1": {"inputs": ["A"], "outputs": ["X"], "check": "logic"},
     "tieh": {"inputs": [], "outputs": ["HI"], "check": "tie"},
     "tiel": {"inputs": [], "outputs": ["LO"], "check": "tie"},
+    "xor2": {"inputs": ["A", "B"], "outputs": ["X"], "check": "logic", "period": SLOW},
+    "xnor2": {"inputs": ["A", "B"], "outputs": ["Y"], "check": "logic", "period": SLOW},
+    "ha": {"inputs": ["A", "B"], "outputs": ["SUM", "COUT"], "check": "logic", "period": SLOW},
+    "maj3": {"inputs": ["A", "B", "C"], "outputs": ["X"], "check": "logic", "period": SLOW},
+    # tinv: Z is tied through a stated resistor (100 Mohm tt, 1 Gohm ss: above the off-state leakage
+    # times 5% of VDD, below what the enabled stack overdrives) to a source at the level of A, the opposite
+    # of what the enabled inverter drives; with EN low Z must settle to it within 5%
+    "tinv": {"inputs": ["A", "EN"], "outputs": ["Z"], "check": "logic", "period": {"tt": 20e-6, "ss": 200e-6},
+             "hold": {"Z": ("A", {"tt": 1e8, "ss": 1e9})}},
+    "fa_mirror28": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": SLOW, "adder": True},
+    "schmitt_inv": {"inputs": ["A"], "outputs": ["Y"], "check": "logic", "period": SLOW, "schmitt": "Y"},
+    "schmitt_buf": {"inputs": ["A"], "outputs": ["X"], "check": "logic", "period": SLOW, "schmitt": "X"},
     "tap": {"inputs": [], "outputs": [], "check": "tap"},
     "fill_1": {"inputs": [], "outputs": [], "check": "fill"},
     "fill_2": {"inputs": [], "outputs": [], "check": "fill"},

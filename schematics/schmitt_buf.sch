@@ -1,0 +1,190 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -200 -400 0 0 {name=p1 lab=A}
+C {devices/opin.sym} -100 -380 0 0 {name=p2 lab=X}
+C {devices/iopin.sym} -100 -360 0 0 {name=p3 lab=VPWR}
+C {devices/iopin.sym} -100 -340 0 0 {name=p4 lab=VGND}
+C {devices/iopin.sym} -100 -320 0 0 {name=p5 lab=VPB}
+C {devices/iopin.sym} -100 -300 0 0 {name=p6 lab=VNB}
+T {0.5 V sizing: measured Ion at W=0.42 L=0.15, 0.5 V tt: nfet_01v8_lvt 50 nA, pfet_01v8 21 nA (ratio 2.4); pfets drawn W=0.8, nfets W=0.42 (p/n current 0.8 per device); stacks not upsized (slice height limit).} -200 -760 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -340 0 0 {name=M1
+L=0.15
+W=0.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 20 -370 20 -390 {lab=VPWR}
+C {devices/lab_pin.sym} 20 -390 0 0 {name=l1 sig_type=std_logic lab=VPWR}
+N 20 -310 20 -290 {lab=p1}
+C {devices/lab_pin.sym} 20 -290 0 0 {name=l2 sig_type=std_logic lab=p1}
+N -20 -340 -40 -340 {lab=A}
+C {devices/lab_pin.sym} -40 -340 0 0 {name=l3 sig_type=std_logic lab=A}
+N 20 -340 60 -340 {lab=VPB}
+C {devices/lab_pin.sym} 60 -340 0 1 {name=l4 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M2
+L=0.15
+W=0.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 20 -230 20 -250 {lab=p1}
+C {devices/lab_pin.sym} 20 -250 0 0 {name=l5 sig_type=std_logic lab=p1}
+N 20 -170 20 -150 {lab=y}
+C {devices/lab_pin.sym} 20 -150 0 0 {name=l6 sig_type=std_logic lab=y}
+N -20 -200 -40 -200 {lab=A}
+C {devices/lab_pin.sym} -40 -200 0 0 {name=l7 sig_type=std_logic lab=A}
+N 20 -200 60 -200 {lab=VPB}
+C {devices/lab_pin.sym} 60 -200 0 1 {name=l8 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M3
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 20 -30 20 -50 {lab=y}
+C {devices/lab_pin.sym} 20 -50 0 0 {name=l9 sig_type=std_logic lab=y}
+N 20 30 20 50 {lab=n1}
+C {devices/lab_pin.sym} 20 50 0 0 {name=l10 sig_type=std_logic lab=n1}
+N -20 0 -40 0 {lab=A}
+C {devices/lab_pin.sym} -40 0 0 0 {name=l11 sig_type=std_logic lab=A}
+N 20 0 60 0 {lab=VNB}
+C {devices/lab_pin.sym} 60 0 0 1 {name=l12 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 140 0 0 {name=M4
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 20 110 20 90 {lab=n1}
+C {devices/lab_pin.sym} 20 90 0 0 {name=l13 sig_type=std_logic lab=n1}
+N 20 170 20 190 {lab=VGND}
+C {devices/lab_pin.sym} 20 190 0 0 {name=l14 sig_type=std_logic lab=VGND}
+N -20 140 -40 140 {lab=A}
+C {devices/lab_pin.sym} -40 140 0 0 {name=l15 sig_type=std_logic lab=A}
+N 20 140 60 140 {lab=VNB}
+C {devices/lab_pin.sym} 60 140 0 1 {name=l16 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M5
+L=0.15
+W=0.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 220 -230 220 -250 {lab=p1}
+C {devices/lab_pin.sym} 220 -250 0 0 {name=l17 sig_type=std_logic lab=p1}
+N 220 -170 220 -150 {lab=VGND}
+C {devices/lab_pin.sym} 220 -150 0 0 {name=l18 sig_type=std_logic lab=VGND}
+N 180 -200 160 -200 {lab=y}
+C {devices/lab_pin.sym} 160 -200 0 0 {name=l19 sig_type=std_logic lab=y}
+N 220 -200 260 -200 {lab=VPB}
+C {devices/lab_pin.sym} 260 -200 0 1 {name=l20 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M6
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 420 -30 420 -50 {lab=VPWR}
+C {devices/lab_pin.sym} 420 -50 0 0 {name=l21 sig_type=std_logic lab=VPWR}
+N 420 30 420 50 {lab=n1}
+C {devices/lab_pin.sym} 420 50 0 0 {name=l22 sig_type=std_logic lab=n1}
+N 380 0 360 0 {lab=y}
+C {devices/lab_pin.sym} 360 0 0 0 {name=l23 sig_type=std_logic lab=y}
+N 420 0 460 0 {lab=VNB}
+C {devices/lab_pin.sym} 460 0 0 1 {name=l24 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=M7
+L=0.15
+W=0.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 620 -230 620 -250 {lab=VPWR}
+C {devices/lab_pin.sym} 620 -250 0 0 {name=l25 sig_type=std_logic lab=VPWR}
+N 620 -170 620 -150 {lab=X}
+C {devices/lab_pin.sym} 620 -150 0 0 {name=l26 sig_type=std_logic lab=X}
+N 580 -200 560 -200 {lab=y}
+C {devices/lab_pin.sym} 560 -200 0 0 {name=l27 sig_type=std_logic lab=y}
+N 620 -200 660 -200 {lab=VPB}
+C {devices/lab_pin.sym} 660 -200 0 1 {name=l28 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M8
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 620 -30 620 -50 {lab=X}
+C {devices/lab_pin.sym} 620 -50 0 0 {name=l29 sig_type=std_logic lab=X}
+N 620 30 620 50 {lab=VGND}
+C {devices/lab_pin.sym} 620 50 0 0 {name=l30 sig_type=std_logic lab=VGND}
+N 580 0 560 0 {lab=y}
+C {devices/lab_pin.sym} 560 0 0 0 {name=l31 sig_type=std_logic lab=y}
+N 620 0 660 0 {lab=VNB}
+C {devices/lab_pin.sym} 660 0 0 1 {name=l32 sig_type=std_logic lab=VNB}
