@@ -176,7 +176,7 @@ def schmitt_dc(cell, lib, fn, netlist, workdir, corner, vdd=VDD):
     top = f"{lib}__{cell}"
     ports = subckt_ports(netlist, top)
     out = fn["schmitt"]
-    ramp = 50 * fn["period"][corner]
+    ramp = 5000 * fn["period"][corner]
     inverting = out == "Y"
     deck = Template((ROOT / "tb/schmitt.spice").read_text()).substitute(
         cell=cell, lib=lib, corner=corner, vdd=vdd, pdk=pdk_root(), netlist=Path(netlist).resolve(),

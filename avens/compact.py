@@ -224,9 +224,16 @@ def compact(cell_name, target, force=None, bypass=False):
     if cell_name not in CELLS:
         raise AvensError(f"unknown cell {cell_name!r}; known: {', '.join(CELLS)}")
     src = build(cell_name, SOURCE)
-    s = src.slice
     if src.kind != "logic":
         return build(cell_name, t.name) if isinstance(target, str) else None
+    return compact_cell(src, t, force, bypass)
+
+
+def compact_cell(src, t, force=None, bypass=False):
+    """Retarget a built source-slice cell (layout.Cell) onto slice t."""
+    t = get_slice(t) if isinstance(t, str) else t
+    cell_name = src.name
+    s = src.slice
     owned = src.slice_owned
     shapes = [sh for sh in _shapes(src) if sh.key not in owned]
     rails = [sh for sh in _shapes(src) if sh.key in owned and sh.layer in ("li1", "met1", "mcon")]

@@ -3,8 +3,20 @@ import numpy as np
 from laygo2.object.physical import Rect
 
 from . import AvensError
-from .cells import build
+from .cells import build as _build
+from .slices import SOURCE
 from .tech.rules import rule
+
+
+def build(cell_name, lib):
+    """Mutations are made on the source-slice recipe (where the slot data lives); retarget() then moves
+    the damaged copy to its slice with the real compactor."""
+    return _build(cell_name, SOURCE)
+
+
+def retarget(c, lib):
+    from .compact import compact_cell
+    return c if lib == SOURCE else compact_cell(c, lib)
 
 
 def _rects(cell, layer):
@@ -44,9 +56,55 @@ def drop_contact(cell_name, lib, kind="n"):
         raise AvensError(f"drop_contact: no drain licon in {cell_name}")
     for k in doomed:
         del c.design.elements[k]
-    return c
+    return retarget(c, lib)
 
 
 def _contains(r, x, y):
     x0, y0, x1, y1 = _bounds(r)
     return x0 <= x <= x1 and (y is None or y0 <= y <= y1)
+
+
+def swap_pins(cell_name, lib, a, b):
+    """Swap the labels (and pin shapes) of two input pins: the damaged cell has a's net on b's pin."""
+    from laygo2.object.physical import Text
+    c = build(cell_name, lib)
+    for k, r in list(c.design.elements.items()):
+        if isinstance(r, Text) and r.text in (a, b):
+            r.text = b if r.text == a else a
+        if isinstance(r, Rect) and list(r.layer) == ["li1", "pin"] and r.netname in (a, b):
+            r.netname = b if r.netname == a else a
+    c.pins[a], c.pins[b] = c.pins[b], c.pins[a]
+    return retarget(c, lib)
+
+
+def cut_net(cell_name, lib, net):
+    """Remove the met1 segments of one routed net (a slot cell): its parts are left apart."""
+    from .rows import slot_x
+    c = build(cell_name, lib)
+    h = rule("m1.1") // 2
+    want = {(slot_x(k) - h, c.rows[j] - h, slot_x(k + 1) + h, c.rows[j] + h) for (k, j), n in c.m1_edge.items() if n == net}
+    doomed = [k for k, r in _rects(c, "met1") if _bounds(r) in want]
+    if not doomed:
+        raise AvensError(f"cut_net: {net} has no met1 segment in {cell_name}")
+    for k in doomed:
+        del c.design.elements[k]
+    return retarget(c, lib)
+
+
+def delete_device(cell_name, lib, kinds, gate_net):
+    """Delete the diffusion under the gate(s) driven by gate_net in the rows named in kinds ('n', 'p',
+    'np'): those devices are gone."""
+    from .rows import slot_x
+    c = build(cell_name, lib)
+    doomed = []
+    for kind in kinds:
+        row = c.nrow if kind == "n" else c.prow
+        xs = [slot_x(k) for k, t in enumerate(row) if t == ("g", gate_net)]
+        y0, y1 = c._row_y(kind)
+        doomed += [k for k, r in _rects(c, "diff") if any(_bounds(r)[0] < x < _bounds(r)[2] for x in xs)
+                   and _bounds(r)[1] == y0 and _bounds(r)[3] == y1]
+    if not doomed:
+        raise AvensError(f"delete_device: no {kind} device on {gate_net} in {cell_name}")
+    for k in doomed:
+        del c.design.elements[k]
+    return retarget(c, lib)

@@ -56,3 +56,45 @@ def test_originality_catches_a_kit_cell():
     kit = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
     r = originality.check(kit, "sky130_fd_sc_hd__inv_1")
     assert not r["ok"] and "sky130_fd_sc_hd__inv_1" in r["equal"]
+
+
+def _lvs(c, cell, tmp_path):
+    gds = write([c], tmp_path / f"{cell}_damaged.gds")
+    lay = magic.extract(gds, c.design.name, tmp_path)
+    sch = xschem.netlist(cell, tmp_path)
+    return netgen.lvs(lay, c.design.name, sch, cell, tmp_path), gds
+
+
+def test_tinv_data_and_enable_swapped_caught_by_lvs(tmp_path):
+    from avens.mutate import swap_pins
+    r, _ = _lvs(swap_pins("tinv", "avens_s8", "A", "EN"), "tinv", tmp_path)
+    assert not r["ok"] and r["verdict"] in ("pin mismatch", "netlists do not match"), r
+
+
+def test_asymmetric_inputs_swapped_caught_by_lvs(tmp_path):
+    """The mirror adder's function is symmetric, its stacks are not: A and CIN swapped is a wrong cell."""
+    from avens.mutate import swap_pins
+    r, _ = _lvs(swap_pins("fa_mirror28", "avens_s10", "A", "CIN"), "fa_mirror28", tmp_path)
+    assert not r["ok"] and r["verdict"] in ("pin mismatch", "netlists do not match"), r
+
+
+def test_inner_carry_node_cut_caught_by_lvs(tmp_path):
+    from avens.mutate import cut_net
+    r, _ = _lvs(cut_net("fa_mirror28", "avens_s8", "COUT_b"), "fa_mirror28", tmp_path)
+    assert not r["ok"] and r["verdict"] in ("netlists do not match", "pin mismatch"), r
+
+
+def test_schmitt_feedback_deleted_caught_by_lvs_and_hysteresis(tmp_path):
+    from avens.checks import schmitt_dc
+    from avens.mutate import delete_device
+    c = delete_device("schmitt_inv", "avens_s12", "np", "Y")      # both feedback devices
+    r, gds = _lvs(c, "schmitt_inv", tmp_path)
+    assert not r["ok"] and r["verdict"] == "netlists do not match", r
+    pex = magic.extract(gds, c.design.name, tmp_path, parasitics=True)
+    fn = function("schmitt_inv")
+    h = schmitt_dc("schmitt_inv", "avens_s12", fn, pex, tmp_path / "sim", "tt")
+    good = schmitt_dc("schmitt_inv", "avens_s12", fn, ROOT / "build/avens_s12/schmitt_inv/pex/avens_s12__schmitt_inv_pex.spice",
+                      tmp_path / "good", "tt") if (ROOT / "build/avens_s12/schmitt_inv/pex").exists() else None
+    assert not h["ok"] and h["fails"][0].startswith("hysteresis"), h
+    if good:
+        assert good["ok"] and good["width"] > 2 * h["width"], (good, h)
