@@ -24,6 +24,9 @@ def _sim(r, corner):
     txt = ("ok " if s["ok"] else "**FAIL** ") + _lv(s.get("levels", {}))
     if s.get("delay"):
         txt += f"; {s['delay'] * 1e9:.1f} ns {s['arc']} @ {s['period'] * 1e9:g} ns"
+    h = r["sim"].get(f"hyst_{corner}")
+    if h:
+        txt += f"; hysteresis {'ok' if h['ok'] else '**FAIL**'} VIL {h['vil']:.3f} VIH {h['vih']:.3f} width {h['width'] * 1000:.0f} mV"
     if not s["ok"]:
         txt += "; " + "; ".join(s["fails"][:2])
     return txt
