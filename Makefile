@@ -1,6 +1,7 @@
 # Avens: build and verify every cell in every slice, then write reports/status.md.
 #   make -j$(nproc)        the main job (creates .venv itself)
 #   make test              the main job, then the test suite (damaged copies included); what CI runs
+#   make mutations         the damaged-copy suite alone (reports/mutations.md)
 #   make cell C=inv_1 S=avens_s8   one cell in one slice
 PY      := .venv/bin/python
 SLICES  ?= avens_s8 avens_s10 avens_s12
@@ -8,7 +9,7 @@ CELLS    = $(shell $(PY) -m avens cells)
 SOURCES := $(shell find avens tb -name '*.py' -o -name '*.spice') $(wildcard schematics/* models/*) pyproject.toml
 RESULTS  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),build/$(s)/$(c)/result.json))
 
-.PHONY: all venv verify report test cell clean
+.PHONY: all venv verify report test cell clean mutations
 all: report
 
 venv: $(PY)
@@ -36,6 +37,9 @@ report: verify
 
 test: report
 	$(PY) -m pytest -q
+
+mutations: $(PY)
+	$(PY) -m avens damaged
 
 cell: $(PY)
 	$(PY) -m avens verify $(C) $(S)

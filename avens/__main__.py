@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | gds CELL SLICE | report | cells"""
+"""python -m avens verify CELL SLICE | gds CELL SLICE | report [SLICE...] | damaged | cells"""
 import json
 import sys
 
@@ -28,6 +28,12 @@ def main(argv):
         res = flow.verify(*args)
         print(f"{args[1]}__{args[0]}: {'PASS' if res['ok'] else 'FAIL'} ({res['seconds']} s)")
         return 0 if res["ok"] else 1
+    if cmd == "damaged":
+        from . import damaged
+        res = damaged.run()
+        for cls, caught, why in res:
+            print(f"{'caught' if caught else 'PASSED'}  {cls}: {why}")
+        return 0 if all(c for _, c, _ in res) else 1
     if cmd == "report":
         from .report import status
         return status(*args)

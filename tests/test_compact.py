@@ -9,7 +9,6 @@ from avens.assemble import Assembly
 from avens.compact import compact, layout
 from avens.export.gds import to_gdstk, write
 from avens.slices import SLICES, get_slice
-from avens.verify import klayout, magic
 
 LOGIC = ["inv_1", "inv_2", "inv_4", "buf_1", "tieh", "tiel"]
 
@@ -44,22 +43,6 @@ def test_slice_geometry(cell, lib):
             assert round(x * 1000 - 230) % 460 == 0, (cell, lib, lab.text, x)
     b = _boxes(g, 235, 4)
     assert b and abs(b[0][1][1] - H) < 1e-6 and round(b[0][1][0] * 1000) % 460 == 0
-
-
-def test_forced_spacing_refused_by_compactor():
-    with pytest.raises(AvensError, match=r"avens_s10__inv_1: compactor check refuses the result: li\.3"):
-        compact("inv_1", "avens_s10", force={"li.3": 100})
-
-
-def test_forced_spacing_bypassed_is_flagged_by_both_drc_decks(tmp_path):
-    c = compact("inv_1", "avens_s10", force={"li.3": 100}, bypass=True)
-    a = Assembly("inv_1", "avens_s10")
-    a.cell = to_gdstk(c)
-    top = a.write(tmp_path / "forced.gds", "tapped")
-    m = magic.drc(tmp_path / "forced.gds", top, tmp_path)
-    k = klayout.drc(tmp_path / "forced.gds", top, tmp_path)
-    assert any("li.3" in w for w in m["why"]), m
-    assert "li.3" in k["why"], k
 
 
 def test_infeasible_slice_names_rule_and_cell():

@@ -1,0 +1,134 @@
+"""The damaged-copy suite (SPEC 5): each case builds a damaged copy from the real source by a named
+mutation (avens/mutate.py), runs the check that must catch it, and reports whether it was caught and
+the check's own reason.  `python -m avens damaged` runs them all, writes reports/mutations.md and fails
+if any damaged copy passes."""
+import json
+import os
+import shutil
+import tempfile
+import time
+from pathlib import Path
+
+from . import AvensError, ROOT
+from .assemble import Assembly
+from .cells import build as recipe, function
+from .checks import logic_sim, schmitt_dc
+from .compact import compact
+from .export.gds import to_gdstk, write
+from . import mutate
+from .verify import klayout, magic, netgen, originality, xschem
+
+
+def _lvs(c, cell, d):
+    gds = write([c], d / f"{cell}_damaged.gds")
+    lay = magic.extract(gds, c.design.name, d)
+    r = netgen.lvs(lay, c.design.name, xschem.netlist(cell, d), cell, d)
+    return (not r["ok"]) and r["verdict"] in ("netlists do not match", "pin mismatch"), f"netgen: {r['verdict']}", gds
+
+
+def _drc_both(c, cell, lib, d, rule_name):
+    a = Assembly(cell, lib)
+    a.cell = to_gdstk(c)
+    top = a.write(d / "damaged_tapped.gds", "tapped")
+    m = magic.drc(d / "damaged_tapped.gds", top, d)
+    k = klayout.drc(d / "damaged_tapped.gds", top, d)
+    mw = [w for w in m["why"] if rule_name in w]
+    caught = bool(mw) and rule_name in k["why"]
+    return caught, f"Magic: {mw[0] if mw else 'no ' + rule_name}; KLayout: {rule_name} x{k['why'].get(rule_name, 0)}"
+
+
+def case_tinv_swap(d):
+    ok, why, _ = _lvs(mutate.swap_pins("tinv", "avens_s8", "A", "EN"), "tinv", d)
+    return ok, why
+
+
+def case_schmitt_feedback(d):
+    c = mutate.delete_device("schmitt_inv", "avens_s12", "np", "Y")
+    lvs_ok, why, gds = _lvs(c, "schmitt_inv", d)
+    pex = magic.extract(gds, c.design.name, d, parasitics=True)
+    h = schmitt_dc("schmitt_inv", "avens_s12", function("schmitt_inv"), pex, d / "sim", "tt")
+    return lvs_ok and not h["ok"], f"{why}; hysteresis {h['width'] * 1000:.1f} mV < 25 mV"
+
+
+def case_compactor_forced(d):
+    try:
+        compact("inv_1", "avens_s10", force={"li.3": 100})
+        return False, "compactor accepted li.3 = 100 nm"
+    except AvensError as e:
+        refused = "compactor check refuses the result: li.3" in str(e)
+    c = compact("inv_1", "avens_s10", force={"li.3": 100}, bypass=True)
+    caught, why = _drc_both(c, "inv_1", "avens_s10", d, "li.3")
+    return refused and caught, f"compactor refused (li.3); bypassed: {why}"
+
+
+def case_spacing_cut(d):
+    return _drc_both(mutate.li_spacing_cut("inv_1", "avens_s8", gap=100), "inv_1", "avens_s8", d, "li.3")
+
+
+def case_contact_removed(d):
+    ok, why, _ = _lvs(mutate.drop_contact("inv_2", "avens_s12"), "inv_2", d)
+    return ok, why
+
+
+def case_asymmetric_swap(d):
+    ok, why, _ = _lvs(mutate.swap_pins("fa_mirror28", "avens_s10", "A", "CIN"), "fa_mirror28", d)
+    return ok, why
+
+
+def case_inner_node_cut(d):
+    ok, why, _ = _lvs(mutate.cut_net("fa_mirror28", "avens_s8", "COUT_b"), "fa_mirror28", d)
+    return ok, why
+
+
+def case_wrong_model(d):
+    gds = write([recipe("inv_1", "avens_s8")], d / "inv_1.gds")
+    pex = magic.extract(gds, "avens_s8__inv_1", d, parasitics=True)
+    r = logic_sim("inv_1", "avens_s8", function("inv_1"), pex, d / "sim", "tt", model=ROOT / "tests/cases/inv_1_wrong.v")
+    return (not r["ok"]) and len(r["fails"]) == 3, "vector check: " + r["fails"][0] if r["fails"] else "no failure"
+
+
+def case_kit_copy(d):
+    kit = Path(os.environ.get("PDK_ROOT", ""), "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
+    r = originality.check(kit, "sky130_fd_sc_hd__inv_1")
+    return (not r["ok"]), f"XOR equal to {', '.join(r['equal'])}"
+
+
+# (class, cell, slice, catching check, case)
+CASES = [
+    ("2 tri-state data/enable swapped", "tinv", "avens_s8", "LVS", case_tinv_swap),
+    ("3 Schmitt feedback deleted", "schmitt_inv", "avens_s12", "LVS + hysteresis", case_schmitt_feedback),
+    ("4 compactor forced below li.3", "inv_1", "avens_s10", "compactor check; Magic + KLayout DRC", case_compactor_forced),
+    ("5 spacing cut below li.3", "inv_1", "avens_s8", "Magic + KLayout DRC", case_spacing_cut),
+    ("6 only contact of a node removed", "inv_2", "avens_s12", "LVS", case_contact_removed),
+    ("7 asymmetric inputs swapped (A, CIN)", "fa_mirror28", "avens_s10", "LVS", case_asymmetric_swap),
+    ("8 inner node cut (COUT_b)", "fa_mirror28", "avens_s8", "LVS", case_inner_node_cut),
+    ("model inverted", "inv_1", "avens_s8", "vector simulation", case_wrong_model),
+    ("kit cell copied", "sky130_fd_sc_hd__inv_1", "-", "originality XOR", case_kit_copy),
+]
+MISSING = [("1 GDI G and P swapped", "no GDI cell yet (issue 5)")]
+
+
+def run(cases=CASES, report=True):
+    rows, results = [], []
+    for cls, cell, lib, check, fn in cases:
+        d = Path(tempfile.mkdtemp(prefix="avens_damaged_"))
+        t0 = time.time()
+        try:
+            caught, why = fn(d)
+        except AvensError as e:
+            caught, why = False, f"error: {e}"
+        finally:
+            shutil.rmtree(d, ignore_errors=True)
+        dt = time.time() - t0
+        results.append((cls, caught, why))
+        rows.append(f"| {cls} | {cell} | {lib} | {check} | {'caught' if caught else '**PASSED (defect)**'} | {why} | {dt:.1f} |")
+    if report:
+        text = ["# Damaged copies", "",
+                "Made by `python -m avens damaged` (also run by `make test`). Each damaged copy is built from the",
+                "real source by a named mutation in `avens/mutate.py`; the check named must fail it.", "",
+                "| class | cell | slice | check | result | reason (the tool's words) | s |", "|---|---|---|---|---|---|---|"]
+        text += rows
+        text += ["", "Not yet covered: " + "; ".join(f"{c} ({w})" for c, w in MISSING)]
+        (ROOT / "reports").mkdir(exist_ok=True)
+        (ROOT / "reports/mutations.md").write_text("\n".join(text) + "\n")
+    return results

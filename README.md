@@ -17,6 +17,32 @@ command through `.ci/run`):
     make -j$(nproc) test
 
 To run one cell in one slice: `make cell C=inv_1 S=avens_s8`, or `.venv/bin/python -m avens verify inv_1 avens_s8`.
+To run the damaged-copy suite alone: `make mutations`. It writes `reports/mutations.md` and fails if any damaged copy passes.
+
+## How a cell is made
+
+1. **Source recipe, `avens_s8` only.** Each cell is drawn once, in `avens/cells/<cell>.py`. There are two styles:
+   - The smallest cells (inverters, buffer, ties) place laygo2 device templates by hand in a few lines
+     (`avens/layout.py`).
+   - Every other cell is a *slot-row* cell (`avens/rows.py`). The recipe lists two rows of slot tokens:
+     a contact on a net, uncontacted diffusion, a gate on a net, or nothing, with one slot per 0.46 um
+     column. A small grid router then joins the nets. It runs li1 vertically in a column and met1
+     horizontally along the slice's routing rows, with an mcon where they meet. The grid spacings are
+     chosen so that li.3, m1.2 and ct.2 hold by construction.
+2. **Retargeting to `avens_s10` and `avens_s12`** (`avens/compact.py`). A constraint-graph compactor
+   turns the source cell into one graph per axis. The nodes are coordinates and each edge carries a kit
+   rule name. Positions come from longest-path solves: the nfet row stays with VGND, the pfet row goes
+   with VPWR, and the routing rows map track to track. The result is checked against the true rules and
+   written onto the target slice. A slice too short for a cell stops with the binding rule. A debug knob
+   (`force={"li.3": 100}`) makes a damaged copy: the compactor refuses it, and when that refusal is
+   bypassed both DRC decks flag it. `tap` and `fill` hold no recipe. They are slice data (rails, wells,
+   taps), so each slice draws its own.
+
+Why the slot style: cells that abut in a bit slice need every pin on a router-reachable grid point.
+Keeping devices and wires on a fixed grid makes the router and the compactor small, and makes DRC
+cleanliness a property of the grid rather than of each cell. The cost is area: a slot cell gives each
+gate its own 0.92 um, so a cell is about 1.5 to 2.5 times wider than a hand-packed one. Area is
+reported, not hidden.
 
 ## Where things are
 
@@ -26,11 +52,14 @@ To run one cell in one slice: `make cell C=inv_1 S=avens_s8`, or `.venv/bin/pyth
 | `avens/slices.py` | the slices as data: height, rails, n-well, implant and LVTN edges, device rows, gate-pad band, li1 pin tracks |
 | `avens/templates/` | laygo2 templates: nfet/pfet (W, L, fingers), poly and li1-met1 contacts, well/substrate taps |
 | `avens/layout.py` | the cell canvas: a laygo2 Design plus the moves a recipe needs (place, tie to a rail, pad a gate, strap, pin), and what the slice owns (rails, wells, implants, LVTN, NPC, outline) |
-| `avens/cells/` | one recipe per cell (one module serves the drives of one function, e.g. `inv.py` for inv_1/2/4); `cells/__init__.py` lists the cells and their pin roles |
+| `avens/cells/` | one recipe per cell. One module serves the drives or variants of one function, e.g. `inv.py` for inv_1/2/4. `cells/__init__.py` lists the cells, their pin roles, vector periods and extra checks |
+| `avens/rows.py` | slot-row cells and their grid router |
+| `avens/compact.py` | the retargeting compactor |
+| `avens/mutate.py`, `avens/damaged.py` | the damaged copies (SPEC 5) and the suite that runs them |
 | `avens/export/gds.py` | GDS from the laygo2 objects, through gdstk |
 | `avens/assemble.py` | the assemblies a cell is proven in: between two taps, and the abutment array (SPEC 4.1) |
 | `avens/verify/` | thin wrappers around Magic, KLayout, netgen, xschem, ngspice and Icarus. Each parses its tool's own report |
-| `avens/checks.py` | the checks of SPEC 4 built on those wrappers: the vector simulation against the Verilog model, the tie DC test and the tap body check |
+| `avens/checks.py` | the checks of SPEC 4 built on those wrappers. Vector simulation against the Verilog model: the tri-state hold, the adder COUT = AB + (A^B)CIN check, and the Schmitt hysteresis ramp. Also the tie DC test and the tap body check |
 | `avens/flow.py` | one cell in one slice, end to end, giving `build/<slice>/<cell>/result.json` |
 | `schematics/` | hand-drawn xschem schematics, one per cell (they are independent of the layout code) |
 | `models/` | Verilog models, one per cell |
@@ -58,5 +87,8 @@ Everything is rebuilt into `build/<library>/<cell>/`, which is not tracked:
   pwell (122/16), as Magic reads them.
 - Devices: `sky130_fd_pr__nfet_01v8_lvt` under LVTN, and `sky130_fd_pr__pfet_01v8`. There is no `areaid.sc`.
 - Cells contain no taps. The `tap` cell of each slice ties the n-well to VPWR and the substrate to VGND.
+- Cells wider than 14 um (today only `fa_mirror28`) meet their mirror through a tap in the abutment array.
+  Without it, the diffusion next to the abutment would sit beyond the kit's 15 um latch-up distance from
+  both taps. A placer must do the same.
 - Tap and fill cells have no devices, and netgen refuses to compare empty circuits. For them, "LVS"
   compares the pin lists and checks that neither side has a device.
