@@ -20,7 +20,7 @@ def subckt_ports(spice, name):
     return [p for p in m.group(1).split() if "=" not in p]
 
 
-def node(port, fn):
+def node(port, fn, raw=False):
     if port in ("VPWR", "VPB"):
         return "vpwr"
     if port in ("VGND", "VNB"):
@@ -28,7 +28,7 @@ def node(port, fn):
     if port in fn["inputs"]:
         return f"in_{port.lower()}"
     if port in fn["outputs"]:
-        return f"out_{port.lower()}"
+        return f"{'raw' if raw else 'out'}_{port.lower()}"
     raise AvensError(f"extracted port {port} is not a pin of the cell")
 
 
@@ -38,10 +38,22 @@ def gray_vectors(inputs):
     return [{inp: (g >> (n - 1 - k)) & 1 for k, inp in enumerate(inputs)} for g in seq]
 
 
-def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD):
-    """All vectors in Gray order on the extracted netlist; compare with the Verilog model at each vector end."""
+def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, restore=None):
+    """All vectors in Gray order on the extracted netlist; compare with the Verilog model at each vector end.
+    restore=(netlist, subckt): every output goes through that extracted schmitt_buf (A -> X), the 5 fF
+    sits on the restored output, and the levels must be full swing."""
     top = f"{lib}__{cell}"
     ports = subckt_ports(netlist, top)
+    fn = dict(fn)
+    extra = []
+    if restore:
+        rnet, rtop = restore
+        rports = subckt_ports(rnet, rtop)
+        extra.append(f".include {Path(rnet).resolve()}")
+        for o in fn["outputs"]:
+            m = {"A": f"raw_{o.lower()}", "X": f"out_{o.lower()}", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+            extra.append(f"XR{o} " + " ".join(m[p] for p in rports) + f" {rtop}")
+        fn["swing"] = "full"
     T = fn["period"][corner]
     tr, guard = T / 100, T / 100
     vecs = gray_vectors(fn["inputs"])
@@ -61,7 +73,8 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD):
     wave = f"wave_{corner}.txt"
     deck = Template((ROOT / "tb/logic.spice").read_text()).substitute(
         cell=cell, lib=lib, corner=corner, vdd=vdd, load=LOAD, period=T, guard=guard, pdk=pdk_root(),
-        netlist=Path(netlist).resolve(), sources="\n".join(src), ports=" ".join(node(p, fn) for p in ports),
+        netlist=Path(netlist).resolve(), sources="\n".join(extra + src),
+        ports=" ".join(node(p, fn, raw=bool(restore)) for p in ports),
         subckt=top, loads="\n".join(loads), meas="\n".join(meas), step=T / 400, stop=len(vecs) * T,
         wave=wave, probes=probes)
     m, _ = ngspice.simulate(deck, workdir, f"tran_{corner}")
@@ -80,12 +93,13 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD):
                 fails.append(f"vector {k} {v}: model {o}={want}")
                 continue
             lv = levels[o]
+            margin = 0.20 if fn.get("swing") == "reduced" else 0.05      # SPEC 4.3
             if want == 1:
                 lv["high"] = val if lv["high"] is None else min(lv["high"], val)
-                ok = val >= 0.95 * vdd
+                ok = val >= (1 - margin) * vdd
             else:
                 lv["low"] = val if lv["low"] is None else max(lv["low"], val)
-                ok = val <= 0.05 * vdd
+                ok = val <= margin * vdd
             if not ok:
                 fails.append(f"vector {k} {''.join(str(v[i]) for i in fn['inputs'])}: {o}={val:.3f} V, model {want}")
         if fn.get("adder"):                           # COUT = AB + (A^B)CIN, from the inputs alone
@@ -191,3 +205,22 @@ def schmitt_dc(cell, lib, fn, netlist, workdir, corner, vdd=VDD):
     ok = width >= 0.05 * vdd
     return {"ok": ok, "vih": m["vih"], "vil": m["vil"], "width": width,
             "fails": [] if ok else [f"hysteresis {width * 1000:.1f} mV < 5% of VDD"]}
+
+
+def rewire_pfet_body(netlist, top, port, out):
+    """Copy of an extracted netlist with every pfet body moved from VPB to the node of its diffusion on
+    `port` (the GDI P-input n-well island option, for comparison; the layout keeps the body on VPWR)."""
+    lines, n = [], 0
+    for line in Path(netlist).read_text().splitlines():
+        f = line.split()
+        if f and f[0].upper().startswith("X") and "sky130_fd_pr__pfet" in line:
+            ds = [t for t in (f[1], f[3]) if t == port or t.startswith(port + ".")]
+            if ds:
+                f[4] = ds[0]
+                line = " ".join(f)
+                n += 1
+        lines.append(line)
+    if not n:
+        raise AvensError(f"{top}: no pfet with a diffusion on {port} to rewire")
+    Path(out).write_text("\n".join(lines) + "\n")
+    return out

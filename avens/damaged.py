@@ -37,6 +37,11 @@ def _drc_both(c, cell, lib, d, rule_name):
     return caught, f"Magic: {mw[0] if mw else 'no ' + rule_name}; KLayout: {rule_name} x{k['why'].get(rule_name, 0)}"
 
 
+def case_gdi_swap(d):
+    ok, why, _ = _lvs(mutate.swap_pins("gdi_f1", "avens_s10", "G", "P"), "gdi_f1", d)
+    return ok, why
+
+
 def case_tinv_swap(d):
     ok, why, _ = _lvs(mutate.swap_pins("tinv", "avens_s8", "A", "EN"), "tinv", d)
     return ok, why
@@ -95,6 +100,7 @@ def case_kit_copy(d):
 
 # (class, cell, slice, catching check, case)
 CASES = [
+    ("1 GDI G and P swapped", "gdi_f1", "avens_s10", "LVS", case_gdi_swap),
     ("2 tri-state data/enable swapped", "tinv", "avens_s8", "LVS", case_tinv_swap),
     ("3 Schmitt feedback deleted", "schmitt_inv", "avens_s12", "LVS + hysteresis", case_schmitt_feedback),
     ("4 compactor forced below li.3", "inv_1", "avens_s10", "compactor check; Magic + KLayout DRC", case_compactor_forced),
@@ -105,7 +111,8 @@ CASES = [
     ("model inverted", "inv_1", "avens_s8", "vector simulation", case_wrong_model),
     ("kit cell copied", "sky130_fd_sc_hd__inv_1", "-", "originality XOR", case_kit_copy),
 ]
-MISSING = [("1 GDI G and P swapped", "no GDI cell yet (issue 5)")]
+MISSING = [("LEF pin moved off its shape", "no LEF yet (second release)"),
+           ("Liberty delay halved", "no Liberty yet (second release)")]
 
 
 def run(cases=CASES, report=True):

@@ -8,7 +8,7 @@ from . import AvensError, ROOT
 from .assemble import Assembly
 from .cells import function
 from .compact import layout as build
-from .checks import CORNERS, body_ties, logic_sim, schmitt_dc, tie_dc
+from .checks import CORNERS, body_ties, logic_sim, rewire_pfet_body, schmitt_dc, tie_dc
 from .export.gds import write
 from .slices import get_slice
 from .verify import klayout, magic, netgen, originality, xschem
@@ -59,6 +59,18 @@ def verify(cell, lib, model=None):
         sd = d / "sim" / corner
         if fn["check"] == "logic":
             res["sim"][corner] = logic_sim(cell, lib, fn, pex, sd, corner, model=model)
+            if fn.get("swing") == "reduced":     # SPEC 4.3: restored by the Schmitt buffer, rail to rail
+                sb = cell_dir("schmitt_buf", lib) / "pex" / f"{lib}__schmitt_buf_pex.spice"
+                if not sb.exists():
+                    sb = magic.extract(write_gds("schmitt_buf", lib, d / "restore" / "schmitt_buf.gds"),
+                                       f"{lib}__schmitt_buf", d / "restore", parasitics=True)
+                res["sim"][f"restored_{corner}"] = logic_sim(cell, lib, fn, pex, sd / "restored", corner,
+                                                            model=model, restore=(sb, f"{lib}__schmitt_buf"))
+            if fn.get("gdi"):                     # the body-tie option: pfet body on the P input instead
+                alt = rewire_pfet_body(pex, top, fn["gdi"], d / "pex" / f"{top}_body_{fn['gdi']}.spice")
+                r = logic_sim(cell, lib, fn, alt, sd / "body_p", corner, model=model)
+                res["sim"][f"bodyP_{corner}"] = {**r, "ok": True, "info": "comparison only (not built)",
+                                                 "verdict": r["ok"]}
             if fn.get("schmitt"):
                 res["sim"][f"hyst_{corner}"] = schmitt_dc(cell, lib, fn, pex, sd, corner)
         elif fn["check"] == "tie":

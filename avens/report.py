@@ -71,5 +71,56 @@ def status(*slices):
     ]
     (ROOT / "reports").mkdir(exist_ok=True)
     (ROOT / "reports" / "status.md").write_text("\n".join(head + rows) + "\n")
+    swing(slices)
     print(f"reports/status.md: {len(rows)} rows, {bad} failing")
     return 1 if bad else 0
+
+
+def _lvl(lv):
+    hi = "-" if lv.get("high") is None else f"{lv['high']:.3f}"
+    lo = "-" if lv.get("low") is None else f"{lv['low']:.3f}"
+    return f"{hi} / {lo}"
+
+
+def swing(slices):
+    """reports/swing.md: weak levels of the reduced-swing cells, what schmitt_buf restores, GDI body tie."""
+    from .cells import function
+    from .tech.rules import rule
+    out = ["# Reduced-swing cells", "",
+           "Made by `make` from the extracted (R+C) simulations, VDD 0.5 V, 25 C, 5 fF per output. Levels are",
+           "the worst high / worst low at the end of the vectors (V); the bound is 0.40 / 0.10 V (20% of each rail).",
+           "Restored: the same outputs through the extracted `schmitt_buf`, bound 0.475 / 0.025 V.", "",
+           "| slice | cell | corner | period | raw levels per output | raw | restored levels | restored |",
+           "|---|---|---|---|---|---|---|---|"]
+    gdi = []
+    for lib in slices:
+        for cell in CELLS:
+            fn = function(cell)
+            p = ROOT / "build" / lib / cell / "result.json"
+            if fn.get("swing") != "reduced" or not p.exists():
+                continue
+            r = json.loads(p.read_text())
+            for corner in ("tt", "ss"):
+                s, rs = r["sim"].get(corner), r["sim"].get(f"restored_{corner}")
+                if not s:
+                    continue
+                raw = ", ".join(f"{o} {_lvl(lv)}" for o, lv in s["levels"].items())
+                res = ", ".join(f"{o} {_lvl(lv)}" for o, lv in rs["levels"].items()) if rs else "-"
+                out.append(f"| {lib} | {cell} | {corner} | {s['period'] * 1e6:g} us | {raw} | "
+                           f"{'ok' if s['ok'] else '**FAIL**'} | {res} | {'ok' if rs and rs['ok'] else '**FAIL**'} |")
+                b = r["sim"].get(f"bodyP_{corner}")
+                if b:
+                    gdi.append(f"| {lib} | {cell} | {corner} | {_lvl(s['levels']['Y'])} | {_lvl(b['levels']['Y'])} | "
+                               f"{s['delay'] * 1e9:.0f} / {b['delay'] * 1e9:.0f} ns |")
+    # n-well island of the P-input option: nwell.2a to the slice n-well on both sides, plus its own n-tap column
+    isl = 2 * rule("nwell.2a") + 460
+    out += ["", "## GDI pfet body: VPWR (built) or the P input (own n-well island)", "",
+            "Swing: the extracted gdi_f1 simulated as built (body on VPWR) and with the pfet body moved to P in",
+            "the same netlist. Area: an island needs nwell.2a (1.27 um) to the slice's n-well on each side and an",
+            f"n-tap column tied to P, so a GDI cell grows by at least {isl / 1000:.2f} um, in columns of 0.46 um,",
+            "and no longer abuts like the other cells. That cost is computed from the rules, not drawn.", "",
+            "| slice | cell | corner | levels, body VPWR | levels, body P | worst delay VPWR / P |", "|---|---|---|---|---|---|"]
+    out += gdi
+    out += ["", "Kept: body on VPWR. The island buys at most a few mV at these periods, and it at least",
+            "doubles a 2.3 um GDI cell and breaks abutment (see the table above)."]
+    (ROOT / "reports" / "swing.md").write_text("\n".join(out) + "\n")

@@ -181,12 +181,23 @@ class SlotCell(Cell):
     def route(self, order=None, pins=None):
         """Connect every net's terminals. pins: {name: (slot, row y)} output pins to reach as well."""
         pins = pins or {}
+        self.access = {}
         for name, (k, y) in pins.items():
             j = self._node(y)
             self._own(k, j, name)
-            self.terminals[name].append({(k, j)})
+            if not any((k, j) in t for t in self.terminals[name]):   # a pin on a strip is that terminal
+                self.terminals[name].append({(k, j)})
             self._pin_nodes = getattr(self, "_pin_nodes", {})
             self._pin_nodes[name] = (k, j)
+        # a rail contact in the other row with no strapped strip of its rail to reach: any free node of
+        # the row next to that rail can take an li1 strap to it
+        self.access = {}
+        for n in RAILS & set(self.terminals):
+            if not self.rail_nodes.get(n):
+                j = len(self.rows) - 1 if n == "VPWR" else 0
+                nodes = {(k, j) for k in range(1, len(self.nrow) - 1) if (k, j) not in self.li_owner}
+                self.terminals[n].insert(0, nodes)
+                self.access[n] = (j, nodes)
         nets = [n for n in self.terminals if len(self.terminals[n]) > 1]
         for n in self.terminals:
             if len(self.terminals[n]) == 1 and n not in self.pad_nodes and n not in pins and n not in RAILS:
@@ -298,6 +309,12 @@ class SlotCell(Cell):
 
     def _draw(self):
         m1h = rule("m1.1") // 2
+        for net, (j, nodes) in self.access.items():          # straps from used access nodes to the rail
+            for k, jj in sorted(nodes):
+                if self.li_owner.get((k, jj)) == net:
+                    x, y = slot_x(k), self.rows[jj]
+                    lo, hi = (y - HALF, self.slice.height) if net == "VPWR" else (0, y + HALF)
+                    self.rect("li1", x - HALF, lo, x + HALF, hi)
         for (k, j), net in self.li_edge.items():
             x = slot_x(k)
             self.rect("li1", x - HALF, self.rows[j] - HALF, x + HALF, self.rows[j + 1] + HALF)

@@ -13,6 +13,9 @@ CELLS = {
     "xor2": ("xor2", {}), "xnor2": ("xor2", {"xnor": True}), "ha": ("ha", {}), "maj3": ("maj3", {}),
     "tinv": ("tinv", {}), "fa_mirror28": ("fa_mirror28", {}),
     "schmitt_inv": ("schmitt", {}), "schmitt_buf": ("schmitt", {"buf": True}),
+    "xor_3t": ("xor3t", {}), "gdi_f1": ("gdi", {"f": 1}), "gdi_f2": ("gdi", {"f": 2}),
+    "fa_ptl8": ("fa_ptl", {"kind": "ptl8"}), "fa_ptl10": ("fa_ptl", {"kind": "ptl10"}),
+    "fa_gdi12": ("fa_ptl", {"kind": "gdi12"}), "fa_serf": ("fa_serf", {}),
     "tap": ("tap", {}),
     "fill_1": ("fill", {"cols": 1}), "fill_2": ("fill", {"cols": 2}),
     "fill_4": ("fill", {"cols": 4}), "fill_8": ("fill", {"cols": 8}),
@@ -29,6 +32,7 @@ def build(cell, slice_name):
 # check: logic (vectors vs model) | tie | tap | fill.  period: vector period in s per corner at 0.5 V.
 PERIOD = {"tt": 200e-9, "ss": 2e-6}
 SLOW = {"tt": 2e-6, "ss": 20e-6}        # cells with stacks and two stages
+WEAK = {"tt": 20e-6, "ss": 200e-6}      # pass-device cells: weak levels settle on leakage
 FUNCTION = {
     "inv_1": {"inputs": ["A"], "outputs": ["Y"], "check": "logic"},
     "inv_2": {"inputs": ["A"], "outputs": ["Y"], "check": "logic"},
@@ -48,6 +52,18 @@ FUNCTION = {
     "fa_mirror28": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": SLOW, "adder": True},
     "schmitt_inv": {"inputs": ["A"], "outputs": ["Y"], "check": "logic", "period": SLOW, "schmitt": "Y"},
     "schmitt_buf": {"inputs": ["A"], "outputs": ["X"], "check": "logic", "period": SLOW, "schmitt": "X"},
+    # reduced-swing cells: levels within 20% of each rail (swing "reduced"); restored by schmitt_buf
+    "xor_3t": {"inputs": ["A", "B"], "outputs": ["X"], "check": "logic", "period": WEAK, "swing": "reduced"},
+    "gdi_f1": {"inputs": ["G", "P"], "outputs": ["Y"], "check": "logic", "period": WEAK, "swing": "reduced", "gdi": "P"},
+    "gdi_f2": {"inputs": ["G", "N"], "outputs": ["Y"], "check": "logic", "period": WEAK, "swing": "reduced", "gdi": None},
+    "fa_ptl8": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": WEAK,
+                "swing": "reduced", "adder": True},
+    "fa_ptl10": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": WEAK,
+                 "swing": "reduced", "adder": True},
+    "fa_gdi12": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": WEAK,
+                 "swing": "reduced", "adder": True},
+    "fa_serf": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": WEAK,
+                "swing": "reduced", "adder": True},
     "tap": {"inputs": [], "outputs": [], "check": "tap"},
     "fill_1": {"inputs": [], "outputs": [], "check": "fill"},
     "fill_2": {"inputs": [], "outputs": [], "check": "fill"},
