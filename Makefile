@@ -2,6 +2,7 @@
 #   make -j$(nproc)        the main job (creates .venv itself)
 #   make test              the main job, then the test suite (damaged copies included); what CI runs
 #   make mutations         the damaged-copy suite alone (reports/mutations.md)
+#   make compare           Avens beside sky130_fd_sc_hd, one bench (reports/comparison.md), after make
 #   make cell C=inv_1 S=avens_s8   one cell in one slice
 PY      := .venv/bin/python
 SLICES  ?= avens_s8 avens_s10 avens_s12
@@ -9,7 +10,7 @@ CELLS    = $(shell $(PY) -m avens cells)
 SOURCES := $(shell find avens tb -name '*.py' -o -name '*.spice') $(wildcard schematics/* models/*) pyproject.toml
 RESULTS  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),build/$(s)/$(c)/result.json))
 
-.PHONY: all venv verify report test cell clean mutations
+.PHONY: all venv verify report test cell clean mutations compare
 all: report
 
 venv: $(PY)
@@ -41,6 +42,10 @@ test: verify
 	$(PY) -m avens report $(SLICES) || true
 	rm -f build/.start
 	$(PY) -m pytest -q
+
+# the comparison table (reports/comparison.md); needs the extractions of the main run
+compare: $(PY)
+	$(PY) -m avens compare
 
 mutations: $(PY)
 	$(PY) -m avens damaged

@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | gds CELL SLICE | report [SLICE...] | damaged | cells"""
+"""python -m avens verify CELL SLICE | gds CELL SLICE | report [SLICE...] | damaged | compare | cells"""
 import json
 import sys
 
@@ -34,6 +34,11 @@ def main(argv):
         for cls, caught, why in res:
             print(f"{'caught' if caught else 'PASSED'}  {cls}: {why}")
         return 0 if all(c for _, c, _ in res) else 1
+    if cmd == "compare":
+        from . import compare
+        rows = compare.run()
+        print(f"reports/comparison.md: {len(rows)} rows")
+        return 0
     if cmd == "report":
         from .report import status
         return status(*args)

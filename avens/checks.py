@@ -38,11 +38,11 @@ def gray_vectors(inputs):
     return [{inp: (g >> (n - 1 - k)) & 1 for k, inp in enumerate(inputs)} for g in seq]
 
 
-def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, restore=None):
+def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, restore=None, top=None, module=None):
     """All vectors in Gray order on the extracted netlist; compare with the Verilog model at each vector end.
     restore=(netlist, subckt): every output goes through that extracted schmitt_buf (A -> X), the 5 fF
     sits on the restored output, and the levels must be full swing."""
-    top = f"{lib}__{cell}"
+    top = top or f"{lib}__{cell}"
     ports = subckt_ports(netlist, top)
     fn = dict(fn)
     extra = []
@@ -69,7 +69,8 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, rest
         loads.append(f"RH{o} out_{o.lower()} in_{src_in.lower()} {r[corner]:g}")
     meas = [f".meas tran v_{o.lower()}_{k} FIND v(out_{o.lower()}) AT={(k + 1) * T - guard:.6g}"
             for k in range(len(vecs)) for o in fn["outputs"]]
-    probes = " ".join(f"v(in_{i.lower()})" for i in fn["inputs"]) + " " + " ".join(f"v(out_{o.lower()})" for o in fn["outputs"])
+    probes = " ".join(f"v(in_{i.lower()})" for i in fn["inputs"]) + " " + " ".join(f"v(out_{o.lower()})" for o in fn["outputs"]) \
+        + " " + " ".join(f"i(V{i})" for i in fn["inputs"])
     wave = f"wave_{corner}.txt"
     deck = Template((ROOT / "tb/logic.spice").read_text()).substitute(
         cell=cell, lib=lib, corner=corner, vdd=vdd, load=LOAD, period=T, guard=guard, pdk=pdk_root(),
@@ -78,7 +79,7 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, rest
         subckt=top, loads="\n".join(loads), meas="\n".join(meas), step=T / 400, stop=len(vecs) * T,
         wave=wave, probes=probes)
     m, _ = ngspice.simulate(deck, workdir, f"tran_{corner}")
-    expect = icarus.expected(cell, fn["inputs"], fn["outputs"], vecs, Path(workdir) / "model", model=model)
+    expect = icarus.expected(module or cell, fn["inputs"], fn["outputs"], vecs, Path(workdir) / "model", model=model)
     wavecols = ngspice.read_wave(Path(workdir) / wave)
     fails, levels = [], {o: {"high": None, "low": None} for o in fn["outputs"]}
     for k, (v, e) in enumerate(zip(vecs, expect)):
@@ -109,9 +110,11 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, rest
             if (val >= 0.5 * vdd) != bool(want):
                 fails.append(f"vector {k} {a}{b}{ci}: COUT={val:.3f} V but AB+(A^B)CIN={want}")
     delay, arc = worst_delay(wavecols, vecs, fn, T, vdd)
-    energy = cycle_energy(wavecols, T, len(vecs), vdd)
+    energy = cycle_energy(wavecols, T, len(vecs), vdd, fn["inputs"])
     return {"ok": not fails, "fails": fails, "levels": levels, "delay": delay, "arc": arc,
-            "energy_per_vector": energy, "period": T}
+            "energy_per_vector": energy, "period": T,
+            "arcs": [(d, i, r, o, orise, v) for d, i, r, o, orise, v in arc_delays(wavecols, vecs, fn, T, vdd)],
+            "toggles": sum(1 for k in range(1, len(vecs)) for o in fn["outputs"] if expect[k][o] != expect[k - 1][o])}
 
 
 def _cross(t, y, level, t0, t1):
@@ -123,9 +126,9 @@ def _cross(t, y, level, t0, t1):
     return None
 
 
-def worst_delay(w, vecs, fn, T, vdd):
-    t = w["time"]
-    worst, arc = 0.0, ""
+def arc_delays(w, vecs, fn, T, vdd):
+    """Every 50%-50% input-to-output delay of the Gray cycle: (delay, input, rise?, output, out rise?, vector)."""
+    t, arcs = w["time"], []
     for k in range(1, len(vecs)):
         changed = [i for i in fn["inputs"] if vecs[k][i] != vecs[k - 1][i]]
         if not changed:
@@ -133,19 +136,34 @@ def worst_delay(w, vecs, fn, T, vdd):
         i = changed[0]
         tin = _cross(t, w[f"v(in_{i.lower()})"], vdd / 2, k * T, (k + 1) * T)
         for o in fn["outputs"]:
-            tout = _cross(t, w[f"v(out_{o.lower()})"], vdd / 2, k * T, (k + 1) * T)
-            if tin is not None and tout is not None and tout - tin > worst:
-                worst, arc = tout - tin, f"{i}{'r' if vecs[k][i] else 'f'}->{o}"
-    return worst, arc
+            y = w[f"v(out_{o.lower()})"]
+            tout = _cross(t, y, vdd / 2, k * T, (k + 1) * T)
+            if tin is not None and tout is not None:
+                a = min(range(len(t)), key=lambda n: abs(t[n] - (k + 1) * T))
+                arcs.append((tout - tin, i, bool(vecs[k][i]), o, y[a] > vdd / 2, vecs[k]))
+    return arcs
 
 
-def cycle_energy(w, T, n, vdd):
-    """Energy drawn from VDD over the whole Gray cycle (vectors 1..n-1), per vector."""
-    t, i = w["time"], w["i(vdd)"] if "i(vdd)" in w else w[[k for k in w if k.lower().startswith("i(")][0]]
+def worst_delay(w, vecs, fn, T, vdd):
+    arcs = arc_delays(w, vecs, fn, T, vdd)
+    if not arcs:
+        return 0.0, ""
+    d, i, r, o, _, _ = max(arcs, key=lambda a: a[0])
+    return d, f"{i}{'r' if r else 'f'}->{o}"
+
+
+def cycle_energy(w, T, n, vdd, inputs=()):
+    """Energy delivered to the cell over the whole Gray cycle (vectors 1..n-1), per vector: from VDD and
+    from the input drivers (a pass-transistor cell is partly powered by its inputs)."""
+    t = w["time"]
+    p = [-w["i(vdd)"][a] * vdd for a in range(len(t))]
+    for inp in inputs:
+        v, i = w[f"v(in_{inp.lower()})"], w[f"i(v{inp.lower()})"]
+        p = [p[a] - v[a] * i[a] for a in range(len(t))]
     e = 0.0
     for a in range(1, len(t)):
         if t[a - 1] >= T:
-            e += -0.5 * (i[a] + i[a - 1]) * vdd * (t[a] - t[a - 1])
+            e += 0.5 * (p[a] + p[a - 1]) * (t[a] - t[a - 1])
     return e / max(1, n - 1)
 
 
@@ -224,3 +242,24 @@ def rewire_pfet_body(netlist, top, port, out):
         raise AvensError(f"{top}: no pfet with a diffusion on {port} to rewire")
     Path(out).write_text("\n".join(lines) + "\n")
     return out
+
+
+def leakage(cell, fn, netlist, top, workdir, corner, vdd=VDD):
+    """DC power per input vector (W), each from an operating point: from VDD and from the input drivers."""
+    ports = subckt_ports(netlist, top)
+    vecs = gray_vectors(fn["inputs"])[:-1]
+    src = [f"V{i} in_{i.lower()} 0 DC 0" for i in fn["inputs"]]
+    steps = []
+    for k, v in enumerate(vecs):
+        steps += [f"alter V{i} dc = {v[i] * vdd}" for i in fn["inputs"]]
+        pin = "".join(f" - {v[i] * vdd} * v{i.lower()}#branch" for i in fn["inputs"])
+        steps += ["op", f"let il{k} = -{vdd} * vdd#branch{pin}", f"echo AVENS_LEAK {k} $&il{k}"]
+    deck = Template((ROOT / "tb/leak.spice").read_text()).substitute(
+        cell=cell, corner=corner, vdd=vdd, pdk=pdk_root(), netlist=Path(netlist).resolve(),
+        sources="\n".join(src), ports=" ".join(node(p, fn) for p in ports), subckt=top,
+        loads="\n".join(f"CL{o} out_{o.lower()} 0 {LOAD:g}" for o in fn["outputs"]), steps="\n".join(steps))
+    _, out = ngspice.simulate(deck, workdir, f"leak_{corner}")
+    vals = [float(m) for m in re.findall(r"AVENS_LEAK \d+ ([-+0-9.eE]+)", out)]
+    if len(vals) != len(vecs):
+        raise AvensError(f"ngspice gave {len(vals)} of {len(vecs)} leakage points for {cell}")
+    return vals

@@ -13,7 +13,7 @@ $meas
 .control
 set wr_singlescale
 set wr_vecnames
-tran $step $stop
+tran $step $stop 0 $step
 wrdata $wave $probes i(VDD)
 .endc
 .end

@@ -1,0 +1,172 @@
+"""SPEC 4.4 / issue 6: Avens adders and XORs beside the kit's cells, one bench, one run.
+
+Every row is the same Gray-order vector bench of avens.checks.logic_sim (5 fF per output, 25 C):
+Avens cells from their R+C extraction (build/<slice>/<cell>/pex, made by the main run) at 0.5 V,
+sky130_fd_sc_hd cells from the kit's own layout extracted the same way (Magic, R+C) at 1.8 V and
+0.5 V, tt and ss.  (The kit's schematic netlists, without parasitics, run 20-30% faster than the
+kit's Liberty; the extracted ones agree with it, which tests/test_compare.py checks.)
+Energy: what VDD and the input drivers deliver over the whole Gray cycle, divided by its vectors.
+Leakage: DC operating point per vector (gmin 1e-15), the same power, mean and worst over the vectors.  Floor: the sum
+of C_L V^2 / 2 over the output toggles of the cycle, per vector."""
+import json
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import AvensError, ROOT
+from .cells import FUNCTION, function
+from .checks import LOAD, leakage, logic_sim
+from .compact import layout
+from .slices import SLICES
+from .verify._run import pdk_root
+
+OURS = ["fa_mirror28", "fa_serf", "fa_gdi12", "fa_ptl10", "fa_ptl8", "xor2", "xnor2", "ha", "maj3"]
+# kit cell -> (our cell whose pin roles and Verilog model it shares)
+KIT = {"fa_1": "fa_mirror28", "xor2_1": "xor2", "ha_1": "ha", "maj3_1": "maj3"}
+KIT_PERIOD = {1.8: {"tt": 10e-9, "ss": 20e-9}, 0.5: {"tt": 20e-6, "ss": 200e-6}}
+
+
+def kit_netlist():
+    return pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def kit_area(cell):
+    lef = (pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef").read_text()
+    m = re.search(rf"MACRO sky130_fd_sc_hd__{cell}\s.*?SIZE ([\d.]+) BY ([\d.]+)", lef, re.S)
+    return float(m.group(1)) * float(m.group(2))
+
+
+def _row(name, area, vdd, corner, r, leak):
+    floor = r["toggles"] * 0.5 * LOAD * vdd ** 2 / max(1, len(leak))
+    return {"cell": name, "area": area, "vdd": vdd, "corner": corner, "ok": r["ok"], "period": r["period"],
+            "delay": r["delay"], "arc": r["arc"], "energy": r["energy_per_vector"], "floor": floor,
+            "leak_mean": sum(leak) / len(leak), "leak_max": max(leak), "arcs": r["arcs"]}
+
+
+def kit_extracted(cell, work):
+    """The kit cell's own layout (its GDS) extracted with R and C by the same Magic flow as Avens cells."""
+    from .verify import magic
+    gds = pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+    return magic.extract(gds, f"sky130_fd_sc_hd__{cell}", Path(work) / f"kit_{cell}_pex", parasitics=True)
+
+
+def run_kit(cell, vdd, corner, work, netlist=None, leak=True):
+    ours = KIT[cell]
+    fn = dict(function(ours))
+    fn["period"] = KIT_PERIOD[vdd]
+    fn.pop("swing", None)
+    top = f"sky130_fd_sc_hd__{cell}"
+    netlist = netlist or kit_extracted(cell, work)
+    d = Path(work) / f"kit_{cell}_{vdd}_{corner}"
+    r = logic_sim(cell, "kit", fn, netlist, d, corner, vdd=vdd, top=top, module=ours, model=ROOT / "models" / f"{ours}.v")
+    lk = leakage(cell, fn, netlist, top, d, corner, vdd=vdd) if leak else [0.0]
+    return _row(top, kit_area(cell), vdd, corner, r, lk)
+
+
+def run_ours(cell, lib, corner, work):
+    pex = ROOT / "build" / lib / cell / "pex" / f"{lib}__{cell}_pex.spice"
+    if not pex.exists():
+        raise AvensError(f"no extraction for {lib}__{cell}: run the main job (make) first")
+    d = Path(work) / f"{lib}_{cell}_{corner}"
+    r = logic_sim(cell, lib, function(cell), pex, d, corner)
+    lk = leakage(cell, function(cell), pex, f"{lib}__{cell}", d, corner)
+    c = layout(cell, lib)
+    return _row(f"{lib}__{cell}", c.width * c.slice.height / 1e6, 0.5, corner, r, lk)
+
+
+def run(jobs=None):
+    work = ROOT / "build" / "compare"
+    for c in KIT:                    # extract each kit cell once, before the parallel runs
+        kit_extracted(c, work)
+    tasks = [(run_kit, (c, v, k, work, work / f"kit_{c}_pex" / f"sky130_fd_sc_hd__{c}_pex.spice")) for c in KIT for v in (1.8, 0.5) for k in ("tt", "ss")]
+    tasks += [(run_ours, (c, lib, k, work)) for lib in SLICES for c in OURS for k in ("tt", "ss")]
+    with ThreadPoolExecutor(jobs or os.cpu_count()) as ex:
+        rows = list(ex.map(lambda t: t[0](*t[1]), tasks))
+    (work / "rows.json").write_text(json.dumps(rows, indent=0, default=str))
+    write(rows)
+    return rows
+
+
+def write(rows):
+    out = ["# Avens beside sky130_fd_sc_hd", "",
+           "Regenerate with `make compare` (after `make`). One bench (`tb/logic.spice` through",
+           "`avens/checks.py::logic_sim`): Gray-order vectors, whole cycle, 5 fF per output, 25 C, model",
+           "`libs.tech/combined/sky130.lib.spice`. Avens rows are R+C extractions; kit rows are the kit's",
+           "own layouts extracted the same way. Energy is per vector over the whole cycle; the floor is the sum",
+           "of C_L V^2/2 over the output toggles, per vector. Energy and leakage count what VDD and the input",
+           "drivers deliver (pass-transistor cells are partly powered by their inputs). Leakage is a DC",
+           "operating point per vector (gmin 1e-15), mean / worst. ok = every vector within the level bound",
+           "of SPEC 4.3 (5%; 20% for reduced-swing cells).", "",
+           "| cell | area um^2 | VDD | corner | period | ok | worst delay | arc | energy fJ | floor fJ | leakage pW mean / worst |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        d = r["delay"]
+        ds = f"{d * 1e9:.3f} ns" if d < 1e-6 else f"{d * 1e6:.2f} us"
+        out.append(f"| {r['cell']} | {r['area']:.2f} | {r['vdd']} | {r['corner']} | {r['period'] * 1e6:g} us | "
+                   f"{'ok' if r['ok'] else 'FAIL'} | {ds} | {r['arc']} | {r['energy'] * 1e15:.2f} | "
+                   f"{r['floor'] * 1e15:.3f} | {r['leak_mean'] * 1e12:.3f} / {r['leak_max'] * 1e12:.3f} |")
+    out += ["", "The reference paper's tables (180 nm, 1.8 V) are context only, never pass marks."]
+    (ROOT / "reports" / "comparison.md").write_text("\n".join(out) + "\n")
+
+
+# ---- Liberty sanity check of the bench (issue 6)
+def liberty_tables(cell, lib_file=None):
+    """{(related_pin, pin): [(when, {'cell_rise': table, 'cell_fall': table})]} from the kit's tt 1.8 V Liberty."""
+    lib_file = lib_file or pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+    text = Path(lib_file).read_text()
+    start = text.index(f'cell ("sky130_fd_sc_hd__{cell}")')
+    nxt = text.find('\n    cell ("', start + 10)
+    body = text[start:nxt if nxt > 0 else len(text)]
+    out = {}
+    for pm in re.finditer(r'\n        pin \("(\w+)"\) \{', body):
+        pin = pm.group(1)
+        end = body.find('\n        pin ("', pm.end())
+        pbody = body[pm.end():end if end > 0 else len(body)]
+        for tm in re.finditer(r"timing \(\) \{(.*?)\n            \}", pbody, re.S):
+            tb = tm.group(1)
+            rel = re.search(r'related_pin : "(\w+)"', tb).group(1)
+            when = re.search(r'when : "([^"]+)"', tb)
+            sense = re.search(r'timing_sense : "(\w+)"', tb)
+            tabs = {}
+            for kind in ("cell_rise", "cell_fall"):
+                m = re.search(kind + r' \("[^"]+"\) \{\s*index_1\("([^"]+)"\);\s*index_2\("([^"]+)"\);\s*values\((.*?)\);', tb, re.S)
+                if m:
+                    i1 = [float(x) for x in m.group(1).split(",")]
+                    i2 = [float(x) for x in m.group(2).split(",")]
+                    vals = [[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]+)"', m.group(3))]
+                    tabs[kind] = (i1, i2, vals)
+            out.setdefault((rel, pin), []).append((when.group(1) if when else None,
+                                                   sense.group(1) if sense else "non_unate", tabs))
+    return out
+
+
+def interp(table, x1, x2):
+    i1, i2, v = table
+
+    def seg(ax, x):
+        for k in range(len(ax) - 1):
+            if x <= ax[k + 1] or k == len(ax) - 2:
+                return k, (x - ax[k]) / (ax[k + 1] - ax[k])
+    a, fa = seg(i1, x1)
+    b, fb = seg(i2, x2)
+    return ((1 - fa) * (1 - fb) * v[a][b] + fa * (1 - fb) * v[a + 1][b] + (1 - fa) * fb * v[a][b + 1]
+            + fa * fb * v[a + 1][b + 1])
+
+
+def _when_true(expr, vec):
+    if expr is None:
+        return True
+    py = expr.replace("&", " and ").replace("|", " or ").replace("!", " not ")
+    return bool(eval(py, {"__builtins__": {}}, {k: bool(v) for k, v in vec.items()}))
+
+
+def liberty_delay(cell, arc, slew_ns, load_pf=LOAD * 1e12):
+    """Liberty delay (s) of one measured arc (delay, input, rise, output, output rise, vector)."""
+    _, inp, irise, out, orise, vec = arc
+    groups = liberty_tables(cell).get((inp, out), [])
+    kind = "cell_rise" if orise else "cell_fall"
+    sense = "positive_unate" if irise == orise else "negative_unate"
+    vals = [interp(t[kind], slew_ns, load_pf) for w, se, t in groups
+            if kind in t and _when_true(w, vec) and se in (sense, "non_unate")]
+    return max(vals) * 1e-9 if vals else None

@@ -17,6 +17,7 @@ command through `.ci/run`):
     make -j$(nproc) test
 
 To run one cell in one slice: `make cell C=inv_1 S=avens_s8`, or `.venv/bin/python -m avens verify inv_1 avens_s8`.
+To build the comparison with the kit's cells (after the main job): `make compare` (`reports/comparison.md`).
 To run the damaged-copy suite alone: `make mutations`. It writes `reports/mutations.md` and fails if any damaged copy passes.
 
 ## How a cell is made
@@ -65,6 +66,16 @@ reported, not hidden.
 | `models/` | Verilog models, one per cell |
 | `tb/` | SPICE bench templates (`.control`, `.meas`) |
 | `tests/` | pytest. `tests/cases/` holds inputs the project wrote itself |
+
+## What the main job decides, and what the tests decide
+
+`make` exits non-zero when any cell fails any check, and `reports/status.md` gives the measured reason.
+The reduced-swing cells (`xor_3t` and the pass-transistor/GDI adders) are measured against the 20%
+bound of SPEC 4.3 and reported as they are. At 0.5 V some of them fail it: their weak levels and what
+`schmitt_buf` restores are in `reports/swing.md`. `make test` (CI) runs the same build. It then tests
+that every cell is clean in DRC, LVS and originality, that every full-swing cell passes its
+simulation, that each reduced-swing verdict matches its measured levels, and that every damaged copy
+is caught.
 
 ## Build output
 

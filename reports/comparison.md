@@ -1,0 +1,85 @@
+# Avens beside sky130_fd_sc_hd
+
+Regenerate with `make compare` (after `make`). One bench (`tb/logic.spice` through
+`avens/checks.py::logic_sim`): Gray-order vectors, whole cycle, 5 fF per output, 25 C, model
+`libs.tech/combined/sky130.lib.spice`. Avens rows are R+C extractions; kit rows are the kit's
+own layouts extracted the same way. Energy is per vector over the whole cycle; the floor is the sum
+of C_L V^2/2 over the output toggles, per vector. Energy and leakage count what VDD and the input
+drivers deliver (pass-transistor cells are partly powered by their inputs). Leakage is a DC
+operating point per vector (gmin 1e-15), mean / worst. ok = every vector within the level bound
+of SPEC 4.3 (5%; 20% for reduced-swing cells).
+
+| cell | area um^2 | VDD | corner | period | ok | worst delay | arc | energy fJ | floor fJ | leakage pW mean / worst |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__fa_1 | 20.02 | 1.8 | tt | 0.01 us | ok | 0.550 ns | CINf->SUM | 32.62 | 12.150 | 8.735 / 12.938 |
+| sky130_fd_sc_hd__fa_1 | 20.02 | 1.8 | ss | 0.02 us | ok | 0.755 ns | CINf->SUM | 32.33 | 12.150 | 8.466 / 14.227 |
+| sky130_fd_sc_hd__fa_1 | 20.02 | 0.5 | tt | 20 us | ok | 7.66 us | CINf->SUM | 2.24 | 0.938 | 0.023 / 0.030 |
+| sky130_fd_sc_hd__fa_1 | 20.02 | 0.5 | ss | 200 us | ok | 101.15 us | CINf->SUM | 2.24 | 0.938 | 0.007 / 0.011 |
+| sky130_fd_sc_hd__xor2_1 | 8.76 | 1.8 | tt | 0.01 us | ok | 0.200 ns | Bf->X | 19.89 | 8.100 | 2.423 / 3.127 |
+| sky130_fd_sc_hd__xor2_1 | 8.76 | 1.8 | ss | 0.02 us | ok | 0.267 ns | Bf->X | 19.73 | 8.100 | 1.591 / 2.074 |
+| sky130_fd_sc_hd__xor2_1 | 8.76 | 0.5 | tt | 20 us | ok | 3.84 us | Bf->X | 1.37 | 0.625 | 0.020 / 0.027 |
+| sky130_fd_sc_hd__xor2_1 | 8.76 | 0.5 | ss | 200 us | ok | 24.93 us | Bf->X | 1.40 | 0.625 | 0.007 / 0.009 |
+| sky130_fd_sc_hd__ha_1 | 12.51 | 1.8 | tt | 0.01 us | ok | 0.314 ns | Af->SUM | 28.79 | 12.150 | 8.750 / 11.132 |
+| sky130_fd_sc_hd__ha_1 | 12.51 | 1.8 | ss | 0.02 us | ok | 0.432 ns | Af->SUM | 28.67 | 12.150 | 8.339 / 11.338 |
+| sky130_fd_sc_hd__ha_1 | 12.51 | 0.5 | tt | 20 us | ok | 4.11 us | Bf->SUM | 2.01 | 0.938 | 0.021 / 0.024 |
+| sky130_fd_sc_hd__ha_1 | 12.51 | 0.5 | ss | 200 us | ok | 47.05 us | Bf->SUM | 2.01 | 0.938 | 0.008 / 0.009 |
+| sky130_fd_sc_hd__maj3_1 | 10.01 | 1.8 | tt | 0.01 us | ok | 0.395 ns | Cf->X | 11.26 | 4.050 | 6.125 / 12.371 |
+| sky130_fd_sc_hd__maj3_1 | 10.01 | 1.8 | ss | 0.02 us | ok | 0.541 ns | Cf->X | 11.15 | 4.050 | 6.259 / 13.996 |
+| sky130_fd_sc_hd__maj3_1 | 10.01 | 0.5 | tt | 20 us | ok | 4.82 us | Cf->X | 0.78 | 0.312 | 0.012 / 0.016 |
+| sky130_fd_sc_hd__maj3_1 | 10.01 | 0.5 | ss | 200 us | ok | 62.67 us | Cf->X | 0.78 | 0.312 | 0.004 / 0.006 |
+| avens_s8__fa_mirror28 | 46.29 | 0.5 | tt | 2 us | ok | 449.915 ns | CINf->SUM | 2.74 | 0.938 | 11.169 / 12.579 |
+| avens_s8__fa_mirror28 | 46.29 | 0.5 | ss | 20 us | ok | 2.27 us | Ar->SUM | 2.78 | 0.938 | 1.633 / 1.786 |
+| avens_s8__fa_serf | 21.27 | 0.5 | tt | 20 us | FAIL | 4.97 us | CINr->SUM | 1.58 | 0.938 | 4.310 / 8.490 |
+| avens_s8__fa_serf | 21.27 | 0.5 | ss | 200 us | FAIL | 48.94 us | CINr->SUM | 1.74 | 0.938 | 0.619 / 1.198 |
+| avens_s8__fa_gdi12 | 41.29 | 0.5 | tt | 20 us | FAIL | 16.81 us | Bf->COUT | 223.47 | 0.938 | 11216.535 / 22697.400 |
+| avens_s8__fa_gdi12 | 41.29 | 0.5 | ss | 200 us | FAIL | 139.67 us | Bf->COUT | 374.61 | 0.938 | 1862.245 / 3744.700 |
+| avens_s8__fa_ptl10 | 36.28 | 0.5 | tt | 20 us | FAIL | 10.19 us | CINr->COUT | 223.49 | 0.938 | 11216.506 / 22697.400 |
+| avens_s8__fa_ptl10 | 36.28 | 0.5 | ss | 200 us | FAIL | 104.23 us | Br->COUT | 374.62 | 0.938 | 1862.239 / 3744.690 |
+| avens_s8__fa_ptl8 | 31.28 | 0.5 | tt | 20 us | FAIL | 3.13 us | Af->SUM | 222.91 | 0.938 | 11216.957 / 22697.400 |
+| avens_s8__fa_ptl8 | 31.28 | 0.5 | ss | 200 us | FAIL | 104.81 us | Br->COUT | 374.48 | 0.938 | 1862.304 / 3744.690 |
+| avens_s8__xor2 | 21.27 | 0.5 | tt | 2 us | ok | 213.112 ns | Bf->X | 1.89 | 0.625 | 7.771 / 13.895 |
+| avens_s8__xor2 | 21.27 | 0.5 | ss | 20 us | ok | 1.41 us | Ar->X | 1.92 | 0.625 | 1.117 / 2.050 |
+| avens_s8__xnor2 | 21.27 | 0.5 | tt | 2 us | ok | 246.675 ns | Bf->Y | 1.90 | 0.625 | 7.771 / 12.335 |
+| avens_s8__xnor2 | 21.27 | 0.5 | ss | 20 us | ok | 1.47 us | Bf->Y | 1.94 | 0.625 | 1.117 / 1.758 |
+| avens_s8__ha | 28.78 | 0.5 | tt | 2 us | ok | 239.322 ns | Af->SUM | 2.62 | 0.938 | 9.792 / 14.125 |
+| avens_s8__ha | 28.78 | 0.5 | ss | 20 us | ok | 1.41 us | Ar->SUM | 2.66 | 0.938 | 1.419 / 2.074 |
+| avens_s8__maj3 | 21.27 | 0.5 | tt | 2 us | ok | 223.443 ns | Cf->X | 0.86 | 0.312 | 5.167 / 8.260 |
+| avens_s8__maj3 | 21.27 | 0.5 | ss | 20 us | ok | 1.26 us | Ar->X | 0.87 | 0.312 | 0.755 / 1.175 |
+| avens_s10__fa_mirror28 | 57.87 | 0.5 | tt | 2 us | ok | 453.243 ns | CINf->SUM | 2.75 | 0.938 | 11.169 / 12.579 |
+| avens_s10__fa_mirror28 | 57.87 | 0.5 | ss | 20 us | ok | 2.28 us | Ar->SUM | 2.79 | 0.938 | 1.633 / 1.786 |
+| avens_s10__fa_serf | 26.59 | 0.5 | tt | 20 us | FAIL | 5.00 us | CINr->SUM | 1.59 | 0.938 | 4.310 / 8.490 |
+| avens_s10__fa_serf | 26.59 | 0.5 | ss | 200 us | FAIL | 49.22 us | CINr->SUM | 1.75 | 0.938 | 0.619 / 1.199 |
+| avens_s10__fa_gdi12 | 51.61 | 0.5 | tt | 20 us | FAIL | 17.04 us | Bf->COUT | 223.58 | 0.938 | 11216.485 / 22697.300 |
+| avens_s10__fa_gdi12 | 51.61 | 0.5 | ss | 200 us | FAIL | 141.36 us | Bf->COUT | 374.64 | 0.938 | 1862.244 / 3744.700 |
+| avens_s10__fa_ptl10 | 45.36 | 0.5 | tt | 20 us | FAIL | 10.40 us | CINr->COUT | 223.60 | 0.938 | 11216.456 / 22697.300 |
+| avens_s10__fa_ptl10 | 45.36 | 0.5 | ss | 200 us | FAIL | 105.32 us | Br->COUT | 374.65 | 0.938 | 1862.236 / 3744.690 |
+| avens_s10__fa_ptl8 | 39.10 | 0.5 | tt | 20 us | FAIL | 3.14 us | Af->SUM | 222.83 | 0.938 | 11216.907 / 22697.300 |
+| avens_s10__fa_ptl8 | 39.10 | 0.5 | ss | 200 us | FAIL | 105.96 us | Br->COUT | 374.47 | 0.938 | 1862.304 / 3744.690 |
+| avens_s10__xor2 | 26.59 | 0.5 | tt | 2 us | ok | 210.247 ns | Af->X | 1.87 | 0.625 | 7.771 / 13.895 |
+| avens_s10__xor2 | 26.59 | 0.5 | ss | 20 us | ok | 1.40 us | Ar->X | 1.91 | 0.625 | 1.117 / 2.050 |
+| avens_s10__xnor2 | 26.59 | 0.5 | tt | 2 us | ok | 242.883 ns | Bf->Y | 1.89 | 0.625 | 7.771 / 12.335 |
+| avens_s10__xnor2 | 26.59 | 0.5 | ss | 20 us | ok | 1.45 us | Bf->Y | 1.92 | 0.625 | 1.117 / 1.758 |
+| avens_s10__ha | 35.97 | 0.5 | tt | 2 us | ok | 238.539 ns | Af->SUM | 2.61 | 0.938 | 9.792 / 14.125 |
+| avens_s10__ha | 35.97 | 0.5 | ss | 20 us | ok | 1.40 us | Ar->SUM | 2.65 | 0.938 | 1.419 / 2.074 |
+| avens_s10__maj3 | 26.59 | 0.5 | tt | 2 us | ok | 220.699 ns | Cf->X | 0.86 | 0.312 | 5.167 / 8.260 |
+| avens_s10__maj3 | 26.59 | 0.5 | ss | 20 us | ok | 1.24 us | Ar->X | 0.87 | 0.312 | 0.755 / 1.175 |
+| avens_s12__fa_mirror28 | 69.44 | 0.5 | tt | 2 us | ok | 457.760 ns | CINf->SUM | 2.77 | 0.938 | 11.169 / 12.579 |
+| avens_s12__fa_mirror28 | 69.44 | 0.5 | ss | 20 us | ok | 2.29 us | Ar->SUM | 2.81 | 0.938 | 1.633 / 1.786 |
+| avens_s12__fa_serf | 31.91 | 0.5 | tt | 20 us | FAIL | 5.07 us | CINr->SUM | 1.61 | 0.938 | 4.310 / 8.489 |
+| avens_s12__fa_serf | 31.91 | 0.5 | ss | 200 us | FAIL | 49.88 us | CINr->SUM | 1.76 | 0.938 | 0.618 / 1.199 |
+| avens_s12__fa_gdi12 | 61.93 | 0.5 | tt | 20 us | FAIL | 17.28 us | Bf->COUT | 223.72 | 0.938 | 11216.435 / 22697.200 |
+| avens_s12__fa_gdi12 | 61.93 | 0.5 | ss | 200 us | FAIL | 143.05 us | Bf->COUT | 374.69 | 0.938 | 1862.243 / 3744.690 |
+| avens_s12__fa_ptl10 | 54.43 | 0.5 | tt | 20 us | FAIL | 10.62 us | CINr->COUT | 223.73 | 0.938 | 11216.393 / 22697.200 |
+| avens_s12__fa_ptl10 | 54.43 | 0.5 | ss | 200 us | FAIL | 106.33 us | Br->COUT | 374.70 | 0.938 | 1862.238 / 3744.690 |
+| avens_s12__fa_ptl8 | 46.92 | 0.5 | tt | 20 us | FAIL | 3.18 us | Af->SUM | 222.86 | 0.938 | 11216.857 / 22697.100 |
+| avens_s12__fa_ptl8 | 46.92 | 0.5 | ss | 200 us | FAIL | 107.02 us | Br->COUT | 374.49 | 0.938 | 1862.303 / 3744.680 |
+| avens_s12__xor2 | 31.91 | 0.5 | tt | 2 us | ok | 212.272 ns | Af->X | 1.89 | 0.625 | 7.771 / 13.895 |
+| avens_s12__xor2 | 31.91 | 0.5 | ss | 20 us | ok | 1.40 us | Ar->X | 1.92 | 0.625 | 1.117 / 2.050 |
+| avens_s12__xnor2 | 31.91 | 0.5 | tt | 2 us | ok | 243.095 ns | Bf->Y | 1.90 | 0.625 | 7.771 / 12.335 |
+| avens_s12__xnor2 | 31.91 | 0.5 | ss | 20 us | ok | 1.45 us | Bf->Y | 1.93 | 0.625 | 1.117 / 1.758 |
+| avens_s12__ha | 43.17 | 0.5 | tt | 2 us | ok | 240.549 ns | Af->SUM | 2.62 | 0.938 | 9.792 / 14.125 |
+| avens_s12__ha | 43.17 | 0.5 | ss | 20 us | ok | 1.40 us | Ar->SUM | 2.66 | 0.938 | 1.419 / 2.074 |
+| avens_s12__maj3 | 31.91 | 0.5 | tt | 2 us | ok | 220.564 ns | Cf->X | 0.86 | 0.312 | 5.167 / 8.260 |
+| avens_s12__maj3 | 31.91 | 0.5 | ss | 20 us | ok | 1.23 us | Ar->X | 0.87 | 0.312 | 0.755 / 1.175 |
+
+The reference paper's tables (180 nm, 1.8 V) are context only, never pass marks.
