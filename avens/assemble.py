@@ -60,6 +60,18 @@ class Assembly:
         self._row(top, h, True, True)      # bit above: mirrored, shares VPWR at y=h
         return top
 
+    def write_both(self, path):
+        """One GDS holding both assemblies, apart, under one top: one KLayout run checks both."""
+        tapped, array = self.wrapper(), self.array()
+        top = gdstk.Cell(f"{self.name}_both")
+        top.add(gdstk.Reference(array, (0, 0)), gdstk.Reference(tapped, (0, 3 * self.height + 5.0)))
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        for c in {self.cell.name: self.cell, self.tap.name: self.tap}.values():
+            lib.add(c)
+        lib.add(tapped, array, top)
+        lib.write_gds(str(path), timestamp=STAMP)
+        return top.name
+
     def write(self, path, which, rail_labels=False):
         top = self.wrapper() if which == "tapped" else self.array()
         if rail_labels:      # top-level names for the rails, so a flat extraction names them VPWR / VGND

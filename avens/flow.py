@@ -39,10 +39,13 @@ def verify(cell, lib, model=None):
     # 1. DRC, both decks, between two taps and in the abutment array
     asm = Assembly(cell, lib)
     res["drc"] = {}
+    both = d / f"{top}_both.gds"                  # KLayout's start-up dominates: check both assemblies at once,
+    kboth = klayout.drc(both, asm.write_both(both), d / "drc")      # and apart only to attribute errors
     for which in ("tapped", "array"):
         agds = d / f"{top}_{which}.gds"
         atop = asm.write(agds, which)
-        res["drc"][which] = {"magic": magic.drc(agds, atop, d / "drc"), "klayout": klayout.drc(agds, atop, d / "drc")}
+        k = {"count": 0, "why": {}} if kboth["count"] == 0 else klayout.drc(agds, atop, d / "drc")
+        res["drc"][which] = {"magic": magic.drc(agds, atop, d / "drc"), "klayout": k}
 
     # 2. LVS against the hand-drawn schematic
     lay = magic.extract(gds, top, d / "lvs")
