@@ -9,7 +9,9 @@ from ._run import run, tail
 def simulate(deck_text, workdir, name):
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    # num_threads=1: ngspice's OpenMP threads spin against each other when make runs several
+    # simulations at once (two runs on two cores took 13x longer each)
+    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     deck = workdir / f"{name}.spice"
     deck.write_text(deck_text)
     out, rc = run(["ngspice", "-b", deck.name], workdir, workdir / f"{name}.log")
