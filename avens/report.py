@@ -67,7 +67,7 @@ def status(*slices):
         "Gray-order vectors; levels are worst high/low in V at the end of the vectors; delay is the worst",
         "50%-50% delay, its arc and the vector period. Tie cells: DC with 1 Gohm to the other rail + 5 fF.",
         "",
-        f"Whole run wall time: {wall} on {os.cpu_count()} cores. Failing cells: {bad}.",
+        f"Whole run wall time: {wall} on {len(os.sched_getaffinity(0))} cores. Failing cells: {bad}.",
         "",
         "| slice | cell | verdict | Magic DRC | KLayout DRC | LVS | tt | ss | originality | s |",
         "|---|---|---|---|---|---|---|---|---|---|",
@@ -124,6 +124,10 @@ def swing(slices):
             "and no longer abuts like the other cells. That cost is computed from the rules, not drawn.", "",
             "| slice | cell | corner | levels, body VPWR | levels, body P | worst delay VPWR / P |", "|---|---|---|---|---|---|"]
     out += gdi
-    out += ["", "Kept: body on VPWR. The island buys at most a few mV at these periods, and it at least",
-            "doubles a 2.3 um GDI cell and breaks abutment (see the table above)."]
+    out += ["", "gdi_f2 ties P high, so its two choices are the same circuit. In fa_gdi12 the GDI pfets take P",
+            "from VGND (the two ANDs) or from an internal node (the OR). An n-well island on VGND would",
+            "forward-bias the pfet's p+ drain, and one on an internal node would load that node with the well",
+            "junction, so the island is not a valid choice there.", "",
+            "Kept: body on VPWR. At these periods the island changes the levels by a few mV at most, while",
+            "it at least doubles a 2.3 um GDI cell and breaks abutment."]
     (ROOT / "reports" / "swing.md").write_text("\n".join(out) + "\n")

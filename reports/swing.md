@@ -65,5 +65,10 @@ and no longer abuts like the other cells. That cost is computed from the rules, 
 | avens_s12 | gdi_f1 | tt | 0.500 / 0.000 | 0.500 / 0.000 | 127 / 124 ns |
 | avens_s12 | gdi_f1 | ss | 0.500 / 0.002 | 0.500 / 0.000 | 1085 / 1085 ns |
 
-Kept: body on VPWR. The island buys at most a few mV at these periods, and it at least
-doubles a 2.3 um GDI cell and breaks abutment (see the table above).
+gdi_f2 ties P high, so its two choices are the same circuit. In fa_gdi12 the GDI pfets take P
+from VGND (the two ANDs) or from an internal node (the OR). An n-well island on VGND would
+forward-bias the pfet's p+ drain, and one on an internal node would load that node with the well
+junction, so the island is not a valid choice there.
+
+Kept: body on VPWR. At these periods the island changes the levels by a few mV at most, while
+it at least doubles a 2.3 um GDI cell and breaks abutment.
