@@ -181,14 +181,11 @@ class SlotCell(Cell):
     def route(self, order=None, pins=None):
         """Connect every net's terminals. pins: {name: (slot, row y)} output pins to reach as well."""
         pins = pins or {}
-        self.access = {}
         for name, (k, y) in pins.items():
             j = self._node(y)
             self._own(k, j, name)
             if not any((k, j) in t for t in self.terminals[name]):   # a pin on a strip is that terminal
                 self.terminals[name].append({(k, j)})
-            self._pin_nodes = getattr(self, "_pin_nodes", {})
-            self._pin_nodes[name] = (k, j)
         # a rail contact in the other row with no strapped strip of its rail to reach: any free node of
         # the row next to that rail can take an li1 strap to it
         self.access = {}

@@ -57,6 +57,8 @@ reported, not hidden.
 | `avens/rows.py` | slot-row cells and their grid router |
 | `avens/compact.py` | the retargeting compactor |
 | `avens/mutate.py`, `avens/damaged.py` | the damaged copies (SPEC 5) and the suite that runs them |
+| `avens/compare.py` | the comparison bench beside the kit's cells, and the Liberty reader for its sanity test |
+| `avens/report.py` | `reports/status.md` and `reports/swing.md` from the build results |
 | `avens/export/gds.py` | GDS from the laygo2 objects, through gdstk |
 | `avens/assemble.py` | the assemblies a cell is proven in: between two taps, and the abutment array (SPEC 4.1) |
 | `avens/verify/` | thin wrappers around Magic, KLayout, netgen, xschem, ngspice and Icarus. Each parses its tool's own report |
@@ -103,3 +105,16 @@ Everything is rebuilt into `build/<library>/<cell>/`, which is not tracked:
   both taps. A placer must do the same.
 - Tap and fill cells have no devices, and netgen refuses to compare empty circuits. For them, "LVS"
   compares the pin lists and checks that neither side has a device.
+
+## Run time
+
+A clean clone on 2 cores (`taskset -c 0,1 .ci/run`) takes 11.5 min in all: the venv, 26 cells in 3
+slices with every check (626 s), and the tests, damaged copies included. On 8 cores, `make` takes
+about 3 min.
+
+Pitfalls found here and handled in the code:
+- ngspice starts one OpenMP thread per core. Under `make -j` two simulations on two cores each ran
+  13x slower, so every run sets `num_threads=1` in its `.spiceinit`.
+- KLayout's start-up dominates its DRC of a small cell. Both assemblies of a cell go through one
+  run, and they are re-run apart only when there is an error to attribute.
+- netgen refuses circuits with no devices (tap, fill). For those, LVS compares the pin lists.
