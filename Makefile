@@ -33,12 +33,14 @@ verify: $(PY)
 results: $(RESULTS)
 
 report: verify
+	$(PY) -m avens devices
 	$(PY) -m avens report $(SLICES)
 	rm -f build/.start
 
 # the report's exit status says whether every cell passed; the tests judge the flow and the cells
 # (tests/test_library.py), so a reported failing cell does not stop them
 test: verify
+	$(PY) -m avens devices
 	$(PY) -m avens report $(SLICES) || true
 	rm -f build/.start
 	$(PY) -m pytest -q

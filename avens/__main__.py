@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | gds CELL SLICE | report [SLICE...] | damaged | compare | cells"""
+"""python -m avens verify CELL SLICE | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | cells"""
 import json
 import sys
 
@@ -34,6 +34,13 @@ def main(argv):
         for cls, caught, why in res:
             print(f"{'caught' if caught else 'PASSED'}  {cls}: {why}")
         return 0 if all(c for _, c, _ in res) else 1
+    if cmd == "devices":
+        from . import devices
+        rows = devices.measure()
+        devices.write(rows)
+        for r in rows:
+            print(*r)
+        return 0
     if cmd == "compare":
         from . import compare
         rows = compare.run()
