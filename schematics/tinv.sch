@@ -12,7 +12,7 @@ C {devices/iopin.sym} -100 -340 0 0 {name=p4 lab=VPWR}
 C {devices/iopin.sym} -100 -320 0 0 {name=p5 lab=VGND}
 C {devices/iopin.sym} -100 -300 0 0 {name=p6 lab=VPB}
 C {devices/iopin.sym} -100 -280 0 0 {name=p7 lab=VNB}
-T {0.5 V sizing: measured Ion at W=0.42 L=0.15, 0.5 V tt: nfet_01v8_lvt 50 nA, pfet_01v8 21 nA (ratio 2.4); pfets drawn W=0.8, nfets W=0.42 (p/n current 0.8 per device); stacks not upsized (slice height limit).} -200 -760 0 0 0.25 0.25 {}
+T {0.5 V sizing: measured Ion at W=0.42 L=0.15, 0.5 V tt: nfet_01v8_lvt 47 nA, pfet_01v8 20 nA (ratio 2.4; ss 1.3; see reports/devices.md); pfets drawn W=0.8, nfets W=0.42 (p/n current 0.8 per device); stacks not upsized (slice height limit).} -200 -760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1
 L=0.15
 W=0.8
