@@ -33,6 +33,7 @@ verify: $(PY)
 results: $(RESULTS)
 
 report: verify
+	$(PY) -m avens lef $(SLICES)
 	$(PY) -m avens devices
 	$(PY) -m avens report $(SLICES)
 	rm -f build/.start
@@ -40,6 +41,7 @@ report: verify
 # the report's exit status says whether every cell passed; the tests judge the flow and the cells
 # (tests/test_library.py), so a reported failing cell does not stop them
 test: verify
+	$(PY) -m avens lef $(SLICES)
 	$(PY) -m avens devices
 	$(PY) -m avens report $(SLICES) || true
 	rm -f build/.start

@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | cells"""
+"""python -m avens verify CELL SLICE | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | cells"""
 import json
 import sys
 
@@ -34,6 +34,15 @@ def main(argv):
         for cls, caught, why in res:
             print(f"{'caught' if caught else 'PASSED'}  {cls}: {why}")
         return 0 if all(c for _, c, _ in res) else 1
+    if cmd == "lef":
+        from .export import lef
+        for lib in args or []:
+            p = lef.write(lib)
+            fails = lef.check(p.read_text(), lib)
+            if fails:
+                raise AvensError(f"{p.name}: {fails[0]}")
+            print(p.relative_to(p.parent.parent))
+        return 0
     if cmd == "devices":
         from . import devices
         rows = devices.measure()

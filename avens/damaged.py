@@ -42,6 +42,14 @@ def case_gdi_swap(d):
     return ok, why
 
 
+def case_lef_pin_moved(d):
+    from .export import lef
+    text = lef.library("avens_s12")
+    moved = mutate.move_lef_pin(text, "avens_s12__xor2", "A", dx=1000)
+    fails = lef.check(moved, "avens_s12")
+    return bool(fails) and "pin A" in fails[0], f"LEF check: {fails[0] if fails else 'no failure'}"
+
+
 def case_tinv_swap(d):
     ok, why, _ = _lvs(mutate.swap_pins("tinv", "avens_s8", "A", "EN"), "tinv", d)
     return ok, why
@@ -109,10 +117,10 @@ CASES = [
     ("7 asymmetric inputs swapped (A, CIN)", "fa_mirror28", "avens_s10", "LVS", case_asymmetric_swap),
     ("8 inner node cut (COUT_b)", "fa_mirror28", "avens_s8", "LVS", case_inner_node_cut),
     ("model inverted", "inv_1", "avens_s8", "vector simulation", case_wrong_model),
+    ("LEF pin moved off its shape", "xor2", "avens_s12", "LEF-vs-layout check", case_lef_pin_moved),
     ("kit cell copied", "sky130_fd_sc_hd__inv_1", "-", "originality XOR", case_kit_copy),
 ]
-MISSING = [("LEF pin moved off its shape", "no LEF yet (second release)"),
-           ("Liberty delay halved", "no Liberty yet (second release)")]
+MISSING = [("Liberty delay halved", "no Liberty yet (second release)")]
 
 
 def run(cases=CASES, report=True):

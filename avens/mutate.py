@@ -108,3 +108,14 @@ def delete_device(cell_name, lib, kinds, gate_net):
     for k in doomed:
         del c.design.elements[k]
     return retarget(c, lib)
+
+
+def move_lef_pin(text, macro, pin, dx=1000):
+    """A LEF text with every RECT of one signal pin moved dx nm to the right, off its layout shape."""
+    import re
+    m = re.search(rf"^MACRO {re.escape(macro)}\n.*?^END {re.escape(macro)}$", text, re.M | re.S)
+    p = re.search(rf"^  PIN {re.escape(pin)}\n.*?^  END {re.escape(pin)}$", m.group(0), re.M | re.S)
+    shift = lambda r: "RECT " + " ".join(f"{float(v) + (dx / 1000 if i % 2 == 0 else 0):.3f}"
+                                         for i, v in enumerate(r.groups())) + " ;"
+    new_pin = re.sub(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", shift, p.group(0))
+    return text.replace(m.group(0), m.group(0).replace(p.group(0), new_pin))

@@ -60,6 +60,7 @@ reported, not hidden.
 | `avens/compare.py` | the comparison bench beside the kit's cells, and the Liberty reader for its sanity test |
 | `avens/report.py` | `reports/status.md` and `reports/swing.md` from the build results |
 | `avens/export/gds.py` | GDS from the laygo2 objects, through gdstk |
+| `avens/export/lef.py`, `lef/` | LEF per slice library, generated from the layout by `make` and committed. Each slice has its own SITE. A pin is the li1 polygon under its label; the rails are met1; VPB/VNB are on nwell/pwell; the rest is OBS. A check holds every LEF pin to the layout, and OpenROAD reads the files |
 | `avens/assemble.py` | the assemblies a cell is proven in: between two taps, and the abutment array (SPEC 4.1) |
 | `avens/verify/` | thin wrappers around Magic, KLayout, netgen, xschem, ngspice and Icarus. Each parses its tool's own report |
 | `avens/checks.py` | the checks of SPEC 4 built on those wrappers. Vector simulation against the Verilog model: the tri-state hold, the adder COUT = AB + (A^B)CIN check, and the Schmitt hysteresis ramp. Also the tie DC test and the tap body check |
