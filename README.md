@@ -109,8 +109,8 @@ Everything is rebuilt into `build/<library>/<cell>/`, which is not tracked:
 
 ## Run time
 
-A clean clone on 2 cores (`taskset -c 0,1 .ci/run`) takes 11.5 min in all: the venv, 26 cells in 3
-slices with every check (626 s), and the tests, damaged copies included. On 8 cores, `make` takes
+A clean clone on 2 cores (`taskset -c 0,1 .ci/run`) takes 13.2 min in all: the venv, 26 cells in 3
+slices with every check and the LEF (699 s), and the tests, damaged copies included (76 s). On 8 cores, `make` takes
 about 3 min.
 
 Pitfalls found here and handled in the code:
