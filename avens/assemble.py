@@ -17,13 +17,12 @@ LU_ABUT = LU - 1.0       # cells wider than this meet their mirror through a tap
 
 class Assembly:
     def __init__(self, cell, slice_name):
-        self.cell = to_gdstk(build(cell, slice_name))
-        self.tap = to_gdstk(build("tap", slice_name))
+        c, t = build(cell, slice_name), build("tap", slice_name)
+        self.cell, self.tap = to_gdstk(c), to_gdstk(t)
         self.name = self.cell.name
         self.slice_name = slice_name
-        self.height = build("tap", slice_name).slice.height / 1000.0
-        self.cw = build(cell, slice_name).width / 1000.0
-        self.tw = build("tap", slice_name).width / 1000.0
+        self.height = t.slice.height / 1000.0
+        self.cw, self.tw = c.width / 1000.0, t.width / 1000.0
 
     def _row(self, top, y0, flip, mirror_second):
         """Append references of one bit to top; flip mirrors the bit about x (bottom rail on top)."""
@@ -65,21 +64,20 @@ class Assembly:
         tapped, array = self.wrapper(), self.array()
         top = gdstk.Cell(f"{self.name}_both")
         top.add(gdstk.Reference(array, (0, 0)), gdstk.Reference(tapped, (0, 3 * self.height + 5.0)))
+        return self._write_lib(path, tapped, array, top)
+
+    def _write_lib(self, path, *tops):
+        """The cell, the tap and the given assembly cells in one GDS; returns the last top's name."""
         lib = gdstk.Library(unit=1e-6, precision=1e-9)
         for c in {self.cell.name: self.cell, self.tap.name: self.tap}.values():
             lib.add(c)
-        lib.add(tapped, array, top)
+        lib.add(*tops)
         lib.write_gds(str(path), timestamp=STAMP)
-        return top.name
+        return tops[-1].name
 
     def write(self, path, which, rail_labels=False):
         top = self.wrapper() if which == "tapped" else self.array()
         if rail_labels:      # top-level names for the rails, so a flat extraction names them VPWR / VGND
             top.add(gdstk.Label("VGND", (self.tw / 2, 0.0), layer=68, texttype=5))
             top.add(gdstk.Label("VPWR", (self.tw / 2, self.height), layer=68, texttype=5))
-        lib = gdstk.Library(unit=1e-6, precision=1e-9)
-        for c in {self.cell.name: self.cell, self.tap.name: self.tap}.values():
-            lib.add(c)
-        lib.add(top)
-        lib.write_gds(str(path), timestamp=STAMP)
-        return top.name
+        return self._write_lib(path, top)

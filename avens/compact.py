@@ -27,7 +27,7 @@ from laygo2.object.physical import Rect, Text
 
 from . import AvensError
 from .cells import build, CELLS
-from .layout import Cell, Device, _rect
+from .layout import Cell, Device, _rect, boxes_touch, touching_groups
 from .slices import SOURCE, get_slice
 from .tech.rules import rule
 from .templates import HALF
@@ -139,23 +139,22 @@ def graph(shapes, ax, force=None):
 
 
 def _components(shapes):
-    """Connected components of touching same-layer shapes (the polygons a DRC tool sees)."""
-    parent = {id(s): id(s) for s in shapes}
+    """Connected components of touching same-layer shapes (the polygons a DRC tool sees): id -> group."""
+    comp = {}
+    for layer in {s.layer for s in shapes}:
+        same = [s for s in shapes if s.layer == layer]
+        for g, members in enumerate(touching_groups([_box(s) for s in same])):
+            for i in members:
+                comp[id(same[i])] = (layer, g)
+    return comp
 
-    def find(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-    for i, a in enumerate(shapes):
-        for b in shapes[i + 1:]:
-            if a.layer == b.layer and _touch(a, b):
-                parent[find(id(a))] = find(id(b))
-    return {id(s): find(id(s)) for s in shapes}
+
+def _box(s):
+    return (s.x0, s.y0, s.x1, s.y1)
 
 
 def _touch(p, q):
-    return p.x0 <= q.x1 and q.x0 <= p.x1 and p.y0 <= q.y1 and q.y0 <= p.y1
+    return boxes_touch(_box(p), _box(q))
 
 
 def _inside(p, q):

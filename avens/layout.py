@@ -15,6 +15,30 @@ from .tech.rules import rule
 from .templates import HALF, MOS, TAP, GATE_PITCH, mcon, poly_contact
 
 
+def boxes_touch(a, b):
+    """Two (x0, y0, x1, y1) boxes touch or overlap."""
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+def touching_groups(boxes):
+    """Indices of boxes grouped into connected sets of touching boxes (the polygons a DRC tool sees)."""
+    parent = list(range(len(boxes)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+    for i in range(len(boxes)):
+        for j in range(i + 1, len(boxes)):
+            if boxes_touch(boxes[i], boxes[j]):
+                parent[find(i)] = find(j)
+    groups = {}
+    for i in range(len(boxes)):
+        groups.setdefault(find(i), []).append(i)
+    return list(groups.values())
+
+
 def _rect(x0, y0, x1, y1, layer, purpose="drawing", net=None):
     return Rect(xy=[[int(min(x0, x1)), int(min(y0, y1))], [int(max(x0, x1)), int(max(y0, y1))]],
                 layer=[layer, purpose], netname=net)

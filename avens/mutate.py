@@ -30,7 +30,9 @@ def _bounds(r):
 
 def li_spacing_cut(cell_name, lib, gap=100):
     """Grow the li1 shape under input pin A upward until it stands `gap` nm below the pfet source strap
-    (li.3 asks 170)."""
+    (li.3 asks 170).  Source slice only: the compactor would refuse to carry the cut elsewhere."""
+    if lib != SOURCE:
+        raise AvensError(f"li_spacing_cut: made in {SOURCE} only, not {lib}")
     c = build(cell_name, lib)
     ax, ay = c.pins["A"]
     pin_li = [(k, r) for k, r in _rects(c, "li1") if _contains(r, ax, ay)]

@@ -9,12 +9,7 @@ from .slices import SLICES
 
 
 def _lv(levels):
-    out = []
-    for o, lv in levels.items():
-        hi = f"{lv['high']:.3f}" if lv.get("high") is not None else "-"
-        lo = f"{lv['low']:.3f}" if lv.get("low") is not None else "-"
-        out.append(f"{o} {hi}/{lo}")
-    return ", ".join(out)
+    return ", ".join(f"{o} {_lvl(lv, '/')}" for o, lv in levels.items())
 
 
 def _sim(r, corner):
@@ -79,10 +74,10 @@ def status(*slices):
     return 1 if bad else 0
 
 
-def _lvl(lv):
+def _lvl(lv, sep=" / "):
     hi = "-" if lv.get("high") is None else f"{lv['high']:.3f}"
     lo = "-" if lv.get("low") is None else f"{lv['low']:.3f}"
-    return f"{hi} / {lo}"
+    return f"{hi}{sep}{lo}"
 
 
 def swing(slices):

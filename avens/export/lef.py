@@ -6,6 +6,7 @@ import numpy as np
 from laygo2.object.physical import Rect, Text
 
 from .. import ROOT
+from ..layout import touching_groups
 from ..cells import CELLS, function
 
 CLASS = {"tap": "CORE WELLTAP", "tieh": "CORE TIEHIGH", "tiel": "CORE TIELOW"}
@@ -20,27 +21,8 @@ def _rects(cell, layer, purpose="drawing"):
     return out
 
 
-def _touch(a, b):
-    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
-
-
 def _groups(rects):
-    """Connected groups of touching rectangles (the polygons a tool sees)."""
-    parent = list(range(len(rects)))
-
-    def find(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-    for i in range(len(rects)):
-        for j in range(i + 1, len(rects)):
-            if _touch(rects[i], rects[j]):
-                parent[find(i)] = find(j)
-    g = {}
-    for i, r in enumerate(rects):
-        g.setdefault(find(i), []).append(r)
-    return list(g.values())
+    return [[rects[i] for i in g] for g in touching_groups(rects)]
 
 
 def pin_shapes(cell):
