@@ -1,80 +1,172 @@
-"""Slot-row cells: devices on a column-slot grid, joined by a small grid router (li1 up/down, met1 across).
+"""Slot-row cells (generator v2): diffusion contacts and gates interleaved at half a column, joined by a
+small grid router (li1 up/down in a column, met1 along rows and columns).
 
-A recipe gives two rows of slot tokens (one token per 0.46 um column, x = 230 + 460 k):
-    ("c", net)  diffusion contact on net (VGND/VPWR contacts are strapped to their rail)
-    "u"         diffusion without a contact (inside a series stack)
-    ("g", net)  a gate on net; its neighbours must be diffusion
-    None        nothing (a break between diffusion islands)
-A gate column whose n and p gates carry the same net is one poly line with one pad on the middle
-track; different nets get split gates with a pad each (n below, p above).
+A recipe gives two rows (n, p) of tokens that alternate diffusion slots and gate slots:
+    D G D G ... D            one D per 0.46 um column (x = 230 + 460 k), one G per column boundary (x = 460 k)
+D tokens:  ("c", net)  diffusion contact on net (VGND in the n row / VPWR in the p row is strapped to its rail)
+           "u"         diffusion without a contact (inside a series stack)
+           None        no diffusion
+G tokens:  ("g", net) or ("g", net, {"w": nm})   a gate on net (w: the island's device width)
+           None        no gate; between two diffusions it is a break between two islands
+So a contacted gate costs one column, as in the kit. `row("c:A g:B u g:C c:VGND")` writes a row as text.
 
-The router works on the slice's routing nodes: columns x = 230 + 460 k and the rows of the slice
-(`route_rows`). li1 runs vertically inside a column and met1 runs horizontally along a row. An mcon
-joins them at a node. Different nets never share a node or an edge. Two mcons are never vertical
-neighbours: they would stand closer than ct.2, their met1 pads closer than m1.2. Every node, segment and pad below meets
-li.3/m1.2 by construction on this grid, and DRC checks the result.
+Geometry that holds by construction (every spacing names its rule):
+- a contact at an island end next to a break or a cell edge moves `END_SHIFT` away from it, so that
+  diffusions of two islands (or of two abutting cells) keep difftap.3; the gate beside it moves
+  `GATE_SHIFT` the same way (licon.11 with licon.1 and poly.1a);
+- gate pads (poly contacts) sit on a gate line (boundary pads) or on a column beside it (column pads),
+  at one of the slice's pad levels; a pad is accepted only if its poly keeps poly.2 to every other poly,
+  its licon keeps licon.14 to diffusion and its li1 keeps li.3 to other nets; the li1 nodes it comes near
+  are reserved for its net;
+- the router's nodes are columns x rows of the slice (`route_rows`): li1 runs vertically in a column,
+  met1 horizontally and vertically; two mcons are never vertical neighbours (ct.2, m1.2).
+Pins: every signal pin gets at least two met1 grid points where a router may drop an mcon (no other
+net's metal there, no other net's mcon a row away); they are reserved before the nets are routed.
+Shared diffusion: `chain()` orders series/parallel devices so that neighbours share a contact.
 """
 import heapq
 from collections import defaultdict
 
 from . import AvensError
-from .layout import Cell, _rect
+from .layout import Cell
 from .slices import COLUMN
 from .templates import HALF, contact_stack
 from .tech.rules import rule
 
 RAILS = {"VGND", "VPWR"}
+L = rule("poly.1a")
+ENC_X = rule("licon.5a")                 # diffusion past an end contact (x); licon.5c holds in y
+END_SHIFT = rule("difftap.3") // 2 + ENC_X + HALF - COLUMN // 2        # 30
+GATE_CLEAR = HALF + rule("licon.11") + L // 2                           # 215: contact centre to gate centre
+GATE_SHIFT = max(0, GATE_CLEAR - (COLUMN // 2 - END_SHIFT))             # 15
+PAD_PX, PAD_PY = HALF + rule("licon.8"), HALF + rule("licon.8a")        # tall pad poly: 270 x 330
+PAD_WX, PAD_WY = HALF + rule("licon.8a"), HALF + rule("licon.8")        # wide pad poly: 330 x 270
+LI_PAD_X = HALF + rule("li.5")                                          # pad li1: 330 x 170
 
 
 def slot_x(k):
     return COLUMN // 2 + k * COLUMN
 
 
+def row(text):
+    """'c:A g:B u g:C c:VGND . c:Y' -> tokens ('.' is None; g:NET@W gives a width in nm)."""
+    out = []
+    for t in text.split():
+        if t == ".":
+            out.append(None)
+        elif t == "u":
+            out.append("u")
+        else:
+            kind, net = t.split(":", 1)
+            if kind == "g" and "@" in net:
+                net, w = net.split("@")
+                out.append(("g", net, {"w": int(w)}))
+            else:
+                out.append((kind, net))
+    return out
+
+
+def _gap(a, b):
+    """Euclidean gap between boxes (0 if they touch or overlap)."""
+    dx = max(0, max(a[0], b[0]) - min(a[2], b[2]))
+    dy = max(0, max(a[1], b[1]) - min(a[3], b[3]))
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def _touch(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
 class SlotCell(Cell):
-    """A Cell built from slot rows: place(), route(), pins."""
+    """A Cell built from interleaved slot rows: geometry, pads, pin reservations, routing."""
 
     def __init__(self, name, slice_name, nrow, prow, wn=420, wp=800, kind="logic"):
-        if len(nrow) != len(prow):
-            raise AvensError(f"{name}: n and p rows differ in length")
-        super().__init__(name, slice_name, ncols=len(nrow), kind=kind)
-        self.nrow, self.prow, self.wn, self.wp = list(nrow), list(prow), wn, wp
-        s = self.slice
-        self.rows = list(s.route_rows)                   # routing rows, bottom to top
-        self.li_owner = {}                               # (k, j) -> net or "#" (blocked)
-        self.li_edge = {}                                # (k, j) [j..j+1] -> net
-        self.m1_owner = {}
-        self.m1_edge = {}                                # (k, j) [k..k+1] -> net
-        self.vias = {}                                   # (k, j) -> net
-        self.terminals = defaultdict(list)               # net -> list of node sets
-        self.pad_nodes = {}                              # net -> first pad node (input pin)
-        self.rail_nodes = defaultdict(set)
+        if len(nrow) != len(prow) or len(nrow) % 2 == 0:
+            raise AvensError(f"{name}: rows must have the same odd length (D G D ... D)")
+        ncols = (len(nrow) + 1) // 2
+        super().__init__(name, slice_name, ncols=ncols, kind=kind)
+        self.wn, self.wp = wn, wp
+        self.D = {"n": nrow[0::2], "p": prow[0::2]}
+        self.G = {"n": [None] + nrow[1::2] + [None], "p": [None] + prow[1::2] + [None]}   # index = boundary
+        self.rows = list(self.slice.route_rows)
+        self.li_owner = {}            # (k, j) -> net: li1 drawn there
+        self.reserve = {}             # (k, j) -> net or "#": li1 there only for that net (or nobody)
+        self.li_edge = {}             # (k, j) [j..j+1] -> net
+        self.m1_owner, self.m1_edge, self.m1_vedge = {}, {}, {}
+        self.vias = {}
+        self.via_block = {}           # (k, j) -> net: no mcon of another net here (pin access)
+        self.terminals = defaultdict(list)      # net -> [ {node: [connector rects]} ]
+        self.connectors = {}                    # (net, node) -> rects to draw if the node is used
+        self.li_shapes = []                     # (box, net) of fixed li1 (strips, pads)
+        self.poly_shapes = []                   # (box, net)
+        self.diff_boxes, self.pdiff_boxes = [], []
+        self.used = defaultdict(set)
+        self.pad_nodes = {}
+        self.rail_terms = defaultdict(dict)
+        self.has_pads = False
+        self._islands()
         self._place()
-        for net, nodes in self.rail_nodes.items():
-            if net in self.terminals:
-                self.terminals[net].insert(0, nodes)
 
-    # ------------------------------------------------------------------------- placement
-    def _row_y(self, kind):
+    # ------------------------------------------------------------------------- geometry
+    def _row_y(self, kind, w):
         s = self.slice
-        return (s.n_diff_y0, s.n_diff_y0 + self.wn) if kind == "n" else (s.p_diff_y1 - self.wp, s.p_diff_y1)
+        return (s.n_diff_y0, s.n_diff_y0 + w) if kind == "n" else (s.p_diff_y1 - w, s.p_diff_y1)
 
-    def _islands(self, row):
-        isl, cur = [], []
-        for k, t in enumerate(row):
-            if t is None:
-                if cur:
+    def _islands(self):
+        """Islands per row, contact x shifts, gate x shifts, island widths."""
+        self.island = {}
+        self.cx = {}
+        self.gx = {}
+        shifts = defaultdict(set)
+        for kind in "np":
+            D, G = self.D[kind], self.G[kind]
+            n = len(D)
+            isl, cur = [], []
+            for k in range(n):
+                if D[k] is None:
+                    if cur:
+                        isl.append(cur)
+                    cur = []
+                    if G[k + 1] is not None:
+                        raise AvensError(f"{self.name}: {kind} gate at boundary {k + 1} has no diffusion on its left")
+                    continue
+                if cur and G[k] is None:        # a break between two islands
                     isl.append(cur)
-                cur = []
-            else:
+                    cur = []
+                if not cur and G[k] is not None:
+                    raise AvensError(f"{self.name}: {kind} gate at boundary {k} has no diffusion on its left")
                 cur.append(k)
-        if cur:
-            isl.append(cur)
-        return isl
-
-    def _node(self, y):
-        if y not in self.rows:
-            raise AvensError(f"{self.name}: y={y} is not a routing row of {self.slice.name}")
-        return self.rows.index(y)
+            if cur:
+                isl.append(cur)
+            self.island[kind] = isl
+            for ks in isl:
+                a, b = ks[0], ks[-1]
+                for end in (a, b):
+                    if not (isinstance(D[end], tuple) and D[end][0] == "c"):
+                        raise AvensError(f"{self.name}: {kind} island at column {end} does not end on a contact")
+                if a == b:
+                    raise AvensError(f"{self.name}: {kind} contact at column {a} has no gate")
+                ws = {G[bb][2]["w"] for bb in range(a + 1, b + 1) if G[bb] and len(G[bb]) > 2 and "w" in G[bb][2]}
+                if len(ws) > 1:
+                    raise AvensError(f"{self.name}: {kind} island at columns {a}..{b} asks two widths {sorted(ws)}")
+                w = ws.pop() if ws else (self.wn if kind == "n" else self.wp)
+                for k in ks:
+                    self.cx[(kind, k)] = slot_x(k)
+                # an end beside another diffusion (a break) or a cell edge moves inward
+                if a == 0 or D[a - 1] is not None:
+                    self.cx[(kind, a)] += END_SHIFT
+                    shifts[a + 1].add(GATE_SHIFT)
+                if b == n - 1 or D[b + 1] is not None:
+                    self.cx[(kind, b)] -= END_SHIFT
+                    shifts[b].add(-GATE_SHIFT)
+                for k in ks:
+                    self.island[(kind, k)] = (a, b, w)
+        for bnd, ss in shifts.items():
+            if len(ss) > 1:
+                raise AvensError(f"{self.name}: gate at boundary {bnd} sits between two island ends "
+                                 f"(licon.11): leave an empty column")
+        for bnd in range(1, self.ncols):
+            self.gx[bnd] = COLUMN * bnd + (shifts[bnd].pop() if shifts.get(bnd) else 0)
 
     def _own(self, k, j, net):
         cur = self.li_owner.get((k, j))
@@ -82,126 +174,262 @@ class SlotCell(Cell):
             raise AvensError(f"{self.name}: li1 node ({k},{self.rows[j]}) wanted by {net} and {cur}")
         self.li_owner[(k, j)] = net
 
+    def _reserve(self, k, j, net):
+        cur = self.reserve.get((k, j))
+        if (self.li_owner.get((k, j)) not in (None, net)):
+            return False
+        self.reserve[(k, j)] = net if cur in (None, net) else "#"
+        return True
+
     def _place(self):
         s = self.slice
-        lic, enc = rule("licon.1"), rule("licon.5c")
-        for kind, row in (("n", self.nrow), ("p", self.prow)):
-            y0, y1 = self._row_y(kind)
-            window = self.contact_window(kind, y1 - y0)
-            ys = [y0 + v for v in contact_stack(window, "top" if kind == "p" else "centre")]
-            li0, li1 = ys[0] - rule("li.5"), ys[-1] + lic + rule("li.5")
-            for isl in self._islands(row):
-                a, b = isl[0], isl[-1]
-                for end in (a, b):
-                    if isinstance(row[end], tuple) and row[end][0] == "g":
-                        raise AvensError(f"{self.name}: {kind} gate at slot {end} has no diffusion beside it")
-                self.rect("diff", slot_x(a) - HALF - enc, y0, slot_x(b) + HALF + enc, y1)
-            for k, t in enumerate(row):
-                if not isinstance(t, tuple):
+        lic = rule("licon.1")
+        for kind in "np":
+            D = self.D[kind]
+            for a, b, w in {self.island[(kind, k)] for k in range(self.ncols) if (kind, k) in self.island}:
+                y0, y1 = self._row_y(kind, w)
+                x0, x1 = self.cx[(kind, a)] - HALF - ENC_X, self.cx[(kind, b)] + HALF + ENC_X
+                self.rect("diff", x0, y0, x1, y1)
+                self.diff_boxes.append((x0, y0, x1, y1))
+                if kind == "p":
+                    self.pdiff_boxes.append((x0, y0, x1, y1))
+            for k, t in enumerate(D):
+                if not (isinstance(t, tuple) and t[0] == "c"):
                     continue
-                what, net = t
-                x = slot_x(k)
-                if what == "c":
-                    for y in ys:
-                        self.rect("licon1", x - HALF, y, x + HALF, y + lic)
-                    lo, hi = li0, li1
-                    strapped = (net, kind) in (("VGND", "n"), ("VPWR", "p"))
-                    if strapped and kind == "n":
-                        lo = 0
-                    if strapped and kind == "p":
-                        hi = s.height
-                    # reach the rows the strip covers; claim the rows it comes too close to
-                    nodes = [j for j, ry in enumerate(self.rows) if ry - HALF >= lo and ry + HALF <= hi]
-                    near = [j for j, ry in enumerate(self.rows) if j not in nodes
-                            and ry + HALF > lo - rule("li.3") and ry - HALF < hi + rule("li.3")]
-                    for j in nodes + near:
+                net = t[1]
+                a, b, w = self.island[(kind, k)]
+                y0, y1 = self._row_y(kind, w)
+                win = self.contact_window(kind, w)
+                win = (max(win[0], rule("licon.5c")), min(win[1], w - rule("licon.5c")))
+                ys = [y0 + v for v in contact_stack(win, "top" if kind == "p" else "centre")]
+                x, xc = self.cx[(kind, k)], slot_x(k)
+                for y in ys:
+                    self.rect("licon1", x - HALF, y, x + HALF, y + lic)
+                lo, hi = ys[0] - rule("li.5"), ys[-1] + lic + rule("li.5")
+                strapped = (net, kind) in (("VGND", "n"), ("VPWR", "p"))
+                if strapped and kind == "n":
+                    lo = 0
+                if strapped and kind == "p":
+                    hi = s.height
+                lx0, lx1 = min(x, xc) - HALF, max(x, xc) + HALF
+                self.rect("li1", lx0, lo, lx1, hi)
+                self.li_shapes.append(((lx0, lo, lx1, hi), net))
+                term = {}
+                for j, ry in enumerate(self.rows):
+                    if ry - HALF >= lo and ry + HALF <= hi:
                         self._own(k, j, net)
-                    hi = max([hi] + [self.rows[j] + HALF for j in near if self.rows[j] > hi - 200])
-                    lo = min([lo] + [self.rows[j] - HALF for j in near if self.rows[j] < lo + 200])
-                    self.rect("li1", x - HALF, lo, x + HALF, hi)
-                    if strapped:         # a rail's strapped strips are joined already: one terminal
-                        self.rail_nodes[net] |= {(k, j) for j in nodes + near}
-                    else:                # a rail contact in the other row is routed to one of them
-                        self.terminals[net].append({(k, j) for j in nodes + near})
+                        term[(k, j)] = []
+                    elif ry + HALF > lo - rule("li.3") and ry - HALF < hi + rule("li.3"):
+                        if self._reserve(k, j, net):     # near the strip: only its net, by extending it
+                            term[(k, j)] = [(xc - HALF, min(lo, ry - HALF), xc + HALF, max(hi, ry + HALF))]
+                if strapped:             # strips strapped to their rail are joined already: one terminal
+                    self.rail_terms[net].update(term)
+                else:
+                    self.terminals[net].append(term)
         self._gates()
 
+    # ------------------------------------------------------------------------- gates and pads
     def _gates(self):
         s = self.slice
-        l2 = rule("poly.1a") // 2
-        ny0, ny1 = self._row_y("n")
-        py0, py1 = self._row_y("p")
         cap = rule("poly.8")
-        mid = s.pin_tracks[0]                      # the pad row (middle track)
-        for k in range(len(self.nrow)):
-            tn, tp = self.nrow[k], self.prow[k]
-            gn = tn[1] if isinstance(tn, tuple) and tn[0] == "g" else None
-            gp = tp[1] if isinstance(tp, tuple) and tp[0] == "g" else None
-            if gn is None and gp is None:
-                continue
-            for kind, t in (("n", tn), ("p", tp)):
-                if isinstance(t, tuple) and t[0] == "c" and (gn or gp):
-                    raise AvensError(f"{self.name}: slot {k} holds a gate and a {kind} contact")
-            x = slot_x(k)
-            if gn and gp and gn == gp:
-                self.rect("poly", x - l2, ny0 - cap, x + l2, py1 + cap)
-                self._pad(k, mid, gn)
+        lines = []                      # (boundary, net, kind 'np'|'n'|'p', y0, y1)
+        for bnd in range(1, self.ncols):
+            gn, gp = self.G["n"][bnd], self.G["p"][bnd]
+            nn, pn = (gn[1] if gn else None), (gp[1] if gp else None)
+            x = self.gx[bnd]
+            if gn:
+                wn = self.island[("n", bnd - 1)][2]
+                ny0, ny1 = self._row_y("n", wn)
+            if gp:
+                wp = self.island[("p", bnd)][2]
+                py0, py1 = self._row_y("p", wp)
+            if nn and nn == pn:
+                lines.append([bnd, nn, "np", ny0 - cap, py1 + cap])
             else:
-                if gn:
-                    y = mid if not gp else s.split_pads[0]
-                    top = y + HALF + rule("licon.8")
-                    self.rect("poly", x - l2, ny0 - cap, x + l2, max(ny1 + cap, top))
-                    self._pad(k, y, gn)
-                if gp:
-                    y = mid if not gn else s.split_pads[1]
-                    bot = y - HALF - rule("licon.8")
-                    self.rect("poly", x - l2, min(py0 - cap, bot), x + l2, py1 + cap)
-                    self._pad(k, y, gp)
+                if nn:
+                    lines.append([bnd, nn, "n", ny0 - cap, ny1 + cap])
+                if pn:
+                    lines.append([bnd, pn, "p", py0 - cap, py1 + cap])
+        for ln in lines:
+            self.poly_shapes.append(((self.gx[ln[0]] - L // 2, ln[3], self.gx[ln[0]] + L // 2, ln[4]), ln[1]))
+        self.lines = lines
+        split = {ln[0] for ln in lines if ln[2] != "np"}
+        groups = []
+        for ln in lines:                 # common gates of one net at neighbouring boundaries: one pad
+            g = groups[-1] if groups else None
+            if g and ln[2] == "np" and g[-1][2] == "np" and g[-1][1] == ln[1] and g[-1][0] == ln[0] - 1:
+                g.append(ln)
+            else:
+                groups.append([ln])
+        for g in groups:
+            self._pad(g, g[0][0] in split and sum(1 for m in lines if m[0] == g[0][0]) > 1)
+        for (box, net) in self.poly_shapes:
+            self.rect("poly", *box)
 
-    def _pad(self, k, y, net):
-        """Poly contact at slot k, centre y; its li1 is licon-wide plus li.5 on the x sides, and
-        reaches the nearest routing row."""
-        x = slot_x(k)
-        e8, e8a = rule("licon.8"), rule("licon.8a")
-        self.rect("poly", x - HALF - e8a, y - HALF - e8, x + HALF + e8a, y + HALF + e8)
-        self.rect("licon1", x - HALF, y - HALF, x + HALF, y + HALF)
-        j = min(range(len(self.rows)), key=lambda i: abs(self.rows[i] - y))
-        ry = self.rows[j]
-        lo, hi = min(y, ry) - HALF, max(y, ry) + HALF
-        self.rect("li1", x - HALF - rule("li.5"), y - HALF, x + HALF + rule("li.5"), y + HALF)
-        self.rect("li1", x - HALF, lo, x + HALF, hi)
-        self._own(k, j, net)
-        for jj, oy in enumerate(self.rows):       # rows the pad li comes too close to are blocked
-            if jj != j and oy + HALF > lo - rule("li.3") and oy - HALF < hi + rule("li.3"):
-                self._own(k, jj, "#")
-        self.has_pads = True
-        self.terminals[net].append({(k, j)})
-        self.pad_nodes.setdefault(net, (k, ry))
+    def _pad_candidates(self, group, split):
+        s = self.slice
+        ln = group[0]
+        net, kind = ln[1], ln[2]
+        lo, hi = s.split_pads
+        mid = s.pin_tracks[0]
+        levels = {"np": [mid, lo, hi], "n": [lo, mid], "p": [hi, mid]}[kind]
+        if split:
+            levels = [lo] if kind == "n" else [hi]
+        cands = []
+        spots = [("on", m[0]) for m in group] + [("col", k) for k in
+                                                 sorted({m[0] - 1 for m in group} | {m[0] for m in group})]
+        for y in levels:
+            for where, k in spots:
+                if where == "on":
+                    px = self.gx[k]
+                    shapes = [("wide" if split else "tall", px)]
+                else:
+                    px = slot_x(k)
+                    if k == 0:
+                        px += END_SHIFT
+                    if k == self.ncols - 1:
+                        px -= END_SHIFT
+                    if split:
+                        continue
+                    shapes = [("tall", px)]
+                cands.append((where != "on", y != mid, y, px, shapes[0][0]))
+        cands.sort(key=lambda c: (c[1], not c[0]))       # mid level first, then column pads first
+        return [(y, px, shape) for _, _, y, px, shape in cands]
+
+    def _pad(self, group, split):
+        ln = group[0]
+        bnd, net = ln[0], ln[1]
+        gx = self.gx[bnd]
+        gxs = [self.gx[m[0]] for m in group]
+        errs = []
+        for y, px, shape in self._pad_candidates(group, split):
+            hx, hy = (PAD_PX, PAD_PY) if shape == "tall" else (PAD_WX, PAD_WY)
+            pad_poly = (px - hx, y - hy, px + hx, y + hy)
+            # the bridge joins the pad and every gate line of the group at the pad's level
+            bridge = (min([px - hx] + [g - L // 2 for g in gxs]), y - hy,
+                      max([px + hx] + [g + L // 2 for g in gxs]), y + hy)
+            # a lone gate line reaches the pad
+            gline = (gx - L // 2, min(ln[3], y - hy), gx + L // 2, max(ln[4], y + hy)) if len(group) == 1 \
+                else (gx - L // 2, ln[3], gx + L // 2, ln[4])
+            new_poly = [pad_poly, bridge, gline]
+            why = self._poly_ok(new_poly, net, ln)
+            if why:
+                errs.append(why)
+                continue
+            lic = (px - HALF, y - HALF, px + HALF, y + HALF)
+            if any(_gap(lic, d) < rule("licon.14") for d in self.diff_boxes) or \
+                    any(_gap(lic, d) < rule("licon.9") + rule("psd.5a") for d in self.pdiff_boxes):
+                errs.append("licon.14/licon.9")
+                continue
+            li = (px - LI_PAD_X, y - HALF, px + LI_PAD_X, y + HALF)
+            if any((_gap(li, b) < rule("li.3")) and n != net for b, n in self.li_shapes):
+                errs.append("li.3")
+                continue
+            if min(li[0], self.width - li[2]) < rule("li.3") // 2:
+                errs.append("li.3 edge")
+                continue
+            # nodes: columns whose li1 x-range meets the pad's li1 (or comes within li.3)
+            term, ok = {}, True
+            for k in range(self.ncols):
+                xc = slot_x(k)
+                if xc + HALF + rule("li.3") <= li[0] or xc - HALF - rule("li.3") >= li[2]:
+                    continue
+                touching = xc + HALF > li[0] and xc - HALF < li[2]
+                for j, ry in enumerate(self.rows):
+                    nb = (xc - HALF, ry - HALF, xc + HALF, ry + HALF)
+                    if _gap(nb, li) >= rule("li.3") and not _touch(nb, li):
+                        continue
+                    owner = self.li_owner.get((k, j))
+                    if owner not in (None, net):
+                        ok = False
+                        break
+                    term[(k, j)] = [(xc - HALF, min(ry, y) - HALF, xc + HALF, max(ry, y) + HALF)] if touching else None
+                if not ok:
+                    break
+            if not ok or not any(v is not None for v in term.values()):
+                errs.append("no node")
+                continue
+            # commit
+            self.poly_shapes += [(pad_poly, net), (bridge, net)]
+            self.poly_shapes = [(b, n) if not (n == net and b[0] == gx - L // 2 and b[2] == gx + L // 2
+                                               and b[1] == ln[3] and b[3] == ln[4]) else (gline, n)
+                                for b, n in self.poly_shapes]
+            ln[3], ln[4] = gline[1], gline[3]
+            self.rect("licon1", *lic)
+            self.rect("li1", *li)
+            self.li_shapes.append((li, net))
+            t = {}
+            for node, conn in term.items():
+                if conn is None:
+                    self.reserve[node] = "#"
+                elif self._reserve(*node, net) and self.reserve.get(node) == net:
+                    t[node] = conn
+            if not t:
+                raise AvensError(f"{self.name}: gate pad of {net} at boundary {bnd} keeps no free node")
+            self.terminals[net].append(t)
+            self.pad_nodes.setdefault(net, t)
+            self.has_pads = True
+            return
+        raise AvensError(f"{self.name}: no legal gate pad for {net} at boundary {bnd} ({', '.join(sorted(set(errs)))})")
+
+    def _poly_ok(self, new, net, ln):
+        edge = rule("poly.2") // 2
+        for b in new:
+            if b[0] < edge or b[2] > self.width - edge:
+                return "poly.2 edge"
+            for ob, on in self.poly_shapes:
+                if _touch(b, ob):
+                    if on != net:
+                        return "poly short"
+                    continue
+                if _gap(b, ob) < rule("poly.2"):
+                    # same-net shapes that join through the new shapes are one polygon
+                    if on == net and any(_touch(ob, nb) for nb in new):
+                        continue
+                    return "poly.2"
+            for d in self.diff_boxes:      # no new gate: pad poly keeps poly.4 off diffusion it does not cross
+                if b is new[2]:
+                    continue
+                if _touch(b, d) or _gap(b, d) < rule("poly.4"):
+                    return "poly.4"
+        return None
 
     # ------------------------------------------------------------------------- routing
+    def _free_li(self, k, j, net):
+        return self.li_owner.get((k, j)) in (None, net) and self.reserve.get((k, j)) in (None, net)
+
+    def _via_ok(self, k, j, net):
+        for jj in (j - 1, j + 1):             # mcons a row apart would break ct.2 (and m1.2 between pads)
+            if (k, jj) in self.vias:
+                return False
+        if self.via_block.get((k, j)) not in (None, net):
+            return False
+        return self.vias.get((k, j)) in (None, net) and self.m1_owner.get((k, j)) in (None, net)
+
+    def _m1_free(self, k, j, net):
+        return self.m1_owner.get((k, j)) in (None, net)
+
     def route(self, order=None, pins=None):
-        """Connect every net's terminals. pins: {name: (slot, row y)} output pins to reach as well."""
-        pins = pins or {}
-        for name, (k, y) in pins.items():
-            j = self._node(y)
-            self._own(k, j, name)
-            if not any((k, j) in t for t in self.terminals[name]):   # a pin on a strip is that terminal
-                self.terminals[name].append({(k, j)})
-        # a rail contact in the other row with no strapped strip of its rail to reach: any free node of
-        # the row next to that rail can take an li1 strap to it
-        self.access = {}
-        for n in RAILS & set(self.terminals):
-            if not self.rail_nodes.get(n):
-                j = len(self.rows) - 1 if n == "VPWR" else 0
-                nodes = {(k, j) for k in range(1, len(self.nrow) - 1) if (k, j) not in self.li_owner}
-                self.terminals[n].insert(0, nodes)
-                self.access[n] = (j, nodes)
-        nets = [n for n in self.terminals if len(self.terminals[n]) > 1]
+        """Connect every net's terminals, then give each output pin in `pins` ({name: (column, row y)}
+        or {name: None}, the point preferred) two access points; inputs get theirs from `input_pins`."""
+        self.pin_pref = {k: v for k, v in (pins or {}).items() if v}
+        outputs = list(pins or {})
+        h = self.slice.height
+        for n in RAILS & set(self.terminals) | set(self.rail_terms):
+            j = len(self.rows) - 1 if n == "VPWR" else 0
+            t = dict(self.rail_terms.get(n, {}))
+            for k in range(self.ncols):       # a free node of the row next to the rail, strapped to it
+                if (k, j) not in t and self._free_li(k, j, n) and (k, j) not in self.li_owner:
+                    x, y = slot_x(k), self.rows[j]
+                    t[(k, j)] = [(x - HALF, y - HALF, x + HALF, h) if n == "VPWR" else (x - HALF, 0, x + HALF, y + HALF)]
+            self.terminals[n].insert(0, t)
         for n in self.terminals:
-            if len(self.terminals[n]) == 1 and n not in self.pad_nodes and n not in pins and n not in RAILS:
+            if len(self.terminals[n]) == 1 and n not in RAILS and n not in outputs and n not in self.pad_nodes:
                 raise AvensError(f"{self.name}: net {n} has a single terminal")
+        nets = [n for n in self.terminals if len(self.terminals[n]) > 1]
         if order:
             nets = [n for n in order if n in nets] + [n for n in nets if n not in order]
-        state = (dict(self.li_owner), dict(self.li_edge), dict(self.m1_owner), dict(self.m1_edge), dict(self.vias))
+        state = self._save()
         tried = []
         while True:                     # rip up all and retry with the failing net first (deterministic)
             try:
@@ -209,37 +437,36 @@ class SlotCell(Cell):
                     self._route_net(net)
                 break
             except AvensError as e:
-                failed = next(n for n in nets if f"net {n} " in str(e))
-                if len(tried) > 2 * len(nets) or (failed, tuple(nets)) in tried:
+                failed = next((n for n in nets if f"net {n} " in str(e)), None)
+                if failed is None or len(tried) > 2 * len(nets) or (failed, tuple(nets)) in tried:
                     raise
                 tried.append((failed, tuple(nets)))
                 nets = [failed] + [n for n in nets if n != failed]
-                self.li_owner, self.li_edge, self.m1_owner, self.m1_edge, self.vias = (dict(x) for x in state)
-        self._draw()
-        for name, (k, y) in pins.items():
-            self._pin_li(k, self._node(y), name)
-            self.pin(name, k, y)
+                self._load(state)
+        self._pins(outputs)
         return self
 
-    def _free_li(self, k, j, net):
-        return self.li_owner.get((k, j)) in (None, net)
+    def _save(self):
+        return [dict(x) for x in (self.li_owner, self.reserve, self.li_edge, self.m1_owner, self.m1_edge,
+                                  self.m1_vedge, self.vias, self.via_block)] + [defaultdict(set, {k: set(v) for k, v in self.used.items()})]
 
-    def _via_ok(self, k, j, net):
-        for jj in (j - 1, j + 1):              # mcons a row apart would break ct.2 (and m1.2 between pads)
-            if (k, jj) in self.vias:
-                return False
-        return self.vias.get((k, j)) in (None, net) and self.m1_owner.get((k, j)) in (None, net)
+    def _load(self, st):
+        (self.li_owner, self.reserve, self.li_edge, self.m1_owner, self.m1_edge, self.m1_vedge, self.vias,
+         self.via_block, self.used) = [dict(x) for x in st[:8]] + [st[8]]
+        self.used = defaultdict(set, {k: set(v) for k, v in self.used.items()})
 
     def _route_net(self, net):
-        """Dijkstra from the net's tree to its next terminal.  A state is (slot, row, layer, entry):
-        entry is the row where the path last came down an mcon, so that it never goes back up one
-        row away (two mcons a row apart)."""
-        terms = [set(t) for t in self.terminals[net]]
+        """Dijkstra from the net's tree to its next terminal.  A state is (col, row, layer, via): via is
+        the node where the path last changed layer, so that it never changes layer again a row away."""
+        terms = [dict(t) for t in self.terminals[net] if t]
+        if len(terms) < 2:
+            return
         tree = {(k, j, "li", None) for k, j in terms[0]}
+        start_nodes = set(terms[0])
         rest = terms[1:]
-        ncol, nrow = len(self.nrow), len(self.rows)
+        ncol, nrow = self.ncols, len(self.rows)
         while rest:
-            targets = {(k, j): i for i, t in enumerate(rest) for k, j in t}
+            targets = {node: i for i, t in enumerate(rest) for node in t}
             dist, prev = {}, {}
             pq = []
             for st in sorted(tree, key=str):
@@ -255,21 +482,27 @@ class SlotCell(Cell):
                     hit = st
                     break
                 moves = []
+                near = lambda kk, jj: ent is not None and ent[0] == kk and abs(ent[1] - jj) == 1
                 if lay == "li":
                     for jj in (j - 1, j + 1):
                         if 0 <= jj < nrow and self._free_li(k, jj, net) and \
                                 self.li_edge.get((k, min(j, jj))) in (None, net):
                             moves.append(((k, jj, "li", ent), 3))
-                    if self._via_ok(k, j, net) and (ent is None or abs(j - ent) != 1):
-                        moves.append(((k, j, "m1", None), 4))
+                    if self._via_ok(k, j, net) and not near(k, j):
+                        moves.append(((k, j, "m1", (k, j)), 4))
                 else:
                     for kk in (k - 1, k + 1):
-                        if 0 <= kk < ncol and self.m1_owner.get((kk, j)) in (None, net) and \
+                        if 0 <= kk < ncol and self._m1_free(kk, j, net) and \
                                 self.m1_edge.get((min(k, kk), j)) in (None, net) and \
                                 self.vias.get((kk, j)) in (None, net):
-                            moves.append(((kk, j, "m1", None), 2))
-                    if self._free_li(k, j, net) and self._via_ok(k, j, net):
-                        moves.append(((k, j, "li", j), 4))
+                            moves.append(((kk, j, "m1", ent), 2))
+                    for jj in (j - 1, j + 1):
+                        if 0 <= jj < nrow and self._m1_free(k, jj, net) and \
+                                self.m1_vedge.get((k, min(j, jj))) in (None, net) and \
+                                self.vias.get((k, jj)) in (None, net) and self._m1_vert_ok(k, j, jj, net):
+                            moves.append(((k, jj, "m1", ent), 3))
+                    if self._free_li(k, j, net) and self._via_ok(k, j, net) and not near(k, j):
+                        moves.append(((k, j, "li", (k, j)), 4))
                 for nst, c in moves:
                     nd = d + c
                     if nd < dist.get(nst, 1e18):
@@ -282,11 +515,20 @@ class SlotCell(Cell):
             while path[-1] not in tree:
                 path.append(prev[path[-1]])
             self._commit(net, [p[:3] for p in path])
+            for p in path:
+                if p[2] == "li":
+                    self.used[net].add(p[:2])
+                    self.li_owner[p[:2]] = net
             tree |= set(path)
             tree |= {(k, j, "m1", None) for k, j, lay, e in path if lay == "m1"}
             i = targets[hit[:2]]
             tree |= {(k, j, "li", None) for k, j in rest[i]}
             rest.pop(i)
+
+    def _m1_vert_ok(self, k, j, jj, net):
+        """A vertical met1 step keeps m1.2 to another net's via pads in the neighbouring columns? (always:
+        460 - 70 - 145 >= m1.2) and to another net's wire ends in this column (nodes are owned)."""
+        return True
 
     def _commit(self, net, path):
         for a, b in zip(path, path[1:]):
@@ -299,57 +541,106 @@ class SlotCell(Cell):
                 self.li_owner[(ka, ja)] = net
                 self.li_owner[(kb, jb)] = net
                 self.li_edge[(ka, min(ja, jb))] = net
-            else:
+            elif ja == jb:
                 self.m1_owner[(ka, ja)] = net
                 self.m1_owner[(kb, jb)] = net
                 self.m1_edge[(min(ka, kb), ja)] = net
+            else:
+                self.m1_owner[(ka, ja)] = net
+                self.m1_owner[(kb, jb)] = net
+                self.m1_vedge[(ka, min(ja, jb))] = net
+
+    # ------------------------------------------------------------------------- pins
+    def _access_ok(self, k, j, net):
+        """An mcon dropped at grid point (k, j) on net's li1 violates nothing."""
+        if self.m1_owner.get((k, j)) not in (None, net) or self.vias.get((k, j)) not in (None, net):
+            return False
+        for jj in (j - 1, j + 1):
+            if self.vias.get((k, jj)) not in (None, net):
+                return False
+        return True
+
+    def _candidates(self, net):
+        """Grid points of net's li1 (drawn, or reachable by a connector) in preference order."""
+        have = [(k, j) for (k, j), n in self.li_owner.items() if n == net and (k, j) not in self.vias]
+        conn = []
+        for t in self.terminals.get(net, []):
+            for node, c in t.items():
+                if node not in have and self._free_li(*node, net) and self.li_owner.get(node) in (None, net):
+                    conn.append(node)
+        have += [k for k, n in self.li_owner.items() if n == net and k in self.vias]
+        return [n for n in dict.fromkeys(have + conn)]
+
+    def _reach(self, net, node):
+        """Make node li1 of net (its connector is drawn when the node is used)."""
+        self.li_owner[node] = net
+        self.used[net].add(node)
+
+    def input_pins(self, *names):
+        self._pins(names)
+        return self
+
+    def _pins(self, names):
+        for name in names:
+            cands = [n for n in self._candidates(name) if self._access_ok(*n, name)]
+            pref = self.pin_pref.get(name) if hasattr(self, "pin_pref") else None
+            if pref:
+                pk, pj = pref[0], self.rows.index(pref[1])
+                cands.sort(key=lambda n: (n != (pk, pj), abs(n[0] - pk) + abs(n[1] - pj)))
+            else:
+                cands.sort(key=lambda n: (self.li_owner.get(n) != name, n[1] != self.rows.index(self.slice.pin_tracks[0]), n))
+            if len(cands) < 2:           # grow the pin's li1 by one free node up or down a column
+                for k, j in list(cands) + [n for n, o in self.li_owner.items() if o == name]:
+                    for jj in (j - 1, j + 1):
+                        if len(cands) >= 2 or not 0 <= jj < len(self.rows) or (k, jj) in cands:
+                            continue
+                        if self.li_owner.get((k, jj)) is None and self._free_li(k, jj, name) and \
+                                self.li_edge.get((k, min(j, jj))) is None and self._access_ok(k, jj, name):
+                            self._reach(name, (k, j))
+                            self._reach(name, (k, jj))
+                            self.li_edge[(k, min(j, jj))] = name
+                            cands.append((k, jj))
+            if len(cands) < 2:
+                raise AvensError(f"{self.name}: pin {name} has {len(cands)} legal access point(s), needs 2")
+            chosen = cands[:2]
+            for node in chosen:
+                self._reach(name, node)
+                self.m1_owner.setdefault(node, name)
+                for jj in (node[1] - 1, node[1] + 1):
+                    self.via_block.setdefault((node[0], jj), name)
+            k, j = chosen[0]
+            self.pin(name, k, self.rows[j])
+
+    # ------------------------------------------------------------------------- drawing
+    def finish(self):
+        self._draw()
+        return super().finish()
 
     def _draw(self):
         m1h = rule("m1.1") // 2
-        for net, (j, nodes) in self.access.items():          # straps from used access nodes to the rail
-            for k, jj in sorted(nodes):
-                if self.li_owner.get((k, jj)) == net:
-                    x, y = slot_x(k), self.rows[jj]
-                    lo, hi = (y - HALF, self.slice.height) if net == "VPWR" else (0, y + HALF)
-                    self.rect("li1", x - HALF, lo, x + HALF, hi)
+        drawn = set()
+        for net, terms in self.terminals.items():
+            for t in terms:
+                for node, conn in t.items():
+                    if conn and node in self.used.get(net, ()) and self.li_owner.get(node) == net:
+                        for r in conn:
+                            if (r, net) not in drawn:
+                                drawn.add((r, net))
+                                self.rect("li1", *r)
         for (k, j), net in self.li_edge.items():
             x = slot_x(k)
             self.rect("li1", x - HALF, self.rows[j] - HALF, x + HALF, self.rows[j + 1] + HALF)
         for (k, j), net in self.m1_edge.items():
             y = self.rows[j]
             self.rect("met1", slot_x(k) - m1h, y - m1h, slot_x(k + 1) + m1h, y + m1h)
+        for (k, j), net in self.m1_vedge.items():
+            x = slot_x(k)
+            self.rect("met1", x - m1h, self.rows[j] - m1h, x + m1h, self.rows[j + 1] + m1h)
         ex, ey = HALF + rule("m1.5"), HALF + rule("m1.4")
         for (k, j), net in self.vias.items():
             x, y = slot_x(k), self.rows[j]
             self.rect("mcon", x - HALF, y - HALF, x + HALF, y + HALF)
             self.rect("li1", x - HALF, y - HALF, x + HALF, y + HALF)
             self.rect("met1", x - ex, y - ey, x + ex, y + ey)
-
-    def _pin_li(self, k, j, name):
-        """Give an output pin's li1 the li.6 area: widen it in x, or else in y, where the neighbours
-        on that axis hold nothing of another net (they are then blocked)."""
-        x, y = slot_x(k), self.rows[j]
-        joined = self.li_edge.get((k, j)) == name or self.li_edge.get((k, j - 1)) == name
-        if joined:
+        for name, (x, y) in self.pins.items():
             self.rect("li1", x - HALF, y - HALF, x + HALF, y + HALF)
-            return
-        side = rule("li.5")
-        free = lambda kk, jj: self.li_owner.get((kk, jj)) in (None, name) and (kk, jj) not in self.vias
-        if 0 < k < len(self.nrow) - 1 and all(free(kk, j) for kk in (k - 1, k + 1)):
-            self.rect("li1", x - HALF - side, y - HALF, x + HALF + side, y + HALF)
-            for kk in (k - 1, k + 1):
-                self.li_owner.setdefault((kk, j), "#")
-        elif all(free(k, jj) for jj in (j - 1, j + 1)):
-            self.rect("li1", x - HALF, y - HALF - side, x + HALF, y + HALF + side)
-            for jj in (j - 1, j + 1):
-                self.li_owner.setdefault((k, jj), "#")
-        else:
-            raise AvensError(f"{self.name}: pin {name} at slot {k} has no room for its li1 area (li.6)")
-
-    def input_pins(self, *names):
-        for n in names:
-            if n not in self.pad_nodes:
-                raise AvensError(f"{self.name}: input {n} drives no gate")
-            k, y = self.pad_nodes[n]
-            self.pin(n, k, y)
-        return self

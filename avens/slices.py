@@ -51,7 +51,9 @@ class Slice:
         return self.p_diff_y1 - (self.pad_y + 85 + 190)
 
     def npc_band(self):
-        return (self.pad_y - 85 - 100, self.pad_y + 85 + 100)
+        """NPC over every gate-pad level (licon.15 around each poly licon)."""
+        e = 85 + 100
+        return (min(self.pad_y, *self.split_pads) - e, max(self.pad_y, *self.split_pads) + e)
 
     def lib(self):
         return self.name

@@ -1,21 +1,23 @@
-"""Inverter, nf fingers per device: A -> Y.  Gate pad left of the source, output right of the drain."""
-from ..layout import Cell
+"""Inverter, nf fingers per device: A -> Y.  Sources on the rails at the even contacts, drains (Y) at the
+odd ones, all fingers on one gate net."""
+from ..rows import SlotCell
+
+
+def fingers(nf, a, y, rail):
+    """D G D ... of nf fingers: rail, a, y, a, rail, ..."""
+    toks = [f"c:{rail}"]
+    for i in range(nf):
+        toks += [f"g:{a}", f"c:{y}" if i % 2 == 0 else f"c:{rail}"]
+    return toks
 
 
 def build(cell, slice_name, nf=1):
-    c = Cell(cell, slice_name, ncols=2 + nf)
-    n = c.mos("n", col2=2, nf=nf)
-    p = c.mos("p", col2=2, nf=nf)
-    for j in range(0, nf + 1, 2):                 # sources: even contacts
-        c.to_rail(n, j)
-        c.to_rail(p, j)
-    drains = list(range(1, nf + 1, 2))
-    for j in drains:
-        c.drain(n, j, p, j)
-    gates = c.common_gates(n, p, range(nf))
-    c.pad(gates[-1], 315) if nf == 1 else c.pad(gates[-1], 315)
-    c.pad_pin("A", 0, 315)
-    ycol = nf + 1                                  # output pin column, right of the last drain
-    c.li_bar(n.sd(drains[0]), ycol * 460 + 230)
-    c.pin("Y", ycol)
-    return c.finish()
+    from ..rows import row
+    n, p = fingers(nf, "A", "Y", "VGND"), fingers(nf, "A", "Y", "VPWR")
+    if nf % 2:                      # an odd finger count ends on a drain: one spare column for the pin
+        n += [".", "."]
+        p += [".", "."]
+    sc = SlotCell(cell, slice_name, row(" ".join(n)), row(" ".join(p)), wn=420, wp=1000)
+    sc.route(pins={"Y": None})
+    sc.input_pins("A")
+    return sc.finish()

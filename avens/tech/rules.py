@@ -39,6 +39,7 @@ RULES = {
     "licon.8": 50,      # poly enclosure of licon
     "licon.8a": 80,     # poly enclosure of licon, one direction
     "licon.11": 55,     # diff licon to gate
+    "licon.9": 110,     # poly licon to psdm (Magic checks it as licon.9 + psd.5a to p-diffusion)
     "licon.14": 190,    # poly licon to diff
     "licon.15": 100,    # npc enclosure of poly licon
     "npc.1": 270, "npc.2": 270,
