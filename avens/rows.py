@@ -66,6 +66,30 @@ def row(text):
     return out
 
 
+def make(name, slice_name, nrow, prow, pins=None, inputs=(), order=None, pads=None, **kw):
+    """Build, route and pin a slot cell, trying pad placements in turn: all column pads first, all pads on
+    the gate lines, then each gate net flipped alone; the first that routes wins (deterministic).
+    pads: {net: "col" | "on"} fixes a net's choice.  Raises the first attempt's error if none routes."""
+    errors = []
+    tries = [("col", {}), ("on", {})]
+    nets = None
+    i = 0
+    while i < len(tries):
+        mode, flip = tries[i]
+        i += 1
+        try:
+            sc = SlotCell(name, slice_name, nrow, prow, pad_mode=mode, pads={**flip, **(pads or {})}, **kw)
+            if nets is None:
+                nets = list(dict.fromkeys(ln[1] for ln in sc.lines))
+                for m, other in (("col", "on"), ("on", "col")):
+                    tries += [(m, {n: other}) for n in nets]
+            sc.route(order=order, pins=pins, inputs=inputs)
+            return sc.finish()
+        except AvensError as e:
+            errors.append(e)
+    raise errors[0]
+
+
 def _gap(a, b):
     """Euclidean gap between boxes (0 if they touch or overlap)."""
     dx = max(0, max(a[0], b[0]) - min(a[2], b[2]))
@@ -80,12 +104,13 @@ def _touch(a, b):
 class SlotCell(Cell):
     """A Cell built from interleaved slot rows: geometry, pads, pin reservations, routing."""
 
-    def __init__(self, name, slice_name, nrow, prow, wn=420, wp=800, kind="logic"):
+    def __init__(self, name, slice_name, nrow, prow, wn=420, wp=800, kind="logic", pad_mode="col", pads=None):
         if len(nrow) != len(prow) or len(nrow) % 2 == 0:
             raise AvensError(f"{name}: rows must have the same odd length (D G D ... D)")
         ncols = (len(nrow) + 1) // 2
         super().__init__(name, slice_name, ncols=ncols, kind=kind)
         self.wn, self.wp = wn, wp
+        self.pad_mode, self.pad_hint = pad_mode, dict(pads or {})
         self.D = {"n": nrow[0::2], "p": prow[0::2]}
         self.G = {"n": [None] + nrow[1::2] + [None], "p": [None] + prow[1::2] + [None]}   # index = boundary
         self.rows = list(self.slice.route_rows)
@@ -293,7 +318,10 @@ class SlotCell(Cell):
                         continue
                     shapes = [("tall", px)]
                 cands.append((where != "on", y != mid, y, px, shapes[0][0]))
-        cands.sort(key=lambda c: (c[1], not c[0]))       # mid level first, then column pads first
+        hint = self.pad_hint.get(net)
+        first = (hint or self.pad_mode) == "col"
+        # mid level first; column pads first in "col" mode, pads on the gate line first in "on" mode
+        cands.sort(key=lambda c: (c[1], c[0] != first))
         return [(y, px, shape) for _, _, y, px, shape in cands]
 
     def _pad(self, group, split):
@@ -409,7 +437,7 @@ class SlotCell(Cell):
     def _m1_free(self, k, j, net):
         return self.m1_owner.get((k, j)) in (None, net)
 
-    def route(self, order=None, pins=None):
+    def route(self, order=None, pins=None, inputs=()):
         """Connect every net's terminals, then give each output pin in `pins` ({name: (column, row y)}
         or {name: None}, the point preferred) two access points; inputs get theirs from `input_pins`."""
         self.pin_pref = {k: v for k, v in (pins or {}).items() if v}
@@ -429,6 +457,8 @@ class SlotCell(Cell):
         nets = [n for n in self.terminals if len(self.terminals[n]) > 1]
         if order:
             nets = [n for n in order if n in nets] + [n for n in nets if n not in order]
+        self.pin_nodes = {}
+        self._pins(list(outputs) + list(inputs))      # access points first, so no route covers them
         state = self._save()
         tried = []
         while True:                     # rip up all and retry with the failing net first (deterministic)
@@ -443,7 +473,9 @@ class SlotCell(Cell):
                 tried.append((failed, tuple(nets)))
                 nets = [failed] + [n for n in nets if n != failed]
                 self._load(state)
-        self._pins(outputs)
+        for name, nodes in self.pin_nodes.items():
+            k, j = nodes[0]
+            self.pin(name, k, self.rows[j])
         return self
 
     def _save(self):
@@ -458,7 +490,9 @@ class SlotCell(Cell):
     def _route_net(self, net):
         """Dijkstra from the net's tree to its next terminal.  A state is (col, row, layer, via): via is
         the node where the path last changed layer, so that it never changes layer again a row away."""
-        terms = [dict(t) for t in self.terminals[net] if t]
+        terms = [{n: c for n, c in t.items() if self._free_li(*n, net)} for t in self.terminals[net]]
+        if any(not t for t in terms):
+            raise AvensError(f"{self.name}: net {net} has a terminal with no free node")
         if len(terms) < 2:
             return
         tree = {(k, j, "li", None) for k, j in terms[0]}
@@ -577,7 +611,10 @@ class SlotCell(Cell):
         self.used[net].add(node)
 
     def input_pins(self, *names):
-        self._pins(names)
+        """Inputs are pinned by route(inputs=...); this checks that they were."""
+        missing = [n for n in names if n not in self.pin_nodes]
+        if missing:
+            raise AvensError(f"{self.name}: inputs {missing} were not given to route()")
         return self
 
     def _pins(self, names):
@@ -608,8 +645,7 @@ class SlotCell(Cell):
                 self.m1_owner.setdefault(node, name)
                 for jj in (node[1] - 1, node[1] + 1):
                     self.via_block.setdefault((node[0], jj), name)
-            k, j = chosen[0]
-            self.pin(name, k, self.rows[j])
+            self.pin_nodes[name] = chosen
 
     # ------------------------------------------------------------------------- drawing
     def finish(self):

@@ -1,6 +1,6 @@
 """Inverter, nf fingers per device: A -> Y.  Sources on the rails at the even contacts, drains (Y) at the
 odd ones, all fingers on one gate net."""
-from ..rows import SlotCell
+from ..rows import make, row
 
 
 def fingers(nf, a, y, rail):
@@ -12,12 +12,9 @@ def fingers(nf, a, y, rail):
 
 
 def build(cell, slice_name, nf=1):
-    from ..rows import row
     n, p = fingers(nf, "A", "Y", "VGND"), fingers(nf, "A", "Y", "VPWR")
     if nf % 2:                      # an odd finger count ends on a drain: one spare column for the pin
         n += [".", "."]
         p += [".", "."]
-    sc = SlotCell(cell, slice_name, row(" ".join(n)), row(" ".join(p)), wn=420, wp=1000)
-    sc.route(pins={"Y": None})
-    sc.input_pins("A")
-    return sc.finish()
+    return make(cell, slice_name, row(" ".join(n)), row(" ".join(p)), pins={"Y": None}, inputs=["A"],
+                wn=420, wp=1000)
