@@ -246,8 +246,16 @@ def compact_cell(src, t, force=None, bypass=False):
     # ---- y: solve
     edges = graph(allsh, "y", force)
     ys = sorted({v for sh in allsh for v in (sh.y0, sh.y1)})
-    for a, b in zip(ys, ys[1:]):
-        edges.append(Edge(a, b, 0, "topology", "order of coordinates"))
+    # order is kept among the coordinates of each layer (and of a layer with the ones it meets through
+    # a contact); other layers relate only through the rule edges, so a wide diffusion may pass a track
+    layer_ys = defaultdict(set)
+    for sh in allsh:
+        for lay in {"licon1": ("licon1", "li1", "diff", "poly"), "mcon": ("mcon", "li1", "met1")}.get(sh.layer, (sh.layer,)):
+            layer_ys[lay] |= {sh.y0, sh.y1}
+    for vals in layer_ys.values():
+        vals = sorted(vals)
+        for a, b in zip(vals, vals[1:]):
+            edges.append(Edge(a, b, 0, "topology", "order of coordinates"))
     fixed = {}
     hr = s.rail_w // 2
     for y in ys:                                  # rails: the bottom stays, the top moves with the top rail

@@ -235,13 +235,30 @@ class Cell:
             self.rect("nsdm", 0, 0, W, s.implant_y)
             self.rect("psdm", 0, s.implant_y, W, H)
             self.rect("lvtn", 0, 0, W, s.lvtn_y1)
-            if self.has_pads:
-                lo, hi = s.npc_band()
-                self.rect("npc", 0, lo, W, hi)
+            band = self.npc_band()
+            if band:
+                self.rect("npc", 0, band[0], W, band[1])
         if self.kind != "tap":
             self.add(Text(xy=[W // 2, (s.nwell_y0 + H) // 2], layer=["nwell", "pin"], text="VPB"))
             self.add(Text(xy=[W // 2, s.n_diff_y0 // 2 + 60], layer=["pwell", "pin"], text="VNB"))
         self.rect("prBoundary", 0, 0, W, H)
+
+    def npc_band(self):
+        """NPC across the cell over every poly licon (licon.15), at least the slice's middle band; None
+        without pads.  It keeps off the diffusion contacts (licon.4) since pads keep licon.14 from diffusion."""
+        if not self.has_pads:
+            return None
+        def boxes(layer):
+            return [np.asarray(r.xy).astype(int).ravel() for r in self.design.elements.values()
+                    if isinstance(r, Rect) and list(r.layer) == [layer, "drawing"]]
+        diff = boxes("diff")
+        pads = [b for b in boxes("licon1") if not any(d[0] <= b[0] and b[2] <= d[2] and d[1] <= b[1] and b[3] <= d[3]
+                                                      for d in diff)]
+        e = rule("licon.15")
+        mid = self.slice.pad_y
+        lo = min([mid - HALF] + [int(b[1]) for b in pads]) - e
+        hi = max([mid + HALF] + [int(b[3]) for b in pads]) + e
+        return (lo, hi)
 
     def tap_cell(self):
         """The slice's tap: a p-tap on VGND under psdm and an n-tap on VPWR under nsdm, in the n-well."""

@@ -282,7 +282,7 @@ class SlotCell(Cell):
         groups = []
         for ln in lines:                 # common gates of one net at neighbouring boundaries: one pad
             g = groups[-1] if groups else None
-            if g and ln[2] == "np" and g[-1][2] == "np" and g[-1][1] == ln[1] and g[-1][0] == ln[0] - 1:
+            if g and ln[2] == g[-1][2] and g[-1][1] == ln[1] and g[-1][0] == ln[0] - 1:
                 g.append(ln)
             else:
                 groups.append([ln])
@@ -296,6 +296,7 @@ class SlotCell(Cell):
         ln = group[0]
         net, kind = ln[1], ln[2]
         lo, hi = s.split_pads
+        hi = min(hi, s.p_diff_y1 - self.wp - rule("licon.9") - rule("psd.5a") - HALF)   # poly licon to p-diff
         mid = s.pin_tracks[0]
         levels = {"np": [mid, lo, hi], "n": [lo, mid], "p": [hi, mid]}[kind]
         if split:
@@ -336,10 +337,10 @@ class SlotCell(Cell):
             # the bridge joins the pad and every gate line of the group at the pad's level
             bridge = (min([px - hx] + [g - L // 2 for g in gxs]), y - hy,
                       max([px + hx] + [g + L // 2 for g in gxs]), y + hy)
-            # a lone gate line reaches the pad
-            gline = (gx - L // 2, min(ln[3], y - hy), gx + L // 2, max(ln[4], y + hy)) if len(group) == 1 \
-                else (gx - L // 2, ln[3], gx + L // 2, ln[4])
-            new_poly = [pad_poly, bridge, gline]
+            # every gate line of the group reaches the bridge
+            glines = [(self.gx[m[0]] - L // 2, min(m[3], y - hy), self.gx[m[0]] + L // 2, max(m[4], y + hy))
+                      for m in group]
+            new_poly = [pad_poly, bridge] + glines
             why = self._poly_ok(new_poly, net, ln)
             if why:
                 errs.append(why)
@@ -378,11 +379,11 @@ class SlotCell(Cell):
                 errs.append("no node")
                 continue
             # commit
+            old = {(self.gx[m[0]] - L // 2, m[3], self.gx[m[0]] + L // 2, m[4]): gl for m, gl in zip(group, glines)}
+            self.poly_shapes = [(old.get(b, b) if n == net else b, n) for b, n in self.poly_shapes]
             self.poly_shapes += [(pad_poly, net), (bridge, net)]
-            self.poly_shapes = [(b, n) if not (n == net and b[0] == gx - L // 2 and b[2] == gx + L // 2
-                                               and b[1] == ln[3] and b[3] == ln[4]) else (gline, n)
-                                for b, n in self.poly_shapes]
-            ln[3], ln[4] = gline[1], gline[3]
+            for m, gl in zip(group, glines):
+                m[3], m[4] = gl[1], gl[3]
             self.rect("licon1", *lic)
             self.rect("li1", *li)
             self.li_shapes.append((li, net))
@@ -416,7 +417,7 @@ class SlotCell(Cell):
                         continue
                     return "poly.2"
             for d in self.diff_boxes:      # no new gate: pad poly keeps poly.4 off diffusion it does not cross
-                if b is new[2]:
+                if any(b is g for g in new[2:]):
                     continue
                 if _touch(b, d) or _gap(b, d) < rule("poly.4"):
                     return "poly.4"

@@ -27,7 +27,7 @@ class Slice:
     p_diff_y1: int          # pfet diffusion upper edge
     pad_y: int              # centre of the poly-contact (gate pad) row
     pin_tracks: tuple = field(default=())   # y of the li1 pin tracks (met1 grid rows); [0] is the pad row
-    split_pads: tuple = field(default=())   # licon centres of split-gate pads (n below, p above)
+    split_pads: tuple = field(default=())   # gate-pad levels beside the middle track: (low, high) licon centres
     rail_w: int = 480       # met1 rail width, centred on each edge
     li_rail_w: int = 170    # li1 rail, centred on each edge
 
@@ -50,11 +50,6 @@ class Slice:
         """Widest pfet: the p row may grow down to the gate-pad band (licon.14)."""
         return self.p_diff_y1 - (self.pad_y + 85 + 190)
 
-    def npc_band(self):
-        """NPC over every gate-pad level (licon.15 around each poly licon)."""
-        e = 85 + 100
-        return (min(self.pad_y, *self.split_pads) - e, max(self.pad_y, *self.split_pads) + e)
-
     def lib(self):
         return self.name
 
@@ -65,10 +60,10 @@ SLICES = {
                       pin_tracks=(1190, 850, 1530, 510, 1870, 2210), split_pads=(930, 1410)),
     "avens_s10": Slice("avens_s10", 10, nwell_y0=1305 + 680, implant_y=1070 + 680, lvtn_y1=985,
                        n_diff_y0=235, p_diff_y1=3400 - 235, pad_y=1360,
-                       pin_tracks=(1530, 1190, 1870, 510, 2550, 2890), split_pads=(1270, 2090)),
+                       pin_tracks=(1530, 1190, 1870, 510, 2550, 2890), split_pads=(930, 2090)),
     "avens_s12": Slice("avens_s12", 12, nwell_y0=1305 + 1360, implant_y=1070 + 1360, lvtn_y1=985,
                        n_diff_y0=235, p_diff_y1=4080 - 235, pad_y=1700,
-                       pin_tracks=(1870, 1530, 2210, 510, 3230, 3570), split_pads=(1610, 2770)),
+                       pin_tracks=(1870, 1530, 2210, 510, 3230, 3570), split_pads=(930, 2770)),
 }
 
 SOURCE = "avens_s8"

@@ -1,7 +1,7 @@
 """28T mirror full adder: COUT_b = !(A.B + CIN.(A + B)), SUM_b = !(A.B.CIN + COUT_b.(A + B + CIN)),
 both as mirror networks (n and p alike), each followed by its output inverter so that COUT_b and
 SUM_b run on one routing row end to end."""
-from ..rows import SlotCell
+from ..rows_v1 import SlotCell
 
 
 def build(cell, slice_name):

@@ -3,7 +3,7 @@ selected by x1 = A^B:
   ptl8:  COUT = x1 ? CIN : A          one pfet (passes A) and one nfet (passes CIN)
   ptl10: COUT = x1 ? CIN : ab         the mux of pass devices, ab = A.B by a GDI AND (G=A, P=0, N=B)
   gdi12: COUT = g1 + g2 by a GDI OR   g1 = A.B, g2 = x1.CIN by GDI ANDs (the reference's 12T)"""
-from ..rows import SlotCell
+from ..rows_v1 import SlotCell
 from .xor3t import xor3t_rows
 
 

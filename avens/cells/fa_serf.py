@@ -1,6 +1,6 @@
 """SERF full adder (10T): xn = XNOR(A, B) by two nfet pass devices and a pfet pair in series;
 SUM = XNOR(xn, CIN) the same way; COUT = xn ? A : CIN by one nfet and one pfet pass device."""
-from ..rows import SlotCell
+from ..rows_v1 import SlotCell
 
 
 def build(cell, slice_name):

@@ -1,5 +1,5 @@
 """Half adder (16T): the xor2 network for SUM; COUT = NOR(A_b, B_b) from the xor's input inverters."""
-from ..rows import SlotCell
+from ..rows_v1 import SlotCell
 from .xor2 import rows as xor_rows
 
 

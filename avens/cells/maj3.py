@@ -1,5 +1,5 @@
 """Majority (12T): X_b = !(A.B + C.(A + B)) as a mirror network, then an inverter."""
-from ..rows import SlotCell
+from ..rows_v1 import SlotCell
 
 
 def build(cell, slice_name):

@@ -1,6 +1,6 @@
 """Tri-state inverter (6T): Z = !A when EN, else high impedance; EN_B made inside by an inverter.
 EN (nfet) and EN_B (pfet) sit in different columns, so no gate is split."""
-from ..rows import SlotCell
+from ..rows_v1 import SlotCell
 
 
 def build(cell, slice_name):

@@ -1,6 +1,6 @@
 """Static CMOS XOR2 / XNOR2 (12T): input inverters, then the complementary network
 X = !(A.B + A_b.B_b).  For XNOR2 the inverted inputs drive the other pair: Y = !(A.B_b + A_b.B)."""
-from ..rows import SlotCell
+from ..rows_v1 import SlotCell
 
 
 def rows(out, xnor=False):

@@ -5,7 +5,7 @@ plus a pfet pass device, gate A, that passes B when A is low.  For A=0, B=1 the 
 inverter's nfet: it is drawn as three 0.8 um fingers against one 0.42 um nfet (at 0.5 V the lvt nfet
 carries 2.4x the pfet current per um).  A=B=0 gives a weak low (both pfets pass 0).
 `xor3t_rows` gives the slot rows of one such XOR, for the adders."""
-from ..rows import SlotCell
+from ..rows_v1 import SlotCell
 
 
 def xor3t_rows(a, b, out):

@@ -22,14 +22,30 @@ To run the damaged-copy suite alone: `make mutations`. It writes `reports/mutati
 
 ## How a cell is made
 
-1. **Source recipe, `avens_s8` only.** Each cell is drawn once, in `avens/cells/<cell>.py`. There are two styles:
-   - The smallest cells (inverters, buffer, ties) place laygo2 device templates by hand in a few lines
-     (`avens/layout.py`).
-   - Every other cell is a *slot-row* cell (`avens/rows.py`). The recipe lists two rows of slot tokens:
-     a contact on a net, uncontacted diffusion, a gate on a net, or nothing, with one slot per 0.46 um
-     column. A small grid router then joins the nets. It runs li1 vertically in a column and met1
-     horizontally along the slice's routing rows, with an mcon where they meet. The grid spacings are
-     chosen so that li.3, m1.2 and ct.2 hold by construction.
+1. **Source recipe, `avens_s8` only.** Each cell is drawn once, in `avens/cells/<cell>.py`, as two rows
+   of tokens (n row, p row) for the slot generator. Generator v2 (`avens/rows.py`) is the one to use:
+   - The tokens alternate a diffusion slot per 0.46 um column (`c:NET` contact, `u` uncontacted
+     diffusion, `.` nothing) and a gate slot per column boundary (`g:NET`, or `.` for a break). So a
+     contacted gate costs one column, as in the kit, and series/parallel devices share diffusion.
+     Example, the buffer in three columns: `c:a_n g:A c:VGND g:a_n c:X`.
+   - Spacings hold by construction on the grid, and each names its rule. A contact at an island end
+     next to a break or a cell edge moves 30 nm inward (difftap.3 across the abutment). The gate
+     beside it moves 15 nm (licon.11). An island of one gate between two breaks cannot hold both and is
+     refused, so the recipe leaves an empty column.
+   - Gate pads (poly contacts) are searched, not hand-placed. A pad can sit on a gate line or on a
+     column beside it, at the low, middle or high pad level. Same-net gates at neighbouring boundaries
+     share one pad through a poly bridge. A pad is accepted only if it keeps poly.2, poly.4, licon.14,
+     licon.9 (+psd.5a) and li.3. The li1 grid nodes it comes near are reserved for its net.
+     `rows.make()` tries column pads first, then pads on the gate lines, then each net flipped alone.
+     The first placement that routes wins, so the result is deterministic.
+   - The router runs li1 vertically in a column and met1 both ways, with an mcon where they meet.
+     Two mcons are never a row apart (ct.2, m1.2).
+   - Before any net is routed, every signal pin gets two met1 grid points where an mcon can drop:
+     no other net's met1 or mcon there, and no other net's mcon a row away. They are reserved, so no
+     route covers them (OpenROAD's DRT-0073 came from exactly that).
+   - Cells that do not route on the v2 grid yet stay on generator v1 (`avens/rows_v1.py`, one slot per
+     column, kept unchanged). `reports/comparison.md` lists which generator each cell uses and its area.
+     The small cells (ties) place laygo2 device templates by hand (`avens/layout.py`).
 2. **Retargeting to `avens_s10` and `avens_s12`** (`avens/compact.py`). A constraint-graph compactor
    turns the source cell into one graph per axis. The nodes are coordinates and each edge carries a kit
    rule name. Positions come from longest-path solves: the nfet row stays with VGND, the pfet row goes
@@ -41,9 +57,11 @@ To run the damaged-copy suite alone: `make mutations`. It writes `reports/mutati
 
 Why the slot style: cells that abut in a bit slice need every pin on a router-reachable grid point.
 Keeping devices and wires on a fixed grid makes the router and the compactor small, and makes DRC
-cleanliness a property of the grid rather than of each cell. The cost is area: a slot cell gives each
-gate its own 0.92 um, so a cell is about 1.5 to 2.5 times wider than a hand-packed one. Area is
-reported, not hidden.
+cleanliness a property of the grid rather than of each cell. In v1 the cost was area, because each
+gate had its own 0.92 um. v2 gives a contacted gate 0.46 um, as the kit does: inv_2 and buf_1 are
+three columns, inv_4 five, the same as sky130_fd_sc_hd. The cost in v2 is routing room. A pad on a
+gate line blocks the li1 of both neighbouring columns in the middle band, so dense cells need met1
+to cross the band. Area is reported, not hidden (`reports/comparison.md`).
 
 ## Where things are
 
@@ -54,7 +72,7 @@ reported, not hidden.
 | `avens/templates/` | laygo2 templates: nfet/pfet (W, L, fingers), poly and li1-met1 contacts, well/substrate taps |
 | `avens/layout.py` | the cell canvas: a laygo2 Design plus the moves a recipe needs (place, tie to a rail, pad a gate, strap, pin), and what the slice owns (rails, wells, implants, LVTN, NPC, outline) |
 | `avens/cells/` | one recipe per cell. One module serves the drives or variants of one function, e.g. `inv.py` for inv_1/2/4. `cells/__init__.py` lists the cells, their pin roles, vector periods and extra checks |
-| `avens/rows.py` | slot-row cells and their grid router |
+| `avens/rows.py` | generator v2: interleaved slot rows, pad search, pin access, grid router (`rows_v1.py`: generator v1, for the cells not moved yet) |
 | `avens/compact.py` | the retargeting compactor |
 | `avens/mutate.py`, `avens/damaged.py` | the damaged copies (SPEC 5) and the suite that runs them |
 | `avens/compare.py` | the comparison bench beside the kit's cells, and the Liberty reader for its sanity test |
