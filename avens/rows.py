@@ -24,7 +24,9 @@ Pins: every signal pin gets at least two met1 grid points where a router may dro
 net's metal there, no other net's mcon a row away); they are reserved before the nets are routed.
 Shared diffusion: `chain()` orders series/parallel devices so that neighbours share a contact.
 """
+import copy
 import heapq
+import os
 from collections import defaultdict
 
 from . import AvensError
@@ -66,27 +68,25 @@ def row(text):
     return out
 
 
-def make(name, slice_name, nrow, prow, pins=None, inputs=(), order=None, pads=None, **kw):
-    """Build, route and pin a slot cell, trying pad placements in turn: all column pads first, all pads on
-    the gate lines, then each gate net flipped alone; the first that routes wins (deterministic).
-    pads: {net: "col" | "on"} fixes a net's choice.  Raises the first attempt's error if none routes."""
+def make(name, slice_name, nrow, prow, pins=None, inputs=(), order=None, tries=60, **kw):
+    """Build, route and pin a slot cell.  Gate pads are searched depth-first (each gate group's legal pads
+    in preference order, backtracking when a later group has none); each complete placement is routed
+    and the first that routes wins, so the result is deterministic.  Raises the first error if none does."""
     errors = []
-    tries = [("col", {}), ("on", {})]
-    nets = None
-    i = 0
-    while i < len(tries):
-        mode, flip = tries[i]
-        i += 1
+    scratch = SlotCell(name, slice_name, nrow, prow, pad_choice=(), **kw)
+    for n, choice in enumerate(scratch.pad_placements()):
+        if n >= tries:
+            break
         try:
-            sc = SlotCell(name, slice_name, nrow, prow, pad_mode=mode, pads={**flip, **(pads or {})}, **kw)
-            if nets is None:
-                nets = list(dict.fromkeys(ln[1] for ln in sc.lines))
-                for m, other in (("col", "on"), ("on", "col")):
-                    tries += [(m, {n: other}) for n in nets]
+            sc = SlotCell(name, slice_name, nrow, prow, pad_choice=choice, **kw)
             sc.route(order=order, pins=pins, inputs=inputs)
             return sc.finish()
         except AvensError as e:
             errors.append(e)
+    if not errors:
+        raise AvensError(f"{name}: no legal placement of the gate pads ({scratch.pad_fail})")
+    if os.environ.get("AVENS_DEBUG"):
+        print(*sorted({str(e) for e in errors}), sep="\n")
     raise errors[0]
 
 
@@ -104,19 +104,20 @@ def _touch(a, b):
 class SlotCell(Cell):
     """A Cell built from interleaved slot rows: geometry, pads, pin reservations, routing."""
 
-    def __init__(self, name, slice_name, nrow, prow, wn=420, wp=800, kind="logic", pad_mode="col", pads=None):
+    def __init__(self, name, slice_name, nrow, prow, wn=420, wp=800, kind="logic", pad_choice=None):
         if len(nrow) != len(prow) or len(nrow) % 2 == 0:
             raise AvensError(f"{name}: rows must have the same odd length (D G D ... D)")
         ncols = (len(nrow) + 1) // 2
         super().__init__(name, slice_name, ncols=ncols, kind=kind)
         self.wn, self.wp = wn, wp
-        self.pad_mode, self.pad_hint = pad_mode, dict(pads or {})
+        self.pad_choice = pad_choice
         self.D = {"n": nrow[0::2], "p": prow[0::2]}
         self.G = {"n": [None] + nrow[1::2] + [None], "p": [None] + prow[1::2] + [None]}   # index = boundary
         self.rows = list(self.slice.route_rows)
         self.li_owner = {}            # (k, j) -> net: li1 drawn there
         self.reserve = {}             # (k, j) -> net or "#": li1 there only for that net (or nobody)
         self.li_edge = {}             # (k, j) [j..j+1] -> net
+        self.li_hedge = {}            # (k, j) [k..k+1] -> net
         self.m1_owner, self.m1_edge, self.m1_vedge = {}, {}, {}
         self.vias = {}
         self.via_block = {}           # (k, j) -> net: no mcon of another net here (pin access)
@@ -129,6 +130,7 @@ class SlotCell(Cell):
         self.pad_nodes = {}
         self.rail_terms = defaultdict(dict)
         self.has_pads = False
+        self.pad_rects = []
         self._islands()
         self._place()
 
@@ -286,10 +288,54 @@ class SlotCell(Cell):
                 g.append(ln)
             else:
                 groups.append([ln])
-        for g in groups:
-            self._pad(g, g[0][0] in split and sum(1 for m in lines if m[0] == g[0][0]) > 1)
+        self.groups = [(g, g[0][0] in split and sum(1 for m in lines if m[0] == g[0][0]) > 1) for g in groups]
+        self.pad_fail = ""
+        choice = self.pad_choice
+        if choice is None:
+            choice = next(self.pad_placements(), None)
+            if choice is None:
+                raise AvensError(f"{self.name}: no legal placement of the gate pads ({self.pad_fail})")
+        for (g, split), c in zip(self.groups, choice):
+            opts = self._pad_options(g, split)
+            self._commit_pad(opts[c])
         for (box, net) in self.poly_shapes:
             self.rect("poly", *box)
+        for layer, box in self.pad_rects:
+            self.rect(layer, *box)
+
+    def _pad_state(self):
+        return ([list(m) for m in self.lines], list(self.poly_shapes), list(self.li_shapes), dict(self.reserve),
+                {k: [dict(t) for t in v] for k, v in self.terminals.items()}, dict(self.pad_nodes),
+                list(self.pad_rects))
+
+    def _pad_restore(self, st):
+        lines, self.poly_shapes, self.li_shapes, self.reserve, terms, self.pad_nodes, self.pad_rects = st
+        for m, old in zip(self.lines, lines):
+            m[:] = old
+        self.terminals = defaultdict(list, terms)
+
+    def pad_placements(self, budget=4000):
+        """Complete pad placements (one option index per gate group), depth-first, best options first."""
+        base = self._pad_state()
+        count = [0]
+
+        def dfs(i, chosen):
+            if i == len(self.groups):
+                yield list(chosen)
+                return
+            g, split = self.groups[i]
+            opts = self._pad_options(g, split)
+            for c, opt in enumerate(opts):
+                count[0] += 1
+                if count[0] > budget:
+                    return
+                st = self._pad_state()
+                self._commit_pad(opt)
+                yield from dfs(i + 1, chosen + [c])
+                self._pad_restore(st)
+
+        yield from dfs(0, [])
+        self._pad_restore(base)
 
     def _pad_candidates(self, group, split):
         s = self.slice
@@ -319,13 +365,13 @@ class SlotCell(Cell):
                         continue
                     shapes = [("tall", px)]
                 cands.append((where != "on", y != mid, y, px, shapes[0][0]))
-        hint = self.pad_hint.get(net)
-        first = (hint or self.pad_mode) == "col"
-        # mid level first; column pads first in "col" mode, pads on the gate line first in "on" mode
-        cands.sort(key=lambda c: (c[1], c[0] != first))
+        # column pads first (they block one column), then the middle level (it blocks one row)
+        cands.sort(key=lambda c: (not c[0], c[1]))
         return [(y, px, shape) for _, _, y, px, shape in cands]
 
-    def _pad(self, group, split):
+    def _pad_options(self, group, split):
+        """Legal pads for a gate group now: [(group, shapes, licon, li, term)], best first."""
+        opts = []
         ln = group[0]
         bnd, net = ln[0], ln[1]
         gx = self.gx[bnd]
@@ -375,31 +421,34 @@ class SlotCell(Cell):
                     term[(k, j)] = [(xc - HALF, min(ry, y) - HALF, xc + HALF, max(ry, y) + HALF)] if touching else None
                 if not ok:
                     break
-            if not ok or not any(v is not None for v in term.values()):
+            if not ok or not any(v is not None and self.reserve.get(n) in (None, net) and
+                                 self.li_owner.get(n) in (None, net) for n, v in term.items()):
                 errs.append("no node")
                 continue
-            # commit
-            old = {(self.gx[m[0]] - L // 2, m[3], self.gx[m[0]] + L // 2, m[4]): gl for m, gl in zip(group, glines)}
-            self.poly_shapes = [(old.get(b, b) if n == net else b, n) for b, n in self.poly_shapes]
-            self.poly_shapes += [(pad_poly, net), (bridge, net)]
-            for m, gl in zip(group, glines):
-                m[3], m[4] = gl[1], gl[3]
-            self.rect("licon1", *lic)
-            self.rect("li1", *li)
-            self.li_shapes.append((li, net))
-            t = {}
-            for node, conn in term.items():
-                if conn is None:
-                    self.reserve[node] = "#"
-                elif self._reserve(*node, net) and self.reserve.get(node) == net:
-                    t[node] = conn
-            if not t:
-                raise AvensError(f"{self.name}: gate pad of {net} at boundary {bnd} keeps no free node")
-            self.terminals[net].append(t)
-            self.pad_nodes.setdefault(net, t)
-            self.has_pads = True
-            return
-        raise AvensError(f"{self.name}: no legal gate pad for {net} at boundary {bnd} ({', '.join(sorted(set(errs)))})")
+            opts.append((group, y, pad_poly, bridge, glines, lic, li, term))
+        if not opts:
+            self.pad_fail = f"no legal gate pad for {net} at boundary {bnd} ({', '.join(sorted(set(errs)))})"
+        return opts
+
+    def _commit_pad(self, opt):
+        group, y, pad_poly, bridge, glines, lic, li, term = opt
+        net, bnd = group[0][1], group[0][0]
+        old = {(self.gx[m[0]] - L // 2, m[3], self.gx[m[0]] + L // 2, m[4]): gl for m, gl in zip(group, glines)}
+        self.poly_shapes = [(old.get(b, b) if n == net else b, n) for b, n in self.poly_shapes]
+        self.poly_shapes += [(pad_poly, net), (bridge, net)]
+        for m, gl in zip(group, glines):
+            m[3], m[4] = gl[1], gl[3]
+        self.pad_rects += [("licon1", lic), ("li1", li)]
+        self.li_shapes.append((li, net))
+        t = {}
+        for node, conn in term.items():
+            if conn is None:
+                self.reserve[node] = "#"
+            elif self._reserve(*node, net) and self.reserve.get(node) == net:
+                t[node] = conn
+        self.terminals[net].append(t)
+        self.pad_nodes.setdefault(net, t)
+        self.has_pads = True
 
     def _poly_ok(self, new, net, ln):
         edge = rule("poly.2") // 2
@@ -427,14 +476,6 @@ class SlotCell(Cell):
     def _free_li(self, k, j, net):
         return self.li_owner.get((k, j)) in (None, net) and self.reserve.get((k, j)) in (None, net)
 
-    def _via_ok(self, k, j, net):
-        for jj in (j - 1, j + 1):             # mcons a row apart would break ct.2 (and m1.2 between pads)
-            if (k, jj) in self.vias:
-                return False
-        if self.via_block.get((k, j)) not in (None, net):
-            return False
-        return self.vias.get((k, j)) in (None, net) and self.m1_owner.get((k, j)) in (None, net)
-
     def _m1_free(self, k, j, net):
         return self.m1_owner.get((k, j)) in (None, net)
 
@@ -455,51 +496,123 @@ class SlotCell(Cell):
         for n in self.terminals:
             if len(self.terminals[n]) == 1 and n not in RAILS and n not in outputs and n not in self.pad_nodes:
                 raise AvensError(f"{self.name}: net {n} has a single terminal")
-        nets = [n for n in self.terminals if len(self.terminals[n]) > 1]
-        if order:
-            nets = [n for n in order if n in nets] + [n for n in nets if n not in order]
-        self.pin_nodes = {}
-        self._pins(list(outputs) + list(inputs))      # access points first, so no route covers them
-        state = self._save()
-        tried = []
-        while True:                     # rip up all and retry with the failing net first (deterministic)
-            try:
-                for net in nets:
-                    self._route_net(net)
-                break
-            except AvensError as e:
-                failed = next((n for n in nets if f"net {n} " in str(e)), None)
-                if failed is None or len(tried) > 2 * len(nets) or (failed, tuple(nets)) in tried:
-                    raise
-                tried.append((failed, tuple(nets)))
-                nets = [failed] + [n for n in nets if n != failed]
-                self._load(state)
+        pins = list(outputs) + list(inputs)
+        keep = copy.deepcopy((self.li_owner, self.reserve, self.li_edge, self.li_hedge, self.m1_owner,
+                              self.via_block, dict(self.terminals), self.used))
+        try:                    # route, then find two access points per pin among what is left
+            self.pin_nodes = {}
+            self._negotiate(self._nets(order))
+            self._pins(pins)
+        except AvensError:      # else reserve the access points first, so no route covers them
+            (self.li_owner, self.reserve, self.li_edge, self.li_hedge, self.m1_owner, self.via_block, terms,
+             self.used) = copy.deepcopy(keep)
+            self.terminals = defaultdict(list, terms)
+            self.m1_edge, self.m1_vedge, self.vias = {}, {}, {}
+            self.pin_nodes = {}
+            self._pins(pins)
+            self._negotiate(self._nets(order))
         for name, nodes in self.pin_nodes.items():
             k, j = nodes[0]
             self.pin(name, k, self.rows[j])
         return self
 
-    def _save(self):
-        return [dict(x) for x in (self.li_owner, self.reserve, self.li_edge, self.m1_owner, self.m1_edge,
-                                  self.m1_vedge, self.vias, self.via_block)] + [defaultdict(set, {k: set(v) for k, v in self.used.items()})]
+    def _nets(self, order):
+        nets = [n for n in self.terminals if len(self.terminals[n]) > 1]
+        if order:
+            nets = [n for n in order if n in nets] + [n for n in nets if n not in order]
+        return nets
 
-    def _load(self, st):
-        (self.li_owner, self.reserve, self.li_edge, self.m1_owner, self.m1_edge, self.m1_vedge, self.vias,
-         self.via_block, self.used) = [dict(x) for x in st[:8]] + [st[8]]
-        self.used = defaultdict(set, {k: set(v) for k, v in self.used.items()})
+    # Negotiated-congestion routing (PathFinder): every net is routed alone, nets may share a grid
+    # resource at a price that grows each round with its history, until no resource has two nets.
+    def _negotiate(self, nets, rounds=60):
+        self.occ = defaultdict(set)          # resource -> nets using it this round
+        self.hist = defaultdict(float)
+        self.via_at = defaultdict(set)       # (k, j) -> nets with an mcon there
+        paths = {n: [] for n in nets}
+        pf = 0.5
+        for rnd in range(rounds):
+            for net in nets:
+                self._rip(net, paths[net])
+                paths[net] = self._route_alone(net, pf)
+                self._occupy(net, paths[net])
+            over = self._overused()
+            if not over:
+                for net in nets:
+                    for path in paths[net]:
+                        self._commit(net, [p[:3] for p in path])
+                        for p in path:
+                            if p[2] == "li":
+                                self.used[net].add(p[:2])
+                                self.li_owner[p[:2]] = net
+                return
+            for r in over:
+                self.hist[r] += 1.0
+            pf *= 1.6
+        worst = sorted({n for r in over for n in self._users(r)})
+        raise AvensError(f"{self.name}: router left {len(over)} shared grid resources in {self.slice.name} "
+                         f"after {rounds} rounds (nets {', '.join(worst)})")
 
-    def _route_net(self, net):
-        """Dijkstra from the net's tree to its next terminal.  A state is (col, row, layer, via): via is
-        the node where the path last changed layer, so that it never changes layer again a row away."""
+    def _users(self, r):
+        if r[0] == "vadj":
+            return self.via_at[r[1]] | self.via_at[r[2]]
+        return self.occ[r]
+
+    @staticmethod
+    def _resources(path):
+        """Grid resources of one path (states (k, j, layer, via))."""
+        out = []
+        for a, b in zip(path, path[1:]):
+            (ka, ja, la, _), (kb, jb, lb, _) = a, b
+            if la != lb:
+                out += [("v", ka, ja), ("li", ka, ja), ("m", ka, ja)]
+            elif la == "li":
+                out += [("li", ka, ja), ("li", kb, jb),
+                        ("lv", ka, min(ja, jb)) if ka == kb else ("lh", min(ka, kb), ja)]
+            else:
+                out += [("m", ka, ja), ("m", kb, jb), ("mh", min(ka, kb), ja) if ja == jb else ("mv", ka, min(ja, jb))]
+        out += [("li", k, j) for k, j, lay, _ in path[:1] if lay == "li"]
+        return out
+
+    def _occupy(self, net, paths):
+        for path in paths:
+            for r in self._resources(path):
+                self.occ[r].add(net)
+                if r[0] == "v":
+                    self.via_at[(r[1], r[2])].add(net)
+
+    def _rip(self, net, paths):
+        for path in paths:
+            for r in self._resources(path):
+                self.occ[r].discard(net)
+                if r[0] == "v":
+                    self.via_at[(r[1], r[2])].discard(net)
+
+    def _overused(self):
+        over = {r for r, ns in self.occ.items() if len(ns) > 1}
+        for (k, j), ns in self.via_at.items():        # mcons of two nets a row apart (ct.2, m1.2)
+            if ns and self.via_at.get((k, j + 1)) and (ns | self.via_at[(k, j + 1)]) and \
+                    len(ns | self.via_at[(k, j + 1)]) > 1:
+                over.add(("vadj", (k, j), (k, j + 1)))
+        return over
+
+    def _price(self, r, net, base, pf):
+        others = len(self.occ.get(r, set()) - {net})
+        return base * (1 + self.hist.get(r, 0.0)) * (1 + pf * others) + (1000 * pf * others if others else 0)
+
+    def _route_alone(self, net, pf):
+        """Paths joining net's terminals (Dijkstra from the tree to the next terminal); fixed shapes of
+        other nets are walls, other nets' routes cost more each round."""
         terms = [{n: c for n, c in t.items() if self._free_li(*n, net)} for t in self.terminals[net]]
+        terms = [t for t in terms]
         if any(not t for t in terms):
             raise AvensError(f"{self.name}: net {net} has a terminal with no free node")
         if len(terms) < 2:
-            return
+            return []
         tree = {(k, j, "li", None) for k, j in terms[0]}
-        start_nodes = set(terms[0])
         rest = terms[1:]
         ncol, nrow = self.ncols, len(self.rows)
+        own_vias = set()
+        out = []
         while rest:
             targets = {node: i for i, t in enumerate(rest) for node in t}
             dist, prev = {}, {}
@@ -518,26 +631,25 @@ class SlotCell(Cell):
                     break
                 moves = []
                 near = lambda kk, jj: ent is not None and ent[0] == kk and abs(ent[1] - jj) == 1
+                P = lambda r, b: self._price(r, net, b, pf)
                 if lay == "li":
                     for jj in (j - 1, j + 1):
-                        if 0 <= jj < nrow and self._free_li(k, jj, net) and \
-                                self.li_edge.get((k, min(j, jj))) in (None, net):
-                            moves.append(((k, jj, "li", ent), 3))
-                    if self._via_ok(k, j, net) and not near(k, j):
-                        moves.append(((k, j, "m1", (k, j)), 4))
+                        if 0 <= jj < nrow and self._free_li(k, jj, net) and self.li_edge.get((k, min(j, jj))) in (None, net):
+                            moves.append(((k, jj, "li", ent), P(("li", k, jj), 3) + P(("lv", k, min(j, jj)), 0.1)))
+                    for kk in (k - 1, k + 1):
+                        if 0 <= kk < ncol and self._free_li(kk, j, net):
+                            moves.append(((kk, j, "li", ent), P(("li", kk, j), 4) + P(("lh", min(k, kk), j), 0.1)))
+                    if self._via_fixed_ok(k, j, net, own_vias) and not near(k, j):
+                        moves.append(((k, j, "m1", (k, j)), self._via_price(k, j, net, pf)))
                 else:
                     for kk in (k - 1, k + 1):
-                        if 0 <= kk < ncol and self._m1_free(kk, j, net) and \
-                                self.m1_edge.get((min(k, kk), j)) in (None, net) and \
-                                self.vias.get((kk, j)) in (None, net):
-                            moves.append(((kk, j, "m1", ent), 2))
+                        if 0 <= kk < ncol and self._m1_free(kk, j, net):
+                            moves.append(((kk, j, "m1", ent), P(("m", kk, j), 2) + P(("mh", min(k, kk), j), 0.1)))
                     for jj in (j - 1, j + 1):
-                        if 0 <= jj < nrow and self._m1_free(k, jj, net) and \
-                                self.m1_vedge.get((k, min(j, jj))) in (None, net) and \
-                                self.vias.get((k, jj)) in (None, net) and self._m1_vert_ok(k, j, jj, net):
-                            moves.append(((k, jj, "m1", ent), 3))
-                    if self._free_li(k, j, net) and self._via_ok(k, j, net) and not near(k, j):
-                        moves.append(((k, j, "li", (k, j)), 4))
+                        if 0 <= jj < nrow and self._m1_free(k, jj, net):
+                            moves.append(((k, jj, "m1", ent), P(("m", k, jj), 3) + P(("mv", k, min(j, jj)), 0.1)))
+                    if self._free_li(k, j, net) and self._via_fixed_ok(k, j, net, own_vias) and not near(k, j):
+                        moves.append(((k, j, "li", (k, j)), self._via_price(k, j, net, pf)))
                 for nst, c in moves:
                     nd = d + c
                     if nd < dist.get(nst, 1e18):
@@ -549,21 +661,34 @@ class SlotCell(Cell):
             path = [hit]
             while path[-1] not in tree:
                 path.append(prev[path[-1]])
-            self._commit(net, [p[:3] for p in path])
-            for p in path:
-                if p[2] == "li":
-                    self.used[net].add(p[:2])
-                    self.li_owner[p[:2]] = net
+            out.append(path)
+            for a, b in zip(path, path[1:]):
+                if a[2] != b[2]:
+                    own_vias.add(a[:2])
             tree |= set(path)
             tree |= {(k, j, "m1", None) for k, j, lay, e in path if lay == "m1"}
             i = targets[hit[:2]]
             tree |= {(k, j, "li", None) for k, j in rest[i]}
             rest.pop(i)
+        return out
 
-    def _m1_vert_ok(self, k, j, jj, net):
-        """A vertical met1 step keeps m1.2 to another net's via pads in the neighbouring columns? (always:
-        460 - 70 - 145 >= m1.2) and to another net's wire ends in this column (nodes are owned)."""
-        return True
+    def _via_fixed_ok(self, k, j, net, own_vias):
+        """An mcon at (k, j): no fixed mcon a row away, not on another net's pin access point, and not a
+        row away from the net's own mcons (ct.2)."""
+        for jj in (j - 1, j + 1):
+            if (k, jj) in self.vias or (k, jj) in own_vias:
+                return False
+        if self.via_block.get((k, j)) not in (None, net):
+            return False
+        return self.vias.get((k, j)) in (None, net) and self.m1_owner.get((k, j)) in (None, net)
+
+    def _via_price(self, k, j, net, pf):
+        c = self._price(("v", k, j), net, 4, pf) + self._price(("li", k, j), net, 0, pf) + \
+            self._price(("m", k, j), net, 0, pf)
+        for jj in (j - 1, j + 1):
+            others = len(self.via_at.get((k, jj), set()) - {net})
+            c += 1000 * pf * others
+        return c
 
     def _commit(self, net, path):
         for a, b in zip(path, path[1:]):
@@ -575,7 +700,10 @@ class SlotCell(Cell):
             elif la == "li":
                 self.li_owner[(ka, ja)] = net
                 self.li_owner[(kb, jb)] = net
-                self.li_edge[(ka, min(ja, jb))] = net
+                if ka == kb:
+                    self.li_edge[(ka, min(ja, jb))] = net
+                else:
+                    self.li_hedge[(min(ka, kb), ja)] = net
             elif ja == jb:
                 self.m1_owner[(ka, ja)] = net
                 self.m1_owner[(kb, jb)] = net
@@ -638,6 +766,19 @@ class SlotCell(Cell):
                             self._reach(name, (k, jj))
                             self.li_edge[(k, min(j, jj))] = name
                             cands.append((k, jj))
+            if len(cands) < 2:           # a pin of its own on two free nodes of a column, routed to the net
+                mine = [n for t in self.terminals.get(name, []) for n in t] or [(0, 0)]
+                pairs = [((k, j), (k, j + 1)) for k in range(self.ncols) for j in range(len(self.rows) - 1)
+                         if all(self.li_owner.get(n) is None and self.reserve.get(n) is None and
+                                self._access_ok(*n, name) for n in ((k, j), (k, j + 1)))
+                         and self.li_edge.get((k, j)) is None]
+                if pairs:
+                    a, b = min(pairs, key=lambda p: (min(abs(p[0][0] - m[0]) + abs(p[0][1] - m[1]) for m in mine), p))
+                    for node in (a, b):
+                        self.li_owner[node] = name
+                    self.li_edge[(a[0], a[1])] = name
+                    self.terminals[name].append({a: [], b: []})
+                    cands = [a, b]
             if len(cands) < 2:
                 raise AvensError(f"{self.name}: pin {name} has {len(cands)} legal access point(s), needs 2")
             chosen = cands[:2]
@@ -667,6 +808,9 @@ class SlotCell(Cell):
         for (k, j), net in self.li_edge.items():
             x = slot_x(k)
             self.rect("li1", x - HALF, self.rows[j] - HALF, x + HALF, self.rows[j + 1] + HALF)
+        for (k, j), net in self.li_hedge.items():
+            y = self.rows[j]
+            self.rect("li1", slot_x(k) - HALF, y - HALF, slot_x(k + 1) + HALF, y + HALF)
         for (k, j), net in self.m1_edge.items():
             y = self.rows[j]
             self.rect("met1", slot_x(k) - m1h, y - m1h, slot_x(k + 1) + m1h, y + m1h)
