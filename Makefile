@@ -4,13 +4,14 @@
 #   make mutations         the damaged-copy suite alone (reports/mutations.md)
 #   make compare           Avens beside sky130_fd_sc_hd, one bench (reports/comparison.md), after make
 #   make cell C=inv_1 S=avens_s8   one cell in one slice
+#   make abut              seeded random rows per slice, both decks (reports/abutment.md)
 PY      := .venv/bin/python
 SLICES  ?= avens_s8 avens_s10 avens_s12
 CELLS    = $(shell $(PY) -m avens cells)
 SOURCES := $(shell find avens tb -name '*.py' -o -name '*.spice') $(wildcard schematics/* models/*) pyproject.toml
 RESULTS  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),build/$(s)/$(c)/result.json))
 
-.PHONY: all venv verify report test cell clean mutations compare
+.PHONY: all venv verify report test cell clean mutations compare abut
 all: report
 
 venv: $(PY)
@@ -35,8 +36,8 @@ results: $(RESULTS)
 report: verify
 	$(PY) -m avens lef $(SLICES)
 	$(PY) -m avens devices
-	$(PY) -m avens report $(SLICES)
-	rm -f build/.start
+	st=0; $(PY) -m avens report $(SLICES) || st=1; $(MAKE) --no-print-directory abut || st=1; \
+	rm -f build/.start; exit $$st
 
 # the report's exit status says whether every cell passed; the tests judge the flow and the cells
 # (tests/test_library.py), so a reported failing cell does not stop them
@@ -50,6 +51,9 @@ test: verify
 # the comparison table (reports/comparison.md); needs the extractions of the main run
 compare: $(PY)
 	$(PY) -m avens compare
+
+abut: $(PY)
+	st=0; for s in $(SLICES); do $(PY) -m avens abut $$s || st=1; done; exit $$st
 
 mutations: $(PY)
 	$(PY) -m avens damaged

@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | cells"""
+"""python -m avens verify CELL SLICE | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | cells | abut SLICE [--seed N]"""
 import json
 import sys
 
@@ -43,6 +43,24 @@ def main(argv):
                 raise AvensError(f"{p.name}: {fails[0]}")
             print(p.relative_to(p.parent.parent))
         return 0
+    if cmd == "abut":
+        from .assemble import _why, abut, write_report
+        seed = 1
+        if "--seed" in args:
+            i = args.index("--seed")
+            try:
+                seed = int(args[i + 1])
+            except (IndexError, ValueError):
+                raise AvensError("usage: python -m avens abut SLICE [--seed N]") from None
+            args = args[:i] + args[i + 2:]
+        if len(args) != 1:
+            raise AvensError("usage: python -m avens abut SLICE [--seed N]")
+        r = abut(args[0], seed)
+        write_report(r)
+        print(f"{args[0]} seed {seed}: {r['logic']} logic instances, Magic {r['magic']['count']} "
+              f"({_why(r['magic'])}), KLayout {r['klayout']['count']} ({_why(r['klayout'])}), "
+              f"{r['seconds']['total']} s")
+        return 0 if r["magic"]["count"] == 0 and r["klayout"]["count"] == 0 else 1
     if cmd == "devices":
         from . import devices
         rows = devices.measure()

@@ -228,28 +228,48 @@ class Cell:
             self.rect("li1", 0, y - hl, W, y + hl)
             for c in range(self.ncols):
                 self._add_elements(mcon(c * COLUMN + COLUMN // 2, y))
-        # the tap's n-tap sits psd.5a from the cell edge; its n-well reaches past the edge to difftap.10
+        # the tap's n-tap is difftap.3/2 from its side edges; its n-well reaches past them to difftap.10
         ext = rule("difftap.10") - rule("difftap.3") // 2 if self.kind == "tap" else 0
         self.rect("nwell", -ext, s.nwell_y0, W + ext, H)
-        if self.kind == "logic":
+        # Implants and LVTN are the same at every cell's edges and rails (README, "Abutment"): nsdm and LVTN
+        # on the VGND side, psdm on the VPWR side, in logic, fill and tap alike, so whatever sits beside or
+        # across a rail, like layers meet along an edge and never only at a corner.  The tap's own reversed
+        # implants are islands inside it, a full implant width (nsd.1 / psd.1) away from both rails.
+        if self.kind == "tap":
+            b, split = rule("nsd.1"), self.tap_split()
+            self.rect("nsdm", 0, 0, W, b)
+            self.rect("psdm", 0, b, W, split)
+            self.rect("nsdm", 0, split, W, H - b)
+            self.rect("psdm", 0, H - b, W, H)
+        else:
             self.rect("nsdm", 0, 0, W, s.implant_y)
             self.rect("psdm", 0, s.implant_y, W, H)
-            self.rect("lvtn", 0, 0, W, s.lvtn_y1)
-            if self.has_pads:
-                lo, hi = s.npc_band()
-                self.rect("npc", 0, lo, W, hi)
+        self.rect("lvtn", 0, 0, W, s.lvtn_y1)
+        if self.kind == "logic" and self.has_pads:
+            lo, hi = s.npc_band()
+            self.rect("npc", 0, lo, W, hi)
         if self.kind != "tap":
             self.add(Text(xy=[W // 2, (s.nwell_y0 + H) // 2], layer=["nwell", "pin"], text="VPB"))
             self.add(Text(xy=[W // 2, s.n_diff_y0 // 2 + 60], layer=["pwell", "pin"], text="VNB"))
         self.rect("prBoundary", 0, 0, W, H)
 
+    def tap_split(self):
+        """y where the tap's psdm island (p-tap) meets its nsdm island (n-tap): nsd.2 above the logic
+        nsdm edge, so the n-tap island keeps its spacing to a neighbour's nsdm, corners included."""
+        return self.slice.implant_y + rule("nsd.2")
+
     def tap_cell(self):
-        """The slice's tap: a p-tap on VGND under psdm and an n-tap on VPWR under nsdm, in the n-well."""
+        """The slice's tap: a p-tap on VGND in a psdm island and an n-tap on VPWR in an nsdm island, in the
+        n-well.  The islands keep nsd.1 / psd.1 off the rails, where the tap carries the logic implants."""
         s, W, H = self.slice, self.width, self.slice.height
         tw = W - rule("difftap.3")                         # taps abut taps: half a diff spacing each side
         th = 430
-        encl = rule("difftap.10")                          # n-well (ends at the VPWR edge) around the n-tap
-        for kind, y0 in (("p", encl), ("n", H - encl - th)):
+        b, split = rule("nsd.1"), self.tap_split()
+        p0, n1 = b + rule("psd.5a"), H - b - rule("nsd.5a")          # p-tap bottom, n-tap top
+        if p0 + th + rule("psd.5a") > split or n1 - th - rule("nsd.5a") < split \
+                or n1 - th < s.nwell_y0 + rule("difftap.10") or p0 + th > s.nwell_y0 - rule("difftap.11"):
+            raise AvensError(f"tap: the tap islands do not fit slice {s.name}")
+        for kind, y0 in (("p", p0), ("n", n1 - th)):
             els = TAP.generate(name=f"T{kind}", params={"w": tw, "h": th}).native_elements
             self._add_elements(els, W // 2, y0)
             li = np.asarray(els["li"].xy) + np.array([W // 2, y0])
@@ -257,9 +277,4 @@ class Cell:
                 self.rect("li1", W // 2 - HALF, 0, W // 2 + HALF, li[1][1])
             else:
                 self.rect("li1", W // 2 - HALF, li[0][1], W // 2 + HALF, H)
-        # psdm from VGND up to nsd.5a below the n-tap: its side merges with the neighbours' psdm and its
-        # nsdm stays nsd.2 away from theirs (no corner-touching implant at the logic split, nsd.1/nsd.2)
-        split = H - encl - th - rule("nsd.5a")
-        self.rect("psdm", 0, 0, W, split)
-        self.rect("nsdm", 0, split, W, H)
         return self

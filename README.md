@@ -61,7 +61,7 @@ reported, not hidden.
 | `avens/report.py` | `reports/status.md` and `reports/swing.md` from the build results |
 | `avens/export/gds.py` | GDS from the laygo2 objects, through gdstk |
 | `avens/export/lef.py`, `lef/` | LEF per slice library, generated from the layout by `make` and committed. Each slice has its own SITE. A pin is the li1 polygon under its label; the rails are met1; VPB/VNB are on nwell/pwell; the rest is OBS. A check holds every LEF pin to the layout, and OpenROAD reads the files |
-| `avens/assemble.py` | the assemblies a cell is proven in: between two taps, and the abutment array (SPEC 4.1) |
+| `avens/assemble.py` | the assemblies a cell is proven in: between two taps, the abutment array, and the seeded random rows (SPEC 4.1; `python -m avens abut SLICE [--seed N]`, `reports/abutment.md`) |
 | `avens/verify/` | thin wrappers around Magic, KLayout, netgen, xschem, ngspice and Icarus. Each parses its tool's own report |
 | `avens/checks.py` | the checks of SPEC 4 built on those wrappers. Vector simulation against the Verilog model: the tri-state hold, the adder COUT = AB + (A^B)CIN check, and the Schmitt hysteresis ramp. Also the tie DC test and the tap body check |
 | `avens/flow.py` | one cell in one slice, end to end, giving `build/<slice>/<cell>/result.json` |
@@ -104,6 +104,20 @@ Everything is rebuilt into `build/<library>/<cell>/`, which is not tracked:
 - Cells wider than 14 um (today only `fa_mirror28`) meet their mirror through a tap in the abutment array.
   Without it, the diffusion next to the abutment would sit beyond the kit's 15 um latch-up distance from
   both taps. A placer must do the same.
+- **Abutment: implants, LVTN and n-well are the same at every cell edge and rail.** Every cell (logic,
+  fill and tap) draws nsdm and LVTN from its VGND edge and psdm to its VPWR edge, full width, so across a
+  shared rail and beside any neighbour like layers meet along an edge, never only at a corner (the
+  KLayout deck flags a corner-only touch as nsdm/psdm/lvtn width and spacing; Magic does not see it). Logic
+  cells and fills carry nsdm up to the slice's `implant_y`, psdm above it and LVTN up to `lvtn_y1`. The
+  tap keeps the same bands at its rails: nsdm for nsd.1 (0.38 um) above VGND and psdm for psd.1 below VPWR,
+  and LVTN as the others. Its own reversed implants are islands between them: psdm round the p-tap up to
+  nsd.2 above `implant_y` (so a neighbour's nsdm corner stays 0.38 um from the n-tap's nsdm), nsdm round
+  the n-tap above that. N-well is `nwell_y0` to the VPWR edge in every cell (the tap's reaches difftap.10
+  past its sides). All of this is slice data drawn in `Cell._finish`, so it follows the slice on
+  retargeting and no recipe draws it. Nothing is drawn beyond a cell's outline, so a row must be filled
+  (fills at any column; no empty sites), as a placer's filler step does: an empty gap can leave two cells'
+  implants touching at a corner, and a test shows the deck catches that. `python -m avens abut SLICE`
+  checks seeded random rows of every cell in both decks (`reports/abutment.md`, `tests/test_abut.py`).
 - Tap and fill cells have no devices, and netgen refuses to compare empty circuits. For them, "LVS"
   compares the pin lists and checks that neither side has a device.
 
