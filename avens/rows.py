@@ -425,6 +425,14 @@ class SlotCell(Cell):
                                  self.li_owner.get(n) in (None, net) for n, v in term.items()):
                 errs.append("no node")
                 continue
+            # the nodes this pad takes from other nets must leave every earlier terminal a free node
+            taken = {n for n in term if self.reserve.get(n) not in (None, net) or term[n] is None}
+            taken |= {n for n in term if self.reserve.get(n) is None}
+            starved = [o for o, ts in self.terminals.items() if o != net
+                       for t in ts if t and all(n in taken or not self._free_li(*n, o) for n in t)]
+            if starved:
+                errs.append(f"starves {starved[0]}")
+                continue
             opts.append((group, y, pad_poly, bridge, glines, lic, li, term))
         if not opts:
             self.pad_fail = f"no legal gate pad for {net} at boundary {bnd} ({', '.join(sorted(set(errs)))})"
@@ -549,7 +557,7 @@ class SlotCell(Cell):
                 self.hist[r] += 1.0
             pf *= 1.6
         worst = sorted({n for r in over for n in self._users(r)})
-        raise AvensError(f"{self.name}: router left {len(over)} shared grid resources in {self.slice.name} "
+        raise AvensError(f"{self.name}: router left {len(over)} shared grid resources ({sorted(map(str, over))[:4]}) in {self.slice.name} "
                          f"after {rounds} rounds (nets {', '.join(worst)})")
 
     def _users(self, r):
@@ -796,21 +804,28 @@ class SlotCell(Cell):
 
     def _draw(self):
         m1h = rule("m1.1") // 2
-        drawn = set()
+        lis = list(self.li_shapes)          # (box, net) of every li1 shape, drawn below
         for net, terms in self.terminals.items():
             for t in terms:
                 for node, conn in t.items():
                     if conn and node in self.used.get(net, ()) and self.li_owner.get(node) == net:
-                        for r in conn:
-                            if (r, net) not in drawn:
-                                drawn.add((r, net))
-                                self.rect("li1", *r)
+                        lis += [(tuple(r), net) for r in conn]
         for (k, j), net in self.li_edge.items():
             x = slot_x(k)
-            self.rect("li1", x - HALF, self.rows[j] - HALF, x + HALF, self.rows[j + 1] + HALF)
+            lis.append(((x - HALF, self.rows[j] - HALF, x + HALF, self.rows[j + 1] + HALF), net))
         for (k, j), net in self.li_hedge.items():
             y = self.rows[j]
-            self.rect("li1", slot_x(k) - HALF, y - HALF, slot_x(k + 1) + HALF, y + HALF)
+            lis.append(((slot_x(k) - HALF, y - HALF, slot_x(k + 1) + HALF, y + HALF), net))
+        for (k, j), net in self.vias.items():
+            x, y = slot_x(k), self.rows[j]
+            lis.append(((x - HALF, y - HALF, x + HALF, y + HALF), net))
+        for name, (x, y) in self.pins.items():
+            lis.append(((x - HALF, y - HALF, x + HALF, y + HALF), name))
+        lis = list(dict.fromkeys(lis))
+        lis += self._notch_fill(lis)
+        for box, net in lis:
+            if (box, net) not in self.li_shapes:
+                self.rect("li1", *box)
         for (k, j), net in self.m1_edge.items():
             y = self.rows[j]
             self.rect("met1", slot_x(k) - m1h, y - m1h, slot_x(k + 1) + m1h, y + m1h)
@@ -821,7 +836,27 @@ class SlotCell(Cell):
         for (k, j), net in self.vias.items():
             x, y = slot_x(k), self.rows[j]
             self.rect("mcon", x - HALF, y - HALF, x + HALF, y + HALF)
-            self.rect("li1", x - HALF, y - HALF, x + HALF, y + HALF)
             self.rect("met1", x - ex, y - ey, x + ex, y + ey)
-        for name, (x, y) in self.pins.items():
-            self.rect("li1", x - HALF, y - HALF, x + HALF, y + HALF)
+
+    def _notch_fill(self, lis):
+        """Fill the gap between two li1 shapes of one net that face each other closer than li.3 (a notch
+        of one polygon is a spacing error too); the fill keeps li.3 to every other net."""
+        sp = rule("li.3")
+        fills = []
+        for i, (a, na) in enumerate(lis):
+            for b, nb in lis[i + 1:]:
+                if na != nb or _touch(a, b):
+                    continue
+                x0, x1 = max(a[0], b[0]), min(a[2], b[2])
+                y0, y1 = max(a[1], b[1]), min(a[3], b[3])
+                if x1 - x0 > 0 and 0 < y0 - y1 < sp:        # facing in y
+                    f = (x0, y1, x1, y0)
+                elif y1 - y0 > 0 and 0 < x0 - x1 < sp:      # facing in x
+                    f = (x1, y0, x0, y1)
+                else:
+                    continue
+                for c, nc in lis:
+                    if nc != na and _gap(f, c) < sp:
+                        raise AvensError(f"{self.name}: li1 notch of {na} cannot be filled (li.3 to {nc})")
+                fills.append((f, na))
+        return fills

@@ -1,13 +1,9 @@
-"""Majority (12T): X_b = !(A.B + C.(A + B)) as a mirror network, then an inverter."""
-from ..rows_v1 import SlotCell
+"""Majority (12T): X_b = !(A.B + C.(A + B)) as a mirror network, then an inverter sharing its rail
+contact.  The empty first column gives the router a free column across the gate-pad band."""
+from ..rows import make, row
 
 
 def build(cell, slice_name):
-    c, g = (lambda n: ("c", n)), (lambda n: ("g", n))
-    net = lambda rail, mid: [c(rail), g("A"), "u", g("B"), c("X_b"), g("C"), c(mid), g("A"), c(rail), g("B"), c(mid)]
-    nrow = [None] + net("VGND", "n1") + [None, c("X"), g("X_b"), c("VGND"), None]
-    prow = [None] + net("VPWR", "p1") + [None, c("X"), g("X_b"), c("VPWR"), None]
-    sc = SlotCell(cell, slice_name, nrow, prow)
-    sc.route(order=["A", "B", "C", "n1", "p1", "X_b", "X"], pins={"X": (16, 1190)})
-    sc.input_pins("A", "B", "C")
-    return sc.finish()
+    net = lambda r, m: f". . c:X g:X_b c:{r} g:A u g:B c:X_b g:C c:{m} g:A c:{r} g:B c:{m}"
+    return make(cell, slice_name, row(net("VGND", "n1")), row(net("VPWR", "p1")),
+                pins={"X": None}, inputs=["A", "B", "C"], order=["X_b", "n1", "p1", "A", "B", "C", "X"])
