@@ -20,13 +20,15 @@ def need(tool):
     return path
 
 
-def run(cmd, cwd, log, timeout=1800, stdin=subprocess.DEVNULL):
-    """Run cmd in cwd, keep stdout+stderr in log; return the text."""
+def run(cmd, cwd, log, timeout=1800, stdin=subprocess.DEVNULL, env=None):
+    """Run cmd in cwd, keep stdout+stderr in log; return the text.  env: variables to set on top of
+    this process's environment."""
     need(cmd[0])
     cwd = Path(cwd)
     cwd.mkdir(parents=True, exist_ok=True)
     p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=stdin,
-                       text=True, errors="replace", timeout=timeout)
+                       text=True, errors="replace", timeout=timeout,
+                       env={**os.environ, **env} if env else None)
     Path(log).write_text(p.stdout)
     return p.stdout, p.returncode
 

@@ -14,8 +14,13 @@ def netlist(cell, workdir):
     out = workdir / f"{cell}.spice"
     if out.exists():
         out.unlink()
+    # xschem makes ~/.xschem on its first run; parallel first runs race on it (one fails with
+    # "Tcl_AppInit(): failure creating ~/.xschem").  Each run gets its own HOME inside its work folder.
+    home = workdir / ".xschem_home"
+    home.mkdir(parents=True, exist_ok=True)
     log, _ = run(["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile", str(ROOT / "schematics/xschemrc"),
-                  "-o", str(workdir), str(sch)], workdir, workdir / f"xschem_{cell}.log")
+                  "-o", str(workdir), str(sch)], workdir, workdir / f"xschem_{cell}.log",
+                 env={"HOME": str(home)})
     if not out.exists() or f".subckt {cell}" not in out.read_text():
         raise AvensError(f"xschem did not netlist {cell}: {tail(log)}")
     return out
