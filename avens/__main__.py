@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | cells"""
+"""python -m avens verify CELL SLICE | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | cells"""
 import json
 import sys
 
@@ -43,6 +43,26 @@ def main(argv):
                 raise AvensError(f"{p.name}: {fails[0]}")
             print(p.relative_to(p.parent.parent))
         return 0
+    if cmd == "pinaccess":
+        from . import ROOT
+        from .slices import get_slice
+        from .verify import openroad
+        if not args:
+            raise AvensError("usage: python -m avens pinaccess SLICE...")
+        for lib in args:
+            get_slice(lib)
+        res = openroad.pin_access(args, ROOT / "build" / "pinaccess")
+        out = ROOT / "reports" / "pinaccess.md"
+        out.write_text(openroad.report(res))
+        bad = 0
+        for lib, r in res.items():
+            cells, pins, none, one = openroad.summary(r)
+            bad += len(none) + len(one)
+            print(f"{lib}: {cells} cells, {pins} signal pins, {len(none)} pin placements without access"
+                  + (f" ({', '.join(none)})" if none else "") + f", {len(one)} with fewer than {openroad.MIN_POINTS} access points"
+                  + (f" ({', '.join(one)})" if one else ""))
+        print(out.relative_to(ROOT))
+        return 1 if bad else 0
     if cmd == "devices":
         from . import devices
         rows = devices.measure()

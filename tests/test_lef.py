@@ -10,3 +10,25 @@ def test_committed_lef_is_regenerated(lib):
     text = lef.library(lib)
     assert lef.path(lib).read_text() == text, f"lef/{lib}.lef differs from what the layout gives"
     assert lef.check(text, lib) == []
+
+
+def test_directions_and_body_pins():
+    text = lef.path("avens_s8").read_text()
+    macros = lef.parse_macros(text)
+    assert macros["avens_s8__tinv"]["dirs"]["Z"] == "OUTPUT TRISTATE"
+    assert macros["avens_s8__inv_1"]["dirs"]["Y"] == "OUTPUT"
+    assert {"VPWR", "VGND", "VPB", "VNB"} <= set(macros["avens_s8__tap"]["dirs"])
+
+
+def test_check_catches_a_pin_shape_left_in_obs():
+    """A pin without its own mcon (the mcon written as OBS instead, as before) fails the check."""
+    import re
+    text = lef.path("avens_s8").read_text()
+    m = "avens_s8__xor2"
+    body = re.search(rf"^MACRO {m}\n.*?^END {m}$", text, re.M | re.S).group(0)
+    pin = re.search(r"^  PIN A\n.*?^  END A$", body, re.M | re.S).group(0)
+    mcon = re.search(r"      LAYER mcon ;\n(        RECT [^\n]+\n)+", pin).group(0)
+    moved = body.replace(pin, pin.replace(mcon, "")).replace("  OBS\n", "  OBS\n" + mcon)
+    fails = lef.check(text.replace(body, moved), "avens_s8")
+    assert any("pin A" in f and "mcon" in f for f in fails), fails
+    assert any("OBS" in f and "pin A" in f for f in fails), fails

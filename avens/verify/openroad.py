@@ -1,0 +1,172 @@
+"""OpenROAD pin access: can a router reach every signal pin of a slice library?
+
+For each cell of a slice LEF and each orientation a bit uses (N, and FS for the mirrored bit), a tiny
+placed design (DEF) holds the cell alone in a row with empty columns beside it, every signal pin on a net
+of its own.  OpenROAD reads the kit's tech LEF and the slice LEF and runs detailed routing's pin access
+(`pin_access`, routing layers met1 and up, so a li1 pin is reached through an mcon).  A pin with no access point stops the run with
+`[ERROR DRT-0073] No access point for INST/PIN`: that pin is recorded, its net removed, and the run
+repeated until it completes.  The completed run lists every access point; a pin's count is the number of
+distinct points (x, y) on it from which a met1 wire or an mcon up to met1 is legal (SPEC 4.1 asks for two)."""
+import json
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import AvensError
+from ._run import need, pdk_root, run, tail
+
+TECH_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+ORIENTS = ("N", "FS")
+MARGIN = 920                     # empty columns left and right of the cell, nm
+DONE = "AVENS_PIN_ACCESS_DONE"
+
+# Run by `openroad -python`: pin access, then every access point with access, one JSON line each.
+SCRIPT = """\
+import json, sys
+from openroad import Design, Tech
+tech = Tech()
+tech.readLef(sys.argv[1])
+tech.readLef(sys.argv[2])
+design = Design(tech)
+design.readDef(sys.argv[3])
+design.evalTclString("make_tracks")
+design.evalTclString("set_routing_layers -signal met1-met3")
+design.evalTclString("pin_access")
+block = design.getBlock()
+for ap in block.getAccessPoints():
+    if ap.hasAccess():
+        x, y = ap.getPoint()
+        mt = ap.getMPin().getMTerm()
+        print("AVENS_AP " + json.dumps([mt.getMaster().getName(), mt.getName(), x, y, ap.getLayer().getName()]))
+print("%s")
+""" % DONE
+
+
+def _def(cells, height, site, orient, drop):
+    """DEF text: each (macro, width, pins) of cells placed once in orient in one row, MARGIN apart; a net
+    on each signal pin except the (macro, pin) pairs in drop."""
+    comps, nets, x = [], [], MARGIN
+    for k, (macro, width, pins) in enumerate(cells):
+        comps.append(f"- u{k} {macro} + PLACED ( {x} 0 ) {orient} ;")
+        nets += [f"- n{k}_{p} ( u{k} {p} ) + USE SIGNAL ;" for p in pins if (macro, p) not in drop]
+        x += width + MARGIN
+    return "\n".join([
+        "VERSION 5.8 ;", 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;', "DESIGN pinaccess ;",
+        "UNITS DISTANCE MICRONS 1000 ;", f"DIEAREA ( 0 0 ) ( {x} {height} ) ;",
+        f"ROW row0 {site} 0 0 {orient} DO {x // 460} BY 1 STEP 460 0 ;",
+        f"COMPONENTS {len(comps)} ;", *comps, "END COMPONENTS",
+        f"NETS {len(nets)} ;", *nets, "END NETS", "END DESIGN", ""])
+
+
+def _run_once(lef_path, cells, height, site, orient, drop, workdir, tag):
+    """One OpenROAD pin-access run in its own workdir (one cell and orientation per folder): ("no access", [(macro, pin)]) when it stops at DRT-0073, else
+    ("done", {(macro, pin): access points})."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    script, d = workdir / "pin_access.py", workdir / f"{tag}.def"
+    script.write_text(SCRIPT)
+    d.write_text(_def(cells, height, site, orient, drop))
+    log, rc = run(["openroad", "-python", "-exit", "-no_splash", "-threads", "1", str(script),
+                  str(pdk_root() / TECH_LEF), str(Path(lef_path).resolve()), str(d)], workdir, workdir / f"{tag}.log",
+                 timeout=600)
+    inst = {f"u{k}": c[0] for k, c in enumerate(cells)}
+    no_ap = [(inst.get(i, i), p) for i, p in re.findall(r"\[ERROR DRT-0073\] No access point for (\w+)/(\S+) \(", log)]
+    errors = [l for l in log.splitlines() if re.search(r"\[ERROR |^Error|Traceback", l)]
+    where = f"{cells[0][0] if len(cells) == 1 else f'{len(cells)} cells'} ({orient})"
+    if no_ap:
+        given = {(c[0], p) for c in cells for p in c[2]} - set(drop)
+        if not set(no_ap) <= given:
+            raise AvensError(f"OpenROAD pin access on {where} reports a pin it was not given: {errors[0]}")
+        return "no access", no_ap
+    if errors or DONE not in log:
+        raise AvensError(f"OpenROAD pin access on {where} failed (exit {rc}): {errors[0] if errors else tail(log)}")
+    points = {}
+    for line in log.splitlines():
+        if line.startswith("AVENS_AP "):
+            macro, pin, x, y, _layer = json.loads(line[9:])
+            points.setdefault((macro, pin), set()).add((x, y))
+    return "done", {(c[0], p): len(points.get((c[0], p), ())) for c in cells for p in c[2] if (c[0], p) not in drop}
+
+
+def cell_access(lef_path, cell, height, site, orient, workdir):
+    """{pin: access points} for one (macro, width, pins) alone in orient; 0 for a pin OpenROAD finds none
+    for.  Such a pin stops the run; it is recorded, its net removed, and the run repeated."""
+    drop = set()
+    for attempt in range(len(cell[2]) + 1):
+        kind, res = _run_once(lef_path, [cell], height, site, orient, drop, workdir, f"{cell[0]}_{attempt}")
+        if kind == "done":
+            return {p: res.get((cell[0], p), 0) for p in cell[2]}
+        drop |= set(res)
+    raise AvensError(f"OpenROAD pin access on {cell[0]} ({orient}) did not settle after {attempt + 1} runs")
+
+
+def _cells(lef_path):
+    """(site, height, [(macro, width, signal pins)]) of a LEF file."""
+    from ..export import lef
+    text = Path(lef_path).read_text()
+    site = re.search(r"^SITE (\S+)$", text, re.M).group(1)
+    cells, height = [], None
+    for macro, m in lef.parse_macros(text).items():
+        body = re.search(rf"^MACRO {re.escape(macro)}\n(.*?)^END {re.escape(macro)}$", text, re.M | re.S).group(1)
+        w, height = (round(float(v) * 1000) for v in re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", body).groups())
+        cells.append((macro, w, sorted(m["pins"])))
+    return site, height, cells
+
+
+def pin_access(libs, workdir, lef_paths=None, jobs=None):
+    """{lib: {macro: {(orient, pin): access points}}} for every macro of each slice LEF (the committed
+    lef/<lib>.lef unless lef_paths maps lib to another file).  Every cell with signal pins is run alone
+    in each orientation; the runs go in parallel."""
+    from ..export import lef
+    need("openroad")
+    pdk_root()
+    todo, out = [], {}
+    for lib in libs:
+        lef_path = Path((lef_paths or {}).get(lib) or lef.path(lib))
+        site, height, cells = _cells(lef_path)
+        out[lib] = {c[0]: {} for c in cells}
+        todo += [(lib, lef_path, site, height, c, o) for c in cells if c[2] for o in ORIENTS]
+    todo.sort(key=lambda t: -t[4][1])                       # widest (slowest) cells first
+    with ThreadPoolExecutor(jobs or os.cpu_count() or 1) as pool:
+        res = pool.map(lambda t: cell_access(t[1], t[4], t[3], t[2], t[5], Path(workdir) / t[0] / t[5] / t[4][0]), todo)
+        for t, r in zip(todo, res):
+            out[t[0]][t[4][0]].update({(t[5], p): n for p, n in r.items()})
+    return out
+
+
+MIN_POINTS = 2                   # SPEC 4.1: at least two legal met1 access points per signal pin
+
+
+def report(results):
+    """reports/pinaccess.md text from pin_access() results."""
+    lines = ["# Pin access (OpenROAD)", "",
+             "Written by `python -m avens pinaccess`. Each cell alone, placed N and FS, read by OpenROAD with the kit's",
+             "tech LEF and the slice LEF (`lef/<slice>.lef`); `pin_access` on met1 and up. A pin fails with no access",
+             f"point (`DRT-0073`) or fewer than {MIN_POINTS} (SPEC 4.1: at least two legal met1 access points).", "",
+             "| slice | cells | signal pins | pins without access | pins with fewer than two access points |", "|---|---|---|---|---|"]
+    for lib, r in results.items():
+        cells, pins, none, one = summary(r)
+        lines.append(f"| {lib} | {cells} | {pins} | {len({p.rsplit(' ', 1)[0] for p in none})} | "
+                     f"{len({p.rsplit(' ', 1)[0] for p in one})} |")
+    for lib, r in results.items():
+        _, _, none, one = summary(r)
+        lines += ["", f"## {lib}", ""]
+        lines.append("Without access: " + (", ".join(none) if none else "none") + ".")
+        lines.append("")
+        lines.append(f"Fewer than {MIN_POINTS} access points: " + (", ".join(one) if one else "none") + ".")
+        lines += ["", "| cell | pin: access points (N / FS) |", "|---|---|"]
+        for m, v in r.items():
+            if v:
+                pins = sorted({p for _, p in v})
+                lines.append(f"| {m} | " + ", ".join(f"{p}: {v[('N', p)]} / {v[('FS', p)]}" for p in pins) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def summary(results):
+    """(cells, signal pins, [pins with no access point], [pins with some but fewer than MIN_POINTS]), each
+    pin named with its orientation."""
+    pins = sorted({(m, p) for m, r in results.items() for _, p in r})
+    none = [f"{m}/{p} ({o})" for m, r in sorted(results.items()) for (o, p), n in sorted(r.items()) if n == 0]
+    one = [f"{m}/{p} ({o})" for m, r in sorted(results.items()) for (o, p), n in sorted(r.items()) if 0 < n < MIN_POINTS]
+    return len(results), len(pins), none, one

@@ -1,0 +1,44 @@
+"""OpenROAD reaches every signal pin of every cell of every slice (SPEC 4.1): pin access on the committed
+LEF finds at least two access points on each pin, the cell placed N and FS."""
+import re
+
+import pytest
+
+from avens.cells import CELLS, function
+from avens.slices import SLICES
+from avens.export import lef
+from avens.verify import openroad
+
+
+@pytest.fixture(scope="module")
+def access(tmp_path_factory):
+    return openroad.pin_access(list(SLICES), tmp_path_factory.mktemp("pinaccess"))
+
+
+def test_every_pin_is_measured(access):
+    for lib in SLICES:
+        for cell in CELLS:
+            fn = function(cell)
+            got = access[lib][f"{lib}__{cell}"]
+            assert set(got) == {(o, p) for o in openroad.ORIENTS for p in fn["inputs"] + fn["outputs"]}, f"{lib}__{cell}"
+
+
+@pytest.mark.parametrize("lib", list(SLICES))
+def test_every_signal_pin_has_access(access, lib):
+    _, _, none, one = openroad.summary(access[lib])
+    assert not none and not one, (f"{lib}: pins without an access point: {', '.join(none) or 'none'}; pins with "
+                                  f"only one (SPEC asks {openroad.MIN_POINTS}): {', '.join(one) or 'none'}")
+
+
+def test_harness_sees_a_covered_pin(tmp_path):
+    """A met1 OBS over the whole of inv_1 leaves its pins no access: the harness reports them, not an error."""
+    text = lef.path("avens_s8").read_text()
+    m = "avens_s8__inv_1"
+    body = re.search(rf"^MACRO {m}\n.*?^END {m}$", text, re.M | re.S).group(0)
+    w, h = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", body).groups()
+    cover = f"  OBS\n      LAYER met1 ;\n        RECT 0.000 0.000 {w} {h} ;\n  END\n"
+    body2 = re.sub(r"^  OBS\n.*?^  END\n", "", body, flags=re.M | re.S).replace(f"END {m}", cover + f"END {m}")
+    bad = tmp_path / "covered.lef"
+    bad.write_text(text.replace(body, body2))
+    got = openroad.pin_access(["avens_s8"], tmp_path / "run", lef_paths={"avens_s8": bad})["avens_s8"][m]
+    assert got == {(o, p): 0 for o in openroad.ORIENTS for p in ("A", "Y")}, got

@@ -60,7 +60,8 @@ reported, not hidden.
 | `avens/compare.py` | the comparison bench beside the kit's cells, and the Liberty reader for its sanity test |
 | `avens/report.py` | `reports/status.md` and `reports/swing.md` from the build results |
 | `avens/export/gds.py` | GDS from the laygo2 objects, through gdstk |
-| `avens/export/lef.py`, `lef/` | LEF per slice library, generated from the layout by `make` and committed. Each slice has its own SITE. A pin is the li1 polygon under its label; the rails are met1; VPB/VNB are on nwell/pwell; the rest is OBS. A check holds every LEF pin to the layout, and OpenROAD reads the files |
+| `avens/export/lef.py`, `lef/` | LEF per slice library, generated from the layout by `make` and committed. Each slice has its own SITE. A pin is its whole net as a router may reach it: every li1, mcon and met1 shape connected to its label (li1 and met1 by touching, through mcon, and li1 to li1 through a gate's poly). The rails are met1; VPB/VNB are on nwell/pwell (the tap included); OBS holds only the other nets. `tinv` Z is `OUTPUT TRISTATE`. A check holds every LEF pin, both ways, and the OBS to the layout |
+| `avens/verify/openroad.py` | OpenROAD pin access on the committed LEF: `python -m avens pinaccess avens_s8 avens_s10 avens_s12` writes `reports/pinaccess.md` (per slice: cells, pins, pins without access, pins with fewer than two access points) and exits non-zero if any; `tests/test_pinaccess.py` asserts every pin has at least two |
 | `avens/assemble.py` | the assemblies a cell is proven in: between two taps, and the abutment array (SPEC 4.1) |
 | `avens/verify/` | thin wrappers around Magic, KLayout, netgen, xschem, ngspice and Icarus. Each parses its tool's own report |
 | `avens/checks.py` | the checks of SPEC 4 built on those wrappers. Vector simulation against the Verilog model: the tri-state hold, the adder COUT = AB + (A^B)CIN check, and the Schmitt hysteresis ramp. Also the tie DC test and the tap body check |
