@@ -510,7 +510,7 @@ class SlotCell(Cell):
         try:                    # route, then find two access points per pin among what is left
             self.pin_nodes = {}
             self._negotiate(self._nets(order))
-            self._pins(pins)
+            self._pins(pins, routed=True)
         except AvensError:      # else reserve the access points first, so no route covers them
             (self.li_owner, self.reserve, self.li_edge, self.li_hedge, self.m1_owner, self.via_block, terms,
              self.used) = copy.deepcopy(keep)
@@ -754,7 +754,9 @@ class SlotCell(Cell):
             raise AvensError(f"{self.name}: inputs {missing} were not given to route()")
         return self
 
-    def _pins(self, names):
+    def _pins(self, names, routed=False):
+        """Two access points per pin; before routing (routed=False) a pin may get two free nodes of
+        its own, which the router then joins to the net."""
         for name in names:
             cands = [n for n in self._candidates(name) if self._access_ok(*n, name)]
             pref = self.pin_pref.get(name) if hasattr(self, "pin_pref") else None
@@ -774,7 +776,7 @@ class SlotCell(Cell):
                             self._reach(name, (k, jj))
                             self.li_edge[(k, min(j, jj))] = name
                             cands.append((k, jj))
-            if len(cands) < 2:           # a pin of its own on two free nodes of a column, routed to the net
+            if len(cands) < 2 and not routed:   # a pin of its own on two free nodes, joined by the router
                 mine = [n for t in self.terminals.get(name, []) for n in t] or [(0, 0)]
                 pairs = [((k, j), (k, j + 1)) for k in range(self.ncols) for j in range(len(self.rows) - 1)
                          if all(self.li_owner.get(n) is None and self.reserve.get(n) is None and

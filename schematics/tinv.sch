@@ -75,8 +75,8 @@ N 220 -370 220 -390 {lab=VPWR}
 C {devices/lab_pin.sym} 220 -390 0 0 {name=l9 sig_type=std_logic lab=VPWR}
 N 220 -310 220 -290 {lab=p1}
 C {devices/lab_pin.sym} 220 -290 0 0 {name=l10 sig_type=std_logic lab=p1}
-N 180 -340 160 -340 {lab=A}
-C {devices/lab_pin.sym} 160 -340 0 0 {name=l11 sig_type=std_logic lab=A}
+N 180 -340 160 -340 {lab=EN_B}
+C {devices/lab_pin.sym} 160 -340 0 0 {name=l11 sig_type=std_logic lab=EN_B}
 N 220 -340 260 -340 {lab=VPB}
 C {devices/lab_pin.sym} 260 -340 0 1 {name=l12 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M4
@@ -97,8 +97,8 @@ N 220 -230 220 -250 {lab=p1}
 C {devices/lab_pin.sym} 220 -250 0 0 {name=l13 sig_type=std_logic lab=p1}
 N 220 -170 220 -150 {lab=Z}
 C {devices/lab_pin.sym} 220 -150 0 0 {name=l14 sig_type=std_logic lab=Z}
-N 180 -200 160 -200 {lab=EN_B}
-C {devices/lab_pin.sym} 160 -200 0 0 {name=l15 sig_type=std_logic lab=EN_B}
+N 180 -200 160 -200 {lab=A}
+C {devices/lab_pin.sym} 160 -200 0 0 {name=l15 sig_type=std_logic lab=A}
 N 220 -200 260 -200 {lab=VPB}
 C {devices/lab_pin.sym} 260 -200 0 1 {name=l16 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M5
@@ -119,8 +119,8 @@ N 220 -30 220 -50 {lab=Z}
 C {devices/lab_pin.sym} 220 -50 0 0 {name=l17 sig_type=std_logic lab=Z}
 N 220 30 220 50 {lab=n1}
 C {devices/lab_pin.sym} 220 50 0 0 {name=l18 sig_type=std_logic lab=n1}
-N 180 0 160 0 {lab=EN}
-C {devices/lab_pin.sym} 160 0 0 0 {name=l19 sig_type=std_logic lab=EN}
+N 180 0 160 0 {lab=A}
+C {devices/lab_pin.sym} 160 0 0 0 {name=l19 sig_type=std_logic lab=A}
 N 220 0 260 0 {lab=VNB}
 C {devices/lab_pin.sym} 260 0 0 1 {name=l20 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 140 0 0 {name=M6
@@ -141,7 +141,7 @@ N 220 110 220 90 {lab=n1}
 C {devices/lab_pin.sym} 220 90 0 0 {name=l21 sig_type=std_logic lab=n1}
 N 220 170 220 190 {lab=VGND}
 C {devices/lab_pin.sym} 220 190 0 0 {name=l22 sig_type=std_logic lab=VGND}
-N 180 140 160 140 {lab=A}
-C {devices/lab_pin.sym} 160 140 0 0 {name=l23 sig_type=std_logic lab=A}
+N 180 140 160 140 {lab=EN}
+C {devices/lab_pin.sym} 160 140 0 0 {name=l23 sig_type=std_logic lab=EN}
 N 220 140 260 140 {lab=VNB}
 C {devices/lab_pin.sym} 260 140 0 1 {name=l24 sig_type=std_logic lab=VNB}

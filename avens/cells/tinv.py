@@ -1,13 +1,12 @@
 """Tri-state inverter (6T): Z = !A when EN, else high impedance; EN_B made inside by an inverter.
-EN (nfet) and EN_B (pfet) sit in different columns, so no gate is split."""
-from ..rows_v1 import SlotCell
+The enable devices sit on the rail side of each stack and A on the output side.  The nfet stack shares
+its VGND contact with the EN inverter; the pfet stack starts one column later, so that EN (n) and
+EN_B (p) take different gate lines (there is no room for a split gate), and shares its VPWR contact
+with the inverter's pfet."""
+from ..rows import make, row
 
 
 def build(cell, slice_name):
-    c, g = (lambda n: ("c", n)), (lambda n: ("g", n))
-    nrow = [None, c("VGND"), g("A"), "u", g("EN"), c("Z"), None, None, None, c("EN_B"), g("EN"), c("VGND"), None]
-    prow = [None, c("VPWR"), g("A"), c("p1"), None, c("p1"), g("EN_B"), c("Z"), None, c("EN_B"), g("EN"), c("VPWR"), None]
-    sc = SlotCell(cell, slice_name, nrow, prow)
-    sc.route(order=["p1", "EN", "EN_B", "Z"], pins={"Z": (8, 1190)})
-    sc.input_pins("A", "EN")
-    return sc.finish()
+    return make(cell, slice_name, row("c:EN_B g:EN c:VGND g:EN u g:A c:Z . . . ."),
+                row(". . . . c:Z g:A u g:EN_B c:VPWR g:EN c:EN_B"),
+                pins={"Z": None}, inputs=["A", "EN"], order=["EN", "EN_B", "Z"])
