@@ -228,7 +228,7 @@ class SlotCell(Cell):
                 y0, y1 = self._row_y(kind, w)
                 win = self.contact_window(kind, w)
                 win = (max(win[0], rule("licon.5c")), min(win[1], w - rule("licon.5c")))
-                ys = [y0 + v for v in contact_stack(win, "top" if kind == "p" else "centre")]
+                ys = [y0 + v for v in contact_stack(win, "top" if kind == "p" else "bottom")]
                 x, xc = self.cx[(kind, k)], slot_x(k)
                 for y in ys:
                     self.rect("licon1", x - HALF, y, x + HALF, y + lic)
@@ -511,7 +511,9 @@ class SlotCell(Cell):
             self.pin_nodes = {}
             self._negotiate(self._nets(order))
             self._pins(pins, routed=True)
-        except AvensError:      # else reserve the access points first, so no route covers them
+        except AvensError as first:     # else reserve the access points first, so no route covers them
+            if os.environ.get("AVENS_DEBUG"):
+                print("route, pins after:", first)
             (self.li_owner, self.reserve, self.li_edge, self.li_hedge, self.m1_owner, self.via_block, terms,
              self.used) = copy.deepcopy(keep)
             self.terminals = defaultdict(list, terms)
@@ -764,7 +766,11 @@ class SlotCell(Cell):
                 pk, pj = pref[0], self.rows.index(pref[1])
                 cands.sort(key=lambda n: (n != (pk, pj), abs(n[0] - pk) + abs(n[1] - pj)))
             else:
-                cands.sort(key=lambda n: (self.li_owner.get(n) != name, n[1] != self.rows.index(self.slice.pin_tracks[0]), n))
+                tnodes = {n: o for o, ts in self.terminals.items() if o != name for t in ts for n in t}
+                # an access point a row away from another net's terminal would keep its mcon out
+                cands.sort(key=lambda n: (sum((n[0], n[1] + d) in tnodes for d in (-1, 1)),
+                                          self.li_owner.get(n) != name,
+                                          n[1] != self.rows.index(self.slice.pin_tracks[0]), n))
             if len(cands) < 2:           # grow the pin's li1 by one free node up or down a column
                 for k, j in list(cands) + [n for n, o in self.li_owner.items() if o == name]:
                     for jj in (j - 1, j + 1):

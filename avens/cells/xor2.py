@@ -1,23 +1,28 @@
-"""Static CMOS XOR2 / XNOR2 (12T): input inverters, then the complementary network
-X = !(A.B + A_b.B_b).  For XNOR2 the inverted inputs drive the other pair: Y = !(A.B_b + A_b.B)."""
-from ..rows_v1 import SlotCell
+"""Static CMOS XOR2 / XNOR2 (10T each, the kit's style).
+XOR2:  n1 = NOR(A, B), X = AOI21 = !(A.B + n1).
+XNOR2: n2 = NAND(A, B), Y = OAI21 = !((A + B).n2)  (the dual: n and p rows swap roles)."""
+from ..rows import make, row
+
+# NOR/NAND part (left) . AOI/OAI part (right); the rail contacts at the break are both strapped
+PARALLEL = "c:{r} g:B c:{x} g:A c:{r}"        # two devices in parallel from the rail to x
+SERIES = "c:{x} g:B u g:A c:{r}"              # two in series from x to the rail
+OUT_PAR = "c:{o} g:{x} c:m g:A c:{r} g:B c:m"             # the x device in series with A || B
+OUT_SER = "c:{r} g:{x} c:{o} g:A u g:B c:{r}"             # the x device beside the A-B stack
 
 
 def rows(out, xnor=False):
-    """Slot rows of the 12T network with output net `out` (shared with the half adder)."""
-    g1, g3, g5, g7 = ("A", "B_b", "B", "A_b") if xnor else ("A", "B", "B_b", "A_b")
-    c, g = (lambda n: ("c", n)), (lambda n: ("g", n))
-    # slots 1-9: the network (two n stacks, pull-up pairs), 11-15: the input inverters
-    nrow = [None, c("VGND"), g(g1), "u", g(g3), c(out), g(g5), "u", g(g7), c("VGND"), None,
-            c("A_b"), g("A"), c("VGND"), g("B"), c("B_b"), None]
-    prow = [None, c("m"), g(g1), c("VPWR"), g(g3), c("m"), g(g5), c(out), g(g7), c("m"), None,
-            c("A_b"), g("A"), c("VPWR"), g("B"), c("B_b"), None]
-    return nrow, prow
+    """Text rows (n, p) of the 10T network, output net `out` (the half adder reuses them)."""
+    if not xnor:
+        n = PARALLEL.format(r="VGND", x="n1") + " . " + OUT_SER.format(r="VGND", x="n1", o=out)
+        p = SERIES.format(r="VPWR", x="n1") + " . " + OUT_PAR.format(r="VPWR", x="n1", o=out)
+    else:
+        n = SERIES.format(r="VGND", x="n2") + " . " + OUT_PAR.format(r="VGND", x="n2", o=out)
+        p = PARALLEL.format(r="VPWR", x="n2") + " . " + OUT_SER.format(r="VPWR", x="n2", o=out)
+    return n, p
 
 
 def build(cell, slice_name, xnor=False):
     out = "Y" if xnor else "X"
-    sc = SlotCell(cell, slice_name, *rows(out, xnor))
-    sc.route(order=["A", "B", "A_b", "B_b", "m", out], pins={out: (10, 1190)})
-    sc.input_pins("A", "B")
-    return sc.finish()
+    n, p = rows(out, xnor)
+    return make(cell, slice_name, row(n), row(p), pins={out: None}, inputs=["A", "B"],
+                order=["n1", "n2", "m", "A", "B", out])

@@ -22,14 +22,15 @@ def _r(x0, y0, x1, y1, layer, purpose="drawing", net=None):
 
 def contact_stack(window, align="centre"):
     """licon y positions (lower edges) filling window=(y0, y1) at licon.1/licon.2 pitch; centred, or
-    pushed to the window's 'top' (keeps the strip's li1 off the routing row below a pfet row)."""
+    pushed to the window's 'top' or 'bottom' (keeps the strip's li1 off the routing row next to the
+    gate-pad band)."""
     y0, y1 = window
     size, space = rule("licon.1"), rule("licon.2")
     n = (y1 - y0 + space) // (size + space)
     if n < 1:
         raise ValueError(f"contact window {window} holds no licon (licon.1)")
     span = n * size + (n - 1) * space
-    start = y1 - span if align == "top" else y0 + ((y1 - y0 - span) // 2) // 5 * 5
+    start = y1 - span if align == "top" else y0 if align == "bottom" else y0 + ((y1 - y0 - span) // 2) // 5 * 5
     return [start + i * (size + space) for i in range(n)]
 
 
