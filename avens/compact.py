@@ -19,6 +19,7 @@ slice itself.
 In x the slices share the column grid, so the x graph is only checked: the source x positions must
 satisfy every x edge. Device and wire sizes never change, so the cell's schematic holds in every slice.
 """
+import math
 from collections import defaultdict
 from dataclasses import dataclass
 
@@ -121,8 +122,10 @@ def graph(shapes, ax, force=None):
                 if name and _hi(p, ax) <= _lo(q, ax) and not _touch(p, q) and comp[id(p)] != comp[id(q)]:
                     sp = rule_value(name, force)
                     gap_o = max(_olo(q, ax) - _ohi(p, ax), _olo(p, ax) - _ohi(q, ax))
-                    if gap_o < sp:
-                        edges.append(Edge(_hi(p, ax), _lo(q, ax), sp, name, f"{p.layer}-{q.layer} spacing", rule(name)))
+                    if gap_o < sp:      # Euclidean, as the decks measure: a corner needs less
+                        d = sp if gap_o <= 0 else math.ceil(math.sqrt(sp * sp - gap_o * gap_o))
+                        td = rule(name) if gap_o <= 0 else math.ceil(math.sqrt(max(0, rule(name) ** 2 - gap_o ** 2)))
+                        edges.append(Edge(_hi(p, ax), _lo(q, ax), d, name, f"{p.layer}-{q.layer} spacing", td))
                 # enclosure: p inside q
                 name = ENCLOSURE.get((p.layer, q.layer))
                 if name and _inside(p, q):
@@ -304,7 +307,7 @@ def compact_cell(src, t, force=None, bypass=False):
     low = _longest(nodes, edges, cell_name, t.name)
     rev = [Edge(e.b, e.a, e.d, e.rule, e.why) for e in edges]
     high = _longest(nodes, rev, cell_name, t.name)       # in reversed graph: -y, so high[v] = -max y
-    pos = {y: (low[y] if y < s.pad_y else -high[y]) for y in ys}
+    pos = {y: (low[y] if y <= s.pad_y else -high[y]) for y in ys}
     if not bypass:
         _check(pos, edges, cell_name, t.name, "y")
     return _rebuild(src, t, shapes, pos)

@@ -49,15 +49,18 @@ def li_spacing_cut(cell_name, lib, gap=100):
 
 
 def drop_contact(cell_name, lib, kind="n"):
-    """Remove the diffusion licon of the nfet drain (contact 1): the drain's only contact."""
+    """Remove the diffusion licons of the first drain (a contact not on a rail) in the n or p row: the
+    drain's only contact."""
     c = build(cell_name, lib)
-    dev = [d for d in c.devices if d.kind == kind][0]
-    x = dev.sd(1)
-    doomed = [k for k, r in _rects(c, "licon1") if _contains(r, x, None) and dev.y0 <= _bounds(r)[1] <= dev.y1]
-    if not doomed:
-        raise AvensError(f"drop_contact: no drain licon in {cell_name}")
-    for k in doomed:
-        del c.design.elements[k]
+    cols = [k for k, t in enumerate(c.D[kind]) if isinstance(t, tuple) and t[0] == "c" and t[1] not in ("VGND", "VPWR")]
+    if not cols:
+        raise AvensError(f"drop_contact: no drain contact in {cell_name}")
+    k = cols[0]
+    x = c.cx[(kind, k)]
+    y0, y1 = c._row_y(kind, c.island[(kind, k)][2])
+    doomed = [key for key, r in _rects(c, "licon1") if _contains(r, x, None) and y0 <= _bounds(r)[1] <= y1]
+    for key in doomed:
+        del c.design.elements[key]
     return retarget(c, lib)
 
 
@@ -94,20 +97,21 @@ def cut_net(cell_name, lib, net):
 
 
 def delete_device(cell_name, lib, kinds, gate_net):
-    """Delete the diffusion under the gate(s) driven by gate_net in the rows named in kinds ('n', 'p',
-    'np'): those devices are gone."""
-    from .rows import slot_x
+    """Delete the diffusion island under the gate(s) driven by gate_net in the rows named in kinds
+    ('n', 'p', 'np'): those devices are gone (the recipe keeps such a device on an island of its own)."""
     c = build(cell_name, lib)
     doomed = []
     for kind in kinds:
-        row = c.nrow if kind == "n" else c.prow
-        xs = [slot_x(k) for k, t in enumerate(row) if t == ("g", gate_net)]
-        y0, y1 = c._row_y(kind)
-        doomed += [k for k, r in _rects(c, "diff") if any(_bounds(r)[0] < x < _bounds(r)[2] for x in xs)
-                   and _bounds(r)[1] == y0 and _bounds(r)[3] == y1]
+        for b, t in enumerate(c.G[kind]):
+            if not (t and t[1] == gate_net):
+                continue
+            x = c.gx[b]
+            y0, y1 = c._row_y(kind, c.island[(kind, b - 1)][2])
+            doomed += [k for k, r in _rects(c, "diff") if _bounds(r)[0] < x < _bounds(r)[2]
+                       and _bounds(r)[1] == y0 and _bounds(r)[3] == y1]
     if not doomed:
-        raise AvensError(f"delete_device: no {kind} device on {gate_net} in {cell_name}")
-    for k in doomed:
+        raise AvensError(f"delete_device: no {kinds} device on {gate_net} in {cell_name}")
+    for k in set(doomed):
         del c.design.elements[k]
     return retarget(c, lib)
 

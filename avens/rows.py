@@ -249,6 +249,14 @@ class SlotCell(Cell):
                     elif ry + HALF > lo - rule("li.3") and ry - HALF < hi + rule("li.3"):
                         if self._reserve(k, j, net):     # near the strip: only its net, by extending it
                             term[(k, j)] = [(xc - HALF, min(lo, ry - HALF), xc + HALF, max(hi, ry + HALF))]
+                # the first row clear of the strip on each side: reachable by extending the strip, and
+                # free for other nets (li.3 holds) until this net takes it
+                above = [j for j, ry in enumerate(self.rows) if ry - HALF >= hi + rule("li.3")]
+                below = [j for j, ry in enumerate(self.rows) if ry + HALF <= lo - rule("li.3")]
+                for j in ([min(above)] if above else []) + ([max(below)] if below else []):
+                    if (k, j) not in term:
+                        ry = self.rows[j]
+                        term[(k, j)] = [(xc - HALF, min(lo, ry - HALF), xc + HALF, max(hi, ry + HALF))]
                 if strapped:             # strips strapped to their rail are joined already: one terminal
                     self.rail_terms[net].update(term)
                 else:
@@ -857,10 +865,20 @@ class SlotCell(Cell):
                     continue
                 x0, x1 = max(a[0], b[0]), min(a[2], b[2])
                 y0, y1 = max(a[1], b[1]), min(a[3], b[3])
+                # the fill reaches into both shapes so that it is li.1 wide itself (the compactor reads
+                # every rectangle's width)
                 if x1 - x0 > 0 and 0 < y0 - y1 < sp:        # facing in y
-                    f = (x0, y1, x1, y0)
+                    lo_s, hi_s = (a, b) if a[3] <= b[1] else (b, a)
+                    if x1 - x0 < sp:                        # a narrow overlap: the narrower shape's width
+                        nar = min((a, b), key=lambda r: r[2] - r[0])
+                        x0, x1 = nar[0], nar[2]
+                    f = (x0, max(lo_s[1], y1 - sp), x1, min(hi_s[3], y0 + sp))
                 elif y1 - y0 > 0 and 0 < x0 - x1 < sp:      # facing in x
-                    f = (x1, y0, x0, y1)
+                    lo_s, hi_s = (a, b) if a[2] <= b[0] else (b, a)
+                    if y1 - y0 < sp:
+                        nar = min((a, b), key=lambda r: r[3] - r[1])
+                        y0, y1 = nar[1], nar[3]
+                    f = (max(lo_s[0], x1 - sp), y0, min(hi_s[2], x0 + sp), y1)
                 else:
                     continue
                 for c, nc in lis:

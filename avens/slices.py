@@ -57,13 +57,13 @@ class Slice:
 SLICES = {
     "avens_s8": Slice("avens_s8", 8, nwell_y0=1305, implant_y=1070, lvtn_y1=985,
                       n_diff_y0=235, p_diff_y1=2720 - 235, pad_y=1020,
-                      pin_tracks=(1190, 850, 1530, 510, 1870, 2210), split_pads=(930, 1410)),
+                      pin_tracks=(1190, 850, 1530, 510, 1870, 2210), split_pads=(935, 1410)),
     "avens_s10": Slice("avens_s10", 10, nwell_y0=1305 + 680, implant_y=1070 + 680, lvtn_y1=985,
                        n_diff_y0=235, p_diff_y1=3400 - 235, pad_y=1360,
-                       pin_tracks=(1530, 1190, 1870, 510, 2550, 2890), split_pads=(930, 2090)),
+                       pin_tracks=(1530, 1190, 1870, 510, 2550, 2890), split_pads=(935, 2090)),
     "avens_s12": Slice("avens_s12", 12, nwell_y0=1305 + 1360, implant_y=1070 + 1360, lvtn_y1=985,
                        n_diff_y0=235, p_diff_y1=4080 - 235, pad_y=1700,
-                       pin_tracks=(1870, 1530, 2210, 510, 3230, 3570), split_pads=(930, 2770)),
+                       pin_tracks=(1870, 1530, 2210, 510, 3230, 3570), split_pads=(935, 2770)),
 }
 
 SOURCE = "avens_s8"
