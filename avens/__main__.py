@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | cells | abut SLICE [--seed N]"""
+"""python -m avens verify CELL SLICE | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | cells | abut SLICE [--seed N] | area"""
 import json
 import sys
 
@@ -87,6 +87,10 @@ def main(argv):
         devices.write(rows)
         for r in rows:
             print(*r)
+        return 0
+    if cmd == "area":
+        from . import compare
+        print(compare.write_area().relative_to(compare.ROOT))
         return 0
     if cmd == "compare":
         from . import compare

@@ -22,6 +22,7 @@ satisfy every x edge. Device and wire sizes never change, so the cell's schemati
 import math
 from collections import defaultdict
 from dataclasses import dataclass
+from functools import lru_cache
 
 import numpy as np
 from laygo2.object.physical import Rect, Text
@@ -123,8 +124,8 @@ def graph(shapes, ax, force=None):
                     sp = rule_value(name, force)
                     gap_o = max(_olo(q, ax) - _ohi(p, ax), _olo(p, ax) - _ohi(q, ax))
                     if gap_o < sp:      # Euclidean, as the decks measure: a corner needs less
-                        d = sp if gap_o <= 0 else math.ceil(math.sqrt(sp * sp - gap_o * gap_o))
-                        td = rule(name) if gap_o <= 0 else math.ceil(math.sqrt(max(0, rule(name) ** 2 - gap_o ** 2)))
+                        d = sp if gap_o <= 0 else _grid_up(math.sqrt(sp * sp - gap_o * gap_o))
+                        td = rule(name) if gap_o <= 0 else _grid_up(math.sqrt(max(0, rule(name) ** 2 - gap_o ** 2)))
                         edges.append(Edge(_hi(p, ax), _lo(q, ax), d, name, f"{p.layer}-{q.layer} spacing", td))
                 # enclosure: p inside q
                 name = ENCLOSURE.get((p.layer, q.layer))
@@ -139,6 +140,11 @@ def graph(shapes, ax, force=None):
                     edges += [Edge(_lo(p, ax), _lo(q, ax), cap, "poly.8", "gate end-cap", rule("poly.8")),
                               Edge(_hi(q, ax), _hi(p, ax), cap, "poly.8", "gate end-cap", rule("poly.8"))]
     return edges
+
+
+def _grid_up(v, grid=5):
+    """v rounded up to the manufacturing grid (5 nm; the decks' offgrid rules)."""
+    return int(math.ceil(v / grid)) * grid
 
 
 def _components(shapes):
@@ -217,6 +223,12 @@ def layout(cell_name, slice_name):
     return compact(cell_name, slice_name)
 
 
+@lru_cache(maxsize=None)
+def _source(cell_name):
+    """The source-slice build of a cell, once per process (the compactor only reads it)."""
+    return build(cell_name, SOURCE)
+
+
 def compact(cell_name, target, force=None, bypass=False):
     """Retarget cell_name from the source slice onto target (a slice name or Slice).
 
@@ -225,7 +237,7 @@ def compact(cell_name, target, force=None, bypass=False):
     t = get_slice(target) if isinstance(target, str) else target
     if cell_name not in CELLS:
         raise AvensError(f"unknown cell {cell_name!r}; known: {', '.join(CELLS)}")
-    src = build(cell_name, SOURCE)
+    src = _source(cell_name)
     if src.kind != "logic":
         return build(cell_name, t.name) if isinstance(target, str) else None
     return compact_cell(src, t, force, bypass)

@@ -88,8 +88,68 @@ def run(jobs=None):
     return rows
 
 
+# area twins at the kit's height (issue 10): our cell -> sky130_fd_sc_hd cell
+TWINS = {"inv_1": "inv_1", "inv_2": "inv_2", "inv_4": "inv_4", "buf_1": "buf_1", "xor2": "xor2_1",
+         "xnor2": "xnor2_1", "ha": "ha_1", "maj3": "maj3_1", "fa_mirror28": "fa_1", "tinv": "einvp_1"}
+AREA_BEGIN, AREA_END = "<!-- area -->", "<!-- /area -->"
+FIRST_RELEASE = "c2a2915"     # the commit whose LEF holds the generator v1 widths ("before")
+
+
+def _lef_widths(text):
+    return {m.group(1): float(m.group(2)) for m in
+            re.finditer(r"MACRO avens_s8__(\S+)\s.*?SIZE ([\d.]+) BY", text, re.S)}
+
+
+def area_table():
+    """Markdown: every cell's avens_s8 area now (the committed LEF), before (generator v1), and the kit
+    twin's where there is one; the ratio to the twin against the 1.20 goal."""
+    import subprocess
+    from .cells import CELLS
+    now = _lef_widths((ROOT / "lef" / "avens_s8.lef").read_text())
+    try:
+        old = subprocess.run(["git", "show", f"{FIRST_RELEASE}:lef/avens_s8.lef"], cwd=ROOT, capture_output=True,
+                             text=True, check=True).stdout
+        before = _lef_widths(old)
+    except (OSError, subprocess.CalledProcessError):
+        before = {}
+    h = SLICES["avens_s8"].height / 1000
+    out = [AREA_BEGIN, "## Area at avens_s8 (2.72 um, the kit's height)", "",
+           "From the committed `lef/avens_s8.lef`; before = generator v1 (commit " + FIRST_RELEASE + "). Goal for a",
+           "cell with a kit twin: at most 1.20x its area.", "",
+           "| cell | width um | area um^2 | before um^2 | kit twin | twin um^2 | ratio | goal |", "|---|---|---|---|---|---|---|---|"]
+    for cell in CELLS:
+        w = now.get(cell)
+        if w is None:
+            continue
+        b = f"{before[cell] * h:.2f}" if cell in before else "-"
+        twin = TWINS.get(cell)
+        if twin:
+            ka = kit_area(twin)
+            ratio = w * h / ka
+            out.append(f"| {cell} | {w:.2f} | {w * h:.2f} | {b} | {twin} | {ka:.2f} | {ratio:.2f} | "
+                       f"{'ok' if ratio <= 1.2 + 1e-9 else '**over**'} |")
+        else:
+            out.append(f"| {cell} | {w:.2f} | {w * h:.2f} | {b} | - | - | - | - |")
+    return out + [AREA_END]
+
+
+def write_area():
+    """Put the area table into reports/comparison.md (replacing the one there)."""
+    path = ROOT / "reports" / "comparison.md"
+    text = path.read_text() if path.exists() else "# Avens beside sky130_fd_sc_hd\n"
+    table = "\n".join(area_table())
+    if AREA_BEGIN in text:
+        a, b = text.index(AREA_BEGIN), text.index(AREA_END) + len(AREA_END)
+        text = text[:a] + table + text[b:]
+    else:
+        head, _, rest = text.partition("\n\n")
+        text = head + "\n\n" + table + "\n\n" + rest
+    path.write_text(text)
+    return path
+
+
 def write(rows):
-    out = ["# Avens beside sky130_fd_sc_hd", "",
+    out = ["# Avens beside sky130_fd_sc_hd", ""] + area_table() + ["",
            "Regenerate with `make compare` (after `make`). One bench (`tb/logic.spice` through",
            "`avens/checks.py::logic_sim`): Gray-order vectors, whole cycle, 5 fF per output, 25 C, model",
            "`libs.tech/combined/sky130.lib.spice`. Avens rows are R+C extractions; kit rows are the kit's",

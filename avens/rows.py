@@ -548,6 +548,7 @@ class SlotCell(Cell):
         self.via_at = defaultdict(set)       # (k, j) -> nets with an mcon there
         paths = {n: [] for n in nets}
         pf = 0.5
+        best, stale = None, 0
         for rnd in range(rounds):
             for net in nets:
                 self._rip(net, paths[net])
@@ -563,12 +564,18 @@ class SlotCell(Cell):
                                 self.used[net].add(p[:2])
                                 self.li_owner[p[:2]] = net
                 return
+            if best is None or len(over) < best:
+                best, stale = len(over), 0
+            else:
+                stale += 1
+                if stale >= 15:          # no progress for a while: this placement will not route
+                    break
             for r in over:
                 self.hist[r] += 1.0
             pf *= 1.6
         worst = sorted({n for r in over for n in self._users(r)})
         raise AvensError(f"{self.name}: router left {len(over)} shared grid resources ({sorted(map(str, over))[:4]}) in {self.slice.name} "
-                         f"after {rounds} rounds (nets {', '.join(worst)})")
+                         f"after {rnd + 1} rounds (nets {', '.join(worst)})")
 
     def _users(self, r):
         if r[0] == "vadj":
