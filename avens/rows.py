@@ -748,6 +748,17 @@ class SlotCell(Cell):
                 return False
         return True
 
+    def _escape(self, k, j, net):
+        """A neighbouring grid point along the row (met1's preferred direction) where a met1 wire from the
+        access point can go: no other net's met1 or mcon there (a cell edge counts as open)."""
+        for kk in (k - 1, k + 1):
+            if not 0 <= kk < self.ncols:
+                return (kk, j)
+            if self.m1_owner.get((kk, j)) in (None, net) and self.vias.get((kk, j)) in (None, net) and \
+                    self.m1_edge.get((min(k, kk), j)) in (None, net):
+                return (kk, j)
+        return None
+
     def _candidates(self, net):
         """Grid points of net's li1 (drawn, or reachable by a connector) in preference order."""
         have = [(k, j) for (k, j), n in self.li_owner.items() if n == net and (k, j) not in self.vias]
@@ -783,7 +794,8 @@ class SlotCell(Cell):
             else:
                 tnodes = {n: o for o, ts in self.terminals.items() if o != name for t in ts for n in t}
                 # an access point a row away from another net's terminal would keep its mcon out
-                cands.sort(key=lambda n: (sum((n[0], n[1] + d) in tnodes for d in (-1, 1)),
+                cands.sort(key=lambda n: (self._escape(*n, name) is None,
+                                          sum((n[0], n[1] + d) in tnodes for d in (-1, 1)),
                                           self.li_owner.get(n) != name,
                                           n[1] != self.rows.index(self.slice.pin_tracks[0]), n))
             if len(cands) < 2:           # grow the pin's li1 by one free node up or down a column
@@ -816,6 +828,9 @@ class SlotCell(Cell):
             for node in chosen:
                 self._reach(name, node)
                 self.m1_owner.setdefault(node, name)
+                esc = self._escape(*node, name)
+                if esc and 0 <= esc[0] < self.ncols and not routed:     # keep a way out for its wire
+                    self.m1_owner.setdefault(esc, name)
                 for jj in (node[1] - 1, node[1] + 1):
                     self.via_block.setdefault((node[0], jj), name)
             self.pin_nodes[name] = chosen

@@ -34,22 +34,33 @@ To run the damaged-copy suite alone: `make mutations`. It writes `reports/mutati
      refused, so the recipe leaves an empty column.
    - Gate pads (poly contacts) are searched, not hand-placed. A pad can sit on a gate line or on a
      column beside it, at the low, middle or high pad level. Same-net gates at neighbouring boundaries
-     share one pad through a poly bridge. A pad is accepted only if it keeps poly.2, poly.4, licon.14,
-     licon.9 (+psd.5a) and li.3. The li1 grid nodes it comes near are reserved for its net.
-     `rows.make()` tries column pads first, then pads on the gate lines, then each net flipped alone.
-     The first placement that routes wins, so the result is deterministic.
-   - The router runs li1 vertically in a column and met1 both ways, with an mcon where they meet.
-     Two mcons are never a row apart (ct.2, m1.2).
-   - Before any net is routed, every signal pin gets two met1 grid points where an mcon can drop:
-     no other net's met1 or mcon there, and no other net's mcon a row away. They are reserved, so no
-     route covers them (OpenROAD's DRT-0073 came from exactly that).
-   - Cells that do not route on the v2 grid yet stay on generator v1 (`avens/rows_v1.py`, one slot per
-     column, kept unchanged). `reports/comparison.md` lists which generator each cell uses and its area.
-     The small cells (ties) place laygo2 device templates by hand (`avens/layout.py`).
+     share one pad through a poly bridge. A pad is accepted only if it keeps poly.2 (Euclidean, at
+     corners too), poly.4, licon.14, licon.9 (+psd.5a) and li.3, and leaves every earlier terminal a
+     free node. The li1 grid nodes it comes near are reserved for its net. `rows.make()` walks the pad
+     placements depth-first, best options first, and routes each. The first that routes wins, so the
+     result is deterministic.
+   - The router is a negotiated-congestion router (PathFinder). Each round routes every net alone on
+     the grid: li1 along a column or a row, met1 both ways, an mcon where they meet. Nets may share a
+     grid resource at a price that grows every round with that resource's history, until no resource
+     is shared. Two mcons are never a row apart (ct.2, m1.2). A contact strip reaches the grid rows
+     it covers, the rows next to it (reserved for its net) and the first row clear of it (by
+     extending the strip).
+   - Every signal pin gets two met1 grid points where a router can drop an mcon: no other net's met1
+     or mcon there, and no other net's mcon a row away. They are chosen after routing. Where none are
+     left, they are reserved before routing and the cell is routed again, so no route covers them.
+     OpenROAD's DRT-0073 came from exactly that.
+   - li1 shapes of one net that face each other closer than li.3 are filled; a notch of one polygon
+     is a spacing error too.
+   - The cells that do not route on the v2 grid yet stay on generator v1 (`avens/rows_v1.py`, one slot
+     per column, kept unchanged): today only `fa_mirror28`. `reports/comparison.md` gives every
+     cell's area now and under v1.
 2. **Retargeting to `avens_s10` and `avens_s12`** (`avens/compact.py`). A constraint-graph compactor
    turns the source cell into one graph per axis. The nodes are coordinates and each edge carries a kit
    rule name. Positions come from longest-path solves: the nfet row stays with VGND, the pfet row goes
-   with VPWR, and the routing rows map track to track. The result is checked against the true rules and
+   with VPWR, and the routing rows map track to track. Coordinates keep their order within a layer
+   (and across a contact); other layers relate only through rule edges, so a wide pfet may pass a
+   track. Spacings at corners are Euclidean, as the decks measure them, rounded up to the 5 nm grid.
+   The result is checked against the true rules and
    written onto the target slice. A slice too short for a cell stops with the binding rule. A debug knob
    (`force={"li.3": 100}`) makes a damaged copy: the compactor refuses it, and when that refusal is
    bypassed both DRC decks flag it. `tap` and `fill` hold no recipe. They are slice data (rails, wells,

@@ -1,5 +1,41 @@
 # Avens beside sky130_fd_sc_hd
 
+<!-- area -->
+## Area at avens_s8 (2.72 um, the kit's height)
+
+From the committed `lef/avens_s8.lef`; before = generator v1 (commit c2a2915). Goal for a
+cell with a kit twin: at most 1.20x its area.
+
+| cell | width um | area um^2 | before um^2 | kit twin | twin um^2 | ratio | goal |
+|---|---|---|---|---|---|---|---|
+| inv_1 | 1.38 | 3.75 | 3.75 | inv_1 | 3.75 | 1.00 | ok |
+| inv_2 | 1.38 | 3.75 | 5.00 | inv_2 | 3.75 | 1.00 | ok |
+| inv_4 | 2.30 | 6.26 | 7.51 | inv_4 | 6.26 | 1.00 | ok |
+| buf_1 | 1.38 | 3.75 | 7.51 | buf_1 | 3.75 | 1.00 | ok |
+| tieh | 1.38 | 3.75 | 6.26 | - | - | - | - |
+| tiel | 1.38 | 3.75 | 6.26 | - | - | - | - |
+| xor2 | 3.22 | 8.76 | 21.27 | xor2_1 | 8.76 | 1.00 | ok |
+| xnor2 | 3.22 | 8.76 | 21.27 | xnor2_1 | 8.76 | 1.00 | ok |
+| ha | 5.06 | 13.76 | 28.78 | ha_1 | 12.51 | 1.10 | ok |
+| maj3 | 3.68 | 10.01 | 21.27 | maj3_1 | 10.01 | 1.00 | ok |
+| tinv | 2.76 | 7.51 | 16.27 | einvp_1 | 6.26 | 1.20 | ok |
+| fa_mirror28 | 17.02 | 46.29 | 46.29 | fa_1 | 20.02 | 2.31 | **over** |
+| schmitt_inv | 2.76 | 7.51 | 13.76 | - | - | - | - |
+| schmitt_buf | 3.22 | 8.76 | 18.77 | - | - | - | - |
+| xor_3t | 2.30 | 6.26 | 13.76 | - | - | - | - |
+| gdi_f1 | 1.38 | 3.75 | 6.26 | - | - | - | - |
+| gdi_f2 | 1.38 | 3.75 | 6.26 | - | - | - | - |
+| fa_ptl8 | 5.98 | 16.27 | 31.28 | - | - | - | - |
+| fa_ptl10 | 7.36 | 20.02 | 36.28 | - | - | - | - |
+| fa_gdi12 | 8.74 | 23.77 | 41.29 | - | - | - | - |
+| fa_serf | 4.60 | 12.51 | 21.27 | - | - | - | - |
+| tap | 0.46 | 1.25 | 1.25 | - | - | - | - |
+| fill_1 | 0.46 | 1.25 | 1.25 | - | - | - | - |
+| fill_2 | 0.92 | 2.50 | 2.50 | - | - | - | - |
+| fill_4 | 1.84 | 5.00 | 5.00 | - | - | - | - |
+| fill_8 | 3.68 | 10.01 | 10.01 | - | - | - | - |
+<!-- /area -->
+
 Regenerate with `make compare` (after `make`). One bench (`tb/logic.spice` through
 `avens/checks.py::logic_sim`): Gray-order vectors, whole cycle, 5 fF per output, 25 C, model
 `libs.tech/combined/sky130.lib.spice`. Avens rows are R+C extractions; kit rows are the kit's

@@ -5,85 +5,85 @@ tapped/array (SPEC 4.1 a and b). Simulation: extracted R+C, 25 C, VDD 0.5 V, 5 f
 Gray-order vectors; levels are worst high/low in V at the end of the vectors; delay is the worst
 50%-50% delay, its arc and the vector period. Tie cells: DC with 1 Gohm to the other rail + 5 fF.
 
-Whole run wall time: 699 s on 2 cores. Failing cells: 15.
+Whole run wall time: 326 s on 8 cores. Failing cells: 15.
 
 | slice | cell | verdict | Magic DRC | KLayout DRC | LVS | tt | ss | originality | s |
 |---|---|---|---|---|---|---|---|---|---|
-| avens_s8 | inv_1 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 47.5 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 278.8 ns Ar->Y @ 2000 ns | ok (12 kit cells) | 13.4 |
-| avens_s8 | inv_2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 27.7 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 164.0 ns Ar->Y @ 2000 ns | ok (14 kit cells) | 13.3 |
-| avens_s8 | inv_4 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 19.1 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 115.0 ns Ar->Y @ 2000 ns | ok (26 kit cells) | 12.6 |
-| avens_s8 | buf_1 | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 87.4 ns Af->X @ 200 ns | ok X 0.500/0.000; 383.4 ns Af->X @ 2000 ns | ok (26 kit cells) | 12.5 |
-| avens_s8 | tieh | PASS | 0/0 | 0/0 | match | ok HI 0.499/- | ok HI 0.498/- | ok (21 kit cells) | 12.9 |
-| avens_s8 | tiel | PASS | 0/0 | 0/0 | match | ok LO -/0.001 | ok LO -/0.004 | ok (21 kit cells) | 13.3 |
-| avens_s8 | xor2 | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 213.1 ns Bf->X @ 2000 ns | ok X 0.500/0.000; 1414.3 ns Ar->X @ 20000 ns | ok (17 kit cells) | 12.6 |
-| avens_s8 | xnor2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 246.7 ns Bf->Y @ 2000 ns | ok Y 0.500/0.000; 1466.7 ns Bf->Y @ 20000 ns | ok (17 kit cells) | 12.8 |
-| avens_s8 | ha | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 239.3 ns Af->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 1414.0 ns Ar->SUM @ 20000 ns | ok (3 kit cells) | 13.4 |
-| avens_s8 | maj3 | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 223.4 ns Cf->X @ 2000 ns | ok X 0.500/0.000; 1258.4 ns Ar->X @ 20000 ns | ok (17 kit cells) | 14.5 |
-| avens_s8 | tinv | PASS | 0/0 | 0/0 | match | ok Z 0.482/0.015; 509.5 ns Af->Z @ 20000 ns | ok Z 0.496/0.009; 5154.0 ns Af->Z @ 200000 ns | ok (21 kit cells) | 14.3 |
-| avens_s8 | fa_mirror28 | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 449.9 ns CINf->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2265.6 ns Ar->SUM @ 20000 ns | ok (0 kit cells) | 17.3 |
-| avens_s8 | schmitt_inv | PASS | 0/0 | 0/0 | match | ok Y 0.500/-0.000; 224.9 ns Af->Y @ 2000 ns; hysteresis ok VIL 0.228 VIH 0.347 width 119 mV | ok Y 0.500/-0.000; 1278.6 ns Ar->Y @ 20000 ns; hysteresis ok VIL 0.236 VIH 0.357 width 121 mV | ok (12 kit cells) | 20.8 |
-| avens_s8 | schmitt_buf | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 268.9 ns Af->X @ 2000 ns; hysteresis ok VIL 0.230 VIH 0.346 width 116 mV | ok X 0.500/0.000; 1308.4 ns Ar->X @ 20000 ns; hysteresis ok VIL 0.238 VIH 0.356 width 118 mV | ok (9 kit cells) | 21.3 |
-| avens_s8 | xor_3t | **FAIL** | 0/0 | 0/0 | match | **FAIL** X 0.462/0.113; 518.7 ns Af->X @ 20000 ns; through schmitt_buf ok X 0.500/0.000; vector 4 00: X=0.113 V, model 0 | ok X 0.490/0.097; 2126.4 ns Af->X @ 200000 ns; through schmitt_buf ok X 0.500/0.000 | ok (12 kit cells) | 19.5 |
-| avens_s8 | gdi_f1 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 126.4 ns Pr->Y @ 20000 ns; through schmitt_buf ok Y 0.500/0.000 | ok Y 0.500/0.002; 1079.6 ns Gr->Y @ 200000 ns; through schmitt_buf ok Y 0.500/0.000 | ok (21 kit cells) | 25.0 |
-| avens_s8 | gdi_f2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 124.8 ns Nf->Y @ 20000 ns; through schmitt_buf ok Y 0.500/0.000 | ok Y 0.500/0.000; 1101.5 ns Nf->Y @ 200000 ns; through schmitt_buf ok Y 0.500/0.000 | ok (21 kit cells) | 20.1 |
-| avens_s8 | fa_ptl8 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.380/0.173, COUT 0.247/0.004; 3126.0 ns Af->SUM @ 20000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 1 001: SUM=0.380 V, model 1; vector 2 011: COUT=0.247 V, model 1 | **FAIL** SUM 0.479/0.149, COUT 0.269/0.006; 104810.2 ns Br->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 011: COUT=0.269 V, model 1; vector 8 000: SUM=0.149 V, model 0 | ok (2 kit cells) | 24.0 |
-| avens_s8 | fa_ptl10 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.389/0.175, COUT 0.199/0.004; 10187.1 ns CINr->COUT @ 20000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 1 001: SUM=0.389 V, model 1; vector 2 011: COUT=0.247 V, model 1 | **FAIL** SUM 0.480/0.151, COUT 0.239/0.008; 104234.3 ns Br->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 011: COUT=0.270 V, model 1; vector 4 110: COUT=0.239 V, model 1 | ok (4 kit cells) | 25.2 |
-| avens_s8 | fa_gdi12 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.389/0.176, COUT 0.145/0.143; 16812.1 ns Bf->COUT @ 20000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 1 001: SUM=0.389 V, model 1; vector 2 011: COUT=0.150 V, model 1 | **FAIL** SUM 0.480/0.151, COUT 0.145/0.131; 139674.4 ns Bf->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 011: COUT=0.227 V, model 1; vector 2 011: COUT=0.227 V but AB+(A^B)CIN=1 | ok (2 kit cells) | 27.1 |
-| avens_s8 | fa_serf | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.294/0.323, COUT 0.159/0.145; 4970.1 ns CINr->SUM @ 20000 ns; through schmitt_buf **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 1 001: SUM=0.294 V, model 1; vector 3 010: COUT=0.145 V, model 0 | **FAIL** SUM 0.293/0.427, COUT 0.144/0.125; 48943.9 ns CINr->SUM @ 200000 ns; through schmitt_buf **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 1 001: SUM=0.293 V, model 1; vector 3 010: COUT=0.125 V, model 0 | ok (17 kit cells) | 26.4 |
-| avens_s8 | tap | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok tapped inv_1: bodies on rails | (DC) | ok (0 kit cells) | 7.2 |
-| avens_s8 | fill_1 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (0 kit cells) | 7.3 |
-| avens_s8 | fill_2 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (1 kit cells) | 7.1 |
-| avens_s8 | fill_4 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (14 kit cells) | 7.1 |
+| avens_s8 | inv_1 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 47.1 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 276.6 ns Ar->Y @ 2000 ns | ok (12 kit cells) | 19.2 |
+| avens_s8 | inv_2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 27.0 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 159.8 ns Ar->Y @ 2000 ns | ok (12 kit cells) | 20.1 |
+| avens_s8 | inv_4 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 18.6 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 112.2 ns Ar->Y @ 2000 ns | ok (21 kit cells) | 18.9 |
+| avens_s8 | buf_1 | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 89.5 ns Af->X @ 200 ns | ok X 0.500/0.000; 390.6 ns Af->X @ 2000 ns | ok (12 kit cells) | 20.7 |
+| avens_s8 | tieh | PASS | 0/0 | 0/0 | match | ok HI 0.499/- | ok HI 0.498/- | ok (12 kit cells) | 18.5 |
+| avens_s8 | tiel | PASS | 0/0 | 0/0 | match | ok LO -/0.001 | ok LO -/0.004 | ok (12 kit cells) | 21.0 |
+| avens_s8 | xor2 | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 161.2 ns Af->X @ 2000 ns | ok X 0.500/0.000; 934.9 ns Ar->X @ 20000 ns | ok (46 kit cells) | 20.4 |
+| avens_s8 | xnor2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 165.5 ns Bf->Y @ 2000 ns | ok Y 0.500/0.000; 1014.1 ns Br->Y @ 20000 ns | ok (46 kit cells) | 18.2 |
+| avens_s8 | ha | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 163.6 ns Bf->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 956.8 ns Ar->SUM @ 20000 ns | ok (12 kit cells) | 17.1 |
+| avens_s8 | maj3 | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 187.8 ns Cf->X @ 2000 ns | ok X 0.500/0.000; 1034.9 ns Ar->X @ 20000 ns | ok (41 kit cells) | 16.7 |
+| avens_s8 | tinv | PASS | 0/0 | 0/0 | match | ok Z 0.482/0.015; 486.9 ns Af->Z @ 20000 ns | ok Z 0.496/0.009; 4980.7 ns Af->Z @ 200000 ns | ok (26 kit cells) | 16.2 |
+| avens_s8 | fa_mirror28 | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 449.9 ns CINf->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2265.6 ns Ar->SUM @ 20000 ns | ok (0 kit cells) | 19.0 |
+| avens_s8 | schmitt_inv | PASS | 0/0 | 0/0 | match | ok Y 0.500/-0.000; 222.3 ns Af->Y @ 2000 ns; hysteresis ok VIL 0.228 VIH 0.347 width 119 mV | ok Y 0.500/-0.000; 1262.8 ns Ar->Y @ 20000 ns; hysteresis ok VIL 0.236 VIH 0.357 width 121 mV | ok (26 kit cells) | 26.4 |
+| avens_s8 | schmitt_buf | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 235.0 ns Af->X @ 2000 ns; hysteresis ok VIL 0.230 VIH 0.345 width 115 mV | ok X 0.500/0.000; 1123.9 ns Ar->X @ 20000 ns; hysteresis ok VIL 0.238 VIH 0.356 width 118 mV | ok (46 kit cells) | 26.5 |
+| avens_s8 | xor_3t | **FAIL** | 0/0 | 0/0 | match | **FAIL** X 0.462/0.107; 431.3 ns Af->X @ 20000 ns; through schmitt_buf ok X 0.500/0.000; vector 4 00: X=0.107 V, model 0 | ok X 0.490/0.092; 1808.3 ns Af->X @ 200000 ns; through schmitt_buf ok X 0.500/0.000 | ok (21 kit cells) | 23.2 |
+| avens_s8 | gdi_f1 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 123.0 ns Pr->Y @ 20000 ns; through schmitt_buf ok Y 0.500/0.000 | ok Y 0.500/0.002; 1061.7 ns Gr->Y @ 200000 ns; through schmitt_buf ok Y 0.500/0.000 | ok (12 kit cells) | 31.5 |
+| avens_s8 | gdi_f2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 122.1 ns Nf->Y @ 20000 ns; through schmitt_buf ok Y 0.500/0.000 | ok Y 0.500/0.000; 1083.2 ns Nf->Y @ 200000 ns; through schmitt_buf ok Y 0.500/0.000 | ok (12 kit cells) | 24.7 |
+| avens_s8 | fa_ptl8 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.353/0.166, COUT 0.249/0.006; 2617.2 ns Af->SUM @ 20000 ns; through schmitt_buf **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 1 001: SUM=0.353 V, model 1; vector 2 011: COUT=0.249 V, model 1 | **FAIL** SUM 0.476/0.143, COUT 0.272/0.008; 97383.1 ns Br->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 011: COUT=0.272 V, model 1; vector 8 000: SUM=0.143 V, model 0 | ok (21 kit cells) | 33.9 |
+| avens_s8 | fa_ptl10 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.360/0.168, COUT 0.210/0.006; 19822.8 ns Br->COUT @ 20000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 1 001: SUM=0.360 V, model 1; vector 2 011: COUT=0.250 V, model 1 | **FAIL** SUM 0.477/0.144, COUT 0.246/0.009; 96493.2 ns Br->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 011: COUT=0.272 V, model 1; vector 4 110: COUT=0.246 V, model 1 | ok (20 kit cells) | 28.4 |
+| avens_s8 | fa_gdi12 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.366/0.167, COUT 0.148/0.141; 15080.7 ns Bf->COUT @ 20000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 1 001: SUM=0.366 V, model 1; vector 2 011: COUT=0.157 V, model 1 | **FAIL** SUM 0.477/0.143, COUT 0.146/0.130; 125649.6 ns Bf->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 011: COUT=0.233 V, model 1; vector 2 011: COUT=0.233 V but AB+(A^B)CIN=1 | ok (7 kit cells) | 66.2 |
+| avens_s8 | fa_serf | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.301/0.268, COUT 0.159/0.142; 4033.7 ns CINr->SUM @ 20000 ns; through schmitt_buf **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 1 001: SUM=0.301 V, model 1; vector 3 010: COUT=0.142 V, model 0 | **FAIL** SUM 0.299/0.390, COUT 0.145/0.123; 39567.6 ns CINr->SUM @ 200000 ns; through schmitt_buf **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 1 001: SUM=0.299 V, model 1; vector 3 010: COUT=0.123 V, model 0 | ok (20 kit cells) | 36.8 |
+| avens_s8 | tap | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok tapped inv_1: bodies on rails | (DC) | ok (0 kit cells) | 7.4 |
+| avens_s8 | fill_1 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (0 kit cells) | 7.0 |
+| avens_s8 | fill_2 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (1 kit cells) | 7.4 |
+| avens_s8 | fill_4 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (14 kit cells) | 7.4 |
 | avens_s8 | fill_8 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (41 kit cells) | 7.3 |
-| avens_s10 | inv_1 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 48.6 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 285.3 ns Ar->Y @ 2000 ns | ok (0 kit cells) | 16.7 |
-| avens_s10 | inv_2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 28.4 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 167.9 ns Ar->Y @ 2000 ns | ok (0 kit cells) | 16.4 |
-| avens_s10 | inv_4 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 19.7 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 118.6 ns Ar->Y @ 2000 ns | ok (0 kit cells) | 16.5 |
-| avens_s10 | buf_1 | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 89.2 ns Af->X @ 200 ns | ok X 0.500/0.000; 389.8 ns Af->X @ 2000 ns | ok (0 kit cells) | 16.7 |
-| avens_s10 | tieh | PASS | 0/0 | 0/0 | match | ok HI 0.499/- | ok HI 0.498/- | ok (0 kit cells) | 16.1 |
-| avens_s10 | tiel | PASS | 0/0 | 0/0 | match | ok LO -/0.001 | ok LO -/0.004 | ok (0 kit cells) | 16.0 |
-| avens_s10 | xor2 | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 210.2 ns Af->X @ 2000 ns | ok X 0.500/0.000; 1399.7 ns Ar->X @ 20000 ns | ok (0 kit cells) | 16.2 |
-| avens_s10 | xnor2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 242.9 ns Bf->Y @ 2000 ns | ok Y 0.500/0.000; 1447.1 ns Bf->Y @ 20000 ns | ok (0 kit cells) | 16.2 |
-| avens_s10 | ha | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 238.5 ns Af->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 1399.3 ns Ar->SUM @ 20000 ns | ok (0 kit cells) | 16.8 |
-| avens_s10 | maj3 | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 220.7 ns Cf->X @ 2000 ns | ok X 0.500/0.000; 1236.9 ns Ar->X @ 20000 ns | ok (0 kit cells) | 16.2 |
-| avens_s10 | tinv | PASS | 0/0 | 0/0 | match | ok Z 0.482/0.015; 512.6 ns Af->Z @ 20000 ns | ok Z 0.496/0.009; 5184.6 ns Af->Z @ 200000 ns | ok (0 kit cells) | 14.4 |
-| avens_s10 | fa_mirror28 | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 453.2 ns CINf->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2276.2 ns Ar->SUM @ 20000 ns | ok (0 kit cells) | 19.1 |
-| avens_s10 | schmitt_inv | PASS | 0/0 | 0/0 | match | ok Y 0.500/-0.000; 227.2 ns Af->Y @ 2000 ns; hysteresis ok VIL 0.228 VIH 0.347 width 119 mV | ok Y 0.500/-0.000; 1291.7 ns Ar->Y @ 20000 ns; hysteresis ok VIL 0.236 VIH 0.357 width 121 mV | ok (0 kit cells) | 23.7 |
-| avens_s10 | schmitt_buf | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 270.3 ns Af->X @ 2000 ns; hysteresis ok VIL 0.230 VIH 0.346 width 116 mV | ok X 0.500/0.000; 1319.6 ns Ar->X @ 20000 ns; hysteresis ok VIL 0.238 VIH 0.356 width 119 mV | ok (0 kit cells) | 24.3 |
-| avens_s10 | xor_3t | **FAIL** | 0/0 | 0/0 | match | **FAIL** X 0.462/0.114; 525.1 ns Af->X @ 20000 ns; through schmitt_buf ok X 0.500/0.000; vector 4 00: X=0.114 V, model 0 | ok X 0.490/0.098; 2146.1 ns Af->X @ 200000 ns; through schmitt_buf ok X 0.500/0.000 | ok (0 kit cells) | 23.4 |
-| avens_s10 | gdi_f1 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 127.0 ns Pr->Y @ 20000 ns; through schmitt_buf ok Y 0.500/0.000 | ok Y 0.500/0.002; 1082.6 ns Gr->Y @ 200000 ns; through schmitt_buf ok Y 0.500/0.000 | ok (0 kit cells) | 30.4 |
-| avens_s10 | gdi_f2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 125.2 ns Nf->Y @ 20000 ns; through schmitt_buf ok Y 0.500/0.000 | ok Y 0.500/0.000; 1103.7 ns Nf->Y @ 200000 ns; through schmitt_buf ok Y 0.500/0.000 | ok (0 kit cells) | 22.3 |
-| avens_s10 | fa_ptl8 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.379/0.173, COUT 0.247/0.005; 3144.0 ns Af->SUM @ 20000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 1 001: SUM=0.379 V, model 1; vector 2 011: COUT=0.247 V, model 1 | **FAIL** SUM 0.479/0.149, COUT 0.269/0.007; 105960.7 ns Br->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 011: COUT=0.269 V, model 1; vector 8 000: SUM=0.149 V, model 0 | ok (0 kit cells) | 24.1 |
-| avens_s10 | fa_ptl10 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.390/0.176, COUT 0.197/0.005; 10400.1 ns CINr->COUT @ 20000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 1 001: SUM=0.390 V, model 1; vector 2 011: COUT=0.247 V, model 1 | **FAIL** SUM 0.480/0.151, COUT 0.239/0.008; 105316.3 ns Br->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 011: COUT=0.269 V, model 1; vector 4 110: COUT=0.239 V, model 1 | ok (0 kit cells) | 22.4 |
-| avens_s10 | fa_gdi12 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.390/0.176, COUT 0.144/0.143; 17044.5 ns Bf->COUT @ 20000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 1 001: SUM=0.390 V, model 1; vector 2 011: COUT=0.149 V, model 1 | **FAIL** SUM 0.480/0.151, COUT 0.145/0.131; 141360.3 ns Bf->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 011: COUT=0.226 V, model 1; vector 2 011: COUT=0.226 V but AB+(A^B)CIN=1 | ok (0 kit cells) | 24.2 |
-| avens_s10 | fa_serf | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.294/0.321, COUT 0.160/0.145; 4998.3 ns CINr->SUM @ 20000 ns; through schmitt_buf **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 1 001: SUM=0.294 V, model 1; vector 3 010: COUT=0.145 V, model 0 | **FAIL** SUM 0.293/0.426, COUT 0.145/0.126; 49217.4 ns CINr->SUM @ 200000 ns; through schmitt_buf **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 1 001: SUM=0.293 V, model 1; vector 3 010: COUT=0.125 V, model 0 | ok (0 kit cells) | 22.3 |
-| avens_s10 | tap | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok tapped inv_1: bodies on rails | (DC) | ok (0 kit cells) | 6.5 |
-| avens_s10 | fill_1 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (0 kit cells) | 6.1 |
-| avens_s10 | fill_2 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (0 kit cells) | 6.2 |
-| avens_s10 | fill_4 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (0 kit cells) | 5.9 |
-| avens_s10 | fill_8 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (0 kit cells) | 6.0 |
-| avens_s12 | inv_1 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 49.5 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 290.8 ns Ar->Y @ 2000 ns | ok (0 kit cells) | 13.1 |
-| avens_s12 | inv_2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 28.9 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 171.5 ns Ar->Y @ 2000 ns | ok (0 kit cells) | 13.6 |
-| avens_s12 | inv_4 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 20.3 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 121.8 ns Ar->Y @ 2000 ns | ok (0 kit cells) | 13.8 |
-| avens_s12 | buf_1 | PASS | 0/0 | 0/0 | match | ok X 0.499/0.000; 90.7 ns Af->X @ 200 ns | ok X 0.500/0.000; 395.1 ns Af->X @ 2000 ns | ok (0 kit cells) | 12.9 |
-| avens_s12 | tieh | PASS | 0/0 | 0/0 | match | ok HI 0.499/- | ok HI 0.498/- | ok (0 kit cells) | 12.7 |
-| avens_s12 | tiel | PASS | 0/0 | 0/0 | match | ok LO -/0.001 | ok LO -/0.004 | ok (0 kit cells) | 13.7 |
-| avens_s12 | xor2 | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 212.3 ns Af->X @ 2000 ns | ok X 0.500/0.000; 1402.8 ns Ar->X @ 20000 ns | ok (0 kit cells) | 13.8 |
-| avens_s12 | xnor2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 243.1 ns Bf->Y @ 2000 ns | ok Y 0.500/0.000; 1447.9 ns Bf->Y @ 20000 ns | ok (0 kit cells) | 13.8 |
-| avens_s12 | ha | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 240.5 ns Af->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 1402.5 ns Ar->SUM @ 20000 ns | ok (0 kit cells) | 15.8 |
-| avens_s12 | maj3 | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 220.6 ns Cf->X @ 2000 ns | ok X 0.500/0.000; 1233.1 ns Ar->X @ 20000 ns | ok (0 kit cells) | 15.5 |
-| avens_s12 | tinv | PASS | 0/0 | 0/0 | match | ok Z 0.482/0.015; 517.6 ns Af->Z @ 20000 ns | ok Z 0.496/0.009; 5234.4 ns Af->Z @ 200000 ns | ok (0 kit cells) | 14.9 |
-| avens_s12 | fa_mirror28 | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 457.8 ns CINf->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2294.5 ns Ar->SUM @ 20000 ns | ok (0 kit cells) | 20.0 |
-| avens_s12 | schmitt_inv | PASS | 0/0 | 0/0 | match | ok Y 0.500/-0.000; 230.2 ns Af->Y @ 2000 ns; hysteresis ok VIL 0.228 VIH 0.347 width 120 mV | ok Y 0.500/-0.000; 1311.2 ns Ar->Y @ 20000 ns; hysteresis ok VIL 0.236 VIH 0.357 width 121 mV | ok (0 kit cells) | 23.5 |
-| avens_s12 | schmitt_buf | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 272.7 ns Af->X @ 2000 ns; hysteresis ok VIL 0.230 VIH 0.346 width 116 mV | ok X 0.500/0.000; 1334.8 ns Ar->X @ 20000 ns; hysteresis ok VIL 0.238 VIH 0.356 width 118 mV | ok (0 kit cells) | 24.2 |
-| avens_s12 | xor_3t | **FAIL** | 0/0 | 0/0 | match | **FAIL** X 0.462/0.114; 531.5 ns Af->X @ 20000 ns; through schmitt_buf ok X 0.500/0.000; vector 4 00: X=0.114 V, model 0 | ok X 0.490/0.098; 2164.1 ns Af->X @ 200000 ns; through schmitt_buf ok X 0.500/0.000 | ok (0 kit cells) | 22.3 |
-| avens_s12 | gdi_f1 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 127.4 ns Pr->Y @ 20000 ns; through schmitt_buf ok Y 0.500/0.000 | ok Y 0.500/0.002; 1085.4 ns Gr->Y @ 200000 ns; through schmitt_buf ok Y 0.500/0.000 | ok (0 kit cells) | 28.4 |
-| avens_s12 | gdi_f2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 125.5 ns Nf->Y @ 20000 ns; through schmitt_buf ok Y 0.500/0.000 | ok Y 0.500/0.000; 1105.6 ns Nf->Y @ 200000 ns; through schmitt_buf ok Y 0.500/0.000 | ok (0 kit cells) | 21.7 |
-| avens_s12 | fa_ptl8 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.379/0.174, COUT 0.247/0.006; 3176.0 ns Af->SUM @ 20000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 1 001: SUM=0.379 V, model 1; vector 2 011: COUT=0.247 V, model 1 | **FAIL** SUM 0.479/0.149, COUT 0.269/0.008; 107023.4 ns Br->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 011: COUT=0.269 V, model 1; vector 8 000: SUM=0.149 V, model 0 | ok (0 kit cells) | 23.8 |
-| avens_s12 | fa_ptl10 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.392/0.176, COUT 0.196/0.006; 10619.1 ns CINr->COUT @ 20000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 1 001: SUM=0.392 V, model 1; vector 2 011: COUT=0.247 V, model 1 | **FAIL** SUM 0.480/0.151, COUT 0.238/0.009; 106334.2 ns Br->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 011: COUT=0.269 V, model 1; vector 4 110: COUT=0.238 V, model 1 | ok (0 kit cells) | 25.8 |
-| avens_s12 | fa_gdi12 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.392/0.176, COUT 0.144/0.144; 17276.8 ns Bf->COUT @ 20000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 1 001: SUM=0.392 V, model 1; vector 2 011: COUT=0.148 V, model 1 | **FAIL** SUM 0.480/0.151, COUT 0.145/0.131; 143049.6 ns Bf->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 011: COUT=0.225 V, model 1; vector 2 011: COUT=0.225 V but AB+(A^B)CIN=1 | ok (0 kit cells) | 28.8 |
-| avens_s12 | fa_serf | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.294/0.325, COUT 0.161/0.145; 5066.5 ns CINr->SUM @ 20000 ns; through schmitt_buf **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 1 001: SUM=0.294 V, model 1; vector 3 010: COUT=0.145 V, model 0 | **FAIL** SUM 0.292/0.427, COUT 0.145/0.126; 49882.1 ns CINr->SUM @ 200000 ns; through schmitt_buf **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 1 001: SUM=0.292 V, model 1; vector 3 010: COUT=0.126 V, model 0 | ok (0 kit cells) | 25.9 |
-| avens_s12 | tap | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok tapped inv_1: bodies on rails | (DC) | ok (0 kit cells) | 7.4 |
-| avens_s12 | fill_1 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (0 kit cells) | 7.1 |
-| avens_s12 | fill_2 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (0 kit cells) | 7.0 |
-| avens_s12 | fill_4 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (0 kit cells) | 7.4 |
-| avens_s12 | fill_8 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (0 kit cells) | 7.0 |
+| avens_s10 | inv_1 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 48.0 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 281.5 ns Ar->Y @ 2000 ns | ok (0 kit cells) | 16.6 |
+| avens_s10 | inv_2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 27.6 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 163.6 ns Ar->Y @ 2000 ns | ok (0 kit cells) | 16.7 |
+| avens_s10 | inv_4 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 19.4 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 116.6 ns Ar->Y @ 2000 ns | ok (0 kit cells) | 16.2 |
+| avens_s10 | buf_1 | PASS | 0/0 | 0/0 | match | ok X 0.499/0.000; 91.2 ns Af->X @ 200 ns | ok X 0.500/0.000; 396.4 ns Af->X @ 2000 ns | ok (0 kit cells) | 16.2 |
+| avens_s10 | tieh | PASS | 0/0 | 0/0 | match | ok HI 0.499/- | ok HI 0.498/- | ok (0 kit cells) | 16.2 |
+| avens_s10 | tiel | PASS | 0/0 | 0/0 | match | ok LO -/0.001 | ok LO -/0.004 | ok (0 kit cells) | 15.2 |
+| avens_s10 | xor2 | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 165.1 ns Af->X @ 2000 ns | ok X 0.500/0.000; 946.8 ns Ar->X @ 20000 ns | ok (0 kit cells) | 16.4 |
+| avens_s10 | xnor2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 167.9 ns Bf->Y @ 2000 ns | ok Y 0.500/0.000; 1018.9 ns Br->Y @ 20000 ns | ok (0 kit cells) | 16.4 |
+| avens_s10 | ha | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 167.6 ns Bf->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 972.7 ns Ar->SUM @ 20000 ns | ok (0 kit cells) | 17.1 |
+| avens_s10 | maj3 | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 188.8 ns Cf->X @ 2000 ns | ok X 0.500/0.000; 1038.3 ns Ar->X @ 20000 ns | ok (0 kit cells) | 16.9 |
+| avens_s10 | tinv | PASS | 0/0 | 0/0 | match | ok Z 0.482/0.015; 493.4 ns Af->Z @ 20000 ns | ok Z 0.496/0.009; 5044.4 ns Af->Z @ 200000 ns | ok (0 kit cells) | 16.4 |
+| avens_s10 | fa_mirror28 | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 455.1 ns CINf->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2284.8 ns Ar->SUM @ 20000 ns | ok (0 kit cells) | 20.6 |
+| avens_s10 | schmitt_inv | PASS | 0/0 | 0/0 | match | ok Y 0.500/-0.000; 228.2 ns Af->Y @ 2000 ns; hysteresis ok VIL 0.228 VIH 0.347 width 120 mV | ok Y 0.500/-0.000; 1300.2 ns Ar->Y @ 20000 ns; hysteresis ok VIL 0.236 VIH 0.357 width 121 mV | ok (0 kit cells) | 26.2 |
+| avens_s10 | schmitt_buf | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 239.8 ns Af->X @ 2000 ns; hysteresis ok VIL 0.230 VIH 0.345 width 115 mV | ok X 0.500/0.000; 1145.2 ns Ar->X @ 20000 ns; hysteresis ok VIL 0.238 VIH 0.356 width 118 mV | ok (0 kit cells) | 25.7 |
+| avens_s10 | xor_3t | **FAIL** | 0/0 | 0/0 | match | **FAIL** X 0.462/0.107; 430.2 ns Af->X @ 20000 ns; through schmitt_buf ok X 0.500/0.000; vector 4 00: X=0.107 V, model 0 | ok X 0.490/0.092; 1802.6 ns Af->X @ 200000 ns; through schmitt_buf ok X 0.500/0.000 | ok (0 kit cells) | 23.8 |
+| avens_s10 | gdi_f1 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 123.6 ns Pr->Y @ 20000 ns; through schmitt_buf ok Y 0.500/0.000 | ok Y 0.500/0.002; 1065.8 ns Gr->Y @ 200000 ns; through schmitt_buf ok Y 0.500/0.000 | ok (0 kit cells) | 32.4 |
+| avens_s10 | gdi_f2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 122.7 ns Nf->Y @ 20000 ns; through schmitt_buf ok Y 0.500/0.000 | ok Y 0.500/0.000; 1086.6 ns Nf->Y @ 200000 ns; through schmitt_buf ok Y 0.500/0.000 | ok (0 kit cells) | 23.8 |
+| avens_s10 | fa_ptl8 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.351/0.166, COUT 0.249/0.007; 2637.8 ns Af->SUM @ 20000 ns; through schmitt_buf **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 1 001: SUM=0.351 V, model 1; vector 2 011: COUT=0.249 V, model 1 | **FAIL** SUM 0.476/0.143, COUT 0.271/0.008; 99008.4 ns Br->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 011: COUT=0.271 V, model 1; vector 8 000: SUM=0.143 V, model 0 | ok (0 kit cells) | 29.3 |
+| avens_s10 | fa_ptl10 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.359/0.168, COUT 0.207/0.008; 7902.3 ns CINr->COUT @ 20000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 1 001: SUM=0.359 V, model 1; vector 2 011: COUT=0.249 V, model 1 | **FAIL** SUM 0.477/0.144, COUT 0.245/0.011; 98100.6 ns Br->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 011: COUT=0.272 V, model 1; vector 4 110: COUT=0.245 V, model 1 | ok (0 kit cells) | 27.9 |
+| avens_s10 | fa_gdi12 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.366/0.167, COUT 0.148/0.142; 15456.4 ns Bf->COUT @ 20000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 1 001: SUM=0.366 V, model 1; vector 2 011: COUT=0.156 V, model 1 | **FAIL** SUM 0.477/0.144, COUT 0.146/0.130; 128520.3 ns Bf->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 011: COUT=0.232 V, model 1; vector 2 011: COUT=0.232 V but AB+(A^B)CIN=1 | ok (0 kit cells) | 53.7 |
+| avens_s10 | fa_serf | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.300/0.277, COUT 0.159/0.143; 4107.3 ns CINr->SUM @ 20000 ns; through schmitt_buf **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 1 001: SUM=0.300 V, model 1; vector 3 010: COUT=0.143 V, model 0 | **FAIL** SUM 0.299/0.398, COUT 0.145/0.124; 40282.7 ns CINr->SUM @ 200000 ns; through schmitt_buf **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 1 001: SUM=0.299 V, model 1; vector 3 010: COUT=0.123 V, model 0 | ok (0 kit cells) | 36.0 |
+| avens_s10 | tap | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok tapped inv_1: bodies on rails | (DC) | ok (0 kit cells) | 7.9 |
+| avens_s10 | fill_1 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (0 kit cells) | 7.4 |
+| avens_s10 | fill_2 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (0 kit cells) | 7.4 |
+| avens_s10 | fill_4 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (0 kit cells) | 7.4 |
+| avens_s10 | fill_8 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (0 kit cells) | 7.4 |
+| avens_s12 | inv_1 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 48.8 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 286.0 ns Ar->Y @ 2000 ns | ok (0 kit cells) | 17.7 |
+| avens_s12 | inv_2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 28.2 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 166.9 ns Ar->Y @ 2000 ns | ok (0 kit cells) | 16.6 |
+| avens_s12 | inv_4 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 20.0 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 120.3 ns Ar->Y @ 2000 ns | ok (0 kit cells) | 21.3 |
+| avens_s12 | buf_1 | PASS | 0/0 | 0/0 | match | ok X 0.499/0.000; 92.9 ns Af->X @ 200 ns | ok X 0.500/0.000; 402.3 ns Af->X @ 2000 ns | ok (0 kit cells) | 17.5 |
+| avens_s12 | tieh | PASS | 0/0 | 0/0 | match | ok HI 0.499/- | ok HI 0.498/- | ok (0 kit cells) | 21.3 |
+| avens_s12 | tiel | PASS | 0/0 | 0/0 | match | ok LO -/0.001 | ok LO -/0.004 | ok (0 kit cells) | 19.3 |
+| avens_s12 | xor2 | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 169.2 ns Af->X @ 2000 ns | ok X 0.500/0.000; 961.0 ns Ar->X @ 20000 ns | ok (0 kit cells) | 23.1 |
+| avens_s12 | xnor2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 170.7 ns Bf->Y @ 2000 ns | ok Y 0.500/0.000; 1029.4 ns Br->Y @ 20000 ns | ok (0 kit cells) | 20.1 |
+| avens_s12 | ha | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 172.1 ns Bf->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 992.0 ns Ar->SUM @ 20000 ns | ok (0 kit cells) | 21.1 |
+| avens_s12 | maj3 | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 190.5 ns Cf->X @ 2000 ns | ok X 0.500/0.000; 1045.6 ns Ar->X @ 20000 ns | ok (0 kit cells) | 24.2 |
+| avens_s12 | tinv | PASS | 0/0 | 0/0 | match | ok Z 0.482/0.015; 500.5 ns Af->Z @ 20000 ns | ok Z 0.496/0.009; 5114.5 ns Af->Z @ 200000 ns | ok (0 kit cells) | 21.6 |
+| avens_s12 | fa_mirror28 | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 460.9 ns CINf->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2309.1 ns Ar->SUM @ 20000 ns | ok (0 kit cells) | 28.4 |
+| avens_s12 | schmitt_inv | PASS | 0/0 | 0/0 | match | ok Y 0.500/-0.000; 234.4 ns Af->Y @ 2000 ns; hysteresis ok VIL 0.227 VIH 0.347 width 120 mV | ok Y 0.500/-0.000; 1341.3 ns Ar->Y @ 20000 ns; hysteresis ok VIL 0.236 VIH 0.357 width 121 mV | ok (0 kit cells) | 32.3 |
+| avens_s12 | schmitt_buf | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 245.1 ns Af->X @ 2000 ns; hysteresis ok VIL 0.230 VIH 0.345 width 115 mV | ok X 0.500/0.000; 1170.2 ns Ar->X @ 20000 ns; hysteresis ok VIL 0.238 VIH 0.356 width 118 mV | ok (0 kit cells) | 32.5 |
+| avens_s12 | xor_3t | **FAIL** | 0/0 | 0/0 | match | **FAIL** X 0.462/0.107; 432.6 ns Af->X @ 20000 ns; through schmitt_buf ok X 0.500/0.000; vector 4 00: X=0.107 V, model 0 | ok X 0.490/0.092; 1810.0 ns Af->X @ 200000 ns; through schmitt_buf ok X 0.500/0.000 | ok (0 kit cells) | 32.1 |
+| avens_s12 | gdi_f1 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 124.2 ns Pr->Y @ 20000 ns; through schmitt_buf ok Y 0.500/0.000 | ok Y 0.500/0.002; 1069.5 ns Gr->Y @ 200000 ns; through schmitt_buf ok Y 0.500/0.000 | ok (0 kit cells) | 36.6 |
+| avens_s12 | gdi_f2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 123.2 ns Nf->Y @ 20000 ns; through schmitt_buf ok Y 0.500/0.000 | ok Y 0.500/0.000; 1089.8 ns Nf->Y @ 200000 ns; through schmitt_buf ok Y 0.500/0.000 | ok (0 kit cells) | 29.2 |
+| avens_s12 | fa_ptl8 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.352/0.167, COUT 0.248/0.007; 2668.3 ns Af->SUM @ 20000 ns; through schmitt_buf **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 1 001: SUM=0.352 V, model 1; vector 2 011: COUT=0.248 V, model 1 | **FAIL** SUM 0.476/0.143, COUT 0.271/0.009; 100644.9 ns Br->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 011: COUT=0.271 V, model 1; vector 8 000: SUM=0.143 V, model 0 | ok (0 kit cells) | 34.3 |
+| avens_s12 | fa_ptl10 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.360/0.169, COUT 0.205/0.009; 8238.5 ns CINr->COUT @ 20000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 1 001: SUM=0.360 V, model 1; vector 2 011: COUT=0.249 V, model 1 | **FAIL** SUM 0.477/0.145, COUT 0.243/0.012; 99723.4 ns Br->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 011: COUT=0.271 V, model 1; vector 4 110: COUT=0.243 V, model 1 | ok (0 kit cells) | 33.9 |
+| avens_s12 | fa_gdi12 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.368/0.168, COUT 0.147/0.142; 15824.2 ns Bf->COUT @ 20000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 1 001: SUM=0.368 V, model 1; vector 2 011: COUT=0.154 V, model 1 | **FAIL** SUM 0.478/0.144, COUT 0.145/0.130; 131294.0 ns Bf->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 011: COUT=0.231 V, model 1; vector 2 011: COUT=0.231 V but AB+(A^B)CIN=1 | ok (0 kit cells) | 44.7 |
+| avens_s12 | fa_serf | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.300/0.287, COUT 0.160/0.143; 4178.8 ns CINr->SUM @ 20000 ns; through schmitt_buf **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 1 001: SUM=0.300 V, model 1; vector 3 010: COUT=0.143 V, model 0 | **FAIL** SUM 0.298/0.405, COUT 0.145/0.124; 40980.7 ns CINr->SUM @ 200000 ns; through schmitt_buf **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 1 001: SUM=0.298 V, model 1; vector 3 010: COUT=0.124 V, model 0 | ok (0 kit cells) | 31.8 |
+| avens_s12 | tap | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok tapped inv_1: bodies on rails | (DC) | ok (0 kit cells) | 8.1 |
+| avens_s12 | fill_1 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (0 kit cells) | 7.6 |
+| avens_s12 | fill_2 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (0 kit cells) | 7.5 |
+| avens_s12 | fill_4 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (0 kit cells) | 7.6 |
+| avens_s12 | fill_8 | PASS | 0/0 | 0/0 | match (pins only, no devices) | ok no devices; rails apart (LVS) | (DC) | ok (0 kit cells) | 6.8 |

@@ -6,48 +6,48 @@ Restored: the same outputs through the extracted `schmitt_buf`, bound 0.475 / 0.
 
 | slice | cell | corner | period | raw levels per output | raw | restored levels | restored |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | xor_3t | tt | 20 us | X 0.462 / 0.113 | **FAIL** | X 0.500 / 0.000 | ok |
-| avens_s8 | xor_3t | ss | 200 us | X 0.490 / 0.097 | ok | X 0.500 / 0.000 | ok |
+| avens_s8 | xor_3t | tt | 20 us | X 0.462 / 0.107 | **FAIL** | X 0.500 / 0.000 | ok |
+| avens_s8 | xor_3t | ss | 200 us | X 0.490 / 0.092 | ok | X 0.500 / 0.000 | ok |
 | avens_s8 | gdi_f1 | tt | 20 us | Y 0.500 / 0.000 | ok | Y 0.500 / 0.000 | ok |
 | avens_s8 | gdi_f1 | ss | 200 us | Y 0.500 / 0.002 | ok | Y 0.500 / 0.000 | ok |
 | avens_s8 | gdi_f2 | tt | 20 us | Y 0.500 / 0.000 | ok | Y 0.500 / 0.000 | ok |
 | avens_s8 | gdi_f2 | ss | 200 us | Y 0.500 / 0.000 | ok | Y 0.500 / 0.000 | ok |
-| avens_s8 | fa_ptl8 | tt | 20 us | SUM 0.380 / 0.173, COUT 0.247 / 0.004 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s8 | fa_ptl8 | ss | 200 us | SUM 0.479 / 0.149, COUT 0.269 / 0.006 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s8 | fa_ptl10 | tt | 20 us | SUM 0.389 / 0.175, COUT 0.199 / 0.004 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s8 | fa_ptl10 | ss | 200 us | SUM 0.480 / 0.151, COUT 0.239 / 0.008 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s8 | fa_gdi12 | tt | 20 us | SUM 0.389 / 0.176, COUT 0.145 / 0.143 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s8 | fa_gdi12 | ss | 200 us | SUM 0.480 / 0.151, COUT 0.145 / 0.131 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s8 | fa_serf | tt | 20 us | SUM 0.294 / 0.323, COUT 0.159 / 0.145 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s8 | fa_serf | ss | 200 us | SUM 0.293 / 0.427, COUT 0.144 / 0.125 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s10 | xor_3t | tt | 20 us | X 0.462 / 0.114 | **FAIL** | X 0.500 / 0.000 | ok |
-| avens_s10 | xor_3t | ss | 200 us | X 0.490 / 0.098 | ok | X 0.500 / 0.000 | ok |
+| avens_s8 | fa_ptl8 | tt | 20 us | SUM 0.353 / 0.166, COUT 0.249 / 0.006 | **FAIL** | SUM 0.000 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s8 | fa_ptl8 | ss | 200 us | SUM 0.476 / 0.143, COUT 0.272 / 0.008 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s8 | fa_ptl10 | tt | 20 us | SUM 0.360 / 0.168, COUT 0.210 / 0.006 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s8 | fa_ptl10 | ss | 200 us | SUM 0.477 / 0.144, COUT 0.246 / 0.009 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s8 | fa_gdi12 | tt | 20 us | SUM 0.366 / 0.167, COUT 0.148 / 0.141 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s8 | fa_gdi12 | ss | 200 us | SUM 0.477 / 0.143, COUT 0.146 / 0.130 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s8 | fa_serf | tt | 20 us | SUM 0.301 / 0.268, COUT 0.159 / 0.142 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s8 | fa_serf | ss | 200 us | SUM 0.299 / 0.390, COUT 0.145 / 0.123 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s10 | xor_3t | tt | 20 us | X 0.462 / 0.107 | **FAIL** | X 0.500 / 0.000 | ok |
+| avens_s10 | xor_3t | ss | 200 us | X 0.490 / 0.092 | ok | X 0.500 / 0.000 | ok |
 | avens_s10 | gdi_f1 | tt | 20 us | Y 0.500 / 0.000 | ok | Y 0.500 / 0.000 | ok |
 | avens_s10 | gdi_f1 | ss | 200 us | Y 0.500 / 0.002 | ok | Y 0.500 / 0.000 | ok |
 | avens_s10 | gdi_f2 | tt | 20 us | Y 0.500 / 0.000 | ok | Y 0.500 / 0.000 | ok |
 | avens_s10 | gdi_f2 | ss | 200 us | Y 0.500 / 0.000 | ok | Y 0.500 / 0.000 | ok |
-| avens_s10 | fa_ptl8 | tt | 20 us | SUM 0.379 / 0.173, COUT 0.247 / 0.005 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s10 | fa_ptl8 | ss | 200 us | SUM 0.479 / 0.149, COUT 0.269 / 0.007 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s10 | fa_ptl10 | tt | 20 us | SUM 0.390 / 0.176, COUT 0.197 / 0.005 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s10 | fa_ptl10 | ss | 200 us | SUM 0.480 / 0.151, COUT 0.239 / 0.008 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s10 | fa_gdi12 | tt | 20 us | SUM 0.390 / 0.176, COUT 0.144 / 0.143 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s10 | fa_gdi12 | ss | 200 us | SUM 0.480 / 0.151, COUT 0.145 / 0.131 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s10 | fa_serf | tt | 20 us | SUM 0.294 / 0.321, COUT 0.160 / 0.145 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s10 | fa_serf | ss | 200 us | SUM 0.293 / 0.426, COUT 0.145 / 0.126 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s12 | xor_3t | tt | 20 us | X 0.462 / 0.114 | **FAIL** | X 0.500 / 0.000 | ok |
-| avens_s12 | xor_3t | ss | 200 us | X 0.490 / 0.098 | ok | X 0.500 / 0.000 | ok |
+| avens_s10 | fa_ptl8 | tt | 20 us | SUM 0.351 / 0.166, COUT 0.249 / 0.007 | **FAIL** | SUM 0.000 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s10 | fa_ptl8 | ss | 200 us | SUM 0.476 / 0.143, COUT 0.271 / 0.008 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s10 | fa_ptl10 | tt | 20 us | SUM 0.359 / 0.168, COUT 0.207 / 0.008 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s10 | fa_ptl10 | ss | 200 us | SUM 0.477 / 0.144, COUT 0.245 / 0.011 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s10 | fa_gdi12 | tt | 20 us | SUM 0.366 / 0.167, COUT 0.148 / 0.142 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s10 | fa_gdi12 | ss | 200 us | SUM 0.477 / 0.144, COUT 0.146 / 0.130 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s10 | fa_serf | tt | 20 us | SUM 0.300 / 0.277, COUT 0.159 / 0.143 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s10 | fa_serf | ss | 200 us | SUM 0.299 / 0.398, COUT 0.145 / 0.124 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s12 | xor_3t | tt | 20 us | X 0.462 / 0.107 | **FAIL** | X 0.500 / 0.000 | ok |
+| avens_s12 | xor_3t | ss | 200 us | X 0.490 / 0.092 | ok | X 0.500 / 0.000 | ok |
 | avens_s12 | gdi_f1 | tt | 20 us | Y 0.500 / 0.000 | ok | Y 0.500 / 0.000 | ok |
 | avens_s12 | gdi_f1 | ss | 200 us | Y 0.500 / 0.002 | ok | Y 0.500 / 0.000 | ok |
 | avens_s12 | gdi_f2 | tt | 20 us | Y 0.500 / 0.000 | ok | Y 0.500 / 0.000 | ok |
 | avens_s12 | gdi_f2 | ss | 200 us | Y 0.500 / 0.000 | ok | Y 0.500 / 0.000 | ok |
-| avens_s12 | fa_ptl8 | tt | 20 us | SUM 0.379 / 0.174, COUT 0.247 / 0.006 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s12 | fa_ptl8 | ss | 200 us | SUM 0.479 / 0.149, COUT 0.269 / 0.008 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s12 | fa_ptl10 | tt | 20 us | SUM 0.392 / 0.176, COUT 0.196 / 0.006 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s12 | fa_ptl10 | ss | 200 us | SUM 0.480 / 0.151, COUT 0.238 / 0.009 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s12 | fa_gdi12 | tt | 20 us | SUM 0.392 / 0.176, COUT 0.144 / 0.144 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s12 | fa_gdi12 | ss | 200 us | SUM 0.480 / 0.151, COUT 0.145 / 0.131 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s12 | fa_serf | tt | 20 us | SUM 0.294 / 0.325, COUT 0.161 / 0.145 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s12 | fa_serf | ss | 200 us | SUM 0.292 / 0.427, COUT 0.145 / 0.126 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s12 | fa_ptl8 | tt | 20 us | SUM 0.352 / 0.167, COUT 0.248 / 0.007 | **FAIL** | SUM 0.000 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s12 | fa_ptl8 | ss | 200 us | SUM 0.476 / 0.143, COUT 0.271 / 0.009 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s12 | fa_ptl10 | tt | 20 us | SUM 0.360 / 0.169, COUT 0.205 / 0.009 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s12 | fa_ptl10 | ss | 200 us | SUM 0.477 / 0.145, COUT 0.243 / 0.012 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s12 | fa_gdi12 | tt | 20 us | SUM 0.368 / 0.168, COUT 0.147 / 0.142 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s12 | fa_gdi12 | ss | 200 us | SUM 0.478 / 0.144, COUT 0.145 / 0.130 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s12 | fa_serf | tt | 20 us | SUM 0.300 / 0.287, COUT 0.160 / 0.143 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s12 | fa_serf | ss | 200 us | SUM 0.298 / 0.405, COUT 0.145 / 0.124 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
 
 ## GDI pfet body: VPWR (built) or the P input (own n-well island)
 
@@ -58,12 +58,12 @@ and no longer abuts like the other cells. That cost is computed from the rules, 
 
 | slice | cell | corner | levels, body VPWR | levels, body P | worst delay VPWR / P |
 |---|---|---|---|---|---|
-| avens_s8 | gdi_f1 | tt | 0.500 / 0.000 | 0.500 / 0.000 | 126 / 123 ns |
-| avens_s8 | gdi_f1 | ss | 0.500 / 0.002 | 0.500 / 0.000 | 1080 / 1080 ns |
-| avens_s10 | gdi_f1 | tt | 0.500 / 0.000 | 0.500 / 0.000 | 127 / 123 ns |
-| avens_s10 | gdi_f1 | ss | 0.500 / 0.002 | 0.500 / 0.000 | 1083 / 1083 ns |
-| avens_s12 | gdi_f1 | tt | 0.500 / 0.000 | 0.500 / 0.000 | 127 / 124 ns |
-| avens_s12 | gdi_f1 | ss | 0.500 / 0.002 | 0.500 / 0.000 | 1085 / 1085 ns |
+| avens_s8 | gdi_f1 | tt | 0.500 / 0.000 | 0.500 / 0.000 | 123 / 120 ns |
+| avens_s8 | gdi_f1 | ss | 0.500 / 0.002 | 0.500 / 0.000 | 1062 / 1062 ns |
+| avens_s10 | gdi_f1 | tt | 0.500 / 0.000 | 0.500 / 0.000 | 124 / 121 ns |
+| avens_s10 | gdi_f1 | ss | 0.500 / 0.002 | 0.500 / 0.000 | 1066 / 1066 ns |
+| avens_s12 | gdi_f1 | tt | 0.500 / 0.000 | 0.500 / 0.000 | 124 / 121 ns |
+| avens_s12 | gdi_f1 | ss | 0.500 / 0.002 | 0.500 / 0.000 | 1070 / 1070 ns |
 
 gdi_f2 ties P high, so its two choices are the same circuit. In fa_gdi12 the GDI pfets take P
 from VGND (the two ANDs) or from an internal node (the OR). An n-well island on VGND would
