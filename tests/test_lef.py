@@ -24,10 +24,13 @@ def test_check_catches_a_pin_shape_left_in_obs():
     """A pin without its own mcon (the mcon written as OBS instead, as before) fails the check."""
     import re
     text = lef.path("avens_s8").read_text()
-    m = "avens_s8__xor2"
+    # the first input pin A whose net reaches met1 through an mcon (maj3's A joins its gates in met1)
+    m = "avens_s8__maj3"
     body = re.search(rf"^MACRO {m}\n.*?^END {m}$", text, re.M | re.S).group(0)
     pin = re.search(r"^  PIN A\n.*?^  END A$", body, re.M | re.S).group(0)
-    mcon = re.search(r"      LAYER mcon ;\n(        RECT [^\n]+\n)+", pin).group(0)
+    found = re.search(r"      LAYER mcon ;\n(        RECT [^\n]+\n)+", pin)
+    assert found, f"{m} pin A has no mcon to move: choose another pin for this test"
+    mcon = found.group(0)
     moved = body.replace(pin, pin.replace(mcon, "")).replace("  OBS\n", "  OBS\n" + mcon)
     fails = lef.check(text.replace(body, moved), "avens_s8")
     assert any("pin A" in f and "mcon" in f for f in fails), fails
