@@ -6,9 +6,11 @@ A recipe gives two rows (n, p) of tokens that alternate diffusion slots and gate
 D tokens:  ("c", net)  diffusion contact on net (VGND in the n row / VPWR in the p row is strapped to its rail)
            "u"         diffusion without a contact (inside a series stack)
            None        no diffusion
-G tokens:  ("g", net) or ("g", net, {"w": nm})   a gate on net (w: the island's device width)
+G tokens:  ("g", net) or ("g", net, {"w": nm, "l": nm})   a gate on net (w: the island's device width,
+           l: its channel length, 0.15 um unless given; a longer gate must keep licon.11 to its contacts)
            None        no gate; between two diffusions it is a break between two islands
-So a contacted gate costs one column, as in the kit. `row("c:A g:B u g:C c:VGND")` writes a row as text.
+So a contacted gate costs one column, as in the kit. `row("c:A g:B u g:C c:VGND")` writes a row as text
+(`g:B@800` gives the island width 0.8 um, `g:B@:180` a channel length of 0.18 um).
 
 Geometry that holds by construction (every spacing names its rule):
 - a contact at an island end next to a break or a cell edge moves `END_SHIFT` away from it, so that
@@ -60,9 +62,10 @@ def row(text):
             out.append("u")
         else:
             kind, net = t.split(":", 1)
-            if kind == "g" and "@" in net:
-                net, w = net.split("@")
-                out.append(("g", net, {"w": int(w)}))
+            if kind == "g" and "@" in net:           # g:NET@W, g:NET@W:L or g:NET@:L (nm)
+                net, size = net.split("@")
+                w, _, l = size.partition(":")
+                out.append(("g", net, {k: int(v) for k, v in (("w", w), ("l", l)) if v}))
             else:
                 out.append((kind, net))
     return out
@@ -278,15 +281,29 @@ class SlotCell(Cell):
             if gp:
                 wp = self.island[("p", bnd)][2]
                 py0, py1 = self._row_y("p", wp)
+            ln_ = self._gate_l(gn) if gn else None
+            lp_ = self._gate_l(gp) if gp else None
             if nn and nn == pn:
-                lines.append([bnd, nn, "np", ny0 - cap, py1 + cap])
+                if ln_ != lp_:
+                    raise AvensError(f"{self.name}: common gate {nn} at boundary {bnd} has two lengths")
+                lines.append([bnd, nn, "np", ny0 - cap, py1 + cap, ln_])
             else:
                 if nn:
-                    lines.append([bnd, nn, "n", ny0 - cap, ny1 + cap])
+                    lines.append([bnd, nn, "n", ny0 - cap, ny1 + cap, ln_])
                 if pn:
-                    lines.append([bnd, pn, "p", py0 - cap, py1 + cap])
-        for ln in lines:
-            self.poly_shapes.append(((self.gx[ln[0]] - L // 2, ln[3], self.gx[ln[0]] + L // 2, ln[4]), ln[1]))
+                    lines.append([bnd, pn, "p", py0 - cap, py1 + cap, lp_])
+        for ln in lines:                 # licon.11 from each contact beside the gate, poly.2 to the next gate
+            for kind in (("n", "p") if ln[2] == "np" else (ln[2],)):
+                for k in (ln[0] - 1, ln[0]):
+                    t = self.D[kind][k]
+                    if isinstance(t, tuple) and t[0] == "c" and \
+                            abs(self.cx[(kind, k)] - self.gx[ln[0]]) < HALF + rule("licon.11") + ln[5] // 2:
+                        raise AvensError(f"{self.name}: gate {ln[1]} (L {ln[5]} nm) at boundary {ln[0]} too close to "
+                                         f"its contact at column {k} (licon.11)")
+            self.poly_shapes.append(((self.gx[ln[0]] - ln[5] // 2, ln[3], self.gx[ln[0]] + ln[5] // 2, ln[4]), ln[1]))
+        for a, b in zip(lines, lines[1:]):
+            if b[0] == a[0] + 1 and self.gx[b[0]] - self.gx[a[0]] - (a[5] + b[5]) // 2 < rule("poly.2"):
+                raise AvensError(f"{self.name}: gates at boundaries {a[0]} and {b[0]} closer than poly.2")
         self.lines = lines
         split = {ln[0] for ln in lines if ln[2] != "np"}
         groups = []
@@ -310,6 +327,10 @@ class SlotCell(Cell):
             self.rect("poly", *box)
         for layer, box in self.pad_rects:
             self.rect(layer, *box)
+
+    @staticmethod
+    def _gate_l(tok):
+        return tok[2].get("l", L) if len(tok) > 2 else L
 
     def _pad_state(self):
         return ([list(m) for m in self.lines], list(self.poly_shapes), list(self.li_shapes), dict(self.reserve),
@@ -389,10 +410,10 @@ class SlotCell(Cell):
             hx, hy = (PAD_PX, PAD_PY) if shape == "tall" else (PAD_WX, PAD_WY)
             pad_poly = (px - hx, y - hy, px + hx, y + hy)
             # the bridge joins the pad and every gate line of the group at the pad's level
-            bridge = (min([px - hx] + [g - L // 2 for g in gxs]), y - hy,
-                      max([px + hx] + [g + L // 2 for g in gxs]), y + hy)
+            bridge = (min([px - hx] + [self.gx[m[0]] - m[5] // 2 for m in group]), y - hy,
+                      max([px + hx] + [self.gx[m[0]] + m[5] // 2 for m in group]), y + hy)
             # every gate line of the group reaches the bridge
-            glines = [(self.gx[m[0]] - L // 2, min(m[3], y - hy), self.gx[m[0]] + L // 2, max(m[4], y + hy))
+            glines = [(self.gx[m[0]] - m[5] // 2, min(m[3], y - hy), self.gx[m[0]] + m[5] // 2, max(m[4], y + hy))
                       for m in group]
             new_poly = [pad_poly, bridge] + glines
             why = self._poly_ok(new_poly, net, ln)
@@ -449,7 +470,7 @@ class SlotCell(Cell):
     def _commit_pad(self, opt):
         group, y, pad_poly, bridge, glines, lic, li, term = opt
         net, bnd = group[0][1], group[0][0]
-        old = {(self.gx[m[0]] - L // 2, m[3], self.gx[m[0]] + L // 2, m[4]): gl for m, gl in zip(group, glines)}
+        old = {(self.gx[m[0]] - m[5] // 2, m[3], self.gx[m[0]] + m[5] // 2, m[4]): gl for m, gl in zip(group, glines)}
         self.poly_shapes = [(old.get(b, b) if n == net else b, n) for b, n in self.poly_shapes]
         self.poly_shapes += [(pad_poly, net), (bridge, net)]
         for m, gl in zip(group, glines):
