@@ -31,7 +31,7 @@ import heapq
 import os
 from collections import defaultdict
 
-from . import AvensError
+from . import AvensError, ROOT
 from .layout import Cell
 from .slices import COLUMN
 from .templates import HALF, contact_stack
@@ -74,7 +74,22 @@ def row(text):
 def make(name, slice_name, nrow, prow, pins=None, inputs=(), order=None, tries=60, **kw):
     """Build, route and pin a slot cell.  Gate pads are searched depth-first (each gate group's legal pads
     in preference order, backtracking when a later group has none); each complete placement is routed
-    and the first that routes wins, so the result is deterministic.  Raises the first error if none does."""
+    and the first that routes wins, so the result is deterministic.  Raises the first error if none does.
+    Which placement won is remembered in build/cache (keyed by the recipe and the generator's sources), so
+    a rebuild goes straight to it; the cache only saves time, it never changes the result."""
+    args = (name, slice_name, nrow, prow, pins, tuple(inputs), order, tries, sorted(kw.items()))
+    key = _cache_key(*args)
+    known = _cache_get(key)
+    if known is not None:
+        scratch = SlotCell(name, slice_name, nrow, prow, pad_choice=(), **kw)
+        choice = next((c for n, c in enumerate(scratch.pad_placements()) if n == known), None)
+        if choice is not None:
+            try:
+                sc = SlotCell(name, slice_name, nrow, prow, pad_choice=choice, **kw)
+                sc.route(order=order, pins=pins, inputs=inputs)
+                return sc.finish()
+            except AvensError:
+                pass                # a stale entry: search from the start
     errors = []
     scratch = SlotCell(name, slice_name, nrow, prow, pad_choice=(), **kw)
     for n, choice in enumerate(scratch.pad_placements()):
@@ -83,6 +98,7 @@ def make(name, slice_name, nrow, prow, pins=None, inputs=(), order=None, tries=6
         try:
             sc = SlotCell(name, slice_name, nrow, prow, pad_choice=choice, **kw)
             sc.route(order=order, pins=pins, inputs=inputs)
+            _cache_put(key, n)
             return sc.finish()
         except AvensError as e:
             errors.append(e)
@@ -91,6 +107,35 @@ def make(name, slice_name, nrow, prow, pins=None, inputs=(), order=None, tries=6
     if os.environ.get("AVENS_DEBUG"):
         print(*sorted({str(e) for e in errors}), sep="\n")
     raise errors[0]
+
+
+_SOURCES = ("rows.py", "layout.py", "slices.py", "templates/__init__.py", "tech/rules.py", "tech/grids.py")
+
+
+def _cache_key(*parts):
+    import hashlib
+    h = hashlib.sha256(repr(parts).encode())
+    for f in _SOURCES:
+        h.update((ROOT / "avens" / f).read_bytes())
+    return h.hexdigest()[:32]
+
+
+def _cache_get(key):
+    try:
+        return int((ROOT / "build" / "cache" / "rows" / key).read_text())
+    except (OSError, ValueError):
+        return None
+
+
+def _cache_put(key, n):
+    d = ROOT / "build" / "cache" / "rows"
+    try:
+        d.mkdir(parents=True, exist_ok=True)
+        tmp = d / f"{key}.{os.getpid()}"
+        tmp.write_text(str(n))
+        tmp.replace(d / key)        # atomic: parallel builds never read half a file
+    except OSError:
+        pass
 
 
 def _gap(a, b):
