@@ -153,9 +153,13 @@ Everything is rebuilt into `build/<library>/<cell>/`, which is not tracked:
 
 ## Run time
 
-A clean clone on 2 cores (`taskset -c 0,1 .ci/run`) takes 13.2 min in all: the venv, 26 cells in 3
-slices with every check and the LEF (699 s), and the tests, damaged copies included (76 s). On 8 cores, `make` takes
-about 3 min.
+A clean clone on 2 cores with an empty HOME (`taskset -c 0,1 .ci/run`) takes 20.7 min in all. That
+is the venv, then 26 cells in 3 slices with every check, the LEF, the status report and the random
+abutment rows (about 12 min), then 228 tests (8.3 min). The tests include the damaged copies,
+OpenROAD pin access on every cell of every slice, and the random rows in both decks. On 8 cores,
+`make -j8 test` takes about 10 min. Generator v2 searches gate-pad placements. The winning one is
+remembered in `build/cache/rows`, so the s10/s12 retargets and the LEF step do not search again:
+`fa_gdi12` builds in 1 s instead of 16 s.
 
 Pitfalls found here and handled in the code:
 - ngspice starts one OpenMP thread per core. Under `make -j` two simulations on two cores each ran
