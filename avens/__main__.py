@@ -5,6 +5,20 @@ import sys
 from . import AvensError
 
 
+def _progress(cell, lib):
+    """'[k/n, t s] ' for a run under make: k counts the cell-slices finished so far (their result.json),
+    t the seconds since the run began (build/.start); empty outside make."""
+    import time
+    from . import ROOT
+    from .cells import CELLS
+    from .slices import SLICES
+    start = ROOT / "build" / ".start"
+    if not start.exists():
+        return ""
+    done = sum((ROOT / "build" / s / c / "result.json").exists() for s in SLICES for c in CELLS)
+    return f"[{done}/{len(SLICES) * len(CELLS)}, {time.time() - float(start.read_text()):.0f} s] "
+
+
 def main(argv):
     from .cells import CELLS
     if not argv or argv[0] in ("-h", "--help"):
@@ -26,7 +40,7 @@ def main(argv):
             print(flow.write_gds(*args))
             return 0
         res = flow.verify(*args)
-        print(f"{args[1]}__{args[0]}: {'PASS' if res['ok'] else 'FAIL'} ({res['seconds']} s)")
+        print(f"{_progress(*args)}{args[1]}__{args[0]}: {'PASS' if res['ok'] else 'FAIL'} ({res['seconds']} s)")
         return 0 if res["ok"] else 1
     if cmd == "damaged":
         from . import damaged
