@@ -41,7 +41,12 @@ RAILS = {"VGND", "VPWR"}
 L = rule("poly.1a")
 ENC_X = rule("licon.5a")                 # diffusion past an end contact (x); licon.5c holds in y
 END_SHIFT = rule("difftap.3") // 2 + ENC_X + HALF - COLUMN // 2        # 30
-GATE_CLEAR = HALF + rule("licon.11") + L // 2                           # 215: contact centre to gate centre
+def gate_clear(length):
+    """Least distance from a diffusion contact's centre to the centre of a gate of this length (licon.11)."""
+    return HALF + rule("licon.11") + length // 2
+
+
+GATE_CLEAR = gate_clear(L)                                              # 215
 GATE_SHIFT = max(0, GATE_CLEAR - (COLUMN // 2 - END_SHIFT))             # 15
 PAD_PX, PAD_PY = HALF + rule("licon.8"), HALF + rule("licon.8a")        # tall pad poly: 270 x 330
 PAD_WX, PAD_WY = HALF + rule("licon.8a"), HALF + rule("licon.8")        # wide pad poly: 330 x 270
@@ -342,7 +347,7 @@ class SlotCell(Cell):
                 for k in (ln[0] - 1, ln[0]):
                     t = self.D[kind][k]
                     if isinstance(t, tuple) and t[0] == "c" and \
-                            abs(self.cx[(kind, k)] - self.gx[ln[0]]) < HALF + rule("licon.11") + ln[5] // 2:
+                            abs(self.cx[(kind, k)] - self.gx[ln[0]]) < gate_clear(ln[5]):
                         raise AvensError(f"{self.name}: gate {ln[1]} (L {ln[5]} nm) at boundary {ln[0]} too close to "
                                          f"its contact at column {k} (licon.11)")
             self.poly_shapes.append(((self.gx[ln[0]] - ln[5] // 2, ln[3], self.gx[ln[0]] + ln[5] // 2, ln[4]), ln[1]))
@@ -562,8 +567,8 @@ class SlotCell(Cell):
         return self.m1_owner.get((k, j)) in (None, net)
 
     def route(self, order=None, pins=None, inputs=()):
-        """Connect every net's terminals, then give each output pin in `pins` ({name: (column, row y)}
-        or {name: None}, the point preferred) two access points; inputs get theirs from `input_pins`."""
+        """Connect every net's terminals and give every pin two access points: the outputs in `pins`
+        ({name: (column, row y)} or {name: None}, the point preferred) and the `inputs`."""
         self.pin_pref = {k: v for k, v in (pins or {}).items() if v}
         outputs = list(pins or {})
         h = self.slice.height
@@ -617,7 +622,7 @@ class SlotCell(Cell):
         best, stale = None, 0
         for rnd in range(rounds):
             for net in nets:
-                self._rip(net, paths[net])
+                self._occupy(net, paths[net], take=False)
                 paths[net] = self._route_alone(net, pf)
                 self._occupy(net, paths[net])
             over = self._overused()
@@ -664,25 +669,21 @@ class SlotCell(Cell):
         out += [("li", k, j) for k, j, lay, _ in path[:1] if lay == "li"]
         return out
 
-    def _occupy(self, net, paths):
+    def _occupy(self, net, paths, take=True):
+        """Mark (take) or release the grid resources of a net's paths."""
         for path in paths:
             for r in self._resources(path):
-                self.occ[r].add(net)
-                if r[0] == "v":
-                    self.via_at[(r[1], r[2])].add(net)
-
-    def _rip(self, net, paths):
-        for path in paths:
-            for r in self._resources(path):
-                self.occ[r].discard(net)
-                if r[0] == "v":
-                    self.via_at[(r[1], r[2])].discard(net)
+                users = [self.occ[r]] + ([self.via_at[(r[1], r[2])]] if r[0] == "v" else [])
+                for u in users:
+                    if take:
+                        u.add(net)
+                    else:
+                        u.discard(net)
 
     def _overused(self):
         over = {r for r, ns in self.occ.items() if len(ns) > 1}
         for (k, j), ns in self.via_at.items():        # mcons of two nets a row apart (ct.2, m1.2)
-            if ns and self.via_at.get((k, j + 1)) and (ns | self.via_at[(k, j + 1)]) and \
-                    len(ns | self.via_at[(k, j + 1)]) > 1:
+            if ns and self.via_at.get((k, j + 1)) and len(ns | self.via_at[(k, j + 1)]) > 1:
                 over.add(("vadj", (k, j), (k, j + 1)))
         return over
 
@@ -694,7 +695,6 @@ class SlotCell(Cell):
         """Paths joining net's terminals (Dijkstra from the tree to the next terminal); fixed shapes of
         other nets are walls, other nets' routes cost more each round."""
         terms = [{n: c for n, c in t.items() if self._free_li(*n, net)} for t in self.terminals[net]]
-        terms = [t for t in terms]
         if any(not t for t in terms):
             raise AvensError(f"{self.name}: net {net} has a terminal with no free node")
         if len(terms) < 2:
@@ -841,19 +841,12 @@ class SlotCell(Cell):
         self.li_owner[node] = net
         self.used[net].add(node)
 
-    def input_pins(self, *names):
-        """Inputs are pinned by route(inputs=...); this checks that they were."""
-        missing = [n for n in names if n not in self.pin_nodes]
-        if missing:
-            raise AvensError(f"{self.name}: inputs {missing} were not given to route()")
-        return self
-
     def _pins(self, names, routed=False):
         """Two access points per pin; before routing (routed=False) a pin may get two free nodes of
         its own, which the router then joins to the net."""
         for name in names:
             cands = [n for n in self._candidates(name) if self._access_ok(*n, name)]
-            pref = self.pin_pref.get(name) if hasattr(self, "pin_pref") else None
+            pref = self.pin_pref.get(name)
             if pref:
                 pk, pj = pref[0], self.rows.index(pref[1])
                 cands.sort(key=lambda n: (n != (pk, pj), abs(n[0] - pk) + abs(n[1] - pj)))
