@@ -96,8 +96,9 @@ FIRST_RELEASE = "c2a2915"     # the commit whose LEF holds the generator v1 widt
 
 
 def _lef_widths(text):
-    return {m.group(1): float(m.group(2)) for m in
-            re.finditer(r"MACRO avens_s8__(\S+)\s.*?SIZE ([\d.]+) BY", text, re.S)}
+    """{cell: width in um} of an avens_s8 LEF text."""
+    from .export.lef import parse_macros
+    return {k.split("__", 1)[1]: m["size"][0] / 1000 for k, m in parse_macros(text).items()}
 
 
 def area_table():

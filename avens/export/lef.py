@@ -203,7 +203,8 @@ def _shapes(body):
 
 
 def parse_macros(text):
-    """{macro: {"pins": {signal pin: [(layer, rect)]}, "dirs": {pin: direction}, "obs": [(layer, rect)]}}."""
+    """{macro: {"pins": {signal pin: [(layer, rect)]}, "dirs": {pin: direction}, "obs": [(layer, rect)],
+    "size": (width, height) nm}}."""
     import re
     out = {}
     for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1$", text, re.M | re.S):
@@ -214,7 +215,9 @@ def parse_macros(text):
             if "USE SIGNAL" in p.group(2):
                 pins[p.group(1)] = _shapes(p.group(2))
         o = re.search(r"^  OBS\n(.*?)^  END$", m.group(2), re.M | re.S)
-        out[m.group(1)] = {"pins": pins, "dirs": dirs, "obs": _shapes(o.group(1)) if o else []}
+        size = re.search(r"^  SIZE ([\d.]+) BY ([\d.]+) ;", m.group(2), re.M)
+        out[m.group(1)] = {"pins": pins, "dirs": dirs, "obs": _shapes(o.group(1)) if o else [],
+                           "size": tuple(round(float(v) * 1000) for v in size.groups()) if size else None}
     return out
 
 

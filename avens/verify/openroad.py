@@ -108,8 +108,7 @@ def _cells(lef_path):
     site = re.search(r"^SITE (\S+)$", text, re.M).group(1)
     cells, height = [], None
     for macro, m in lef.parse_macros(text).items():
-        body = re.search(rf"^MACRO {re.escape(macro)}\n(.*?)^END {re.escape(macro)}$", text, re.M | re.S).group(1)
-        w, height = (round(float(v) * 1000) for v in re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", body).groups())
+        w, height = m["size"]
         cells.append((macro, w, sorted(m["pins"])))
     return site, height, cells
 
