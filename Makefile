@@ -10,6 +10,8 @@ SLICES  ?= avens_s8 avens_s10 avens_s12
 CELLS    = $(shell $(PY) -m avens cells)
 SOURCES := $(shell find avens tb -name '*.py' -o -name '*.spice') $(wildcard schematics/* models/*) pyproject.toml
 RESULTS  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),build/$(s)/$(c)/result.json))
+CORNERS := tt ss
+CHARS    = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/$(s)/$(c)/char/$(k).json)))
 
 .PHONY: all venv verify report test cell clean mutations compare abut
 all: report
@@ -30,8 +32,26 @@ build/%/result.json: $(SOURCES) | build/.start
 verify: $(PY)
 	$(MAKE) --no-print-directory results
 
-.PHONY: results
+.PHONY: results chars views
 results: $(RESULTS)
+
+# NLDM characterization of a cell at a corner (build/<slice>/<cell>/char/<corner>.json), from its
+# extraction; pass-transistor inputs are driven by the slice's own inv_2, hence its result too.
+# A cell that cannot be characterized is reported and leaves no json: the Liberty step then fails.
+.SECONDEXPANSION:
+build/%/char/tt.json: build/%/result.json build/$$(firstword $$(subst /, ,$$*))/inv_2/result.json
+	$(PY) -m avens char $(notdir $*) $(patsubst %/,%,$(dir $*)) tt || true
+build/%/char/ss.json: build/%/result.json build/$$(firstword $$(subst /, ,$$*))/inv_2/result.json
+	$(PY) -m avens char $(notdir $*) $(patsubst %/,%,$(dir $*)) ss || true
+
+chars: $(PY)
+	$(MAKE) --no-print-directory $(CHARS)
+
+# Liberty per slice and corner (libs/<slice>/lib/) and Verilog (libs/<slice>/verilog/), from the
+# characterization; needs the LEF (areas)
+views: chars
+	$(PY) -m avens lef $(SLICES)
+	$(PY) -m avens views $(SLICES)
 
 report: verify
 	$(PY) -m avens lef $(SLICES)

@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | cells | abut SLICE [--seed N] | area"""
+"""python -m avens verify CELL SLICE | char CELL SLICE CORNER | views SLICE... | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | cells | abut SLICE [--seed N] | area"""
 import json
 import sys
 
@@ -42,6 +42,33 @@ def main(argv):
         res = flow.verify(*args)
         print(f"{_progress(*args)}{args[1]}__{args[0]}: {'PASS' if res['ok'] else 'FAIL'} ({res['seconds']} s)")
         return 0 if res["ok"] else 1
+    if cmd == "char":
+        if len(args) != 3:
+            raise AvensError("usage: python -m avens char CELL SLICE CORNER")
+        from .cells import function
+        from .characterize import CORNER_TEMP, run
+        from .slices import get_slice
+        function(args[0])
+        get_slice(args[1])
+        if args[2] not in CORNER_TEMP:
+            raise AvensError(f"unknown corner {args[2]!r}; known: {', '.join(CORNER_TEMP)}")
+        import time
+        t = time.time()
+        p = run(*args)
+        print(f"{_progress(args[0], args[1])}{args[1]}__{args[0]} {args[2]}: characterized ({time.time() - t:.1f} s)")
+        return 0
+    if cmd == "views":
+        from .characterize import CORNER_TEMP
+        from .export import liberty, verilog
+        from .slices import get_slice
+        if not args:
+            raise AvensError("usage: python -m avens views SLICE...")
+        for lib in args:
+            get_slice(lib)
+            for corner in CORNER_TEMP:
+                print(liberty.write(lib, corner).relative_to(liberty.ROOT))
+            print(verilog.write(lib).relative_to(liberty.ROOT))
+        return 0
     if cmd == "damaged":
         from . import damaged
         res = damaged.run()
