@@ -90,7 +90,9 @@ def run(jobs=None):
 
 # area twins at the kit's height (issue 10): our cell -> sky130_fd_sc_hd cell
 TWINS = {"inv_1": "inv_1", "inv_2": "inv_2", "inv_4": "inv_4", "buf_1": "buf_1", "xor2": "xor2_1",
-         "xnor2": "xnor2_1", "ha": "ha_1", "maj3": "maj3_1", "fa_mirror28": "fa_1", "tinv": "einvp_1"}
+         "xnor2": "xnor2_1", "ha": "ha_1", "maj3": "maj3_1", "fa_mirror28": "fa_1", "tinv": "einvp_1",
+         "nand2_1": "nand2_1", "nand2_2": "nand2_2", "nor2_1": "nor2_1", "aoi21_1": "a21oi_1", "oai21_1": "o21ai_1",
+         "mux2_1": "mux2_1", "clkbuf_1": "clkbuf_1", "inv_8": "inv_8", "dlxtp_1": "dlxtp_1", "dfxtp_1": "dfxtp_1"}
 AREA_BEGIN, AREA_END = "<!-- area -->", "<!-- /area -->"
 FIRST_RELEASE = "c2a2915"     # the commit whose LEF holds the generator v1 widths ("before")
 
