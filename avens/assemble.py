@@ -166,6 +166,12 @@ class RandomRows:
                     run = 0
             if run > half and row[-1][0] != "tap":
                 row.append(("tap", False))
+            # a row ends on a tap or a fill, as a placer's end cells do: the n-well of a logic cell stops at
+            # its outline, so a cell's pfet at an open row end lacks diff/tap.8 (it is proven between taps)
+            if row[0][0] not in ("tap", *FILLS):
+                row.insert(0, ("fill_1", False))
+            if row[-1][0] not in ("tap", *FILLS):
+                row.append(("fill_1", False))
             rows.append(row)
         # fill the shorter rows to the longest (fills carry no diffusion: no latch-up reach needed)
         lens = [sum(self.width[c] for c, _ in r) for r in rows]

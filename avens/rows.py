@@ -821,7 +821,8 @@ class SlotCell(Cell):
             if not 0 <= kk < self.ncols:
                 return (kk, j)
             if self.m1_owner.get((kk, j)) in (None, net) and self.vias.get((kk, j)) in (None, net) and \
-                    self.m1_edge.get((min(k, kk), j)) in (None, net):
+                    self.m1_edge.get((min(k, kk), j)) in (None, net) and \
+                    self.reserve.get((kk, j)) in (None, "#", net):      # not another net's gate-pad node
                 return (kk, j)
         return None
 

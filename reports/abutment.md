@@ -5,31 +5,31 @@ middle row N, the rows below and above mirrored (FS). Both decks run on the flat
 count must be 0 (tests/test_abut.py).
 
 ## avens_s8
-- seed 1; 80 instances in 3 rows of 71.76 um: 42 logic instances of 21 cells (each at least 2 times, with different neighbours), 18 mirrored left-right, 25 fills, taps per row 4/4/5 (below/middle/above), none at the same column as one in the next row
+- seed 1; 111 instances in 3 rows of 91.08 um: 58 logic instances of 29 cells (each at least 2 times, with different neighbours), 28 mirrored left-right, 36 fills, taps per row 5/8/4 (below/middle/above), none at the same column as one in the next row
 - Magic drc(full): 0 (-)
 - KLayout sky130A_mr.drc (feol beol offgrid floating_met): 0 (-)
-- time: build 22.8 s, Magic 1.5 s, KLayout 3.4 s
+- time: build 6.6 s, Magic 2.5 s, KLayout 8.9 s
 - rows (' = mirrored left-right):
-  - below (FS): fill_4 xnor2 fill_2 tap fa_serf fill_1 inv_1 tap fa_mirror28' tap fill_1 gdi_f2 fill_1 fa_ptl8 buf_1 schmitt_buf' xor_3t fill_4 buf_1 fill_1 inv_4' fill_4 tiel tap fill_8 schmitt_inv' inv_4' fill_8 fill_8
-  - middle (N): tap fill_8 gdi_f2 inv_2 gdi_f1 tiel' maj3' inv_1 tap fa_serf fill_1 fa_ptl8' xor2 tap fa_ptl10 fill_2 fa_gdi12 schmitt_inv xnor2 tap fa_gdi12 fill_8 fill_8 fill_4 fill_1
-  - above (FS): fill_4 tap fa_mirror28' tap fill_1 gdi_f1' fill_8 tinv' fill_8 ha' tap fa_ptl10 xor2' tieh fill_2 tap ha' fill_1 inv_2' maj3 fill_1 tinv' schmitt_buf xor_3t' tieh' tap
+  - below (FS): fill_1 xnor2' fill_8 xor_3t tap fill_2 inv_1 fill_4 inv_1' fill_4 mux2_1 fill_8 fa_gdi12 oai21_1 tap xnor2' nand2_2 maj3' fill_1 gdi_f1 fill_1 buf_1 gdi_f2 tiel' tap fa_mirror28 tap fill_4 nand2_1 fill_1 nor2_1' fill_4 schmitt_buf fill_8 tiel' gdi_f2' tap fill_8 fill_1
+  - middle (N): tap fill_8 nand2_2 maj3 tieh nor2_1' tap fa_mirror28' tap aoi21_1 xor2 fill_1 tap fa_ptl10' tinv tap fa_serf fill_2 fa_ptl8 mux2_1 inv_2 clkbuf_1 fill_4 tap fa_serf fill_4 gdi_f1' clkbuf_1' fill_1 tap ha' fill_8 tap schmitt_inv' fill_1
+  - above (FS): fill_1 inv_8' fill_2 tap fa_gdi12' fill_1 aoi21_1' xor_3t fill_1 tinv' oai21_1 buf_1' nand2_1' tap schmitt_buf' inv_4 fill_2 ha' inv_4' fa_ptl8 inv_8' tap schmitt_inv fill_4 inv_2' xor2' tieh' tap fa_ptl10 fill_1 fill_8 fill_8 fill_8 fill_8 fill_8 fill_2 fill_1
 
 ## avens_s10
-- seed 1; 80 instances in 3 rows of 71.76 um: 42 logic instances of 21 cells (each at least 2 times, with different neighbours), 18 mirrored left-right, 25 fills, taps per row 4/4/5 (below/middle/above), none at the same column as one in the next row
+- seed 1; 111 instances in 3 rows of 91.08 um: 58 logic instances of 29 cells (each at least 2 times, with different neighbours), 28 mirrored left-right, 36 fills, taps per row 5/8/4 (below/middle/above), none at the same column as one in the next row
 - Magic drc(full): 0 (-)
 - KLayout sky130A_mr.drc (feol beol offgrid floating_met): 0 (-)
-- time: build 24.4 s, Magic 1.3 s, KLayout 3.2 s
+- time: build 10.4 s, Magic 2.4 s, KLayout 10.5 s
 - rows (' = mirrored left-right):
-  - below (FS): fill_4 xnor2 fill_2 tap fa_serf fill_1 inv_1 tap fa_mirror28' tap fill_1 gdi_f2 fill_1 fa_ptl8 buf_1 schmitt_buf' xor_3t fill_4 buf_1 fill_1 inv_4' fill_4 tiel tap fill_8 schmitt_inv' inv_4' fill_8 fill_8
-  - middle (N): tap fill_8 gdi_f2 inv_2 gdi_f1 tiel' maj3' inv_1 tap fa_serf fill_1 fa_ptl8' xor2 tap fa_ptl10 fill_2 fa_gdi12 schmitt_inv xnor2 tap fa_gdi12 fill_8 fill_8 fill_4 fill_1
-  - above (FS): fill_4 tap fa_mirror28' tap fill_1 gdi_f1' fill_8 tinv' fill_8 ha' tap fa_ptl10 xor2' tieh fill_2 tap ha' fill_1 inv_2' maj3 fill_1 tinv' schmitt_buf xor_3t' tieh' tap
+  - below (FS): fill_1 xnor2' fill_8 xor_3t tap fill_2 inv_1 fill_4 inv_1' fill_4 mux2_1 fill_8 fa_gdi12 oai21_1 tap xnor2' nand2_2 maj3' fill_1 gdi_f1 fill_1 buf_1 gdi_f2 tiel' tap fa_mirror28 tap fill_4 nand2_1 fill_1 nor2_1' fill_4 schmitt_buf fill_8 tiel' gdi_f2' tap fill_8 fill_1
+  - middle (N): tap fill_8 nand2_2 maj3 tieh nor2_1' tap fa_mirror28' tap aoi21_1 xor2 fill_1 tap fa_ptl10' tinv tap fa_serf fill_2 fa_ptl8 mux2_1 inv_2 clkbuf_1 fill_4 tap fa_serf fill_4 gdi_f1' clkbuf_1' fill_1 tap ha' fill_8 tap schmitt_inv' fill_1
+  - above (FS): fill_1 inv_8' fill_2 tap fa_gdi12' fill_1 aoi21_1' xor_3t fill_1 tinv' oai21_1 buf_1' nand2_1' tap schmitt_buf' inv_4 fill_2 ha' inv_4' fa_ptl8 inv_8' tap schmitt_inv fill_4 inv_2' xor2' tieh' tap fa_ptl10 fill_1 fill_8 fill_8 fill_8 fill_8 fill_8 fill_2 fill_1
 
 ## avens_s12
-- seed 1; 80 instances in 3 rows of 71.76 um: 42 logic instances of 21 cells (each at least 2 times, with different neighbours), 18 mirrored left-right, 25 fills, taps per row 4/4/5 (below/middle/above), none at the same column as one in the next row
+- seed 1; 111 instances in 3 rows of 91.08 um: 58 logic instances of 29 cells (each at least 2 times, with different neighbours), 28 mirrored left-right, 36 fills, taps per row 5/8/4 (below/middle/above), none at the same column as one in the next row
 - Magic drc(full): 0 (-)
 - KLayout sky130A_mr.drc (feol beol offgrid floating_met): 0 (-)
-- time: build 25.9 s, Magic 1.5 s, KLayout 3.7 s
+- time: build 10.8 s, Magic 2.9 s, KLayout 8.9 s
 - rows (' = mirrored left-right):
-  - below (FS): fill_4 xnor2 fill_2 tap fa_serf fill_1 inv_1 tap fa_mirror28' tap fill_1 gdi_f2 fill_1 fa_ptl8 buf_1 schmitt_buf' xor_3t fill_4 buf_1 fill_1 inv_4' fill_4 tiel tap fill_8 schmitt_inv' inv_4' fill_8 fill_8
-  - middle (N): tap fill_8 gdi_f2 inv_2 gdi_f1 tiel' maj3' inv_1 tap fa_serf fill_1 fa_ptl8' xor2 tap fa_ptl10 fill_2 fa_gdi12 schmitt_inv xnor2 tap fa_gdi12 fill_8 fill_8 fill_4 fill_1
-  - above (FS): fill_4 tap fa_mirror28' tap fill_1 gdi_f1' fill_8 tinv' fill_8 ha' tap fa_ptl10 xor2' tieh fill_2 tap ha' fill_1 inv_2' maj3 fill_1 tinv' schmitt_buf xor_3t' tieh' tap
+  - below (FS): fill_1 xnor2' fill_8 xor_3t tap fill_2 inv_1 fill_4 inv_1' fill_4 mux2_1 fill_8 fa_gdi12 oai21_1 tap xnor2' nand2_2 maj3' fill_1 gdi_f1 fill_1 buf_1 gdi_f2 tiel' tap fa_mirror28 tap fill_4 nand2_1 fill_1 nor2_1' fill_4 schmitt_buf fill_8 tiel' gdi_f2' tap fill_8 fill_1
+  - middle (N): tap fill_8 nand2_2 maj3 tieh nor2_1' tap fa_mirror28' tap aoi21_1 xor2 fill_1 tap fa_ptl10' tinv tap fa_serf fill_2 fa_ptl8 mux2_1 inv_2 clkbuf_1 fill_4 tap fa_serf fill_4 gdi_f1' clkbuf_1' fill_1 tap ha' fill_8 tap schmitt_inv' fill_1
+  - above (FS): fill_1 inv_8' fill_2 tap fa_gdi12' fill_1 aoi21_1' xor_3t fill_1 tinv' oai21_1 buf_1' nand2_1' tap schmitt_buf' inv_4 fill_2 ha' inv_4' fa_ptl8 inv_8' tap schmitt_inv fill_4 inv_2' xor2' tieh' tap fa_ptl10 fill_1 fill_8 fill_8 fill_8 fill_8 fill_8 fill_2 fill_1

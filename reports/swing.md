@@ -12,27 +12,27 @@ Restored: the same outputs through the extracted `schmitt_buf`, bound 0.475 / 0.
 | avens_s8 | gdi_f1 | ss | 200 us | Y 0.500 / 0.002 | ok | Y 0.500 / 0.000 | ok |
 | avens_s8 | gdi_f2 | tt | 20 us | Y 0.500 / 0.000 | ok | Y 0.500 / 0.000 | ok |
 | avens_s8 | gdi_f2 | ss | 200 us | Y 0.500 / 0.000 | ok | Y 0.500 / 0.000 | ok |
-| avens_s8 | fa_ptl8 | tt | 20 us | SUM 0.353 / 0.166, COUT 0.249 / 0.006 | **FAIL** | SUM 0.000 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s8 | fa_ptl8 | ss | 200 us | SUM 0.476 / 0.143, COUT 0.272 / 0.008 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s8 | fa_ptl8 | tt | 20 us | SUM 0.356 / 0.167, COUT 0.249 / 0.005 | **FAIL** | SUM 0.251 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s8 | fa_ptl8 | ss | 200 us | SUM 0.476 / 0.143, COUT 0.271 / 0.007 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s8 | fa_ptl10 | tt | 20 us | SUM 0.360 / 0.168, COUT 0.210 / 0.006 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s8 | fa_ptl10 | ss | 200 us | SUM 0.477 / 0.144, COUT 0.246 / 0.009 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s8 | fa_gdi12 | tt | 20 us | SUM 0.366 / 0.167, COUT 0.148 / 0.141 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s8 | fa_gdi12 | ss | 200 us | SUM 0.477 / 0.143, COUT 0.146 / 0.130 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s8 | fa_serf | tt | 20 us | SUM 0.301 / 0.268, COUT 0.159 / 0.142 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s8 | fa_serf | ss | 200 us | SUM 0.299 / 0.390, COUT 0.145 / 0.123 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s8 | fa_serf | tt | 20 us | SUM 0.301 / 0.267, COUT 0.159 / 0.142 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s8 | fa_serf | ss | 200 us | SUM 0.299 / 0.389, COUT 0.145 / 0.123 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s10 | xor_3t | tt | 20 us | X 0.462 / 0.107 | **FAIL** | X 0.500 / 0.000 | ok |
 | avens_s10 | xor_3t | ss | 200 us | X 0.490 / 0.092 | ok | X 0.500 / 0.000 | ok |
 | avens_s10 | gdi_f1 | tt | 20 us | Y 0.500 / 0.000 | ok | Y 0.500 / 0.000 | ok |
 | avens_s10 | gdi_f1 | ss | 200 us | Y 0.500 / 0.002 | ok | Y 0.500 / 0.000 | ok |
 | avens_s10 | gdi_f2 | tt | 20 us | Y 0.500 / 0.000 | ok | Y 0.500 / 0.000 | ok |
 | avens_s10 | gdi_f2 | ss | 200 us | Y 0.500 / 0.000 | ok | Y 0.500 / 0.000 | ok |
-| avens_s10 | fa_ptl8 | tt | 20 us | SUM 0.351 / 0.166, COUT 0.249 / 0.007 | **FAIL** | SUM 0.000 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s10 | fa_ptl8 | ss | 200 us | SUM 0.476 / 0.143, COUT 0.271 / 0.008 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s10 | fa_ptl8 | tt | 20 us | SUM 0.354 / 0.167, COUT 0.248 / 0.005 | **FAIL** | SUM 0.000 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s10 | fa_ptl8 | ss | 200 us | SUM 0.476 / 0.143, COUT 0.270 / 0.007 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s10 | fa_ptl10 | tt | 20 us | SUM 0.359 / 0.168, COUT 0.207 / 0.008 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s10 | fa_ptl10 | ss | 200 us | SUM 0.477 / 0.144, COUT 0.245 / 0.011 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s10 | fa_gdi12 | tt | 20 us | SUM 0.366 / 0.167, COUT 0.148 / 0.142 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s10 | fa_gdi12 | ss | 200 us | SUM 0.477 / 0.144, COUT 0.146 / 0.130 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s10 | fa_serf | tt | 20 us | SUM 0.300 / 0.277, COUT 0.159 / 0.143 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s10 | fa_serf | tt | 20 us | SUM 0.300 / 0.278, COUT 0.159 / 0.143 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s10 | fa_serf | ss | 200 us | SUM 0.299 / 0.398, COUT 0.145 / 0.124 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s12 | xor_3t | tt | 20 us | X 0.462 / 0.107 | **FAIL** | X 0.500 / 0.000 | ok |
 | avens_s12 | xor_3t | ss | 200 us | X 0.490 / 0.092 | ok | X 0.500 / 0.000 | ok |
@@ -40,13 +40,13 @@ Restored: the same outputs through the extracted `schmitt_buf`, bound 0.475 / 0.
 | avens_s12 | gdi_f1 | ss | 200 us | Y 0.500 / 0.002 | ok | Y 0.500 / 0.000 | ok |
 | avens_s12 | gdi_f2 | tt | 20 us | Y 0.500 / 0.000 | ok | Y 0.500 / 0.000 | ok |
 | avens_s12 | gdi_f2 | ss | 200 us | Y 0.500 / 0.000 | ok | Y 0.500 / 0.000 | ok |
-| avens_s12 | fa_ptl8 | tt | 20 us | SUM 0.352 / 0.167, COUT 0.248 / 0.007 | **FAIL** | SUM 0.000 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s12 | fa_ptl8 | ss | 200 us | SUM 0.476 / 0.143, COUT 0.271 / 0.009 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s12 | fa_ptl8 | tt | 20 us | SUM 0.354 / 0.167, COUT 0.248 / 0.006 | **FAIL** | SUM 0.000 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s12 | fa_ptl8 | ss | 200 us | SUM 0.476 / 0.144, COUT 0.270 / 0.007 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s12 | fa_ptl10 | tt | 20 us | SUM 0.360 / 0.169, COUT 0.205 / 0.009 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s12 | fa_ptl10 | ss | 200 us | SUM 0.477 / 0.145, COUT 0.243 / 0.012 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s12 | fa_gdi12 | tt | 20 us | SUM 0.368 / 0.168, COUT 0.147 / 0.142 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s12 | fa_gdi12 | ss | 200 us | SUM 0.478 / 0.144, COUT 0.145 / 0.130 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s12 | fa_serf | tt | 20 us | SUM 0.300 / 0.287, COUT 0.160 / 0.143 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s12 | fa_serf | tt | 20 us | SUM 0.300 / 0.288, COUT 0.159 / 0.143 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s12 | fa_serf | ss | 200 us | SUM 0.298 / 0.405, COUT 0.145 / 0.124 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
 
 ## GDI pfet body: VPWR (built) or the P input (own n-well island)
