@@ -51,9 +51,11 @@ To run the damaged-copy suite alone: `make mutations`. It writes `reports/mutati
      OpenROAD's DRT-0073 came from exactly that.
    - li1 shapes of one net that face each other closer than li.3 are filled; a notch of one polygon
      is a spacing error too.
-   - The cells that do not route on the v2 grid yet stay on generator v1 (`avens/rows_v1.py`, one slot
-     per column, kept unchanged): today only `fa_mirror28`. `reports/comparison.md` gives every
-     cell's area now and under v1.
+   - Every cell is on generator v2 (generator v1, one slot per column, is gone; `reports/comparison.md`
+     gives every cell's area now and under v1). Dense cells leave the router room by their token order:
+     `fa_mirror28` (18 columns) puts COUT and SUM at the cell edges, shares one pad between two A gates
+     at a rail contact, and keeps one empty column beside the pad of the sum's COUT_b gate, where COUT_b
+     comes down from above the p row without crossing the input trunks.
 2. **Retargeting to `avens_s10` and `avens_s12`** (`avens/compact.py`). A constraint-graph compactor
    turns the source cell into one graph per axis. The nodes are coordinates and each edge carries a kit
    rule name. Positions come from longest-path solves: the nfet row stays with VGND, the pfet row goes
@@ -83,7 +85,7 @@ to cross the band. Area is reported, not hidden (`reports/comparison.md`).
 | `avens/templates/` | laygo2 templates: nfet/pfet (W, L, fingers), poly and li1-met1 contacts, well/substrate taps |
 | `avens/layout.py` | the cell canvas: a laygo2 Design plus the moves a recipe needs (place, tie to a rail, pad a gate, strap, pin), and what the slice owns (rails, wells, implants, LVTN, NPC, outline) |
 | `avens/cells/` | one recipe per cell. One module serves the drives or variants of one function, e.g. `inv.py` for inv_1/2/4. `cells/__init__.py` lists the cells, their pin roles, vector periods and extra checks |
-| `avens/rows.py` | generator v2: interleaved slot rows, pad search, pin access, grid router (`rows_v1.py`: generator v1, for the cells not moved yet) |
+| `avens/rows.py` | generator v2: interleaved slot rows, pad search, pin access, grid router |
 | `avens/compact.py` | the retargeting compactor |
 | `avens/mutate.py`, `avens/damaged.py` | the damaged copies (SPEC 5) and the suite that runs them |
 | `avens/compare.py` | the comparison bench beside the kit's cells, and the Liberty reader for its sanity test |
@@ -131,7 +133,7 @@ Everything is rebuilt into `build/<library>/<cell>/`, which is not tracked:
   pwell (122/16), as Magic reads them.
 - Devices: `sky130_fd_pr__nfet_01v8_lvt` under LVTN, and `sky130_fd_pr__pfet_01v8`. There is no `areaid.sc`.
 - Cells contain no taps. The `tap` cell of each slice ties the n-well to VPWR and the substrate to VGND.
-- Cells wider than 14 um (today only `fa_mirror28`) meet their mirror through a tap in the abutment array.
+- Cells wider than 14 um (none today) meet their mirror through a tap in the abutment array.
   Without it, the diffusion next to the abutment would sit beyond the kit's 15 um latch-up distance from
   both taps. A placer must do the same.
 - **Abutment: implants, LVTN and n-well are the same at every cell edge and rail.** Every cell (logic,

@@ -29,7 +29,7 @@ Fewer than 2 access points: none.
 | avens_s8__ha | A: 11 / 11, B: 12 / 12, COUT: 7 / 7, SUM: 5 / 5 |
 | avens_s8__maj3 | A: 5 / 5, B: 3 / 3, C: 2 / 2, X: 3 / 3 |
 | avens_s8__tinv | A: 3 / 3, EN: 11 / 11, Z: 6 / 6 |
-| avens_s8__fa_mirror28 | A: 24 / 24, B: 16 / 16, CIN: 15 / 15, COUT: 3 / 3, SUM: 6 / 6 |
+| avens_s8__fa_mirror28 | A: 13 / 13, B: 7 / 7, CIN: 3 / 3, COUT: 5 / 5, SUM: 4 / 4 |
 | avens_s8__schmitt_inv | A: 3 / 3, Y: 3 / 3 |
 | avens_s8__schmitt_buf | A: 4 / 4, X: 5 / 5 |
 | avens_s8__xor_3t | A: 6 / 6, B: 7 / 7, X: 7 / 7 |
@@ -59,7 +59,7 @@ Fewer than 2 access points: none.
 | avens_s10__ha | A: 13 / 13, B: 17 / 17, COUT: 11 / 11, SUM: 7 / 7 |
 | avens_s10__maj3 | A: 6 / 6, B: 4 / 4, C: 3 / 3, X: 5 / 5 |
 | avens_s10__tinv | A: 3 / 3, EN: 13 / 13, Z: 8 / 8 |
-| avens_s10__fa_mirror28 | A: 24 / 24, B: 24 / 24, CIN: 20 / 20, COUT: 4 / 4, SUM: 8 / 8 |
+| avens_s10__fa_mirror28 | A: 14 / 14, B: 11 / 11, CIN: 5 / 5, COUT: 7 / 7, SUM: 6 / 6 |
 | avens_s10__schmitt_inv | A: 3 / 3, Y: 4 / 4 |
 | avens_s10__schmitt_buf | A: 4 / 4, X: 6 / 6 |
 | avens_s10__xor_3t | A: 3 / 3, B: 9 / 9, X: 10 / 10 |
@@ -89,7 +89,7 @@ Fewer than 2 access points: none.
 | avens_s12__ha | A: 15 / 15, B: 20 / 20, COUT: 13 / 13, SUM: 9 / 9 |
 | avens_s12__maj3 | A: 6 / 6, B: 5 / 5, C: 3 / 3, X: 7 / 7 |
 | avens_s12__tinv | A: 3 / 3, EN: 15 / 15, Z: 10 / 10 |
-| avens_s12__fa_mirror28 | A: 24 / 24, B: 25 / 25, CIN: 21 / 21, COUT: 7 / 7, SUM: 10 / 10 |
+| avens_s12__fa_mirror28 | A: 14 / 14, B: 14 / 14, CIN: 5 / 5, COUT: 9 / 9, SUM: 8 / 8 |
 | avens_s12__schmitt_inv | A: 3 / 3, Y: 6 / 6 |
 | avens_s12__schmitt_buf | A: 4 / 4, X: 7 / 7 |
 | avens_s12__xor_3t | A: 4 / 4, B: 11 / 11, X: 12 / 12 |
