@@ -36,6 +36,11 @@ SLEW = {"tt": [5e-9, 20e-9, 80e-9, 320e-9, 1280e-9], "ss": [30e-9, 120e-9, 480e-
 LOADS = [0.5e-15, 2e-15, 5e-15, 12e-15, 30e-15]
 SLEW_LO, SLEW_HI = 0.2, 0.8
 CORNER_TEMP = {"tt": 25, "ss": 25}
+STEPS = 10           # the longest time step is the edge window / STEPS (breakpoints() sets the fine ones)
+TRTOL = 7
+OPTIONS = ""          # e.g. "bypass=1": twice as fast, but internal energy off by up to 20%
+GROWTH = 1.1         # time points after each input edge at geometric spacing: 10% of the time since the edge
+# (against a run at 1/2000 of the window: delays within 2%, transitions within 8% on maj3)
 
 
 def truth_table(cell, fn, workdir):
@@ -73,7 +78,10 @@ def find_arcs(cell, fn, table, sim=None):
             if enable:
                 states = [(sorted([s for s, g in enable if g == g0], key=rank)[0], g0)
                           for g0 in (+1, -1) if any(g == g0 for _, g in enable)]
-                arcs.append({"pin": i, "out": o, "sense": "non_unate", "kind": "three_state_enable", "states": states})
+                # for each driven level, a side state that drives the other one (what the bus held before)
+                other = {str(g0): next(s for s, g in enable if g == -g0) for _, g0 in states}
+                arcs.append({"pin": i, "out": o, "sense": "non_unate", "kind": "three_state_enable", "states": states,
+                             "other": other})
             elif pos or neg:
                 sense = "positive_unate" if not neg else "negative_unate" if not pos else "non_unate"
                 # one state per arc: the worst of the vector simulation.  A non-unate arc (an XOR input)
@@ -113,6 +121,10 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
            "inputs": fn["inputs"], "outputs": fn["outputs"], "check": fn["check"]}
     if fn["check"] != "logic":
         return out
+    if result and not result.get("ok"):
+        # a cell that fails its proof gets no timing view: the Liberty marks it dont_use with this reason
+        out["error"] = f"fails its verification ({res_path.relative_to(ROOT)}; see reports/status.md)"
+        return out
     sim = dict(result.get("sim", {}).get(corner) or {})
     sim["swing"] = fn.get("swing", "full")
     table = truth_table(cell, fn, workdir)
@@ -130,23 +142,26 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
     ports = subckt_ports(pex, top)
     win = window(fn, corner, slews)
     t0 = win / 20
+    starts = [t0 + k * win for k in range(2 * len(slews))]       # edge k: slew k // 2, input rising if k even
     lines, meas, inst, probes = [], [], [], []
     for a, arc in enumerate(arcs):
         for s, (side, sign) in enumerate(arc["states"]):
-            for si, slew in enumerate(slews):
+            # a three-state enable edge is timed once per instance (its output must start released at the
+            # other level); every other arc's instance runs all transitions, each edge in its own window
+            groups = [[si] for si in range(len(slews))] if arc["kind"] == "three_state_enable" else [list(range(len(slews)))]
+            for sis in groups:
                 for li, cl in enumerate(loads):
                     j = len(inst)
-                    inst.append({"arc": a, "state": s, "sign": sign, "slew": si, "load": li})
+                    inst.append({"arc": a, "state": s, "sign": sign, "slews": sis, "load": li})
                     probes += [f"v(i{j})", f"v(o{j}_{arc['out']})"]
-                    ln, ms = instance(j, top, ports, fn, arc, side, sign, slew, cl, t0, win, corner, vdd,
-                                      driven, lib,
-                                      charge=si == len(slews) // 2 and li == len(loads) // 2)
+                    ln, ms = instance(j, top, ports, fn, arc, side, sign, [(si, slews[si]) for si in sis], cl,
+                                      starts, win, vdd, driven, lib, charge=li == len(loads) // 2)
                     lines += ln
                     meas += ms
     # leakage: one more instance per input state, static; its supply current averaged over the last
     # part of the run (the state has then held for the whole run, so this is its DC point)
     states = gray_vectors(fn["inputs"])[:-1]
-    stop = t0 + 2 * win
+    stop = starts[-1] + win
     for k, v in enumerate(states):
         node = {"VPWR": f"lp{k}", "VPB": f"lp{k}", "VGND": "0", "VNB": "0"}
         lines.append(f"VL{k} lp{k} 0 {vdd}")
@@ -162,9 +177,9 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
         f"{len(inst)} instances ({len(arcs)} arcs x states x {len(slews)} transitions x {len(loads)} loads)",
         f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {corner}",
         f".include {pex}", *([f".include {drv}"] if drv else []),
-        f".option temp={CORNER_TEMP[corner]} tnom=25", ".option gmin=1e-15", ".options klu",
-        *lines, *meas, ".control", "set wr_singlescale", "set wr_vecnames",
-        f"tran {win / 100:.6g} {stop:.6g}", "wrdata wave.txt " + " ".join(probes), ".endc", ".end", ""])
+        f".option temp={CORNER_TEMP[corner]} tnom=25", ".option gmin=1e-15", ".options klu", f".options trtol={TRTOL} {OPTIONS}",
+        *lines, breakpoints(starts, slews, win), *meas, ".control", "set wr_singlescale", "set wr_vecnames",
+        f"tran {win / STEPS:.6g} {stop:.6g}", "wrdata wave.txt " + " ".join(probes), ".endc", ".end", ""])
     m, _ = ngspice.simulate(deck, workdir, f"char_{corner}")
     w = ngspice.read_wave(workdir / "wave.txt")
     tables = []
@@ -178,23 +193,24 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
             if it["arc"] != a:
                 continue
             cl = loads[it["load"]]
-            for e in (0, 1):
-                if arc["kind"] == "three_state_enable" and e == 1:
-                    continue
-                orise = (it["sign"] > 0) == (e == 0)
-                key = "rise" if orise else "fall"
-                delay, trans, swing = edge_timing(w, j, arc["out"], e, t0, win, vdd, orise,
-                                                  full=fn.get("swing", "full") == "full", what=f"{top} {corner}")
-                energy = -m[f"e{j}_{e}"] * vdd - (cl * vdd * swing if orise else 0.0)
-                for name, val in ((f"cell_{key}", delay), (f"{key}_transition", trans),
-                                  (f"{key}_power", energy)):
-                    row, was = t[name][it["slew"]], t[name][it["slew"]][it["load"]]
-                    if was is None:
-                        row[it["load"]] = val
-                    elif name.endswith("_power"):       # two sensitizing states (non-unate): their mean
-                        row[it["load"]] = (was + val) / 2
-                    else:                               # timing: the worse of the two
-                        row[it["load"]] = max(was, val)
+            for si in it["slews"]:
+                for e in (2 * si, 2 * si + 1):
+                    if arc["kind"] == "three_state_enable" and e % 2:
+                        continue
+                    orise = (it["sign"] > 0) == (e % 2 == 0)
+                    key = "rise" if orise else "fall"
+                    delay, trans, swing = edge_timing(w, j, arc["out"], starts[e], win, vdd, orise,
+                                                      full=fn.get("swing", "full") == "full", what=f"{top} {corner}")
+                    energy = -m[f"e{j}_{e}"] * vdd - (cl * vdd * swing if orise else 0.0)
+                    for name, val in ((f"cell_{key}", delay), (f"{key}_transition", trans),
+                                      (f"{key}_power", energy)):
+                        row, was = t[name][si], t[name][si][it["load"]]
+                        if was is None:
+                            row[it["load"]] = val
+                        elif name.endswith("_power"):       # two sensitizing states (non-unate): their mean
+                            row[it["load"]] = (was + val) / 2
+                        else:                               # timing: the worse of the two
+                            row[it["load"]] = max(was, val)
         for name in list(t):
             if isinstance(t[name], list) and t[name] and isinstance(t[name][0], list):
                 if any(v is None for row in t[name] for v in row):
@@ -231,12 +247,12 @@ def _at(t, y, x):
     return y[n]
 
 
-def edge_timing(w, j, out, e, t0, win, vdd, orise, full, what=""):
+def edge_timing(w, j, out, start, win, vdd, orise, full, what=""):
     """(delay, transition, swing) of instance j's output after input edge e.  Full-swing outputs are
     timed at 50% / 20-80% of VDD; reduced-swing ones at those fractions of the swing this edge has
     (from the level before the edge to the level at the end of its window)."""
     t, vi, vo = w["time"], w[f"v(i{j})"], w[f"v(o{j}_{out.lower()})"]
-    t_a, t_b = t0 + e * win, t0 + (e + 1) * win
+    t_a, t_b = start, start + win
     lo, hi = (0.0, vdd) if full else sorted((_at(t, vo, t_a), _at(t, vo, t_b - win / 100)))
     if hi - lo < 0.2 * vdd:
         raise AvensError(f"{what}: instance {j} output {out} swings only {1000 * (hi - lo):.0f} mV after its input edge")
@@ -249,17 +265,34 @@ def edge_timing(w, j, out, e, t0, win, vdd, orise, full, what=""):
     return tout - tin, abs(tb - ta), hi - lo
 
 
+def breakpoints(starts, slews, win):
+    """A source that only places time points: after each input edge, at a spacing that grows with the
+    time since the edge's middle (GROWTH), from a tenth of its transition.  The simulator must land on
+    each, so a fast output edge is sampled finely and a slow one no more than it needs (the simulator's
+    own step control lets a smooth subthreshold edge pass in a few steps)."""
+    ts = set()
+    for e, start in enumerate(starts):
+        slew = slews[e // 2]
+        mid = start + slew / (SLEW_HI - SLEW_LO) / 2
+        ts.add(start)
+        dt = slew / 10
+        while mid + dt < start + win:
+            ts.add(mid + dt)
+            dt *= GROWTH
+    return "VBRK brk 0 PWL(0 0 " + " ".join(f"{t:.9g} 0" for t in sorted(ts) if t > 0) + ")\nRBRK brk 0 1e6"
+
+
 def window(fn, corner, slews):
     """Time each input edge is given: the cell's vector period twice, plus the slowest ramp."""
     return 2 * fn["period"][corner] + max(slews) / (SLEW_HI - SLEW_LO)
 
 
-def instance(j, top, ports, fn, arc, side, sign, slew, cl, t0, win, corner, vdd, driven, lib, charge=False):
-    """Netlist lines and .meas lines of instance j: the arc's input ramps up at t0 and down at t0 + win,
-    the side inputs hold `side`, load cl on the arc's output (5 fF on the others).  Measures
-    e<j>_<e> (supply charge) and q<j>_<e> (input charge, if `charge`), e = 0 for the rising input edge,
-    1 for the falling one; delay and transition come from the waveforms v(i<j>), v(o<j>_<out>)."""
-    ramp = slew / (SLEW_HI - SLEW_LO)
+def instance(j, top, ports, fn, arc, side, sign, edges, cl, starts, win, vdd, driven, lib, charge=False):
+    """Netlist and .meas lines of instance j: for each (k, slew) of `edges` the arc's input ramps up in
+    window 2k and down in window 2k + 1 (`starts`), with the side inputs at `side` and load cl on the
+    arc's output (5 fF on the others).  Measures e<j>_<w> (supply charge in window w) and, if `charge`,
+    q<j>_<0|1> (input charge over the middle transition's rise and fall); delay and transition come
+    from the waveforms v(i<j>), v(o<j>_<out>)."""
     lines, meas = [f"VD{j} p{j} 0 {vdd}"], []
     node = {"VPWR": f"p{j}", "VPB": f"p{j}", "VGND": "0", "VNB": "0"}
     for k, x in side.items():
@@ -269,23 +302,41 @@ def instance(j, top, ports, fn, arc, side, sign, slew, cl, t0, win, corner, vdd,
     for o in fn["outputs"]:
         node[o] = f"o{j}_{o}"
         lines.append(f"CL{j}_{o} o{j}_{o} 0 {cl if o == arc['out'] else LOAD:g}")
-    if arc["kind"] == "three_state_enable":     # the released output starts at the other level (it keeps it
-        lines.append(f".ic v(o{j}_{arc['out']})={vdd if sign < 0 else 0}")    # on leakage until the enable)
-    up = f"0 0 {t0:.6g} 0 {t0 + ramp:.6g} {vdd} {t0 + win:.6g} {vdd} {t0 + win + ramp:.6g} 0"
-    dn = f"0 {vdd} {t0:.6g} {vdd} {t0 + ramp:.6g} 0 {t0 + win:.6g} 0 {t0 + win + ramp:.6g} {vdd}"
+    pts, level = [(0.0, 0.0)], 0.0
+    if arc["kind"] == "three_state_enable":
+        # the output must start released at the other level, as a real tri-state bus does: enabled with
+        # the side inputs at the other state until half a window before the edge, then released; the
+        # side inputs take the arc's state a quarter window before the edge
+        (k, _), = edges
+        t_e = starts[2 * k]
+        pts = [(0.0, vdd), (t_e - win / 2, vdd), (t_e - win / 2 + 1e-9, 0.0)]
+        for p, x in side.items():
+            node[p] = f"a{j}_{p}"
+            v0 = vdd * arc["other"][str(sign)][p]
+            lines.append(f"VA{j}_{p} a{j}_{p} 0 PWL(0 {v0} {t_e - win / 4:.6g} {v0} {t_e - win / 4 + 1e-9:.6g} {vdd * x})")
+    for k, slew in edges:
+        ramp = slew / (SLEW_HI - SLEW_LO)
+        for e in (2 * k, 2 * k + 1):
+            if arc["kind"] == "three_state_enable" and e % 2:
+                continue
+            new = vdd if e % 2 == 0 else 0.0
+            pts += [(starts[e], level), (starts[e] + ramp, new)]
+            level = new
     if pin in driven:                   # own inverter as the driver: its input ramps the other way
-        lines += [f"VI{j} g{j} 0 PWL({dn})", f"XDRV{j} s{j} g{j} 0 p{j} p{j} 0 {lib}__inv_2", f"VS{j} s{j} i{j} 0"]
+        pwl = " ".join(f"{t:.6g} {vdd - v:.4g}" for t, v in pts)
+        lines += [f"VI{j} g{j} 0 PWL({pwl})", f"XDRV{j} s{j} g{j} 0 p{j} p{j} 0 {lib}__inv_2", f"VS{j} s{j} i{j} 0"]
         isrc = f"VS{j}"
     else:
-        lines.append(f"VI{j} i{j} 0 PWL({up})")
+        lines.append(f"VI{j} i{j} 0 PWL(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in pts) + ")")
         isrc = f"VI{j}"
     lines.append(f"XC{j} " + " ".join(node[p] for p in ports) + f" {top}")
-    for e, (t_a, t_b) in enumerate(((t0, t0 + win), (t0 + win, t0 + 2 * win))):
-        if arc["kind"] == "three_state_enable" and e == 1:
-            continue                    # EN falling releases Z: no driven edge to time
-        meas.append(f".meas tran e{j}_{e} INTEG i(VD{j}) FROM={t_a:.6g} TO={t_b:.6g}")
-        if charge:
-            meas.append(f".meas tran q{j}_{e} INTEG i({isrc}) FROM={t_a:.6g} TO={t_a + win / 2:.6g}")
+    for k, _ in edges:
+        for e in (2 * k, 2 * k + 1):
+            if arc["kind"] == "three_state_enable" and e % 2:
+                continue
+            meas.append(f".meas tran e{j}_{e} INTEG i(VD{j}) FROM={starts[e]:.6g} TO={starts[e] + win:.6g}")
+            if charge and k == len(starts) // 4:
+                meas.append(f".meas tran q{j}_{e % 2} INTEG i({isrc}) FROM={starts[e]:.6g} TO={starts[e] + win / 2:.6g}")
     return lines, meas
 
 
@@ -300,3 +351,46 @@ def run(cell, lib, corner):
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(json.dumps(data, indent=1))
     return p
+
+
+def interpolate(table, x, y):
+    """Bilinear interpolation (and extrapolation from the edge cells) in a Liberty table read by
+    liberty-parser: index_1 transition, index_2 load."""
+    import numpy as np
+    i1, i2 = table.get_array("index_1")[0], table.get_array("index_2")[0]
+    v = table.get_array("values")
+    a = min(max(int(np.searchsorted(i1, x)) - 1, 0), len(i1) - 2)
+    b = min(max(int(np.searchsorted(i2, y)) - 1, 0), len(i2) - 2)
+    fx, fy = (x - i1[a]) / (i1[a + 1] - i1[a]), (y - i2[b]) / (i2[b + 1] - i2[b])
+    return ((1 - fx) * (1 - fy) * v[a][b] + fx * (1 - fy) * v[a + 1][b]
+            + (1 - fx) * fy * v[a][b + 1] + fx * fy * v[a + 1][b + 1])
+
+
+def spot_check(cell, lib, corner, liberty_file, workdir=None):
+    """Re-simulate every arc of the cell at one point off the table grid (between the 2nd and 3rd
+    transition, the 3rd and 4th load) and compare each delay with the Liberty's interpolation.
+    Returns [(arc, kind, simulated s, from the Liberty s, relative error)]."""
+    from liberty.parser import parse_liberty
+    lib_text = parse_liberty(Path(liberty_file).read_text())
+    cg = next((c for c in lib_text.get_groups("cell") if str(c.args[0]).strip('"') == f"{lib}__{cell}"), None)
+    if cg is None:
+        raise AvensError(f"{Path(liberty_file).name} has no cell {lib}__{cell}")
+    s0, l0 = SLEW[corner], LOADS
+    slew, load = (s0[1] * s0[2]) ** 0.5, (l0[2] * l0[3]) ** 0.5
+    d = characterize(cell, lib, corner, workdir=workdir or ROOT / "build" / lib / cell / "spot" / corner,
+                     slews=[slew], loads=[load])
+    if d.get("error"):
+        raise AvensError(f"{lib}__{cell}: {d['error']}")
+    out = []
+    for arc in d["arcs"]:
+        pin = next(p for p in cg.get_groups("pin") if str(p.args[0]).strip('"') == arc["out"])
+        tg = [t for t in pin.get_groups("timing") if str(t["related_pin"]).strip('"') == arc["pin"]]
+        if not tg:
+            raise AvensError(f"{lib}__{cell}: no timing arc {arc['pin']} -> {arc['out']} in the Liberty")
+        for kind in ("cell_rise", "cell_fall"):
+            sim = arc[kind][0][0]
+            if sim is None or not tg[0].get_groups(kind):
+                continue
+            tab = interpolate(tg[0].get_group(kind), slew * 1e9, load * 1e15) * 1e-9
+            out.append((f"{arc['pin']}->{arc['out']}", kind, sim, tab, abs(tab - sim) / sim))
+    return out

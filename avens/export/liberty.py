@@ -154,6 +154,15 @@ def cell_group(lib, cell, data, area):
                                          Attribute("function", EscapedString("1" if o == "HI" else "0")),
                                          Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]))
         return Group("cell", [f"{lib}__{cell}"], attrs, groups)
+    if data.get("error"):
+        attrs += [Attribute("dont_use", "true"), Attribute("comment", EscapedString(f"not characterized: {data['error']}"))]
+        for p in fn["inputs"]:
+            groups.append(Group("pin", [p], [Attribute("direction", "input"), Attribute("related_power_pin", "VPWR"),
+                                             Attribute("related_ground_pin", "VGND")]))
+        for o in fn["outputs"]:
+            groups.append(Group("pin", [o], [Attribute("direction", "output"), Attribute("related_power_pin", "VPWR"),
+                                             Attribute("related_ground_pin", "VGND")]))
+        return Group("cell", [f"{lib}__{cell}"], attrs, groups)
     leak = data["leakage"]
     attrs.append(Attribute("cell_leakage_power", sig(sum(w for _, w in leak) / len(leak) * 1e12)))
     for v, w in leak:
@@ -199,6 +208,14 @@ def cell_group(lib, cell, data, area):
 
 
 def write(lib, corner):
+    out = lib_path(lib, corner)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(library_text(lib, corner))
+    return out
+
+
+def library_text(lib, corner):
+    """The Liberty text of a slice library at a corner, from build/<lib>/<cell>/char/<corner>.json."""
     lef = ROOT / "lef" / f"{lib}.lef"
     if not lef.exists():
         raise AvensError(f"no LEF {lef.relative_to(ROOT)}: run `python -m avens lef {lib}` first")
@@ -221,7 +238,4 @@ def write(lib, corner):
     head.groups += cells
     text = str(head) + "\n"
     parse_liberty(text)                      # what we write must read back
-    out = lib_path(lib, corner)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return out
+    return text

@@ -37,11 +37,18 @@ def module(lib, cell):
     return src.replace("endmodule", spec + "endmodule", 1)
 
 
+def path(lib):
+    return ROOT / "libs" / lib / "verilog" / f"{lib}.v"
+
+
 def write(lib):
-    text = (f"// Avens {lib}: every cell of the library, behaviour from models/, specify delays (ns) from the\n"
+    out = path(lib)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(library_text(lib))
+    return out
+
+
+def library_text(lib):
+    return (f"// Avens {lib}: every cell of the library, behaviour from models/, specify delays (ns) from the\n"
             f"// tt 0.5 V Liberty at its middle table point.  Power pins under USE_POWER_PINS.\n"
             "`timescale 1ns/1ps\n\n" + "\n".join(module(lib, c) for c in CELLS))
-    out = ROOT / "libs" / lib / "verilog" / f"{lib}.v"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return out
