@@ -1,6 +1,7 @@
 # Avens: build and verify every cell in every slice, then write reports/status.md.
 #   make -j$(nproc)        the main job (creates .venv itself)
 #   make test              the main job, then the test suite (damaged copies included); what CI runs
+#   make views             characterize every cell (tt, ss) and write libs/<slice>/{lib,verilog}
 #   make mutations         the damaged-copy suite alone (reports/mutations.md)
 #   make compare           Avens beside sky130_fd_sc_hd, one bench (reports/comparison.md), after make
 #   make cell C=inv_1 S=avens_s8   one cell in one slice
@@ -54,7 +55,9 @@ views: chars
 	$(PY) -m avens views $(SLICES)
 
 report: verify
+	$(MAKE) --no-print-directory chars
 	$(PY) -m avens lef $(SLICES)
+	$(PY) -m avens views $(SLICES)
 	$(PY) -m avens devices
 	st=0; $(PY) -m avens report $(SLICES) || st=1; $(MAKE) --no-print-directory abut || st=1; \
 	rm -f build/.start; exit $$st
@@ -62,7 +65,9 @@ report: verify
 # the report's exit status says whether every cell passed; the tests judge the flow and the cells
 # (tests/test_library.py), so a reported failing cell does not stop them
 test: verify
+	$(MAKE) --no-print-directory chars
 	$(PY) -m avens lef $(SLICES)
+	$(PY) -m avens views $(SLICES)
 	$(PY) -m avens devices
 	$(PY) -m avens report $(SLICES) || true
 	rm -f build/.start

@@ -217,6 +217,24 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
                     raise AvensError(f"{top} {corner}: arc {arc['pin']}->{arc['out']} has no {name} at some table point")
         tables.append(t)
     out["arcs"] = tables
+    if fn.get("swing") == "reduced":
+        # SPEC 4.3 on every arc edge, not only on the Gray cycle's transitions: at 5 fF the level an edge
+        # settles to within its window must be within 20% of its rail
+        bad = []
+        for j, it in enumerate(inst):
+            if abs(loads[it["load"]] - LOAD) > 1e-18:
+                continue
+            arc = arcs[it["arc"]]
+            for si in it["slews"]:
+                for e in (2 * si, 2 * si + 1):
+                    orise = (it["sign"] > 0) == (e % 2 == 0)
+                    v = _at(w["time"], w[f"v(o{j}_{arc['out'].lower()})"], starts[e] + win * 0.99)
+                    if (orise and v < 0.8 * vdd) or (not orise and v > 0.2 * vdd):
+                        bad.append(f"{arc['pin']}{'r' if e % 2 == 0 else 'f'}->{arc['out']} at "
+                                   f"{_when(arcs[it['arc']]['states'][it['state']][0])}: {v:.3f} V")
+        if bad:
+            out["error"] = f"reduced-swing level beyond 20% of the rail on an arc edge (every edge, not only the Gray cycle's): {bad[0]}"
+            out["level_fails"] = sorted(set(bad))
     caps = {}
     for j, it in enumerate(inst):
         pin = arcs[it["arc"]]["pin"]
@@ -280,6 +298,10 @@ def breakpoints(starts, slews, win):
             ts.add(mid + dt)
             dt *= GROWTH
     return "VBRK brk 0 PWL(0 0 " + " ".join(f"{t:.9g} 0" for t in sorted(ts) if t > 0) + ")\nRBRK brk 0 1e6"
+
+
+def _when(side):
+    return " ".join(f"{p}={x}" for p, x in sorted(side.items())) or "-"
 
 
 def window(fn, corner, slews):

@@ -106,6 +106,24 @@ def case_kit_copy(d):
     return (not r["ok"]), f"XOR equal to {', '.join(r['equal'])}"
 
 
+def case_liberty_delay_halved(d):
+    """The committed tt Liberty of avens_s8 with inv_1's A->Y cell_rise table halved: the off-grid
+    re-simulation no longer lands within 10% of it."""
+    import re
+    from .characterize import spot_check
+    from .export.liberty import lib_path
+    text = lib_path("avens_s8", "tt").read_text()
+    cell = re.search(r"cell \(avens_s8__inv_1\) \{.*?\n  \}\n", text, re.S)
+    block = cell.group(0)
+    tab = re.search(r"(cell_rise \(delay_5x5\) \{.*?values \( \\\n)(.*?)(\);)", block, re.S)
+    halved = re.sub(r"[0-9.]+(?:e[-+]?\d+)?", lambda m: f"{float(m.group(0)) / 2:.4g}", tab.group(2))
+    bad = text.replace(block, block.replace(tab.group(0), tab.group(1) + halved + tab.group(3)))
+    (d / "damaged.lib").write_text(bad)
+    rows = spot_check("inv_1", "avens_s8", "tt", d / "damaged.lib", workdir=d / "spot")
+    worst = max(rows, key=lambda r: r[4])
+    return worst[4] > 0.10, f"spot check: {worst[0]} {worst[1]} simulated {worst[2] * 1e9:.1f} ns, Liberty {worst[3] * 1e9:.1f} ns ({worst[4] * 100:.0f}% off)"
+
+
 # (class, cell, slice, catching check, case)
 CASES = [
     ("1 GDI G and P swapped", "gdi_f1", "avens_s10", "LVS", case_gdi_swap),
@@ -119,8 +137,9 @@ CASES = [
     ("model inverted", "inv_1", "avens_s8", "vector simulation", case_wrong_model),
     ("LEF pin moved off its shape", "xor2", "avens_s12", "LEF-vs-layout check", case_lef_pin_moved),
     ("kit cell copied", "sky130_fd_sc_hd__inv_1", "-", "originality XOR", case_kit_copy),
+    ("Liberty delay halved", "inv_1", "avens_s8", "off-grid re-simulation vs Liberty", case_liberty_delay_halved),
 ]
-MISSING = [("Liberty delay halved", "no Liberty yet (second release)")]
+MISSING = []
 
 
 def run(cases=CASES, report=True):
@@ -143,7 +162,8 @@ def run(cases=CASES, report=True):
                 "real source by a named mutation in `avens/mutate.py`; the check named must fail it.", "",
                 "| class | cell | slice | check | result | reason (the tool's words) | s |", "|---|---|---|---|---|---|---|"]
         text += rows
-        text += ["", "Not yet covered: " + "; ".join(f"{c} ({w})" for c, w in MISSING)]
+        if MISSING:
+            text += ["", "Not yet covered: " + "; ".join(f"{c} ({w})" for c, w in MISSING)]
         (ROOT / "reports").mkdir(exist_ok=True)
         (ROOT / "reports/mutations.md").write_text("\n".join(text) + "\n")
     return results

@@ -1,0 +1,187 @@
+"""Timing views (issue 12): the Liberty and Verilog of every slice library are the regenerated ones,
+read cleanly by OpenSTA, Icarus and Yosys, agree with the LEF and the per-cell models, and one
+re-simulated point per cell lands on the Liberty's interpolation."""
+import itertools
+import re
+import subprocess
+
+import pytest
+from liberty.parser import parse_liberty
+
+from avens import ROOT
+from avens.cells import CELLS, function
+from avens.characterize import CORNER_TEMP, spot_check
+from avens.export import lef, liberty, verilog
+from avens.slices import SLICES
+
+LIBS = [(lib, c) for lib in SLICES for c in CORNER_TEMP]
+
+
+def _num(tok):
+    try:
+        return float(tok)
+    except ValueError:
+        return None
+
+
+def same_at_4_digits(a, b):
+    """Texts equal, numbers compared at 4 significant digits (a last-digit step of rounding allowed)."""
+    ta, tb = re.split(r"([-+0-9.eE]+)", a), re.split(r"([-+0-9.eE]+)", b)
+    if len(ta) != len(tb):
+        return False
+    for x, y in zip(ta, tb):
+        if x == y:
+            continue
+        fx, fy = _num(x), _num(y)
+        if fx is None or fy is None:
+            return False
+        if abs(fx - fy) > 1.001 * 10 ** (len(f"{max(abs(fx), abs(fy)):.3e}".split("e")[0]) - 5 + int(f"{max(abs(fx), abs(fy)):.3e}".split("e")[1])):
+            return False
+    return True
+
+
+@pytest.mark.parametrize("lib,corner", LIBS)
+def test_committed_liberty_is_regenerated(lib, corner):
+    text = liberty.library_text(lib, corner)
+    committed = liberty.lib_path(lib, corner).read_text()
+    assert same_at_4_digits(committed, text), f"{liberty.lib_path(lib, corner).name} differs from the characterization"
+
+
+@pytest.mark.parametrize("lib", list(SLICES))
+def test_committed_verilog_is_regenerated(lib):
+    assert verilog.path(lib).read_text() == verilog.library_text(lib)
+
+
+@pytest.mark.parametrize("lib,corner", LIBS)
+def test_liberty_matches_lef(lib, corner):
+    lb = parse_liberty(liberty.lib_path(lib, corner).read_text())
+    macros = lef.parse_macros(lef.path(lib).read_text())
+    cells = {str(c.args[0]).strip('"'): c for c in lb.get_groups("cell")}
+    assert set(cells) == set(macros), "every LEF macro is a Liberty cell and no more"
+    for name, m in macros.items():
+        c = cells[name]
+        assert abs(c["area"] - m["size"][0] * m["size"][1] / 1e6) < 0.01, name
+        pins = {str(p.args[0]).strip('"') for p in c.get_groups("pin")}
+        assert pins == set(m["pins"]), f"{name}: Liberty pins {pins} vs LEF {set(m['pins'])}"
+        assert {str(p.args[0]).strip('"') for p in c.get_groups("pg_pin")} == {"VPWR", "VGND", "VPB", "VNB"}
+
+
+def test_liberty_tables_and_tristate():
+    lb = parse_liberty(liberty.lib_path("avens_s8", "tt").read_text())
+    cells = {str(c.args[0]).strip('"'): c for c in lb.get_groups("cell")}
+    z = next(p for p in cells["avens_s8__tinv"].get_groups("pin") if str(p.args[0]) == "Z")
+    assert str(z["three_state"]).strip('"') == "!EN"
+    kinds = {str(t["timing_type"]) for t in z.get_groups("timing")}
+    assert kinds == {"combinational", "three_state_enable"}
+    y = next(p for p in cells["avens_s8__inv_1"].get_groups("pin") if str(p.args[0]) == "Y")
+    t = y.get_groups("timing")[0]
+    v = t.get_group("cell_rise").get_array("values")
+    assert v.shape == (5, 5) and (v > 0).all()
+    assert (v[:, 1:] >= v[:, :-1]).all(), "delay grows with the load"
+    assert str(cells["avens_s8__tieh"].get_groups("pin")[0]["function"]).strip('"') == "1"
+    assert cells["avens_s8__tap"]["dont_use"]
+
+
+def _sta(script, work):
+    p = work / "sta.tcl"
+    p.write_text(script)
+    r = subprocess.run(["sta", "-no_init", "-exit", str(p)], capture_output=True, text=True, cwd=ROOT, timeout=300)
+    return r.stdout + r.stderr
+
+
+@pytest.mark.parametrize("lib,corner", LIBS)
+def test_opensta_reads_liberty_and_times_a_chain(lib, corner, work):
+    net = work / "chain.v"
+    net.write_text((ROOT / "tests/cases/chain.v").read_text().replace("LIB__", f"{lib}__"))
+    out = _sta(f"read_liberty {liberty.lib_path(lib, corner)}\nread_verilog {net}\nlink_design chain\n"
+               "report_checks -unconstrained -digits 3\n", work)
+    assert not re.search(r"(?im)^\s*(warning|error)", out), out
+    assert "data arrival time" in out and "u3" in out, out
+
+
+def test_verilog_equals_models(work):
+    """Every library module behaves as its per-cell model on all input vectors (Icarus)."""
+    lib = "avens_s8"
+    tb = ["`timescale 1ns/1ps", "module tb;", "  integer errs = 0;"]
+    body = []
+    for k, cell in enumerate(CELLS):
+        fn = function(cell)
+        if not fn["outputs"]:
+            continue
+        ins, outs = fn["inputs"], fn["outputs"]
+        tb += [f"  reg [{max(len(ins), 1) - 1}:0] v{k};"] + [f"  wire m{k}_{o}, l{k}_{o};" for o in outs]
+        conn = lambda pre: ", ".join([f".{p}(v{k}[{n}])" for n, p in enumerate(ins)] + [f".{o}({pre}{k}_{o})" for o in outs])
+        tb += [f"  {cell} M{k} ({conn('m')});", f"  {lib}__{cell} L{k} ({conn('l')});"]
+        body += [f"    for (i = 0; i < {2 ** len(ins)}; i = i + 1) begin v{k} = i; #1;"]
+        body += [f"      if (m{k}_{o} !== l{k}_{o}) begin errs = errs + 1; $display(\"MISMATCH {cell} {o} %b\", v{k}); end"
+                 for o in outs] + ["    end"]
+    tb += ["  integer i;", "  initial begin"] + body + ['    $display("ERRORS %0d", errs);', "    $finish;", "  end", "endmodule"]
+    (work / "tb.v").write_text("\n".join(tb) + "\n")
+    models = [str(ROOT / "models" / f"{c}.v") for c in CELLS]
+    r = subprocess.run(["iverilog", "-o", str(work / "tb.vvp"), str(work / "tb.v"), str(verilog.path(lib)), *models],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    r = subprocess.run(["vvp", "-n", str(work / "tb.vvp")], capture_output=True, text=True)
+    assert "ERRORS 0" in r.stdout, r.stdout[-2000:]
+
+
+@pytest.mark.parametrize("lib", list(SLICES))
+def test_yosys_maps_onto_the_library_and_icarus_agrees(lib, work):
+    """Yosys maps tests/cases/add4x.v with abc -liberty onto the slice library; the mapped netlist with
+    the library's Verilog equals the RTL on all 2^10 input vectors."""
+    lbf = liberty.lib_path(lib, "tt")
+    mapped = work / "mapped.v"
+    r = subprocess.run(["yosys", "-q", "-p", f"read_verilog {ROOT / 'tests/cases/add4x.v'}; synth -top add4x -flatten; "
+                        f"abc -liberty {lbf}; opt_clean; stat -liberty {lbf}; write_verilog -noattr {mapped}"],
+                       capture_output=True, text=True, cwd=work, timeout=600)
+    assert r.returncode == 0, r.stderr[-2000:]
+    text = mapped.read_text()
+    used = set(re.findall(rf"\b{lib}__(\w+)\s", text))
+    assert used and not (used - set(CELLS)), used
+    # Yosys reads the library Verilog too, specify blocks included
+    r = subprocess.run(["yosys", "-q", "-p", f"read_verilog -specify -lib {verilog.path(lib)}"], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr[-2000:]
+    rtl = (ROOT / "tests/cases/add4x.v").read_text().replace("module add4x", "module add4x_rtl")
+    (work / "rtl.v").write_text(rtl)
+    (work / "tb.v").write_text("""`timescale 1ns/1ps
+module tb;
+  reg [9:0] v; wire [3:0] y1, y2; wire c1, c2, a1, a2; integer i, errs = 0;
+  add4x dut (.a(v[3:0]), .b(v[7:4]), .cin(v[8]), .sel(v[9]), .y(y1), .cout(c1), .any(a1));
+  add4x_rtl ref (.a(v[3:0]), .b(v[7:4]), .cin(v[8]), .sel(v[9]), .y(y2), .cout(c2), .any(a2));
+  initial begin
+    for (i = 0; i < 1024; i = i + 1) begin v = i; #10;
+      if ({y1, c1, a1} !== {y2, c2, a2}) errs = errs + 1; end
+    $display("ERRORS %0d", errs); $finish;
+  end
+endmodule
+""")
+    r = subprocess.run(["iverilog", "-o", str(work / "tb.vvp"), str(work / "tb.v"), str(work / "rtl.v"), str(mapped),
+                        str(verilog.path(lib))], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    r = subprocess.run(["vvp", "-n", str(work / "tb.vvp")], capture_output=True, text=True)
+    assert "ERRORS 0" in r.stdout, r.stdout[-2000:]
+
+
+LOGIC = [c for c in CELLS if function(c)["check"] == "logic"]
+
+
+def _characterized(lib, cell, corner="tt"):
+    import json
+    p = ROOT / "build" / lib / cell / "char" / f"{corner}.json"
+    return p.exists() and not json.loads(p.read_text()).get("error")
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_off_grid_point_lands_on_the_liberty(cell, work):
+    """SPEC 6: every arc of the cell re-simulated between table points (avens_s8, tt) is within 10% of
+    the Liberty's interpolation.  Cells that fail their proof have no timing view (dont_use)."""
+    lib = "avens_s8"
+    if not _characterized(lib, cell):
+        lb = parse_liberty(liberty.lib_path(lib, "tt").read_text())
+        c = next(c for c in lb.get_groups("cell") if str(c.args[0]) == f"{lib}__{cell}")
+        assert c["dont_use"] and "not characterized" in str(c["comment"])
+        return
+    rows = spot_check(cell, lib, "tt", liberty.lib_path(lib, "tt"), workdir=work)
+    assert rows
+    bad = [r for r in rows if r[4] > 0.10]
+    assert not bad, bad

@@ -76,6 +76,51 @@ three columns, inv_4 five, the same as sky130_fd_sc_hd. The cost in v2 is routin
 gate line blocks the li1 of both neighbouring columns in the middle band, so dense cells need met1
 to cross the band. Area is reported, not hidden (`reports/comparison.md`).
 
+## Timing views (Liberty, Verilog)
+
+`make` (and `make test`) characterizes every cell of every slice at 0.5 V, 25 C, tt and ss, and writes
+`libs/<slice>/lib/<slice>__{tt,ss}_025C_0v50.lib` and `libs/<slice>/verilog/<slice>.v`, laid out as
+the kit's `libs.ref`. Both are committed; a test regenerates them and compares (numbers at 4
+significant digits).
+
+- **Characterizer** (`avens/characterize.py`, `python -m avens char CELL SLICE CORNER`): our own,
+  on ngspice, from the Magic R+C extraction. CharLib and lctime were considered and not used: both
+  drive one simulation per table point (or per arc) through their own netlist wrappers, which at
+  0.5 V, where an edge takes microseconds and a deck spends 4 s loading the models, would not fit
+  CI; and neither knows the reduced-swing levels or the pass-transistor inputs below.
+  One ngspice run per cell and corner: an instance of the extracted cell per (arc, load), whose
+  input makes all five transitions in turn, each edge in a window of its own (twice the cell's
+  vector period plus the slowest ramp); the side inputs hold the state with the worst delay in the
+  vector simulation. Time points are forced at a geometric spacing after each edge (10% of the
+  time since the edge's middle), since ngspice's own step control steps over a smooth subthreshold
+  edge: against a run at 1/2000 of the window, delays are within 2% and transitions within 8%.
+  One static instance per input state gives the leakage (DC, gmin 1e-15).
+- **Indices**: input transition 5, 20, 80, 320, 1280 ns at tt and 30 ... 7680 ns at ss (from an
+  inv_4 edge into a light load to an inv_1 edge into 30 fF); load 0.5, 2, 5, 12, 30 fF (one input
+  to about twenty inputs and their wire).
+- **Thresholds** (in the Liberty header): delay 50%-50%, transition 20%-80%. Internal energy per
+  output edge: what the instance's VDD delivers in its window, less C * VDD * dV on a rising output
+  (the timer books the switching energy itself). Pin capacitance: input charge over the middle
+  transition / VDD.
+- **Pass-transistor inputs** (a pin reaching a source or drain in the extraction) are driven by the
+  slice's own extracted `inv_2`; the table's transition is then the ramp at the inverter's input,
+  and delay is timed from the pin. **Reduced-swing outputs** are timed at 50% / 20-80% of each
+  edge's own swing (level before the edge to level at the end of its window).
+- **Failing cells get no timing view**: a cell that fails its proof (`reports/status.md`), or a
+  reduced-swing cell whose level on any arc edge at 5 fF is beyond 20% of its rail, is in the Liberty
+  with its pins and `dont_use : true`, and a comment that says why. The second check found that
+  `gdi_f1` (P falling with G=0: Y stops at 0.118 V) and `gdi_f2` (N rising with G=1: Y stops at
+  0.318 V) fail SPEC 4.3 on transitions the Gray-order vector cycle never makes.
+- **Checks** (`tests/test_views.py`): every LEF macro is a Liberty cell with the same pins and area;
+  OpenSTA reads every Liberty without a warning and times a chain of cells (`tests/cases/chain.v`);
+  the library Verilog equals the per-cell models on every vector (Icarus) and Yosys reads it
+  (`read_verilog -specify`); Yosys maps `tests/cases/add4x.v` with `abc -liberty` onto each slice
+  and Icarus finds the mapped netlist equal to the RTL on all 1024 vectors; every arc of every
+  characterized cell, re-simulated between table points at avens_s8 tt, lands within 10% of the
+  Liberty's bilinear interpolation (the damaged copy with a delay table halved fails it).
+- **Verilog**: one file per slice, each module the cell's model renamed `<slice>__<cell>`, power
+  pins under `USE_POWER_PINS`, a `specify` block with the tt delays at the table's middle point.
+
 ## Where things are
 
 | path | what |
@@ -94,6 +139,8 @@ to cross the band. Area is reported, not hidden (`reports/comparison.md`).
 | `avens/export/lef.py`, `lef/` | LEF per slice library, generated from the layout by `make` and committed. Each slice has its own SITE. A pin is its whole net as a router may reach it: every li1, mcon and met1 shape connected to its label (li1 and met1 by touching, through mcon, and li1 to li1 through a gate's poly). The rails are met1; VPB/VNB are on nwell/pwell (the tap included); OBS holds only the other nets. `tinv` Z is `OUTPUT TRISTATE`. A check holds every LEF pin, both ways, and the OBS to the layout |
 | `avens/verify/openroad.py` | OpenROAD pin access on the committed LEF: `python -m avens pinaccess avens_s8 avens_s10 avens_s12` writes `reports/pinaccess.md` (per slice: cells, pins, pins without access, pins with fewer than two access points) and exits non-zero if any; `tests/test_pinaccess.py` asserts every pin has at least two |
 | `avens/assemble.py` | the assemblies a cell is proven in: between two taps, the abutment array, and the seeded random rows (SPEC 4.1; `python -m avens abut SLICE [--seed N]`, `reports/abutment.md`) |
+| `avens/characterize.py` | NLDM characterization of a cell at a corner from its extraction, and the off-grid spot check against a Liberty |
+| `avens/export/liberty.py`, `avens/export/verilog.py`, `libs/` | Liberty (written with liberty-parser) and Verilog per slice library, committed under `libs/<slice>/{lib,verilog}` |
 | `avens/verify/` | thin wrappers around Magic, KLayout, netgen, xschem, ngspice and Icarus. Each parses its tool's own report |
 | `avens/checks.py` | the checks of SPEC 4 built on those wrappers. Vector simulation against the Verilog model: the tri-state hold, the adder COUT = AB + (A^B)CIN check, and the Schmitt hysteresis ramp. Also the tie DC test and the tap body check |
 | `avens/flow.py` | one cell in one slice, end to end, giving `build/<slice>/<cell>/result.json` |
