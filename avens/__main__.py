@@ -68,6 +68,7 @@ def main(argv):
             for corner in CORNER_TEMP:
                 print(liberty.write(lib, corner).relative_to(liberty.ROOT))
             print(verilog.write(lib).relative_to(liberty.ROOT))
+        print(liberty.report(args).relative_to(liberty.ROOT))
         return 0
     if cmd == "damaged":
         from . import damaged

@@ -239,3 +239,28 @@ def library_text(lib, corner):
     text = str(head) + "\n"
     parse_liberty(text)                      # what we write must read back
     return text
+
+
+def report(libs):
+    """reports/views.md: per slice and corner, the cells with timing and those marked dont_use (why)."""
+    from .. import characterize
+    rows = ["# Timing views", "", "Made by `python -m avens views` (run by `make` and `make test`) from the characterization",
+            "(`avens/characterize.py`, conventions in the README). A cell that fails its proof has no timing",
+            "view: it is in the Liberty with its pins and `dont_use`.", "",
+            "| library | corner | cells | with timing | arcs | dont_use (why) |", "|---|---|---|---|---|---|"]
+    for lib in libs:
+        for corner in characterize.CORNER_TEMP:
+            n, timed, arcs, bad = 0, 0, 0, []
+            for cell in CELLS:
+                p = ROOT / "build" / lib / cell / "char" / f"{corner}.json"
+                data = json.loads(p.read_text()) if p.exists() else {"error": "not characterized"}
+                n += 1
+                if data.get("error"):
+                    bad.append(f"{cell}: {data['error'].replace('|', '/')}")
+                elif data.get("arcs"):
+                    timed += 1
+                    arcs += len(data["arcs"])
+            rows.append(f"| {lib} | {corner} | {n} | {timed} | {arcs} | {'<br>'.join(bad) or '-'} |")
+    out = ROOT / "reports" / "views.md"
+    out.write_text("\n".join(rows) + "\n")
+    return out

@@ -1,0 +1,1023 @@
+// Avens avens_s10: every cell of the library, behaviour from models/, specify delays (ns) from the
+// tt 0.5 V Liberty at its middle table point.  Power pins under USE_POWER_PINS.
+`timescale 1ns/1ps
+
+// Avens behavioural model: inv_1
+`celldefine
+module avens_s10__inv_1 (
+    A,
+    Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~A;
+    specify
+        (A -=> Y) = (94.96, 97.87);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: inv_2
+`celldefine
+module avens_s10__inv_2 (
+    A,
+    Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~A;
+    specify
+        (A -=> Y) = (74.57, 79.21);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: inv_4
+`celldefine
+module avens_s10__inv_4 (
+    A,
+    Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~A;
+    specify
+        (A -=> Y) = (66.35, 71.66);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: buf_1
+`celldefine
+module avens_s10__buf_1 (
+    A,
+    X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (139, 138.1);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: tieh
+`celldefine
+module avens_s10__tieh (
+    HI
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output HI;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign HI = 1'b1;
+endmodule
+`endcelldefine
+
+// Avens behavioural model: tiel
+`celldefine
+module avens_s10__tiel (
+    LO
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output LO;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign LO = 1'b0;
+endmodule
+`endcelldefine
+
+// Avens behavioural model: xor2
+`celldefine
+module avens_s10__xor2 (
+    A,
+    B,
+    X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A ^ B;
+    specify
+        (A => X) = (211.1, 205.1);
+        (B => X) = (201.4, 191.7);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: xnor2
+`celldefine
+module avens_s10__xnor2 (
+    A,
+    B,
+    Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~(A ^ B);
+    specify
+        (A => Y) = (201.7, 214.1);
+        (B => Y) = (191.2, 208.5);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: ha
+`celldefine
+module avens_s10__ha (
+    A,
+    B,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM  = A ^ B;
+    assign COUT = A & B;
+    specify
+        (A => SUM) = (214.5, 206.8);
+        (A +=> COUT) = (194.9, 149);
+        (B => SUM) = (208.7, 197.9);
+        (B +=> COUT) = (205.6, 153);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: maj3
+`celldefine
+module avens_s10__maj3 (
+    A,
+    B,
+    C,
+    X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = (A & B) | (A & C) | (B & C);
+    specify
+        (A +=> X) = (232, 242.2);
+        (B +=> X) = (221.1, 221.2);
+        (C +=> X) = (212.9, 224.1);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: tinv
+`celldefine
+module avens_s10__tinv (
+    A,
+    EN,
+    Z
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  EN;
+    output Z;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    notif1 (Z, A, EN);
+    specify
+        (A -=> Z) = (154.9, 156.3);
+        (EN => Z) = (198.4, 166.4);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_mirror28
+`celldefine
+module avens_s10__fa_mirror28 (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM  = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    specify
+        (A => SUM) = (426.8, 416.4);
+        (A +=> COUT) = (294, 314.9);
+        (B => SUM) = (399.2, 394.4);
+        (B +=> COUT) = (280.3, 293.6);
+        (CIN => SUM) = (398.3, 379.5);
+        (CIN +=> COUT) = (271.3, 292.6);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: schmitt_inv
+`celldefine
+module avens_s10__schmitt_inv (
+    A,
+    Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~A;
+    specify
+        (A -=> Y) = (253.5, 222.3);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: schmitt_buf
+`celldefine
+module avens_s10__schmitt_buf (
+    A,
+    X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (251, 282.7);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: xor_3t
+`celldefine
+module avens_s10__xor_3t (
+    A,
+    B,
+    X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A ^ B;
+endmodule
+`endcelldefine
+
+// Avens behavioural model: gdi_f1
+`celldefine
+module avens_s10__gdi_f1 (
+    G,
+    P,
+    Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  G;
+    input  P;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~G & P;
+    specify
+        (G -=> Y) = (98.47, 96.83);
+        (P +=> Y) = (75.42, 328.4);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: gdi_f2
+`celldefine
+module avens_s10__gdi_f2 (
+    G,
+    N,
+    Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  G;
+    input  N;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~G | N;
+    specify
+        (G -=> Y) = (98.85, 97.14);
+        (N +=> Y) = (446.3, 57.46);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_ptl8
+`celldefine
+module avens_s10__fa_ptl8 (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_ptl10
+`celldefine
+module avens_s10__fa_ptl10 (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_gdi12
+`celldefine
+module avens_s10__fa_gdi12 (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_serf
+`celldefine
+module avens_s10__fa_serf (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+endmodule
+`endcelldefine
+
+// Avens behavioural model: nand2_1
+`celldefine
+module avens_s10__nand2_1 (
+    A,
+    B,
+    Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~(A & B);
+    specify
+        (A -=> Y) = (104, 167.2);
+        (B -=> Y) = (101.9, 158.1);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: nand2_2
+`celldefine
+module avens_s10__nand2_2 (
+    A,
+    B,
+    Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~(A & B);
+    specify
+        (A -=> Y) = (86.57, 132.1);
+        (B -=> Y) = (84.43, 122.8);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: nor2_1
+`celldefine
+module avens_s10__nor2_1 (
+    A,
+    B,
+    Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~(A | B);
+    specify
+        (A -=> Y) = (173.6, 102.7);
+        (B -=> Y) = (155.8, 99.78);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: aoi21_1
+`celldefine
+module avens_s10__aoi21_1 (
+    A1,
+    A2,
+    B1,
+    Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A1;
+    input  A2;
+    input  B1;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~((A1 & A2) | B1);
+    specify
+        (A1 -=> Y) = (189, 177);
+        (A2 -=> Y) = (195.4, 186.9);
+        (B1 -=> Y) = (167, 101.7);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: oai21_1
+`celldefine
+module avens_s10__oai21_1 (
+    A1,
+    A2,
+    B1,
+    Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A1;
+    input  A2;
+    input  B1;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~((A1 | A2) & B1);
+    specify
+        (A1 -=> Y) = (168.2, 174.3);
+        (A2 -=> Y) = (186.6, 183.2);
+        (B1 -=> Y) = (102.2, 129.2);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: mux2_1
+`celldefine
+module avens_s10__mux2_1 (
+    A0,
+    A1,
+    S,
+    X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A0;
+    input  A1;
+    input  S;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = S ? A1 : A0;
+    specify
+        (A0 +=> X) = (260.6, 278.2);
+        (A1 +=> X) = (230.4, 236.2);
+        (S => X) = (312.3, 325.1);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: inv_8
+`celldefine
+module avens_s10__inv_8 (
+    A,
+    Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~A;
+    specify
+        (A -=> Y) = (61.32, 67.85);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: clkbuf_1
+`celldefine
+module avens_s10__clkbuf_1 (
+    A,
+    X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (139, 138.1);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: tap
+`celldefine
+module avens_s10__tap (
+`ifdef USE_POWER_PINS
+    VPWR, VGND
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+`endif
+    // No contents.
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fill_1
+`celldefine
+module avens_s10__fill_1 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    // No contents.
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fill_2
+`celldefine
+module avens_s10__fill_2 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    // No contents.
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fill_4
+`celldefine
+module avens_s10__fill_4 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    // No contents.
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fill_8
+`celldefine
+module avens_s10__fill_8 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    // No contents.
+endmodule
+`endcelldefine
