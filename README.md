@@ -197,6 +197,10 @@ Everything is rebuilt into `build/<library>/<cell>/`, which is not tracked:
   (fills at any column; no empty sites), as a placer's filler step does: an empty gap can leave two cells'
   implants touching at a corner, and a test shows the deck catches that. `python -m avens abut SLICE`
   checks seeded random rows of every cell in both decks (`reports/abutment.md`, `tests/test_abut.py`).
+- **Row ends need an end cell.** A logic cell's n-well stops at its outline and its pfet diffusion
+  sits 0.135 um inside it, so at an open row end Magic flags diff/tap.8 (n-well enclosure 0.18 um).
+  Every row must begin and end with a `tap` or a fill, as a placer's end caps do (OpenROAD:
+  `tapcell -endcap_master <slice>__fill_1` or the tap); the random rows do so.
 - Tap and fill cells have no devices, and netgen refuses to compare empty circuits. For them, "LVS"
   compares the pin lists and checks that neither side has a device.
 
