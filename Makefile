@@ -1,6 +1,7 @@
 # Avens: build and verify every cell in every slice, then write reports/status.md.
 #   make -j$(nproc)        the main job (creates .venv itself)
 #   make test              the main job, then the test suite (damaged copies included); what CI runs
+#   make datasheets        datasheets/<cell>.md from the build (after make)
 #   make views             characterize every cell (tt, ss) and write libs/<slice>/{lib,verilog}
 #   make mutations         the damaged-copy suite alone (reports/mutations.md)
 #   make compare           Avens beside sky130_fd_sc_hd, one bench (reports/comparison.md), after make
@@ -14,7 +15,7 @@ RESULTS  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),build/$(s)/$(c)/result.jso
 CORNERS := tt ss
 CHARS    = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/$(s)/$(c)/char/$(k).json)))
 
-.PHONY: all venv verify report test cell clean mutations compare abut
+.PHONY: all venv verify report test cell clean mutations compare abut datasheets
 all: report
 
 venv: $(PY)
@@ -79,6 +80,10 @@ compare: $(PY)
 
 abut: $(PY)
 	st=0; for s in $(SLICES); do $(PY) -m avens abut $$s || st=1; done; exit $$st
+
+# a datasheet per cell (datasheets/<cell>.md; pictures in build/datasheets), after the main job
+datasheets: $(PY)
+	$(PY) -m avens datasheets
 
 mutations: $(PY)
 	$(PY) -m avens damaged

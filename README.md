@@ -121,6 +121,15 @@ significant digits).
 - **Verilog**: one file per slice, each module the cell's model renamed `<slice>__<cell>`, power
   pins under `USE_POWER_PINS`, a `specify` block with the tt delays at the table's middle point.
 
+## Datasheets
+
+`make datasheets` (after `make`) writes `datasheets/<cell>.md`: what the cell is (its recipe's
+docstring), the truth table of its model, pins with input capacitance, area and proof verdict per
+slice, and per slice and corner the worst delay, transition and internal energy at the middle table
+point and the leakage (mean, worst), from the same characterization as the Liberty. The layout
+picture (KLayout with the kit's layer properties) and the waveforms of the extracted vector
+simulation are rebuilt into `build/datasheets/`. No schematic picture yet.
+
 ## Where things are
 
 | path | what |

@@ -1,0 +1,54 @@
+# aoi21_1
+
+AOI21 and OAI21 (6T each), one module for the pair of duals.
+AOI21: Y = !(A1.A2 + B1): n = A1-A2 stack beside B1; p = (A1 || A2) in series with B1 through node m.
+OAI21: Y = !((A1 + A2).B1): n = (A1 || A2) in series with B1 through node m; p = A1-A2 stack beside B1.
+AOI21 has an empty last column: in four columns the three gate pads fill the pad band, node m takes the
+row above it and the grid router finds no way for Y from the n row to the p row (every ordering and pad
+placement tried), so the cell is five columns, 1.25x the kit's a21oi_1 (over the 1.20 goal, reported).
+
+## Truth table (Verilog model)
+
+| A1 | A2 | B1 | Y |
+|---|---|---|---|
+| 0 | 0 | 0 | 1 |
+| 0 | 0 | 1 | 0 |
+| 0 | 1 | 0 | 1 |
+| 0 | 1 | 1 | 0 |
+| 1 | 0 | 0 | 1 |
+| 1 | 0 | 1 | 0 |
+| 1 | 1 | 0 | 0 |
+| 1 | 1 | 1 | 0 |
+
+## Pins
+
+| pin | direction | capacitance fF (avens_s8, tt) |
+|---|---|---|
+| A1 | input | 1.64 |
+| A2 | input | 1.52 |
+| B1 | input | 1.75 |
+| Y | output | - |
+| VPWR, VGND, VPB, VNB | power | - |
+
+## Per slice and corner
+
+Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst over the arcs.
+
+| library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
+|---|---|---|---|---|---|---|---|
+| avens_s8 | 6.26 | PASS | tt | 193.7 | 155.6 | 0.725 | 2.46 / 5.44 |
+| avens_s8 | 6.26 | PASS | ss | 1215.3 | 1002.2 | 0.718 | 0.36 / 0.85 |
+| avens_s10 | 7.82 | PASS | tt | 195.4 | 157.2 | 0.767 | 2.46 / 5.44 |
+| avens_s10 | 7.82 | PASS | ss | 1225.5 | 1013.9 | 0.760 | 0.36 / 0.85 |
+| avens_s12 | 9.38 | PASS | tt | 197.2 | 158.8 | 0.807 | 2.46 / 5.44 |
+| avens_s12 | 9.38 | PASS | ss | 1236.0 | 1025.8 | 0.800 | 0.36 / 0.85 |
+
+## Layout (avens_s8)
+
+![layout](../build/datasheets/aoi21_1_layout.png)
+
+## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+
+![waveforms](../build/datasheets/aoi21_1_wave_tt.png)
+
+Schematic: `schematics/aoi21_1.sch`; model: `models/aoi21_1.v`; views: `libs/<slice>/`.

@@ -1,0 +1,28 @@
+# fill_2
+
+Filler: rails, n-well, nothing else.
+
+## Pins
+
+| pin | direction | capacitance fF (avens_s8, tt) |
+|---|---|---|
+| VPWR, VGND, VPB, VNB | power | - |
+
+## Per slice and corner
+
+Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst over the arcs.
+
+| library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
+|---|---|---|---|---|---|---|---|
+| avens_s8 | 2.50 | PASS | tt | no timing (no logic) | | | |
+| avens_s8 | 2.50 | PASS | ss | no timing (no logic) | | | |
+| avens_s10 | 3.13 | PASS | tt | no timing (no logic) | | | |
+| avens_s10 | 3.13 | PASS | ss | no timing (no logic) | | | |
+| avens_s12 | 3.75 | PASS | tt | no timing (no logic) | | | |
+| avens_s12 | 3.75 | PASS | ss | no timing (no logic) | | | |
+
+## Layout (avens_s8)
+
+![layout](../build/datasheets/fill_2_layout.png)
+
+Schematic: `schematics/fill_2.sch`; model: `models/fill_2.v`; views: `libs/<slice>/`.

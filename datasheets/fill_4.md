@@ -1,0 +1,28 @@
+# fill_4
+
+Filler: rails, n-well, nothing else.
+
+## Pins
+
+| pin | direction | capacitance fF (avens_s8, tt) |
+|---|---|---|
+| VPWR, VGND, VPB, VNB | power | - |
+
+## Per slice and corner
+
+Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst over the arcs.
+
+| library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
+|---|---|---|---|---|---|---|---|
+| avens_s8 | 5.00 | PASS | tt | no timing (no logic) | | | |
+| avens_s8 | 5.00 | PASS | ss | no timing (no logic) | | | |
+| avens_s10 | 6.26 | PASS | tt | no timing (no logic) | | | |
+| avens_s10 | 6.26 | PASS | ss | no timing (no logic) | | | |
+| avens_s12 | 7.51 | PASS | tt | no timing (no logic) | | | |
+| avens_s12 | 7.51 | PASS | ss | no timing (no logic) | | | |
+
+## Layout (avens_s8)
+
+![layout](../build/datasheets/fill_4_layout.png)
+
+Schematic: `schematics/fill_4.sch`; model: `models/fill_4.v`; views: `libs/<slice>/`.

@@ -1,0 +1,50 @@
+# maj3
+
+Majority (12T): X_b = !(A.B + C.(A + B)) as a mirror network, then an inverter sharing its rail
+contact.  The empty first column gives the router a free column across the gate-pad band.
+
+## Truth table (Verilog model)
+
+| A | B | C | X |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| 0 | 0 | 1 | 0 |
+| 0 | 1 | 0 | 0 |
+| 0 | 1 | 1 | 1 |
+| 1 | 0 | 0 | 0 |
+| 1 | 0 | 1 | 1 |
+| 1 | 1 | 0 | 1 |
+| 1 | 1 | 1 | 1 |
+
+## Pins
+
+| pin | direction | capacitance fF (avens_s8, tt) |
+|---|---|---|
+| A | input | 3.63 |
+| B | input | 3.56 |
+| C | input | 1.71 |
+| X | output | - |
+| VPWR, VGND, VPB, VNB | power | - |
+
+## Per slice and corner
+
+Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst over the arcs.
+
+| library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
+|---|---|---|---|---|---|---|---|
+| avens_s8 | 10.01 | PASS | tt | 241.4 | 78.2 | 1.355 | 5.17 / 8.26 |
+| avens_s8 | 10.01 | PASS | ss | 1301.6 | 380.0 | 1.338 | 0.75 / 1.18 |
+| avens_s10 | 12.51 | PASS | tt | 242.2 | 79.1 | 1.375 | 5.17 / 8.26 |
+| avens_s10 | 12.51 | PASS | ss | 1304.6 | 384.3 | 1.357 | 0.75 / 1.18 |
+| avens_s12 | 15.01 | PASS | tt | 243.5 | 80.0 | 1.400 | 5.17 / 8.26 |
+| avens_s12 | 15.01 | PASS | ss | 1311.1 | 388.5 | 1.382 | 0.75 / 1.18 |
+
+## Layout (avens_s8)
+
+![layout](../build/datasheets/maj3_layout.png)
+
+## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+
+![waveforms](../build/datasheets/maj3_wave_tt.png)
+
+Schematic: `schematics/maj3.sch`; model: `models/maj3.v`; views: `libs/<slice>/`.

@@ -1,0 +1,53 @@
+# mux2_1
+
+2:1 multiplexer, static CMOS (12T): X = S ? A1 : A0, every input on gates only, output full swing.
+S_B = !S; X_b = AOI22 = !(A0.S_B + A1.S); X = !X_b.
+Left: the output inverter and the S inverter sharing their rail contact.  An empty column (the router's
+way across the gate-pad band for S_B and X_b).  Right: the AOI22 (n: the A0-S_B and S-A1 stacks on a
+shared VGND contact; p: the pairs A0 || S_B and S || A1 in series through node m).
+
+## Truth table (Verilog model)
+
+| A0 | A1 | S | X |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| 0 | 0 | 1 | 0 |
+| 0 | 1 | 0 | 0 |
+| 0 | 1 | 1 | 1 |
+| 1 | 0 | 0 | 1 |
+| 1 | 0 | 1 | 0 |
+| 1 | 1 | 0 | 1 |
+| 1 | 1 | 1 | 1 |
+
+## Pins
+
+| pin | direction | capacitance fF (avens_s8, tt) |
+|---|---|---|
+| A0 | input | 1.55 |
+| A1 | input | 1.52 |
+| S | input | 3.14 |
+| X | output | - |
+| VPWR, VGND, VPB, VNB | power | - |
+
+## Per slice and corner
+
+Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst over the arcs.
+
+| library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
+|---|---|---|---|---|---|---|---|
+| avens_s8 | 11.26 | PASS | tt | 326.4 | 85.3 | 1.760 | 7.72 / 12.34 |
+| avens_s8 | 11.26 | PASS | ss | 1631.7 | 374.2 | 1.759 | 1.11 / 1.76 |
+| avens_s10 | 14.08 | PASS | tt | 325.1 | 85.7 | 1.786 | 7.72 / 12.34 |
+| avens_s10 | 14.08 | PASS | ss | 1623.0 | 378.0 | 1.786 | 1.11 / 1.76 |
+| avens_s12 | 16.89 | PASS | tt | 327.1 | 86.4 | 1.828 | 7.72 / 12.34 |
+| avens_s12 | 16.89 | PASS | ss | 1631.6 | 382.5 | 1.827 | 1.11 / 1.76 |
+
+## Layout (avens_s8)
+
+![layout](../build/datasheets/mux2_1_layout.png)
+
+## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+
+![waveforms](../build/datasheets/mux2_1_wave_tt.png)
+
+Schematic: `schematics/mux2_1.sch`; model: `models/mux2_1.v`; views: `libs/<slice>/`.

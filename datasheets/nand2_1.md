@@ -1,0 +1,45 @@
+# nand2_1
+
+NAND2, drive 1 or 2: Y = !(A.B).  nfets in series (B next to Y, A next to VGND), pfets in parallel.
+Drive 2 mirrors the drive-1 stack about a shared VGND contact (n) and a shared Y contact (p).
+
+## Truth table (Verilog model)
+
+| A | B | Y |
+|---|---|---|
+| 0 | 0 | 1 |
+| 0 | 1 | 1 |
+| 1 | 0 | 1 |
+| 1 | 1 | 0 |
+
+## Pins
+
+| pin | direction | capacitance fF (avens_s8, tt) |
+|---|---|---|
+| A | input | 1.63 |
+| B | input | 1.75 |
+| Y | output | - |
+| VPWR, VGND, VPB, VNB | power | - |
+
+## Per slice and corner
+
+Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst over the arcs.
+
+| library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
+|---|---|---|---|---|---|---|---|
+| avens_s8 | 3.75 | PASS | tt | 165.4 | 129.9 | 0.492 | 2.10 / 8.15 |
+| avens_s8 | 3.75 | PASS | ss | 1063.1 | 868.5 | 0.487 | 0.30 / 1.16 |
+| avens_s10 | 4.69 | PASS | tt | 167.2 | 131.8 | 0.527 | 2.10 / 8.15 |
+| avens_s10 | 4.69 | PASS | ss | 1074.4 | 881.0 | 0.522 | 0.30 / 1.16 |
+| avens_s12 | 5.63 | PASS | tt | 168.8 | 133.7 | 0.560 | 2.10 / 8.15 |
+| avens_s12 | 5.63 | PASS | ss | 1085.3 | 893.3 | 0.554 | 0.30 / 1.16 |
+
+## Layout (avens_s8)
+
+![layout](../build/datasheets/nand2_1_layout.png)
+
+## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+
+![waveforms](../build/datasheets/nand2_1_wave_tt.png)
+
+Schematic: `schematics/nand2_1.sch`; model: `models/nand2_1.v`; views: `libs/<slice>/`.

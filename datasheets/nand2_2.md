@@ -1,0 +1,45 @@
+# nand2_2
+
+NAND2, drive 1 or 2: Y = !(A.B).  nfets in series (B next to Y, A next to VGND), pfets in parallel.
+Drive 2 mirrors the drive-1 stack about a shared VGND contact (n) and a shared Y contact (p).
+
+## Truth table (Verilog model)
+
+| A | B | Y |
+|---|---|---|
+| 0 | 0 | 1 |
+| 0 | 1 | 1 |
+| 1 | 0 | 1 |
+| 1 | 1 | 0 |
+
+## Pins
+
+| pin | direction | capacitance fF (avens_s8, tt) |
+|---|---|---|
+| A | input | 3.14 |
+| B | input | 3.96 |
+| Y | output | - |
+| VPWR, VGND, VPB, VNB | power | - |
+
+## Per slice and corner
+
+Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst over the arcs.
+
+| library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
+|---|---|---|---|---|---|---|---|
+| avens_s8 | 6.26 | PASS | tt | 130.4 | 84.3 | 1.022 | 4.20 / 16.30 |
+| avens_s8 | 6.26 | PASS | ss | 830.8 | 566.1 | 1.012 | 0.60 / 2.33 |
+| avens_s10 | 7.82 | PASS | tt | 132.1 | 86.0 | 1.088 | 4.20 / 16.30 |
+| avens_s10 | 7.82 | PASS | ss | 841.4 | 577.0 | 1.078 | 0.60 / 2.33 |
+| avens_s12 | 9.38 | PASS | tt | 133.7 | 87.6 | 1.151 | 4.20 / 16.30 |
+| avens_s12 | 9.38 | PASS | ss | 851.6 | 587.9 | 1.141 | 0.60 / 2.33 |
+
+## Layout (avens_s8)
+
+![layout](../build/datasheets/nand2_2_layout.png)
+
+## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+
+![waveforms](../build/datasheets/nand2_2_wave_tt.png)
+
+Schematic: `schematics/nand2_2.sch`; model: `models/nand2_2.v`; views: `libs/<slice>/`.

@@ -1,0 +1,54 @@
+# oai21_1
+
+AOI21 and OAI21 (6T each), one module for the pair of duals.
+AOI21: Y = !(A1.A2 + B1): n = A1-A2 stack beside B1; p = (A1 || A2) in series with B1 through node m.
+OAI21: Y = !((A1 + A2).B1): n = (A1 || A2) in series with B1 through node m; p = A1-A2 stack beside B1.
+AOI21 has an empty last column: in four columns the three gate pads fill the pad band, node m takes the
+row above it and the grid router finds no way for Y from the n row to the p row (every ordering and pad
+placement tried), so the cell is five columns, 1.25x the kit's a21oi_1 (over the 1.20 goal, reported).
+
+## Truth table (Verilog model)
+
+| A1 | A2 | B1 | Y |
+|---|---|---|---|
+| 0 | 0 | 0 | 1 |
+| 0 | 0 | 1 | 1 |
+| 0 | 1 | 0 | 1 |
+| 0 | 1 | 1 | 0 |
+| 1 | 0 | 0 | 1 |
+| 1 | 0 | 1 | 0 |
+| 1 | 1 | 0 | 1 |
+| 1 | 1 | 1 | 0 |
+
+## Pins
+
+| pin | direction | capacitance fF (avens_s8, tt) |
+|---|---|---|
+| A1 | input | 1.73 |
+| A2 | input | 1.57 |
+| B1 | input | 1.72 |
+| Y | output | - |
+| VPWR, VGND, VPB, VNB | power | - |
+
+## Per slice and corner
+
+Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst over the arcs.
+
+| library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
+|---|---|---|---|---|---|---|---|
+| avens_s8 | 5.00 | PASS | tt | 184.9 | 154.8 | 0.628 | 2.58 / 8.15 |
+| avens_s8 | 5.00 | PASS | ss | 1175.8 | 937.5 | 0.620 | 0.37 / 1.16 |
+| avens_s10 | 6.26 | PASS | tt | 186.6 | 156.8 | 0.653 | 2.58 / 8.15 |
+| avens_s10 | 6.26 | PASS | ss | 1186.1 | 948.8 | 0.645 | 0.37 / 1.16 |
+| avens_s12 | 7.51 | PASS | tt | 188.4 | 158.9 | 0.685 | 2.58 / 8.15 |
+| avens_s12 | 7.51 | PASS | ss | 1196.7 | 960.4 | 0.681 | 0.37 / 1.16 |
+
+## Layout (avens_s8)
+
+![layout](../build/datasheets/oai21_1_layout.png)
+
+## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+
+![waveforms](../build/datasheets/oai21_1_wave_tt.png)
+
+Schematic: `schematics/oai21_1.sch`; model: `models/oai21_1.v`; views: `libs/<slice>/`.

@@ -1,0 +1,28 @@
+# tap
+
+The slice's tap: n-well to VPWR, substrate to VGND.
+
+## Pins
+
+| pin | direction | capacitance fF (avens_s8, tt) |
+|---|---|---|
+| VPWR, VGND, VPB, VNB | power | - |
+
+## Per slice and corner
+
+Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst over the arcs.
+
+| library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
+|---|---|---|---|---|---|---|---|
+| avens_s8 | 1.25 | PASS | tt | no timing (no logic) | | | |
+| avens_s8 | 1.25 | PASS | ss | no timing (no logic) | | | |
+| avens_s10 | 1.56 | PASS | tt | no timing (no logic) | | | |
+| avens_s10 | 1.56 | PASS | ss | no timing (no logic) | | | |
+| avens_s12 | 1.88 | PASS | tt | no timing (no logic) | | | |
+| avens_s12 | 1.88 | PASS | ss | no timing (no logic) | | | |
+
+## Layout (avens_s8)
+
+![layout](../build/datasheets/tap_layout.png)
+
+Schematic: `schematics/tap.sch`; model: `models/tap.v`; views: `libs/<slice>/`.
