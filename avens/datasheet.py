@@ -119,6 +119,10 @@ def sheet(cell, pictures=True):
     lines.append("")
     if pictures:
         lp, wp = layout_png(cell), wave_png(cell) if fn["check"] == "logic" else None
+        from .verify import xschem
+        PICS.mkdir(parents=True, exist_ok=True)
+        sp = xschem.svg(cell, PICS / f"{cell}_schematic.svg")
+        lines += ["## Schematic (xschem, the LVS reference)", "", f"![schematic](../{sp.relative_to(ROOT)})", ""]
         if lp:
             lines += ["## Layout (avens_s8)", "", f"![layout](../{lp.relative_to(ROOT)})", ""]
         if wp:

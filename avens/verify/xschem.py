@@ -24,3 +24,19 @@ def netlist(cell, workdir):
     if not out.exists() or f".subckt {cell}" not in out.read_text():
         raise AvensError(f"xschem did not netlist {cell}: {tail(log)}")
     return out
+
+
+def svg(cell, out):
+    """The schematic drawn as SVG (xschem --svg, headless), for the datasheet."""
+    pdk_root()
+    sch = ROOT / "schematics" / f"{cell}.sch"
+    if not sch.exists():
+        raise AvensError(f"no schematic schematics/{cell}.sch")
+    out = Path(out).resolve()
+    home = out.parent / ".xschem_home"
+    home.mkdir(parents=True, exist_ok=True)
+    log, _ = run(["xschem", "-x", "-q", "--rcfile", str(ROOT / "schematics/xschemrc"), "--svg", "--plotfile",
+                  str(out), str(sch)], out.parent, out.parent / f"xschem_svg_{cell}.log", env={"HOME": str(home)})
+    if not out.exists():
+        raise AvensError(f"xschem drew no SVG of {cell}: {tail(log)}")
+    return out

@@ -126,9 +126,9 @@ significant digits).
 `make datasheets` (after `make`) writes `datasheets/<cell>.md`: what the cell is (its recipe's
 docstring), the truth table of its model, pins with input capacitance, area and proof verdict per
 slice, and per slice and corner the worst delay, transition and internal energy at the middle table
-point and the leakage (mean, worst), from the same characterization as the Liberty. The layout
-picture (KLayout with the kit's layer properties) and the waveforms of the extracted vector
-simulation are rebuilt into `build/datasheets/`. No schematic picture yet.
+point and the leakage (mean, worst), from the same characterization as the Liberty. The schematic
+(xschem SVG), the layout (KLayout with the kit's layer properties) and the waveforms of the extracted
+vector simulation are rebuilt into `build/datasheets/`.
 
 ## Where things are
 

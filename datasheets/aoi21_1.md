@@ -43,6 +43,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 9.38 | PASS | tt | 197.2 | 158.8 | 0.807 | 2.46 / 5.44 |
 | avens_s12 | 9.38 | PASS | ss | 1236.0 | 1025.8 | 0.800 | 0.36 / 0.85 |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/aoi21_1_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/aoi21_1_layout.png)

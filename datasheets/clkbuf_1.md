@@ -33,6 +33,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 5.63 | PASS | tt | 140.4 | 70.1 | 0.826 | 4.32 / 4.32 |
 | avens_s12 | 5.63 | PASS | ss | 697.3 | 380.1 | 0.810 | 0.58 / 0.58 |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/clkbuf_1_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/clkbuf_1_layout.png)

@@ -49,6 +49,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 33.78 | PASS | tt | 431.0 | 87.5 | 4.283 | 11.17 / 12.58 |
 | avens_s12 | 33.78 | PASS | ss | 2156.8 | 393.3 | 4.253 | 1.63 / 1.78 |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/fa_mirror28_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/fa_mirror28_layout.png)

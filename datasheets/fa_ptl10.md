@@ -30,6 +30,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 30.03 | FAIL | tt | fails its verification (build/avens_s12/fa_ptl10/result.json; see reports/status.md) | | | |
 | avens_s12 | 30.03 | FAIL | ss | fails its verification (build/avens_s12/fa_ptl10/result.json; see reports/status.md) | | | |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/fa_ptl10_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/fa_ptl10_layout.png)

@@ -21,6 +21,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 15.01 | PASS | tt | no timing (no logic) | | | |
 | avens_s12 | 15.01 | PASS | ss | no timing (no logic) | | | |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/fill_8_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/fill_8_layout.png)

@@ -35,6 +35,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 5.63 | PASS | tt | reduced-swing level beyond 20% of the rail on an arc edge (every edge, not only the Gray cycle's): Pf->Y at G=0: 0.119 V | | | |
 | avens_s12 | 5.63 | PASS | ss | reduced-swing level beyond 20% of the rail on an arc edge (every edge, not only the Gray cycle's): Pf->Y at G=0: 0.103 V | | | |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/gdi_f1_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/gdi_f1_layout.png)

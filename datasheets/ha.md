@@ -35,6 +35,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 20.64 | PASS | tt | 218.1 | 165.3 | 3.544 | 9.70 / 14.61 |
 | avens_s12 | 20.64 | PASS | ss | 1214.7 | 1068.4 | 3.530 | 1.41 / 2.18 |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/ha_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/ha_layout.png)

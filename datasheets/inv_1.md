@@ -31,6 +31,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 5.63 | PASS | tt | 98.6 | 68.2 | 0.492 | 2.16 / 4.21 |
 | avens_s12 | 5.63 | PASS | ss | 608.5 | 371.0 | 0.484 | 0.29 / 0.57 |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/inv_1_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/inv_1_layout.png)

@@ -31,6 +31,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 5.63 | PASS | tt | 79.7 | 39.6 | 0.822 | 4.32 / 8.42 |
 | avens_s12 | 5.63 | PASS | ss | 488.8 | 201.5 | 0.800 | 0.58 / 1.13 |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/inv_2_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/inv_2_layout.png)

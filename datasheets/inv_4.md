@@ -31,6 +31,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 9.38 | PASS | tt | 72.2 | 30.1 | 1.665 | 8.64 / 16.83 |
 | avens_s12 | 9.38 | PASS | ss | 441.5 | 149.7 | 1.624 | 1.16 / 2.27 |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/inv_4_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/inv_4_layout.png)

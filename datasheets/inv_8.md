@@ -31,6 +31,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 16.89 | PASS | tt | 68.4 | 26.5 | 3.345 | 17.29 / 33.66 |
 | avens_s12 | 16.89 | PASS | ss | 417.7 | 143.7 | 3.266 | 2.31 / 4.54 |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/inv_8_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/inv_8_layout.png)

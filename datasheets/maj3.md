@@ -39,6 +39,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 15.01 | PASS | tt | 243.5 | 80.0 | 1.400 | 5.17 / 8.26 |
 | avens_s12 | 15.01 | PASS | ss | 1311.1 | 388.5 | 1.382 | 0.75 / 1.18 |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/maj3_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/maj3_layout.png)

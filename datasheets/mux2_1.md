@@ -42,6 +42,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 16.89 | PASS | tt | 327.1 | 86.4 | 1.828 | 7.72 / 12.34 |
 | avens_s12 | 16.89 | PASS | ss | 1631.6 | 382.5 | 1.827 | 1.11 / 1.76 |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/mux2_1_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/mux2_1_layout.png)

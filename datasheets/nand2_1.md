@@ -34,6 +34,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 5.63 | PASS | tt | 168.8 | 133.7 | 0.560 | 2.10 / 8.15 |
 | avens_s12 | 5.63 | PASS | ss | 1085.3 | 893.3 | 0.554 | 0.30 / 1.16 |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/nand2_1_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/nand2_1_layout.png)

@@ -34,6 +34,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 9.38 | PASS | tt | 133.7 | 87.6 | 1.151 | 4.20 / 16.30 |
 | avens_s12 | 9.38 | PASS | ss | 851.6 | 587.9 | 1.141 | 0.60 / 2.33 |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/nand2_2_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/nand2_2_layout.png)

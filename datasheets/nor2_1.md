@@ -33,6 +33,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 5.63 | PASS | tt | 175.3 | 147.3 | 0.591 | 2.02 / 4.07 |
 | avens_s12 | 5.63 | PASS | ss | 641.6 | 404.8 | 0.579 | 0.30 / 0.58 |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/nor2_1_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/nor2_1_layout.png)

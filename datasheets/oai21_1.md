@@ -43,6 +43,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 7.51 | PASS | tt | 188.4 | 158.9 | 0.685 | 2.58 / 8.15 |
 | avens_s12 | 7.51 | PASS | ss | 1196.7 | 960.4 | 0.681 | 0.37 / 1.16 |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/oai21_1_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/oai21_1_layout.png)

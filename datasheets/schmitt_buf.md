@@ -32,6 +32,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 13.14 | PASS | tt | 287.9 | 81.6 | 1.790 | 5.68 / 8.25 |
 | avens_s12 | 13.14 | PASS | ss | 1404.7 | 397.9 | 1.802 | 0.82 / 1.18 |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/schmitt_buf_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/schmitt_buf_layout.png)

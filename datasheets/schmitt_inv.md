@@ -32,6 +32,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 11.26 | PASS | tt | 260.0 | 197.2 | 1.823 | 3.58 / 4.18 |
 | avens_s12 | 11.26 | PASS | ss | 1457.6 | 1132.5 | 1.825 | 0.52 / 0.59 |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/schmitt_inv_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/schmitt_inv_layout.png)

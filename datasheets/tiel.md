@@ -26,6 +26,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 5.63 | PASS | tt | no timing (no logic) | | | |
 | avens_s12 | 5.63 | PASS | ss | no timing (no logic) | | | |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/tiel_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/tiel_layout.png)

@@ -37,6 +37,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 11.26 | PASS | tt | 201.0 | 148.6 | 0.698 | 3.18 / 8.15 |
 | avens_s12 | 11.26 | PASS | ss | 1076.2 | 892.2 | 0.757 | 0.45 / 1.17 |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/tinv_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/tinv_layout.png)

@@ -35,6 +35,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 13.14 | PASS | tt | 217.1 | 153.0 | 1.339 | 5.95 / 8.26 |
 | avens_s12 | 13.14 | PASS | ss | 1263.3 | 1021.7 | 1.357 | 0.85 / 1.18 |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/xnor2_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/xnor2_layout.png)

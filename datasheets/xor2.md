@@ -35,6 +35,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 13.14 | PASS | tt | 214.1 | 159.9 | 1.127 | 4.51 / 6.34 |
 | avens_s12 | 13.14 | PASS | ss | 1182.4 | 1028.3 | 1.099 | 0.67 / 1.00 |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/xor2_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/xor2_layout.png)

@@ -30,6 +30,10 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | avens_s12 | 9.38 | FAIL | tt | fails its verification (build/avens_s12/xor_3t/result.json; see reports/status.md) | | | |
 | avens_s12 | 9.38 | FAIL | ss | fails its verification (build/avens_s12/xor_3t/result.json; see reports/status.md) | | | |
 
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/xor_3t_schematic.svg)
+
 ## Layout (avens_s8)
 
 ![layout](../build/datasheets/xor_3t_layout.png)
