@@ -215,6 +215,10 @@ remembered in `build/cache/rows`, so the s10/s12 retargets and the LEF step do n
 `fa_gdi12` builds in 1 s instead of 16 s.
 
 Pitfalls found here and handled in the code:
+- Loading the kit's combined model library took 6 of the 8 s of a typical ngspice run, and the flow
+  makes several hundred runs. `avens/verify/ngspice.py` points every `.lib .../combined/sky130.lib.spice
+  <corner>` at `build/models/sky130_<corner>.lib`, the same corner section with only the MOSFET
+  includes (absolute paths into the kit, nothing copied); a test shows both give the same numbers.
 - ngspice starts one OpenMP thread per core. Under `make -j` two simulations on two cores each ran
   13x slower, so every run sets `num_threads=1` in its `.spiceinit`.
 - KLayout's start-up dominates its DRC of a small cell. Both assemblies of a cell go through one
