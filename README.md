@@ -215,13 +215,14 @@ Everything is rebuilt into `build/<library>/<cell>/`, which is not tracked:
 
 ## Run time
 
-A clean clone on 2 cores with an empty HOME (`taskset -c 0,1 .ci/run`) takes 20.7 min in all. That
-is the venv, then 26 cells in 3 slices with every check, the LEF, the status report and the random
-abutment rows (about 12 min), then 228 tests (8.3 min). The tests include the damaged copies,
-OpenROAD pin access on every cell of every slice, and the random rows in both decks. On 8 cores,
-`make -j8 test` takes about 10 min. Generator v2 searches gate-pad placements. The winning one is
-remembered in `build/cache/rows`, so the s10/s12 retargets and the LEF step do not search again:
-`fa_gdi12` builds in 1 s instead of 16 s.
+A clean clone on 2 cores with an empty HOME (`taskset -c 0,1 .ci/run`) takes 37.2 min in all: the
+venv, 34 cells in 3 slices with every check (about 13 min), the characterization of every cell at tt
+and ss (about 18 min; `fa_mirror28` alone is a sixth of it), the LEF, Liberty, Verilog, status report
+and random abutment rows, then 341 tests (7.4 min), which include the damaged copies, OpenROAD pin
+access, the random rows in both decks, OpenSTA, Yosys and Icarus on the views and the off-grid spot
+check of every arc. On 8 cores `make -j8 test` takes about 12 min. Generator v2 searches gate-pad
+placements; the winning one is remembered in `build/cache/rows`, so the s10/s12 retargets and the LEF
+step do not search again.
 
 Pitfalls found here and handled in the code:
 - Loading the kit's combined model library took 6 of the 8 s of a typical ngspice run, and the flow
