@@ -47,7 +47,10 @@ build/%/char/ss.json: build/%/result.json build/$$(firstword $$(subst /, ,$$*))/
 	$(PY) -m avens char $(notdir $*) $(patsubst %/,%,$(dir $*)) ss || true
 
 chars: $(PY)
-	$(MAKE) --no-print-directory $(CHARS)
+	$(MAKE) --no-print-directory char-results
+
+.PHONY: char-results
+char-results: $(CHARS)
 
 # Liberty per slice and corner (libs/<slice>/lib/) and Verilog (libs/<slice>/verilog/), from the
 # characterization; needs the LEF (areas)
