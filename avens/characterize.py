@@ -21,12 +21,11 @@ Conventions (written into the Liberty header):
 """
 import itertools
 import json
-import re
 from pathlib import Path
 
 from . import AvensError, ROOT
 from .cells import function
-from .checks import LOAD, VDD, gray_vectors, subckt_ports
+from .checks import LOAD, VDD, _cross, gray_vectors, subckt_ports
 from .verify import icarus, ngspice
 from .verify._run import pdk_root
 
@@ -251,15 +250,6 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
     return out
 
 
-def _crossing(t, y, level, t_a, t_b):
-    for n in range(1, len(t)):
-        if t[n] < t_a or t[n - 1] > t_b:
-            continue
-        if (y[n - 1] - level) * (y[n] - level) <= 0 and y[n] != y[n - 1]:
-            return t[n - 1] + (level - y[n - 1]) * (t[n] - t[n - 1]) / (y[n] - y[n - 1])
-    return None
-
-
 def _at(t, y, x):
     n = min(range(len(t)), key=lambda k: abs(t[k] - x))
     return y[n]
@@ -274,10 +264,10 @@ def edge_timing(w, j, out, start, win, vdd, orise, full, what=""):
     lo, hi = (0.0, vdd) if full else sorted((_at(t, vo, t_a), _at(t, vo, t_b - win / 100)))
     if hi - lo < 0.2 * vdd:
         raise AvensError(f"{what}: instance {j} output {out} swings only {1000 * (hi - lo):.0f} mV after its input edge")
-    tin = _crossing(t, vi, vdd / 2, t_a, t_b)
+    tin = _cross(t, vi, vdd / 2, t_a, t_b)
     mid, a, b = lo + 0.5 * (hi - lo), lo + SLEW_LO * (hi - lo), lo + SLEW_HI * (hi - lo)
-    tout = _crossing(t, vo, mid, t_a, t_b)
-    ta, tb = (_crossing(t, vo, a, t_a, t_b), _crossing(t, vo, b, t_a, t_b))
+    tout = _cross(t, vo, mid, t_a, t_b)
+    ta, tb = (_cross(t, vo, a, t_a, t_b), _cross(t, vo, b, t_a, t_b))
     if None in (tin, tout, ta, tb):
         raise AvensError(f"{what}: instance {j} output {out} does not cross {lo:.3f}-{hi:.3f} V after its input edge")
     return tout - tin, abs(tb - ta), hi - lo
