@@ -38,8 +38,25 @@ def gray_vectors(inputs):
     return [{inp: (g >> (n - 1 - k)) & 1 for k, inp in enumerate(inputs)} for g in seq]
 
 
+def transition_tour(inputs):
+    """A closed walk from all-zero that makes every single-input transition from every state once (an Euler
+    circuit of the input cube with each edge taken both ways): n*2^n edges. Every output edge a gate can make
+    on one input change is made, from every side state, so no weak level hides on an edge a Gray cycle skips."""
+    n = len(inputs)
+    left = {v: [v ^ (1 << b) for b in range(n)] for v in range(2 ** n)}
+    stack, walk = [0], []
+    while stack:                                      # Hierholzer
+        v = stack[-1]
+        if left[v]:
+            stack.append(left[v].pop())
+        else:
+            walk.append(stack.pop())
+    walk.reverse()
+    return [{inp: (g >> (n - 1 - k)) & 1 for k, inp in enumerate(inputs)} for g in walk]
+
+
 def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, restore=None, top=None, module=None):
-    """All vectors in Gray order on the extracted netlist; compare with the Verilog model at each vector end.
+    """Every single-input transition from every state (transition_tour) on the extracted netlist; compare with the Verilog model at each vector end.
     restore=(netlist, subckt): every output goes through that extracted schmitt_buf (A -> X), the 5 fF
     sits on the restored output, and the levels must be full swing."""
     top = top or f"{lib}__{cell}"
@@ -56,7 +73,7 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, rest
         fn["swing"] = "full"
     T = fn["period"][corner]
     tr, guard = T / 100, T / 100
-    vecs = gray_vectors(fn["inputs"])
+    vecs = transition_tour(fn["inputs"])
     src = []
     for inp in fn["inputs"]:
         pts = [(0.0, vecs[0][inp] * vdd)]
@@ -127,7 +144,7 @@ def _cross(t, y, level, t0, t1):
 
 
 def arc_delays(w, vecs, fn, T, vdd):
-    """Every 50%-50% input-to-output delay of the Gray cycle: (delay, input, rise?, output, out rise?, vector)."""
+    """Every 50%-50% input-to-output delay of the vector walk: (delay, input, rise?, output, out rise?, vector)."""
     t, arcs = w["time"], []
     for k in range(1, len(vecs)):
         changed = [i for i in fn["inputs"] if vecs[k][i] != vecs[k - 1][i]]
@@ -153,7 +170,7 @@ def worst_delay(w, vecs, fn, T, vdd):
 
 
 def cycle_energy(w, T, n, vdd, inputs=()):
-    """Energy delivered to the cell over the whole Gray cycle (vectors 1..n-1), per vector: from VDD and
+    """Energy delivered to the cell over the whole vector walk (vectors 1..n-1), per vector: from VDD and
     from the input drivers (a pass-transistor cell is partly powered by its inputs)."""
     t = w["time"]
     p = [-w["i(vdd)"][a] * vdd for a in range(len(t))]
