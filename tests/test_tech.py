@@ -30,7 +30,7 @@ def test_every_layer_is_a_kit_layer():
 
 def test_rules_are_named_like_the_kit():
     for name, v in RULES.items():
-        assert re.match(r"^(nwell|difftap|nsd|psd|lvtn|poly|licon|npc|li|ct|m1)\.\w+$", name), name
+        assert re.match(r"^(nwell|difftap|nsd|psd|lvtn|poly|licon|npc|li|ct|m1|via|m2|via2|m3)\.\w+$", name), name
         assert isinstance(v, int) and v > 0
 
 

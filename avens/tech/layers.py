@@ -25,6 +25,12 @@ LAYERS = {
     ("met1", "drawing"): (68, 20),
     ("met1", "label"): (68, 5),
     ("met1", "pin"): (68, 16),
+    ("via1", "drawing"): (68, 44),
+    ("met2", "drawing"): (69, 20),
+    ("met2", "label"): (69, 5),
+    ("met2", "pin"): (69, 16),
+    ("via2", "drawing"): (69, 44),
+    ("met3", "drawing"): (70, 20),
     ("prBoundary", "drawing"): (235, 4),
 }
 
@@ -34,6 +40,7 @@ MAGIC_CIF = {
     ("pwell", "label"): "SUBTXT", ("pwell", "pin"): "SUBPIN",
     ("li1", "label"): "LITXT", ("li1", "pin"): "LIPIN",
     ("met1", "label"): "MET1TXT", ("met1", "pin"): "MET1PIN",
+    ("met2", "label"): "MET2TXT", ("met2", "pin"): "MET2PIN",
 }
 
 

@@ -53,6 +53,13 @@ RULES = {
     "m1.4": 30,         # met1 enclosure of mcon
     "m1.5": 60,         # met1 enclosure of mcon, one direction
     "m1.6": 83000,      # area, nm^2
+    # via1 / met2 / via2 / met3 (the stacks' abutment wiring and power straps, avens/stack.py)
+    "via.1a": 150, "via.4a": 55, "via.5a": 85,     # via1 size; met1 enclosure, and in one direction
+    "m2.1": 140, "m2.2": 140, "m2.4": 55, "m2.5": 85,  # met2 width, spacing; enclosure of via1 (one direction)
+    "m2.6": 67600,      # met2 area, nm^2
+    "via2.1a": 200, "via2.4": 40, "via2.4a": 85,   # via2 size; met2 enclosure, and in one direction
+    "m3.1": 300, "m3.2": 300,
+    "m3.4": 65,         # met3 enclosure of via2
 }
 
 

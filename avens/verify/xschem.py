@@ -5,11 +5,12 @@ from .. import AvensError, ROOT
 from ._run import pdk_root, run, tail
 
 
-def netlist(cell, workdir):
+def netlist(cell, workdir, sch=None):
+    """xschem's LVS netlist of schematics/<cell>.sch (or of the schematic sch, whose top is named cell)."""
     pdk_root()
-    sch = ROOT / "schematics" / f"{cell}.sch"
+    sch = Path(sch) if sch else ROOT / "schematics" / f"{cell}.sch"
     if not sch.exists():
-        raise AvensError(f"no schematic schematics/{cell}.sch")
+        raise AvensError(f"no schematic {sch.relative_to(ROOT)}")
     workdir = Path(workdir).resolve()
     out = workdir / f"{cell}.spice"
     if out.exists():
