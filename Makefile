@@ -7,6 +7,7 @@
 #   make compare           Avens beside sky130_fd_sc_hd, one bench (reports/comparison.md), after make
 #   make cell C=inv_1 S=avens_s8   one cell in one slice
 #   make abut              seeded random rows per slice, both decks (reports/abutment.md)
+#   make stacks            4-bit rca4/csa4 stacks per slice, verified like a cell, beside 4 kit fa_1 (reports/stacks.md)
 PY      := .venv/bin/python
 SLICES  ?= avens_s8 avens_s10 avens_s12
 CELLS    = $(shell $(PY) -m avens cells)
@@ -15,7 +16,7 @@ RESULTS  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),build/$(s)/$(c)/result.jso
 CORNERS := tt ss
 CHARS    = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/$(s)/$(c)/char/$(k).json)))
 
-.PHONY: all venv verify report test cell clean mutations compare abut datasheets
+.PHONY: all venv verify report test cell clean mutations compare abut datasheets stacks stack-results
 all: report
 
 venv: $(PY)
@@ -74,12 +75,30 @@ test: verify
 	$(PY) -m avens views $(SLICES)
 	$(PY) -m avens devices
 	$(PY) -m avens report $(SLICES) || true
+	$(MAKE) --no-print-directory stacks || true
 	rm -f build/.start
 	$(PY) -m pytest -q
 
 # the comparison table (reports/comparison.md); needs the extractions of the main run
 compare: $(PY)
 	$(PY) -m avens compare
+
+# 4-bit stacks (avens/stack.py): build/stacks/<slice>/<stack>/result.json, one per stack and slice, and
+# four kit fa_1 on the same bench (build/stacks/kit); then reports/stacks.md (non-zero if any fails)
+STACKS        = $(shell $(PY) -m avens stacks)
+STACK_SOURCES = $(SOURCES) $(wildcard schematics/stacks/* models/stacks/* libs/*/lib/*.lib)
+STACK_RESULTS = $(foreach s,$(SLICES),$(foreach k,$(STACKS),build/stacks/$(s)/$(k)/result.json)) build/stacks/kit/result.json
+
+build/stacks/kit/result.json: $(STACK_SOURCES)
+	$(PY) -m avens stack kit || true
+build/stacks/%/result.json: $(STACK_SOURCES)
+	$(PY) -m avens stack $(notdir $*) $(patsubst %/,%,$(dir $*)) || true
+
+stacks: $(PY)
+	$(MAKE) --no-print-directory stack-results
+	$(PY) -m avens stacks-report $(SLICES)
+
+stack-results: $(STACK_RESULTS)
 
 abut: $(PY)
 	st=0; for s in $(SLICES); do $(PY) -m avens abut $$s || st=1; done; exit $$st

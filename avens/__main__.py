@@ -1,4 +1,5 @@
-"""python -m avens verify CELL SLICE | char CELL SLICE CORNER | views SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | cells | abut SLICE [--seed N] | area"""
+"""python -m avens verify CELL SLICE | char CELL SLICE CORNER | views SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | cells | abut SLICE [--seed N] | area
+   | stacks | stack NAME SLICE | stack kit | stacks-report SLICE..."""
 import json
 import sys
 
@@ -127,6 +128,32 @@ def main(argv):
                   + (f" ({', '.join(one)})" if one else ""))
         print(out.relative_to(ROOT))
         return 1 if bad else 0
+    if cmd == "stacks":
+        from .stack import stacks
+        print(" ".join(stacks()))
+        return 0
+    if cmd == "stack":
+        from . import stack
+        if args == ["kit"]:
+            r = stack.kit_verify()
+            print(f"{r['cell']}: {'PASS' if r['ok'] else 'FAIL'} ({r['seconds']} s)")
+            return 0 if r["ok"] else 1
+        if len(args) != 2:
+            raise AvensError("usage: python -m avens stack NAME SLICE | stack kit")
+        from .slices import get_slice
+        stack.parse(args[0])
+        get_slice(args[1])
+        r = stack.verify(*args)
+        print(f"{args[1]}__{args[0]}: {'PASS' if r['ok'] else 'FAIL'} ({r['seconds']} s)")
+        return 0 if r["ok"] else 1
+    if cmd == "stacks-report":
+        from .stack import report
+        from .slices import SLICES, get_slice
+        for lib in args:
+            get_slice(lib)
+        p, ok = report(args or list(SLICES))
+        print(p.relative_to(p.parent.parent), "" if ok else "(failures)")
+        return 0 if ok else 1
     if cmd == "devices":
         from . import devices
         rows = devices.measure()

@@ -55,8 +55,11 @@ def transition_tour(inputs):
     return [{inp: (g >> (n - 1 - k)) & 1 for k, inp in enumerate(inputs)} for g in walk]
 
 
-def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, restore=None, top=None, module=None):
-    """Every single-input transition from every state (transition_tour) on the extracted netlist; compare with the Verilog model at each vector end.
+def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, restore=None, top=None, module=None,
+              vecs=None, steps=400, options=""):
+    """Every single-input transition from every state (transition_tour; or the given vectors) on the extracted
+    netlist; compare with the Verilog model at each vector end.  steps: time steps per vector at most
+    (the maximum step is period / steps); options: extra .option lines (a larger netlist may ask for KLU).
     restore=(netlist, subckt): every output goes through that extracted schmitt_buf (A -> X), the 5 fF
     sits on the restored output, and the levels must be full swing."""
     top = top or f"{lib}__{cell}"
@@ -73,7 +76,7 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, rest
         fn["swing"] = "full"
     T = fn["period"][corner]
     tr, guard = T / 100, T / 100
-    vecs = transition_tour(fn["inputs"])
+    vecs = vecs or transition_tour(fn["inputs"])
     src = []
     for inp in fn["inputs"]:
         pts = [(0.0, vecs[0][inp] * vdd)]
@@ -93,7 +96,8 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, rest
         cell=cell, lib=lib, corner=corner, vdd=vdd, load=LOAD, period=T, guard=guard, pdk=pdk_root(),
         netlist=Path(netlist).resolve(), sources="\n".join(extra + src),
         ports=" ".join(node(p, fn, raw=bool(restore)) for p in ports),
-        subckt=top, loads="\n".join(loads), meas="\n".join(meas), step=T / 400, stop=len(vecs) * T,
+        subckt=top, loads="\n".join(loads), meas="\n".join(meas), step=T / steps, stop=len(vecs) * T,
+        options=options,
         wave=wave, probes=probes)
     m, _ = ngspice.simulate(deck, workdir, f"tran_{corner}")
     expect = icarus.expected(module or cell, fn["inputs"], fn["outputs"], vecs, Path(workdir) / "model", model=model)

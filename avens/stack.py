@@ -340,3 +340,336 @@ def schematic(name, workdir):
     out = workdir / f"{name}_sch.spice"
     out.write_text(cell.read_text() + "\n" + "\n".join(lines) + "\n")
     return out
+
+
+# ---- vectors: every carry-propagate pattern, then seeded random ones
+RANDOM = 64
+SEED = 14
+# ngspice: at most period / STEPS per time step (the cells use 400: on rca4 at tt, 100 moves the carry delay by
+# 1.3% and takes a third of the time), and the KLU sparse solver (1.75x faster on a stack, same waveform)
+STEPS = 100
+SOLVER = ".option klu"
+
+
+def _word(prefix, v):
+    return {f"{prefix}{i}": (v >> i) & 1 for i in range(BITS)}
+
+
+def rca_vectors(seed=SEED, n=RANDOM):
+    """(vectors, number of directed ones).  Directed: for every A with B = ~A (every bit propagates) CIN0
+    rises and falls through the whole chain (16 patterns); then a carry generated at bit g (A_g toggles
+    with B_g = 1) and propagated through every bit above it, bits below killing (g = 0..3).  Then n seeded
+    random vectors."""
+    import random
+    vecs = []
+    for a in range(2 ** BITS):
+        for c in (0, 1, 0):
+            vecs.append({**_word("A", a), **_word("B", ~a & 0xF), "CIN0": c})
+    for g in range(BITS):
+        above = (0xF << (g + 1)) & 0xF
+        b = above & 0x5 | (1 << g)          # above g: A xor B = 1 (alternating which operand holds the 1)
+        a_hi = above & ~0x5 & 0xF
+        for ag in (0, 1, 0):
+            vecs.append({**_word("A", a_hi | (ag << g)), **_word("B", b), "CIN0": 0})
+    directed = len(vecs)
+    rng = random.Random(seed)
+    for _ in range(n):
+        vecs.append({**_word("A", rng.randrange(16)), **_word("B", rng.randrange(16)), "CIN0": rng.randrange(2)})
+    return vecs, directed
+
+
+def csa_vectors(seed=SEED, n=RANDOM):
+    """Every single-input transition from every state of one bit (transition_tour of A B CIN), each bit
+    walking it a quarter-tour apart from the bit below; then n seeded random vectors."""
+    import random
+    from .checks import transition_tour
+    tour = transition_tour(["A", "B", "CIN"])
+    vecs = []
+    for k in range(len(tour)):
+        v = {}
+        for i in range(BITS):
+            t = tour[(k + i * len(tour) // BITS) % len(tour)]
+            v.update({f"{p}{i}": t[p] for p in ("A", "B", "CIN")})
+        vecs.append(v)
+    directed = len(vecs)
+    rng = random.Random(seed)
+    ins, _ = pins("csa4", ADDERS[0])
+    for _ in range(n):
+        vecs.append({p: rng.randrange(2) for p in ins})
+    return vecs, directed
+
+
+def vectors(kind):
+    return rca_vectors() if kind == "rca4" else csa_vectors()
+
+
+def period(kind, base):
+    """Vector period per corner: the adder's own, times the bits a carry ripples through."""
+    return {k: v * (BITS if kind == "rca4" else 1) for k, v in base.items()}
+
+
+def stack_fn(name):
+    """Pin roles of a stack, as the cell checks take them (avens.cells.FUNCTION style)."""
+    kind, adder = parse(name)
+    ins, outs = pins(kind, adder)
+    fa = function(adder)
+    return {"inputs": ins, "outputs": outs, "check": "logic", "period": period(kind, fa["period"]),
+            **({"swing": fa["swing"]} if "swing" in fa else {})}
+
+
+def carry_delay(arcs, kind):
+    """Worst delay of the carry chain from the simulation's arcs: CIN0 -> COUT3 (rca4; every propagate
+    pattern), or CIN<i> -> COUT<i> (csa4, one bit).  Returns (delay, arc text)."""
+    if kind == "rca4":
+        sel = [a for a in arcs if a[1] == "CIN0" and a[3] == "COUT3"]
+    else:
+        sel = [a for a in arcs if a[1].startswith("CIN") and a[3] == "COUT" + a[1][3:]]
+    if not sel:
+        return None, ""
+    d, i, r, o, orise, _ = max(sel, key=lambda a: a[0])
+    return d, f"{i}{'r' if r else 'f'}->{o}{'r' if orise else 'f'}"
+
+
+# ---- verification, like a cell: both DRC decks, LVS, R+C simulation at tt and ss, STA beside it
+def stack_dir(name, lib):
+    return ROOT / "build" / "stacks" / lib / name
+
+
+def verify(name, lib, cut=None, workdir=None):
+    """Build and verify one stack in one slice; writes result.json in its folder and returns the result."""
+    import json
+    import time
+    from .checks import CORNERS, logic_sim
+    from .verify import klayout, magic, netgen
+    t0 = time.time()
+    kind, adder = parse(name)
+    d = Path(workdir or stack_dir(name, lib))
+    d.mkdir(parents=True, exist_ok=True)
+    st = Stack(name, lib, cut=cut)
+    top = st.top_name
+    gds = st.write(d / f"{top}.gds")
+    res = {"stack": name, "lib": lib, "kind": kind, "adder": adder, "area": st.area,
+           "size_um": [st.W / 1000, BITS * st.H / 1000],
+           "wiring": {f"{p}{b}": [x / 1000, y / 1000] for (b, p), (x, y) in sorted(st.chosen.items())}}
+    # 1. DRC: the stack is its own assembly (every bit tap | cell | tap, rails shared by mirroring)
+    res["drc"] = {"magic": magic.drc(gds, top, d / "drc"), "klayout": klayout.drc(gds, top, d / "drc")}
+    # 2. LVS against the drawn hierarchical schematic
+    lay = magic.extract(gds, top, d / "lvs")
+    res["lvs"] = netgen.lvs(lay, top, schematic(name, d / "lvs"), name, d / "lvs")
+    # 3. R+C extraction, vectors at tt and ss against the Verilog model
+    pex = magic.extract(gds, top, d / "pex", parasitics=True)
+    fn = stack_fn(name)
+    vecs, directed = vectors(kind)
+    res["vectors"] = {"directed": directed, "random": len(vecs) - directed, "seed": SEED}
+    res["sim"] = {}
+    for corner in CORNERS:
+        r = logic_sim(name, lib, fn, pex, d / "sim" / corner, corner, top=top, module=kind,
+                      model=ROOT / "models" / "stacks" / f"{kind}.v", vecs=vecs, steps=STEPS, options=SOLVER)
+        r["carry_delay"], r["carry_arc"] = carry_delay(r["arcs"], kind)
+        r.pop("arcs")
+        res["sim"][corner] = r
+        res["sim"][corner]["sta"] = sta(name, lib, corner, d / "sta", slew=0.6 * r["period"] / 100)
+    res["seconds"] = round(time.time() - t0, 1)
+    res["ok"] = (res["drc"]["magic"]["count"] == 0 and res["drc"]["klayout"]["count"] == 0 and res["lvs"]["ok"]
+                 and all(v["ok"] for v in res["sim"].values()))
+    (d / "result.json").write_text(json.dumps(res, indent=1, default=str))
+    return res
+
+
+def verilog(name, lib):
+    """The stack's structural Verilog: four library cells and the carry nets (for OpenSTA)."""
+    kind, adder = parse(name)
+    ins, outs = pins(kind, adder)
+    fn = function(adder)
+    lines = [f"module {name} ({', '.join(ins + outs)});", f"    input {', '.join(ins)};",
+             f"    output {', '.join(outs)};"]
+    if kind == "rca4":
+        lines.append(f"    wire {', '.join(f'c{i}' for i in range(1, BITS))};")
+    for i in range(BITS):
+        conn = []
+        for p in fn["inputs"] + fn["outputs"]:
+            net = f"{p}{i}"
+            if kind == "rca4" and p == CARRY_IN and i:
+                net = f"c{i}"
+            if kind == "rca4" and p == CARRY_OUT and i < BITS - 1:
+                net = f"c{i + 1}"
+            conn.append(f".{p}({net})")
+        lines.append(f"    {lib}__{adder} X{i} ({', '.join(conn)});")
+    return "\n".join(lines + ["endmodule"]) + "\n"
+
+
+def sta(name, lib, corner, workdir, slew, load=None):
+    """OpenSTA on the stack's netlist with the slice's Liberty: the worst carry-chain path (CIN0 -> COUT3,
+    or one bit's CIN -> COUT), with the simulation's input slew (20-80%) and 5 fF on every output."""
+    import re
+    import subprocess
+    from .checks import LOAD
+    from .export import liberty
+    from .verify._run import need
+    kind, adder = parse(name)
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / f"{name}.v").write_text(verilog(name, lib))
+    frm, to = ("CIN0", "COUT3") if kind == "rca4" else ("CIN0", "COUT0")
+    tcl = (f"read_liberty {liberty.lib_path(lib, corner)}\nread_verilog {workdir / f'{name}.v'}\n"
+           f"link_design {name}\nset_input_transition {slew * 1e9:.6g} [all_inputs]\n"
+           f"set_load {(load or LOAD) * 1e15:g} [all_outputs]\n"
+           f"report_checks -unconstrained -path_delay max -from [get_ports {frm}] -to [get_ports {to}] -digits 4\n")
+    (workdir / f"sta_{corner}.tcl").write_text(tcl)
+    p = subprocess.run([need("sta"), "-no_init", "-exit", str(workdir / f"sta_{corner}.tcl")], capture_output=True,
+                       text=True, cwd=workdir, timeout=300)
+    out = p.stdout + p.stderr
+    (workdir / f"sta_{corner}.log").write_text(out)
+    bad = re.findall(r"(?im)^\s*(?:warning|error).*$", out)
+    m = re.search(r"^\s*([-\d.]+)\s+data arrival time", out, re.M)
+    if bad or not m:
+        raise AvensError(f"OpenSTA on {lib}__{name} ({corner}): {bad[0].strip() if bad else out[-300:]}")
+    return {"delay": float(m.group(1)) * 1e-9, "path": f"{frm} -> {to}"}
+
+
+# ---- four sky130_fd_sc_hd__fa_1 in a row, the same bench and vectors, at 1.8 V and 0.5 V
+KIT_CELL = "fa_1"
+
+
+def kit_rca4(work):
+    """A spice file with kit_rca4: four kit fa_1 (the kit's own layout, extracted with R and C as
+    avens/compare.py does) chained COUT -> CIN; the ports of the Avens rca4 stack."""
+    from .checks import subckt_ports
+    from .compare import kit_extracted
+    work = Path(work)
+    pex = kit_extracted(KIT_CELL, work)
+    top = f"sky130_fd_sc_hd__{KIT_CELL}"
+    kports = subckt_ports(pex, top)
+    ins, outs = pins("rca4", ADDERS[0])
+    lines = [f".include {pex.resolve()}", f".subckt kit_rca4 {' '.join(ins + outs)} VPWR VGND"]
+    for i in range(BITS):
+        net = {"A": f"A{i}", "B": f"B{i}", "CIN": "CIN0" if i == 0 else f"c{i}",
+               "COUT": "COUT3" if i == BITS - 1 else f"c{i + 1}", "SUM": f"SUM{i}",
+               "VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
+        unknown = [p for p in kports if p not in net]
+        if unknown:
+            raise AvensError(f"{top} extracted with ports {unknown} the chain does not know")
+        lines.append(f"X{i} {' '.join(net[p] for p in kports)} {top}")
+    out = work / "kit_rca4.spice"
+    out.write_text("\n".join(lines + [".ends"]) + "\n")
+    return out
+
+
+def kit_verify(workdir=None):
+    """The kit chain on the rca4 vectors at 1.8 V and 0.5 V, tt and ss; build/stacks/kit/result.json."""
+    import json
+    import time
+    from .checks import CORNERS, logic_sim
+    from .compare import KIT_PERIOD, kit_area
+    t0 = time.time()
+    d = Path(workdir or ROOT / "build" / "stacks" / "kit")
+    d.mkdir(parents=True, exist_ok=True)
+    net = kit_rca4(d)
+    ins, outs = pins("rca4", ADDERS[0])
+    vecs, directed = rca_vectors()
+    res = {"cell": f"4 x sky130_fd_sc_hd__{KIT_CELL}", "area": BITS * kit_area(KIT_CELL),
+           "vectors": {"directed": directed, "random": len(vecs) - directed, "seed": SEED}, "sim": {}}
+    for vdd in (1.8, 0.5):
+        for corner in CORNERS:
+            fn = {"inputs": ins, "outputs": outs, "check": "logic", "period": period("rca4", KIT_PERIOD[vdd])}
+            r = logic_sim("kit_rca4", "kit", fn, net, d / f"{vdd}_{corner}", corner, vdd=vdd, top="kit_rca4",
+                          module="rca4", model=ROOT / "models" / "stacks" / "rca4.v", vecs=vecs, steps=STEPS,
+                          options=SOLVER)
+            r["carry_delay"], r["carry_arc"] = carry_delay(r["arcs"], "rca4")
+            r.pop("arcs")
+            res["sim"][f"{vdd}_{corner}"] = r
+    res["seconds"] = round(time.time() - t0, 1)
+    res["ok"] = all(v["ok"] for v in res["sim"].values())
+    (d / "result.json").write_text(json.dumps(res, indent=1, default=str))
+    return res
+
+
+# ---- reports/stacks.md
+def _t(s):
+    return "-" if s is None else (f"{s * 1e9:.2f} ns" if s < 1e-6 else f"{s * 1e6:.3f} us")
+
+
+def _levels(levels):
+    hi = min(v["high"] for v in levels.values() if v["high"] is not None)
+    lo = max(v["low"] for v in levels.values() if v["low"] is not None)
+    return hi, lo
+
+
+def report(libs, path=None):
+    """reports/stacks.md from build/stacks/<lib>/<stack>/result.json and build/stacks/kit/result.json;
+    returns (path, every stack passed)."""
+    import json
+    path = Path(path or ROOT / "reports" / "stacks.md")
+    rows, ok = [], True
+    head = ["# 4-bit stacks (issue 14)", "",
+            "Written by `make stacks` (`python -m avens stacks-report`), which `make test` runs. Stacks built now: "
+            + ", ".join(f"`{s}`" for s in stacks()) + " (`ADDERS` in `avens/stack.py`: one line per adder).",
+            "",
+            "Each stack is four bits abutted vertically, bit i+1 mirrored about x so that neighbours share a rail, every",
+            "bit `tap | adder | tap` (latch-up distance met in every bit). The ripple carry COUT(i) -> CIN(i+1) is a met2",
+            "Z over the cells (no router): a drop (mcon, met1 pad, via1) on a met1 grid point of each pin, along COUT's",
+            "track, one column up (or down) and along CIN's track. Per-bit inputs leave on met2 along their own slice track to",
+            "the left edge, outputs to the right edge (met2 pins at the edges), so operand and result slices abut left",
+            "and right. Two met3 straps (VGND over the left taps, VPWR over the right ones) tie the rails of all bits.",
+            "",
+            "Checks, as for a cell: Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid, floating_met) on",
+            "the stack; netgen LVS on Magic's hierarchical extraction against `schematics/stacks/<kind>.sch` (drawn: four",
+            "instances of `schematics/stacks/adder.sym`, bound at LVS to the adder's own schematic); Magic R+C",
+            "extraction simulated by ngspice at 0.5 V, 25 C, tt and ss, 5 fF per output, outputs compared with",
+            "`models/stacks/<kind>.v` (Icarus) at the end of every vector and within 5% of the rails.",
+            "Vectors: rca4, every carry-propagate pattern (each A with B = ~A, CIN0 rising and falling: 48) and a carry",
+            "generated at each bit g and propagated through every bit above it (12), then 64 seeded random vectors;",
+            "csa4, every single-input transition from every state of a bit (each bit a quarter-tour apart: 25), then",
+            "64 seeded random vectors. Period: the adder's own per vector, times 4 for rca4.",
+            "Carry delay: worst 50%-50% CIN0 -> COUT3 over the propagate vectors (rca4), or CIN<i> -> COUT<i> (csa4),",
+            "from the extracted simulation; STA: OpenSTA on the stack's netlist of library cells with",
+            "`libs/<slice>/lib/<slice>__<corner>_025C_0v50.lib`, the simulation's input slew and 5 fF per output,",
+            "worst path over the same pins (the sum of the Liberty arcs along the chain). Energy per add: what VDD",
+            "and the input drivers deliver over the whole vector walk, per vector. The simulations take at most",
+            "period/100 per step with KLU (the cells: period/400); at rca4 tt that moves the carry delay by 1.3%.", ""]
+    rows += ["| stack | slice | size um | area um^2 | Magic DRC | KLayout DRC | LVS | vectors | corner | period | levels ok | lowest high / highest low V | carry delay sim | STA | sim/STA | worst delay (arc) | energy per add fJ |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    fails = []
+    for lib in libs:
+        for name in stacks():
+            f = stack_dir(name, lib) / "result.json"
+            if not f.exists():
+                rows.append(f"| {name} | {lib} | not built | | | | | | | | | | | | | | |")
+                ok = False
+                continue
+            r = json.loads(f.read_text())
+            ok &= r["ok"]
+            for corner, s in r["sim"].items():
+                hi, lo = _levels(s["levels"])
+                ratio = s["carry_delay"] / s["sta"]["delay"] if s["carry_delay"] and s["sta"]["delay"] else None
+                rows.append(f"| {name} | {lib} | {r['size_um'][0]:.2f} x {r['size_um'][1]:.2f} | {r['area']:.1f} | "
+                            f"{r['drc']['magic']['count']} | {r['drc']['klayout']['count']} | {r['lvs']['verdict']} | "
+                            f"{r['vectors']['directed']} + {r['vectors']['random']} | {corner} | {_t(s['period'])} | "
+                            f"{'ok' if s['ok'] else 'FAIL'} | {hi:.4f} / {lo:.5f} | {_t(s['carry_delay'])} ({s['carry_arc']}) | "
+                            f"{_t(s['sta']['delay'])} | {'-' if ratio is None else f'{ratio:.3f}'} | {_t(s['delay'])} ({s['arc']}) | "
+                            f"{s['energy_per_vector'] * 1e15:.2f} |")
+                fails += [f"{lib}__{name} {corner}: {x}" for x in s["fails"][:3]]
+    kit = ROOT / "build" / "stacks" / "kit" / "result.json"
+    rows += ["", "## Four sky130_fd_sc_hd__fa_1 in a row, the same bench", "",
+             "The kit's own fa_1 layout extracted with R and C by the same Magic flow (as `avens/compare.py` does),",
+             "four chained COUT -> CIN, on the rca4 vectors above; 25 C, 5 fF per output; period 4x the",
+             "comparison's per-cell period (`avens/compare.py` KIT_PERIOD). No Liberty for the kit at 0.5 V: no STA column.", "",
+             "| chain | VDD | corner | area um^2 | vectors | period | levels ok | lowest high / highest low V | carry delay sim | worst delay (arc) | energy per add fJ |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    if kit.exists():
+        k = json.loads(kit.read_text())
+        ok &= k["ok"]
+        for key, s in k["sim"].items():
+            vdd, corner = key.split("_")
+            hi, lo = _levels(s["levels"])
+            rows.append(f"| {k['cell']} | {vdd} | {corner} | {k['area']:.1f} | {k['vectors']['directed']} + "
+                        f"{k['vectors']['random']} | {_t(s['period'])} | {'ok' if s['ok'] else 'FAIL'} | "
+                        f"{hi:.4f} / {lo:.5f} | {_t(s['carry_delay'])} ({s['carry_arc']}) | {_t(s['delay'])} ({s['arc']}) | "
+                        f"{s['energy_per_vector'] * 1e15:.2f} |")
+            fails += [f"kit {key}: {x}" for x in s["fails"][:3]]
+    else:
+        rows.append("| 4 x sky130_fd_sc_hd__fa_1 | not run | | | | | | | | | |")
+        ok = False
+    tail = ["", "## Failures", ""] + ([f"- {x}" for x in fails] or ["None."])
+    path.write_text("\n".join(head + rows + tail) + "\n")
+    return path, ok

@@ -4,6 +4,7 @@
 .include $netlist
 .option temp=25 tnom=25
 .option gmin=1e-15
+$options
 VDD vpwr 0 $vdd
 VSS vgnd 0 0
 $sources

@@ -1,0 +1,106 @@
+"""The 4-bit stacks (issue 14) as `make stacks` left them (build/stacks/<slice>/<stack>/result.json), the
+generator's own promises, and a damaged copy with one ripple link cut, which LVS must reject."""
+import json
+
+import pytest
+
+from avens import ROOT
+from avens.slices import SLICES
+from avens import stack
+
+BUILT = [s for s in SLICES if (ROOT / "build" / "stacks" / s).is_dir()]
+RCA = [s for s in stack.stacks() if s.startswith("rca4_")]
+CSA = [s for s in stack.stacks() if s.startswith("csa4_")]
+
+
+def _result(name, lib):
+    p = stack.stack_dir(name, lib) / "result.json"
+    assert p.exists(), f"{lib}__{name} has no result: make stacks did not finish it"
+    return json.loads(p.read_text())
+
+
+def _verified(name, lib, directed):
+    r = _result(name, lib)
+    assert r["vectors"]["directed"] == directed
+    assert r["drc"]["magic"]["count"] == 0, r["drc"]["magic"]["why"]
+    assert r["drc"]["klayout"]["count"] == 0, r["drc"]["klayout"]["why"]
+    assert r["lvs"]["ok"], r["lvs"]["verdict"]
+    assert r["vectors"]["random"] >= 64
+    for corner in ("tt", "ss"):
+        s = r["sim"][corner]
+        assert s["ok"], (corner, s["fails"][:5])
+        for o, lv in s["levels"].items():          # full swing: within 5% of both rails
+            assert lv["high"] >= 0.95 * 0.5 and lv["low"] <= 0.05 * 0.5, (corner, o, lv)
+        assert s["carry_delay"] and s["sta"]["delay"] > 0, corner
+    return r
+
+
+@pytest.mark.parametrize("lib", BUILT)
+@pytest.mark.parametrize("name", RCA)
+def test_rca4_stack(name, lib):
+    r = _verified(name, lib, directed=60)
+    for corner in ("tt", "ss"):
+        s = r["sim"][corner]
+        assert s["carry_arc"].startswith("CIN0") and "COUT3" in s["carry_arc"]
+        # the chain of Liberty arcs and the extracted simulation describe the same carry path
+        assert 0.75 < s["carry_delay"] / s["sta"]["delay"] < 1.33, (corner, s["carry_delay"], s["sta"])
+
+
+@pytest.mark.parametrize("lib", BUILT)
+@pytest.mark.parametrize("name", CSA)
+def test_csa4_stack(name, lib):
+    """Four independent bits: every carry in and out is a stack pin, and a bit's carry delay is one cell's arc."""
+    r = _verified(name, lib, directed=25)
+    ins, outs = stack.pins("csa4", r["adder"])
+    assert {f"CIN{i}" for i in range(4)} <= set(ins) and {f"COUT{i}" for i in range(4)} <= set(outs)
+    for corner in ("tt", "ss"):
+        s = r["sim"][corner]
+        assert 0.75 < s["carry_delay"] / s["sta"]["delay"] < 1.33, (corner, s["carry_delay"], s["sta"])
+
+
+def test_kit_chain_same_bench():
+    k = json.loads((ROOT / "build" / "stacks" / "kit" / "result.json").read_text())
+    assert set(k["sim"]) == {"1.8_tt", "1.8_ss", "0.5_tt", "0.5_ss"}
+    assert all(s["ok"] for s in k["sim"].values()), {c: s["fails"][:3] for c, s in k["sim"].items()}
+
+
+def test_rca_vectors_hold_every_carry_propagate_pattern():
+    vecs, directed = stack.rca_vectors()
+    assert len(vecs) - directed >= 64
+    word = lambda v, p: sum(v[f"{p}{i}"] << i for i in range(4))
+    edges = set()
+    for a, b in zip(vecs, vecs[1:]):
+        if word(a, "A") == word(b, "A") and word(a, "B") == word(b, "B") and a["CIN0"] != b["CIN0"]:
+            if word(a, "A") ^ word(a, "B") == 0xF:
+                edges.add((word(a, "A"), b["CIN0"]))
+    assert edges == {(x, c) for x in range(16) for c in (0, 1)}
+
+
+@pytest.mark.parametrize("name", stack.stacks())
+def test_pins_on_the_edges(name):
+    """Inputs leave on the left edge, outputs on the right, each on a slice pin track of its bit."""
+    st = stack.Stack(name, "avens_s8")
+    ins, outs = stack.pins(st.kind, st.adder)
+    at = {t: (x, y) for layer, t, (x, y) in st.labels if layer == "met2"}
+    assert set(at) == set(ins + outs)
+    tracks = set(st.cell.slice.pin_tracks)
+    for p, (x, y) in at.items():
+        assert (x < st.W / 2) == (p in ins), p
+        bit = int(p[-1])
+        local = y - bit * st.H
+        assert (st.H - local if bit % 2 else local) in tracks, p
+
+
+def test_cut_carry_link_fails_lvs(work):
+    """Damaged copy: rca4 with the link COUT1 -> CIN2 left out; LVS against the same schematic fails."""
+    from avens.verify import magic, netgen
+    name = RCA[0]
+    st = stack.Stack(name, "avens_s8", cut=1)
+    gds = st.write(work / "cut.gds")
+    lay = magic.extract(gds, st.top_name, work / "lvs")
+    res = netgen.lvs(lay, st.top_name, stack.schematic(name, work / "sch"), name, work / "lvs")
+    assert not res["ok"] and res["verdict"] == "netlists do not match", res
+    whole = stack.Stack(name, "avens_s8")
+    gds = whole.write(work / "whole.gds")
+    lay = magic.extract(gds, whole.top_name, work / "lvs_whole")
+    assert netgen.lvs(lay, whole.top_name, stack.schematic(name, work / "sch2"), name, work / "lvs_whole")["ok"]
