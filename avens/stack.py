@@ -417,17 +417,53 @@ def stack_fn(name):
             **({"swing": fa["swing"]} if "swing" in fa else {})}
 
 
-def carry_delay(arcs, kind):
-    """Worst delay of the carry chain from the simulation's arcs: CIN0 -> COUT3 (rca4; every propagate
-    pattern), or CIN<i> -> COUT<i> (csa4, one bit).  Returns (delay, arc text)."""
+def bit_arcs(wave, vecs, fn, T, vdd, ripple):
+    """50%-50% delays (delay, input, input rises, output, output rises) wherever the input is the only one
+    that changed in its bit (csa4: bits are independent) or in the whole stack (rca4: the carry couples
+    them); vectors where more inputs changed are left out, so every arc has one cause."""
+    from .checks import _cross
+    t, arcs = wave["time"], []
+    for k in range(1, len(vecs)):
+        changed = [i for i in fn["inputs"] if vecs[k][i] != vecs[k - 1][i]]
+        groups = [changed] if ripple else [[i for i in changed if i[-1] == str(b)] for b in range(BITS)]
+        for g in groups:
+            if len(g) != 1:
+                continue
+            i = g[0]
+            outs = fn["outputs"] if ripple else [o for o in fn["outputs"] if o[-1] == i[-1]]
+            tin = _cross(t, wave[f"v(in_{i.lower()})"], vdd / 2, k * T, (k + 1) * T)
+            end = min(range(len(t)), key=lambda n: abs(t[n] - (k + 1) * T))
+            for o in outs:
+                y = wave[f"v(out_{o.lower()})"]
+                tout = _cross(t, y, vdd / 2, k * T, (k + 1) * T)
+                if tin is not None and tout is not None:
+                    arcs.append((tout - tin, i, bool(vecs[k][i]), o, y[end] > vdd / 2))
+    return arcs
+
+
+def _arc(a):
+    return f"{a[1]}{'r' if a[2] else 'f'}->{a[3]}{'r' if a[4] else 'f'}"
+
+
+def delays(arcs, kind):
+    """(worst delay, its arc, worst carry-chain delay, its arc): the carry chain is CIN0 -> COUT3 (rca4; the
+    propagate vectors are the ones where CIN0 alone changes) or CIN<i> -> COUT<i> (csa4)."""
     if kind == "rca4":
         sel = [a for a in arcs if a[1] == "CIN0" and a[3] == "COUT3"]
     else:
-        sel = [a for a in arcs if a[1].startswith("CIN") and a[3] == "COUT" + a[1][3:]]
-    if not sel:
-        return None, ""
-    d, i, r, o, orise, _ = max(sel, key=lambda a: a[0])
-    return d, f"{i}{'r' if r else 'f'}->{o}{'r' if orise else 'f'}"
+        sel = [a for a in arcs if a[1].startswith(CARRY_IN) and a[3] == CARRY_OUT + a[1][len(CARRY_IN):]]
+    w = max(arcs, default=None)
+    c = max(sel, default=None)
+    return (w[0] if w else None, _arc(w) if w else "", c[0] if c else None, _arc(c) if c else "")
+
+
+def _timing(r, workdir, corner, vecs, fn, kind, vdd):
+    """Replace logic_sim's delay figures (first changed input of a vector) by bit_arcs' (one cause per arc)."""
+    from .verify.ngspice import read_wave
+    arcs = bit_arcs(read_wave(Path(workdir) / f"wave_{corner}.txt"), vecs, fn, r["period"], vdd, kind == "rca4")
+    r["delay"], r["arc"], r["carry_delay"], r["carry_arc"] = delays(arcs, kind)
+    r.pop("arcs")
+    return r
 
 
 # ---- verification, like a cell: both DRC decks, LVS, R+C simulation at tt and ss, STA beside it
@@ -465,9 +501,7 @@ def verify(name, lib, cut=None, workdir=None):
     for corner in CORNERS:
         r = logic_sim(name, lib, fn, pex, d / "sim" / corner, corner, top=top, module=kind,
                       model=ROOT / "models" / "stacks" / f"{kind}.v", vecs=vecs, steps=STEPS, options=SOLVER)
-        r["carry_delay"], r["carry_arc"] = carry_delay(r["arcs"], kind)
-        r.pop("arcs")
-        res["sim"][corner] = r
+        res["sim"][corner] = _timing(r, d / "sim" / corner, corner, vecs, fn, kind, 0.5)
         res["sim"][corner]["sta"] = sta(name, lib, corner, d / "sta", slew=0.6 * r["period"] / 100)
     res["seconds"] = round(time.time() - t0, 1)
     res["ok"] = (res["drc"]["magic"]["count"] == 0 and res["drc"]["klayout"]["count"] == 0 and res["lvs"]["ok"]
@@ -575,9 +609,7 @@ def kit_verify(workdir=None):
             r = logic_sim("kit_rca4", "kit", fn, net, d / f"{vdd}_{corner}", corner, vdd=vdd, top="kit_rca4",
                           module="rca4", model=ROOT / "models" / "stacks" / "rca4.v", vecs=vecs, steps=STEPS,
                           options=SOLVER)
-            r["carry_delay"], r["carry_arc"] = carry_delay(r["arcs"], "rca4")
-            r.pop("arcs")
-            res["sim"][f"{vdd}_{corner}"] = r
+            res["sim"][f"{vdd}_{corner}"] = _timing(r, d / f"{vdd}_{corner}", corner, vecs, fn, "rca4", vdd)
     res["seconds"] = round(time.time() - t0, 1)
     res["ok"] = all(v["ok"] for v in res["sim"].values())
     (d / "result.json").write_text(json.dumps(res, indent=1, default=str))

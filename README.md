@@ -130,6 +130,19 @@ point and the leakage (mean, worst), from the same characterization as the Liber
 (xschem SVG), the layout (KLayout with the kit's layer properties) and the waveforms of the extracted
 vector simulation are rebuilt into `build/datasheets/`.
 
+## Stacks (4-bit ripple-carry and carry-save)
+
+`make stacks` (run by `make test`) builds `rca4_<adder>` and `csa4_<adder>` in every slice for the adders
+listed in `ADDERS` of `avens/stack.py` (one line per adder; `fa_mirror28` now), verifies each like a cell
+(both DRC decks, LVS against `schematics/stacks/<kind>.sch`, R+C simulation at tt and ss against
+`models/stacks/<kind>.v`, OpenSTA on the stack's netlist with the slice's Liberty beside the simulated
+carry delay), runs four kit `fa_1` on the same bench at 1.8 V and 0.5 V and writes `reports/stacks.md`.
+`python -m avens stack NAME SLICE` does one stack. Bits are abutted vertically, every odd bit mirrored
+about x, each bit `tap | adder | tap`; the abutment wiring is met2 (carry Z links, input and output
+tracks to the left and right edges) with met3 rail straps, drawn by fixed rules, not routed. The
+stack schematics are drawn once on `schematics/stacks/adder.sym`, a placeholder bound at LVS to the
+adder's own schematic (pins reordered to the cell's), so a new adder needs no new schematic.
+
 ## Where things are
 
 | path | what |
@@ -153,6 +166,7 @@ vector simulation are rebuilt into `build/datasheets/`.
 | `avens/verify/` | thin wrappers around Magic, KLayout, netgen, xschem, ngspice and Icarus. Each parses its tool's own report |
 | `avens/checks.py` | the checks of SPEC 4 built on those wrappers. Vector simulation against the Verilog model: the tri-state hold, the adder COUT = AB + (A^B)CIN check, and the Schmitt hysteresis ramp. Also the tie DC test and the tap body check |
 | `avens/flow.py` | one cell in one slice, end to end, giving `build/<slice>/<cell>/result.json` |
+| `avens/stack.py`, `schematics/stacks/`, `models/stacks/` | the 4-bit stacks: generator, verification, kit chain, `reports/stacks.md` (`build/stacks/<slice>/<stack>/result.json`) |
 | `schematics/` | hand-drawn xschem schematics, one per cell (they are independent of the layout code) |
 | `models/` | Verilog models, one per cell |
 | `tb/` | SPICE bench templates (`.control`, `.meas`) |

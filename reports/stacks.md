@@ -1,0 +1,58 @@
+# 4-bit stacks (issue 14)
+
+Written by `make stacks` (`python -m avens stacks-report`), which `make test` runs. Stacks built now: `rca4_fa_mirror28`, `csa4_fa_mirror28` (`ADDERS` in `avens/stack.py`: one line per adder).
+
+Each stack is four bits abutted vertically, bit i+1 mirrored about x so that neighbours share a rail, every
+bit `tap | adder | tap` (latch-up distance met in every bit). The ripple carry COUT(i) -> CIN(i+1) is a met2
+Z over the cells (no router): a drop (mcon, met1 pad, via1) on a met1 grid point of each pin, along COUT's
+track, one column up (or down) and along CIN's track. Per-bit inputs leave on met2 along their own slice track to
+the left edge, outputs to the right edge (met2 pins at the edges), so operand and result slices abut left
+and right. Two met3 straps (VGND over the left taps, VPWR over the right ones) tie the rails of all bits.
+
+Checks, as for a cell: Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid, floating_met) on
+the stack; netgen LVS on Magic's hierarchical extraction against `schematics/stacks/<kind>.sch` (drawn: four
+instances of `schematics/stacks/adder.sym`, bound at LVS to the adder's own schematic); Magic R+C
+extraction simulated by ngspice at 0.5 V, 25 C, tt and ss, 5 fF per output, outputs compared with
+`models/stacks/<kind>.v` (Icarus) at the end of every vector and within 5% of the rails.
+Vectors: rca4, every carry-propagate pattern (each A with B = ~A, CIN0 rising and falling: 48) and a carry
+generated at each bit g and propagated through every bit above it (12), then 64 seeded random vectors;
+csa4, every single-input transition from every state of a bit (each bit a quarter-tour apart: 25), then
+64 seeded random vectors. Period: the adder's own per vector, times 4 for rca4.
+Carry delay: worst 50%-50% CIN0 -> COUT3 over the propagate vectors (rca4), or CIN<i> -> COUT<i> (csa4),
+from the extracted simulation; STA: OpenSTA on the stack's netlist of library cells with
+`libs/<slice>/lib/<slice>__<corner>_025C_0v50.lib`, the simulation's input slew and 5 fF per output,
+worst path over the same pins (the sum of the Liberty arcs along the chain). Energy per add: what VDD
+and the input drivers deliver over the whole vector walk, per vector. The simulations take at most
+period/100 per step with KLU (the cells: period/400); at rca4 tt that moves the carry delay by 1.3%.
+
+| stack | slice | size um | area um^2 | Magic DRC | KLayout DRC | LVS | vectors | corner | period | levels ok | lowest high / highest low V | carry delay sim | STA | sim/STA | worst delay (arc) | energy per add fJ |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rca4_fa_mirror28 | avens_s8 | 9.20 x 10.88 | 100.1 | 0 | 0 | match | 60 + 64 | tt | 8.000 us | ok | 0.5000 / 0.00001 | 1.238 us (CIN0f->COUT3f) | 1.161 us | 1.066 | 1.346 us (CIN0f->SUM3r) | 9.68 |
+| rca4_fa_mirror28 | avens_s8 | 9.20 x 10.88 | 100.1 | 0 | 0 | match | 60 + 64 | ss | 80.000 us | ok | 0.5000 / 0.00001 | 6.235 us (CIN0r->COUT3r) | 5.914 us | 1.054 | 6.743 us (A0r->SUM3f) | 9.88 |
+| csa4_fa_mirror28 | avens_s8 | 9.20 x 10.88 | 100.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 278.01 ns (CIN1f->COUT1f) | 261.72 ns | 1.062 | 407.84 ns (B2f->SUM2r) | 8.64 |
+| csa4_fa_mirror28 | avens_s8 | 9.20 x 10.88 | 100.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.369 us (CIN1r->COUT1r) | 1.307 us | 1.048 | 1.910 us (A0r->SUM0f) | 8.66 |
+| rca4_fa_mirror28 | avens_s10 | 9.20 x 13.60 | 125.1 | 0 | 0 | match | 60 + 64 | tt | 8.000 us | ok | 0.5000 / 0.00001 | 1.243 us (CIN0f->COUT3f) | 1.172 us | 1.061 | 1.353 us (A0f->SUM3r) | 9.79 |
+| rca4_fa_mirror28 | avens_s10 | 9.20 x 13.60 | 125.1 | 0 | 0 | match | 60 + 64 | ss | 80.000 us | ok | 0.5000 / 0.00001 | 6.227 us (CIN0r->COUT3r) | 5.945 us | 1.047 | 6.746 us (A0r->SUM3f) | 9.99 |
+| csa4_fa_mirror28 | avens_s10 | 9.20 x 13.60 | 125.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 274.29 ns (CIN2f->COUT2f) | 261.02 ns | 1.051 | 406.06 ns (B2f->SUM2r) | 8.56 |
+| csa4_fa_mirror28 | avens_s10 | 9.20 x 13.60 | 125.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.354 us (CIN1r->COUT1r) | 1.303 us | 1.039 | 1.901 us (A0r->SUM0f) | 8.58 |
+| rca4_fa_mirror28 | avens_s12 | 9.20 x 16.32 | 150.1 | 0 | 0 | match | 60 + 64 | tt | 8.000 us | ok | 0.5000 / 0.00001 | 1.270 us (CIN0f->COUT3f) | 1.200 us | 1.059 | 1.385 us (A0f->SUM3r) | 10.03 |
+| rca4_fa_mirror28 | avens_s12 | 9.20 x 16.32 | 150.1 | 0 | 0 | match | 60 + 64 | ss | 80.000 us | ok | 0.5000 / 0.00001 | 6.269 us (CIN0r->COUT3r) | 6.065 us | 1.034 | 6.816 us (A0r->SUM3f) | 10.20 |
+| csa4_fa_mirror28 | avens_s12 | 9.20 x 16.32 | 150.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 275.89 ns (CIN2f->COUT2f) | 263.82 ns | 1.046 | 410.15 ns (B1f->SUM1r) | 8.62 |
+| csa4_fa_mirror28 | avens_s12 | 9.20 x 16.32 | 150.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.363 us (CIN1r->COUT1r) | 1.317 us | 1.035 | 1.921 us (A0r->SUM0f) | 8.64 |
+
+## Four sky130_fd_sc_hd__fa_1 in a row, the same bench
+
+The kit's own fa_1 layout extracted with R and C by the same Magic flow (as `avens/compare.py` does),
+four chained COUT -> CIN, on the rca4 vectors above; 25 C, 5 fF per output; period 4x the
+comparison's per-cell period (`avens/compare.py` KIT_PERIOD). No Liberty for the kit at 0.5 V: no STA column.
+
+| chain | VDD | corner | area um^2 | vectors | period | levels ok | lowest high / highest low V | carry delay sim | worst delay (arc) | energy per add fJ |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 4 x sky130_fd_sc_hd__fa_1 | 1.8 | tt | 80.1 | 60 + 64 | 40.00 ns | ok | 1.7998 / 0.00016 | 1.77 ns (CIN0f->COUT3f) | 1.96 ns (CIN0f->SUM3r) | 121.44 |
+| 4 x sky130_fd_sc_hd__fa_1 | 1.8 | ss | 80.1 | 60 + 64 | 80.00 ns | ok | 1.7997 / 0.00022 | 2.45 ns (CIN0f->COUT3f) | 2.69 ns (CIN0f->SUM3r) | 119.86 |
+| 4 x sky130_fd_sc_hd__fa_1 | 0.5 | tt | 80.1 | 60 + 64 | 80.000 us | ok | 0.5000 / 0.00000 | 23.338 us (CIN0f->COUT3f) | 25.887 us (A0f->SUM3r) | 8.30 |
+| 4 x sky130_fd_sc_hd__fa_1 | 0.5 | ss | 80.1 | 60 + 64 | 800.000 us | ok | 0.5000 / 0.00008 | 294.170 us (CIN0f->COUT3f) | 327.962 us (CIN0f->SUM3r) | 8.12 |
+
+## Failures
+
+None.
