@@ -87,16 +87,18 @@ compare: $(PY)
 # four kit fa_1 on the same bench (build/stacks/kit); then reports/stacks.md (non-zero if any fails)
 STACKS        = $(shell $(PY) -m avens stacks)
 STACK_SOURCES = $(SOURCES) $(wildcard schematics/stacks/* models/stacks/* libs/*/lib/*.lib)
-STACK_RESULTS = $(foreach s,$(SLICES),$(foreach k,$(STACKS),build/stacks/$(s)/$(k)/result.json)) build/stacks/kit/result.json
+STACK_SLICES ?= $(SLICES)
+STACK_RESULTS = build/stacks/kit/1.8/result.json build/stacks/kit/0.5/result.json \
+                $(foreach s,$(STACK_SLICES),$(foreach k,$(STACKS),build/stacks/$(s)/$(k)/result.json))
 
-build/stacks/kit/result.json: $(STACK_SOURCES)
-	$(PY) -m avens stack kit || true
+build/stacks/kit/%/result.json: $(STACK_SOURCES)
+	$(PY) -m avens stack kit $* || true
 build/stacks/%/result.json: $(STACK_SOURCES)
 	$(PY) -m avens stack $(notdir $*) $(patsubst %/,%,$(dir $*)) || true
 
 stacks: $(PY)
 	$(MAKE) --no-print-directory stack-results
-	$(PY) -m avens stacks-report $(SLICES)
+	$(PY) -m avens stacks-report $(STACK_SLICES)
 
 stack-results: $(STACK_RESULTS)
 

@@ -1,5 +1,5 @@
 """python -m avens verify CELL SLICE | char CELL SLICE CORNER | views SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | cells | abut SLICE [--seed N] | area
-   | stacks | stack NAME SLICE | stack kit | stacks-report SLICE..."""
+   | stacks | stack NAME SLICE | stack kit VDD | stacks-report SLICE..."""
 import json
 import sys
 
@@ -134,12 +134,14 @@ def main(argv):
         return 0
     if cmd == "stack":
         from . import stack
-        if args == ["kit"]:
-            r = stack.kit_verify()
-            print(f"{r['cell']}: {'PASS' if r['ok'] else 'FAIL'} ({r['seconds']} s)")
+        if len(args) == 2 and args[0] == "kit":
+            if args[1] not in map(str, stack.KIT_VDD):
+                raise AvensError(f"usage: python -m avens stack kit VDD, VDD one of {stack.KIT_VDD}")
+            r = stack.kit_verify(float(args[1]))
+            print(f"{r['cell']} at {args[1]} V: {'PASS' if r['ok'] else 'FAIL'} ({r['seconds']} s)")
             return 0 if r["ok"] else 1
         if len(args) != 2:
-            raise AvensError("usage: python -m avens stack NAME SLICE | stack kit")
+            raise AvensError("usage: python -m avens stack NAME SLICE | stack kit VDD")
         from .slices import get_slice
         stack.parse(args[0])
         get_slice(args[1])

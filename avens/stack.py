@@ -345,9 +345,12 @@ def schematic(name, workdir):
 # ---- vectors: every carry-propagate pattern, then seeded random ones
 RANDOM = 64
 SEED = 14
-# ngspice: at most period / STEPS per time step (the cells use 400: on rca4 at tt, 100 moves the carry delay by
-# 1.3% and takes a third of the time), and the KLU sparse solver (1.75x faster on a stack, same waveform)
-STEPS = 100
+# ngspice: at most period / STEPS per time step (the cells use 400; rca4 at tt with 8 us and 100 steps moved the
+# carry delay by 1.3% and took a third of the time: its step, 80 ns, is kept with the period halved), and the
+# KLU sparse solver (1.75x faster on a stack, the same waveform)
+STEPS = 50
+RIPPLE = 2              # rca4 vector period: the adder's own times this (the worst 4-bit delay is then 0.34 of it at tt)
+KIT_RIPPLE, KIT_STEPS = 4, 100
 SOLVER = ".option klu"
 
 
@@ -403,9 +406,9 @@ def vectors(kind):
     return rca_vectors() if kind == "rca4" else csa_vectors()
 
 
-def period(kind, base):
-    """Vector period per corner: the adder's own, times the bits a carry ripples through."""
-    return {k: v * (BITS if kind == "rca4" else 1) for k, v in base.items()}
+def period(kind, base, ripple=RIPPLE):
+    """Vector period per corner: the adder's own, times `ripple` for the carry chain of rca4."""
+    return {k: v * (ripple if kind == "rca4" else 1) for k, v in base.items()}
 
 
 def stack_fn(name):
@@ -589,27 +592,33 @@ def kit_rca4(work):
     return out
 
 
-def kit_verify(workdir=None):
-    """The kit chain on the rca4 vectors at 1.8 V and 0.5 V, tt and ss; build/stacks/kit/result.json."""
+KIT_VDD = (1.8, 0.5)
+
+
+def kit_dir(vdd):
+    return ROOT / "build" / "stacks" / "kit" / f"{vdd}"
+
+
+def kit_verify(vdd, workdir=None):
+    """The kit chain on the rca4 vectors at one VDD (KIT_VDD), tt and ss; build/stacks/kit/<vdd>/result.json."""
     import json
     import time
     from .checks import CORNERS, logic_sim
     from .compare import KIT_PERIOD, kit_area
     t0 = time.time()
-    d = Path(workdir or ROOT / "build" / "stacks" / "kit")
+    d = Path(workdir or kit_dir(vdd))
     d.mkdir(parents=True, exist_ok=True)
     net = kit_rca4(d)
     ins, outs = pins("rca4", ADDERS[0])
     vecs, directed = rca_vectors()
     res = {"cell": f"4 x sky130_fd_sc_hd__{KIT_CELL}", "area": BITS * kit_area(KIT_CELL),
            "vectors": {"directed": directed, "random": len(vecs) - directed, "seed": SEED}, "sim": {}}
-    for vdd in (1.8, 0.5):
-        for corner in CORNERS:
-            fn = {"inputs": ins, "outputs": outs, "check": "logic", "period": period("rca4", KIT_PERIOD[vdd])}
-            r = logic_sim("kit_rca4", "kit", fn, net, d / f"{vdd}_{corner}", corner, vdd=vdd, top="kit_rca4",
-                          module="rca4", model=ROOT / "models" / "stacks" / "rca4.v", vecs=vecs, steps=STEPS,
-                          options=SOLVER)
-            res["sim"][f"{vdd}_{corner}"] = _timing(r, d / f"{vdd}_{corner}", corner, vecs, fn, "rca4", vdd)
+    res["vdd"] = vdd
+    for corner in CORNERS:
+        fn = {"inputs": ins, "outputs": outs, "check": "logic", "period": period("rca4", KIT_PERIOD[vdd], KIT_RIPPLE)}
+        r = logic_sim("kit_rca4", "kit", fn, net, d / corner, corner, vdd=vdd, top="kit_rca4", module="rca4",
+                      model=ROOT / "models" / "stacks" / "rca4.v", vecs=vecs, steps=KIT_STEPS, options=SOLVER)
+        res["sim"][corner] = _timing(r, d / corner, corner, vecs, fn, "rca4", vdd)
     res["seconds"] = round(time.time() - t0, 1)
     res["ok"] = all(v["ok"] for v in res["sim"].values())
     (d / "result.json").write_text(json.dumps(res, indent=1, default=str))
@@ -628,7 +637,7 @@ def _levels(levels):
 
 
 def report(libs, path=None):
-    """reports/stacks.md from build/stacks/<lib>/<stack>/result.json and build/stacks/kit/result.json;
+    """reports/stacks.md from build/stacks/<lib>/<stack>/result.json and build/stacks/kit/<vdd>/result.json;
     returns (path, every stack passed)."""
     import json
     path = Path(path or ROOT / "reports" / "stacks.md")
@@ -636,6 +645,10 @@ def report(libs, path=None):
     head = ["# 4-bit stacks (issue 14)", "",
             "Written by `make stacks` (`python -m avens stacks-report`), which `make test` runs. Stacks built now: "
             + ", ".join(f"`{s}`" for s in stacks()) + " (`ADDERS` in `avens/stack.py`: one line per adder).",
+            "Not stacked yet: the reduced-swing adders (`fa_ptl8`, `fa_ptl10`, `fa_gdi12`, `fa_serf`), which are being",
+            "re-sized with Schmitt-restored variants (`fa_<kind>r`), and the transmission-gate adders, on other",
+            "branches; a stack of one is a line in `ADDERS` once it passes as a cell (the restored variants carry",
+            "their buffers inside, so the stack itself adds none).",
             "",
             "Each stack is four bits abutted vertically, bit i+1 mirrored about x so that neighbours share a rail, every",
             "bit `tap | adder | tap` (latch-up distance met in every bit). The ripple carry COUT(i) -> CIN(i+1) is a met2",
@@ -652,13 +665,14 @@ def report(libs, path=None):
             "Vectors: rca4, every carry-propagate pattern (each A with B = ~A, CIN0 rising and falling: 48) and a carry",
             "generated at each bit g and propagated through every bit above it (12), then 64 seeded random vectors;",
             "csa4, every single-input transition from every state of a bit (each bit a quarter-tour apart: 25), then",
-            "64 seeded random vectors. Period: the adder's own per vector, times 4 for rca4.",
+            f"64 seeded random vectors. Period: the adder's own per vector, times {RIPPLE} for rca4.",
             "Carry delay: worst 50%-50% CIN0 -> COUT3 over the propagate vectors (rca4), or CIN<i> -> COUT<i> (csa4),",
             "from the extracted simulation; STA: OpenSTA on the stack's netlist of library cells with",
             "`libs/<slice>/lib/<slice>__<corner>_025C_0v50.lib`, the simulation's input slew and 5 fF per output,",
             "worst path over the same pins (the sum of the Liberty arcs along the chain). Energy per add: what VDD",
             "and the input drivers deliver over the whole vector walk, per vector. The simulations take at most",
-            "period/100 per step with KLU (the cells: period/400); at rca4 tt that moves the carry delay by 1.3%.", ""]
+            f"period/{STEPS} per step with KLU (the cells: period/400); at rca4 tt (80 ns) that moved the carry",
+            "delay by 1.3% against period/400 at twice the period.", ""]
     rows += ["| stack | slice | size um | area um^2 | Magic DRC | KLayout DRC | LVS | vectors | corner | period | levels ok | lowest high / highest low V | carry delay sim | STA | sim/STA | worst delay (arc) | energy per add fJ |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     fails = []
@@ -681,27 +695,28 @@ def report(libs, path=None):
                             f"{_t(s['sta']['delay'])} | {'-' if ratio is None else f'{ratio:.3f}'} | {_t(s['delay'])} ({s['arc']}) | "
                             f"{s['energy_per_vector'] * 1e15:.2f} |")
                 fails += [f"{lib}__{name} {corner}: {x}" for x in s["fails"][:3]]
-    kit = ROOT / "build" / "stacks" / "kit" / "result.json"
     rows += ["", "## Four sky130_fd_sc_hd__fa_1 in a row, the same bench", "",
              "The kit's own fa_1 layout extracted with R and C by the same Magic flow (as `avens/compare.py` does),",
-             "four chained COUT -> CIN, on the rca4 vectors above; 25 C, 5 fF per output; period 4x the",
-             "comparison's per-cell period (`avens/compare.py` KIT_PERIOD). No Liberty for the kit at 0.5 V: no STA column.", "",
+             f"four chained COUT -> CIN, on the rca4 vectors above; 25 C, 5 fF per output; period {KIT_RIPPLE}x the",
+             f"comparison's per-cell period (`avens/compare.py` KIT_PERIOD), period/{KIT_STEPS} per step. No STA column",
+             "(the kit has no Liberty at 0.5 V).", "",
              "| chain | VDD | corner | area um^2 | vectors | period | levels ok | lowest high / highest low V | carry delay sim | worst delay (arc) | energy per add fJ |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
-    if kit.exists():
+    for vdd in KIT_VDD:
+        kit = kit_dir(vdd) / "result.json"
+        if not kit.exists():
+            rows.append(f"| 4 x sky130_fd_sc_hd__{KIT_CELL} | {vdd} | not run | | | | | | | | |")
+            ok = False
+            continue
         k = json.loads(kit.read_text())
         ok &= k["ok"]
-        for key, s in k["sim"].items():
-            vdd, corner = key.split("_")
+        for corner, s in k["sim"].items():
             hi, lo = _levels(s["levels"])
             rows.append(f"| {k['cell']} | {vdd} | {corner} | {k['area']:.1f} | {k['vectors']['directed']} + "
                         f"{k['vectors']['random']} | {_t(s['period'])} | {'ok' if s['ok'] else 'FAIL'} | "
                         f"{hi:.4f} / {lo:.5f} | {_t(s['carry_delay'])} ({s['carry_arc']}) | {_t(s['delay'])} ({s['arc']}) | "
                         f"{s['energy_per_vector'] * 1e15:.2f} |")
-            fails += [f"kit {key}: {x}" for x in s["fails"][:3]]
-    else:
-        rows.append("| 4 x sky130_fd_sc_hd__fa_1 | not run | | | | | | | | | |")
-        ok = False
+            fails += [f"kit {vdd} V {corner}: {x}" for x in s["fails"][:3]]
     tail = ["", "## Failures", ""] + ([f"- {x}" for x in fails] or ["None."])
     path.write_text("\n".join(head + rows + tail) + "\n")
     return path, ok

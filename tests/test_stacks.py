@@ -58,9 +58,10 @@ def test_csa4_stack(name, lib):
         assert 0.75 < s["carry_delay"] / s["sta"]["delay"] < 1.33, (corner, s["carry_delay"], s["sta"])
 
 
-def test_kit_chain_same_bench():
-    k = json.loads((ROOT / "build" / "stacks" / "kit" / "result.json").read_text())
-    assert set(k["sim"]) == {"1.8_tt", "1.8_ss", "0.5_tt", "0.5_ss"}
+@pytest.mark.parametrize("vdd", stack.KIT_VDD)
+def test_kit_chain_same_bench(vdd):
+    k = json.loads((stack.kit_dir(vdd) / "result.json").read_text())
+    assert set(k["sim"]) == {"tt", "ss"} and k["vectors"] == _result(RCA[0], "avens_s8")["vectors"]
     assert all(s["ok"] for s in k["sim"].values()), {c: s["fails"][:3] for c, s in k["sim"].items()}
 
 
