@@ -350,7 +350,8 @@ SEED = 14
 # KLU sparse solver (1.75x faster on a stack, the same waveform)
 STEPS = 50
 RIPPLE = 2              # rca4 vector period: the adder's own times this (the worst 4-bit delay is then 0.34 of it at tt)
-KIT_RIPPLE, KIT_STEPS = 4, 100
+KIT_RIPPLE = 4
+KIT_STEPS = {1.8: 50, 0.5: 100}     # 50 at 0.5 V moved the kit's carry delay by 3.4%; at 1.8 V by nothing
 SOLVER = ".option klu"
 
 
@@ -617,7 +618,7 @@ def kit_verify(vdd, workdir=None):
     for corner in CORNERS:
         fn = {"inputs": ins, "outputs": outs, "check": "logic", "period": period("rca4", KIT_PERIOD[vdd], KIT_RIPPLE)}
         r = logic_sim("kit_rca4", "kit", fn, net, d / corner, corner, vdd=vdd, top="kit_rca4", module="rca4",
-                      model=ROOT / "models" / "stacks" / "rca4.v", vecs=vecs, steps=KIT_STEPS, options=SOLVER)
+                      model=ROOT / "models" / "stacks" / "rca4.v", vecs=vecs, steps=KIT_STEPS[vdd], options=SOLVER)
         res["sim"][corner] = _timing(r, d / corner, corner, vecs, fn, "rca4", vdd)
     res["seconds"] = round(time.time() - t0, 1)
     res["ok"] = all(v["ok"] for v in res["sim"].values())
@@ -698,7 +699,8 @@ def report(libs, path=None):
     rows += ["", "## Four sky130_fd_sc_hd__fa_1 in a row, the same bench", "",
              "The kit's own fa_1 layout extracted with R and C by the same Magic flow (as `avens/compare.py` does),",
              f"four chained COUT -> CIN, on the rca4 vectors above; 25 C, 5 fF per output; period {KIT_RIPPLE}x the",
-             f"comparison's per-cell period (`avens/compare.py` KIT_PERIOD), period/{KIT_STEPS} per step. No STA column",
+             f"comparison's per-cell period (`avens/compare.py` KIT_PERIOD), period/{KIT_STEPS[1.8]} (1.8 V) or "
+             f"period/{KIT_STEPS[0.5]} (0.5 V) per step. No STA column",
              "(the kit has no Liberty at 0.5 V).", "",
              "| chain | VDD | corner | area um^2 | vectors | period | levels ok | lowest high / highest low V | carry delay sim | worst delay (arc) | energy per add fJ |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]

@@ -49,13 +49,13 @@ delay by 1.3% against period/400 at twice the period.
 
 The kit's own fa_1 layout extracted with R and C by the same Magic flow (as `avens/compare.py` does),
 four chained COUT -> CIN, on the rca4 vectors above; 25 C, 5 fF per output; period 4x the
-comparison's per-cell period (`avens/compare.py` KIT_PERIOD), period/100 per step. No STA column
+comparison's per-cell period (`avens/compare.py` KIT_PERIOD), period/50 (1.8 V) or period/100 (0.5 V) per step. No STA column
 (the kit has no Liberty at 0.5 V).
 
 | chain | VDD | corner | area um^2 | vectors | period | levels ok | lowest high / highest low V | carry delay sim | worst delay (arc) | energy per add fJ |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 4 x sky130_fd_sc_hd__fa_1 | 1.8 | tt | 80.1 | 60 + 64 | 40.00 ns | ok | 1.7998 / 0.00016 | 1.77 ns (CIN0f->COUT3f) | 1.96 ns (CIN0f->SUM3r) | 121.44 |
-| 4 x sky130_fd_sc_hd__fa_1 | 1.8 | ss | 80.1 | 60 + 64 | 80.00 ns | ok | 1.7997 / 0.00022 | 2.45 ns (CIN0f->COUT3f) | 2.69 ns (CIN0f->SUM3r) | 119.86 |
+| 4 x sky130_fd_sc_hd__fa_1 | 1.8 | tt | 80.1 | 60 + 64 | 40.00 ns | ok | 1.7995 / 0.00122 | 1.77 ns (CIN0f->COUT3f) | 1.96 ns (CIN0f->SUM3r) | 121.70 |
+| 4 x sky130_fd_sc_hd__fa_1 | 1.8 | ss | 80.1 | 60 + 64 | 80.00 ns | ok | 1.7995 / 0.00156 | 2.45 ns (CIN0f->COUT3f) | 2.69 ns (CIN0f->SUM3r) | 119.76 |
 | 4 x sky130_fd_sc_hd__fa_1 | 0.5 | tt | 80.1 | 60 + 64 | 80.000 us | ok | 0.5000 / 0.00000 | 23.338 us (CIN0f->COUT3f) | 25.887 us (A0f->SUM3r) | 8.30 |
 | 4 x sky130_fd_sc_hd__fa_1 | 0.5 | ss | 80.1 | 60 + 64 | 800.000 us | ok | 0.5000 / 0.00008 | 294.170 us (CIN0f->COUT3f) | 327.962 us (CIN0f->SUM3r) | 8.12 |
 
