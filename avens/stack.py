@@ -92,6 +92,13 @@ def _clear(box, net, shapes, space):
     return True
 
 
+def _fits(net, boxes, drawn, space):
+    """New boxes of net keep `space` to what is drawn and, where two of them do not touch, to each other (a
+    notch between two pads on one wire is a spacing error too)."""
+    own = [(net, b) for b in boxes]
+    return all(_clear(b, net, drawn, space) and _clear(b, net, own[k + 1:], space) for k, b in enumerate(boxes))
+
+
 def _rects(cell, layer):
     from .export.lef import _rects as r
     return r(cell, layer)
@@ -157,15 +164,14 @@ class Stack:
         self.W = 2 * self.tw + self.cw
         self.fn = function(self.adder)
         self.cp = CellPins(self.cell)
-        self.met2 = []          # (net, box)
+        self.met2, self.met3 = [], []          # (net, box)
         self.shapes = []        # (layer, purpose, box)
         self.labels = []        # (layer, text, (x, y))
         self.chosen = {}        # (bit, pin) -> stack point
         self._power()
         self._edges()                      # the edge tracks first: a link's column then goes round them
         if self.kind == "rca4":
-            for i in range(BITS - 1):
-                self._link(i)
+            self._links()
 
     # -- coordinates
     def to_stack(self, bit, p):
@@ -190,7 +196,7 @@ class Stack:
         self._add("met2", box)
 
     def _m2_ok(self, net, boxes):
-        return all(_clear(b, net, self.met2, rule("m2.2")) for b in boxes)
+        return _fits(net, boxes, self.met2, rule("m2.2"))
 
     def _points(self, bit, pin):
         return [self.to_stack(bit, p) for p in self.cp.points(pin)]
@@ -200,6 +206,7 @@ class Stack:
         top = BITS * self.H
         for net, x in (("VGND", self.tw // 2), ("VPWR", self.W - self.tw // 2)):
             self._add("met3", (x - STRAP // 2, -STRAP // 2, x + STRAP // 2, top + STRAP // 2))
+            self.met3.append((net, (x - STRAP // 2, -STRAP // 2, x + STRAP // 2, top + STRAP // 2)))
             for k in range(BITS + 1):
                 if ("VGND" if k % 2 == 0 else "VPWR") != net:
                     continue
@@ -211,38 +218,78 @@ class Stack:
             self._add("met1", _box(self.W // 2, y, 2 * MC, 2 * MC), "pin")
             self.labels.append(("met1", net, (self.W // 2, y)))
 
-    # -- the ripple link: a met2 Z from COUT(i) to CIN(i+1)
-    def _z(self, a, b, xv):
-        (x1, y1), (x2, y2) = a, b
-        h = M2W // 2
-        return [(min(x1, xv) - h, y1 - h, max(x1, xv) + h, y1 + h),
-                (xv - h, min(y1, y2) - h, xv + h, max(y1, y2) + h),
-                (min(x2, xv) - h, y2 - h, max(x2, xv) + h, y2 + h)]
+    # -- the ripple link: a Z from COUT(i) to CIN(i+1): all met2; or its column in met3 where met2 edge tracks
+    # cross every column; or all met3 where they also cross a leg's way (via2 at each bend or pin)
+    Z_KINDS = (("met2", 0), ("met3 column", 10 ** 6), ("met3", 2 * 10 ** 6))      # (kind, cost added)
 
-    def _link(self, i):
+    def _z(self, a, b, xv, kind):
+        """({layer: boxes}, the column box) of the Z through column xv."""
+        (x1, y1), (x2, y2) = a, b
+        h, e = M2W // 2, V2 // 2 + rule("m3.4")
+        legs2 = [(min(x1, xv) - h, y1 - h, max(x1, xv) + h, y1 + h), (min(x2, xv) - h, y2 - h, max(x2, xv) + h, y2 + h)]
+        if kind == "met2":
+            col = (xv - h, min(y1, y2) - h, xv + h, max(y1, y2) + h)
+            return {"met2": legs2 + [col]}, col
+        col = (xv - e, min(y1, y2) - e, xv + e, max(y1, y2) + e)
+        if kind == "met3 column":
+            return {"met2": legs2 + [_box(xv, y, *PAD23) for y in (y1, y2)],
+                    "via2": [_box(xv, y, V2, V2) for y in (y1, y2)], "met3": [col]}, col
+        legs3 = [(min(x1, xv) - e, y1 - e, max(x1, xv) + e, y1 + e), (min(x2, xv) - e, y2 - e, max(x2, xv) + e, y2 + e)]
+        return {"met2": [_box(*p, *PAD23) for p in (a, b)], "via2": [_box(*p, V2, V2) for p in (a, b)],
+                "met3": legs3 + [col]}, col
+
+    def _z_ok(self, net, z):
+        return self._m2_ok(net, z["met2"]) and _fits(net, z.get("met3", []), self.met3, rule("m3.2"))
+
+    def _candidates(self, i):
+        """Every legal Z for link i on what is drawn now, cheapest first: (cost, a, b, boxes, column)."""
         net = f"c{i + 1}"
         cols = [COLUMN // 2 + k * COLUMN for k in range(self.W // COLUMN)]
-        best = None
-        for a in self._points(i, CARRY_OUT):
-            if not self._m2_ok(net, [_box(*a, *PAD2)]):
-                continue
-            for b in self._points(i + 1, CARRY_IN):
-                if not self._m2_ok(net, [_box(*b, *PAD2)]):
+        out = []
+        for layer, extra in self.Z_KINDS:
+            for a in self._points(i, CARRY_OUT):
+                if not self._m2_ok(net, [_box(*a, *PAD2)]):
                     continue
-                for xv in cols:
-                    z = self._z(a, b, xv)
-                    cost = abs(a[0] - xv) + abs(b[0] - xv) + abs(a[1] - b[1])
-                    if (best is None or cost < best[0]) and self._m2_ok(net, z + [_box(*a, *PAD2), _box(*b, *PAD2)]):
-                        best = (cost, a, b, z)
-        if best is None:
-            raise AvensError(f"{self.top_name}: no met2 Z joins COUT{i} to CIN{i + 1} within the rules")
-        _, a, b, z = best
+                for b in self._points(i + 1, CARRY_IN):
+                    if not self._m2_ok(net, [_box(*b, *PAD2)]):
+                        continue
+                    for xv in cols:
+                        z, col = self._z(a, b, xv, layer)
+                        if self._z_ok(net, {**z, "met2": z["met2"] + [_box(*a, *PAD2), _box(*b, *PAD2)]}):
+                            out.append((abs(a[0] - xv) + abs(b[0] - xv) + abs(a[1] - b[1]) + extra, a, b, z, col))
+        return sorted(out, key=lambda c: (c[0], c[1], c[2], c[4]))
+
+    def _links(self, i=0, tries=8):
+        """Ripple links i.. : the cheapest legal Z each, going back to link i's next Z (up to `tries`) when
+        it leaves link i+1 none."""
+        if i == BITS - 1:
+            return True
+        for cand in self._candidates(i)[:tries]:
+            keep = (list(self.met2), list(self.met3), list(self.shapes), dict(self.chosen))
+            self._commit(i, cand)
+            if self._links(i + 1, tries):
+                return True
+            self.met2, self.met3, self.shapes, self.chosen = keep
+        if i == 0:
+            raise AvensError(f"{self.top_name}: no Zs ({', '.join(k for k, _ in self.Z_KINDS)}) join every COUT(i) "
+                             f"to CIN(i+1) within the rules")
+        return False
+
+    def _commit(self, i, cand):
+        net = f"c{i + 1}"
+        _, a, b, z, column = cand
         self._drop(i, CARRY_OUT, a, net)
         self._drop(i + 1, CARRY_IN, b, net)
-        for k, box in enumerate(z):
-            if self.cut == i and k == 1:      # damaged copy: the link's column left out
-                continue
-            self._m2(net, box)
+        for layer, boxes in z.items():
+            for box in boxes:
+                if self.cut == i and box == column:      # damaged copy: the link's column left out
+                    continue
+                if layer == "met2":
+                    self._m2(net, box)
+                else:
+                    self._add(layer, box)
+                    if layer == "met3":
+                        self.met3.append((net, box))
 
     # -- edge pins: inputs to the left edge, outputs to the right edge, along the pin's own track
     def _edges(self):
