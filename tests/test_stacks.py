@@ -5,6 +5,7 @@ import json
 import pytest
 
 from avens import ROOT
+from avens.cells import CELLS
 from avens.slices import SLICES
 from avens import stack
 
@@ -105,3 +106,19 @@ def test_cut_carry_link_fails_lvs(work):
     gds = whole.write(work / "whole.gds")
     lay = magic.extract(gds, whole.top_name, work / "lvs_whole")
     assert netgen.lvs(lay, whole.top_name, stack.schematic(name, work / "sch2"), name, work / "lvs_whole")["ok"]
+
+
+ADDER_CELLS = [c for c in CELLS if stack.function(c).get("adder") and stack.function(c)["inputs"] == ["A", "B", "CIN"]]
+
+
+@pytest.mark.parametrize("adder", ADDER_CELLS)
+def test_every_adder_wires_as_a_stack(adder, monkeypatch):
+    """Adding an adder is one line in ADDERS: the generator wires every adder of the library (reduced-swing ones
+    included, which are not stacked until they pass as cells) as rca4 and csa4, every link and edge pin placed."""
+    monkeypatch.setattr(stack, "ADDERS", [adder])
+    for kind in stack.KINDS:
+        st = stack.Stack(f"{kind}_{adder}", "avens_s8")
+        ins, outs = stack.pins(kind, adder)
+        assert {t for layer, t, _ in st.labels if layer == "met2"} == set(ins + outs)
+        assert sorted(b for b, p in st.chosen if p == stack.CARRY_OUT) == list(range(stack.BITS))
+        assert sorted(b for b, p in st.chosen if p == stack.CARRY_IN) == list(range(stack.BITS))

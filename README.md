@@ -139,7 +139,8 @@ listed in `ADDERS` of `avens/stack.py` (one line per adder; `fa_mirror28` now), 
 carry delay), runs four kit `fa_1` on the same bench at 1.8 V and 0.5 V and writes `reports/stacks.md`.
 `python -m avens stack NAME SLICE` does one stack. Bits are abutted vertically, every odd bit mirrored
 about x, each bit `tap | adder | tap`; the abutment wiring is met2 (carry Z links, input and output
-tracks to the left and right edges) with met3 rail straps, drawn by fixed rules, not routed. The
+tracks to the left and right edges; a link takes a met3 column or goes all in met3 where met2 edge
+tracks block it) with met3 rail straps, drawn by fixed choices checked against the rules, not routed. The
 stack schematics are drawn once on `schematics/stacks/adder.sym`, a placeholder bound at LVS to the
 adder's own schematic (pins reordered to the cell's), so a new adder needs no new schematic.
 
