@@ -392,9 +392,9 @@ def schematic(name, workdir):
 # ---- vectors: every carry-propagate pattern, then seeded random ones
 RANDOM = 64
 SEED = 14
-# ngspice: at most period / STEPS per time step (the cells use 400; rca4 at tt with 8 us and 100 steps moved the
-# carry delay by 1.3% and took a third of the time: its step, 80 ns, is kept with the period halved), and the
-# KLU sparse solver (1.75x faster on a stack, the same waveform)
+# ngspice: at most period / STEPS per time step (the cells use 400; avens_s8 rca4 at tt: carry delay 1.223 us with
+# 4 us / 50, 1.222 us with 8 us / 400, at a sixth of the time), and the KLU sparse solver (1.75x faster on a
+# stack, the same waveform)
 STEPS = 50
 RIPPLE = 2              # rca4 vector period: the adder's own times this (the worst 4-bit delay is then 0.34 of it at tt)
 KIT_RIPPLE = 4
@@ -723,8 +723,8 @@ def report(libs, path=None):
             "`libs/<slice>/lib/<slice>__<corner>_025C_0v50.lib`, the simulation's input slew and 5 fF per output,",
             "worst path over the same pins (the sum of the Liberty arcs along the chain). Energy per add: what VDD",
             "and the input drivers deliver over the whole vector walk, per vector. The simulations take at most",
-            f"period/{STEPS} per step with KLU (the cells: period/400); at rca4 tt (80 ns) that moved the carry",
-            "delay by 1.3% against period/400 at twice the period.", ""]
+            f"period/{STEPS} per step with KLU (the cells: period/400); checked on avens_s8 rca4 at tt: carry delay",
+            "1.223 us here, 1.222 us with an 8 us period and period/400 (20 ns steps).", ""]
     rows += ["| stack | slice | size um | area um^2 | Magic DRC | KLayout DRC | LVS | vectors | corner | period | levels ok | lowest high / highest low V | carry delay sim | STA | sim/STA | worst delay (arc) | energy per add fJ |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     fails = []

@@ -144,10 +144,12 @@ tracks block it) with met3 rail straps, drawn by fixed choices checked against t
 stack schematics are drawn once on `schematics/stacks/adder.sym`, a placeholder bound at LVS to the
 adder's own schematic (pins reordered to the cell's), so a new adder needs no new schematic.
 
-`make stacks` runs 8 jobs (2 kit chains, then 2 stacks x 3 slices); each stack job takes about 100-160 s, most of
-it the two R+C simulations (ngspice with KLU, at most period/50 per step). On cores 0-1 (`taskset -c 0,1
-make -j2 stacks`) of a machine at load 14-16 it took 9.9 min wall and 9.8 min of CPU, so about 5 min on two
-free cores; `make stacks STACK_SLICES=avens_s8` builds one slice (the kit chains always run).
+`make stacks` runs 8 jobs (2 kit chains, then 2 stacks x 3 slices); a stack job takes 60-180 s, most of
+it the two R+C simulations (ngspice with KLU, at most period/50 per step). `make -j2 stacks` from nothing took
+6.6 min wall and 10.3 min of CPU on a machine shared with 7 other jobs (load about 12 on 8 cores); pinned
+to cores 0-1 (`taskset -c 0,1`) at load 14-16, 9.9 min wall and 9.8 min of CPU. On two free cores that is
+about 5 min, which `make test` adds (plus 17 s of tests). `make stacks STACK_SLICES=avens_s8` builds one
+slice (the kit chains always run).
 
 ## Where things are
 

@@ -4,12 +4,16 @@ Written by `make stacks` (`python -m avens stacks-report`), which `make test` ru
 Not stacked yet: the reduced-swing adders (`fa_ptl8`, `fa_ptl10`, `fa_gdi12`, `fa_serf`), which are being
 re-sized with Schmitt-restored variants (`fa_<kind>r`), and the transmission-gate adders, on other
 branches; a stack of one is a line in `ADDERS` once it passes as a cell (the restored variants carry
-their buffers inside, so the stack itself adds none).
+their buffers inside, so the stack itself adds none). The generator already wires every adder of the
+library as rca4 and csa4 (`tests/test_stacks.py`); tried by hand, those of `fa_serf`, `fa_ptl8`, `fa_ptl10`
+and `fa_gdi12` were clean in both DRC decks and matched LVS in all three slices (not simulated).
 
 Each stack is four bits abutted vertically, bit i+1 mirrored about x so that neighbours share a rail, every
-bit `tap | adder | tap` (latch-up distance met in every bit). The ripple carry COUT(i) -> CIN(i+1) is a met2
-Z over the cells (no router): a drop (mcon, met1 pad, via1) on a met1 grid point of each pin, along COUT's
-track, one column up (or down) and along CIN's track. Per-bit inputs leave on met2 along their own slice track to
+bit `tap | adder | tap` (latch-up distance met in every bit). The ripple carry COUT(i) -> CIN(i+1) is a Z
+over the cells (no router): a drop (mcon, met1 pad, via1) on a met1 grid point of each pin, along COUT's
+track, one column up (or down) and along CIN's track; in met2 where that fits, else with its column, or all
+of it, in met3 (via2 at the bends); the cheapest legal Z per link, an earlier link taking its next one if it
+leaves a later link none. Per-bit inputs leave on met2 along their own slice track to
 the left edge, outputs to the right edge (met2 pins at the edges), so operand and result slices abut left
 and right. Two met3 straps (VGND over the left taps, VPWR over the right ones) tie the rails of all bits.
 
@@ -27,8 +31,8 @@ from the extracted simulation; STA: OpenSTA on the stack's netlist of library ce
 `libs/<slice>/lib/<slice>__<corner>_025C_0v50.lib`, the simulation's input slew and 5 fF per output,
 worst path over the same pins (the sum of the Liberty arcs along the chain). Energy per add: what VDD
 and the input drivers deliver over the whole vector walk, per vector. The simulations take at most
-period/50 per step with KLU (the cells: period/400); at rca4 tt (80 ns) that moved the carry
-delay by 1.3% against period/400 at twice the period.
+period/50 per step with KLU (the cells: period/400); checked on avens_s8 rca4 at tt: carry delay
+1.223 us here, 1.222 us with an 8 us period and period/400 (20 ns steps).
 
 | stack | slice | size um | area um^2 | Magic DRC | KLayout DRC | LVS | vectors | corner | period | levels ok | lowest high / highest low V | carry delay sim | STA | sim/STA | worst delay (arc) | energy per add fJ |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
