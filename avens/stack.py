@@ -393,7 +393,7 @@ def schematic(name, workdir):
 RANDOM = 64
 SEED = 14
 # ngspice: at most period / STEPS per time step (the cells use 400; avens_s8 rca4 at tt: carry delay 1.223 us with
-# 4 us / 50, 1.222 us with 8 us / 400, at a sixth of the time), and the KLU sparse solver (1.75x faster on a
+# 4 us / 50, 1.222 us with 8 us / 400, in about a quarter of the time), and the KLU sparse solver (1.75x faster on a
 # stack, the same waveform)
 STEPS = 50
 RIPPLE = 2              # rca4 vector period: the adder's own times this (the worst 4-bit delay is then 0.34 of it at tt)
