@@ -93,7 +93,7 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, rest
         cell=cell, lib=lib, corner=corner, vdd=vdd, load=LOAD, period=T, guard=guard, pdk=pdk_root(),
         netlist=Path(netlist).resolve(), sources="\n".join(extra + src),
         ports=" ".join(node(p, fn, raw=bool(restore)) for p in ports),
-        subckt=top, loads="\n".join(loads), meas="\n".join(meas), step=T / 400, stop=len(vecs) * T,
+        subckt=top, loads="\n".join(loads), meas="\n".join(meas), step=T / 200, stop=len(vecs) * T,
         wave=wave, probes=probes)
     m, _ = ngspice.simulate(deck, workdir, f"tran_{corner}")
     expect = icarus.expected(module or cell, fn["inputs"], fn["outputs"], vecs, Path(workdir) / "model", model=model)

@@ -1,5 +1,5 @@
 * Avens logic bench: $cell in $lib, corner $corner, VDD=$vdd V, 25 C, $load F per output
-* Gray-order vectors, period $period s; levels measured $guard s before the end of each vector.
+* Every single-input transition from every state, period $period s; levels measured $guard s before the end of each vector.
 .lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner
 .include $netlist
 .option temp=25 tnom=25
