@@ -1,11 +1,11 @@
 """SPEC 4.4 / issue 6: Avens adders and XORs beside the kit's cells, one bench, one run.
 
-Every row is the same Gray-order vector bench of avens.checks.logic_sim (5 fF per output, 25 C):
+Every row is the same vector bench (every single-input transition from every state) of avens.checks.logic_sim (5 fF per output, 25 C):
 Avens cells from their R+C extraction (build/<slice>/<cell>/pex, made by the main run) at 0.5 V,
 sky130_fd_sc_hd cells from the kit's own layout extracted the same way (Magic, R+C) at 1.8 V and
 0.5 V, tt and ss.  (The kit's schematic netlists, without parasitics, run 20-30% faster than the
 kit's Liberty; the extracted ones agree with it, which tests/test_compare.py checks.)
-Energy: what VDD and the input drivers deliver over the whole Gray cycle, divided by its vectors.
+Energy: what VDD and the input drivers deliver over the whole vector walk, divided by its vectors.
 Leakage: DC operating point per vector (gmin 1e-15), the same power, mean and worst over the vectors.  Floor: the sum
 of C_L V^2 / 2 over the output toggles of the cycle, per vector."""
 import json
@@ -154,7 +154,7 @@ def write_area():
 def write(rows):
     out = ["# Avens beside sky130_fd_sc_hd", ""] + area_table() + ["",
            "Regenerate with `make compare` (after `make`). One bench (`tb/logic.spice` through",
-           "`avens/checks.py::logic_sim`): Gray-order vectors, whole cycle, 5 fF per output, 25 C, model",
+           "`avens/checks.py::logic_sim`): every single-input transition from every state, 5 fF per output, 25 C, model",
            "`libs.tech/combined/sky130.lib.spice`. Avens rows are R+C extractions; kit rows are the kit's",
            "own layouts extracted the same way. Energy is per vector over the whole cycle; the floor is the sum",
            "of C_L V^2/2 over the output toggles, per vector. Energy and leakage count what VDD and the input",

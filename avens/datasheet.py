@@ -126,7 +126,7 @@ def sheet(cell, pictures=True):
         if lp:
             lines += ["## Layout (avens_s8)", "", f"![layout](../{lp.relative_to(ROOT)})", ""]
         if wp:
-            lines += ["## Extracted simulation (avens_s8, tt, all vectors in Gray order)", "", f"![waveforms](../{wp.relative_to(ROOT)})", ""]
+            lines += ["## Extracted simulation (avens_s8, tt, every single-input transition)", "", f"![waveforms](../{wp.relative_to(ROOT)})", ""]
     lines += [f"Schematic: `schematics/{cell}.sch`; model: `models/{cell}.v`; views: `libs/<slice>/`.", ""]
     return "\n".join(lines)
 

@@ -59,7 +59,7 @@ def status(*slices):
         "",
         "Made by `make` (the main command) from `build/<slice>/<cell>/result.json`. DRC counts are",
         "tapped/array (SPEC 4.1 a and b). Simulation: extracted R+C, 25 C, VDD 0.5 V, 5 fF per output,",
-        "Gray-order vectors; levels are worst high/low in V at the end of the vectors; delay is the worst",
+        "Vectors: every single-input transition from every state (an Euler tour of the input cube); levels are worst high/low in V at the end of the vectors; delay is the worst",
         "50%-50% delay, its arc and the vector period. Tie cells: DC with 1 Gohm to the other rail + 5 fF.",
         "",
         f"Whole run wall time: {wall} on {len(os.sched_getaffinity(0))} cores. Failing cells: {bad}.",

@@ -110,7 +110,9 @@ significant digits).
   reduced-swing cell whose level on any arc edge at 5 fF is beyond 20% of its rail, is in the Liberty
   with its pins and `dont_use : true`, and a comment that says why. The second check found that
   `gdi_f1` (P falling with G=0: Y stops at 0.118 V) and `gdi_f2` (N rising with G=1: Y stops at
-  0.318 V) fail SPEC 4.3 on transitions the Gray-order vector cycle never makes.
+  0.318 V) fail SPEC 4.3 on transitions a Gray-order vector cycle never makes. Since then the
+  logic check itself (`checks.transition_tour`) makes every single-input transition from every
+  state (an Euler tour of the input cube, n*2^n edges), and both cells fail it in status.md too.
 - **Checks** (`tests/test_views.py`): every LEF macro is a Liberty cell with the same pins and area;
   OpenSTA reads every Liberty without a warning and times a chain of cells (`tests/cases/chain.v`);
   the library Verilog equals the per-cell models on every vector (Icarus) and Yosys reads it
