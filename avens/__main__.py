@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | char CELL SLICE CORNER | views SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | cells | abut SLICE [--seed N] | area"""
+"""python -m avens verify CELL SLICE | char CELL SLICE CORNER | views SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | block SLICE | blocks SLICE... | cells | abut SLICE [--seed N] | area"""
 import json
 import sys
 
@@ -107,6 +107,19 @@ def main(argv):
               f"({_why(r['magic'])}), KLayout {r['klayout']['count']} ({_why(r['klayout'])}), "
               f"{r['seconds']['total']} s")
         return 0 if r["magic"]["count"] == 0 and r["klayout"]["count"] == 0 else 1
+    if cmd == "block":
+        from . import block
+        from .slices import get_slice
+        if len(args) != 1:
+            raise AvensError("usage: python -m avens block SLICE")
+        get_slice(args[0])
+        res = block.run(args[0])
+        print(f"{args[0]} block: {'PASS' if res['ok'] else 'FAIL'} ({res['seconds']} s)")
+        return 0 if res["ok"] else 1
+    if cmd == "blocks":
+        from . import block
+        print(block.write_report(args).relative_to(block.ROOT))
+        return 0
     if cmd == "pinaccess":
         from . import ROOT
         from .slices import get_slice

@@ -22,3 +22,34 @@ def drc(gds, top, workdir):
     items = re.findall(r"<item>.*?</item>", text, re.S)
     cats = Counter(re.search(r"<category>'?([^<']*)'?</category>", i).group(1) for i in items)
     return {"count": len(items), "why": dict(cats)}
+
+
+def def_to_gds(def_path, lef_paths, cell_gds, out, top):
+    """The routed DEF as GDS with the cells' own layout in place of their LEF abstracts (KLayout's LEF/DEF
+    reader with the kit's layer map).  cell_gds: {macro: GDS file}.  Every placed macro must have its GDS."""
+    import klayout.db as db
+    opt = db.LoadLayoutOptions()
+    cfg = opt.lefdef_config
+    cfg.map_file = str(pdk_root() / "sky130A/libs.tech/klayout/tech/sky130A.map")
+    cfg.lef_files = [str(Path(p).resolve()) for p in lef_paths]
+    cfg.read_lef_with_def = False
+    cfg.dbu = 0.001
+    ly = db.Layout()
+    ly.read(str(def_path), opt)
+    if not ly.has_cell(top):
+        raise AvensError(f"KLayout read no cell {top} from {Path(def_path).name}")
+    placed = {c.name for c in ly.each_cell() if c.name != top and not c.name.startswith("VIA_")}
+    missing = sorted(placed - set(cell_gds))
+    if missing:
+        raise AvensError(f"no GDS for the placed cells {', '.join(missing)}")
+    for name in placed:
+        ly.cell(name).clear()                     # the LEF abstract; the cell's GDS fills it
+    for name in sorted(placed):
+        ly.read(str(cell_gds[name]))
+    empty = [n for n in placed if ly.cell(n).bbox().empty()]
+    if empty:
+        raise AvensError(f"cells left empty after merging their GDS: {', '.join(sorted(empty))}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out

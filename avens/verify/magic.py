@@ -44,14 +44,23 @@ foreach {{why boxes}} [drc listall why] {{ puts "AVENS_DRC_WHY [llength $boxes] 
 
 
 def extract(gds, top, workdir, parasitics=False, flat=False):
-    """Extract top from gds. parasitics=False: LVS netlist; True: R and C netlist. Returns the .spice path.
+    """Extract top from gds. parasitics=False: LVS netlist; True: R and C netlist; "c": C only (a block, whose
+    R extraction would dominate the run). Returns the .spice path.
     flat=True flattens first (an assembly); the subcircuit is then named <top>_flat."""
     gds = Path(gds).resolve()
     workdir = Path(workdir)
-    name = f"{top}_{'pex' if parasitics else 'lvs'}"
+    name = f"{top}_{'cpex' if parasitics == 'c' else 'pex' if parasitics else 'lvs'}"
     flatten = f"flatten {top}_flat\nload {top}_flat\nselect top cell\n" if flat else ""
     outp = workdir / f"{name}.spice"
-    if parasitics:
+    if parasitics == "c":
+        body = f"""extract do capacitance
+extract do coupling
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o {outp.name}"""
+    elif parasitics:
         body = f"""extract do capacitance
 extract do coupling
 extract do resistance

@@ -169,3 +169,40 @@ def summary(results):
     none = [f"{m}/{p} ({o})" for m, r in sorted(results.items()) for (o, p), n in sorted(r.items()) if n == 0]
     one = [f"{m}/{p} ({o})" for m, r in sorted(results.items()) for (o, p), n in sorted(r.items()) if 0 < n < MIN_POINTS]
     return len(results), len(pins), none, one
+
+
+# ---- place and route of a block (flow/block.tcl) ----
+
+BLOCK_TCL = "flow/block.tcl"
+
+
+def place_route(netlist, top, lib, workdir, util=40, tap_distance=14, strap_pitch=20, density=0.6,
+                clock_port="", clock_period=0):
+    """Place and route netlist (top) on slice library lib with flow/block.tcl: floorplan on the slice SITE,
+    taps and end caps, power grid, placement, fills, CTS when clock_port is given, global and detailed
+    routing.  Returns {'def', 'verilog', 'spef', 'violations', 'utilisation', 'area_um2', 'log'}; raises
+    with OpenROAD's words when it stops."""
+    from .. import ROOT
+    from ..export import lef, liberty
+    need("openroad")
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    site = re.search(r"^SITE (\S+)$", Path(lef.path(lib)).read_text(), re.M).group(1)
+    params = {"tech_lef": pdk_root() / TECH_LEF, "cell_lef": Path(lef.path(lib)).resolve(),
+              "liberty": Path(liberty.lib_path(lib, "tt")).resolve(), "netlist": Path(netlist).resolve(),
+              "top": top, "lib": lib, "site": site, "util": util, "tap_distance": tap_distance,
+              "strap_pitch": strap_pitch, "density": density, "clock_port": clock_port,
+              "clock_period": clock_period, "out": workdir}
+    tcl = workdir / "run.tcl"
+    tcl.write_text("".join(f"set {k} {{{v}}}\n" for k, v in params.items()) + f"source {ROOT / BLOCK_TCL}\n")
+    log, rc = run(["openroad", "-exit", "-no_splash", "-threads", "2", str(tcl)], workdir, workdir / "openroad.log",
+                  timeout=1800)
+    errors = [l for l in log.splitlines() if re.search(r"\[ERROR |^Error", l)]
+    if errors or "AVENS_DONE" not in log:
+        raise AvensError(f"OpenROAD place and route of {top} on {lib} failed (exit {rc}): "
+                         f"{errors[0] if errors else tail(log)}")
+    area = re.search(r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization", log)
+    return {"def": workdir / f"{top}.def", "verilog": workdir / f"{top}_routed.v", "spef": workdir / f"{top}.spef",
+            "violations": int(re.search(r"AVENS_ROUTE_VIOLATIONS (\d+)", log).group(1)),
+            "utilisation": float(area.group(2)) / 100, "area_um2": float(area.group(1)),
+            "log": workdir / "openroad.log"}

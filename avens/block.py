@@ -1,0 +1,317 @@
+"""The routed block of a slice library (issue 13, SPEC 7): tests/cases/block.v synthesised by Yosys onto the
+slice's Liberty, placed and routed by OpenROAD (flow/block.tcl), and signed off like a cell: the cells' GDS
+merged into the routed DEF, Magic and KLayout DRC, netgen LVS of Magic's extraction against the synthesised
+netlist (the cells' hand-drawn schematics as the reference subcircuits), OpenSTA at tt and ss, and an
+ngspice simulation of the extracted block on a few vectors against Icarus on the RTL.
+
+`python -m avens blocks SLICE...` writes build/blocks/<slice>/result.json and reports/blocks.md."""
+import json
+import random
+import re
+import time
+from pathlib import Path
+
+from . import AvensError, ROOT
+from .cells import CELLS
+from .checks import subckt_ports
+from .verify import icarus, klayout, magic, netgen, ngspice, openroad, sta, xschem, yosys
+from .verify.openroad import TECH_LEF
+from .verify._run import pdk_root
+
+DESIGN = ROOT / "tests" / "cases" / "block.v"
+TOP = "blk"
+VDD = 0.5
+LOAD_F = 5e-15                   # on every block output, as for the cells
+# vector period per corner: the library's slowest cells (pass-device levels settle on leakage) need
+# 20 us at tt and 200 us at ss (cells/__init__.py WEAK); STA times the same period
+PERIOD = {"tt": 20e-6, "ss": 200e-6}
+SIM_CORNERS = ("tt", "ss")
+VECTORS = 8
+SEED = 13
+BUILD = ROOT / "build" / "blocks"
+
+
+def block_dir(lib):
+    return BUILD / lib
+
+
+def rtl(lib, workdir):
+    """tests/cases/block.v with the slice library's cell names."""
+    out = Path(workdir) / "block.v"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(DESIGN.read_text().replace("LIB__", f"{lib}__"))
+    return out
+
+
+def cell_gds(lib):
+    """{macro: GDS} of every cell of the slice, from the main build (written if missing)."""
+    from .flow import cell_dir, write_gds
+    out = {}
+    for c in CELLS:
+        g = cell_dir(c, lib) / f"{lib}__{c}.gds"
+        out[f"{lib}__{c}"] = g if g.exists() else write_gds(c, lib)
+    return out
+
+
+def subckts(lib, workdir):
+    """{macro: (ports, text)}: each cell's hand-drawn schematic netlist (xschem), renamed <lib>__<cell>."""
+    out = {}
+    for c in CELLS:
+        sp = xschem.netlist(c, Path(workdir) / "schematics" / c)
+        text = sp.read_text().replace("\n+", " ")
+        m = re.search(rf"^\.subckt {c}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+        if not m:
+            raise AvensError(f"xschem netlist of {c} has no .subckt {c}")
+        ports = [p for p in m.group(1).split() if "=" not in p]
+        body = "\n".join(l for l in m.group(2).splitlines() if l.strip() and not l.startswith("*"))
+        out[f"{lib}__{c}"] = (ports, f".subckt {lib}__{c} {' '.join(ports)}\n{body}\n.ends\n")
+    return out
+
+
+SUPPLY = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
+
+
+def _bit_names(module):
+    """{bit: net name}: a port's name where a bit is a port, else the shortest name Yosys gives it."""
+    names = {}
+    ports = module["ports"]
+    for name, n in module["netnames"].items():
+        for i, b in enumerate(n["bits"]):
+            full = name if len(n["bits"]) == 1 else f"{name}[{i + n.get('offset', 0)}]"
+            key = (name not in ports, len(full), full)
+            if b not in names or key < names[b][0]:
+                names[b] = (key, full)
+    return {b: v[1] for b, v in names.items()}
+
+
+def reference(synth_json, top, cells, out):
+    """The synthesised netlist as SPICE: the top subcircuit (its ports, then VPWR VGND) of the cells'
+    schematic subcircuits, every body pin on its rail.  cells: subckts()."""
+    mod = json.loads(Path(synth_json).read_text())["modules"][top]
+    name = _bit_names(mod)
+    ports = []
+    for p, d in mod["ports"].items():
+        ports += [name[b] for b in d["bits"]]
+    used, lines = set(), []
+    for inst, c in sorted(mod["cells"].items()):
+        if c["type"] not in cells:
+            raise AvensError(f"the synthesised {top} holds {c['type']}, which has no schematic")
+        used.add(c["type"])
+        nets = []
+        for p in cells[c["type"]][0]:
+            if p in SUPPLY:
+                nets.append(SUPPLY[p])
+                continue
+            bits = c["connections"].get(p)
+            if not bits:
+                raise AvensError(f"{inst} ({c['type']}): pin {p} unconnected in the synthesised netlist")
+            if not isinstance(bits[0], int):
+                raise AvensError(f"{inst} ({c['type']}): pin {p} tied to constant {bits[0]} (no tie cell)")
+            nets.append(name[bits[0]])
+        lines.append(f"X{_spice_name(inst)} {' '.join(nets)} {c['type']}")
+    text = "".join(cells[t][1] for t in sorted(used))
+    text += f".subckt {top} {' '.join(ports)} VPWR VGND\n" + "\n".join(lines) + "\n.ends\n.end\n"
+    out = Path(out)
+    out.write_text(text)
+    return out, used
+
+
+def _spice_name(inst):
+    """A Yosys instance name (\\cells.u_fa, $abc$12$auto$34) as a SPICE instance name."""
+    return re.sub(r"[^A-Za-z0-9_]", "_", inst.lstrip("\\"))
+
+
+def vectors(inputs, n=VECTORS, seed=SEED):
+    """n input vectors ({input bit: 0/1}), seeded: all zero first, then random, each differing from the
+    one before."""
+    rng, out = random.Random(seed), [{i: 0 for i in inputs}]
+    while len(out) < n:
+        v = {i: rng.randint(0, 1) for i in inputs}
+        if v != out[-1]:
+            out.append(v)
+    return out
+
+
+def _range(port):
+    n = len(port["bits"])
+    return f"[{n - 1}:0] " if n > 1 else ""
+
+
+def _ports(mod):
+    """(input bits, output bits) of a Yosys module, as names."""
+    ins, outs = [], []
+    for p, d in mod["ports"].items():
+        bits = [p] if len(d["bits"]) == 1 else [f"{p}[{i}]" for i in range(len(d["bits"]))]
+        (ins if d["direction"] == "input" else outs).extend(bits)
+    return ins, outs
+
+
+def rtl_sim(lib, source, mod, vecs, workdir):
+    """Icarus on the RTL (the library's Verilog for the hand-instantiated cells): outputs per vector.
+    mod: the synthesised module (its ports)."""
+    from .export import verilog
+    ins, outs = _ports(mod)
+    decl = "".join(f"  {'reg' if d['direction'] == 'input' else 'wire'} "
+                   f"{_range(d)}{p};\n"
+                   for p, d in mod["ports"].items())
+    conns = ", ".join(f".{p}({p})" for p in mod["ports"])
+    steps = "".join("    " + " ".join(f"{i} = 1'b{v[i]};" for i in ins) +
+                    f" #1;\n    $display(\"VEC{' %b' * len(outs)}\", {', '.join(outs)});\n" for v in vecs)
+    tb = (f"`timescale 1ns/1ps\nmodule tb;\n{decl}  {TOP} dut({conns});\n"
+          f"  initial begin\n{steps}    $finish;\n  end\nendmodule\n")
+    rows = icarus.run_tb(tb, [source, verilog.path(lib)], workdir)
+    if len(rows) != len(vecs):
+        raise AvensError(f"the RTL printed {len(rows)} of {len(vecs)} vectors")
+    return [{o: (int(x) if x in "01" else x) for o, x in zip(outs, r)} for r in rows]
+
+
+def spice_sim(pex, ins, outs, vecs, corner, workdir):
+    """ngspice on the extracted block (C extraction), 25 C, VDD 0.5 V: each vector held one PERIOD, LOAD_F
+    on every output, every output read at the end of each vector.  Returns [{output: volts}]."""
+    ports = subckt_ports(pex, TOP)
+    node = {p: f"n{k}" for k, p in enumerate(ports)}
+    node.update({"VPWR": "vpwr", "VGND": "0"})
+    missing = [p for p in ins + outs if p not in node]
+    if missing:
+        raise AvensError(f"the extracted block has no port for {', '.join(missing)}")
+    per, edge = PERIOD[corner], PERIOD[corner] / 1000
+    lines = [f"* {TOP} extracted, {corner}", f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {corner}",
+             f".include {Path(pex).resolve()}", f"Vdd vpwr 0 {VDD}",
+             f"Xdut {' '.join(node[p] for p in ports)} {TOP}"]
+    for i in ins:
+        pts = []
+        for k, v in enumerate(vecs):
+            pts += [f"{k * per + (edge if k else 0):.9g} {VDD * v[i]}", f"{(k + 1) * per:.9g} {VDD * v[i]}"]
+        lines.append(f"V{node[i]} {node[i]} 0 PWL({' '.join(pts)})")
+    lines += [f"C{node[o]} {node[o]} 0 {LOAD_F}" for o in outs]
+    meas = [f".meas tran v_{node[o]}_{k} FIND v({node[o]}) AT={(k + 1) * per - edge:.9g}"
+            for k in range(len(vecs)) for o in outs]
+    # max step PERIOD/50: the levels read agree within 6 mV with PERIOD/200 at 2.3x the speed
+    lines += meas + [".option temp=25 gmin=1e-15", f".tran {per / 50:.9g} {len(vecs) * per:.9g}", ".end", ""]
+    res, _ = ngspice.simulate("\n".join(lines), workdir, f"{TOP}_{corner}")
+    return [{o: res[f"v_{node[o]}_{k}"] for o in outs} for k in range(len(vecs))]
+
+
+def compare(expect, volts):
+    """(mismatches [(vector, output, expected, volts)], worst distance of an output from its expected rail
+    as a fraction of VDD): an output reads 1 above VDD/2."""
+    bad, worst = [], 0.0
+    for k, (e, v) in enumerate(zip(expect, volts)):
+        for o, x in e.items():
+            got = int(v[o] > VDD / 2)
+            if x not in (0, 1) or got != x:
+                bad.append((k, o, x, round(v[o], 3)))
+            else:
+                worst = max(worst, abs(v[o] - VDD * x) / VDD)
+    return bad, worst
+
+
+def cone(mod, output):
+    """The cell types in the fan-in cone of an output bit of a Yosys module."""
+    drivers = {}
+    for c in mod["cells"].values():
+        for p, bits in c["connections"].items():
+            if c.get("port_directions", {}).get(p) == "output":
+                for b in bits:
+                    drivers[b] = c
+    name = _bit_names(mod)
+    todo = [b for b, n in name.items() if n == output]
+    seen, types = set(), set()
+    while todo:
+        b = todo.pop()
+        if b in seen or b not in drivers:
+            continue
+        seen.add(b)
+        c = drivers[b]
+        types.add(c["type"])
+        todo += [x for p, bits in c["connections"].items()
+                 if c.get("port_directions", {}).get(p) == "input" for x in bits]
+    return types
+
+
+def failing_cells(lib):
+    """The cells of the slice whose own proof fails (build/<lib>/<cell>/result.json), as macro names."""
+    from .flow import cell_dir
+    out = set()
+    for c in CELLS:
+        r = cell_dir(c, lib) / "result.json"
+        if r.exists() and not json.loads(r.read_text())["ok"]:
+            out.add(f"{lib}__{c}")
+    return out
+
+
+def lvs(gds, ref, workdir):
+    """netgen on Magic's extraction of the block against the reference netlist."""
+    lay = magic.extract(gds, TOP, Path(workdir))
+    return netgen.lvs(lay, TOP, ref, TOP, workdir)
+
+
+def merge(lib, def_path, out):
+    from .export import lef
+    return klayout.def_to_gds(def_path, [pdk_root() / TECH_LEF, lef.path(lib)], cell_gds(lib), out, TOP)
+
+
+def run(lib):
+    """The block of one slice, end to end: build/blocks/<lib>/result.json."""
+    from .export import liberty
+    t0 = time.time()
+    d = block_dir(lib)
+    d.mkdir(parents=True, exist_ok=True)
+    res = {"lib": lib, "design": DESIGN.name, "top": TOP}
+    src = rtl(lib, d)
+    net, js, counts = yosys.synth([src], TOP, liberty.lib_path(lib, "tt"), d / "synth")
+    res["cells"] = counts
+    pr = openroad.place_route(net, TOP, lib, d / "pnr")
+    placed = _placed(pr["def"])
+    res["placed"] = placed
+    res["missing_cells"] = sorted(c for c in CELLS if f"{lib}__{c}" not in placed)
+    res["route"] = {"violations": pr["violations"], "utilisation": pr["utilisation"], "area_um2": pr["area_um2"],
+                    "die_um": _die(pr["def"])}
+    gds = merge(lib, pr["def"], d / f"{TOP}.gds")
+    res["drc"] = {"magic": magic.drc(gds, TOP, d / "drc"), "klayout": klayout.drc(gds, TOP, d / "drc")}
+    ref, _ = reference(js, TOP, subckts(lib, d / "lvs"), d / "lvs" / f"{TOP}_ref.spice")
+    res["lvs"] = lvs(gds, ref, d / "lvs")
+    res["sta"] = {c: sta.check(pr["verilog"], TOP, liberty.lib_path(lib, c), PERIOD[c] * 1e9, d / "sta", spef=pr["spef"],
+                               load_ff=LOAD_F * 1e15, tag=f"sta_{c}") for c in ("tt", "ss")}
+    mod = json.loads(Path(js).read_text())["modules"][TOP]
+    ins, outs = _ports(mod)
+    vecs = vectors(ins)
+    expect = rtl_sim(lib, src, mod, vecs, d / "rtl")
+    pex = magic.extract(gds, TOP, d / "pex", parasitics="c")
+    res["sim"] = {}
+    failing = failing_cells(lib)
+    res["failing_cells"] = sorted(failing)
+    for corner in SIM_CORNERS:
+        volts = spice_sim(pex, ins, outs, vecs, corner, d / "sim" / corner)
+        bad, worst = compare(expect, volts)
+        res["sim"][corner] = {"vectors": len(vecs), "period_s": PERIOD[corner], "outputs": len(outs),
+                              "mismatches": bad, "worst_level": round(worst, 4), "ok": not bad,
+                              "failing_outputs": {o: sorted(cone(mod, o) & failing)
+                                                  for o in sorted({m[1] for m in bad})}}
+    res["seconds"] = round(time.time() - t0, 1)
+    res["ok"] = ok(res)
+    (d / "result.json").write_text(json.dumps(res, indent=1, default=str))
+    return res
+
+
+def ok(res):
+    return bool(not res["missing_cells"] and res["route"]["violations"] == 0 and res["drc"]["magic"]["count"] == 0
+                and res["drc"]["klayout"]["count"] == 0 and res["lvs"]["ok"]
+                and all(s["setup_ns"] >= 0 and s["hold_ns"] >= 0 for s in res["sta"].values())
+                and all(s["ok"] for s in res["sim"].values()))
+
+
+def _placed(def_path):
+    """{macro: count} of the placed components of a DEF (taps, end caps and fills included)."""
+    text = Path(def_path).read_text()
+    comps = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.M | re.S).group(1)
+    out = {}
+    for m in re.finditer(r"^\s*-\s+\S+\s+(\S+)", comps, re.M):
+        out[m.group(1)] = out.get(m.group(1), 0) + 1
+    return out
+
+
+def _die(def_path):
+    m = re.search(r"DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", Path(def_path).read_text())
+    x0, y0, x1, y1 = map(int, m.groups())
+    return [(x1 - x0) / 1000, (y1 - y0) / 1000]

@@ -1,0 +1,36 @@
+"""OpenSTA: worst setup and hold slack of a netlist against a Liberty corner."""
+import re
+from pathlib import Path
+
+from .. import AvensError
+from ._run import run, tail
+
+
+def check(netlist, top, liberty, period_ns, workdir, spef=None, clock_port=None, load_ff=5.0, tag="sta"):
+    """Time netlist with the Liberty: a clock of period_ns on clock_port, or a virtual clock for a
+    combinational block (inputs launched and outputs captured at its edges), load_ff on every output,
+    wire parasitics from spef.  Returns {'setup_ns', 'hold_ns', 'arrival_ns', 'unconstrained': [endpoints]}."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    clk = (f"create_clock -name clk -period {period_ns} [get_ports {clock_port}]\n"
+           f"set ins [remove_from_collection [all_inputs] [get_ports {clock_port}]]\n" if clock_port else
+           f"create_clock -name clk -period {period_ns}\nset ins [all_inputs]\n")
+    script = (f"read_liberty {Path(liberty).resolve()}\nread_verilog {Path(netlist).resolve()}\nlink_design {top}\n"
+              + (f"read_spef {Path(spef).resolve()}\n" if spef else "") + clk +
+              "set_input_delay 0 -clock clk $ins\nset_output_delay 0 -clock clk [all_outputs]\n"
+              f"set_load {load_ff} [all_outputs]\n"
+              "puts \"AVENS_SETUP [sta::worst_slack_cmd max]\"\nputs \"AVENS_HOLD [sta::worst_slack_cmd min]\"\n"
+              "report_checks -path_delay max -format full\ncheck_setup -verbose -unconstrained_endpoints\n")
+    tcl = workdir / f"{tag}.tcl"
+    tcl.write_text(script)
+    log, rc = run(["sta", "-no_init", "-exit", str(tcl)], workdir, workdir / f"{tag}.log", timeout=600)
+    errors = [l for l in log.splitlines() if re.match(r"(Error|\[ERROR)", l)]
+    setup, hold = re.search(r"AVENS_SETUP (\S+)", log), re.search(r"AVENS_HOLD (\S+)", log)
+    if errors or not setup or not hold:
+        raise AvensError(f"OpenSTA on {top} failed (exit {rc}): {errors[0] if errors else tail(log)}")
+    arrival = re.search(r"^\s*([-\d.]+)\s+data arrival time", log, re.M)
+    unc = re.search(r"There are \d+ unconstrained endpoints\.\n((?:  \S+\n)*)", log)
+    unc = [e for e in (unc.group(1).split() if unc else []) if e not in ("VPWR", "VGND")]   # the supply ports
+    return {"setup_ns": float(setup.group(1)) * 1e9, "hold_ns": float(hold.group(1)) * 1e9,     # sta reports s
+            "arrival_ns": float(arrival.group(1)) if arrival else None,
+            "unconstrained": unc, "log": str(workdir / f"{tag}.log")}

@@ -1,0 +1,52 @@
+# Place and route one block on one Avens slice library (plain OpenROAD Tcl; run by avens/verify/openroad.py,
+# which sets: tech_lef, cell_lef, liberty, netlist, top, lib, site, util, tap_distance, strap_pitch, density, clock_port, clock_period, out).
+read_lef $tech_lef
+read_lef $cell_lef
+read_liberty $liberty
+read_verilog $netlist
+link_design $top
+
+# rows of the slice SITE, alternately N and FS so neighbouring rows share a rail
+initialize_floorplan -site $site -utilization $util -aspect_ratio 1 -core_space 8.28
+make_tracks
+
+# taps in every row within latch-up reach; every row starts and ends on a tap (README: row ends)
+tapcell -distance $tap_distance -tapcell_master ${lib}__tap -endcap_master ${lib}__tap
+
+# power: the cells' met1 rails, strapped by met4 stripes that are the block's power pins
+add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -pin_pattern {^VPB$}
+add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -pin_pattern {^VNB$}
+global_connect
+set_voltage_domain -power VPWR -ground VGND
+define_pdn_grid -name core -pins {met4}
+add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins
+add_pdn_stripe -grid core -layer met4 -width 1.6 -pitch $strap_pitch -offset 2.0 -extend_to_core_ring
+add_pdn_ring -grid core -layers {met3 met4} -widths 1.6 -spacings 1.6 -core_offsets 0.8
+add_pdn_connect -grid core -layers {met1 met4}
+add_pdn_connect -grid core -layers {met3 met4}
+pdngen
+
+place_pins -hor_layers met3 -ver_layers met2
+set_routing_layers -signal met1-met4
+global_placement -density $density
+detailed_placement
+filler_placement "${lib}__fill_8 ${lib}__fill_4 ${lib}__fill_2 ${lib}__fill_1"
+check_placement -verbose
+if {$clock_port ne ""} {
+  create_clock -name clk -period $clock_period [get_ports $clock_port]
+  clock_tree_synthesis -buf_list ${lib}__clkbuf_1 -root_buf ${lib}__clkbuf_1
+  detailed_placement
+}
+
+global_route
+# wire parasitics for OpenSTA, from the global routes and the tech LEF's layer RC
+estimate_parasitics -global_routing -spef_file $out/$top.spef
+detailed_route -output_drc $out/route_drc.rpt -droute_end_iter 64 -verbose 0
+puts "AVENS_ROUTE_VIOLATIONS [detailed_route_num_drvs]"
+check_placement
+write_def $out/$top.def
+write_verilog $out/${top}_routed.v
+report_design_area
+puts "AVENS_DONE"
