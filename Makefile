@@ -7,6 +7,7 @@
 #   make compare           Avens beside sky130_fd_sc_hd, one bench (reports/comparison.md), after make
 #   make cell C=inv_1 S=avens_s8   one cell in one slice
 #   make abut              seeded random rows per slice, both decks (reports/abutment.md)
+#   make blocks            the routed block of each slice, signed off (reports/blocks.md); make test runs it
 PY      := .venv/bin/python
 SLICES  ?= avens_s8 avens_s10 avens_s12
 CELLS    = $(shell $(PY) -m avens cells)
@@ -15,7 +16,7 @@ RESULTS  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),build/$(s)/$(c)/result.jso
 CORNERS := tt ss
 CHARS    = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/$(s)/$(c)/char/$(k).json)))
 
-.PHONY: all venv verify report test cell clean mutations compare abut datasheets
+.PHONY: all venv verify report test cell clean mutations compare abut datasheets blocks block-results
 all: report
 
 venv: $(PY)
@@ -66,6 +67,19 @@ report: verify
 	st=0; $(PY) -m avens report $(SLICES) || st=1; $(MAKE) --no-print-directory abut || st=1; \
 	rm -f build/.start; exit $$st
 
+# the routed block of a slice (build/blocks/<slice>/result.json): synthesis, OpenROAD, sign-off; it
+# uses the cells' GDS and verdicts, hence their results, and the committed LEF and Liberty
+BLOCKS   = $(foreach s,$(SLICES),build/blocks/$(s)/result.json)
+build/blocks/%/result.json: $(SOURCES) flow/block.tcl tests/cases/block.v lef/%.lef libs/%/lib/$$*__tt_025C_0v50.lib \
+		libs/%/lib/$$*__ss_025C_0v50.lib $$(foreach c,$$(CELLS),build/$$*/$$(c)/result.json)
+	$(PY) -m avens block $* || true
+
+block-results: $(BLOCKS)
+
+blocks: $(PY)
+	$(MAKE) --no-print-directory block-results
+	$(PY) -m avens blocks $(SLICES)
+
 # the report's exit status says whether every cell passed; the tests judge the flow and the cells
 # (tests/test_library.py), so a reported failing cell does not stop them
 test: verify
@@ -74,6 +88,7 @@ test: verify
 	$(PY) -m avens views $(SLICES)
 	$(PY) -m avens devices
 	$(PY) -m avens report $(SLICES) || true
+	$(MAKE) --no-print-directory blocks
 	rm -f build/.start
 	$(PY) -m pytest -q
 

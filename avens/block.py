@@ -257,27 +257,39 @@ def run(lib):
     t0 = time.time()
     d = block_dir(lib)
     d.mkdir(parents=True, exist_ok=True)
-    res = {"lib": lib, "design": DESIGN.name, "top": TOP}
+    res = {"lib": lib, "design": DESIGN.name, "top": TOP, "steps": {}}
+    last = [t0]
+
+    def lap(step):                       # seconds per step, for the CI time budget
+        now = time.time()
+        res["steps"][step] = round(now - last[0], 1)
+        last[0] = now
     src = rtl(lib, d)
     net, js, counts = yosys.synth([src], TOP, liberty.lib_path(lib, "tt"), d / "synth")
     res["cells"] = counts
+    lap("synthesis")
     pr = openroad.place_route(net, TOP, lib, d / "pnr")
     placed = _placed(pr["def"])
     res["placed"] = placed
     res["missing_cells"] = sorted(c for c in CELLS if f"{lib}__{c}" not in placed)
     res["route"] = {"violations": pr["violations"], "utilisation": pr["utilisation"], "area_um2": pr["area_um2"],
                     "die_um": _die(pr["def"])}
+    lap("place and route")
     gds = merge(lib, pr["def"], d / f"{TOP}.gds")
     res["drc"] = {"magic": magic.drc(gds, TOP, d / "drc"), "klayout": klayout.drc(gds, TOP, d / "drc")}
+    lap("merge and DRC")
     ref, _ = reference(js, TOP, subckts(lib, d / "lvs"), d / "lvs" / f"{TOP}_ref.spice")
     res["lvs"] = lvs(gds, ref, d / "lvs")
+    lap("LVS")
     res["sta"] = {c: sta.check(pr["verilog"], TOP, liberty.lib_path(lib, c), PERIOD[c] * 1e9, d / "sta", spef=pr["spef"],
                                load_ff=LOAD_F * 1e15, tag=f"sta_{c}") for c in ("tt", "ss")}
+    lap("STA")
     mod = json.loads(Path(js).read_text())["modules"][TOP]
     ins, outs = _ports(mod)
     vecs = vectors(ins)
     expect = rtl_sim(lib, src, mod, vecs, d / "rtl")
     pex = magic.extract(gds, TOP, d / "pex", parasitics="c")
+    lap("RTL simulation and C extraction")
     res["sim"] = {}
     failing = failing_cells(lib)
     res["failing_cells"] = sorted(failing)
@@ -288,6 +300,7 @@ def run(lib):
                               "mismatches": bad, "worst_level": round(worst, 4), "ok": not bad,
                               "failing_outputs": {o: sorted(cone(mod, o) & failing)
                                                   for o in sorted({m[1] for m in bad})}}
+        lap(f"simulation {corner}")
     res["seconds"] = round(time.time() - t0, 1)
     res["ok"] = ok(res)
     (d / "result.json").write_text(json.dumps(res, indent=1, default=str))
@@ -315,3 +328,121 @@ def _die(def_path):
     m = re.search(r"DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", Path(def_path).read_text())
     x0, y0, x1, y1 = map(int, m.groups())
     return [(x1 - x0) / 1000, (y1 - y0) / 1000]
+
+
+def _result(lib):
+    p = block_dir(lib) / "result.json"
+    return json.loads(p.read_text()) if p.exists() else None
+
+
+def _us(s):
+    return f"{s * 1e6:g} us"
+
+
+def report(libs):
+    """reports/blocks.md text from build/blocks/<lib>/result.json."""
+    L = ["# Routed blocks (OpenROAD), one per slice", "",
+         "Written by `make blocks` (`python -m avens block SLICE`, then `python -m avens blocks SLICE...`). The design is",
+         f"`tests/cases/{DESIGN.name}`: `blk_dp`, a 4-bit add / xor select datapath (y = sel ? a + b + cin : a ^ b, carry",
+         "out, an any(a & ~b) flag), synthesised by Yosys `abc -liberty` onto the slice's tt Liberty, beside `blk_cells`,",
+         "a hand-instantiated part that uses every logic cell of the library (reduced-swing outputs restored by",
+         "`schmitt_buf` or `schmitt_inv` before they leave the block). Taps (latch-up distance 14 um, and as end caps: every",
+         "row starts and ends on a tap) and fills come from OpenROAD (`tapcell`, `filler_placement`), so every cell of the",
+         "slice library is placed; every logic cell is routed. The block is combinational until `dfxtp_1` is in the",
+         "library: registering it is the one marked line of `blk_dp` (see the file), and the flow then runs CTS.", "",
+         "Flow (`flow/block.tcl`, plain OpenROAD Tcl): floorplan on the slice SITE with the kit's tech LEF and",
+         "`lef/<slice>.lef`, rows alternately N / FS sharing rails, taps, power grid (met1 rails, met4 straps and a",
+         "met3/met4 ring), global placement, detailed placement, fills, global and detailed routing (met1-met4).",
+         "Sign-off: the cells' GDS merged into the routed DEF by KLayout (the kit's layer map), Magic `drc(full)` on the",
+         "flattened block and the kit's KLayout deck (feol, beol, offgrid, floating_met), netgen LVS of Magic's",
+         "extraction against the synthesised netlist whose cells are their hand-drawn xschem schematics, OpenSTA at",
+         "0.5 V tt and ss with the Liberty and the global-route parasitics (a virtual clock of the vector period; inputs",
+         "launched and outputs captured at its edges; 5 fF per output), and ngspice on Magic's C extraction of the",
+         f"block, {VECTORS} seeded vectors of every input, 5 fF per output, each output read at the end of each",
+         "vector (1 above VDD/2) against Icarus on the RTL with the library's Verilog. Worst level: the largest distance",
+         "of a correct output from its rail, as a fraction of VDD.", "",
+         "| slice | cells (synthesised + hand) | placed (with taps, fills) | die | cell area | utilisation | route violations |"
+         " Magic DRC | KLayout DRC | LVS | STA tt setup / hold | STA ss setup / hold | simulated vectors tt / ss | verdict |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for lib in libs:
+        r = _result(lib)
+        if r is None:
+            L.append(f"| {lib} | not built | | | | | | | | | | | | **FAIL** |")
+            continue
+        st, sim = r["sta"], r["sim"]
+        sims = " / ".join(f"{s['vectors']} at {_us(s['period_s'])}: "
+                          f"{'match' if s['ok'] else str(len(s['mismatches'])) + ' mismatches'}" for s in sim.values())
+        L.append(f"| {lib} | {sum(r['cells'].values())} | {sum(r['placed'].values())} | "
+                 f"{r['route']['die_um'][0]:g} x {r['route']['die_um'][1]:g} um | {r['route']['area_um2']:g} um^2 | "
+                 f"{r['route']['utilisation']:.0%} | {r['route']['violations']} | {r['drc']['magic']['count']} | "
+                 f"{r['drc']['klayout']['count']} | {r['lvs']['verdict']} | "
+                 + " | ".join(f"{st[c]['setup_ns'] / 1000:.2f} / {st[c]['hold_ns'] / 1000:.3f} us at {_us(PERIOD[c])}"
+                              for c in ("tt", "ss"))
+                 + f" | {sims} | {'ok' if r['ok'] else '**FAIL**'} |")
+    for lib in libs:
+        r = _result(lib)
+        if r is None:
+            continue
+        L += ["", f"## {lib}", "",
+              f"Run time {r['seconds']} s. Cells of the library missing from the block: "
+              f"{', '.join(r['missing_cells']) or 'none'}.", "",
+              "Placed cells: " + ", ".join(f"{m.split('__')[1]} {n}" for m, n in sorted(r["placed"].items())) + ".", ""]
+        for c in ("tt", "ss"):
+            s = r["sta"][c]
+            unc = (f" Outputs without a timed path: {', '.join(s['unconstrained'])} (they come through `dont_use` "
+                   "cells, which the Liberty gives pins but no arcs)." if s["unconstrained"] else "")
+            L.append(f"- STA {c}: worst path arrival {s['arrival_ns']:g} ns, setup slack {s['setup_ns']:.1f} ns, hold "
+                     f"slack {s['hold_ns']:.1f} ns at a {_us(PERIOD[c])} period.{unc}")
+        for c, s in r["sim"].items():
+            if s["ok"]:
+                L.append(f"- Simulation {c}: {s['vectors']} vectors x {s['outputs']} outputs match the RTL; worst "
+                         f"level {s['worst_level']:.1%} of VDD from its rail.")
+                continue
+            L.append(f"- Simulation {c}: {len(s['mismatches'])} of {s['vectors'] * s['outputs']} output readings differ "
+                     f"from the RTL; the other outputs match, worst level {s['worst_level']:.1%} of VDD from its rail.")
+            for o, cells in s["failing_outputs"].items():
+                got = [f"vector {k}: {v} V for {x}" for k, oo, x, v in s["mismatches"] if oo == o]
+                why = (f"its fan-in holds {', '.join(c.split('__')[1] for c in cells)}, which fails its own proof "
+                       "(reports/status.md)" if cells else "no cell in its fan-in fails its own proof")
+                L.append(f"  - `{o}` ({'; '.join(got)}): {why}.")
+        L.append(f"- Cells failing their own proof in this slice: "
+                 f"{', '.join(c.split('__')[1] for c in r['failing_cells']) or 'none'}.")
+    return "\n".join(L) + "\n"
+
+
+def write_report(libs):
+    out = ROOT / "reports" / "blocks.md"
+    out.write_text(report(libs))
+    return out
+
+
+# ---- damaged copies of a routed block (tests/test_blocks.py): each must fail LVS ----
+
+def swap_cell(def_text, lib, old="nand2_1", new="nor2_1"):
+    """The routed DEF with its first <lib>__old instance made a <lib>__new (same pins, same width)."""
+    pat = re.compile(rf"^(\s*-\s+\S+\s+){lib}__{old}(\s)", re.M)
+    if not pat.search(def_text):
+        raise AvensError(f"the routed block has no {lib}__{old} to swap")
+    return pat.sub(rf"\g<1>{lib}__{new}\g<2>", def_text, count=1)
+
+
+def cut_net(def_text):
+    """(routed DEF with the wiring of one two-pin signal net removed, that net's name)."""
+    nets = re.search(r"^NETS \d+ ;\n(.*?)^END NETS", def_text, re.M | re.S)
+    for m in re.finditer(r"^(\s*-\s+(\S+)((?:\s+\(\s*\S+\s+\S+\s*\))+)\s*\+ USE SIGNAL)(.*?);", nets.group(1), re.M | re.S):
+        if m.group(3).count("(") == 2 and "ROUTED" in m.group(4) and "PIN" not in m.group(3):
+            start = nets.start(1) + m.start()
+            return def_text[:start] + m.group(1) + " ;" + def_text[nets.start(1) + m.end():], m.group(2)
+    raise AvensError("the routed block has no routed two-pin net to cut")
+
+
+def damaged_lvs(lib, kind, workdir):
+    """Merge, extract and LVS a damaged copy (kind: 'swap' or 'cut') of the routed block of lib."""
+    d = block_dir(lib)
+    text = (d / "pnr" / f"{TOP}.def").read_text()
+    text = swap_cell(text, lib) if kind == "swap" else cut_net(text)[0]
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / f"{TOP}.def").write_text(text)
+    gds = merge(lib, workdir / f"{TOP}.def", workdir / f"{TOP}.gds")
+    return lvs(gds, d / "lvs" / f"{TOP}_ref.spice", workdir)

@@ -1,0 +1,75 @@
+"""The routed block of each slice (issue 13, SPEC 7), from `make blocks` (build/blocks/<slice>/result.json):
+every cell of the library is in it, it routes clean, both DRC decks give 0, LVS matches, STA meets the
+vector period at tt and ss, and the extracted simulation differs from the RTL only on outputs fed by a cell
+that fails its own proof.  Damaged copies of the routed block (a cell swapped for one with the same pins, a
+net's wiring cut) fail LVS."""
+import json
+
+import pytest
+
+from avens import block
+from avens.cells import CELLS
+from avens.slices import SLICES
+
+
+def _result(lib):
+    p = block.block_dir(lib) / "result.json"
+    assert p.exists(), f"no {p}: make blocks did not finish {lib} (see its output)"
+    return json.loads(p.read_text())
+
+
+@pytest.mark.parametrize("lib", list(SLICES))
+def test_every_cell_of_the_library_is_in_the_block(lib):
+    r = _result(lib)
+    assert not r["missing_cells"], r["missing_cells"]
+    assert {f"{lib}__{c}" for c in CELLS} <= set(r["placed"])
+
+
+@pytest.mark.parametrize("lib", list(SLICES))
+def test_block_routes_clean_and_passes_drc_and_lvs(lib):
+    r = _result(lib)
+    assert r["route"]["violations"] == 0
+    assert r["drc"]["magic"]["count"] == 0, r["drc"]["magic"]["why"]
+    assert r["drc"]["klayout"]["count"] == 0, r["drc"]["klayout"]["why"]
+    assert r["lvs"]["ok"], r["lvs"]["verdict"]
+
+
+@pytest.mark.parametrize("lib", list(SLICES))
+def test_block_meets_timing_at_tt_and_ss(lib):
+    r = _result(lib)
+    for corner, s in r["sta"].items():
+        assert s["setup_ns"] >= 0 and s["hold_ns"] >= 0, (corner, s)
+        assert s["arrival_ns"] and s["arrival_ns"] < block.PERIOD[corner] * 1e9
+
+
+@pytest.mark.parametrize("lib", list(SLICES))
+def test_block_simulation_differs_only_behind_failing_cells(lib):
+    """Every output whose fan-in holds only cells that pass their own proof equals the RTL at every vector,
+    at tt and ss; a mismatch is allowed only on an output fed by a failing cell (reports/blocks.md names it)."""
+    r = _result(lib)
+    for corner, s in r["sim"].items():
+        assert s["vectors"] >= 4
+        unexplained = {o: c for o, c in s["failing_outputs"].items() if not c}
+        assert not unexplained, (corner, unexplained, s["mismatches"])
+
+
+def test_cone_follows_the_netlist():
+    """The fan-in cone used to attribute a mismatch: f[0] (the tinv at the end of the full-swing chain)
+    reaches back through the chain to the mirror adder, and not to the reduced-swing adders."""
+    lib = "avens_s8"
+    mod = json.loads((block.block_dir(lib) / "synth" / f"{block.TOP}_synth.json").read_text())["modules"][block.TOP]
+    c = block.cone(mod, "f[0]")
+    assert {f"{lib}__tinv", f"{lib}__mux2_1", f"{lib}__fa_mirror28", f"{lib}__inv_8"} <= c
+    assert f"{lib}__fa_ptl8" not in c
+    assert block.cone(mod, "r[3]") == {f"{lib}__schmitt_buf", f"{lib}__fa_ptl8"}
+
+
+@pytest.mark.parametrize("kind", ["swap", "cut"])
+def test_damaged_routed_block_fails_lvs(kind, work):
+    """nand2_1 made a nor2_1 in the routed DEF (same pins, same width), or the wiring of a two-pin net
+    removed: the merged GDS no longer matches the synthesised netlist."""
+    lib = "avens_s8"
+    assert _result(lib)["lvs"]["ok"]                  # the undamaged block matches
+    res = block.damaged_lvs(lib, kind, work)
+    assert not res["ok"]
+    assert res["verdict"] in ("netlists do not match", "pin mismatch"), res["verdict"]
