@@ -19,6 +19,7 @@ command through `.ci/run`):
 To run one cell in one slice: `make cell C=inv_1 S=avens_s8`, or `.venv/bin/python -m avens verify inv_1 avens_s8`.
 To build the comparison with the kit's cells (after the main job): `make compare` (`reports/comparison.md`).
 To run the damaged-copy suite alone: `make mutations`. It writes `reports/mutations.md` and fails if any damaged copy passes.
+To place, route and sign off the block of each slice: `make blocks` (`reports/blocks.md`; `make test` runs it).
 
 ## How a cell is made
 
@@ -121,6 +122,37 @@ significant digits).
 - **Verilog**: one file per slice, each module the cell's model renamed `<slice>__<cell>`, power
   pins under `USE_POWER_PINS`, a `specify` block with the tt delays at the table's middle point.
 
+## Routed blocks (OpenROAD)
+
+`make blocks` (part of `make test`) builds one block per slice, `build/blocks/<slice>/`, after that
+slice's cells, and writes `reports/blocks.md` (per slice: design, cells, area, utilisation, routing
+violations, DRC counts in both decks, LVS verdict, STA slack at tt and ss, simulated vectors).
+
+- **Design** (`tests/cases/block.v`): `blk_dp`, a 4-bit add / xor select datapath synthesised by Yosys
+  (`synth -flatten; abc -liberty` on the slice's tt Liberty), beside `blk_cells`, which hand-instantiates
+  every logic cell of the library (cell names `LIB__<cell>`, given the slice's prefix by the flow).
+  Reduced-swing outputs leave the block through `schmitt_buf` (one through `schmitt_inv`). The block is
+  combinational until the library has `dfxtp_1`; registering it is the one marked line of `blk_dp`, and
+  the flow then runs CTS (`clock_port` of `openroad.place_route`) and STA on the real clock.
+- **Place and route** (`flow/block.tcl`, plain OpenROAD Tcl, wrapped by `avens/verify/openroad.py`
+  `place_route`): the kit's tech LEF and `lef/<slice>.lef`, `initialize_floorplan` on the slice SITE
+  (rows alternately N / FS, sharing rails), `tapcell` with the slice `tap` every 14 um (the latch-up
+  distance is 15 um) and as the end cap of every row (row ends need a tap or fill, see Conventions), a
+  power grid of our own (met1 rails, met4 straps and a met3/met4 ring; not sky130hd's `pdn.tcl`),
+  global and detailed placement, `filler_placement` with the slice fills (no empty site), global
+  routing, parasitics from the global routes (SPEF for OpenSTA), detailed routing on met1-met4.
+- **Sign-off** (`avens/block.py`): the cells' GDS merged into the routed DEF with KLayout and the kit's
+  layer map (`klayout.def_to_gds`); Magic `drc(full)` on the flattened block and the kit's KLayout deck;
+  netgen LVS of Magic's extraction against the synthesised netlist written as SPICE whose cells are
+  their xschem schematics (body pins on the rails); OpenSTA (`avens/verify/sta.py`) at tt and ss with
+  a virtual clock of the simulation's vector period; ngspice on Magic's C extraction (with coupling) for
+  8 seeded input vectors at tt and ss, every output read at the end of each vector against Icarus on
+  the RTL with the library's Verilog. An output that differs is traced through the synthesised
+  netlist to the cells in its fan-in: the tests allow a mismatch only behind a cell that fails its own
+  proof, and the report names the cell.
+- **Damaged copies** (`tests/test_blocks.py`): the routed DEF with one `nand2_1` made a `nor2_1` (same
+  pins, same width), and with the wiring of a two-pin net removed; each fails LVS.
+
 ## Datasheets
 
 `make datasheets` (after `make`) writes `datasheets/<cell>.md`: what the cell is (its recipe's
@@ -150,7 +182,8 @@ vector simulation are rebuilt into `build/datasheets/`.
 | `avens/assemble.py` | the assemblies a cell is proven in: between two taps, the abutment array, and the seeded random rows (SPEC 4.1; `python -m avens abut SLICE [--seed N]`, `reports/abutment.md`) |
 | `avens/characterize.py` | NLDM characterization of a cell at a corner from its extraction, and the off-grid spot check against a Liberty |
 | `avens/export/liberty.py`, `avens/export/verilog.py`, `libs/` | Liberty (written with liberty-parser) and Verilog per slice library, committed under `libs/<slice>/{lib,verilog}` |
-| `avens/verify/` | thin wrappers around Magic, KLayout, netgen, xschem, ngspice and Icarus. Each parses its tool's own report |
+| `avens/verify/` | thin wrappers around Magic, KLayout, netgen, xschem, ngspice, Icarus, Yosys, OpenSTA and OpenROAD. Each parses its tool's own report |
+| `avens/block.py`, `flow/block.tcl`, `tests/cases/block.v` | the routed block of each slice: synthesis, OpenROAD place and route, sign-off, `reports/blocks.md` (`make blocks`) |
 | `avens/checks.py` | the checks of SPEC 4 built on those wrappers. Vector simulation against the Verilog model: the tri-state hold, the adder COUT = AB + (A^B)CIN check, and the Schmitt hysteresis ramp. Also the tie DC test and the tap body check |
 | `avens/flow.py` | one cell in one slice, end to end, giving `build/<slice>/<cell>/result.json` |
 | `schematics/` | hand-drawn xschem schematics, one per cell (they are independent of the layout code) |
@@ -178,6 +211,10 @@ Everything is rebuilt into `build/<library>/<cell>/`, which is not tracked:
 - `pex/`: the R+C extraction
 - `sim/<corner>/`: the decks, logs and waveforms
 - `result.json`: the figures that go into `reports/status.md`
+
+The routed blocks go to `build/blocks/<library>/`: `synth/` (Yosys netlist, JSON), `pnr/` (OpenROAD
+log, DEF, routed Verilog, SPEF), `blk.gds` (merged), `drc/`, `lvs/` (reference SPICE, extraction,
+netgen report), `sta/`, `rtl/` (Icarus), `pex/`, `sim/<corner>/`, and `result.json` (reports/blocks.md).
 
 ## Conventions
 
