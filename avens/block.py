@@ -398,8 +398,10 @@ def report(libs):
                 L.append(f"- Simulation {c}: {s['vectors']} vectors x {s['outputs']} outputs match the RTL; worst "
                          f"level {s['worst_level']:.1%} of VDD from its rail.")
                 continue
+            clean = sum(1 for m in s["mismatches"] if not s["failing_outputs"].get(m[1]))
             L.append(f"- Simulation {c}: {len(s['mismatches'])} of {s['vectors'] * s['outputs']} output readings differ "
-                     f"from the RTL; the other outputs match, worst level {s['worst_level']:.1%} of VDD from its rail.")
+                     f"from the RTL, {clean} of them behind cells that pass their own proof; the other outputs match, "
+                     f"worst level {s['worst_level']:.1%} of VDD from its rail.")
             for o, cells in s["failing_outputs"].items():
                 got = [f"vector {k}: {v} V for {x}" for k, oo, x, v in s["mismatches"] if oo == o]
                 why = (f"its fan-in holds {', '.join(c.split('__')[1] for c in cells)}, which fails its own proof "

@@ -261,6 +261,15 @@ check of every arc. On 8 cores `make -j8 test` takes about 12 min. Generator v2 
 placements; the winning one is remembered in `build/cache/rows`, so the s10/s12 retargets and the LEF
 step do not search again.
 
+The routed blocks (`make blocks`, three slices on two cores) were measured in a clean-clone run of
+`taskset -c 0,1 .ci/run` on a shared machine (load average 11 to 17 on 8 cores): 6.2 min of wall time
+(about 120 s of work per slice when the machine is quiet: place and route 28 s, merge and both DRCs
+14 s, LVS 6 s, C extraction 24 s, ngspice 23 s at tt and 25 s at ss), in a run of 64.1 min (356 tests,
+all passing) whose cell and characterization steps took 1.58 times their time above. Scaled by that
+factor the blocks add about 4 min: `make test` on 2 cores is then about 41 min. Magic's coupling
+capacitance is most of the extraction and half the simulation time; it stays, because without it one
+reading behind a failing pass-transistor cell flips.
+
 Pitfalls found here and handled in the code:
 - Loading the kit's combined model library took 6 of the 8 s of a typical ngspice run, and the flow
   makes several hundred runs. `avens/verify/ngspice.py` points every `.lib .../combined/sky130.lib.spice
