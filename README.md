@@ -268,7 +268,7 @@ The routed blocks (`make blocks`, three slices on two cores) were measured in a 
 all passing) whose cell and characterization steps took 1.58 times their time above. Scaled by that
 factor the blocks add about 4 min: `make test` on 2 cores is then about 41 min. Magic's coupling
 capacitance is most of the extraction and half the simulation time; it stays, because without it one
-reading behind a failing pass-transistor cell flips.
+output behind `fa_serf` (a cell that fails its own proof) reads the other rail at two vectors.
 
 Pitfalls found here and handled in the code:
 - Loading the kit's combined model library took 6 of the 8 s of a typical ngspice run, and the flow
