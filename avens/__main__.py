@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | char CELL SLICE CORNER | views SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | cells | abut SLICE [--seed N] | area"""
+"""python -m avens verify CELL SLICE | char CELL SLICE CORNER | views SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | cells | abut SLICE [--seed N] | area | sizes | retarget"""
 import json
 import sys
 
@@ -69,6 +69,14 @@ def main(argv):
                 print(liberty.write(lib, corner).relative_to(liberty.ROOT))
             print(verilog.write(lib).relative_to(liberty.ROOT))
         print(liberty.report(args).relative_to(liberty.ROOT))
+        return 0
+    if cmd == "sizes":
+        from . import sizes
+        print(sizes.write().relative_to(sizes.ROOT))
+        return 0
+    if cmd == "retarget":
+        from . import retarget
+        print(retarget.report(*args).relative_to(retarget.ROOT))
         return 0
     if cmd == "datasheets":
         from .datasheet import write_all

@@ -28,7 +28,7 @@ import numpy as np
 from laygo2.object.physical import Rect, Text
 
 from . import AvensError
-from .cells import build, CELLS
+from .cells import build, build_folded, narrow, CELLS, FUNCTION
 from .layout import Cell, Device, _rect, boxes_touch, touching_groups
 from .slices import SOURCE, get_slice
 from .tech.rules import rule
@@ -170,8 +170,30 @@ def _inside(p, q):
     return q.x0 <= p.x0 and p.x1 <= q.x1 and q.y0 <= p.y0 and p.y1 <= q.y1
 
 
+def _longest_fast(nodes, edges):
+    """Longest paths from 'Z' (Bellman-Ford, one numpy pass over the edges per round); None when the
+    graph has a positive cycle (infeasible).  The same distances as _longest, which names the rules."""
+    index = {n: i for i, n in enumerate(nodes)}
+    index.setdefault("Z", len(index))
+    a = np.fromiter((index[e.a] for e in edges), dtype=np.int64, count=len(edges))
+    b = np.fromiter((index[e.b] for e in edges), dtype=np.int64, count=len(edges))
+    d = np.fromiter((e.d for e in edges), dtype=np.float64, count=len(edges))
+    dist = np.full(len(index), -np.inf)
+    dist[index["Z"]] = 0.0
+    for _ in range(len(index) + 1):
+        new = dist.copy()
+        np.maximum.at(new, b, dist[a] + d)
+        if np.array_equal(new, dist):
+            return {n: (None if np.isinf(dist[i]) else int(dist[i])) for n, i in index.items()}
+        dist = new
+    return None
+
+
 def _longest(nodes, edges, cell, slice_name):
     """Longest paths from 'Z' (Bellman-Ford); raises AvensError naming the rules of a positive cycle."""
+    fast = _longest_fast(list(nodes), edges)
+    if fast is not None:
+        return fast
     dist = {n: None for n in nodes}
     dist["Z"] = 0
     pred = {}
@@ -216,11 +238,39 @@ def _check(pos, edges, cell, slice_name, what):
 
 def layout(cell_name, slice_name):
     """The cell as the library holds it in a slice: the recipe in the source slice, the compactor's
-    result elsewhere.  tap and fill carry no recipe of their own: they are slice data (rails, wells,
-    taps), drawn by the target slice itself."""
+    result elsewhere (by the slice's goal, see decide()).  tap and fill carry no recipe of their own:
+    they are slice data (rails, wells, taps), drawn by the target slice itself."""
     if slice_name == SOURCE:
         return build(cell_name, slice_name)
-    return compact(cell_name, slice_name)
+    d = decide(cell_name, slice_name)
+    if d["fold"] is not None:
+        return build_folded(cell_name, slice_name, d["fold"])
+    return compact(cell_name, slice_name, scale=d["scale"])
+
+
+def decide(cell_name, slice_name):
+    """The sizing of a cell in a target slice, by the slice's goal (the compactor's decision):
+    - stretch: every device as drawn in the source slice;
+    - strong: every device widened by one factor (strong_scale), same columns;
+    - narrow: the recipe's fold (fewer, wider fingers, same total widths) re-placed by the generator on
+      the target slice, if the rows hold it and it saves a finger; else as stretch.
+    Returns {"scale": factor or None, "fold": build parameters or None, "schematic": LVS reference
+    cell, "sch_scale": the factor on that schematic's widths}."""
+    t = get_slice(slice_name)
+    out = {"scale": None, "fold": None, "schematic": cell_name, "sch_scale": 1}
+    if cell_name not in CELLS:
+        raise AvensError(f"unknown cell {cell_name!r}; known: {', '.join(CELLS)}")
+    if slice_name == SOURCE or FUNCTION[cell_name]["check"] in ("tap", "fill"):
+        return out
+    if t.goal == "strong":
+        k = strong_scale(_source(cell_name), t)
+        out.update(scale=k, sch_scale=k)
+    elif t.goal == "narrow":
+        f = narrow(cell_name, *rooms(t, t.mid_pad))
+        if f:
+            params, sch, k = f
+            out.update(fold=params, schematic=sch or cell_name, sch_scale=k)
+    return out
 
 
 @lru_cache(maxsize=None)
@@ -229,23 +279,41 @@ def _source(cell_name):
     return build(cell_name, SOURCE)
 
 
-def compact(cell_name, target, force=None, bypass=False):
+def compact(cell_name, target, force=None, bypass=False, scale=None):
     """Retarget cell_name from the source slice onto target (a slice name or Slice).
 
     force: {rule name: nm} builds the graph with that rule value (debugging knob; a damaged copy).
-    bypass: return the layout even when the compactor's own check refuses it."""
+    bypass: return the layout even when the compactor's own check refuses it.
+    scale: device widths times this (the strong goal); None keeps them (stretch)."""
     t = get_slice(target) if isinstance(target, str) else target
     if cell_name not in CELLS:
         raise AvensError(f"unknown cell {cell_name!r}; known: {', '.join(CELLS)}")
     src = _source(cell_name)
     if src.kind != "logic":
         return build(cell_name, t.name) if isinstance(target, str) else None
-    return compact_cell(src, t, force, bypass)
+    return compact_cell(src, t, force, bypass, scale)
 
 
-def compact_cell(src, t, force=None, bypass=False):
-    """Retarget a built source-slice cell (layout.Cell) onto slice t."""
+def compact_cell(src, t, force=None, bypass=False, scale=None):
+    """Retarget a built source-slice cell (layout.Cell) onto slice t; scale as in compact()."""
     t = get_slice(t) if isinstance(t, str) else t
+    g = _ygraph(src, t, force)
+    pos = _solve(g, scale, bypass)
+    return _rebuild(src, t, g.shapes, pos)
+
+
+@dataclass
+class _YGraph:
+    src: object
+    t: object
+    shapes: list
+    ys: list
+    edges: list          # every y edge except the device widths
+    diffs: list          # diffusion shapes (their widths are the devices' W)
+
+
+def _ygraph(src, t, force=None):
+    """The y constraint graph of a source cell on slice t, device widths left out (_solve adds them)."""
     cell_name = src.name
     s = src.slice
     owned = src.slice_owned
@@ -258,8 +326,8 @@ def compact_cell(src, t, force=None, bypass=False):
     xpos = {v: v for sh in allsh for v in (sh.x0, sh.x1)}
     _check(xpos, xedges, cell_name, t.name, "x, source positions")
 
-    # ---- y: solve
-    edges = graph(allsh, "y", force)
+    # ---- y
+    edges = graph(allsh, "y", force) + _pad_edges(shapes, s.pad_y, "y", force)
     ys = sorted({v for sh in allsh for v in (sh.y0, sh.y1)})
     # order is kept among the coordinates of each layer (and of a layer with the ones it meets through
     # a contact); other layers relate only through the rule edges, so a wide diffusion may pass a track
@@ -291,11 +359,13 @@ def compact_cell(src, t, force=None, bypass=False):
     for name, (px, py) in src.pins.items():
         if py not in s.pin_tracks:
             raise AvensError(f"{t.name}__{cell_name}: pin {name} is off the pin tracks of {s.name}")
-    fixed[s.pad_y - 85] = t.pad_y - 85            # gate-pad row
-    fixed[s.pad_y + 85] = t.pad_y + 85
+    fixed[s.pad_y + 85] = t.pad_y + 85            # gate-pad row
+    if t.goal != "strong":                        # the low pad level stays (strong: it rises with the n row)
+        fixed[s.pad_y - 85] = t.pad_y - 85
     for y, v in fixed.items():
         if y in ys:
             edges += [Edge("Z", y, v, "slice", "fixed by the slice"), Edge(y, "Z", -v, "slice", "fixed by the slice")]
+    diffs = []
     for sh in shapes:
         if sh.layer in EDGE_KEEP:                 # abutment and mirroring: half a spacing from the edges
             n = EDGE_KEEP[sh.layer]
@@ -303,9 +373,7 @@ def compact_cell(src, t, force=None, bypass=False):
             edges += [Edge("Z", sh.y0, half, n, "half spacing to the slice edge", th),
                       Edge(sh.y1, "Z", -(t.height - half), n, "half spacing to the slice edge", -(t.height - th))]
         if sh.layer == "diff":
-            dev_w = sh.y1 - sh.y0                 # device width, from the schematic: unchanged
-            edges += [Edge(sh.y0, sh.y1, dev_w, "difftap.2", "device W (schematic)"),
-                      Edge(sh.y1, sh.y0, -dev_w, "difftap.2", "device W (schematic)")]
+            diffs.append(sh)
             if sh.y1 < s.pad_y:                   # nfet row: below the n-well, in nsdm and LVTN
                 for lim, name, why in ((t.nwell_y0 - rule("difftap.9"), "difftap.9", "n-diff to n-well"),
                                        (t.implant_y - rule("nsd.5a"), "nsd.5a", "nsdm around n-diff"),
@@ -315,14 +383,57 @@ def compact_cell(src, t, force=None, bypass=False):
                 for lim, name, why in ((t.nwell_y0 + rule("difftap.8"), "difftap.8", "n-well around p-diff"),
                                        (t.implant_y + rule("psd.5a"), "psd.5a", "psdm around p-diff")):
                     edges.append(Edge("Z", sh.y0, lim, name, why))
-    nodes = list(ys)
-    low = _longest(nodes, edges, cell_name, t.name)
+    return _YGraph(src, t, shapes, ys, edges, diffs)
+
+
+def _pad_edges(shapes, pad_y, ax, force=None):
+    """Gate pads (licons outside every diffusion) keep licon.14 from n-diffusion and licon.9 + psd.5a
+    from p-diffusion (as Magic checks licon.9), Euclidean at corners.  A stretch never brings them closer
+    than the source had them; widened devices (the strong goal) would."""
+    diffs = [sh for sh in shapes if sh.layer == "diff"]
+    pads = [sh for sh in shapes if sh.layer == "licon1" and not any(_inside(sh, d) for d in diffs)]
+    edges = []
+    for p in pads:
+        for d in diffs:
+            name, sp = ("licon.14", rule_value("licon.14", force)) if d.y1 < pad_y else \
+                ("licon.9", rule_value("licon.9", force) + rule_value("psd.5a", force))
+            true = rule("licon.14") if name == "licon.14" else rule("licon.9") + rule("psd.5a")
+            gap_o = max(_olo(d, ax) - _ohi(p, ax), _olo(p, ax) - _ohi(d, ax))
+            if gap_o >= sp:
+                continue
+            d_ = sp if gap_o <= 0 else _grid_up(math.sqrt(sp * sp - gap_o * gap_o))
+            td = true if gap_o <= 0 else _grid_up(math.sqrt(max(0, true * true - gap_o * gap_o)))
+            lo, hi = (d, p) if _hi(d, ax) <= _lo(p, ax) else (p, d)
+            if _hi(lo, ax) <= _lo(hi, ax):
+                edges.append(Edge(_hi(lo, ax), _lo(hi, ax), d_, name, "gate pad to diffusion", td))
+    return edges
+
+
+def widened(w, scale):
+    """A device width times scale, down to the 5 nm grid (the strong goal's sizing rule)."""
+    return w if scale is None else int(w * scale + 1e-9) // 5 * 5
+
+
+def _width_edges(g, scale):
+    out = []
+    for sh in g.diffs:
+        w = widened(sh.y1 - sh.y0, scale)
+        out += [Edge(sh.y0, sh.y1, w, "difftap.2", "device W (schematic)"),
+                Edge(sh.y1, sh.y0, -w, "difftap.2", "device W (schematic)")]
+    return out
+
+
+def _solve(g, scale=None, bypass=False):
+    """Positions of the y graph with every diffusion's width its source width times scale."""
+    edges = g.edges + _width_edges(g, scale)
+    name, tname, s = g.src.name, g.t.name, g.src.slice
+    low = _longest(g.ys, edges, name, tname)
     rev = [Edge(e.b, e.a, e.d, e.rule, e.why) for e in edges]
-    high = _longest(nodes, rev, cell_name, t.name)       # in reversed graph: -y, so high[v] = -max y
-    pos = {y: (low[y] if y <= s.pad_y else -high[y]) for y in ys}
+    high = _longest(g.ys, rev, name, tname)       # in reversed graph: -y, so high[v] = -max y
+    pos = {y: (low[y] if y <= s.pad_y else -high[y]) for y in g.ys}
     if not bypass:
-        _check(pos, edges, cell_name, t.name, "y")
-    return _rebuild(src, t, shapes, pos)
+        _check(pos, edges, name, tname, "y")
+    return pos
 
 
 def _rebuild(src, t, shapes, pos):
@@ -339,3 +450,41 @@ def _rebuild(src, t, shapes, pos):
         c.pin(name, (x - 230) // 460, pin_map[y])
     c.has_pads = src.has_pads
     return c.finish()
+
+
+def rooms(t, pad=None):
+    """Widest nfet and pfet (nm) the rows of slice t hold with the gate pads at licon centre `pad`
+    (default: on the pad-row track): n-diff under the n-well (difftap.9), nsdm (nsd.5a), LVTN (lvtn.4b)
+    and licon.14 below the pads; p-diff in the n-well (difftap.8) and psdm (psd.5a), licon.9 + psd.5a
+    above the pads."""
+    pad = t.pin_tracks[0] if pad is None else pad
+    n_top = min(t.nwell_y0 - rule("difftap.9"), t.implant_y - rule("nsd.5a"), t.lvtn_y1 - rule("lvtn.4b"),
+                pad - HALF - rule("licon.14"))
+    p_bot = max(t.nwell_y0 + rule("difftap.8"), t.implant_y + rule("psd.5a"),
+                pad + HALF + rule("licon.9") + rule("psd.5a"))
+    return n_top - t.n_diff_y0, t.p_diff_y1 - p_bot
+
+
+def strong_scale(src, t, g=None):
+    """The strong goal's sizing rule: every device of the cell widened by one factor, so the recipe's
+    ratios (n/p balance, Schmitt and keeper ratios) hold; the largest factor, in steps of 0.01, with
+    which the slice's rows hold the widest nfet and pfet and the compactor finds a legal layout."""
+    t = get_slice(t) if isinstance(t, str) else t
+    g = g or _ygraph(src, t)
+    s = src.slice
+    rn, rp = rooms(t)
+    wn = max((d.y1 - d.y0 for d in g.diffs if d.y1 < s.pad_y), default=None)
+    wp = max((d.y1 - d.y0 for d in g.diffs if d.y1 >= s.pad_y), default=None)
+    kmax = min(r / w for r, w in ((rn, wn), (rp, wp)) if w)
+    lo, hi = 100, int(kmax * 100 + 1e-9)
+
+    def fits(k):
+        return _longest_fast(g.ys, g.edges + _width_edges(g, k / 100)) is not None
+    if hi < lo or not fits(lo):
+        return 1.0
+    if fits(hi):
+        return hi / 100
+    while hi - lo > 1:                 # fits(lo), not fits(hi)
+        mid = (lo + hi) // 2
+        lo, hi = (mid, hi) if fits(mid) else (lo, mid)
+    return lo / 100

@@ -4,14 +4,14 @@ import json
 import time
 from pathlib import Path
 
-from . import AvensError, ROOT
+from . import AvensError, ROOT, sizes
 from .assemble import Assembly
 from .cells import function
 from .compact import layout as build
 from .checks import CORNERS, body_ties, logic_sim, rewire_pfet_body, schmitt_dc, tie_dc
 from .export.gds import write
 from .slices import get_slice
-from .verify import klayout, magic, netgen, originality, xschem
+from .verify import klayout, magic, netgen, originality
 
 BUILD = ROOT / "build"
 
@@ -47,13 +47,13 @@ def verify(cell, lib, model=None):
         k = {"count": 0, "why": {}} if kboth["count"] == 0 else klayout.drc(agds, atop, d / "drc")
         res["drc"][which] = {"magic": magic.drc(agds, atop, d / "drc"), "klayout": k}
 
-    # 2. LVS against the hand-drawn schematic
+    # 2. LVS against the hand-drawn schematic, at the sizes the library states (avens/sizes.py)
     lay = magic.extract(gds, top, d / "lvs")
-    sch = xschem.netlist(cell, d / "lvs")
+    sch, sch_top = sizes.reference(cell, lib, d / "lvs")
     if fn["check"] in ("tap", "fill"):
-        res["lvs"] = netgen.pins_only(lay, top, sch, cell)
+        res["lvs"] = netgen.pins_only(lay, top, sch, sch_top)
     else:
-        res["lvs"] = netgen.lvs(lay, top, sch, cell, d / "lvs")
+        res["lvs"] = netgen.lvs(lay, top, sch, sch_top, d / "lvs")
 
     # 3. post-extraction simulation, tt and ss
     pex = magic.extract(gds, top, d / "pex", parasitics=True)

@@ -422,7 +422,7 @@ class SlotCell(Cell):
         net, kind = ln[1], ln[2]
         lo, hi = s.split_pads
         hi = min(hi, s.p_diff_y1 - self.wp - rule("licon.9") - rule("psd.5a") - HALF)   # poly licon to p-diff
-        mid = s.pin_tracks[0]
+        mid = s.mid_pad
         levels = {"np": [mid, lo, hi], "n": [lo, mid], "p": [hi, mid]}[kind]
         if split:
             levels = [lo] if kind == "n" else [hi]

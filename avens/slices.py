@@ -30,6 +30,12 @@ class Slice:
     split_pads: tuple = field(default=())   # gate-pad levels beside the middle track: (low, high) licon centres
     rail_w: int = 480       # met1 rail width, centred on each edge
     li_rail_w: int = 170    # li1 rail, centred on each edge
+    goal: str = "stretch"   # retarget goal of the library: stretch | narrow | strong (avens/compact.py)
+    pad_mid: int = None     # licon centre of the generator's middle gate pads; None: on the pad-row track
+
+    @property
+    def mid_pad(self):
+        return self.pin_tracks[0] if self.pad_mid is None else self.pad_mid
 
     @property
     def route_rows(self):
@@ -69,8 +75,39 @@ SLICES = {
 SOURCE = "avens_s8"
 
 
+def _rows_slice(name, goal, pitches, pad_track, pad_mid=None):
+    """A slice for the narrow and strong goals: the same rails, pin-track roles and pad band as the
+    stretch slices, but the n-well and implant edges sit just above the gate-pad band, so the extra
+    height goes to both device rows (the stretch slices give it all to the n-well side, which leaves
+    the pfet row at its source width).  The rows are bounded by the pad licons: n-diff keeps licon.14
+    below them, p-diff licon.9 + psd.5a above them (as Magic checks it)."""
+    h = pitches * TRACK
+    mid = pad_track if pad_mid is None else pad_mid
+    n_top = min(pad_track, mid) - HALF - 190             # widest n row: licon.14 below the pad licons
+    p_bot = max(pad_track, mid) + HALF + 110 + 125       # lowest p row: licon.9 + psd.5a above them
+    tracks = (pad_track, pad_track - 340, pad_track + 340, 510, h - 850, h - 510)
+    return Slice(name, pitches, nwell_y0=_grid5((n_top + 340 + p_bot - 180) // 2), implant_y=pad_track - 120,
+                 lvtn_y1=n_top + 180, n_diff_y0=235, p_diff_y1=h - 235, pad_y=pad_track - 170,
+                 pin_tracks=tracks, split_pads=(935, h - 1310), goal=goal, pad_mid=pad_mid)
+
+
+def _grid5(v):
+    return v - v % 5
+
+
+HALF = 85           # half a licon (licon.1 / 2)
+# the goal libraries: <stretch library><n|s>, avens_s12n (narrow), avens_s12s and avens_s10s (strong).
+# There is no avens_s10n: at 3.40 um the rows (1.02 um n, 1.315 um p) hold no recipe's fold at the same
+# total widths on the 5 nm grid, so it would equal a stretch (reports/retarget.md).
+VARIANTS = {name: _rows_slice(name, goal, p, track, mid) for name, goal, p, track, mid in (
+    ("avens_s10s", "strong", 10, 1530, None),
+    ("avens_s12n", "narrow", 12, 1530, 1500),      # generator pads 30 nm under the track: inv_2 folds
+    ("avens_s12s", "strong", 12, 1530, None))}
+ALL = {**SLICES, **VARIANTS}
+
+
 def get_slice(name):
     try:
-        return SLICES[name]
+        return ALL[name]
     except KeyError:
-        raise AvensError(f"unknown slice {name!r}; known: {', '.join(SLICES)}") from None
+        raise AvensError(f"unknown slice {name!r}; known: {', '.join(ALL)}") from None

@@ -31,6 +31,20 @@ def build(cell, slice_name):
     mod, params = CELLS[cell]
     return importlib.import_module(f"{__name__}.{mod}").build(cell, slice_name, **params)
 
+def narrow(cell, room_n, room_p):
+    """The recipe's fold for the narrow goal in rows room_n / room_p (nm) wide: (build parameters,
+    LVS schematic or None for the cell's own, width scale of that schematic), or None when the recipe
+    has no fold or no fold saves a finger."""
+    mod, params = CELLS[cell]
+    rule = getattr(importlib.import_module(f"{__name__}.{mod}"), "narrow", None)
+    return rule(room_n, room_p, **params) if rule else None
+
+
+def build_folded(cell, slice_name, params):
+    mod, base = CELLS[cell]
+    return importlib.import_module(f"{__name__}.{mod}").build(cell, slice_name, **{**base, **params})
+
+
 # What each cell does, for the checks (function lives in models/<cell>.v; this is only the pin roles).
 # check: logic (vectors vs model) | tie | tap | fill.  period: vector period in s per corner at 0.5 V.
 PERIOD = {"tt": 200e-9, "ss": 2e-6}

@@ -11,10 +11,23 @@ def fingers(nf, a, y, rail):
     return toks
 
 
-def build(cell, slice_name, nf=1):
+WN, WP = 420, 1000          # per finger (the schematics' sizes)
+
+
+def narrow(room_n, room_p, nf=1, **_):
+    """The narrow goal's fold: the fewest fingers that hold the same total widths exactly (5 nm grid)
+    in rows room_n / room_p wide; None if no fold saves a finger."""
+    for f in range(1, nf):
+        wn, wp = nf * WN / f, nf * WP / f
+        if wn % 5 == 0 and wp % 5 == 0 and wn <= room_n and wp <= room_p:
+            return {"nf": f, "wn": int(wn), "wp": int(wp)}, None, 1
+    return None
+
+
+def build(cell, slice_name, nf=1, wn=WN, wp=WP):
     n, p = fingers(nf, "A", "Y", "VGND"), fingers(nf, "A", "Y", "VPWR")
     if nf % 2:                      # an odd finger count ends on a drain: one spare column for the pin
         n += [".", "."]
         p += [".", "."]
     return make(cell, slice_name, row(" ".join(n)), row(" ".join(p)), pins={"Y": None}, inputs=["A"],
-                wn=420, wp=1000)
+                wn=wn, wp=wp)

@@ -3,9 +3,20 @@ Drive 2 mirrors the drive-1 stack about a shared VGND contact (n) and a shared Y
 from ..rows import make, row
 
 
-def build(cell, slice_name, nf=1):
+WN, WP = 420, 800
+
+
+def narrow(room_n, room_p, nf=1, **_):
+    """The narrow goal's fold: drive 2 as one nand2_1 network at twice the widths, if the rows hold it.
+    Its LVS reference is then the nand2_1 schematic at twice its widths (two stacks become one)."""
+    if nf == 2 and 2 * WN <= room_n and 2 * WP <= room_p:
+        return {"nf": 1, "wn": 2 * WN, "wp": 2 * WP}, "nand2_1", 2
+    return None
+
+
+def build(cell, slice_name, nf=1, wn=WN, wp=WP):
     if nf == 1:
         n, p = "c:VGND g:A u g:B c:Y", "c:VPWR g:A c:Y g:B c:VPWR"
     else:
         n, p = "c:Y g:B u g:A c:VGND g:A u g:B c:Y", "c:VPWR g:B c:Y g:A c:VPWR g:A c:Y g:B c:VPWR"
-    return make(cell, slice_name, row(n), row(p), pins={"Y": None}, inputs=["A", "B"], wn=420, wp=800)
+    return make(cell, slice_name, row(n), row(p), pins={"Y": None}, inputs=["A", "B"], wn=wn, wp=wp)
