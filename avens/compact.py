@@ -20,6 +20,7 @@ In x the slices share the column grid, so the x graph is only checked: the sourc
 satisfy every x edge. Device and wire sizes never change, so the cell's schematic holds in every slice.
 """
 import math
+import os
 from collections import defaultdict
 from dataclasses import dataclass
 from functools import lru_cache
@@ -30,7 +31,7 @@ from laygo2.object.physical import Rect, Text
 from . import AvensError
 from .cells import build, build_folded, narrow, CELLS, FUNCTION
 from .layout import Cell, Device, _rect, boxes_touch, touching_groups
-from .slices import SOURCE, get_slice
+from .slices import COLUMN, SOURCE, get_slice
 from .tech.rules import rule
 from .templates import HALF
 
@@ -217,7 +218,6 @@ def _longest(nodes, edges, cell, slice_name):
         m = e.a
         if m == n:
             break
-    import os
     if os.environ.get("AVENS_DEBUG"):
         print(*cyc, sep="\n")
     rules = [e for e in cyc if e.rule != "topology"]
@@ -242,34 +242,62 @@ def layout(cell_name, slice_name):
     they are slice data (rails, wells, taps), drawn by the target slice itself."""
     if slice_name == SOURCE:
         return build(cell_name, slice_name)
+    t = get_slice(slice_name)
+    if t.goal == "strong" and FUNCTION[cell_name]["check"] not in ("tap", "fill"):
+        return _strong(cell_name, t)[2]
     d = decide(cell_name, slice_name)
     if d["fold"] is not None:
         return build_folded(cell_name, slice_name, d["fold"])
-    return compact(cell_name, slice_name, scale=d["scale"])
+    return compact(cell_name, slice_name)
+
+
+def _strong(cell_name, t):
+    """(width factor, pfets stacked?, layout) of a cell for the strong goal."""
+    src = _source(cell_name)
+    k = strong_scale(src, t)
+    try:
+        return k, True, compact_cell(src, t, scale=k, stack=True)
+    except AvensError:
+        return k, False, compact_cell(src, t, scale=k)
+
+
+def _widths(cell_name):
+    """Device widths of the source cell: {"n": [...], "p": [...]} (nm; the schematic's W)."""
+    src = _source(cell_name)
+    out = {"n": set(), "p": set()}
+    for sh in _shapes(src):
+        if sh.layer == "diff" and sh.key not in src.slice_owned:
+            out["n" if sh.y1 < src.slice.pad_y else "p"].add(sh.y1 - sh.y0)
+    return {k: sorted(v) for k, v in out.items()}
 
 
 def decide(cell_name, slice_name):
     """The sizing of a cell in a target slice, by the slice's goal (the compactor's decision):
     - stretch: every device as drawn in the source slice;
-    - strong: every device widened by one factor (strong_scale), same columns;
+    - strong: every device widened by one factor (strong_scale), same columns; each pfet split into two
+      stacked strips with a difftap.3 gap where the cell allows it (stacked());
     - narrow: the recipe's fold (fewer, wider fingers, same total widths) re-placed by the generator on
       the target slice, if the rows hold it and it saves a finger; else as stretch.
-    Returns {"scale": factor or None, "fold": build parameters or None, "schematic": LVS reference
-    cell, "sch_scale": the factor on that schematic's widths}."""
+    Returns {"scale", "stack", "fold" (build parameters or None), "schematic" (LVS reference cell),
+    "widths" ({"n"|"p": {schematic W: layout W per device}} in nm, the sizes that differ)}."""
     t = get_slice(slice_name)
-    out = {"scale": None, "fold": None, "schematic": cell_name, "sch_scale": 1}
     if cell_name not in CELLS:
         raise AvensError(f"unknown cell {cell_name!r}; known: {', '.join(CELLS)}")
+    out = {"scale": None, "stack": False, "fold": None, "schematic": cell_name, "widths": {}}
     if slice_name == SOURCE or FUNCTION[cell_name]["check"] in ("tap", "fill"):
         return out
     if t.goal == "strong":
-        k = strong_scale(_source(cell_name), t)
-        out.update(scale=k, sch_scale=k)
+        k, st, _ = _strong(cell_name, t)
+        gap = rule("difftap.3") if st else 0
+        out.update(scale=k, stack=st, widths={kind: {w: widened(w, k) - (gap if kind == "p" else 0) for w in ws}
+                                              for kind, ws in _widths(cell_name).items() if ws})
     elif t.goal == "narrow":
         f = narrow(cell_name, *rooms(t, t.mid_pad))
         if f:
             params, sch, k = f
-            out.update(fold=params, schematic=sch or cell_name, sch_scale=k)
+            ref = sch or cell_name
+            out.update(fold=params, schematic=ref,
+                       widths={kind: {w: widened(w, k) for w in ws} for kind, ws in _widths(ref).items() if ws and k != 1})
     return out
 
 
@@ -294,12 +322,19 @@ def compact(cell_name, target, force=None, bypass=False, scale=None):
     return compact_cell(src, t, force, bypass, scale)
 
 
-def compact_cell(src, t, force=None, bypass=False, scale=None):
-    """Retarget a built source-slice cell (layout.Cell) onto slice t; scale as in compact()."""
+def compact_cell(src, t, force=None, bypass=False, scale=None, stack=False):
+    """Retarget a built source-slice cell (layout.Cell) onto slice t; scale as in compact(); stack:
+    split every widened pfet into two strips (stacked()), raising AvensError if one cannot be."""
     t = get_slice(t) if isinstance(t, str) else t
     g = _ygraph(src, t, force)
     pos = _solve(g, scale, bypass)
-    return _rebuild(src, t, g.shapes, pos)
+    boxes = [(sh.layer, sh.x0, pos[sh.y0], sh.x1, pos[sh.y1]) for sh in g.shapes]
+    if stack:
+        widths = {(sh.x0, pos[sh.y0], sh.x1, pos[sh.y1]): sh.y1 - sh.y0 for sh in g.diffs if sh.y0 > src.slice.pad_y}
+        boxes = stacked(boxes, widths, t.pad_y)
+        if boxes is None:
+            raise AvensError(f"{t.name}__{src.name}: a widened pfet cannot be split into two strips")
+    return _rebuild(src, t, boxes, pos)
 
 
 @dataclass
@@ -436,11 +471,12 @@ def _solve(g, scale=None, bypass=False):
     return pos
 
 
-def _rebuild(src, t, shapes, pos):
-    """The compacted cell on the target slice's grids (laygo2 Design), slice-owned layers regenerated."""
+def _rebuild(src, t, boxes, pos):
+    """The compacted cell on the target slice's grids (laygo2 Design), slice-owned layers regenerated.
+    boxes: (layer, x0, y0, x1, y1) at their target positions."""
     c = Cell(src.name, t, src.ncols, kind=src.kind)
-    for sh in shapes:
-        c.add(_rect(sh.x0, pos[sh.y0], sh.x1, pos[sh.y1], sh.layer))
+    for layer, x0, y0, x1, y1 in boxes:
+        c.add(_rect(x0, y0, x1, y1, layer))
     for d in src.devices:
         nd = Device(d.kind, d.x0, pos[d.y0], d.nf, d.w, d.inst)
         nd.inst.xy = c.pgrid.abs2phy[nd.x0 // 230, 0] + np.array([0, nd.y0])
@@ -488,3 +524,71 @@ def strong_scale(src, t, g=None):
         mid = (lo + hi) // 2
         lo, hi = (mid, hi) if fits(mid) else (lo, mid)
     return lo / 100
+
+
+def stacked(boxes, widths, pad_y):
+    """Split each widened pfet diffusion into two strips (the strong goal's stacked rows): the upper one
+    the source width with the source contacts, a difftap.3 gap, and the lower one the rest, contacted at
+    its top by one licon per contact column, joined by li1 to the contact above.  At 0.5 V a pfet_01v8
+    gives less current per um the wider it is (reports/retarget.md), so two strips carry more than one
+    strip of their sum.  widths: {diff box: source width}.  None if any pfet cannot be split (lower strip
+    under difftap.2, a contact outside the upper strip, li1 of the join within li.3 of other li1)."""
+    gap, lic, enc, li5 = rule("difftap.3"), rule("licon.1"), rule("licon.5c"), rule("li.5")
+    out = [b for b in boxes if not (b[0] == "diff" and tuple(b[1:]) in widths)]
+    li = [tuple(b[1:]) for b in boxes if b[0] == "li1"]
+    comp = {}
+    for gi, members in enumerate(touching_groups(li)):
+        for i in members:
+            comp[li[i]] = gi
+    licons = [tuple(b[1:]) for b in boxes if b[0] == "licon1"]
+    for d, ws in widths.items():
+        x0, y0, x1, y1 = d
+        inside = [c for c in licons if x0 <= c[0] and c[2] <= x1 and y0 <= c[1] and c[3] <= y1]
+        need = y1 - min(c[1] for c in inside) + enc if inside else rule("difftap.2")
+        total = y1 - y0 - gap                              # the two strips share the rest evenly
+        up0 = y1 - max(need, rule("difftap.2"), -(-total // 10) * 5)
+        low1 = up0 - gap
+        if low1 - y0 < rule("difftap.2"):
+            return _why("lower strip under difftap.2", d)
+        out += [("diff", x0, up0, x1, y1), ("diff", x0, y0, x1, low1)]
+        for cx0, cx1 in sorted({(c[0], c[2]) for c in inside}):
+            col = [c for c in inside if c[0] == cx0]
+            ny0 = low1 - enc - lic                           # one licon at the top of the lower strip
+            cmin = min(c[1] for c in col)
+            strip = [b for b in li if b[0] <= cx0 and cx1 <= b[2] and b[1] <= cmin - li5 and b[3] >= cmin + lic]
+            if not strip:
+                return _why("no li1 strip over the contacts", (cx0, cmin))
+            own = comp[strip[0]]
+            join = (cx0, ny0 - li5, cx1, cmin)
+            for b in li:
+                if _gap(join, b) < rule("li.3") and (comp[b] != own or not boxes_touch(join, b)):
+                    return _why("li.3 from the join", (join, b))
+            if any(c not in inside and _gap((cx0, ny0, cx1, ny0 + lic), c) < rule("licon.2") for c in licons):
+                return _why("licon.2 from the new licon", (cx0, ny0))
+            out += [("licon1", cx0, ny0, cx1, ny0 + lic), ("li1", *join)]
+        # an uncontacted node inside a series stack is one node in the schematic: contact it in both
+        # strips and join the two with li1 (else each strip is a stack of its own)
+        for xc in range(COLUMN // 2, x1, COLUMN):
+            if not x0 < xc - HALF or not xc + HALF < x1 or any(c[0] <= xc <= c[2] for c in inside):
+                continue
+            lo, hi = (xc - HALF, low1 - enc - lic, xc + HALF, low1 - enc), (xc - HALF, up0 + enc, xc + HALF, up0 + enc + lic)
+            join = (xc - HALF, lo[1] - li5, xc + HALF, hi[3] + li5)
+            if any(_gap(join, b) < rule("li.3") for b in li):
+                return _why("li.3 from a stack node's join", (join,))
+            if any(_gap(n, c) < rule("licon.2") for n in (lo, hi) for c in licons):
+                return _why("licon.2 from a stack node's licon", (xc,))
+            out += [("licon1", *lo), ("licon1", *hi), ("li1", *join)]
+    return out
+
+
+def _why(reason, where):
+    if os.environ.get("AVENS_DEBUG"):
+        print("no stack:", reason, where)
+    return None
+
+
+def _gap(a, b):
+    """Euclidean gap between boxes (0 if they touch or overlap)."""
+    dx = max(0, max(a[0], b[0]) - min(a[2], b[2]))
+    dy = max(0, max(a[1], b[1]) - min(a[3], b[3]))
+    return (dx * dx + dy * dy) ** 0.5

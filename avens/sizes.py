@@ -2,8 +2,8 @@
 
 The hand-drawn schematics stay the LVS reference.  A narrow or strong cell has other device sizes than
 its schematic draws, so for each cell of each goal library the table states which schematic is its
-reference and the factor on that schematic's widths (W' = W * factor, down to the 5 nm grid, the
-compactor's own rounding: compact.widened).  The LVS netlist is the xschem netlist with those widths;
+reference and, per device kind, the width each schematic W becomes in the layout (the total of a
+device's fingers or stacked strips).  The LVS netlist is the xschem netlist with those widths;
 netgen (the kit's setup: parallel devices add their widths) then checks every device's width, and a
 property error fails the cell.  Stretch libraries have no entry: every size as drawn.
 
@@ -20,7 +20,8 @@ PATH = ROOT / "schematics" / "sizes.json"
 
 
 def decided(libs=None):
-    """{lib: {cell: {"schematic", "scale", "layout"}}} from the compactor's decisions."""
+    """{lib: {cell: {"schematic", "n", "p", "layout"}}} from the compactor's decisions ("n"/"p": schematic
+    W -> layout W per device, nm)."""
     from .cells import CELLS
     from .compact import decide
     out = {}
@@ -30,9 +31,11 @@ def decided(libs=None):
             d = decide(cell, lib)
             if d["scale"] is None and d["fold"] is None:
                 continue
-            how = (f"devices x{d['scale']:.2f}" if d["scale"] else
-                   f"folded: {d['fold']['nf']} finger(s), W n {d['fold']['wn']} / p {d['fold']['wp']} nm")
-            out[lib][cell] = {"schematic": d["schematic"], "scale": d["sch_scale"], "layout": how}
+            how = (f"devices x{d['scale']:.2f}" + (", each pfet as two stacked strips" if d["stack"] else "")
+                   if d["scale"] else f"folded: {d['fold']['nf']} finger(s), W n {d['fold']['wn']} / p {d['fold']['wp']} nm")
+            e = {"schematic": d["schematic"], "layout": how}
+            e.update({kind: {str(a): b for a, b in m.items()} for kind, m in d["widths"].items()})
+            out[lib][cell] = e
     return out
 
 
@@ -42,33 +45,37 @@ def write(libs=None):
 
 
 def stated(cell, lib):
-    """(schematic cell, width factor) of a cell in a library, as the table states it."""
+    """(schematic cell, {"n"|"p": {schematic W: layout W}}) of a cell in a library, as the table states it."""
     if lib not in VARIANTS:
-        return cell, 1
+        return cell, {}
     table = json.loads(PATH.read_text()) if PATH.exists() else {}
     if lib not in table:
         raise AvensError(f"schematics/sizes.json states no sizes for {lib} (python -m avens sizes)")
-    e = table[lib].get(cell)
-    return (cell, 1) if e is None else (e["schematic"], e["scale"])
+    e = table[lib].get(cell, {})
+    return e.get("schematic", cell), {k: {int(a): b for a, b in e[k].items()} for k in ("n", "p") if k in e}
 
 
-def scale_netlist(text, factor):
-    """The netlist with every device W times factor (down to the 5 nm grid)."""
-    from .compact import widened
-
-    def one(m):
-        nm = round(float(m.group(1)) * 1000)
-        return f"W={widened(nm, factor) / 1000:g}"
-    return re.sub(r"\bW=([0-9.]+)\b", one, text)
+def sized_netlist(text, widths):
+    """The netlist with each device's W replaced as widths states ({"n"|"p": {W nm: W nm}}); a W the
+    table does not name stays (a size it leaves as drawn)."""
+    def one(line):
+        m = re.search(r"\bW=([0-9.]+)", line)
+        kind = "n" if "nfet" in line else "p" if "pfet" in line else None
+        if not m or kind not in widths:
+            return line
+        w = round(float(m.group(1)) * 1000)
+        new = widths[kind].get(w, w)
+        return line[:m.start(1)] + f"{new / 1000:g}" + line[m.end(1):]
+    return "\n".join(one(l) for l in text.split("\n"))
 
 
 def reference(cell, lib, workdir):
-    """(LVS netlist path, its top cell) for a cell in a library: the stated schematic, widths stated."""
+    """(LVS netlist path, its top cell) for a cell in a library: the stated schematic at the stated widths."""
     from .verify import xschem
-    sch, factor = stated(cell, lib)
+    sch, widths = stated(cell, lib)
     path = xschem.netlist(sch, workdir)
-    if factor != 1:
-        out = path.with_name(f"{sch}_x{factor:g}.spice")
-        out.write_text(scale_netlist(path.read_text(), factor))
+    if widths:
+        out = path.with_name(f"{sch}_{lib}.spice")
+        out.write_text(sized_netlist(path.read_text(), widths))
         path = out
     return path, sch
