@@ -31,6 +31,7 @@ from laygo2.object.physical import Rect, Text
 from . import AvensError
 from .cells import build, build_folded, narrow, CELLS, FUNCTION
 from .layout import Cell, Device, _rect, boxes_touch, touching_groups
+from .rows import _gap
 from .slices import COLUMN, SOURCE, get_slice
 from .tech.rules import rule
 from .templates import HALF
@@ -279,11 +280,12 @@ def decide(cell_name, slice_name):
     - narrow: the recipe's fold (fewer, wider fingers, same total widths) re-placed by the generator on
       the target slice, if the rows hold it and it saves a finger; else as stretch.
     Returns {"scale", "stack", "fold" (build parameters or None), "schematic" (LVS reference cell),
-    "widths" ({"n"|"p": {schematic W: layout W per device}} in nm, the sizes that differ)}."""
+    "widths" ({"n"|"p": {schematic W: layout W per device}} in nm, the sizes that differ), "devices"
+    ([(kind, gate, (source, drain), W)]: single devices stated apart, before "widths")}."""
     t = get_slice(slice_name)
     if cell_name not in CELLS:
         raise AvensError(f"unknown cell {cell_name!r}; known: {', '.join(CELLS)}")
-    out = {"scale": None, "stack": False, "fold": None, "schematic": cell_name, "widths": {}}
+    out = {"scale": None, "stack": False, "fold": None, "schematic": cell_name, "widths": {}, "devices": []}
     if slice_name == SOURCE or FUNCTION[cell_name]["check"] in ("tap", "fill"):
         return out
     if t.goal == "strong":
@@ -294,9 +296,8 @@ def decide(cell_name, slice_name):
     elif t.goal == "narrow":
         f = narrow(cell_name, *rooms(t, t.mid_pad))
         if f:
-            params, sch, k = f
-            ref = sch or cell_name
-            out.update(fold=params, schematic=ref,
+            ref, k = f.get("schematic") or cell_name, f.get("scale", 1)
+            out.update(fold=f["params"], schematic=ref, devices=f.get("devices", []),
                        widths={kind: {w: widened(w, k) for w in ws} for kind, ws in _widths(ref).items() if ws and k != 1})
     return out
 
@@ -585,10 +586,3 @@ def _why(reason, where):
     if os.environ.get("AVENS_DEBUG"):
         print("no stack:", reason, where)
     return None
-
-
-def _gap(a, b):
-    """Euclidean gap between boxes (0 if they touch or overlap)."""
-    dx = max(0, max(a[0], b[0]) - min(a[2], b[2]))
-    dy = max(0, max(a[1], b[1]) - min(a[3], b[3]))
-    return (dx * dx + dy * dy) ** 0.5

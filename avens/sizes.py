@@ -32,9 +32,11 @@ def decided(libs=None):
             if d["scale"] is None and d["fold"] is None:
                 continue
             how = (f"devices x{d['scale']:.2f}" + (", each pfet as two stacked strips" if d["stack"] else "")
-                   if d["scale"] else f"folded: {d['fold']['nf']} finger(s), W n {d['fold']['wn']} / p {d['fold']['wp']} nm")
+                   if d["scale"] else "folded: " + ", ".join(f"{k} {v}" for k, v in d["fold"].items()))
             e = {"schematic": d["schematic"], "layout": how}
             e.update({kind: {str(a): b for a, b in m.items()} for kind, m in d["widths"].items()})
+            if d["devices"]:
+                e["devices"] = [{"kind": k, "gate": g, "sd": sorted(sd), "w": w} for k, g, sd, w in d["devices"]]
             out[lib][cell] = e
     return out
 
@@ -45,26 +47,34 @@ def write(libs=None):
 
 
 def stated(cell, lib):
-    """(schematic cell, {"n"|"p": {schematic W: layout W}}) of a cell in a library, as the table states it."""
+    """(schematic cell, {"n"|"p": {schematic W: layout W}, "devices": [...]}) of a cell in a library, as
+    the table states it."""
     if lib not in VARIANTS:
         return cell, {}
     table = json.loads(PATH.read_text()) if PATH.exists() else {}
     if lib not in table:
         raise AvensError(f"schematics/sizes.json states no sizes for {lib} (python -m avens sizes)")
     e = table[lib].get(cell, {})
-    return e.get("schematic", cell), {k: {int(a): b for a, b in e[k].items()} for k in ("n", "p") if k in e}
+    widths = {k: {int(a): b for a, b in e[k].items()} for k in ("n", "p") if k in e}
+    if e.get("devices"):
+        widths["devices"] = e["devices"]
+    return e.get("schematic", cell), widths
 
 
 def sized_netlist(text, widths):
-    """The netlist with each device's W replaced as widths states ({"n"|"p": {W nm: W nm}}); a W the
-    table does not name stays (a size it leaves as drawn)."""
+    """The netlist with each device's W replaced as widths states: a device named by kind, gate and
+    source/drain nets in widths["devices"], else by kind and W ({"n"|"p": {W nm: W nm}}); a W the table
+    does not name stays (a size it leaves as drawn)."""
     def one(line):
         m = re.search(r"\bW=([0-9.]+)", line)
         kind = "n" if "nfet" in line else "p" if "pfet" in line else None
-        if not m or kind not in widths:
+        if not m or not kind:
             return line
+        d, g, src = line.split()[1:4]
         w = round(float(m.group(1)) * 1000)
-        new = widths[kind].get(w, w)
+        named = [e["w"] for e in widths.get("devices", ())
+                 if e["kind"] == kind and e["gate"] == g and sorted(e["sd"]) == sorted((d, src))]
+        new = named[0] if named else widths.get(kind, {}).get(w, w)
         return line[:m.start(1)] + f"{new / 1000:g}" + line[m.end(1):]
     return "\n".join(one(l) for l in text.split("\n"))
 

@@ -32,9 +32,10 @@ def build(cell, slice_name):
     return importlib.import_module(f"{__name__}.{mod}").build(cell, slice_name, **params)
 
 def narrow(cell, room_n, room_p):
-    """The recipe's fold for the narrow goal in rows room_n / room_p (nm) wide: (build parameters,
-    LVS schematic or None for the cell's own, width scale of that schematic), or None when the recipe
-    has no fold or no fold saves a finger."""
+    """The recipe's fold for the narrow goal in rows room_n / room_p (nm) wide: {"params": build
+    parameters, "schematic": LVS reference if not the cell's own, "scale": factor on that schematic's
+    widths, "devices": [(kind, gate, (source, drain), W nm)] single devices whose width changes}, or None
+    when the recipe has no fold or none fits."""
     mod, params = CELLS[cell]
     rule = getattr(importlib.import_module(f"{__name__}.{mod}"), "narrow", None)
     return rule(room_n, room_p, **params) if rule else None

@@ -4,7 +4,7 @@ selected by x1 = A^B:
   ptl10: COUT = x1 ? CIN : ab         the mux of pass devices, ab = A.B by a GDI AND (G=A, P=0, N=B)
   gdi12: COUT = g1 + g2 by a GDI OR   g1 = A.B, g2 = x1.CIN by GDI ANDs (the reference's 12T)"""
 from ..rows import make, row
-from .xor3t import xor3t_rows
+from .xor3t import folded, xor3t_rows
 
 CARRY = {
     "ptl8": ("c:CIN g:x1 c:COUT", "c:A g:x1 c:COUT"),
@@ -14,9 +14,14 @@ CARRY = {
 }
 
 
-def build(cell, slice_name, kind="ptl8"):
-    n1, p1 = xor3t_rows("A", "B", "x1")
-    n2, p2 = xor3t_rows("x1", "CIN", "SUM")
+def narrow(room_n, room_p, **_):
+    """Both XORs folded (xor3t): two columns fewer."""
+    return folded(room_p, ("A", "B", "x1"), ("x1", "CIN", "SUM"))
+
+
+def build(cell, slice_name, kind="ptl8", fold=None):
+    n1, p1 = xor3t_rows("A", "B", "x1", fold)
+    n2, p2 = xor3t_rows("x1", "CIN", "SUM", fold)
     nc, pc = CARRY[kind]
     return make(cell, slice_name, row(f"{n1} . {n2} . . . {nc}"), row(f"{p1} . {p2} . . . {pc}"),
                 pins={"SUM": None, "COUT": None}, inputs=["A", "B", "CIN"],

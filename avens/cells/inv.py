@@ -20,7 +20,7 @@ def narrow(room_n, room_p, nf=1, **_):
     for f in range(1, nf):
         wn, wp = nf * WN / f, nf * WP / f
         if wn % 5 == 0 and wp % 5 == 0 and wn <= room_n and wp <= room_p:
-            return {"nf": f, "wn": int(wn), "wp": int(wp)}, None, 1
+            return {"params": {"nf": f, "wn": int(wn), "wp": int(wp)}}
     return None
 
 

@@ -10,7 +10,7 @@ def narrow(room_n, room_p, nf=1, **_):
     """The narrow goal's fold: drive 2 as one nand2_1 network at twice the widths, if the rows hold it.
     Its LVS reference is then the nand2_1 schematic at twice its widths (two stacks become one)."""
     if nf == 2 and 2 * WN <= room_n and 2 * WP <= room_p:
-        return {"nf": 1, "wn": 2 * WN, "wp": 2 * WP}, "nand2_1", 2
+        return {"params": {"nf": 1, "wn": 2 * WN, "wp": 2 * WP}, "schematic": "nand2_1", "scale": 2}
     return None
 
 

@@ -1,0 +1,134 @@
+"""reports/retarget.md: the three retarget goals side by side (issue 16).
+
+Per cell and target height: columns, area, worst delay and energy per vector at 0.5 V tt (the extracted
+vector simulation of build/<library>/<cell>/result.json, 5 fF per output) for stretch (avens_s10,
+avens_s12), narrow (avens_s12n) and strong (avens_s10s, avens_s12s); the compactor's sizing decision
+and the time it takes.  The goals' measures: at 4.08 um, narrow cells take at least 20% fewer columns than
+stretched ones on average over the cells drawn with two or more fingers of one device, or strong cells
+are at least 25% faster at the same width.
+"""
+import json
+import time
+
+from . import ROOT
+from .cells import CELLS, FUNCTION
+from .slices import COLUMN, get_slice
+
+HEIGHTS = {"avens_s10": {"stretch": "avens_s10", "strong": "avens_s10s"},
+           "avens_s12": {"stretch": "avens_s12", "narrow": "avens_s12n", "strong": "avens_s12s"}}
+GOALS = ("stretch", "narrow", "strong")
+
+
+def fingered(cell):
+    """A device drawn as two or more parallel fingers in the source recipe: in a row, two neighbouring
+    gates of one net between contacts of the same pair of nets (c:X g:G c:Y g:G c:X)."""
+    from .compact import _source
+    src = _source(cell)
+    for kind in ("n", "p"):
+        D, G = getattr(src, "D", {}).get(kind, []), getattr(src, "G", {}).get(kind, [])
+        for b in range(1, len(D) - 1):
+            g0, g1 = G[b], G[b + 1]
+            if g0 and g1 and g0[1] == g1[1] and all(isinstance(D[k], tuple) and D[k][0] == "c" for k in (b - 1, b, b + 1)) \
+                    and D[b - 1][1] == D[b + 1][1]:
+                return True
+    return False
+
+
+def timed_layout(cell, lib):
+    """(layout, seconds) of the retarget alone (the source-slice build is cached beforehand)."""
+    from .compact import _source, layout
+    _source(cell)
+    t = time.perf_counter()
+    c = layout(cell, lib)
+    return c, time.perf_counter() - t
+
+
+def _result(cell, lib):
+    p = ROOT / "build" / lib / cell / "result.json"
+    return json.loads(p.read_text()) if p.exists() else None
+
+
+def collect():
+    """{height: {cell: {goal: {"cols", "area", "delay", "energy", "ok", "seconds"}}}}."""
+    out = {}
+    for base, goals in HEIGHTS.items():
+        out[base] = {}
+        for cell in CELLS:
+            if FUNCTION[cell]["check"] != "logic":
+                continue
+            row = {}
+            for goal, lib in goals.items():
+                c, sec = timed_layout(cell, lib)
+                h = get_slice(lib).height
+                r = _result(cell, lib)
+                tt = (r or {}).get("sim", {}).get("tt", {})
+                row[goal] = {"cols": c.ncols, "area": c.ncols * COLUMN * h / 1e6, "seconds": sec,
+                             "delay": tt.get("delay"), "energy": tt.get("energy_per_vector"),
+                             "ok": r["ok"] if r else None}
+            out[base][cell] = row
+    return out
+
+
+def _fmt(v, scale, nd):
+    return "n/a" if v is None else f"{v * scale:.{nd}f}"
+
+
+def _change(new, old):
+    return "" if new is None or old is None else f" ({(new / old - 1) * 100:+.0f}%)"
+
+
+def report(*_):
+    from . import sizes
+    data = collect()
+    stated = sizes.decided()
+    head = ["# Retargeting that uses the height (issue 16)", "",
+             "`python -m avens retarget` (after the cells are verified in every library below). Per cell: columns",
+             "(0.46 um), area, worst 50%-50% delay and energy per vector of the extracted vector simulation at",
+             "0.5 V tt, 5 fF per output (`build/<library>/<cell>/result.json`); in brackets the change against the",
+             "stretch at the same height. FAIL marks a cell that fails its proof in that library",
+             "(`reports/status.md` style reasons in its result.json).", "",
+             "Libraries: `avens_s10`, `avens_s12` stretch (every device as drawn); `avens_s12n` narrow (the",
+             "recipe's fold: fewer, wider fingers at the same total width, re-placed by the generator);",
+             "`avens_s10s`, `avens_s12s` strong (same columns, every device widened by one factor, pfets as",
+             "two stacked strips where the cell allows). There is no `avens_s10n`: at 3.40 um no recipe's",
+             "fold fits the rows at the same total widths.", ""]
+    lines, summary = [], []
+    for base, rows in data.items():
+        goals = HEIGHTS[base]
+        lines += [f"## {get_slice(base).height / 1000:.2f} um ({', '.join(goals.values())})", "",
+                  "| cell | goal | sizing | columns | area um2 | delay ns | energy fJ | proof |", "|---|---|---|---|---|---|---|---|"]
+        for cell, row in rows.items():
+            st = row["stretch"]
+            for goal in GOALS:
+                if goal not in row:
+                    continue
+                g = row[goal]
+                how = stated.get(goals[goal], {}).get(cell, {}).get("layout", "as drawn")
+                proof = "pass" if g["ok"] else "**FAIL**" if g["ok"] is False else "not run"
+                lines.append(f"| {cell} | {goal} | {how} | {g['cols']}{_change(g['cols'], st['cols']) if goal != 'stretch' else ''} "
+                             f"| {g['area']:.2f} | {_fmt(g['delay'], 1e9, 1)}{_change(g['delay'], st['delay']) if goal != 'stretch' else ''} "
+                             f"| {_fmt(g['energy'], 1e15, 2)}{_change(g['energy'], st['energy']) if goal != 'stretch' else ''} | {proof} |")
+        lines.append("")
+        fing = [c for c in rows if fingered(c)]
+        if "narrow" in goals:
+            cut = [1 - rows[c]["narrow"]["cols"] / rows[c]["stretch"]["cols"] for c in fing]
+            summary.append(f"- {base}: narrow takes {sum(cut) / len(cut) * 100:.1f}% fewer columns than stretch on average "
+                           f"over the {len(fing)} cells with a device of two or more fingers ({', '.join(fing)}); goal 20%: "
+                           f"{'met' if sum(cut) / len(cut) >= 0.2 else 'missed'}.")
+        sp = [(c, rows[c]["strong"]["delay"] / rows[c]["stretch"]["delay"]) for c in rows
+              if rows[c]["strong"]["delay"] and rows[c]["stretch"]["delay"]]
+        if sp:
+            fast = [c for c, r in sp if r <= 0.75]
+            mean = sum(r for _, r in sp) / len(sp)
+            summary.append(f"- {base}: strong is {(1 - mean) * 100:.1f}% faster than stretch on average over {len(sp)} cells "
+                           f"(worst tt delay, same columns); {len(fast)} of them at least 25% faster; slowest ratio "
+                           f"{max(r for _, r in sp):.2f} ({max(sp, key=lambda x: x[1])[0]}).")
+        secs = [(g["seconds"], c, goal) for c, row in rows.items() for goal, g in row.items() if goal != "stretch"]
+        if secs:
+            s, c, goal = max(secs)
+            summary.append(f"- {base}: retargeting time per cell (the compactor's decision and layout, source cached): "
+                           f"at most {s:.2f} s ({c}, {goal}).")
+    out = head + ["## Summary", ""] + summary + [""] + lines
+    path = ROOT / "reports" / "retarget.md"
+    path.write_text("\n".join(out) + "\n")
+    return path
