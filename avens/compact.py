@@ -116,32 +116,67 @@ def graph(shapes, ax, force=None):
             n = WIDTH[s.layer]
             edges.append(Edge(lo, hi, rule_value(n, force), n, f"{s.layer} width", rule(n)))
     comp = _components(shapes)
-    for i, a in enumerate(shapes):
-        for b in shapes[i + 1:]:
-            for p, q in ((a, b), (b, a)):
-                # spacing: p wholly before q along ax, closer than the rule across it (shadow); shapes
-                # joined through others of their layer are one polygon (their gap is filled)
-                name = SPACING.get((p.layer, q.layer)) or SPACING.get((q.layer, p.layer))
-                if name and _hi(p, ax) <= _lo(q, ax) and not _touch(p, q) and comp[id(p)] != comp[id(q)]:
-                    sp = rule_value(name, force)
-                    gap_o = max(_olo(q, ax) - _ohi(p, ax), _olo(p, ax) - _ohi(q, ax))
-                    if gap_o < sp:      # Euclidean, as the decks measure: a corner needs less
-                        d = sp if gap_o <= 0 else _grid_up(math.sqrt(sp * sp - gap_o * gap_o))
-                        td = rule(name) if gap_o <= 0 else _grid_up(math.sqrt(max(0, rule(name) ** 2 - gap_o ** 2)))
-                        edges.append(Edge(_hi(p, ax), _lo(q, ax), d, name, f"{p.layer}-{q.layer} spacing", td))
-                # enclosure: p inside q
-                name = ENCLOSURE.get((p.layer, q.layer))
-                if name and _inside(p, q):
-                    e0, e1 = _lo(p, ax) - _lo(q, ax), _hi(q, ax) - _hi(p, ax)
-                    edges += [Edge(_lo(q, ax), _lo(p, ax), e0, name, f"{q.layer} around {p.layer}"),
-                              Edge(_hi(p, ax), _hi(q, ax), e1, name, f"{q.layer} around {p.layer}")]
-                # gate: poly crossing a diffusion along ax keeps its end-caps (poly.8)
-                if p.layer == "poly" and q.layer == "diff" and _lo(p, ax) < _lo(q, ax) and _hi(p, ax) > _hi(q, ax) \
-                        and _olo(p, ax) >= _olo(q, ax) and _ohi(p, ax) <= _ohi(q, ax):
-                    cap = rule_value("poly.8", force)
-                    edges += [Edge(_lo(p, ax), _lo(q, ax), cap, "poly.8", "gate end-cap", rule("poly.8")),
-                              Edge(_hi(q, ax), _hi(p, ax), cap, "poly.8", "gate end-cap", rule("poly.8"))]
+    co = {id(sh): (_lo(sh, ax), _hi(sh, ax), _olo(sh, ax), _ohi(sh, ax)) for sh in shapes}
+    for a, b in _related_pairs(shapes, ax, force):
+        (alo, ahi, aolo, aohi), (blo, bhi, bolo, bohi) = co[id(a)], co[id(b)]
+        gap_o = max(bolo - aohi, aolo - bohi)           # the gap across ax (negative: they overlap across)
+        name = SPACING.get((a.layer, b.layer)) or SPACING.get((b.layer, a.layer))
+        if gap_o >= rule_value(name, force) if name else gap_o > 0:
+            continue                                    # out of every rule's reach (enclosure/gate need overlap)
+        for p, q in ((a, b), (b, a)):
+            # spacing: p wholly before q along ax, closer than the rule across it (shadow); shapes
+            # joined through others of their layer are one polygon (their gap is filled)
+            if name and _hi(p, ax) <= _lo(q, ax) and not _touch(p, q) and comp[id(p)] != comp[id(q)]:
+                sp = rule_value(name, force)
+                if gap_o < sp:      # Euclidean, as the decks measure: a corner needs less
+                    d = sp if gap_o <= 0 else _grid_up(math.sqrt(sp * sp - gap_o * gap_o))
+                    td = rule(name) if gap_o <= 0 else _grid_up(math.sqrt(max(0, rule(name) ** 2 - gap_o ** 2)))
+                    edges.append(Edge(_hi(p, ax), _lo(q, ax), d, name, f"{p.layer}-{q.layer} spacing", td))
+            # enclosure: p inside q
+            enc = ENCLOSURE.get((p.layer, q.layer))
+            if enc and _inside(p, q):
+                e0, e1 = _lo(p, ax) - _lo(q, ax), _hi(q, ax) - _hi(p, ax)
+                edges += [Edge(_lo(q, ax), _lo(p, ax), e0, enc, f"{q.layer} around {p.layer}"),
+                          Edge(_hi(p, ax), _hi(q, ax), e1, enc, f"{q.layer} around {p.layer}")]
+            # gate: poly crossing a diffusion along ax keeps its end-caps (poly.8)
+            if p.layer == "poly" and q.layer == "diff" and _lo(p, ax) < _lo(q, ax) and _hi(p, ax) > _hi(q, ax) \
+                    and _olo(p, ax) >= _olo(q, ax) and _ohi(p, ax) <= _ohi(q, ax):
+                cap = rule_value("poly.8", force)
+                edges += [Edge(_lo(p, ax), _lo(q, ax), cap, "poly.8", "gate end-cap", rule("poly.8")),
+                          Edge(_hi(q, ax), _hi(p, ax), cap, "poly.8", "gate end-cap", rule("poly.8"))]
     return edges
+
+
+_RELATED = sorted({tuple(sorted(k)) for k in list(SPACING) + list(ENCLOSURE)} | {("diff", "poly")})
+
+
+def _related_pairs(shapes, ax, force=None):
+    """Every unordered pair of shapes whose layers share a spacing, enclosure or gate rule and that come
+    within that rule's reach across ax (once each): a sweep over the shapes sorted across ax."""
+    by = defaultdict(list)
+    for sh in shapes:
+        by[sh.layer].append(sh)
+    for group in by.values():
+        group.sort(key=lambda sh: _olo(sh, ax))
+    for la, lb in _RELATED:
+        name = SPACING.get((la, lb)) or SPACING.get((lb, la))
+        reach = rule_value(name, force) if name else 1
+        if la == lb:
+            group = by[la]
+            for i, a in enumerate(group):
+                top = _ohi(a, ax) + reach
+                for b in group[i + 1:]:
+                    if _olo(b, ax) >= top:
+                        break
+                    yield a, b
+        else:
+            for a in by[la]:
+                top, bottom = _ohi(a, ax) + reach, _olo(a, ax) - reach
+                for b in by[lb]:
+                    if _olo(b, ax) >= top:
+                        break
+                    if _ohi(b, ax) > bottom:
+                        yield a, b
 
 
 def _grid_up(v, grid=5):
@@ -255,11 +290,12 @@ def layout(cell_name, slice_name):
 def _strong(cell_name, t):
     """(width factor, pfets stacked?, layout) of a cell for the strong goal."""
     src = _source(cell_name)
-    k = strong_scale(src, t)
+    g = _ygraph(src, t)
+    k = strong_scale(src, t, g)
     try:
-        return k, True, compact_cell(src, t, scale=k, stack=True)
+        return k, True, compact_cell(src, t, scale=k, stack=True, g=g)
     except AvensError:
-        return k, False, compact_cell(src, t, scale=k)
+        return k, False, compact_cell(src, t, scale=k, g=g)
 
 
 def _widths(cell_name):
@@ -323,11 +359,11 @@ def compact(cell_name, target, force=None, bypass=False, scale=None):
     return compact_cell(src, t, force, bypass, scale)
 
 
-def compact_cell(src, t, force=None, bypass=False, scale=None, stack=False):
+def compact_cell(src, t, force=None, bypass=False, scale=None, stack=False, g=None):
     """Retarget a built source-slice cell (layout.Cell) onto slice t; scale as in compact(); stack:
     split every widened pfet into two strips (stacked()), raising AvensError if one cannot be."""
     t = get_slice(t) if isinstance(t, str) else t
-    g = _ygraph(src, t, force)
+    g = g or _ygraph(src, t, force)          # g: the graph already built (the strong goal's search)
     pos = _solve(g, scale, bypass)
     boxes = [(sh.layer, sh.x0, pos[sh.y0], sh.x1, pos[sh.y1]) for sh in g.shapes]
     if stack:
@@ -357,10 +393,12 @@ def _ygraph(src, t, force=None):
     rails = [sh for sh in _shapes(src) if sh.key in owned and sh.layer in ("li1", "met1", "mcon")]
     allsh = shapes + rails
 
-    # ---- x: check only (shared column grid)
-    xedges = graph(allsh, "x")
-    xpos = {v: v for sh in allsh for v in (sh.x0, sh.x1)}
-    _check(xpos, xedges, cell_name, t.name, "x, source positions")
+    # ---- x: check only (shared column grid; the same for every target, so once per source cell)
+    if not getattr(src, "x_checked", False):
+        xedges = graph(allsh, "x")
+        xpos = {v: v for sh in allsh for v in (sh.x0, sh.x1)}
+        _check(xpos, xedges, cell_name, t.name, "x, source positions")
+        src.x_checked = True
 
     # ---- y
     edges = graph(allsh, "y", force) + _pad_edges(shapes, s.pad_y, "y", force)
