@@ -7,6 +7,8 @@
 #   make compare           Avens beside sky130_fd_sc_hd, one bench (reports/comparison.md), after make
 #   make cell C=inv_1 S=avens_s8   one cell in one slice
 #   make abut              seeded random rows per slice, both decks (reports/abutment.md)
+#   make goals             the retarget goal libraries (avens_s12n, avens_s12s, avens_s10s): every proof and view
+#   make retarget          reports/retarget.md: stretch / narrow / strong side by side (after make and make goals)
 PY      := .venv/bin/python
 SLICES  ?= avens_s8 avens_s10 avens_s12
 CELLS    = $(shell $(PY) -m avens cells)
@@ -15,7 +17,9 @@ RESULTS  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),build/$(s)/$(c)/result.jso
 CORNERS := tt ss
 CHARS    = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/$(s)/$(c)/char/$(k).json)))
 
-.PHONY: all venv verify report test cell clean mutations compare abut datasheets
+GOALS   := avens_s12n avens_s12s avens_s10s
+
+.PHONY: all venv verify report test cell clean mutations compare abut datasheets goals retarget
 all: report
 
 venv: $(PY)
@@ -96,3 +100,13 @@ cell: $(PY)
 
 clean:
 	rm -rf build
+
+# the retarget goal libraries (README, "Retarget goals"): proof, characterization, LEF, Liberty, random rows
+goals: $(PY)
+	$(MAKE) --no-print-directory results chars SLICES="$(GOALS)"
+	$(PY) -m avens lef $(GOALS)
+	$(PY) -m avens views $(SLICES) $(GOALS)
+	$(MAKE) --no-print-directory abut SLICES="$(GOALS)"
+
+retarget: $(PY)
+	$(PY) -m avens retarget

@@ -17,7 +17,11 @@ grids. Slice-owned layers (rails, well, implants, LVTN, NPC, outline) are regene
 slice itself.
 
 In x the slices share the column grid, so the x graph is only checked: the source x positions must
-satisfy every x edge. Device and wire sizes never change, so the cell's schematic holds in every slice.
+satisfy every x edge.  In a stretch (avens_s10, avens_s12) device and wire sizes never change, so the
+cell's schematic holds as drawn.  The goal libraries (README, "Retarget goals") decide sizes here too:
+strong widens every device by one factor found on this graph (strong_scale) and splits pfets into
+stacked strips (stacked); narrow takes the recipe's fold and re-places it with generator v2 (decide).
+The sizes each decision gives are stated for LVS in schematics/sizes.json (avens/sizes.py).
 """
 import math
 import os

@@ -13,7 +13,7 @@ from . import AvensError, ROOT
 from .assemble import Assembly
 from .cells import build as recipe, function
 from .checks import logic_sim, schmitt_dc
-from .compact import compact
+from .compact import compact, layout as compact_layout
 from .export.gds import to_gdstk, write
 from . import mutate
 from .verify import klayout, magic, netgen, originality, xschem
@@ -124,6 +124,20 @@ def case_liberty_delay_halved(d):
     return worst[4] > 0.10, f"spot check: {worst[0]} {worst[1]} simulated {worst[2] * 1e9:.1f} ns, Liberty {worst[3] * 1e9:.1f} ns ({worst[4] * 100:.0f}% off)"
 
 
+def case_strong_drawn_sizes(d):
+    """A strong cell (every device widened) compared with its schematic at the drawn sizes, as if the
+    sizing statement were lost: netgen finds the circuits alike but the widths apart."""
+    from . import sizes
+    c = compact_layout("inv_2", "avens_s12s")
+    gds = write([c], d / "inv_2.gds")
+    lay = magic.extract(gds, c.design.name, d)
+    drawn = netgen.lvs(lay, c.design.name, xschem.netlist("inv_2", d / "drawn"), "inv_2", d / "drawn")
+    ref, top = sizes.reference("inv_2", "avens_s12s", d / "stated")
+    stated = netgen.lvs(lay, c.design.name, ref, top, d / "stated")
+    return drawn["verdict"] == "property errors" and stated["ok"], \
+        f"netgen: {drawn['verdict']} at the drawn sizes; {stated['verdict']} at the stated ones"
+
+
 # (class, cell, slice, catching check, case)
 CASES = [
     ("1 GDI G and P swapped", "gdi_f1", "avens_s10", "LVS", case_gdi_swap),
@@ -138,6 +152,7 @@ CASES = [
     ("LEF pin moved off its shape", "xor2", "avens_s12", "LEF-vs-layout check", case_lef_pin_moved),
     ("kit cell copied", "sky130_fd_sc_hd__inv_1", "-", "originality XOR", case_kit_copy),
     ("Liberty delay halved", "inv_1", "avens_s8", "off-grid re-simulation vs Liberty", case_liberty_delay_halved),
+    ("strong cell at the drawn sizes", "inv_2", "avens_s12s", "LVS properties (stated sizes)", case_strong_drawn_sizes),
 ]
 MISSING = []
 

@@ -67,6 +67,43 @@ To run the damaged-copy suite alone: `make mutations`. It writes `reports/mutati
    (`force={"li.3": 100}`) makes a damaged copy: the compactor refuses it, and when that refusal is
    bypassed both DRC decks flag it. `tap` and `fill` hold no recipe. They are slice data (rails, wells,
    taps), so each slice draws its own.
+3. **Retarget goals: narrow and strong libraries** (issue 16; numbers in `reports/retarget.md`).
+   The goal is part of the library name, the way the kit separates `sky130_fd_sc_hd` (density) from
+   `sky130_fd_sc_hs` (speed): a cell keeps its name, and the library says which version of it you get.
+   | library | height | goal | what the compactor does |
+   |---|---|---|---|
+   | `avens_s10`, `avens_s12` | 3.40, 4.08 um | stretch | every device as drawn in `avens_s8` |
+   | `avens_s12n` | 4.08 um | narrow | the recipe's fold: fewer, wider fingers at the same total width, fewer columns |
+   | `avens_s10s`, `avens_s12s` | 3.40, 4.08 um | strong | same columns, every device wider |
+
+   The goal libraries have their own slices (`VARIANTS` in `avens/slices.py`, own LEF SITE): the n-well
+   and implant edges sit just above the gate-pad band, so the extra height goes to both device rows (the
+   stretch slices give it all to the n-well side, where the pfet row cannot use it). Their cells do not
+   abut cells of the stretch libraries. There is no `avens_s10n`: the 3.40 um rows (1.02 um n, 1.315 um p)
+   hold no recipe's fold at the same total widths on the 5 nm grid.
+   - **narrow**: a recipe may state a fold (`narrow()` in `inv.py`, `nand2.py`, `xor3t.py`, `fa_ptl.py`):
+     the fewest fingers that hold the same total width in the rows the slice leaves (`compact.rooms`).
+     The folded rows are placed and routed by generator v2 on the target slice (a y compaction cannot
+     remove columns); `avens_s12n` puts its generator pads 30 nm under the pad track, so that a 2.0 um
+     pfet finger fits. Cells without a fold are compacted as in a stretch.
+   - **strong**: one width factor for every device of the cell (so the recipe's n/p, Schmitt and keeper
+     ratios hold), the largest in steps of 0.01 with which the compactor finds a legal layout
+     (`compact.strong_scale`; gate pads keep licon.14 from n-diffusion and licon.9 + psd.5a from
+     p-diffusion). Each pfet is then split into two stacked strips with a difftap.3 gap, the lower one
+     contacted at its top and joined by li1, as are the uncontacted nodes of series stacks
+     (`compact.stacked`), unless a route is in the way (then one strip). Why: at 0.5 V the kit's
+     `pfet_01v8` carries less current per um the wider it is (tt, |Vgs| = 0.5 V: 47 nA/um at W = 1.0 um,
+     32 nA/um at 2.0 um), so one strip of twice the width is only 1.37x the current; two strips of
+     1.0 + 0.72 um carry 1.8x.
+   - **Sizes for LVS**: `schematics/sizes.json` states, per goal library and cell, the reference schematic
+     and the width each schematic W becomes (`"n"`/`"p"`: W nm -> W nm, the total of a device's fingers or
+     strips), and single devices named by their terminals (`"devices"`), e.g. the folded XOR's inverter
+     pfet. LVS compares the extraction with the xschem netlist at those widths (`avens/sizes.py`), so a
+     width the layout does not have is a property error and fails. A folded `nand2_2` is one `nand2_1`
+     network at twice the widths: its reference is the `nand2_1` schematic x2. `python -m avens sizes`
+     rewrites the table from the compactor's decisions; a test holds the two equal.
+   - Build one: `make cell C=inv_4 S=avens_s12n`; all of them: `make goals` (verify, characterize, LEF,
+     Liberty, random rows); the comparison: `make retarget` (`reports/retarget.md`).
 
 Why the slot style: cells that abut in a bit slice need every pin on a router-reachable grid point.
 Keeping devices and wires on a fixed grid makes the router and the compactor small, and makes DRC
