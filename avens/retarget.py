@@ -64,9 +64,22 @@ def collect():
                 tt = (r or {}).get("sim", {}).get("tt", {})
                 row[goal] = {"cols": c.ncols, "area": c.ncols * COLUMN * h / 1e6, "seconds": sec,
                              "delay": tt.get("delay"), "energy": tt.get("energy_per_vector"),
-                             "ok": r["ok"] if r else None}
+                             "ok": r["ok"] if r else None, "why": _failure(r) if r else ""}
             out[base][cell] = row
     return out
+
+
+def _failure(r):
+    """The first failing check of a result, in its own words (short)."""
+    for which, v in r["drc"].items():
+        if v["magic"]["count"] or v["klayout"]["count"]:
+            return f"DRC {which}: Magic {v['magic']['count']}, KLayout {v['klayout']['count']}"
+    if not r["lvs"]["ok"]:
+        return f"LVS: {r['lvs']['verdict']}"
+    for k, v in r["sim"].items():
+        if not v["ok"]:
+            return f"sim {k}: {(v.get('fails') or ['?'])[0]}"
+    return "" if r["original"]["ok"] else "originality"
 
 
 def _fmt(v, scale, nd):
@@ -95,19 +108,22 @@ def report(*_):
     lines, summary = [], []
     for base, rows in data.items():
         goals = HEIGHTS[base]
+        present = [g for g in GOALS if g in goals]
+        slash = " / ".join(present)
         lines += [f"## {get_slice(base).height / 1000:.2f} um ({', '.join(goals.values())})", "",
-                  "| cell | goal | sizing | columns | area um2 | delay ns | energy fJ | proof |", "|---|---|---|---|---|---|---|---|"]
+                  f"| cell | columns ({slash}) | area um2 | delay ns | energy fJ | sizing ({' / '.join(present[1:])}) | proof |",
+                  "|---|---|---|---|---|---|---|"]
         for cell, row in rows.items():
             st = row["stretch"]
-            for goal in GOALS:
-                if goal not in row:
-                    continue
-                g = row[goal]
-                how = stated.get(goals[goal], {}).get(cell, {}).get("layout", "as drawn")
-                proof = "pass" if g["ok"] else "**FAIL**" if g["ok"] is False else "not run"
-                lines.append(f"| {cell} | {goal} | {how} | {g['cols']}{_change(g['cols'], st['cols']) if goal != 'stretch' else ''} "
-                             f"| {g['area']:.2f} | {_fmt(g['delay'], 1e9, 1)}{_change(g['delay'], st['delay']) if goal != 'stretch' else ''} "
-                             f"| {_fmt(g['energy'], 1e15, 2)}{_change(g['energy'], st['energy']) if goal != 'stretch' else ''} | {proof} |")
+
+            def cells(key, scale, nd):
+                return " / ".join([_fmt(st[key], scale, nd)] + [_fmt(row[g][key], scale, nd) + _change(row[g][key], st[key])
+                                                               for g in present[1:]])
+            how = " / ".join(stated.get(goals[g], {}).get(cell, {}).get("layout", "as drawn") for g in present[1:])
+            proof = "; ".join(f"{g} " + ("pass" if row[g]["ok"] else f"**FAIL** ({row[g]['why']})" if row[g]["ok"] is False
+                                         else "not run") for g in present)
+            lines.append(f"| {cell} | {cells('cols', 1, 0)} | {cells('area', 1, 2)} | {cells('delay', 1e9, 1)} "
+                         f"| {cells('energy', 1e15, 2)} | {how} | {proof} |")
         lines.append("")
         fing = [c for c in rows if fingered(c)]
         if "narrow" in goals:
