@@ -10,7 +10,7 @@ are at least 25% faster at the same width.
 import json
 import time
 
-from . import ROOT
+from . import AvensError, ROOT
 from .cells import CELLS, FUNCTION
 from .slices import COLUMN, get_slice
 
@@ -32,6 +32,29 @@ def fingered(cell):
                     and D[b - 1][1] == D[b + 1][1]:
                 return True
     return False
+
+
+WIDTHS = (420, 800, 1000, 1200, 1600, 2000)
+
+
+def currents(corner="tt", widths=WIDTHS):
+    """[(W nm, pfet_01v8 A, nfet_01v8_lvt A)] at |Vgs| = |Vds| = 0.5 V (tb/iw.spice, the kit's models)."""
+    import re
+    from string import Template
+    from .verify import ngspice
+    from .verify._run import pdk_root
+    dev, echo = [], []
+    for i, w in enumerate(widths):
+        dev += [f"VP{i} p{i} 0 0", f"XP{i} p{i} 0 s s sky130_fd_pr__pfet_01v8 w={w / 1000:g} l=0.15",
+                f"VN{i} n{i} 0 0.5", f"XN{i} n{i} s 0 0 sky130_fd_pr__nfet_01v8_lvt w={w / 1000:g} l=0.15"]
+        echo.append(f"echo AVENS_IW {w} $&vp{i}#branch $&vn{i}#branch")
+    deck = Template((ROOT / "tb/iw.spice").read_text()).substitute(pdk=pdk_root(), corner=corner,
+                                                                  devices="\n".join(dev), echoes="\n".join(echo))
+    _, out = ngspice.simulate(deck, ROOT / "build" / "retarget", f"iw_{corner}")
+    rows = [(int(w), abs(float(p)), abs(float(n))) for w, p, n in re.findall(r"AVENS_IW (\d+) (\S+) (\S+)", out)]
+    if len(rows) != len(widths):
+        raise AvensError(f"ngspice printed {len(rows)} of {len(widths)} width lines")
+    return rows
 
 
 def timed_layout(cell, lib):
@@ -131,20 +154,51 @@ def report(*_):
             summary.append(f"- {base}: narrow takes {sum(cut) / len(cut) * 100:.1f}% fewer columns than stretch on average "
                            f"over the {len(fing)} cells with a device of two or more fingers ({', '.join(fing)}); goal 20%: "
                            f"{'met' if sum(cut) / len(cut) >= 0.2 else 'missed'}.")
+        if "narrow" in goals:
+            folded = [c for c in rows if rows[c]["narrow"]["cols"] < rows[c]["stretch"]["cols"]
+                      and rows[c]["narrow"]["delay"] and rows[c]["stretch"]["delay"]]
+            if folded:
+                ch = [rows[c]["narrow"]["delay"] / rows[c]["stretch"]["delay"] - 1 for c in folded]
+                summary.append(f"- {base}: the {len(folded)} narrower cells change their worst tt delay by "
+                               f"{min(ch) * 100:+.0f}% to {max(ch) * 100:+.0f}% (mean {sum(ch) / len(ch) * 100:+.0f}%).")
         sp = [(c, rows[c]["strong"]["delay"] / rows[c]["stretch"]["delay"]) for c in rows
               if rows[c]["strong"]["delay"] and rows[c]["stretch"]["delay"]]
-        if sp:
-            fast = [c for c, r in sp if r <= 0.75]
-            mean = sum(r for _, r in sp) / len(sp)
-            summary.append(f"- {base}: strong is {(1 - mean) * 100:.1f}% faster than stretch on average over {len(sp)} cells "
-                           f"(worst tt delay, same columns); {len(fast)} of them at least 25% faster; slowest ratio "
-                           f"{max(r for _, r in sp):.2f} ({max(sp, key=lambda x: x[1])[0]}).")
+        good = [(c, r) for c, r in sp if rows[c]["strong"]["ok"] and rows[c]["stretch"]["ok"]]
+        for what, group in (("cells that pass their proof in both libraries", good), ("cells with a delay", sp)):
+            if not group:
+                continue
+            rs = sorted(r for _, r in group)
+            fast = [c for c, r in group if r <= 0.75]
+            slow = sorted(group, key=lambda x: -x[1])[:3]
+            summary.append(f"- {base}: strong against stretch (same columns), over the {len(group)} {what}: "
+                           f"worst tt delay {(1 - sum(rs) / len(rs)) * 100:.1f}% shorter on average (median "
+                           f"{(1 - rs[len(rs) // 2]) * 100:.1f}%), {len(fast)} cells at least 25% faster; least gain: "
+                           + ", ".join(f"{c} {(r - 1) * 100:+.0f}%" for c, r in slow) + ".")
         secs = [(g["seconds"], c, goal) for c, row in rows.items() for goal, g in row.items() if goal != "stretch"]
         if secs:
             s, c, goal = max(secs)
             summary.append(f"- {base}: retargeting time per cell (the compactor's decision and layout, source cached): "
                            f"at most {s:.2f} s ({c}, {goal}).")
-    out = head + ["## Summary", ""] + summary + [""] + lines
+    iw = currents()
+    p1 = dict((w, p) for w, p, _ in iw)[1000]
+    why = ["## Why the numbers look as they do", "",
+           "On-current per device at |Vgs| = |Vds| = 0.5 V, tt, 25 C (`tb/iw.spice`, the kit's models):", "",
+           "| W um | pfet_01v8 nA | nA/um | x W=1.0 | nfet_01v8_lvt nA | nA/um |", "|---|---|---|---|---|---|"]
+    why += [f"| {w / 1000:g} | {p * 1e9:.1f} | {p * 1e9 / (w / 1000):.1f} | {p / p1:.2f} | {n * 1e9:.1f} | "
+            f"{n * 1e9 / (w / 1000):.1f} |" for w, p, n in iw]
+    why += ["", "- The pfet gives less current per um the wider it is, the lvt nfet more. So a folded pfet (narrow:",
+            "  one 2.0 um finger for two of 1.0 um) keeps the width but not the current, and the narrow cells'",
+            "  rising edges are slower; a single pfet strip twice as wide (strong) gains little. The strong",
+            "  goal therefore splits each pfet into two stacked strips where the cell's routing allows it.",
+            "- Strong cells whose pfets stay one strip (a route crosses a series-stack node: `fa_mirror28`,",
+            "  `fa_serf`) gain little or lose at tt, where the wider gates load their own internal nodes.",
+            "- `tinv`'s worst arc is the release to high impedance (EN falling), where the bench's stated hold",
+            "  resistor, not the cell, moves Z: a larger cell is a larger capacitance on it. Its enabled",
+            "  arcs are faster, like every other strong cell's.",
+            "- The reduced-swing cells (`xor_3t`, `gdi_f*`, `fa_ptl*`, `fa_gdi12`, `fa_serf`) fail SPEC 4.3 in the",
+            "  stretch libraries too (`reports/swing.md`; the proof column says where); their delays are those",
+            "  of their weak edges, which settle on leakage.", ""]
+    out = head + ["## Summary", ""] + summary + [""] + why + lines
     path = ROOT / "reports" / "retarget.md"
     path.write_text("\n".join(out) + "\n")
     return path

@@ -177,7 +177,9 @@ vector simulation are rebuilt into `build/datasheets/`.
 | `avens/layout.py` | the cell canvas: a laygo2 Design plus the moves a recipe needs (place, tie to a rail, pad a gate, strap, pin), and what the slice owns (rails, wells, implants, LVTN, NPC, outline) |
 | `avens/cells/` | one recipe per cell. One module serves the drives or variants of one function, e.g. `inv.py` for inv_1/2/4. `cells/__init__.py` lists the cells, their pin roles, vector periods and extra checks |
 | `avens/rows.py` | generator v2: interleaved slot rows, pad search, pin access, grid router |
-| `avens/compact.py` | the retargeting compactor |
+| `avens/compact.py` | the retargeting compactor, and the sizing decisions of the goal libraries (`decide`, `strong_scale`, `stacked`) |
+| `avens/sizes.py`, `schematics/sizes.json` | the sizes each goal library states for LVS, and the sized reference netlists |
+| `avens/retarget.py` | `reports/retarget.md`: stretch / narrow / strong per cell and height |
 | `avens/mutate.py`, `avens/damaged.py` | the damaged copies (SPEC 5) and the suite that runs them |
 | `avens/compare.py` | the comparison bench beside the kit's cells, and the Liberty reader for its sanity test |
 | `avens/report.py` | `reports/status.md` and `reports/swing.md` from the build results |
