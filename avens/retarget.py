@@ -66,6 +66,27 @@ def timed_layout(cell, lib):
     return c, time.perf_counter() - t
 
 
+def cold_fold_times(lib="avens_s12n"):
+    """{cell: seconds} of the narrow folds placed without the generator's cache (build/cache/rows): the
+    pad search and routing run in full, as in a source build."""
+    from . import rows
+    from .cells import build_folded
+    from .compact import decide
+    get, put = rows._cache_get, rows._cache_put
+    rows._cache_get, rows._cache_put = (lambda key: None), (lambda key, n: None)
+    try:
+        out = {}
+        for cell in CELLS:
+            d = decide(cell, lib)
+            if d["fold"]:
+                t = time.perf_counter()
+                build_folded(cell, lib, d["fold"])
+                out[cell] = time.perf_counter() - t
+        return out
+    finally:
+        rows._cache_get, rows._cache_put = get, put
+
+
 def _result(cell, lib):
     p = ROOT / "build" / lib / cell / "result.json"
     return json.loads(p.read_text()) if p.exists() else None
@@ -179,6 +200,13 @@ def report(*_):
             s, c, goal = max(secs)
             summary.append(f"- {base}: retargeting time per cell (the compactor's decision and layout, source cached): "
                            f"at most {s:.2f} s ({c}, {goal}).")
+            if "narrow" in goals:
+                cold = cold_fold_times(goals["narrow"])
+                slow = {c: t for c, t in cold.items() if t >= 1}
+                summary.append(f"- {base}: the narrow folds are placed by generator v2, whose pad choice is cached in "
+                               f"`build/cache/rows`; without the cache " + (", ".join(f"{c} takes {t:.1f} s" for c, t in slow.items())
+                               + " (its pad search and routing, as in a source build); the other folds "
+                               if slow else "every fold takes ") + f"under 1 s (at most {max(t for t in cold.values() if t < 1):.2f} s).")
     iw = currents()
     p1 = dict((w, p) for w, p, _ in iw)[1000]
     why = ["## Why the numbers look as they do", "",
