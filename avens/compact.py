@@ -371,8 +371,8 @@ def compact_cell(src, t, force=None, bypass=False, scale=None, stack=False, g=No
     pos = _solve(g, scale, bypass)
     boxes = [(sh.layer, sh.x0, pos[sh.y0], sh.x1, pos[sh.y1]) for sh in g.shapes]
     if stack:
-        widths = {(sh.x0, pos[sh.y0], sh.x1, pos[sh.y1]): sh.y1 - sh.y0 for sh in g.diffs if sh.y0 > src.slice.pad_y}
-        boxes = stacked(boxes, widths, t.pad_y)
+        pfets = [(sh.x0, pos[sh.y0], sh.x1, pos[sh.y1]) for sh in g.diffs if sh.y0 > src.slice.pad_y]
+        boxes = stacked(boxes, pfets)
         if boxes is None:
             raise AvensError(f"{t.name}__{src.name}: a widened pfet cannot be split into two strips")
     return _rebuild(src, t, boxes, pos)
@@ -569,22 +569,24 @@ def strong_scale(src, t, g=None):
     return lo / 100
 
 
-def stacked(boxes, widths, pad_y):
-    """Split each widened pfet diffusion into two strips (the strong goal's stacked rows): the upper one
-    the source width with the source contacts, a difftap.3 gap, and the lower one the rest, contacted at
-    its top by one licon per contact column, joined by li1 to the contact above.  At 0.5 V a pfet_01v8
+def stacked(boxes, pfets):
+    """Split each widened pfet diffusion into two strips (the strong goal's stacked rows) with a
+    difftap.3 gap: the upper one holds the source contacts (half the width, or more if they need it),
+    the lower one the rest, contacted at its top by one licon per contact column and joined by li1 to
+    the contact above; an uncontacted series node gets a licon in each strip and an li1 join.  At 0.5 V a pfet_01v8
     gives less current per um the wider it is (reports/retarget.md), so two strips carry more than one
-    strip of their sum.  widths: {diff box: source width}.  None if any pfet cannot be split (lower strip
-    under difftap.2, a contact outside the upper strip, li1 of the join within li.3 of other li1)."""
+    strip of their sum.  pfets: the widened pfet diffusions (x0, y0, x1, y1).  None if any pfet cannot be split (lower strip
+    under difftap.2, no li1 over a contact column, a join within li.3 of other li1, a licon within
+    licon.2 of another)."""
     gap, lic, enc, li5 = rule("difftap.3"), rule("licon.1"), rule("licon.5c"), rule("li.5")
-    out = [b for b in boxes if not (b[0] == "diff" and tuple(b[1:]) in widths)]
+    out = [b for b in boxes if not (b[0] == "diff" and tuple(b[1:]) in pfets)]
     li = [tuple(b[1:]) for b in boxes if b[0] == "li1"]
     comp = {}
     for gi, members in enumerate(touching_groups(li)):
         for i in members:
             comp[li[i]] = gi
     licons = [tuple(b[1:]) for b in boxes if b[0] == "licon1"]
-    for d, ws in widths.items():
+    for d in pfets:
         x0, y0, x1, y1 = d
         inside = [c for c in licons if x0 <= c[0] and c[2] <= x1 and y0 <= c[1] and c[3] <= y1]
         need = y1 - min(c[1] for c in inside) + enc if inside else rule("difftap.2")
