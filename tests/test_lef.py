@@ -2,10 +2,10 @@
 import pytest
 
 from avens.export import lef
-from avens.slices import SLICES
+from avens.slices import ALL
 
 
-@pytest.mark.parametrize("lib", list(SLICES))
+@pytest.mark.parametrize("lib", list(ALL))      # the goal libraries too
 def test_committed_lef_is_regenerated(lib):
     text = lef.library(lib)
     assert lef.path(lib).read_text() == text, f"lef/{lib}.lef differs from what the layout gives"
