@@ -218,6 +218,8 @@ def report(*_):
             "  one 2.0 um finger for two of 1.0 um) keeps the width but not the current, and the narrow cells'",
             "  rising edges are slower; a single pfet strip twice as wide (strong) gains little. The strong",
             "  goal therefore splits each pfet into two stacked strips where the cell's routing allows it.",
+            "- At 3.40 um the pfet row (1.315 um) holds no second strip of difftap.2 width beside the source",
+            "  contacts, so `avens_s10s` widens each pfet as one strip (x1.31 to x1.64) and gains a few percent.",
             "- Strong cells whose pfets stay one strip (a route crosses a series-stack node: `fa_mirror28`,",
             "  `fa_serf`) gain little or lose at tt, where the wider gates load their own internal nodes.",
             "- `tinv`'s worst arc is the release to high impedance (EN falling), where the bench's stated hold",

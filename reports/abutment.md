@@ -53,3 +53,13 @@ count must be 0 (tests/test_abut.py).
   - below (FS): fill_1 schmitt_buf' fa_ptl8 tap fa_gdi12' fa_gdi12 fill_8 tap fa_ptl10 fill_2 xor2' inv_4 fill_1 gdi_f1' fill_1 nand2_2 fill_1 tap fa_mirror28' tap tinv fill_1 inv_2 fill_4 fa_serf fill_2 oai21_1' inv_4 nor2_1 tap buf_1' aoi21_1 xor_3t' fill_2 aoi21_1' fill_1
   - middle (N): fill_2 xor_3t maj3 fill_4 nand2_1 tap fa_ptl8 fill_1 schmitt_buf' oai21_1 gdi_f2' fill_8 tiel fill_4 tap mux2_1' clkbuf_1' fill_8 nor2_1 inv_2' gdi_f1' fill_4 xnor2' fill_8 tap mux2_1' fill_2 xor2' fill_1 xnor2 fill_8 maj3 nand2_2' tap fill_8 fill_8 fill_8 fill_2
   - above (FS): fill_8 inv_1 inv_8 tieh fill_4 tap fa_ptl10 fill_8 ha fill_4 tap schmitt_inv' fill_4 clkbuf_1 fa_serf' fill_4 ha' tap gdi_f2 fill_1 inv_1' tiel' fill_1 tinv' fill_8 buf_1 nand2_1 inv_8 tap schmitt_inv fill_8 fa_mirror28 tieh tap fill_4 fill_2
+
+## avens_s10s
+- seed 1; 110 instances in 3 rows of 87.4 um: 58 logic instances of 29 cells (each at least 2 times, with different neighbours), 25 mirrored left-right, 38 fills, taps per row 5/4/5 (below/middle/above), none at the same column as one in the next row
+- Magic drc(full): 0 (-)
+- KLayout sky130A_mr.drc (feol beol offgrid floating_met): 0 (-)
+- time: build 11.1 s, Magic 2.7 s, KLayout 9.6 s
+- rows (' = mirrored left-right):
+  - below (FS): fill_1 schmitt_buf' fa_ptl8 tap fa_gdi12' fa_gdi12 fill_8 tap fa_ptl10 fill_2 xor2' inv_4 fill_1 gdi_f1' fill_1 nand2_2 fill_1 tap fa_mirror28' tap tinv fill_1 inv_2 fill_4 fa_serf fill_2 oai21_1' inv_4 nor2_1 tap buf_1' aoi21_1 xor_3t' fill_2 aoi21_1' fill_1
+  - middle (N): fill_2 xor_3t maj3 fill_4 nand2_1 tap fa_ptl8 fill_1 schmitt_buf' oai21_1 gdi_f2' fill_8 tiel fill_4 tap mux2_1' clkbuf_1' fill_8 nor2_1 inv_2' gdi_f1' fill_4 xnor2' fill_8 tap mux2_1' fill_2 xor2' fill_1 xnor2 fill_8 maj3 nand2_2' tap fill_8 fill_8 fill_8 fill_2
+  - above (FS): fill_8 inv_1 inv_8 tieh fill_4 tap fa_ptl10 fill_8 ha fill_4 tap schmitt_inv' fill_4 clkbuf_1 fa_serf' fill_4 ha' tap gdi_f2 fill_1 inv_1' tiel' fill_1 tinv' fill_8 buf_1 nand2_1 inv_8 tap schmitt_inv fill_8 fa_mirror28 tieh tap fill_4 fill_2

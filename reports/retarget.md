@@ -14,12 +14,15 @@ fold fits the rows at the same total widths.
 
 ## Summary
 
-- avens_s10: retargeting time per cell (the compactor's decision and layout, source cached): at most 0.35 s (fa_gdi12, strong).
+- avens_s10: strong against stretch (same columns), over the 20 cells that pass their proof in both libraries: worst tt delay 3.9% shorter on average (median -0.2%), 2 cells at least 25% faster; least gain: tinv +9%, schmitt_buf +7%, maj3 +5%.
+- avens_s10: strong against stretch (same columns), over the 27 cells with a delay: worst tt delay 1.4% shorter on average (median 0.3%), 3 cells at least 25% faster; least gain: fa_ptl8 +53%, fa_ptl10 +45%, tinv +9%.
+- avens_s10: retargeting time per cell (the compactor's decision and layout, source cached): at most 0.24 s (fa_gdi12, strong).
 - avens_s12: narrow takes 22.9% fewer columns than stretch on average over the 8 cells with a device of two or more fingers (inv_2, inv_4, xor_3t, fa_ptl8, fa_ptl10, fa_gdi12, nand2_2, inv_8); goal 20%: met.
 - avens_s12: the 7 narrower cells change their worst tt delay by -22% to +50% (mean +18%).
 - avens_s12: strong against stretch (same columns), over the 20 cells that pass their proof in both libraries: worst tt delay 27.2% shorter on average (median 30.5%), 13 cells at least 25% faster; least gain: tinv +19%, fa_mirror28 +4%, schmitt_buf -20%.
 - avens_s12: strong against stretch (same columns), over the 27 cells with a delay: worst tt delay 25.2% shorter on average (median 31.6%), 18 cells at least 25% faster; least gain: fa_ptl10 +76%, tinv +19%, fa_mirror28 +4%.
-- avens_s12: retargeting time per cell (the compactor's decision and layout, source cached): at most 0.80 s (fa_ptl10, narrow).
+- avens_s12: retargeting time per cell (the compactor's decision and layout, source cached): at most 0.35 s (fa_ptl10, narrow).
+- avens_s12: the narrow folds are placed by generator v2, whose pad choice is cached in `build/cache/rows`; without the cache fa_ptl10 takes 3.8 s, fa_gdi12 takes 6.9 s (its pad search and routing, as in a source build); the other folds under 1 s (at most 0.17 s).
 
 ## Why the numbers look as they do
 
@@ -38,45 +41,48 @@ On-current per device at |Vgs| = |Vds| = 0.5 V, tt, 25 C (`tb/iw.spice`, the kit
   one 2.0 um finger for two of 1.0 um) keeps the width but not the current, and the narrow cells'
   rising edges are slower; a single pfet strip twice as wide (strong) gains little. The strong
   goal therefore splits each pfet into two stacked strips where the cell's routing allows it.
+- At 3.40 um the pfet row (1.315 um) holds no second strip of difftap.2 width beside the source
+  contacts, so `avens_s10s` widens each pfet as one strip (x1.31 to x1.64) and gains a few percent.
 - Strong cells whose pfets stay one strip (a route crosses a series-stack node: `fa_mirror28`,
   `fa_serf`) gain little or lose at tt, where the wider gates load their own internal nodes.
 - `tinv`'s worst arc is the release to high impedance (EN falling), where the bench's stated hold
   resistor, not the cell, moves Z: a larger cell is a larger capacitance on it. Its enabled
   arcs are faster, like every other strong cell's.
-- The reduced-swing cells (`xor_3t`, `gdi_f*`, `fa_ptl*`, `fa_gdi12`, `fa_serf`) fail SPEC 4.3 in
-  every library, stretch included (`reports/swing.md`); their delays are those of the weak edges.
+- The reduced-swing cells (`xor_3t`, `gdi_f*`, `fa_ptl*`, `fa_gdi12`, `fa_serf`) fail SPEC 4.3 in the
+  stretch libraries too (`reports/swing.md`; the proof column says where); their delays are those
+  of their weak edges, which settle on leakage.
 
 ## 3.40 um (avens_s10, avens_s10s)
 
 | cell | columns (stretch / strong) | area um2 | delay ns | energy fJ | sizing (strong) | proof |
 |---|---|---|---|---|---|---|
-| inv_1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | n/a / n/a | n/a / n/a | devices x1.31 | stretch not run; strong not run |
-| inv_2 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | n/a / n/a | n/a / n/a | devices x1.31 | stretch not run; strong not run |
-| inv_4 | 5 / 5 (+0%) | 7.82 / 7.82 (+0%) | n/a / n/a | n/a / n/a | devices x1.31 | stretch not run; strong not run |
-| buf_1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | n/a / n/a | n/a / n/a | devices x1.31 | stretch not run; strong not run |
-| xor2 | 7 / 7 (+0%) | 10.95 / 10.95 (+0%) | n/a / n/a | n/a / n/a | devices x1.43 | stretch not run; strong not run |
-| xnor2 | 7 / 7 (+0%) | 10.95 / 10.95 (+0%) | n/a / n/a | n/a / n/a | devices x1.43 | stretch not run; strong not run |
-| ha | 11 / 11 (+0%) | 17.20 / 17.20 (+0%) | n/a / n/a | n/a / n/a | devices x1.43 | stretch not run; strong not run |
-| maj3 | 8 / 8 (+0%) | 12.51 / 12.51 (+0%) | n/a / n/a | n/a / n/a | devices x1.43 | stretch not run; strong not run |
-| tinv | 6 / 6 (+0%) | 9.38 / 9.38 (+0%) | n/a / n/a | n/a / n/a | devices x1.43 | stretch not run; strong not run |
-| fa_mirror28 | 18 / 18 (+0%) | 28.15 / 28.15 (+0%) | n/a / n/a | n/a / n/a | devices x1.43 | stretch not run; strong not run |
-| schmitt_inv | 6 / 6 (+0%) | 9.38 / 9.38 (+0%) | n/a / n/a | n/a / n/a | devices x1.64 | stretch not run; strong not run |
-| schmitt_buf | 7 / 7 (+0%) | 10.95 / 10.95 (+0%) | n/a / n/a | n/a / n/a | devices x1.64 | stretch not run; strong not run |
-| xor_3t | 5 / 5 (+0%) | 7.82 / 7.82 (+0%) | n/a / n/a | n/a / n/a | devices x1.64 | stretch not run; strong not run |
-| gdi_f1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | n/a / n/a | n/a / n/a | devices x1.64 | stretch not run; strong not run |
-| gdi_f2 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | n/a / n/a | n/a / n/a | devices x1.64 | stretch not run; strong not run |
-| fa_ptl8 | 13 / 13 (+0%) | 20.33 / 20.33 (+0%) | n/a / n/a | n/a / n/a | devices x1.64 | stretch not run; strong not run |
-| fa_ptl10 | 16 / 16 (+0%) | 25.02 / 25.02 (+0%) | n/a / n/a | n/a / n/a | devices x1.64 | stretch not run; strong not run |
-| fa_gdi12 | 19 / 19 (+0%) | 29.72 / 29.72 (+0%) | n/a / n/a | n/a / n/a | devices x1.64 | stretch not run; strong not run |
-| fa_serf | 10 / 10 (+0%) | 15.64 / 15.64 (+0%) | n/a / n/a | n/a / n/a | devices x1.64 | stretch not run; strong not run |
-| nand2_1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | n/a / n/a | n/a / n/a | devices x1.64 | stretch not run; strong not run |
-| nand2_2 | 5 / 5 (+0%) | 7.82 / 7.82 (+0%) | n/a / n/a | n/a / n/a | devices x1.64 | stretch not run; strong not run |
-| nor2_1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | n/a / n/a | n/a / n/a | devices x1.64 | stretch not run; strong not run |
-| aoi21_1 | 5 / 5 (+0%) | 7.82 / 7.82 (+0%) | n/a / n/a | n/a / n/a | devices x1.64 | stretch not run; strong not run |
-| oai21_1 | 4 / 4 (+0%) | 6.26 / 6.26 (+0%) | n/a / n/a | n/a / n/a | devices x1.64 | stretch not run; strong not run |
-| mux2_1 | 9 / 9 (+0%) | 14.08 / 14.08 (+0%) | n/a / n/a | n/a / n/a | devices x1.43 | stretch not run; strong not run |
-| inv_8 | 9 / 9 (+0%) | 14.08 / 14.08 (+0%) | n/a / n/a | n/a / n/a | devices x1.31 | stretch not run; strong not run |
-| clkbuf_1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | n/a / n/a | n/a / n/a | devices x1.31 | stretch not run; strong not run |
+| inv_1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 48.0 / 45.6 (-5%) | 0.89 / 0.94 (+5%) | devices x1.31 | stretch pass; strong pass |
+| inv_2 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 27.6 / 26.7 (-3%) | 1.04 / 1.11 (+8%) | devices x1.31 | stretch pass; strong pass |
+| inv_4 | 5 / 5 (+0%) | 7.82 / 7.82 (+0%) | 19.4 / 19.2 (-1%) | 1.48 / 1.64 (+10%) | devices x1.31 | stretch pass; strong pass |
+| buf_1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 91.2 / 84.9 (-7%) | 1.27 / 1.41 (+11%) | devices x1.31 | stretch pass; strong pass |
+| xor2 | 7 / 7 (+0%) | 10.95 / 10.95 (+0%) | 166.8 / 169.8 (+2%) | 1.28 / 1.44 (+13%) | devices x1.43 | stretch pass; strong pass |
+| xnor2 | 7 / 7 (+0%) | 10.95 / 10.95 (+0%) | 178.3 / 158.6 (-11%) | 1.30 / 1.46 (+12%) | devices x1.43 | stretch pass; strong pass |
+| ha | 11 / 11 (+0%) | 17.20 / 17.20 (+0%) | 170.3 / 171.0 (+0%) | 2.03 / 2.30 (+13%) | devices x1.43 | stretch pass; strong pass |
+| maj3 | 8 / 8 (+0%) | 12.51 / 12.51 (+0%) | 213.3 / 223.9 (+5%) | 0.77 / 0.89 (+16%) | devices x1.43 | stretch pass; strong pass |
+| tinv | 6 / 6 (+0%) | 9.38 / 9.38 (+0%) | 552.3 / 600.5 (+9%) | 24.96 / 25.28 (+1%) | devices x1.43 | stretch pass; strong pass |
+| fa_mirror28 | 18 / 18 (+0%) | 28.15 / 28.15 (+0%) | 402.6 / 410.4 (+2%) | 2.40 / 2.79 (+16%) | devices x1.43 | stretch pass; strong pass |
+| schmitt_inv | 6 / 6 (+0%) | 9.38 / 9.38 (+0%) | 210.3 / 209.7 (-0%) | 1.78 / 2.09 (+17%) | devices x1.64 | stretch pass; strong pass |
+| schmitt_buf | 7 / 7 (+0%) | 10.95 / 10.95 (+0%) | 239.8 / 257.8 (+7%) | 1.93 / 2.44 (+27%) | devices x1.64 | stretch pass; strong pass |
+| xor_3t | 5 / 5 (+0%) | 7.82 / 7.82 (+0%) | 430.2 / 437.4 (+2%) | 113.46 / 189.66 (+67%) | devices x1.64 | stretch **FAIL** (sim tt: vector 2 00: X=0.107 V, model 0); strong **FAIL** (sim tt: vector 2 00: X=0.115 V, model 0) |
+| gdi_f1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 1171.5 / 1142.1 (-3%) | 0.40 / 0.43 (+8%) | devices x1.64 | stretch **FAIL** (sim tt: vector 8 00: Y=0.143 V, model 0); strong **FAIL** (sim tt: vector 8 00: Y=0.147 V, model 0) |
+| gdi_f2 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 7090.3 / 4501.0 (-37%) | 0.41 / 0.44 (+7%) | devices x1.64 | stretch **FAIL** (sim tt: vector 6 11: Y=0.286 V, model 1); strong **FAIL** (sim tt: vector 6 11: Y=0.300 V, model 1) |
+| fa_ptl8 | 13 / 13 (+0%) | 20.33 / 20.33 (+0%) | 9270.2 / 14148.0 (+53%) | 195.82 / 313.05 (+60%) | devices x1.64 | stretch **FAIL** (sim tt: vector 2 000: SUM=0.167 V, model 0); strong **FAIL** (sim tt: vector 2 000: SUM=0.175 V, model 0) |
+| fa_ptl10 | 16 / 16 (+0%) | 25.02 / 25.02 (+0%) | 10239.5 / 14876.7 (+45%) | 195.44 / 312.76 (+60%) | devices x1.64 | stretch **FAIL** (sim tt: vector 2 000: SUM=0.168 V, model 0); strong **FAIL** (sim tt: vector 2 000: SUM=0.177 V, model 0) |
+| fa_gdi12 | 19 / 19 (+0%) | 29.72 / 29.72 (+0%) | 16484.0 / 14646.4 (-11%) | 195.08 / 312.42 (+60%) | devices x1.64 | stretch **FAIL** (sim tt: vector 2 000: SUM=0.167 V, model 0); strong **FAIL** (sim tt: vector 2 000: SUM=0.176 V, model 0) |
+| fa_serf | 10 / 10 (+0%) | 15.64 / 15.64 (+0%) | 15766.0 / 14323.0 (-9%) | 1.53 / 1.90 (+24%) | devices x1.64 | stretch **FAIL** (sim tt: vector 4 110: SUM=0.263 V, model 0); strong **FAIL** (sim tt: vector 1 100: COUT=0.105 V, model 0) |
+| nand2_1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 120.7 / 78.6 (-35%) | 0.49 / 0.55 (+13%) | devices x1.64 | stretch pass; strong pass |
+| nand2_2 | 5 / 5 (+0%) | 7.82 / 7.82 (+0%) | 78.4 / 51.5 (-34%) | 0.68 / 0.80 (+18%) | devices x1.64 | stretch pass; strong pass |
+| nor2_1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 133.5 / 130.3 (-2%) | 0.50 / 0.57 (+13%) | devices x1.64 | stretch pass; strong pass |
+| aoi21_1 | 5 / 5 (+0%) | 7.82 / 7.82 (+0%) | 153.6 / 153.9 (+0%) | 0.45 / 0.51 (+14%) | devices x1.64 | stretch pass; strong pass |
+| oai21_1 | 4 / 4 (+0%) | 6.26 / 6.26 (+0%) | 146.3 / 146.6 (+0%) | 0.43 / 0.50 (+14%) | devices x1.64 | stretch pass; strong pass |
+| mux2_1 | 9 / 9 (+0%) | 14.08 / 14.08 (+0%) | 276.8 / 279.1 (+1%) | 0.95 / 1.11 (+17%) | devices x1.43 | stretch pass; strong pass |
+| inv_8 | 9 / 9 (+0%) | 14.08 / 14.08 (+0%) | 15.2 / 15.4 (+1%) | 2.38 / 2.69 (+13%) | devices x1.31 | stretch pass; strong pass |
+| clkbuf_1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 91.2 / 84.9 (-7%) | 1.27 / 1.41 (+11%) | devices x1.31 | stretch pass; strong pass |
 
 ## 4.08 um (avens_s12, avens_s12n, avens_s12s)
 
