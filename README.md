@@ -263,11 +263,15 @@ check of every arc. On 8 cores `make -j8 test` takes about 12 min. Generator v2 
 placements; the winning one is remembered in `build/cache/rows`, so the s10/s12 retargets and the LEF
 step do not search again.
 
-The goal libraries (`make goals`) are not part of `make test`: each costs about what a stretch library
-does (proof about 4-10 min, characterization about 6 min on 2 cores), so the three of them would take the
-CI run past 45 minutes. `make test` runs their tests (`tests/test_retarget.py`: sizes table, folds,
-stacked strips, LVS at stated and drawn sizes, retarget time; about 30 s) and one damaged copy (a strong
-cell checked at the drawn sizes, about 5 s). `make goals` is meant for a second CI job of its own.
+The goal libraries (`make goals`) are not part of `make test`. Measured on a shared machine (load about
+13 on 8 cores), summed over cells: 810-1300 s of proof and 740-1180 s of characterization per goal
+library, against 520-680 s of proof for a stretch library under the same load; so each costs at least
+what a stretch library does in CI (about 4 min of proof and 6 min of characterization on 2 cores), and
+the three would take the CI run well past 45 minutes. `make test` runs what needs no goal build:
+`tests/test_retarget.py` (sizes table, folds, stacked strips, LVS at stated and drawn sizes, retarget
+time, committed goal Liberty against LEF and through OpenSTA; 21 s), the goal libraries' LEF
+regeneration in `tests/test_lef.py` (about 30 s) and one damaged copy (a strong cell checked at the drawn
+sizes, 1.4 s). `make goals` is meant for a second CI job of its own.
 
 Pitfalls found here and handled in the code:
 - Loading the kit's combined model library took 6 of the 8 s of a typical ngspice run, and the flow
