@@ -68,6 +68,43 @@ To place, route and sign off the block of each slice: `make blocks` (`reports/bl
    (`force={"li.3": 100}`) makes a damaged copy: the compactor refuses it, and when that refusal is
    bypassed both DRC decks flag it. `tap` and `fill` hold no recipe. They are slice data (rails, wells,
    taps), so each slice draws its own.
+3. **Retarget goals: narrow and strong libraries** (issue 16; numbers in `reports/retarget.md`).
+   The goal is part of the library name, the way the kit separates `sky130_fd_sc_hd` (density) from
+   `sky130_fd_sc_hs` (speed): a cell keeps its name, and the library says which version of it you get.
+   | library | height | goal | what the compactor does |
+   |---|---|---|---|
+   | `avens_s10`, `avens_s12` | 3.40, 4.08 um | stretch | every device as drawn in `avens_s8` |
+   | `avens_s12n` | 4.08 um | narrow | the recipe's fold: fewer, wider fingers at the same total width, fewer columns |
+   | `avens_s10s`, `avens_s12s` | 3.40, 4.08 um | strong | same columns, every device wider |
+
+   The goal libraries have their own slices (`VARIANTS` in `avens/slices.py`, own LEF SITE): the n-well
+   and implant edges sit just above the gate-pad band, so the extra height goes to both device rows (the
+   stretch slices give it all to the n-well side, where the pfet row cannot use it). Their cells do not
+   abut cells of the stretch libraries. There is no `avens_s10n`: the 3.40 um rows (1.02 um n, 1.315 um p)
+   hold no recipe's fold at the same total widths on the 5 nm grid.
+   - **narrow**: a recipe may state a fold (`narrow()` in `inv.py`, `nand2.py`, `xor3t.py`, `fa_ptl.py`):
+     the fewest fingers that hold the same total width in the rows the slice leaves (`compact.rooms`).
+     The folded rows are placed and routed by generator v2 on the target slice (a y compaction cannot
+     remove columns); `avens_s12n` puts its generator pads 30 nm under the pad track, so that a 2.0 um
+     pfet finger fits. Cells without a fold are compacted as in a stretch.
+   - **strong**: one width factor for every device of the cell (so the recipe's n/p, Schmitt and keeper
+     ratios hold), the largest in steps of 0.01 with which the compactor finds a legal layout
+     (`compact.strong_scale`; gate pads keep licon.14 from n-diffusion and licon.9 + psd.5a from
+     p-diffusion). Each pfet is then split into two stacked strips with a difftap.3 gap, the lower one
+     contacted at its top and joined by li1, as are the uncontacted nodes of series stacks
+     (`compact.stacked`), unless a route is in the way (then one strip). Why: at 0.5 V the kit's
+     `pfet_01v8` carries less current per um the wider it is (tt, |Vgs| = 0.5 V: 47 nA/um at W = 1.0 um,
+     32 nA/um at 2.0 um), so one strip of twice the width is only 1.37x the current; two strips of
+     1.0 + 0.72 um carry 1.8x.
+   - **Sizes for LVS**: `schematics/sizes.json` states, per goal library and cell, the reference schematic
+     and the width each schematic W becomes (`"n"`/`"p"`: W nm -> W nm, the total of a device's fingers or
+     strips), and single devices named by their terminals (`"devices"`), e.g. the folded XOR's inverter
+     pfet. LVS compares the extraction with the xschem netlist at those widths (`avens/sizes.py`), so a
+     width the layout does not have is a property error and fails. A folded `nand2_2` is one `nand2_1`
+     network at twice the widths: its reference is the `nand2_1` schematic x2. `python -m avens sizes`
+     rewrites the table from the compactor's decisions; a test holds the two equal.
+   - Build one: `make cell C=inv_4 S=avens_s12n`; all of them: `make goals` (verify, characterize, LEF,
+     Liberty, random rows); the comparison: `make retarget` (`reports/retarget.md`).
 
 Why the slot style: cells that abut in a bit slice need every pin on a router-reachable grid point.
 Keeping devices and wires on a fixed grid makes the router and the compactor small, and makes DRC
@@ -174,7 +211,9 @@ vector simulation are rebuilt into `build/datasheets/`.
 | `avens/layout.py` | the cell canvas: a laygo2 Design plus the moves a recipe needs (place, tie to a rail, pad a gate, strap, pin), and what the slice owns (rails, wells, implants, LVTN, NPC, outline) |
 | `avens/cells/` | one recipe per cell. One module serves the drives or variants of one function, e.g. `inv.py` for inv_1/2/4. `cells/__init__.py` lists the cells, their pin roles, vector periods and extra checks |
 | `avens/rows.py` | generator v2: interleaved slot rows, pad search, pin access, grid router |
-| `avens/compact.py` | the retargeting compactor |
+| `avens/compact.py` | the retargeting compactor, and the sizing decisions of the goal libraries (`decide`, `strong_scale`, `stacked`) |
+| `avens/sizes.py`, `schematics/sizes.json` | the sizes each goal library states for LVS, and the sized reference netlists |
+| `avens/retarget.py` | `reports/retarget.md`: stretch / narrow / strong per cell and height |
 | `avens/mutate.py`, `avens/damaged.py` | the damaged copies (SPEC 5) and the suite that runs them |
 | `avens/compare.py` | the comparison bench beside the kit's cells, and the Liberty reader for its sanity test |
 | `avens/report.py` | `reports/status.md` and `reports/swing.md` from the build results |
@@ -271,6 +310,15 @@ all passing) whose cell and characterization steps took 1.58 times their time ab
 factor the blocks add about 4 min: `make test` on 2 cores is then about 41 min. Magic's coupling
 capacitance is most of the extraction and half the simulation time; it stays, because without it one
 output behind `fa_serf` (a cell that fails its own proof) reads the other rail at two vectors.
+The goal libraries (`make goals`) are not part of `make test`. Measured on a shared machine (load about
+13 on 8 cores), summed over cells: 810-1300 s of proof and 740-1180 s of characterization per goal
+library, against 520-680 s of proof for a stretch library under the same load; so each costs at least
+what a stretch library does in CI (about 4 min of proof and 6 min of characterization on 2 cores), and
+the three would take the CI run well past 45 minutes. `make test` runs what needs no goal build:
+`tests/test_retarget.py` (sizes table, folds, stacked strips, LVS at stated and drawn sizes, retarget
+time, committed goal Liberty against LEF and through OpenSTA; 21 s), the goal libraries' LEF
+regeneration in `tests/test_lef.py` (about 30 s) and one damaged copy (a strong cell checked at the drawn
+sizes, 1.4 s). `make goals` is meant for a second CI job of its own.
 
 Pitfalls found here and handled in the code:
 - Loading the kit's combined model library took 6 of the 8 s of a typical ngspice run, and the flow
