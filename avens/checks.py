@@ -56,7 +56,7 @@ def transition_tour(inputs):
 
 
 def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, restore=None, top=None, module=None,
-              vecs=None, steps=400, options=""):
+              vecs=None, steps=200, options=""):
     """Every single-input transition from every state (transition_tour; or the given vectors) on the extracted
     netlist; compare with the Verilog model at each vector end.  steps: time steps per vector at most
     (the maximum step is period / steps); options: extra .option lines (a larger netlist may ask for KLU).

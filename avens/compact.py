@@ -17,9 +17,14 @@ grids. Slice-owned layers (rails, well, implants, LVTN, NPC, outline) are regene
 slice itself.
 
 In x the slices share the column grid, so the x graph is only checked: the source x positions must
-satisfy every x edge. Device and wire sizes never change, so the cell's schematic holds in every slice.
+satisfy every x edge.  In a stretch (avens_s10, avens_s12) device and wire sizes never change, so the
+cell's schematic holds as drawn.  The goal libraries (README, "Retarget goals") decide sizes here too:
+strong widens every device by one factor found on this graph (strong_scale) and splits pfets into
+stacked strips (stacked); narrow takes the recipe's fold and re-places it with generator v2 (decide).
+The sizes each decision gives are stated for LVS in schematics/sizes.json (avens/sizes.py).
 """
 import math
+import os
 from collections import defaultdict
 from dataclasses import dataclass
 from functools import lru_cache
@@ -28,9 +33,10 @@ import numpy as np
 from laygo2.object.physical import Rect, Text
 
 from . import AvensError
-from .cells import build, CELLS
+from .cells import build, build_folded, narrow, CELLS, FUNCTION
 from .layout import Cell, Device, _rect, boxes_touch, touching_groups
-from .slices import SOURCE, get_slice
+from .rows import _gap
+from .slices import COLUMN, SOURCE, get_slice
 from .tech.rules import rule
 from .templates import HALF
 
@@ -114,32 +120,67 @@ def graph(shapes, ax, force=None):
             n = WIDTH[s.layer]
             edges.append(Edge(lo, hi, rule_value(n, force), n, f"{s.layer} width", rule(n)))
     comp = _components(shapes)
-    for i, a in enumerate(shapes):
-        for b in shapes[i + 1:]:
-            for p, q in ((a, b), (b, a)):
-                # spacing: p wholly before q along ax, closer than the rule across it (shadow); shapes
-                # joined through others of their layer are one polygon (their gap is filled)
-                name = SPACING.get((p.layer, q.layer)) or SPACING.get((q.layer, p.layer))
-                if name and _hi(p, ax) <= _lo(q, ax) and not _touch(p, q) and comp[id(p)] != comp[id(q)]:
-                    sp = rule_value(name, force)
-                    gap_o = max(_olo(q, ax) - _ohi(p, ax), _olo(p, ax) - _ohi(q, ax))
-                    if gap_o < sp:      # Euclidean, as the decks measure: a corner needs less
-                        d = sp if gap_o <= 0 else _grid_up(math.sqrt(sp * sp - gap_o * gap_o))
-                        td = rule(name) if gap_o <= 0 else _grid_up(math.sqrt(max(0, rule(name) ** 2 - gap_o ** 2)))
-                        edges.append(Edge(_hi(p, ax), _lo(q, ax), d, name, f"{p.layer}-{q.layer} spacing", td))
-                # enclosure: p inside q
-                name = ENCLOSURE.get((p.layer, q.layer))
-                if name and _inside(p, q):
-                    e0, e1 = _lo(p, ax) - _lo(q, ax), _hi(q, ax) - _hi(p, ax)
-                    edges += [Edge(_lo(q, ax), _lo(p, ax), e0, name, f"{q.layer} around {p.layer}"),
-                              Edge(_hi(p, ax), _hi(q, ax), e1, name, f"{q.layer} around {p.layer}")]
-                # gate: poly crossing a diffusion along ax keeps its end-caps (poly.8)
-                if p.layer == "poly" and q.layer == "diff" and _lo(p, ax) < _lo(q, ax) and _hi(p, ax) > _hi(q, ax) \
-                        and _olo(p, ax) >= _olo(q, ax) and _ohi(p, ax) <= _ohi(q, ax):
-                    cap = rule_value("poly.8", force)
-                    edges += [Edge(_lo(p, ax), _lo(q, ax), cap, "poly.8", "gate end-cap", rule("poly.8")),
-                              Edge(_hi(q, ax), _hi(p, ax), cap, "poly.8", "gate end-cap", rule("poly.8"))]
+    co = {id(sh): (_lo(sh, ax), _hi(sh, ax), _olo(sh, ax), _ohi(sh, ax)) for sh in shapes}
+    for a, b in _related_pairs(shapes, ax, force):
+        (alo, ahi, aolo, aohi), (blo, bhi, bolo, bohi) = co[id(a)], co[id(b)]
+        gap_o = max(bolo - aohi, aolo - bohi)           # the gap across ax (negative: they overlap across)
+        name = SPACING.get((a.layer, b.layer)) or SPACING.get((b.layer, a.layer))
+        if gap_o >= rule_value(name, force) if name else gap_o > 0:
+            continue                                    # out of every rule's reach (enclosure/gate need overlap)
+        for p, q in ((a, b), (b, a)):
+            # spacing: p wholly before q along ax, closer than the rule across it (shadow); shapes
+            # joined through others of their layer are one polygon (their gap is filled)
+            if name and _hi(p, ax) <= _lo(q, ax) and not _touch(p, q) and comp[id(p)] != comp[id(q)]:
+                sp = rule_value(name, force)
+                if gap_o < sp:      # Euclidean, as the decks measure: a corner needs less
+                    d = sp if gap_o <= 0 else _grid_up(math.sqrt(sp * sp - gap_o * gap_o))
+                    td = rule(name) if gap_o <= 0 else _grid_up(math.sqrt(max(0, rule(name) ** 2 - gap_o ** 2)))
+                    edges.append(Edge(_hi(p, ax), _lo(q, ax), d, name, f"{p.layer}-{q.layer} spacing", td))
+            # enclosure: p inside q
+            enc = ENCLOSURE.get((p.layer, q.layer))
+            if enc and _inside(p, q):
+                e0, e1 = _lo(p, ax) - _lo(q, ax), _hi(q, ax) - _hi(p, ax)
+                edges += [Edge(_lo(q, ax), _lo(p, ax), e0, enc, f"{q.layer} around {p.layer}"),
+                          Edge(_hi(p, ax), _hi(q, ax), e1, enc, f"{q.layer} around {p.layer}")]
+            # gate: poly crossing a diffusion along ax keeps its end-caps (poly.8)
+            if p.layer == "poly" and q.layer == "diff" and _lo(p, ax) < _lo(q, ax) and _hi(p, ax) > _hi(q, ax) \
+                    and _olo(p, ax) >= _olo(q, ax) and _ohi(p, ax) <= _ohi(q, ax):
+                cap = rule_value("poly.8", force)
+                edges += [Edge(_lo(p, ax), _lo(q, ax), cap, "poly.8", "gate end-cap", rule("poly.8")),
+                          Edge(_hi(q, ax), _hi(p, ax), cap, "poly.8", "gate end-cap", rule("poly.8"))]
     return edges
+
+
+_RELATED = sorted({tuple(sorted(k)) for k in list(SPACING) + list(ENCLOSURE)} | {("diff", "poly")})
+
+
+def _related_pairs(shapes, ax, force=None):
+    """Every unordered pair of shapes whose layers share a spacing, enclosure or gate rule and that come
+    within that rule's reach across ax (once each): a sweep over the shapes sorted across ax."""
+    by = defaultdict(list)
+    for sh in shapes:
+        by[sh.layer].append(sh)
+    for group in by.values():
+        group.sort(key=lambda sh: _olo(sh, ax))
+    for la, lb in _RELATED:
+        name = SPACING.get((la, lb)) or SPACING.get((lb, la))
+        reach = rule_value(name, force) if name else 1
+        if la == lb:
+            group = by[la]
+            for i, a in enumerate(group):
+                top = _ohi(a, ax) + reach
+                for b in group[i + 1:]:
+                    if _olo(b, ax) >= top:
+                        break
+                    yield a, b
+        else:
+            for a in by[la]:
+                top, bottom = _ohi(a, ax) + reach, _olo(a, ax) - reach
+                for b in by[lb]:
+                    if _olo(b, ax) >= top:
+                        break
+                    if _ohi(b, ax) > bottom:
+                        yield a, b
 
 
 def _grid_up(v, grid=5):
@@ -170,8 +211,30 @@ def _inside(p, q):
     return q.x0 <= p.x0 and p.x1 <= q.x1 and q.y0 <= p.y0 and p.y1 <= q.y1
 
 
+def _longest_fast(nodes, edges):
+    """Longest paths from 'Z' (Bellman-Ford, one numpy pass over the edges per round); None when the
+    graph has a positive cycle (infeasible).  The same distances as _longest, which names the rules."""
+    index = {n: i for i, n in enumerate(nodes)}
+    index.setdefault("Z", len(index))
+    a = np.fromiter((index[e.a] for e in edges), dtype=np.int64, count=len(edges))
+    b = np.fromiter((index[e.b] for e in edges), dtype=np.int64, count=len(edges))
+    d = np.fromiter((e.d for e in edges), dtype=np.float64, count=len(edges))
+    dist = np.full(len(index), -np.inf)
+    dist[index["Z"]] = 0.0
+    for _ in range(len(index) + 1):
+        new = dist.copy()
+        np.maximum.at(new, b, dist[a] + d)
+        if np.array_equal(new, dist):
+            return {n: (None if np.isinf(dist[i]) else int(dist[i])) for n, i in index.items()}
+        dist = new
+    return None
+
+
 def _longest(nodes, edges, cell, slice_name):
     """Longest paths from 'Z' (Bellman-Ford); raises AvensError naming the rules of a positive cycle."""
+    fast = _longest_fast(list(nodes), edges)
+    if fast is not None:
+        return fast
     dist = {n: None for n in nodes}
     dist["Z"] = 0
     pred = {}
@@ -195,7 +258,6 @@ def _longest(nodes, edges, cell, slice_name):
         m = e.a
         if m == n:
             break
-    import os
     if os.environ.get("AVENS_DEBUG"):
         print(*cyc, sep="\n")
     rules = [e for e in cyc if e.rule != "topology"]
@@ -216,11 +278,68 @@ def _check(pos, edges, cell, slice_name, what):
 
 def layout(cell_name, slice_name):
     """The cell as the library holds it in a slice: the recipe in the source slice, the compactor's
-    result elsewhere.  tap and fill carry no recipe of their own: they are slice data (rails, wells,
-    taps), drawn by the target slice itself."""
+    result elsewhere (by the slice's goal, see decide()).  tap and fill carry no recipe of their own:
+    they are slice data (rails, wells, taps), drawn by the target slice itself."""
     if slice_name == SOURCE:
         return build(cell_name, slice_name)
+    t = get_slice(slice_name)
+    if t.goal == "strong" and FUNCTION[cell_name]["check"] not in ("tap", "fill"):
+        return _strong(cell_name, t)[2]
+    d = decide(cell_name, slice_name)
+    if d["fold"] is not None:
+        return build_folded(cell_name, slice_name, d["fold"])
     return compact(cell_name, slice_name)
+
+
+def _strong(cell_name, t):
+    """(width factor, pfets stacked?, layout) of a cell for the strong goal."""
+    src = _source(cell_name)
+    g = _ygraph(src, t)
+    k = strong_scale(src, t, g)
+    try:
+        return k, True, compact_cell(src, t, scale=k, stack=True, g=g)
+    except AvensError:
+        return k, False, compact_cell(src, t, scale=k, g=g)
+
+
+def _widths(cell_name):
+    """Device widths of the source cell: {"n": [...], "p": [...]} (nm; the schematic's W)."""
+    src = _source(cell_name)
+    out = {"n": set(), "p": set()}
+    for sh in _shapes(src):
+        if sh.layer == "diff" and sh.key not in src.slice_owned:
+            out["n" if sh.y1 < src.slice.pad_y else "p"].add(sh.y1 - sh.y0)
+    return {k: sorted(v) for k, v in out.items()}
+
+
+def decide(cell_name, slice_name):
+    """The sizing of a cell in a target slice, by the slice's goal (the compactor's decision):
+    - stretch: every device as drawn in the source slice;
+    - strong: every device widened by one factor (strong_scale), same columns; each pfet split into two
+      stacked strips with a difftap.3 gap where the cell allows it (stacked());
+    - narrow: the recipe's fold (fewer, wider fingers, same total widths) re-placed by the generator on
+      the target slice, if the rows hold it and it saves a finger; else as stretch.
+    Returns {"scale", "stack", "fold" (build parameters or None), "schematic" (LVS reference cell),
+    "widths" ({"n"|"p": {schematic W: layout W per device}} in nm, the sizes that differ), "devices"
+    ([(kind, gate, (source, drain), W)]: single devices stated apart, before "widths")}."""
+    t = get_slice(slice_name)
+    if cell_name not in CELLS:
+        raise AvensError(f"unknown cell {cell_name!r}; known: {', '.join(CELLS)}")
+    out = {"scale": None, "stack": False, "fold": None, "schematic": cell_name, "widths": {}, "devices": []}
+    if slice_name == SOURCE or FUNCTION[cell_name]["check"] in ("tap", "fill"):
+        return out
+    if t.goal == "strong":
+        k, st, _ = _strong(cell_name, t)
+        gap = rule("difftap.3") if st else 0
+        out.update(scale=k, stack=st, widths={kind: {w: widened(w, k) - (gap if kind == "p" else 0) for w in ws}
+                                              for kind, ws in _widths(cell_name).items() if ws})
+    elif t.goal == "narrow":
+        f = narrow(cell_name, *rooms(t, t.mid_pad))
+        if f:
+            ref, k = f.get("schematic") or cell_name, f.get("scale", 1)
+            out.update(fold=f["params"], schematic=ref, devices=f.get("devices", []),
+                       widths={kind: {w: widened(w, k) for w in ws} for kind, ws in _widths(ref).items() if ws and k != 1})
+    return out
 
 
 @lru_cache(maxsize=None)
@@ -229,23 +348,48 @@ def _source(cell_name):
     return build(cell_name, SOURCE)
 
 
-def compact(cell_name, target, force=None, bypass=False):
+def compact(cell_name, target, force=None, bypass=False, scale=None):
     """Retarget cell_name from the source slice onto target (a slice name or Slice).
 
     force: {rule name: nm} builds the graph with that rule value (debugging knob; a damaged copy).
-    bypass: return the layout even when the compactor's own check refuses it."""
+    bypass: return the layout even when the compactor's own check refuses it.
+    scale: device widths times this (the strong goal); None keeps them (stretch)."""
     t = get_slice(target) if isinstance(target, str) else target
     if cell_name not in CELLS:
         raise AvensError(f"unknown cell {cell_name!r}; known: {', '.join(CELLS)}")
     src = _source(cell_name)
     if src.kind != "logic":
         return build(cell_name, t.name) if isinstance(target, str) else None
-    return compact_cell(src, t, force, bypass)
+    return compact_cell(src, t, force, bypass, scale)
 
 
-def compact_cell(src, t, force=None, bypass=False):
-    """Retarget a built source-slice cell (layout.Cell) onto slice t."""
+def compact_cell(src, t, force=None, bypass=False, scale=None, stack=False, g=None):
+    """Retarget a built source-slice cell (layout.Cell) onto slice t; scale as in compact(); stack:
+    split every widened pfet into two strips (stacked()), raising AvensError if one cannot be."""
     t = get_slice(t) if isinstance(t, str) else t
+    g = g or _ygraph(src, t, force)          # g: the graph already built (the strong goal's search)
+    pos = _solve(g, scale, bypass)
+    boxes = [(sh.layer, sh.x0, pos[sh.y0], sh.x1, pos[sh.y1]) for sh in g.shapes]
+    if stack:
+        pfets = [(sh.x0, pos[sh.y0], sh.x1, pos[sh.y1]) for sh in g.diffs if sh.y0 > src.slice.pad_y]
+        boxes = stacked(boxes, pfets)
+        if boxes is None:
+            raise AvensError(f"{t.name}__{src.name}: a widened pfet cannot be split into two strips")
+    return _rebuild(src, t, boxes, pos)
+
+
+@dataclass
+class _YGraph:
+    src: object
+    t: object
+    shapes: list
+    ys: list
+    edges: list          # every y edge except the device widths
+    diffs: list          # diffusion shapes (their widths are the devices' W)
+
+
+def _ygraph(src, t, force=None):
+    """The y constraint graph of a source cell on slice t, device widths left out (_solve adds them)."""
     cell_name = src.name
     s = src.slice
     owned = src.slice_owned
@@ -253,13 +397,15 @@ def compact_cell(src, t, force=None, bypass=False):
     rails = [sh for sh in _shapes(src) if sh.key in owned and sh.layer in ("li1", "met1", "mcon")]
     allsh = shapes + rails
 
-    # ---- x: check only (shared column grid)
-    xedges = graph(allsh, "x")
-    xpos = {v: v for sh in allsh for v in (sh.x0, sh.x1)}
-    _check(xpos, xedges, cell_name, t.name, "x, source positions")
+    # ---- x: check only (shared column grid; the same for every target, so once per source cell)
+    if not getattr(src, "x_checked", False):
+        xedges = graph(allsh, "x")
+        xpos = {v: v for sh in allsh for v in (sh.x0, sh.x1)}
+        _check(xpos, xedges, cell_name, t.name, "x, source positions")
+        src.x_checked = True
 
-    # ---- y: solve
-    edges = graph(allsh, "y", force)
+    # ---- y
+    edges = graph(allsh, "y", force) + _pad_edges(shapes, s.pad_y, "y", force)
     ys = sorted({v for sh in allsh for v in (sh.y0, sh.y1)})
     # order is kept among the coordinates of each layer (and of a layer with the ones it meets through
     # a contact); other layers relate only through the rule edges, so a wide diffusion may pass a track
@@ -291,11 +437,13 @@ def compact_cell(src, t, force=None, bypass=False):
     for name, (px, py) in src.pins.items():
         if py not in s.pin_tracks:
             raise AvensError(f"{t.name}__{cell_name}: pin {name} is off the pin tracks of {s.name}")
-    fixed[s.pad_y - 85] = t.pad_y - 85            # gate-pad row
-    fixed[s.pad_y + 85] = t.pad_y + 85
+    fixed[s.pad_y + 85] = t.pad_y + 85            # gate-pad row
+    if t.goal != "strong":                        # the low pad level stays (strong: it rises with the n row)
+        fixed[s.pad_y - 85] = t.pad_y - 85
     for y, v in fixed.items():
         if y in ys:
             edges += [Edge("Z", y, v, "slice", "fixed by the slice"), Edge(y, "Z", -v, "slice", "fixed by the slice")]
+    diffs = []
     for sh in shapes:
         if sh.layer in EDGE_KEEP:                 # abutment and mirroring: half a spacing from the edges
             n = EDGE_KEEP[sh.layer]
@@ -303,9 +451,7 @@ def compact_cell(src, t, force=None, bypass=False):
             edges += [Edge("Z", sh.y0, half, n, "half spacing to the slice edge", th),
                       Edge(sh.y1, "Z", -(t.height - half), n, "half spacing to the slice edge", -(t.height - th))]
         if sh.layer == "diff":
-            dev_w = sh.y1 - sh.y0                 # device width, from the schematic: unchanged
-            edges += [Edge(sh.y0, sh.y1, dev_w, "difftap.2", "device W (schematic)"),
-                      Edge(sh.y1, sh.y0, -dev_w, "difftap.2", "device W (schematic)")]
+            diffs.append(sh)
             if sh.y1 < s.pad_y:                   # nfet row: below the n-well, in nsdm and LVTN
                 for lim, name, why in ((t.nwell_y0 - rule("difftap.9"), "difftap.9", "n-diff to n-well"),
                                        (t.implant_y - rule("nsd.5a"), "nsd.5a", "nsdm around n-diff"),
@@ -315,21 +461,65 @@ def compact_cell(src, t, force=None, bypass=False):
                 for lim, name, why in ((t.nwell_y0 + rule("difftap.8"), "difftap.8", "n-well around p-diff"),
                                        (t.implant_y + rule("psd.5a"), "psd.5a", "psdm around p-diff")):
                     edges.append(Edge("Z", sh.y0, lim, name, why))
-    nodes = list(ys)
-    low = _longest(nodes, edges, cell_name, t.name)
+    return _YGraph(src, t, shapes, ys, edges, diffs)
+
+
+def _pad_edges(shapes, pad_y, ax, force=None):
+    """Gate pads (licons outside every diffusion) keep licon.14 from n-diffusion and licon.9 + psd.5a
+    from p-diffusion (as Magic checks licon.9), Euclidean at corners.  A stretch never brings them closer
+    than the source had them; widened devices (the strong goal) would."""
+    diffs = [sh for sh in shapes if sh.layer == "diff"]
+    pads = [sh for sh in shapes if sh.layer == "licon1" and not any(_inside(sh, d) for d in diffs)]
+    edges = []
+    for p in pads:
+        for d in diffs:
+            name, sp = ("licon.14", rule_value("licon.14", force)) if d.y1 < pad_y else \
+                ("licon.9", rule_value("licon.9", force) + rule_value("psd.5a", force))
+            true = rule("licon.14") if name == "licon.14" else rule("licon.9") + rule("psd.5a")
+            gap_o = max(_olo(d, ax) - _ohi(p, ax), _olo(p, ax) - _ohi(d, ax))
+            if gap_o >= sp:
+                continue
+            d_ = sp if gap_o <= 0 else _grid_up(math.sqrt(sp * sp - gap_o * gap_o))
+            td = true if gap_o <= 0 else _grid_up(math.sqrt(max(0, true * true - gap_o * gap_o)))
+            lo, hi = (d, p) if _hi(d, ax) <= _lo(p, ax) else (p, d)
+            if _hi(lo, ax) <= _lo(hi, ax):
+                edges.append(Edge(_hi(lo, ax), _lo(hi, ax), d_, name, "gate pad to diffusion", td))
+    return edges
+
+
+def widened(w, scale):
+    """A device width times scale, down to the 5 nm grid (the strong goal's sizing rule)."""
+    return w if scale is None else int(w * scale + 1e-9) // 5 * 5
+
+
+def _width_edges(g, scale):
+    out = []
+    for sh in g.diffs:
+        w = widened(sh.y1 - sh.y0, scale)
+        out += [Edge(sh.y0, sh.y1, w, "difftap.2", "device W (schematic)"),
+                Edge(sh.y1, sh.y0, -w, "difftap.2", "device W (schematic)")]
+    return out
+
+
+def _solve(g, scale=None, bypass=False):
+    """Positions of the y graph with every diffusion's width its source width times scale."""
+    edges = g.edges + _width_edges(g, scale)
+    name, tname, s = g.src.name, g.t.name, g.src.slice
+    low = _longest(g.ys, edges, name, tname)
     rev = [Edge(e.b, e.a, e.d, e.rule, e.why) for e in edges]
-    high = _longest(nodes, rev, cell_name, t.name)       # in reversed graph: -y, so high[v] = -max y
-    pos = {y: (low[y] if y <= s.pad_y else -high[y]) for y in ys}
+    high = _longest(g.ys, rev, name, tname)       # in reversed graph: -y, so high[v] = -max y
+    pos = {y: (low[y] if y <= s.pad_y else -high[y]) for y in g.ys}
     if not bypass:
-        _check(pos, edges, cell_name, t.name, "y")
-    return _rebuild(src, t, shapes, pos)
+        _check(pos, edges, name, tname, "y")
+    return pos
 
 
-def _rebuild(src, t, shapes, pos):
-    """The compacted cell on the target slice's grids (laygo2 Design), slice-owned layers regenerated."""
+def _rebuild(src, t, boxes, pos):
+    """The compacted cell on the target slice's grids (laygo2 Design), slice-owned layers regenerated.
+    boxes: (layer, x0, y0, x1, y1) at their target positions."""
     c = Cell(src.name, t, src.ncols, kind=src.kind)
-    for sh in shapes:
-        c.add(_rect(sh.x0, pos[sh.y0], sh.x1, pos[sh.y1], sh.layer))
+    for layer, x0, y0, x1, y1 in boxes:
+        c.add(_rect(x0, y0, x1, y1, layer))
     for d in src.devices:
         nd = Device(d.kind, d.x0, pos[d.y0], d.nf, d.w, d.inst)
         nd.inst.xy = c.pgrid.abs2phy[nd.x0 // 230, 0] + np.array([0, nd.y0])
@@ -339,3 +529,104 @@ def _rebuild(src, t, shapes, pos):
         c.pin(name, (x - 230) // 460, pin_map[y])
     c.has_pads = src.has_pads
     return c.finish()
+
+
+def rooms(t, pad=None):
+    """Widest nfet and pfet (nm) the rows of slice t hold with the gate pads at licon centre `pad`
+    (default: on the pad-row track): n-diff under the n-well (difftap.9), nsdm (nsd.5a), LVTN (lvtn.4b)
+    and licon.14 below the pads; p-diff in the n-well (difftap.8) and psdm (psd.5a), licon.9 + psd.5a
+    above the pads."""
+    pad = t.pin_tracks[0] if pad is None else pad
+    n_top = min(t.nwell_y0 - rule("difftap.9"), t.implant_y - rule("nsd.5a"), t.lvtn_y1 - rule("lvtn.4b"),
+                pad - HALF - rule("licon.14"))
+    p_bot = max(t.nwell_y0 + rule("difftap.8"), t.implant_y + rule("psd.5a"),
+                pad + HALF + rule("licon.9") + rule("psd.5a"))
+    return n_top - t.n_diff_y0, t.p_diff_y1 - p_bot
+
+
+def strong_scale(src, t, g=None):
+    """The strong goal's sizing rule: every device of the cell widened by one factor, so the recipe's
+    ratios (n/p balance, Schmitt and keeper ratios) hold; the largest factor, in steps of 0.01, with
+    which the slice's rows hold the widest nfet and pfet and the compactor finds a legal layout."""
+    t = get_slice(t) if isinstance(t, str) else t
+    g = g or _ygraph(src, t)
+    s = src.slice
+    rn, rp = rooms(t)
+    wn = max((d.y1 - d.y0 for d in g.diffs if d.y1 < s.pad_y), default=None)
+    wp = max((d.y1 - d.y0 for d in g.diffs if d.y1 >= s.pad_y), default=None)
+    kmax = min(r / w for r, w in ((rn, wn), (rp, wp)) if w)
+    lo, hi = 100, int(kmax * 100 + 1e-9)
+
+    def fits(k):
+        return _longest_fast(g.ys, g.edges + _width_edges(g, k / 100)) is not None
+    if hi < lo or not fits(lo):
+        return 1.0
+    if fits(hi):
+        return hi / 100
+    while hi - lo > 1:                 # fits(lo), not fits(hi)
+        mid = (lo + hi) // 2
+        lo, hi = (mid, hi) if fits(mid) else (lo, mid)
+    return lo / 100
+
+
+def stacked(boxes, pfets):
+    """Split each widened pfet diffusion into two strips (the strong goal's stacked rows) with a
+    difftap.3 gap: the upper one holds the source contacts (half the width, or more if they need it),
+    the lower one the rest, contacted at its top by one licon per contact column and joined by li1 to
+    the contact above; an uncontacted series node gets a licon in each strip and an li1 join.  At 0.5 V a pfet_01v8
+    gives less current per um the wider it is (reports/retarget.md), so two strips carry more than one
+    strip of their sum.  pfets: the widened pfet diffusions (x0, y0, x1, y1).  None if any pfet cannot be split (lower strip
+    under difftap.2, no li1 over a contact column, a join within li.3 of other li1, a licon within
+    licon.2 of another)."""
+    gap, lic, enc, li5 = rule("difftap.3"), rule("licon.1"), rule("licon.5c"), rule("li.5")
+    out = [b for b in boxes if not (b[0] == "diff" and tuple(b[1:]) in pfets)]
+    li = [tuple(b[1:]) for b in boxes if b[0] == "li1"]
+    comp = {}
+    for gi, members in enumerate(touching_groups(li)):
+        for i in members:
+            comp[li[i]] = gi
+    licons = [tuple(b[1:]) for b in boxes if b[0] == "licon1"]
+    for d in pfets:
+        x0, y0, x1, y1 = d
+        inside = [c for c in licons if x0 <= c[0] and c[2] <= x1 and y0 <= c[1] and c[3] <= y1]
+        need = y1 - min(c[1] for c in inside) + enc if inside else rule("difftap.2")
+        total = y1 - y0 - gap                              # the two strips share the rest evenly
+        up0 = y1 - max(need, rule("difftap.2"), -(-total // 10) * 5)
+        low1 = up0 - gap
+        if low1 - y0 < rule("difftap.2"):
+            return _why("lower strip under difftap.2", d)
+        out += [("diff", x0, up0, x1, y1), ("diff", x0, y0, x1, low1)]
+        for cx0, cx1 in sorted({(c[0], c[2]) for c in inside}):
+            col = [c for c in inside if c[0] == cx0]
+            ny0 = low1 - enc - lic                           # one licon at the top of the lower strip
+            cmin = min(c[1] for c in col)
+            strip = [b for b in li if b[0] <= cx0 and cx1 <= b[2] and b[1] <= cmin - li5 and b[3] >= cmin + lic]
+            if not strip:
+                return _why("no li1 strip over the contacts", (cx0, cmin))
+            own = comp[strip[0]]
+            join = (cx0, ny0 - li5, cx1, cmin)
+            for b in li:
+                if _gap(join, b) < rule("li.3") and (comp[b] != own or not boxes_touch(join, b)):
+                    return _why("li.3 from the join", (join, b))
+            if any(c not in inside and _gap((cx0, ny0, cx1, ny0 + lic), c) < rule("licon.2") for c in licons):
+                return _why("licon.2 from the new licon", (cx0, ny0))
+            out += [("licon1", cx0, ny0, cx1, ny0 + lic), ("li1", *join)]
+        # an uncontacted node inside a series stack is one node in the schematic: contact it in both
+        # strips and join the two with li1 (else each strip is a stack of its own)
+        for xc in range(COLUMN // 2, x1, COLUMN):
+            if not x0 < xc - HALF or not xc + HALF < x1 or any(c[0] <= xc <= c[2] for c in inside):
+                continue
+            lo, hi = (xc - HALF, low1 - enc - lic, xc + HALF, low1 - enc), (xc - HALF, up0 + enc, xc + HALF, up0 + enc + lic)
+            join = (xc - HALF, lo[1] - li5, xc + HALF, hi[3] + li5)
+            if any(_gap(join, b) < rule("li.3") for b in li):
+                return _why("li.3 from a stack node's join", (join,))
+            if any(_gap(n, c) < rule("licon.2") for n in (lo, hi) for c in licons):
+                return _why("licon.2 from a stack node's licon", (xc,))
+            out += [("licon1", *lo), ("licon1", *hi), ("li1", *join)]
+    return out
+
+
+def _why(reason, where):
+    if os.environ.get("AVENS_DEBUG"):
+        print("no stack:", reason, where)
+    return None

@@ -19,6 +19,7 @@ command through `.ci/run`):
 To run one cell in one slice: `make cell C=inv_1 S=avens_s8`, or `.venv/bin/python -m avens verify inv_1 avens_s8`.
 To build the comparison with the kit's cells (after the main job): `make compare` (`reports/comparison.md`).
 To run the damaged-copy suite alone: `make mutations`. It writes `reports/mutations.md` and fails if any damaged copy passes.
+To place, route and sign off the block of each slice: `make blocks` (`reports/blocks.md`; `make test` runs it).
 
 ## How a cell is made
 
@@ -67,6 +68,43 @@ To run the damaged-copy suite alone: `make mutations`. It writes `reports/mutati
    (`force={"li.3": 100}`) makes a damaged copy: the compactor refuses it, and when that refusal is
    bypassed both DRC decks flag it. `tap` and `fill` hold no recipe. They are slice data (rails, wells,
    taps), so each slice draws its own.
+3. **Retarget goals: narrow and strong libraries** (issue 16; numbers in `reports/retarget.md`).
+   The goal is part of the library name, the way the kit separates `sky130_fd_sc_hd` (density) from
+   `sky130_fd_sc_hs` (speed): a cell keeps its name, and the library says which version of it you get.
+   | library | height | goal | what the compactor does |
+   |---|---|---|---|
+   | `avens_s10`, `avens_s12` | 3.40, 4.08 um | stretch | every device as drawn in `avens_s8` |
+   | `avens_s12n` | 4.08 um | narrow | the recipe's fold: fewer, wider fingers at the same total width, fewer columns |
+   | `avens_s10s`, `avens_s12s` | 3.40, 4.08 um | strong | same columns, every device wider |
+
+   The goal libraries have their own slices (`VARIANTS` in `avens/slices.py`, own LEF SITE): the n-well
+   and implant edges sit just above the gate-pad band, so the extra height goes to both device rows (the
+   stretch slices give it all to the n-well side, where the pfet row cannot use it). Their cells do not
+   abut cells of the stretch libraries. There is no `avens_s10n`: the 3.40 um rows (1.02 um n, 1.315 um p)
+   hold no recipe's fold at the same total widths on the 5 nm grid.
+   - **narrow**: a recipe may state a fold (`narrow()` in `inv.py`, `nand2.py`, `xor3t.py`, `fa_ptl.py`):
+     the fewest fingers that hold the same total width in the rows the slice leaves (`compact.rooms`).
+     The folded rows are placed and routed by generator v2 on the target slice (a y compaction cannot
+     remove columns); `avens_s12n` puts its generator pads 30 nm under the pad track, so that a 2.0 um
+     pfet finger fits. Cells without a fold are compacted as in a stretch.
+   - **strong**: one width factor for every device of the cell (so the recipe's n/p, Schmitt and keeper
+     ratios hold), the largest in steps of 0.01 with which the compactor finds a legal layout
+     (`compact.strong_scale`; gate pads keep licon.14 from n-diffusion and licon.9 + psd.5a from
+     p-diffusion). Each pfet is then split into two stacked strips with a difftap.3 gap, the lower one
+     contacted at its top and joined by li1, as are the uncontacted nodes of series stacks
+     (`compact.stacked`), unless a route is in the way (then one strip). Why: at 0.5 V the kit's
+     `pfet_01v8` carries less current per um the wider it is (tt, |Vgs| = 0.5 V: 47 nA/um at W = 1.0 um,
+     32 nA/um at 2.0 um), so one strip of twice the width is only 1.37x the current; two strips of
+     1.0 + 0.72 um carry 1.8x.
+   - **Sizes for LVS**: `schematics/sizes.json` states, per goal library and cell, the reference schematic
+     and the width each schematic W becomes (`"n"`/`"p"`: W nm -> W nm, the total of a device's fingers or
+     strips), and single devices named by their terminals (`"devices"`), e.g. the folded XOR's inverter
+     pfet. LVS compares the extraction with the xschem netlist at those widths (`avens/sizes.py`), so a
+     width the layout does not have is a property error and fails. A folded `nand2_2` is one `nand2_1`
+     network at twice the widths: its reference is the `nand2_1` schematic x2. `python -m avens sizes`
+     rewrites the table from the compactor's decisions; a test holds the two equal.
+   - Build one: `make cell C=inv_4 S=avens_s12n`; all of them: `make goals` (verify, characterize, LEF,
+     Liberty, random rows); the comparison: `make retarget` (`reports/retarget.md`).
 
 Why the slot style: cells that abut in a bit slice need every pin on a router-reachable grid point.
 Keeping devices and wires on a fixed grid makes the router and the compactor small, and makes DRC
@@ -110,7 +148,9 @@ significant digits).
   reduced-swing cell whose level on any arc edge at 5 fF is beyond 20% of its rail, is in the Liberty
   with its pins and `dont_use : true`, and a comment that says why. The second check found that
   `gdi_f1` (P falling with G=0: Y stops at 0.118 V) and `gdi_f2` (N rising with G=1: Y stops at
-  0.318 V) fail SPEC 4.3 on transitions the Gray-order vector cycle never makes.
+  0.318 V) fail SPEC 4.3 on transitions a Gray-order vector cycle never makes. Since then the
+  logic check itself (`checks.transition_tour`) makes every single-input transition from every
+  state (an Euler tour of the input cube, n*2^n edges), and both cells fail it in status.md too.
 - **Checks** (`tests/test_views.py`): every LEF macro is a Liberty cell with the same pins and area;
   OpenSTA reads every Liberty without a warning and times a chain of cells (`tests/cases/chain.v`);
   the library Verilog equals the per-cell models on every vector (Icarus) and Yosys reads it
@@ -120,6 +160,37 @@ significant digits).
   Liberty's bilinear interpolation (the damaged copy with a delay table halved fails it).
 - **Verilog**: one file per slice, each module the cell's model renamed `<slice>__<cell>`, power
   pins under `USE_POWER_PINS`, a `specify` block with the tt delays at the table's middle point.
+
+## Routed blocks (OpenROAD)
+
+`make blocks` (part of `make test`) builds one block per slice, `build/blocks/<slice>/`, after that
+slice's cells, and writes `reports/blocks.md` (per slice: design, cells, area, utilisation, routing
+violations, DRC counts in both decks, LVS verdict, STA slack at tt and ss, simulated vectors).
+
+- **Design** (`tests/cases/block.v`): `blk_dp`, a 4-bit add / xor select datapath synthesised by Yosys
+  (`synth -flatten; abc -liberty` on the slice's tt Liberty), beside `blk_cells`, which hand-instantiates
+  every logic cell of the library (cell names `LIB__<cell>`, given the slice's prefix by the flow).
+  Reduced-swing outputs leave the block through `schmitt_buf` (one through `schmitt_inv`). The block is
+  combinational until the library has `dfxtp_1`; registering it is the one marked line of `blk_dp`, and
+  the flow then runs CTS (`clock_port` of `openroad.place_route`) and STA on the real clock.
+- **Place and route** (`flow/block.tcl`, plain OpenROAD Tcl, wrapped by `avens/verify/openroad.py`
+  `place_route`): the kit's tech LEF and `lef/<slice>.lef`, `initialize_floorplan` on the slice SITE
+  (rows alternately N / FS, sharing rails), `tapcell` with the slice `tap` every 14 um (the latch-up
+  distance is 15 um) and as the end cap of every row (row ends need a tap or fill, see Conventions), a
+  power grid of our own (met1 rails, met4 straps and a met3/met4 ring; not sky130hd's `pdn.tcl`),
+  global and detailed placement, `filler_placement` with the slice fills (no empty site), global
+  routing, parasitics from the global routes (SPEF for OpenSTA), detailed routing on met1-met4.
+- **Sign-off** (`avens/block.py`): the cells' GDS merged into the routed DEF with KLayout and the kit's
+  layer map (`klayout.def_to_gds`); Magic `drc(full)` on the flattened block and the kit's KLayout deck;
+  netgen LVS of Magic's extraction against the synthesised netlist written as SPICE whose cells are
+  their xschem schematics (body pins on the rails); OpenSTA (`avens/verify/sta.py`) at tt and ss with
+  a virtual clock of the simulation's vector period; ngspice on Magic's C extraction (with coupling) for
+  8 seeded input vectors at tt and ss, every output read at the end of each vector against Icarus on
+  the RTL with the library's Verilog. An output that differs is traced through the synthesised
+  netlist to the cells in its fan-in: the tests allow a mismatch only behind a cell that fails its own
+  proof, and the report names the cell.
+- **Damaged copies** (`tests/test_blocks.py`): the routed DEF with one `nand2_1` made a `nor2_1` (same
+  pins, same width), and with the wiring of a two-pin net removed; each fails LVS.
 
 ## Datasheets
 
@@ -161,7 +232,9 @@ slice (the kit chains always run).
 | `avens/layout.py` | the cell canvas: a laygo2 Design plus the moves a recipe needs (place, tie to a rail, pad a gate, strap, pin), and what the slice owns (rails, wells, implants, LVTN, NPC, outline) |
 | `avens/cells/` | one recipe per cell. One module serves the drives or variants of one function, e.g. `inv.py` for inv_1/2/4. `cells/__init__.py` lists the cells, their pin roles, vector periods and extra checks |
 | `avens/rows.py` | generator v2: interleaved slot rows, pad search, pin access, grid router |
-| `avens/compact.py` | the retargeting compactor |
+| `avens/compact.py` | the retargeting compactor, and the sizing decisions of the goal libraries (`decide`, `strong_scale`, `stacked`) |
+| `avens/sizes.py`, `schematics/sizes.json` | the sizes each goal library states for LVS, and the sized reference netlists |
+| `avens/retarget.py` | `reports/retarget.md`: stretch / narrow / strong per cell and height |
 | `avens/mutate.py`, `avens/damaged.py` | the damaged copies (SPEC 5) and the suite that runs them |
 | `avens/compare.py` | the comparison bench beside the kit's cells, and the Liberty reader for its sanity test |
 | `avens/report.py` | `reports/status.md` and `reports/swing.md` from the build results |
@@ -171,7 +244,8 @@ slice (the kit chains always run).
 | `avens/assemble.py` | the assemblies a cell is proven in: between two taps, the abutment array, and the seeded random rows (SPEC 4.1; `python -m avens abut SLICE [--seed N]`, `reports/abutment.md`) |
 | `avens/characterize.py` | NLDM characterization of a cell at a corner from its extraction, and the off-grid spot check against a Liberty |
 | `avens/export/liberty.py`, `avens/export/verilog.py`, `libs/` | Liberty (written with liberty-parser) and Verilog per slice library, committed under `libs/<slice>/{lib,verilog}` |
-| `avens/verify/` | thin wrappers around Magic, KLayout, netgen, xschem, ngspice and Icarus. Each parses its tool's own report |
+| `avens/verify/` | thin wrappers around Magic, KLayout, netgen, xschem, ngspice, Icarus, Yosys, OpenSTA and OpenROAD. Each parses its tool's own report |
+| `avens/block.py`, `flow/block.tcl`, `tests/cases/block.v` | the routed block of each slice: synthesis, OpenROAD place and route, sign-off, `reports/blocks.md` (`make blocks`) |
 | `avens/checks.py` | the checks of SPEC 4 built on those wrappers. Vector simulation against the Verilog model: the tri-state hold, the adder COUT = AB + (A^B)CIN check, and the Schmitt hysteresis ramp. Also the tie DC test and the tap body check |
 | `avens/flow.py` | one cell in one slice, end to end, giving `build/<slice>/<cell>/result.json` |
 | `avens/stack.py`, `schematics/stacks/`, `models/stacks/` | the 4-bit stacks: generator, verification, kit chain, `reports/stacks.md` (`build/stacks/<slice>/<stack>/result.json`) |
@@ -200,6 +274,10 @@ Everything is rebuilt into `build/<library>/<cell>/`, which is not tracked:
 - `pex/`: the R+C extraction
 - `sim/<corner>/`: the decks, logs and waveforms
 - `result.json`: the figures that go into `reports/status.md`
+
+The routed blocks go to `build/blocks/<library>/`: `synth/` (Yosys netlist, JSON), `pnr/` (OpenROAD
+log, DEF, routed Verilog, SPEF), `blk.gds` (merged), `drc/`, `lvs/` (reference SPICE, extraction,
+netgen report), `sta/`, `rtl/` (Icarus), `pex/`, `sim/<corner>/`, and `result.json` (reports/blocks.md).
 
 ## Conventions
 
@@ -245,6 +323,24 @@ access, the random rows in both decks, OpenSTA, Yosys and Icarus on the views an
 check of every arc. On 8 cores `make -j8 test` takes about 12 min. Generator v2 searches gate-pad
 placements; the winning one is remembered in `build/cache/rows`, so the s10/s12 retargets and the LEF
 step do not search again.
+
+The routed blocks (`make blocks`, three slices on two cores) were measured in a clean-clone run of
+`taskset -c 0,1 .ci/run` on a shared machine (load average 11 to 17 on 8 cores): 6.2 min of wall time
+(about 120 s of work per slice when the machine is quiet: place and route 28 s, merge and both DRCs
+14 s, LVS 6 s, C extraction 24 s, ngspice 23 s at tt and 25 s at ss), in a run of 64.1 min (356 tests,
+all passing) whose cell and characterization steps took 1.58 times their time above. Scaled by that
+factor the blocks add about 4 min: `make test` on 2 cores is then about 41 min. Magic's coupling
+capacitance is most of the extraction and half the simulation time; it stays, because without it one
+output behind `fa_serf` (a cell that fails its own proof) reads the other rail at two vectors.
+The goal libraries (`make goals`) are not part of `make test`. Measured on a shared machine (load about
+13 on 8 cores), summed over cells: 810-1300 s of proof and 740-1180 s of characterization per goal
+library, against 520-680 s of proof for a stretch library under the same load; so each costs at least
+what a stretch library does in CI (about 4 min of proof and 6 min of characterization on 2 cores), and
+the three would take the CI run well past 45 minutes. `make test` runs what needs no goal build:
+`tests/test_retarget.py` (sizes table, folds, stacked strips, LVS at stated and drawn sizes, retarget
+time, committed goal Liberty against LEF and through OpenSTA; 21 s), the goal libraries' LEF
+regeneration in `tests/test_lef.py` (about 30 s) and one damaged copy (a strong cell checked at the drawn
+sizes, 1.4 s). `make goals` is meant for a second CI job of its own.
 
 Pitfalls found here and handled in the code:
 - Loading the kit's combined model library took 6 of the 8 s of a typical ngspice run, and the flow
