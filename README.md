@@ -219,8 +219,9 @@ adder's own schematic (pins reordered to the cell's), so a new adder needs no ne
 it the two R+C simulations (ngspice with KLU, at most period/50 per step). `make -j2 stacks` from nothing took
 6.6 min wall and 10.3 min of CPU on a machine shared with 7 other jobs (load about 12 on 8 cores); pinned
 to cores 0-1 (`taskset -c 0,1`) at load 14-16, 9.9 min wall and 9.8 min of CPU. On two free cores that is
-about 5 min, which `make test` adds (plus 17 s of tests). `make stacks STACK_SLICES=avens_s8` builds one
-slice (the kit chains always run).
+about 5 min, which `make test` adds (plus about 40 s of tests), taking the 2-core estimate below (41 min with
+the blocks) to about 46 min. `make stacks STACK_SLICES=avens_s8` builds one slice (about 3.7 min on two
+cores: the kit chains always run).
 
 ## Where things are
 
