@@ -215,13 +215,13 @@ tracks block it) with met3 rail straps, drawn by fixed choices checked against t
 stack schematics are drawn once on `schematics/stacks/adder.sym`, a placeholder bound at LVS to the
 adder's own schematic (pins reordered to the cell's), so a new adder needs no new schematic.
 
-`make stacks` runs 8 jobs (2 kit chains, then 2 stacks x 3 slices); a stack job takes 60-180 s, most of
-it the two R+C simulations (ngspice with KLU, at most period/50 per step). `make -j2 stacks` from nothing took
-6.6 min wall and 10.3 min of CPU on a machine shared with 7 other jobs (load about 12 on 8 cores); pinned
-to cores 0-1 (`taskset -c 0,1`) at load 14-16, 9.9 min wall and 9.8 min of CPU. On two free cores that is
-about 5 min, which `make test` adds (plus about 40 s of tests), taking the 2-core estimate below (41 min with
-the blocks) to about 46 min. `make stacks STACK_SLICES=avens_s8` builds one slice (about 3.7 min on two
-cores: the kit chains always run).
+`make stacks` runs 8 jobs (2 kit chains, then 2 stacks x 3 slices); a stack job takes 45-180 s, most of it
+the two R+C simulations (ngspice with KLU, at most period/50 per step). `make -j2 stacks` from nothing took
+4.3 min wall and 8.1 min of CPU at a machine load of 5 to 10 (on 8 cores); 6.6 min wall (10.3 min CPU) at
+load 12; pinned to cores 0-1 (`taskset -c 0,1`) at load 14-16, 9.9 min wall (9.8 min CPU). On two free cores
+that is about 4.5 min, plus 20 s of tests, which takes the 2-core estimate of `make test` below (41 min with the
+blocks) to about 45.5 min. `make stacks STACK_SLICES=avens_s8` builds one slice (about 3 min: the kit chains
+always run).
 
 ## Where things are
 

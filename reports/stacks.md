@@ -31,7 +31,7 @@ from the extracted simulation; STA: OpenSTA on the stack's netlist of library ce
 `libs/<slice>/lib/<slice>__<corner>_025C_0v50.lib`, the simulation's input slew and 5 fF per output,
 worst path over the same pins (the sum of the Liberty arcs along the chain). Energy per add: what VDD
 and the input drivers deliver over the whole vector walk, per vector. The simulations take at most
-period/50 per step with KLU (the cells: period/400); checked on avens_s8 rca4 at tt: carry delay
+period/50 per step with KLU (the cells: period/200); checked on avens_s8 rca4 at tt: carry delay
 1.223 us here, 1.222 us with an 8 us period and period/400 (20 ns steps).
 
 | stack | slice | size um | area um^2 | Magic DRC | KLayout DRC | LVS | vectors | corner | period | levels ok | lowest high / highest low V | carry delay sim | STA | sim/STA | worst delay (arc) | energy per add fJ |
