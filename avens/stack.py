@@ -99,11 +99,6 @@ def _fits(net, boxes, drawn, space):
     return all(_clear(b, net, drawn, space) and _clear(b, net, own[k + 1:], space) for k, b in enumerate(boxes))
 
 
-def _rects(cell, layer):
-    from .export.lef import _rects as r
-    return r(cell, layer)
-
-
 class CellPins:
     """Where a cell's pins can take a drop (mcon + met1 pad + via1): met1 grid points on the pin's li1 whose
     pad and mcon keep m1.2 and ct.2 to every other shape (cell coordinates, nm)."""
