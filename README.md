@@ -51,9 +51,11 @@ To run the damaged-copy suite alone: `make mutations`. It writes `reports/mutati
      OpenROAD's DRT-0073 came from exactly that.
    - li1 shapes of one net that face each other closer than li.3 are filled; a notch of one polygon
      is a spacing error too.
-   - The cells that do not route on the v2 grid yet stay on generator v1 (`avens/rows_v1.py`, one slot
-     per column, kept unchanged): today only `fa_mirror28`. `reports/comparison.md` gives every
-     cell's area now and under v1.
+   - Every cell is on generator v2 (generator v1, one slot per column, is gone; `reports/comparison.md`
+     gives every cell's area now and under v1). Dense cells leave the router room by their token order:
+     `fa_mirror28` (18 columns) puts COUT and SUM at the cell edges, shares one pad between two A gates
+     at a rail contact, and keeps one empty column beside the pad of the sum's COUT_b gate, where COUT_b
+     comes down from above the p row without crossing the input trunks.
 2. **Retargeting to `avens_s10` and `avens_s12`** (`avens/compact.py`). A constraint-graph compactor
    turns the source cell into one graph per axis. The nodes are coordinates and each edge carries a kit
    rule name. Positions come from longest-path solves: the nfet row stays with VGND, the pfet row goes
@@ -74,6 +76,60 @@ three columns, inv_4 five, the same as sky130_fd_sc_hd. The cost in v2 is routin
 gate line blocks the li1 of both neighbouring columns in the middle band, so dense cells need met1
 to cross the band. Area is reported, not hidden (`reports/comparison.md`).
 
+## Timing views (Liberty, Verilog)
+
+`make` (and `make test`) characterizes every cell of every slice at 0.5 V, 25 C, tt and ss, and writes
+`libs/<slice>/lib/<slice>__{tt,ss}_025C_0v50.lib` and `libs/<slice>/verilog/<slice>.v`, laid out as
+the kit's `libs.ref`. Both are committed; a test regenerates them and compares (numbers at 4
+significant digits).
+
+- **Characterizer** (`avens/characterize.py`, `python -m avens char CELL SLICE CORNER`): our own,
+  on ngspice, from the Magic R+C extraction. CharLib and lctime were considered and not used: both
+  drive one simulation per table point (or per arc) through their own netlist wrappers, which at
+  0.5 V, where an edge takes microseconds and a deck spends 4 s loading the models, would not fit
+  CI; and neither knows the reduced-swing levels or the pass-transistor inputs below.
+  One ngspice run per cell and corner: an instance of the extracted cell per (arc, load), whose
+  input makes all five transitions in turn, each edge in a window of its own (twice the cell's
+  vector period plus the slowest ramp); the side inputs hold the state with the worst delay in the
+  vector simulation. Time points are forced at a geometric spacing after each edge (10% of the
+  time since the edge's middle), since ngspice's own step control steps over a smooth subthreshold
+  edge: against a run at 1/2000 of the window, delays are within 2% and transitions within 8%.
+  One static instance per input state gives the leakage (DC, gmin 1e-15).
+- **Indices**: input transition 5, 20, 80, 320, 1280 ns at tt and 30 ... 7680 ns at ss (from an
+  inv_4 edge into a light load to an inv_1 edge into 30 fF); load 0.5, 2, 5, 12, 30 fF (one input
+  to about twenty inputs and their wire).
+- **Thresholds** (in the Liberty header): delay 50%-50%, transition 20%-80%. Internal energy per
+  output edge: what the instance's VDD delivers in its window, less C * VDD * dV on a rising output
+  (the timer books the switching energy itself). Pin capacitance: input charge over the middle
+  transition / VDD.
+- **Pass-transistor inputs** (a pin reaching a source or drain in the extraction) are driven by the
+  slice's own extracted `inv_2`; the table's transition is then the ramp at the inverter's input,
+  and delay is timed from the pin. **Reduced-swing outputs** are timed at 50% / 20-80% of each
+  edge's own swing (level before the edge to level at the end of its window).
+- **Failing cells get no timing view**: a cell that fails its proof (`reports/status.md`), or a
+  reduced-swing cell whose level on any arc edge at 5 fF is beyond 20% of its rail, is in the Liberty
+  with its pins and `dont_use : true`, and a comment that says why. The second check found that
+  `gdi_f1` (P falling with G=0: Y stops at 0.118 V) and `gdi_f2` (N rising with G=1: Y stops at
+  0.318 V) fail SPEC 4.3 on transitions the Gray-order vector cycle never makes.
+- **Checks** (`tests/test_views.py`): every LEF macro is a Liberty cell with the same pins and area;
+  OpenSTA reads every Liberty without a warning and times a chain of cells (`tests/cases/chain.v`);
+  the library Verilog equals the per-cell models on every vector (Icarus) and Yosys reads it
+  (`read_verilog -specify`); Yosys maps `tests/cases/add4x.v` with `abc -liberty` onto each slice
+  and Icarus finds the mapped netlist equal to the RTL on all 1024 vectors; every arc of every
+  characterized cell, re-simulated between table points at avens_s8 tt, lands within 10% of the
+  Liberty's bilinear interpolation (the damaged copy with a delay table halved fails it).
+- **Verilog**: one file per slice, each module the cell's model renamed `<slice>__<cell>`, power
+  pins under `USE_POWER_PINS`, a `specify` block with the tt delays at the table's middle point.
+
+## Datasheets
+
+`make datasheets` (after `make`) writes `datasheets/<cell>.md`: what the cell is (its recipe's
+docstring), the truth table of its model, pins with input capacitance, area and proof verdict per
+slice, and per slice and corner the worst delay, transition and internal energy at the middle table
+point and the leakage (mean, worst), from the same characterization as the Liberty. The schematic
+(xschem SVG), the layout (KLayout with the kit's layer properties) and the waveforms of the extracted
+vector simulation are rebuilt into `build/datasheets/`.
+
 ## Where things are
 
 | path | what |
@@ -83,7 +139,7 @@ to cross the band. Area is reported, not hidden (`reports/comparison.md`).
 | `avens/templates/` | laygo2 templates: nfet/pfet (W, L, fingers), poly and li1-met1 contacts, well/substrate taps |
 | `avens/layout.py` | the cell canvas: a laygo2 Design plus the moves a recipe needs (place, tie to a rail, pad a gate, strap, pin), and what the slice owns (rails, wells, implants, LVTN, NPC, outline) |
 | `avens/cells/` | one recipe per cell. One module serves the drives or variants of one function, e.g. `inv.py` for inv_1/2/4. `cells/__init__.py` lists the cells, their pin roles, vector periods and extra checks |
-| `avens/rows.py` | generator v2: interleaved slot rows, pad search, pin access, grid router (`rows_v1.py`: generator v1, for the cells not moved yet) |
+| `avens/rows.py` | generator v2: interleaved slot rows, pad search, pin access, grid router |
 | `avens/compact.py` | the retargeting compactor |
 | `avens/mutate.py`, `avens/damaged.py` | the damaged copies (SPEC 5) and the suite that runs them |
 | `avens/compare.py` | the comparison bench beside the kit's cells, and the Liberty reader for its sanity test |
@@ -92,6 +148,8 @@ to cross the band. Area is reported, not hidden (`reports/comparison.md`).
 | `avens/export/lef.py`, `lef/` | LEF per slice library, generated from the layout by `make` and committed. Each slice has its own SITE. A pin is its whole net as a router may reach it: every li1, mcon and met1 shape connected to its label (li1 and met1 by touching, through mcon, and li1 to li1 through a gate's poly). The rails are met1; VPB/VNB are on nwell/pwell (the tap included); OBS holds only the other nets. `tinv` Z is `OUTPUT TRISTATE`. A check holds every LEF pin, both ways, and the OBS to the layout |
 | `avens/verify/openroad.py` | OpenROAD pin access on the committed LEF: `python -m avens pinaccess avens_s8 avens_s10 avens_s12` writes `reports/pinaccess.md` (per slice: cells, pins, pins without access, pins with fewer than two access points) and exits non-zero if any; `tests/test_pinaccess.py` asserts every pin has at least two |
 | `avens/assemble.py` | the assemblies a cell is proven in: between two taps, the abutment array, and the seeded random rows (SPEC 4.1; `python -m avens abut SLICE [--seed N]`, `reports/abutment.md`) |
+| `avens/characterize.py` | NLDM characterization of a cell at a corner from its extraction, and the off-grid spot check against a Liberty |
+| `avens/export/liberty.py`, `avens/export/verilog.py`, `libs/` | Liberty (written with liberty-parser) and Verilog per slice library, committed under `libs/<slice>/{lib,verilog}` |
 | `avens/verify/` | thin wrappers around Magic, KLayout, netgen, xschem, ngspice and Icarus. Each parses its tool's own report |
 | `avens/checks.py` | the checks of SPEC 4 built on those wrappers. Vector simulation against the Verilog model: the tri-state hold, the adder COUT = AB + (A^B)CIN check, and the Schmitt hysteresis ramp. Also the tie DC test and the tap body check |
 | `avens/flow.py` | one cell in one slice, end to end, giving `build/<slice>/<cell>/result.json` |
@@ -131,7 +189,7 @@ Everything is rebuilt into `build/<library>/<cell>/`, which is not tracked:
   pwell (122/16), as Magic reads them.
 - Devices: `sky130_fd_pr__nfet_01v8_lvt` under LVTN, and `sky130_fd_pr__pfet_01v8`. There is no `areaid.sc`.
 - Cells contain no taps. The `tap` cell of each slice ties the n-well to VPWR and the substrate to VGND.
-- Cells wider than 14 um (today only `fa_mirror28`) meet their mirror through a tap in the abutment array.
+- Cells wider than 14 um (none today) meet their mirror through a tap in the abutment array.
   Without it, the diffusion next to the abutment would sit beyond the kit's 15 um latch-up distance from
   both taps. A placer must do the same.
 - **Abutment: implants, LVTN and n-well are the same at every cell edge and rail.** Every cell (logic,
@@ -148,20 +206,29 @@ Everything is rebuilt into `build/<library>/<cell>/`, which is not tracked:
   (fills at any column; no empty sites), as a placer's filler step does: an empty gap can leave two cells'
   implants touching at a corner, and a test shows the deck catches that. `python -m avens abut SLICE`
   checks seeded random rows of every cell in both decks (`reports/abutment.md`, `tests/test_abut.py`).
+- **Row ends need an end cell.** A logic cell's n-well stops at its outline and its pfet diffusion
+  sits 0.135 um inside it, so at an open row end Magic flags diff/tap.8 (n-well enclosure 0.18 um).
+  Every row must begin and end with a `tap` or a fill, as a placer's end caps do (OpenROAD:
+  `tapcell -endcap_master <slice>__fill_1` or the tap); the random rows do so.
 - Tap and fill cells have no devices, and netgen refuses to compare empty circuits. For them, "LVS"
   compares the pin lists and checks that neither side has a device.
 
 ## Run time
 
-A clean clone on 2 cores with an empty HOME (`taskset -c 0,1 .ci/run`) takes 20.7 min in all. That
-is the venv, then 26 cells in 3 slices with every check, the LEF, the status report and the random
-abutment rows (about 12 min), then 228 tests (8.3 min). The tests include the damaged copies,
-OpenROAD pin access on every cell of every slice, and the random rows in both decks. On 8 cores,
-`make -j8 test` takes about 10 min. Generator v2 searches gate-pad placements. The winning one is
-remembered in `build/cache/rows`, so the s10/s12 retargets and the LEF step do not search again:
-`fa_gdi12` builds in 1 s instead of 16 s.
+A clean clone on 2 cores with an empty HOME (`taskset -c 0,1 .ci/run`) takes 37.2 min in all: the
+venv, 34 cells in 3 slices with every check (about 13 min), the characterization of every cell at tt
+and ss (about 18 min; `fa_mirror28` alone is a sixth of it), the LEF, Liberty, Verilog, status report
+and random abutment rows, then 341 tests (7.4 min), which include the damaged copies, OpenROAD pin
+access, the random rows in both decks, OpenSTA, Yosys and Icarus on the views and the off-grid spot
+check of every arc. On 8 cores `make -j8 test` takes about 12 min. Generator v2 searches gate-pad
+placements; the winning one is remembered in `build/cache/rows`, so the s10/s12 retargets and the LEF
+step do not search again.
 
 Pitfalls found here and handled in the code:
+- Loading the kit's combined model library took 6 of the 8 s of a typical ngspice run, and the flow
+  makes several hundred runs. `avens/verify/ngspice.py` points every `.lib .../combined/sky130.lib.spice
+  <corner>` at `build/models/sky130_<corner>.lib`, the same corner section with only the MOSFET
+  includes (absolute paths into the kit, nothing copied); a test shows both give the same numbers.
 - ngspice starts one OpenMP thread per core. Under `make -j` two simulations on two cores each ran
   13x slower, so every run sets `num_threads=1` in its `.spiceinit`.
 - KLayout's start-up dominates its DRC of a small cell. Both assemblies of a cell go through one
