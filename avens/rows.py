@@ -154,6 +154,26 @@ def _touch(a, b):
     return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
 
 
+def _kind(group):
+    """The pad side of a gate group: 'n' or 'p' if it holds a gate of one row only, else 'np'."""
+    return next((m[2] for m in group if m[2] != "np"), "np")
+
+
+def m_near(k, group):
+    """Column k is beside a gate line of the group."""
+    return any(k in (m[0] - 1, m[0]) for m in group)
+
+
+def _joins(group, ln, split):
+    """A gate line joins the group of the same net at the boundary before it: gates of one kind, or a
+    common gate beside the n (p) gate of a split boundary (one pad at the split's n (p) level)."""
+    last = group[-1]
+    if ln[2] == last[2]:
+        return True
+    kinds = {_kind(group), ln[2]}
+    return len(kinds - {"np"}) == 1 and "np" in kinds and any(m[0] in split and m[2] != "np" for m in (last, ln))
+
+
 class SlotCell(Cell):
     """A Cell built from interleaved slot rows: geometry, pads, pin reservations, routing."""
 
@@ -355,15 +375,15 @@ class SlotCell(Cell):
             if b[0] == a[0] + 1 and self.gx[b[0]] - self.gx[a[0]] - (a[5] + b[5]) // 2 < rule("poly.2"):
                 raise AvensError(f"{self.name}: gates at boundaries {a[0]} and {b[0]} closer than poly.2")
         self.lines = lines
-        split = {ln[0] for ln in lines if ln[2] != "np"}
+        split = {b for b in {ln[0] for ln in lines} if sum(1 for m in lines if m[0] == b) > 1}
         groups = []
-        for ln in lines:                 # common gates of one net at neighbouring boundaries: one pad
+        for ln in lines:                 # gates of one net at neighbouring boundaries: one pad
             g = groups[-1] if groups else None
-            if g and ln[2] == g[-1][2] and g[-1][1] == ln[1] and g[-1][0] == ln[0] - 1:
+            if g and g[-1][1] == ln[1] and g[-1][0] == ln[0] - 1 and _joins(g, ln, split):
                 g.append(ln)
             else:
                 groups.append([ln])
-        self.groups = [(g, g[0][0] in split and sum(1 for m in lines if m[0] == g[0][0]) > 1) for g in groups]
+        self.groups = [(g, any(m[0] in split for m in g)) for g in groups]
         self.pad_fail = ""
         choice = self.pad_choice
         if choice is None:
@@ -418,14 +438,23 @@ class SlotCell(Cell):
 
     def _pad_candidates(self, group, split):
         s = self.slice
-        ln = group[0]
-        net, kind = ln[1], ln[2]
+        kind = _kind(group)
         lo, hi = s.split_pads
-        hi = min(hi, s.p_diff_y1 - self.wp - rule("licon.9") - rule("psd.5a") - HALF)   # poly licon to p-diff
         mid = s.pin_tracks[0]
+        if split:       # n and p pads on one gate line: the n pad at the lowest level, the p pad poly.2 above the
+            # n pad of its shape (wide: 330 x 270, or tall: 270 x 330, which keeps poly.2 to a gate line shifted
+            # towards it); the poly check keeps the pair apart, the licon check refuses a p island too wide
+            # the pad sits in an empty column up to two columns off (a poly bridge across one contact column;
+            # the contact columns keep their li1 free across the band), or on a gate line of the group, or in
+            # a contact column beside it; the poly check refuses a bridge or pad near another gate
+            cols = sorted({m[0] + d for m in group for d in (-2, -1, 0, 1)} & set(range(self.ncols)))
+            empty = [k for k in cols if self.D["n"][k] is None and self.D["p"][k] is None]
+            xs = [self._col_x(k) for k in empty] + [self.gx[m[0]] for m in group] + \
+                 [self._col_x(k) for k in cols if k not in empty and m_near(k, group)]
+            return [(lo if kind == "n" else lo + 2 * h + rule("poly.2"), px, shape)
+                    for px in xs for shape, h in (("wide", PAD_WY), ("tall", PAD_PY))]
+        hi = min(hi, s.p_diff_y1 - self.wp - rule("licon.9") - rule("psd.5a") - HALF)   # poly licon to p-diff
         levels = {"np": [mid, lo, hi], "n": [lo, mid], "p": [hi, mid]}[kind]
-        if split:
-            levels = [lo] if kind == "n" else [hi]
         cands = []
         spots = [("on", m[0]) for m in group] + [("col", k) for k in
                                                  sorted({m[0] - 1 for m in group} | {m[0] for m in group})]
@@ -433,20 +462,16 @@ class SlotCell(Cell):
             for where, k in spots:
                 if where == "on":
                     px = self.gx[k]
-                    shapes = [("wide" if split else "tall", px)]
                 else:
-                    px = slot_x(k)
-                    if k == 0:
-                        px += END_SHIFT
-                    if k == self.ncols - 1:
-                        px -= END_SHIFT
-                    if split:
-                        continue
-                    shapes = [("tall", px)]
-                cands.append((where != "on", y != mid, y, px, shapes[0][0]))
+                    px = self._col_x(k)
+                cands.append((where != "on", y != mid, y, px, "tall"))
         # column pads first (they block one column), then the middle level (it blocks one row)
         cands.sort(key=lambda c: (not c[0], c[1]))
         return [(y, px, shape) for _, _, y, px, shape in cands]
+
+    def _col_x(self, k):
+        """x of a pad in column k (off the cell edge by END_SHIFT in the edge columns)."""
+        return slot_x(k) + (END_SHIFT if k == 0 else 0) - (END_SHIFT if k == self.ncols - 1 else 0)
 
     def _pad_options(self, group, split):
         """Legal pads for a gate group now: [(group, shapes, licon, li, term)], best first."""

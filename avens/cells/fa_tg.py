@@ -1,0 +1,50 @@
+"""Transmission-gate full adders (issue 17): no threshold loss and no contention at 0.5 V.
+
+A transmission gate (TG) is an nfet and a pfet in parallel with complementary gates.  Here each TG is a
+split gate: its nfet and pfet share the two contact columns, the nfet gate and the pfet gate meet at one
+column boundary (generator v2 puts their pads poly.2 apart on that line, or in an empty column beside
+it, `rows._pad_candidates`).  A split's pads leave no room for another pad at the boundaries beside it,
+so every TG is an island of its own between a break and an empty column that holds its pads; the TG's
+contact columns keep their li1 free across the gate-pad band for the n-to-p strap of their nets.
+
+fa_tgh21 (hybrid, 21T): A and B on gates only.  n1 = NOR(A, B) and x = AOI21(A.B, n1) = A ^ B are the
+static 10T XOR2 (as `xor2`), xn = !x.  SUM = x ^ CIN: a TG passing CIN when x = 0, and an inverter of CIN
+powered by x / xn when x = 1, the 6T TG XOR of N. Weste and D. Harris, CMOS VLSI Design, 4th ed.,
+sec. 11.2.1 (fig. 11.4(c)) and of Zhuang and Wu (below).  COUT = x ? CIN (TG) : A, where A = B: an nfet on
+n1 pulls it down (A = B = 0), pfets on n1 and x in series pull it up (A = B = 1).  Every internal node
+is driven full swing.
+
+fa_tg20 (20T transmission-gate adder, TGA): N. Zhuang and H. Wu, "A new design of the CMOS full adder",
+IEEE JSSC 27(5), 1992; Weste and Harris, sec. 11.2.1.  A_b, B_b, C_b, P_b by inverters; P = A ^ B by two
+TGs (A ? B_b : B); SUM = P ? C_b : CIN; COUT = P ? CIN : A (TG multiplexers).  A, B and CIN drive TG
+sources.
+
+Every device is at the minimum width, W = 0.42 um (sizing bench tb/size_adder.py at 0.5 V tt and ss:
+wider pfets cut the delay by less than 2% and cost 13-16% more energy)."""
+from ..rows import make, row
+
+# the static XOR2 of `xor2`: NOR (n1) . AOI21 (x)
+XOR_N = "c:VGND g:B c:n1 g:A c:VGND . c:VGND g:B u g:A c:x g:n1 c:VGND"
+XOR_P = "c:n1 g:B u g:A c:VPWR . c:ma g:B c:VPWR g:A c:ma g:n1 c:x"
+
+
+def tg(a, b, gn, gp):
+    """One TG island from a to b (n gate gn, p gate gp): text (n, p)."""
+    return f"c:{a} g:{gn} c:{b}", f"c:{a} g:{gp} c:{b}"
+
+
+def rows_tgh21():
+    """Text rows (n, p): XOR2 | xn inverter and the COUT pull-down / pull-up | COUT TG | empty (its pads) |
+    SUM: the CIN inverter powered by x / xn and the SUM TG | empty (their pads)."""
+    cn, cp = tg("COUT", "CIN", "x", "xn")
+    n = f"{XOR_N} . . . c:xn g:x c:VGND g:n1 c:COUT . {cn} . . . c:CIN g:xn c:SUM g:CIN c:xn . ."
+    p = f"{XOR_P} . c:xn g:x c:VPWR g:x u g:n1 c:COUT . {cp} . . . c:CIN g:x c:SUM g:CIN c:x . ."
+    return n, p
+
+
+def build(cell, slice_name, kind):
+    if kind == "tgh21":
+        n, p = rows_tgh21()
+        return make(cell, slice_name, row(n), row(p), pins={"SUM": None, "COUT": None}, inputs=["A", "B", "CIN"],
+                    wp=420)
+    raise ValueError(kind)
