@@ -16,7 +16,7 @@ CELLS = {
     "xor_3t": ("xor3t", {}), "gdi_f1": ("gdi", {"f": 1}), "gdi_f2": ("gdi", {"f": 2}),
     "fa_ptl8": ("fa_ptl", {"kind": "ptl8"}), "fa_ptl10": ("fa_ptl", {"kind": "ptl10"}),
     "fa_gdi12": ("fa_ptl", {"kind": "gdi12"}), "fa_serf": ("fa_serf", {}),
-    "fa_tgh21": ("fa_tg", {"kind": "tgh21"}),
+    "fa_tgh21": ("fa_tg", {"kind": "tgh21"}), "fa_tg20": ("fa_tg", {"kind": "tg20"}),
     "nand2_1": ("nand2", {"nf": 1}), "nand2_2": ("nand2", {"nf": 2}), "nor2_1": ("nor2", {}),
     "aoi21_1": ("ao21", {}), "oai21_1": ("ao21", {"oai": True}), "mux2_1": ("mux2", {}),
     "inv_8": ("inv", {"nf": 8}), "clkbuf_1": ("buf", {"clk": True}),
@@ -70,6 +70,7 @@ FUNCTION = {
                 "swing": "reduced", "adder": True},
     # transmission-gate adders (issue 17): full swing
     "fa_tgh21": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": SLOW, "adder": True},
+    "fa_tg20": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": SLOW, "adder": True},
     "nand2_1": {"inputs": ["A", "B"], "outputs": ["Y"], "check": "logic", "period": SLOW},
     "nand2_2": {"inputs": ["A", "B"], "outputs": ["Y"], "check": "logic"},
     "nor2_1": {"inputs": ["A", "B"], "outputs": ["Y"], "check": "logic", "period": SLOW},

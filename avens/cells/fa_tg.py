@@ -42,9 +42,22 @@ def rows_tgh21():
     return n, p
 
 
+def rows_tg20():
+    """Text rows (n, p): the A / B inverters | empty | the two TGs of P | empty | the P / CIN inverters |
+    empty | the SUM TGs | empty | empty | the COUT TGs | empty.  Each TG pair shares no contact (two splits
+    side by side leave no room for their pads); the empty column beside each TG holds its pads."""
+    parts = [("c:A_b g:A c:VGND g:B c:B_b", "c:A_b g:A c:VPWR g:B c:B_b"), None,
+             tg("B_b", "P", "A", "A_b"), tg("P", "B", "A_b", "A"), None,
+             ("c:P_b g:P c:VGND g:CIN c:C_b", "c:P_b g:P c:VPWR g:CIN c:C_b"), None,
+             tg("C_b", "SUM", "P", "P_b"), tg("SUM", "CIN", "P_b", "P"), None, None,
+             tg("CIN", "COUT", "P", "P_b"), tg("COUT", "A", "P_b", "P"), None]
+    n, p = [], []
+    for part in parts:             # a break between neighbours; None is an empty column
+        for out, text in zip((n, p), part or (".", ".")):
+            out.append(text)
+    return " . ".join(n), " . ".join(p)
+
+
 def build(cell, slice_name, kind):
-    if kind == "tgh21":
-        n, p = rows_tgh21()
-        return make(cell, slice_name, row(n), row(p), pins={"SUM": None, "COUT": None}, inputs=["A", "B", "CIN"],
-                    wp=420)
-    raise ValueError(kind)
+    n, p = {"tgh21": rows_tgh21, "tg20": rows_tg20}[kind]()
+    return make(cell, slice_name, row(n), row(p), pins={"SUM": None, "COUT": None}, inputs=["A", "B", "CIN"], wp=420)
