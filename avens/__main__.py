@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | char CELL SLICE CORNER | views SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | cells | abut SLICE [--seed N] | area"""
+"""python -m avens verify CELL SLICE | char CELL SLICE CORNER | views SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare [CELL...] | ripple CELL SLICE | devices | lef SLICE... | pinaccess SLICE... | cells | abut SLICE [--seed N] | area"""
 import json
 import sys
 
@@ -140,9 +140,29 @@ def main(argv):
         return 0
     if cmd == "compare":
         from . import compare
+        if args:                    # only these cells' rows, into the committed table
+            rows = compare.update(args)
+            print(f"reports/comparison.md: {len(rows)} rows updated")
+            return 0
         rows = compare.run()
         print(f"reports/comparison.md: {len(rows)} rows")
         return 0
+    if cmd == "ripple":
+        if len(args) != 2:
+            raise AvensError("usage: python -m avens ripple CELL SLICE")
+        from . import ripple
+        ok = True
+        for corner in ("tt", "ss"):
+            r = ripple.run(*args, corner)
+            ok &= r["ok"]
+            lv = ", ".join(f"{o} {v['low']:.4f}/{v['high']:.4f}" for o, v in r["levels"].items())
+            cw = max((a for a in r["arcs"] if a[1] == "CIN" and a[3] == "COUT"), key=lambda a: a[0], default=None)
+            print(f"{args[1]}__{args[0]} ripple{ripple.BITS} {corner}: {'ok' if r['ok'] else 'FAIL'}, period "
+                  f"{r['period'] * 1e6:g} us, worst {r['delay'] * 1e9:.0f} ns ({r['arc']}), CIN->COUT "
+                  f"{cw[0] * 1e9 if cw else 0:.0f} ns, {r['energy_per_vector'] * 1e15:.2f} fJ/vector; levels {lv}")
+            for f in r["fails"][:4]:
+                print("   ", f)
+        return 0 if ok else 1
     if cmd == "report":
         from .report import status
         return status(*args)

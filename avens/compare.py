@@ -21,7 +21,8 @@ from .compact import layout
 from .slices import SLICES
 from .verify._run import pdk_root
 
-OURS = ["fa_mirror28", "fa_serf", "fa_gdi12", "fa_ptl10", "fa_ptl8", "xor2", "xnor2", "ha", "maj3"]
+OURS = ["fa_mirror28", "fa_tgh21", "fa_tg20", "fa_serf", "fa_gdi12", "fa_ptl10", "fa_ptl8", "xor2", "xnor2", "ha",
+        "maj3"]
 # kit cell -> (our cell whose pin roles and Verilog model it shares)
 KIT = {"fa_1": "fa_mirror28", "xor2_1": "xor2", "ha_1": "ha", "maj3_1": "maj3"}
 KIT_PERIOD = {1.8: {"tt": 10e-9, "ss": 20e-9}, 0.5: {"tt": 20e-6, "ss": 200e-6}}
@@ -163,14 +164,41 @@ def write(rows):
            "of SPEC 4.3 (5%; 20% for reduced-swing cells).", "",
            "| cell | area um^2 | VDD | corner | period | ok | worst delay | arc | energy fJ | floor fJ | leakage pW mean / worst |",
            "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for r in rows:
-        d = r["delay"]
-        ds = f"{d * 1e9:.3f} ns" if d < 1e-6 else f"{d * 1e6:.2f} us"
-        out.append(f"| {r['cell']} | {r['area']:.2f} | {r['vdd']} | {r['corner']} | {r['period'] * 1e6:g} us | "
-                   f"{'ok' if r['ok'] else 'FAIL'} | {ds} | {r['arc']} | {r['energy'] * 1e15:.2f} | "
-                   f"{r['floor'] * 1e15:.3f} | {r['leak_mean'] * 1e12:.3f} / {r['leak_max'] * 1e12:.3f} |")
+    out += [_line(r) for r in rows]
     out += ["", "The reference paper's tables (180 nm, 1.8 V) are context only, never pass marks."]
     (ROOT / "reports" / "comparison.md").write_text("\n".join(out) + "\n")
+
+
+def _line(r):
+    d = r["delay"]
+    ds = f"{d * 1e9:.3f} ns" if d < 1e-6 else f"{d * 1e6:.2f} us"
+    return (f"| {r['cell']} | {r['area']:.2f} | {r['vdd']} | {r['corner']} | {r['period'] * 1e6:g} us | "
+            f"{'ok' if r['ok'] else 'FAIL'} | {ds} | {r['arc']} | {r['energy'] * 1e15:.2f} | "
+            f"{r['floor'] * 1e15:.3f} | {r['leak_mean'] * 1e12:.3f} / {r['leak_max'] * 1e12:.3f} |")
+
+
+def update(cells, libs=None, jobs=2):
+    """Run the rows of some of our cells (every slice, tt and ss) and put them into the committed
+    reports/comparison.md in place of their old rows, after the slice's last row if they are new; the
+    other rows stay as `make compare` last wrote them."""
+    libs = libs or list(SLICES)
+    work = ROOT / "build" / "compare"
+    tasks = [(c, lib, k, work) for lib in libs for c in cells for k in ("tt", "ss")]
+    with ThreadPoolExecutor(jobs) as ex:
+        rows = list(ex.map(lambda t: run_ours(*t), tasks))
+    path = ROOT / "reports" / "comparison.md"
+    lines = path.read_text().splitlines()
+    for r in rows:
+        key = f"| {r['cell']} | "
+        old = [i for i, l in enumerate(lines) if l.startswith(key) and f"| {r['corner']} |" in l]
+        if old:
+            lines[old[0]] = _line(r)
+            continue
+        lib = r["cell"].split("__")[0]
+        same = [i for i, l in enumerate(lines) if l.startswith(f"| {lib}__")]
+        lines.insert(same[-1] + 1 if same else len(lines), _line(r))
+    path.write_text("\n".join(lines) + "\n")
+    return rows
 
 
 # ---- Liberty sanity check of the bench (issue 6)

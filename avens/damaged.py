@@ -106,6 +106,17 @@ def case_kit_copy(d):
     return (not r["ok"]), f"XOR equal to {', '.join(r['equal'])}"
 
 
+def case_tg_pfet_removed(d):
+    """fa_tgh21 with the pfet of its COUT transmission gate (gate xn) deleted: COUT = CIN = 1 through
+    the nfet alone stops a threshold below VDD, which the extracted vector check at 0.5 V must catch."""
+    c = mutate.delete_device("fa_tgh21", "avens_s8", "p", "xn")
+    gds = write([c], d / "fa_tgh21_damaged.gds")
+    pex = magic.extract(gds, c.design.name, d, parasitics=True)
+    r = logic_sim("fa_tgh21", "avens_s8", function("fa_tgh21"), pex, d / "sim", "tt")
+    weak = [f for f in r["fails"] if ": COUT=" in f and "model 1" in f]
+    return bool(weak), "vector check: " + (weak[0] if weak else "no weak COUT high")
+
+
 def case_liberty_delay_halved(d):
     """The committed tt Liberty of avens_s8 with inv_1's A->Y cell_rise table halved: the off-grid
     re-simulation no longer lands within 10% of it."""
@@ -137,6 +148,7 @@ CASES = [
     ("model inverted", "inv_1", "avens_s8", "vector simulation", case_wrong_model),
     ("LEF pin moved off its shape", "xor2", "avens_s12", "LEF-vs-layout check", case_lef_pin_moved),
     ("kit cell copied", "sky130_fd_sc_hd__inv_1", "-", "originality XOR", case_kit_copy),
+    ("TG pfet removed (nfet only)", "fa_tgh21", "avens_s8", "extracted vector check (levels)", case_tg_pfet_removed),
     ("Liberty delay halved", "inv_1", "avens_s8", "off-grid re-simulation vs Liberty", case_liberty_delay_halved),
 ]
 MISSING = []

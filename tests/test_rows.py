@@ -5,7 +5,7 @@ from laygo2.object.physical import Rect
 
 from avens import AvensError
 from avens.cells import build
-from avens.rows import make, row, SlotCell
+from avens.rows import make, row, SlotCell, _gap
 
 
 def _rects(cell, layer):
@@ -46,3 +46,24 @@ def test_every_pin_has_two_access_points(cell):
 def test_same_recipe_same_layout():
     a, b = build("maj3", "avens_s8"), build("maj3", "avens_s8")
     assert sorted(map(str, _rects(a, "li1"))) == sorted(map(str, _rects(b, "li1")))
+
+
+TG = ("c:VGND g:S c:S_B g:S c:VGND . c:A g:S c:X . .", "c:VPWR g:S c:S_B g:S c:VPWR . c:A g:S_B{w} c:X . .")
+
+
+def test_split_gate_pads_keep_poly2():
+    """A transmission gate: n gate S and p gate S_B at one boundary, each with its own pad."""
+    c = make("t", "avens_s8", row(TG[0]), row(TG[1].format(w="")), pins={"X": None}, inputs=["A", "S"], wp=420)
+    xs = {n: {b[0] + b[2] for b, m in c.poly_shapes if m == n} for n in ("S", "S_B")}
+    assert xs["S"] & xs["S_B"], "no split gate"
+    for i, (a, na) in enumerate(c.poly_shapes):
+        for b, nb in c.poly_shapes[i + 1:]:
+            if na != nb:
+                assert _gap(a, b) >= 210, (na, a, nb, b)
+
+
+def test_split_gate_beside_a_wide_pfet_is_refused():
+    """The p pad of a split sits poly.2 above the n pad: a 0.8 um pfet leaves no room (its pad would come
+    within poly.4 of the p diffusion, or its licon within licon.9 + psd.5a)."""
+    with pytest.raises(AvensError, match=r"no legal gate pad for S_B .*(poly\.4|licon\.9)"):
+        make("t", "avens_s8", row(TG[0]), row(TG[1].format(w="@800")), pins={"X": None}, inputs=["A", "S"], wp=420)

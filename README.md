@@ -39,6 +39,17 @@ To run the damaged-copy suite alone: `make mutations`. It writes `reports/mutati
      free node. The li1 grid nodes it comes near are reserved for its net. `rows.make()` walks the pad
      placements depth-first, best options first, and routes each. The first that routes wins, so the
      result is deterministic.
+   - Split gates (a transmission gate: the nfet gate on one net and the pfet gate on another at one
+     boundary, `c:A g:S c:X` over `c:A g:S_B c:X`). The n pad sits at the low level and the p pad poly.2
+     above it: a wide pad (330 x 270 nm poly) 480 nm higher, or a tall one (270 x 330 nm) 540 nm higher,
+     which keeps poly.2 to a neighbouring gate line shifted 15 nm towards it. The pads sit in an empty
+     column up to two columns off (a poly bridge crosses the TG's contact column, whose li1 stays free
+     across the band for the n-to-p strap), on the gate line, or in a contact column beside it. The p
+     island of a split is at most 0.75 um wide in `avens_s8` (licon.9 + psd.5a, poly.4 to its p
+     diffusion). A common gate beside a split on the split's n (or p) net shares its pad. Otherwise a
+     split leaves no room for a pad at the boundaries beside it, so a recipe gives a transmission gate
+     an island of its own between a break and the empty column that holds its pads (`fa_tgh21`,
+     `fa_tg20`). Until issue 17 the two split pads were 205 nm apart (under poly.2) and no split placed.
    - The router is a negotiated-congestion router (PathFinder). Each round routes every net alone on
      the grid: li1 along a column or a row, met1 both ways, an mcon where they meet. Nets may share a
      grid resource at a price that grows every round with that resource's history, until no resource
