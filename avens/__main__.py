@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | char CELL SLICE CORNER | views SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare [CELL...] | ripple CELL SLICE | devices | lef SLICE... | pinaccess SLICE... | cells | abut SLICE [--seed N] | area"""
+"""python -m avens verify CELL SLICE | char CELL SLICE CORNER | views SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare [CELL... SLICE...] | ripple CELL SLICE | devices | lef SLICE... | pinaccess SLICE... | cells | abut SLICE [--seed N] | area"""
 import json
 import sys
 
@@ -140,8 +140,10 @@ def main(argv):
         return 0
     if cmd == "compare":
         from . import compare
-        if args:                    # only these cells' rows, into the committed table
-            rows = compare.update(args)
+        from .slices import SLICES
+        if args:                    # only these cells' rows (at the slices named), into the committed table
+            libs = [a for a in args if a in SLICES] or None
+            rows = compare.update([a for a in args if a not in SLICES], libs)
             print(f"reports/comparison.md: {len(rows)} rows updated")
             return 0
         rows = compare.run()

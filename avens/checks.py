@@ -129,7 +129,7 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, rest
     delay, arc = worst_delay(wavecols, vecs, fn, T, vdd)
     energy = cycle_energy(wavecols, T, len(vecs), vdd, fn["inputs"])
     return {"ok": not fails, "fails": fails, "levels": levels, "delay": delay, "arc": arc,
-            "energy_per_vector": energy, "period": T,
+            "energy_per_vector": energy, "period": T, "vectors": len(vecs),
             "arcs": [(d, i, r, o, orise, v) for d, i, r, o, orise, v in arc_delays(wavecols, vecs, fn, T, vdd)],
             "toggles": sum(1 for k in range(1, len(vecs)) for o in fn["outputs"] if expect[k][o] != expect[k - 1][o])}
 

@@ -39,7 +39,7 @@ def kit_area(cell):
 
 
 def _row(name, area, vdd, corner, r, leak):
-    floor = r["toggles"] * 0.5 * LOAD * vdd ** 2 / max(1, len(leak))
+    floor = r["toggles"] * 0.5 * LOAD * vdd ** 2 / max(1, r["vectors"] - 1)     # per vector, as the energy
     return {"cell": name, "area": area, "vdd": vdd, "corner": corner, "ok": r["ok"], "period": r["period"],
             "delay": r["delay"], "arc": r["arc"], "energy": r["energy_per_vector"], "floor": floor,
             "leak_mean": sum(leak) / len(leak), "leak_max": max(leak), "arcs": r["arcs"]}
@@ -91,8 +91,9 @@ def run(jobs=None):
 
 # area twins at the kit's height (issue 10): our cell -> sky130_fd_sc_hd cell
 TWINS = {"inv_1": "inv_1", "inv_2": "inv_2", "inv_4": "inv_4", "buf_1": "buf_1", "xor2": "xor2_1",
-         "xnor2": "xnor2_1", "ha": "ha_1", "maj3": "maj3_1", "fa_mirror28": "fa_1", "tinv": "einvp_1",
-         "nand2_1": "nand2_1", "nand2_2": "nand2_2", "nor2_1": "nor2_1", "aoi21_1": "a21oi_1", "oai21_1": "o21ai_1",
+         "xnor2": "xnor2_1", "ha": "ha_1", "maj3": "maj3_1", "fa_mirror28": "fa_1", "fa_tgh21": "fa_1",
+         "fa_tg20": "fa_1", "tinv": "einvp_1", "nand2_1": "nand2_1", "nand2_2": "nand2_2", "nor2_1": "nor2_1",
+         "aoi21_1": "a21oi_1", "oai21_1": "o21ai_1",
          "mux2_1": "mux2_1", "clkbuf_1": "clkbuf_1", "inv_8": "inv_8", "dlxtp_1": "dlxtp_1", "dfxtp_1": "dfxtp_1"}
 AREA_BEGIN, AREA_END = "<!-- area -->", "<!-- /area -->"
 FIRST_RELEASE = "c2a2915"     # the commit whose LEF holds the generator v1 widths ("before")
@@ -178,19 +179,23 @@ def _line(r):
 
 
 def update(cells, libs=None, jobs=2):
-    """Run the rows of some of our cells (every slice, tt and ss) and put them into the committed
-    reports/comparison.md in place of their old rows, after the slice's last row if they are new; the
-    other rows stay as `make compare` last wrote them."""
+    """Run the rows of some cells (ours: every slice given, tt and ss; the kit's, by its KIT name: 1.8 and
+    0.5 V) and put them into the committed reports/comparison.md in place of their old rows, after the
+    slice's last row if they are new; the other rows stay as `make compare` last wrote them."""
     libs = libs or list(SLICES)
     work = ROOT / "build" / "compare"
-    tasks = [(c, lib, k, work) for lib in libs for c in cells for k in ("tt", "ss")]
+    for c in cells:                  # extract each kit cell once, before the parallel runs
+        if c in KIT:
+            kit_extracted(c, work)
+    tasks = [(run_ours, (c, lib, k, work)) for lib in libs for c in cells if c not in KIT for k in ("tt", "ss")]
+    tasks += [(run_kit, (c, v, k, work)) for c in cells if c in KIT for v in (1.8, 0.5) for k in ("tt", "ss")]
     with ThreadPoolExecutor(jobs) as ex:
-        rows = list(ex.map(lambda t: run_ours(*t), tasks))
+        rows = list(ex.map(lambda t: t[0](*t[1]), tasks))
     path = ROOT / "reports" / "comparison.md"
     lines = path.read_text().splitlines()
     for r in rows:
         key = f"| {r['cell']} | "
-        old = [i for i, l in enumerate(lines) if l.startswith(key) and f"| {r['corner']} |" in l]
+        old = [i for i, l in enumerate(lines) if l.startswith(key) and f"| {r['vdd']} | {r['corner']} |" in l]
         if old:
             lines[old[0]] = _line(r)
             continue

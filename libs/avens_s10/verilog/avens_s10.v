@@ -657,6 +657,88 @@ module avens_s10__fa_serf (
 endmodule
 `endcelldefine
 
+// Avens behavioural model: fa_tgh21
+`celldefine
+module avens_s10__fa_tgh21 (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM  = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    specify
+        (A => SUM) = (709.4, 512.7);
+        (A +=> COUT) = (562.5, 359.8);
+        (B => SUM) = (699.5, 496.8);
+        (B +=> COUT) = (494.5, 561);
+        (CIN => SUM) = (312.9, 154.1);
+        (CIN +=> COUT) = (140.8, 145.2);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_tg20
+`celldefine
+module avens_s10__fa_tg20 (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM  = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    specify
+        (A => SUM) = (611.1, 398.9);
+        (A +=> COUT) = (505.4, 411.6);
+        (B => SUM) = (609.1, 418.7);
+        (B +=> COUT) = (347.2, 461.1);
+        (CIN => SUM) = (283.3, 191.4);
+        (CIN +=> COUT) = (128.5, 92.05);
+    endspecify
+endmodule
+`endcelldefine
+
 // Avens behavioural model: nand2_1
 `celldefine
 module avens_s10__nand2_1 (

@@ -657,6 +657,88 @@ module avens_s12__fa_serf (
 endmodule
 `endcelldefine
 
+// Avens behavioural model: fa_tgh21
+`celldefine
+module avens_s12__fa_tgh21 (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM  = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    specify
+        (A => SUM) = (723.8, 524.7);
+        (A +=> COUT) = (576.2, 366.9);
+        (B => SUM) = (713.9, 508.7);
+        (B +=> COUT) = (503.9, 573.3);
+        (CIN => SUM) = (317.5, 157.6);
+        (CIN +=> COUT) = (143.7, 147.2);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_tg20
+`celldefine
+module avens_s12__fa_tg20 (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM  = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    specify
+        (A => SUM) = (627, 409);
+        (A +=> COUT) = (518.5, 421.5);
+        (B => SUM) = (623.4, 430.1);
+        (B +=> COUT) = (355.1, 472.2);
+        (CIN => SUM) = (290, 196.5);
+        (CIN +=> COUT) = (130.6, 93.75);
+    endspecify
+endmodule
+`endcelldefine
+
 // Avens behavioural model: nand2_1
 `celldefine
 module avens_s12__nand2_1 (

@@ -657,6 +657,88 @@ module avens_s8__fa_serf (
 endmodule
 `endcelldefine
 
+// Avens behavioural model: fa_tgh21
+`celldefine
+module avens_s8__fa_tgh21 (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM  = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    specify
+        (A => SUM) = (700.1, 502.1);
+        (A +=> COUT) = (552.4, 352.5);
+        (B => SUM) = (690.4, 486.9);
+        (B +=> COUT) = (487.8, 553.1);
+        (CIN => SUM) = (308.9, 150.8);
+        (CIN +=> COUT) = (137.8, 142.8);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_tg20
+`celldefine
+module avens_s8__fa_tg20 (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM  = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    specify
+        (A => SUM) = (598.4, 393.4);
+        (A +=> COUT) = (496.4, 406.6);
+        (B => SUM) = (595, 409.1);
+        (B +=> COUT) = (340.2, 450.8);
+        (CIN => SUM) = (276.9, 186.4);
+        (CIN +=> COUT) = (127, 90.78);
+    endspecify
+endmodule
+`endcelldefine
+
 // Avens behavioural model: nand2_1
 `celldefine
 module avens_s8__nand2_1 (

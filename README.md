@@ -17,7 +17,9 @@ command through `.ci/run`):
     make -j$(nproc) test
 
 To run one cell in one slice: `make cell C=inv_1 S=avens_s8`, or `.venv/bin/python -m avens verify inv_1 avens_s8`.
-To build the comparison with the kit's cells (after the main job): `make compare` (`reports/comparison.md`).
+To build the comparison with the kit's cells (after the main job): `make compare` (`reports/comparison.md`);
+`python -m avens compare fa_1 fa_tgh21 avens_s8` re-runs only those rows (kit cells by their short name).
+A 4-bit ripple of an adder's extraction (COUT to CIN, levels and carry delay): `python -m avens ripple fa_tgh21 avens_s8`.
 To run the damaged-copy suite alone: `make mutations`. It writes `reports/mutations.md` and fails if any damaged copy passes.
 
 ## How a cell is made

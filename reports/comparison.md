@@ -29,6 +29,8 @@ cell with a kit twin: at most 1.20x its area.
 | fa_ptl10 | 7.36 | 20.02 | 36.28 | - | - | - | - |
 | fa_gdi12 | 8.74 | 23.77 | 41.29 | - | - | - | - |
 | fa_serf | 4.60 | 12.51 | 21.27 | - | - | - | - |
+| fa_tgh21 | 8.28 | 22.52 | - | fa_1 | 20.02 | 1.12 | ok |
+| fa_tg20 | 11.04 | 30.03 | - | fa_1 | 20.02 | 1.50 | **over** |
 | nand2_1 | 1.38 | 3.75 | - | nand2_1 | 3.75 | 1.00 | ok |
 | nand2_2 | 2.30 | 6.26 | - | nand2_2 | 6.26 | 1.00 | ok |
 | nor2_1 | 1.38 | 3.75 | - | nor2_1 | 3.75 | 1.00 | ok |
@@ -55,10 +57,10 @@ of SPEC 4.3 (5%; 20% for reduced-swing cells).
 
 | cell | area um^2 | VDD | corner | period | ok | worst delay | arc | energy fJ | floor fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__fa_1 | 20.02 | 1.8 | tt | 0.01 us | ok | 0.550 ns | CINf->SUM | 32.62 | 12.150 | 8.735 / 12.938 |
-| sky130_fd_sc_hd__fa_1 | 20.02 | 1.8 | ss | 0.02 us | ok | 0.755 ns | CINf->SUM | 32.33 | 12.150 | 8.466 / 14.227 |
-| sky130_fd_sc_hd__fa_1 | 20.02 | 0.5 | tt | 20 us | ok | 7.66 us | CINf->SUM | 2.24 | 0.938 | 0.023 / 0.030 |
-| sky130_fd_sc_hd__fa_1 | 20.02 | 0.5 | ss | 200 us | ok | 101.15 us | CINf->SUM | 2.24 | 0.938 | 0.007 / 0.011 |
+| sky130_fd_sc_hd__fa_1 | 20.02 | 1.8 | tt | 0.01 us | ok | 0.589 ns | Bf->SUM | 32.68 | 12.150 | 8.735 / 12.938 |
+| sky130_fd_sc_hd__fa_1 | 20.02 | 1.8 | ss | 0.02 us | ok | 0.806 ns | Bf->SUM | 32.36 | 12.150 | 8.466 / 14.227 |
+| sky130_fd_sc_hd__fa_1 | 20.02 | 0.5 | tt | 20 us | ok | 8.06 us | Bf->SUM | 2.24 | 0.938 | 0.023 / 0.030 |
+| sky130_fd_sc_hd__fa_1 | 20.02 | 0.5 | ss | 200 us | ok | 106.70 us | Bf->SUM | 2.23 | 0.938 | 0.007 / 0.011 |
 | sky130_fd_sc_hd__xor2_1 | 8.76 | 1.8 | tt | 0.01 us | ok | 0.200 ns | Bf->X | 19.89 | 8.100 | 2.423 / 3.127 |
 | sky130_fd_sc_hd__xor2_1 | 8.76 | 1.8 | ss | 0.02 us | ok | 0.267 ns | Bf->X | 19.73 | 8.100 | 1.591 / 2.074 |
 | sky130_fd_sc_hd__xor2_1 | 8.76 | 0.5 | tt | 20 us | ok | 3.84 us | Bf->X | 1.37 | 0.625 | 0.020 / 0.027 |
@@ -71,16 +73,16 @@ of SPEC 4.3 (5%; 20% for reduced-swing cells).
 | sky130_fd_sc_hd__maj3_1 | 10.01 | 1.8 | ss | 0.02 us | ok | 0.541 ns | Cf->X | 11.15 | 4.050 | 6.259 / 13.996 |
 | sky130_fd_sc_hd__maj3_1 | 10.01 | 0.5 | tt | 20 us | ok | 4.82 us | Cf->X | 0.78 | 0.312 | 0.012 / 0.016 |
 | sky130_fd_sc_hd__maj3_1 | 10.01 | 0.5 | ss | 200 us | ok | 62.67 us | Cf->X | 0.78 | 0.312 | 0.004 / 0.006 |
-| avens_s8__fa_mirror28 | 46.29 | 0.5 | tt | 2 us | ok | 449.915 ns | CINf->SUM | 2.74 | 0.938 | 11.169 / 12.579 |
-| avens_s8__fa_mirror28 | 46.29 | 0.5 | ss | 20 us | ok | 2.27 us | Ar->SUM | 2.78 | 0.938 | 1.633 / 1.786 |
-| avens_s8__fa_serf | 21.27 | 0.5 | tt | 20 us | FAIL | 4.97 us | CINr->SUM | 1.58 | 0.938 | 4.310 / 8.490 |
-| avens_s8__fa_serf | 21.27 | 0.5 | ss | 200 us | FAIL | 48.94 us | CINr->SUM | 1.74 | 0.938 | 0.619 / 1.198 |
-| avens_s8__fa_gdi12 | 41.29 | 0.5 | tt | 20 us | FAIL | 16.81 us | Bf->COUT | 223.47 | 0.938 | 11216.535 / 22697.400 |
-| avens_s8__fa_gdi12 | 41.29 | 0.5 | ss | 200 us | FAIL | 139.67 us | Bf->COUT | 374.61 | 0.938 | 1862.245 / 3744.700 |
-| avens_s8__fa_ptl10 | 36.28 | 0.5 | tt | 20 us | FAIL | 10.19 us | CINr->COUT | 223.49 | 0.938 | 11216.506 / 22697.400 |
-| avens_s8__fa_ptl10 | 36.28 | 0.5 | ss | 200 us | FAIL | 104.23 us | Br->COUT | 374.62 | 0.938 | 1862.239 / 3744.690 |
-| avens_s8__fa_ptl8 | 31.28 | 0.5 | tt | 20 us | FAIL | 3.13 us | Af->SUM | 222.91 | 0.938 | 11216.957 / 22697.400 |
-| avens_s8__fa_ptl8 | 31.28 | 0.5 | ss | 200 us | FAIL | 104.81 us | Br->COUT | 374.48 | 0.938 | 1862.304 / 3744.690 |
+| avens_s8__fa_mirror28 | 22.52 | 0.5 | tt | 2 us | ok | 404.265 ns | Bf->SUM | 2.39 | 0.938 | 11.164 / 12.573 |
+| avens_s8__fa_mirror28 | 22.52 | 0.5 | ss | 20 us | ok | 1.89 us | Ar->SUM | 2.41 | 0.938 | 1.627 / 1.780 |
+| avens_s8__fa_serf | 12.51 | 0.5 | tt | 20 us | FAIL | 19.77 us | Ar->SUM | 1.51 | 0.938 | 4.308 / 8.489 |
+| avens_s8__fa_serf | 12.51 | 0.5 | ss | 200 us | FAIL | 144.40 us | Br->SUM | 1.67 | 0.938 | 0.617 / 1.198 |
+| avens_s8__fa_gdi12 | 23.77 | 0.5 | tt | 20 us | FAIL | 19.60 us | Ar->COUT | 195.07 | 0.938 | 11217.509 / 22699.300 |
+| avens_s8__fa_gdi12 | 23.77 | 0.5 | ss | 200 us | FAIL | 155.43 us | Ar->COUT | 354.25 | 0.938 | 1862.282 / 3744.750 |
+| avens_s8__fa_ptl10 | 20.02 | 0.5 | tt | 20 us | FAIL | 19.63 us | CINr->COUT | 195.40 | 0.938 | 11217.480 / 22699.300 |
+| avens_s8__fa_ptl10 | 20.02 | 0.5 | ss | 200 us | FAIL | 95.24 us | CINr->COUT | 354.70 | 0.938 | 1862.277 / 3744.750 |
+| avens_s8__fa_ptl8 | 16.27 | 0.5 | tt | 20 us | FAIL | 9.68 us | Af->COUT | 195.68 | 0.938 | 11217.781 / 22698.700 |
+| avens_s8__fa_ptl8 | 16.27 | 0.5 | ss | 200 us | FAIL | 98.98 us | CINr->COUT | 355.12 | 0.938 | 1862.338 / 3744.730 |
 | avens_s8__xor2 | 21.27 | 0.5 | tt | 2 us | ok | 213.112 ns | Bf->X | 1.89 | 0.625 | 7.771 / 13.895 |
 | avens_s8__xor2 | 21.27 | 0.5 | ss | 20 us | ok | 1.41 us | Ar->X | 1.92 | 0.625 | 1.117 / 2.050 |
 | avens_s8__xnor2 | 21.27 | 0.5 | tt | 2 us | ok | 246.675 ns | Bf->Y | 1.90 | 0.625 | 7.771 / 12.335 |
@@ -89,6 +91,10 @@ of SPEC 4.3 (5%; 20% for reduced-swing cells).
 | avens_s8__ha | 28.78 | 0.5 | ss | 20 us | ok | 1.41 us | Ar->SUM | 2.66 | 0.938 | 1.419 / 2.074 |
 | avens_s8__maj3 | 21.27 | 0.5 | tt | 2 us | ok | 223.443 ns | Cf->X | 0.86 | 0.312 | 5.167 / 8.260 |
 | avens_s8__maj3 | 21.27 | 0.5 | ss | 20 us | ok | 1.26 us | Ar->X | 0.87 | 0.312 | 0.755 / 1.175 |
+| avens_s8__fa_tgh21 | 22.52 | 0.5 | tt | 2 us | ok | 657.074 ns | Ar->SUM | 2.51 | 0.938 | 5.400 / 6.206 |
+| avens_s8__fa_tgh21 | 22.52 | 0.5 | ss | 20 us | ok | 2.46 us | Ar->SUM | 2.51 | 0.938 | 0.482 / 0.548 |
+| avens_s8__fa_tg20 | 30.03 | 0.5 | tt | 2 us | ok | 583.648 ns | Bf->SUM | 2.85 | 0.938 | 6.983 / 9.081 |
+| avens_s8__fa_tg20 | 30.03 | 0.5 | ss | 20 us | ok | 2.20 us | Bf->SUM | 2.81 | 0.938 | 0.618 / 0.800 |
 | avens_s10__fa_mirror28 | 57.87 | 0.5 | tt | 2 us | ok | 453.243 ns | CINf->SUM | 2.75 | 0.938 | 11.169 / 12.579 |
 | avens_s10__fa_mirror28 | 57.87 | 0.5 | ss | 20 us | ok | 2.28 us | Ar->SUM | 2.79 | 0.938 | 1.633 / 1.786 |
 | avens_s10__fa_serf | 26.59 | 0.5 | tt | 20 us | FAIL | 5.00 us | CINr->SUM | 1.59 | 0.938 | 4.310 / 8.490 |

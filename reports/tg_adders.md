@@ -1,72 +1,115 @@
-# Transmission-gate adders at 0.5 V (issue 17): status
+# Transmission-gate adders at 0.5 V (issue 17)
 
-Not finished: no transmission-gate adder is registered in `avens/cells` yet, because no layout of
-one has routed on generator v2 (below). What exists: the topologies, sized with a bench at schematic level
-(`tb/size_adder.py`, which runs the library's own vector bench `avens/checks.py::logic_sim`: Gray
-vectors, 5 fF per output, combined models, 25 C, 0.5 V), the Verilog model and the xschem schematic
-of `fa_tgh21`. There is no extraction, LVS or DRC yet, so none of the issue's proofs are met.
+Two transmission-gate (TG) full adders are in the library, drawn on generator v2 and proven like every
+cell in all three slices: Magic and KLayout DRC between taps, in the abutment array and in the seeded
+random rows; netgen LVS with sizes; extracted (R+C) vector simulation at 0.5 V tt and ss; Liberty, LEF,
+Verilog and datasheets through the flow (`reports/status.md`, `reports/abutment.md`, `datasheets/`).
 
-## Topologies
+| cell | devices | topology (source) | columns at avens_s8 |
+|---|---|---|---|
+| `fa_tgh21` | 21 | static 10T XOR2 (A, B on gates only) and xn = !x; SUM = x ? !CIN : CIN by a TG and an inverter of CIN powered by x / xn; COUT = x ? CIN (TG) : A, pulled down by n1 = NOR(A, B), up by !n1 . !x (Weste and Harris, *CMOS VLSI Design* 4e, sec. 11.2.1; Zhuang and Wu, IEEE JSSC 27(5), 1992) | 18 |
+| `fa_tg20` | 20 | TGA: inverters for A_b, B_b, C_b, P_b; P = A ? B_b : B (two TGs); SUM = P ? C_b : CIN; COUT = P ? CIN : A (TG multiplexers) (Zhuang and Wu 1992; Weste and Harris sec. 11.2.1) | 24 |
 
-- `fa_tg20`: the 20T transmission-gate adder (TGA), after N. Zhuang and H. Wu, "A new design of the CMOS
-  full adder", IEEE JSSC 27(5), 1992, and N. Weste and D. Harris, *CMOS VLSI Design*, 4th ed., sec. 11.2.1.
-  A_b, B_b, C_b and P_b come from inverters; P = A ? B_b : B (two TGs); SUM = P ? C_b : CIN;
-  COUT = P ? CIN : A (TG muxes). A, B and CIN drive TG sources directly.
-- `fa_tgh21` (hybrid, 21T): A and B go to gates only. n1 = NOR(A,B) and x = AOI21(A.B, n1) = A^B
-  are the static 10T XOR2 (the kit style, as `xor2`), and xn = !x. SUM = x ^ CIN is a TG passing CIN when x=0,
-  plus an inverter of CIN powered by x/xn (x=1), as in the 6T TG XOR of the same references.
-  COUT = x ? CIN (TG) : A, where A = B: an nfet on n1 pulls it down (A=B=0) and pfets on x and n1 in
-  series pull it up (A=B=1). Every internal node is driven full swing: no pass device passes its weak level alone.
+Every device is W = 0.42 um, L = 0.15 um: the sizing bench `tb/size_adder.py` (the library's vector
+bench at schematic level) found that wider pfets cut delay by less than 2% and cost 13-16% energy.
 
-Input buffering decision: A and B should not drive TG sources in a library cell. In `fa_tg20`, the
-driver of A sees COUT's load through a TG, and B sees P's. A cell's input capacitance and the current
-drawn from its driver then depend on the state, which a Liberty pin capacitance cannot model. So the
-hybrid puts A and B on gates only, and takes the XOR from a static gate rather than adding input
-inverters (same device count, no input TG). CIN stays a pass input, as in a Manchester carry chain.
-That is the carry path the ripple measurement below is about.
+## The generator change: split gates
 
-## Sizing (schematic level, all devices W = 0.42 um, L = 0.15 um)
+A TG needs its nfet gate (x) and its pfet gate (xn) at one column boundary. Before this change the
+two pads of such a split gate sat at 935 and 1410 nm (the slice's `split_pads`), clipped to 1365 nm by
+the 0.8 um p row, so their polys were at most 205 nm apart, under poly.2 (210 nm), and no split could
+be placed. Now (`avens/rows.py`, `_pad_candidates`):
 
-Every device is at minimum width. Widening the pfets to 0.8 um (the library's default) cut delay by
-less than 2% and raised energy by 13-16%.
+- the n pad stays at the low level (935 nm) and the p pad goes poly.2 above it: 1415 nm with the wide
+  pad (330 x 270 nm poly), 1475 nm with the tall one (270 x 330 nm), which keeps poly.2 to a neighbouring
+  gate line that moved 15 nm towards it (licon.11 beside an island end). The p island of a split must
+  leave licon.9 + psd.5a and poly.4 to that pad: at most 0.75 um at avens_s8; a wider one is refused by
+  name (test `test_split_gate_beside_a_wide_pfet_is_refused`).
+- a split's pads may sit in an empty column up to two columns off, bridged by poly across the TG's own
+  contact column, whose li1 then stays free through the gate-pad band for the n-to-p strap of its net;
+  or on the gate line, or in a contact column beside it. The poly check decides.
+- a common gate beside a split, on the split's n (or p) net, shares the split's pad (a poly bridge at
+  the split's level).
 
-| cell | corner | period | levels (SUM, COUT) | worst delay | energy / vector |
+Nothing else moved: every existing cell's avens_s8 layout is polygon-for-polygon the same as before
+(compared on all 34 cells), the three LEF files only gained the two new macros, and the full verify at
+-j2 of all 108 cell-slices gives the same verdicts as main (21 failing cell-slices, all by their
+vector check, the same 7 cells as before: xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl10, fa_gdi12,
+fa_serf; every cell DRC- and LVS-clean in every slice).
+
+What a split costs: its two pads leave no room for a pad at either neighbouring boundary (two on-line
+pads 460 nm apart need 420 nm of height between them, and the split uses both levels), so a recipe
+gives each TG an island of its own, between a break and an empty column that holds its pads. That is
+about three columns per TG, and why neither adder meets the area target.
+
+## Measured (extracted, avens_s8, 0.5 V, 25 C, 5 fF per output)
+
+The bench is the library's vector check (every single-input transition from every state, levels
+within 5% of the rails, COUT = AB + (A^B)CIN); the rows are in `reports/comparison.md`, made by the
+same run as fa_mirror28's, the paper's adders' and sky130_fd_sc_hd__fa_1's rows there
+(`python -m avens compare fa_1 fa_mirror28 fa_tgh21 fa_tg20 fa_serf fa_gdi12 fa_ptl10 fa_ptl8 avens_s8`).
+
+| cell | area um^2 (x fa_1) | corner | period | levels | worst delay (x fa_1) | energy / vector fJ (x fa_1) | leakage pW mean / worst |
+|---|---|---|---|---|---|---|---|
+| **fa_tgh21** | 22.52 (1.12) | tt | 2 us | ok | 657 ns, Ar->SUM (1/12.3) | 2.51 (1.12) | 5.40 / 6.21 |
+| **fa_tgh21** | 22.52 (1.12) | ss | 20 us | ok | 2.46 us, Ar->SUM (1/43) | 2.51 (1.13) | 0.48 / 0.55 |
+| **fa_tg20** | 30.03 (1.50) | tt | 2 us | ok | 584 ns, Bf->SUM (1/13.8) | 2.85 (1.27) | 6.98 / 9.08 |
+| **fa_tg20** | 30.03 (1.50) | ss | 20 us | ok | 2.20 us, Bf->SUM (1/48) | 2.81 (1.26) | 0.62 / 0.80 |
+| fa_mirror28 | 22.52 (1.12) | tt | 2 us | ok | 404 ns, Bf->SUM | 2.39 | 11.16 / 12.57 |
+| fa_mirror28 | 22.52 (1.12) | ss | 20 us | ok | 1.89 us, Ar->SUM | 2.41 | 1.63 / 1.78 |
+| fa_serf (paper) | 12.51 | tt / ss | 20 / 200 us | FAIL (levels) | 19.8 / 144 us | 1.51 / 1.67 | 4.31 / 0.62 (mean) |
+| fa_gdi12 (paper) | 23.77 | tt / ss | 20 / 200 us | FAIL (levels) | 19.6 / 155 us | 195 / 354 | 11218 / 1862 (mean) |
+| fa_ptl10 (paper) | 20.02 | tt / ss | 20 / 200 us | FAIL (levels) | 19.6 / 95 us | 195 / 355 | 11217 / 1862 (mean) |
+| fa_ptl8 (paper) | 16.27 | tt / ss | 20 / 200 us | FAIL (levels) | 9.7 / 99 us | 196 / 355 | 11218 / 1862 (mean) |
+| sky130_fd_sc_hd__fa_1 | 20.02 | tt | 20 us | ok | 8.06 us, Bf->SUM | 2.24 | 0.023 / 0.030 |
+| sky130_fd_sc_hd__fa_1 | 20.02 | ss | 200 us | ok | 106.7 us, Bf->SUM | 2.23 | 0.007 / 0.011 |
+
+Against the issue's targets for the best of them (fa_tgh21):
+- rail to rail within 5% at tt and ss: **met** by both (worst levels 0.1 mV from the rails).
+- worst delay at most 1/5 of fa_1's: **met** by both (fa_tgh21 1/12 at tt, 1/43 at ss; fa_tg20 1/14 and 1/48).
+- energy per vector at or below fa_1's: **missed**: fa_tgh21 2.51 fJ is 1.12 x fa_1's 2.24 fJ, fa_tg20
+  2.85 fJ is 1.27 x. At schematic level (no wiring) both were at 1.35-1.41 fJ; the 18- and 24-column
+  wiring (x / xn and P / P_b reach every TG) adds about 1.1-1.4 fJ. fa_mirror28, same area, is at 2.39 fJ.
+- area at most 0.8 x fa_1: **missed**: fa_tgh21 is 1.12 x fa_1 (18 columns, 8.28 um), fa_tg20 1.50 x
+  (24 columns). The target needs 12 columns; the 21 devices alone need about 13 on a 0.46 um column,
+  and every TG costs an island and an empty column for its pads (above).
+- leakage: 5.4 / 7.0 pW (tt mean) against fa_1's 0.02 pW: our lvt nfets and standard-Vt pfets
+  against the kit's hvt pfets (fa_mirror28: 11.2 pW).
+
+## 4-bit ripple (extracted)
+
+`python -m avens ripple CELL avens_s8` (`avens/ripple.py`): four instances of the cell's R+C extraction,
+COUT to the next CIN with 2 fF of wire on each carry, every bit's A tied to A and B to B (A ^ B = 1
+makes the whole chain propagate), 5 fF on S0..S3 and COUT, the same vector check against
+`tb/ripple4.v`. No restoring buffer is needed: the chain keeps its levels.
+
+| cell | corner | period | levels (all outputs) | CIN -> COUT (4 bits) | worst arc |
 |---|---|---|---|---|---|
-| fa_tg20 | tt | 2 us | 0.0 / 0.5 V both | 225 ns (B->SUM) | 1.41 fJ |
-| fa_tg20 | ss | 20 us | 0.0 / 0.5 V both | 1.03 us (B->SUM) | 1.37 fJ |
-| fa_tgh21 | tt | 2 us | 0.0 / 0.5 V both | 270 ns (A->COUT) | 1.35 fJ |
-| fa_tgh21 | ss | 20 us | 0.0 / 0.5 V both | 1.31 us (A->COUT) | 1.32 fJ |
+| fa_tgh21 | tt | 8 us | 0.0000 / 0.4999 V or better | 1545 ns | 1754 ns (Ar->COUT) |
+| fa_tgh21 | ss | 80 us | 0.0000 / 0.5000 V | 7911 ns | 8436 ns (Bf->COUT) |
+| fa_tg20 | tt | 8 us | 0.0000 / 0.4999 V or better | 1508 ns | 2038 ns (Af->S3) |
+| fa_tg20 | ss | 80 us | 0.0000 / 0.5000 V | 6151 ns | 7747 ns (Bf->COUT) |
 
-For comparison, sky130_fd_sc_hd__fa_1 at 0.5 V (reports/comparison.md) has 7.66 us / 101 us worst
-delay and 2.24 fJ. At schematic level, then, both adders meet the delay target (1/5 of fa_1's) and
-the energy target (<= fa_1's). Parasitics are not included. The layout's wiring must still be added before
-these numbers count.
+The carry of one bit alone takes about 140 ns (tt, Liberty middle point); four in a row take 1.5 us,
+about 11 times as long. That is the Elmore growth of a chain of pass gates with nothing restoring
+between them (1 + 2 + 3 + 4 = 10 units for 4 bits). The levels do not need a buffer; for delay, a
+restoring stage every two to four bits would pay off in longer chains (not built: the carry-chain
+blocks of SPEC 7 are another issue). The ripple test (`tests/test_tg.py`) checks both adders at tt.
 
-4-bit ripple, COUT -> CIN chained (schematic, all A tied and all B tied, 5 fF on each SUM, 2 fF of wire on each
-carry, 5 fF on the last outputs): the levels stay rail to rail (COUT 0.0001 / 0.4999 V). The
-worst delay to the last COUT is 0.80 us tt / 2.84 us ss for fa_tg20 and 0.93 us tt / 4.72 us ss
-for fa_tgh21. A chain of four TGs needs no restoring buffer for its levels. Its delay is about 3.5x
-(tt) and 3.6x (ss) one bit's. This still has to be repeated on extracted netlists.
+## Damaged copy
 
-## Layout on generator v2: why nothing is registered
+`fa_tgh21` with the pfet of its COUT transmission gate deleted (`mutate.delete_device(..., "p", "xn")`):
+COUT = CIN = 1 then passes through the lvt nfet alone, and the extracted vector check at 0.5 V tt
+fails it: "vector 8 101: COUT=0.199 V, model 1" (`reports/mutations.md`, `tests/test_damaged.py`).
 
-- A TG puts complementary gates (x on the nfet, xn on the pfet) on one device pair. With the two gates
-  at the same column boundary ("split" gate), avens_s8 cannot place the pads. The split pads sit at
-  y = 935 and 1410 nm (slice `split_pads`), and the wide pad poly is 2 x 135 nm tall, so the two pads'
-  polys are 1275 - 1070 = 205 nm apart, below poly.2 (210 nm). Every split tried failed with
-  "no legal gate pad ... (poly.2)". This needs a change in `avens/slices.py` / `avens/rows.py`,
-  which this branch does not touch (another helper owns rows.py).
-- Without split gates, the rows must stagger. A search over Euler paths of the n and p device graphs
-  (no split, no one-gate island between two breaks) found no 12- or 13-column arrangement of the
-  21T hybrid that v2 accepts. The TG part alone needs 8 columns, and it goes beside the 7-column
-  XOR2. Every 16-column arrangement tried failed in the router ("no path for net SUM/COUT/CIN" or
-  "shared grid resources" left). The SUM/COUT columns are crossed in the aligned TG mux, and CIN, x
-  and xn all meet there. Putting the n and p parts of the TG mux side by side (tinv style, about 22
-  columns) failed at pad placement ("poly short, poly.2").
-- So the area target (<= 0.8 x fa_1, at most 12 columns at avens_s8) is out of reach on v2 as it stands
-  for either topology. Even with split gates, the TGA's 11 n devices need at least 12 columns.
+## What is left
 
-Next steps: allow split gates in avens_s8 (a pad level pair at least 2 x 135 + 210 nm apart), or
-give the router a second met1 layer of room. Then build `fa_tgh21` first (its recipe is the XOR2
-rows plus the TG rows above). Then run the full proof, the damaged copy (the COUT TG without its pfet,
-so COUT high is passed by one lvt nfet only) and the comparison rows.
+- Area: both adders are over fa_1 (1.12x and 1.50x). A denser TG needs a pad arrangement that leaves
+  the neighbouring boundaries usable (for example pads above and below the rows, or a second pad
+  band), or routing room beyond li1 and one met1 layer.
+- Energy: both are 12-27% over fa_1 after extraction; most of it is wire capacitance of the
+  complementary select nets. A denser layout (the area item above) is the way to cut it.
+- The other slices' and the XOR/HA rows of `reports/comparison.md` are from the last full
+  `make compare`, which predates the vector bench's switch to every single-input transition; only the
+  avens_s8 adder rows and fa_1's were re-run here (their floor column now divides by the bench's
+  vectors, as the energy does).

@@ -1,0 +1,76 @@
+# fa_tgh21
+
+Transmission-gate full adders (issue 17): no threshold loss and no contention at 0.5 V.
+
+A transmission gate (TG) is an nfet and a pfet in parallel with complementary gates.  Here each TG is a
+split gate: its nfet and pfet share the two contact columns, the nfet gate and the pfet gate meet at one
+column boundary (generator v2 puts their pads poly.2 apart on that line, or in an empty column beside
+it, `rows._pad_candidates`).  A split's pads leave no room for another pad at the boundaries beside it,
+so every TG is an island of its own between a break and an empty column that holds its pads; the TG's
+contact columns keep their li1 free across the gate-pad band for the n-to-p strap of their nets.
+
+fa_tgh21 (hybrid, 21T): A and B on gates only.  n1 = NOR(A, B) and x = AOI21(A.B, n1) = A ^ B are the
+static 10T XOR2 (as `xor2`), xn = !x.  SUM = x ^ CIN: a TG passing CIN when x = 0, and an inverter of CIN
+powered by x / xn when x = 1, the 6T TG XOR of N. Weste and D. Harris, CMOS VLSI Design, 4th ed.,
+sec. 11.2.1 (fig. 11.4(c)) and of Zhuang and Wu (below).  COUT = x ? CIN (TG) : A, where A = B: an nfet on
+n1 pulls it down (A = B = 0), pfets on n1 and x in series pull it up (A = B = 1).  Every internal node
+is driven full swing.
+
+fa_tg20 (20T transmission-gate adder, TGA): N. Zhuang and H. Wu, "A new design of the CMOS full adder",
+IEEE JSSC 27(5), 1992; Weste and Harris, sec. 11.2.1.  A_b, B_b, C_b, P_b by inverters; P = A ^ B by two
+TGs (A ? B_b : B); SUM = P ? C_b : CIN; COUT = P ? CIN : A (TG multiplexers).  A, B and CIN drive TG
+sources.
+
+Every device is at the minimum width, W = 0.42 um (sizing bench tb/size_adder.py at 0.5 V tt and ss:
+wider pfets cut the delay by less than 2% and cost 13-16% more energy).
+
+## Truth table (Verilog model)
+
+| A | B | CIN | SUM | COUT |
+|---|---|---|---|---|
+| 0 | 0 | 0 | 0 | 0 |
+| 0 | 0 | 1 | 1 | 0 |
+| 0 | 1 | 0 | 1 | 0 |
+| 0 | 1 | 1 | 0 | 1 |
+| 1 | 0 | 0 | 1 | 0 |
+| 1 | 0 | 1 | 0 | 1 |
+| 1 | 1 | 0 | 0 | 1 |
+| 1 | 1 | 1 | 1 | 1 |
+
+## Pins
+
+| pin | direction | capacitance fF (avens_s8, tt) |
+|---|---|---|
+| A | input | 2.62 |
+| B | input | 3.00 |
+| CIN | input | 11.88 |
+| SUM | output | - |
+| COUT | output | - |
+| VPWR, VGND, VPB, VNB | power | - |
+
+## Per slice and corner
+
+Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst over the arcs.
+
+| library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
+|---|---|---|---|---|---|---|---|
+| avens_s8 | 22.52 | PASS | tt | 700.1 | 355.2 | 4.828 | 5.40 / 6.21 |
+| avens_s8 | 22.52 | PASS | ss | 2688.5 | 1471.3 | 3.787 | 0.48 / 0.55 |
+| avens_s10 | 28.15 | PASS | tt | 709.4 | 357.7 | 4.907 | 5.40 / 6.21 |
+| avens_s10 | 28.15 | PASS | ss | 2730.2 | 1498.4 | 3.871 | 0.48 / 0.55 |
+| avens_s12 | 33.78 | PASS | tt | 723.8 | 361.8 | 5.009 | 5.40 / 6.21 |
+| avens_s12 | 33.78 | PASS | ss | 2789.7 | 1525.6 | 3.983 | 0.48 / 0.55 |
+
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/fa_tgh21_schematic.svg)
+
+## Layout (avens_s8)
+
+![layout](../build/datasheets/fa_tgh21_layout.png)
+
+## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+
+![waveforms](../build/datasheets/fa_tgh21_wave_tt.png)
+
+Schematic: `schematics/fa_tgh21.sch`; model: `models/fa_tgh21.v`; views: `libs/<slice>/`.
