@@ -7,6 +7,8 @@ point (`DRT-0073`) or fewer than 2 (SPEC 4.1: at least two legal met1 access poi
 | slice | cells | signal pins | pins without access | pins with fewer than two access points |
 |---|---|---|---|---|
 | avens_s8 | 36 | 100 | 0 | 0 |
+| avens_s10 | 36 | 100 | 0 | 0 |
+| avens_s12 | 36 | 100 | 0 | 0 |
 
 ## avens_s8
 
@@ -47,3 +49,83 @@ Fewer than 2 access points: none.
 | avens_s8__mux2_1 | A0: 3 / 3, A1: 3 / 3, S: 4 / 4, X: 4 / 4 |
 | avens_s8__inv_8 | A: 4 / 4, Y: 27 / 27 |
 | avens_s8__clkbuf_1 | A: 3 / 3, X: 5 / 5 |
+
+## avens_s10
+
+Without access: none.
+
+Fewer than 2 access points: none.
+
+| cell | pin: access points (N / FS) |
+|---|---|
+| avens_s10__inv_1 | A: 5 / 5, Y: 8 / 8 |
+| avens_s10__inv_2 | A: 5 / 5, Y: 8 / 8 |
+| avens_s10__inv_4 | A: 5 / 5, Y: 17 / 17 |
+| avens_s10__buf_1 | A: 3 / 3, X: 7 / 7 |
+| avens_s10__tieh | HI: 7 / 7 |
+| avens_s10__tiel | LO: 5 / 5 |
+| avens_s10__xor2 | A: 3 / 3, B: 14 / 14, X: 8 / 8 |
+| avens_s10__xnor2 | A: 2 / 2, B: 12 / 12, Y: 7 / 7 |
+| avens_s10__ha | A: 13 / 13, B: 17 / 17, COUT: 11 / 11, SUM: 7 / 7 |
+| avens_s10__maj3 | A: 6 / 6, B: 4 / 4, C: 3 / 3, X: 5 / 5 |
+| avens_s10__tinv | A: 3 / 3, EN: 13 / 13, Z: 8 / 8 |
+| avens_s10__fa_mirror28 | A: 14 / 14, B: 11 / 11, CIN: 5 / 5, COUT: 7 / 7, SUM: 6 / 6 |
+| avens_s10__schmitt_inv | A: 5 / 5, Y: 7 / 7 |
+| avens_s10__schmitt_buf | A: 4 / 4, X: 6 / 6 |
+| avens_s10__xor_3t | A: 3 / 3, B: 9 / 9, X: 10 / 10 |
+| avens_s10__gdi_f1 | G: 5 / 5, P: 6 / 6, Y: 8 / 8 |
+| avens_s10__gdi_f2 | G: 5 / 5, N: 3 / 3, Y: 8 / 8 |
+| avens_s10__fa_ptl8 | A: 15 / 15, B: 8 / 8, CIN: 12 / 12, COUT: 6 / 6, SUM: 5 / 5 |
+| avens_s10__fa_ptl10 | A: 9 / 9, B: 19 / 19, CIN: 12 / 12, COUT: 8 / 8, SUM: 7 / 7 |
+| avens_s10__fa_gdi12 | A: 9 / 9, B: 19 / 19, CIN: 11 / 11, COUT: 3 / 3, SUM: 8 / 8 |
+| avens_s10__fa_serf | A: 7 / 7, B: 10 / 10, CIN: 11 / 11, COUT: 8 / 8, SUM: 6 / 6 |
+| avens_s10__fa_tgh21 | A: 4 / 4, B: 4 / 4, CIN: 10 / 10, COUT: 3 / 3, SUM: 4 / 4 |
+| avens_s10__fa_tg20 | A: 30 / 30, B: 8 / 8, CIN: 15 / 15, COUT: 12 / 12, SUM: 5 / 5 |
+| avens_s10__nand2_1 | A: 5 / 5, B: 5 / 5, Y: 9 / 9 |
+| avens_s10__nand2_2 | A: 4 / 4, B: 7 / 7, Y: 14 / 14 |
+| avens_s10__nor2_1 | A: 5 / 5, B: 5 / 5, Y: 9 / 9 |
+| avens_s10__aoi21_1 | A1: 3 / 3, A2: 5 / 5, B1: 4 / 4, Y: 10 / 10 |
+| avens_s10__oai21_1 | A1: 3 / 3, A2: 5 / 5, B1: 3 / 3, Y: 8 / 8 |
+| avens_s10__mux2_1 | A0: 3 / 3, A1: 3 / 3, S: 4 / 4, X: 6 / 6 |
+| avens_s10__inv_8 | A: 5 / 5, Y: 35 / 35 |
+| avens_s10__clkbuf_1 | A: 3 / 3, X: 7 / 7 |
+
+## avens_s12
+
+Without access: none.
+
+Fewer than 2 access points: none.
+
+| cell | pin: access points (N / FS) |
+|---|---|
+| avens_s12__inv_1 | A: 5 / 5, Y: 10 / 10 |
+| avens_s12__inv_2 | A: 5 / 5, Y: 10 / 10 |
+| avens_s12__inv_4 | A: 5 / 5, Y: 21 / 21 |
+| avens_s12__buf_1 | A: 3 / 3, X: 9 / 9 |
+| avens_s12__tieh | HI: 8 / 8 |
+| avens_s12__tiel | LO: 6 / 6 |
+| avens_s12__xor2 | A: 3 / 3, B: 16 / 16, X: 10 / 10 |
+| avens_s12__xnor2 | A: 2 / 2, B: 14 / 14, Y: 8 / 8 |
+| avens_s12__ha | A: 15 / 15, B: 20 / 20, COUT: 13 / 13, SUM: 9 / 9 |
+| avens_s12__maj3 | A: 6 / 6, B: 5 / 5, C: 3 / 3, X: 7 / 7 |
+| avens_s12__tinv | A: 3 / 3, EN: 15 / 15, Z: 10 / 10 |
+| avens_s12__fa_mirror28 | A: 14 / 14, B: 14 / 14, CIN: 5 / 5, COUT: 9 / 9, SUM: 8 / 8 |
+| avens_s12__schmitt_inv | A: 5 / 5, Y: 9 / 9 |
+| avens_s12__schmitt_buf | A: 4 / 4, X: 7 / 7 |
+| avens_s12__xor_3t | A: 4 / 4, B: 11 / 11, X: 12 / 12 |
+| avens_s12__gdi_f1 | G: 5 / 5, P: 6 / 6, Y: 10 / 10 |
+| avens_s12__gdi_f2 | G: 5 / 5, N: 4 / 4, Y: 10 / 10 |
+| avens_s12__fa_ptl8 | A: 17 / 17, B: 11 / 11, CIN: 15 / 15, COUT: 8 / 8, SUM: 7 / 7 |
+| avens_s12__fa_ptl10 | A: 10 / 10, B: 22 / 22, CIN: 16 / 16, COUT: 10 / 10, SUM: 9 / 9 |
+| avens_s12__fa_gdi12 | A: 10 / 10, B: 22 / 22, CIN: 15 / 15, COUT: 4 / 4, SUM: 10 / 10 |
+| avens_s12__fa_serf | A: 8 / 8, B: 13 / 13, CIN: 13 / 13, COUT: 10 / 10, SUM: 8 / 8 |
+| avens_s12__fa_tgh21 | A: 4 / 4, B: 4 / 4, CIN: 14 / 14, COUT: 4 / 4, SUM: 5 / 5 |
+| avens_s12__fa_tg20 | A: 35 / 35, B: 11 / 11, CIN: 18 / 18, COUT: 14 / 14, SUM: 7 / 7 |
+| avens_s12__nand2_1 | A: 5 / 5, B: 5 / 5, Y: 11 / 11 |
+| avens_s12__nand2_2 | A: 4 / 4, B: 7 / 7, Y: 18 / 18 |
+| avens_s12__nor2_1 | A: 5 / 5, B: 5 / 5, Y: 11 / 11 |
+| avens_s12__aoi21_1 | A1: 3 / 3, A2: 5 / 5, B1: 4 / 4, Y: 12 / 12 |
+| avens_s12__oai21_1 | A1: 3 / 3, A2: 5 / 5, B1: 3 / 3, Y: 10 / 10 |
+| avens_s12__mux2_1 | A0: 3 / 3, A1: 3 / 3, S: 4 / 4, X: 8 / 8 |
+| avens_s12__inv_8 | A: 5 / 5, Y: 43 / 43 |
+| avens_s12__clkbuf_1 | A: 3 / 3, X: 9 / 9 |
