@@ -10,7 +10,8 @@ from avens.compact import compact, layout
 from avens.export.gds import to_gdstk, write
 from avens.slices import SLICES, get_slice
 
-LOGIC = ["inv_1", "inv_2", "inv_4", "buf_1", "tieh", "tiel", "xor2", "tinv", "fa_mirror28", "gdi_f1", "fa_ptl8"]
+LOGIC = ["inv_1", "inv_2", "inv_4", "buf_1", "tieh", "tiel", "xor2", "tinv", "fa_mirror28", "gdi_f1", "fa_ptl8",
+         "fa_tgh21"]
 
 
 def test_compaction_is_deterministic(tmp_path):
