@@ -31,6 +31,12 @@ build/.start: | $(PY)
 build/%/result.json: $(SOURCES) | build/.start
 	$(PY) -m avens verify $(notdir $*) $(patsubst %/,%,$(dir $*)) || true
 
+# a retarget (avens_s10, avens_s12) runs after the cell's avens_s8 run: it then finds the source's gate-pad
+# placement in build/cache/rows instead of searching for it again in parallel (fa_tg20: about 3 min each)
+ifneq ($(filter avens_s8,$(SLICES)),)
+$(foreach c,$(CELLS),$(foreach s,$(filter-out avens_s8,$(SLICES)),$(eval build/$(s)/$(c)/result.json: | build/avens_s8/$(c)/result.json)))
+endif
+
 verify: $(PY)
 	$(MAKE) --no-print-directory results
 
