@@ -10,7 +10,7 @@ contact columns keep their li1 free across the gate-pad band for the n-to-p stra
 fa_tgh21 (hybrid, 21T): A and B on gates only.  n1 = NOR(A, B) and x = AOI21(A.B, n1) = A ^ B are the
 static 10T XOR2 (as `xor2`), xn = !x.  SUM = x ^ CIN: a TG passing CIN when x = 0, and an inverter of CIN
 powered by x / xn when x = 1, the 6T TG XOR of N. Weste and D. Harris, CMOS VLSI Design, 4th ed.,
-sec. 11.2.1 (fig. 11.4(c)) and of Zhuang and Wu (below).  COUT = x ? CIN (TG) : A, where A = B: an nfet on
+sec. 11.2.1, and of Zhuang and Wu (below).  COUT = x ? CIN (TG) : A, where A = B: an nfet on
 n1 pulls it down (A = B = 0), pfets on n1 and x in series pull it up (A = B = 1).  Every internal node
 is driven full swing.
 

@@ -102,9 +102,23 @@ blocks of SPEC 7 are another issue). The ripple test (`tests/test_tg.py`) checks
 COUT = CIN = 1 then passes through the lvt nfet alone, and the extracted vector check at 0.5 V tt
 fails it: "vector 8 101: COUT=0.199 V, model 1" (`reports/mutations.md`, `tests/test_damaged.py`).
 
+## Cost in CI (2 cores), estimated from this machine's runs
+
+Not measured with `.ci/run` (the machine was shared by eight agents at a load of about 15). From the
+single runs here: verify of fa_tgh21 about 25 s per slice; fa_tg20 about 30 s per slice plus its
+gate-pad search, 170 s of CPU (29 placements tried before one routes). The Makefile now runs a cell's
+avens_s10/s12 verify after its avens_s8 run, so the search runs once per clean build instead of three
+times in parallel. Characterization: 12 runs (2 cells, 3 slices, tt and ss) of 100-240 s each here; the
+README's CI figure for fa_mirror28 (a sixth of 18 min for its 6 runs) suggests about 60 s each on the
+CI machine, so about 6 min. Tests: ripple 2 x 31 s, off-grid spot check 2 x 12 s, the damaged copy
+about 30 s, the rest a few seconds. In all about +10 min on 2 cores: from 37 to roughly 47 min, over the
+45-min line; the characterization of the two cells is most of it.
+
 ## What is left
 
-- Area: both adders are over fa_1 (1.12x and 1.50x). A denser TG needs a pad arrangement that leaves
+- Area: both adders are over fa_1 (1.12x and 1.50x). A 17-column fa_tgh21 (the recipe without its
+  trailing empty column) places its pads and routes in the generator, at 1.06x fa_1; it is not in the
+  library (no time left to run its proofs and views). A denser TG needs a pad arrangement that leaves
   the neighbouring boundaries usable (for example pads above and below the rows, or a second pad
   band), or routing room beyond li1 and one met1 layer.
 - Energy: both are 12-27% over fa_1 after extraction; most of it is wire capacitance of the
