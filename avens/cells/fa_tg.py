@@ -34,11 +34,11 @@ def tg(a, b, gn, gp):
 
 
 def rows_tgh21():
-    """Text rows (n, p): XOR2 | xn inverter and the COUT pull-down / pull-up | COUT TG | empty (its pads) |
-    SUM: the CIN inverter powered by x / xn and the SUM TG | empty (their pads)."""
+    """Text rows (n, p): XOR2 | xn inverter and the COUT pull-down / pull-up | COUT TG | empty (pads) |
+    SUM: the SUM TG and the CIN inverter powered by x / xn, at the right edge."""
     cn, cp = tg("COUT", "CIN", "x", "xn")
-    n = f"{XOR_N} . . . c:xn g:x c:VGND g:n1 c:COUT . {cn} . . . c:CIN g:xn c:SUM g:CIN c:xn . ."
-    p = f"{XOR_P} . c:xn g:x c:VPWR g:x u g:n1 c:COUT . {cp} . . . c:CIN g:x c:SUM g:CIN c:x . ."
+    n = f"{XOR_N} . . . c:xn g:x c:VGND g:n1 c:COUT . {cn} . . . c:CIN g:xn c:SUM g:CIN c:xn"
+    p = f"{XOR_P} . c:xn g:x c:VPWR g:x u g:n1 c:COUT . {cp} . . . c:CIN g:x c:SUM g:CIN c:x"
     return n, p
 
 

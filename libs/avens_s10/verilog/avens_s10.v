@@ -688,12 +688,12 @@ module avens_s10__fa_tgh21 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (709.4, 512.7);
-        (A +=> COUT) = (562.5, 359.8);
-        (B => SUM) = (699.5, 496.8);
-        (B +=> COUT) = (494.5, 561);
-        (CIN => SUM) = (312.9, 154.1);
-        (CIN +=> COUT) = (140.8, 145.2);
+        (A => SUM) = (691.8, 497.8);
+        (A +=> COUT) = (550.1, 358.6);
+        (B => SUM) = (681.9, 482.6);
+        (B +=> COUT) = (489.8, 553.4);
+        (CIN => SUM) = (313.8, 154.4);
+        (CIN +=> COUT) = (143.2, 148.9);
     endspecify
 endmodule
 `endcelldefine

@@ -688,12 +688,12 @@ module avens_s12__fa_tgh21 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (723.8, 524.7);
-        (A +=> COUT) = (576.2, 366.9);
-        (B => SUM) = (713.9, 508.7);
-        (B +=> COUT) = (503.9, 573.3);
-        (CIN => SUM) = (317.5, 157.6);
-        (CIN +=> COUT) = (143.7, 147.2);
+        (A => SUM) = (707, 508.8);
+        (A +=> COUT) = (563.6, 365.4);
+        (B => SUM) = (697.1, 493);
+        (B +=> COUT) = (498.1, 565.2);
+        (CIN => SUM) = (318.9, 157.9);
+        (CIN +=> COUT) = (145.5, 150.3);
     endspecify
 endmodule
 `endcelldefine

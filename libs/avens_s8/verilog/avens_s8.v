@@ -688,12 +688,12 @@ module avens_s8__fa_tgh21 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (700.1, 502.1);
-        (A +=> COUT) = (552.4, 352.5);
-        (B => SUM) = (690.4, 486.9);
-        (B +=> COUT) = (487.8, 553.1);
-        (CIN => SUM) = (308.9, 150.8);
-        (CIN +=> COUT) = (137.8, 142.8);
+        (A => SUM) = (677.4, 490.6);
+        (A +=> COUT) = (536.7, 353);
+        (B => SUM) = (667.4, 474.3);
+        (B +=> COUT) = (481.6, 541.1);
+        (CIN => SUM) = (311.7, 152.2);
+        (CIN +=> COUT) = (141.5, 148.2);
     endspecify
 endmodule
 `endcelldefine

@@ -43,7 +43,7 @@ wider pfets cut the delay by less than 2% and cost 13-16% more energy).
 |---|---|---|
 | A | input | 2.62 |
 | B | input | 3.00 |
-| CIN | input | 11.88 |
+| CIN | input | 12.29 |
 | SUM | output | - |
 | COUT | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
@@ -54,12 +54,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 22.52 | PASS | tt | 700.1 | 355.2 | 4.828 | 5.40 / 6.21 |
-| avens_s8 | 22.52 | PASS | ss | 2688.5 | 1471.3 | 3.787 | 0.48 / 0.55 |
-| avens_s10 | 28.15 | PASS | tt | 709.4 | 357.7 | 4.907 | 5.40 / 6.21 |
-| avens_s10 | 28.15 | PASS | ss | 2730.2 | 1498.4 | 3.871 | 0.48 / 0.55 |
-| avens_s12 | 33.78 | PASS | tt | 723.8 | 361.8 | 5.009 | 5.40 / 6.21 |
-| avens_s12 | 33.78 | PASS | ss | 2789.7 | 1525.6 | 3.983 | 0.48 / 0.55 |
+| avens_s8 | 21.27 | PASS | tt | 677.4 | 346.2 | 4.644 | 5.40 / 6.21 |
+| avens_s8 | 21.27 | PASS | ss | 2597.2 | 1501.9 | 3.588 | 0.48 / 0.55 |
+| avens_s10 | 26.59 | PASS | tt | 691.8 | 348.8 | 4.697 | 5.40 / 6.21 |
+| avens_s10 | 26.59 | PASS | ss | 2648.0 | 1512.3 | 3.672 | 0.48 / 0.55 |
+| avens_s12 | 31.91 | PASS | tt | 707.0 | 353.6 | 4.783 | 5.40 / 6.21 |
+| avens_s12 | 31.91 | PASS | ss | 2707.0 | 1529.5 | 3.769 | 0.48 / 0.55 |
 
 ## Schematic (xschem, the LVS reference)
 

@@ -16,5 +16,5 @@ real source by a named mutation in `avens/mutate.py`; the check named must fail 
 | model inverted | inv_1 | avens_s8 | vector simulation | caught | vector check: vector 0 0: Y=0.500 V, model 0 | 2.9 |
 | LEF pin moved off its shape | xor2 | avens_s12 | LEF-vs-layout check | caught | LEF check: avens_s12__xor2 pin A: li1 RECT (1985, 1530, 2315, 1700) is not on the layout's net of A | 46.8 |
 | kit cell copied | sky130_fd_sc_hd__inv_1 | - | originality XOR | caught | XOR equal to sky130_fd_sc_hd__inv_1 | 0.3 |
-| TG pfet removed (nfet only) | fa_tgh21 | avens_s8 | extracted vector check (levels) | caught | vector check: vector 8 101: COUT=0.199 V, model 1 | 15.2 |
+| TG pfet removed (nfet only) | fa_tgh21 | avens_s8 | extracted vector check (levels) | caught | vector check: vector 8 101: COUT=0.198 V, model 1 | 15.2 |
 | Liberty delay halved | inv_1 | avens_s8 | off-grid re-simulation vs Liberty | caught | spot check: A->Y cell_rise simulated 89.0 ns, Liberty 44.5 ns (50% off) | 4.1 |

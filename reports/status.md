@@ -5,7 +5,7 @@ tapped/array (SPEC 4.1 a and b). Simulation: extracted R+C, 25 C, VDD 0.5 V, 5 f
 Gray-order vectors; levels are worst high/low in V at the end of the vectors; delay is the worst
 50%-50% delay, its arc and the vector period. Tie cells: DC with 1 Gohm to the other rail + 5 fF.
 
-Wall time: not a whole run (`make -j2 verify` of every cell on a shared machine, then the TG cells' characterization): 3020 s. Failing cells: 21.
+Wall time: not a whole run (`make -j2 verify` of every cell on a shared machine, then the TG cells' characterization). Failing cells: 21.
 
 | slice | cell | verdict | Magic DRC | KLayout DRC | LVS | tt | ss | originality | s |
 |---|---|---|---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Wall time: not a whole run (`make -j2 verify` of every cell on a shared machine,
 | avens_s8 | fa_ptl10 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.077/0.168, COUT 0.210/0.230; 19633.7 ns CINr->COUT @ 20000 ns; through schmitt_buf **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.168 V, model 0; vector 4 110: SUM=0.109 V, model 0 | **FAIL** SUM 0.410/0.144, COUT 0.246/0.211; 95235.4 ns CINr->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.144 V, model 0; vector 4 110: COUT=0.246 V, model 1 | ok (20 kit cells) | 43.2 |
 | avens_s8 | fa_gdi12 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.075/0.167, COUT 0.111/0.224; 19595.3 ns Ar->COUT @ 20000 ns; through schmitt_buf **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.167 V, model 0; vector 4 110: SUM=0.107 V, model 0 | **FAIL** SUM 0.406/0.143, COUT 0.110/0.214; 155426.3 ns Ar->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.143 V, model 0; vector 4 110: COUT=0.110 V, model 1 | ok (7 kit cells) | 91.7 |
 | avens_s8 | fa_serf | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.259/0.298, COUT 0.112/0.142; 19772.1 ns Ar->SUM @ 20000 ns; through schmitt_buf **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.252 V, model 0; vector 4 110: COUT=0.112 V, model 1 | **FAIL** SUM 0.262/0.427, COUT 0.114/0.123; 144400.8 ns Br->SUM @ 200000 ns; through schmitt_buf **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.378 V, model 0; vector 4 110: COUT=0.114 V, model 1 | ok (20 kit cells) | 31.5 |
-| avens_s8 | fa_tgh21 | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 657.1 ns Ar->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2460.2 ns Ar->SUM @ 20000 ns | ok (10 kit cells) | 43.5 |
+| avens_s8 | fa_tgh21 | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 634.3 ns Ar->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2368.3 ns Ar->SUM @ 20000 ns | ok (17 kit cells) | 33.7 |
 | avens_s8 | fa_tg20 | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 583.6 ns Bf->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2204.8 ns Bf->SUM @ 20000 ns | ok (9 kit cells) | 130.6 |
 | avens_s8 | nand2_1 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 118.9 ns Ar->Y @ 2000 ns | ok Y 0.500/0.000; 811.7 ns Ar->Y @ 20000 ns | ok (12 kit cells) | 19.3 |
 | avens_s8 | nand2_2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.001; 76.7 ns Ar->Y @ 200 ns | ok Y 0.500/0.000; 509.9 ns Ar->Y @ 2000 ns | ok (21 kit cells) | 22.8 |
@@ -66,7 +66,7 @@ Wall time: not a whole run (`make -j2 verify` of every cell on a shared machine,
 | avens_s10 | fa_ptl10 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.077/0.168, COUT 0.207/0.230; 10239.5 ns Af->COUT @ 20000 ns; through schmitt_buf **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.168 V, model 0; vector 4 110: SUM=0.109 V, model 0 | **FAIL** SUM 0.410/0.144, COUT 0.244/0.211; 96815.5 ns CINr->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.144 V, model 0; vector 4 110: COUT=0.244 V, model 1 | ok (0 kit cells) | 35.5 |
 | avens_s10 | fa_gdi12 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.075/0.167, COUT 0.109/0.224; 16484.0 ns CINr->COUT @ 20000 ns; through schmitt_buf **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.167 V, model 0; vector 4 110: SUM=0.108 V, model 0 | **FAIL** SUM 0.406/0.144, COUT 0.109/0.214; 158863.0 ns Ar->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.144 V, model 0; vector 4 110: COUT=0.109 V, model 1 | ok (0 kit cells) | 39.2 |
 | avens_s10 | fa_serf | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.258/0.308, COUT 0.111/0.143; 15766.0 ns Br->SUM @ 20000 ns; through schmitt_buf **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.263 V, model 0; vector 4 110: COUT=0.111 V, model 1 | **FAIL** SUM 0.261/0.432, COUT 0.113/0.124; 147404.8 ns Br->SUM @ 200000 ns; through schmitt_buf **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.387 V, model 0; vector 4 110: COUT=0.113 V, model 1 | ok (0 kit cells) | 31.9 |
-| avens_s10 | fa_tgh21 | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 666.2 ns Ar->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2501.0 ns Ar->SUM @ 20000 ns | ok (0 kit cells) | 33.1 |
+| avens_s10 | fa_tgh21 | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 648.6 ns Ar->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2419.2 ns Ar->SUM @ 20000 ns | ok (0 kit cells) | 14.1 |
 | avens_s10 | fa_tg20 | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 596.1 ns Bf->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2250.4 ns Bf->SUM @ 20000 ns | ok (0 kit cells) | 27.8 |
 | avens_s10 | nand2_1 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 120.7 ns Ar->Y @ 2000 ns | ok Y 0.500/0.000; 823.4 ns Ar->Y @ 20000 ns | ok (0 kit cells) | 20.4 |
 | avens_s10 | nand2_2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.001; 78.4 ns Ar->Y @ 200 ns | ok Y 0.500/0.000; 521.5 ns Ar->Y @ 2000 ns | ok (0 kit cells) | 27.2 |
@@ -102,7 +102,7 @@ Wall time: not a whole run (`make -j2 verify` of every cell on a shared machine,
 | avens_s12 | fa_ptl10 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.077/0.169, COUT 0.204/0.230; 10304.9 ns Af->COUT @ 20000 ns; through schmitt_buf **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.169 V, model 0; vector 4 110: SUM=0.109 V, model 0 | **FAIL** SUM 0.409/0.145, COUT 0.243/0.212; 98410.1 ns CINr->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.145 V, model 0; vector 4 110: COUT=0.243 V, model 1 | ok (0 kit cells) | 37.5 |
 | avens_s12 | fa_gdi12 | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.074/0.168, COUT 0.108/0.224; 16744.2 ns CINr->COUT @ 20000 ns; through schmitt_buf **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.168 V, model 0; vector 4 110: SUM=0.108 V, model 0 | **FAIL** SUM 0.405/0.144, COUT 0.107/0.215; 162212.2 ns Ar->COUT @ 200000 ns; through schmitt_buf **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.144 V, model 0; vector 4 110: COUT=0.107 V, model 1 | ok (0 kit cells) | 30.7 |
 | avens_s12 | fa_serf | **FAIL** | 0/0 | 0/0 | match | **FAIL** SUM 0.258/0.316, COUT 0.109/0.143; 16094.6 ns Br->SUM @ 20000 ns; through schmitt_buf **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.274 V, model 0; vector 4 110: COUT=0.109 V, model 1 | **FAIL** SUM 0.260/0.437, COUT 0.112/0.124; 150451.7 ns Br->SUM @ 200000 ns; through schmitt_buf **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.396 V, model 0; vector 4 110: COUT=0.112 V, model 1 | ok (0 kit cells) | 24.9 |
-| avens_s12 | fa_tgh21 | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 680.6 ns Ar->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2560.3 ns Ar->SUM @ 20000 ns | ok (0 kit cells) | 23.5 |
+| avens_s12 | fa_tgh21 | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 663.8 ns Ar->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2477.8 ns Ar->SUM @ 20000 ns | ok (0 kit cells) | 13.8 |
 | avens_s12 | fa_tg20 | PASS | 0/0 | 0/0 | match | ok SUM 0.500/0.000, COUT 0.500/0.000; 609.9 ns Bf->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2302.2 ns Bf->SUM @ 20000 ns | ok (0 kit cells) | 28.6 |
 | avens_s12 | nand2_1 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 122.3 ns Ar->Y @ 2000 ns | ok Y 0.500/0.000; 834.5 ns Ar->Y @ 20000 ns | ok (0 kit cells) | 14.7 |
 | avens_s12 | nand2_2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.002; 80.1 ns Ar->Y @ 200 ns | ok Y 0.500/0.000; 532.4 ns Ar->Y @ 2000 ns | ok (0 kit cells) | 17.2 |

@@ -7,7 +7,7 @@ Verilog and datasheets through the flow (`reports/status.md`, `reports/abutment.
 
 | cell | devices | topology (source) | columns at avens_s8 |
 |---|---|---|---|
-| `fa_tgh21` | 21 | static 10T XOR2 (A, B on gates only) and xn = !x; SUM = x ? !CIN : CIN by a TG and an inverter of CIN powered by x / xn; COUT = x ? CIN (TG) : A, pulled down by n1 = NOR(A, B), up by !n1 . !x (Weste and Harris, *CMOS VLSI Design* 4e, sec. 11.2.1; Zhuang and Wu, IEEE JSSC 27(5), 1992) | 18 |
+| `fa_tgh21` | 21 | static 10T XOR2 (A, B on gates only) and xn = !x; SUM = x ? !CIN : CIN by a TG and an inverter of CIN powered by x / xn; COUT = x ? CIN (TG) : A, pulled down by n1 = NOR(A, B), up by !n1 . !x (Weste and Harris, *CMOS VLSI Design* 4e, sec. 11.2.1; Zhuang and Wu, IEEE JSSC 27(5), 1992) | 17 |
 | `fa_tg20` | 20 | TGA: inverters for A_b, B_b, C_b, P_b; P = A ? B_b : B (two TGs); SUM = P ? C_b : CIN; COUT = P ? CIN : A (TG multiplexers) (Zhuang and Wu 1992; Weste and Harris sec. 11.2.1) | 24 |
 
 Every device is W = 0.42 um, L = 0.15 um: the sizing bench `tb/size_adder.py` (the library's vector
@@ -51,8 +51,8 @@ same run as fa_mirror28's, the paper's adders' and sky130_fd_sc_hd__fa_1's rows 
 
 | cell | area um^2 (x fa_1) | corner | period | levels | worst delay (x fa_1) | energy / vector fJ (x fa_1) | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| **fa_tgh21** | 22.52 (1.12) | tt | 2 us | ok | 657 ns, Ar->SUM (1/12.3) | 2.51 (1.12) | 5.40 / 6.21 |
-| **fa_tgh21** | 22.52 (1.12) | ss | 20 us | ok | 2.46 us, Ar->SUM (1/43) | 2.51 (1.13) | 0.48 / 0.55 |
+| **fa_tgh21** | 21.27 (1.06) | tt | 2 us | ok | 634 ns, Ar->SUM (1/12.7) | 2.45 (1.09) | 5.40 / 6.21 |
+| **fa_tgh21** | 21.27 (1.06) | ss | 20 us | ok | 2.37 us, Ar->SUM (1/45) | 2.45 (1.10) | 0.48 / 0.55 |
 | **fa_tg20** | 30.03 (1.50) | tt | 2 us | ok | 584 ns, Bf->SUM (1/13.8) | 2.85 (1.27) | 6.98 / 9.08 |
 | **fa_tg20** | 30.03 (1.50) | ss | 20 us | ok | 2.20 us, Bf->SUM (1/48) | 2.81 (1.26) | 0.62 / 0.80 |
 | fa_mirror28 | 22.52 (1.12) | tt | 2 us | ok | 404 ns, Bf->SUM | 2.39 | 11.16 / 12.57 |
@@ -66,11 +66,11 @@ same run as fa_mirror28's, the paper's adders' and sky130_fd_sc_hd__fa_1's rows 
 
 Against the issue's targets for the best of them (fa_tgh21):
 - rail to rail within 5% at tt and ss: **met** by both (worst levels 0.1 mV from the rails).
-- worst delay at most 1/5 of fa_1's: **met** by both (fa_tgh21 1/12 at tt, 1/43 at ss; fa_tg20 1/14 and 1/48).
-- energy per vector at or below fa_1's: **missed**: fa_tgh21 2.51 fJ is 1.12 x fa_1's 2.24 fJ, fa_tg20
-  2.85 fJ is 1.27 x. At schematic level (no wiring) both were at 1.35-1.41 fJ; the 18- and 24-column
-  wiring (x / xn and P / P_b reach every TG) adds about 1.1-1.4 fJ. fa_mirror28, same area, is at 2.39 fJ.
-- area at most 0.8 x fa_1: **missed**: fa_tgh21 is 1.12 x fa_1 (18 columns, 8.28 um), fa_tg20 1.50 x
+- worst delay at most 1/5 of fa_1's: **met** by both (fa_tgh21 1/13 at tt, 1/45 at ss; fa_tg20 1/14 and 1/48).
+- energy per vector at or below fa_1's: **missed**: fa_tgh21 2.45 fJ is 1.09 x fa_1's 2.24 fJ, fa_tg20
+  2.85 fJ is 1.27 x. At schematic level (no wiring) both were at 1.35-1.41 fJ; the 17- and 24-column
+  wiring (x / xn and P / P_b reach every TG) adds about 1.1-1.4 fJ. fa_mirror28 (18 columns) is at 2.39 fJ.
+- area at most 0.8 x fa_1: **missed**: fa_tgh21 is 1.06 x fa_1 (17 columns, 7.82 um), fa_tg20 1.50 x
   (24 columns). The target needs 12 columns; the 21 devices alone need about 13 on a 0.46 um column,
   and every TG costs an island and an empty column for its pads (above).
 - leakage: 5.4 / 7.0 pW (tt mean) against fa_1's 0.02 pW: our lvt nfets and standard-Vt pfets
@@ -85,12 +85,12 @@ makes the whole chain propagate), 5 fF on S0..S3 and COUT, the same vector check
 
 | cell | corner | period | levels (all outputs) | CIN -> COUT (4 bits) | worst arc |
 |---|---|---|---|---|---|
-| fa_tgh21 | tt | 8 us | 0.0000 / 0.4999 V or better | 1545 ns | 1754 ns (Ar->COUT) |
-| fa_tgh21 | ss | 80 us | 0.0000 / 0.5000 V | 7911 ns | 8436 ns (Bf->COUT) |
+| fa_tgh21 | tt | 8 us | 0.0000 / 0.4999 V or better | 1582 ns | 1776 ns (Ar->COUT) |
+| fa_tgh21 | ss | 80 us | 0.0000 / 0.5000 V | 8090 ns | 8552 ns (Bf->COUT) |
 | fa_tg20 | tt | 8 us | 0.0000 / 0.4999 V or better | 1508 ns | 2038 ns (Af->S3) |
 | fa_tg20 | ss | 80 us | 0.0000 / 0.5000 V | 6151 ns | 7747 ns (Bf->COUT) |
 
-The carry of one bit alone takes about 140 ns (tt, Liberty middle point); four in a row take 1.5 us,
+The carry of one bit alone takes about 140 ns (tt, Liberty middle point); four in a row take 1.6 us,
 about 11 times as long. That is the Elmore growth of a chain of pass gates with nothing restoring
 between them (1 + 2 + 3 + 4 = 10 units for 4 bits). The levels do not need a buffer; for delay, a
 restoring stage every two to four bits would pay off in longer chains (not built: the carry-chain
@@ -100,7 +100,7 @@ blocks of SPEC 7 are another issue). The ripple test (`tests/test_tg.py`) checks
 
 `fa_tgh21` with the pfet of its COUT transmission gate deleted (`mutate.delete_device(..., "p", "xn")`):
 COUT = CIN = 1 then passes through the lvt nfet alone, and the extracted vector check at 0.5 V tt
-fails it: "vector 8 101: COUT=0.199 V, model 1" (`reports/mutations.md`, `tests/test_damaged.py`).
+fails it: "vector 8 101: COUT=0.198 V, model 1" (`reports/mutations.md`, `tests/test_damaged.py`).
 
 ## Cost in CI (2 cores), estimated from this machine's runs
 
@@ -116,12 +116,10 @@ about 30 s, the rest a few seconds. In all about +10 min on 2 cores: from 37 to 
 
 ## What is left
 
-- Area: both adders are over fa_1 (1.12x and 1.50x). A 17-column fa_tgh21 (the recipe without its
-  trailing empty column) places its pads and routes in the generator, at 1.06x fa_1; it is not in the
-  library (no time left to run its proofs and views). A denser TG needs a pad arrangement that leaves
+- Area: both adders are over fa_1 (1.06x and 1.50x). A denser TG needs a pad arrangement that leaves
   the neighbouring boundaries usable (for example pads above and below the rows, or a second pad
   band), or routing room beyond li1 and one met1 layer.
-- Energy: both are 12-27% over fa_1 after extraction; most of it is wire capacitance of the
+- Energy: both are 9-27% over fa_1 after extraction; most of it is wire capacitance of the
   complementary select nets. A denser layout (the area item above) is the way to cut it.
 - The other slices' and the XOR/HA rows of `reports/comparison.md` are from the last full
   `make compare`, which predates the vector bench's switch to every single-input transition; only the
