@@ -234,8 +234,11 @@ and ss (about 18 min; `fa_mirror28` alone is a sixth of it), the LEF, Liberty, V
 and random abutment rows, then 341 tests (7.4 min), which include the damaged copies, OpenROAD pin
 access, the random rows in both decks, OpenSTA, Yosys and Icarus on the views and the off-grid spot
 check of every arc. On 8 cores `make -j8 test` takes about 12 min. Generator v2 searches gate-pad
-placements; the winning one is remembered in `build/cache/rows`, so the s10/s12 retargets and the LEF
-step do not search again.
+placements; the winning one is remembered in `build/cache/rows`, so the s10/s12 retargets (which the
+Makefile runs after the cell's avens_s8 run) and the LEF step do not search again. The two
+transmission-gate adders of issue 17 add an estimated 10 min to the 2-core run (not yet measured with
+`.ci/run`; `reports/tg_adders.md`): fa_tg20's pad search (about 3 min of CPU) and the characterization
+of both cells are most of it.
 
 Pitfalls found here and handled in the code:
 - Loading the kit's combined model library took 6 of the 8 s of a typical ngspice run, and the flow
