@@ -17,7 +17,9 @@ command through `.ci/run`):
     make -j$(nproc) test
 
 To run one cell in one slice: `make cell C=inv_1 S=avens_s8`, or `.venv/bin/python -m avens verify inv_1 avens_s8`.
-To build the comparison with the kit's cells (after the main job): `make compare` (`reports/comparison.md`).
+To build the comparison with the kit's cells (after the main job): `make compare` (`reports/comparison.md`);
+`python -m avens compare fa_1 fa_tgh21 avens_s8` re-runs only those rows (kit cells by their short name).
+A 4-bit ripple of an adder's extraction (COUT to CIN, levels and carry delay): `python -m avens ripple fa_tgh21 avens_s8`.
 To run the damaged-copy suite alone: `make mutations`. It writes `reports/mutations.md` and fails if any damaged copy passes.
 To place, route and sign off the block of each slice: `make blocks` (`reports/blocks.md`; `make test` runs it).
 
@@ -40,6 +42,17 @@ To place, route and sign off the block of each slice: `make blocks` (`reports/bl
      free node. The li1 grid nodes it comes near are reserved for its net. `rows.make()` walks the pad
      placements depth-first, best options first, and routes each. The first that routes wins, so the
      result is deterministic.
+   - Split gates (a transmission gate: the nfet gate on one net and the pfet gate on another at one
+     boundary, `c:A g:S c:X` over `c:A g:S_B c:X`). The n pad sits at the low level and the p pad poly.2
+     above it: a wide pad (330 x 270 nm poly) 480 nm higher, or a tall one (270 x 330 nm) 540 nm higher,
+     which keeps poly.2 to a neighbouring gate line shifted 15 nm towards it. The pads sit in an empty
+     column up to two columns off (a poly bridge crosses the TG's contact column, whose li1 stays free
+     across the band for the n-to-p strap), on the gate line, or in a contact column beside it. The p
+     island of a split is at most 0.75 um wide in `avens_s8` (licon.9 + psd.5a, poly.4 to its p
+     diffusion). A common gate beside a split on the split's n (or p) net shares its pad. Otherwise a
+     split leaves no room for a pad at the boundaries beside it, so a recipe gives a transmission gate
+     an island of its own between a break and the empty column that holds its pads (`fa_tgh21`,
+     `fa_tg20`). Until issue 17 the two split pads were 205 nm apart (under poly.2) and no split placed.
    - The router is a negotiated-congestion router (PathFinder). Each round routes every net alone on
      the grid: li1 along a column or a row, met1 both ways, an mcon where they meet. Nets may share a
      grid resource at a price that grows every round with that resource's history, until no resource
@@ -322,8 +335,11 @@ and ss (about 18 min; `fa_mirror28` alone is a sixth of it), the LEF, Liberty, V
 and random abutment rows, then 341 tests (7.4 min), which include the damaged copies, OpenROAD pin
 access, the random rows in both decks, OpenSTA, Yosys and Icarus on the views and the off-grid spot
 check of every arc. On 8 cores `make -j8 test` takes about 12 min. Generator v2 searches gate-pad
-placements; the winning one is remembered in `build/cache/rows`, so the s10/s12 retargets and the LEF
-step do not search again.
+placements; the winning one is remembered in `build/cache/rows`, so the s10/s12 retargets (which the
+Makefile runs after the cell's avens_s8 run) and the LEF step do not search again. The two
+transmission-gate adders of issue 17 add an estimated 10 min to the 2-core run (not yet measured with
+`.ci/run`; `reports/tg_adders.md`): fa_tg20's pad search (about 3 min of CPU) and the characterization
+of both cells are most of it.
 
 The routed blocks (`make blocks`, three slices on two cores) were measured in a clean-clone run of
 `taskset -c 0,1 .ci/run` on a shared machine (load average 11 to 17 on 8 cores): 6.2 min of wall time

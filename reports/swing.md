@@ -14,7 +14,7 @@ Restored: the same outputs through the extracted `schmitt_buf`, bound 0.475 / 0.
 | avens_s8 | gdi_f2 | ss | 200 us | Y 0.290 / 0.000 | **FAIL** | Y 0.000 / 0.000 | **FAIL** |
 | avens_s8 | fa_ptl8 | tt | 20 us | SUM 0.080 / 0.167, COUT 0.249 / 0.227 | **FAIL** | SUM 0.000 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s8 | fa_ptl8 | ss | 200 us | SUM 0.415 / 0.143, COUT 0.271 / 0.205 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s8 | fa_ptl10 | tt | 20 us | SUM 0.077 / 0.168, COUT 0.209 / 0.230 | **FAIL** | SUM 0.000 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s8 | fa_ptl10 | tt | 20 us | SUM 0.077 / 0.168, COUT 0.210 / 0.230 | **FAIL** | SUM 0.000 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s8 | fa_ptl10 | ss | 200 us | SUM 0.410 / 0.144, COUT 0.246 / 0.211 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s8 | fa_gdi12 | tt | 20 us | SUM 0.075 / 0.167, COUT 0.111 / 0.224 | **FAIL** | SUM 0.000 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s8 | fa_gdi12 | ss | 200 us | SUM 0.406 / 0.143, COUT 0.110 / 0.214 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
@@ -32,7 +32,7 @@ Restored: the same outputs through the extracted `schmitt_buf`, bound 0.475 / 0.
 | avens_s10 | fa_ptl10 | ss | 200 us | SUM 0.410 / 0.144, COUT 0.244 / 0.211 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s10 | fa_gdi12 | tt | 20 us | SUM 0.075 / 0.167, COUT 0.109 / 0.224 | **FAIL** | SUM 0.000 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s10 | fa_gdi12 | ss | 200 us | SUM 0.406 / 0.144, COUT 0.109 / 0.214 | **FAIL** | SUM 0.500 / 0.000, COUT 0.000 / 0.000 | **FAIL** |
-| avens_s10 | fa_serf | tt | 20 us | SUM 0.258 / 0.307, COUT 0.111 / 0.143 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
+| avens_s10 | fa_serf | tt | 20 us | SUM 0.258 / 0.308, COUT 0.111 / 0.143 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s10 | fa_serf | ss | 200 us | SUM 0.261 / 0.432, COUT 0.113 / 0.124 | **FAIL** | SUM 0.000 / 0.500, COUT 0.000 / 0.000 | **FAIL** |
 | avens_s12 | xor_3t | tt | 20 us | X 0.462 / 0.107 | **FAIL** | X 0.500 / 0.000 | ok |
 | avens_s12 | xor_3t | ss | 200 us | X 0.490 / 0.092 | ok | X 0.500 / 0.000 | ok |
@@ -58,12 +58,12 @@ and no longer abuts like the other cells. That cost is computed from the rules, 
 
 | slice | cell | corner | levels, body VPWR | levels, body P | worst delay VPWR / P |
 |---|---|---|---|---|---|
-| avens_s8 | gdi_f1 | tt | 0.500 / 0.142 | 0.500 / 0.048 | 1148 / 132 ns |
-| avens_s8 | gdi_f1 | ss | 0.500 / 0.123 | 0.500 / 0.029 | 3746 / 1014 ns |
-| avens_s10 | gdi_f1 | tt | 0.500 / 0.143 | 0.500 / 0.048 | 1164 / 134 ns |
-| avens_s10 | gdi_f1 | ss | 0.500 / 0.123 | 0.500 / 0.029 | 3804 / 1018 ns |
-| avens_s12 | gdi_f1 | tt | 0.500 / 0.143 | 0.500 / 0.048 | 1180 / 136 ns |
-| avens_s12 | gdi_f1 | ss | 0.500 / 0.124 | 0.500 / 0.029 | 3859 / 1022 ns |
+| avens_s8 | gdi_f1 | tt | 0.500 / 0.142 | 0.500 / 0.048 | 1156 / 133 ns |
+| avens_s8 | gdi_f1 | ss | 0.500 / 0.123 | 0.500 / 0.029 | 3830 / 1062 ns |
+| avens_s10 | gdi_f1 | tt | 0.500 / 0.143 | 0.500 / 0.048 | 1172 / 134 ns |
+| avens_s10 | gdi_f1 | ss | 0.500 / 0.123 | 0.500 / 0.029 | 3887 / 1066 ns |
+| avens_s12 | gdi_f1 | tt | 0.500 / 0.143 | 0.500 / 0.048 | 1187 / 136 ns |
+| avens_s12 | gdi_f1 | ss | 0.500 / 0.124 | 0.500 / 0.029 | 3941 / 1070 ns |
 
 gdi_f2 ties P high, so its two choices are the same circuit. In fa_gdi12 the GDI pfets take P
 from VGND (the two ANDs) or from an internal node (the OR). An n-well island on VGND would
