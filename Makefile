@@ -3,6 +3,9 @@
 #   make test              the main job, then the test suite (damaged copies included); what CI runs
 #   make datasheets        datasheets/<cell>.md from the build (after make)
 #   make views             characterize every cell (tt, ss) and write libs/<slice>/{lib,verilog}
+#   make corners           every cell of every slice at ff 25 C, tt -40 C and tt 100 C: extracted simulation,
+#                          characterization and Liberty (reports/corners.md); after make
+#   make vmin              Vmin per cell of avens_s8 and of the kit's fa_1, xor2_1, maj3_1 (reports/corners.md)
 #   make mutations         the damaged-copy suite alone (reports/mutations.md)
 #   make compare           Avens beside sky130_fd_sc_hd, one bench (reports/comparison.md), after make
 #   make cell C=inv_1 S=avens_s8   one cell in one slice
@@ -13,9 +16,17 @@ CELLS    = $(shell $(PY) -m avens cells)
 SOURCES := $(shell find avens tb -name '*.py' -o -name '*.spice') $(wildcard schematics/* models/*) pyproject.toml
 RESULTS  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),build/$(s)/$(c)/result.json))
 CORNERS := tt ss
+EXTRA   := ff tt_n40C tt_100C
 CHARS    = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/$(s)/$(c)/char/$(k).json)))
+# the extra corners in CI: the extracted simulation of every cell of avens_s8 and the characterization of
+# CI_CELLS in avens_s8 (the full set, every cell of every slice, is `make corners`; README, "Corners")
+CI_CELLS ?= inv_1 nand2_1 xor2 maj3 xor_3t schmitt_buf
+SIMS_X   = $(foreach s,$(SLICES),$(foreach c,$(CELLS),build/$(s)/$(c)/corners.json))
+SIMS_CI  = $(foreach c,$(CELLS),build/avens_s8/$(c)/corners.json)
+CHARS_X  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(EXTRA),build/$(s)/$(c)/char/$(k).json)))
+CHARS_CI = $(foreach c,$(CI_CELLS),$(foreach k,$(EXTRA),build/avens_s8/$(c)/char/$(k).json))
 
-.PHONY: all venv verify report test cell clean mutations compare abut datasheets
+.PHONY: all venv verify report test cell clean mutations compare abut datasheets vmin
 all: report
 
 venv: $(PY)
@@ -46,11 +57,28 @@ build/%/char/tt.json: build/%/result.json build/$$(firstword $$(subst /, ,$$*))/
 build/%/char/ss.json: build/%/result.json build/$$(firstword $$(subst /, ,$$*))/inv_2/result.json
 	$(PY) -m avens char $(notdir $*) $(patsubst %/,%,$(dir $*)) ss || true
 
+# the corners beyond the proof: extracted simulation (build/<slice>/<cell>/corners.json), then the tables
+build/%/corners.json: build/%/result.json
+	$(PY) -m avens corners $(notdir $*) $(patsubst %/,%,$(dir $*)) || true
+define extra_char
+build/%/char/$(1).json: build/%/corners.json build/$$$$(firstword $$$$(subst /, ,$$$$*))/inv_2/result.json
+	$$(PY) -m avens char $$(notdir $$*) $$(patsubst %/,%,$$(dir $$*)) $(1) || true
+endef
+$(foreach k,$(EXTRA),$(eval $(call extra_char,$(k))))
+
 chars: $(PY)
 	$(MAKE) --no-print-directory char-results
 
-.PHONY: char-results
+.PHONY: char-results corners corner-results ci-corners
 char-results: $(CHARS)
+corner-results: $(SIMS_X) $(CHARS_X)
+ci-corners: $(SIMS_CI) $(CHARS_CI)
+
+# every cell of every slice at the extra corners, the Liberty of each, and reports/corners.md
+corners: $(PY)
+	$(MAKE) --no-print-directory corner-results
+	$(PY) -m avens views --corners $(EXTRA) -- $(SLICES)
+	$(PY) -m avens corners-report $(SLICES)
 
 # Liberty per slice and corner (libs/<slice>/lib/) and Verilog (libs/<slice>/verilog/), from the
 # characterization; needs the LEF (areas)
@@ -70,12 +98,18 @@ report: verify
 # (tests/test_library.py), so a reported failing cell does not stop them
 test: verify
 	$(MAKE) --no-print-directory chars
+	$(MAKE) --no-print-directory ci-corners
 	$(PY) -m avens lef $(SLICES)
 	$(PY) -m avens views $(SLICES)
 	$(PY) -m avens devices
 	$(PY) -m avens report $(SLICES) || true
 	rm -f build/.start
 	$(PY) -m pytest -q
+
+# Vmin per cell (avens/vmin.py), appended to reports/corners.md; after make
+vmin: $(PY)
+	$(PY) -m avens vmin
+	$(PY) -m avens corners-report $(SLICES)
 
 # the comparison table (reports/comparison.md); needs the extractions of the main run
 compare: $(PY)

@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | char CELL SLICE CORNER | views SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | cells | abut SLICE [--seed N] | area"""
+"""python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | char CELL SLICE CORNER | views [--corners CORNER... --] SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | cells | abut SLICE [--seed N] | area"""
 import json
 import sys
 
@@ -20,7 +20,7 @@ def _progress(cell, lib):
 
 
 def main(argv):
-    from .cells import CELLS
+    from .cells import CELLS, function
     if not argv or argv[0] in ("-h", "--help"):
         print(__doc__)
         return 0
@@ -42,33 +42,65 @@ def main(argv):
         res = flow.verify(*args)
         print(f"{_progress(*args)}{args[1]}__{args[0]}: {'PASS' if res['ok'] else 'FAIL'} ({res['seconds']} s)")
         return 0 if res["ok"] else 1
+    if cmd == "corners":
+        if len(args) != 2:
+            raise AvensError("usage: python -m avens corners CELL SLICE")
+        from . import flow
+        from .slices import get_slice
+        function(args[0])
+        get_slice(args[1])
+        res = flow.corners(*args)
+        bad = [c for c, r in res.items() if c != "seconds" and not r["ok"]]
+        print(f"{args[1]}__{args[0]} at {', '.join(c for c in res if c != 'seconds')}: "
+              f"{'fails at ' + ', '.join(bad) if bad else 'pass'} ({res['seconds']} s)")
+        return 0
     if cmd == "char":
         if len(args) != 3:
             raise AvensError("usage: python -m avens char CELL SLICE CORNER")
         from .cells import function
-        from .characterize import CORNER_TEMP, run
+        from .characterize import run
+        from .corners import model
         from .slices import get_slice
         function(args[0])
         get_slice(args[1])
-        if args[2] not in CORNER_TEMP:
-            raise AvensError(f"unknown corner {args[2]!r}; known: {', '.join(CORNER_TEMP)}")
+        model(args[2])
         import time
         t = time.time()
         p = run(*args)
         print(f"{_progress(args[0], args[1])}{args[1]}__{args[0]} {args[2]}: characterized ({time.time() - t:.1f} s)")
         return 0
     if cmd == "views":
-        from .characterize import CORNER_TEMP
+        from .corners import PROOF, model
         from .export import liberty, verilog
         from .slices import get_slice
+        corners = PROOF
+        if args[:1] == ["--corners"]:            # views --corners C... -- SLICE...: the Liberty at those corners only
+            if "--" not in args:
+                raise AvensError("usage: python -m avens views [--corners CORNER... --] SLICE...")
+            corners, args = args[1:args.index("--")], args[args.index("--") + 1:]
+            for c in corners:
+                model(c)
         if not args:
-            raise AvensError("usage: python -m avens views SLICE...")
+            raise AvensError("usage: python -m avens views [--corners CORNER... --] SLICE...")
         for lib in args:
             get_slice(lib)
-            for corner in CORNER_TEMP:
+            for corner in corners:
                 print(liberty.write(lib, corner).relative_to(liberty.ROOT))
-            print(verilog.write(lib).relative_to(liberty.ROOT))
-        print(liberty.report(args).relative_to(liberty.ROOT))
+            if corners == PROOF:
+                print(verilog.write(lib).relative_to(liberty.ROOT))
+        if corners == PROOF:
+            print(liberty.report(args).relative_to(liberty.ROOT))
+        return 0
+    if cmd == "vmin":
+        from . import vmin
+        rows = vmin.run()
+        for r in rows:
+            print(f"{r['cell']} {r['corner']}: Vmin {r['vmin']} V ({r['runs']} runs)")
+        return 0
+    if cmd == "corners-report":
+        from . import ROOT
+        from .report import corners
+        print(corners(*args).relative_to(ROOT))
         return 0
     if cmd == "datasheets":
         from .datasheet import write_all

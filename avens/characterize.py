@@ -25,21 +25,27 @@ from pathlib import Path
 
 from . import AvensError, ROOT
 from .cells import function
+from .corners import PROOF, factor, model, pace, temp
 from .checks import LOAD, VDD, _cross, gray_vectors, subckt_ports
 from .verify import icarus, ngspice
 from .verify._run import pdk_root
 
 # table indices.  Transitions (20-80%) from a strong inv_4 edge to an inv_1 edge into a big load;
-# loads from one input (about 1 fF) to a wire plus about 20 inputs.  ss is about 6x slower than tt.
+# loads from one input (about 1 fF) to a wire plus about 20 inputs.  ss is about 6x slower than tt;
+# the other corners take their pace's (table_slews).
 SLEW = {"tt": [5e-9, 20e-9, 80e-9, 320e-9, 1280e-9], "ss": [30e-9, 120e-9, 480e-9, 1920e-9, 7680e-9]}
 LOADS = [0.5e-15, 2e-15, 5e-15, 12e-15, 30e-15]
 SLEW_LO, SLEW_HI = 0.2, 0.8
-CORNER_TEMP = {"tt": 25, "ss": 25}
 STEPS = 10           # the longest time step is the edge window / STEPS (breakpoints() sets the fine ones)
 TRTOL = 7
 OPTIONS = ""          # e.g. "bypass=1": twice as fast, but internal energy off by up to 20%
 GROWTH = 1.1         # time points after each input edge at geometric spacing: 10% of the time since the edge
 # (against a run at 1/2000 of the window: delays within 2%, transitions within 8% on maj3)
+
+
+def table_slews(corner):
+    """The input transitions of a corner's tables: its pace's (tt or ss) times its factor (avens/corners.py)."""
+    return [s * factor(corner) for s in SLEW[pace(corner)]]
 
 
 def truth_table(cell, fn, workdir):
@@ -116,7 +122,7 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
     result = json.loads(res_path.read_text()) if res_path.exists() else {}
     workdir = Path(workdir or d / "char" / corner)
     workdir.mkdir(parents=True, exist_ok=True)
-    out = {"cell": cell, "lib": lib, "corner": corner, "vdd": vdd, "temp": CORNER_TEMP[corner],
+    out = {"cell": cell, "lib": lib, "corner": corner, "vdd": vdd, "temp": temp(corner),
            "inputs": fn["inputs"], "outputs": fn["outputs"], "check": fn["check"]}
     if fn["check"] != "logic":
         return out
@@ -124,12 +130,25 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
         # a cell that fails its proof gets no timing view: the Liberty marks it dont_use with this reason
         out["error"] = f"fails its verification ({res_path.relative_to(ROOT)}; see reports/status.md)"
         return out
-    sim = dict(result.get("sim", {}).get(corner) or {})
+    sim = result.get("sim", {}).get(corner)
+    if corner not in PROOF:                  # beyond the proof: the cell's own simulation at that corner
+        cp = d / "corners.json"
+        if not cp.exists():
+            raise AvensError(f"{top} is not simulated at {corner}: run `python -m avens corners {cell} {lib}` first")
+        at = json.loads(cp.read_text()).get(corner)
+        if at is None:
+            raise AvensError(f"{cp.relative_to(ROOT)} has no corner {corner}")
+        if not at["ok"]:
+            bad = next(f"{k}: {'; '.join(v['fails'][:1])}" for k, v in at["sim"].items() if not v["ok"])
+            out["error"] = f"fails its extracted simulation at {corner} ({bad}; see reports/corners.md)"
+            return out
+        sim = at["sim"].get(corner)
+    sim = dict(sim or {})
     sim["swing"] = fn.get("swing", "full")
     table = truth_table(cell, fn, workdir)
     out["truth"] = [[v, o] for v, o in table]
     arcs = find_arcs(cell, fn, table, sim)
-    slews = slews or SLEW[corner]
+    slews = slews or table_slews(corner)
     loads = loads or LOADS
     driven = diffusion_pins(pex, top)
     drv = None
@@ -172,11 +191,11 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
         lines.append(f"XL{k} " + " ".join(node[p] for p in ports) + f" {top}")
         meas.append(f".meas tran l{k} AVG i(VL{k}) FROM={0.9 * stop:.6g} TO={stop:.6g}")
     deck = "\n".join([
-        f"* Avens characterization: {top}, corner {corner}, VDD={vdd} V, {CORNER_TEMP[corner]} C, "
+        f"* Avens characterization: {top}, corner {corner}, VDD={vdd} V, {temp(corner)} C, "
         f"{len(inst)} instances ({len(arcs)} arcs x states x {len(slews)} transitions x {len(loads)} loads)",
-        f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {corner}",
+        f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {model(corner)}",
         f".include {pex}", *([f".include {drv}"] if drv else []),
-        f".option temp={CORNER_TEMP[corner]} tnom=25", ".option gmin=1e-15", ".options klu", f".options trtol={TRTOL} {OPTIONS}",
+        f".option temp={temp(corner)} tnom=25", ".option gmin=1e-15", ".options klu", f".options trtol={TRTOL} {OPTIONS}",
         *lines, breakpoints(starts, slews, win), *meas, ".control", "set wr_singlescale", "set wr_vecnames",
         f"tran {win / STEPS:.6g} {stop:.6g}", "wrdata wave.txt " + " ".join(probes), ".endc", ".end", ""])
     m, _ = ngspice.simulate(deck, workdir, f"char_{corner}")
@@ -387,7 +406,7 @@ def spot_check(cell, lib, corner, liberty_file, workdir=None):
     cg = next((c for c in lib_text.get_groups("cell") if str(c.args[0]).strip('"') == f"{lib}__{cell}"), None)
     if cg is None:
         raise AvensError(f"{Path(liberty_file).name} has no cell {lib}__{cell}")
-    s0, l0 = SLEW[corner], LOADS
+    s0, l0 = table_slews(corner), LOADS
     slew, load = (s0[1] * s0[2]) ** 0.5, (l0[2] * l0[3]) ** 0.5
     d = characterize(cell, lib, corner, workdir=workdir or ROOT / "build" / lib / cell / "spot" / corner,
                      slews=[slew], loads=[load])

@@ -4,12 +4,12 @@ from pathlib import Path
 from string import Template
 
 from . import AvensError, ROOT
+from .corners import deck_args
 from .verify import icarus, ngspice
 from .verify._run import pdk_root
 
 VDD = 0.5
 LOAD = 5e-15
-CORNERS = ("tt", "ss")
 
 
 def subckt_ports(spice, name):
@@ -90,7 +90,7 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, rest
         + " " + " ".join(f"i(V{i})" for i in fn["inputs"])
     wave = f"wave_{corner}.txt"
     deck = Template((ROOT / "tb/logic.spice").read_text()).substitute(
-        cell=cell, lib=lib, corner=corner, vdd=vdd, load=LOAD, period=T, guard=guard, pdk=pdk_root(),
+        cell=cell, lib=lib, **deck_args(corner), vdd=vdd, load=LOAD, period=T, guard=guard, pdk=pdk_root(),
         netlist=Path(netlist).resolve(), sources="\n".join(extra + src),
         ports=" ".join(node(p, fn, raw=bool(restore)) for p in ports),
         subckt=top, loads="\n".join(loads), meas="\n".join(meas), step=T / 400, stop=len(vecs) * T,
@@ -192,7 +192,7 @@ def tie_dc(cell, lib, fn, netlist, workdir, corner, vdd=VDD, rload=1e9):
     high = o == "HI"
     loads = [f"RL out_{o.lower()} {'vgnd' if high else 'vpwr'} {rload:g}", f"CL out_{o.lower()} 0 {LOAD:g}"]
     deck = Template((ROOT / "tb/dc.spice").read_text()).substitute(
-        cell=cell, lib=lib, corner=corner, vdd=vdd, pdk=pdk_root(), netlist=Path(netlist).resolve(),
+        cell=cell, lib=lib, **deck_args(corner), vdd=vdd, pdk=pdk_root(), netlist=Path(netlist).resolve(),
         ports=" ".join(node(p, fn) for p in ports), subckt=top, loads="\n".join(loads),
         prints=f"let vout=v(out_{o.lower()})\necho AVENS_VOUT $&vout")
     _, out = ngspice.simulate(deck, workdir, f"dc_{corner}")
@@ -228,7 +228,7 @@ def schmitt_dc(cell, lib, fn, netlist, workdir, corner, vdd=VDD):
     ramp = 5000 * fn["period"][corner]
     inverting = out == "Y"
     deck = Template((ROOT / "tb/schmitt.spice").read_text()).substitute(
-        cell=cell, lib=lib, corner=corner, vdd=vdd, pdk=pdk_root(), netlist=Path(netlist).resolve(),
+        cell=cell, lib=lib, **deck_args(corner), vdd=vdd, pdk=pdk_root(), netlist=Path(netlist).resolve(),
         ports=" ".join(node(p, fn) for p in ports), subckt=top, load=LOAD,
         loads=f"CL out_{out.lower()} 0 {LOAD:g}", ramp=f"{ramp:g}", ramp2=f"{2 * ramp:g}",
         out=f"out_{out.lower()}", half=vdd / 2, updir="FALL" if inverting else "RISE",
@@ -272,7 +272,7 @@ def leakage(cell, fn, netlist, top, workdir, corner, vdd=VDD):
         pin = "".join(f" - {v[i] * vdd} * v{i.lower()}#branch" for i in fn["inputs"])
         steps += ["op", f"let il{k} = -{vdd} * vdd#branch{pin}", f"echo AVENS_LEAK {k} $&il{k}"]
     deck = Template((ROOT / "tb/leak.spice").read_text()).substitute(
-        cell=cell, corner=corner, vdd=vdd, pdk=pdk_root(), netlist=Path(netlist).resolve(),
+        cell=cell, **deck_args(corner), vdd=vdd, pdk=pdk_root(), netlist=Path(netlist).resolve(),
         sources="\n".join(src), ports=" ".join(node(p, fn) for p in ports), subckt=top,
         loads="\n".join(f"CL{o} out_{o.lower()} 0 {LOAD:g}" for o in fn["outputs"]), steps="\n".join(steps))
     _, out = ngspice.simulate(deck, workdir, f"leak_{corner}")

@@ -5,7 +5,7 @@ import json
 
 from . import AvensError, ROOT
 from .cells import CELLS, function
-from .characterize import CORNER_TEMP
+from .corners import PROOF
 from .export.lef import parse_macros
 from .slices import SLICES
 from .verify._run import pdk_root
@@ -104,7 +104,7 @@ def sheet(cell, pictures=True):
         area = f"{m['size'][0] * m['size'][1] / 1e6:.2f}" if m else "-"
         r = _result(lib, cell)
         proof = "-" if r is None else ("PASS" if r["ok"] else "FAIL")
-        for corner in CORNER_TEMP:
+        for corner in PROOF:
             d = _char(lib, cell, corner)
             if not d or not d.get("arcs") or d.get("error"):
                 why = (d or {}).get("error", "no timing (no logic)" if fn["check"] != "logic" else "not characterized")

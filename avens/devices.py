@@ -3,22 +3,25 @@ import re
 from string import Template
 
 from . import AvensError, ROOT
+from .corners import deck_args
 from .verify import ngspice
 from .verify._run import pdk_root
 
 
+def on_currents(corner, vdds, work, w=0.42):
+    """[(VDD, nfet_01v8_lvt current, pfet_01v8 current)] of one W x 0.15 um device each at |Vgs| = |Vds| = VDD."""
+    deck = Template((ROOT / "tb/ion.spice").read_text()).substitute(pdk=pdk_root(), **deck_args(corner), w=w,
+                                                                   vdds=" ".join(f"{v:g}" for v in vdds))
+    _, out = ngspice.simulate(deck, work, f"ion_{corner}")
+    found = re.findall(r"AVENS_ION ([\d.]+) ([-+0-9.eE]+) ([-+0-9.eE]+)", out)
+    if len(found) != len(vdds):
+        raise AvensError(f"ngspice printed {len(found)} of {len(vdds)} on-current lines at {corner}")
+    return [(float(v), float(i_n), abs(float(i_p))) for v, i_n, i_p in found]
+
+
 def measure(work=None):
     work = work or ROOT / "build" / "devices"
-    rows = []
-    for corner in ("tt", "ss"):
-        deck = Template((ROOT / "tb/ion.spice").read_text()).substitute(pdk=pdk_root(), corner=corner, w=0.42)
-        _, out = ngspice.simulate(deck, work, f"ion_{corner}")
-        found = re.findall(r"AVENS_ION ([\d.]+) ([-+0-9.eE]+) ([-+0-9.eE]+)", out)
-        if len(found) != 2:
-            raise AvensError(f"ngspice printed {len(found)} of 2 on-current lines at {corner}")
-        for v, i_n, i_p in found:
-            rows.append((corner, float(v), float(i_n), abs(float(i_p))))
-    return rows
+    return [(corner, v, i_n, i_p) for corner in ("tt", "ss") for v, i_n, i_p in on_currents(corner, (0.5, 1.8), work)]
 
 
 def write(rows):

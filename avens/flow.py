@@ -8,7 +8,8 @@ from . import AvensError, ROOT
 from .assemble import Assembly
 from .cells import function
 from .compact import layout as build
-from .checks import CORNERS, body_ties, logic_sim, rewire_pfet_body, schmitt_dc, tie_dc
+from .corners import EXTRA, PROOF
+from .checks import body_ties, logic_sim, rewire_pfet_body, schmitt_dc, tie_dc
 from .export.gds import write
 from .slices import get_slice
 from .verify import klayout, magic, netgen, originality, xschem
@@ -58,26 +59,8 @@ def verify(cell, lib, model=None):
     # 3. post-extraction simulation, tt and ss
     pex = magic.extract(gds, top, d / "pex", parasitics=True)
     res["sim"] = {}
-    for corner in CORNERS:
-        sd = d / "sim" / corner
-        if fn["check"] == "logic":
-            res["sim"][corner] = logic_sim(cell, lib, fn, pex, sd, corner, model=model)
-            if fn.get("swing") == "reduced":     # SPEC 4.3: restored by the Schmitt buffer, rail to rail
-                sb = cell_dir("schmitt_buf", lib) / "pex" / f"{lib}__schmitt_buf_pex.spice"
-                if not sb.exists():
-                    sb = magic.extract(write_gds("schmitt_buf", lib, d / "restore" / "schmitt_buf.gds"),
-                                       f"{lib}__schmitt_buf", d / "restore", parasitics=True)
-                res["sim"][f"restored_{corner}"] = logic_sim(cell, lib, fn, pex, sd / "restored", corner,
-                                                            model=model, restore=(sb, f"{lib}__schmitt_buf"))
-            if fn.get("gdi"):                     # the body-tie option: pfet body on the P input instead
-                alt = rewire_pfet_body(pex, top, fn["gdi"], d / "pex" / f"{top}_body_{fn['gdi']}.spice")
-                r = logic_sim(cell, lib, fn, alt, sd / "body_p", corner, model=model)
-                res["sim"][f"bodyP_{corner}"] = {**r, "ok": True, "info": "comparison only (not built)",
-                                                 "verdict": r["ok"]}
-            if fn.get("schmitt"):
-                res["sim"][f"hyst_{corner}"] = schmitt_dc(cell, lib, fn, pex, sd, corner)
-        elif fn["check"] == "tie":
-            res["sim"][corner] = tie_dc(cell, lib, fn, pex, sd, corner)
+    for corner in PROOF:
+        res["sim"].update(simulate(cell, lib, fn, pex, corner, model=model, body=True))
     if fn["check"] == "tap":
         # the tap's stated test: in the tapped inverter every pfet body is VPWR and every nfet body VGND
         w = Assembly("inv_1", lib)
@@ -96,6 +79,53 @@ def verify(cell, lib, model=None):
     res["seconds"] = round(time.time() - t0, 1)
     res["ok"] = ok(res)
     (d / "result.json").write_text(json.dumps(res, indent=1, default=str))
+    return res
+
+
+def simulate(cell, lib, fn, pex, corner, model=None, body=False):
+    """The extracted simulations of a cell at a corner: {corner: vectors, restored_<corner>: through
+    schmitt_buf (reduced-swing cells), hyst_<corner>: Schmitt DC sweep, bodyP_<corner>: the GDI body
+    option (only if body)}.  Tie cells: the DC test.  Tap and fill cells have none."""
+    d = cell_dir(cell, lib)
+    sd = d / "sim" / corner
+    top = f"{lib}__{cell}"
+    out = {}
+    if fn["check"] == "tie":
+        out[corner] = tie_dc(cell, lib, fn, pex, sd, corner)
+    if fn["check"] != "logic":
+        return out
+    out[corner] = logic_sim(cell, lib, fn, pex, sd, corner, model=model)
+    if fn.get("swing") == "reduced":     # SPEC 4.3: restored by the Schmitt buffer, rail to rail
+        sb = cell_dir("schmitt_buf", lib) / "pex" / f"{lib}__schmitt_buf_pex.spice"
+        if not sb.exists():
+            sb = magic.extract(write_gds("schmitt_buf", lib, d / "restore" / "schmitt_buf.gds"),
+                               f"{lib}__schmitt_buf", d / "restore", parasitics=True)
+        out[f"restored_{corner}"] = logic_sim(cell, lib, fn, pex, sd / "restored", corner,
+                                              model=model, restore=(sb, f"{lib}__schmitt_buf"))
+    if body and fn.get("gdi"):           # the body-tie option: pfet body on the P input instead
+        alt = rewire_pfet_body(pex, top, fn["gdi"], d / "pex" / f"{top}_body_{fn['gdi']}.spice")
+        r = logic_sim(cell, lib, fn, alt, sd / "body_p", corner, model=model)
+        out[f"bodyP_{corner}"] = {**r, "ok": True, "info": "comparison only (not built)", "verdict": r["ok"]}
+    if fn.get("schmitt"):
+        out[f"hyst_{corner}"] = schmitt_dc(cell, lib, fn, pex, sd, corner)
+    return out
+
+
+def corners(cell, lib, which=EXTRA):
+    """The extracted simulations at the corners beyond the proof (ff 25 C, tt -40 C and 100 C) from the
+    extraction of `verify`: build/<lib>/<cell>/corners.json, {corner: {ok, sim}}."""
+    t0 = time.time()
+    fn = function(cell)
+    top = f"{lib}__{cell}"
+    pex = cell_dir(cell, lib) / "pex" / f"{top}_pex.spice"
+    if not pex.exists():
+        raise AvensError(f"no extraction of {top}: run `python -m avens verify {cell} {lib}` first")
+    res = {}
+    for corner in which:
+        sim = simulate(cell, lib, fn, pex, corner)
+        res[corner] = {"ok": all(v["ok"] for v in sim.values()), "sim": sim}
+    res["seconds"] = round(time.time() - t0, 1)
+    (cell_dir(cell, lib) / "corners.json").write_text(json.dumps(res, indent=1, default=str))
     return res
 
 

@@ -126,3 +126,87 @@ def swing(slices):
             "Kept: body on VPWR. At these periods the island changes the levels by a few mV at most, while",
             "it at least doubles a 2.3 um GDI cell and breaks abutment."]
     (ROOT / "reports" / "swing.md").write_text("\n".join(out) + "\n")
+
+
+def _verdict(sims, corner):
+    """One cell's extracted simulation at a corner, short: verdict, worst delay, levels, why."""
+    s = sims.get(corner)
+    if not s:
+        dc = sims.get("dc")
+        return ("ok" if dc["ok"] else "**FAIL**") + " (no corner dependence: " + dc["test"] + ")" if dc else "n/a"
+    txt = "ok" if s["ok"] else "**FAIL**"
+    if s.get("delay"):
+        txt += f" {s['delay'] * 1e9:.4g} ns"
+    txt += " " + _lv(s.get("levels", {}))
+    rs = sims.get(f"restored_{corner}")
+    if rs:
+        txt += f"; restored {'ok' if rs['ok'] else '**FAIL**'} {_lv(rs['levels'])}"
+    h = sims.get(f"hyst_{corner}")
+    if h:
+        txt += f"; hysteresis {'ok' if h['ok'] else '**FAIL**'} {h['width'] * 1000:.0f} mV"
+    bad = [f for k, v in sims.items() if k in (corner, f"restored_{corner}", f"hyst_{corner}") for f in v.get("fails", [])[:1]]
+    if bad:
+        txt += "; " + "; ".join(bad)
+    return txt
+
+
+def corners(*slices):
+    """reports/corners.md: every cell x slice x corner verdict of the extracted simulation (tt and ss from
+    result.json, the proof; ff 25 C, tt -40 C and tt 100 C from corners.json), what each corner's Liberty
+    holds, and the Vmin table if `make vmin` has run."""
+    from .cells import function
+    from .corners import CORNERS, EXTRA, PROOF
+    from .export.liberty import lib_name
+    slices = slices or tuple(SLICES)
+    names = [f"{c} ({CORNERS[c][0]} {CORNERS[c][1]} C)" for c in CORNERS]
+    rows = ["# Corners", "",
+            "Made by `make corners` (`python -m avens corners-report`). Extracted R+C simulation, VDD 0.5 V, 5 fF per",
+            "output, every single-input transition from every state; the bounds are SPEC 4.3's at every corner (full",
+            "swing within 5% of the rail; reduced swing within 20%, and through the extracted `schmitt_buf` within 5%).",
+            "tt and ss at 25 C are the proof (`reports/status.md`); the others are reported here and decide only",
+            "whether a cell has timing in that corner's Liberty. Vector periods: ff and tt 100 C use tt's, tt -40 C",
+            "ten times ss's (`avens/corners.py`). Each entry: verdict, worst 50%-50% delay, worst high/low level per",
+            "output in V, then the first failing vector.", "",
+            "| slice | cell | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    count = {c: [0, 0] for c in CORNERS}
+    for lib in slices:
+        for cell in CELLS:
+            d = ROOT / "build" / lib / cell
+            r = json.loads((d / "result.json").read_text()) if (d / "result.json").exists() else None
+            x = json.loads((d / "corners.json").read_text()) if (d / "corners.json").exists() else {}
+            cols = []
+            for c in CORNERS:
+                sims = (r or {}).get("sim", {}) if c in PROOF else x.get(c, {}).get("sim")
+                if sims is None:
+                    cols.append("not run")
+                    continue
+                if not sims and function(cell)["check"] in ("tap", "fill"):
+                    sims = (r or {}).get("sim", {})
+                v = _verdict(sims, c)
+                cols.append(v)
+                count[c][0] += 1
+                count[c][1] += v.startswith("**FAIL")
+            rows.append(f"| {lib} | {cell} | " + " | ".join(cols) + " |")
+    rows += ["", "Failing cell-slices per corner: " + ", ".join(f"{c} {n[1]} of {n[0]}" for c, n in count.items()) + ".", "",
+             "## Liberty per corner", "",
+             "A cell failing its proof, or its simulation at a corner, is in that corner's Liberty with `dont_use` and why.", "",
+             "| slice | corner | file | cells with timing | dont_use |", "|---|---|---|---|---|"]
+    for lib in slices:
+        for c in CORNERS:
+            timed, bad = 0, []
+            for cell in CELLS:
+                p = ROOT / "build" / lib / cell / "char" / f"{c}.json"
+                if not p.exists():
+                    continue
+                data = json.loads(p.read_text())
+                if data.get("error"):
+                    bad.append(cell)
+                elif data.get("arcs"):
+                    timed += 1
+            rows.append(f"| {lib} | {c} | `{lib_name(lib, c)}.lib` | {timed} | {', '.join(bad) or '-'} |")
+    vm = ROOT / "build" / "vmin" / "vmin.md"
+    if vm.exists():
+        rows += ["", vm.read_text().rstrip()]
+    out = ROOT / "reports" / "corners.md"
+    out.write_text("\n".join(rows) + "\n")
+    return out

@@ -1,8 +1,8 @@
-* Avens logic bench: $cell in $lib, corner $corner, VDD=$vdd V, 25 C, $load F per output
+* Avens logic bench: $cell in $lib, corner $corner, VDD=$vdd V, $temp C, $load F per output
 * Gray-order vectors, period $period s; levels measured $guard s before the end of each vector.
-.lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner
+.lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $model
 .include $netlist
-.option temp=25 tnom=25
+.option temp=$temp tnom=25
 .option gmin=1e-15
 VDD vpwr 0 $vdd
 VSS vgnd 0 0

@@ -1,8 +1,8 @@
-* Avens Schmitt bench: $cell in $lib, corner $corner, VDD=$vdd V, 25 C; quasi-static triangle on A
+* Avens Schmitt bench: $cell in $lib, corner $corner, VDD=$vdd V, $temp C; quasi-static triangle on A
 * (0 -> VDD in $ramp s, back to 0 in $ramp s), $load F on the output: VIH on the way up, VIL on the way down.
-.lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner
+.lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $model
 .include $netlist
-.option temp=25 tnom=25
+.option temp=$temp tnom=25
 .option gmin=1e-15
 VDD vpwr 0 $vdd
 VSS vgnd 0 0

@@ -10,11 +10,13 @@ from liberty.parser import parse_liberty
 
 from avens import ROOT
 from avens.cells import CELLS, function
-from avens.characterize import CORNER_TEMP, spot_check
+from avens.characterize import spot_check
+from avens.corners import CORNERS, EXTRA, PROOF, temp
 from avens.export import lef, liberty, verilog
 from avens.slices import SLICES
 
-LIBS = [(lib, c) for lib in SLICES for c in CORNER_TEMP]
+LIBS = [(lib, c) for lib in SLICES for c in PROOF]
+ALL_LIBS = [(lib, c) for lib in SLICES for c in CORNERS]
 
 
 def _num(tok):
@@ -52,7 +54,42 @@ def test_committed_verilog_is_regenerated(lib):
     assert verilog.path(lib).read_text() == verilog.library_text(lib)
 
 
-@pytest.mark.parametrize("lib,corner", LIBS)
+@pytest.mark.parametrize("lib,corner", [(lib, c) for lib in SLICES for c in EXTRA])
+def test_extra_corner_liberty_is_regenerated_cell_by_cell(lib, corner):
+    """The ff 25 C, tt -40 C and tt 100 C Liberty: named as the kit names its views, at the corner's
+    temperature, and every cell characterized in this build (CI: a subset in avens_s8; `make corners`: all)
+    equals its group in the committed file."""
+    from avens.export.liberty import cell_text
+    path = liberty.lib_path(lib, corner)
+    assert path.name == f"{lib}__{dict(ff='ff_025C', tt_n40C='tt_n40C', tt_100C='tt_100C')[corner]}_0v50.lib"
+    lb = parse_liberty(path.read_text())
+    assert lb["nom_temperature"] == temp(corner)
+    committed = {str(c.args[0]).strip('"'): str(c) for c in lb.get_groups("cell")}
+    done = [c for c in CELLS if (ROOT / "build" / lib / c / "char" / f"{corner}.json").exists()]
+    if lib == "avens_s8":
+        assert done, "CI characterizes a subset of avens_s8 at every extra corner (Makefile CI_CELLS)"
+    for cell in done:
+        fresh = str(parse_liberty(f"library(x) {{\n{cell_text(lib, corner, cell)}\n}}\n").get_groups("cell")[0])
+        assert same_at_4_digits(committed[f"{lib}__{cell}"], fresh), f"{path.name}: {cell} differs from its characterization"
+
+
+def test_temperature_reaches_the_simulation():
+    """inv_1 leaks more at 100 C than at 25 C and less at -40 C, and is slower at -40 C than at ss (the Liberty
+    of each corner comes from a simulation at that corner, not a copy)."""
+    def cell(corner):
+        lb = parse_liberty(liberty.lib_path("avens_s8", corner).read_text())
+        return next(c for c in lb.get_groups("cell") if str(c.args[0]) == "avens_s8__inv_1")
+    leak = {c: cell(c)["cell_leakage_power"] for c in ("tt", "tt_n40C", "tt_100C")}
+    assert leak["tt_100C"] > 5 * leak["tt"] > 25 * leak["tt_n40C"], leak
+
+    def mid_delay(corner):
+        y = next(p for p in cell(corner).get_groups("pin") if str(p.args[0]) == "Y")
+        return y.get_groups("timing")[0].get_group("cell_rise").get_array("values")[2][2]
+    assert mid_delay("tt_100C") < mid_delay("tt") < mid_delay("ss") < mid_delay("tt_n40C")
+    assert mid_delay("ff") < mid_delay("tt")
+
+
+@pytest.mark.parametrize("lib,corner", ALL_LIBS)
 def test_liberty_matches_lef(lib, corner):
     lb = parse_liberty(liberty.lib_path(lib, corner).read_text())
     macros = lef.parse_macros(lef.path(lib).read_text())
@@ -89,7 +126,7 @@ def _sta(script, work):
     return r.stdout + r.stderr
 
 
-@pytest.mark.parametrize("lib,corner", LIBS)
+@pytest.mark.parametrize("lib,corner", ALL_LIBS)
 def test_opensta_reads_liberty_and_times_a_chain(lib, corner, work):
     net = work / "chain.v"
     net.write_text((ROOT / "tests/cases/chain.v").read_text().replace("LIB__", f"{lib}__"))

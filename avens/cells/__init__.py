@@ -5,6 +5,7 @@ CELLS maps cell name -> module name; a module may serve several drives (inv_1/2/
 import importlib
 
 from .. import AvensError
+from ..corners import per_corner
 
 CELLS = {
     "inv_1": ("inv", {"nf": 1}), "inv_2": ("inv", {"nf": 2}), "inv_4": ("inv", {"nf": 4}),
@@ -32,7 +33,8 @@ def build(cell, slice_name):
     return importlib.import_module(f"{__name__}.{mod}").build(cell, slice_name, **params)
 
 # What each cell does, for the checks (function lives in models/<cell>.v; this is only the pin roles).
-# check: logic (vectors vs model) | tie | tap | fill.  period: vector period in s per corner at 0.5 V.
+# check: logic (vectors vs model) | tie | tap | fill.  period: vector period in s at tt and ss, 0.5 V; the other
+# corners take the figure of their pace (avens/corners.py).
 PERIOD = {"tt": 200e-9, "ss": 2e-6}
 SLOW = {"tt": 2e-6, "ss": 20e-6}        # cells with stacks and two stages
 WEAK = {"tt": 20e-6, "ss": 200e-6}      # pass-device cells: weak levels settle on leakage
@@ -47,11 +49,12 @@ FUNCTION = {
     "xnor2": {"inputs": ["A", "B"], "outputs": ["Y"], "check": "logic", "period": SLOW},
     "ha": {"inputs": ["A", "B"], "outputs": ["SUM", "COUT"], "check": "logic", "period": SLOW},
     "maj3": {"inputs": ["A", "B", "C"], "outputs": ["X"], "check": "logic", "period": SLOW},
-    # tinv: Z is tied through a stated resistor (100 Mohm tt, 1 Gohm ss: above the off-state leakage
-    # times 5% of VDD, below what the enabled stack overdrives) to a source at the level of A, the opposite
+    # tinv: Z is tied through a stated resistor (100 Mohm tt and ff, 1 Gohm ss, 30 Mohm tt 100 C, 10 Gohm
+    # tt -40 C: small enough that the off-state leakage moves Z by less than 5% of VDD, large enough for the
+    # enabled stack to overdrive) to a source at the level of A, the opposite
     # of what the enabled inverter drives; with EN low Z must settle to it within 5%
     "tinv": {"inputs": ["A", "EN"], "outputs": ["Z"], "check": "logic", "period": {"tt": 20e-6, "ss": 200e-6},
-             "hold": {"Z": ("A", {"tt": 1e8, "ss": 1e9})}},
+             "hold": {"Z": ("A", {"tt": 1e8, "ss": 1e9, "ff": 1e8, "tt_100C": 3e7, "tt_n40C": 1e10})}},
     "fa_mirror28": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": SLOW, "adder": True},
     "schmitt_inv": {"inputs": ["A"], "outputs": ["Y"], "check": "logic", "period": SLOW, "schmitt": "Y"},
     "schmitt_buf": {"inputs": ["A"], "outputs": ["X"], "check": "logic", "period": SLOW, "schmitt": "X"},
@@ -87,5 +90,5 @@ def function(cell):
     if cell not in FUNCTION:
         raise AvensError(f"unknown cell {cell!r}; known: {', '.join(FUNCTION)}")
     f = dict(FUNCTION[cell])
-    f.setdefault("period", PERIOD)
+    f["period"] = per_corner(f.get("period", PERIOD))
     return f

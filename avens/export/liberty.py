@@ -1,7 +1,8 @@
 """Liberty per slice library and corner, written with liberty-parser's Group/Attribute model from the
 characterization results (build/<lib>/<cell>/char/<corner>.json, avens.characterize).
 
-libs/<lib>/lib/<lib>__<corner>_025C_0v50.lib, as the kit names its views.  Units: ns, fF, V, uA, pW,
+libs/<lib>/lib/<lib>__<model>_<temp>_0v50.lib, as the kit names its views (tt_025C, ss_025C, ff_025C,
+tt_n40C, tt_100C).  Units: ns, fF, V, uA, pW,
 kohm; internal energy in fJ (fF x V^2).  Numbers are rounded to 4 significant digits, so a
 regenerated file equals the committed one."""
 import json
@@ -14,6 +15,7 @@ from liberty.types import Attribute, EscapedString, Group
 from .. import AvensError, ROOT
 from ..cells import CELLS, function
 from ..characterize import SLEW_HI, SLEW_LO
+from ..corners import PROOF, model, temp, temp_tag
 from .lef import parse_macros
 
 PHYSICAL = ("tap", "fill")
@@ -21,8 +23,13 @@ POWER = (("VPWR", "primary_power", "VPWR"), ("VGND", "primary_ground", "VGND"),
          ("VPB", "nwell", "VPB"), ("VNB", "pwell", "VNB"))
 
 
-def lib_name(lib, corner, temp=25, vdd=0.5):
-    return f"{lib}__{corner}_{temp:03d}C_{int(vdd)}v{round(vdd * 100) % 100:02d}"
+def conditions(corner, vdd=0.5):
+    """The kit's name of a corner's operating conditions: tt_025C_0v50, tt_n40C_0v50, ..."""
+    return f"{model(corner)}_{temp_tag(temp(corner))}_{int(vdd)}v{round(vdd * 100) % 100:02d}"
+
+
+def lib_name(lib, corner, vdd=0.5):
+    return f"{lib}__{conditions(corner, vdd)}"
 
 
 def lib_path(lib, corner):
@@ -95,10 +102,10 @@ def _table(name, template, grid, scale, slews, loads):
                                     Attribute("values", _values(grid, scale))])
 
 
-def header(lib, corner, temp, vdd, slews, loads):
-    name = lib_name(lib, corner, temp, vdd)
+def header(lib, corner, vdd, slews, loads):
+    name, t = lib_name(lib, corner, vdd), temp(corner)
     a = [Attribute("comment", EscapedString(
-             f"Avens {lib} at {corner}, {vdd} V, {temp} C: NLDM from ngspice on Magic R+C extractions "
+             f"Avens {lib} at {model(corner)}, {vdd} V, {t} C: NLDM from ngspice on Magic R+C extractions "
              "(avens/characterize.py). Delay 50%-50%; transition 20%-80% of the output swing (reduced-swing "
              "outputs: of their own levels); internal energy per transition in fJ, the load's C*VDD*dV on a "
              "rising output excluded; leakage per input state in pW")),
@@ -108,7 +115,7 @@ def header(lib, corner, temp, vdd, slews, loads):
          Attribute("pulling_resistance_unit", EscapedString("1kohm")),
          Attribute("leakage_power_unit", EscapedString("1pW")),
          Attribute("capacitive_load_unit", [1, "ff"]),
-         Attribute("nom_process", 1.0), Attribute("nom_temperature", float(temp)), Attribute("nom_voltage", vdd),
+         Attribute("nom_process", 1.0), Attribute("nom_temperature", float(t)), Attribute("nom_voltage", vdd),
          Attribute("input_threshold_pct_rise", 50.0), Attribute("input_threshold_pct_fall", 50.0),
          Attribute("output_threshold_pct_rise", 50.0), Attribute("output_threshold_pct_fall", 50.0),
          Attribute("slew_lower_threshold_pct_rise", SLEW_LO * 100), Attribute("slew_upper_threshold_pct_rise", SLEW_HI * 100),
@@ -118,11 +125,11 @@ def header(lib, corner, temp, vdd, slews, loads):
          Attribute("default_fanout_load", 1.0), Attribute("default_cell_leakage_power", 0.0),
          Attribute("default_inout_pin_cap", 0.0), Attribute("default_input_pin_cap", 0.0),
          Attribute("default_output_pin_cap", 0.0), Attribute("default_leakage_power_density", 0.0),
-         Attribute("default_operating_conditions", f"{corner}_{temp:03d}C_{int(vdd)}v{round(vdd * 100) % 100:02d}"),
+         Attribute("default_operating_conditions", conditions(corner, vdd)),
          Attribute("voltage_map", ["VPWR", vdd]), Attribute("voltage_map", ["VGND", 0.0]),
          Attribute("voltage_map", ["VPB", vdd]), Attribute("voltage_map", ["VNB", 0.0])]
-    g = [Group("operating_conditions", [f"{corner}_{temp:03d}C_{int(vdd)}v{round(vdd * 100) % 100:02d}"],
-               [Attribute("process", 1.0), Attribute("temperature", float(temp)), Attribute("voltage", vdd),
+    g = [Group("operating_conditions", [conditions(corner, vdd)],
+               [Attribute("process", 1.0), Attribute("temperature", float(t)), Attribute("voltage", vdd),
                 Attribute("tree_type", "balanced_tree")]),
          Group("lu_table_template", ["delay_5x5"], [Attribute("variable_1", "input_net_transition"),
                                                   Attribute("variable_2", "total_output_net_capacitance"),
@@ -214,6 +221,17 @@ def write(lib, corner):
     return out
 
 
+def cell_text(lib, corner, cell):
+    """One cell's group as the Liberty writes it (for a check of a committed file cell by cell, when only
+    some cells are characterized at a corner)."""
+    lef = ROOT / "lef" / f"{lib}.lef"
+    m = parse_macros(lef.read_text())[f"{lib}__{cell}"]
+    p = ROOT / "build" / lib / cell / "char" / f"{corner}.json"
+    if not p.exists():
+        raise AvensError(f"{lib}__{cell} is not characterized at {corner}")
+    return str(cell_group(lib, cell, json.loads(p.read_text()), m["size"][0] * m["size"][1] / 1e6))
+
+
 def library_text(lib, corner):
     """The Liberty text of a slice library at a corner, from build/<lib>/<cell>/char/<corner>.json."""
     lef = ROOT / "lef" / f"{lib}.lef"
@@ -234,7 +252,7 @@ def library_text(lib, corner):
         cells.append(cell_group(lib, cell, data, m["size"][0] * m["size"][1] / 1e6))
     if first is None:
         raise AvensError(f"no logic cell of {lib} is characterized")
-    head = header(lib, corner, first["temp"], first["vdd"], first["slews"], first["loads"])
+    head = header(lib, corner, first["vdd"], first["slews"], first["loads"])
     head.groups += cells
     text = str(head) + "\n"
     parse_liberty(text)                      # what we write must read back
@@ -243,13 +261,12 @@ def library_text(lib, corner):
 
 def report(libs):
     """reports/views.md: per slice and corner, the cells with timing and those marked dont_use (why)."""
-    from .. import characterize
     rows = ["# Timing views", "", "Made by `python -m avens views` (run by `make` and `make test`) from the characterization",
             "(`avens/characterize.py`, conventions in the README). A cell that fails its proof has no timing",
             "view: it is in the Liberty with its pins and `dont_use`.", "",
             "| library | corner | cells | with timing | arcs | dont_use (why) |", "|---|---|---|---|---|---|"]
     for lib in libs:
-        for corner in characterize.CORNER_TEMP:
+        for corner in PROOF:
             n, timed, arcs, bad = 0, 0, 0, []
             for cell in CELLS:
                 p = ROOT / "build" / lib / cell / "char" / f"{corner}.json"
