@@ -5,6 +5,7 @@
 #   make views             characterize every cell (tt, ss) and write libs/<slice>/{lib,verilog}
 #   make corners           every cell of every slice at ff 25 C, tt -40 C and tt 100 C: extracted simulation,
 #                          characterization and Liberty (reports/corners.md); after make
+#   make longchannel       the long-channel option on every logic cell of every slice (reports/leakage.md); after make
 #   make vmin              Vmin per cell of avens_s8 and of the kit's fa_1, xor2_1, maj3_1 (reports/corners.md)
 #   make mutations         the damaged-copy suite alone (reports/mutations.md)
 #   make compare           Avens beside sky130_fd_sc_hd, one bench (reports/comparison.md), after make
@@ -26,7 +27,7 @@ SIMS_CI  = $(foreach c,$(CELLS),build/avens_s8/$(c)/corners.json)
 CHARS_X  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(EXTRA),build/$(s)/$(c)/char/$(k).json)))
 CHARS_CI = $(foreach c,$(CI_CELLS),$(foreach k,$(EXTRA),build/avens_s8/$(c)/char/$(k).json))
 
-.PHONY: all venv verify report test cell clean mutations compare abut datasheets vmin
+.PHONY: all venv verify report test cell clean mutations compare abut datasheets vmin longchannel
 all: report
 
 venv: $(PY)
@@ -105,6 +106,10 @@ test: verify
 	$(PY) -m avens report $(SLICES) || true
 	rm -f build/.start
 	$(PY) -m pytest -q
+
+# the long-channel option (avens/longchannel.py): picks, redraws and proves each cell's off-critical devices long
+longchannel: $(PY)
+	$(PY) -m avens longchannel $(SLICES)
 
 # Vmin per cell (avens/vmin.py), appended to reports/corners.md; after make
 vmin: $(PY)

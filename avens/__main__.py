@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | char CELL SLICE CORNER | views [--corners CORNER... --] SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | cells | abut SLICE [--seed N] | area"""
+"""python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | longchannel [SLICE...] | char CELL SLICE CORNER | views [--corners CORNER... --] SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | cells | abut SLICE [--seed N] | area"""
 import json
 import sys
 
@@ -90,6 +90,17 @@ def main(argv):
                 print(verilog.write(lib).relative_to(liberty.ROOT))
         if corners == PROOF:
             print(liberty.report(args).relative_to(liberty.ROOT))
+        return 0
+    if cmd == "longchannel":
+        from . import longchannel
+        from .slices import get_slice
+        for lib in args:
+            get_slice(lib)
+        recs = longchannel.run(slices=tuple(args) or None)
+        for r in recs:
+            print(f"{r['cell']}: {len(r['devices'])} devices lengthened; "
+                  + ", ".join(f"{s['lib']} {'-' if s['proof'] is None else 'PASS' if s['proof']['ok'] else 'FAIL'}" for s in r["slices"]))
+        print("reports/leakage.md")
         return 0
     if cmd == "vmin":
         from . import vmin

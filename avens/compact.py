@@ -237,7 +237,8 @@ def compact(cell_name, target, force=None, bypass=False):
     t = get_slice(target) if isinstance(target, str) else target
     if cell_name not in CELLS:
         raise AvensError(f"unknown cell {cell_name!r}; known: {', '.join(CELLS)}")
-    src = _source(cell_name)
+    from .rows import LONG
+    src = build(cell_name, SOURCE) if cell_name in LONG else _source(cell_name)      # the long-channel option
     if src.kind != "logic":
         return build(cell_name, t.name) if isinstance(target, str) else None
     return compact_cell(src, t, force, bypass)

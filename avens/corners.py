@@ -16,9 +16,10 @@ CORNERS = {
     "ff": ("ff", 25, "tt", 1),
     "tt_n40C": ("tt", -40, "ss", 10),
     "tt_100C": ("tt", 100, "tt", 1),
+    "ss_100C": ("ss", 100, "ss", 1),          # only for the long-channel report (reports/leakage.md)
 }
 PROOF = ("tt", "ss")                          # the corners of the proof (SPEC 4.3)
-EXTRA = tuple(c for c in CORNERS if c not in PROOF)
+EXTRA = ("ff", "tt_n40C", "tt_100C")          # reported beside it, with a Liberty each (reports/corners.md)
 
 
 def _get(corner):

@@ -11,6 +11,7 @@ from .compact import layout as build
 from .corners import EXTRA, PROOF
 from .checks import body_ties, logic_sim, rewire_pfet_body, schmitt_dc, tie_dc
 from .export.gds import write
+from .rows import long_channel
 from .slices import get_slice
 from .verify import klayout, magic, netgen, originality, xschem
 
@@ -27,15 +28,25 @@ def write_gds(cell, lib, out=None):
     return write([build(cell, lib)], out or d / f"{lib}__{cell}.gds")
 
 
-def verify(cell, lib, model=None):
+def verify(cell, lib, model=None, lengths=None):
+    """Every proof of SPEC 4 for the cell in the slice: build/<lib>/<cell>/result.json.  lengths: the
+    long-channel option's channel lengths ({(row, gate slot): nm}, avens/longchannel.py): the cell is drawn
+    with them, the schematic's devices take them, and everything goes to build/<lib>/<cell>/lc/."""
+    if lengths:
+        with long_channel(cell, lengths):
+            return _verify(cell, lib, model, lengths)
+    return _verify(cell, lib, model, None)
+
+
+def _verify(cell, lib, model, lengths):
     t0 = time.time()
     fn = function(cell)
     get_slice(lib)
-    d = cell_dir(cell, lib)
+    d = cell_dir(cell, lib) / ("lc" if lengths else "")
     d.mkdir(parents=True, exist_ok=True)
     top = f"{lib}__{cell}"
     res = {"cell": cell, "lib": lib}
-    gds = write_gds(cell, lib)
+    gds = write_gds(cell, lib, d / f"{top}.gds")
 
     # 1. DRC, both decks, between two taps and in the abutment array
     asm = Assembly(cell, lib)
@@ -51,6 +62,9 @@ def verify(cell, lib, model=None):
     # 2. LVS against the hand-drawn schematic
     lay = magic.extract(gds, top, d / "lvs")
     sch = xschem.netlist(cell, d / "lvs")
+    if lengths:
+        from .longchannel import lengthen_schematic
+        sch = lengthen_schematic(sch, cell, lengths)
     if fn["check"] in ("tap", "fill"):
         res["lvs"] = netgen.pins_only(lay, top, sch, cell)
     else:
@@ -60,7 +74,7 @@ def verify(cell, lib, model=None):
     pex = magic.extract(gds, top, d / "pex", parasitics=True)
     res["sim"] = {}
     for corner in PROOF:
-        res["sim"].update(simulate(cell, lib, fn, pex, corner, model=model, body=True))
+        res["sim"].update(simulate(cell, lib, fn, pex, corner, model=model, body=True, d=d))
     if fn["check"] == "tap":
         # the tap's stated test: in the tapped inverter every pfet body is VPWR and every nfet body VGND
         w = Assembly("inv_1", lib)
@@ -82,11 +96,11 @@ def verify(cell, lib, model=None):
     return res
 
 
-def simulate(cell, lib, fn, pex, corner, model=None, body=False):
+def simulate(cell, lib, fn, pex, corner, model=None, body=False, d=None):
     """The extracted simulations of a cell at a corner: {corner: vectors, restored_<corner>: through
     schmitt_buf (reduced-swing cells), hyst_<corner>: Schmitt DC sweep, bodyP_<corner>: the GDI body
-    option (only if body)}.  Tie cells: the DC test.  Tap and fill cells have none."""
-    d = cell_dir(cell, lib)
+    option (only if body)}.  Tie cells: the DC test.  Tap and fill cells have none.  d: the cell's build folder."""
+    d = d or cell_dir(cell, lib)
     sd = d / "sim" / corner
     top = f"{lib}__{cell}"
     out = {}

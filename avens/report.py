@@ -158,7 +158,8 @@ def corners(*slices):
     from .corners import CORNERS, EXTRA, PROOF
     from .export.liberty import lib_name
     slices = slices or tuple(SLICES)
-    names = [f"{c} ({CORNERS[c][0]} {CORNERS[c][1]} C)" for c in CORNERS]
+    shown = PROOF + EXTRA
+    names = [f"{c} ({CORNERS[c][0]} {CORNERS[c][1]} C)" for c in shown]
     rows = ["# Corners", "",
             "Made by `make corners` (`python -m avens corners-report`). Extracted R+C simulation, VDD 0.5 V, 5 fF per",
             "output, every single-input transition from every state; the bounds are SPEC 4.3's at every corner (full",
@@ -167,15 +168,15 @@ def corners(*slices):
             "whether a cell has timing in that corner's Liberty. Vector periods: ff and tt 100 C use tt's, tt -40 C",
             "ten times ss's (`avens/corners.py`). Each entry: verdict, worst 50%-50% delay, worst high/low level per",
             "output in V, then the first failing vector.", "",
-            "| slice | cell | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(CORNERS)]
-    count = {c: [0, 0] for c in CORNERS}
+            "| slice | cell | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(shown)]
+    count = {c: [0, 0] for c in shown}
     for lib in slices:
         for cell in CELLS:
             d = ROOT / "build" / lib / cell
             r = json.loads((d / "result.json").read_text()) if (d / "result.json").exists() else None
             x = json.loads((d / "corners.json").read_text()) if (d / "corners.json").exists() else {}
             cols = []
-            for c in CORNERS:
+            for c in shown:
                 sims = (r or {}).get("sim", {}) if c in PROOF else x.get(c, {}).get("sim")
                 if sims is None:
                     cols.append("not run")
@@ -192,7 +193,7 @@ def corners(*slices):
              "A cell failing its proof, or its simulation at a corner, is in that corner's Liberty with `dont_use` and why.", "",
              "| slice | corner | file | cells with timing | dont_use |", "|---|---|---|---|---|"]
     for lib in slices:
-        for c in CORNERS:
+        for c in shown:
             timed, bad = 0, []
             for cell in CELLS:
                 p = ROOT / "build" / lib / cell / "char" / f"{c}.json"

@@ -30,6 +30,7 @@ import copy
 import heapq
 import os
 from collections import defaultdict
+from contextlib import contextmanager
 
 from . import AvensError, ROOT
 from .layout import Cell
@@ -76,12 +77,59 @@ def row(text):
     return out
 
 
+LONG = {}          # {cell name: {(row "n"|"p", token index): L nm}}: the long-channel option while it builds
+
+
+@contextmanager
+def long_channel(cell, lengths):
+    """While active, the gates of `cell` at (row, token index) in `lengths` are drawn with that channel length
+    (nm) in place of the recipe's (avens/longchannel.py); other cells are untouched."""
+    LONG[cell] = dict(lengths)
+    try:
+        yield
+    finally:
+        LONG.pop(cell, None)
+
+
+def lengthen(tokens, kind, lengths):
+    """The row with its gate at (kind, index) given the length in `lengths`."""
+    out = list(tokens)
+    for (k, i), length in lengths.items():
+        t = out[i] if k == kind and i < len(out) else None
+        if k == kind:
+            if not (isinstance(t, tuple) and t[0] == "g"):
+                raise AvensError(f"long channel: no gate at {kind} row token {i}")
+            out[i] = ("g", t[1], {**(t[2] if len(t) > 2 else {}), "l": length})
+    return out
+
+
+def gate_slots(nrow, prow):
+    """{token index: {"n": net, "p": net}} of every gate slot holding a gate: what the long-channel option
+    chooses among.  A slot with the same net in both rows is one poly line (a common gate)."""
+    out = {}
+    for kind, tokens in (("n", nrow), ("p", prow)):
+        for i, t in enumerate(tokens):
+            if isinstance(t, tuple) and t[0] == "g":
+                out.setdefault(i, {})[kind] = t[1]
+    return out
+
+
 def make(name, slice_name, nrow, prow, pins=None, inputs=(), order=None, tries=60, **kw):
     """Build, route and pin a slot cell.  Gate pads are searched depth-first (each gate group's legal pads
     in preference order, backtracking when a later group has none); each complete placement is routed
     and the first that routes wins, so the result is deterministic.  Raises the first error if none does.
     Which placement won is remembered in build/cache (keyed by the recipe and the generator's sources), so
     a rebuild goes straight to it; the cache only saves time, it never changes the result."""
+    slots = gate_slots(nrow, prow)
+    rows_ = (nrow, prow)
+    if name in LONG:
+        nrow, prow = lengthen(nrow, "n", LONG[name]), lengthen(prow, "p", LONG[name])
+    cell = _make(name, slice_name, nrow, prow, pins, inputs, order, tries, **kw)
+    cell.gate_slots, cell.recipe_rows = slots, rows_
+    return cell
+
+
+def _make(name, slice_name, nrow, prow, pins, inputs, order, tries, **kw):
     args = (name, slice_name, nrow, prow, pins, tuple(inputs), order, tries, sorted(kw.items()))
     key = _cache_key(*args)
     known = _cache_get(key)

@@ -11,12 +11,12 @@ from liberty.parser import parse_liberty
 from avens import ROOT
 from avens.cells import CELLS, function
 from avens.characterize import spot_check
-from avens.corners import CORNERS, EXTRA, PROOF, temp
+from avens.corners import EXTRA, PROOF, temp
 from avens.export import lef, liberty, verilog
 from avens.slices import SLICES
 
 LIBS = [(lib, c) for lib in SLICES for c in PROOF]
-ALL_LIBS = [(lib, c) for lib in SLICES for c in CORNERS]
+ALL_LIBS = [(lib, c) for lib in SLICES for c in PROOF + EXTRA]
 
 
 def _num(tok):

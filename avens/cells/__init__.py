@@ -49,12 +49,12 @@ FUNCTION = {
     "xnor2": {"inputs": ["A", "B"], "outputs": ["Y"], "check": "logic", "period": SLOW},
     "ha": {"inputs": ["A", "B"], "outputs": ["SUM", "COUT"], "check": "logic", "period": SLOW},
     "maj3": {"inputs": ["A", "B", "C"], "outputs": ["X"], "check": "logic", "period": SLOW},
-    # tinv: Z is tied through a stated resistor (100 Mohm tt and ff, 1 Gohm ss, 30 Mohm tt 100 C, 10 Gohm
+    # tinv: Z is tied through a stated resistor (100 Mohm tt and ff, 1 Gohm ss, 30 Mohm tt 100 C, 100 Mohm ss 100 C, 10 Gohm
     # tt -40 C: small enough that the off-state leakage moves Z by less than 5% of VDD, large enough for the
     # enabled stack to overdrive) to a source at the level of A, the opposite
     # of what the enabled inverter drives; with EN low Z must settle to it within 5%
     "tinv": {"inputs": ["A", "EN"], "outputs": ["Z"], "check": "logic", "period": {"tt": 20e-6, "ss": 200e-6},
-             "hold": {"Z": ("A", {"tt": 1e8, "ss": 1e9, "ff": 1e8, "tt_100C": 3e7, "tt_n40C": 1e10})}},
+             "hold": {"Z": ("A", {"tt": 1e8, "ss": 1e9, "ff": 1e8, "tt_100C": 3e7, "tt_n40C": 1e10, "ss_100C": 1e8})}},
     "fa_mirror28": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": SLOW, "adder": True},
     "schmitt_inv": {"inputs": ["A"], "outputs": ["Y"], "check": "logic", "period": SLOW, "schmitt": "Y"},
     "schmitt_buf": {"inputs": ["A"], "outputs": ["X"], "check": "logic", "period": SLOW, "schmitt": "X"},
