@@ -58,3 +58,24 @@ def test_reduced_swing_cell_verdict_is_honest(cell, lib):
 
 def test_source_slice_built():
     assert "avens_s8" in BUILT
+
+
+@pytest.mark.parametrize("cell", list(CELLS))
+def test_extra_corners_simulated_and_verdict_follows_levels(cell):
+    """ff 25 C, tt -40 C and tt 100 C (issue 15): every cell of avens_s8 is simulated at each (CI; every slice
+    under `make corners`), and each verdict follows its measured levels against SPEC 4.3's bounds."""
+    from avens.corners import EXTRA
+    p = ROOT / "build" / "avens_s8" / cell / "corners.json"
+    assert p.exists(), "the run did not simulate avens_s8 at the extra corners"
+    r = json.loads(p.read_text())
+    fn = function(cell)
+    for corner in EXTRA:
+        sims = r[corner]["sim"]
+        assert r[corner]["ok"] == all(v["ok"] for v in sims.values())
+        if fn["check"] == "logic":
+            s = sims[corner]
+            m = 0.20 if fn.get("swing") == "reduced" else 0.05
+            beyond = [o for o, lv in s["levels"].items()
+                      if (lv["high"] is not None and lv["high"] < (1 - m) * 0.5) or (lv["low"] is not None and lv["low"] > m * 0.5)]
+            assert not beyond or not s["ok"], (corner, s["levels"])
+            assert not (s["ok"] and s["fails"]), (corner, s["fails"])

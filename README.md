@@ -78,7 +78,8 @@ to cross the band. Area is reported, not hidden (`reports/comparison.md`).
 
 ## Timing views (Liberty, Verilog)
 
-`make` (and `make test`) characterizes every cell of every slice at 0.5 V, 25 C, tt and ss, and writes
+`make` (and `make test`) characterizes every cell of every slice at 0.5 V, 25 C, tt and ss (the other
+corners: "Corners, Vmin and the long-channel option" below), and writes
 `libs/<slice>/lib/<slice>__{tt,ss}_025C_0v50.lib` and `libs/<slice>/verilog/<slice>.v`, laid out as
 the kit's `libs.ref`. Both are committed; a test regenerates them and compares (numbers at 4
 significant digits).
@@ -130,6 +131,47 @@ point and the leakage (mean, worst), from the same characterization as the Liber
 (xschem SVG), the layout (KLayout with the kit's layer properties) and the waveforms of the extracted
 vector simulation are rebuilt into `build/datasheets/`.
 
+## Corners, Vmin and the long-channel option
+
+**Corners** (`avens/corners.py`, the one table of them). The proof (SPEC 4.3) is tt and ss at 25 C. Beside it,
+every cell of every slice is simulated from its extraction at **ff 25 C, tt -40 C and tt 100 C**
+(`python -m avens corners CELL SLICE`, `build/<slice>/<cell>/corners.json`) with SPEC 4.3's bounds at each
+(reduced-swing cells: 20% raw and 5% through the extracted `schmitt_buf`; Schmitt cells: hysteresis), and
+characterized into one Liberty per slice and corner, named as the kit names its views:
+`libs/<slice>/lib/<slice>__ff_025C_0v50.lib`, `__tt_n40C_0v50.lib`, `__tt_100C_0v50.lib`. A corner takes the
+vector periods and table transitions of its pace: ff and tt 100 C those of tt, tt -40 C ten times those of ss
+(at 0.5 V the pfet_01v8 is deep in subthreshold at -40 C: inv_1's worst delay is 1.7 us there against 0.28 us
+at ss). A cell that fails its proof or its simulation at a corner is `dont_use` in that corner's Liberty,
+with the reason. `reports/corners.md` has every cell x slice x corner verdict, what each Liberty holds, and
+the Vmin table. `make corners` (after `make`) runs all of it.
+
+What CI runs of it (`make test`, target `ci-corners`): the extracted simulation of **every cell of `avens_s8`**
+at the three corners, and the characterization at the three corners of **`avens_s8` inv_1, nand2_1, xor2, maj3,
+xor_3t and schmitt_buf** (Makefile `CI_CELLS`). The tests check each verdict against its levels, that the
+Liberty of each of those cells equals its group in the committed file, that OpenSTA reads every committed
+Liberty of every corner and times a chain, and that the temperature reached the simulation (inv_1 leaks more
+at 100 C and less at -40 C, and is slower at -40 C than at ss). The full set is `make corners`, run before a
+commit that changes a cell, since it does not fit CI: see "Run time".
+
+**Vmin** (`make vmin`, `avens/vmin.py`): per logic cell of `avens_s8` and for the kit's `fa_1`, `xor2_1` and
+`maj3_1` (their own layout, extracted the same way), the lowest VDD in 10 mV steps at which every vector of
+the extracted simulation meets its level bound, at tt and ss 25 C. The period follows the supply (C V / I of
+the slower device, from `tb/ion.spice`), so the verdict is about levels, not about a clock that stays fixed
+while the cell slows down. The table is at the end of `reports/corners.md`.
+
+**Long-channel option** (`make longchannel`, `avens/longchannel.py`; SPEC 8). Devices are picked from the arcs:
+each gate slot of the recipe (a common n/p gate line counts as one) is drawn alone at the longest
+model-supported length the column grid allows (0.25, else 0.18 um), extracted and simulated at tt. A slot is
+off-critical when the cell's worst delay over all of its arcs grows by at most 2% (its devices sit only on
+arcs with slack); together the chosen slots may cost at most 5%, else the costliest goes back. The cell is
+redrawn through the generator and retargeted by the compactor at the same width; where licon.11 leaves no room
+beside a contact on the 0.46 um grid the generator refuses the length and the slot stays 0.15 um (reported).
+The chosen cell gets the full proof in every slice (DRC both decks, LVS against the schematic with the same
+devices at the new L, extracted simulation at tt and ss), in `build/<slice>/<cell>/lc/`. `reports/leakage.md`:
+per cell and slice, leakage (mean, worst state) and worst delay before and after, at tt and ss, 25 C and
+100 C, and the devices changed. `tests/test_longchannel.py` proves one lengthened cell in `avens_s10`
+and shows LVS fails it against the schematic without the new L.
+
 ## Where things are
 
 | path | what |
@@ -143,7 +185,7 @@ vector simulation are rebuilt into `build/datasheets/`.
 | `avens/compact.py` | the retargeting compactor |
 | `avens/mutate.py`, `avens/damaged.py` | the damaged copies (SPEC 5) and the suite that runs them |
 | `avens/compare.py` | the comparison bench beside the kit's cells, and the Liberty reader for its sanity test |
-| `avens/report.py` | `reports/status.md` and `reports/swing.md` from the build results |
+| `avens/report.py` | `reports/status.md`, `reports/swing.md` and `reports/corners.md` from the build results |
 | `avens/export/gds.py` | GDS from the laygo2 objects, through gdstk |
 | `avens/export/lef.py`, `lef/` | LEF per slice library, generated from the layout by `make` and committed. Each slice has its own SITE. A pin is its whole net as a router may reach it: every li1, mcon and met1 shape connected to its label (li1 and met1 by touching, through mcon, and li1 to li1 through a gate's poly). The rails are met1; VPB/VNB are on nwell/pwell (the tap included); OBS holds only the other nets. `tinv` Z is `OUTPUT TRISTATE`. A check holds every LEF pin, both ways, and the OBS to the layout |
 | `avens/verify/openroad.py` | OpenROAD pin access on the committed LEF: `python -m avens pinaccess avens_s8 avens_s10 avens_s12` writes `reports/pinaccess.md` (per slice: cells, pins, pins without access, pins with fewer than two access points) and exits non-zero if any; `tests/test_pinaccess.py` asserts every pin has at least two |
@@ -152,7 +194,10 @@ vector simulation are rebuilt into `build/datasheets/`.
 | `avens/export/liberty.py`, `avens/export/verilog.py`, `libs/` | Liberty (written with liberty-parser) and Verilog per slice library, committed under `libs/<slice>/{lib,verilog}` |
 | `avens/verify/` | thin wrappers around Magic, KLayout, netgen, xschem, ngspice and Icarus. Each parses its tool's own report |
 | `avens/checks.py` | the checks of SPEC 4 built on those wrappers. Vector simulation against the Verilog model: the tri-state hold, the adder COUT = AB + (A^B)CIN check, and the Schmitt hysteresis ramp. Also the tie DC test and the tap body check |
-| `avens/flow.py` | one cell in one slice, end to end, giving `build/<slice>/<cell>/result.json` |
+| `avens/flow.py` | one cell in one slice, end to end, giving `build/<slice>/<cell>/result.json`; the extra corners (`corners.json`) |
+| `avens/corners.py` | the corners: model section, temperature, pace (periods and table transitions) |
+| `avens/vmin.py` | Vmin per cell beside the kit's cells |
+| `avens/longchannel.py` | the long-channel option: picking, redrawing, proving and reporting |
 | `schematics/` | hand-drawn xschem schematics, one per cell (they are independent of the layout code) |
 | `models/` | Verilog models, one per cell |
 | `tb/` | SPICE bench templates (`.control`, `.meas`) |
