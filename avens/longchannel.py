@@ -85,7 +85,7 @@ def select(cell):
         raise AvensError(f"no extraction of {SOURCE}__{cell}: run the main job first")
     ok0, d0, nf0 = _tt(cell, base, work / "base")
     trials, chosen = [], {}
-    for n, cand in enumerate(candidates(slots)):
+    for n, cand in enumerate(candidates(slots) if d0 > 0 else []):      # no timed arc: nothing to judge by
         name = "+".join(f"{k}{i}" for k, i in cand)
         net = slots[cand[0][1]][cand[0][0]]
         rec = {"slot": name, "net": net, "rows": [k for k, _ in cand], "tried": []}
