@@ -376,8 +376,17 @@ def _grid(slews, loads):
 
 
 def run(cell, lib, corner):
-    """Characterize and keep the result in build/<lib>/<cell>/char/<corner>.json."""
-    data = characterize(cell, lib, corner)
+    """Characterize and keep the result in build/<lib>/<cell>/char/<corner>.json.  Beyond the proof's corners
+    a cell whose tables cannot be measured (e.g. tinv at ff and tt 100 C: its released output leaks to the
+    driven level before the enable edge, so the edge has nothing to time) is kept with that reason and goes
+    into the corner's Liberty as dont_use; at tt and ss the run fails, as before."""
+    try:
+        data = characterize(cell, lib, corner)
+    except AvensError as e:
+        if corner in PROOF:
+            raise
+        data = {"cell": cell, "lib": lib, "corner": corner, "temp": temp(corner), "check": function(cell)["check"],
+                "error": f"not characterized at {corner}: {e}"}
     p = ROOT / "build" / lib / cell / "char" / f"{corner}.json"
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(json.dumps(data, indent=1))
