@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | longchannel [SLICE...] | char CELL SLICE CORNER | views [--corners CORNER... --] SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | cells | abut SLICE [--seed N] | area"""
+"""python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | longchannel [SLICE... | --report] | char CELL SLICE CORNER | views [--corners CORNER... --] SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | cells | abut SLICE [--seed N] | area"""
 import json
 import sys
 
@@ -94,6 +94,9 @@ def main(argv):
     if cmd == "longchannel":
         from . import longchannel
         from .slices import get_slice
+        if args == ["--report"]:                # reports/leakage.md again from build/lc/<cell>.json
+            print(longchannel.report_from_build().relative_to(longchannel.ROOT))
+            return 0
         for lib in args:
             get_slice(lib)
         recs = longchannel.run(slices=tuple(args) or None)

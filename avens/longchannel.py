@@ -137,14 +137,20 @@ def lengthen_schematic(sch, cell, lengths):
     for (kind, i), length in sorted(lengths.items()):
         tokens = rows[0 if kind == "n" else 1]
         gate = tokens[i][1]
-        named = {t[1] for t in (tokens[i - 1], tokens[i + 1]) if isinstance(t, tuple) and t[0] == "c"}
+        named = [t[1] for t in (tokens[i - 1], tokens[i + 1]) if isinstance(t, tuple) and t[0] == "c"]
+        contacts = {t[1] for t in tokens if isinstance(t, tuple) and t[0] == "c"}
         model = "nfet_01v8_lvt" if kind == "n" else "pfet_01v8"
         best = None
         for n, line in enumerate(lines):
             f = line.split()
             if n in used or not f or not f[0].upper().startswith("X") or f"sky130_fd_pr__{model}" not in line:
                 continue
-            if f[2] != gate or not named <= {f[1], f[3]}:
+            rest = [f[1], f[3]]
+            for x in named:
+                if x in rest:
+                    rest.remove(x)
+            # the terminals left face uncontacted diffusion: series nodes, never a contacted net of the row
+            if f[2] != gate or len(rest) != 2 - len(named) or set(rest) & contacts:
                 continue
             best = n
             break
@@ -201,6 +207,34 @@ def run(cells=None, slices=None, jobs=None):
     return recs
 
 
+def report_from_build():
+    recs = [json.loads((WORK / f"{c}.json").read_text()) for c in CELLS if (WORK / f"{c}.json").exists()]
+    return report([r for r in recs if "slices" in r])
+
+
+def by_length(corner="tt", lengths=(0.15, 0.18, 0.25, 0.5), vdd=0.5):
+    """[(L um, nfet on, nfet off, pfet on, pfet off)] in A: one nfet_01v8_lvt (W 0.42) and one pfet_01v8 (W 0.8)
+    at |Vds| = VDD, |Vgs| = VDD (on) or 0 (off), per length: what a longer channel does at 0.5 V."""
+    from .corners import model, temp
+    from .verify import ngspice
+    from .verify._run import pdk_root
+    lines = [f"* on and off currents per channel length, {corner}, VDD {vdd}",
+             f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {model(corner)}",
+             f".option temp={temp(corner)} tnom=25", ".option gmin=1e-15", f"VG g 0 {vdd}", f"VD d 0 {vdd}"]
+    for k, l in enumerate(lengths):
+        lines += [f"VNon{k} d non{k} 0", f"XNon{k} non{k} g 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l={l}",
+                  f"VNoff{k} d noff{k} 0", f"XNoff{k} noff{k} 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l={l}",
+                  f"VPon{k} pon{k} 0 0", f"XPon{k} pon{k} 0 d d sky130_fd_pr__pfet_01v8 w=0.8 l={l}",
+                  f"VPoff{k} poff{k} 0 0", f"XPoff{k} poff{k} d d d sky130_fd_pr__pfet_01v8 w=0.8 l={l}"]
+    lines += [".control", "op"] + [f"echo AVENS_L {l} $&i(VNon{k}) $&i(VNoff{k}) $&i(VPon{k}) $&i(VPoff{k})"
+                                   for k, l in enumerate(lengths)] + [".endc", ".end", ""]
+    _, out = ngspice.simulate("\n".join(lines), WORK / "by_length", f"ion_{corner}")
+    rows = [tuple(abs(float(x)) for x in m) for m in re.findall(r"AVENS_L (\S+) (\S+) (\S+) (\S+) (\S+)", out)]
+    if len(rows) != len(lengths):
+        raise AvensError(f"ngspice printed {len(rows)} of {len(lengths)} length rows")
+    return rows
+
+
 def _pw(x):
     return f"{x * 1e12:.3g}"
 
@@ -229,7 +263,14 @@ def report(recs):
                          f"{_pw(b[c]['leak_worst'])} / {_pw(a[c]['leak_worst'])}",
                          f"{b[c]['delay'] * 1e9:.4g} / {a[c]['delay'] * 1e9:.4g}"]
             rows.append(f"| {rec['cell']} | {s['lib']} | {dev} | {proof} | " + " | ".join(cols) + " |")
-    rows += ["", "## Slots tried (avens_s8, tt 25 C)", "",
+    rows += ["", "## What a longer channel does at 0.5 V (tt, 25 C, one device, |Vds| = 0.5 V)", "",
+             "| L um | nfet_01v8_lvt on nA | off pA | pfet_01v8 on nA | off pA |", "|---|---|---|---|---|"]
+    rows += [f"| {l:g} | {a * 1e9:.3g} | {b * 1e12:.3g} | {c * 1e9:.3g} | {d * 1e12:.3g} |" for l, a, b, c, d in by_length()]
+    rows += ["", "The lvt nfet has a reverse short-channel effect: it gets faster with L, and at 0.18 um leaks half as much.",
+             "The pfet loses a factor 4 of on-current at 0.18 um (its leakage a factor 16), and the pfets' off-current",
+             "is most of a cell's leakage. A common n/p gate line is one poly line of one length in the generator, so",
+             "lengthening it slows the pull-up with it.", "",
+             "## Slots tried (avens_s8, tt 25 C)", "",
              "Per cell: each gate slot (row and token index; n+p is a common gate line), the lengths tried and what",
              "the worst delay did, or why the generator refused the length (no room beside a contact).", ""]
     for rec in recs:
@@ -238,4 +279,6 @@ def report(recs):
                 f"{x['l'] / 1000:g} refused" if "refused" in x else f"{x['l'] / 1000:g} {100 * x['cost']:+.1f}%" for x in t["tried"])
             + (f" -> {t['chosen'] / 1000:g}" if "chosen" in t and "dropped" not in t else "")
             + (f" (dropped: {t['dropped']})" if "dropped" in t else "") for t in rec["trials"]))
-    (ROOT / "reports" / "leakage.md").write_text("\n".join(rows) + "\n")
+    out = ROOT / "reports" / "leakage.md"
+    out.write_text("\n".join(rows) + "\n")
+    return out

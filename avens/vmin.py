@@ -5,7 +5,8 @@ maj3_1 go through the same bench, from their own layout extracted the same way (
 
 The vector period follows the supply: the cell's 0.5 V period times (V / 0.5) * max(I(0.5) / I(V)) over the
 nfet_01v8_lvt and the pfet_01v8 on-currents at |Vgs| = |Vds| = V (tb/ion.spice), the C V / I that sets a
-delay; so a cell is judged on its levels, not on a clock that stays fixed while it slows down.
+delay; so a cell is judged on its levels, not on a clock that stays fixed while it slows down.  tinv's hold
+resistor (its tri-state test) scales with the same current ratio.
 
 Search: from 0.50 V down in 50 mV steps to the first failing supply (or up in 50 mV steps to the first
 passing one, at most MAX), then 10 mV steps down from the last passing supply to the first failing one.
@@ -72,6 +73,8 @@ def one(name, fn, netlist, top, corner, scale, model=None, module=None):
     def passes(v):
         f = dict(fn)
         f["period"] = {corner: base * scale[round(v, 2)]}
+        # a stated hold resistor (tinv) follows the currents it is set against: R * I(0.5) / I(V)
+        f["hold"] = {o: (src, {corner: r[corner] * scale[round(v, 2)] * START / v}) for o, (src, r) in fn.get("hold", {}).items()}
         r = logic_sim(name, LIB, f, netlist, WORK / f"{top}_{corner}" / f"{v:.2f}", corner, vdd=v, top=top,
                       model=model, module=module)
         return r["ok"], (r["fails"] or [""])[0]
