@@ -21,7 +21,7 @@ EXTRA   := ff tt_n40C tt_100C
 CHARS    = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/$(s)/$(c)/char/$(k).json)))
 # the extra corners in CI: the extracted simulation of every cell of avens_s8 and the characterization of
 # CI_CELLS in avens_s8 (the full set, every cell of every slice, is `make corners`; README, "Corners")
-CI_CELLS ?= inv_1 nand2_1 xor2 maj3 xor_3t schmitt_buf
+CI_CELLS ?= inv_1 nand2_1 xor2 xor_3t schmitt_buf
 SIMS_X   = $(foreach s,$(SLICES),$(foreach c,$(CELLS),build/$(s)/$(c)/corners.json))
 SIMS_CI  = $(foreach c,$(CELLS),build/avens_s8/$(c)/corners.json)
 CHARS_X  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(EXTRA),build/$(s)/$(c)/char/$(k).json)))
