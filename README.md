@@ -269,6 +269,21 @@ check of every arc. On 8 cores `make -j8 test` takes about 12 min. Generator v2 
 placements; the winning one is remembered in `build/cache/rows`, so the s10/s12 retargets and the LEF
 step do not search again.
 
+The extra corners (issue 15), measured on 2 cores: `ci-corners` in `make test` (every `avens_s8` cell
+simulated at ff, tt -40 C and tt 100 C, and five cells characterized there) took 180 s, and its tests
+(`tests/test_longchannel.py`, the extra-corner Liberty, OpenSTA on nine more Liberty files, the verdicts)
+about 45 s: about 4 min on top of the 37.2 min above. The full set does not fit: its characterization is
+about as long per corner as tt's (ngspice 1250-1400 s per corner over the 102 cell-slices, against 1390 s for
+tt; the -40 C tables span ten times the time, the ff and 100 C edges are sharper in the same windows), so the
+three corners would add about 33 min of characterization and 5 min of simulation on 2 cores. Hence
+`make corners` outside CI. What dominates a characterization run (fa_mirror28 at tt, 120 s, the longest):
+ngspice's device evaluation, 57% (8537 Newton iterations over 3424 time points for 38 instances of 28
+devices), then factoring (11%) and truncation-error control (8%). The forced time points hold the accuracy:
+spacing them at 1.2 in place of 1.1 saved 36% on ha but moved transitions by up to 29%; `bypass=1` saved
+nothing. Two savings are left for a change that regenerates the tt/ss Liberty too: the static leakage
+instances (8 of fa_mirror28's 38) could be one DC operating point each, and tinv's enable arc takes one
+instance per transition (50 of its 55).
+
 Pitfalls found here and handled in the code:
 - Loading the kit's combined model library took 6 of the 8 s of a typical ngspice run, and the flow
   makes several hundred runs. `avens/verify/ngspice.py` points every `.lib .../combined/sky130.lib.spice

@@ -155,7 +155,7 @@ from 0.50 V (or up, if 0.50 V fails), then 10 mV steps; the first failing vector
 | avens_s8__xnor2 | 0.25 | 0.26 | 569 us / 6.36e+03 us | vector 1 10: Y=0.012 V, model 0 | vector 1 10: Y=0.015 V, model 0 |
 | avens_s8__ha | 0.24 | 0.25 | 710 us / 8.03e+03 us | vector 4 11: SUM=0.012 V, model 0 | vector 4 11: SUM=0.016 V, model 0 |
 | avens_s8__maj3 | 0.19 | 0.21 | 2.1e+03 us / 2.01e+04 us | vector 0 000: X=0.011 V, model 0 | vector 0 000: X=0.011 V, model 0 |
-| avens_s8__tinv | 0.49 | 0.47 | 24.9 us / 410 us | vector 3 01: Z=0.456 V, model 1 | vector 4 11: Z=0.028 V, model 0 |
+| avens_s8__tinv | 0.35 | 0.38 | 592 us / 3.62e+03 us | vector 0 00: Z=0.022 V, model 0 | vector 0 00: Z=0.022 V, model 0 |
 | avens_s8__fa_mirror28 | 0.21 | 0.23 | 1.37e+03 us / 1.27e+04 us | vector 11 111: SUM=0.166 V, model 1 | vector 11 111: SUM=0.159 V, model 1 |
 | avens_s8__schmitt_inv | 0.12 | 0.13 | 8.61e+03 us / 1.1e+05 us | vector 1 1: Y=0.008 V, model 0 | vector 1 1: Y=0.007 V, model 0 |
 | avens_s8__schmitt_buf | 0.19 | 0.21 | 2.1e+03 us / 2.01e+04 us | vector 0 0: X=0.011 V, model 0 | vector 0 0: X=0.012 V, model 0 |
