@@ -112,10 +112,12 @@ def select(cell):
         if d / d0 - 1 <= BUDGET and nf <= nf0 and (ok or not ok0):
             break
         worst = max(chosen, key=lambda k: chosen[k][2])
-        next(t for t in trials if t["slot"] == worst)["dropped"] = f"together {100 * (d / d0 - 1):.1f}% over the budget"
+        why = (f"together {100 * (d / d0 - 1):+.1f}% on the worst delay" if d / d0 - 1 > BUDGET else
+               f"together {nf} failing vectors against {nf0}")
+        next(t for t in trials if t["slot"] == worst)["dropped"] = why
         del chosen[worst]
     lengths = [[k, i, l] for cand, l, _ in chosen.values() for k, i in cand]
-    rec = {"cell": cell, "base_delay": d0, "base_ok": ok0, "trials": trials, "lengths": lengths,
+    rec = {"cell": cell, "base_delay": d0, "base_ok": ok0, "base_fails": nf0, "trials": trials, "lengths": lengths,
            "devices": [[k, slots[i][k], i, l] for k, i, l in lengths]}
     (WORK / f"{cell}.json").write_text(json.dumps(rec, indent=1))
     return rec
@@ -276,7 +278,9 @@ def report(recs):
     for rec in recs:
         rows.append(f"- **{rec['cell']}** (worst delay {rec['base_delay'] * 1e9:.4g} ns): " + "; ".join(
             f"{t['slot']} {t['net']}: " + ", ".join(
-                f"{x['l'] / 1000:g} refused" if "refused" in x else f"{x['l'] / 1000:g} {100 * x['cost']:+.1f}%" for x in t["tried"])
+                f"{x['l'] / 1000:g} refused" if "refused" in x else
+                f"{x['l'] / 1000:g} {100 * x['cost']:+.1f}%" + (f" ({x['fails']} failing vectors against {rec.get('base_fails', '?')})"
+                                                                  if x["fails"] > rec.get("base_fails", 0) else "") for x in t["tried"])
             + (f" -> {t['chosen'] / 1000:g}" if "chosen" in t and "dropped" not in t else "")
             + (f" (dropped: {t['dropped']})" if "dropped" in t else "") for t in rec["trials"]))
     out = ROOT / "reports" / "leakage.md"
