@@ -269,10 +269,12 @@ check of every arc. On 8 cores `make -j8 test` takes about 12 min. Generator v2 
 placements; the winning one is remembered in `build/cache/rows`, so the s10/s12 retargets and the LEF
 step do not search again.
 
-The extra corners (issue 15), measured on 2 cores: `ci-corners` in `make test` (every `avens_s8` cell
-simulated at ff, tt -40 C and tt 100 C, and five cells characterized there) took 180 s, and its tests
-(`tests/test_longchannel.py`, the extra-corner Liberty, OpenSTA on nine more Liberty files, the verdicts)
-about 45 s: about 4 min on top of the 37.2 min above. The full set does not fit: its characterization is
+The extra corners (issue 15): a clean clone of that branch on 2 cores (`taskset -c 0,1 .ci/run`, empty
+HOME, on the shared machine) took 42.3 min in all, 413 tests passing; in it `ci-corners` (every `avens_s8`
+cell simulated at ff, tt -40 C and tt 100 C, and five cells characterized there) took 84 s, and the new tests
+(`tests/test_longchannel.py`, `tests/test_corners.py`, the extra-corner Liberty, OpenSTA on nine more Liberty
+files, the verdicts) about 45 s; the rest of that run was slower than the 37.2 min above by the machine's
+load (the tt/ss build and characterization alone took 33.6 min against 31). The full set does not fit: its characterization is
 about as long per corner as tt's (ngspice 1250-1400 s per corner over the 102 cell-slices, against 1390 s for
 tt; the -40 C tables span ten times the time, the ff and 100 C edges are sharper in the same windows), so the
 three corners would add about 33 min of characterization and 5 min of simulation on 2 cores. Hence

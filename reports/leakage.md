@@ -118,19 +118,19 @@ the worst delay did, or why the generator refused the length (no room beside a c
 - **xnor2** (worst delay 176.2 ns): n1+p1 B: 0.25 refused, 0.18 refused; n3+p3 A: 0.25 refused, 0.18 refused; n7+p7 n2: 0.25 refused, 0.18 refused; n9+p9 A: 0.25 refused, 0.18 +75.2%; n11+p11 B: 0.25 refused, 0.18 refused
 - **ha** (worst delay 167.3 ns): n1+p1 B: 0.25 refused, 0.18 refused; n3+p3 A: 0.25 refused, 0.18 refused; n7+p7 n1: 0.25 refused, 0.18 refused; n9+p9 A: 0.25 refused, 0.18 +99.6%; n11+p11 B: 0.25 refused, 0.18 refused; n15+p15 nd: 0.25 refused, 0.18 refused; n17+p17 B: 0.25 refused, 0.18 +39.6%; n19+p19 A: 0.25 refused, 0.18 refused
 - **maj3** (worst delay 212.5 ns): n3+p3 X_b: 0.25 refused, 0.18 +47.8%; n5+p5 A: 0.25 refused, 0.18 +71.7%; n7+p7 B: 0.25 refused, 0.18 +58.3%; n9+p9 C: 0.25 refused, 0.18 +64.1%; n11+p11 A: 0.25 refused, 0.18 +78.5%; n13+p13 B: 0.25 refused, 0.18 refused
-- **tinv** (worst delay 546.9 ns): n1 EN: 0.25 refused, 0.18 refused; n3 EN: 0.25 refused, 0.18 +0.0% -> 0.18; n5+p5 A: 0.25 refused, 0.18 -8.6%; p7 EN_B: 0.25 refused, 0.18 -8.8%; p9 EN: 0.25 refused, 0.18 refused
+- **tinv** (worst delay 546.9 ns): n1 EN: 0.25 refused, 0.18 refused; n3 EN: 0.25 refused, 0.18 +0.0% -> 0.18; n5+p5 A: 0.25 refused, 0.18 -8.6% (2 failing vectors against ?); p7 EN_B: 0.25 refused, 0.18 -8.8% (2 failing vectors against ?); p9 EN: 0.25 refused, 0.18 refused
 - **fa_mirror28** (worst delay 404.3 ns): n1+p1 COUT_b: 0.25 refused, 0.18 refused; n3+p3 B: 0.25 refused, 0.18 +64.5%; n5+p5 A: 0.25 refused, 0.18 +57.9%; n7+p7 A: 0.25 refused, 0.18 +52.8%; n9+p9 B: 0.25 refused, 0.18 +45.1%; n11+p11 CIN: 0.25 refused, 0.18 refused; n15+p15 B: 0.25 refused, 0.18 refused; n17+p17 A: 0.25 refused, 0.18 +16.7%; n19+p19 CIN: 0.25 refused, 0.18 +21.1%; n25+p25 COUT_b: 0.25 refused, 0.18 +31.9%; n27+p27 CIN: 0.25 refused, 0.18 +6.7%; n29+p29 B: 0.25 refused, 0.18 +13.9%; n31+p31 A: 0.25 refused, 0.18 +13.9%; n33+p33 SUM_b: 0.25 refused, 0.18 refused
 - **schmitt_inv** (worst delay 203.2 ns): n1+p1 A: 0.25 refused, 0.18 refused; n3+p3 A: 0.25 refused, 0.18 +110.6%; n9+p9 Y: 0.25 refused, 0.18 refused
 - **schmitt_buf** (worst delay 235.3 ns): n1+p1 Y: 0.25 refused, 0.18 refused; n3+p3 A: 0.25 refused, 0.18 +98.7%; n5+p5 A: 0.25 refused, 0.18 +77.4%; n11+p11 Y: 0.25 refused, 0.18 refused
-- **xor_3t** (worst delay 431.3 ns): n1+p1 B: 0.25 refused, 0.18 refused; p3 A: 0.25 refused, 0.18 +21.2%; p5 A: 0.25 refused, 0.18 +21.2%; p7 A: 0.25 refused, 0.18 refused
+- **xor_3t** (worst delay 431.3 ns): n1+p1 B: 0.25 refused, 0.18 refused; p3 A: 0.25 refused, 0.18 +21.2% (2 failing vectors against ?); p5 A: 0.25 refused, 0.18 +21.2% (2 failing vectors against ?); p7 A: 0.25 refused, 0.18 refused
 - **gdi_f1** (worst delay 1156 ns): n1+p1 G: 0.25 refused, 0.18 refused
 - **gdi_f2** (worst delay 6968 ns): n1+p1 G: 0.25 refused, 0.18 refused
-- **fa_ptl8** (worst delay 9684 ns): n1+p1 B: 0.25 refused, 0.18 refused; p3 A: 0.25 refused, 0.18 +30.7%; p5 A: 0.25 refused, 0.18 +30.7%; p7 A: 0.25 refused, 0.18 refused; n11+p11 CIN: 0.25 refused, 0.18 refused; p13 x1: 0.25 refused, 0.18 +0.1% (dropped: together 0.1% over the budget); p15 x1: 0.25 refused, 0.18 +0.0% -> 0.18; p17 x1: 0.25 refused, 0.18 +0.1% (dropped: together 0.2% over the budget); n23+p23 x1: 0.25 refused, 0.18 refused
-- **fa_ptl10** (worst delay 1.963e+04 ns): n1+p1 B: 0.25 refused, 0.18 refused; p3 A: 0.25 refused, 0.18 -41.7%; p5 A: 0.25 refused, 0.18 -41.7%; p7 A: 0.25 refused, 0.18 refused; n11+p11 CIN: 0.25 refused, 0.18 refused; p13 x1: 0.25 refused, 0.18 +0.0% (dropped: together -0.0% over the budget); p15 x1: 0.25 refused, 0.18 +0.0% (dropped: together -0.0% over the budget); p17 x1: 0.25 refused, 0.18 +0.0% -> 0.18; n23+p23 A: 0.25 refused, 0.18 -0.0% -> 0.18; n29+p29 x1: 0.25 refused, 0.18 refused
-- **fa_gdi12** (worst delay 1.96e+04 ns): n1+p1 B: 0.25 refused, 0.18 refused; p3 A: 0.25 refused, 0.18 -0.0%; p5 A: 0.25 refused, 0.18 -0.0%; p7 A: 0.25 refused, 0.18 refused; n11+p11 CIN: 0.25 refused, 0.18 refused; p13 x1: 0.25 refused, 0.18 +0.0% (dropped: together 0.0% over the budget); p15 x1: 0.25 refused, 0.18 +0.0% -> 0.18; p17 x1: 0.25 refused, 0.18 +0.0% (dropped: together 0.0% over the budget); n23+p23 A: 0.25 refused, 0.18 +0.3% (dropped: together 0.4% over the budget); n29+p29 x1: 0.25 refused, 0.18 -23.5%; n35+p35 g1: 0.25 refused, 0.18 refused
-- **fa_serf** (worst delay 1.977e+04 ns): n1+p1 A: 0.25 refused, 0.18 refused; n3+p3 B: 0.25 refused, 0.18 -17.1% -> 0.18; n9+p9 xn: 0.25 refused, 0.18 -20.7% -> 0.18; n11+p11 CIN: 0.25 refused, 0.18 -2.8% -> 0.18; n17+p17 xn: 0.25 refused, 0.18 refused
+- **fa_ptl8** (worst delay 9684 ns): n1+p1 B: 0.25 refused, 0.18 refused; p3 A: 0.25 refused, 0.18 +30.7%; p5 A: 0.25 refused, 0.18 +30.7%; p7 A: 0.25 refused, 0.18 refused; n11+p11 CIN: 0.25 refused, 0.18 refused; p13 x1: 0.25 refused, 0.18 +0.1% (dropped: together 20 failing vectors against 17); p15 x1: 0.25 refused, 0.18 +0.0% -> 0.18; p17 x1: 0.25 refused, 0.18 +0.1% (dropped: together 20 failing vectors against 17); n23+p23 x1: 0.25 refused, 0.18 refused
+- **fa_ptl10** (worst delay 1.963e+04 ns): n1+p1 B: 0.25 refused, 0.18 refused; p3 A: 0.25 refused, 0.18 -41.7% (26 failing vectors against 25); p5 A: 0.25 refused, 0.18 -41.7% (26 failing vectors against 25); p7 A: 0.25 refused, 0.18 refused; n11+p11 CIN: 0.25 refused, 0.18 refused; p13 x1: 0.25 refused, 0.18 +0.0% (dropped: together 28 failing vectors against 25); p15 x1: 0.25 refused, 0.18 +0.0% (dropped: together 28 failing vectors against 25); p17 x1: 0.25 refused, 0.18 +0.0% -> 0.18; n23+p23 A: 0.25 refused, 0.18 -0.0% -> 0.18; n29+p29 x1: 0.25 refused, 0.18 refused
+- **fa_gdi12** (worst delay 1.96e+04 ns): n1+p1 B: 0.25 refused, 0.18 refused; p3 A: 0.25 refused, 0.18 -0.0% (35 failing vectors against 34); p5 A: 0.25 refused, 0.18 -0.0% (35 failing vectors against 34); p7 A: 0.25 refused, 0.18 refused; n11+p11 CIN: 0.25 refused, 0.18 refused; p13 x1: 0.25 refused, 0.18 +0.0% (dropped: together 37 failing vectors against 34); p15 x1: 0.25 refused, 0.18 +0.0% -> 0.18; p17 x1: 0.25 refused, 0.18 +0.0% (dropped: together 37 failing vectors against 34); n23+p23 A: 0.25 refused, 0.18 +0.3% (dropped: together 37 failing vectors against 34); n29+p29 x1: 0.25 refused, 0.18 -23.5% (36 failing vectors against 34); n35+p35 g1: 0.25 refused, 0.18 refused
+- **fa_serf** (worst delay 1.977e+04 ns): n1+p1 A: 0.25 refused, 0.18 refused; n3+p3 B: 0.25 refused, 0.18 -17.1% (17 failing vectors against ?) -> 0.18; n9+p9 xn: 0.25 refused, 0.18 -20.7% (15 failing vectors against ?) -> 0.18; n11+p11 CIN: 0.25 refused, 0.18 -2.8% (17 failing vectors against ?) -> 0.18; n17+p17 xn: 0.25 refused, 0.18 refused
 - **nand2_1** (worst delay 118.9 ns): n1+p1 A: 0.25 refused, 0.18 refused; n3+p3 B: 0.25 refused, 0.18 refused
-- **nand2_2** (worst delay 76.68 ns): n1+p1 B: 0.25 refused, 0.18 refused; n3+p3 A: 0.25 refused, 0.18 -7.2% (dropped: together 77.9% over the budget); n5+p5 A: 0.25 refused, 0.18 -7.2% -> 0.18; n7+p7 B: 0.25 refused, 0.18 refused
+- **nand2_2** (worst delay 76.68 ns): n1+p1 B: 0.25 refused, 0.18 refused; n3+p3 A: 0.25 refused, 0.18 -7.2% (dropped: together +77.9% on the worst delay); n5+p5 A: 0.25 refused, 0.18 -7.2% -> 0.18; n7+p7 B: 0.25 refused, 0.18 refused
 - **nor2_1** (worst delay 131.5 ns): n1+p1 A: 0.25 refused, 0.18 refused; n3+p3 B: 0.25 refused, 0.18 refused
 - **aoi21_1** (worst delay 151.9 ns): n1+p1 A2: 0.25 refused, 0.18 refused; n3+p3 A1: 0.25 refused, 0.18 +112.7%; n5+p5 B1: 0.25 refused, 0.18 +87.3%
 - **oai21_1** (worst delay 144.6 ns): n1+p1 A2: 0.25 refused, 0.18 refused; n3+p3 A1: 0.25 refused, 0.18 +95.5%; n5+p5 B1: 0.25 refused, 0.18 refused
