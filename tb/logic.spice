@@ -1,8 +1,8 @@
-* Avens logic bench: $cell in $lib, corner $corner, VDD=$vdd V, 25 C, $load F per output
+* Avens logic bench: $cell in $lib, corner $corner, VDD=$vdd V, $temp C, $load F per output
 * Every single-input transition from every state, period $period s; levels measured $guard s before the end of each vector.
-.lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner
+.lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $model
 .include $netlist
-.option temp=25 tnom=25
+.option temp=$temp tnom=25
 .option gmin=1e-15
 $options
 VDD vpwr 0 $vdd

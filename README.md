@@ -129,7 +129,8 @@ to cross the band. Area is reported, not hidden (`reports/comparison.md`).
 
 ## Timing views (Liberty, Verilog)
 
-`make` (and `make test`) characterizes every cell of every slice at 0.5 V, 25 C, tt and ss, and writes
+`make` (and `make test`) characterizes every cell of every slice at 0.5 V, 25 C, tt and ss (the other
+corners: "Corners, Vmin and the long-channel option" below), and writes
 `libs/<slice>/lib/<slice>__{tt,ss}_025C_0v50.lib` and `libs/<slice>/verilog/<slice>.v`, laid out as
 the kit's `libs.ref`. Both are committed; a test regenerates them and compares (numbers at 4
 significant digits).
@@ -236,6 +237,47 @@ that is about 4.5 min, plus 20 s of tests, which takes the 2-core estimate of `m
 blocks) to about 45.5 min. `make stacks STACK_SLICES=avens_s8` builds one slice (about 3 min: the kit chains
 always run).
 
+## Corners, Vmin and the long-channel option
+
+**Corners** (`avens/corners.py`, the one table of them). The proof (SPEC 4.3) is tt and ss at 25 C. Beside it,
+every cell of every slice is simulated from its extraction at **ff 25 C, tt -40 C and tt 100 C**
+(`python -m avens corners CELL SLICE`, `build/<slice>/<cell>/corners.json`) with SPEC 4.3's bounds at each
+(reduced-swing cells: 20% raw and 5% through the extracted `schmitt_buf`; Schmitt cells: hysteresis), and
+characterized into one Liberty per slice and corner, named as the kit names its views:
+`libs/<slice>/lib/<slice>__ff_025C_0v50.lib`, `__tt_n40C_0v50.lib`, `__tt_100C_0v50.lib`. A corner takes the
+vector periods and table transitions of its pace: ff and tt 100 C those of tt, tt -40 C ten times those of ss
+(at 0.5 V the pfet_01v8 is deep in subthreshold at -40 C: inv_1's worst delay is 1.7 us there against 0.28 us
+at ss). A cell that fails its proof or its simulation at a corner is `dont_use` in that corner's Liberty,
+with the reason. `reports/corners.md` has every cell x slice x corner verdict, what each Liberty holds, and
+the Vmin table. `make corners` (after `make`) runs all of it.
+
+What CI runs of it (`make test`, target `ci-corners`): the extracted simulation of **every cell of `avens_s8`**
+at the three corners, and the characterization at the three corners of **`avens_s8` inv_1, nand2_1, xor2, xor_3t
+and schmitt_buf** (Makefile `CI_CELLS`; xor_3t fails its proof, so it checks the `dont_use` path). The tests check each verdict against its levels, that the
+Liberty of each of those cells equals its group in the committed file, that OpenSTA reads every committed
+Liberty of every corner and times a chain, and that the temperature reached the simulation (inv_1 leaks more
+at 100 C and less at -40 C, and is slower at -40 C than at ss). The full set is `make corners`, run before a
+commit that changes a cell, since it does not fit CI: see "Run time".
+
+**Vmin** (`make vmin`, `avens/vmin.py`): per logic cell of `avens_s8` and for the kit's `fa_1`, `xor2_1` and
+`maj3_1` (their own layout, extracted the same way), the lowest VDD in 10 mV steps at which every vector of
+the extracted simulation meets its level bound, at tt and ss 25 C. The period follows the supply (C V / I of
+the slower device, from `tb/ion.spice`), so the verdict is about levels, not about a clock that stays fixed
+while the cell slows down. The table is at the end of `reports/corners.md`.
+
+**Long-channel option** (`make longchannel`, `avens/longchannel.py`; SPEC 8). Devices are picked from the arcs:
+each gate slot of the recipe (a common n/p gate line counts as one) is drawn alone at the longest
+model-supported length the column grid allows (0.25, else 0.18 um), extracted and simulated at tt. A slot is
+off-critical when the cell's worst delay over all of its arcs grows by at most 2% (its devices sit only on
+arcs with slack); together the chosen slots may cost at most 5%, else the costliest goes back. The cell is
+redrawn through the generator and retargeted by the compactor at the same width; where licon.11 leaves no room
+beside a contact on the 0.46 um grid the generator refuses the length and the slot stays 0.15 um (reported).
+The chosen cell gets the full proof in every slice (DRC both decks, LVS against the schematic with the same
+devices at the new L, extracted simulation at tt and ss), in `build/<slice>/<cell>/lc/`. `reports/leakage.md`:
+per cell and slice, leakage (mean, worst state) and worst delay before and after, at tt and ss, 25 C and
+100 C, and the devices changed. `tests/test_longchannel.py` proves one lengthened cell in `avens_s10`
+and shows LVS fails it against the schematic without the new L.
+
 ## Where things are
 
 | path | what |
@@ -251,7 +293,7 @@ always run).
 | `avens/retarget.py` | `reports/retarget.md`: stretch / narrow / strong per cell and height |
 | `avens/mutate.py`, `avens/damaged.py` | the damaged copies (SPEC 5) and the suite that runs them |
 | `avens/compare.py` | the comparison bench beside the kit's cells, and the Liberty reader for its sanity test |
-| `avens/report.py` | `reports/status.md` and `reports/swing.md` from the build results |
+| `avens/report.py` | `reports/status.md`, `reports/swing.md` and `reports/corners.md` from the build results |
 | `avens/export/gds.py` | GDS from the laygo2 objects, through gdstk |
 | `avens/export/lef.py`, `lef/` | LEF per slice library, generated from the layout by `make` and committed. Each slice has its own SITE. A pin is its whole net as a router may reach it: every li1, mcon and met1 shape connected to its label (li1 and met1 by touching, through mcon, and li1 to li1 through a gate's poly). The rails are met1; VPB/VNB are on nwell/pwell (the tap included); OBS holds only the other nets. `tinv` Z is `OUTPUT TRISTATE`. A check holds every LEF pin, both ways, and the OBS to the layout |
 | `avens/verify/openroad.py` | OpenROAD pin access on the committed LEF: `python -m avens pinaccess avens_s8 avens_s10 avens_s12` writes `reports/pinaccess.md` (per slice: cells, pins, pins without access, pins with fewer than two access points) and exits non-zero if any; `tests/test_pinaccess.py` asserts every pin has at least two |
@@ -263,6 +305,10 @@ always run).
 | `avens/checks.py` | the checks of SPEC 4 built on those wrappers. Vector simulation against the Verilog model: the tri-state hold, the adder COUT = AB + (A^B)CIN check, and the Schmitt hysteresis ramp. Also the tie DC test and the tap body check |
 | `avens/flow.py` | one cell in one slice, end to end, giving `build/<slice>/<cell>/result.json` |
 | `avens/stack.py`, `schematics/stacks/`, `models/stacks/` | the 4-bit stacks: generator, verification, kit chain, `reports/stacks.md` (`build/stacks/<slice>/<stack>/result.json`) |
+| `avens/flow.py` | one cell in one slice, end to end, giving `build/<slice>/<cell>/result.json`; the extra corners (`corners.json`) |
+| `avens/corners.py` | the corners: model section, temperature, pace (periods and table transitions) |
+| `avens/vmin.py` | Vmin per cell beside the kit's cells |
+| `avens/longchannel.py` | the long-channel option: picking, redrawing, proving and reporting |
 | `schematics/` | hand-drawn xschem schematics, one per cell (they are independent of the layout code) |
 | `models/` | Verilog models, one per cell |
 | `tb/` | SPICE bench templates (`.control`, `.meas`) |
@@ -358,6 +404,23 @@ the three would take the CI run well past 45 minutes. `make test` runs what need
 time, committed goal Liberty against LEF and through OpenSTA; 21 s), the goal libraries' LEF
 regeneration in `tests/test_lef.py` (about 30 s) and one damaged copy (a strong cell checked at the drawn
 sizes, 1.4 s). `make goals` is meant for a second CI job of its own.
+
+The extra corners (issue 15): a clean clone of that branch on 2 cores (`taskset -c 0,1 .ci/run`, empty
+HOME, on the shared machine) took 42.3 min in all, 413 tests passing; in it `ci-corners` (every `avens_s8`
+cell simulated at ff, tt -40 C and tt 100 C, and five cells characterized there) took 84 s, and the new tests
+(`tests/test_longchannel.py`, `tests/test_corners.py`, the extra-corner Liberty, OpenSTA on nine more Liberty
+files, the verdicts) about 45 s; the rest of that run was slower than the 37.2 min above by the machine's
+load (the tt/ss build and characterization alone took 33.6 min against 31). The full set does not fit: its characterization is
+about as long per corner as tt's (ngspice 1250-1400 s per corner over the 102 cell-slices, against 1390 s for
+tt; the -40 C tables span ten times the time, the ff and 100 C edges are sharper in the same windows), so the
+three corners would add about 33 min of characterization and 5 min of simulation on 2 cores. Hence
+`make corners` outside CI. What dominates a characterization run (fa_mirror28 at tt, 120 s, the longest):
+ngspice's device evaluation, 57% (8537 Newton iterations over 3424 time points for 38 instances of 28
+devices), then factoring (11%) and truncation-error control (8%). The forced time points hold the accuracy:
+spacing them at 1.2 in place of 1.1 saved 36% on ha but moved transitions by up to 29%; `bypass=1` saved
+nothing. Two savings are left for a change that regenerates the tt/ss Liberty too: the static leakage
+instances (8 of fa_mirror28's 38) could be one DC operating point each, and tinv's enable arc takes one
+instance per transition (50 of its 55).
 
 Pitfalls found here and handled in the code:
 - Loading the kit's combined model library took 6 of the 8 s of a typical ngspice run, and the flow
