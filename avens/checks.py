@@ -73,7 +73,8 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, rest
         fn["swing"] = "full"
     T = fn["period"][corner]
     tr, guard = T / 100, T / 100
-    vecs = transition_tour(fn["inputs"])
+    init = fn.get("init", [])          # sequential cells: vectors that set a known state first
+    vecs = init + transition_tour(fn["inputs"])
     src = []
     for inp in fn["inputs"]:
         pts = [(0.0, vecs[0][inp] * vdd)]
@@ -107,6 +108,8 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, rest
             val, want = m[key], e[o]
             if want == "z" and o in fn.get("hold", {}):
                 want = v[fn["hold"][o][0]]            # high impedance: the held level must stay
+            if want not in (0, 1) and k < len(init):
+                continue                              # state not set yet (sequential cells)
             if want not in (0, 1):
                 fails.append(f"vector {k} {v}: model {o}={want}")
                 continue

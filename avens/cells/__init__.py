@@ -19,6 +19,7 @@ CELLS = {
     "nand2_1": ("nand2", {"nf": 1}), "nand2_2": ("nand2", {"nf": 2}), "nor2_1": ("nor2", {}),
     "aoi21_1": ("ao21", {}), "oai21_1": ("ao21", {"oai": True}), "mux2_1": ("mux2", {}),
     "inv_8": ("inv", {"nf": 8}), "clkbuf_1": ("buf", {"clk": True}),
+    "dlxtp_1": ("latch", {}), "dfxtp_1": ("latch", {}),
     "tap": ("tap", {}),
     "fill_1": ("fill", {"cols": 1}), "fill_2": ("fill", {"cols": 2}),
     "fill_4": ("fill", {"cols": 4}), "fill_8": ("fill", {"cols": 8}),
@@ -75,6 +76,12 @@ FUNCTION = {
     "mux2_1": {"inputs": ["A0", "A1", "S"], "outputs": ["X"], "check": "logic", "period": SLOW},
     "inv_8": {"inputs": ["A"], "outputs": ["Y"], "check": "logic"},
     "clkbuf_1": {"inputs": ["A"], "outputs": ["X"], "check": "logic"},
+    # sequential cells: the vector walk carries the state (the model is simulated on the same walk); "init"
+    # vectors come first and set a known state (the model's output is x until then)
+    "dlxtp_1": {"inputs": ["D", "GATE"], "outputs": ["Q"], "check": "logic", "period": SLOW,
+                "sequential": "latch", "clock": "GATE", "init": [{"D": 0, "GATE": 1}]},
+    "dfxtp_1": {"inputs": ["CLK", "D"], "outputs": ["Q"], "check": "logic", "period": SLOW,
+                "sequential": "ff", "clock": "CLK", "init": [{"CLK": 0, "D": 0}, {"CLK": 1, "D": 0}]},
     "tap": {"inputs": [], "outputs": [], "check": "tap"},
     "fill_1": {"inputs": [], "outputs": [], "check": "fill"},
     "fill_2": {"inputs": [], "outputs": [], "check": "fill"},

@@ -1,0 +1,543 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -200 -400 0 0 {name=p1 lab=CLK}
+C {devices/ipin.sym} -200 -380 0 0 {name=p2 lab=D}
+C {devices/opin.sym} -100 -360 0 0 {name=p3 lab=Q}
+C {devices/iopin.sym} -100 -340 0 0 {name=p4 lab=VPWR}
+C {devices/iopin.sym} -100 -320 0 0 {name=p5 lab=VGND}
+C {devices/iopin.sym} -100 -300 0 0 {name=p6 lab=VPB}
+C {devices/iopin.sym} -100 -280 0 0 {name=p7 lab=VNB}
+T {dfxtp_1: positive-edge D flip-flop, master-slave of two clocked-inverter (C2MOS) latches. Master: input stage on while CLK=0 (n clk_n, p clk_p), feedback on while CLK=1. Slave: input stage on while CLK=1 (n CLK, p clk_n), feedback from Q on while CLK=0. clk_n = !CLK, clk_p = !clk_n. nfets W=0.42, pfets W=0.8, L=0.15.} -200 -760 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 20 -30 20 -50 {lab=x3}
+C {devices/lab_pin.sym} 20 -50 0 0 {name=l1 sig_type=std_logic lab=x3}
+N 20 30 20 50 {lab=VGND}
+C {devices/lab_pin.sym} 20 50 0 0 {name=l2 sig_type=std_logic lab=VGND}
+N -20 0 -40 0 {lab=clk_n}
+C {devices/lab_pin.sym} -40 0 0 0 {name=l3 sig_type=std_logic lab=clk_n}
+N 20 0 60 0 {lab=VNB}
+C {devices/lab_pin.sym} 60 0 0 1 {name=l4 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 220 -30 220 -50 {lab=mq_n}
+C {devices/lab_pin.sym} 220 -50 0 0 {name=l5 sig_type=std_logic lab=mq_n}
+N 220 30 220 50 {lab=x3}
+C {devices/lab_pin.sym} 220 50 0 0 {name=l6 sig_type=std_logic lab=x3}
+N 180 0 160 0 {lab=D}
+C {devices/lab_pin.sym} 160 0 0 0 {name=l7 sig_type=std_logic lab=D}
+N 220 0 260 0 {lab=VNB}
+C {devices/lab_pin.sym} 260 0 0 1 {name=l8 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M3
+L=0.15
+W=0.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 420 -30 420 -50 {lab=VPWR}
+C {devices/lab_pin.sym} 420 -50 0 0 {name=l9 sig_type=std_logic lab=VPWR}
+N 420 30 420 50 {lab=y3}
+C {devices/lab_pin.sym} 420 50 0 0 {name=l10 sig_type=std_logic lab=y3}
+N 380 0 360 0 {lab=D}
+C {devices/lab_pin.sym} 360 0 0 0 {name=l11 sig_type=std_logic lab=D}
+N 420 0 460 0 {lab=VPB}
+C {devices/lab_pin.sym} 460 0 0 1 {name=l12 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M4
+L=0.15
+W=0.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 620 -30 620 -50 {lab=y3}
+C {devices/lab_pin.sym} 620 -50 0 0 {name=l13 sig_type=std_logic lab=y3}
+N 620 30 620 50 {lab=mq_n}
+C {devices/lab_pin.sym} 620 50 0 0 {name=l14 sig_type=std_logic lab=mq_n}
+N 580 0 560 0 {lab=clk_p}
+C {devices/lab_pin.sym} 560 0 0 0 {name=l15 sig_type=std_logic lab=clk_p}
+N 620 0 660 0 {lab=VPB}
+C {devices/lab_pin.sym} 660 0 0 1 {name=l16 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M5
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 820 -30 820 -50 {lab=x4}
+C {devices/lab_pin.sym} 820 -50 0 0 {name=l17 sig_type=std_logic lab=x4}
+N 820 30 820 50 {lab=VGND}
+C {devices/lab_pin.sym} 820 50 0 0 {name=l18 sig_type=std_logic lab=VGND}
+N 780 0 760 0 {lab=mq}
+C {devices/lab_pin.sym} 760 0 0 0 {name=l19 sig_type=std_logic lab=mq}
+N 820 0 860 0 {lab=VNB}
+C {devices/lab_pin.sym} 860 0 0 1 {name=l20 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M6
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1020 -30 1020 -50 {lab=mq_n}
+C {devices/lab_pin.sym} 1020 -50 0 0 {name=l21 sig_type=std_logic lab=mq_n}
+N 1020 30 1020 50 {lab=x4}
+C {devices/lab_pin.sym} 1020 50 0 0 {name=l22 sig_type=std_logic lab=x4}
+N 980 0 960 0 {lab=clk_p}
+C {devices/lab_pin.sym} 960 0 0 0 {name=l23 sig_type=std_logic lab=clk_p}
+N 1020 0 1060 0 {lab=VNB}
+C {devices/lab_pin.sym} 1060 0 0 1 {name=l24 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=M7
+L=0.15
+W=0.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 20 220 20 200 {lab=VPWR}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l25 sig_type=std_logic lab=VPWR}
+N 20 280 20 300 {lab=y4}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l26 sig_type=std_logic lab=y4}
+N -20 250 -40 250 {lab=clk_n}
+C {devices/lab_pin.sym} -40 250 0 0 {name=l27 sig_type=std_logic lab=clk_n}
+N 20 250 60 250 {lab=VPB}
+C {devices/lab_pin.sym} 60 250 0 1 {name=l28 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 200 250 0 0 {name=M8
+L=0.15
+W=0.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 220 220 220 200 {lab=y4}
+C {devices/lab_pin.sym} 220 200 0 0 {name=l29 sig_type=std_logic lab=y4}
+N 220 280 220 300 {lab=mq_n}
+C {devices/lab_pin.sym} 220 300 0 0 {name=l30 sig_type=std_logic lab=mq_n}
+N 180 250 160 250 {lab=mq}
+C {devices/lab_pin.sym} 160 250 0 0 {name=l31 sig_type=std_logic lab=mq}
+N 220 250 260 250 {lab=VPB}
+C {devices/lab_pin.sym} 260 250 0 1 {name=l32 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 250 0 0 {name=M9
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 420 220 420 200 {lab=mq}
+C {devices/lab_pin.sym} 420 200 0 0 {name=l33 sig_type=std_logic lab=mq}
+N 420 280 420 300 {lab=VGND}
+C {devices/lab_pin.sym} 420 300 0 0 {name=l34 sig_type=std_logic lab=VGND}
+N 380 250 360 250 {lab=mq_n}
+C {devices/lab_pin.sym} 360 250 0 0 {name=l35 sig_type=std_logic lab=mq_n}
+N 420 250 460 250 {lab=VNB}
+C {devices/lab_pin.sym} 460 250 0 1 {name=l36 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=M10
+L=0.15
+W=0.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 620 220 620 200 {lab=VPWR}
+C {devices/lab_pin.sym} 620 200 0 0 {name=l37 sig_type=std_logic lab=VPWR}
+N 620 280 620 300 {lab=mq}
+C {devices/lab_pin.sym} 620 300 0 0 {name=l38 sig_type=std_logic lab=mq}
+N 580 250 560 250 {lab=mq_n}
+C {devices/lab_pin.sym} 560 250 0 0 {name=l39 sig_type=std_logic lab=mq_n}
+N 620 250 660 250 {lab=VPB}
+C {devices/lab_pin.sym} 660 250 0 1 {name=l40 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 250 0 0 {name=M11
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 820 220 820 200 {lab=x1}
+C {devices/lab_pin.sym} 820 200 0 0 {name=l41 sig_type=std_logic lab=x1}
+N 820 280 820 300 {lab=VGND}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l42 sig_type=std_logic lab=VGND}
+N 780 250 760 250 {lab=CLK}
+C {devices/lab_pin.sym} 760 250 0 0 {name=l43 sig_type=std_logic lab=CLK}
+N 820 250 860 250 {lab=VNB}
+C {devices/lab_pin.sym} 860 250 0 1 {name=l44 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 250 0 0 {name=M12
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1020 220 1020 200 {lab=q_n}
+C {devices/lab_pin.sym} 1020 200 0 0 {name=l45 sig_type=std_logic lab=q_n}
+N 1020 280 1020 300 {lab=x1}
+C {devices/lab_pin.sym} 1020 300 0 0 {name=l46 sig_type=std_logic lab=x1}
+N 980 250 960 250 {lab=mq}
+C {devices/lab_pin.sym} 960 250 0 0 {name=l47 sig_type=std_logic lab=mq}
+N 1020 250 1060 250 {lab=VNB}
+C {devices/lab_pin.sym} 1060 250 0 1 {name=l48 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M13
+L=0.15
+W=0.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 20 470 20 450 {lab=VPWR}
+C {devices/lab_pin.sym} 20 450 0 0 {name=l49 sig_type=std_logic lab=VPWR}
+N 20 530 20 550 {lab=y1}
+C {devices/lab_pin.sym} 20 550 0 0 {name=l50 sig_type=std_logic lab=y1}
+N -20 500 -40 500 {lab=mq}
+C {devices/lab_pin.sym} -40 500 0 0 {name=l51 sig_type=std_logic lab=mq}
+N 20 500 60 500 {lab=VPB}
+C {devices/lab_pin.sym} 60 500 0 1 {name=l52 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=M14
+L=0.15
+W=0.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 220 470 220 450 {lab=y1}
+C {devices/lab_pin.sym} 220 450 0 0 {name=l53 sig_type=std_logic lab=y1}
+N 220 530 220 550 {lab=q_n}
+C {devices/lab_pin.sym} 220 550 0 0 {name=l54 sig_type=std_logic lab=q_n}
+N 180 500 160 500 {lab=clk_n}
+C {devices/lab_pin.sym} 160 500 0 0 {name=l55 sig_type=std_logic lab=clk_n}
+N 220 500 260 500 {lab=VPB}
+C {devices/lab_pin.sym} 260 500 0 1 {name=l56 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 500 0 0 {name=M15
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 420 470 420 450 {lab=x2}
+C {devices/lab_pin.sym} 420 450 0 0 {name=l57 sig_type=std_logic lab=x2}
+N 420 530 420 550 {lab=VGND}
+C {devices/lab_pin.sym} 420 550 0 0 {name=l58 sig_type=std_logic lab=VGND}
+N 380 500 360 500 {lab=Q}
+C {devices/lab_pin.sym} 360 500 0 0 {name=l59 sig_type=std_logic lab=Q}
+N 420 500 460 500 {lab=VNB}
+C {devices/lab_pin.sym} 460 500 0 1 {name=l60 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 500 0 0 {name=M16
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 620 470 620 450 {lab=q_n}
+C {devices/lab_pin.sym} 620 450 0 0 {name=l61 sig_type=std_logic lab=q_n}
+N 620 530 620 550 {lab=x2}
+C {devices/lab_pin.sym} 620 550 0 0 {name=l62 sig_type=std_logic lab=x2}
+N 580 500 560 500 {lab=clk_n}
+C {devices/lab_pin.sym} 560 500 0 0 {name=l63 sig_type=std_logic lab=clk_n}
+N 620 500 660 500 {lab=VNB}
+C {devices/lab_pin.sym} 660 500 0 1 {name=l64 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=M17
+L=0.15
+W=0.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 820 470 820 450 {lab=VPWR}
+C {devices/lab_pin.sym} 820 450 0 0 {name=l65 sig_type=std_logic lab=VPWR}
+N 820 530 820 550 {lab=y2}
+C {devices/lab_pin.sym} 820 550 0 0 {name=l66 sig_type=std_logic lab=y2}
+N 780 500 760 500 {lab=CLK}
+C {devices/lab_pin.sym} 760 500 0 0 {name=l67 sig_type=std_logic lab=CLK}
+N 820 500 860 500 {lab=VPB}
+C {devices/lab_pin.sym} 860 500 0 1 {name=l68 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=M18
+L=0.15
+W=0.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1020 470 1020 450 {lab=y2}
+C {devices/lab_pin.sym} 1020 450 0 0 {name=l69 sig_type=std_logic lab=y2}
+N 1020 530 1020 550 {lab=q_n}
+C {devices/lab_pin.sym} 1020 550 0 0 {name=l70 sig_type=std_logic lab=q_n}
+N 980 500 960 500 {lab=Q}
+C {devices/lab_pin.sym} 960 500 0 0 {name=l71 sig_type=std_logic lab=Q}
+N 1020 500 1060 500 {lab=VPB}
+C {devices/lab_pin.sym} 1060 500 0 1 {name=l72 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 750 0 0 {name=M19
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 20 720 20 700 {lab=Q}
+C {devices/lab_pin.sym} 20 700 0 0 {name=l73 sig_type=std_logic lab=Q}
+N 20 780 20 800 {lab=VGND}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l74 sig_type=std_logic lab=VGND}
+N -20 750 -40 750 {lab=q_n}
+C {devices/lab_pin.sym} -40 750 0 0 {name=l75 sig_type=std_logic lab=q_n}
+N 20 750 60 750 {lab=VNB}
+C {devices/lab_pin.sym} 60 750 0 1 {name=l76 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 200 750 0 0 {name=M20
+L=0.15
+W=0.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 220 720 220 700 {lab=VPWR}
+C {devices/lab_pin.sym} 220 700 0 0 {name=l77 sig_type=std_logic lab=VPWR}
+N 220 780 220 800 {lab=Q}
+C {devices/lab_pin.sym} 220 800 0 0 {name=l78 sig_type=std_logic lab=Q}
+N 180 750 160 750 {lab=q_n}
+C {devices/lab_pin.sym} 160 750 0 0 {name=l79 sig_type=std_logic lab=q_n}
+N 220 750 260 750 {lab=VPB}
+C {devices/lab_pin.sym} 260 750 0 1 {name=l80 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 750 0 0 {name=M21
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 420 720 420 700 {lab=clk_n}
+C {devices/lab_pin.sym} 420 700 0 0 {name=l81 sig_type=std_logic lab=clk_n}
+N 420 780 420 800 {lab=VGND}
+C {devices/lab_pin.sym} 420 800 0 0 {name=l82 sig_type=std_logic lab=VGND}
+N 380 750 360 750 {lab=CLK}
+C {devices/lab_pin.sym} 360 750 0 0 {name=l83 sig_type=std_logic lab=CLK}
+N 420 750 460 750 {lab=VNB}
+C {devices/lab_pin.sym} 460 750 0 1 {name=l84 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 600 750 0 0 {name=M22
+L=0.15
+W=0.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 620 720 620 700 {lab=VPWR}
+C {devices/lab_pin.sym} 620 700 0 0 {name=l85 sig_type=std_logic lab=VPWR}
+N 620 780 620 800 {lab=clk_n}
+C {devices/lab_pin.sym} 620 800 0 0 {name=l86 sig_type=std_logic lab=clk_n}
+N 580 750 560 750 {lab=CLK}
+C {devices/lab_pin.sym} 560 750 0 0 {name=l87 sig_type=std_logic lab=CLK}
+N 620 750 660 750 {lab=VPB}
+C {devices/lab_pin.sym} 660 750 0 1 {name=l88 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 750 0 0 {name=M23
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 820 720 820 700 {lab=clk_p}
+C {devices/lab_pin.sym} 820 700 0 0 {name=l89 sig_type=std_logic lab=clk_p}
+N 820 780 820 800 {lab=VGND}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l90 sig_type=std_logic lab=VGND}
+N 780 750 760 750 {lab=clk_n}
+C {devices/lab_pin.sym} 760 750 0 0 {name=l91 sig_type=std_logic lab=clk_n}
+N 820 750 860 750 {lab=VNB}
+C {devices/lab_pin.sym} 860 750 0 1 {name=l92 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 750 0 0 {name=M24
+L=0.15
+W=0.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1020 720 1020 700 {lab=VPWR}
+C {devices/lab_pin.sym} 1020 700 0 0 {name=l93 sig_type=std_logic lab=VPWR}
+N 1020 780 1020 800 {lab=clk_p}
+C {devices/lab_pin.sym} 1020 800 0 0 {name=l94 sig_type=std_logic lab=clk_p}
+N 980 750 960 750 {lab=clk_n}
+C {devices/lab_pin.sym} 960 750 0 0 {name=l95 sig_type=std_logic lab=clk_n}
+N 1020 750 1060 750 {lab=VPB}
+C {devices/lab_pin.sym} 1060 750 0 1 {name=l96 sig_type=std_logic lab=VPB}
