@@ -124,6 +124,14 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
         # a cell that fails its proof gets no timing view: the Liberty marks it dont_use with this reason
         out["error"] = f"fails its verification ({res_path.relative_to(ROOT)}; see reports/status.md)"
         return out
+    if fn.get("sequential"):
+        from . import sequential
+        # setup and hold only for the tables (a spot check at one point times the arcs alone)
+        out.update(sequential.characterize(cell, lib, corner, fn, pex, workdir, vdd, slews, loads,
+                                           constraints=slews is None))
+        out["sequential"], out["clock"] = fn["sequential"], fn["clock"]
+        out["clock_limit"] = result.get("sim", {}).get(f"clock_{corner}")
+        return out
     sim = dict(result.get("sim", {}).get(corner) or {})
     sim["swing"] = fn.get("swing", "full")
     table = truth_table(cell, fn, workdir)
@@ -157,20 +165,10 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
                                       starts, win, vdd, driven, lib, charge=li == len(loads) // 2)
                     lines += ln
                     meas += ms
-    # leakage: one more instance per input state, static; its supply current averaged over the last
-    # part of the run (the state has then held for the whole run, so this is its DC point)
-    states = gray_vectors(fn["inputs"])[:-1]
     stop = starts[-1] + win
-    for k, v in enumerate(states):
-        node = {"VPWR": f"lp{k}", "VPB": f"lp{k}", "VGND": "0", "VNB": "0"}
-        lines.append(f"VL{k} lp{k} 0 {vdd}")
-        for p in fn["inputs"]:
-            node[p] = f"lp{k}" if v[p] else "0"
-        for o in fn["outputs"]:
-            node[o] = f"lo{k}_{o}"
-            lines.append(f"CLL{k}_{o} lo{k}_{o} 0 {LOAD:g}")
-        lines.append(f"XL{k} " + " ".join(node[p] for p in ports) + f" {top}")
-        meas.append(f".meas tran l{k} AVG i(VL{k}) FROM={0.9 * stop:.6g} TO={stop:.6g}")
+    leak_lines, leak_meas, states = leakage_instances(fn, ports, top, vdd, stop)
+    lines += leak_lines
+    meas += leak_meas
     deck = "\n".join([
         f"* Avens characterization: {top}, corner {corner}, VDD={vdd} V, {CORNER_TEMP[corner]} C, "
         f"{len(inst)} instances ({len(arcs)} arcs x states x {len(slews)} transitions x {len(loads)} loads)",
@@ -248,6 +246,24 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
     out["leakage"] = [[v, -m[f"l{k}"] * vdd] for k, v in enumerate(states)]
     out["slews"], out["loads"] = list(slews), list(loads)
     return out
+
+
+def leakage_instances(fn, ports, top, vdd, stop):
+    """One static instance per input state; its supply current averaged over the last part of the run
+    (the state has then held for the whole run, so this is its DC point): (lines, meas, states)."""
+    states = gray_vectors(fn["inputs"])[:-1]
+    lines, meas = [], []
+    for k, v in enumerate(states):
+        node = {"VPWR": f"lp{k}", "VPB": f"lp{k}", "VGND": "0", "VNB": "0"}
+        lines.append(f"VL{k} lp{k} 0 {vdd}")
+        for p in fn["inputs"]:
+            node[p] = f"lp{k}" if v[p] else "0"
+        for o in fn["outputs"]:
+            node[o] = f"lo{k}_{o}"
+            lines.append(f"CLL{k}_{o} lo{k}_{o} 0 {LOAD:g}")
+        lines.append(f"XL{k} " + " ".join(node[p] for p in ports) + f" {top}")
+        meas.append(f".meas tran l{k} AVG i(VL{k}) FROM={0.9 * stop:.6g} TO={stop:.6g}")
+    return lines, meas, states
 
 
 def _at(t, y, x):

@@ -283,3 +283,66 @@ def leakage(cell, fn, netlist, top, workdir, corner, vdd=VDD):
     if len(vals) != len(vecs):
         raise AvensError(f"ngspice gave {len(vals)} of {len(vecs)} leakage points for {cell}")
     return vals
+
+
+def _seq_nodes(ports, fn, clk, d, q):
+    m = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd", fn["clock"]: clk, fn["outputs"][0]: q}
+    m.update({p: d for p in fn["inputs"] if p != fn["clock"]})
+    return " ".join(m[p] for p in ports)
+
+
+def clock_limit(cell, lib, fn, netlist, workdir, corner, vdd=VDD, steps=9):
+    """The shortest clock a sequential cell works at, by bisection inside one ngspice session (alterparam).
+    ff: minimum clock period of a toggle flip-flop (D = !Q through an ideal, delay-free inverter; clock
+    50% duty, edges of 1/100 of the vector period, 5 fF on Q): Q must take both rail levels (within 5%)
+    in turn at the end of each of the last six of eight cycles, so it includes clock-to-Q and setup.
+    latch: minimum GATE high pulse width that passes both data values: D is set a vector period before
+    a GATE pulse of that width, and Q must be within 5% of the new level a vector period after it."""
+    top = f"{lib}__{cell}"
+    ports = subckt_ports(netlist, top)
+    T = fn["period"][corner]
+    tr = T / 100
+    lines = [f"* Avens clock limit: {top}, {corner}, VDD={vdd}", f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {corner}",
+             f".include {Path(netlist).resolve()}", ".option temp=25 tnom=25", ".option gmin=1e-15",
+             f"VDD vpwr 0 {vdd}", "VSS vgnd 0 0", f"CLQ q 0 {LOAD:g}", f"XDUT {_seq_nodes(ports, fn, 'clk', 'd', 'q')} {top}"]
+    if fn["sequential"] == "ff":
+        hi, cycles = 4 * T, 8
+        lines += [f".param per={hi:g}", f"VCLK clk 0 PULSE(0 {vdd} {{per/2}} {tr:g} {tr:g} {{per/2-{tr:g}}} {{per}})",
+                  f"BINV d 0 V = {vdd} - v(q)"]
+        meas = [f"let t{i} = ({i + 1} + 0.5) * $mid - {tr:g}" for i in range(cycles)]
+        meas += [f"meas tran v{i} FIND v(q) AT=$&t{i}" for i in range(cycles)]
+        good = " and ".join(f"(abs(v{i} - v{i - 1}) gt {0.9 * vdd:g})" for i in range(3, cycles))
+        stop, lo = f"({cycles} + 1) * $mid", T / 400
+    else:
+        hi = 2 * T
+        # D=0 with GATE high (Q=0), GATE low, D rises, pulse; D falls, pulse
+        g = f"PWL(0 {vdd} {T:g} {vdd} {T + tr:g} 0 {{3*{T:g}}} 0 {{3*{T:g}+{tr:g}}} {vdd} {{3*{T:g}+pw}} {vdd} " \
+            f"{{3*{T:g}+pw+{tr:g}}} 0 {{6*{T:g}}} 0 {{6*{T:g}+{tr:g}}} {vdd} {{6*{T:g}+pw}} {vdd} {{6*{T:g}+pw+{tr:g}}} 0)"
+        lines += [f".param pw={hi:g}", f"VCLK clk 0 {g}",
+                  f"VDAT d 0 PWL(0 0 {2 * T:g} 0 {2 * T + tr:g} {vdd} {5 * T:g} {vdd} {5 * T + tr:g} 0)"]
+        meas = [f"let t0 = 3 * {T:g} + $mid + {T:g}", f"let t1 = 6 * {T:g} + $mid + {T:g}",
+                "meas tran v0 FIND v(q) AT=$&t0", "meas tran v1 FIND v(q) AT=$&t1"]
+        good = f"(v0 gt {0.95 * vdd:g}) and (v1 lt {0.05 * vdd:g})"
+        stop, lo = f"7 * {T:g} + 2 * $mid", T / 1000
+    par = "per" if fn["sequential"] == "ff" else "pw"
+    # numbers live in control variables (set): vectors (let) belong to the plot of one run
+    body = [f"set mid = {hi:g}", f"let tstop = {stop}", "let tstep = $mid / 200", "tran $&tstep $&tstop", *meas,
+            f"let ok = {good}", "echo AVENS_HI_OK $&ok", "if ok = 0", "  quit", "end",
+            f"set lo = {lo:g}", f"set hi = {hi:g}", f"repeat {steps}", "  let m = sqrt($lo * $hi)", '  set mid = "$&m"',
+            f"  alterparam {par} = $mid", "  reset", f"  let tstop = {stop}", "  let tstep = $mid / 200",
+            "  tran $&tstep $&tstop", *[f"  {m}" for m in meas], f"  let ok = {good}",
+            "  if ok", "    set hi = $mid", "  else", "    set lo = $mid", "  end", "end", "echo AVENS_LIMIT $hi $lo"]
+    deck = "\n".join(lines + [".control", "set noaskquit", *body, ".endc", ".end", ""])
+    _, out = ngspice.simulate(deck, workdir, f"clock_{corner}")
+    m = re.search(r"AVENS_HI_OK\s+([-+0-9.eE]+)", out)
+    if not m:
+        raise AvensError(f"ngspice gave no clock-limit result for {top} at {corner}")
+    what = "minimum clock period" if fn["sequential"] == "ff" else "minimum GATE pulse width"
+    if float(m.group(1)) < 0.5:
+        return {"ok": False, "what": what, "fails": [f"fails at {hi * 1e9:g} ns ({what} search start)"], "levels": {}}
+    m = re.search(r"AVENS_LIMIT\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)", out)
+    if not m:
+        raise AvensError(f"ngspice ended the clock-limit bisection of {top} at {corner} without a result")
+    hi_, lo_ = float(m.group(1)), float(m.group(2))
+    return {"ok": True, "what": what, "limit": hi_, "resolution": hi_ / lo_ - 1, "fails": [], "levels": {},
+            "bench": "toggle (D = !Q, ideal inverter), 5 fF" if fn["sequential"] == "ff" else "pulse on GATE, 5 fF"}

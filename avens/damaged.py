@@ -100,6 +100,24 @@ def case_wrong_model(d):
     return (not r["ok"]) and len(r["fails"]) == 3, "vector check: " + r["fails"][0] if r["fails"] else "no failure"
 
 
+def case_dff_swap(d):
+    ok, why, _ = _lvs(mutate.swap_pins("dfxtp_1", "avens_s8", "CLK", "D"), "dfxtp_1", d)
+    return ok, why
+
+
+def case_dff_wrong_edge(d):
+    """The extracted flip-flop against a model that captures on the falling edge: the vector walk, which
+    holds D across every clock edge both ways, must see Q differ."""
+    gds = write([recipe("dfxtp_1", "avens_s8")], d / "dfxtp_1.gds")
+    pex = magic.extract(gds, "avens_s8__dfxtp_1", d, parasitics=True)
+    model = d / "dfxtp_1_negedge.v"
+    model.write_text(mutate.wrong_edge((ROOT / "models/dfxtp_1.v").read_text()))
+    r = logic_sim("dfxtp_1", "avens_s8", function("dfxtp_1"), pex, d / "sim", "tt", model=model)
+    init = len(function("dfxtp_1")["init"])
+    late = [f for f in r["fails"] if int(f.split()[1]) >= init]      # past the vectors that set the state
+    return bool(late), "vector check: " + late[0] if late else "no failure after the init vectors"
+
+
 def case_kit_copy(d):
     kit = Path(os.environ.get("PDK_ROOT", ""), "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
     r = originality.check(kit, "sky130_fd_sc_hd__inv_1")
@@ -135,6 +153,8 @@ CASES = [
     ("7 asymmetric inputs swapped (A, CIN)", "fa_mirror28", "avens_s10", "LVS", case_asymmetric_swap),
     ("8 inner node cut (COUT_b)", "fa_mirror28", "avens_s8", "LVS", case_inner_node_cut),
     ("model inverted", "inv_1", "avens_s8", "vector simulation", case_wrong_model),
+    ("flip-flop CLK and D swapped", "dfxtp_1", "avens_s8", "LVS", case_dff_swap),
+    ("flip-flop model on the wrong clock edge", "dfxtp_1", "avens_s8", "vector simulation", case_dff_wrong_edge),
     ("LEF pin moved off its shape", "xor2", "avens_s12", "LEF-vs-layout check", case_lef_pin_moved),
     ("kit cell copied", "sky130_fd_sc_hd__inv_1", "-", "originality XOR", case_kit_copy),
     ("Liberty delay halved", "inv_1", "avens_s8", "off-grid re-simulation vs Liberty", case_liberty_delay_halved),

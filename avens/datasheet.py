@@ -117,6 +117,8 @@ def sheet(cell, pictures=True):
             lines.append(f"| {lib} | {area} | {proof} | {corner} | {dl * 1e9:.1f} | {tr * 1e9:.1f} | {en * 1e15:.3f} | "
                          f"{sum(lk) / len(lk) * 1e12:.2f} / {max(lk) * 1e12:.2f} |")
     lines.append("")
+    if fn.get("sequential"):
+        lines += sequential_rows(cell, fn)
     if pictures:
         lp, wp = layout_png(cell), wave_png(cell) if fn["check"] == "logic" else None
         from .verify import xschem
@@ -129,6 +131,35 @@ def sheet(cell, pictures=True):
             lines += ["## Extracted simulation (avens_s8, tt, all vectors in Gray order)", "", f"![waveforms](../{wp.relative_to(ROOT)})", ""]
     lines += [f"Schematic: `schematics/{cell}.sch`; model: `models/{cell}.v`; views: `libs/<slice>/`.", ""]
     return "\n".join(lines)
+
+
+def sequential_rows(cell, fn):
+    """Clock limit, clock-to-Q, setup and hold per slice and corner (from the characterization)."""
+    ff = fn["sequential"] == "ff"
+    clk = fn["clock"]
+    edge = "rising" if ff else "falling"
+    rows = ["## Sequential timing", "",
+            f"{'Flip-flop: Q takes D at the rising edge of ' + clk if ff else 'Latch: Q follows D while ' + clk + ' is high and holds it while low'}. "
+            f"Limit: {'minimum clock period of a toggle flip-flop (D = !Q through an ideal inverter)' if ff else 'minimum ' + clk + ' high pulse that passes both data values'}, "
+            f"bisected on the extracted cell with 5 fF on Q. Clock to Q at the middle table point; setup and hold of D to the {edge} "
+            f"edge of {clk} over the constraint table (D and {clk} transitions) and both D edges, min..max "
+            "(a negative value: D may change that long after / before the edge).", "",
+            f"| library | corner | {'min period' if ff else 'min pulse'} ns | {clk}->Q ns (rise / fall) | setup ns (min..max) | hold ns (min..max) |",
+            "|---|---|---|---|---|---|"]
+    for lib in SLICES:
+        for corner in CORNER_TEMP:
+            d = _char(lib, cell, corner)
+            if not d or not d.get("arcs") or d.get("error"):
+                rows.append(f"| {lib} | {corner} | {(d or {}).get('error', 'not characterized')} | | | |")
+                continue
+            lim = d.get("clock_limit") or {}
+            arc = next(a for a in d["arcs"] if a["pin"] == clk)
+            span = lambda what: [v for k in ("rise", "fall") for row in d["constraints"][what][k] for v in row]
+            st, hd = span("setup"), span("hold")
+            rows.append(f"| {lib} | {corner} | {lim['limit'] * 1e9:.0f} | " if lim.get("ok") else f"| {lib} | {corner} | FAIL | ")
+            rows[-1] += (f"{_mid(arc['cell_rise'], d) * 1e9:.1f} / {_mid(arc['cell_fall'], d) * 1e9:.1f} | "
+                         f"{min(st) * 1e9:.1f} .. {max(st) * 1e9:.1f} | {min(hd) * 1e9:.1f} .. {max(hd) * 1e9:.1f} |")
+    return rows + [""]
 
 
 def write_all(pictures=True):

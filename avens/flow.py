@@ -8,7 +8,7 @@ from . import AvensError, ROOT
 from .assemble import Assembly
 from .cells import function
 from .compact import layout as build
-from .checks import CORNERS, body_ties, logic_sim, rewire_pfet_body, schmitt_dc, tie_dc
+from .checks import CORNERS, body_ties, clock_limit, logic_sim, rewire_pfet_body, schmitt_dc, tie_dc
 from .export.gds import write
 from .slices import get_slice
 from .verify import klayout, magic, netgen, originality, xschem
@@ -74,6 +74,8 @@ def verify(cell, lib, model=None):
                 r = logic_sim(cell, lib, fn, alt, sd / "body_p", corner, model=model)
                 res["sim"][f"bodyP_{corner}"] = {**r, "ok": True, "info": "comparison only (not built)",
                                                  "verdict": r["ok"]}
+            if fn.get("sequential"):             # the shortest clock (period / GATE pulse) it works at
+                res["sim"][f"clock_{corner}"] = clock_limit(cell, lib, fn, pex, sd / "clock", corner)
             if fn.get("schmitt"):
                 res["sim"][f"hyst_{corner}"] = schmitt_dc(cell, lib, fn, pex, sd, corner)
         elif fn["check"] == "tie":

@@ -125,3 +125,10 @@ def move_lef_pin(text, macro, pin, dx=1000):
                                          for i, v in enumerate(r.groups())) + " ;"
     new_pin = re.sub(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", shift, p.group(0))
     return text.replace(m.group(0), m.group(0).replace(p.group(0), new_pin))
+
+
+def wrong_edge(model_text):
+    """A flip-flop model that captures on the falling clock edge instead of the rising one."""
+    if "posedge" not in model_text:
+        raise AvensError("the model has no posedge to damage")
+    return model_text.replace("posedge", "negedge")

@@ -25,6 +25,9 @@ def _sim(r, corner):
     h = r["sim"].get(f"hyst_{corner}")
     if h:
         txt += f"; hysteresis {'ok' if h['ok'] else '**FAIL**'} VIL {h['vil']:.3f} VIH {h['vih']:.3f} width {h['width'] * 1000:.0f} mV"
+    c = r["sim"].get(f"clock_{corner}")
+    if c:
+        txt += f"; {c['what']} " + (f"{c['limit'] * 1e9:.0f} ns" if c["ok"] else "**FAIL** " + "; ".join(c["fails"]))
     if not s["ok"]:
         txt += "; " + "; ".join(s["fails"][:2])
     return txt

@@ -125,19 +125,35 @@ def test_verilog_equals_models(work):
     assert "ERRORS 0" in r.stdout, r.stdout[-2000:]
 
 
-@pytest.mark.parametrize("lib", list(SLICES))
-def test_yosys_maps_onto_the_library_and_icarus_agrees(lib, work):
-    """Yosys maps tests/cases/add4x.v with abc -liberty onto the slice library; the mapped netlist with
-    the library's Verilog equals the RTL on all 2^10 input vectors."""
+def _yosys_map(lib, work, top, registers=False):
+    """tests/cases/<top>.v synthesised onto the slice's tt Liberty (registers by dfflibmap, logic by abc);
+    every cell used is a library cell.  Returns (mapped file, its text)."""
     lbf = liberty.lib_path(lib, "tt")
-    mapped = work / "mapped.v"
-    r = subprocess.run(["yosys", "-q", "-p", f"read_verilog {ROOT / 'tests/cases/add4x.v'}; synth -top add4x -flatten; "
-                        f"abc -liberty {lbf}; opt_clean; stat -liberty {lbf}; write_verilog -noattr {mapped}"],
+    mapped = work / f"{top}_mapped.v"
+    ff = f"dfflibmap -liberty {lbf}; " if registers else ""
+    r = subprocess.run(["yosys", "-q", "-p", f"read_verilog {ROOT / 'tests/cases' / (top + '.v')}; synth -top {top} -flatten; "
+                        f"{ff}abc -liberty {lbf}; opt_clean; stat -liberty {lbf}; write_verilog -noattr {mapped}"],
                        capture_output=True, text=True, cwd=work, timeout=600)
     assert r.returncode == 0, r.stderr[-2000:]
     text = mapped.read_text()
     used = set(re.findall(rf"\b{lib}__(\w+)\s", text))
     assert used and not (used - set(CELLS)), used
+    return mapped, text
+
+
+def _icarus_no_errors(work, sources):
+    """Compile and run a testbench that prints ERRORS <n>; n must be 0."""
+    r = subprocess.run(["iverilog", "-o", str(work / "tb.vvp"), *map(str, sources)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    r = subprocess.run(["vvp", "-n", str(work / "tb.vvp")], capture_output=True, text=True)
+    assert "ERRORS 0" in r.stdout, r.stdout[-2000:]
+
+
+@pytest.mark.parametrize("lib", list(SLICES))
+def test_yosys_maps_onto_the_library_and_icarus_agrees(lib, work):
+    """Yosys maps tests/cases/add4x.v with abc -liberty onto the slice library; the mapped netlist with
+    the library's Verilog equals the RTL on all 2^10 input vectors."""
+    mapped, _ = _yosys_map(lib, work, "add4x")
     # Yosys reads the library Verilog too, specify blocks included
     r = subprocess.run(["yosys", "-q", "-p", f"read_verilog -specify -lib {verilog.path(lib)}"], capture_output=True, text=True)
     assert r.returncode == 0, r.stderr[-2000:]
@@ -155,11 +171,7 @@ module tb;
   end
 endmodule
 """)
-    r = subprocess.run(["iverilog", "-o", str(work / "tb.vvp"), str(work / "tb.v"), str(work / "rtl.v"), str(mapped),
-                        str(verilog.path(lib))], capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr
-    r = subprocess.run(["vvp", "-n", str(work / "tb.vvp")], capture_output=True, text=True)
-    assert "ERRORS 0" in r.stdout, r.stdout[-2000:]
+    _icarus_no_errors(work, [work / "tb.v", work / "rtl.v", mapped, verilog.path(lib)])
 
 
 LOGIC = [c for c in CELLS if function(c)["check"] == "logic"]
@@ -185,3 +197,76 @@ def test_off_grid_point_lands_on_the_liberty(cell, work):
     assert rows
     bad = [r for r in rows if r[4] > 0.10]
     assert not bad, bad
+
+
+SEQ = [c for c in CELLS if function(c).get("sequential")]
+
+
+def test_liberty_sequential_groups():
+    """The flip-flop is an ff (next_state D, clocked_on CLK), the latch a latch (data_in D, enable GATE);
+    D has 2x2 setup and hold tables to the capturing edge, Q the clock-to-Q arc (and the latch's D to
+    Q), the clock pin its limit from the extracted bisection."""
+    lb = parse_liberty(liberty.lib_path("avens_s8", "tt").read_text())
+    cells = {str(c.args[0]).strip('"'): c for c in lb.get_groups("cell")}
+    for cell, group, edge, clk in (("dfxtp_1", "ff", "rising", "CLK"), ("dlxtp_1", "latch", "falling", "GATE")):
+        c = cells[f"avens_s8__{cell}"]
+        assert not c.get("dont_use"), cell
+        g = c.get_groups(group)
+        assert len(g) == 1, cell
+        pins = {str(p.args[0]): p for p in c.get_groups("pin")}
+        assert str(pins["Q"]["function"]).strip('"') == "IQ"
+        assert str(pins[clk]["clock"]) == "true"
+        limit = pins[clk]["min_period" if cell == "dfxtp_1" else "min_pulse_width_high"]
+        assert limit and 10 < limit < 5000, (cell, limit)
+        kinds = {str(t["timing_type"]): t for t in pins["D"].get_groups("timing")}
+        assert set(kinds) == {f"setup_{edge}", f"hold_{edge}"}, kinds
+        for t in kinds.values():
+            assert str(t["related_pin"]).strip('"') == clk
+            for k in ("rise_constraint", "fall_constraint"):
+                assert t.get_group(k).get_array("values").shape == (2, 2)
+        s = kinds[f"setup_{edge}"].get_group("rise_constraint").get_array("values")
+        h = kinds[f"hold_{edge}"].get_group("rise_constraint").get_array("values")
+        assert ((s + h) > 0).all(), "a real capture window: setup + hold > 0 at every table point"
+        q = {str(t["timing_type"]): t for t in pins["Q"].get_groups("timing")}
+        assert "rising_edge" in q and str(q["rising_edge"]["related_pin"]).strip('"') == clk
+        assert q["rising_edge"].get_group("cell_rise").get_array("values").shape == (5, 5)
+        if cell == "dlxtp_1":
+            assert str(q["combinational"]["related_pin"]).strip('"') == "D"
+
+
+@pytest.mark.parametrize("lib,corner", LIBS)
+def test_opensta_times_a_register_path(lib, corner, work):
+    """OpenSTA times flip-flop to flip-flop with the clock-to-Q, setup and hold arcs of the Liberty."""
+    net = work / "regchain.v"
+    net.write_text((ROOT / "tests/cases/regchain.v").read_text().replace("LIB__", f"{lib}__"))
+    out = _sta(f"read_liberty {liberty.lib_path(lib, corner)}\nread_verilog {net}\nlink_design regchain\n"
+               "create_clock -name clk -period 20000 [get_ports clk]\n"
+               "report_checks -path_delay max -digits 3\nreport_checks -path_delay min -digits 3\n", work)
+    assert not re.search(r"(?im)^\s*(warning|error)", out), out
+    assert "library setup time" in out and "library hold time" in out, out
+    assert "r2/D" in out and "slack (MET)" in out, out
+
+
+@pytest.mark.parametrize("lib", list(SLICES))
+def test_yosys_maps_registers_onto_dfxtp_1(lib, work):
+    """Yosys maps the registers of tests/cases/acc4.v onto the slice's dfxtp_1 (dfflibmap) and the logic
+    with abc; the mapped netlist with the library Verilog equals the RTL over 64 clock cycles (Icarus)."""
+    mapped, text = _yosys_map(lib, work, "acc4", registers=True)
+    assert len(re.findall(rf"\b{lib}__dfxtp_1\s", text)) == 4, text
+    (work / "rtl.v").write_text((ROOT / "tests/cases/acc4.v").read_text().replace("module acc4", "module acc4_rtl"))
+    (work / "tb.v").write_text("""`timescale 1ns/1ps
+module tb;
+  reg clk = 0, ld = 1; reg [3:0] d = 4'd5; wire [3:0] a1, a2; integer i, errs = 0;
+  acc4 dut (.clk(clk), .ld(ld), .d(d), .acc(a1));
+  acc4_rtl ref (.clk(clk), .ld(ld), .d(d), .acc(a2));
+  initial begin
+    for (i = 0; i < 64; i = i + 1) begin
+      #5000 clk = 1; #5000 clk = 0;
+      if (a1 !== a2) errs = errs + 1;
+      ld = (i % 17 == 16); d = (d * 7 + 3) % 16;
+    end
+    $display("ERRORS %0d", errs); $finish;
+  end
+endmodule
+""")
+    _icarus_no_errors(work, [work / "tb.v", work / "rtl.v", mapped, verilog.path(lib)])

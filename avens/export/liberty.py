@@ -95,7 +95,7 @@ def _table(name, template, grid, scale, slews, loads):
                                     Attribute("values", _values(grid, scale))])
 
 
-def header(lib, corner, temp, vdd, slews, loads):
+def header(lib, corner, temp, vdd, slews, loads, cslews):
     name = lib_name(lib, corner, temp, vdd)
     a = [Attribute("comment", EscapedString(
              f"Avens {lib} at {corner}, {vdd} V, {temp} C: NLDM from ngspice on Magic R+C extractions "
@@ -128,6 +128,10 @@ def header(lib, corner, temp, vdd, slews, loads):
                                                   Attribute("variable_2", "total_output_net_capacitance"),
                                                   Attribute("index_1", [_index(slews, 1e9)]),
                                                   Attribute("index_2", [_index(loads, 1e15)])]),
+         Group("lu_table_template", ["constraint_2x2"], [Attribute("variable_1", "constrained_pin_transition"),
+                                                       Attribute("variable_2", "related_pin_transition"),
+                                                       Attribute("index_1", [_index(cslews, 1e9)]),
+                                                       Attribute("index_2", [_index(cslews, 1e9)])]),
          Group("power_lut_template", ["energy_5x5"], [Attribute("variable_1", "input_transition_time"),
                                                     Attribute("variable_2", "total_output_net_capacitance"),
                                                     Attribute("index_1", [_index(slews, 1e9)]),
@@ -163,20 +167,12 @@ def cell_group(lib, cell, data, area):
             groups.append(Group("pin", [o], [Attribute("direction", "output"), Attribute("related_power_pin", "VPWR"),
                                              Attribute("related_ground_pin", "VGND")]))
         return Group("cell", [f"{lib}__{cell}"], attrs, groups)
-    leak = data["leakage"]
-    attrs.append(Attribute("cell_leakage_power", sig(sum(w for _, w in leak) / len(leak) * 1e12)))
-    for v, w in leak:
-        groups.append(Group("leakage_power", [], [Attribute("value", sig(w * 1e12)),
-                                                  Attribute("when", EscapedString(_when(v)))]))
-    for p in fn["inputs"]:
-        c = data["capacitance"][p]
-        c.setdefault("fall", c.get("rise"))          # an enable pin is timed on its driving edge only
-        c.setdefault("rise", c.get("fall"))
-        groups.append(Group("pin", [p], [Attribute("direction", "input"),
-                                         Attribute("capacitance", sig((c["rise"] + c["fall"]) / 2 * 1e15)),
-                                         Attribute("rise_capacitance", sig(c["rise"] * 1e15)),
-                                         Attribute("fall_capacitance", sig(c["fall"] * 1e15)),
-                                         Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]))
+    if fn.get("sequential"):
+        return sequential_cell(lib, cell, fn, data, attrs, groups)
+    la, lg = _leakage(data)
+    attrs += la
+    groups += lg
+    groups += [_input_pin(p, data["capacitance"][p]) for p in fn["inputs"]]
     slews, loads = data["slews"], data["loads"]
     truth = [(v, o) for v, o in data["truth"]]
     for o in fn["outputs"]:
@@ -191,19 +187,82 @@ def cell_group(lib, cell, data, area):
                Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
         pg = []
         for arc in data["arcs"]:
-            if arc["out"] != o:
-                continue
-            tg = [Attribute("related_pin", EscapedString(arc["pin"])), Attribute("timing_sense", arc["sense"]),
-                  Attribute("timing_type", arc["kind"])]
-            sub = []
-            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                if all(v is not None for row in arc[name] for v in row):
-                    sub.append(_table(name, "delay_5x5", arc[name], 1e9, slews, loads))
-            pg.append(Group("timing", [], tg, sub))
-            sub = [_table(n, "energy_5x5", arc[n], 1e15, slews, loads) for n in ("rise_power", "fall_power")
-                   if all(v is not None for row in arc[n] for v in row)]
-            pg.append(Group("internal_power", [], [Attribute("related_pin", EscapedString(arc["pin"]))], sub))
+            if arc["out"] == o:
+                pg += _arc_groups(arc, slews, loads)
         groups.append(Group("pin", [o], pa, pg))
+    return Group("cell", [f"{lib}__{cell}"], attrs, groups)
+
+
+def _leakage(data):
+    leak = data["leakage"]
+    attrs = [Attribute("cell_leakage_power", sig(sum(w for _, w in leak) / len(leak) * 1e12))]
+    groups = [Group("leakage_power", [], [Attribute("value", sig(w * 1e12)), Attribute("when", EscapedString(_when(v)))])
+              for v, w in leak]
+    return attrs, groups
+
+
+def _input_pin(p, c, extra=()):
+    c.setdefault("fall", c.get("rise"))          # an enable pin is timed on its driving edge only
+    c.setdefault("rise", c.get("fall"))
+    return Group("pin", [p], [Attribute("direction", "input"), *extra,
+                              Attribute("capacitance", sig((c["rise"] + c["fall"]) / 2 * 1e15)),
+                              Attribute("rise_capacitance", sig(c["rise"] * 1e15)),
+                              Attribute("fall_capacitance", sig(c["fall"] * 1e15)),
+                              Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")])
+
+
+def _arc_groups(arc, slews, loads, extra=()):
+    """The timing and internal_power groups of one characterized arc."""
+    tg = [Attribute("related_pin", EscapedString(arc["pin"])), Attribute("timing_sense", arc["sense"]),
+          Attribute("timing_type", arc["kind"]), *extra]
+    sub = [_table(n, "delay_5x5", arc[n], 1e9, slews, loads)
+           for n in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+           if all(v is not None for row in arc[n] for v in row)]
+    pw = [_table(n, "energy_5x5", arc[n], 1e15, slews, loads) for n in ("rise_power", "fall_power")
+          if all(v is not None for row in arc[n] for v in row)]
+    return [Group("timing", [], tg, sub), Group("internal_power", [], [Attribute("related_pin", EscapedString(arc["pin"]))], pw)]
+
+
+def sequential_cell(lib, cell, fn, data, attrs, groups):
+    """A flip-flop (ff group) or latch (latch group): the clock pin with its limit, D with setup and hold
+    to the capturing edge (ff: CLK rising; latch: GATE falling), Q with clock-to-Q (and the latch's D to Q)."""
+    clk, (q,) = fn["clock"], fn["outputs"]
+    (d,) = [p for p in fn["inputs"] if p != clk]
+    ff = fn["sequential"] == "ff"
+    la, lg = _leakage(data)
+    attrs += la
+    groups += lg
+    if ff:
+        groups.append(Group("ff", ["IQ", "IQ_N"], [Attribute("clocked_on", EscapedString(clk)),
+                                                 Attribute("next_state", EscapedString(d))]))
+    else:
+        groups.append(Group("latch", ["IQ", "IQ_N"], [Attribute("enable", EscapedString(clk)),
+                                                    Attribute("data_in", EscapedString(d))]))
+    lim = data.get("clock_limit") or {}
+    extra = [Attribute("clock", "true")]
+    if lim.get("ok"):
+        extra.append(Attribute("min_period" if ff else "min_pulse_width_high", sig(lim["limit"] * 1e9)))
+    groups.append(_input_pin(clk, data["capacitance"][clk], extra))
+    cs = data["constraint_slews"]
+    cons = []
+    for what in ("setup", "hold"):
+        tab = [Group(f"{k}_constraint", ["constraint_2x2"], [Attribute("index_1", [_index(cs, 1e9)]),
+                                                            Attribute("index_2", [_index(cs, 1e9)]),
+                                                            Attribute("values", _values(data["constraints"][what][k], 1e9))])
+               for k in ("rise", "fall")]
+        cons.append(Group("timing", [], [Attribute("related_pin", EscapedString(clk)),
+                                         Attribute("timing_type", f"{what}_{'rising' if ff else 'falling'}")], tab))
+    dpin = _input_pin(d, data["capacitance"][d])
+    dpin.groups += cons
+    groups.append(dpin)
+    pa = [Attribute("direction", "output"), Attribute("function", EscapedString("IQ")),
+          Attribute("max_capacitance", sig(max(data["loads"]) * 1e15)),
+          Attribute("max_transition", sig(max(data["slews"]) * 1e9)),
+          Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
+    pg = []
+    for arc in data["arcs"]:
+        pg += _arc_groups(arc, data["slews"], data["loads"])
+    groups.append(Group("pin", [q], pa, pg))
     return Group("cell", [f"{lib}__{cell}"], attrs, groups)
 
 
@@ -234,7 +293,9 @@ def library_text(lib, corner):
         cells.append(cell_group(lib, cell, data, m["size"][0] * m["size"][1] / 1e6))
     if first is None:
         raise AvensError(f"no logic cell of {lib} is characterized")
-    head = header(lib, corner, first["temp"], first["vdd"], first["slews"], first["loads"])
+    from ..sequential import CONSTRAINT_SLEWS
+    head = header(lib, corner, first["temp"], first["vdd"], first["slews"], first["loads"],
+                  [first["slews"][i] for i in CONSTRAINT_SLEWS])
     head.groups += cells
     text = str(head) + "\n"
     parse_liberty(text)                      # what we write must read back

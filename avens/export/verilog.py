@@ -21,6 +21,10 @@ def specify(lib, cell, corner="tt"):
         mid = lambda name: arc[name][len(data["slews"]) // 2][len(data["loads"]) // 2]
         r, f = mid("cell_rise"), mid("cell_fall")
         op = {"positive_unate": "+=>", "negative_unate": "-=>"}.get(arc["sense"], "=>")
+        if arc["kind"] == "rising_edge":           # edge-sensitive: Q takes D at the clock's rising edge
+            d = next(p for p in data["inputs"] if p != arc["pin"])
+            paths.append(f"        (posedge {arc['pin']} => ({arc['out']} +: {d})) = ({sig(r * 1e9):g}, {sig(f * 1e9):g});")
+            continue
         paths.append(f"        ({arc['pin']} {op} {arc['out']}) = ({sig(r * 1e9):g}, {sig(f * 1e9):g});")
     if not paths:
         return ""

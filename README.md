@@ -119,7 +119,23 @@ significant digits).
   characterized cell, re-simulated between table points at avens_s8 tt, lands within 10% of the
   Liberty's bilinear interpolation (the damaged copy with a delay table halved fails it).
 - **Verilog**: one file per slice, each module the cell's model renamed `<slice>__<cell>`, power
-  pins under `USE_POWER_PINS`, a `specify` block with the tt delays at the table's middle point.
+  pins under `USE_POWER_PINS`, a `specify` block with the tt delays at the table's middle point
+  (the flip-flop's and latch's clock arcs as edge-sensitive paths, `posedge CLK => (Q +: D)`).
+- **Sequential cells** (`dfxtp_1`, `dlxtp_1`; `avens/sequential.py`): the Liberty has an `ff`
+  (`next_state D`, `clocked_on CLK`) or `latch` (`data_in D`, `enable GATE`) group, the clock pin
+  `clock : true` with `min_period` (flip-flop) or `min_pulse_width_high` (latch), Q's clock-to-Q arc
+  (`rising_edge`, 5x5: clock transition x load) and the latch's D-to-Q arc (transparent, 5x5), and on
+  D `setup_rising`/`hold_rising` (latch: `_falling`, to GATE closing) tables of 2x2 (D transition x
+  clock transition, the smallest and largest of the table's transitions). One ngspice run times the
+  clock and D arcs, every table point an instance (clock edge in its window, D set before it, so Q
+  moves every window). Setup and hold are bisected in one ngspice session (`alterparam` and `reset`
+  between runs, all 16 table points and edges at once, 10 halvings, 6 ns at tt): setup is the latest D
+  edge for which Q reaches 50% of the new level no later than 10% after its nominal delay and ends
+  within 10% of it; hold is the earliest D edge after which Q stays within 10% of VDD of the old level.
+  The clock limit comes from the proof (`clock_limit` in `avens/checks.py`, below). Yosys maps the
+  registers of `tests/cases/acc4.v` onto `dfxtp_1` with `dfflibmap` and Icarus finds the mapped
+  accumulator equal to the RTL over 64 cycles; OpenSTA times a register-to-register path
+  (`tests/cases/regchain.v`) with the setup and hold arcs.
 
 ## Datasheets
 
@@ -151,7 +167,8 @@ vector simulation are rebuilt into `build/datasheets/`.
 | `avens/characterize.py` | NLDM characterization of a cell at a corner from its extraction, and the off-grid spot check against a Liberty |
 | `avens/export/liberty.py`, `avens/export/verilog.py`, `libs/` | Liberty (written with liberty-parser) and Verilog per slice library, committed under `libs/<slice>/{lib,verilog}` |
 | `avens/verify/` | thin wrappers around Magic, KLayout, netgen, xschem, ngspice and Icarus. Each parses its tool's own report |
-| `avens/checks.py` | the checks of SPEC 4 built on those wrappers. Vector simulation against the Verilog model: the tri-state hold, the adder COUT = AB + (A^B)CIN check, and the Schmitt hysteresis ramp. Also the tie DC test and the tap body check |
+| `avens/checks.py` | the checks of SPEC 4 built on those wrappers. Vector simulation against the Verilog model: the tri-state hold, the adder COUT = AB + (A^B)CIN check, and the Schmitt hysteresis ramp. Also the tie DC test and the tap body check, and the sequential cells' clock limit (`clock_limit`) |
+| `avens/sequential.py` | characterization of the flip-flop and latch: clock-to-Q and D-to-Q tables, setup and hold by bisection |
 | `avens/flow.py` | one cell in one slice, end to end, giving `build/<slice>/<cell>/result.json` |
 | `schematics/` | hand-drawn xschem schematics, one per cell (they are independent of the layout code) |
 | `models/` | Verilog models, one per cell |
