@@ -324,12 +324,15 @@ def clock_limit(cell, lib, fn, netlist, workdir, corner, vdd=VDD, steps=9):
                 "meas tran v0 FIND v(q) AT=$&t0", "meas tran v1 FIND v(q) AT=$&t1"]
         good = f"(v0 gt {0.95 * vdd:g}) and (v1 lt {0.05 * vdd:g})"
         stop, lo = f"7 * {T:g} + 2 * $mid", T / 1000
+    # time step: a fraction of the clock (ff) or of the vector period (latch: the bench is 7 periods long
+    # whatever the pulse; its edges are breakpoints)
+    tstep = "$mid / 200" if fn["sequential"] == "ff" else f"{T / 200:g}"
     par = "per" if fn["sequential"] == "ff" else "pw"
     # numbers live in control variables (set): vectors (let) belong to the plot of one run
-    body = [f"set mid = {hi:g}", f"let tstop = {stop}", "let tstep = $mid / 200", "tran $&tstep $&tstop", *meas,
+    body = [f"set mid = {hi:g}", f"let tstop = {stop}", f"let tstep = {tstep}", "tran $&tstep $&tstop", *meas,
             f"let ok = {good}", "echo AVENS_HI_OK $&ok", "if ok = 0", "  quit", "end",
             f"set lo = {lo:g}", f"set hi = {hi:g}", f"repeat {steps}", "  let m = sqrt($lo * $hi)", '  set mid = "$&m"',
-            f"  alterparam {par} = $mid", "  reset", f"  let tstop = {stop}", "  let tstep = $mid / 200",
+            f"  alterparam {par} = $mid", "  reset", f"  let tstop = {stop}", f"  let tstep = {tstep}",
             "  tran $&tstep $&tstop", *[f"  {m}" for m in meas], f"  let ok = {good}",
             "  if ok", "    set hi = $mid", "  else", "    set lo = $mid", "  end", "end", "echo AVENS_LIMIT $hi $lo"]
     deck = "\n".join(lines + [".control", "set noaskquit", *body, ".endc", ".end", ""])

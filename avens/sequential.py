@@ -22,8 +22,10 @@ of the clock edge that captures (ff: CLK rising; latch: GATE falling), both at t
   setup time = -off.
 - hold: the earliest `off` for which Q stays within 10% of VDD of the old level from the clock edge to
   the end of the window; hold time = off.
-Each bisection runs STEPS halvings between -R and +R (R: SPAN edge windows), so a constraint is known
-to 2R / 2**STEPS (6 ns at tt, 50 ns at ss)."""
+Each bisection runs STEPS halvings between -R and +R, R the two edges' half ramps plus three of the
+cell's slowest delay (at most SPAN edge windows), so a constraint is known to 2R / 2**STEPS (at tt
+about 5 ns at the fastest transitions, 17 ns at the slowest).  The bisection runs on the extraction
+with its resistors shorted (short_resistors)."""
 import json
 import re
 from pathlib import Path
@@ -35,7 +37,8 @@ from .verify import ngspice
 from .verify._run import pdk_root
 
 CONSTRAINT_SLEWS = (0, 4)               # indices into the table transitions for the 2x2 constraint tables
-STEPS = 10
+STEPS = 8
+MAXSTEP = 25            # bisection runs: the longest time step is the edge window / MAXSTEP (no forced points)
 SPAN = 0.35             # the search runs from -SPAN to +SPAN edge windows around the clock edge
 
 
@@ -79,6 +82,46 @@ def clock_instances(j, top, ports, fn, slews, cl, starts, win, vdd, charge):
                  f".meas tran qd{j}_0 INTEG i(VN{j}) FROM={starts[k - 1] + 0.8 * win:.6g} TO={t:.6g}",
                  f".meas tran qd{j}_1 INTEG i(VN{j}) FROM={t + 0.8 * win:.6g} TO={t + win:.6g}"]
     return lines, meas
+
+
+def short_resistors(pex, top, out):
+    """A copy of the R+C extraction with every resistor shorted (its two nodes merged, the port name kept):
+    the capacitances stay.  For the setup/hold bisection, which runs the cell a dozen times: at 0.5 V a
+    device carries tens of nA, so its resistance is some MOhm against the wiring's kOhm at most, and the
+    wiring's RC (ps) is far below the edges (tens of ns); tests/test_views.py compares both netlists'
+    setup and hold at one table point."""
+    text = Path(pex).read_text().replace("\n+", " ")
+    ports = subckt_ports(pex, top)
+    parent = {}
+
+    def find(x):
+        while parent.get(x, x) != x:
+            x = parent[x]
+        return x
+    lines = text.splitlines()
+    for line in lines:
+        f = line.split()
+        if f and f[0].upper().startswith("R") and len(f) >= 4:
+            a, b = find(f[1]), find(f[2])
+            if a != b:
+                if b in ports:
+                    a, b = b, a
+                parent[b] = a
+    keep = []
+    for line in lines:
+        f = line.split()
+        if f and f[0].upper().startswith("R") and len(f) >= 4:
+            continue
+        if f and f[0][0].upper() in "XC" and not line.startswith("."):
+            n = 5 if f[0][0].upper() == "X" else 3
+            f = [f[0]] + [find(t) for t in f[1:n]] + f[n:]
+            if f[0][0].upper() == "C" and f[1] == f[2]:
+                continue
+            line = " ".join(f)
+        keep.append(line)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(keep) + "\n")
+    return Path(out).resolve()
 
 
 def characterize(cell, lib, corner, fn, pex, workdir, vdd=VDD, slews=None, loads=None, constraints=True):
@@ -144,21 +187,46 @@ def characterize(cell, lib, corner, fn, pex, workdir, vdd=VDD, slews=None, loads
     mid = [j for j, (k, li) in enumerate(inst) if k == "clock" and li == len(loads) // 2][0]
     caps = {clk: {"rise": abs(m[f"qc{mid}_0"]) / vdd, "fall": abs(m[f"qc{mid}_1"]) / vdd},
             dpin: {"rise": abs(m[f"qd{mid}_0"]) / vdd, "fall": abs(m[f"qd{mid}_1"]) / vdd}}
-    nominal = {}
-    for a in arcs:                                 # nominal delays at 5 fF for the setup criterion
-        li = min(range(len(loads)), key=lambda i: abs(loads[i] - LOAD))
-        nominal[a["kind"]] = {k: [a[f"cell_{k}"][s][li] for s in range(len(slews))] for k in ("rise", "fall")}
-    cons = setup_hold(top, fn, pex, ports, corner, slews, win, vdd, nominal, Path(workdir) / "constraints") \
-        if constraints else None
+    nominal = _nominal(arcs, loads)
+    cons = None
+    if constraints:
+        cd = Path(workdir) / "constraints"
+        cons = setup_hold(top, fn, short_resistors(pex, top, cd / f"{top}_rshort.spice"), ports, corner, slews, win,
+                          vdd, nominal, cd)
     return {"arcs": arcs, "capacitance": caps, "constraints": cons,
             "constraint_slews": [slews[i] for i in CONSTRAINT_SLEWS],
             "leakage": [[v, -m[f"l{k}"] * vdd] for k, v in enumerate(states)],
             "slews": list(slews), "loads": list(loads)}
 
 
-def setup_hold(top, fn, pex, ports, corner, slews, win, vdd, nominal, workdir):
-    """Setup and hold of D to the capturing clock edge, 3x3 (D transition x clock transition) per D
-    edge, by bisection (module docstring).  Returns {setup|hold: {rise|fall: grid [d slew][clk slew]}}."""
+def _nominal(arcs, loads):
+    """Delays at 5 fF per arc kind, edge and transition: the setup criterion's reference."""
+    li = min(range(len(loads)), key=lambda i: abs(loads[i] - LOAD))
+    return {a["kind"]: {k: [row[li] for row in a[f"cell_{k}"]] for k in ("rise", "fall")} for a in arcs}
+
+
+def rshort_check(cell, lib, corner, workdir):
+    """Setup and hold of D rising at the fastest transitions on the full R+C extraction and on the one with
+    resistors shorted, from the characterization's own delays: ((setup, hold) full, (setup, hold) shorted)."""
+    from .cells import function
+    from .characterize import window
+    fn, top = function(cell), f"{lib}__{cell}"
+    d = ROOT / "build" / lib / cell
+    data = json.loads((d / "char" / f"{corner}.json").read_text())
+    pex = d / "pex" / f"{top}_pex.spice"
+    ports, slews = subckt_ports(pex, top), data["slews"]
+    args = (ports, corner, slews, window(fn, corner, slews), VDD, _nominal(data["arcs"], data["loads"]))
+    out = []
+    for name, net in (("full", pex), ("short", short_resistors(pex, top, Path(workdir) / "rshort.spice"))):
+        c = setup_hold(top, fn, net, *args, Path(workdir) / name, points=[(CONSTRAINT_SLEWS[0], CONSTRAINT_SLEWS[0], True)])
+        out.append((c["setup"]["rise"][0][0], c["hold"]["rise"][0][0]))
+    return out
+
+
+def setup_hold(top, fn, pex, ports, corner, slews, win, vdd, nominal, workdir, points=None):
+    """Setup and hold of D to the capturing clock edge, 2x2 (D transition x clock transition) per D
+    edge, by bisection (module docstring).  Returns {setup|hold: {rise|fall: grid [d slew][clk slew]}}
+    (None where `points`, a list of (D slew index, clock slew index, D rising), leaves a point out)."""
     clk = fn["clock"]
     (q,) = fn["outputs"]
     ff = fn["sequential"] == "ff"
@@ -167,9 +235,12 @@ def setup_hold(top, fn, pex, ports, corner, slews, win, vdd, nominal, workdir):
     tc = 1.1 * win                                  # 50% point of the capturing clock edge
     tend = tc + 0.6 * win
     lines, cases = [], []
+    dmax = max(v for arc in nominal.values() for vals in arc.values() for v in vals)
     for di in CONSTRAINT_SLEWS:
         for ci in CONSTRAINT_SLEWS:
             for rise in (True, False):
+                if points is not None and (di, ci, rise) not in points:
+                    continue
                 for what in ("setup", "hold"):
                     j = len(cases)
                     old, new = (0.0, vdd) if rise else (vdd, 0.0)
@@ -179,16 +250,21 @@ def setup_hold(top, fn, pex, ports, corner, slews, win, vdd, nominal, workdir):
                              (tc - rc / 2, 0), (tc + rc / 2, vdd)]
                     else:
                         c = [(0, vdd), (tc - rc / 2, vdd), (tc + rc / 2, 0)]
-                    start = -r if what == "setup" else r          # the passing end of the search
-                    lines += [f".param off{j}={start:g}", f"VD{j} p{j} 0 {vdd}", f"VC{j} c{j} 0 {_pwl(c)}",
+                    lines += [f".param off{j}=0", f"VD{j} p{j} 0 {vdd}", f"VC{j} c{j} 0 {_pwl(c)}",
                               f"VN{j} n{j} 0 PWL(0 {old} {{{tc - rd / 2:.6g}+off{j}}} {old} {{{tc + rd / 2:.6g}+off{j}}} {new})",
                               f"CL{j} o{j}_{q} 0 {LOAD:g}", f"XC{j} {_nodes(ports, fn, j, f'c{j}', f'n{j}')} {top}"]
                     key = "rise" if rise else "fall"
                     if ff:
                         chk = f"{tc + 1.1 * nominal['rising_edge'][key][ci]:.6g}"
+                        at = chk
                     else:
                         chk = f"({tc + 1.1 * nominal['combinational'][key][di]:.6g} + $mid{j})"
-                    cases.append({"j": j, "di": di, "ci": ci, "rise": rise, "what": what, "chk": chk})
+                        at = f"{{{tc + 1.1 * nominal['combinational'][key][di]:.6g}+off{j}}}"
+                    if what == "setup":        # a time point exactly at the check (the run has no forced points)
+                        lines.append(f"VB{j} b{j} 0 PWL(0 0 {at} 0 {tend:.6g} 0)")
+                    # the search range: both edges' half ramps and three of the slowest delay, at most SPAN windows
+                    rj = min(r, rc / 2 + rd / 2 + 3 * dmax)
+                    cases.append({"j": j, "di": di, "ci": ci, "rise": rise, "what": what, "chk": chk, "r": rj})
     half, lo10, hi10 = vdd / 2, 0.1 * vdd, 0.9 * vdd
 
     def test(cs, prefix):
@@ -203,18 +279,8 @@ def setup_hold(top, fn, pex, ports, corner, slews, win, vdd, nominal, workdir):
         return [f"{prefix}meas tran a{j} {ext} {o} FROM={tc - win / 4:.6g} TO={tend - win / 100:.6g}",
                 f"{prefix}let ok{j} = " + (f"a{j} lt {lo10:g}" if rise else f"a{j} gt {hi10:g}")]
 
-    body = []
-    for cs in cases:
-        j = cs["j"]
-        body += [f"set mid{j} = {(-r if cs['what'] == 'setup' else r):g}",
-                 f"set lo{j} = {-r:g}", f"set hi{j} = {r:g}"]
-    tran = f"tran {win / 2000:.6g} {tend:.6g} 0 {win / 100:.6g}"
-    from .characterize import breakpoints
-    lines.append(breakpoints([tc - fast / 2], [min(slews)], tend - tc + fast / 2))     # fine after the clock edge
-    body += [tran]
-    for cs in cases:
-        body += test(cs, "") + [f"echo AVENS_START {cs['j']} $&ok{cs['j']}"]
-    body += [f"repeat {STEPS}"]
+    tran = f"tran {win / 2000:.6g} {tend:.6g} 0 {win / MAXSTEP:.6g}"
+    body = [f"set lo{cs['j']} = {-cs['r']:g}\nset hi{cs['j']} = {cs['r']:g}" for cs in cases] + [f"repeat {STEPS}"]
     for cs in cases:
         j = cs["j"]
         body += [f"  let mm = ($lo{j} + $hi{j}) / 2", f'  set mid{j} = "$&mm"', f"  alterparam off{j} = $mid{j}"]
@@ -226,24 +292,23 @@ def setup_hold(top, fn, pex, ports, corner, slews, win, vdd, nominal, workdir):
                                   f"    set {failing}{j} = $mid{j}", "  end"]
     body += ["end"] + [f"echo AVENS_CONS {cs['j']} $lo{cs['j']} $hi{cs['j']}" for cs in cases]
     deck = "\n".join([f"* Avens setup/hold bisection: {top}, {corner}, {len(cases)} instances",
-                      f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {corner}", f".include {pex}",
-                      ".option temp=25 tnom=25", ".option gmin=1e-15", ".options klu", *lines,
-                      ".control", "set noaskquit", *body, ".endc", ".end", ""])
+                      f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {corner}",
+                      f".include {Path(pex).resolve()}", ".option temp=25 tnom=25", ".option gmin=1e-15", ".options klu",
+                      *lines, ".control", "set noaskquit", *body, ".endc", ".end", ""])
     _, out = ngspice.simulate(deck, workdir, f"cons_{corner}")
-    start = {int(a): float(b) for a, b in re.findall(r"AVENS_START (\d+) ([-+0-9.eE]+)", out)}
     res = {int(a): (float(b), float(c)) for a, b, c in re.findall(r"AVENS_CONS (\d+) ([-+0-9.eE]+) ([-+0-9.eE]+)", out)}
-    if len(res) != len(cases) or len(start) != len(cases):
+    if len(res) != len(cases):
         raise AvensError(f"{top} {corner}: the setup/hold bisection gave {len(res)} of {len(cases)} results")
     n = len(CONSTRAINT_SLEWS)
     out_ = {w: {k: [[None] * n for _ in range(n)] for k in ("rise", "fall")} for w in ("setup", "hold")}
     for cs in cases:
-        j = cs["j"]
-        if start[j] < 0.5:
-            raise AvensError(f"{top} {corner}: {cs['what']} of D {'rising' if cs['rise'] else 'falling'} does not pass "
-                             f"even {r * 1e9:.0f} ns away from the clock edge")
+        j, rj = cs["j"], cs["r"]
         lo, hi = res[j]
-        step = 2 * r / 2 ** STEPS
-        if (cs["what"] == "setup" and lo > r - 2 * step) or (cs["what"] == "hold" and hi < -r + 2 * step):
+        step = 2 * rj / 2 ** STEPS
+        what = f"{cs['what']} of D {'rising' if cs['rise'] else 'falling'}"
+        if (cs["what"] == "setup" and lo <= -rj + step / 2) or (cs["what"] == "hold" and hi >= rj - step / 2):
+            raise AvensError(f"{top} {corner}: {what} does not pass even {rj * 1e9:.0f} ns away from the clock edge")
+        if (cs["what"] == "setup" and lo > rj - 2 * step) or (cs["what"] == "hold" and hi < -rj + 2 * step):
             raise AvensError(f"{top} {corner}: {cs['what']} bisection of instance {j} ended at the search bound")
         val = -lo if cs["what"] == "setup" else hi
         out_[cs["what"]]["rise" if cs["rise"] else "fall"][CONSTRAINT_SLEWS.index(cs["di"])][CONSTRAINT_SLEWS.index(cs["ci"])] = val

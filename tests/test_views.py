@@ -270,3 +270,14 @@ module tb;
 endmodule
 """)
     _icarus_no_errors(work, [work / "tb.v", work / "rtl.v", mapped, verilog.path(lib)])
+
+
+@pytest.mark.parametrize("cell", SEQ)
+def test_setup_hold_with_resistors_shorted(cell, work):
+    """The setup/hold bisection runs on the extraction with its resistors shorted (capacitances kept):
+    at the fastest transitions (avens_s8, tt, D rising) both constraints are within 5% (or 2 bisection
+    steps) of those on the full R+C extraction."""
+    from avens.sequential import rshort_check
+    full, short = rshort_check(cell, "avens_s8", "tt", work)
+    for a, b in zip(full, short):
+        assert abs(a - b) <= max(0.05 * abs(a), 13e-9), (full, short)

@@ -129,9 +129,12 @@ significant digits).
   clock transition, the smallest and largest of the table's transitions). One ngspice run times the
   clock and D arcs, every table point an instance (clock edge in its window, D set before it, so Q
   moves every window). Setup and hold are bisected in one ngspice session (`alterparam` and `reset`
-  between runs, all 16 table points and edges at once, 10 halvings, 6 ns at tt): setup is the latest D
-  edge for which Q reaches 50% of the new level no later than 10% after its nominal delay and ends
-  within 10% of it; hold is the earliest D edge after which Q stays within 10% of VDD of the old level.
+  between runs, all 16 table points and edges at once, 8 halvings over a range of the two half ramps
+  plus three of the slowest delay: 5 ns at tt at the fastest transitions, 17 ns at the slowest), on the
+  extraction with its resistors shorted (a test finds the same setup and hold on the full R+C one):
+  setup is the latest D edge for which Q reaches 50% of the new level no later than 10% after its
+  nominal delay and ends within 10% of it; hold is the earliest D edge after which Q stays within 10%
+  of VDD of the old level.
   The clock limit comes from the proof (`clock_limit` in `avens/checks.py`, below). Yosys maps the
   registers of `tests/cases/acc4.v` onto `dfxtp_1` with `dfflibmap` and Icarus finds the mapped
   accumulator equal to the RTL over 64 cycles; OpenSTA times a register-to-register path
