@@ -291,13 +291,15 @@ def _seq_nodes(ports, fn, clk, d, q):
     return " ".join(m[p] for p in ports)
 
 
-def clock_limit(cell, lib, fn, netlist, workdir, corner, vdd=VDD, steps=9):
+def clock_limit(cell, lib, fn, netlist, workdir, corner, vdd=VDD, steps=8):
     """The shortest clock a sequential cell works at, by bisection inside one ngspice session (alterparam).
     ff: minimum clock period of a toggle flip-flop (D = !Q through an ideal, delay-free inverter; clock
     50% duty, edges of 1/100 of the vector period, 5 fF on Q): Q must take both rail levels (within 5%)
     in turn at the end of each of the last six of eight cycles, so it includes clock-to-Q and setup.
     latch: minimum GATE high pulse width that passes both data values: D is set a vector period before
-    a GATE pulse of that width, and Q must be within 5% of the new level a vector period after it."""
+    a GATE pulse of that width, and Q must be within 5% of the new level a vector period after it.
+    The search is geometric between T/20 and 2T (ff) or T/200 and T (latch), T the vector period, and
+    `steps` halvings leave it known to 1.5% (ff) or 2.1% (latch)."""
     top = f"{lib}__{cell}"
     ports = subckt_ports(netlist, top)
     T = fn["period"][corner]
@@ -306,15 +308,15 @@ def clock_limit(cell, lib, fn, netlist, workdir, corner, vdd=VDD, steps=9):
              f".include {Path(netlist).resolve()}", ".option temp=25 tnom=25", ".option gmin=1e-15",
              f"VDD vpwr 0 {vdd}", "VSS vgnd 0 0", f"CLQ q 0 {LOAD:g}", f"XDUT {_seq_nodes(ports, fn, 'clk', 'd', 'q')} {top}"]
     if fn["sequential"] == "ff":
-        hi, cycles = 4 * T, 8
+        hi, cycles = 2 * T, 8
         lines += [f".param per={hi:g}", f"VCLK clk 0 PULSE(0 {vdd} {{per/2}} {tr:g} {tr:g} {{per/2-{tr:g}}} {{per}})",
                   f"BINV d 0 V = {vdd} - v(q)"]
         meas = [f"let t{i} = ({i + 1} + 0.5) * $mid - {tr:g}" for i in range(cycles)]
         meas += [f"meas tran v{i} FIND v(q) AT=$&t{i}" for i in range(cycles)]
         good = " and ".join(f"(abs(v{i} - v{i - 1}) gt {0.9 * vdd:g})" for i in range(3, cycles))
-        stop, lo = f"({cycles} + 1) * $mid", T / 400
+        stop, lo = f"({cycles} + 1) * $mid", T / 20
     else:
-        hi = 2 * T
+        hi = T
         # D=0 with GATE high (Q=0), GATE low, D rises, pulse; D falls, pulse
         g = f"PWL(0 {vdd} {T:g} {vdd} {T + tr:g} 0 {{3*{T:g}}} 0 {{3*{T:g}+{tr:g}}} {vdd} {{3*{T:g}+pw}} {vdd} " \
             f"{{3*{T:g}+pw+{tr:g}}} 0 {{6*{T:g}}} 0 {{6*{T:g}+{tr:g}}} {vdd} {{6*{T:g}+pw}} {vdd} {{6*{T:g}+pw+{tr:g}}} 0)"
@@ -323,7 +325,7 @@ def clock_limit(cell, lib, fn, netlist, workdir, corner, vdd=VDD, steps=9):
         meas = [f"let t0 = 3 * {T:g} + $mid + {T:g}", f"let t1 = 6 * {T:g} + $mid + {T:g}",
                 "meas tran v0 FIND v(q) AT=$&t0", "meas tran v1 FIND v(q) AT=$&t1"]
         good = f"(v0 gt {0.95 * vdd:g}) and (v1 lt {0.05 * vdd:g})"
-        stop, lo = f"7 * {T:g} + 2 * $mid", T / 1000
+        stop, lo = f"7 * {T:g} + 2 * $mid", T / 200
     # time step: a fraction of the clock (ff) or of the vector period (latch: the bench is 7 periods long
     # whatever the pulse; its edges are breakpoints)
     tstep = "$mid / 200" if fn["sequential"] == "ff" else f"{T / 200:g}"
