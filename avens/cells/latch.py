@@ -6,7 +6,11 @@ p: D, gate_n) drives q_n = !D while GATE = 1; the feedback C2MOS (n: gate_n, Q; 
 while GATE = 0; Q = !q_n.  The five gate lines of the core are shared by both rows: the input stage's
 n clock (GATE) with the gate_n inverter's pfet, D, the input p clock / feedback n clock (gate_n), Q,
 and the feedback p clock (GATE) with the inverter's nfet.  The output inverter is an island of its own
-beyond an empty column (an island of one gate cannot sit next to another island)."""
+beyond an empty column (an island of one gate cannot sit next to another island).
+
+dfxtp_1 (24T), positive-edge flip-flop CLK, D -> Q: two such latch cores side by side (18 columns):
+the slave (mirrored, left) on CLK, its inverter making clk_n; the master (right) on clk_n, transparent
+while CLK = 0, its inverter making clk_p; the master's node mq = D feeds the slave."""
 from ..rows import make, row
 
 

@@ -295,8 +295,8 @@ module avens_s10__maj3 (
 `endif
     assign X = (A & B) | (A & C) | (B & C);
     specify
-        (A +=> X) = (232, 242.2);
-        (B +=> X) = (221.1, 221.2);
+        (A +=> X) = (232.1, 242.2);
+        (B +=> X) = (224.7, 242.4);
         (C +=> X) = (212.9, 224.1);
     endspecify
 endmodule
@@ -367,8 +367,8 @@ module avens_s10__fa_mirror28 (
     specify
         (A => SUM) = (426.8, 416.4);
         (A +=> COUT) = (294, 314.9);
-        (B => SUM) = (399.2, 394.4);
-        (B +=> COUT) = (280.3, 293.6);
+        (B => SUM) = (433, 407.4);
+        (B +=> COUT) = (287.1, 314.2);
         (CIN => SUM) = (398.3, 379.5);
         (CIN +=> COUT) = (271.3, 292.6);
     endspecify
@@ -486,10 +486,6 @@ module avens_s10__gdi_f1 (
     supply0 VNB;
 `endif
     assign Y = ~G & P;
-    specify
-        (G -=> Y) = (98.47, 96.83);
-        (P +=> Y) = (75.42, 328.4);
-    endspecify
 endmodule
 `endcelldefine
 
@@ -518,10 +514,6 @@ module avens_s10__gdi_f2 (
     supply0 VNB;
 `endif
     assign Y = ~G | N;
-    specify
-        (G -=> Y) = (98.85, 97.14);
-        (N +=> Y) = (446.3, 57.46);
-    endspecify
 endmodule
 `endcelldefine
 
@@ -818,7 +810,7 @@ module avens_s10__oai21_1 (
     specify
         (A1 -=> Y) = (168.2, 174.3);
         (A2 -=> Y) = (186.6, 183.2);
-        (B1 -=> Y) = (102.2, 129.2);
+        (B1 -=> Y) = (102.4, 168.7);
     endspecify
 endmodule
 `endcelldefine
@@ -912,6 +904,75 @@ module avens_s10__clkbuf_1 (
     assign X = A;
     specify
         (A +=> X) = (139, 138.1);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: dlxtp_1 (positive transparent latch)
+`celldefine
+module avens_s10__dlxtp_1 (
+    D,
+    GATE,
+    Q
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  D;
+    input  GATE;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    reg q;
+    always @(D or GATE)
+        if (GATE) q <= D;
+    assign Q = q;
+    specify
+        (posedge GATE => (Q +: D)) = (251.8, 286.5);
+        (D +=> Q) = (249.7, 247.1);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: dfxtp_1 (positive-edge D flip-flop)
+`celldefine
+module avens_s10__dfxtp_1 (
+    CLK,
+    D,
+    Q
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  CLK;
+    input  D;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    reg q;
+    always @(posedge CLK)
+        q <= D;
+    assign Q = q;
+    specify
+        (posedge CLK => (Q +: D)) = (252.1, 318.1);
     endspecify
 endmodule
 `endcelldefine

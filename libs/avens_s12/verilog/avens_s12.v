@@ -296,7 +296,7 @@ module avens_s12__maj3 (
     assign X = (A & B) | (A & C) | (B & C);
     specify
         (A +=> X) = (233.4, 243.5);
-        (B +=> X) = (222.4, 222.6);
+        (B +=> X) = (226.1, 243.8);
         (C +=> X) = (214.3, 225.6);
     endspecify
 endmodule
@@ -367,8 +367,8 @@ module avens_s12__fa_mirror28 (
     specify
         (A => SUM) = (431, 420.5);
         (A +=> COUT) = (296.3, 317.5);
-        (B => SUM) = (403.5, 398.4);
-        (B +=> COUT) = (282.6, 296.2);
+        (B => SUM) = (437.2, 411.5);
+        (B +=> COUT) = (289.5, 316.8);
         (CIN => SUM) = (402.9, 383.8);
         (CIN +=> COUT) = (273.8, 295.3);
     endspecify
@@ -486,10 +486,6 @@ module avens_s12__gdi_f1 (
     supply0 VNB;
 `endif
     assign Y = ~G & P;
-    specify
-        (G -=> Y) = (99.23, 97.46);
-        (P +=> Y) = (76.36, 331.4);
-    endspecify
 endmodule
 `endcelldefine
 
@@ -518,10 +514,6 @@ module avens_s12__gdi_f2 (
     supply0 VNB;
 `endif
     assign Y = ~G | N;
-    specify
-        (G -=> Y) = (99.83, 97.95);
-        (N +=> Y) = (448, 58.33);
-    endspecify
 endmodule
 `endcelldefine
 
@@ -818,7 +810,7 @@ module avens_s12__oai21_1 (
     specify
         (A1 -=> Y) = (170.1, 176.1);
         (A2 -=> Y) = (188.4, 184.8);
-        (B1 -=> Y) = (103, 130.2);
+        (B1 -=> Y) = (103.1, 170.2);
     endspecify
 endmodule
 `endcelldefine
@@ -912,6 +904,75 @@ module avens_s12__clkbuf_1 (
     assign X = A;
     specify
         (A +=> X) = (140.4, 139.8);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: dlxtp_1 (positive transparent latch)
+`celldefine
+module avens_s12__dlxtp_1 (
+    D,
+    GATE,
+    Q
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  D;
+    input  GATE;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    reg q;
+    always @(D or GATE)
+        if (GATE) q <= D;
+    assign Q = q;
+    specify
+        (posedge GATE => (Q +: D)) = (255, 291.2);
+        (D +=> Q) = (253, 250.3);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: dfxtp_1 (positive-edge D flip-flop)
+`celldefine
+module avens_s12__dfxtp_1 (
+    CLK,
+    D,
+    Q
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  CLK;
+    input  D;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    reg q;
+    always @(posedge CLK)
+        q <= D;
+    assign Q = q;
+    specify
+        (posedge CLK => (Q +: D)) = (253.7, 322.5);
     endspecify
 endmodule
 `endcelldefine

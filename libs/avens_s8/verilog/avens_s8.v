@@ -296,7 +296,7 @@ module avens_s8__maj3 (
     assign X = (A & B) | (A & C) | (B & C);
     specify
         (A +=> X) = (231.2, 241.4);
-        (B +=> X) = (220.6, 220.8);
+        (B +=> X) = (223.9, 241.7);
         (C +=> X) = (211.9, 223.1);
     endspecify
 endmodule
@@ -367,9 +367,9 @@ module avens_s8__fa_mirror28 (
     specify
         (A => SUM) = (428.5, 417.9);
         (A +=> COUT) = (294.7, 315.9);
-        (B => SUM) = (401.1, 396.1);
-        (B +=> COUT) = (281.2, 294.9);
-        (CIN => SUM) = (399.7, 380.8);
+        (B => SUM) = (434.7, 408.9);
+        (B +=> COUT) = (287.8, 315.3);
+        (CIN => SUM) = (399.6, 380.8);
         (CIN +=> COUT) = (271.8, 293.3);
     endspecify
 endmodule
@@ -486,10 +486,6 @@ module avens_s8__gdi_f1 (
     supply0 VNB;
 `endif
     assign Y = ~G & P;
-    specify
-        (G -=> Y) = (97.66, 96.16);
-        (P +=> Y) = (74.5, 325.3);
-    endspecify
 endmodule
 `endcelldefine
 
@@ -518,10 +514,6 @@ module avens_s8__gdi_f2 (
     supply0 VNB;
 `endif
     assign Y = ~G | N;
-    specify
-        (G -=> Y) = (97.86, 96.32);
-        (N +=> Y) = (444.4, 56.61);
-    endspecify
 endmodule
 `endcelldefine
 
@@ -818,7 +810,7 @@ module avens_s8__oai21_1 (
     specify
         (A1 -=> Y) = (166.4, 172.6);
         (A2 -=> Y) = (184.9, 181.6);
-        (B1 -=> Y) = (101.5, 128.1);
+        (B1 -=> Y) = (101.7, 167.3);
     endspecify
 endmodule
 `endcelldefine
@@ -912,6 +904,75 @@ module avens_s8__clkbuf_1 (
     assign X = A;
     specify
         (A +=> X) = (137.5, 136.4);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: dlxtp_1 (positive transparent latch)
+`celldefine
+module avens_s8__dlxtp_1 (
+    D,
+    GATE,
+    Q
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  D;
+    input  GATE;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    reg q;
+    always @(D or GATE)
+        if (GATE) q <= D;
+    assign Q = q;
+    specify
+        (posedge GATE => (Q +: D)) = (250, 283.8);
+        (D +=> Q) = (247.9, 245.3);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: dfxtp_1 (positive-edge D flip-flop)
+`celldefine
+module avens_s8__dfxtp_1 (
+    CLK,
+    D,
+    Q
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  CLK;
+    input  D;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    reg q;
+    always @(posedge CLK)
+        q <= D;
+    assign Q = q;
+    specify
+        (posedge CLK => (Q +: D)) = (252.8, 317.8);
     endspecify
 endmodule
 `endcelldefine

@@ -6,13 +6,13 @@ point (`DRT-0073`) or fewer than 2 (SPEC 4.1: at least two legal met1 access poi
 
 | slice | cells | signal pins | pins without access | pins with fewer than two access points |
 |---|---|---|---|---|
-| avens_s8 | 26 | 65 | 0 | 0 |
-| avens_s10 | 26 | 65 | 0 | 0 |
-| avens_s12 | 26 | 65 | 0 | 0 |
+| avens_s8 | 36 | 96 | 1 | 0 |
+| avens_s10 | 36 | 96 | 0 | 0 |
+| avens_s12 | 36 | 96 | 0 | 0 |
 
 ## avens_s8
 
-Without access: none.
+Without access: avens_s8__dfxtp_1/D (FS), avens_s8__dfxtp_1/D (N).
 
 Fewer than 2 access points: none.
 
@@ -30,15 +30,25 @@ Fewer than 2 access points: none.
 | avens_s8__maj3 | A: 5 / 5, B: 3 / 3, C: 2 / 2, X: 3 / 3 |
 | avens_s8__tinv | A: 3 / 3, EN: 11 / 11, Z: 6 / 6 |
 | avens_s8__fa_mirror28 | A: 13 / 13, B: 7 / 7, CIN: 3 / 3, COUT: 5 / 5, SUM: 4 / 4 |
-| avens_s8__schmitt_inv | A: 3 / 3, Y: 3 / 3 |
+| avens_s8__schmitt_inv | A: 5 / 5, Y: 5 / 5 |
 | avens_s8__schmitt_buf | A: 4 / 4, X: 5 / 5 |
 | avens_s8__xor_3t | A: 6 / 6, B: 7 / 7, X: 7 / 7 |
 | avens_s8__gdi_f1 | G: 5 / 5, P: 6 / 6, Y: 6 / 6 |
 | avens_s8__gdi_f2 | G: 5 / 5, N: 4 / 4, Y: 6 / 6 |
-| avens_s8__fa_ptl8 | A: 10 / 10, B: 5 / 5, CIN: 8 / 8, COUT: 6 / 6, SUM: 4 / 4 |
+| avens_s8__fa_ptl8 | A: 12 / 12, B: 5 / 5, CIN: 8 / 8, COUT: 4 / 4, SUM: 3 / 3 |
 | avens_s8__fa_ptl10 | A: 8 / 8, B: 14 / 14, CIN: 11 / 11, COUT: 6 / 6, SUM: 6 / 6 |
 | avens_s8__fa_gdi12 | A: 8 / 8, B: 16 / 16, CIN: 9 / 9, COUT: 8 / 8, SUM: 6 / 6 |
-| avens_s8__fa_serf | A: 4 / 4, B: 7 / 7, CIN: 7 / 7, COUT: 6 / 6, SUM: 4 / 4 |
+| avens_s8__fa_serf | A: 5 / 5, B: 7 / 7, CIN: 9 / 9, COUT: 6 / 6, SUM: 3 / 3 |
+| avens_s8__nand2_1 | A: 5 / 5, B: 5 / 5, Y: 7 / 7 |
+| avens_s8__nand2_2 | A: 4 / 4, B: 7 / 7, Y: 10 / 10 |
+| avens_s8__nor2_1 | A: 5 / 5, B: 5 / 5, Y: 7 / 7 |
+| avens_s8__aoi21_1 | A1: 3 / 3, A2: 5 / 5, B1: 4 / 4, Y: 8 / 8 |
+| avens_s8__oai21_1 | A1: 3 / 3, A2: 5 / 5, B1: 4 / 4, Y: 6 / 6 |
+| avens_s8__mux2_1 | A0: 3 / 3, A1: 3 / 3, S: 4 / 4, X: 4 / 4 |
+| avens_s8__inv_8 | A: 4 / 4, Y: 27 / 27 |
+| avens_s8__clkbuf_1 | A: 3 / 3, X: 5 / 5 |
+| avens_s8__dlxtp_1 | D: 2 / 2, GATE: 5 / 5, Q: 6 / 6 |
+| avens_s8__dfxtp_1 | CLK: 5 / 5, D: 0 / 0, Q: 5 / 5 |
 
 ## avens_s10
 
@@ -60,15 +70,25 @@ Fewer than 2 access points: none.
 | avens_s10__maj3 | A: 6 / 6, B: 4 / 4, C: 3 / 3, X: 5 / 5 |
 | avens_s10__tinv | A: 3 / 3, EN: 13 / 13, Z: 8 / 8 |
 | avens_s10__fa_mirror28 | A: 14 / 14, B: 11 / 11, CIN: 5 / 5, COUT: 7 / 7, SUM: 6 / 6 |
-| avens_s10__schmitt_inv | A: 3 / 3, Y: 4 / 4 |
+| avens_s10__schmitt_inv | A: 5 / 5, Y: 7 / 7 |
 | avens_s10__schmitt_buf | A: 4 / 4, X: 6 / 6 |
 | avens_s10__xor_3t | A: 3 / 3, B: 9 / 9, X: 10 / 10 |
 | avens_s10__gdi_f1 | G: 5 / 5, P: 6 / 6, Y: 8 / 8 |
 | avens_s10__gdi_f2 | G: 5 / 5, N: 3 / 3, Y: 8 / 8 |
-| avens_s10__fa_ptl8 | A: 14 / 14, B: 7 / 7, CIN: 10 / 10, COUT: 8 / 8, SUM: 7 / 7 |
+| avens_s10__fa_ptl8 | A: 15 / 15, B: 8 / 8, CIN: 12 / 12, COUT: 6 / 6, SUM: 5 / 5 |
 | avens_s10__fa_ptl10 | A: 9 / 9, B: 19 / 19, CIN: 12 / 12, COUT: 8 / 8, SUM: 7 / 7 |
 | avens_s10__fa_gdi12 | A: 9 / 9, B: 19 / 19, CIN: 11 / 11, COUT: 3 / 3, SUM: 8 / 8 |
-| avens_s10__fa_serf | A: 7 / 7, B: 11 / 11, CIN: 9 / 9, COUT: 8 / 8, SUM: 6 / 6 |
+| avens_s10__fa_serf | A: 7 / 7, B: 10 / 10, CIN: 11 / 11, COUT: 8 / 8, SUM: 6 / 6 |
+| avens_s10__nand2_1 | A: 5 / 5, B: 5 / 5, Y: 9 / 9 |
+| avens_s10__nand2_2 | A: 4 / 4, B: 7 / 7, Y: 14 / 14 |
+| avens_s10__nor2_1 | A: 5 / 5, B: 5 / 5, Y: 9 / 9 |
+| avens_s10__aoi21_1 | A1: 3 / 3, A2: 5 / 5, B1: 4 / 4, Y: 10 / 10 |
+| avens_s10__oai21_1 | A1: 3 / 3, A2: 5 / 5, B1: 3 / 3, Y: 8 / 8 |
+| avens_s10__mux2_1 | A0: 3 / 3, A1: 3 / 3, S: 4 / 4, X: 6 / 6 |
+| avens_s10__inv_8 | A: 5 / 5, Y: 35 / 35 |
+| avens_s10__clkbuf_1 | A: 3 / 3, X: 7 / 7 |
+| avens_s10__dlxtp_1 | D: 3 / 3, GATE: 9 / 9, Q: 7 / 7 |
+| avens_s10__dfxtp_1 | CLK: 6 / 6, D: 3 / 3, Q: 6 / 6 |
 
 ## avens_s12
 
@@ -90,12 +110,22 @@ Fewer than 2 access points: none.
 | avens_s12__maj3 | A: 6 / 6, B: 5 / 5, C: 3 / 3, X: 7 / 7 |
 | avens_s12__tinv | A: 3 / 3, EN: 15 / 15, Z: 10 / 10 |
 | avens_s12__fa_mirror28 | A: 14 / 14, B: 14 / 14, CIN: 5 / 5, COUT: 9 / 9, SUM: 8 / 8 |
-| avens_s12__schmitt_inv | A: 3 / 3, Y: 6 / 6 |
+| avens_s12__schmitt_inv | A: 5 / 5, Y: 9 / 9 |
 | avens_s12__schmitt_buf | A: 4 / 4, X: 7 / 7 |
 | avens_s12__xor_3t | A: 4 / 4, B: 11 / 11, X: 12 / 12 |
 | avens_s12__gdi_f1 | G: 5 / 5, P: 6 / 6, Y: 10 / 10 |
 | avens_s12__gdi_f2 | G: 5 / 5, N: 4 / 4, Y: 10 / 10 |
-| avens_s12__fa_ptl8 | A: 18 / 18, B: 9 / 9, CIN: 13 / 13, COUT: 10 / 10, SUM: 9 / 9 |
+| avens_s12__fa_ptl8 | A: 17 / 17, B: 11 / 11, CIN: 15 / 15, COUT: 8 / 8, SUM: 7 / 7 |
 | avens_s12__fa_ptl10 | A: 10 / 10, B: 22 / 22, CIN: 16 / 16, COUT: 10 / 10, SUM: 9 / 9 |
 | avens_s12__fa_gdi12 | A: 10 / 10, B: 22 / 22, CIN: 15 / 15, COUT: 4 / 4, SUM: 10 / 10 |
-| avens_s12__fa_serf | A: 8 / 8, B: 14 / 14, CIN: 12 / 12, COUT: 10 / 10, SUM: 8 / 8 |
+| avens_s12__fa_serf | A: 8 / 8, B: 13 / 13, CIN: 13 / 13, COUT: 10 / 10, SUM: 8 / 8 |
+| avens_s12__nand2_1 | A: 5 / 5, B: 5 / 5, Y: 11 / 11 |
+| avens_s12__nand2_2 | A: 4 / 4, B: 7 / 7, Y: 18 / 18 |
+| avens_s12__nor2_1 | A: 5 / 5, B: 5 / 5, Y: 11 / 11 |
+| avens_s12__aoi21_1 | A1: 3 / 3, A2: 5 / 5, B1: 4 / 4, Y: 12 / 12 |
+| avens_s12__oai21_1 | A1: 3 / 3, A2: 5 / 5, B1: 3 / 3, Y: 10 / 10 |
+| avens_s12__mux2_1 | A0: 3 / 3, A1: 3 / 3, S: 4 / 4, X: 8 / 8 |
+| avens_s12__inv_8 | A: 5 / 5, Y: 43 / 43 |
+| avens_s12__clkbuf_1 | A: 3 / 3, X: 9 / 9 |
+| avens_s12__dlxtp_1 | D: 3 / 3, GATE: 11 / 11, Q: 8 / 8 |
+| avens_s12__dfxtp_1 | CLK: 6 / 6, D: 4 / 4, Q: 7 / 7 |

@@ -1,0 +1,60 @@
+# dfxtp_1
+
+Sequential cells in the clocked-inverter (C2MOS) style: no split gate, every clock line shared by an
+n device of one stage and a p device of another.
+
+dlxtp_1 (12T), positive transparent latch D, GATE -> Q.  gate_n = !GATE.  Input C2MOS (n: GATE, D;
+p: D, gate_n) drives q_n = !D while GATE = 1; the feedback C2MOS (n: gate_n, Q; p: Q, GATE) holds q_n
+while GATE = 0; Q = !q_n.  The five gate lines of the core are shared by both rows: the input stage's
+n clock (GATE) with the gate_n inverter's pfet, D, the input p clock / feedback n clock (gate_n), Q,
+and the feedback p clock (GATE) with the inverter's nfet.  The output inverter is an island of its own
+beyond an empty column (an island of one gate cannot sit next to another island).
+
+## Pins
+
+| pin | direction | capacitance fF (avens_s8, tt) |
+|---|---|---|
+| CLK | input | 3.67 |
+| D | input | 1.63 |
+| Q | output | - |
+| VPWR, VGND, VPB, VNB | power | - |
+
+## Per slice and corner
+
+Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst over the arcs.
+
+| library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
+|---|---|---|---|---|---|---|---|
+| avens_s8 | 22.52 | PASS | tt | 317.8 | 95.3 | 5.027 | 13.91 / 16.68 |
+| avens_s8 | 22.52 | PASS | ss | 1464.0 | 467.7 | 4.960 | 1.83 / 1.95 |
+| avens_s10 | 28.15 | PASS | tt | 318.1 | 97.6 | 5.183 | 13.91 / 16.68 |
+| avens_s10 | 28.15 | PASS | ss | 1476.7 | 480.6 | 5.118 | 1.80 / 1.82 |
+| avens_s12 | 33.78 | PASS | tt | 322.5 | 100.3 | 5.385 | 13.91 / 16.68 |
+| avens_s12 | 33.78 | PASS | ss | 1505.0 | 493.1 | 5.323 | 1.83 / 1.95 |
+
+## Sequential timing
+
+Flip-flop: Q takes D at the rising edge of CLK. Limit: minimum clock period of a toggle flip-flop (D = !Q through an ideal inverter), bisected on the extracted cell with 5 fF on Q. Clock to Q at the middle table point; setup and hold of D to the rising edge of CLK over the constraint table (D and CLK transitions) and both D edges, min..max (a negative value: D may change that long after / before the edge).
+
+| library | corner | min period ns | CLK->Q ns (rise / fall) | setup ns (min..max) | hold ns (min..max) |
+|---|---|---|---|---|---|
+| avens_s8 | tt | 517 | 252.8 / 317.8 | -687.6 .. 955.9 | -838.5 .. 737.9 |
+| avens_s8 | ss | 2408 | 1386.5 / 1464.0 | -4764.4 .. 5775.0 | -5053.1 .. 4908.8 |
+| avens_s10 | tt | 517 | 252.1 / 318.1 | -704.4 .. 972.7 | -838.5 .. 737.9 |
+| avens_s10 | ss | 2443 | 1375.4 / 1476.7 | -4764.4 .. 5775.0 | -5197.5 .. 4908.8 |
+| avens_s12 | tt | 532 | 253.7 / 322.5 | -704.4 .. 989.5 | -838.5 .. 754.7 |
+| avens_s12 | ss | 2479 | 1379.1 / 1505.0 | -4908.8 .. 5775.0 | -5197.5 .. 5053.1 |
+
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/dfxtp_1_schematic.svg)
+
+## Layout (avens_s8)
+
+![layout](../build/datasheets/dfxtp_1_layout.png)
+
+## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+
+![waveforms](../build/datasheets/dfxtp_1_wave_tt.png)
+
+Schematic: `schematics/dfxtp_1.sch`; model: `models/dfxtp_1.v`; views: `libs/<slice>/`.

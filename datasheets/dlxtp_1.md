@@ -1,0 +1,60 @@
+# dlxtp_1
+
+Sequential cells in the clocked-inverter (C2MOS) style: no split gate, every clock line shared by an
+n device of one stage and a p device of another.
+
+dlxtp_1 (12T), positive transparent latch D, GATE -> Q.  gate_n = !GATE.  Input C2MOS (n: GATE, D;
+p: D, gate_n) drives q_n = !D while GATE = 1; the feedback C2MOS (n: gate_n, Q; p: Q, GATE) holds q_n
+while GATE = 0; Q = !q_n.  The five gate lines of the core are shared by both rows: the input stage's
+n clock (GATE) with the gate_n inverter's pfet, D, the input p clock / feedback n clock (gate_n), Q,
+and the feedback p clock (GATE) with the inverter's nfet.  The output inverter is an island of its own
+beyond an empty column (an island of one gate cannot sit next to another island).
+
+## Pins
+
+| pin | direction | capacitance fF (avens_s8, tt) |
+|---|---|---|
+| D | input | 1.43 |
+| GATE | input | 3.88 |
+| Q | output | - |
+| VPWR, VGND, VPB, VNB | power | - |
+
+## Per slice and corner
+
+Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst over the arcs.
+
+| library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
+|---|---|---|---|---|---|---|---|
+| avens_s8 | 11.26 | PASS | tt | 283.8 | 98.3 | 2.278 | 6.47 / 8.31 |
+| avens_s8 | 11.26 | PASS | ss | 1363.0 | 509.5 | 2.211 | 1.05 / 1.19 |
+| avens_s10 | 14.08 | PASS | tt | 286.5 | 100.0 | 2.351 | 6.47 / 8.31 |
+| avens_s10 | 14.08 | PASS | ss | 1370.4 | 518.7 | 2.274 | 1.05 / 1.19 |
+| avens_s12 | 16.89 | PASS | tt | 291.2 | 102.6 | 2.456 | 7.46 / 8.37 |
+| avens_s12 | 16.89 | PASS | ss | 1385.0 | 531.7 | 2.365 | 1.08 / 1.19 |
+
+## Sequential timing
+
+Latch: Q follows D while GATE is high and holds it while low. Limit: minimum GATE high pulse that passes both data values, bisected on the extracted cell with 5 fF on Q. Clock to Q at the middle table point; setup and hold of D to the falling edge of GATE over the constraint table (D and GATE transitions) and both D edges, min..max (a negative value: D may change that long after / before the edge).
+
+| library | corner | min pulse ns | GATE->Q ns (rise / fall) | setup ns (min..max) | hold ns (min..max) |
+|---|---|---|---|---|---|
+| avens_s8 | tt | 150 | 250.0 / 283.8 | 134.2 .. 1693.9 | -1408.7 .. 0.0 |
+| avens_s8 | ss | 954 | 1363.0 / 1271.5 | 424.4 .. 10395.0 | -8806.9 .. 0.0 |
+| avens_s10 | tt | 150 | 251.8 / 286.5 | 134.2 .. 1693.9 | -1408.7 .. 0.0 |
+| avens_s10 | ss | 974 | 1370.4 / 1285.4 | 425.0 .. 10395.0 | -8806.9 .. 0.0 |
+| avens_s12 | tt | 154 | 255.0 / 291.2 | 134.2 .. 1710.6 | -1408.7 .. 0.0 |
+| avens_s12 | ss | 974 | 1385.0 / 1308.0 | 426.3 .. 10395.0 | -8806.9 .. 0.0 |
+
+## Schematic (xschem, the LVS reference)
+
+![schematic](../build/datasheets/dlxtp_1_schematic.svg)
+
+## Layout (avens_s8)
+
+![layout](../build/datasheets/dlxtp_1_layout.png)
+
+## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+
+![waveforms](../build/datasheets/dlxtp_1_wave_tt.png)
+
+Schematic: `schematics/dlxtp_1.sch`; model: `models/dlxtp_1.v`; views: `libs/<slice>/`.
