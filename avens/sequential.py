@@ -194,7 +194,7 @@ def characterize(cell, lib, corner, fn, pex, workdir, vdd=VDD, slews=None, loads
         cons = setup_hold(top, fn, short_resistors(pex, top, cd / f"{top}_rshort.spice"), ports, corner, slews, win,
                           vdd, nominal, cd)
     return {"arcs": arcs, "capacitance": caps, "constraints": cons,
-            "constraint_slews": [slews[i] for i in CONSTRAINT_SLEWS],
+            "constraint_slews": [slews[i] for i in CONSTRAINT_SLEWS] if constraints else None,
             "leakage": [[v, -m[f"l{k}"] * vdd] for k, v in enumerate(states)],
             "slews": list(slews), "loads": list(loads)}
 

@@ -1,0 +1,65 @@
+# Sequential cells: dlxtp_1, dfxtp_1 (issue 13, sequential part)
+
+Numbers from the build of this branch (`build/<slice>/<cell>/result.json`, `char/<corner>.json`); the
+per-run figures are also in `reports/status.md` and `datasheets/{dlxtp_1,dfxtp_1}.md`.
+
+## Circuits and layout (`avens/cells/latch.py`, generator v2, no split gate)
+
+- `dlxtp_1`, 12T, 9 columns (11.26 um^2 at avens_s8, 0.75x the kit's dlxtp_1): GATE inverter, input
+  clocked inverter (C2MOS) D -> q_n on while GATE=1, feedback C2MOS Q -> q_n on while GATE=0, Q = !q_n.
+  The five core gate lines are each shared by an n and a p device (the n clock of one stage with the
+  p clock of the other, so no line needs two nets).
+- `dfxtp_1`, 24T, 18 columns (22.52 um^2, 1.12x the kit's dfxtp_1): two latch cores, the slave
+  (mirrored, on CLK, its inverter makes clk_n) left of the master (on clk_n, transparent while CLK=0,
+  its inverter makes clk_p). CLK drives 4 gates (3.7 fF), D 2 (1.6 fF).
+- All devices: nfet_01v8_lvt W 0.42, pfet_01v8 W 0.8, L 0.15. Schematics hand-drawn
+  (`schematics/*.sch`), LVS "match uniquely" in all three slices.
+
+## Proof (every slice; DRC 0/0 Magic and KLayout tapped and array, random rows 0/0, LVS match)
+
+Vector walk (`checks.logic_sim`): init vectors that set Q (model x until then), then every single-input
+transition from every state (CLK/GATE with D=0 and D=1 captures both values; D toggling with the clock
+inactive must leave Q held), 5 fF, levels within 5% of the rails, compared with `models/<cell>.v`
+(Icarus). Clock limit (`checks.clock_limit`, bisection in one ngspice session): flip-flop = minimum
+clock period of a toggle flip-flop (D = !Q through an ideal inverter, 8 cycles, the last six must
+alternate rail to rail); latch = minimum GATE high pulse that passes both data values.
+
+| slice | cell | corner | verdict | Q low / high mV | worst delay ns (arc) | vector period ns | clock limit ns |
+|---|---|---|---|---|---|---|---|
+| avens_s8 | dlxtp_1 | tt | PASS | 0.01 / 500.0 | 207 (Dr->Q) | 2000 | 150 (pulse) |
+| avens_s8 | dlxtp_1 | ss | PASS | 0.01 / 500.0 | 1125 (Dr->Q) | 20000 | 954 (pulse) |
+| avens_s8 | dfxtp_1 | tt | PASS | 0.01 / 500.0 | 270 (CLKr->Q) | 2000 | 517 (period) |
+| avens_s8 | dfxtp_1 | ss | PASS | 0.01 / 500.0 | 1136 (CLKr->Q) | 20000 | 2408 (period) |
+| avens_s10 | dlxtp_1 | tt | PASS | 0.01 / 500.0 | 209 (Dr->Q) | 2000 | 150 (pulse) |
+| avens_s10 | dlxtp_1 | ss | PASS | 0.01 / 500.0 | 1132 (Dr->Q) | 20000 | 974 (pulse) |
+| avens_s10 | dfxtp_1 | tt | PASS | 0.01 / 500.0 | 271 (CLKr->Q) | 2000 | 517 (period) |
+| avens_s10 | dfxtp_1 | ss | PASS | 0.01 / 500.0 | 1126 (CLKr->Q) | 20000 | 2443 (period) |
+| avens_s12 | dlxtp_1 | tt | PASS | 0.01 / 500.0 | 212 (Dr->Q) | 2000 | 154 (pulse) |
+| avens_s12 | dlxtp_1 | ss | PASS | 0.01 / 500.0 | 1147 (Dr->Q) | 20000 | 974 (pulse) |
+| avens_s12 | dfxtp_1 | tt | PASS | 0.01 / 500.0 | 275 (CLKr->Q) | 2000 | 532 (period) |
+| avens_s12 | dfxtp_1 | ss | PASS | 0.01 / 500.0 | 1130 (CLKr->Q) | 20000 | 2479 (period) |
+
+So the flip-flop runs at up to about 1.9 MHz (tt) / 0.41 MHz (ss) at 0.5 V in a toggle loop.
+
+## Timing views
+
+Liberty `ff` / `latch` groups, clock-to-Q (5x5), latch D-to-Q (5x5), setup/hold 2x2 per D edge
+(`avens/sequential.py`; README, Timing views). At avens_s8 tt, the fastest transitions (5 ns):
+flip-flop setup 201 ns (D rising) / 134 ns (falling), hold -101 / -34 ns; latch (to GATE falling)
+setup 159 / 130 ns, hold -117 / -101 ns. OpenSTA reads every Liberty without a warning and times
+`tests/cases/regchain.v` with the setup and hold checks; Yosys `dfflibmap` maps the four registers of
+`tests/cases/acc4.v` onto dfxtp_1 in every slice and the mapped accumulator equals the RTL over 64
+cycles (Icarus).
+
+## What fails
+
+- OpenROAD pin access: `avens_s8__dfxtp_1` pin D has no access point (`DRT-0073`, both
+  orientations), so `tests/test_pinaccess.py::test_every_signal_pin_has_access[avens_s8]` fails;
+  avens_s10 and avens_s12 are clean (every pin of both cells >= 2 points). Measured cause: another net's
+  met1 wire on the next track (y 1.19 um, x 4.30-5.36 um) runs over D's column; the generator's access
+  check (`rows.py _access_ok`) looks only for other nets' mcons on the neighbouring rows, while OpenROAD
+  also needs room for the met1 pad of a via1 there (removing that OBS rect alone gives D 3 points).
+  Variants tried (empty columns, other routing orders, D first, a preferred D point, the other latch
+  core) either did not route or still left D with 0-1 points. Fix belongs in `rows.py` (treat another
+  net's met1 on the row above/below an access point like its mcon), which changes every cell's search,
+  so it is left to the generator's owner.
