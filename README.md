@@ -244,6 +244,13 @@ check of every arc. On 8 cores `make -j8 test` takes about 12 min. Generator v2 
 placements; the winning one is remembered in `build/cache/rows`, so the s10/s12 retargets and the LEF
 step do not search again.
 
+The sequential cells (`dfxtp_1`, `dlxtp_1`) add, measured one process at a time on this machine:
+482 s of verification and characterization over the three slices and both corners (flip-flop 303 s,
+latch 179 s; the setup/hold bisection is about half of a flip-flop characterization), about 4 min on 2
+cores, and about 1 min of tests (OpenSTA register path, Yosys dfflibmap and the 64-cycle Icarus check,
+the R-shorted comparison, the two damaged copies, pin access and spot checks of two more cells):
+about 5 min over the 37.2 min above, not yet measured on a clean clone.
+
 Pitfalls found here and handled in the code:
 - Loading the kit's combined model library took 6 of the 8 s of a typical ngspice run, and the flow
   makes several hundred runs. `avens/verify/ngspice.py` points every `.lib .../combined/sky130.lib.spice
