@@ -10,6 +10,10 @@ n clock (GATE) with the gate_n inverter's pfet, D, the input p clock / feedback 
 and the feedback p clock (GATE) with the inverter's nfet.  The output inverter is an island of its own
 beyond an empty column (an island of one gate cannot sit next to another island).
 
+dfxtp_1 (24T), positive-edge flip-flop CLK, D -> Q: two such latch cores side by side (18 columns):
+the slave (mirrored, left) on CLK, its inverter making clk_n; the master (right) on clk_n, transparent
+while CLK = 0, its inverter making clk_p; the master's node mq = D feeds the slave.
+
 ## Pins
 
 | pin | direction | capacitance fF (avens_s8, tt) |
