@@ -60,6 +60,8 @@ cycles (Icarus).
   check (`rows.py _access_ok`) looks only for other nets' mcons on the neighbouring rows, while OpenROAD
   also needs room for the met1 pad of a via1 there (removing that OBS rect alone gives D 3 points).
   Variants tried (empty columns, other routing orders, D first, a preferred D point, the other latch
-  core) either did not route or still left D with 0-1 points. Fix belongs in `rows.py` (treat another
+  core, both halves mirrored) either did not route or still left D with 0-1 points; a trial option in
+  `rows.py` that keeps the rows above and below every access point free of other nets' met1 made the
+  18- and 19-column flip-flop unroutable (not committed). Fix belongs in `rows.py` (treat another
   net's met1 on the row above/below an access point like its mcon), which changes every cell's search,
   so it is left to the generator's owner.
