@@ -9,7 +9,7 @@ from .assemble import Assembly
 from .cells import function
 from .compact import layout as build
 from .corners import EXTRA, PROOF
-from .checks import body_ties, logic_sim, rewire_pfet_body, schmitt_dc, tie_dc
+from .checks import body_ties, clock_limit, logic_sim, rewire_pfet_body, schmitt_dc, tie_dc
 from .export.gds import write
 from .rows import long_channel
 from .slices import get_slice
@@ -120,6 +120,8 @@ def simulate(cell, lib, fn, pex, corner, model=None, body=False, d=None):
         alt = rewire_pfet_body(pex, top, fn["gdi"], d / "pex" / f"{top}_body_{fn['gdi']}.spice")
         r = logic_sim(cell, lib, fn, alt, sd / "body_p", corner, model=model)
         out[f"bodyP_{corner}"] = {**r, "ok": True, "info": "comparison only (not built)", "verdict": r["ok"]}
+    if fn.get("sequential"):             # the shortest clock (period / GATE pulse) it works at
+        out[f"clock_{corner}"] = clock_limit(cell, lib, fn, pex, sd / "clock", corner)
     if fn.get("schmitt"):
         out[f"hyst_{corner}"] = schmitt_dc(cell, lib, fn, pex, sd, corner)
     return out

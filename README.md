@@ -173,7 +173,26 @@ significant digits).
   characterized cell, re-simulated between table points at avens_s8 tt, lands within 10% of the
   Liberty's bilinear interpolation (the damaged copy with a delay table halved fails it).
 - **Verilog**: one file per slice, each module the cell's model renamed `<slice>__<cell>`, power
-  pins under `USE_POWER_PINS`, a `specify` block with the tt delays at the table's middle point.
+  pins under `USE_POWER_PINS`, a `specify` block with the tt delays at the table's middle point
+  (the flip-flop's and latch's clock arcs as edge-sensitive paths, `posedge CLK => (Q +: D)`).
+- **Sequential cells** (`dfxtp_1`, `dlxtp_1`; `avens/sequential.py`): the Liberty has an `ff`
+  (`next_state D`, `clocked_on CLK`) or `latch` (`data_in D`, `enable GATE`) group, the clock pin
+  `clock : true` with `min_period` (flip-flop) or `min_pulse_width_high` (latch), Q's clock-to-Q arc
+  (`rising_edge`, 5x5: clock transition x load) and the latch's D-to-Q arc (transparent, 5x5), and on
+  D `setup_rising`/`hold_rising` (latch: `_falling`, to GATE closing) tables of 2x2 (D transition x
+  clock transition, the smallest and largest of the table's transitions). One ngspice run times the
+  clock and D arcs, every table point an instance (clock edge in its window, D set before it, so Q
+  moves every window). Setup and hold are bisected in one ngspice session (`alterparam` and `reset`
+  between runs, all 16 table points and edges at once, 8 halvings over a range of the two half ramps
+  plus three of the slowest delay: 5 ns at tt at the fastest transitions, 17 ns at the slowest), on the
+  extraction with its resistors shorted (a test finds the same setup and hold on the full R+C one):
+  setup is the latest D edge for which Q reaches 50% of the new level no later than 10% after its
+  nominal delay and ends within 10% of it; hold is the earliest D edge after which Q stays within 10%
+  of VDD of the old level.
+  The clock limit comes from the proof (`clock_limit` in `avens/checks.py`, below). Yosys maps the
+  registers of `tests/cases/acc4.v` onto `dfxtp_1` with `dfflibmap` and Icarus finds the mapped
+  accumulator equal to the RTL over 64 cycles; OpenSTA times a register-to-register path
+  (`tests/cases/regchain.v`) with the setup and hold arcs.
 
 ## Routed blocks (OpenROAD)
 
@@ -302,7 +321,8 @@ and shows LVS fails it against the schematic without the new L.
 | `avens/export/liberty.py`, `avens/export/verilog.py`, `libs/` | Liberty (written with liberty-parser) and Verilog per slice library, committed under `libs/<slice>/{lib,verilog}` |
 | `avens/verify/` | thin wrappers around Magic, KLayout, netgen, xschem, ngspice, Icarus, Yosys, OpenSTA and OpenROAD. Each parses its tool's own report |
 | `avens/block.py`, `flow/block.tcl`, `tests/cases/block.v` | the routed block of each slice: synthesis, OpenROAD place and route, sign-off, `reports/blocks.md` (`make blocks`) |
-| `avens/checks.py` | the checks of SPEC 4 built on those wrappers. Vector simulation against the Verilog model: the tri-state hold, the adder COUT = AB + (A^B)CIN check, and the Schmitt hysteresis ramp. Also the tie DC test and the tap body check |
+| `avens/checks.py` | the checks of SPEC 4 built on those wrappers. Vector simulation against the Verilog model: the tri-state hold, the adder COUT = AB + (A^B)CIN check, and the Schmitt hysteresis ramp. Also the tie DC test and the tap body check, and the sequential cells' clock limit (`clock_limit`) |
+| `avens/sequential.py` | characterization of the flip-flop and latch: clock-to-Q and D-to-Q tables, setup and hold by bisection |
 | `avens/flow.py` | one cell in one slice, end to end, giving `build/<slice>/<cell>/result.json` |
 | `avens/stack.py`, `schematics/stacks/`, `models/stacks/` | the 4-bit stacks: generator, verification, kit chain, `reports/stacks.md` (`build/stacks/<slice>/<stack>/result.json`) |
 | `avens/flow.py` | one cell in one slice, end to end, giving `build/<slice>/<cell>/result.json`; the extra corners (`corners.json`) |
@@ -421,6 +441,13 @@ spacing them at 1.2 in place of 1.1 saved 36% on ha but moved transitions by up 
 nothing. Two savings are left for a change that regenerates the tt/ss Liberty too: the static leakage
 instances (8 of fa_mirror28's 38) could be one DC operating point each, and tinv's enable arc takes one
 instance per transition (50 of its 55).
+
+The sequential cells (`dfxtp_1`, `dlxtp_1`) add, measured one process at a time on this machine:
+482 s of verification and characterization over the three slices and both corners (flip-flop 303 s,
+latch 179 s; the setup/hold bisection is about half of a flip-flop characterization), about 4 min on 2
+cores, and about 1 min of tests (OpenSTA register path, Yosys dfflibmap and the 64-cycle Icarus check,
+the R-shorted comparison, the two damaged copies, pin access and spot checks of two more cells):
+about 5 min over the 37.2 min above, not yet measured on a clean clone.
 
 Pitfalls found here and handled in the code:
 - Loading the kit's combined model library took 6 of the 8 s of a typical ngspice run, and the flow

@@ -6,13 +6,13 @@ point (`DRT-0073`) or fewer than 2 (SPEC 4.1: at least two legal met1 access poi
 
 | slice | cells | signal pins | pins without access | pins with fewer than two access points |
 |---|---|---|---|---|
-| avens_s8 | 36 | 100 | 0 | 0 |
-| avens_s10 | 36 | 100 | 0 | 0 |
-| avens_s12 | 36 | 100 | 0 | 0 |
+| avens_s8 | 36 | 96 | 1 | 0 |
+| avens_s10 | 36 | 96 | 0 | 0 |
+| avens_s12 | 36 | 96 | 0 | 0 |
 
 ## avens_s8
 
-Without access: none.
+Without access: avens_s8__dfxtp_1/D (FS), avens_s8__dfxtp_1/D (N).
 
 Fewer than 2 access points: none.
 
@@ -39,8 +39,6 @@ Fewer than 2 access points: none.
 | avens_s8__fa_ptl10 | A: 8 / 8, B: 14 / 14, CIN: 11 / 11, COUT: 6 / 6, SUM: 6 / 6 |
 | avens_s8__fa_gdi12 | A: 8 / 8, B: 16 / 16, CIN: 9 / 9, COUT: 8 / 8, SUM: 6 / 6 |
 | avens_s8__fa_serf | A: 5 / 5, B: 7 / 7, CIN: 9 / 9, COUT: 6 / 6, SUM: 3 / 3 |
-| avens_s8__fa_tgh21 | A: 4 / 4, B: 3 / 3, CIN: 7 / 7, COUT: 3 / 3, SUM: 7 / 7 |
-| avens_s8__fa_tg20 | A: 25 / 25, B: 7 / 7, CIN: 9 / 9, COUT: 10 / 10, SUM: 2 / 2 |
 | avens_s8__nand2_1 | A: 5 / 5, B: 5 / 5, Y: 7 / 7 |
 | avens_s8__nand2_2 | A: 4 / 4, B: 7 / 7, Y: 10 / 10 |
 | avens_s8__nor2_1 | A: 5 / 5, B: 5 / 5, Y: 7 / 7 |
@@ -49,6 +47,8 @@ Fewer than 2 access points: none.
 | avens_s8__mux2_1 | A0: 3 / 3, A1: 3 / 3, S: 4 / 4, X: 4 / 4 |
 | avens_s8__inv_8 | A: 4 / 4, Y: 27 / 27 |
 | avens_s8__clkbuf_1 | A: 3 / 3, X: 5 / 5 |
+| avens_s8__dlxtp_1 | D: 2 / 2, GATE: 5 / 5, Q: 6 / 6 |
+| avens_s8__dfxtp_1 | CLK: 5 / 5, D: 0 / 0, Q: 5 / 5 |
 
 ## avens_s10
 
@@ -79,8 +79,6 @@ Fewer than 2 access points: none.
 | avens_s10__fa_ptl10 | A: 9 / 9, B: 19 / 19, CIN: 12 / 12, COUT: 8 / 8, SUM: 7 / 7 |
 | avens_s10__fa_gdi12 | A: 9 / 9, B: 19 / 19, CIN: 11 / 11, COUT: 3 / 3, SUM: 8 / 8 |
 | avens_s10__fa_serf | A: 7 / 7, B: 10 / 10, CIN: 11 / 11, COUT: 8 / 8, SUM: 6 / 6 |
-| avens_s10__fa_tgh21 | A: 4 / 4, B: 4 / 4, CIN: 12 / 12, COUT: 4 / 4, SUM: 9 / 9 |
-| avens_s10__fa_tg20 | A: 30 / 30, B: 8 / 8, CIN: 15 / 15, COUT: 12 / 12, SUM: 5 / 5 |
 | avens_s10__nand2_1 | A: 5 / 5, B: 5 / 5, Y: 9 / 9 |
 | avens_s10__nand2_2 | A: 4 / 4, B: 7 / 7, Y: 14 / 14 |
 | avens_s10__nor2_1 | A: 5 / 5, B: 5 / 5, Y: 9 / 9 |
@@ -89,6 +87,8 @@ Fewer than 2 access points: none.
 | avens_s10__mux2_1 | A0: 3 / 3, A1: 3 / 3, S: 4 / 4, X: 6 / 6 |
 | avens_s10__inv_8 | A: 5 / 5, Y: 35 / 35 |
 | avens_s10__clkbuf_1 | A: 3 / 3, X: 7 / 7 |
+| avens_s10__dlxtp_1 | D: 3 / 3, GATE: 9 / 9, Q: 7 / 7 |
+| avens_s10__dfxtp_1 | CLK: 6 / 6, D: 3 / 3, Q: 6 / 6 |
 
 ## avens_s12
 
@@ -119,8 +119,6 @@ Fewer than 2 access points: none.
 | avens_s12__fa_ptl10 | A: 10 / 10, B: 22 / 22, CIN: 16 / 16, COUT: 10 / 10, SUM: 9 / 9 |
 | avens_s12__fa_gdi12 | A: 10 / 10, B: 22 / 22, CIN: 15 / 15, COUT: 4 / 4, SUM: 10 / 10 |
 | avens_s12__fa_serf | A: 8 / 8, B: 13 / 13, CIN: 13 / 13, COUT: 10 / 10, SUM: 8 / 8 |
-| avens_s12__fa_tgh21 | A: 4 / 4, B: 4 / 4, CIN: 14 / 14, COUT: 6 / 6, SUM: 11 / 11 |
-| avens_s12__fa_tg20 | A: 35 / 35, B: 11 / 11, CIN: 18 / 18, COUT: 14 / 14, SUM: 7 / 7 |
 | avens_s12__nand2_1 | A: 5 / 5, B: 5 / 5, Y: 11 / 11 |
 | avens_s12__nand2_2 | A: 4 / 4, B: 7 / 7, Y: 18 / 18 |
 | avens_s12__nor2_1 | A: 5 / 5, B: 5 / 5, Y: 11 / 11 |
@@ -129,3 +127,5 @@ Fewer than 2 access points: none.
 | avens_s12__mux2_1 | A0: 3 / 3, A1: 3 / 3, S: 4 / 4, X: 8 / 8 |
 | avens_s12__inv_8 | A: 5 / 5, Y: 43 / 43 |
 | avens_s12__clkbuf_1 | A: 3 / 3, X: 9 / 9 |
+| avens_s12__dlxtp_1 | D: 3 / 3, GATE: 11 / 11, Q: 8 / 8 |
+| avens_s12__dfxtp_1 | CLK: 6 / 6, D: 4 / 4, Q: 7 / 7 |
