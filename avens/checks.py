@@ -57,19 +57,21 @@ def transition_tour(inputs):
 
 def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, restore=None, top=None, module=None):
     """Every single-input transition from every state (transition_tour) on the extracted netlist; compare with the Verilog model at each vector end.
-    restore=(netlist, subckt): every output goes through that extracted schmitt_buf (A -> X), the 5 fF
-    sits on the restored output, and the levels must be full swing."""
+    restore={output: (netlist, subckt)}: each output goes through its extracted Schmitt buffer (A -> X), the
+    5 fF sits on the restored output, and the levels must be full swing."""
     top = top or f"{lib}__{cell}"
     ports = subckt_ports(netlist, top)
     fn = dict(fn)
     extra = []
     if restore:
-        rnet, rtop = restore
-        rports = subckt_ports(rnet, rtop)
-        extra.append(f".include {Path(rnet).resolve()}")
+        if set(restore) != set(fn["outputs"]):
+            raise AvensError(f"{cell}: restore names {sorted(restore)}, outputs are {fn['outputs']}")
+        for rnet in sorted({str(Path(n).resolve()) for n, _ in restore.values()}):
+            extra.append(f".include {rnet}")
         for o in fn["outputs"]:
+            rnet, rtop = restore[o]
             m = {"A": f"raw_{o.lower()}", "X": f"out_{o.lower()}", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
-            extra.append(f"XR{o} " + " ".join(m[p] for p in rports) + f" {rtop}")
+            extra.append(f"XR{o} " + " ".join(m[p] for p in subckt_ports(rnet, rtop)) + f" {rtop}")
         fn["swing"] = "full"
     T = fn["period"][corner]
     tr, guard = T / 100, T / 100

@@ -62,13 +62,9 @@ def verify(cell, lib, model=None):
         sd = d / "sim" / corner
         if fn["check"] == "logic":
             res["sim"][corner] = logic_sim(cell, lib, fn, pex, sd, corner, model=model)
-            if fn.get("swing") == "reduced":     # SPEC 4.3: restored by the Schmitt buffer, rail to rail
-                sb = cell_dir("schmitt_buf", lib) / "pex" / f"{lib}__schmitt_buf_pex.spice"
-                if not sb.exists():
-                    sb = magic.extract(write_gds("schmitt_buf", lib, d / "restore" / "schmitt_buf.gds"),
-                                       f"{lib}__schmitt_buf", d / "restore", parasitics=True)
-                res["sim"][f"restored_{corner}"] = logic_sim(cell, lib, fn, pex, sd / "restored", corner,
-                                                            model=model, restore=(sb, f"{lib}__schmitt_buf"))
+            if fn.get("swing") == "reduced":     # SPEC 4.3: restored by the Schmitt buffers, rail to rail
+                res["sim"][f"restored_{corner}"] = logic_sim(cell, lib, fn, pex, sd / "restored", corner, model=model,
+                                                            restore=restorers(fn, lib, d / "restore"))
             if fn.get("gdi"):                     # the body-tie option: pfet body on the P input instead
                 alt = rewire_pfet_body(pex, top, fn["gdi"], d / "pex" / f"{top}_body_{fn['gdi']}.spice")
                 r = logic_sim(cell, lib, fn, alt, sd / "body_p", corner, model=model)
@@ -97,6 +93,20 @@ def verify(cell, lib, model=None):
     res["ok"] = ok(res)
     (d / "result.json").write_text(json.dumps(res, indent=1, default=str))
     return res
+
+
+def buffer_pex(buf, lib, workdir):
+    """The extracted netlist of a Schmitt buffer in this slice: from its own build, else extracted here."""
+    sb = cell_dir(buf, lib) / "pex" / f"{lib}__{buf}_pex.spice"
+    if sb.exists():
+        return sb
+    return magic.extract(write_gds(buf, lib, Path(workdir) / f"{buf}.gds"), f"{lib}__{buf}", workdir, parasitics=True)
+
+
+def restorers(fn, lib, workdir):
+    """{output: (extracted netlist, subckt)} of the Schmitt buffer each output is restored by (fn["restore"]:
+    the variant matched to the output's weak level)."""
+    return {o: (buffer_pex(b, lib, Path(workdir) / b), f"{lib}__{b}") for o, b in fn["restore"].items()}
 
 
 def ok(res):

@@ -21,7 +21,9 @@ def _sim(r, corner):
         txt += f"; {s['delay'] * 1e9:.1f} ns {s['arc']} @ {s['period'] * 1e9:g} ns"
     rs = r["sim"].get(f"restored_{corner}")
     if rs:
-        txt += f"; through schmitt_buf {'ok' if rs['ok'] else '**FAIL**'} " + _lv(rs["levels"])
+        from .cells import function
+        bufs = "/".join(sorted(set(function(r["cell"])["restore"].values())))
+        txt += f"; through {bufs} {'ok' if rs['ok'] else '**FAIL**'} " + _lv(rs["levels"])
     h = r["sim"].get(f"hyst_{corner}")
     if h:
         txt += f"; hysteresis {'ok' if h['ok'] else '**FAIL**'} VIL {h['vil']:.3f} VIH {h['vih']:.3f} width {h['width'] * 1000:.0f} mV"

@@ -13,6 +13,7 @@ CELLS = {
     "xor2": ("xor2", {}), "xnor2": ("xor2", {"xnor": True}), "ha": ("ha", {}), "maj3": ("maj3", {}),
     "tinv": ("tinv", {}), "fa_mirror28": ("fa_mirror28", {}),
     "schmitt_inv": ("schmitt", {}), "schmitt_buf": ("schmitt", {"buf": True}),
+    "schmitt_buf_lh": ("schmitt", {"variant": "lh"}), "schmitt_buf_hl": ("schmitt", {"variant": "hl"}),
     "xor_3t": ("xor3t", {}), "gdi_f1": ("gdi", {"f": 1}), "gdi_f2": ("gdi", {"f": 2}),
     "fa_ptl8": ("fa_ptl", {"kind": "ptl8"}), "fa_ptl10": ("fa_ptl", {"kind": "ptl10"}),
     "fa_gdi12": ("fa_ptl", {"kind": "gdi12"}), "fa_serf": ("fa_serf", {}),
@@ -55,18 +56,24 @@ FUNCTION = {
     "fa_mirror28": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": SLOW, "adder": True},
     "schmitt_inv": {"inputs": ["A"], "outputs": ["Y"], "check": "logic", "period": SLOW, "schmitt": "Y"},
     "schmitt_buf": {"inputs": ["A"], "outputs": ["X"], "check": "logic", "period": SLOW, "schmitt": "X"},
-    # reduced-swing cells: levels within 20% of each rail (swing "reduced"); restored by schmitt_buf
-    "xor_3t": {"inputs": ["A", "B"], "outputs": ["X"], "check": "logic", "period": WEAK, "swing": "reduced"},
-    "gdi_f1": {"inputs": ["G", "P"], "outputs": ["Y"], "check": "logic", "period": WEAK, "swing": "reduced", "gdi": "P"},
-    "gdi_f2": {"inputs": ["G", "N"], "outputs": ["Y"], "check": "logic", "period": WEAK, "swing": "reduced", "gdi": None},
+    # restoring buffers for weak-high (lh: low thresholds) and weak-low (hl: high thresholds) inputs
+    # schmitt_buf_lh: its weak p stack pulls the output back down in about 2 us at tt (Af->X), so the
+    # pass-device period; it restores outputs that run at that period anyway
+    "schmitt_buf_lh": {"inputs": ["A"], "outputs": ["X"], "check": "logic", "period": WEAK, "schmitt": "X"},
+    "schmitt_buf_hl": {"inputs": ["A"], "outputs": ["X"], "check": "logic", "period": SLOW, "schmitt": "X"},
+    # reduced-swing cells: levels within 20% of each rail (swing "reduced"); each output restored by the
+    # Schmitt buffer matched to its weak level ("restore": _lh for a weak high, _hl for a weak low)
+    "xor_3t": {"inputs": ["A", "B"], "outputs": ["X"], "check": "logic", "period": WEAK, "swing": "reduced", "restore": {"X": "schmitt_buf_hl"}},
+    "gdi_f1": {"inputs": ["G", "P"], "outputs": ["Y"], "check": "logic", "period": WEAK, "swing": "reduced", "gdi": "P", "restore": {"Y": "schmitt_buf_hl"}},
+    "gdi_f2": {"inputs": ["G", "N"], "outputs": ["Y"], "check": "logic", "period": WEAK, "swing": "reduced", "gdi": None, "restore": {"Y": "schmitt_buf_lh"}},
     "fa_ptl8": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": WEAK,
-                "swing": "reduced", "adder": True},
+                "swing": "reduced", "adder": True, "restore": {"SUM": "schmitt_buf_hl", "COUT": "schmitt_buf_lh"}},
     "fa_ptl10": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": WEAK,
-                 "swing": "reduced", "adder": True},
+                 "swing": "reduced", "adder": True, "restore": {"SUM": "schmitt_buf_hl", "COUT": "schmitt_buf_lh"}},
     "fa_gdi12": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": WEAK,
-                 "swing": "reduced", "adder": True},
+                 "swing": "reduced", "adder": True, "restore": {"SUM": "schmitt_buf_hl", "COUT": "schmitt_buf_lh"}},
     "fa_serf": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": WEAK,
-                "swing": "reduced", "adder": True},
+                "swing": "reduced", "adder": True, "restore": {"SUM": "schmitt_buf_hl", "COUT": "schmitt_buf_lh"}},
     "nand2_1": {"inputs": ["A", "B"], "outputs": ["Y"], "check": "logic", "period": SLOW},
     "nand2_2": {"inputs": ["A", "B"], "outputs": ["Y"], "check": "logic"},
     "nor2_1": {"inputs": ["A", "B"], "outputs": ["Y"], "check": "logic", "period": SLOW},
