@@ -19,13 +19,12 @@ C_NODE = 0.5e-15
 WORK = ROOT / "build" / "sizing"
 
 
-def netlist(cell, sizes, workdir, base=None):
+def netlist(cell, sizes, workdir):
     """The schematic's netlist as subckt `sizing__<cell>`, the devices in `sizes` ({"XM1": {"W": 6.4,
-    "L": 0.15, "nf": 1}}) resized, and C_NODE on every internal node.  base: another schematic to take
-    the topology from (a variant drawn later)."""
+    "L": 0.15, "nf": 1}}, None to leave one out) resized, and C_NODE on every internal node."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    text = xschem.netlist(base or cell, workdir / "sch").read_text()
+    text = xschem.netlist(cell, workdir / "sch").read_text()
     ports, body, nodes = [], [], set()
     for line in text.splitlines():
         f = line.split()
@@ -58,16 +57,93 @@ def netlist(cell, sizes, workdir, base=None):
     return out
 
 
-def levels(cell, sizes, corner, tag, base=None):
+def levels(cell, sizes, corner, tag):
     """Worst high / low per output on the transition tour (schematic level)."""
-    d = WORK / cell / tag
-    net = netlist(cell, sizes, d, base)
-    return logic_sim(cell, LIB, function(base or cell), net, d / corner, corner, top=f"{LIB}__{cell}",
-                     module=base or cell)
+    d = WORK / cell / tag / corner
+    return logic_sim(cell, LIB, function(cell), netlist(cell, sizes, d), d, corner, top=f"{LIB}__{cell}", module=cell)
 
 
-def thresholds(cell, sizes, corner, tag, base=None):
+def thresholds(cell, sizes, corner, tag):
     """VIH, VIL of a Schmitt cell (schematic level)."""
-    d = WORK / cell / tag
-    net = netlist(cell, sizes, d, base)
-    return schmitt_dc(cell, LIB, function(base or cell), net, d / corner, corner)
+    d = WORK / cell / tag / corner
+    return schmitt_dc(cell, LIB, function(cell), netlist(cell, sizes, d), d, corner)
+
+
+def _fingers(devs, n, w, split=True):
+    """n fingers of width w on the schematic devices devs (one each; the last takes what is left, as nf
+    fingers or, split=False, as one wide finger); devices beyond n are left out."""
+    out = {d: None for d in devs[n:]}
+    for i, d in enumerate(devs[:n]):
+        k = 1 + (n - len(devs) if i == len(devs) - 1 and n > len(devs) else 0)
+        out[d] = {"W": w * k, "nf": k if split else 1}
+    return out
+
+
+XOR_A = [f"XM{k}" for k in range(2, 11)]          # xor_3t.sch: the A-passing pfet fingers
+XOR_PASS = ["XM11", "XM12", "XM13"]               # the pass pfet (gate A) fingers
+
+
+def _xor3t(a_fingers, pass_fingers, w=0.8):
+    return {**_fingers(XOR_A, a_fingers, w), **_fingers(XOR_PASS, pass_fingers, w)}
+
+
+# cell: (what is measured, [(candidate, sizes on the cell's schematic)])
+SEARCHES = {
+    "xor_3t": ("levels",
+               [(f"A-passing {a} x 0.8 um, pass {p} x 0.8 um", _xor3t(a, p))
+                for a, p in ((1, 3), (3, 3), (5, 3), (7, 3), (9, 3), (11, 3), (9, 5))]
+               + [("A-passing one finger of 7.2 um, pass 3 x 0.8 um",
+                   {**_fingers(XOR_A, 1, 7.2), **_fingers(XOR_PASS, 3, 0.8)})]),
+    "schmitt_buf_lh": ("thresholds",
+                       [(f"p stack long device L {l} um, n {w} um x 2", {"XM2": {"L": l}, "XM5": {"W": w}, "XM6": {"W": w}})
+                        for l in (0.15, 0.25, 0.32) for w in (0.42, 0.55)]),
+    "schmitt_buf_hl": ("thresholds",
+                       [(f"p feedback long device L {l} um", {"XM7": {"L": l}}) for l in (0.15, 0.25, 0.32)]),
+}
+
+
+CHOSEN = {
+    "xor_3t": "A-passing 9 x 0.8 um, pass 3 x 0.8 um (the extraction adds about 17 mV to the low: 0.091 V at tt)",
+    "schmitt_buf_lh": "L 0.32 um (the longest that keeps poly.2 to the short gates either side on the column grid), "
+                      "n 0.42 um x 2; the lowest VIH with a width of at least 25 mV at both corners",
+    "schmitt_buf_hl": "L 0.32 um: the highest VIL, above gdi_f1's 0.14 V low with about 0.15 V to spare",
+}
+
+
+def _one(job):
+    cell, kind, label, sizes, corner = job
+    import hashlib
+    tag = hashlib.sha1(repr((label, sorted(sizes.items(), key=str))).encode()).hexdigest()[:10]
+    try:
+        if kind == "levels":
+            r = levels(cell, sizes, corner, tag)
+            txt = ", ".join(f"{o} {lv['high']:.3f} / {lv['low']:.3f}" for o, lv in r["levels"].items())
+            return f"{txt}; {'within' if r['ok'] else 'beyond'} the band; {r['energy_per_vector'] * 1e15:.0f} fJ/vector"
+        r = thresholds(cell, sizes, corner, tag)
+        return f"VIH {r['vih']:.3f}, VIL {r['vil']:.3f}, width {r['width'] * 1000:.0f} mV"
+    except AvensError as e:
+        return f"no result: {str(e)[-80:]}"
+
+
+def main(jobs=2):
+    from concurrent.futures import ProcessPoolExecutor
+    work = [(cell, kind, label, sizes, corner) for cell, (kind, cands) in SEARCHES.items()
+            for label, sizes in cands for corner in CORNERS]
+    with ProcessPoolExecutor(jobs) as ex:
+        got = list(ex.map(_one, work))
+    out = ["# Sizing bench", "",
+           "Made by `make sizing` (`python -m avens sizing`; not run by CI). Schematic level: the cell's own",
+           "xschem schematic with the devices resized, 0.5 fF on every internal node, the project's checks",
+           "(every single-input transition from every state, 5 fF per output, the cell's stated period; the",
+           "Schmitt ramp for thresholds), VDD 0.5 V, 25 C. The chosen sizes are drawn into the recipes and",
+           "the schematics; their extracted results are in reports/status.md and reports/swing.md.", ""]
+    for cell in SEARCHES:
+        out += [f"## {cell}", "", "| candidate | tt | ss |", "|---|---|---|"]
+        rows = {}
+        for (c, _, label, _, corner), r in zip(work, got):
+            if c == cell:
+                rows.setdefault(label, {})[corner] = r
+        out += [f"| {label} | {v.get('tt', '')} | {v.get('ss', '')} |" for label, v in rows.items()]
+        out += ["", f"Chosen: {CHOSEN[cell]}.", ""]
+    (ROOT / "reports" / "sizing.md").write_text("\n".join(out) + "\n")
+    return 0
