@@ -475,6 +475,10 @@ class SlotCell(Cell):
                     any(_gap(lic, d) < rule("licon.9") + rule("psd.5a") for d in self.pdiff_boxes):
                 errs.append("licon.14/licon.9")
                 continue
+            # two pads of one net may share poly (no poly.2 between them) but their contacts keep licon.2
+            if any(_gap(lic, b) < rule("licon.2") for layer, b in self.pad_rects if layer == "licon1"):
+                errs.append("licon.2")
+                continue
             li = (px - LI_PAD_X, y - HALF, px + LI_PAD_X, y + HALF)
             if any((_gap(li, b) < rule("li.3")) and n != net for b, n in self.li_shapes):
                 errs.append("li.3")

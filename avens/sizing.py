@@ -104,8 +104,9 @@ SEARCHES = {
 
 CHOSEN = {
     "xor_3t": "A-passing 9 x 0.8 um, pass 3 x 0.8 um (the extraction adds about 17 mV to the low: 0.091 V at tt)",
-    "schmitt_buf_lh": "L 0.32 um (the longest that keeps poly.2 to the short gates either side on the column grid), "
-                      "n 0.42 um x 2; the lowest VIH with a width of at least 25 mV at both corners",
+    "schmitt_buf_lh": "no long device (L 0.15 um), n 0.42 um x 2: VIL must stay above the 8T carry's weak low "
+                      "(about 0.17 V at tt, 0.15 V at ss) and VIH below its weak high (0.32 V) and gdi_f2's (0.29 V); "
+                      "a longer device lowers VIL below that low (L 0.32 um is the longest the column grid takes)",
     "schmitt_buf_hl": "L 0.32 um: the highest VIL, above gdi_f1's 0.14 V low with about 0.15 V to spare",
 }
 

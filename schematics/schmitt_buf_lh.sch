@@ -11,7 +11,7 @@ C {devices/iopin.sym} -100 -360 0 0 {name=p3 lab=VPWR}
 C {devices/iopin.sym} -100 -340 0 0 {name=p4 lab=VGND}
 C {devices/iopin.sym} -100 -320 0 0 {name=p5 lab=VPB}
 C {devices/iopin.sym} -100 -300 0 0 {name=p6 lab=VNB}
-T {schmitt_buf_lh: Schmitt buffer for weak-high inputs (low thresholds). No n feedback device; p stack L 0.15/0.32/0.15 above the feedback node p1 and 0.15 below it, W=0.42; two parallel nfets W=0.42 L=0.15 to VGND; p feedback p1 to VGND W=0.42 L=0.15. Output inverter W=0.42.} -200 -760 0 0 0.25 0.25 {}
+T {schmitt_buf_lh: Schmitt buffer for weak-high inputs (low thresholds). No n feedback device; p stack three W=0.42 L=0.15 in series above the feedback node p1 and one below it; two parallel nfets W=0.42 L=0.15 to VGND; p feedback p1 to VGND W=0.42 L=0.15. Output inverter W=0.42.} -200 -760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.15
 W=0.42
@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} -40 0 0 0 {name=l3 sig_type=std_logic lab=A}
 N 20 0 60 0 {lab=VPB}
 C {devices/lab_pin.sym} 60 0 0 1 {name=l4 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M2
-L=0.32
+L=0.15
 W=0.42
 nf=1
 mult=1

@@ -57,9 +57,7 @@ FUNCTION = {
     "schmitt_inv": {"inputs": ["A"], "outputs": ["Y"], "check": "logic", "period": SLOW, "schmitt": "Y"},
     "schmitt_buf": {"inputs": ["A"], "outputs": ["X"], "check": "logic", "period": SLOW, "schmitt": "X"},
     # restoring buffers for weak-high (lh: low thresholds) and weak-low (hl: high thresholds) inputs
-    # schmitt_buf_lh: its weak p stack pulls the output back down in about 2 us at tt (Af->X), so the
-    # pass-device period; it restores outputs that run at that period anyway
-    "schmitt_buf_lh": {"inputs": ["A"], "outputs": ["X"], "check": "logic", "period": WEAK, "schmitt": "X"},
+    "schmitt_buf_lh": {"inputs": ["A"], "outputs": ["X"], "check": "logic", "period": SLOW, "schmitt": "X"},
     "schmitt_buf_hl": {"inputs": ["A"], "outputs": ["X"], "check": "logic", "period": SLOW, "schmitt": "X"},
     # reduced-swing cells: levels within 20% of each rail (swing "reduced"); each output restored by the
     # Schmitt buffer matched to its weak level ("restore": _lh for a weak high, _hl for a weak low)

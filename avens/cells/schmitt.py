@@ -9,12 +9,11 @@ are set by channel length.  A gate longer than 0.18 um cannot sit beside a diffu
 same gate on each side (three in series).
 - variant "hl" (weak-low inputs, e.g. gdi_f1's 0.14 V low): the p feedback device is three in series
   (0.15 / 0.32 / 0.15 um), so it holds the middle node less and VIL rises to about 0.29 V (VIH 0.34 V).
-- variant "lh" (weak-high inputs, e.g. gdi_f2's 0.29 V high, a pass-transistor carry): no n feedback
-  device (it is what keeps VIH above 0.25 V in the 6T); the p stack is three in series (0.15 / 0.32 /
-  0.15 um) above the feedback node and one below it, against two parallel nfets of 0.42 um (LVTN's
-  lvtn.4b bounds the nfet row to 0.57 um in the retargeted slices), so the n side wins early: VIH about
-  0.17 V, VIL about 0.13 V (schematic, tt).  A weak high switches it
-  only slowly (the nfet at 0.28 V carries a few hundred pA): 2.6 us at tt, 13 us at ss."""
+- variant "lh" (weak-high inputs: gdi_f2's 0.29 V high, a pass-transistor carry's 0.33 V): no n feedback
+  device (it is what keeps VIH above 0.25 V in the 6T); the p stack is three in series above the
+  feedback node and one below it, against two parallel nfets, all 0.42 um: VIH about 0.24 V, VIL about
+  0.19 V (schematic, tt).  A long device in the p stack would lower both (VIL 0.13 V at L 0.32 um), below
+  the 0.17 V low of the restored 8T adder's carry (reports/sizing.md)."""
 from ..rows import make, row
 
 LONG = "@420:320"
@@ -28,7 +27,7 @@ def build(cell, slice_name, buf=False, variant=None):
         out = "X"
     elif variant == "lh":
         n = "c:X g:Y c:VGND g:A c:Y . . . c:Y g:A c:VGND . . . . . ."
-        p = f"c:X g:Y@420 c:VPWR g:A u g:A{LONG} u g:A c:p1 g:A c:Y . . . c:p1 g:Y@420 c:VGND"
+        p = "c:X g:Y@420 c:VPWR g:A u g:A u g:A c:p1 g:A c:Y . . . c:p1 g:Y@420 c:VGND"
         out = "X"
     else:
         # the feedback device is an island of one gate: an empty column keeps it off the stack's diffusion
