@@ -63,6 +63,17 @@ def case_schmitt_feedback(d):
     return lvs_ok and not h["ok"], f"{why}; hysteresis {h['width'] * 1000:.1f} mV < 25 mV"
 
 
+def case_restored_feedback(d):
+    """fa_ptl8r with the p feedback device of its COUT buffer (schmitt_buf_lh, three in series from p1_c to
+    VGND) deleted: LVS fails, and the extracted copy, simulated, is reported."""
+    c = mutate.delete_device("fa_ptl8r", "avens_s8", "p", "y_c", contact="VGND")
+    lvs_ok, why, gds = _lvs(c, "fa_ptl8r", d)
+    pex = magic.extract(gds, c.design.name, d, parasitics=True)
+    r = logic_sim("fa_ptl8r", "avens_s8", function("fa_ptl8r"), pex, d / "sim", "tt")
+    sim = "vector check fails: " + r["fails"][0] if r["fails"] else "vector check passes"
+    return lvs_ok, f"{why}; {sim}"
+
+
 def case_compactor_forced(d):
     try:
         compact("inv_1", "avens_s10", force={"li.3": 100})
@@ -129,6 +140,8 @@ CASES = [
     ("1 GDI G and P swapped", "gdi_f1", "avens_s10", "LVS", case_gdi_swap),
     ("2 tri-state data/enable swapped", "tinv", "avens_s8", "LVS", case_tinv_swap),
     ("3 Schmitt feedback deleted", "schmitt_inv", "avens_s12", "LVS + hysteresis", case_schmitt_feedback),
+    ("3b restored adder's Schmitt feedback deleted", "fa_ptl8r", "avens_s8", "LVS (vector check reported)",
+     case_restored_feedback),
     ("4 compactor forced below li.3", "inv_1", "avens_s10", "compactor check; Magic + KLayout DRC", case_compactor_forced),
     ("5 spacing cut below li.3", "inv_1", "avens_s8", "Magic + KLayout DRC", case_spacing_cut),
     ("6 only contact of a node removed", "inv_2", "avens_s12", "LVS", case_contact_removed),

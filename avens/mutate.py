@@ -96,14 +96,19 @@ def cut_net(cell_name, lib, net):
     return retarget(c, lib)
 
 
-def delete_device(cell_name, lib, kinds, gate_net):
+def delete_device(cell_name, lib, kinds, gate_net, contact=None):
     """Delete the diffusion island under the gate(s) driven by gate_net in the rows named in kinds
-    ('n', 'p', 'np'): those devices are gone (the recipe keeps such a device on an island of its own)."""
+    ('n', 'p', 'np'): those devices are gone (the recipe keeps such a device on an island of its own).
+    contact: only islands with a diffusion contact on that net (a feedback device among other devices
+    on the same gate net)."""
     c = build(cell_name, lib)
     doomed = []
     for kind in kinds:
         for b, t in enumerate(c.G[kind]):
             if not (t and t[1] == gate_net):
+                continue
+            a, z, _ = c.island[(kind, b - 1)]
+            if contact and not any(isinstance(d, tuple) and d[1] == contact for d in c.D[kind][a:z + 1]):
                 continue
             x = c.gx[b]
             y0, y1 = c._row_y(kind, c.island[(kind, b - 1)][2])

@@ -57,10 +57,14 @@ def netlist(cell, sizes, workdir):
     return out
 
 
-def levels(cell, sizes, corner, tag):
-    """Worst high / low per output on the transition tour (schematic level)."""
+def levels(cell, sizes, corner, tag, restored=False):
+    """Worst high / low per output on the transition tour (schematic level); restored: each output
+    through the schematic of its Schmitt buffer (function(cell)["restore"])."""
     d = WORK / cell / tag / corner
-    return logic_sim(cell, LIB, function(cell), netlist(cell, sizes, d), d, corner, top=f"{LIB}__{cell}", module=cell)
+    fn = function(cell)
+    rs = {o: (netlist(b, {}, d / b), f"{LIB}__{b}") for o, b in fn["restore"].items()} if restored else None
+    return logic_sim(cell, LIB, fn, netlist(cell, sizes, d), d / ("restored" if restored else "raw"), corner,
+                     top=f"{LIB}__{cell}", module=cell, restore=rs)
 
 
 def thresholds(cell, sizes, corner, tag):
@@ -87,6 +91,15 @@ def _xor3t(a_fingers, pass_fingers, w=0.8):
     return {**_fingers(XOR_A, a_fingers, w), **_fingers(XOR_PASS, pass_fingers, w)}
 
 
+FA8_A = [f"XMPA1{k}" for k in range(13)]          # fa_ptl8.sch: first XOR's A-passing fingers
+FA8_CP = [f"XMCP{k}" for k in range(8)]           # carry pfets (pass A) and nfets (pass CIN)
+FA8_CN = [f"XMCN{k}" for k in range(8)]
+
+
+def _fa8(a_fingers, carry_n, carry_p):
+    return {**_fingers(FA8_A, a_fingers, 0.8), **_fingers(FA8_CN, carry_n, 0.42), **_fingers(FA8_CP, carry_p, 0.8)}
+
+
 # cell: (what is measured, [(candidate, sizes on the cell's schematic)])
 SEARCHES = {
     "xor_3t": ("levels",
@@ -94,6 +107,9 @@ SEARCHES = {
                 for a, p in ((1, 3), (3, 3), (5, 3), (7, 3), (9, 3), (11, 3), (9, 5))]
                + [("A-passing one finger of 7.2 um, pass 3 x 0.8 um",
                    {**_fingers(XOR_A, 1, 7.2), **_fingers(XOR_PASS, 3, 0.8)})]),
+    "fa_ptl8": ("levels+restored",
+                [(f"x1 A-passing {a} x 0.8 um, carry {n} nfets x 0.42 um / {p} pfets x 0.8 um", _fa8(a, n, p))
+                 for a, n, p in ((1, 1, 1), (3, 3, 3), (7, 4, 4), (7, 8, 8), (13, 4, 4), (13, 8, 8))]),
     "schmitt_buf_lh": ("thresholds",
                        [(f"p stack long device L {l} um, n {w} um x 2", {"XM2": {"L": l}, "XM5": {"W": w}, "XM6": {"W": w}})
                         for l in (0.15, 0.25, 0.32) for w in (0.42, 0.55)]),
@@ -103,6 +119,10 @@ SEARCHES = {
 
 
 CHOSEN = {
+    "fa_ptl8": "x1 A-passing 13 x 0.8 um, carry 8 + 8, the widest window: the extraction raises the carry's low by "
+               "about 20 mV (0.187 V at tt in avens_s8), so a smaller carry's low would sit at schmitt_buf_lh's VIL "
+               "(0.219 V) and switch it too late in the vector; CIN on the second XOR's supply port, three fingers "
+               "each. The carry's low needs x1's low near 0.1 V: x1 gates the carry pfet",
     "xor_3t": "A-passing 9 x 0.8 um, pass 3 x 0.8 um (the extraction adds about 17 mV to the low: 0.091 V at tt)",
     "schmitt_buf_lh": "no long device (L 0.15 um), n 0.42 um x 2: VIL must stay above the 8T carry's weak low "
                       "(about 0.17 V at tt, 0.15 V at ss) and VIH below its weak high (0.32 V) and gdi_f2's (0.29 V); "
@@ -116,10 +136,13 @@ def _one(job):
     import hashlib
     tag = hashlib.sha1(repr((label, sorted(sizes.items(), key=str))).encode()).hexdigest()[:10]
     try:
-        if kind == "levels":
+        if kind.startswith("levels"):
             r = levels(cell, sizes, corner, tag)
             txt = ", ".join(f"{o} {lv['high']:.3f} / {lv['low']:.3f}" for o, lv in r["levels"].items())
-            return f"{txt}; {'within' if r['ok'] else 'beyond'} the band; {r['energy_per_vector'] * 1e15:.0f} fJ/vector"
+            txt += f"; {'within' if r['ok'] else 'beyond'} the band; {r['energy_per_vector'] * 1e15:.0f} fJ/vector"
+            if kind.endswith("restored"):
+                txt += f"; restored {'rail to rail' if levels(cell, sizes, corner, tag, True)['ok'] else 'FAILS'}"
+            return txt
         r = thresholds(cell, sizes, corner, tag)
         return f"VIH {r['vih']:.3f}, VIL {r['vil']:.3f}, width {r['width'] * 1000:.0f} mV"
     except AvensError as e:

@@ -11,7 +11,7 @@ C {devices/iopin.sym} -100 -360 0 0 {name=p3 lab=VPWR}
 C {devices/iopin.sym} -100 -340 0 0 {name=p4 lab=VGND}
 C {devices/iopin.sym} -100 -320 0 0 {name=p5 lab=VPB}
 C {devices/iopin.sym} -100 -300 0 0 {name=p6 lab=VNB}
-T {schmitt_buf_lh: Schmitt buffer for weak-high inputs (low thresholds). No n feedback device; p stack three W=0.42 L=0.15 in series above the feedback node p1 and one below it; two parallel nfets W=0.42 L=0.15 to VGND; p feedback p1 to VGND W=0.42 L=0.15. Output inverter W=0.42.} -200 -760 0 0 0.25 0.25 {}
+T {schmitt_buf_lh: Schmitt buffer for weak-high inputs (low thresholds). No n feedback device; p stack two W=0.42 L=0.15 in series above the feedback node p1 and one below it; one nfet W=0.55 L=0.15 to VGND; p feedback p1 to VGND three W=0.42 L=0.15 in series. Output inverter: p W=0.42, n W=0.55.} -200 -760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.15
 W=0.42
@@ -34,7 +34,7 @@ N -20 0 -40 0 {lab=A}
 C {devices/lab_pin.sym} -40 0 0 0 {name=l3 sig_type=std_logic lab=A}
 N 20 0 60 0 {lab=VPB}
 C {devices/lab_pin.sym} 60 0 0 1 {name=l4 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M3
 L=0.15
 W=0.42
 nf=1
@@ -50,13 +50,13 @@ spiceprefix=X
 }
 N 220 -30 220 -50 {lab=a1}
 C {devices/lab_pin.sym} 220 -50 0 0 {name=l5 sig_type=std_logic lab=a1}
-N 220 30 220 50 {lab=a2}
-C {devices/lab_pin.sym} 220 50 0 0 {name=l6 sig_type=std_logic lab=a2}
+N 220 30 220 50 {lab=p1}
+C {devices/lab_pin.sym} 220 50 0 0 {name=l6 sig_type=std_logic lab=p1}
 N 180 0 160 0 {lab=A}
 C {devices/lab_pin.sym} 160 0 0 0 {name=l7 sig_type=std_logic lab=A}
 N 220 0 260 0 {lab=VPB}
 C {devices/lab_pin.sym} 260 0 0 1 {name=l8 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M3
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M4
 L=0.15
 W=0.42
 nf=1
@@ -70,17 +70,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 420 -30 420 -50 {lab=a2}
-C {devices/lab_pin.sym} 420 -50 0 0 {name=l9 sig_type=std_logic lab=a2}
-N 420 30 420 50 {lab=p1}
-C {devices/lab_pin.sym} 420 50 0 0 {name=l10 sig_type=std_logic lab=p1}
+N 420 -30 420 -50 {lab=p1}
+C {devices/lab_pin.sym} 420 -50 0 0 {name=l9 sig_type=std_logic lab=p1}
+N 420 30 420 50 {lab=y}
+C {devices/lab_pin.sym} 420 50 0 0 {name=l10 sig_type=std_logic lab=y}
 N 380 0 360 0 {lab=A}
 C {devices/lab_pin.sym} 360 0 0 0 {name=l11 sig_type=std_logic lab=A}
 N 420 0 460 0 {lab=VPB}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l12 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M5
 L=0.15
-W=0.42
+W=0.55
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -89,62 +89,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 620 -30 620 -50 {lab=p1}
-C {devices/lab_pin.sym} 620 -50 0 0 {name=l13 sig_type=std_logic lab=p1}
-N 620 30 620 50 {lab=y}
-C {devices/lab_pin.sym} 620 50 0 0 {name=l14 sig_type=std_logic lab=y}
+N 620 -30 620 -50 {lab=y}
+C {devices/lab_pin.sym} 620 -50 0 0 {name=l13 sig_type=std_logic lab=y}
+N 620 30 620 50 {lab=VGND}
+C {devices/lab_pin.sym} 620 50 0 0 {name=l14 sig_type=std_logic lab=VGND}
 N 580 0 560 0 {lab=A}
 C {devices/lab_pin.sym} 560 0 0 0 {name=l15 sig_type=std_logic lab=A}
-N 620 0 660 0 {lab=VPB}
-C {devices/lab_pin.sym} 660 0 0 1 {name=l16 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M5
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-N 820 -30 820 -50 {lab=y}
-C {devices/lab_pin.sym} 820 -50 0 0 {name=l17 sig_type=std_logic lab=y}
-N 820 30 820 50 {lab=VGND}
-C {devices/lab_pin.sym} 820 50 0 0 {name=l18 sig_type=std_logic lab=VGND}
-N 780 0 760 0 {lab=A}
-C {devices/lab_pin.sym} 760 0 0 0 {name=l19 sig_type=std_logic lab=A}
-N 820 0 860 0 {lab=VNB}
-C {devices/lab_pin.sym} 860 0 0 1 {name=l20 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M6
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-N 1020 -30 1020 -50 {lab=y}
-C {devices/lab_pin.sym} 1020 -50 0 0 {name=l21 sig_type=std_logic lab=y}
-N 1020 30 1020 50 {lab=VGND}
-C {devices/lab_pin.sym} 1020 50 0 0 {name=l22 sig_type=std_logic lab=VGND}
-N 980 0 960 0 {lab=A}
-C {devices/lab_pin.sym} 960 0 0 0 {name=l23 sig_type=std_logic lab=A}
-N 1020 0 1060 0 {lab=VNB}
-C {devices/lab_pin.sym} 1060 0 0 1 {name=l24 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M7
+N 620 0 660 0 {lab=VNB}
+C {devices/lab_pin.sym} 660 0 0 1 {name=l16 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M7
 L=0.15
 W=0.42
 nf=1
@@ -158,8 +114,52 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 1220 -30 1220 -50 {lab=p1}
-C {devices/lab_pin.sym} 1220 -50 0 0 {name=l25 sig_type=std_logic lab=p1}
+N 820 -30 820 -50 {lab=p1}
+C {devices/lab_pin.sym} 820 -50 0 0 {name=l17 sig_type=std_logic lab=p1}
+N 820 30 820 50 {lab=f1}
+C {devices/lab_pin.sym} 820 50 0 0 {name=l18 sig_type=std_logic lab=f1}
+N 780 0 760 0 {lab=y}
+C {devices/lab_pin.sym} 760 0 0 0 {name=l19 sig_type=std_logic lab=y}
+N 820 0 860 0 {lab=VPB}
+C {devices/lab_pin.sym} 860 0 0 1 {name=l20 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M10
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1020 -30 1020 -50 {lab=f1}
+C {devices/lab_pin.sym} 1020 -50 0 0 {name=l21 sig_type=std_logic lab=f1}
+N 1020 30 1020 50 {lab=f2}
+C {devices/lab_pin.sym} 1020 50 0 0 {name=l22 sig_type=std_logic lab=f2}
+N 980 0 960 0 {lab=y}
+C {devices/lab_pin.sym} 960 0 0 0 {name=l23 sig_type=std_logic lab=y}
+N 1020 0 1060 0 {lab=VPB}
+C {devices/lab_pin.sym} 1060 0 0 1 {name=l24 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M11
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1220 -30 1220 -50 {lab=f2}
+C {devices/lab_pin.sym} 1220 -50 0 0 {name=l25 sig_type=std_logic lab=f2}
 N 1220 30 1220 50 {lab=VGND}
 C {devices/lab_pin.sym} 1220 50 0 0 {name=l26 sig_type=std_logic lab=VGND}
 N 1180 0 1160 0 {lab=y}
@@ -190,7 +190,7 @@ N 1420 0 1460 0 {lab=VPB}
 C {devices/lab_pin.sym} 1460 0 0 1 {name=l32 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M9
 L=0.15
-W=0.42
+W=0.55
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

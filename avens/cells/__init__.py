@@ -15,7 +15,8 @@ CELLS = {
     "schmitt_inv": ("schmitt", {}), "schmitt_buf": ("schmitt", {"buf": True}),
     "schmitt_buf_lh": ("schmitt", {"variant": "lh"}), "schmitt_buf_hl": ("schmitt", {"variant": "hl"}),
     "xor_3t": ("xor3t", {}), "gdi_f1": ("gdi", {"f": 1}), "gdi_f2": ("gdi", {"f": 2}),
-    "fa_ptl8": ("fa_ptl", {"kind": "ptl8"}), "fa_ptl10": ("fa_ptl", {"kind": "ptl10"}),
+    "fa_ptl8": ("fa_ptl", {"kind": "ptl8"}),
+    "fa_ptl8r": ("fa_ptl", {"kind": "ptl8", "restored": True}), "fa_ptl10": ("fa_ptl", {"kind": "ptl10"}),
     "fa_gdi12": ("fa_ptl", {"kind": "gdi12"}), "fa_serf": ("fa_serf", {}),
     "nand2_1": ("nand2", {"nf": 1}), "nand2_2": ("nand2", {"nf": 2}), "nor2_1": ("nor2", {}),
     "aoi21_1": ("ao21", {}), "oai21_1": ("ao21", {"oai": True}), "mux2_1": ("mux2", {}),
@@ -66,6 +67,8 @@ FUNCTION = {
     "gdi_f2": {"inputs": ["G", "N"], "outputs": ["Y"], "check": "logic", "period": WEAK, "swing": "reduced", "gdi": None, "restore": {"Y": "schmitt_buf_lh"}},
     "fa_ptl8": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": WEAK,
                 "swing": "reduced", "adder": True, "restore": {"SUM": "schmitt_buf_hl", "COUT": "schmitt_buf_lh"}},
+    # fa_ptl8 with its Schmitt buffers inside: full swing, proven like every cell
+    "fa_ptl8r": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": WEAK, "adder": True},
     "fa_ptl10": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": WEAK,
                  "swing": "reduced", "adder": True, "restore": {"SUM": "schmitt_buf_hl", "COUT": "schmitt_buf_lh"}},
     "fa_gdi12": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": WEAK,

@@ -9,25 +9,45 @@ are set by channel length.  A gate longer than 0.18 um cannot sit beside a diffu
 same gate on each side (three in series).
 - variant "hl" (weak-low inputs, e.g. gdi_f1's 0.14 V low): the p feedback device is three in series
   (0.15 / 0.32 / 0.15 um), so it holds the middle node less and VIL rises to about 0.29 V (VIH 0.34 V).
-- variant "lh" (weak-high inputs: gdi_f2's 0.29 V high, a pass-transistor carry's 0.33 V): no n feedback
-  device (it is what keeps VIH above 0.25 V in the 6T); the p stack is three in series above the
-  feedback node and one below it, against two parallel nfets, all 0.42 um: VIH about 0.24 V, VIL about
-  0.19 V (schematic, tt).  A long device in the p stack would lower both (VIL 0.13 V at L 0.32 um), below
-  the 0.17 V low of the restored 8T adder's carry (reports/sizing.md)."""
+- variant "lh" (weak-high inputs: gdi_f2's 0.29 V high, a pass-transistor carry's 0.3 V): no n feedback
+  device (it is what keeps VIH above 0.25 V in the 6T); the p stack (0.42 um) is two in series above the
+  feedback node and one below it, against one 0.55 um nfet, and the p feedback device three 0.42 um in
+  series (it holds p1 little, so VIL rises close to VIH): VIH about 0.25 V, VIL about 0.22 V (schematic,
+  tt).  A window this narrow is what the 8T carry leaves: its low decays to about 0.18 V only at the end
+  of a 20 us vector, its high rises to about 0.30 V (reports/sizing.md)."""
 from ..rows import make, row
 
 LONG = "@420:320"
+# the buffers' rows in text, nets named as in the schematics; buffer_rows() renames them
+ROWS = {
+    "hl": ("c:X g:Y@420 c:VGND g:A c:n1 g:A c:Y . . . c:n1 g:Y c:VPWR . . . .",
+           f"c:X g:Y@420 c:VPWR g:A c:p1 g:A c:Y . . . c:p1 g:Y@420 u g:Y{LONG} u g:Y c:VGND"),
+    "lh": ("c:X g:Y@550 c:VGND g:A c:Y" + " ." * 14,
+           "c:X g:Y@420 c:VPWR g:A u g:A c:p1 g:A c:Y . . . c:p1 g:Y@420 u g:Y u g:Y c:VGND"),
+}
+
+
+def buffer_rows(variant, a, x, tag):
+    """(n, p) rows of a Schmitt buffer variant with input a, output x and internal nets suffixed _tag."""
+    names = {"A": a, "X": x, "Y": f"y_{tag}", "n1": f"n1_{tag}", "p1": f"p1_{tag}"}
+
+    def ren(text):
+        out = []
+        for t in text.split():
+            if ":" in t:
+                kind, rest = t.split(":", 1)
+                net, at, size = rest.partition("@")
+                t = f"{kind}:{names.get(net, net)}{at}{size}"
+            out.append(t)
+        return " ".join(out)
+    n, p = ROWS[variant]
+    return ren(n), ren(p)
 
 
 def build(cell, slice_name, buf=False, variant=None):
     out, order = "Y", ["n1", "p1", "VPWR", "VGND", "Y", "X"]
-    if variant == "hl":
-        n = "c:X g:Y@420 c:VGND g:A c:n1 g:A c:Y . . . c:n1 g:Y c:VPWR . . . ."
-        p = f"c:X g:Y@420 c:VPWR g:A c:p1 g:A c:Y . . . c:p1 g:Y@420 u g:Y{LONG} u g:Y c:VGND"
-        out = "X"
-    elif variant == "lh":
-        n = "c:X g:Y c:VGND g:A c:Y . . . c:Y g:A c:VGND . . . . . ."
-        p = "c:X g:Y@420 c:VPWR g:A u g:A u g:A c:p1 g:A c:Y . . . c:p1 g:Y@420 c:VGND"
+    if variant:
+        n, p = ROWS[variant]
         out = "X"
     else:
         # the feedback device is an island of one gate: an empty column keeps it off the stack's diffusion

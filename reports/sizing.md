@@ -21,18 +21,31 @@ the schematics; their extracted results are in reports/status.md and reports/swi
 
 Chosen: A-passing 9 x 0.8 um, pass 3 x 0.8 um (the extraction adds about 17 mV to the low: 0.091 V at tt).
 
+## fa_ptl8
+
+| candidate | tt | ss |
+|---|---|---|
+| x1 A-passing 1 x 0.8 um, carry 1 nfets x 0.42 um / 1 pfets x 0.8 um | SUM 0.418 / 0.130, COUT 0.255 / 0.229; beyond the band; 146 fJ/vector; restored FAILS | SUM 0.471 / 0.114, COUT 0.277 / 0.210; beyond the band; 300 fJ/vector; restored rail to rail |
+| x1 A-passing 3 x 0.8 um, carry 3 nfets x 0.42 um / 3 pfets x 0.8 um | SUM 0.418 / 0.127, COUT 0.286 / 0.198; beyond the band; 162 fJ/vector; restored rail to rail | SUM 0.473 / 0.111, COUT 0.306 / 0.178; beyond the band; 321 fJ/vector; restored rail to rail |
+| x1 A-passing 7 x 0.8 um, carry 4 nfets x 0.42 um / 4 pfets x 0.8 um | SUM 0.418 / 0.123, COUT 0.293 / 0.183; beyond the band; 172 fJ/vector; restored rail to rail | SUM 0.473 / 0.106, COUT 0.313 / 0.163; beyond the band; 330 fJ/vector; restored rail to rail |
+| x1 A-passing 7 x 0.8 um, carry 8 nfets x 0.42 um / 8 pfets x 0.8 um | SUM 0.418 / 0.125, COUT 0.308 / 0.171; beyond the band; 172 fJ/vector; restored rail to rail | SUM 0.473 / 0.109, COUT 0.327 / 0.151; beyond the band; 331 fJ/vector; restored rail to rail |
+| x1 A-passing 13 x 0.8 um, carry 4 nfets x 0.42 um / 4 pfets x 0.8 um | SUM 0.418 / 0.119, COUT 0.293 / 0.175; beyond the band; 176 fJ/vector; restored rail to rail | SUM 0.473 / 0.102, COUT 0.313 / 0.155; beyond the band; 335 fJ/vector; restored rail to rail |
+| x1 A-passing 13 x 0.8 um, carry 8 nfets x 0.42 um / 8 pfets x 0.8 um | SUM 0.418 / 0.121, COUT 0.308 / 0.163; beyond the band; 177 fJ/vector; restored rail to rail | SUM 0.473 / 0.104, COUT 0.327 / 0.143; beyond the band; 335 fJ/vector; restored rail to rail |
+
+Chosen: x1 A-passing 13 x 0.8 um, carry 8 + 8 (the first that restores at both corners with room for the extraction, which raises the carry's low by about 10-20 mV); CIN on the second XOR's supply port, three fingers each. A carry that restores needs x1's low near 0.1 V (it gates the carry pfet).
+
 ## schmitt_buf_lh
 
 | candidate | tt | ss |
 |---|---|---|
-| p stack long device L 0.15 um, n 0.42 um x 2 | VIH 0.236, VIL 0.188, width 48 mV | VIH 0.248, VIL 0.192, width 56 mV |
-| p stack long device L 0.15 um, n 0.55 um x 2 | VIH 0.229, VIL 0.184, width 45 mV | VIH 0.236, VIL 0.184, width 52 mV |
-| p stack long device L 0.25 um, n 0.42 um x 2 | VIH 0.200, VIL 0.155, width 45 mV | VIH 0.224, VIL 0.171, width 53 mV |
-| p stack long device L 0.25 um, n 0.55 um x 2 | VIH 0.193, VIL 0.152, width 41 mV | VIH 0.213, VIL 0.164, width 50 mV |
-| p stack long device L 0.32 um, n 0.42 um x 2 | VIH 0.169, VIL 0.133, width 36 mV | VIH 0.198, VIL 0.152, width 46 mV |
-| p stack long device L 0.32 um, n 0.55 um x 2 | VIH 0.164, VIL 0.130, width 33 mV | VIH 0.187, VIL 0.145, width 42 mV |
+| p stack long device L 0.15 um, n 0.42 um x 2 | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] |
+| p stack long device L 0.15 um, n 0.55 um x 2 | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] |
+| p stack long device L 0.25 um, n 0.42 um x 2 | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] |
+| p stack long device L 0.25 um, n 0.55 um x 2 | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] |
+| p stack long device L 0.32 um, n 0.42 um x 2 | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] |
+| p stack long device L 0.32 um, n 0.55 um x 2 | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] |
 
-Chosen: L 0.32 um (the longest that keeps poly.2 to the short gates either side on the column grid), n 0.42 um x 2; the lowest VIH with a width of at least 25 mV at both corners.
+Chosen: no long device (L 0.15 um), n 0.42 um x 2: VIL must stay above the 8T carry's weak low (about 0.17 V at tt, 0.15 V at ss) and VIH below its weak high (0.32 V) and gdi_f2's (0.29 V); a longer device lowers VIL below that low (L 0.32 um is the longest the column grid takes).
 
 ## schmitt_buf_hl
 
