@@ -25,7 +25,7 @@ from pathlib import Path
 
 from . import AvensError, ROOT
 from .cells import function
-from .checks import LOAD, VDD, _cross, gray_vectors, subckt_ports
+from .checks import LOAD, VDD, _cross, complemented, gray_vectors, independent, subckt_ports
 from .verify import icarus, ngspice
 from .verify._run import pdk_root
 
@@ -159,7 +159,7 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
                     meas += ms
     # leakage: one more instance per input state, static; its supply current averaged over the last
     # part of the run (the state has then held for the whole run, so this is its DC point)
-    states = gray_vectors(fn["inputs"])[:-1]
+    states = complemented(fn, gray_vectors(independent(fn))[:-1])
     stop = starts[-1] + win
     for k, v in enumerate(states):
         node = {"VPWR": f"lp{k}", "VPB": f"lp{k}", "VGND": "0", "VNB": "0"}

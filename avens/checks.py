@@ -55,6 +55,17 @@ def transition_tour(inputs):
     return [{inp: (g >> (n - 1 - k)) & 1 for k, inp in enumerate(inputs)} for g in walk]
 
 
+def independent(fn):
+    """The inputs the vectors walk: all but the complement pins (fn["complements"]: pin -> its input)."""
+    return [i for i in fn["inputs"] if i not in fn.get("complements", {})]
+
+
+def complemented(fn, vecs):
+    """The vectors with every complement pin at the opposite of its input, pins in fn["inputs"] order."""
+    comp = fn.get("complements", {})
+    return [{i: (1 - v[comp[i]]) if i in comp else v[i] for i in fn["inputs"]} for v in vecs]
+
+
 def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, restore=None, top=None, module=None):
     """Every single-input transition from every state (transition_tour) on the extracted netlist; compare with the Verilog model at each vector end.
     restore={output: (netlist, subckt)}: each output goes through its extracted Schmitt buffer (A -> X), the
@@ -75,7 +86,7 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, rest
         fn["swing"] = "full"
     T = fn["period"][corner]
     tr, guard = T / 100, T / 100
-    vecs = transition_tour(fn["inputs"])
+    vecs = complemented(fn, transition_tour(independent(fn)))
     src = []
     for inp in fn["inputs"]:
         pts = [(0.0, vecs[0][inp] * vdd)]
@@ -123,7 +134,7 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, rest
             if not ok:
                 fails.append(f"vector {k} {''.join(str(v[i]) for i in fn['inputs'])}: {o}={val:.3f} V, model {want}")
         if fn.get("adder"):                           # COUT = AB + (A^B)CIN, from the inputs alone
-            a, b, ci = (v[i] for i in fn["inputs"])
+            a, b, ci = v["A"], v["B"], v["CIN"]
             want = (a & b) | ((a ^ b) & ci)
             val = m[f"v_cout_{k}"]
             if (val >= 0.5 * vdd) != bool(want):
@@ -266,7 +277,7 @@ def rewire_pfet_body(netlist, top, port, out):
 def leakage(cell, fn, netlist, top, workdir, corner, vdd=VDD):
     """DC power per input vector (W), each from an operating point: from VDD and from the input drivers."""
     ports = subckt_ports(netlist, top)
-    vecs = gray_vectors(fn["inputs"])[:-1]
+    vecs = complemented(fn, gray_vectors(independent(fn))[:-1])
     src = [f"V{i} in_{i.lower()} 0 DC 0" for i in fn["inputs"]]
     steps = []
     for k, v in enumerate(vecs):

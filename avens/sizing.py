@@ -110,6 +110,11 @@ SEARCHES = {
     "fa_ptl8": ("levels+restored",
                 [(f"x1 A-passing {a} x 0.8 um, carry {n} nfets x 0.42 um / {p} pfets x 0.8 um", _fa8(a, n, p))
                  for a, n, p in ((1, 1, 1), (3, 3, 3), (7, 4, 4), (7, 8, 8), (13, 4, 4), (13, 8, 8))]),
+    "fa_ptl6": ("levels",
+                [(f"nfets {kn} x 0.42 um, pfets {kp} x 0.8 um",
+                  {d: {"W": w * k, "nf": k} for d, w, k in
+                   [(f"XM{i}", 0.42, kn) for i in (1, 3, 5)] + [(f"XM{i}", 0.8, kp) for i in (2, 4, 6)]})
+                 for kn, kp in ((1, 1), (4, 1), (1, 4), (4, 4), (8, 8))]),
     "schmitt_buf_lh": ("thresholds",
                        [(f"p stack long device L {l} um, n {w} um x 2", {"XM2": {"L": l}, "XM5": {"W": w}, "XM6": {"W": w}})
                         for l in (0.15, 0.25, 0.32) for w in (0.42, 0.55)]),
@@ -123,6 +128,8 @@ CHOSEN = {
                "about 20 mV (0.187 V at tt in avens_s8), so a smaller carry's low would sit at schmitt_buf_lh's VIL "
                "(0.219 V) and switch it too late in the vector; CIN on the second XOR's supply port, three fingers "
                "each. The carry's low needs x1's low near 0.1 V: x1 gates the carry pfet",
+    "fa_ptl6": "the first-release devices (nfet 0.42 um, pfet 0.8 um): no sizing brings a level within the band "
+               "or leaves a window to restore",
     "xor_3t": "A-passing 9 x 0.8 um, pass 3 x 0.8 um (the extraction adds about 17 mV to the low: 0.091 V at tt)",
     "schmitt_buf_lh": "no long device (L 0.15 um), n 0.42 um x 2: VIL must stay above the 8T carry's weak low "
                       "(about 0.17 V at tt, 0.15 V at ss) and VIH below its weak high (0.32 V) and gdi_f2's (0.29 V); "

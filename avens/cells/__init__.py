@@ -16,7 +16,8 @@ CELLS = {
     "schmitt_buf_lh": ("schmitt", {"variant": "lh"}), "schmitt_buf_hl": ("schmitt", {"variant": "hl"}),
     "xor_3t": ("xor3t", {}), "gdi_f1": ("gdi", {"f": 1}), "gdi_f2": ("gdi", {"f": 2}),
     "fa_ptl8": ("fa_ptl", {"kind": "ptl8"}),
-    "fa_ptl8r": ("fa_ptl", {"kind": "ptl8", "restored": True}), "fa_ptl10": ("fa_ptl", {"kind": "ptl10"}),
+    "fa_ptl8r": ("fa_ptl", {"kind": "ptl8", "restored": True}),
+    "fa_ptl6": ("fa_ptl6", {}), "fa_ptl10": ("fa_ptl", {"kind": "ptl10"}),
     "fa_gdi12": ("fa_ptl", {"kind": "gdi12"}), "fa_serf": ("fa_serf", {}),
     "nand2_1": ("nand2", {"nf": 1}), "nand2_2": ("nand2", {"nf": 2}), "nor2_1": ("nor2", {}),
     "aoi21_1": ("ao21", {}), "oai21_1": ("ao21", {"oai": True}), "mux2_1": ("mux2", {}),
@@ -69,6 +70,11 @@ FUNCTION = {
                 "swing": "reduced", "adder": True, "restore": {"SUM": "schmitt_buf_hl", "COUT": "schmitt_buf_lh"}},
     # fa_ptl8 with its Schmitt buffers inside: full swing, proven like every cell
     "fa_ptl8r": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": WEAK, "adder": True},
+    # fa_ptl6: B_N and CIN_N are the complements of B and CIN, supplied by the datapath; the vectors
+    # drive them so ("complements": pin -> the input it is the complement of)
+    "fa_ptl6": {"inputs": ["A", "B", "B_N", "CIN", "CIN_N"], "outputs": ["SUM", "COUT"], "check": "logic",
+                "period": WEAK, "swing": "reduced", "adder": True, "complements": {"B_N": "B", "CIN_N": "CIN"},
+                "restore": {"SUM": "schmitt_buf_hl", "COUT": "schmitt_buf_lh"}},
     "fa_ptl10": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": WEAK,
                  "swing": "reduced", "adder": True, "restore": {"SUM": "schmitt_buf_hl", "COUT": "schmitt_buf_lh"}},
     "fa_gdi12": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": WEAK,

@@ -32,7 +32,19 @@ Chosen: A-passing 9 x 0.8 um, pass 3 x 0.8 um (the extraction adds about 17 mV t
 | x1 A-passing 13 x 0.8 um, carry 4 nfets x 0.42 um / 4 pfets x 0.8 um | SUM 0.418 / 0.119, COUT 0.293 / 0.175; beyond the band; 176 fJ/vector; restored rail to rail | SUM 0.473 / 0.102, COUT 0.313 / 0.155; beyond the band; 335 fJ/vector; restored rail to rail |
 | x1 A-passing 13 x 0.8 um, carry 8 nfets x 0.42 um / 8 pfets x 0.8 um | SUM 0.418 / 0.121, COUT 0.308 / 0.163; beyond the band; 177 fJ/vector; restored rail to rail | SUM 0.473 / 0.104, COUT 0.327 / 0.143; beyond the band; 335 fJ/vector; restored rail to rail |
 
-Chosen: x1 A-passing 13 x 0.8 um, carry 8 + 8 (the first that restores at both corners with room for the extraction, which raises the carry's low by about 10-20 mV); CIN on the second XOR's supply port, three fingers each. A carry that restores needs x1's low near 0.1 V (it gates the carry pfet).
+Chosen: x1 A-passing 13 x 0.8 um, carry 8 + 8, the widest window: the extraction raises the carry's low by about 20 mV (0.187 V at tt in avens_s8), so a smaller carry's low would sit at schmitt_buf_lh's VIL (0.219 V) and switch it too late in the vector; CIN on the second XOR's supply port, three fingers each. The carry's low needs x1's low near 0.1 V: x1 gates the carry pfet.
+
+## fa_ptl6
+
+| candidate | tt | ss |
+|---|---|---|
+| nfets 1 x 0.42 um, pfets 1 x 0.8 um | SUM 0.116 / 0.325, COUT 0.286 / 0.321; beyond the band; 1 fJ/vector | SUM 0.116 / 0.442, COUT 0.285 / 0.438; beyond the band; 2 fJ/vector |
+| nfets 4 x 0.42 um, pfets 1 x 0.8 um | SUM 0.171 / 0.247, COUT 0.328 / 0.255; beyond the band; 2 fJ/vector | SUM 0.217 / 0.219, COUT 0.351 / 0.221; beyond the band; 3 fJ/vector |
+| nfets 1 x 0.42 um, pfets 4 x 0.8 um | SUM 0.092 / 0.494, COUT 0.282 / 0.493; beyond the band; 2 fJ/vector | SUM 0.093 / 0.498, COUT 0.281 / 0.498; beyond the band; 2 fJ/vector |
+| nfets 4 x 0.42 um, pfets 4 x 0.8 um | SUM 0.154 / 0.251, COUT 0.324 / 0.237; beyond the band; 4 fJ/vector | SUM 0.194 / 0.155, COUT 0.347 / 0.156; beyond the band; 8 fJ/vector |
+| nfets 8 x 0.42 um, pfets 8 x 0.8 um | SUM 0.171 / 0.238, COUT 0.339 / 0.221; beyond the band; 7 fJ/vector | SUM 0.217 / 0.138, COUT 0.365 / 0.139; beyond the band; 17 fJ/vector |
+
+Chosen: the first-release devices (nfet 0.42 um, pfet 0.8 um): no sizing brings a level within the band or leaves a window to restore.
 
 ## schmitt_buf_lh
 
