@@ -7,6 +7,7 @@
 #   make compare           Avens beside sky130_fd_sc_hd, one bench (reports/comparison.md), after make
 #   make cell C=inv_1 S=avens_s8   one cell in one slice
 #   make abut              seeded random rows per slice, both decks (reports/abutment.md)
+#   make vdd               lowest VDD at which each reduced-swing cell passes (reports/vdd.json; not run by CI)
 #   make sizing            the sizing bench of the reduced-swing cells (reports/sizing.md; not run by CI)
 PY      := .venv/bin/python
 SLICES  ?= avens_s8 avens_s10 avens_s12
@@ -16,7 +17,7 @@ RESULTS  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),build/$(s)/$(c)/result.jso
 CORNERS := tt ss
 CHARS    = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/$(s)/$(c)/char/$(k).json)))
 
-.PHONY: all venv verify report test cell clean mutations compare abut datasheets sizing
+.PHONY: all venv verify report test cell clean mutations compare abut datasheets sizing vdd
 all: report
 
 venv: $(PY)
@@ -88,6 +89,9 @@ abut: $(PY)
 # a datasheet per cell (datasheets/<cell>.md; pictures in build/datasheets), after the main job
 datasheets: $(PY)
 	$(PY) -m avens datasheets
+
+vdd: $(PY)
+	$(PY) -m avens vdd
 
 sizing: $(PY)
 	$(PY) -m avens sizing

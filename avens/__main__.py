@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | char CELL SLICE CORNER | views SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | sizing | cells | abut SLICE [--seed N] | area"""
+"""python -m avens verify CELL SLICE | char CELL SLICE CORNER | views SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare | devices | lef SLICE... | pinaccess SLICE... | sizing | vdd | cells | abut SLICE [--seed N] | area"""
 import json
 import sys
 
@@ -25,6 +25,9 @@ def main(argv):
         print(__doc__)
         return 0
     cmd, args = argv[0], argv[1:]
+    if cmd == "vdd":
+        from . import vdd
+        return vdd.main()
     if cmd == "sizing":
         from . import sizing
         return sizing.main()

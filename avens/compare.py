@@ -21,7 +21,8 @@ from .compact import layout
 from .slices import SLICES
 from .verify._run import pdk_root
 
-OURS = ["fa_mirror28", "fa_serf", "fa_gdi12", "fa_ptl10", "fa_ptl8", "xor2", "xnor2", "ha", "maj3"]
+OURS = ["fa_mirror28", "fa_serf", "fa_gdi12", "fa_ptl10", "fa_ptl8", "fa_ptl8r", "fa_ptl6", "xor_3t", "xor2", "xnor2",
+        "ha", "maj3"]
 # kit cell -> (our cell whose pin roles and Verilog model it shares)
 KIT = {"fa_1": "fa_mirror28", "xor2_1": "xor2", "ha_1": "ha", "maj3_1": "maj3"}
 KIT_PERIOD = {1.8: {"tt": 10e-9, "ss": 20e-9}, 0.5: {"tt": 20e-6, "ss": 200e-6}}
@@ -169,8 +170,30 @@ def write(rows):
         out.append(f"| {r['cell']} | {r['area']:.2f} | {r['vdd']} | {r['corner']} | {r['period'] * 1e6:g} us | "
                    f"{'ok' if r['ok'] else 'FAIL'} | {ds} | {r['arc']} | {r['energy'] * 1e15:.2f} | "
                    f"{r['floor'] * 1e15:.3f} | {r['leak_mean'] * 1e12:.3f} / {r['leak_max'] * 1e12:.3f} |")
+    out += [""] + adder_costs(rows)
     out += ["", "The reference paper's tables (180 nm, 1.8 V) are context only, never pass marks."]
     (ROOT / "reports" / "comparison.md").write_text("\n".join(out) + "\n")
+
+
+def adder_costs(rows, lib="avens_s8"):
+    """What the few-transistor adders cost at 0.5 V beside fa_mirror28 and the kit's fa_1 (issue 11):
+    energy per vector and the static current per input state (DC operating point, VDD and input drivers,
+    divided by VDD): its worst is the contention current of the state where devices fight."""
+    adders = [f"{lib}__{c}" for c in OURS if function(c).get("adder")] + ["sky130_fd_sc_hd__fa_1"]
+    out = ["## Adders at 0.5 V: energy and contention", "",
+           f"From the rows above ({lib}; the kit's fa_1 at 0.5 V). Static current = DC power per input state / VDD,",
+           "mean and worst over the states; the worst is the contention of a state where a pass device fights a",
+           "driven node (the 3T XOR at A=0, B=1; the carry mux).", "",
+           "| cell | corner | ok | energy fJ / vector | static current nA mean / worst | vs fa_mirror28 energy |",
+           "|---|---|---|---|---|---|"]
+    base = {r["corner"]: r["energy"] for r in rows if r["cell"] == f"{lib}__fa_mirror28"}
+    for name in adders:
+        for r in rows:
+            if r["cell"] == name and r["vdd"] == 0.5:
+                ratio = f"{r['energy'] / base[r['corner']]:.1f}x" if base.get(r["corner"]) else "-"
+                out.append(f"| {name} | {r['corner']} | {'ok' if r['ok'] else 'FAIL'} | {r['energy'] * 1e15:.1f} | "
+                           f"{r['leak_mean'] / 0.5 * 1e9:.3f} / {r['leak_max'] / 0.5 * 1e9:.3f} | {ratio} |")
+    return out
 
 
 # ---- Liberty sanity check of the bench (issue 6)

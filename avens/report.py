@@ -82,17 +82,62 @@ def _lvl(lv, sep=" / "):
     return f"{hi}{sep}{lo}"
 
 
+# the mechanism of each reduced-swing cell's failure, in a sentence; {OUT.high} / {OUT.low} are its measured
+# worst levels (avens_s8) at the corner of the row
+MECHANISM = {
+    "xor_3t": "at A=B=0 both pfets pass a 0 and stall near their threshold; nine A-passing fingers bring X to "
+              "{X.low} V within the vector",
+    "gdi_f1": "with G low the nfet to VGND is off and the pfet alone passes P's 0, which stalls near its threshold "
+              "(Y {Y.low} V)",
+    "gdi_f2": "with G high the pfet to VPWR is off and the nfet alone passes N's 1, on subthreshold current that falls "
+              "as Y rises (Y {Y.high} V at the end of the vector)",
+    "fa_ptl8": "COUT's 1 is passed by nfets (up to {COUT.high} V) and its 0 by pfets whose gate x1 is itself a weak "
+               "low (down to {COUT.low} V); SUM's 0 is passed by pfets ({SUM.low} V)",
+    "fa_ptl10": "first-release sizes: the XORs' weak levels (SUM {SUM.high} / {SUM.low} V) gate a carry mux that "
+                "passes CIN or the GDI AND's weak ab through single devices (COUT {COUT.high} / {COUT.low} V)",
+    "fa_gdi12": "first-release sizes: a GDI OR of two GDI ANDs, each stage passing the previous stage's weak level "
+                "through one device (COUT {COUT.high} / {COUT.low} V)",
+    "fa_serf": "XNORs of nfet pass devices and a series pfet pair: xn's weak levels feed the second XNOR and the "
+               "carry mux (SUM {SUM.high} / {SUM.low} V, COUT {COUT.high} / {COUT.low} V)",
+    "fa_ptl6": "x is passed by one device and, being weak, half-opens both devices of the SUM and COUT muxes: SUM "
+               "{SUM.high} / {SUM.low} V, COUT {COUT.high} / {COUT.low} V",
+}
+
+
+def mechanism(cell, levels):
+    """MECHANISM[cell] with the measured levels; notes an inverted window (high below low: not restorable)."""
+    vals = {f"{o}.{k}": f"{lv[k]:.3f}" for o, lv in levels.items() for k in ("high", "low") if lv[k] is not None}
+    text = MECHANISM.get(cell, "")
+    for k, v in vals.items():
+        text = text.replace("{" + k + "}", v)
+    inv = [o for o, lv in levels.items() if lv["high"] is not None and lv["low"] is not None and lv["high"] <= lv["low"]]
+    if inv:
+        text += f"; {', '.join(inv)}: highest low above lowest high, no threshold can restore it"
+    return text
+
+
+def _vdd(data, cell, corner, which):
+    mv = data.get(cell, {}).get(corner, {}).get(which, "-")
+    return "-" if mv == "-" else ("none <= 1.80 V" if mv is None else f"{mv / 1000:.2f} V")
+
+
 def swing(slices):
-    """reports/swing.md: weak levels of the reduced-swing cells, what schmitt_buf restores, GDI body tie."""
+    """reports/swing.md: levels of the reduced-swing cells raw and through their Schmitt buffers, the
+    buffers' thresholds, the mechanism of each failure, the VDD at which it would pass; GDI body tie."""
     from .cells import function
     from .tech.rules import rule
+    vdd_file = ROOT / "reports" / "vdd.json"
+    vdd = json.loads(vdd_file.read_text())["lowest_mV"] if vdd_file.exists() else {}
     out = ["# Reduced-swing cells", "",
-           "Made by `make` from the extracted (R+C) simulations, VDD 0.5 V, 25 C, 5 fF per output. Levels are",
-           "the worst high / worst low at the end of the vectors (V); the bound is 0.40 / 0.10 V (20% of each rail).",
-           "Restored: the same outputs through the extracted `schmitt_buf`, bound 0.475 / 0.025 V.", "",
-           "| slice | cell | corner | period | raw levels per output | raw | restored levels | restored |",
+           "Made by `make` from the extracted (R+C) simulations, VDD 0.5 V, 25 C, 5 fF per output, every single-input",
+           "transition from every state. Levels are the worst high / worst low at the end of the vectors (V); the",
+           "bound is 0.40 / 0.10 V (20% of each rail). Restored: each output through the extracted Schmitt buffer",
+           "matched to its weak level (schmitt_buf_lh for a weak high, schmitt_buf_hl for a weak low; thresholds",
+           "below), bound 0.475 / 0.025 V. `fa_ptl8r` is `fa_ptl8` with those two buffers inside (a full-swing",
+           "cell in reports/status.md).", "",
+           "| slice | cell | corner | period | raw levels per output | raw | restored (buffers) | restored |",
            "|---|---|---|---|---|---|---|---|"]
-    gdi = []
+    gdi, mech = [], []
     for lib in slices:
         for cell in CELLS:
             fn = function(cell)
@@ -100,6 +145,7 @@ def swing(slices):
             if fn.get("swing") != "reduced" or not p.exists():
                 continue
             r = json.loads(p.read_text())
+            bufs = ", ".join(f"{o}: {b.replace('schmitt_buf_', '')}" for o, b in fn["restore"].items())
             for corner in ("tt", "ss"):
                 s, rs = r["sim"].get(corner), r["sim"].get(f"restored_{corner}")
                 if not s:
@@ -107,11 +153,37 @@ def swing(slices):
                 raw = ", ".join(f"{o} {_lvl(lv)}" for o, lv in s["levels"].items())
                 res = ", ".join(f"{o} {_lvl(lv)}" for o, lv in rs["levels"].items()) if rs else "-"
                 out.append(f"| {lib} | {cell} | {corner} | {s['period'] * 1e6:g} us | {raw} | "
-                           f"{'ok' if s['ok'] else '**FAIL**'} | {res} | {'ok' if rs and rs['ok'] else '**FAIL**'} |")
+                           f"{'ok' if s['ok'] else '**FAIL**'} | {res} ({bufs}) | {'ok' if rs and rs['ok'] else '**FAIL**'} |")
+                if lib == "avens_s8":
+                    mech.append(f"| {cell} | {corner} | {'ok' if s['ok'] else 'FAIL'} / {'ok' if rs and rs['ok'] else 'FAIL'} | "
+                                f"{mechanism(cell, s['levels'])} | {_vdd(vdd, cell, corner, 'raw')} | "
+                                f"{_vdd(vdd, cell, corner, 'restored')} |")
                 b = r["sim"].get(f"bodyP_{corner}")
                 if b:
                     gdi.append(f"| {lib} | {cell} | {corner} | {_lvl(s['levels']['Y'])} | {_lvl(b['levels']['Y'])} | "
                                f"{s['delay'] * 1e9:.0f} / {b['delay'] * 1e9:.0f} ns |")
+    out += ["", "## Schmitt buffers: thresholds", "",
+            "Quasi-static ramp up and down on the extracted buffer, 5 fF on its output: VIH on the way up, VIL on",
+            "the way down, width VIH - VIL (at least 5% of VDD).", "",
+            "| slice | buffer | corner | VIL V | VIH V | width mV | for |", "|---|---|---|---|---|---|---|"]
+    for lib in slices:
+        for cell in CELLS:
+            p = ROOT / "build" / lib / cell / "result.json"
+            if not cell.startswith("schmitt_buf") or not p.exists():
+                continue
+            r = json.loads(p.read_text())
+            use = ", ".join(sorted({c for c in CELLS if cell in function(c).get("restore", {}).values()})) or "-"
+            for corner in ("tt", "ss"):
+                h = r["sim"].get(f"hyst_{corner}")
+                if h:
+                    out.append(f"| {lib} | {cell} | {corner} | {h['vil']:.3f} | {h['vih']:.3f} | {h['width'] * 1000:.0f} | {use} |")
+    out += ["", "## Why, and the VDD at which it would pass (avens_s8)", "",
+            "Mechanism from the measured levels at 0.5 V. VDD: the lowest supply on a 10 mV grid (0.50 to 1.80 V)",
+            "at which the same check passes on the same extraction and period: raw levels within 20% of each",
+            "rail, and restored through the same extracted buffers rail to rail (`make vdd`, reports/vdd.json;",
+            "'-' where it was not searched).", "",
+            "| cell | corner | raw / restored at 0.5 V | mechanism | VDD raw | VDD restored |", "|---|---|---|---|---|---|"]
+    out += mech
     # n-well island of the P-input option: nwell.2a to the slice n-well on both sides, plus its own n-tap column
     isl = 2 * rule("nwell.2a") + 460
     out += ["", "## GDI pfet body: VPWR (built) or the P input (own n-well island)", "",

@@ -146,6 +146,7 @@ vector simulation are rebuilt into `build/datasheets/`.
 | `avens/mutate.py`, `avens/damaged.py` | the damaged copies (SPEC 5) and the suite that runs them |
 | `avens/compare.py` | the comparison bench beside the kit's cells, and the Liberty reader for its sanity test |
 | `avens/report.py` | `reports/status.md` and `reports/swing.md` from the build results |
+| `avens/sizing.py`, `avens/vdd.py` | the sizing bench (`make sizing`) and the VDD search of the reduced-swing cells (`make vdd`) |
 | `avens/export/gds.py` | GDS from the laygo2 objects, through gdstk |
 | `avens/export/lef.py`, `lef/` | LEF per slice library, generated from the layout by `make` and committed. Each slice has its own SITE. A pin is its whole net as a router may reach it: every li1, mcon and met1 shape connected to its label (li1 and met1 by touching, through mcon, and li1 to li1 through a gate's poly). The rails are met1; VPB/VNB are on nwell/pwell (the tap included); OBS holds only the other nets. `tinv` Z is `OUTPUT TRISTATE`. A check holds every LEF pin, both ways, and the OBS to the layout |
 | `avens/verify/openroad.py` | OpenROAD pin access on the committed LEF: `python -m avens pinaccess avens_s8 avens_s10 avens_s12` writes `reports/pinaccess.md` (per slice: cells, pins, pins without access, pins with fewer than two access points) and exits non-zero if any; `tests/test_pinaccess.py` asserts every pin has at least two |
@@ -164,11 +165,21 @@ vector simulation are rebuilt into `build/datasheets/`.
 
 `make` exits non-zero when any cell fails any check, and `reports/status.md` gives the measured reason.
 The reduced-swing cells (`xor_3t` and the pass-transistor/GDI adders) are measured against the 20%
-bound of SPEC 4.3 and reported as they are. At 0.5 V some of them fail it: their weak levels and what
-`schmitt_buf` restores are in `reports/swing.md`. `make test` (CI) runs the same build. It then tests
-that every cell is clean in DRC, LVS and originality, that every full-swing cell passes its
-simulation, that each reduced-swing verdict matches its measured levels, and that every damaged copy
-is caught.
+bound of SPEC 4.3 and reported as they are. At 0.5 V some of them fail it. Each output is also run
+through the Schmitt buffer matched to its weak level (`FUNCTION[cell]["restore"]`): `schmitt_buf_lh`
+(low thresholds, no n feedback: for a weak high such as gdi_f2's Y or a pass-transistor carry) or
+`schmitt_buf_hl` (high thresholds, a weak p feedback: for a weak low such as gdi_f1's Y or a 3T XOR's).
+`fa_ptl8r` is `fa_ptl8` with both buffers inside, a full-swing cell. Levels, thresholds, the
+mechanism of each failure and the VDD at which it would pass are in `reports/swing.md`. `make test`
+(CI) runs the same build. It then tests that every cell is clean in DRC, LVS and originality, that
+every full-swing cell passes its simulation, that each reduced-swing verdict matches its measured
+levels, that gdi_f1 and gdi_f2 are restored by their variants and not by the other one
+(`tests/test_swing.py`), and that every damaged copy is caught.
+
+Two benches are not run by CI: `make sizing` (schematic-level searches that chose the sizes of the
+reduced-swing cells and the Schmitt variants, `reports/sizing.md`) and `make vdd` (the lowest VDD,
+in 10 mV steps, at which each reduced-swing cell passes raw and restored, `reports/vdd.json`, which
+`reports/swing.md` reads).
 
 ## Build output
 
