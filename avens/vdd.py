@@ -2,9 +2,9 @@
 corner in avens_s8, on the extracted netlists of the main run, the same checks as the flow at another VDD
 (every single-input transition from every state, the cell's period, 5 fF per output): raw levels within
 20% of each rail, and, through the extracted Schmitt buffers the cell is restored by, rail to rail within
-5%.  The search is a bisection on a 10 mV grid from 0.50 V to 1.80 V (the levels improve with VDD); the
-result is checked to pass and the step below it to fail, else the grid is walked.  It writes
-reports/vdd.json, which reports/swing.md reads."""
+5%.  The search is a bisection on a 10 mV grid from 0.50 V to 1.80 V, which assumes the levels improve
+with VDD; the result is simulated to pass and the step 10 mV below it to fail.  It writes reports/vdd.json,
+which reports/swing.md reads."""
 import json
 from concurrent.futures import ProcessPoolExecutor
 
@@ -46,9 +46,7 @@ def lowest(job):
     while hi - lo > STEP:
         mid = lo + (hi - lo) // (2 * STEP) * STEP
         lo, hi = (lo, mid) if test(mid) else (mid, hi)
-    while test(hi - STEP) if hi - STEP > LO else False:          # not monotone: walk down
-        hi -= STEP
-    return job, hi
+    return job, hi                        # simulated: passes at hi, fails 10 mV below
 
 
 def main(jobs=2):

@@ -52,3 +52,25 @@ def test_every_reduced_swing_output_names_a_buffer():
         if fn.get("swing") == "reduced":
             assert set(fn["restore"]) == set(fn["outputs"]), cell
             assert all(b in CELLS and function(b).get("schmitt") for b in fn["restore"].values()), cell
+
+
+@pytest.mark.parametrize("lib", BUILT)
+def test_fa_ptl6_reported_with_its_levels(lib):
+    """fa_ptl6 is in the library and in reports/status.md, failing with its measured levels."""
+    r = _result("fa_ptl6", lib)
+    status = (ROOT / "reports/status.md").read_text()
+    row = next(l for l in status.splitlines() if l.startswith(f"| {lib} | fa_ptl6 |"))
+    for corner in ("tt", "ss"):
+        lv = r["sim"][corner]["levels"]
+        assert f"SUM {lv['SUM']['high']:.3f}/{lv['SUM']['low']:.3f}" in row, row
+    assert ("PASS" in row) == r["ok"]
+
+
+def test_sizing_fingers():
+    """The sizing bench's finger spread: n fingers on the listed devices, the rest left out, the surplus on
+    the last device as nf fingers (or one wide finger)."""
+    from avens.sizing import _fingers
+    assert _fingers(["a", "b", "c"], 2, 0.8) == {"a": {"W": 0.8, "nf": 1}, "b": {"W": 0.8, "nf": 1}, "c": None}
+    f = _fingers(["a", "b"], 4, 0.8)
+    assert f["b"] == {"W": pytest.approx(2.4), "nf": 3}
+    assert _fingers(["a"], 3, 0.8, split=False)["a"]["nf"] == 1

@@ -295,8 +295,8 @@ module avens_s10__maj3 (
 `endif
     assign X = (A & B) | (A & C) | (B & C);
     specify
-        (A +=> X) = (232, 242.2);
-        (B +=> X) = (221.1, 221.2);
+        (A +=> X) = (232.1, 242.2);
+        (B +=> X) = (224.7, 242.4);
         (C +=> X) = (212.9, 224.1);
     endspecify
 endmodule
@@ -367,8 +367,8 @@ module avens_s10__fa_mirror28 (
     specify
         (A => SUM) = (426.8, 416.4);
         (A +=> COUT) = (294, 314.9);
-        (B => SUM) = (399.2, 394.4);
-        (B +=> COUT) = (280.3, 293.6);
+        (B => SUM) = (433, 407.4);
+        (B +=> COUT) = (287.1, 314.2);
         (CIN => SUM) = (398.3, 379.5);
         (CIN +=> COUT) = (271.3, 292.6);
     endspecify
@@ -433,6 +433,64 @@ module avens_s10__schmitt_buf (
 endmodule
 `endcelldefine
 
+// Avens behavioural model: schmitt_buf_lh
+`celldefine
+module avens_s10__schmitt_buf_lh (
+    A,
+    X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (184.6, 410.8);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: schmitt_buf_hl
+`celldefine
+module avens_s10__schmitt_buf_hl (
+    A,
+    X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (286.2, 326.5);
+    endspecify
+endmodule
+`endcelldefine
+
 // Avens behavioural model: xor_3t
 `celldefine
 module avens_s10__xor_3t (
@@ -458,6 +516,10 @@ module avens_s10__xor_3t (
     supply0 VNB;
 `endif
     assign X = A ^ B;
+    specify
+        (A => X) = (96.42, 97.39);
+        (B => X) = (129.9, 199.9);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -486,10 +548,6 @@ module avens_s10__gdi_f1 (
     supply0 VNB;
 `endif
     assign Y = ~G & P;
-    specify
-        (G -=> Y) = (98.47, 96.83);
-        (P +=> Y) = (75.42, 328.4);
-    endspecify
 endmodule
 `endcelldefine
 
@@ -518,10 +576,6 @@ module avens_s10__gdi_f2 (
     supply0 VNB;
 `endif
     assign Y = ~G | N;
-    specify
-        (G -=> Y) = (98.85, 97.14);
-        (N +=> Y) = (446.3, 57.46);
-    endspecify
 endmodule
 `endcelldefine
 
@@ -555,6 +609,85 @@ module avens_s10__fa_ptl8 (
 `endif
     assign SUM = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_ptl8r
+`celldefine
+module avens_s10__fa_ptl8r (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    specify
+        (A => SUM) = (1058, 4391);
+        (A +=> COUT) = (6184, 18320);
+        (B => SUM) = (2549, 4396);
+        (B +=> COUT) = (14810, 17630);
+        (CIN => SUM) = (463.5, 3685);
+        (CIN +=> COUT) = (11920, 524.7);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_ptl6 (three two-device muxes; B_N, CIN_N are the complements of B, CIN)
+`celldefine
+module avens_s10__fa_ptl6 (
+    A,
+    B,
+    B_N,
+    CIN,
+    CIN_N,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  B_N;
+    input  CIN;
+    input  CIN_N;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire x = A ? B_N : B;
+    assign SUM = x ? CIN_N : CIN;
+    assign COUT = x ? CIN : A;
 endmodule
 `endcelldefine
 
@@ -818,7 +951,7 @@ module avens_s10__oai21_1 (
     specify
         (A1 -=> Y) = (168.2, 174.3);
         (A2 -=> Y) = (186.6, 183.2);
-        (B1 -=> Y) = (102.2, 129.2);
+        (B1 -=> Y) = (102.4, 168.7);
     endspecify
 endmodule
 `endcelldefine

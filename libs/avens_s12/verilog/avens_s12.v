@@ -296,7 +296,7 @@ module avens_s12__maj3 (
     assign X = (A & B) | (A & C) | (B & C);
     specify
         (A +=> X) = (233.4, 243.5);
-        (B +=> X) = (222.4, 222.6);
+        (B +=> X) = (226.1, 243.8);
         (C +=> X) = (214.3, 225.6);
     endspecify
 endmodule
@@ -367,8 +367,8 @@ module avens_s12__fa_mirror28 (
     specify
         (A => SUM) = (431, 420.5);
         (A +=> COUT) = (296.3, 317.5);
-        (B => SUM) = (403.5, 398.4);
-        (B +=> COUT) = (282.6, 296.2);
+        (B => SUM) = (437.2, 411.5);
+        (B +=> COUT) = (289.5, 316.8);
         (CIN => SUM) = (402.9, 383.8);
         (CIN +=> COUT) = (273.8, 295.3);
     endspecify
@@ -433,6 +433,64 @@ module avens_s12__schmitt_buf (
 endmodule
 `endcelldefine
 
+// Avens behavioural model: schmitt_buf_lh
+`celldefine
+module avens_s12__schmitt_buf_lh (
+    A,
+    X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (186.1, 415.1);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: schmitt_buf_hl
+`celldefine
+module avens_s12__schmitt_buf_hl (
+    A,
+    X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (289.9, 331.8);
+    endspecify
+endmodule
+`endcelldefine
+
 // Avens behavioural model: xor_3t
 `celldefine
 module avens_s12__xor_3t (
@@ -458,6 +516,10 @@ module avens_s12__xor_3t (
     supply0 VNB;
 `endif
     assign X = A ^ B;
+    specify
+        (A => X) = (97.67, 96.68);
+        (B => X) = (132.5, 201.2);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -486,10 +548,6 @@ module avens_s12__gdi_f1 (
     supply0 VNB;
 `endif
     assign Y = ~G & P;
-    specify
-        (G -=> Y) = (99.23, 97.46);
-        (P +=> Y) = (76.36, 331.4);
-    endspecify
 endmodule
 `endcelldefine
 
@@ -518,10 +576,6 @@ module avens_s12__gdi_f2 (
     supply0 VNB;
 `endif
     assign Y = ~G | N;
-    specify
-        (G -=> Y) = (99.83, 97.95);
-        (N +=> Y) = (448, 58.33);
-    endspecify
 endmodule
 `endcelldefine
 
@@ -555,6 +609,85 @@ module avens_s12__fa_ptl8 (
 `endif
     assign SUM = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_ptl8r
+`celldefine
+module avens_s12__fa_ptl8r (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    specify
+        (A => SUM) = (1082, 4481);
+        (A +=> COUT) = (6297, 18660);
+        (B => SUM) = (2612, 4492);
+        (B +=> COUT) = (15050, 18030);
+        (CIN => SUM) = (471.1, 3758);
+        (CIN +=> COUT) = (12130, 534.3);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_ptl6 (three two-device muxes; B_N, CIN_N are the complements of B, CIN)
+`celldefine
+module avens_s12__fa_ptl6 (
+    A,
+    B,
+    B_N,
+    CIN,
+    CIN_N,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  B_N;
+    input  CIN;
+    input  CIN_N;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire x = A ? B_N : B;
+    assign SUM = x ? CIN_N : CIN;
+    assign COUT = x ? CIN : A;
 endmodule
 `endcelldefine
 
@@ -818,7 +951,7 @@ module avens_s12__oai21_1 (
     specify
         (A1 -=> Y) = (170.1, 176.1);
         (A2 -=> Y) = (188.4, 184.8);
-        (B1 -=> Y) = (103, 130.2);
+        (B1 -=> Y) = (103.1, 170.2);
     endspecify
 endmodule
 `endcelldefine

@@ -296,7 +296,7 @@ module avens_s8__maj3 (
     assign X = (A & B) | (A & C) | (B & C);
     specify
         (A +=> X) = (231.2, 241.4);
-        (B +=> X) = (220.6, 220.8);
+        (B +=> X) = (223.9, 241.7);
         (C +=> X) = (211.9, 223.1);
     endspecify
 endmodule
@@ -367,9 +367,9 @@ module avens_s8__fa_mirror28 (
     specify
         (A => SUM) = (428.5, 417.9);
         (A +=> COUT) = (294.7, 315.9);
-        (B => SUM) = (401.1, 396.1);
-        (B +=> COUT) = (281.2, 294.9);
-        (CIN => SUM) = (399.7, 380.8);
+        (B => SUM) = (434.7, 408.9);
+        (B +=> COUT) = (287.8, 315.3);
+        (CIN => SUM) = (399.6, 380.8);
         (CIN +=> COUT) = (271.8, 293.3);
     endspecify
 endmodule
@@ -433,6 +433,64 @@ module avens_s8__schmitt_buf (
 endmodule
 `endcelldefine
 
+// Avens behavioural model: schmitt_buf_lh
+`celldefine
+module avens_s8__schmitt_buf_lh (
+    A,
+    X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (182.9, 403.2);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: schmitt_buf_hl
+`celldefine
+module avens_s8__schmitt_buf_hl (
+    A,
+    X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (283, 321.5);
+    endspecify
+endmodule
+`endcelldefine
+
 // Avens behavioural model: xor_3t
 `celldefine
 module avens_s8__xor_3t (
@@ -458,6 +516,10 @@ module avens_s8__xor_3t (
     supply0 VNB;
 `endif
     assign X = A ^ B;
+    specify
+        (A => X) = (96.37, 99.57);
+        (B => X) = (128.2, 199.9);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -486,10 +548,6 @@ module avens_s8__gdi_f1 (
     supply0 VNB;
 `endif
     assign Y = ~G & P;
-    specify
-        (G -=> Y) = (97.66, 96.16);
-        (P +=> Y) = (74.5, 325.3);
-    endspecify
 endmodule
 `endcelldefine
 
@@ -518,10 +576,6 @@ module avens_s8__gdi_f2 (
     supply0 VNB;
 `endif
     assign Y = ~G | N;
-    specify
-        (G -=> Y) = (97.86, 96.32);
-        (N +=> Y) = (444.4, 56.61);
-    endspecify
 endmodule
 `endcelldefine
 
@@ -555,6 +609,85 @@ module avens_s8__fa_ptl8 (
 `endif
     assign SUM = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_ptl8r
+`celldefine
+module avens_s8__fa_ptl8r (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    specify
+        (A => SUM) = (1035, 4309);
+        (A +=> COUT) = (6081, 18050);
+        (B => SUM) = (2487, 4313);
+        (B +=> COUT) = (14590, 17380);
+        (CIN => SUM) = (458.4, 3614);
+        (CIN +=> COUT) = (11750, 516.5);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_ptl6 (three two-device muxes; B_N, CIN_N are the complements of B, CIN)
+`celldefine
+module avens_s8__fa_ptl6 (
+    A,
+    B,
+    B_N,
+    CIN,
+    CIN_N,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  B_N;
+    input  CIN;
+    input  CIN_N;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire x = A ? B_N : B;
+    assign SUM = x ? CIN_N : CIN;
+    assign COUT = x ? CIN : A;
 endmodule
 `endcelldefine
 
@@ -818,7 +951,7 @@ module avens_s8__oai21_1 (
     specify
         (A1 -=> Y) = (166.4, 172.6);
         (A2 -=> Y) = (184.9, 181.6);
-        (B1 -=> Y) = (101.5, 128.1);
+        (B1 -=> Y) = (101.7, 167.3);
     endspecify
 endmodule
 `endcelldefine

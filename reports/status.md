@@ -5,12 +5,12 @@ tapped/array (SPEC 4.1 a and b). Simulation: extracted R+C, 25 C, VDD 0.5 V, 5 f
 Vectors: every single-input transition from every state (an Euler tour of the input cube); levels are worst high/low in V at the end of the vectors; delay is the worst
 50%-50% delay, its arc and the vector period. Tie cells: DC with 1 Gohm to the other rail + 5 fF.
 
-Whole run wall time: 1341 s on 8 cores. Failing cells: 21.
+Whole run wall time: 4625 s on 8 cores. Failing cells: 21.
 
 | slice | cell | verdict | Magic DRC | KLayout DRC | LVS | tt | ss | originality | s |
 |---|---|---|---|---|---|---|---|---|---|
-| avens_s8 | inv_1 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 47.1 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 275.8 ns Ar->Y @ 2000 ns | ok (12 kit cells) | 12.3 |
-| avens_s8 | inv_2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 26.9 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 159.1 ns Ar->Y @ 2000 ns | ok (12 kit cells) | 14.7 |
+| avens_s8 | inv_1 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 47.1 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 275.8 ns Ar->Y @ 2000 ns | ok (12 kit cells) | 14.8 |
+| avens_s8 | inv_2 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 26.9 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 159.1 ns Ar->Y @ 2000 ns | ok (12 kit cells) | 16.2 |
 | avens_s8 | inv_4 | PASS | 0/0 | 0/0 | match | ok Y 0.500/0.000; 18.6 ns Af->Y @ 200 ns | ok Y 0.500/0.000; 111.4 ns Ar->Y @ 2000 ns | ok (21 kit cells) | 13.9 |
 | avens_s8 | buf_1 | PASS | 0/0 | 0/0 | match | ok X 0.500/0.000; 89.4 ns Af->X @ 200 ns | ok X 0.500/0.000; 390.0 ns Af->X @ 2000 ns | ok (12 kit cells) | 17.2 |
 | avens_s8 | tieh | PASS | 0/0 | 0/0 | match | ok HI 0.499/- | ok HI 0.498/- | ok (12 kit cells) | 16.5 |
