@@ -192,7 +192,7 @@ def adder_costs(rows, lib="avens_s8"):
             if r["cell"] == name and r["vdd"] == 0.5:
                 ratio = f"{r['energy'] / base[r['corner']]:.1f}x" if base.get(r["corner"]) else "-"
                 out.append(f"| {name} | {r['corner']} | {'ok' if r['ok'] else 'FAIL'} | {r['energy'] * 1e15:.1f} | "
-                           f"{r['leak_mean'] / 0.5 * 1e9:.3f} / {r['leak_max'] / 0.5 * 1e9:.3f} | {ratio} |")
+                           f"{r['leak_mean'] / 0.5 * 1e9:.3g} / {r['leak_max'] / 0.5 * 1e9:.3g} | {ratio} |")
     return out
 
 

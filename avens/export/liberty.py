@@ -141,7 +141,7 @@ def _pg_pins():
 
 def cell_group(lib, cell, data, area):
     fn = function(cell)
-    attrs = [Attribute("area", sig(area))]
+    attrs = [Attribute("area", round(area, 6))]        # exact: columns x slice height
     groups = _pg_pins()
     if fn["check"] in PHYSICAL:
         attrs += [Attribute("dont_touch", "true"), Attribute("dont_use", "true"),

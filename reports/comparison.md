@@ -22,10 +22,14 @@ cell with a kit twin: at most 1.20x its area.
 | fa_mirror28 | 8.28 | 22.52 | 46.29 | fa_1 | 20.02 | 1.12 | ok |
 | schmitt_inv | 2.76 | 7.51 | 13.76 | - | - | - | - |
 | schmitt_buf | 3.22 | 8.76 | 18.77 | - | - | - | - |
-| xor_3t | 2.30 | 6.26 | 13.76 | - | - | - | - |
+| schmitt_buf_lh | 4.60 | 12.51 | - | - | - | - | - |
+| schmitt_buf_hl | 4.14 | 11.26 | - | - | - | - | - |
+| xor_3t | 5.98 | 16.27 | 13.76 | - | - | - | - |
 | gdi_f1 | 1.38 | 3.75 | 6.26 | - | - | - | - |
 | gdi_f2 | 1.38 | 3.75 | 6.26 | - | - | - | - |
-| fa_ptl8 | 5.98 | 16.27 | 31.28 | - | - | - | - |
+| fa_ptl8 | 15.64 | 42.54 | 31.28 | - | - | - | - |
+| fa_ptl8r | 25.30 | 68.82 | - | - | - | - | - |
+| fa_ptl6 | 3.68 | 10.01 | - | - | - | - | - |
 | fa_ptl10 | 7.36 | 20.02 | 36.28 | - | - | - | - |
 | fa_gdi12 | 8.74 | 23.77 | 41.29 | - | - | - | - |
 | fa_serf | 4.60 | 12.51 | 21.27 | - | - | - | - |
@@ -45,7 +49,7 @@ cell with a kit twin: at most 1.20x its area.
 <!-- /area -->
 
 Regenerate with `make compare` (after `make`). One bench (`tb/logic.spice` through
-`avens/checks.py::logic_sim`): Gray-order vectors, whole cycle, 5 fF per output, 25 C, model
+`avens/checks.py::logic_sim`): every single-input transition from every state, 5 fF per output, 25 C, model
 `libs.tech/combined/sky130.lib.spice`. Avens rows are R+C extractions; kit rows are the kit's
 own layouts extracted the same way. Energy is per vector over the whole cycle; the floor is the sum
 of C_L V^2/2 over the output toggles, per vector. Energy and leakage count what VDD and the input
@@ -55,75 +59,118 @@ of SPEC 4.3 (5%; 20% for reduced-swing cells).
 
 | cell | area um^2 | VDD | corner | period | ok | worst delay | arc | energy fJ | floor fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__fa_1 | 20.02 | 1.8 | tt | 0.01 us | ok | 0.550 ns | CINf->SUM | 32.62 | 12.150 | 8.735 / 12.938 |
-| sky130_fd_sc_hd__fa_1 | 20.02 | 1.8 | ss | 0.02 us | ok | 0.755 ns | CINf->SUM | 32.33 | 12.150 | 8.466 / 14.227 |
-| sky130_fd_sc_hd__fa_1 | 20.02 | 0.5 | tt | 20 us | ok | 7.66 us | CINf->SUM | 2.24 | 0.938 | 0.023 / 0.030 |
-| sky130_fd_sc_hd__fa_1 | 20.02 | 0.5 | ss | 200 us | ok | 101.15 us | CINf->SUM | 2.24 | 0.938 | 0.007 / 0.011 |
-| sky130_fd_sc_hd__xor2_1 | 8.76 | 1.8 | tt | 0.01 us | ok | 0.200 ns | Bf->X | 19.89 | 8.100 | 2.423 / 3.127 |
-| sky130_fd_sc_hd__xor2_1 | 8.76 | 1.8 | ss | 0.02 us | ok | 0.267 ns | Bf->X | 19.73 | 8.100 | 1.591 / 2.074 |
-| sky130_fd_sc_hd__xor2_1 | 8.76 | 0.5 | tt | 20 us | ok | 3.84 us | Bf->X | 1.37 | 0.625 | 0.020 / 0.027 |
-| sky130_fd_sc_hd__xor2_1 | 8.76 | 0.5 | ss | 200 us | ok | 24.93 us | Bf->X | 1.40 | 0.625 | 0.007 / 0.009 |
-| sky130_fd_sc_hd__ha_1 | 12.51 | 1.8 | tt | 0.01 us | ok | 0.314 ns | Af->SUM | 28.79 | 12.150 | 8.750 / 11.132 |
-| sky130_fd_sc_hd__ha_1 | 12.51 | 1.8 | ss | 0.02 us | ok | 0.432 ns | Af->SUM | 28.67 | 12.150 | 8.339 / 11.338 |
-| sky130_fd_sc_hd__ha_1 | 12.51 | 0.5 | tt | 20 us | ok | 4.11 us | Bf->SUM | 2.01 | 0.938 | 0.021 / 0.024 |
-| sky130_fd_sc_hd__ha_1 | 12.51 | 0.5 | ss | 200 us | ok | 47.05 us | Bf->SUM | 2.01 | 0.938 | 0.008 / 0.009 |
-| sky130_fd_sc_hd__maj3_1 | 10.01 | 1.8 | tt | 0.01 us | ok | 0.395 ns | Cf->X | 11.26 | 4.050 | 6.125 / 12.371 |
-| sky130_fd_sc_hd__maj3_1 | 10.01 | 1.8 | ss | 0.02 us | ok | 0.541 ns | Cf->X | 11.15 | 4.050 | 6.259 / 13.996 |
-| sky130_fd_sc_hd__maj3_1 | 10.01 | 0.5 | tt | 20 us | ok | 4.82 us | Cf->X | 0.78 | 0.312 | 0.012 / 0.016 |
-| sky130_fd_sc_hd__maj3_1 | 10.01 | 0.5 | ss | 200 us | ok | 62.67 us | Cf->X | 0.78 | 0.312 | 0.004 / 0.006 |
-| avens_s8__fa_mirror28 | 46.29 | 0.5 | tt | 2 us | ok | 449.915 ns | CINf->SUM | 2.74 | 0.938 | 11.169 / 12.579 |
-| avens_s8__fa_mirror28 | 46.29 | 0.5 | ss | 20 us | ok | 2.27 us | Ar->SUM | 2.78 | 0.938 | 1.633 / 1.786 |
-| avens_s8__fa_serf | 21.27 | 0.5 | tt | 20 us | FAIL | 4.97 us | CINr->SUM | 1.58 | 0.938 | 4.310 / 8.490 |
-| avens_s8__fa_serf | 21.27 | 0.5 | ss | 200 us | FAIL | 48.94 us | CINr->SUM | 1.74 | 0.938 | 0.619 / 1.198 |
-| avens_s8__fa_gdi12 | 41.29 | 0.5 | tt | 20 us | FAIL | 16.81 us | Bf->COUT | 223.47 | 0.938 | 11216.535 / 22697.400 |
-| avens_s8__fa_gdi12 | 41.29 | 0.5 | ss | 200 us | FAIL | 139.67 us | Bf->COUT | 374.61 | 0.938 | 1862.245 / 3744.700 |
-| avens_s8__fa_ptl10 | 36.28 | 0.5 | tt | 20 us | FAIL | 10.19 us | CINr->COUT | 223.49 | 0.938 | 11216.506 / 22697.400 |
-| avens_s8__fa_ptl10 | 36.28 | 0.5 | ss | 200 us | FAIL | 104.23 us | Br->COUT | 374.62 | 0.938 | 1862.239 / 3744.690 |
-| avens_s8__fa_ptl8 | 31.28 | 0.5 | tt | 20 us | FAIL | 3.13 us | Af->SUM | 222.91 | 0.938 | 11216.957 / 22697.400 |
-| avens_s8__fa_ptl8 | 31.28 | 0.5 | ss | 200 us | FAIL | 104.81 us | Br->COUT | 374.48 | 0.938 | 1862.304 / 3744.690 |
-| avens_s8__xor2 | 21.27 | 0.5 | tt | 2 us | ok | 213.112 ns | Bf->X | 1.89 | 0.625 | 7.771 / 13.895 |
-| avens_s8__xor2 | 21.27 | 0.5 | ss | 20 us | ok | 1.41 us | Ar->X | 1.92 | 0.625 | 1.117 / 2.050 |
-| avens_s8__xnor2 | 21.27 | 0.5 | tt | 2 us | ok | 246.675 ns | Bf->Y | 1.90 | 0.625 | 7.771 / 12.335 |
-| avens_s8__xnor2 | 21.27 | 0.5 | ss | 20 us | ok | 1.47 us | Bf->Y | 1.94 | 0.625 | 1.117 / 1.758 |
-| avens_s8__ha | 28.78 | 0.5 | tt | 2 us | ok | 239.322 ns | Af->SUM | 2.62 | 0.938 | 9.792 / 14.125 |
-| avens_s8__ha | 28.78 | 0.5 | ss | 20 us | ok | 1.41 us | Ar->SUM | 2.66 | 0.938 | 1.419 / 2.074 |
-| avens_s8__maj3 | 21.27 | 0.5 | tt | 2 us | ok | 223.443 ns | Cf->X | 0.86 | 0.312 | 5.167 / 8.260 |
-| avens_s8__maj3 | 21.27 | 0.5 | ss | 20 us | ok | 1.26 us | Ar->X | 0.87 | 0.312 | 0.755 / 1.175 |
-| avens_s10__fa_mirror28 | 57.87 | 0.5 | tt | 2 us | ok | 453.243 ns | CINf->SUM | 2.75 | 0.938 | 11.169 / 12.579 |
-| avens_s10__fa_mirror28 | 57.87 | 0.5 | ss | 20 us | ok | 2.28 us | Ar->SUM | 2.79 | 0.938 | 1.633 / 1.786 |
-| avens_s10__fa_serf | 26.59 | 0.5 | tt | 20 us | FAIL | 5.00 us | CINr->SUM | 1.59 | 0.938 | 4.310 / 8.490 |
-| avens_s10__fa_serf | 26.59 | 0.5 | ss | 200 us | FAIL | 49.22 us | CINr->SUM | 1.75 | 0.938 | 0.619 / 1.199 |
-| avens_s10__fa_gdi12 | 51.61 | 0.5 | tt | 20 us | FAIL | 17.04 us | Bf->COUT | 223.58 | 0.938 | 11216.485 / 22697.300 |
-| avens_s10__fa_gdi12 | 51.61 | 0.5 | ss | 200 us | FAIL | 141.36 us | Bf->COUT | 374.64 | 0.938 | 1862.244 / 3744.700 |
-| avens_s10__fa_ptl10 | 45.36 | 0.5 | tt | 20 us | FAIL | 10.40 us | CINr->COUT | 223.60 | 0.938 | 11216.456 / 22697.300 |
-| avens_s10__fa_ptl10 | 45.36 | 0.5 | ss | 200 us | FAIL | 105.32 us | Br->COUT | 374.65 | 0.938 | 1862.236 / 3744.690 |
-| avens_s10__fa_ptl8 | 39.10 | 0.5 | tt | 20 us | FAIL | 3.14 us | Af->SUM | 222.83 | 0.938 | 11216.907 / 22697.300 |
-| avens_s10__fa_ptl8 | 39.10 | 0.5 | ss | 200 us | FAIL | 105.96 us | Br->COUT | 374.47 | 0.938 | 1862.304 / 3744.690 |
-| avens_s10__xor2 | 26.59 | 0.5 | tt | 2 us | ok | 210.247 ns | Af->X | 1.87 | 0.625 | 7.771 / 13.895 |
-| avens_s10__xor2 | 26.59 | 0.5 | ss | 20 us | ok | 1.40 us | Ar->X | 1.91 | 0.625 | 1.117 / 2.050 |
-| avens_s10__xnor2 | 26.59 | 0.5 | tt | 2 us | ok | 242.883 ns | Bf->Y | 1.89 | 0.625 | 7.771 / 12.335 |
-| avens_s10__xnor2 | 26.59 | 0.5 | ss | 20 us | ok | 1.45 us | Bf->Y | 1.92 | 0.625 | 1.117 / 1.758 |
-| avens_s10__ha | 35.97 | 0.5 | tt | 2 us | ok | 238.539 ns | Af->SUM | 2.61 | 0.938 | 9.792 / 14.125 |
-| avens_s10__ha | 35.97 | 0.5 | ss | 20 us | ok | 1.40 us | Ar->SUM | 2.65 | 0.938 | 1.419 / 2.074 |
-| avens_s10__maj3 | 26.59 | 0.5 | tt | 2 us | ok | 220.699 ns | Cf->X | 0.86 | 0.312 | 5.167 / 8.260 |
-| avens_s10__maj3 | 26.59 | 0.5 | ss | 20 us | ok | 1.24 us | Ar->X | 0.87 | 0.312 | 0.755 / 1.175 |
-| avens_s12__fa_mirror28 | 69.44 | 0.5 | tt | 2 us | ok | 457.760 ns | CINf->SUM | 2.77 | 0.938 | 11.169 / 12.579 |
-| avens_s12__fa_mirror28 | 69.44 | 0.5 | ss | 20 us | ok | 2.29 us | Ar->SUM | 2.81 | 0.938 | 1.633 / 1.786 |
-| avens_s12__fa_serf | 31.91 | 0.5 | tt | 20 us | FAIL | 5.07 us | CINr->SUM | 1.61 | 0.938 | 4.310 / 8.489 |
-| avens_s12__fa_serf | 31.91 | 0.5 | ss | 200 us | FAIL | 49.88 us | CINr->SUM | 1.76 | 0.938 | 0.618 / 1.199 |
-| avens_s12__fa_gdi12 | 61.93 | 0.5 | tt | 20 us | FAIL | 17.28 us | Bf->COUT | 223.72 | 0.938 | 11216.435 / 22697.200 |
-| avens_s12__fa_gdi12 | 61.93 | 0.5 | ss | 200 us | FAIL | 143.05 us | Bf->COUT | 374.69 | 0.938 | 1862.243 / 3744.690 |
-| avens_s12__fa_ptl10 | 54.43 | 0.5 | tt | 20 us | FAIL | 10.62 us | CINr->COUT | 223.73 | 0.938 | 11216.393 / 22697.200 |
-| avens_s12__fa_ptl10 | 54.43 | 0.5 | ss | 200 us | FAIL | 106.33 us | Br->COUT | 374.70 | 0.938 | 1862.238 / 3744.690 |
-| avens_s12__fa_ptl8 | 46.92 | 0.5 | tt | 20 us | FAIL | 3.18 us | Af->SUM | 222.86 | 0.938 | 11216.857 / 22697.100 |
-| avens_s12__fa_ptl8 | 46.92 | 0.5 | ss | 200 us | FAIL | 107.02 us | Br->COUT | 374.49 | 0.938 | 1862.303 / 3744.680 |
-| avens_s12__xor2 | 31.91 | 0.5 | tt | 2 us | ok | 212.272 ns | Af->X | 1.89 | 0.625 | 7.771 / 13.895 |
-| avens_s12__xor2 | 31.91 | 0.5 | ss | 20 us | ok | 1.40 us | Ar->X | 1.92 | 0.625 | 1.117 / 2.050 |
-| avens_s12__xnor2 | 31.91 | 0.5 | tt | 2 us | ok | 243.095 ns | Bf->Y | 1.90 | 0.625 | 7.771 / 12.335 |
-| avens_s12__xnor2 | 31.91 | 0.5 | ss | 20 us | ok | 1.45 us | Bf->Y | 1.93 | 0.625 | 1.117 / 1.758 |
-| avens_s12__ha | 43.17 | 0.5 | tt | 2 us | ok | 240.549 ns | Af->SUM | 2.62 | 0.938 | 9.792 / 14.125 |
-| avens_s12__ha | 43.17 | 0.5 | ss | 20 us | ok | 1.40 us | Ar->SUM | 2.66 | 0.938 | 1.419 / 2.074 |
-| avens_s12__maj3 | 31.91 | 0.5 | tt | 2 us | ok | 220.564 ns | Cf->X | 0.86 | 0.312 | 5.167 / 8.260 |
-| avens_s12__maj3 | 31.91 | 0.5 | ss | 20 us | ok | 1.23 us | Ar->X | 0.87 | 0.312 | 0.755 / 1.175 |
+| sky130_fd_sc_hd__fa_1 | 20.02 | 1.8 | tt | 0.01 us | ok | 0.588 ns | Bf->SUM | 33.02 | 36.450 | 8.735 / 12.938 |
+| sky130_fd_sc_hd__fa_1 | 20.02 | 1.8 | ss | 0.02 us | ok | 0.807 ns | Af->SUM | 32.70 | 36.450 | 8.466 / 14.227 |
+| sky130_fd_sc_hd__fa_1 | 20.02 | 0.5 | tt | 20 us | ok | 8.06 us | Bf->SUM | 2.26 | 2.812 | 0.023 / 0.030 |
+| sky130_fd_sc_hd__fa_1 | 20.02 | 0.5 | ss | 200 us | ok | 106.68 us | Bf->SUM | 2.25 | 2.812 | 0.007 / 0.011 |
+| sky130_fd_sc_hd__xor2_1 | 8.76 | 1.8 | tt | 0.01 us | ok | 0.211 ns | Af->X | 20.21 | 16.200 | 2.423 / 3.127 |
+| sky130_fd_sc_hd__xor2_1 | 8.76 | 1.8 | ss | 0.02 us | ok | 0.283 ns | Af->X | 20.00 | 16.200 | 1.591 / 2.074 |
+| sky130_fd_sc_hd__xor2_1 | 8.76 | 0.5 | tt | 20 us | ok | 4.10 us | Af->X | 1.39 | 1.250 | 0.020 / 0.027 |
+| sky130_fd_sc_hd__xor2_1 | 8.76 | 0.5 | ss | 200 us | ok | 26.83 us | Af->X | 1.41 | 1.250 | 0.007 / 0.009 |
+| sky130_fd_sc_hd__ha_1 | 12.51 | 1.8 | tt | 0.01 us | ok | 0.311 ns | Af->SUM | 29.07 | 24.300 | 8.750 / 11.132 |
+| sky130_fd_sc_hd__ha_1 | 12.51 | 1.8 | ss | 0.02 us | ok | 0.424 ns | Af->SUM | 28.89 | 24.300 | 8.339 / 11.338 |
+| sky130_fd_sc_hd__ha_1 | 12.51 | 0.5 | tt | 20 us | ok | 4.17 us | Af->SUM | 2.03 | 1.875 | 0.021 / 0.024 |
+| sky130_fd_sc_hd__ha_1 | 12.51 | 0.5 | ss | 200 us | ok | 48.08 us | Af->SUM | 2.03 | 1.875 | 0.008 / 0.009 |
+| sky130_fd_sc_hd__maj3_1 | 10.01 | 1.8 | tt | 0.01 us | ok | 0.392 ns | Cf->X | 11.45 | 12.150 | 6.125 / 12.371 |
+| sky130_fd_sc_hd__maj3_1 | 10.01 | 1.8 | ss | 0.02 us | ok | 0.528 ns | Cf->X | 11.32 | 12.150 | 6.259 / 13.996 |
+| sky130_fd_sc_hd__maj3_1 | 10.01 | 0.5 | tt | 20 us | ok | 4.82 us | Cf->X | 0.78 | 0.938 | 0.012 / 0.016 |
+| sky130_fd_sc_hd__maj3_1 | 10.01 | 0.5 | ss | 200 us | ok | 62.67 us | Cf->X | 0.79 | 0.938 | 0.004 / 0.006 |
+| avens_s8__fa_mirror28 | 22.52 | 0.5 | tt | 2 us | ok | 403.946 ns | Bf->SUM | 2.42 | 2.812 | 11.164 / 12.573 |
+| avens_s8__fa_mirror28 | 22.52 | 0.5 | ss | 20 us | ok | 1.89 us | Ar->SUM | 2.43 | 2.812 | 1.627 / 1.780 |
+| avens_s8__fa_serf | 12.51 | 0.5 | tt | 20 us | FAIL | 19.77 us | Ar->SUM | 1.53 | 2.812 | 4.308 / 8.489 |
+| avens_s8__fa_serf | 12.51 | 0.5 | ss | 200 us | FAIL | 144.37 us | Br->SUM | 1.69 | 2.812 | 0.617 / 1.198 |
+| avens_s8__fa_gdi12 | 23.77 | 0.5 | tt | 20 us | FAIL | 19.57 us | Ar->COUT | 195.13 | 2.812 | 11217.509 / 22699.300 |
+| avens_s8__fa_gdi12 | 23.77 | 0.5 | ss | 200 us | FAIL | 155.30 us | Ar->COUT | 354.38 | 2.812 | 1862.282 / 3744.750 |
+| avens_s8__fa_ptl10 | 20.02 | 0.5 | tt | 20 us | FAIL | 19.63 us | CINr->COUT | 195.46 | 2.812 | 11217.480 / 22699.300 |
+| avens_s8__fa_ptl10 | 20.02 | 0.5 | ss | 200 us | FAIL | 95.15 us | CINr->COUT | 354.82 | 2.812 | 1862.277 / 3744.750 |
+| avens_s8__fa_ptl8 | 42.54 | 0.5 | tt | 20 us | FAIL | 5.26 us | CINr->COUT | 177.47 | 2.812 | 8796.315 / 27373.800 |
+| avens_s8__fa_ptl8 | 42.54 | 0.5 | ss | 200 us | FAIL | 29.80 us | Af->COUT | 335.71 | 2.812 | 1673.123 / 6048.020 |
+| avens_s8__fa_ptl8r | 68.82 | 0.5 | tt | 20 us | ok | 17.96 us | Af->COUT | 179.88 | 2.812 | 8801.248 / 27382.700 |
+| avens_s8__fa_ptl8r | 68.82 | 0.5 | ss | 200 us | ok | 104.01 us | Af->COUT | 338.13 | 2.812 | 1673.513 / 6048.420 |
+| avens_s8__fa_ptl6 | 10.01 | 0.5 | tt | 20 us | FAIL | 19.89 us | Af->COUT | 1.37 | 2.812 | 11.372 / 38.834 |
+| avens_s8__fa_ptl6 | 10.01 | 0.5 | ss | 200 us | FAIL | 191.35 us | CINf->COUT | 1.62 | 2.812 | 2.309 / 8.304 |
+| avens_s8__xor_3t | 16.27 | 0.5 | tt | 20 us | ok | 243.991 ns | Bf->X | 114.32 | 1.250 | 5684.182 / 22675.500 |
+| avens_s8__xor_3t | 16.27 | 0.5 | ss | 200 us | ok | 1.39 us | Br->X | 188.02 | 1.250 | 938.493 / 3745.220 |
+| avens_s8__xor2 | 8.76 | 0.5 | tt | 2 us | ok | 163.274 ns | Ar->X | 1.27 | 1.250 | 4.509 / 6.343 |
+| avens_s8__xor2 | 8.76 | 0.5 | ss | 20 us | ok | 982.809 ns | Br->X | 1.27 | 1.250 | 0.669 / 1.004 |
+| avens_s8__xnor2 | 8.76 | 0.5 | tt | 2 us | ok | 175.574 ns | Af->Y | 1.30 | 1.250 | 5.955 / 8.264 |
+| avens_s8__xnor2 | 8.76 | 0.5 | ss | 20 us | ok | 1.00 us | Af->Y | 1.30 | 1.250 | 0.853 / 1.177 |
+| avens_s8__ha | 13.76 | 0.5 | tt | 2 us | ok | 166.386 ns | Ar->SUM | 2.02 | 1.875 | 9.695 / 14.606 |
+| avens_s8__ha | 13.76 | 0.5 | ss | 20 us | ok | 1.02 us | Br->SUM | 2.03 | 1.875 | 1.406 / 2.179 |
+| avens_s8__maj3 | 10.01 | 0.5 | tt | 2 us | ok | 212.168 ns | Bf->X | 0.77 | 0.938 | 5.167 / 8.260 |
+| avens_s8__maj3 | 10.01 | 0.5 | ss | 20 us | ok | 1.04 us | Ar->X | 0.78 | 0.938 | 0.755 / 1.175 |
+| avens_s10__fa_mirror28 | 28.15 | 0.5 | tt | 2 us | ok | 402.315 ns | Bf->SUM | 2.43 | 2.812 | 11.164 / 12.573 |
+| avens_s10__fa_mirror28 | 28.15 | 0.5 | ss | 20 us | ok | 1.88 us | Ar->SUM | 2.44 | 2.812 | 1.628 / 1.780 |
+| avens_s10__fa_serf | 15.64 | 0.5 | tt | 20 us | FAIL | 15.76 us | Br->SUM | 1.55 | 2.812 | 4.308 / 8.489 |
+| avens_s10__fa_serf | 15.64 | 0.5 | ss | 200 us | FAIL | 147.38 us | Br->SUM | 1.71 | 2.812 | 0.617 / 1.198 |
+| avens_s10__fa_gdi12 | 29.72 | 0.5 | tt | 20 us | FAIL | 16.47 us | CINr->COUT | 195.13 | 2.812 | 11217.484 / 22699.300 |
+| avens_s10__fa_gdi12 | 29.72 | 0.5 | ss | 200 us | FAIL | 158.74 us | Ar->COUT | 354.39 | 2.812 | 1862.281 / 3744.750 |
+| avens_s10__fa_ptl10 | 25.02 | 0.5 | tt | 20 us | FAIL | 10.25 us | Af->COUT | 195.50 | 2.812 | 11217.455 / 22699.300 |
+| avens_s10__fa_ptl10 | 25.02 | 0.5 | ss | 200 us | FAIL | 96.73 us | CINr->COUT | 354.88 | 2.812 | 1862.276 / 3744.750 |
+| avens_s10__fa_ptl8 | 53.18 | 0.5 | tt | 20 us | FAIL | 5.25 us | CINr->COUT | 177.49 | 2.812 | 8796.177 / 27373.500 |
+| avens_s10__fa_ptl8 | 53.18 | 0.5 | ss | 200 us | FAIL | 30.05 us | Af->COUT | 335.74 | 2.812 | 1673.118 / 6048.010 |
+| avens_s10__fa_ptl8r | 86.02 | 0.5 | tt | 20 us | ok | 18.24 us | Af->COUT | 179.94 | 2.812 | 8801.186 / 27382.600 |
+| avens_s10__fa_ptl8r | 86.02 | 0.5 | ss | 200 us | ok | 105.58 us | Af->COUT | 338.19 | 2.812 | 1673.508 / 6048.400 |
+| avens_s10__fa_ptl6 | 12.51 | 0.5 | tt | 20 us | FAIL | 17.55 us | Af->COUT | 1.38 | 2.812 | 11.372 / 38.835 |
+| avens_s10__fa_ptl6 | 12.51 | 0.5 | ss | 200 us | FAIL | 196.46 us | CINf->COUT | 1.63 | 2.812 | 2.309 / 8.306 |
+| avens_s10__xor_3t | 20.33 | 0.5 | tt | 20 us | ok | 240.927 ns | Bf->X | 114.28 | 1.250 | 5684.132 / 22675.300 |
+| avens_s10__xor_3t | 20.33 | 0.5 | ss | 200 us | ok | 1.37 us | Br->X | 187.98 | 1.250 | 938.493 / 3745.220 |
+| avens_s10__xor2 | 10.95 | 0.5 | tt | 2 us | ok | 165.939 ns | Ar->X | 1.29 | 1.250 | 4.509 / 6.343 |
+| avens_s10__xor2 | 10.95 | 0.5 | ss | 20 us | ok | 1.00 us | Br->X | 1.30 | 1.250 | 0.669 / 1.004 |
+| avens_s10__xnor2 | 10.95 | 0.5 | tt | 2 us | ok | 177.716 ns | Af->Y | 1.31 | 1.250 | 5.955 / 8.264 |
+| avens_s10__xnor2 | 10.95 | 0.5 | ss | 20 us | ok | 1.01 us | Af->Y | 1.32 | 1.250 | 0.853 / 1.177 |
+| avens_s10__ha | 17.20 | 0.5 | tt | 2 us | ok | 169.468 ns | Ar->SUM | 2.05 | 1.875 | 9.695 / 14.606 |
+| avens_s10__ha | 17.20 | 0.5 | ss | 20 us | ok | 1.04 us | Br->SUM | 2.06 | 1.875 | 1.406 / 2.179 |
+| avens_s10__maj3 | 12.51 | 0.5 | tt | 2 us | ok | 212.908 ns | Bf->X | 0.78 | 0.938 | 5.167 / 8.260 |
+| avens_s10__maj3 | 12.51 | 0.5 | ss | 20 us | ok | 1.05 us | Ar->X | 0.79 | 0.938 | 0.755 / 1.175 |
+| avens_s12__fa_mirror28 | 33.78 | 0.5 | tt | 2 us | ok | 406.572 ns | Bf->SUM | 2.46 | 2.812 | 11.164 / 12.572 |
+| avens_s12__fa_mirror28 | 33.78 | 0.5 | ss | 20 us | ok | 1.90 us | Ar->SUM | 2.47 | 2.812 | 1.627 / 1.780 |
+| avens_s12__fa_serf | 18.77 | 0.5 | tt | 20 us | FAIL | 16.09 us | Br->SUM | 1.57 | 2.812 | 4.308 / 8.489 |
+| avens_s12__fa_serf | 18.77 | 0.5 | ss | 200 us | FAIL | 150.42 us | Br->SUM | 1.73 | 2.812 | 0.617 / 1.198 |
+| avens_s12__fa_gdi12 | 35.66 | 0.5 | tt | 20 us | FAIL | 16.73 us | CINr->COUT | 195.05 | 2.812 | 11217.447 / 22699.200 |
+| avens_s12__fa_gdi12 | 35.66 | 0.5 | ss | 200 us | FAIL | 162.08 us | Ar->COUT | 354.25 | 2.812 | 1862.281 / 3744.750 |
+| avens_s12__fa_ptl10 | 30.03 | 0.5 | tt | 20 us | FAIL | 10.32 us | Af->COUT | 195.44 | 2.812 | 11217.417 / 22699.200 |
+| avens_s12__fa_ptl10 | 30.03 | 0.5 | ss | 200 us | FAIL | 98.32 us | CINr->COUT | 354.78 | 2.812 | 1862.273 / 3744.750 |
+| avens_s12__fa_ptl8 | 63.81 | 0.5 | tt | 20 us | FAIL | 5.27 us | CINr->COUT | 177.52 | 2.812 | 8796.052 / 27373.300 |
+| avens_s12__fa_ptl8 | 63.81 | 0.5 | ss | 200 us | FAIL | 30.37 us | Af->COUT | 335.77 | 2.812 | 1673.113 / 6047.990 |
+| avens_s12__fa_ptl8r | 103.22 | 0.5 | tt | 20 us | ok | 18.57 us | Af->COUT | 180.01 | 2.812 | 8801.111 / 27382.500 |
+| avens_s12__fa_ptl8r | 103.22 | 0.5 | ss | 200 us | ok | 107.50 us | Af->COUT | 338.27 | 2.812 | 1673.504 / 6048.390 |
+| avens_s12__fa_ptl6 | 15.01 | 0.5 | tt | 20 us | FAIL | 17.95 us | Af->COUT | 1.39 | 2.812 | 11.372 / 38.834 |
+| avens_s12__fa_ptl6 | 15.01 | 0.5 | ss | 200 us | FAIL | 111.72 us | Af->COUT | 1.63 | 2.812 | 2.309 / 8.304 |
+| avens_s12__xor_3t | 24.40 | 0.5 | tt | 20 us | ok | 240.336 ns | Bf->X | 114.27 | 1.250 | 5684.057 / 22675.000 |
+| avens_s12__xor_3t | 24.40 | 0.5 | ss | 200 us | ok | 1.36 us | Br->X | 187.98 | 1.250 | 938.491 / 3745.210 |
+| avens_s12__xor2 | 13.14 | 0.5 | tt | 2 us | ok | 169.011 ns | Af->X | 1.32 | 1.250 | 4.509 / 6.343 |
+| avens_s12__xor2 | 13.14 | 0.5 | ss | 20 us | ok | 1.02 us | Br->X | 1.32 | 1.250 | 0.669 / 1.004 |
+| avens_s12__xnor2 | 13.14 | 0.5 | tt | 2 us | ok | 180.485 ns | Af->Y | 1.33 | 1.250 | 5.955 / 8.264 |
+| avens_s12__xnor2 | 13.14 | 0.5 | ss | 20 us | ok | 1.02 us | Af->Y | 1.34 | 1.250 | 0.853 / 1.177 |
+| avens_s12__ha | 20.64 | 0.5 | tt | 2 us | ok | 172.952 ns | Ar->SUM | 2.10 | 1.875 | 9.695 / 14.606 |
+| avens_s12__ha | 20.64 | 0.5 | ss | 20 us | ok | 1.07 us | Br->SUM | 2.11 | 1.875 | 1.406 / 2.179 |
+| avens_s12__maj3 | 15.01 | 0.5 | tt | 2 us | ok | 214.293 ns | Bf->X | 0.79 | 0.938 | 5.167 / 8.260 |
+| avens_s12__maj3 | 15.01 | 0.5 | ss | 20 us | ok | 1.05 us | Ar->X | 0.79 | 0.938 | 0.755 / 1.175 |
+
+## Adders at 0.5 V: energy and contention
+
+From the rows above (avens_s8; the kit's fa_1 at 0.5 V). Static current = DC power per input state / VDD,
+mean and worst over the states; the worst is the contention of a state where a pass device fights a
+driven node (the 3T XOR at A=0, B=1; the carry mux).
+
+| cell | corner | ok | energy fJ / vector | static current nA mean / worst | vs fa_mirror28 energy |
+|---|---|---|---|---|---|
+| avens_s8__fa_mirror28 | tt | ok | 2.4 | 0.0223 / 0.0251 | 1.0x |
+| avens_s8__fa_mirror28 | ss | ok | 2.4 | 0.00325 / 0.00356 | 1.0x |
+| avens_s8__fa_serf | tt | FAIL | 1.5 | 0.00862 / 0.017 | 0.6x |
+| avens_s8__fa_serf | ss | FAIL | 1.7 | 0.00123 / 0.0024 | 0.7x |
+| avens_s8__fa_gdi12 | tt | FAIL | 195.1 | 22.4 / 45.4 | 80.7x |
+| avens_s8__fa_gdi12 | ss | FAIL | 354.4 | 3.72 / 7.49 | 146.0x |
+| avens_s8__fa_ptl10 | tt | FAIL | 195.5 | 22.4 / 45.4 | 80.9x |
+| avens_s8__fa_ptl10 | ss | FAIL | 354.8 | 3.72 / 7.49 | 146.1x |
+| avens_s8__fa_ptl8 | tt | FAIL | 177.5 | 17.6 / 54.7 | 73.4x |
+| avens_s8__fa_ptl8 | ss | FAIL | 335.7 | 3.35 / 12.1 | 138.3x |
+| avens_s8__fa_ptl8r | tt | ok | 179.9 | 17.6 / 54.8 | 74.4x |
+| avens_s8__fa_ptl8r | ss | ok | 338.1 | 3.35 / 12.1 | 139.3x |
+| avens_s8__fa_ptl6 | tt | FAIL | 1.4 | 0.0227 / 0.0777 | 0.6x |
+| avens_s8__fa_ptl6 | ss | FAIL | 1.6 | 0.00462 / 0.0166 | 0.7x |
+| sky130_fd_sc_hd__fa_1 | tt | ok | 2.3 | 4.63e-05 / 5.98e-05 | 0.9x |
+| sky130_fd_sc_hd__fa_1 | ss | ok | 2.3 | 1.49e-05 / 2.12e-05 | 0.9x |
 
 The reference paper's tables (180 nm, 1.8 V) are context only, never pass marks.

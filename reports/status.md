@@ -5,7 +5,7 @@ tapped/array (SPEC 4.1 a and b). Simulation: extracted R+C, 25 C, VDD 0.5 V, 5 f
 Vectors: every single-input transition from every state (an Euler tour of the input cube); levels are worst high/low in V at the end of the vectors; delay is the worst
 50%-50% delay, its arc and the vector period. Tie cells: DC with 1 Gohm to the other rail + 5 fF.
 
-Whole run wall time: 4625 s on 8 cores. Failing cells: 21.
+Whole run wall time: 5781 s on 8 cores. Failing cells: 21.
 
 | slice | cell | verdict | Magic DRC | KLayout DRC | LVS | tt | ss | originality | s |
 |---|---|---|---|---|---|---|---|---|---|

@@ -93,22 +93,22 @@ rail, and restored through the same extracted buffers rail to rail (`make vdd`, 
 
 | cell | corner | raw / restored at 0.5 V | mechanism | VDD raw | VDD restored |
 |---|---|---|---|---|---|
-| xor_3t | tt | ok / ok | at A=B=0 both pfets pass a 0 and stall near their threshold; nine A-passing fingers bring X to 0.091 V within the vector | - | - |
-| xor_3t | ss | ok / ok | at A=B=0 both pfets pass a 0 and stall near their threshold; nine A-passing fingers bring X to 0.077 V within the vector | - | - |
-| gdi_f1 | tt | FAIL / ok | with G low the nfet to VGND is off and the pfet alone passes P's 0, which stalls near its threshold (Y 0.142 V) | - | - |
-| gdi_f1 | ss | FAIL / ok | with G low the nfet to VGND is off and the pfet alone passes P's 0, which stalls near its threshold (Y 0.123 V) | - | - |
-| gdi_f2 | tt | FAIL / ok | with G high the pfet to VPWR is off and the nfet alone passes N's 1, on subthreshold current that falls as Y rises (Y 0.287 V at the end of the vector) | - | - |
-| gdi_f2 | ss | FAIL / ok | with G high the pfet to VPWR is off and the nfet alone passes N's 1, on subthreshold current that falls as Y rises (Y 0.290 V at the end of the vector) | - | - |
-| fa_ptl8 | tt | FAIL / ok | COUT's 1 is passed by nfets (up to 0.292 V) and its 0 by pfets whose gate x1 is itself a weak low (down to 0.187 V); SUM's 0 is passed by pfets (0.134 V) | - | - |
-| fa_ptl8 | ss | FAIL / ok | COUT's 1 is passed by nfets (up to 0.312 V) and its 0 by pfets whose gate x1 is itself a weak low (down to 0.164 V); SUM's 0 is passed by pfets (0.116 V) | - | - |
-| fa_ptl6 | tt | FAIL / FAIL | x is passed by one device and, being weak, half-opens both devices of the SUM and COUT muxes: SUM 0.104 / 0.407 V, COUT 0.281 / 0.405 V; SUM, COUT: highest low above lowest high, no threshold can restore it | - | - |
-| fa_ptl6 | ss | FAIL / FAIL | x is passed by one device and, being weak, half-opens both devices of the SUM and COUT muxes: SUM 0.103 / 0.474 V, COUT 0.280 / 0.473 V; SUM, COUT: highest low above lowest high, no threshold can restore it | - | - |
-| fa_ptl10 | tt | FAIL / FAIL | first-release sizes: the XORs' weak levels (SUM 0.077 / 0.168 V) gate a carry mux that passes CIN or the GDI AND's weak ab through single devices (COUT 0.209 / 0.230 V); SUM, COUT: highest low above lowest high, no threshold can restore it | - | - |
-| fa_ptl10 | ss | FAIL / FAIL | first-release sizes: the XORs' weak levels (SUM 0.410 / 0.144 V) gate a carry mux that passes CIN or the GDI AND's weak ab through single devices (COUT 0.246 / 0.211 V) | - | - |
-| fa_gdi12 | tt | FAIL / FAIL | first-release sizes: a GDI OR of two GDI ANDs, each stage passing the previous stage's weak level through one device (COUT 0.111 / 0.224 V); SUM, COUT: highest low above lowest high, no threshold can restore it | - | - |
-| fa_gdi12 | ss | FAIL / FAIL | first-release sizes: a GDI OR of two GDI ANDs, each stage passing the previous stage's weak level through one device (COUT 0.110 / 0.214 V); COUT: highest low above lowest high, no threshold can restore it | - | - |
-| fa_serf | tt | FAIL / FAIL | XNORs of nfet pass devices and a series pfet pair: xn's weak levels feed the second XNOR and the carry mux (SUM 0.259 / 0.298 V, COUT 0.112 / 0.142 V); SUM, COUT: highest low above lowest high, no threshold can restore it | - | - |
-| fa_serf | ss | FAIL / FAIL | XNORs of nfet pass devices and a series pfet pair: xn's weak levels feed the second XNOR and the carry mux (SUM 0.262 / 0.427 V, COUT 0.114 / 0.123 V); SUM, COUT: highest low above lowest high, no threshold can restore it | - | - |
+| xor_3t | tt | ok / ok | at A=B=0 both pfets pass a 0 and stall near their threshold; nine A-passing fingers bring X to 0.091 V within the vector | 0.50 V | 0.50 V |
+| xor_3t | ss | ok / ok | at A=B=0 both pfets pass a 0 and stall near their threshold; nine A-passing fingers bring X to 0.077 V within the vector | 0.50 V | 0.50 V |
+| gdi_f1 | tt | FAIL / ok | with G low the nfet to VGND is off and the pfet alone passes P's 0, which stalls near its threshold (Y 0.142 V) | 1.09 V | 0.50 V |
+| gdi_f1 | ss | FAIL / ok | with G low the nfet to VGND is off and the pfet alone passes P's 0, which stalls near its threshold (Y 0.123 V) | 0.90 V | 0.50 V |
+| gdi_f2 | tt | FAIL / ok | with G high the pfet to VPWR is off and the nfet alone passes N's 1, on subthreshold current that falls as Y rises (Y 0.287 V at the end of the vector) | 1.44 V | 0.50 V |
+| gdi_f2 | ss | FAIL / ok | with G high the pfet to VPWR is off and the nfet alone passes N's 1, on subthreshold current that falls as Y rises (Y 0.290 V at the end of the vector) | 1.46 V | 0.50 V |
+| fa_ptl8 | tt | FAIL / ok | COUT's 1 is passed by nfets (up to 0.292 V) and its 0 by pfets whose gate x1 is itself a weak low (down to 0.187 V); SUM's 0 is passed by pfets (0.134 V) | none <= 1.80 V | 0.50 V |
+| fa_ptl8 | ss | FAIL / ok | COUT's 1 is passed by nfets (up to 0.312 V) and its 0 by pfets whose gate x1 is itself a weak low (down to 0.164 V); SUM's 0 is passed by pfets (0.116 V) | none <= 1.80 V | 0.50 V |
+| fa_ptl6 | tt | FAIL / FAIL | x is passed by one device and, being weak, half-opens both devices of the SUM and COUT muxes: SUM 0.104 / 0.407 V, COUT 0.281 / 0.405 V; SUM, COUT: highest low above lowest high, no threshold can restore it | none <= 1.80 V | 1.57 V |
+| fa_ptl6 | ss | FAIL / FAIL | x is passed by one device and, being weak, half-opens both devices of the SUM and COUT muxes: SUM 0.103 / 0.474 V, COUT 0.280 / 0.473 V; SUM, COUT: highest low above lowest high, no threshold can restore it | none <= 1.80 V | 1.64 V |
+| fa_ptl10 | tt | FAIL / FAIL | first-release sizes: the XORs' weak levels (SUM 0.077 / 0.168 V) gate a carry mux that passes CIN or the GDI AND's weak ab through single devices (COUT 0.209 / 0.230 V); SUM, COUT: highest low above lowest high, no threshold can restore it | none <= 1.80 V | 1.75 V |
+| fa_ptl10 | ss | FAIL / FAIL | first-release sizes: the XORs' weak levels (SUM 0.410 / 0.144 V) gate a carry mux that passes CIN or the GDI AND's weak ab through single devices (COUT 0.246 / 0.211 V) | none <= 1.80 V | 1.68 V |
+| fa_gdi12 | tt | FAIL / FAIL | first-release sizes: a GDI OR of two GDI ANDs, each stage passing the previous stage's weak level through one device (COUT 0.111 / 0.224 V); SUM, COUT: highest low above lowest high, no threshold can restore it | none <= 1.80 V | 1.77 V |
+| fa_gdi12 | ss | FAIL / FAIL | first-release sizes: a GDI OR of two GDI ANDs, each stage passing the previous stage's weak level through one device (COUT 0.110 / 0.214 V); COUT: highest low above lowest high, no threshold can restore it | none <= 1.80 V | 1.69 V |
+| fa_serf | tt | FAIL / FAIL | XNORs of nfet pass devices and a series pfet pair: xn's weak levels feed the second XNOR and the carry mux (SUM 0.259 / 0.298 V, COUT 0.112 / 0.142 V); SUM, COUT: highest low above lowest high, no threshold can restore it | none <= 1.80 V | 0.85 V |
+| fa_serf | ss | FAIL / FAIL | XNORs of nfet pass devices and a series pfet pair: xn's weak levels feed the second XNOR and the carry mux (SUM 0.262 / 0.427 V, COUT 0.114 / 0.123 V); SUM, COUT: highest low above lowest high, no threshold can restore it | none <= 1.80 V | 0.89 V |
 
 ## GDI pfet body: VPWR (built) or the P input (own n-well island)
 
