@@ -116,8 +116,9 @@ SEARCHES = {
                    [(f"XM{i}", 0.42, kn) for i in (1, 3, 5)] + [(f"XM{i}", 0.8, kp) for i in (2, 4, 6)]})
                  for kn, kp in ((1, 1), (4, 1), (1, 4), (4, 4), (8, 8))]),
     "schmitt_buf_lh": ("thresholds",
-                       [(f"p stack long device L {l} um, n {w} um x 2", {"XM2": {"L": l}, "XM5": {"W": w}, "XM6": {"W": w}})
-                        for l in (0.15, 0.25, 0.32) for w in (0.42, 0.55)]),
+                       [(f"nfet {w} um, p feedback middle device L {l} um", {"XM5": {"W": w}, "XM9": {"W": w},
+                                                                            "XM10": {"L": l}})
+                        for w in (0.42, 0.55) for l in (0.15, 0.32)]),
     "schmitt_buf_hl": ("thresholds",
                        [(f"p feedback long device L {l} um", {"XM7": {"L": l}}) for l in (0.15, 0.25, 0.32)]),
 }
@@ -131,9 +132,10 @@ CHOSEN = {
     "fa_ptl6": "the first-release devices (nfet 0.42 um, pfet 0.8 um): no sizing brings a level within the band "
                "or leaves a window to restore",
     "xor_3t": "A-passing 9 x 0.8 um, pass 3 x 0.8 um (the extraction adds about 17 mV to the low: 0.091 V at tt)",
-    "schmitt_buf_lh": "no long device (L 0.15 um), n 0.42 um x 2: VIL must stay above the 8T carry's weak low "
-                      "(about 0.17 V at tt, 0.15 V at ss) and VIH below its weak high (0.32 V) and gdi_f2's (0.29 V); "
-                      "a longer device lowers VIL below that low (L 0.32 um is the longest the column grid takes)",
+    "schmitt_buf_lh": "nfet 0.55 um, p feedback three 0.15 um devices: VIL must stay above the 8T carry's weak low "
+                      "(about 0.19 V at tt after extraction) and VIH below its weak high (0.29 V) and gdi_f2's "
+                      "(0.29 V); a long feedback device closes the hysteresis below 25 mV, a 0.42 um nfet moves "
+                      "VIH up to 0.262 V at tt, closer to the carry's high",
     "schmitt_buf_hl": "L 0.32 um: the highest VIL, above gdi_f1's 0.14 V low with about 0.15 V to spare",
 }
 

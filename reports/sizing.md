@@ -50,14 +50,12 @@ Chosen: the first-release devices (nfet 0.42 um, pfet 0.8 um): no sizing brings 
 
 | candidate | tt | ss |
 |---|---|---|
-| p stack long device L 0.15 um, n 0.42 um x 2 | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] |
-| p stack long device L 0.15 um, n 0.55 um x 2 | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] |
-| p stack long device L 0.25 um, n 0.42 um x 2 | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] |
-| p stack long device L 0.25 um, n 0.55 um x 2 | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] |
-| p stack long device L 0.32 um, n 0.42 um x 2 | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] |
-| p stack long device L 0.32 um, n 0.55 um x 2 | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] | no result: sizing: schmitt_buf_lh has no device ['XM2', 'XM6'] |
+| nfet 0.42 um, p feedback middle device L 0.15 um | VIH 0.262, VIL 0.223, width 39 mV | VIH 0.271, VIL 0.224, width 47 mV |
+| nfet 0.42 um, p feedback middle device L 0.32 um | VIH 0.264, VIL 0.262, width 2 mV | VIH 0.273, VIL 0.261, width 11 mV |
+| nfet 0.55 um, p feedback middle device L 0.15 um | VIH 0.255, VIL 0.219, width 36 mV | VIH 0.259, VIL 0.217, width 42 mV |
+| nfet 0.55 um, p feedback middle device L 0.32 um | VIH 0.257, VIL 0.255, width 2 mV | VIH 0.261, VIL 0.253, width 8 mV |
 
-Chosen: no long device (L 0.15 um), n 0.42 um x 2: VIL must stay above the 8T carry's weak low (about 0.17 V at tt, 0.15 V at ss) and VIH below its weak high (0.32 V) and gdi_f2's (0.29 V); a longer device lowers VIL below that low (L 0.32 um is the longest the column grid takes).
+Chosen: nfet 0.55 um, p feedback three 0.15 um devices: VIL must stay above the 8T carry's weak low (about 0.19 V at tt after extraction) and VIH below its weak high (0.29 V) and gdi_f2's (0.29 V); a long feedback device closes the hysteresis below 25 mV, a 0.42 um nfet moves VIH up to 0.262 V at tt, closer to the carry's high.
 
 ## schmitt_buf_hl
 
