@@ -11,10 +11,8 @@
 #   make compare           Avens beside sky130_fd_sc_hd, one bench (reports/comparison.md), after make
 #   make cell C=inv_1 S=avens_s8   one cell in one slice
 #   make abut              seeded random rows per slice, both decks (reports/abutment.md)
-#   make blocks            the routed block of each slice, signed off (reports/blocks.md); make test runs it
-#   make goals             the retarget goal libraries (avens_s12n, avens_s12s, avens_s10s): every proof and view
-#   make retarget          reports/retarget.md: stretch / narrow / strong side by side (after make and make goals)
-#   make stacks            4-bit rca4/csa4 stacks per slice, verified like a cell, beside 4 kit fa_1 (reports/stacks.md)
+#   make vdd               lowest VDD at which each reduced-swing cell passes (reports/vdd.json; not run by CI)
+#   make sizing            the sizing bench of the reduced-swing cells (reports/sizing.md; not run by CI)
 PY      := .venv/bin/python
 SLICES  ?= avens_s8 avens_s10 avens_s12
 CELLS    = $(shell $(PY) -m avens cells)
@@ -33,7 +31,7 @@ CHARS_CI = $(foreach c,$(CI_CELLS),$(foreach k,$(EXTRA),build/avens_s8/$(c)/char
 
 GOALS   := avens_s12n avens_s12s avens_s10s
 
-.PHONY: all venv verify report test cell clean mutations compare abut datasheets blocks block-results goals retarget stacks stack-results vmin longchannel
+.PHONY: all venv verify report test cell clean mutations compare abut datasheets blocks block-results goals retarget stacks stack-results vmin longchannel sizing vdd
 all: report
 
 venv: $(PY)
@@ -172,6 +170,12 @@ abut: $(PY)
 # a datasheet per cell (datasheets/<cell>.md; pictures in build/datasheets), after the main job
 datasheets: $(PY)
 	$(PY) -m avens datasheets
+
+vdd: $(PY)
+	$(PY) -m avens vdd
+
+sizing: $(PY)
+	$(PY) -m avens sizing
 
 mutations: $(PY)
 	$(PY) -m avens damaged

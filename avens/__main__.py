@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | longchannel [SLICE... | --report] | char CELL SLICE CORNER | views [--corners CORNER... --] SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare [CELL... SLICE...] | ripple CELL SLICE | devices | lef SLICE... | pinaccess SLICE... | block SLICE | blocks SLICE... | cells | abut SLICE [--seed N] | area | sizes | retarget
+"""python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | longchannel [SLICE... | --report] | char CELL SLICE CORNER | views [--corners CORNER... --] SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare [CELL... SLICE...] | ripple CELL SLICE | devices | lef SLICE... | pinaccess SLICE... | sizing | vdd | block SLICE | blocks SLICE... | cells | abut SLICE [--seed N] | area | sizes | retarget
    | stacks | stack NAME SLICE | stack kit VDD | stacks-report SLICE..."""
 import json
 import sys
@@ -26,6 +26,12 @@ def main(argv):
         print(__doc__)
         return 0
     cmd, args = argv[0], argv[1:]
+    if cmd == "vdd":
+        from . import vdd
+        return vdd.main()
+    if cmd == "sizing":
+        from . import sizing
+        return sizing.main()
     if cmd == "cells":
         print(" ".join(CELLS))
         return 0

@@ -55,29 +55,42 @@ def transition_tour(inputs):
     return [{inp: (g >> (n - 1 - k)) & 1 for k, inp in enumerate(inputs)} for g in walk]
 
 
+def independent(fn):
+    """The inputs the vectors walk: all but the complement pins (fn["complements"]: pin -> its input)."""
+    return [i for i in fn["inputs"] if i not in fn.get("complements", {})]
+
+
+def complemented(fn, vecs):
+    """The vectors with every complement pin at the opposite of its input, pins in fn["inputs"] order."""
+    comp = fn.get("complements", {})
+    return [{i: (1 - v[comp[i]]) if i in comp else v[i] for i in fn["inputs"]} for v in vecs]
+
+
 def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, restore=None, top=None, module=None,
               vecs=None, steps=200, options=""):
     """Every single-input transition from every state (transition_tour; or the given vectors) on the extracted
     netlist; compare with the Verilog model at each vector end.  steps: time steps per vector at most
     (the maximum step is period / steps); options: extra .option lines (a larger netlist may ask for KLU).
-    restore=(netlist, subckt): every output goes through that extracted schmitt_buf (A -> X), the 5 fF
-    sits on the restored output, and the levels must be full swing."""
+    restore={output: (netlist, subckt)}: each output goes through its extracted Schmitt buffer (A -> X), the
+    5 fF sits on the restored output, and the levels must be full swing."""
     top = top or f"{lib}__{cell}"
     ports = subckt_ports(netlist, top)
     fn = dict(fn)
     extra = []
     if restore:
-        rnet, rtop = restore
-        rports = subckt_ports(rnet, rtop)
-        extra.append(f".include {Path(rnet).resolve()}")
+        if set(restore) != set(fn["outputs"]):
+            raise AvensError(f"{cell}: restore names {sorted(restore)}, outputs are {fn['outputs']}")
+        for rnet in sorted({str(Path(n).resolve()) for n, _ in restore.values()}):
+            extra.append(f".include {rnet}")
         for o in fn["outputs"]:
+            rnet, rtop = restore[o]
             m = {"A": f"raw_{o.lower()}", "X": f"out_{o.lower()}", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
-            extra.append(f"XR{o} " + " ".join(m[p] for p in rports) + f" {rtop}")
+            extra.append(f"XR{o} " + " ".join(m[p] for p in subckt_ports(rnet, rtop)) + f" {rtop}")
         fn["swing"] = "full"
     T = fn["period"][corner]
     tr, guard = T / 100, T / 100
     init = fn.get("init", [])          # sequential cells: vectors that set a known state first
-    vecs = vecs or init + transition_tour(fn["inputs"])
+    vecs = vecs or init + complemented(fn, transition_tour(independent(fn)))
     src = []
     for inp in fn["inputs"]:
         pts = [(0.0, vecs[0][inp] * vdd)]
@@ -128,7 +141,7 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, rest
             if not ok:
                 fails.append(f"vector {k} {''.join(str(v[i]) for i in fn['inputs'])}: {o}={val:.3f} V, model {want}")
         if fn.get("adder"):                           # COUT = AB + (A^B)CIN, from the inputs alone
-            a, b, ci = (v[i] for i in fn["inputs"])
+            a, b, ci = v["A"], v["B"], v["CIN"]
             want = (a & b) | ((a ^ b) & ci)
             val = m[f"v_cout_{k}"]
             if (val >= 0.5 * vdd) != bool(want):
@@ -271,7 +284,7 @@ def rewire_pfet_body(netlist, top, port, out):
 def leakage(cell, fn, netlist, top, workdir, corner, vdd=VDD):
     """DC power per input vector (W), each from an operating point: from VDD and from the input drivers."""
     ports = subckt_ports(netlist, top)
-    vecs = gray_vectors(fn["inputs"])[:-1]
+    vecs = complemented(fn, gray_vectors(independent(fn))[:-1])
     src = [f"V{i} in_{i.lower()} 0 DC 0" for i in fn["inputs"]]
     steps = []
     for k, v in enumerate(vecs):

@@ -14,8 +14,11 @@ CELLS = {
     "xor2": ("xor2", {}), "xnor2": ("xor2", {"xnor": True}), "ha": ("ha", {}), "maj3": ("maj3", {}),
     "tinv": ("tinv", {}), "fa_mirror28": ("fa_mirror28", {}),
     "schmitt_inv": ("schmitt", {}), "schmitt_buf": ("schmitt", {"buf": True}),
+    "schmitt_buf_lh": ("schmitt", {"variant": "lh"}), "schmitt_buf_hl": ("schmitt", {"variant": "hl"}),
     "xor_3t": ("xor3t", {}), "gdi_f1": ("gdi", {"f": 1}), "gdi_f2": ("gdi", {"f": 2}),
-    "fa_ptl8": ("fa_ptl", {"kind": "ptl8"}), "fa_ptl10": ("fa_ptl", {"kind": "ptl10"}),
+    "fa_ptl8": ("fa_ptl", {"kind": "ptl8"}),
+    "fa_ptl8r": ("fa_ptl", {"kind": "ptl8", "restored": True}),
+    "fa_ptl6": ("fa_ptl6", {}), "fa_ptl10": ("fa_ptl", {"kind": "ptl10"}),
     "fa_gdi12": ("fa_ptl", {"kind": "gdi12"}), "fa_serf": ("fa_serf", {}),
     "fa_tgh21": ("fa_tg", {"kind": "tgh21"}), "fa_tg20": ("fa_tg", {"kind": "tg20"}),
     "nand2_1": ("nand2", {"nf": 1}), "nand2_2": ("nand2", {"nf": 2}), "nor2_1": ("nor2", {}),
@@ -75,18 +78,29 @@ FUNCTION = {
     "fa_mirror28": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": SLOW, "adder": True},
     "schmitt_inv": {"inputs": ["A"], "outputs": ["Y"], "check": "logic", "period": SLOW, "schmitt": "Y"},
     "schmitt_buf": {"inputs": ["A"], "outputs": ["X"], "check": "logic", "period": SLOW, "schmitt": "X"},
-    # reduced-swing cells: levels within 20% of each rail (swing "reduced"); restored by schmitt_buf
-    "xor_3t": {"inputs": ["A", "B"], "outputs": ["X"], "check": "logic", "period": WEAK, "swing": "reduced"},
-    "gdi_f1": {"inputs": ["G", "P"], "outputs": ["Y"], "check": "logic", "period": WEAK, "swing": "reduced", "gdi": "P"},
-    "gdi_f2": {"inputs": ["G", "N"], "outputs": ["Y"], "check": "logic", "period": WEAK, "swing": "reduced", "gdi": None},
+    # restoring buffers for weak-high (lh: low thresholds) and weak-low (hl: high thresholds) inputs
+    "schmitt_buf_lh": {"inputs": ["A"], "outputs": ["X"], "check": "logic", "period": SLOW, "schmitt": "X"},
+    "schmitt_buf_hl": {"inputs": ["A"], "outputs": ["X"], "check": "logic", "period": SLOW, "schmitt": "X"},
+    # reduced-swing cells: levels within 20% of each rail (swing "reduced"); each output restored by the
+    # Schmitt buffer matched to its weak level ("restore": _lh for a weak high, _hl for a weak low)
+    "xor_3t": {"inputs": ["A", "B"], "outputs": ["X"], "check": "logic", "period": WEAK, "swing": "reduced", "restore": {"X": "schmitt_buf_hl"}},
+    "gdi_f1": {"inputs": ["G", "P"], "outputs": ["Y"], "check": "logic", "period": WEAK, "swing": "reduced", "gdi": "P", "restore": {"Y": "schmitt_buf_hl"}},
+    "gdi_f2": {"inputs": ["G", "N"], "outputs": ["Y"], "check": "logic", "period": WEAK, "swing": "reduced", "gdi": None, "restore": {"Y": "schmitt_buf_lh"}},
     "fa_ptl8": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": WEAK,
-                "swing": "reduced", "adder": True},
+                "swing": "reduced", "adder": True, "restore": {"SUM": "schmitt_buf_hl", "COUT": "schmitt_buf_lh"}},
+    # fa_ptl8 with its Schmitt buffers inside: full swing, proven like every cell
+    "fa_ptl8r": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": WEAK, "adder": True},
+    # fa_ptl6: B_N and CIN_N are the complements of B and CIN, supplied by the datapath; the vectors
+    # drive them so ("complements": pin -> the input it is the complement of)
+    "fa_ptl6": {"inputs": ["A", "B", "B_N", "CIN", "CIN_N"], "outputs": ["SUM", "COUT"], "check": "logic",
+                "period": WEAK, "swing": "reduced", "adder": True, "complements": {"B_N": "B", "CIN_N": "CIN"},
+                "restore": {"SUM": "schmitt_buf_hl", "COUT": "schmitt_buf_lh"}},
     "fa_ptl10": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": WEAK,
-                 "swing": "reduced", "adder": True},
+                 "swing": "reduced", "adder": True, "restore": {"SUM": "schmitt_buf_hl", "COUT": "schmitt_buf_lh"}},
     "fa_gdi12": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": WEAK,
-                 "swing": "reduced", "adder": True},
+                 "swing": "reduced", "adder": True, "restore": {"SUM": "schmitt_buf_hl", "COUT": "schmitt_buf_lh"}},
     "fa_serf": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": WEAK,
-                "swing": "reduced", "adder": True},
+                "swing": "reduced", "adder": True, "restore": {"SUM": "schmitt_buf_hl", "COUT": "schmitt_buf_lh"}},
     # transmission-gate adders (issue 17): full swing
     "fa_tgh21": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": SLOW, "adder": True},
     "fa_tg20": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": SLOW, "adder": True},

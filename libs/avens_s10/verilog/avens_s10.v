@@ -433,6 +433,64 @@ module avens_s10__schmitt_buf (
 endmodule
 `endcelldefine
 
+// Avens behavioural model: schmitt_buf_lh
+`celldefine
+module avens_s10__schmitt_buf_lh (
+    A,
+    X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (184.6, 410.8);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: schmitt_buf_hl
+`celldefine
+module avens_s10__schmitt_buf_hl (
+    A,
+    X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (286.2, 326.5);
+    endspecify
+endmodule
+`endcelldefine
+
 // Avens behavioural model: xor_3t
 `celldefine
 module avens_s10__xor_3t (
@@ -458,6 +516,10 @@ module avens_s10__xor_3t (
     supply0 VNB;
 `endif
     assign X = A ^ B;
+    specify
+        (A => X) = (96.42, 97.39);
+        (B => X) = (129.9, 199.9);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -547,6 +609,85 @@ module avens_s10__fa_ptl8 (
 `endif
     assign SUM = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_ptl8r
+`celldefine
+module avens_s10__fa_ptl8r (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    specify
+        (A => SUM) = (1058, 4391);
+        (A +=> COUT) = (6184, 18320);
+        (B => SUM) = (2549, 4396);
+        (B +=> COUT) = (14810, 17630);
+        (CIN => SUM) = (463.5, 3685);
+        (CIN +=> COUT) = (11920, 524.7);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_ptl6 (three two-device muxes; B_N, CIN_N are the complements of B, CIN)
+`celldefine
+module avens_s10__fa_ptl6 (
+    A,
+    B,
+    B_N,
+    CIN,
+    CIN_N,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  B_N;
+    input  CIN;
+    input  CIN_N;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire x = A ? B_N : B;
+    assign SUM = x ? CIN_N : CIN;
+    assign COUT = x ? CIN : A;
 endmodule
 `endcelldefine
 
