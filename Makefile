@@ -23,11 +23,14 @@ EXTRA   := ff tt_n40C tt_100C
 CHARS    = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/$(s)/$(c)/char/$(k).json)))
 # the extra corners in CI: the extracted simulation of every cell of avens_s8 and the characterization of
 # CI_CELLS in avens_s8 (the full set, every cell of every slice, is `make corners`; README, "Corners")
-CI_CELLS ?= inv_1 nand2_1 xor2 xor_3t schmitt_buf
+CI_CELLS ?= inv_1 nand2_1 xor2 xor_3t schmitt_buf dfxtp_1 dlxtp_1
 SIMS_X   = $(foreach s,$(SLICES),$(foreach c,$(CELLS),build/$(s)/$(c)/corners.json))
 SIMS_CI  = $(foreach c,$(CELLS),build/avens_s8/$(c)/corners.json)
 CHARS_X  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(EXTRA),build/$(s)/$(c)/char/$(k).json)))
-CHARS_CI = $(foreach c,$(CI_CELLS),$(foreach k,$(EXTRA),build/avens_s8/$(c)/char/$(k).json))
+CHARS_CI = $(foreach c,$(CI_CELLS),$(foreach k,$(CORNERS) $(EXTRA),build/avens_s8/$(c)/char/$(k).json))
+# what CI checks of the committed tt/ss Liberty of every cell of every slice: each arc re-simulated off the
+# table grid from this build's extraction (build/<slice>/<cell>/spot/<corner>.json; README, "Timing views")
+SPOTS    = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/$(s)/$(c)/spot/$(k).json)))
 
 GOALS   := avens_s12n avens_s12s avens_s10s
 
@@ -68,6 +71,11 @@ build/%/char/tt.json: build/%/result.json build/$$(firstword $$(subst /, ,$$*))/
 build/%/char/ss.json: build/%/result.json build/$$(firstword $$(subst /, ,$$*))/inv_2/result.json
 	$(PY) -m avens char $(notdir $*) $(patsubst %/,%,$(dir $*)) ss || true
 
+build/%/spot/tt.json: build/%/result.json build/$$(firstword $$(subst /, ,$$*))/inv_2/result.json
+	$(PY) -m avens spot $(notdir $*) $(patsubst %/,%,$(dir $*)) tt || true
+build/%/spot/ss.json: build/%/result.json build/$$(firstword $$(subst /, ,$$*))/inv_2/result.json
+	$(PY) -m avens spot $(notdir $*) $(patsubst %/,%,$(dir $*)) ss || true
+
 # the corners beyond the proof: extracted simulation (build/<slice>/<cell>/corners.json), then the tables
 build/%/corners.json: build/%/result.json
 	$(PY) -m avens corners $(notdir $*) $(patsubst %/,%,$(dir $*)) || true
@@ -80,8 +88,11 @@ $(foreach k,$(EXTRA),$(eval $(call extra_char,$(k))))
 chars: $(PY)
 	$(MAKE) --no-print-directory char-results
 
-.PHONY: char-results corners corner-results ci-corners
+.PHONY: char-results corners corner-results ci-corners ci-views spots
 char-results: $(CHARS)
+spots: $(SPOTS)
+# CI: the spot checks of every cell, and the full characterization of CI_CELLS in avens_s8 at every corner
+ci-views: $(SPOTS) $(SIMS_CI) $(CHARS_CI)
 corner-results: $(SIMS_X) $(CHARS_X)
 ci-corners: $(SIMS_CI) $(CHARS_CI)
 
@@ -119,16 +130,16 @@ blocks: $(PY)
 	$(PY) -m avens blocks $(SLICES)
 
 # the report's exit status says whether every cell passed; the tests judge the flow and the cells
-# (tests/test_library.py), so a reported failing cell does not stop them
+# (tests/test_library.py), so a reported failing cell does not stop them.  CI does not re-characterize
+# every cell (about an hour on 2 cores): it spot-checks every arc of every cell of every slice against the
+# committed Liberty and fully characterizes CI_CELLS in avens_s8 at every corner (README, "Timing views")
 test: verify
-	$(MAKE) --no-print-directory chars
-	$(MAKE) --no-print-directory ci-corners
 	$(PY) -m avens lef $(SLICES)
-	$(PY) -m avens views $(SLICES)
+	$(MAKE) --no-print-directory ci-views block-results stack-results
 	$(PY) -m avens devices
 	$(PY) -m avens report $(SLICES) || true
-	$(MAKE) --no-print-directory blocks
-	$(MAKE) --no-print-directory stacks || true
+	$(PY) -m avens blocks $(SLICES)
+	$(PY) -m avens stacks-report $(STACK_SLICES) || true
 	rm -f build/.start
 	$(PY) -m pytest -q
 

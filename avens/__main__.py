@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | longchannel [SLICE... | --report] | char CELL SLICE CORNER | views [--corners CORNER... --] SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare [CELL... SLICE...] | ripple CELL SLICE | devices | lef SLICE... | pinaccess SLICE... | sizing | vdd | block SLICE | blocks SLICE... | cells | abut SLICE [--seed N] | area | sizes | retarget
+"""python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | longchannel [SLICE... | --report] | char CELL SLICE CORNER | spot CELL SLICE CORNER | views [--corners CORNER... --] SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare [CELL... SLICE...] | ripple CELL SLICE | devices | lef SLICE... | pinaccess SLICE... | sizing | vdd | block SLICE | blocks SLICE... | cells | abut SLICE [--seed N] | area | sizes | retarget
    | stacks | stack NAME SLICE | stack kit VDD | stacks-report SLICE..."""
 import json
 import sys
@@ -60,6 +60,21 @@ def main(argv):
         bad = [c for c, r in res.items() if c != "seconds" and not r["ok"]]
         print(f"{args[1]}__{args[0]} at {', '.join(c for c in res if c != 'seconds')}: "
               f"{'fails at ' + ', '.join(bad) if bad else 'pass'} ({res['seconds']} s)")
+        return 0
+    if cmd == "spot":
+        if len(args) != 3:
+            raise AvensError("usage: python -m avens spot CELL SLICE CORNER")
+        from .cells import function
+        from .characterize import spot
+        from .corners import model
+        from .slices import get_slice
+        function(args[0])
+        get_slice(args[1])
+        model(args[2])
+        import time
+        t = time.time()
+        p = spot(*args)
+        print(f"{_progress(args[0], args[1])}{args[1]}__{args[0]} {args[2]}: spot-checked against the committed Liberty ({time.time() - t:.1f} s)")
         return 0
     if cmd == "char":
         if len(args) != 3:

@@ -452,3 +452,33 @@ def spot_check(cell, lib, corner, liberty_file, workdir=None):
             tab = interpolate(tg[0].get_group(kind), slew * 1e9, load * 1e15) * 1e-9
             out.append((f"{arc['pin']}->{arc['out']}", kind, sim, tab, abs(tab - sim) / sim))
     return out
+
+
+def spot(cell, lib, corner):
+    """What CI checks of the committed Liberty of a cell (SPEC 6), in build/<lib>/<cell>/spot/<corner>.json:
+    a characterized cell has every arc re-simulated off the table grid from this build's extraction
+    (spot_check); a cell the Liberty marks dont_use has its reason recorded, and the cell's proof result
+    beside it (a cell that fails its proof must be dont_use)."""
+    from liberty.parser import parse_liberty
+    from .export.liberty import lib_path
+    fn, top = function(cell), f"{lib}__{cell}"
+    d = ROOT / "build" / lib / cell
+    out = {"cell": cell, "lib": lib, "corner": corner}
+    if fn["check"] != "logic":
+        out["arcs"] = "none"                   # tap, fill, tie: no timing arcs
+    else:
+        res = json.loads((d / "result.json").read_text())
+        cg = next((c for c in parse_liberty(lib_path(lib, corner).read_text()).get_groups("cell")
+                   if str(c.args[0]).strip('"') == top), None)
+        if cg is None:
+            raise AvensError(f"{lib_path(lib, corner).name} has no cell {top}")
+        out["proof_ok"] = bool(res.get("ok"))
+        if cg["dont_use"] is not None:
+            out["dont_use"] = str(cg["comment"]).strip('"')
+        else:
+            out["rows"] = spot_check(cell, lib, corner, lib_path(lib, corner), workdir=d / "spot" / corner)
+            out["worst"] = max((r[4] for r in out["rows"]), default=None)
+    p = d / "spot" / f"{corner}.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps(out, indent=1))
+    return p

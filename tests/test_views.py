@@ -42,8 +42,17 @@ def same_at_4_digits(a, b):
     return True
 
 
+def _all_characterized(lib, corner):
+    return all((ROOT / "build" / lib / c / "char" / f"{corner}.json").exists() for c in CELLS)
+
+
 @pytest.mark.parametrize("lib,corner", LIBS)
 def test_committed_liberty_is_regenerated(lib, corner):
+    """After `make` (every cell characterized) the committed Liberty is the regenerated one, whole.  CI
+    characterizes CI_CELLS only: those are compared cell by cell (test_liberty_cells_are_regenerated) and
+    every arc of every cell is spot-checked (test_every_arc_lands_on_the_committed_liberty)."""
+    if not _all_characterized(lib, corner):
+        pytest.skip("not every cell is characterized in this build (CI); see the cell-by-cell and spot tests")
     text = liberty.library_text(lib, corner)
     committed = liberty.lib_path(lib, corner).read_text()
     assert same_at_4_digits(committed, text), f"{liberty.lib_path(lib, corner).name} differs from the characterization"
@@ -54,14 +63,14 @@ def test_committed_verilog_is_regenerated(lib):
     assert verilog.path(lib).read_text() == verilog.library_text(lib)
 
 
-@pytest.mark.parametrize("lib,corner", [(lib, c) for lib in SLICES for c in EXTRA])
-def test_extra_corner_liberty_is_regenerated_cell_by_cell(lib, corner):
-    """The ff 25 C, tt -40 C and tt 100 C Liberty: named as the kit names its views, at the corner's
-    temperature, and every cell characterized in this build (CI: a subset in avens_s8; `make corners`: all)
-    equals its group in the committed file."""
+@pytest.mark.parametrize("lib,corner", ALL_LIBS)
+def test_liberty_cells_are_regenerated(lib, corner):
+    """Every Liberty (tt and ss, and ff 25 C, tt -40 C and tt 100 C): named as the kit names its views, at
+    the corner's temperature, and every cell characterized in this build (CI: CI_CELLS of avens_s8 at every
+    corner; `make` and `make corners`: all) equals its group in the committed file."""
     from avens.export.liberty import cell_text
     path = liberty.lib_path(lib, corner)
-    assert path.name == f"{lib}__{dict(ff='ff_025C', tt_n40C='tt_n40C', tt_100C='tt_100C')[corner]}_0v50.lib"
+    assert path.name == f"{lib}__{dict(tt='tt_025C', ss='ss_025C', ff='ff_025C', tt_n40C='tt_n40C', tt_100C='tt_100C')[corner]}_0v50.lib"
     lb = parse_liberty(path.read_text())
     assert lb["nom_temperature"] == temp(corner)
     committed = {str(c.args[0]).strip('"'): str(c) for c in lb.get_groups("cell")}
@@ -214,25 +223,23 @@ endmodule
 LOGIC = [c for c in CELLS if function(c)["check"] == "logic"]
 
 
-def _characterized(lib, cell, corner="tt"):
+@pytest.mark.parametrize("lib,corner", LIBS)
+def test_every_arc_lands_on_the_committed_liberty(lib, corner):
+    """SPEC 6, in CI for every cell of every slice at tt and ss (`make spots`, build/<slice>/<cell>/spot/):
+    every arc re-simulated from this build's extraction between table points (2nd/3rd transition, 3rd/4th
+    load) is within 10% of the committed Liberty's interpolation; a cell that fails its proof is dont_use."""
     import json
-    p = ROOT / "build" / lib / cell / "char" / f"{corner}.json"
-    return p.exists() and not json.loads(p.read_text()).get("error")
-
-
-@pytest.mark.parametrize("cell", LOGIC)
-def test_off_grid_point_lands_on_the_liberty(cell, work):
-    """SPEC 6: every arc of the cell re-simulated between table points (avens_s8, tt) is within 10% of
-    the Liberty's interpolation.  Cells that fail their proof have no timing view (dont_use)."""
-    lib = "avens_s8"
-    if not _characterized(lib, cell):
-        lb = parse_liberty(liberty.lib_path(lib, "tt").read_text())
-        c = next(c for c in lb.get_groups("cell") if str(c.args[0]) == f"{lib}__{cell}")
-        assert c["dont_use"] and "not characterized" in str(c["comment"])
-        return
-    rows = spot_check(cell, lib, "tt", liberty.lib_path(lib, "tt"), workdir=work)
-    assert rows
-    bad = [r for r in rows if r[4] > 0.10]
+    bad = []
+    for cell in LOGIC:
+        p = ROOT / "build" / lib / cell / "spot" / f"{corner}.json"
+        assert p.exists(), f"{lib}__{cell} was not spot-checked at {corner} (make spots)"
+        d = json.loads(p.read_text())
+        if "dont_use" in d:
+            assert d["dont_use"], f"{lib}__{cell}: dont_use without a reason"
+            continue
+        assert d["proof_ok"], f"{lib}__{cell} fails its proof but has timing in the Liberty"
+        assert d["rows"], f"{lib}__{cell}: no arc re-simulated"
+        bad += [(cell, *r) for r in d["rows"] if r[4] > 0.10]
     assert not bad, bad
 
 

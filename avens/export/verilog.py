@@ -1,31 +1,59 @@
 """Verilog per slice library: libs/<lib>/verilog/<lib>.v, every cell as module <lib>__<cell>.
 
 The behaviour is the cell's own model (models/<cell>.v, power pins under USE_POWER_PINS), renamed;
-each module gets a specify block with its tt delays from the Liberty characterization, at the middle
-point of the table (input transition and load), in ns."""
-import json
+each module gets a specify block with its tt delays read from the slice's committed tt Liberty (so the
+Verilog follows the Liberty, and CI, which does not re-characterize, regenerates it exactly), at the middle
+point of each table (input transition and load), in ns."""
 import re
+from functools import lru_cache
 
 from .. import AvensError, ROOT
 from ..cells import CELLS, function
 from .liberty import sig
 
 
-def specify(lib, cell, corner="tt"):
-    p = ROOT / "build" / lib / cell / "char" / f"{corner}.json"
+@lru_cache(maxsize=None)
+def _liberty_cells(lib, corner):
+    """{cell name: cell group} of the committed Liberty of a slice at a corner."""
+    from liberty.parser import parse_liberty
+    from .liberty import lib_path
+    p = lib_path(lib, corner)
     if not p.exists():
-        raise AvensError(f"{lib}__{cell} is not characterized at {corner}: run `python -m avens char {cell} {lib} {corner}`")
-    data = json.loads(p.read_text())
+        raise AvensError(f"{p.relative_to(ROOT)} does not exist: run `make` (characterization and views)")
+    return {str(c.args[0]).strip('"'): c for c in parse_liberty(p.read_text()).get_groups("cell")}
+
+
+def _mid(timing, name):
+    g = timing.get_groups(name)
+    if not g:
+        return None
+    rows = [[float(x) for x in str(r).strip('"').split(",")] for r in g[0]["values"]]
+    return rows[len(rows) // 2][len(rows[0]) // 2]
+
+
+def specify(lib, cell, corner="tt"):
+    """The specify block of a cell: every timing arc of its output pins in the slice's committed Liberty,
+    at the middle point of the table (ns).  One source of timing: the Verilog follows the Liberty."""
+    cg = _liberty_cells(lib, corner).get(f"{lib}__{cell}")
+    if cg is None:
+        raise AvensError(f"{lib}__{cell} is not in the {corner} Liberty of {lib}")
+    fn = function(cell)
     paths = []
-    for arc in data.get("arcs", []):
-        mid = lambda name: arc[name][len(data["slews"]) // 2][len(data["loads"]) // 2]
-        r, f = mid("cell_rise"), mid("cell_fall")
-        op = {"positive_unate": "+=>", "negative_unate": "-=>"}.get(arc["sense"], "=>")
-        if arc["kind"] == "rising_edge":           # edge-sensitive: Q takes D at the clock's rising edge
-            d = next(p for p in data["inputs"] if p != arc["pin"])
-            paths.append(f"        (posedge {arc['pin']} => ({arc['out']} +: {d})) = ({sig(r * 1e9):g}, {sig(f * 1e9):g});")
+    for pin in cg.get_groups("pin"):
+        out = str(pin.args[0]).strip('"')
+        if out not in fn["outputs"]:
             continue
-        paths.append(f"        ({arc['pin']} {op} {arc['out']}) = ({sig(r * 1e9):g}, {sig(f * 1e9):g});")
+        for t in pin.get_groups("timing"):
+            r, f = _mid(t, "cell_rise"), _mid(t, "cell_fall")
+            if r is None or f is None:
+                continue
+            src, kind = str(t["related_pin"]).strip('"'), str(t["timing_type"])
+            if kind == "rising_edge":           # edge-sensitive: Q takes D at the clock's rising edge
+                d = next(p for p in fn["inputs"] if p != src)
+                paths.append(f"        (posedge {src} => ({out} +: {d})) = ({sig(r):g}, {sig(f):g});")
+                continue
+            op = {"positive_unate": "+=>", "negative_unate": "-=>"}.get(str(t["timing_sense"]), "=>")
+            paths.append(f"        ({src} {op} {out}) = ({sig(r):g}, {sig(f):g});")
     if not paths:
         return ""
     return "    specify\n" + "\n".join(paths) + "\n    endspecify\n"
