@@ -61,11 +61,11 @@ def main(argv):
         print(f"{args[1]}__{args[0]} at {', '.join(c for c in res if c != 'seconds')}: "
               f"{'fails at ' + ', '.join(bad) if bad else 'pass'} ({res['seconds']} s)")
         return 0
-    if cmd == "spot":
+    if cmd in ("spot", "char"):                # CELL SLICE CORNER: spot-check against the Liberty, or characterize
         if len(args) != 3:
-            raise AvensError("usage: python -m avens spot CELL SLICE CORNER")
+            raise AvensError(f"usage: python -m avens {cmd} CELL SLICE CORNER")
         from .cells import function
-        from .characterize import spot
+        from .characterize import run, spot
         from .corners import model
         from .slices import get_slice
         function(args[0])
@@ -73,23 +73,9 @@ def main(argv):
         model(args[2])
         import time
         t = time.time()
-        p = spot(*args)
-        print(f"{_progress(args[0], args[1])}{args[1]}__{args[0]} {args[2]}: spot-checked against the committed Liberty ({time.time() - t:.1f} s)")
-        return 0
-    if cmd == "char":
-        if len(args) != 3:
-            raise AvensError("usage: python -m avens char CELL SLICE CORNER")
-        from .cells import function
-        from .characterize import run
-        from .corners import model
-        from .slices import get_slice
-        function(args[0])
-        get_slice(args[1])
-        model(args[2])
-        import time
-        t = time.time()
-        p = run(*args)
-        print(f"{_progress(args[0], args[1])}{args[1]}__{args[0]} {args[2]}: characterized ({time.time() - t:.1f} s)")
+        (spot if cmd == "spot" else run)(*args)
+        what = "spot-checked against the committed Liberty" if cmd == "spot" else "characterized"
+        print(f"{_progress(args[0], args[1])}{args[1]}__{args[0]} {args[2]}: {what} ({time.time() - t:.1f} s)")
         return 0
     if cmd == "views":
         from .corners import PROOF, model
