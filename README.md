@@ -11,8 +11,9 @@ writes `reports/status.md`; it exits non-zero if any cell fails:
 
     make -j$(nproc)
 
-Run the tests. This does the main job first and then runs pytest, damaged copies included (CI runs this
-command through `.ci/run`):
+Run the tests (CI runs this command through `.ci/run`). It rebuilds and proves every cell of every slice
+from source as the main job does, but checks the committed Liberty instead of re-characterizing all of it
+(see "Timing views"), builds the routed blocks and the stacks, and runs pytest, damaged copies included:
 
     make -j$(nproc) test
 
@@ -129,11 +130,20 @@ to cross the band. Area is reported, not hidden (`reports/comparison.md`).
 
 ## Timing views (Liberty, Verilog)
 
-`make` (and `make test`) characterizes every cell of every slice at 0.5 V, 25 C, tt and ss (the other
-corners: "Corners, Vmin and the long-channel option" below), and writes
-`libs/<slice>/lib/<slice>__{tt,ss}_025C_0v50.lib` and `libs/<slice>/verilog/<slice>.v`, laid out as
-the kit's `libs.ref`. Both are committed; a test regenerates them and compares (numbers at 4
-significant digits).
+`make` characterizes every cell of every slice at 0.5 V, 25 C, tt and ss (the other corners:
+"Corners, Vmin and the long-channel option" below), and writes `libs/<slice>/lib/<slice>__{tt,ss}_025C_0v50.lib`
+and `libs/<slice>/verilog/<slice>.v`, laid out as the kit's `libs.ref`. Both are committed. The Verilog's
+specify delays are read from the committed tt Liberty (one source of timing).
+
+What `make test` (CI) checks of them: the full characterization takes about an hour on 2 cores (the slow
+reduced-swing and restored cells dominate: `fa_ptl8r` alone is 650 s per slice and corner), so CI does not
+redo it. Instead (`make ci-views`): every arc of every logic cell of every slice, at tt and ss, is
+re-simulated from this build's own extraction at a point between table entries (2nd/3rd transition,
+3rd/4th load) and must land within 10% of the committed Liberty's interpolation (SPEC 6), and a cell whose
+proof fails must be `dont_use` there (`make spots`, `build/<slice>/<cell>/spot/<corner>.json`,
+`tests/test_views.py::test_every_arc_lands_on_the_committed_liberty`); the cells of `CI_CELLS` in
+`avens_s8` are characterized in full at every corner and must equal their groups in the committed files;
+after `make`, the whole files are compared as well (numbers at 4 significant digits).
 
 - **Characterizer** (`avens/characterize.py`, `python -m avens char CELL SLICE CORNER`): our own,
   on ngspice, from the Magic R+C extraction. CharLib and lctime were considered and not used: both
