@@ -394,7 +394,9 @@ def _grid(slews, loads):
 
 
 def run(cell, lib, corner):
-    """Characterize and keep the result in build/<lib>/<cell>/char/<corner>.json.  Beyond the proof's corners
+    """Characterize and keep the result in build/<lib>/<cell>/char/<corner>.json.  The fresh tables are
+    checked at an off-grid point (self_check); a cell they miss by more than 10% gets no timing (dont_use,
+    with the number).  Beyond the proof's corners
     a cell whose tables cannot be measured (e.g. tinv at ff and tt 100 C: its released output leaks to the
     driven level before the enable edge, so the edge has nothing to time) is kept with that reason and goes
     into the corner's Liberty as dont_use; at tt and ss the run fails, as before."""
@@ -405,23 +407,60 @@ def run(cell, lib, corner):
             raise
         data = {"cell": cell, "lib": lib, "corner": corner, "temp": temp(corner), "check": function(cell)["check"],
                 "error": f"not characterized at {corner}: {e}"}
+    if data.get("arcs") and not data.get("error") and not data.get("sequential"):
+        # a table that its own cell misses between grid points is no timing view: dont_use, with the number
+        rows = self_check(cell, lib, corner, data)
+        data["self_check"] = rows
+        bad = max(rows, key=lambda r: r[4], default=None)
+        if bad and bad[4] > 0.10:
+            data["error"] = (f"its tables miss the cell between grid points: {bad[0]} {bad[1]} simulated "
+                             f"{bad[2] * 1e9:.4g} ns, interpolated {bad[3] * 1e9:.4g} ns ({bad[4]:.1%} > 10%, SPEC 6)")
     p = ROOT / "build" / lib / cell / "char" / f"{corner}.json"
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(json.dumps(data, indent=1))
     return p
 
 
-def interpolate(table, x, y):
-    """Bilinear interpolation (and extrapolation from the edge cells) in a Liberty table read by
-    liberty-parser: index_1 transition, index_2 load."""
+def bilinear(xs, ys, v, x, y):
+    """Bilinear interpolation (and extrapolation from the edge cells) in a table v[i][j] on axes xs, ys."""
     import numpy as np
-    i1, i2 = table.get_array("index_1")[0], table.get_array("index_2")[0]
-    v = table.get_array("values")
-    a = min(max(int(np.searchsorted(i1, x)) - 1, 0), len(i1) - 2)
-    b = min(max(int(np.searchsorted(i2, y)) - 1, 0), len(i2) - 2)
-    fx, fy = (x - i1[a]) / (i1[a + 1] - i1[a]), (y - i2[b]) / (i2[b + 1] - i2[b])
+    a = min(max(int(np.searchsorted(xs, x)) - 1, 0), len(xs) - 2)
+    b = min(max(int(np.searchsorted(ys, y)) - 1, 0), len(ys) - 2)
+    fx, fy = (x - xs[a]) / (xs[a + 1] - xs[a]), (y - ys[b]) / (ys[b + 1] - ys[b])
     return ((1 - fx) * (1 - fy) * v[a][b] + fx * (1 - fy) * v[a + 1][b]
             + (1 - fx) * fy * v[a][b + 1] + fx * fy * v[a + 1][b + 1])
+
+
+def interpolate(table, x, y):
+    """bilinear() in a Liberty table read by liberty-parser: index_1 transition, index_2 load."""
+    return bilinear(table.get_array("index_1")[0], table.get_array("index_2")[0], table.get_array("values"), x, y)
+
+
+def spot_point(corner):
+    """The off-grid point of the spot check: between the 2nd and 3rd transition and the 3rd and 4th load."""
+    s0, l0 = table_slews(corner), LOADS
+    return (s0[1] * s0[2]) ** 0.5, (l0[2] * l0[3]) ** 0.5
+
+
+def self_check(cell, lib, corner, data):
+    """SPEC 6 on the fresh tables: every arc re-simulated at the off-grid point within 10% of their
+    interpolation; [(arc, kind, simulated s, interpolated s, relative error)]."""
+    slew, load = spot_point(corner)
+    d = characterize(cell, lib, corner, workdir=ROOT / "build" / lib / cell / "spot" / f"self_{corner}",
+                     slews=[slew], loads=[load])
+    out = []
+    refs = {(a["pin"], a["out"], a["kind"]): a for a in data.get("arcs", [])}
+    for arc in d.get("arcs", []):
+        ref = refs.get((arc["pin"], arc["out"], arc["kind"]))
+        if ref is None:
+            raise AvensError(f"{lib}__{cell}: the off-grid run found arc {arc['pin']}->{arc['out']} the tables lack")
+        for kind in ("cell_rise", "cell_fall"):
+            sim, grid = arc[kind][0][0], ref[kind]
+            if sim is None or any(v is None for row in grid for v in row):
+                continue
+            tab = bilinear(data["slews"], data["loads"], grid, slew, load)
+            out.append((f"{arc['pin']}->{arc['out']}", kind, sim, tab, abs(tab - sim) / sim))
+    return out
 
 
 def spot_check(cell, lib, corner, liberty_file, workdir=None):
@@ -433,8 +472,7 @@ def spot_check(cell, lib, corner, liberty_file, workdir=None):
     cg = next((c for c in lib_text.get_groups("cell") if str(c.args[0]).strip('"') == f"{lib}__{cell}"), None)
     if cg is None:
         raise AvensError(f"{Path(liberty_file).name} has no cell {lib}__{cell}")
-    s0, l0 = table_slews(corner), LOADS
-    slew, load = (s0[1] * s0[2]) ** 0.5, (l0[2] * l0[3]) ** 0.5
+    slew, load = spot_point(corner)
     d = characterize(cell, lib, corner, workdir=workdir or ROOT / "build" / lib / cell / "spot" / corner,
                      slews=[slew], loads=[load])
     if d.get("error"):
