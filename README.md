@@ -143,7 +143,10 @@ re-simulated from this build's own extraction at a point between table entries (
 proof fails must be `dont_use` there (`make spots`, `build/<slice>/<cell>/spot/<corner>.json`,
 `tests/test_views.py::test_every_arc_lands_on_the_committed_liberty`); the cells of `CI_CELLS` in
 `avens_s8` are characterized in full at every corner and must equal their groups in the committed files;
-after `make`, the whole files are compared as well (numbers at 4 significant digits).
+after `make`, the whole files are compared as well (numbers at 4 significant digits). The characterizer
+applies the same test to its own fresh tables (`characterize.self_check`): a cell whose tables miss its
+own off-grid re-simulation by more than 10% gets no timing (`dont_use`, with the arc and the numbers in
+the Liberty comment and `reports/views.md`).
 
 - **Characterizer** (`avens/characterize.py`, `python -m avens char CELL SLICE CORNER`): our own,
   on ngspice, from the Magic R+C extraction. CharLib and lctime were considered and not used: both
