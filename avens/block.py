@@ -2,7 +2,9 @@
 slice's Liberty, placed and routed by OpenROAD (flow/block.tcl), and signed off like a cell: the cells' GDS
 merged into the routed DEF, Magic and KLayout DRC, netgen LVS of Magic's extraction against the synthesised
 netlist (the cells' hand-drawn schematics as the reference subcircuits), OpenSTA at tt and ss, and an
-ngspice simulation of the extracted block on a few vectors against Icarus on the RTL.
+ngspice simulation of the extracted block, clocked for a few cycles, against Icarus on the RTL cycle by
+cycle.  The block is registered: one clock port (CLOCK), CTS by OpenROAD with the library's clkbuf_1, the
+LVS reference and STA taken from the routed netlist (clock buffers included).
 
 `python -m avens blocks SLICE...` writes build/blocks/<slice>/result.json and reports/blocks.md."""
 import json
@@ -22,9 +24,12 @@ DESIGN = ROOT / "tests" / "cases" / "block.v"
 TOP = "blk"
 VDD = 0.5
 LOAD_F = 5e-15                   # on every block output, as for the cells
-# vector period per corner: the library's slowest cells (pass-device levels settle on leakage) need
-# 20 us at tt and 200 us at ss (cells/__init__.py WEAK); STA times the same period
+# clock period per corner: the library's slowest cells (pass-device levels settle on leakage) need
+# 20 us at tt and 200 us at ss (cells/__init__.py WEAK) on the hand-instantiated combinational outputs;
+# STA times the same clock.  Each cycle: inputs change at the falling edge (t = k PERIOD), the clock
+# rises at half the period, the outputs are read just before the next falling edge.
 PERIOD = {"tt": 20e-6, "ss": 200e-6}
+CLOCK = "clk"
 SIM_CORNERS = ("tt", "ss")
 VECTORS = 8
 SEED = 13
@@ -85,8 +90,9 @@ def _bit_names(module):
 
 
 def reference(synth_json, top, cells, out):
-    """The synthesised netlist as SPICE: the top subcircuit (its ports, then VPWR VGND) of the cells'
-    schematic subcircuits, every body pin on its rail.  cells: subckts()."""
+    """A Yosys JSON netlist (synthesised or routed) as SPICE: the top subcircuit (its ports, then VPWR VGND)
+    of the cells' schematic subcircuits, every body pin on its rail; cells with supply pins only (taps,
+    fills) left out.  cells: subckts()."""
     mod = json.loads(Path(synth_json).read_text())["modules"][top]
     name = _bit_names(mod)
     ports = []
@@ -96,6 +102,8 @@ def reference(synth_json, top, cells, out):
     for inst, c in sorted(mod["cells"].items()):
         if c["type"] not in cells:
             raise AvensError(f"the synthesised {top} holds {c['type']}, which has no schematic")
+        if all(p in SUPPLY for p in cells[c["type"]][0]):
+            continue                                  # taps and fills: no signal, no device to match
         used.add(c["type"])
         nets = []
         for p in cells[c["type"]][0]:
@@ -138,25 +146,29 @@ def _range(port):
 
 
 def _ports(mod):
-    """(input bits, output bits) of a Yosys module, as names."""
+    """(input bits, output bits) of a Yosys module, as names; the clock port is neither."""
     ins, outs = [], []
     for p, d in mod["ports"].items():
+        if p == CLOCK:
+            continue
         bits = [p] if len(d["bits"]) == 1 else [f"{p}[{i}]" for i in range(len(d["bits"]))]
         (ins if d["direction"] == "input" else outs).extend(bits)
     return ins, outs
 
 
 def rtl_sim(lib, source, mod, vecs, workdir):
-    """Icarus on the RTL (the library's Verilog for the hand-instantiated cells): outputs per vector.
-    mod: the synthesised module (its ports)."""
+    """Icarus on the RTL (the library's Verilog for the hand-instantiated cells), one clock cycle per
+    vector: the vector applied with the clock low, the clock raised at half the cycle, the outputs read
+    just before it falls again.  Outputs per cycle.  mod: the synthesised module (its ports)."""
     from .export import verilog
     ins, outs = _ports(mod)
     decl = "".join(f"  {'reg' if d['direction'] == 'input' else 'wire'} "
                    f"{_range(d)}{p};\n"
                    for p, d in mod["ports"].items())
     conns = ", ".join(f".{p}({p})" for p in mod["ports"])
-    steps = "".join("    " + " ".join(f"{i} = 1'b{v[i]};" for i in ins) +
-                    f" #1;\n    $display(\"VEC{' %b' * len(outs)}\", {', '.join(outs)});\n" for v in vecs)
+    steps = "".join(f"    {CLOCK} = 0; " + " ".join(f"{i} = 1'b{v[i]};" for i in ins) +
+                    f" #5 {CLOCK} = 1; #4;\n    $display(\"VEC{' %b' * len(outs)}\", {', '.join(outs)}); #1;\n"
+                    for v in vecs)
     tb = (f"`timescale 1ns/1ps\nmodule tb;\n{decl}  {TOP} dut({conns});\n"
           f"  initial begin\n{steps}    $finish;\n  end\nendmodule\n")
     rows = icarus.run_tb(tb, [source, verilog.path(lib)], workdir)
@@ -166,12 +178,14 @@ def rtl_sim(lib, source, mod, vecs, workdir):
 
 
 def spice_sim(pex, ins, outs, vecs, corner, workdir):
-    """ngspice on the extracted block (C extraction), 25 C, VDD 0.5 V: each vector held one PERIOD, LOAD_F
-    on every output, every output read at the end of each vector.  Returns [{output: volts}]."""
+    """ngspice on the extracted block (C extraction), 25 C, VDD 0.5 V, one clock cycle of PERIOD per
+    vector: the vector applied at the clock's falling edge (k PERIOD), the clock rising at half the cycle
+    and falling again at its end (edges of PERIOD/1000), LOAD_F on every output, every output read two
+    edge times before the falling edge.  Returns [{output: volts}] per cycle."""
     ports = subckt_ports(pex, TOP)
     node = {p: f"n{k}" for k, p in enumerate(ports)}
     node.update({"VPWR": "vpwr", "VGND": "0"})
-    missing = [p for p in ins + outs if p not in node]
+    missing = [p for p in ins + outs + [CLOCK] if p not in node]
     if missing:
         raise AvensError(f"the extracted block has no port for {', '.join(missing)}")
     per, edge = PERIOD[corner], PERIOD[corner] / 1000
@@ -183,8 +197,13 @@ def spice_sim(pex, ins, outs, vecs, corner, workdir):
         for k, v in enumerate(vecs):
             pts += [f"{k * per + (edge if k else 0):.9g} {VDD * v[i]}", f"{(k + 1) * per:.9g} {VDD * v[i]}"]
         lines.append(f"V{node[i]} {node[i]} 0 PWL({' '.join(pts)})")
+    clk = ["0 0"]
+    for k in range(len(vecs)):
+        clk += [f"{(k + 0.5) * per:.9g} 0", f"{(k + 0.5) * per + edge:.9g} {VDD}",
+                f"{(k + 1) * per - edge:.9g} {VDD}", f"{(k + 1) * per:.9g} 0"]
+    lines.append(f"V{node[CLOCK]} {node[CLOCK]} 0 PWL({' '.join(clk)})")
     lines += [f"C{node[o]} {node[o]} 0 {LOAD_F}" for o in outs]
-    meas = [f".meas tran v_{node[o]}_{k} FIND v({node[o]}) AT={(k + 1) * per - edge:.9g}"
+    meas = [f".meas tran v_{node[o]}_{k} FIND v({node[o]}) AT={(k + 1) * per - 2 * edge:.9g}"
             for k in range(len(vecs)) for o in outs]
     # max step PERIOD/50: the levels read agree within 6 mV with PERIOD/200 at 2.3x the speed
     lines += meas + [".option temp=25 gmin=1e-15", f".tran {per / 50:.9g} {len(vecs) * per:.9g}", ".end", ""]
@@ -268,21 +287,23 @@ def run(lib):
     net, js, counts = yosys.synth([src], TOP, liberty.lib_path(lib, "tt"), d / "synth")
     res["cells"] = counts
     lap("synthesis")
-    pr = openroad.place_route(net, TOP, lib, d / "pnr")
+    pr = openroad.place_route(net, TOP, lib, d / "pnr", clock_port=CLOCK, clock_period=PERIOD["tt"] * 1e9)
     placed = _placed(pr["def"])
     res["placed"] = placed
     res["missing_cells"] = sorted(c for c in CELLS if f"{lib}__{c}" not in placed)
+    res["clock_tree"] = added(counts, placed)
     res["route"] = {"violations": pr["violations"], "utilisation": pr["utilisation"], "area_um2": pr["area_um2"],
                     "die_um": _die(pr["def"])}
     lap("place and route")
     gds = merge(lib, pr["def"], d / f"{TOP}.gds")
     res["drc"] = {"magic": magic.drc(gds, TOP, d / "drc"), "klayout": klayout.drc(gds, TOP, d / "drc")}
     lap("merge and DRC")
-    ref, _ = reference(js, TOP, subckts(lib, d / "lvs"), d / "lvs" / f"{TOP}_ref.spice")
+    routed = yosys.to_json(pr["verilog"], TOP, liberty.lib_path(lib, "tt"), d / "lvs")
+    ref, _ = reference(routed, TOP, subckts(lib, d / "lvs"), d / "lvs" / f"{TOP}_ref.spice")
     res["lvs"] = lvs(gds, ref, d / "lvs")
     lap("LVS")
     res["sta"] = {c: sta.check(pr["verilog"], TOP, liberty.lib_path(lib, c), PERIOD[c] * 1e9, d / "sta", spef=pr["spef"],
-                               load_ff=LOAD_F * 1e15, tag=f"sta_{c}") for c in ("tt", "ss")}
+                               clock_port=CLOCK, load_ff=LOAD_F * 1e15, tag=f"sta_{c}") for c in ("tt", "ss")}
     lap("STA")
     mod = json.loads(Path(js).read_text())["modules"][TOP]
     ins, outs = _ports(mod)
@@ -296,7 +317,7 @@ def run(lib):
     for corner in SIM_CORNERS:
         volts = spice_sim(pex, ins, outs, vecs, corner, d / "sim" / corner)
         bad, worst = compare(expect, volts)
-        res["sim"][corner] = {"vectors": len(vecs), "period_s": PERIOD[corner], "outputs": len(outs),
+        res["sim"][corner] = {"vectors": len(vecs), "cycles": len(vecs), "period_s": PERIOD[corner], "outputs": len(outs),
                               "mismatches": bad, "worst_level": round(worst, 4), "ok": not bad,
                               "failing_outputs": {o: sorted(cone(mod, o) & failing)
                                                   for o in sorted({m[1] for m in bad})}}
@@ -312,6 +333,13 @@ def ok(res):
                 and res["drc"]["klayout"]["count"] == 0 and res["lvs"]["ok"]
                 and all(s["setup_ns"] >= 0 and s["hold_ns"] >= 0 for s in res["sta"].values())
                 and all(s["ok"] for s in res["sim"].values()))
+
+
+def added(counts, placed):
+    """{macro: count} of the logic instances OpenROAD added to the synthesised netlist (the clock tree):
+    placed beyond the synthesised counts, taps and fills aside.  counts, placed: {macro: count}."""
+    return {m: n - counts.get(m, 0) for m, n in sorted(placed.items())
+            if n > counts.get(m, 0) and not re.search(r"__(tap|fill_\d+)$", m)}
 
 
 def _placed(def_path):

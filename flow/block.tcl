@@ -32,13 +32,16 @@ place_pins -hor_layers met3 -ver_layers met2
 set_routing_layers -signal met1-met4
 global_placement -density $density
 detailed_placement
-filler_placement "${lib}__fill_8 ${lib}__fill_4 ${lib}__fill_2 ${lib}__fill_1"
-check_placement -verbose
+# clock tree of the library's clkbuf_1 (its wires' RC from the tech LEF's met3), legalised before the fills
 if {$clock_port ne ""} {
   create_clock -name clk -period $clock_period [get_ports $clock_port]
-  clock_tree_synthesis -buf_list ${lib}__clkbuf_1 -root_buf ${lib}__clkbuf_1
+  set_wire_rc -clock -layer met3
+  set_wire_rc -signal -layer met2
+  clock_tree_synthesis -buf_list ${lib}__clkbuf_1 -root_buf ${lib}__clkbuf_1 -dont_use_dummy_load
   detailed_placement
 }
+filler_placement "${lib}__fill_8 ${lib}__fill_4 ${lib}__fill_2 ${lib}__fill_1"
+check_placement -verbose
 
 global_route
 # wire parasitics for OpenSTA, from the global routes and the tech LEF's layer RC

@@ -35,20 +35,33 @@ def test_block_routes_clean_and_passes_drc_and_lvs(lib):
 
 
 @pytest.mark.parametrize("lib", list(SLICES))
+def test_block_is_registered_on_one_clock(lib):
+    """dfflibmap put blk_dp's 6-bit register on dfxtp_1 (beside the hand-instantiated one), and every
+    clock buffer OpenROAD added is the library's clkbuf_1."""
+    r = _result(lib)
+    assert r["cells"].get(f"{lib}__dfxtp_1", 0) >= 7, r["cells"]
+    assert set(r["clock_tree"]) <= {f"{lib}__clkbuf_1"}, r["clock_tree"]
+
+
+@pytest.mark.parametrize("lib", list(SLICES))
 def test_block_meets_timing_at_tt_and_ss(lib):
+    """Setup and hold slack >= 0 on the real clock at tt and ss, and the checks timed are the flip-flops'
+    and the latch's (not only the ports')."""
     r = _result(lib)
     for corner, s in r["sta"].items():
         assert s["setup_ns"] >= 0 and s["hold_ns"] >= 0, (corner, s)
         assert s["arrival_ns"] and s["arrival_ns"] < block.PERIOD[corner] * 1e9
+        log = open(s["log"]).read()
+        assert "edge-triggered flip-flop clocked by clk" in log, corner
 
 
 @pytest.mark.parametrize("lib", list(SLICES))
 def test_block_simulation_differs_only_behind_failing_cells(lib):
-    """Every output whose fan-in holds only cells that pass their own proof equals the RTL at every vector,
+    """Every output whose fan-in holds only cells that pass their own proof equals the RTL at every cycle,
     at tt and ss; a mismatch is allowed only on an output fed by a failing cell (reports/blocks.md names it)."""
     r = _result(lib)
     for corner, s in r["sim"].items():
-        assert s["vectors"] >= 4
+        assert s["cycles"] >= 4
         unexplained = {o: c for o, c in s["failing_outputs"].items() if not c}
         assert not unexplained, (corner, unexplained, s["mismatches"])
 
@@ -73,3 +86,11 @@ def test_damaged_routed_block_fails_lvs(kind, work):
     res = block.damaged_lvs(lib, kind, work)
     assert not res["ok"]
     assert res["verdict"] in ("netlists do not match", "pin mismatch"), res["verdict"]
+
+
+def test_added_counts_only_what_openroad_inserted():
+    lib = "avens_s8"
+    counts = {f"{lib}__dfxtp_1": 7, f"{lib}__clkbuf_1": 1}
+    placed = {f"{lib}__dfxtp_1": 7, f"{lib}__clkbuf_1": 4, f"{lib}__tap": 30, f"{lib}__fill_1": 9}
+    assert block.added(counts, placed) == {f"{lib}__clkbuf_1": 3}
+    assert block.added(counts, dict(counts)) == {}

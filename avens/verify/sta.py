@@ -7,20 +7,24 @@ from ._run import run, tail
 
 
 def check(netlist, top, liberty, period_ns, workdir, spef=None, clock_port=None, load_ff=5.0, tag="sta"):
-    """Time netlist with the Liberty: a clock of period_ns on clock_port, or a virtual clock for a
-    combinational block (inputs launched and outputs captured at its edges), load_ff on every output,
+    """Time netlist with the Liberty: a clock of period_ns on clock_port (rising at half the period; inputs
+    launched and outputs captured at its falling edge), or a virtual clock for a combinational block
+    (inputs launched and outputs captured at its edges), load_ff on every output,
     wire parasitics from spef.  Returns {'setup_ns', 'hold_ns', 'arrival_ns', 'unconstrained': [endpoints]}."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    clk = (f"create_clock -name clk -period {period_ns} [get_ports {clock_port}]\n"
-           f"set ins [remove_from_collection [all_inputs] [get_ports {clock_port}]]\n" if clock_port else
-           f"create_clock -name clk -period {period_ns}\nset ins [all_inputs]\n")
+    # a real clock rises at half the period and falls at its end: the inputs change and the outputs are
+    # read at the falling edge (the block's simulation), the clock tree's delays propagated
+    clk = (f"create_clock -name clk -period {period_ns} -waveform {{{period_ns / 2} {period_ns}}} "
+           f"[get_ports {clock_port}]\nset_propagated_clock [all_clocks]\n"
+           "set ins [all_inputs -no_clocks]\nset edge -clock_fall\n"
+           if clock_port else f"create_clock -name clk -period {period_ns}\nset ins [all_inputs]\nset edge {{}}\n")
     script = (f"read_liberty {Path(liberty).resolve()}\nread_verilog {Path(netlist).resolve()}\nlink_design {top}\n"
               + (f"read_spef {Path(spef).resolve()}\n" if spef else "") + clk +
-              "set_input_delay 0 -clock clk $ins\nset_output_delay 0 -clock clk [all_outputs]\n"
+              "set_input_delay 0 -clock clk {*}$edge $ins\nset_output_delay 0 -clock clk {*}$edge [all_outputs]\n"
               f"set_load {load_ff} [all_outputs]\n"
               "puts \"AVENS_SETUP [sta::worst_slack_cmd max]\"\nputs \"AVENS_HOLD [sta::worst_slack_cmd min]\"\n"
-              "report_checks -path_delay max -format full\ncheck_setup -verbose -unconstrained_endpoints\n")
+              "report_checks -path_delay max -format full\nreport_checks -path_delay min -format full\ncheck_setup -verbose -unconstrained_endpoints\n")
     tcl = workdir / f"{tag}.tcl"
     tcl.write_text(script)
     log, rc = run(["sta", "-no_init", "-exit", str(tcl)], workdir, workdir / f"{tag}.log", timeout=600)

@@ -28,3 +28,19 @@ def synth(sources, top, liberty, workdir):
     for c in mod["cells"].values():
         counts[c["type"]] = counts.get(c["type"], 0) + 1
     return v, js, counts
+
+
+def to_json(netlist, top, liberty, workdir):
+    """A gate-level Verilog netlist (the routed block, its clock tree included) as Yosys JSON, the
+    Liberty's cells as black boxes."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    js = workdir / f"{Path(netlist).stem}.json"
+    js.unlink(missing_ok=True)
+    script = (f"read_liberty -lib {Path(liberty).resolve()}; read_verilog {Path(netlist).resolve()}; "
+              f"hierarchy -top {top}; write_json {js}")
+    log, rc = run(["yosys", "-p", script], workdir, workdir / "yosys_json.log", timeout=600)
+    if rc or not js.exists():
+        errs = [l for l in log.splitlines() if re.search(r"ERROR|Error", l)]
+        raise AvensError(f"yosys reading {Path(netlist).name} failed (exit {rc}): {errs[0] if errs else tail(log)}")
+    return js

@@ -3,22 +3,25 @@
 // prefix LIB__, replaced by the flow with the slice library's name.  Taps, end caps and fills come from
 // the placer (tapcell, filler_placement).
 //
-// The block is combinational until the library has dfxtp_1.  To register it, give blk a clk port and
-// replace the marked assign in blk_dp by
-//     always @(posedge clk) q <= d;      (q a 6-bit reg)
-// Yosys then maps the register with dfflibmap onto dfxtp_1 and the flow clocks the block (CTS, STA
-// setup and hold at the clock period).
+// The block is registered: blk_dp's outputs are a 6-bit register that Yosys maps with dfflibmap onto
+// dfxtp_1; blk_cells holds one more dfxtp_1 and a dlxtp_1 (transparent while clk is high), all on the one
+// clock port clk (CTS, STA setup and hold at the clock period).  The flow changes the inputs at the
+// falling edge of clk and reads the outputs just before the next falling edge.
 
 // 4-bit add / xor select: y = sel ? a + b + cin : a ^ b, the carry out, and an any-a-and-not-b flag
-module blk_dp (input [3:0] a, input [3:0] b, input cin, input sel, output [3:0] y, output cout, output any);
+module blk_dp (input clk, input [3:0] a, input [3:0] b, input cin, input sel, output [3:0] y, output cout,
+              output any);
     wire [4:0] s = a + b + cin;
     wire [5:0] d = {s[4], sel ? s[3:0] : (a ^ b), |(a & ~b)};
-    assign {cout, y, any} = d;            // the register goes here
+    reg [5:0] q;
+    always @(posedge clk) q <= d;         // the register (dfxtp_1 through dfflibmap)
+    assign {cout, y, any} = q;
 endmodule
 
 // Every logic cell of the library.  Reduced-swing outputs (xor_3t, the GDI and pass-transistor adders,
 // fa_serf) are restored by a Schmitt buffer (or the Schmitt inverter) before they leave the block.
-module blk_cells (input [3:0] a, input [3:0] b, input cin, input sel, output [13:0] r, output [5:0] f);
+module blk_cells (input clk, input [3:0] a, input [3:0] b, input cin, input sel, output [13:0] r,
+                  output [11:0] f);
     wire hi, lo;
     LIB__tieh u_hi (.HI(hi));
     LIB__tiel u_lo (.LO(lo));
@@ -70,10 +73,16 @@ module blk_cells (input [3:0] a, input [3:0] b, input cin, input sel, output [13
     assign f[3] = i4;
     assign f[4] = mx;
     assign f[5] = mc;
+    // the transmission-gate adders, the flip-flop on the chain's end, and the latch behind the flip-flop:
+    // its D changes only at rising edges, so it holds past the falling edge that closes the latch
+    LIB__fa_tg20  u_tg20  (.A(a[1]), .B(b[0]), .CIN(cin), .SUM(f[11]), .COUT(f[6]));
+    LIB__fa_tgh21 u_tgh21 (.A(a[3]), .B(b[2]), .CIN(sel), .SUM(f[7]), .COUT(f[8]));
+    LIB__dfxtp_1  u_ff    (.CLK(clk), .D(t1), .Q(f[9]));
+    LIB__dlxtp_1  u_lat   (.GATE(clk), .D(f[9]), .Q(f[10]));
 endmodule
 
-module blk (input [3:0] a, input [3:0] b, input cin, input sel, output [3:0] y, output cout, output any,
-            output [13:0] r, output [5:0] f);
-    blk_dp    dp    (.a(a), .b(b), .cin(cin), .sel(sel), .y(y), .cout(cout), .any(any));
-    blk_cells cells (.a(a), .b(b), .cin(cin), .sel(sel), .r(r), .f(f));
+module blk (input clk, input [3:0] a, input [3:0] b, input cin, input sel, output [3:0] y, output cout,
+            output any, output [13:0] r, output [11:0] f);
+    blk_dp    dp    (.clk(clk), .a(a), .b(b), .cin(cin), .sel(sel), .y(y), .cout(cout), .any(any));
+    blk_cells cells (.clk(clk), .a(a), .b(b), .cin(cin), .sel(sel), .r(r), .f(f));
 endmodule
