@@ -271,11 +271,22 @@ def merge(lib, def_path, out):
 
 
 def run(lib):
-    """The block of one slice, end to end: build/blocks/<lib>/result.json."""
-    from .export import liberty
-    t0 = time.time()
+    """The block of one slice, end to end: build/blocks/<lib>/result.json.  A tool that stops the flow
+    is recorded there with its words ({'error', 'ok': False}) and raised."""
     d = block_dir(lib)
     d.mkdir(parents=True, exist_ok=True)
+    (d / "result.json").unlink(missing_ok=True)
+    t0 = time.time()
+    try:
+        return _run(lib, d, t0)
+    except AvensError as e:
+        (d / "result.json").write_text(json.dumps({"lib": lib, "error": str(e), "ok": False,
+                                                   "seconds": round(time.time() - t0, 1)}, indent=1))
+        raise
+
+
+def _run(lib, d, t0):
+    from .export import liberty
     res = {"lib": lib, "design": DESIGN.name, "top": TOP, "steps": {}}
     last = [t0]
 
@@ -371,36 +382,47 @@ def report(libs):
     """reports/blocks.md text from build/blocks/<lib>/result.json."""
     L = ["# Routed blocks (OpenROAD), one per slice", "",
          "Written by `make blocks` (`python -m avens block SLICE`, then `python -m avens blocks SLICE...`). The design is",
-         f"`tests/cases/{DESIGN.name}`: `blk_dp`, a 4-bit add / xor select datapath (y = sel ? a + b + cin : a ^ b, carry",
-         "out, an any(a & ~b) flag), synthesised by Yosys `abc -liberty` onto the slice's tt Liberty, beside `blk_cells`,",
-         "a hand-instantiated part that uses every logic cell of the library (reduced-swing outputs restored by",
-         "`schmitt_buf` or `schmitt_inv` before they leave the block). Taps (latch-up distance 14 um, and as end caps: every",
-         "row starts and ends on a tap) and fills come from OpenROAD (`tapcell`, `filler_placement`), so every cell of the",
-         "slice library is placed; every logic cell is routed. The block is combinational until `dfxtp_1` is in the",
-         "library: registering it is the one marked line of `blk_dp` (see the file), and the flow then runs CTS.", "",
+         f"`tests/cases/{DESIGN.name}`, a registered block on one clock port `{CLOCK}`: `blk_dp`, a 4-bit add / xor select",
+         "datapath (y = sel ? a + b + cin : a ^ b, carry out, an any(a & ~b) flag) whose six outputs are a register,",
+         "synthesised by Yosys (`dfflibmap` puts the register on `dfxtp_1`, `abc -liberty` the logic) onto the slice's tt",
+         "Liberty, beside `blk_cells`, a hand-instantiated part that uses every logic cell of the library, `dfxtp_1` (on",
+         "the end of the full-swing chain) and `dlxtp_1` (transparent while the clock is high, behind that flip-flop)",
+         "included; reduced-swing outputs are restored by `schmitt_buf` or `schmitt_inv` before they leave the block.",
+         "Taps (latch-up distance 14 um, and as end caps: every row starts and ends on a tap) and fills come from OpenROAD",
+         "(`tapcell`, `filler_placement`), so every cell of the slice library is placed; every logic cell is routed.", "",
          "Flow (`flow/block.tcl`, plain OpenROAD Tcl): floorplan on the slice SITE with the kit's tech LEF and",
          "`lef/<slice>.lef`, rows alternately N / FS sharing rails, taps, power grid (met1 rails, met4 straps and a",
-         "met3/met4 ring), global placement, detailed placement, fills, global and detailed routing (met1-met4).",
+         "met3/met4 ring), global placement, detailed placement, CTS (TritonCTS, the library's `clkbuf_1` as root and",
+         "tree buffer, no dummy loads, then placement legalised again), fills, global and detailed routing (met1-met4).",
          "Sign-off: the cells' GDS merged into the routed DEF by KLayout (the kit's layer map), Magic `drc(full)` on the",
          "flattened block and the kit's KLayout deck (feol, beol, offgrid, floating_met), netgen LVS of Magic's",
-         "extraction against the synthesised netlist whose cells are their hand-drawn xschem schematics, OpenSTA at",
-         "0.5 V tt and ss with the Liberty and the global-route parasitics (a virtual clock of the vector period; inputs",
-         "launched and outputs captured at its edges; 5 fF per output), and ngspice on Magic's C extraction of the",
-         f"block, {VECTORS} seeded vectors of every input, 5 fF per output, each output read at the end of each",
-         "vector (1 above VDD/2) against Icarus on the RTL with the library's Verilog. Worst level: the largest distance",
-         "of a correct output from its rail, as a fraction of VDD.", "",
-         "| slice | cells (synthesised + hand) | placed (with taps, fills) | die | cell area | utilisation | route violations |"
-         " Magic DRC | KLayout DRC | LVS | STA tt setup / hold | STA ss setup / hold | simulated vectors tt / ss | verdict |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "extraction against the routed netlist (the synthesised one plus the clock buffers) whose cells are their",
+         "hand-drawn xschem schematics, OpenSTA at 0.5 V tt and ss with the Liberty and the global-route parasitics on",
+         f"the real clock at `{CLOCK}` (period 20 us at tt, 200 us at ss, rising at half the period, clock tree delays",
+         "propagated; inputs launched and outputs captured at its falling edge, as in the simulation; 5 fF per output),",
+         f"and ngspice on Magic's C extraction of the block for {VECTORS} clock cycles at the same period: a seeded",
+         "vector of every input applied at each falling edge, the clock rising at half the cycle, every output (5 fF)",
+         "read just before the next falling edge (1 above VDD/2), compared cycle by cycle with Icarus on the RTL (the",
+         "library's Verilog for the hand-instantiated cells) clocked the same way. The period is set by the library's",
+         "slowest cells, the pass-device ones whose levels settle on leakage (the flip-flop alone would run at about",
+         "0.5 us at tt and 2.5 us at ss, reports/sequential.md). Worst level: the largest distance of a correct output",
+         "from its rail, as a fraction of VDD.", "",
+         "| slice | cells (synthesised + hand) | flip-flops / latches | clock buffers (CTS) | placed (with taps, fills) |"
+         " die | cell area | utilisation | route violations | Magic DRC | KLayout DRC | LVS | STA tt setup / hold |"
+         " STA ss setup / hold | simulated cycles tt / ss | verdict |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for lib in libs:
         r = _result(lib)
-        if r is None:
-            L.append(f"| {lib} | not built | | | | | | | | | | | | **FAIL** |")
+        if r is None or "error" in r:
+            why = "not built (see the `make blocks` output)" if r is None else "stopped (below)"
+            L.append(f"| {lib} | {why} | | | | | | | | | | | | | | **FAIL** |")
             continue
         st, sim = r["sta"], r["sim"]
-        sims = " / ".join(f"{s['vectors']} at {_us(s['period_s'])}: "
+        sims = " / ".join(f"{s['cycles']} at {_us(s['period_s'])}: "
                           f"{'match' if s['ok'] else str(len(s['mismatches'])) + ' mismatches'}" for s in sim.values())
-        L.append(f"| {lib} | {sum(r['cells'].values())} | {sum(r['placed'].values())} | "
+        cts = sum(r["clock_tree"].values())
+        L.append(f"| {lib} | {sum(r['cells'].values())} | {r['cells'].get(f'{lib}__dfxtp_1', 0)} / "
+                 f"{r['cells'].get(f'{lib}__dlxtp_1', 0)} | {cts} | {sum(r['placed'].values())} | "
                  f"{r['route']['die_um'][0]:g} x {r['route']['die_um'][1]:g} um | {r['route']['area_um2']:g} um^2 | "
                  f"{r['route']['utilisation']:.0%} | {r['route']['violations']} | {r['drc']['magic']['count']} | "
                  f"{r['drc']['klayout']['count']} | {r['lvs']['verdict']} | "
@@ -411,27 +433,34 @@ def report(libs):
         r = _result(lib)
         if r is None:
             continue
+        if "error" in r:
+            L += ["", f"## {lib}", "", f"The flow stopped after {r['seconds']} s: {r['error']}"]
+            continue
         L += ["", f"## {lib}", "",
               f"Run time {r['seconds']} s. Cells of the library missing from the block: "
-              f"{', '.join(r['missing_cells']) or 'none'}.", "",
+              f"{', '.join(r['missing_cells']) or 'none'}. Clock buffers CTS added: "
+              + (", ".join(f"{m.split('__')[1]} {n}" for m, n in r["clock_tree"].items()) or "none") + ".", "",
               "Placed cells: " + ", ".join(f"{m.split('__')[1]} {n}" for m, n in sorted(r["placed"].items())) + ".", ""]
         for c in ("tt", "ss"):
             s = r["sta"][c]
             unc = (f" Outputs without a timed path: {', '.join(s['unconstrained'])} (they come through `dont_use` "
                    "cells, which the Liberty gives pins but no arcs)." if s["unconstrained"] else "")
-            L.append(f"- STA {c}: worst path arrival {s['arrival_ns']:g} ns, setup slack {s['setup_ns']:.1f} ns, hold "
-                     f"slack {s['hold_ns']:.1f} ns at a {_us(PERIOD[c])} period.{unc}")
+            bor = (f" The worst setup path ends at the latch, which borrows {s['borrow_ns'][0]:g} ns of the "
+                   f"{s['borrow_ns'][1]:g} ns it may (OpenSTA then reports slack 0)." if s.get("borrow_ns") else "")
+            L.append(f"- STA {c}: clock `{CLOCK}` at a {_us(PERIOD[c])} period: worst setup path arrival "
+                     f"{s['arrival_ns']:g} ns, setup slack {s['setup_ns']:.1f} ns, hold slack {s['hold_ns']:.1f} ns."
+                     f"{bor}{unc}")
         for c, s in r["sim"].items():
             if s["ok"]:
-                L.append(f"- Simulation {c}: {s['vectors']} vectors x {s['outputs']} outputs match the RTL; worst "
+                L.append(f"- Simulation {c}: {s['cycles']} cycles x {s['outputs']} outputs match the RTL; worst "
                          f"level {s['worst_level']:.1%} of VDD from its rail.")
                 continue
             clean = sum(1 for m in s["mismatches"] if not s["failing_outputs"].get(m[1]))
-            L.append(f"- Simulation {c}: {len(s['mismatches'])} of {s['vectors'] * s['outputs']} output readings differ "
+            L.append(f"- Simulation {c}: {len(s['mismatches'])} of {s['cycles'] * s['outputs']} output readings differ "
                      f"from the RTL, {clean} of them behind cells that pass their own proof; the other outputs match, "
                      f"worst level {s['worst_level']:.1%} of VDD from its rail.")
             for o, cells in s["failing_outputs"].items():
-                got = [f"vector {k}: {v} V for {x}" for k, oo, x, v in s["mismatches"] if oo == o]
+                got = [f"cycle {k}: {v} V for {x}" for k, oo, x, v in s["mismatches"] if oo == o]
                 why = (f"its fan-in holds {', '.join(c.split('__')[1] for c in cells)}, which fails its own proof "
                        "(reports/status.md)" if cells else "no cell in its fan-in fails its own proof")
                 L.append(f"  - `{o}` ({'; '.join(got)}): {why}.")

@@ -15,7 +15,9 @@ from avens.slices import SLICES
 def _result(lib):
     p = block.block_dir(lib) / "result.json"
     assert p.exists(), f"no {p}: make blocks did not finish {lib} (see its output)"
-    return json.loads(p.read_text())
+    r = json.loads(p.read_text())
+    assert "error" not in r, r["error"]
+    return r
 
 
 @pytest.mark.parametrize("lib", list(SLICES))
@@ -69,7 +71,7 @@ def test_block_simulation_differs_only_behind_failing_cells(lib):
 def test_cone_follows_the_netlist():
     """The fan-in cone used to attribute a mismatch: f[0] (the tinv at the end of the full-swing chain)
     reaches back through the chain to the mirror adder, and not to the reduced-swing adders."""
-    lib = "avens_s8"
+    lib = "avens_s10"
     mod = json.loads((block.block_dir(lib) / "synth" / f"{block.TOP}_synth.json").read_text())["modules"][block.TOP]
     c = block.cone(mod, "f[0]")
     assert {f"{lib}__tinv", f"{lib}__mux2_1", f"{lib}__fa_mirror28", f"{lib}__inv_8"} <= c
@@ -81,7 +83,7 @@ def test_cone_follows_the_netlist():
 def test_damaged_routed_block_fails_lvs(kind, work):
     """nand2_1 made a nor2_1 in the routed DEF (same pins, same width), or the wiring of a two-pin net
     removed: the merged GDS no longer matches the synthesised netlist."""
-    lib = "avens_s8"
+    lib = "avens_s10"
     assert _result(lib)["lvs"]["ok"]                  # the undamaged block matches
     res = block.damaged_lvs(lib, kind, work)
     assert not res["ok"]

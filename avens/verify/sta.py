@@ -10,7 +10,8 @@ def check(netlist, top, liberty, period_ns, workdir, spef=None, clock_port=None,
     """Time netlist with the Liberty: a clock of period_ns on clock_port (rising at half the period; inputs
     launched and outputs captured at its falling edge), or a virtual clock for a combinational block
     (inputs launched and outputs captured at its edges), load_ff on every output,
-    wire parasitics from spef.  Returns {'setup_ns', 'hold_ns', 'arrival_ns', 'unconstrained': [endpoints]}."""
+    wire parasitics from spef.  Returns {'setup_ns', 'hold_ns', 'arrival_ns', 'unconstrained': [endpoints],
+    'borrow_ns': [actual, max] when the worst setup path ends at a latch that borrows time, else None}."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     # a real clock rises at half the period and falls at its end: the inputs change and the outputs are
@@ -35,6 +36,9 @@ def check(netlist, top, liberty, period_ns, workdir, spef=None, clock_port=None,
     arrival = re.search(r"^\s*([-\d.]+)\s+data arrival time", log, re.M)
     unc = re.search(r"There are \d+ unconstrained endpoints\.\n((?:  \S+\n)*)", log)
     unc = [e for e in (unc.group(1).split() if unc else []) if e not in ("VPWR", "VGND")]   # the supply ports
+    borrow = re.search(r"^max time borrow\s+([-\d.]+)\s*\nactual time borrow\s+([-\d.]+)", log, re.M)
     return {"setup_ns": float(setup.group(1)) * 1e9, "hold_ns": float(hold.group(1)) * 1e9,     # sta reports s
             "arrival_ns": float(arrival.group(1)) if arrival else None,
-            "unconstrained": unc, "log": str(workdir / f"{tag}.log")}
+            "unconstrained": unc,
+            "borrow_ns": [float(borrow.group(2)), float(borrow.group(1))] if borrow else None,   # [actual, max]
+            "log": str(workdir / f"{tag}.log")}

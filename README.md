@@ -198,28 +198,34 @@ significant digits).
 
 `make blocks` (part of `make test`) builds one block per slice, `build/blocks/<slice>/`, after that
 slice's cells, and writes `reports/blocks.md` (per slice: design, cells, area, utilisation, routing
-violations, DRC counts in both decks, LVS verdict, STA slack at tt and ss, simulated vectors).
+violations, DRC counts in both decks, LVS verdict, setup and hold slack and the clock period at tt and ss,
+simulated clock cycles).
 
-- **Design** (`tests/cases/block.v`): `blk_dp`, a 4-bit add / xor select datapath synthesised by Yosys
-  (`synth -flatten; abc -liberty` on the slice's tt Liberty), beside `blk_cells`, which hand-instantiates
-  every logic cell of the library (cell names `LIB__<cell>`, given the slice's prefix by the flow).
-  Reduced-swing outputs leave the block through `schmitt_buf` (one through `schmitt_inv`). The block is
-  combinational until the library has `dfxtp_1`; registering it is the one marked line of `blk_dp`, and
-  the flow then runs CTS (`clock_port` of `openroad.place_route`) and STA on the real clock.
+- **Design** (`tests/cases/block.v`), registered on one clock port `clk`: `blk_dp`, a 4-bit add / xor
+  select datapath whose six outputs are a register, synthesised by Yosys (`synth -flatten; dfflibmap;
+  abc -liberty` on the slice's tt Liberty: the register becomes six `dfxtp_1`), beside `blk_cells`, which
+  hand-instantiates every logic cell of the library (cell names `LIB__<cell>`, given the slice's prefix
+  by the flow), a `dfxtp_1` on the end of the full-swing chain and a `dlxtp_1` (transparent while `clk`
+  is high) behind it included. Reduced-swing outputs leave the block through `schmitt_buf` (one through
+  `schmitt_inv`).
 - **Place and route** (`flow/block.tcl`, plain OpenROAD Tcl, wrapped by `avens/verify/openroad.py`
   `place_route`): the kit's tech LEF and `lef/<slice>.lef`, `initialize_floorplan` on the slice SITE
   (rows alternately N / FS, sharing rails), `tapcell` with the slice `tap` every 14 um (the latch-up
   distance is 15 um) and as the end cap of every row (row ends need a tap or fill, see Conventions), a
   power grid of our own (met1 rails, met4 straps and a met3/met4 ring; not sky130hd's `pdn.tcl`),
-  global and detailed placement, `filler_placement` with the slice fills (no empty site), global
+  global and detailed placement, CTS (`clock_tree_synthesis` with the slice `clkbuf_1` as root and tree
+  buffer, no dummy loads; placement legalised again), `filler_placement` with the slice fills (no empty site), global
   routing, parasitics from the global routes (SPEF for OpenSTA), detailed routing on met1-met4.
 - **Sign-off** (`avens/block.py`): the cells' GDS merged into the routed DEF with KLayout and the kit's
   layer map (`klayout.def_to_gds`); Magic `drc(full)` on the flattened block and the kit's KLayout deck;
-  netgen LVS of Magic's extraction against the synthesised netlist written as SPICE whose cells are
-  their xschem schematics (body pins on the rails); OpenSTA (`avens/verify/sta.py`) at tt and ss with
-  a virtual clock of the simulation's vector period; ngspice on Magic's C extraction (with coupling) for
-  8 seeded input vectors at tt and ss, every output read at the end of each vector against Icarus on
-  the RTL with the library's Verilog. An output that differs is traced through the synthesised
+  netgen LVS of Magic's extraction against the routed netlist (synthesised cells plus the clock
+  buffers, read back by Yosys) written as SPICE whose cells are their xschem schematics (body pins on
+  the rails); OpenSTA (`avens/verify/sta.py`) at tt and ss on the real clock (20 us at tt, 200 us at ss,
+  set by the slowest pass-device cells; rising at half the period, clock tree propagated, inputs launched
+  and outputs captured at the falling edge); ngspice on Magic's C extraction (with coupling) for 8 clock
+  cycles at tt and ss at the same period, a seeded vector applied at each falling edge and every output
+  read just before the next, against Icarus on the RTL with the library's Verilog clocked the same way,
+  cycle by cycle. An output that differs is traced through the synthesised
   netlist to the cells in its fan-in: the tests allow a mismatch only behind a cell that fails its own
   proof, and the report names the cell.
 - **Damaged copies** (`tests/test_blocks.py`): the routed DEF with one `nand2_1` made a `nor2_1` (same
