@@ -374,6 +374,11 @@ def _result(lib):
     return json.loads(p.read_text()) if p.exists() else None
 
 
+def _borrow(s):
+    b = s.get("borrow_ns")
+    return f" (latch borrows {b[0] / 1000:.2f} of {b[1] / 1000:.2f})" if b else ""
+
+
 def _us(s):
     return f"{s * 1e6:g} us"
 
@@ -426,8 +431,8 @@ def report(libs):
                  f"{r['route']['die_um'][0]:g} x {r['route']['die_um'][1]:g} um | {r['route']['area_um2']:g} um^2 | "
                  f"{r['route']['utilisation']:.0%} | {r['route']['violations']} | {r['drc']['magic']['count']} | "
                  f"{r['drc']['klayout']['count']} | {r['lvs']['verdict']} | "
-                 + " | ".join(f"{st[c]['setup_ns'] / 1000:.2f} / {st[c]['hold_ns'] / 1000:.3f} us at {_us(PERIOD[c])}"
-                              for c in ("tt", "ss"))
+                 + " | ".join(f"{st[c]['setup_ns'] / 1000:.2f}{_borrow(st[c])} / {st[c]['hold_ns'] / 1000:.3f} us at "
+                              f"{_us(PERIOD[c])}" for c in ("tt", "ss"))
                  + f" | {sims} | {'ok' if r['ok'] else '**FAIL**'} |")
     for lib in libs:
         r = _result(lib)

@@ -1,7 +1,8 @@
 """The routed block of each slice (issue 13, SPEC 7), from `make blocks` (build/blocks/<slice>/result.json):
-every cell of the library is in it, it routes clean, both DRC decks give 0, LVS matches, STA meets the
-vector period at tt and ss, and the extracted simulation differs from the RTL only on outputs fed by a cell
-that fails its own proof.  Damaged copies of the routed block (a cell swapped for one with the same pins, a
+every cell of the library is in it, it is registered (dfxtp_1 from dfflibmap, a clock tree of clkbuf_1), it
+routes clean, both DRC decks give 0, LVS matches, STA meets setup and hold on the clock at tt and ss, and
+the extracted simulation, clocked cycle by cycle, differs from the RTL only on outputs fed by a cell that
+fails its own proof.  Damaged copies of the routed block (a cell swapped for one with the same pins, a
 net's wiring cut) fail LVS."""
 import json
 

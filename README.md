@@ -421,6 +421,14 @@ all passing) whose cell and characterization steps took 1.58 times their time ab
 factor the blocks add about 4 min: `make test` on 2 cores is then about 41 min. Magic's coupling
 capacitance is most of the extraction and half the simulation time; it stays, because without it one
 output behind `fa_serf` (a cell that fails its own proof) reads the other rail at two vectors.
+Registering the block (clock port, seven `dfxtp_1`, a `dlxtp_1`, CTS, a clocked simulation) made each
+slice's run longer: measured one slice at a time on the shared machine (load average 7 to 9 on 8 cores),
+203 s (avens_s10) and 236 s (avens_s12) against 143-223 s before under a similar load; place and route
+with CTS 48-75 s, ngspice 50-56 s at tt and 69-74 s at ss (the clock edges and the larger block), the
+rest as before. `make blocks` on two cores runs two slices at once, so it adds about 1 min of wall time
+to `make test` over the combinational block (estimated from these runs, not a clean-clone `.ci/run`).
+At avens_s8 the flow stops in detailed routing (`DRT-0073`, no access point for `dfxtp_1` pin D, the
+known pin-access fault of reports/pinaccess.md) after about 20 s.
 The goal libraries (`make goals`) are not part of `make test`. Measured on a shared machine (load about
 13 on 8 cores), summed over cells: 810-1300 s of proof and 740-1180 s of characterization per goal
 library, against 520-680 s of proof for a stretch library under the same load; so each costs at least
