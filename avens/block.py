@@ -376,7 +376,9 @@ def _result(lib):
 
 def _borrow(s):
     b = s.get("borrow_ns")
-    return f" (latch borrows {b[0] / 1000:.2f} of {b[1] / 1000:.2f})" if b else ""
+    ff = "" if s.get("ff_setup_ns") is None else f", flip-flops {s['ff_setup_ns'] / 1000:.2f}"
+    return (f" (latch borrows {b[0] / 1000:.2f} of {b[1] / 1000:.2f}{ff})" if b else
+            f" ({ff[2:]})" if ff else "")
 
 
 def _us(s):
@@ -452,6 +454,8 @@ def report(libs):
                    "cells, which the Liberty gives pins but no arcs)." if s["unconstrained"] else "")
             bor = (f" The worst setup path ends at the latch, which borrows {s['borrow_ns'][0]:g} ns of the "
                    f"{s['borrow_ns'][1]:g} ns it may (OpenSTA then reports slack 0)." if s.get("borrow_ns") else "")
+            if s.get("ff_setup_ns") is not None:
+                bor += f" Worst setup slack at a flip-flop: {s['ff_setup_ns']:.1f} ns."
             L.append(f"- STA {c}: clock `{CLOCK}` at a {_us(PERIOD[c])} period: worst setup path arrival "
                      f"{s['arrival_ns']:g} ns, setup slack {s['setup_ns']:.1f} ns, hold slack {s['hold_ns']:.1f} ns."
                      f"{bor}{unc}")

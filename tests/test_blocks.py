@@ -53,6 +53,7 @@ def test_block_meets_timing_at_tt_and_ss(lib):
     r = _result(lib)
     for corner, s in r["sta"].items():
         assert s["setup_ns"] >= 0 and s["hold_ns"] >= 0, (corner, s)
+        assert s["ff_setup_ns"] is not None and s["ff_setup_ns"] >= 0, (corner, s)
         assert s["arrival_ns"] and s["arrival_ns"] < block.PERIOD[corner] * 1e9
         log = open(s["log"]).read()
         assert "edge-triggered flip-flop clocked by clk" in log, corner

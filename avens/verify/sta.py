@@ -11,7 +11,8 @@ def check(netlist, top, liberty, period_ns, workdir, spef=None, clock_port=None,
     launched and outputs captured at its falling edge), or a virtual clock for a combinational block
     (inputs launched and outputs captured at its edges), load_ff on every output,
     wire parasitics from spef.  Returns {'setup_ns', 'hold_ns', 'arrival_ns', 'unconstrained': [endpoints],
-    'borrow_ns': [actual, max] when the worst setup path ends at a latch that borrows time, else None}."""
+    'borrow_ns': [actual, max] when the worst setup path ends at a latch that borrows time, else None,
+    'ff_setup_ns': the worst setup slack at an edge-triggered flip-flop (with a clock port)}."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     # a real clock rises at half the period and falls at its end: the inputs change and the outputs are
@@ -25,6 +26,8 @@ def check(netlist, top, liberty, period_ns, workdir, spef=None, clock_port=None,
               "set_input_delay 0 -clock clk {*}$edge $ins\nset_output_delay 0 -clock clk {*}$edge [all_outputs]\n"
               f"set_load {load_ff} [all_outputs]\n"
               "puts \"AVENS_SETUP [sta::worst_slack_cmd max]\"\nputs \"AVENS_HOLD [sta::worst_slack_cmd min]\"\n"
+              + ("puts AVENS_FF_SETUP\nreport_checks -path_delay max -to [all_registers -edge_triggered -data_pins] "
+                 "-format end\n" if clock_port else "") +
               "report_checks -path_delay max -format full\nreport_checks -path_delay min -format full\ncheck_setup -verbose -unconstrained_endpoints\n")
     tcl = workdir / f"{tag}.tcl"
     tcl.write_text(script)
@@ -36,9 +39,11 @@ def check(netlist, top, liberty, period_ns, workdir, spef=None, clock_port=None,
     arrival = re.search(r"^\s*([-\d.]+)\s+data arrival time", log, re.M)
     unc = re.search(r"There are \d+ unconstrained endpoints\.\n((?:  \S+\n)*)", log)
     unc = [e for e in (unc.group(1).split() if unc else []) if e not in ("VPWR", "VGND")]   # the supply ports
+    ff = re.search(r"^AVENS_FF_SETUP\n.*?^\S+ \(\S+\)\s+[-\d.]+\s+[-\d.]+\s+([-\d.]+) \(", log, re.M | re.S)
     borrow = re.search(r"^max time borrow\s+([-\d.]+)\s*\nactual time borrow\s+([-\d.]+)", log, re.M)
     return {"setup_ns": float(setup.group(1)) * 1e9, "hold_ns": float(hold.group(1)) * 1e9,     # sta reports s
             "arrival_ns": float(arrival.group(1)) if arrival else None,
             "unconstrained": unc,
+            "ff_setup_ns": float(ff.group(1)) if ff else None,       # the flip-flops' worst setup slack alone
             "borrow_ns": [float(borrow.group(2)), float(borrow.group(1))] if borrow else None,   # [actual, max]
             "log": str(workdir / f"{tag}.log")}

@@ -222,7 +222,8 @@ simulated clock cycles).
   buffers, read back by Yosys) written as SPICE whose cells are their xschem schematics (body pins on
   the rails); OpenSTA (`avens/verify/sta.py`) at tt and ss on the real clock (20 us at tt, 200 us at ss,
   set by the slowest pass-device cells; rising at half the period, clock tree propagated, inputs launched
-  and outputs captured at the falling edge); ngspice on Magic's C extraction (with coupling) for 8 clock
+  and outputs captured at the falling edge; the worst setup path ends at the latch, which borrows time,
+  so the flip-flops' worst setup slack is reported beside it); ngspice on Magic's C extraction (with coupling) for 8 clock
   cycles at tt and ss at the same period, a seeded vector applied at each falling edge and every output
   read just before the next, against Icarus on the RTL with the library's Verilog clocked the same way,
   cycle by cycle. An output that differs is traced through the synthesised
