@@ -423,13 +423,14 @@ factor the blocks add about 4 min: `make test` on 2 cores is then about 41 min. 
 capacitance is most of the extraction and half the simulation time; it stays, because without it one
 output behind `fa_serf` (a cell that fails its own proof) reads the other rail at two vectors.
 Registering the block (clock port, seven `dfxtp_1`, a `dlxtp_1`, CTS, a clocked simulation) made each
-slice's run longer: measured one slice at a time on the shared machine (load average 7 to 9 on 8 cores),
-203 s (avens_s10) and 236 s (avens_s12) against 143-223 s before under a similar load; place and route
-with CTS 48-75 s, ngspice 50-56 s at tt and 69-74 s at ss (the clock edges and the larger block), the
-rest as before. `make blocks` on two cores runs two slices at once, so it adds about 1 min of wall time
-to `make test` over the combinational block (estimated from these runs, not a clean-clone `.ci/run`).
-At avens_s8 the flow stops in detailed routing (`DRT-0073`, no access point for `dfxtp_1` pin D, the
-known pin-access fault of reports/pinaccess.md) after about 20 s.
+slice's run longer. Measured on the shared machine (load average 7 to 9 on 8 cores): one slice alone
+195 s (avens_s10) and 236 s (avens_s12), the two side by side as `make -j2 blocks` runs them 215 s and
+218 s of wall time, against 143-223 s per slice for the combinational block; place and route with CTS
+41-75 s, ngspice 50-58 s at tt and 65-80 s at ss (the clock edges and the larger block), the rest as
+before. At avens_s8 the flow stops in detailed routing after about 21 s (`DRT-0073`, no access point for
+`dfxtp_1` pin D, the known pin-access fault of reports/pinaccess.md); once that routes, `make blocks` on
+two cores takes about 3.6 min for two slices plus about 3.5 min for the third, some 7 min, roughly 1 min
+more than the measured 6.2 min (an estimate from these runs, not a clean-clone `.ci/run`).
 The goal libraries (`make goals`) are not part of `make test`. Measured on a shared machine (load about
 13 on 8 cores), summed over cells: 810-1300 s of proof and 740-1180 s of characterization per goal
 library, against 520-680 s of proof for a stretch library under the same load; so each costs at least
