@@ -2,7 +2,9 @@
 slice's Liberty, placed and routed by OpenROAD (flow/block.tcl), and signed off like a cell: the cells' GDS
 merged into the routed DEF, Magic and KLayout DRC, netgen LVS of Magic's extraction against the synthesised
 netlist (the cells' hand-drawn schematics as the reference subcircuits), OpenSTA at tt and ss, and an
-ngspice simulation of the extracted block on a few vectors against Icarus on the RTL.
+ngspice simulation of the extracted block, clocked for a few cycles, against Icarus on the RTL cycle by
+cycle.  The block is registered: one clock port (CLOCK), CTS by OpenROAD with the library's clkbuf_1, the
+LVS reference and STA taken from the routed netlist (clock buffers included).
 
 `python -m avens blocks SLICE...` writes build/blocks/<slice>/result.json and reports/blocks.md."""
 import json
@@ -22,9 +24,12 @@ DESIGN = ROOT / "tests" / "cases" / "block.v"
 TOP = "blk"
 VDD = 0.5
 LOAD_F = 5e-15                   # on every block output, as for the cells
-# vector period per corner: the library's slowest cells (pass-device levels settle on leakage) need
-# 20 us at tt and 200 us at ss (cells/__init__.py WEAK); STA times the same period
+# clock period per corner: the library's slowest cells (pass-device levels settle on leakage) need
+# 20 us at tt and 200 us at ss (cells/__init__.py WEAK) on the hand-instantiated combinational outputs;
+# STA times the same clock.  Each cycle: inputs change at the falling edge (t = k PERIOD), the clock
+# rises at half the period, the outputs are read just before the next falling edge.
 PERIOD = {"tt": 20e-6, "ss": 200e-6}
+CLOCK = "clk"
 SIM_CORNERS = ("tt", "ss")
 VECTORS = 8
 SEED = 13
@@ -85,8 +90,9 @@ def _bit_names(module):
 
 
 def reference(synth_json, top, cells, out):
-    """The synthesised netlist as SPICE: the top subcircuit (its ports, then VPWR VGND) of the cells'
-    schematic subcircuits, every body pin on its rail.  cells: subckts()."""
+    """A Yosys JSON netlist (synthesised or routed) as SPICE: the top subcircuit (its ports, then VPWR VGND)
+    of the cells' schematic subcircuits, every body pin on its rail; cells with supply pins only (taps,
+    fills) left out.  cells: subckts()."""
     mod = json.loads(Path(synth_json).read_text())["modules"][top]
     name = _bit_names(mod)
     ports = []
@@ -96,6 +102,8 @@ def reference(synth_json, top, cells, out):
     for inst, c in sorted(mod["cells"].items()):
         if c["type"] not in cells:
             raise AvensError(f"the synthesised {top} holds {c['type']}, which has no schematic")
+        if all(p in SUPPLY for p in cells[c["type"]][0]):
+            continue                                  # taps and fills: no signal, no device to match
         used.add(c["type"])
         nets = []
         for p in cells[c["type"]][0]:
@@ -138,25 +146,29 @@ def _range(port):
 
 
 def _ports(mod):
-    """(input bits, output bits) of a Yosys module, as names."""
+    """(input bits, output bits) of a Yosys module, as names; the clock port is neither."""
     ins, outs = [], []
     for p, d in mod["ports"].items():
+        if p == CLOCK:
+            continue
         bits = [p] if len(d["bits"]) == 1 else [f"{p}[{i}]" for i in range(len(d["bits"]))]
         (ins if d["direction"] == "input" else outs).extend(bits)
     return ins, outs
 
 
 def rtl_sim(lib, source, mod, vecs, workdir):
-    """Icarus on the RTL (the library's Verilog for the hand-instantiated cells): outputs per vector.
-    mod: the synthesised module (its ports)."""
+    """Icarus on the RTL (the library's Verilog for the hand-instantiated cells), one clock cycle per
+    vector: the vector applied with the clock low, the clock raised at half the cycle, the outputs read
+    just before it falls again.  Outputs per cycle.  mod: the synthesised module (its ports)."""
     from .export import verilog
     ins, outs = _ports(mod)
     decl = "".join(f"  {'reg' if d['direction'] == 'input' else 'wire'} "
                    f"{_range(d)}{p};\n"
                    for p, d in mod["ports"].items())
     conns = ", ".join(f".{p}({p})" for p in mod["ports"])
-    steps = "".join("    " + " ".join(f"{i} = 1'b{v[i]};" for i in ins) +
-                    f" #1;\n    $display(\"VEC{' %b' * len(outs)}\", {', '.join(outs)});\n" for v in vecs)
+    steps = "".join(f"    {CLOCK} = 0; " + " ".join(f"{i} = 1'b{v[i]};" for i in ins) +
+                    f" #5 {CLOCK} = 1; #4;\n    $display(\"VEC{' %b' * len(outs)}\", {', '.join(outs)}); #1;\n"
+                    for v in vecs)
     tb = (f"`timescale 1ns/1ps\nmodule tb;\n{decl}  {TOP} dut({conns});\n"
           f"  initial begin\n{steps}    $finish;\n  end\nendmodule\n")
     rows = icarus.run_tb(tb, [source, verilog.path(lib)], workdir)
@@ -166,12 +178,14 @@ def rtl_sim(lib, source, mod, vecs, workdir):
 
 
 def spice_sim(pex, ins, outs, vecs, corner, workdir):
-    """ngspice on the extracted block (C extraction), 25 C, VDD 0.5 V: each vector held one PERIOD, LOAD_F
-    on every output, every output read at the end of each vector.  Returns [{output: volts}]."""
+    """ngspice on the extracted block (C extraction), 25 C, VDD 0.5 V, one clock cycle of PERIOD per
+    vector: the vector applied at the clock's falling edge (k PERIOD), the clock rising at half the cycle
+    and falling again at its end (edges of PERIOD/1000), LOAD_F on every output, every output read two
+    edge times before the falling edge.  Returns [{output: volts}] per cycle."""
     ports = subckt_ports(pex, TOP)
     node = {p: f"n{k}" for k, p in enumerate(ports)}
     node.update({"VPWR": "vpwr", "VGND": "0"})
-    missing = [p for p in ins + outs if p not in node]
+    missing = [p for p in ins + outs + [CLOCK] if p not in node]
     if missing:
         raise AvensError(f"the extracted block has no port for {', '.join(missing)}")
     per, edge = PERIOD[corner], PERIOD[corner] / 1000
@@ -183,8 +197,13 @@ def spice_sim(pex, ins, outs, vecs, corner, workdir):
         for k, v in enumerate(vecs):
             pts += [f"{k * per + (edge if k else 0):.9g} {VDD * v[i]}", f"{(k + 1) * per:.9g} {VDD * v[i]}"]
         lines.append(f"V{node[i]} {node[i]} 0 PWL({' '.join(pts)})")
+    clk = ["0 0"]
+    for k in range(len(vecs)):
+        clk += [f"{(k + 0.5) * per:.9g} 0", f"{(k + 0.5) * per + edge:.9g} {VDD}",
+                f"{(k + 1) * per - edge:.9g} {VDD}", f"{(k + 1) * per:.9g} 0"]
+    lines.append(f"V{node[CLOCK]} {node[CLOCK]} 0 PWL({' '.join(clk)})")
     lines += [f"C{node[o]} {node[o]} 0 {LOAD_F}" for o in outs]
-    meas = [f".meas tran v_{node[o]}_{k} FIND v({node[o]}) AT={(k + 1) * per - edge:.9g}"
+    meas = [f".meas tran v_{node[o]}_{k} FIND v({node[o]}) AT={(k + 1) * per - 2 * edge:.9g}"
             for k in range(len(vecs)) for o in outs]
     # max step PERIOD/50: the levels read agree within 6 mV with PERIOD/200 at 2.3x the speed
     lines += meas + [".option temp=25 gmin=1e-15", f".tran {per / 50:.9g} {len(vecs) * per:.9g}", ".end", ""]
@@ -252,11 +271,22 @@ def merge(lib, def_path, out):
 
 
 def run(lib):
-    """The block of one slice, end to end: build/blocks/<lib>/result.json."""
-    from .export import liberty
-    t0 = time.time()
+    """The block of one slice, end to end: build/blocks/<lib>/result.json.  A tool that stops the flow
+    is recorded there with its words ({'error', 'ok': False}) and raised."""
     d = block_dir(lib)
     d.mkdir(parents=True, exist_ok=True)
+    (d / "result.json").unlink(missing_ok=True)
+    t0 = time.time()
+    try:
+        return _run(lib, d, t0)
+    except AvensError as e:
+        (d / "result.json").write_text(json.dumps({"lib": lib, "error": str(e), "ok": False,
+                                                   "seconds": round(time.time() - t0, 1)}, indent=1))
+        raise
+
+
+def _run(lib, d, t0):
+    from .export import liberty
     res = {"lib": lib, "design": DESIGN.name, "top": TOP, "steps": {}}
     last = [t0]
 
@@ -268,21 +298,23 @@ def run(lib):
     net, js, counts = yosys.synth([src], TOP, liberty.lib_path(lib, "tt"), d / "synth")
     res["cells"] = counts
     lap("synthesis")
-    pr = openroad.place_route(net, TOP, lib, d / "pnr")
+    pr = openroad.place_route(net, TOP, lib, d / "pnr", clock_port=CLOCK, clock_period=PERIOD["tt"] * 1e9)
     placed = _placed(pr["def"])
     res["placed"] = placed
     res["missing_cells"] = sorted(c for c in CELLS if f"{lib}__{c}" not in placed)
+    res["clock_tree"] = added(counts, placed)
     res["route"] = {"violations": pr["violations"], "utilisation": pr["utilisation"], "area_um2": pr["area_um2"],
                     "die_um": _die(pr["def"])}
     lap("place and route")
     gds = merge(lib, pr["def"], d / f"{TOP}.gds")
     res["drc"] = {"magic": magic.drc(gds, TOP, d / "drc"), "klayout": klayout.drc(gds, TOP, d / "drc")}
     lap("merge and DRC")
-    ref, _ = reference(js, TOP, subckts(lib, d / "lvs"), d / "lvs" / f"{TOP}_ref.spice")
+    routed = yosys.to_json(pr["verilog"], TOP, liberty.lib_path(lib, "tt"), d / "lvs")
+    ref, _ = reference(routed, TOP, subckts(lib, d / "lvs"), d / "lvs" / f"{TOP}_ref.spice")
     res["lvs"] = lvs(gds, ref, d / "lvs")
     lap("LVS")
     res["sta"] = {c: sta.check(pr["verilog"], TOP, liberty.lib_path(lib, c), PERIOD[c] * 1e9, d / "sta", spef=pr["spef"],
-                               load_ff=LOAD_F * 1e15, tag=f"sta_{c}") for c in ("tt", "ss")}
+                               clock_port=CLOCK, load_ff=LOAD_F * 1e15, tag=f"sta_{c}") for c in ("tt", "ss")}
     lap("STA")
     mod = json.loads(Path(js).read_text())["modules"][TOP]
     ins, outs = _ports(mod)
@@ -296,7 +328,7 @@ def run(lib):
     for corner in SIM_CORNERS:
         volts = spice_sim(pex, ins, outs, vecs, corner, d / "sim" / corner)
         bad, worst = compare(expect, volts)
-        res["sim"][corner] = {"vectors": len(vecs), "period_s": PERIOD[corner], "outputs": len(outs),
+        res["sim"][corner] = {"vectors": len(vecs), "cycles": len(vecs), "period_s": PERIOD[corner], "outputs": len(outs),
                               "mismatches": bad, "worst_level": round(worst, 4), "ok": not bad,
                               "failing_outputs": {o: sorted(cone(mod, o) & failing)
                                                   for o in sorted({m[1] for m in bad})}}
@@ -312,6 +344,13 @@ def ok(res):
                 and res["drc"]["klayout"]["count"] == 0 and res["lvs"]["ok"]
                 and all(s["setup_ns"] >= 0 and s["hold_ns"] >= 0 for s in res["sta"].values())
                 and all(s["ok"] for s in res["sim"].values()))
+
+
+def added(counts, placed):
+    """{macro: count} of the logic instances OpenROAD added to the synthesised netlist (the clock tree):
+    placed beyond the synthesised counts, taps and fills aside.  counts, placed: {macro: count}."""
+    return {m: n - counts.get(m, 0) for m, n in sorted(placed.items())
+            if n > counts.get(m, 0) and not re.search(r"__(tap|fill_\d+)$", m)}
 
 
 def _placed(def_path):
@@ -335,6 +374,13 @@ def _result(lib):
     return json.loads(p.read_text()) if p.exists() else None
 
 
+def _borrow(s):
+    b = s.get("borrow_ns")
+    ff = "" if s.get("ff_setup_ns") is None else f", flip-flops {s['ff_setup_ns'] / 1000:.2f}"
+    return (f" (latch borrows {b[0] / 1000:.2f} of {b[1] / 1000:.2f}{ff})" if b else
+            f" ({ff[2:]})" if ff else "")
+
+
 def _us(s):
     return f"{s * 1e6:g} us"
 
@@ -343,67 +389,87 @@ def report(libs):
     """reports/blocks.md text from build/blocks/<lib>/result.json."""
     L = ["# Routed blocks (OpenROAD), one per slice", "",
          "Written by `make blocks` (`python -m avens block SLICE`, then `python -m avens blocks SLICE...`). The design is",
-         f"`tests/cases/{DESIGN.name}`: `blk_dp`, a 4-bit add / xor select datapath (y = sel ? a + b + cin : a ^ b, carry",
-         "out, an any(a & ~b) flag), synthesised by Yosys `abc -liberty` onto the slice's tt Liberty, beside `blk_cells`,",
-         "a hand-instantiated part that uses every logic cell of the library (reduced-swing outputs restored by",
-         "`schmitt_buf` or `schmitt_inv` before they leave the block). Taps (latch-up distance 14 um, and as end caps: every",
-         "row starts and ends on a tap) and fills come from OpenROAD (`tapcell`, `filler_placement`), so every cell of the",
-         "slice library is placed; every logic cell is routed. The block is combinational until `dfxtp_1` is in the",
-         "library: registering it is the one marked line of `blk_dp` (see the file), and the flow then runs CTS.", "",
+         f"`tests/cases/{DESIGN.name}`, a registered block on one clock port `{CLOCK}`: `blk_dp`, a 4-bit add / xor select",
+         "datapath (y = sel ? a + b + cin : a ^ b, carry out, an any(a & ~b) flag) whose six outputs are a register,",
+         "synthesised by Yosys (`dfflibmap` puts the register on `dfxtp_1`, `abc -liberty` the logic) onto the slice's tt",
+         "Liberty, beside `blk_cells`, a hand-instantiated part that uses every logic cell of the library, `dfxtp_1` (on",
+         "the end of the full-swing chain) and `dlxtp_1` (transparent while the clock is high, behind that flip-flop)",
+         "included; reduced-swing outputs are restored by `schmitt_buf` or `schmitt_inv` before they leave the block.",
+         "Taps (latch-up distance 14 um, and as end caps: every row starts and ends on a tap) and fills come from OpenROAD",
+         "(`tapcell`, `filler_placement`), so every cell of the slice library is placed; every logic cell is routed.", "",
          "Flow (`flow/block.tcl`, plain OpenROAD Tcl): floorplan on the slice SITE with the kit's tech LEF and",
          "`lef/<slice>.lef`, rows alternately N / FS sharing rails, taps, power grid (met1 rails, met4 straps and a",
-         "met3/met4 ring), global placement, detailed placement, fills, global and detailed routing (met1-met4).",
+         "met3/met4 ring), global placement, detailed placement, CTS (TritonCTS, the library's `clkbuf_1` as root and",
+         "tree buffer, no dummy loads, then placement legalised again), fills, global and detailed routing (met1-met4).",
          "Sign-off: the cells' GDS merged into the routed DEF by KLayout (the kit's layer map), Magic `drc(full)` on the",
          "flattened block and the kit's KLayout deck (feol, beol, offgrid, floating_met), netgen LVS of Magic's",
-         "extraction against the synthesised netlist whose cells are their hand-drawn xschem schematics, OpenSTA at",
-         "0.5 V tt and ss with the Liberty and the global-route parasitics (a virtual clock of the vector period; inputs",
-         "launched and outputs captured at its edges; 5 fF per output), and ngspice on Magic's C extraction of the",
-         f"block, {VECTORS} seeded vectors of every input, 5 fF per output, each output read at the end of each",
-         "vector (1 above VDD/2) against Icarus on the RTL with the library's Verilog. Worst level: the largest distance",
-         "of a correct output from its rail, as a fraction of VDD.", "",
-         "| slice | cells (synthesised + hand) | placed (with taps, fills) | die | cell area | utilisation | route violations |"
-         " Magic DRC | KLayout DRC | LVS | STA tt setup / hold | STA ss setup / hold | simulated vectors tt / ss | verdict |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "extraction against the routed netlist (the synthesised one plus the clock buffers) whose cells are their",
+         "hand-drawn xschem schematics, OpenSTA at 0.5 V tt and ss with the Liberty and the global-route parasitics on",
+         f"the real clock at `{CLOCK}` (period 20 us at tt, 200 us at ss, rising at half the period, clock tree delays",
+         "propagated; inputs launched and outputs captured at its falling edge, as in the simulation; 5 fF per output),",
+         f"and ngspice on Magic's C extraction of the block for {VECTORS} clock cycles at the same period: a seeded",
+         "vector of every input applied at each falling edge, the clock rising at half the cycle, every output (5 fF)",
+         "read just before the next falling edge (1 above VDD/2), compared cycle by cycle with Icarus on the RTL (the",
+         "library's Verilog for the hand-instantiated cells) clocked the same way. The period is set by the library's",
+         "slowest cells, the pass-device ones whose levels settle on leakage (the flip-flop alone would run at about",
+         "0.5 us at tt and 2.5 us at ss, reports/sequential.md). Worst level: the largest distance of a correct output",
+         "from its rail, as a fraction of VDD.", "",
+         "| slice | cells (synthesised + hand) | flip-flops / latches | clock buffers (CTS) | placed (with taps, fills) |"
+         " die | cell area | utilisation | route violations | Magic DRC | KLayout DRC | LVS | STA tt setup / hold |"
+         " STA ss setup / hold | simulated cycles tt / ss | verdict |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for lib in libs:
         r = _result(lib)
-        if r is None:
-            L.append(f"| {lib} | not built | | | | | | | | | | | | **FAIL** |")
+        if r is None or "error" in r:
+            why = "not built (see the `make blocks` output)" if r is None else "stopped (below)"
+            L.append(f"| {lib} | {why} | | | | | | | | | | | | | | **FAIL** |")
             continue
         st, sim = r["sta"], r["sim"]
-        sims = " / ".join(f"{s['vectors']} at {_us(s['period_s'])}: "
+        sims = " / ".join(f"{s['cycles']} at {_us(s['period_s'])}: "
                           f"{'match' if s['ok'] else str(len(s['mismatches'])) + ' mismatches'}" for s in sim.values())
-        L.append(f"| {lib} | {sum(r['cells'].values())} | {sum(r['placed'].values())} | "
+        cts = sum(r["clock_tree"].values())
+        L.append(f"| {lib} | {sum(r['cells'].values())} | {r['cells'].get(f'{lib}__dfxtp_1', 0)} / "
+                 f"{r['cells'].get(f'{lib}__dlxtp_1', 0)} | {cts} | {sum(r['placed'].values())} | "
                  f"{r['route']['die_um'][0]:g} x {r['route']['die_um'][1]:g} um | {r['route']['area_um2']:g} um^2 | "
                  f"{r['route']['utilisation']:.0%} | {r['route']['violations']} | {r['drc']['magic']['count']} | "
                  f"{r['drc']['klayout']['count']} | {r['lvs']['verdict']} | "
-                 + " | ".join(f"{st[c]['setup_ns'] / 1000:.2f} / {st[c]['hold_ns'] / 1000:.3f} us at {_us(PERIOD[c])}"
-                              for c in ("tt", "ss"))
+                 + " | ".join(f"{st[c]['setup_ns'] / 1000:.2f}{_borrow(st[c])} / {st[c]['hold_ns'] / 1000:.3f} us at "
+                              f"{_us(PERIOD[c])}" for c in ("tt", "ss"))
                  + f" | {sims} | {'ok' if r['ok'] else '**FAIL**'} |")
     for lib in libs:
         r = _result(lib)
         if r is None:
             continue
+        if "error" in r:
+            L += ["", f"## {lib}", "", f"The flow stopped after {r['seconds']} s: {r['error']}"]
+            continue
         L += ["", f"## {lib}", "",
               f"Run time {r['seconds']} s. Cells of the library missing from the block: "
-              f"{', '.join(r['missing_cells']) or 'none'}.", "",
+              f"{', '.join(r['missing_cells']) or 'none'}. Clock buffers CTS added: "
+              + (", ".join(f"{m.split('__')[1]} {n}" for m, n in r["clock_tree"].items()) or "none") + ".", "",
               "Placed cells: " + ", ".join(f"{m.split('__')[1]} {n}" for m, n in sorted(r["placed"].items())) + ".", ""]
         for c in ("tt", "ss"):
             s = r["sta"][c]
             unc = (f" Outputs without a timed path: {', '.join(s['unconstrained'])} (they come through `dont_use` "
                    "cells, which the Liberty gives pins but no arcs)." if s["unconstrained"] else "")
-            L.append(f"- STA {c}: worst path arrival {s['arrival_ns']:g} ns, setup slack {s['setup_ns']:.1f} ns, hold "
-                     f"slack {s['hold_ns']:.1f} ns at a {_us(PERIOD[c])} period.{unc}")
+            bor = (f" The worst setup path ends at the latch, which borrows {s['borrow_ns'][0]:g} ns of the "
+                   f"{s['borrow_ns'][1]:g} ns it may (OpenSTA then reports slack 0)." if s.get("borrow_ns") else "")
+            if s.get("ff_setup_ns") is not None:
+                bor += f" Worst setup slack at a flip-flop: {s['ff_setup_ns']:.1f} ns."
+            L.append(f"- STA {c}: clock `{CLOCK}` at a {_us(PERIOD[c])} period: worst setup path arrival "
+                     f"{s['arrival_ns']:g} ns, setup slack {s['setup_ns']:.1f} ns, hold slack {s['hold_ns']:.1f} ns."
+                     f"{bor}{unc}")
         for c, s in r["sim"].items():
             if s["ok"]:
-                L.append(f"- Simulation {c}: {s['vectors']} vectors x {s['outputs']} outputs match the RTL; worst "
+                L.append(f"- Simulation {c}: {s['cycles']} cycles x {s['outputs']} outputs match the RTL; worst "
                          f"level {s['worst_level']:.1%} of VDD from its rail.")
                 continue
             clean = sum(1 for m in s["mismatches"] if not s["failing_outputs"].get(m[1]))
-            L.append(f"- Simulation {c}: {len(s['mismatches'])} of {s['vectors'] * s['outputs']} output readings differ "
+            L.append(f"- Simulation {c}: {len(s['mismatches'])} of {s['cycles'] * s['outputs']} output readings differ "
                      f"from the RTL, {clean} of them behind cells that pass their own proof; the other outputs match, "
                      f"worst level {s['worst_level']:.1%} of VDD from its rail.")
             for o, cells in s["failing_outputs"].items():
-                got = [f"vector {k}: {v} V for {x}" for k, oo, x, v in s["mismatches"] if oo == o]
+                got = [f"cycle {k}: {v} V for {x}" for k, oo, x, v in s["mismatches"] if oo == o]
                 why = (f"its fan-in holds {', '.join(c.split('__')[1] for c in cells)}, which fails its own proof "
                        "(reports/status.md)" if cells else "no cell in its fan-in fails its own proof")
                 L.append(f"  - `{o}` ({'; '.join(got)}): {why}.")
