@@ -113,6 +113,7 @@ report: verify
 	$(PY) -m avens lef $(SLICES)
 	$(PY) -m avens views $(SLICES)
 	$(PY) -m avens devices
+	$(PY) -m avens pinaccess $(SLICES) || true
 	st=0; $(PY) -m avens report $(SLICES) || st=1; $(MAKE) --no-print-directory abut || st=1; \
 	rm -f build/.start; exit $$st
 
@@ -135,6 +136,7 @@ blocks: $(PY)
 # committed Liberty and fully characterizes CI_CELLS in avens_s8 at every corner (README, "Timing views")
 test: verify
 	$(PY) -m avens lef $(SLICES)
+	$(PY) -m avens pinaccess $(SLICES) || true
 	$(MAKE) --no-print-directory ci-views block-results stack-results
 	$(PY) -m avens devices
 	$(PY) -m avens report $(SLICES) || true

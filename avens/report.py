@@ -35,14 +35,22 @@ def _sim(r, corner):
     return txt
 
 
+def pin_failures():
+    """{slice: {macro: [pin placements OpenROAD reaches at fewer than two points]}} of the last
+    `python -m avens pinaccess` run (SPEC 4.1), or None if it has not run."""
+    p = ROOT / "build" / "pinaccess" / "short.json"
+    return json.loads(p.read_text()) if p.exists() else None
+
+
 def status(*slices):
     slices = slices or tuple(SLICES)
     rows, bad = [], 0
+    short = pin_failures()
     for lib in slices:
         for cell in CELLS:
             p = ROOT / "build" / lib / cell / "result.json"
             if not p.exists():
-                rows.append(f"| {lib} | {cell} | **no result** (the run stopped: see build/{lib}/{cell}/) |||||||")
+                rows.append(f"| {lib} | {cell} | **no result** (the run stopped: see build/{lib}/{cell}/) ||||||||")
                 bad += 1
                 continue
             r = json.loads(p.read_text())
@@ -54,9 +62,15 @@ def status(*slices):
             ss = _sim(r, "ss") if dc is None else "(DC)"
             orig = "ok" if r["original"]["ok"] else "**equal to " + ",".join(r["original"]["equal"]) + "**"
             orig += f" ({r['original']['compared']} kit cells)"
-            verdict = "PASS" if r["ok"] else "**FAIL**"
-            bad += not r["ok"]
-            rows.append(f"| {lib} | {cell} | {verdict} | {drc} | {kl} | {r['lvs']['verdict']} | {tt} | {ss} | {orig} | {r['seconds']} |")
+            if short is None or lib not in short:
+                pa, pa_ok = "not run", True
+            else:
+                miss = short[lib].get(f"{lib}__{cell}", [])
+                pa, pa_ok = ("ok" if not miss else "**FAIL** " + "; ".join(miss)), not miss
+            ok = r["ok"] and pa_ok
+            verdict = "PASS" if ok else "**FAIL**"
+            bad += not ok
+            rows.append(f"| {lib} | {cell} | {verdict} | {drc} | {kl} | {r['lvs']['verdict']} | {pa} | {tt} | {ss} | {orig} | {r['seconds']} |")
     start = ROOT / "build" / ".start"
     wall = f"{time.time() - int(start.read_text()):.0f} s" if start.exists() else "n/a (report made outside a full run)"
     head = [
@@ -69,8 +83,11 @@ def status(*slices):
         "",
         f"Whole run wall time: {wall} on {len(os.sched_getaffinity(0))} cores. Failing cells: {bad}.",
         "",
-        "| slice | cell | verdict | Magic DRC | KLayout DRC | LVS | tt | ss | originality | s |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "Pin access: OpenROAD's pin access on the committed LEF (`python -m avens pinaccess`, cell alone, N and FS):",
+        "a pin it reaches at fewer than two points fails the cell (SPEC 4.1).",
+        "",
+        "| slice | cell | verdict | Magic DRC | KLayout DRC | LVS | pin access | tt | ss | originality | s |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     (ROOT / "reports").mkdir(exist_ok=True)
     (ROOT / "reports" / "status.md").write_text("\n".join(head + rows) + "\n")

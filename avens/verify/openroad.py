@@ -171,6 +171,16 @@ def summary(results):
     return len(results), len(pins), none, one
 
 
+def short_pins(results):
+    """{macro: ["PIN (ORIENT): n points", ...]} of the pin placements with fewer than MIN_POINTS."""
+    out = {}
+    for m, r in sorted(results.items()):
+        for (o, p), n in sorted(r.items()):
+            if n < MIN_POINTS:
+                out.setdefault(m, []).append(f"{p} ({o}): {n} points")
+    return out
+
+
 # ---- place and route of a block (flow/block.tcl) ----
 
 BLOCK_TCL = "flow/block.tcl"

@@ -260,8 +260,8 @@ module avens_s10__ha (
     assign COUT = A & B;
     specify
         (A => SUM) = (214.5, 206.8);
-        (A +=> COUT) = (194.9, 149);
         (B => SUM) = (208.7, 197.9);
+        (A +=> COUT) = (194.9, 149);
         (B +=> COUT) = (205.6, 153);
     endspecify
 endmodule
@@ -366,10 +366,10 @@ module avens_s10__fa_mirror28 (
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
         (A => SUM) = (426.8, 416.4);
-        (A +=> COUT) = (294, 314.9);
         (B => SUM) = (433, 407.4);
-        (B +=> COUT) = (287.1, 314.2);
         (CIN => SUM) = (398.3, 379.5);
+        (A +=> COUT) = (294, 314.9);
+        (B +=> COUT) = (287.1, 314.2);
         (CIN +=> COUT) = (271.3, 292.6);
     endspecify
 endmodule
@@ -642,14 +642,6 @@ module avens_s10__fa_ptl8r (
 `endif
     assign SUM = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
-    specify
-        (A => SUM) = (1058, 4391);
-        (A +=> COUT) = (6184, 18320);
-        (B => SUM) = (2549, 4396);
-        (B +=> COUT) = (14810, 17630);
-        (CIN => SUM) = (463.5, 3685);
-        (CIN +=> COUT) = (11920, 524.7);
-    endspecify
 endmodule
 `endcelldefine
 
@@ -822,10 +814,10 @@ module avens_s10__fa_tgh21 (
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
         (A => SUM) = (691.8, 497.8);
-        (A +=> COUT) = (550.1, 358.6);
         (B => SUM) = (681.9, 482.6);
-        (B +=> COUT) = (489.8, 553.4);
         (CIN => SUM) = (313.8, 154.4);
+        (A +=> COUT) = (550.1, 358.6);
+        (B +=> COUT) = (489.8, 553.4);
         (CIN +=> COUT) = (143.2, 148.9);
     endspecify
 endmodule
@@ -863,10 +855,10 @@ module avens_s10__fa_tg20 (
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
         (A => SUM) = (611.1, 398.9);
-        (A +=> COUT) = (505.4, 411.6);
         (B => SUM) = (609.1, 418.7);
-        (B +=> COUT) = (347.2, 461.1);
         (CIN => SUM) = (283.3, 191.4);
+        (A +=> COUT) = (505.4, 411.6);
+        (B +=> COUT) = (347.2, 461.1);
         (CIN +=> COUT) = (128.5, 92.05);
     endspecify
 endmodule

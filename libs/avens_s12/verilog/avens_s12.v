@@ -260,8 +260,8 @@ module avens_s12__ha (
     assign COUT = A & B;
     specify
         (A => SUM) = (218.1, 211.3);
-        (A +=> COUT) = (198.5, 151.3);
         (B => SUM) = (213.3, 201.9);
+        (A +=> COUT) = (198.5, 151.3);
         (B +=> COUT) = (209.1, 155.4);
     endspecify
 endmodule
@@ -366,10 +366,10 @@ module avens_s12__fa_mirror28 (
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
         (A => SUM) = (431, 420.5);
-        (A +=> COUT) = (296.3, 317.5);
         (B => SUM) = (437.2, 411.5);
-        (B +=> COUT) = (289.5, 316.8);
         (CIN => SUM) = (402.9, 383.8);
+        (A +=> COUT) = (296.3, 317.5);
+        (B +=> COUT) = (289.5, 316.8);
         (CIN +=> COUT) = (273.8, 295.3);
     endspecify
 endmodule
@@ -642,14 +642,6 @@ module avens_s12__fa_ptl8r (
 `endif
     assign SUM = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
-    specify
-        (A => SUM) = (1082, 4481);
-        (A +=> COUT) = (6297, 18660);
-        (B => SUM) = (2612, 4492);
-        (B +=> COUT) = (15050, 18030);
-        (CIN => SUM) = (471.1, 3758);
-        (CIN +=> COUT) = (12130, 534.3);
-    endspecify
 endmodule
 `endcelldefine
 
@@ -822,10 +814,10 @@ module avens_s12__fa_tgh21 (
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
         (A => SUM) = (707, 508.8);
-        (A +=> COUT) = (563.6, 365.4);
         (B => SUM) = (697.1, 493);
-        (B +=> COUT) = (498.1, 565.2);
         (CIN => SUM) = (318.9, 157.9);
+        (A +=> COUT) = (563.6, 365.4);
+        (B +=> COUT) = (498.1, 565.2);
         (CIN +=> COUT) = (145.5, 150.3);
     endspecify
 endmodule
@@ -863,10 +855,10 @@ module avens_s12__fa_tg20 (
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
         (A => SUM) = (627, 409);
-        (A +=> COUT) = (518.5, 421.5);
         (B => SUM) = (623.4, 430.1);
-        (B +=> COUT) = (355.1, 472.2);
         (CIN => SUM) = (290, 196.5);
+        (A +=> COUT) = (518.5, 421.5);
+        (B +=> COUT) = (355.1, 472.2);
         (CIN +=> COUT) = (130.6, 93.75);
     endspecify
 endmodule

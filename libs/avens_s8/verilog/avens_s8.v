@@ -260,8 +260,8 @@ module avens_s8__ha (
     assign COUT = A & B;
     specify
         (A => SUM) = (211.4, 202.7);
-        (A +=> COUT) = (192.3, 147.5);
         (B => SUM) = (204.7, 194.5);
+        (A +=> COUT) = (192.3, 147.5);
         (B +=> COUT) = (203, 151.3);
     endspecify
 endmodule
@@ -366,10 +366,10 @@ module avens_s8__fa_mirror28 (
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
         (A => SUM) = (428.5, 417.9);
-        (A +=> COUT) = (294.7, 315.9);
         (B => SUM) = (434.7, 408.9);
-        (B +=> COUT) = (287.8, 315.3);
         (CIN => SUM) = (399.6, 380.8);
+        (A +=> COUT) = (294.7, 315.9);
+        (B +=> COUT) = (287.8, 315.3);
         (CIN +=> COUT) = (271.8, 293.3);
     endspecify
 endmodule
@@ -516,10 +516,6 @@ module avens_s8__xor_3t (
     supply0 VNB;
 `endif
     assign X = A ^ B;
-    specify
-        (A => X) = (96.37, 99.57);
-        (B => X) = (128.2, 199.9);
-    endspecify
 endmodule
 `endcelldefine
 
@@ -642,14 +638,6 @@ module avens_s8__fa_ptl8r (
 `endif
     assign SUM = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
-    specify
-        (A => SUM) = (1035, 4309);
-        (A +=> COUT) = (6081, 18050);
-        (B => SUM) = (2487, 4313);
-        (B +=> COUT) = (14590, 17380);
-        (CIN => SUM) = (458.4, 3614);
-        (CIN +=> COUT) = (11750, 516.5);
-    endspecify
 endmodule
 `endcelldefine
 
@@ -822,10 +810,10 @@ module avens_s8__fa_tgh21 (
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
         (A => SUM) = (677.4, 490.6);
-        (A +=> COUT) = (536.7, 353);
         (B => SUM) = (667.4, 474.3);
-        (B +=> COUT) = (481.6, 541.1);
         (CIN => SUM) = (311.7, 152.2);
+        (A +=> COUT) = (536.7, 353);
+        (B +=> COUT) = (481.6, 541.1);
         (CIN +=> COUT) = (141.5, 148.2);
     endspecify
 endmodule
@@ -863,10 +851,10 @@ module avens_s8__fa_tg20 (
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
         (A => SUM) = (598.4, 393.4);
-        (A +=> COUT) = (496.4, 406.6);
         (B => SUM) = (595, 409.1);
-        (B +=> COUT) = (340.2, 450.8);
         (CIN => SUM) = (276.9, 186.4);
+        (A +=> COUT) = (496.4, 406.6);
+        (B +=> COUT) = (340.2, 450.8);
         (CIN +=> COUT) = (127, 90.78);
     endspecify
 endmodule

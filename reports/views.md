@@ -6,9 +6,9 @@ view: it is in the Liberty with its pins and `dont_use`.
 
 | library | corner | cells | with timing | arcs | dont_use (why) |
 |---|---|---|---|---|---|
-| avens_s8 | tt | 38 | 24 | 52 | gdi_f1: fails its verification (build/avens_s8/gdi_f1/result.json; see reports/status.md)<br>gdi_f2: fails its verification (build/avens_s8/gdi_f2/result.json; see reports/status.md)<br>fa_ptl8: fails its verification (build/avens_s8/fa_ptl8/result.json; see reports/status.md)<br>fa_ptl6: fails its verification (build/avens_s8/fa_ptl6/result.json; see reports/status.md)<br>fa_ptl10: fails its verification (build/avens_s8/fa_ptl10/result.json; see reports/status.md)<br>fa_gdi12: fails its verification (build/avens_s8/fa_gdi12/result.json; see reports/status.md)<br>fa_serf: fails its verification (build/avens_s8/fa_serf/result.json; see reports/status.md) |
-| avens_s8 | ss | 38 | 24 | 52 | gdi_f1: fails its verification (build/avens_s8/gdi_f1/result.json; see reports/status.md)<br>gdi_f2: fails its verification (build/avens_s8/gdi_f2/result.json; see reports/status.md)<br>fa_ptl8: fails its verification (build/avens_s8/fa_ptl8/result.json; see reports/status.md)<br>fa_ptl6: fails its verification (build/avens_s8/fa_ptl6/result.json; see reports/status.md)<br>fa_ptl10: fails its verification (build/avens_s8/fa_ptl10/result.json; see reports/status.md)<br>fa_gdi12: fails its verification (build/avens_s8/fa_gdi12/result.json; see reports/status.md)<br>fa_serf: fails its verification (build/avens_s8/fa_serf/result.json; see reports/status.md) |
-| avens_s10 | tt | 38 | 24 | 52 | gdi_f1: fails its verification (build/avens_s10/gdi_f1/result.json; see reports/status.md)<br>gdi_f2: fails its verification (build/avens_s10/gdi_f2/result.json; see reports/status.md)<br>fa_ptl8: fails its verification (build/avens_s10/fa_ptl8/result.json; see reports/status.md)<br>fa_ptl6: fails its verification (build/avens_s10/fa_ptl6/result.json; see reports/status.md)<br>fa_ptl10: fails its verification (build/avens_s10/fa_ptl10/result.json; see reports/status.md)<br>fa_gdi12: fails its verification (build/avens_s10/fa_gdi12/result.json; see reports/status.md)<br>fa_serf: fails its verification (build/avens_s10/fa_serf/result.json; see reports/status.md) |
-| avens_s10 | ss | 38 | 24 | 52 | gdi_f1: fails its verification (build/avens_s10/gdi_f1/result.json; see reports/status.md)<br>gdi_f2: fails its verification (build/avens_s10/gdi_f2/result.json; see reports/status.md)<br>fa_ptl8: fails its verification (build/avens_s10/fa_ptl8/result.json; see reports/status.md)<br>fa_ptl6: fails its verification (build/avens_s10/fa_ptl6/result.json; see reports/status.md)<br>fa_ptl10: fails its verification (build/avens_s10/fa_ptl10/result.json; see reports/status.md)<br>fa_gdi12: fails its verification (build/avens_s10/fa_gdi12/result.json; see reports/status.md)<br>fa_serf: fails its verification (build/avens_s10/fa_serf/result.json; see reports/status.md) |
-| avens_s12 | tt | 38 | 24 | 52 | gdi_f1: fails its verification (build/avens_s12/gdi_f1/result.json; see reports/status.md)<br>gdi_f2: fails its verification (build/avens_s12/gdi_f2/result.json; see reports/status.md)<br>fa_ptl8: fails its verification (build/avens_s12/fa_ptl8/result.json; see reports/status.md)<br>fa_ptl6: fails its verification (build/avens_s12/fa_ptl6/result.json; see reports/status.md)<br>fa_ptl10: fails its verification (build/avens_s12/fa_ptl10/result.json; see reports/status.md)<br>fa_gdi12: fails its verification (build/avens_s12/fa_gdi12/result.json; see reports/status.md)<br>fa_serf: fails its verification (build/avens_s12/fa_serf/result.json; see reports/status.md) |
-| avens_s12 | ss | 38 | 24 | 52 | gdi_f1: fails its verification (build/avens_s12/gdi_f1/result.json; see reports/status.md)<br>gdi_f2: fails its verification (build/avens_s12/gdi_f2/result.json; see reports/status.md)<br>fa_ptl8: fails its verification (build/avens_s12/fa_ptl8/result.json; see reports/status.md)<br>fa_ptl6: fails its verification (build/avens_s12/fa_ptl6/result.json; see reports/status.md)<br>fa_ptl10: fails its verification (build/avens_s12/fa_ptl10/result.json; see reports/status.md)<br>fa_gdi12: fails its verification (build/avens_s12/fa_gdi12/result.json; see reports/status.md)<br>fa_serf: fails its verification (build/avens_s12/fa_serf/result.json; see reports/status.md) |
+| avens_s8 | tt | 42 | 26 | 59 | xor_3t: its tables miss the cell between grid points: A->X cell_rise simulated 121.5 ns, interpolated 109.2 ns (10.1% > 10%, SPEC 6)<br>gdi_f1: fails its verification (build/avens_s8/gdi_f1/result.json; see reports/status.md)<br>gdi_f2: fails its verification (build/avens_s8/gdi_f2/result.json; see reports/status.md)<br>fa_ptl8: fails its verification (build/avens_s8/fa_ptl8/result.json; see reports/status.md)<br>fa_ptl8r: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 438.6 ns, interpolated 492 ns (12.2% > 10%, SPEC 6)<br>fa_ptl6: fails its verification (build/avens_s8/fa_ptl6/result.json; see reports/status.md)<br>fa_ptl10: fails its verification (build/avens_s8/fa_ptl10/result.json; see reports/status.md)<br>fa_gdi12: fails its verification (build/avens_s8/fa_gdi12/result.json; see reports/status.md)<br>fa_serf: fails its verification (build/avens_s8/fa_serf/result.json; see reports/status.md) |
+| avens_s8 | ss | 42 | 28 | 67 | gdi_f1: fails its verification (build/avens_s8/gdi_f1/result.json; see reports/status.md)<br>gdi_f2: fails its verification (build/avens_s8/gdi_f2/result.json; see reports/status.md)<br>fa_ptl8: fails its verification (build/avens_s8/fa_ptl8/result.json; see reports/status.md)<br>fa_ptl6: fails its verification (build/avens_s8/fa_ptl6/result.json; see reports/status.md)<br>fa_ptl10: fails its verification (build/avens_s8/fa_ptl10/result.json; see reports/status.md)<br>fa_gdi12: fails its verification (build/avens_s8/fa_gdi12/result.json; see reports/status.md)<br>fa_serf: fails its verification (build/avens_s8/fa_serf/result.json; see reports/status.md) |
+| avens_s10 | tt | 42 | 27 | 61 | gdi_f1: fails its verification (build/avens_s10/gdi_f1/result.json; see reports/status.md)<br>gdi_f2: fails its verification (build/avens_s10/gdi_f2/result.json; see reports/status.md)<br>fa_ptl8: fails its verification (build/avens_s10/fa_ptl8/result.json; see reports/status.md)<br>fa_ptl8r: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 443.5 ns, interpolated 496.9 ns (12.0% > 10%, SPEC 6)<br>fa_ptl6: fails its verification (build/avens_s10/fa_ptl6/result.json; see reports/status.md)<br>fa_ptl10: fails its verification (build/avens_s10/fa_ptl10/result.json; see reports/status.md)<br>fa_gdi12: fails its verification (build/avens_s10/fa_gdi12/result.json; see reports/status.md)<br>fa_serf: fails its verification (build/avens_s10/fa_serf/result.json; see reports/status.md) |
+| avens_s10 | ss | 42 | 28 | 67 | gdi_f1: fails its verification (build/avens_s10/gdi_f1/result.json; see reports/status.md)<br>gdi_f2: fails its verification (build/avens_s10/gdi_f2/result.json; see reports/status.md)<br>fa_ptl8: fails its verification (build/avens_s10/fa_ptl8/result.json; see reports/status.md)<br>fa_ptl6: fails its verification (build/avens_s10/fa_ptl6/result.json; see reports/status.md)<br>fa_ptl10: fails its verification (build/avens_s10/fa_ptl10/result.json; see reports/status.md)<br>fa_gdi12: fails its verification (build/avens_s10/fa_gdi12/result.json; see reports/status.md)<br>fa_serf: fails its verification (build/avens_s10/fa_serf/result.json; see reports/status.md) |
+| avens_s12 | tt | 42 | 27 | 61 | gdi_f1: fails its verification (build/avens_s12/gdi_f1/result.json; see reports/status.md)<br>gdi_f2: fails its verification (build/avens_s12/gdi_f2/result.json; see reports/status.md)<br>fa_ptl8: fails its verification (build/avens_s12/fa_ptl8/result.json; see reports/status.md)<br>fa_ptl8r: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 450.4 ns, interpolated 504.1 ns (11.9% > 10%, SPEC 6)<br>fa_ptl6: fails its verification (build/avens_s12/fa_ptl6/result.json; see reports/status.md)<br>fa_ptl10: fails its verification (build/avens_s12/fa_ptl10/result.json; see reports/status.md)<br>fa_gdi12: fails its verification (build/avens_s12/fa_gdi12/result.json; see reports/status.md)<br>fa_serf: fails its verification (build/avens_s12/fa_serf/result.json; see reports/status.md) |
+| avens_s12 | ss | 42 | 28 | 67 | gdi_f1: fails its verification (build/avens_s12/gdi_f1/result.json; see reports/status.md)<br>gdi_f2: fails its verification (build/avens_s12/gdi_f2/result.json; see reports/status.md)<br>fa_ptl8: fails its verification (build/avens_s12/fa_ptl8/result.json; see reports/status.md)<br>fa_ptl6: fails its verification (build/avens_s12/fa_ptl6/result.json; see reports/status.md)<br>fa_ptl10: fails its verification (build/avens_s12/fa_ptl10/result.json; see reports/status.md)<br>fa_gdi12: fails its verification (build/avens_s12/fa_gdi12/result.json; see reports/status.md)<br>fa_serf: fails its verification (build/avens_s12/fa_serf/result.json; see reports/status.md) |
