@@ -11,7 +11,8 @@ from pathlib import Path
 
 from . import AvensError, ROOT
 from .cells import function
-from .checks import CORNERS, logic_sim, schmitt_dc
+from .checks import logic_sim, schmitt_dc
+from .corners import PROOF as CORNERS
 from .verify import xschem
 
 LIB = "sizing"

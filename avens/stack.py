@@ -521,7 +521,8 @@ def verify(name, lib, cut=None, workdir=None):
     """Build and verify one stack in one slice; writes result.json in its folder and returns the result."""
     import json
     import time
-    from .checks import CORNERS, logic_sim
+    from .checks import logic_sim
+    from .corners import PROOF as CORNERS
     from .verify import klayout, magic, netgen
     t0 = time.time()
     kind, adder = parse(name)
@@ -646,7 +647,8 @@ def kit_verify(vdd, workdir=None):
     """The kit chain on the rca4 vectors at one VDD (KIT_VDD), tt and ss; build/stacks/kit/<vdd>/result.json."""
     import json
     import time
-    from .checks import CORNERS, logic_sim
+    from .checks import logic_sim
+    from .corners import PROOF as CORNERS
     from .compare import KIT_PERIOD, kit_area
     t0 = time.time()
     d = Path(workdir or kit_dir(vdd))

@@ -10,7 +10,8 @@ from concurrent.futures import ProcessPoolExecutor
 
 from . import AvensError, ROOT
 from .cells import CELLS, function
-from .checks import CORNERS, logic_sim
+from .checks import logic_sim
+from .corners import PROOF as CORNERS
 from .flow import cell_dir, restorers
 
 LIB = "avens_s8"

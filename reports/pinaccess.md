@@ -6,9 +6,9 @@ point (`DRT-0073`) or fewer than 2 (SPEC 4.1: at least two legal met1 access poi
 
 | slice | cells | signal pins | pins without access | pins with fewer than two access points |
 |---|---|---|---|---|
-| avens_s8 | 36 | 96 | 1 | 0 |
-| avens_s10 | 36 | 96 | 0 | 0 |
-| avens_s12 | 36 | 96 | 0 | 0 |
+| avens_s8 | 42 | 122 | 1 | 0 |
+| avens_s10 | 42 | 122 | 0 | 0 |
+| avens_s12 | 42 | 122 | 0 | 0 |
 
 ## avens_s8
 
@@ -32,13 +32,19 @@ Fewer than 2 access points: none.
 | avens_s8__fa_mirror28 | A: 13 / 13, B: 7 / 7, CIN: 3 / 3, COUT: 5 / 5, SUM: 4 / 4 |
 | avens_s8__schmitt_inv | A: 5 / 5, Y: 5 / 5 |
 | avens_s8__schmitt_buf | A: 4 / 4, X: 5 / 5 |
-| avens_s8__xor_3t | A: 6 / 6, B: 7 / 7, X: 7 / 7 |
+| avens_s8__schmitt_buf_lh | A: 3 / 3, X: 5 / 5 |
+| avens_s8__schmitt_buf_hl | A: 4 / 4, X: 4 / 4 |
+| avens_s8__xor_3t | A: 8 / 8, B: 11 / 11, X: 22 / 22 |
 | avens_s8__gdi_f1 | G: 5 / 5, P: 6 / 6, Y: 6 / 6 |
 | avens_s8__gdi_f2 | G: 5 / 5, N: 4 / 4, Y: 6 / 6 |
-| avens_s8__fa_ptl8 | A: 12 / 12, B: 5 / 5, CIN: 8 / 8, COUT: 4 / 4, SUM: 3 / 3 |
+| avens_s8__fa_ptl8 | A: 35 / 35, B: 18 / 18, CIN: 17 / 17, COUT: 18 / 18, SUM: 5 / 5 |
+| avens_s8__fa_ptl8r | A: 23 / 23, B: 12 / 12, CIN: 30 / 30, COUT: 4 / 4, SUM: 4 / 4 |
+| avens_s8__fa_ptl6 | A: 5 / 5, B: 6 / 6, B_N: 4 / 4, CIN: 7 / 7, CIN_N: 3 / 3, COUT: 3 / 3, SUM: 6 / 6 |
 | avens_s8__fa_ptl10 | A: 8 / 8, B: 14 / 14, CIN: 11 / 11, COUT: 6 / 6, SUM: 6 / 6 |
 | avens_s8__fa_gdi12 | A: 8 / 8, B: 16 / 16, CIN: 9 / 9, COUT: 8 / 8, SUM: 6 / 6 |
 | avens_s8__fa_serf | A: 5 / 5, B: 7 / 7, CIN: 9 / 9, COUT: 6 / 6, SUM: 3 / 3 |
+| avens_s8__fa_tgh21 | A: 4 / 4, B: 3 / 3, CIN: 7 / 7, COUT: 3 / 3, SUM: 7 / 7 |
+| avens_s8__fa_tg20 | A: 25 / 25, B: 7 / 7, CIN: 9 / 9, COUT: 10 / 10, SUM: 2 / 2 |
 | avens_s8__nand2_1 | A: 5 / 5, B: 5 / 5, Y: 7 / 7 |
 | avens_s8__nand2_2 | A: 4 / 4, B: 7 / 7, Y: 10 / 10 |
 | avens_s8__nor2_1 | A: 5 / 5, B: 5 / 5, Y: 7 / 7 |
@@ -72,13 +78,19 @@ Fewer than 2 access points: none.
 | avens_s10__fa_mirror28 | A: 14 / 14, B: 11 / 11, CIN: 5 / 5, COUT: 7 / 7, SUM: 6 / 6 |
 | avens_s10__schmitt_inv | A: 5 / 5, Y: 7 / 7 |
 | avens_s10__schmitt_buf | A: 4 / 4, X: 6 / 6 |
-| avens_s10__xor_3t | A: 3 / 3, B: 9 / 9, X: 10 / 10 |
+| avens_s10__schmitt_buf_lh | A: 3 / 3, X: 7 / 7 |
+| avens_s10__schmitt_buf_hl | A: 4 / 4, X: 6 / 6 |
+| avens_s10__xor_3t | A: 14 / 14, B: 17 / 17, X: 26 / 26 |
 | avens_s10__gdi_f1 | G: 5 / 5, P: 6 / 6, Y: 8 / 8 |
 | avens_s10__gdi_f2 | G: 5 / 5, N: 3 / 3, Y: 8 / 8 |
-| avens_s10__fa_ptl8 | A: 15 / 15, B: 8 / 8, CIN: 12 / 12, COUT: 6 / 6, SUM: 5 / 5 |
+| avens_s10__fa_ptl8 | A: 53 / 53, B: 22 / 22, CIN: 28 / 28, COUT: 20 / 20, SUM: 7 / 7 |
+| avens_s10__fa_ptl8r | A: 39 / 39, B: 18 / 18, CIN: 42 / 42, COUT: 5 / 5, SUM: 6 / 6 |
+| avens_s10__fa_ptl6 | A: 6 / 6, B: 6 / 6, B_N: 3 / 3, CIN: 9 / 9, CIN_N: 3 / 3, COUT: 5 / 5, SUM: 8 / 8 |
 | avens_s10__fa_ptl10 | A: 9 / 9, B: 19 / 19, CIN: 12 / 12, COUT: 8 / 8, SUM: 7 / 7 |
 | avens_s10__fa_gdi12 | A: 9 / 9, B: 19 / 19, CIN: 11 / 11, COUT: 3 / 3, SUM: 8 / 8 |
 | avens_s10__fa_serf | A: 7 / 7, B: 10 / 10, CIN: 11 / 11, COUT: 8 / 8, SUM: 6 / 6 |
+| avens_s10__fa_tgh21 | A: 4 / 4, B: 4 / 4, CIN: 12 / 12, COUT: 4 / 4, SUM: 9 / 9 |
+| avens_s10__fa_tg20 | A: 30 / 30, B: 8 / 8, CIN: 15 / 15, COUT: 12 / 12, SUM: 5 / 5 |
 | avens_s10__nand2_1 | A: 5 / 5, B: 5 / 5, Y: 9 / 9 |
 | avens_s10__nand2_2 | A: 4 / 4, B: 7 / 7, Y: 14 / 14 |
 | avens_s10__nor2_1 | A: 5 / 5, B: 5 / 5, Y: 9 / 9 |
@@ -112,13 +124,19 @@ Fewer than 2 access points: none.
 | avens_s12__fa_mirror28 | A: 14 / 14, B: 14 / 14, CIN: 5 / 5, COUT: 9 / 9, SUM: 8 / 8 |
 | avens_s12__schmitt_inv | A: 5 / 5, Y: 9 / 9 |
 | avens_s12__schmitt_buf | A: 4 / 4, X: 7 / 7 |
-| avens_s12__xor_3t | A: 4 / 4, B: 11 / 11, X: 12 / 12 |
+| avens_s12__schmitt_buf_lh | A: 3 / 3, X: 9 / 9 |
+| avens_s12__schmitt_buf_hl | A: 4 / 4, X: 8 / 8 |
+| avens_s12__xor_3t | A: 19 / 19, B: 19 / 19, X: 28 / 28 |
 | avens_s12__gdi_f1 | G: 5 / 5, P: 6 / 6, Y: 10 / 10 |
 | avens_s12__gdi_f2 | G: 5 / 5, N: 4 / 4, Y: 10 / 10 |
-| avens_s12__fa_ptl8 | A: 17 / 17, B: 11 / 11, CIN: 15 / 15, COUT: 8 / 8, SUM: 7 / 7 |
+| avens_s12__fa_ptl8 | A: 65 / 65, B: 25 / 25, CIN: 36 / 36, COUT: 22 / 22, SUM: 9 / 9 |
+| avens_s12__fa_ptl8r | A: 51 / 51, B: 19 / 19, CIN: 49 / 49, COUT: 7 / 7, SUM: 8 / 8 |
+| avens_s12__fa_ptl6 | A: 7 / 7, B: 6 / 6, B_N: 4 / 4, CIN: 11 / 11, CIN_N: 4 / 4, COUT: 7 / 7, SUM: 10 / 10 |
 | avens_s12__fa_ptl10 | A: 10 / 10, B: 22 / 22, CIN: 16 / 16, COUT: 10 / 10, SUM: 9 / 9 |
 | avens_s12__fa_gdi12 | A: 10 / 10, B: 22 / 22, CIN: 15 / 15, COUT: 4 / 4, SUM: 10 / 10 |
 | avens_s12__fa_serf | A: 8 / 8, B: 13 / 13, CIN: 13 / 13, COUT: 10 / 10, SUM: 8 / 8 |
+| avens_s12__fa_tgh21 | A: 4 / 4, B: 4 / 4, CIN: 14 / 14, COUT: 6 / 6, SUM: 11 / 11 |
+| avens_s12__fa_tg20 | A: 35 / 35, B: 11 / 11, CIN: 18 / 18, COUT: 14 / 14, SUM: 7 / 7 |
 | avens_s12__nand2_1 | A: 5 / 5, B: 5 / 5, Y: 11 / 11 |
 | avens_s12__nand2_2 | A: 4 / 4, B: 7 / 7, Y: 18 / 18 |
 | avens_s12__nor2_1 | A: 5 / 5, B: 5 / 5, Y: 11 / 11 |
