@@ -20,8 +20,8 @@ endmodule
 
 // Every logic cell of the library.  Reduced-swing outputs (xor_3t, the GDI and pass-transistor adders,
 // fa_serf) are restored by a Schmitt buffer (or the Schmitt inverter) before they leave the block.
-module blk_cells (input clk, input [3:0] a, input [3:0] b, input cin, input sel, output [13:0] r,
-                  output [11:0] f);
+module blk_cells (input clk, input [3:0] a, input [3:0] b, input cin, input sel, output [15:0] r,
+                  output [13:0] f);
     wire hi, lo;
     LIB__tieh u_hi (.HI(hi));
     LIB__tiel u_lo (.LO(lo));
@@ -36,8 +36,8 @@ module blk_cells (input clk, input [3:0] a, input [3:0] b, input cin, input sel,
     LIB__gdi_f2    u_f2    (.G(a[3]), .N(b[0]), .Y(w[10]));
     LIB__schmitt_buf r0 (.A(w[0]), .X(r[0]));
     LIB__schmitt_buf r1 (.A(w[1]), .X(r[1]));
-    LIB__schmitt_buf r2 (.A(w[2]), .X(r[2]));
-    LIB__schmitt_buf r3 (.A(w[3]), .X(r[3]));
+    LIB__schmitt_buf_hl r2 (.A(w[2]), .X(r[2]));      // fa_ptl8's SUM: a weak low
+    LIB__schmitt_buf_lh r3 (.A(w[3]), .X(r[3]));      // fa_ptl8's COUT: a weak high
     LIB__schmitt_buf r4 (.A(w[4]), .X(r[4]));
     LIB__schmitt_buf r5 (.A(w[5]), .X(r[5]));
     LIB__schmitt_buf r6 (.A(w[6]), .X(r[6]));
@@ -79,10 +79,19 @@ module blk_cells (input clk, input [3:0] a, input [3:0] b, input cin, input sel,
     LIB__fa_tgh21 u_tgh21 (.A(a[3]), .B(b[2]), .CIN(sel), .SUM(f[7]), .COUT(f[8]));
     LIB__dfxtp_1  u_ff    (.CLK(clk), .D(t1), .Q(f[9]));
     LIB__dlxtp_1  u_lat   (.GATE(clk), .D(f[9]), .Q(f[10]));
+    // fa_ptl8 with its buffers inside (full swing), and fa_ptl6 with the complements it takes as pins,
+    // its outputs through the buffers matched to their weak levels
+    LIB__fa_ptl8r u_ptl8r (.A(a[3]), .B(b[1]), .CIN(cin), .SUM(f[12]), .COUT(f[13]));
+    wire bn, cn, s6, c6;
+    LIB__inv_1    u_bn    (.A(b[2]), .Y(bn));
+    LIB__inv_1    u_cn    (.A(cin), .Y(cn));
+    LIB__fa_ptl6  u_ptl6  (.A(a[0]), .B(b[2]), .B_N(bn), .CIN(cin), .CIN_N(cn), .SUM(s6), .COUT(c6));
+    LIB__schmitt_buf_hl r14 (.A(s6), .X(r[14]));
+    LIB__schmitt_buf_lh r15 (.A(c6), .X(r[15]));
 endmodule
 
 module blk (input clk, input [3:0] a, input [3:0] b, input cin, input sel, output [3:0] y, output cout,
-            output any, output [13:0] r, output [11:0] f);
+            output any, output [15:0] r, output [13:0] f);
     blk_dp    dp    (.clk(clk), .a(a), .b(b), .cin(cin), .sel(sel), .y(y), .cout(cout), .any(any));
     blk_cells cells (.clk(clk), .a(a), .b(b), .cin(cin), .sel(sel), .r(r), .f(f));
 endmodule

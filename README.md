@@ -371,6 +371,16 @@ every full-swing cell passes its simulation, that each reduced-swing verdict mat
 levels, that gdi_f1 and gdi_f2 are restored by their variants and not by the other one
 (`tests/test_swing.py`), and that every damaged copy is caught.
 
+Pin access is part of a cell's verdict: `python -m avens pinaccess` (run by `make` and `make test` after
+the LEF) places each cell alone in OpenROAD, N and FS, and a pin it reaches at fewer than two points fails
+the cell in `reports/status.md`, named. Today that is `dfxtp_1` in `avens_s8`: pin D has no access point
+(another net's met1 wire on the track above D's column leaves no room for a via1 pad; the generator's own
+access check does not model the pad yet; measurements and an unapplied generator patch are in
+`reports/sequential.md` and `reports/dfxtp_pin_access.patch`). Its Liberty timing stays (it is measured),
+but the `avens_s8` block stops in detailed routing on it (DRT-0073), which `reports/blocks.md` shows; the
+block tests accept a stop only when the cell it names fails its pin access, and skip, visibly, the checks
+that come after it.
+
 Two benches are not run by CI: `make sizing` (schematic-level searches that chose the sizes of the
 reduced-swing cells and the Schmitt variants, `reports/sizing.md`) and `make vdd` (the lowest VDD,
 in 10 mV steps, at which each reduced-swing cell passes raw and restored, `reports/vdd.json`, which
@@ -427,68 +437,21 @@ netgen report), `sta/`, `rtl/` (Icarus), `pex/`, `sim/<corner>/`, and `result.js
 
 ## Run time
 
-A clean clone on 2 cores with an empty HOME (`taskset -c 0,1 .ci/run`) takes 37.2 min in all: the
-venv, 34 cells in 3 slices with every check (about 13 min), the characterization of every cell at tt
-and ss (about 18 min; `fa_mirror28` alone is a sixth of it), the LEF, Liberty, Verilog, status report
-and random abutment rows, then 341 tests (7.4 min), which include the damaged copies, OpenROAD pin
-access, the random rows in both decks, OpenSTA, Yosys and Icarus on the views and the off-grid spot
-check of every arc. On 8 cores `make -j8 test` takes about 12 min. Generator v2 searches gate-pad
-placements; the winning one is remembered in `build/cache/rows`, so the s10/s12 retargets (which the
-Makefile runs after the cell's avens_s8 run) and the LEF step do not search again. The two
-transmission-gate adders of issue 17 add an estimated 10 min to the 2-core run (not yet measured with
-`.ci/run`; `reports/tg_adders.md`): fa_tg20's pad search (about 3 min of CPU) and the characterization
-of both cells are most of it.
+Measured on this machine (8 cores, shared with other work), 2026-12-16:
 
-The routed blocks (`make blocks`, three slices on two cores) were measured in a clean-clone run of
-`taskset -c 0,1 .ci/run` on a shared machine (load average 11 to 17 on 8 cores): 6.2 min of wall time
-(about 120 s of work per slice when the machine is quiet: place and route 28 s, merge and both DRCs
-14 s, LVS 6 s, C extraction 24 s, ngspice 23 s at tt and 25 s at ss), in a run of 64.1 min (356 tests,
-all passing) whose cell and characterization steps took 1.58 times their time above. Scaled by that
-factor the blocks add about 4 min: `make test` on 2 cores is then about 41 min. Magic's coupling
-capacitance is most of the extraction and half the simulation time; it stays, because without it one
-output behind `fa_serf` (a cell that fails its own proof) reads the other rail at two vectors.
-Registering the block (clock port, seven `dfxtp_1`, a `dlxtp_1`, CTS, a clocked simulation) made each
-slice's run longer. Measured on the shared machine (load average 7 to 9 on 8 cores): one slice alone
-195 s (avens_s10) and 236 s (avens_s12), the two side by side as `make -j2 blocks` runs them 215 s and
-218 s of wall time, against 143-223 s per slice for the combinational block; place and route with CTS
-41-75 s, ngspice 50-58 s at tt and 65-80 s at ss (the clock edges and the larger block), the rest as
-before. At avens_s8 the flow stops in detailed routing after about 21 s (`DRT-0073`, no access point for
-`dfxtp_1` pin D, the known pin-access fault of reports/pinaccess.md); once that routes, `make blocks` on
-two cores takes about 3.6 min for two slices plus about 3.5 min for the third, some 7 min, roughly 1 min
-more than the measured 6.2 min (an estimate from these runs, not a clean-clone `.ci/run`).
-The goal libraries (`make goals`) are not part of `make test`. Measured on a shared machine (load about
-13 on 8 cores), summed over cells: 810-1300 s of proof and 740-1180 s of characterization per goal
-library, against 520-680 s of proof for a stretch library under the same load; so each costs at least
-what a stretch library does in CI (about 4 min of proof and 6 min of characterization on 2 cores), and
-the three would take the CI run well past 45 minutes. `make test` runs what needs no goal build:
-`tests/test_retarget.py` (sizes table, folds, stacked strips, LVS at stated and drawn sizes, retarget
-time, committed goal Liberty against LEF and through OpenSTA; 21 s), the goal libraries' LEF
-regeneration in `tests/test_lef.py` (about 30 s) and one damaged copy (a strong cell checked at the drawn
-sizes, 1.4 s). `make goals` is meant for a second CI job of its own.
+- **Main job** (`make -j7 results chars`: 42 cells x 3 slices proven, then characterized at tt and ss):
+  27.4 min wall, 152 min of CPU. On 2 cores that is about 80 min: the characterization is most of it
+  (`fa_ptl8r` alone about 650 s per slice and corner, `fa_mirror28` 140 s), hence CI's spot checks.
+  `make corners` (every cell of every slice at ff, tt -40 C and tt 100 C) is of the same order again.
+- **CI** (`make test`, clean clone, 2 cores, empty HOME: `taskset -c 0,1 .ci/run`): CI_RUN_TIME.
+- Not in CI: the goal libraries (`make goals`; each costs about what a stretch library does, 4 min of
+  proof and 6 of characterization on 2 cores), `make corners` beyond the CI subset, `make vmin`,
+  `make longchannel`, `make sizing`, `make vdd`, `make compare`, `make datasheets`.
 
-The extra corners (issue 15): a clean clone of that branch on 2 cores (`taskset -c 0,1 .ci/run`, empty
-HOME, on the shared machine) took 42.3 min in all, 413 tests passing; in it `ci-corners` (every `avens_s8`
-cell simulated at ff, tt -40 C and tt 100 C, and five cells characterized there) took 84 s, and the new tests
-(`tests/test_longchannel.py`, `tests/test_corners.py`, the extra-corner Liberty, OpenSTA on nine more Liberty
-files, the verdicts) about 45 s; the rest of that run was slower than the 37.2 min above by the machine's
-load (the tt/ss build and characterization alone took 33.6 min against 31). The full set does not fit: its characterization is
-about as long per corner as tt's (ngspice 1250-1400 s per corner over the 102 cell-slices, against 1390 s for
-tt; the -40 C tables span ten times the time, the ff and 100 C edges are sharper in the same windows), so the
-three corners would add about 33 min of characterization and 5 min of simulation on 2 cores. Hence
-`make corners` outside CI. What dominates a characterization run (fa_mirror28 at tt, 120 s, the longest):
-ngspice's device evaluation, 57% (8537 Newton iterations over 3424 time points for 38 instances of 28
-devices), then factoring (11%) and truncation-error control (8%). The forced time points hold the accuracy:
-spacing them at 1.2 in place of 1.1 saved 36% on ha but moved transitions by up to 29%; `bypass=1` saved
-nothing. Two savings are left for a change that regenerates the tt/ss Liberty too: the static leakage
-instances (8 of fa_mirror28's 38) could be one DC operating point each, and tinv's enable arc takes one
-instance per transition (50 of its 55).
-
-The sequential cells (`dfxtp_1`, `dlxtp_1`) add, measured one process at a time on this machine:
-482 s of verification and characterization over the three slices and both corners (flip-flop 303 s,
-latch 179 s; the setup/hold bisection is about half of a flip-flop characterization), about 4 min on 2
-cores, and about 1 min of tests (OpenSTA register path, Yosys dfflibmap and the 64-cycle Icarus check,
-the R-shorted comparison, the two damaged copies, pin access and spot checks of two more cells):
-about 5 min over the 37.2 min above, not yet measured on a clean clone.
+What the logic check costs: since the vectors make every single-input transition from every state
+(n*2^n edges, 24 for a 3-input cell instead of the Gray cycle's 8), its maximum time step is a 200th of
+the vector period (a 400th before): delays move by less than 0.1% and energies by 1% against the finer
+step, and a 3-input run takes 2.7 s instead of 5.1 s.
 
 Pitfalls found here and handled in the code:
 - Loading the kit's combined model library took 6 of the 8 s of a typical ngspice run, and the flow

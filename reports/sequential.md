@@ -65,3 +65,23 @@ cycles (Icarus).
   18- and 19-column flip-flop unroutable (not committed). Fix belongs in `rows.py` (treat another
   net's met1 on the row above/below an access point like its mcon), which changes every cell's search,
   so it is left to the generator's owner.
+
+### D pin access: the OpenROAD rule, measured (wt-pin)
+
+Probed on the committed `lef/avens_s8.lef` (dfxtp_1 alone, N, OpenROAD 26Q2 `pin_access`), the other
+net's wire at y 1.12-1.26 removed and a 0.14 um met1 bar put back over D's column (x 4.70-4.96) at a
+varying height: D's point (4.83, 0.51) comes back once the bar's lower edge is at 1.15 um (blocked
+at 1.05, 1.08, 1.10, 1.12). 1.15 = 0.85 (the next track up) + 0.16 (the via1 met1 pad, via.1a/2 + via.5a)
++ 0.14 (m1.2): OpenROAD accepts an mcon access point only if a met1 stub to a neighbouring track with a
+via1 pad there keeps m1.2 to other nets in at least one of the four directions (from 0.51 the pads
+west/east land on other nets' row-0.51 wires and south on the VGND rail; only north is left).
+
+Generator change tried (`reports/dfxtp_pin_access.patch`, not applied): `rows.py` `_via_room` checks
+exactly that stub + pad geometry against the met1 drawn so far (rails, wires, mcon pads) for every
+access point candidate; the reserve-first path picks points again after routing, and a pin left
+without two such points is retried with the met1 grid points around one stub reserved for it
+(`_keep_via_room`). Result: dfxtp_1 in avens_s8 does not route with it: the first 60 pad placements
+(the default `tries`) all fail (the placement that routes today leaves D 0 points after routing; with
+D's stub room reserved first, e.g. (10, 0.51) and (10, 0.85) for a point at (10, 1.19), the router
+leaves 9 shared grid resources). A 300-placement search (`tries=300`, 590 s) fails the same way. Not run: the other cells with
+the change (it can move any cell's access points, so it needs the full `make results`).
