@@ -94,7 +94,7 @@ def test_cone_follows_the_netlist():
     c = block.cone(mod, "f[0]")
     assert {f"{lib}__tinv", f"{lib}__mux2_1", f"{lib}__fa_mirror28", f"{lib}__inv_8"} <= c
     assert f"{lib}__fa_ptl8" not in c
-    assert block.cone(mod, "r[3]") == {f"{lib}__schmitt_buf", f"{lib}__fa_ptl8"}
+    assert block.cone(mod, "r[3]") == {f"{lib}__schmitt_buf_lh", f"{lib}__fa_ptl8"}
 
 
 @pytest.mark.parametrize("kind", ["swap", "cut"])

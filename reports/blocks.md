@@ -31,55 +31,59 @@ from its rail, as a fraction of VDD.
 | slice | cells (synthesised + hand) | flip-flops / latches | clock buffers (CTS) | placed (with taps, fills) | die | cell area | utilisation | route violations | Magic DRC | KLayout DRC | LVS | STA tt setup / hold | STA ss setup / hold | simulated cycles tt / ss | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | avens_s8 | stopped (below) | | | | | | | | | | | | | | **FAIL** |
-| avens_s10 | 74 | 7 / 1 | 3 | 299 | 64.015 x 64.015 um | 990 um^2 | 47% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.44 of 9.75, flip-flops 7.42) / 0.077 us at 20 us | 0.00 (latch borrows 1.71 of 99.48, flip-flops 87.91) / 0.484 us at 200 us | 8 at 20 us: 12 mismatches / 8 at 200 us: 11 mismatches | **FAIL** |
-| avens_s12 | 74 | 7 / 1 | 3 | 266 | 68.545 x 68.545 um | 1175 um^2 | 50% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.47 of 9.75, flip-flops 7.28) / 0.083 us at 20 us | 0.00 (latch borrows 1.75 of 99.55, flip-flops 87.27) / 0.511 us at 200 us | 8 at 20 us: 12 mismatches / 8 at 200 us: 11 mismatches | **FAIL** |
+| avens_s10 | 80 | 7 / 1 | 3 | 313 | 68.8 x 68.8 um | 1187 um^2 | 48% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.45 of 9.76, flip-flops 7.49) / 0.075 us at 20 us | 0.00 (latch borrows 1.69 of 99.49, flip-flops 88.31) / 0.470 us at 200 us | 8 at 20 us: 15 mismatches / 8 at 200 us: 13 mismatches | **FAIL** |
+| avens_s12 | 80 | 7 / 1 | 3 | 328 | 73.785 x 73.785 um | 1432 um^2 | 47% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.45 of 9.75, flip-flops 7.30) / 0.080 us at 20 us | 0.00 (latch borrows 1.74 of 99.53, flip-flops 87.38) / 0.489 us at 200 us | 8 at 20 us: 15 mismatches / 8 at 200 us: 14 mismatches | **FAIL** |
 
 ## avens_s8
 
-The flow stopped after 20.5 s: OpenROAD place and route of blk on avens_s8 failed (exit 1): [ERROR DRT-0073] No access point for _44_/D (avens_s8__dfxtp_1).
+The flow stopped after 27.7 s: OpenROAD place and route of blk on avens_s8 failed (exit 1): [ERROR DRT-0073] No access point for _44_/D (avens_s8__dfxtp_1).
 
 ## avens_s10
 
-Run time 214.7 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
+Run time 384.3 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
 
-Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl8 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fill_1 54, fill_2 32, fill_4 29, fill_8 59, gdi_f1 1, gdi_f2 1, ha 1, inv_1 5, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 10, schmitt_inv 2, tap 48, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
+Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fill_1 39, fill_2 32, fill_4 34, fill_8 73, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 52, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
 
-- STA tt: clock `clk` at a 20 us period: worst setup path arrival 10771.2 ns, setup slack 0.0 ns, hold slack 77.2 ns. The worst setup path ends at the latch, which borrows 442.01 ns of the 9751.42 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7420.9 ns. Outputs without a timed path: r[0], r[10], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
-- STA ss: clock `clk` at a 200 us period: worst setup path arrival 102835 ns, setup slack 0.0 ns, hold slack 484.1 ns. The worst setup path ends at the latch, which borrows 1707.32 ns of the 99483.4 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 87906.0 ns. Outputs without a timed path: r[0], r[10], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
-- Simulation tt: 12 of 256 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 0.0% of VDD from its rail.
+- STA tt: clock `clk` at a 20 us period: worst setup path arrival 10770 ns, setup slack 0.0 ns, hold slack 75.0 ns. The worst setup path ends at the latch, which borrows 447.36 ns of the 9757.45 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7492.4 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- STA ss: clock `clk` at a 200 us period: worst setup path arrival 102800 ns, setup slack 0.0 ns, hold slack 470.1 ns. The worst setup path ends at the latch, which borrows 1688.82 ns of the 99489.3 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 88312.2 ns. Outputs without a timed path: r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- Simulation tt: 15 of 288 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 0.1% of VDD from its rail.
   - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
   - `r[10]` (cycle 5: 0.499 V for 0): its fan-in holds gdi_f2, which fails its own proof (reports/status.md).
-  - `r[3]` (cycle 2: 0.0 V for 1): its fan-in holds fa_ptl8, which fails its own proof (reports/status.md).
+  - `r[14]` (cycle 1: 0.0 V for 1; cycle 5: 0.0 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
+  - `r[15]` (cycle 1: 0.5 V for 0; cycle 6: 0.246 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
   - `r[4]` (cycle 2: 0.0 V for 1): its fan-in holds fa_ptl10, which fails its own proof (reports/status.md).
   - `r[5]` (cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 6: 0.0 V for 1): its fan-in holds fa_ptl10, which fails its own proof (reports/status.md).
   - `r[7]` (cycle 2: 0.0 V for 1; cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 7: 0.0 V for 1): its fan-in holds fa_gdi12, which fails its own proof (reports/status.md).
-- Simulation ss: 11 of 256 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 1.1% of VDD from its rail.
+- Simulation ss: 13 of 288 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 1.1% of VDD from its rail.
   - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
   - `r[10]` (cycle 5: 0.499 V for 0): its fan-in holds gdi_f2, which fails its own proof (reports/status.md).
-  - `r[3]` (cycle 2: -0.0 V for 1): its fan-in holds fa_ptl8, which fails its own proof (reports/status.md).
-  - `r[5]` (cycle 3: 0.0 V for 1; cycle 5: -0.0 V for 1; cycle 6: 0.0 V for 1): its fan-in holds fa_ptl10, which fails its own proof (reports/status.md).
-  - `r[7]` (cycle 2: -0.001 V for 1; cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 7: -0.001 V for 1): its fan-in holds fa_gdi12, which fails its own proof (reports/status.md).
-- Cells failing their own proof in this slice: fa_gdi12, fa_ptl10, fa_ptl8, fa_serf, gdi_f1, gdi_f2, xor_3t.
+  - `r[14]` (cycle 1: 0.0 V for 1; cycle 5: -0.001 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
+  - `r[15]` (cycle 1: 0.5 V for 0): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
+  - `r[5]` (cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 6: 0.0 V for 1): its fan-in holds fa_ptl10, which fails its own proof (reports/status.md).
+  - `r[7]` (cycle 2: 0.0 V for 1; cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 7: 0.0 V for 1): its fan-in holds fa_gdi12, which fails its own proof (reports/status.md).
+- Cells failing their own proof in this slice: fa_gdi12, fa_ptl10, fa_ptl6, fa_ptl8, fa_serf, gdi_f1, gdi_f2.
 
 ## avens_s12
 
-Run time 218.3 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
+Run time 401.5 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
 
-Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl8 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fill_1 41, fill_2 26, fill_4 31, fill_8 50, gdi_f1 1, gdi_f2 1, ha 1, inv_1 5, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 10, schmitt_inv 2, tap 41, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
+Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fill_1 41, fill_2 42, fill_4 31, fill_8 75, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 56, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
 
-- STA tt: clock `clk` at a 20 us period: worst setup path arrival 10816.3 ns, setup slack 0.0 ns, hold slack 82.8 ns. The worst setup path ends at the latch, which borrows 465.38 ns of the 9750.19 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7283.6 ns. Outputs without a timed path: r[0], r[10], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
-- STA ss: clock `clk` at a 200 us period: worst setup path arrival 102938 ns, setup slack 0.0 ns, hold slack 510.5 ns. The worst setup path ends at the latch, which borrows 1746.67 ns of the 99549.4 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 87272.6 ns. Outputs without a timed path: r[0], r[10], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
-- Simulation tt: 12 of 256 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 0.0% of VDD from its rail.
+- STA tt: clock `clk` at a 20 us period: worst setup path arrival 10801.3 ns, setup slack 0.0 ns, hold slack 80.0 ns. The worst setup path ends at the latch, which borrows 454.03 ns of the 9749.05 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7303.7 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- STA ss: clock `clk` at a 200 us period: worst setup path arrival 102918 ns, setup slack 0.0 ns, hold slack 488.5 ns. The worst setup path ends at the latch, which borrows 1736.04 ns of the 99532.2 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 87383.1 ns. Outputs without a timed path: r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- Simulation tt: 15 of 288 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 0.1% of VDD from its rail.
   - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
-  - `r[10]` (cycle 5: 0.499 V for 0): its fan-in holds gdi_f2, which fails its own proof (reports/status.md).
-  - `r[3]` (cycle 2: 0.0 V for 1): its fan-in holds fa_ptl8, which fails its own proof (reports/status.md).
+  - `r[10]` (cycle 5: 0.498 V for 0): its fan-in holds gdi_f2, which fails its own proof (reports/status.md).
+  - `r[14]` (cycle 1: 0.0 V for 1; cycle 5: -0.0 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
+  - `r[15]` (cycle 1: 0.5 V for 0; cycle 6: 0.081 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
   - `r[4]` (cycle 2: 0.0 V for 1): its fan-in holds fa_ptl10, which fails its own proof (reports/status.md).
   - `r[5]` (cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 6: 0.0 V for 1): its fan-in holds fa_ptl10, which fails its own proof (reports/status.md).
   - `r[7]` (cycle 2: 0.0 V for 1; cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 7: 0.0 V for 1): its fan-in holds fa_gdi12, which fails its own proof (reports/status.md).
-- Simulation ss: 11 of 256 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 1.1% of VDD from its rail.
+- Simulation ss: 14 of 288 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 1.0% of VDD from its rail.
   - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
   - `r[10]` (cycle 5: 0.499 V for 0): its fan-in holds gdi_f2, which fails its own proof (reports/status.md).
-  - `r[3]` (cycle 2: -0.0 V for 1): its fan-in holds fa_ptl8, which fails its own proof (reports/status.md).
-  - `r[5]` (cycle 3: 0.0 V for 1; cycle 5: -0.0 V for 1; cycle 6: 0.0 V for 1): its fan-in holds fa_ptl10, which fails its own proof (reports/status.md).
-  - `r[7]` (cycle 2: 0.0 V for 1; cycle 3: -0.0 V for 1; cycle 5: -0.001 V for 1; cycle 7: -0.001 V for 1): its fan-in holds fa_gdi12, which fails its own proof (reports/status.md).
-- Cells failing their own proof in this slice: fa_gdi12, fa_ptl10, fa_ptl8, fa_serf, gdi_f1, gdi_f2, xor_3t.
+  - `r[14]` (cycle 1: 0.0 V for 1; cycle 5: -0.0 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
+  - `r[15]` (cycle 1: 0.501 V for 0; cycle 6: 0.2 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
+  - `r[5]` (cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 6: 0.0 V for 1): its fan-in holds fa_ptl10, which fails its own proof (reports/status.md).
+  - `r[7]` (cycle 2: -0.0 V for 1; cycle 3: 0.0 V for 1; cycle 5: -0.0 V for 1; cycle 7: -0.0 V for 1): its fan-in holds fa_gdi12, which fails its own proof (reports/status.md).
+- Cells failing their own proof in this slice: fa_gdi12, fa_ptl10, fa_ptl6, fa_ptl8, fa_serf, gdi_f1, gdi_f2.
