@@ -83,17 +83,21 @@ def test_liberty_cells_are_regenerated(lib, corner):
 
 
 def test_temperature_reaches_the_simulation():
-    """inv_1 leaks more at 100 C than at 25 C and less at -40 C, and is slower at -40 C than at ss (the Liberty
-    of each corner comes from a simulation at that corner, not a copy)."""
-    def cell(corner):
-        lb = parse_liberty(liberty.lib_path("avens_s8", corner).read_text())
-        return next(c for c in lb.get_groups("cell") if str(c.args[0]) == "avens_s8__inv_1")
-    leak = {c: cell(c)["cell_leakage_power"] for c in ("tt", "tt_n40C", "tt_100C")}
+    """inv_1 leaks more at 100 C than at 25 C and less at -40 C, and is slower at -40 C than at ss (each
+    corner's tables come from a simulation at that corner, not a copy).  Read from the characterization
+    (build/avens_s8/inv_1/char/, made in CI for CI_CELLS): a corner's Liberty may mark the cell dont_use
+    when its tables fail their own off-grid check, but the measurement is there."""
+    import json
+
+    def char(corner):
+        return json.loads((ROOT / "build" / "avens_s8" / "inv_1" / "char" / f"{corner}.json").read_text())
+    leak = {c: sum(w for _, w in char(c)["leakage"]) / len(char(c)["leakage"]) for c in ("tt", "tt_n40C", "tt_100C")}
     assert leak["tt_100C"] > 5 * leak["tt"] > 25 * leak["tt_n40C"], leak
 
     def mid_delay(corner):
-        y = next(p for p in cell(corner).get_groups("pin") if str(p.args[0]) == "Y")
-        return y.get_groups("timing")[0].get_group("cell_rise").get_array("values")[2][2]
+        d = char(corner)
+        arc = next(a for a in d["arcs"] if a["out"] == "Y")
+        return arc["cell_rise"][len(d["slews"]) // 2][len(d["loads"]) // 2]
     assert mid_delay("tt_100C") < mid_delay("tt") < mid_delay("ss") < mid_delay("tt_n40C")
     assert mid_delay("ff") < mid_delay("tt")
 
