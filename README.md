@@ -298,6 +298,11 @@ Liberty of every corner and times a chain, and that the temperature reached the 
 at 100 C and less at -40 C, and is slower at -40 C than at ss). The full set is `make corners`, run before a
 commit that changes a cell, since it does not fit CI: see "Run time".
 
+The characterizer's self check (see "Timing views") finds the tt 100 C tables too coarse for the fastest
+cells: inv_1/2/4/8, nand2_1/2 and oai21_1 miss their own off-grid re-simulation by 10-14% there (they take
+tt's table transitions, and at 100 C their edges are sharper), so they are `dont_use` in the tt 100 C
+Liberty of every slice with that number. A finer transition axis for the fast corners is the fix, not done.
+
 **Vmin** (`make vmin`, `avens/vmin.py`): per logic cell of `avens_s8` and for the kit's `fa_1`, `xor2_1` and
 `maj3_1` (their own layout, extracted the same way), the lowest VDD in 10 mV steps at which every vector of
 the extracted simulation meets its level bound, at tt and ss 25 C. The period follows the supply (C V / I of
