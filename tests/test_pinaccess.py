@@ -12,6 +12,14 @@ from avens.verify import openroad
 
 @pytest.fixture(scope="module")
 def access(tmp_path_factory):
+    """The counts of this build's `python -m avens pinaccess` run on the regenerated LEF (make test runs it
+    after the LEF step), else a run of its own."""
+    import json
+    from avens import ROOT
+    saved = {lib: ROOT / "build" / "pinaccess" / f"{lib}.json" for lib in SLICES}
+    if all(p.exists() and p.stat().st_mtime >= lef.path(lib).stat().st_mtime for lib, p in saved.items()):
+        return {lib: {m: {(o, pin): n for o, pin, n in v} for m, v in json.loads(p.read_text()).items()}
+                for lib, p in saved.items()}
     return openroad.pin_access(list(SLICES), tmp_path_factory.mktemp("pinaccess"))
 
 
@@ -25,7 +33,7 @@ def test_every_pin_is_measured(access):
 
 @pytest.mark.parametrize("lib", list(SLICES))
 def test_a_pin_without_access_fails_its_cell(access, lib):
-    """Measured here, afresh: a cell with a pin OpenROAD reaches at fewer than two points fails in
+    """A cell with a pin OpenROAD reaches at fewer than two points (the build's counts, `access`) fails in
     reports/status.md with that pin named (the build's run of `python -m avens pinaccess`), and a cell
     whose pins are all reached is not failed for pin access."""
     from avens import ROOT
