@@ -23,11 +23,14 @@ EXTRA   := ff tt_n40C tt_100C
 CHARS    = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/$(s)/$(c)/char/$(k).json)))
 # the extra corners in CI: the extracted simulation of every cell of avens_s8 and the characterization of
 # CI_CELLS in avens_s8 (the full set, every cell of every slice, is `make corners`; README, "Corners")
-CI_CELLS ?= inv_1 nand2_1 xor2 xor_3t schmitt_buf dfxtp_1 dlxtp_1
+CI_CELLS ?= inv_1 nand2_1 xor2 xor_3t schmitt_buf
+# and the sequential cells at tt and ss only (their setup/hold tests read the characterization)
+CI_SEQ   ?= dfxtp_1 dlxtp_1
 SIMS_X   = $(foreach s,$(SLICES),$(foreach c,$(CELLS),build/$(s)/$(c)/corners.json))
 SIMS_CI  = $(foreach c,$(CELLS),build/avens_s8/$(c)/corners.json)
 CHARS_X  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(EXTRA),build/$(s)/$(c)/char/$(k).json)))
-CHARS_CI = $(foreach c,$(CI_CELLS),$(foreach k,$(CORNERS) $(EXTRA),build/avens_s8/$(c)/char/$(k).json))
+CHARS_CI = $(foreach c,$(CI_CELLS),$(foreach k,$(CORNERS) $(EXTRA),build/avens_s8/$(c)/char/$(k).json)) \
+           $(foreach c,$(CI_SEQ),$(foreach k,$(CORNERS),build/avens_s8/$(c)/char/$(k).json))
 # what CI checks of the committed tt/ss Liberty of every cell of every slice: each arc re-simulated off the
 # table grid from this build's extraction (build/<slice>/<cell>/spot/<corner>.json; README, "Timing views")
 SPOTS    = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/$(s)/$(c)/spot/$(k).json)))

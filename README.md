@@ -292,7 +292,7 @@ the Vmin table. `make corners` (after `make`) runs all of it.
 
 What CI runs of it (`make test`, target `ci-corners`): the extracted simulation of **every cell of `avens_s8`**
 at the three corners, and the characterization at the three corners of **`avens_s8` inv_1, nand2_1, xor2, xor_3t
-and schmitt_buf** (Makefile `CI_CELLS`; xor_3t fails its proof, so it checks the `dont_use` path). The tests check each verdict against its levels, that the
+and schmitt_buf** (Makefile `CI_CELLS`; xor_3t is the reduced-swing case; `CI_SEQ`, the flip-flop and the latch, at tt and ss only). The tests check each verdict against its levels, that the
 Liberty of each of those cells equals its group in the committed file, that OpenSTA reads every committed
 Liberty of every corner and times a chain, and that the temperature reached the simulation (inv_1 leaks more
 at 100 C and less at -40 C, and is slower at -40 C than at ss). The full set is `make corners`, run before a
