@@ -442,54 +442,57 @@ def spot_point(corner):
     return (s0[1] * s0[2]) ** 0.5, (l0[2] * l0[3]) ** 0.5
 
 
+def _off_grid(cell, lib, corner, workdir, lookup):
+    """Every arc of the cell re-simulated at spot_point, beside lookup(arc, kind, slew, load) (s, or None for
+    no table): (the characterization at that point, [(arc, kind, simulated s, table s, relative error)])."""
+    slew, load = spot_point(corner)
+    d = characterize(cell, lib, corner, workdir=workdir, slews=[slew], loads=[load])
+    rows = []
+    for arc in d.get("arcs", []):
+        for kind in ("cell_rise", "cell_fall"):
+            sim = arc[kind][0][0]
+            tab = None if sim is None else lookup(arc, kind, slew, load)
+            if tab is not None:
+                rows.append((f"{arc['pin']}->{arc['out']}", kind, sim, tab, abs(tab - sim) / sim))
+    return d, rows
+
+
 def self_check(cell, lib, corner, data):
     """SPEC 6 on the fresh tables: every arc re-simulated at the off-grid point within 10% of their
     interpolation; [(arc, kind, simulated s, interpolated s, relative error)]."""
-    slew, load = spot_point(corner)
-    d = characterize(cell, lib, corner, workdir=ROOT / "build" / lib / cell / "spot" / f"self_{corner}",
-                     slews=[slew], loads=[load])
-    out = []
     refs = {(a["pin"], a["out"], a["kind"]): a for a in data.get("arcs", [])}
-    for arc in d.get("arcs", []):
+
+    def lookup(arc, kind, slew, load):
         ref = refs.get((arc["pin"], arc["out"], arc["kind"]))
         if ref is None:
             raise AvensError(f"{lib}__{cell}: the off-grid run found arc {arc['pin']}->{arc['out']} the tables lack")
-        for kind in ("cell_rise", "cell_fall"):
-            sim, grid = arc[kind][0][0], ref[kind]
-            if sim is None or any(v is None for row in grid for v in row):
-                continue
-            tab = bilinear(data["slews"], data["loads"], grid, slew, load)
-            out.append((f"{arc['pin']}->{arc['out']}", kind, sim, tab, abs(tab - sim) / sim))
-    return out
+        grid = ref[kind]
+        if any(v is None for row in grid for v in row):
+            return None
+        return bilinear(data["slews"], data["loads"], grid, slew, load)
+    return _off_grid(cell, lib, corner, ROOT / "build" / lib / cell / "spot" / f"self_{corner}", lookup)[1]
 
 
-def spot_check(cell, lib, corner, liberty_file, workdir=None):
+def spot_check(cell, lib, corner, liberty_file, workdir=None, cg=None):
     """Re-simulate every arc of the cell at one point off the table grid (between the 2nd and 3rd
-    transition, the 3rd and 4th load) and compare each delay with the Liberty's interpolation.
+    transition, the 3rd and 4th load) and compare each delay with the Liberty's interpolation (cg: the
+    cell's group, if the caller has the Liberty parsed).
     Returns [(arc, kind, simulated s, from the Liberty s, relative error)]."""
-    from liberty.parser import parse_liberty
-    lib_text = parse_liberty(Path(liberty_file).read_text())
-    cg = next((c for c in lib_text.get_groups("cell") if str(c.args[0]).strip('"') == f"{lib}__{cell}"), None)
-    if cg is None:
-        raise AvensError(f"{Path(liberty_file).name} has no cell {lib}__{cell}")
-    slew, load = spot_point(corner)
-    d = characterize(cell, lib, corner, workdir=workdir or ROOT / "build" / lib / cell / "spot" / corner,
-                     slews=[slew], loads=[load])
-    if d.get("error"):
-        raise AvensError(f"{lib}__{cell}: {d['error']}")
-    out = []
-    for arc in d["arcs"]:
+    from .export.liberty import cell_group_of
+    cg = cg or cell_group_of(liberty_file, f"{lib}__{cell}")
+
+    def lookup(arc, kind, slew, load):
         pin = next(p for p in cg.get_groups("pin") if str(p.args[0]).strip('"') == arc["out"])
         tg = [t for t in pin.get_groups("timing") if str(t["related_pin"]).strip('"') == arc["pin"]]
         if not tg:
             raise AvensError(f"{lib}__{cell}: no timing arc {arc['pin']} -> {arc['out']} in the Liberty")
-        for kind in ("cell_rise", "cell_fall"):
-            sim = arc[kind][0][0]
-            if sim is None or not tg[0].get_groups(kind):
-                continue
-            tab = interpolate(tg[0].get_group(kind), slew * 1e9, load * 1e15) * 1e-9
-            out.append((f"{arc['pin']}->{arc['out']}", kind, sim, tab, abs(tab - sim) / sim))
-    return out
+        if not tg[0].get_groups(kind):
+            return None
+        return interpolate(tg[0].get_group(kind), slew * 1e9, load * 1e15) * 1e-9
+    d, rows = _off_grid(cell, lib, corner, workdir or ROOT / "build" / lib / cell / "spot" / corner, lookup)
+    if d.get("error"):
+        raise AvensError(f"{lib}__{cell}: {d['error']}")
+    return rows
 
 
 def spot(cell, lib, corner):
@@ -497,8 +500,7 @@ def spot(cell, lib, corner):
     a characterized cell has every arc re-simulated off the table grid from this build's extraction
     (spot_check); a cell the Liberty marks dont_use has its reason recorded, and the cell's proof result
     beside it (a cell that fails its proof must be dont_use)."""
-    from liberty.parser import parse_liberty
-    from .export.liberty import lib_path
+    from .export.liberty import cell_group_of, lib_path
     fn, top = function(cell), f"{lib}__{cell}"
     d = ROOT / "build" / lib / cell
     out = {"cell": cell, "lib": lib, "corner": corner}
@@ -506,15 +508,12 @@ def spot(cell, lib, corner):
         out["arcs"] = "none"                   # tap, fill, tie: no timing arcs
     else:
         res = json.loads((d / "result.json").read_text())
-        cg = next((c for c in parse_liberty(lib_path(lib, corner).read_text()).get_groups("cell")
-                   if str(c.args[0]).strip('"') == top), None)
-        if cg is None:
-            raise AvensError(f"{lib_path(lib, corner).name} has no cell {top}")
+        cg = cell_group_of(lib_path(lib, corner), top)
         out["proof_ok"] = bool(res.get("ok"))
         if cg["dont_use"] is not None:
             out["dont_use"] = str(cg["comment"]).strip('"')
         else:
-            out["rows"] = spot_check(cell, lib, corner, lib_path(lib, corner), workdir=d / "spot" / corner)
+            out["rows"] = spot_check(cell, lib, corner, lib_path(lib, corner), workdir=d / "spot" / corner, cg=cg)
             out["worst"] = max((r[4] for r in out["rows"]), default=None)
     p = d / "spot" / f"{corner}.json"
     p.parent.mkdir(parents=True, exist_ok=True)

@@ -10,7 +10,6 @@ from liberty.parser import parse_liberty
 
 from avens import ROOT
 from avens.cells import CELLS, function
-from avens.characterize import spot_check
 from avens.corners import EXTRA, PROOF, temp
 from avens.export import lef, liberty, verilog
 from avens.slices import SLICES

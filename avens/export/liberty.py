@@ -28,6 +28,14 @@ def conditions(corner, vdd=0.5):
     return f"{model(corner)}_{temp_tag(temp(corner))}_{int(vdd)}v{round(vdd * 100) % 100:02d}"
 
 
+def cell_group_of(path, top):
+    """The cell group named top in a Liberty file (liberty-parser), or a one-line error."""
+    cg = next((c for c in parse_liberty(Path(path).read_text()).get_groups("cell") if str(c.args[0]).strip('"') == top), None)
+    if cg is None:
+        raise AvensError(f"{Path(path).name} has no cell {top}")
+    return cg
+
+
 def lib_name(lib, corner, vdd=0.5):
     return f"{lib}__{conditions(corner, vdd)}"
 
