@@ -193,14 +193,9 @@ def main(argv):
         res = openroad.pin_access(args, ROOT / "build" / "pinaccess")
         out = ROOT / "reports" / "pinaccess.md"
         out.write_text(openroad.report(res))
-        # the cell verdicts (reports/status.md) read the pins OpenROAD cannot reach from here
-        short = ROOT / "build" / "pinaccess" / "short.json"
-        short.parent.mkdir(parents=True, exist_ok=True)
-        old = json.loads(short.read_text()) if short.exists() else {}
-        short.write_text(json.dumps({**old, **{lib: openroad.short_pins(r) for lib, r in res.items()}}, indent=1))
-        for lib, r in res.items():                # every count, for the tests (tests/test_pinaccess.py)
-            (short.parent / f"{lib}.json").write_text(json.dumps({m: [[o, p, n] for (o, p), n in sorted(v.items())]
-                                                                  for m, v in r.items()}, indent=1))
+        # every count, for the cell verdicts (reports/status.md) and the tests (tests/test_pinaccess.py)
+        for lib, r in res.items():
+            openroad.save_access(lib, r)
         bad = 0
         for lib, r in res.items():
             cells, pins, none, one = openroad.summary(r)

@@ -37,9 +37,10 @@ def _sim(r, corner):
 
 def pin_failures():
     """{slice: {macro: [pin placements OpenROAD reaches at fewer than two points]}} of the last
-    `python -m avens pinaccess` run (SPEC 4.1), or None if it has not run."""
-    p = ROOT / "build" / "pinaccess" / "short.json"
-    return json.loads(p.read_text()) if p.exists() else None
+    `python -m avens pinaccess` run of each slice (SPEC 4.1), or None if it has not run."""
+    from .verify.openroad import load_access, short_pins
+    saved = {lib: load_access(lib) for lib in SLICES}
+    return {lib: short_pins(r) for lib, r in saved.items() if r is not None} or None
 
 
 def status(*slices):

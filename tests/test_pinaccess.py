@@ -14,12 +14,9 @@ from avens.verify import openroad
 def access(tmp_path_factory):
     """The counts of this build's `python -m avens pinaccess` run on the regenerated LEF (make test runs it
     after the LEF step), else a run of its own."""
-    import json
-    from avens import ROOT
-    saved = {lib: ROOT / "build" / "pinaccess" / f"{lib}.json" for lib in SLICES}
+    saved = {lib: openroad.access_path(lib) for lib in SLICES}
     if all(p.exists() and p.stat().st_mtime >= lef.path(lib).stat().st_mtime for lib, p in saved.items()):
-        return {lib: {m: {(o, pin): n for o, pin, n in v} for m, v in json.loads(p.read_text()).items()}
-                for lib, p in saved.items()}
+        return {lib: openroad.load_access(lib) for lib in SLICES}
     return openroad.pin_access(list(SLICES), tmp_path_factory.mktemp("pinaccess"))
 
 

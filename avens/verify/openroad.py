@@ -181,6 +181,26 @@ def short_pins(results):
     return out
 
 
+def access_path(lib):
+    from .. import ROOT
+    return ROOT / "build" / "pinaccess" / f"{lib}.json"
+
+
+def save_access(lib, counts):
+    """build/pinaccess/<lib>.json: a pin_access() result of one slice."""
+    p = access_path(lib)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps({m: [[o, pin, n] for (o, pin), n in sorted(v.items())] for m, v in counts.items()}, indent=1))
+
+
+def load_access(lib):
+    """The saved pin_access() result of one slice, or None."""
+    p = access_path(lib)
+    if not p.exists():
+        return None
+    return {m: {(o, pin): n for o, pin, n in v} for m, v in json.loads(p.read_text()).items()}
+
+
 # ---- place and route of a block (flow/block.tcl) ----
 
 BLOCK_TCL = "flow/block.tcl"
