@@ -97,8 +97,8 @@ def _verify(cell, lib, model, lengths):
 
 
 def simulate(cell, lib, fn, pex, corner, model=None, body=False, d=None):
-    """The extracted simulations of a cell at a corner: {corner: vectors, restored_<corner>: through
-    schmitt_buf (reduced-swing cells), hyst_<corner>: Schmitt DC sweep, bodyP_<corner>: the GDI body
+    """The extracted simulations of a cell at a corner: {corner: vectors, restored_<corner>: each output
+    through its matched Schmitt buffer (reduced-swing cells), clock_<corner>: the clock limit (sequential), hyst_<corner>: Schmitt DC sweep, bodyP_<corner>: the GDI body
     option (only if body)}.  Tie cells: the DC test.  Tap and fill cells have none.  d: the cell's build folder."""
     d = d or cell_dir(cell, lib)
     sd = d / "sim" / corner
