@@ -206,7 +206,7 @@ clean:
 goals: $(PY)
 	$(MAKE) --no-print-directory results chars SLICES="$(GOALS)"
 	$(PY) -m avens lef $(GOALS)
-	$(PY) -m avens views $(SLICES) $(GOALS)
+	$(PY) -m avens views $(GOALS)
 	$(MAKE) --no-print-directory abut SLICES="$(GOALS)"
 
 retarget: $(PY)

@@ -17,6 +17,7 @@ from ..cells import CELLS, function
 from ..characterize import SLEW_HI, SLEW_LO
 from ..corners import PROOF, model, temp, temp_tag
 from .lef import parse_macros
+from ..slices import SLICES, VARIANTS
 
 PHYSICAL = ("tap", "fill")
 POWER = (("VPWR", "primary_power", "VPWR"), ("VGND", "primary_ground", "VGND"),
@@ -334,6 +335,14 @@ def report(libs):
             "(`avens/characterize.py`, conventions in the README). A cell that fails its proof has no timing",
             "view: it is in the Liberty with its pins and `dont_use`.", "",
             "| library | corner | cells | with timing | arcs | dont_use (why) |", "|---|---|---|---|---|---|"]
+    out = ROOT / "reports" / "views.md"
+    kept = {}          # rows of the libraries not remade now (the goal libraries are remade by `make goals` alone)
+    if out.exists():
+        for line in out.read_text().splitlines():
+            lib = line.split("|")[1].strip() if line.startswith("| avens_") else None
+            if lib and lib not in libs:
+                kept.setdefault(lib, []).append(line)
+    made = {}
     for lib in libs:
         for corner in PROOF:
             n, timed, arcs, bad = 0, 0, 0, []
@@ -346,7 +355,9 @@ def report(libs):
                 elif data.get("arcs"):
                     timed += 1
                     arcs += len(data["arcs"])
-            rows.append(f"| {lib} | {corner} | {n} | {timed} | {arcs} | {'<br>'.join(bad) or '-'} |")
-    out = ROOT / "reports" / "views.md"
+            made.setdefault(lib, []).append(f"| {lib} | {corner} | {n} | {timed} | {arcs} | {'<br>'.join(bad) or '-'} |")
+    order = list(dict.fromkeys([*SLICES, *VARIANTS, *kept, *made]))
+    for lib in order:
+        rows += made.get(lib) or kept.get(lib, [])
     out.write_text("\n".join(rows) + "\n")
     return out

@@ -260,8 +260,8 @@ module avens_s12n__ha (
     assign COUT = A & B;
     specify
         (A => SUM) = (221.2, 216.8);
-        (A +=> COUT) = (203.5, 154.5);
         (B => SUM) = (217.2, 205.1);
+        (A +=> COUT) = (203.5, 154.5);
         (B +=> COUT) = (214.3, 158.6);
     endspecify
 endmodule
@@ -366,10 +366,10 @@ module avens_s12n__fa_mirror28 (
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
         (A => SUM) = (444.7, 433.5);
-        (A +=> COUT) = (304.7, 327.3);
         (B => SUM) = (451.1, 424.6);
-        (B +=> COUT) = (297.9, 326.6);
         (CIN => SUM) = (417.5, 396.6);
+        (A +=> COUT) = (304.7, 327.3);
+        (B +=> COUT) = (297.9, 326.6);
         (CIN +=> COUT) = (282.1, 305);
     endspecify
 endmodule
@@ -433,6 +433,64 @@ module avens_s12n__schmitt_buf (
 endmodule
 `endcelldefine
 
+// Avens behavioural model: schmitt_buf_lh
+`celldefine
+module avens_s12n__schmitt_buf_lh (
+    A,
+    X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (190.1, 445.1);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: schmitt_buf_hl
+`celldefine
+module avens_s12n__schmitt_buf_hl (
+    A,
+    X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (301.5, 351.6);
+    endspecify
+endmodule
+`endcelldefine
+
 // Avens behavioural model: xor_3t
 `celldefine
 module avens_s12n__xor_3t (
@@ -458,6 +516,10 @@ module avens_s12n__xor_3t (
     supply0 VNB;
 `endif
     assign X = A ^ B;
+    specify
+        (A => X) = (137.4, 98.33);
+        (B => X) = (182, 214.8);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -547,6 +609,77 @@ module avens_s12n__fa_ptl8 (
 `endif
     assign SUM = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_ptl8r
+`celldefine
+module avens_s12n__fa_ptl8r (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_ptl6 (three two-device muxes; B_N, CIN_N are the complements of B, CIN)
+`celldefine
+module avens_s12n__fa_ptl6 (
+    A,
+    B,
+    B_N,
+    CIN,
+    CIN_N,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  B_N;
+    input  CIN;
+    input  CIN_N;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire x = A ? B_N : B;
+    assign SUM = x ? CIN_N : CIN;
+    assign COUT = x ? CIN : A;
 endmodule
 `endcelldefine
 
@@ -646,6 +779,88 @@ module avens_s12n__fa_serf (
 `endif
     assign SUM = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_tgh21
+`celldefine
+module avens_s12n__fa_tgh21 (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM  = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    specify
+        (A => SUM) = (732.3, 531.4);
+        (B => SUM) = (722.4, 515);
+        (CIN => SUM) = (316, 184.1);
+        (A +=> COUT) = (588.4, 380.1);
+        (B +=> COUT) = (511.5, 587);
+        (CIN +=> COUT) = (165.5, 146.8);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_tg20
+`celldefine
+module avens_s12n__fa_tg20 (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM  = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    specify
+        (A => SUM) = (693, 425);
+        (B => SUM) = (653.2, 470);
+        (CIN => SUM) = (288.1, 232.5);
+        (A +=> COUT) = (574.6, 436);
+        (B +=> COUT) = (387.3, 497.7);
+        (CIN +=> COUT) = (155.7, 90.77);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -904,6 +1119,75 @@ module avens_s12n__clkbuf_1 (
     assign X = A;
     specify
         (A +=> X) = (141.6, 141.3);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: dlxtp_1 (positive transparent latch)
+`celldefine
+module avens_s12n__dlxtp_1 (
+    D,
+    GATE,
+    Q
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  D;
+    input  GATE;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    reg q;
+    always @(D or GATE)
+        if (GATE) q <= D;
+    assign Q = q;
+    specify
+        (posedge GATE => (Q +: D)) = (261.9, 300);
+        (D +=> Q) = (259.9, 258.2);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: dfxtp_1 (positive-edge D flip-flop)
+`celldefine
+module avens_s12n__dfxtp_1 (
+    CLK,
+    D,
+    Q
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  CLK;
+    input  D;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    reg q;
+    always @(posedge CLK)
+        q <= D;
+    assign Q = q;
+    specify
+        (posedge CLK => (Q +: D)) = (260.5, 333.7);
     endspecify
 endmodule
 `endcelldefine

@@ -260,8 +260,8 @@ module avens_s12s__ha (
     assign COUT = A & B;
     specify
         (A => SUM) = (164.3, 170.9);
-        (A +=> COUT) = (154.3, 120.5);
         (B => SUM) = (162.7, 140.5);
+        (A +=> COUT) = (154.3, 120.5);
         (B +=> COUT) = (164.7, 124.6);
     endspecify
 endmodule
@@ -366,10 +366,10 @@ module avens_s12s__fa_mirror28 (
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
         (A => SUM) = (448.4, 385);
-        (A +=> COUT) = (239.5, 342.2);
         (B => SUM) = (448.6, 374.6);
-        (B +=> COUT) = (232.2, 336.1);
         (CIN => SUM) = (414.3, 352.9);
+        (A +=> COUT) = (239.5, 342.2);
+        (B +=> COUT) = (232.2, 336.1);
         (CIN +=> COUT) = (222.8, 314.3);
     endspecify
 endmodule
@@ -433,6 +433,64 @@ module avens_s12s__schmitt_buf (
 endmodule
 `endcelldefine
 
+// Avens behavioural model: schmitt_buf_lh
+`celldefine
+module avens_s12s__schmitt_buf_lh (
+    A,
+    X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (140.7, 405.6);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: schmitt_buf_hl
+`celldefine
+module avens_s12s__schmitt_buf_hl (
+    A,
+    X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (222.4, 303.5);
+    endspecify
+endmodule
+`endcelldefine
+
 // Avens behavioural model: xor_3t
 `celldefine
 module avens_s12s__xor_3t (
@@ -459,8 +517,8 @@ module avens_s12s__xor_3t (
 `endif
     assign X = A ^ B;
     specify
-        (A => X) = (69.95, 122.2);
-        (B => X) = (53.39, 256.8);
+        (A => X) = (73.93, 75.25);
+        (B => X) = (98.45, 213.2);
     endspecify
 endmodule
 `endcelldefine
@@ -551,6 +609,77 @@ module avens_s12s__fa_ptl8 (
 `endif
     assign SUM = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_ptl8r
+`celldefine
+module avens_s12s__fa_ptl8r (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_ptl6 (three two-device muxes; B_N, CIN_N are the complements of B, CIN)
+`celldefine
+module avens_s12s__fa_ptl6 (
+    A,
+    B,
+    B_N,
+    CIN,
+    CIN_N,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  B_N;
+    input  CIN;
+    input  CIN_N;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire x = A ? B_N : B;
+    assign SUM = x ? CIN_N : CIN;
+    assign COUT = x ? CIN : A;
 endmodule
 `endcelldefine
 
@@ -650,6 +779,88 @@ module avens_s12s__fa_serf (
 `endif
     assign SUM = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_tgh21
+`celldefine
+module avens_s12s__fa_tgh21 (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM  = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    specify
+        (A => SUM) = (587.1, 429.8);
+        (B => SUM) = (578.6, 316.4);
+        (CIN => SUM) = (220.1, 88.7);
+        (A +=> COUT) = (464, 316.3);
+        (B +=> COUT) = (367.4, 473.7);
+        (CIN +=> COUT) = (90.03, 91.86);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: fa_tg20
+`celldefine
+module avens_s12s__fa_tg20 (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM  = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    specify
+        (A => SUM) = (496.5, 295.3);
+        (B => SUM) = (504.4, 309.6);
+        (CIN => SUM) = (200.9, 120.8);
+        (A +=> COUT) = (406.2, 299.1);
+        (B +=> COUT) = (242.2, 388.9);
+        (CIN +=> COUT) = (81.29, 53.22);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -908,6 +1119,75 @@ module avens_s12s__clkbuf_1 (
     assign X = A;
     specify
         (A +=> X) = (111.4, 110.3);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: dlxtp_1 (positive transparent latch)
+`celldefine
+module avens_s12s__dlxtp_1 (
+    D,
+    GATE,
+    Q
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  D;
+    input  GATE;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    reg q;
+    always @(D or GATE)
+        if (GATE) q <= D;
+    assign Q = q;
+    specify
+        (posedge GATE => (Q +: D)) = (200, 225.3);
+        (D +=> Q) = (196.8, 199.4);
+    endspecify
+endmodule
+`endcelldefine
+
+// Avens behavioural model: dfxtp_1 (positive-edge D flip-flop)
+`celldefine
+module avens_s12s__dfxtp_1 (
+    CLK,
+    D,
+    Q
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  CLK;
+    input  D;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    reg q;
+    always @(posedge CLK)
+        q <= D;
+    assign Q = q;
+    specify
+        (posedge CLK => (Q +: D)) = (216.7, 305.6);
     endspecify
 endmodule
 `endcelldefine
