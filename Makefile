@@ -37,7 +37,7 @@ SPOTS    = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(CORNERS),bui
 
 GOALS   := avens_s12n avens_s12s avens_s10s
 
-.PHONY: all venv verify report test cell clean mutations compare abut datasheets blocks block-results goals retarget stacks stack-results vmin longchannel sizing vdd
+.PHONY: all venv verify report test cell clean mutations compare abut datasheets blocks block-results goals retarget stacks stack-results vmin longchannel sizing vdd stacks-failing
 all: report
 
 venv: $(PY)
@@ -162,8 +162,10 @@ compare: $(PY)
 	$(PY) -m avens compare
 
 # 4-bit stacks (avens/stack.py): build/stacks/<slice>/<stack>/result.json, one per stack and slice, and
-# four kit fa_1 on the same bench (build/stacks/kit); then reports/stacks.md (non-zero if any fails)
+# four kit fa_1 on the same bench (build/stacks/kit); then reports/stacks.md (non-zero if any fails).
+# stacks-failing: the stacks in FAILING (they fail their proof; reported, not part of make test)
 STACKS        = $(shell $(PY) -m avens stacks)
+STACKS_FAILING = $(shell $(PY) -m avens stacks --failing)
 STACK_SOURCES = $(SOURCES) $(wildcard schematics/stacks/* models/stacks/* libs/*/lib/*.lib)
 STACK_SLICES ?= $(SLICES)
 STACK_RESULTS = build/stacks/kit/1.8/result.json build/stacks/kit/0.5/result.json \
@@ -179,6 +181,10 @@ stacks: $(PY)
 	$(PY) -m avens stacks-report $(STACK_SLICES)
 
 stack-results: $(STACK_RESULTS)
+
+stacks-failing: $(PY)
+	$(MAKE) --no-print-directory $(foreach s,$(STACK_SLICES),$(foreach k,$(STACKS_FAILING),build/stacks/$(s)/$(k)/result.json))
+	$(PY) -m avens stacks-report $(STACK_SLICES) || true
 
 abut: $(PY)
 	st=0; for s in $(SLICES); do $(PY) -m avens abut $$s || st=1; done; exit $$st

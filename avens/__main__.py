@@ -1,5 +1,5 @@
 """python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | longchannel [SLICE... | --report] | char CELL SLICE CORNER | spot CELL SLICE CORNER | views [--corners CORNER... --] SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare [CELL... SLICE...] | ripple CELL SLICE | devices | lef SLICE... | pinaccess SLICE... | sizing | vdd | block SLICE | blocks SLICE... | cells | abut SLICE [--seed N] | area | sizes | retarget
-   | stacks | stack NAME SLICE | stack kit VDD | stacks-report SLICE..."""
+   | stacks [--failing] | stack NAME SLICE | stack kit VDD | stacks-report SLICE..."""
 import json
 import sys
 
@@ -205,9 +205,11 @@ def main(argv):
                   + (f" ({', '.join(one)})" if one else ""))
         print(out.relative_to(ROOT))
         return 1 if bad else 0
-    if cmd == "stacks":
+    if cmd == "stacks":                       # the stacks make stacks builds; --failing: those in FAILING
         from .stack import stacks
-        print(" ".join(stacks()))
+        if args not in ([], ["--failing"]):
+            raise AvensError("usage: python -m avens stacks [--failing]")
+        print(" ".join(stacks(failing=bool(args))))
         return 0
     if cmd == "stack":
         from . import stack

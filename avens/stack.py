@@ -13,7 +13,9 @@ The abutment wiring is drawn here, not routed:
 The met2 wiring, the drops and the straps are placed by a few fixed choices checked against the kit's
 spacing rules here (met1, mcon, met2); both DRC decks judge the result.
 
-ADDERS lists the stacks built now: adding an adder is one line.
+ADDERS lists the adders the generator stacks (adding one is one line); FAILING the stacks of them that fail their
+proof, left out of `make stacks` (`make stacks-failing` builds them for reports/stacks.md, and a test keeps each
+there only while it still fails).
 """
 import math
 from pathlib import Path
@@ -29,7 +31,11 @@ from .slices import COLUMN, get_slice
 from .tech.layers import gds_layer
 from .tech.rules import rule
 
-ADDERS = ["fa_mirror28"]          # adders with 4-bit stacks (full swing first; issue 14)
+ADDERS = ["fa_mirror28", "fa_tgh21", "fa_tg20", "fa_ptl8r"]     # adders stacked (full swing first; issue 14)
+# stacks that fail their proof (measured reasons: reports/stacks.md, "Failing stacks")
+FAILING = ["rca4_fa_tgh21", "rca4_fa_tg20", "csa4_fa_tg20", "rca4_fa_ptl8r", "csa4_fa_ptl8r"]
+# the carry delay of the extracted simulation over OpenSTA's sum of Liberty arcs must lie within these
+RATIO = (0.75, 1.33)
 KINDS = ("rca4", "csa4")
 BITS = 4
 CARRY_IN, CARRY_OUT = "CIN", "COUT"
@@ -44,15 +50,16 @@ STRAP = 400                                                          # met3 stra
 MC = rule("ct.1")
 
 
-def stacks():
-    """Names of the stacks built now."""
-    return [f"{k}_{a}" for a in ADDERS for k in KINDS]
+def stacks(failing=False):
+    """Names of the stacks `make stacks` builds (the ones that pass), or of those in FAILING."""
+    every = [f"{k}_{a}" for a in ADDERS for k in KINDS]
+    return [s for s in every if (s in FAILING) == failing]
 
 
 def parse(name):
     kind, _, adder = name.partition("_")
     if kind not in KINDS or adder not in ADDERS:
-        raise AvensError(f"unknown stack {name!r}; built: {', '.join(stacks())}")
+        raise AvensError(f"unknown stack {name!r}; stacked: {', '.join(stacks() + stacks(failing=True))}")
     return kind, adder
 
 
@@ -254,18 +261,23 @@ class Stack:
                             out.append((abs(a[0] - xv) + abs(b[0] - xv) + abs(a[1] - b[1]) + extra, a, b, z, col))
         return sorted(out, key=lambda c: (c[0], c[1], c[2], c[4]))
 
-    def _links(self, i=0, tries=8):
-        """Ripple links i.. : the cheapest legal Z each, going back to link i's next Z (up to `tries`) when
-        it leaves link i+1 none."""
-        if i == BITS - 1:
+    def _links(self, todo=None, tries=8):
+        """The ripple links, most constrained first: of the links not yet drawn, the one with the fewest legal Zs
+        on what is drawn now takes its cheapest Z (ties: the lowest bit); when that leaves another link none, it
+        takes its next Z (up to `tries`).  (In bit order, avens_s8 fa_tg20's cheapest Zs for links 0 and 1 left
+        link 2, whose only Zs are all met3, none: issue 14.)"""
+        todo = list(range(BITS - 1)) if todo is None else todo
+        if not todo:
             return True
-        for cand in self._candidates(i)[:tries]:
+        cands = {i: self._candidates(i) for i in todo}
+        i = min(todo, key=lambda k: (len(cands[k]), k))
+        for cand in cands[i][:tries]:
             keep = (list(self.met2), list(self.met3), list(self.shapes), dict(self.chosen))
             self._commit(i, cand)
-            if self._links(i + 1, tries):
+            if self._links([k for k in todo if k != i], tries):
                 return True
             self.met2, self.met3, self.shapes, self.chosen = keep
-        if i == 0:
+        if len(todo) == BITS - 1:
             raise AvensError(f"{self.top_name}: no Zs ({', '.join(k for k, _ in self.Z_KINDS)}) join every COUT(i) "
                              f"to CIN(i+1) within the rules")
         return False
@@ -549,12 +561,36 @@ def verify(name, lib, cut=None, workdir=None):
         r = logic_sim(name, lib, fn, pex, d / "sim" / corner, corner, top=top, module=kind,
                       model=ROOT / "models" / "stacks" / f"{kind}.v", vecs=vecs, steps=STEPS, options=SOLVER)
         res["sim"][corner] = _timing(r, d / "sim" / corner, corner, vecs, fn, kind, 0.5)
-        res["sim"][corner]["sta"] = sta(name, lib, corner, d / "sta", slew=0.6 * r["period"] / 100)
+        try:
+            res["sim"][corner]["sta"] = sta(name, lib, corner, d / "sta", slew=0.6 * r["period"] / 100)
+        except AvensError as e:                  # recorded, with its reason: the stack then fails
+            res["sim"][corner]["sta"] = {"delay": None, "path": "", "error": str(e)}
     res["seconds"] = round(time.time() - t0, 1)
-    res["ok"] = (res["drc"]["magic"]["count"] == 0 and res["drc"]["klayout"]["count"] == 0 and res["lvs"]["ok"]
-                 and all(v["ok"] for v in res["sim"].values()))
+    res["why"] = why(res)
+    res["ok"] = not res["why"]
     (d / "result.json").write_text(json.dumps(res, indent=1, default=str))
     return res
+
+
+def why(res):
+    """Every reason a stack's result fails its proof (empty: it passes): DRC, LVS, the vector check at each
+    corner, OpenSTA, and the carry delay of the simulation against OpenSTA's (RATIO)."""
+    out = [f"{deck} DRC {res['drc'][deck]['count']}" for deck in ("magic", "klayout") if res["drc"][deck]["count"]]
+    if not res["lvs"]["ok"]:
+        out.append(f"LVS: {res['lvs']['verdict']}")
+    for corner, s in res["sim"].items():
+        if not s["ok"]:
+            out.append(f"{corner}: {len(s['fails'])} vector checks fail, first {'; '.join(s['fails'][:2])}")
+        if not s["carry_delay"]:
+            out.append(f"{corner}: no carry delay measured")
+        if not s["sta"]["delay"]:
+            out.append(f"{corner}: {s['sta'].get('error', 'no STA delay')}")
+        elif s["carry_delay"]:
+            r = s["carry_delay"] / s["sta"]["delay"]
+            if not RATIO[0] < r < RATIO[1]:
+                out.append(f"{corner}: carry delay {_t(s['carry_delay'])} ({s['carry_arc']}) is {r:.3f}x OpenSTA's "
+                           f"{_t(s['sta']['delay'])}, outside {RATIO[0]}-{RATIO[1]}")
+    return out
 
 
 def verilog(name, lib):
@@ -604,7 +640,13 @@ def sta(name, lib, corner, workdir, slew, load=None):
     bad = re.findall(r"(?im)^\s*(?:warning|error).*$", out)
     m = re.search(r"^\s*([-\d.]+)\s+data arrival time", out, re.M)
     if bad or not m:
-        raise AvensError(f"OpenSTA on {lib}__{name} ({corner}): {bad[0].strip() if bad else out[-300:]}")
+        why = bad[0].strip() if bad else out[-300:]
+        if not bad and "No paths found" in out:             # say why: a cell left uncharacterized in the Liberty
+            lib_text = Path(liberty.lib_path(lib, corner)).read_text()
+            c = re.search(r"cell \(%s__%s\) \{(?:(?!\n  cell \().)*?comment : \"([^\"]*)\"" % (lib, adder), lib_text, re.S)
+            why = f"no path {frm} -> {to}" + (f" ({Path(liberty.lib_path(lib, corner)).name}: {lib}__{adder} {c.group(1)})"
+                                               if c else "")
+        raise AvensError(f"OpenSTA on {lib}__{name} ({corner}): {why}")
     return {"delay": float(m.group(1)) * 1e-9, "path": f"{frm} -> {to}"}
 
 
@@ -681,28 +723,59 @@ def _levels(levels):
     return hi, lo
 
 
+COLUMNS = ("| stack | slice | size um | area um^2 | Magic DRC | KLayout DRC | LVS | vectors | corner | period | levels ok "
+           "| lowest high / highest low V | carry delay sim | STA | sim/STA | worst delay (arc) | energy per add fJ | job s |")
+
+
+def _stack_rows(name, lib, r):
+    rows = []
+    for corner, s in r["sim"].items():
+        hi, lo = _levels(s["levels"])
+        ratio = s["carry_delay"] / s["sta"]["delay"] if s["carry_delay"] and s["sta"]["delay"] else None
+        rows.append(f"| {name} | {lib} | {r['size_um'][0]:.2f} x {r['size_um'][1]:.2f} | {r['area']:.1f} | "
+                    f"{r['drc']['magic']['count']} | {r['drc']['klayout']['count']} | {r['lvs']['verdict']} | "
+                    f"{r['vectors']['directed']} + {r['vectors']['random']} | {corner} | {_t(s['period'])} | "
+                    f"{'ok' if s['ok'] else 'FAIL'} | {hi:.4f} / {lo:.5f} | {_t(s['carry_delay'])} ({s['carry_arc']}) | "
+                    f"{_t(s['sta']['delay'])} | {'-' if ratio is None else f'{ratio:.3f}'} | {_t(s['delay'])} ({s['arc']}) | "
+                    f"{s['energy_per_vector'] * 1e15:.2f} | {r['seconds']:.0f} |")
+    return rows
+
+
+def _cell_rows(cells, lib="avens_s8"):
+    """{(cell, corner): (area um^2, worst delay text, energy fJ)} of reports/comparison.md's 0.5 V table."""
+    f = ROOT / "reports" / "comparison.md"
+    out = {}
+    for line in (f.read_text().splitlines() if f.exists() else []):
+        c = [x.strip() for x in line.strip().strip("|").split("|")]
+        if len(c) >= 9 and c[0] in {f"{lib}__{x}" for x in cells} and c[2] == "0.5":
+            out[(c[0].split("__")[1], c[3])] = (c[1], f"{c[6]} ({c[7]})", c[8])
+    return out
+
+
 def report(libs, path=None):
     """reports/stacks.md from build/stacks/<lib>/<stack>/result.json and build/stacks/kit/<vdd>/result.json;
-    returns (path, every stack passed)."""
+    returns (path, every stack of make stacks and the kit chains passed)."""
     import json
     path = Path(path or ROOT / "reports" / "stacks.md")
-    rows, ok = [], True
+    passing, failing = stacks(), stacks(failing=True)
     head = ["# 4-bit stacks (issue 14)", "",
-            "Written by `make stacks` (`python -m avens stacks-report`), which `make test` runs. Stacks built now: "
-            + ", ".join(f"`{s}`" for s in stacks()) + " (`ADDERS` in `avens/stack.py`: one line per adder).",
-            "Not stacked yet: the reduced-swing adders (`fa_ptl8`, `fa_ptl10`, `fa_gdi12`, `fa_serf`), which are being",
-            "re-sized with Schmitt-restored variants (`fa_<kind>r`), and the transmission-gate adders, on other",
-            "branches; a stack of one is a line in `ADDERS` once it passes as a cell (the restored variants carry",
-            "their buffers inside, so the stack itself adds none). The generator already wires every adder of the",
-            "library as rca4 and csa4 (`tests/test_stacks.py`); tried by hand, those of `fa_serf`, `fa_ptl8`, `fa_ptl10`",
-            "and `fa_gdi12` were clean in both DRC decks and matched LVS in all three slices (not simulated).",
+            "Written by `make stacks` (`python -m avens stacks-report`), which `make test` runs. Adders stacked (`ADDERS`",
+            "in `avens/stack.py`, one line per adder): " + ", ".join(f"`{a}`" for a in ADDERS) + ". Stacks that pass,",
+            "built by `make stacks`: " + ", ".join(f"`{x}`" for x in passing) + ". Stacks that fail (`FAILING`, built by",
+            "`make stacks-failing`, not by `make test`; a test keeps each there only while it still fails): "
+            + (", ".join(f"`{x}`" for x in failing) or "none") + ".",
+            "Not stacked: the reduced-swing adders without their buffers (`fa_ptl8`, `fa_ptl10`, `fa_gdi12`, `fa_serf`,",
+            "`fa_ptl6`), which fail as cells; the generator wires every three-input adder of the library as rca4 and",
+            "csa4 in avens_s8 (`tests/test_stacks.py`).",
             "",
             "Each stack is four bits abutted vertically, bit i+1 mirrored about x so that neighbours share a rail, every",
             "bit `tap | adder | tap` (latch-up distance met in every bit). The ripple carry COUT(i) -> CIN(i+1) is a Z",
             "over the cells (no router): a drop (mcon, met1 pad, via1) on a met1 grid point of each pin, along COUT's",
             "track, one column up (or down) and along CIN's track; in met2 where that fits, else with its column, or all",
-            "of it, in met3 (via2 at the bends); the cheapest legal Z per link, an earlier link taking its next one if it",
-            "leaves a later link none. Per-bit inputs leave on met2 along their own slice track to",
+            "of it, in met3 (via2 at the bends). The links are placed most constrained first: the link with the fewest",
+            "legal Zs on what is drawn takes its cheapest, and a link takes its next Z if it leaves another none (in",
+            "bit order, avens_s8 fa_tg20's cheapest Zs for links 0 and 1 left link 2, whose only Zs are all met3, none).",
+            "Per-bit inputs leave on met2 along their own slice track to",
             "the left edge, outputs to the right edge (met2 pins at the edges), so operand and result slices abut left",
             "and right. Two met3 straps (VGND over the left taps, VPWR over the right ones) tie the rails of all bits.",
             "",
@@ -718,44 +791,72 @@ def report(libs, path=None):
             "Carry delay: worst 50%-50% CIN0 -> COUT3 over the propagate vectors (rca4), or CIN<i> -> COUT<i> (csa4),",
             "from the extracted simulation; STA: OpenSTA on the stack's netlist of library cells with",
             "`libs/<slice>/lib/<slice>__<corner>_025C_0v50.lib`, the simulation's input slew and 5 fF per output,",
-            "worst path over the same pins (the sum of the Liberty arcs along the chain). Energy per add: what VDD",
+            "worst path over the same pins (the sum of the Liberty arcs along the chain); a stack passes only with",
+            f"sim/STA within {RATIO[0]}-{RATIO[1]} at both corners. Energy per add: what VDD",
             "and the input drivers deliver over the whole vector walk, per vector. The simulations take at most",
-            f"period/{STEPS} per step with KLU (the cells: period/200); checked on avens_s8 rca4 at tt: carry delay",
-            "1.223 us here, 1.222 us with an 8 us period and period/400 (20 ns steps).", ""]
-    rows += ["| stack | slice | size um | area um^2 | Magic DRC | KLayout DRC | LVS | vectors | corner | period | levels ok | lowest high / highest low V | carry delay sim | STA | sim/STA | worst delay (arc) | energy per add fJ |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    fails = []
+            f"period/{STEPS} per step with KLU (the cells: period/200); checked on avens_s8 rca4_fa_mirror28 at tt: carry",
+            "delay 1.223 us here, 1.222 us with an 8 us period and period/400 (20 ns steps). `job s`: wall seconds of",
+            "the whole stack job (`python -m avens stack`: build, both DRC decks, LVS, both extractions, both",
+            "simulations, STA), three jobs at a time on a shared machine.", ""]
+    rows, ok, fails = ["## Stacks that pass (`make stacks`)", "", COLUMNS, "|---" * COLUMNS.count("|", 1) + "|"], True, []
     for lib in libs:
-        for name in stacks():
+        for name in passing:
             f = stack_dir(name, lib) / "result.json"
             if not f.exists():
-                rows.append(f"| {name} | {lib} | not built | | | | | | | | | | | | | | |")
+                rows.append(f"| {name} | {lib} | not built |" + " |" * (COLUMNS.count("|") - 4))
+                fails.append(f"{lib}__{name}: not built")
                 ok = False
                 continue
             r = json.loads(f.read_text())
-            ok &= r["ok"]
-            for corner, s in r["sim"].items():
-                hi, lo = _levels(s["levels"])
-                ratio = s["carry_delay"] / s["sta"]["delay"] if s["carry_delay"] and s["sta"]["delay"] else None
-                rows.append(f"| {name} | {lib} | {r['size_um'][0]:.2f} x {r['size_um'][1]:.2f} | {r['area']:.1f} | "
-                            f"{r['drc']['magic']['count']} | {r['drc']['klayout']['count']} | {r['lvs']['verdict']} | "
-                            f"{r['vectors']['directed']} + {r['vectors']['random']} | {corner} | {_t(s['period'])} | "
-                            f"{'ok' if s['ok'] else 'FAIL'} | {hi:.4f} / {lo:.5f} | {_t(s['carry_delay'])} ({s['carry_arc']}) | "
-                            f"{_t(s['sta']['delay'])} | {'-' if ratio is None else f'{ratio:.3f}'} | {_t(s['delay'])} ({s['arc']}) | "
-                            f"{s['energy_per_vector'] * 1e15:.2f} |")
-                fails += [f"{lib}__{name} {corner}: {x}" for x in s["fails"][:3]]
+            bad = why(r)
+            ok &= not bad
+            rows += _stack_rows(name, lib, r)
+            fails += [f"{lib}__{name}: {x}" for x in bad]
+    rows += ["", "## Failing stacks (`make stacks-failing`)", "",
+             "Built and checked exactly as above; each fails for the measured reasons listed under the table.", "",
+             COLUMNS, "|---" * COLUMNS.count("|", 1) + "|"]
+    reasons = []
+    for lib in libs:
+        for name in failing:
+            f = stack_dir(name, lib) / "result.json"
+            if not f.exists():
+                rows.append(f"| {name} | {lib} | not built here (`make stacks-failing`) |" + " |" * (COLUMNS.count("|") - 4))
+                continue
+            r = json.loads(f.read_text())
+            rows += _stack_rows(name, lib, r)
+            reasons += [f"- {lib}__{name}: " + ("; ".join(why(r)) or "**passes now: take it out of FAILING**")]
+    rows += [""] + (reasons or ["No failing stack was built here."])
+    cmp = _cell_rows(["fa_ptl8", "fa_ptl8r"])
+    rows += ["", "## Where the restoring buffers go, and what they cost", "",
+             "- `fa_mirror28`, `fa_tgh21`, `fa_tg20`: full swing, no buffers (`fa_tgh21`'s and `fa_tg20`'s COUT is the",
+             "  output of a transmission-gate mux: the ripple carry is not restored from bit to bit, which is what the",
+             "  rca4 carry delay against STA shows).",
+             "- `fa_ptl8r`: `fa_ptl8` with its two Schmitt buffers inside the cell, `schmitt_buf_hl` on SUM (weak low)",
+             "  and `schmitt_buf_lh` on COUT (weak high): the carry is restored in every bit, the stack adds none.",
+             "  The cell beside `fa_ptl8` (`reports/comparison.md`, avens_s8, 0.5 V, extracted, the cell bench):", "",
+             "| corner | fa_ptl8 area um^2 | fa_ptl8r area um^2 | fa_ptl8 worst delay | fa_ptl8r worst delay | fa_ptl8 energy fJ | fa_ptl8r energy fJ |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in CORNERS_REPORTED:
+        a, b = cmp.get(("fa_ptl8", corner)), cmp.get(("fa_ptl8r", corner))
+        if a and b:
+            rows.append(f"| {corner} | {a[0]} | {b[0]} | {a[1]} | {b[1]} | {a[2]} | {b[2]} |")
+        else:
+            rows.append(f"| {corner} | not in reports/comparison.md | | | | | |")
+    rows += ["", "`fa_ptl8` itself fails the cell's levels (reports/swing.md); the energy of both is mostly the static",
+             "contention current of the pass network, not the buffers."]
     rows += ["", "## Four sky130_fd_sc_hd__fa_1 in a row, the same bench", "",
              "The kit's own fa_1 layout extracted with R and C by the same Magic flow (as `avens/compare.py` does),",
              f"four chained COUT -> CIN, on the rca4 vectors above; 25 C, 5 fF per output; period {KIT_RIPPLE}x the",
              f"comparison's per-cell period (`avens/compare.py` KIT_PERIOD), period/{KIT_STEPS[1.8]} (1.8 V) or "
              f"period/{KIT_STEPS[0.5]} (0.5 V) per step. No STA column",
              "(the kit has no Liberty at 0.5 V).", "",
-             "| chain | VDD | corner | area um^2 | vectors | period | levels ok | lowest high / highest low V | carry delay sim | worst delay (arc) | energy per add fJ |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| chain | VDD | corner | area um^2 | vectors | period | levels ok | lowest high / highest low V | carry delay sim | worst delay (arc) | energy per add fJ | job s |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for vdd in KIT_VDD:
         kit = kit_dir(vdd) / "result.json"
         if not kit.exists():
-            rows.append(f"| 4 x sky130_fd_sc_hd__{KIT_CELL} | {vdd} | not run | | | | | | | | |")
+            rows.append(f"| 4 x sky130_fd_sc_hd__{KIT_CELL} | {vdd} | not run | | | | | | | | | |")
+            fails.append(f"kit {vdd} V: not run")
             ok = False
             continue
         k = json.loads(kit.read_text())
@@ -765,8 +866,11 @@ def report(libs, path=None):
             rows.append(f"| {k['cell']} | {vdd} | {corner} | {k['area']:.1f} | {k['vectors']['directed']} + "
                         f"{k['vectors']['random']} | {_t(s['period'])} | {'ok' if s['ok'] else 'FAIL'} | "
                         f"{hi:.4f} / {lo:.5f} | {_t(s['carry_delay'])} ({s['carry_arc']}) | {_t(s['delay'])} ({s['arc']}) | "
-                        f"{s['energy_per_vector'] * 1e15:.2f} |")
+                        f"{s['energy_per_vector'] * 1e15:.2f} | {k['seconds']:.0f} |")
             fails += [f"kit {vdd} V {corner}: {x}" for x in s["fails"][:3]]
-    tail = ["", "## Failures", ""] + ([f"- {x}" for x in fails] or ["None."])
+    tail = ["", "## Failures of `make stacks`", ""] + ([f"- {x}" for x in fails] or ["None."])
     path.write_text("\n".join(head + rows + tail) + "\n")
     return path, ok
+
+
+CORNERS_REPORTED = ("tt", "ss")

@@ -111,17 +111,11 @@ def test_cut_carry_link_fails_lvs(work):
 ADDER_CELLS = [c for c in CELLS if stack.function(c).get("adder") and stack.function(c)["inputs"] == ["A", "B", "CIN"]]
 
 
-# fa_tg20 (24 columns, added after the stack generator) is a known failure: none of the generator's fixed
-# carry Zs (met2, a met3 column, all met3) clears its pin wires in avens_s8 (AvensError "no Zs ... join every
-# COUT(i) to CIN(i+1) within the rules").  strict: the day it wires, this marker must go.
-WIRING_FAILS = {"fa_tg20": "the stack generator finds no legal carry Z for fa_tg20 in avens_s8"}
-
-
-@pytest.mark.parametrize("adder", [pytest.param(a, marks=pytest.mark.xfail(reason=WIRING_FAILS[a], strict=True))
-                                   if a in WIRING_FAILS else a for a in ADDER_CELLS])
+@pytest.mark.parametrize("adder", ADDER_CELLS)
 def test_every_adder_wires_as_a_stack(adder, monkeypatch):
     """Adding an adder is one line in ADDERS: the generator wires every adder of the library (reduced-swing ones
-    included, which are not stacked until they pass as cells) as rca4 and csa4, every link and edge pin placed."""
+    included, which are not stacked until they pass as cells) as rca4 and csa4, every link and edge pin placed.
+    (fa_tg20 in avens_s8 wires since the links are placed most constrained first.)"""
     monkeypatch.setattr(stack, "ADDERS", [adder])
     for kind in stack.KINDS:
         st = stack.Stack(f"{kind}_{adder}", "avens_s8")
@@ -129,3 +123,35 @@ def test_every_adder_wires_as_a_stack(adder, monkeypatch):
         assert {t for layer, t, _ in st.labels if layer == "met2"} == set(ins + outs)
         assert sorted(b for b, p in st.chosen if p == stack.CARRY_OUT) == list(range(stack.BITS))
         assert sorted(b for b, p in st.chosen if p == stack.CARRY_IN) == list(range(stack.BITS))
+
+
+def test_failing_and_passing_stacks_partition_the_stacked_adders():
+    every = {f"{k}_{a}" for a in stack.ADDERS for k in stack.KINDS}
+    assert set(stack.FAILING) <= every
+    assert set(stack.stacks()) | set(stack.stacks(failing=True)) == every
+    assert not set(stack.stacks()) & set(stack.stacks(failing=True))
+
+
+FAILING_BUILT = [n for n in stack.FAILING if any((stack.stack_dir(n, s) / "result.json").exists() for s in BUILT)]
+
+
+@pytest.mark.parametrize("name", FAILING_BUILT)
+def test_failing_stack_still_fails(name):
+    """A stack stays in FAILING only while its result (make stacks-failing) fails its proof in some slice; the day
+    it passes in every slice built, it belongs in make stacks."""
+    built = [s for s in BUILT if (stack.stack_dir(name, s) / "result.json").exists()]
+    assert any(stack.why(_result(name, s)) for s in built), f"{name} passes in {built}: take it out of FAILING"
+
+
+@pytest.mark.parametrize("name", stack.stacks())
+def test_verdict_agrees_with_the_tests(name):
+    """stack.why (the result's verdict and reports/stacks.md) finds nothing wrong with a stack the tests above pass;
+    and a damaged result (carry delay outside the ratio, a DRC error) is named by it."""
+    for lib in BUILT:
+        r = _result(name, lib)
+        assert stack.why(r) == [], stack.why(r)
+        bad = json.loads(json.dumps(r))
+        bad["sim"]["tt"]["carry_delay"] = 2 * bad["sim"]["tt"]["sta"]["delay"]
+        bad["drc"]["klayout"]["count"] = 1
+        w = stack.why(bad)
+        assert any("klayout DRC 1" in x for x in w) and any(x.startswith("tt: carry delay") for x in w), w
