@@ -826,6 +826,17 @@ def report(libs, path=None):
             rows += _stack_rows(name, lib, r)
             reasons += [f"- {lib}__{name}: " + ("; ".join(why(r)) or "**passes now: take it out of FAILING**")]
     rows += [""] + (reasons or ["No failing stack was built here."])
+    rows += ["", "What fails, read from the numbers above (measurements behind it: README, \"Stacks\"):",
+             "- the transmission-gate adders' ripple (`rca4_fa_tgh21`, `rca4_fa_tg20`): CIN is a transmission-gate input",
+             "  and COUT a transmission-gate mux output, so CIN0 -> COUT3 crosses four gates in series with no restoring",
+             "  stage, one RC network; OpenSTA adds four arcs, each measured with CIN driven by an inv_2 (as",
+             "  `avens/characterize.py` drives a pass-transistor input) into a lumped 5 fF. The chain is slower than",
+             "  that sum, at tt and ss, in every slice.",
+             "- `csa4_fa_tg20` at ss: the one-bit arc is faster driven by the bench's ideal ramp than by the Liberty's",
+             "  inv_2 (`tb/stack_pass_input.py` measures both); for `fa_tgh21` the same gap is smaller and its csa4 passes.",
+             "- `fa_ptl8r`: its tt Liberty has no timing (dont_use: the tables miss the cell off the grid by more than",
+             "  SPEC 6's 10%), so OpenSTA finds no path at tt; `rca4_fa_ptl8r` also fails its vectors at tt: the 4-bit",
+             f"  ripple needs more than the period ({RIPPLE} x the cell's), COUT3 has not risen at the end of some vectors."]
     cmp = _cell_rows(["fa_ptl8", "fa_ptl8r"])
     rows += ["", "## Where the restoring buffers go, and what they cost", "",
              "- `fa_mirror28`, `fa_tgh21`, `fa_tg20`: full swing, no buffers (`fa_tgh21`'s and `fa_tg20`'s COUT is the",

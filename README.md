@@ -257,24 +257,81 @@ vector simulation are rebuilt into `build/datasheets/`.
 ## Stacks (4-bit ripple-carry and carry-save)
 
 `make stacks` (run by `make test`) builds `rca4_<adder>` and `csa4_<adder>` in every slice for the adders
-listed in `ADDERS` of `avens/stack.py` (one line per adder; `fa_mirror28` now), verifies each like a cell
+listed in `ADDERS` of `avens/stack.py` (one line per adder: `fa_mirror28`, `fa_tgh21`, `fa_tg20`, `fa_ptl8r`),
+except the stacks listed in `FAILING`, verifies each like a cell
 (both DRC decks, LVS against `schematics/stacks/<kind>.sch`, R+C simulation at tt and ss against
 `models/stacks/<kind>.v`, OpenSTA on the stack's netlist with the slice's Liberty beside the simulated
-carry delay), runs four kit `fa_1` on the same bench at 1.8 V and 0.5 V and writes `reports/stacks.md`.
-`python -m avens stack NAME SLICE` does one stack. Bits are abutted vertically, every odd bit mirrored
+carry delay, which must be 0.75-1.33x OpenSTA's), runs four kit `fa_1` on the same bench at 1.8 V and 0.5 V
+and writes `reports/stacks.md`. `python -m avens stack NAME SLICE` does one stack. Bits are abutted vertically, every odd bit mirrored
 about x, each bit `tap | adder | tap`; the abutment wiring is met2 (carry Z links, input and output
 tracks to the left and right edges; a link takes a met3 column or goes all in met3 where met2 edge
 tracks block it) with met3 rail straps, drawn by fixed choices checked against the rules, not routed. The
+links are placed most constrained first (the link with the fewest legal Zs takes its cheapest first): in bit
+order, `fa_tg20`'s cheapest Zs for links 0 and 1 in avens_s8 left link 2, whose only Zs are all met3, none,
+and that stack could not be wired; now it is (DRC 0 in both decks, LVS match). Compared shape for shape with the
+bit-order search, `fa_mirror28`'s and `fa_tgh21`'s stacks are unchanged; `fa_tg20` (s10, s12) and `fa_ptl8r`
+take other Zs (checked the same way). The
 stack schematics are drawn once on `schematics/stacks/adder.sym`, a placeholder bound at LVS to the
 adder's own schematic (pins reordered to the cell's), so a new adder needs no new schematic.
 
-`make stacks` runs 8 jobs (2 kit chains, then 2 stacks x 3 slices); a stack job takes 45-180 s, most of it
-the two R+C simulations (ngspice with KLU, at most period/50 per step). `make -j2 stacks` from nothing took
-4.3 min wall and 8.1 min of CPU at a machine load of 5 to 10 (on 8 cores); 6.6 min wall (10.3 min CPU) at
-load 12; pinned to cores 0-1 (`taskset -c 0,1`) at load 14-16, 9.9 min wall (9.8 min CPU). On two free cores
-that is about 4.5 min, plus 20 s of tests, which takes the 2-core estimate of `make test` below (41 min with the
-blocks) to about 45.5 min. `make stacks STACK_SLICES=avens_s8` builds one slice (about 3 min: the kit chains
-always run).
+What passes (`make stacks`): `rca4_fa_mirror28`, `csa4_fa_mirror28`, `csa4_fa_tgh21`, in all three slices.
+What fails (`FAILING`; `make stacks-failing` builds them, `reports/stacks.md` lists each with its measured
+reasons, and `tests/test_stacks.py` keeps one there only while it still fails): every other stack of the new
+adders. All of them are DRC-clean in both decks and match LVS in all three slices; what fails is timing:
+
+- `rca4_fa_tgh21`, `rca4_fa_tg20`: the simulated CIN0 -> COUT3 is 1.43-1.50x (tt) and 1.34-1.35x (`fa_tgh21`,
+  ss) / 1.68-1.75x (`fa_tg20`, ss) OpenSTA's sum of the four Liberty arcs. Both adders' CIN is a
+  transmission-gate input and COUT a transmission-gate mux output: the ripple is four gates in series with no
+  restoring stage (one RC network), while each Liberty arc is one gate driven by an inv_2 (how
+  `avens/characterize.py` drives a pass-transistor input) into a lumped 5 fF. A Liberty arc cannot describe
+  that chain; a restoring stage per bit (as `fa_mirror28`'s inverting carry has) or a chain-level timing
+  model would.
+- `csa4_fa_tg20`: at ss the one-bit CIN -> COUT is 0.70-0.72x OpenSTA's (tt 0.77-0.79, inside). The stack
+  bench drives CIN with an ideal ramp, the Liberty with an inv_2: `tb/stack_pass_input.py fa_tg20 avens_s8`
+  (bit 0 of the extracted csa4, A0 = 1, B0 = 0, 5 fF per output) gives CIN0 -> COUT0 at ss 406 / 346 ns
+  (rise / fall) from the ideal ramp and 481 / 636 ns through inv_2 (whose output, the pin, then falls in
+  290 ns 20-80% instead of 120); the Liberty's fall there is 556 ns. For `fa_tgh21` the gap is smaller (ss
+  fall 794 ns ideal, 967 ns through inv_2, 887 ns in the Liberty) and its csa4 stays inside (0.84-0.89).
+- `rca4_fa_ptl8r`, `csa4_fa_ptl8r`: the committed tt Liberty has no timing for `fa_ptl8r` (dont_use: its
+  tables miss the cell at the off-grid point by 12%, over SPEC 6's 10%), so OpenSTA finds no CIN -> COUT
+  path at tt in either kind. `rca4_fa_ptl8r` also fails its vectors at tt: the 4-bit ripple needs more than
+  its 40 us period (2 x the cell's 20 us): COUT3 has not risen at the end of 14-18 of the 124 vectors and the
+  carry edges that did arrive took up to 39.3 us. At ss both kinds pass everything (sim/STA 0.96-1.00). A
+  longer rca4 period for this adder, or a tt Liberty that meets SPEC 6, are decisions for the issue, not made
+  here.
+
+Where the restoring buffers go: `fa_mirror28`, `fa_tgh21`, `fa_tg20` are full swing and have none.
+`fa_ptl8r` is `fa_ptl8` with `schmitt_buf_hl` on SUM and `schmitt_buf_lh` on COUT inside the cell, so the
+carry is restored in every bit and the stack adds no buffer. What they cost (`reports/comparison.md`,
+avens_s8, 0.5 V, the cell bench; the table is in `reports/stacks.md`): area 68.82 against 42.54 um^2
+(+62%; the two buffers are 11.26 + 12.51 um^2), worst delay 17.96 against 5.26 us at tt and 104.0 against
+29.8 us at ss (3.4-3.5x), energy 179.9 against 177.5 fJ per vector at tt and 338.1 against 335.7 at ss
+(+1.4%, +0.7%: both are dominated by the pass network's static contention current). In the stack that is
+an rca4 of 26.22 x 10.88 um (285 um^2 at avens_s8, 2.9x `rca4_fa_mirror28`) at 2.2 pJ per add at tt
+(`rca4_fa_mirror28`: 9.5 fJ).
+
+Run time per stack job (`python -m avens stack`, wall seconds, three jobs at a time on this 8-core machine at a
+load of 10-11, 2026-12-16; the `job s` column of `reports/stacks.md`), avens_s8 / s10 / s12:
+
+| stack | s8 | s10 | s12 | in `make stacks` |
+|---|---|---|---|---|
+| rca4_fa_mirror28 | 62 | 66 | 65 | yes |
+| csa4_fa_mirror28 | 45 | 48 | 45 | yes |
+| csa4_fa_tgh21 | 33 | 35 | 34 | yes |
+| rca4_fa_tgh21 | 41 | 43 | 44 | no (fails) |
+| rca4_fa_tg20 | 42 | 44 | 46 | no (fails) |
+| csa4_fa_tg20 | 32 | 34 | 34 | no (fails) |
+| rca4_fa_ptl8r | 174 | 174 | 189 | no (fails) |
+| csa4_fa_ptl8r | 126 | 120 | 115 | no (fails) |
+| kit fa_1 chain, 1.8 V / 0.5 V | 46 / 61 | | | yes |
+
+`make stacks` is now 11 jobs (2 kit chains, 3 stacks x 3 slices): 538 s of job time, about 4.5 min on two
+free cores, 50 s more than before `csa4_fa_tgh21` joined. The failing stacks (`make stacks-failing`) are
+1258 s of job time, `fa_ptl8r` 898 s of it (3 min per rca4 and 2 min per csa4: its vectors are 10x longer
+than the others', and the steps per vector are the same, so the time is in the slower transients); were they
+all in `make test` they would add about 10.5 min on 2 cores, which the CI budget (about 60 min measured
+below) does not have. `make -j3` of all 25 jobs from nothing here took 9.4 min wall and 21.8 min of CPU (22
+jobs) plus 3.0 min wall for the last three. `make stacks STACK_SLICES=avens_s8` builds one slice.
 
 ## Corners, Vmin and the long-channel option
 
@@ -449,7 +506,7 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
   (`fa_ptl8r` alone about 650 s per slice and corner, `fa_mirror28` 140 s), hence CI's spot checks.
   `make corners` (every cell of every slice at ff, tt -40 C and tt 100 C) is of the same order again.
 - **CI** (`make test`, clean clone, 2 cores, empty HOME: `taskset -c 0,1 .ci/run`): the build part (every cell proven, pin access, spot checks of
-  every arc, CI_CELLS at five corners, the three blocks, the six stacks, reports) took 47.5 min, and pytest
+  every arc, CI_CELLS at five corners, the three blocks, the six stacks (nine since `csa4_fa_tgh21`: about 50 s more), reports) took 47.5 min, and pytest
   (about 500 tests) more than 12 min more: about 60 min in all, over the 45-minute goal and at SPEC 9's
   60-minute limit. Two savings came after that run and are not yet measured on a clean clone: the pin-access
   tests reuse the build's OpenROAD run (about 4 min) and the sequential cells are characterized at tt and ss
