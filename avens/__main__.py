@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | longchannel [SLICE... | --report] | char CELL SLICE CORNER | spot CELL SLICE CORNER | views [--corners CORNER... --] SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare [CELL... SLICE...] | ripple CELL SLICE | devices | lef SLICE... | pinaccess SLICE... | sizing | vdd | block SLICE | blocks SLICE... | cells | abut SLICE [--seed N] | area | sizes | retarget
+"""python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | longchannel [SLICE... | --report] | char CELL SLICE CORNER | spot CELL SLICE CORNER | views [--corners CORNER... --] SLICE... | views --cells CELL... -- SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare [CELL... SLICE...] | ripple CELL SLICE | devices | lef SLICE... | pinaccess SLICE... | sizing | vdd | block SLICE | blocks SLICE... | cells | abut SLICE [--seed N] | area | sizes | retarget
    | stacks [--failing] | stack NAME SLICE | stack kit VDD | stacks-report SLICE..."""
 import json
 import sys
@@ -78,10 +78,21 @@ def main(argv):
         print(f"{_progress(args[0], args[1])}{args[1]}__{args[0]} {args[2]}: {what} ({time.time() - t:.1f} s)")
         return 0
     if cmd == "views":
-        from .corners import PROOF, model
+        from .corners import CORNERS, PROOF, model
         from .export import liberty, verilog
         from .slices import get_slice
         corners = PROOF
+        if args[:1] == ["--cells"]:              # views --cells CELL... -- SLICE...: those cells' groups only,
+            if "--" not in args:                 # in the committed Liberty of every corner that has one
+                raise AvensError("usage: python -m avens views --cells CELL... -- SLICE...")
+            cells, libs = args[1:args.index("--")], args[args.index("--") + 1:]
+            for lib in libs:
+                get_slice(lib)
+                for corner in CORNERS:
+                    if liberty.lib_path(lib, corner).exists():
+                        print(liberty.update(lib, corner, cells).relative_to(liberty.ROOT))
+                print(verilog.write(lib).relative_to(liberty.ROOT))
+            return 0
         if args[:1] == ["--corners"]:            # views --corners C... -- SLICE...: the Liberty at those corners only
             if "--" not in args:
                 raise AvensError("usage: python -m avens views [--corners CORNER... --] SLICE...")

@@ -62,6 +62,25 @@ def test_committed_verilog_is_regenerated(lib):
     assert verilog.path(lib).read_text() == verilog.library_text(lib)
 
 
+def test_liberty_update_replaces_only_the_named_cells(tmp_path, monkeypatch):
+    """`views --cells`: an update with no cell rewrites the committed file unchanged; a named cell's group is
+    replaced by the one its characterization gives (here a damaged one: its area doubled), the others stay."""
+    src = liberty.lib_path("avens_s8", "tt")
+    copy = tmp_path / src.name
+    copy.write_text(src.read_text())
+    monkeypatch.setattr(liberty, "lib_path", lambda lib, corner: copy)
+    liberty.update("avens_s8", "tt", [])
+    assert copy.read_text() == src.read_text()
+    grp = liberty.cell_group_of(src, "avens_s8__inv_1")
+    monkeypatch.setattr(liberty, "cell_text", lambda lib, corner, cell: str(grp).replace(
+        f"area : {grp['area']}", f"area : {grp['area'] * 2}"))
+    liberty.update("avens_s8", "tt", ["inv_1"])
+    new, old = parse_liberty(copy.read_text()), parse_liberty(src.read_text())
+    assert liberty.cell_group_of(copy, "avens_s8__inv_1")["area"] == 2 * grp["area"]
+    assert [str(c) for c in new.get_groups("cell") if "inv_1" not in str(c.args[0])] == \
+        [str(c) for c in old.get_groups("cell") if "inv_1" not in str(c.args[0])]
+
+
 @pytest.mark.parametrize("lib,corner", ALL_LIBS)
 def test_liberty_cells_are_regenerated(lib, corner):
     """Every Liberty (tt and ss, and ff 25 C, tt -40 C and tt 100 C): named as the kit names its views, at

@@ -361,3 +361,27 @@ def report(libs):
         rows += made.get(lib) or kept.get(lib, [])
     out.write_text("\n".join(rows) + "\n")
     return out
+
+
+def update(lib, corner, cells):
+    """Replace the groups of `cells` in the committed Liberty of lib at corner by their characterization in
+    build/ (a cell redrawn without characterizing the whole library again); every other group stays as
+    committed.  The file is rewritten by the same writer, so an update with no cells leaves it unchanged."""
+    path = lib_path(lib, corner)
+    if not path.exists():
+        raise AvensError(f"no committed Liberty {path.relative_to(ROOT)}: run `make views` first")
+    unknown = [c for c in cells if c not in CELLS]
+    if unknown:
+        raise AvensError(f"unknown cell(s) {', '.join(unknown)}")
+    head = parse_liberty(path.read_text())
+    fresh = {f"{lib}__{c}": parse_liberty(f"library (x) {{ {cell_text(lib, corner, c)} }}").get_groups("cell")[0]
+             for c in cells}
+    names = [str(g.args[0]).strip('"') for g in head.groups if g.group_name == "cell"]
+    missing = [n for n in fresh if n not in names]
+    if missing:
+        raise AvensError(f"{path.name} has no cell {', '.join(missing)}: write the whole library (`python -m avens views {lib}`)")
+    head.groups = [fresh.get(str(g.args[0]).strip('"'), g) if g.group_name == "cell" else g for g in head.groups]
+    text = str(head) + "\n"
+    parse_liberty(text)
+    path.write_text(text)
+    return path
