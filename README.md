@@ -118,7 +118,10 @@ To place, route and sign off the block of each slice: `make blocks` (`reports/bl
      network at twice the widths: its reference is the `nand2_1` schematic x2. `python -m avens sizes`
      rewrites the table from the compactor's decisions; a test holds the two equal.
    - Build one: `make cell C=inv_4 S=avens_s12n`; all of them: `make goals` (verify, characterize, LEF,
-     Liberty, random rows); the comparison: `make retarget` (`reports/retarget.md`).
+     Liberty and Verilog of the goal libraries only, random rows; 24 min wall at `-j6` here, 96 min of CPU);
+     the comparison: `make retarget` (`reports/retarget.md`). A cell added to the library must be
+     characterized in the goal libraries too: `tests/test_retarget.py` holds every goal LEF macro to a
+     Liberty cell (the stop-20 CI failed on exactly that).
 
 Why the slot style: cells that abut in a bit slice need every pin on a router-reachable grid point.
 Keeping devices and wires on a fixed grid makes the router and the compactor small, and makes DRC
@@ -178,6 +181,10 @@ the Liberty comment and `reports/views.md`).
   0.318 V) fail SPEC 4.3 on transitions a Gray-order vector cycle never makes. Since then the
   logic check itself (`checks.transition_tour`) makes every single-input transition from every
   state (an Euler tour of the input cube, n*2^n edges), and both cells fail it in status.md too.
+- **A redrawn or added cell** need not re-characterize the library: `python -m avens views --cells CELL... --
+  SLICE...` replaces (or inserts) those cells' groups in every committed corner file of the slice, from
+  `build/<slice>/<cell>/char/<corner>.json`, and rewrites the slice's Verilog; the other groups stay as
+  committed (`liberty.update`; tested). It refuses a cell not characterized at a corner the slice has a file for.
 - **Checks** (`tests/test_views.py`): every LEF macro is a Liberty cell with the same pins and area;
   OpenSTA reads every Liberty without a warning and times a chain of cells (`tests/cases/chain.v`);
   the library Verilog equals the per-cell models on every vector (Icarus) and Yosys reads it

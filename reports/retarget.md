@@ -14,15 +14,15 @@ fold fits the rows at the same total widths.
 
 ## Summary
 
-- avens_s10: strong against stretch (same columns), over the 20 cells that pass their proof in both libraries: worst tt delay 3.9% shorter on average (median -0.2%), 2 cells at least 25% faster; least gain: tinv +9%, schmitt_buf +7%, maj3 +5%.
-- avens_s10: strong against stretch (same columns), over the 27 cells with a delay: worst tt delay 1.4% shorter on average (median 0.3%), 3 cells at least 25% faster; least gain: fa_ptl8 +53%, fa_ptl10 +45%, tinv +9%.
-- avens_s10: retargeting time per cell (the compactor's decision and layout, source cached): at most 0.24 s (fa_gdi12, strong).
-- avens_s12: narrow takes 22.9% fewer columns than stretch on average over the 8 cells with a device of two or more fingers (inv_2, inv_4, xor_3t, fa_ptl8, fa_ptl10, fa_gdi12, nand2_2, inv_8); goal 20%: met.
-- avens_s12: the 7 narrower cells change their worst tt delay by -22% to +50% (mean +18%).
-- avens_s12: strong against stretch (same columns), over the 20 cells that pass their proof in both libraries: worst tt delay 27.2% shorter on average (median 30.5%), 13 cells at least 25% faster; least gain: tinv +19%, fa_mirror28 +4%, schmitt_buf -20%.
-- avens_s12: strong against stretch (same columns), over the 27 cells with a delay: worst tt delay 25.2% shorter on average (median 31.6%), 18 cells at least 25% faster; least gain: fa_ptl10 +76%, tinv +19%, fa_mirror28 +4%.
-- avens_s12: retargeting time per cell (the compactor's decision and layout, source cached): at most 0.35 s (fa_ptl10, narrow).
-- avens_s12: the narrow folds are placed by generator v2, whose pad choice is cached in `build/cache/rows`; without the cache fa_ptl10 takes 3.8 s, fa_gdi12 takes 6.9 s (its pad search and routing, as in a source build); the other folds under 1 s (at most 0.17 s).
+- avens_s10: strong against stretch (same columns), over the 27 cells that pass their proof in both libraries: worst tt delay 5.0% shorter on average (median 1.0%), 2 cells at least 25% faster; least gain: tinv +9%, schmitt_buf +8%, maj3 +5%.
+- avens_s10: strong against stretch (same columns), over the 35 cells with a delay: worst tt delay 0.3% shorter on average (median 2.5%), 3 cells at least 25% faster; least gain: fa_ptl8 +130%, fa_ptl10 +45%, fa_ptl6 +12%.
+- avens_s10: retargeting time per cell (the compactor's decision and layout, source cached): at most 0.43 s (fa_ptl8r, strong).
+- avens_s12: narrow takes 16.4% fewer columns than stretch on average over the 9 cells with a device of two or more fingers (inv_2, inv_4, xor_3t, fa_ptl8, fa_ptl8r, fa_ptl10, fa_gdi12, nand2_2, inv_8); goal 20%: missed.
+- avens_s12: the 5 narrower cells change their worst tt delay by -22% to +28% (mean +10%).
+- avens_s12: strong against stretch (same columns), over the 27 cells that pass their proof in both libraries: worst tt delay 24.1% shorter on average (median 26.5%), 14 cells at least 25% faster; least gain: tinv +19%, fa_mirror28 +4%, schmitt_buf_lh -2%.
+- avens_s12: strong against stretch (same columns), over the 35 cells with a delay: worst tt delay 17.3% shorter on average (median 26.5%), 18 cells at least 25% faster; least gain: fa_ptl8 +169%, fa_ptl10 +75%, tinv +19%.
+- avens_s12: retargeting time per cell (the compactor's decision and layout, source cached): at most 0.40 s (fa_ptl8r, strong).
+- avens_s12: the narrow folds are placed by generator v2, whose pad choice is cached in `build/cache/rows`; without the cache fa_ptl10 takes 4.0 s, fa_gdi12 takes 6.3 s (its pad search and routing, as in a source build); the other folds under 1 s (at most 0.03 s).
 
 ## Why the numbers look as they do
 
@@ -56,63 +56,79 @@ On-current per device at |Vgs| = |Vds| = 0.5 V, tt, 25 C (`tb/iw.spice`, the kit
 
 | cell | columns (stretch / strong) | area um2 | delay ns | energy fJ | sizing (strong) | proof |
 |---|---|---|---|---|---|---|
-| inv_1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 48.0 / 45.6 (-5%) | 0.89 / 0.94 (+5%) | devices x1.31 | stretch pass; strong pass |
-| inv_2 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 27.6 / 26.7 (-3%) | 1.04 / 1.11 (+8%) | devices x1.31 | stretch pass; strong pass |
-| inv_4 | 5 / 5 (+0%) | 7.82 / 7.82 (+0%) | 19.4 / 19.2 (-1%) | 1.48 / 1.64 (+10%) | devices x1.31 | stretch pass; strong pass |
-| buf_1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 91.2 / 84.9 (-7%) | 1.27 / 1.41 (+11%) | devices x1.31 | stretch pass; strong pass |
-| xor2 | 7 / 7 (+0%) | 10.95 / 10.95 (+0%) | 166.8 / 169.8 (+2%) | 1.28 / 1.44 (+13%) | devices x1.43 | stretch pass; strong pass |
-| xnor2 | 7 / 7 (+0%) | 10.95 / 10.95 (+0%) | 178.3 / 158.6 (-11%) | 1.30 / 1.46 (+12%) | devices x1.43 | stretch pass; strong pass |
-| ha | 11 / 11 (+0%) | 17.20 / 17.20 (+0%) | 170.3 / 171.0 (+0%) | 2.03 / 2.30 (+13%) | devices x1.43 | stretch pass; strong pass |
-| maj3 | 8 / 8 (+0%) | 12.51 / 12.51 (+0%) | 213.3 / 223.9 (+5%) | 0.77 / 0.89 (+16%) | devices x1.43 | stretch pass; strong pass |
-| tinv | 6 / 6 (+0%) | 9.38 / 9.38 (+0%) | 552.3 / 600.5 (+9%) | 24.96 / 25.28 (+1%) | devices x1.43 | stretch pass; strong pass |
-| fa_mirror28 | 18 / 18 (+0%) | 28.15 / 28.15 (+0%) | 402.6 / 410.4 (+2%) | 2.40 / 2.79 (+16%) | devices x1.43 | stretch pass; strong pass |
-| schmitt_inv | 6 / 6 (+0%) | 9.38 / 9.38 (+0%) | 210.3 / 209.7 (-0%) | 1.78 / 2.09 (+17%) | devices x1.64 | stretch pass; strong pass |
-| schmitt_buf | 7 / 7 (+0%) | 10.95 / 10.95 (+0%) | 239.8 / 257.8 (+7%) | 1.93 / 2.44 (+27%) | devices x1.64 | stretch pass; strong pass |
-| xor_3t | 5 / 5 (+0%) | 7.82 / 7.82 (+0%) | 430.2 / 437.4 (+2%) | 113.46 / 189.66 (+67%) | devices x1.64 | stretch **FAIL** (sim tt: vector 2 00: X=0.107 V, model 0); strong **FAIL** (sim tt: vector 2 00: X=0.115 V, model 0) |
-| gdi_f1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 1171.5 / 1142.1 (-3%) | 0.40 / 0.43 (+8%) | devices x1.64 | stretch **FAIL** (sim tt: vector 8 00: Y=0.143 V, model 0); strong **FAIL** (sim tt: vector 8 00: Y=0.147 V, model 0) |
-| gdi_f2 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 7090.3 / 4501.0 (-37%) | 0.41 / 0.44 (+7%) | devices x1.64 | stretch **FAIL** (sim tt: vector 6 11: Y=0.286 V, model 1); strong **FAIL** (sim tt: vector 6 11: Y=0.300 V, model 1) |
-| fa_ptl8 | 13 / 13 (+0%) | 20.33 / 20.33 (+0%) | 9270.2 / 14148.0 (+53%) | 195.82 / 313.05 (+60%) | devices x1.64 | stretch **FAIL** (sim tt: vector 2 000: SUM=0.167 V, model 0); strong **FAIL** (sim tt: vector 2 000: SUM=0.175 V, model 0) |
-| fa_ptl10 | 16 / 16 (+0%) | 25.02 / 25.02 (+0%) | 10239.5 / 14876.7 (+45%) | 195.44 / 312.76 (+60%) | devices x1.64 | stretch **FAIL** (sim tt: vector 2 000: SUM=0.168 V, model 0); strong **FAIL** (sim tt: vector 2 000: SUM=0.177 V, model 0) |
-| fa_gdi12 | 19 / 19 (+0%) | 29.72 / 29.72 (+0%) | 16484.0 / 14646.4 (-11%) | 195.08 / 312.42 (+60%) | devices x1.64 | stretch **FAIL** (sim tt: vector 2 000: SUM=0.167 V, model 0); strong **FAIL** (sim tt: vector 2 000: SUM=0.176 V, model 0) |
-| fa_serf | 10 / 10 (+0%) | 15.64 / 15.64 (+0%) | 15766.0 / 14323.0 (-9%) | 1.53 / 1.90 (+24%) | devices x1.64 | stretch **FAIL** (sim tt: vector 4 110: SUM=0.263 V, model 0); strong **FAIL** (sim tt: vector 1 100: COUT=0.105 V, model 0) |
-| nand2_1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 120.7 / 78.6 (-35%) | 0.49 / 0.55 (+13%) | devices x1.64 | stretch pass; strong pass |
-| nand2_2 | 5 / 5 (+0%) | 7.82 / 7.82 (+0%) | 78.4 / 51.5 (-34%) | 0.68 / 0.80 (+18%) | devices x1.64 | stretch pass; strong pass |
-| nor2_1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 133.5 / 130.3 (-2%) | 0.50 / 0.57 (+13%) | devices x1.64 | stretch pass; strong pass |
-| aoi21_1 | 5 / 5 (+0%) | 7.82 / 7.82 (+0%) | 153.6 / 153.9 (+0%) | 0.45 / 0.51 (+14%) | devices x1.64 | stretch pass; strong pass |
-| oai21_1 | 4 / 4 (+0%) | 6.26 / 6.26 (+0%) | 146.3 / 146.6 (+0%) | 0.43 / 0.50 (+14%) | devices x1.64 | stretch pass; strong pass |
-| mux2_1 | 9 / 9 (+0%) | 14.08 / 14.08 (+0%) | 276.8 / 279.1 (+1%) | 0.95 / 1.11 (+17%) | devices x1.43 | stretch pass; strong pass |
-| inv_8 | 9 / 9 (+0%) | 14.08 / 14.08 (+0%) | 15.2 / 15.4 (+1%) | 2.38 / 2.69 (+13%) | devices x1.31 | stretch pass; strong pass |
-| clkbuf_1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 91.2 / 84.9 (-7%) | 1.27 / 1.41 (+11%) | devices x1.31 | stretch pass; strong pass |
+| inv_1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 47.9 / 45.5 (-5%) | 0.90 / 0.95 (+5%) | devices x1.31 | stretch pass; strong pass |
+| inv_2 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 27.6 / 26.6 (-3%) | 1.05 / 1.13 (+8%) | devices x1.31 | stretch pass; strong pass |
+| inv_4 | 5 / 5 (+0%) | 7.82 / 7.82 (+0%) | 19.3 / 19.1 (-1%) | 1.50 / 1.66 (+10%) | devices x1.31 | stretch pass; strong pass |
+| buf_1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 91.1 / 84.9 (-7%) | 1.28 / 1.41 (+11%) | devices x1.31 | stretch pass; strong pass |
+| xor2 | 7 / 7 (+0%) | 10.95 / 10.95 (+0%) | 165.9 / 169.6 (+2%) | 1.29 / 1.46 (+13%) | devices x1.43 | stretch pass; strong pass |
+| xnor2 | 7 / 7 (+0%) | 10.95 / 10.95 (+0%) | 177.7 / 158.2 (-11%) | 1.31 / 1.48 (+13%) | devices x1.43 | stretch pass; strong pass |
+| ha | 11 / 11 (+0%) | 17.20 / 17.20 (+0%) | 169.5 / 170.8 (+1%) | 2.05 / 2.32 (+13%) | devices x1.43 | stretch pass; strong pass |
+| maj3 | 8 / 8 (+0%) | 12.51 / 12.51 (+0%) | 212.9 / 223.4 (+5%) | 0.78 / 0.91 (+16%) | devices x1.43 | stretch pass; strong pass |
+| tinv | 6 / 6 (+0%) | 9.38 / 9.38 (+0%) | 546.7 / 596.9 (+9%) | 24.98 / 25.30 (+1%) | devices x1.43 | stretch pass; strong pass |
+| fa_mirror28 | 18 / 18 (+0%) | 28.15 / 28.15 (+0%) | 402.3 / 410.1 (+2%) | 2.43 / 2.81 (+16%) | devices x1.43 | stretch pass; strong pass |
+| schmitt_inv | 6 / 6 (+0%) | 9.38 / 9.38 (+0%) | 210.0 / 209.3 (-0%) | 1.78 / 2.10 (+18%) | devices x1.64 | stretch pass; strong pass |
+| schmitt_buf | 7 / 7 (+0%) | 10.95 / 10.95 (+0%) | 239.4 / 257.4 (+8%) | 1.94 / 2.45 (+27%) | devices x1.64 | stretch pass; strong pass |
+| schmitt_buf_lh | 10 / 10 (+0%) | 15.64 / 15.64 (+0%) | 366.7 / 346.6 (-6%) | 1.48 / 1.94 (+31%) | devices x1.85 | stretch pass; strong pass |
+| schmitt_buf_hl | 9 / 9 (+0%) | 14.08 / 14.08 (+0%) | 282.1 / 248.5 (-12%) | 1.58 / 2.07 (+31%) | devices x1.83 | stretch pass; strong pass |
+| xor_3t | 13 / 13 (+0%) | 20.33 / 20.33 (+0%) | 240.9 / 231.6 (-4%) | 114.28 / 190.51 (+67%) | devices x1.64 | stretch pass; strong **FAIL** (sim tt: vector 2 00: X=0.100 V, model 0) |
+| gdi_f1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 1164.4 / 1134.3 (-3%) | 0.41 / 0.44 (+8%) | devices x1.64 | stretch **FAIL** (sim tt: vector 8 00: Y=0.143 V, model 0); strong **FAIL** (sim tt: vector 8 00: Y=0.147 V, model 0) |
+| gdi_f2 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 7084.3 / 4493.6 (-37%) | 0.42 / 0.45 (+8%) | devices x1.64 | stretch **FAIL** (sim tt: vector 6 11: Y=0.286 V, model 1); strong **FAIL** (sim tt: vector 6 11: Y=0.300 V, model 1) |
+| fa_ptl8 | 34 / 34 (+0%) | 53.18 / 53.18 (+0%) | 5246.8 / 12065.0 (+130%) | 177.49 / 275.41 (+55%) | devices x1.64 | stretch **FAIL** (sim tt: vector 2 000: SUM=0.134 V, model 0); strong **FAIL** (sim tt: vector 1 100: SUM=0.379 V, model 1) |
+| fa_ptl8r | 55 / 55 (+0%) | 86.02 / 86.02 (+0%) | 18241.5 / 18819.4 (+3%) | 179.94 / 188.88 (+5%) | devices x1.05 | stretch pass; strong pass |
+| fa_ptl6 | 8 / 8 (+0%) | 12.51 / 12.51 (+0%) | 17552.5 / 19717.4 (+12%) | 1.38 / 1.70 (+23%) | devices x1.43 | stretch **FAIL** (sim tt: vector 1 10101: SUM=0.103 V, model 1); strong **FAIL** (sim tt: vector 1 10101: SUM=0.117 V, model 1) |
+| fa_ptl10 | 16 / 16 (+0%) | 25.02 / 25.02 (+0%) | 10253.8 / 14904.9 (+45%) | 195.50 / 312.82 (+60%) | devices x1.64 | stretch **FAIL** (sim tt: vector 2 000: SUM=0.168 V, model 0); strong **FAIL** (sim tt: vector 2 000: SUM=0.177 V, model 0) |
+| fa_gdi12 | 19 / 19 (+0%) | 29.72 / 29.72 (+0%) | 16474.1 / 14621.1 (-11%) | 195.13 / 312.48 (+60%) | devices x1.64 | stretch **FAIL** (sim tt: vector 2 000: SUM=0.167 V, model 0); strong **FAIL** (sim tt: vector 2 000: SUM=0.176 V, model 0) |
+| fa_serf | 10 / 10 (+0%) | 15.64 / 15.64 (+0%) | 15760.5 / 14317.0 (-9%) | 1.55 / 1.92 (+24%) | devices x1.64 | stretch **FAIL** (sim tt: vector 4 110: SUM=0.263 V, model 0); strong **FAIL** (sim tt: vector 1 100: COUT=0.105 V, model 0) |
+| fa_tgh21 | 17 / 17 (+0%) | 26.59 / 26.59 (+0%) | 647.7 / 523.7 (-19%) | 2.49 / 3.13 (+26%) | devices x1.83 | stretch pass; strong pass |
+| fa_tg20 | 24 / 24 (+0%) | 37.54 / 37.54 (+0%) | 595.7 / 478.1 (-20%) | 2.91 / 3.63 (+25%) | devices x1.83 | stretch pass; strong pass |
+| nand2_1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 120.2 / 78.2 (-35%) | 0.50 / 0.56 (+13%) | devices x1.64 | stretch pass; strong pass |
+| nand2_2 | 5 / 5 (+0%) | 7.82 / 7.82 (+0%) | 78.4 / 51.5 (-34%) | 0.69 / 0.82 (+18%) | devices x1.64 | stretch pass; strong pass |
+| nor2_1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 133.2 / 129.9 (-2%) | 0.51 / 0.57 (+13%) | devices x1.64 | stretch pass; strong pass |
+| aoi21_1 | 5 / 5 (+0%) | 7.82 / 7.82 (+0%) | 153.2 / 153.5 (+0%) | 0.46 / 0.52 (+14%) | devices x1.64 | stretch pass; strong pass |
+| oai21_1 | 4 / 4 (+0%) | 6.26 / 6.26 (+0%) | 146.0 / 146.3 (+0%) | 0.44 / 0.50 (+14%) | devices x1.64 | stretch pass; strong pass |
+| mux2_1 | 9 / 9 (+0%) | 14.08 / 14.08 (+0%) | 276.2 / 278.5 (+1%) | 0.96 / 1.12 (+17%) | devices x1.43 | stretch pass; strong pass |
+| inv_8 | 9 / 9 (+0%) | 14.08 / 14.08 (+0%) | 15.2 / 15.4 (+1%) | 2.42 / 2.73 (+13%) | devices x1.31 | stretch pass; strong pass |
+| clkbuf_1 | 3 / 3 (+0%) | 4.69 / 4.69 (+0%) | 91.1 / 84.9 (-7%) | 1.28 / 1.41 (+11%) | devices x1.31 | stretch pass; strong pass |
+| dlxtp_1 | 9 / 9 (+0%) | 14.08 / 14.08 (+0%) | 208.3 / 210.9 (+1%) | 0.71 / 0.84 (+19%) | devices x1.43 | stretch pass; strong pass |
+| dfxtp_1 | 18 / 18 (+0%) | 28.15 / 28.15 (+0%) | 270.1 / 256.9 (-5%) | 1.47 / 1.78 (+21%) | devices x1.43 | stretch pass; strong pass |
 
 ## 4.08 um (avens_s12, avens_s12n, avens_s12s)
 
 | cell | columns (stretch / narrow / strong) | area um2 | delay ns | energy fJ | sizing (narrow / strong) | proof |
 |---|---|---|---|---|---|---|
-| inv_1 | 3 / 3 (+0%) / 3 (+0%) | 5.63 / 5.63 (+0%) / 5.63 (+0%) | 48.8 / 48.9 (+0%) / 30.1 (-38%) | 0.91 / 0.91 (+0%) / 1.06 (+16%) | as drawn / devices x1.99, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
-| inv_2 | 3 / 3 (+0%) / 3 (+0%) | 5.63 / 5.63 (+0%) / 5.63 (+0%) | 28.2 / 41.9 (+49%) / 18.3 (-35%) | 1.06 / 1.08 (+2%) / 1.30 (+23%) | folded: nf 1, wn 840, wp 2000 / devices x1.99, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
-| inv_4 | 5 / 3 (-40%) / 5 (+0%) | 9.38 / 5.63 (-40%) / 9.38 (+0%) | 20.0 / 25.6 (+28%) / 13.9 (-30%) | 1.54 / 1.34 (-13%) / 2.01 (+31%) | folded: nf 2, wn 840, wp 2000 / devices x1.99, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
-| buf_1 | 3 / 3 (+0%) / 3 (+0%) | 5.63 / 5.63 (+0%) / 5.63 (+0%) | 92.9 / 94.4 (+2%) / 63.6 (-32%) | 1.29 / 1.30 (+1%) / 1.70 (+32%) | as drawn / devices x1.99, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
-| xor2 | 7 / 7 (+0%) / 7 (+0%) | 13.14 / 13.14 (+0%) / 13.14 (+0%) | 169.8 / 174.7 (+3%) / 130.1 (-23%) | 1.30 / 1.32 (+2%) / 1.63 (+25%) | as drawn / devices x1.84, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
-| xnor2 | 7 / 7 (+0%) / 7 (+0%) | 13.14 / 13.14 (+0%) / 13.14 (+0%) | 181.1 / 184.3 (+2%) / 123.0 (-32%) | 1.32 / 1.33 (+1%) / 1.61 (+22%) | as drawn / devices x1.83, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
-| ha | 11 / 11 (+0%) / 11 (+0%) | 20.64 / 20.64 (+0%) / 20.64 (+0%) | 173.8 / 176.8 (+2%) / 131.1 (-25%) | 2.08 / 2.12 (+2%) / 2.60 (+25%) | as drawn / devices x1.84, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
-| maj3 | 8 / 8 (+0%) / 8 (+0%) | 15.01 / 15.01 (+0%) / 15.01 (+0%) | 214.7 / 219.5 (+2%) / 169.1 (-21%) | 0.78 / 0.79 (+1%) / 1.01 (+29%) | as drawn / devices x1.83, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
-| tinv | 6 / 6 (+0%) / 6 (+0%) | 11.26 / 11.26 (+0%) / 11.26 (+0%) | 558.4 / 562.9 (+1%) / 664.3 (+19%) | 24.98 / 24.99 (+0%) / 25.73 (+3%) | as drawn / devices x1.84, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
-| fa_mirror28 | 18 / 18 (+0%) / 18 (+0%) | 33.78 / 33.78 (+0%) / 33.78 (+0%) | 406.9 / 420.8 (+3%) / 424.2 (+4%) | 2.43 / 2.47 (+2%) / 3.19 (+31%) | as drawn / devices x1.84 | stretch pass; narrow pass; strong pass |
-| schmitt_inv | 6 / 6 (+0%) / 6 (+0%) | 11.26 / 11.26 (+0%) / 11.26 (+0%) | 216.8 / 220.0 (+1%) / 144.6 (-33%) | 1.83 / 1.86 (+1%) / 2.51 (+37%) | as drawn / devices x2.42, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
-| schmitt_buf | 7 / 7 (+0%) / 7 (+0%) | 13.14 / 13.14 (+0%) / 13.14 (+0%) | 245.0 / 255.4 (+4%) / 197.1 (-20%) | 1.96 / 2.00 (+2%) / 3.08 (+57%) | as drawn / devices x2.42, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
-| xor_3t | 5 / 4 (-20%) / 5 (+0%) | 9.38 / 7.51 (-20%) / 9.38 (+0%) | 432.6 / 540.2 (+25%) / 290.6 (-33%) | 113.47 / 108.37 (-4%) / 310.94 (+174%) | folded: fold 1200 / devices x2.42, each pfet as two stacked strips | stretch **FAIL** (sim tt: vector 2 00: X=0.107 V, model 0); narrow **FAIL** (sim tt: vector 2 00: X=0.121 V, model 0); strong pass |
-| gdi_f1 | 3 / 3 (+0%) / 3 (+0%) | 5.63 / 5.63 (+0%) / 5.63 (+0%) | 1187.2 / 1192.5 (+0%) / 673.6 (-43%) | 0.41 / 0.41 (+0%) / 0.49 (+20%) | as drawn / devices x2.42, each pfet as two stacked strips | stretch **FAIL** (sim tt: vector 8 00: Y=0.143 V, model 0); narrow **FAIL** (sim tt: vector 8 00: Y=0.143 V, model 0); strong **FAIL** (sim tt: vector 8 00: Y=0.126 V, model 0) |
-| gdi_f2 | 3 / 3 (+0%) / 3 (+0%) | 5.63 / 5.63 (+0%) / 5.63 (+0%) | 7210.1 / 7211.8 (+0%) / 3137.6 (-56%) | 0.42 / 0.42 (+0%) / 0.50 (+20%) | as drawn / devices x2.42, each pfet as two stacked strips | stretch **FAIL** (sim tt: vector 6 11: Y=0.286 V, model 1); narrow **FAIL** (sim tt: vector 6 11: Y=0.286 V, model 1); strong **FAIL** (sim tt: vector 6 11: Y=0.315 V, model 1) |
-| fa_ptl8 | 13 / 11 (-15%) / 13 (+0%) | 24.40 / 20.64 (-15%) / 24.40 (+0%) | 8917.0 / 13350.6 (+50%) / 8593.8 (-4%) | 195.81 / 180.39 (-8%) / 523.57 (+167%) | folded: fold 1200 / devices x2.42, each pfet as two stacked strips | stretch **FAIL** (sim tt: vector 2 000: SUM=0.167 V, model 0); narrow **FAIL** (sim tt: vector 2 000: SUM=0.177 V, model 0); strong **FAIL** (sim tt: vector 2 000: SUM=0.152 V, model 0) |
-| fa_ptl10 | 16 / 14 (-12%) / 16 (+0%) | 30.03 / 26.28 (-12%) / 30.03 (+0%) | 10304.9 / 12469.1 (+21%) / 18095.1 (+76%) | 195.38 / 179.89 (-8%) / 523.13 (+168%) | folded: fold 1200 / devices x2.42, each pfet as two stacked strips | stretch **FAIL** (sim tt: vector 2 000: SUM=0.169 V, model 0); narrow **FAIL** (sim tt: vector 2 000: SUM=0.178 V, model 0); strong **FAIL** (sim tt: vector 2 000: SUM=0.153 V, model 0) |
-| fa_gdi12 | 19 / 17 (-11%) / 19 (+0%) | 35.66 / 31.91 (-11%) / 35.66 (+0%) | 16744.2 / 17013.6 (+2%) / 9459.6 (-44%) | 194.99 / 179.88 (-8%) / 522.56 (+168%) | folded: fold 1200 / devices x2.42, each pfet as two stacked strips | stretch **FAIL** (sim tt: vector 2 000: SUM=0.168 V, model 0); narrow **FAIL** (sim tt: vector 2 000: SUM=0.178 V, model 0); strong **FAIL** (sim tt: vector 2 000: SUM=0.153 V, model 0) |
-| fa_serf | 10 / 10 (+0%) / 10 (+0%) | 18.77 / 18.77 (+0%) / 18.77 (+0%) | 16094.6 / 16237.4 (+1%) / 11007.8 (-32%) | 1.55 / 1.56 (+1%) / 2.30 (+49%) | as drawn / devices x2.42 | stretch **FAIL** (sim tt: vector 4 110: SUM=0.274 V, model 0); narrow **FAIL** (sim tt: vector 4 110: SUM=0.292 V, model 0); strong **FAIL** (sim tt: vector 1 100: COUT=0.108 V, model 0) |
-| nand2_1 | 3 / 3 (+0%) / 3 (+0%) | 5.63 / 5.63 (+0%) / 5.63 (+0%) | 122.3 / 123.1 (+1%) / 60.2 (-51%) | 0.50 / 0.50 (+1%) / 0.64 (+28%) | as drawn / devices x2.42, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
-| nand2_2 | 5 / 3 (-40%) / 5 (+0%) | 9.38 / 5.63 (-40%) / 9.38 (+0%) | 80.1 / 62.1 (-22%) / 40.1 (-50%) | 0.69 / 0.60 (-14%) / 0.97 (+39%) | folded: nf 1, wn 840, wp 1600 / devices x2.42, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
-| nor2_1 | 3 / 3 (+0%) / 3 (+0%) | 5.63 / 5.63 (+0%) / 5.63 (+0%) | 135.3 / 135.5 (+0%) / 88.9 (-34%) | 0.51 / 0.51 (+0%) / 0.66 (+29%) | as drawn / devices x2.42, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
-| aoi21_1 | 5 / 5 (+0%) / 5 (+0%) | 9.38 / 9.38 (+0%) / 9.38 (+0%) | 155.3 / 156.8 (+1%) / 106.7 (-31%) | 0.46 / 0.46 (+1%) / 0.60 (+31%) | as drawn / devices x2.42, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
-| oai21_1 | 4 / 4 (+0%) / 4 (+0%) | 7.51 / 7.51 (+0%) / 7.51 (+0%) | 148.1 / 148.6 (+0%) / 103.9 (-30%) | 0.44 / 0.44 (+1%) / 0.52 (+18%) | as drawn / devices x1.84, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
-| mux2_1 | 9 / 9 (+0%) / 9 (+0%) | 16.89 / 16.89 (+0%) / 16.89 (+0%) | 278.8 / 286.1 (+3%) / 211.8 (-24%) | 0.96 / 0.98 (+2%) / 1.26 (+31%) | as drawn / devices x1.84, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
-| inv_8 | 9 / 5 (-44%) / 9 (+0%) | 16.89 / 9.38 (-44%) / 16.89 (+0%) | 15.9 / 19.6 (+23%) / 11.7 (-26%) | 2.50 / 2.09 (-16%) / 3.44 (+37%) | folded: nf 4, wn 840, wp 2000 / devices x1.99, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
-| clkbuf_1 | 3 / 3 (+0%) / 3 (+0%) | 5.63 / 5.63 (+0%) / 5.63 (+0%) | 92.9 / 94.4 (+2%) / 63.6 (-32%) | 1.29 / 1.30 (+1%) / 1.70 (+32%) | as drawn / devices x1.99, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| inv_1 | 3 / 3 (+0%) / 3 (+0%) | 5.63 / 5.63 (+0%) / 5.63 (+0%) | 48.7 / 48.9 (+0%) / 30.0 (-38%) | 0.92 / 0.92 (+0%) / 1.07 (+16%) | as drawn / devices x1.99, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| inv_2 | 3 / 3 (+0%) / 3 (+0%) | 5.63 / 5.63 (+0%) / 5.63 (+0%) | 28.1 / 41.9 (+49%) / 18.3 (-35%) | 1.07 / 1.09 (+2%) / 1.32 (+23%) | folded: nf 1, wn 840, wp 2000 / devices x1.99, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| inv_4 | 5 / 3 (-40%) / 5 (+0%) | 9.38 / 5.63 (-40%) / 9.38 (+0%) | 20.0 / 25.6 (+28%) / 13.9 (-31%) | 1.56 / 1.36 (-13%) / 2.04 (+31%) | folded: nf 2, wn 840, wp 2000 / devices x1.99, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| buf_1 | 3 / 3 (+0%) / 3 (+0%) | 5.63 / 5.63 (+0%) / 5.63 (+0%) | 92.8 / 94.3 (+2%) / 63.5 (-32%) | 1.29 / 1.31 (+1%) / 1.71 (+32%) | as drawn / devices x1.99, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| xor2 | 7 / 7 (+0%) / 7 (+0%) | 13.14 / 13.14 (+0%) / 13.14 (+0%) | 169.0 / 174.5 (+3%) / 130.0 (-23%) | 1.32 / 1.34 (+2%) / 1.65 (+25%) | as drawn / devices x1.84, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| xnor2 | 7 / 7 (+0%) / 7 (+0%) | 13.14 / 13.14 (+0%) / 13.14 (+0%) | 180.5 / 183.7 (+2%) / 122.4 (-32%) | 1.33 / 1.35 (+1%) / 1.63 (+22%) | as drawn / devices x1.83, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| ha | 11 / 11 (+0%) / 11 (+0%) | 20.64 / 20.64 (+0%) / 20.64 (+0%) | 173.0 / 176.5 (+2%) / 131.0 (-24%) | 2.10 / 2.14 (+2%) / 2.62 (+25%) | as drawn / devices x1.84, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| maj3 | 8 / 8 (+0%) / 8 (+0%) | 15.01 / 15.01 (+0%) / 15.01 (+0%) | 214.3 / 219.1 (+2%) / 168.7 (-21%) | 0.79 / 0.80 (+2%) / 1.02 (+29%) | as drawn / devices x1.83, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| tinv | 6 / 6 (+0%) / 6 (+0%) | 11.26 / 11.26 (+0%) / 11.26 (+0%) | 553.0 / 558.1 (+1%) / 660.7 (+19%) | 24.99 / 25.01 (+0%) / 25.76 (+3%) | as drawn / devices x1.84, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| fa_mirror28 | 18 / 18 (+0%) / 18 (+0%) | 33.78 / 33.78 (+0%) / 33.78 (+0%) | 406.6 / 420.5 (+3%) / 423.8 (+4%) | 2.46 / 2.50 (+2%) / 3.23 (+31%) | as drawn / devices x1.84 | stretch pass; narrow pass; strong pass |
+| schmitt_inv | 6 / 6 (+0%) / 6 (+0%) | 11.26 / 11.26 (+0%) / 11.26 (+0%) | 216.5 / 219.6 (+1%) / 144.2 (-33%) | 1.84 / 1.87 (+1%) / 2.53 (+37%) | as drawn / devices x2.42, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| schmitt_buf | 7 / 7 (+0%) / 7 (+0%) | 13.14 / 13.14 (+0%) / 13.14 (+0%) | 244.6 / 254.9 (+4%) / 196.8 (-20%) | 1.97 / 2.01 (+2%) / 3.09 (+57%) | as drawn / devices x2.42, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| schmitt_buf_lh | 10 / 10 (+0%) / 10 (+0%) | 18.77 / 18.77 (+0%) / 18.77 (+0%) | 371.0 / 400.7 (+8%) / 362.1 (-2%) | 1.49 / 1.55 (+4%) / 1.99 (+34%) | as drawn / devices x1.85 | stretch pass; narrow pass; strong pass |
+| schmitt_buf_hl | 9 / 9 (+0%) / 9 (+0%) | 16.89 / 16.89 (+0%) / 16.89 (+0%) | 287.4 / 307.1 (+7%) / 259.8 (-10%) | 1.60 / 1.66 (+3%) / 2.13 (+33%) | as drawn / devices x1.83 | stretch pass; narrow pass; strong pass |
+| xor_3t | 13 / 13 (+0%) / 13 (+0%) | 24.40 / 24.40 (+0%) / 24.40 (+0%) | 240.3 / 241.7 (+1%) / 171.8 (-29%) | 114.27 / 114.28 (+0%) / 312.16 (+173%) | as drawn / devices x2.42, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| gdi_f1 | 3 / 3 (+0%) / 3 (+0%) | 5.63 / 5.63 (+0%) / 5.63 (+0%) | 1180.4 / 1185.2 (+0%) / 666.8 (-44%) | 0.41 / 0.41 (+1%) / 0.50 (+21%) | as drawn / devices x2.42, each pfet as two stacked strips | stretch **FAIL** (sim tt: vector 8 00: Y=0.143 V, model 0); narrow **FAIL** (sim tt: vector 8 00: Y=0.143 V, model 0); strong **FAIL** (sim tt: vector 8 00: Y=0.126 V, model 0) |
+| gdi_f2 | 3 / 3 (+0%) / 3 (+0%) | 5.63 / 5.63 (+0%) / 5.63 (+0%) | 7204.1 / 7205.8 (+0%) / 3129.6 (-57%) | 0.43 / 0.43 (+0%) / 0.52 (+22%) | as drawn / devices x2.42, each pfet as two stacked strips | stretch **FAIL** (sim tt: vector 6 11: Y=0.286 V, model 1); narrow **FAIL** (sim tt: vector 6 11: Y=0.286 V, model 1); strong **FAIL** (sim tt: vector 6 11: Y=0.315 V, model 1) |
+| fa_ptl8 | 34 / 34 (+0%) / 34 (+0%) | 63.81 / 63.81 (+0%) / 63.81 (+0%) | 5274.7 / 5296.5 (+0%) / 14202.3 (+169%) | 177.52 / 177.58 (+0%) / 454.42 (+156%) | as drawn / devices x2.42, each pfet as two stacked strips | stretch **FAIL** (sim tt: vector 2 000: SUM=0.135 V, model 0); narrow **FAIL** (sim tt: vector 2 000: SUM=0.135 V, model 0); strong **FAIL** (sim tt: vector 2 000: SUM=0.124 V, model 0) |
+| fa_ptl8r | 55 / 55 (+0%) / 55 (+0%) | 103.22 / 103.22 (+0%) / 103.22 (+0%) | 18568.4 / 19724.4 (+6%) / 18596.4 (+0%) | 180.01 / 180.21 (+0%) / 189.09 (+5%) | as drawn / devices x1.05 | stretch pass; narrow **FAIL** (sim tt: vector 9 001: COUT=0.261 V, model 0); strong **FAIL** (sim tt: vector 9 001: COUT=0.347 V, model 0) |
+| fa_ptl6 | 8 / 8 (+0%) / 8 (+0%) | 15.01 / 15.01 (+0%) / 15.01 (+0%) | 17946.7 / 18499.6 (+3%) / 13850.1 (-23%) | 1.39 / 1.39 (-0%) / 2.51 (+80%) | as drawn / devices x2.28, each pfet as two stacked strips | stretch **FAIL** (sim tt: vector 1 10101: SUM=0.102 V, model 1); narrow **FAIL** (sim tt: vector 1 10101: SUM=0.101 V, model 1); strong **FAIL** (sim tt: vector 1 10101: SUM=0.130 V, model 1) |
+| fa_ptl10 | 16 / 14 (-12%) / 16 (+0%) | 30.03 / 26.28 (-12%) / 30.03 (+0%) | 10318.7 / 12489.4 (+21%) / 18027.0 (+75%) | 195.44 / 179.93 (-8%) / 523.23 (+168%) | folded: fold 1200 / devices x2.42, each pfet as two stacked strips | stretch **FAIL** (sim tt: vector 2 000: SUM=0.169 V, model 0); narrow **FAIL** (sim tt: vector 2 000: SUM=0.178 V, model 0); strong **FAIL** (sim tt: vector 2 000: SUM=0.153 V, model 0) |
+| fa_gdi12 | 19 / 17 (-11%) / 19 (+0%) | 35.66 / 31.91 (-11%) / 35.66 (+0%) | 16734.5 / 17004.6 (+2%) / 9457.9 (-43%) | 195.05 / 179.93 (-8%) / 522.66 (+168%) | folded: fold 1200 / devices x2.42, each pfet as two stacked strips | stretch **FAIL** (sim tt: vector 2 000: SUM=0.168 V, model 0); narrow **FAIL** (sim tt: vector 2 000: SUM=0.178 V, model 0); strong **FAIL** (sim tt: vector 2 000: SUM=0.153 V, model 0) |
+| fa_serf | 10 / 10 (+0%) / 10 (+0%) | 18.77 / 18.77 (+0%) / 18.77 (+0%) | 16089.3 / 16231.3 (+1%) / 11001.0 (-32%) | 1.57 / 1.58 (+1%) / 2.33 (+49%) | as drawn / devices x2.42 | stretch **FAIL** (sim tt: vector 4 110: SUM=0.274 V, model 0); narrow **FAIL** (sim tt: vector 4 110: SUM=0.292 V, model 0); strong **FAIL** (sim tt: vector 1 100: COUT=0.108 V, model 0) |
+| fa_tgh21 | 17 / 17 (+0%) / 17 (+0%) | 31.91 / 31.91 (+0%) / 31.91 (+0%) | 662.9 / 688.1 (+4%) / 543.5 (-18%) | 2.54 / 2.61 (+3%) / 3.22 (+27%) | as drawn / devices x1.83 | stretch pass; narrow pass; strong pass |
+| fa_tg20 | 24 / 24 (+0%) / 24 (+0%) | 45.04 / 45.04 (+0%) / 45.04 (+0%) | 609.5 / 639.6 (+5%) / 498.3 (-18%) | 2.97 / 3.06 (+3%) / 3.74 (+26%) | as drawn / devices x1.83 | stretch pass; narrow pass; strong pass |
+| nand2_1 | 3 / 3 (+0%) / 3 (+0%) | 5.63 / 5.63 (+0%) / 5.63 (+0%) | 121.9 / 122.6 (+1%) / 59.8 (-51%) | 0.50 / 0.51 (+1%) / 0.65 (+28%) | as drawn / devices x2.42, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| nand2_2 | 5 / 3 (-40%) / 5 (+0%) | 9.38 / 5.63 (-40%) / 9.38 (+0%) | 80.0 / 62.1 (-22%) / 40.0 (-50%) | 0.71 / 0.61 (-14%) / 0.99 (+39%) | folded: nf 1, wn 840, wp 1600 / devices x2.42, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| nor2_1 | 3 / 3 (+0%) / 3 (+0%) | 5.63 / 5.63 (+0%) / 5.63 (+0%) | 135.0 / 135.2 (+0%) / 88.7 (-34%) | 0.52 / 0.52 (+0%) / 0.67 (+29%) | as drawn / devices x2.42, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| aoi21_1 | 5 / 5 (+0%) / 5 (+0%) | 9.38 / 9.38 (+0%) / 9.38 (+0%) | 154.9 / 156.4 (+1%) / 106.3 (-31%) | 0.46 / 0.47 (+1%) / 0.61 (+31%) | as drawn / devices x2.42, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| oai21_1 | 4 / 4 (+0%) / 4 (+0%) | 7.51 / 7.51 (+0%) / 7.51 (+0%) | 147.8 / 148.3 (+0%) / 103.7 (-30%) | 0.45 / 0.45 (+1%) / 0.53 (+18%) | as drawn / devices x1.84, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| mux2_1 | 9 / 9 (+0%) / 9 (+0%) | 16.89 / 16.89 (+0%) / 16.89 (+0%) | 278.3 / 285.5 (+3%) / 211.3 (-24%) | 0.97 / 0.99 (+2%) / 1.27 (+31%) | as drawn / devices x1.84, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| inv_8 | 9 / 5 (-44%) / 9 (+0%) | 16.89 / 9.38 (-44%) / 16.89 (+0%) | 15.8 / 19.5 (+23%) / 11.6 (-26%) | 2.55 / 2.12 (-17%) / 3.50 (+38%) | folded: nf 4, wn 840, wp 2000 / devices x1.99, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| clkbuf_1 | 3 / 3 (+0%) / 3 (+0%) | 5.63 / 5.63 (+0%) / 5.63 (+0%) | 92.8 / 94.3 (+2%) / 63.5 (-32%) | 1.29 / 1.31 (+1%) / 1.71 (+32%) | as drawn / devices x1.99, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| dlxtp_1 | 9 / 9 (+0%) / 9 (+0%) | 16.89 / 16.89 (+0%) / 16.89 (+0%) | 211.5 / 218.5 (+3%) / 159.6 (-25%) | 0.73 / 0.75 (+3%) / 0.97 (+33%) | as drawn / devices x1.84, each pfet as two stacked strips | stretch pass; narrow pass; strong pass |
+| dfxtp_1 | 18 / 18 (+0%) / 18 (+0%) | 33.78 / 33.78 (+0%) / 33.78 (+0%) | 274.5 / 285.8 (+4%) / 257.8 (-6%) | 1.52 / 1.57 (+4%) / 2.12 (+40%) | as drawn / devices x1.83 | stretch pass; narrow pass; strong pass |
 
