@@ -81,6 +81,25 @@ def test_liberty_update_replaces_only_the_named_cells(tmp_path, monkeypatch):
         [str(c) for c in old.get_groups("cell") if "inv_1" not in str(c.args[0])]
 
 
+@pytest.mark.parametrize("cell", ["inv_1", "fa_tgh21", "fill_8"])
+def test_liberty_update_inserts_a_new_cell_in_cells_order(tmp_path, monkeypatch, cell):
+    """`views --cells` on a cell the committed file does not have yet (a new cell): its group goes in at its
+    place in CELLS order.  A copy of the committed file with one cell's group taken out (the first, one in
+    the middle, the last) and updated with that group again is the committed file, byte for byte."""
+    src = liberty.lib_path("avens_s8", "tt")
+    name = f"avens_s8__{cell}"
+    grp = liberty.cell_group_of(src, name)
+    lb = parse_liberty(src.read_text())
+    lb.groups = [g for g in lb.groups if not (g.group_name == "cell" and str(g.args[0]).strip('"') == name)]
+    copy = tmp_path / src.name
+    copy.write_text(str(lb) + "\n")
+    assert name not in copy.read_text()
+    monkeypatch.setattr(liberty, "lib_path", lambda lib, corner: copy)
+    monkeypatch.setattr(liberty, "cell_text", lambda lib, corner, c: str(grp))
+    liberty.update("avens_s8", "tt", [cell])
+    assert copy.read_text() == src.read_text()
+
+
 @pytest.mark.parametrize("lib,corner", ALL_LIBS)
 def test_liberty_cells_are_regenerated(lib, corner):
     """Every Liberty (tt and ss, and ff 25 C, tt -40 C and tt 100 C): named as the kit names its views, at

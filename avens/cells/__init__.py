@@ -20,7 +20,8 @@ CELLS = {
     "fa_ptl8r": ("fa_ptl", {"kind": "ptl8", "restored": True}),
     "fa_ptl6": ("fa_ptl6", {}), "fa_ptl10": ("fa_ptl", {"kind": "ptl10"}),
     "fa_gdi12": ("fa_ptl", {"kind": "gdi12"}), "fa_serf": ("fa_serf", {}),
-    "fa_tgh21": ("fa_tg", {"kind": "tgh21"}), "fa_tg20": ("fa_tg", {"kind": "tg20"}),
+    "fa_tgh21": ("fa_tg", {"kind": "tgh21"}), "fa_tgh25": ("fa_tg", {"kind": "tgh25"}),
+    "fa_tg20": ("fa_tg", {"kind": "tg20"}),
     "nand2_1": ("nand2", {"nf": 1}), "nand2_2": ("nand2", {"nf": 2}), "nor2_1": ("nor2", {}),
     "aoi21_1": ("ao21", {}), "oai21_1": ("ao21", {"oai": True}), "mux2_1": ("mux2", {}),
     "inv_8": ("inv", {"nf": 8}), "clkbuf_1": ("buf", {"clk": True}),
@@ -103,6 +104,8 @@ FUNCTION = {
                 "swing": "reduced", "adder": True, "restore": {"SUM": "schmitt_buf_hl", "COUT": "schmitt_buf_lh"}},
     # transmission-gate adders (issue 17): full swing
     "fa_tgh21": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": SLOW, "adder": True},
+    # fa_tgh21 with its carry restored by two inverters (the ripple carry is inverter-driven)
+    "fa_tgh25": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": SLOW, "adder": True},
     "fa_tg20": {"inputs": ["A", "B", "CIN"], "outputs": ["SUM", "COUT"], "check": "logic", "period": SLOW, "adder": True},
     "nand2_1": {"inputs": ["A", "B"], "outputs": ["Y"], "check": "logic", "period": SLOW},
     "nand2_2": {"inputs": ["A", "B"], "outputs": ["Y"], "check": "logic"},

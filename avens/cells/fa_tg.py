@@ -19,6 +19,13 @@ IEEE JSSC 27(5), 1992; Weste and Harris, sec. 11.2.1.  A_b, B_b, C_b, P_b by inv
 TGs (A ? B_b : B); SUM = P ? C_b : CIN; COUT = P ? CIN : A (TG multiplexers).  A, B and CIN drive TG
 sources.
 
+fa_tgh25 (21T + carry restore, 25T): fa_tgh21 with its TG mux node co driving COUT through two inverters
+(co -> cb -> COUT), the restoring output stage of issue 17 (Weste and Harris sec. 11.2.1: a transmission-gate
+chain is an RC ladder whose delay grows with the square of its length, so long chains are broken by
+inverters).  In a ripple each bit's CIN is then driven by an inverter, as the characterizer drives a
+pass-transistor input (an inv_2), and the carry delay of n bits is the sum of n one-bit arcs instead of
+an RC ladder (fa_tgh21: 1.43x the sum at tt, reports/stacks.md).  SUM is fa_tgh21's.
+
 Every device is at the minimum width, W = 0.42 um (sizing bench tb/size_adder.py at 0.5 V tt and ss:
 wider pfets cut the delay by less than 2% and cost 13-16% more energy)."""
 from ..rows import make, row
@@ -42,6 +49,18 @@ def rows_tgh21():
     return n, p
 
 
+def rows_tgh25():
+    """Text rows (n, p): XOR2 | the two restoring inverters COUT <- cb <- co sharing one rail contact | xn
+    inverter and the co pull-down / pull-up | co TG | empty (pads) | SUM as in fa_tgh21.  (The inverters
+    after the SUM part, at the right edge, leave co to cross it: the router shares 8 grid resources.)"""
+    cn, cp = tg("co", "CIN", "x", "xn")
+    n = (f"{XOR_N} . c:COUT g:cb c:VGND g:co c:cb . . . c:xn g:x c:VGND g:n1 c:co . {cn} . . ."
+         " c:CIN g:xn c:SUM g:CIN c:xn")
+    p = (f"{XOR_P} . c:COUT g:cb c:VPWR g:co c:cb . c:xn g:x c:VPWR g:x u g:n1 c:co . {cp} . . ."
+         " c:CIN g:x c:SUM g:CIN c:x")
+    return n, p
+
+
 def rows_tg20():
     """Text rows (n, p): the A / B inverters | empty | the two TGs of P | empty | the P / CIN inverters |
     empty | the SUM TGs | empty | empty | the COUT TGs | empty.  Each TG pair shares no contact (two splits
@@ -59,5 +78,5 @@ def rows_tg20():
 
 
 def build(cell, slice_name, kind):
-    n, p = {"tgh21": rows_tgh21, "tg20": rows_tg20}[kind]()
+    n, p = {"tgh21": rows_tgh21, "tgh25": rows_tgh25, "tg20": rows_tg20}[kind]()
     return make(cell, slice_name, row(n), row(p), pins={"SUM": None, "COUT": None}, inputs=["A", "B", "CIN"], wp=420)

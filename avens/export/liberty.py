@@ -366,7 +366,9 @@ def report(libs):
 def update(lib, corner, cells):
     """Replace the groups of `cells` in the committed Liberty of lib at corner by their characterization in
     build/ (a cell redrawn without characterizing the whole library again); every other group stays as
-    committed.  The file is rewritten by the same writer, so an update with no cells leaves it unchanged."""
+    committed.  A cell the file does not have yet (a new cell) is inserted at its place in CELLS order: after
+    the last group of a cell that comes before it in CELLS (before the first cell group if none does).  The
+    file is rewritten by the same writer, so an update with no cells leaves it unchanged."""
     path = lib_path(lib, corner)
     if not path.exists():
         raise AvensError(f"no committed Liberty {path.relative_to(ROOT)}: run `make views` first")
@@ -376,11 +378,16 @@ def update(lib, corner, cells):
     head = parse_liberty(path.read_text())
     fresh = {f"{lib}__{c}": parse_liberty(f"library (x) {{ {cell_text(lib, corner, c)} }}").get_groups("cell")[0]
              for c in cells}
-    names = [str(g.args[0]).strip('"') for g in head.groups if g.group_name == "cell"]
-    missing = [n for n in fresh if n not in names]
-    if missing:
-        raise AvensError(f"{path.name} has no cell {', '.join(missing)}: write the whole library (`python -m avens views {lib}`)")
     head.groups = [fresh.get(str(g.args[0]).strip('"'), g) if g.group_name == "cell" else g for g in head.groups]
+    order = {f"{lib}__{c}": i for i, c in enumerate(CELLS)}
+    for name in sorted(fresh, key=order.get):
+        have = [str(g.args[0]).strip('"') if g.group_name == "cell" else None for g in head.groups]
+        if name in have:
+            continue
+        cell_at = [i for i, n in enumerate(have) if n is not None]
+        before = [i for i in cell_at if order.get(have[i], -1) < order[name]]
+        at = before[-1] + 1 if before else (cell_at[0] if cell_at else len(head.groups))
+        head.groups.insert(at, fresh[name])
     text = str(head) + "\n"
     parse_liberty(text)
     path.write_text(text)

@@ -21,7 +21,7 @@ endmodule
 // Every logic cell of the library.  Reduced-swing outputs (xor_3t, the GDI and pass-transistor adders,
 // fa_serf) are restored by a Schmitt buffer (or the Schmitt inverter) before they leave the block.
 module blk_cells (input clk, input [3:0] a, input [3:0] b, input cin, input sel, output [15:0] r,
-                  output [13:0] f);
+                  output [15:0] f);
     wire hi, lo;
     LIB__tieh u_hi (.HI(hi));
     LIB__tiel u_lo (.LO(lo));
@@ -77,6 +77,8 @@ module blk_cells (input clk, input [3:0] a, input [3:0] b, input cin, input sel,
     // its D changes only at rising edges, so it holds past the falling edge that closes the latch
     LIB__fa_tg20  u_tg20  (.A(a[1]), .B(b[0]), .CIN(cin), .SUM(f[11]), .COUT(f[6]));
     LIB__fa_tgh21 u_tgh21 (.A(a[3]), .B(b[2]), .CIN(sel), .SUM(f[7]), .COUT(f[8]));
+    // fa_tgh21 with its carry restored, its CIN on fa_tgh21's COUT (a 2-bit ripple)
+    LIB__fa_tgh25 u_tgh25 (.A(a[2]), .B(b[3]), .CIN(f[8]), .SUM(f[14]), .COUT(f[15]));
     LIB__dfxtp_1  u_ff    (.CLK(clk), .D(t1), .Q(f[9]));
     LIB__dlxtp_1  u_lat   (.GATE(clk), .D(f[9]), .Q(f[10]));
     // fa_ptl8 with its buffers inside (full swing), and fa_ptl6 with the complements it takes as pins,
@@ -91,7 +93,7 @@ module blk_cells (input clk, input [3:0] a, input [3:0] b, input cin, input sel,
 endmodule
 
 module blk (input clk, input [3:0] a, input [3:0] b, input cin, input sel, output [3:0] y, output cout,
-            output any, output [15:0] r, output [13:0] f);
+            output any, output [15:0] r, output [15:0] f);
     blk_dp    dp    (.clk(clk), .a(a), .b(b), .cin(cin), .sel(sel), .y(y), .cout(cout), .any(any));
     blk_cells cells (.clk(clk), .a(a), .b(b), .cin(cin), .sel(sel), .r(r), .f(f));
 endmodule
