@@ -31,7 +31,7 @@ from .slices import COLUMN, get_slice
 from .tech.layers import gds_layer
 from .tech.rules import rule
 
-ADDERS = ["fa_mirror28", "fa_tgh21", "fa_tg20", "fa_ptl8r"]     # adders stacked (full swing first; issue 14)
+ADDERS = ["fa_mirror28", "fa_tgh21", "fa_tgh25", "fa_tg20", "fa_ptl8r"]     # adders stacked (full swing first; issue 14)
 # stacks that fail their proof (measured reasons: reports/stacks.md, "Failing stacks")
 FAILING = ["rca4_fa_tgh21", "rca4_fa_tg20", "csa4_fa_tg20", "rca4_fa_ptl8r", "csa4_fa_ptl8r"]
 # the carry delay of the extracted simulation over OpenSTA's sum of Liberty arcs must lie within these
