@@ -823,6 +823,47 @@ module avens_s10__fa_tgh21 (
 endmodule
 `endcelldefine
 
+// Avens behavioural model: fa_tgh25
+`celldefine
+module avens_s10__fa_tgh25 (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM  = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    specify
+        (A => SUM) = (745.2, 568.3);
+        (B => SUM) = (734.9, 552.7);
+        (CIN => SUM) = (295, 145.4);
+        (A +=> COUT) = (793.1, 554);
+        (B +=> COUT) = (779.8, 537.3);
+        (CIN +=> COUT) = (346.8, 298.3);
+    endspecify
+endmodule
+`endcelldefine
+
 // Avens behavioural model: fa_tg20
 `celldefine
 module avens_s10__fa_tg20 (

@@ -823,6 +823,47 @@ module avens_s12__fa_tgh21 (
 endmodule
 `endcelldefine
 
+// Avens behavioural model: fa_tgh25
+`celldefine
+module avens_s12__fa_tgh25 (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM  = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    specify
+        (A => SUM) = (759, 581.1);
+        (B => SUM) = (748.6, 564.3);
+        (CIN => SUM) = (303.2, 150.4);
+        (A +=> COUT) = (809.2, 569.4);
+        (B +=> COUT) = (800, 553);
+        (CIN +=> COUT) = (358.8, 310.7);
+    endspecify
+endmodule
+`endcelldefine
+
 // Avens behavioural model: fa_tg20
 `celldefine
 module avens_s12__fa_tg20 (

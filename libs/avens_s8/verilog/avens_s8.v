@@ -819,6 +819,47 @@ module avens_s8__fa_tgh21 (
 endmodule
 `endcelldefine
 
+// Avens behavioural model: fa_tgh25
+`celldefine
+module avens_s8__fa_tgh25 (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM  = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    specify
+        (A => SUM) = (743.1, 565.6);
+        (B => SUM) = (733, 550);
+        (CIN => SUM) = (286.2, 140.4);
+        (A +=> COUT) = (786.1, 542.4);
+        (B +=> COUT) = (772.9, 527.4);
+        (CIN +=> COUT) = (337.2, 285.5);
+    endspecify
+endmodule
+`endcelldefine
+
 // Avens behavioural model: fa_tg20
 `celldefine
 module avens_s8__fa_tg20 (
