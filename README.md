@@ -257,7 +257,7 @@ vector simulation are rebuilt into `build/datasheets/`.
 ## Stacks (4-bit ripple-carry and carry-save)
 
 `make stacks` (run by `make test`) builds `rca4_<adder>` and `csa4_<adder>` in every slice for the adders
-listed in `ADDERS` of `avens/stack.py` (one line per adder: `fa_mirror28`, `fa_tgh21`, `fa_tg20`, `fa_ptl8r`),
+listed in `ADDERS` of `avens/stack.py` (one line per adder: `fa_mirror28`, `fa_tgh21`, `fa_tgh25`, `fa_tg20`, `fa_ptl8r`),
 except the stacks listed in `FAILING`, verifies each like a cell
 (both DRC decks, LVS against `schematics/stacks/<kind>.sch`, R+C simulation at tt and ss against
 `models/stacks/<kind>.v`, OpenSTA on the stack's netlist with the slice's Liberty beside the simulated
@@ -274,7 +274,8 @@ take other Zs (checked the same way). The
 stack schematics are drawn once on `schematics/stacks/adder.sym`, a placeholder bound at LVS to the
 adder's own schematic (pins reordered to the cell's), so a new adder needs no new schematic.
 
-What passes (`make stacks`): `rca4_fa_mirror28`, `csa4_fa_mirror28`, `csa4_fa_tgh21`, in all three slices.
+What passes (`make stacks`): `rca4_fa_mirror28`, `csa4_fa_mirror28`, `csa4_fa_tgh21`, `rca4_fa_tgh25`,
+`csa4_fa_tgh25`, in all three slices (`fa_tgh25`: rca4 sim/STA 1.10-1.20, csa4 0.96-0.99; `reports/tg_adders.md`).
 What fails (`FAILING`; `make stacks-failing` builds them, `reports/stacks.md` lists each with its measured
 reasons, and `tests/test_stacks.py` keeps one there only while it still fails): every other stack of the new
 adders. All of them are DRC-clean in both decks and match LVS in all three slices; what fails is timing:
@@ -285,7 +286,9 @@ adders. All of them are DRC-clean in both decks and match LVS in all three slice
   restoring stage (one RC network), while each Liberty arc is one gate driven by an inv_2 (how
   `avens/characterize.py` drives a pass-transistor input) into a lumped 5 fF. A Liberty arc cannot describe
   that chain; a restoring stage per bit (as `fa_mirror28`'s inverting carry has) or a chain-level timing
-  model would.
+  model would. `fa_tgh25` is `fa_tgh21` with that stage (two inverters from the TG mux node to COUT): its
+  rca4 lands at 1.20x (tt) and 1.13x (ss) in avens_s8 and passes, though at four bits it is not faster
+  (1.83 against 1.45 us at tt) and costs 3 columns and 44% more energy per add.
 - `csa4_fa_tg20`: at ss the one-bit CIN -> COUT is 0.70-0.72x OpenSTA's (tt 0.77-0.79, inside). The stack
   bench drives CIN with an ideal ramp, the Liberty with an inv_2: `tb/stack_pass_input.py fa_tg20 avens_s8`
   (bit 0 of the extracted csa4, A0 = 1, B0 = 0, 5 fF per output) gives CIN0 -> COUT0 at ss 406 / 346 ns
@@ -300,7 +303,8 @@ adders. All of them are DRC-clean in both decks and match LVS in all three slice
   longer rca4 period for this adder, or a tt Liberty that meets SPEC 6, are decisions for the issue, not made
   here.
 
-Where the restoring buffers go: `fa_mirror28`, `fa_tgh21`, `fa_tg20` are full swing and have none.
+Where the restoring buffers go: `fa_mirror28`, `fa_tgh21`, `fa_tg20` are full swing and have none;
+`fa_tgh25` restores its carry inside the cell (two minimum inverters on COUT, every bit).
 `fa_ptl8r` is `fa_ptl8` with `schmitt_buf_hl` on SUM and `schmitt_buf_lh` on COUT inside the cell, so the
 carry is restored in every bit and the stack adds no buffer. What they cost (`reports/comparison.md`,
 avens_s8, 0.5 V, the cell bench; the table is in `reports/stacks.md`): area 68.82 against 42.54 um^2

@@ -8,6 +8,7 @@ Verilog and datasheets through the flow (`reports/status.md`, `reports/abutment.
 | cell | devices | topology (source) | columns at avens_s8 |
 |---|---|---|---|
 | `fa_tgh21` | 21 | static 10T XOR2 (A, B on gates only) and xn = !x; SUM = x ? !CIN : CIN by a TG and an inverter of CIN powered by x / xn; COUT = x ? CIN (TG) : A, pulled down by n1 = NOR(A, B), up by !n1 . !x (Weste and Harris, *CMOS VLSI Design* 4e, sec. 11.2.1; Zhuang and Wu, IEEE JSSC 27(5), 1992) | 17 |
+| `fa_tgh25` | 25 | fa_tgh21 with its carry restored: the COUT mux node drives COUT through two inverters (below) | 20 |
 | `fa_tg20` | 20 | TGA: inverters for A_b, B_b, C_b, P_b; P = A ? B_b : B (two TGs); SUM = P ? C_b : CIN; COUT = P ? CIN : A (TG multiplexers) (Zhuang and Wu 1992; Weste and Harris sec. 11.2.1) | 24 |
 
 Every device is W = 0.42 um, L = 0.15 um: the sizing bench `tb/size_adder.py` (the library's vector
@@ -95,6 +96,66 @@ about 11 times as long. That is the Elmore growth of a chain of pass gates with 
 between them (1 + 2 + 3 + 4 = 10 units for 4 bits). The levels do not need a buffer; for delay, a
 restoring stage every two to four bits would pay off in longer chains (not built: the carry-chain
 blocks of SPEC 7 are another issue). The ripple test (`tests/test_tg.py`) checks both adders at tt.
+
+## fa_tgh25: the carry restored (issue 17, finding of issue 14)
+
+The ripple above keeps its levels, but its delay is one RC network: in the 4-bit stack `rca4_fa_tgh21`
+(`reports/stacks.md`) the extracted CIN0 -> COUT3 is 1.43x (tt) and 1.34x (ss) OpenSTA's sum of the four
+Liberty arcs, each characterized with CIN driven by an inv_2, outside the stack's 0.75-1.33 bound: the stack
+fails. `fa_tgh25` is `fa_tgh21` with the restoring stage the issue asks for: the TG mux node (co: CIN through
+the TG when x = 1, pulled down by n1 or up by !x.!n1 when x = 0) drives COUT through two minimum inverters
+(co -> cb -> COUT), so every bit's COUT, the next bit's CIN, is an inverter output, as the characterizer
+assumes (`tests/test_tg.py` checks it on Magic's extraction: COUT touches exactly one nfet to VGND and one
+pfet to VPWR on one gate net; fa_tgh21's does not). SUM is fa_tgh21's. 25 devices, all W = 0.42 um.
+A one-inverter restore needs the mux node to carry !COUT, hence !CIN at the TG: an inverter on CIN (or the
+SUM node, which is !CIN when x = 1, at the price of loading SUM with the carry) costs as much or more.
+
+Recipe (`avens/cells/fa_tg.py`, `rows_tgh25`): XOR2 | the two inverters sharing one rail contact | xn
+inverter and the co pull network | co TG | pad column | SUM part. 20 columns (9.20 um). With the inverters
+at the right edge after the SUM part (the obvious place) co has to cross the SUM part and the router left
+8 shared grid resources after all 60 pad placements; next to the XOR it routes on the first placement.
+
+| cell | columns | area um^2 (x fa_1 20.02) | corner | worst delay | CIN -> COUT (one bit, worst) | energy / vector fJ (x fa_1) | leakage pW mean / worst |
+|---|---|---|---|---|---|---|---|
+| fa_tgh21 | 17 | 21.27 (1.06) | tt | 633 ns, Ar->SUM | 121 ns | 2.46 (1.10) | 5.40 / 6.21 |
+| fa_tgh21 | 17 | 21.27 (1.06) | ss | 2.36 us, Ar->SUM | 721 ns | 2.46 (1.10) | 0.48 / 0.55 |
+| **fa_tgh25** | 20 | 25.02 (1.25) | tt | 738 ns, Ar->COUT | 305 ns | 3.10 (1.38) | 6.95 / 7.76 |
+| **fa_tgh25** | 20 | 25.02 (1.25) | ss | 3.09 us, Br->COUT | 1.42 us | 3.10 (1.39) | 0.62 / 0.68 |
+
+Extracted (R+C), avens_s8, 0.5 V, 25 C, 5 fF per output, the cell bench of `python -m avens verify` (every
+single-input transition from every state, 25 vectors, period 2 us tt / 20 us ss; both cells run here on it,
+fa_tgh21's numbers equal its rows above); leakage from the characterization's static states (DC, gmin
+1e-15). Levels: SUM 0.49992 / 0.00002 V, COUT 0.5000 / 0.000004 V at tt, within 0.1 mV of the rails at ss.
+Both DRC decks 0 (between taps and in the abutment array), LVS match, tt and ss pass in avens_s8, avens_s10
+and avens_s12 (worst delay 744 / 763 ns tt, 3.12 / 3.20 us ss; energy 3.12 / 3.19 fJ), and in the goal
+libraries avens_s12n, avens_s12s (devices x1.83) and avens_s10s (x1.83).
+
+The 4-bit stacks (`python -m avens stack`, the bench and bound of `reports/stacks.md`):
+
+| stack | slice | area um^2 | corner | carry delay sim | STA | sim/STA | worst delay (arc) | energy per add fJ | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| rca4_fa_tgh25 | avens_s8 | 110.1 | tt | 1.826 us (CIN0r->COUT3r) | 1.527 us | 1.196 | 2.117 us (A0r->COUT3r) | 9.84 | pass |
+| rca4_fa_tgh25 | avens_s8 | 110.1 | ss | 7.617 us (CIN0f->COUT3f) | 6.771 us | 1.125 | 8.961 us (A0f->COUT3f) | 9.85 | pass |
+| rca4_fa_tgh25 | avens_s10 | 137.6 | tt | 1.885 us | 1.589 us | 1.186 | 2.192 us | 10.04 | pass |
+| rca4_fa_tgh25 | avens_s10 | 137.6 | ss | 7.812 us | 7.060 us | 1.106 | 9.325 us | 10.06 | pass |
+| rca4_fa_tgh25 | avens_s12 | 165.2 | tt | 1.961 us | 1.654 us | 1.185 | 2.279 us | 10.31 | pass |
+| rca4_fa_tgh25 | avens_s12 | 165.2 | ss | 8.111 us | 7.393 us | 1.097 | 9.568 us | 10.33 | pass |
+| csa4_fa_tgh25 | avens_s8 | 110.1 | tt | 332.9 ns (CIN3r->COUT3r) | 337.9 ns | 0.985 | 771 ns (A2r->COUT2r) | 12.12 | pass |
+| csa4_fa_tgh25 | avens_s8 | 110.1 | ss | 1.583 us (CIN3f->COUT3f) | 1.599 us | 0.990 | 3.291 us (B2r->COUT2r) | 11.98 | pass |
+| csa4_fa_tgh25 | avens_s10 | 137.6 | tt | 340.0 ns | 348.5 ns | 0.976 | 777 ns | 12.20 | pass |
+| csa4_fa_tgh25 | avens_s10 | 137.6 | ss | 1.619 us | 1.660 us | 0.975 | 3.302 us | 12.00 | pass |
+| csa4_fa_tgh25 | avens_s12 | 165.2 | tt | 346.8 ns | 359.6 ns | 0.964 | 791 ns | 12.44 | pass |
+| csa4_fa_tgh25 | avens_s12 | 165.2 | ss | 1.651 us | 1.729 us | 0.955 | 3.337 us | 12.23 | pass |
+
+Every stack: Magic and KLayout DRC 0, LVS match, 60 + 64 (rca4) or 25 + 64 (csa4) vectors, all outputs
+within 0.1 mV of the rails. Against `rca4_fa_tgh21` (avens_s8): the chain is now described by its Liberty
+arcs (1.20x / 1.13x instead of 1.43x / 1.34x), but it is not faster at four bits: 1.83 us against 1.45 us at
+tt, 7.62 against 7.53 us at ss, for 16% more area (110.1 against 95.1 um^2) and 44% more energy per add
+(9.84 against 6.84 fJ). Two inverters per bit cost more than the quadratic growth of a four-gate RC ladder
+saves; the restore pays in delay only on longer chains. What it buys is a carry that static timing can
+trust. Where the remaining 1.1-1.2x (rca4) comes from is not measured here; a likely part: in the stack
+bit i's minimum COUT inverter drives bit i+1's CIN (two TG sources, the CIN inverter's gates) through the Z
+link, where the Liberty arc had an inv_2 on CIN (csa4, one bit driven by the bench's ramp, is at 0.96-0.99).
 
 ## Damaged copy
 
