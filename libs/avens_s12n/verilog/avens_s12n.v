@@ -823,6 +823,47 @@ module avens_s12n__fa_tgh21 (
 endmodule
 `endcelldefine
 
+// Avens behavioural model: fa_tgh25
+`celldefine
+module avens_s12n__fa_tgh25 (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM  = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    specify
+        (A => SUM) = (790, 607.5);
+        (B => SUM) = (779.6, 591.8);
+        (CIN => SUM) = (303.6, 176.7);
+        (A +=> COUT) = (850.1, 594.3);
+        (B +=> COUT) = (836.8, 578.6);
+        (CIN +=> COUT) = (393.4, 319.6);
+    endspecify
+endmodule
+`endcelldefine
+
 // Avens behavioural model: fa_tg20
 `celldefine
 module avens_s12n__fa_tg20 (

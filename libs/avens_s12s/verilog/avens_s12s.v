@@ -823,6 +823,47 @@ module avens_s12s__fa_tgh21 (
 endmodule
 `endcelldefine
 
+// Avens behavioural model: fa_tgh25
+`celldefine
+module avens_s12s__fa_tgh25 (
+    A,
+    B,
+    CIN,
+    SUM,
+    COUT
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output SUM;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign SUM  = A ^ B ^ CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    specify
+        (A => SUM) = (622.6, 476.3);
+        (B => SUM) = (610.5, 338);
+        (CIN => SUM) = (212.7, 85.8);
+        (A +=> COUT) = (654.4, 472.7);
+        (B +=> COUT) = (527.4, 645.3);
+        (CIN +=> COUT) = (260.2, 238.8);
+    endspecify
+endmodule
+`endcelldefine
+
 // Avens behavioural model: fa_tg20
 `celldefine
 module avens_s12s__fa_tg20 (
