@@ -21,7 +21,7 @@ from .compact import layout
 from .slices import SLICES
 from .verify._run import pdk_root
 
-OURS = ["fa_mirror28", "fa_tgh21", "fa_tg20", "fa_serf", "fa_gdi12", "fa_ptl10", "fa_ptl8", "fa_ptl8r", "fa_ptl6",
+OURS = ["fa_mirror28", "fa_tgh21", "fa_tgh25", "fa_tg20", "fa_serf", "fa_gdi12", "fa_ptl10", "fa_ptl8", "fa_ptl8r", "fa_ptl6",
         "xor_3t", "xor2", "xnor2", "ha", "maj3"]
 # kit cell -> (our cell whose pin roles and Verilog model it shares)
 KIT = {"fa_1": "fa_mirror28", "xor2_1": "xor2", "ha_1": "ha", "maj3_1": "maj3"}
@@ -91,7 +91,7 @@ def run(jobs=None):
 
 # area twins at the kit's height (issue 10): our cell -> sky130_fd_sc_hd cell
 TWINS = {"inv_1": "inv_1", "inv_2": "inv_2", "inv_4": "inv_4", "buf_1": "buf_1", "xor2": "xor2_1",
-         "xnor2": "xnor2_1", "ha": "ha_1", "maj3": "maj3_1", "fa_mirror28": "fa_1", "fa_tgh21": "fa_1",
+         "xnor2": "xnor2_1", "ha": "ha_1", "maj3": "maj3_1", "fa_mirror28": "fa_1", "fa_tgh21": "fa_1", "fa_tgh25": "fa_1",
          "fa_tg20": "fa_1", "tinv": "einvp_1", "nand2_1": "nand2_1", "nand2_2": "nand2_2", "nor2_1": "nor2_1",
          "aoi21_1": "a21oi_1", "oai21_1": "o21ai_1",
          "mux2_1": "mux2_1", "clkbuf_1": "clkbuf_1", "inv_8": "inv_8", "dlxtp_1": "dlxtp_1", "dfxtp_1": "dfxtp_1"}

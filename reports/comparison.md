@@ -34,6 +34,7 @@ cell with a kit twin: at most 1.20x its area.
 | fa_gdi12 | 8.74 | 23.77 | 41.29 | - | - | - | - |
 | fa_serf | 4.60 | 12.51 | 21.27 | - | - | - | - |
 | fa_tgh21 | 7.82 | 21.27 | - | fa_1 | 20.02 | 1.06 | ok |
+| fa_tgh25 | 9.20 | 25.02 | - | fa_1 | 20.02 | 1.25 | **over** |
 | fa_tg20 | 11.04 | 30.03 | - | fa_1 | 20.02 | 1.50 | **over** |
 | nand2_1 | 1.38 | 3.75 | - | nand2_1 | 3.75 | 1.00 | ok |
 | nand2_2 | 2.30 | 6.26 | - | nand2_2 | 6.26 | 1.00 | ok |
@@ -127,6 +128,8 @@ of SPEC 4.3 (5%; 20% for reduced-swing cells).
 | avens_s10__ha | 17.20 | 0.5 | ss | 20 us | ok | 1.04 us | Br->SUM | 2.06 | 1.875 | 1.406 / 2.179 |
 | avens_s10__maj3 | 12.51 | 0.5 | tt | 2 us | ok | 212.908 ns | Bf->X | 0.78 | 0.938 | 5.167 / 8.260 |
 | avens_s10__maj3 | 12.51 | 0.5 | ss | 20 us | ok | 1.05 us | Ar->X | 0.79 | 0.938 | 0.755 / 1.175 |
+| avens_s10__fa_tgh25 | 31.28 | 0.5 | tt | 2 us | ok | 744.053 ns | Ar->COUT | 3.12 | 0.938 | 6.952 / 7.757 |
+| avens_s10__fa_tgh25 | 31.28 | 0.5 | ss | 20 us | ok | 3.12 us | Br->COUT | 3.13 | 0.938 | 0.619 / 0.684 |
 | avens_s12__fa_mirror28 | 33.78 | 0.5 | tt | 2 us | ok | 406.572 ns | Bf->SUM | 2.46 | 2.812 | 11.164 / 12.572 |
 | avens_s12__fa_mirror28 | 33.78 | 0.5 | ss | 20 us | ok | 1.90 us | Ar->SUM | 2.47 | 2.812 | 1.627 / 1.780 |
 | avens_s12__fa_serf | 18.77 | 0.5 | tt | 20 us | FAIL | 16.09 us | Br->SUM | 1.57 | 2.812 | 4.308 / 8.489 |
@@ -151,6 +154,8 @@ of SPEC 4.3 (5%; 20% for reduced-swing cells).
 | avens_s12__ha | 20.64 | 0.5 | ss | 20 us | ok | 1.07 us | Br->SUM | 2.11 | 1.875 | 1.406 / 2.179 |
 | avens_s12__maj3 | 15.01 | 0.5 | tt | 2 us | ok | 214.293 ns | Bf->X | 0.79 | 0.938 | 5.167 / 8.260 |
 | avens_s12__maj3 | 15.01 | 0.5 | ss | 20 us | ok | 1.05 us | Ar->X | 0.79 | 0.938 | 0.755 / 1.175 |
+| avens_s12__fa_tgh25 | 37.54 | 0.5 | tt | 2 us | ok | 762.596 ns | Ar->COUT | 3.19 | 0.938 | 6.951 / 7.757 |
+| avens_s12__fa_tgh25 | 37.54 | 0.5 | ss | 20 us | ok | 3.20 us | Br->COUT | 3.19 | 0.938 | 0.619 / 0.684 |
 
 ## Adders at 0.5 V: energy and contention
 
@@ -174,6 +179,8 @@ driven node (the 3T XOR at A=0, B=1; the carry mux).
 | avens_s8__fa_ptl8r | ss | ok | 338.1 | 3.35 / 12.1 | 139.3x |
 | avens_s8__fa_ptl6 | tt | FAIL | 1.4 | 0.0227 / 0.0777 | 0.6x |
 | avens_s8__fa_ptl6 | ss | FAIL | 1.6 | 0.00462 / 0.0166 | 0.7x |
+| avens_s8__fa_tgh25 | 25.02 | 0.5 | tt | 2 us | ok | 737.944 ns | Ar->COUT | 3.10 | 0.938 | 6.952 / 7.757 |
+| avens_s8__fa_tgh25 | 25.02 | 0.5 | ss | 20 us | ok | 3.09 us | Br->COUT | 3.11 | 0.938 | 0.619 / 0.684 |
 | sky130_fd_sc_hd__fa_1 | tt | ok | 2.3 | 4.63e-05 / 5.98e-05 | 0.9x |
 | sky130_fd_sc_hd__fa_1 | ss | ok | 2.3 | 1.49e-05 / 2.12e-05 | 0.9x |
 
