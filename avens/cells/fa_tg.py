@@ -20,11 +20,13 @@ TGs (A ? B_b : B); SUM = P ? C_b : CIN; COUT = P ? CIN : A (TG multiplexers).  A
 sources.
 
 fa_tgh25 (21T + carry restore, 25T): fa_tgh21 with its TG mux node co driving COUT through two inverters
-(co -> cb -> COUT), the restoring output stage of issue 17 (Weste and Harris sec. 11.2.1: a transmission-gate
-chain is an RC ladder whose delay grows with the square of its length, so long chains are broken by
-inverters).  In a ripple each bit's CIN is then driven by an inverter, as the characterizer drives a
-pass-transistor input (an inv_2), and the carry delay of n bits is the sum of n one-bit arcs instead of
-an RC ladder (fa_tgh21: 1.43x the sum at tt, reports/stacks.md).  SUM is fa_tgh21's.
+(co -> cb -> COUT), the restoring output stage of issue 17.  A chain of n transmission gates is an RC
+ladder whose Elmore delay grows as n^2, and is broken by buffers (J. Rabaey, A. Chandrakasan, B. Nikolic,
+Digital Integrated Circuits, 2nd ed., sec. 6.3, delay in transmission-gate networks); here every bit
+buffers.  In a ripple each bit's CIN is then driven by an inverter, as the characterizer drives a
+pass-transistor input (an inv_2), and the carry delay of 4 bits is close to the sum of the four one-bit
+arcs (rca4: 1.10-1.20x; fa_tgh21's RC ladder: 1.43x at tt; reports/tg_adders.md).  SUM is fa_tgh21's.
+The two inverters are minimum devices too (not re-sized by the sizing bench).
 
 Every device is at the minimum width, W = 0.42 um (sizing bench tb/size_adder.py at 0.5 V tt and ss:
 wider pfets cut the delay by less than 2% and cost 13-16% more energy)."""
