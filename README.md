@@ -135,6 +135,12 @@ to cross the band. Area is reported, not hidden (`reports/comparison.md`).
 and `libs/<slice>/verilog/<slice>.v`, laid out as the kit's `libs.ref`. Both are committed. The Verilog's
 specify delays are read from the committed tt Liberty (one source of timing).
 
+One cell redrawn or added without characterizing the whole library again: characterize it at every corner
+the library has a Liberty for (`python -m avens corners CELL SLICE`, then `python -m avens char CELL SLICE
+CORNER`), regenerate the LEF (`python -m avens lef SLICE...`), then `python -m avens views --cells CELL... --
+SLICE...` replaces the cell's group in every committed corner file, or inserts a new cell's group at its
+place in `CELLS` order, and rewrites the library Verilog; every other group stays as committed.
+
 What `make test` (CI) checks of them: the full characterization takes about an hour on 2 cores (the slow
 reduced-swing and restored cells dominate: `fa_ptl8r` alone is 650 s per slice and corner), so CI does not
 redo it. Instead (`make ci-views`): every arc of every logic cell of every slice, at tt and ss, is
