@@ -43,35 +43,39 @@ def pin_failures():
     return {lib: short_pins(r) for lib, r in saved.items() if r is not None} or None
 
 
+def status_row(lib, cell, short):
+    """(row of reports/status.md, passes) of one cell in one slice; short: pin_failures()."""
+    p = ROOT / "build" / lib / cell / "result.json"
+    if not p.exists():
+        return f"| {lib} | {cell} | **no result** (the run stopped: see build/{lib}/{cell}/) ||||||||", False
+    r = json.loads(p.read_text())
+    d = r["drc"]
+    drc = f"{d['tapped']['magic']['count']}/{d['array']['magic']['count']}"
+    kl = f"{d['tapped']['klayout']['count']}/{d['array']['klayout']['count']}"
+    dc = r["sim"].get("dc")
+    tt = _sim(r, "tt") if dc is None else ("ok " if dc["ok"] else "**FAIL** ") + dc["test"] + ("" if dc["ok"] else ": " + "; ".join(dc["fails"][:2]))
+    ss = _sim(r, "ss") if dc is None else "(DC)"
+    orig = "ok" if r["original"]["ok"] else "**equal to " + ",".join(r["original"]["equal"]) + "**"
+    orig += f" ({r['original']['compared']} kit cells)"
+    if short is None or lib not in short:
+        pa, pa_ok = "not run", True
+    else:
+        miss = short[lib].get(f"{lib}__{cell}", [])
+        pa, pa_ok = ("ok" if not miss else "**FAIL** " + "; ".join(miss)), not miss
+    ok = r["ok"] and pa_ok
+    verdict = "PASS" if ok else "**FAIL**"
+    return f"| {lib} | {cell} | {verdict} | {drc} | {kl} | {r['lvs']['verdict']} | {pa} | {tt} | {ss} | {orig} | {r['seconds']} |", ok
+
+
 def status(*slices):
     slices = slices or tuple(SLICES)
     rows, bad = [], 0
     short = pin_failures()
     for lib in slices:
         for cell in CELLS:
-            p = ROOT / "build" / lib / cell / "result.json"
-            if not p.exists():
-                rows.append(f"| {lib} | {cell} | **no result** (the run stopped: see build/{lib}/{cell}/) ||||||||")
-                bad += 1
-                continue
-            r = json.loads(p.read_text())
-            d = r["drc"]
-            drc = f"{d['tapped']['magic']['count']}/{d['array']['magic']['count']}"
-            kl = f"{d['tapped']['klayout']['count']}/{d['array']['klayout']['count']}"
-            dc = r["sim"].get("dc")
-            tt = _sim(r, "tt") if dc is None else ("ok " if dc["ok"] else "**FAIL** ") + dc["test"] + ("" if dc["ok"] else ": " + "; ".join(dc["fails"][:2]))
-            ss = _sim(r, "ss") if dc is None else "(DC)"
-            orig = "ok" if r["original"]["ok"] else "**equal to " + ",".join(r["original"]["equal"]) + "**"
-            orig += f" ({r['original']['compared']} kit cells)"
-            if short is None or lib not in short:
-                pa, pa_ok = "not run", True
-            else:
-                miss = short[lib].get(f"{lib}__{cell}", [])
-                pa, pa_ok = ("ok" if not miss else "**FAIL** " + "; ".join(miss)), not miss
-            ok = r["ok"] and pa_ok
-            verdict = "PASS" if ok else "**FAIL**"
+            row, ok = status_row(lib, cell, short)
+            rows.append(row)
             bad += not ok
-            rows.append(f"| {lib} | {cell} | {verdict} | {drc} | {kl} | {r['lvs']['verdict']} | {pa} | {tt} | {ss} | {orig} | {r['seconds']} |")
     start = ROOT / "build" / ".start"
     wall = f"{time.time() - int(start.read_text()):.0f} s" if start.exists() else "n/a (report made outside a full run)"
     head = [

@@ -38,6 +38,7 @@ a pin it reaches at fewer than two points fails the cell (SPEC 4.1).
 | avens_s8 | fa_gdi12 | **FAIL** | 0/0 | 0/0 | match | ok | **FAIL** SUM 0.075/0.167, COUT 0.111/0.224; 19568.7 ns Ar->COUT @ 20000 ns; through schmitt_buf_hl/schmitt_buf_lh **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.167 V, model 0; vector 4 110: SUM=0.107 V, model 0 | **FAIL** SUM 0.406/0.143, COUT 0.110/0.214; 155302.4 ns Ar->COUT @ 200000 ns; through schmitt_buf_hl/schmitt_buf_lh **FAIL** SUM 0.500/0.000, COUT 0.000/0.500; vector 2 000: SUM=0.143 V, model 0; vector 4 110: COUT=0.110 V, model 1 | ok (7 kit cells) | 27.1 |
 | avens_s8 | fa_serf | **FAIL** | 0/0 | 0/0 | match | ok | **FAIL** SUM 0.259/0.298, COUT 0.112/0.142; 19766.2 ns Ar->SUM @ 20000 ns; through schmitt_buf_hl/schmitt_buf_lh **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.252 V, model 0; vector 4 110: COUT=0.112 V, model 1 | **FAIL** SUM 0.262/0.427, COUT 0.114/0.123; 144372.5 ns Br->SUM @ 200000 ns; through schmitt_buf_hl/schmitt_buf_lh **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.378 V, model 0; vector 4 110: COUT=0.114 V, model 1 | ok (20 kit cells) | 22.5 |
 | avens_s8 | fa_tgh21 | PASS | 0/0 | 0/0 | match | ok | ok SUM 0.500/0.000, COUT 0.500/0.000; 633.4 ns Ar->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2361.8 ns Ar->SUM @ 20000 ns | ok (17 kit cells) | 20.2 |
+| avens_s8 | fa_tgh25 | PASS | 0/0 | 0/0 | match | ok | ok SUM 0.500/0.000, COUT 0.500/0.000; 737.9 ns Ar->COUT @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 3089.1 ns Br->COUT @ 20000 ns | ok (8 kit cells) | 14.0 |
 | avens_s8 | fa_tg20 | PASS | 0/0 | 0/0 | match | ok | ok SUM 0.500/0.000, COUT 0.500/0.000; 583.2 ns Bf->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2202.0 ns Bf->SUM @ 20000 ns | ok (9 kit cells) | 27.7 |
 | avens_s8 | nand2_1 | PASS | 0/0 | 0/0 | match | ok | ok Y 0.500/0.000; 118.4 ns Ar->Y @ 2000 ns | ok Y 0.500/0.000; 807.2 ns Ar->Y @ 20000 ns | ok (12 kit cells) | 16.8 |
 | avens_s8 | nand2_2 | PASS | 0/0 | 0/0 | match | ok | ok Y 0.500/0.001; 76.6 ns Ar->Y @ 200 ns | ok Y 0.500/0.000; 509.1 ns Ar->Y @ 2000 ns | ok (21 kit cells) | 18.0 |
@@ -80,6 +81,7 @@ a pin it reaches at fewer than two points fails the cell (SPEC 4.1).
 | avens_s10 | fa_gdi12 | **FAIL** | 0/0 | 0/0 | match | ok | **FAIL** SUM 0.075/0.167, COUT 0.109/0.224; 16474.1 ns CINr->COUT @ 20000 ns; through schmitt_buf_hl/schmitt_buf_lh **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.167 V, model 0; vector 4 110: SUM=0.108 V, model 0 | **FAIL** SUM 0.406/0.144, COUT 0.109/0.214; 158738.1 ns Ar->COUT @ 200000 ns; through schmitt_buf_hl/schmitt_buf_lh **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.144 V, model 0; vector 4 110: COUT=0.109 V, model 1 | ok (0 kit cells) | 26.7 |
 | avens_s10 | fa_serf | **FAIL** | 0/0 | 0/0 | match | ok | **FAIL** SUM 0.258/0.307, COUT 0.111/0.143; 15760.5 ns Br->SUM @ 20000 ns; through schmitt_buf_hl/schmitt_buf_lh **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.263 V, model 0; vector 4 110: COUT=0.111 V, model 1 | **FAIL** SUM 0.261/0.432, COUT 0.113/0.124; 147376.7 ns Br->SUM @ 200000 ns; through schmitt_buf_hl/schmitt_buf_lh **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.387 V, model 0; vector 4 110: COUT=0.113 V, model 1 | ok (0 kit cells) | 19.9 |
 | avens_s10 | fa_tgh21 | PASS | 0/0 | 0/0 | match | ok | ok SUM 0.500/0.000, COUT 0.500/0.000; 647.7 ns Ar->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2412.7 ns Ar->SUM @ 20000 ns | ok (0 kit cells) | 16.8 |
+| avens_s10 | fa_tgh25 | PASS | 0/0 | 0/0 | match | ok | ok SUM 0.500/0.000, COUT 0.500/0.000; 744.1 ns Ar->COUT @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 3121.2 ns Br->COUT @ 20000 ns | ok (0 kit cells) | 16.2 |
 | avens_s10 | fa_tg20 | PASS | 0/0 | 0/0 | match | ok | ok SUM 0.500/0.000, COUT 0.500/0.000; 595.7 ns Bf->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2247.4 ns Bf->SUM @ 20000 ns | ok (0 kit cells) | 18.5 |
 | avens_s10 | nand2_1 | PASS | 0/0 | 0/0 | match | ok | ok Y 0.500/0.000; 120.2 ns Ar->Y @ 2000 ns | ok Y 0.500/0.000; 818.8 ns Ar->Y @ 20000 ns | ok (0 kit cells) | 13.0 |
 | avens_s10 | nand2_2 | PASS | 0/0 | 0/0 | match | ok | ok Y 0.500/0.001; 78.4 ns Ar->Y @ 200 ns | ok Y 0.500/0.000; 520.6 ns Ar->Y @ 2000 ns | ok (0 kit cells) | 15.3 |
@@ -122,6 +124,7 @@ a pin it reaches at fewer than two points fails the cell (SPEC 4.1).
 | avens_s12 | fa_gdi12 | **FAIL** | 0/0 | 0/0 | match | ok | **FAIL** SUM 0.074/0.168, COUT 0.108/0.224; 16734.5 ns CINr->COUT @ 20000 ns; through schmitt_buf_hl/schmitt_buf_lh **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.168 V, model 0; vector 4 110: SUM=0.108 V, model 0 | **FAIL** SUM 0.405/0.144, COUT 0.107/0.215; 162083.7 ns Ar->COUT @ 200000 ns; through schmitt_buf_hl/schmitt_buf_lh **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.144 V, model 0; vector 4 110: COUT=0.107 V, model 1 | ok (0 kit cells) | 22.5 |
 | avens_s12 | fa_serf | **FAIL** | 0/0 | 0/0 | match | ok | **FAIL** SUM 0.258/0.316, COUT 0.109/0.143; 16089.3 ns Br->SUM @ 20000 ns; through schmitt_buf_hl/schmitt_buf_lh **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.274 V, model 0; vector 4 110: COUT=0.109 V, model 1 | **FAIL** SUM 0.260/0.437, COUT 0.112/0.124; 150423.1 ns Br->SUM @ 200000 ns; through schmitt_buf_hl/schmitt_buf_lh **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.395 V, model 0; vector 4 110: COUT=0.112 V, model 1 | ok (0 kit cells) | 20.4 |
 | avens_s12 | fa_tgh21 | PASS | 0/0 | 0/0 | match | ok | ok SUM 0.500/0.000, COUT 0.500/0.000; 662.9 ns Ar->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2471.2 ns Ar->SUM @ 20000 ns | ok (0 kit cells) | 17.7 |
+| avens_s12 | fa_tgh25 | PASS | 0/0 | 0/0 | match | ok | ok SUM 0.500/0.000, COUT 0.500/0.000; 762.6 ns Ar->COUT @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 3196.0 ns Br->COUT @ 20000 ns | ok (0 kit cells) | 16.3 |
 | avens_s12 | fa_tg20 | PASS | 0/0 | 0/0 | match | ok | ok SUM 0.500/0.000, COUT 0.500/0.000; 609.5 ns Bf->SUM @ 2000 ns | ok SUM 0.500/0.000, COUT 0.500/0.000; 2299.5 ns Bf->SUM @ 20000 ns | ok (0 kit cells) | 17.8 |
 | avens_s12 | nand2_1 | PASS | 0/0 | 0/0 | match | ok | ok Y 0.500/0.000; 121.9 ns Ar->Y @ 2000 ns | ok Y 0.500/0.000; 829.8 ns Ar->Y @ 20000 ns | ok (0 kit cells) | 12.4 |
 | avens_s12 | nand2_2 | PASS | 0/0 | 0/0 | match | ok | ok Y 0.500/0.002; 80.0 ns Ar->Y @ 200 ns | ok Y 0.500/0.000; 531.6 ns Ar->Y @ 2000 ns | ok (0 kit cells) | 13.3 |
