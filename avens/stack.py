@@ -31,7 +31,7 @@ from .slices import COLUMN, get_slice
 from .tech.layers import gds_layer
 from .tech.rules import rule
 
-ADDERS = ["fa_mirror28", "fa_tgh21", "fa_tg20", "fa_ptl8r"]     # adders stacked (full swing first; issue 14)
+ADDERS = ["fa_mirror28", "fa_tgh21", "fa_tgh25", "fa_tg20", "fa_ptl8r"]     # adders stacked (full swing first; issue 14)
 # stacks that fail their proof (measured reasons: reports/stacks.md, "Failing stacks")
 FAILING = ["rca4_fa_tgh21", "rca4_fa_tg20", "csa4_fa_tg20", "rca4_fa_ptl8r", "csa4_fa_ptl8r"]
 # the carry delay of the extracted simulation over OpenSTA's sum of Liberty arcs must lie within these
@@ -831,7 +831,8 @@ def report(libs, path=None):
              "  and COUT a transmission-gate mux output, so CIN0 -> COUT3 crosses four gates in series with no restoring",
              "  stage, one RC network; OpenSTA adds four arcs, each measured with CIN driven by an inv_2 (as",
              "  `avens/characterize.py` drives a pass-transistor input) into a lumped 5 fF. The chain is slower than",
-             "  that sum, at tt and ss, in every slice.",
+             "  that sum, at tt and ss, in every slice. `fa_tgh25` is `fa_tgh21` with that stage: its TG mux node drives",
+             "  COUT through two inverters, so every CIN is inverter-driven as the Liberty assumes, and its rca4 passes.",
              "- `csa4_fa_tg20` at ss: the one-bit arc is faster driven by the bench's ideal ramp than by the Liberty's",
              "  inv_2 (`tb/stack_pass_input.py` measures both); for `fa_tgh21` the same gap is smaller and its csa4 passes.",
              "- `fa_ptl8r`: its tt Liberty has no timing (dont_use: the tables miss the cell off the grid by more than",
@@ -842,6 +843,8 @@ def report(libs, path=None):
              "- `fa_mirror28`, `fa_tgh21`, `fa_tg20`: full swing, no buffers (`fa_tgh21`'s and `fa_tg20`'s COUT is the",
              "  output of a transmission-gate mux: the ripple carry is not restored from bit to bit, which is what the",
              "  rca4 carry delay against STA shows).",
+             "- `fa_tgh25`: `fa_tgh21` with the restoring stage inside the cell, two inverters from the TG mux node to",
+             "  COUT (4 devices, 3 columns: 20 columns against 17); every bit restores the carry, the stack adds none.",
              "- `fa_ptl8r`: `fa_ptl8` with its two Schmitt buffers inside the cell, `schmitt_buf_hl` on SUM (weak low)",
              "  and `schmitt_buf_lh` on COUT (weak high): the carry is restored in every bit, the stack adds none.",
              "  The cell beside `fa_ptl8` (`reports/comparison.md`, avens_s8, 0.5 V, extracted, the cell bench):", "",
