@@ -192,8 +192,23 @@ def update(cells, libs=None, jobs=2):
     tasks += [(run_kit, (c, v, k, work)) for c in cells if c in KIT for v in (1.8, 0.5) for k in ("tt", "ss")]
     with ThreadPoolExecutor(jobs) as ex:
         rows = list(ex.map(lambda t: t[0](*t[1]), tasks))
+    saved = work / "rows.json"                # every row of the last `make compare`: rewrite the whole report
+    if saved.exists():
+        every = json.loads(saved.read_text())
+        for r in rows:
+            same = [i for i, o in enumerate(every) if (o["cell"], o["vdd"], o["corner"]) == (r["cell"], r["vdd"], r["corner"])]
+            lib = r["cell"].split("__")[0]
+            near = [i for i, o in enumerate(every) if o["cell"].startswith(f"{lib}__")]
+            if same:
+                every[same[0]] = r
+            else:
+                every.insert(near[-1] + 1 if near else len(every), r)
+        saved.write_text(json.dumps(every, indent=0, default=str))
+        write(every)
+        return rows
     path = ROOT / "reports" / "comparison.md"
     lines = path.read_text().splitlines()
+    end = next((i for i, l in enumerate(lines) if l.startswith("## Adders at 0.5 V")), len(lines))
     for r in rows:
         key = f"| {r['cell']} | "
         old = [i for i, l in enumerate(lines) if l.startswith(key) and f"| {r['vdd']} | {r['corner']} |" in l]
@@ -201,8 +216,9 @@ def update(cells, libs=None, jobs=2):
             lines[old[0]] = _line(r)
             continue
         lib = r["cell"].split("__")[0]
-        same = [i for i, l in enumerate(lines) if l.startswith(f"| {lib}__")]
-        lines.insert(same[-1] + 1 if same else len(lines), _line(r))
+        same = [i for i, l in enumerate(lines[:end]) if l.startswith(f"| {lib}__")]   # the rows table, not the adders'
+        lines.insert(same[-1] + 1 if same else end, _line(r))
+        end += 1
     path.write_text("\n".join(lines) + "\n")
     return rows
 

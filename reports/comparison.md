@@ -34,6 +34,7 @@ cell with a kit twin: at most 1.20x its area.
 | fa_gdi12 | 8.74 | 23.77 | 41.29 | - | - | - | - |
 | fa_serf | 4.60 | 12.51 | 21.27 | - | - | - | - |
 | fa_tgh21 | 7.82 | 21.27 | - | fa_1 | 20.02 | 1.06 | ok |
+| fa_tgh25 | 9.20 | 25.02 | - | fa_1 | 20.02 | 1.25 | **over** |
 | fa_tg20 | 11.04 | 30.03 | - | fa_1 | 20.02 | 1.50 | **over** |
 | nand2_1 | 1.38 | 3.75 | - | nand2_1 | 3.75 | 1.00 | ok |
 | nand2_2 | 2.30 | 6.26 | - | nand2_2 | 6.26 | 1.00 | ok |
@@ -107,6 +108,8 @@ of SPEC 4.3 (5%; 20% for reduced-swing cells).
 | avens_s8__ha | 13.76 | 0.5 | ss | 20 us | ok | 1.02 us | Br->SUM | 2.03 | 0.938 | 1.406 / 2.179 |
 | avens_s8__maj3 | 10.01 | 0.5 | tt | 2 us | ok | 212.168 ns | Bf->X | 0.77 | 0.312 | 5.167 / 8.260 |
 | avens_s8__maj3 | 10.01 | 0.5 | ss | 20 us | ok | 1.04 us | Ar->X | 0.78 | 0.312 | 0.755 / 1.175 |
+| avens_s8__fa_tgh25 | 25.02 | 0.5 | tt | 2 us | ok | 737.944 ns | Ar->COUT | 3.10 | 0.938 | 6.952 / 7.757 |
+| avens_s8__fa_tgh25 | 25.02 | 0.5 | ss | 20 us | ok | 3.09 us | Br->COUT | 3.11 | 0.938 | 0.619 / 0.684 |
 | avens_s10__fa_mirror28 | 28.15 | 0.5 | tt | 2 us | ok | 402.315 ns | Bf->SUM | 2.43 | 0.938 | 11.164 / 12.573 |
 | avens_s10__fa_mirror28 | 28.15 | 0.5 | ss | 20 us | ok | 1.88 us | Ar->SUM | 2.44 | 0.938 | 1.628 / 1.780 |
 | avens_s10__fa_tgh21 | 26.59 | 0.5 | tt | 2 us | ok | 647.691 ns | Ar->SUM | 2.49 | 0.938 | 5.400 / 6.206 |
@@ -135,6 +138,8 @@ of SPEC 4.3 (5%; 20% for reduced-swing cells).
 | avens_s10__ha | 17.20 | 0.5 | ss | 20 us | ok | 1.04 us | Br->SUM | 2.06 | 0.938 | 1.406 / 2.179 |
 | avens_s10__maj3 | 12.51 | 0.5 | tt | 2 us | ok | 212.908 ns | Bf->X | 0.78 | 0.312 | 5.167 / 8.260 |
 | avens_s10__maj3 | 12.51 | 0.5 | ss | 20 us | ok | 1.05 us | Ar->X | 0.79 | 0.312 | 0.755 / 1.175 |
+| avens_s10__fa_tgh25 | 31.28 | 0.5 | tt | 2 us | ok | 744.053 ns | Ar->COUT | 3.12 | 0.938 | 6.952 / 7.757 |
+| avens_s10__fa_tgh25 | 31.28 | 0.5 | ss | 20 us | ok | 3.12 us | Br->COUT | 3.13 | 0.938 | 0.619 / 0.684 |
 | avens_s12__fa_mirror28 | 33.78 | 0.5 | tt | 2 us | ok | 406.572 ns | Bf->SUM | 2.46 | 0.938 | 11.164 / 12.572 |
 | avens_s12__fa_mirror28 | 33.78 | 0.5 | ss | 20 us | ok | 1.90 us | Ar->SUM | 2.47 | 0.938 | 1.627 / 1.780 |
 | avens_s12__fa_tgh21 | 31.91 | 0.5 | tt | 2 us | ok | 662.850 ns | Ar->SUM | 2.54 | 0.938 | 5.400 / 6.205 |
@@ -163,6 +168,8 @@ of SPEC 4.3 (5%; 20% for reduced-swing cells).
 | avens_s12__ha | 20.64 | 0.5 | ss | 20 us | ok | 1.07 us | Br->SUM | 2.11 | 0.938 | 1.406 / 2.179 |
 | avens_s12__maj3 | 15.01 | 0.5 | tt | 2 us | ok | 214.293 ns | Bf->X | 0.79 | 0.312 | 5.167 / 8.260 |
 | avens_s12__maj3 | 15.01 | 0.5 | ss | 20 us | ok | 1.05 us | Ar->X | 0.79 | 0.312 | 0.755 / 1.175 |
+| avens_s12__fa_tgh25 | 37.54 | 0.5 | tt | 2 us | ok | 762.596 ns | Ar->COUT | 3.19 | 0.938 | 6.951 / 7.757 |
+| avens_s12__fa_tgh25 | 37.54 | 0.5 | ss | 20 us | ok | 3.20 us | Br->COUT | 3.19 | 0.938 | 0.619 / 0.684 |
 
 ## Adders at 0.5 V: energy and contention
 
@@ -176,6 +183,8 @@ driven node (the 3T XOR at A=0, B=1; the carry mux).
 | avens_s8__fa_mirror28 | ss | ok | 2.4 | 0.00325 / 0.00356 | 1.0x |
 | avens_s8__fa_tgh21 | tt | ok | 2.5 | 0.0108 / 0.0124 | 1.0x |
 | avens_s8__fa_tgh21 | ss | ok | 2.5 | 0.000964 / 0.0011 | 1.0x |
+| avens_s8__fa_tgh25 | tt | ok | 3.1 | 0.0139 / 0.0155 | 1.3x |
+| avens_s8__fa_tgh25 | ss | ok | 3.1 | 0.00124 / 0.00137 | 1.3x |
 | avens_s8__fa_tg20 | tt | ok | 2.9 | 0.014 / 0.0182 | 1.2x |
 | avens_s8__fa_tg20 | ss | ok | 2.8 | 0.00124 / 0.0016 | 1.2x |
 | avens_s8__fa_serf | tt | FAIL | 1.5 | 0.00862 / 0.017 | 0.6x |
