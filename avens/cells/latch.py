@@ -8,10 +8,17 @@ n clock (GATE) with the gate_n inverter's pfet, D, the input p clock / feedback 
 and the feedback p clock (GATE) with the inverter's nfet.  The output inverter is an island of its own
 beyond an empty column (an island of one gate cannot sit next to another island).
 
-dfxtp_1 (24T), positive-edge flip-flop CLK, D -> Q: two such latch cores side by side (18 columns):
-the slave (mirrored, left) on CLK, its inverter making clk_n; the master (right) on clk_n, transparent
-while CLK = 0, its inverter making clk_p; the master's node mq = D feeds the slave."""
+dfxtp_1 (24T), positive-edge flip-flop CLK, D -> Q: two such latch cores side by side (18 columns),
+both mirrored: the slave (left) on CLK, its inverter making clk_n; the master (right) on clk_n,
+transparent while CLK = 0, its inverter making clk_p; the master's node mq = D feeds the slave.
+Mirroring the master puts its output inverter (mq) beside the slave's input gate and D's gate one
+column from the right edge: with the master unmirrored, mq ran back over D's column on met1 and left D
+no room for a router's via1 pad (OpenROAD DRT-0073 in avens_s8; reports/sequential.md)."""
 from ..rows import make, row
+
+# gate-pad placements tried before giving up: the mirrored flip-flop first routes at placement 270 of
+# the depth-first order in avens_s8 (about 10 min of search on a clean build; build/cache keeps the index)
+TRIES = 400
 
 
 def latch_rows(g, gn, d, s, q):
@@ -34,11 +41,11 @@ def _rev(text):
 
 
 def build_dff(cell, slice_name):
-    """dfxtp_1 (24T), positive-edge flip-flop CLK, D -> Q: two latch cores side by side.  The slave
-    (mirrored, left) is the latch on CLK, its inverter making clk_n; the master (right) is the latch on
+    """dfxtp_1 (24T), positive-edge flip-flop CLK, D -> Q: two latch cores side by side, both mirrored.
+    The slave (left) is the latch on CLK, its inverter making clk_n; the master (right) is the latch on
     clk_n, transparent while CLK = 0, its inverter making clk_p (CLK delayed by two inverters).  The
     master's node mq = D feeds the slave; Q = the slave's output."""
     sn, sp = latch_rows("CLK", "clk_n", "mq", "q_n", "Q")
     mn, mp = latch_rows("clk_n", "clk_p", "D", "mq_n", "mq")
-    return make(cell, slice_name, row(f"{_rev(sn)} . {mn}"), row(f"{_rev(sp)} . {mp}"), pins={"Q": None},
-                inputs=["CLK", "D"], wn=420, wp=800)
+    return make(cell, slice_name, row(f"{_rev(sn)} . {_rev(mn)}"), row(f"{_rev(sp)} . {_rev(mp)}"),
+                pins={"Q": None}, inputs=["CLK", "D"], tries=TRIES, wn=420, wp=800)
