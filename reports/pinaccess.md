@@ -6,13 +6,13 @@ point (`DRT-0073`) or fewer than 2 (SPEC 4.1: at least two legal met1 access poi
 
 | slice | cells | signal pins | pins without access | pins with fewer than two access points |
 |---|---|---|---|---|
-| avens_s8 | 42 | 122 | 1 | 0 |
+| avens_s8 | 42 | 122 | 0 | 0 |
 | avens_s10 | 42 | 122 | 0 | 0 |
 | avens_s12 | 42 | 122 | 0 | 0 |
 
 ## avens_s8
 
-Without access: avens_s8__dfxtp_1/D (FS), avens_s8__dfxtp_1/D (N).
+Without access: none.
 
 Fewer than 2 access points: none.
 
@@ -54,7 +54,7 @@ Fewer than 2 access points: none.
 | avens_s8__inv_8 | A: 4 / 4, Y: 27 / 27 |
 | avens_s8__clkbuf_1 | A: 3 / 3, X: 5 / 5 |
 | avens_s8__dlxtp_1 | D: 2 / 2, GATE: 5 / 5, Q: 6 / 6 |
-| avens_s8__dfxtp_1 | CLK: 5 / 5, D: 0 / 0, Q: 5 / 5 |
+| avens_s8__dfxtp_1 | CLK: 5 / 5, D: 3 / 3, Q: 4 / 4 |
 
 ## avens_s10
 
@@ -100,7 +100,7 @@ Fewer than 2 access points: none.
 | avens_s10__inv_8 | A: 5 / 5, Y: 35 / 35 |
 | avens_s10__clkbuf_1 | A: 3 / 3, X: 7 / 7 |
 | avens_s10__dlxtp_1 | D: 3 / 3, GATE: 9 / 9, Q: 7 / 7 |
-| avens_s10__dfxtp_1 | CLK: 6 / 6, D: 3 / 3, Q: 6 / 6 |
+| avens_s10__dfxtp_1 | CLK: 8 / 8, D: 3 / 3, Q: 6 / 6 |
 
 ## avens_s12
 
@@ -146,4 +146,4 @@ Fewer than 2 access points: none.
 | avens_s12__inv_8 | A: 5 / 5, Y: 43 / 43 |
 | avens_s12__clkbuf_1 | A: 3 / 3, X: 9 / 9 |
 | avens_s12__dlxtp_1 | D: 3 / 3, GATE: 11 / 11, Q: 8 / 8 |
-| avens_s12__dfxtp_1 | CLK: 6 / 6, D: 4 / 4, Q: 7 / 7 |
+| avens_s12__dfxtp_1 | CLK: 10 / 10, D: 3 / 3, Q: 7 / 7 |
