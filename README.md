@@ -378,13 +378,14 @@ levels, that gdi_f1 and gdi_f2 are restored by their variants and not by the oth
 
 Pin access is part of a cell's verdict: `python -m avens pinaccess` (run by `make` and `make test` after
 the LEF) places each cell alone in OpenROAD, N and FS, and a pin it reaches at fewer than two points fails
-the cell in `reports/status.md`, named. Today that is `dfxtp_1` in `avens_s8`: pin D has no access point
-(another net's met1 wire on the track above D's column leaves no room for a via1 pad; the generator's own
-access check does not model the pad yet; measurements and an unapplied generator patch are in
-`reports/sequential.md` and `reports/dfxtp_pin_access.patch`). Its Liberty timing stays (it is measured),
-but the `avens_s8` block stops in detailed routing on it (DRT-0073), which `reports/blocks.md` shows; the
-block tests accept a stop only when the cell it names fails its pin access, and skip, visibly, the checks
-that come after it.
+the cell in `reports/status.md`, named. Today no cell does. `dfxtp_1` in `avens_s8` did: pin D had no
+access point (the master's output mq ran back over D's column on met1, the track above D, and left no
+room for OpenROAD's via1 pad). Both latch cores of the flip-flop are now mirrored, so mq stays between
+the two cores and D's gate sits one column from the right edge (same 18 columns, same circuit; D has 3
+points N and FS; `reports/sequential.md`). The generator's own access check still does not model the
+via1 pad (`reports/dfxtp_pin_access.patch`, unapplied); OpenROAD's run is what decides. The block tests
+accept a stop in detailed routing only when the cell it names fails its pin access, and skip, visibly,
+the checks that come after it.
 
 Two benches are not run by CI: `make sizing` (schematic-level searches that chose the sizes of the
 reduced-swing cells and the Schmitt variants, `reports/sizing.md`) and `make vdd` (the lowest VDD,

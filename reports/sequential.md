@@ -9,9 +9,10 @@ per-run figures are also in `reports/status.md` and `datasheets/{dlxtp_1,dfxtp_1
   clocked inverter (C2MOS) D -> q_n on while GATE=1, feedback C2MOS Q -> q_n on while GATE=0, Q = !q_n.
   The five core gate lines are each shared by an n and a p device (the n clock of one stage with the
   p clock of the other, so no line needs two nets).
-- `dfxtp_1`, 24T, 18 columns (22.52 um^2, 1.12x the kit's dfxtp_1): two latch cores, the slave
-  (mirrored, on CLK, its inverter makes clk_n) left of the master (on clk_n, transparent while CLK=0,
-  its inverter makes clk_p). CLK drives 4 gates (3.7 fF), D 2 (1.6 fF).
+- `dfxtp_1`, 24T, 18 columns (22.52 um^2, 1.12x the kit's dfxtp_1): two latch cores, both mirrored,
+  the slave (on CLK, its inverter makes clk_n) left of the master (on clk_n, transparent while CLK=0,
+  its inverter makes clk_p); the master's output inverter (mq) sits beside the slave's input gate and
+  D's gate one column from the right edge. CLK drives 4 gates (3.7 fF), D 2 (1.6 fF).
 - All devices: nfet_01v8_lvt W 0.42, pfet_01v8 W 0.8, L 0.15. Schematics hand-drawn
   (`schematics/*.sch`), LVS "match uniquely" in all three slices.
 
@@ -53,18 +54,30 @@ cycles (Icarus).
 
 ## What fails
 
-- OpenROAD pin access: `avens_s8__dfxtp_1` pin D has no access point (`DRT-0073`, both
-  orientations), so `tests/test_pinaccess.py::test_every_signal_pin_has_access[avens_s8]` fails;
-  avens_s10 and avens_s12 are clean (every pin of both cells >= 2 points). Measured cause: another net's
-  met1 wire on the next track (y 1.19 um, x 4.30-5.36 um) runs over D's column; the generator's access
-  check (`rows.py _access_ok`) looks only for other nets' mcons on the neighbouring rows, while OpenROAD
-  also needs room for the met1 pad of a via1 there (removing that OBS rect alone gives D 3 points).
-  Variants tried (empty columns, other routing orders, D first, a preferred D point, the other latch
-  core, both halves mirrored) either did not route or still left D with 0-1 points; a trial option in
-  `rows.py` that keeps the rows above and below every access point free of other nets' met1 made the
-  18- and 19-column flip-flop unroutable (not committed). Fix belongs in `rows.py` (treat another
-  net's met1 on the row above/below an access point like its mcon), which changes every cell's search,
-  so it is left to the generator's owner.
+- Nothing in pin access any more (was: `avens_s8__dfxtp_1` pin D without an access point, `DRT-0073`
+  in both orientations, so the avens_s8 block stopped in detailed routing). Measured cause: the master's
+  output mq (right end of the unmirrored master) ran back to the slave's input gate on met1 along the
+  track above D's column (y 1.19 um, x 4.30-5.36 um) and left no room for OpenROAD's via1 pad (below).
+  Fix (`avens/cells/latch.py`, wt-dff): the master latch is mirrored as the slave is, so its output
+  inverter sits beside the slave's input gate and D's gate one column from the right edge. Same 18
+  columns (22.52 um^2), same 24 devices and sizes, schematic unchanged; LVS matches uniquely in all three
+  slices. OpenROAD (`python -m avens pinaccess`, regenerated LEF) counts, N / FS:
+
+  | slice | CLK | D | Q |
+  |---|---|---|---|
+  | avens_s8 | 5 / 5 | 3 / 3 (was 0 / 0) | 4 / 4 (was 5 / 5) |
+  | avens_s10 | 8 / 8 (was 6 / 6) | 3 / 3 | 6 / 6 |
+  | avens_s12 | 10 / 10 (was 6 / 6) | 3 / 3 (was 4 / 4) | 7 / 7 |
+
+  Cost: this recipe's pads route only at placement 270 of the generator's depth-first order, so the
+  recipe raises `tries` to 400 (about 10 min of search in avens_s8 on a clean build, once:
+  build/cache/rows keeps the index for the retargets and rebuilds). Options measured and not taken:
+  a post-routing li1 growth to a node with via room (in the old layout D's li1 could grow only to
+  (4.83, 1.19), under mq's met1 wire; the nodes beside it are clk_n's, mq_n's, VGND's or held by clk_p's
+  pad); 1021 of the old recipe's 1152 pad placements (6 route, none leaves D a node with via room); master first (`{master} . {slave}`, 400
+  placements) and either order with an empty column between the cores (19 columns): none routes. The
+  layouts of every other cell are unchanged (a hash of every shape of all 42 cells in the three slices
+  before and after; the LEF diff is inside the dfxtp_1 macros only).
 
 ### D pin access: the OpenROAD rule, measured (wt-pin)
 
