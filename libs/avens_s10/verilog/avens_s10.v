@@ -1187,7 +1187,7 @@ module avens_s10__dfxtp_1 (
         q <= D;
     assign Q = q;
     specify
-        (posedge CLK => (Q +: D)) = (252.1, 318.1);
+        (posedge CLK => (Q +: D)) = (246.5, 319.7);
     endspecify
 endmodule
 `endcelldefine

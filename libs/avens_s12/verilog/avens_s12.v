@@ -1187,7 +1187,7 @@ module avens_s12__dfxtp_1 (
         q <= D;
     assign Q = q;
     specify
-        (posedge CLK => (Q +: D)) = (253.7, 322.5);
+        (posedge CLK => (Q +: D)) = (249.9, 326.1);
     endspecify
 endmodule
 `endcelldefine

@@ -1183,7 +1183,7 @@ module avens_s8__dfxtp_1 (
         q <= D;
     assign Q = q;
     specify
-        (posedge CLK => (Q +: D)) = (252.8, 317.8);
+        (posedge CLK => (Q +: D)) = (244.1, 314.7);
     endspecify
 endmodule
 `endcelldefine
