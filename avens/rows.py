@@ -114,25 +114,30 @@ def gate_slots(nrow, prow):
     return out
 
 
-def make(name, slice_name, nrow, prow, pins=None, inputs=(), order=None, tries=60, **kw):
+def make(name, slice_name, nrow, prow, pins=None, inputs=(), order=None, tries=60, hint=None, **kw):
     """Build, route and pin a slot cell.  Gate pads are searched depth-first (each gate group's legal pads
     in preference order, backtracking when a later group has none); each complete placement is routed
     and the first that routes wins, so the result is deterministic.  Raises the first error if none does.
     Which placement won is remembered in build/cache (keyed by the recipe and the generator's sources), so
-    a rebuild goes straight to it; the cache only saves time, it never changes the result."""
+    a rebuild goes straight to it; the cache only saves time, it never changes the result.  A recipe whose
+    first routing placement lies deep in the search may name its index (`hint`): a build with no cache
+    tries that placement first and searches from the start only if it does not route (dfxtp_1: placement
+    270, else about 10 minutes of search on a clean build)."""
     slots = gate_slots(nrow, prow)
     rows_ = (nrow, prow)
     if name in LONG:
         nrow, prow = lengthen(nrow, "n", LONG[name]), lengthen(prow, "p", LONG[name])
-    cell = _make(name, slice_name, nrow, prow, pins, inputs, order, tries, **kw)
+    cell = _make(name, slice_name, nrow, prow, pins, inputs, order, tries, hint, **kw)
     cell.gate_slots, cell.recipe_rows = slots, rows_
     return cell
 
 
-def _make(name, slice_name, nrow, prow, pins, inputs, order, tries, **kw):
+def _make(name, slice_name, nrow, prow, pins, inputs, order, tries, hint=None, **kw):
     args = (name, slice_name, nrow, prow, pins, tuple(inputs), order, tries, sorted(kw.items()))
     key = _cache_key(*args)
     known = _cache_get(key)
+    if known is None:
+        known = hint
     if known is not None:
         scratch = SlotCell(name, slice_name, nrow, prow, pad_choice=(), **kw)
         choice = next((c for n, c in enumerate(scratch.pad_placements()) if n == known), None)
@@ -140,9 +145,10 @@ def _make(name, slice_name, nrow, prow, pins, inputs, order, tries, **kw):
             try:
                 sc = SlotCell(name, slice_name, nrow, prow, pad_choice=choice, **kw)
                 sc.route(order=order, pins=pins, inputs=inputs)
+                _cache_put(key, known)
                 return sc.finish()
             except AvensError:
-                pass                # a stale entry: search from the start
+                pass                # a stale entry or hint: search from the start
     errors = []
     scratch = SlotCell(name, slice_name, nrow, prow, pad_choice=(), **kw)
     for n, choice in enumerate(scratch.pad_placements()):

@@ -16,9 +16,11 @@ column from the right edge: with the master unmirrored, mq ran back over D's col
 no room for a router's via1 pad (OpenROAD DRT-0073 in avens_s8; reports/sequential.md)."""
 from ..rows import make, row
 
-# gate-pad placements tried before giving up: the mirrored flip-flop first routes at placement 270 of
-# the depth-first order in avens_s8 (about 10 min of search on a clean build; build/cache keeps the index)
+# gate-pad placements tried before giving up: the mirrored flip-flop first routes at placement HINT of
+# the depth-first order in avens_s8 (about 10 min of search on a clean build; build/cache keeps the index).
+# A clean build tries HINT first (rows.make) and searches from the start only if it no longer routes.
 TRIES = 400
+HINT = 270
 
 
 def latch_rows(g, gn, d, s, q):
@@ -48,4 +50,4 @@ def build_dff(cell, slice_name):
     sn, sp = latch_rows("CLK", "clk_n", "mq", "q_n", "Q")
     mn, mp = latch_rows("clk_n", "clk_p", "D", "mq_n", "mq")
     return make(cell, slice_name, row(f"{_rev(sn)} . {_rev(mn)}"), row(f"{_rev(sp)} . {_rev(mp)}"),
-                pins={"Q": None}, inputs=["CLK", "D"], tries=TRIES, wn=420, wp=800)
+                pins={"Q": None}, inputs=["CLK", "D"], tries=TRIES, hint=HINT, wn=420, wp=800)
