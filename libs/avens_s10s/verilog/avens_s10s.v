@@ -1224,7 +1224,7 @@ module avens_s10s__dfxtp_1 (
         q <= D;
     assign Q = q;
     specify
-        (posedge CLK => (Q +: D)) = (225.8, 304.7);
+        (posedge CLK => (Q +: D)) = (222.1, 303.9);
     endspecify
 endmodule
 `endcelldefine

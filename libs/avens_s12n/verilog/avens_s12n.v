@@ -1228,7 +1228,7 @@ module avens_s12n__dfxtp_1 (
         q <= D;
     assign Q = q;
     specify
-        (posedge CLK => (Q +: D)) = (260.5, 333.7);
+        (posedge CLK => (Q +: D)) = (256.7, 338.2);
     endspecify
 endmodule
 `endcelldefine

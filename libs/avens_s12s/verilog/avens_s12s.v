@@ -1228,7 +1228,7 @@ module avens_s12s__dfxtp_1 (
         q <= D;
     assign Q = q;
     specify
-        (posedge CLK => (Q +: D)) = (216.7, 305.6);
+        (posedge CLK => (Q +: D)) = (214.8, 306.1);
     endspecify
 endmodule
 `endcelldefine
