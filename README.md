@@ -456,7 +456,9 @@ the cell in `reports/status.md`, named. Today no cell does. `dfxtp_1` in `avens_
 access point (the master's output mq ran back over D's column on met1, the track above D, and left no
 room for OpenROAD's via1 pad). Both latch cores of the flip-flop are now mirrored, so mq stays between
 the two cores and D's gate sits one column from the right edge (same 18 columns, same circuit; D has 3
-points N and FS; `reports/sequential.md`). The generator's own access check still does not model the
+points N and FS; `reports/sequential.md`). That recipe first routes at pad placement 270 of the
+generator's depth-first search (about 10 min); the recipe names the index (`hint` of `rows.make`), so a
+clean build tries it first (1.3 s) and searches from the start only if it stops routing. The generator's own access check still does not model the
 via1 pad (`reports/dfxtp_pin_access.patch`, unapplied); OpenROAD's run is what decides. The block tests
 accept a stop in detailed routing only when the cell it names fails its pin access, and skip, visibly,
 the checks that come after it.
