@@ -29,18 +29,18 @@ alternate rail to rail); latch = minimum GATE high pulse that passes both data v
 |---|---|---|---|---|---|---|---|
 | avens_s8 | dlxtp_1 | tt | PASS | 0.01 / 500.0 | 207 (Dr->Q) | 2000 | 150 (pulse) |
 | avens_s8 | dlxtp_1 | ss | PASS | 0.01 / 500.0 | 1125 (Dr->Q) | 20000 | 954 (pulse) |
-| avens_s8 | dfxtp_1 | tt | PASS | 0.01 / 500.0 | 270 (CLKr->Q) | 2000 | 517 (period) |
-| avens_s8 | dfxtp_1 | ss | PASS | 0.01 / 500.0 | 1136 (CLKr->Q) | 20000 | 2408 (period) |
+| avens_s8 | dfxtp_1 | tt | PASS | 0.01 / 500.0 | 267 (CLKr->Q) | 2000 | 502 (period) |
+| avens_s8 | dfxtp_1 | ss | PASS | 0.01 / 500.0 | 1226 (CLKr->Q) | 20000 | 2374 (period) |
 | avens_s10 | dlxtp_1 | tt | PASS | 0.01 / 500.0 | 209 (Dr->Q) | 2000 | 150 (pulse) |
 | avens_s10 | dlxtp_1 | ss | PASS | 0.01 / 500.0 | 1132 (Dr->Q) | 20000 | 974 (pulse) |
-| avens_s10 | dfxtp_1 | tt | PASS | 0.01 / 500.0 | 271 (CLKr->Q) | 2000 | 517 (period) |
-| avens_s10 | dfxtp_1 | ss | PASS | 0.01 / 500.0 | 1126 (CLKr->Q) | 20000 | 2443 (period) |
+| avens_s10 | dfxtp_1 | tt | PASS | 0.01 / 500.0 | 272 (CLKr->Q) | 2000 | 510 (period) |
+| avens_s10 | dfxtp_1 | ss | PASS | 0.01 / 500.0 | 1086 (CLKr->Q) | 20000 | 2408 (period) |
 | avens_s12 | dlxtp_1 | tt | PASS | 0.01 / 500.0 | 212 (Dr->Q) | 2000 | 154 (pulse) |
 | avens_s12 | dlxtp_1 | ss | PASS | 0.01 / 500.0 | 1147 (Dr->Q) | 20000 | 974 (pulse) |
-| avens_s12 | dfxtp_1 | tt | PASS | 0.01 / 500.0 | 275 (CLKr->Q) | 2000 | 532 (period) |
-| avens_s12 | dfxtp_1 | ss | PASS | 0.01 / 500.0 | 1130 (CLKr->Q) | 20000 | 2479 (period) |
+| avens_s12 | dfxtp_1 | tt | PASS | 0.01 / 500.0 | 278 (CLKr->Q) | 2000 | 524 (period) |
+| avens_s12 | dfxtp_1 | ss | PASS | 0.01 / 500.0 | 1290 (CLKr->Q) | 20000 | 2479 (period) |
 
-So the flip-flop runs at up to about 1.9 MHz (tt) / 0.41 MHz (ss) at 0.5 V in a toggle loop.
+So the flip-flop runs at up to about 2.0 MHz (tt) / 0.42 MHz (ss) at 0.5 V in a toggle loop.
 
 ## Timing views
 
