@@ -30,30 +30,30 @@ from its rail, as a fraction of VDD.
 
 | slice | cells (synthesised + hand) | flip-flops / latches | clock buffers (CTS) | placed (with taps, fills) | die | cell area | utilisation | route violations | Magic DRC | KLayout DRC | LVS | STA tt setup / hold | STA ss setup / hold | simulated cycles tt / ss | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| avens_s8 | 80 | 7 / 1 | 3 | 330 | 63.285 x 63.285 um | 958 um^2 | 47% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.45 of 9.75, flip-flops 7.75) / 0.067 us at 20 us | 0.00 (latch borrows 1.69 of 99.55, flip-flops 89.22) / 0.420 us at 200 us | 8 at 20 us: 14 mismatches / 8 at 200 us: 13 mismatches | **FAIL** |
-| avens_s10 | 80 | 7 / 1 | 3 | 313 | 68.8 x 68.8 um | 1187 um^2 | 48% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.45 of 9.76, flip-flops 7.49) / 0.075 us at 20 us | 0.00 (latch borrows 1.69 of 99.49, flip-flops 88.31) / 0.470 us at 200 us | 8 at 20 us: 15 mismatches / 8 at 200 us: 13 mismatches | **FAIL** |
-| avens_s12 | 80 | 7 / 1 | 3 | 328 | 73.785 x 73.785 um | 1432 um^2 | 47% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.45 of 9.75, flip-flops 7.30) / 0.080 us at 20 us | 0.00 (latch borrows 1.74 of 99.53, flip-flops 87.38) / 0.489 us at 200 us | 8 at 20 us: 15 mismatches / 8 at 200 us: 14 mismatches | **FAIL** |
+| avens_s8 | 81 | 7 / 1 | 3 | 328 | 63.95 x 63.95 um | 983 um^2 | 48% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.44 of 9.76, flip-flops 7.64) / 0.068 us at 20 us | 0.00 (latch borrows 1.70 of 99.51, flip-flops 88.73) / 0.427 us at 200 us | 8 at 20 us: 14 mismatches / 8 at 200 us: 13 mismatches | **FAIL** |
+| avens_s10 | 81 | 7 / 1 | 3 | 339 | 69.545 x 69.545 um | 1223 um^2 | 45% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.47 of 9.74, flip-flops 7.53) / 0.077 us at 20 us | 0.00 (latch borrows 1.81 of 99.51, flip-flops 88.31) / 0.479 us at 200 us | 8 at 20 us: 15 mismatches / 8 at 200 us: 14 mismatches | **FAIL** |
+| avens_s12 | 81 | 7 / 1 | 3 | 330 | 74.6 x 74.6 um | 1470 um^2 | 48% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.49 of 9.74, flip-flops 7.34) / 0.084 us at 20 us | 0.00 (latch borrows 1.91 of 99.51, flip-flops 87.39) / 0.515 us at 200 us | 8 at 20 us: 15 mismatches / 8 at 200 us: 14 mismatches | **FAIL** |
 
 ## avens_s8
 
-Run time 168.7 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
+Run time 186.2 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
 
-Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fill_1 42, fill_2 38, fill_4 33, fill_8 75, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 59, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
+Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fa_tgh25 1, fill_1 38, fill_2 36, fill_4 34, fill_8 77, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 59, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
 
-- STA tt: clock `clk` at a 20 us period: worst setup path arrival 10790.1 ns, setup slack 0.0 ns, hold slack 67.1 ns. The worst setup path ends at the latch, which borrows 446.56 ns of the 9752.67 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7746.4 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
-- STA ss: clock `clk` at a 200 us period: worst setup path arrival 102849 ns, setup slack 0.0 ns, hold slack 420.1 ns. The worst setup path ends at the latch, which borrows 1694.29 ns of the 99552.9 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 89215.8 ns. Outputs without a timed path: r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
-- Simulation tt: 14 of 288 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 0.5% of VDD from its rail.
+- STA tt: clock `clk` at a 20 us period: worst setup path arrival 10768.1 ns, setup slack 0.0 ns, hold slack 68.1 ns. The worst setup path ends at the latch, which borrows 441.41 ns of the 9755.12 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7644.4 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- STA ss: clock `clk` at a 200 us period: worst setup path arrival 102813 ns, setup slack 0.0 ns, hold slack 426.9 ns. The worst setup path ends at the latch, which borrows 1701.6 ns of the 99510 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 88726.7 ns. Outputs without a timed path: r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- Simulation tt: 14 of 304 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 21.1% of VDD from its rail.
   - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
-  - `r[10]` (cycle 5: 0.499 V for 0): its fan-in holds gdi_f2, which fails its own proof (reports/status.md).
+  - `r[10]` (cycle 5: 0.498 V for 0): its fan-in holds gdi_f2, which fails its own proof (reports/status.md).
   - `r[14]` (cycle 1: 0.0 V for 1; cycle 5: 0.0 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
   - `r[15]` (cycle 1: 0.5 V for 0): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
   - `r[4]` (cycle 2: 0.0 V for 1): its fan-in holds fa_ptl10, which fails its own proof (reports/status.md).
   - `r[5]` (cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 6: 0.0 V for 1): its fan-in holds fa_ptl10, which fails its own proof (reports/status.md).
   - `r[7]` (cycle 2: 0.0 V for 1; cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 7: 0.0 V for 1): its fan-in holds fa_gdi12, which fails its own proof (reports/status.md).
-- Simulation ss: 13 of 288 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 0.8% of VDD from its rail.
-  - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
+- Simulation ss: 13 of 304 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 1.0% of VDD from its rail.
+  - `r[0]` (cycle 4: -0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
   - `r[10]` (cycle 5: 0.499 V for 0): its fan-in holds gdi_f2, which fails its own proof (reports/status.md).
-  - `r[14]` (cycle 1: -0.0 V for 1; cycle 5: 0.0 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
+  - `r[14]` (cycle 1: 0.0 V for 1; cycle 5: 0.0 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
   - `r[15]` (cycle 1: 0.5 V for 0): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
   - `r[5]` (cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 6: 0.0 V for 1): its fan-in holds fa_ptl10, which fails its own proof (reports/status.md).
   - `r[7]` (cycle 2: 0.0 V for 1; cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 7: 0.0 V for 1): its fan-in holds fa_gdi12, which fails its own proof (reports/status.md).
@@ -61,50 +61,50 @@ Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, 
 
 ## avens_s10
 
-Run time 384.3 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
+Run time 229.2 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
 
-Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fill_1 39, fill_2 32, fill_4 34, fill_8 73, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 52, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
+Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fa_tgh25 1, fill_1 43, fill_2 38, fill_4 32, fill_8 87, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 55, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
 
-- STA tt: clock `clk` at a 20 us period: worst setup path arrival 10770 ns, setup slack 0.0 ns, hold slack 75.0 ns. The worst setup path ends at the latch, which borrows 447.36 ns of the 9757.45 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7492.4 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
-- STA ss: clock `clk` at a 200 us period: worst setup path arrival 102800 ns, setup slack 0.0 ns, hold slack 470.1 ns. The worst setup path ends at the latch, which borrows 1688.82 ns of the 99489.3 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 88312.2 ns. Outputs without a timed path: r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
-- Simulation tt: 15 of 288 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 0.1% of VDD from its rail.
+- STA tt: clock `clk` at a 20 us period: worst setup path arrival 10822.1 ns, setup slack 0.0 ns, hold slack 76.5 ns. The worst setup path ends at the latch, which borrows 469.91 ns of the 9742.55 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7533.2 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- STA ss: clock `clk` at a 200 us period: worst setup path arrival 103001 ns, setup slack 0.0 ns, hold slack 479.4 ns. The worst setup path ends at the latch, which borrows 1814.78 ns of the 99509.9 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 88307.2 ns. Outputs without a timed path: r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- Simulation tt: 15 of 304 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 0.0% of VDD from its rail.
   - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
   - `r[10]` (cycle 5: 0.499 V for 0): its fan-in holds gdi_f2, which fails its own proof (reports/status.md).
   - `r[14]` (cycle 1: 0.0 V for 1; cycle 5: 0.0 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
-  - `r[15]` (cycle 1: 0.5 V for 0; cycle 6: 0.246 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
+  - `r[15]` (cycle 1: 0.5 V for 0; cycle 6: 0.013 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
   - `r[4]` (cycle 2: 0.0 V for 1): its fan-in holds fa_ptl10, which fails its own proof (reports/status.md).
   - `r[5]` (cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 6: 0.0 V for 1): its fan-in holds fa_ptl10, which fails its own proof (reports/status.md).
   - `r[7]` (cycle 2: 0.0 V for 1; cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 7: 0.0 V for 1): its fan-in holds fa_gdi12, which fails its own proof (reports/status.md).
-- Simulation ss: 13 of 288 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 1.1% of VDD from its rail.
+- Simulation ss: 14 of 304 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 1.0% of VDD from its rail.
   - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
   - `r[10]` (cycle 5: 0.499 V for 0): its fan-in holds gdi_f2, which fails its own proof (reports/status.md).
-  - `r[14]` (cycle 1: 0.0 V for 1; cycle 5: -0.001 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
-  - `r[15]` (cycle 1: 0.5 V for 0): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
-  - `r[5]` (cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 6: 0.0 V for 1): its fan-in holds fa_ptl10, which fails its own proof (reports/status.md).
-  - `r[7]` (cycle 2: 0.0 V for 1; cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 7: 0.0 V for 1): its fan-in holds fa_gdi12, which fails its own proof (reports/status.md).
+  - `r[14]` (cycle 1: -0.0 V for 1; cycle 5: -0.0 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
+  - `r[15]` (cycle 1: 0.5 V for 0; cycle 6: 0.011 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
+  - `r[5]` (cycle 3: -0.0 V for 1; cycle 5: 0.0 V for 1; cycle 6: 0.0 V for 1): its fan-in holds fa_ptl10, which fails its own proof (reports/status.md).
+  - `r[7]` (cycle 2: 0.0 V for 1; cycle 3: 0.0 V for 1; cycle 5: -0.0 V for 1; cycle 7: -0.0 V for 1): its fan-in holds fa_gdi12, which fails its own proof (reports/status.md).
 - Cells failing their own proof in this slice: fa_gdi12, fa_ptl10, fa_ptl6, fa_ptl8, fa_serf, gdi_f1, gdi_f2.
 
 ## avens_s12
 
-Run time 401.5 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
+Run time 238.8 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
 
-Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fill_1 41, fill_2 42, fill_4 31, fill_8 75, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 56, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
+Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fa_tgh25 1, fill_1 37, fill_2 37, fill_4 46, fill_8 70, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 56, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
 
-- STA tt: clock `clk` at a 20 us period: worst setup path arrival 10801.3 ns, setup slack 0.0 ns, hold slack 80.0 ns. The worst setup path ends at the latch, which borrows 454.03 ns of the 9749.05 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7303.7 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
-- STA ss: clock `clk` at a 200 us period: worst setup path arrival 102918 ns, setup slack 0.0 ns, hold slack 488.5 ns. The worst setup path ends at the latch, which borrows 1736.04 ns of the 99532.2 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 87383.1 ns. Outputs without a timed path: r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
-- Simulation tt: 15 of 288 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 0.1% of VDD from its rail.
-  - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
-  - `r[10]` (cycle 5: 0.498 V for 0): its fan-in holds gdi_f2, which fails its own proof (reports/status.md).
-  - `r[14]` (cycle 1: 0.0 V for 1; cycle 5: -0.0 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
-  - `r[15]` (cycle 1: 0.5 V for 0; cycle 6: 0.081 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
-  - `r[4]` (cycle 2: 0.0 V for 1): its fan-in holds fa_ptl10, which fails its own proof (reports/status.md).
-  - `r[5]` (cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 6: 0.0 V for 1): its fan-in holds fa_ptl10, which fails its own proof (reports/status.md).
-  - `r[7]` (cycle 2: 0.0 V for 1; cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 7: 0.0 V for 1): its fan-in holds fa_gdi12, which fails its own proof (reports/status.md).
-- Simulation ss: 14 of 288 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 1.0% of VDD from its rail.
+- STA tt: clock `clk` at a 20 us period: worst setup path arrival 10852.6 ns, setup slack 0.0 ns, hold slack 83.6 ns. The worst setup path ends at the latch, which borrows 494.19 ns of the 9737.77 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7338.6 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- STA ss: clock `clk` at a 200 us period: worst setup path arrival 103123 ns, setup slack 0.0 ns, hold slack 515.4 ns. The worst setup path ends at the latch, which borrows 1911.63 ns of the 99507.6 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 87388.6 ns. Outputs without a timed path: r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- Simulation tt: 15 of 304 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 0.1% of VDD from its rail.
   - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
   - `r[10]` (cycle 5: 0.499 V for 0): its fan-in holds gdi_f2, which fails its own proof (reports/status.md).
   - `r[14]` (cycle 1: 0.0 V for 1; cycle 5: -0.0 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
-  - `r[15]` (cycle 1: 0.501 V for 0; cycle 6: 0.2 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
+  - `r[15]` (cycle 1: 0.5 V for 0; cycle 6: 0.021 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
+  - `r[4]` (cycle 2: 0.0 V for 1): its fan-in holds fa_ptl10, which fails its own proof (reports/status.md).
   - `r[5]` (cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 6: 0.0 V for 1): its fan-in holds fa_ptl10, which fails its own proof (reports/status.md).
-  - `r[7]` (cycle 2: -0.0 V for 1; cycle 3: 0.0 V for 1; cycle 5: -0.0 V for 1; cycle 7: -0.0 V for 1): its fan-in holds fa_gdi12, which fails its own proof (reports/status.md).
+  - `r[7]` (cycle 2: 0.0 V for 1; cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 7: 0.0 V for 1): its fan-in holds fa_gdi12, which fails its own proof (reports/status.md).
+- Simulation ss: 14 of 304 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 1.0% of VDD from its rail.
+  - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
+  - `r[10]` (cycle 5: 0.499 V for 0): its fan-in holds gdi_f2, which fails its own proof (reports/status.md).
+  - `r[14]` (cycle 1: -0.0 V for 1; cycle 5: -0.0 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
+  - `r[15]` (cycle 1: 0.5 V for 0; cycle 6: 0.026 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
+  - `r[5]` (cycle 3: 0.0 V for 1; cycle 5: 0.0 V for 1; cycle 6: 0.0 V for 1): its fan-in holds fa_ptl10, which fails its own proof (reports/status.md).
+  - `r[7]` (cycle 2: -0.0 V for 1; cycle 3: -0.0 V for 1; cycle 5: -0.0 V for 1; cycle 7: 0.0 V for 1): its fan-in holds fa_gdi12, which fails its own proof (reports/status.md).
 - Cells failing their own proof in this slice: fa_gdi12, fa_ptl10, fa_ptl6, fa_ptl8, fa_serf, gdi_f1, gdi_f2.

@@ -6,9 +6,9 @@ point (`DRT-0073`) or fewer than 2 (SPEC 4.1: at least two legal met1 access poi
 
 | slice | cells | signal pins | pins without access | pins with fewer than two access points |
 |---|---|---|---|---|
-| avens_s8 | 42 | 122 | 0 | 0 |
-| avens_s10 | 42 | 122 | 0 | 0 |
-| avens_s12 | 42 | 122 | 0 | 0 |
+| avens_s8 | 43 | 127 | 0 | 0 |
+| avens_s10 | 43 | 127 | 0 | 0 |
+| avens_s12 | 43 | 127 | 0 | 0 |
 
 ## avens_s8
 
@@ -44,6 +44,7 @@ Fewer than 2 access points: none.
 | avens_s8__fa_gdi12 | A: 8 / 8, B: 16 / 16, CIN: 9 / 9, COUT: 8 / 8, SUM: 6 / 6 |
 | avens_s8__fa_serf | A: 5 / 5, B: 7 / 7, CIN: 9 / 9, COUT: 6 / 6, SUM: 3 / 3 |
 | avens_s8__fa_tgh21 | A: 4 / 4, B: 3 / 3, CIN: 7 / 7, COUT: 3 / 3, SUM: 7 / 7 |
+| avens_s8__fa_tgh25 | A: 3 / 3, B: 4 / 4, CIN: 7 / 7, COUT: 17 / 17, SUM: 4 / 4 |
 | avens_s8__fa_tg20 | A: 25 / 25, B: 7 / 7, CIN: 9 / 9, COUT: 10 / 10, SUM: 2 / 2 |
 | avens_s8__nand2_1 | A: 5 / 5, B: 5 / 5, Y: 7 / 7 |
 | avens_s8__nand2_2 | A: 4 / 4, B: 7 / 7, Y: 10 / 10 |
@@ -90,6 +91,7 @@ Fewer than 2 access points: none.
 | avens_s10__fa_gdi12 | A: 9 / 9, B: 19 / 19, CIN: 11 / 11, COUT: 3 / 3, SUM: 8 / 8 |
 | avens_s10__fa_serf | A: 7 / 7, B: 10 / 10, CIN: 11 / 11, COUT: 8 / 8, SUM: 6 / 6 |
 | avens_s10__fa_tgh21 | A: 4 / 4, B: 4 / 4, CIN: 12 / 12, COUT: 4 / 4, SUM: 9 / 9 |
+| avens_s10__fa_tgh25 | A: 3 / 3, B: 4 / 4, CIN: 10 / 10, COUT: 21 / 21, SUM: 6 / 6 |
 | avens_s10__fa_tg20 | A: 30 / 30, B: 8 / 8, CIN: 15 / 15, COUT: 12 / 12, SUM: 5 / 5 |
 | avens_s10__nand2_1 | A: 5 / 5, B: 5 / 5, Y: 9 / 9 |
 | avens_s10__nand2_2 | A: 4 / 4, B: 7 / 7, Y: 14 / 14 |
@@ -136,6 +138,7 @@ Fewer than 2 access points: none.
 | avens_s12__fa_gdi12 | A: 10 / 10, B: 22 / 22, CIN: 15 / 15, COUT: 4 / 4, SUM: 10 / 10 |
 | avens_s12__fa_serf | A: 8 / 8, B: 13 / 13, CIN: 13 / 13, COUT: 10 / 10, SUM: 8 / 8 |
 | avens_s12__fa_tgh21 | A: 4 / 4, B: 4 / 4, CIN: 14 / 14, COUT: 6 / 6, SUM: 11 / 11 |
+| avens_s12__fa_tgh25 | A: 3 / 3, B: 4 / 4, CIN: 13 / 13, COUT: 23 / 23, SUM: 8 / 8 |
 | avens_s12__fa_tg20 | A: 35 / 35, B: 11 / 11, CIN: 18 / 18, COUT: 14 / 14, SUM: 7 / 7 |
 | avens_s12__nand2_1 | A: 5 / 5, B: 5 / 5, Y: 11 / 11 |
 | avens_s12__nand2_2 | A: 4 / 4, B: 7 / 7, Y: 18 / 18 |
