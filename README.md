@@ -525,13 +525,16 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
   27.4 min wall, 152 min of CPU. On 2 cores that is about 80 min: the characterization is most of it
   (`fa_ptl8r` alone about 650 s per slice and corner, `fa_mirror28` 140 s), hence CI's spot checks.
   `make corners` (every cell of every slice at ff, tt -40 C and tt 100 C) is of the same order again.
-- **CI** (`make test`, clean clone, 2 cores, empty HOME: `taskset -c 0,1 .ci/run`): the build part (every cell proven, pin access, spot checks of
-  every arc, CI_CELLS at five corners, the three blocks, the six stacks (nine since `csa4_fa_tgh21`: about 50 s more), reports) took 47.5 min, and pytest
-  (about 500 tests) more than 12 min more: about 60 min in all, over the 45-minute goal and at SPEC 9's
-  60-minute limit. Two savings came after that run and are not yet measured on a clean clone: the pin-access
-  tests reuse the build's OpenROAD run (about 4 min) and the sequential cells are characterized at tt and ss
-  only (about 2 min). The next cuts to make: one KLayout run per slice instead of per cell (its deck takes
-  about 3 s to start, 126 times), and the stacks of s10/s12 only under `make stacks`.
+- **CI** (`make test`, clean clone, empty HOME, `.ci/run`), 2026-12-16 on this 8-core machine with the
+  cores free: 23.3 min wall, 98 min of CPU, 577 passed and 7 skipped (the six whole-file Liberty
+  comparisons, which need every cell characterized, and one more), rc 0. The build part (129 cell-slices
+  proven in 5 min, pin access, spot checks of every arc, CI_CELLS at five corners, the three blocks, the 15
+  stacks and 2 kit chains, reports) took 14 min, pytest 9 min. 98 CPU-minutes on 2 cores is about 50 min if
+  the jobs keep both cores busy, inside SPEC 9's 60 minutes and over the 45-minute goal; an earlier
+  2-core run (`taskset -c 0,1`) of a smaller tree took 66.7 min, so the 2-core figure is an estimate, not a
+  measurement. `dfxtp_1`'s pad search costs 1.3 s, not 10 min, on a clean build (`hint`, above). The next
+  cuts to make: one KLayout run per slice instead of per cell (its deck takes about 3 s to start, 129
+  times), and the stacks of s10/s12 only under `make stacks`.
 - Not in CI: the goal libraries (`make goals`; each costs about what a stretch library does, 4 min of
   proof and 6 of characterization on 2 cores), `make corners` beyond the CI subset, `make vmin`,
   `make longchannel`, `make sizing`, `make vdd`, `make compare`, `make datasheets`.
