@@ -642,10 +642,10 @@ def sta(name, lib, corner, workdir, slew, load=None):
     if bad or not m:
         why = bad[0].strip() if bad else out[-300:]
         if not bad and "No paths found" in out:             # say why: a cell left uncharacterized in the Liberty
-            lib_text = Path(liberty.lib_path(lib, corner)).read_text()
-            c = re.search(r"cell \(%s__%s\) \{(?:(?!\n  cell \().)*?comment : \"([^\"]*)\"" % (lib, adder), lib_text, re.S)
-            why = f"no path {frm} -> {to}" + (f" ({Path(liberty.lib_path(lib, corner)).name}: {lib}__{adder} {c.group(1)})"
-                                               if c else "")
+            path = liberty.lib_path(lib, corner)
+            c = liberty.cell_group_of(path, f"{lib}__{adder}")["comment"]
+            c = str(c).strip('"') if c is not None else None
+            why = f"no path {frm} -> {to}" + (f" ({path.name}: {lib}__{adder} {c})" if c else "")
         raise AvensError(f"OpenSTA on {lib}__{name} ({corner}): {why}")
     return {"delay": float(m.group(1)) * 1e-9, "path": f"{frm} -> {to}"}
 
