@@ -529,10 +529,9 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
   cores free: 23.3 min wall, 98 min of CPU, 577 passed and 7 skipped (the six whole-file Liberty
   comparisons, which need every cell characterized, and one more), rc 0. The build part (129 cell-slices
   proven in 5 min, pin access, spot checks of every arc, CI_CELLS at five corners, the three blocks, the 15
-  stacks and 2 kit chains, reports) took 14 min, pytest 9 min. 98 CPU-minutes on 2 cores is about 50 min if
-  the jobs keep both cores busy, inside SPEC 9's 60 minutes and over the 45-minute goal; an earlier
-  2-core run (`taskset -c 0,1`) of a smaller tree took 66.7 min, so the 2-core figure is an estimate, not a
-  measurement. `dfxtp_1`'s pad search costs 1.3 s, not 10 min, on a clean build (`hint`, above). The next
+  stacks and 2 kit chains, reports) took 14 min, pytest 9 min. On 2 cores (`taskset -c 0,1`, clean clone, empty HOME,
+  commit 120f70a): 49.3 min wall, 84.5 min of CPU, rc 0, 577 passed; build part 38.4 min (cell proofs
+  about 18), pytest 10.9 min. That is inside SPEC 9's 60 minutes and 4.3 min over the 45-minute goal. `dfxtp_1`'s pad search costs 1.3 s, not 10 min, on a clean build (`hint`, above). The next
   cuts to make: one KLayout run per slice instead of per cell (its deck takes about 3 s to start, 129
   times), and the stacks of s10/s12 only under `make stacks`.
 - Not in CI: the goal libraries (`make goals`; each costs about what a stretch library does, 4 min of
