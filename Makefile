@@ -13,6 +13,8 @@
 #   make abut              seeded random rows per slice, both decks (reports/abutment.md)
 #   make vdd               lowest VDD at which each reduced-swing cell passes (reports/vdd.json; not run by CI)
 #   make sizing            the sizing bench of the reduced-swing cells (reports/sizing.md; not run by CI)
+#   make not-met           reports/not_met.md, the one list of what is not met (make and make test write it too)
+#   make release           dist/avens-<version>.tar.gz of the views; refuses while reports/not_met.md holds a row
 PY      := .venv/bin/python
 SLICES  ?= avens_s8 avens_s10 avens_s12
 CELLS    = $(shell $(PY) -m avens cells)
@@ -37,7 +39,7 @@ SPOTS    = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(CORNERS),bui
 
 GOALS   := avens_s12n avens_s12s avens_s10s
 
-.PHONY: all venv verify report test cell clean mutations compare abut datasheets blocks block-results goals retarget stacks stack-results vmin longchannel sizing vdd stacks-failing
+.PHONY: all venv verify report test cell clean mutations compare abut datasheets blocks block-results goals retarget stacks stack-results vmin longchannel sizing vdd stacks-failing not-met release
 all: report
 
 venv: $(PY)
@@ -118,7 +120,7 @@ report: verify
 	$(PY) -m avens devices
 	$(PY) -m avens pinaccess $(SLICES) || true
 	st=0; $(PY) -m avens report $(SLICES) || st=1; $(MAKE) --no-print-directory abut || st=1; \
-	rm -f build/.start; exit $$st
+	$(PY) -m avens not-met || st=1; rm -f build/.start; exit $$st
 
 # the routed block of a slice (build/blocks/<slice>/result.json): synthesis, OpenROAD, sign-off; it
 # uses the cells' GDS and verdicts, hence their results, and the committed LEF and Liberty
@@ -136,15 +138,18 @@ blocks: $(PY)
 # the report's exit status says whether every cell passed; the tests judge the flow and the cells
 # (tests/test_library.py), so a reported failing cell does not stop them.  CI does not re-characterize
 # every cell (about an hour on 2 cores): it spot-checks every arc of every cell of every slice against the
-# committed Liberty and fully characterizes CI_CELLS in avens_s8 at every corner (README, "Timing views")
+# committed Liberty and fully characterizes CI_CELLS in avens_s8 at every corner (README, "Timing views");
+# the whole-file comparisons it cannot make are rows of reports/not_met.md.  The committed LEF is not
+# rewritten here: pin access and the blocks use it as committed, and tests/test_lef.py compares it with
+# what the layout gives.  The failing stacks are built too, so their test runs.
 test: verify
-	$(PY) -m avens lef $(SLICES)
 	$(PY) -m avens pinaccess $(SLICES) || true
-	$(MAKE) --no-print-directory ci-views block-results stack-results
+	$(MAKE) --no-print-directory ci-views block-results stack-results stack-failing-results
 	$(PY) -m avens devices
 	$(PY) -m avens report $(SLICES) || true
 	$(PY) -m avens blocks $(SLICES)
 	$(PY) -m avens stacks-report $(STACK_SLICES) || true
+	$(PY) -m avens not-met
 	rm -f build/.start
 	$(PY) -m pytest -q
 
@@ -182,8 +187,11 @@ stacks: $(PY)
 
 stack-results: $(STACK_RESULTS)
 
+.PHONY: stack-failing-results
+stack-failing-results: $(foreach s,$(STACK_SLICES),$(foreach k,$(STACKS_FAILING),build/stacks/$(s)/$(k)/result.json))
+
 stacks-failing: $(PY)
-	$(MAKE) --no-print-directory $(foreach s,$(STACK_SLICES),$(foreach k,$(STACKS_FAILING),build/stacks/$(s)/$(k)/result.json))
+	$(MAKE) --no-print-directory stack-failing-results
 	$(PY) -m avens stacks-report $(STACK_SLICES) || true
 
 abut: $(PY)
@@ -217,3 +225,11 @@ goals: $(PY)
 
 retarget: $(PY)
 	$(PY) -m avens retarget
+
+# the one list of what is not met (reports/not_met.md), from the build and the committed files
+not-met: $(PY)
+	$(PY) -m avens not-met
+
+# a versioned tarball of the library views (dist/); refuses, naming the row count, while the list holds a row
+release: $(PY)
+	$(PY) -m avens release

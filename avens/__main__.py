@@ -1,5 +1,5 @@
 """python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | longchannel [SLICE... | --report] | char CELL SLICE CORNER | spot CELL SLICE CORNER | views [--corners CORNER... --] SLICE... | views --cells CELL... -- SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare [CELL... SLICE...] | ripple CELL SLICE | devices | lef SLICE... | pinaccess SLICE... | sizing | vdd | block SLICE | blocks SLICE... | cells | abut SLICE [--seed N] | area | sizes | retarget
-   | stacks [--failing] | stack NAME SLICE | stack kit VDD | stacks-report SLICE..."""
+   | stacks [--failing] | stack NAME SLICE | stack kit VDD | stacks-report SLICE... | not-met [--print] | release"""
 import json
 import sys
 
@@ -287,6 +287,21 @@ def main(argv):
     if cmd == "report":
         from .report import status
         return status(*args)
+    if cmd == "not-met":                      # reports/not_met.md; --print: the whole list on stdout too
+        from . import notmet
+        if args not in ([], ["--print"]):
+            raise AvensError("usage: python -m avens not-met [--print]")
+        path, rows = notmet.write()
+        if args:
+            print(path.read_text(), end="")
+        print(f"{path.relative_to(notmet.ROOT)}: {len(rows)} rows not met")
+        return 0
+    if cmd == "release":
+        from . import release
+        if args:
+            raise AvensError("usage: python -m avens release")
+        print(release.make().relative_to(release.ROOT))
+        return 0
     raise AvensError(f"unknown command {cmd!r}")
 
 

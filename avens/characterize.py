@@ -124,7 +124,7 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
     workdir.mkdir(parents=True, exist_ok=True)
     out = {"cell": cell, "lib": lib, "corner": corner, "vdd": vdd, "temp": temp(corner),
            "inputs": fn["inputs"], "outputs": fn["outputs"], "check": fn["check"]}
-    if fn["check"] != "logic":
+    if fn["check"] not in ("logic", "tie"):
         return out
     if result and not result.get("ok"):
         # a cell that fails its proof gets no timing view: the Liberty marks it dont_use with this reason
@@ -145,6 +145,8 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
             return out
         sim = at["sim"].get(corner)
         sim_all = at["sim"]
+    if fn["check"] == "tie":                 # no arcs: a tie cell is timed by nothing, but a corner it fails at
+        return out                           # (above) makes it dont_use there
     if fn.get("sequential"):
         from . import sequential
         # setup and hold only for the tables (a spot check at one point times the arcs alone)

@@ -18,6 +18,7 @@ from . import AvensError, ROOT
 from .cells import FUNCTION, function
 from .checks import LOAD, leakage, logic_sim
 from .compact import layout
+from .requirements import AREA_RATIO
 from .slices import SLICES
 from .verify._run import pdk_root
 
@@ -120,7 +121,7 @@ def area_table():
     h = SLICES["avens_s8"].height / 1000
     out = [AREA_BEGIN, "## Area at avens_s8 (2.72 um, the kit's height)", "",
            "From the committed `lef/avens_s8.lef`; before = generator v1 (commit " + FIRST_RELEASE + "). Goal for a",
-           "cell with a kit twin: at most 1.20x its area.", "",
+           f"cell with a kit twin: at most {AREA_RATIO:.2f}x its area.", "",
            "| cell | width um | area um^2 | before um^2 | kit twin | twin um^2 | ratio | goal |", "|---|---|---|---|---|---|---|---|"]
     for cell in CELLS:
         w = now.get(cell)
@@ -132,7 +133,7 @@ def area_table():
             ka = kit_area(twin)
             ratio = w * h / ka
             out.append(f"| {cell} | {w:.2f} | {w * h:.2f} | {b} | {twin} | {ka:.2f} | {ratio:.2f} | "
-                       f"{'ok' if ratio <= 1.2 + 1e-9 else '**over**'} |")
+                       f"{'ok' if ratio <= AREA_RATIO + 1e-9 else '**over**'} |")
         else:
             out.append(f"| {cell} | {w:.2f} | {w * h:.2f} | {b} | - | - | - | - |")
     return out + [AREA_END]
@@ -177,6 +178,18 @@ def _line(r):
     return (f"| {r['cell']} | {r['area']:.2f} | {r['vdd']} | {r['corner']} | {r['period'] * 1e6:g} us | "
             f"{'ok' if r['ok'] else 'FAIL'} | {ds} | {r['arc']} | {r['energy'] * 1e15:.2f} | "
             f"{r['floor'] * 1e15:.3f} | {r['leak_mean'] * 1e12:.3f} / {r['leak_max'] * 1e12:.3f} |")
+
+
+def committed_rows(text):
+    """The rows of the bench table of a reports/comparison.md text, as write() formats them:
+    [{"cell", "area", "vdd", "corner", "ok", "delay" s, "arc", "energy" J}]."""
+    out = []
+    for m in re.finditer(r"^\| (\S+) \| ([\d.]+) \| ([\d.]+) \| (\w+) \| [^|]+ \| (ok|FAIL) \| ([\d.]+) (ns|us) \| "
+                         r"(\S+) \| ([\d.]+) \|", text, re.M):
+        out.append({"cell": m.group(1), "area": float(m.group(2)), "vdd": float(m.group(3)), "corner": m.group(4),
+                    "ok": m.group(5) == "ok", "delay": float(m.group(6)) * (1e-9 if m.group(7) == "ns" else 1e-6),
+                    "arc": m.group(8), "energy": float(m.group(9)) * 1e-15})
+    return out
 
 
 def update(cells, libs=None, jobs=2):

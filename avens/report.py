@@ -43,6 +43,24 @@ def pin_failures():
     return {lib: short_pins(r) for lib, r in saved.items() if r is not None} or None
 
 
+def failures(r):
+    """Every failing check of a cell's result.json, each in its own words, short: DRC counts, the LVS
+    verdict, each failing simulation with its worst levels and first failing vector, originality."""
+    out = []
+    for which, v in r["drc"].items():
+        if v["magic"]["count"] or v["klayout"]["count"]:
+            out.append(f"DRC {which}: Magic {v['magic']['count']}, KLayout {v['klayout']['count']}")
+    if not r["lvs"]["ok"]:
+        out.append(f"LVS: {r['lvs']['verdict']}")
+    for k, v in r["sim"].items():
+        if not v["ok"]:
+            lv = f" {_lv(v['levels'])}" if v.get("levels") else ""
+            out.append(f"sim {k}:{lv} ({(v.get('fails') or ['?'])[0]})")
+    if not r["original"]["ok"]:
+        out.append("originality: equal to " + ", ".join(r["original"]["equal"]))
+    return out
+
+
 def status_row(lib, cell, short):
     """(row of reports/status.md, passes) of one cell in one slice; short: pin_failures()."""
     p = ROOT / "build" / lib / cell / "result.json"
@@ -255,7 +273,7 @@ def corners(*slices):
     holds, and the Vmin table if `make vmin` has run."""
     from .cells import function
     from .corners import CORNERS, EXTRA, PROOF
-    from .export.liberty import lib_name
+    from .export.liberty import lib_path
     slices = slices or tuple(SLICES)
     shown = PROOF + EXTRA
     names = [f"{c} ({CORNERS[c][0]} {CORNERS[c][1]} C)" for c in shown]
@@ -291,22 +309,26 @@ def corners(*slices):
              "## Liberty per corner", "",
              "A cell failing its proof, or its simulation at a corner, is in that corner's Liberty with `dont_use` and why.", "",
              "| slice | corner | file | cells with timing | dont_use |", "|---|---|---|---|---|"]
-    for lib in slices:
+    from liberty.parser import parse_liberty
+    for lib in slices:                        # what each committed Liberty holds (not this build's tables)
         for c in shown:
+            path = lib_path(lib, c)
+            if not path.exists():
+                rows.append(f"| {lib} | {c} | `{path.name}` (none) | - | - |")
+                continue
             timed, bad = 0, []
-            for cell in CELLS:
-                p = ROOT / "build" / lib / cell / "char" / f"{c}.json"
-                if not p.exists():
-                    continue
-                data = json.loads(p.read_text())
-                if data.get("error"):
+            for g in parse_liberty(path.read_text()).get_groups("cell"):
+                cell = str(g.args[0]).strip('"').split("__", 1)[1]
+                if g.get("cell_footprint") is not None:
+                    continue                  # tap and fill: physical cells
+                if str(g.get("dont_use", "false")) == "true":
                     bad.append(cell)
-                elif data.get("arcs"):
+                elif any(p.get_groups("timing") for p in g.get_groups("pin")) or g.get_groups("ff") or g.get_groups("latch"):
                     timed += 1
-            rows.append(f"| {lib} | {c} | `{lib_name(lib, c)}.lib` | {timed} | {', '.join(bad) or '-'} |")
-    vm = ROOT / "build" / "vmin" / "vmin.md"
-    if vm.exists():
-        rows += ["", vm.read_text().rstrip()]
+            rows.append(f"| {lib} | {c} | `{path.name}` | {timed} | {', '.join(bad) or '-'} |")
+    from .vmin import RESULT, table
+    if RESULT.exists():                     # make vmin's measured rows (it owns reports/vmin.json)
+        rows += ["", table(json.loads(RESULT.read_text())).rstrip()]
     out = ROOT / "reports" / "corners.md"
     out.write_text("\n".join(rows) + "\n")
     return out

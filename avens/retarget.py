@@ -8,10 +8,12 @@ stretched ones on average over the cells drawn with two or more fingers of one d
 are at least 25% faster at the same width.
 """
 import json
+import re
 import time
 
 from . import AvensError, ROOT
 from .cells import CELLS, FUNCTION
+from .requirements import RETARGET_NARROW, RETARGET_STRONG
 from .slices import COLUMN, get_slice
 
 HEIGHTS = {"avens_s10": {"stretch": "avens_s10", "strong": "avens_s10s"},
@@ -113,17 +115,24 @@ def collect():
     return out
 
 
+def committed_figures(text, base="avens_s12"):
+    """{"narrow": fraction fewer columns, "strong": fraction faster} at one height, read back from the
+    Summary lines report() writes (the strong figure over the cells that pass in both libraries)."""
+    out = {}
+    m = re.search(rf"^- {base}: narrow takes ([\d.]+)% fewer columns", text, re.M)
+    if m:
+        out["narrow"] = float(m.group(1)) / 100
+    m = re.search(rf"^- {base}: strong against stretch \(same columns\), over the \d+ cells that pass their proof in "
+                  rf"both libraries: worst tt delay ([-\d.]+)% shorter", text, re.M)
+    if m:
+        out["strong"] = float(m.group(1)) / 100
+    return out
+
+
 def _failure(r):
     """The first failing check of a result, in its own words (short)."""
-    for which, v in r["drc"].items():
-        if v["magic"]["count"] or v["klayout"]["count"]:
-            return f"DRC {which}: Magic {v['magic']['count']}, KLayout {v['klayout']['count']}"
-    if not r["lvs"]["ok"]:
-        return f"LVS: {r['lvs']['verdict']}"
-    for k, v in r["sim"].items():
-        if not v["ok"]:
-            return f"sim {k}: {(v.get('fails') or ['?'])[0]}"
-    return "" if r["original"]["ok"] else "originality"
+    from .report import failures
+    return (failures(r) or [""])[0]
 
 
 def _fmt(v, scale, nd):
@@ -173,8 +182,8 @@ def report(*_):
         if "narrow" in goals:
             cut = [1 - rows[c]["narrow"]["cols"] / rows[c]["stretch"]["cols"] for c in fing]
             summary.append(f"- {base}: narrow takes {sum(cut) / len(cut) * 100:.1f}% fewer columns than stretch on average "
-                           f"over the {len(fing)} cells with a device of two or more fingers ({', '.join(fing)}); goal 20%: "
-                           f"{'met' if sum(cut) / len(cut) >= 0.2 else 'missed'}.")
+                           f"over the {len(fing)} cells with a device of two or more fingers ({', '.join(fing)}); goal "
+                           f"{RETARGET_NARROW:.0%}: {'met' if sum(cut) / len(cut) >= RETARGET_NARROW else 'missed'}.")
         if "narrow" in goals:
             folded = [c for c in rows if rows[c]["narrow"]["cols"] < rows[c]["stretch"]["cols"]
                       and rows[c]["narrow"]["delay"] and rows[c]["stretch"]["delay"]]
@@ -189,7 +198,7 @@ def report(*_):
             if not group:
                 continue
             rs = sorted(r for _, r in group)
-            fast = [c for c, r in group if r <= 0.75]
+            fast = [c for c, r in group if r <= 1 - RETARGET_STRONG]
             slow = sorted(group, key=lambda x: -x[1])[:3]
             summary.append(f"- {base}: strong against stretch (same columns), over the {len(group)} {what}: "
                            f"worst tt delay {(1 - sum(rs) / len(rs)) * 100:.1f}% shorter on average (median "

@@ -27,6 +27,7 @@ KIT = {"fa_1": "fa_mirror28", "xor2_1": "xor2", "maj3_1": "maj3"}
 CORNERS = ("tt", "ss")
 START, COARSE, FINE, FLOOR, MAX = 0.50, 0.05, 0.01, 0.10, 1.00
 WORK = ROOT / "build" / "vmin"
+RESULT = ROOT / "reports" / "vmin.json"
 
 
 def grid():
@@ -112,8 +113,9 @@ def run(jobs=None):
     todo = tasks(scales)
     with ThreadPoolExecutor(jobs or min(2, os.cpu_count())) as ex:
         rows = list(ex.map(lambda t: one(*t), todo))
-    (WORK / "vmin.json").write_text(json.dumps(rows, indent=1))
-    (WORK / "vmin.md").write_text(table(rows))
+    # the measured rows are committed (reports/vmin.json, this module its one writer); reports/corners.md
+    # shows them as table(), so `make corners` keeps the Vmin table
+    RESULT.write_text(json.dumps(rows, indent=1) + "\n")
     return rows
 
 

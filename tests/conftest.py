@@ -1,9 +1,9 @@
 import os
-import shutil
 
 import pytest
 
-from avens import ROOT
+from noskip import (pytest_collectreport, pytest_runtest_logreport, pytest_sessionfinish,  # noqa: F401
+                    pytest_terminal_summary)
 
 
 @pytest.fixture

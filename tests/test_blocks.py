@@ -18,10 +18,10 @@ def _result(lib):
     assert p.exists(), f"no {p}: make blocks did not finish {lib} (see its output)"
     r = json.loads(p.read_text())
     if "error" in r:
-        # only a cell that fails its own proof may stop the flow; the tests of what comes after are then skipped
+        # the flow stopped: every test of what comes after fails, naming the cell that stopped it if a cell did
         blocker = _failing_blocker(lib, r["error"])
-        assert blocker, r["error"]
-        pytest.skip(f"{lib}: the flow stops on {blocker}, which fails in reports/status.md: {r['error'][:300]}")
+        raise AssertionError(f"{lib}: the flow stops" + (f" on {blocker}, which fails in reports/status.md" if blocker
+                                                          else "") + f": {r['error'][:300]}")
     return r
 
 

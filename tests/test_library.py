@@ -13,7 +13,6 @@ from avens import ROOT
 from avens.cells import CELLS, function
 from avens.slices import SLICES
 
-BUILT = [s for s in SLICES if (ROOT / "build" / s).is_dir()]
 
 
 def _result(cell, lib):
@@ -22,7 +21,7 @@ def _result(cell, lib):
     return json.loads(p.read_text())
 
 
-@pytest.mark.parametrize("lib", BUILT)
+@pytest.mark.parametrize("lib", list(SLICES))
 @pytest.mark.parametrize("cell", list(CELLS))
 def test_cell_physical(cell, lib):
     r = _result(cell, lib)
@@ -33,14 +32,14 @@ def test_cell_physical(cell, lib):
     assert r["original"]["ok"], r["original"]["equal"]
 
 
-@pytest.mark.parametrize("lib", BUILT)
+@pytest.mark.parametrize("lib", list(SLICES))
 @pytest.mark.parametrize("cell", [c for c in CELLS if function(c).get("swing") != "reduced"])
 def test_full_swing_cell_simulates(cell, lib):
     for corner, s in _result(cell, lib)["sim"].items():
         assert s["ok"], (corner, s["fails"])
 
 
-@pytest.mark.parametrize("lib", BUILT)
+@pytest.mark.parametrize("lib", list(SLICES))
 @pytest.mark.parametrize("cell", [c for c in CELLS if function(c).get("swing") == "reduced"])
 def test_reduced_swing_cell_verdict_is_honest(cell, lib):
     """The verdict follows the measured levels: a raw level beyond 20% of a rail is a failure, and the
@@ -56,8 +55,10 @@ def test_reduced_swing_cell_verdict_is_honest(cell, lib):
     assert row and (("PASS" in row[0]) == r["ok"]), row
 
 
-def test_source_slice_built():
-    assert "avens_s8" in BUILT
+@pytest.mark.parametrize("lib", list(SLICES))
+def test_slice_built(lib):
+    """Every slice library is built; a missing one fails here, named, instead of dropping its tests."""
+    assert (ROOT / "build" / lib).is_dir(), f"{lib} was not built (no build/{lib}): run make"
 
 
 @pytest.mark.parametrize("cell", list(CELLS))

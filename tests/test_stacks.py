@@ -9,7 +9,7 @@ from avens.cells import CELLS
 from avens.slices import SLICES
 from avens import stack
 
-BUILT = [s for s in SLICES if (ROOT / "build" / "stacks" / s).is_dir()]
+LIBS = list(SLICES)
 RCA = [s for s in stack.stacks() if s.startswith("rca4_")]
 CSA = [s for s in stack.stacks() if s.startswith("csa4_")]
 
@@ -36,7 +36,7 @@ def _verified(name, lib, directed):
     return r
 
 
-@pytest.mark.parametrize("lib", BUILT)
+@pytest.mark.parametrize("lib", LIBS)
 @pytest.mark.parametrize("name", RCA)
 def test_rca4_stack(name, lib):
     r = _verified(name, lib, directed=60)
@@ -47,7 +47,7 @@ def test_rca4_stack(name, lib):
         assert 0.75 < s["carry_delay"] / s["sta"]["delay"] < 1.33, (corner, s["carry_delay"], s["sta"])
 
 
-@pytest.mark.parametrize("lib", BUILT)
+@pytest.mark.parametrize("lib", LIBS)
 @pytest.mark.parametrize("name", CSA)
 def test_csa4_stack(name, lib):
     """Four independent bits: every carry in and out is a stack pin, and a bit's carry delay is one cell's arc."""
@@ -132,22 +132,18 @@ def test_failing_and_passing_stacks_partition_the_stacked_adders():
     assert not set(stack.stacks()) & set(stack.stacks(failing=True))
 
 
-FAILING_BUILT = [n for n in stack.FAILING if any((stack.stack_dir(n, s) / "result.json").exists() for s in BUILT)]
-
-
-@pytest.mark.parametrize("name", FAILING_BUILT)
+@pytest.mark.parametrize("name", stack.FAILING)
 def test_failing_stack_still_fails(name):
-    """A stack stays in FAILING only while its result (make stacks-failing) fails its proof in some slice; the day
-    it passes in every slice built, it belongs in make stacks."""
-    built = [s for s in BUILT if (stack.stack_dir(name, s) / "result.json").exists()]
-    assert any(stack.why(_result(name, s)) for s in built), f"{name} passes in {built}: take it out of FAILING"
+    """A stack stays in FAILING only while its result (make test builds them, as make stacks-failing does) fails
+    its proof in some slice; the day it passes in every slice, it belongs in make stacks."""
+    assert any(stack.why(_result(name, s)) for s in LIBS), f"{name} passes in {LIBS}: take it out of FAILING"
 
 
 @pytest.mark.parametrize("name", stack.stacks())
 def test_verdict_agrees_with_the_tests(name):
     """stack.why (the result's verdict and reports/stacks.md) finds nothing wrong with a stack the tests above pass;
     and a damaged result (carry delay outside the ratio, a DRC error) is named by it."""
-    for lib in BUILT:
+    for lib in LIBS:
         r = _result(name, lib)
         assert stack.why(r) == [], stack.why(r)
         bad = json.loads(json.dumps(r))

@@ -10,7 +10,6 @@ from avens.checks import logic_sim
 from avens.flow import restorers
 from avens.slices import SLICES
 
-BUILT = [s for s in SLICES if (ROOT / "build" / s).is_dir()]
 
 
 def _result(cell, lib):
@@ -19,7 +18,7 @@ def _result(cell, lib):
     return json.loads(p.read_text())
 
 
-@pytest.mark.parametrize("lib", BUILT)
+@pytest.mark.parametrize("lib", list(SLICES))
 @pytest.mark.parametrize("cell,buf", [("gdi_f1", "schmitt_buf_hl"), ("gdi_f2", "schmitt_buf_lh")])
 def test_variant_restores_its_output(cell, buf, lib):
     """gdi_f1's weak low (about 0.14 V) through schmitt_buf_hl and gdi_f2's weak high (about 0.29 V) through
@@ -54,7 +53,7 @@ def test_every_reduced_swing_output_names_a_buffer():
             assert all(b in CELLS and function(b).get("schmitt") for b in fn["restore"].values()), cell
 
 
-@pytest.mark.parametrize("lib", BUILT)
+@pytest.mark.parametrize("lib", list(SLICES))
 def test_fa_ptl6_reported_with_its_levels(lib):
     """fa_ptl6 is in the library and in reports/status.md, failing with its measured levels."""
     r = _result("fa_ptl6", lib)

@@ -47,14 +47,19 @@ def _all_characterized(lib, corner):
 
 @pytest.mark.parametrize("lib,corner", LIBS)
 def test_committed_liberty_is_regenerated(lib, corner):
-    """After `make` (every cell characterized) the committed Liberty is the regenerated one, whole.  CI
-    characterizes CI_CELLS only: those are compared cell by cell (test_liberty_cells_are_regenerated) and
-    every arc of every cell is spot-checked (test_every_arc_lands_on_the_committed_liberty)."""
+    """After `make` (every cell characterized) the committed Liberty is the regenerated one, whole.  A run
+    that characterizes fewer cells (CI: CI_CELLS, compared cell by cell in test_liberty_cells_are_regenerated,
+    and every arc spot-checked in test_every_arc_lands_on_the_committed_liberty) has not made this check:
+    it is then a row of the not-met list (reports/not_met.md) until it runs."""
+    from avens import notmet
+    name = liberty.lib_path(lib, corner).name
     if not _all_characterized(lib, corner):
-        pytest.skip("not every cell is characterized in this build (CI); see the cell-by-cell and spot tests")
+        rows = [r for r in notmet.ci() if r["what"] == f"{name}: whole-file regeneration"]
+        assert rows, f"{name} is not regenerated whole in this run and the not-met list does not say so"
+        return
     text = liberty.library_text(lib, corner)
     committed = liberty.lib_path(lib, corner).read_text()
-    assert same_at_4_digits(committed, text), f"{liberty.lib_path(lib, corner).name} differs from the characterization"
+    assert same_at_4_digits(committed, text), f"{name} differs from the characterization"
 
 
 @pytest.mark.parametrize("lib", list(SLICES))

@@ -169,6 +169,8 @@ def cell_group(lib, cell, data, area):
         return Group("cell", [f"{lib}__{cell}"], attrs, groups)
     if fn["check"] == "tie":
         (o,) = fn["outputs"]
+        if data.get("error"):
+            attrs += [Attribute("dont_use", "true"), Attribute("comment", EscapedString(f"not characterized: {data['error']}"))]
         attrs.append(Attribute("cell_leakage_power", 0.0))
         groups.append(Group("pin", [o], [Attribute("direction", "output"),
                                          Attribute("function", EscapedString("1" if o == "HI" else "0")),

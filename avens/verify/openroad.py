@@ -134,7 +134,7 @@ def pin_access(libs, workdir, lef_paths=None, jobs=None):
     return out
 
 
-MIN_POINTS = 2                   # SPEC 4.1: at least two legal met1 access points per signal pin
+from ..requirements import ACCESS_POINTS as MIN_POINTS      # SPEC 4.1: legal met1 access points per signal pin
 
 
 def report(results):

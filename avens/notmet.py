@@ -1,0 +1,318 @@
+"""The one list of what is not met (issue 22, SPEC 10): reports/not_met.md.
+
+Every figure the spec or an issue asks for that the library does not meet yet is one row: what, the
+measured value, the goal, the source (SPEC section or issue) and the command that re-measures it.  The
+goals are avens/requirements.py; the measured side is computed here from the build (build/...) and the
+committed views and reports, never typed: a row disappears only when its figure is met.  `make` and
+`make test` write it (`python -m avens not-met`), `.ci/run` prints it, `make release` refuses while it
+holds a row."""
+import json
+import re
+from pathlib import Path
+
+from . import ROOT
+from . import requirements as req
+from .cells import CELLS, function
+from .slices import ALL, SLICES, VARIANTS
+
+PATH = ROOT / "reports" / "not_met.md"
+KINDS = {
+    "cell": "Cells failing their proof (SPEC 4)",
+    "pins": "Pins short of access points (SPEC 4.1)",
+    "dont_use": "Cells without timing in a committed Liberty (dont_use, SPEC 6)",
+    "area": "Area over the goal (SPEC 4.4)",
+    "stack": "Failing stacks (SPEC 7, issue 14)",
+    "missing": "Cells, corners and views the spec asks for that are not there",
+    "damage": "Damage classes not implemented (SPEC 5)",
+    "goal": "Issue goals not reached",
+    "ci": "Checks CI does not run (SPEC 9, SPEC 10)",
+}
+
+
+def _row(kind, what, measured, goal, source, command):
+    return {"kind": kind, "what": what, "measured": measured, "goal": goal, "source": source, "command": command}
+
+
+def _json(p):
+    return json.loads(p.read_text()) if p.exists() else None
+
+
+# ---- the collectors: each returns rows, from the build and the committed files ----
+
+def cells(build=ROOT / "build", libs=tuple(SLICES)):
+    """Every cell-view of the stretch libraries (what make and make test prove) that fails or has no result."""
+    from .report import failures
+    out = []
+    for lib in libs:
+        for cell in CELLS:
+            what, cmd = f"{lib}__{cell}", f"python -m avens verify {cell} {lib}"
+            r = _json(Path(build) / lib / cell / "result.json")
+            if r is None:
+                out.append(_row("cell", what, "no result in this build", "proven (DRC, LVS, extracted simulation)",
+                                "SPEC 4", cmd))
+            elif not r["ok"]:
+                out.append(_row("cell", what, "; ".join(failures(r)), _cell_goal(cell), "SPEC 4", cmd))
+    return out
+
+
+def _cell_goal(cell):
+    fn = function(cell)
+    if fn.get("swing") == "reduced":
+        return "levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5%"
+    return "DRC 0/0, LVS unique match, every vector within 5% of the rail at tt and ss"
+
+
+def pins(short=None):
+    """Pin placements OpenROAD reaches at fewer than ACCESS_POINTS points (the last pinaccess run)."""
+    from .report import pin_failures
+    short = pin_failures() if short is None else short
+    out = []
+    for lib, macros in sorted((short or {}).items()):
+        for macro, ps in sorted(macros.items()):
+            for p in ps:
+                out.append(_row("pins", f"{macro} pin {p.split(':')[0]}", p.split(": ", 1)[1],
+                                f">= {req.ACCESS_POINTS} legal met1 access points", "SPEC 4.1",
+                                f"python -m avens pinaccess {lib}"))
+    return out
+
+
+def _liberty_files(libs_dir):
+    """Every committed Liberty file, in library order (ALL) and then by name."""
+    order = list(ALL)
+    return sorted(Path(libs_dir).glob("*/lib/*.lib"), key=lambda p: (
+        order.index(p.parent.parent.name) if p.parent.parent.name in order else len(order), p.name))
+
+
+def dont_use(libs_dir=ROOT / "libs"):
+    """Every logic or tie cell marked dont_use in every committed Liberty, with the comment that says why
+    (tap and fill cells are dont_use by design: they are physical cells)."""
+    from liberty.parser import parse_liberty
+    out = []
+    for path in _liberty_files(libs_dir):
+        lib = path.parent.parent.name
+        corner = path.stem.split("__", 1)[1]
+        for c in parse_liberty(path.read_text()).get_groups("cell"):
+            name = str(c.args[0]).strip('"')
+            if str(c.get("dont_use", "false")) != "true" or c.get("cell_footprint") is not None:
+                continue
+            why = str(c.get("comment", "no reason given")).strip('"')
+            cell = name.split("__", 1)[1]
+            out.append(_row("dont_use", f"{path.name}: {cell}", why, "timing in the Liberty (not dont_use)", "SPEC 6",
+                            f"python -m avens char {cell} {lib} {_corner_of(corner)}"))
+    return out
+
+
+def _corner_of(conditions):
+    """The avens corner name of a Liberty file's conditions (tt_025C_0v50 -> tt, tt_n40C_0v50 -> tt_n40C)."""
+    from .corners import CORNERS, temp_tag
+    mod, t, _ = conditions.split("_")
+    return next((c for c, (m, tc, *_) in CORNERS.items() if m == mod and temp_tag(tc) == t), conditions)
+
+
+def area(lef_text=None):
+    """Cells of avens_s8 over AREA_RATIO times their kit twin (the committed LEF)."""
+    from .compare import TWINS, kit_area, _lef_widths
+    from .slices import SLICES as S
+    widths = _lef_widths(lef_text if lef_text is not None else (ROOT / "lef" / "avens_s8.lef").read_text())
+    h = S["avens_s8"].height / 1000
+    out = []
+    for cell, twin in TWINS.items():
+        if cell in widths:
+            ratio = widths[cell] * h / kit_area(twin)
+            if ratio > req.AREA_RATIO + 1e-9:
+                out.append(_row("area", f"avens_s8__{cell}", f"{ratio:.2f}x {twin} ({widths[cell] * h:.2f} um^2)",
+                                f"<= {req.AREA_RATIO:.2f}x the kit twin", "SPEC 4.4", "python -m avens area"))
+    return out
+
+
+def stacks(build=ROOT / "build", libs=tuple(SLICES)):
+    """Every stack in stack.FAILING, per slice, with the reasons of its build result."""
+    from . import stack
+    out = []
+    for name in stack.FAILING:
+        for lib in libs:
+            r = _json(Path(build) / "stacks" / lib / name / "result.json")
+            why = "not built in this run" if r is None else "; ".join(stack.why(r)) or "passes: take it out of FAILING"
+            out.append(_row("stack", f"{lib}__{name}", why, "DRC 0/0, LVS, vectors within 5% at tt and ss, "
+                            f"carry delay within {stack.RATIO[0]}-{stack.RATIO[1]}x OpenSTA's", "SPEC 7, issue 14",
+                            f"python -m avens stack {name} {lib}"))
+    return out
+
+
+def missing(root=ROOT):
+    """SPEC 3 cells the library does not have; SPEC 6 / issue 35 Liberty corners a slice library lacks;
+    SPEC 6 antenna data in the LEF; SPEC 7 an OpenROAD-flow-scripts platform per library; SPEC 6 a datasheet
+    per cell."""
+    from .corners import temp_tag
+    out = []
+    for cell in req.SPEC_CELLS:
+        if cell not in CELLS:
+            out.append(_row("missing", f"cell {cell}", "not in the library", "drawn and proven in all three slices, "
+                            "with views", "SPEC 3", f"python -m avens verify {cell} avens_s8"))
+    for lib in ALL:
+        for mod, t, v in req.SPEC_CORNERS + req.SKEWED_CORNERS:
+            name = f"{lib}__{mod}_{temp_tag(t)}_{int(v)}v{round(v * 100) % 100:02d}.lib"
+            if not (root / "libs" / lib / "lib" / name).exists():
+                src = "issue 35" if (mod, t, v) in req.SKEWED_CORNERS else "SPEC 6"
+                out.append(_row("missing", f"libs/{lib}/lib/{name}", "no such file", "Liberty at this corner",
+                                src, "make corners"))
+    for lib in ALL:
+        lef = root / "lef" / f"{lib}.lef"
+        text = lef.read_text() if lef.exists() else ""
+        if "ANTENNAGATEAREA" not in text or "ANTENNADIFFAREA" not in text:
+            out.append(_row("missing", f"lef/{lib}.lef antenna data", "no ANTENNAGATEAREA / ANTENNADIFFAREA",
+                            "antenna data for every pin", "SPEC 6, issue 31", f"python -m avens lef {lib}"))
+    for lib in ALL:
+        if not (root / "platforms" / lib / "config.mk").exists():
+            out.append(_row("missing", f"platforms/{lib}/config.mk", "no such file",
+                            "an OpenROAD-flow-scripts platform", "SPEC 7, issue 30", f"test -f platforms/{lib}/config.mk"))
+    for cell in CELLS:
+        if not (root / "datasheets" / f"{cell}.md").exists():
+            out.append(_row("missing", f"datasheets/{cell}.md", "no such file", "a datasheet per cell", "SPEC 6",
+                            "make datasheets"))
+    return out
+
+
+def damage():
+    """SPEC 5 classes (and issue 17's) that no case of avens/damaged.py builds, and damaged.MISSING."""
+    from . import damaged
+    have = [c[0] for c in damaged.CASES]
+    out = [_row("damage", what, "no damaged copy", "built and caught by its check", "SPEC 5", "make mutations")
+           for what, key in req.DAMAGE_CLASSES if not any(key in h for h in have)]
+    out += [_row("damage", c, w, "built and caught by its check", "SPEC 5", "make mutations") for c, w in damaged.MISSING]
+    return out
+
+
+def goals(root=ROOT):
+    """Issue goals not reached: issue 16's retarget (committed reports/retarget.md) and issue 17's
+    transmission-gate adder targets (committed reports/comparison.md and LEF)."""
+    from .compare import committed_rows, kit_area, _lef_widths
+    from .retarget import committed_figures
+    out = []
+    fig = committed_figures((root / "reports" / "retarget.md").read_text())
+    narrow, strong = fig.get("narrow"), fig.get("strong")
+    if not ((narrow or 0) >= req.RETARGET_NARROW or (strong or 0) >= req.RETARGET_STRONG):
+        out.append(_row("goal", "retarget at avens_s12: narrow or strong",
+                        f"narrow {_pct(narrow)} fewer columns, strong {_pct(strong)} faster",
+                        f"narrow >= {req.RETARGET_NARROW:.0%} fewer columns, or strong >= {req.RETARGET_STRONG:.0%} "
+                        "faster", "issue 16", "make goals retarget"))
+    rows = committed_rows((root / "reports" / "comparison.md").read_text())
+    kit = {r["corner"]: r for r in rows if r["cell"] == "sky130_fd_sc_hd__fa_1" and r["vdd"] == 0.5}
+    widths = _lef_widths((root / "lef" / "avens_s8.lef").read_text())
+    fa1 = kit_area("fa_1")
+    h = SLICES["avens_s8"].height / 1000
+    missed = {}
+    for cell in req.TG_ADDERS:
+        ours = {r["corner"]: r for r in rows if r["cell"] == f"avens_s8__{cell}" and r["vdd"] == 0.5}
+        miss = []
+        ratio = widths[cell] * h / fa1 if cell in widths else None
+        if ratio is None or ratio > req.TG_AREA + 1e-9:
+            miss.append(("area", "n/a" if ratio is None else f"{ratio:.2f}x fa_1", f"<= {req.TG_AREA}x fa_1"))
+        for corner in ("tt", "ss"):
+            o, k = ours.get(corner), kit.get(corner)
+            if o is None or k is None:
+                miss.append((f"{corner} row", "no row in reports/comparison.md", "measured"))
+                continue
+            if not o["ok"]:
+                miss.append((f"{corner} levels", "outside 5% of a rail", "rail to rail within 5%"))
+            if o["energy"] > req.TG_ENERGY * k["energy"] + 1e-18:
+                miss.append((f"{corner} energy", f"{o['energy'] * 1e15:.2f} fJ/vector (fa_1 {k['energy'] * 1e15:.2f})",
+                             "<= fa_1's"))
+            if o["delay"] > req.TG_DELAY * k["delay"]:
+                miss.append((f"{corner} delay", f"{o['delay'] * 1e9:.0f} ns (fa_1 {k['delay'] * 1e9:.0f} ns)",
+                             f"<= {req.TG_DELAY:g} x fa_1's"))
+        missed[cell] = miss
+    best = min(req.TG_ADDERS, key=lambda c: (len(missed[c]), widths.get(c, float("inf"))))
+    for what, measured, goal in missed[best]:
+        out.append(_row("goal", f"best transmission-gate adder ({best}): {what}", measured, goal, "issue 17",
+                        f"python -m avens compare fa_1 {best} avens_s8"))
+    return out
+
+
+def _pct(x):
+    return "n/a" if x is None else f"{x:.1%}"
+
+
+def ci(build=ROOT / "build", libs_dir=ROOT / "libs"):
+    """Checks that this run did not make: a committed Liberty not regenerated whole (some of its cells not
+    characterized in this build); a goal library not proven; a stretch library not simulated at the extra
+    corners; a Liberty entry type no independent bench reproduced (build/bench/<entry>.json)."""
+    from .corners import EXTRA
+    out = []
+    for path in _liberty_files(libs_dir):
+        lib = path.parent.parent.name
+        corner = _corner_of(path.stem.split("__", 1)[1])
+        if lib not in ALL:
+            continue
+        done = sum((Path(build) / lib / c / "char" / f"{corner}.json").exists() for c in CELLS)
+        if done < len(CELLS):
+            out.append(_row("ci", f"{path.name}: whole-file regeneration", f"{done} of {len(CELLS)} cells "
+                            "characterized in this run", "the committed file equals the regenerated one",
+                            "SPEC 6, SPEC 9", f"make chars views (or make corners) for {lib}"))
+    for lib in VARIANTS:
+        done = sum((Path(build) / lib / c / "result.json").exists() for c in CELLS)
+        if done < len(CELLS):
+            out.append(_row("ci", f"{lib}: proof of every cell", f"{done} of {len(CELLS)} cells proven in this run",
+                            "every cell proven", "SPEC 9, issue 16", "make goals"))
+    for lib in SLICES:
+        done = sum((Path(build) / lib / c / "corners.json").exists() for c in CELLS)
+        if done < len(CELLS):
+            out.append(_row("ci", f"{lib}: extracted simulation at {', '.join(EXTRA)}",
+                            f"{done} of {len(CELLS)} cells simulated in this run", "every cell", "SPEC 9",
+                            "make corners"))
+    for entry in req.LIBERTY_ENTRIES:
+        key = entry.replace("/", "_").replace(" ", "_")
+        if not (Path(build) / "bench" / f"{key}.json").exists():
+            out.append(_row("ci", f"Liberty {entry}: independent bench", "no independent simulation in this run",
+                            "every entry reproduced by a bench that shares no code with the characterizer",
+                            "SPEC 10, issue 23", "make test"))
+    return out
+
+
+COLLECTORS = (cells, pins, dont_use, area, stacks, missing, damage, goals, ci)
+
+
+def rows():
+    out = []
+    for collect in COLLECTORS:
+        out += collect()
+    return out
+
+
+def _cell(s):
+    return str(s).replace("|", "/").replace("\n", " ")
+
+
+def text(rs):
+    """The markdown of reports/not_met.md: a count, then one table per kind."""
+    head = ["# What is not met", "",
+            "Written by `python -m avens not-met` (run by `make` and `make test`; `.ci/run` prints it) from the build",
+            "and the committed views and reports; the goals are `avens/requirements.py`. One row per figure the spec",
+            "or an issue asks for that the library does not meet yet; a row goes only when its figure is met.",
+            "`make release` refuses while this list holds a row.", "",
+            f"Rows: {len(rs)}.", ""]
+    out = head + ["| kind | rows |", "|---|---|"]
+    out += [f"| {title} | {sum(r['kind'] == k for r in rs)} |" for k, title in KINDS.items()]
+    n = 0
+    for k, title in KINDS.items():
+        mine = [r for r in rs if r["kind"] == k]
+        if not mine:
+            continue
+        out += ["", f"## {title}", "", "| # | what | measured | goal | source | re-measure |", "|---|---|---|---|---|---|"]
+        for r in mine:
+            n += 1
+            out.append(f"| {n} | {_cell(r['what'])} | {_cell(r['measured'])} | {_cell(r['goal'])} | {r['source']} | "
+                       f"`{r['command']}` |")
+    return "\n".join(out) + "\n"
+
+
+def write(path=PATH):
+    rs = rows()
+    Path(path).write_text(text(rs))
+    return path, rs
+
+
+def count(path=PATH):
+    """The row count of a not-met list file (its 'Rows: N.' line), or None if it is not one."""
+    m = re.search(r"^Rows: (\d+)\.$", Path(path).read_text(), re.M) if Path(path).exists() else None
+    return int(m.group(1)) if m else None

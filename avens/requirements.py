@@ -1,0 +1,61 @@
+"""What the spec and the issues ask for, as data: the goal side of every row of the not-met list
+(avens/notmet.py).  The measured side is never here: it comes from the build and the committed views.
+A goal lives here once; the code that reports against it (the area table, the retarget report) imports it."""
+
+# SPEC 3: every cell, in all three slices (fill_1 and wider fills; the Schmitt variants and the restored
+# adders are extra names, not asked for by name)
+SPEC_CELLS = (
+    "fa_mirror28", "fa_serf", "fa_gdi12", "fa_ptl10", "fa_ptl8", "fa_ptl6", "xor_3t", "tinv", "gdi_f1", "gdi_f2",
+    "xor2", "xnor2", "ha", "maj3", "schmitt_inv", "schmitt_buf", "inv_1", "inv_2", "inv_4", "buf_1", "tieh", "tiel",
+    "tap", "fill_1",
+    "nand2_1", "nor2_1", "aoi21_1", "oai21_1", "mux2_1", "clkbuf_1", "nand2_2", "inv_8",
+    "dfxtp_1", "dlxtp_1",
+    "buf_2", "buf_4", "buf_8", "clkbuf_2", "clkbuf_4", "clkinv_1", "clkinv_2", "nand3_1", "nor3_1", "and2_1",
+    "or2_1", "a21o_1", "o21a_1", "a22oi_1", "o22ai_1", "mux2i_1", "conb_1",
+    "dfrtp_1", "edfxtp_1", "dlclkp_1", "dlygate4sd3_1",
+)
+
+# SPEC 6 and issue 35: the Liberty corners of every slice library, as (model section, temperature C, VDD V);
+# the file is <library>__<model>_<temp>_<vdd>.lib, as the kit names its views
+SPEC_CORNERS = (
+    ("tt", 25, 0.50), ("ss", 25, 0.50), ("ff", 25, 0.50), ("tt", -40, 0.50), ("tt", 100, 0.50),
+    ("ss", -40, 0.50), ("ff", 100, 0.50), ("tt", 25, 0.45), ("tt", 25, 0.55), ("tt", 25, 0.60),
+)
+SKEWED_CORNERS = (("sf", 25, 0.50), ("fs", 25, 0.50))          # issue 35
+
+# SPEC 5 (and issue 17's transmission-gate class): the damaged copies the suite must build and catch, each
+# named by the word that must appear in its class in avens/damaged.py
+DAMAGE_CLASSES = (
+    ("GDI G and P swapped", "GDI G and P"),
+    ("data and enable of the tri-state inverter swapped", "tri-state data/enable"),
+    ("Schmitt feedback device deleted", "Schmitt feedback"),
+    ("compactor forced below a spacing rule", "compactor forced"),
+    ("a spacing cut below the rule", "spacing cut"),
+    ("the only contact of a node removed", "only contact"),
+    ("two inputs of an asymmetric cell swapped", "asymmetric inputs"),
+    ("an inner node cut", "inner node cut"),
+    ("a LEF pin moved off its shape", "LEF pin moved"),
+    ("a Liberty delay halved", "Liberty delay halved"),
+    ("a transmission gate with its pfet removed (issue 17)", "TG pfet removed"),
+)
+
+# SPEC 4.4: area at avens_s8 against the kit twin
+AREA_RATIO = 1.20
+# SPEC 4.1: legal met1 access points per signal pin
+ACCESS_POINTS = 2
+
+# issue 16, at avens_s12: narrow at least this fraction fewer columns (cells of two or more fingers), or
+# strong this fraction faster at the same width
+RETARGET_NARROW = 0.20
+RETARGET_STRONG = 0.25
+
+# issue 17, for the best transmission-gate adder at avens_s8, 0.5 V, tt and ss, against sky130_fd_sc_hd__fa_1:
+# rail to rail, energy per vector at most fa_1's, area at most 0.8x, worst delay at most 1/5
+TG_ADDERS = ("fa_tg20", "fa_tgh21", "fa_tgh25")
+TG_AREA = 0.8
+TG_ENERGY = 1.0
+TG_DELAY = 0.2
+
+# SPEC 10 / issue 23: the Liberty entry types an independent bench must reproduce
+LIBERTY_ENTRIES = ("cell_rise/cell_fall", "rise/fall_transition", "internal_power", "leakage_power",
+                   "pin capacitance", "setup/hold", "min_pulse_width", "max_transition/max_capacitance")

@@ -13,9 +13,22 @@ writes `reports/status.md`; it exits non-zero if any cell fails:
 
 Run the tests (CI runs this command through `.ci/run`). It rebuilds and proves every cell of every slice
 from source as the main job does, but checks the committed Liberty instead of re-characterizing all of it
-(see "Timing views"), builds the routed blocks and the stacks, and runs pytest, damaged copies included:
+(see "Timing views"), builds the routed blocks and the stacks (the failing ones too), writes the not-met
+list and runs pytest, damaged copies included. Nothing is skipped: a skipped or xfailed test fails the session:
 
     make -j$(nproc) test
+
+**What is not met** is one list, `reports/not_met.md` (`python -m avens not-met`, run by `make` and `make
+test`; `.ci/run` prints it whole at its end, with its row count, whether the tests pass or not). One row per
+figure the spec or an issue asks for that the library does not meet yet: a failing cell-view, each
+`dont_use` of every committed Liberty, failing stacks, area over 1.2x, pins short of access points, cells,
+corners and views the spec asks for that are not there, damage classes without a case, issue goals missed,
+and every check CI does not make (such as the whole-file Liberty comparisons). Each row has the measured
+value, the goal, its source and the command that re-measures it. It is computed from the build and the
+committed files (goals in `avens/requirements.py`), never typed; a row goes only when its figure is met,
+and `tests/test_notmet.py` checks that the committed list is the one `make test` gives. `make release`
+writes `dist/avens-<version>.tar.gz` (`libs/`, `lef/`, `datasheets/`) and refuses, with one line naming
+the row count, while the list holds a row.
 
 To run one cell in one slice: `make cell C=inv_1 S=avens_s8`, or `.venv/bin/python -m avens verify inv_1 avens_s8`.
 To build the comparison with the kit's cells (after the main job): `make compare` (`reports/comparison.md`);
@@ -152,7 +165,8 @@ re-simulated from this build's own extraction at a point between table entries (
 proof fails must be `dont_use` there (`make spots`, `build/<slice>/<cell>/spot/<corner>.json`,
 `tests/test_views.py::test_every_arc_lands_on_the_committed_liberty`); the cells of `CI_CELLS` in
 `avens_s8` are characterized in full at every corner and must equal their groups in the committed files;
-after `make`, the whole files are compared as well (numbers at 4 significant digits). The characterizer
+after `make`, the whole files are compared as well (numbers at 4 significant digits). In a run that did not
+characterize every cell of a file (CI), that comparison is a row of `reports/not_met.md` until it runs. The characterizer
 applies the same test to its own fresh tables (`characterize.self_check`): a cell whose tables miss its
 own off-grid re-simulation by more than 10% gets no timing (`dont_use`, with the arc and the numbers in
 the Liberty comment and `reports/views.md`).
@@ -289,8 +303,9 @@ adder's own schematic (pins reordered to the cell's), so a new adder needs no ne
 
 What passes (`make stacks`): `rca4_fa_mirror28`, `csa4_fa_mirror28`, `csa4_fa_tgh21`, `rca4_fa_tgh25`,
 `csa4_fa_tgh25`, in all three slices (`fa_tgh25`: rca4 sim/STA 1.10-1.20, csa4 0.96-0.99; `reports/tg_adders.md`).
-What fails (`FAILING`; `make stacks-failing` builds them, `reports/stacks.md` lists each with its measured
-reasons, and `tests/test_stacks.py` keeps one there only while it still fails): every other stack of the new
+What fails (`FAILING`; `make stacks-failing` and `make test` build them, `reports/stacks.md` and
+`reports/not_met.md` list each with its measured reasons, and `tests/test_stacks.py` keeps one there only
+while it still fails): every other stack of the new
 adders. All of them are DRC-clean in both decks and match LVS in all three slices; what fails is timing:
 
 - `rca4_fa_tgh21`, `rca4_fa_tg20`: the simulated CIN0 -> COUT3 is 1.43-1.50x (tt) and 1.34-1.35x (`fa_tgh21`,
@@ -361,7 +376,7 @@ characterized into one Liberty per slice and corner, named as the kit names its 
 vector periods and table transitions of its pace: ff and tt 100 C those of tt, tt -40 C ten times those of ss
 (at 0.5 V the pfet_01v8 is deep in subthreshold at -40 C: inv_1's worst delay is 1.7 us there against 0.28 us
 at ss). A cell that fails its proof or its simulation at a corner is `dont_use` in that corner's Liberty,
-with the reason. `reports/corners.md` has every cell x slice x corner verdict, what each Liberty holds, and
+with the reason; a tie cell too (`tieh` at tt -40 C holds 0.443 V under its stated load). `reports/corners.md` has every cell x slice x corner verdict, what each Liberty holds, and
 the Vmin table. `make corners` (after `make`) runs all of it.
 
 What CI runs of it (`make test`, target `ci-corners`): the extracted simulation of **every cell of `avens_s8`**
@@ -381,7 +396,8 @@ Liberty of every slice with that number. A finer transition axis for the fast co
 `maj3_1` (their own layout, extracted the same way), the lowest VDD in 10 mV steps at which every vector of
 the extracted simulation meets its level bound, at tt and ss 25 C. The period follows the supply (C V / I of
 the slower device, from `tb/ion.spice`), so the verdict is about levels, not about a clock that stays fixed
-while the cell slows down. The table is at the end of `reports/corners.md`.
+while the cell slows down. `make vmin` writes the measured rows to `reports/vmin.json` (its own file) and
+`reports/corners.md` shows them as its last table, so `make corners` keeps it.
 
 **Long-channel option** (`make longchannel`, `avens/longchannel.py`; SPEC 8). Devices are picked from the arcs:
 each gate slot of the recipe (a common n/p gate line counts as one) is drawn alone at the longest
@@ -411,8 +427,9 @@ and shows LVS fails it against the schematic without the new L.
 | `avens/retarget.py` | `reports/retarget.md`: stretch / narrow / strong per cell and height |
 | `avens/mutate.py`, `avens/damaged.py` | the damaged copies (SPEC 5) and the suite that runs them |
 | `avens/compare.py` | the comparison bench beside the kit's cells, and the Liberty reader for its sanity test |
-| `avens/report.py` | `reports/status.md`, `reports/swing.md` and `reports/corners.md` from the build results |
-| `avens/report.py` | `reports/status.md` and `reports/swing.md` from the build results |
+| `avens/report.py` | `reports/status.md`, `reports/swing.md` and `reports/corners.md` from the build results (the Vmin table of corners.md from `reports/vmin.json`, which `make vmin` writes) |
+| `avens/requirements.py`, `avens/notmet.py` | what the spec and the issues ask for (goals as data), and the not-met list measured against it (`reports/not_met.md`) |
+| `avens/release.py` | `make release`: the versioned tarball of the views, refused while the not-met list holds a row |
 | `avens/sizing.py`, `avens/vdd.py` | the sizing bench (`make sizing`) and the VDD search of the reduced-swing cells (`make vdd`) |
 | `avens/export/gds.py` | GDS from the laygo2 objects, through gdstk |
 | `avens/export/lef.py`, `lef/` | LEF per slice library, generated from the layout by `make` and committed. Each slice has its own SITE. A pin is its whole net as a router may reach it: every li1, mcon and met1 shape connected to its label (li1 and met1 by touching, through mcon, and li1 to li1 through a gate's poly). The rails are met1; VPB/VNB are on nwell/pwell (the tap included); OBS holds only the other nets. `tinv` Z is `OUTPUT TRISTATE`. A check holds every LEF pin, both ways, and the OBS to the layout |
@@ -424,7 +441,6 @@ and shows LVS fails it against the schematic without the new L.
 | `avens/block.py`, `flow/block.tcl`, `tests/cases/block.v` | the routed block of each slice: synthesis, OpenROAD place and route, sign-off, `reports/blocks.md` (`make blocks`) |
 | `avens/checks.py` | the checks of SPEC 4 built on those wrappers. Vector simulation against the Verilog model: the tri-state hold, the adder COUT = AB + (A^B)CIN check, and the Schmitt hysteresis ramp. Also the tie DC test and the tap body check, and the sequential cells' clock limit (`clock_limit`) |
 | `avens/sequential.py` | characterization of the flip-flop and latch: clock-to-Q and D-to-Q tables, setup and hold by bisection |
-| `avens/flow.py` | one cell in one slice, end to end, giving `build/<slice>/<cell>/result.json` |
 | `avens/stack.py`, `schematics/stacks/`, `models/stacks/` | the 4-bit stacks: generator, verification, kit chain, `reports/stacks.md` (`build/stacks/<slice>/<stack>/result.json`) |
 | `avens/flow.py` | one cell in one slice, end to end, giving `build/<slice>/<cell>/result.json`; the extra corners (`corners.json`) |
 | `avens/corners.py` | the corners: model section, temperature, pace (periods and table transitions) |
@@ -433,7 +449,7 @@ and shows LVS fails it against the schematic without the new L.
 | `schematics/` | hand-drawn xschem schematics, one per cell (they are independent of the layout code) |
 | `models/` | Verilog models, one per cell |
 | `tb/` | SPICE bench templates (`.control`, `.meas`) |
-| `tests/` | pytest. `tests/cases/` holds inputs the project wrote itself |
+| `tests/` | pytest. `tests/cases/` holds inputs the project wrote itself. `tests/noskip.py` (loaded by `conftest.py`) fails a session in which any test is skipped or xfailed |
 
 ## What the main job decides, and what the tests decide
 
@@ -459,9 +475,8 @@ the two cores and D's gate sits one column from the right edge (same 18 columns,
 points N and FS; `reports/sequential.md`). That recipe first routes at pad placement 270 of the
 generator's depth-first search (about 10 min); the recipe names the index (`hint` of `rows.make`), so a
 clean build tries it first (1.3 s) and searches from the start only if it stops routing. The generator's own access check still does not model the
-via1 pad (`reports/dfxtp_pin_access.patch`, unapplied); OpenROAD's run is what decides. The block tests
-accept a stop in detailed routing only when the cell it names fails its pin access, and skip, visibly,
-the checks that come after it.
+via1 pad (`reports/dfxtp_pin_access.patch`, unapplied); OpenROAD's run is what decides. A block whose
+flow stops fails every test of what comes after, naming the cell that stopped it if a cell did.
 
 Two benches are not run by CI: `make sizing` (schematic-level searches that chose the sizes of the
 reduced-swing cells and the Schmitt variants, `reports/sizing.md`) and `make vdd` (the lowest VDD,

@@ -36,6 +36,7 @@ output in V, then the first failing vector.
 | avens_s8 | fa_gdi12 | **FAIL** 1.957e+04 ns SUM 0.075/0.167, COUT 0.111/0.224; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.167 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 1.553e+05 ns SUM 0.406/0.143, COUT 0.110/0.214; restored **FAIL** SUM 0.500/0.000, COUT 0.000/0.500; vector 2 000: SUM=0.143 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 5402 ns SUM 0.123/0.099, COUT 0.190/0.154; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 3 010: SUM=0.333 V, model 1; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.355e+06 ns SUM -0.011/0.217, COUT 0.132/0.236; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.500; vector 0 000: SUM=0.109 V, model 0; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 8627 ns SUM 0.479/0.002, COUT 0.267/0.047; restored **FAIL** SUM 0.500/0.000, COUT 0.023/0.000; vector 4 110: COUT=0.267 V, model 1; vector 4 110: COUT=0.023 V, model 1 |
 | avens_s8 | fa_serf | **FAIL** 1.977e+04 ns SUM 0.259/0.298, COUT 0.112/0.142; restored **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.252 V, model 0; vector 4 110: SUM=0.500 V, model 0 | **FAIL** 1.444e+05 ns SUM 0.262/0.427, COUT 0.114/0.123; restored **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.378 V, model 0; vector 4 110: SUM=0.500 V, model 0 | **FAIL** 2247 ns SUM 0.357/0.001, COUT 0.238/0.087; restored **FAIL** SUM 0.500/0.000, COUT 0.013/0.000; vector 4 110: COUT=0.243 V, model 1; vector 4 110: COUT=0.180 V, model 1 | **FAIL** 1.2e+06 ns SUM 0.263/0.007, COUT 0.114/0.189; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 1 100: COUT=0.131 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 3128 ns SUM 0.500/0.001, COUT 0.365/0.010; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 4 110: COUT=0.365 V, model 1 |
 | avens_s8 | fa_tgh21 | ok 633.4 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 2362 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 196.8 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.712e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 80.35 ns SUM 0.500/0.001, COUT 0.500/0.000 |
+| avens_s8 | fa_tgh25 | ok 737.9 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 3089 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 215.5 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.864e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 103.3 ns SUM 0.500/0.001, COUT 0.500/0.000 |
 | avens_s8 | fa_tg20 | ok 583.2 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 2202 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 170.5 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.524e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 68.29 ns SUM 0.500/0.000, COUT 0.500/0.000 |
 | avens_s8 | nand2_1 | ok 118.4 ns Y 0.500/0.000 | ok 807.2 ns Y 0.500/0.000 | ok 28.99 ns Y 0.500/0.000 | ok 2515 ns Y 0.500/0.000 | ok 32.04 ns Y 0.500/0.002 |
 | avens_s8 | nand2_2 | ok 76.61 ns Y 0.500/0.001 | ok 509.1 ns Y 0.500/0.000 | ok 15.68 ns Y 0.500/0.000 | ok 1320 ns Y 0.500/0.000 | ok 18.39 ns Y 0.500/0.002 |
@@ -46,7 +47,7 @@ output in V, then the first failing vector.
 | avens_s8 | inv_8 | ok 14.4 ns Y 0.500/0.000 | ok 87.36 ns Y 0.500/0.000 | ok 5.159 ns Y 0.500/0.000 | ok 551.2 ns Y 0.500/0.000 | ok 3.838 ns Y 0.500/0.000 |
 | avens_s8 | clkbuf_1 | ok 89.4 ns X 0.500/0.000 | ok 390 ns X 0.500/0.000 | ok 26.41 ns X 0.500/0.000 | ok 2210 ns X 0.500/0.000 | ok 13.93 ns X 0.500/0.000 |
 | avens_s8 | dlxtp_1 | ok 206.4 ns Q 0.500/0.000 | ok 1122 ns Q 0.500/0.000 | ok 73.31 ns Q 0.500/0.000 | ok 6260 ns Q 0.500/0.000 | ok 42.25 ns Q 0.500/0.000 |
-| avens_s8 | dfxtp_1 | ok 269.9 ns Q 0.500/0.000 | ok 1132 ns Q 0.500/0.000 | ok 86.59 ns Q 0.500/0.000 | ok 6916 ns Q 0.500/0.000 | ok 47.65 ns Q 0.500/0.000 |
+| avens_s8 | dfxtp_1 | ok 266.7 ns Q 0.500/0.000 | ok 1226 ns Q 0.500/0.000 | ok 84.01 ns Q 0.500/0.000 | ok 6654 ns Q 0.500/0.000 | ok 48.39 ns Q 0.500/0.000 |
 | avens_s8 | tap | ok (no corner dependence: tapped inv_1: bodies on rails) | ok (no corner dependence: tapped inv_1: bodies on rails) | ok (no corner dependence: tapped inv_1: bodies on rails) | ok (no corner dependence: tapped inv_1: bodies on rails) | ok (no corner dependence: tapped inv_1: bodies on rails) |
 | avens_s8 | fill_1 | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) |
 | avens_s8 | fill_2 | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) |
@@ -78,6 +79,7 @@ output in V, then the first failing vector.
 | avens_s10 | fa_gdi12 | **FAIL** 1.647e+04 ns SUM 0.075/0.167, COUT 0.109/0.224; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.167 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 1.587e+05 ns SUM 0.406/0.144, COUT 0.109/0.214; restored **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.144 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 6112 ns SUM 0.123/0.099, COUT 0.189/0.155; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 3 010: SUM=0.333 V, model 1; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.375e+06 ns SUM -0.012/0.217, COUT 0.131/0.235; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.500; vector 0 000: SUM=0.110 V, model 0; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 8818 ns SUM 0.479/0.002, COUT 0.266/0.047; restored **FAIL** SUM 0.500/0.000, COUT 0.018/0.000; vector 4 110: COUT=0.266 V, model 1; vector 4 110: COUT=0.018 V, model 1 |
 | avens_s10 | fa_serf | **FAIL** 1.576e+04 ns SUM 0.258/0.307, COUT 0.111/0.143; restored **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.263 V, model 0; vector 4 110: SUM=0.500 V, model 0 | **FAIL** 1.474e+05 ns SUM 0.261/0.432, COUT 0.113/0.124; restored **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.387 V, model 0; vector 4 110: SUM=0.500 V, model 0 | **FAIL** 2299 ns SUM 0.355/0.001, COUT 0.237/0.088; restored **FAIL** SUM 0.500/0.000, COUT 0.003/0.000; vector 4 110: COUT=0.241 V, model 1; vector 4 110: COUT=0.032 V, model 1 | **FAIL** 1.225e+06 ns SUM 0.262/0.007, COUT 0.113/0.190; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 1 100: COUT=0.131 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 3198 ns SUM 0.500/0.001, COUT 0.365/0.010; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 4 110: COUT=0.365 V, model 1 |
 | avens_s10 | fa_tgh21 | ok 647.7 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 2413 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 201.1 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.748e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 81.66 ns SUM 0.500/0.001, COUT 0.500/0.000 |
+| avens_s10 | fa_tgh25 | ok 744.1 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 3121 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 216 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.866e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 104.4 ns SUM 0.500/0.001, COUT 0.500/0.000 |
 | avens_s10 | fa_tg20 | ok 595.7 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 2247 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 174.1 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.557e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 69.21 ns SUM 0.500/0.000, COUT 0.500/0.000 |
 | avens_s10 | nand2_1 | ok 120.2 ns Y 0.500/0.000 | ok 818.8 ns Y 0.500/0.000 | ok 29.33 ns Y 0.500/0.000 | ok 2547 ns Y 0.500/0.000 | ok 32.41 ns Y 0.500/0.002 |
 | avens_s10 | nand2_2 | ok 78.36 ns Y 0.500/0.001 | ok 520.6 ns Y 0.500/0.000 | ok 16.02 ns Y 0.500/0.000 | ok 1347 ns Y 0.500/0.000 | ok 18.76 ns Y 0.500/0.002 |
@@ -88,7 +90,7 @@ output in V, then the first failing vector.
 | avens_s10 | inv_8 | ok 15.19 ns Y 0.500/0.000 | ok 92.12 ns Y 0.500/0.000 | ok 5.395 ns Y 0.500/0.000 | ok 580.4 ns Y 0.500/0.000 | ok 4.006 ns Y 0.500/0.000 |
 | avens_s10 | clkbuf_1 | ok 91.13 ns X 0.499/0.000 | ok 395.9 ns X 0.500/0.000 | ok 26.98 ns X 0.500/0.000 | ok 2267 ns X 0.500/0.000 | ok 14.1 ns X 0.500/0.000 |
 | avens_s10 | dlxtp_1 | ok 208.3 ns Q 0.500/0.000 | ok 1130 ns Q 0.500/0.000 | ok 73.85 ns Q 0.500/0.000 | ok 6304 ns Q 0.500/0.000 | ok 42.52 ns Q 0.500/0.000 |
-| avens_s10 | dfxtp_1 | ok 270.1 ns Q 0.500/0.000 | ok 1121 ns Q 0.500/0.000 | ok 86.18 ns Q 0.500/0.000 | ok 6859 ns Q 0.500/0.000 | ok 48.09 ns Q 0.500/0.000 |
+| avens_s10 | dfxtp_1 | ok 271.7 ns Q 0.500/0.000 | ok 1086 ns Q 0.500/0.000 | ok 85.31 ns Q 0.500/0.000 | ok 6725 ns Q 0.500/0.000 | ok 49.22 ns Q 0.500/0.000 |
 | avens_s10 | tap | ok (no corner dependence: tapped inv_1: bodies on rails) | ok (no corner dependence: tapped inv_1: bodies on rails) | ok (no corner dependence: tapped inv_1: bodies on rails) | ok (no corner dependence: tapped inv_1: bodies on rails) | ok (no corner dependence: tapped inv_1: bodies on rails) |
 | avens_s10 | fill_1 | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) |
 | avens_s10 | fill_2 | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) |
@@ -120,6 +122,7 @@ output in V, then the first failing vector.
 | avens_s12 | fa_gdi12 | **FAIL** 1.673e+04 ns SUM 0.074/0.168, COUT 0.108/0.224; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.168 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 1.621e+05 ns SUM 0.405/0.144, COUT 0.107/0.215; restored **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.144 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 6798 ns SUM 0.122/0.100, COUT 0.188/0.156; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 3 010: SUM=0.333 V, model 1; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.395e+06 ns SUM -0.014/0.218, COUT 0.131/0.234; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.500; vector 0 000: SUM=0.110 V, model 0; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 9004 ns SUM 0.479/0.002, COUT 0.266/0.047; restored **FAIL** SUM 0.500/0.000, COUT 0.015/0.000; vector 4 110: COUT=0.266 V, model 1; vector 4 110: COUT=0.015 V, model 1 |
 | avens_s12 | fa_serf | **FAIL** 1.609e+04 ns SUM 0.258/0.316, COUT 0.109/0.143; restored **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.274 V, model 0; vector 4 110: SUM=0.500 V, model 0 | **FAIL** 1.504e+05 ns SUM 0.260/0.437, COUT 0.112/0.124; restored **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.395 V, model 0; vector 4 110: SUM=0.500 V, model 0 | **FAIL** 2354 ns SUM 0.354/0.001, COUT 0.235/0.088; restored **FAIL** SUM 0.500/0.000, COUT 0.001/0.000; vector 4 110: COUT=0.240 V, model 1; vector 4 110: COUT=0.007 V, model 1 | **FAIL** 1.251e+06 ns SUM 0.262/0.007, COUT 0.113/0.190; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.378; vector 1 100: COUT=0.131 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 3269 ns SUM 0.500/0.001, COUT 0.365/0.010; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 4 110: COUT=0.365 V, model 1 |
 | avens_s12 | fa_tgh21 | ok 662.9 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 2471 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 205.7 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.785e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 83.15 ns SUM 0.500/0.001, COUT 0.500/0.000 |
+| avens_s12 | fa_tgh25 | ok 762.6 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 3196 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 220 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.898e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 107.5 ns SUM 0.500/0.001, COUT 0.500/0.000 |
 | avens_s12 | fa_tg20 | ok 609.5 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 2300 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 178.1 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.59e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 70.47 ns SUM 0.500/0.000, COUT 0.500/0.000 |
 | avens_s12 | nand2_1 | ok 121.9 ns Y 0.500/0.000 | ok 829.8 ns Y 0.500/0.000 | ok 29.66 ns Y 0.500/0.000 | ok 2577 ns Y 0.500/0.000 | ok 32.76 ns Y 0.500/0.002 |
 | avens_s12 | nand2_2 | ok 80.02 ns Y 0.500/0.002 | ok 531.6 ns Y 0.500/0.000 | ok 16.35 ns Y 0.500/0.000 | ok 1374 ns Y 0.500/0.000 | ok 19.13 ns Y 0.500/0.002 |
@@ -130,14 +133,14 @@ output in V, then the first failing vector.
 | avens_s12 | inv_8 | ok 15.81 ns Y 0.500/0.000 | ok 95.8 ns Y 0.500/0.000 | ok 5.588 ns Y 0.500/0.000 | ok 602.8 ns Y 0.500/0.000 | ok 4.14 ns Y 0.500/0.000 |
 | avens_s12 | clkbuf_1 | ok 92.83 ns X 0.499/0.000 | ok 401.7 ns X 0.500/0.000 | ok 27.54 ns X 0.500/0.000 | ok 2322 ns X 0.500/0.000 | ok 14.27 ns X 0.500/0.000 |
 | avens_s12 | dlxtp_1 | ok 211.5 ns Q 0.500/0.000 | ok 1145 ns Q 0.500/0.000 | ok 74.91 ns Q 0.500/0.000 | ok 6400 ns Q 0.500/0.000 | ok 43.06 ns Q 0.500/0.000 |
-| avens_s12 | dfxtp_1 | ok 274.5 ns Q 0.500/0.000 | ok 1126 ns Q 0.500/0.000 | ok 87.09 ns Q 0.500/0.000 | ok 4266 ns Q 0.500/0.000 | ok 48.95 ns Q 0.500/0.000 |
+| avens_s12 | dfxtp_1 | ok 278.1 ns Q 0.500/0.000 | ok 1290 ns Q 0.500/0.000 | ok 87.05 ns Q 0.500/0.000 | ok 6829 ns Q 0.500/0.000 | ok 50.27 ns Q 0.500/0.000 |
 | avens_s12 | tap | ok (no corner dependence: tapped inv_1: bodies on rails) | ok (no corner dependence: tapped inv_1: bodies on rails) | ok (no corner dependence: tapped inv_1: bodies on rails) | ok (no corner dependence: tapped inv_1: bodies on rails) | ok (no corner dependence: tapped inv_1: bodies on rails) |
 | avens_s12 | fill_1 | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) |
 | avens_s12 | fill_2 | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) |
 | avens_s12 | fill_4 | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) |
 | avens_s12 | fill_8 | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) | ok (no corner dependence: no devices; rails apart (LVS)) |
 
-Failing cell-slices per corner: tt 21 of 126, ss 21 of 126, ff 24 of 126, tt_n40C 30 of 126, tt_100C 15 of 126.
+Failing cell-slices per corner: tt 21 of 129, ss 21 of 129, ff 24 of 129, tt_n40C 30 of 129, tt_100C 15 of 129.
 
 ## Liberty per corner
 
@@ -145,18 +148,68 @@ A cell failing its proof, or its simulation at a corner, is in that corner's Lib
 
 | slice | corner | file | cells with timing | dont_use |
 |---|---|---|---|---|
-| avens_s8 | tt | `avens_s8__tt_025C_0v50.lib` | 26 | xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s8 | ss | `avens_s8__ss_025C_0v50.lib` | 28 | gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s8 | ff | `avens_s8__ff_025C_0v50.lib` | 24 | tinv, schmitt_buf_lh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s8 | tt_n40C | `avens_s8__tt_n40C_0v50.lib` | 26 | xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s8 | tt_100C | `avens_s8__tt_100C_0v50.lib` | 19 | inv_1, inv_2, inv_4, tinv, gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf, nand2_1, nand2_2, oai21_1, inv_8, dlxtp_1 |
-| avens_s10 | tt | `avens_s10__tt_025C_0v50.lib` | 27 | gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s10 | ss | `avens_s10__ss_025C_0v50.lib` | 28 | gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s10 | ff | `avens_s10__ff_025C_0v50.lib` | 24 | tinv, schmitt_buf_lh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s10 | tt_n40C | `avens_s10__tt_n40C_0v50.lib` | 26 | xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s10 | tt_100C | `avens_s10__tt_100C_0v50.lib` | 19 | inv_1, inv_2, inv_4, tinv, gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf, nand2_1, nand2_2, oai21_1, inv_8, dlxtp_1 |
-| avens_s12 | tt | `avens_s12__tt_025C_0v50.lib` | 27 | gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s12 | ss | `avens_s12__ss_025C_0v50.lib` | 28 | gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s12 | ff | `avens_s12__ff_025C_0v50.lib` | 24 | tinv, schmitt_buf_lh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s12 | tt_n40C | `avens_s12__tt_n40C_0v50.lib` | 26 | xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s12 | tt_100C | `avens_s12__tt_100C_0v50.lib` | 19 | inv_1, inv_2, inv_4, tinv, gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf, nand2_1, nand2_2, oai21_1, inv_8, dlxtp_1 |
+| avens_s8 | tt | `avens_s8__tt_025C_0v50.lib` | 27 | xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s8 | ss | `avens_s8__ss_025C_0v50.lib` | 29 | gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s8 | ff | `avens_s8__ff_025C_0v50.lib` | 25 | tinv, schmitt_buf_lh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s8 | tt_n40C | `avens_s8__tt_n40C_0v50.lib` | 27 | tieh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s8 | tt_100C | `avens_s8__tt_100C_0v50.lib` | 20 | inv_1, inv_2, inv_4, tinv, gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf, nand2_1, nand2_2, oai21_1, inv_8, dlxtp_1 |
+| avens_s10 | tt | `avens_s10__tt_025C_0v50.lib` | 28 | gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s10 | ss | `avens_s10__ss_025C_0v50.lib` | 29 | gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s10 | ff | `avens_s10__ff_025C_0v50.lib` | 25 | tinv, schmitt_buf_lh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s10 | tt_n40C | `avens_s10__tt_n40C_0v50.lib` | 27 | tieh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s10 | tt_100C | `avens_s10__tt_100C_0v50.lib` | 20 | inv_1, inv_2, inv_4, tinv, gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf, nand2_1, nand2_2, oai21_1, inv_8, dlxtp_1 |
+| avens_s12 | tt | `avens_s12__tt_025C_0v50.lib` | 28 | gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s12 | ss | `avens_s12__ss_025C_0v50.lib` | 29 | gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s12 | ff | `avens_s12__ff_025C_0v50.lib` | 25 | tinv, schmitt_buf_lh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s12 | tt_n40C | `avens_s12__tt_n40C_0v50.lib` | 27 | tieh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s12 | tt_100C | `avens_s12__tt_100C_0v50.lib` | 20 | inv_1, inv_2, inv_4, tinv, gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf, nand2_1, nand2_2, oai21_1, inv_8, dlxtp_1 |
+
+## Vmin per cell
+
+`make vmin` (`avens/vmin.py`): the lowest VDD, in 10 mV steps, at which every vector of the extracted
+simulation meets its level bound (full swing 5%, reduced swing 20% of the rail, adders' COUT check), 25 C, avens_s8;
+the kit's cells from their own layout extracted the same way. The vector period scales with the supply
+as C V / I of the slower device (module docstring), from the cell's 0.5 V period. Search: 50 mV steps down
+from 0.50 V (or up, if 0.50 V fails), then 10 mV steps; the first failing vector below Vmin is given.
+
+| cell | Vmin tt V | Vmin ss V | period at Vmin tt / ss | fails below (tt) | fails below (ss) |
+|---|---|---|---|---|---|
+| avens_s8__inv_1 | 0.19 | 0.21 | 210 us / 2.01e+03 us | vector 1 1: Y=0.010 V, model 0 | vector 1 1: Y=0.010 V, model 0 |
+| avens_s8__inv_2 | 0.19 | 0.21 | 210 us / 2.01e+03 us | vector 1 1: Y=0.010 V, model 0 | vector 1 1: Y=0.010 V, model 0 |
+| avens_s8__inv_4 | 0.19 | 0.21 | 210 us / 2.01e+03 us | vector 1 1: Y=0.010 V, model 0 | vector 1 1: Y=0.010 V, model 0 |
+| avens_s8__buf_1 | 0.19 | 0.21 | 210 us / 2.01e+03 us | vector 0 0: X=0.010 V, model 0 | vector 0 0: X=0.010 V, model 0 |
+| avens_s8__xor2 | 0.24 | 0.25 | 710 us / 8.03e+03 us | vector 4 11: X=0.012 V, model 0 | vector 4 11: X=0.016 V, model 0 |
+| avens_s8__xnor2 | 0.25 | 0.26 | 569 us / 6.36e+03 us | vector 1 10: Y=0.012 V, model 0 | vector 1 10: Y=0.015 V, model 0 |
+| avens_s8__ha | 0.24 | 0.25 | 710 us / 8.03e+03 us | vector 4 11: SUM=0.012 V, model 0 | vector 4 11: SUM=0.016 V, model 0 |
+| avens_s8__maj3 | 0.19 | 0.21 | 2.1e+03 us / 2.01e+04 us | vector 0 000: X=0.011 V, model 0 | vector 0 000: X=0.011 V, model 0 |
+| avens_s8__tinv | 0.35 | 0.38 | 592 us / 3.62e+03 us | vector 0 00: Z=0.022 V, model 0 | vector 0 00: Z=0.022 V, model 0 |
+| avens_s8__fa_mirror28 | 0.21 | 0.23 | 1.37e+03 us / 1.27e+04 us | vector 11 111: SUM=0.166 V, model 1 | vector 11 111: SUM=0.159 V, model 1 |
+| avens_s8__schmitt_inv | 0.12 | 0.13 | 8.61e+03 us / 1.1e+05 us | vector 1 1: Y=0.008 V, model 0 | vector 1 1: Y=0.007 V, model 0 |
+| avens_s8__schmitt_buf | 0.19 | 0.21 | 2.1e+03 us / 2.01e+04 us | vector 0 0: X=0.011 V, model 0 | vector 0 0: X=0.012 V, model 0 |
+| avens_s8__schmitt_buf_lh | 0.17 | 0.15 | 3.2e+03 us / 7.38e+04 us | vector 0 0: X=0.008 V, model 0 | vector 0 0: X=0.009 V, model 0 |
+| avens_s8__schmitt_buf_hl | 0.17 | 0.17 | 3.2e+03 us / 4.84e+04 us | vector 0 0: X=0.010 V, model 0 | vector 0 0: X=0.010 V, model 0 |
+| avens_s8__xor_3t | 0.25 | 0.26 | 5.69e+03 us / 6.36e+04 us | vector 4 11: X=0.051 V, model 0 | vector 4 11: X=0.075 V, model 0 |
+| avens_s8__gdi_f1 | > 1.00 | > 1.00 | - / - | fails up to 1.0 V | fails up to 1.0 V |
+| avens_s8__gdi_f2 | > 1.00 | > 1.00 | - / - | fails up to 1.0 V | fails up to 1.0 V |
+| avens_s8__fa_ptl8 | > 1.00 | > 1.00 | - / - | fails up to 1.0 V | fails up to 1.0 V |
+| avens_s8__fa_ptl8r | 0.20 | 0.23 | 1.7e+04 us / 1.27e+05 us | vector 4 110: SUM=0.031 V, model 0 | vector 4 110: SUM=0.220 V, model 0 |
+| avens_s8__fa_ptl6 | > 1.00 | > 1.00 | - / - | fails up to 1.0 V | fails up to 1.0 V |
+| avens_s8__fa_ptl10 | > 1.00 | > 1.00 | - / - | fails up to 1.0 V | fails up to 1.0 V |
+| avens_s8__fa_gdi12 | > 1.00 | > 1.00 | - / - | fails up to 1.0 V | fails up to 1.0 V |
+| avens_s8__fa_serf | > 1.00 | > 1.00 | - / - | fails up to 1.0 V | fails up to 1.0 V |
+| avens_s8__fa_tgh21 | 0.23 | 0.23 | 885 us / 1.27e+04 us | vector 8 101: SUM=0.014 V, model 0 | vector 8 101: SUM=0.012 V, model 0 |
+| avens_s8__fa_tgh25 | 0.23 | 0.23 | 885 us / 1.27e+04 us | vector 8 101: SUM=0.014 V, model 0 | vector 8 101: SUM=0.012 V, model 0 |
+| avens_s8__fa_tg20 | 0.21 | 0.21 | 1.37e+03 us / 2.01e+04 us | vector 8 101: SUM=0.014 V, model 0 | vector 8 101: SUM=0.012 V, model 0 |
+| avens_s8__nand2_1 | 0.25 | 0.26 | 569 us / 6.36e+03 us | vector 4 11: Y=0.012 V, model 0 | vector 4 11: Y=0.015 V, model 0 |
+| avens_s8__nand2_2 | 0.25 | 0.26 | 56.9 us / 636 us | vector 4 11: Y=0.015 V, model 0 | vector 4 11: Y=0.015 V, model 0 |
+| avens_s8__nor2_1 | 0.19 | 0.21 | 2.1e+03 us / 2.01e+04 us | vector 1 10: Y=0.009 V, model 0 | vector 3 01: Y=0.011 V, model 0 |
+| avens_s8__aoi21_1 | 0.24 | 0.25 | 710 us / 8.03e+03 us | vector 4 110: Y=0.012 V, model 0 | vector 4 110: Y=0.016 V, model 0 |
+| avens_s8__oai21_1 | 0.25 | 0.26 | 569 us / 6.36e+03 us | vector 8 101: Y=0.012 V, model 0 | vector 8 101: Y=0.015 V, model 0 |
+| avens_s8__mux2_1 | 0.19 | 0.21 | 2.1e+03 us / 2.01e+04 us | vector 0 000: X=0.011 V, model 0 | vector 0 000: X=0.011 V, model 0 |
+| avens_s8__inv_8 | 0.19 | 0.21 | 210 us / 2.01e+03 us | vector 1 1: Y=0.010 V, model 0 | vector 1 1: Y=0.010 V, model 0 |
+| avens_s8__clkbuf_1 | 0.19 | 0.21 | 210 us / 2.01e+03 us | vector 0 0: X=0.010 V, model 0 | vector 0 0: X=0.010 V, model 0 |
+| avens_s8__dlxtp_1 | 0.19 | 0.21 | 2.1e+03 us / 2.01e+04 us | vector 0 01: Q=0.011 V, model 0 | vector 0 01: Q=0.011 V, model 0 |
+| avens_s8__dfxtp_1 | 0.19 | 0.21 | 2.1e+03 us / 2.01e+04 us | vector 1 10: Q=0.011 V, model 0 | vector 1 10: Q=0.011 V, model 0 |
+| sky130_fd_sc_hd__fa_1 | 0.23 | 0.32 | 8.85e+03 us / 1.54e+04 us | vector 5 010: SUM=0.209 V, model 1 | vector 9 001: SUM=0.283 V, model 1 |
+| sky130_fd_sc_hd__xor2_1 | 0.25 | 0.24 | 5.69e+03 us / 1.01e+05 us | vector 3 01: X=0.227 V, model 1 | vector 3 01: X=0.218 V, model 1 |
+| sky130_fd_sc_hd__maj3_1 | 0.17 | 0.20 | 3.2e+04 us / 2.51e+05 us | vector 8 101: X=0.152 V, model 1 | vector 4 110: X=0.178 V, model 1 |
