@@ -1,0 +1,427 @@
+# What is not met
+
+Written by `python -m avens not-met` (run by `make` and `make test`; `.ci/run` prints it) from the build
+and the committed views and reports; the goals are `avens/requirements.py`. One row per figure the spec
+or an issue asks for that the library does not meet yet; a row goes only when its figure is met.
+`make release` refuses while this list holds a row.
+
+Rows: 372.
+
+| kind | rows |
+|---|---|
+| Cells failing their proof (SPEC 4) | 21 |
+| Pins short of access points (SPEC 4.1) | 0 |
+| Cells without timing in a committed Liberty (dont_use, SPEC 6) | 207 |
+| Area over the goal (SPEC 4.4) | 3 |
+| Failing stacks (SPEC 7, issue 14) | 15 |
+| Cells, corners and views the spec asks for that are not there | 88 |
+| Damage classes not implemented (SPEC 5) | 0 |
+| Issue goals not reached | 4 |
+| Checks CI does not run (SPEC 9, SPEC 10) | 34 |
+
+## Cells failing their proof (SPEC 4)
+
+| # | what | measured | goal | source | re-measure |
+|---|---|---|---|---|---|
+| 1 | avens_s8__gdi_f1 | sim tt: Y 0.500/0.142 (vector 8 00: Y=0.142 V, model 0); sim ss: Y 0.500/0.123 (vector 8 00: Y=0.123 V, model 0) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify gdi_f1 avens_s8` |
+| 2 | avens_s8__gdi_f2 | sim tt: Y 0.287/0.000 (vector 6 11: Y=0.287 V, model 1); sim ss: Y 0.290/0.000 (vector 6 11: Y=0.290 V, model 1) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify gdi_f2 avens_s8` |
+| 3 | avens_s8__fa_ptl8 | sim tt: SUM 0.418/0.134, COUT 0.292/0.187 (vector 2 000: SUM=0.134 V, model 0); sim ss: SUM 0.473/0.116, COUT 0.312/0.164 (vector 2 000: SUM=0.116 V, model 0) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify fa_ptl8 avens_s8` |
+| 4 | avens_s8__fa_ptl6 | sim tt: SUM 0.104/0.407, COUT 0.281/0.405 (vector 1 10101: SUM=0.104 V, model 1); sim restored_tt: SUM 0.000/0.500, COUT 0.500/0.500 (vector 1 10101: SUM=0.000 V, model 1); sim ss: SUM 0.103/0.474, COUT 0.280/0.473 (vector 1 10101: SUM=0.103 V, model 1); sim restored_ss: SUM 0.000/0.500, COUT 0.500/0.500 (vector 1 10101: SUM=0.000 V, model 1) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify fa_ptl6 avens_s8` |
+| 5 | avens_s8__fa_ptl10 | sim tt: SUM 0.077/0.168, COUT 0.209/0.230 (vector 2 000: SUM=0.168 V, model 0); sim restored_tt: SUM 0.000/0.000, COUT 0.000/0.500 (vector 4 110: COUT=0.000 V, model 1); sim ss: SUM 0.410/0.144, COUT 0.246/0.211 (vector 2 000: SUM=0.144 V, model 0); sim restored_ss: SUM 0.500/0.000, COUT 0.005/0.497 (vector 4 110: COUT=0.005 V, model 1) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify fa_ptl10 avens_s8` |
+| 6 | avens_s8__fa_gdi12 | sim tt: SUM 0.075/0.167, COUT 0.111/0.224 (vector 2 000: SUM=0.167 V, model 0); sim restored_tt: SUM 0.000/0.000, COUT 0.000/0.000 (vector 4 110: COUT=0.000 V, model 1); sim ss: SUM 0.406/0.143, COUT 0.110/0.214 (vector 2 000: SUM=0.143 V, model 0); sim restored_ss: SUM 0.500/0.000, COUT 0.000/0.500 (vector 4 110: COUT=0.000 V, model 1) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify fa_gdi12 avens_s8` |
+| 7 | avens_s8__fa_serf | sim tt: SUM 0.259/0.298, COUT 0.112/0.142 (vector 4 110: SUM=0.252 V, model 0); sim restored_tt: SUM 0.000/0.500, COUT 0.000/0.000 (vector 4 110: SUM=0.500 V, model 0); sim ss: SUM 0.262/0.427, COUT 0.114/0.123 (vector 4 110: SUM=0.378 V, model 0); sim restored_ss: SUM 0.000/0.500, COUT 0.000/0.000 (vector 4 110: SUM=0.500 V, model 0) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify fa_serf avens_s8` |
+| 8 | avens_s10__gdi_f1 | sim tt: Y 0.500/0.143 (vector 8 00: Y=0.143 V, model 0); sim ss: Y 0.500/0.123 (vector 8 00: Y=0.123 V, model 0) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify gdi_f1 avens_s10` |
+| 9 | avens_s10__gdi_f2 | sim tt: Y 0.286/0.000 (vector 6 11: Y=0.286 V, model 1); sim ss: Y 0.289/0.000 (vector 6 11: Y=0.289 V, model 1) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify gdi_f2 avens_s10` |
+| 10 | avens_s10__fa_ptl8 | sim tt: SUM 0.418/0.135, COUT 0.292/0.187 (vector 2 000: SUM=0.134 V, model 0); sim restored_tt: SUM 0.500/0.000, COUT 0.500/0.027 (vector 9 001: COUT=0.027 V, model 0); sim ss: SUM 0.473/0.116, COUT 0.312/0.165 (vector 2 000: SUM=0.116 V, model 0) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify fa_ptl8 avens_s10` |
+| 11 | avens_s10__fa_ptl6 | sim tt: SUM 0.103/0.411, COUT 0.280/0.409 (vector 1 10101: SUM=0.103 V, model 1); sim restored_tt: SUM 0.000/0.500, COUT 0.500/0.500 (vector 1 10101: SUM=0.000 V, model 1); sim ss: SUM 0.102/0.475, COUT 0.279/0.474 (vector 1 10101: SUM=0.102 V, model 1); sim restored_ss: SUM 0.000/0.500, COUT 0.500/0.500 (vector 1 10101: SUM=0.000 V, model 1) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify fa_ptl6 avens_s10` |
+| 12 | avens_s10__fa_ptl10 | sim tt: SUM 0.077/0.168, COUT 0.207/0.230 (vector 2 000: SUM=0.168 V, model 0); sim restored_tt: SUM 0.000/0.000, COUT 0.000/0.500 (vector 4 110: COUT=0.000 V, model 1); sim ss: SUM 0.410/0.144, COUT 0.244/0.211 (vector 2 000: SUM=0.144 V, model 0); sim restored_ss: SUM 0.500/0.000, COUT 0.001/0.500 (vector 4 110: COUT=0.001 V, model 1) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify fa_ptl10 avens_s10` |
+| 13 | avens_s10__fa_gdi12 | sim tt: SUM 0.075/0.167, COUT 0.109/0.224 (vector 2 000: SUM=0.167 V, model 0); sim restored_tt: SUM 0.000/0.000, COUT 0.000/0.000 (vector 4 110: COUT=0.000 V, model 1); sim ss: SUM 0.406/0.144, COUT 0.109/0.214 (vector 2 000: SUM=0.144 V, model 0); sim restored_ss: SUM 0.500/0.000, COUT 0.000/0.000 (vector 4 110: COUT=0.000 V, model 1) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify fa_gdi12 avens_s10` |
+| 14 | avens_s10__fa_serf | sim tt: SUM 0.258/0.307, COUT 0.111/0.143 (vector 4 110: SUM=0.263 V, model 0); sim restored_tt: SUM 0.000/0.500, COUT 0.000/0.000 (vector 4 110: SUM=0.500 V, model 0); sim ss: SUM 0.261/0.432, COUT 0.113/0.124 (vector 4 110: SUM=0.387 V, model 0); sim restored_ss: SUM 0.000/0.500, COUT 0.000/0.000 (vector 4 110: SUM=0.500 V, model 0) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify fa_serf avens_s10` |
+| 15 | avens_s12__gdi_f1 | sim tt: Y 0.500/0.143 (vector 8 00: Y=0.143 V, model 0); sim ss: Y 0.500/0.124 (vector 8 00: Y=0.124 V, model 0) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify gdi_f1 avens_s12` |
+| 16 | avens_s12__gdi_f2 | sim tt: Y 0.286/0.000 (vector 6 11: Y=0.286 V, model 1); sim ss: Y 0.289/0.000 (vector 6 11: Y=0.289 V, model 1) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify gdi_f2 avens_s12` |
+| 17 | avens_s12__fa_ptl8 | sim tt: SUM 0.418/0.135, COUT 0.292/0.188 (vector 2 000: SUM=0.135 V, model 0); sim restored_tt: SUM 0.500/0.000, COUT 0.500/0.233 (vector 9 001: COUT=0.233 V, model 0); sim ss: SUM 0.473/0.116, COUT 0.312/0.165 (vector 2 000: SUM=0.116 V, model 0) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify fa_ptl8 avens_s12` |
+| 18 | avens_s12__fa_ptl6 | sim tt: SUM 0.102/0.414, COUT 0.279/0.413 (vector 1 10101: SUM=0.102 V, model 1); sim restored_tt: SUM 0.000/0.500, COUT 0.500/0.500 (vector 1 10101: SUM=0.000 V, model 1); sim ss: SUM 0.101/0.476, COUT 0.278/0.475 (vector 1 10101: SUM=0.101 V, model 1); sim restored_ss: SUM 0.000/0.500, COUT 0.500/0.500 (vector 1 10101: SUM=0.000 V, model 1) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify fa_ptl6 avens_s12` |
+| 19 | avens_s12__fa_ptl10 | sim tt: SUM 0.077/0.169, COUT 0.204/0.230 (vector 2 000: SUM=0.169 V, model 0); sim restored_tt: SUM 0.000/0.000, COUT 0.000/0.500 (vector 4 110: COUT=0.000 V, model 1); sim ss: SUM 0.409/0.145, COUT 0.243/0.212 (vector 2 000: SUM=0.145 V, model 0); sim restored_ss: SUM 0.500/0.000, COUT 0.000/0.500 (vector 4 110: COUT=0.000 V, model 1) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify fa_ptl10 avens_s12` |
+| 20 | avens_s12__fa_gdi12 | sim tt: SUM 0.074/0.168, COUT 0.108/0.224 (vector 2 000: SUM=0.168 V, model 0); sim restored_tt: SUM 0.000/0.000, COUT 0.000/0.000 (vector 4 110: COUT=0.000 V, model 1); sim ss: SUM 0.405/0.144, COUT 0.107/0.215 (vector 2 000: SUM=0.144 V, model 0); sim restored_ss: SUM 0.500/0.000, COUT 0.000/0.000 (vector 4 110: COUT=0.000 V, model 1) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify fa_gdi12 avens_s12` |
+| 21 | avens_s12__fa_serf | sim tt: SUM 0.258/0.316, COUT 0.109/0.143 (vector 4 110: SUM=0.274 V, model 0); sim restored_tt: SUM 0.000/0.500, COUT 0.000/0.000 (vector 4 110: SUM=0.500 V, model 0); sim ss: SUM 0.260/0.437, COUT 0.112/0.124 (vector 4 110: SUM=0.395 V, model 0); sim restored_ss: SUM 0.000/0.500, COUT 0.000/0.000 (vector 4 110: SUM=0.500 V, model 0) | levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5% | SPEC 4 | `python -m avens verify fa_serf avens_s12` |
+
+## Cells without timing in a committed Liberty (dont_use, SPEC 6)
+
+| # | what | measured | goal | source | re-measure |
+|---|---|---|---|---|---|
+| 22 | avens_s8__ff_025C_0v50.lib: tinv | not characterized: not characterized at ff: avens_s8__tinv ff: instance 10 output Z does not cross 0.000-0.500 V after its input edge | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char tinv avens_s8 ff` |
+| 23 | avens_s8__ff_025C_0v50.lib: schmitt_buf_lh | not characterized: fails its extracted simulation at ff (hyst_ff: hysteresis 24.8 mV < 5% of VDD; see reports/corners.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char schmitt_buf_lh avens_s8 ff` |
+| 24 | avens_s8__ff_025C_0v50.lib: xor_3t | not characterized: fails its extracted simulation at ff (ff: vector 3 01: X=0.334 V, model 1; see reports/corners.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char xor_3t avens_s8 ff` |
+| 25 | avens_s8__ff_025C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s8/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s8 ff` |
+| 26 | avens_s8__ff_025C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s8/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s8 ff` |
+| 27 | avens_s8__ff_025C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s8/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s8 ff` |
+| 28 | avens_s8__ff_025C_0v50.lib: fa_ptl8r | not characterized: fails its extracted simulation at ff (ff: vector 3 010: SUM=0.000 V, model 1; see reports/corners.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8r avens_s8 ff` |
+| 29 | avens_s8__ff_025C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s8/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s8 ff` |
+| 30 | avens_s8__ff_025C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s8/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s8 ff` |
+| 31 | avens_s8__ff_025C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s8/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s8 ff` |
+| 32 | avens_s8__ff_025C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s8/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s8 ff` |
+| 33 | avens_s8__ss_025C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s8/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s8 ss` |
+| 34 | avens_s8__ss_025C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s8/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s8 ss` |
+| 35 | avens_s8__ss_025C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s8/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s8 ss` |
+| 36 | avens_s8__ss_025C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s8/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s8 ss` |
+| 37 | avens_s8__ss_025C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s8/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s8 ss` |
+| 38 | avens_s8__ss_025C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s8/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s8 ss` |
+| 39 | avens_s8__ss_025C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s8/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s8 ss` |
+| 40 | avens_s8__tt_025C_0v50.lib: xor_3t | not characterized: its tables miss the cell between grid points: A->X cell_rise simulated 121.5 ns, interpolated 109.2 ns (10.1% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char xor_3t avens_s8 tt` |
+| 41 | avens_s8__tt_025C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s8/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s8 tt` |
+| 42 | avens_s8__tt_025C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s8/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s8 tt` |
+| 43 | avens_s8__tt_025C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s8/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s8 tt` |
+| 44 | avens_s8__tt_025C_0v50.lib: fa_ptl8r | not characterized: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 438.6 ns, interpolated 492 ns (12.2% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8r avens_s8 tt` |
+| 45 | avens_s8__tt_025C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s8/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s8 tt` |
+| 46 | avens_s8__tt_025C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s8/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s8 tt` |
+| 47 | avens_s8__tt_025C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s8/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s8 tt` |
+| 48 | avens_s8__tt_025C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s8/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s8 tt` |
+| 49 | avens_s8__tt_100C_0v50.lib: inv_1 | not characterized: its tables miss the cell between grid points: A->Y cell_rise simulated 22.13 ns, interpolated 18.99 ns (14.2% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char inv_1 avens_s8 tt_100C` |
+| 50 | avens_s8__tt_100C_0v50.lib: inv_2 | not characterized: its tables miss the cell between grid points: A->Y cell_rise simulated 15.52 ns, interpolated 12.79 ns (17.6% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char inv_2 avens_s8 tt_100C` |
+| 51 | avens_s8__tt_100C_0v50.lib: inv_4 | not characterized: its tables miss the cell between grid points: A->Y cell_rise simulated 10.59 ns, interpolated 8.112 ns (23.4% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char inv_4 avens_s8 tt_100C` |
+| 52 | avens_s8__tt_100C_0v50.lib: tinv | not characterized: not characterized at tt_100C: avens_s8__tinv tt_100C: instance 5 output Z does not cross 0.000-0.500 V after its input edge | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char tinv avens_s8 tt_100C` |
+| 53 | avens_s8__tt_100C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s8/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s8 tt_100C` |
+| 54 | avens_s8__tt_100C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s8/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s8 tt_100C` |
+| 55 | avens_s8__tt_100C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s8/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s8 tt_100C` |
+| 56 | avens_s8__tt_100C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s8/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s8 tt_100C` |
+| 57 | avens_s8__tt_100C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s8/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s8 tt_100C` |
+| 58 | avens_s8__tt_100C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s8/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s8 tt_100C` |
+| 59 | avens_s8__tt_100C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s8/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s8 tt_100C` |
+| 60 | avens_s8__tt_100C_0v50.lib: nand2_1 | not characterized: its tables miss the cell between grid points: B->Y cell_rise simulated 23.97 ns, interpolated 20.79 ns (13.3% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char nand2_1 avens_s8 tt_100C` |
+| 61 | avens_s8__tt_100C_0v50.lib: nand2_2 | not characterized: its tables miss the cell between grid points: B->Y cell_rise simulated 18.74 ns, interpolated 15.89 ns (15.2% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char nand2_2 avens_s8 tt_100C` |
+| 62 | avens_s8__tt_100C_0v50.lib: oai21_1 | not characterized: its tables miss the cell between grid points: B1->Y cell_rise simulated 24.26 ns, interpolated 21.18 ns (12.7% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char oai21_1 avens_s8 tt_100C` |
+| 63 | avens_s8__tt_100C_0v50.lib: inv_8 | not characterized: its tables miss the cell between grid points: A->Y cell_rise simulated 6.991 ns, interpolated 4.684 ns (33.0% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char inv_8 avens_s8 tt_100C` |
+| 64 | avens_s8__tt_100C_0v50.lib: dlxtp_1 | not characterized: not characterized at tt_100C: avens_s8__dlxtp_1 tt_100C: setup of D falling does not pass even 2147 ns away from the clock edge | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char dlxtp_1 avens_s8 tt_100C` |
+| 65 | avens_s8__tt_n40C_0v50.lib: tieh | not characterized: fails its extracted simulation at tt_n40C (tt_n40C: HI=0.443 V under 1e+09 ohm; see reports/corners.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char tieh avens_s8 tt_n40C` |
+| 66 | avens_s8__tt_n40C_0v50.lib: xor_3t | not characterized: fails its extracted simulation at tt_n40C (tt_n40C: vector 2 00: X=0.152 V, model 0; see reports/corners.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char xor_3t avens_s8 tt_n40C` |
+| 67 | avens_s8__tt_n40C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s8/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s8 tt_n40C` |
+| 68 | avens_s8__tt_n40C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s8/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s8 tt_n40C` |
+| 69 | avens_s8__tt_n40C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s8/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s8 tt_n40C` |
+| 70 | avens_s8__tt_n40C_0v50.lib: fa_ptl8r | not characterized: fails its extracted simulation at tt_n40C (tt_n40C: vector 1 100: SUM=0.000 V, model 1; see reports/corners.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8r avens_s8 tt_n40C` |
+| 71 | avens_s8__tt_n40C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s8/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s8 tt_n40C` |
+| 72 | avens_s8__tt_n40C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s8/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s8 tt_n40C` |
+| 73 | avens_s8__tt_n40C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s8/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s8 tt_n40C` |
+| 74 | avens_s8__tt_n40C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s8/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s8 tt_n40C` |
+| 75 | avens_s10__ff_025C_0v50.lib: tinv | not characterized: not characterized at ff: avens_s10__tinv ff: instance 10 output Z does not cross 0.000-0.500 V after its input edge | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char tinv avens_s10 ff` |
+| 76 | avens_s10__ff_025C_0v50.lib: schmitt_buf_lh | not characterized: fails its extracted simulation at ff (hyst_ff: hysteresis 24.6 mV < 5% of VDD; see reports/corners.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char schmitt_buf_lh avens_s10 ff` |
+| 77 | avens_s10__ff_025C_0v50.lib: xor_3t | not characterized: fails its extracted simulation at ff (ff: vector 3 01: X=0.334 V, model 1; see reports/corners.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char xor_3t avens_s10 ff` |
+| 78 | avens_s10__ff_025C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s10/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s10 ff` |
+| 79 | avens_s10__ff_025C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s10/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s10 ff` |
+| 80 | avens_s10__ff_025C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s10/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s10 ff` |
+| 81 | avens_s10__ff_025C_0v50.lib: fa_ptl8r | not characterized: fails its extracted simulation at ff (ff: vector 3 010: SUM=0.000 V, model 1; see reports/corners.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8r avens_s10 ff` |
+| 82 | avens_s10__ff_025C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s10/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s10 ff` |
+| 83 | avens_s10__ff_025C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s10/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s10 ff` |
+| 84 | avens_s10__ff_025C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s10/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s10 ff` |
+| 85 | avens_s10__ff_025C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s10/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s10 ff` |
+| 86 | avens_s10__ss_025C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s10/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s10 ss` |
+| 87 | avens_s10__ss_025C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s10/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s10 ss` |
+| 88 | avens_s10__ss_025C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s10/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s10 ss` |
+| 89 | avens_s10__ss_025C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s10/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s10 ss` |
+| 90 | avens_s10__ss_025C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s10/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s10 ss` |
+| 91 | avens_s10__ss_025C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s10/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s10 ss` |
+| 92 | avens_s10__ss_025C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s10/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s10 ss` |
+| 93 | avens_s10__tt_025C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s10/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s10 tt` |
+| 94 | avens_s10__tt_025C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s10/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s10 tt` |
+| 95 | avens_s10__tt_025C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s10/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s10 tt` |
+| 96 | avens_s10__tt_025C_0v50.lib: fa_ptl8r | not characterized: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 443.5 ns, interpolated 496.9 ns (12.0% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8r avens_s10 tt` |
+| 97 | avens_s10__tt_025C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s10/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s10 tt` |
+| 98 | avens_s10__tt_025C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s10/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s10 tt` |
+| 99 | avens_s10__tt_025C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s10/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s10 tt` |
+| 100 | avens_s10__tt_025C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s10/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s10 tt` |
+| 101 | avens_s10__tt_100C_0v50.lib: inv_1 | not characterized: its tables miss the cell between grid points: A->Y cell_rise simulated 22.27 ns, interpolated 19.13 ns (14.1% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char inv_1 avens_s10 tt_100C` |
+| 102 | avens_s10__tt_100C_0v50.lib: inv_2 | not characterized: its tables miss the cell between grid points: A->Y cell_rise simulated 15.69 ns, interpolated 12.96 ns (17.4% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char inv_2 avens_s10 tt_100C` |
+| 103 | avens_s10__tt_100C_0v50.lib: inv_4 | not characterized: its tables miss the cell between grid points: A->Y cell_rise simulated 10.88 ns, interpolated 8.422 ns (22.6% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char inv_4 avens_s10 tt_100C` |
+| 104 | avens_s10__tt_100C_0v50.lib: tinv | not characterized: not characterized at tt_100C: avens_s10__tinv tt_100C: instance 5 output Z does not cross 0.000-0.500 V after its input edge | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char tinv avens_s10 tt_100C` |
+| 105 | avens_s10__tt_100C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s10/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s10 tt_100C` |
+| 106 | avens_s10__tt_100C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s10/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s10 tt_100C` |
+| 107 | avens_s10__tt_100C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s10/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s10 tt_100C` |
+| 108 | avens_s10__tt_100C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s10/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s10 tt_100C` |
+| 109 | avens_s10__tt_100C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s10/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s10 tt_100C` |
+| 110 | avens_s10__tt_100C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s10/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s10 tt_100C` |
+| 111 | avens_s10__tt_100C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s10/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s10 tt_100C` |
+| 112 | avens_s10__tt_100C_0v50.lib: nand2_1 | not characterized: its tables miss the cell between grid points: B->Y cell_rise simulated 24.1 ns, interpolated 20.93 ns (13.1% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char nand2_1 avens_s10 tt_100C` |
+| 113 | avens_s10__tt_100C_0v50.lib: nand2_2 | not characterized: its tables miss the cell between grid points: B->Y cell_rise simulated 18.93 ns, interpolated 16.08 ns (15.0% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char nand2_2 avens_s10 tt_100C` |
+| 114 | avens_s10__tt_100C_0v50.lib: oai21_1 | not characterized: its tables miss the cell between grid points: B1->Y cell_rise simulated 24.37 ns, interpolated 21.29 ns (12.6% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char oai21_1 avens_s10 tt_100C` |
+| 115 | avens_s10__tt_100C_0v50.lib: inv_8 | not characterized: its tables miss the cell between grid points: A->Y cell_rise simulated 7.387 ns, interpolated 5.092 ns (31.1% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char inv_8 avens_s10 tt_100C` |
+| 116 | avens_s10__tt_100C_0v50.lib: dlxtp_1 | not characterized: not characterized at tt_100C: avens_s10__dlxtp_1 tt_100C: setup of D falling does not pass even 2147 ns away from the clock edge | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char dlxtp_1 avens_s10 tt_100C` |
+| 117 | avens_s10__tt_n40C_0v50.lib: tieh | not characterized: fails its extracted simulation at tt_n40C (tt_n40C: HI=0.443 V under 1e+09 ohm; see reports/corners.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char tieh avens_s10 tt_n40C` |
+| 118 | avens_s10__tt_n40C_0v50.lib: xor_3t | not characterized: fails its extracted simulation at tt_n40C (tt_n40C: vector 2 00: X=0.151 V, model 0; see reports/corners.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char xor_3t avens_s10 tt_n40C` |
+| 119 | avens_s10__tt_n40C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s10/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s10 tt_n40C` |
+| 120 | avens_s10__tt_n40C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s10/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s10 tt_n40C` |
+| 121 | avens_s10__tt_n40C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s10/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s10 tt_n40C` |
+| 122 | avens_s10__tt_n40C_0v50.lib: fa_ptl8r | not characterized: fails its extracted simulation at tt_n40C (tt_n40C: vector 1 100: SUM=0.000 V, model 1; see reports/corners.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8r avens_s10 tt_n40C` |
+| 123 | avens_s10__tt_n40C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s10/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s10 tt_n40C` |
+| 124 | avens_s10__tt_n40C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s10/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s10 tt_n40C` |
+| 125 | avens_s10__tt_n40C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s10/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s10 tt_n40C` |
+| 126 | avens_s10__tt_n40C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s10/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s10 tt_n40C` |
+| 127 | avens_s12__ff_025C_0v50.lib: tinv | not characterized: not characterized at ff: avens_s12__tinv ff: instance 10 output Z does not cross 0.000-0.500 V after its input edge | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char tinv avens_s12 ff` |
+| 128 | avens_s12__ff_025C_0v50.lib: schmitt_buf_lh | not characterized: fails its extracted simulation at ff (hyst_ff: hysteresis 24.6 mV < 5% of VDD; see reports/corners.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char schmitt_buf_lh avens_s12 ff` |
+| 129 | avens_s12__ff_025C_0v50.lib: xor_3t | not characterized: fails its extracted simulation at ff (ff: vector 3 01: X=0.334 V, model 1; see reports/corners.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char xor_3t avens_s12 ff` |
+| 130 | avens_s12__ff_025C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s12/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s12 ff` |
+| 131 | avens_s12__ff_025C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s12/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s12 ff` |
+| 132 | avens_s12__ff_025C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s12/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s12 ff` |
+| 133 | avens_s12__ff_025C_0v50.lib: fa_ptl8r | not characterized: fails its extracted simulation at ff (ff: vector 3 010: SUM=0.000 V, model 1; see reports/corners.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8r avens_s12 ff` |
+| 134 | avens_s12__ff_025C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s12/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s12 ff` |
+| 135 | avens_s12__ff_025C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s12/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s12 ff` |
+| 136 | avens_s12__ff_025C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s12/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s12 ff` |
+| 137 | avens_s12__ff_025C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s12/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s12 ff` |
+| 138 | avens_s12__ss_025C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s12/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s12 ss` |
+| 139 | avens_s12__ss_025C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s12/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s12 ss` |
+| 140 | avens_s12__ss_025C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s12/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s12 ss` |
+| 141 | avens_s12__ss_025C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s12/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s12 ss` |
+| 142 | avens_s12__ss_025C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s12/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s12 ss` |
+| 143 | avens_s12__ss_025C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s12/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s12 ss` |
+| 144 | avens_s12__ss_025C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s12/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s12 ss` |
+| 145 | avens_s12__tt_025C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s12/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s12 tt` |
+| 146 | avens_s12__tt_025C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s12/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s12 tt` |
+| 147 | avens_s12__tt_025C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s12/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s12 tt` |
+| 148 | avens_s12__tt_025C_0v50.lib: fa_ptl8r | not characterized: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 450.4 ns, interpolated 504.1 ns (11.9% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8r avens_s12 tt` |
+| 149 | avens_s12__tt_025C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s12/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s12 tt` |
+| 150 | avens_s12__tt_025C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s12/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s12 tt` |
+| 151 | avens_s12__tt_025C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s12/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s12 tt` |
+| 152 | avens_s12__tt_025C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s12/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s12 tt` |
+| 153 | avens_s12__tt_100C_0v50.lib: inv_1 | not characterized: its tables miss the cell between grid points: A->Y cell_rise simulated 22.39 ns, interpolated 19.27 ns (13.9% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char inv_1 avens_s12 tt_100C` |
+| 154 | avens_s12__tt_100C_0v50.lib: inv_2 | not characterized: its tables miss the cell between grid points: A->Y cell_rise simulated 15.85 ns, interpolated 13.12 ns (17.2% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char inv_2 avens_s12 tt_100C` |
+| 155 | avens_s12__tt_100C_0v50.lib: inv_4 | not characterized: its tables miss the cell between grid points: A->Y cell_rise simulated 11.12 ns, interpolated 8.679 ns (22.0% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char inv_4 avens_s12 tt_100C` |
+| 156 | avens_s12__tt_100C_0v50.lib: tinv | not characterized: not characterized at tt_100C: avens_s12__tinv tt_100C: instance 5 output Z does not cross 0.000-0.500 V after its input edge | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char tinv avens_s12 tt_100C` |
+| 157 | avens_s12__tt_100C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s12/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s12 tt_100C` |
+| 158 | avens_s12__tt_100C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s12/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s12 tt_100C` |
+| 159 | avens_s12__tt_100C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s12/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s12 tt_100C` |
+| 160 | avens_s12__tt_100C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s12/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s12 tt_100C` |
+| 161 | avens_s12__tt_100C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s12/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s12 tt_100C` |
+| 162 | avens_s12__tt_100C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s12/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s12 tt_100C` |
+| 163 | avens_s12__tt_100C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s12/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s12 tt_100C` |
+| 164 | avens_s12__tt_100C_0v50.lib: nand2_1 | not characterized: its tables miss the cell between grid points: B->Y cell_rise simulated 24.23 ns, interpolated 21.07 ns (13.0% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char nand2_1 avens_s12 tt_100C` |
+| 165 | avens_s12__tt_100C_0v50.lib: nand2_2 | not characterized: its tables miss the cell between grid points: B->Y cell_rise simulated 19.11 ns, interpolated 16.26 ns (14.9% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char nand2_2 avens_s12 tt_100C` |
+| 166 | avens_s12__tt_100C_0v50.lib: oai21_1 | not characterized: its tables miss the cell between grid points: B1->Y cell_rise simulated 24.48 ns, interpolated 21.41 ns (12.5% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char oai21_1 avens_s12 tt_100C` |
+| 167 | avens_s12__tt_100C_0v50.lib: inv_8 | not characterized: its tables miss the cell between grid points: A->Y cell_rise simulated 7.701 ns, interpolated 5.418 ns (29.6% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char inv_8 avens_s12 tt_100C` |
+| 168 | avens_s12__tt_100C_0v50.lib: dlxtp_1 | not characterized: not characterized at tt_100C: avens_s12__dlxtp_1 tt_100C: setup of D falling does not pass even 2147 ns away from the clock edge | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char dlxtp_1 avens_s12 tt_100C` |
+| 169 | avens_s12__tt_n40C_0v50.lib: tieh | not characterized: fails its extracted simulation at tt_n40C (tt_n40C: HI=0.443 V under 1e+09 ohm; see reports/corners.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char tieh avens_s12 tt_n40C` |
+| 170 | avens_s12__tt_n40C_0v50.lib: xor_3t | not characterized: fails its extracted simulation at tt_n40C (tt_n40C: vector 2 00: X=0.151 V, model 0; see reports/corners.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char xor_3t avens_s12 tt_n40C` |
+| 171 | avens_s12__tt_n40C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s12/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s12 tt_n40C` |
+| 172 | avens_s12__tt_n40C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s12/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s12 tt_n40C` |
+| 173 | avens_s12__tt_n40C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s12/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s12 tt_n40C` |
+| 174 | avens_s12__tt_n40C_0v50.lib: fa_ptl8r | not characterized: fails its extracted simulation at tt_n40C (tt_n40C: vector 1 100: SUM=0.000 V, model 1; see reports/corners.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8r avens_s12 tt_n40C` |
+| 175 | avens_s12__tt_n40C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s12/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s12 tt_n40C` |
+| 176 | avens_s12__tt_n40C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s12/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s12 tt_n40C` |
+| 177 | avens_s12__tt_n40C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s12/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s12 tt_n40C` |
+| 178 | avens_s12__tt_n40C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s12/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s12 tt_n40C` |
+| 179 | avens_s10s__ss_025C_0v50.lib: xor_3t | not characterized: fails its verification (build/avens_s10s/xor_3t/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char xor_3t avens_s10s ss` |
+| 180 | avens_s10s__ss_025C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s10s/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s10s ss` |
+| 181 | avens_s10s__ss_025C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s10s/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s10s ss` |
+| 182 | avens_s10s__ss_025C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s10s/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s10s ss` |
+| 183 | avens_s10s__ss_025C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s10s/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s10s ss` |
+| 184 | avens_s10s__ss_025C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s10s/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s10s ss` |
+| 185 | avens_s10s__ss_025C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s10s/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s10s ss` |
+| 186 | avens_s10s__ss_025C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s10s/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s10s ss` |
+| 187 | avens_s10s__ss_025C_0v50.lib: fa_tg20 | not characterized: its tables miss the cell between grid points: A->COUT cell_rise simulated 1216 ns, interpolated 1089 ns (10.5% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_tg20 avens_s10s ss` |
+| 188 | avens_s10s__tt_025C_0v50.lib: xor_3t | not characterized: fails its verification (build/avens_s10s/xor_3t/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char xor_3t avens_s10s tt` |
+| 189 | avens_s10s__tt_025C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s10s/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s10s tt` |
+| 190 | avens_s10s__tt_025C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s10s/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s10s tt` |
+| 191 | avens_s10s__tt_025C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s10s/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s10s tt` |
+| 192 | avens_s10s__tt_025C_0v50.lib: fa_ptl8r | not characterized: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 428.7 ns, interpolated 489.3 ns (14.1% > 10%, SPEC 6) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8r avens_s10s tt` |
+| 193 | avens_s10s__tt_025C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s10s/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s10s tt` |
+| 194 | avens_s10s__tt_025C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s10s/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s10s tt` |
+| 195 | avens_s10s__tt_025C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s10s/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s10s tt` |
+| 196 | avens_s10s__tt_025C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s10s/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s10s tt` |
+| 197 | avens_s12n__ss_025C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s12n/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s12n ss` |
+| 198 | avens_s12n__ss_025C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s12n/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s12n ss` |
+| 199 | avens_s12n__ss_025C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s12n/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s12n ss` |
+| 200 | avens_s12n__ss_025C_0v50.lib: fa_ptl8r | not characterized: fails its verification (build/avens_s12n/fa_ptl8r/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8r avens_s12n ss` |
+| 201 | avens_s12n__ss_025C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s12n/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s12n ss` |
+| 202 | avens_s12n__ss_025C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s12n/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s12n ss` |
+| 203 | avens_s12n__ss_025C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s12n/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s12n ss` |
+| 204 | avens_s12n__ss_025C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s12n/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s12n ss` |
+| 205 | avens_s12n__tt_025C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s12n/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s12n tt` |
+| 206 | avens_s12n__tt_025C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s12n/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s12n tt` |
+| 207 | avens_s12n__tt_025C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s12n/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s12n tt` |
+| 208 | avens_s12n__tt_025C_0v50.lib: fa_ptl8r | not characterized: fails its verification (build/avens_s12n/fa_ptl8r/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8r avens_s12n tt` |
+| 209 | avens_s12n__tt_025C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s12n/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s12n tt` |
+| 210 | avens_s12n__tt_025C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s12n/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s12n tt` |
+| 211 | avens_s12n__tt_025C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s12n/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s12n tt` |
+| 212 | avens_s12n__tt_025C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s12n/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s12n tt` |
+| 213 | avens_s12s__ss_025C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s12s/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s12s ss` |
+| 214 | avens_s12s__ss_025C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s12s/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s12s ss` |
+| 215 | avens_s12s__ss_025C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s12s/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s12s ss` |
+| 216 | avens_s12s__ss_025C_0v50.lib: fa_ptl8r | not characterized: fails its verification (build/avens_s12s/fa_ptl8r/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8r avens_s12s ss` |
+| 217 | avens_s12s__ss_025C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s12s/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s12s ss` |
+| 218 | avens_s12s__ss_025C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s12s/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s12s ss` |
+| 219 | avens_s12s__ss_025C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s12s/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s12s ss` |
+| 220 | avens_s12s__ss_025C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s12s/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s12s ss` |
+| 221 | avens_s12s__tt_025C_0v50.lib: gdi_f1 | not characterized: fails its verification (build/avens_s12s/gdi_f1/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f1 avens_s12s tt` |
+| 222 | avens_s12s__tt_025C_0v50.lib: gdi_f2 | not characterized: fails its verification (build/avens_s12s/gdi_f2/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char gdi_f2 avens_s12s tt` |
+| 223 | avens_s12s__tt_025C_0v50.lib: fa_ptl8 | not characterized: fails its verification (build/avens_s12s/fa_ptl8/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8 avens_s12s tt` |
+| 224 | avens_s12s__tt_025C_0v50.lib: fa_ptl8r | not characterized: fails its verification (build/avens_s12s/fa_ptl8r/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl8r avens_s12s tt` |
+| 225 | avens_s12s__tt_025C_0v50.lib: fa_ptl6 | not characterized: fails its verification (build/avens_s12s/fa_ptl6/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl6 avens_s12s tt` |
+| 226 | avens_s12s__tt_025C_0v50.lib: fa_ptl10 | not characterized: fails its verification (build/avens_s12s/fa_ptl10/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_ptl10 avens_s12s tt` |
+| 227 | avens_s12s__tt_025C_0v50.lib: fa_gdi12 | not characterized: fails its verification (build/avens_s12s/fa_gdi12/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_gdi12 avens_s12s tt` |
+| 228 | avens_s12s__tt_025C_0v50.lib: fa_serf | not characterized: fails its verification (build/avens_s12s/fa_serf/result.json; see reports/status.md) | timing in the Liberty (not dont_use) | SPEC 6 | `python -m avens char fa_serf avens_s12s tt` |
+
+## Area over the goal (SPEC 4.4)
+
+| # | what | measured | goal | source | re-measure |
+|---|---|---|---|---|---|
+| 229 | avens_s8__fa_tgh25 | 1.25x fa_1 (25.02 um^2) | <= 1.20x the kit twin | SPEC 4.4 | `python -m avens area` |
+| 230 | avens_s8__fa_tg20 | 1.50x fa_1 (30.03 um^2) | <= 1.20x the kit twin | SPEC 4.4 | `python -m avens area` |
+| 231 | avens_s8__aoi21_1 | 1.25x a21oi_1 (6.26 um^2) | <= 1.20x the kit twin | SPEC 4.4 | `python -m avens area` |
+
+## Failing stacks (SPEC 7, issue 14)
+
+| # | what | measured | goal | source | re-measure |
+|---|---|---|---|---|---|
+| 232 | avens_s8__rca4_fa_tgh21 | tt: carry delay 1.454 us (CIN0f->COUT3f) is 1.427x OpenSTA's 1.019 us, outside 0.75-1.33; ss: carry delay 7.528 us (CIN0f->COUT3f) is 1.339x OpenSTA's 5.623 us, outside 0.75-1.33 | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_tgh21 avens_s8` |
+| 233 | avens_s10__rca4_fa_tgh21 | tt: carry delay 1.480 us (CIN0f->COUT3f) is 1.430x OpenSTA's 1.035 us, outside 0.75-1.33; ss: carry delay 7.647 us (CIN0f->COUT3f) is 1.343x OpenSTA's 5.696 us, outside 0.75-1.33 | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_tgh21 avens_s10` |
+| 234 | avens_s12__rca4_fa_tgh21 | tt: carry delay 1.517 us (CIN0f->COUT3f) is 1.433x OpenSTA's 1.059 us, outside 0.75-1.33; ss: carry delay 7.814 us (CIN0f->COUT3f) is 1.346x OpenSTA's 5.806 us, outside 0.75-1.33 | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_tgh21 avens_s12` |
+| 235 | avens_s8__rca4_fa_tg20 | tt: carry delay 1.498 us (CIN0r->COUT3r) is 1.500x OpenSTA's 998.84 ns, outside 0.75-1.33; ss: carry delay 6.055 us (CIN0f->COUT3f) is 1.747x OpenSTA's 3.465 us, outside 0.75-1.33 | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_tg20 avens_s8` |
+| 236 | avens_s10__rca4_fa_tg20 | tt: carry delay 1.477 us (CIN0r->COUT3r) is 1.452x OpenSTA's 1.018 us, outside 0.75-1.33; ss: carry delay 5.975 us (CIN0f->COUT3f) is 1.689x OpenSTA's 3.538 us, outside 0.75-1.33 | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_tg20 avens_s10` |
+| 237 | avens_s12__rca4_fa_tg20 | tt: carry delay 1.512 us (CIN0r->COUT3r) is 1.448x OpenSTA's 1.044 us, outside 0.75-1.33; ss: carry delay 6.107 us (CIN0f->COUT3f) is 1.680x OpenSTA's 3.634 us, outside 0.75-1.33 | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_tg20 avens_s12` |
+| 238 | avens_s8__csa4_fa_tg20 | ss: carry delay 401.84 ns (CIN2r->COUT2r) is 0.723x OpenSTA's 555.60 ns, outside 0.75-1.33 | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack csa4_fa_tg20 avens_s8` |
+| 239 | avens_s10__csa4_fa_tg20 | ss: carry delay 400.51 ns (CIN2r->COUT2r) is 0.712x OpenSTA's 562.70 ns, outside 0.75-1.33 | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack csa4_fa_tg20 avens_s10` |
+| 240 | avens_s12__csa4_fa_tg20 | ss: carry delay 401.83 ns (CIN2r->COUT2r) is 0.702x OpenSTA's 572.50 ns, outside 0.75-1.33 | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack csa4_fa_tg20 avens_s12` |
+| 241 | avens_s8__rca4_fa_ptl8r | tt: 14 vector checks fail, first vector 1 011010101: COUT3=0.000 V, model 1; vector 4 101010101: COUT3=0.000 V, model 1; tt: OpenSTA on avens_s8__rca4_fa_ptl8r (tt): no path CIN0 -> COUT3 (avens_s8__tt_025C_0v50.lib: avens_s8__fa_ptl8r not characterized: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 438.6 ns, interpolated 492 ns (12.2% > 10%, SPEC 6)) | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_ptl8r avens_s8` |
+| 242 | avens_s10__rca4_fa_ptl8r | tt: 15 vector checks fail, first vector 1 011010101: COUT3=0.000 V, model 1; vector 4 101010101: COUT3=-0.000 V, model 1; tt: OpenSTA on avens_s10__rca4_fa_ptl8r (tt): no path CIN0 -> COUT3 (avens_s10__tt_025C_0v50.lib: avens_s10__fa_ptl8r not characterized: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 443.5 ns, interpolated 496.9 ns (12.0% > 10%, SPEC 6)) | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_ptl8r avens_s10` |
+| 243 | avens_s12__rca4_fa_ptl8r | tt: 18 vector checks fail, first vector 1 011010101: SUM3=0.129 V, model 0; vector 1 011010101: COUT3=-0.000 V, model 1; tt: OpenSTA on avens_s12__rca4_fa_ptl8r (tt): no path CIN0 -> COUT3 (avens_s12__tt_025C_0v50.lib: avens_s12__fa_ptl8r not characterized: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 450.4 ns, interpolated 504.1 ns (11.9% > 10%, SPEC 6)) | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_ptl8r avens_s12` |
+| 244 | avens_s8__csa4_fa_ptl8r | tt: OpenSTA on avens_s8__csa4_fa_ptl8r (tt): no path CIN0 -> COUT0 (avens_s8__tt_025C_0v50.lib: avens_s8__fa_ptl8r not characterized: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 438.6 ns, interpolated 492 ns (12.2% > 10%, SPEC 6)) | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack csa4_fa_ptl8r avens_s8` |
+| 245 | avens_s10__csa4_fa_ptl8r | tt: OpenSTA on avens_s10__csa4_fa_ptl8r (tt): no path CIN0 -> COUT0 (avens_s10__tt_025C_0v50.lib: avens_s10__fa_ptl8r not characterized: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 443.5 ns, interpolated 496.9 ns (12.0% > 10%, SPEC 6)) | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack csa4_fa_ptl8r avens_s10` |
+| 246 | avens_s12__csa4_fa_ptl8r | tt: OpenSTA on avens_s12__csa4_fa_ptl8r (tt): no path CIN0 -> COUT0 (avens_s12__tt_025C_0v50.lib: avens_s12__fa_ptl8r not characterized: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 450.4 ns, interpolated 504.1 ns (11.9% > 10%, SPEC 6)) | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack csa4_fa_ptl8r avens_s12` |
+
+## Cells, corners and views the spec asks for that are not there
+
+| # | what | measured | goal | source | re-measure |
+|---|---|---|---|---|---|
+| 247 | cell buf_2 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify buf_2 avens_s8` |
+| 248 | cell buf_4 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify buf_4 avens_s8` |
+| 249 | cell buf_8 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify buf_8 avens_s8` |
+| 250 | cell clkbuf_2 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify clkbuf_2 avens_s8` |
+| 251 | cell clkbuf_4 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify clkbuf_4 avens_s8` |
+| 252 | cell clkinv_1 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify clkinv_1 avens_s8` |
+| 253 | cell clkinv_2 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify clkinv_2 avens_s8` |
+| 254 | cell nand3_1 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify nand3_1 avens_s8` |
+| 255 | cell nor3_1 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify nor3_1 avens_s8` |
+| 256 | cell and2_1 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify and2_1 avens_s8` |
+| 257 | cell or2_1 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify or2_1 avens_s8` |
+| 258 | cell a21o_1 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify a21o_1 avens_s8` |
+| 259 | cell o21a_1 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify o21a_1 avens_s8` |
+| 260 | cell a22oi_1 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify a22oi_1 avens_s8` |
+| 261 | cell o22ai_1 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify o22ai_1 avens_s8` |
+| 262 | cell mux2i_1 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify mux2i_1 avens_s8` |
+| 263 | cell conb_1 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify conb_1 avens_s8` |
+| 264 | cell dfrtp_1 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify dfrtp_1 avens_s8` |
+| 265 | cell edfxtp_1 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify edfxtp_1 avens_s8` |
+| 266 | cell dlclkp_1 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify dlclkp_1 avens_s8` |
+| 267 | cell dlygate4sd3_1 | not in the library | drawn and proven in all three slices, with views | SPEC 3 | `python -m avens verify dlygate4sd3_1 avens_s8` |
+| 268 | libs/avens_s8/lib/avens_s8__ss_n40C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 269 | libs/avens_s8/lib/avens_s8__ff_100C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 270 | libs/avens_s8/lib/avens_s8__tt_025C_0v45.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 271 | libs/avens_s8/lib/avens_s8__tt_025C_0v55.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 272 | libs/avens_s8/lib/avens_s8__tt_025C_0v60.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 273 | libs/avens_s8/lib/avens_s8__sf_025C_0v50.lib | no such file | Liberty at this corner | issue 35 | `make corners` |
+| 274 | libs/avens_s8/lib/avens_s8__fs_025C_0v50.lib | no such file | Liberty at this corner | issue 35 | `make corners` |
+| 275 | libs/avens_s10/lib/avens_s10__ss_n40C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 276 | libs/avens_s10/lib/avens_s10__ff_100C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 277 | libs/avens_s10/lib/avens_s10__tt_025C_0v45.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 278 | libs/avens_s10/lib/avens_s10__tt_025C_0v55.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 279 | libs/avens_s10/lib/avens_s10__tt_025C_0v60.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 280 | libs/avens_s10/lib/avens_s10__sf_025C_0v50.lib | no such file | Liberty at this corner | issue 35 | `make corners` |
+| 281 | libs/avens_s10/lib/avens_s10__fs_025C_0v50.lib | no such file | Liberty at this corner | issue 35 | `make corners` |
+| 282 | libs/avens_s12/lib/avens_s12__ss_n40C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 283 | libs/avens_s12/lib/avens_s12__ff_100C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 284 | libs/avens_s12/lib/avens_s12__tt_025C_0v45.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 285 | libs/avens_s12/lib/avens_s12__tt_025C_0v55.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 286 | libs/avens_s12/lib/avens_s12__tt_025C_0v60.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 287 | libs/avens_s12/lib/avens_s12__sf_025C_0v50.lib | no such file | Liberty at this corner | issue 35 | `make corners` |
+| 288 | libs/avens_s12/lib/avens_s12__fs_025C_0v50.lib | no such file | Liberty at this corner | issue 35 | `make corners` |
+| 289 | libs/avens_s10s/lib/avens_s10s__ff_025C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 290 | libs/avens_s10s/lib/avens_s10s__tt_n40C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 291 | libs/avens_s10s/lib/avens_s10s__tt_100C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 292 | libs/avens_s10s/lib/avens_s10s__ss_n40C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 293 | libs/avens_s10s/lib/avens_s10s__ff_100C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 294 | libs/avens_s10s/lib/avens_s10s__tt_025C_0v45.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 295 | libs/avens_s10s/lib/avens_s10s__tt_025C_0v55.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 296 | libs/avens_s10s/lib/avens_s10s__tt_025C_0v60.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 297 | libs/avens_s10s/lib/avens_s10s__sf_025C_0v50.lib | no such file | Liberty at this corner | issue 35 | `make corners` |
+| 298 | libs/avens_s10s/lib/avens_s10s__fs_025C_0v50.lib | no such file | Liberty at this corner | issue 35 | `make corners` |
+| 299 | libs/avens_s12n/lib/avens_s12n__ff_025C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 300 | libs/avens_s12n/lib/avens_s12n__tt_n40C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 301 | libs/avens_s12n/lib/avens_s12n__tt_100C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 302 | libs/avens_s12n/lib/avens_s12n__ss_n40C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 303 | libs/avens_s12n/lib/avens_s12n__ff_100C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 304 | libs/avens_s12n/lib/avens_s12n__tt_025C_0v45.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 305 | libs/avens_s12n/lib/avens_s12n__tt_025C_0v55.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 306 | libs/avens_s12n/lib/avens_s12n__tt_025C_0v60.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 307 | libs/avens_s12n/lib/avens_s12n__sf_025C_0v50.lib | no such file | Liberty at this corner | issue 35 | `make corners` |
+| 308 | libs/avens_s12n/lib/avens_s12n__fs_025C_0v50.lib | no such file | Liberty at this corner | issue 35 | `make corners` |
+| 309 | libs/avens_s12s/lib/avens_s12s__ff_025C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 310 | libs/avens_s12s/lib/avens_s12s__tt_n40C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 311 | libs/avens_s12s/lib/avens_s12s__tt_100C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 312 | libs/avens_s12s/lib/avens_s12s__ss_n40C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 313 | libs/avens_s12s/lib/avens_s12s__ff_100C_0v50.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 314 | libs/avens_s12s/lib/avens_s12s__tt_025C_0v45.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 315 | libs/avens_s12s/lib/avens_s12s__tt_025C_0v55.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 316 | libs/avens_s12s/lib/avens_s12s__tt_025C_0v60.lib | no such file | Liberty at this corner | SPEC 6 | `make corners` |
+| 317 | libs/avens_s12s/lib/avens_s12s__sf_025C_0v50.lib | no such file | Liberty at this corner | issue 35 | `make corners` |
+| 318 | libs/avens_s12s/lib/avens_s12s__fs_025C_0v50.lib | no such file | Liberty at this corner | issue 35 | `make corners` |
+| 319 | lef/avens_s8.lef antenna data | no ANTENNAGATEAREA / ANTENNADIFFAREA | antenna data for every pin | SPEC 6, issue 31 | `python -m avens lef avens_s8` |
+| 320 | lef/avens_s10.lef antenna data | no ANTENNAGATEAREA / ANTENNADIFFAREA | antenna data for every pin | SPEC 6, issue 31 | `python -m avens lef avens_s10` |
+| 321 | lef/avens_s12.lef antenna data | no ANTENNAGATEAREA / ANTENNADIFFAREA | antenna data for every pin | SPEC 6, issue 31 | `python -m avens lef avens_s12` |
+| 322 | lef/avens_s10s.lef antenna data | no ANTENNAGATEAREA / ANTENNADIFFAREA | antenna data for every pin | SPEC 6, issue 31 | `python -m avens lef avens_s10s` |
+| 323 | lef/avens_s12n.lef antenna data | no ANTENNAGATEAREA / ANTENNADIFFAREA | antenna data for every pin | SPEC 6, issue 31 | `python -m avens lef avens_s12n` |
+| 324 | lef/avens_s12s.lef antenna data | no ANTENNAGATEAREA / ANTENNADIFFAREA | antenna data for every pin | SPEC 6, issue 31 | `python -m avens lef avens_s12s` |
+| 325 | platforms/avens_s8/config.mk | no such file | an OpenROAD-flow-scripts platform | SPEC 7, issue 30 | `test -f platforms/avens_s8/config.mk` |
+| 326 | platforms/avens_s10/config.mk | no such file | an OpenROAD-flow-scripts platform | SPEC 7, issue 30 | `test -f platforms/avens_s10/config.mk` |
+| 327 | platforms/avens_s12/config.mk | no such file | an OpenROAD-flow-scripts platform | SPEC 7, issue 30 | `test -f platforms/avens_s12/config.mk` |
+| 328 | platforms/avens_s10s/config.mk | no such file | an OpenROAD-flow-scripts platform | SPEC 7, issue 30 | `test -f platforms/avens_s10s/config.mk` |
+| 329 | platforms/avens_s12n/config.mk | no such file | an OpenROAD-flow-scripts platform | SPEC 7, issue 30 | `test -f platforms/avens_s12n/config.mk` |
+| 330 | platforms/avens_s12s/config.mk | no such file | an OpenROAD-flow-scripts platform | SPEC 7, issue 30 | `test -f platforms/avens_s12s/config.mk` |
+| 331 | datasheets/schmitt_buf_lh.md | no such file | a datasheet per cell | SPEC 6 | `make datasheets` |
+| 332 | datasheets/schmitt_buf_hl.md | no such file | a datasheet per cell | SPEC 6 | `make datasheets` |
+| 333 | datasheets/fa_ptl8r.md | no such file | a datasheet per cell | SPEC 6 | `make datasheets` |
+| 334 | datasheets/fa_ptl6.md | no such file | a datasheet per cell | SPEC 6 | `make datasheets` |
+
+## Issue goals not reached
+
+| # | what | measured | goal | source | re-measure |
+|---|---|---|---|---|---|
+| 335 | retarget at avens_s12: narrow or strong | narrow 16.4% fewer columns, strong 24.1% faster | narrow >= 20% fewer columns, or strong >= 25% faster | issue 16 | `make goals retarget` |
+| 336 | best transmission-gate adder (fa_tgh21): area | 1.06x fa_1 | <= 0.8x fa_1 | issue 17 | `python -m avens compare fa_1 fa_tgh21 avens_s8` |
+| 337 | best transmission-gate adder (fa_tgh21): tt energy | 2.46 fJ/vector (fa_1 2.26) | <= fa_1's | issue 17 | `python -m avens compare fa_1 fa_tgh21 avens_s8` |
+| 338 | best transmission-gate adder (fa_tgh21): ss energy | 2.46 fJ/vector (fa_1 2.25) | <= fa_1's | issue 17 | `python -m avens compare fa_1 fa_tgh21 avens_s8` |
+
+## Checks CI does not run (SPEC 9, SPEC 10)
+
+| # | what | measured | goal | source | re-measure |
+|---|---|---|---|---|---|
+| 339 | avens_s8__ff_025C_0v50.lib: whole-file regeneration | 5 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s8` |
+| 340 | avens_s8__ss_025C_0v50.lib: whole-file regeneration | 7 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s8` |
+| 341 | avens_s8__tt_025C_0v50.lib: whole-file regeneration | 7 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s8` |
+| 342 | avens_s8__tt_100C_0v50.lib: whole-file regeneration | 5 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s8` |
+| 343 | avens_s8__tt_n40C_0v50.lib: whole-file regeneration | 5 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s8` |
+| 344 | avens_s10__ff_025C_0v50.lib: whole-file regeneration | 0 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s10` |
+| 345 | avens_s10__ss_025C_0v50.lib: whole-file regeneration | 0 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s10` |
+| 346 | avens_s10__tt_025C_0v50.lib: whole-file regeneration | 0 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s10` |
+| 347 | avens_s10__tt_100C_0v50.lib: whole-file regeneration | 0 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s10` |
+| 348 | avens_s10__tt_n40C_0v50.lib: whole-file regeneration | 0 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s10` |
+| 349 | avens_s12__ff_025C_0v50.lib: whole-file regeneration | 0 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s12` |
+| 350 | avens_s12__ss_025C_0v50.lib: whole-file regeneration | 0 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s12` |
+| 351 | avens_s12__tt_025C_0v50.lib: whole-file regeneration | 0 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s12` |
+| 352 | avens_s12__tt_100C_0v50.lib: whole-file regeneration | 0 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s12` |
+| 353 | avens_s12__tt_n40C_0v50.lib: whole-file regeneration | 0 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s12` |
+| 354 | avens_s10s__ss_025C_0v50.lib: whole-file regeneration | 0 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s10s` |
+| 355 | avens_s10s__tt_025C_0v50.lib: whole-file regeneration | 0 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s10s` |
+| 356 | avens_s12n__ss_025C_0v50.lib: whole-file regeneration | 0 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s12n` |
+| 357 | avens_s12n__tt_025C_0v50.lib: whole-file regeneration | 0 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s12n` |
+| 358 | avens_s12s__ss_025C_0v50.lib: whole-file regeneration | 0 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s12s` |
+| 359 | avens_s12s__tt_025C_0v50.lib: whole-file regeneration | 0 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s12s` |
+| 360 | avens_s10s: proof of every cell | 0 of 43 cells proven in this run | every cell proven | SPEC 9, issue 16 | `make goals` |
+| 361 | avens_s12n: proof of every cell | 0 of 43 cells proven in this run | every cell proven | SPEC 9, issue 16 | `make goals` |
+| 362 | avens_s12s: proof of every cell | 0 of 43 cells proven in this run | every cell proven | SPEC 9, issue 16 | `make goals` |
+| 363 | avens_s10: extracted simulation at ff, tt_n40C, tt_100C | 0 of 43 cells simulated in this run | every cell | SPEC 9 | `make corners` |
+| 364 | avens_s12: extracted simulation at ff, tt_n40C, tt_100C | 0 of 43 cells simulated in this run | every cell | SPEC 9 | `make corners` |
+| 365 | Liberty cell_rise/cell_fall: independent bench | no independent simulation in this run | every entry reproduced by a bench that shares no code with the characterizer | SPEC 10, issue 23 | `make test` |
+| 366 | Liberty rise/fall_transition: independent bench | no independent simulation in this run | every entry reproduced by a bench that shares no code with the characterizer | SPEC 10, issue 23 | `make test` |
+| 367 | Liberty internal_power: independent bench | no independent simulation in this run | every entry reproduced by a bench that shares no code with the characterizer | SPEC 10, issue 23 | `make test` |
+| 368 | Liberty leakage_power: independent bench | no independent simulation in this run | every entry reproduced by a bench that shares no code with the characterizer | SPEC 10, issue 23 | `make test` |
+| 369 | Liberty pin capacitance: independent bench | no independent simulation in this run | every entry reproduced by a bench that shares no code with the characterizer | SPEC 10, issue 23 | `make test` |
+| 370 | Liberty setup/hold: independent bench | no independent simulation in this run | every entry reproduced by a bench that shares no code with the characterizer | SPEC 10, issue 23 | `make test` |
+| 371 | Liberty min_pulse_width: independent bench | no independent simulation in this run | every entry reproduced by a bench that shares no code with the characterizer | SPEC 10, issue 23 | `make test` |
+| 372 | Liberty max_transition/max_capacitance: independent bench | no independent simulation in this run | every entry reproduced by a bench that shares no code with the characterizer | SPEC 10, issue 23 | `make test` |
