@@ -86,16 +86,12 @@ def _liberty_files(libs_dir):
 def dont_use(libs_dir=ROOT / "libs"):
     """Every logic or tie cell marked dont_use in every committed Liberty, with the comment that says why
     (tap and fill cells are dont_use by design: they are physical cells)."""
-    from liberty.parser import parse_liberty
+    from .export.liberty import dont_use as marked
     out = []
     for path in _liberty_files(libs_dir):
         lib = path.parent.parent.name
         corner = path.stem.split("__", 1)[1]
-        for c in parse_liberty(path.read_text()).get_groups("cell"):
-            name = str(c.args[0]).strip('"')
-            if str(c.get("dont_use", "false")) != "true" or c.get("cell_footprint") is not None:
-                continue
-            why = str(c.get("comment", "no reason given")).strip('"')
+        for name, why in marked(path).items():
             cell = name.split("__", 1)[1]
             out.append(_row("dont_use", f"{path.name}: {cell}", why, "timing in the Liberty (not dont_use)", "SPEC 6",
                             f"python -m avens char {cell} {lib} {_corner_of(corner)}"))

@@ -273,7 +273,7 @@ def corners(*slices):
     holds, and the Vmin table if `make vmin` has run."""
     from .cells import function
     from .corners import CORNERS, EXTRA, PROOF
-    from .export.liberty import lib_path
+    from .export.liberty import dont_use, lib_path
     slices = slices or tuple(SLICES)
     shown = PROOF + EXTRA
     names = [f"{c} ({CORNERS[c][0]} {CORNERS[c][1]} C)" for c in shown]
@@ -316,15 +316,9 @@ def corners(*slices):
             if not path.exists():
                 rows.append(f"| {lib} | {c} | `{path.name}` (none) | - | - |")
                 continue
-            timed, bad = 0, []
-            for g in parse_liberty(path.read_text()).get_groups("cell"):
-                cell = str(g.args[0]).strip('"').split("__", 1)[1]
-                if g.get("cell_footprint") is not None:
-                    continue                  # tap and fill: physical cells
-                if str(g.get("dont_use", "false")) == "true":
-                    bad.append(cell)
-                elif any(p.get_groups("timing") for p in g.get_groups("pin")) or g.get_groups("ff") or g.get_groups("latch"):
-                    timed += 1
+            bad = [name.split("__", 1)[1] for name in dont_use(path)]
+            timed = sum(any(p.get_groups("timing") for p in g.get_groups("pin"))
+                        for g in parse_liberty(path.read_text()).get_groups("cell"))
             rows.append(f"| {lib} | {c} | `{path.name}` | {timed} | {', '.join(bad) or '-'} |")
     from .vmin import RESULT, table
     if RESULT.exists():                     # make vmin's measured rows (it owns reports/vmin.json)

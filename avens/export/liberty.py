@@ -37,6 +37,16 @@ def cell_group_of(path, top):
     return cg
 
 
+def dont_use(path):
+    """{cell group: its comment} of every logic or tie cell a Liberty file marks dont_use, in file order (tap and
+    fill, physical cells with a cell_footprint, are dont_use by design and not listed)."""
+    out = {}
+    for c in parse_liberty(Path(path).read_text()).get_groups("cell"):
+        if str(c.get("dont_use", "false")) == "true" and c.get("cell_footprint") is None:
+            out[str(c.args[0]).strip('"')] = str(c.get("comment", "no reason given")).strip('"')
+    return out
+
+
 def lib_name(lib, corner, vdd=0.5):
     return f"{lib}__{conditions(corner, vdd)}"
 
