@@ -141,7 +141,7 @@ blocks: $(PY)
 # committed Liberty and fully characterizes CI_CELLS in avens_s8 at every corner (README, "Timing views");
 # the whole-file comparisons it cannot make are rows of reports/not_met.md.  The committed LEF is not
 # rewritten here: pin access and the blocks use it as committed, and tests/test_lef.py compares it with
-# what the layout gives.  The failing stacks are built too, so their test runs.
+# what the layout gives.  The failing stacks are built too (in FAILING_SLICES), so their test runs.
 test: verify
 	$(PY) -m avens pinaccess $(SLICES) || true
 	$(MAKE) --no-print-directory ci-views block-results stack-results stack-failing-results
@@ -187,11 +187,15 @@ stacks: $(PY)
 
 stack-results: $(STACK_RESULTS)
 
+# make test builds the failing stacks of FAILING_SLICES only (avens_s8: about 7 CPU-minutes; all three
+# slices would add 14 more, which 2 cores cannot fit in SPEC 9's hour); the others stay rows of
+# reports/not_met.md ("not built in this run") until they run.  make stacks-failing builds every slice.
+FAILING_SLICES ?= avens_s8
 .PHONY: stack-failing-results
-stack-failing-results: $(foreach s,$(STACK_SLICES),$(foreach k,$(STACKS_FAILING),build/stacks/$(s)/$(k)/result.json))
+stack-failing-results: $(foreach s,$(FAILING_SLICES),$(foreach k,$(STACKS_FAILING),build/stacks/$(s)/$(k)/result.json))
 
 stacks-failing: $(PY)
-	$(MAKE) --no-print-directory stack-failing-results
+	$(MAKE) --no-print-directory stack-failing-results FAILING_SLICES="$(STACK_SLICES)"
 	$(PY) -m avens stacks-report $(STACK_SLICES) || true
 
 abut: $(PY)

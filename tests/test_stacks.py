@@ -134,9 +134,12 @@ def test_failing_and_passing_stacks_partition_the_stacked_adders():
 
 @pytest.mark.parametrize("name", stack.FAILING)
 def test_failing_stack_still_fails(name):
-    """A stack stays in FAILING only while its result (make test builds them, as make stacks-failing does) fails
-    its proof in some slice; the day it passes in every slice, it belongs in make stacks."""
-    assert any(stack.why(_result(name, s)) for s in LIBS), f"{name} passes in {LIBS}: take it out of FAILING"
+    """A stack stays in FAILING only while its result fails its proof in some slice built (make test builds them
+    in avens_s8, make stacks-failing in every slice; a slice not built is a row of reports/not_met.md); the day it
+    passes, it belongs in make stacks."""
+    built = [s for s in LIBS if (stack.stack_dir(name, s) / "result.json").exists()]
+    assert "avens_s8" in built, f"{name} was not built in avens_s8 (make test builds FAILING there)"
+    assert any(stack.why(_result(name, s)) for s in built), f"{name} passes in {built}: take it out of FAILING"
 
 
 @pytest.mark.parametrize("name", stack.stacks())

@@ -13,7 +13,7 @@ writes `reports/status.md`; it exits non-zero if any cell fails:
 
 Run the tests (CI runs this command through `.ci/run`). It rebuilds and proves every cell of every slice
 from source as the main job does, but checks the committed Liberty instead of re-characterizing all of it
-(see "Timing views"), builds the routed blocks and the stacks (the failing ones too), writes the not-met
+(see "Timing views"), builds the routed blocks and the stacks (the failing ones in avens_s8), writes the not-met
 list and runs pytest, damaged copies included. Nothing is skipped: a skipped or xfailed test fails the session:
 
     make -j$(nproc) test
@@ -303,7 +303,8 @@ adder's own schematic (pins reordered to the cell's), so a new adder needs no ne
 
 What passes (`make stacks`): `rca4_fa_mirror28`, `csa4_fa_mirror28`, `csa4_fa_tgh21`, `rca4_fa_tgh25`,
 `csa4_fa_tgh25`, in all three slices (`fa_tgh25`: rca4 sim/STA 1.10-1.20, csa4 0.96-0.99; `reports/tg_adders.md`).
-What fails (`FAILING`; `make stacks-failing` and `make test` build them, `reports/stacks.md` and
+What fails (`FAILING`; `make stacks-failing` builds them in every slice, `make test` in avens_s8 only (the
+other two would add 14 CPU-minutes to CI; until they run they are rows of the not-met list), `reports/stacks.md` and
 `reports/not_met.md` list each with its measured reasons, and `tests/test_stacks.py` keeps one there only
 while it still fails): every other stack of the new
 adders. All of them are DRC-clean in both decks and match LVS in all three slices; what fails is timing:

@@ -270,20 +270,20 @@ Rows: 372.
 | # | what | measured | goal | source | re-measure |
 |---|---|---|---|---|---|
 | 232 | avens_s8__rca4_fa_tgh21 | tt: carry delay 1.454 us (CIN0f->COUT3f) is 1.427x OpenSTA's 1.019 us, outside 0.75-1.33; ss: carry delay 7.528 us (CIN0f->COUT3f) is 1.339x OpenSTA's 5.623 us, outside 0.75-1.33 | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_tgh21 avens_s8` |
-| 233 | avens_s10__rca4_fa_tgh21 | tt: carry delay 1.480 us (CIN0f->COUT3f) is 1.430x OpenSTA's 1.035 us, outside 0.75-1.33; ss: carry delay 7.647 us (CIN0f->COUT3f) is 1.343x OpenSTA's 5.696 us, outside 0.75-1.33 | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_tgh21 avens_s10` |
-| 234 | avens_s12__rca4_fa_tgh21 | tt: carry delay 1.517 us (CIN0f->COUT3f) is 1.433x OpenSTA's 1.059 us, outside 0.75-1.33; ss: carry delay 7.814 us (CIN0f->COUT3f) is 1.346x OpenSTA's 5.806 us, outside 0.75-1.33 | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_tgh21 avens_s12` |
+| 233 | avens_s10__rca4_fa_tgh21 | not built in this run | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_tgh21 avens_s10` |
+| 234 | avens_s12__rca4_fa_tgh21 | not built in this run | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_tgh21 avens_s12` |
 | 235 | avens_s8__rca4_fa_tg20 | tt: carry delay 1.498 us (CIN0r->COUT3r) is 1.500x OpenSTA's 998.84 ns, outside 0.75-1.33; ss: carry delay 6.055 us (CIN0f->COUT3f) is 1.747x OpenSTA's 3.465 us, outside 0.75-1.33 | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_tg20 avens_s8` |
-| 236 | avens_s10__rca4_fa_tg20 | tt: carry delay 1.477 us (CIN0r->COUT3r) is 1.452x OpenSTA's 1.018 us, outside 0.75-1.33; ss: carry delay 5.975 us (CIN0f->COUT3f) is 1.689x OpenSTA's 3.538 us, outside 0.75-1.33 | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_tg20 avens_s10` |
-| 237 | avens_s12__rca4_fa_tg20 | tt: carry delay 1.512 us (CIN0r->COUT3r) is 1.448x OpenSTA's 1.044 us, outside 0.75-1.33; ss: carry delay 6.107 us (CIN0f->COUT3f) is 1.680x OpenSTA's 3.634 us, outside 0.75-1.33 | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_tg20 avens_s12` |
+| 236 | avens_s10__rca4_fa_tg20 | not built in this run | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_tg20 avens_s10` |
+| 237 | avens_s12__rca4_fa_tg20 | not built in this run | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_tg20 avens_s12` |
 | 238 | avens_s8__csa4_fa_tg20 | ss: carry delay 401.84 ns (CIN2r->COUT2r) is 0.723x OpenSTA's 555.60 ns, outside 0.75-1.33 | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack csa4_fa_tg20 avens_s8` |
-| 239 | avens_s10__csa4_fa_tg20 | ss: carry delay 400.51 ns (CIN2r->COUT2r) is 0.712x OpenSTA's 562.70 ns, outside 0.75-1.33 | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack csa4_fa_tg20 avens_s10` |
-| 240 | avens_s12__csa4_fa_tg20 | ss: carry delay 401.83 ns (CIN2r->COUT2r) is 0.702x OpenSTA's 572.50 ns, outside 0.75-1.33 | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack csa4_fa_tg20 avens_s12` |
+| 239 | avens_s10__csa4_fa_tg20 | not built in this run | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack csa4_fa_tg20 avens_s10` |
+| 240 | avens_s12__csa4_fa_tg20 | not built in this run | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack csa4_fa_tg20 avens_s12` |
 | 241 | avens_s8__rca4_fa_ptl8r | tt: 14 vector checks fail, first vector 1 011010101: COUT3=0.000 V, model 1; vector 4 101010101: COUT3=0.000 V, model 1; tt: OpenSTA on avens_s8__rca4_fa_ptl8r (tt): no path CIN0 -> COUT3 (avens_s8__tt_025C_0v50.lib: avens_s8__fa_ptl8r not characterized: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 438.6 ns, interpolated 492 ns (12.2% > 10%, SPEC 6)) | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_ptl8r avens_s8` |
-| 242 | avens_s10__rca4_fa_ptl8r | tt: 15 vector checks fail, first vector 1 011010101: COUT3=0.000 V, model 1; vector 4 101010101: COUT3=-0.000 V, model 1; tt: OpenSTA on avens_s10__rca4_fa_ptl8r (tt): no path CIN0 -> COUT3 (avens_s10__tt_025C_0v50.lib: avens_s10__fa_ptl8r not characterized: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 443.5 ns, interpolated 496.9 ns (12.0% > 10%, SPEC 6)) | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_ptl8r avens_s10` |
-| 243 | avens_s12__rca4_fa_ptl8r | tt: 18 vector checks fail, first vector 1 011010101: SUM3=0.129 V, model 0; vector 1 011010101: COUT3=-0.000 V, model 1; tt: OpenSTA on avens_s12__rca4_fa_ptl8r (tt): no path CIN0 -> COUT3 (avens_s12__tt_025C_0v50.lib: avens_s12__fa_ptl8r not characterized: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 450.4 ns, interpolated 504.1 ns (11.9% > 10%, SPEC 6)) | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_ptl8r avens_s12` |
+| 242 | avens_s10__rca4_fa_ptl8r | not built in this run | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_ptl8r avens_s10` |
+| 243 | avens_s12__rca4_fa_ptl8r | not built in this run | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack rca4_fa_ptl8r avens_s12` |
 | 244 | avens_s8__csa4_fa_ptl8r | tt: OpenSTA on avens_s8__csa4_fa_ptl8r (tt): no path CIN0 -> COUT0 (avens_s8__tt_025C_0v50.lib: avens_s8__fa_ptl8r not characterized: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 438.6 ns, interpolated 492 ns (12.2% > 10%, SPEC 6)) | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack csa4_fa_ptl8r avens_s8` |
-| 245 | avens_s10__csa4_fa_ptl8r | tt: OpenSTA on avens_s10__csa4_fa_ptl8r (tt): no path CIN0 -> COUT0 (avens_s10__tt_025C_0v50.lib: avens_s10__fa_ptl8r not characterized: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 443.5 ns, interpolated 496.9 ns (12.0% > 10%, SPEC 6)) | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack csa4_fa_ptl8r avens_s10` |
-| 246 | avens_s12__csa4_fa_ptl8r | tt: OpenSTA on avens_s12__csa4_fa_ptl8r (tt): no path CIN0 -> COUT0 (avens_s12__tt_025C_0v50.lib: avens_s12__fa_ptl8r not characterized: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 450.4 ns, interpolated 504.1 ns (11.9% > 10%, SPEC 6)) | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack csa4_fa_ptl8r avens_s12` |
+| 245 | avens_s10__csa4_fa_ptl8r | not built in this run | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack csa4_fa_ptl8r avens_s10` |
+| 246 | avens_s12__csa4_fa_ptl8r | not built in this run | DRC 0/0, LVS, vectors within 5% at tt and ss, carry delay within 0.75-1.33x OpenSTA's | SPEC 7, issue 14 | `python -m avens stack csa4_fa_ptl8r avens_s12` |
 
 ## Cells, corners and views the spec asks for that are not there
 
