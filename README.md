@@ -541,17 +541,21 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
   27.4 min wall, 152 min of CPU. On 2 cores that is about 80 min: the characterization is most of it
   (`fa_ptl8r` alone about 650 s per slice and corner, `fa_mirror28` 140 s), hence CI's spot checks.
   `make corners` (every cell of every slice at ff, tt -40 C and tt 100 C) is of the same order again.
-- **CI** (`make test`, clean clone, empty HOME, `.ci/run`), 2026-12-16 on this 8-core machine with the
-  cores free: 23.3 min wall, 98 min of CPU, 577 passed and 7 skipped (the six whole-file Liberty
-  comparisons, which need every cell characterized, and one more), rc 0. The build part (129 cell-slices
-  proven in 5 min, pin access, spot checks of every arc, CI_CELLS at five corners, the three blocks, the 15
-  stacks and 2 kit chains, reports) took 14 min, pytest 9 min. On 2 cores (`taskset -c 0,1`, clean clone, empty HOME,
-  commit 120f70a): 49.3 min wall, 84.5 min of CPU, rc 0, 577 passed; build part 38.4 min (cell proofs
-  about 18), pytest 10.9 min. That is inside SPEC 9's 60 minutes and 4.3 min over the 45-minute goal. `dfxtp_1`'s pad search costs 1.3 s, not 10 min, on a clean build (`hint`, above). The next
-  cuts to make: one KLayout run per slice instead of per cell (its deck takes about 3 s to start, 129
-  times), and the stacks of s10/s12 only under `make stacks`.
+- **CI** (`.ci/run`: `make test`, clean clone, empty HOME), 2026-12-17, on 2 cores (`taskset -c 0,1`) with
+  the rest of the machine idle, commit e260e07: **52.4 min wall, rc 0, 608 passed, 0 skipped, 0 xfailed**;
+  the log ends with the not-met list (372 rows), which equals the committed one. Phases: venv 0.5 min;
+  129 cell-slice proofs 11.4 min; OpenROAD pin access 8.8 min (228 single-cell runs); spot checks of every
+  arc 6.7 min; avens_s8 at the extra corners and CI_CELLS' characterization 3.1 min; the three blocks, the
+  15 passing stacks, the kit chains and the 5 failing stacks of avens_s8 13.5 min; pytest 8.1 min. Building
+  the failing stacks of avens_s10 and avens_s12 too would add about 7 min (14 CPU-minutes), which is why
+  `make test` builds them in avens_s8 only (an earlier run that built them in all three slices, with other
+  work on the remaining cores, took 69 min; measure on an idle machine). Next cuts: pin access (one OpenROAD run per slice was measured:
+  the same counts, 762 of 762, but no faster), the spot checks batched per slice and corner (one model
+  load instead of 258), one KLayout run per slice, and pytest on both cores (pytest-xdist with
+  `--dist loadfile` passed the suite; not taken yet).
 - Not in CI: the goal libraries (`make goals`; each costs about what a stretch library does, 4 min of
-  proof and 6 of characterization on 2 cores), `make corners` beyond the CI subset, `make vmin`,
+  proof and 6 of characterization on 2 cores), `make corners` beyond the CI subset, `make vmin` (3.2 min
+  on 5 threads), `make stacks-failing` in avens_s10 and avens_s12,
   `make longchannel`, `make sizing`, `make vdd`, `make compare`, `make datasheets`.
 
 What the logic check costs: since the vectors make every single-input transition from every state
