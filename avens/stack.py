@@ -14,8 +14,8 @@ The met2 wiring, the drops and the straps are placed by a few fixed choices chec
 spacing rules here (met1, mcon, met2); both DRC decks judge the result.
 
 ADDERS lists the adders the generator stacks (adding one is one line); FAILING the stacks of them that fail their
-proof, left out of `make stacks` (`make stacks-failing` builds them for reports/stacks.md, and a test keeps each
-there only while it still fails).
+proof, left out of `make stacks` (`make stacks-failing` builds them in every slice for reports/stacks.md, `make
+test` in avens_s8, and a test keeps each there only while it still fails; the not-met list has each row).
 """
 import math
 from pathlib import Path
@@ -762,7 +762,7 @@ def report(libs, path=None):
             "Written by `make stacks` (`python -m avens stacks-report`), which `make test` runs. Adders stacked (`ADDERS`",
             "in `avens/stack.py`, one line per adder): " + ", ".join(f"`{a}`" for a in ADDERS) + ". Stacks that pass,",
             "built by `make stacks`: " + ", ".join(f"`{x}`" for x in passing) + ". Stacks that fail (`FAILING`, built by",
-            "`make stacks-failing`, not by `make test`; a test keeps each there only while it still fails): "
+            "`make stacks-failing` in every slice and by `make test` in avens_s8; a test keeps each there only while it still fails): "
             + (", ".join(f"`{x}`" for x in failing) or "none") + ".",
             "Not stacked: the reduced-swing adders without their buffers (`fa_ptl8`, `fa_ptl10`, `fa_gdi12`, `fa_serf`,",
             "`fa_ptl6`), which fail as cells; the generator wires every three-input adder of the library as rca4 and",

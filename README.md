@@ -361,9 +361,9 @@ load of 10-11, 2026-12-16; the `job s` column of `reports/stacks.md`), avens_s8 
 `make stacks` is now 11 jobs (2 kit chains, 3 stacks x 3 slices): 538 s of job time, about 4.5 min on two
 free cores, 50 s more than before `csa4_fa_tgh21` joined. The failing stacks (`make stacks-failing`) are
 1258 s of job time, `fa_ptl8r` 898 s of it (3 min per rca4 and 2 min per csa4: its vectors are 10x longer
-than the others', and the steps per vector are the same, so the time is in the slower transients); were they
-all in `make test` they would add about 10.5 min on 2 cores, which the CI budget (about 60 min measured
-below) does not have. `make -j3` of all 25 jobs from nothing here took 9.4 min wall and 21.8 min of CPU (22
+than the others', and the steps per vector are the same, so the time is in the slower transients). `make test`
+builds those of avens_s8 (about 7 CPU-minutes); all three slices would add about 7 min more on 2 cores, which
+the CI budget (52.4 min measured, "Run time") does not have. `make -j3` of all 25 jobs from nothing here took 9.4 min wall and 21.8 min of CPU (22
 jobs) plus 3.0 min wall for the last three. `make stacks STACK_SLICES=avens_s8` builds one slice.
 
 ## Corners, Vmin and the long-channel option

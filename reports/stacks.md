@@ -3,7 +3,7 @@
 Written by `make stacks` (`python -m avens stacks-report`), which `make test` runs. Adders stacked (`ADDERS`
 in `avens/stack.py`, one line per adder): `fa_mirror28`, `fa_tgh21`, `fa_tgh25`, `fa_tg20`, `fa_ptl8r`. Stacks that pass,
 built by `make stacks`: `rca4_fa_mirror28`, `csa4_fa_mirror28`, `csa4_fa_tgh21`, `rca4_fa_tgh25`, `csa4_fa_tgh25`. Stacks that fail (`FAILING`, built by
-`make stacks-failing`, not by `make test`; a test keeps each there only while it still fails): `rca4_fa_tgh21`, `rca4_fa_tg20`, `csa4_fa_tg20`, `rca4_fa_ptl8r`, `csa4_fa_ptl8r`.
+`make stacks-failing` in every slice and by `make test` in avens_s8; a test keeps each there only while it still fails): `rca4_fa_tgh21`, `rca4_fa_tg20`, `csa4_fa_tg20`, `rca4_fa_ptl8r`, `csa4_fa_ptl8r`.
 Not stacked: the reduced-swing adders without their buffers (`fa_ptl8`, `fa_ptl10`, `fa_gdi12`, `fa_serf`,
 `fa_ptl6`), which fail as cells; the generator wires every three-input adder of the library as rca4 and
 csa4 in avens_s8 (`tests/test_stacks.py`).
