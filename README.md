@@ -450,7 +450,7 @@ and shows LVS fails it against the schematic without the new L.
 | `schematics/` | hand-drawn xschem schematics, one per cell (they are independent of the layout code) |
 | `models/` | Verilog models, one per cell |
 | `tb/` | SPICE bench templates (`.control`, `.meas`) |
-| `tests/` | pytest. `tests/cases/` holds inputs the project wrote itself. `tests/noskip.py` (loaded by `conftest.py`) fails a session in which any test is skipped or xfailed |
+| `tests/` | pytest. `tests/cases/` holds inputs the project wrote itself. `tests/noskip.py` (loaded by `conftest.py`) fails a session in which any test is skipped or xfailed (`tests/test_noskip.py` feeds it the reports pytest makes of one) |
 
 ## What the main job decides, and what the tests decide
 
