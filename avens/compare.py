@@ -106,6 +106,19 @@ def _lef_widths(text):
     return {k.split("__", 1)[1]: m["size"][0] / 1000 for k, m in parse_macros(text).items()}
 
 
+def twin_ratios(lef_text=None):
+    """{cell: (kit twin, area um^2, twin area um^2, ratio)} of every avens_s8 cell with a kit twin, from an
+    avens_s8 LEF text (the committed one by default)."""
+    widths = _lef_widths(lef_text if lef_text is not None else (ROOT / "lef" / "avens_s8.lef").read_text())
+    h = SLICES["avens_s8"].height / 1000
+    return {cell: (twin, widths[cell] * h, kit_area(twin), widths[cell] * h / kit_area(twin))
+            for cell, twin in TWINS.items() if cell in widths}
+
+
+def over_goal(ratio):
+    return ratio > AREA_RATIO + 1e-9
+
+
 def area_table():
     """Markdown: every cell's avens_s8 area now (the committed LEF), before (generator v1), and the kit
     twin's where there is one; the ratio to the twin against the 1.20 goal."""
@@ -123,17 +136,16 @@ def area_table():
            "From the committed `lef/avens_s8.lef`; before = generator v1 (commit " + FIRST_RELEASE + "). Goal for a",
            f"cell with a kit twin: at most {AREA_RATIO:.2f}x its area.", "",
            "| cell | width um | area um^2 | before um^2 | kit twin | twin um^2 | ratio | goal |", "|---|---|---|---|---|---|---|---|"]
+    twins = twin_ratios()
     for cell in CELLS:
         w = now.get(cell)
         if w is None:
             continue
         b = f"{before[cell] * h:.2f}" if cell in before else "-"
-        twin = TWINS.get(cell)
-        if twin:
-            ka = kit_area(twin)
-            ratio = w * h / ka
+        if cell in twins:
+            twin, _, ka, ratio = twins[cell]
             out.append(f"| {cell} | {w:.2f} | {w * h:.2f} | {b} | {twin} | {ka:.2f} | {ratio:.2f} | "
-                       f"{'ok' if ratio <= AREA_RATIO + 1e-9 else '**over**'} |")
+                       f"{'**over**' if over_goal(ratio) else 'ok'} |")
         else:
             out.append(f"| {cell} | {w:.2f} | {w * h:.2f} | {b} | - | - | - | - |")
     return out + [AREA_END]

@@ -98,27 +98,19 @@ def dont_use(libs_dir=ROOT / "libs"):
     return out
 
 
-def _corner_of(conditions):
-    """The avens corner name of a Liberty file's conditions (tt_025C_0v50 -> tt, tt_n40C_0v50 -> tt_n40C)."""
-    from .corners import CORNERS, temp_tag
-    mod, t, _ = conditions.split("_")
-    return next((c for c, (m, tc, *_) in CORNERS.items() if m == mod and temp_tag(tc) == t), conditions)
+def _corner_of(name):
+    """The corner whose Liberty conditions are name (tt_025C_0v50 -> tt, tt_n40C_0v50 -> tt_n40C), else name."""
+    from .corners import CORNERS
+    from .export.liberty import conditions
+    return next((c for c in CORNERS if conditions(c) == name), name)
 
 
 def area(lef_text=None):
     """Cells of avens_s8 over AREA_RATIO times their kit twin (the committed LEF)."""
-    from .compare import TWINS, kit_area, _lef_widths
-    from .slices import SLICES as S
-    widths = _lef_widths(lef_text if lef_text is not None else (ROOT / "lef" / "avens_s8.lef").read_text())
-    h = S["avens_s8"].height / 1000
-    out = []
-    for cell, twin in TWINS.items():
-        if cell in widths:
-            ratio = widths[cell] * h / kit_area(twin)
-            if ratio > req.AREA_RATIO + 1e-9:
-                out.append(_row("area", f"avens_s8__{cell}", f"{ratio:.2f}x {twin} ({widths[cell] * h:.2f} um^2)",
-                                f"<= {req.AREA_RATIO:.2f}x the kit twin", "SPEC 4.4", "python -m avens area"))
-    return out
+    from .compare import over_goal, twin_ratios
+    return [_row("area", f"avens_s8__{cell}", f"{ratio:.2f}x {twin} ({a:.2f} um^2)",
+                 f"<= {req.AREA_RATIO:.2f}x the kit twin", "SPEC 4.4", "python -m avens area")
+            for cell, (twin, a, _, ratio) in twin_ratios(lef_text).items() if over_goal(ratio)]
 
 
 def stacks(build=ROOT / "build", libs=tuple(SLICES)):
@@ -139,7 +131,7 @@ def missing(root=ROOT):
     """SPEC 3 cells the library does not have; SPEC 6 / issue 35 Liberty corners a slice library lacks;
     SPEC 6 antenna data in the LEF; SPEC 7 an OpenROAD-flow-scripts platform per library; SPEC 6 a datasheet
     per cell."""
-    from .corners import temp_tag
+    from .export.liberty import conditions_of
     out = []
     for cell in req.SPEC_CELLS:
         if cell not in CELLS:
@@ -147,7 +139,7 @@ def missing(root=ROOT):
                             "with views", "SPEC 3", f"python -m avens verify {cell} avens_s8"))
     for lib in ALL:
         for mod, t, v in req.SPEC_CORNERS + req.SKEWED_CORNERS:
-            name = f"{lib}__{mod}_{temp_tag(t)}_{int(v)}v{round(v * 100) % 100:02d}.lib"
+            name = f"{lib}__{conditions_of(mod, t, v)}.lib"
             if not (root / "libs" / lib / "lib" / name).exists():
                 src = "issue 35" if (mod, t, v) in req.SKEWED_CORNERS else "SPEC 6"
                 out.append(_row("missing", f"libs/{lib}/lib/{name}", "no such file", "Liberty at this corner",
@@ -182,7 +174,7 @@ def damage():
 def goals(root=ROOT):
     """Issue goals not reached: issue 16's retarget (committed reports/retarget.md) and issue 17's
     transmission-gate adder targets (committed reports/comparison.md and LEF)."""
-    from .compare import committed_rows, kit_area, _lef_widths
+    from .compare import committed_rows, twin_ratios
     from .retarget import committed_figures
     out = []
     fig = committed_figures((root / "reports" / "retarget.md").read_text())
@@ -194,14 +186,12 @@ def goals(root=ROOT):
                         "faster", "issue 16", "make goals retarget"))
     rows = committed_rows((root / "reports" / "comparison.md").read_text())
     kit = {r["corner"]: r for r in rows if r["cell"] == "sky130_fd_sc_hd__fa_1" and r["vdd"] == 0.5}
-    widths = _lef_widths((root / "lef" / "avens_s8.lef").read_text())
-    fa1 = kit_area("fa_1")
-    h = SLICES["avens_s8"].height / 1000
+    twins = twin_ratios((root / "lef" / "avens_s8.lef").read_text())      # every TG adder's twin is fa_1
     missed = {}
     for cell in req.TG_ADDERS:
         ours = {r["corner"]: r for r in rows if r["cell"] == f"avens_s8__{cell}" and r["vdd"] == 0.5}
         miss = []
-        ratio = widths[cell] * h / fa1 if cell in widths else None
+        ratio = twins[cell][3] if cell in twins else None
         if ratio is None or ratio > req.TG_AREA + 1e-9:
             miss.append(("area", "n/a" if ratio is None else f"{ratio:.2f}x fa_1", f"<= {req.TG_AREA}x fa_1"))
         for corner in ("tt", "ss"):
@@ -218,7 +208,7 @@ def goals(root=ROOT):
                 miss.append((f"{corner} delay", f"{o['delay'] * 1e9:.0f} ns (fa_1 {k['delay'] * 1e9:.0f} ns)",
                              f"<= {req.TG_DELAY:g} x fa_1's"))
         missed[cell] = miss
-    best = min(req.TG_ADDERS, key=lambda c: (len(missed[c]), widths.get(c, float("inf"))))
+    best = min(req.TG_ADDERS, key=lambda c: (len(missed[c]), twins[c][1] if c in twins else float("inf")))
     for what, measured, goal in missed[best]:
         out.append(_row("goal", f"best transmission-gate adder ({best}): {what}", measured, goal, "issue 17",
                         f"python -m avens compare fa_1 {best} avens_s8"))

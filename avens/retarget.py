@@ -13,6 +13,7 @@ import time
 
 from . import AvensError, ROOT
 from .cells import CELLS, FUNCTION
+from .report import failures
 from .requirements import RETARGET_NARROW, RETARGET_STRONG
 from .slices import COLUMN, get_slice
 
@@ -110,7 +111,7 @@ def collect():
                 tt = (r or {}).get("sim", {}).get("tt", {})
                 row[goal] = {"cols": c.ncols, "area": c.ncols * COLUMN * h / 1e6, "seconds": sec,
                              "delay": tt.get("delay"), "energy": tt.get("energy_per_vector"),
-                             "ok": r["ok"] if r else None, "why": _failure(r) if r else ""}
+                             "ok": r["ok"] if r else None, "why": (failures(r) or [""])[0] if r else ""}
             out[base][cell] = row
     return out
 
@@ -127,12 +128,6 @@ def committed_figures(text, base="avens_s12"):
     if m:
         out["strong"] = float(m.group(1)) / 100
     return out
-
-
-def _failure(r):
-    """The first failing check of a result, in its own words (short)."""
-    from .report import failures
-    return (failures(r) or [""])[0]
 
 
 def _fmt(v, scale, nd):

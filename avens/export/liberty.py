@@ -26,7 +26,12 @@ POWER = (("VPWR", "primary_power", "VPWR"), ("VGND", "primary_ground", "VGND"),
 
 def conditions(corner, vdd=0.5):
     """The kit's name of a corner's operating conditions: tt_025C_0v50, tt_n40C_0v50, ..."""
-    return f"{model(corner)}_{temp_tag(temp(corner))}_{int(vdd)}v{round(vdd * 100) % 100:02d}"
+    return conditions_of(model(corner), temp(corner), vdd)
+
+
+def conditions_of(section, t, vdd):
+    """The same name from a model section, a temperature (C) and a supply (V), for a corner not in CORNERS too."""
+    return f"{section}_{temp_tag(t)}_{int(vdd)}v{round(vdd * 100) % 100:02d}"
 
 
 def cell_group_of(path, top):
