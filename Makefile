@@ -142,6 +142,8 @@ blocks: $(PY)
 # the whole-file comparisons it cannot make are rows of reports/not_met.md.  The committed LEF is not
 # rewritten here: pin access and the blocks use it as committed, and tests/test_lef.py compares it with
 # what the layout gives.  The failing stacks are built too (in FAILING_SLICES), so their test runs.
+# pytest runs one worker per core (pytest-xdist), each test file whole on one worker (their run folders are
+# tmp_path or a folder no other file uses).
 test: verify
 	$(PY) -m avens pinaccess $(SLICES) || true
 	$(MAKE) --no-print-directory ci-views block-results stack-results stack-failing-results
@@ -151,7 +153,7 @@ test: verify
 	$(PY) -m avens stacks-report $(STACK_SLICES) || true
 	$(PY) -m avens not-met
 	rm -f build/.start
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n auto --dist loadfile
 
 # the long-channel option (avens/longchannel.py): picks, redraws and proves each cell's off-critical devices long
 longchannel: $(PY)

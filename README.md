@@ -549,10 +549,13 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
   15 passing stacks, the kit chains and the 5 failing stacks of avens_s8 13.5 min; pytest 8.1 min. Building
   the failing stacks of avens_s10 and avens_s12 too would add about 7 min (14 CPU-minutes), which is why
   `make test` builds them in avens_s8 only (an earlier run that built them in all three slices, with other
-  work on the remaining cores, took 69 min; measure on an idle machine). Next cuts: pin access (one OpenROAD run per slice was measured:
-  the same counts, 762 of 762, but no faster), the spot checks batched per slice and corner (one model
-  load instead of 258), one KLayout run per slice, and pytest on both cores (pytest-xdist with
-  `--dist loadfile` passed the suite; not taken yet).
+  work on the remaining cores, took 69 min; measure on an idle machine). The same command on aa1f275 (a test
+  and review mends later) took **63.4 min** on the same 2 cores, rc 0, 613 passed: the host was slower that
+  hour (blocks and stacks 20.9 min instead of 13.5, pytest 11.3 instead of 8.1), which is over the hour. So
+  pytest now runs on every core (pytest-xdist, `-n auto --dist loadfile`, each test file whole on one worker):
+  on that run's build, on the same 2 cores with an empty HOME, 8.1 min instead of 11.3, 613 passed. Next cuts:
+  pin access (one OpenROAD run per slice was measured: the same counts, 762 of 762, but no faster), the spot
+  checks batched per slice and corner (one model load instead of 258), one KLayout run per slice.
 - Not in CI: the goal libraries (`make goals`; each costs about what a stretch library does, 4 min of
   proof and 6 of characterization on 2 cores), `make corners` beyond the CI subset, `make vmin` (3.2 min
   on 5 threads), `make stacks-failing` in avens_s10 and avens_s12,
