@@ -18,7 +18,10 @@
 PY      := .venv/bin/python
 SLICES  ?= avens_s8 avens_s10 avens_s12
 CELLS    = $(shell $(PY) -m avens cells)
-SOURCES := $(shell find avens tb -name '*.py' -o -name '*.spice') $(wildcard schematics/* models/*) pyproject.toml
+# the independent Liberty bench (issue 23) is no source of a cell: a change to it re-runs only the bench
+BENCH_SOURCES := tb/libbench.py tb/libbench_seq.py tb/libbench/deck.spice avens/libcheck.py
+SOURCES := $(filter-out $(BENCH_SOURCES),$(shell find avens tb -name '*.py' -o -name '*.spice')) \
+           $(wildcard schematics/* models/*) pyproject.toml
 RESULTS  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),build/$(s)/$(c)/result.json))
 CORNERS := tt ss
 EXTRA   := ff tt_n40C tt_100C
@@ -33,11 +36,18 @@ SIMS_CI  = $(foreach c,$(CELLS),build/avens_s8/$(c)/corners.json)
 CHARS_X  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(EXTRA),build/$(s)/$(c)/char/$(k).json)))
 CHARS_CI = $(foreach c,$(CI_CELLS),$(foreach k,$(CORNERS) $(EXTRA),build/avens_s8/$(c)/char/$(k).json)) \
            $(foreach c,$(CI_SEQ),$(foreach k,$(CORNERS),build/avens_s8/$(c)/char/$(k).json))
-# what CI checks of the committed tt/ss Liberty of every cell of every slice: each arc re-simulated off the
-# table grid from this build's extraction (build/<slice>/<cell>/spot/<corner>.json; README, "Timing views")
-SPOTS    = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/$(s)/$(c)/spot/$(k).json)))
 
 GOALS   := avens_s12n avens_s12s avens_s10s
+
+# the independent Liberty bench (tb/libbench.py, avens/libcheck.py; issue 23): every cell against the committed
+# Liberty of its library at a corner, from this build's extraction (build/<slice>/<cell>/bench/<corner>.json).
+# CI (make test) benches every cell of every slice at tt and ss; make libcheck every committed file it has a
+# build for (the extra corners; the goal libraries after make goals)
+# One bench process per library and corner (build/<slice>/bench_<corner>.json lists its cells): its Python and
+# Liberty parser start once, not once per cell
+BENCHES  = $(foreach s,$(SLICES),$(foreach k,$(CORNERS),build/$(s)/bench_$(k).json))
+BENCHES_ALL = $(foreach s,$(SLICES),$(foreach k,$(CORNERS) $(EXTRA),build/$(s)/bench_$(k).json)) \
+              $(foreach s,$(GOALS),$(foreach k,$(CORNERS),build/$(s)/bench_$(k).json))
 
 .PHONY: all venv verify report test cell clean mutations compare abut datasheets blocks block-results goals retarget stacks stack-results vmin longchannel sizing vdd stacks-failing not-met release
 all: report
@@ -76,10 +86,11 @@ build/%/char/tt.json: build/%/result.json build/$$(firstword $$(subst /, ,$$*))/
 build/%/char/ss.json: build/%/result.json build/$$(firstword $$(subst /, ,$$*))/inv_2/result.json
 	$(PY) -m avens char $(notdir $*) $(patsubst %/,%,$(dir $*)) ss || true
 
-build/%/spot/tt.json: build/%/result.json build/$$(firstword $$(subst /, ,$$*))/inv_2/result.json
-	$(PY) -m avens spot $(notdir $*) $(patsubst %/,%,$(dir $*)) tt || true
-build/%/spot/ss.json: build/%/result.json build/$$(firstword $$(subst /, ,$$*))/inv_2/result.json
-	$(PY) -m avens spot $(notdir $*) $(patsubst %/,%,$(dir $*)) ss || true
+define bench_rule
+build/%/bench_$(1).json: $$$$(foreach c,$$$$(CELLS),build/$$$$*/$$$$(c)/result.json) $(BENCH_SOURCES) $$$$(wildcard libs/$$$$*/lib/*.lib)
+	$$(PY) -m avens libcheck $$* $(1)
+endef
+$(foreach k,$(CORNERS) $(EXTRA),$(eval $(call bench_rule,$(k))))
 
 # the corners beyond the proof: extracted simulation (build/<slice>/<cell>/corners.json), then the tables
 build/%/corners.json: build/%/result.json
@@ -93,11 +104,17 @@ $(foreach k,$(EXTRA),$(eval $(call extra_char,$(k))))
 chars: $(PY)
 	$(MAKE) --no-print-directory char-results
 
-.PHONY: char-results corners corner-results ci-corners ci-views spots
+.PHONY: char-results corners corner-results ci-corners ci-views benches libcheck
 char-results: $(CHARS)
-spots: $(SPOTS)
-# CI: the spot checks of every cell, and the full characterization of CI_CELLS in avens_s8 at every corner
-ci-views: $(SPOTS) $(SIMS_CI) $(CHARS_CI)
+benches: $(BENCHES)
+# CI: the independent bench of every cell of every slice at tt and ss, and the full characterization of
+# CI_CELLS in avens_s8 at every corner
+ci-views: $(BENCHES) $(SIMS_CI) $(CHARS_CI)
+
+# the independent bench on every committed Liberty file that has a build (after make, make corners, make goals)
+libcheck: $(PY)
+	$(MAKE) --no-print-directory $(BENCHES_ALL)
+	$(PY) -m avens libcheck-report
 corner-results: $(SIMS_X) $(CHARS_X)
 ci-corners: $(SIMS_CI) $(CHARS_CI)
 
@@ -117,6 +134,8 @@ report: verify
 	$(MAKE) --no-print-directory chars
 	$(PY) -m avens lef $(SLICES)
 	$(PY) -m avens views $(SLICES)
+	$(MAKE) --no-print-directory benches
+	$(PY) -m avens libcheck-report
 	$(PY) -m avens devices
 	$(PY) -m avens pinaccess $(SLICES) || true
 	st=0; $(PY) -m avens report $(SLICES) || st=1; $(MAKE) --no-print-directory abut || st=1; \
@@ -137,8 +156,9 @@ blocks: $(PY)
 
 # the report's exit status says whether every cell passed; the tests judge the flow and the cells
 # (tests/test_library.py), so a reported failing cell does not stop them.  CI does not re-characterize
-# every cell (about an hour on 2 cores): it spot-checks every arc of every cell of every slice against the
-# committed Liberty and fully characterizes CI_CELLS in avens_s8 at every corner (README, "Timing views");
+# every cell (about an hour on 2 cores): the independent bench (tb/libbench.py) checks every cell of every
+# slice against the committed tt and ss Liberty, and CI_CELLS of avens_s8 are characterized in full at every
+# corner (README, "Timing views");
 # the whole-file comparisons it cannot make are rows of reports/not_met.md.  The committed LEF is not
 # rewritten here: pin access and the blocks use it as committed, and tests/test_lef.py compares it with
 # what the layout gives.  The failing stacks are built too (in FAILING_SLICES), so their test runs.
@@ -147,6 +167,7 @@ blocks: $(PY)
 test: verify
 	$(PY) -m avens pinaccess $(SLICES) || true
 	$(MAKE) --no-print-directory ci-views block-results stack-results stack-failing-results
+	$(PY) -m avens libcheck-report
 	$(PY) -m avens devices
 	$(PY) -m avens report $(SLICES) || true
 	$(PY) -m avens blocks $(SLICES)

@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | longchannel [SLICE... | --report] | char CELL SLICE CORNER | spot CELL SLICE CORNER | views [--corners CORNER... --] SLICE... | views --cells CELL... -- SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare [CELL... SLICE...] | ripple CELL SLICE | devices | lef SLICE... | pinaccess SLICE... | sizing | vdd | block SLICE | blocks SLICE... | cells | abut SLICE [--seed N] | area | sizes | retarget
+"""python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | longchannel [SLICE... | --report] | char CELL SLICE CORNER | libcheck SLICE CORNER [CELL...] | libcheck-report | views [--corners CORNER... --] SLICE... | views --cells CELL... -- SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare [CELL... SLICE...] | ripple CELL SLICE | devices | lef SLICE... | pinaccess SLICE... | sizing | vdd | block SLICE | blocks SLICE... | cells | abut SLICE [--seed N] | area | sizes | retarget
    | stacks [--failing] | stack NAME SLICE | stack kit VDD | stacks-report SLICE... | not-met [--print] | release"""
 import json
 import sys
@@ -61,11 +61,26 @@ def main(argv):
         print(f"{args[1]}__{args[0]} at {', '.join(c for c in res if c != 'seconds')}: "
               f"{'fails at ' + ', '.join(bad) if bad else 'pass'} ({res['seconds']} s)")
         return 0
-    if cmd in ("spot", "char"):                # CELL SLICE CORNER: spot-check against the Liberty, or characterize
+    if cmd == "libcheck":                     # SLICE CORNER [CELL...]: the independent bench against the committed Liberty
+        if len(args) < 2:
+            raise AvensError("usage: python -m avens libcheck SLICE CORNER [CELL...]")
+        from . import libcheck
+        from .corners import model
+        from .slices import get_slice
+        get_slice(args[0])
+        model(args[1])
+        return libcheck.main(args)
+    if cmd == "libcheck-report":
+        from . import libcheck
+        print(libcheck.report().relative_to(libcheck.ROOT))
+        for p in libcheck.write_entries():
+            print(p.relative_to(libcheck.ROOT))
+        return 0
+    if cmd == "char":                          # CELL SLICE CORNER: characterize
         if len(args) != 3:
-            raise AvensError(f"usage: python -m avens {cmd} CELL SLICE CORNER")
+            raise AvensError("usage: python -m avens char CELL SLICE CORNER")
         from .cells import function
-        from .characterize import run, spot
+        from .characterize import run
         from .corners import model
         from .slices import get_slice
         function(args[0])
@@ -73,9 +88,8 @@ def main(argv):
         model(args[2])
         import time
         t = time.time()
-        (spot if cmd == "spot" else run)(*args)
-        what = "spot-checked against the committed Liberty" if cmd == "spot" else "characterized"
-        print(f"{_progress(args[0], args[1])}{args[1]}__{args[0]} {args[2]}: {what} ({time.time() - t:.1f} s)")
+        run(*args)
+        print(f"{_progress(args[0], args[1])}{args[1]}__{args[0]} {args[2]}: characterized ({time.time() - t:.1f} s)")
         return 0
     if cmd == "views":
         from .corners import CORNERS, PROOF, model

@@ -433,11 +433,6 @@ def bilinear(xs, ys, v, x, y):
             + (1 - fx) * fy * v[a][b + 1] + fx * fy * v[a + 1][b + 1])
 
 
-def interpolate(table, x, y):
-    """bilinear() in a Liberty table read by liberty-parser: index_1 transition, index_2 load."""
-    return bilinear(table.get_array("index_1")[0], table.get_array("index_2")[0], table.get_array("values"), x, y)
-
-
 def spot_point(corner):
     """The off-grid point of the spot check: between the 2nd and 3rd transition and the 3rd and 4th load."""
     s0, l0 = table_slews(corner), LOADS
@@ -473,51 +468,3 @@ def self_check(cell, lib, corner, data):
             return None
         return bilinear(data["slews"], data["loads"], grid, slew, load)
     return _off_grid(cell, lib, corner, ROOT / "build" / lib / cell / "spot" / f"self_{corner}", lookup)[1]
-
-
-def spot_check(cell, lib, corner, liberty_file, workdir=None, cg=None):
-    """Re-simulate every arc of the cell at one point off the table grid (between the 2nd and 3rd
-    transition, the 3rd and 4th load) and compare each delay with the Liberty's interpolation (cg: the
-    cell's group, if the caller has the Liberty parsed).
-    Returns [(arc, kind, simulated s, from the Liberty s, relative error)]."""
-    from .export.liberty import cell_group_of
-    cg = cg or cell_group_of(liberty_file, f"{lib}__{cell}")
-
-    def lookup(arc, kind, slew, load):
-        pin = next(p for p in cg.get_groups("pin") if str(p.args[0]).strip('"') == arc["out"])
-        tg = [t for t in pin.get_groups("timing") if str(t["related_pin"]).strip('"') == arc["pin"]]
-        if not tg:
-            raise AvensError(f"{lib}__{cell}: no timing arc {arc['pin']} -> {arc['out']} in the Liberty")
-        if not tg[0].get_groups(kind):
-            return None
-        return interpolate(tg[0].get_group(kind), slew * 1e9, load * 1e15) * 1e-9
-    d, rows = _off_grid(cell, lib, corner, workdir or ROOT / "build" / lib / cell / "spot" / corner, lookup)
-    if d.get("error"):
-        raise AvensError(f"{lib}__{cell}: {d['error']}")
-    return rows
-
-
-def spot(cell, lib, corner):
-    """What CI checks of the committed Liberty of a cell (SPEC 6), in build/<lib>/<cell>/spot/<corner>.json:
-    a characterized cell has every arc re-simulated off the table grid from this build's extraction
-    (spot_check); a cell the Liberty marks dont_use has its reason recorded, and the cell's proof result
-    beside it (a cell that fails its proof must be dont_use)."""
-    from .export.liberty import cell_group_of, lib_path
-    fn, top = function(cell), f"{lib}__{cell}"
-    d = ROOT / "build" / lib / cell
-    out = {"cell": cell, "lib": lib, "corner": corner}
-    if fn["check"] != "logic":
-        out["arcs"] = "none"                   # tap, fill, tie: no timing arcs
-    else:
-        res = json.loads((d / "result.json").read_text())
-        cg = cell_group_of(lib_path(lib, corner), top)
-        out["proof_ok"] = bool(res.get("ok"))
-        if cg["dont_use"] is not None:
-            out["dont_use"] = str(cg["comment"]).strip('"')
-        else:
-            out["rows"] = spot_check(cell, lib, corner, lib_path(lib, corner), workdir=d / "spot" / corner, cg=cg)
-            out["worst"] = max((r[4] for r in out["rows"]), default=None)
-    p = d / "spot" / f"{corner}.json"
-    p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(json.dumps(out, indent=1))
-    return p

@@ -147,10 +147,10 @@ def case_tg_pfet_removed(d):
 
 
 def case_liberty_delay_halved(d):
-    """The committed tt Liberty of avens_s8 with inv_1's A->Y cell_rise table halved: the off-grid
-    re-simulation no longer lands within 10% of it."""
+    """The committed tt Liberty of avens_s8 with inv_1's A->Y cell_rise table halved: the independent bench
+    (tb/libbench.py) finds the cell's rising delay twice the table's."""
     import re
-    from .characterize import spot_check
+    from . import libcheck
     from .export.liberty import lib_path
     text = lib_path("avens_s8", "tt").read_text()
     cell = re.search(r"cell \(avens_s8__inv_1\) \{.*?\n  \}\n", text, re.S)
@@ -158,10 +158,11 @@ def case_liberty_delay_halved(d):
     tab = re.search(r"(cell_rise \(delay_5x5\) \{.*?values \( \\\n)(.*?)(\);)", block, re.S)
     halved = re.sub(r"[0-9.]+(?:e[-+]?\d+)?", lambda m: f"{float(m.group(0)) / 2:.4g}", tab.group(2))
     bad = text.replace(block, block.replace(tab.group(0), tab.group(1) + halved + tab.group(3)))
-    (d / "damaged.lib").write_text(bad)
-    rows = spot_check("inv_1", "avens_s8", "tt", d / "damaged.lib", workdir=d / "spot")
-    worst = max(rows, key=lambda r: r[4])
-    return worst[4] > 0.10, f"spot check: {worst[0]} {worst[1]} simulated {worst[2] * 1e9:.1f} ns, Liberty {worst[3] * 1e9:.1f} ns ({worst[4] * 100:.0f}% off)"
+    (d / "avens_s8__tt_025C_0v50.lib").write_text(bad)
+    pex = ROOT / "build" / "avens_s8" / "inv_1" / "pex" / "avens_s8__inv_1_pex.spice"
+    r = libcheck.bench(d / "avens_s8__tt_025C_0v50.lib", "inv_1", pex, d / "bench", d / "bench.json")
+    miss = [x for x in r["rows"] if x["entry"] == "cell_rise/cell_fall" and "cell_rise" in x["what"] and not x["ok"]]
+    return bool(miss), "independent bench: " + (libcheck.describe(miss[0]) if miss else "no cell_rise miss")
 
 
 def case_strong_drawn_sizes(d):

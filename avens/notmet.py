@@ -20,6 +20,7 @@ KINDS = {
     "cell": "Cells failing their proof (SPEC 4)",
     "pins": "Pins short of access points (SPEC 4.1)",
     "dont_use": "Cells without timing in a committed Liberty (dont_use, SPEC 6)",
+    "liberty": "Liberty entries the independent bench does not reproduce (SPEC 10, issue 23)",
     "area": "Area over the goal (SPEC 4.4)",
     "stack": "Failing stacks (SPEC 7, issue 14)",
     "missing": "Cells, corners and views the spec asks for that are not there",
@@ -103,6 +104,23 @@ def _corner_of(name):
     from .corners import CORNERS
     from .export.liberty import conditions
     return next((c for c in CORNERS if conditions(c) == name), name)
+
+
+def liberty_bench(build=ROOT / "build"):
+    """Every cell and entry type of a committed Liberty file that the independent bench (tb/libbench.py, run
+    by this build) finds outside its tolerance, with the worst value; a cell it could not run, with why."""
+    from . import libcheck
+    out = []
+    for liberty, cell, entry, n, of, worst in libcheck.misses(build):
+        lib = liberty.split("__", 1)[0]
+        corner = _corner_of(liberty.split("__", 1)[1].removesuffix(".lib"))
+        goal = ("the bench runs" if entry == "bench" else
+                f"within {req.LIBERTY_TOL[entry]:.0%} of the bench" if entry in req.LIBERTY_TOL else
+                "as the bench measures it")
+        measured = (f"{n} of {of} values outside: " if of else "") + libcheck.describe(worst)
+        out.append(_row("liberty", f"{liberty}: {cell} {entry}", measured, goal, "SPEC 10, issue 23",
+                        f"python -m avens libcheck {lib} {corner} {cell}"))
+    return out
 
 
 def area(lef_text=None):
@@ -246,6 +264,14 @@ def ci(build=ROOT / "build", libs_dir=ROOT / "libs"):
             out.append(_row("ci", f"{lib}: extracted simulation at {', '.join(EXTRA)}",
                             f"{done} of {len(CELLS)} cells simulated in this run", "every cell", "SPEC 9",
                             "make corners"))
+    for path in _liberty_files(libs_dir):
+        lib = path.parent.parent.name
+        corner = _corner_of(path.stem.split("__", 1)[1])
+        done = sum((Path(build) / lib / c / "bench" / f"{corner}.json").exists() for c in CELLS)
+        if done < len(CELLS):
+            out.append(_row("ci", f"{path.name}: independent bench", f"{done} of {len(CELLS)} cells benched in this run",
+                            "every cell re-measured by a bench that shares no code with the characterizer",
+                            "SPEC 10, issue 23", "make libcheck"))
     for entry in req.LIBERTY_ENTRIES:
         key = entry.replace("/", "_").replace(" ", "_")
         if not (Path(build) / "bench" / f"{key}.json").exists():
@@ -255,7 +281,7 @@ def ci(build=ROOT / "build", libs_dir=ROOT / "libs"):
     return out
 
 
-COLLECTORS = (cells, pins, dont_use, area, stacks, missing, damage, goals, ci)
+COLLECTORS = (cells, pins, dont_use, liberty_bench, area, stacks, missing, damage, goals, ci)
 
 
 def rows():

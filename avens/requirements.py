@@ -56,6 +56,10 @@ TG_AREA = 0.8
 TG_ENERGY = 1.0
 TG_DELAY = 0.2
 
-# SPEC 10 / issue 23: the Liberty entry types an independent bench must reproduce
+# SPEC 10 / issue 23: the Liberty entry types an independent bench must reproduce (tb/libbench.py), and its
+# tolerances, relative to the simulation: each catches a factor of 2
 LIBERTY_ENTRIES = ("cell_rise/cell_fall", "rise/fall_transition", "internal_power", "leakage_power",
-                   "pin capacitance", "setup/hold", "min_pulse_width", "max_transition/max_capacitance")
+                   "pin capacitance", "setup/hold", "min_pulse_width", "min_period", "max_transition/max_capacitance",
+                   "timing_sense/timing_type")
+LIBERTY_TOL = {"cell_rise/cell_fall": 0.10, "rise/fall_transition": 0.10, "setup/hold": 0.10, "min_pulse_width": 0.10,
+               "min_period": 0.10, "internal_power": 0.20, "leakage_power": 0.20, "pin capacitance": 0.20}

@@ -1,6 +1,6 @@
 """Timing views (issue 12): the Liberty and Verilog of every slice library are the regenerated ones,
-read cleanly by OpenSTA, Icarus and Yosys, agree with the LEF and the per-cell models, and one
-re-simulated point per cell lands on the Liberty's interpolation."""
+read cleanly by OpenSTA, Icarus and Yosys, and agree with the LEF and the per-cell models (the independent
+bench that re-measures every entry is tests/test_libbench.py)."""
 import itertools
 import re
 import subprocess
@@ -49,7 +49,7 @@ def _all_characterized(lib, corner):
 def test_committed_liberty_is_regenerated(lib, corner):
     """After `make` (every cell characterized) the committed Liberty is the regenerated one, whole.  A run
     that characterizes fewer cells (CI: CI_CELLS, compared cell by cell in test_liberty_cells_are_regenerated,
-    and every arc spot-checked in test_every_arc_lands_on_the_committed_liberty) has not made this check:
+    and every cell re-measured by the independent bench, tests/test_libbench.py) has not made this check:
     it is then a row of the not-met list (reports/not_met.md) until it runs."""
     from avens import notmet
     name = liberty.lib_path(lib, corner).name
@@ -264,29 +264,6 @@ module tb;
 endmodule
 """)
     _icarus_no_errors(work, [work / "tb.v", work / "rtl.v", mapped, verilog.path(lib)])
-
-
-LOGIC = [c for c in CELLS if function(c)["check"] == "logic"]
-
-
-@pytest.mark.parametrize("lib,corner", LIBS)
-def test_every_arc_lands_on_the_committed_liberty(lib, corner):
-    """SPEC 6, in CI for every cell of every slice at tt and ss (`make spots`, build/<slice>/<cell>/spot/):
-    every arc re-simulated from this build's extraction between table points (2nd/3rd transition, 3rd/4th
-    load) is within 10% of the committed Liberty's interpolation; a cell that fails its proof is dont_use."""
-    import json
-    bad = []
-    for cell in LOGIC:
-        p = ROOT / "build" / lib / cell / "spot" / f"{corner}.json"
-        assert p.exists(), f"{lib}__{cell} was not spot-checked at {corner} (make spots)"
-        d = json.loads(p.read_text())
-        if "dont_use" in d:
-            assert d["dont_use"], f"{lib}__{cell}: dont_use without a reason"
-            continue
-        assert d["proof_ok"], f"{lib}__{cell} fails its proof but has timing in the Liberty"
-        assert d["rows"], f"{lib}__{cell}: no arc re-simulated"
-        bad += [(cell, *r) for r in d["rows"] if r[4] > 0.10]
-    assert not bad, bad
 
 
 SEQ = [c for c in CELLS if function(c).get("sequential")]

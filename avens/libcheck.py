@@ -1,0 +1,205 @@
+"""The independent Liberty bench over the library (issue 23, SPEC 10): runs tb/libbench.py, which shares no
+code with the characterizer, on every cell of a committed Liberty file and gathers what it finds.
+
+- `python -m avens libcheck CELL LIB CORNER`: one cell against libs/<lib>/lib/<lib>__<conditions>.lib, from
+  this build's extraction, into build/<lib>/<cell>/bench/<corner>.json (the bench's own run folder beside it);
+- `python -m avens libcheck-report`: reports/libcheck.md (per library, corner and entry type the values
+  compared and the worst ratio; every miss with its numbers) and build/bench/<entry>.json, written for an entry
+  type only when every cell of every stretch library was benched at tt and ss (what CI runs).
+
+Every miss is a row of the not-met list (avens/notmet.py, `misses`), one per Liberty file, cell and entry
+type, with the worst ratio."""
+import json
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import AvensError, ROOT
+from .requirements import LIBERTY_ENTRIES, LIBERTY_TOL
+
+BENCH = ROOT / "tb" / "libbench.py"
+REPORT = ROOT / "reports" / "libcheck.md"
+CI_CORNERS = ("tt", "ss")
+
+
+def result_path(lib, cell, corner, build=ROOT / "build"):
+    return Path(build) / lib / cell / "bench" / f"{corner}.json"
+
+
+def run(lib, corner, cells):
+    """Bench cells of lib against its committed Liberty at corner, in one bench process; their json paths."""
+    from .export.liberty import lib_path
+    liberty = lib_path(lib, corner)
+    if not liberty.exists():
+        raise AvensError(f"no committed Liberty {liberty.relative_to(ROOT)}")
+    jobs, outs = [], []
+    for cell in cells:
+        pex = ROOT / "build" / lib / cell / "pex" / f"{lib}__{cell}_pex.spice"
+        out = result_path(lib, cell, corner)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.unlink(missing_ok=True)
+        outs.append(out)
+        if not pex.exists():
+            out.write_text(json.dumps({"liberty": liberty.name, "cell": cell, "rows": [],
+                                       "error": f"no extraction of {lib}__{cell} (python -m avens verify {cell} {lib})"}))
+            continue
+        jobs.append({"cell": cell, "pex": str(pex), "work": str(out.parent / corner), "out": str(out)})
+    if jobs:
+        jf = ROOT / "build" / lib / f"bench_{corner}_jobs.json"
+        jf.write_text(json.dumps(jobs, indent=1))
+        subprocess.run([sys.executable, str(BENCH), str(liberty), str(jf)])
+    for out, cell in zip(outs, cells):
+        if not out.exists():
+            raise AvensError(f"the bench left no result for {lib}__{cell} at {corner}")
+    return outs
+
+
+def bench(liberty, cell, pex, workdir, out):
+    """tb/libbench.py on one cell of a Liberty file (committed or a damaged copy): its result dict."""
+    out = Path(out)
+    out.unlink(missing_ok=True)
+    p = subprocess.run([sys.executable, str(BENCH), str(liberty), cell, str(pex), str(workdir), str(out)],
+                       capture_output=True, text=True)
+    if not out.exists():
+        raise AvensError(f"the bench left no result for {cell} in {Path(liberty).name}: "
+                         f"{(p.stderr or p.stdout).strip().splitlines()[-1:]}")
+    return json.loads(out.read_text())
+
+
+def results(build=ROOT / "build"):
+    """{(lib, corner): {cell: bench result}} of every bench result in the build."""
+    out = {}
+    for p in sorted(Path(build).glob("*/*/bench/*.json")):
+        lib, cell, corner = p.parts[-4], p.parts[-3], p.stem
+        out.setdefault((lib, corner), {})[cell] = json.loads(p.read_text())
+    return out
+
+
+def misses(build=ROOT / "build"):
+    """[(liberty file, cell, entry, n missed, n compared, worst row)] of every bench result in the build;
+    a cell the bench could not run is one miss of entry 'bench' with its error."""
+    out = []
+    for (lib, corner), cells in sorted(results(build).items()):
+        for cell, r in cells.items():
+            if r.get("error"):
+                out.append((r["liberty"], cell, "bench", 1, 0, {"what": "bench run", "note": r["error"], "lib": None,
+                                                                  "sim": None, "ratio": None, "point": None}))
+                continue
+            by = {}
+            for row in r["rows"]:
+                by.setdefault(row["entry"], []).append(row)
+            for entry, rows in by.items():
+                bad = [x for x in rows if not x["ok"]]
+                if bad:
+                    out.append((r["liberty"], cell, entry, len(bad), len(rows), _worst(bad)))
+    return out
+
+
+def _worst(rows):
+    """The row farthest from agreement: the largest |log ratio|; rows without a ratio first."""
+    import math
+    return max(rows, key=lambda x: float("inf") if x.get("ratio") in (None, 0) or x["ratio"] < 0
+               else abs(math.log(x["ratio"])))
+
+
+def describe(row):
+    """One line of a bench row: what, where, Liberty / bench = ratio, and its note."""
+    pt = f" at {tuple(row['point'])}" if row.get("point") else ""
+    nums = ""
+    if row.get("lib") is not None or row.get("sim") is not None:
+        f = lambda v: "n/a" if v is None else f"{v:.4g}"                # noqa: E731
+        nums = f": Liberty {f(row.get('lib'))} / bench {f(row.get('sim'))}"
+        if row.get("ratio") is not None:
+            nums += f" = {row['ratio']:.3g}"
+    note = f" ({row['note']})" if row.get("note") else ""
+    return f"{row['what']}{pt}{nums}{note}"
+
+
+def coverage(build=ROOT / "build"):
+    """{(lib, corner): (cells benched, cells)} for every stretch library at the CI corners."""
+    from .cells import CELLS
+    from .slices import SLICES
+    return {(lib, c): (sum(result_path(lib, cell, c, build).exists() for cell in CELLS), len(CELLS))
+            for lib in SLICES for c in CI_CORNERS}
+
+
+def write_entries(build=ROOT / "build"):
+    """build/bench/<entry>.json for each Liberty entry type, when every cell of every stretch library has
+    been benched at tt and ss: the count of values compared, the worst ratio and the misses."""
+    d = Path(build) / "bench"
+    d.mkdir(parents=True, exist_ok=True)
+    full = all(n == m for n, m in coverage(build).values())
+    written = []
+    res = results(build)
+    for entry in LIBERTY_ENTRIES:
+        p = d / f"{entry.replace('/', '_').replace(' ', '_')}.json"
+        if not full:
+            p.unlink(missing_ok=True)
+            continue
+        rows = [row for cells in res.values() for r in cells.values() for row in r["rows"] if row["entry"] == entry]
+        if not rows:
+            p.unlink(missing_ok=True)
+            continue
+        p.write_text(json.dumps({"entry": entry, "compared": len(rows), "missed": sum(not r["ok"] for r in rows)}))
+        written.append(p)
+    return written
+
+
+def report(build=ROOT / "build", path=REPORT):
+    """reports/libcheck.md from every bench result in the build."""
+    res = results(build)
+    head = ["# Independent Liberty bench", "",
+            "Written by `python -m avens libcheck-report` (`make test` runs the bench on every cell of avens_s8, "
+            "avens_s10 and avens_s12 at tt and ss; `make libcheck` on every committed Liberty file whose library "
+            "is built). The bench (`tb/libbench.py`, `tb/libbench_seq.py`, decks `tb/libbench/`) shares no code "
+            "with the characterizer: it reads each Liberty's own units, thresholds, slew derate and limits, drives "
+            "every input with an ideal ramp and re-measures the cell's R+C extraction at points between the "
+            "table's grid points and at the limits, in every side-input state.", "",
+            "Tolerances (`avens/requirements.py`): " + ", ".join(f"{k} {v:.0%}" for k, v in LIBERTY_TOL.items())
+            + ". Ratio: Liberty / bench; the worst is the one farthest from 1 (constraints: the bench brackets "
+            "the Liberty's value by one step each side). Timing against the worst side state, energy against "
+            "the mean over the states that make the same output edges.", ""]
+    out = head + ["| library | corner | entry | compared | missed | worst ratio |", "|---|---|---|---|---|---|"]
+    import math
+    for (lib, corner), cells in sorted(res.items()):
+        by = {}
+        errors = [c for c, r in cells.items() if r.get("error")]
+        for r in cells.values():
+            for row in r["rows"]:
+                by.setdefault(row["entry"], []).append(row)
+        for entry in LIBERTY_ENTRIES:
+            rows = by.get(entry, [])
+            if not rows:
+                continue
+            ratios = [x["ratio"] for x in rows if x.get("ratio") not in (None, 0) and x["ratio"] > 0]
+            worst = max(ratios, key=lambda v: abs(math.log(v)), default=None)
+            out.append(f"| {lib} | {corner} | {entry} | {len(rows)} | {sum(not x['ok'] for x in rows)} | "
+                       f"{'n/a' if worst is None else f'{worst:.3g}'} |")
+        if errors:
+            out.append(f"| {lib} | {corner} | bench run | {len(cells)} | {len(errors)} | not run: {', '.join(errors)} |")
+    ms = misses(build)
+    out += ["", f"## Misses ({len(ms)} cell-entries, {sum(m[3] for m in ms)} values)", "",
+            "| Liberty | cell | entry | missed / compared | worst |", "|---|---|---|---|---|"]
+    for liberty, cell, entry, n, of, worst in ms:
+        out.append(f"| {liberty} | {cell} | {entry} | {n} / {of} | {describe(worst).replace('|', '/')} |")
+    Path(path).write_text("\n".join(out) + "\n")
+    return path
+
+
+def main(args):
+    """libcheck SLICE CORNER [CELL...]: every cell (or those named) against the committed Liberty; a stamp
+    build/<slice>/bench_<corner>.json lists what ran."""
+    from .cells import CELLS, function
+    t = time.time()
+    lib, corner, cells = args[0], args[1], args[2:] or list(CELLS)
+    for c in cells:
+        function(c)
+    outs = run(lib, corner, cells)
+    bad = sum(not x["ok"] for o in outs for x in json.loads(o.read_text())["rows"])
+    errors = [o.parent.parent.name for o in outs if json.loads(o.read_text()).get("error")]
+    if cells == list(CELLS):
+        (ROOT / "build" / lib / f"bench_{corner}.json").write_text(json.dumps({"cells": cells}))
+    print(f"{lib} {corner}: independent bench of {len(cells)} cells, {bad} values outside tolerance"
+          f"{', not run: ' + ', '.join(errors) if errors else ''} ({time.time() - t:.0f} s)")
+    return 0

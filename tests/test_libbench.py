@@ -1,0 +1,215 @@
+"""The independent Liberty bench (issue 23, SPEC 10): tb/libbench.py shares no code with the characterizer,
+make test runs it on every cell of every slice at tt and ss (build/<slice>/<cell>/bench/<corner>.json), its
+misses are rows of the not-met list, and each damaged Liberty copy is caught: a factor 2 on each entry type,
+rise and fall swapped on one arc, a sense flipped, a best side state put where the worst belongs, a max limit
+replaced by a min; and a table scaled to just past the tolerance fails where just inside it passes."""
+import ast
+import json
+import re
+import subprocess
+
+import pytest
+
+from avens import ROOT, libcheck, notmet
+from avens import requirements as req
+from avens.cells import CELLS, function
+from avens.export.liberty import dont_use, lib_path
+from avens.slices import SLICES
+
+CI = [(lib, c) for lib in SLICES for c in libcheck.CI_CORNERS]
+BENCH_FILES = [ROOT / "tb" / "libbench.py", ROOT / "tb" / "libbench_seq.py"]
+
+
+def test_the_bench_shares_no_code_with_the_characterizer():
+    """The bench imports only the standard library, the Liberty parser, itself and the tolerances (data)."""
+    allowed = {"argparse", "itertools", "json", "math", "os", "re", "string", "subprocess", "sys", "time", "pathlib",
+               "liberty.parser", "avens.requirements", "libbench", "libbench_seq"}
+    for f in BENCH_FILES:
+        tree = ast.parse(f.read_text())
+        names = {a.name for n in ast.walk(tree) if isinstance(n, ast.Import) for a in n.names}
+        names |= {n.module for n in ast.walk(tree) if isinstance(n, ast.ImportFrom)}
+        assert names <= allowed, f"{f.name} imports {sorted(names - allowed)}"
+        assert "characterize" not in f.read_text() and "avens.sequential" not in f.read_text()
+
+
+def _bench(lib, cell, corner):
+    return json.loads(libcheck.result_path(lib, cell, corner).read_text())
+
+
+@pytest.mark.parametrize("lib,corner", CI)
+def test_every_cell_is_benched(lib, corner):
+    """Every cell of every slice at tt and ss has a bench result from this build, with no error; a cell with
+    timing has its delays, transitions, energies, capacitances and leakage compared, and a cell that fails
+    its proof is dont_use (it has no timing to compare)."""
+    marked = dont_use(lib_path(lib, corner))
+    for cell in CELLS:
+        p = libcheck.result_path(lib, cell, corner)
+        assert p.exists(), f"{lib}__{cell} was not benched at {corner} (make test runs build/{lib}/bench_{corner}.json)"
+        r = json.loads(p.read_text())
+        assert not r.get("error"), f"{lib}__{cell} {corner}: {r['error']}"
+        fn = function(cell)
+        res = json.loads((ROOT / "build" / lib / cell / "result.json").read_text())
+        if fn["check"] == "logic" and not res["ok"]:
+            assert f"{lib}__{cell}" in marked, f"{lib}__{cell} fails its proof but has timing in the Liberty"
+        if fn["check"] == "logic" and f"{lib}__{cell}" not in marked:
+            entries = {x["entry"] for x in r["rows"]}
+            want = {"cell_rise/cell_fall", "rise/fall_transition", "internal_power", "leakage_power", "pin capacitance",
+                    "timing_sense/timing_type", "max_transition/max_capacitance"}
+            assert want <= entries, (cell, want - entries)
+            if fn.get("sequential") == "ff":
+                assert {"setup/hold", "min_period"} <= entries, cell
+            if fn.get("sequential") == "latch":
+                assert {"setup/hold", "min_pulse_width"} <= entries, cell
+
+
+def test_every_entry_type_is_compared():
+    """Each Liberty entry type of the issue has values compared in this build (build/bench/<entry>.json)."""
+    for entry in req.LIBERTY_ENTRIES:
+        p = ROOT / "build" / "bench" / f"{entry.replace('/', '_').replace(' ', '_')}.json"
+        assert p.exists(), f"no independent comparison of {entry} in this run"
+        assert json.loads(p.read_text())["compared"] > 0
+
+
+def test_every_miss_is_a_row():
+    """Every miss of the bench is a row of the not-met list, with the worst ratio, and the committed report is
+    the one this build gives."""
+    rows = {r["what"] for r in notmet.rows() if r["kind"] == "liberty"}
+    for liberty, cell, entry, n, of, worst in libcheck.misses():
+        assert f"{liberty}: {cell} {entry}" in rows
+    committed = subprocess.run(["git", "show", "HEAD:reports/libcheck.md"], cwd=ROOT, capture_output=True, text=True)
+    assert committed.returncode == 0, "reports/libcheck.md is not committed"
+    assert committed.stdout == libcheck.REPORT.read_text(), "reports/libcheck.md differs from this build's: commit it"
+
+
+# ---- damaged Liberty copies
+
+def _group(text, cell):
+    m = re.search(r"\n  cell \(" + re.escape(cell) + r"\) \{\n.*?\n  \}\n", text, re.S)
+    assert m, cell
+    return m.group(0)
+
+
+def _scale_tables(block, names, f):
+    """block with every table named in names (e.g. cell_rise) multiplied by f."""
+    def one(m):
+        vals = re.sub(r"-?[0-9.]+(?:e[-+]?\d+)?", lambda v: f"{float(v.group(0)) * f:.6g}", m.group(2))
+        return m.group(1) + vals + m.group(3)
+    pat = r"((?:" + "|".join(names) + r") \(\w+\) \{.*?values \( \\\n)(.*?)(\);)"
+    out, n = re.subn(pat, one, block, flags=re.S)
+    assert n, names
+    return out
+
+
+def _damaged(tmp_path, lib, corner, cell, edit):
+    text = lib_path(lib, corner).read_text()
+    top = f"{lib}__{cell}"
+    block = _group(text, top)
+    bad = edit(block)
+    assert bad != block
+    p = tmp_path / lib_path(lib, corner).name
+    p.write_text(text.replace(block, bad))
+    pex = ROOT / "build" / lib / cell / "pex" / f"{top}_pex.spice"
+    return libcheck.bench(p, cell, pex, tmp_path / "bench", tmp_path / "bench.json")
+
+
+def _new_misses(damaged, lib, cell, corner, entry):
+    """The rows of entry the damaged copy misses where the committed Liberty does not."""
+    base = {(x["what"], str(x["point"])): x["ok"] for x in _bench(lib, cell, corner)["rows"] if x["entry"] == entry}
+    return [x for x in damaged["rows"] if x["entry"] == entry and not x["ok"] and base.get((x["what"], str(x["point"])))]
+
+
+def _attr(block, name, f):
+    return re.sub(rf"(\b{name} : )(-?[0-9.]+)", lambda m: f"{m.group(1)}{float(m.group(2)) * f:.6g}", block)
+
+
+FACTOR2 = {
+    "cell_rise/cell_fall": ("inv_1", lambda b: _scale_tables(b, ["cell_rise"], 2)),
+    "rise/fall_transition": ("inv_1", lambda b: _scale_tables(b, ["fall_transition"], 2)),
+    "internal_power": ("inv_1", lambda b: _scale_tables(b, ["rise_power"], 2)),
+    "leakage_power": ("inv_1", lambda b: _attr(_attr(b, "value", 2), "cell_leakage_power", 2)),
+    "pin capacitance": ("inv_1", lambda b: _attr(_attr(_attr(b, "capacitance", 2), "rise_capacitance", 2),
+                                                 "fall_capacitance", 2)),
+    "setup/hold": ("dfxtp_1", lambda b: _scale_tables(b, ["rise_constraint", "fall_constraint"], 2)),
+    "min_period": ("dfxtp_1", lambda b: _attr(b, "min_period", 2)),
+    "min_pulse_width": ("dlxtp_1", lambda b: _attr(b, "min_pulse_width_high", 2)),
+}
+
+
+@pytest.mark.parametrize("entry", sorted(FACTOR2))
+def test_a_factor_2_is_caught(entry, tmp_path):
+    cell, edit = FACTOR2[entry]
+    d = _damaged(tmp_path, "avens_s8", "tt", cell, edit)
+    assert _new_misses(d, "avens_s8", cell, "tt", entry), f"{entry} x2 in {cell} is not caught"
+
+
+def test_rise_and_fall_swapped_is_caught(tmp_path):
+    """nor2_1 A -> Y: its rise (two pfets in series) and fall differ; the tables swapped are caught."""
+    def swap(b):
+        b = b.replace("cell_rise (", "cell_XXXX (").replace("cell_fall (", "cell_rise (").replace("cell_XXXX (", "cell_fall (")
+        return b
+    d = _damaged(tmp_path, "avens_s8", "tt", "nor2_1", swap)
+    assert _new_misses(d, "avens_s8", "nor2_1", "tt", "cell_rise/cell_fall")
+
+
+def test_a_flipped_sense_is_caught(tmp_path):
+    d = _damaged(tmp_path, "avens_s8", "tt", "inv_1", lambda b: b.replace("negative_unate", "positive_unate"))
+    assert _new_misses(d, "avens_s8", "inv_1", "tt", "timing_sense/timing_type")
+
+
+def test_a_min_for_a_max_limit_is_caught(tmp_path):
+    """max_capacitance replaced by the smallest load of the tables."""
+    d = _damaged(tmp_path, "avens_s8", "tt", "inv_1", lambda b: re.sub(r"max_capacitance : [0-9.]+", "max_capacitance : 0.5", b))
+    assert _new_misses(d, "avens_s8", "inv_1", "tt", "max_transition/max_capacitance")
+
+
+def _best_state_arc():
+    """A combinational arc the committed tt Liberty of avens_s8 times within tolerance at every point while
+    its best side state is faster than its worst by more than the tolerance: (cell, 'pin->out cell_x', best/worst)."""
+    for cell in CELLS:
+        rows = _bench("avens_s8", cell, "tt")["rows"]
+        by = {}
+        for x in rows:
+            if x["entry"] == "cell_rise/cell_fall" and "best" in x["note"] and x["sim"]:
+                best = float(re.search(r"best ([-0-9.e+]+)", x["note"]).group(1))
+                by.setdefault(x["what"], []).append((x["ok"], best / x["sim"]))
+        for what, v in by.items():
+            if all(ok for ok, _ in v) and max(r for _, r in v) < 1 - req.LIBERTY_TOL["cell_rise/cell_fall"] - 0.02:
+                return cell, what, max(r for _, r in v)
+    return None
+
+
+def test_a_best_state_for_the_worst_is_caught(tmp_path):
+    """The table of an arc whose side states differ, scaled from its worst state's to its best state's delay
+    (the largest best/worst ratio over the points): the bench times the worst state and catches it."""
+    found = _best_state_arc()
+    assert found, "no arc with side states apart by more than the tolerance and a passing table"
+    cell, what, ratio = found
+    pin_out, kind = what.split(" ")
+    pin, out = pin_out.split("->")
+
+    def edit(block):
+        m = re.search(r"\n    pin \(" + out + r"\) \{\n.*?\n    \}\n", block, re.S)
+        arcs = re.split(r"(?=      timing \(\) \{)", m.group(0))
+        arcs = [_scale_tables(a, [kind], ratio) if f'related_pin : "{pin}"' in a and a.lstrip().startswith("timing")
+                else a for a in arcs]
+        return block.replace(m.group(0), "".join(arcs))
+    d = _damaged(tmp_path, "avens_s8", "tt", cell, edit)
+    assert _new_misses(d, "avens_s8", cell, "tt", "cell_rise/cell_fall"), (cell, what, ratio)
+
+
+# ---- the tolerance at its limit, both sides: inv_1's cell_rise scaled so its worst ratio lands 0.5% past
+# the limit (must fail) and 0.5% inside it (must pass)
+
+@pytest.mark.parametrize("side,past", [("high", True), ("high", False), ("low", True), ("low", False)])
+def test_the_delay_tolerance_at_its_limit(side, past, tmp_path):
+    tol = req.LIBERTY_TOL["cell_rise/cell_fall"]
+    rows = [x for x in _bench("avens_s8", "inv_1", "tt")["rows"] if x["entry"] == "cell_rise/cell_fall"
+            and "cell_rise" in x["what"] and x["ratio"]]
+    assert rows and all(x["ok"] for x in rows)
+    hi, lo = max(x["ratio"] for x in rows), min(x["ratio"] for x in rows)
+    edge = 1 + tol if side == "high" else 1 - tol
+    step = 0.005 if past else -0.005
+    f = (edge + step) / hi if side == "high" else (edge - step) / lo
+    d = _damaged(tmp_path, "avens_s8", "tt", "inv_1", lambda b: _scale_tables(b, ["cell_rise"], f))
+    got = [x for x in d["rows"] if x["entry"] == "cell_rise/cell_fall" and "cell_rise" in x["what"]]
+    assert all(x["ok"] for x in got) != past, [(x["ratio"], x["ok"]) for x in got]

@@ -159,17 +159,65 @@ place in `CELLS` order, and rewrites the library Verilog; every other group stay
 
 What `make test` (CI) checks of them: the full characterization takes about an hour on 2 cores (the slow
 reduced-swing and restored cells dominate: `fa_ptl8r` alone is 650 s per slice and corner), so CI does not
-redo it. Instead (`make ci-views`): every arc of every logic cell of every slice, at tt and ss, is
-re-simulated from this build's own extraction at a point between table entries (2nd/3rd transition,
-3rd/4th load) and must land within 10% of the committed Liberty's interpolation (SPEC 6), and a cell whose
-proof fails must be `dont_use` there (`make spots`, `build/<slice>/<cell>/spot/<corner>.json`,
-`tests/test_views.py::test_every_arc_lands_on_the_committed_liberty`); the cells of `CI_CELLS` in
-`avens_s8` are characterized in full at every corner and must equal their groups in the committed files;
-after `make`, the whole files are compared as well (numbers at 4 significant digits). In a run that did not
-characterize every cell of a file (CI), that comparison is a row of `reports/not_met.md` until it runs. The characterizer
-applies the same test to its own fresh tables (`characterize.self_check`): a cell whose tables miss its
-own off-grid re-simulation by more than 10% gets no timing (`dont_use`, with the arc and the numbers in
-the Liberty comment and `reports/views.md`).
+redo it. Instead (`make ci-views`): the **independent Liberty bench** (below) re-measures every cell of
+every slice at tt and ss against the committed files, and a cell whose proof fails must be `dont_use` there
+(`tests/test_libbench.py`); the cells of `CI_CELLS` in `avens_s8` are characterized in full at every corner
+and must equal their groups in the committed files; after `make`, the whole files are compared as well
+(numbers at 4 significant digits). In a run that did not characterize every cell of a file (CI), that
+comparison is a row of `reports/not_met.md` until it runs. The characterizer applies an off-grid test to its
+own fresh tables (`characterize.self_check`): a cell whose tables miss its own off-grid re-simulation by more
+than 10% gets no timing (`dont_use`, with the arc and the numbers in the Liberty comment and
+`reports/views.md`).
+
+### The independent Liberty bench (issue 23)
+
+`tb/libbench.py` (combinational cells) and `tb/libbench_seq.py` (the `ff` and `latch` groups) with the deck
+`tb/libbench/deck.spice` re-measure a cell of a committed Liberty file from this build's R+C extraction and
+compare every entry the file holds for it. They share no code with `avens/characterize.py` or
+`avens/sequential.py` (a test reads their imports: the standard library, liberty-parser and the tolerances
+of `avens/requirements.py`). They take from the Liberty what a timer takes: units, thresholds, slew derate,
+operating conditions (model section, temperature, VDD), table indices, functions, `three_state`, limits.
+Measurements are ngspice `.meas` only (and `print` of operating-point currents).
+
+- **Drive**: every input an ideal linear ramp whose threshold-to-threshold time is the table transition
+  times the derate, transmission-gate and pass-transistor inputs included; held inputs are ideal sources
+  too, so no energy is drawn through another pin.
+- **Combinational cells**: every input is ramped up and down in *every* state of the other inputs, at two
+  points between grid points (the geometric middle of the second table cell and of the last one, where
+  bilinear interpolation is worst) and at the limit point (max_transition, max_capacitance). An output
+  that changes is an arc in that state; the Liberty must time each arc for its worst state within 10%
+  (delay 50%-50%, transition 20%-80% / derate), have its sense and type as measured, have no arc the cell
+  lacks, and have a `function` the settled levels agree with. Every output ends within 5% of its rail.
+- **Internal energy** of an input edge: a charge meter on the instance's supply (a current-controlled
+  source into a 1 fF capacitor, integrated with the circuit's own formula), less the static current before
+  and after the edge, less C VDD dV on each rising output; against the sum of the switching outputs'
+  `rise_power`/`fall_power` (what a timer books), averaged over the states that make the same output
+  edges, within 20% of the larger of that energy and the switching energy the timer adds.
+- **Pin capacitance**: the input source's charge over the edge's window (static current excluded) / VDD,
+  the largest over the states, within 20% of `rise_`/`fall_capacitance` (their mean: `capacitance`).
+- **Leakage**: operating point per input vector (gmin 1e-15), within 20% of each `when` and of the mean
+  (`cell_leakage_power`); sequential cells with each stored value (a nodeset on Q, checked).
+- **Sequential cells**: clock-to-Q at the same points, Q moving on the active clock edge only, the latch's
+  D-to-Q open and closed; setup and hold at every table point by a D edge one step either side of the
+  Liberty's value (the step 10% of it, at least 10% of the clock-to-Q delay; setup: Q at most 10% later
+  than with D set long before, hold: Q stays within 10% of VDD of its old level), min_period by a toggle
+  flip-flop at 1.1x (must work) and 0.9x (must not), min_pulse_width the same way.
+- **Limits**: each limit no less than the tables' smallest index, no more than the largest and not below
+  it by more than 10% (a min put where a max belongs).
+- **Accuracy of the bench itself**: time points forced through every measured ramp and after it at a
+  30% growing spacing, so fast edges are resolved in long windows (an INTEG of the supply current without
+  them was 40% off on a 10 ns edge in a microsecond window). Against runs with 40x the time points and
+  reltol 1e-5 (xor2, maj3, fa_mirror28 at avens_s8 tt): delays within 0.2%, transitions 2.1%, energies 0.7%,
+  capacitances 0.3%.
+- **Runs**: `python -m avens libcheck SLICE CORNER [CELL...]` (one bench process per library and corner,
+  `build/<slice>/<cell>/bench/<corner>.json`), `make libcheck` every committed file with a build, `python -m
+  avens libcheck-report` writes `reports/libcheck.md` (per library, corner and entry type the values
+  compared, the misses and the worst ratio; every miss with its numbers). Every miss is a row of the not-met
+  list (one per Liberty file, cell and entry type, with the worst value); files not benched in the run are
+  rows too. `tests/test_libbench.py` builds damaged Liberty copies, each caught: a factor 2 on each entry
+  type, rise and fall swapped on one arc, a sense flipped, a best side state put where the worst belongs, a
+  max limit replaced by a min, and a delay table scaled 0.5% past the tolerance on each side (caught) beside
+  0.5% inside (passes).
 
 - **Characterizer** (`avens/characterize.py`, `python -m avens char CELL SLICE CORNER`): our own,
   on ngspice, from the Magic R+C extraction. CharLib and lctime were considered and not used: both
@@ -436,7 +484,8 @@ and shows LVS fails it against the schematic without the new L.
 | `avens/export/lef.py`, `lef/` | LEF per slice library, generated from the layout by `make` and committed. Each slice has its own SITE. A pin is its whole net as a router may reach it: every li1, mcon and met1 shape connected to its label (li1 and met1 by touching, through mcon, and li1 to li1 through a gate's poly). The rails are met1; VPB/VNB are on nwell/pwell (the tap included); OBS holds only the other nets. `tinv` Z is `OUTPUT TRISTATE`. A check holds every LEF pin, both ways, and the OBS to the layout |
 | `avens/verify/openroad.py` | OpenROAD pin access on the committed LEF: `python -m avens pinaccess avens_s8 avens_s10 avens_s12` writes `reports/pinaccess.md` (per slice: cells, pins, pins without access, pins with fewer than two access points) and exits non-zero if any; `tests/test_pinaccess.py` asserts every pin has at least two |
 | `avens/assemble.py` | the assemblies a cell is proven in: between two taps, the abutment array, and the seeded random rows (SPEC 4.1; `python -m avens abut SLICE [--seed N]`, `reports/abutment.md`) |
-| `avens/characterize.py` | NLDM characterization of a cell at a corner from its extraction, and the off-grid spot check against a Liberty |
+| `avens/characterize.py` | NLDM characterization of a cell at a corner from its extraction, and its self check off the table grid |
+| `tb/libbench.py`, `tb/libbench_seq.py`, `tb/libbench/`, `avens/libcheck.py` | the independent Liberty bench (shares no code with the characterizer) and its runs over the library, `reports/libcheck.md` |
 | `avens/export/liberty.py`, `avens/export/verilog.py`, `libs/` | Liberty (written with liberty-parser) and Verilog per slice library, committed under `libs/<slice>/{lib,verilog}` |
 | `avens/verify/` | thin wrappers around Magic, KLayout, netgen, xschem, ngspice, Icarus, Yosys, OpenSTA and OpenROAD. Each parses its tool's own report |
 | `avens/block.py`, `flow/block.tcl`, `tests/cases/block.v` | the routed block of each slice: synthesis, OpenROAD place and route, sign-off, `reports/blocks.md` (`make blocks`) |
