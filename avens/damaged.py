@@ -197,7 +197,7 @@ CASES = [
     ("LEF pin moved off its shape", "xor2", "avens_s12", "LEF-vs-layout check", case_lef_pin_moved),
     ("kit cell copied", "sky130_fd_sc_hd__inv_1", "-", "originality XOR", case_kit_copy),
     ("TG pfet removed (nfet only)", "fa_tgh21", "avens_s8", "extracted vector check (levels)", case_tg_pfet_removed),
-    ("Liberty delay halved", "inv_1", "avens_s8", "off-grid re-simulation vs Liberty", case_liberty_delay_halved),
+    ("Liberty delay halved", "inv_1", "avens_s8", "independent Liberty bench", case_liberty_delay_halved),
     ("strong cell at the drawn sizes", "inv_2", "avens_s12s", "LVS properties (stated sizes)", case_strong_drawn_sizes),
 ]
 MISSING = []

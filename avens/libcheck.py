@@ -97,10 +97,9 @@ def misses(build=ROOT / "build"):
 
 
 def _worst(rows):
-    """The row farthest from agreement: the largest |log ratio|; rows without a ratio first."""
-    import math
-    return max(rows, key=lambda x: float("inf") if x.get("ratio") in (None, 0) or x["ratio"] < 0
-               else abs(math.log(x["ratio"])))
+    """The row farthest from agreement: the largest error over its tolerance (err); rows with a verdict
+    but no number (a sense, a bracket that fails) first."""
+    return max(rows, key=lambda x: float("inf") if x.get("err") is None else x["err"])
 
 
 def describe(row):
@@ -157,11 +156,11 @@ def report(build=ROOT / "build", path=REPORT):
             "every input with an ideal ramp and re-measures the cell's R+C extraction at points between the "
             "table's grid points and at the limits, in every side-input state.", "",
             "Tolerances (`avens/requirements.py`): " + ", ".join(f"{k} {v:.0%}" for k, v in LIBERTY_TOL.items())
-            + ". Ratio: Liberty / bench; the worst is the one farthest from 1 (constraints: the bench brackets "
-            "the Liberty's value by one step each side). Timing against the worst side state, energy against "
+            + ". Ratio: Liberty / bench, of the value farthest outside its tolerance (energies: against the larger "
+            "of the bench's energy and the switching energy, so a ratio of two near-zero energies can be large "
+            "and pass; constraints: the bench brackets the Liberty's value by one step each side). Timing against the worst side state, energy against "
             "the mean over the states that make the same output edges.", ""]
     out = head + ["| library | corner | entry | compared | missed | worst ratio |", "|---|---|---|---|---|---|"]
-    import math
     for (lib, corner), cells in sorted(res.items()):
         by = {}
         errors = [c for c, r in cells.items() if r.get("error")]
@@ -172,8 +171,8 @@ def report(build=ROOT / "build", path=REPORT):
             rows = by.get(entry, [])
             if not rows:
                 continue
-            ratios = [x["ratio"] for x in rows if x.get("ratio") not in (None, 0) and x["ratio"] > 0]
-            worst = max(ratios, key=lambda v: abs(math.log(v)), default=None)
+            graded = [x for x in rows if x.get("err") is not None and x.get("ratio") is not None]
+            worst = max(graded, key=lambda x: x["err"])["ratio"] if graded else None
             out.append(f"| {lib} | {corner} | {entry} | {len(rows)} | {sum(not x['ok'] for x in rows)} | "
                        f"{'n/a' if worst is None else f'{worst:.3g}'} |")
         if errors:

@@ -505,17 +505,26 @@ ENTRY = {"cell_rise": "cell_rise/cell_fall", "cell_fall": "cell_rise/cell_fall",
          "min_pulse_width": "min_pulse_width", "min_period": "min_period", "sense": "timing_sense/timing_type",
          "limits": "max_transition/max_capacitance"}
 
-def _row(key, what, point, lib, sim, ok=None, note=""):
+def _row(key, what, point, lib, sim, ok=None, note="", scale=None):
+    """One comparison.  With no verdict given: ok when |Liberty - bench| is within the entry's tolerance of
+    `scale` (default: the bench's value; leakage: at least LEAK_FLOOR).  err is that difference over the
+    tolerance times the scale (ok means err <= 1), or None for a verdict given (senses, brackets)."""
     entry = ENTRY[key]
     ratio = lib / sim if (lib is not None and sim not in (None, 0)) else None
-    if ok is None:
+    err = None
+    if ok is None or scale is not None:
         tol = LIBERTY_TOL[entry]
-        ok = ratio is not None and abs(ratio - 1) <= tol
-        if entry == "leakage_power" and lib is not None and sim is not None:
+        if scale is None:
             # below a thousandth of the unit (1 fW in pW) a leakage counts as zero
-            ok = abs(lib - sim) <= tol * max(abs(sim), LEAK_FLOOR)
-    return {"entry": entry, "what": what, "point": point, "lib": lib, "sim": sim, "ratio": ratio, "ok": bool(ok),
-            "note": note}
+            scale = max(abs(sim), LEAK_FLOOR) if entry == "leakage_power" and sim is not None else \
+                (abs(sim) if sim is not None else None)
+        if lib is None or sim is None or not scale:
+            ok, err = False, None
+        else:
+            err = abs(lib - sim) / (tol * scale)
+            ok = err <= 1
+    return {"entry": entry, "what": what, "point": point, "lib": lib, "sim": sim, "ratio": ratio, "err": err,
+            "ok": bool(ok), "note": note}
 
 
 def _edge(h, vals, j, e, o, orise):
@@ -662,8 +671,7 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
         # books with it (a falling output's internal energy is near zero, so its ratio means nothing)
         scale = max(abs(sim), sw)
         each = ", ".join(f"{_when(x[3])}: {x[0] / h['energy']:.3g}" for x in es)
-        ok = abs(libv - sim) <= LIBERTY_TOL["internal_power"] * scale
-        rows.append(_row("power", f"{p} -> {group}: internal energy", [round(slew, 4)], libv, sim, ok=ok,
+        rows.append(_row("power", f"{p} -> {group}: internal energy", [round(slew, 4)], libv, sim, scale=scale,
                          note=f"mean of {len(es)} input edges ({each}); Liberty: the "
                          f"sum of the switching outputs' rise/fall_power; error {abs(libv - sim):.3g} against "
                          f"{scale:.3g} (the larger of the internal and the switching energy)"))

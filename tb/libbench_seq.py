@@ -167,13 +167,15 @@ class Seq:
             W = r + WINDOW * self.c2q(arc, slew, load)
             t0 = W / 50
             A, I = self.lvl(1), self.lvl(0)
-            # write Q = 0 (D = 0, a clock pulse), D rises, measured active edge at t1 (Q rises), inactive
-            # edge at t1 + W, D falls, active edge at t2 (Q falls)
-            t1 = t0 + W
-            t2 = t1 + 1.5 * W
+            # write Q = 0 (D = 0, a clock pulse), D rises at td1 (a window before the clock), measured active
+            # edge at t1 (Q rises), inactive edge at t1 + W, D falls at td2, active edge at t2 (Q falls)
+            td1 = t0 + W
+            t1 = td1 + W
+            td2 = t1 + 1.5 * W
+            t2 = td2 + W
             clk = [(0, I), (t0, I), (t0 + fast, A), (t0 + W / 2, A), (t0 + W / 2 + fast, I), (t1, I), (t1 + r, A),
                    (t1 + W, A), (t1 + W + fast, I), (t2, I), (t2 + r, A)]
-            dp = [(0, 0), (t0 + 0.75 * W, 0), (t0 + 0.75 * W + fast, vdd), (t1 + 1.25 * W, vdd), (t1 + 1.25 * W + fast, 0)]
+            dp = [(0, 0), (td1, 0), (td1 + fast, vdd), (td2, vdd), (td2 + fast, 0)]
             lines = self.inst(k, clk, dp, load)
             meas = []
             for tag, start in (("r", t1), ("f", t2)):
@@ -183,14 +185,14 @@ class Seq:
                          f".meas tran ia{k}{tag} FIND i(VC{k}) AT={start:.7g}",
                          f".meas tran ib{k}{tag} FIND i(VC{k}) AT={start + W:.7g}"]
             # the inactive edge at t1 + W must leave Q alone
-            meas += [f".meas tran vi{k}a FIND v(q{k}) AT={t1 + W:.7g}", f".meas tran vi{k}b FIND v(q{k}) AT={t1 + 1.25 * W:.7g}",
-                     f".meas tran c{k}ia FIND v(m_c{k}) AT={t1 + W:.7g}", f".meas tran c{k}ib FIND v(m_c{k}) AT={t1 + 1.25 * W:.7g}",
-                     f".meas tran ia{k}i FIND i(VC{k}) AT={t1 + W:.7g}", f".meas tran ib{k}i FIND i(VC{k}) AT={t1 + 1.25 * W:.7g}"]
-            for tag, a, b in (("dr", t0 + 0.75 * W, t1), ("df", t1 + 1.25 * W, t2)):
+            meas += [f".meas tran vi{k}a FIND v(q{k}) AT={t1 + W:.7g}", f".meas tran vi{k}b FIND v(q{k}) AT={td2:.7g}",
+                     f".meas tran c{k}ia FIND v(m_c{k}) AT={t1 + W:.7g}", f".meas tran c{k}ib FIND v(m_c{k}) AT={td2:.7g}",
+                     f".meas tran ia{k}i FIND i(VC{k}) AT={t1 + W:.7g}", f".meas tran ib{k}i FIND i(VC{k}) AT={td2:.7g}"]
+            for tag, a, b in (("dr", td1, t1), ("df", td2, t2)):
                 meas += [f".meas tran c{k}{tag}a FIND v(m_a{k}) AT={a:.7g}", f".meas tran c{k}{tag}b FIND v(m_a{k}) AT={b:.7g}",
                          f".meas tran ia{k}{tag} FIND i(VA{k}) AT={a:.7g}", f".meas tran ib{k}{tag} FIND i(VA{k}) AT={b:.7g}"]
             vals = self.run(f"clk{k}", lines, meas, t2 + W + t0, f"{self.clk} -> {self.q} at point {k}",
-                            edges=[(t1, r, W), (t2, r, W), (t1 + W, fast, W / 4)])
+                            edges=[(t1, r, W), (t2, r, W), (t1 + W, fast, W / 2), (td1, fast, W), (td2, fast, W)])
             pt = [round(slew, 4), round(load, 4)]
             tin = {"r": t1 + r * self.h["input_threshold_pct_rise"], "f": t2 + r * self.h["input_threshold_pct_rise"]}
             if not self.active:
@@ -218,15 +220,15 @@ class Seq:
                     sw = 0.5 * load * self.h["cap"] * vdd * vdd / self.h["energy"]
                     scale = max(abs(e), sw)
                     rows.append(_row("power", f"{self.clk} -> {self.q} {name}: internal energy", [round(slew, 4)], libv, e,
-                                     ok=abs(libv - e) <= LIBERTY_TOL["internal_power"] * scale,
+                                     scale=scale,
                                      note=f"error {abs(libv - e):.3g} against {scale:.3g} (the larger of the internal "
                                           "and the switching energy)"))
                 if k == 1:
                     self._charge(vals, k, tag, self.clk, bool(self.active), tin[tag], start, start + W)
             if k == 1:
-                self._charge(vals, k, "i", self.clk, not self.active, t1 + W + fast / 2, t1 + W, t1 + 1.25 * W)
-                self._charge(vals, k, "dr", self.d, True, t0 + 0.75 * W + fast / 2, t0 + 0.75 * W, t1)
-                self._charge(vals, k, "df", self.d, False, t1 + 1.25 * W + fast / 2, t1 + 1.25 * W, t2)
+                self._charge(vals, k, "i", self.clk, not self.active, t1 + W + fast / 2, t1 + W, td2)
+                self._charge(vals, k, "dr", self.d, True, td1 + fast / 2, td1, t1)
+                self._charge(vals, k, "df", self.d, False, td2 + fast / 2, td2, t2)
             va, vb = vals.get(f"vi{k}a"), vals.get(f"vi{k}b")
             sense_rows.append(va is not None and vb is not None and abs(vb - va) < vdd / 2)
         ok = all(sense_rows) and kind_ty == want_ty
@@ -288,7 +290,7 @@ class Seq:
                     libv = lookup(table(pw.get_group(f"{name}_power")), slew, load)
                     scale = max(abs(e), 0.5 * load * self.h["cap"] * vdd * vdd / self.h["energy"])
                     rows.append(_row("power", f"{self.d} -> {self.q} {name}: internal energy", [round(slew, 4)], libv, e,
-                                     ok=abs(libv - e) <= LIBERTY_TOL["internal_power"] * scale,
+                                     scale=scale,
                                      note=f"error {abs(libv - e):.3g} against {scale:.3g}"))
                 if k == 1:
                     self._charge(vals, 0, tag, self.d, want, tin, start, start + W)
@@ -544,34 +546,36 @@ class Seq:
             reltol=self.reltol, trtol=1, half=f"{vdd / 2:g}", instances="\n".join(lines), measures="",
             op=f"op\nprint {probes}", tran="", reset="1e-9", vdd_=f"{vdd:g}")
         vals = spice(self.work / "leakage", deck)
-        got = []
+        asked, other = {}, {}
         for jj, s in enumerate(states):
             i, vq = vals.get(f"i(vd{jj})"), vals.get(f"v(q{jj})")
             ic, ia = vals.get(f"i(vc{jj})"), vals.get(f"i(va{jj})")
             if None in (i, vq, ic, ia):
                 raise BenchError(f"{self.top}: no operating point for leakage state {s}")
-            if min(vq, vdd - vq) > RAIL * vdd:
-                raise BenchError(f"{self.top}: the operating point of state {s} holds Q at {vq:.3f} V, at no rail")
-            # the nodeset picks Q; where the cell holds its state elsewhere (a flip-flop's master with the clock
-            # high), the operating point may land on the other value: each state found is counted once
-            s = {**s, "stored": int(vq > vdd / 2)}
-            if any(s == t for t, _ in got):
-                continue
             # the static power of the cell: its supply's, and what its high inputs feed into it
-            got.append((s, -(i + ic * s[self.clk] + ia * s[self.d]) * vdd / self.h["leak"]))
+            p = -(i + ic * s[self.clk] + ia * s[self.d]) * vdd / self.h["leak"]
+            vec = (s[self.clk], s[self.d])
+            if abs(vq - vdd * s["stored"]) <= RAIL * vdd:
+                asked.setdefault(vec, []).append(p)
+            else:
+                other.setdefault(vec, []).append(p)
+        # per input state: the mean over the stored values the nodeset established; where it established
+        # none (the operating point landed elsewhere, seen once on an equilibrium with contention inside at
+        # 35x the current), the lowest power found
+        got = []
+        for vec in sorted(set(asked) | set(other)):
+            ps = asked.get(vec) or [min(other[vec])]
+            got.append(({self.clk: vec[0], self.d: vec[1]}, sum(ps) / len(ps), len(asked.get(vec, []))))
         rows = []
         for lp in cell.get_groups("leakage_power"):
             when = _s(lp["when"]) if lp["when"] is not None else None
-            sims = [p for s, p in got if when is None or boolean(when, s)]
+            sims = [(p, n) for s, p, n in got if when is None or boolean(when, s)]
             rows.append(_row("leakage_power", f"leakage_power when {when or 'any'}", None, float(lp["value"]),
-                             sum(sims) / len(sims), note=f"mean over the stored values ({len(sims)} states)"))
+                             sum(p for p, _ in sims) / len(sims),
+                             note=f"mean over {sum(n for _, n in sims)} stored values established"))
         if cell["cell_leakage_power"] is not None:
-            per = {}
-            for s, p in got:
-                per.setdefault((s[self.clk], s[self.d]), []).append(p)
-            sim = sum(sum(v) / len(v) for v in per.values()) / len(per)
             rows.append(_row("leakage_power", "cell_leakage_power (mean of the states)", None,
-                             float(cell["cell_leakage_power"]), sim))
+                             float(cell["cell_leakage_power"]), sum(p for _, p, _ in got) / len(got)))
         return rows
 
     def capacitance(self, sig):
