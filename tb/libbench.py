@@ -550,6 +550,7 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
     energy = {}         # (pin, inrise, point) -> [(measured fJ, liberty fJ, side)]
     pin_charge = {}     # (pin, inrise) -> [C]
     level_bad = []
+    switched = {}       # point -> {(pin, state, input edge, output, precharge)} of the output edges seen
     for j, it in enumerate(instances):
         p, side, k = it["pin"], it["side"], it["point"]
         r, W = it["slew"] * T * h["derate"] / ramp_frac, it["W"]
@@ -567,6 +568,7 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
                 if abs(vb - va) < vdd / 2:
                     continue
                 orise = vb > va
+                switched.setdefault(k, set()).add((p, _when(side), e, o, it["pre"]))
                 switching.append((o, orise, vb - va))
                 if it["pre"] is None and k == 0:
                     seen.setdefault((p, o), {"pos": [], "neg": []})["pos" if orise == inrise else "neg"].append(side)
@@ -601,6 +603,12 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
             if None not in (c, ia, ib) and k == 1 and (it["pre"] is None or it["pre"] == 0):
                 qin = c - (ia * (tin - start) + ib * (start + W - tin))
                 pin_charge.setdefault((p, inrise), []).append(abs(qin) / vdd / h["cap"])
+    # an output edge that the first point shows must show at every point (at the limit point too)
+    for k in range(1, len(points)):
+        for p, side, e, o, pre in sorted(switched.get(0, set()) - switched.get(k, set()), key=str):
+            rows.append(_row("limits" if k == len(points) - 1 else "cell_rise", f"{p}->{o} edge", None, None, None,
+                             ok=False, note=f"{o} follows {p} {'rising' if e == 'r' else 'falling'} at {side} at the "
+                             f"first point but does not switch within its window at point {k} {points[k]}"))
     # arcs and senses against the Liberty
     for (p, o), s in sorted(seen.items()):
         t = timing.get((p, o))
@@ -650,7 +658,9 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
                 continue
             worst, wside = max(vals_, key=lambda x: x[0])
             best, bside = min(vals_, key=lambda x: x[0])
-            note = f"worst at {_when(wside)}" + (f"; best {best:.4g} at {_when(bside)}" if len(vals_) > 1 else "")
+            note = f"worst at {_when(wside)}"
+            if len(vals_) > 1:
+                note += f"; best {best:.4g} at {_when(bside)}" if best < worst * 0.999 else f"; alike in all {len(vals_)} states"
             r = _row(name, f"{p}->{o} {name}", pt, libv, worst, note=note)
             if key:
                 r["limit"] = True

@@ -212,3 +212,38 @@ def test_the_delay_tolerance_at_its_limit(side, past, tmp_path):
     d = _damaged(tmp_path, "avens_s8", "tt", "inv_1", lambda b: _scale_tables(b, ["cell_rise"], f))
     got = [x for x in d["rows"] if x["entry"] == "cell_rise/cell_fall" and "cell_rise" in x["what"]]
     assert all(x["ok"] for x in got) != past, [(x["ratio"], x["ok"]) for x in got]
+
+
+def test_a_miss_is_a_row_and_an_agreement_none(tmp_path):
+    """A bench result with one value 1% past its tolerance is a not-met row naming the Liberty file, cell and
+    entry with the worst value; the same value 1% inside is none; a Liberty file with a cell not benched in the
+    run is a row of the checks not made, and none once every cell is benched."""
+    import shutil
+    tol = req.LIBERTY_TOL["cell_rise/cell_fall"]
+
+    def result(ratio):
+        row = {"entry": "cell_rise/cell_fall", "what": "A->Y cell_rise", "point": [40.0, 3.1623], "lib": 100.0 * ratio,
+               "sim": 100.0, "ratio": ratio, "err": abs(ratio - 1) / tol, "ok": abs(ratio - 1) <= tol, "note": ""}
+        return {"liberty": "avens_s8__tt_025C_0v50.lib", "cell": "inv_1", "rows": [row]}
+    for ratio, row in ((1 + tol + 0.01, True), (1 + tol - 0.01, False)):
+        build = tmp_path / f"b{ratio}"
+        p = libcheck.result_path("avens_s8", "inv_1", "tt", build)
+        p.parent.mkdir(parents=True)
+        p.write_text(json.dumps(result(ratio)))
+        rows = notmet.liberty_bench(build)
+        assert bool(rows) == row, rows
+        if row:
+            assert rows[0]["what"] == "avens_s8__tt_025C_0v50.lib: inv_1 cell_rise/cell_fall"
+            assert f"{100 * ratio:.4g}" in rows[0]["measured"]
+    libs = tmp_path / "libs"
+    (libs / "avens_s8" / "lib").mkdir(parents=True)
+    src = lib_path("avens_s8", "tt")
+    shutil.copy(src, libs / "avens_s8" / "lib" / src.name)
+    build = tmp_path / "all"
+    what = f"{src.name}: independent bench"
+    assert what in {r["what"] for r in notmet.ci(build, libs)}
+    for c in CELLS:
+        p = libcheck.result_path("avens_s8", c, "tt", build)
+        p.parent.mkdir(parents=True)
+        p.write_text(json.dumps({"liberty": src.name, "cell": c, "rows": []}))
+    assert what not in {r["what"] for r in notmet.ci(build, libs)}
