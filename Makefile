@@ -13,6 +13,8 @@
 #   make abut              seeded random rows per slice, both decks (reports/abutment.md)
 #   make vdd               lowest VDD at which each reduced-swing cell passes (reports/vdd.json; not run by CI)
 #   make sizing            the sizing bench of the reduced-swing cells (reports/sizing.md; not run by CI)
+#   make libcheck          the independent Liberty bench (tb/libbench.py) on every committed Liberty file with a
+#                          build: extra corners, goal libraries after make goals (reports/libcheck.md)
 #   make not-met           reports/not_met.md, the one list of what is not met (make and make test write it too)
 #   make release           dist/avens-<version>.tar.gz of the views; refuses while reports/not_met.md holds a row
 PY      := .venv/bin/python

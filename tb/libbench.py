@@ -24,16 +24,18 @@ is the tolerances (avens/requirements.py, data).  What it measures and how:
   window, less the static current before and after the edge over the same time (leakage is booked
   apart), less C * VDD * dV on every rising output; the timer books per output edge the arc's rise_power
   or fall_power, so the Liberty's figure for an input edge is their sum over the outputs that switch;
-  compared as the mean over the sensitizing states;
+  compared as the mean over the states that make the same output edges, within the tolerance of the larger
+  of that energy and the switching energy the timer adds (a falling output's is near zero);
 - pin capacitance: the charge the input's source delivers over the edge's window (static current
   excluded) over VDD, the largest over states, against rise_capacitance / fall_capacitance, and their
   mean against capacitance;
-- leakage: the supply current of a static instance per input vector at the operating point (gmin 1e-15)
-  times VDD, against each `when` state's leakage_power and their mean against cell_leakage_power;
-- sequential cells (an `ff` or `latch` group): see sequential() below.
+- leakage: the static power of an instance per input vector at the operating point (gmin 1e-15), its
+  supply's and what its high inputs feed into it, against each `when` state's leakage_power and their mean
+  against cell_leakage_power;
+- sequential cells (an `ff` or `latch` group): tb/libbench_seq.py.
 
-Each comparison is a row {entry, what, point, lib, sim, ratio, ok}; ratio is Liberty / simulation and
-ok means within the entry's tolerance of 1 (avens/requirements.py LIBERTY_TOL)."""
+Each comparison is a row {entry, what, point, lib, sim, ratio, err, ok}: ratio is Liberty / bench, err the
+difference over the entry's tolerance (avens/requirements.py LIBERTY_TOL) times its scale, ok err <= 1."""
 import argparse
 import itertools
 import json
@@ -322,7 +324,6 @@ def combinational(h, cell, top, pex, work, pdk, reltol):
     frac = h["slew_upper_threshold_pct_rise"] - h["slew_lower_threshold_pct_rise"]
     ramp = lambda s: s * T * h["derate"] / frac                                   # noqa: E731
     enable_pins = {n for e in tri.values() for n in re.findall(r"[A-Za-z_]\w*", e)}
-    windows = []
     for k, (slew, load) in enumerate(points):
         loads0 = {o: (max_cap[o] if load is None else load) for o in outs}
         # the window of an edge at this point: its ramp plus WINDOW times the slowest delay + transition
@@ -334,7 +335,6 @@ def combinational(h, cell, top, pex, work, pdk, reltol):
                     big = max(big, lookup(table(t.get_group(d)), slew, loads0[o])
                               + lookup(table(t.get_group(s)), slew, loads0[o]))
         W = ramp(slew) + WINDOW * big * T
-        windows.append(W)
         t1 = W / 50
         lines, meas = [f"VHI hi 0 {vdd}"], []
         for p in ins:
