@@ -755,6 +755,30 @@ def _when(side):
 
 # ---------------------------------------------------------------- entry point
 
+def canonical(pex, out):
+    """The extraction with the element lines of each subcircuit in a fixed order (sorted by what follows the
+    element's name): Magic writes the same elements in another order from run to run, which changes the
+    simulator's equation order and so the last digits of every figure.  The copy goes to the run folder."""
+    lines = Path(pex).read_text().replace("\n+", " ").splitlines()
+    res, body = [], None
+    for line in lines:
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            res.append(line)
+            body = []
+        elif low.startswith(".ends") and body is not None:
+            res += sorted(body, key=lambda x: (x.split()[0][0].upper(), x.split(None, 1)[1:]))
+            res.append(line)
+            body = None
+        elif body is not None and line.strip() and not line.startswith("*"):
+            body.append(line)
+        else:
+            res.append(line)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(res) + "\n")
+    return Path(out)
+
+
 def run(liberty, cell, pex, work, reltol=1e-4):
     lib_name = re.sub(r"\.lib$", "", Path(liberty).name)
     prefix = lib_name.split("__")[0]
@@ -768,6 +792,7 @@ def run(liberty, cell, pex, work, reltol=1e-4):
             p.get_groups("timing") for p in cg.get_groups("pin")):
         out["dont_use"] = _s(cg["comment"] or "")
         return out
+    pex = canonical(pex, Path(work) / f"{top}_pex.spice")
     if cg.get_groups("ff") or cg.get_groups("latch"):
         from libbench_seq import sequential        # tb/libbench_seq.py
         out["rows"] = sequential(h, cg, top, pex, Path(work), pdk, reltol)

@@ -209,6 +209,9 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   them was 40% off on a 10 ns edge in a microsecond window). Against runs with 40x the time points and
   reltol 1e-5 (xor2, maj3, fa_mirror28 at avens_s8 tt): delays within 0.2%, transitions 2.1%, energies 0.7%,
   capacitances 0.3%.
+- **Determinism**: Magic writes an extraction's elements in another order from run to run, which moved the
+  fourth digit of some figures between two builds; the bench sorts each subcircuit's element lines first
+  (`canonical`), and two builds then give the same results to the last digit.
 - **Runs**: `python -m avens libcheck SLICE CORNER [CELL...]` (one bench process per library and corner,
   `build/<slice>/<cell>/bench/<corner>.json`), `make libcheck` every committed file with a build, `python -m
   avens libcheck-report` writes `reports/libcheck.md` (per library, corner and entry type the values
