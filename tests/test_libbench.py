@@ -131,6 +131,7 @@ FACTOR2 = {
     "setup/hold": ("dfxtp_1", lambda b: _scale_tables(b, ["rise_constraint", "fall_constraint"], 2)),
     "min_period": ("dfxtp_1", lambda b: _attr(b, "min_period", 2)),
     "min_pulse_width": ("dlxtp_1", lambda b: _attr(b, "min_pulse_width_high", 2)),
+    "max_transition/max_capacitance": ("inv_1", lambda b: _attr(b, "max_capacitance", 2)),
 }
 
 
