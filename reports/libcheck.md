@@ -48,7 +48,7 @@ Tolerances (`avens/requirements.py`): cell_rise/cell_fall 10%, rise/fall_transit
 | avens_s12 | tt | timing_sense/timing_type | 102 | 0 | n/a |
 | avens_s8 | ss | cell_rise/cell_fall | 442 | 124 | 0.164 |
 | avens_s8 | ss | rise/fall_transition | 438 | 102 | 0.211 |
-| avens_s8 | ss | internal_power | 432 | 250 | -1.23e+03 |
+| avens_s8 | ss | internal_power | 432 | 250 | -1.24e+03 |
 | avens_s8 | ss | leakage_power | 163 | 1 | 1.32 |
 | avens_s8 | ss | pin capacitance | 171 | 27 | 108 |
 | avens_s8 | ss | setup/hold | 32 | 1 | n/a |
@@ -74,13 +74,13 @@ Tolerances (`avens/requirements.py`): cell_rise/cell_fall 10%, rise/fall_transit
 | avens_s10__ss_025C_0v50.lib | aoi21_1 | rise/fall_transition | 3 / 18 | A2->Y rise_transition at (3840.0, 18.9737): Liberty 1538 / bench 1379 = 1.11 (worst at A1=1 B1=0) |
 | avens_s10__ss_025C_0v50.lib | aoi21_1 | internal_power | 1 / 18 | A2 -> Y fall: internal energy at (240.0,): Liberty 0.2706 / bench 0.1658 = 1.63 (mean of 1 input edges (A1=1 B1=0: 0.166); Liberty: the sum of the switching outputs' rise/fall_power; error 0.105 against 0.395 (the larger of the internal and the switching energy)) |
 | avens_s10__ss_025C_0v50.lib | dfxtp_1 | internal_power | 4 / 4 | CLK -> Q fall: internal energy at (240.0,): Liberty 4.719 / bench 1.565 = 3.02 (error 3.15 against 1.56 (the larger of the internal and the switching energy)) |
-| avens_s10__ss_025C_0v50.lib | dfxtp_1 | leakage_power | 1 / 5 | leakage_power when CLK&!D: Liberty 2.379 / bench 1.788 = 1.33 (mean over 1 stored values established) |
+| avens_s10__ss_025C_0v50.lib | dfxtp_1 | leakage_power | 1 / 5 | leakage_power when CLK&!D: Liberty 2.379 / bench 1.784 = 1.33 (mean over 1 stored values established) |
 | avens_s10__ss_025C_0v50.lib | dlxtp_1 | internal_power | 4 / 8 | GATE -> Q rise: internal energy at (240.0,): Liberty 2.347 / bench 1.071 = 2.19 (error 1.28 against 1.07 (the larger of the internal and the switching energy)) |
 | avens_s10__ss_025C_0v50.lib | dlxtp_1 | setup/hold | 1 / 16 | D hold fall_constraint at (30.0, 30.0): Liberty -141.7 / bench n/a (passes at every offset down to -247.9 (step 106)) |
-| avens_s10__ss_025C_0v50.lib | dlxtp_1 | leakage_power | 1 / 5 | leakage_power when !D&!GATE: Liberty 1.186 / bench 0.8971 = 1.32 (mean over 2 stored values established) |
+| avens_s10__ss_025C_0v50.lib | dlxtp_1 | leakage_power | 1 / 5 | leakage_power when !D&!GATE: Liberty 1.186 / bench 0.8969 = 1.32 (mean over 2 stored values established) |
 | avens_s10__ss_025C_0v50.lib | fa_mirror28 | cell_rise/cell_fall | 8 / 36 | CIN->SUM cell_rise at (7680.0, 30.0): Liberty 4616 / bench 6633 = 0.696 (worst at A=1 B=1; best 4472 at A=0 B=1) |
 | avens_s10__ss_025C_0v50.lib | fa_mirror28 | rise/fall_transition | 4 / 36 | A->SUM rise_transition at (240.0, 3.1623): Liberty 227.4 / bench 325 = 0.7 (worst at B=1 CIN=1; best 230.1 at B=1 CIN=0) |
-| avens_s10__ss_025C_0v50.lib | fa_mirror28 | internal_power | 34 / 36 | B -> SUM rise: internal energy at (240.0,): Liberty 3.082 / bench 0.1474 = 20.9 (mean of 2 input edges (A=0 CIN=0: 0.1, A=1 CIN=1: 0.195); Liberty: the sum of the switching outputs' rise/fall_power; error 2.94 against 0.395 (the larger of the internal and the switching energy)) |
+| avens_s10__ss_025C_0v50.lib | fa_mirror28 | internal_power | 34 / 36 | B -> SUM rise: internal energy at (240.0,): Liberty 3.082 / bench 0.1473 = 20.9 (mean of 2 input edges (A=0 CIN=0: 0.1, A=1 CIN=1: 0.195); Liberty: the sum of the switching outputs' rise/fall_power; error 2.94 against 0.395 (the larger of the internal and the switching energy)) |
 | avens_s10__ss_025C_0v50.lib | fa_ptl8r | cell_rise/cell_fall | 15 / 36 | CIN->COUT cell_fall at (7680.0, 30.0): Liberty 3247 / bench 7197 = 0.451 (worst at A=1 B=0; best 7185 at A=0 B=1) |
 | avens_s10__ss_025C_0v50.lib | fa_ptl8r | rise/fall_transition | 9 / 36 | B->COUT fall_transition at (3840.0, 18.9737): Liberty 3925 / bench 3094 = 1.27 (worst at A=0 CIN=1; best 712 at A=1 CIN=0) |
 | avens_s10__ss_025C_0v50.lib | fa_ptl8r | internal_power | 35 / 36 | B -> SUM rise: internal energy at (240.0,): Liberty 1668 / bench -1.314 = -1.27e+03 (mean of 2 input edges (A=0 CIN=0: -3.71, A=1 CIN=1: 1.09); Liberty: the sum of the switching outputs' rise/fall_power; error 1.67e+03 against 1.31 (the larger of the internal and the switching energy)) |
@@ -135,7 +135,7 @@ Tolerances (`avens/requirements.py`): cell_rise/cell_fall 10%, rise/fall_transit
 | avens_s10__tt_025C_0v50.lib | aoi21_1 | rise/fall_transition | 1 / 18 | B1->Y fall_transition at (640.0, 18.9737): Liberty 225.7 / bench 201.2 = 1.12 (worst at A1=1 A2=0; best 198.7 at A1=0 A2=1) |
 | avens_s10__tt_025C_0v50.lib | aoi21_1 | internal_power | 1 / 18 | A2 -> Y fall: internal energy at (40.0,): Liberty 0.2458 / bench 0.1417 = 1.73 (mean of 1 input edges (A1=1 B1=0: 0.142); Liberty: the sum of the switching outputs' rise/fall_power; error 0.104 against 0.395 (the larger of the internal and the switching energy)) |
 | avens_s10__tt_025C_0v50.lib | dfxtp_1 | internal_power | 4 / 4 | CLK -> Q fall: internal energy at (40.0,): Liberty 4.8 / bench 1.575 = 3.05 (error 3.23 against 1.58 (the larger of the internal and the switching energy)) |
-| avens_s10__tt_025C_0v50.lib | dfxtp_1 | leakage_power | 1 / 5 | leakage_power when CLK&!D: Liberty 16.34 / bench 12.64 = 1.29 (mean over 0 stored values established) |
+| avens_s10__tt_025C_0v50.lib | dfxtp_1 | leakage_power | 1 / 5 | leakage_power when CLK&!D: Liberty 16.34 / bench 12.63 = 1.29 (mean over 0 stored values established) |
 | avens_s10__tt_025C_0v50.lib | dlxtp_1 | internal_power | 4 / 8 | GATE -> Q rise: internal energy at (40.0,): Liberty 2.363 / bench 1.063 = 2.22 (error 1.3 against 1.06 (the larger of the internal and the switching energy)) |
 | avens_s10__tt_025C_0v50.lib | dlxtp_1 | leakage_power | 1 / 5 | leakage_power when !D&!GATE: Liberty 4.408 / bench 6.353 = 0.694 (mean over 2 stored values established) |
 | avens_s10__tt_025C_0v50.lib | fa_mirror28 | rise/fall_transition | 4 / 36 | A->SUM rise_transition at (40.0, 3.1623): Liberty 60.86 / bench 71.56 = 0.851 (worst at B=1 CIN=1; best 60.25 at B=1 CIN=0) |
@@ -190,16 +190,16 @@ Tolerances (`avens/requirements.py`): cell_rise/cell_fall 10%, rise/fall_transit
 | avens_s12__ss_025C_0v50.lib | aoi21_1 | internal_power | 1 / 18 | A2 -> Y fall: internal energy at (240.0,): Liberty 0.2578 / bench 0.1634 = 1.58 (mean of 1 input edges (A1=1 B1=0: 0.163); Liberty: the sum of the switching outputs' rise/fall_power; error 0.0944 against 0.395 (the larger of the internal and the switching energy)) |
 | avens_s12__ss_025C_0v50.lib | dfxtp_1 | internal_power | 4 / 4 | CLK -> Q fall: internal energy at (240.0,): Liberty 4.864 / bench 1.588 = 3.06 (error 3.28 against 1.59 (the larger of the internal and the switching energy)) |
 | avens_s12__ss_025C_0v50.lib | dfxtp_1 | setup/hold | 1 / 16 | D hold fall_constraint at (30.0, 30.0): Liberty 288.8 / bench n/a (passes at every offset down to 184.4 (step 104)) |
-| avens_s12__ss_025C_0v50.lib | dfxtp_1 | leakage_power | 1 / 5 | leakage_power when CLK&!D: Liberty 2.379 / bench 1.788 = 1.33 (mean over 1 stored values established) |
+| avens_s12__ss_025C_0v50.lib | dfxtp_1 | leakage_power | 1 / 5 | leakage_power when CLK&!D: Liberty 2.379 / bench 1.784 = 1.33 (mean over 1 stored values established) |
 | avens_s12__ss_025C_0v50.lib | dlxtp_1 | internal_power | 4 / 8 | GATE -> Q rise: internal energy at (240.0,): Liberty 2.444 / bench 1.134 = 2.16 (error 1.31 against 1.13 (the larger of the internal and the switching energy)) |
 | avens_s12__ss_025C_0v50.lib | dlxtp_1 | setup/hold | 1 / 16 | D hold fall_constraint at (30.0, 30.0): Liberty -142.1 / bench n/a (passes at every offset down to -249.8 (step 108)) |
-| avens_s12__ss_025C_0v50.lib | dlxtp_1 | leakage_power | 1 / 5 | leakage_power when !D&!GATE: Liberty 1.186 / bench 0.8971 = 1.32 (mean over 2 stored values established) |
+| avens_s12__ss_025C_0v50.lib | dlxtp_1 | leakage_power | 1 / 5 | leakage_power when !D&!GATE: Liberty 1.186 / bench 0.8969 = 1.32 (mean over 2 stored values established) |
 | avens_s12__ss_025C_0v50.lib | fa_mirror28 | cell_rise/cell_fall | 8 / 36 | CIN->SUM cell_rise at (7680.0, 30.0): Liberty 4648 / bench 6658 = 0.698 (worst at A=1 B=1; best 4504 at A=0 B=1) |
 | avens_s12__ss_025C_0v50.lib | fa_mirror28 | rise/fall_transition | 4 / 36 | A->SUM rise_transition at (240.0, 3.1623): Liberty 231.8 / bench 330.6 = 0.701 (worst at B=1 CIN=1; best 231 at B=1 CIN=0) |
 | avens_s12__ss_025C_0v50.lib | fa_mirror28 | internal_power | 34 / 36 | B -> SUM rise: internal energy at (240.0,): Liberty 3.15 / bench 0.1711 = 18.4 (mean of 2 input edges (A=0 CIN=0: 0.124, A=1 CIN=1: 0.218); Liberty: the sum of the switching outputs' rise/fall_power; error 2.98 against 0.395 (the larger of the internal and the switching energy)) |
 | avens_s12__ss_025C_0v50.lib | fa_ptl8r | cell_rise/cell_fall | 15 / 36 | CIN->COUT cell_fall at (7680.0, 30.0): Liberty 3269 / bench 7229 = 0.452 (worst at A=1 B=0; best 7218 at A=0 B=1) |
-| avens_s12__ss_025C_0v50.lib | fa_ptl8r | rise/fall_transition | 9 / 36 | A->COUT fall_transition at (240.0, 3.1623): Liberty 4648 / bench 3071 = 1.51 (worst at B=0 CIN=1; best 250 at B=1 CIN=0) |
-| avens_s12__ss_025C_0v50.lib | fa_ptl8r | internal_power | 35 / 36 | B -> SUM rise: internal energy at (240.0,): Liberty 1669 / bench -1.292 = -1.29e+03 (mean of 2 input edges (A=0 CIN=0: -3.69, A=1 CIN=1: 1.11); Liberty: the sum of the switching outputs' rise/fall_power; error 1.67e+03 against 1.29 (the larger of the internal and the switching energy)) |
+| avens_s12__ss_025C_0v50.lib | fa_ptl8r | rise/fall_transition | 9 / 36 | A->COUT fall_transition at (240.0, 3.1623): Liberty 4648 / bench 3064 = 1.52 (worst at B=0 CIN=1; best 250 at B=1 CIN=0) |
+| avens_s12__ss_025C_0v50.lib | fa_ptl8r | internal_power | 35 / 36 | B -> SUM rise: internal energy at (240.0,): Liberty 1669 / bench -1.291 = -1.29e+03 (mean of 2 input edges (A=0 CIN=0: -3.69, A=1 CIN=1: 1.11); Liberty: the sum of the switching outputs' rise/fall_power; error 1.67e+03 against 1.29 (the larger of the internal and the switching energy)) |
 | avens_s12__ss_025C_0v50.lib | fa_ptl8r | pin capacitance | 7 / 9 | B rise_capacitance: Liberty 3344 / bench 29.08 = 115 (largest over the states) |
 | avens_s12__ss_025C_0v50.lib | fa_tg20 | cell_rise/cell_fall | 29 / 36 | A->SUM cell_fall at (7680.0, 30.0): Liberty 3056 / bench 8969 = 0.341 (worst at B=0 CIN=1; best 5796 at B=0 CIN=0) |
 | avens_s12__ss_025C_0v50.lib | fa_tg20 | rise/fall_transition | 23 / 36 | CIN->COUT fall_transition at (240.0, 3.1623): Liberty 612.3 / bench 356.6 = 1.72 (worst at A=1 B=0; best 353.8 at A=0 B=1) |
@@ -232,7 +232,7 @@ Tolerances (`avens/requirements.py`): cell_rise/cell_fall 10%, rise/fall_transit
 | avens_s12__ss_025C_0v50.lib | nand2_1 | internal_power | 1 / 12 | A -> Y fall: internal energy at (240.0,): Liberty 0.1487 / bench 0.02762 = 5.38 (mean of 1 input edges (B=1: 0.0276); Liberty: the sum of the switching outputs' rise/fall_power; error 0.121 against 0.395 (the larger of the internal and the switching energy)) |
 | avens_s12__ss_025C_0v50.lib | nand2_2 | cell_rise/cell_fall | 2 / 12 | B->Y cell_rise at (3840.0, 18.9737): Liberty 1826 / bench 2062 = 0.886 (worst at A=1) |
 | avens_s12__ss_025C_0v50.lib | nand2_2 | rise/fall_transition | 2 / 12 | B->Y rise_transition at (240.0, 3.1623): Liberty 121.6 / bench 108.6 = 1.12 (worst at A=1) |
-| avens_s12__ss_025C_0v50.lib | nand2_2 | internal_power | 1 / 12 | A -> Y fall: internal energy at (240.0,): Liberty 0.2367 / bench 0.06927 = 3.42 (mean of 1 input edges (B=1: 0.0693); Liberty: the sum of the switching outputs' rise/fall_power; error 0.167 against 0.395 (the larger of the internal and the switching energy)) |
+| avens_s12__ss_025C_0v50.lib | nand2_2 | internal_power | 1 / 12 | A -> Y fall: internal energy at (240.0,): Liberty 0.2367 / bench 0.06926 = 3.42 (mean of 1 input edges (B=1: 0.0693); Liberty: the sum of the switching outputs' rise/fall_power; error 0.167 against 0.395 (the larger of the internal and the switching energy)) |
 | avens_s12__ss_025C_0v50.lib | nor2_1 | rise/fall_transition | 3 / 12 | A->Y rise_transition at (3840.0, 18.9737): Liberty 1564 / bench 1404 = 1.11 (worst at B=0) |
 | avens_s12__ss_025C_0v50.lib | oai21_1 | rise/fall_transition | 1 / 18 | A2->Y rise_transition at (3840.0, 18.9737): Liberty 1566 / bench 1408 = 1.11 (worst at A1=0 B1=1) |
 | avens_s12__ss_025C_0v50.lib | oai21_1 | internal_power | 3 / 18 | B1 -> Y fall: internal energy at (240.0,): Liberty 0.2219 / bench 0.06427 = 3.45 (mean of 3 input edges (A1=0 A2=1: 0.133, A1=1 A2=0: 0.0295, A1=1 A2=1: 0.0303); Liberty: the sum of the switching outputs' rise/fall_power; error 0.158 against 0.395 (the larger of the internal and the switching energy)) |
@@ -305,13 +305,13 @@ Tolerances (`avens/requirements.py`): cell_rise/cell_fall 10%, rise/fall_transit
 | avens_s8__ss_025C_0v50.lib | dfxtp_1 | internal_power | 4 / 4 | CLK -> Q fall: internal energy at (240.0,): Liberty 4.626 / bench 1.562 = 2.96 (error 3.06 against 1.56 (the larger of the internal and the switching energy)) |
 | avens_s8__ss_025C_0v50.lib | dlxtp_1 | internal_power | 4 / 8 | GATE -> Q rise: internal energy at (240.0,): Liberty 2.279 / bench 1.024 = 2.23 (error 1.26 against 1.02 (the larger of the internal and the switching energy)) |
 | avens_s8__ss_025C_0v50.lib | dlxtp_1 | setup/hold | 1 / 16 | D hold fall_constraint at (30.0, 30.0): Liberty -141.5 / bench n/a (passes at every offset down to -247 (step 106)) |
-| avens_s8__ss_025C_0v50.lib | dlxtp_1 | leakage_power | 1 / 5 | leakage_power when !D&!GATE: Liberty 1.186 / bench 0.8971 = 1.32 (mean over 2 stored values established) |
+| avens_s8__ss_025C_0v50.lib | dlxtp_1 | leakage_power | 1 / 5 | leakage_power when !D&!GATE: Liberty 1.186 / bench 0.8969 = 1.32 (mean over 2 stored values established) |
 | avens_s8__ss_025C_0v50.lib | fa_mirror28 | cell_rise/cell_fall | 8 / 36 | CIN->SUM cell_rise at (7680.0, 30.0): Liberty 4630 / bench 6632 = 0.698 (worst at A=1 B=1; best 4485 at A=0 B=1) |
 | avens_s8__ss_025C_0v50.lib | fa_mirror28 | rise/fall_transition | 4 / 36 | A->SUM rise_transition at (240.0, 3.1623): Liberty 227.5 / bench 324.8 = 0.7 (worst at B=1 CIN=1; best 229.3 at B=1 CIN=0) |
 | avens_s8__ss_025C_0v50.lib | fa_mirror28 | internal_power | 34 / 36 | B -> SUM rise: internal energy at (240.0,): Liberty 3.047 / bench 0.1222 = 24.9 (mean of 2 input edges (A=0 CIN=0: 0.0741, A=1 CIN=1: 0.17); Liberty: the sum of the switching outputs' rise/fall_power; error 2.92 against 0.395 (the larger of the internal and the switching energy)) |
 | avens_s8__ss_025C_0v50.lib | fa_ptl8r | cell_rise/cell_fall | 15 / 36 | CIN->COUT cell_fall at (7680.0, 30.0): Liberty 3221 / bench 7166 = 0.449 (worst at A=1 B=0; best 7154 at A=0 B=1) |
 | avens_s8__ss_025C_0v50.lib | fa_ptl8r | rise/fall_transition | 8 / 36 | B->COUT fall_transition at (3840.0, 18.9737): Liberty 3997 / bench 3067 = 1.3 (worst at A=0 CIN=1; best 709 at A=1 CIN=0) |
-| avens_s8__ss_025C_0v50.lib | fa_ptl8r | internal_power | 35 / 36 | B -> SUM rise: internal energy at (240.0,): Liberty 1668 / bench -1.352 = -1.23e+03 (mean of 2 input edges (A=0 CIN=0: -3.75, A=1 CIN=1: 1.05); Liberty: the sum of the switching outputs' rise/fall_power; error 1.67e+03 against 1.35 (the larger of the internal and the switching energy)) |
+| avens_s8__ss_025C_0v50.lib | fa_ptl8r | internal_power | 35 / 36 | B -> SUM rise: internal energy at (240.0,): Liberty 1668 / bench -1.35 = -1.24e+03 (mean of 2 input edges (A=0 CIN=0: -3.75, A=1 CIN=1: 1.05); Liberty: the sum of the switching outputs' rise/fall_power; error 1.67e+03 against 1.35 (the larger of the internal and the switching energy)) |
 | avens_s8__ss_025C_0v50.lib | fa_ptl8r | pin capacitance | 7 / 9 | B rise_capacitance: Liberty 3343 / bench 30.96 = 108 (largest over the states) |
 | avens_s8__ss_025C_0v50.lib | fa_tg20 | cell_rise/cell_fall | 28 / 36 | A->SUM cell_fall at (7680.0, 30.0): Liberty 2986 / bench 8884 = 0.336 (worst at B=0 CIN=1; best 5738 at B=0 CIN=0) |
 | avens_s8__ss_025C_0v50.lib | fa_tg20 | rise/fall_transition | 22 / 36 | CIN->COUT fall_transition at (240.0, 3.1623): Liberty 592.7 / bench 354.1 = 1.67 (worst at A=1 B=0; best 351.4 at A=0 B=1) |
@@ -345,14 +345,14 @@ Tolerances (`avens/requirements.py`): cell_rise/cell_fall 10%, rise/fall_transit
 | avens_s8__ss_025C_0v50.lib | nand2_1 | internal_power | 1 / 12 | A -> Y fall: internal energy at (240.0,): Liberty 0.1631 / bench 0.03062 = 5.33 (mean of 1 input edges (B=1: 0.0306); Liberty: the sum of the switching outputs' rise/fall_power; error 0.132 against 0.395 (the larger of the internal and the switching energy)) |
 | avens_s8__ss_025C_0v50.lib | nand2_2 | cell_rise/cell_fall | 2 / 12 | B->Y cell_rise at (3840.0, 18.9737): Liberty 1811 / bench 2047 = 0.884 (worst at A=1) |
 | avens_s8__ss_025C_0v50.lib | nand2_2 | rise/fall_transition | 2 / 12 | B->Y rise_transition at (240.0, 3.1623): Liberty 118.5 / bench 105.4 = 1.12 (worst at A=1) |
-| avens_s8__ss_025C_0v50.lib | nand2_2 | internal_power | 2 / 12 | A -> Y fall: internal energy at (240.0,): Liberty 0.2688 / bench 0.08068 = 3.33 (mean of 1 input edges (B=1: 0.0807); Liberty: the sum of the switching outputs' rise/fall_power; error 0.188 against 0.395 (the larger of the internal and the switching energy)) |
+| avens_s8__ss_025C_0v50.lib | nand2_2 | internal_power | 2 / 12 | A -> Y fall: internal energy at (240.0,): Liberty 0.2688 / bench 0.08067 = 3.33 (mean of 1 input edges (B=1: 0.0807); Liberty: the sum of the switching outputs' rise/fall_power; error 0.188 against 0.395 (the larger of the internal and the switching energy)) |
 | avens_s8__ss_025C_0v50.lib | nor2_1 | rise/fall_transition | 3 / 12 | B->Y fall_transition at (3840.0, 18.9737): Liberty 1359 / bench 1217 = 1.12 (worst at A=0) |
 | avens_s8__ss_025C_0v50.lib | oai21_1 | rise/fall_transition | 1 / 18 | A2->Y rise_transition at (3840.0, 18.9737): Liberty 1560 / bench 1403 = 1.11 (worst at A1=0 B1=1) |
 | avens_s8__ss_025C_0v50.lib | oai21_1 | internal_power | 3 / 18 | B1 -> Y fall: internal energy at (240.0,): Liberty 0.2171 / bench 0.06169 = 3.52 (mean of 3 input edges (A1=0 A2=1: 0.13, A1=1 A2=0: 0.027, A1=1 A2=1: 0.0278); Liberty: the sum of the switching outputs' rise/fall_power; error 0.155 against 0.395 (the larger of the internal and the switching energy)) |
 | avens_s8__ss_025C_0v50.lib | tinv | internal_power | 6 / 12 | A -> Z fall: internal energy at (240.0,): Liberty 0.5072 / bench -0.006003 = -84.5 (mean of 1 input edges (EN=1: -0.006); Liberty: the sum of the switching outputs' rise/fall_power; error 0.513 against 0.395 (the larger of the internal and the switching energy)) |
 | avens_s8__ss_025C_0v50.lib | xnor2 | cell_rise/cell_fall | 4 / 12 | B->Y cell_rise at (240.0, 3.1623): Liberty 431.8 / bench 797.4 = 0.542 (worst at A=1; best 431.7 at A=0) |
 | avens_s8__ss_025C_0v50.lib | xnor2 | rise/fall_transition | 4 / 12 | A->Y rise_transition at (7680.0, 30.0): Liberty 947.4 / bench 2983 = 0.318 (worst at B=0; best 938.3 at B=1) |
-| avens_s8__ss_025C_0v50.lib | xnor2 | internal_power | 6 / 12 | A -> Y fall: internal energy at (240.0,): Liberty 1.264 / bench 0.5275 = 2.4 (mean of 2 input edges (B=0: -0.0525, B=1: 1.11); Liberty: the sum of the switching outputs' rise/fall_power; error 0.737 against 0.528 (the larger of the internal and the switching energy)) |
+| avens_s8__ss_025C_0v50.lib | xnor2 | internal_power | 6 / 12 | A -> Y fall: internal energy at (240.0,): Liberty 1.264 / bench 0.5276 = 2.4 (mean of 2 input edges (B=0: -0.0525, B=1: 1.11); Liberty: the sum of the switching outputs' rise/fall_power; error 0.737 against 0.528 (the larger of the internal and the switching energy)) |
 | avens_s8__ss_025C_0v50.lib | xor2 | cell_rise/cell_fall | 5 / 12 | A->X cell_rise at (240.0, 3.1623): Liberty 422 / bench 622.3 = 0.678 (worst at B=0; best 419 at B=1) |
 | avens_s8__ss_025C_0v50.lib | xor2 | rise/fall_transition | 2 / 12 | B->X rise_transition at (3840.0, 18.9737): Liberty 1527 / bench 1365 = 1.12 (worst at A=1; best 1097 at A=0) |
 | avens_s8__ss_025C_0v50.lib | xor2 | internal_power | 4 / 12 | B -> X fall: internal energy at (240.0,): Liberty 0.06806 / bench 0.4932 = 0.138 (mean of 2 input edges (A=0: 1.03, A=1: -0.04); Liberty: the sum of the switching outputs' rise/fall_power; error 0.425 against 0.493 (the larger of the internal and the switching energy)) |
@@ -367,7 +367,7 @@ Tolerances (`avens/requirements.py`): cell_rise/cell_fall 10%, rise/fall_transit
 | avens_s8__tt_025C_0v50.lib | dlxtp_1 | internal_power | 4 / 8 | GATE -> Q rise: internal energy at (40.0,): Liberty 2.291 / bench 1.015 = 2.26 (error 1.28 against 1.02 (the larger of the internal and the switching energy)) |
 | avens_s8__tt_025C_0v50.lib | dlxtp_1 | leakage_power | 1 / 5 | leakage_power when !D&!GATE: Liberty 4.407 / bench 6.353 = 0.694 (mean over 2 stored values established) |
 | avens_s8__tt_025C_0v50.lib | fa_mirror28 | rise/fall_transition | 4 / 36 | A->SUM rise_transition at (40.0, 3.1623): Liberty 60.27 / bench 70.98 = 0.849 (worst at B=1 CIN=1; best 59.79 at B=1 CIN=0) |
-| avens_s8__tt_025C_0v50.lib | fa_mirror28 | internal_power | 34 / 36 | B -> SUM rise: internal energy at (40.0,): Liberty 3.054 / bench 0.0965 = 31.6 (mean of 2 input edges (A=0 CIN=0: 0.0514, A=1 CIN=1: 0.142); Liberty: the sum of the switching outputs' rise/fall_power; error 2.96 against 0.395 (the larger of the internal and the switching energy)) |
+| avens_s8__tt_025C_0v50.lib | fa_mirror28 | internal_power | 34 / 36 | B -> SUM rise: internal energy at (40.0,): Liberty 3.054 / bench 0.09649 = 31.6 (mean of 2 input edges (A=0 CIN=0: 0.0514, A=1 CIN=1: 0.142); Liberty: the sum of the switching outputs' rise/fall_power; error 2.96 against 0.395 (the larger of the internal and the switching energy)) |
 | avens_s8__tt_025C_0v50.lib | fa_tg20 | cell_rise/cell_fall | 31 / 36 | CIN->COUT cell_fall at (1280.0, 30.0): Liberty 365.6 / bench 988.4 = 0.37 (worst at A=0 B=1; alike in all 2 states) |
 | avens_s8__tt_025C_0v50.lib | fa_tg20 | rise/fall_transition | 23 / 36 | A->COUT fall_transition at (1280.0, 30.0): Liberty 457 / bench 1344 = 0.34 (worst at B=1 CIN=0; best 288.5 at B=0 CIN=1) |
 | avens_s8__tt_025C_0v50.lib | fa_tg20 | internal_power | 36 / 36 | B -> SUM fall, COUT rise: internal energy at (40.0,): Liberty 8.786 / bench -0.1488 = -59.1 (mean of 2 input edges (A=0 CIN=1: -1.03, A=1 CIN=0: 0.729); Liberty: the sum of the switching outputs' rise/fall_power; error 8.93 against 0.791 (the larger of the internal and the switching energy)) |
