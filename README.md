@@ -591,8 +591,8 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
 
 - **Main job** (`make -j7 results chars`: 42 cells x 3 slices proven, then characterized at tt and ss):
   27.4 min wall, 152 min of CPU. On 2 cores that is about 80 min: the characterization is most of it
-  (`fa_ptl8r` alone about 650 s per slice and corner, `fa_mirror28` 140 s), hence CI's spot checks.
-  `make corners` (every cell of every slice at ff, tt -40 C and tt 100 C) is of the same order again.
+  (`fa_ptl8r` alone about 650 s per slice and corner, `fa_mirror28` 140 s), hence CI's independent bench
+  instead. `make corners` (every cell of every slice at ff, tt -40 C and tt 100 C) is of the same order again.
 - **CI** (`.ci/run`: `make test`, clean clone, empty HOME), 2026-12-17, on 2 cores (`taskset -c 0,1`) with
   the rest of the machine idle, commit e260e07: **52.4 min wall, rc 0, 608 passed, 0 skipped, 0 xfailed**;
   the log ends with the not-met list (372 rows), which equals the committed one. Phases: venv 0.5 min;
@@ -605,9 +605,19 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
   and review mends later) took **63.4 min** on the same 2 cores, rc 0, 613 passed: the host was slower that
   hour (blocks and stacks 20.9 min instead of 13.5, pytest 11.3 instead of 8.1), which is over the hour. So
   pytest now runs on every core (pytest-xdist, `-n auto --dist loadfile`, each test file whole on one worker):
-  on that run's build, on the same 2 cores with an empty HOME, 8.1 min instead of 11.3, 613 passed. Next cuts:
-  pin access (one OpenROAD run per slice was measured: the same counts, 762 of 762, but no faster), the spot
-  checks batched per slice and corner (one model load instead of 258), one KLayout run per slice.
+  on that run's build, on the same 2 cores with an empty HOME, 8.1 min instead of 11.3, 613 passed.
+- **CI with the independent Liberty bench** (issue 23; it replaces the spot checks), commit 53a3888, the same
+  2 cores with the rest of the machine idle, 2026-12-17 05:44-07:13: **89.1 min wall**, 631 passed and the two
+  tests that compare the committed `reports/not_met.md` and `reports/libcheck.md` with the build's failed (the
+  reports were then committed from that run). Phases (from the build's file times): proofs 21.7 min, pin
+  access 10.8, **the bench of every cell of every slice at tt and ss 11.6 min** (six processes, one per library
+  and corner: 131-278 s each on one core), extra corners and CI_CELLS 4.0, blocks 14.0, stacks 13.7, pytest
+  12.7. The host ran slow that morning: the same proofs took 11.4 min the day before, and a clean-clone run
+  on all 8 cores an hour earlier gave each cell twice its committed proof time. Against the day before, the
+  bench costs 4.9 min more than the spot checks it replaces; the rest of the 89 min is the slow host. Over
+  SPEC 9's hour either way on this host today. Next cuts: pin access (its pool starts one OpenROAD per
+  machine core, 8 on 2 cores), one KLayout run per slice, the bench of avens_s10/s12 (stretched copies of
+  avens_s8's cells) in one process per corner.
 - Not in CI: the goal libraries (`make goals`; each costs about what a stretch library does, 4 min of
   proof and 6 of characterization on 2 cores), `make corners` beyond the CI subset, `make vmin` (3.2 min
   on 5 threads), `make stacks-failing` in avens_s10 and avens_s12,
