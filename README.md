@@ -614,10 +614,9 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
   and corner: 131-278 s each on one core), extra corners and CI_CELLS 4.0, blocks 14.0, stacks 13.7, pytest
   12.7. The host ran slow that morning: the same proofs took 11.4 min the day before, and a clean-clone run
   on all 8 cores an hour earlier gave each cell twice its committed proof time. Against the day before, the
-  bench costs 4.9 min more than the spot checks it replaces; the rest of the 89 min is the slow host. Over
-  SPEC 9's hour either way on this host today. Next cuts: pin access (its pool starts one OpenROAD per
-  machine core, 8 on 2 cores), one KLayout run per slice, the bench of avens_s10/s12 (stretched copies of
-  avens_s8's cells) in one process per corner.
+  bench costs 4.9 min more than the spot checks it replaces; most of the rest of the 89 min is the slow
+  host. Over SPEC 9's hour on this host today. Next cuts: pin access (its pool starts one OpenROAD per
+  machine core, 8 on 2 cores), one KLayout run per slice.
 - Not in CI: the goal libraries (`make goals`; each costs about what a stretch library does, 4 min of
   proof and 6 of characterization on 2 cores), `make corners` beyond the CI subset, `make vmin` (3.2 min
   on 5 threads), `make stacks-failing` in avens_s10 and avens_s12,
