@@ -1,8 +1,9 @@
 """The independent Liberty bench over the library (issue 23, SPEC 10): runs tb/libbench.py, which shares no
 code with the characterizer, on every cell of a committed Liberty file and gathers what it finds.
 
-- `python -m avens libcheck CELL LIB CORNER`: one cell against libs/<lib>/lib/<lib>__<conditions>.lib, from
-  this build's extraction, into build/<lib>/<cell>/bench/<corner>.json (the bench's own run folder beside it);
+- `python -m avens libcheck LIB CORNER [CELL...]`: every cell (or those named) against
+  libs/<lib>/lib/<lib>__<conditions>.lib, from this build's extraction, in one bench process, into
+  build/<lib>/<cell>/bench/<corner>.json (the bench's own run folder beside it);
 - `python -m avens libcheck-report`: reports/libcheck.md (per library, corner and entry type the values
   compared and the worst ratio; every miss with its numbers) and build/bench/<entry>.json, written for an entry
   type only when every cell of every stretch library was benched at tt and ss (what CI runs).
@@ -25,6 +26,11 @@ CI_CORNERS = ("tt", "ss")
 
 def result_path(lib, cell, corner, build=ROOT / "build"):
     return Path(build) / lib / cell / "bench" / f"{corner}.json"
+
+
+def entry_path(entry, build=ROOT / "build"):
+    """build/bench/<entry>.json: the record that this run compared a Liberty entry type (write_entries)."""
+    return Path(build) / "bench" / f"{entry.replace('/', '_').replace(' ', '_')}.json"
 
 
 def run(lib, corner, cells):
@@ -126,13 +132,12 @@ def coverage(build=ROOT / "build"):
 def write_entries(build=ROOT / "build"):
     """build/bench/<entry>.json for each Liberty entry type, when every cell of every stretch library has
     been benched at tt and ss: the count of values compared, the worst ratio and the misses."""
-    d = Path(build) / "bench"
-    d.mkdir(parents=True, exist_ok=True)
+    (Path(build) / "bench").mkdir(parents=True, exist_ok=True)
     full = all(n == m for n, m in coverage(build).values())
     written = []
     res = results(build)
     for entry in LIBERTY_ENTRIES:
-        p = d / f"{entry.replace('/', '_').replace(' ', '_')}.json"
+        p = entry_path(entry, build)
         if not full:
             p.unlink(missing_ok=True)
             continue
@@ -194,9 +199,9 @@ def main(args):
     lib, corner, cells = args[0], args[1], args[2:] or list(CELLS)
     for c in cells:
         function(c)
-    outs = run(lib, corner, cells)
-    bad = sum(not x["ok"] for o in outs for x in json.loads(o.read_text())["rows"])
-    errors = [o.parent.parent.name for o in outs if json.loads(o.read_text()).get("error")]
+    got = {o.parent.parent.name: json.loads(o.read_text()) for o in run(lib, corner, cells)}
+    bad = sum(not x["ok"] for r in got.values() for x in r["rows"])
+    errors = [c for c, r in got.items() if r.get("error")]
     if cells == list(CELLS):
         (ROOT / "build" / lib / f"bench_{corner}.json").write_text(json.dumps({"cells": cells}))
     print(f"{lib} {corner}: independent bench of {len(cells)} cells, {bad} values outside tolerance"

@@ -241,6 +241,7 @@ def ci(build=ROOT / "build", libs_dir=ROOT / "libs"):
     """Checks that this run did not make: a committed Liberty not regenerated whole (some of its cells not
     characterized in this build); a goal library not proven; a stretch library not simulated at the extra
     corners; a Liberty entry type no independent bench reproduced (build/bench/<entry>.json)."""
+    from . import libcheck
     from .corners import EXTRA
     out = []
     for path in _liberty_files(libs_dir):
@@ -273,8 +274,7 @@ def ci(build=ROOT / "build", libs_dir=ROOT / "libs"):
                             "every cell re-measured by a bench that shares no code with the characterizer",
                             "SPEC 10, issue 23", "make libcheck"))
     for entry in req.LIBERTY_ENTRIES:
-        key = entry.replace("/", "_").replace(" ", "_")
-        if not (Path(build) / "bench" / f"{key}.json").exists():
+        if not libcheck.entry_path(entry, build).exists():
             out.append(_row("ci", f"Liberty {entry}: independent bench", "no independent simulation in this run",
                             "every entry reproduced by a bench that shares no code with the characterizer",
                             "SPEC 10, issue 23", "make test"))

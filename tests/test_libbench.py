@@ -64,7 +64,7 @@ def test_every_cell_is_benched(lib, corner):
 def test_every_entry_type_is_compared():
     """Each Liberty entry type of the issue has values compared in this build (build/bench/<entry>.json)."""
     for entry in req.LIBERTY_ENTRIES:
-        p = ROOT / "build" / "bench" / f"{entry.replace('/', '_').replace(' ', '_')}.json"
+        p = libcheck.entry_path(entry)
         assert p.exists(), f"no independent comparison of {entry} in this run"
         assert json.loads(p.read_text())["compared"] > 0
 
