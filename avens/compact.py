@@ -211,9 +211,13 @@ def _inside(p, q):
     return q.x0 <= p.x0 and p.x1 <= q.x1 and q.y0 <= p.y0 and p.y1 <= q.y1
 
 
+SOLVES = [0]        # longest-path solves since import: the retarget test bounds the work by this count
+
+
 def _longest_fast(nodes, edges):
     """Longest paths from 'Z' (Bellman-Ford, one numpy pass over the edges per round); None when the
     graph has a positive cycle (infeasible).  The same distances as _longest, which names the rules."""
+    SOLVES[0] += 1
     index = {n: i for i, n in enumerate(nodes)}
     index.setdefault("Z", len(index))
     a = np.fromiter((index[e.a] for e in edges), dtype=np.int64, count=len(edges))

@@ -132,6 +132,9 @@ def make(name, slice_name, nrow, prow, pins=None, inputs=(), order=None, tries=6
     return cell
 
 
+ROUTED = [0]        # placements routed since import: the retarget test bounds the work by this count
+
+
 def _make(name, slice_name, nrow, prow, pins, inputs, order, tries, hint=None, **kw):
     args = (name, slice_name, nrow, prow, pins, tuple(inputs), order, tries, sorted(kw.items()))
     key = _cache_key(*args)
@@ -144,6 +147,7 @@ def _make(name, slice_name, nrow, prow, pins, inputs, order, tries, hint=None, *
         if choice is not None:
             try:
                 sc = SlotCell(name, slice_name, nrow, prow, pad_choice=choice, **kw)
+                ROUTED[0] += 1
                 sc.route(order=order, pins=pins, inputs=inputs)
                 _cache_put(key, known)
                 return sc.finish()
@@ -156,6 +160,7 @@ def _make(name, slice_name, nrow, prow, pins, inputs, order, tries, hint=None, *
             break
         try:
             sc = SlotCell(name, slice_name, nrow, prow, pad_choice=choice, **kw)
+            ROUTED[0] += 1
             sc.route(order=order, pins=pins, inputs=inputs)
             _cache_put(key, n)
             return sc.finish()
