@@ -80,12 +80,12 @@ verify: $(PY)
 results: $(RESULTS)
 
 # NLDM characterization of a cell at a corner (build/<slice>/<cell>/char/<corner>.json), from its
-# extraction; pass-transistor inputs are driven by the slice's own inv_2, hence its result too.
+# extraction; every input an ideal ramp, in every state of the other inputs.
 # A cell that cannot be characterized is reported and leaves no json: the Liberty step then fails.
 .SECONDEXPANSION:
-build/%/char/tt.json: build/%/result.json build/$$(firstword $$(subst /, ,$$*))/inv_2/result.json
+build/%/char/tt.json: build/%/result.json
 	$(PY) -m avens char $(notdir $*) $(patsubst %/,%,$(dir $*)) tt || true
-build/%/char/ss.json: build/%/result.json build/$$(firstword $$(subst /, ,$$*))/inv_2/result.json
+build/%/char/ss.json: build/%/result.json
 	$(PY) -m avens char $(notdir $*) $(patsubst %/,%,$(dir $*)) ss || true
 
 define bench_rule
@@ -98,7 +98,7 @@ $(foreach k,$(CORNERS) $(EXTRA),$(eval $(call bench_rule,$(k))))
 build/%/corners.json: build/%/result.json
 	$(PY) -m avens corners $(notdir $*) $(patsubst %/,%,$(dir $*)) || true
 define extra_char
-build/%/char/$(1).json: build/%/corners.json build/$$$$(firstword $$$$(subst /, ,$$$$*))/inv_2/result.json
+build/%/char/$(1).json: build/%/corners.json
 	$$(PY) -m avens char $$(notdir $$*) $$(patsubst %/,%,$$(dir $$*)) $(1) || true
 endef
 $(foreach k,$(EXTRA),$(eval $(call extra_char,$(k))))

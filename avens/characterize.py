@@ -1,7 +1,7 @@
 """NLDM characterization of one cell in one slice at one corner, from its Magic R+C extraction.
 
 One ngspice run per cell and corner: every table point of every arc is its own instance of the
-extracted cell in the same deck (own VDD source, own input ramp, own load), so the PDK models load
+extracted cell (its wiring resistors shorted, short_resistors) in the same deck (own VDD source, own input ramp, own load), so the PDK models load
 once and the run is one transient.  Each instance ramps the arc's input up and, one window later,
 down again, with the side inputs held at the state that sensitizes the arc.
 
@@ -13,11 +13,19 @@ Conventions (written into the Liberty header):
 - internal energy per output transition: what the instance's VDD delivers in the window, less the
   load's C * VDD * dV on a rising output (what the timer books as switching energy), averaged into
   rise_power / fall_power by output direction;
-- input capacitance: the charge the input source delivers over the ramp window divided by VDD, at
-  the middle load and transition;
-- inputs that reach a transistor's source or drain (pass-transistor inputs) do not look like a gate:
-  such a pin is driven by the library's own extracted inv_2, whose input gets the ramp; the table's
-  input transition is then the ramp at the inverter's input and the delay is timed from the pin.
+- every side state (issue 24): each input is ramped in every state of the other inputs, every output
+  loaded with the table's load; an arc's table is the worst state point by point, one timing group per
+  sense (an input that a state makes non-inverting and another inverting gets a positive_unate and a
+  negative_unate group, each with its states as `when`), its internal energy the mean over the states;
+- every input is an ideal ramp, pass-transistor and transmission-gate inputs included;
+- input capacitance: the charge the input's source delivers over its edge's window (its static current
+  before and after excluded) over VDD, at the largest load and transition, the largest over the states:
+  a transmission-gate input also charges what it passes to, and its driver pays for that;
+- the tables must be physical: delay and transition grow with the load (a fall within the Liberty
+  tolerance, real on a pass-transistor output, is written as the largest value at a lighter load); each output's max_capacitance is
+  the largest load at which its transitions stay within max_transition (the largest input transition),
+  and where a pass-transistor output cannot stay within it at the slowest input edge, the inputs it
+  follows get a lower max_transition (limits()).
 """
 import itertools
 import json
@@ -27,20 +35,26 @@ from . import AvensError, ROOT
 from .cells import function
 from .corners import PROOF, factor, model, pace, temp
 from .checks import LOAD, VDD, _cross, complemented, gray_vectors, independent, subckt_ports
+from .requirements import LIBERTY_TOL
 from .verify import icarus, ngspice
 from .verify._run import pdk_root
 
-# table indices.  Transitions (20-80%) from a strong inv_4 edge to an inv_1 edge into a big load;
-# loads from one input (about 1 fF) to a wire plus about 20 inputs.  ss is about 6x slower than tt;
-# the other corners take their pace's (table_slews).
-SLEW = {"tt": [5e-9, 20e-9, 80e-9, 320e-9, 1280e-9], "ss": [30e-9, 120e-9, 480e-9, 1920e-9, 7680e-9]}
+# table indices.  Transitions (20-80%) from a strong inv_4 edge to an inv_1 edge into a big load, in steps
+# of 2x (4x steps left bilinear errors of 10-17% on transitions between grid points, issue 24); loads from
+# one input (about 1 fF) to a wire plus about 20 inputs.  ss is about 6x slower than tt; the other corners
+# take their pace's (table_slews).
+SLEW = {"tt": [5e-9 * 2 ** k for k in range(9)], "ss": [30e-9 * 2 ** k for k in range(9)]}
 LOADS = [0.5e-15, 2e-15, 5e-15, 12e-15, 30e-15]
 SLEW_LO, SLEW_HI = 0.2, 0.8
 STEPS = 10           # the longest time step is the edge window / STEPS (breakpoints() sets the fine ones)
 TRTOL = 7
 OPTIONS = ""          # e.g. "bypass=1": twice as fast, but internal energy off by up to 20%
-GROWTH = 1.1         # time points after each input edge at geometric spacing: 10% of the time since the edge
-# (against a run at 1/2000 of the window: delays within 2%, transitions within 8% on maj3)
+RAMP_POINTS = 10     # time points across each input ramp
+GROWTH = 1.2         # time points after each input edge at geometric spacing: 20% of the time since the edge
+# (against runs with 100 points per ramp, 2% growth and trtol 1, crossings on a monotone cubic through the
+# samples: nand2_1 at tt delays within 0.3%, transitions 0.6%, internal energy 6%; xor2 0.3%, 3.3% and 1%.
+# With 50% growth xor2's transitions were 35% off: a fast output edge late in a slow ramp falls between
+# points; with straight lines between the samples nand2_1's were 1.1%)
 
 
 def table_slews(corner):
@@ -55,63 +69,44 @@ def truth_table(cell, fn, workdir):
     return list(zip(vecs, outs))
 
 
-def find_arcs(cell, fn, table, sim=None):
-    """Arcs (input -> output) with the side state that sensitizes them: the state whose delay was worst in
-    the vector simulation (else the first).
-    Returns [{pin, out, sense, kind, states: [(side dict, sign)]}]; sign +1: output follows the input.
-    A tri-state output's enable arc gets a state for each driven level."""
+def stimuli(fn, table):
+    """Every input edge that changes an output, in every state of the other inputs (issue 24: no state is
+    left out).  Returns (edges, enables): edges [{pin, side, outs: {out: sign}}], sign +1 where the output
+    follows the input, -1 where it inverts it, outs empty where the input changes nothing in that state
+    (its charge still counts for the pin's capacitance); enables [{pin, out, states: [(side, sign)],
+    other}], a tri-state output's enable arc with a state for each driven level (sign +1: it drives 1)."""
     tt = {tuple(v[i] for i in fn["inputs"]): o for v, o in table}
-    worst = {}
-    for d, i, _, o, _, v in (sim or {}).get("arcs", []):
-        key = (i, o, tuple(sorted((k, x) for k, x in v.items() if k != i)))
-        worst[key] = max(worst.get(key, 0), d)
-    arcs = []
+    edges, enables = [], []
     for i in fn["inputs"]:
-        for o in fn["outputs"]:
-            pos, neg, enable = [], [], []
-            for v, _ in table:
-                if v[i] != 0:
-                    continue
-                side = {k: x for k, x in v.items() if k != i}
+        en = {}
+        for v, _ in table:
+            if v[i] != 0:
+                continue
+            side = {k: x for k, x in v.items() if k != i}
+            outs = {}
+            for o in fn["outputs"]:
                 lo = tt[tuple({**side, i: 0}[k] for k in fn["inputs"])][o]
                 hi = tt[tuple({**side, i: 1}[k] for k in fn["inputs"])][o]
                 if lo in (0, 1) and hi in (0, 1) and lo != hi:
-                    (pos if hi == 1 else neg).append(side)
+                    outs[o] = +1 if hi == 1 else -1
                 elif lo == "z" and hi in (0, 1):
-                    enable.append((side, +1 if hi == 1 else -1))
-            rank = lambda s: -worst.get((i, o, tuple(sorted(s.items()))), 0)
-            if enable:
-                states = [(sorted([s for s, g in enable if g == g0], key=rank)[0], g0)
-                          for g0 in (+1, -1) if any(g == g0 for _, g in enable)]
-                # for each driven level, a side state that drives the other one (what the bus held before)
-                other = {str(g0): next(s for s, g in enable if g == -g0) for _, g0 in states}
-                arcs.append({"pin": i, "out": o, "sense": "non_unate", "kind": "three_state_enable", "states": states,
-                             "other": other})
-            elif pos or neg:
-                sense = "positive_unate" if not neg else "negative_unate" if not pos else "non_unate"
-                # one state per arc: the worst of the vector simulation.  A non-unate arc (an XOR input)
-                # gives both output edges from one state, so its table is that state's
-                cands = sorted([(s, +1) for s in pos] + [(s, -1) for s in neg], key=lambda c: rank(c[0]))
-                states = [cands[0]]
-                arcs.append({"pin": i, "out": o, "sense": sense, "kind": "combinational", "states": states})
-    return arcs
-
-
-def diffusion_pins(netlist, top):
-    """Pins of the extracted cell that reach a device's source or drain (pass-transistor inputs)."""
-    ports = set(subckt_ports(netlist, top))
-    text = Path(netlist).read_text().replace("\n+", " ")
-    hit = set()
-    for line in text.splitlines():
-        f = line.split()
-        if f and f[0].upper().startswith("X") and "sky130_fd_pr__" in line:
-            for t in (f[1], f[3]):
-                hit.add(t.split(".")[0])
-    return {p for p in ports if p in hit and p not in ("VPWR", "VGND", "VPB", "VNB")}
+                    en.setdefault(o, []).append((side, +1 if hi == 1 else -1))
+            if not any(s is side for ss in en.values() for s, _ in ss):     # an enabling state: enables
+                edges.append({"pin": i, "side": side, "outs": outs})
+        for o, states in en.items():
+            # for each driven level, a side state that drives the other one (what the bus held before)
+            other = {str(g0): next(s for s, g in states if g == -g0) for g0 in (+1, -1) if any(g == g0 for _, g in states)}
+            enables.append({"pin": i, "out": o, "kind": "three_state_enable", "sense": "non_unate",
+                            "states": states, "other": other})
+    return edges, enables
 
 
 def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=None):
-    """Run the tables for every arc of the cell; returns a dict that avens.export.liberty writes."""
+    """Run the tables for every arc of the cell in every side state; returns a dict that
+    avens.export.liberty writes.  Each instance ramps one input in one state of the others, every output
+    loaded with the same table load; an arc's table is the worst of its states point by point, one
+    table per sense (a non-unate input gets a positive_unate and a negative_unate group, each with the
+    states it holds in as its `when`)."""
     fn = function(cell)
     top = f"{lib}__{cell}"
     d = ROOT / "build" / lib / cell
@@ -131,7 +126,6 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
         out["error"] = f"fails its verification ({res_path.relative_to(ROOT)}; see reports/status.md)"
         return out
     sim_all = result.get("sim", {})
-    sim = sim_all.get(corner)
     if corner not in PROOF:                  # beyond the proof: the cell's own simulation at that corner
         cp = d / "corners.json"
         if not cp.exists():
@@ -143,7 +137,6 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
             bad = next(f"{k}: {'; '.join(v['fails'][:1])}" for k, v in at["sim"].items() if not v["ok"])
             out["error"] = f"fails its extracted simulation at {corner} ({bad}; see reports/corners.md)"
             return out
-        sim = at["sim"].get(corner)
         sim_all = at["sim"]
     if fn["check"] == "tie":                 # no arcs: a tie cell is timed by nothing, but a corner it fails at
         return out                           # (above) makes it dont_use there
@@ -155,120 +148,279 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
         out["sequential"], out["clock"] = fn["sequential"], fn["clock"]
         out["clock_limit"] = (sim_all or {}).get(f"clock_{corner}")
         return out
-    sim = dict(sim or {})
-    sim["swing"] = fn.get("swing", "full")
     table = truth_table(cell, fn, workdir)
     out["truth"] = [[v, o] for v, o in table]
-    arcs = find_arcs(cell, fn, table, sim)
+    edges, enables = stimuli(fn, table)
     slews = slews or table_slews(corner)
     loads = loads or LOADS
-    driven = diffusion_pins(pex, top)
-    drv = None
-    if driven:
-        drv = ROOT / "build" / lib / "inv_2" / "pex" / f"{lib}__inv_2_pex.spice"
-        if not drv.exists():
-            raise AvensError(f"{top} has pass-transistor inputs ({', '.join(sorted(driven))}); "
-                             f"the driver {lib}__inv_2 is not extracted yet")
     ports = subckt_ports(pex, top)
+    net = short_resistors(pex, top, workdir / f"{top}_rshort.spice")
     win = window(fn, corner, slews)
     t0 = win / 20
     starts = [t0 + k * win for k in range(2 * len(slews))]       # edge k: slew k // 2, input rising if k even
-    lines, meas, inst, probes = [], [], [], []
-    for a, arc in enumerate(arcs):
-        for s, (side, sign) in enumerate(arc["states"]):
-            # a three-state enable edge is timed once per instance (its output must start released at the
-            # other level); every other arc's instance runs all transitions, each edge in its own window
-            groups = [[si] for si in range(len(slews))] if arc["kind"] == "three_state_enable" else [list(range(len(slews)))]
-            for sis in groups:
-                for li, cl in enumerate(loads):
+    last = len(loads) - 1
+    inst = []
+    # two decks: the edges, every instance through every transition (starts), and the tri-state enable edges,
+    # each instance with one edge, all at one time (enable_starts: a run of two windows, not of all of them)
+    t_e = win
+    enable_starts = [t_e if k % 2 == 0 else t_e + win for k in range(2 * len(slews))]
+    decks = {"char": {"lines": [], "meas": [], "probes": [], "starts": starts, "stop": starts[-1] + win},
+             "enable": {"lines": [], "meas": [], "probes": [], "starts": enable_starts, "stop": t_e + win}}
+
+    def add(it, ln, ms):
+        it["deck"] = "enable" if it.get("enable") else "char"
+        dk = decks[it["deck"]]
+        inst.append(it)
+        dk["lines"] += ln
+        dk["meas"] += ms
+        dk["probes"].append(f"v(i{it['j']})")
+        dk["probes"].extend(f"v(o{it['j']}_{o})" for o in it["outs"])
+    for s in edges:
+        # an input that changes nothing in this state is run at the largest load only, for its charge
+        for li in (range(len(loads)) if s["outs"] else [last]):
+            j = len(inst)
+            ln, ms = instance(j, top, ports, fn, s["pin"], s["side"], list(enumerate(slews)), loads[li], starts, win,
+                              vdd, charge=li == last)
+            add({"j": j, "pin": s["pin"], "side": s["side"], "outs": s["outs"], "load": li,
+                 "slews": list(range(len(slews)))}, ln, ms)
+    for a in enables:
+        # a three-state enable edge is timed once per instance: its output must start released at the other
+        # level, so each transition has its own instance
+        for side, sign in a["states"]:
+            for si in range(len(slews)):
+                for li in range(len(loads)):
                     j = len(inst)
-                    inst.append({"arc": a, "state": s, "sign": sign, "slews": sis, "load": li})
-                    probes += [f"v(i{j})", f"v(o{j}_{arc['out']})"]
-                    ln, ms = instance(j, top, ports, fn, arc, side, sign, [(si, slews[si]) for si in sis], cl,
-                                      starts, win, vdd, driven, lib, charge=li == len(loads) // 2)
-                    lines += ln
-                    meas += ms
-    stop = starts[-1] + win
-    leak_lines, leak_meas, states = leakage_instances(fn, ports, top, vdd, stop)
-    lines += leak_lines
-    meas += leak_meas
-    deck = "\n".join([
-        f"* Avens characterization: {top}, corner {corner}, VDD={vdd} V, {temp(corner)} C, "
-        f"{len(inst)} instances ({len(arcs)} arcs x states x {len(slews)} transitions x {len(loads)} loads)",
-        f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {model(corner)}",
-        f".include {pex}", *([f".include {drv}"] if drv else []),
-        f".option temp={temp(corner)} tnom=25", ".option gmin=1e-15", ".options klu", f".options trtol={TRTOL} {OPTIONS}",
-        *lines, breakpoints(starts, slews, win), *meas, ".control", "set wr_singlescale", "set wr_vecnames",
-        f"tran {win / STEPS:.6g} {stop:.6g}", "wrdata wave.txt " + " ".join(probes), ".endc", ".end", ""])
-    m, _ = ngspice.simulate(deck, workdir, f"char_{corner}")
-    w = ngspice.read_wave(workdir / "wave.txt")
-    tables = []
-    for a, arc in enumerate(arcs):
-        t = {"pin": arc["pin"], "out": arc["out"], "sense": arc["sense"], "kind": arc["kind"],
-             "when": [side for side, _ in arc["states"]],
-             "cell_rise": _grid(slews, loads), "cell_fall": _grid(slews, loads),
-             "rise_transition": _grid(slews, loads), "fall_transition": _grid(slews, loads),
-             "rise_power": _grid(slews, loads), "fall_power": _grid(slews, loads)}
-        for j, it in enumerate(inst):
-            if it["arc"] != a:
-                continue
-            cl = loads[it["load"]]
-            for si in it["slews"]:
-                for e in (2 * si, 2 * si + 1):
-                    if arc["kind"] == "three_state_enable" and e % 2:
-                        continue
-                    orise = (it["sign"] > 0) == (e % 2 == 0)
-                    key = "rise" if orise else "fall"
-                    delay, trans, swing = edge_timing(w, j, arc["out"], starts[e], win, vdd, orise,
-                                                      full=fn.get("swing", "full") == "full", what=f"{top} {corner}")
-                    energy = -m[f"e{j}_{e}"] * vdd - (cl * vdd * swing if orise else 0.0)
-                    for name, val in ((f"cell_{key}", delay), (f"{key}_transition", trans),
-                                      (f"{key}_power", energy)):
-                        row, was = t[name][si], t[name][si][it["load"]]
-                        if was is None:
-                            row[it["load"]] = val
-                        elif name.endswith("_power"):       # two sensitizing states (non-unate): their mean
-                            row[it["load"]] = (was + val) / 2
-                        else:                               # timing: the worse of the two
-                            row[it["load"]] = max(was, val)
+                    ln, ms = instance(j, top, ports, fn, a["pin"], side, [(si, slews[si])], loads[li], enable_starts,
+                                      win, vdd, charge=li == last and si == len(slews) - 1,
+                                      enable=(a["out"], sign, a["other"][str(sign)]))
+                    add({"j": j, "pin": a["pin"], "side": side, "outs": {a["out"]: sign}, "load": li, "slews": [si],
+                         "enable": True}, ln, ms)
+    dk = decks["char"]
+    leak_lines, leak_meas, states = leakage_instances(fn, ports, top, vdd, dk["stop"])
+    dk["lines"] += leak_lines
+    dk["meas"] += leak_meas
+    m, w = {}, {}
+    for name, dk in decks.items():
+        if not dk["probes"] and name != "char":
+            continue
+        n = sum(1 for it in inst if it["deck"] == name)
+        deck = "\n".join([
+            f"* Avens characterization: {top}, corner {corner}, VDD={vdd} V, {temp(corner)} C, {n} instances "
+            + ("(inputs x side states x loads, each through every transition)" if name == "char" else
+               "(tri-state enable edges: states x transitions x loads, one edge each)"),
+            f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {model(corner)}",
+            f".include {net}",
+            f".option temp={temp(corner)} tnom=25", ".option gmin=1e-15", ".options klu", f".options trtol={TRTOL} {OPTIONS}",
+            *dk["lines"], breakpoints(dk["starts"], slews, win), *dk["meas"], saves(dk["meas"], dk["probes"]),
+            ".control", "set wr_singlescale",
+            "set wr_vecnames", f"tran {win / STEPS:.6g} {dk['stop']:.6g}", f"wrdata {name}.txt " + " ".join(dk["probes"]),
+            ".endc", ".end", ""])
+        mm, _ = ngspice.simulate(deck, workdir, f"{name}_{corner}")
+        m[name], w[name] = mm, ngspice.read_wave(workdir / f"{name}.txt")
+    full = fn.get("swing", "full") == "full"
+    # every timed edge: (pin, out, sign, enable?) -> {(slew index, load index, out rise?): [(delay, transition, side)]}
+    timed, energy, caps, bad = {}, {}, {}, []
+    for it in inst:
+        j, cl = it["j"], loads[it["load"]]
+        m_, w_, starts_ = m[it["deck"]], w[it["deck"]], decks[it["deck"]]["starts"]
+        for si in it["slews"]:
+            for e in (2 * si, 2 * si + 1):
+                if it.get("enable") and e % 2:
+                    continue
+                inrise = e % 2 == 0
+                switching = []
+                for o, sign in it["outs"].items():
+                    orise = (sign > 0) == inrise
+                    dl, tr, swing = edge_timing(w_, it["j"], o, starts_[e], win, vdd, orise, full=full,
+                                                what=f"{top} {corner}")
+                    key = (it["pin"], o, sign if not it.get("enable") else 0)
+                    timed.setdefault(key, {}).setdefault((si, it["load"], orise), []).append((dl, tr, it["side"]))
+                    switching.append((o, orise, swing))
+                    if not full and abs(cl - LOAD) < 1e-18:
+                        # SPEC 4.3 on every arc edge, not only on the Gray cycle's transitions: at 5 fF the level
+                        # an edge settles to within its window must be within 20% of its rail
+                        v = _at(w_["time"], w_[f"v(o{j}_{o.lower()})"], starts_[e] + win * 0.99)
+                        if (orise and v < 0.8 * vdd) or (not orise and v > 0.2 * vdd):
+                            bad.append(f"{it['pin']}{'r' if inrise else 'f'}->{o} at {_when(it['side'])}: {v:.3f} V")
+                if switching:
+                    # the supply's energy in this edge's window, less what the timer books as switching energy,
+                    # shared among the outputs that switch (the timer adds each arc's energy)
+                    total = -m_[f"e{j}_{e}"] * vdd - sum(cl * vdd * sw for _, orise, sw in switching if orise)
+                    for o, orise, _ in switching:
+                        energy.setdefault((it["pin"], o, orise), {}).setdefault((si, it["load"]), []).append(
+                            total / len(switching))
+                if f"q{j}_{e % 2}" in m_:
+                    # the input source's charge over the window, less its static current before and after the
+                    # ramp's middle (a pass-transistor input may feed a DC path)
+                    half = slews[si] / (SLEW_HI - SLEW_LO) / 2
+                    q = m_[f"q{j}_{e % 2}"] - (m_[f"qa{j}_{e % 2}"] * half + m_[f"qb{j}_{e % 2}"] * (win - half))
+                    c = caps.setdefault(it["pin"], {})
+                    k = "rise" if inrise else "fall"
+                    c[k] = max(c.get(k, 0.0), abs(q) / vdd)
+    if bad:
+        out["error"] = f"reduced-swing level beyond 20% of the rail on an arc edge (every edge, not only the Gray cycle's): {bad[0]}"
+        out["level_fails"] = sorted(set(bad))
+    arcs = []
+    for (pin, o, sign), pts in timed.items():
+        senses = {k[2] for k in timed if k[:2] == (pin, o)}
+        enable = sign == 0
+        held = sorted({json.dumps(x[2], sort_keys=True) for v in pts.values() for x in v})
+        t = {"pin": pin, "out": o, "kind": "three_state_enable" if enable else "combinational",
+             "sense": "non_unate" if enable else "positive_unate" if sign > 0 else "negative_unate",
+             # the states this table holds for: written as its `when` where the arc has groups of both senses
+             "when": [json.loads(x) for x in held] if len(senses) > 1 else [],
+             "states": len(held)}
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+            t[name] = _grid(slews, loads)
+        for (si, li, orise), vals in pts.items():
+            key = "rise" if orise else "fall"
+            t[f"cell_{key}"][si][li] = max(v[0] for v in vals)          # the worst state, point by point
+            t[f"{key}_transition"][si][li] = max(v[1] for v in vals)
+        for key, orise in (("rise", True), ("fall", False)):
+            for (si, li), es in energy.get((pin, o, orise), {}).items():
+                t[f"{key}_power"][si][li] = sum(es) / len(es)               # the mean over the states
         for name in list(t):
             if isinstance(t[name], list) and t[name] and isinstance(t[name][0], list):
                 if any(v is None for row in t[name] for v in row):
-                    raise AvensError(f"{top} {corner}: arc {arc['pin']}->{arc['out']} has no {name} at some table point")
-        tables.append(t)
-    out["arcs"] = tables
-    if fn.get("swing") == "reduced":
-        # SPEC 4.3 on every arc edge, not only on the Gray cycle's transitions: at 5 fF the level an edge
-        # settles to within its window must be within 20% of its rail
-        bad = []
-        for j, it in enumerate(inst):
-            if abs(loads[it["load"]] - LOAD) > 1e-18:
-                continue
-            arc = arcs[it["arc"]]
-            for si in it["slews"]:
-                for e in (2 * si, 2 * si + 1):
-                    orise = (it["sign"] > 0) == (e % 2 == 0)
-                    v = _at(w["time"], w[f"v(o{j}_{arc['out'].lower()})"], starts[e] + win * 0.99)
-                    if (orise and v < 0.8 * vdd) or (not orise and v > 0.2 * vdd):
-                        bad.append(f"{arc['pin']}{'r' if e % 2 == 0 else 'f'}->{arc['out']} at "
-                                   f"{_when(arcs[it['arc']]['states'][it['state']][0])}: {v:.3f} V")
-        if bad:
-            out["error"] = f"reduced-swing level beyond 20% of the rail on an arc edge (every edge, not only the Gray cycle's): {bad[0]}"
-            out["level_fails"] = sorted(set(bad))
-    caps = {}
-    for j, it in enumerate(inst):
-        pin = arcs[it["arc"]]["pin"]
-        for e in (0, 1):
-            if f"q{j}_{e}" in m:
-                caps.setdefault(pin, {}).setdefault("rise" if e == 0 else "fall", abs(m[f"q{j}_{e}"]) / vdd)
+                    raise AvensError(f"{top} {corner}: arc {pin}->{o} has no {name} at some table point")
+        arcs.append(t)
+    arcs.sort(key=lambda a: (fn["outputs"].index(a["out"]), fn["inputs"].index(a["pin"]), a["kind"], a["sense"]))
+    out["arcs"] = arcs
     for p in fn["inputs"]:
         if p not in caps:
-            raise AvensError(f"{top} {corner}: no arc from input {p}, so no capacitance measured")
+            raise AvensError(f"{top} {corner}: no edge of input {p} measured, so no capacitance")
     out["capacitance"] = caps
-    out["driven_pins"] = sorted(driven)
-    out["leakage"] = [[v, -m[f"l{k}"] * vdd] for k, v in enumerate(states)]
+    out["leakage"] = [[v, -m["char"][f"l{k}"] * vdd] for k, v in enumerate(states)]
     out["slews"], out["loads"] = list(slews), list(loads)
+    if len(slews) > 1 and len(loads) > 1:            # tables (not a run at one point)
+        out["max_capacitance"], out["max_transition"] = limits(arcs, fn["outputs"], slews, loads)
+        why = None if out.get("error") else physical(arcs, slews, loads, out["max_capacitance"])
+        if why:
+            out["error"] = f"its tables are not physical: {why}"
+        monotonic(arcs)
     return out
+
+
+def limits(arcs, outputs, slews, loads):
+    """(max_capacitance per output, max_transition per input where it must be below the table's largest):
+    no output may make a transition slower than max_transition (the largest input transition, what every
+    input is characterized for) at a load within its max_capacitance and an input transition within its
+    inputs' limits.  Each output keeps the whole input range if it can then still drive the spec's load
+    (5 fF), and takes the largest load that keeps its transitions in; an output that cannot (a
+    transmission-gate output follows a slow input edge, whatever it drives) keeps the largest input
+    transition at which it can, as the max_transition of the inputs whose edges it would pass on slower.
+    max_capacitance is None where even the fastest input transition leaves no load."""
+    lim = max(slews)
+    cap, tr = {}, {}
+    for o in outputs:
+        mine = [a for a in arcs if a["out"] == o]
+
+        def worst(k, li, pins=None):
+            return max((a[n][s][li] for a in mine if pins is None or a["pin"] in pins
+                        for n in ("rise_transition", "fall_transition") for s in range(k + 1)), default=0.0)
+
+        def largest(k):
+            ok = None
+            for li in range(len(loads)):
+                if worst(k, li) > lim:
+                    break
+                ok = li
+            return ok
+        best = None
+        for k in range(len(slews) - 1, -1, -1):
+            li = largest(k)
+            if li is not None and (loads[li] >= LOAD - 1e-18 or k == 0):
+                best = (k, li)
+                break
+        if best is None:
+            cap[o] = None
+            continue
+        k, li = best
+        cap[o] = loads[li]
+        for a in mine:
+            if any(a[n][s][x] > lim for n in ("rise_transition", "fall_transition")
+                   for s in range(k + 1, len(slews)) for x in range(li + 1)):
+                tr[a["pin"]] = min(tr.get(a["pin"], lim), slews[k])
+    return cap, tr
+
+
+def physical(arcs, slews, loads, maxcap):
+    """Why the tables are no timing view, or None (issue 24): every transition positive; an output that
+    cannot drive the spec's load (5 fF) within max_transition has no usable table; and every delay and
+    transition grows with the load, or falls by no more than the Liberty's tolerance below the largest
+    value at a lighter load.  A pass-transistor output may really fall a little: fa_tgh25 SUM falling
+    after A rises at 5 ns (tt, avens_s8) takes 285, 284, 276 and 266 ns at 0.5, 2, 5 and 12 fF, and a run
+    with 10x the time points agrees within 0.7%; monotonic() writes the table as the largest value at
+    that load or a lighter one (never optimistic, and then within the tolerance of the cell); a fall
+    beyond the tolerance is a measurement error (the table that went from 307.6 to 133.6 ns)."""
+    for o, cap in maxcap.items():
+        if cap is None or cap < LOAD - 1e-18:
+            return (f"output {o} cannot drive {LOAD * 1e15:g} fF within max_transition {max(slews) * 1e9:g} ns at the "
+                    f"fastest input transition (its largest usable load: {'none' if cap is None else f'{cap * 1e15:g} fF'})")
+    for a in arcs:
+        for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            tol = LIBERTY_TOL["cell_rise/cell_fall" if n.startswith("cell") else "rise/fall_transition"]
+            for si, row in enumerate(a[n]):
+                if n.endswith("transition") and min(row) <= 0:
+                    return f"{a['pin']}->{a['out']} {n}: a transition of {min(row) * 1e9:.4g} ns at {slews[si] * 1e9:g} ns"
+                for li in range(1, len(row)):
+                    top = max(row[:li])
+                    if row[li] < top / (1 + tol):
+                        k = row.index(top)
+                        return (f"{a['pin']}->{a['out']} {a['sense']} {n} falls with the load at {slews[si] * 1e9:g} ns: "
+                                f"{top * 1e9:.4g} ns at {loads[k] * 1e15:g} fF, {row[li] * 1e9:.4g} ns at "
+                                f"{loads[li] * 1e15:g} fF (more than the {tol:.0%} tolerance: not monotonic, issue 24)")
+    return None
+
+
+def monotonic(arcs):
+    """The delay and transition tables written as the largest value at each load or a lighter one (what
+    physical() allows to fall stays within the tolerance), so they grow with the load."""
+    for a in arcs:
+        for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            a[n] = [[max(row[:li + 1]) for li in range(len(row))] for row in a[n]]
+
+
+def short_resistors(pex, top, out):
+    """A copy of the R+C extraction with every resistor shorted (its two nodes merged, the port name kept):
+    the capacitances stay.  What the tables and the setup/hold bisection simulate: at 0.5 V a device
+    carries tens of nA, so its resistance is some MOhm against the wiring's kOhm at most, and the wiring's
+    RC (ps) is far below the edges (tens of ns), while each resistor's extra node costs every instance
+    of a deck (fa_ptl8r: 520 resistors).  xor2's tables at avens_s8 tt on both netlists agree within
+    0.03%; tests/test_views.py compares both netlists' setup and hold at one table point, and the
+    independent bench re-measures every table on the full R+C extraction."""
+    text = Path(pex).read_text().replace("\n+", " ")
+    ports = subckt_ports(pex, top)
+    parent = {}
+
+    def find(x):
+        while parent.get(x, x) != x:
+            x = parent[x]
+        return x
+    lines = text.splitlines()
+    for line in lines:
+        f = line.split()
+        if f and f[0].upper().startswith("R") and len(f) >= 4:
+            a, b = find(f[1]), find(f[2])
+            if a != b:
+                if b in ports:
+                    a, b = b, a
+                parent[b] = a
+    keep = []
+    for line in lines:
+        f = line.split()
+        if f and f[0].upper().startswith("R") and len(f) >= 4:
+            continue
+        if f and f[0][0].upper() in "XC" and not line.startswith("."):
+            n = 5 if f[0][0].upper() == "X" else 3
+            f = [f[0]] + [find(t) for t in f[1:n]] + f[n:]
+            if f[0][0].upper() == "C" and f[1] == f[2]:
+                continue
+            line = " ".join(f)
+        keep.append(line)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(keep) + "\n")
+    return Path(out).resolve()
 
 
 def leakage_instances(fn, ports, top, vdd, stop):
@@ -294,6 +446,45 @@ def _at(t, y, x):
     return y[n]
 
 
+def _slope(t, y, k):
+    """Fritsch-Carlson slope at point k: the harmonic mean of the secants beside it (0 at an extremum), so
+    the cubic between two points stays monotonic where the samples are."""
+    if k <= 0 or k >= len(t) - 1:
+        k0, k1 = (0, 1) if k <= 0 else (len(t) - 2, len(t) - 1)
+        return (y[k1] - y[k0]) / (t[k1] - t[k0])
+    d0 = (y[k] - y[k - 1]) / (t[k] - t[k - 1])
+    d1 = (y[k + 1] - y[k]) / (t[k + 1] - t[k])
+    if d0 * d1 <= 0:
+        return 0.0
+    h0, h1 = t[k] - t[k - 1], t[k + 1] - t[k]
+    w0, w1 = 2 * h1 + h0, h1 + 2 * h0
+    return (w0 + w1) / (w0 / d0 + w1 / d1)
+
+
+def _cross_smooth(t, y, level, t0, t1):
+    """The first time in [t0, t1] that y crosses level, on a monotone cubic through the samples (a slow
+    edge sampled at a geometric spacing is curved between its points: a straight line misplaces it)."""
+    for i in range(1, len(t)):
+        if t[i] < t0 or t[i - 1] > t1:
+            continue
+        if (y[i - 1] - level) * (y[i] - level) <= 0 and y[i] != y[i - 1]:
+            h = t[i] - t[i - 1]
+            m0, m1 = _slope(t, y, i - 1) * h, _slope(t, y, i) * h
+            f = lambda u: ((2 * u ** 3 - 3 * u ** 2 + 1) * y[i - 1] + (u ** 3 - 2 * u ** 2 + u) * m0        # noqa: E731
+                           + (-2 * u ** 3 + 3 * u ** 2) * y[i] + (u ** 3 - u ** 2) * m1 - level)
+            lo, hi = 0.0, 1.0
+            flo = f(lo)
+            for _ in range(40):
+                mid = (lo + hi) / 2
+                fm = f(mid)
+                if (fm <= 0) == (flo <= 0):
+                    lo, flo = mid, fm
+                else:
+                    hi = mid
+            return t[i - 1] + h * (lo + hi) / 2
+    return None
+
+
 def edge_timing(w, j, out, start, win, vdd, orise, full, what=""):
     """(delay, transition, swing) of instance j's output after input edge e.  Full-swing outputs are
     timed at 50% / 20-80% of VDD; reduced-swing ones at those fractions of the swing this edge has
@@ -305,23 +496,25 @@ def edge_timing(w, j, out, start, win, vdd, orise, full, what=""):
         raise AvensError(f"{what}: instance {j} output {out} swings only {1000 * (hi - lo):.0f} mV after its input edge")
     tin = _cross(t, vi, vdd / 2, t_a, t_b)
     mid, a, b = lo + 0.5 * (hi - lo), lo + SLEW_LO * (hi - lo), lo + SLEW_HI * (hi - lo)
-    tout = _cross(t, vo, mid, t_a, t_b)
-    ta, tb = (_cross(t, vo, a, t_a, t_b), _cross(t, vo, b, t_a, t_b))
+    tout = _cross_smooth(t, vo, mid, t_a, t_b)
+    ta, tb = (_cross_smooth(t, vo, a, t_a, t_b), _cross_smooth(t, vo, b, t_a, t_b))
     if None in (tin, tout, ta, tb):
         raise AvensError(f"{what}: instance {j} output {out} does not cross {lo:.3f}-{hi:.3f} V after its input edge")
     return tout - tin, abs(tb - ta), hi - lo
 
 
 def breakpoints(starts, slews, win):
-    """A source that only places time points: after each input edge, at a spacing that grows with the
-    time since the edge's middle (GROWTH), from a tenth of its transition.  The simulator must land on
+    """A source that only places time points: across each input ramp (RAMP_POINTS), then after the edge's
+    middle at a spacing that grows with the time since it (GROWTH), from a tenth of its transition.  The simulator must land on
     each, so a fast output edge is sampled finely and a slow one no more than it needs (the simulator's
     own step control lets a smooth subthreshold edge pass in a few steps)."""
     ts = set()
     for e, start in enumerate(starts):
         slew = slews[e // 2]
-        mid = start + slew / (SLEW_HI - SLEW_LO) / 2
+        ramp = slew / (SLEW_HI - SLEW_LO)
+        mid = start + ramp / 2
         ts.add(start)
+        ts.update(start + ramp * k / RAMP_POINTS for k in range(RAMP_POINTS + 1) if RAMP_POINTS)   # the output moves during a slow ramp
         dt = slew / 10
         while mid + dt < start + win:
             ts.add(mid + dt)
@@ -337,58 +530,65 @@ def window(fn, corner, slews):
     """Time each input edge is given: the cell's vector period twice, plus the slowest ramp."""
     return 2 * fn["period"][corner] + max(slews) / (SLEW_HI - SLEW_LO)
 
-
-def instance(j, top, ports, fn, arc, side, sign, edges, cl, starts, win, vdd, driven, lib, charge=False):
-    """Netlist and .meas lines of instance j: for each (k, slew) of `edges` the arc's input ramps up in
-    window 2k and down in window 2k + 1 (`starts`), with the side inputs at `side` and load cl on the
-    arc's output (5 fF on the others).  Measures e<j>_<w> (supply charge in window w) and, if `charge`,
-    q<j>_<0|1> (input charge over the middle transition's rise and fall); delay and transition come
-    from the waveforms v(i<j>), v(o<j>_<out>)."""
+def instance(j, top, ports, fn, pin, side, edges, cl, starts, win, vdd, charge=False, enable=None):
+    """Netlist and .meas lines of instance j: for each (k, slew) of `edges` the input `pin` (an ideal ramp,
+    pass-transistor and transmission-gate inputs included) ramps up in window 2k and down in window 2k + 1
+    (`starts`), with the other inputs held at `side` and load cl on every output.  Measures e<j>_<w> (supply
+    charge in window w) and, if `charge`, q<j>_<0|1> (the input source's charge over the last transition's
+    rising and falling window) with qa/qb, its current at the window's start and end; delay and transition
+    come from the waveforms v(i<j>), v(o<j>_<out>).  enable = (out, sign, other side state): a tri-state
+    enable edge, timed on its enabling edge only, the output released at the other level before it."""
     lines, meas = [f"VD{j} p{j} 0 {vdd}"], []
     node = {"VPWR": f"p{j}", "VPB": f"p{j}", "VGND": "0", "VNB": "0"}
     for k, x in side.items():
         node[k] = f"p{j}" if x else "0"
-    pin = arc["pin"]
     node[pin] = f"i{j}"
     for o in fn["outputs"]:
         node[o] = f"o{j}_{o}"
-        lines.append(f"CL{j}_{o} o{j}_{o} 0 {cl if o == arc['out'] else LOAD:g}")
+        lines.append(f"CL{j}_{o} o{j}_{o} 0 {cl:g}")
     pts, level = [(0.0, 0.0)], 0.0
-    if arc["kind"] == "three_state_enable":
+    if enable:
         # the output must start released at the other level, as a real tri-state bus does: enabled with
         # the side inputs at the other state until half a window before the edge, then released; the
         # side inputs take the arc's state a quarter window before the edge
+        _, sign, other = enable
         (k, _), = edges
         t_e = starts[2 * k]
         pts = [(0.0, vdd), (t_e - win / 2, vdd), (t_e - win / 2 + 1e-9, 0.0)]
         for p, x in side.items():
             node[p] = f"a{j}_{p}"
-            v0 = vdd * arc["other"][str(sign)][p]
+            v0 = vdd * other[p]
             lines.append(f"VA{j}_{p} a{j}_{p} 0 PWL(0 {v0} {t_e - win / 4:.6g} {v0} {t_e - win / 4 + 1e-9:.6g} {vdd * x})")
+    windows = [e for k, _ in edges for e in (2 * k, 2 * k + 1) if not (enable and e % 2)]
     for k, slew in edges:
         ramp = slew / (SLEW_HI - SLEW_LO)
         for e in (2 * k, 2 * k + 1):
-            if arc["kind"] == "three_state_enable" and e % 2:
+            if e not in windows:
                 continue
             new = vdd if e % 2 == 0 else 0.0
             pts += [(starts[e], level), (starts[e] + ramp, new)]
             level = new
-    if pin in driven:                   # own inverter as the driver: its input ramps the other way
-        pwl = " ".join(f"{t:.6g} {vdd - v:.4g}" for t, v in pts)
-        lines += [f"VI{j} g{j} 0 PWL({pwl})", f"XDRV{j} s{j} g{j} 0 p{j} p{j} 0 {lib}__inv_2", f"VS{j} s{j} i{j} 0"]
-        isrc = f"VS{j}"
-    else:
-        lines.append(f"VI{j} i{j} 0 PWL(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in pts) + ")")
-        isrc = f"VI{j}"
+    lines.append(f"VI{j} i{j} 0 PWL(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in pts) + ")")
     lines.append(f"XC{j} " + " ".join(node[p] for p in ports) + f" {top}")
-    for k, _ in edges:
-        for e in (2 * k, 2 * k + 1):
-            if arc["kind"] == "three_state_enable" and e % 2:
-                continue
-            meas.append(f".meas tran e{j}_{e} INTEG i(VD{j}) FROM={starts[e]:.6g} TO={starts[e] + win:.6g}")
-            if charge and k == len(starts) // 4:
-                meas.append(f".meas tran q{j}_{e % 2} INTEG i({isrc}) FROM={starts[e]:.6g} TO={starts[e] + win / 2:.6g}")
+    kmax = max(k for k, _ in edges)
+    for e in windows:
+        meas.append(f".meas tran e{j}_{e} INTEG i(VD{j}) FROM={starts[e]:.6g} TO={starts[e] + win:.6g}")
+        if charge and e // 2 == kmax:
+            a, b = starts[e], starts[e] + win
+            meas += [f".meas tran q{j}_{e % 2} INTEG i(VI{j}) FROM={a:.6g} TO={b:.6g}",
+                     f".meas tran qa{j}_{e % 2} FIND i(VI{j}) AT={a:.6g}",
+                     f".meas tran qb{j}_{e % 2} FIND i(VI{j}) AT={b - win / 1000:.6g}"]
     return lines, meas
+
+
+def saves(meas, probes):
+    """A `.save` of what the run reads: the probes and every vector a .meas line names.  Without it ngspice
+    keeps every node of every instance in memory (4.4 GB for a full adder's 60 instances)."""
+    import re
+    vecs = set(probes)
+    for line in meas:
+        vecs.update(m.lower() for m in re.findall(r"\b[iv]\([^()]+\)", line))
+    return ".save " + " ".join(sorted(vecs))
 
 
 def _grid(slews, loads):
@@ -457,10 +657,10 @@ def _off_grid(cell, lib, corner, workdir, lookup):
 def self_check(cell, lib, corner, data):
     """SPEC 6 on the fresh tables: every arc re-simulated at the off-grid point within 10% of their
     interpolation; [(arc, kind, simulated s, interpolated s, relative error)]."""
-    refs = {(a["pin"], a["out"], a["kind"]): a for a in data.get("arcs", [])}
+    refs = {(a["pin"], a["out"], a["kind"], a["sense"]): a for a in data.get("arcs", [])}
 
     def lookup(arc, kind, slew, load):
-        ref = refs.get((arc["pin"], arc["out"], arc["kind"]))
+        ref = refs.get((arc["pin"], arc["out"], arc["kind"], arc["sense"]))
         if ref is None:
             raise AvensError(f"{lib}__{cell}: the off-grid run found arc {arc['pin']}->{arc['out']} the tables lack")
         grid = ref[kind]

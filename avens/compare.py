@@ -83,7 +83,7 @@ def run(jobs=None):
         kit_extracted(c, work)
     tasks = [(run_kit, (c, v, k, work, work / f"kit_{c}_pex" / f"sky130_fd_sc_hd__{c}_pex.spice")) for c in KIT for v in (1.8, 0.5) for k in ("tt", "ss")]
     tasks += [(run_ours, (c, lib, k, work)) for lib in SLICES for c in OURS for k in ("tt", "ss")]
-    with ThreadPoolExecutor(jobs or os.cpu_count()) as ex:
+    with ThreadPoolExecutor(jobs or len(os.sched_getaffinity(0))) as ex:
         rows = list(ex.map(lambda t: t[0](*t[1]), tasks))
     (work / "rows.json").write_text(json.dumps(rows, indent=0, default=str))
     write(rows)

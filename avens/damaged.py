@@ -155,7 +155,7 @@ def case_liberty_delay_halved(d):
     text = lib_path("avens_s8", "tt").read_text()
     cell = re.search(r"cell \(avens_s8__inv_1\) \{.*?\n  \}\n", text, re.S)
     block = cell.group(0)
-    tab = re.search(r"(cell_rise \(delay_5x5\) \{.*?values \( \\\n)(.*?)(\);)", block, re.S)
+    tab = re.search(r"(cell_rise \(delay_\d+x\d+\) \{.*?values \( \\\n)(.*?)(\);)", block, re.S)
     halved = re.sub(r"[0-9.]+(?:e[-+]?\d+)?", lambda m: f"{float(m.group(0)) / 2:.4g}", tab.group(2))
     bad = text.replace(block, block.replace(tab.group(0), tab.group(1) + halved + tab.group(3)))
     (d / "avens_s8__tt_025C_0v50.lib").write_text(bad)

@@ -31,13 +31,13 @@ import re
 from pathlib import Path
 
 from . import AvensError, ROOT
-from .characterize import SLEW_HI, SLEW_LO, table_slews
+from .characterize import SLEW_HI, SLEW_LO, short_resistors, table_slews
 from .checks import LOAD, VDD, subckt_ports
 from .corners import model, temp
 from .verify import ngspice
 from .verify._run import pdk_root
 
-CONSTRAINT_SLEWS = (0, 4)               # indices into the table transitions for the 2x2 constraint tables
+CONSTRAINT_SLEWS = (0, -1)              # the table transitions of the 2x2 constraint tables: the first and last
 STEPS = 8
 MAXSTEP = 25            # bisection runs: the longest time step is the edge window / MAXSTEP (no forced points)
 SPAN = 0.35             # the search runs from -SPAN to +SPAN edge windows around the clock edge
@@ -85,49 +85,9 @@ def clock_instances(j, top, ports, fn, slews, cl, starts, win, vdd, charge):
     return lines, meas
 
 
-def short_resistors(pex, top, out):
-    """A copy of the R+C extraction with every resistor shorted (its two nodes merged, the port name kept):
-    the capacitances stay.  For the setup/hold bisection, which runs the cell a dozen times: at 0.5 V a
-    device carries tens of nA, so its resistance is some MOhm against the wiring's kOhm at most, and the
-    wiring's RC (ps) is far below the edges (tens of ns); tests/test_views.py compares both netlists'
-    setup and hold at one table point."""
-    text = Path(pex).read_text().replace("\n+", " ")
-    ports = subckt_ports(pex, top)
-    parent = {}
-
-    def find(x):
-        while parent.get(x, x) != x:
-            x = parent[x]
-        return x
-    lines = text.splitlines()
-    for line in lines:
-        f = line.split()
-        if f and f[0].upper().startswith("R") and len(f) >= 4:
-            a, b = find(f[1]), find(f[2])
-            if a != b:
-                if b in ports:
-                    a, b = b, a
-                parent[b] = a
-    keep = []
-    for line in lines:
-        f = line.split()
-        if f and f[0].upper().startswith("R") and len(f) >= 4:
-            continue
-        if f and f[0][0].upper() in "XC" and not line.startswith("."):
-            n = 5 if f[0][0].upper() == "X" else 3
-            f = [f[0]] + [find(t) for t in f[1:n]] + f[n:]
-            if f[0][0].upper() == "C" and f[1] == f[2]:
-                continue
-            line = " ".join(f)
-        keep.append(line)
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text("\n".join(keep) + "\n")
-    return Path(out).resolve()
-
-
 def characterize(cell, lib, corner, fn, pex, workdir, vdd=VDD, slews=None, loads=None, constraints=True):
     """Tables of a sequential cell; the dict avens.export.liberty writes (arcs, constraints, clock limit)."""
-    from .characterize import LOADS, SLEW, STEPS as TSTEPS, TRTOL, breakpoints, edge_timing, instance, leakage_instances, window
+    from .characterize import LOADS, STEPS as TSTEPS, TRTOL, breakpoints, edge_timing, instance, leakage_instances, saves, window
     top = f"{lib}__{cell}"
     slews, loads = slews or table_slews(corner), loads or LOADS
     ports = subckt_ports(pex, top)
@@ -149,8 +109,7 @@ def characterize(cell, lib, corner, fn, pex, workdir, vdd=VDD, slews=None, loads
         for li, cl in enumerate(loads):
             j = len(inst)
             inst.append(("dq", li))
-            ln, ms = instance(j, top, ports, fn, dq, {clk: 1}, +1, list(enumerate(slews)), cl, starts, win, vdd,
-                              set(), lib, charge=li == len(loads) // 2)
+            ln, ms = instance(j, top, ports, fn, dpin, {clk: 1}, list(enumerate(slews)), cl, starts, win, vdd)
             lines += ln
             meas += ms
             probes += [f"v(i{j})", f"v(o{j}_{q})"]
@@ -158,9 +117,11 @@ def characterize(cell, lib, corner, fn, pex, workdir, vdd=VDD, slews=None, loads
     leak_lines, leak_meas, states = leakage_instances(fn, ports, top, vdd, stop)
     deck = "\n".join([
         f"* Avens sequential characterization: {top}, corner {corner}, VDD={vdd} V, {len(inst)} instances",
-        f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {model(corner)}", f".include {pex}",
+        f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {model(corner)}",
+        f".include {short_resistors(pex, top, Path(workdir) / f'{top}_rshort.spice')}",
         f".option temp={temp(corner)} tnom=25", ".option gmin=1e-15", ".options klu", f".options trtol={TRTOL}",
-        *lines, *leak_lines, breakpoints(starts, slews, win), *meas, *leak_meas, ".control", "set wr_singlescale",
+        *lines, *leak_lines, breakpoints(starts, slews, win), *meas, *leak_meas, saves(meas + leak_meas, probes),
+        ".control", "set wr_singlescale",
         "set wr_vecnames", f"tran {win / TSTEPS:.6g} {stop:.6g}", "wrdata wave.txt " + " ".join(probes),
         ".endc", ".end", ""])
     m, _ = ngspice.simulate(deck, workdir, f"char_{corner}")

@@ -17,9 +17,12 @@ is the tolerances (avens/requirements.py, data).  What it measures and how:
   max_capacitance), every output loaded; an output that changes level is an arc in that state: its sense
   there, its delay (input threshold to output threshold), its transition (slew thresholds, divided by the
   derate) and whether it ends within 5% of its rail;
-- the Liberty must time each arc for its worst state (its table within the tolerance of the largest
-  delay and transition over the states) and have the arc's sense and type as measured (combinational,
-  three_state_enable where the output leaves high impedance), and no arc that the cell does not have;
+- the Liberty must time each arc for its worst state: an arc has one timing group or one per sense, each
+  holding where its `when` (if any) is true and for the edges its sense allows; each group's table must be
+  within the tolerance of the largest delay and transition over the states it holds in, every state the
+  cell switches in must be held by a group, and the arc's sense and type must be as measured
+  (combinational, three_state_enable where the output leaves high impedance), with no arc that the cell
+  does not have;
 - internal energy of an input edge: what the instance's supply delivers from the edge to the end of its
   window, less the static current before and after the edge over the same time (leakage is booked
   apart), less C * VDD * dV on every rising output; the timer books per output edge the arc's rise_power
@@ -27,8 +30,9 @@ is the tolerances (avens/requirements.py, data).  What it measures and how:
   compared as the mean over the states that make the same output edges, within the tolerance of the larger
   of that energy and the switching energy the timer adds (a falling output's is near zero);
 - pin capacitance: the charge the input's source delivers over the edge's window (static current
-  excluded) over VDD, the largest over states, against rise_capacitance / fall_capacitance, and their
-  mean against capacitance;
+  excluded) over VDD at the limit point (max_transition, every output at its max_capacitance: the most
+  the input costs its driver, since a transmission-gate input also charges what it passes to), the
+  largest over states, against rise_capacitance / fall_capacitance, and their mean against capacitance;
 - leakage: the static power of an instance per input vector at the operating point (gmin 1e-15), its
   supply's and what its high inputs feed into it, against each `when` state's leakage_power and their mean
   against cell_leakage_power;
@@ -303,15 +307,15 @@ def combinational(h, cell, top, pex, work, pdk, reltol):
     timing = {}
     power = {}
     for o in outs:
-        for t in sig[o].get_groups("timing"):
-            timing[(_s(t["related_pin"]), o)] = t
+        for t in sig[o].get_groups("timing"):          # an arc may have a group per sense (and `when`)
+            timing.setdefault((_s(t["related_pin"]), o), []).append(t)
         for pw in sig[o].get_groups("internal_power"):
             power[(_s(pw["related_pin"]), o)] = pw
     tri = {o: _s(sig[o]["three_state"]) for o in outs if sig[o]["three_state"] is not None}
     func = {o: _s(sig[o]["function"]) for o in outs if sig[o]["function"] is not None}
     port_list = ports(pex, top)
     leak_rows = leakage(h, cell, ins, pg, port_list, top)
-    tabs = [table(g) for t in timing.values() for k in ("cell_rise", "cell_fall") for g in t.get_groups(k)]
+    tabs = [table(g) for ts in timing.values() for t in ts for k in ("cell_rise", "cell_fall") for g in t.get_groups(k)]
     instances, vals = [], {}
     T = h["time"]
     if not tabs:
@@ -320,6 +324,8 @@ def combinational(h, cell, top, pex, work, pdk, reltol):
     first = tabs[0]
     max_tr = min(float(sig[o]["max_transition"] or h["max_transition"] or first[0][-1]) for o in outs)
     max_cap = {o: float(sig[o]["max_capacitance"] or first[1][-1]) for o in outs}
+    # an input may have its own, lower limit (a pass-transistor output would pass its slowest edges on slower)
+    in_tr = {p: min(max_tr, float(sig[p]["max_transition"])) for p in ins if sig[p]["max_transition"] is not None}
     points = grid_points(first, (max_tr, None))
     frac = h["slew_upper_threshold_pct_rise"] - h["slew_lower_threshold_pct_rise"]
     ramp = lambda s: s * T * h["derate"] / frac                                   # noqa: E731
@@ -329,8 +335,8 @@ def combinational(h, cell, top, pex, work, pdk, reltol):
         # the window of an edge at this point: its ramp plus WINDOW times the slowest delay + transition
         # the Liberty gives here (the output must have settled by its end: checked)
         big = 0.0
-        for (p, o), t in timing.items():
-            for d, s in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        for (p, o), ts in timing.items():
+            for t, (d, s) in itertools.product(ts, (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))):
                 if t.get_groups(d) and t.get_groups(s):
                     big = max(big, lookup(table(t.get_group(d)), slew, loads0[o])
                               + lookup(table(t.get_group(s)), slew, loads0[o]))
@@ -339,13 +345,14 @@ def combinational(h, cell, top, pex, work, pdk, reltol):
         lines, meas = [f"VHI hi 0 {vdd}"], []
         for p in ins:
             others = [q for q in ins if q != p]
+            s_p = min(slew, in_tr[p]) if k == len(points) - 1 and p in in_tr else slew      # the limit point
             for bits in itertools.product((0, 1), repeat=len(others)):
                 side = dict(zip(others, bits))
                 for pre in ([0.0, vdd] if p in enable_pins else [None]):
                     j = len(instances)
                     loads = dict(loads0)
-                    it = {"pin": p, "side": side, "point": k, "slew": slew, "loads": loads, "pre": pre, "W": W}
-                    ln, ms, it["edges"] = _instance(j, h, top, port_list, pg, ins, outs, tri, p, side, slew,
+                    it = {"pin": p, "side": side, "point": k, "slew": s_p, "loads": loads, "pre": pre, "W": W}
+                    ln, ms, it["edges"] = _instance(j, h, top, port_list, pg, ins, outs, tri, p, side, s_p,
                                                      loads, pre, t1, W, ramp)
                     if not it["edges"]:
                         continue
@@ -579,7 +586,7 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
                 if end is None or abs(end - rail) > RAIL * vdd:
                     level_bad.append((p, o, orise, k, side, end))
                 d = None if tm is None else (tm - tin) / T
-                meas.setdefault((p, o, orise, k), []).append((d, tr, side))
+                meas.setdefault((p, o, orise, k), []).append((d, tr, side, None if it["pre"] is not None else orise == inrise))
             # energy of this input edge, static current excluded, switching energy of rising outputs excluded
             q, sa, sb = charge(vals, f"q{j}{e}"), vals.get(f"sa{j}{e}"), vals.get(f"sb{j}{e}")
             if None not in (q, sa, sb):
@@ -600,7 +607,7 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
                     group = ", ".join(f"{o} {'rise' if orise else 'fall'}" for o, orise, _ in switching)
                     energy.setdefault((p, group, k), []).append((e_int, libe, sw, side))
             c, ia, ib = charge(vals, f"c{j}{e}"), vals.get(f"ia{j}{e}"), vals.get(f"ib{j}{e}")
-            if None not in (c, ia, ib) and k == 1 and (it["pre"] is None or it["pre"] == 0):
+            if None not in (c, ia, ib) and k == len(points) - 1 and (it["pre"] is None or it["pre"] == 0):
                 qin = c - (ia * (tin - start) + ib * (start + W - tin))
                 pin_charge.setdefault((p, inrise), []).append(abs(qin) / vdd / h["cap"])
     # an output edge that the first point shows must show at every point (at the limit point too)
@@ -609,25 +616,36 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
             rows.append(_row("limits" if k == len(points) - 1 else "cell_rise", f"{p}->{o} edge", None, None, None,
                              ok=False, note=f"{o} follows {p} {'rising' if e == 'r' else 'falling'} at {side} at the "
                              f"first point but does not switch within its window at point {k} {points[k]}"))
-    # arcs and senses against the Liberty
+    # arcs and senses against the Liberty: an arc may have one group, or one per sense (each may hold only
+    # `when` its condition on the other inputs is true); every state the cell switches the output in must be
+    # timed by a group that holds there with that sense, and every group must time some state
     for (p, o), s in sorted(seen.items()):
-        t = timing.get((p, o))
+        ts = timing.get((p, o))
         if "enable" in s:
             mtype = "three_state_enable"
             dirs = {orise for _, orise in s["enable"]}
             msense = "non_unate" if len(dirs) == 2 else ("positive_unate" if True in dirs else "negative_unate")
+            states = [(side, None) for side, _ in s["enable"]]
         else:
             mtype = "combinational"
             msense = ("non_unate" if s["pos"] and s["neg"] else "positive_unate" if s["pos"] else "negative_unate")
-        if t is None:
+            states = [(side, True) for side in s["pos"]] + [(side, False) for side in s["neg"]]
+        if not ts:
             rows.append(_row("sense", f"{p}->{o}", None, None, None, ok=False,
                              note=f"the cell has this arc ({msense}), the Liberty has no timing group for it"))
             continue
-        lsense, ltype = _s(t["timing_sense"]), _s(t["timing_type"] or "combinational")
-        ok = lsense == msense and ltype == mtype
-        rows.append(_row("sense", f"{p}->{o}", None, None, None, ok=ok,
-                         note=f"Liberty {lsense} {ltype}, measured {msense} {mtype}"))
-        # the function against the measured levels
+        lsenses = sorted({_s(t["timing_sense"]) for t in ts})
+        lsense = lsenses[0] if len(lsenses) == 1 else "non_unate"
+        ltype = "/".join(sorted({_s(t["timing_type"] or "combinational") for t in ts}))
+        uncovered = [side for side, follows in states if not any(holds(t, side, follows) for t in ts)]
+        idle = [t for t in ts if not any(holds(t, side, follows) for side, follows in states)]
+        ok = lsense == msense and ltype == mtype and not uncovered and not idle
+        note = f"Liberty {'+'.join(lsenses)} {ltype} ({len(ts)} group{'s' if len(ts) > 1 else ''}), measured {msense} {mtype}"
+        if uncovered:
+            note += f"; no group times the state {_when(uncovered[0])}"
+        if idle:
+            note += f"; the group {_group(idle[0])} times no state the cell switches in"
+        rows.append(_row("sense", f"{p}->{o}", None, None, None, ok=ok, note=note))
     for (p, o), t in sorted(timing.items()):
         if (p, o) not in seen:
             rows.append(_row("sense", f"{p}->{o}", None, None, None, ok=False,
@@ -636,41 +654,44 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
         bad = _function_mismatch(ins, o, f, tri.get(o), instances, vals, vdd)
         rows.append(_row("sense", f"function of {o}", None, None, None, ok=not bad,
                          note=f"Liberty \"{f}\"" + (f"; the cell differs at {bad}" if bad else ": the cell agrees in every state")))
-    # delays and transitions: the Liberty against the worst state
+    # delays and transitions: each group against the worst of the states it holds in
     for (p, o, orise, k), ms in sorted(meas.items(), key=lambda x: (x[0][0], x[0][1], x[0][2], x[0][3])):
-        t = timing.get((p, o))
-        if t is None:
+        ts = timing.get((p, o))
+        if not ts:
             continue
-        slew = points[k][0]
+        slew = next(it["slew"] for it in instances if it["pin"] == p and it["point"] == k)
         load = next(it["loads"][o] for it in instances if it["pin"] == p and it["point"] == k and o in it["loads"])
         pt = [round(slew, 4), round(load, 4)]
         key = "limits" if k == len(points) - 1 else None
-        for name, idx in ((f"cell_{'rise' if orise else 'fall'}", 0), (f"{'rise' if orise else 'fall'}_transition", 1)):
-            grp = t.get_groups(name)
-            vals_ = [(m[idx], m[2]) for m in ms]
-            if not grp:
-                continue
-            libv = lookup(table(grp[0]), slew, load)
-            if any(v is None for v, _ in vals_):
-                side = next(s for v, s in vals_ if v is None)
-                rows.append(_row(name, f"{p}->{o} {name}", pt, libv, None, ok=False,
-                                 note=f"the output does not cross its thresholds at {_when(side)}"))
-                continue
-            worst, wside = max(vals_, key=lambda x: x[0])
-            best, bside = min(vals_, key=lambda x: x[0])
-            note = f"worst at {_when(wside)}"
-            if len(vals_) > 1:
-                note += f"; best {best:.4g} at {_when(bside)}" if best < worst * 0.999 else f"; alike in all {len(vals_)} states"
-            r = _row(name, f"{p}->{o} {name}", pt, libv, worst, note=note)
-            if key:
-                r["limit"] = True
-            rows.append(r)
+        for t in ts:
+            mine = [m for m in ms if holds(t, m[2], m[3])]
+            label = f"{p}->{o}" + (f" {_group(t)}" if len(ts) > 1 else "")
+            for name, idx in ((f"cell_{'rise' if orise else 'fall'}", 0), (f"{'rise' if orise else 'fall'}_transition", 1)):
+                grp = t.get_groups(name)
+                vals_ = [(m[idx], m[2]) for m in mine]
+                if not grp or not vals_:
+                    continue
+                libv = lookup(table(grp[0]), slew, load)
+                if any(v is None for v, _ in vals_):
+                    side = next(s for v, s in vals_ if v is None)
+                    rows.append(_row(name, f"{label} {name}", pt, libv, None, ok=False,
+                                     note=f"the output does not cross its thresholds at {_when(side)}"))
+                    continue
+                worst, wside = max(vals_, key=lambda x: x[0])
+                best, bside = min(vals_, key=lambda x: x[0])
+                note = f"worst at {_when(wside)}"
+                if len(vals_) > 1:
+                    note += f"; best {best:.4g} at {_when(bside)}" if best < worst * 0.999 else f"; alike in all {len(vals_)} states"
+                r = _row(name, f"{label} {name}", pt, libv, worst, note=note)
+                if key:
+                    r["limit"] = True
+                rows.append(r)
     for (p, o, orise, k, side, end) in level_bad:
         rows.append(_row("limits" if k == len(points) - 1 else "cell_rise" if orise else "cell_fall",
                          f"{p}->{o} {'rise' if orise else 'fall'} level", None, None, end, ok=False,
                          note=f"ends at {end if end is None else round(end, 4)} V, not within {RAIL:.0%} of its rail, at "
                               f"point {k} {_when(side)}"))
-    rows += limit_rows(sig, outs, [t for t in timing.values()])
+    rows += limit_rows(sig, outs, [t for ts in timing.values() for t in ts], ins)
     # internal energy per input edge
     for (p, group, k), es in sorted(energy.items()):
         sim = sum(x[0] for x in es) / len(es) / h["energy"]
@@ -706,7 +727,21 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
     return rows
 
 
-def limit_rows(sig, outs, timings):
+def holds(t, side, follows):
+    """Whether timing group t times an edge in state `side` (the other inputs) whose output follows the
+    input (True), inverts it (False) or is an enable edge (None): its `when` is true there, and its sense
+    allows the edge."""
+    if t["when"] is not None and not boolean(_s(t["when"]), side):
+        return False
+    sense = _s(t["timing_sense"])
+    return follows is None or sense == "non_unate" or (sense == "positive_unate") == follows
+
+
+def _group(t):
+    return _s(t["timing_sense"]) + (f" when {_s(t['when'])}" if t["when"] is not None else "")
+
+
+def limit_rows(sig, outs, timings, ins=()):
     """max_transition and max_capacitance of each output against its tables' axes: a limit is the extent the
     tables were characterized over, no less than the smallest index, no more than the largest (beyond it a
     timer extrapolates) and not below it by more than the delay tolerance (a min put where the max belongs
@@ -727,6 +762,15 @@ def limit_rows(sig, outs, timings):
             ok = lo <= lim <= hi * (1 + 1e-9) and lim >= hi * (1 - tol)
             rows.append(_row("limits", f"{o} {attr}", None, lim, hi, ok=ok,
                              note=f"the tables' index runs {lo:g} ... {hi:g}"))
+    tabs = [table(g) for t in timings for k in ("cell_rise", "cell_fall") for g in t.get_groups(k)]
+    for p in ins:
+        # an input's own limit: within the tables' transitions (the limit point measures the cell there)
+        if sig[p]["max_transition"] is None or not tabs:
+            continue
+        lim = float(sig[p]["max_transition"])
+        lo, hi = min(t[0][0] for t in tabs), max(t[0][-1] for t in tabs)
+        rows.append(_row("limits", f"{p} max_transition", None, lim, hi, ok=lo <= lim <= hi * (1 + 1e-9),
+                         note=f"an input's own limit; the tables' index runs {lo:g} ... {hi:g}"))
     return rows
 
 

@@ -1,8 +1,9 @@
 """The independent Liberty bench (issue 23, SPEC 10): tb/libbench.py shares no code with the characterizer,
 make test runs it on every cell of every slice at tt and ss (build/<slice>/<cell>/bench/<corner>.json), its
 misses are rows of the not-met list, and each damaged Liberty copy is caught: a factor 2 on each entry type,
-rise and fall swapped on one arc, a sense flipped, a best side state put where the worst belongs, a max limit
-replaced by a min; and a table scaled to just past the tolerance fails where just inside it passes."""
+rise and fall swapped on one arc, a sense flipped, the `when` of two sense groups swapped, a sense group
+dropped, a best side state put where the worst belongs, a max limit replaced by a min; and a table scaled to
+just past the tolerance fails where just inside it passes."""
 import ast
 import json
 import re
@@ -154,6 +155,35 @@ def test_rise_and_fall_swapped_is_caught(tmp_path):
 def test_a_flipped_sense_is_caught(tmp_path):
     d = _damaged(tmp_path, "avens_s8", "tt", "inv_1", lambda b: b.replace("negative_unate", "positive_unate"))
     assert _new_misses(d, "avens_s8", "inv_1", "tt", "timing_sense/timing_type")
+
+
+def _xor_groups(block):
+    """xor2's two timing groups of A -> X (issue 24: one per sense, each with its `when`)."""
+    groups = re.findall(r"      timing \(\) \{\n.*?\n      \}\n", block, re.S)
+    mine = [g for g in groups if 'related_pin : "A"' in g]
+    assert len(mine) == 2 and {re.search(r"when : \"(.*?)\"", g).group(1) for g in mine} == {"B", "!B"}, mine
+    return mine
+
+
+def test_swapped_whens_are_caught(tmp_path):
+    """xor2 A -> X: the positive_unate group's `when` (!B) and the negative_unate group's (B) swapped: each
+    group then holds in a state whose edges its sense does not allow, and no group times the cell there."""
+    def edit(block):
+        a, b = _xor_groups(block)
+        wa, wb = (re.search(r'when : "(.*?)"', g).group(0) for g in (a, b))
+        return block.replace(a, a.replace(wa, "@@")).replace(b, b.replace(wb, wa)).replace("@@", wb)
+    d = _damaged(tmp_path, "avens_s8", "tt", "xor2", edit)
+    assert _new_misses(d, "avens_s8", "xor2", "tt", "timing_sense/timing_type")
+
+
+def test_a_dropped_sense_group_is_caught(tmp_path):
+    """xor2 A -> X with its positive_unate group removed: the states with B=0 are timed by no group."""
+    def edit(block):
+        pos = next(g for g in _xor_groups(block) if "positive_unate" in g)
+        return block.replace(pos, "")
+    d = _damaged(tmp_path, "avens_s8", "tt", "xor2", edit)
+    miss = _new_misses(d, "avens_s8", "xor2", "tt", "timing_sense/timing_type")
+    assert miss and "no group times the state B=0" in miss[0]["note"], miss
 
 
 def test_a_min_for_a_max_limit_is_caught(tmp_path):

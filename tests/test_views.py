@@ -168,7 +168,7 @@ def test_liberty_tables_and_tristate():
     y = next(p for p in cells["avens_s8__inv_1"].get_groups("pin") if str(p.args[0]) == "Y")
     t = y.get_groups("timing")[0]
     v = t.get_group("cell_rise").get_array("values")
-    assert v.shape == (5, 5) and (v > 0).all()
+    assert v.shape == (9, 5) and (v > 0).all()
     assert (v[:, 1:] >= v[:, :-1]).all(), "delay grows with the load"
     assert str(cells["avens_s8__tieh"].get_groups("pin")[0]["function"]).strip('"') == "1"
     assert cells["avens_s8__tap"]["dont_use"]
@@ -296,7 +296,7 @@ def test_liberty_sequential_groups():
         assert ((s + h) > 0).all(), "a real capture window: setup + hold > 0 at every table point"
         q = {str(t["timing_type"]): t for t in pins["Q"].get_groups("timing")}
         assert "rising_edge" in q and str(q["rising_edge"]["related_pin"]).strip('"') == clk
-        assert q["rising_edge"].get_group("cell_rise").get_array("values").shape == (5, 5)
+        assert q["rising_edge"].get_group("cell_rise").get_array("values").shape == (9, 5)
         if cell == "dlxtp_1":
             assert str(q["combinational"]["related_pin"]).strip('"') == "D"
 

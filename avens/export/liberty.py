@@ -155,7 +155,7 @@ def header(lib, corner, vdd, slews, loads, cslews):
     g = [Group("operating_conditions", [conditions(corner, vdd)],
                [Attribute("process", 1.0), Attribute("temperature", float(t)), Attribute("voltage", vdd),
                 Attribute("tree_type", "balanced_tree")]),
-         Group("lu_table_template", ["delay_5x5"], [Attribute("variable_1", "input_net_transition"),
+         Group("lu_table_template", [template("delay", slews, loads)], [Attribute("variable_1", "input_net_transition"),
                                                   Attribute("variable_2", "total_output_net_capacitance"),
                                                   Attribute("index_1", [_index(slews, 1e9)]),
                                                   Attribute("index_2", [_index(loads, 1e15)])]),
@@ -163,7 +163,7 @@ def header(lib, corner, vdd, slews, loads, cslews):
                                                        Attribute("variable_2", "related_pin_transition"),
                                                        Attribute("index_1", [_index(cslews, 1e9)]),
                                                        Attribute("index_2", [_index(cslews, 1e9)])]),
-         Group("power_lut_template", ["energy_5x5"], [Attribute("variable_1", "input_transition_time"),
+         Group("power_lut_template", [template("energy", slews, loads)], [Attribute("variable_1", "input_transition_time"),
                                                     Attribute("variable_2", "total_output_net_capacitance"),
                                                     Attribute("index_1", [_index(slews, 1e9)]),
                                                     Attribute("index_2", [_index(loads, 1e15)])])]
@@ -205,7 +205,10 @@ def cell_group(lib, cell, data, area):
     la, lg = _leakage(data)
     attrs += la
     groups += lg
-    groups += [_input_pin(p, data["capacitance"][p]) for p in fn["inputs"]]
+    # an input whose edges a pass-transistor output would pass on slower than max_transition: its own limit
+    lim = data.get("max_transition") or {}
+    groups += [_input_pin(p, data["capacitance"][p], [Attribute("max_transition", sig(lim[p] * 1e9))] if p in lim else [])
+               for p in fn["inputs"]]
     slews, loads = data["slews"], data["loads"]
     truth = [(v, o) for v, o in data["truth"]]
     for o in fn["outputs"]:
@@ -216,12 +219,14 @@ def cell_group(lib, cell, data, area):
             pa.append(Attribute("three_state", EscapedString(expression(fn["inputs"], [(v, {o: int(out[o] == "z")}) for v, out in truth], o))))
         else:
             pa.append(Attribute("function", EscapedString(expression(fn["inputs"], truth, o))))
-        pa += [Attribute("max_capacitance", sig(max(loads) * 1e15)), Attribute("max_transition", sig(max(slews) * 1e9)),
+        cap = (data.get("max_capacitance") or {}).get(o) or max(loads)
+        pa += [Attribute("max_capacitance", sig(cap * 1e15)), Attribute("max_transition", sig(max(slews) * 1e9)),
                Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
-        pg = []
+        pg, powered = [], set()
         for arc in data["arcs"]:
             if arc["out"] == o:
-                pg += _arc_groups(arc, slews, loads)
+                pg += _arc_groups(arc, slews, loads, power=arc["pin"] not in powered)
+                powered.add(arc["pin"])
         groups.append(Group("pin", [o], pa, pg))
     return Group("cell", [f"{lib}__{cell}"], attrs, groups)
 
@@ -244,16 +249,35 @@ def _input_pin(p, c, extra=()):
                               Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")])
 
 
-def _arc_groups(arc, slews, loads, extra=()):
-    """The timing and internal_power groups of one characterized arc."""
+def template(kind, slews, loads):
+    """The table template's name: its kind and size (delay_9x5)."""
+    return f"{kind}_{len(slews)}x{len(loads)}"
+
+
+def when_of(states, inputs):
+    """The `when` of a timing group that holds for some side states: their sum of products, minimal."""
+    others = [p for p in inputs if p in states[0]]
+    syms = {p: sympy.Symbol(p) for p in others}
+    f = sympy.logic.SOPform([syms[p] for p in others], [[s[p] for p in others] for s in states])
+    return _text(f)
+
+
+def _arc_groups(arc, slews, loads, extra=(), power=True):
+    """The timing group of one characterized arc (and, if `power`, the internal_power group of its pin and
+    output: one per pin and output, though a non-unate arc has a timing group per sense)."""
     tg = [Attribute("related_pin", EscapedString(arc["pin"])), Attribute("timing_sense", arc["sense"]),
           Attribute("timing_type", arc["kind"]), *extra]
-    sub = [_table(n, "delay_5x5", arc[n], 1e9, slews, loads)
+    if arc.get("when"):
+        tg.append(Attribute("when", EscapedString(when_of(arc["when"], sorted(arc["when"][0])))))
+    sub = [_table(n, template("delay", slews, loads), arc[n], 1e9, slews, loads)
            for n in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
            if all(v is not None for row in arc[n] for v in row)]
-    pw = [_table(n, "energy_5x5", arc[n], 1e15, slews, loads) for n in ("rise_power", "fall_power")
-          if all(v is not None for row in arc[n] for v in row)]
-    return [Group("timing", [], tg, sub), Group("internal_power", [], [Attribute("related_pin", EscapedString(arc["pin"]))], pw)]
+    out = [Group("timing", [], tg, sub)]
+    if power:
+        pw = [_table(n, template("energy", slews, loads), arc[n], 1e15, slews, loads) for n in ("rise_power", "fall_power")
+              if all(v is not None for row in arc[n] for v in row)]
+        out.append(Group("internal_power", [], [Attribute("related_pin", EscapedString(arc["pin"]))], pw))
+    return out
 
 
 def sequential_cell(lib, cell, fn, data, attrs, groups):

@@ -127,7 +127,7 @@ def pin_access(libs, workdir, lef_paths=None, jobs=None):
         out[lib] = {c[0]: {} for c in cells}
         todo += [(lib, lef_path, site, height, c, o) for c in cells if c[2] for o in ORIENTS]
     todo.sort(key=lambda t: -t[4][1])                       # widest (slowest) cells first
-    with ThreadPoolExecutor(jobs or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(jobs or len(os.sched_getaffinity(0))) as pool:        # the cores this run may use
         res = pool.map(lambda t: cell_access(t[1], t[4], t[3], t[2], t[5], Path(workdir) / t[0] / t[5] / t[4][0]), todo)
         for t, r in zip(todo, res):
             out[t[0]][t[4][0]].update({(t[5], p): n for p, n in r.items()})

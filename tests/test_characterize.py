@@ -1,0 +1,100 @@
+"""The characterizer's own gates (issue 24): every side state is a stimulus, one timing group per sense
+with its `when`, monotonic tables (a fall with the load just past the Liberty tolerance fails, just inside
+is written as the largest value at a lighter load),
+and the limits (an output transition just past max_transition moves max_capacitance or an input's
+max_transition; an output that cannot drive the spec's load fails)."""
+
+from avens.cells import function
+from avens.characterize import LOADS, limits, monotonic, physical, stimuli, table_slews
+from avens.checks import LOAD
+from avens.export.liberty import when_of
+from avens.requirements import LIBERTY_TOL
+
+
+def _truth(cell):
+    from avens.characterize import truth_table
+    import tempfile
+    with tempfile.TemporaryDirectory() as d:
+        return truth_table(cell, function(cell), d)
+
+
+def test_every_side_state_is_a_stimulus():
+    edges, enables = stimuli(function("xor2"), _truth("xor2"))
+    a = [e for e in edges if e["pin"] == "A"]
+    assert sorted((e["side"]["B"], e["outs"]["X"]) for e in a) == [(0, +1), (1, -1)]
+    edges, _ = stimuli(function("nand2_1"), _truth("nand2_1"))
+    # B=0 masks A: no output edge, but the state is run for A's charge
+    assert sorted((e["side"]["B"], e["outs"]) for e in edges if e["pin"] == "A") == [(0, {}), (1, {"Y": -1})]
+    edges, _ = stimuli(function("fa_mirror28"), _truth("fa_mirror28"))
+    assert len([e for e in edges if e["pin"] == "A"]) == 4
+    assert sum(1 for e in edges if e["pin"] == "A" and "COUT" in e["outs"]) == 2
+    edges, enables = stimuli(function("tinv"), _truth("tinv"))
+    assert [(a["pin"], a["out"], sorted(g for _, g in a["states"])) for a in enables] == [("EN", "Z", [-1, 1])]
+    assert not [e for e in edges if e["pin"] == "EN"]
+
+
+def test_when_of_the_states_of_a_sense():
+    assert when_of([{"B": 1}], ["B"]) == "B"
+    assert when_of([{"B": 0, "CIN": 0}, {"B": 1, "CIN": 1}], ["B", "CIN"]) in ("(!B&!CIN)|(B&CIN)", "(B&CIN)|(!B&!CIN)")
+
+
+SL = table_slews("tt")
+
+
+def _arc(trans=None, delay=None):
+    grid = lambda f: [[f(si, li) for li in range(len(LOADS))] for si in range(len(SL))]      # noqa: E731
+    base = lambda si, li: 50e-9 + SL[si] * 0.3 + LOADS[li] * 1e7                               # noqa: E731
+    return {"pin": "A", "out": "Y", "sense": "negative_unate", "kind": "combinational",
+            "cell_rise": grid(delay or base), "cell_fall": grid(delay or base),
+            "rise_transition": grid(trans or base), "fall_transition": grid(trans or base)}
+
+
+def test_a_table_that_falls_with_the_load():
+    """A delay that falls with the load just past the tolerance below its largest value at a lighter load
+    fails the cell; just inside, the table is written as that largest value (monotonic); a transition of
+    zero fails."""
+    tol = LIBERTY_TOL["cell_rise/cell_fall"]
+    for f, fails in ((1 / (1 + tol) - 0.001, True), (1 / (1 + tol) + 0.001, False)):
+        a = _arc()
+        a["cell_rise"][3][3] = a["cell_rise"][3][2] * f            # below the largest at a lighter load
+        why = physical([a], SL, LOADS, {"Y": LOADS[-1]})
+        assert bool(why) == fails, why
+        if fails:
+            assert "cell_rise falls with the load" in why
+        else:
+            monotonic([a])
+            row = a["cell_rise"][3]
+            assert row[3] == row[2] and all(x <= y for x, y in zip(row, row[1:]))
+    a = _arc()
+    a["fall_transition"][0][0] = 0.0
+    assert "a transition of 0" in physical([a], SL, LOADS, {"Y": LOADS[-1]})
+
+
+def test_limits_at_max_transition():
+    """An output whose slowest transition is max_transition exactly keeps every load; 1 ps more at the
+    largest load takes that load out of max_capacitance."""
+    lim = max(SL)
+    top = lambda si, li: lim * (0.2 + 0.8 * li / (len(LOADS) - 1)) * (si + 1) / len(SL)     # noqa: E731
+    cap, tr = limits([_arc(trans=top)], ["Y"], SL, LOADS)
+    assert cap == {"Y": LOADS[-1]} and tr == {}
+    a = _arc(trans=top)
+    a["rise_transition"][-1][-1] = lim + 1e-12
+    cap, tr = limits([a], ["Y"], SL, LOADS)
+    assert cap == {"Y": LOADS[-2]} and tr == {}
+
+
+def test_limits_of_a_pass_transistor_output():
+    """An output slower than max_transition at the slowest input edge even at the smallest load (it follows
+    its input) keeps the largest load and gives its input the largest transition at which it stays in;
+    one that cannot drive the spec's load even at the fastest input edge fails the cell."""
+    lim = max(SL)
+    follows = lambda si, li: SL[si] * 1.2 + LOADS[li] * 1e6                                  # noqa: E731
+    cap, tr = limits([_arc(trans=follows)], ["Y"], SL, LOADS)
+    assert cap == {"Y": LOADS[-1]} and tr == {"A": SL[-2]}
+    slow = lambda si, li: lim * (0.9 + LOADS[li] / LOAD * 0.2)                                # noqa: E731
+    cap, tr = limits([_arc(trans=slow)], ["Y"], SL, LOADS)
+    assert cap["Y"] < LOAD
+    assert "cannot drive 5 fF" in physical([_arc(trans=slow)], SL, LOADS, cap)
+    inside = lambda si, li: lim * (0.9 + LOADS[li] / LOAD * 0.1) - 1e-12                     # noqa: E731
+    cap, _ = limits([_arc(trans=inside)], ["Y"], SL, LOADS)
+    assert cap["Y"] >= LOAD and physical([_arc(trans=inside)], SL, LOADS, cap) is None

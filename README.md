@@ -186,15 +186,21 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   points between grid points (the geometric middle of the second table cell and of the last one, where
   bilinear interpolation is worst) and at the limit point (max_transition, max_capacitance). An output
   that changes is an arc in that state; the Liberty must time each arc for its worst state within 10%
-  (delay 50%-50%, transition 20%-80% / derate), have its sense and type as measured, have no arc the cell
-  lacks, and have a `function` the settled levels agree with. Every output ends within 5% of its rail.
+  (delay 50%-50%, transition 20%-80% / derate): an arc may have one timing group or one per sense, each
+  holding where its `when` is true and for the edges its sense allows, and each group is compared with
+  the worst of the states it holds in; every state the cell switches in must be held by a group, no
+  group may hold in none, the senses and types must be as measured, no arc the cell lacks, and a
+  `function` the settled levels agree with. Every output ends within 5% of its rail. An input with its own
+  `max_transition` is ramped at it at the limit point.
 - **Internal energy** of an input edge: a charge meter on the instance's supply (a current-controlled
   source into a 1 fF capacitor, integrated with the circuit's own formula), less the static current before
   and after the edge, less C VDD dV on each rising output; against the sum of the switching outputs'
   `rise_power`/`fall_power` (what a timer books), averaged over the states that make the same output
   edges, within 20% of the larger of that energy and the switching energy the timer adds.
-- **Pin capacitance**: the input source's charge over the edge's window (static current excluded) / VDD,
-  the largest over the states, within 20% of `rise_`/`fall_capacitance` (their mean: `capacitance`).
+- **Pin capacitance**: the input source's charge over the edge's window (static current excluded) / VDD
+  at the limit point (every output at its `max_capacitance`: the most an input costs its driver, since a
+  transmission-gate input also charges what it passes to), the largest over the states, within 20% of
+  `rise_`/`fall_capacitance` (their mean: `capacitance`).
 - **Leakage**: operating point per input vector (gmin 1e-15), within 20% of each `when` and of the mean
   (`cell_leakage_power`); sequential cells with each stored value (a nodeset on Q, checked).
 - **Sequential cells**: clock-to-Q at the same points, Q moving on the active clock edge only, the latch's
@@ -218,33 +224,61 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   compared, the misses and the worst ratio; every miss with its numbers). Every miss is a row of the not-met
   list (one per Liberty file, cell and entry type, with the worst value); files not benched in the run are
   rows too. `tests/test_libbench.py` builds damaged Liberty copies, each caught: a factor 2 on each entry
-  type, rise and fall swapped on one arc, a sense flipped, a best side state put where the worst belongs, a
-  max limit replaced by a min, and a delay table scaled 0.5% past the tolerance on each side (caught) beside
+  type, rise and fall swapped on one arc, a sense flipped, the `when` of xor2's two sense groups swapped, a
+  sense group dropped, a best side state put where the worst belongs, a max limit replaced by a min, and a delay table scaled 0.5% past the tolerance on each side (caught) beside
   0.5% inside (passes).
 
 - **Characterizer** (`avens/characterize.py`, `python -m avens char CELL SLICE CORNER`): our own,
   on ngspice, from the Magic R+C extraction. CharLib and lctime were considered and not used: both
   drive one simulation per table point (or per arc) through their own netlist wrappers, which at
-  0.5 V, where an edge takes microseconds and a deck spends 4 s loading the models, would not fit
-  CI; and neither knows the reduced-swing levels or the pass-transistor inputs below.
-  One ngspice run per cell and corner: an instance of the extracted cell per (arc, load), whose
-  input makes all five transitions in turn, each edge in a window of its own (twice the cell's
-  vector period plus the slowest ramp); the side inputs hold the state with the worst delay in the
-  vector simulation. Time points are forced at a geometric spacing after each edge (10% of the
-  time since the edge's middle), since ngspice's own step control steps over a smooth subthreshold
-  edge: against a run at 1/2000 of the window, delays are within 2% and transitions within 8%.
-  One static instance per input state gives the leakage (DC, gmin 1e-15).
-- **Indices**: input transition 5, 20, 80, 320, 1280 ns at tt and 30 ... 7680 ns at ss (from an
-  inv_4 edge into a light load to an inv_1 edge into 30 fF); load 0.5, 2, 5, 12, 30 fF (one input
-  to about twenty inputs and their wire).
-- **Thresholds** (in the Liberty header): delay 50%-50%, transition 20%-80%. Internal energy per
-  output edge: what the instance's VDD delivers in its window, less C * VDD * dV on a rising output
-  (the timer books the switching energy itself). Pin capacitance: input charge over the middle
-  transition / VDD.
-- **Pass-transistor inputs** (a pin reaching a source or drain in the extraction) are driven by the
-  slice's own extracted `inv_2`; the table's transition is then the ramp at the inverter's input,
-  and delay is timed from the pin. **Reduced-swing outputs** are timed at 50% / 20-80% of each
-  edge's own swing (level before the edge to level at the end of its window).
+  0.5 V, where an edge takes microseconds and a deck spends 4 s loading the models, would not fit;
+  and neither knows the reduced-swing levels. One ngspice run per cell and corner (and a second, short
+  one for a tri-state enable): an instance of the extracted cell per (input, state of the other inputs,
+  load), every output loaded with that load (the extraction with its wiring resistors shorted: a device
+  carries tens of nA at 0.5 V, MOhm against the wires' kOhm, and xor2's tables agree with the full R+C
+  netlist's within 0.03%; the independent bench measures on the full one), whose input makes all nine transitions in turn, each edge in
+  a window of its own (twice the cell's vector period plus the slowest ramp).
+- **Every side state** (issue 24): each input is ramped in *every* state of the other inputs; an
+  output that changes is an arc in that state, with its sense there. An arc's table is the **worst of
+  its states, point by point** (delay and transition each); where an input makes the output follow it in
+  some states and invert it in others (an XOR input, a mux select, a full adder's SUM inputs) the arc has
+  **one timing group per sense**, `positive_unate` and `negative_unate`, each with the states it holds
+  in as its `when` (xor2 A -> X: `when : "!B"` positive, `when : "B"` negative), so no timer sees a
+  non-unate arc and none is optimistic; every other arc has one group, no `when`, the worst over all its
+  states. Internal energy: per window, what the supply delivers less the switching energy, shared among
+  the outputs that switch, the mean over the states (issue 25 takes the power tables further).
+- **Ideal ramps on every input**, pass-transistor and transmission-gate inputs included (the tables
+  used to drive those through the slice's own `inv_2`, and STA, which applies the pin's own slew, was
+  then 0.59-1.18 off on fa_tgh25's CIN). What a transmission-gate input costs its driver is in its **pin
+  capacitance**: the charge the input's ideal source delivers over its edge's window (static current
+  before and after the ramp's middle excluded) / VDD, at the largest load and transition, the largest
+  over the states; a transmission-gate input charges what it passes to as well (fa_tgh25 CIN: 35 fF
+  at 30 fF on the outputs).
+- **Time points**: forced across each input ramp (10 per ramp) and after its middle at a spacing of
+  20% of the time since it, and the output crossings are read on a monotone cubic through the samples.
+  Against runs with 100 points per ramp, 2% growth and trtol 1: delays within 0.3%, transitions within
+  3.3% (xor2; 0.6% on nand2_1), internal energy 1-6%. With 50% growth xor2's transitions were 35% off
+  (a fast output edge late in a slow input ramp falls between points); the 4x slew steps and the linear
+  crossings of the tables before had left 10-17% between grid points and noise that made tables fall
+  with the load.
+- **Indices**: input transition 5, 10, 20 ... 1280 ns at tt (2x steps, nine) and 30 ... 7680 ns at ss
+  (from an inv_4 edge into a light load to an inv_1 edge into 30 fF); load 0.5, 2, 5, 12, 30 fF (one
+  input to about twenty inputs and their wire).
+- **Physical tables** (`characterize.physical`, `monotonic`, `limits`; `tests/test_characterize.py` has
+  each gate at its limit): every delay and transition grows with the load. A pass-transistor output may
+  really fall a little (fa_tgh25 SUM falling after A at 5 ns, avens_s8 tt: 285, 284, 276, 266 ns at 0.5,
+  2, 5, 12 fF; a run with 10x the time points agrees within 0.7%), so the table is written as the largest
+  value at that load or a lighter one (never optimistic); a fall of more than the Liberty tolerance (10%)
+  below that fails the cell as a measurement error (`dont_use` with the arc and the numbers: the table
+  that went from 307.6 to 133.6 ns). Each output's `max_capacitance` is
+  the largest load at which none of its transitions, at any input transition of the table, is slower
+  than `max_transition` (the largest input transition); a transmission-gate output that follows a slow
+  input edge past that limit whatever it drives keeps the largest load, and the inputs it follows get
+  their own, lower `max_transition` (fa_tgh25 CIN: 640 ns at tt); an output that cannot drive 5 fF even
+  from the fastest input edge fails the cell.
+- **Thresholds** (in the Liberty header): delay 50%-50%, transition 20%-80%. **Reduced-swing outputs**
+  are timed at 50% / 20-80% of each edge's own swing (level before the edge to level at the end of its
+  window). One static instance per input state gives the leakage (DC, gmin 1e-15).
 - **Failing cells get no timing view**: a cell that fails its proof (`reports/status.md`), or a
   reduced-swing cell whose level on any arc edge at 5 fF is beyond 20% of its rail, is in the Liberty
   with its pins and `dont_use : true`, and a comment that says why. The second check found that
@@ -269,7 +303,7 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
 - **Sequential cells** (`dfxtp_1`, `dlxtp_1`; `avens/sequential.py`): the Liberty has an `ff`
   (`next_state D`, `clocked_on CLK`) or `latch` (`data_in D`, `enable GATE`) group, the clock pin
   `clock : true` with `min_period` (flip-flop) or `min_pulse_width_high` (latch), Q's clock-to-Q arc
-  (`rising_edge`, 5x5: clock transition x load) and the latch's D-to-Q arc (transparent, 5x5), and on
+  (`rising_edge`, 9x5: clock transition x load) and the latch's D-to-Q arc (transparent, 9x5), and on
   D `setup_rising`/`hold_rising` (latch: `_falling`, to GATE closing) tables of 2x2 (D transition x
   clock transition, the smallest and largest of the table's transitions). One ngspice run times the
   clock and D arcs, every table point an instance (clock edge in its window, D set before it, so Q
