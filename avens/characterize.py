@@ -21,8 +21,9 @@ Conventions (written into the Liberty header):
 - input capacitance: the charge the input's source delivers over its edge's window (its static current
   before and after excluded) over VDD, at the largest load and transition, the largest over the states:
   a transmission-gate input also charges what it passes to, and its driver pays for that;
-- the tables must be physical: delay and transition grow with the load (a fall within the Liberty
-  tolerance, real on a pass-transistor output, is written as the largest value at a lighter load); each output's max_capacitance is
+- the tables must be physical: delay and transition grow with the load (a small fall, real on a
+  pass-transistor output, is written as the largest value at a lighter load; a fall of more than
+  FALL_LIMIT is a measurement error and fails the cell); each output's max_capacitance is
   the largest load at which its transitions stay within max_transition (the largest input transition),
   and where a pass-transistor output cannot stay within it at the slowest input edge, the inputs it
   follows get a lower max_transition (limits()).
@@ -35,7 +36,6 @@ from . import AvensError, ROOT
 from .cells import function
 from .corners import PROOF, factor, model, pace, temp
 from .checks import LOAD, VDD, _cross, complemented, gray_vectors, independent, subckt_ports
-from .requirements import LIBERTY_TOL
 from .verify import icarus, ngspice
 from .verify._run import pdk_root
 
@@ -49,6 +49,7 @@ SLEW_LO, SLEW_HI = 0.2, 0.8
 STEPS = 10           # the longest time step is the edge window / STEPS (breakpoints() sets the fine ones)
 TRTOL = 7
 OPTIONS = ""          # e.g. "bypass=1": twice as fast, but internal energy off by up to 20%
+FALL_LIMIT = 0.25    # a table falling with the load by more than this is a measurement error (physical())
 RAMP_POINTS = 10     # time points across each input ramp
 GROWTH = 1.2         # time points after each input edge at geometric spacing: 20% of the time since the edge
 # (against runs with 100 points per ramp, 2% growth and trtol 1, crossings on a monotone cubic through the
@@ -346,36 +347,35 @@ def limits(arcs, outputs, slews, loads):
 
 def physical(arcs, slews, loads, maxcap):
     """Why the tables are no timing view, or None (issue 24): every transition positive; an output that
-    cannot drive the spec's load (5 fF) within max_transition has no usable table; and every delay and
-    transition grows with the load, or falls by no more than the Liberty's tolerance below the largest
-    value at a lighter load.  A pass-transistor output may really fall a little: fa_tgh25 SUM falling
-    after A rises at 5 ns (tt, avens_s8) takes 285, 284, 276 and 266 ns at 0.5, 2, 5 and 12 fF, and a run
-    with 10x the time points agrees within 0.7%; monotonic() writes the table as the largest value at
-    that load or a lighter one (never optimistic, and then within the tolerance of the cell); a fall
-    beyond the tolerance is a measurement error (the table that went from 307.6 to 133.6 ns)."""
+    cannot drive the spec's load (5 fF) within max_transition has no usable table; and no delay or
+    transition falls with the load by more than FALL_LIMIT below the largest value at a lighter load.  A
+    pass-transistor output does fall a little: fa_tgh25 SUM falling after A rises (avens_s8 tt) takes 313,
+    310, 301 and 284 ns at 0.5, 2, 5 and 12 fF with a 640 ns input (9% down; a run with 10x the time
+    points), which the tables measure within 4%; monotonic() writes such a table as the largest value at
+    that load or a lighter one (never optimistic).  A fall beyond FALL_LIMIT is no such effect but a
+    measurement error (the table that went from 307.6 to 133.6 ns, 57% down) and fails the cell."""
     for o, cap in maxcap.items():
         if cap is None or cap < LOAD - 1e-18:
             return (f"output {o} cannot drive {LOAD * 1e15:g} fF within max_transition {max(slews) * 1e9:g} ns at the "
                     f"fastest input transition (its largest usable load: {'none' if cap is None else f'{cap * 1e15:g} fF'})")
     for a in arcs:
         for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            tol = LIBERTY_TOL["cell_rise/cell_fall" if n.startswith("cell") else "rise/fall_transition"]
             for si, row in enumerate(a[n]):
                 if n.endswith("transition") and min(row) <= 0:
                     return f"{a['pin']}->{a['out']} {n}: a transition of {min(row) * 1e9:.4g} ns at {slews[si] * 1e9:g} ns"
                 for li in range(1, len(row)):
                     top = max(row[:li])
-                    if row[li] < top / (1 + tol):
+                    if row[li] < top * (1 - FALL_LIMIT):
                         k = row.index(top)
                         return (f"{a['pin']}->{a['out']} {a['sense']} {n} falls with the load at {slews[si] * 1e9:g} ns: "
                                 f"{top * 1e9:.4g} ns at {loads[k] * 1e15:g} fF, {row[li] * 1e9:.4g} ns at "
-                                f"{loads[li] * 1e15:g} fF (more than the {tol:.0%} tolerance: not monotonic, issue 24)")
+                                f"{loads[li] * 1e15:g} fF (more than {FALL_LIMIT:.0%} down: a measurement error, issue 24)")
     return None
 
 
 def monotonic(arcs):
-    """The delay and transition tables written as the largest value at each load or a lighter one (what
-    physical() allows to fall stays within the tolerance), so they grow with the load."""
+    """The delay and transition tables written as the largest value at each load or a lighter one, so they
+    grow with the load (physical(): a real fall is small, and the table then errs on the slow side)."""
     for a in arcs:
         for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             a[n] = [[max(row[:li + 1]) for li in range(len(row))] for row in a[n]]

@@ -1,14 +1,13 @@
 """The characterizer's own gates (issue 24): every side state is a stimulus, one timing group per sense
-with its `when`, monotonic tables (a fall with the load just past the Liberty tolerance fails, just inside
-is written as the largest value at a lighter load),
+with its `when`, monotonic tables (a fall with the load just past FALL_LIMIT fails, just inside is written
+as the largest value at a lighter load),
 and the limits (an output transition just past max_transition moves max_capacitance or an input's
 max_transition; an output that cannot drive the spec's load fails)."""
 
 from avens.cells import function
-from avens.characterize import LOADS, limits, monotonic, physical, stimuli, table_slews
+from avens.characterize import FALL_LIMIT, LOADS, limits, monotonic, physical, stimuli, table_slews
 from avens.checks import LOAD
 from avens.export.liberty import when_of
-from avens.requirements import LIBERTY_TOL
 
 
 def _truth(cell):
@@ -50,11 +49,10 @@ def _arc(trans=None, delay=None):
 
 
 def test_a_table_that_falls_with_the_load():
-    """A delay that falls with the load just past the tolerance below its largest value at a lighter load
+    """A delay that falls with the load just past FALL_LIMIT below its largest value at a lighter load
     fails the cell; just inside, the table is written as that largest value (monotonic); a transition of
     zero fails."""
-    tol = LIBERTY_TOL["cell_rise/cell_fall"]
-    for f, fails in ((1 / (1 + tol) - 0.001, True), (1 / (1 + tol) + 0.001, False)):
+    for f, fails in ((1 - FALL_LIMIT - 0.001, True), (1 - FALL_LIMIT + 0.001, False)):
         a = _arc()
         a["cell_rise"][3][3] = a["cell_rise"][3][2] * f            # below the largest at a lighter load
         why = physical([a], SL, LOADS, {"Y": LOADS[-1]})

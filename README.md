@@ -265,12 +265,13 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   (from an inv_4 edge into a light load to an inv_1 edge into 30 fF); load 0.5, 2, 5, 12, 30 fF (one
   input to about twenty inputs and their wire).
 - **Physical tables** (`characterize.physical`, `monotonic`, `limits`; `tests/test_characterize.py` has
-  each gate at its limit): every delay and transition grows with the load. A pass-transistor output may
-  really fall a little (fa_tgh25 SUM falling after A at 5 ns, avens_s8 tt: 285, 284, 276, 266 ns at 0.5,
-  2, 5, 12 fF; a run with 10x the time points agrees within 0.7%), so the table is written as the largest
-  value at that load or a lighter one (never optimistic); a fall of more than the Liberty tolerance (10%)
-  below that fails the cell as a measurement error (`dont_use` with the arc and the numbers: the table
-  that went from 307.6 to 133.6 ns). Each output's `max_capacitance` is
+  each gate at its limit): every delay and transition grows with the load. A pass-transistor output
+  really falls a little (fa_tgh25 SUM falling after A with a 640 ns input, avens_s8 tt: 313, 310, 301,
+  284 ns at 0.5, 2, 5, 12 fF in a run with 10x the time points; the tables measure it within 4%), so a
+  table is written as the largest value at that load or a lighter one (monotonic, never optimistic, and
+  where that is more than 10% slow the bench says so); a fall of more than 25% (`FALL_LIMIT`) is a
+  measurement error and fails the cell (`dont_use` with the arc and the numbers: the table that went
+  from 307.6 to 133.6 ns). Each output's `max_capacitance` is
   the largest load at which none of its transitions, at any input transition of the table, is slower
   than `max_transition` (the largest input transition); a transmission-gate output that follows a slow
   input edge past that limit whatever it drives keeps the largest load, and the inputs it follows get
