@@ -251,13 +251,7 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
                         energy.setdefault((it["pin"], o, orise), {}).setdefault((si, it["load"]), []).append(
                             total / len(switching))
                 if f"q{j}_{e % 2}" in m_:
-                    # the input source's charge over the window, less its static current before and after the
-                    # ramp's middle (a pass-transistor input may feed a DC path)
-                    half = slews[si] / (SLEW_HI - SLEW_LO) / 2
-                    q = m_[f"q{j}_{e % 2}"] - (m_[f"qa{j}_{e % 2}"] * half + m_[f"qb{j}_{e % 2}"] * (win - half))
-                    c = caps.setdefault(it["pin"], {})
-                    k = "rise" if inrise else "fall"
-                    c[k] = max(c.get(k, 0.0), abs(q) / vdd)
+                    _charge(caps, it["pin"], inrise, m_, j, e, slews[si], win, vdd)
     if bad:
         out["error"] = f"reduced-swing level beyond 20% of the rail on an arc edge (every edge, not only the Gray cycle's): {bad[0]}"
         out["level_fails"] = sorted(set(bad))
@@ -294,12 +288,65 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
     out["leakage"] = [[v, -m["char"][f"l{k}"] * vdd] for k, v in enumerate(states)]
     out["slews"], out["loads"] = list(slews), list(loads)
     if len(slews) > 1 and len(loads) > 1:            # tables (not a run at one point)
-        out["max_capacitance"], out["max_transition"] = limits(arcs, fn["outputs"], slews, loads)
-        why = None if out.get("error") else physical(arcs, slews, loads, out["max_capacitance"])
-        if why:
-            out["error"] = f"its tables are not physical: {why}"
-        monotonic(arcs)
+        finish(out, fn, edges, lambda: (top, ports, net, corner, win, vdd, workdir))
     return out
+
+
+def finish(out, fn, edges, run):
+    """The tables' checks and limits (issue 24), in place: physical() on the measured tables, then the
+    tables made monotonic in load, the limits taken from them, and the pin capacitance at the limits.
+    run() gives (top, ports, netlist, corner, window, vdd, workdir) for the capacitance run."""
+    arcs, slews, loads = out["arcs"], out["slews"], out["loads"]
+    cap0, _ = limits(arcs, fn["outputs"], slews, loads)
+    why = None if out.get("error") else physical(arcs, slews, loads, cap0)
+    if why:
+        out["error"] = f"its tables are not physical: {why}"
+    monotonic(arcs)
+    out["max_capacitance"], out["max_transition"] = limits(arcs, fn["outputs"], slews, loads)
+    top, ports, net, corner, win, vdd, workdir = run()
+    out["capacitance"] = limit_capacitance(fn, top, ports, net, corner, edges, out, win, vdd, workdir)
+
+
+def _charge(caps, pin, inrise, m, j, e, slew, win, vdd):
+    """caps[pin][rise|fall]: the largest over the states of the input source's charge over its window / VDD,
+    less its static current before and after the ramp's middle (a pass-transistor input may feed a DC path)."""
+    half = slew / (SLEW_HI - SLEW_LO) / 2
+    q = m[f"q{j}_{e % 2}"] - (m[f"qa{j}_{e % 2}"] * half + m[f"qb{j}_{e % 2}"] * (win - half))
+    c = caps.setdefault(pin, {})
+    k = "rise" if inrise else "fall"
+    c[k] = max(c.get(k, 0.0), abs(q) / vdd)
+
+
+def limit_capacitance(fn, top, ports, net, corner, edges, data, win, vdd, workdir):
+    """The pin capacitances of `data` measured at the limit point, each input at its max_transition and
+    each output at its max_capacitance: where a limit is below the tables' extent (a transmission-gate
+    cell), one short run of every input edge in every state there; else the tables' own charge (largest
+    load and transition) is that already."""
+    cap, lim, slews, loads = data["max_capacitance"], data["max_transition"], data["slews"], data["loads"]
+    if None in cap.values() or not (lim or any(c < loads[-1] for c in cap.values())):
+        return data["capacitance"]
+    pins = {s["pin"] for s in edges}
+    caps = {p: dict(c) for p, c in data["capacitance"].items() if p not in pins}
+    lines, meas, probes = [], [], []
+    t0 = win / 20
+    starts = [t0, t0 + win]
+    for j, s in enumerate(edges):
+        ln, ms = instance(j, top, ports, fn, s["pin"], s["side"], [(0, lim.get(s["pin"], slews[-1]))], dict(cap),
+                          starts, win, vdd, charge=True)
+        lines += ln
+        meas += ms
+        probes.append(f"v(i{j})")
+    deck = "\n".join([
+        f"* Avens characterization: {top}, corner {corner}: the pin charge at the limits, {len(edges)} instances",
+        f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {model(corner)}", f".include {net}",
+        f".option temp={temp(corner)} tnom=25", ".option gmin=1e-15", ".options klu", f".options trtol={TRTOL} {OPTIONS}",
+        *lines, breakpoints(starts, [max(lim.values(), default=slews[-1])], win), *meas, saves(meas, probes),
+        ".control", f"tran {win / STEPS:.6g} {starts[-1] + win:.6g}", ".endc", ".end", ""])
+    m, _ = ngspice.simulate(deck, workdir, f"limits_{corner}")
+    for j, s in enumerate(edges):
+        for e in (0, 1):
+            _charge(caps, s["pin"], e == 0, m, j, e, lim.get(s["pin"], slews[-1]), win, vdd)
+    return caps
 
 
 def limits(arcs, outputs, slews, loads):
@@ -533,7 +580,7 @@ def window(fn, corner, slews):
 def instance(j, top, ports, fn, pin, side, edges, cl, starts, win, vdd, charge=False, enable=None):
     """Netlist and .meas lines of instance j: for each (k, slew) of `edges` the input `pin` (an ideal ramp,
     pass-transistor and transmission-gate inputs included) ramps up in window 2k and down in window 2k + 1
-    (`starts`), with the other inputs held at `side` and load cl on every output.  Measures e<j>_<w> (supply
+    (`starts`), with the other inputs held at `side` and load cl on every output (or cl[out]).  Measures e<j>_<w> (supply
     charge in window w) and, if `charge`, q<j>_<0|1> (the input source's charge over the last transition's
     rising and falling window) with qa/qb, its current at the window's start and end; delay and transition
     come from the waveforms v(i<j>), v(o<j>_<out>).  enable = (out, sign, other side state): a tri-state
@@ -545,7 +592,7 @@ def instance(j, top, ports, fn, pin, side, edges, cl, starts, win, vdd, charge=F
     node[pin] = f"i{j}"
     for o in fn["outputs"]:
         node[o] = f"o{j}_{o}"
-        lines.append(f"CL{j}_{o} o{j}_{o} 0 {cl:g}")
+        lines.append(f"CL{j}_{o} o{j}_{o} 0 {(cl[o] if isinstance(cl, dict) else cl):g}")
     pts, level = [(0.0, 0.0)], 0.0
     if enable:
         # the output must start released at the other level, as a real tri-state bus does: enabled with

@@ -691,7 +691,13 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
                          f"{p}->{o} {'rise' if orise else 'fall'} level", None, None, end, ok=False,
                          note=f"ends at {end if end is None else round(end, 4)} V, not within {RAIL:.0%} of its rail, at "
                               f"point {k} {_when(side)}"))
-    rows += limit_rows(sig, outs, [t for ts in timing.values() for t in ts], ins)
+    at_limit = {}
+    for (p, o, orise, k), ms in meas.items():
+        if k == len(points) - 1:
+            got = [m[1] for m in ms if m[1] is not None]
+            if got:
+                at_limit[o] = max(at_limit.get(o, 0.0), max(got))
+    rows += limit_rows(sig, outs, timing, ins, at_limit)
     # internal energy per input edge
     for (p, group, k), es in sorted(energy.items()):
         sim = sum(x[0] for x in es) / len(es) / h["energy"]
@@ -741,34 +747,60 @@ def _group(t):
     return _s(t["timing_sense"]) + (f" when {_s(t['when'])}" if t["when"] is not None else "")
 
 
-def limit_rows(sig, outs, timings, ins=()):
-    """max_transition and max_capacitance of each output against its tables' axes: a limit is the extent the
-    tables were characterized over, no less than the smallest index, no more than the largest (beyond it a
-    timer extrapolates) and not below it by more than the delay tolerance (a min put where the max belongs
-    gives away range the tables hold).  Whether the cell still switches rail to rail and the tables hold at
-    the limit is measured at the limit point."""
+def limit_rows(sig, outs, timing, ins=(), measured=None):
+    """max_transition and max_capacitance of each output against its tables: a limit is within the extent
+    the tables were characterized over, no less than the smallest index, no more than the largest (beyond
+    it a timer extrapolates).  A max_capacitance below the tables' largest load by more than the delay
+    tolerance must be where the output's own tables pass max_transition at the next load (else it is a min
+    put where the max belongs, giving away range the tables hold), and at the limit point the bench's own
+    transitions of the output (`measured`: {output: the largest}) must be within max_transition and the
+    transition tolerance.  An input's own max_transition is within the tables' transitions.  Whether the
+    cell still switches rail to rail and the tables hold at the limit is measured at the limit point."""
     rows = []
     tol = LIBERTY_TOL["cell_rise/cell_fall"]
+    ttol = LIBERTY_TOL["rise/fall_transition"]
+    alltabs = [table(g) for ts in timing.values() for t in ts for k in ("cell_rise", "cell_fall") for g in t.get_groups(k)]
+    in_lims = [float(sig[p]["max_transition"]) for p in ins if sig[p]["max_transition"] is not None]
     for o in outs:
-        tabs = [table(g) for t in timings for k in ("cell_rise", "cell_fall") for g in t.get_groups(k)]
+        mine = [t for (_, oo), ts in timing.items() if oo == o for t in ts]
+        tabs = [table(g) for t in mine for k in ("cell_rise", "cell_fall") for g in t.get_groups(k)]
         if not tabs:
             continue
+        max_tr = None if sig[o]["max_transition"] is None else float(sig[o]["max_transition"])
         for attr, axis in (("max_transition", 0), ("max_capacitance", 1)):
             lim = sig[o][attr]
             if lim is None:
                 continue
             lim = float(lim)
             lo, hi = min(t[axis][0] for t in tabs), max(t[axis][-1] for t in tabs)
-            ok = lo <= lim <= hi * (1 + 1e-9) and lim >= hi * (1 - tol)
-            rows.append(_row("limits", f"{o} {attr}", None, lim, hi, ok=ok,
-                             note=f"the tables' index runs {lo:g} ... {hi:g}"))
-    tabs = [table(g) for t in timings for k in ("cell_rise", "cell_fall") for g in t.get_groups(k)]
+            ok = lo <= lim <= hi * (1 + 1e-9)
+            note = f"the tables' index runs {lo:g} ... {hi:g}"
+            if ok and lim < hi * (1 - tol):
+                if attr == "max_capacitance" and max_tr is not None:
+                    # below the extent: the output's tables must pass max_transition at the next load
+                    trs = [table(g) for t in mine for k in ("rise_transition", "fall_transition") for g in t.get_groups(k)]
+                    nxt = min((y for t in trs for y in t[1] if y > lim * (1 + 1e-9)), default=None)
+                    top = max(min(in_lims + [max_tr]), min(t[0][0] for t in trs)) if trs else None
+                    worst = max((lookup(t, x, nxt) for t in trs for x in t[0] if x <= top * (1 + 1e-9)),
+                                default=None) if nxt is not None else None
+                    ok = worst is not None and worst > max_tr
+                    note += (f"; at the next load, {nxt:g}, the output's tables reach {worst:.4g} against max_transition "
+                             f"{max_tr:g}" if worst is not None else "; no load above it in the tables")
+                else:
+                    ok = False
+                    note += "; below the largest by more than the tolerance"
+            rows.append(_row("limits", f"{o} {attr}", None, lim, hi, ok=ok, note=note))
+        if measured and o in measured and max_tr is not None:
+            got = measured[o]
+            rows.append(_row("limits", f"{o} transition at the limit point", None, max_tr, got,
+                             ok=got <= max_tr * (1 + ttol), note="the slowest output transition the bench measured "
+                             "at max_transition and max_capacitance, against max_transition"))
     for p in ins:
         # an input's own limit: within the tables' transitions (the limit point measures the cell there)
-        if sig[p]["max_transition"] is None or not tabs:
+        if sig[p]["max_transition"] is None or not alltabs:
             continue
         lim = float(sig[p]["max_transition"])
-        lo, hi = min(t[0][0] for t in tabs), max(t[0][-1] for t in tabs)
+        lo, hi = min(t[0][0] for t in alltabs), max(t[0][-1] for t in alltabs)
         rows.append(_row("limits", f"{p} max_transition", None, lim, hi, ok=lo <= lim <= hi * (1 + 1e-9),
                          note=f"an input's own limit; the tables' index runs {lo:g} ... {hi:g}"))
     return rows

@@ -58,7 +58,7 @@ def sequential(h, cell, top, pex, work, pdk, reltol):
     max_cap = float(sig[q]["max_capacitance"] or tab[1][-1])
     points = grid_points(tab, (max_tr, max_cap))
     rows += c.clock_arcs(clock_arc, power.get(clk), points, sig, arcs)
-    rows += limit_rows(sig, [q], list(arcs.values()))
+    rows += limit_rows(sig, [q], {(p, q): [t] for (p, _), t in arcs.items()})
     if kind == "latch":
         t = arcs.get((d, "combinational"))
         rows += c.transparent(t, power.get(d), points)
