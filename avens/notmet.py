@@ -281,7 +281,24 @@ def ci(build=ROOT / "build", libs_dir=ROOT / "libs"):
     return out
 
 
-COLLECTORS = (cells, pins, dont_use, liberty_bench, area, stacks, missing, damage, goals, ci)
+CI_TIME = ROOT / "reports" / "ci_time.json"
+
+
+def ci_time(path=CI_TIME):
+    """SPEC 9's run time: the last measurement of .ci/run on a clean clone on CI_CORES cores (taskset), with
+    an empty HOME (reports/ci_time.json: minutes, cores, commit, date), against CI_MINUTES."""
+    m = _json(path)
+    if m is None:
+        return [_row("ci", "CI run time", "not measured", f"within {req.CI_MINUTES} min on {req.CI_CORES} cores",
+                     "SPEC 9", f"taskset -c 0,1 .ci/run on a clean clone; reports/ci_time.json")]
+    if m["cores"] != req.CI_CORES or m["minutes"] > req.CI_MINUTES:
+        return [_row("ci", "CI run time", f"{m['minutes']:.1f} min on {m['cores']} cores (commit {m['commit']}, {m['date']})",
+                     f"within {req.CI_MINUTES} min on {req.CI_CORES} cores", "SPEC 9",
+                     f"taskset -c 0,1 .ci/run on a clean clone; reports/ci_time.json")]
+    return []
+
+
+COLLECTORS = (cells, pins, dont_use, liberty_bench, area, stacks, missing, damage, goals, ci, ci_time)
 
 
 def rows():

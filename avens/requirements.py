@@ -63,3 +63,8 @@ LIBERTY_ENTRIES = ("cell_rise/cell_fall", "rise/fall_transition", "internal_powe
                    "timing_sense/timing_type")
 LIBERTY_TOL = {"cell_rise/cell_fall": 0.10, "rise/fall_transition": 0.10, "setup/hold": 0.10, "min_pulse_width": 0.10,
                "min_period": 0.10, "internal_power": 0.20, "leakage_power": 0.20, "pin capacitance": 0.20}
+
+# SPEC 9: CI (the README's test command on a clean clone) ends within this many minutes on this many cores;
+# the last measurement is reports/ci_time.json (a row of the not-met list while it is over)
+CI_MINUTES = 60
+CI_CORES = 2

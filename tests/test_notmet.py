@@ -202,3 +202,16 @@ def test_release_with_an_empty_list_writes_the_views(tmp_path):
     assert f"avens-{v}/datasheets/inv_1.md" in names and f"avens-{v}/reports/not_met.md" in names
     again = release.make(listing=CASES / "not_met_empty.md", out=tmp_path / "again")
     assert again.read_bytes() == tar.read_bytes()            # the same views give the same tarball
+
+
+def test_ci_time_is_a_row_past_its_limit(tmp_path):
+    """SPEC 9's hour on 2 cores: a measurement 0.1 min past it is a row, 0.1 min inside none, one on other
+    cores a row (it does not say what 2 cores take), none at all a row; the committed measurement is read."""
+    from avens import requirements as req
+    p = tmp_path / "ci_time.json"
+    for minutes, cores, row in ((req.CI_MINUTES + 0.1, req.CI_CORES, True), (req.CI_MINUTES - 0.1, req.CI_CORES, False),
+                                (req.CI_MINUTES - 0.1, 8, True)):
+        p.write_text(json.dumps({"minutes": minutes, "cores": cores, "commit": "x", "date": "d"}))
+        assert bool(notmet.ci_time(p)) == row, (minutes, cores)
+    assert notmet.ci_time(tmp_path / "none.json")[0]["measured"] == "not measured"
+    assert json.loads(notmet.CI_TIME.read_text())["cores"] == req.CI_CORES
