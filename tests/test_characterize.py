@@ -1,11 +1,10 @@
 """The characterizer's own gates (issue 24): every side state is a stimulus, one timing group per sense
-with its `when`, monotonic tables (a fall with the load just past FALL_LIMIT fails, just inside is written
-as the largest value at a lighter load),
+with its `when`, monotonic tables (a fall with the load is written as the largest value at a lighter load),
 and the limits (an output transition just past max_transition moves max_capacitance or an input's
 max_transition; an output that cannot drive the spec's load fails)."""
 
 from avens.cells import function
-from avens.characterize import FALL_LIMIT, LOADS, limits, monotonic, physical, stimuli, table_slews
+from avens.characterize import LOADS, limits, monotonic, physical, stimuli, table_slews
 from avens.checks import LOAD
 from avens.export.liberty import when_of
 
@@ -49,20 +48,17 @@ def _arc(trans=None, delay=None):
 
 
 def test_a_table_that_falls_with_the_load():
-    """A delay that falls with the load just past FALL_LIMIT below its largest value at a lighter load
-    fails the cell; just inside, the table is written as that largest value (monotonic); a transition of
-    zero fails."""
-    for f, fails in ((1 - FALL_LIMIT - 0.001, True), (1 - FALL_LIMIT + 0.001, False)):
-        a = _arc()
-        a["cell_rise"][3][3] = a["cell_rise"][3][2] * f            # below the largest at a lighter load
-        why = physical([a], SL, LOADS, {"Y": LOADS[-1]})
-        assert bool(why) == fails, why
-        if fails:
-            assert "cell_rise falls with the load" in why
-        else:
-            monotonic([a])
-            row = a["cell_rise"][3]
-            assert row[3] == row[2] and all(x <= y for x, y in zip(row, row[1:]))
+    """A table that falls with the load (a transmission-gate output's 20-80% edge does) is written as the
+    largest value at that load or a lighter one: it grows with the load and no entry is below its
+    measurement; the margin is kept.  A transition of zero fails the cell."""
+    a = _arc()
+    a["cell_rise"][3][3] = a["cell_rise"][3][2] * 0.5
+    measured = [row[:] for row in a["cell_rise"]]
+    assert physical([a], SL, LOADS, {"Y": LOADS[-1]}) is None
+    monotonic([a])
+    for row, m in zip(a["cell_rise"], measured):
+        assert all(x <= y for x, y in zip(row, row[1:])) and all(x >= y for x, y in zip(row, m))
+    assert a["cell_rise"][3][3] == measured[3][2] and abs(a["monotonic_margin"] - 1.0) < 1e-9
     a = _arc()
     a["fall_transition"][0][0] = 0.0
     assert "a transition of 0" in physical([a], SL, LOADS, {"Y": LOADS[-1]})

@@ -23,7 +23,9 @@ test`; `.ci/run` prints it whole at its end, with its row count, whether the tes
 figure the spec or an issue asks for that the library does not meet yet: a failing cell-view, each
 `dont_use` of every committed Liberty, failing stacks, area over 1.2x, pins short of access points, cells,
 corners and views the spec asks for that are not there, damage classes without a case, issue goals missed,
-and every check CI does not make (such as the whole-file Liberty comparisons). Each row has the measured
+every check CI does not make (such as the whole-file Liberty comparisons), and CI's own run time while it is over
+SPEC 9's hour on 2 cores (the last measurement, `reports/ci_time.json`, committed with its commit and date: CI
+cannot time itself on 2 cores). Each row has the measured
 value, the goal, its source and the command that re-measures it. It is computed from the build and the
 committed files (goals in `avens/requirements.py`), never typed; a row goes only when its figure is met,
 and `tests/test_notmet.py` checks that the committed list is the one `make test` gives. `make release`
@@ -265,13 +267,12 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   (from an inv_4 edge into a light load to an inv_1 edge into 30 fF); load 0.5, 2, 5, 12, 30 fF (one
   input to about twenty inputs and their wire).
 - **Physical tables** (`characterize.physical`, `monotonic`, `limits`; `tests/test_characterize.py` has
-  each gate at its limit): every delay and transition grows with the load. A pass-transistor output
-  really falls a little (fa_tgh25 SUM falling after A with a 640 ns input, avens_s8 tt: 313, 310, 301,
-  284 ns at 0.5, 2, 5, 12 fF in a run with 10x the time points; the tables measure it within 4%), so a
-  table is written as the largest value at that load or a lighter one (monotonic, never optimistic, and
-  where that is more than 10% slow the bench says so); a fall of more than 25% (`FALL_LIMIT`) is a
-  measurement error and fails the cell (`dont_use` with the arc and the numbers: the table that went
-  from 307.6 to 133.6 ns). Each output's `max_capacitance` is
+  each gate at its limit): every delay and transition grows with the load. A transmission-gate output
+  really falls with the load at some points (fa_tgh21 COUT rising after A at 5 ns, avens_s8 tt: 350, 366,
+  248, 484 ns at 0.5, 2, 5, 12 fF, its 20-80% edge in two phases; a run with 10x the time points agrees
+  within 0.4%), so every table is written as the largest value at that load or a lighter one: monotonic
+  and never optimistic; where that is more than the tolerance slow, the independent bench reports it (a
+  row of the not-met list), and each arc keeps the largest such margin (`monotonic_margin`). Each output's `max_capacitance` is
   the largest load at which none of its transitions, at any input transition of the table, is slower
   than `max_transition` (the largest input transition); a transmission-gate output that follows a slow
   input edge past that limit whatever it drives keeps the largest load, and the inputs it follows get
