@@ -317,9 +317,9 @@ def _charge(caps, pin, inrise, m, j, e, slew, win, vdd):
 
 def limit_capacitance(fn, top, ports, net, corner, edges, data, win, vdd, workdir):
     """The pin capacitances of `data` measured at the limit point, each input at its max_transition and
-    each output at its max_capacitance: where a limit is below the tables' extent (a transmission-gate
-    cell), one short run of every input edge in every state there; else the tables' own charge (largest
-    load and transition) is that already."""
+    every output loaded alike (as the tables are) at the largest max_capacitance of the cell's outputs:
+    where a limit is below the tables' extent (a transmission-gate cell), one short run of every input edge
+    in every state there; else the tables' own charge (largest load and transition) is that already."""
     cap, lim, slews, loads = data["max_capacitance"], data["max_transition"], data["slews"], data["loads"]
     if None in cap.values() or not (lim or any(c < loads[-1] for c in cap.values())):
         return data["capacitance"]
@@ -329,7 +329,7 @@ def limit_capacitance(fn, top, ports, net, corner, edges, data, win, vdd, workdi
     t0 = win / 20
     starts = [t0, t0 + win]
     for j, s in enumerate(edges):
-        ln, ms = instance(j, top, ports, fn, s["pin"], s["side"], [(0, lim.get(s["pin"], slews[-1]))], dict(cap),
+        ln, ms = instance(j, top, ports, fn, s["pin"], s["side"], [(0, lim.get(s["pin"], slews[-1]))], max(cap.values()),
                           starts, win, vdd, charge=True)
         lines += ln
         meas += ms

@@ -326,12 +326,15 @@ def combinational(h, cell, top, pex, work, pdk, reltol):
     max_cap = {o: float(sig[o]["max_capacitance"] or first[1][-1]) for o in outs}
     # an input may have its own, lower limit (a pass-transistor output would pass its slowest edges on slower)
     in_tr = {p: min(max_tr, float(sig[p]["max_transition"])) for p in ins if sig[p]["max_transition"] is not None}
-    points = grid_points(first, (max_tr, None))
+    # the limit point: max_transition, every output loaded alike (as the tables are), at each output's own
+    # max_capacitance in turn (one point per distinct limit); each output is timed at its own
+    limit_loads = sorted(set(max_cap.values()))
+    points = grid_points(first, (max_tr, None))[:-1] + [(max_tr, c) for c in limit_loads]
     frac = h["slew_upper_threshold_pct_rise"] - h["slew_lower_threshold_pct_rise"]
     ramp = lambda s: s * T * h["derate"] / frac                                   # noqa: E731
     enable_pins = {n for e in tri.values() for n in re.findall(r"[A-Za-z_]\w*", e)}
     for k, (slew, load) in enumerate(points):
-        loads0 = {o: (max_cap[o] if load is None else load) for o in outs}
+        loads0 = {o: load for o in outs}
         # the window of an edge at this point: its ramp plus WINDOW times the slowest delay + transition
         # the Liberty gives here (the output must have settled by its end: checked)
         big = 0.0
@@ -345,7 +348,7 @@ def combinational(h, cell, top, pex, work, pdk, reltol):
         lines, meas = [f"VHI hi 0 {vdd}"], []
         for p in ins:
             others = [q for q in ins if q != p]
-            s_p = min(slew, in_tr[p]) if k == len(points) - 1 and p in in_tr else slew      # the limit point
+            s_p = min(slew, in_tr[p]) if k >= len(points) - len(limit_loads) and p in in_tr else slew  # a limit point
             for bits in itertools.product((0, 1), repeat=len(others)):
                 side = dict(zip(others, bits))
                 for pre in ([0.0, vdd] if p in enable_pins else [None]):
@@ -364,7 +367,8 @@ def combinational(h, cell, top, pex, work, pdk, reltol):
     # leakage: its own deck, an operating point only (static instances would only slow the transients)
     vals.update(_deck(h, top, pex, work / "leak", pdk, reltol, leak_rows, [], [], None))
     rows += _leakage_rows(h, cell, ins, leak_rows, vals)
-    rows += _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points, vals)
+    rows += _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points, vals,
+                          {len(points) - len(limit_loads) + i: c for i, c in enumerate(limit_loads)}, max_cap)
     return rows
 
 
@@ -549,7 +553,13 @@ def _edge(h, vals, j, e, o, orise):
     return tm, abs(tb - ta) / h["derate"] / T, end
 
 
-def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points, vals):
+def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points, vals, limit_at=None, max_cap=None):
+    """The rows of a combinational cell.  limit_at: {point index: load} of the limit points, where an
+    output is timed only at its own max_capacitance (max_cap)."""
+    limit_at, max_cap = limit_at or {}, max_cap or {}
+
+    def off_limit(k, o):
+        return k in limit_at and abs(max_cap.get(o, limit_at[k]) - limit_at[k]) > 1e-9 * limit_at[k]
     T, vdd, rows = h["time"], h["vdd"], []
     ramp_frac = h["slew_upper_threshold_pct_rise"] - h["slew_lower_threshold_pct_rise"]
     seen = {}           # (pin, out) -> {"pos": [side], "neg": [side]}
@@ -567,7 +577,7 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
             switching = []
             timed = it["pre"] is None or start == it["edges"][0][1]
             for o in outs:
-                if o not in it["loads"] or not timed:
+                if o not in it["loads"] or not timed or off_limit(k, o):
                     continue
                 va, vb = vals.get(f"va{j}{e}_{o}".lower()), vals.get(f"vb{j}{e}_{o}".lower())
                 if va is None or vb is None:
@@ -601,7 +611,7 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
                         have = False
                         break
                     libe += lookup(table(grp[0]), it["slew"], it["loads"][o]) * h["energy"]
-                if switching and have:
+                if switching and have and not any(off_limit(k, o) for o in outs):
                     # what the timer adds to it: half C * VDD^2 per switching output
                     sw = sum(0.5 * it["loads"][o] * h["cap"] * vdd * vdd for o, _, _ in switching)
                     group = ", ".join(f"{o} {'rise' if orise else 'fall'}" for o, orise, _ in switching)
@@ -613,7 +623,9 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
     # an output edge that the first point shows must show at every point (at the limit point too)
     for k in range(1, len(points)):
         for p, side, e, o, pre in sorted(switched.get(0, set()) - switched.get(k, set()), key=str):
-            rows.append(_row("limits" if k == len(points) - 1 else "cell_rise", f"{p}->{o} edge", None, None, None,
+            if off_limit(k, o):
+                continue
+            rows.append(_row("limits" if k in limit_at else "cell_rise", f"{p}->{o} edge", None, None, None,
                              ok=False, note=f"{o} follows {p} {'rising' if e == 'r' else 'falling'} at {side} at the "
                              f"first point but does not switch within its window at point {k} {points[k]}"))
     # arcs and senses against the Liberty: an arc may have one group, or one per sense (each may hold only
@@ -662,7 +674,7 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
         slew = next(it["slew"] for it in instances if it["pin"] == p and it["point"] == k)
         load = next(it["loads"][o] for it in instances if it["pin"] == p and it["point"] == k and o in it["loads"])
         pt = [round(slew, 4), round(load, 4)]
-        key = "limits" if k == len(points) - 1 else None
+        key = "limits" if k in limit_at else None
         for t in ts:
             mine = [m for m in ms if holds(t, m[2], m[3])]
             label = f"{p}->{o}" + (f" {_group(t)}" if len(ts) > 1 else "")
@@ -687,13 +699,13 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
                     r["limit"] = True
                 rows.append(r)
     for (p, o, orise, k, side, end) in level_bad:
-        rows.append(_row("limits" if k == len(points) - 1 else "cell_rise" if orise else "cell_fall",
+        rows.append(_row("limits" if k in limit_at else "cell_rise" if orise else "cell_fall",
                          f"{p}->{o} {'rise' if orise else 'fall'} level", None, None, end, ok=False,
                          note=f"ends at {end if end is None else round(end, 4)} V, not within {RAIL:.0%} of its rail, at "
                               f"point {k} {_when(side)}"))
     at_limit = {}
     for (p, o, orise, k), ms in meas.items():
-        if k == len(points) - 1:
+        if k in limit_at:
             got = [m[1] for m in ms if m[1] is not None]
             if got:
                 at_limit[o] = max(at_limit.get(o, 0.0), max(got))
