@@ -31,7 +31,7 @@ import re
 from pathlib import Path
 
 from . import AvensError, ROOT
-from .characterize import SLEW_HI, SLEW_LO, short_resistors, table_slews
+from .characterize import SLEW_HI, SLEW_LO, _charge, short_resistors, table_slews
 from .checks import LOAD, VDD, subckt_ports
 from .corners import model, temp
 from .verify import ngspice
@@ -109,7 +109,8 @@ def characterize(cell, lib, corner, fn, pex, workdir, vdd=VDD, slews=None, loads
         for li, cl in enumerate(loads):
             j = len(inst)
             inst.append(("dq", li))
-            ln, ms = instance(j, top, ports, fn, dpin, {clk: 1}, list(enumerate(slews)), cl, starts, win, vdd)
+            ln, ms = instance(j, top, ports, fn, dpin, {clk: 1}, list(enumerate(slews)), cl, starts, win, vdd,
+                              charge=li == len(loads) - 1)
             lines += ln
             meas += ms
             probes += [f"v(i{j})", f"v(o{j}_{q})"]
@@ -149,6 +150,11 @@ def characterize(cell, lib, corner, fn, pex, workdir, vdd=VDD, slews=None, loads
     mid = [j for j, (k, li) in enumerate(inst) if k == "clock" and li == len(loads) // 2][0]
     caps = {clk: {"rise": abs(m[f"qc{mid}_0"]) / vdd, "fall": abs(m[f"qc{mid}_1"]) / vdd},
             dpin: {"rise": abs(m[f"qd{mid}_0"]) / vdd, "fall": abs(m[f"qd{mid}_1"]) / vdd}}
+    for j, (kind, li) in enumerate(inst):
+        # a latch's D while transparent also drives what it passes to (issue 24): the larger charge counts
+        if kind == "dq" and f"q{j}_0" in m:
+            for e in (2 * (len(slews) - 1), 2 * (len(slews) - 1) + 1):
+                _charge(caps, dpin, e % 2 == 0, m, j, e, slews[-1], win, vdd)
     nominal = _nominal(arcs, loads)
     cons = None
     if constraints:

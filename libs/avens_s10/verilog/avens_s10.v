@@ -26,7 +26,7 @@ module avens_s10__inv_1 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (94.96, 97.87);
+        (A -=> Y) = (95.08, 97.9);
     endspecify
 endmodule
 `endcelldefine
@@ -55,7 +55,7 @@ module avens_s10__inv_2 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (74.57, 79.21);
+        (A -=> Y) = (74.69, 79.25);
     endspecify
 endmodule
 `endcelldefine
@@ -84,7 +84,7 @@ module avens_s10__inv_4 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (66.35, 71.66);
+        (A -=> Y) = (66.49, 71.7);
     endspecify
 endmodule
 `endcelldefine
@@ -113,7 +113,7 @@ module avens_s10__buf_1 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (139, 138.1);
+        (A +=> X) = (139, 138.2);
     endspecify
 endmodule
 `endcelldefine
@@ -192,8 +192,10 @@ module avens_s10__xor2 (
 `endif
     assign X = A ^ B;
     specify
-        (A => X) = (211.1, 205.1);
-        (B => X) = (201.4, 191.7);
+        (A -=> X) = (190.7, 178);
+        (A +=> X) = (211.2, 205.4);
+        (B -=> X) = (201.6, 191.7);
+        (B +=> X) = (205.9, 186);
     endspecify
 endmodule
 `endcelldefine
@@ -224,8 +226,10 @@ module avens_s10__xnor2 (
 `endif
     assign Y = ~(A ^ B);
     specify
-        (A => Y) = (201.7, 214.1);
-        (B => Y) = (191.2, 208.5);
+        (A -=> Y) = (180.9, 186.1);
+        (A +=> Y) = (201.8, 214.2);
+        (B -=> Y) = (198.2, 194.3);
+        (B +=> Y) = (191.4, 208.7);
     endspecify
 endmodule
 `endcelldefine
@@ -259,10 +263,12 @@ module avens_s10__ha (
     assign SUM  = A ^ B;
     assign COUT = A & B;
     specify
-        (A => SUM) = (214.5, 206.8);
-        (B => SUM) = (208.7, 197.9);
-        (A +=> COUT) = (194.9, 149);
-        (B +=> COUT) = (205.6, 153);
+        (A -=> SUM) = (195.1, 181.8);
+        (A +=> SUM) = (214.6, 207);
+        (B -=> SUM) = (208.8, 198);
+        (B +=> SUM) = (208.9, 187.4);
+        (A +=> COUT) = (195, 149.2);
+        (B +=> COUT) = (205.7, 153.1);
     endspecify
 endmodule
 `endcelldefine
@@ -295,9 +301,9 @@ module avens_s10__maj3 (
 `endif
     assign X = (A & B) | (A & C) | (B & C);
     specify
-        (A +=> X) = (232.1, 242.2);
-        (B +=> X) = (224.7, 242.4);
-        (C +=> X) = (212.9, 224.1);
+        (A +=> X) = (232.2, 242.4);
+        (B +=> X) = (224.9, 242.7);
+        (C +=> X) = (213, 224.4);
     endspecify
 endmodule
 `endcelldefine
@@ -328,8 +334,8 @@ module avens_s10__tinv (
 `endif
     notif1 (Z, A, EN);
     specify
-        (A -=> Z) = (154.9, 156.3);
-        (EN => Z) = (198.4, 166.4);
+        (A -=> Z) = (154.8, 156.7);
+        (EN => Z) = (198.5, 166.6);
     endspecify
 endmodule
 `endcelldefine
@@ -365,12 +371,15 @@ module avens_s10__fa_mirror28 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (426.8, 416.4);
-        (B => SUM) = (433, 407.4);
-        (CIN => SUM) = (398.3, 379.5);
-        (A +=> COUT) = (294, 314.9);
-        (B +=> COUT) = (287.1, 314.2);
-        (CIN +=> COUT) = (271.3, 292.6);
+        (A -=> SUM) = (427, 417.2);
+        (A +=> SUM) = (327.5, 328.5);
+        (B -=> SUM) = (433.5, 407.9);
+        (B +=> SUM) = (320.4, 313.8);
+        (CIN -=> SUM) = (399.2, 379.5);
+        (CIN +=> SUM) = (309.8, 293.4);
+        (A +=> COUT) = (294.2, 315.1);
+        (B +=> COUT) = (287.3, 314.5);
+        (CIN +=> COUT) = (271.4, 293.1);
     endspecify
 endmodule
 `endcelldefine
@@ -399,7 +408,7 @@ module avens_s10__schmitt_inv (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (253.5, 222.3);
+        (A -=> Y) = (253.6, 222.4);
     endspecify
 endmodule
 `endcelldefine
@@ -428,7 +437,7 @@ module avens_s10__schmitt_buf (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (251, 282.7);
+        (A +=> X) = (251.2, 282.9);
     endspecify
 endmodule
 `endcelldefine
@@ -457,7 +466,7 @@ module avens_s10__schmitt_buf_lh (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (184.6, 410.8);
+        (A +=> X) = (184.6, 411.4);
     endspecify
 endmodule
 `endcelldefine
@@ -486,7 +495,7 @@ module avens_s10__schmitt_buf_hl (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (286.2, 326.5);
+        (A +=> X) = (286.4, 326.6);
     endspecify
 endmodule
 `endcelldefine
@@ -516,10 +525,6 @@ module avens_s10__xor_3t (
     supply0 VNB;
 `endif
     assign X = A ^ B;
-    specify
-        (A => X) = (96.42, 97.39);
-        (B => X) = (129.9, 199.9);
-    endspecify
 endmodule
 `endcelldefine
 
@@ -813,12 +818,15 @@ module avens_s10__fa_tgh21 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (691.8, 497.8);
-        (B => SUM) = (681.9, 482.6);
-        (CIN => SUM) = (313.8, 154.4);
-        (A +=> COUT) = (550.1, 358.6);
-        (B +=> COUT) = (489.8, 553.4);
-        (CIN +=> COUT) = (143.2, 148.9);
+        (A -=> SUM) = (653.5, 567.8);
+        (A +=> SUM) = (692, 527.9);
+        (B -=> SUM) = (669.7, 558.9);
+        (B +=> SUM) = (682.2, 542.2);
+        (CIN -=> SUM) = (319.7, 160.7);
+        (CIN +=> SUM) = (108.5, 82.83);
+        (A +=> COUT) = (550, 537.7);
+        (B +=> COUT) = (539.5, 553.5);
+        (CIN +=> COUT) = (143.3, 141);
     endspecify
 endmodule
 `endcelldefine
@@ -854,12 +862,15 @@ module avens_s10__fa_tgh25 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (745.2, 568.3);
-        (B => SUM) = (734.9, 552.7);
-        (CIN => SUM) = (295, 145.4);
-        (A +=> COUT) = (793.1, 554);
-        (B +=> COUT) = (779.8, 537.3);
-        (CIN +=> COUT) = (346.8, 298.3);
+        (A -=> SUM) = (699, 627.9);
+        (A +=> SUM) = (745.5, 581.8);
+        (B -=> SUM) = (715, 618.9);
+        (B +=> SUM) = (735.2, 596.6);
+        (CIN -=> SUM) = (305.9, 155.6);
+        (CIN +=> SUM) = (107.9, 82.57);
+        (A +=> COUT) = (793.8, 722);
+        (B +=> COUT) = (781.3, 738.2);
+        (CIN +=> COUT) = (347.3, 295.2);
     endspecify
 endmodule
 `endcelldefine
@@ -895,12 +906,15 @@ module avens_s10__fa_tg20 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (611.1, 398.9);
-        (B => SUM) = (609.1, 418.7);
-        (CIN => SUM) = (283.3, 191.4);
-        (A +=> COUT) = (505.4, 411.6);
-        (B +=> COUT) = (347.2, 461.1);
-        (CIN +=> COUT) = (128.5, 92.05);
+        (A -=> SUM) = (447, 492.7);
+        (A +=> SUM) = (604.8, 411.4);
+        (B -=> SUM) = (636.8, 445.8);
+        (B +=> SUM) = (412.7, 525.6);
+        (CIN -=> SUM) = (275.3, 181.2);
+        (CIN +=> SUM) = (114.2, 86.16);
+        (A +=> COUT) = (498.1, 411);
+        (B +=> COUT) = (373.4, 489.4);
+        (CIN +=> COUT) = (121.8, 90.2);
     endspecify
 endmodule
 `endcelldefine
@@ -931,8 +945,8 @@ module avens_s10__nand2_1 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (104, 167.2);
-        (B -=> Y) = (101.9, 158.1);
+        (A -=> Y) = (104.1, 167.3);
+        (B -=> Y) = (101.9, 158.2);
     endspecify
 endmodule
 `endcelldefine
@@ -963,8 +977,8 @@ module avens_s10__nand2_2 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (86.57, 132.1);
-        (B -=> Y) = (84.43, 122.8);
+        (A -=> Y) = (86.69, 132.1);
+        (B -=> Y) = (84.53, 122.9);
     endspecify
 endmodule
 `endcelldefine
@@ -995,8 +1009,8 @@ module avens_s10__nor2_1 (
 `endif
     assign Y = ~(A | B);
     specify
-        (A -=> Y) = (173.6, 102.7);
-        (B -=> Y) = (155.8, 99.78);
+        (A -=> Y) = (173.7, 102.7);
+        (B -=> Y) = (156.2, 99.79);
     endspecify
 endmodule
 `endcelldefine
@@ -1029,9 +1043,9 @@ module avens_s10__aoi21_1 (
 `endif
     assign Y = ~((A1 & A2) | B1);
     specify
-        (A1 -=> Y) = (189, 177);
-        (A2 -=> Y) = (195.4, 186.9);
-        (B1 -=> Y) = (167, 101.7);
+        (A1 -=> Y) = (189.1, 177.1);
+        (A2 -=> Y) = (195.6, 186.9);
+        (B1 -=> Y) = (167.3, 101.7);
     endspecify
 endmodule
 `endcelldefine
@@ -1064,9 +1078,9 @@ module avens_s10__oai21_1 (
 `endif
     assign Y = ~((A1 | A2) & B1);
     specify
-        (A1 -=> Y) = (168.2, 174.3);
-        (A2 -=> Y) = (186.6, 183.2);
-        (B1 -=> Y) = (102.4, 168.7);
+        (A1 -=> Y) = (168.6, 174.3);
+        (A2 -=> Y) = (186.8, 183.2);
+        (B1 -=> Y) = (102.5, 168.8);
     endspecify
 endmodule
 `endcelldefine
@@ -1099,9 +1113,10 @@ module avens_s10__mux2_1 (
 `endif
     assign X = S ? A1 : A0;
     specify
-        (A0 +=> X) = (260.6, 278.2);
-        (A1 +=> X) = (230.4, 236.2);
-        (S => X) = (312.3, 325.1);
+        (A0 +=> X) = (260.8, 278.4);
+        (A1 +=> X) = (230.6, 236.6);
+        (S -=> X) = (312.8, 325.2);
+        (S +=> X) = (231.4, 232.1);
     endspecify
 endmodule
 `endcelldefine
@@ -1130,7 +1145,7 @@ module avens_s10__inv_8 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (61.32, 67.85);
+        (A -=> Y) = (61.51, 67.9);
     endspecify
 endmodule
 `endcelldefine
@@ -1159,7 +1174,7 @@ module avens_s10__clkbuf_1 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (139, 138.1);
+        (A +=> X) = (139, 138.2);
     endspecify
 endmodule
 `endcelldefine
@@ -1193,8 +1208,8 @@ module avens_s10__dlxtp_1 (
         if (GATE) q <= D;
     assign Q = q;
     specify
-        (posedge GATE => (Q +: D)) = (251.8, 286.5);
-        (D +=> Q) = (249.7, 247.1);
+        (posedge GATE => (Q +: D)) = (251.9, 286.6);
+        (D +=> Q) = (249.8, 247.3);
     endspecify
 endmodule
 `endcelldefine
@@ -1228,7 +1243,7 @@ module avens_s10__dfxtp_1 (
         q <= D;
     assign Q = q;
     specify
-        (posedge CLK => (Q +: D)) = (246.5, 319.7);
+        (posedge CLK => (Q +: D)) = (246.7, 319.7);
     endspecify
 endmodule
 `endcelldefine

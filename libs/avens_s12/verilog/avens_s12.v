@@ -26,7 +26,7 @@ module avens_s12__inv_1 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (95.74, 98.58);
+        (A -=> Y) = (95.86, 98.6);
     endspecify
 endmodule
 `endcelldefine
@@ -55,7 +55,7 @@ module avens_s12__inv_2 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (75.15, 79.71);
+        (A -=> Y) = (75.26, 79.75);
     endspecify
 endmodule
 `endcelldefine
@@ -84,7 +84,7 @@ module avens_s12__inv_4 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (66.97, 72.18);
+        (A -=> Y) = (67.09, 72.23);
     endspecify
 endmodule
 `endcelldefine
@@ -113,7 +113,7 @@ module avens_s12__buf_1 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (140.4, 139.8);
+        (A +=> X) = (140.5, 140);
     endspecify
 endmodule
 `endcelldefine
@@ -192,8 +192,10 @@ module avens_s12__xor2 (
 `endif
     assign X = A ^ B;
     specify
-        (A => X) = (214.1, 209.3);
-        (B => X) = (204.7, 194.5);
+        (A -=> X) = (193, 180.1);
+        (A +=> X) = (214.2, 209.5);
+        (B -=> X) = (204.8, 194.6);
+        (B +=> X) = (208.7, 190.1);
     endspecify
 endmodule
 `endcelldefine
@@ -224,8 +226,10 @@ module avens_s12__xnor2 (
 `endif
     assign Y = ~(A ^ B);
     specify
-        (A => Y) = (205.3, 217.1);
-        (B => Y) = (194.9, 211.4);
+        (A -=> Y) = (182.8, 187.9);
+        (A +=> Y) = (205.5, 217.1);
+        (B -=> Y) = (199.8, 195.8);
+        (B +=> Y) = (195, 211.6);
     endspecify
 endmodule
 `endcelldefine
@@ -259,10 +263,12 @@ module avens_s12__ha (
     assign SUM  = A ^ B;
     assign COUT = A & B;
     specify
-        (A => SUM) = (218.1, 211.3);
-        (B => SUM) = (213.3, 201.9);
-        (A +=> COUT) = (198.5, 151.3);
-        (B +=> COUT) = (209.1, 155.4);
+        (A -=> SUM) = (198.3, 184.5);
+        (A +=> SUM) = (218.1, 211.5);
+        (B -=> SUM) = (213.4, 201.9);
+        (B +=> SUM) = (212.2, 191.8);
+        (A +=> COUT) = (198.5, 151.4);
+        (B +=> COUT) = (209.3, 155.4);
     endspecify
 endmodule
 `endcelldefine
@@ -295,9 +301,9 @@ module avens_s12__maj3 (
 `endif
     assign X = (A & B) | (A & C) | (B & C);
     specify
-        (A +=> X) = (233.4, 243.5);
-        (B +=> X) = (226.1, 243.8);
-        (C +=> X) = (214.3, 225.6);
+        (A +=> X) = (233.6, 243.8);
+        (B +=> X) = (226.2, 244.1);
+        (C +=> X) = (214.5, 225.9);
     endspecify
 endmodule
 `endcelldefine
@@ -328,8 +334,8 @@ module avens_s12__tinv (
 `endif
     notif1 (Z, A, EN);
     specify
-        (A -=> Z) = (156.9, 158.1);
-        (EN => Z) = (201, 168.6);
+        (A -=> Z) = (156.8, 158.5);
+        (EN => Z) = (201.1, 168.8);
     endspecify
 endmodule
 `endcelldefine
@@ -365,12 +371,15 @@ module avens_s12__fa_mirror28 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (431, 420.5);
-        (B => SUM) = (437.2, 411.5);
-        (CIN => SUM) = (402.9, 383.8);
-        (A +=> COUT) = (296.3, 317.5);
-        (B +=> COUT) = (289.5, 316.8);
-        (CIN +=> COUT) = (273.8, 295.3);
+        (A -=> SUM) = (431.4, 421.4);
+        (A +=> SUM) = (331.3, 331.4);
+        (B -=> SUM) = (438, 412.2);
+        (B +=> SUM) = (324.1, 316.6);
+        (CIN -=> SUM) = (403.6, 383.8);
+        (CIN +=> SUM) = (313.6, 296.3);
+        (A +=> COUT) = (296.6, 317.7);
+        (B +=> COUT) = (289.7, 317.1);
+        (CIN +=> COUT) = (273.9, 295.8);
     endspecify
 endmodule
 `endcelldefine
@@ -399,7 +408,7 @@ module avens_s12__schmitt_inv (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (260, 228.3);
+        (A -=> Y) = (260.1, 228.3);
     endspecify
 endmodule
 `endcelldefine
@@ -428,7 +437,7 @@ module avens_s12__schmitt_buf (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (255.3, 287.9);
+        (A +=> X) = (255.5, 288.3);
     endspecify
 endmodule
 `endcelldefine
@@ -457,7 +466,7 @@ module avens_s12__schmitt_buf_lh (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (186.1, 415.1);
+        (A +=> X) = (186.1, 415.8);
     endspecify
 endmodule
 `endcelldefine
@@ -486,7 +495,7 @@ module avens_s12__schmitt_buf_hl (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (289.9, 331.8);
+        (A +=> X) = (290, 332);
     endspecify
 endmodule
 `endcelldefine
@@ -516,10 +525,6 @@ module avens_s12__xor_3t (
     supply0 VNB;
 `endif
     assign X = A ^ B;
-    specify
-        (A => X) = (97.67, 96.68);
-        (B => X) = (132.5, 201.2);
-    endspecify
 endmodule
 `endcelldefine
 
@@ -813,12 +818,15 @@ module avens_s12__fa_tgh21 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (707, 508.8);
-        (B => SUM) = (697.1, 493);
-        (CIN => SUM) = (318.9, 157.9);
-        (A +=> COUT) = (563.6, 365.4);
-        (B +=> COUT) = (498.1, 565.2);
-        (CIN +=> COUT) = (145.5, 150.3);
+        (A -=> SUM) = (667.3, 582.4);
+        (A +=> SUM) = (707.1, 540.3);
+        (B -=> SUM) = (683.5, 573.7);
+        (B +=> SUM) = (697.3, 555.6);
+        (CIN -=> SUM) = (323.7, 162.4);
+        (CIN +=> SUM) = (109.1, 83.1);
+        (A +=> COUT) = (564.1, 549.5);
+        (B +=> COUT) = (553.6, 565.2);
+        (CIN +=> COUT) = (144.2, 141.2);
     endspecify
 endmodule
 `endcelldefine
@@ -854,12 +862,15 @@ module avens_s12__fa_tgh25 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (759, 581.1);
-        (B => SUM) = (748.6, 564.3);
-        (CIN => SUM) = (303.2, 150.4);
-        (A +=> COUT) = (809.2, 569.4);
-        (B +=> COUT) = (800, 553);
-        (CIN +=> COUT) = (358.8, 310.7);
+        (A -=> SUM) = (710.7, 639.7);
+        (A +=> SUM) = (759.3, 591.2);
+        (B -=> SUM) = (726.7, 630.1);
+        (B +=> SUM) = (749, 605.8);
+        (CIN -=> SUM) = (312.7, 158.4);
+        (CIN +=> SUM) = (108.9, 83.03);
+        (A +=> COUT) = (810.8, 741.1);
+        (B +=> COUT) = (800.3, 757.2);
+        (CIN +=> COUT) = (356.7, 304.6);
     endspecify
 endmodule
 `endcelldefine
@@ -895,12 +906,15 @@ module avens_s12__fa_tg20 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (627, 409);
-        (B => SUM) = (623.4, 430.1);
-        (CIN => SUM) = (290, 196.5);
-        (A +=> COUT) = (518.5, 421.5);
-        (B +=> COUT) = (355.1, 472.2);
-        (CIN +=> COUT) = (130.6, 93.75);
+        (A -=> SUM) = (456.5, 503.3);
+        (A +=> SUM) = (618.4, 420.4);
+        (B -=> SUM) = (650.1, 455);
+        (B +=> SUM) = (420.8, 536.9);
+        (CIN -=> SUM) = (280.3, 184);
+        (CIN +=> SUM) = (115, 86.53);
+        (A +=> COUT) = (508.2, 419.6);
+        (B +=> COUT) = (379.5, 499.4);
+        (CIN +=> COUT) = (122.4, 90.53);
     endspecify
 endmodule
 `endcelldefine
@@ -931,8 +945,8 @@ module avens_s12__nand2_1 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (104.8, 168.8);
-        (B -=> Y) = (102.7, 159.8);
+        (A -=> Y) = (104.9, 168.9);
+        (B -=> Y) = (102.8, 159.9);
     endspecify
 endmodule
 `endcelldefine
@@ -963,8 +977,8 @@ module avens_s12__nand2_2 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (87.36, 133.7);
-        (B -=> Y) = (85.22, 124.5);
+        (A -=> Y) = (87.48, 133.7);
+        (B -=> Y) = (85.32, 124.5);
     endspecify
 endmodule
 `endcelldefine
@@ -995,8 +1009,8 @@ module avens_s12__nor2_1 (
 `endif
     assign Y = ~(A | B);
     specify
-        (A -=> Y) = (175.3, 103.3);
-        (B -=> Y) = (157.8, 100.5);
+        (A -=> Y) = (175.5, 103.3);
+        (B -=> Y) = (158.2, 100.5);
     endspecify
 endmodule
 `endcelldefine
@@ -1029,9 +1043,9 @@ module avens_s12__aoi21_1 (
 `endif
     assign Y = ~((A1 & A2) | B1);
     specify
-        (A1 -=> Y) = (190.7, 178.5);
-        (A2 -=> Y) = (197.2, 188.4);
-        (B1 -=> Y) = (168.6, 102.3);
+        (A1 -=> Y) = (190.9, 178.6);
+        (A2 -=> Y) = (197.4, 188.4);
+        (B1 -=> Y) = (168.9, 102.3);
     endspecify
 endmodule
 `endcelldefine
@@ -1064,9 +1078,9 @@ module avens_s12__oai21_1 (
 `endif
     assign Y = ~((A1 | A2) & B1);
     specify
-        (A1 -=> Y) = (170.1, 176.1);
-        (A2 -=> Y) = (188.4, 184.8);
-        (B1 -=> Y) = (103.1, 170.2);
+        (A1 -=> Y) = (170.5, 176.1);
+        (A2 -=> Y) = (188.5, 184.8);
+        (B1 -=> Y) = (103.2, 170.3);
     endspecify
 endmodule
 `endcelldefine
@@ -1099,9 +1113,10 @@ module avens_s12__mux2_1 (
 `endif
     assign X = S ? A1 : A0;
     specify
-        (A0 +=> X) = (261.6, 279.1);
-        (A1 +=> X) = (231.3, 237.2);
-        (S => X) = (314.9, 327.1);
+        (A0 +=> X) = (261.8, 279.3);
+        (A1 +=> X) = (231.5, 237.6);
+        (S -=> X) = (315.2, 327.2);
+        (S +=> X) = (232.3, 233);
     endspecify
 endmodule
 `endcelldefine
@@ -1130,7 +1145,7 @@ module avens_s12__inv_8 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (62.13, 68.38);
+        (A -=> Y) = (62.32, 68.43);
     endspecify
 endmodule
 `endcelldefine
@@ -1159,7 +1174,7 @@ module avens_s12__clkbuf_1 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (140.4, 139.8);
+        (A +=> X) = (140.5, 140);
     endspecify
 endmodule
 `endcelldefine
@@ -1193,8 +1208,8 @@ module avens_s12__dlxtp_1 (
         if (GATE) q <= D;
     assign Q = q;
     specify
-        (posedge GATE => (Q +: D)) = (255, 291.2);
-        (D +=> Q) = (253, 250.3);
+        (posedge GATE => (Q +: D)) = (255.1, 291.3);
+        (D +=> Q) = (253.1, 250.5);
     endspecify
 endmodule
 `endcelldefine
@@ -1228,7 +1243,7 @@ module avens_s12__dfxtp_1 (
         q <= D;
     assign Q = q;
     specify
-        (posedge CLK => (Q +: D)) = (249.9, 326.1);
+        (posedge CLK => (Q +: D)) = (250, 326.1);
     endspecify
 endmodule
 `endcelldefine

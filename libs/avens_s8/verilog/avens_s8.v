@@ -26,7 +26,7 @@ module avens_s8__inv_1 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (94.13, 97.12);
+        (A -=> Y) = (94.25, 97.16);
     endspecify
 endmodule
 `endcelldefine
@@ -55,7 +55,7 @@ module avens_s8__inv_2 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (73.95, 78.65);
+        (A -=> Y) = (74.07, 78.69);
     endspecify
 endmodule
 `endcelldefine
@@ -84,7 +84,7 @@ module avens_s8__inv_4 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (65.56, 71.02);
+        (A -=> Y) = (65.7, 71.07);
     endspecify
 endmodule
 `endcelldefine
@@ -113,7 +113,7 @@ module avens_s8__buf_1 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (137.5, 136.4);
+        (A +=> X) = (137.5, 136.5);
     endspecify
 endmodule
 `endcelldefine
@@ -192,8 +192,10 @@ module avens_s8__xor2 (
 `endif
     assign X = A ^ B;
     specify
-        (A => X) = (208.4, 201.3);
-        (B => X) = (198.5, 189.1);
+        (A -=> X) = (188.7, 176.3);
+        (A +=> X) = (208.5, 201.4);
+        (B -=> X) = (198.6, 189.2);
+        (B +=> X) = (203.4, 182.2);
     endspecify
 endmodule
 `endcelldefine
@@ -224,8 +226,10 @@ module avens_s8__xnor2 (
 `endif
     assign Y = ~(A ^ B);
     specify
-        (A => Y) = (198.6, 211.8);
-        (B => Y) = (188, 206.1);
+        (A -=> Y) = (179.4, 184.8);
+        (A +=> Y) = (198.6, 212);
+        (B -=> Y) = (197.5, 193.6);
+        (B +=> Y) = (188.1, 206.4);
     endspecify
 endmodule
 `endcelldefine
@@ -259,10 +263,12 @@ module avens_s8__ha (
     assign SUM  = A ^ B;
     assign COUT = A & B;
     specify
-        (A => SUM) = (211.4, 202.7);
-        (B => SUM) = (204.7, 194.5);
-        (A +=> COUT) = (192.3, 147.5);
-        (B +=> COUT) = (203, 151.3);
+        (A -=> SUM) = (192.5, 179.5);
+        (A +=> SUM) = (211.5, 202.9);
+        (B -=> SUM) = (204.9, 194.6);
+        (B +=> SUM) = (206.1, 183.4);
+        (A +=> COUT) = (192.4, 147.6);
+        (B +=> COUT) = (203.1, 151.4);
     endspecify
 endmodule
 `endcelldefine
@@ -295,9 +301,9 @@ module avens_s8__maj3 (
 `endif
     assign X = (A & B) | (A & C) | (B & C);
     specify
-        (A +=> X) = (231.2, 241.4);
-        (B +=> X) = (223.9, 241.7);
-        (C +=> X) = (211.9, 223.1);
+        (A +=> X) = (231.3, 241.7);
+        (B +=> X) = (224, 241.9);
+        (C +=> X) = (212, 223.4);
     endspecify
 endmodule
 `endcelldefine
@@ -328,8 +334,8 @@ module avens_s8__tinv (
 `endif
     notif1 (Z, A, EN);
     specify
-        (A -=> Z) = (153.1, 154.7);
-        (EN => Z) = (196.4, 164.3);
+        (A -=> Z) = (153, 155);
+        (EN => Z) = (196.5, 164.5);
     endspecify
 endmodule
 `endcelldefine
@@ -365,12 +371,15 @@ module avens_s8__fa_mirror28 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (428.5, 417.9);
-        (B => SUM) = (434.7, 408.9);
-        (CIN => SUM) = (399.6, 380.8);
-        (A +=> COUT) = (294.7, 315.9);
-        (B +=> COUT) = (287.8, 315.3);
-        (CIN +=> COUT) = (271.8, 293.3);
+        (A -=> SUM) = (428.8, 418.7);
+        (A +=> SUM) = (327.3, 330.4);
+        (B -=> SUM) = (435.3, 409.5);
+        (B +=> SUM) = (320.2, 315.6);
+        (CIN -=> SUM) = (400.4, 380.8);
+        (CIN +=> SUM) = (309.6, 295.3);
+        (A +=> COUT) = (295, 316.2);
+        (B +=> COUT) = (288, 315.5);
+        (CIN +=> COUT) = (271.9, 293.8);
     endspecify
 endmodule
 `endcelldefine
@@ -399,7 +408,7 @@ module avens_s8__schmitt_inv (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (246.5, 215.8);
+        (A -=> Y) = (246.6, 215.9);
     endspecify
 endmodule
 `endcelldefine
@@ -428,7 +437,7 @@ module avens_s8__schmitt_buf (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (247.3, 278.1);
+        (A +=> X) = (247.6, 278.4);
     endspecify
 endmodule
 `endcelldefine
@@ -457,7 +466,7 @@ module avens_s8__schmitt_buf_lh (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (182.9, 403.2);
+        (A +=> X) = (182.9, 403.5);
     endspecify
 endmodule
 `endcelldefine
@@ -486,7 +495,7 @@ module avens_s8__schmitt_buf_hl (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (283, 321.5);
+        (A +=> X) = (283.1, 321.7);
     endspecify
 endmodule
 `endcelldefine
@@ -809,12 +818,15 @@ module avens_s8__fa_tgh21 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (677.4, 490.6);
-        (B => SUM) = (667.4, 474.3);
-        (CIN => SUM) = (311.7, 152.2);
-        (A +=> COUT) = (536.7, 353);
-        (B +=> COUT) = (481.6, 541.1);
-        (CIN +=> COUT) = (141.5, 148.2);
+        (A -=> SUM) = (640.7, 553.4);
+        (A +=> SUM) = (677.7, 516.1);
+        (B -=> SUM) = (656.9, 544.2);
+        (B +=> SUM) = (667.8, 530.4);
+        (CIN -=> SUM) = (318.6, 159.9);
+        (CIN +=> SUM) = (108, 82.62);
+        (A +=> COUT) = (536.5, 525.4);
+        (B +=> COUT) = (526.8, 541.2);
+        (CIN +=> COUT) = (142.6, 141.4);
     endspecify
 endmodule
 `endcelldefine
@@ -850,12 +862,15 @@ module avens_s8__fa_tgh25 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (743.1, 565.6);
-        (B => SUM) = (733, 550);
-        (CIN => SUM) = (286.2, 140.4);
-        (A +=> COUT) = (786.1, 542.4);
-        (B +=> COUT) = (772.9, 527.4);
-        (CIN +=> COUT) = (337.2, 285.5);
+        (A -=> SUM) = (699, 629.8);
+        (A +=> SUM) = (743.5, 585.8);
+        (B -=> SUM) = (715, 620.8);
+        (B +=> SUM) = (733.3, 600.5);
+        (CIN -=> SUM) = (298.6, 152.8);
+        (CIN +=> SUM) = (107, 82.14);
+        (A +=> COUT) = (786.2, 713.4);
+        (B +=> COUT) = (774.1, 730.3);
+        (CIN +=> COUT) = (338.6, 284.4);
     endspecify
 endmodule
 `endcelldefine
@@ -891,12 +906,15 @@ module avens_s8__fa_tg20 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (598.4, 393.4);
-        (B => SUM) = (595, 409.1);
-        (CIN => SUM) = (276.9, 186.4);
-        (A +=> COUT) = (496.4, 406.6);
-        (B +=> COUT) = (340.2, 450.8);
-        (CIN +=> COUT) = (127, 90.78);
+        (A -=> SUM) = (438.4, 483.4);
+        (A +=> SUM) = (593.2, 407.3);
+        (B -=> SUM) = (624.5, 438.4);
+        (B +=> SUM) = (405, 515.1);
+        (CIN -=> SUM) = (270.4, 178.5);
+        (CIN +=> SUM) = (113.4, 85.78);
+        (A +=> COUT) = (489.4, 407.5);
+        (B +=> COUT) = (368.2, 480.4);
+        (CIN +=> COUT) = (121.6, 90.06);
     endspecify
 endmodule
 `endcelldefine
@@ -927,8 +945,8 @@ module avens_s8__nand2_1 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (103.1, 165.4);
-        (B -=> Y) = (101, 156.3);
+        (A -=> Y) = (103.2, 165.5);
+        (B -=> Y) = (101.1, 156.3);
     endspecify
 endmodule
 `endcelldefine
@@ -959,8 +977,8 @@ module avens_s8__nand2_2 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (85.75, 130.4);
-        (B -=> Y) = (83.59, 121.2);
+        (A -=> Y) = (85.85, 130.5);
+        (B -=> Y) = (83.7, 121.2);
     endspecify
 endmodule
 `endcelldefine
@@ -991,8 +1009,8 @@ module avens_s8__nor2_1 (
 `endif
     assign Y = ~(A | B);
     specify
-        (A -=> Y) = (171.6, 101.9);
-        (B -=> Y) = (153.5, 98.92);
+        (A -=> Y) = (171.7, 101.9);
+        (B -=> Y) = (153.8, 98.93);
     endspecify
 endmodule
 `endcelldefine
@@ -1025,9 +1043,9 @@ module avens_s8__aoi21_1 (
 `endif
     assign Y = ~((A1 & A2) | B1);
     specify
-        (A1 -=> Y) = (187.3, 175.6);
-        (A2 -=> Y) = (193.7, 185.4);
-        (B1 -=> Y) = (165.4, 101.1);
+        (A1 -=> Y) = (187.5, 175.7);
+        (A2 -=> Y) = (193.9, 185.5);
+        (B1 -=> Y) = (165.7, 101.1);
     endspecify
 endmodule
 `endcelldefine
@@ -1060,9 +1078,9 @@ module avens_s8__oai21_1 (
 `endif
     assign Y = ~((A1 | A2) & B1);
     specify
-        (A1 -=> Y) = (166.4, 172.6);
-        (A2 -=> Y) = (184.9, 181.6);
-        (B1 -=> Y) = (101.7, 167.3);
+        (A1 -=> Y) = (166.7, 172.6);
+        (A2 -=> Y) = (185.1, 181.6);
+        (B1 -=> Y) = (101.8, 167.4);
     endspecify
 endmodule
 `endcelldefine
@@ -1095,9 +1113,10 @@ module avens_s8__mux2_1 (
 `endif
     assign X = S ? A1 : A0;
     specify
-        (A0 +=> X) = (261.9, 280);
-        (A1 +=> X) = (231.5, 237.7);
-        (S => X) = (313.1, 326.4);
+        (A0 +=> X) = (262.1, 280.2);
+        (A1 +=> X) = (231.7, 238.2);
+        (S -=> X) = (313.6, 326.6);
+        (S +=> X) = (232.5, 233.7);
     endspecify
 endmodule
 `endcelldefine
@@ -1126,7 +1145,7 @@ module avens_s8__inv_8 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (60.23, 67.19);
+        (A -=> Y) = (60.43, 67.24);
     endspecify
 endmodule
 `endcelldefine
@@ -1155,7 +1174,7 @@ module avens_s8__clkbuf_1 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (137.5, 136.4);
+        (A +=> X) = (137.5, 136.5);
     endspecify
 endmodule
 `endcelldefine
@@ -1189,8 +1208,8 @@ module avens_s8__dlxtp_1 (
         if (GATE) q <= D;
     assign Q = q;
     specify
-        (posedge GATE => (Q +: D)) = (250, 283.8);
-        (D +=> Q) = (247.9, 245.3);
+        (posedge GATE => (Q +: D)) = (250.1, 283.9);
+        (D +=> Q) = (248, 245.5);
     endspecify
 endmodule
 `endcelldefine
@@ -1224,7 +1243,7 @@ module avens_s8__dfxtp_1 (
         q <= D;
     assign Q = q;
     specify
-        (posedge CLK => (Q +: D)) = (244.1, 314.7);
+        (posedge CLK => (Q +: D)) = (244.2, 314.8);
     endspecify
 endmodule
 `endcelldefine
