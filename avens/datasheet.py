@@ -147,7 +147,7 @@ def sequential_rows(cell, fn):
             f"| library | corner | {'min period' if ff else 'min pulse'} ns | {clk}->Q ns (rise / fall) | setup ns (min..max) | hold ns (min..max) |",
             "|---|---|---|---|---|---|"]
     for lib in SLICES:
-        for corner in CORNER_TEMP:
+        for corner in PROOF:
             d = _char(lib, cell, corner)
             if not d or not d.get("arcs") or d.get("error"):
                 rows.append(f"| {lib} | {corner} | {(d or {}).get('error', 'not characterized')} | | | |")

@@ -192,6 +192,18 @@ def test_a_min_for_a_max_limit_is_caught(tmp_path):
     assert _new_misses(d, "avens_s8", "inv_1", "tt", "max_transition/max_capacitance")
 
 
+def test_a_max_capacitance_past_the_output_limit_is_caught(tmp_path):
+    """fa_tgh25's SUM keeps its transitions within max_transition up to its max_capacitance (12 fF, below the
+    tables' 30 fF): raised to the tables' extent, the bench measures SUM slower than max_transition there (the
+    committed limit passes: test_every_cell_is_benched and the not-met list)."""
+    base = [x for x in _bench("avens_s8", "fa_tgh25", "tt")["rows"] if x["entry"] == "max_transition/max_capacitance"]
+    assert base and all(x["ok"] for x in base), [x for x in base if not x["ok"]]
+    d = _damaged(tmp_path, "avens_s8", "tt", "fa_tgh25",
+                 lambda b: re.sub(r"(pin \(SUM\) \{.*?max_capacitance : )[0-9.]+", r"\g<1>30", b, count=1, flags=re.S))
+    miss = [x for x in d["rows"] if x["entry"] == "max_transition/max_capacitance" and not x["ok"]]
+    assert any("SUM transition at the limit point" in x["what"] for x in miss), miss
+
+
 def _best_state_arc():
     """A combinational arc the committed tt Liberty of avens_s8 times within tolerance at every point while
     its best side state is faster than its worst by more than the tolerance: (cell, 'pin->out cell_x', best/worst)."""

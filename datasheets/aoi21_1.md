@@ -24,9 +24,9 @@ placement tried), so the cell is five columns, 1.25x the kit's a21oi_1 (over the
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A1 | input | 1.64 |
-| A2 | input | 1.52 |
-| B1 | input | 1.75 |
+| A1 | input | 1.77 |
+| A2 | input | 1.65 |
+| B1 | input | 1.88 |
 | Y | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -36,12 +36,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 6.26 | PASS | tt | 193.7 | 155.6 | 0.725 | 2.46 / 5.44 |
-| avens_s8 | 6.26 | PASS | ss | 1215.3 | 1002.2 | 0.718 | 0.36 / 0.85 |
-| avens_s10 | 7.82 | PASS | tt | 195.4 | 157.2 | 0.767 | 2.46 / 5.44 |
-| avens_s10 | 7.82 | PASS | ss | 1225.5 | 1013.9 | 0.760 | 0.36 / 0.85 |
-| avens_s12 | 9.38 | PASS | tt | 197.2 | 158.8 | 0.807 | 2.46 / 5.44 |
-| avens_s12 | 9.38 | PASS | ss | 1236.0 | 1025.8 | 0.800 | 0.36 / 0.85 |
+| avens_s8 | 6.26 | PASS | tt | 193.9 | 155.6 | 0.725 | 2.46 / 5.44 |
+| avens_s8 | 6.26 | PASS | ss | 1215.4 | 1002.2 | 0.722 | 0.36 / 0.85 |
+| avens_s10 | 7.82 | PASS | tt | 195.6 | 157.2 | 0.768 | 2.46 / 5.44 |
+| avens_s10 | 7.82 | PASS | ss | 1225.6 | 1013.9 | 0.765 | 0.36 / 0.85 |
+| avens_s12 | 9.38 | PASS | tt | 197.4 | 158.8 | 0.807 | 2.46 / 5.44 |
+| avens_s12 | 9.38 | PASS | ss | 1236.1 | 1025.9 | 0.805 | 0.36 / 0.85 |
 
 ## Schematic (xschem, the LVS reference)
 
@@ -51,7 +51,7 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 ![layout](../build/datasheets/aoi21_1_layout.png)
 
-## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+## Extracted simulation (avens_s8, tt, every single-input transition)
 
 ![waveforms](../build/datasheets/aoi21_1_wave_tt.png)
 

@@ -16,7 +16,7 @@ clock buffer needs; it is a cell of its own so that clock-tree synthesis can nam
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 1.60 |
+| A | input | 1.71 |
 | X | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -26,12 +26,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 3.75 | PASS | tt | 137.5 | 68.6 | 0.783 | 4.32 / 4.32 |
-| avens_s8 | 3.75 | PASS | ss | 681.9 | 372.0 | 0.767 | 0.58 / 0.58 |
-| avens_s10 | 4.69 | PASS | tt | 139.0 | 69.3 | 0.805 | 4.32 / 4.32 |
-| avens_s10 | 4.69 | PASS | ss | 689.6 | 375.8 | 0.789 | 0.58 / 0.58 |
-| avens_s12 | 5.63 | PASS | tt | 140.4 | 70.1 | 0.826 | 4.32 / 4.32 |
-| avens_s12 | 5.63 | PASS | ss | 697.3 | 380.1 | 0.810 | 0.58 / 0.58 |
+| avens_s8 | 3.75 | PASS | tt | 137.5 | 68.5 | 0.783 | 4.32 / 4.32 |
+| avens_s8 | 3.75 | PASS | ss | 682.7 | 372.0 | 0.769 | 0.58 / 0.58 |
+| avens_s10 | 4.69 | PASS | tt | 139.0 | 69.3 | 0.806 | 4.32 / 4.32 |
+| avens_s10 | 4.69 | PASS | ss | 690.6 | 375.8 | 0.792 | 0.58 / 0.58 |
+| avens_s12 | 5.63 | PASS | tt | 140.5 | 70.1 | 0.827 | 4.32 / 4.32 |
+| avens_s12 | 5.63 | PASS | ss | 698.3 | 379.9 | 0.813 | 0.58 / 0.58 |
 
 ## Schematic (xschem, the LVS reference)
 
@@ -41,7 +41,7 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 ![layout](../build/datasheets/buf_1_layout.png)
 
-## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+## Extracted simulation (avens_s8, tt, every single-input transition)
 
 ![waveforms](../build/datasheets/buf_1_wave_tt.png)
 

@@ -10,16 +10,19 @@ n clock (GATE) with the gate_n inverter's pfet, D, the input p clock / feedback 
 and the feedback p clock (GATE) with the inverter's nfet.  The output inverter is an island of its own
 beyond an empty column (an island of one gate cannot sit next to another island).
 
-dfxtp_1 (24T), positive-edge flip-flop CLK, D -> Q: two such latch cores side by side (18 columns):
-the slave (mirrored, left) on CLK, its inverter making clk_n; the master (right) on clk_n, transparent
-while CLK = 0, its inverter making clk_p; the master's node mq = D feeds the slave.
+dfxtp_1 (24T), positive-edge flip-flop CLK, D -> Q: two such latch cores side by side (18 columns),
+both mirrored: the slave (left) on CLK, its inverter making clk_n; the master (right) on clk_n,
+transparent while CLK = 0, its inverter making clk_p; the master's node mq = D feeds the slave.
+Mirroring the master puts its output inverter (mq) beside the slave's input gate and D's gate one
+column from the right edge: with the master unmirrored, mq ran back over D's column on met1 and left D
+no room for a router's via1 pad (OpenROAD DRT-0073 in avens_s8; reports/sequential.md).
 
 ## Pins
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| CLK | input | 3.67 |
-| D | input | 1.63 |
+| CLK | input | 4.10 |
+| D | input | 1.42 |
 | Q | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -29,12 +32,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 22.52 | PASS | tt | 317.8 | 95.3 | 5.027 | 13.91 / 16.68 |
-| avens_s8 | 22.52 | PASS | ss | 1464.0 | 467.7 | 4.960 | 1.83 / 1.95 |
-| avens_s10 | 28.15 | PASS | tt | 318.1 | 97.6 | 5.183 | 13.91 / 16.68 |
-| avens_s10 | 28.15 | PASS | ss | 1476.7 | 480.6 | 5.118 | 1.80 / 1.82 |
-| avens_s12 | 33.78 | PASS | tt | 322.5 | 100.3 | 5.385 | 13.91 / 16.68 |
-| avens_s12 | 33.78 | PASS | ss | 1505.0 | 493.1 | 5.323 | 1.83 / 1.95 |
+| avens_s8 | 22.52 | PASS | tt | 314.8 | 95.5 | 4.967 | 14.84 / 16.68 |
+| avens_s8 | 22.52 | PASS | ss | 1486.4 | 469.4 | 5.014 | 2.16 / 2.38 |
+| avens_s10 | 28.15 | PASS | tt | 319.7 | 98.0 | 5.125 | 14.84 / 16.68 |
+| avens_s10 | 28.15 | PASS | ss | 1514.6 | 482.2 | 5.170 | 2.16 / 2.38 |
+| avens_s12 | 33.78 | PASS | tt | 326.1 | 100.8 | 5.326 | 14.84 / 16.68 |
+| avens_s12 | 33.78 | PASS | ss | 1550.1 | 496.1 | 5.366 | 2.02 / 2.38 |
 
 ## Sequential timing
 
@@ -42,12 +45,12 @@ Flip-flop: Q takes D at the rising edge of CLK. Limit: minimum clock period of a
 
 | library | corner | min period ns | CLK->Q ns (rise / fall) | setup ns (min..max) | hold ns (min..max) |
 |---|---|---|---|---|---|
-| avens_s8 | tt | 517 | 252.8 / 317.8 | -687.6 .. 955.9 | -838.5 .. 737.9 |
-| avens_s8 | ss | 2408 | 1386.5 / 1464.0 | -4764.4 .. 5775.0 | -5053.1 .. 4908.8 |
-| avens_s10 | tt | 517 | 252.1 / 318.1 | -704.4 .. 972.7 | -838.5 .. 737.9 |
-| avens_s10 | ss | 2443 | 1375.4 / 1476.7 | -4764.4 .. 5775.0 | -5197.5 .. 4908.8 |
-| avens_s12 | tt | 532 | 253.7 / 322.5 | -704.4 .. 989.5 | -838.5 .. 754.7 |
-| avens_s12 | ss | 2479 | 1379.1 / 1505.0 | -4908.8 .. 5775.0 | -5197.5 .. 5053.1 |
+| avens_s8 | tt | 502 | 244.2 / 314.8 | -704.4 .. 955.9 | -821.8 .. 737.9 |
+| avens_s8 | ss | 2374 | 1330.6 / 1486.4 | -4764.4 .. 5775.0 | -5053.1 .. 5053.1 |
+| avens_s10 | tt | 510 | 246.7 / 319.7 | -704.4 .. 955.9 | -821.8 .. 737.9 |
+| avens_s10 | ss | 2408 | 1339.8 / 1514.6 | -4908.8 .. 5775.0 | -5053.1 .. 5053.1 |
+| avens_s12 | tt | 524 | 250.0 / 326.1 | -721.1 .. 955.9 | -838.5 .. 754.7 |
+| avens_s12 | ss | 2479 | 1353.8 / 1550.1 | -4908.8 .. 5775.0 | -5053.1 .. 5053.1 |
 
 ## Schematic (xschem, the LVS reference)
 
@@ -57,7 +60,7 @@ Flip-flop: Q takes D at the rising edge of CLK. Limit: minimum clock period of a
 
 ![layout](../build/datasheets/dfxtp_1_layout.png)
 
-## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+## Extracted simulation (avens_s8, tt, every single-input transition)
 
 ![waveforms](../build/datasheets/dfxtp_1_wave_tt.png)
 

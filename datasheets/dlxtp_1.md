@@ -10,16 +10,19 @@ n clock (GATE) with the gate_n inverter's pfet, D, the input p clock / feedback 
 and the feedback p clock (GATE) with the inverter's nfet.  The output inverter is an island of its own
 beyond an empty column (an island of one gate cannot sit next to another island).
 
-dfxtp_1 (24T), positive-edge flip-flop CLK, D -> Q: two such latch cores side by side (18 columns):
-the slave (mirrored, left) on CLK, its inverter making clk_n; the master (right) on clk_n, transparent
-while CLK = 0, its inverter making clk_p; the master's node mq = D feeds the slave.
+dfxtp_1 (24T), positive-edge flip-flop CLK, D -> Q: two such latch cores side by side (18 columns),
+both mirrored: the slave (left) on CLK, its inverter making clk_n; the master (right) on clk_n,
+transparent while CLK = 0, its inverter making clk_p; the master's node mq = D feeds the slave.
+Mirroring the master puts its output inverter (mq) beside the slave's input gate and D's gate one
+column from the right edge: with the master unmirrored, mq ran back over D's column on met1 and left D
+no room for a router's via1 pad (OpenROAD DRT-0073 in avens_s8; reports/sequential.md).
 
 ## Pins
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| D | input | 1.43 |
-| GATE | input | 3.88 |
+| D | input | 1.70 |
+| GATE | input | 3.86 |
 | Q | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -29,12 +32,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 11.26 | PASS | tt | 283.8 | 98.3 | 2.278 | 6.47 / 8.31 |
-| avens_s8 | 11.26 | PASS | ss | 1363.0 | 509.5 | 2.211 | 1.05 / 1.19 |
-| avens_s10 | 14.08 | PASS | tt | 286.5 | 100.0 | 2.351 | 6.47 / 8.31 |
-| avens_s10 | 14.08 | PASS | ss | 1370.4 | 518.7 | 2.274 | 1.05 / 1.19 |
-| avens_s12 | 16.89 | PASS | tt | 291.2 | 102.6 | 2.456 | 7.46 / 8.37 |
-| avens_s12 | 16.89 | PASS | ss | 1385.0 | 531.7 | 2.365 | 1.08 / 1.19 |
+| avens_s8 | 11.26 | PASS | tt | 283.9 | 98.2 | 2.272 | 6.46 / 8.31 |
+| avens_s8 | 11.26 | PASS | ss | 1363.3 | 509.1 | 2.276 | 1.04 / 1.19 |
+| avens_s10 | 14.08 | PASS | tt | 286.6 | 99.9 | 2.344 | 6.46 / 8.31 |
+| avens_s10 | 14.08 | PASS | ss | 1370.7 | 518.3 | 2.351 | 1.08 / 1.19 |
+| avens_s12 | 16.89 | PASS | tt | 291.3 | 102.5 | 2.449 | 6.46 / 8.31 |
+| avens_s12 | 16.89 | PASS | ss | 1385.5 | 531.2 | 2.462 | 1.08 / 1.19 |
 
 ## Sequential timing
 
@@ -42,12 +45,12 @@ Latch: Q follows D while GATE is high and holds it while low. Limit: minimum GAT
 
 | library | corner | min pulse ns | GATE->Q ns (rise / fall) | setup ns (min..max) | hold ns (min..max) |
 |---|---|---|---|---|---|
-| avens_s8 | tt | 150 | 250.0 / 283.8 | 134.2 .. 1693.9 | -1408.7 .. 0.0 |
-| avens_s8 | ss | 954 | 1363.0 / 1271.5 | 424.4 .. 10395.0 | -8806.9 .. 0.0 |
-| avens_s10 | tt | 150 | 251.8 / 286.5 | 134.2 .. 1693.9 | -1408.7 .. 0.0 |
-| avens_s10 | ss | 974 | 1370.4 / 1285.4 | 425.0 .. 10395.0 | -8806.9 .. 0.0 |
-| avens_s12 | tt | 154 | 255.0 / 291.2 | 134.2 .. 1710.6 | -1408.7 .. 0.0 |
-| avens_s12 | ss | 974 | 1385.0 / 1308.0 | 426.3 .. 10395.0 | -8806.9 .. 0.0 |
+| avens_s8 | tt | 150 | 250.1 / 283.9 | 134.2 .. 1693.9 | -1408.7 .. 0.0 |
+| avens_s8 | ss | 954 | 1363.3 / 1270.9 | 425.0 .. 10395.0 | -8806.9 .. -141.7 |
+| avens_s10 | tt | 150 | 251.9 / 286.6 | 134.2 .. 1693.9 | -1408.7 .. 0.0 |
+| avens_s10 | ss | 974 | 1370.7 / 1285.0 | 425.9 .. 10395.0 | -8806.9 .. 0.0 |
+| avens_s12 | tt | 154 | 255.1 / 291.3 | 134.2 .. 1710.6 | -1408.7 .. 0.0 |
+| avens_s12 | ss | 974 | 1385.5 / 1308.0 | 427.4 .. 10395.0 | -8806.9 .. 0.0 |
 
 ## Schematic (xschem, the LVS reference)
 
@@ -57,7 +60,7 @@ Latch: Q follows D while GATE is high and holds it while low. Limit: minimum GAT
 
 ![layout](../build/datasheets/dlxtp_1_layout.png)
 
-## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+## Extracted simulation (avens_s8, tt, every single-input transition)
 
 ![waveforms](../build/datasheets/dlxtp_1_wave_tt.png)
 

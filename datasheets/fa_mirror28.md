@@ -29,9 +29,9 @@ Series orders are the schematic's (rail-A-B-COUT_b, rail-A-B-CIN-SUM_b).
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 7.18 |
-| B | input | 7.54 |
-| CIN | input | 4.79 |
+| A | input | 7.80 |
+| B | input | 8.22 |
+| CIN | input | 5.48 |
 | SUM | output | - |
 | COUT | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
@@ -42,12 +42,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 22.52 | PASS | tt | 428.5 | 86.3 | 4.172 | 11.17 / 12.58 |
-| avens_s8 | 22.52 | PASS | ss | 2146.0 | 386.3 | 4.144 | 1.63 / 1.78 |
-| avens_s10 | 28.15 | PASS | tt | 426.8 | 86.7 | 4.213 | 11.17 / 12.58 |
-| avens_s10 | 28.15 | PASS | ss | 2138.3 | 389.6 | 4.184 | 1.63 / 1.78 |
-| avens_s12 | 33.78 | PASS | tt | 431.0 | 87.5 | 4.283 | 11.17 / 12.58 |
-| avens_s12 | 33.78 | PASS | ss | 2156.8 | 393.3 | 4.253 | 1.63 / 1.78 |
+| avens_s8 | 22.52 | PASS | tt | 435.3 | 88.2 | 1.470 | 11.16 / 12.57 |
+| avens_s8 | 22.52 | PASS | ss | 2145.9 | 390.0 | 1.461 | 1.63 / 1.78 |
+| avens_s10 | 28.15 | PASS | tt | 433.5 | 88.6 | 1.484 | 11.16 / 12.57 |
+| avens_s10 | 28.15 | PASS | ss | 2138.4 | 393.5 | 1.476 | 1.63 / 1.78 |
+| avens_s12 | 33.78 | PASS | tt | 438.0 | 89.6 | 1.516 | 11.16 / 12.57 |
+| avens_s12 | 33.78 | PASS | ss | 2157.1 | 397.6 | 1.508 | 1.63 / 1.78 |
 
 ## Schematic (xschem, the LVS reference)
 
@@ -57,7 +57,7 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 ![layout](../build/datasheets/fa_mirror28_layout.png)
 
-## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+## Extracted simulation (avens_s8, tt, every single-input transition)
 
 ![waveforms](../build/datasheets/fa_mirror28_wave_tt.png)
 

@@ -2,9 +2,17 @@
 
 Reduced-swing full adders: SUM from two 3T XORs (x1 = A^B, SUM = x1^CIN), carry by pass devices
 selected by x1 = A^B:
-  ptl8:  COUT = x1 ? CIN : A          one pfet (passes A) and one nfet (passes CIN)
+  ptl8:  COUT = x1 ? CIN : A          pfets (pass A) and nfets (pass CIN)
   ptl10: COUT = x1 ? CIN : ab         the mux of pass devices, ab = A.B by a GDI AND (G=A, P=0, N=B)
   gdi12: COUT = g1 + g2 by a GDI OR   g1 = A.B, g2 = x1.CIN by GDI ANDs (the reference's 12T)
+
+ptl8 is re-sized for 0.5 V (sizing bench, reports/sizing.md): the first XOR's A-passing pfet is thirteen
+0.8 um fingers (x1's weak low, about 0.1 V, gates the carry); the second XOR takes CIN, a driven input, on
+its supply port (CIN supplies the current, x1 only gates it) with three fingers; the carry is eight
+nfet fingers (0.42 um) under eight pfet fingers (0.8 um) on one gate line each.  Its raw levels still
+miss the band (a pfet passes a 0 only to about 0.17 V with x1's weak low on its gate); `fa_ptl8r`
+restores SUM through schmitt_buf_hl and COUT through schmitt_buf_lh inside the cell.
+ptl10 and gdi12 keep the first-release sizes (no sizing brought them within the band or restorable).
 
 ## Pins
 
@@ -38,7 +46,7 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 ![layout](../build/datasheets/fa_ptl10_layout.png)
 
-## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+## Extracted simulation (avens_s8, tt, every single-input transition)
 
 ![waveforms](../build/datasheets/fa_ptl10_wave_tt.png)
 

@@ -21,6 +21,15 @@ IEEE JSSC 27(5), 1992; Weste and Harris, sec. 11.2.1.  A_b, B_b, C_b, P_b by inv
 TGs (A ? B_b : B); SUM = P ? C_b : CIN; COUT = P ? CIN : A (TG multiplexers).  A, B and CIN drive TG
 sources.
 
+fa_tgh25 (21T + carry restore, 25T): fa_tgh21 with its TG mux node co driving COUT through two inverters
+(co -> cb -> COUT), the restoring output stage of issue 17.  A chain of n transmission gates is an RC
+ladder whose Elmore delay grows as n^2, and is broken by buffers (J. Rabaey, A. Chandrakasan, B. Nikolic,
+Digital Integrated Circuits, 2nd ed., sec. 6.3, delay in transmission-gate networks); here every bit
+buffers.  In a ripple each bit's CIN is then driven by an inverter, as the characterizer drives a
+pass-transistor input (an inv_2), and the carry delay of 4 bits is close to the sum of the four one-bit
+arcs (rca4: 1.10-1.20x; fa_tgh21's RC ladder: 1.43x at tt; reports/tg_adders.md).  SUM is fa_tgh21's.
+The two inverters are minimum devices too (not re-sized by the sizing bench).
+
 Every device is at the minimum width, W = 0.42 um (sizing bench tb/size_adder.py at 0.5 V tt and ss:
 wider pfets cut the delay by less than 2% and cost 13-16% more energy).
 
@@ -41,9 +50,9 @@ wider pfets cut the delay by less than 2% and cost 13-16% more energy).
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 11.27 |
-| B | input | 3.49 |
-| CIN | input | 12.86 |
+| A | input | 41.09 |
+| B | input | 10.16 |
+| CIN | input | 37.82 |
 | SUM | output | - |
 | COUT | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
@@ -54,12 +63,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 30.03 | PASS | tt | 598.4 | 535.9 | 5.240 | 6.98 / 9.08 |
-| avens_s8 | 30.03 | PASS | ss | 2261.6 | 2024.5 | 5.198 | 0.62 / 0.80 |
-| avens_s10 | 37.54 | PASS | tt | 611.1 | 545.2 | 5.461 | 6.98 / 9.08 |
-| avens_s10 | 37.54 | PASS | ss | 2306.6 | 2055.8 | 5.418 | 0.62 / 0.80 |
-| avens_s12 | 45.04 | PASS | tt | 627.0 | 558.1 | 5.701 | 6.98 / 9.08 |
-| avens_s12 | 45.04 | PASS | ss | 2366.7 | 2101.1 | 5.657 | 0.62 / 0.80 |
+| avens_s8 | 30.03 | PASS | tt | 624.5 | 531.0 | 2.210 | 6.98 / 9.08 |
+| avens_s8 | 30.03 | PASS | ss | 2446.5 | 2064.0 | 2.144 | 0.62 / 0.80 |
+| avens_s10 | 37.54 | PASS | tt | 636.8 | 540.0 | 2.239 | 6.98 / 9.08 |
+| avens_s10 | 37.54 | PASS | ss | 2483.1 | 2090.7 | 2.178 | 0.62 / 0.80 |
+| avens_s12 | 45.04 | PASS | tt | 650.1 | 551.6 | 2.289 | 6.98 / 9.08 |
+| avens_s12 | 45.04 | PASS | ss | 2529.7 | 2129.3 | 2.231 | 0.62 / 0.80 |
 
 ## Schematic (xschem, the LVS reference)
 
@@ -69,7 +78,7 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 ![layout](../build/datasheets/fa_tg20_layout.png)
 
-## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+## Extracted simulation (avens_s8, tt, every single-input transition)
 
 ![waveforms](../build/datasheets/fa_tg20_wave_tt.png)
 

@@ -21,6 +21,15 @@ IEEE JSSC 27(5), 1992; Weste and Harris, sec. 11.2.1.  A_b, B_b, C_b, P_b by inv
 TGs (A ? B_b : B); SUM = P ? C_b : CIN; COUT = P ? CIN : A (TG multiplexers).  A, B and CIN drive TG
 sources.
 
+fa_tgh25 (21T + carry restore, 25T): fa_tgh21 with its TG mux node co driving COUT through two inverters
+(co -> cb -> COUT), the restoring output stage of issue 17.  A chain of n transmission gates is an RC
+ladder whose Elmore delay grows as n^2, and is broken by buffers (J. Rabaey, A. Chandrakasan, B. Nikolic,
+Digital Integrated Circuits, 2nd ed., sec. 6.3, delay in transmission-gate networks); here every bit
+buffers.  In a ripple each bit's CIN is then driven by an inverter, as the characterizer drives a
+pass-transistor input (an inv_2), and the carry delay of 4 bits is close to the sum of the four one-bit
+arcs (rca4: 1.10-1.20x; fa_tgh21's RC ladder: 1.43x at tt; reports/tg_adders.md).  SUM is fa_tgh21's.
+The two inverters are minimum devices too (not re-sized by the sizing bench).
+
 Every device is at the minimum width, W = 0.42 um (sizing bench tb/size_adder.py at 0.5 V tt and ss:
 wider pfets cut the delay by less than 2% and cost 13-16% more energy).
 
@@ -41,9 +50,9 @@ wider pfets cut the delay by less than 2% and cost 13-16% more energy).
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 2.62 |
-| B | input | 3.00 |
-| CIN | input | 12.29 |
+| A | input | 3.04 |
+| B | input | 3.29 |
+| CIN | input | 37.25 |
 | SUM | output | - |
 | COUT | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
@@ -54,12 +63,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 21.27 | PASS | tt | 677.4 | 346.2 | 4.644 | 5.40 / 6.21 |
-| avens_s8 | 21.27 | PASS | ss | 2597.2 | 1501.9 | 3.588 | 0.48 / 0.55 |
-| avens_s10 | 26.59 | PASS | tt | 691.8 | 348.8 | 4.697 | 5.40 / 6.21 |
-| avens_s10 | 26.59 | PASS | ss | 2648.0 | 1512.3 | 3.672 | 0.48 / 0.55 |
-| avens_s12 | 31.91 | PASS | tt | 707.0 | 353.6 | 4.783 | 5.40 / 6.21 |
-| avens_s12 | 31.91 | PASS | ss | 2707.0 | 1529.5 | 3.769 | 0.48 / 0.55 |
+| avens_s8 | 21.27 | PASS | tt | 677.7 | 364.0 | 1.569 | 5.40 / 6.21 |
+| avens_s8 | 21.27 | PASS | ss | 2599.0 | 1487.4 | 1.592 | 0.48 / 0.55 |
+| avens_s10 | 26.59 | PASS | tt | 692.0 | 376.6 | 1.603 | 5.40 / 6.21 |
+| avens_s10 | 26.59 | PASS | ss | 2650.3 | 1521.4 | 1.628 | 0.48 / 0.55 |
+| avens_s12 | 31.91 | PASS | tt | 707.1 | 390.3 | 1.649 | 5.40 / 6.21 |
+| avens_s12 | 31.91 | PASS | ss | 2709.1 | 1570.8 | 1.675 | 0.48 / 0.55 |
 
 ## Schematic (xschem, the LVS reference)
 
@@ -69,7 +78,7 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 ![layout](../build/datasheets/fa_tgh21_layout.png)
 
-## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+## Extracted simulation (avens_s8, tt, every single-input transition)
 
 ![waveforms](../build/datasheets/fa_tgh21_wave_tt.png)
 

@@ -50,9 +50,9 @@ wider pfets cut the delay by less than 2% and cost 13-16% more energy).
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 2.67 |
-| B | input | 3.25 |
-| CIN | input | 8.44 |
+| A | input | 3.09 |
+| B | input | 3.56 |
+| CIN | input | 35.01 |
 | SUM | output | - |
 | COUT | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
@@ -63,12 +63,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 25.02 | PASS | tt | 786.1 | 338.5 | 5.919 | 6.95 / 7.76 |
-| avens_s8 | 25.02 | PASS | ss | 3342.3 | 1084.3 | 4.895 | 0.62 / 0.68 |
-| avens_s10 | 31.28 | PASS | tt | 793.1 | 344.3 | 5.949 | 6.95 / 7.76 |
-| avens_s10 | 31.28 | PASS | ss | 3379.6 | 1107.6 | 4.920 | 0.62 / 0.69 |
-| avens_s12 | 37.54 | PASS | tt | 809.2 | 350.7 | 6.066 | 6.95 / 7.76 |
-| avens_s12 | 37.54 | PASS | ss | 3463.4 | 1130.2 | 5.040 | 0.62 / 0.69 |
+| avens_s8 | 25.02 | PASS | tt | 786.2 | 340.8 | 2.002 | 6.95 / 7.76 |
+| avens_s8 | 25.02 | PASS | ss | 3355.5 | 1748.4 | 2.057 | 0.62 / 0.68 |
+| avens_s10 | 31.28 | PASS | tt | 793.8 | 346.7 | 2.027 | 6.95 / 7.76 |
+| avens_s10 | 31.28 | PASS | ss | 3377.4 | 1725.2 | 2.079 | 0.62 / 0.68 |
+| avens_s12 | 37.54 | PASS | tt | 810.8 | 353.2 | 2.086 | 6.95 / 7.76 |
+| avens_s12 | 37.54 | PASS | ss | 3454.7 | 1756.0 | 2.139 | 0.62 / 0.68 |
 
 ## Schematic (xschem, the LVS reference)
 

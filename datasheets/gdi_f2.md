@@ -4,21 +4,12 @@ GDI cells: one pfet and one nfet with a common gate G, their outer diffusions on
 F1: Y = !G & P (nfet to VGND); F2: Y = !G | N (pfet to VPWR).  The pfet body is VPWR (the slice's one
 n-well); reports/swing.md measures the P-input n-well island option against it.
 
-## Truth table (Verilog model)
-
-| G | N | Y |
-|---|---|---|
-| 0 | 0 | 1 |
-| 0 | 1 | 1 |
-| 1 | 0 | 0 |
-| 1 | 1 | 1 |
-
 ## Pins
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| G | input | 1.60 |
-| N | input | 4.04 |
+| G | input | - |
+| N | input | - |
 | Y | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -28,12 +19,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 3.75 | PASS | tt | reduced-swing level beyond 20% of the rail on an arc edge (every edge, not only the Gray cycle's): Nr->Y at G=1: 0.318 V | | | |
-| avens_s8 | 3.75 | PASS | ss | reduced-swing level beyond 20% of the rail on an arc edge (every edge, not only the Gray cycle's): Nr->Y at G=1: 0.323 V | | | |
-| avens_s10 | 4.69 | PASS | tt | reduced-swing level beyond 20% of the rail on an arc edge (every edge, not only the Gray cycle's): Nr->Y at G=1: 0.317 V | | | |
-| avens_s10 | 4.69 | PASS | ss | reduced-swing level beyond 20% of the rail on an arc edge (every edge, not only the Gray cycle's): Nr->Y at G=1: 0.322 V | | | |
-| avens_s12 | 5.63 | PASS | tt | reduced-swing level beyond 20% of the rail on an arc edge (every edge, not only the Gray cycle's): Nr->Y at G=1: 0.316 V | | | |
-| avens_s12 | 5.63 | PASS | ss | reduced-swing level beyond 20% of the rail on an arc edge (every edge, not only the Gray cycle's): Nr->Y at G=1: 0.321 V | | | |
+| avens_s8 | 3.75 | FAIL | tt | fails its verification (build/avens_s8/gdi_f2/result.json; see reports/status.md) | | | |
+| avens_s8 | 3.75 | FAIL | ss | fails its verification (build/avens_s8/gdi_f2/result.json; see reports/status.md) | | | |
+| avens_s10 | 4.69 | FAIL | tt | fails its verification (build/avens_s10/gdi_f2/result.json; see reports/status.md) | | | |
+| avens_s10 | 4.69 | FAIL | ss | fails its verification (build/avens_s10/gdi_f2/result.json; see reports/status.md) | | | |
+| avens_s12 | 5.63 | FAIL | tt | fails its verification (build/avens_s12/gdi_f2/result.json; see reports/status.md) | | | |
+| avens_s12 | 5.63 | FAIL | ss | fails its verification (build/avens_s12/gdi_f2/result.json; see reports/status.md) | | | |
 
 ## Schematic (xschem, the LVS reference)
 
@@ -43,7 +34,7 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 ![layout](../build/datasheets/gdi_f2_layout.png)
 
-## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+## Extracted simulation (avens_s8, tt, every single-input transition)
 
 ![waveforms](../build/datasheets/gdi_f2_wave_tt.png)
 

@@ -16,8 +16,8 @@ shares the NAND's rail contact.
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 5.61 |
-| B | input | 6.33 |
+| A | input | 6.43 |
+| B | input | 6.85 |
 | SUM | output | - |
 | COUT | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
@@ -28,12 +28,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 13.76 | PASS | tt | 211.4 | 159.4 | 3.319 | 9.70 / 14.61 |
-| avens_s8 | 13.76 | PASS | ss | 1179.5 | 1026.2 | 3.306 | 1.41 / 2.18 |
-| avens_s10 | 17.20 | PASS | tt | 214.5 | 162.0 | 3.424 | 9.70 / 14.61 |
-| avens_s10 | 17.20 | PASS | ss | 1195.5 | 1045.8 | 3.410 | 1.41 / 2.18 |
-| avens_s12 | 20.64 | PASS | tt | 218.1 | 165.3 | 3.544 | 9.70 / 14.61 |
-| avens_s12 | 20.64 | PASS | ss | 1214.7 | 1068.4 | 3.530 | 1.41 / 2.18 |
+| avens_s8 | 13.76 | PASS | tt | 211.5 | 159.4 | 1.036 | 9.70 / 14.61 |
+| avens_s8 | 13.76 | PASS | ss | 1273.1 | 1026.6 | 1.036 | 1.41 / 2.18 |
+| avens_s10 | 17.20 | PASS | tt | 214.6 | 162.0 | 1.088 | 9.70 / 14.61 |
+| avens_s10 | 17.20 | PASS | ss | 1296.0 | 1045.8 | 1.089 | 1.41 / 2.18 |
+| avens_s12 | 20.64 | PASS | tt | 218.1 | 165.3 | 1.148 | 9.70 / 14.61 |
+| avens_s12 | 20.64 | PASS | ss | 1322.4 | 1068.5 | 1.149 | 1.41 / 2.18 |
 
 ## Schematic (xschem, the LVS reference)
 
@@ -43,7 +43,7 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 ![layout](../build/datasheets/ha_layout.png)
 
-## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+## Extracted simulation (avens_s8, tt, every single-input transition)
 
 ![waveforms](../build/datasheets/ha_wave_tt.png)
 

@@ -14,7 +14,7 @@ odd ones, all fingers on one gate net.
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 12.08 |
+| A | input | 12.88 |
 | Y | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -24,12 +24,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 11.26 | PASS | tt | 67.2 | 26.8 | 2.975 | 17.29 / 33.66 |
-| avens_s8 | 11.26 | PASS | ss | 410.4 | 147.1 | 2.895 | 2.31 / 4.54 |
-| avens_s10 | 14.08 | PASS | tt | 67.9 | 26.6 | 3.187 | 17.29 / 33.66 |
-| avens_s10 | 14.08 | PASS | ss | 414.5 | 145.0 | 3.108 | 2.31 / 4.54 |
-| avens_s12 | 16.89 | PASS | tt | 68.4 | 26.5 | 3.345 | 17.29 / 33.66 |
-| avens_s12 | 16.89 | PASS | ss | 417.7 | 143.7 | 3.266 | 2.31 / 4.54 |
+| avens_s8 | 11.26 | PASS | tt | 67.2 | 26.4 | 2.979 | 17.29 / 33.66 |
+| avens_s8 | 11.26 | PASS | ss | 410.4 | 143.2 | 2.916 | 2.31 / 4.54 |
+| avens_s10 | 14.08 | PASS | tt | 67.9 | 26.2 | 3.191 | 17.29 / 33.66 |
+| avens_s10 | 14.08 | PASS | ss | 414.4 | 141.3 | 3.129 | 2.31 / 4.54 |
+| avens_s12 | 16.89 | PASS | tt | 68.4 | 26.1 | 3.350 | 17.29 / 33.66 |
+| avens_s12 | 16.89 | PASS | ss | 417.6 | 140.1 | 3.288 | 2.31 / 4.54 |
 
 ## Schematic (xschem, the LVS reference)
 
@@ -39,7 +39,7 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 ![layout](../build/datasheets/inv_8_layout.png)
 
-## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+## Extracted simulation (avens_s8, tt, every single-input transition)
 
 ![waveforms](../build/datasheets/inv_8_wave_tt.png)
 

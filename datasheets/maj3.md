@@ -20,9 +20,9 @@ contact.  The empty first column gives the router a free column across the gate-
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 3.63 |
-| B | input | 3.56 |
-| C | input | 1.71 |
+| A | input | 3.94 |
+| B | input | 3.87 |
+| C | input | 1.84 |
 | X | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -32,12 +32,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 10.01 | PASS | tt | 241.4 | 78.2 | 1.355 | 5.17 / 8.26 |
-| avens_s8 | 10.01 | PASS | ss | 1301.6 | 380.0 | 1.338 | 0.75 / 1.18 |
-| avens_s10 | 12.51 | PASS | tt | 242.2 | 79.1 | 1.375 | 5.17 / 8.26 |
-| avens_s10 | 12.51 | PASS | ss | 1304.6 | 384.3 | 1.357 | 0.75 / 1.18 |
-| avens_s12 | 15.01 | PASS | tt | 243.5 | 80.0 | 1.400 | 5.17 / 8.26 |
-| avens_s12 | 15.01 | PASS | ss | 1311.1 | 388.5 | 1.382 | 0.75 / 1.18 |
+| avens_s8 | 10.01 | PASS | tt | 241.9 | 79.3 | 1.340 | 5.17 / 8.26 |
+| avens_s8 | 10.01 | PASS | ss | 1302.0 | 380.0 | 1.331 | 0.75 / 1.18 |
+| avens_s10 | 12.51 | PASS | tt | 242.7 | 80.1 | 1.349 | 5.17 / 8.26 |
+| avens_s10 | 12.51 | PASS | ss | 1305.0 | 384.4 | 1.340 | 0.75 / 1.18 |
+| avens_s12 | 15.01 | PASS | tt | 244.1 | 81.0 | 1.368 | 5.17 / 8.26 |
+| avens_s12 | 15.01 | PASS | ss | 1311.6 | 388.6 | 1.360 | 0.75 / 1.18 |
 
 ## Schematic (xschem, the LVS reference)
 
@@ -47,7 +47,7 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 ![layout](../build/datasheets/maj3_layout.png)
 
-## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+## Extracted simulation (avens_s8, tt, every single-input transition)
 
 ![waveforms](../build/datasheets/maj3_wave_tt.png)
 

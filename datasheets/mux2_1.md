@@ -23,9 +23,9 @@ shared VGND contact; p: the pairs A0 || S_B and S || A1 in series through node m
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A0 | input | 1.55 |
-| A1 | input | 1.52 |
-| S | input | 3.14 |
+| A0 | input | 1.68 |
+| A1 | input | 1.64 |
+| S | input | 3.68 |
 | X | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -35,12 +35,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 11.26 | PASS | tt | 326.4 | 85.3 | 1.760 | 7.72 / 12.34 |
-| avens_s8 | 11.26 | PASS | ss | 1631.7 | 374.2 | 1.759 | 1.11 / 1.76 |
-| avens_s10 | 14.08 | PASS | tt | 325.1 | 85.7 | 1.786 | 7.72 / 12.34 |
-| avens_s10 | 14.08 | PASS | ss | 1623.0 | 378.0 | 1.786 | 1.11 / 1.76 |
-| avens_s12 | 16.89 | PASS | tt | 327.1 | 86.4 | 1.828 | 7.72 / 12.34 |
-| avens_s12 | 16.89 | PASS | ss | 1631.6 | 382.5 | 1.827 | 1.11 / 1.76 |
+| avens_s8 | 11.26 | PASS | tt | 326.6 | 85.4 | 1.516 | 7.72 / 12.33 |
+| avens_s8 | 11.26 | PASS | ss | 1632.0 | 374.1 | 1.527 | 1.11 / 1.76 |
+| avens_s10 | 14.08 | PASS | tt | 325.2 | 85.8 | 1.507 | 7.72 / 12.33 |
+| avens_s10 | 14.08 | PASS | ss | 1623.9 | 377.9 | 1.518 | 1.11 / 1.76 |
+| avens_s12 | 16.89 | PASS | tt | 327.2 | 86.5 | 1.524 | 7.72 / 12.33 |
+| avens_s12 | 16.89 | PASS | ss | 1631.7 | 381.9 | 1.536 | 1.11 / 1.76 |
 
 ## Schematic (xschem, the LVS reference)
 
@@ -50,7 +50,7 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 ![layout](../build/datasheets/mux2_1_layout.png)
 
-## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+## Extracted simulation (avens_s8, tt, every single-input transition)
 
 ![waveforms](../build/datasheets/mux2_1_wave_tt.png)
 

@@ -1,8 +1,22 @@
 # schmitt_buf
 
-6T Schmitt inverter (A -> Y): two series pairs on A, feedback devices on Y from the middle nodes to
-the opposite rail.  buf=True adds an output inverter (schmitt_buf, A -> X) sharing the stack's rail
-contact.
+Schmitt inverter and buffers.  schmitt_inv (A -> Y): two series pairs on A, feedback devices on Y from
+the middle nodes to the opposite rail.  buf=True adds an output inverter (schmitt_buf, A -> X) sharing
+the stack's rail contact.  Sized by the bench (`make sizing`, reports/sizing.md); thresholds after
+extraction are in reports/status.md and reports/swing.md.
+
+The variants restore reduced-swing outputs; stacks are 0.42 um (a small input gate) and the thresholds
+are set by channel length.  A gate longer than 0.18 um cannot sit beside a diffusion contact
+(licon.11), so a long device is drawn between two uncontacted diffusions, with a short device of the
+same gate on each side (three in series).
+- variant "hl" (weak-low inputs, e.g. gdi_f1's 0.14 V low): the p feedback device is three in series
+  (0.15 / 0.32 / 0.15 um), so it holds the middle node less and VIL rises to about 0.29 V (VIH 0.34 V).
+- variant "lh" (weak-high inputs: gdi_f2's 0.29 V high, a pass-transistor carry's 0.3 V): no n feedback
+  device (it is what keeps VIH above 0.25 V in the 6T); the p stack (0.42 um) is two in series above the
+  feedback node and one below it, against one 0.55 um nfet, and the p feedback device three 0.42 um in
+  series (it holds p1 little, so VIL rises close to VIH): VIH about 0.25 V, VIL about 0.22 V (schematic,
+  tt).  A window this narrow is what the 8T carry leaves: its low decays to about 0.18 V only at the end
+  of a 20 us vector, its high rises to about 0.30 V (reports/sizing.md).
 
 ## Truth table (Verilog model)
 
@@ -15,7 +29,7 @@ contact.
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 2.92 |
+| A | input | 3.14 |
 | X | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -25,12 +39,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 8.76 | PASS | tt | 278.1 | 79.8 | 1.728 | 5.68 / 8.25 |
-| avens_s8 | 8.76 | PASS | ss | 1358.3 | 389.5 | 1.740 | 0.82 / 1.18 |
-| avens_s10 | 10.95 | PASS | tt | 282.7 | 80.7 | 1.754 | 5.68 / 8.25 |
-| avens_s10 | 10.95 | PASS | ss | 1379.4 | 393.1 | 1.767 | 0.82 / 1.18 |
-| avens_s12 | 13.14 | PASS | tt | 287.9 | 81.6 | 1.790 | 5.68 / 8.25 |
-| avens_s12 | 13.14 | PASS | ss | 1404.7 | 397.9 | 1.802 | 0.82 / 1.18 |
+| avens_s8 | 8.76 | PASS | tt | 278.4 | 79.8 | 1.729 | 5.68 / 8.25 |
+| avens_s8 | 8.76 | PASS | ss | 1358.5 | 389.0 | 1.748 | 0.82 / 1.18 |
+| avens_s10 | 10.95 | PASS | tt | 282.9 | 80.7 | 1.756 | 5.68 / 8.25 |
+| avens_s10 | 10.95 | PASS | ss | 1379.8 | 392.4 | 1.775 | 0.82 / 1.18 |
+| avens_s12 | 13.14 | PASS | tt | 288.3 | 81.8 | 1.791 | 5.68 / 8.25 |
+| avens_s12 | 13.14 | PASS | ss | 1405.6 | 397.1 | 1.810 | 0.82 / 1.18 |
 
 ## Schematic (xschem, the LVS reference)
 
@@ -40,7 +54,7 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 ![layout](../build/datasheets/schmitt_buf_layout.png)
 
-## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+## Extracted simulation (avens_s8, tt, every single-input transition)
 
 ![waveforms](../build/datasheets/schmitt_buf_wave_tt.png)
 

@@ -1,8 +1,22 @@
 # schmitt_inv
 
-6T Schmitt inverter (A -> Y): two series pairs on A, feedback devices on Y from the middle nodes to
-the opposite rail.  buf=True adds an output inverter (schmitt_buf, A -> X) sharing the stack's rail
-contact.
+Schmitt inverter and buffers.  schmitt_inv (A -> Y): two series pairs on A, feedback devices on Y from
+the middle nodes to the opposite rail.  buf=True adds an output inverter (schmitt_buf, A -> X) sharing
+the stack's rail contact.  Sized by the bench (`make sizing`, reports/sizing.md); thresholds after
+extraction are in reports/status.md and reports/swing.md.
+
+The variants restore reduced-swing outputs; stacks are 0.42 um (a small input gate) and the thresholds
+are set by channel length.  A gate longer than 0.18 um cannot sit beside a diffusion contact
+(licon.11), so a long device is drawn between two uncontacted diffusions, with a short device of the
+same gate on each side (three in series).
+- variant "hl" (weak-low inputs, e.g. gdi_f1's 0.14 V low): the p feedback device is three in series
+  (0.15 / 0.32 / 0.15 um), so it holds the middle node less and VIL rises to about 0.29 V (VIH 0.34 V).
+- variant "lh" (weak-high inputs: gdi_f2's 0.29 V high, a pass-transistor carry's 0.3 V): no n feedback
+  device (it is what keeps VIH above 0.25 V in the 6T); the p stack (0.42 um) is two in series above the
+  feedback node and one below it, against one 0.55 um nfet, and the p feedback device three 0.42 um in
+  series (it holds p1 little, so VIL rises close to VIH): VIH about 0.25 V, VIL about 0.22 V (schematic,
+  tt).  A window this narrow is what the 8T carry leaves: its low decays to about 0.18 V only at the end
+  of a 20 us vector, its high rises to about 0.30 V (reports/sizing.md).
 
 ## Truth table (Verilog model)
 
@@ -15,7 +29,7 @@ contact.
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 2.90 |
+| A | input | 3.11 |
 | Y | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -25,12 +39,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 7.51 | PASS | tt | 246.5 | 184.5 | 1.633 | 3.58 / 4.18 |
-| avens_s8 | 7.51 | PASS | ss | 1377.1 | 1059.0 | 1.635 | 0.52 / 0.59 |
-| avens_s10 | 9.38 | PASS | tt | 253.5 | 191.1 | 1.731 | 3.58 / 4.18 |
-| avens_s10 | 9.38 | PASS | ss | 1419.0 | 1097.1 | 1.733 | 0.52 / 0.59 |
-| avens_s12 | 11.26 | PASS | tt | 260.0 | 197.2 | 1.823 | 3.58 / 4.18 |
-| avens_s12 | 11.26 | PASS | ss | 1457.6 | 1132.5 | 1.825 | 0.52 / 0.59 |
+| avens_s8 | 7.51 | PASS | tt | 246.6 | 184.5 | 1.634 | 3.58 / 4.18 |
+| avens_s8 | 7.51 | PASS | ss | 1377.5 | 1058.8 | 1.642 | 0.52 / 0.59 |
+| avens_s10 | 9.38 | PASS | tt | 253.6 | 191.1 | 1.732 | 3.58 / 4.18 |
+| avens_s10 | 9.38 | PASS | ss | 1419.4 | 1097.4 | 1.740 | 0.52 / 0.59 |
+| avens_s12 | 11.26 | PASS | tt | 260.1 | 197.2 | 1.824 | 3.58 / 4.18 |
+| avens_s12 | 11.26 | PASS | ss | 1458.1 | 1133.0 | 1.833 | 0.52 / 0.59 |
 
 ## Schematic (xschem, the LVS reference)
 
@@ -40,7 +54,7 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 ![layout](../build/datasheets/schmitt_inv_layout.png)
 
-## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+## Extracted simulation (avens_s8, tt, every single-input transition)
 
 ![waveforms](../build/datasheets/schmitt_inv_wave_tt.png)
 

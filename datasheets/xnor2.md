@@ -17,8 +17,8 @@ XNOR2: n2 = NAND(A, B), Y = OAI21 = !((A + B).n2)  (the dual: n and p rows swap 
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 3.23 |
-| B | input | 3.83 |
+| A | input | 4.02 |
+| B | input | 4.34 |
 | Y | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -28,12 +28,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 8.76 | PASS | tt | 211.8 | 150.6 | 1.245 | 5.95 / 8.26 |
-| avens_s8 | 8.76 | PASS | ss | 1248.8 | 1005.4 | 1.264 | 0.85 / 1.18 |
-| avens_s10 | 10.95 | PASS | tt | 214.1 | 151.5 | 1.290 | 5.95 / 8.26 |
-| avens_s10 | 10.95 | PASS | ss | 1253.4 | 1011.4 | 1.308 | 0.85 / 1.18 |
-| avens_s12 | 13.14 | PASS | tt | 217.1 | 153.0 | 1.339 | 5.95 / 8.26 |
-| avens_s12 | 13.14 | PASS | ss | 1263.3 | 1021.7 | 1.357 | 0.85 / 1.18 |
+| avens_s8 | 8.76 | PASS | tt | 212.0 | 165.7 | 0.695 | 5.95 / 8.26 |
+| avens_s8 | 8.76 | PASS | ss | 1248.8 | 1005.3 | 0.698 | 0.85 / 1.18 |
+| avens_s10 | 10.95 | PASS | tt | 214.2 | 166.9 | 0.701 | 5.95 / 8.26 |
+| avens_s10 | 10.95 | PASS | ss | 1253.4 | 1011.3 | 0.705 | 0.85 / 1.18 |
+| avens_s12 | 13.14 | PASS | tt | 217.1 | 168.8 | 0.715 | 5.95 / 8.26 |
+| avens_s12 | 13.14 | PASS | ss | 1263.2 | 1021.7 | 0.719 | 0.85 / 1.18 |
 
 ## Schematic (xschem, the LVS reference)
 
@@ -43,7 +43,7 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 ![layout](../build/datasheets/xnor2_layout.png)
 
-## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+## Extracted simulation (avens_s8, tt, every single-input transition)
 
 ![waveforms](../build/datasheets/xnor2_wave_tt.png)
 

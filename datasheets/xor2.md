@@ -17,8 +17,8 @@ XNOR2: n2 = NAND(A, B), Y = OAI21 = !((A + B).n2)  (the dual: n and p rows swap 
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 2.92 |
-| B | input | 4.18 |
+| A | input | 3.46 |
+| B | input | 4.51 |
 | X | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -28,12 +28,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 8.76 | PASS | tt | 208.4 | 155.4 | 1.037 | 4.51 / 6.34 |
-| avens_s8 | 8.76 | PASS | ss | 1156.4 | 997.4 | 1.041 | 0.67 / 1.00 |
-| avens_s10 | 10.95 | PASS | tt | 211.1 | 157.5 | 1.068 | 4.51 / 6.34 |
-| avens_s10 | 10.95 | PASS | ss | 1168.3 | 1011.9 | 1.070 | 0.67 / 1.00 |
-| avens_s12 | 13.14 | PASS | tt | 214.1 | 159.9 | 1.127 | 4.51 / 6.34 |
-| avens_s12 | 13.14 | PASS | ss | 1182.4 | 1028.3 | 1.099 | 0.67 / 1.00 |
+| avens_s8 | 8.76 | PASS | tt | 208.5 | 155.4 | 0.688 | 4.51 / 6.34 |
+| avens_s8 | 8.76 | PASS | ss | 1237.4 | 997.9 | 0.690 | 0.67 / 1.00 |
+| avens_s10 | 10.95 | PASS | tt | 211.2 | 157.5 | 0.722 | 4.51 / 6.34 |
+| avens_s10 | 10.95 | PASS | ss | 1254.1 | 1012.3 | 0.724 | 0.67 / 1.00 |
+| avens_s12 | 13.14 | PASS | tt | 214.2 | 160.0 | 0.759 | 4.51 / 6.34 |
+| avens_s12 | 13.14 | PASS | ss | 1272.7 | 1028.8 | 0.762 | 0.67 / 1.00 |
 
 ## Schematic (xschem, the LVS reference)
 
@@ -43,7 +43,7 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 ![layout](../build/datasheets/xor2_layout.png)
 
-## Extracted simulation (avens_s8, tt, all vectors in Gray order)
+## Extracted simulation (avens_s8, tt, every single-input transition)
 
 ![waveforms](../build/datasheets/xor2_wave_tt.png)
 
