@@ -19,8 +19,8 @@ Conventions (written into the Liberty header):
   negative_unate group, each with its states as `when`), its internal energy the mean over the states;
 - every input is an ideal ramp, pass-transistor and transmission-gate inputs included;
 - input capacitance: the charge the input's source delivers over its edge's window (its static current
-  before and after excluded) over VDD, at the largest load and transition, the largest over the states:
-  a transmission-gate input also charges what it passes to, and its driver pays for that;
+  before and after excluded) over VDD, with every output at the spec's 5 fF, the largest over the states
+  (pin_capacitance): a transmission-gate input also charges what it passes to, and its driver pays for that;
 - the tables must be physical: delay and transition grow with the load (a fall, real on a
   transmission-gate output, is written as the largest value at a lighter load: never optimistic); each output's max_capacitance is
   the largest load at which its transitions stay within max_transition (the largest input transition),
@@ -157,7 +157,6 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
     win = window(fn, corner, slews)
     t0 = win / 20
     starts = [t0 + k * win for k in range(2 * len(slews))]       # edge k: slew k // 2, input rising if k even
-    last = len(loads) - 1
     inst = []
     # two decks: the edges, every instance through every transition (starts), and the tri-state enable edges,
     # each instance with one edge, all at one time (enable_starts: a run of two windows, not of all of them)
@@ -175,11 +174,12 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
         dk["probes"].append(f"v(i{it['j']})")
         dk["probes"].extend(f"v(o{it['j']}_{o})" for o in it["outs"])
     for s in edges:
-        # an input that changes nothing in this state is run at the largest load only, for its charge
-        for li in (range(len(loads)) if s["outs"] else [last]):
+        if not s["outs"]:
+            continue                # an input that changes nothing in this state: only its charge counts
+        for li in range(len(loads)):
             j = len(inst)
             ln, ms = instance(j, top, ports, fn, s["pin"], s["side"], list(enumerate(slews)), loads[li], starts, win,
-                              vdd, charge=li == last)
+                              vdd)
             add({"j": j, "pin": s["pin"], "side": s["side"], "outs": s["outs"], "load": li,
                  "slews": list(range(len(slews)))}, ln, ms)
     for a in enables:
@@ -190,7 +190,7 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
                 for li in range(len(loads)):
                     j = len(inst)
                     ln, ms = instance(j, top, ports, fn, a["pin"], side, [(si, slews[si])], loads[li], enable_starts,
-                                      win, vdd, charge=li == last and si == len(slews) - 1,
+                                      win, vdd, charge=si == len(slews) - 1 and abs(loads[li] - LOAD) < 1e-18,
                                       enable=(a["out"], sign, a["other"][str(sign)]))
                     add({"j": j, "pin": a["pin"], "side": side, "outs": {a["out"]: sign}, "load": li, "slews": [si],
                          "enable": True}, ln, ms)
@@ -279,21 +279,20 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
         arcs.append(t)
     arcs.sort(key=lambda a: (fn["outputs"].index(a["out"]), fn["inputs"].index(a["pin"]), a["kind"], a["sense"]))
     out["arcs"] = arcs
-    for p in fn["inputs"]:
-        if p not in caps:
-            raise AvensError(f"{top} {corner}: no edge of input {p} measured, so no capacitance")
-    out["capacitance"] = caps
     out["leakage"] = [[v, -m["char"][f"l{k}"] * vdd] for k, v in enumerate(states)]
     out["slews"], out["loads"] = list(slews), list(loads)
     if len(slews) > 1 and len(loads) > 1:            # tables (not a run at one point)
-        finish(out, fn, edges, lambda: (top, ports, net, corner, win, vdd, workdir))
+        finish(out, fn)
+        out["capacitance"] = pin_capacitance(fn, top, ports, net, corner, edges, slews, win, vdd, workdir, caps)
+        for p in fn["inputs"]:
+            if p not in out["capacitance"]:
+                raise AvensError(f"{top} {corner}: no edge of input {p} measured, so no capacitance")
     return out
 
 
-def finish(out, fn, edges, run):
+def finish(out, fn):
     """The tables' checks and limits (issue 24), in place: physical() on the measured tables, then the
-    tables made monotonic in load, the limits taken from them, and the pin capacitance at the limits.
-    run() gives (top, ports, netlist, corner, window, vdd, workdir) for the capacitance run."""
+    tables made monotonic in load and the limits taken from them."""
     arcs, slews, loads = out["arcs"], out["slews"], out["loads"]
     cap0, _ = limits(arcs, fn["outputs"], slews, loads)
     why = None if out.get("error") else physical(arcs, slews, loads, cap0)
@@ -301,8 +300,6 @@ def finish(out, fn, edges, run):
         out["error"] = f"its tables are not physical: {why}"
     monotonic(arcs)
     out["max_capacitance"], out["max_transition"] = limits(arcs, fn["outputs"], slews, loads)
-    top, ports, net, corner, win, vdd, workdir = run()
-    out["capacitance"] = limit_capacitance(fn, top, ports, net, corner, edges, out, win, vdd, workdir)
 
 
 def _charge(caps, pin, inrise, m, j, e, slew, win, vdd):
@@ -315,35 +312,34 @@ def _charge(caps, pin, inrise, m, j, e, slew, win, vdd):
     c[k] = max(c.get(k, 0.0), abs(q) / vdd)
 
 
-def limit_capacitance(fn, top, ports, net, corner, edges, data, win, vdd, workdir):
-    """The pin capacitances of `data` measured at the limit point, each input at its max_transition and
-    every output loaded alike (as the tables are) at the largest max_capacitance of the cell's outputs:
-    where a limit is below the tables' extent (a transmission-gate cell), one short run of every input edge
-    in every state there; else the tables' own charge (largest load and transition) is that already."""
-    cap, lim, slews, loads = data["max_capacitance"], data["max_transition"], data["slews"], data["loads"]
-    if None in cap.values() or not (lim or any(c < loads[-1] for c in cap.values())):
-        return data["capacitance"]
-    pins = {s["pin"] for s in edges}
-    caps = {p: dict(c) for p, c in data["capacitance"].items() if p not in pins}
+def pin_capacitance(fn, top, ports, net, corner, edges, slews, win, vdd, workdir, caps=None):
+    """{pin: {rise, fall}}: the charge each input's ideal source delivers over its edge's window (its static
+    current before and after the ramp's middle excluded) / VDD, the largest over every state of the other
+    inputs, with every output at the spec's load (LOAD, 5 fF) and the input at the tables' largest
+    transition.  A transmission-gate input also charges what it passes to, which its driver pays for
+    (issue 24): at 5 fF, fa_tgh25's CIN is 10.5 fF against an inverter input's 2-4 fF.  At the tables' largest
+    load instead (30 fF on every output, 35 fF for that CIN) OpenSTA put rca4_fa_tgh25's carry chain at
+    2.1x its simulation.  One short run of every input edge in every state; caps holds pins measured
+    elsewhere (a tri-state enable, on its enabling edge)."""
+    caps = {p: dict(c) for p, c in (caps or {}).items()}
     lines, meas, probes = [], [], []
     t0 = win / 20
     starts = [t0, t0 + win]
     for j, s in enumerate(edges):
-        ln, ms = instance(j, top, ports, fn, s["pin"], s["side"], [(0, lim.get(s["pin"], slews[-1]))], max(cap.values()),
-                          starts, win, vdd, charge=True)
+        ln, ms = instance(j, top, ports, fn, s["pin"], s["side"], [(0, slews[-1])], LOAD, starts, win, vdd, charge=True)
         lines += ln
         meas += ms
         probes.append(f"v(i{j})")
     deck = "\n".join([
-        f"* Avens characterization: {top}, corner {corner}: the pin charge at the limits, {len(edges)} instances",
+        f"* Avens characterization: {top}, corner {corner}: the pin charge at {LOAD * 1e15:g} fF, {len(edges)} instances",
         f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {model(corner)}", f".include {net}",
         f".option temp={temp(corner)} tnom=25", ".option gmin=1e-15", ".options klu", f".options trtol={TRTOL} {OPTIONS}",
-        *lines, breakpoints(starts, [max(lim.values(), default=slews[-1])], win), *meas, saves(meas, probes),
+        *lines, breakpoints(starts, [slews[-1]], win), *meas, saves(meas, probes),
         ".control", f"tran {win / STEPS:.6g} {starts[-1] + win:.6g}", ".endc", ".end", ""])
-    m, _ = ngspice.simulate(deck, workdir, f"limits_{corner}")
+    m, _ = ngspice.simulate(deck, workdir, f"pins_{corner}")
     for j, s in enumerate(edges):
         for e in (0, 1):
-            _charge(caps, s["pin"], e == 0, m, j, e, lim.get(s["pin"], slews[-1]), win, vdd)
+            _charge(caps, s["pin"], e == 0, m, j, e, slews[-1], win, vdd)
     return caps
 
 

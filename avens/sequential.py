@@ -110,7 +110,7 @@ def characterize(cell, lib, corner, fn, pex, workdir, vdd=VDD, slews=None, loads
             j = len(inst)
             inst.append(("dq", li))
             ln, ms = instance(j, top, ports, fn, dpin, {clk: 1}, list(enumerate(slews)), cl, starts, win, vdd,
-                              charge=li == len(loads) - 1)
+                              charge=li == len(loads) // 2)
             lines += ln
             meas += ms
             probes += [f"v(i{j})", f"v(o{j}_{q})"]

@@ -30,9 +30,9 @@ is the tolerances (avens/requirements.py, data).  What it measures and how:
   compared as the mean over the states that make the same output edges, within the tolerance of the larger
   of that energy and the switching energy the timer adds (a falling output's is near zero);
 - pin capacitance: the charge the input's source delivers over the edge's window (static current
-  excluded) over VDD at the limit point (max_transition, every output at its max_capacitance: the most
-  the input costs its driver, since a transmission-gate input also charges what it passes to), the
-  largest over states, against rise_capacitance / fall_capacitance, and their mean against capacitance;
+  excluded) over VDD at the first point (a light load on every output: a transmission-gate input also
+  charges what it passes to, which its driver pays for), the largest over states, against
+  rise_capacitance / fall_capacitance, and their mean against capacitance;
 - leakage: the static power of an instance per input vector at the operating point (gmin 1e-15), its
   supply's and what its high inputs feed into it, against each `when` state's leakage_power and their mean
   against cell_leakage_power;
@@ -617,7 +617,7 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
                     group = ", ".join(f"{o} {'rise' if orise else 'fall'}" for o, orise, _ in switching)
                     energy.setdefault((p, group, k), []).append((e_int, libe, sw, side))
             c, ia, ib = charge(vals, f"c{j}{e}"), vals.get(f"ia{j}{e}"), vals.get(f"ib{j}{e}")
-            if None not in (c, ia, ib) and k == len(points) - 1 and (it["pre"] is None or it["pre"] == 0):
+            if None not in (c, ia, ib) and k == 0 and (it["pre"] is None or it["pre"] == 0):
                 qin = c - (ia * (tin - start) + ib * (start + W - tin))
                 pin_charge.setdefault((p, inrise), []).append(abs(qin) / vdd / h["cap"])
     # an output edge that the first point shows must show at every point (at the limit point too)

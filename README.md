@@ -200,9 +200,9 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   `rise_power`/`fall_power` (what a timer books), averaged over the states that make the same output
   edges, within 20% of the larger of that energy and the switching energy the timer adds.
 - **Pin capacitance**: the input source's charge over the edge's window (static current excluded) / VDD
-  at the limit point (every output at its `max_capacitance`: the most an input costs its driver, since a
-  transmission-gate input also charges what it passes to), the largest over the states, within 20% of
-  `rise_`/`fall_capacitance` (their mean: `capacitance`).
+  at the first point (every output at the light load there, 3.2 fF at tt: a transmission-gate input also
+  charges what it passes to), the largest over the states, within 20% of `rise_`/`fall_capacitance`
+  (their mean: `capacitance`).
 - **Leakage**: operating point per input vector (gmin 1e-15), within 20% of each `when` and of the mean
   (`cell_leakage_power`); sequential cells with each stored value (a nodeset on Q, checked).
 - **Sequential cells**: clock-to-Q at the same points, Q moving on the active clock edge only, the latch's
@@ -252,10 +252,11 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
 - **Ideal ramps on every input**, pass-transistor and transmission-gate inputs included (the tables
   used to drive those through the slice's own `inv_2`, and STA, which applies the pin's own slew, was
   then 0.59-1.18 off on fa_tgh25's CIN). What a transmission-gate input costs its driver is in its **pin
-  capacitance**: the charge the input's ideal source delivers over its edge's window (static current
-  before and after the ramp's middle excluded) / VDD, at the largest load and transition, the largest
-  over the states; a transmission-gate input charges what it passes to as well (fa_tgh25 CIN: 35 fF
-  at 30 fF on the outputs).
+  capacitance** (`pin_capacitance`): the charge the input's ideal source delivers over its edge's window
+  (static current before and after the ramp's middle excluded) / VDD, every output at the spec's 5 fF,
+  the largest over the states; a transmission-gate input charges what it passes to as well (fa_tgh25
+  CIN: 10.5 fF, an inverter input 2-4 fF). Measured at the tables' largest load instead (30 fF on every
+  output, 35 fF for that CIN), OpenSTA put `rca4_fa_tgh25`'s carry chain at 2.1x its simulation.
 - **Time points**: forced across each input ramp (10 per ramp) and after its middle at a spacing of
   20% of the time since it, and the output crossings are read on a monotone cubic through the samples.
   Against runs with 100 points per ramp, 2% growth and trtol 1: delays within 0.3%, transitions within

@@ -24,9 +24,9 @@ placement tried), so the cell is five columns, 1.25x the kit's a21oi_1 (over the
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A1 | input | 1.77 |
-| A2 | input | 1.65 |
-| B1 | input | 1.88 |
+| A1 | input | 1.78 |
+| A2 | input | 1.67 |
+| B1 | input | 1.89 |
 | Y | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 

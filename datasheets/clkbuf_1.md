@@ -16,7 +16,7 @@ clock buffer needs; it is a cell of its own so that clock-tree synthesis can nam
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 1.71 |
+| A | input | 1.74 |
 | X | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 

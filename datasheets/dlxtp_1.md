@@ -33,7 +33,7 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
 | avens_s8 | 11.26 | PASS | tt | 283.9 | 98.2 | 2.272 | 6.46 / 8.31 |
-| avens_s8 | 11.26 | PASS | ss | 1363.3 | 509.1 | 2.276 | 1.04 / 1.19 |
+| avens_s8 | 11.26 | PASS | ss | 1363.3 | 509.1 | 2.276 | 1.08 / 1.19 |
 | avens_s10 | 14.08 | PASS | tt | 286.6 | 99.9 | 2.344 | 6.46 / 8.31 |
 | avens_s10 | 14.08 | PASS | ss | 1370.7 | 518.3 | 2.351 | 1.08 / 1.19 |
 | avens_s12 | 16.89 | PASS | tt | 291.3 | 102.5 | 2.449 | 6.46 / 8.31 |

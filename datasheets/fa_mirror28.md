@@ -29,9 +29,9 @@ Series orders are the schematic's (rail-A-B-COUT_b, rail-A-B-CIN-SUM_b).
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 7.80 |
-| B | input | 8.22 |
-| CIN | input | 5.48 |
+| A | input | 7.88 |
+| B | input | 8.27 |
+| CIN | input | 5.52 |
 | SUM | output | - |
 | COUT | output | - |
 | VPWR, VGND, VPB, VNB | power | - |

@@ -50,9 +50,9 @@ wider pfets cut the delay by less than 2% and cost 13-16% more energy).
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 41.09 |
+| A | input | 16.07 |
 | B | input | 10.16 |
-| CIN | input | 37.82 |
+| CIN | input | 12.82 |
 | SUM | output | - |
 | COUT | output | - |
 | VPWR, VGND, VPB, VNB | power | - |

@@ -50,9 +50,9 @@ wider pfets cut the delay by less than 2% and cost 13-16% more energy).
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 3.04 |
-| B | input | 3.29 |
-| CIN | input | 37.25 |
+| A | input | 3.03 |
+| B | input | 3.28 |
+| CIN | input | 12.25 |
 | SUM | output | - |
 | COUT | output | - |
 | VPWR, VGND, VPB, VNB | power | - |

@@ -52,7 +52,7 @@ wider pfets cut the delay by less than 2% and cost 13-16% more energy).
 |---|---|---|
 | A | input | 3.09 |
 | B | input | 3.56 |
-| CIN | input | 35.01 |
+| CIN | input | 10.15 |
 | SUM | output | - |
 | COUT | output | - |
 | VPWR, VGND, VPB, VNB | power | - |

@@ -16,8 +16,8 @@ shares the NAND's rail contact.
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 6.43 |
-| B | input | 6.85 |
+| A | input | 6.47 |
+| B | input | 6.92 |
 | SUM | output | - |
 | COUT | output | - |
 | VPWR, VGND, VPB, VNB | power | - |

@@ -14,7 +14,7 @@ odd ones, all fingers on one gate net.
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 1.76 |
+| A | input | 1.83 |
 | Y | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 

@@ -14,7 +14,7 @@ odd ones, all fingers on one gate net.
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 12.88 |
+| A | input | 13.08 |
 | Y | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 

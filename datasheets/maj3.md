@@ -20,9 +20,9 @@ contact.  The empty first column gives the router a free column across the gate-
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 3.94 |
-| B | input | 3.87 |
-| C | input | 1.84 |
+| A | input | 3.99 |
+| B | input | 3.92 |
+| C | input | 1.86 |
 | X | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 

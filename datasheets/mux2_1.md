@@ -23,9 +23,9 @@ shared VGND contact; p: the pairs A0 || S_B and S || A1 in series through node m
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A0 | input | 1.68 |
-| A1 | input | 1.64 |
-| S | input | 3.68 |
+| A0 | input | 1.69 |
+| A1 | input | 1.65 |
+| S | input | 3.72 |
 | X | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 

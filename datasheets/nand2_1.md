@@ -16,8 +16,8 @@ Drive 2 mirrors the drive-1 stack about a shared VGND contact (n) and a shared Y
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 1.76 |
-| B | input | 1.88 |
+| A | input | 1.78 |
+| B | input | 1.89 |
 | Y | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 

@@ -16,8 +16,8 @@ Drive 2 mirrors the drive-1 stack about a shared VGND contact (n) and a shared Y
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 3.16 |
-| B | input | 4.11 |
+| A | input | 3.44 |
+| B | input | 4.29 |
 | Y | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 

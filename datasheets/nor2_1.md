@@ -15,8 +15,8 @@ NOR2: Y = !(A + B).  nfets in parallel, pfets in series (B next to Y, A next to 
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 1.77 |
-| B | input | 1.88 |
+| A | input | 1.78 |
+| B | input | 1.89 |
 | Y | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 

@@ -24,9 +24,9 @@ placement tried), so the cell is five columns, 1.25x the kit's a21oi_1 (over the
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A1 | input | 1.87 |
-| A2 | input | 1.69 |
-| B1 | input | 1.86 |
+| A1 | input | 1.90 |
+| A2 | input | 1.72 |
+| B1 | input | 1.87 |
 | Y | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 

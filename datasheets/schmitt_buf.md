@@ -29,7 +29,7 @@ same gate on each side (three in series).
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 3.14 |
+| A | input | 3.20 |
 | X | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 

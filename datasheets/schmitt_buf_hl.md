@@ -29,7 +29,7 @@ same gate on each side (three in series).
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 2.39 |
+| A | input | 2.45 |
 | X | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 

@@ -29,7 +29,7 @@ same gate on each side (three in series).
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 2.55 |
+| A | input | 2.57 |
 | X | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 

@@ -29,7 +29,7 @@ same gate on each side (three in series).
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 3.11 |
+| A | input | 3.17 |
 | Y | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 

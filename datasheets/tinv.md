@@ -19,7 +19,7 @@ with the inverter's pfet.
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 1.75 |
+| A | input | 1.76 |
 | EN | input | 3.79 |
 | Z | output | - |
 | VPWR, VGND, VPB, VNB | power | - |

@@ -17,8 +17,8 @@ XNOR2: n2 = NAND(A, B), Y = OAI21 = !((A + B).n2)  (the dual: n and p rows swap 
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 4.02 |
-| B | input | 4.34 |
+| A | input | 4.08 |
+| B | input | 4.36 |
 | Y | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 

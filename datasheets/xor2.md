@@ -17,8 +17,8 @@ XNOR2: n2 = NAND(A, B), Y = OAI21 = !((A + B).n2)  (the dual: n and p rows swap 
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 3.46 |
-| B | input | 4.51 |
+| A | input | 3.49 |
+| B | input | 4.55 |
 | X | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
