@@ -279,7 +279,7 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
         arcs.append(t)
     arcs.sort(key=lambda a: (fn["outputs"].index(a["out"]), fn["inputs"].index(a["pin"]), a["kind"], a["sense"]))
     out["arcs"] = arcs
-    out["leakage"] = [[v, -m["char"][f"l{k}"] * vdd] for k, v in enumerate(states)]
+    out["leakage"] = leakage(m["char"], states, vdd)
     out["slews"], out["loads"] = list(slews), list(loads)
     if len(slews) > 1 and len(loads) > 1:            # tables (not a run at one point)
         finish(out, fn)
@@ -463,20 +463,37 @@ def short_resistors(pex, top, out):
 
 def leakage_instances(fn, ports, top, vdd, stop):
     """One static instance per input state; its supply current averaged over the last part of the run
-    (the state has then held for the whole run, so this is its DC point): (lines, meas, states)."""
+    (the state has then held for the whole run, so this is its DC point): (lines, meas, states).  A
+    sequential cell holds either value in a state that does not set it, and which one the DC point takes
+    followed the extraction's element order (a closed dlxtp_1 with D=1 leaked 0.76 pW in one build and
+    0.62 in the next): it gets one instance with Q set to 0 and one with Q set to 1 (.nodeset), and
+    leakage() takes their mean."""
     states = complemented(fn, gray_vectors(independent(fn))[:-1])
+    held = (0, 1) if fn.get("sequential") else (None,)
     lines, meas = [], []
     for k, v in enumerate(states):
-        node = {"VPWR": f"lp{k}", "VPB": f"lp{k}", "VGND": "0", "VNB": "0"}
-        lines.append(f"VL{k} lp{k} 0 {vdd}")
-        for p in fn["inputs"]:
-            node[p] = f"lp{k}" if v[p] else "0"
-        for o in fn["outputs"]:
-            node[o] = f"lo{k}_{o}"
-            lines.append(f"CLL{k}_{o} lo{k}_{o} 0 {LOAD:g}")
-        lines.append(f"XL{k} " + " ".join(node[p] for p in ports) + f" {top}")
-        meas.append(f".meas tran l{k} AVG i(VL{k}) FROM={0.9 * stop:.6g} TO={stop:.6g}")
+        for h in held:
+            n = f"{k}" if h is None else f"{k}q{h}"
+            node = {"VPWR": f"lp{n}", "VPB": f"lp{n}", "VGND": "0", "VNB": "0"}
+            lines.append(f"VL{n} lp{n} 0 {vdd}")
+            for p in fn["inputs"]:
+                node[p] = f"lp{n}" if v[p] else "0"
+            for o in fn["outputs"]:
+                node[o] = f"lo{n}_{o}"
+                lines.append(f"CLL{n}_{o} lo{n}_{o} 0 {LOAD:g}")
+                if h is not None:
+                    lines.append(f".nodeset v(lo{n}_{o})={vdd * h:g}")
+            lines.append(f"XL{n} " + " ".join(node[p] for p in ports) + f" {top}")
+            meas.append(f".meas tran l{n} AVG i(VL{n}) FROM={0.9 * stop:.6g} TO={stop:.6g}")
     return lines, meas, states
+
+
+def leakage(m, states, vdd, sequential=False):
+    """[[state, leakage W]] from the .meas of leakage_instances (a sequential cell's: the mean of Q held at
+    0 and at 1)."""
+    if not sequential:
+        return [[v, -m[f"l{k}"] * vdd] for k, v in enumerate(states)]
+    return [[v, -(m[f"l{k}q0"] + m[f"l{k}q1"]) / 2 * vdd] for k, v in enumerate(states)]
 
 
 def _at(t, y, x):

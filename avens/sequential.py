@@ -87,7 +87,8 @@ def clock_instances(j, top, ports, fn, slews, cl, starts, win, vdd, charge):
 
 def characterize(cell, lib, corner, fn, pex, workdir, vdd=VDD, slews=None, loads=None, constraints=True):
     """Tables of a sequential cell; the dict avens.export.liberty writes (arcs, constraints, clock limit)."""
-    from .characterize import LOADS, STEPS as TSTEPS, TRTOL, breakpoints, edge_timing, instance, leakage_instances, saves, window
+    from .characterize import (LOADS, STEPS as TSTEPS, TRTOL, breakpoints, edge_timing, instance, leakage,
+                               leakage_instances, saves, window)
     top = f"{lib}__{cell}"
     slews, loads = slews or table_slews(corner), loads or LOADS
     ports = subckt_ports(pex, top)
@@ -163,7 +164,7 @@ def characterize(cell, lib, corner, fn, pex, workdir, vdd=VDD, slews=None, loads
                           vdd, nominal, cd)
     return {"arcs": arcs, "capacitance": caps, "constraints": cons,
             "constraint_slews": [slews[i] for i in CONSTRAINT_SLEWS] if constraints else None,
-            "leakage": [[v, -m[f"l{k}"] * vdd] for k, v in enumerate(states)],
+            "leakage": leakage(m, states, vdd, sequential=True),
             "slews": list(slews), "loads": list(loads)}
 
 

@@ -33,7 +33,7 @@ from .tech.rules import rule
 
 ADDERS = ["fa_mirror28", "fa_tgh21", "fa_tgh25", "fa_tg20", "fa_ptl8r"]     # adders stacked (full swing first; issue 14)
 # stacks that fail their proof (measured reasons: reports/stacks.md, "Failing stacks")
-FAILING = ["rca4_fa_tgh21", "rca4_fa_tg20", "csa4_fa_tg20", "rca4_fa_ptl8r", "csa4_fa_ptl8r"]
+FAILING = ["rca4_fa_tgh21", "rca4_fa_ptl8r", "csa4_fa_ptl8r"]
 # the carry delay of the extracted simulation over OpenSTA's sum of Liberty arcs must lie within these
 RATIO = (0.75, 1.33)
 KINDS = ("rca4", "csa4")
@@ -827,22 +827,19 @@ def report(libs, path=None):
             reasons += [f"- {lib}__{name}: " + ("; ".join(why(r)) or "**passes now: take it out of FAILING**")]
     rows += [""] + (reasons or ["No failing stack was built here."])
     rows += ["", "What fails, read from the numbers above (measurements behind it: README, \"Stacks\"):",
-             "- the transmission-gate adders' ripple (`rca4_fa_tgh21`, `rca4_fa_tg20`): CIN is a transmission-gate input",
-             "  and COUT a transmission-gate mux output, so CIN0 -> COUT3 crosses four gates in series with no restoring",
-             "  stage, one RC network; OpenSTA adds four arcs, each measured with CIN driven by an inv_2 (as",
-             "  `avens/characterize.py` drives a pass-transistor input) into a lumped 5 fF. The chain is slower than",
-             "  that sum, at tt and ss, in every slice. `fa_tgh25` is `fa_tgh21` with that stage: its TG mux node drives",
-             "  COUT through two inverters, so every CIN is inverter-driven as the Liberty assumes, and its rca4 passes.",
-             "- `csa4_fa_tg20` at ss: the one-bit arc is faster driven by the bench's ideal ramp than by the Liberty's",
-             "  inv_2 (`tb/stack_pass_input.py` measures both); for `fa_tgh21` the same gap is smaller and its csa4 passes.",
-             "- `fa_ptl8r`: its tt Liberty has no timing (dont_use: the tables miss the cell off the grid by more than",
-             "  SPEC 6's 10%), so OpenSTA finds no path at tt; `rca4_fa_ptl8r` also fails its vectors at tt: the 4-bit",
+             "- `rca4_fa_tgh21`: CIN is a transmission-gate input and COUT a transmission-gate mux output, so CIN0 -> COUT3",
+             "  crosses four gates in series with no restoring stage, one RC network. Since issue 24 (every side state, ideal",
+             "  ramps, what CIN passes to in its capacitance) OpenSTA's sum of the four arcs is above the simulation (it was",
+             "  below, 1.34-1.43x, when CIN was characterized through an inv_2): at ss the chain is 0.65x OpenSTA's, below",
+             "  the 0.75 the stacks allow. `fa_tg20`'s stacks pass since then; `fa_tgh25` (`fa_tgh21` with its carry",
+             "  restored by two inverters) passes.",
+             "- `fa_ptl8r`: its Liberty has no timing (dont_use: COUT cannot drive 5 fF within max_transition even from",
+             "  the fastest input edge), so OpenSTA finds no path; `rca4_fa_ptl8r` also fails its vectors at tt: the 4-bit",
              f"  ripple needs more than the period ({RIPPLE} x the cell's), COUT3 has not risen at the end of some vectors."]
     cmp = _cell_rows(["fa_ptl8", "fa_ptl8r"])
     rows += ["", "## Where the restoring buffers go, and what they cost", "",
              "- `fa_mirror28`, `fa_tgh21`, `fa_tg20`: full swing, no buffers (`fa_tgh21`'s and `fa_tg20`'s COUT is the",
-             "  output of a transmission-gate mux: the ripple carry is not restored from bit to bit, which is what the",
-             "  rca4 carry delay against STA shows).",
+             "  output of a transmission-gate mux: the ripple carry is not restored from bit to bit).",
              "- `fa_tgh25`: `fa_tgh21` with the restoring stage inside the cell, two inverters from the TG mux node to",
              "  COUT (4 devices, 3 columns: 20 columns against 17); every bit restores the carry, the stack adds none.",
              "- `fa_ptl8r`: `fa_ptl8` with its two Schmitt buffers inside the cell, `schmitt_buf_hl` on SUM (weak low)",

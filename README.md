@@ -390,35 +390,27 @@ stack schematics are drawn once on `schematics/stacks/adder.sym`, a placeholder 
 adder's own schematic (pins reordered to the cell's), so a new adder needs no new schematic.
 
 What passes (`make stacks`): `rca4_fa_mirror28`, `csa4_fa_mirror28`, `csa4_fa_tgh21`, `rca4_fa_tgh25`,
-`csa4_fa_tgh25`, in all three slices (`fa_tgh25`: rca4 sim/STA 1.10-1.20, csa4 0.96-0.99; `reports/tg_adders.md`).
+`csa4_fa_tgh25`, `rca4_fa_tg20`, `csa4_fa_tg20`, in all three slices (sim/STA, avens_s8 tt / ss: `rca4_fa_tgh25`
+0.98 / 1.03, `rca4_fa_tg20` 0.82 / 0.93, `csa4_fa_tg20` 1.10 / 1.08; `reports/stacks.md`). Since issue 24's
+Liberty (every side state, ideal ramps on the transmission-gate inputs, what those pass to in their
+capacitance) the transmission-gate adders' STA moved from optimistic to just above the simulation: before it,
+`rca4_fa_tgh25` was 1.20 / 1.13 (STA below the simulation), `rca4_fa_tg20` 1.50 / 1.75 and `csa4_fa_tg20`
+0.79 / 0.72 (both failing).
 What fails (`FAILING`; `make stacks-failing` builds them in every slice, `make test` in avens_s8 only (the
-other two would add 14 CPU-minutes to CI; until they run they are rows of the not-met list), `reports/stacks.md` and
+other two would add CPU-minutes to CI; until they run they are rows of the not-met list), `reports/stacks.md` and
 `reports/not_met.md` list each with its measured reasons, and `tests/test_stacks.py` keeps one there only
-while it still fails): every other stack of the new
-adders. All of them are DRC-clean in both decks and match LVS in all three slices; what fails is timing:
+while it still fails). All of them are DRC-clean in both decks and match LVS in all three slices; what fails is timing:
 
-- `rca4_fa_tgh21`, `rca4_fa_tg20`: the simulated CIN0 -> COUT3 is 1.43-1.50x (tt) and 1.34-1.35x (`fa_tgh21`,
-  ss) / 1.68-1.75x (`fa_tg20`, ss) OpenSTA's sum of the four Liberty arcs. Both adders' CIN is a
-  transmission-gate input and COUT a transmission-gate mux output: the ripple is four gates in series with no
-  restoring stage (one RC network), while each Liberty arc is one gate driven by an inv_2 (how
-  `avens/characterize.py` drives a pass-transistor input) into a lumped 5 fF. A Liberty arc cannot describe
-  that chain; a restoring stage per bit (as `fa_mirror28`'s inverting carry has) or a chain-level timing
-  model would. `fa_tgh25` is `fa_tgh21` with that stage (two inverters from the TG mux node to COUT): its
-  rca4 lands at 1.20x (tt) and 1.13x (ss) in avens_s8 and passes, though at four bits it is not faster
-  (1.83 against 1.45 us at tt) and costs 3 columns and 44% more energy per add.
-- `csa4_fa_tg20`: at ss the one-bit CIN -> COUT is 0.70-0.72x OpenSTA's (tt 0.77-0.79, inside). The stack
-  bench drives CIN with an ideal ramp, the Liberty with an inv_2: `tb/stack_pass_input.py fa_tg20 avens_s8`
-  (bit 0 of the extracted csa4, A0 = 1, B0 = 0, 5 fF per output) gives CIN0 -> COUT0 at ss 406 / 346 ns
-  (rise / fall) from the ideal ramp and 481 / 636 ns through inv_2 (whose output, the pin, then falls in
-  290 ns 20-80% instead of 120); the Liberty's fall there is 556 ns. For `fa_tgh21` the gap is smaller (ss
-  fall 794 ns ideal, 967 ns through inv_2, 887 ns in the Liberty) and its csa4 stays inside (0.84-0.89).
-- `rca4_fa_ptl8r`, `csa4_fa_ptl8r`: the committed tt Liberty has no timing for `fa_ptl8r` (dont_use: its
-  tables miss the cell at the off-grid point by 12%, over SPEC 6's 10%), so OpenSTA finds no CIN -> COUT
-  path at tt in either kind. `rca4_fa_ptl8r` also fails its vectors at tt: the 4-bit ripple needs more than
-  its 40 us period (2 x the cell's 20 us): COUT3 has not risen at the end of 14-18 of the 124 vectors and the
-  carry edges that did arrive took up to 39.3 us. At ss both kinds pass everything (sim/STA 0.96-1.00). A
-  longer rca4 period for this adder, or a tt Liberty that meets SPEC 6, are decisions for the issue, not made
-  here.
+- `rca4_fa_tgh21`: CIN is a transmission-gate input and COUT a transmission-gate mux output, so the ripple is
+  four gates in series with no restoring stage (one RC network). It was 1.43 / 1.34x OpenSTA's sum of four
+  arcs when CIN was characterized through an inv_2; now OpenSTA is above the chain, 0.78 / 0.65 (ss below the
+  stacks' 0.75): pessimistic. `fa_tgh25` is `fa_tgh21` with its carry restored (two inverters from the TG mux
+  node to COUT) and passes, though at four bits it is not faster (1.83 against 1.45 us at tt) and costs 3
+  columns and 44% more energy per add.
+- `rca4_fa_ptl8r`, `csa4_fa_ptl8r`: the Liberty has no timing for `fa_ptl8r` at tt or ss (dont_use: COUT
+  cannot drive 5 fF within max_transition even from the fastest input edge, issue 24), so OpenSTA finds no
+  CIN -> COUT path. `rca4_fa_ptl8r` also fails its vectors at tt: the 4-bit ripple needs more than its 40 us
+  period (2 x the cell's 20 us).
 
 Where the restoring buffers go: `fa_mirror28`, `fa_tgh21`, `fa_tg20` are full swing and have none;
 `fa_tgh25` restores its carry inside the cell (two minimum inverters on COUT, every bit).

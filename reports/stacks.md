@@ -2,8 +2,8 @@
 
 Written by `make stacks` (`python -m avens stacks-report`), which `make test` runs. Adders stacked (`ADDERS`
 in `avens/stack.py`, one line per adder): `fa_mirror28`, `fa_tgh21`, `fa_tgh25`, `fa_tg20`, `fa_ptl8r`. Stacks that pass,
-built by `make stacks`: `rca4_fa_mirror28`, `csa4_fa_mirror28`, `csa4_fa_tgh21`, `rca4_fa_tgh25`, `csa4_fa_tgh25`. Stacks that fail (`FAILING`, built by
-`make stacks-failing` in every slice and by `make test` in avens_s8; a test keeps each there only while it still fails): `rca4_fa_tgh21`, `rca4_fa_tg20`, `csa4_fa_tg20`, `rca4_fa_ptl8r`, `csa4_fa_ptl8r`.
+built by `make stacks`: `rca4_fa_mirror28`, `csa4_fa_mirror28`, `csa4_fa_tgh21`, `rca4_fa_tgh25`, `csa4_fa_tgh25`, `rca4_fa_tg20`, `csa4_fa_tg20`. Stacks that fail (`FAILING`, built by
+`make stacks-failing` in every slice and by `make test` in avens_s8; a test keeps each there only while it still fails): `rca4_fa_tgh21`, `rca4_fa_ptl8r`, `csa4_fa_ptl8r`.
 Not stacked: the reduced-swing adders without their buffers (`fa_ptl8`, `fa_ptl10`, `fa_gdi12`, `fa_serf`,
 `fa_ptl6`), which fail as cells; the generator wires every three-input adder of the library as rca4 and
 csa4 in avens_s8 (`tests/test_stacks.py`).
@@ -43,36 +43,48 @@ simulations, STA), three jobs at a time on a shared machine.
 
 | stack | slice | size um | area um^2 | Magic DRC | KLayout DRC | LVS | vectors | corner | period | levels ok | lowest high / highest low V | carry delay sim | STA | sim/STA | worst delay (arc) | energy per add fJ | job s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| rca4_fa_mirror28 | avens_s8 | 9.20 x 10.88 | 100.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.5000 / 0.00001 | 1.223 us (CIN0f->COUT3f) | 1.150 us | 1.064 | 1.331 us (CIN0f->SUM3r) | 9.48 | 77 |
-| rca4_fa_mirror28 | avens_s8 | 9.20 x 10.88 | 100.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.4999 / 0.00002 | 6.069 us (CIN0r->COUT3r) | 5.726 us | 1.060 | 6.579 us (A0r->SUM3f) | 9.61 | 77 |
-| csa4_fa_mirror28 | avens_s8 | 9.20 x 10.88 | 100.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 278.89 ns (CIN1f->COUT1f) | 261.72 ns | 1.066 | 410.22 ns (B2f->SUM2r) | 8.65 | 62 |
-| csa4_fa_mirror28 | avens_s8 | 9.20 x 10.88 | 100.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.370 us (CIN1r->COUT1r) | 1.307 us | 1.048 | 1.960 us (A0r->SUM0f) | 8.66 | 62 |
-| csa4_fa_tgh21 | avens_s8 | 8.74 x 10.88 | 95.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 132.56 ns (CIN1f->COUT1f) | 151.04 ns | 0.878 | 659.38 ns (A1r->SUM1r) | 9.27 | 44 |
-| csa4_fa_tgh21 | avens_s8 | 8.74 x 10.88 | 95.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 789.85 ns (CIN1f->COUT1f) | 887.10 ns | 0.890 | 2.457 us (A2r->SUM2f) | 9.14 | 44 |
-| rca4_fa_tgh25 | avens_s8 | 10.12 x 10.88 | 110.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00003 | 1.826 us (CIN0r->COUT3r) | 1.527 us | 1.196 | 2.117 us (A0r->COUT3r) | 9.84 | 82 |
-| rca4_fa_tgh25 | avens_s8 | 10.12 x 10.88 | 110.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.5000 / 0.00008 | 7.617 us (CIN0f->COUT3f) | 6.771 us | 1.125 | 8.961 us (A0f->COUT3f) | 9.87 | 82 |
-| csa4_fa_tgh25 | avens_s8 | 10.12 x 10.88 | 110.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 332.89 ns (CIN3r->COUT3r) | 337.91 ns | 0.985 | 770.78 ns (A2r->COUT2r) | 12.12 | 62 |
-| csa4_fa_tgh25 | avens_s8 | 10.12 x 10.88 | 110.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.583 us (CIN3f->COUT3f) | 1.599 us | 0.990 | 3.291 us (B2r->COUT2r) | 11.98 | 62 |
-| rca4_fa_mirror28 | avens_s10 | 9.20 x 13.60 | 125.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.5000 / 0.00001 | 1.229 us (CIN0f->COUT3f) | 1.161 us | 1.059 | 1.338 us (A0f->SUM3r) | 9.59 | 82 |
-| rca4_fa_mirror28 | avens_s10 | 9.20 x 13.60 | 125.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.5000 / 0.00002 | 6.062 us (CIN0r->COUT3r) | 5.760 us | 1.052 | 6.585 us (A0r->SUM3f) | 9.71 | 82 |
-| csa4_fa_mirror28 | avens_s10 | 9.20 x 13.60 | 125.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 275.24 ns (CIN2f->COUT2f) | 261.02 ns | 1.054 | 408.42 ns (B2f->SUM2r) | 8.57 | 55 |
-| csa4_fa_mirror28 | avens_s10 | 9.20 x 13.60 | 125.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.349 us (CIN1r->COUT1r) | 1.303 us | 1.035 | 1.954 us (A0r->SUM0f) | 8.58 | 55 |
-| csa4_fa_tgh21 | avens_s10 | 8.74 x 13.60 | 118.9 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 129.94 ns (CIN1f->COUT1f) | 151.59 ns | 0.857 | 672.85 ns (A1r->SUM1r) | 9.36 | 42 |
-| csa4_fa_tgh21 | avens_s10 | 8.74 x 13.60 | 118.9 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 778.54 ns (CIN1f->COUT1f) | 893.00 ns | 0.872 | 2.499 us (A2r->SUM2f) | 9.22 | 42 |
-| rca4_fa_tgh25 | avens_s10 | 10.12 x 13.60 | 137.6 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00003 | 1.885 us (CIN0r->COUT3r) | 1.589 us | 1.186 | 2.192 us (A0r->COUT3r) | 10.04 | 64 |
-| rca4_fa_tgh25 | avens_s10 | 10.12 x 13.60 | 137.6 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.5000 / 0.00007 | 7.812 us (CIN0f->COUT3f) | 7.060 us | 1.106 | 9.325 us (A0f->COUT3f) | 10.06 | 64 |
-| csa4_fa_tgh25 | avens_s10 | 10.12 x 13.60 | 137.6 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 339.99 ns (CIN3r->COUT3r) | 348.47 ns | 0.976 | 776.72 ns (A2r->COUT2r) | 12.20 | 45 |
-| csa4_fa_tgh25 | avens_s10 | 10.12 x 13.60 | 137.6 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.618 us (CIN3f->COUT3f) | 1.660 us | 0.975 | 3.302 us (B2r->COUT2r) | 12.00 | 45 |
-| rca4_fa_mirror28 | avens_s12 | 9.20 x 16.32 | 150.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.5000 / 0.00001 | 1.259 us (CIN0f->COUT3f) | 1.188 us | 1.059 | 1.372 us (A0f->SUM3r) | 9.83 | 77 |
-| rca4_fa_mirror28 | avens_s12 | 9.20 x 16.32 | 150.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.4999 / 0.00003 | 6.107 us (CIN0r->COUT3r) | 5.876 us | 1.039 | 6.683 us (A0r->SUM3f) | 9.92 | 77 |
-| csa4_fa_mirror28 | avens_s12 | 9.20 x 16.32 | 150.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 276.74 ns (CIN2f->COUT2f) | 263.82 ns | 1.049 | 412.55 ns (B2f->SUM2r) | 8.63 | 54 |
-| csa4_fa_mirror28 | avens_s12 | 9.20 x 16.32 | 150.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.359 us (CIN1r->COUT1r) | 1.317 us | 1.032 | 1.968 us (A0r->SUM0f) | 8.64 | 54 |
-| csa4_fa_tgh21 | avens_s12 | 8.74 x 16.32 | 142.6 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 129.03 ns (CIN1f->COUT1f) | 152.79 ns | 0.845 | 687.72 ns (A1r->SUM1r) | 9.52 | 50 |
-| csa4_fa_tgh21 | avens_s12 | 8.74 x 16.32 | 142.6 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 776.54 ns (CIN1f->COUT1f) | 902.50 ns | 0.860 | 2.551 us (A2r->SUM2f) | 9.37 | 50 |
-| rca4_fa_tgh25 | avens_s12 | 10.12 x 16.32 | 165.2 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00003 | 1.960 us (CIN0r->COUT3r) | 1.654 us | 1.185 | 2.279 us (A0r->COUT3r) | 10.31 | 82 |
-| rca4_fa_tgh25 | avens_s12 | 10.12 x 16.32 | 165.2 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.5000 / 0.00007 | 8.111 us (CIN0f->COUT3f) | 7.393 us | 1.097 | 9.568 us (A0f->COUT3f) | 10.29 | 82 |
-| csa4_fa_tgh25 | avens_s12 | 10.12 x 16.32 | 165.2 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 346.77 ns (CIN3r->COUT3r) | 359.60 ns | 0.964 | 791.35 ns (A2r->COUT2r) | 12.44 | 58 |
-| csa4_fa_tgh25 | avens_s12 | 10.12 x 16.32 | 165.2 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.651 us (CIN3f->COUT3f) | 1.729 us | 0.955 | 3.337 us (B2r->COUT2r) | 12.23 | 58 |
+| rca4_fa_mirror28 | avens_s8 | 9.20 x 10.88 | 100.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.5000 / 0.00001 | 1.223 us (CIN0f->COUT3f) | 1.159 us | 1.055 | 1.331 us (CIN0f->SUM3r) | 9.48 | 227 |
+| rca4_fa_mirror28 | avens_s8 | 9.20 x 10.88 | 100.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.4999 / 0.00002 | 6.069 us (CIN0r->COUT3r) | 5.800 us | 1.046 | 6.579 us (A0r->SUM3f) | 9.61 | 227 |
+| csa4_fa_mirror28 | avens_s8 | 9.20 x 10.88 | 100.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 278.89 ns (CIN1f->COUT1f) | 261.76 ns | 1.065 | 410.22 ns (B2f->SUM2r) | 8.65 | 133 |
+| csa4_fa_mirror28 | avens_s8 | 9.20 x 10.88 | 100.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.370 us (CIN1r->COUT1r) | 1.307 us | 1.048 | 1.960 us (A0r->SUM0f) | 8.66 | 133 |
+| csa4_fa_tgh21 | avens_s8 | 8.74 x 10.88 | 95.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 132.56 ns (CIN1f->COUT1f) | 122.06 ns | 1.086 | 659.38 ns (A1r->SUM1r) | 9.27 | 98 |
+| csa4_fa_tgh21 | avens_s8 | 8.74 x 10.88 | 95.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 789.85 ns (CIN1f->COUT1f) | 732.00 ns | 1.079 | 2.457 us (A2r->SUM2f) | 9.14 | 98 |
+| rca4_fa_tgh25 | avens_s8 | 10.12 x 10.88 | 110.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00003 | 1.826 us (CIN0r->COUT3r) | 1.870 us | 0.977 | 2.117 us (A0r->COUT3r) | 9.84 | 95 |
+| rca4_fa_tgh25 | avens_s8 | 10.12 x 10.88 | 110.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.5000 / 0.00008 | 7.617 us (CIN0f->COUT3f) | 7.366 us | 1.034 | 8.961 us (A0f->COUT3f) | 9.85 | 95 |
+| csa4_fa_tgh25 | avens_s8 | 10.12 x 10.88 | 110.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 332.89 ns (CIN3r->COUT3r) | 306.54 ns | 1.086 | 770.78 ns (A2r->COUT2r) | 12.12 | 129 |
+| csa4_fa_tgh25 | avens_s8 | 10.12 x 10.88 | 110.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.583 us (CIN3f->COUT3f) | 1.428 us | 1.109 | 3.291 us (B2r->COUT2r) | 11.98 | 129 |
+| rca4_fa_tg20 | avens_s8 | 11.96 x 10.88 | 130.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00007 | 1.498 us (CIN0r->COUT3r) | 1.825 us | 0.821 | 2.026 us (A0r->SUM3f) | 9.20 | 94 |
+| rca4_fa_tg20 | avens_s8 | 11.96 x 10.88 | 130.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.4999 / 0.00004 | 6.055 us (CIN0f->COUT3f) | 6.513 us | 0.930 | 8.438 us (A0r->SUM3f) | 9.07 | 94 |
+| csa4_fa_tg20 | avens_s8 | 11.96 x 10.88 | 130.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 101.83 ns (CIN2r->COUT2r) | 92.47 ns | 1.101 | 610.06 ns (B2f->SUM2r) | 11.31 | 77 |
+| csa4_fa_tg20 | avens_s8 | 11.96 x 10.88 | 130.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 401.84 ns (CIN2r->COUT2r) | 373.70 ns | 1.075 | 2.340 us (B1f->SUM1r) | 11.19 | 77 |
+| rca4_fa_mirror28 | avens_s10 | 9.20 x 13.60 | 125.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.5000 / 0.00001 | 1.229 us (CIN0f->COUT3f) | 1.170 us | 1.051 | 1.338 us (A0f->SUM3r) | 9.59 | 181 |
+| rca4_fa_mirror28 | avens_s10 | 9.20 x 13.60 | 125.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.5000 / 0.00002 | 6.062 us (CIN0r->COUT3r) | 5.834 us | 1.039 | 6.585 us (A0r->SUM3f) | 9.71 | 181 |
+| csa4_fa_mirror28 | avens_s10 | 9.20 x 13.60 | 125.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 275.24 ns (CIN2f->COUT2f) | 261.14 ns | 1.054 | 408.42 ns (B2f->SUM2r) | 8.57 | 128 |
+| csa4_fa_mirror28 | avens_s10 | 9.20 x 13.60 | 125.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.349 us (CIN1r->COUT1r) | 1.303 us | 1.035 | 1.954 us (A0r->SUM0f) | 8.58 | 128 |
+| csa4_fa_tgh21 | avens_s10 | 8.74 x 13.60 | 118.9 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 129.94 ns (CIN1f->COUT1f) | 121.66 ns | 1.068 | 672.85 ns (A1r->SUM1r) | 9.36 | 99 |
+| csa4_fa_tgh21 | avens_s10 | 8.74 x 13.60 | 118.9 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 778.54 ns (CIN1f->COUT1f) | 733.40 ns | 1.062 | 2.499 us (A2r->SUM2f) | 9.22 | 99 |
+| rca4_fa_tgh25 | avens_s10 | 10.12 x 13.60 | 137.6 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00003 | 1.885 us (CIN0r->COUT3r) | 1.930 us | 0.976 | 2.192 us (A0r->COUT3r) | 10.04 | 171 |
+| rca4_fa_tgh25 | avens_s10 | 10.12 x 13.60 | 137.6 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.5000 / 0.00007 | 7.812 us (CIN0f->COUT3f) | 7.661 us | 1.020 | 9.325 us (A0f->COUT3f) | 10.00 | 171 |
+| csa4_fa_tgh25 | avens_s10 | 10.12 x 13.60 | 137.6 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 339.99 ns (CIN3r->COUT3r) | 314.66 ns | 1.080 | 776.72 ns (A2r->COUT2r) | 12.20 | 136 |
+| csa4_fa_tgh25 | avens_s10 | 10.12 x 13.60 | 137.6 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.618 us (CIN3f->COUT3f) | 1.480 us | 1.094 | 3.302 us (B2r->COUT2r) | 12.00 | 136 |
+| rca4_fa_tg20 | avens_s10 | 11.96 x 13.60 | 162.7 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00007 | 1.477 us (CIN0r->COUT3r) | 1.855 us | 0.796 | 2.016 us (A0r->SUM3f) | 9.17 | 121 |
+| rca4_fa_tg20 | avens_s10 | 11.96 x 13.60 | 162.7 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.4999 / 0.00004 | 5.975 us (CIN0f->COUT3f) | 6.599 us | 0.905 | 8.435 us (A0r->SUM3f) | 9.06 | 121 |
+| csa4_fa_tg20 | avens_s10 | 11.96 x 13.60 | 162.7 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 101.33 ns (CIN2r->COUT2r) | 92.70 ns | 1.093 | 617.64 ns (B2f->SUM2r) | 11.35 | 83 |
+| csa4_fa_tg20 | avens_s10 | 11.96 x 13.60 | 162.7 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 400.51 ns (CIN2r->COUT2r) | 374.50 ns | 1.069 | 2.377 us (B1f->SUM1r) | 11.24 | 83 |
+| rca4_fa_mirror28 | avens_s12 | 9.20 x 16.32 | 150.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.5000 / 0.00001 | 1.259 us (CIN0f->COUT3f) | 1.197 us | 1.052 | 1.372 us (A0f->SUM3r) | 9.83 | 176 |
+| rca4_fa_mirror28 | avens_s12 | 9.20 x 16.32 | 150.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.4999 / 0.00003 | 6.107 us (CIN0r->COUT3r) | 5.951 us | 1.026 | 6.683 us (A0r->SUM3f) | 9.92 | 176 |
+| csa4_fa_mirror28 | avens_s12 | 9.20 x 16.32 | 150.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 276.74 ns (CIN2f->COUT2f) | 263.86 ns | 1.049 | 412.55 ns (B2f->SUM2r) | 8.63 | 134 |
+| csa4_fa_mirror28 | avens_s12 | 9.20 x 16.32 | 150.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.359 us (CIN1r->COUT1r) | 1.317 us | 1.032 | 1.968 us (A0r->SUM0f) | 8.64 | 134 |
+| csa4_fa_tgh21 | avens_s12 | 8.74 x 16.32 | 142.6 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 129.03 ns (CIN1f->COUT1f) | 121.78 ns | 1.060 | 687.72 ns (A1r->SUM1r) | 9.52 | 83 |
+| csa4_fa_tgh21 | avens_s12 | 8.74 x 16.32 | 142.6 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 776.54 ns (CIN1f->COUT1f) | 737.70 ns | 1.053 | 2.551 us (A2r->SUM2f) | 9.37 | 83 |
+| rca4_fa_tgh25 | avens_s12 | 10.12 x 16.32 | 165.2 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00003 | 1.960 us (CIN0r->COUT3r) | 1.997 us | 0.982 | 2.279 us (A0r->COUT3r) | 10.31 | 125 |
+| rca4_fa_tgh25 | avens_s12 | 10.12 x 16.32 | 165.2 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.5000 / 0.00007 | 8.111 us (CIN0f->COUT3f) | 7.963 us | 1.018 | 9.568 us (A0f->COUT3f) | 10.29 | 125 |
+| csa4_fa_tgh25 | avens_s12 | 10.12 x 16.32 | 165.2 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 346.77 ns (CIN3r->COUT3r) | 323.48 ns | 1.072 | 791.35 ns (A2r->COUT2r) | 12.44 | 94 |
+| csa4_fa_tgh25 | avens_s12 | 10.12 x 16.32 | 165.2 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.651 us (CIN3f->COUT3f) | 1.536 us | 1.075 | 3.337 us (B2r->COUT2r) | 12.23 | 94 |
+| rca4_fa_tg20 | avens_s12 | 11.96 x 16.32 | 195.2 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00007 | 1.512 us (CIN0r->COUT3r) | 1.894 us | 0.798 | 2.064 us (A0r->SUM3f) | 9.33 | 111 |
+| rca4_fa_tg20 | avens_s12 | 11.96 x 16.32 | 195.2 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.4999 / 0.00005 | 6.107 us (CIN0f->COUT3f) | 6.732 us | 0.907 | 8.586 us (A0r->SUM3f) | 9.22 | 111 |
+| csa4_fa_tg20 | avens_s12 | 11.96 x 16.32 | 195.2 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 101.62 ns (CIN2r->COUT2r) | 93.36 ns | 1.089 | 628.64 ns (B2f->SUM2r) | 11.51 | 79 |
+| csa4_fa_tg20 | avens_s12 | 11.96 x 16.32 | 195.2 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 401.83 ns (CIN2r->COUT2r) | 376.80 ns | 1.066 | 2.419 us (B1f->SUM1r) | 11.41 | 79 |
 
 ## Failing stacks (`make stacks-failing`)
 
@@ -80,51 +92,38 @@ Built and checked exactly as above; each fails for the measured reasons listed u
 
 | stack | slice | size um | area um^2 | Magic DRC | KLayout DRC | LVS | vectors | corner | period | levels ok | lowest high / highest low V | carry delay sim | STA | sim/STA | worst delay (arc) | energy per add fJ | job s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| rca4_fa_tgh21 | avens_s8 | 8.74 x 10.88 | 95.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4997 / 0.00012 | 1.454 us (CIN0f->COUT3f) | 1.019 us | 1.427 | 2.226 us (A0r->SUM3f) | 6.84 | 60 |
-| rca4_fa_tgh21 | avens_s8 | 8.74 x 10.88 | 95.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.5000 / 0.00007 | 7.528 us (CIN0f->COUT3f) | 5.623 us | 1.339 | 9.329 us (A0r->SUM3f) | 6.81 | 60 |
-| rca4_fa_tg20 | avens_s8 | 11.96 x 10.88 | 130.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00007 | 1.498 us (CIN0r->COUT3r) | 998.84 ns | 1.500 | 2.026 us (A0r->SUM3f) | 9.20 | 62 |
-| rca4_fa_tg20 | avens_s8 | 11.96 x 10.88 | 130.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.4999 / 0.00004 | 6.055 us (CIN0f->COUT3f) | 3.465 us | 1.747 | 8.438 us (A0r->SUM3f) | 9.07 | 62 |
-| csa4_fa_tg20 | avens_s8 | 11.96 x 10.88 | 130.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 101.83 ns (CIN2r->COUT2r) | 129.15 ns | 0.788 | 610.06 ns (B2f->SUM2r) | 11.31 | 48 |
-| csa4_fa_tg20 | avens_s8 | 11.96 x 10.88 | 130.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 401.84 ns (CIN2r->COUT2r) | 555.60 ns | 0.723 | 2.340 us (B1f->SUM1r) | 11.19 | 48 |
-| rca4_fa_ptl8r | avens_s8 | 26.22 x 10.88 | 285.3 | 0 | 0 | match | 60 + 64 | tt | 40.000 us | FAIL | -0.0000 / 0.00749 | 38.945 us (CIN0r->COUT3r) | - | - | 38.945 us (CIN0r->COUT3r) | 2218.36 | 334 |
-| rca4_fa_ptl8r | avens_s8 | 26.22 x 10.88 | 285.3 | 0 | 0 | match | 60 + 64 | ss | 400.000 us | ok | 0.4970 / 0.00337 | 273.021 us (CIN0r->COUT3r) | 280.276 us | 0.974 | 273.021 us (CIN0r->COUT3r) | 4214.11 | 334 |
-| csa4_fa_ptl8r | avens_s8 | 26.22 x 10.88 | 285.3 | 0 | 0 | match | 25 + 64 | tt | 20.000 us | ok | 0.4998 / 0.00131 | 11.836 us (CIN1r->COUT1r) | - | - | 18.001 us (B2f->COUT2f) | 631.77 | 192 |
-| csa4_fa_ptl8r | avens_s8 | 26.22 x 10.88 | 285.3 | 0 | 0 | match | 25 + 64 | ss | 200.000 us | ok | 0.4997 / 0.00246 | 66.529 us (CIN1r->COUT1r) | 66.430 us | 1.001 | 103.425 us (A2f->COUT2f) | 1189.64 | 192 |
+| rca4_fa_tgh21 | avens_s8 | 8.74 x 10.88 | 95.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4997 / 0.00012 | 1.454 us (CIN0f->COUT3f) | 1.870 us | 0.778 | 2.226 us (A0r->SUM3f) | 6.84 | 70 |
+| rca4_fa_tgh21 | avens_s8 | 8.74 x 10.88 | 95.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.5000 / 0.00007 | 7.528 us (CIN0f->COUT3f) | 11.588 us | 0.650 | 9.335 us (A0r->SUM3f) | 6.81 | 70 |
+| rca4_fa_ptl8r | avens_s8 | 26.22 x 10.88 | 285.3 | 0 | 0 | match | 60 + 64 | tt | 40.000 us | FAIL | -0.0000 / 0.00749 | 38.945 us (CIN0r->COUT3r) | - | - | 38.945 us (CIN0r->COUT3r) | 2218.53 | 305 |
+| rca4_fa_ptl8r | avens_s8 | 26.22 x 10.88 | 285.3 | 0 | 0 | match | 60 + 64 | ss | 400.000 us | ok | 0.4957 / 0.00582 | 273.021 us (CIN0r->COUT3r) | - | - | 273.021 us (CIN0r->COUT3r) | 4212.46 | 305 |
+| csa4_fa_ptl8r | avens_s8 | 26.22 x 10.88 | 285.3 | 0 | 0 | match | 25 + 64 | tt | 20.000 us | ok | 0.4998 / 0.00131 | 11.836 us (CIN1r->COUT1r) | - | - | 18.001 us (B2f->COUT2f) | 631.77 | 197 |
+| csa4_fa_ptl8r | avens_s8 | 26.22 x 10.88 | 285.3 | 0 | 0 | match | 25 + 64 | ss | 200.000 us | ok | 0.4997 / 0.00246 | 66.529 us (CIN1r->COUT1r) | - | - | 103.425 us (A2f->COUT2f) | 1189.64 | 197 |
 | rca4_fa_tgh21 | avens_s10 | not built here (`make stacks-failing`) | | | | | | | | | | | | | | | |
-| rca4_fa_tg20 | avens_s10 | not built here (`make stacks-failing`) | | | | | | | | | | | | | | | |
-| csa4_fa_tg20 | avens_s10 | not built here (`make stacks-failing`) | | | | | | | | | | | | | | | |
 | rca4_fa_ptl8r | avens_s10 | not built here (`make stacks-failing`) | | | | | | | | | | | | | | | |
 | csa4_fa_ptl8r | avens_s10 | not built here (`make stacks-failing`) | | | | | | | | | | | | | | | |
 | rca4_fa_tgh21 | avens_s12 | not built here (`make stacks-failing`) | | | | | | | | | | | | | | | |
-| rca4_fa_tg20 | avens_s12 | not built here (`make stacks-failing`) | | | | | | | | | | | | | | | |
-| csa4_fa_tg20 | avens_s12 | not built here (`make stacks-failing`) | | | | | | | | | | | | | | | |
 | rca4_fa_ptl8r | avens_s12 | not built here (`make stacks-failing`) | | | | | | | | | | | | | | | |
 | csa4_fa_ptl8r | avens_s12 | not built here (`make stacks-failing`) | | | | | | | | | | | | | | | |
 
-- avens_s8__rca4_fa_tgh21: tt: carry delay 1.454 us (CIN0f->COUT3f) is 1.427x OpenSTA's 1.019 us, outside 0.75-1.33; ss: carry delay 7.528 us (CIN0f->COUT3f) is 1.339x OpenSTA's 5.623 us, outside 0.75-1.33
-- avens_s8__rca4_fa_tg20: tt: carry delay 1.498 us (CIN0r->COUT3r) is 1.500x OpenSTA's 998.84 ns, outside 0.75-1.33; ss: carry delay 6.055 us (CIN0f->COUT3f) is 1.747x OpenSTA's 3.465 us, outside 0.75-1.33
-- avens_s8__csa4_fa_tg20: ss: carry delay 401.84 ns (CIN2r->COUT2r) is 0.723x OpenSTA's 555.60 ns, outside 0.75-1.33
-- avens_s8__rca4_fa_ptl8r: tt: 14 vector checks fail, first vector 1 011010101: COUT3=0.000 V, model 1; vector 4 101010101: COUT3=0.000 V, model 1; tt: OpenSTA on avens_s8__rca4_fa_ptl8r (tt): no path CIN0 -> COUT3 (avens_s8__tt_025C_0v50.lib: avens_s8__fa_ptl8r not characterized: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 438.6 ns, interpolated 492 ns (12.2% > 10%, SPEC 6))
-- avens_s8__csa4_fa_ptl8r: tt: OpenSTA on avens_s8__csa4_fa_ptl8r (tt): no path CIN0 -> COUT0 (avens_s8__tt_025C_0v50.lib: avens_s8__fa_ptl8r not characterized: its tables miss the cell between grid points: CIN->SUM cell_rise simulated 438.6 ns, interpolated 492 ns (12.2% > 10%, SPEC 6))
+- avens_s8__rca4_fa_tgh21: ss: carry delay 7.528 us (CIN0f->COUT3f) is 0.650x OpenSTA's 11.588 us, outside 0.75-1.33
+- avens_s8__rca4_fa_ptl8r: tt: 14 vector checks fail, first vector 1 011010101: COUT3=0.000 V, model 1; vector 4 101010101: COUT3=0.000 V, model 1; tt: OpenSTA on avens_s8__rca4_fa_ptl8r (tt): no path CIN0 -> COUT3 (avens_s8__tt_025C_0v50.lib: avens_s8__fa_ptl8r not characterized: its tables are not physical: output COUT cannot drive 5 fF within max_transition 1280 ns at the fastest input transition (its largest usable load: 0.5 fF)); ss: OpenSTA on avens_s8__rca4_fa_ptl8r (ss): no path CIN0 -> COUT3 (avens_s8__ss_025C_0v50.lib: avens_s8__fa_ptl8r not characterized: its tables are not physical: output COUT cannot drive 5 fF within max_transition 7680 ns at the fastest input transition (its largest usable load: 2 fF))
+- avens_s8__csa4_fa_ptl8r: tt: OpenSTA on avens_s8__csa4_fa_ptl8r (tt): no path CIN0 -> COUT0 (avens_s8__tt_025C_0v50.lib: avens_s8__fa_ptl8r not characterized: its tables are not physical: output COUT cannot drive 5 fF within max_transition 1280 ns at the fastest input transition (its largest usable load: 0.5 fF)); ss: OpenSTA on avens_s8__csa4_fa_ptl8r (ss): no path CIN0 -> COUT0 (avens_s8__ss_025C_0v50.lib: avens_s8__fa_ptl8r not characterized: its tables are not physical: output COUT cannot drive 5 fF within max_transition 7680 ns at the fastest input transition (its largest usable load: 2 fF))
 
 What fails, read from the numbers above (measurements behind it: README, "Stacks"):
-- the transmission-gate adders' ripple (`rca4_fa_tgh21`, `rca4_fa_tg20`): CIN is a transmission-gate input
-  and COUT a transmission-gate mux output, so CIN0 -> COUT3 crosses four gates in series with no restoring
-  stage, one RC network; OpenSTA adds four arcs, each measured with CIN driven by an inv_2 (as
-  `avens/characterize.py` drives a pass-transistor input) into a lumped 5 fF. The chain is slower than
-  that sum, at tt and ss, in every slice. `fa_tgh25` is `fa_tgh21` with that stage: its TG mux node drives
-  COUT through two inverters, so every CIN is inverter-driven as the Liberty assumes, and its rca4 passes.
-- `csa4_fa_tg20` at ss: the one-bit arc is faster driven by the bench's ideal ramp than by the Liberty's
-  inv_2 (`tb/stack_pass_input.py` measures both); for `fa_tgh21` the same gap is smaller and its csa4 passes.
-- `fa_ptl8r`: its tt Liberty has no timing (dont_use: the tables miss the cell off the grid by more than
-  SPEC 6's 10%), so OpenSTA finds no path at tt; `rca4_fa_ptl8r` also fails its vectors at tt: the 4-bit
+- `rca4_fa_tgh21`: CIN is a transmission-gate input and COUT a transmission-gate mux output, so CIN0 -> COUT3
+  crosses four gates in series with no restoring stage, one RC network. Since issue 24 (every side state, ideal
+  ramps, what CIN passes to in its capacitance) OpenSTA's sum of the four arcs is above the simulation (it was
+  below, 1.34-1.43x, when CIN was characterized through an inv_2): at ss the chain is 0.65x OpenSTA's, below
+  the 0.75 the stacks allow. `fa_tg20`'s stacks pass since then; `fa_tgh25` (`fa_tgh21` with its carry
+  restored by two inverters) passes.
+- `fa_ptl8r`: its Liberty has no timing (dont_use: COUT cannot drive 5 fF within max_transition even from
+  the fastest input edge), so OpenSTA finds no path; `rca4_fa_ptl8r` also fails its vectors at tt: the 4-bit
   ripple needs more than the period (2 x the cell's), COUT3 has not risen at the end of some vectors.
 
 ## Where the restoring buffers go, and what they cost
 
 - `fa_mirror28`, `fa_tgh21`, `fa_tg20`: full swing, no buffers (`fa_tgh21`'s and `fa_tg20`'s COUT is the
-  output of a transmission-gate mux: the ripple carry is not restored from bit to bit, which is what the
-  rca4 carry delay against STA shows).
+  output of a transmission-gate mux: the ripple carry is not restored from bit to bit).
 - `fa_tgh25`: `fa_tgh21` with the restoring stage inside the cell, two inverters from the TG mux node to
   COUT (4 devices, 3 columns: 20 columns against 17); every bit restores the carry, the stack adds none.
 - `fa_ptl8r`: `fa_ptl8` with its two Schmitt buffers inside the cell, `schmitt_buf_hl` on SUM (weak low)
@@ -148,10 +147,10 @@ comparison's per-cell period (`avens/compare.py` KIT_PERIOD), period/50 (1.8 V) 
 
 | chain | VDD | corner | area um^2 | vectors | period | levels ok | lowest high / highest low V | carry delay sim | worst delay (arc) | energy per add fJ | job s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 4 x sky130_fd_sc_hd__fa_1 | 1.8 | tt | 80.1 | 60 + 64 | 40.00 ns | ok | 1.7995 / 0.00122 | 1.77 ns (CIN0f->COUT3f) | 1.96 ns (CIN0f->SUM3r) | 121.70 | 151 |
-| 4 x sky130_fd_sc_hd__fa_1 | 1.8 | ss | 80.1 | 60 + 64 | 80.00 ns | ok | 1.7995 / 0.00156 | 2.45 ns (CIN0f->COUT3f) | 2.69 ns (CIN0f->SUM3r) | 119.76 | 151 |
-| 4 x sky130_fd_sc_hd__fa_1 | 0.5 | tt | 80.1 | 60 + 64 | 80.000 us | ok | 0.5000 / 0.00000 | 23.338 us (CIN0f->COUT3f) | 25.887 us (A0f->SUM3r) | 8.30 | 96 |
-| 4 x sky130_fd_sc_hd__fa_1 | 0.5 | ss | 80.1 | 60 + 64 | 800.000 us | ok | 0.5000 / 0.00008 | 294.170 us (CIN0f->COUT3f) | 327.962 us (CIN0f->SUM3r) | 8.12 | 96 |
+| 4 x sky130_fd_sc_hd__fa_1 | 1.8 | tt | 80.1 | 60 + 64 | 40.00 ns | ok | 1.7995 / 0.00122 | 1.77 ns (CIN0f->COUT3f) | 1.96 ns (CIN0f->SUM3r) | 121.70 | 201 |
+| 4 x sky130_fd_sc_hd__fa_1 | 1.8 | ss | 80.1 | 60 + 64 | 80.00 ns | ok | 1.7995 / 0.00156 | 2.45 ns (CIN0f->COUT3f) | 2.69 ns (CIN0f->SUM3r) | 119.76 | 201 |
+| 4 x sky130_fd_sc_hd__fa_1 | 0.5 | tt | 80.1 | 60 + 64 | 80.000 us | ok | 0.5000 / 0.00000 | 23.338 us (CIN0f->COUT3f) | 25.887 us (A0f->SUM3r) | 8.30 | 266 |
+| 4 x sky130_fd_sc_hd__fa_1 | 0.5 | ss | 80.1 | 60 + 64 | 800.000 us | ok | 0.5000 / 0.00008 | 294.170 us (CIN0f->COUT3f) | 327.962 us (CIN0f->SUM3r) | 8.12 | 266 |
 
 ## Failures of `make stacks`
 
