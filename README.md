@@ -230,6 +230,14 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   sense group dropped, a best side state put where the worst belongs, a max limit replaced by a min, and a delay table scaled 0.5% past the tolerance on each side (caught) beside
   0.5% inside (passes).
 
+- **What the bench finds since issue 24** (avens_s8/s10/s12 at tt and ss, `reports/libcheck.md`): delays
+  3024 values compared, 1 outside 10% (fa_tg20 A->COUT cell_rise at avens_s12 tt, 0.899 between grid
+  points); transitions 3032, 55 outside, every one of them the Liberty slower than the cell, all on the
+  transmission-gate adders' outputs (fa_tg20, fa_tgh21, fa_tgh25), where the real 20-80% transition falls
+  with the load and the monotonic table keeps the lighter load's value (below); pin capacitance 936, 6
+  outside (fa_tgh25 CIN, 1.21x: the Liberty at 5 fF on the outputs, the bench at its first point's 3.2 fF);
+  limits, senses and types none. Before (issue 23's first bench): delays 107-124 and transitions 84-105
+  outside per library and corner, capacitances 16-27. Internal power and leakage are issue 25's.
 - **Characterizer** (`avens/characterize.py`, `python -m avens char CELL SLICE CORNER`): our own,
   on ngspice, from the Magic R+C extraction. CharLib and lctime were considered and not used: both
   drive one simulation per table point (or per arc) through their own netlist wrappers, which at
