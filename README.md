@@ -236,7 +236,7 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   transmission-gate adders' outputs (fa_tg20, fa_tgh21, fa_tgh25), where the real 20-80% transition falls
   with the load and the monotonic table keeps the lighter load's value (below); pin capacitance 936, 6
   outside (fa_tgh25 CIN, 1.21x: the Liberty at 5 fF on the outputs, the bench at its first point's 3.2 fF);
-  limits, senses and types none. Before (issue 23's first bench): delays 107-124 and transitions 84-105
+  limits, senses and types none. Before (issue 23's first bench): delays 86-124 and transitions 84-105
   outside per library and corner, capacitances 16-27. Internal power and leakage are issue 25's.
 - **Characterizer** (`avens/characterize.py`, `python -m avens char CELL SLICE CORNER`): our own,
   on ngspice, from the Magic R+C extraction. CharLib and lctime were considered and not used: both
