@@ -654,6 +654,13 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
   bench costs 4.9 min more than the spot checks it replaces; most of the rest of the 89 min is the slow
   host. Over SPEC 9's hour on this host today. Next cuts: pin access (its pool starts one OpenROAD per
   machine core, 8 on 2 cores), one KLayout run per slice.
+- **CI with issue 24's characterization** (commit 7acfb6c, 2026-12-17 11:40-13:16, clean clone, empty HOME,
+  `taskset -c 0,1`), the machine's other six cores busy the whole time with a full `make test` and then a
+  second clean-clone run: **95.6 min**, over SPEC 9's hour (a row of the not-met list, from
+  `reports/ci_time.json`). That commit's own five test failures (reports, two stacks, a latch's leakage) were
+  mended by the next; the clean-clone run of 1e8d8fa on the other six cores took 38.7 min and failed only the
+  committed not-met list, which was then committed from it. The pin access pool now starts one OpenROAD per
+  core the run may use (`sched_getaffinity`), not per machine core.
 - Not in CI: the goal libraries (`make goals`; each costs about what a stretch library does, 4 min of
   proof and 6 of characterization on 2 cores), `make corners` beyond the CI subset, `make vmin` (3.2 min
   on 5 threads), `make stacks-failing` in avens_s10 and avens_s12,

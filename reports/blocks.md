@@ -36,13 +36,13 @@ from its rail, as a fraction of VDD.
 
 ## avens_s8
 
-Run time 550.0 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
+Run time 355.5 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
 
 Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fa_tgh25 1, fill_1 38, fill_2 36, fill_4 34, fill_8 77, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 59, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
 
 - STA tt: clock `clk` at a 20 us period: worst setup path arrival 10772.2 ns, setup slack 0.0 ns, hold slack 48.6 ns. The worst setup path ends at the latch, which borrows 441.84 ns of the 9751.38 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7609.8 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
 - STA ss: clock `clk` at a 200 us period: worst setup path arrival 102822 ns, setup slack 0.0 ns, hold slack 274.1 ns. The worst setup path ends at the latch, which borrows 1707.72 ns of the 99567.8 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 88604.2 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
-- Simulation tt: 14 of 304 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 21.1% of VDD from its rail.
+- Simulation tt: 14 of 304 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 21.4% of VDD from its rail.
   - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
   - `r[10]` (cycle 5: 0.498 V for 0): its fan-in holds gdi_f2, which fails its own proof (reports/status.md).
   - `r[14]` (cycle 1: 0.0 V for 1; cycle 5: 0.0 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
@@ -61,7 +61,7 @@ Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, 
 
 ## avens_s10
 
-Run time 667.0 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
+Run time 441.0 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
 
 Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fa_tgh25 1, fill_1 43, fill_2 38, fill_4 32, fill_8 87, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 55, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
 
@@ -86,7 +86,7 @@ Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, 
 
 ## avens_s12
 
-Run time 698.9 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
+Run time 431.4 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
 
 Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fa_tgh25 1, fill_1 37, fill_2 37, fill_4 46, fill_8 70, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 56, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
 
