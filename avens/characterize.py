@@ -207,9 +207,7 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
             f"* Avens characterization: {top}, corner {corner}, VDD={vdd} V, {temp(corner)} C, {n} instances "
             + ("(inputs x side states x loads, each through every transition)" if name == "char" else
                "(tri-state enable edges: states x transitions x loads, one edge each)"),
-            f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {model(corner)}",
-            f".include {net}",
-            f".option temp={temp(corner)} tnom=25", ".option gmin=1e-15", ".options klu", f".options trtol={TRTOL} {OPTIONS}",
+            *setup(corner, net),
             *dk["lines"], breakpoints(dk["starts"], slews, win), *dk["meas"], saves(dk["meas"], dk["probes"]),
             ".control", "set wr_singlescale",
             "set wr_vecnames", f"tran {win / STEPS:.6g} {dk['stop']:.6g}", f"wrdata {name}.txt " + " ".join(dk["probes"]),
@@ -332,8 +330,7 @@ def pin_capacitance(fn, top, ports, net, corner, edges, slews, win, vdd, workdir
         probes.append(f"v(i{j})")
     deck = "\n".join([
         f"* Avens characterization: {top}, corner {corner}: the pin charge at {LOAD * 1e15:g} fF, {len(edges)} instances",
-        f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {model(corner)}", f".include {net}",
-        f".option temp={temp(corner)} tnom=25", ".option gmin=1e-15", ".options klu", f".options trtol={TRTOL} {OPTIONS}",
+        *setup(corner, net),
         *lines, breakpoints(starts, [slews[-1]], win), *meas, saves(meas, probes),
         ".control", f"tran {win / STEPS:.6g} {starts[-1] + win:.6g}", ".endc", ".end", ""])
     m, _ = ngspice.simulate(deck, workdir, f"pins_{corner}")
@@ -634,6 +631,12 @@ def instance(j, top, ports, fn, pin, side, edges, cl, starts, win, vdd, charge=F
                      f".meas tran qa{j}_{e % 2} FIND i(VI{j}) AT={a:.6g}",
                      f".meas tran qb{j}_{e % 2} FIND i(VI{j}) AT={b - win / 1000:.6g}"]
     return lines, meas
+
+
+def setup(corner, net):
+    """The lines every characterization deck starts with: the corner's models, the netlist, its options."""
+    return [f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {model(corner)}", f".include {net}",
+            f".option temp={temp(corner)} tnom=25", ".option gmin=1e-15", ".options klu", f".options trtol={TRTOL} {OPTIONS}"]
 
 
 def saves(meas, probes):
