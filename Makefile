@@ -190,6 +190,7 @@ vmin: $(PY)
 # the comparison table (reports/comparison.md); needs the extractions of the main run
 compare: $(PY)
 	$(PY) -m avens compare
+	$(PY) -m avens compare-energy
 
 # 4-bit stacks (avens/stack.py): build/stacks/<slice>/<stack>/result.json, one per stack and slice, and
 # four kit fa_1 on the same bench (build/stacks/kit); then reports/stacks.md (non-zero if any fails).

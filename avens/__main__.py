@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | longchannel [SLICE... | --report] | char CELL SLICE CORNER | libcheck SLICE CORNER [CELL...] | libcheck-report | views [--corners CORNER... --] SLICE... | views --cells CELL... -- SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare [CELL... SLICE...] | ripple CELL SLICE | devices | lef SLICE... | pinaccess SLICE... | sizing | vdd | block SLICE | blocks SLICE... | cells | abut SLICE [--seed N] | area | sizes | retarget
+"""python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | longchannel [SLICE... | --report] | char CELL SLICE CORNER | libcheck SLICE CORNER [CELL...] | libcheck-report | views [--corners CORNER... --] SLICE... | views --cells CELL... -- SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare [CELL... SLICE...] | compare-energy [SLICE...] | ripple CELL SLICE | devices | lef SLICE... | pinaccess SLICE... | sizing | vdd | block SLICE | blocks SLICE... | cells | abut SLICE [--seed N] | area | sizes | retarget
    | stacks [--failing] | stack NAME SLICE | stack kit VDD | stacks-report SLICE... | not-met [--print] | release"""
 import json
 import sys
@@ -270,6 +270,17 @@ def main(argv):
     if cmd == "area":
         from . import compare
         print(compare.write_area().relative_to(compare.ROOT))
+        return 0
+    if cmd == "compare-energy":             # [SLICE...]: the Liberty's power against the bench's walk (issue 25)
+        from . import compare
+        from .slices import get_slice
+        for lib in args:
+            get_slice(lib)
+        rows = compare.energy_rows(args or None)
+        print(compare.write_energy(rows).relative_to(compare.ROOT))
+        for r in rows:
+            print(f"{r['lib']}__{r['cell']} {r['corner']}: bench {r['bench'] * 1e15:.3f} fJ/vector, Liberty "
+                  f"{r['liberty'] * 1e15:.3f} ({r['ratio']:.3f}{'' if r['ok'] else ', off'})")
         return 0
     if cmd == "compare":
         from . import compare

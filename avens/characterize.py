@@ -10,13 +10,15 @@ Conventions (written into the Liberty header):
   the input ramp is linear and its 20%-80% time is the table's input transition;
 - reduced-swing outputs are timed at their real levels: 50% / 20% / 80% of the swing of each edge,
   from the level before it to the level at the end of its window;
-- internal energy per output transition: what the instance's VDD delivers in the window, less the
-  load's C * VDD * dV on a rising output (what the timer books as switching energy), averaged into
-  rise_power / fall_power by output direction;
+- internal energy (issue 25, as Liberty books it): what the instance's VDD delivers in an input edge's
+  window, less its static current before and after the edge (leakage_power books that) and less C * VDD
+  * dV on each rising output (the timer's switching energy); an input edge that switches two outputs is
+  shared between their rise/fall_power so that the timer's sum over the outputs is the mean over the
+  states that make those output edges (internal_energy);
 - every side state (issue 24): each input is ramped in every state of the other inputs, every output
   loaded with the table's load; an arc's table is the worst state point by point, one timing group per
   sense (an input that a state makes non-inverting and another inverting gets a positive_unate and a
-  negative_unate group, each with its states as `when`), its internal energy the mean over the states;
+  negative_unate group, each with its states as `when`);
 - every input is an ideal ramp, pass-transistor and transmission-gate inputs included;
 - input capacitance: the charge the input's source delivers over its edge's window (its static current
   before and after excluded) over VDD, with every output at the spec's 5 fF, the largest over the states
@@ -48,6 +50,7 @@ SLEW_LO, SLEW_HI = 0.2, 0.8
 STEPS = 10           # the longest time step is the edge window / STEPS (breakpoints() sets the fine ones)
 TRTOL = 7
 OPTIONS = ""          # e.g. "bypass=1": twice as fast, but internal energy off by up to 20%
+DISABLED = 0.1       # a three-state output is released when its driver's current has fallen to this fraction
 RAMP_POINTS = 10     # time points across each input ramp
 GROWTH = 1.2         # time points after each input edge at geometric spacing: 20% of the time since the edge
 # (against runs with 100 points per ramp, 2% growth and trtol 1, crossings on a monotone cubic through the
@@ -95,7 +98,7 @@ def stimuli(fn, table):
         for o, states in en.items():
             # for each driven level, a side state that drives the other one (what the bus held before)
             other = {str(g0): next(s for s, g in states if g == -g0) for g0 in (+1, -1) if any(g == g0 for _, g in states)}
-            enables.append({"pin": i, "out": o, "kind": "three_state_enable", "sense": "non_unate",
+            enables.append({"pin": i, "out": o, "kind": "three_state_enable", "sense": "positive_unate",
                             "states": states, "other": other})
     return edges, enables
 
@@ -154,19 +157,20 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
     loads = loads or LOADS
     ports = subckt_ports(pex, top)
     net = short_resistors(pex, top, workdir / f"{top}_rshort.spice")
-    win = window(fn, corner, slews)
+    win = window(fn, corner, slews, loads)
     t0 = win / 20
     starts = [t0 + k * win for k in range(2 * len(slews))]       # edge k: slew k // 2, input rising if k even
     inst = []
-    # two decks: the edges, every instance through every transition (starts), and the tri-state enable edges,
-    # each instance with one edge, all at one time (enable_starts: a run of two windows, not of all of them)
+    # two decks: the edges, every instance through every transition (starts), and the tri-state enable and
+    # disable edges, each instance with one edge, all at one time (enable_starts: a run of two windows, not
+    # of all of them)
     t_e = win
     enable_starts = [t_e if k % 2 == 0 else t_e + win for k in range(2 * len(slews))]
     decks = {"char": {"lines": [], "meas": [], "probes": [], "starts": starts, "stop": starts[-1] + win},
              "enable": {"lines": [], "meas": [], "probes": [], "starts": enable_starts, "stop": t_e + win}}
 
     def add(it, ln, ms):
-        it["deck"] = "enable" if it.get("enable") else "char"
+        it["deck"] = "enable" if it.get("enable") or it.get("disable") else "char"
         dk = decks[it["deck"]]
         inst.append(it)
         dk["lines"] += ln
@@ -182,6 +186,9 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
                               vdd)
             add({"j": j, "pin": s["pin"], "side": s["side"], "outs": s["outs"], "load": li,
                  "slews": list(range(len(slews)))}, ln, ms)
+    # a released output drifts to the level its driver leaks to: it is released for the period and half the
+    # slowest ramp before its enable edge, not for the window (into 30 fF, up to 6x as long)
+    lead = fn["period"][corner] + max(slews) / (SLEW_HI - SLEW_LO) / 2
     for a in enables:
         # a three-state enable edge is timed once per instance: its output must start released at the other
         # level, so each transition has its own instance
@@ -191,9 +198,18 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
                     j = len(inst)
                     ln, ms = instance(j, top, ports, fn, a["pin"], side, [(si, slews[si])], loads[li], enable_starts,
                                       win, vdd, charge=si == len(slews) - 1 and abs(loads[li] - LOAD) < 1e-18,
-                                      enable=(a["out"], sign, a["other"][str(sign)]))
+                                      enable=(a["out"], sign, a["other"][str(sign)], lead))
                     add({"j": j, "pin": a["pin"], "side": side, "outs": {a["out"]: sign}, "load": li, "slews": [si],
                          "enable": True}, ln, ms)
+        # its disable edge (the enabling input falls) in each driven state: the output held at VDD / 2, the
+        # driver's current through it timed (disable_delay); a load does not enter, so one instance per transition
+        for side, sign in a["states"]:
+            for si in range(len(slews)):
+                j = len(inst)
+                ln, ms = disable_instance(j, top, ports, fn, a["pin"], side, a["out"], slews[si], t_e, vdd)
+                add({"j": j, "pin": a["pin"], "side": side, "outs": {}, "slews": [si], "disable": (a["out"], sign)},
+                    ln, ms)
+                decks["enable"]["probes"].append(f"v(io{j})")
     dk = decks["char"]
     leak_lines, leak_meas, states = leakage_instances(fn, ports, top, vdd, dk["stop"])
     dk["lines"] += leak_lines
@@ -216,10 +232,17 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
         m[name], w[name] = mm, ngspice.read_wave(workdir / f"{name}.txt")
     full = fn.get("swing", "full") == "full"
     # every timed edge: (pin, out, sign, enable?) -> {(slew index, load index, out rise?): [(delay, transition, side)]}
-    timed, energy, caps, bad = {}, {}, {}, []
+    timed, energy, caps, bad, disabled = {}, {}, {}, [], {}
     for it in inst:
-        j, cl = it["j"], loads[it["load"]]
+        j = it["j"]
         m_, w_, starts_ = m[it["deck"]], w[it["deck"]], decks[it["deck"]]["starts"]
+        if it.get("disable"):
+            (si,), (o, sign) = it["slews"], it["disable"]
+            dl = disable_delay(w_, j, starts_[2 * si], slews[si], win, f"{top} {corner}: {it['pin']} disabling {o}")
+            # cell_rise: the output released from low (0 -> Z), cell_fall: from high (1 -> Z), as the kit's
+            disabled.setdefault((it["pin"], o), {}).setdefault((si, sign < 0), []).append(dl)
+            continue
+        cl = loads[it["load"]]
         for si in it["slews"]:
             for e in (2 * si, 2 * si + 1):
                 if it.get("enable") and e % 2:
@@ -240,12 +263,14 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
                         if (orise and v < 0.8 * vdd) or (not orise and v > 0.2 * vdd):
                             bad.append(f"{it['pin']}{'r' if inrise else 'f'}->{o} at {_when(it['side'])}: {v:.3f} V")
                 if switching:
-                    # the supply's energy in this edge's window, less what the timer books as switching energy,
-                    # shared among the outputs that switch (the timer adds each arc's energy)
-                    total = -m_[f"e{j}_{e}"] * vdd - sum(cl * vdd * sw for _, orise, sw in switching if orise)
-                    for o, orise, _ in switching:
-                        energy.setdefault((it["pin"], o, orise), {}).setdefault((si, it["load"]), []).append(
-                            total / len(switching))
+                    # the supply's energy in this edge's window, less its static current before and after the
+                    # input's middle (leakage_power books that) and less what the timer books as switching
+                    # energy (C * VDD * dV on a rising output); internal_energy() shares it among the outputs
+                    mid = starts_[e] + slews[si] / (SLEW_HI - SLEW_LO) / 2
+                    static = m_[f"sa{j}_{e}"] * (mid - starts_[e]) + m_[f"sb{j}_{e}"] * (starts_[e] + win - mid)
+                    total = -(m_[f"e{j}_{e}"] - static) * vdd - sum(cl * vdd * sw for _, orise, sw in switching if orise)
+                    energy.setdefault((it["pin"], si, it["load"]), []).append(
+                        (tuple(sorted((o, orise) for o, orise, _ in switching)), total))
                 if f"q{j}_{e % 2}" in m_:
                     _charge(caps, it["pin"], inrise, m_, j, e, slews[si], win, vdd)
     if bad:
@@ -257,7 +282,8 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
         enable = sign == 0
         held = sorted({json.dumps(x[2], sort_keys=True) for v in pts.values() for x in v})
         t = {"pin": pin, "out": o, "kind": "three_state_enable" if enable else "combinational",
-             "sense": "non_unate" if enable else "positive_unate" if sign > 0 else "negative_unate",
+             # a three-state enable arc's sense is its enabling edge's (rising: enables are timed on it)
+             "sense": "positive_unate" if enable or sign > 0 else "negative_unate",
              # the states this table holds for: written as its `when` where the arc has groups of both senses
              "when": [json.loads(x) for x in held] if len(senses) > 1 else [],
              "states": len(held)}
@@ -267,25 +293,55 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
             key = "rise" if orise else "fall"
             t[f"cell_{key}"][si][li] = max(v[0] for v in vals)          # the worst state, point by point
             t[f"{key}_transition"][si][li] = max(v[1] for v in vals)
-        for key, orise in (("rise", True), ("fall", False)):
-            for (si, li), es in energy.get((pin, o, orise), {}).items():
-                t[f"{key}_power"][si][li] = sum(es) / len(es)               # the mean over the states
+        for (p_, si, li), es in energy.items():
+            if p_ == pin:
+                x = internal_energy(es)
+                for key, orise in (("rise", True), ("fall", False)):
+                    if (o, orise) in x:
+                        t[f"{key}_power"][si][li] = x[(o, orise)]
         for name in list(t):
             if isinstance(t[name], list) and t[name] and isinstance(t[name][0], list):
                 if any(v is None for row in t[name] for v in row):
                     raise AvensError(f"{top} {corner}: arc {pin}->{o} has no {name} at some table point")
         arcs.append(t)
-    arcs.sort(key=lambda a: (fn["outputs"].index(a["out"]), fn["inputs"].index(a["pin"]), a["kind"], a["sense"]))
     out["arcs"] = arcs
     out["leakage"] = leakage(m["char"], states, vdd)
     out["slews"], out["loads"] = list(slews), list(loads)
     if len(slews) > 1 and len(loads) > 1:            # tables (not a run at one point)
         finish(out, fn)
+    for (pin, o), pts in disabled.items():
+        # the worst state per edge; the same at every load (the output is held: no load enters)
+        t = {"pin": pin, "out": o, "kind": "three_state_disable", "sense": "negative_unate", "when": [], "states": 1}
+        for key, orise in (("rise", True), ("fall", False)):
+            t[f"cell_{key}"] = [[max(pts[(si, orise)])] * len(loads) for si in range(len(slews))]
+        arcs.append(t)
+    arcs.sort(key=lambda a: (fn["outputs"].index(a["out"]), fn["inputs"].index(a["pin"]), a["kind"], a["sense"]))
+    if len(slews) > 1 and len(loads) > 1:
         out["capacitance"] = pin_capacitance(fn, top, ports, net, corner, edges, slews, win, vdd, workdir, caps)
         for p in fn["inputs"]:
             if p not in out["capacitance"]:
                 raise AvensError(f"{top} {corner}: no edge of input {p} measured, so no capacitance")
     return out
+
+
+def internal_energy(edges):
+    """{(output, rises): internal energy} of one input at one table point, from its edges [(the output edges
+    it makes, the internal energy of that input edge)] over every state.  A timer books an input edge as the
+    sum of the rise/fall_power of the outputs it switches (Liberty internal_power: per arc, no other output's
+    load and no static current in it), and one table per output edge holds for every state.  So the output
+    edges' energies are the least-squares solution of: for each set of output edges the input makes, their
+    sum = the mean energy of the input edges that make that set.  Exact where each set has an output edge of
+    its own (a single output; a full adder's A: {SUM rise}, {SUM fall}, {SUM fall, COUT rise}, {SUM rise,
+    COUT fall}); an edge that never switches alone shares its set's energy with the others."""
+    import numpy as np
+    sets = {}
+    for s, en in edges:
+        sets.setdefault(s, []).append(en)
+    keys = sorted({oe for s in sets for oe in s})
+    a = np.array([[1.0 if k in s else 0.0 for k in keys] for s in sets])
+    b = np.array([sum(v) / len(v) for v in sets.values()])
+    x = np.linalg.lstsq(a, b, rcond=None)[0]
+    return {k: float(v) for k, v in zip(keys, x)}
 
 
 def finish(out, fn):
@@ -503,7 +559,11 @@ def _slope(t, y, k):
     the cubic between two points stays monotonic where the samples are."""
     if k <= 0 or k >= len(t) - 1:
         k0, k1 = (0, 1) if k <= 0 else (len(t) - 2, len(t) - 1)
-        return (y[k1] - y[k0]) / (t[k1] - t[k0])
+        return (y[k1] - y[k0]) / (t[k1] - t[k0]) if t[k1] > t[k0] else 0.0
+    if t[k] <= t[k - 1] or t[k + 1] <= t[k]:
+        # two samples at one printed time (a window of hundreds of microseconds in the waveform's digits):
+        # the secant across both neighbours
+        return (y[k + 1] - y[k - 1]) / (t[k + 1] - t[k - 1]) if t[k + 1] > t[k - 1] else 0.0
     d0 = (y[k] - y[k - 1]) / (t[k] - t[k - 1])
     d1 = (y[k + 1] - y[k]) / (t[k + 1] - t[k])
     if d0 * d1 <= 0:
@@ -555,6 +615,41 @@ def edge_timing(w, j, out, start, win, vdd, orise, full, what=""):
     return tout - tin, abs(tb - ta), hi - lo
 
 
+def disable_instance(j, top, ports, fn, pin, side, out, slew, t_e, vdd):
+    """Instance j of a three-state disable edge: `pin` falls at t_e from enabling to releasing `out`, the
+    other inputs at `side`, the output held at VDD / 2 by a source whose current (v(io<j>), nA) is the
+    driver's; every other output at the spec's load."""
+    lines = [f"VD{j} p{j} 0 {vdd}", f"VH{j} h{j} 0 {vdd}", f"VO{j} o{j}_{out} 0 {vdd / 2:g}",
+             f"HO{j} io{j} 0 VO{j} 1e9"]
+    node = {"VPWR": f"p{j}", "VPB": f"p{j}", "VGND": "0", "VNB": "0", pin: f"i{j}"}
+    for k, x in side.items():
+        node[k] = f"h{j}" if x else "0"
+    for o in fn["outputs"]:
+        node[o] = f"o{j}_{o}"
+        if o != out:
+            lines.append(f"CL{j}_{o} o{j}_{o} 0 {LOAD:g}")
+    ramp = slew / (SLEW_HI - SLEW_LO)
+    lines.append(f"VI{j} i{j} 0 PWL(0 {vdd} {t_e:.6g} {vdd} {t_e + ramp:.6g} 0)")
+    lines.append(f"XC{j} " + " ".join(node[p] for p in ports) + f" {top}")
+    return lines, []
+
+
+def disable_delay(w, j, start, slew, win, what=""):
+    """A three-state disable delay: from the input's 50% point to the time the driver's current into the
+    output held at VDD / 2 has fallen to DISABLED (10%) of its value before the edge (the output released)."""
+    t, i = w["time"], w[f"v(io{j})"]
+    i0 = _at(t, i, start - win / 1000)
+    if abs(i0) < 1e-9:
+        raise AvensError(f"{what}: the driver carries no current before its disable edge")
+    r = [x / i0 for x in i]
+    # the last time it falls through DISABLED: the input edge's own coupling moves the current too
+    last = max((k for k in range(len(t)) if start <= t[k] <= start + win and r[k] >= DISABLED), default=None)
+    tout = None if last is None else _cross_smooth(t, r, DISABLED, t[last], start + win)
+    if tout is None:
+        raise AvensError(f"{what}: the driver's current does not fall to {DISABLED:.0%} after its disable edge")
+    return tout - (start + slew / (SLEW_HI - SLEW_LO) / 2)
+
+
 def breakpoints(starts, slews, win):
     """A source that only places time points: across each input ramp (RAMP_POINTS), then after the edge's
     middle at a spacing that grows with the time since it (GROWTH), from a tenth of its transition.  The simulator must land on
@@ -578,9 +673,13 @@ def _when(side):
     return " ".join(f"{p}={x}" for p, x in sorted(side.items())) or "-"
 
 
-def window(fn, corner, slews):
-    """Time each input edge is given: the cell's vector period twice, plus the slowest ramp."""
-    return 2 * fn["period"][corner] + max(slews) / (SLEW_HI - SLEW_LO)
+def window(fn, corner, slews, loads=None):
+    """Time each input edge is given: the slowest ramp, plus the cell's vector period (made for the spec's
+    5 fF) twice, times the largest load over 5 fF.  An edge into 30 fF takes up to 6x the time: with the
+    period twice alone, inv_1's, buf_1's and clkbuf_1's outputs (a 200 ns period at tt) were still moving
+    at the end of the slowest edge's window into 30 fF (the supply still carrying 1 nA against 9 pA
+    settled), and that edge's internal energy read -0.37 fJ against the bench's 0.44."""
+    return 2 * fn["period"][corner] * max(1.0, max(loads or LOADS) / LOAD) + max(slews) / (SLEW_HI - SLEW_LO)
 
 def instance(j, top, ports, fn, pin, side, edges, cl, starts, win, vdd, charge=False, enable=None):
     """Netlist and .meas lines of instance j: for each (k, slew) of `edges` the input `pin` (an ideal ramp,
@@ -588,12 +687,15 @@ def instance(j, top, ports, fn, pin, side, edges, cl, starts, win, vdd, charge=F
     (`starts`), with the other inputs held at `side` and load cl on every output (or cl[out]).  Measures e<j>_<w> (supply
     charge in window w) and, if `charge`, q<j>_<0|1> (the input source's charge over the last transition's
     rising and falling window) with qa/qb, its current at the window's start and end; delay and transition
-    come from the waveforms v(i<j>), v(o<j>_<out>).  enable = (out, sign, other side state): a tri-state
-    enable edge, timed on its enabling edge only, the output released at the other level before it."""
-    lines, meas = [f"VD{j} p{j} 0 {vdd}"], []
+    come from the waveforms v(i<j>), v(o<j>_<out>).  enable = (out, sign, other side state, lead): a
+    tri-state enable edge, timed on its enabling edge only, the output released at the other level `lead`
+    before it."""
+    # the inputs held high have a source of their own (another cell drives them): what the output's edge
+    # couples into their gates is no energy of this cell's supply
+    lines, meas = [f"VD{j} p{j} 0 {vdd}", f"VH{j} h{j} 0 {vdd}"], []
     node = {"VPWR": f"p{j}", "VPB": f"p{j}", "VGND": "0", "VNB": "0"}
     for k, x in side.items():
-        node[k] = f"p{j}" if x else "0"
+        node[k] = f"h{j}" if x else "0"
     node[pin] = f"i{j}"
     for o in fn["outputs"]:
         node[o] = f"o{j}_{o}"
@@ -603,14 +705,14 @@ def instance(j, top, ports, fn, pin, side, edges, cl, starts, win, vdd, charge=F
         # the output must start released at the other level, as a real tri-state bus does: enabled with
         # the side inputs at the other state until half a window before the edge, then released; the
         # side inputs take the arc's state a quarter window before the edge
-        _, sign, other = enable
+        _, sign, other, lead = enable
         (k, _), = edges
         t_e = starts[2 * k]
-        pts = [(0.0, vdd), (t_e - win / 2, vdd), (t_e - win / 2 + 1e-9, 0.0)]
+        pts = [(0.0, vdd), (t_e - lead, vdd), (t_e - lead + 1e-9, 0.0)]
         for p, x in side.items():
             node[p] = f"a{j}_{p}"
             v0 = vdd * other[p]
-            lines.append(f"VA{j}_{p} a{j}_{p} 0 PWL(0 {v0} {t_e - win / 4:.6g} {v0} {t_e - win / 4 + 1e-9:.6g} {vdd * x})")
+            lines.append(f"VA{j}_{p} a{j}_{p} 0 PWL(0 {v0} {t_e - lead / 2:.6g} {v0} {t_e - lead / 2 + 1e-9:.6g} {vdd * x})")
     windows = [e for k, _ in edges for e in (2 * k, 2 * k + 1) if not (enable and e % 2)]
     for k, slew in edges:
         ramp = slew / (SLEW_HI - SLEW_LO)
@@ -624,7 +726,11 @@ def instance(j, top, ports, fn, pin, side, edges, cl, starts, win, vdd, charge=F
     lines.append(f"XC{j} " + " ".join(node[p] for p in ports) + f" {top}")
     kmax = max(k for k, _ in edges)
     for e in windows:
-        meas.append(f".meas tran e{j}_{e} INTEG i(VD{j}) FROM={starts[e]:.6g} TO={starts[e] + win:.6g}")
+        # the supply's charge over the window, and its current at the window's start and end (the static
+        # current of the state before and after the edge: leakage, booked apart from the internal energy)
+        meas += [f".meas tran e{j}_{e} INTEG i(VD{j}) FROM={starts[e]:.6g} TO={starts[e] + win:.6g}",
+                 f".meas tran sa{j}_{e} FIND i(VD{j}) AT={starts[e]:.6g}",
+                 f".meas tran sb{j}_{e} FIND i(VD{j}) AT={starts[e] + win - win / 1000:.6g}"]
         if charge and e // 2 == kmax:
             a, b = starts[e], starts[e] + win
             meas += [f".meas tran q{j}_{e % 2} INTEG i(VI{j}) FROM={a:.6g} TO={b:.6g}",

@@ -150,6 +150,7 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, rest
     energy = cycle_energy(wavecols, T, len(vecs), vdd, fn["inputs"])
     return {"ok": not fails, "fails": fails, "levels": levels, "delay": delay, "arc": arc,
             "energy_per_vector": energy, "period": T, "vectors": len(vecs),
+            "energy_vdd_per_vector": cycle_energy(wavecols, T, len(vecs), vdd),
             "arcs": [(d, i, r, o, orise, v) for d, i, r, o, orise, v in arc_delays(wavecols, vecs, fn, T, vdd)],
             "toggles": sum(1 for k in range(1, len(vecs)) for o in fn["outputs"] if expect[k][o] != expect[k - 1][o])}
 
@@ -191,7 +192,7 @@ def worst_delay(w, vecs, fn, T, vdd):
 
 def cycle_energy(w, T, n, vdd, inputs=()):
     """Energy delivered to the cell over the whole vector walk (vectors 1..n-1), per vector: from VDD and
-    from the input drivers (a pass-transistor cell is partly powered by its inputs)."""
+    from the drivers of `inputs` (a pass-transistor cell is partly powered by its inputs; none: VDD's only)."""
     t = w["time"]
     p = [-w["i(vdd)"][a] * vdd for a in range(len(t))]
     for inp in inputs:

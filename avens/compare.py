@@ -18,7 +18,7 @@ from . import AvensError, ROOT
 from .cells import FUNCTION, function
 from .checks import LOAD, leakage, logic_sim
 from .compact import layout
-from .requirements import AREA_RATIO
+from .requirements import AREA_RATIO, TOUR_ENERGY_TOL
 from .slices import SLICES
 from .verify._run import pdk_root
 
@@ -329,3 +329,143 @@ def liberty_delay(cell, arc, slew_ns, load_pf=LOAD * 1e12):
     vals = [interp(t[kind], slew_ns, load_pf) for w, se, t in groups
             if kind in t and _when_true(w, vec) and se in (sense, "non_unate")]
     return max(vals) * 1e-9 if vals else None
+
+
+_TRUTH = {}
+
+
+def _cells(path, cache={}):
+    """{cell name: group} of a Liberty file, parsed once per file and content."""
+    from liberty.parser import parse_liberty
+    text = Path(path).read_text()
+    key = (path, hash(text))
+    if key not in cache:
+        cache[key] = {str(c.args[0]).strip('"'): c for c in parse_liberty(text).get_groups("cell")}
+    return cache[key]
+
+
+def tour_energy(lib, corner, cell, workdir, path=None):
+    """What a timer books for the comparison bench's vector walk (issue 25), per vector: on each single-input
+    change, the internal energy of every output it switches (the Liberty's rise/fall_power at the bench's
+    input transition and 5 fF), the timer's switching energy (C V^2 / 2 per output and input toggle, with the
+    load and the pin's rise/fall_capacitance) and the leakage of the state for one period, per vector:
+    {internal, outputs, inputs, leakage} J.  `path`: another Liberty file than the committed one."""
+    from .characterize import truth_table
+    from .checks import VDD, complemented, independent, transition_tour
+    from .export.liberty import lib_path
+    fn = function(cell)
+    top = f"{lib}__{cell}"
+    cg = _cells(str(path or lib_path(lib, corner)))[top]
+    pins = {str(p.args[0]).strip('"'): p for p in cg.get_groups("pin")}
+
+    def table(g):
+        i1 = [float(x) for x in str(g["index_1"][0]).strip('"').split(",")]
+        i2 = [float(x) for x in str(g["index_2"][0]).strip('"').split(",")]
+        v = [[float(x) for x in str(r).strip('"').split(",")] for r in g["values"]]
+        return i1, i2, v
+    power = {(str(pw["related_pin"]).strip('"'), o): pw for o in fn["outputs"] for pw in pins[o].get_groups("internal_power")}
+    leak = [(str(g["when"]).strip('"'), float(g["value"]) * 1e-12) for g in cg.get_groups("leakage_power")]
+    if cell not in _TRUTH:             # the Verilog model's (icarus): once per cell
+        _TRUTH[cell] = {tuple(v[i] for i in fn["inputs"]): o for v, o in truth_table(cell, fn, workdir)}
+    truth = _TRUTH[cell]
+    vecs = complemented(fn, transition_tour(independent(fn)))
+    T = fn["period"][corner]
+    slew_ns = 0.6 * T / 100 * 1e9            # the bench's 0-100% ramp T / 100, as a 20-80% transition
+    parts = {"internal": 0.0, "outputs": 0.0, "inputs": 0.0, "leakage": 0.0}
+    for a, b in zip(vecs, vecs[1:]):
+        oa, ob = truth[tuple(a[i] for i in fn["inputs"])], truth[tuple(b[i] for i in fn["inputs"])]
+        for p in fn["inputs"]:
+            if a[p] != b[p]:
+                cap = float(pins[p]["rise_capacitance" if b[p] else "fall_capacitance"]) * 1e-15
+                parts["inputs"] += 0.5 * cap * VDD ** 2
+                for o in fn["outputs"]:
+                    if oa[o] != ob[o]:
+                        rise = ob[o] == 1
+                        parts["internal"] += interp(table(power[(p, o)].get_groups("rise_power" if rise else "fall_power")[0]),
+                                                    slew_ns, LOAD * 1e15) * 1e-15
+                        parts["outputs"] += 0.5 * LOAD * VDD ** 2
+        parts["leakage"] += next(w for when, w in leak if _when_true(when, b)) * T
+    return {k: v / (len(vecs) - 1) for k, v in parts.items()}
+
+
+ENERGY_BEGIN, ENERGY_END = "<!-- liberty energy -->", "<!-- /liberty energy -->"
+
+
+def energy_ok(ratio):
+    """The goal of issue 25: the Liberty's booking of the walk within TOUR_ENERGY_TOL of the bench's."""
+    return abs(ratio - 1) <= TOUR_ENERGY_TOL + 1e-12
+
+
+def adders_with_timing(lib, corner):
+    """The adders (and ha) of OURS that a slice's Liberty at a corner times (not dont_use)."""
+    from .export.liberty import dont_use, lib_path
+    marked = dont_use(lib_path(lib, corner))
+    return [c for c in OURS if (function(c).get("adder") or c == "ha") and f"{lib}__{c}" not in marked]
+
+
+def booked(parts):
+    """What the Liberty books for the walk that VDD pays (tour_energy's parts): internal energy, the
+    outputs' switching energy and leakage.  The inputs' switching energy is their drivers' (the bench's
+    ideal sources take back what a pin's capacitance returns), so it is not VDD's."""
+    return parts["internal"] + parts["outputs"] + parts["leakage"]
+
+
+def energy_rows(libs=None, jobs=None):
+    """Every adder with timing in a slice's tt and ss Liberty: the bench's energy per vector from VDD over
+    the walk beside what the Liberty books (booked); [{cell, lib, corner, bench, liberty, ratio, ok}]."""
+    import tempfile
+    libs = libs or list(SLICES)
+    work = ROOT / "build" / "compare"
+    tasks = [(c, lib, k) for lib in libs for k in ("tt", "ss") for c in adders_with_timing(lib, k)]
+    with ThreadPoolExecutor(jobs or len(os.sched_getaffinity(0))) as ex:
+        sims = list(ex.map(lambda t: logic_sim(t[0], t[1], function(t[0]),
+                                               ROOT / "build" / t[1] / t[0] / "pex" / f"{t[1]}__{t[0]}_pex.spice",
+                                               work / f"{t[1]}_{t[0]}_{t[2]}_vdd", t[2]), tasks))
+    rows = []
+    for (c, lib, k), r in zip(tasks, sims):
+        with tempfile.TemporaryDirectory() as d:
+            lv = booked(tour_energy(lib, k, c, d))
+        bench = r["energy_vdd_per_vector"]
+        rows.append({"cell": c, "lib": lib, "corner": k, "bench": bench, "liberty": lv, "ratio": lv / bench,
+                     "ok": energy_ok(lv / bench)})
+    return rows
+
+
+def energy_table(rows):
+    out = [ENERGY_BEGIN, "## The Liberty's power against the bench (issue 25)", "",
+           "Each adder with timing in a committed Liberty, on the walk above (every single-input transition from",
+           "every state, 5 fF per output, input ramps of a hundredth of the period): the energy per vector VDD",
+           "delivers in the bench, beside what a timer books from the Liberty for the same walk (the internal",
+           "power of each output edge at the bench's transition and load, C V^2 / 2 per output toggle, the state's",
+           "leakage for a period; `avens.compare.tour_energy`). The inputs' own switching energy is their",
+           f"drivers'. Goal: within {TOUR_ENERGY_TOL:.0%}. Regenerate with `python -m avens compare-energy`.", "",
+           "| cell | library | corner | bench fJ / vector (VDD) | Liberty fJ / vector | ratio | verdict |",
+           "|---|---|---|---|---|---|---|"]
+    for r in rows:
+        out.append(f"| {r['cell']} | {r['lib']} | {r['corner']} | {r['bench'] * 1e15:.4g} | {r['liberty'] * 1e15:.4g} | "
+                   f"{r['ratio']:.3f} | {'ok' if r['ok'] else '**off**'} |")
+    return out + [ENERGY_END]
+
+
+def write_energy(rows):
+    """Put the energy table into reports/comparison.md (replacing the one there)."""
+    path = ROOT / "reports" / "comparison.md"
+    text = path.read_text()
+    table = "\n".join(energy_table(rows))
+    if ENERGY_BEGIN in text:
+        a, b = text.index(ENERGY_BEGIN), text.index(ENERGY_END) + len(ENERGY_END)
+        text = text[:a] + table + text[b:]
+    else:
+        text = text.rstrip("\n") + "\n\n" + table + "\n"
+    path.write_text(text)
+    return path
+
+
+def committed_energy(text=None):
+    """The rows of the committed energy table: [{cell, lib, corner, bench J, liberty J, ratio}]."""
+    text = text if text is not None else (ROOT / "reports" / "comparison.md").read_text()
+    out = []
+    for m in re.finditer(r"^\| (\w+) \| (avens_\w+) \| (\w+) \| ([\d.e+-]+) \| ([\d.e+-]+) \| ([\d.]+) \| [^|]+ \|$", text, re.M):
+        out.append({"cell": m.group(1), "lib": m.group(2), "corner": m.group(3), "bench": float(m.group(4)) * 1e-15,
+                    "liberty": float(m.group(5)) * 1e-15, "ratio": float(m.group(6))})
+    return out

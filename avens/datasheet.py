@@ -110,9 +110,11 @@ def sheet(cell, pictures=True):
                 why = (d or {}).get("error", "no timing (no logic)" if fn["check"] != "logic" else "not characterized")
                 lines.append(f"| {lib} | {area} | {proof} | {corner} | {why} | | | |")
                 continue
-            dl = max(max(_mid(a["cell_rise"], d), _mid(a["cell_fall"], d)) for a in d["arcs"])
-            tr = max(max(_mid(a["rise_transition"], d), _mid(a["fall_transition"], d)) for a in d["arcs"])
-            en = max(max(_mid(a["rise_power"], d), _mid(a["fall_power"], d)) for a in d["arcs"])
+            # the arcs that drive an output (a three-state disable arc releases it: a delay, no edge)
+            drive = [a for a in d["arcs"] if "rise_transition" in a]
+            dl = max(max(_mid(a["cell_rise"], d), _mid(a["cell_fall"], d)) for a in drive)
+            tr = max(max(_mid(a["rise_transition"], d), _mid(a["fall_transition"], d)) for a in drive)
+            en = max(max(_mid(a["rise_power"], d), _mid(a["fall_power"], d)) for a in drive)
             lk = [w for _, w in d["leakage"]]
             lines.append(f"| {lib} | {area} | {proof} | {corner} | {dl * 1e9:.1f} | {tr * 1e9:.1f} | {en * 1e15:.3f} | "
                          f"{sum(lk) / len(lk) * 1e12:.2f} / {max(lk) * 1e12:.2f} |")

@@ -123,6 +123,26 @@ def liberty_bench(build=ROOT / "build"):
     return out
 
 
+def tour_energy(text=None):
+    """Each adder whose Liberty books the comparison bench's walk beyond TOUR_ENERGY_TOL of the energy VDD
+    delivers there (the committed table of reports/comparison.md), and each adder with timing in a slice's
+    tt or ss Liberty that the table lacks (issue 25)."""
+    from .compare import adders_with_timing, committed_energy, energy_ok
+    got = {(r["cell"], r["lib"], r["corner"]): r for r in committed_energy(text)}
+    out = []
+    for lib in SLICES:
+        for corner in ("tt", "ss"):
+            for c in adders_with_timing(lib, corner):
+                r = got.get((c, lib, corner))
+                if r is None or not energy_ok(r["ratio"]):
+                    out.append(_row("liberty", f"{lib}__{c} {corner}: the Liberty's energy over the walk",
+                                    "not measured" if r is None else
+                                    f"Liberty {r['liberty'] * 1e15:.4g} / bench {r['bench'] * 1e15:.4g} fJ per vector "
+                                    f"= {r['ratio']:.3f}", f"within {req.TOUR_ENERGY_TOL:.0%} of the bench", "issue 25",
+                                    f"python -m avens compare-energy {lib}"))
+    return out
+
+
 def area(lef_text=None):
     """Cells of avens_s8 over AREA_RATIO times their kit twin (the committed LEF)."""
     from .compare import over_goal, twin_ratios
@@ -298,7 +318,7 @@ def ci_time(path=CI_TIME):
     return []
 
 
-COLLECTORS = (cells, pins, dont_use, liberty_bench, area, stacks, missing, damage, goals, ci, ci_time)
+COLLECTORS = (cells, pins, dont_use, liberty_bench, tour_energy, area, stacks, missing, damage, goals, ci, ci_time)
 
 
 def rows():

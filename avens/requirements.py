@@ -68,3 +68,7 @@ LIBERTY_TOL = {"cell_rise/cell_fall": 0.10, "rise/fall_transition": 0.10, "setup
 # the last measurement is reports/ci_time.json (a row of the not-met list while it is over)
 CI_MINUTES = 60
 CI_CORES = 2
+
+# issue 25: what a timer books from the Liberty for the comparison bench's vector walk (internal power,
+# output switching, leakage) against the energy VDD delivers there, per adder, library and corner
+TOUR_ENERGY_TOL = 0.20

@@ -333,6 +333,7 @@ def combinational(h, cell, top, pex, work, pdk, reltol):
     frac = h["slew_upper_threshold_pct_rise"] - h["slew_lower_threshold_pct_rise"]
     ramp = lambda s: s * T * h["derate"] / frac                                   # noqa: E731
     enable_pins = {n for e in tri.values() for n in re.findall(r"[A-Za-z_]\w*", e)}
+    dis = disables(h, top, pex, work, pdk, reltol, pg, port_list, ins, outs, tri, enable_pins)
     for k, (slew, load) in enumerate(points):
         loads0 = {o: load for o in outs}
         # the window of an edge at this point: its ramp plus WINDOW times the slowest delay + transition
@@ -340,7 +341,7 @@ def combinational(h, cell, top, pex, work, pdk, reltol):
         big = 0.0
         for (p, o), ts in timing.items():
             for t, (d, s) in itertools.product(ts, (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))):
-                if t.get_groups(d) and t.get_groups(s):
+                if t.get_groups(d) and t.get_groups(s) and _type(t) != "three_state_disable":
                     big = max(big, lookup(table(t.get_group(d)), slew, loads0[o])
                               + lookup(table(t.get_group(s)), slew, loads0[o]))
         W = ramp(slew) + WINDOW * big * T
@@ -362,6 +363,13 @@ def combinational(h, cell, top, pex, work, pdk, reltol):
                     instances.append(it)
                     lines += ln
                     meas += ms
+        for d in dis:
+            j = len(instances)
+            ln, ms = _disable_instance(j, h, top, port_list, pg, outs, d, slew, load, t1, W, ramp)
+            instances.append({"pin": d["pin"], "side": d["side"], "point": k, "slew": slew, "loads": {}, "pre": None,
+                              "W": W, "edges": [], "disable": d})
+            lines += ln
+            meas += ms
         vals.update(_deck(h, top, pex, work / f"p{k}", pdk, reltol, None, lines, meas, 2 * t1 + 2 * W,
                           edges=[(t1, ramp(slew), W), (t1 + W, ramp(slew), W)]))
     # leakage: its own deck, an operating point only (static instances would only slow the transients)
@@ -370,6 +378,65 @@ def combinational(h, cell, top, pex, work, pdk, reltol):
     rows += _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points, vals,
                           {len(points) - len(limit_loads) + i: c for i, c in enumerate(limit_loads)}, max_cap)
     return rows
+
+
+DISABLED = 0.1         # a three-state output is released when its driver's current has fallen to 10%
+
+
+def disables(h, top, pex, work, pdk, reltol, pg, port_list, ins, outs, tri, enable_pins):
+    """The disable edges of a three-state cell: for each enable pin, output and state of the other inputs in
+    which the pin's edge releases the output, its driver's current into the output held at VDD / 2 before
+    the edge (an operating point; its sign is the level it drives): [{pin, side, out, falls, i0}]."""
+    vdd, cases = h["vdd"], []
+    for p in sorted(enable_pins):
+        others = [q for q in ins if q != p]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, bits))
+            for o, e in sorted(tri.items()):
+                rel = {v: boolean(e, {**side, p: v}) for v in (0, 1)}
+                if rel[0] != rel[1]:
+                    cases.append({"pin": p, "side": side, "out": o, "falls": rel[0], "on": 1 if rel[0] else 0})
+    if not cases:
+        return []
+    lines, probes = [], []
+    for k, c in enumerate(cases):
+        node = {n: (f"e{k}" if kind == "vdd" else "0") for n, kind in pg.items()}
+        for q, b in {**c["side"], c["pin"]: c["on"]}.items():
+            node[q] = f"eh{k}" if b else "0"
+        for n in port_list:
+            node.setdefault(n, f"eo{k}_{n}")
+        lines += [f"VE{k} e{k} 0 {vdd}", f"VEH{k} eh{k} 0 {vdd}", f"VEO{k} eo{k}_{c['out']} 0 {vdd / 2:g}",
+                  f"XE{k} " + " ".join(node[n] for n in port_list) + f" {top}"]
+        probes.append(f"i(VEO{k})")
+    vals = _deck(h, top, pex, work / "disable_op", pdk, reltol, {"lines": lines, "probes": probes}, [], [], None,
+                 title="Each instance holds a three-state output at VDD / 2 while enabled: its driver's current "
+                       "(operating point).")
+    for k, c in enumerate(cases):
+        i0 = vals.get(f"i(veo{k})")
+        if i0 is None or abs(i0) < 1e-12:
+            raise BenchError(f"{top}: no driver current into {c['out']} held at VDD / 2 in state {_when(c['side'])}")
+        # current out of the cell into the source: the cell drives high, so it releases a high output
+        c["i0"], c["high"] = i0, i0 > 0
+    return cases
+
+
+def _disable_instance(j, h, top, port_list, pg, outs, d, slew, load, t1, W, ramp):
+    """Instance j of a disable edge: the enable pin moves at t1 from enabling to releasing d's output, held at
+    VDD / 2; measured: the last time the driver's current falls through DISABLED of its value before."""
+    vdd, r = h["vdd"], ramp(slew)
+    node = {n: (f"d{j}" if k == "vdd" else "0") for n, k in pg.items()}
+    lines = [f"VD{j} d{j} 0 {vdd}", f"VO{j} o{j}_{d['out']} 0 {vdd / 2:g}"]
+    for q, b in d["side"].items():
+        node[q] = "hi" if b else "0"
+    node[d["pin"]] = f"i{j}"
+    for o in outs:
+        node[o] = f"o{j}_{o}"
+        if o != d["out"]:
+            lines.append(f"C{j}_{o} o{j}_{o} 0 {load * h['cap']:.6g}")
+    v0 = d["on"] * vdd
+    lines.append(f"VI{j} i{j} 0 " + _pwl([(0, v0), (t1, v0), (t1 + r, vdd - v0)]))
+    lines.append(f"X{j} " + " ".join(node[n] for n in port_list) + f" {top}")
+    return lines, [f".meas tran z{j} WHEN i(VO{j})={DISABLED * d['i0']:.6g} CROSS=LAST FROM={t1:.7g} TO={t1 + W:.7g}"]
 
 
 def time_marks(edges, stop):
@@ -590,7 +657,7 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
                 if it["pre"] is None and k == 0:
                     seen.setdefault((p, o), {"pos": [], "neg": []})["pos" if orise == inrise else "neg"].append(side)
                 elif it["pre"] is not None and k == 0:
-                    seen.setdefault((p, o), {"pos": [], "neg": [], "enable": []})["enable"].append((side, orise))
+                    seen.setdefault((p, o), {"pos": [], "neg": [], "enable": []})["enable"].append((side, orise, e))
                 tm, tr, end = _edge(h, vals, j, e, o, orise)
                 rail = vdd if orise else 0.0
                 if end is None or abs(end - rail) > RAIL * vdd:
@@ -634,14 +701,17 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
     for (p, o), s in sorted(seen.items()):
         ts = timing.get((p, o))
         if "enable" in s:
+            # a three-state enable arc's sense is its enabling input edge's (Liberty; the kit's einvp: rising
+            # TE enables, positive_unate), whichever level the output takes
             mtype = "three_state_enable"
-            dirs = {orise for _, orise in s["enable"]}
-            msense = "non_unate" if len(dirs) == 2 else ("positive_unate" if True in dirs else "negative_unate")
-            states = [(side, None) for side, _ in s["enable"]]
+            dirs = {e for _, _, e in s["enable"]}
+            msense = "non_unate" if len(dirs) == 2 else ("positive_unate" if "r" in dirs else "negative_unate")
+            states = [(side, None) for side, _, _ in s["enable"]]
         else:
             mtype = "combinational"
             msense = ("non_unate" if s["pos"] and s["neg"] else "positive_unate" if s["pos"] else "negative_unate")
             states = [(side, True) for side in s["pos"]] + [(side, False) for side in s["neg"]]
+        ts = [t for t in ts or [] if _type(t) != "three_state_disable"]
         if not ts:
             rows.append(_row("sense", f"{p}->{o}", None, None, None, ok=False,
                              note=f"the cell has this arc ({msense}), the Liberty has no timing group for it"))
@@ -658,8 +728,9 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
         if idle:
             note += f"; the group {_group(idle[0])} times no state the cell switches in"
         rows.append(_row("sense", f"{p}->{o}", None, None, None, ok=ok, note=note))
+    rows += _disable_rows(timing, instances, points, vals, h)
     for (p, o), t in sorted(timing.items()):
-        if (p, o) not in seen:
+        if (p, o) not in seen and any(_type(g) != "three_state_disable" for g in t):
             rows.append(_row("sense", f"{p}->{o}", None, None, None, ok=False,
                              note="the Liberty times this arc; no edge of the cell's output follows this input"))
     for o, f in func.items():
@@ -676,6 +747,8 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
         pt = [round(slew, 4), round(load, 4)]
         key = "limits" if k in limit_at else None
         for t in ts:
+            if _type(t) == "three_state_disable":
+                continue
             mine = [m for m in ms if holds(t, m[2], m[3])]
             label = f"{p}->{o}" + (f" {_group(t)}" if len(ts) > 1 else "")
             for name, idx in ((f"cell_{'rise' if orise else 'fall'}", 0), (f"{'rise' if orise else 'fall'}_transition", 1)):
@@ -755,6 +828,62 @@ def holds(t, side, follows):
     return follows is None or sense == "non_unate" or (sense == "positive_unate") == follows
 
 
+def _type(t):
+    return _s(t["timing_type"] or "combinational")
+
+
+def _disable_rows(timing, instances, points, vals, h):
+    """The three-state disable arcs: every enable pin and output the cell releases has a three_state_disable
+    group whose sense is the releasing edge's; its cell_rise (a low output released) and cell_fall (a high
+    one) against the worst state's delay, from the input's threshold to the last time the driver's current
+    into the output held at VDD / 2 falls through DISABLED of its value before the edge."""
+    rows, T = [], h["time"]
+    got = {}
+    for j, it in enumerate(instances):
+        d = it.get("disable")
+        if d is None:
+            continue
+        tz = vals.get(f"z{j}")
+        r = it["slew"] * T * h["derate"] / (h["slew_upper_threshold_pct_rise"] - h["slew_lower_threshold_pct_rise"])
+        # the input's threshold: a falling edge's from the top
+        frac = (1 - h["input_threshold_pct_fall"]) if d["falls"] else h["input_threshold_pct_rise"]
+        tin = it["W"] / 50 + r * frac
+        got.setdefault((d["pin"], d["out"], d["falls"]), {}).setdefault(it["point"], []).append(
+            (None if tz is None else (tz - tin) / T, d["high"], d["side"]))
+    for (p, o, falls), pts in sorted(got.items(), key=str):
+        ts = [t for t in timing.get((p, o), []) if _type(t) == "three_state_disable"]
+        msense = "negative_unate" if falls else "positive_unate"
+        lsense = "/".join(sorted({_s(t["timing_sense"]) for t in ts}))
+        rows.append(_row("sense", f"{p}->{o} disable", None, None, None, ok=len(ts) == 1 and lsense == msense,
+                         note=f"Liberty {len(ts)} three_state_disable group(s) {lsense or '-'}, measured {msense} "
+                              f"(the {'falling' if falls else 'rising'} edge releases {o})"))
+        if len(ts) != 1:
+            continue
+        for k, ms in sorted(pts.items()):
+            slew = next(it["slew"] for it in instances if it.get("disable") and it["point"] == k)
+            load = points[k][1] if points[k][1] is not None else 0.0
+            for name, high in (("cell_rise", False), ("cell_fall", True)):
+                mine = [m for m in ms if m[1] == high]
+                grp = ts[0].get_groups(name)
+                if not mine:
+                    continue
+                if not grp:
+                    rows.append(_row(name, f"{p}->{o} disable {name}", [round(slew, 4)], None, None, ok=False,
+                                     note=f"the cell releases a {'high' if high else 'low'} {o}; the group has no {name}"))
+                    continue
+                libv = lookup(table(grp[0]), slew, load)
+                bad = [m for m in mine if m[0] is None]
+                if bad:
+                    rows.append(_row(name, f"{p}->{o} disable {name}", [round(slew, 4)], libv, None, ok=False,
+                                     note=f"the driver's current does not fall to {DISABLED:.0%} at {_when(bad[0][2])}"))
+                    continue
+                worst = max(mine, key=lambda m: m[0])
+                rows.append(_row(name, f"{p}->{o} disable {name}", [round(slew, 4)], libv, worst[0],
+                                 note=f"worst at {_when(worst[2])}; the driver's current into {o} held at VDD / 2 "
+                                      f"down to {DISABLED:.0%}"))
+    return rows
+
+
 def _group(t):
     return _s(t["timing_sense"]) + (f" when {_s(t['when'])}" if t["when"] is not None else "")
 
@@ -774,7 +903,8 @@ def limit_rows(sig, outs, timing, ins=(), measured=None):
     alltabs = [table(g) for ts in timing.values() for t in ts for k in ("cell_rise", "cell_fall") for g in t.get_groups(k)]
     in_lims = [float(sig[p]["max_transition"]) for p in ins if sig[p]["max_transition"] is not None]
     for o in outs:
-        mine = [t for (_, oo), ts in timing.items() if oo == o for t in ts]
+        # the groups that time the output's edges (a three-state disable releases it: a delay, no edge)
+        mine = [t for (_, oo), ts in timing.items() if oo == o for t in ts if _type(t) != "three_state_disable"]
         tabs = [table(g) for t in mine for k in ("cell_rise", "cell_fall") for g in t.get_groups(k)]
         if not tabs:
             continue

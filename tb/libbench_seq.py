@@ -3,32 +3,49 @@
 What it measures, each by its own instances of the extracted cell, every input an ideal ramp:
 - the clock arc (clock -> Q, rising_edge or falling_edge as the group's clock says) at the off-grid and
   limit points of its table: D set a window before, the previous state the opposite; delay, transition,
-  the clock edge's internal energy, and that Q moves on the active clock edge and not on the other;
+  and that Q moves on the active clock edge and not on the other;
+- internal energy as a timer adds it up (OpenSTA: each edge of an input pin adds the pin's own
+  internal_power, each edge of an output the arc's): an edge's energy is what the instance's supply
+  delivers from the edge to the end of its window, less the static current just before the edge (until
+  the input's threshold) and at the window's end (from there on), less C * VDD * dV on a rising Q.  The
+  clock edge that moves Q is compared with the clock pin's power for that edge plus the arc's; the
+  latch's open D edge with the D pin's plus the D -> Q arc's.  The edges that leave Q (clock pin: the
+  active edge with D = Q, the inactive edge in every state it can meet, D != Q after D moved while the
+  clock was active included; D pin: with the clock inactive (and, flip-flop, active), both stored values)
+  are each compared, as the mean over those states, with the pin's own internal_power (no related_pin;
+  a pin without one books 0), within the tolerance of the larger of the energy and the switching energy a
+  timer books for the pin's own capacitance (half C VDD^2);
 - a latch's transparent arc (D -> Q with the enable held open): as a combinational arc;
 - setup and hold at every point of their tables: the D edge placed one step either side of the Liberty's
-  value (the step is the constraint tolerance times the value, at least that fraction of the
-  clock-to-Q delay at that clock transition).  A setup passes when Q reaches its threshold no later than
-  PUSHOUT after the delay of a D set long before (clock-to-Q for a flip-flop, D-to-Q for a latch) and ends
-  at the new level; a hold passes when Q stays within 10% of VDD of its old level.  The Liberty value
-  holds when the bench passes at value + step and fails at value - step, so the cell's own value is
-  within a step of it (reported as the Liberty's value when bracketed);
+  value (the step is the constraint tolerance times the value, at least RESOLUTION, the finest a
+  constraint is stated to).  A setup passes when Q reaches its threshold no later than PUSHOUT after the
+  delay of a D set long before (clock-to-Q for a flip-flop, D-to-Q for a latch) and ends at the new level;
+  a hold passes when Q stays within 10% of VDD of its old level.  The Liberty value holds when the bench
+  passes at value + step and fails at value - step, so the cell's own value is within a step of it
+  (reported as the Liberty's value when bracketed);
 - min_period (flip-flop): a toggle flip-flop (D = !Q through an ideal inverter) clocked at the Liberty's
   period times 1 + tolerance must alternate Q between the rails (within 10% of VDD) at the end of each of
   its last six cycles, and at 1 - tolerance must not;
 - min_pulse_width_high / _low: a pulse of the Liberty's width times 1 + tolerance must pass a new D value
-  to Q (within 5% of the rail), both values, and at 1 - tolerance must not;
-- pin capacitance of the clock and D from the clock-arc instances; leakage per `when` state: the mean over
-  both stored values of the supply current at the operating point, the stored value chosen by a nodeset
-  on Q (and checked)."""
+  to Q (within 5% of the rail), both values, and at 1 - tolerance must not (a low pulse of a flip-flop:
+  the clock active, D moved, the clock inactive for the pulse and active again); a flip-flop must have
+  both, a latch the high one;
+- pin capacitance of the clock and D from the clock-arc instances; leakage per state of the inputs and
+  the stored value (the ff/latch group's state variable, IQ): each state written through the pins (D =
+  the value and a capture, then the inputs moved) and held LEAK_HOLD, its static power (the supply's
+  and what the high inputs feed in) at the end, Q checked; each `when` against every state it holds in,
+  every state the cell can hold under some `when`, and cell_leakage_power against the mean of the
+  states."""
 import re
-import string
-from pathlib import Path
 
-from libbench import (HERE, BenchError, charge, meter, LIBERTY_TOL, PUSHOUT, RAIL, WINDOW, _deck, _pwl, _row, _s, _when, boolean,
-                      grid_points, limit_rows, lookup, models, pins, ports, spice, table)
+from libbench import (BenchError, METER, meter, LEAK_FLOOR, LIBERTY_TOL, PUSHOUT, RAIL, STEPS, WINDOW, _deck, _pwl, _row, _s,
+                      _when, boolean, grid_points, limit_rows, lookup, pins, ports, table)
 
 KS = (-1, 1)
 HOLD_BAND = 0.10           # a hold passes when Q stays within 10% of VDD of its old level
+RESOLUTION = 1e-9          # s: the finest a setup or hold is stated to (issue 25: 2% of its value or 1 ns)
+LEAK_HOLD = 2e-3           # s: a leakage state is held this long (at tt it settles within 1% in 0.1 ms)
+CONSTRAINT_STEPS = 50      # setup and hold decks: the longest time step is clock-to-Q (+ transition) / this
 
 
 def sequential(h, cell, top, pex, work, pdk, reltol):
@@ -46,9 +63,12 @@ def sequential(h, cell, top, pex, work, pdk, reltol):
     if sorted(ins) != sorted([clk, d]) or len(outs) != 1:
         raise BenchError(f"{top}: inputs {ins}, outputs {outs}: the bench knows one clock, one data pin and one output")
     q = outs[0]
-    c = Seq(h, top, ports(pex, top), pg, clk, active, d, q, kind, pex, work, pdk, reltol)
+    state = [_s(a) for a in grp.args] or ["IQ", "IQ_N"]           # the stored value and its complement
+    c = Seq(h, top, ports(pex, top), pg, clk, active, d, q, kind, pex, work, pdk, reltol, state)
     arcs = {(_s(t["related_pin"]), _s(t["timing_type"] or "combinational")): t for t in sig[q].get_groups("timing")}
     power = {_s(p["related_pin"]): p for p in sig[q].get_groups("internal_power")}
+    # an input pin's own internal_power (no related_pin): what a timer adds for every edge of the pin
+    c.pin_groups = {p: [g for g in sig[p].get_groups("internal_power") if g["related_pin"] is None] for p in (clk, d)}
     clock_arc = next((t for (p, ty), t in arcs.items() if p == clk and ty in ("rising_edge", "falling_edge")), None)
     rows = []
     if clock_arc is None:
@@ -58,6 +78,7 @@ def sequential(h, cell, top, pex, work, pdk, reltol):
     max_cap = float(sig[q]["max_capacitance"] or tab[1][-1])
     points = grid_points(tab, (max_tr, max_cap))
     rows += c.clock_arcs(clock_arc, power.get(clk), points, sig, arcs)
+    rows += c.pin_power(points, clock_arc, sig)
     rows += limit_rows(sig, [q], {(p, q): [t] for (p, _), t in arcs.items()})
     if kind == "latch":
         t = arcs.get((d, "combinational"))
@@ -68,19 +89,45 @@ def sequential(h, cell, top, pex, work, pdk, reltol):
     for attr in ("min_pulse_width_high", "min_pulse_width_low"):
         if sig[clk][attr] is not None:
             rows += c.pulse(attr, float(sig[clk][attr]), tab, clock_arc)
+        elif kind == "ff" or attr.endswith("high"):
+            # a flip-flop has a narrowest high and low clock pulse, a latch a narrowest open pulse
+            rows.append(_row("min_pulse_width", f"{clk} {attr}", None, None, None, ok=False,
+                             note=f"the Liberty has no {attr} on the clock pin; a {kind} fails below some width"))
     rows += c.leakage(cell, tab, clock_arc)
     rows += c.capacitance(sig)
     return rows
 
 
 class Seq:
-    def __init__(self, h, top, port_list, pg, clk, active, d, q, kind, pex, work, pdk, reltol):
+    def __init__(self, h, top, port_list, pg, clk, active, d, q, kind, pex, work, pdk, reltol, state=("IQ", "IQ_N")):
         self.h, self.top, self.ports, self.pg = h, top, port_list, pg
         self.clk, self.active, self.d, self.q, self.kind = clk, active, d, q, kind
         self.pex, self.work, self.pdk, self.reltol = pex, work, pdk, reltol
+        self.state = list(state) + [None] * (2 - len(state))
         self.vdd, self.T = h["vdd"], h["time"]
         self.frac = h["slew_upper_threshold_pct_rise"] - h["slew_lower_threshold_pct_rise"]
         self.charge = {}                   # (pin, rise) -> [C in Liberty units]
+        self.pin_groups = {}               # pin -> its own internal_power groups
+
+    def env(self, clk, d, stored):
+        """A state for a Liberty `when`: the clock's and D's logic levels and the stored value (and its
+        complement)."""
+        e = {self.clk: clk, self.d: d, self.state[0]: stored}
+        if self.state[1]:
+            e[self.state[1]] = 1 - stored
+        return e
+
+    def pin_lib(self, pin, rise, slew, env):
+        """What a timer adds for one edge of `pin` in state env: the pin's own rise_power / fall_power at
+        the transition, summed over its groups whose `when` holds (Liberty energy units; 0 without any)."""
+        total = 0.0
+        for g in self.pin_groups.get(pin, []):
+            if g["when"] is not None and not boolean(_s(g["when"]), env):
+                continue
+            tabs = g.get_groups("rise_power" if rise else "fall_power")
+            if tabs:
+                total += lookup(table(tabs[0]), slew, 0.0)
+        return total
 
     def ramp(self, slew):
         return slew * self.T * self.h["derate"] / self.frac
@@ -123,9 +170,29 @@ class Seq:
                        f"FROM={start:.7g} TO={end:.7g}")
         return out
 
-    def energy_meas(self, j, tag, src, start, end):
-        return [f".meas tran q{j}{tag}a FIND v(m_d{j}) AT={start:.7g}", f".meas tran q{j}{tag}b FIND v(m_d{j}) AT={end:.7g}",
-                f".meas tran sa{j}{tag} FIND i({src}) AT={start:.7g}", f".meas tran sb{j}{tag} FIND i({src}) AT={end:.7g}"]
+    @staticmethod
+    def window_meas(key, meter_node, start, end):
+        """A source's charge over [start, end] from its meter, and the meter over the last 1/200 of the
+        window before start and before end: the static current there.  The current itself, read at one time
+        point, is not: with the trapezoidal rule it rings by +-1.5 nA from point to point on the flip-flop
+        (against 30 pA of leakage), and only its integral, the meter, is free of that."""
+        dt = (end - start) / 200
+        return [f".meas tran {key}{n} FIND v({meter_node}) AT={t:.7g}"
+                for n, t in ((0, start - dt), (1, start), (2, end - dt), (3, end))]
+
+    @staticmethod
+    def window_charge(vals, key, tin, start, end):
+        """The charge of window_meas(key) less the static current before the input's threshold tin (the one
+        before start) and after it (the one at end), C; or None."""
+        m = [vals.get(f"{key}{n}".lower()) for n in range(4)]
+        if None in m:
+            return None
+        dt = (end - start) / 200
+        sa, sb = (m[1] - m[0]) * METER / dt, (m[3] - m[2]) * METER / dt
+        return (m[3] - m[1]) * METER - (sa * (tin - start) + sb * (end - tin))
+
+    def energy_meas(self, j, tag, start, end):
+        return self.window_meas(f"q{j}{tag}_", f"m_d{j}", start, end)
 
     def edge(self, vals, j, tag, tin):
         """(rise, delay, transition, end level) of the output edge measured as tag, Liberty units."""
@@ -145,11 +212,12 @@ class Seq:
         return rise, (tm - tin) / self.T, abs(tb - ta) / h["derate"] / self.T, vb
 
     def energy(self, vals, j, tag, tin, start, end, rising_load=0.0, dv=0.0):
-        q, sa, sb = charge(vals, f"q{j}{tag}"), vals.get(f"sa{j}{tag}".lower()), vals.get(f"sb{j}{tag}".lower())
-        if None in (q, sa, sb):
+        """Internal energy of a window (Liberty units): the supply's, static current excluded, less C * VDD * dV
+        of a rising load."""
+        q = self.window_charge(vals, f"q{j}{tag}_", tin, start, end)
+        if q is None:
             return None
-        static = sa * (tin - start) + sb * (end - tin)
-        return (-(q - static) * self.vdd - rising_load * self.h["cap"] * self.vdd * dv) / self.h["energy"]
+        return (-q * self.vdd - rising_load * self.h["cap"] * self.vdd * dv) / self.h["energy"]
 
     def run(self, name, lines, meas, stop, title, tmax=None, edges=()):
         return _deck(self.h, self.top, self.pex, self.work / name, self.pdk, self.reltol, None, lines, meas, stop,
@@ -180,17 +248,13 @@ class Seq:
             meas = []
             for tag, start in (("r", t1), ("f", t2)):
                 meas += self.edge_meas(k, tag, start, start + W, f"q{k}")
-                meas += self.energy_meas(k, tag, f"VD{k}", start, start + W)
-                meas += [f".meas tran c{k}{tag}a FIND v(m_c{k}) AT={start:.7g}", f".meas tran c{k}{tag}b FIND v(m_c{k}) AT={start + W:.7g}",
-                         f".meas tran ia{k}{tag} FIND i(VC{k}) AT={start:.7g}",
-                         f".meas tran ib{k}{tag} FIND i(VC{k}) AT={start + W:.7g}"]
+                meas += self.energy_meas(k, tag, start, start + W * 0.999)      # before the next edge
+                meas += self.window_meas(f"c{k}{tag}_", f"m_c{k}", start, start + W * 0.999)
             # the inactive edge at t1 + W must leave Q alone
-            meas += [f".meas tran vi{k}a FIND v(q{k}) AT={t1 + W:.7g}", f".meas tran vi{k}b FIND v(q{k}) AT={td2:.7g}",
-                     f".meas tran c{k}ia FIND v(m_c{k}) AT={t1 + W:.7g}", f".meas tran c{k}ib FIND v(m_c{k}) AT={td2:.7g}",
-                     f".meas tran ia{k}i FIND i(VC{k}) AT={t1 + W:.7g}", f".meas tran ib{k}i FIND i(VC{k}) AT={td2:.7g}"]
+            meas += [f".meas tran vi{k}a FIND v(q{k}) AT={t1 + W:.7g}", f".meas tran vi{k}b FIND v(q{k}) AT={td2:.7g}"]
+            meas += self.window_meas(f"c{k}i_", f"m_c{k}", t1 + W, td2 - W / 1000)
             for tag, a, b in (("dr", td1, t1), ("df", td2, t2)):
-                meas += [f".meas tran c{k}{tag}a FIND v(m_a{k}) AT={a:.7g}", f".meas tran c{k}{tag}b FIND v(m_a{k}) AT={b:.7g}",
-                         f".meas tran ia{k}{tag} FIND i(VA{k}) AT={a:.7g}", f".meas tran ib{k}{tag} FIND i(VA{k}) AT={b:.7g}"]
+                meas += self.window_meas(f"c{k}{tag}_", f"m_a{k}", a, b - W / 1000)
             vals = self.run(f"clk{k}", lines, meas, t2 + W + t0, f"{self.clk} -> {self.q} at point {k}",
                             edges=[(t1, r, W), (t2, r, W), (t1 + W, fast, W / 2), (td1, fast, W), (td2, fast, W)])
             pt = [round(slew, 4), round(load, 4)]
@@ -215,20 +279,24 @@ class Seq:
                     rows.append(_row(entry, f"{self.clk}->{self.q} {entry}", pt, libv, val,
                                      note="limit point" if k == len(points) - 1 else ""))
                 if pw is not None and pw.get_groups(f"{name}_power") and k < len(points) - 1:
-                    e = self.energy(vals, k, tag, tin[tag], start, start + W, load if want else 0.0, vdd)
-                    libv = lookup(table(pw.get_group(f"{name}_power")), slew, load)
+                    e = self.energy(vals, k, tag, tin[tag], start, start + W * 0.999, load if want else 0.0, vdd)
+                    # what the timer adds for this edge: the clock pin's own energy for its active edge (in the
+                    # state before it) and the arc's
+                    pin = self.pin_lib(self.clk, bool(self.active), slew, self.env(1 - self.active, int(want), int(not want)))
+                    arc_e = lookup(table(pw.get_group(f"{name}_power")), slew, load)
+                    libv = pin + arc_e
                     sw = 0.5 * load * self.h["cap"] * vdd * vdd / self.h["energy"]
                     scale = max(abs(e), sw)
-                    rows.append(_row("power", f"{self.clk} -> {self.q} {name}: internal energy", [round(slew, 4)], libv, e,
-                                     scale=scale,
-                                     note=f"error {abs(libv - e):.3g} against {scale:.3g} (the larger of the internal "
-                                          "and the switching energy)"))
+                    rows.append(_row("power", f"{self.clk} -> {self.q} {name}: internal energy (clock pin + arc)",
+                                     [round(slew, 4), round(load, 4)], libv, e, scale=scale,
+                                     note=f"Liberty: clock pin {pin:.4g} + arc {arc_e:.4g}; error {abs(libv - e):.3g} "
+                                          f"against {scale:.3g} (the larger of the internal and the switching energy)"))
                 if k == 1:
-                    self._charge(vals, k, tag, self.clk, bool(self.active), tin[tag], start, start + W)
+                    self._charge(vals, k, tag, self.clk, bool(self.active), tin[tag], start, start + W * 0.999)
             if k == 1:
-                self._charge(vals, k, "i", self.clk, not self.active, t1 + W + fast / 2, t1 + W, td2)
-                self._charge(vals, k, "dr", self.d, True, td1 + fast / 2, td1, t1)
-                self._charge(vals, k, "df", self.d, False, td2 + fast / 2, td2, t2)
+                self._charge(vals, k, "i", self.clk, not self.active, t1 + W + fast / 2, t1 + W, td2 - W / 1000)
+                self._charge(vals, k, "dr", self.d, True, td1 + fast / 2, td1, t1 - W / 1000)
+                self._charge(vals, k, "df", self.d, False, td2 + fast / 2, td2, t2 - W / 1000)
             va, vb = vals.get(f"vi{k}a"), vals.get(f"vi{k}b")
             sense_rows.append(va is not None and vb is not None and abs(vb - va) < vdd / 2)
         ok = all(sense_rows) and kind_ty == want_ty
@@ -238,10 +306,86 @@ class Seq:
         return rows
 
     def _charge(self, vals, j, tag, pin, rise, tin, start, end):
-        c, ia, ib = charge(vals, f"c{j}{tag}"), vals.get(f"ia{j}{tag}".lower()), vals.get(f"ib{j}{tag}".lower())
-        if None not in (c, ia, ib):
-            qin = c - (ia * (tin - start) + ib * (end - tin))
+        qin = self.window_charge(vals, f"c{j}{tag}_", tin, start, end)
+        if qin is not None:
             self.charge.setdefault((pin, rise), []).append(abs(qin) / self.vdd / self.h["cap"])
+
+    # ---- the input pins' own energy: edges of the clock and D that leave Q
+    def pin_power(self, points, arc, sig):
+        """At each off-grid point's transition, every edge of the clock and D that leaves Q, in every state it
+        can meet (module docstring), against what a timer adds for it: the pin's own internal_power."""
+        rows, vdd = [], self.vdd
+        A, I = self.lvl(1), self.lvl(0)
+        fast = self.ramp(table(arc.get_group("cell_rise"))[0][0])
+        act, ina = self.active, 1 - self.active               # the clock's logic level when active, inactive
+        for k, (slew, load) in enumerate(points[:-1]):
+            r = self.ramp(slew)
+            W = r + WINDOW * self.c2q(arc, slew, load)
+            t0 = W / 50
+            tA, tB = t0 + 2 * W, t0 + 3 * W
+            write = [(0, I), (t0, I), (t0 + fast, A), (t0 + W / 4, A), (t0 + W / 4 + fast, I)]     # ff: Q = D
+            again = [(t0 + W / 2, I), (t0 + W / 2 + fast, A)]                                      # ff: active again
+            opened = [(0, A), (t0, A), (t0 + fast, I)]                                             # latch: Q = D, closed
+            lines, meas, marks = [], [], []
+            # marks: (instance, tag, pin, rising, window start, the state before the edge)
+            for v in (0, 1):
+                low = [] if not v else [(t0 + 3 * W / 4, vdd), (t0 + 3 * W / 4 + fast, 0)]      # D to 0 before tA
+                d_edges = low + [(tA, 0), (tA + r, vdd), (tB, vdd), (tB + r, 0)]
+                insts = []
+                if self.kind == "ff":
+                    # the clock with D = Q: its active edge at tA leaves Q, its inactive edge at tB
+                    insts.append((write + [(tA, I), (tA + r, A), (tB, A), (tB + r, I)], [(0, vdd * v)],
+                                  [("a", self.clk, A > I, tA, self.env(ina, v, v)), ("b", self.clk, A < I, tB, self.env(act, v, v))]))
+                    # the inactive edge with D != Q: D moved while the clock was active
+                    insts.append((write + again + [(tA, A), (tA + r, I)],
+                                  [(0, vdd * v), (t0 + 3 * W / 4, vdd * v), (t0 + 3 * W / 4 + fast, vdd * (1 - v))],
+                                  [("a", self.clk, A < I, tA, self.env(act, 1 - v, v))]))
+                    for c in (ina, act):
+                        insts.append((write + (again if c == act else []), [(0, vdd * v)] + d_edges,
+                                      [("a", self.d, True, tA, self.env(c, 0, v)), ("b", self.d, False, tB, self.env(c, 1, v))]))
+                else:
+                    # the latch closed with D = Q: opening at tA leaves Q, closing at tB
+                    insts.append((opened + [(tA, I), (tA + r, A), (tB, A), (tB + r, I)], [(0, vdd * v)],
+                                  [("a", self.clk, A > I, tA, self.env(ina, v, v)), ("b", self.clk, A < I, tB, self.env(act, v, v))]))
+                    insts.append((opened, [(0, vdd * v)] + [(t0 + W / 2, vdd), (t0 + W / 2 + fast, 0)][:2 * v] +
+                                  [(tA, 0), (tA + r, vdd), (tB, vdd), (tB + r, 0)],
+                                  [("a", self.d, True, tA, self.env(ina, 0, v)), ("b", self.d, False, tB, self.env(ina, 1, v))]))
+                for clk_pts, d_pts, ms in insts:
+                    j = len({m[0] for m in marks})
+                    lines += self.inst(j, clk_pts, d_pts, load)
+                    for tag, pin, rising, start, env in ms:
+                        meas += self.energy_meas(j, tag, start, start + W * 0.999)
+                        meas.append(f".meas tran hq{j}{tag} FIND v(q{j}) AT={start + W * 0.999:.7g}")
+                        marks.append((j, tag, pin, rising, start, env))
+            vals = self.run(f"pins{k}", lines, meas, tB + W + t0,
+                            f"edges of {self.clk} and {self.d} that leave {self.q}, transition {slew:g}",
+                            edges=[(tA, r, W), (tB, r, W)])
+            got = {}
+            for j, tag, pin, rising, start, env in marks:
+                thr = self.h["input_threshold_pct_rise"] if rising else 1 - self.h["input_threshold_pct_fall"]
+                e = self.energy(vals, j, tag, start + r * thr, start, start + W * 0.999)
+                hq = vals.get(f"hq{j}{tag}")
+                held = hq is not None and abs(hq - vdd * env[self.state[0]]) <= RAIL * vdd
+                got.setdefault((pin, rising), []).append((e, self.pin_lib(pin, rising, slew, env), held, env))
+            for (pin, rising), es in sorted(got.items()):
+                name = f"{pin} {'rise' if rising else 'fall'}_power"
+                what = f"{name}: the pin's own energy (edges that leave {self.q})"
+                if None in [x[0] for x in es] or not all(x[2] for x in es):
+                    rows.append(_row("power", what, [round(slew, 4)], None, None, ok=False,
+                                     note="an edge that must leave Q moved it, or its energy was not measured"))
+                    continue
+                sim = sum(x[0] for x in es) / len(es)
+                libv = sum(x[1] for x in es) / len(es)
+                cap = float(sig[pin]["capacitance"] or 0.0)
+                sw = 0.5 * cap * self.h["cap"] * vdd * vdd / self.h["energy"]
+                scale = max(abs(sim), sw)
+                each = ", ".join(f"{_when({n: x for n, x in x[3].items() if n != pin})}: {x[0]:.3g}" for x in es)
+                rows.append(_row("power", what, [round(slew, 4)], libv, sim, scale=scale,
+                                 note=(f"mean of {len(es)} states ({each}); " if self.pin_groups.get(pin) else
+                                       f"no internal_power on pin {pin}: a timer books 0; mean of {len(es)} states ({each}); ")
+                                 + f"error {abs(libv - sim):.3g} against {scale:.3g} (the larger of the energy and "
+                                   "the switching energy of the pin's capacitance)"))
+        return rows
 
     # ---- a latch's transparent D -> Q
     def transparent(self, arc, pw, points):
@@ -267,10 +411,8 @@ class Seq:
                 for tag, start in (("r", t1), ("f", t1 + W)):
                     meas += self.edge_meas(j, tag, start, start + W, f"q{j}")
                     if j == 0:
-                        meas += self.energy_meas(j, tag, f"VD{j}", start, start + W)
-                        meas += [f".meas tran c{j}{tag}a FIND v(m_a{j}) AT={start:.7g}", f".meas tran c{j}{tag}b FIND v(m_a{j}) AT={start + W:.7g}",
-                                 f".meas tran ia{j}{tag} FIND i(VA{j}) AT={start:.7g}",
-                                 f".meas tran ib{j}{tag} FIND i(VA{j}) AT={start + W:.7g}"]
+                        meas += self.energy_meas(j, tag, start, start + W * 0.999)
+                        meas += self.window_meas(f"c{j}{tag}_", f"m_a{j}", start, start + W * 0.999)
             vals = self.run(f"d{k}", lines, meas, 2 * W + t1 + W / 50, f"{self.d} -> {self.q}, open and closed, point {k}",
                             edges=[(t1, r, W), (t1 + W, r, W)])
             pt = [round(slew, 4), round(load, 4)]
@@ -286,14 +428,18 @@ class Seq:
                     rows.append(_row(entry, f"{self.d}->{self.q} {entry}", pt, lookup(table(arc.get_group(entry)), slew, load),
                                      val, note="transparent"))
                 if pw is not None and k < len(points) - 1:
-                    e = self.energy(vals, 0, tag, tin, start, start + W, load if want else 0.0, vdd)
-                    libv = lookup(table(pw.get_group(f"{name}_power")), slew, load)
+                    e = self.energy(vals, 0, tag, tin, start, start + W * 0.999, load if want else 0.0, vdd)
+                    # the timer adds the D pin's own energy for this edge and the arc's
+                    pin = self.pin_lib(self.d, want, slew, self.env(self.active, int(not want), int(not want)))
+                    arc_e = lookup(table(pw.get_group(f"{name}_power")), slew, load)
+                    libv = pin + arc_e
                     scale = max(abs(e), 0.5 * load * self.h["cap"] * vdd * vdd / self.h["energy"])
-                    rows.append(_row("power", f"{self.d} -> {self.q} {name}: internal energy", [round(slew, 4)], libv, e,
-                                     scale=scale,
-                                     note=f"error {abs(libv - e):.3g} against {scale:.3g}"))
+                    rows.append(_row("power", f"{self.d} -> {self.q} {name}: internal energy (D pin + arc)",
+                                     [round(slew, 4), round(load, 4)], libv, e, scale=scale,
+                                     note=f"Liberty: D pin {pin:.4g} + arc {arc_e:.4g}; error {abs(libv - e):.3g} "
+                                          f"against {scale:.3g}"))
                 if k == 1:
-                    self._charge(vals, 0, tag, self.d, want, tin, start, start + W)
+                    self._charge(vals, 0, tag, self.d, want, tin, start, start + W * 0.999)
         ok = all(a and b for a, b in measured) and _s(arc["timing_sense"]) == "positive_unate"
         rows.append(_row("sense", f"{self.d}->{self.q}", None, None, None, ok=ok,
                          note=f"Liberty {_s(arc['timing_sense'])} {_s(arc['timing_type'] or 'combinational')}; measured: Q "
@@ -331,9 +477,12 @@ class Seq:
         for n, ((sd, sc), checks) in enumerate(sorted(points.items())):
             for check, d_rise, value in checks:
                 lines, meas, edges, stop, judge, _ = self._constraint(check, d_rise, value, sd, sc, load, clock_arc, 0)
+                # a time step of at most 1/CONSTRAINT_STEPS of clock-to-Q: Q's dip near a hold boundary moves by
+                # 2 mV (1 ns of hold) between steps of stop / STEPS and of 10 ns (dlxtp_1, its 2 us GATE edge)
+                tmax = min(stop / STEPS, self.c2q(clock_arc, sc, load) / CONSTRAINT_STEPS)
                 vals = self.run(f"{check}_{'r' if d_rise else 'f'}{n}", lines, meas, stop,
                                 f"{check}, D {'rising' if d_rise else 'falling'}, D transition {sd:g}, clock {sc:g}",
-                                edges=edges)
+                                tmax=tmax, edges=edges)
                 rows.append(judge(vals))
         return rows
 
@@ -347,8 +496,9 @@ class Seq:
         vdd, T = self.vdd, self.T
         tol = LIBERTY_TOL["setup/hold"]
         c2q = self.c2q(clock_arc, sc, load)
-        d2 = lookup(table(clock_arc.get_group("cell_rise")), sc, load) * T
-        step = max(tol * abs(value) * T, tol * d2)
+        # one step either side: the tolerance of the value, and never coarser than the finest a constraint is
+        # stated to where the value is small (a step of the tolerance of clock-to-Q hid 33 ns quantization)
+        step = max(tol * abs(value) * T, RESOLUTION)
         rd, rc = self.ramp(sd), self.ramp(sc)
         W = rd + rc + WINDOW * c2q
         offs = [value * T + k * step for k in KS]
@@ -503,7 +653,10 @@ class Seq:
                     # a low pulse of a rising-edge flip-flop: the clock goes high, low for w, high (the capture)
                     pts = pre + [(tp - W / 2, I), (tp - W / 2 + fast, A), (tp - fast / 2, A), (tp + fast / 2, I),
                                  (tp + w - fast / 2, I), (tp + w + fast / 2, A)]
-                dp = [(0, old), (t0 + W / 2, old), (t0 + W / 2 + fast, new)]
+                # D moves with the clock inactive (high pulse, latch) or, for a low pulse, a quarter window after
+                # the clock went active (the capture of old is over, the next is the pulse's end)
+                td = t0 + W / 2 if high or self.kind == "latch" else tp - W / 4
+                dp = [(0, old), (td, old), (td + fast, new)]
                 lines += self.inst(j, pts, dp, load)
                 meas.append(f".meas tran vq{j} FIND v(q{j}) AT={stop - t0:.7g}")
                 inst.append((j, w, new))
@@ -522,57 +675,70 @@ class Seq:
               (f", fails at {max(fails) / T:.4g}" if fails else ", fails at none")
         return [_row("min_pulse_width", f"{self.clk} {attr}", None, width, sim, ok=ok, note=why)]
 
-    # ---- leakage: each input state with each stored value, at the operating point
+    # ---- leakage: each state of the inputs and the stored value, written through the pins and held
     def leakage(self, cell, tab, clock_arc):
-        vdd = self.vdd
+        vdd, hold = self.vdd, LEAK_HOLD
         load = tab[1][len(tab[1]) // 2]
-        lines, meas, states = [], [], []
+        A, I = self.lvl(1), self.lvl(0)
+        tw, fast = hold / 1000, hold / 100000
+        lines, meas, states = [".options method=gear"], [], []
         j = 0
         for stored in (0, 1):
             for cv in (0, 1):
                 for dv in (0, 1):
-                    # a latch open (or the flip-flop's slave open with its master on D) has Q = D: one stored value
-                    if (self.kind == "latch" and cv == self.active) and stored != dv:
+                    # a latch open (clock at its active level) has Q = D: one stored value
+                    if self.kind == "latch" and cv == self.active and stored != dv:
                         continue
-                    lines += self.inst(j, [(0, vdd * cv)], [(0, vdd * dv)], load)
-                    lines.append(f".nodeset v(q{j})={vdd * stored:g}")
-                    states.append({self.clk: cv, self.d: dv, "stored": stored})
+                    # D = the value to store and a capture (ff: an active edge; latch: open from the start),
+                    # then the clock and D to the state
+                    clk = [(0, I), (tw, I), (tw + fast, A)] if self.kind == "ff" else [(0, A)]
+                    if vdd * cv != clk[-1][1]:
+                        clk += [(2 * tw, clk[-1][1]), (2 * tw + fast, vdd * cv)]
+                    dp = [(0, vdd * stored), (3 * tw, vdd * stored), (3 * tw + fast, vdd * dv)]
+                    lines += self.inst(j, clk, dp, load)
+                    for t, tag in ((hold / 2, "m"), (hold * 0.999, "e")):
+                        meas += [f".meas tran l{tag}{j} FIND i(VD{j}) AT={t:.7g}", f".meas tran c{tag}{j} FIND i(VC{j}) AT={t:.7g}",
+                                 f".meas tran a{tag}{j} FIND i(VA{j}) AT={t:.7g}"]
+                    meas.append(f".meas tran vq{j} FIND v(q{j}) AT={hold * 0.999:.7g}")
+                    states.append((self.env(cv, dv, stored), cv, dv))
                     j += 1
-        probes = " ".join(f"i(VD{k}) i(VC{k}) i(VA{k}) v(q{k})" for k in range(j))
-        deck = string.Template((HERE / "libbench" / "deck.spice").read_text()).substitute(
-            title="leakage: every input state with each stored value (a nodeset on Q), at the operating point",
-            top=self.top, liberty=self.h["name"], section=self.h["section"], temp=f"{self.h['temp']:g}",
-            vdd=f"{vdd:g}", models=models(self.pdk, self.h["section"]), netlist=Path(self.pex).resolve(),
-            reltol=self.reltol, trtol=1, half=f"{vdd / 2:g}", instances="\n".join(lines), measures="",
-            op=f"op\nprint {probes}", tran="", reset="1e-9", vdd_=f"{vdd:g}")
-        vals = spice(self.work / "leakage", deck)
-        asked, other = {}, {}
-        for jj, s in enumerate(states):
-            i, vq = vals.get(f"i(vd{jj})"), vals.get(f"v(q{jj})")
-            ic, ia = vals.get(f"i(vc{jj})"), vals.get(f"i(va{jj})")
-            if None in (i, vq, ic, ia):
-                raise BenchError(f"{self.top}: no operating point for leakage state {s}")
-            # the static power of the cell: its supply's, and what its high inputs feed into it
-            p = -(i + ic * s[self.clk] + ia * s[self.d]) * vdd / self.h["leak"]
-            vec = (s[self.clk], s[self.d])
-            if abs(vq - vdd * s["stored"]) <= RAIL * vdd:
-                asked.setdefault(vec, []).append(p)
-            else:
-                other.setdefault(vec, []).append(p)
-        # per input state: the mean over the stored values the nodeset established; where it established
-        # none (the operating point landed elsewhere, seen once on an equilibrium with contention inside at
-        # 35x the current), the lowest power found
-        got = []
-        for vec in sorted(set(asked) | set(other)):
-            ps = asked.get(vec) or [min(other[vec])]
-            got.append(({self.clk: vec[0], self.d: vec[1]}, sum(ps) / len(ps), len(asked.get(vec, []))))
+        vals = self.run("leakage", lines, meas, hold, "leakage: every state of the inputs and the stored value, "
+                        "written through the pins and held", tmax=hold / 200)
+        got, bad = [], []
+        for jj, (env, cv, dv) in enumerate(states):
+            ps = []
+            for tag in ("m", "e"):
+                i, ic, ia = (vals.get(f"{x}{tag}{jj}") for x in ("l", "c", "a"))
+                if None in (i, ic, ia):
+                    raise BenchError(f"{self.top}: no static current for leakage state {_when(env)}")
+                # the static power of the cell: its supply's, and what its high inputs feed into it
+                ps.append(-(i + ic * cv + ia * dv) * vdd / self.h["leak"])
+            vq = vals.get(f"vq{jj}")
+            if vq is None or abs(vq - vdd * env[self.state[0]]) > RAIL * vdd:
+                bad.append(f"{_when(env)} (Q at {vq} V)")
+            settled = abs(ps[1] - ps[0]) <= 0.01 * max(abs(ps[1]), LEAK_FLOOR)
+            got.append((env, ps[1], settled))
         rows = []
+        if bad:
+            rows.append(_row("leakage_power", "leakage states held", None, None, None, ok=False,
+                             note=f"the stored value did not hold: {'; '.join(bad)}"))
+        uncovered = [env for env, _, _ in got]
         for lp in cell.get_groups("leakage_power"):
             when = _s(lp["when"]) if lp["when"] is not None else None
-            sims = [(p, n) for s, p, n in got if when is None or boolean(when, s)]
-            rows.append(_row("leakage_power", f"leakage_power when {when or 'any'}", None, float(lp["value"]),
-                             sum(p for p, _ in sims) / len(sims),
-                             note=f"mean over {sum(n for _, n in sims)} stored values established"))
+            mine = [(env, p, st) for env, p, st in got if when is None or boolean(when, env)]
+            uncovered = [env for env in uncovered if when is not None and not boolean(when, env)]
+            if not mine:
+                rows.append(_row("leakage_power", f"leakage_power when {when}", None, float(lp["value"]), None, ok=False,
+                                 note="holds in no state the cell can be in"))
+            for env, p, st in mine:
+                # every state the group holds in: a `when` that leaves out a state variable holds for states
+                # whose leakage differs
+                rows.append(_row("leakage_power", f"leakage_power when {when or 'any'} at {_when(env)}", None,
+                                 float(lp["value"]), p, note="" if st else "still moving by more than 1% at the end"))
+        if cell.get_groups("leakage_power"):
+            rows.append(_row("leakage_power", "leakage_power states", None, None, None, ok=not uncovered,
+                             note=f"no `when` holds at {_when(uncovered[0])}" if uncovered else
+                             f"every state of the inputs and {self.state[0]} the cell can hold has a `when`"))
         if cell["cell_leakage_power"] is not None:
             rows.append(_row("leakage_power", "cell_leakage_power (mean of the states)", None,
                              float(cell["cell_leakage_power"]), sum(p for _, p, _ in got) / len(got)))

@@ -3,8 +3,10 @@ with its `when`, monotonic tables (a fall with the load is written as the larges
 and the limits (an output transition just past max_transition moves max_capacitance or an input's
 max_transition; an output that cannot drive the spec's load fails)."""
 
+import pytest
+
 from avens.cells import function
-from avens.characterize import LOADS, limits, monotonic, physical, stimuli, table_slews
+from avens.characterize import LOADS, internal_energy, limits, monotonic, physical, stimuli, table_slews
 from avens.checks import LOAD
 from avens.export.liberty import when_of
 
@@ -92,3 +94,30 @@ def test_limits_of_a_pass_transistor_output():
     inside = lambda si, li: lim * (0.9 + LOADS[li] / LOAD * 0.1) - 1e-12                     # noqa: E731
     cap, _ = limits([_arc(trans=inside)], ["Y"], SL, LOADS)
     assert cap["Y"] >= LOAD and physical([_arc(trans=inside)], SL, LOADS, cap) is None
+
+
+def test_internal_energy_of_two_outputs():
+    """A full adder's A edges (issue 25): each set of output edges' energies sums to the mean of the input
+    edges that make it, and an output edge that never switches alone gets what its set leaves."""
+    r, f = ("SUM", True), ("SUM", False)
+    cr, cf = ("COUT", True), ("COUT", False)
+    edges = [((r,), 1.0), ((r,), 1.2), ((f,), 0.2), ((cr, f), 1.5), ((cr, f), 1.7), ((cf, r), 1.1)]
+    x = internal_energy(edges)
+    assert x[r] == pytest.approx(1.1) and x[f] == pytest.approx(0.2)
+    assert x[cr] == pytest.approx(1.6 - 0.2) and x[cf] == pytest.approx(1.1 - 1.1)
+    # one output: the mean over the states (xor2's X rise from A rising at B=0 and A falling at B=1)
+    assert internal_energy([(((("X", True),)), 0.4), (((("X", True),)), 0.6)]) == {("X", True): pytest.approx(0.5)}
+
+
+def test_disable_delay_is_the_last_fall_through_10_percent():
+    """A driver's current into the held output (v(io0), nA) that an input edge's coupling pushes below 10%
+    for a moment, then back up, then down for good: the delay is to the last fall through 10%, from the
+    input's middle (a 10 ns transition: ramp 16.7 ns, middle 8.3 ns after the edge's start)."""
+    from avens.characterize import disable_delay
+    t = [0.0, 1e-9, 2e-9, 3e-9, 20e-9, 40e-9, 60e-9, 80e-9, 100e-9]
+    i = [10.0, 10.0, 0.5, 8.0, 6.0, 2.0, 1.0, 0.5, 0.1]       # 1.0 at 60 ns is exactly 10%
+    d = disable_delay({"time": t, "v(io0)": i}, 0, 1e-9, 10e-9, 99e-9)
+    assert 55e-9 < d + 1e-9 + 10e-9 / 0.6 / 2 <= 60e-9 + 1e-12
+    # a driver that never lets go is an error, not a number
+    with pytest.raises(Exception):
+        disable_delay({"time": t, "v(io0)": [10.0] * len(t)}, 0, 1e-9, 10e-9, 99e-9)

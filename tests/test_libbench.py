@@ -290,3 +290,52 @@ def test_a_miss_is_a_row_and_an_agreement_none(tmp_path):
         p.parent.mkdir(parents=True)
         p.write_text(json.dumps({"liberty": src.name, "cell": c, "rows": []}))
     assert what not in {r["what"] for r in notmet.ci(build, libs)}
+
+
+# ---- three-state cells (issue 25): tinv's enable arc has the sense of its enabling edge and a disable arc
+
+def _tinv_group(block, kind):
+    groups = re.findall(r"      timing \(\) \{\n.*?\n      \}\n", block, re.S)
+    mine = [g for g in groups if f"timing_type : {kind}" in g]
+    assert len(mine) == 1, (kind, len(mine))
+    return mine[0]
+
+
+def test_a_dropped_disable_arc_is_caught(tmp_path):
+    """tinv's three_state_disable group removed: the cell releases Z on EN falling and no group times it."""
+    d = _damaged(tmp_path, "avens_s8", "tt", "tinv", lambda b: b.replace(_tinv_group(b, "three_state_disable"), ""))
+    miss = _new_misses(d, "avens_s8", "tinv", "tt", "timing_sense/timing_type")
+    assert miss and "disable" in miss[0]["what"], miss
+
+
+def test_a_flipped_enable_sense_is_caught(tmp_path):
+    """tinv's enable arc written negative_unate (the old non_unate too): rising EN enables Z."""
+    for sense in ("negative_unate", "non_unate"):
+        def edit(b):
+            g = _tinv_group(b, "three_state_enable")
+            return b.replace(g, g.replace("timing_sense : positive_unate", f"timing_sense : {sense}"))
+        (tmp_path / sense).mkdir()
+        d = _damaged(tmp_path / sense, "avens_s8", "tt", "tinv", edit)
+        assert _new_misses(d, "avens_s8", "tinv", "tt", "timing_sense/timing_type"), sense
+
+
+def test_a_disable_delay_x2_is_caught(tmp_path):
+    """tinv's disable cell_fall (a high Z released) doubled."""
+    def edit(b):
+        g = _tinv_group(b, "three_state_disable")
+        return b.replace(g, _scale_tables(g, ["cell_fall"], 2))
+    d = _damaged(tmp_path, "avens_s8", "tt", "tinv", edit)
+    miss = _new_misses(d, "avens_s8", "tinv", "tt", "cell_rise/cell_fall")
+    assert miss and all("disable" in x["what"] for x in miss), miss
+
+
+def test_a_two_output_arc_power_x2_is_caught(tmp_path):
+    """fa_mirror28: the rise_power of COUT (related to A) doubled; the bench sums the switching outputs'
+    energies per input edge, so an A edge that switches SUM and COUT together is off."""
+    def edit(b):
+        m = re.search(r"\n    pin \(COUT\) \{\n.*?\n    \}\n", b, re.S)
+        pw = re.findall(r"      internal_power \(\) \{\n.*?\n      \}\n", m.group(0), re.S)
+        a = next(g for g in pw if 'related_pin : "A"' in g)
+        return b.replace(a, _scale_tables(a, ["rise_power"], 2))
+    d = _damaged(tmp_path, "avens_s8", "tt", "fa_mirror28", edit)
+    assert _new_misses(d, "avens_s8", "fa_mirror28", "tt", "internal_power")

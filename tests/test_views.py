@@ -163,8 +163,14 @@ def test_liberty_tables_and_tristate():
     cells = {str(c.args[0]).strip('"'): c for c in lb.get_groups("cell")}
     z = next(p for p in cells["avens_s8__tinv"].get_groups("pin") if str(p.args[0]) == "Z")
     assert str(z["three_state"]).strip('"') == "!EN"
-    kinds = {str(t["timing_type"]) for t in z.get_groups("timing")}
-    assert kinds == {"combinational", "three_state_enable"}
+    kinds = {str(t["timing_type"]): t for t in z.get_groups("timing")}
+    assert set(kinds) == {"combinational", "three_state_enable", "three_state_disable"}
+    # issue 25: the enable arc's sense is its enabling edge's (EN rising), the disable arc's the releasing one's
+    assert str(kinds["three_state_enable"]["timing_sense"]) == "positive_unate"
+    assert str(kinds["three_state_disable"]["timing_sense"]) == "negative_unate"
+    dis = {g.group_name: g for g in kinds["three_state_disable"].groups}
+    assert set(dis) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    assert [str(a) for a in dis["rise_transition"].args] == ["scalar"]      # released: no edge, as the kit's
     y = next(p for p in cells["avens_s8__inv_1"].get_groups("pin") if str(p.args[0]) == "Y")
     t = y.get_groups("timing")[0]
     v = t.get_group("cell_rise").get_array("values")

@@ -131,8 +131,9 @@ def header(lib, corner, vdd, slews, loads, cslews):
     a = [Attribute("comment", EscapedString(
              f"Avens {lib} at {model(corner)}, {vdd} V, {t} C: NLDM from ngspice on Magic R+C extractions "
              "(avens/characterize.py). Delay 50%-50%; transition 20%-80% of the output swing (reduced-swing "
-             "outputs: of their own levels); internal energy per transition in fJ, the load's C*VDD*dV on a "
-             "rising output excluded; leakage per input state in pW")),
+             "outputs: of their own levels); internal energy per output transition in fJ, the load's C*VDD*dV "
+             "on a rising output and the static current excluded; three-state disable: to the driver's current "
+             "into the output held at VDD/2 falling through 10%; leakage per state in pW")),
          Attribute("delay_model", "table_lookup"), Attribute("in_place_swap_mode", "match_footprint"),
          Attribute("time_unit", EscapedString("1ns")), Attribute("voltage_unit", EscapedString("1V")),
          Attribute("current_unit", EscapedString("1uA")),
@@ -166,7 +167,8 @@ def header(lib, corner, vdd, slews, loads, cslews):
          Group("power_lut_template", [template("energy", slews, loads)], [Attribute("variable_1", "input_transition_time"),
                                                     Attribute("variable_2", "total_output_net_capacitance"),
                                                     Attribute("index_1", [_index(slews, 1e9)]),
-                                                    Attribute("index_2", [_index(loads, 1e15)])])]
+                                                    Attribute("index_2", [_index(loads, 1e15)])]),
+         pin_template(slews)]
     return Group("library", [name], a, g)
 
 
@@ -225,8 +227,9 @@ def cell_group(lib, cell, data, area):
         pg, powered = [], set()
         for arc in data["arcs"]:
             if arc["out"] == o:
-                pg += _arc_groups(arc, slews, loads, power=arc["pin"] not in powered)
-                powered.add(arc["pin"])
+                pg += _arc_groups(arc, slews, loads, power=arc["pin"] not in powered and "rise_power" in arc)
+                if "rise_power" in arc:
+                    powered.add(arc["pin"])
         groups.append(Group("pin", [o], pa, pg))
     return Group("cell", [f"{lib}__{cell}"], attrs, groups)
 
@@ -269,9 +272,11 @@ def _arc_groups(arc, slews, loads, extra=(), power=True):
           Attribute("timing_type", arc["kind"]), *extra]
     if arc.get("when"):
         tg.append(Attribute("when", EscapedString(when_of(arc["when"], sorted(arc["when"][0])))))
-    sub = [_table(n, template("delay", slews, loads), arc[n], 1e9, slews, loads)
+    # a three-state disable arc releases its output: its transitions are a scalar 0, as the kit's
+    sub = [_table(n, template("delay", slews, loads), arc[n], 1e9, slews, loads) if n in arc else
+           Group(n, ["scalar"], [Attribute("values", [EscapedString("0")])])
            for n in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-           if all(v is not None for row in arc[n] for v in row)]
+           if n not in arc or all(v is not None for row in arc[n] for v in row)]
     out = [Group("timing", [], tg, sub)]
     if power:
         pw = [_table(n, template("energy", slews, loads), arc[n], 1e15, slews, loads) for n in ("rise_power", "fall_power")
@@ -281,8 +286,12 @@ def _arc_groups(arc, slews, loads, extra=(), power=True):
 
 
 def sequential_cell(lib, cell, fn, data, attrs, groups):
-    """A flip-flop (ff group) or latch (latch group): the clock pin with its limit, D with setup and hold
-    to the capturing edge (ff: CLK rising; latch: GATE falling), Q with clock-to-Q (and the latch's D to Q)."""
+    """A flip-flop (ff group) or latch (latch group): the clock pin with its limits (ff: min_period; both:
+    min_pulse_width_high, ff: _low) and its own internal_power (clock edges that leave Q), D with its own
+    internal_power (edges that leave Q) and setup and hold to the capturing edge (ff: CLK rising; latch:
+    GATE falling), Q with clock-to-Q (and the latch's D to Q), whose internal_power is what the edge that
+    moves Q costs beyond the input pin's own (the timer adds both); leakage per state of the inputs and
+    the stored value IQ (avens/sequential.py)."""
     clk, (q,) = fn["clock"], fn["outputs"]
     (d,) = [p for p in fn["inputs"] if p != clk]
     ff = fn["sequential"] == "ff"
@@ -297,9 +306,15 @@ def sequential_cell(lib, cell, fn, data, attrs, groups):
                                                     Attribute("data_in", EscapedString(d))]))
     lim = data.get("clock_limit") or {}
     extra = [Attribute("clock", "true")]
-    if lim.get("ok"):
-        extra.append(Attribute("min_period" if ff else "min_pulse_width_high", sig(lim["limit"] * 1e9)))
-    groups.append(_input_pin(clk, data["capacitance"][clk], extra))
+    if ff and lim.get("ok"):
+        extra.append(Attribute("min_period", sig(lim["limit"] * 1e9)))
+    pulse = data.get("min_pulse_width")
+    if pulse is None and not ff and lim.get("ok"):          # a characterization before issue 25
+        pulse = {"high": lim["limit"]}
+    extra += [Attribute(f"min_pulse_width_{k}", sig(pulse[k] * 1e9)) for k in ("high", "low") if k in (pulse or {})]
+    cpin = _input_pin(clk, data["capacitance"][clk], extra)
+    cpin.groups += _pin_power(data, clk)
+    groups.append(cpin)
     cs = data["constraint_slews"]
     cons = []
     for what in ("setup", "hold"):
@@ -310,7 +325,7 @@ def sequential_cell(lib, cell, fn, data, attrs, groups):
         cons.append(Group("timing", [], [Attribute("related_pin", EscapedString(clk)),
                                          Attribute("timing_type", f"{what}_{'rising' if ff else 'falling'}")], tab))
     dpin = _input_pin(d, data["capacitance"][d])
-    dpin.groups += cons
+    dpin.groups += _pin_power(data, d) + cons
     groups.append(dpin)
     pa = [Attribute("direction", "output"), Attribute("function", EscapedString("IQ")),
           Attribute("max_capacitance", sig(max(data["loads"]) * 1e15)),
@@ -321,6 +336,41 @@ def sequential_cell(lib, cell, fn, data, attrs, groups):
         pg += _arc_groups(arc, data["slews"], data["loads"])
     groups.append(Group("pin", [q], pa, pg))
     return Group("cell", [f"{lib}__{cell}"], attrs, groups)
+
+
+def pin_template(slews):
+    """The 1-D template of an input pin's own internal_power, indexed by its transition (as the kit's
+    power_inputs_1): pin_energy_9."""
+    return Group("power_lut_template", [f"pin_energy_{len(slews)}"], [Attribute("variable_1", "input_transition_time"),
+                                                                    Attribute("index_1", [_index(slews, 1e9)])])
+
+
+def _pin_power(data, pin):
+    """The internal_power group of an input pin's own edges (no related_pin): rise_power and fall_power per
+    transition of the pin (a sequential cell's clock and D edges that leave Q, avens/sequential.py)."""
+    pw = (data.get("pin_power") or {}).get(pin)
+    if not pw:
+        return []
+    slews = data["slews"]
+    name = str(pin_template(slews).args[0])
+    return [Group("internal_power", [], [], [Group(f"{k}_power", [name], [Attribute("index_1", [_index(slews, 1e9)]),
+                                                                          Attribute("values", _values([pw[k]], 1e15))])
+                                             for k in ("rise", "fall")])]
+
+
+def _with_pin_template(head, cells):
+    """head (a parsed library) with pin_template next to the 2-D energy template if it lacks it and `cells`
+    has a sequential cell: a committed file written before the pins had internal power (issue 25) takes
+    their groups by `views --cells`."""
+    energy = [i for i, g in enumerate(head.groups) if g.group_name == "power_lut_template"]
+    if not energy or not any(function(c).get("sequential") for c in cells if c in CELLS):
+        return head
+    two = head.groups[energy[-1]]
+    slews = [float(x) * 1e-9 for x in two.get_array("index_1")[0]]
+    new = pin_template(slews)
+    if all(str(head.groups[i].args[0]).strip('"') != str(new.args[0]) for i in energy):
+        head.groups.insert(energy[-1] + 1, new)
+    return head
 
 
 def write(lib, corner):
@@ -416,7 +466,7 @@ def update(lib, corner, cells):
     unknown = [c for c in cells if c not in CELLS]
     if unknown:
         raise AvensError(f"unknown cell(s) {', '.join(unknown)}")
-    head = parse_liberty(path.read_text())
+    head = _with_pin_template(parse_liberty(path.read_text()), cells)
     fresh = {f"{lib}__{c}": parse_liberty(f"library (x) {{ {cell_text(lib, corner, c)} }}").get_groups("cell")[0]
              for c in cells}
     head.groups = [fresh.get(str(g.args[0]).strip('"'), g) if g.group_name == "cell" else g for g in head.groups]

@@ -192,10 +192,10 @@ module avens_s10__xor2 (
 `endif
     assign X = A ^ B;
     specify
-        (A -=> X) = (190.7, 178);
-        (A +=> X) = (211.2, 205.4);
-        (B -=> X) = (201.6, 191.7);
-        (B +=> X) = (205.9, 186);
+        (A -=> X) = (191.1, 178.3);
+        (A +=> X) = (210.9, 205.4);
+        (B -=> X) = (202.2, 192.5);
+        (B +=> X) = (206.2, 185.9);
     endspecify
 endmodule
 `endcelldefine
@@ -226,10 +226,10 @@ module avens_s10__xnor2 (
 `endif
     assign Y = ~(A ^ B);
     specify
-        (A -=> Y) = (180.9, 186.1);
-        (A +=> Y) = (201.8, 214.2);
-        (B -=> Y) = (198.2, 194.3);
-        (B +=> Y) = (191.4, 208.7);
+        (A -=> Y) = (180.8, 187.7);
+        (A +=> Y) = (202.6, 218.4);
+        (B -=> Y) = (198.3, 195.9);
+        (B +=> Y) = (191.6, 208.6);
     endspecify
 endmodule
 `endcelldefine
@@ -263,12 +263,12 @@ module avens_s10__ha (
     assign SUM  = A ^ B;
     assign COUT = A & B;
     specify
-        (A -=> SUM) = (195.1, 181.8);
-        (A +=> SUM) = (214.6, 207);
-        (B -=> SUM) = (208.8, 198);
-        (B +=> SUM) = (208.9, 187.4);
-        (A +=> COUT) = (195, 149.2);
-        (B +=> COUT) = (205.7, 153.1);
+        (A -=> SUM) = (195.6, 182);
+        (A +=> SUM) = (214.4, 207);
+        (B -=> SUM) = (209.5, 198.8);
+        (B +=> SUM) = (209.2, 187.3);
+        (A +=> COUT) = (195.2, 149.1);
+        (B +=> COUT) = (206.5, 153);
     endspecify
 endmodule
 `endcelldefine
@@ -301,9 +301,9 @@ module avens_s10__maj3 (
 `endif
     assign X = (A & B) | (A & C) | (B & C);
     specify
-        (A +=> X) = (232.2, 242.4);
-        (B +=> X) = (224.9, 242.7);
-        (C +=> X) = (213, 224.4);
+        (A +=> X) = (233, 242.8);
+        (B +=> X) = (225.1, 243.9);
+        (C +=> X) = (213.2, 224.6);
     endspecify
 endmodule
 `endcelldefine
@@ -334,8 +334,9 @@ module avens_s10__tinv (
 `endif
     notif1 (Z, A, EN);
     specify
-        (A -=> Z) = (154.8, 156.7);
-        (EN => Z) = (198.5, 166.6);
+        (A -=> Z) = (154, 158.9);
+        (EN -=> Z) = (6.457, 91.41);
+        (EN +=> Z) = (198.8, 166.8);
     endspecify
 endmodule
 `endcelldefine
@@ -371,15 +372,15 @@ module avens_s10__fa_mirror28 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (427, 417.2);
-        (A +=> SUM) = (327.5, 328.5);
-        (B -=> SUM) = (433.5, 407.9);
-        (B +=> SUM) = (320.4, 313.8);
-        (CIN -=> SUM) = (399.2, 379.5);
-        (CIN +=> SUM) = (309.8, 293.4);
-        (A +=> COUT) = (294.2, 315.1);
-        (B +=> COUT) = (287.3, 314.5);
-        (CIN +=> COUT) = (271.4, 293.1);
+        (A -=> SUM) = (427.7, 418.3);
+        (A +=> SUM) = (329.8, 329.6);
+        (B -=> SUM) = (435.5, 408.9);
+        (B +=> SUM) = (321.8, 313.9);
+        (CIN -=> SUM) = (404.2, 379.6);
+        (CIN +=> SUM) = (310, 293.3);
+        (A +=> COUT) = (295, 315.7);
+        (B +=> COUT) = (287.5, 315.9);
+        (CIN +=> COUT) = (271.7, 293.1);
     endspecify
 endmodule
 `endcelldefine
@@ -408,7 +409,7 @@ module avens_s10__schmitt_inv (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (253.6, 222.4);
+        (A -=> Y) = (254.3, 223.4);
     endspecify
 endmodule
 `endcelldefine
@@ -437,7 +438,7 @@ module avens_s10__schmitt_buf (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (251.2, 282.9);
+        (A +=> X) = (252.1, 283.7);
     endspecify
 endmodule
 `endcelldefine
@@ -466,7 +467,7 @@ module avens_s10__schmitt_buf_lh (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (184.6, 411.4);
+        (A +=> X) = (184.9, 417.2);
     endspecify
 endmodule
 `endcelldefine
@@ -495,7 +496,7 @@ module avens_s10__schmitt_buf_hl (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (286.4, 326.6);
+        (A +=> X) = (287.3, 329.3);
     endspecify
 endmodule
 `endcelldefine
@@ -818,15 +819,15 @@ module avens_s10__fa_tgh21 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (653.5, 567.8);
-        (A +=> SUM) = (692, 527.9);
-        (B -=> SUM) = (669.7, 558.9);
-        (B +=> SUM) = (682.2, 542.2);
-        (CIN -=> SUM) = (319.7, 160.7);
-        (CIN +=> SUM) = (108.5, 82.83);
-        (A +=> COUT) = (550, 537.7);
-        (B +=> COUT) = (539.5, 553.5);
-        (CIN +=> COUT) = (143.3, 141);
+        (A -=> SUM) = (654.3, 567);
+        (A +=> SUM) = (691.3, 528.7);
+        (B -=> SUM) = (670.7, 559);
+        (B +=> SUM) = (682.5, 543.2);
+        (CIN -=> SUM) = (319.7, 160.9);
+        (CIN +=> SUM) = (108.7, 82.72);
+        (A +=> COUT) = (549.5, 538.5);
+        (B +=> COUT) = (539.7, 554.5);
+        (CIN +=> COUT) = (143.4, 141);
     endspecify
 endmodule
 `endcelldefine
@@ -862,15 +863,15 @@ module avens_s10__fa_tgh25 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (699, 627.9);
-        (A +=> SUM) = (745.5, 581.8);
-        (B -=> SUM) = (715, 618.9);
-        (B +=> SUM) = (735.2, 596.6);
-        (CIN -=> SUM) = (305.9, 155.6);
-        (CIN +=> SUM) = (107.9, 82.57);
-        (A +=> COUT) = (793.8, 722);
-        (B +=> COUT) = (781.3, 738.2);
-        (CIN +=> COUT) = (347.3, 295.2);
+        (A -=> SUM) = (699.9, 627.8);
+        (A +=> SUM) = (744.6, 582.8);
+        (B -=> SUM) = (716.2, 619.7);
+        (B +=> SUM) = (735.3, 597.7);
+        (CIN -=> SUM) = (305.9, 155.8);
+        (CIN +=> SUM) = (108.1, 82.46);
+        (A +=> COUT) = (793.3, 723);
+        (B +=> COUT) = (780.5, 739.4);
+        (CIN +=> COUT) = (347.9, 295.1);
     endspecify
 endmodule
 `endcelldefine
@@ -906,15 +907,15 @@ module avens_s10__fa_tg20 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (447, 492.7);
-        (A +=> SUM) = (604.8, 411.4);
-        (B -=> SUM) = (636.8, 445.8);
-        (B +=> SUM) = (412.7, 525.6);
-        (CIN -=> SUM) = (275.3, 181.2);
-        (CIN +=> SUM) = (114.2, 86.16);
-        (A +=> COUT) = (498.1, 411);
-        (B +=> COUT) = (373.4, 489.4);
-        (CIN +=> COUT) = (121.8, 90.2);
+        (A -=> SUM) = (446.9, 493);
+        (A +=> SUM) = (605.1, 411.3);
+        (B -=> SUM) = (636.7, 446.2);
+        (B +=> SUM) = (412.8, 525.5);
+        (CIN -=> SUM) = (275.2, 181.4);
+        (CIN +=> SUM) = (114.4, 86.05);
+        (A +=> COUT) = (497.5, 410.9);
+        (B +=> COUT) = (373.6, 489.2);
+        (CIN +=> COUT) = (122, 90.09);
     endspecify
 endmodule
 `endcelldefine
@@ -945,8 +946,8 @@ module avens_s10__nand2_1 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (104.1, 167.3);
-        (B -=> Y) = (101.9, 158.2);
+        (A -=> Y) = (104, 168);
+        (B -=> Y) = (101.8, 158.4);
     endspecify
 endmodule
 `endcelldefine
@@ -977,7 +978,7 @@ module avens_s10__nand2_2 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (86.69, 132.1);
+        (A -=> Y) = (86.68, 132.4);
         (B -=> Y) = (84.53, 122.9);
     endspecify
 endmodule
@@ -1009,8 +1010,8 @@ module avens_s10__nor2_1 (
 `endif
     assign Y = ~(A | B);
     specify
-        (A -=> Y) = (173.7, 102.7);
-        (B -=> Y) = (156.2, 99.79);
+        (A -=> Y) = (173.7, 102.9);
+        (B -=> Y) = (156.1, 100.1);
     endspecify
 endmodule
 `endcelldefine
@@ -1043,9 +1044,9 @@ module avens_s10__aoi21_1 (
 `endif
     assign Y = ~((A1 & A2) | B1);
     specify
-        (A1 -=> Y) = (189.1, 177.1);
-        (A2 -=> Y) = (195.6, 186.9);
-        (B1 -=> Y) = (167.3, 101.7);
+        (A1 -=> Y) = (189.5, 177.3);
+        (A2 -=> Y) = (196, 187.7);
+        (B1 -=> Y) = (167.3, 102);
     endspecify
 endmodule
 `endcelldefine
@@ -1078,9 +1079,9 @@ module avens_s10__oai21_1 (
 `endif
     assign Y = ~((A1 | A2) & B1);
     specify
-        (A1 -=> Y) = (168.6, 174.3);
-        (A2 -=> Y) = (186.8, 183.2);
-        (B1 -=> Y) = (102.5, 168.8);
+        (A1 -=> Y) = (168.5, 175.8);
+        (A2 -=> Y) = (186.8, 184.7);
+        (B1 -=> Y) = (102.4, 169);
     endspecify
 endmodule
 `endcelldefine
@@ -1113,10 +1114,10 @@ module avens_s10__mux2_1 (
 `endif
     assign X = S ? A1 : A0;
     specify
-        (A0 +=> X) = (260.8, 278.4);
-        (A1 +=> X) = (230.6, 236.6);
-        (S -=> X) = (312.8, 325.2);
-        (S +=> X) = (231.4, 232.1);
+        (A0 +=> X) = (262.1, 279.7);
+        (A1 +=> X) = (231.8, 236.6);
+        (S -=> X) = (313.4, 326.6);
+        (S +=> X) = (232.2, 232);
     endspecify
 endmodule
 `endcelldefine
@@ -1208,8 +1209,8 @@ module avens_s10__dlxtp_1 (
         if (GATE) q <= D;
     assign Q = q;
     specify
-        (posedge GATE => (Q +: D)) = (251.9, 286.6);
-        (D +=> Q) = (249.8, 247.3);
+        (posedge GATE => (Q +: D)) = (251.9, 286.4);
+        (D +=> Q) = (250.1, 247.3);
     endspecify
 endmodule
 `endcelldefine
@@ -1243,7 +1244,7 @@ module avens_s10__dfxtp_1 (
         q <= D;
     assign Q = q;
     specify
-        (posedge CLK => (Q +: D)) = (246.7, 319.7);
+        (posedge CLK => (Q +: D)) = (247, 319.5);
     endspecify
 endmodule
 `endcelldefine

@@ -192,10 +192,10 @@ module avens_s8__xor2 (
 `endif
     assign X = A ^ B;
     specify
-        (A -=> X) = (188.7, 176.3);
-        (A +=> X) = (208.5, 201.4);
-        (B -=> X) = (198.6, 189.2);
-        (B +=> X) = (203.4, 182.2);
+        (A -=> X) = (189.1, 176.5);
+        (A +=> X) = (208.2, 201.5);
+        (B -=> X) = (199.2, 190);
+        (B +=> X) = (203.7, 182.1);
     endspecify
 endmodule
 `endcelldefine
@@ -226,10 +226,10 @@ module avens_s8__xnor2 (
 `endif
     assign Y = ~(A ^ B);
     specify
-        (A -=> Y) = (179.4, 184.8);
-        (A +=> Y) = (198.6, 212);
-        (B -=> Y) = (197.5, 193.6);
-        (B +=> Y) = (188.1, 206.4);
+        (A -=> Y) = (179.4, 186.3);
+        (A +=> Y) = (199.4, 216.2);
+        (B -=> Y) = (197.6, 195.1);
+        (B +=> Y) = (188.3, 206.3);
     endspecify
 endmodule
 `endcelldefine
@@ -263,12 +263,12 @@ module avens_s8__ha (
     assign SUM  = A ^ B;
     assign COUT = A & B;
     specify
-        (A -=> SUM) = (192.5, 179.5);
-        (A +=> SUM) = (211.5, 202.9);
-        (B -=> SUM) = (204.9, 194.6);
-        (B +=> SUM) = (206.1, 183.4);
-        (A +=> COUT) = (192.4, 147.6);
-        (B +=> COUT) = (203.1, 151.4);
+        (A -=> SUM) = (192.9, 179.8);
+        (A +=> SUM) = (211.3, 202.9);
+        (B -=> SUM) = (205.5, 195.4);
+        (B +=> SUM) = (206.4, 183.3);
+        (A +=> COUT) = (192.7, 147.5);
+        (B +=> COUT) = (203.9, 151.3);
     endspecify
 endmodule
 `endcelldefine
@@ -301,9 +301,9 @@ module avens_s8__maj3 (
 `endif
     assign X = (A & B) | (A & C) | (B & C);
     specify
-        (A +=> X) = (231.3, 241.7);
-        (B +=> X) = (224, 241.9);
-        (C +=> X) = (212, 223.4);
+        (A +=> X) = (232.1, 242.1);
+        (B +=> X) = (224.3, 243.2);
+        (C +=> X) = (212.3, 223.6);
     endspecify
 endmodule
 `endcelldefine
@@ -334,8 +334,9 @@ module avens_s8__tinv (
 `endif
     notif1 (Z, A, EN);
     specify
-        (A -=> Z) = (153, 155);
-        (EN => Z) = (196.5, 164.5);
+        (A -=> Z) = (152.1, 157.2);
+        (EN -=> Z) = (-0.5586, 91.31);
+        (EN +=> Z) = (196.7, 164.8);
     endspecify
 endmodule
 `endcelldefine
@@ -371,15 +372,15 @@ module avens_s8__fa_mirror28 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (428.8, 418.7);
-        (A +=> SUM) = (327.3, 330.4);
-        (B -=> SUM) = (435.3, 409.5);
-        (B +=> SUM) = (320.2, 315.6);
-        (CIN -=> SUM) = (400.4, 380.8);
-        (CIN +=> SUM) = (309.6, 295.3);
-        (A +=> COUT) = (295, 316.2);
-        (B +=> COUT) = (288, 315.5);
-        (CIN +=> COUT) = (271.9, 293.8);
+        (A -=> SUM) = (429.5, 419.9);
+        (A +=> SUM) = (329.6, 331.5);
+        (B -=> SUM) = (437.3, 410.5);
+        (B +=> SUM) = (321.6, 315.7);
+        (CIN -=> SUM) = (405.5, 380.9);
+        (CIN +=> SUM) = (309.7, 295.2);
+        (A +=> COUT) = (295.8, 316.8);
+        (B +=> COUT) = (288.3, 317);
+        (CIN +=> COUT) = (272.2, 293.8);
     endspecify
 endmodule
 `endcelldefine
@@ -408,7 +409,7 @@ module avens_s8__schmitt_inv (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (246.6, 215.9);
+        (A -=> Y) = (247.3, 216.9);
     endspecify
 endmodule
 `endcelldefine
@@ -437,7 +438,7 @@ module avens_s8__schmitt_buf (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (247.6, 278.4);
+        (A +=> X) = (248.5, 279.1);
     endspecify
 endmodule
 `endcelldefine
@@ -466,7 +467,7 @@ module avens_s8__schmitt_buf_lh (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (182.9, 403.5);
+        (A +=> X) = (183.2, 409.4);
     endspecify
 endmodule
 `endcelldefine
@@ -495,7 +496,7 @@ module avens_s8__schmitt_buf_hl (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (283.1, 321.7);
+        (A +=> X) = (284.1, 324.4);
     endspecify
 endmodule
 `endcelldefine
@@ -818,15 +819,15 @@ module avens_s8__fa_tgh21 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (640.7, 553.4);
-        (A +=> SUM) = (677.7, 516.1);
-        (B -=> SUM) = (656.9, 544.2);
-        (B +=> SUM) = (667.8, 530.4);
-        (CIN -=> SUM) = (318.6, 159.9);
-        (CIN +=> SUM) = (108, 82.62);
-        (A +=> COUT) = (536.5, 525.4);
-        (B +=> COUT) = (526.8, 541.2);
-        (CIN +=> COUT) = (142.6, 141.4);
+        (A -=> SUM) = (641.6, 552.4);
+        (A +=> SUM) = (677, 517);
+        (B -=> SUM) = (658, 544.2);
+        (B +=> SUM) = (668.1, 531.4);
+        (CIN -=> SUM) = (318.5, 160.1);
+        (CIN +=> SUM) = (108.2, 82.51);
+        (A +=> COUT) = (536.1, 526.4);
+        (B +=> COUT) = (527.3, 542.3);
+        (CIN +=> COUT) = (142.8, 141.3);
     endspecify
 endmodule
 `endcelldefine
@@ -862,15 +863,15 @@ module avens_s8__fa_tgh25 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (699, 629.8);
-        (A +=> SUM) = (743.5, 585.8);
-        (B -=> SUM) = (715, 620.8);
-        (B +=> SUM) = (733.3, 600.5);
-        (CIN -=> SUM) = (298.6, 152.8);
-        (CIN +=> SUM) = (107, 82.14);
-        (A +=> COUT) = (786.2, 713.4);
-        (B +=> COUT) = (774.1, 730.3);
-        (CIN +=> COUT) = (338.6, 284.4);
+        (A -=> SUM) = (699.9, 629.6);
+        (A +=> SUM) = (742.5, 586.8);
+        (B -=> SUM) = (716.2, 621.6);
+        (B +=> SUM) = (733.4, 601.6);
+        (CIN -=> SUM) = (298.5, 153.1);
+        (CIN +=> SUM) = (107.2, 82.03);
+        (A +=> COUT) = (786.1, 714.5);
+        (B +=> COUT) = (774.1, 731.5);
+        (CIN +=> COUT) = (339.3, 284.3);
     endspecify
 endmodule
 `endcelldefine
@@ -906,15 +907,15 @@ module avens_s8__fa_tg20 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (438.4, 483.4);
-        (A +=> SUM) = (593.2, 407.3);
-        (B -=> SUM) = (624.5, 438.4);
-        (B +=> SUM) = (405, 515.1);
-        (CIN -=> SUM) = (270.4, 178.5);
-        (CIN +=> SUM) = (113.4, 85.78);
-        (A +=> COUT) = (489.4, 407.5);
-        (B +=> COUT) = (368.2, 480.4);
-        (CIN +=> COUT) = (121.6, 90.06);
+        (A -=> SUM) = (438.3, 483.7);
+        (A +=> SUM) = (593.6, 407.2);
+        (B -=> SUM) = (624.4, 438.5);
+        (B +=> SUM) = (405, 515);
+        (CIN -=> SUM) = (270.3, 178.7);
+        (CIN +=> SUM) = (113.6, 85.67);
+        (A +=> COUT) = (489.2, 407.4);
+        (B +=> COUT) = (368.4, 480.3);
+        (CIN +=> COUT) = (121.8, 89.96);
     endspecify
 endmodule
 `endcelldefine
@@ -945,8 +946,8 @@ module avens_s8__nand2_1 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (103.2, 165.5);
-        (B -=> Y) = (101.1, 156.3);
+        (A -=> Y) = (103.1, 166.3);
+        (B -=> Y) = (100.9, 156.6);
     endspecify
 endmodule
 `endcelldefine
@@ -977,7 +978,7 @@ module avens_s8__nand2_2 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (85.85, 130.5);
+        (A -=> Y) = (85.85, 130.7);
         (B -=> Y) = (83.7, 121.2);
     endspecify
 endmodule
@@ -1009,8 +1010,8 @@ module avens_s8__nor2_1 (
 `endif
     assign Y = ~(A | B);
     specify
-        (A -=> Y) = (171.7, 101.9);
-        (B -=> Y) = (153.8, 98.93);
+        (A -=> Y) = (171.7, 102.2);
+        (B -=> Y) = (153.7, 99.2);
     endspecify
 endmodule
 `endcelldefine
@@ -1043,9 +1044,9 @@ module avens_s8__aoi21_1 (
 `endif
     assign Y = ~((A1 & A2) | B1);
     specify
-        (A1 -=> Y) = (187.5, 175.7);
-        (A2 -=> Y) = (193.9, 185.5);
-        (B1 -=> Y) = (165.7, 101.1);
+        (A1 -=> Y) = (187.8, 175.9);
+        (A2 -=> Y) = (194.2, 186.3);
+        (B1 -=> Y) = (165.6, 101.3);
     endspecify
 endmodule
 `endcelldefine
@@ -1078,9 +1079,9 @@ module avens_s8__oai21_1 (
 `endif
     assign Y = ~((A1 | A2) & B1);
     specify
-        (A1 -=> Y) = (166.7, 172.6);
-        (A2 -=> Y) = (185.1, 181.6);
-        (B1 -=> Y) = (101.8, 167.4);
+        (A1 -=> Y) = (166.6, 174.1);
+        (A2 -=> Y) = (185.1, 183.1);
+        (B1 -=> Y) = (101.7, 167.6);
     endspecify
 endmodule
 `endcelldefine
@@ -1113,10 +1114,10 @@ module avens_s8__mux2_1 (
 `endif
     assign X = S ? A1 : A0;
     specify
-        (A0 +=> X) = (262.1, 280.2);
-        (A1 +=> X) = (231.7, 238.2);
-        (S -=> X) = (313.6, 326.6);
-        (S +=> X) = (232.5, 233.7);
+        (A0 +=> X) = (263.4, 281.4);
+        (A1 +=> X) = (232.9, 238.1);
+        (S -=> X) = (314.1, 328);
+        (S +=> X) = (233.3, 233.6);
     endspecify
 endmodule
 `endcelldefine
@@ -1208,8 +1209,8 @@ module avens_s8__dlxtp_1 (
         if (GATE) q <= D;
     assign Q = q;
     specify
-        (posedge GATE => (Q +: D)) = (250.1, 283.9);
-        (D +=> Q) = (248, 245.5);
+        (posedge GATE => (Q +: D)) = (250.1, 283.7);
+        (D +=> Q) = (248.2, 245.5);
     endspecify
 endmodule
 `endcelldefine
@@ -1243,7 +1244,7 @@ module avens_s8__dfxtp_1 (
         q <= D;
     assign Q = q;
     specify
-        (posedge CLK => (Q +: D)) = (244.2, 314.8);
+        (posedge CLK => (Q +: D)) = (244.6, 314.7);
     endspecify
 endmodule
 `endcelldefine

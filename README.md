@@ -35,6 +35,11 @@ the row count, while the list holds a row.
 To run one cell in one slice: `make cell C=inv_1 S=avens_s8`, or `.venv/bin/python -m avens verify inv_1 avens_s8`.
 To build the comparison with the kit's cells (after the main job): `make compare` (`reports/comparison.md`);
 `python -m avens compare fa_1 fa_tgh21 avens_s8` re-runs only those rows (kit cells by their short name).
+`python -m avens compare-energy [SLICE...]` (`make compare` runs it too) puts the Liberty's power against
+the same walk (issue 25): for each adder with timing, the energy per vector VDD delivers beside what a
+timer books from the committed Liberty (internal power at the bench's transition and 5 fF, C V^2 / 2 per
+output toggle, each state's leakage for a period; `avens.compare.tour_energy`), goal within 20%; a miss
+is a not-met row and `tests/test_compare.py` checks the table is current.
 A 4-bit ripple of an adder's extraction (COUT to CIN, levels and carry delay): `python -m avens ripple fa_tgh21 avens_s8`.
 To run the damaged-copy suite alone: `make mutations`. It writes `reports/mutations.md` and fails if any damaged copy passes.
 To place, route and sign off the block of each slice: `make blocks` (`reports/blocks.md`; `make test` runs it).
@@ -199,6 +204,12 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   and after the edge, less C VDD dV on each rising output; against the sum of the switching outputs'
   `rise_power`/`fall_power` (what a timer books), averaged over the states that make the same output
   edges, within 20% of the larger of that energy and the switching energy the timer adds.
+- **Three-state disable** (issue 25): each state in which an enable pin's edge releases an output is
+  held at VDD / 2 by a source; an operating point gives the driver's current before the edge (its sign:
+  the level it drives), and the transient the last time that current falls through 10% of it after the
+  releasing edge (`.meas ... WHEN ... CROSS=LAST`). There must be one `three_state_disable` group with the
+  releasing edge's sense, its `cell_rise` (a low output released) and `cell_fall` (a high one) within
+  10% of the worst state. An enable arc's sense is its enabling edge's.
 - **Pin capacitance**: the input source's charge over the edge's window (static current excluded) / VDD
   at the first point (every output at the light load there, 3.2 fF at tt: a transmission-gate input also
   charges what it passes to), the largest over the states, within 20% of `rise_`/`fall_capacitance`
@@ -207,9 +218,11 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   (`cell_leakage_power`); sequential cells with each stored value (a nodeset on Q, checked).
 - **Sequential cells**: clock-to-Q at the same points, Q moving on the active clock edge only, the latch's
   D-to-Q open and closed; setup and hold at every table point by a D edge one step either side of the
-  Liberty's value (the step 10% of it, at least 10% of the clock-to-Q delay; setup: Q at most 10% later
-  than with D set long before, hold: Q stays within 10% of VDD of its old level), min_period by a toggle
-  flip-flop at 1.1x (must work) and 0.9x (must not), min_pulse_width the same way.
+  Liberty's value (the step 10% of it or 1 ns; setup: Q at most 10% later than with D set long before,
+  hold: Q stays within 10% of VDD of its old level), min_period by a toggle flip-flop at 1.1x (must work)
+  and 0.9x (must not), min_pulse_width_high/low the same way (a missing one is a miss); the clock and D
+  pins' own internal power against the mean of the edges that leave Q, the clock-to-Q arc's plus the clock
+  pin's against the edge that moves Q; leakage in every state of the inputs and the stored value.
 - **Limits**: each limit no less than the tables' smallest index, no more than the largest and not below
   it by more than 10% (a min put where a max belongs).
 - **Accuracy of the bench itself**: time points forced through every measured ramp and after it at a
@@ -228,7 +241,8 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   rows too. `tests/test_libbench.py` builds damaged Liberty copies, each caught: a factor 2 on each entry
   type, rise and fall swapped on one arc, a sense flipped, the `when` of xor2's two sense groups swapped, a
   sense group dropped, a best side state put where the worst belongs, a max limit replaced by a min, and a delay table scaled 0.5% past the tolerance on each side (caught) beside
-  0.5% inside (passes).
+  0.5% inside (passes); since issue 25 also tinv's disable arc dropped, its enable sense flipped (negative
+  and non_unate), its disable delay doubled, and fa_mirror28's COUT rise_power doubled (a two-output arc).
 
 - **What the bench finds since issue 24** (avens_s8/s10/s12 at tt and ss, `reports/libcheck.md`): delays
   3024 values compared, 1 outside 10% (fa_tg20 A->COUT cell_rise at avens_s12 tt, 0.899 between grid
@@ -247,7 +261,9 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   load), every output loaded with that load (the extraction with its wiring resistors shorted: a device
   carries tens of nA at 0.5 V, MOhm against the wires' kOhm, and xor2's tables agree with the full R+C
   netlist's within 0.03%; the independent bench measures on the full one), whose input makes all nine transitions in turn, each edge in
-  a window of its own (twice the cell's vector period plus the slowest ramp).
+  a window of its own (the slowest ramp, plus twice the cell's vector period times the largest load over
+  the spec's 5 fF: with twice the period alone, inv_1's, buf_1's and clkbuf_1's outputs were still moving
+  at the end of their slowest edge into 30 fF, and its internal energy read -0.37 fJ against 0.44).
 - **Every side state** (issue 24): each input is ramped in *every* state of the other inputs; an
   output that changes is an arc in that state, with its sense there. An arc's table is the **worst of
   its states, point by point** (delay and transition each); where an input makes the output follow it in
@@ -255,8 +271,26 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   **one timing group per sense**, `positive_unate` and `negative_unate`, each with the states it holds
   in as its `when` (xor2 A -> X: `when : "!B"` positive, `when : "B"` negative), so no timer sees a
   non-unate arc and none is optimistic; every other arc has one group, no `when`, the worst over all its
-  states. Internal energy: per window, what the supply delivers less the switching energy, shared among
-  the outputs that switch, the mean over the states (issue 25 takes the power tables further).
+  states.
+- **Power as Liberty books it** (issue 25). The internal energy of an input edge is what the instance's
+  supply delivers in its window, less the supply's static current before and after the input's middle
+  (leakage_power books that; nand2_1's fall_power had carried 0.08 fJ of it at tt, more at ff and
+  100 C), less C VDD dV on each rising output (the timer's switching energy). The inputs held still have
+  a source of their own, not the instance's supply: what an output edge couples into a held gate is no
+  energy of the cell (it had moved 0.07 fJ from nand2_1's rise_power to its fall_power). A timer books an
+  input edge as the sum of the `rise_power`/`fall_power` of the outputs it switches, so for an input that
+  switches two outputs at once (a full adder) the output edges' energies are the least-squares solution
+  of "the energies of each set of output edges the input makes sum to the mean of its edges that make
+  that set" (`internal_energy`; exact for the adders: A makes {SUM}, {SUM, COUT} in each direction), no
+  longer an even share of the window's total (fa_mirror28 fall_power had been 1.55-2.25x).
+- **Three-state cells** (issue 25): tinv's enable arc is `three_state_enable` with the sense of its
+  enabling edge (`positive_unate`: EN rising drives Z, as the kit's einvp), and it has a
+  `three_state_disable` arc (`negative_unate`): `cell_rise` is a low Z released, `cell_fall` a high one,
+  timed from EN's 50% to the last time the driver's current into Z, held at VDD / 2 by a source, falls
+  through 10% of its value before the edge (the edge's own coupling moves that current first); the same
+  at every load (the output is held), delays only (no transition: the output is released), as the kit's.
+  The released-low edge turns off a device EN drives directly, so at slow EN edges it is released before
+  EN's midpoint: a negative delay (-534 ns at 1280 ns, avens_s8 tt).
 - **Ideal ramps on every input**, pass-transistor and transmission-gate inputs included (the tables
   used to drive those through the slice's own `inv_2`, and STA, which applies the pin's own slew, was
   then 0.59-1.18 off on fa_tgh25's CIN). What a transmission-gate input costs its driver is in its **pin
@@ -313,18 +347,27 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   (the flip-flop's and latch's clock arcs as edge-sensitive paths, `posedge CLK => (Q +: D)`).
 - **Sequential cells** (`dfxtp_1`, `dlxtp_1`; `avens/sequential.py`): the Liberty has an `ff`
   (`next_state D`, `clocked_on CLK`) or `latch` (`data_in D`, `enable GATE`) group, the clock pin
-  `clock : true` with `min_period` (flip-flop) or `min_pulse_width_high` (latch), Q's clock-to-Q arc
-  (`rising_edge`, 9x5: clock transition x load) and the latch's D-to-Q arc (transparent, 9x5), and on
-  D `setup_rising`/`hold_rising` (latch: `_falling`, to GATE closing) tables of 2x2 (D transition x
-  clock transition, the smallest and largest of the table's transitions). One ngspice run times the
-  clock and D arcs, every table point an instance (clock edge in its window, D set before it, so Q
-  moves every window). Setup and hold are bisected in one ngspice session (`alterparam` and `reset`
-  between runs, all 16 table points and edges at once, 8 halvings over a range of the two half ramps
-  plus three of the slowest delay: 5 ns at tt at the fastest transitions, 17 ns at the slowest), on the
-  extraction with its resistors shorted (a test finds the same setup and hold on the full R+C one):
-  setup is the latest D edge for which Q reaches 50% of the new level no later than 10% after its
-  nominal delay and ends within 10% of it; hold is the earliest D edge after which Q stays within 10%
-  of VDD of the old level.
+  `clock : true` with `min_period` (flip-flop), `min_pulse_width_high` and (flip-flop) `min_pulse_width_low`,
+  Q's clock-to-Q arc (`rising_edge`, 9x5: clock transition x load) and the latch's D-to-Q arc (transparent,
+  9x5), and on D `setup_rising`/`hold_rising` (latch: `_falling`, to GATE closing) tables of 2x2 (D
+  transition x clock transition, the smallest and largest of the table's transitions).
+  - **Power as a timer adds it** (issue 25; OpenSTA adds an input pin's `internal_power` on each of its
+    edges and an arc's on each output edge): the clock and D pins carry `internal_power` of their own (1-D
+    on the clock's or D's transition, template `pin_energy_9`): a clock rise that leaves Q (0.63 fJ at
+    avens_s8 tt), a clock fall (2.45 fJ, the mean of its states), a D edge that does not move Q; the
+    clock-to-Q arc holds the rest of the edge that moves Q (1.75 fJ in all: 0.64 pin + 1.12 arc; it was
+    booked at 5.0 before, 3x the bench's). Static current is excluded through charge meters (a current
+    read at one instant picked up the ramp's displacement current and the integrator's ringing).
+  - **Leakage per stored value**: a `when` for every state of the inputs and of `IQ` (flip-flop 8, an open
+    latch only IQ = D: 6), each state written through the pins with a nodeset on Q (dfxtp_1: 12.4-16.7 pW
+    at tt, depending on the stored value); `cell_leakage_power` is their mean.
+  - **Setup, hold and pulse widths** bisected in one ngspice session (`alterparam`, all points at once), on
+    the full R+C extraction (shorted resistors moved one ss setup by 9%), until the bracket is within 2% of
+    the value or 1 ns (at most 24 runs, a count); setup's reference delay is measured in the same run.
+    Setup is the latest D edge for which Q reaches 50% of the new level no later than 10% after its nominal
+    delay and ends within 10% of it; hold the earliest D edge after which Q stays within 10% of VDD of the
+    old level; a minimum pulse width the narrowest clock pulse that still lands a new D on Q within 5% of
+    its rail, both values (a latch has no low width: a low GATE only holds).
   The clock limit comes from the proof (`clock_limit` in `avens/checks.py`, below). Yosys maps the
   registers of `tests/cases/acc4.v` onto `dfxtp_1` with `dfflibmap` and Icarus finds the mapped
   accumulator equal to the RTL over 64 cycles; OpenSTA times a register-to-register path
