@@ -75,8 +75,8 @@ def stimuli(fn, table):
     """Every input edge that changes an output, in every state of the other inputs (issue 24: no state is
     left out).  Returns (edges, enables): edges [{pin, side, outs: {out: sign}}], sign +1 where the output
     follows the input, -1 where it inverts it, outs empty where the input changes nothing in that state
-    (its charge still counts for the pin's capacitance); enables [{pin, out, states: [(side, sign)],
-    other}], a tri-state output's enable arc with a state for each driven level (sign +1: it drives 1)."""
+    (its charge still counts for the pin's capacitance); enables [{pin, out, states: [(side, sign)]}], a
+    tri-state output's enable arc with a state for each driven level (sign +1: it drives 1)."""
     tt = {tuple(v[i] for i in fn["inputs"]): o for v, o in table}
     edges, enables = [], []
     for i in fn["inputs"]:
@@ -96,10 +96,8 @@ def stimuli(fn, table):
             if not any(s is side for ss in en.values() for s, _ in ss):     # an enabling state: enables
                 edges.append({"pin": i, "side": side, "outs": outs})
         for o, states in en.items():
-            # for each driven level, a side state that drives the other one (what the bus held before)
-            other = {str(g0): next(s for s, g in states if g == -g0) for g0 in (+1, -1) if any(g == g0 for _, g in states)}
             enables.append({"pin": i, "out": o, "kind": "three_state_enable", "sense": "positive_unate",
-                            "states": states, "other": other})
+                            "states": states})
     return edges, enables
 
 
@@ -167,7 +165,8 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
     t_e = win
     enable_starts = [t_e if k % 2 == 0 else t_e + win for k in range(2 * len(slews))]
     decks = {"char": {"lines": [], "meas": [], "probes": [], "starts": starts, "stop": starts[-1] + win},
-             "enable": {"lines": [], "meas": [], "probes": [], "starts": enable_starts, "stop": t_e + win}}
+             "enable": {"lines": [f".model keeper sw vt={vdd / 2:g} vh=0 ron=100 roff=1e16"], "meas": [], "probes": [],
+                        "starts": enable_starts, "stop": t_e + win}}
 
     def add(it, ln, ms):
         it["deck"] = "enable" if it.get("enable") or it.get("disable") else "char"
@@ -186,9 +185,13 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
                               vdd)
             add({"j": j, "pin": s["pin"], "side": s["side"], "outs": s["outs"], "load": li,
                  "slews": list(range(len(slews)))}, ln, ms)
-    # a released output drifts to the level its driver leaks to: it is released for the period and half the
-    # slowest ramp before its enable edge, not for the window (into 30 fF, up to 6x as long)
-    lead = fn["period"][corner] + max(slews) / (SLEW_HI - SLEW_LO) / 2
+    # the released output is held at the other level (a bus's keeper) until a tenth of the slowest ramp
+    # before its enable edge, the cell released and its side inputs at the arc's state from the start, so
+    # nothing but the output moves before the edge: released for the period (200 us at ss) it drifted 73 mV
+    # at 0.5 fF (a pA moves it 2 mV per us) and its 20% crossing came with the input's edge
+    # (rise_transition 342 ns against 138); driven there through the cell, with the side inputs switched
+    # a few us before, the cell was still settling at the edge (1 nA in the supply at ss)
+    lead = max(slews) / (SLEW_HI - SLEW_LO) / 10
     for a in enables:
         # a three-state enable edge is timed once per instance: its output must start released at the other
         # level, so each transition has its own instance
@@ -198,7 +201,7 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
                     j = len(inst)
                     ln, ms = instance(j, top, ports, fn, a["pin"], side, [(si, slews[si])], loads[li], enable_starts,
                                       win, vdd, charge=si == len(slews) - 1 and abs(loads[li] - LOAD) < 1e-18,
-                                      enable=(a["out"], sign, a["other"][str(sign)], lead))
+                                      enable=(a["out"], sign, lead))
                     add({"j": j, "pin": a["pin"], "side": side, "outs": {a["out"]: sign}, "load": li, "slews": [si],
                          "enable": True}, ln, ms)
         # its disable edge (the enabling input falls) in each driven state: the output held at VDD / 2, the
@@ -687,9 +690,8 @@ def instance(j, top, ports, fn, pin, side, edges, cl, starts, win, vdd, charge=F
     (`starts`), with the other inputs held at `side` and load cl on every output (or cl[out]).  Measures e<j>_<w> (supply
     charge in window w) and, if `charge`, q<j>_<0|1> (the input source's charge over the last transition's
     rising and falling window) with qa/qb, its current at the window's start and end; delay and transition
-    come from the waveforms v(i<j>), v(o<j>_<out>).  enable = (out, sign, other side state, lead): a
-    tri-state enable edge, timed on its enabling edge only, the output released at the other level `lead`
-    before it."""
+    come from the waveforms v(i<j>), v(o<j>_<out>).  enable = (out, sign, lead): a tri-state enable
+    edge, timed on its enabling edge only, the output held at the other level until `lead` before it."""
     # the inputs held high have a source of their own (another cell drives them): what the output's edge
     # couples into their gates is no energy of this cell's supply
     lines, meas = [f"VD{j} p{j} 0 {vdd}", f"VH{j} h{j} 0 {vdd}"], []
@@ -702,17 +704,14 @@ def instance(j, top, ports, fn, pin, side, edges, cl, starts, win, vdd, charge=F
         lines.append(f"CL{j}_{o} o{j}_{o} 0 {(cl[o] if isinstance(cl, dict) else cl):g}")
     pts, level = [(0.0, 0.0)], 0.0
     if enable:
-        # the output must start released at the other level, as a real tri-state bus does: enabled with
-        # the side inputs at the other state until half a window before the edge, then released; the
-        # side inputs take the arc's state a quarter window before the edge
-        _, sign, other, lead = enable
+        # the output starts released at the other level, as on a tri-state bus: held there by a switch to
+        # a source (a keeper) until `lead` before the edge, the cell released and its side inputs at the
+        # arc's state all along
+        out, sign, lead = enable
         (k, _), = edges
         t_e = starts[2 * k]
-        pts = [(0.0, vdd), (t_e - lead, vdd), (t_e - lead + 1e-9, 0.0)]
-        for p, x in side.items():
-            node[p] = f"a{j}_{p}"
-            v0 = vdd * other[p]
-            lines.append(f"VA{j}_{p} a{j}_{p} 0 PWL(0 {v0} {t_e - lead / 2:.6g} {v0} {t_e - lead / 2 + 1e-9:.6g} {vdd * x})")
+        lines += [f"VP{j} pre{j} 0 {vdd if sign < 0 else 0.0}", f"VK{j} k{j} 0 PWL(0 {vdd} {t_e - lead:.9g} {vdd} "
+                  f"{t_e - lead + 1e-9:.9g} 0)", f"SK{j} o{j}_{out} pre{j} k{j} 0 keeper"]
     windows = [e for k, _ in edges for e in (2 * k, 2 * k + 1) if not (enable and e % 2)]
     for k, slew in edges:
         ramp = slew / (SLEW_HI - SLEW_LO)

@@ -336,7 +336,7 @@ module avens_s10__tinv (
     specify
         (A -=> Z) = (154, 158.9);
         (EN -=> Z) = (6.457, 91.41);
-        (EN +=> Z) = (198.8, 166.8);
+        (EN +=> Z) = (200.6, 170.2);
     endspecify
 endmodule
 `endcelldefine

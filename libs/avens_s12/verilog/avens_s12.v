@@ -336,7 +336,7 @@ module avens_s12__tinv (
     specify
         (A -=> Z) = (156, 160.7);
         (EN -=> Z) = (17.8, 91.72);
-        (EN +=> Z) = (201.4, 169);
+        (EN +=> Z) = (201.9, 172.8);
     endspecify
 endmodule
 `endcelldefine

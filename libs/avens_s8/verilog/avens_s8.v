@@ -336,7 +336,7 @@ module avens_s8__tinv (
     specify
         (A -=> Z) = (152.1, 157.2);
         (EN -=> Z) = (-0.5586, 91.31);
-        (EN +=> Z) = (196.7, 164.8);
+        (EN +=> Z) = (199.7, 167.8);
     endspecify
 endmodule
 `endcelldefine
