@@ -244,14 +244,19 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   0.5% inside (passes); since issue 25 also tinv's disable arc dropped, its enable sense flipped (negative
   and non_unate), its disable delay doubled, and fa_mirror28's COUT rise_power doubled (a two-output arc).
 
-- **What the bench finds since issue 24** (avens_s8/s10/s12 at tt and ss, `reports/libcheck.md`): delays
-  3024 values compared, 1 outside 10% (fa_tg20 A->COUT cell_rise at avens_s12 tt, 0.899 between grid
-  points); transitions 3032, 55 outside, every one of them the Liberty slower than the cell, all on the
-  transmission-gate adders' outputs (fa_tg20, fa_tgh21, fa_tgh25), where the real 20-80% transition falls
-  with the load and the monotonic table keeps the lighter load's value (below); pin capacitance 936, 6
-  outside (fa_tgh25 CIN, 1.21x: the Liberty at 5 fF on the outputs, the bench at its first point's 3.2 fF);
-  limits, senses and types none. Before (issue 23's first bench): delays 86-124 and transitions 84-105
-  outside per library and corner, capacitances 16-27. Internal power and leakage are issue 25's.
+- **What the bench finds since issue 25** (avens_s8/s10/s12 at tt and ss, `reports/libcheck.md`):
+  internal power 2292 values compared, none outside 20% (688 before issue 25: the static current in the
+  window, a held input's coupling booked to the supply, a two-output edge split evenly, dfxtp_1's 3x);
+  leakage 942, none (with the flip-flop's and latch's stored value); setup/hold 192, pulse widths 18,
+  min_period 6, limits 588, senses and types 600 (tinv's disable arcs included): none. Delays 3060, 4
+  outside 10%: fa_tg20 A->COUT cell_rise at avens_s12 tt (0.899 between grid points, as before) and tinv's
+  disable cell_fall at ss between its two slowest transitions (0.89: the released-high delay is 650 ns at
+  3840 ns and 409 at 7680, and a straight line between them misses the middle). Transitions 3024, 55
+  outside, all on the transmission-gate adders' outputs and all pessimistic (the real 20-80% transition
+  falls with the load and the monotonic table keeps the lighter load's value; issue 24). Pin capacitance
+  936, 6 outside (fa_tgh25 CIN, 1.21x: the Liberty at 5 fF on the outputs, the bench at its first point's
+  3.2 fF). The comparison walk (`python -m avens compare-energy`): what a timer books from the Liberty is
+  0.998-1.004x the energy VDD delivers, every adder, slice and corner.
 - **Characterizer** (`avens/characterize.py`, `python -m avens char CELL SLICE CORNER`): our own,
   on ngspice, from the Magic R+C extraction. CharLib and lctime were considered and not used: both
   drive one simulation per table point (or per arc) through their own netlist wrappers, which at

@@ -30,19 +30,19 @@ from its rail, as a fraction of VDD.
 
 | slice | cells (synthesised + hand) | flip-flops / latches | clock buffers (CTS) | placed (with taps, fills) | die | cell area | utilisation | route violations | Magic DRC | KLayout DRC | LVS | STA tt setup / hold | STA ss setup / hold | simulated cycles tt / ss | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| avens_s8 | 81 | 7 / 1 | 3 | 328 | 63.95 x 63.95 um | 983 um^2 | 48% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.44 of 9.75, flip-flops 7.61) / 0.049 us at 20 us | 0.00 (latch borrows 1.71 of 99.57, flip-flops 88.60) / 0.274 us at 200 us | 8 at 20 us: 14 mismatches / 8 at 200 us: 13 mismatches | **FAIL** |
-| avens_s10 | 81 | 7 / 1 | 3 | 339 | 69.545 x 69.545 um | 1223 um^2 | 45% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.47 of 9.74, flip-flops 7.49) / 0.046 us at 20 us | 0.00 (latch borrows 1.82 of 99.57, flip-flops 88.17) / 0.254 us at 200 us | 8 at 20 us: 15 mismatches / 8 at 200 us: 14 mismatches | **FAIL** |
-| avens_s12 | 81 | 7 / 1 | 3 | 330 | 74.6 x 74.6 um | 1470 um^2 | 48% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.49 of 9.72, flip-flops 7.28) / 0.044 us at 20 us | 0.00 (latch borrows 1.92 of 99.58, flip-flops 87.22) / 0.240 us at 200 us | 8 at 20 us: 15 mismatches / 8 at 200 us: 14 mismatches | **FAIL** |
+| avens_s8 | 81 | 7 / 1 | 3 | 328 | 63.95 x 63.95 um | 983 um^2 | 48% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.45 of 9.76, flip-flops 7.62) / 0.049 us at 20 us | 0.00 (latch borrows 1.72 of 99.66, flip-flops 88.65) / 0.274 us at 200 us | 8 at 20 us: 14 mismatches / 8 at 200 us: 13 mismatches | **FAIL** |
+| avens_s10 | 81 | 7 / 1 | 3 | 339 | 69.545 x 69.545 um | 1223 um^2 | 45% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.48 of 9.75, flip-flops 7.51) / 0.046 us at 20 us | 0.00 (latch borrows 1.85 of 99.67, flip-flops 88.23) / 0.254 us at 200 us | 8 at 20 us: 15 mismatches / 8 at 200 us: 14 mismatches | **FAIL** |
+| avens_s12 | 81 | 7 / 1 | 3 | 330 | 74.6 x 74.6 um | 1470 um^2 | 48% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.51 of 9.74, flip-flops 7.31) / 0.044 us at 20 us | 0.00 (latch borrows 1.95 of 99.66, flip-flops 87.27) / 0.240 us at 200 us | 8 at 20 us: 15 mismatches / 8 at 200 us: 14 mismatches | **FAIL** |
 
 ## avens_s8
 
-Run time 355.5 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
+Run time 225.4 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
 
 Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fa_tgh25 1, fill_1 38, fill_2 36, fill_4 34, fill_8 77, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 59, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
 
-- STA tt: clock `clk` at a 20 us period: worst setup path arrival 10772.2 ns, setup slack 0.0 ns, hold slack 48.6 ns. The worst setup path ends at the latch, which borrows 441.84 ns of the 9751.38 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7609.8 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
-- STA ss: clock `clk` at a 200 us period: worst setup path arrival 102822 ns, setup slack 0.0 ns, hold slack 274.1 ns. The worst setup path ends at the latch, which borrows 1707.72 ns of the 99567.8 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 88604.2 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
-- Simulation tt: 14 of 304 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 21.4% of VDD from its rail.
+- STA tt: clock `clk` at a 20 us period: worst setup path arrival 10784.2 ns, setup slack 0.0 ns, hold slack 48.6 ns. The worst setup path ends at the latch, which borrows 447.99 ns of the 9760.67 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7621.4 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- STA ss: clock `clk` at a 200 us period: worst setup path arrival 102854 ns, setup slack 0.0 ns, hold slack 274.1 ns. The worst setup path ends at the latch, which borrows 1724.44 ns of the 99660 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 88651.8 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- Simulation tt: 14 of 304 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 21.1% of VDD from its rail.
   - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
   - `r[10]` (cycle 5: 0.498 V for 0): its fan-in holds gdi_f2, which fails its own proof (reports/status.md).
   - `r[14]` (cycle 1: 0.0 V for 1; cycle 5: 0.0 V for 1): its fan-in holds fa_ptl6, which fails its own proof (reports/status.md).
@@ -61,12 +61,12 @@ Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, 
 
 ## avens_s10
 
-Run time 441.0 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
+Run time 268.1 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
 
 Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fa_tgh25 1, fill_1 43, fill_2 38, fill_4 32, fill_8 87, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 55, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
 
-- STA tt: clock `clk` at a 20 us period: worst setup path arrival 10826.6 ns, setup slack 0.0 ns, hold slack 46.2 ns. The worst setup path ends at the latch, which borrows 470.58 ns of the 9738.66 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7488.0 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
-- STA ss: clock `clk` at a 200 us period: worst setup path arrival 103011 ns, setup slack 0.0 ns, hold slack 253.9 ns. The worst setup path ends at the latch, which borrows 1821.23 ns of the 99573.1 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 88168.1 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- STA tt: clock `clk` at a 20 us period: worst setup path arrival 10846.4 ns, setup slack 0.0 ns, hold slack 46.2 ns. The worst setup path ends at the latch, which borrows 481.25 ns of the 9745.15 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7507.2 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- STA ss: clock `clk` at a 200 us period: worst setup path arrival 103063 ns, setup slack 0.0 ns, hold slack 253.9 ns. The worst setup path ends at the latch, which borrows 1849.48 ns of the 99671.9 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 88227.7 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
 - Simulation tt: 15 of 304 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 0.0% of VDD from its rail.
   - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
   - `r[10]` (cycle 5: 0.499 V for 0): its fan-in holds gdi_f2, which fails its own proof (reports/status.md).
@@ -86,12 +86,12 @@ Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, 
 
 ## avens_s12
 
-Run time 431.4 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
+Run time 242.0 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
 
 Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fa_tgh25 1, fill_1 37, fill_2 37, fill_4 46, fill_8 70, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 56, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
 
-- STA tt: clock `clk` at a 20 us period: worst setup path arrival 10857.2 ns, setup slack 0.0 ns, hold slack 43.8 ns. The worst setup path ends at the latch, which borrows 494.62 ns of the 9723.92 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7284.4 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
-- STA ss: clock `clk` at a 200 us period: worst setup path arrival 103132 ns, setup slack 0.0 ns, hold slack 239.7 ns. The worst setup path ends at the latch, which borrows 1918.18 ns of the 99578.8 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 87218.7 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- STA tt: clock `clk` at a 20 us period: worst setup path arrival 10882.5 ns, setup slack 0.0 ns, hold slack 43.8 ns. The worst setup path ends at the latch, which borrows 507.56 ns of the 9735.87 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7306.1 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- STA ss: clock `clk` at a 200 us period: worst setup path arrival 103198 ns, setup slack 0.0 ns, hold slack 239.7 ns. The worst setup path ends at the latch, which borrows 1951.64 ns of the 99658.7 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 87265.1 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
 - Simulation tt: 15 of 304 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 0.1% of VDD from its rail.
   - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
   - `r[10]` (cycle 5: 0.499 V for 0): its fan-in holds gdi_f2, which fails its own proof (reports/status.md).
