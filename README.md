@@ -709,6 +709,13 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
   mended by the next; the clean-clone run of 1e8d8fa on the other six cores took 38.7 min and failed only the
   committed not-met list, which was then committed from it. The pin access pool now starts one OpenROAD per
   core the run may use (`sched_getaffinity`), not per machine core.
+- **CI with issue 25's characterization** (commit 8ecce0b, 2026-12-17 16:58-18:05, clean clone, empty HOME,
+  `taskset -c 0,1`), the other six cores busy with two clean-clone runs of their own: **67.3 min**, still
+  over SPEC 9's hour (the not-met row, from `reports/ci_time.json`); its only failures were the two
+  committed reports, then committed. On six cores (`taskset -c 2-7`) the same run takes 27-28 min
+  (f6efb81: rc 0, 693 passed). The sequential cells' new characterization (clock and D pin power, pulse
+  widths, bisection to 2% or 1 ns on the full R+C netlist) is the heaviest part CI adds: dfxtp_1 about
+  7.5 min at tt and 10 at ss.
 - Not in CI: the goal libraries (`make goals`; each costs about what a stretch library does, 4 min of
   proof and 6 of characterization on 2 cores), `make corners` beyond the CI subset, `make vmin` (3.2 min
   on 5 threads), `make stacks-failing` in avens_s10 and avens_s12,
