@@ -279,6 +279,8 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
     if bad:
         out["error"] = f"reduced-swing level beyond 20% of the rail on an arc edge (every edge, not only the Gray cycle's): {bad[0]}"
         out["level_fails"] = sorted(set(bad))
+    # each input's output-edge energies at each table point, one fit for all its arcs
+    fits = {key: internal_energy(es) for key, es in energy.items()}
     arcs = []
     for (pin, o, sign), pts in timed.items():
         senses = {k[2] for k in timed if k[:2] == (pin, o)}
@@ -296,9 +298,8 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
             key = "rise" if orise else "fall"
             t[f"cell_{key}"][si][li] = max(v[0] for v in vals)          # the worst state, point by point
             t[f"{key}_transition"][si][li] = max(v[1] for v in vals)
-        for (p_, si, li), es in energy.items():
+        for (p_, si, li), x in fits.items():
             if p_ == pin:
-                x = internal_energy(es)
                 for key, orise in (("rise", True), ("fall", False)):
                     if (o, orise) in x:
                         t[f"{key}_power"][si][li] = x[(o, orise)]
@@ -622,11 +623,9 @@ def disable_instance(j, top, ports, fn, pin, side, out, slew, t_e, vdd):
     """Instance j of a three-state disable edge: `pin` falls at t_e from enabling to releasing `out`, the
     other inputs at `side`, the output held at VDD / 2 by a source whose current (v(io<j>), nA) is the
     driver's; every other output at the spec's load."""
-    lines = [f"VD{j} p{j} 0 {vdd}", f"VH{j} h{j} 0 {vdd}", f"VO{j} o{j}_{out} 0 {vdd / 2:g}",
-             f"HO{j} io{j} 0 VO{j} 1e9"]
-    node = {"VPWR": f"p{j}", "VPB": f"p{j}", "VGND": "0", "VNB": "0", pin: f"i{j}"}
-    for k, x in side.items():
-        node[k] = f"h{j}" if x else "0"
+    lines, node = _supplies(j, side, vdd)
+    lines += [f"VO{j} o{j}_{out} 0 {vdd / 2:g}", f"HO{j} io{j} 0 VO{j} 1e9"]
+    node[pin] = f"i{j}"
     for o in fn["outputs"]:
         node[o] = f"o{j}_{o}"
         if o != out:
@@ -684,6 +683,15 @@ def window(fn, corner, slews, loads=None):
     settled), and that edge's internal energy read -0.37 fJ against the bench's 0.44."""
     return 2 * fn["period"][corner] * max(1.0, max(loads or LOADS) / LOAD) + max(slews) / (SLEW_HI - SLEW_LO)
 
+def _supplies(j, side, vdd):
+    """Instance j's supply (VD<j>, what the tables' energy is read from) and the source of its inputs held
+    high (VH<j>: another cell drives them, so what an output edge couples into their gates is no energy of
+    this cell's supply): (lines, {port: node}) with the power pins and the held inputs."""
+    node = {"VPWR": f"p{j}", "VPB": f"p{j}", "VGND": "0", "VNB": "0"}
+    node.update({k: f"h{j}" if x else "0" for k, x in side.items()})
+    return [f"VD{j} p{j} 0 {vdd}", f"VH{j} h{j} 0 {vdd}"], node
+
+
 def instance(j, top, ports, fn, pin, side, edges, cl, starts, win, vdd, charge=False, enable=None):
     """Netlist and .meas lines of instance j: for each (k, slew) of `edges` the input `pin` (an ideal ramp,
     pass-transistor and transmission-gate inputs included) ramps up in window 2k and down in window 2k + 1
@@ -692,12 +700,7 @@ def instance(j, top, ports, fn, pin, side, edges, cl, starts, win, vdd, charge=F
     rising and falling window) with qa/qb, its current at the window's start and end; delay and transition
     come from the waveforms v(i<j>), v(o<j>_<out>).  enable = (out, sign, lead): a tri-state enable
     edge, timed on its enabling edge only, the output held at the other level until `lead` before it."""
-    # the inputs held high have a source of their own (another cell drives them): what the output's edge
-    # couples into their gates is no energy of this cell's supply
-    lines, meas = [f"VD{j} p{j} 0 {vdd}", f"VH{j} h{j} 0 {vdd}"], []
-    node = {"VPWR": f"p{j}", "VPB": f"p{j}", "VGND": "0", "VNB": "0"}
-    for k, x in side.items():
-        node[k] = f"h{j}" if x else "0"
+    (lines, node), meas = _supplies(j, side, vdd), []
     node[pin] = f"i{j}"
     for o in fn["outputs"]:
         node[o] = f"o{j}_{o}"

@@ -304,11 +304,13 @@ def combinational(h, cell, top, pex, work, pdk, reltol):
     ins = [p for p, g in sig.items() if _s(g["direction"]) == "input"]
     outs = [p for p, g in sig.items() if _s(g["direction"]) == "output"]
     rows, vdd = [], h["vdd"]
-    timing = {}
+    timing = {}         # the groups that time an output's edges
+    released = {}       # three_state_disable groups: a delay to the output's release, no edge
     power = {}
     for o in outs:
         for t in sig[o].get_groups("timing"):          # an arc may have a group per sense (and `when`)
-            timing.setdefault((_s(t["related_pin"]), o), []).append(t)
+            kind = released if _s(t["timing_type"] or "") == "three_state_disable" else timing
+            kind.setdefault((_s(t["related_pin"]), o), []).append(t)
         for pw in sig[o].get_groups("internal_power"):
             power[(_s(pw["related_pin"]), o)] = pw
     tri = {o: _s(sig[o]["three_state"]) for o in outs if sig[o]["three_state"] is not None}
@@ -341,7 +343,7 @@ def combinational(h, cell, top, pex, work, pdk, reltol):
         big = 0.0
         for (p, o), ts in timing.items():
             for t, (d, s) in itertools.product(ts, (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))):
-                if t.get_groups(d) and t.get_groups(s) and _type(t) != "three_state_disable":
+                if t.get_groups(d) and t.get_groups(s):
                     big = max(big, lookup(table(t.get_group(d)), slew, loads0[o])
                               + lookup(table(t.get_group(s)), slew, loads0[o]))
         W = ramp(slew) + WINDOW * big * T
@@ -366,8 +368,10 @@ def combinational(h, cell, top, pex, work, pdk, reltol):
         for d in dis:
             j = len(instances)
             ln, ms = _disable_instance(j, h, top, port_list, pg, outs, d, slew, load, t1, W, ramp)
+            # the input's threshold time: a falling edge's from the top
+            thr = (1 - h["input_threshold_pct_fall"]) if d["falls"] else h["input_threshold_pct_rise"]
             instances.append({"pin": d["pin"], "side": d["side"], "point": k, "slew": slew, "loads": {}, "pre": None,
-                              "W": W, "edges": [], "disable": d})
+                              "W": W, "edges": [], "disable": d, "tin": t1 + ramp(slew) * thr})
             lines += ln
             meas += ms
         vals.update(_deck(h, top, pex, work / f"p{k}", pdk, reltol, None, lines, meas, 2 * t1 + 2 * W,
@@ -375,7 +379,7 @@ def combinational(h, cell, top, pex, work, pdk, reltol):
     # leakage: its own deck, an operating point only (static instances would only slow the transients)
     vals.update(_deck(h, top, pex, work / "leak", pdk, reltol, leak_rows, [], [], None))
     rows += _leakage_rows(h, cell, ins, leak_rows, vals)
-    rows += _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points, vals,
+    rows += _compare_comb(h, sig, ins, outs, timing, released, power, func, tri, instances, points, vals,
                           {len(points) - len(limit_loads) + i: c for i, c in enumerate(limit_loads)}, max_cap)
     return rows
 
@@ -620,7 +624,8 @@ def _edge(h, vals, j, e, o, orise):
     return tm, abs(tb - ta) / h["derate"] / T, end
 
 
-def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points, vals, limit_at=None, max_cap=None):
+def _compare_comb(h, sig, ins, outs, timing, released, power, func, tri, instances, points, vals, limit_at=None,
+                  max_cap=None):
     """The rows of a combinational cell.  limit_at: {point index: load} of the limit points, where an
     output is timed only at its own max_capacitance (max_cap)."""
     limit_at, max_cap = limit_at or {}, max_cap or {}
@@ -711,7 +716,6 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
             mtype = "combinational"
             msense = ("non_unate" if s["pos"] and s["neg"] else "positive_unate" if s["pos"] else "negative_unate")
             states = [(side, True) for side in s["pos"]] + [(side, False) for side in s["neg"]]
-        ts = [t for t in ts or [] if _type(t) != "three_state_disable"]
         if not ts:
             rows.append(_row("sense", f"{p}->{o}", None, None, None, ok=False,
                              note=f"the cell has this arc ({msense}), the Liberty has no timing group for it"))
@@ -728,9 +732,9 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
         if idle:
             note += f"; the group {_group(idle[0])} times no state the cell switches in"
         rows.append(_row("sense", f"{p}->{o}", None, None, None, ok=ok, note=note))
-    rows += _disable_rows(timing, instances, points, vals, h)
+    rows += _disable_rows(released, instances, points, vals, h)
     for (p, o), t in sorted(timing.items()):
-        if (p, o) not in seen and any(_type(g) != "three_state_disable" for g in t):
+        if (p, o) not in seen:
             rows.append(_row("sense", f"{p}->{o}", None, None, None, ok=False,
                              note="the Liberty times this arc; no edge of the cell's output follows this input"))
     for o, f in func.items():
@@ -747,8 +751,6 @@ def _compare_comb(h, sig, ins, outs, timing, power, func, tri, instances, points
         pt = [round(slew, 4), round(load, 4)]
         key = "limits" if k in limit_at else None
         for t in ts:
-            if _type(t) == "three_state_disable":
-                continue
             mine = [m for m in ms if holds(t, m[2], m[3])]
             label = f"{p}->{o}" + (f" {_group(t)}" if len(ts) > 1 else "")
             for name, idx in ((f"cell_{'rise' if orise else 'fall'}", 0), (f"{'rise' if orise else 'fall'}_transition", 1)):
@@ -828,11 +830,7 @@ def holds(t, side, follows):
     return follows is None or sense == "non_unate" or (sense == "positive_unate") == follows
 
 
-def _type(t):
-    return _s(t["timing_type"] or "combinational")
-
-
-def _disable_rows(timing, instances, points, vals, h):
+def _disable_rows(released, instances, points, vals, h):
     """The three-state disable arcs: every enable pin and output the cell releases has a three_state_disable
     group whose sense is the releasing edge's; its cell_rise (a low output released) and cell_fall (a high
     one) against the worst state's delay, from the input's threshold to the last time the driver's current
@@ -844,14 +842,10 @@ def _disable_rows(timing, instances, points, vals, h):
         if d is None:
             continue
         tz = vals.get(f"z{j}")
-        r = it["slew"] * T * h["derate"] / (h["slew_upper_threshold_pct_rise"] - h["slew_lower_threshold_pct_rise"])
-        # the input's threshold: a falling edge's from the top
-        frac = (1 - h["input_threshold_pct_fall"]) if d["falls"] else h["input_threshold_pct_rise"]
-        tin = it["W"] / 50 + r * frac
         got.setdefault((d["pin"], d["out"], d["falls"]), {}).setdefault(it["point"], []).append(
-            (None if tz is None else (tz - tin) / T, d["high"], d["side"]))
+            (None if tz is None else (tz - it["tin"]) / T, d["high"], d["side"]))
     for (p, o, falls), pts in sorted(got.items(), key=str):
-        ts = [t for t in timing.get((p, o), []) if _type(t) == "three_state_disable"]
+        ts = released.get((p, o), [])
         msense = "negative_unate" if falls else "positive_unate"
         lsense = "/".join(sorted({_s(t["timing_sense"]) for t in ts}))
         rows.append(_row("sense", f"{p}->{o} disable", None, None, None, ok=len(ts) == 1 and lsense == msense,
@@ -903,8 +897,7 @@ def limit_rows(sig, outs, timing, ins=(), measured=None):
     alltabs = [table(g) for ts in timing.values() for t in ts for k in ("cell_rise", "cell_fall") for g in t.get_groups(k)]
     in_lims = [float(sig[p]["max_transition"]) for p in ins if sig[p]["max_transition"] is not None]
     for o in outs:
-        # the groups that time the output's edges (a three-state disable releases it: a delay, no edge)
-        mine = [t for (_, oo), ts in timing.items() if oo == o for t in ts if _type(t) != "three_state_disable"]
+        mine = [t for (_, oo), ts in timing.items() if oo == o for t in ts]
         tabs = [table(g) for t in mine for k in ("cell_rise", "cell_fall") for g in t.get_groups(k)]
         if not tabs:
             continue
