@@ -229,7 +229,7 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
             *setup(corner, net),
             *dk["lines"], breakpoints(dk["starts"], slews, win), *dk["meas"], saves(dk["meas"], dk["probes"]),
             ".control", "set wr_singlescale",
-            "set wr_vecnames", f"tran {win / STEPS:.6g} {dk['stop']:.6g}", f"wrdata {name}.txt " + " ".join(dk["probes"]),
+            "set wr_vecnames", f"tran {win / STEPS:.9g} {dk['stop']:.9g}", f"wrdata {name}.txt " + " ".join(dk["probes"]),
             ".endc", ".end", ""])
         mm, _ = ngspice.simulate(deck, workdir, f"{name}_{corner}")
         m[name], w[name] = mm, ngspice.read_wave(workdir / f"{name}.txt")
@@ -392,7 +392,7 @@ def pin_capacitance(fn, top, ports, net, corner, edges, slews, win, vdd, workdir
         f"* Avens characterization: {top}, corner {corner}: the pin charge at {LOAD * 1e15:g} fF, {len(edges)} instances",
         *setup(corner, net),
         *lines, breakpoints(starts, [slews[-1]], win), *meas, saves(meas, probes),
-        ".control", f"tran {win / STEPS:.6g} {starts[-1] + win:.6g}", ".endc", ".end", ""])
+        ".control", f"tran {win / STEPS:.9g} {starts[-1] + win:.9g}", ".endc", ".end", ""])
     m, _ = ngspice.simulate(deck, workdir, f"pins_{corner}")
     for j, s in enumerate(edges):
         for e in (0, 1):
@@ -541,7 +541,7 @@ def leakage_instances(fn, ports, top, vdd, stop):
                 if h is not None:
                     lines.append(f".nodeset v(lo{n}_{o})={vdd * h:g}")
             lines.append(f"XL{n} " + " ".join(node[p] for p in ports) + f" {top}")
-            meas.append(f".meas tran l{n} AVG i(VL{n}) FROM={0.9 * stop:.6g} TO={stop:.6g}")
+            meas.append(f".meas tran l{n} AVG i(VL{n}) FROM={0.9 * stop:.9g} TO={stop:.9g}")
     return lines, meas, states
 
 
@@ -631,7 +631,7 @@ def disable_instance(j, top, ports, fn, pin, side, out, slew, t_e, vdd):
         if o != out:
             lines.append(f"CL{j}_{o} o{j}_{o} 0 {LOAD:g}")
     ramp = slew / (SLEW_HI - SLEW_LO)
-    lines.append(f"VI{j} i{j} 0 PWL(0 {vdd} {t_e:.6g} {vdd} {t_e + ramp:.6g} 0)")
+    lines.append(f"VI{j} i{j} 0 PWL(0 {vdd} {t_e:.9g} {vdd} {t_e + ramp:.9g} 0)")
     lines.append(f"XC{j} " + " ".join(node[p] for p in ports) + f" {top}")
     return lines, []
 
@@ -724,20 +724,20 @@ def instance(j, top, ports, fn, pin, side, edges, cl, starts, win, vdd, charge=F
             new = vdd if e % 2 == 0 else 0.0
             pts += [(starts[e], level), (starts[e] + ramp, new)]
             level = new
-    lines.append(f"VI{j} i{j} 0 PWL(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in pts) + ")")
+    lines.append(f"VI{j} i{j} 0 PWL(" + " ".join(f"{t:.9g} {v:.4g}" for t, v in pts) + ")")
     lines.append(f"XC{j} " + " ".join(node[p] for p in ports) + f" {top}")
     kmax = max(k for k, _ in edges)
     for e in windows:
         # the supply's charge over the window, and its current at the window's start and end (the static
         # current of the state before and after the edge: leakage, booked apart from the internal energy)
-        meas += [f".meas tran e{j}_{e} INTEG i(VD{j}) FROM={starts[e]:.6g} TO={starts[e] + win:.6g}",
-                 f".meas tran sa{j}_{e} FIND i(VD{j}) AT={starts[e]:.6g}",
-                 f".meas tran sb{j}_{e} FIND i(VD{j}) AT={starts[e] + win - win / 1000:.6g}"]
+        meas += [f".meas tran e{j}_{e} INTEG i(VD{j}) FROM={starts[e]:.9g} TO={starts[e] + win:.9g}",
+                 f".meas tran sa{j}_{e} FIND i(VD{j}) AT={starts[e]:.9g}",
+                 f".meas tran sb{j}_{e} FIND i(VD{j}) AT={starts[e] + win - win / 1000:.9g}"]
         if charge and e // 2 == kmax:
             a, b = starts[e], starts[e] + win
-            meas += [f".meas tran q{j}_{e % 2} INTEG i(VI{j}) FROM={a:.6g} TO={b:.6g}",
-                     f".meas tran qa{j}_{e % 2} FIND i(VI{j}) AT={a:.6g}",
-                     f".meas tran qb{j}_{e % 2} FIND i(VI{j}) AT={b - win / 1000:.6g}"]
+            meas += [f".meas tran q{j}_{e % 2} INTEG i(VI{j}) FROM={a:.9g} TO={b:.9g}",
+                     f".meas tran qa{j}_{e % 2} FIND i(VI{j}) AT={a:.9g}",
+                     f".meas tran qb{j}_{e % 2} FIND i(VI{j}) AT={b - win / 1000:.9g}"]
     return lines, meas
 
 

@@ -85,7 +85,7 @@ def _ramp(slew):
 
 
 def _pwl(pts):
-    return "PWL(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in pts) + ")"
+    return "PWL(" + " ".join(f"{t:.9g} {v:.4g}" for t, v in pts) + ")"
 
 
 def _wave(v0, edges):
@@ -303,7 +303,7 @@ def characterize(cell, lib, corner, fn, pex, workdir, vdd=VDD, slews=None, loads
         f"VMRST mrst 0 PWL(0 1 {win:.7g} 1 {win + 1e-12:.7g} 0)", ".model msw sw vt=0.5 vh=0 ron=100 roff=1e16",
         *dk.lines, breakpoints(starts, slews, win), *dk.meas, saves(dk.meas, dk.probes),
         ".control", "set wr_singlescale",
-        "set wr_vecnames", f"tran {win / TSTEPS:.6g} {stop:.6g}", "wrdata wave.txt " + " ".join(dk.probes),
+        "set wr_vecnames", f"tran {win / TSTEPS:.9g} {stop:.9g}", "wrdata wave.txt " + " ".join(dk.probes),
         ".endc", ".end", ""])
     m, _ = ngspice.simulate(deck, workdir, f"char_{corner}")
     w = ngspice.read_wave(Path(workdir) / "wave.txt")
@@ -422,7 +422,7 @@ def _constraint_cases(fn, slews, win, vdd, nominal, points, q, ports, top):
                     else:
                         c = [(0, vdd), (tc - rc / 2, vdd), (tc + rc / 2, 0)]
                     lines += [f".param x{j}=0", f"VC{j} c{j} 0 {_pwl(c)}",
-                              f"VN{j} n{j} 0 PWL(0 {old} {{{tc - rd / 2:.6g}+x{j}}} {old} {{{tc + rd / 2:.6g}+x{j}}} {new})"]
+                              f"VN{j} n{j} 0 PWL(0 {old} {{{tc - rd / 2:.9g}+x{j}}} {old} {{{tc + rd / 2:.9g}+x{j}}} {new})"]
                     key = "rise" if rise else "fall"
                     if what == "setup":
                         # the nominal delay, from the reference in this run (the same netlist and numerics: at ss
@@ -433,14 +433,14 @@ def _constraint_cases(fn, slews, win, vdd, nominal, points, q, ports, top):
                         lines += [f"VD{jr} p{jr} 0 {vdd}", f"VC{jr} c{jr} 0 {_pwl(c)}", f"VN{jr} n{jr} 0 {_pwl(dref)}",
                                   f"CL{jr} o{jr}_{q} 0 {LOAD:g}", f"XC{jr} {_nodes(ports, fn, jr, f'c{jr}', f'n{jr}')} {top}"]
                         if ff:
-                            ref = f"FROM={tc - rc / 2:.6g} TO={tend:.6g}"
+                            ref = f"FROM={tc - rc / 2:.9g} TO={tend:.9g}"
                             chk = f"1.1 * r{j} - {0.1 * tc:.7g}"
-                            at = f"{tc + 1.1 * nominal['rising_edge'][key][ci]:.6g}"
+                            at = f"{tc + 1.1 * nominal['rising_edge'][key][ci]:.9g}"
                         else:
-                            ref = f"FROM={tr:.6g} TO={tc - rc / 2:.6g}"
+                            ref = f"FROM={tr:.9g} TO={tc - rc / 2:.9g}"
                             chk = f"{tc:.7g} + 1.1 * (r{j} - {tr + rd / 2:.7g}) + $mid{j}"
-                            at = f"{{{tc + 1.1 * nominal['combinational'][key][di]:.6g}+x{j}}}"
-                        lines.append(f"VB{j} b{j} 0 PWL(0 0 {at} 0 {tend:.6g} 0)")
+                            at = f"{{{tc + 1.1 * nominal['combinational'][key][di]:.9g}+x{j}}}"
+                        lines.append(f"VB{j} b{j} 0 PWL(0 0 {at} 0 {tend:.9g} 0)")
                     # the search range: both edges' half ramps and three of the slowest delay, at most SPAN windows
                     r = min(SPAN * win, rc / 2 + rd / 2 + 3 * dmax)
                     # setup passes at the early end (lo), hold at the late end (hi)
@@ -469,11 +469,11 @@ def _pulse_cases(fn, slews, win, vdd, j0):
                 c = [(0, vdd), (0.3 * win, vdd), (0.3 * win + fast, 0)]
             else:                               # capture old, D to new while high, then the low pulse and the capture
                 c = [(0, 0), (0.1 * win, 0), (0.1 * win + fast, vdd)]
-            pulse = (f"{tc - fast / 2:.6g} {lo:g} {tc + fast / 2:.6g} {hi:g} "
-                     f"{{{tc - fast / 2:.6g}+x{j}}} {hi:g} {{{tc + fast / 2:.6g}+x{j}}} {lo:g}")
+            pulse = (f"{tc - fast / 2:.9g} {lo:g} {tc + fast / 2:.9g} {hi:g} "
+                     f"{{{tc - fast / 2:.9g}+x{j}}} {hi:g} {{{tc + fast / 2:.9g}+x{j}}} {lo:g}")
             lines += [f".param x{j}={PULSE_SPAN * win:g}",
-                      f"VC{j} c{j} 0 PWL(" + " ".join(f"{t:.6g} {v:g}" for t, v in c) + f" {pulse})",
-                      f"VN{j} n{j} 0 PWL(0 {old} {0.5 * win:.6g} {old} {0.5 * win + fast:.6g} {new})"]
+                      f"VC{j} c{j} 0 PWL(" + " ".join(f"{t:.9g} {v:g}" for t, v in c) + f" {pulse})",
+                      f"VN{j} n{j} 0 PWL(0 {old} {0.5 * win:.9g} {old} {0.5 * win + fast:.9g} {new})"]
             cases.append({"j": j, "what": kind, "rise": rise, "lo": fast, "hi": PULSE_SPAN * win, "pass": "hi"})
     return lines, cases
 
@@ -503,18 +503,18 @@ def bisections(top, fn, net, ports, corner, slews, win, vdd, nominal, workdir, p
         if cs["what"] == "setup":
             return [f"{prefix}meas tran r{j} {cs['ref']}", f"{prefix}let tchk = {cs['chk']}",
                     f"{prefix}meas tran a{j} FIND {o} AT=$&tchk",
-                    f"{prefix}meas tran b{j} FIND {o} AT={tend - win / 100:.6g}",
+                    f"{prefix}meas tran b{j} FIND {o} AT={tend - win / 100:.9g}",
                     f"{prefix}let ok{j} = " + (f"(a{j} gt {half:g}) and (b{j} gt {hi10:g})" if rise
                                                else f"(a{j} lt {half:g}) and (b{j} lt {lo10:g})")]
         if cs["what"] == "hold":
             ext = "MAX" if rise else "MIN"
-            return [f"{prefix}meas tran a{j} {ext} {o} FROM={tc - win / 4:.6g} TO={tend - win / 100:.6g}",
+            return [f"{prefix}meas tran a{j} {ext} {o} FROM={tc - win / 4:.9g} TO={tend - win / 100:.9g}",
                     f"{prefix}let ok{j} = " + (f"a{j} lt {lo10:g}" if rise else f"a{j} gt {hi10:g}")]
-        return [f"{prefix}meas tran a{j} FIND {o} AT={tend - win / 100:.6g}",
+        return [f"{prefix}meas tran a{j} FIND {o} AT={tend - win / 100:.9g}",
                 f"{prefix}let ok{j} = " + (f"a{j} gt {(1 - RAIL) * vdd:g}" if rise else f"a{j} lt {RAIL * vdd:g}")]
 
     rel, floor = RESOLUTION
-    tran = f"tran {win / 2000:.6g} {tend:.6g} 0 {min(win / MAXSTEP, _ramp(max(slews)) / RAMP_STEPS):.6g}"
+    tran = f"tran {win / 2000:.9g} {tend:.9g} 0 {min(win / MAXSTEP, _ramp(max(slews)) / RAMP_STEPS):.9g}"
     body = [f"set lo{cs['j']} = {cs['lo']:g}\nset hi{cs['j']} = {cs['hi']:g}\nset dn{cs['j']} = 0" for cs in cases]
     body += [f"repeat {MAXITER + 1}", "  let nd = 0"]
     for cs in cases:

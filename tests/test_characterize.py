@@ -121,3 +121,23 @@ def test_disable_delay_is_the_last_fall_through_10_percent():
     # a driver that never lets go is an error, not a number
     with pytest.raises(Exception):
         disable_delay({"time": t, "v(io0)": [10.0] * len(t)}, 0, 1e-9, 10e-9, 99e-9)
+
+
+def test_extraction_is_written_in_a_fixed_order():
+    """Magic writes the same parasitics under other names and in another order from run to run; the
+    extraction wrapper writes them in one order, so a characterization repeats to the last digit: the built
+    netlist is already in that order, and the same netlist shuffled and renamed comes out the same text."""
+    import random
+    import re
+    from avens.verify.magic import in_fixed_order
+    from avens import ROOT
+    text = (ROOT / "build/avens_s8/nand2_1/pex/avens_s8__nand2_1_pex.spice").read_text()
+    assert in_fixed_order(text) == text
+    lines = text.splitlines()
+    head = next(i for i, x in enumerate(lines) if x.startswith(".subckt")) + 1
+    tail = next(i for i, x in enumerate(lines) if x.startswith(".ends"))
+    body = lines[head:tail]
+    random.Random(1).shuffle(body)
+    body = [re.sub(r"^C\d+", f"C{900 - k}", x) for k, x in enumerate(body)]
+    shuffled = "\n".join(lines[:head] + body + lines[tail:]) + "\n"
+    assert shuffled != text and in_fixed_order(shuffled) == text

@@ -86,4 +86,34 @@ select top cell
     out = _magic(script, workdir, workdir / f"magic_{name}.log")
     if not outp.exists() or ".subckt" not in outp.read_text():
         raise AvensError(f"magic extraction of {top} wrote no netlist: {tail(out)}")
+    outp.write_text(in_fixed_order(outp.read_text()))
     return outp
+
+
+def in_fixed_order(netlist):
+    """The netlist with each subcircuit's element lines sorted by what follows the element's name
+    (continuation lines joined first), the parasitic R and C renumbered in that order.  Magic writes the
+    same elements under other names and in another order from run to run (avens_s8 nand2_1: 15 of its 39
+    capacitors); the order sets the simulator's equation order and so the fourth digit of a near-zero
+    figure (nand2_1's internal power at tt -40 C: 0.009364 in one build, 0.009354 in the next)."""
+    res, body = [], None
+    for line in netlist.replace("\n+", " ").splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            res.append(line)
+            body = []
+        elif low.startswith(".ends") and body is not None:
+            count = {}
+            for f in sorted((x.split() for x in body), key=lambda f: (f[0][0].upper(), f[1:])):
+                k = f[0][0].upper()
+                if k in "CR":                 # parasitics renamed in order, so two runs write the same text
+                    f[0] = f"{k}{count.setdefault(k, 0)}"
+                    count[k] += 1
+                res.append(" ".join(f))
+            res.append(line)
+            body = None
+        elif body is not None and line.strip() and not line.lstrip().startswith("*"):
+            body.append(line)
+        else:
+            res.append(line)
+    return "\n".join(res) + "\n"
