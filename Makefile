@@ -73,6 +73,11 @@ ifneq ($(filter avens_s8,$(SLICES)),)
 $(foreach c,$(CELLS),$(foreach s,$(filter-out avens_s8,$(SLICES)),$(eval build/$(s)/$(c)/result.json: | build/avens_s8/$(c)/result.json)))
 endif
 
+# a restored cell's proof reads the extraction of its Schmitt buffers in the same slice (flow.buffer_pex):
+# each buffer is verified first, and a new buffer proves the cell again
+RESTORES = $(shell $(PY) -m avens cells --restored)
+$(foreach s,$(SLICES),$(foreach p,$(RESTORES),$(eval build/$(s)/$(word 1,$(subst :, ,$(p)))/result.json: build/$(s)/$(word 2,$(subst :, ,$(p)))/result.json)))
+
 verify: $(PY)
 	$(MAKE) --no-print-directory results
 
@@ -146,7 +151,7 @@ report: verify
 # the routed block of a slice (build/blocks/<slice>/result.json): synthesis, OpenROAD, sign-off; it
 # uses the cells' GDS and verdicts, hence their results, and the committed LEF and Liberty
 BLOCKS   = $(foreach s,$(SLICES),build/blocks/$(s)/result.json)
-build/blocks/%/result.json: $(SOURCES) flow/block.tcl tests/cases/block.v lef/%.lef libs/%/lib/$$*__tt_025C_0v50.lib \
+build/blocks/%/result.json: $(SOURCES) flow/block.tcl flow/constraints.toml tests/cases/block.v lef/%.lef libs/%/lib/$$*__tt_025C_0v50.lib \
 		libs/%/lib/$$*__ss_025C_0v50.lib $$(foreach c,$$(CELLS),build/$$*/$$(c)/result.json)
 	$(PY) -m avens block $* || true
 

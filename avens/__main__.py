@@ -1,5 +1,5 @@
-"""python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | longchannel [SLICE... | --report] | char CELL SLICE CORNER | libcheck SLICE CORNER [CELL...] | libcheck-report | views [--corners CORNER... --] SLICE... | views --cells CELL... -- SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare [CELL... SLICE...] | compare-energy [SLICE...] | ripple CELL SLICE | devices | lef SLICE... | pinaccess SLICE... | sizing | vdd | block SLICE | blocks SLICE... | cells | abut SLICE [--seed N] | area | sizes | retarget
-   | stacks [--failing] | stack NAME SLICE | stack kit VDD | stacks-report SLICE... | not-met [--print] | release"""
+"""python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | longchannel [SLICE... | --report] | char CELL SLICE CORNER | libcheck SLICE CORNER [CELL...] | libcheck-report | views [--corners CORNER... --] SLICE... | views --cells CELL... -- SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare [CELL... SLICE...] | compare-energy [SLICE...] | ripple CELL SLICE | devices | lef SLICE... | pinaccess SLICE... | sizing | vdd | block SLICE | blocks SLICE... | cells [--restored] | abut SLICE [--seed N] | area | sizes | retarget
+   | stacks [--failing] | stack NAME SLICE | stack kit VDD | stacks-report SLICE... | not-met [--print] | gates | release"""
 import json
 import sys
 
@@ -32,7 +32,12 @@ def main(argv):
     if cmd == "sizing":
         from . import sizing
         return sizing.main()
-    if cmd == "cells":
+    if cmd == "cells":                        # --restored: CELL:BUFFER for each Schmitt buffer a cell's proof reads
+        if args == ["--restored"]:
+            print(" ".join(f"{c}:{b}" for c in CELLS for b in sorted(set(function(c).get("restore", {}).values()))))
+            return 0
+        if args:
+            raise AvensError("usage: python -m avens cells [--restored]")
         print(" ".join(CELLS))
         return 0
     if cmd in ("verify", "gds"):
@@ -193,7 +198,8 @@ def main(argv):
         print(f"{args[0]} seed {seed}: {r['logic']} logic instances, Magic {r['magic']['count']} "
               f"({_why(r['magic'])}), KLayout {r['klayout']['count']} ({_why(r['klayout'])}), "
               f"{r['seconds']['total']} s")
-        return 0 if r["magic"]["count"] == 0 and r["klayout"]["count"] == 0 else 1
+        from .gates import drc_ok
+        return 0 if drc_ok(r["magic"]["count"]) and drc_ok(r["klayout"]["count"]) else 1
     if cmd == "block":
         from . import block
         from .slices import get_slice
@@ -320,6 +326,13 @@ def main(argv):
         if args:
             print(path.read_text(), end="")
         print(f"{path.relative_to(notmet.ROOT)}: {len(rows)} rows not met")
+        return 0
+    if cmd == "gates":                        # reports/gates.md: every gate, its limit and its tests
+        from . import gates
+        if args:
+            raise AvensError("usage: python -m avens gates")
+        gates.PATH.write_text(gates.report())
+        print(f"{gates.PATH.relative_to(gates.PATH.parent.parent)}: {len(gates.GATES)} gates")
         return 0
     if cmd == "release":
         from . import release

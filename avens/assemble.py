@@ -11,10 +11,10 @@ from . import AvensError
 from .slices import get_slice
 from .compact import layout as build
 from .export.gds import STAMP, to_gdstk
+from .gates import LATCHUP_UM
 
 
-LU = 15.0                # um: the kit's latch-up distance from any diffusion to its tap (Magic LU.2, LU.3)
-LU_ABUT = LU - 1.0       # cells wider than this meet their mirror through a tap
+LU_ABUT = LATCHUP_UM - 1.0       # cells wider than this meet their mirror through a tap
 
 
 class Assembly:

@@ -11,11 +11,13 @@ import json
 import random
 import re
 import time
+import tomllib
 from pathlib import Path
 
 from . import AvensError, ROOT
 from .cells import CELLS
 from .checks import subckt_ports
+from .gates import borrow_ok, drc_ok, reads_high, slack_ok
 from .verify import icarus, klayout, magic, netgen, ngspice, openroad, sta, xschem, yosys
 from .verify.openroad import TECH_LEF
 from .verify._run import pdk_root
@@ -23,13 +25,34 @@ from .verify._run import pdk_root
 DESIGN = ROOT / "tests" / "cases" / "block.v"
 TOP = "blk"
 VDD = 0.5
-LOAD_F = 5e-15                   # on every block output, as for the cells
-# clock period per corner: the library's slowest cells (pass-device levels settle on leakage) need
-# 20 us at tt and 200 us at ss (cells/__init__.py WEAK) on the hand-instantiated combinational outputs;
-# STA times the same clock.  Each cycle: inputs change at the falling edge (t = k PERIOD), the clock
-# rises at half the period, the outputs are read just before the next falling edge.
-PERIOD = {"tt": 20e-6, "ss": 200e-6}
-CLOCK = "clk"
+# the block's timing constraints, one file (issue 26): the clock per corner, the simulation's edges, the
+# output load, the SDC's uncertainty and derates, the RC corner of each timing corner
+CONSTRAINTS = ROOT / "flow" / "constraints.toml"
+
+
+def constraints(path=CONSTRAINTS):
+    """flow/constraints.toml as read (tomllib)."""
+    with open(path, "rb") as f:
+        return tomllib.load(f)
+
+
+_C = constraints()
+CLOCK = _C["block"]["clock_port"]
+STA_CORNERS = tuple(_C["corner"])
+# clock period per corner: the library's slowest cells (pass-device levels settle on leakage) need it
+# (cells/__init__.py WEAK) on the hand-instantiated combinational outputs; STA times the same clock.  Each
+# cycle: inputs change at the falling edge (t = k PERIOD), the clock rises at half the period, the outputs
+# are read just before the next falling edge.
+PERIOD = {c: v["period_us"] / 1e6 for c, v in _C["corner"].items()}
+EDGE = _C["block"]["sim_edge_fraction"]                           # the simulation's edges, 0-100%, x PERIOD
+LOAD_F = {c: v["load_ff"] / 1e15 for c, v in _C["corner"].items()}   # on every block output, as for the cells
+
+
+def rc_rules(rc):
+    """The kit's OpenRCX rule file of an RC corner (flow/constraints.toml [rc])."""
+    return pdk_root() / _C["rc"]["rules"].format(rc=rc)
+
+
 SIM_CORNERS = ("tt", "ss")
 VECTORS = 8
 SEED = 13
@@ -180,7 +203,7 @@ def rtl_sim(lib, source, mod, vecs, workdir):
 def spice_sim(pex, ins, outs, vecs, corner, workdir):
     """ngspice on the extracted block (C extraction), 25 C, VDD 0.5 V, one clock cycle of PERIOD per
     vector: the vector applied at the clock's falling edge (k PERIOD), the clock rising at half the cycle
-    and falling again at its end (edges of PERIOD/1000), LOAD_F on every output, every output read two
+    and falling again at its end (edges of EDGE x PERIOD), LOAD_F on every output, every output read two
     edge times before the falling edge.  Returns [{output: volts}] per cycle."""
     ports = subckt_ports(pex, TOP)
     node = {p: f"n{k}" for k, p in enumerate(ports)}
@@ -188,7 +211,7 @@ def spice_sim(pex, ins, outs, vecs, corner, workdir):
     missing = [p for p in ins + outs + [CLOCK] if p not in node]
     if missing:
         raise AvensError(f"the extracted block has no port for {', '.join(missing)}")
-    per, edge = PERIOD[corner], PERIOD[corner] / 1000
+    per, edge = PERIOD[corner], PERIOD[corner] * EDGE
     lines = [f"* {TOP} extracted, {corner}", f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {corner}",
              f".include {Path(pex).resolve()}", f"Vdd vpwr 0 {VDD}",
              f"Xdut {' '.join(node[p] for p in ports)} {TOP}"]
@@ -202,7 +225,7 @@ def spice_sim(pex, ins, outs, vecs, corner, workdir):
         clk += [f"{(k + 0.5) * per:.9g} 0", f"{(k + 0.5) * per + edge:.9g} {VDD}",
                 f"{(k + 1) * per - edge:.9g} {VDD}", f"{(k + 1) * per:.9g} 0"]
     lines.append(f"V{node[CLOCK]} {node[CLOCK]} 0 PWL({' '.join(clk)})")
-    lines += [f"C{node[o]} {node[o]} 0 {LOAD_F}" for o in outs]
+    lines += [f"C{node[o]} {node[o]} 0 {LOAD_F[corner]}" for o in outs]
     meas = [f".meas tran v_{node[o]}_{k} FIND v({node[o]}) AT={(k + 1) * per - 2 * edge:.9g}"
             for k in range(len(vecs)) for o in outs]
     # max step PERIOD/50: the levels read agree within 6 mV with PERIOD/200 at 2.3x the speed
@@ -217,7 +240,7 @@ def compare(expect, volts):
     bad, worst = [], 0.0
     for k, (e, v) in enumerate(zip(expect, volts)):
         for o, x in e.items():
-            got = int(v[o] > VDD / 2)
+            got = int(reads_high(v[o], VDD))
             if x not in (0, 1) or got != x:
                 bad.append((k, o, x, round(v[o], 3)))
             else:
@@ -298,7 +321,12 @@ def _run(lib, d, t0):
     net, js, counts = yosys.synth([src], TOP, liberty.lib_path(lib, "tt"), d / "synth")
     res["cells"] = counts
     lap("synthesis")
-    pr = openroad.place_route(net, TOP, lib, d / "pnr", clock_port=CLOCK, clock_period=PERIOD["tt"] * 1e9)
+    # CTS builds the tt clock (its SDC); OpenRCX extracts every RC corner a timing corner names
+    rcs = {v["rc_corner"] for v in _C["corner"].values()}
+    pr = openroad.place_route(net, TOP, lib, d / "pnr", clock_port=CLOCK,
+                              sdc=sta.write_sdc(_C["corner"]["tt"], d / "pnr" / f"{TOP}.sdc", CLOCK),
+                              rc_rules={rc: rc_rules(rc) for rc in sorted(rcs)})
+    res["spef"] = {rc: str(f) for rc, f in pr["spef"].items()}
     placed = _placed(pr["def"])
     res["placed"] = placed
     res["missing_cells"] = sorted(c for c in CELLS if f"{lib}__{c}" not in placed)
@@ -313,8 +341,12 @@ def _run(lib, d, t0):
     ref, _ = reference(routed, TOP, subckts(lib, d / "lvs"), d / "lvs" / f"{TOP}_ref.spice")
     res["lvs"] = lvs(gds, ref, d / "lvs")
     lap("LVS")
-    res["sta"] = {c: sta.check(pr["verilog"], TOP, liberty.lib_path(lib, c), PERIOD[c] * 1e9, d / "sta", spef=pr["spef"],
-                               clock_port=CLOCK, load_ff=LOAD_F * 1e15, tag=f"sta_{c}") for c in ("tt", "ss")}
+    # each timing corner under its own SDC (flow/constraints.toml) with the SPEF of its RC corner
+    res["sta"] = {c: sta.check(pr["verilog"], TOP, liberty.lib_path(lib, c), _C["corner"][c], d / "sta",
+                               spef=pr["spef"][_C["corner"][c]["rc_corner"]], clock_port=CLOCK, tag=f"sta_{c}")
+                  for c in STA_CORNERS}
+    for c, s in res["sta"].items():
+        s["rc_corner"] = _C["corner"][c]["rc_corner"]
     lap("STA")
     mod = json.loads(Path(js).read_text())["modules"][TOP]
     ins, outs = _ports(mod)
@@ -339,10 +371,19 @@ def _run(lib, d, t0):
     return res
 
 
+def timing_ok(s):
+    """One corner's OpenSTA result against the gates: setup and hold slack, the flip-flops' own setup slack
+    (the worst setup path ends at the latch, whose slack is 0 while it borrows), and the latch's borrow
+    within the timer's max time borrow."""
+    return bool(slack_ok(s["setup_ns"]) and slack_ok(s["hold_ns"])
+                and (s.get("ff_setup_ns") is None or slack_ok(s["ff_setup_ns"]))
+                and (not s.get("borrow_ns") or borrow_ok(*s["borrow_ns"])))
+
+
 def ok(res):
-    return bool(not res["missing_cells"] and res["route"]["violations"] == 0 and res["drc"]["magic"]["count"] == 0
-                and res["drc"]["klayout"]["count"] == 0 and res["lvs"]["ok"]
-                and all(s["setup_ns"] >= 0 and s["hold_ns"] >= 0 for s in res["sta"].values())
+    return bool(not res["missing_cells"] and drc_ok(res["route"]["violations"]) and drc_ok(res["drc"]["magic"]["count"])
+                and drc_ok(res["drc"]["klayout"]["count"]) and res["lvs"]["ok"]
+                and all(timing_ok(s) for s in res["sta"].values())
                 and all(s["ok"] for s in res["sim"].values()))
 
 
@@ -400,15 +441,21 @@ def report(libs):
          "Flow (`flow/block.tcl`, plain OpenROAD Tcl): floorplan on the slice SITE with the kit's tech LEF and",
          "`lef/<slice>.lef`, rows alternately N / FS sharing rails, taps, power grid (met1 rails, met4 straps and a",
          "met3/met4 ring), global placement, detailed placement, CTS (TritonCTS, the library's `clkbuf_1` as root and",
-         "tree buffer, no dummy loads, then placement legalised again), fills, global and detailed routing (met1-met4).",
+         "tree buffer, no dummy loads, on the tt SDC's clock, then placement legalised again), fills, global and detailed",
+         "routing (met1-met4), then OpenRCX on the detailed routes with the kit's rule file of each RC corner (one SPEF each).",
          "Sign-off: the cells' GDS merged into the routed DEF by KLayout (the kit's layer map), Magic `drc(full)` on the",
          "flattened block and the kit's KLayout deck (feol, beol, offgrid, floating_met), netgen LVS of Magic's",
          "extraction against the routed netlist (the synthesised one plus the clock buffers) whose cells are their",
-         "hand-drawn xschem schematics, OpenSTA at 0.5 V tt and ss with the Liberty and the global-route parasitics on",
-         f"the real clock at `{CLOCK}` (period 20 us at tt, 200 us at ss, rising at half the period, clock tree delays",
-         "propagated; inputs launched and outputs captured at its falling edge, as in the simulation; 5 fF per output),",
+         "hand-drawn xschem schematics, OpenSTA at 0.5 V tt and ss with the Liberty, each corner's SDC written from",
+         "`flow/constraints.toml` and the SPEF of its RC corner, on the real clock at `{}` (".format(CLOCK)
+         + "; ".join(f"{c}: period {_us(PERIOD[c])}, input transition {v['input_transition_ns']:g} ns, "
+                     f"load {v['load_ff']:g} fF, clock uncertainty {v['clock_uncertainty_ns']:g} ns, timing derate "
+                     f"{v['derate_early']:g} early / {v['derate_late']:g} late, RC {v['rc_corner']}"
+                     for c, v in _C["corner"].items()) + ";",
+         "rising at half the period, clock tree delays propagated; inputs launched and outputs captured at its falling",
+         "edge, as in the simulation),",
          f"and ngspice on Magic's C extraction of the block for {VECTORS} clock cycles at the same period: a seeded",
-         "vector of every input applied at each falling edge, the clock rising at half the cycle, every output (5 fF)",
+         "vector of every input applied at each falling edge, the clock rising at half the cycle, every output (the same load)",
          "read just before the next falling edge (1 above VDD/2), compared cycle by cycle with Icarus on the RTL (the",
          "library's Verilog for the hand-instantiated cells) clocked the same way. The period is set by the library's",
          "slowest cells, the pass-device ones whose levels settle on leakage (the flip-flop alone would run at about",

@@ -37,6 +37,7 @@ from . import AvensError, ROOT
 from .cells import function
 from .corners import PROOF, factor, model, pace, temp
 from .checks import LOAD, VDD, _cross, complemented, gray_vectors, independent, subckt_ports
+from .gates import SPOT, spot_ok
 from .verify import icarus, ngspice
 from .verify._run import pdk_root
 
@@ -780,9 +781,9 @@ def run(cell, lib, corner):
         rows = self_check(cell, lib, corner, data)
         data["self_check"] = rows
         bad = max(rows, key=lambda r: r[4], default=None)
-        if bad and bad[4] > 0.10:
+        if bad and not spot_ok(bad[4]):
             data["error"] = (f"its tables miss the cell between grid points: {bad[0]} {bad[1]} simulated "
-                             f"{bad[2] * 1e9:.4g} ns, interpolated {bad[3] * 1e9:.4g} ns ({bad[4]:.1%} > 10%, SPEC 6)")
+                             f"{bad[2] * 1e9:.4g} ns, interpolated {bad[3] * 1e9:.4g} ns ({bad[4]:.1%} > {SPOT:.0%}, SPEC 6)")
     p = ROOT / "build" / lib / cell / "char" / f"{corner}.json"
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(json.dumps(data, indent=1))

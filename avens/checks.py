@@ -4,6 +4,7 @@ from pathlib import Path
 from string import Template
 
 from . import AvensError, ROOT
+from .gates import FULL_SWING, HYSTERESIS, REDUCED_SWING, TIE_LOAD_OHM, clock_expr, hysteresis_ok, level_ok, reads_high
 from .corners import deck_args
 from .verify import icarus, ngspice
 from .verify._run import pdk_root
@@ -131,20 +132,18 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, rest
                 fails.append(f"vector {k} {v}: model {o}={want}")
                 continue
             lv = levels[o]
-            margin = 0.20 if fn.get("swing") == "reduced" else 0.05      # SPEC 4.3
+            margin = REDUCED_SWING if fn.get("swing") == "reduced" else FULL_SWING      # SPEC 4.3
             if want == 1:
                 lv["high"] = val if lv["high"] is None else min(lv["high"], val)
-                ok = val >= (1 - margin) * vdd
             else:
                 lv["low"] = val if lv["low"] is None else max(lv["low"], val)
-                ok = val <= margin * vdd
-            if not ok:
+            if not level_ok(val, want, margin, vdd):
                 fails.append(f"vector {k} {''.join(str(v[i]) for i in fn['inputs'])}: {o}={val:.3f} V, model {want}")
         if fn.get("adder"):                           # COUT = AB + (A^B)CIN, from the inputs alone
             a, b, ci = v["A"], v["B"], v["CIN"]
             want = (a & b) | ((a ^ b) & ci)
             val = m[f"v_cout_{k}"]
-            if (val >= 0.5 * vdd) != bool(want):
+            if reads_high(val, vdd) != bool(want):
                 fails.append(f"vector {k} {a}{b}{ci}: COUT={val:.3f} V but AB+(A^B)CIN={want}")
     delay, arc = worst_delay(wavecols, vecs, fn, T, vdd)
     energy = cycle_energy(wavecols, T, len(vecs), vdd, fn["inputs"])
@@ -205,8 +204,8 @@ def cycle_energy(w, T, n, vdd, inputs=()):
     return e / max(1, n - 1)
 
 
-def tie_dc(cell, lib, fn, netlist, workdir, corner, vdd=VDD, rload=1e9):
-    """Tie output with a stated load: rload to the opposite rail; must hold within 5% of its rail."""
+def tie_dc(cell, lib, fn, netlist, workdir, corner, vdd=VDD, rload=TIE_LOAD_OHM):
+    """Tie output with a stated load: rload to the opposite rail; must hold within FULL_SWING of its rail."""
     top = f"{lib}__{cell}"
     ports = subckt_ports(netlist, top)
     (o,) = fn["outputs"]
@@ -221,7 +220,7 @@ def tie_dc(cell, lib, fn, netlist, workdir, corner, vdd=VDD, rload=1e9):
     if not m:
         raise AvensError(f"ngspice printed no output level for {cell}")
     v = float(m.group(1))
-    ok = v >= 0.95 * vdd if high else v <= 0.05 * vdd
+    ok = level_ok(v, 1 if high else 0, FULL_SWING, vdd)
     return {"ok": ok, "fails": [] if ok else [f"{o}={v:.3f} V under {rload:g} ohm"],
             "levels": {o: {"high" if high else "low": v}}, "load": f"{rload / 1e6:g} Mohm to the other rail + 5 fF"}
 
@@ -258,9 +257,9 @@ def schmitt_dc(cell, lib, fn, netlist, workdir, corner, vdd=VDD):
     if "vih" not in m or "vil" not in m:
         raise AvensError(f"ngspice gave no VIH/VIL for {cell} at {corner}")
     width = m["vih"] - m["vil"]
-    ok = width >= 0.05 * vdd
+    ok = hysteresis_ok(width, vdd)
     return {"ok": ok, "vih": m["vih"], "vil": m["vil"], "width": width,
-            "fails": [] if ok else [f"hysteresis {width * 1000:.1f} mV < 5% of VDD"]}
+            "fails": [] if ok else [f"hysteresis {width * 1000:.1f} mV < {HYSTERESIS:.0%} of VDD"]}
 
 
 def rewire_pfet_body(netlist, top, port, out):
@@ -331,7 +330,7 @@ def clock_limit(cell, lib, fn, netlist, workdir, corner, vdd=VDD, steps=8):
                   f"BINV d 0 V = {vdd} - v(q)"]
         meas = [f"let t{i} = ({i + 1} + 0.5) * $mid - {tr:g}" for i in range(cycles)]
         meas += [f"meas tran v{i} FIND v(q) AT=$&t{i}" for i in range(cycles)]
-        good = " and ".join(f"(abs(v{i} - v{i - 1}) gt {0.9 * vdd:g})" for i in range(3, cycles))
+        good = clock_expr("ff", vdd, cycles)
         stop, lo = f"({cycles} + 1) * $mid", T / 20
     else:
         hi = T
@@ -342,7 +341,7 @@ def clock_limit(cell, lib, fn, netlist, workdir, corner, vdd=VDD, steps=8):
                   f"VDAT d 0 PWL(0 0 {2 * T:g} 0 {2 * T + tr:g} {vdd} {5 * T:g} {vdd} {5 * T + tr:g} 0)"]
         meas = [f"let t0 = 3 * {T:g} + $mid + {T:g}", f"let t1 = 6 * {T:g} + $mid + {T:g}",
                 "meas tran v0 FIND v(q) AT=$&t0", "meas tran v1 FIND v(q) AT=$&t1"]
-        good = f"(v0 gt {0.95 * vdd:g}) and (v1 lt {0.05 * vdd:g})"
+        good = clock_expr("latch", vdd)
         stop, lo = f"7 * {T:g} + 2 * $mid", T / 200
     # time step: a fraction of the clock (ff) or of the vector period (latch: the bench is 7 periods long
     # whatever the pulse; its edges are breakpoints)

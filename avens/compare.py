@@ -18,7 +18,7 @@ from . import AvensError, ROOT
 from .cells import FUNCTION, function
 from .checks import LOAD, leakage, logic_sim
 from .compact import layout
-from .requirements import AREA_RATIO, TOUR_ENERGY_TOL
+from .gates import AREA_RATIO, TOUR_ENERGY_TOL, area_ok, tour_ok
 from .slices import SLICES
 from .verify._run import pdk_root
 
@@ -115,10 +115,6 @@ def twin_ratios(lef_text=None):
             for cell, twin in TWINS.items() if cell in widths}
 
 
-def over_goal(ratio):
-    return ratio > AREA_RATIO + 1e-9
-
-
 def area_table():
     """Markdown: every cell's avens_s8 area now (the committed LEF), before (generator v1), and the kit
     twin's where there is one; the ratio to the twin against the 1.20 goal."""
@@ -145,7 +141,7 @@ def area_table():
         if cell in twins:
             twin, _, ka, ratio = twins[cell]
             out.append(f"| {cell} | {w:.2f} | {w * h:.2f} | {b} | {twin} | {ka:.2f} | {ratio:.2f} | "
-                       f"{'**over**' if over_goal(ratio) else 'ok'} |")
+                       f"{'ok' if area_ok(ratio) else '**over**'} |")
         else:
             out.append(f"| {cell} | {w:.2f} | {w * h:.2f} | {b} | - | - | - | - |")
     return out + [AREA_END]
@@ -391,11 +387,6 @@ def tour_energy(lib, corner, cell, workdir, path=None):
 ENERGY_BEGIN, ENERGY_END = "<!-- liberty energy -->", "<!-- /liberty energy -->"
 
 
-def energy_ok(ratio):
-    """The goal of issue 25: the Liberty's booking of the walk within TOUR_ENERGY_TOL of the bench's."""
-    return abs(ratio - 1) <= TOUR_ENERGY_TOL + 1e-12
-
-
 def adders_with_timing(lib, corner):
     """The adders (and ha) of OURS that a slice's Liberty at a corner times (not dont_use)."""
     from .export.liberty import dont_use, lib_path
@@ -427,7 +418,7 @@ def energy_rows(libs=None, jobs=None):
             lv = booked(tour_energy(lib, k, c, d))
         bench = r["energy_vdd_per_vector"]
         rows.append({"cell": c, "lib": lib, "corner": k, "bench": bench, "liberty": lv, "ratio": lv / bench,
-                     "ok": energy_ok(lv / bench)})
+                     "ok": tour_ok(lv / bench)})
     return rows
 
 

@@ -11,6 +11,7 @@ from .compact import layout as build
 from .corners import EXTRA, PROOF
 from .checks import body_ties, clock_limit, logic_sim, rewire_pfet_body, schmitt_dc, tie_dc
 from .export.gds import write
+from .gates import drc_ok
 from .rows import long_channel
 from .slices import get_slice
 from .verify import klayout, magic, netgen, originality
@@ -156,6 +157,6 @@ def restorers(fn, lib, workdir):
 
 
 def ok(res):
-    drc_ok = all(v["magic"]["count"] == 0 and v["klayout"]["count"] == 0 for v in res["drc"].values())
+    clean = all(drc_ok(v["magic"]["count"]) and drc_ok(v["klayout"]["count"]) for v in res["drc"].values())
     sim_ok = all(v["ok"] for v in res["sim"].values())
-    return bool(drc_ok and res["lvs"]["ok"] and sim_ok and res["original"]["ok"])
+    return bool(clean and res["lvs"]["ok"] and sim_ok and res["original"]["ok"])

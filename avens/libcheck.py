@@ -17,7 +17,8 @@ import time
 from pathlib import Path
 
 from . import AvensError, ROOT
-from .requirements import LIBERTY_ENTRIES, LIBERTY_TOL
+from .gates import LIBERTY_TOL
+from .requirements import LIBERTY_ENTRIES
 
 BENCH = ROOT / "tb" / "libbench.py"
 REPORT = ROOT / "reports" / "libcheck.md"

@@ -8,8 +8,8 @@ the kit's models are binned at 0.15, 0.18, 0.25, 0.5 um), extracted with R and C
 tt, 25 C (every single-input transition from every state, as the proof).  The cell's worst delay is the max
 over all of its arcs, so a device on an arc with slack against the critical one leaves it unchanged, and a
 device on the critical arc raises it.  A slot is off-critical when alone it raises the worst delay by at most
-THRESH and keeps every vector's level verdict; then all off-critical slots are drawn long together, and while
-that raises the worst delay by more than BUDGET, the slot that cost most alone goes back to 0.15 um.
+gates.LC_ALONE and keeps every vector's level verdict; then all off-critical slots are drawn long together, and while
+that raises the worst delay by more than gates.LC_TOGETHER, the slot that cost most alone goes back to 0.15 um.
 
 Width.  The cell is redrawn through the generator and the compactor at the same column count: a gate beside a
 diffusion contact cannot be longer than licon.11 allows on the 0.46 um column grid (0.18 um beside a centred
@@ -29,11 +29,10 @@ from pathlib import Path
 from . import AvensError, ROOT
 from .cells import CELLS, function
 from .checks import leakage, logic_sim
+from .gates import LC_ALONE, LC_TOGETHER, drc_ok, lc_alone_ok, lc_together_ok
 from .slices import SLICES, SOURCE
 
 STEPS = (250, 180)
-THRESH = 0.02
-BUDGET = 0.05
 CONDS = ("tt", "ss", "tt_100C", "ss_100C")
 WORK = ROOT / "build" / "lc"
 
@@ -97,7 +96,7 @@ def select(cell):
             ok, d, nf = _tt(cell, pex, work / f"{name}_{length}" / "sim")
             cost = d / d0 - 1 if d0 else 0.0
             rec["tried"].append({"l": length, "delay": d, "cost": cost, "ok": ok, "fails": nf})
-            if cost <= THRESH and nf <= nf0 and (ok or not ok0):
+            if lc_alone_ok(cost) and nf <= nf0 and (ok or not ok0):
                 rec["chosen"], rec["cost"] = length, cost
                 break
         trials.append(rec)
@@ -109,10 +108,10 @@ def select(cell):
         if pex is None:
             raise AvensError(f"{cell}: the chosen slots together are refused: {why}")
         ok, d, nf = _tt(cell, pex, work / "all" / "sim")
-        if d / d0 - 1 <= BUDGET and nf <= nf0 and (ok or not ok0):
+        if lc_together_ok(d / d0 - 1) and nf <= nf0 and (ok or not ok0):
             break
         worst = max(chosen, key=lambda k: chosen[k][2])
-        why = (f"together {100 * (d / d0 - 1):+.1f}% on the worst delay" if d / d0 - 1 > BUDGET else
+        why = (f"together {100 * (d / d0 - 1):+.1f}% on the worst delay" if not lc_together_ok(d / d0 - 1) else
                f"together {nf} failing vectors against {nf0}")
         next(t for t in trials if t["slot"] == worst)["dropped"] = why
         del chosen[worst]
@@ -186,7 +185,7 @@ def apply(cell, lib, rec):
         return {"lib": lib, "before": before, "after": None, "proof": None}
     res = verify(cell, lib, lengths=lengths_of(rec))
     after = measure(cell, lib, d / "lc" / "pex" / f"{lib}__{cell}_pex.spice", WORK / cell / lib / "after")
-    drc = all(v["magic"]["count"] == 0 and v["klayout"]["count"] == 0 for v in res["drc"].values())
+    drc = all(drc_ok(v["magic"]["count"]) and drc_ok(v["klayout"]["count"]) for v in res["drc"].values())
     return {"lib": lib, "before": before, "after": after,
             "proof": {"ok": res["ok"], "drc": drc, "lvs": res["lvs"]["verdict"], "lvs_ok": res["lvs"]["ok"],
                       "sim": all(v["ok"] for v in res["sim"].values())}}
@@ -246,7 +245,7 @@ def report(recs):
             "Made by `make longchannel` (`avens/longchannel.py`, whose docstring says how devices are picked). Leakage:",
             "DC operating point per input state, power from VDD and the input drivers, mean and worst state, in pW. Delay:",
             "the worst 50%-50% delay over every single-input transition from every state (extracted R+C, 5 fF), in ns.",
-            f"Off-critical: alone at most {THRESH:.0%} on the worst tt delay, together at most {BUDGET:.0%}. Before = the",
+            f"Off-critical: alone at most {LC_ALONE:.0%} on the worst tt delay, together at most {LC_TOGETHER:.0%}. Before = the",
             "library cell; after = the long-channel cell, proven like a library cell (DRC both decks, LVS with the",
             "new L, extracted simulation at tt and ss).", "",
             "| cell | slice | devices changed (row gate-net L um) | proof | " +

@@ -2,8 +2,8 @@
 
 Every figure the spec or an issue asks for that the library does not meet yet is one row: what, the
 measured value, the goal, the source (SPEC section or issue) and the command that re-measures it.  The
-goals are avens/requirements.py; the measured side is computed here from the build (build/...) and the
-committed views and reports, never typed: a row disappears only when its figure is met.  `make` and
+goals are avens/requirements.py and the limits avens/gates.py; the measured side is computed here from the
+build (build/...) and the committed views and reports, never typed: a row disappears only when its figure is met.  `make` and
 `make test` write it (`python -m avens not-met`), `.ci/run` prints it, `make release` refuses while it
 holds a row."""
 import json
@@ -11,7 +11,7 @@ import re
 from pathlib import Path
 
 from . import ROOT
-from . import requirements as req
+from . import gates, requirements as req
 from .cells import CELLS, function
 from .slices import ALL, SLICES, VARIANTS
 
@@ -72,7 +72,7 @@ def pins(short=None):
         for macro, ps in sorted(macros.items()):
             for p in ps:
                 out.append(_row("pins", f"{macro} pin {p.split(':')[0]}", p.split(": ", 1)[1],
-                                f">= {req.ACCESS_POINTS} legal met1 access points", "SPEC 4.1",
+                                f">= {gates.ACCESS_POINTS} legal met1 access points", "SPEC 4.1",
                                 f"python -m avens pinaccess {lib}"))
     return out
 
@@ -115,7 +115,7 @@ def liberty_bench(build=ROOT / "build"):
         lib = liberty.split("__", 1)[0]
         corner = _corner_of(liberty.split("__", 1)[1].removesuffix(".lib"))
         goal = ("the bench runs" if entry == "bench" else
-                f"within {req.LIBERTY_TOL[entry]:.0%} of the bench" if entry in req.LIBERTY_TOL else
+                f"within {gates.LIBERTY_TOL[entry]:.0%} of the bench" if entry in gates.LIBERTY_TOL else
                 "as the bench measures it")
         measured = (f"{n} of {of} values outside: " if of else "") + libcheck.describe(worst)
         out.append(_row("liberty", f"{liberty}: {cell} {entry}", measured, goal, "SPEC 10, issue 23",
@@ -127,28 +127,28 @@ def tour_energy(text=None):
     """Each adder whose Liberty books the comparison bench's walk beyond TOUR_ENERGY_TOL of the energy VDD
     delivers there (the committed table of reports/comparison.md), and each adder with timing in a slice's
     tt or ss Liberty that the table lacks (issue 25)."""
-    from .compare import adders_with_timing, committed_energy, energy_ok
+    from .compare import adders_with_timing, committed_energy
     got = {(r["cell"], r["lib"], r["corner"]): r for r in committed_energy(text)}
     out = []
     for lib in SLICES:
         for corner in ("tt", "ss"):
             for c in adders_with_timing(lib, corner):
                 r = got.get((c, lib, corner))
-                if r is None or not energy_ok(r["ratio"]):
+                if r is None or not gates.tour_ok(r["ratio"]):
                     out.append(_row("liberty", f"{lib}__{c} {corner}: the Liberty's energy over the walk",
                                     "not measured" if r is None else
                                     f"Liberty {r['liberty'] * 1e15:.4g} / bench {r['bench'] * 1e15:.4g} fJ per vector "
-                                    f"= {r['ratio']:.3f}", f"within {req.TOUR_ENERGY_TOL:.0%} of the bench", "issue 25",
+                                    f"= {r['ratio']:.3f}", f"within {gates.TOUR_ENERGY_TOL:.0%} of the bench", "issue 25",
                                     f"python -m avens compare-energy {lib}"))
     return out
 
 
 def area(lef_text=None):
     """Cells of avens_s8 over AREA_RATIO times their kit twin (the committed LEF)."""
-    from .compare import over_goal, twin_ratios
+    from .compare import twin_ratios
     return [_row("area", f"avens_s8__{cell}", f"{ratio:.2f}x {twin} ({a:.2f} um^2)",
-                 f"<= {req.AREA_RATIO:.2f}x the kit twin", "SPEC 4.4", "python -m avens area")
-            for cell, (twin, a, _, ratio) in twin_ratios(lef_text).items() if over_goal(ratio)]
+                 f"<= {gates.AREA_RATIO:.2f}x the kit twin", "SPEC 4.4", "python -m avens area")
+            for cell, (twin, a, _, ratio) in twin_ratios(lef_text).items() if not gates.area_ok(ratio)]
 
 
 def stacks(build=ROOT / "build", libs=tuple(SLICES)):
@@ -160,7 +160,7 @@ def stacks(build=ROOT / "build", libs=tuple(SLICES)):
             r = _json(Path(build) / "stacks" / lib / name / "result.json")
             why = "not built in this run" if r is None else "; ".join(stack.why(r)) or "passes: take it out of FAILING"
             out.append(_row("stack", f"{lib}__{name}", why, "DRC 0/0, LVS, vectors within 5% at tt and ss, "
-                            f"carry delay within {stack.RATIO[0]}-{stack.RATIO[1]}x OpenSTA's", "SPEC 7, issue 14",
+                            f"carry delay within {gates.STA_RATIO[0]}-{gates.STA_RATIO[1]}x OpenSTA's", "SPEC 7, issue 14",
                             f"python -m avens stack {name} {lib}"))
     return out
 
@@ -217,10 +217,10 @@ def goals(root=ROOT):
     out = []
     fig = committed_figures((root / "reports" / "retarget.md").read_text())
     narrow, strong = fig.get("narrow"), fig.get("strong")
-    if not ((narrow or 0) >= req.RETARGET_NARROW or (strong or 0) >= req.RETARGET_STRONG):
+    if not gates.retarget_ok(narrow, strong):
         out.append(_row("goal", "retarget at avens_s12: narrow or strong",
                         f"narrow {_pct(narrow)} fewer columns, strong {_pct(strong)} faster",
-                        f"narrow >= {req.RETARGET_NARROW:.0%} fewer columns, or strong >= {req.RETARGET_STRONG:.0%} "
+                        f"narrow >= {gates.RETARGET_NARROW:.0%} fewer columns, or strong >= {gates.RETARGET_STRONG:.0%} "
                         "faster", "issue 16", "make goals retarget"))
     rows = committed_rows((root / "reports" / "comparison.md").read_text())
     kit = {r["corner"]: r for r in rows if r["cell"] == "sky130_fd_sc_hd__fa_1" and r["vdd"] == 0.5}
@@ -230,8 +230,8 @@ def goals(root=ROOT):
         ours = {r["corner"]: r for r in rows if r["cell"] == f"avens_s8__{cell}" and r["vdd"] == 0.5}
         miss = []
         ratio = twins[cell][3] if cell in twins else None
-        if ratio is None or ratio > req.TG_AREA + 1e-9:
-            miss.append(("area", "n/a" if ratio is None else f"{ratio:.2f}x fa_1", f"<= {req.TG_AREA}x fa_1"))
+        if ratio is None or not gates.tg_ok(area=ratio):
+            miss.append(("area", "n/a" if ratio is None else f"{ratio:.2f}x fa_1", f"<= {gates.TG_AREA}x fa_1"))
         for corner in ("tt", "ss"):
             o, k = ours.get(corner), kit.get(corner)
             if o is None or k is None:
@@ -239,12 +239,12 @@ def goals(root=ROOT):
                 continue
             if not o["ok"]:
                 miss.append((f"{corner} levels", "outside 5% of a rail", "rail to rail within 5%"))
-            if o["energy"] > req.TG_ENERGY * k["energy"] + 1e-18:
+            if not gates.tg_ok(energy=o["energy"] / k["energy"]):
                 miss.append((f"{corner} energy", f"{o['energy'] * 1e15:.2f} fJ/vector (fa_1 {k['energy'] * 1e15:.2f})",
                              "<= fa_1's"))
-            if o["delay"] > req.TG_DELAY * k["delay"]:
+            if not gates.tg_ok(delay=o["delay"] / k["delay"]):
                 miss.append((f"{corner} delay", f"{o['delay'] * 1e9:.0f} ns (fa_1 {k['delay'] * 1e9:.0f} ns)",
-                             f"<= {req.TG_DELAY:g} x fa_1's"))
+                             f"<= {gates.TG_DELAY:g} x fa_1's"))
         missed[cell] = miss
     best = min(req.TG_ADDERS, key=lambda c: (len(missed[c]), twins[c][1] if c in twins else float("inf")))
     for what, measured, goal in missed[best]:
@@ -309,11 +309,11 @@ def ci_time(path=CI_TIME):
     an empty HOME (reports/ci_time.json: minutes, cores, commit, date), against CI_MINUTES."""
     m = _json(path)
     if m is None:
-        return [_row("ci", "CI run time", "not measured", f"within {req.CI_MINUTES} min on {req.CI_CORES} cores",
+        return [_row("ci", "CI run time", "not measured", f"within {gates.CI_MINUTES} min on {gates.CI_CORES} cores",
                      "SPEC 9", f"taskset -c 0,1 .ci/run on a clean clone; reports/ci_time.json")]
-    if m["cores"] != req.CI_CORES or m["minutes"] > req.CI_MINUTES:
+    if not gates.ci_time_ok(m["minutes"], m["cores"]):
         return [_row("ci", "CI run time", f"{m['minutes']:.1f} min on {m['cores']} cores (commit {m['commit']}, {m['date']})",
-                     f"within {req.CI_MINUTES} min on {req.CI_CORES} cores", "SPEC 9",
+                     f"within {gates.CI_MINUTES} min on {gates.CI_CORES} cores", "SPEC 9",
                      f"taskset -c 0,1 .ci/run on a clean clone; reports/ci_time.json")]
     return []
 
@@ -336,8 +336,9 @@ def text(rs):
     """The markdown of reports/not_met.md: a count, then one table per kind."""
     head = ["# What is not met", "",
             "Written by `python -m avens not-met` (run by `make` and `make test`; `.ci/run` prints it) from the build",
-            "and the committed views and reports; the goals are `avens/requirements.py`. One row per figure the spec",
-            "or an issue asks for that the library does not meet yet; a row goes only when its figure is met.",
+            "and the committed views and reports; the goals are `avens/requirements.py`, the limits `avens/gates.py`.",
+            "One row per figure the spec or an issue asks for that the library does not meet yet; a row goes only when",
+            "its figure is met.",
             "`make release` refuses while this list holds a row.", "",
             f"Rows: {len(rs)}.", ""]
     out = head + ["| kind | rows |", "|---|---|"]

@@ -1,6 +1,7 @@
 """What the spec and the issues ask for, as data: the goal side of every row of the not-met list
 (avens/notmet.py).  The measured side is never here: it comes from the build and the committed views.
-A goal lives here once; the code that reports against it (the area table, the retarget report) imports it."""
+What is asked for lives here once; every pass/fail limit (an area ratio, a tolerance, a time) is a gate of
+avens/gates.py, with the function that applies it."""
 
 # SPEC 3: every cell, in all three slices (fill_1 and wider fills; the Schmitt variants and the restored
 # adders are extra names, not asked for by name)
@@ -39,36 +40,12 @@ DAMAGE_CLASSES = (
     ("a transmission gate with its pfet removed (issue 17)", "TG pfet removed"),
 )
 
-# SPEC 4.4: area at avens_s8 against the kit twin
-AREA_RATIO = 1.20
-# SPEC 4.1: legal met1 access points per signal pin
-ACCESS_POINTS = 2
-
-# issue 16, at avens_s12: narrow at least this fraction fewer columns (cells of two or more fingers), or
-# strong this fraction faster at the same width
-RETARGET_NARROW = 0.20
-RETARGET_STRONG = 0.25
-
-# issue 17, for the best transmission-gate adder at avens_s8, 0.5 V, tt and ss, against sky130_fd_sc_hd__fa_1:
-# rail to rail, energy per vector at most fa_1's, area at most 0.8x, worst delay at most 1/5
+# issue 17: the transmission-gate adders, the best of which meets its targets against sky130_fd_sc_hd__fa_1
+# (avens/gates.py: TG_AREA, TG_ENERGY, TG_DELAY)
 TG_ADDERS = ("fa_tg20", "fa_tgh21", "fa_tgh25")
-TG_AREA = 0.8
-TG_ENERGY = 1.0
-TG_DELAY = 0.2
 
-# SPEC 10 / issue 23: the Liberty entry types an independent bench must reproduce (tb/libbench.py), and its
-# tolerances, relative to the simulation: each catches a factor of 2
+# SPEC 10 / issue 23: the Liberty entry types an independent bench must reproduce (tb/libbench.py); their
+# tolerances are gates (avens/gates.py LIBERTY_TOL)
 LIBERTY_ENTRIES = ("cell_rise/cell_fall", "rise/fall_transition", "internal_power", "leakage_power",
                    "pin capacitance", "setup/hold", "min_pulse_width", "min_period", "max_transition/max_capacitance",
                    "timing_sense/timing_type")
-LIBERTY_TOL = {"cell_rise/cell_fall": 0.10, "rise/fall_transition": 0.10, "setup/hold": 0.10, "min_pulse_width": 0.10,
-               "min_period": 0.10, "internal_power": 0.20, "leakage_power": 0.20, "pin capacitance": 0.20}
-
-# SPEC 9: CI (the README's test command on a clean clone) ends within this many minutes on this many cores;
-# the last measurement is reports/ci_time.json (a row of the not-met list while it is over)
-CI_MINUTES = 60
-CI_CORES = 2
-
-# issue 25: what a timer books from the Liberty for the comparison bench's vector walk (internal power,
-# output switching, leakage) against the energy VDD delivers there, per adder, library and corner
-TOUR_ENERGY_TOL = 0.20

@@ -14,7 +14,7 @@ import time
 from . import AvensError, ROOT
 from .cells import CELLS, FUNCTION
 from .report import failures
-from .requirements import RETARGET_NARROW, RETARGET_STRONG
+from .gates import RETARGET_NARROW, RETARGET_STRONG
 from .slices import COLUMN, get_slice
 
 HEIGHTS = {"avens_s10": {"stretch": "avens_s10", "strong": "avens_s10s"},

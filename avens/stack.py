@@ -26,6 +26,7 @@ from laygo2.object.physical import Text
 from . import AvensError, ROOT
 from .cells import function
 from .compact import layout as build
+from .gates import STA_RATIO, drc_ok, sim_sta_ok
 from .export.gds import STAMP, to_gdstk
 from .slices import COLUMN, get_slice
 from .tech.layers import gds_layer
@@ -34,8 +35,6 @@ from .tech.rules import rule
 ADDERS = ["fa_mirror28", "fa_tgh21", "fa_tgh25", "fa_tg20", "fa_ptl8r"]     # adders stacked (full swing first; issue 14)
 # stacks that fail their proof (measured reasons: reports/stacks.md, "Failing stacks")
 FAILING = ["rca4_fa_tgh21", "rca4_fa_ptl8r", "csa4_fa_ptl8r"]
-# the carry delay of the extracted simulation over OpenSTA's sum of Liberty arcs must lie within these
-RATIO = (0.75, 1.33)
 KINDS = ("rca4", "csa4")
 BITS = 4
 CARRY_IN, CARRY_OUT = "CIN", "COUT"
@@ -574,8 +573,8 @@ def verify(name, lib, cut=None, workdir=None):
 
 def why(res):
     """Every reason a stack's result fails its proof (empty: it passes): DRC, LVS, the vector check at each
-    corner, OpenSTA, and the carry delay of the simulation against OpenSTA's (RATIO)."""
-    out = [f"{deck} DRC {res['drc'][deck]['count']}" for deck in ("magic", "klayout") if res["drc"][deck]["count"]]
+    corner, OpenSTA, and the carry delay of the simulation against OpenSTA's (gates.STA_RATIO)."""
+    out = [f"{deck} DRC {res['drc'][deck]['count']}" for deck in ("magic", "klayout") if not drc_ok(res["drc"][deck]["count"])]
     if not res["lvs"]["ok"]:
         out.append(f"LVS: {res['lvs']['verdict']}")
     for corner, s in res["sim"].items():
@@ -587,9 +586,9 @@ def why(res):
             out.append(f"{corner}: {s['sta'].get('error', 'no STA delay')}")
         elif s["carry_delay"]:
             r = s["carry_delay"] / s["sta"]["delay"]
-            if not RATIO[0] < r < RATIO[1]:
+            if not sim_sta_ok(r):
                 out.append(f"{corner}: carry delay {_t(s['carry_delay'])} ({s['carry_arc']}) is {r:.3f}x OpenSTA's "
-                           f"{_t(s['sta']['delay'])}, outside {RATIO[0]}-{RATIO[1]}")
+                           f"{_t(s['sta']['delay'])}, outside {STA_RATIO[0]}-{STA_RATIO[1]}")
     return out
 
 
@@ -619,10 +618,9 @@ def sta(name, lib, corner, workdir, slew, load=None):
     """OpenSTA on the stack's netlist with the slice's Liberty: the worst carry-chain path (CIN0 -> COUT3,
     or one bit's CIN -> COUT), with the simulation's input slew (20-80%) and 5 fF on every output."""
     import re
-    import subprocess
     from .checks import LOAD
     from .export import liberty
-    from .verify._run import need
+    from .verify._run import run
     kind, adder = parse(name)
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -633,10 +631,8 @@ def sta(name, lib, corner, workdir, slew, load=None):
            f"set_load {(load or LOAD) * 1e15:g} [all_outputs]\n"
            f"report_checks -unconstrained -path_delay max -from [get_ports {frm}] -to [get_ports {to}] -digits 4\n")
     (workdir / f"sta_{corner}.tcl").write_text(tcl)
-    p = subprocess.run([need("sta"), "-no_init", "-exit", str(workdir / f"sta_{corner}.tcl")], capture_output=True,
-                       text=True, cwd=workdir, timeout=300)
-    out = p.stdout + p.stderr
-    (workdir / f"sta_{corner}.log").write_text(out)
+    out, _ = run(["sta", "-no_init", "-exit", str(workdir / f"sta_{corner}.tcl")], workdir, workdir / f"sta_{corner}.log",
+                 timeout=300)
     bad = re.findall(r"(?im)^\s*(?:warning|error).*$", out)
     m = re.search(r"^\s*([-\d.]+)\s+data arrival time", out, re.M)
     if bad or not m:
@@ -792,7 +788,7 @@ def report(libs, path=None):
             "from the extracted simulation; STA: OpenSTA on the stack's netlist of library cells with",
             "`libs/<slice>/lib/<slice>__<corner>_025C_0v50.lib`, the simulation's input slew and 5 fF per output,",
             "worst path over the same pins (the sum of the Liberty arcs along the chain); a stack passes only with",
-            f"sim/STA within {RATIO[0]}-{RATIO[1]} at both corners. Energy per add: what VDD",
+            f"sim/STA within {STA_RATIO[0]}-{STA_RATIO[1]} at both corners. Energy per add: what VDD",
             "and the input drivers deliver over the whole vector walk, per vector. The simulations take at most",
             f"period/{STEPS} per step with KLU (the cells: period/200); checked on avens_s8 rca4_fa_mirror28 at tt: carry",
             "delay 1.223 us here, 1.222 us with an 8 us period and period/400 (20 ns steps). `job s`: wall seconds of",

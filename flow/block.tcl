@@ -1,5 +1,7 @@
 # Place and route one block on one Avens slice library (plain OpenROAD Tcl; run by avens/verify/openroad.py,
-# which sets: tech_lef, cell_lef, liberty, netlist, top, lib, site, util, tap_distance, strap_pitch, density, clock_port, clock_period, out).
+# which sets: tech_lef, cell_lef, liberty, netlist, top, lib, site, util, tap_distance, strap_pitch, density, clock_port,
+# sdc (the tt SDC avens/verify/sta.py writes from flow/constraints.toml: the clock CTS builds), rcx (RC corner and the
+# kit's OpenRCX rule file, pairs, from flow/constraints.toml), out).
 read_lef $tech_lef
 read_lef $cell_lef
 read_liberty $liberty
@@ -34,7 +36,7 @@ global_placement -density $density
 detailed_placement
 # clock tree of the library's clkbuf_1 (its wires' RC from the tech LEF's met3), legalised before the fills
 if {$clock_port ne ""} {
-  create_clock -name clk -period $clock_period [get_ports $clock_port]
+  read_sdc $sdc
   set_wire_rc -clock -layer met3
   set_wire_rc -signal -layer met2
   clock_tree_synthesis -buf_list ${lib}__clkbuf_1 -root_buf ${lib}__clkbuf_1 -dont_use_dummy_load
@@ -44,12 +46,24 @@ filler_placement "${lib}__fill_8 ${lib}__fill_4 ${lib}__fill_2 ${lib}__fill_1"
 check_placement -verbose
 
 global_route
-# wire parasitics for OpenSTA, from the global routes and the tech LEF's layer RC
-estimate_parasitics -global_routing -spef_file $out/$top.spef
 detailed_route -output_drc $out/route_drc.rpt -droute_end_iter 64 -verbose 0
 puts "AVENS_ROUTE_VIOLATIONS [detailed_route_num_drvs]"
+
 check_placement
 write_def $out/$top.def
 write_verilog $out/${top}_routed.v
+
+# wire parasitics for OpenSTA: OpenRCX on the detailed routes, once per RC corner with the kit's rule file of
+# that corner (its model 0), one SPEF each (as ORFS's final_report.tcl does for one corner).  The process corner is
+# defined once: each extract_parasitics reads its own rule file (the SPEF of each corner equals a fresh run's).
+# After the DEF is written: extraction re-orders the routed wires in the database, and a DEF written from them
+# re-encodes the wiring and failed met3 minimum area where the router's own DEF is clean (avens_s10: Magic met3.6
+# x5, KLayout m3.6 x1)
+define_process_corner -ext_model_index 0 X
+foreach {rc rules} $rcx {
+  extract_parasitics -ext_model_file $rules
+  write_spef $out/${top}_$rc.spef
+  puts "AVENS_SPEF_WRITTEN $out/${top}_$rc.spef"
+}
 report_design_area
 puts "AVENS_DONE"

@@ -54,7 +54,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 from liberty.parser import parse_liberty                       # noqa: E402
-from avens.requirements import LIBERTY_TOL                      # noqa: E402  (data only)
+from avens.gates import LIBERTY_TOL                             # noqa: E402  (data only)
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 LEAK_FLOOR = 1e-3      # leakage below a thousandth of the Liberty's unit counts as zero

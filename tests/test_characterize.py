@@ -66,17 +66,18 @@ def test_a_table_that_falls_with_the_load():
     assert "a transition of 0" in physical([a], SL, LOADS, {"Y": LOADS[-1]})
 
 
-def test_limits_at_max_transition():
+@pytest.mark.parametrize("side", ["inside", "past"])
+def test_limits_at_max_transition(side):
     """An output whose slowest transition is max_transition exactly keeps every load; 1 ps more at the
     largest load takes that load out of max_capacitance."""
     lim = max(SL)
     top = lambda si, li: lim * (0.2 + 0.8 * li / (len(LOADS) - 1)) * (si + 1) / len(SL)     # noqa: E731
-    cap, tr = limits([_arc(trans=top)], ["Y"], SL, LOADS)
-    assert cap == {"Y": LOADS[-1]} and tr == {}
     a = _arc(trans=top)
-    a["rise_transition"][-1][-1] = lim + 1e-12
+    assert a["rise_transition"][-1][-1] == pytest.approx(lim, rel=1e-12)
+    if side == "past":
+        a["rise_transition"][-1][-1] = lim + 1e-12
     cap, tr = limits([a], ["Y"], SL, LOADS)
-    assert cap == {"Y": LOADS[-2]} and tr == {}
+    assert cap == {"Y": LOADS[-1] if side == "inside" else LOADS[-2]} and tr == {}
 
 
 def test_limits_of_a_pass_transistor_output():

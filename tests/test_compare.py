@@ -22,7 +22,8 @@ def test_the_energy_table_is_current_and_its_misses_are_rows(tmp_path):
     """Every adder with timing in a slice's tt or ss Liberty has a row; its Liberty figure is what the
     committed Liberty books now; a row beyond the goal is a not-met row."""
     from avens import notmet
-    from avens.compare import adders_with_timing, booked, committed_energy, energy_ok, tour_energy
+    from avens.compare import adders_with_timing, booked, committed_energy, tour_energy
+    from avens.gates import tour_ok
     from avens.slices import SLICES
     rows = {(r["cell"], r["lib"], r["corner"]): r for r in committed_energy()}
     listed = {r["what"] for r in notmet.tour_energy()}
@@ -33,23 +34,18 @@ def test_the_energy_table_is_current_and_its_misses_are_rows(tmp_path):
                 assert r, f"{lib}__{c} {corner} has no row in reports/comparison.md: python -m avens compare-energy"
                 now = booked(tour_energy(lib, corner, c, tmp_path / f"{lib}_{c}_{corner}"))
                 assert now == pytest.approx(r["liberty"], rel=1e-3), (c, lib, corner, "rerun compare-energy")
-                assert energy_ok(r["ratio"]) or f"{lib}__{c} {corner}: the Liberty's energy over the walk" in listed
-
-
-@pytest.mark.parametrize("ratio,ok", [(1.20, True), (1.201, False), (0.80, True), (0.799, False)])
-def test_the_energy_goal_at_its_limit(ratio, ok):
-    from avens.compare import energy_ok
-    assert energy_ok(ratio) == ok
+                assert tour_ok(r["ratio"]) or f"{lib}__{c} {corner}: the Liberty's energy over the walk" in listed
 
 
 def test_an_internal_power_x2_is_caught(tmp_path):
     """fa_mirror28's internal power doubled in a copy of the avens_s8 tt Liberty: its booking of the walk
     leaves the goal (the committed one meets it)."""
     import re
-    from avens.compare import booked, committed_energy, energy_ok, tour_energy
+    from avens.compare import booked, committed_energy, tour_energy
+    from avens.gates import tour_ok
     from avens.export.liberty import lib_path
     r = next(x for x in committed_energy() if (x["cell"], x["lib"], x["corner"]) == ("fa_mirror28", "avens_s8", "tt"))
-    assert energy_ok(r["ratio"]), r
+    assert tour_ok(r["ratio"]), r
     text = lib_path("avens_s8", "tt").read_text()
     top = "avens_s8__fa_mirror28"
     a = text.index(f"cell ({top})")
@@ -61,4 +57,4 @@ def test_an_internal_power_x2_is_caught(tmp_path):
     bad = tmp_path / lib_path("avens_s8", "tt").name
     bad.write_text(text[:a] + block + text[b:])
     got = booked(tour_energy("avens_s8", "tt", "fa_mirror28", tmp_path / "w", path=bad))
-    assert not energy_ok(got / r["bench"]), got / r["bench"]
+    assert not tour_ok(got / r["bench"]), got / r["bench"]

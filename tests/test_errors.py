@@ -29,3 +29,15 @@ def test_missing_tool(tmp_path):
                        capture_output=True, text=True, env=env)
     err = p.stderr.strip().splitlines()
     assert p.returncode == 2 and len(err) == 1 and "not found on PATH" in err[0], err
+
+
+def test_a_hung_tool_is_one_line(tmp_path):
+    """A tool past its time guard is stopped and reported in one line naming it and its log, not a traceback
+    (the guard is against a hung tool, never a pass mark: the run is a sleep 100 times its guard)."""
+    from avens import AvensError
+    from avens.verify._run import run
+    with pytest.raises(AvensError) as e:
+        run(["sleep", "20"], tmp_path, tmp_path / "sleep.log", timeout=0.2)
+    msg = str(e.value)
+    assert "\n" not in msg and msg.startswith("sleep did not finish within its 0.2 s limit") and "sleep.log" in msg, msg
+    assert (tmp_path / "sleep.log").exists()

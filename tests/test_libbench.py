@@ -12,7 +12,7 @@ import subprocess
 import pytest
 
 from avens import ROOT, libcheck, notmet
-from avens import requirements as req
+from avens import gates, requirements as req
 from avens.cells import CELLS, function
 from avens.export.liberty import dont_use, lib_path
 from avens.slices import SLICES
@@ -22,9 +22,9 @@ BENCH_FILES = [ROOT / "tb" / "libbench.py", ROOT / "tb" / "libbench_seq.py"]
 
 
 def test_the_bench_shares_no_code_with_the_characterizer():
-    """The bench imports only the standard library, the Liberty parser, itself and the tolerances (data)."""
+    """The bench imports only the standard library, the Liberty parser, itself and the tolerances (data of avens/gates.py)."""
     allowed = {"argparse", "itertools", "json", "math", "os", "re", "string", "subprocess", "sys", "time", "pathlib",
-               "liberty.parser", "avens.requirements", "libbench", "libbench_seq"}
+               "liberty.parser", "avens.gates", "libbench", "libbench_seq"}
     for f in BENCH_FILES:
         tree = ast.parse(f.read_text())
         names = {a.name for n in ast.walk(tree) if isinstance(n, ast.Import) for a in n.names}
@@ -192,6 +192,12 @@ def test_a_min_for_a_max_limit_is_caught(tmp_path):
     assert _new_misses(d, "avens_s8", "inv_1", "tt", "max_transition/max_capacitance")
 
 
+def test_a_max_capacitance_below_the_table_is_caught(tmp_path):
+    """max_capacitance set below the smallest load of the tables (0.4 fF against 0.5): a limit no table holds."""
+    d = _damaged(tmp_path, "avens_s8", "tt", "inv_1", lambda b: re.sub(r"max_capacitance : [0-9.]+", "max_capacitance : 0.4", b))
+    assert _new_misses(d, "avens_s8", "inv_1", "tt", "max_transition/max_capacitance")
+
+
 def test_a_max_capacitance_past_the_output_limit_is_caught(tmp_path):
     """fa_tgh25's SUM keeps its transitions within max_transition up to its max_capacitance (12 fF, below the
     tables' 30 fF): raised to the tables' extent, the bench measures SUM slower than max_transition there (the
@@ -215,7 +221,7 @@ def _best_state_arc():
                 best = float(re.search(r"best ([-0-9.e+]+)", x["note"]).group(1))
                 by.setdefault(x["what"], []).append((x["ok"], best / x["sim"]))
         for what, v in by.items():
-            if all(ok for ok, _ in v) and max(r for _, r in v) < 1 - req.LIBERTY_TOL["cell_rise/cell_fall"] - 0.02:
+            if all(ok for ok, _ in v) and max(r for _, r in v) < 1 - gates.LIBERTY_TOL["cell_rise/cell_fall"] - 0.02:
                 return cell, what, max(r for _, r in v)
     return None
 
@@ -244,7 +250,7 @@ def test_a_best_state_for_the_worst_is_caught(tmp_path):
 
 @pytest.mark.parametrize("side,past", [("high", True), ("high", False), ("low", True), ("low", False)])
 def test_the_delay_tolerance_at_its_limit(side, past, tmp_path):
-    tol = req.LIBERTY_TOL["cell_rise/cell_fall"]
+    tol = gates.LIBERTY_TOL["cell_rise/cell_fall"]
     rows = [x for x in _bench("avens_s8", "inv_1", "tt")["rows"] if x["entry"] == "cell_rise/cell_fall"
             and "cell_rise" in x["what"] and x["ratio"]]
     assert rows and all(x["ok"] for x in rows)
@@ -262,7 +268,7 @@ def test_a_miss_is_a_row_and_an_agreement_none(tmp_path):
     entry with the worst value; the same value 1% inside is none; a Liberty file with a cell not benched in the
     run is a row of the checks not made, and none once every cell is benched."""
     import shutil
-    tol = req.LIBERTY_TOL["cell_rise/cell_fall"]
+    tol = gates.LIBERTY_TOL["cell_rise/cell_fall"]
 
     def result(ratio):
         row = {"entry": "cell_rise/cell_fall", "what": "A->Y cell_rise", "point": [40.0, 3.1623], "lib": 100.0 * ratio,
@@ -339,3 +345,41 @@ def test_a_two_output_arc_power_x2_is_caught(tmp_path):
         return b.replace(a, _scale_tables(a, ["rise_power"], 2))
     d = _damaged(tmp_path, "avens_s8", "tt", "fa_mirror28", edit)
     assert _new_misses(d, "avens_s8", "fa_mirror28", "tt", "internal_power")
+
+
+# ---- issue 26: a whole Liberty 11% slow and 11% fast is caught, 9% either way is not; and every entry
+# type's tolerance at its limit, on both sides, through the bench's own verdict (tb/libbench.py _row)
+
+@pytest.mark.parametrize("f,past", [(1.11, True), (0.89, True), (1.09, False), (0.91, False)])
+def test_a_liberty_off_by(f, past, tmp_path):
+    """Every delay and transition table of inv_1 (avens_s8, tt) scaled by f: at every point the committed
+    tables meet within 0.5% (of the 12 the bench times, at least 6), 11% slow or fast is caught and 9% is not."""
+    key = lambda x: (x["what"], str(x["point"]))                 # noqa: E731
+    base = {key(x): x for x in _bench("avens_s8", "inv_1", "tt")["rows"]
+            if x["entry"] in ("cell_rise/cell_fall", "rise/fall_transition") and x["ratio"]}
+    close = {k for k, x in base.items() if abs(x["ratio"] - 1) < 0.005}
+    assert len(close) >= 6, base
+    kinds = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+    d = _damaged(tmp_path, "avens_s8", "tt", "inv_1", lambda b: _scale_tables(b, kinds, f))
+    got = {key(x): x for x in d["rows"] if key(x) in close}
+    assert set(got) == close
+    assert all(abs(x["lib"] / base[k]["lib"] - f) < 1e-3 for k, x in got.items()), "the copy is not scaled by f"
+    assert all(x["ok"] != past for x in got.values()), [(k, x["ratio"], x["err"]) for k, x in got.items() if x["ok"] == past]
+
+
+@pytest.mark.parametrize("side", ["inside", "past"])
+def test_every_tolerance_at_its_limit(side):
+    """The bench's verdict on one comparison of each entry type with a tolerance: 0.1% inside the
+    tolerance above and below the simulation passes, 0.1% past it fails."""
+    import sys
+    sys.path.insert(0, str(ROOT / "tb"))
+    import libbench
+    step = -0.001 if side == "inside" else 0.001
+    for key, entry in libbench.ENTRY.items():
+        if entry not in gates.LIBERTY_TOL:
+            continue
+        tol = gates.LIBERTY_TOL[entry]
+        for sim in (3.0, -3.0) if key == "power" else (3.0,):
+            for sign in (1, -1):
+                row = libbench._row(key, "x", "p", sim * (1 + sign * (tol + step)), sim)
+                assert row["ok"] == (side == "inside"), (key, sim, sign, row)

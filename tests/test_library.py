@@ -9,7 +9,7 @@ import json
 
 import pytest
 
-from avens import ROOT
+from avens import ROOT, gates
 from avens.cells import CELLS, function
 from avens.slices import SLICES
 
@@ -48,7 +48,8 @@ def test_reduced_swing_cell_verdict_is_honest(cell, lib):
     for corner in ("tt", "ss"):
         s = r["sim"][corner]
         beyond = [o for o, lv in s["levels"].items()
-                  if (lv["high"] is not None and lv["high"] < 0.40) or (lv["low"] is not None and lv["low"] > 0.10)]
+                  if (lv["high"] is not None and not gates.level_ok(lv["high"], 1, gates.REDUCED_SWING))
+                  or (lv["low"] is not None and not gates.level_ok(lv["low"], 0, gates.REDUCED_SWING))]
         assert s["ok"] == (not beyond and not s["fails"]), (corner, s)
     status = (ROOT / "reports/status.md").read_text()
     row = [l for l in status.splitlines() if l.startswith(f"| {lib} | {cell} |")]
@@ -75,8 +76,9 @@ def test_extra_corners_simulated_and_verdict_follows_levels(cell):
         assert r[corner]["ok"] == all(v["ok"] for v in sims.values())
         if fn["check"] == "logic":
             s = sims[corner]
-            m = 0.20 if fn.get("swing") == "reduced" else 0.05
+            m = gates.REDUCED_SWING if fn.get("swing") == "reduced" else gates.FULL_SWING
             beyond = [o for o, lv in s["levels"].items()
-                      if (lv["high"] is not None and lv["high"] < (1 - m) * 0.5) or (lv["low"] is not None and lv["low"] > m * 0.5)]
+                      if (lv["high"] is not None and not gates.level_ok(lv["high"], 1, m))
+                      or (lv["low"] is not None and not gates.level_ok(lv["low"], 0, m))]
             assert not beyond or not s["ok"], (corner, s["levels"])
             assert not (s["ok"] and s["fails"]), (corner, s["fails"])

@@ -10,7 +10,7 @@ import sys
 import pytest
 
 from avens import AvensError, ROOT, notmet, release
-from avens import requirements as req
+from avens import gates, requirements as req
 from avens.cells import CELLS
 from avens.slices import SLICES
 
@@ -93,7 +93,7 @@ def test_area_row_at_its_limit():
     text = (ROOT / "lef" / "avens_s8.lef").read_text()
     h = SLICES["avens_s8"].height / 1000
     cell = "inv_1"
-    limit = req.AREA_RATIO * kit_area(TWINS[cell]) / h          # the widest width the goal allows (um)
+    limit = gates.AREA_RATIO * kit_area(TWINS[cell]) / h          # the widest width the goal allows (um)
     m = re.search(rf"(MACRO avens_s8__{cell}\n(?:.*\n)*?  SIZE )([\d.]+)( BY)", text)
 
     def at(width):
@@ -207,11 +207,10 @@ def test_release_with_an_empty_list_writes_the_views(tmp_path):
 def test_ci_time_is_a_row_past_its_limit(tmp_path):
     """SPEC 9's hour on 2 cores: a measurement 0.1 min past it is a row, 0.1 min inside none, one on other
     cores a row (it does not say what 2 cores take), none at all a row; the committed measurement is read."""
-    from avens import requirements as req
     p = tmp_path / "ci_time.json"
-    for minutes, cores, row in ((req.CI_MINUTES + 0.1, req.CI_CORES, True), (req.CI_MINUTES - 0.1, req.CI_CORES, False),
-                                (req.CI_MINUTES - 0.1, 8, True)):
+    for minutes, cores, row in ((gates.CI_MINUTES + 0.1, gates.CI_CORES, True), (gates.CI_MINUTES - 0.1, gates.CI_CORES, False),
+                                (gates.CI_MINUTES - 0.1, 8, True)):
         p.write_text(json.dumps({"minutes": minutes, "cores": cores, "commit": "x", "date": "d"}))
         assert bool(notmet.ci_time(p)) == row, (minutes, cores)
     assert notmet.ci_time(tmp_path / "none.json")[0]["measured"] == "not measured"
-    assert json.loads(notmet.CI_TIME.read_text())["cores"] == req.CI_CORES
+    assert json.loads(notmet.CI_TIME.read_text())["cores"] == gates.CI_CORES

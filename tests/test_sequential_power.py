@@ -10,7 +10,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from avens import ROOT, libcheck
-from avens import requirements as req
+from avens import gates, requirements as req
 from avens.cells import CELLS, function
 from avens.export.liberty import lib_path
 from avens.slices import SLICES
@@ -128,7 +128,7 @@ def test_swapped_stored_state_leakage_is_caught(tmp_path):
     leak = _leak(block)
     pairs = [(w, w.replace("&!IQ", "&IQ")) for w in leak if w.endswith("&!IQ")]
     w0, w1 = max(pairs, key=lambda p: max(leak[p[0]], leak[p[1]]) / min(leak[p[0]], leak[p[1]]))
-    assert max(leak[w0], leak[w1]) / min(leak[w0], leak[w1]) > 1 + req.LIBERTY_TOL["leakage_power"], (w0, w1, leak)
+    assert max(leak[w0], leak[w1]) / min(leak[w0], leak[w1]) > 1 + gates.LIBERTY_TOL["leakage_power"], (w0, w1, leak)
 
     def edit(b):
         def swap(m):

@@ -7,7 +7,7 @@ import pytest
 from avens import ROOT
 from avens.cells import CELLS
 from avens.slices import SLICES
-from avens import stack
+from avens import gates, stack
 
 LIBS = list(SLICES)
 RCA = [s for s in stack.stacks() if s.startswith("rca4_")]
@@ -31,7 +31,8 @@ def _verified(name, lib, directed):
         s = r["sim"][corner]
         assert s["ok"], (corner, s["fails"][:5])
         for o, lv in s["levels"].items():          # full swing: within 5% of both rails
-            assert lv["high"] >= 0.95 * 0.5 and lv["low"] <= 0.05 * 0.5, (corner, o, lv)
+            assert gates.level_ok(lv["high"], 1, gates.FULL_SWING) and gates.level_ok(lv["low"], 0, gates.FULL_SWING), \
+                (corner, o, lv)
         assert s["carry_delay"] and s["sta"]["delay"] > 0, corner
     return r
 
@@ -44,7 +45,7 @@ def test_rca4_stack(name, lib):
         s = r["sim"][corner]
         assert s["carry_arc"].startswith("CIN0") and "COUT3" in s["carry_arc"]
         # the chain of Liberty arcs and the extracted simulation describe the same carry path
-        assert 0.75 < s["carry_delay"] / s["sta"]["delay"] < 1.33, (corner, s["carry_delay"], s["sta"])
+        assert gates.sim_sta_ok(s["carry_delay"] / s["sta"]["delay"]), (corner, s["carry_delay"], s["sta"])
 
 
 @pytest.mark.parametrize("lib", LIBS)
@@ -56,7 +57,7 @@ def test_csa4_stack(name, lib):
     assert {f"CIN{i}" for i in range(4)} <= set(ins) and {f"COUT{i}" for i in range(4)} <= set(outs)
     for corner in ("tt", "ss"):
         s = r["sim"][corner]
-        assert 0.75 < s["carry_delay"] / s["sta"]["delay"] < 1.33, (corner, s["carry_delay"], s["sta"])
+        assert gates.sim_sta_ok(s["carry_delay"] / s["sta"]["delay"]), (corner, s["carry_delay"], s["sta"])
 
 
 @pytest.mark.parametrize("vdd", stack.KIT_VDD)

@@ -22,13 +22,19 @@ def need(tool):
 
 def run(cmd, cwd, log, timeout=1800, stdin=subprocess.DEVNULL, env=None):
     """Run cmd in cwd, keep stdout+stderr in log; return the text.  env: variables to set on top of
-    this process's environment."""
+    this process's environment.  A tool still running after timeout seconds (a guard against a hung tool,
+    never a pass mark) is stopped and raises one AvensError line naming it and its log."""
     need(cmd[0])
     cwd = Path(cwd)
     cwd.mkdir(parents=True, exist_ok=True)
-    p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=stdin,
-                       text=True, errors="replace", timeout=timeout,
-                       env={**os.environ, **env} if env else None)
+    try:
+        p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=stdin,
+                           text=True, errors="replace", timeout=timeout,
+                           env={**os.environ, **env} if env else None)
+    except subprocess.TimeoutExpired as e:
+        out = e.stdout.decode(errors="replace") if isinstance(e.stdout, bytes) else (e.stdout or "")
+        Path(log).write_text(out)
+        raise AvensError(f"{Path(cmd[0]).name} did not finish within its {timeout:g} s limit (log: {log})") from None
     Path(log).write_text(p.stdout)
     return p.stdout, p.returncode
 

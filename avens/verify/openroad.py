@@ -134,7 +134,7 @@ def pin_access(libs, workdir, lef_paths=None, jobs=None):
     return out
 
 
-from ..requirements import ACCESS_POINTS as MIN_POINTS      # SPEC 4.1: legal met1 access points per signal pin
+from ..gates import ACCESS_POINTS as MIN_POINTS, access_ok      # SPEC 4.1: legal met1 access points per signal pin
 
 
 def report(results):
@@ -167,7 +167,7 @@ def summary(results):
     pin named with its orientation."""
     pins = sorted({(m, p) for m, r in results.items() for _, p in r})
     none = [f"{m}/{p} ({o})" for m, r in sorted(results.items()) for (o, p), n in sorted(r.items()) if n == 0]
-    one = [f"{m}/{p} ({o})" for m, r in sorted(results.items()) for (o, p), n in sorted(r.items()) if 0 < n < MIN_POINTS]
+    one = [f"{m}/{p} ({o})" for m, r in sorted(results.items()) for (o, p), n in sorted(r.items()) if n and not access_ok(n)]
     return len(results), len(pins), none, one
 
 
@@ -176,7 +176,7 @@ def short_pins(results):
     out = {}
     for m, r in sorted(results.items()):
         for (o, p), n in sorted(r.items()):
-            if n < MIN_POINTS:
+            if not access_ok(n):
                 out.setdefault(m, []).append(f"{p} ({o}): {n} points")
     return out
 
@@ -206,23 +206,32 @@ def load_access(lib):
 BLOCK_TCL = "flow/block.tcl"
 
 
-def place_route(netlist, top, lib, workdir, util=40, tap_distance=14, strap_pitch=20, density=0.6,
-                clock_port="", clock_period=0):
+def place_route(netlist, top, lib, workdir, util=40, tap_distance=None, strap_pitch=20, density=0.6,
+                clock_port="", sdc="", rc_rules=None):
     """Place and route netlist (top) on slice library lib with flow/block.tcl: floorplan on the slice SITE,
-    taps and end caps, power grid, placement, fills, CTS when clock_port is given, global and detailed
-    routing.  Returns {'def', 'verilog', 'spef', 'violations', 'utilisation', 'area_um2', 'log'}; raises
-    with OpenROAD's words when it stops."""
+    taps and end caps, power grid, placement, fills, CTS when clock_port is given (its clock from the SDC
+    file sdc), global and detailed routing, then OpenRCX on the detailed routes once per RC corner of
+    rc_rules ({rc corner: the kit's rule file}), one SPEF each.  Returns {'def', 'verilog', 'spef': {rc
+    corner: SPEF}, 'violations', 'utilisation', 'area_um2', 'log'}; raises with OpenROAD's words when it
+    stops, or when its log does not show each SPEF written after reading its own corner's rule file."""
     from .. import ROOT
+    from ..assemble import LU_ABUT
     from ..export import lef, liberty
     need("openroad")
+    tap_distance = LU_ABUT if tap_distance is None else tap_distance      # taps within the latch-up distance
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
+    rc_rules = {rc: Path(f).resolve() for rc, f in (rc_rules or {}).items()}
+    for rc, f in rc_rules.items():
+        if not f.is_file():
+            raise AvensError(f"no OpenRCX rule file for RC corner {rc}: {f}")
     site = re.search(r"^SITE (\S+)$", Path(lef.path(lib)).read_text(), re.M).group(1)
+    rcx = " ".join(f"{rc} {f}" for rc, f in rc_rules.items())
     params = {"tech_lef": pdk_root() / TECH_LEF, "cell_lef": Path(lef.path(lib)).resolve(),
               "liberty": Path(liberty.lib_path(lib, "tt")).resolve(), "netlist": Path(netlist).resolve(),
               "top": top, "lib": lib, "site": site, "util": util, "tap_distance": tap_distance,
               "strap_pitch": strap_pitch, "density": density, "clock_port": clock_port,
-              "clock_period": clock_period, "out": workdir}
+              "sdc": Path(sdc).resolve() if sdc else "", "rcx": rcx, "out": workdir}
     tcl = workdir / "run.tcl"
     tcl.write_text("".join(f"set {k} {{{v}}}\n" for k, v in params.items()) + f"source {ROOT / BLOCK_TCL}\n")
     log, rc = run(["openroad", "-exit", "-no_splash", "-threads", "2", str(tcl)], workdir, workdir / "openroad.log",
@@ -231,8 +240,33 @@ def place_route(netlist, top, lib, workdir, util=40, tap_distance=14, strap_pitc
     if errors or "AVENS_DONE" not in log:
         raise AvensError(f"OpenROAD place and route of {top} on {lib} failed (exit {rc}): "
                          f"{errors[0] if errors else tail(log)}")
+    spef = {rc: workdir / f"{top}_{rc}.spef" for rc in rc_rules}
+    got = spef_rules(log)
+    for rc, f in rc_rules.items():
+        if got.get(str(spef[rc])) != str(f) or not spef[rc].is_file():
+            raise AvensError(f"OpenROAD place and route of {top} on {lib}: no SPEF {spef[rc].name} extracted with "
+                             f"{f.name} in the log (extractions seen: {got or 'none'})")
     area = re.search(r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization", log)
-    return {"def": workdir / f"{top}.def", "verilog": workdir / f"{top}_routed.v", "spef": workdir / f"{top}.spef",
+    return {"def": workdir / f"{top}.def", "verilog": workdir / f"{top}_routed.v", "spef": spef,
             "violations": int(re.search(r"AVENS_ROUTE_VIOLATIONS (\d+)", log).group(1)),
             "utilisation": float(area.group(2)) / 100, "area_um2": float(area.group(1)),
             "log": workdir / "openroad.log"}
+
+
+def spef_rules(log):
+    """{SPEF written: the OpenRCX rule file its extraction read} from an OpenROAD log: OpenRCX's own lines
+    (RCX-0435 reading the rule file, RCX-0045 nets extracted, at least one), then block.tcl's line after
+    write_spef."""
+    out, rules, nets = {}, None, 0
+    for line in log.splitlines():
+        m = re.search(r"RCX-0435\]\s+Reading extraction model file (\S+)", line)
+        if m:
+            rules, nets = m.group(1), 0
+        m = re.search(r"RCX-0045\]\s+Extract (\d+) nets", line)
+        if m:
+            nets = int(m.group(1))
+        m = re.search(r"^AVENS_SPEF_WRITTEN (\S+)", line)
+        if m and rules and nets:
+            out[m.group(1)] = rules
+            rules, nets = None, 0
+    return out

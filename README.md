@@ -398,16 +398,19 @@ simulated clock cycles).
   distance is 15 um) and as the end cap of every row (row ends need a tap or fill, see Conventions), a
   power grid of our own (met1 rails, met4 straps and a met3/met4 ring; not sky130hd's `pdn.tcl`),
   global and detailed placement, CTS (`clock_tree_synthesis` with the slice `clkbuf_1` as root and tree
-  buffer, no dummy loads; placement legalised again), `filler_placement` with the slice fills (no empty site), global
-  routing, parasitics from the global routes (SPEF for OpenSTA), detailed routing on met1-met4.
+  buffer, no dummy loads, on the clock of the tt SDC; placement legalised again), `filler_placement` with the slice fills (no empty site), global
+  and detailed routing on met1-met4, then OpenRCX on the detailed routes once per RC corner
+  (`define_process_corner`, `extract_parasitics -ext_model_file` with the kit's rule file of that corner,
+  `write_spef`): one SPEF per RC corner, `pnr/blk_<rc>.spef`.
 - **Sign-off** (`avens/block.py`): the cells' GDS merged into the routed DEF with KLayout and the kit's
   layer map (`klayout.def_to_gds`); Magic `drc(full)` on the flattened block and the kit's KLayout deck;
   netgen LVS of Magic's extraction against the routed netlist (synthesised cells plus the clock
   buffers, read back by Yosys) written as SPICE whose cells are their xschem schematics (body pins on
   the rails); OpenSTA (`avens/verify/sta.py`) at tt and ss on the real clock (20 us at tt, 200 us at ss,
   set by the slowest pass-device cells; rising at half the period, clock tree propagated, inputs launched
-  and outputs captured at the falling edge; the worst setup path ends at the latch, which borrows time,
-  so the flip-flops' worst setup slack is reported beside it); ngspice on Magic's C extraction (with coupling) for 8 clock
+  and outputs captured at the falling edge; the constraints below), each corner with the SPEF of its RC
+  corner (tt: nom, ss: max); the worst setup path ends at the latch, which borrows time,
+  so the flip-flops' worst setup slack is reported beside it; ngspice on Magic's C extraction (with coupling) for 8 clock
   cycles at tt and ss at the same period, a seeded vector applied at each falling edge and every output
   read just before the next, against Icarus on the RTL with the library's Verilog clocked the same way,
   cycle by cycle. An output that differs is traced through the synthesised
@@ -415,6 +418,28 @@ simulated clock cycles).
   proof, and the report names the cell.
 - **Damaged copies** (`tests/test_blocks.py`): the routed DEF with one `nand2_1` made a `nor2_1` (same
   pins, same width), and with the wiring of a two-pin net removed; each fails LVS.
+- **Constraints** (`flow/constraints.toml`, one file: `avens/block.py` reads the periods, the simulation's
+  edges and the load from it, `avens/verify/sta.py` writes each corner's SDC from it, `sta/sta_<corner>.sdc`,
+  and OpenSTA reads that with `read_sdc`; `tests/test_constraints.py` compares every value with the SDC and
+  SPEF files the last block run wrote, the committed Liberty headers of avens_s8, avens_s10, avens_s12,
+  this table and SPEC, and catches a copy with any one value off). The Liberty rows are what the characterizer
+  writes (Timing views: Indices, Thresholds); the constraints file states them, it does not set them.
+
+  | constraint | tt | ss | where it comes from |
+  |---|---|---|---|
+  | clock `clk`: period | 20 us | 200 us | the slowest pass-device cells' settling (cells/__init__.py `WEAK`) |
+  | clock rises / falls at | 10 / 20 us | 100 / 200 us | half the period / its end, as the simulation's clock |
+  | input / output delay, at the falling edge | 0 / 0 ns | 0 / 0 ns | the simulation applies each vector at the falling edge and reads every output just before the next |
+  | input transition (SDC, every input and the clock) | 12 ns | 120 ns | the simulation's 0-100% edges of period/1000 (20 / 200 ns) at the Liberty's 20-80% slew thresholds and slew derate 1.0 |
+  | output load | 5 fF | 5 fF | SPEC 4.3: 5 fF per output |
+  | clock uncertainty, setup and hold | 0 ns | 0 ns | stated: no margin (the clock is the simulation's ideal source) |
+  | timing derate early / late | 1.0 / 1.0 | 1.0 / 1.0 | stated: no on-chip-variation derate (the Liberty corner is the variation) |
+  | clock tree | propagated | propagated | the routed clock tree's delays |
+  | RC corner (OpenRCX rules `$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.<rc>.magic`) | nom | max | typical interconnect with typical devices, the largest RC with slow ones |
+  | Liberty default_max_transition | 1280 ns | 7680 ns | the tables' largest input transition |
+  | Liberty input-transition axis | 5 - 1280 ns | 30 - 7680 ns | Timing views: Indices |
+  | Liberty load axis | 0.5 - 30 fF | 0.5 - 30 fF | Timing views: Indices; no pin's max_capacitance beyond it |
+  | Liberty delay threshold; slew thresholds; slew derate | 50%; 20-80%; 1.0 | 50%; 20-80%; 1.0 | Timing views: Thresholds |
 
 ## Datasheets
 
@@ -566,6 +591,7 @@ and shows LVS fails it against the schematic without the new L.
 | `avens/compare.py` | the comparison bench beside the kit's cells, and the Liberty reader for its sanity test |
 | `avens/report.py` | `reports/status.md`, `reports/swing.md` and `reports/corners.md` from the build results (the Vmin table of corners.md from `reports/vmin.json`, which `make vmin` writes) |
 | `avens/requirements.py`, `avens/notmet.py` | what the spec and the issues ask for (goals as data), and the not-met list measured against it (`reports/not_met.md`) |
+| `avens/gates.py` | every pass/fail limit of the flow with the function that applies it, and the tests that try it at its limit (`reports/gates.md`) |
 | `avens/release.py` | `make release`: the versioned tarball of the views, refused while the not-met list holds a row |
 | `avens/sizing.py`, `avens/vdd.py` | the sizing bench (`make sizing`) and the VDD search of the reduced-swing cells (`make vdd`) |
 | `avens/export/gds.py` | GDS from the laygo2 objects, through gdstk |
@@ -616,6 +642,24 @@ clean build tries it first (1.3 s) and searches from the start only if it stops 
 via1 pad (`reports/dfxtp_pin_access.patch`, unapplied); OpenROAD's run is what decides. A block whose
 flow stops fails every test of what comes after, naming the cell that stopped it if a cell did.
 
+**Gates at their limits** (SPEC 10, issue 26). Every pass/fail threshold of the flow (a level band, the
+hysteresis minimum, the off-grid spot bound, the stacks' sim/STA ratio, the area goal, the access points,
+the DRC count, netgen's width tolerance, the latch-up distance, the block's slacks and latch borrow, the
+bench's tolerance per Liberty entry, the issue goals) is one `Gate` of `avens/gates.py`: its limit, the
+side(s) on which a value fails, its kind and spec reference, and the function the flow calls (`level_ok`,
+`sim_sta_ok`, ...). Nothing else holds the number: the flow and the tests import it. `tests/test_gates.py`
+tries every judged gate 1 mV (a level), 0.1% (a ratio) or one (a count) inside its limit, which must pass,
+and as far past it, which must fail, on each side; `tests/test_gates_tools.py` runs the tool on a case at
+each side of a gate a tool applies: two li1 shapes at li.3 and 5 nm under it in both DRC decks (0 errors;
+Magic 2, KLayout 1), a pfet 0.9% and 1.1% off its schematic width in netgen (match; property error: the
+kit's 1% of the two widths' mean), inv_1's diffusion 15.000 and 15.005 um from the tap's contact (Magic
+clean; one LU.2 and one LU.3), a pin with two and with one access point in OpenROAD, and ngspice's
+clock-limit condition 1 mV either side. `tests/test_libbench.py` catches a Liberty whose delays and
+transitions are 11% slow or 11% fast and passes one 9% off either way, and a max_capacitance below the
+tables' smallest load. `reports/gates.md` (`python -m avens gates`) lists every gate, its limit and the
+tests at each side; a test checks that each one it names is collected. A tool past its time guard (a hung
+tool, never a pass mark) stops with one line naming the tool and its log.
+
 Two benches are not run by CI: `make sizing` (schematic-level searches that chose the sizes of the
 reduced-swing cells and the Schmitt variants, `reports/sizing.md`) and `make vdd` (the lowest VDD,
 in 10 mV steps, at which each reduced-swing cell passes raw and restored, `reports/vdd.json`, which
@@ -633,8 +677,8 @@ Everything is rebuilt into `build/<library>/<cell>/`, which is not tracked:
 - `result.json`: the figures that go into `reports/status.md`
 
 The routed blocks go to `build/blocks/<library>/`: `synth/` (Yosys netlist, JSON), `pnr/` (OpenROAD
-log, DEF, routed Verilog, SPEF), `blk.gds` (merged), `drc/`, `lvs/` (reference SPICE, extraction,
-netgen report), `sta/`, `rtl/` (Icarus), `pex/`, `sim/<corner>/`, and `result.json` (reports/blocks.md).
+log, the tt SDC CTS reads, DEF, routed Verilog, one OpenRCX SPEF per RC corner), `blk.gds` (merged), `drc/`, `lvs/` (reference SPICE, extraction,
+netgen report), `sta/` (per corner: SDC, script, log), `rtl/` (Icarus), `pex/`, `sim/<corner>/`, and `result.json` (reports/blocks.md).
 
 ## Conventions
 
@@ -671,6 +715,17 @@ netgen report), `sta/`, `rtl/` (Icarus), `pex/`, `sim/<corner>/`, and `result.js
   compares the pin lists and checks that neither side has a device.
 
 ## Run time
+
+**Retarget speed** (a benchmark, not a test: `make retarget` writes the seconds into `reports/retarget.md`;
+`tests/test_retarget.py` bounds the work by count, at most one placement routed and 16 y-graph solves per
+cell). Seconds per cell, the compactor's decision and layout from a cached source, this machine:
+
+| library | goal | slowest cell | seconds |
+|---|---|---|---|
+| `avens_s10`, `avens_s10s` | stretch, strong | fa_ptl8r (strong) | 0.43 |
+| `avens_s12`, `avens_s12s` | stretch, strong | fa_ptl8r (strong) | 0.40 |
+| `avens_s12n` | narrow, pad choice cached | any fold | 0.03 |
+| `avens_s12n` | narrow, no cache (pad search and routing) | fa_gdi12, fa_ptl10 | 6.3, 4.0 |
 
 Measured on this machine (8 cores, shared with other work), 2026-12-16:
 

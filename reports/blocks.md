@@ -13,15 +13,17 @@ Taps (latch-up distance 14 um, and as end caps: every row starts and ends on a t
 Flow (`flow/block.tcl`, plain OpenROAD Tcl): floorplan on the slice SITE with the kit's tech LEF and
 `lef/<slice>.lef`, rows alternately N / FS sharing rails, taps, power grid (met1 rails, met4 straps and a
 met3/met4 ring), global placement, detailed placement, CTS (TritonCTS, the library's `clkbuf_1` as root and
-tree buffer, no dummy loads, then placement legalised again), fills, global and detailed routing (met1-met4).
+tree buffer, no dummy loads, on the tt SDC's clock, then placement legalised again), fills, global and detailed
+routing (met1-met4), then OpenRCX on the detailed routes with the kit's rule file of each RC corner (one SPEF each).
 Sign-off: the cells' GDS merged into the routed DEF by KLayout (the kit's layer map), Magic `drc(full)` on the
 flattened block and the kit's KLayout deck (feol, beol, offgrid, floating_met), netgen LVS of Magic's
 extraction against the routed netlist (the synthesised one plus the clock buffers) whose cells are their
-hand-drawn xschem schematics, OpenSTA at 0.5 V tt and ss with the Liberty and the global-route parasitics on
-the real clock at `clk` (period 20 us at tt, 200 us at ss, rising at half the period, clock tree delays
-propagated; inputs launched and outputs captured at its falling edge, as in the simulation; 5 fF per output),
+hand-drawn xschem schematics, OpenSTA at 0.5 V tt and ss with the Liberty, each corner's SDC written from
+`flow/constraints.toml` and the SPEF of its RC corner, on the real clock at `clk` (tt: period 20 us, input transition 12 ns, load 5 fF, clock uncertainty 0 ns, timing derate 1 early / 1 late, RC nom; ss: period 200 us, input transition 120 ns, load 5 fF, clock uncertainty 0 ns, timing derate 1 early / 1 late, RC max;
+rising at half the period, clock tree delays propagated; inputs launched and outputs captured at its falling
+edge, as in the simulation),
 and ngspice on Magic's C extraction of the block for 8 clock cycles at the same period: a seeded
-vector of every input applied at each falling edge, the clock rising at half the cycle, every output (5 fF)
+vector of every input applied at each falling edge, the clock rising at half the cycle, every output (the same load)
 read just before the next falling edge (1 above VDD/2), compared cycle by cycle with Icarus on the RTL (the
 library's Verilog for the hand-instantiated cells) clocked the same way. The period is set by the library's
 slowest cells, the pass-device ones whose levels settle on leakage (the flip-flop alone would run at about
@@ -30,18 +32,18 @@ from its rail, as a fraction of VDD.
 
 | slice | cells (synthesised + hand) | flip-flops / latches | clock buffers (CTS) | placed (with taps, fills) | die | cell area | utilisation | route violations | Magic DRC | KLayout DRC | LVS | STA tt setup / hold | STA ss setup / hold | simulated cycles tt / ss | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| avens_s8 | 81 | 7 / 1 | 3 | 328 | 63.95 x 63.95 um | 983 um^2 | 48% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.45 of 9.76, flip-flops 7.62) / 0.049 us at 20 us | 0.00 (latch borrows 1.72 of 99.66, flip-flops 88.65) / 0.274 us at 200 us | 8 at 20 us: 14 mismatches / 8 at 200 us: 13 mismatches | **FAIL** |
-| avens_s10 | 81 | 7 / 1 | 3 | 339 | 69.545 x 69.545 um | 1223 um^2 | 45% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.48 of 9.75, flip-flops 7.51) / 0.046 us at 20 us | 0.00 (latch borrows 1.85 of 99.67, flip-flops 88.23) / 0.254 us at 200 us | 8 at 20 us: 15 mismatches / 8 at 200 us: 14 mismatches | **FAIL** |
-| avens_s12 | 81 | 7 / 1 | 3 | 330 | 74.6 x 74.6 um | 1470 um^2 | 48% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.51 of 9.74, flip-flops 7.31) / 0.044 us at 20 us | 0.00 (latch borrows 1.95 of 99.66, flip-flops 87.27) / 0.240 us at 200 us | 8 at 20 us: 15 mismatches / 8 at 200 us: 14 mismatches | **FAIL** |
+| avens_s8 | 81 | 7 / 1 | 3 | 328 | 63.95 x 63.95 um | 983 um^2 | 48% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.58 of 9.70, flip-flops 7.05) / 0.059 us at 20 us | 0.00 (latch borrows 3.01 of 99.91, flip-flops 82.39) / 0.445 us at 200 us | 8 at 20 us: 14 mismatches / 8 at 200 us: 13 mismatches | **FAIL** |
+| avens_s10 | 81 | 7 / 1 | 3 | 339 | 69.545 x 69.545 um | 1223 um^2 | 45% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.59 of 9.68, flip-flops 6.38) / 0.068 us at 20 us | 0.00 (latch borrows 3.18 of 99.76, flip-flops 77.23) / 0.531 us at 200 us | 8 at 20 us: 15 mismatches / 8 at 200 us: 14 mismatches | **FAIL** |
+| avens_s12 | 81 | 7 / 1 | 3 | 330 | 74.6 x 74.6 um | 1470 um^2 | 48% | 0 | 0 | 0 | match | 0.00 (latch borrows 0.68 of 9.65, flip-flops 6.56) / 0.057 us at 20 us | 0.00 (latch borrows 3.84 of 99.61, flip-flops 78.47) / 0.411 us at 200 us | 8 at 20 us: 15 mismatches / 8 at 200 us: 14 mismatches | **FAIL** |
 
 ## avens_s8
 
-Run time 206.4 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
+Run time 228.2 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
 
 Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fa_tgh25 1, fill_1 38, fill_2 36, fill_4 34, fill_8 77, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 59, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
 
-- STA tt: clock `clk` at a 20 us period: worst setup path arrival 10784.2 ns, setup slack 0.0 ns, hold slack 48.6 ns. The worst setup path ends at the latch, which borrows 447.99 ns of the 9760.67 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7621.4 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
-- STA ss: clock `clk` at a 200 us period: worst setup path arrival 102854 ns, setup slack 0.0 ns, hold slack 274.1 ns. The worst setup path ends at the latch, which borrows 1724.44 ns of the 99660 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 88651.8 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- STA tt: clock `clk` at a 20 us period: worst setup path arrival 11054.2 ns, setup slack 0.0 ns, hold slack 59.4 ns. The worst setup path ends at the latch, which borrows 582.12 ns of the 9695.07 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7051.5 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- STA ss: clock `clk` at a 200 us period: worst setup path arrival 105023 ns, setup slack 0.0 ns, hold slack 445.2 ns. The worst setup path ends at the latch, which borrows 3010.09 ns of the 99911.7 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 82393.0 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
 - Simulation tt: 14 of 304 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 21.1% of VDD from its rail.
   - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
   - `r[10]` (cycle 5: 0.498 V for 0): its fan-in holds gdi_f2, which fails its own proof (reports/status.md).
@@ -61,12 +63,12 @@ Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, 
 
 ## avens_s10
 
-Run time 248.6 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
+Run time 254.1 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
 
 Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fa_tgh25 1, fill_1 43, fill_2 38, fill_4 32, fill_8 87, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 55, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
 
-- STA tt: clock `clk` at a 20 us period: worst setup path arrival 10846.4 ns, setup slack 0.0 ns, hold slack 46.2 ns. The worst setup path ends at the latch, which borrows 481.25 ns of the 9745.15 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7507.2 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
-- STA ss: clock `clk` at a 200 us period: worst setup path arrival 103063 ns, setup slack 0.0 ns, hold slack 253.9 ns. The worst setup path ends at the latch, which borrows 1849.48 ns of the 99671.9 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 88227.7 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- STA tt: clock `clk` at a 20 us period: worst setup path arrival 11060.6 ns, setup slack 0.0 ns, hold slack 67.7 ns. The worst setup path ends at the latch, which borrows 591.96 ns of the 9682.67 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 6382.3 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- STA ss: clock `clk` at a 200 us period: worst setup path arrival 105135 ns, setup slack 0.0 ns, hold slack 530.7 ns. The worst setup path ends at the latch, which borrows 3184.8 ns of the 99764.6 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 77231.5 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
 - Simulation tt: 15 of 304 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 0.0% of VDD from its rail.
   - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
   - `r[10]` (cycle 5: 0.499 V for 0): its fan-in holds gdi_f2, which fails its own proof (reports/status.md).
@@ -86,12 +88,12 @@ Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, 
 
 ## avens_s12
 
-Run time 220.4 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
+Run time 319.9 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
 
 Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fa_tgh25 1, fill_1 37, fill_2 37, fill_4 46, fill_8 70, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 56, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
 
-- STA tt: clock `clk` at a 20 us period: worst setup path arrival 10882.5 ns, setup slack 0.0 ns, hold slack 43.8 ns. The worst setup path ends at the latch, which borrows 507.56 ns of the 9735.87 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7306.1 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
-- STA ss: clock `clk` at a 200 us period: worst setup path arrival 103198 ns, setup slack 0.0 ns, hold slack 239.7 ns. The worst setup path ends at the latch, which borrows 1951.64 ns of the 99658.7 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 87265.1 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- STA tt: clock `clk` at a 20 us period: worst setup path arrival 11154.1 ns, setup slack 0.0 ns, hold slack 56.6 ns. The worst setup path ends at the latch, which borrows 675.55 ns of the 9652.74 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 6562.3 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- STA ss: clock `clk` at a 200 us period: worst setup path arrival 105813 ns, setup slack 0.0 ns, hold slack 411.0 ns. The worst setup path ends at the latch, which borrows 3836.26 ns of the 99608.9 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 78474.4 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
 - Simulation tt: 15 of 304 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 0.1% of VDD from its rail.
   - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
   - `r[10]` (cycle 5: 0.499 V for 0): its fan-in holds gdi_f2, which fails its own proof (reports/status.md).
