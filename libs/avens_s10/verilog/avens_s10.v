@@ -26,7 +26,7 @@ module avens_s10__inv_1 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (95.08, 97.9);
+        (A -=> Y) = (95.1, 97.89);
     endspecify
 endmodule
 `endcelldefine
@@ -55,7 +55,7 @@ module avens_s10__inv_2 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (74.69, 79.25);
+        (A -=> Y) = (74.7, 79.22);
     endspecify
 endmodule
 `endcelldefine
@@ -84,7 +84,7 @@ module avens_s10__inv_4 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (66.49, 71.7);
+        (A -=> Y) = (66.5, 71.68);
     endspecify
 endmodule
 `endcelldefine
@@ -113,7 +113,7 @@ module avens_s10__buf_1 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (139, 138.2);
+        (A +=> X) = (139.1, 138.3);
     endspecify
 endmodule
 `endcelldefine
@@ -192,10 +192,10 @@ module avens_s10__xor2 (
 `endif
     assign X = A ^ B;
     specify
-        (A -=> X) = (191.1, 178.3);
-        (A +=> X) = (210.9, 205.4);
-        (B -=> X) = (202.2, 192.5);
-        (B +=> X) = (206.2, 185.9);
+        (A -=> X) = (191.2, 178);
+        (A +=> X) = (210.6, 205.5);
+        (B -=> X) = (202.3, 192.3);
+        (B +=> X) = (205.9, 186);
     endspecify
 endmodule
 `endcelldefine
@@ -226,10 +226,10 @@ module avens_s10__xnor2 (
 `endif
     assign Y = ~(A ^ B);
     specify
-        (A -=> Y) = (180.8, 187.7);
-        (A +=> Y) = (202.6, 218.4);
-        (B -=> Y) = (198.3, 195.9);
-        (B +=> Y) = (191.6, 208.6);
+        (A -=> Y) = (180.9, 187.4);
+        (A +=> Y) = (202.3, 218.5);
+        (B -=> Y) = (198.4, 195.6);
+        (B +=> Y) = (191.3, 208.7);
     endspecify
 endmodule
 `endcelldefine
@@ -263,12 +263,12 @@ module avens_s10__ha (
     assign SUM  = A ^ B;
     assign COUT = A & B;
     specify
-        (A -=> SUM) = (195.6, 182);
-        (A +=> SUM) = (214.4, 207);
-        (B -=> SUM) = (209.5, 198.8);
-        (B +=> SUM) = (209.2, 187.3);
-        (A +=> COUT) = (195.2, 149.1);
-        (B +=> COUT) = (206.5, 153);
+        (A -=> SUM) = (195.7, 181.7);
+        (A +=> SUM) = (214, 207.1);
+        (B -=> SUM) = (209.6, 198.5);
+        (B +=> SUM) = (208.9, 187.4);
+        (A +=> COUT) = (195, 149.2);
+        (B +=> COUT) = (206.2, 153.1);
     endspecify
 endmodule
 `endcelldefine
@@ -301,9 +301,9 @@ module avens_s10__maj3 (
 `endif
     assign X = (A & B) | (A & C) | (B & C);
     specify
-        (A +=> X) = (233, 242.8);
-        (B +=> X) = (225.1, 243.9);
-        (C +=> X) = (213.2, 224.6);
+        (A +=> X) = (232.7, 242.9);
+        (B +=> X) = (224.9, 244);
+        (C +=> X) = (213, 224.7);
     endspecify
 endmodule
 `endcelldefine
@@ -334,9 +334,9 @@ module avens_s10__tinv (
 `endif
     notif1 (Z, A, EN);
     specify
-        (A -=> Z) = (154, 158.9);
-        (EN -=> Z) = (6.457, 91.41);
-        (EN +=> Z) = (200.6, 170.2);
+        (A -=> Z) = (154.9, 156.5);
+        (EN -=> Z) = (6.925, 91.21);
+        (EN +=> Z) = (200.3, 169.9);
     endspecify
 endmodule
 `endcelldefine
@@ -372,15 +372,15 @@ module avens_s10__fa_mirror28 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (427.7, 418.3);
-        (A +=> SUM) = (329.8, 329.6);
-        (B -=> SUM) = (435.5, 408.9);
-        (B +=> SUM) = (321.8, 313.9);
-        (CIN -=> SUM) = (404.2, 379.6);
-        (CIN +=> SUM) = (310, 293.3);
-        (A +=> COUT) = (295, 315.7);
-        (B +=> COUT) = (287.5, 315.9);
-        (CIN +=> COUT) = (271.7, 293.1);
+        (A -=> SUM) = (427.8, 418.1);
+        (A +=> SUM) = (329.5, 329.7);
+        (B -=> SUM) = (435.6, 408.7);
+        (B +=> SUM) = (321.5, 314);
+        (CIN -=> SUM) = (404.3, 379.5);
+        (CIN +=> SUM) = (309.7, 293.4);
+        (A +=> COUT) = (294.8, 315.8);
+        (B +=> COUT) = (287.3, 316);
+        (CIN +=> COUT) = (271.5, 293.2);
     endspecify
 endmodule
 `endcelldefine
@@ -409,7 +409,7 @@ module avens_s10__schmitt_inv (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (254.3, 223.4);
+        (A -=> Y) = (254.4, 223.2);
     endspecify
 endmodule
 `endcelldefine
@@ -438,7 +438,7 @@ module avens_s10__schmitt_buf (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (252.1, 283.7);
+        (A +=> X) = (251.8, 283.8);
     endspecify
 endmodule
 `endcelldefine
@@ -467,7 +467,7 @@ module avens_s10__schmitt_buf_lh (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (184.9, 417.2);
+        (A +=> X) = (184.6, 417.3);
     endspecify
 endmodule
 `endcelldefine
@@ -496,7 +496,7 @@ module avens_s10__schmitt_buf_hl (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (287.3, 329.3);
+        (A +=> X) = (287, 329.4);
     endspecify
 endmodule
 `endcelldefine
@@ -819,15 +819,15 @@ module avens_s10__fa_tgh21 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (654.3, 567);
-        (A +=> SUM) = (691.3, 528.7);
-        (B -=> SUM) = (670.7, 559);
-        (B +=> SUM) = (682.5, 543.2);
-        (CIN -=> SUM) = (319.7, 160.9);
-        (CIN +=> SUM) = (108.7, 82.72);
-        (A +=> COUT) = (549.5, 538.5);
-        (B +=> COUT) = (539.7, 554.5);
-        (CIN +=> COUT) = (143.4, 141);
+        (A -=> SUM) = (654.4, 566.6);
+        (A +=> SUM) = (691, 528.8);
+        (B -=> SUM) = (670.8, 558.6);
+        (B +=> SUM) = (682.2, 543.3);
+        (CIN -=> SUM) = (319.7, 160.6);
+        (CIN +=> SUM) = (108.5, 82.84);
+        (A +=> COUT) = (549.1, 538.7);
+        (B +=> COUT) = (539.5, 554.6);
+        (CIN +=> COUT) = (143.3, 141);
     endspecify
 endmodule
 `endcelldefine
@@ -863,15 +863,15 @@ module avens_s10__fa_tgh25 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (699.9, 627.8);
-        (A +=> SUM) = (744.6, 582.8);
-        (B -=> SUM) = (716.2, 619.7);
-        (B +=> SUM) = (735.3, 597.7);
-        (CIN -=> SUM) = (305.9, 155.8);
-        (CIN +=> SUM) = (108.1, 82.46);
-        (A +=> COUT) = (793.3, 723);
-        (B +=> COUT) = (780.5, 739.4);
-        (CIN +=> COUT) = (347.9, 295.1);
+        (A -=> SUM) = (700.1, 627.6);
+        (A +=> SUM) = (744.3, 582.9);
+        (B -=> SUM) = (716.3, 619.4);
+        (B +=> SUM) = (735, 597.8);
+        (CIN -=> SUM) = (306, 155.6);
+        (CIN +=> SUM) = (107.9, 82.58);
+        (A +=> COUT) = (792, 723.1);
+        (B +=> COUT) = (780.7, 739.5);
+        (CIN +=> COUT) = (347.7, 295.2);
     endspecify
 endmodule
 `endcelldefine
@@ -907,15 +907,15 @@ module avens_s10__fa_tg20 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (446.9, 493);
-        (A +=> SUM) = (605.1, 411.3);
-        (B -=> SUM) = (636.7, 446.2);
-        (B +=> SUM) = (412.8, 525.5);
-        (CIN -=> SUM) = (275.2, 181.4);
-        (CIN +=> SUM) = (114.4, 86.05);
-        (A +=> COUT) = (497.5, 410.9);
-        (B +=> COUT) = (373.6, 489.2);
-        (CIN +=> COUT) = (122, 90.09);
+        (A -=> SUM) = (447, 492.7);
+        (A +=> SUM) = (605, 411.5);
+        (B -=> SUM) = (636.8, 445.8);
+        (B +=> SUM) = (412.4, 525.6);
+        (CIN -=> SUM) = (275.3, 181.2);
+        (CIN +=> SUM) = (114.2, 86.17);
+        (A +=> COUT) = (497.3, 411);
+        (B +=> COUT) = (373.3, 489.4);
+        (CIN +=> COUT) = (121.8, 90.21);
     endspecify
 endmodule
 `endcelldefine
@@ -946,8 +946,8 @@ module avens_s10__nand2_1 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (104, 168);
-        (B -=> Y) = (101.8, 158.4);
+        (A -=> Y) = (104.1, 167.8);
+        (B -=> Y) = (102, 158.1);
     endspecify
 endmodule
 `endcelldefine
@@ -978,8 +978,8 @@ module avens_s10__nand2_2 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (86.68, 132.4);
-        (B -=> Y) = (84.53, 122.9);
+        (A -=> Y) = (86.69, 132.4);
+        (B -=> Y) = (84.54, 122.9);
     endspecify
 endmodule
 `endcelldefine
@@ -1010,8 +1010,8 @@ module avens_s10__nor2_1 (
 `endif
     assign Y = ~(A | B);
     specify
-        (A -=> Y) = (173.7, 102.9);
-        (B -=> Y) = (156.1, 100.1);
+        (A -=> Y) = (173.8, 102.6);
+        (B -=> Y) = (156.2, 99.77);
     endspecify
 endmodule
 `endcelldefine
@@ -1044,9 +1044,9 @@ module avens_s10__aoi21_1 (
 `endif
     assign Y = ~((A1 & A2) | B1);
     specify
-        (A1 -=> Y) = (189.5, 177.3);
-        (A2 -=> Y) = (196, 187.7);
-        (B1 -=> Y) = (167.3, 102);
+        (A1 -=> Y) = (189.6, 177.1);
+        (A2 -=> Y) = (196.1, 187.5);
+        (B1 -=> Y) = (167.4, 101.7);
     endspecify
 endmodule
 `endcelldefine
@@ -1079,9 +1079,9 @@ module avens_s10__oai21_1 (
 `endif
     assign Y = ~((A1 | A2) & B1);
     specify
-        (A1 -=> Y) = (168.5, 175.8);
-        (A2 -=> Y) = (186.8, 184.7);
-        (B1 -=> Y) = (102.4, 169);
+        (A1 -=> Y) = (168.6, 175.5);
+        (A2 -=> Y) = (186.9, 184.4);
+        (B1 -=> Y) = (102.5, 168.8);
     endspecify
 endmodule
 `endcelldefine
@@ -1114,10 +1114,10 @@ module avens_s10__mux2_1 (
 `endif
     assign X = S ? A1 : A0;
     specify
-        (A0 +=> X) = (262.1, 279.7);
-        (A1 +=> X) = (231.8, 236.6);
-        (S -=> X) = (313.4, 326.6);
-        (S +=> X) = (232.2, 232);
+        (A0 +=> X) = (261.9, 279.8);
+        (A1 +=> X) = (231.5, 236.6);
+        (S -=> X) = (313.5, 326.2);
+        (S +=> X) = (231.9, 232.1);
     endspecify
 endmodule
 `endcelldefine
@@ -1146,7 +1146,7 @@ module avens_s10__inv_8 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (61.51, 67.9);
+        (A -=> Y) = (61.52, 67.87);
     endspecify
 endmodule
 `endcelldefine
@@ -1175,7 +1175,7 @@ module avens_s10__clkbuf_1 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (139, 138.2);
+        (A +=> X) = (139.1, 138.3);
     endspecify
 endmodule
 `endcelldefine
@@ -1209,8 +1209,8 @@ module avens_s10__dlxtp_1 (
         if (GATE) q <= D;
     assign Q = q;
     specify
-        (posedge GATE => (Q +: D)) = (251.9, 286.4);
-        (D +=> Q) = (250.1, 247.3);
+        (posedge GATE => (Q +: D)) = (251.7, 286.5);
+        (D +=> Q) = (249.9, 247.4);
     endspecify
 endmodule
 `endcelldefine
@@ -1244,7 +1244,7 @@ module avens_s10__dfxtp_1 (
         q <= D;
     assign Q = q;
     specify
-        (posedge CLK => (Q +: D)) = (247, 319.5);
+        (posedge CLK => (Q +: D)) = (246.8, 319.7);
     endspecify
 endmodule
 `endcelldefine

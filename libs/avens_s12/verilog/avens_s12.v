@@ -26,7 +26,7 @@ module avens_s12__inv_1 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (95.86, 98.6);
+        (A -=> Y) = (95.87, 98.59);
     endspecify
 endmodule
 `endcelldefine
@@ -55,7 +55,7 @@ module avens_s12__inv_2 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (75.26, 79.75);
+        (A -=> Y) = (75.27, 79.73);
     endspecify
 endmodule
 `endcelldefine
@@ -84,7 +84,7 @@ module avens_s12__inv_4 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (67.09, 72.23);
+        (A -=> Y) = (67.1, 72.2);
     endspecify
 endmodule
 `endcelldefine
@@ -113,7 +113,7 @@ module avens_s12__buf_1 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (140.5, 140);
+        (A +=> X) = (140.6, 140);
     endspecify
 endmodule
 `endcelldefine
@@ -192,10 +192,10 @@ module avens_s12__xor2 (
 `endif
     assign X = A ^ B;
     specify
-        (A -=> X) = (193.5, 180.3);
-        (A +=> X) = (213.9, 209.5);
-        (B -=> X) = (205.4, 195.4);
-        (B +=> X) = (209.1, 190);
+        (A -=> X) = (193.6, 180.1);
+        (A +=> X) = (213.6, 209.6);
+        (B -=> X) = (205.5, 195.1);
+        (B +=> X) = (208.7, 190.1);
     endspecify
 endmodule
 `endcelldefine
@@ -226,10 +226,10 @@ module avens_s12__xnor2 (
 `endif
     assign Y = ~(A ^ B);
     specify
-        (A -=> Y) = (182.7, 189.5);
-        (A +=> Y) = (206.2, 221.2);
-        (B -=> Y) = (199.9, 197.4);
-        (B +=> Y) = (195.2, 211.5);
+        (A -=> Y) = (182.8, 189.2);
+        (A +=> Y) = (206, 221.3);
+        (B -=> Y) = (200, 197.1);
+        (B +=> Y) = (195, 211.6);
     endspecify
 endmodule
 `endcelldefine
@@ -263,12 +263,12 @@ module avens_s12__ha (
     assign SUM  = A ^ B;
     assign COUT = A & B;
     specify
-        (A -=> SUM) = (198.8, 184.7);
-        (A +=> SUM) = (217.9, 211.5);
-        (B -=> SUM) = (214.1, 202.7);
-        (B +=> SUM) = (212.5, 191.7);
-        (A +=> COUT) = (198.7, 151.3);
-        (B +=> COUT) = (210.1, 155.3);
+        (A -=> SUM) = (198.9, 184.5);
+        (A +=> SUM) = (217.5, 211.6);
+        (B -=> SUM) = (214.2, 202.4);
+        (B +=> SUM) = (212.2, 191.8);
+        (A +=> COUT) = (198.5, 151.4);
+        (B +=> COUT) = (209.8, 155.5);
     endspecify
 endmodule
 `endcelldefine
@@ -301,9 +301,9 @@ module avens_s12__maj3 (
 `endif
     assign X = (A & B) | (A & C) | (B & C);
     specify
-        (A +=> X) = (234.4, 244.1);
-        (B +=> X) = (226.5, 245.3);
-        (C +=> X) = (214.7, 226.1);
+        (A +=> X) = (234.1, 244.3);
+        (B +=> X) = (226.2, 245.4);
+        (C +=> X) = (214.5, 226.2);
     endspecify
 endmodule
 `endcelldefine
@@ -334,9 +334,9 @@ module avens_s12__tinv (
 `endif
     notif1 (Z, A, EN);
     specify
-        (A -=> Z) = (156, 160.7);
-        (EN -=> Z) = (17.8, 91.72);
-        (EN +=> Z) = (201.9, 172.8);
+        (A -=> Z) = (156.9, 158.3);
+        (EN -=> Z) = (18.56, 91.52);
+        (EN +=> Z) = (201.6, 172.5);
     endspecify
 endmodule
 `endcelldefine
@@ -372,15 +372,15 @@ module avens_s12__fa_mirror28 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (432, 422.5);
-        (A +=> SUM) = (333.6, 332.5);
-        (B -=> SUM) = (439.9, 413.2);
-        (B +=> SUM) = (325.6, 316.8);
-        (CIN -=> SUM) = (408.7, 383.9);
-        (CIN +=> SUM) = (313.8, 296.2);
-        (A +=> COUT) = (297.4, 318.3);
-        (B +=> COUT) = (289.9, 318.5);
-        (CIN +=> COUT) = (274.2, 295.8);
+        (A -=> SUM) = (432.1, 422.2);
+        (A +=> SUM) = (333.3, 332.6);
+        (B -=> SUM) = (440, 413);
+        (B +=> SUM) = (325.3, 316.9);
+        (CIN -=> SUM) = (408.8, 383.7);
+        (CIN +=> SUM) = (313.5, 296.3);
+        (A +=> COUT) = (297.2, 318.4);
+        (B +=> COUT) = (289.7, 318.6);
+        (CIN +=> COUT) = (274, 295.9);
     endspecify
 endmodule
 `endcelldefine
@@ -409,7 +409,7 @@ module avens_s12__schmitt_inv (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (260.7, 229.4);
+        (A -=> Y) = (260.9, 229.2);
     endspecify
 endmodule
 `endcelldefine
@@ -438,7 +438,7 @@ module avens_s12__schmitt_buf (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (256.4, 289.1);
+        (A +=> X) = (256.1, 289.2);
     endspecify
 endmodule
 `endcelldefine
@@ -467,7 +467,7 @@ module avens_s12__schmitt_buf_lh (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (186.4, 421.5);
+        (A +=> X) = (186.1, 421.6);
     endspecify
 endmodule
 `endcelldefine
@@ -496,7 +496,7 @@ module avens_s12__schmitt_buf_hl (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (290.9, 334.7);
+        (A +=> X) = (290.6, 334.8);
     endspecify
 endmodule
 `endcelldefine
@@ -819,15 +819,15 @@ module avens_s12__fa_tgh21 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (668.2, 581.8);
-        (A +=> SUM) = (706.4, 541.1);
-        (B -=> SUM) = (684.5, 573.9);
-        (B +=> SUM) = (697.6, 556.6);
-        (CIN -=> SUM) = (323.6, 162.6);
-        (CIN +=> SUM) = (109.2, 82.99);
-        (A +=> COUT) = (563.8, 550.3);
-        (B +=> COUT) = (553.7, 566.2);
-        (CIN +=> COUT) = (144.4, 141.2);
+        (A -=> SUM) = (668.3, 581.4);
+        (A +=> SUM) = (706.1, 541.2);
+        (B -=> SUM) = (684.6, 573.5);
+        (B +=> SUM) = (697.3, 556.8);
+        (CIN -=> SUM) = (323.7, 162.4);
+        (CIN +=> SUM) = (109, 83.11);
+        (A +=> COUT) = (563.4, 550.4);
+        (B +=> COUT) = (553.3, 566.4);
+        (CIN +=> COUT) = (144.2, 141.3);
     endspecify
 endmodule
 `endcelldefine
@@ -863,15 +863,15 @@ module avens_s12__fa_tgh25 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (711.6, 639.3);
-        (A +=> SUM) = (758.4, 592.1);
-        (B -=> SUM) = (727.9, 630.9);
-        (B +=> SUM) = (749, 606.9);
-        (CIN -=> SUM) = (312.6, 158.6);
-        (CIN +=> SUM) = (109.1, 82.92);
-        (A +=> COUT) = (810.7, 742.1);
-        (B +=> COUT) = (800.2, 758.1);
-        (CIN +=> COUT) = (357.3, 304.5);
+        (A -=> SUM) = (711.7, 639.1);
+        (A +=> SUM) = (758.1, 592.2);
+        (B -=> SUM) = (728, 630.8);
+        (B +=> SUM) = (748.7, 607);
+        (CIN -=> SUM) = (312.7, 158.3);
+        (CIN +=> SUM) = (108.9, 83.04);
+        (A +=> COUT) = (813.4, 742.2);
+        (B +=> COUT) = (798.8, 758.2);
+        (CIN +=> COUT) = (357.2, 304.6);
     endspecify
 endmodule
 `endcelldefine
@@ -907,15 +907,15 @@ module avens_s12__fa_tg20 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (456.4, 503.5);
-        (A +=> SUM) = (617.7, 420.3);
-        (B -=> SUM) = (650, 455.5);
-        (B +=> SUM) = (421, 536.7);
-        (CIN -=> SUM) = (280.2, 184.2);
-        (CIN +=> SUM) = (115.2, 86.42);
-        (A +=> COUT) = (508, 419.5);
-        (B +=> COUT) = (379.7, 499.3);
-        (CIN +=> COUT) = (122.6, 90.42);
+        (A -=> SUM) = (456.5, 503.2);
+        (A +=> SUM) = (617.5, 420.4);
+        (B -=> SUM) = (650.2, 455.2);
+        (B +=> SUM) = (420.8, 536.9);
+        (CIN -=> SUM) = (280.3, 183.9);
+        (CIN +=> SUM) = (115, 86.55);
+        (A +=> COUT) = (507.8, 419.7);
+        (B +=> COUT) = (379.5, 499.4);
+        (CIN +=> COUT) = (122.4, 90.54);
     endspecify
 endmodule
 `endcelldefine
@@ -946,8 +946,8 @@ module avens_s12__nand2_1 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (104.8, 169.7);
-        (B -=> Y) = (102.7, 160.1);
+        (A -=> Y) = (104.9, 169.4);
+        (B -=> Y) = (102.8, 159.9);
     endspecify
 endmodule
 `endcelldefine
@@ -978,8 +978,8 @@ module avens_s12__nand2_2 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (87.48, 134);
-        (B -=> Y) = (85.32, 124.5);
+        (A -=> Y) = (87.49, 133.9);
+        (B -=> Y) = (85.33, 124.5);
     endspecify
 endmodule
 `endcelldefine
@@ -1010,8 +1010,8 @@ module avens_s12__nor2_1 (
 `endif
     assign Y = ~(A | B);
     specify
-        (A -=> Y) = (175.5, 103.6);
-        (B -=> Y) = (158.1, 100.8);
+        (A -=> Y) = (175.6, 103.3);
+        (B -=> Y) = (158.2, 100.5);
     endspecify
 endmodule
 `endcelldefine
@@ -1044,9 +1044,9 @@ module avens_s12__aoi21_1 (
 `endif
     assign Y = ~((A1 & A2) | B1);
     specify
-        (A1 -=> Y) = (191.3, 178.8);
-        (A2 -=> Y) = (197.8, 189.2);
-        (B1 -=> Y) = (168.8, 102.5);
+        (A1 -=> Y) = (191.4, 178.6);
+        (A2 -=> Y) = (197.9, 189);
+        (B1 -=> Y) = (168.9, 102.3);
     endspecify
 endmodule
 `endcelldefine
@@ -1079,9 +1079,9 @@ module avens_s12__oai21_1 (
 `endif
     assign Y = ~((A1 | A2) & B1);
     specify
-        (A1 -=> Y) = (170.4, 177.6);
-        (A2 -=> Y) = (188.6, 186.3);
-        (B1 -=> Y) = (103.1, 170.5);
+        (A1 -=> Y) = (170.5, 177.3);
+        (A2 -=> Y) = (188.7, 186.1);
+        (B1 -=> Y) = (103.2, 170.3);
     endspecify
 endmodule
 `endcelldefine
@@ -1114,10 +1114,10 @@ module avens_s12__mux2_1 (
 `endif
     assign X = S ? A1 : A0;
     specify
-        (A0 +=> X) = (263.1, 280.6);
-        (A1 +=> X) = (232.7, 237.5);
-        (S -=> X) = (315.8, 328.7);
-        (S +=> X) = (233.1, 232.9);
+        (A0 +=> X) = (262.9, 280.7);
+        (A1 +=> X) = (232.5, 237.6);
+        (S -=> X) = (315.9, 328.3);
+        (S +=> X) = (232.8, 233);
     endspecify
 endmodule
 `endcelldefine
@@ -1146,7 +1146,7 @@ module avens_s12__inv_8 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (62.32, 68.43);
+        (A -=> Y) = (62.33, 68.4);
     endspecify
 endmodule
 `endcelldefine
@@ -1175,7 +1175,7 @@ module avens_s12__clkbuf_1 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (140.5, 140);
+        (A +=> X) = (140.6, 140);
     endspecify
 endmodule
 `endcelldefine
@@ -1209,8 +1209,8 @@ module avens_s12__dlxtp_1 (
         if (GATE) q <= D;
     assign Q = q;
     specify
-        (posedge GATE => (Q +: D)) = (255.1, 291.1);
-        (D +=> Q) = (253.3, 250.5);
+        (posedge GATE => (Q +: D)) = (254.9, 291.2);
+        (D +=> Q) = (253.1, 250.6);
     endspecify
 endmodule
 `endcelldefine
@@ -1244,7 +1244,7 @@ module avens_s12__dfxtp_1 (
         q <= D;
     assign Q = q;
     specify
-        (posedge CLK => (Q +: D)) = (250.3, 325.9);
+        (posedge CLK => (Q +: D)) = (250.1, 326);
     endspecify
 endmodule
 `endcelldefine

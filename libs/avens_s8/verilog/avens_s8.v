@@ -26,7 +26,7 @@ module avens_s8__inv_1 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (94.25, 97.16);
+        (A -=> Y) = (94.26, 97.14);
     endspecify
 endmodule
 `endcelldefine
@@ -55,7 +55,7 @@ module avens_s8__inv_2 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (74.07, 78.69);
+        (A -=> Y) = (74.08, 78.67);
     endspecify
 endmodule
 `endcelldefine
@@ -84,7 +84,7 @@ module avens_s8__inv_4 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (65.7, 71.07);
+        (A -=> Y) = (65.71, 71.04);
     endspecify
 endmodule
 `endcelldefine
@@ -113,7 +113,7 @@ module avens_s8__buf_1 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (137.5, 136.5);
+        (A +=> X) = (137.6, 136.5);
     endspecify
 endmodule
 `endcelldefine
@@ -192,10 +192,10 @@ module avens_s8__xor2 (
 `endif
     assign X = A ^ B;
     specify
-        (A -=> X) = (189.1, 176.5);
-        (A +=> X) = (208.2, 201.5);
-        (B -=> X) = (199.2, 190);
-        (B +=> X) = (203.7, 182.1);
+        (A -=> X) = (189.2, 176.3);
+        (A +=> X) = (207.9, 201.6);
+        (B -=> X) = (199.3, 189.7);
+        (B +=> X) = (203.4, 182.2);
     endspecify
 endmodule
 `endcelldefine
@@ -226,10 +226,10 @@ module avens_s8__xnor2 (
 `endif
     assign Y = ~(A ^ B);
     specify
-        (A -=> Y) = (179.4, 186.3);
-        (A +=> Y) = (199.4, 216.2);
-        (B -=> Y) = (197.6, 195.1);
-        (B +=> Y) = (188.3, 206.3);
+        (A -=> Y) = (179.5, 186.1);
+        (A +=> Y) = (199.1, 216.3);
+        (B -=> Y) = (197.7, 194.9);
+        (B +=> Y) = (188.1, 206.4);
     endspecify
 endmodule
 `endcelldefine
@@ -263,12 +263,12 @@ module avens_s8__ha (
     assign SUM  = A ^ B;
     assign COUT = A & B;
     specify
-        (A -=> SUM) = (192.9, 179.8);
-        (A +=> SUM) = (211.3, 202.9);
-        (B -=> SUM) = (205.5, 195.4);
-        (B +=> SUM) = (206.4, 183.3);
-        (A +=> COUT) = (192.7, 147.5);
-        (B +=> COUT) = (203.9, 151.3);
+        (A -=> SUM) = (193, 179.5);
+        (A +=> SUM) = (210.9, 203);
+        (B -=> SUM) = (205.6, 195.1);
+        (B +=> SUM) = (206.1, 183.4);
+        (A +=> COUT) = (192.4, 147.6);
+        (B +=> COUT) = (203.6, 151.4);
     endspecify
 endmodule
 `endcelldefine
@@ -301,9 +301,9 @@ module avens_s8__maj3 (
 `endif
     assign X = (A & B) | (A & C) | (B & C);
     specify
-        (A +=> X) = (232.1, 242.1);
-        (B +=> X) = (224.3, 243.2);
-        (C +=> X) = (212.3, 223.6);
+        (A +=> X) = (231.9, 242.2);
+        (B +=> X) = (224, 243.3);
+        (C +=> X) = (212, 223.7);
     endspecify
 endmodule
 `endcelldefine
@@ -334,9 +334,9 @@ module avens_s8__tinv (
 `endif
     notif1 (Z, A, EN);
     specify
-        (A -=> Z) = (152.1, 157.2);
-        (EN -=> Z) = (-0.5586, 91.31);
-        (EN +=> Z) = (199.7, 167.8);
+        (A -=> Z) = (153.1, 154.8);
+        (EN -=> Z) = (-0.2122, 91.11);
+        (EN +=> Z) = (199.4, 167.5);
     endspecify
 endmodule
 `endcelldefine
@@ -372,15 +372,15 @@ module avens_s8__fa_mirror28 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (429.5, 419.9);
-        (A +=> SUM) = (329.6, 331.5);
-        (B -=> SUM) = (437.3, 410.5);
-        (B +=> SUM) = (321.6, 315.7);
-        (CIN -=> SUM) = (405.5, 380.9);
-        (CIN +=> SUM) = (309.7, 295.2);
-        (A +=> COUT) = (295.8, 316.8);
-        (B +=> COUT) = (288.3, 317);
-        (CIN +=> COUT) = (272.2, 293.8);
+        (A -=> SUM) = (429.6, 419.6);
+        (A +=> SUM) = (329.3, 331.6);
+        (B -=> SUM) = (437.4, 410.3);
+        (B +=> SUM) = (321.3, 315.8);
+        (CIN -=> SUM) = (405.6, 380.7);
+        (CIN +=> SUM) = (309.5, 295.3);
+        (A +=> COUT) = (295.6, 317);
+        (B +=> COUT) = (288.1, 317.1);
+        (CIN +=> COUT) = (272, 293.9);
     endspecify
 endmodule
 `endcelldefine
@@ -409,7 +409,7 @@ module avens_s8__schmitt_inv (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (247.3, 216.9);
+        (A -=> Y) = (247.4, 216.7);
     endspecify
 endmodule
 `endcelldefine
@@ -438,7 +438,7 @@ module avens_s8__schmitt_buf (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (248.5, 279.1);
+        (A +=> X) = (248.2, 279.3);
     endspecify
 endmodule
 `endcelldefine
@@ -467,7 +467,7 @@ module avens_s8__schmitt_buf_lh (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (183.2, 409.4);
+        (A +=> X) = (182.9, 409.5);
     endspecify
 endmodule
 `endcelldefine
@@ -496,7 +496,7 @@ module avens_s8__schmitt_buf_hl (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (284.1, 324.4);
+        (A +=> X) = (283.8, 324.5);
     endspecify
 endmodule
 `endcelldefine
@@ -819,15 +819,15 @@ module avens_s8__fa_tgh21 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (641.6, 552.4);
-        (A +=> SUM) = (677, 517);
-        (B -=> SUM) = (658, 544.2);
-        (B +=> SUM) = (668.1, 531.4);
-        (CIN -=> SUM) = (318.5, 160.1);
-        (CIN +=> SUM) = (108.2, 82.51);
-        (A +=> COUT) = (536.1, 526.4);
-        (B +=> COUT) = (527.3, 542.3);
-        (CIN +=> COUT) = (142.8, 141.3);
+        (A -=> SUM) = (641.7, 552);
+        (A +=> SUM) = (676.6, 517.1);
+        (B -=> SUM) = (658.1, 544);
+        (B +=> SUM) = (667.7, 531.5);
+        (CIN -=> SUM) = (318.6, 159.9);
+        (CIN +=> SUM) = (108, 82.63);
+        (A +=> COUT) = (535.9, 526.5);
+        (B +=> COUT) = (527, 542.5);
+        (CIN +=> COUT) = (142.6, 141.4);
     endspecify
 endmodule
 `endcelldefine
@@ -863,15 +863,15 @@ module avens_s8__fa_tgh25 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (699.9, 629.6);
-        (A +=> SUM) = (742.5, 586.8);
-        (B -=> SUM) = (716.2, 621.6);
-        (B +=> SUM) = (733.4, 601.6);
-        (CIN -=> SUM) = (298.5, 153.1);
-        (CIN +=> SUM) = (107.2, 82.03);
-        (A +=> COUT) = (786.1, 714.5);
-        (B +=> COUT) = (774.1, 731.5);
-        (CIN +=> COUT) = (339.3, 284.3);
+        (A -=> SUM) = (700, 629.5);
+        (A +=> SUM) = (742.2, 586.9);
+        (B -=> SUM) = (716.3, 621.4);
+        (B +=> SUM) = (733.1, 601.7);
+        (CIN -=> SUM) = (298.6, 152.8);
+        (CIN +=> SUM) = (107, 82.15);
+        (A +=> COUT) = (786, 714.7);
+        (B +=> COUT) = (774.2, 731.6);
+        (CIN +=> COUT) = (339.1, 284.4);
     endspecify
 endmodule
 `endcelldefine
@@ -907,15 +907,15 @@ module avens_s8__fa_tg20 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (438.3, 483.7);
-        (A +=> SUM) = (593.6, 407.2);
-        (B -=> SUM) = (624.4, 438.5);
-        (B +=> SUM) = (405, 515);
-        (CIN -=> SUM) = (270.3, 178.7);
-        (CIN +=> SUM) = (113.6, 85.67);
-        (A +=> COUT) = (489.2, 407.4);
-        (B +=> COUT) = (368.4, 480.3);
-        (CIN +=> COUT) = (121.8, 89.96);
+        (A -=> SUM) = (438.4, 483.4);
+        (A +=> SUM) = (593.3, 407.3);
+        (B -=> SUM) = (624.5, 438.1);
+        (B +=> SUM) = (404.7, 515.1);
+        (CIN -=> SUM) = (270.4, 178.4);
+        (CIN +=> SUM) = (113.4, 85.79);
+        (A +=> COUT) = (489.2, 407.5);
+        (B +=> COUT) = (368.1, 480.4);
+        (CIN +=> COUT) = (121.6, 90.07);
     endspecify
 endmodule
 `endcelldefine
@@ -946,8 +946,8 @@ module avens_s8__nand2_1 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (103.1, 166.3);
-        (B -=> Y) = (100.9, 156.6);
+        (A -=> Y) = (103.2, 166);
+        (B -=> Y) = (101.1, 156.3);
     endspecify
 endmodule
 `endcelldefine
@@ -978,8 +978,8 @@ module avens_s8__nand2_2 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (85.85, 130.7);
-        (B -=> Y) = (83.7, 121.2);
+        (A -=> Y) = (85.86, 130.7);
+        (B -=> Y) = (83.71, 121.2);
     endspecify
 endmodule
 `endcelldefine
@@ -1010,8 +1010,8 @@ module avens_s8__nor2_1 (
 `endif
     assign Y = ~(A | B);
     specify
-        (A -=> Y) = (171.7, 102.2);
-        (B -=> Y) = (153.7, 99.2);
+        (A -=> Y) = (171.9, 101.9);
+        (B -=> Y) = (153.8, 98.91);
     endspecify
 endmodule
 `endcelldefine
@@ -1044,9 +1044,9 @@ module avens_s8__aoi21_1 (
 `endif
     assign Y = ~((A1 & A2) | B1);
     specify
-        (A1 -=> Y) = (187.8, 175.9);
-        (A2 -=> Y) = (194.2, 186.3);
-        (B1 -=> Y) = (165.6, 101.3);
+        (A1 -=> Y) = (187.9, 175.7);
+        (A2 -=> Y) = (194.3, 186);
+        (B1 -=> Y) = (165.7, 101.1);
     endspecify
 endmodule
 `endcelldefine
@@ -1079,9 +1079,9 @@ module avens_s8__oai21_1 (
 `endif
     assign Y = ~((A1 | A2) & B1);
     specify
-        (A1 -=> Y) = (166.6, 174.1);
-        (A2 -=> Y) = (185.1, 183.1);
-        (B1 -=> Y) = (101.7, 167.6);
+        (A1 -=> Y) = (166.7, 173.8);
+        (A2 -=> Y) = (185.2, 182.8);
+        (B1 -=> Y) = (101.8, 167.3);
     endspecify
 endmodule
 `endcelldefine
@@ -1114,10 +1114,10 @@ module avens_s8__mux2_1 (
 `endif
     assign X = S ? A1 : A0;
     specify
-        (A0 +=> X) = (263.4, 281.4);
-        (A1 +=> X) = (232.9, 238.1);
-        (S -=> X) = (314.1, 328);
-        (S +=> X) = (233.3, 233.6);
+        (A0 +=> X) = (263.2, 281.5);
+        (A1 +=> X) = (232.7, 238.2);
+        (S -=> X) = (314.3, 327.6);
+        (S +=> X) = (233.1, 233.7);
     endspecify
 endmodule
 `endcelldefine
@@ -1146,7 +1146,7 @@ module avens_s8__inv_8 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (60.43, 67.24);
+        (A -=> Y) = (60.44, 67.21);
     endspecify
 endmodule
 `endcelldefine
@@ -1175,7 +1175,7 @@ module avens_s8__clkbuf_1 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (137.5, 136.5);
+        (A +=> X) = (137.6, 136.5);
     endspecify
 endmodule
 `endcelldefine
@@ -1209,8 +1209,8 @@ module avens_s8__dlxtp_1 (
         if (GATE) q <= D;
     assign Q = q;
     specify
-        (posedge GATE => (Q +: D)) = (250.1, 283.7);
-        (D +=> Q) = (248.2, 245.5);
+        (posedge GATE => (Q +: D)) = (249.9, 283.9);
+        (D +=> Q) = (248, 245.7);
     endspecify
 endmodule
 `endcelldefine
@@ -1244,7 +1244,7 @@ module avens_s8__dfxtp_1 (
         q <= D;
     assign Q = q;
     specify
-        (posedge CLK => (Q +: D)) = (244.6, 314.7);
+        (posedge CLK => (Q +: D)) = (244.4, 314.8);
     endspecify
 endmodule
 `endcelldefine

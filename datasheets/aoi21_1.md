@@ -36,12 +36,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 6.26 | PASS | tt | 193.9 | 155.6 | 0.725 | 2.46 / 5.44 |
-| avens_s8 | 6.26 | PASS | ss | 1215.4 | 1002.2 | 0.722 | 0.36 / 0.85 |
-| avens_s10 | 7.82 | PASS | tt | 195.6 | 157.2 | 0.768 | 2.46 / 5.44 |
-| avens_s10 | 7.82 | PASS | ss | 1225.6 | 1013.9 | 0.765 | 0.36 / 0.85 |
-| avens_s12 | 9.38 | PASS | tt | 197.4 | 158.8 | 0.807 | 2.46 / 5.44 |
-| avens_s12 | 9.38 | PASS | ss | 1236.1 | 1025.9 | 0.805 | 0.36 / 0.85 |
+| avens_s8 | 6.26 | PASS | tt | 194.3 | 155.6 | 0.774 | 2.46 / 5.44 |
+| avens_s8 | 6.26 | PASS | ss | 1219.2 | 1002.2 | 0.763 | 0.36 / 0.85 |
+| avens_s10 | 7.82 | PASS | tt | 196.1 | 157.2 | 0.805 | 2.46 / 5.44 |
+| avens_s10 | 7.82 | PASS | ss | 1229.3 | 1013.9 | 0.794 | 0.36 / 0.85 |
+| avens_s12 | 9.38 | PASS | tt | 197.9 | 158.8 | 0.834 | 2.46 / 5.44 |
+| avens_s12 | 9.38 | PASS | ss | 1239.8 | 1025.9 | 0.823 | 0.36 / 0.85 |
 
 ## Schematic (xschem, the LVS reference)
 

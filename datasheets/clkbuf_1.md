@@ -16,7 +16,7 @@ clock buffer needs; it is a cell of its own so that clock-tree synthesis can nam
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 1.74 |
+| A | input | 1.73 |
 | X | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -26,12 +26,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 3.75 | PASS | tt | 137.5 | 68.5 | 0.783 | 4.32 / 4.32 |
-| avens_s8 | 3.75 | PASS | ss | 682.7 | 372.0 | 0.769 | 0.58 / 0.58 |
-| avens_s10 | 4.69 | PASS | tt | 139.0 | 69.3 | 0.806 | 4.32 / 4.32 |
-| avens_s10 | 4.69 | PASS | ss | 690.6 | 375.8 | 0.792 | 0.58 / 0.58 |
-| avens_s12 | 5.63 | PASS | tt | 140.5 | 70.1 | 0.827 | 4.32 / 4.32 |
-| avens_s12 | 5.63 | PASS | ss | 698.3 | 379.9 | 0.813 | 0.58 / 0.58 |
+| avens_s8 | 3.75 | PASS | tt | 137.6 | 68.6 | 0.771 | 4.32 / 4.32 |
+| avens_s8 | 3.75 | PASS | ss | 682.7 | 372.0 | 0.758 | 0.58 / 0.58 |
+| avens_s10 | 4.69 | PASS | tt | 139.1 | 69.3 | 0.794 | 4.32 / 4.32 |
+| avens_s10 | 4.69 | PASS | ss | 690.6 | 375.8 | 0.780 | 0.58 / 0.58 |
+| avens_s12 | 5.63 | PASS | tt | 140.6 | 70.0 | 0.815 | 4.32 / 4.32 |
+| avens_s12 | 5.63 | PASS | ss | 698.3 | 379.9 | 0.801 | 0.58 / 0.58 |
 
 ## Schematic (xschem, the LVS reference)
 

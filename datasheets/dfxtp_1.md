@@ -21,8 +21,8 @@ no room for a router's via1 pad (OpenROAD DRT-0073 in avens_s8; reports/sequenti
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| CLK | input | 4.10 |
-| D | input | 1.42 |
+| CLK | input | 4.32 |
+| D | input | 1.60 |
 | Q | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -32,12 +32,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 22.52 | PASS | tt | 314.8 | 95.5 | 4.967 | 14.84 / 16.68 |
-| avens_s8 | 22.52 | PASS | ss | 1486.4 | 469.4 | 5.014 | 2.16 / 2.38 |
-| avens_s10 | 28.15 | PASS | tt | 319.7 | 98.0 | 5.125 | 14.84 / 16.68 |
-| avens_s10 | 28.15 | PASS | ss | 1514.6 | 482.2 | 5.170 | 2.16 / 2.38 |
-| avens_s12 | 33.78 | PASS | tt | 326.1 | 100.8 | 5.326 | 14.84 / 16.68 |
-| avens_s12 | 33.78 | PASS | ss | 1550.1 | 496.1 | 5.366 | 2.02 / 2.38 |
+| avens_s8 | 22.52 | PASS | tt | 314.8 | 95.5 | 1.110 | 13.70 / 16.68 |
+| avens_s8 | 22.52 | PASS | ss | 1486.3 | 469.4 | 1.093 | 1.98 / 2.38 |
+| avens_s10 | 28.15 | PASS | tt | 319.7 | 98.0 | 1.173 | 13.70 / 16.68 |
+| avens_s10 | 28.15 | PASS | ss | 1514.5 | 482.1 | 1.160 | 1.98 / 2.38 |
+| avens_s12 | 33.78 | PASS | tt | 326.0 | 100.8 | 1.244 | 13.70 / 16.68 |
+| avens_s12 | 33.78 | PASS | ss | 1550.0 | 496.1 | 1.233 | 1.98 / 2.38 |
 
 ## Sequential timing
 
@@ -45,12 +45,12 @@ Flip-flop: Q takes D at the rising edge of CLK. Limit: minimum clock period of a
 
 | library | corner | min period ns | CLK->Q ns (rise / fall) | setup ns (min..max) | hold ns (min..max) |
 |---|---|---|---|---|---|
-| avens_s8 | tt | 502 | 244.2 / 314.8 | -704.4 .. 955.9 | -821.8 .. 737.9 |
-| avens_s8 | ss | 2374 | 1330.6 / 1486.4 | -4764.4 .. 5775.0 | -5053.1 .. 5053.1 |
-| avens_s10 | tt | 510 | 246.7 / 319.7 | -704.4 .. 955.9 | -821.8 .. 737.9 |
-| avens_s10 | ss | 2408 | 1339.8 / 1514.6 | -4908.8 .. 5775.0 | -5053.1 .. 5053.1 |
-| avens_s12 | tt | 524 | 250.0 / 326.1 | -721.1 .. 955.9 | -838.5 .. 754.7 |
-| avens_s12 | ss | 2479 | 1353.8 / 1550.1 | -4908.8 .. 5775.0 | -5053.1 .. 5053.1 |
+| avens_s8 | tt | 502 | 244.4 / 314.8 | -709.0 .. 942.5 | -836.3 .. 734.4 |
+| avens_s8 | ss | 2374 | 1331.0 / 1486.3 | -4884.9 .. 5703.2 | -5207.2 .. 4934.5 |
+| avens_s10 | tt | 510 | 246.8 / 319.7 | -712.6 .. 947.3 | -840.6 .. 738.2 |
+| avens_s10 | ss | 2408 | 1340.4 / 1514.5 | -4911.4 .. 5634.4 | -5235.5 .. 4961.2 |
+| avens_s12 | tt | 524 | 250.1 / 326.0 | -717.1 .. 953.2 | -845.9 .. 742.8 |
+| avens_s12 | ss | 2479 | 1354.8 / 1550.0 | -4943.2 .. 5670.8 | -5169.0 .. 4993.3 |
 
 ## Schematic (xschem, the LVS reference)
 

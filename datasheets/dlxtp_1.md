@@ -22,7 +22,7 @@ no room for a router's via1 pad (OpenROAD DRT-0073 in avens_s8; reports/sequenti
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
 | D | input | 1.70 |
-| GATE | input | 3.86 |
+| GATE | input | 4.04 |
 | Q | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -32,12 +32,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 11.26 | PASS | tt | 283.9 | 98.2 | 2.272 | 6.46 / 8.31 |
-| avens_s8 | 11.26 | PASS | ss | 1363.3 | 509.1 | 2.276 | 1.08 / 1.19 |
-| avens_s10 | 14.08 | PASS | tt | 286.6 | 99.9 | 2.344 | 6.46 / 8.31 |
-| avens_s10 | 14.08 | PASS | ss | 1370.7 | 518.3 | 2.351 | 1.08 / 1.19 |
-| avens_s12 | 16.89 | PASS | tt | 291.3 | 102.5 | 2.449 | 6.46 / 8.31 |
-| avens_s12 | 16.89 | PASS | ss | 1385.5 | 531.2 | 2.462 | 1.08 / 1.19 |
+| avens_s8 | 11.26 | PASS | tt | 283.9 | 98.2 | 1.109 | 6.43 / 8.37 |
+| avens_s8 | 11.26 | PASS | ss | 1363.0 | 496.3 | 1.099 | 0.92 / 1.19 |
+| avens_s10 | 14.08 | PASS | tt | 286.5 | 99.9 | 1.155 | 6.43 / 8.37 |
+| avens_s10 | 14.08 | PASS | ss | 1370.4 | 505.3 | 1.146 | 0.92 / 1.19 |
+| avens_s12 | 16.89 | PASS | tt | 291.2 | 102.5 | 1.216 | 6.43 / 8.37 |
+| avens_s12 | 16.89 | PASS | ss | 1385.2 | 518.0 | 1.206 | 0.92 / 1.19 |
 
 ## Sequential timing
 
@@ -45,12 +45,12 @@ Latch: Q follows D while GATE is high and holds it while low. Limit: minimum GAT
 
 | library | corner | min pulse ns | GATE->Q ns (rise / fall) | setup ns (min..max) | hold ns (min..max) |
 |---|---|---|---|---|---|
-| avens_s8 | tt | 150 | 250.1 / 283.9 | 134.2 .. 1693.9 | -1408.7 .. 0.0 |
-| avens_s8 | ss | 954 | 1363.3 / 1270.9 | 425.0 .. 10395.0 | -8806.9 .. -141.7 |
-| avens_s10 | tt | 150 | 251.9 / 286.6 | 134.2 .. 1693.9 | -1408.7 .. 0.0 |
-| avens_s10 | ss | 974 | 1370.7 / 1285.0 | 425.9 .. 10395.0 | -8806.9 .. 0.0 |
-| avens_s12 | tt | 154 | 255.1 / 291.3 | 134.2 .. 1710.6 | -1408.7 .. 0.0 |
-| avens_s12 | ss | 974 | 1385.5 / 1308.0 | 427.4 .. 10395.0 | -8806.9 .. 0.0 |
+| avens_s8 | tt | 150 | 249.9 / 283.9 | 128.9 .. 1696.9 | -1415.8 .. -4.5 |
+| avens_s8 | ss | 954 | 1363.0 / 1270.9 | 347.8 .. 10319.8 | -8871.4 .. -142.9 |
+| avens_s10 | tt | 150 | 251.7 / 286.5 | 129.1 .. 1699.0 | -1417.5 .. -0.5 |
+| avens_s10 | ss | 974 | 1370.4 / 1285.0 | 344.0 .. 10331.4 | -8881.3 .. -119.2 |
+| avens_s12 | tt | 154 | 254.9 / 291.2 | 131.1 .. 1703.1 | -1420.9 .. 6.3 |
+| avens_s12 | ss | 974 | 1385.2 / 1308.0 | 349.7 .. 10353.1 | -8900.0 .. -81.9 |
 
 ## Schematic (xschem, the LVS reference)
 

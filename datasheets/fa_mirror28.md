@@ -29,9 +29,9 @@ Series orders are the schematic's (rail-A-B-COUT_b, rail-A-B-CIN-SUM_b).
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 7.88 |
-| B | input | 8.27 |
-| CIN | input | 5.52 |
+| A | input | 7.85 |
+| B | input | 8.22 |
+| CIN | input | 5.49 |
 | SUM | output | - |
 | COUT | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
@@ -42,12 +42,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 22.52 | PASS | tt | 435.3 | 88.2 | 1.470 | 11.16 / 12.57 |
-| avens_s8 | 22.52 | PASS | ss | 2145.9 | 390.0 | 1.461 | 1.63 / 1.78 |
-| avens_s10 | 28.15 | PASS | tt | 433.5 | 88.6 | 1.484 | 11.16 / 12.57 |
-| avens_s10 | 28.15 | PASS | ss | 2138.4 | 393.5 | 1.476 | 1.63 / 1.78 |
-| avens_s12 | 33.78 | PASS | tt | 438.0 | 89.6 | 1.516 | 11.16 / 12.57 |
-| avens_s12 | 33.78 | PASS | ss | 2157.1 | 397.6 | 1.508 | 1.63 / 1.78 |
+| avens_s8 | 22.52 | PASS | tt | 437.4 | 89.0 | 2.628 | 11.16 / 12.57 |
+| avens_s8 | 22.52 | PASS | ss | 2150.1 | 390.0 | 2.555 | 1.63 / 1.78 |
+| avens_s10 | 28.15 | PASS | tt | 435.6 | 89.3 | 2.596 | 11.16 / 12.57 |
+| avens_s10 | 28.15 | PASS | ss | 2142.4 | 393.5 | 2.523 | 1.63 / 1.78 |
+| avens_s12 | 33.78 | PASS | tt | 440.0 | 90.1 | 2.602 | 11.16 / 12.57 |
+| avens_s12 | 33.78 | PASS | ss | 2161.2 | 397.6 | 2.527 | 1.63 / 1.78 |
 
 ## Schematic (xschem, the LVS reference)
 

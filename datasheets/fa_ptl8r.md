@@ -31,9 +31,9 @@ ptl10 and gdi12 keep the first-release sizes (no sizing brought them within the 
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 33.38 |
-| B | input | 25.91 |
-| CIN | input | 17.26 |
+| A | input | 35.89 |
+| B | input | 68.09 |
+| CIN | input | 17.43 |
 | SUM | output | - |
 | COUT | output | - |
 | VPWR, VGND, VPB, VNB | power | - |

@@ -50,9 +50,9 @@ wider pfets cut the delay by less than 2% and cost 13-16% more energy).
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 16.07 |
-| B | input | 10.16 |
-| CIN | input | 12.82 |
+| A | input | 16.03 |
+| B | input | 10.12 |
+| CIN | input | 12.77 |
 | SUM | output | - |
 | COUT | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
@@ -63,12 +63,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 30.03 | PASS | tt | 624.5 | 531.0 | 2.210 | 6.98 / 9.08 |
-| avens_s8 | 30.03 | PASS | ss | 2446.5 | 2064.0 | 2.144 | 0.62 / 0.80 |
-| avens_s10 | 37.54 | PASS | tt | 636.8 | 540.0 | 2.239 | 6.98 / 9.08 |
-| avens_s10 | 37.54 | PASS | ss | 2483.1 | 2090.7 | 2.178 | 0.62 / 0.80 |
-| avens_s12 | 45.04 | PASS | tt | 650.1 | 551.6 | 2.289 | 6.98 / 9.08 |
-| avens_s12 | 45.04 | PASS | ss | 2529.7 | 2129.3 | 2.231 | 0.62 / 0.80 |
+| avens_s8 | 30.03 | PASS | tt | 624.5 | 530.5 | 2.829 | 6.98 / 9.08 |
+| avens_s8 | 30.03 | PASS | ss | 2446.5 | 2064.0 | 2.845 | 0.62 / 0.80 |
+| avens_s10 | 37.54 | PASS | tt | 636.8 | 540.3 | 2.872 | 6.98 / 9.08 |
+| avens_s10 | 37.54 | PASS | ss | 2483.1 | 2090.7 | 2.888 | 0.62 / 0.80 |
+| avens_s12 | 45.04 | PASS | tt | 650.2 | 551.1 | 2.921 | 6.98 / 9.08 |
+| avens_s12 | 45.04 | PASS | ss | 2529.8 | 2129.3 | 2.937 | 0.62 / 0.80 |
 
 ## Schematic (xschem, the LVS reference)
 

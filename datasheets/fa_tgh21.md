@@ -50,9 +50,9 @@ wider pfets cut the delay by less than 2% and cost 13-16% more energy).
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 3.03 |
-| B | input | 3.28 |
-| CIN | input | 12.25 |
+| A | input | 3.02 |
+| B | input | 3.27 |
+| CIN | input | 12.21 |
 | SUM | output | - |
 | COUT | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
@@ -63,12 +63,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 21.27 | PASS | tt | 677.7 | 364.0 | 1.569 | 5.40 / 6.21 |
-| avens_s8 | 21.27 | PASS | ss | 2599.0 | 1487.4 | 1.592 | 0.48 / 0.55 |
-| avens_s10 | 26.59 | PASS | tt | 692.0 | 376.6 | 1.603 | 5.40 / 6.21 |
-| avens_s10 | 26.59 | PASS | ss | 2650.3 | 1521.4 | 1.628 | 0.48 / 0.55 |
-| avens_s12 | 31.91 | PASS | tt | 707.1 | 390.3 | 1.649 | 5.40 / 6.21 |
-| avens_s12 | 31.91 | PASS | ss | 2709.1 | 1570.8 | 1.675 | 0.48 / 0.55 |
+| avens_s8 | 21.27 | PASS | tt | 676.6 | 364.2 | 2.694 | 5.40 / 6.21 |
+| avens_s8 | 21.27 | PASS | ss | 2594.9 | 1487.5 | 2.704 | 0.48 / 0.55 |
+| avens_s10 | 26.59 | PASS | tt | 691.0 | 376.7 | 2.701 | 5.40 / 6.21 |
+| avens_s10 | 26.59 | PASS | ss | 2646.3 | 1522.1 | 2.712 | 0.48 / 0.55 |
+| avens_s12 | 31.91 | PASS | tt | 706.1 | 389.6 | 2.726 | 5.40 / 6.21 |
+| avens_s12 | 31.91 | PASS | ss | 2705.2 | 1571.1 | 2.736 | 0.48 / 0.55 |
 
 ## Schematic (xschem, the LVS reference)
 

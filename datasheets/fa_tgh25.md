@@ -50,9 +50,9 @@ wider pfets cut the delay by less than 2% and cost 13-16% more energy).
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 3.09 |
-| B | input | 3.56 |
-| CIN | input | 10.15 |
+| A | input | 3.08 |
+| B | input | 3.54 |
+| CIN | input | 10.11 |
 | SUM | output | - |
 | COUT | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
@@ -63,12 +63,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 25.02 | PASS | tt | 786.2 | 340.8 | 2.002 | 6.95 / 7.76 |
-| avens_s8 | 25.02 | PASS | ss | 3355.5 | 1748.4 | 2.057 | 0.62 / 0.68 |
-| avens_s10 | 31.28 | PASS | tt | 793.8 | 346.7 | 2.027 | 6.95 / 7.76 |
-| avens_s10 | 31.28 | PASS | ss | 3377.4 | 1725.2 | 2.079 | 0.62 / 0.68 |
-| avens_s12 | 37.54 | PASS | tt | 810.8 | 353.2 | 2.086 | 6.95 / 7.76 |
-| avens_s12 | 37.54 | PASS | ss | 3454.7 | 1756.0 | 2.139 | 0.62 / 0.68 |
+| avens_s8 | 25.02 | PASS | tt | 786.0 | 340.8 | 3.323 | 6.95 / 7.76 |
+| avens_s8 | 25.02 | PASS | ss | 3358.9 | 1748.5 | 3.326 | 0.62 / 0.68 |
+| avens_s10 | 31.28 | PASS | tt | 792.0 | 346.7 | 3.392 | 6.95 / 7.76 |
+| avens_s10 | 31.28 | PASS | ss | 3381.2 | 1724.6 | 3.394 | 0.62 / 0.68 |
+| avens_s12 | 37.54 | PASS | tt | 813.4 | 353.3 | 3.459 | 6.95 / 7.76 |
+| avens_s12 | 37.54 | PASS | ss | 3462.2 | 1756.1 | 3.460 | 0.62 / 0.68 |
 
 ## Schematic (xschem, the LVS reference)
 

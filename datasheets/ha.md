@@ -16,8 +16,8 @@ shares the NAND's rail contact.
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 6.47 |
-| B | input | 6.92 |
+| A | input | 6.44 |
+| B | input | 6.89 |
 | SUM | output | - |
 | COUT | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
@@ -28,12 +28,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 13.76 | PASS | tt | 211.5 | 159.4 | 1.036 | 9.70 / 14.61 |
-| avens_s8 | 13.76 | PASS | ss | 1273.1 | 1026.6 | 1.036 | 1.41 / 2.18 |
-| avens_s10 | 17.20 | PASS | tt | 214.6 | 162.0 | 1.088 | 9.70 / 14.61 |
-| avens_s10 | 17.20 | PASS | ss | 1296.0 | 1045.8 | 1.089 | 1.41 / 2.18 |
-| avens_s12 | 20.64 | PASS | tt | 218.1 | 165.3 | 1.148 | 9.70 / 14.61 |
-| avens_s12 | 20.64 | PASS | ss | 1322.4 | 1068.5 | 1.149 | 1.41 / 2.18 |
+| avens_s8 | 13.76 | PASS | tt | 210.9 | 159.5 | 1.862 | 9.70 / 14.61 |
+| avens_s8 | 13.76 | PASS | ss | 1276.8 | 1026.6 | 1.840 | 1.41 / 2.18 |
+| avens_s10 | 17.20 | PASS | tt | 214.0 | 162.2 | 1.893 | 9.70 / 14.61 |
+| avens_s10 | 17.20 | PASS | ss | 1299.7 | 1045.8 | 1.872 | 1.41 / 2.18 |
+| avens_s12 | 20.64 | PASS | tt | 217.5 | 165.5 | 1.934 | 9.70 / 14.61 |
+| avens_s12 | 20.64 | PASS | ss | 1326.1 | 1068.5 | 1.914 | 1.41 / 2.18 |
 
 ## Schematic (xschem, the LVS reference)
 

@@ -24,12 +24,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 3.75 | PASS | tt | 97.2 | 66.3 | 0.437 | 2.16 / 4.21 |
-| avens_s8 | 3.75 | PASS | ss | 599.6 | 360.6 | 0.430 | 0.29 / 0.57 |
-| avens_s10 | 4.69 | PASS | tt | 97.9 | 67.3 | 0.467 | 2.16 / 4.21 |
-| avens_s10 | 4.69 | PASS | ss | 604.2 | 365.8 | 0.460 | 0.29 / 0.57 |
-| avens_s12 | 5.63 | PASS | tt | 98.6 | 68.2 | 0.493 | 2.16 / 4.21 |
-| avens_s12 | 5.63 | PASS | ss | 608.5 | 370.8 | 0.487 | 0.29 / 0.57 |
+| avens_s8 | 3.75 | PASS | tt | 97.1 | 66.3 | 0.436 | 2.16 / 4.21 |
+| avens_s8 | 3.75 | PASS | ss | 599.6 | 360.6 | 0.428 | 0.29 / 0.57 |
+| avens_s10 | 4.69 | PASS | tt | 97.9 | 67.3 | 0.465 | 2.16 / 4.21 |
+| avens_s10 | 4.69 | PASS | ss | 604.2 | 365.8 | 0.458 | 0.29 / 0.57 |
+| avens_s12 | 5.63 | PASS | tt | 98.6 | 68.2 | 0.492 | 2.16 / 4.21 |
+| avens_s12 | 5.63 | PASS | ss | 608.5 | 370.8 | 0.485 | 0.29 / 0.57 |
 
 ## Schematic (xschem, the LVS reference)
 

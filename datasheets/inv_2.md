@@ -14,7 +14,7 @@ odd ones, all fingers on one gate net.
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 3.39 |
+| A | input | 3.38 |
 | Y | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -24,12 +24,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 3.75 | PASS | tt | 78.7 | 38.6 | 0.742 | 4.32 / 8.42 |
-| avens_s8 | 3.75 | PASS | ss | 482.3 | 195.0 | 0.723 | 0.58 / 1.13 |
-| avens_s10 | 4.69 | PASS | tt | 79.2 | 39.0 | 0.786 | 4.32 / 8.42 |
-| avens_s10 | 4.69 | PASS | ss | 485.7 | 198.3 | 0.767 | 0.58 / 1.13 |
-| avens_s12 | 5.63 | PASS | tt | 79.8 | 39.4 | 0.823 | 4.32 / 8.42 |
-| avens_s12 | 5.63 | PASS | ss | 488.8 | 201.4 | 0.805 | 0.58 / 1.13 |
+| avens_s8 | 3.75 | PASS | tt | 78.7 | 38.6 | 0.739 | 4.32 / 8.42 |
+| avens_s8 | 3.75 | PASS | ss | 482.3 | 195.0 | 0.718 | 0.58 / 1.13 |
+| avens_s10 | 4.69 | PASS | tt | 79.2 | 39.0 | 0.783 | 4.32 / 8.42 |
+| avens_s10 | 4.69 | PASS | ss | 485.7 | 198.3 | 0.763 | 0.58 / 1.13 |
+| avens_s12 | 5.63 | PASS | tt | 79.7 | 39.4 | 0.820 | 4.32 / 8.42 |
+| avens_s12 | 5.63 | PASS | ss | 488.8 | 201.4 | 0.800 | 0.58 / 1.13 |
 
 ## Schematic (xschem, the LVS reference)
 

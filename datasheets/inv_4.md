@@ -14,7 +14,7 @@ odd ones, all fingers on one gate net.
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 6.62 |
+| A | input | 6.60 |
 | Y | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -24,12 +24,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 6.26 | PASS | tt | 71.1 | 29.6 | 1.489 | 8.64 / 16.83 |
-| avens_s8 | 6.26 | PASS | ss | 434.5 | 149.3 | 1.456 | 1.16 / 2.27 |
-| avens_s10 | 7.82 | PASS | tt | 71.7 | 29.6 | 1.590 | 8.64 / 16.83 |
-| avens_s10 | 7.82 | PASS | ss | 438.3 | 147.7 | 1.557 | 1.16 / 2.27 |
-| avens_s12 | 9.38 | PASS | tt | 72.2 | 29.8 | 1.668 | 8.64 / 16.83 |
-| avens_s12 | 9.38 | PASS | ss | 441.4 | 146.7 | 1.635 | 1.16 / 2.27 |
+| avens_s8 | 6.26 | PASS | tt | 71.0 | 29.6 | 1.483 | 8.64 / 16.83 |
+| avens_s8 | 6.26 | PASS | ss | 434.5 | 149.3 | 1.447 | 1.16 / 2.27 |
+| avens_s10 | 7.82 | PASS | tt | 71.7 | 29.6 | 1.584 | 8.64 / 16.83 |
+| avens_s10 | 7.82 | PASS | ss | 438.3 | 147.7 | 1.548 | 1.16 / 2.27 |
+| avens_s12 | 9.38 | PASS | tt | 72.2 | 29.8 | 1.662 | 8.64 / 16.83 |
+| avens_s12 | 9.38 | PASS | ss | 441.4 | 146.7 | 1.627 | 1.16 / 2.27 |
 
 ## Schematic (xschem, the LVS reference)
 

@@ -20,9 +20,9 @@ contact.  The empty first column gives the router a free column across the gate-
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 3.99 |
-| B | input | 3.92 |
-| C | input | 1.86 |
+| A | input | 3.97 |
+| B | input | 3.90 |
+| C | input | 1.85 |
 | X | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -32,12 +32,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 10.01 | PASS | tt | 241.9 | 79.3 | 1.340 | 5.17 / 8.26 |
-| avens_s8 | 10.01 | PASS | ss | 1302.0 | 380.0 | 1.331 | 0.75 / 1.18 |
-| avens_s10 | 12.51 | PASS | tt | 242.7 | 80.1 | 1.349 | 5.17 / 8.26 |
-| avens_s10 | 12.51 | PASS | ss | 1305.0 | 384.4 | 1.340 | 0.75 / 1.18 |
-| avens_s12 | 15.01 | PASS | tt | 244.1 | 81.0 | 1.368 | 5.17 / 8.26 |
-| avens_s12 | 15.01 | PASS | ss | 1311.6 | 388.6 | 1.360 | 0.75 / 1.18 |
+| avens_s8 | 10.01 | PASS | tt | 243.3 | 79.9 | 1.331 | 5.17 / 8.26 |
+| avens_s8 | 10.01 | PASS | ss | 1305.7 | 380.0 | 1.309 | 0.75 / 1.18 |
+| avens_s10 | 12.51 | PASS | tt | 244.0 | 80.7 | 1.325 | 5.17 / 8.26 |
+| avens_s10 | 12.51 | PASS | ss | 1308.7 | 384.4 | 1.303 | 0.75 / 1.18 |
+| avens_s12 | 15.01 | PASS | tt | 245.4 | 81.5 | 1.328 | 5.17 / 8.26 |
+| avens_s12 | 15.01 | PASS | ss | 1315.2 | 388.6 | 1.305 | 0.75 / 1.18 |
 
 ## Schematic (xschem, the LVS reference)
 

@@ -25,7 +25,7 @@ shared VGND contact; p: the pairs A0 || S_B and S || A1 in series through node m
 |---|---|---|
 | A0 | input | 1.69 |
 | A1 | input | 1.65 |
-| S | input | 3.72 |
+| S | input | 3.70 |
 | X | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -35,12 +35,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 11.26 | PASS | tt | 326.6 | 85.4 | 1.516 | 7.72 / 12.33 |
-| avens_s8 | 11.26 | PASS | ss | 1632.0 | 374.1 | 1.527 | 1.11 / 1.76 |
-| avens_s10 | 14.08 | PASS | tt | 325.2 | 85.8 | 1.507 | 7.72 / 12.33 |
-| avens_s10 | 14.08 | PASS | ss | 1623.9 | 377.9 | 1.518 | 1.11 / 1.76 |
-| avens_s12 | 16.89 | PASS | tt | 327.2 | 86.5 | 1.524 | 7.72 / 12.33 |
-| avens_s12 | 16.89 | PASS | ss | 1631.7 | 381.9 | 1.536 | 1.11 / 1.76 |
+| avens_s8 | 11.26 | PASS | tt | 327.6 | 86.0 | 1.550 | 7.72 / 12.33 |
+| avens_s8 | 11.26 | PASS | ss | 1635.3 | 374.1 | 1.543 | 1.11 / 1.76 |
+| avens_s10 | 14.08 | PASS | tt | 326.2 | 86.4 | 1.538 | 7.72 / 12.33 |
+| avens_s10 | 14.08 | PASS | ss | 1627.2 | 377.8 | 1.530 | 1.11 / 1.76 |
+| avens_s12 | 16.89 | PASS | tt | 328.3 | 87.1 | 1.551 | 7.72 / 12.33 |
+| avens_s12 | 16.89 | PASS | ss | 1635.0 | 381.9 | 1.543 | 1.11 / 1.76 |
 
 ## Schematic (xschem, the LVS reference)
 

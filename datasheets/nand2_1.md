@@ -16,8 +16,8 @@ Drive 2 mirrors the drive-1 stack about a shared VGND contact (n) and a shared Y
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 1.78 |
-| B | input | 1.89 |
+| A | input | 1.77 |
+| B | input | 1.88 |
 | Y | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -27,12 +27,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 3.75 | PASS | tt | 165.5 | 130.0 | 0.493 | 2.10 / 8.15 |
-| avens_s8 | 3.75 | PASS | ss | 1063.3 | 868.9 | 0.492 | 0.30 / 1.16 |
-| avens_s10 | 4.69 | PASS | tt | 167.3 | 131.8 | 0.528 | 2.10 / 8.15 |
-| avens_s10 | 4.69 | PASS | ss | 1074.6 | 881.3 | 0.527 | 0.30 / 1.16 |
-| avens_s12 | 5.63 | PASS | tt | 168.9 | 133.7 | 0.560 | 2.10 / 8.15 |
-| avens_s12 | 5.63 | PASS | ss | 1085.4 | 893.5 | 0.560 | 0.30 / 1.16 |
+| avens_s8 | 3.75 | PASS | tt | 166.0 | 130.0 | 0.569 | 2.10 / 8.15 |
+| avens_s8 | 3.75 | PASS | ss | 1066.9 | 868.9 | 0.562 | 0.30 / 1.16 |
+| avens_s10 | 4.69 | PASS | tt | 167.8 | 131.9 | 0.599 | 2.10 / 8.15 |
+| avens_s10 | 4.69 | PASS | ss | 1078.2 | 881.3 | 0.591 | 0.30 / 1.16 |
+| avens_s12 | 5.63 | PASS | tt | 169.4 | 133.7 | 0.625 | 2.10 / 8.15 |
+| avens_s12 | 5.63 | PASS | ss | 1089.0 | 893.5 | 0.617 | 0.30 / 1.16 |
 
 ## Schematic (xschem, the LVS reference)
 

@@ -17,7 +17,7 @@ Drive 2 mirrors the drive-1 stack about a shared VGND contact (n) and a shared Y
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
 | A | input | 3.44 |
-| B | input | 4.29 |
+| B | input | 4.28 |
 | Y | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -27,12 +27,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 6.26 | PASS | tt | 130.5 | 84.4 | 1.023 | 4.20 / 16.30 |
-| avens_s8 | 6.26 | PASS | ss | 831.0 | 566.2 | 1.018 | 0.59 / 2.33 |
-| avens_s10 | 7.82 | PASS | tt | 132.1 | 86.0 | 1.089 | 4.20 / 16.30 |
-| avens_s10 | 7.82 | PASS | ss | 841.6 | 577.0 | 1.084 | 0.59 / 2.33 |
-| avens_s12 | 9.38 | PASS | tt | 133.7 | 87.6 | 1.153 | 4.20 / 16.30 |
-| avens_s12 | 9.38 | PASS | ss | 851.8 | 587.8 | 1.148 | 0.59 / 2.33 |
+| avens_s8 | 6.26 | PASS | tt | 130.7 | 84.4 | 1.165 | 4.20 / 16.30 |
+| avens_s8 | 6.26 | PASS | ss | 833.3 | 566.2 | 1.147 | 0.60 / 2.33 |
+| avens_s10 | 7.82 | PASS | tt | 132.4 | 86.0 | 1.221 | 4.20 / 16.30 |
+| avens_s10 | 7.82 | PASS | ss | 843.9 | 577.0 | 1.203 | 0.59 / 2.33 |
+| avens_s12 | 9.38 | PASS | tt | 133.9 | 87.6 | 1.272 | 4.20 / 16.30 |
+| avens_s12 | 9.38 | PASS | ss | 854.1 | 587.8 | 1.255 | 0.59 / 2.33 |
 
 ## Schematic (xschem, the LVS reference)
 

@@ -24,9 +24,9 @@ placement tried), so the cell is five columns, 1.25x the kit's a21oi_1 (over the
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A1 | input | 1.90 |
+| A1 | input | 1.89 |
 | A2 | input | 1.72 |
-| B1 | input | 1.87 |
+| B1 | input | 1.86 |
 | Y | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -36,12 +36,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 5.00 | PASS | tt | 185.1 | 154.8 | 0.629 | 2.58 / 8.15 |
-| avens_s8 | 5.00 | PASS | ss | 1175.7 | 937.7 | 0.625 | 0.37 / 1.16 |
-| avens_s10 | 6.26 | PASS | tt | 186.8 | 156.8 | 0.653 | 2.58 / 8.15 |
-| avens_s10 | 6.26 | PASS | ss | 1186.0 | 948.8 | 0.649 | 0.37 / 1.16 |
-| avens_s12 | 7.51 | PASS | tt | 188.5 | 158.9 | 0.686 | 2.58 / 8.15 |
-| avens_s12 | 7.51 | PASS | ss | 1196.6 | 960.4 | 0.686 | 0.37 / 1.16 |
+| avens_s8 | 5.00 | PASS | tt | 185.2 | 154.8 | 0.720 | 2.58 / 8.15 |
+| avens_s8 | 5.00 | PASS | ss | 1183.8 | 937.7 | 0.710 | 0.37 / 1.16 |
+| avens_s10 | 6.26 | PASS | tt | 186.9 | 156.8 | 0.746 | 2.58 / 8.15 |
+| avens_s10 | 6.26 | PASS | ss | 1194.3 | 948.8 | 0.736 | 0.37 / 1.16 |
+| avens_s12 | 7.51 | PASS | tt | 188.7 | 158.9 | 0.774 | 2.58 / 8.15 |
+| avens_s12 | 7.51 | PASS | ss | 1205.2 | 960.4 | 0.763 | 0.37 / 1.16 |
 
 ## Schematic (xschem, the LVS reference)
 

@@ -39,12 +39,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 8.76 | PASS | tt | 278.4 | 79.8 | 1.729 | 5.68 / 8.25 |
-| avens_s8 | 8.76 | PASS | ss | 1358.5 | 389.0 | 1.748 | 0.82 / 1.18 |
-| avens_s10 | 10.95 | PASS | tt | 282.9 | 80.7 | 1.756 | 5.68 / 8.25 |
-| avens_s10 | 10.95 | PASS | ss | 1379.8 | 392.4 | 1.775 | 0.82 / 1.18 |
-| avens_s12 | 13.14 | PASS | tt | 288.3 | 81.8 | 1.791 | 5.68 / 8.25 |
-| avens_s12 | 13.14 | PASS | ss | 1405.6 | 397.1 | 1.810 | 0.82 / 1.18 |
+| avens_s8 | 8.76 | PASS | tt | 279.3 | 79.7 | 1.693 | 5.68 / 8.25 |
+| avens_s8 | 8.76 | PASS | ss | 1364.2 | 389.0 | 1.696 | 0.82 / 1.18 |
+| avens_s10 | 10.95 | PASS | tt | 283.8 | 80.6 | 1.720 | 5.68 / 8.25 |
+| avens_s10 | 10.95 | PASS | ss | 1385.4 | 392.4 | 1.722 | 0.82 / 1.18 |
+| avens_s12 | 13.14 | PASS | tt | 289.2 | 81.8 | 1.755 | 5.68 / 8.25 |
+| avens_s12 | 13.14 | PASS | ss | 1411.1 | 397.1 | 1.757 | 0.82 / 1.18 |
 
 ## Schematic (xschem, the LVS reference)
 

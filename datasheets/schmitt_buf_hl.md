@@ -39,12 +39,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 11.26 | PASS | tt | 321.7 | 120.3 | 1.182 | 1.38 / 1.54 |
-| avens_s8 | 11.26 | PASS | ss | 1529.7 | 424.2 | 1.178 | 0.13 / 0.14 |
-| avens_s10 | 14.08 | PASS | tt | 326.6 | 121.7 | 1.193 | 1.38 / 1.54 |
-| avens_s10 | 14.08 | PASS | ss | 1547.9 | 429.3 | 1.188 | 0.13 / 0.14 |
-| avens_s12 | 16.89 | PASS | tt | 332.0 | 123.1 | 1.215 | 1.38 / 1.54 |
-| avens_s12 | 16.89 | PASS | ss | 1568.5 | 434.6 | 1.210 | 0.13 / 0.14 |
+| avens_s8 | 11.26 | PASS | tt | 324.5 | 120.4 | 1.188 | 1.38 / 1.54 |
+| avens_s8 | 11.26 | PASS | ss | 1535.6 | 424.6 | 1.187 | 0.13 / 0.14 |
+| avens_s10 | 14.08 | PASS | tt | 329.4 | 121.8 | 1.199 | 1.38 / 1.54 |
+| avens_s10 | 14.08 | PASS | ss | 1553.3 | 429.7 | 1.197 | 0.13 / 0.14 |
+| avens_s12 | 16.89 | PASS | tt | 334.8 | 123.1 | 1.220 | 1.38 / 1.54 |
+| avens_s12 | 16.89 | PASS | ss | 1573.9 | 435.0 | 1.219 | 0.13 / 0.14 |
 
 ## Schematic (xschem, the LVS reference)
 

@@ -39,12 +39,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 12.51 | PASS | tt | 403.5 | 121.0 | 1.080 | 1.29 / 1.92 |
-| avens_s8 | 12.51 | PASS | ss | 1521.7 | 404.3 | 1.055 | 0.12 / 0.18 |
-| avens_s10 | 15.64 | PASS | tt | 411.4 | 122.3 | 1.102 | 1.29 / 1.92 |
-| avens_s10 | 15.64 | PASS | ss | 1547.2 | 408.3 | 1.077 | 0.12 / 0.18 |
-| avens_s12 | 18.77 | PASS | tt | 415.8 | 123.7 | 1.116 | 1.29 / 1.92 |
-| avens_s12 | 18.77 | PASS | ss | 1561.9 | 412.8 | 1.091 | 0.12 / 0.18 |
+| avens_s8 | 12.51 | PASS | tt | 409.5 | 121.1 | 1.072 | 1.29 / 1.92 |
+| avens_s8 | 12.51 | PASS | ss | 1539.2 | 404.3 | 1.052 | 0.12 / 0.18 |
+| avens_s10 | 15.64 | PASS | tt | 417.3 | 122.3 | 1.093 | 1.29 / 1.92 |
+| avens_s10 | 15.64 | PASS | ss | 1564.8 | 408.4 | 1.074 | 0.12 / 0.18 |
+| avens_s12 | 18.77 | PASS | tt | 421.6 | 123.7 | 1.107 | 1.29 / 1.92 |
+| avens_s12 | 18.77 | PASS | ss | 1579.3 | 412.8 | 1.087 | 0.12 / 0.18 |
 
 ## Schematic (xschem, the LVS reference)
 

@@ -39,12 +39,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 7.51 | PASS | tt | 246.6 | 184.5 | 1.634 | 3.58 / 4.18 |
-| avens_s8 | 7.51 | PASS | ss | 1377.5 | 1058.8 | 1.642 | 0.52 / 0.59 |
-| avens_s10 | 9.38 | PASS | tt | 253.6 | 191.1 | 1.732 | 3.58 / 4.18 |
-| avens_s10 | 9.38 | PASS | ss | 1419.4 | 1097.4 | 1.740 | 0.52 / 0.59 |
-| avens_s12 | 11.26 | PASS | tt | 260.1 | 197.2 | 1.824 | 3.58 / 4.18 |
-| avens_s12 | 11.26 | PASS | ss | 1458.1 | 1133.0 | 1.833 | 0.52 / 0.59 |
+| avens_s8 | 7.51 | PASS | tt | 247.4 | 184.5 | 1.623 | 3.58 / 4.18 |
+| avens_s8 | 7.51 | PASS | ss | 1383.7 | 1058.8 | 1.621 | 0.52 / 0.59 |
+| avens_s10 | 9.38 | PASS | tt | 254.4 | 191.1 | 1.720 | 3.58 / 4.18 |
+| avens_s10 | 9.38 | PASS | ss | 1425.8 | 1097.5 | 1.719 | 0.52 / 0.59 |
+| avens_s12 | 11.26 | PASS | tt | 260.9 | 197.2 | 1.812 | 3.58 / 4.18 |
+| avens_s12 | 11.26 | PASS | ss | 1464.6 | 1133.0 | 1.811 | 0.52 / 0.59 |
 
 ## Schematic (xschem, the LVS reference)
 

@@ -19,8 +19,8 @@ with the inverter's pfet.
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 1.76 |
-| EN | input | 3.79 |
+| A | input | 1.75 |
+| EN | input | 3.83 |
 | Z | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -30,12 +30,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 7.51 | PASS | tt | 196.5 | 144.0 | 0.645 | 3.18 / 8.15 |
-| avens_s8 | 7.51 | PASS | ss | 1055.5 | 865.0 | 0.707 | 0.45 / 1.17 |
-| avens_s10 | 9.38 | PASS | tt | 198.5 | 146.2 | 0.672 | 3.18 / 8.15 |
-| avens_s10 | 9.38 | PASS | ss | 1069.4 | 878.1 | 0.734 | 0.45 / 1.17 |
-| avens_s12 | 11.26 | PASS | tt | 201.1 | 148.6 | 0.699 | 3.18 / 8.15 |
-| avens_s12 | 11.26 | PASS | ss | 1084.3 | 892.4 | 0.761 | 0.45 / 1.17 |
+| avens_s8 | 7.51 | PASS | tt | 199.4 | 144.0 | 0.494 | 3.18 / 8.15 |
+| avens_s8 | 7.51 | PASS | ss | 1081.1 | 865.0 | 0.489 | 0.45 / 1.17 |
+| avens_s10 | 9.38 | PASS | tt | 200.3 | 146.2 | 0.519 | 3.18 / 8.15 |
+| avens_s10 | 9.38 | PASS | ss | 1097.0 | 878.1 | 0.514 | 0.45 / 1.17 |
+| avens_s12 | 11.26 | PASS | tt | 201.6 | 148.6 | 0.549 | 3.18 / 8.15 |
+| avens_s12 | 11.26 | PASS | ss | 1114.3 | 892.3 | 0.543 | 0.45 / 1.17 |
 
 ## Schematic (xschem, the LVS reference)
 

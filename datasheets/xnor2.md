@@ -17,8 +17,8 @@ XNOR2: n2 = NAND(A, B), Y = OAI21 = !((A + B).n2)  (the dual: n and p rows swap 
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 4.08 |
-| B | input | 4.36 |
+| A | input | 4.06 |
+| B | input | 4.32 |
 | Y | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -28,12 +28,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 8.76 | PASS | tt | 212.0 | 165.7 | 0.695 | 5.95 / 8.26 |
-| avens_s8 | 8.76 | PASS | ss | 1248.8 | 1005.3 | 0.698 | 0.85 / 1.18 |
-| avens_s10 | 10.95 | PASS | tt | 214.2 | 166.9 | 0.701 | 5.95 / 8.26 |
-| avens_s10 | 10.95 | PASS | ss | 1253.4 | 1011.3 | 0.705 | 0.85 / 1.18 |
-| avens_s12 | 13.14 | PASS | tt | 217.1 | 168.8 | 0.715 | 5.95 / 8.26 |
-| avens_s12 | 13.14 | PASS | ss | 1263.2 | 1021.7 | 0.719 | 0.85 / 1.18 |
+| avens_s8 | 8.76 | PASS | tt | 216.3 | 165.7 | 0.703 | 5.95 / 8.26 |
+| avens_s8 | 8.76 | PASS | ss | 1257.1 | 1005.5 | 0.706 | 0.85 / 1.18 |
+| avens_s10 | 10.95 | PASS | tt | 218.5 | 166.9 | 0.716 | 5.95 / 8.26 |
+| avens_s10 | 10.95 | PASS | ss | 1261.9 | 1011.4 | 0.721 | 0.85 / 1.18 |
+| avens_s12 | 13.14 | PASS | tt | 221.3 | 168.8 | 0.740 | 5.95 / 8.26 |
+| avens_s12 | 13.14 | PASS | ss | 1272.0 | 1021.7 | 0.745 | 0.85 / 1.18 |
 
 ## Schematic (xschem, the LVS reference)
 

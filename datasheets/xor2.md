@@ -17,8 +17,8 @@ XNOR2: n2 = NAND(A, B), Y = OAI21 = !((A + B).n2)  (the dual: n and p rows swap 
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 3.49 |
-| B | input | 4.55 |
+| A | input | 3.48 |
+| B | input | 4.53 |
 | X | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 
@@ -28,12 +28,12 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
-| avens_s8 | 8.76 | PASS | tt | 208.5 | 155.4 | 0.688 | 4.51 / 6.34 |
-| avens_s8 | 8.76 | PASS | ss | 1237.4 | 997.9 | 0.690 | 0.67 / 1.00 |
-| avens_s10 | 10.95 | PASS | tt | 211.2 | 157.5 | 0.722 | 4.51 / 6.34 |
-| avens_s10 | 10.95 | PASS | ss | 1254.1 | 1012.3 | 0.724 | 0.67 / 1.00 |
-| avens_s12 | 13.14 | PASS | tt | 214.2 | 160.0 | 0.759 | 4.51 / 6.34 |
-| avens_s12 | 13.14 | PASS | ss | 1272.7 | 1028.8 | 0.762 | 0.67 / 1.00 |
+| avens_s8 | 8.76 | PASS | tt | 207.9 | 155.4 | 0.672 | 4.51 / 6.34 |
+| avens_s8 | 8.76 | PASS | ss | 1241.1 | 997.9 | 0.665 | 0.67 / 1.00 |
+| avens_s10 | 10.95 | PASS | tt | 210.6 | 157.5 | 0.699 | 4.51 / 6.34 |
+| avens_s10 | 10.95 | PASS | ss | 1257.8 | 1012.3 | 0.695 | 0.67 / 1.00 |
+| avens_s12 | 13.14 | PASS | tt | 213.6 | 159.9 | 0.731 | 4.51 / 6.34 |
+| avens_s12 | 13.14 | PASS | ss | 1276.5 | 1028.8 | 0.731 | 0.67 / 1.00 |
 
 ## Schematic (xschem, the LVS reference)
 

@@ -28,8 +28,8 @@ ptl8 have no fold: their A-passing fingers must stay 0.8 um wide (the model bins
 
 | pin | direction | capacitance fF (avens_s8, tt) |
 |---|---|---|
-| A | input | 39.56 |
-| B | input | 143.22 |
+| A | input | 22.16 |
+| B | input | 60.02 |
 | X | output | - |
 | VPWR, VGND, VPB, VNB | power | - |
 

@@ -216,31 +216,31 @@ drivers'. Goal: within 20%. Regenerate with `python -m avens compare-energy`.
 
 | cell | library | corner | bench fJ / vector (VDD) | Liberty fJ / vector | ratio | verdict |
 |---|---|---|---|---|---|---|
-| fa_mirror28 | avens_s8 | tt | 2.355 | 2.365 | 1.004 | ok |
-| fa_tgh21 | avens_s8 | tt | 1.684 | 1.685 | 1.000 | ok |
+| fa_mirror28 | avens_s8 | tt | 2.355 | 2.367 | 1.005 | ok |
+| fa_tgh21 | avens_s8 | tt | 1.684 | 1.685 | 1.001 | ok |
 | fa_tgh25 | avens_s8 | tt | 2.471 | 2.473 | 1.001 | ok |
-| fa_tg20 | avens_s8 | tt | 1.528 | 1.535 | 1.004 | ok |
-| ha | avens_s8 | tt | 1.963 | 1.961 | 0.999 | ok |
+| fa_tg20 | avens_s8 | tt | 1.528 | 1.536 | 1.005 | ok |
+| ha | avens_s8 | tt | 1.963 | 1.964 | 1.000 | ok |
 | fa_mirror28 | avens_s8 | ss | 2.37 | 2.376 | 1.003 | ok |
 | fa_tgh21 | avens_s8 | ss | 1.675 | 1.675 | 1.000 | ok |
 | fa_tgh25 | avens_s8 | ss | 2.462 | 2.463 | 1.000 | ok |
 | fa_tg20 | avens_s8 | ss | 1.525 | 1.531 | 1.004 | ok |
 | ha | avens_s8 | ss | 1.975 | 1.971 | 0.998 | ok |
-| fa_mirror28 | avens_s10 | tt | 2.362 | 2.371 | 1.004 | ok |
-| fa_tgh21 | avens_s10 | tt | 1.711 | 1.711 | 1.000 | ok |
-| fa_tgh25 | avens_s10 | tt | 2.479 | 2.48 | 1.000 | ok |
-| fa_tg20 | avens_s10 | tt | 1.553 | 1.559 | 1.004 | ok |
-| ha | avens_s10 | tt | 1.996 | 1.995 | 1.000 | ok |
+| fa_mirror28 | avens_s10 | tt | 2.362 | 2.373 | 1.005 | ok |
+| fa_tgh21 | avens_s10 | tt | 1.711 | 1.712 | 1.001 | ok |
+| fa_tgh25 | avens_s10 | tt | 2.479 | 2.48 | 1.001 | ok |
+| fa_tg20 | avens_s10 | tt | 1.553 | 1.56 | 1.005 | ok |
+| ha | avens_s10 | tt | 1.996 | 1.997 | 1.001 | ok |
 | fa_mirror28 | avens_s10 | ss | 2.376 | 2.383 | 1.003 | ok |
 | fa_tgh21 | avens_s10 | ss | 1.702 | 1.701 | 1.000 | ok |
 | fa_tgh25 | avens_s10 | ss | 2.47 | 2.471 | 1.000 | ok |
 | fa_tg20 | avens_s10 | ss | 1.55 | 1.556 | 1.004 | ok |
 | ha | avens_s10 | ss | 2.008 | 2.004 | 0.998 | ok |
-| fa_mirror28 | avens_s12 | tt | 2.387 | 2.396 | 1.004 | ok |
-| fa_tgh21 | avens_s12 | tt | 1.747 | 1.748 | 1.000 | ok |
+| fa_mirror28 | avens_s12 | tt | 2.387 | 2.398 | 1.005 | ok |
+| fa_tgh21 | avens_s12 | tt | 1.747 | 1.748 | 1.001 | ok |
 | fa_tgh25 | avens_s12 | tt | 2.525 | 2.526 | 1.001 | ok |
-| fa_tg20 | avens_s12 | tt | 1.588 | 1.594 | 1.004 | ok |
-| ha | avens_s12 | tt | 2.037 | 2.037 | 1.000 | ok |
+| fa_tg20 | avens_s12 | tt | 1.588 | 1.595 | 1.004 | ok |
+| ha | avens_s12 | tt | 2.037 | 2.039 | 1.001 | ok |
 | fa_mirror28 | avens_s12 | ss | 2.401 | 2.408 | 1.003 | ok |
 | fa_tgh21 | avens_s12 | ss | 1.738 | 1.737 | 1.000 | ok |
 | fa_tgh25 | avens_s12 | ss | 2.515 | 2.516 | 1.000 | ok |
