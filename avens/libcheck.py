@@ -161,7 +161,7 @@ def report(build=ROOT / "build", path=REPORT):
             "with the characterizer: it reads each Liberty's own units, thresholds, slew derate and limits, drives "
             "every input with an ideal ramp and re-measures the cell's R+C extraction at points between the "
             "table's grid points and at the limits, in every side-input state.", "",
-            "Tolerances (`avens/requirements.py`): " + ", ".join(f"{k} {v:.0%}" for k, v in LIBERTY_TOL.items())
+            "Tolerances (`avens/gates.py` LIBERTY_TOL): " + ", ".join(f"{k} {v:.0%}" for k, v in LIBERTY_TOL.items())
             + ". Ratio: Liberty / bench, of the value farthest outside its tolerance (energies: against the larger "
             "of the bench's energy and the switching energy, so a ratio of two near-zero energies can be large "
             "and pass; constraints: the bench brackets the Liberty's value by one step each side). Timing against the worst side state, energy against "

@@ -7,7 +7,7 @@ compared with every entry the Liberty holds for it.
 It shares no code with the characterizer (avens/characterize.py, avens/sequential.py): it reads the
 Liberty with liberty-parser, and takes from it everything a timer takes, the units, thresholds, slew
 derate, operating conditions, table indices, pin functions and limits; its only import from the project
-is the tolerances (avens/requirements.py, data).  What it measures and how:
+is the tolerances (avens/gates.py LIBERTY_TOL, data).  What it measures and how:
 
 - every input is an ideal linear ramp whose threshold-to-threshold time is the Liberty transition times
   the slew derate (what STA assumes), pass-transistor and transmission-gate inputs included; the inputs
@@ -39,7 +39,7 @@ is the tolerances (avens/requirements.py, data).  What it measures and how:
 - sequential cells (an `ff` or `latch` group): tb/libbench_seq.py.
 
 Each comparison is a row {entry, what, point, lib, sim, ratio, err, ok}: ratio is Liberty / bench, err the
-difference over the entry's tolerance (avens/requirements.py LIBERTY_TOL) times its scale, ok err <= 1."""
+difference over the entry's tolerance (avens/gates.py LIBERTY_TOL) times its scale, ok err <= 1."""
 import argparse
 import itertools
 import json

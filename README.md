@@ -27,7 +27,7 @@ every check CI does not make (such as the whole-file Liberty comparisons), and C
 SPEC 9's hour on 2 cores (the last measurement, `reports/ci_time.json`, committed with its commit and date: CI
 cannot time itself on 2 cores). Each row has the measured
 value, the goal, its source and the command that re-measures it. It is computed from the build and the
-committed files (goals in `avens/requirements.py`), never typed; a row goes only when its figure is met,
+committed files (goals in `avens/requirements.py`, limits in `avens/gates.py`), never typed; a row goes only when its figure is met,
 and `tests/test_notmet.py` checks that the committed list is the one `make test` gives. `make release`
 writes `dist/avens-<version>.tar.gz` (`libs/`, `lef/`, `datasheets/`) and refuses, with one line naming
 the row count, while the list holds a row.
@@ -182,7 +182,7 @@ than 10% gets no timing (`dont_use`, with the arc and the numbers in the Liberty
 `tb/libbench/deck.spice` re-measure a cell of a committed Liberty file from this build's R+C extraction and
 compare every entry the file holds for it. They share no code with `avens/characterize.py` or
 `avens/sequential.py` (a test reads their imports: the standard library, liberty-parser and the tolerances
-of `avens/requirements.py`). They take from the Liberty what a timer takes: units, thresholds, slew derate,
+of `avens/gates.py`, as data). They take from the Liberty what a timer takes: units, thresholds, slew derate,
 operating conditions (model section, temperature, VDD), table indices, functions, `three_state`, limits.
 Measurements are ngspice `.meas` only (and `print` of operating-point currents).
 
