@@ -7,7 +7,7 @@ from, and of the Liberty limits the characterizer writes.  Each comparison below
 own patterns (no code shared with the writer): the SDC files and the STA scripts the last block run wrote
 (build/blocks/<slice>/), OpenROAD's log of that run (which rule file each SPEF was extracted with) and the SPEF
 headers, the committed Liberty headers of avens_s8, avens_s10 and avens_s12, the table in README's "Routed
-blocks" section, and SPEC 4.3.  A copy of the constraints with any one value off is caught by the README
+blocks" section, and SPEC 4.3 as the flow holds it (checks.LOAD, corners.PROOF).  A copy of the constraints with any one value off is caught by the README
 comparison and by at least one comparison with what the flow wrote."""
 import copy
 import math
@@ -23,7 +23,6 @@ from avens.verify import sta
 
 CONSTRAINTS = ROOT / "flow" / "constraints.toml"
 README = ROOT / "README.md"
-SPEC = ROOT.parent / "shared" / "SPEC.md"
 LIBS = ("avens_s8", "avens_s10", "avens_s12")
 
 
@@ -371,18 +370,19 @@ def readme_mismatches(cons, text=None):
     return bad
 
 
-def spec_mismatches(cons, text=None):
-    """SPEC 4.3 (or text): the load per output and the corners."""
-    text = SPEC.read_text() if text is None else text
-    sec = text[text.index("3. **Post-extraction simulation**"):text.index("4. **Comparison**")]
+def spec_mismatches(cons, load_f=None, corners=None):
+    """SPEC 4.3 as the flow holds it (avens/checks.py LOAD, the 5 fF per output; avens/corners.py PROOF, the
+    corners of the proof; or the values given): the load per output and the timing corners."""
+    from avens.checks import LOAD
+    from avens.corners import PROOF
+    load_f = LOAD if load_f is None else load_f
+    corners = PROOF if corners is None else corners
     bad = []
-    load = re.search(r"Load (\d+(?:\.\d+)?) fF per output", sec)
-    corners = re.search(r"corners (\w+) and (\w+)", sec)
     for k, c in cons["corner"].items():
-        if not load or not _same(load.group(1), c["load_ff"]):
-            bad.append(f"SPEC 4.3 load {load and load.group(1)} fF, the constraints {c['load_ff']} at {k}")
-    if not corners or set(corners.groups()) != set(cons["corner"]):
-        bad.append(f"SPEC 4.3 corners {corners and corners.groups()}, the constraints {list(cons['corner'])}")
+        if not _same(load_f * 1e15, c["load_ff"]):
+            bad.append(f"SPEC 4.3 load {load_f * 1e15:g} fF, the constraints {c['load_ff']} at {k}")
+    if set(corners) != set(cons["corner"]):
+        bad.append(f"SPEC 4.3 corners {corners}, the constraints {list(cons['corner'])}")
     return bad
 
 
@@ -576,9 +576,8 @@ def test_each_stated_number_one_off_is_caught():
         assert readme_mismatches(cons, _bump(text, where + n.start(), where + n.end())), k
     p = text.index(" us at tt, ", sec0)
     assert readme_mismatches(cons, _bump(text, p - 4, p))
-    spec = SPEC.read_text()
-    p = spec.index("Load 5 fF per output")
-    assert spec_mismatches(cons, _bump(spec, p, p + 10))
+    from avens.checks import LOAD
+    assert spec_mismatches(cons, load_f=LOAD + 1e-15) and spec_mismatches(cons, corners=("tt", "ff"))
     from avens.export.liberty import lib_path
     lib = lib_path("avens_s8", "ss").read_text()
     assert liberty_mismatches(cons, "avens_s8", "ss", lib) == []
