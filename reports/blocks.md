@@ -38,11 +38,11 @@ from its rail, as a fraction of VDD.
 
 ## avens_s8
 
-Run time 228.2 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
+Run time 249.0 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
 
 Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fa_tgh25 1, fill_1 38, fill_2 36, fill_4 34, fill_8 77, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 59, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
 
-- STA tt: clock `clk` at a 20 us period: worst setup path arrival 11054.2 ns, setup slack 0.0 ns, hold slack 59.4 ns. The worst setup path ends at the latch, which borrows 582.12 ns of the 9695.07 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7051.5 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- STA tt: clock `clk` at a 20 us period: worst setup path arrival 11054 ns, setup slack 0.0 ns, hold slack 59.4 ns. The worst setup path ends at the latch, which borrows 582.19 ns of the 9695.24 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 7052.9 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
 - STA ss: clock `clk` at a 200 us period: worst setup path arrival 105023 ns, setup slack 0.0 ns, hold slack 445.2 ns. The worst setup path ends at the latch, which borrows 3010.09 ns of the 99911.7 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 82393.0 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
 - Simulation tt: 14 of 304 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 21.1% of VDD from its rail.
   - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
@@ -63,11 +63,11 @@ Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, 
 
 ## avens_s10
 
-Run time 254.1 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
+Run time 282.8 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
 
 Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fa_tgh25 1, fill_1 43, fill_2 38, fill_4 32, fill_8 87, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 55, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
 
-- STA tt: clock `clk` at a 20 us period: worst setup path arrival 11060.6 ns, setup slack 0.0 ns, hold slack 67.7 ns. The worst setup path ends at the latch, which borrows 591.96 ns of the 9682.67 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 6382.3 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- STA tt: clock `clk` at a 20 us period: worst setup path arrival 11060.4 ns, setup slack 0.0 ns, hold slack 67.7 ns. The worst setup path ends at the latch, which borrows 592 ns of the 9682.89 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 6383.4 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
 - STA ss: clock `clk` at a 200 us period: worst setup path arrival 105135 ns, setup slack 0.0 ns, hold slack 530.7 ns. The worst setup path ends at the latch, which borrows 3184.8 ns of the 99764.6 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 77231.5 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
 - Simulation tt: 15 of 304 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 0.0% of VDD from its rail.
   - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
@@ -88,11 +88,11 @@ Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, 
 
 ## avens_s12
 
-Run time 319.9 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
+Run time 262.4 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
 
 Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fa_tgh25 1, fill_1 37, fill_2 37, fill_4 46, fill_8 70, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 56, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
 
-- STA tt: clock `clk` at a 20 us period: worst setup path arrival 11154.1 ns, setup slack 0.0 ns, hold slack 56.6 ns. The worst setup path ends at the latch, which borrows 675.55 ns of the 9652.74 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 6562.3 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
+- STA tt: clock `clk` at a 20 us period: worst setup path arrival 11153.9 ns, setup slack 0.0 ns, hold slack 56.6 ns. The worst setup path ends at the latch, which borrows 675.57 ns of the 9653.14 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 6563.6 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
 - STA ss: clock `clk` at a 200 us period: worst setup path arrival 105813 ns, setup slack 0.0 ns, hold slack 411.0 ns. The worst setup path ends at the latch, which borrows 3836.26 ns of the 99608.9 ns it may (OpenSTA then reports slack 0). Worst setup slack at a flip-flop: 78474.4 ns. Outputs without a timed path: f[12], f[13], r[0], r[10], r[14], r[15], r[1], r[2], r[3], r[4], r[5], r[6], r[7], r[8], r[9] (they come through `dont_use` cells, which the Liberty gives pins but no arcs).
 - Simulation tt: 15 of 304 output readings differ from the RTL, 0 of them behind cells that pass their own proof; the other outputs match, worst level 0.1% of VDD from its rail.
   - `r[0]` (cycle 4: 0.0 V for 1; cycle 5: 0.5 V for 0): its fan-in holds fa_serf, which fails its own proof (reports/status.md).
