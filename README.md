@@ -771,6 +771,13 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
   (f6efb81: rc 0, 693 passed). The sequential cells' new characterization (clock and D pin power, pulse
   widths, bisection to 2% or 1 ns on the full R+C netlist) is the heaviest part CI adds: dfxtp_1 about
   7.5 min at tt and 10 at ss.
+- **CI with issue 26's gates and constraints** (commit 11e9216, 2026-12-17 20:59-22:10, clean clone, empty
+  HOME, `taskset -c 0,1`), the other six cores busy with two clean-clone runs (32 min each on `taskset -c
+  2-7`) and a one-core profiling run: **71.4 min**, over SPEC 9's hour (the not-met row). What the issue adds
+  is small: the tool gates (20 s), four damaged-Liberty bench runs, OpenRCX twice per block; the rest of the
+  4 minutes over 8ecce0b's run is a busier machine. Its five failures (test_constraints read SPEC from outside
+  the repository; the committed reports) were mended before the next run; on six cores the mended commit
+  passes, rc 0, 774 passed, 32 min.
 - Not in CI: the goal libraries (`make goals`; each costs about what a stretch library does, 4 min of
   proof and 6 of characterization on 2 cores), `make corners` beyond the CI subset, `make vmin` (3.2 min
   on 5 threads), `make stacks-failing` in avens_s10 and avens_s12,

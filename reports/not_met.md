@@ -453,4 +453,4 @@ Rows: 394.
 | 391 | avens_s12n__tt_025C_0v50.lib: independent bench | 0 of 43 cells benched in this run | every cell re-measured by a bench that shares no code with the characterizer | SPEC 10, issue 23 | `make libcheck` |
 | 392 | avens_s12s__ss_025C_0v50.lib: independent bench | 0 of 43 cells benched in this run | every cell re-measured by a bench that shares no code with the characterizer | SPEC 10, issue 23 | `make libcheck` |
 | 393 | avens_s12s__tt_025C_0v50.lib: independent bench | 0 of 43 cells benched in this run | every cell re-measured by a bench that shares no code with the characterizer | SPEC 10, issue 23 | `make libcheck` |
-| 394 | CI run time | 67.3 min on 2 cores (commit 8ecce0b, 2026-12-17) | within 60 min on 2 cores | SPEC 9 | `taskset -c 0,1 .ci/run on a clean clone; reports/ci_time.json` |
+| 394 | CI run time | 71.4 min on 2 cores (commit 11e9216, 2026-12-17) | within 60 min on 2 cores | SPEC 9 | `taskset -c 0,1 .ci/run on a clean clone; reports/ci_time.json` |
