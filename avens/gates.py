@@ -157,6 +157,13 @@ def _r(x, f):
     return x * (1 + f)
 
 
+def _band(margin):
+    """A level gate's cases: (inside, past) arguments of level_ok, 1 mV inside and 1 mV outside the band of
+    each rail."""
+    hi, lo = (1 - margin) * VDD, margin * VDD
+    return ((hi + MV, 1, margin), (lo - MV, 0, margin)), ((hi - MV, 1, margin), (lo + MV, 0, margin))
+
+
 STEP = 0.001                     # a ratio or fraction just past its limit: 0.1% beyond it
 TOOL = "tests/test_gates_tools.py::"
 BENCH = "tests/test_libbench.py::"
@@ -165,21 +172,17 @@ GATES = (
     Gate("level_full", "full-swing output level", f"within {FULL_SWING:.0%} of VDD of its rail "
          f"(>= {(1 - FULL_SWING) * VDD:g} V, <= {FULL_SWING * VDD:g} V)", "V", "high level below, low level above",
          "level", "SPEC 4.3", level_ok,
-         inside=((((1 - FULL_SWING) * VDD + MV), 1, FULL_SWING), (FULL_SWING * VDD - MV, 0, FULL_SWING)),
-         past=((((1 - FULL_SWING) * VDD - MV), 1, FULL_SWING), (FULL_SWING * VDD + MV, 0, FULL_SWING))),
+         *_band(FULL_SWING)),
     Gate("level_reduced", "reduced-swing output level", f"within {REDUCED_SWING:.0%} of each rail "
          f"(>= {(1 - REDUCED_SWING) * VDD:g} V, <= {REDUCED_SWING * VDD:g} V)", "V", "high level below, low level above",
          "level", "SPEC 4.3", level_ok,
-         inside=(((1 - REDUCED_SWING) * VDD + MV, 1, REDUCED_SWING), (REDUCED_SWING * VDD - MV, 0, REDUCED_SWING)),
-         past=(((1 - REDUCED_SWING) * VDD - MV, 1, REDUCED_SWING), (REDUCED_SWING * VDD + MV, 0, REDUCED_SWING))),
+         *_band(REDUCED_SWING)),
     Gate("level_restored", "reduced-swing output after its Schmitt buffer", f"within {FULL_SWING:.0%} of VDD",
          "V", "high level below, low level above", "level", "SPEC 4.3", level_ok,
-         inside=(((1 - FULL_SWING) * VDD + MV, 1, FULL_SWING), (FULL_SWING * VDD - MV, 0, FULL_SWING)),
-         past=(((1 - FULL_SWING) * VDD - MV, 1, FULL_SWING), (FULL_SWING * VDD + MV, 0, FULL_SWING))),
+         *_band(FULL_SWING)),
     Gate("tie_level", f"tie output under {TIE_LOAD_OHM / 1e6:g} Mohm to the other rail and 5 fF",
          f"within {FULL_SWING:.0%} of VDD of its rail", "V", "TIEHI below, TIELO above", "level", "SPEC 4.3", level_ok,
-         inside=(((1 - FULL_SWING) * VDD + MV, 1, FULL_SWING), (FULL_SWING * VDD - MV, 0, FULL_SWING)),
-         past=(((1 - FULL_SWING) * VDD - MV, 1, FULL_SWING), (FULL_SWING * VDD + MV, 0, FULL_SWING))),
+         *_band(FULL_SWING)),
     Gate("logic_threshold", "COUT (and a block output) read as a logic value", f"1 at or above {LOGIC_THRESHOLD:.0%} "
          "of VDD", "V", "a 1 below, a 0 above", "level", "SPEC 4.3", lambda v, want: reads_high(v) == bool(want),
          inside=((LOGIC_THRESHOLD * VDD + MV, 1), (LOGIC_THRESHOLD * VDD - MV, 0)),
@@ -293,13 +296,13 @@ def report():
              "tool on a case at each side. `tests/test_gates.py` checks that every test named here is collected.", "",
              "| gate | what | limit | fails | kind | spec | just inside (passes) | just past (fails) |",
              "|---|---|---|---|---|---|---|---|"]
+    def column(ids):        # each test by name, its file named unless it is tests/test_gates.py
+        return "<br>".join(f"`{t.split('::', 1)[1]}`" + ("" if t.startswith("tests/test_gates.py") else
+                                                         f" ({t.split('::')[0][6:]})") for t in ids)
     for g in GATES:
         ins, past = test_ids(g)
-        lines.append(f"| {g.name} | {g.what} | {g.limit} | {g.sides} | {g.kind} | {g.spec} | "
-                     + "<br>".join(f"`{t.split('::', 1)[1]}`" + ("" if t.startswith("tests/test_gates.py") else
-                                                                 f" ({t.split('::')[0][6:]})") for t in ins) + " | "
-                     + "<br>".join(f"`{t.split('::', 1)[1]}`" + ("" if t.startswith("tests/test_gates.py") else
-                                                                 f" ({t.split('::')[0][6:]})") for t in past) + " |")
+        lines.append(f"| {g.name} | {g.what} | {g.limit} | {g.sides} | {g.kind} | {g.spec} | {column(ins)} | "
+                     f"{column(past)} |")
     lines += ["", f"{len(GATES)} gates; the cases of a judged gate are its `inside` and `past` arguments in "
               "`avens/gates.py` (1 mV for a level, 0.1% for a ratio, one for a count).", ""]
     return "\n".join(lines)
