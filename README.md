@@ -778,6 +778,10 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
   4 minutes over 8ecce0b's run is a busier machine. Its five failures (test_constraints read SPEC from outside
   the repository; the committed reports) were mended before the next run; on six cores the mended commit
   passes, rc 0, 774 passed, 32 min.
+- **The same on an idle machine** (commit d1089a4, 2026-12-17 22:36-23:24, clean clone, empty HOME, `taskset -c
+  0,1`, the other six cores idle): **48.2 min, rc 0, 774 passed**, the log ending with the not-met list. Within
+  SPEC 9's hour (the row is gone), over issue 27's 45 minutes. The runs above were measured with the other
+  cores busy, which costs 20-25 min on 2 cores.
 - Not in CI: the goal libraries (`make goals`; each costs about what a stretch library does, 4 min of
   proof and 6 of characterization on 2 cores), `make corners` beyond the CI subset, `make vmin` (3.2 min
   on 5 threads), `make stacks-failing` in avens_s10 and avens_s12,
