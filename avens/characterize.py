@@ -148,6 +148,8 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
                                            constraints=slews is None))
         out["sequential"], out["clock"] = fn["sequential"], fn["clock"]
         out["clock_limit"] = (sim_all or {}).get(f"clock_{corner}")
+        if len(out["slews"]) > 1 and len(out["loads"]) > 1:      # tables: physical, monotonic, limits
+            finish(out, fn)
         return out
     table = truth_table(cell, fn, workdir)
     out["truth"] = [[v, o] for v, o in table]

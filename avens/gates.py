@@ -86,6 +86,12 @@ def borrow_ok(actual_ns, max_ns):
     return actual_ns <= max_ns
 
 
+def grows_with_load(row):
+    """A delay or transition table's row, over its loads, never falls (README, "Physical tables": every table
+    is written as the largest value at that load or a lighter one)."""
+    return all(b >= a for a, b in zip(row, row[1:]))
+
+
 def tour_ok(ratio):
     return abs(ratio - 1) <= TOUR_ENERGY_TOL + 1e-12
 
@@ -197,6 +203,11 @@ GATES = (
     Gate("spot", "an arc re-simulated off the table grid against its interpolation", f"within {SPOT:.0%}",
          "ratio", "slow and fast", "ratio", "SPEC 6", spot_ok,
          inside=((SPOT - STEP,),), past=((SPOT + STEP,),)),
+    Gate("table_grows", "a delay or transition row of a Liberty table over its loads (every committed file, "
+         "avens/export/liberty.py shape_faults)", "never falls: each value at least the one at the lighter load",
+         "ns", "below (a heavier load's value under a lighter one's, by one unit of the 4th digit)", "time",
+         "README Physical tables, issue 40", grows_with_load,
+         inside=(([100.0, 100.0, 100.1],),), past=(([100.0, 99.99, 100.1],),)),
     Gate("liberty_bench", "every Liberty entry against the independent bench (tb/libbench.py)",
          ", ".join(f"{k} {v:.0%}" for k, v in LIBERTY_TOL.items()), "ratio", "slow and fast (a value above and "
          "below the simulation)", "ratio", "SPEC 10, issue 23", None,

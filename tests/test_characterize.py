@@ -142,3 +142,25 @@ def test_extraction_is_written_in_a_fixed_order():
     body = [re.sub(r"^C\d+", f"C{900 - k}", x) for k, x in enumerate(body)]
     shuffled = "\n".join(lines[:head] + body + lines[tail:]) + "\n"
     assert shuffled != text and in_fixed_order(shuffled) == text
+
+
+def test_sequential_tables_go_through_the_same_finish(monkeypatch, tmp_path):
+    """Issue 40: a flip-flop's tables, as sequential.characterize measures them, are made monotonic and get
+    their limits like every other cell's (characterize.finish): a clock-to-Q transition that falls with the
+    load is written as the largest value at a lighter load, and Q gets its max_capacitance."""
+    import json
+    from avens import characterize as ch, sequential
+    lib, cell = "avens_s8", "dfxtp_1"
+    a = _arc()
+    a.update(pin="CLK", out="Q", sense="non_unate", kind="rising_edge")
+    a["rise_transition"][8][1] = a["rise_transition"][8][0] * 0.9        # falls at one load
+    monkeypatch.setattr(sequential, "characterize", lambda *x, **k: {"arcs": [a], "slews": SL, "loads": LOADS})
+    monkeypatch.setattr(ch, "ROOT", tmp_path)            # a passing proof and an extraction, no simulation
+    d = tmp_path / "build" / lib / cell
+    (d / "pex").mkdir(parents=True)
+    (d / "pex" / f"{lib}__{cell}_pex.spice").write_text("")
+    (d / "result.json").write_text(json.dumps({"ok": True, "sim": {}}))
+    out = ch.characterize(cell, lib, "tt", workdir=tmp_path / "w")
+    row = out["arcs"][0]["rise_transition"][8]
+    assert all(b >= x for x, b in zip(row, row[1:])) and row[1] == row[0]
+    assert out["max_capacitance"]["Q"] == LOADS[-1]

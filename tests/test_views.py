@@ -354,3 +354,77 @@ def test_setup_hold_with_resistors_shorted(cell, work):
     full, short = rshort_check(cell, "avens_s8", "tt", work)
     for a, b in zip(full, short):
         assert abs(a - b) <= max(0.05 * abs(a), 13e-9), (full, short)
+
+
+LIB_FILES = sorted((ROOT / "libs").glob("*/lib/*.lib"))
+
+
+@pytest.mark.parametrize("path", LIB_FILES, ids=lambda p: p.name)
+def test_committed_liberty_has_the_characterizers_shape(path):
+    """Issue 40: every committed Liberty file, of every library (goal libraries included) and corner, has the
+    shape the characterizer writes: the corner's nine-point transition axis and five loads in every template
+    and table, a timing group per sense (no non_unate but a clock edge's), and no delay or transition row
+    that falls with the load (liberty.shape_faults)."""
+    faults = liberty.shape_faults(path.read_text(), liberty.corner_of(path))
+    assert not faults, f"{path.name}: {len(faults)} fault(s): " + "; ".join(faults[:4])
+
+
+def _first_row(text, cell, table):
+    """(start, end) of the first values row of `table` in `cell`'s group of a Liberty text."""
+    i = text.index(f"cell (\"{cell}\")") if f"cell (\"{cell}\")" in text else text.index(f"cell ({cell})")
+    j = text.index(f"{table} (", i)
+    k = text.index("values", j)
+    a = text.index('"', k) + 1
+    return a, text.index('"', a)
+
+
+@pytest.mark.parametrize("damage", ["none", "row_equal", "row_falls", "non_unate", "axis"])
+def test_shape_faults_at_their_limits(damage):
+    """shape_faults on avens_s8's tt file and on damaged copies: a row made flat at one load (equal values:
+    passes), the same row with one value one unit of the 4th digit under its lighter neighbour (fails), xor2's
+    positive_unate group made non_unate (fails), the delay template's transition axis cut to five points (fails)."""
+    text = liberty.lib_path("avens_s8", "tt").read_text()
+    a, b = _first_row(text, "avens_s8__inv_1", "cell_rise")
+    row = [float(x) for x in text[a:b].split(",")]
+    if damage in ("row_equal", "row_falls"):
+        row[1] = row[0] if damage == "row_equal" else row[0] - 10 ** (int(f"{row[0]:e}".split("e")[1]) - 3)
+        text = text[:a] + ", ".join(f"{x:g}" for x in row) + text[b:]
+    elif damage == "non_unate":
+        i = text.index("avens_s8__xor2")
+        j = text.index("timing_sense : positive_unate", i)
+        text = text[:j] + "timing_sense : non_unate" + text[j + len("timing_sense : positive_unate"):]
+    elif damage == "axis":
+        i = text.index("lu_table_template (delay_9x5)")
+        j = text.index("index_1", i)
+        k = text.index(")", j)
+        text = text[:j] + 'index_1 ("5, 20, 80, 320, 1280")' + text[k + 1:]
+    faults = liberty.shape_faults(text, "tt")
+    if damage in ("none", "row_equal"):
+        assert faults == [], faults
+    else:
+        assert len(faults) == 1, faults
+        assert {"row_falls": "falls with the load", "non_unate": "non_unate", "axis": "not the tt axis"}[damage] in faults[0]
+
+
+def test_case_c_lib_tables():
+    """The case handed over with issue 40 (tests/fixtures/c-lib-tables/check_tables.py, as given): on the
+    committed files it prints no finding and exits 0."""
+    import sys
+    r = subprocess.run([sys.executable, str(ROOT / "tests/fixtures/c-lib-tables/check_tables.py"), str(ROOT)],
+                       capture_output=True, text=True, timeout=300)
+    assert r.returncode == 0 and r.stdout.strip().endswith(" 0 findings"), r.stdout[-2000:]
+
+
+def test_liberty_writer_refuses_a_file_of_two_shapes(tmp_path, monkeypatch):
+    """views --cells on a committed file whose groups are of another shape than the fresh one (an older
+    characterization's axes) stops with one line instead of writing a file of two shapes."""
+    from avens import AvensError
+    src = liberty.lib_path("avens_s8", "tt")
+    text = src.read_text()
+    i = text.index("lu_table_template (delay_9x5)")
+    j = text.index("index_1", i)
+    copy = tmp_path / src.name
+    copy.write_text(text[:j] + 'index_1 ("5, 20, 80, 320, 1280")' + text[text.index(")", j) + 1:])
+    monkeypatch.setattr(liberty, "lib_path", lambda lib, corner: copy)
+    with pytest.raises(AvensError, match="characterizer does not write"):
+        liberty.update("avens_s8", "tt", [])

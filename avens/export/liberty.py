@@ -14,8 +14,9 @@ from liberty.types import Attribute, EscapedString, Group
 
 from .. import AvensError, ROOT
 from ..cells import CELLS, function
-from ..characterize import SLEW_HI, SLEW_LO
-from ..corners import PROOF, model, temp, temp_tag
+from ..characterize import LOADS, SLEW_HI, SLEW_LO, table_slews
+from ..gates import grows_with_load
+from ..corners import CORNERS, PROOF, model, temp, temp_tag
 from .lef import parse_macros
 from ..slices import SLICES, VARIANTS
 
@@ -208,9 +209,7 @@ def cell_group(lib, cell, data, area):
     attrs += la
     groups += lg
     # an input whose edges a pass-transistor output would pass on slower than max_transition: its own limit
-    lim = data.get("max_transition") or {}
-    groups += [_input_pin(p, data["capacitance"][p], [Attribute("max_transition", sig(lim[p] * 1e9))] if p in lim else [])
-               for p in fn["inputs"]]
+    groups += [_input_pin(p, data["capacitance"][p], _max_transition(data, p)) for p in fn["inputs"]]
     slews, loads = data["slews"], data["loads"]
     truth = [(v, o) for v, o in data["truth"]]
     for o in fn["outputs"]:
@@ -221,8 +220,7 @@ def cell_group(lib, cell, data, area):
             pa.append(Attribute("three_state", EscapedString(expression(fn["inputs"], [(v, {o: int(out[o] == "z")}) for v, out in truth], o))))
         else:
             pa.append(Attribute("function", EscapedString(expression(fn["inputs"], truth, o))))
-        cap = (data.get("max_capacitance") or {}).get(o) or max(loads)
-        pa += [Attribute("max_capacitance", sig(cap * 1e15)), Attribute("max_transition", sig(max(slews) * 1e9)),
+        pa += [Attribute("max_capacitance", sig(_max_capacitance(data, o) * 1e15)), Attribute("max_transition", sig(max(slews) * 1e9)),
                Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
         pg, powered = [], set()
         for arc in data["arcs"]:
@@ -232,6 +230,18 @@ def cell_group(lib, cell, data, area):
                     powered.add(arc["pin"])
         groups.append(Group("pin", [o], pa, pg))
     return Group("cell", [f"{lib}__{cell}"], attrs, groups)
+
+
+def _max_capacitance(data, out):
+    """An output's max_capacitance (characterize.limits), the tables' largest load where it has none."""
+    return (data.get("max_capacitance") or {}).get(out) or max(data["loads"])
+
+
+def _max_transition(data, pin):
+    """[max_transition] of an input whose edges an output would pass on slower than the tables' largest
+    transition (characterize.limits; a pass-transistor output), or []."""
+    lim = data.get("max_transition") or {}
+    return [Attribute("max_transition", sig(lim[pin] * 1e9))] if pin in lim else []
 
 
 def _leakage(data):
@@ -312,7 +322,7 @@ def sequential_cell(lib, cell, fn, data, attrs, groups):
     if pulse is None and not ff and lim.get("ok"):          # a characterization before issue 25
         pulse = {"high": lim["limit"]}
     extra += [Attribute(f"min_pulse_width_{k}", sig(pulse[k] * 1e9)) for k in ("high", "low") if k in (pulse or {})]
-    cpin = _input_pin(clk, data["capacitance"][clk], extra)
+    cpin = _input_pin(clk, data["capacitance"][clk], extra + _max_transition(data, clk))
     cpin.groups += _pin_power(data, clk)
     groups.append(cpin)
     cs = data["constraint_slews"]
@@ -324,11 +334,11 @@ def sequential_cell(lib, cell, fn, data, attrs, groups):
                for k in ("rise", "fall")]
         cons.append(Group("timing", [], [Attribute("related_pin", EscapedString(clk)),
                                          Attribute("timing_type", f"{what}_{'rising' if ff else 'falling'}")], tab))
-    dpin = _input_pin(d, data["capacitance"][d])
+    dpin = _input_pin(d, data["capacitance"][d], _max_transition(data, d))
     dpin.groups += _pin_power(data, d) + cons
     groups.append(dpin)
     pa = [Attribute("direction", "output"), Attribute("function", EscapedString("IQ")),
-          Attribute("max_capacitance", sig(max(data["loads"]) * 1e15)),
+          Attribute("max_capacitance", sig(_max_capacitance(data, q) * 1e15)),
           Attribute("max_transition", sig(max(data["slews"]) * 1e9)),
           Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
     pg = []
@@ -416,8 +426,76 @@ def library_text(lib, corner):
                   [first["slews"][i] for i in CONSTRAINT_SLEWS])
     head.groups += cells
     text = str(head) + "\n"
-    parse_liberty(text)                      # what we write must read back
+    _refuse_faults(text, lib, corner)        # what we write must read back, in the characterizer's shape
     return text
+
+
+def _refuse_faults(text, lib, corner):
+    """A Liberty text about to be written: one clear error if it does not read back or holds a table or group
+    the characterizer does not write (shape_faults: a group of an older characterization merged into a file
+    of the new axes, a table falling with the load)."""
+    faults = shape_faults(text, corner)
+    if faults:
+        raise AvensError(f"{lib_name(lib, corner)}.lib would hold {len(faults)} group(s) the characterizer does not "
+                         f"write, first: {faults[0]} (characterize every cell at {corner} again and write the "
+                         f"whole file: python -m avens views --corners {corner} -- {lib})")
+
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def corner_of(path):
+    """The corner (avens/corners.py) whose view a Liberty file is, from its name (<lib>__tt_n40C_0v50.lib)."""
+    tag = Path(path).name.split("__", 1)[-1].removesuffix(".lib")
+    for corner in CORNERS:
+        if conditions(corner) == tag:
+            return corner
+    raise AvensError(f"{Path(path).name}: no corner is named {tag}")
+
+
+def shape_faults(text, corner):
+    """What a Liberty text holds that the characterizer does not write (issue 40), one line each: a table or
+    template index other than the corner's (input transitions characterize.table_slews, loads LOADS,
+    constraint transitions CONSTRAINT_SLEWS of those); a non_unate timing group other than a clock edge's
+    (every combinational arc has a group per sense, README "Every side state"); a delay or transition row
+    that falls with the load (gates.grows_with_load, README "Physical tables")."""
+    from ..sequential import CONSTRAINT_SLEWS
+    slews = [sig(x * 1e9) for x in table_slews(corner)]
+    want = {"index_1": slews, "index_2": [sig(x * 1e15) for x in LOADS]}
+    cons = [slews[i] for i in CONSTRAINT_SLEWS]
+    out = []
+
+    def axes(where, g):
+        for k, v in want.items():
+            if g.get(k) is None:
+                continue
+            got = [float(x) for x in g.get_array(k)[0]]
+            axis = cons if "constraint" in f"{g.group_name} {g.args[0]}" else v
+            if got != axis:
+                out.append(f"{where}: {k} {got}, not the {corner} axis {axis}")
+
+    lb = parse_liberty(text)
+    for g in lb.get_groups("lu_table_template") + lb.get_groups("power_lut_template"):
+        axes(f"template {g.args[0]}", g)
+    for c in lb.get_groups("cell"):
+        name = str(c.args[0]).strip('"')
+        for p in c.get_groups("pin"):
+            for ip in p.get_groups("internal_power"):
+                for t in ip.groups:
+                    axes(f"{name} {p.args[0]} internal_power {t.group_name}", t)
+            for t in p.get_groups("timing"):
+                arc = f"{name} {str(t['related_pin']).strip(chr(34))}->{p.args[0]} {t['timing_type']}"
+                if str(t["timing_sense"]) == "non_unate" and str(t["timing_type"]) not in ("rising_edge", "falling_edge"):
+                    out.append(f"{arc}: timing_sense non_unate (one group per sense)")
+                for tab in t.groups:
+                    if tab.get("index_1") is None:
+                        continue                           # a scalar (a released output's transition)
+                    axes(f"{arc} {tab.group_name}", tab)
+                    if tab.group_name in TABLES:
+                        for row in tab.get_array("values").tolist():
+                            if not grows_with_load(row):
+                                out.append(f"{arc} {tab.group_name}: falls with the load ({', '.join(f'{x:g}' for x in row)})")
+    return out
 
 
 def report(libs):
@@ -480,6 +558,6 @@ def update(lib, corner, cells):
         at = before[-1] + 1 if before else (cell_at[0] if cell_at else len(head.groups))
         head.groups.insert(at, fresh[name])
     text = str(head) + "\n"
-    parse_liberty(text)
+    _refuse_faults(text, lib, corner)
     path.write_text(text)
     return path

@@ -320,7 +320,10 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   248, 484 ns at 0.5, 2, 5, 12 fF, its 20-80% edge in two phases; a run with 10x the time points agrees
   within 0.4%), so every table is written as the largest value at that load or a lighter one: monotonic
   and never optimistic; where that is more than the tolerance slow, the independent bench reports it (a
-  row of the not-met list), and each arc keeps the largest such margin (`monotonic_margin`). Each output's `max_capacitance` is
+  row of the not-met list), and each arc keeps the largest such margin (`monotonic_margin`). The flip-flop's
+  and latch's tables go through the same step (`characterize.finish`; until issue 40 they skipped it, and
+  their clock-to-Q and D-to-Q transitions fell with the load in the avens_s8 ff, tt -40 C and tt 100 C files,
+  e.g. dlxtp_1 GATE->Q fall_transition at tt -40 C: 1828, 1691, 1623, 2074 ns). Each output's `max_capacitance` is
   the largest load at which none of its transitions, at any input transition of the table, is slower
   than `max_transition` (the largest input transition); a transmission-gate output that follows a slow
   input edge past that limit whatever it drives keeps the largest load, and the inputs it follows get
@@ -340,7 +343,13 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   SLICE...` replaces (or inserts) those cells' groups in every committed corner file of the slice, from
   `build/<slice>/<cell>/char/<corner>.json`, and rewrites the slice's Verilog; the other groups stay as
   committed (`liberty.update`; tested). It refuses a cell not characterized at a corner the slice has a file for.
-- **Checks** (`tests/test_views.py`): every LEF macro is a Liberty cell with the same pins and area;
+- **Checks** (`tests/test_views.py`): every committed Liberty file, of every library (the goal libraries
+  too) and corner, has the shape the characterizer writes (`liberty.shape_faults`, issue 40): the corner's
+  nine transitions and five loads in every template and table, no `non_unate` group but a clock edge's, no
+  delay or transition row that falls with the load (`gates.grows_with_load`); the writer refuses to write
+  a file that has one (`views --cells` into a file of an older characterization's axes stops with one line:
+  characterize the corner again and write the whole file), and issue 40's case
+  (`tests/fixtures/c-lib-tables/check_tables.py`) runs on the committed files; every LEF macro is a Liberty cell with the same pins and area;
   OpenSTA reads every Liberty without a warning and times a chain of cells (`tests/cases/chain.v`);
   the library Verilog equals the per-cell models on every vector (Icarus) and Yosys reads it
   (`read_verilog -specify`); Yosys maps `tests/cases/add4x.v` with `abc -liberty` onto each slice
