@@ -15,6 +15,7 @@ tool on a case at each side. `tests/test_gates.py` checks that every test named 
 | hysteresis | Schmitt hysteresis width (VIH - VIL) | >= 5% of VDD (25 mV) | below | width | SPEC 4.3 | `test_just_inside_passes[hysteresis]` | `test_just_past_fails[hysteresis]` |
 | clock_limit | a sequential cell's clock-limit run (ngspice condition) | Q within 5% of each rail (a toggle: Q moves by more than 90% of VDD) | high below, low above, swing short | level | SPEC 4.3 | `test_clock_limit_condition[inside]` (test_gates_tools.py) | `test_clock_limit_condition[past]` (test_gates_tools.py) |
 | spot | an arc re-simulated off the table grid against its interpolation | within 10% | slow and fast | ratio | SPEC 6 | `test_just_inside_passes[spot]` | `test_just_past_fails[spot]` |
+| table_grows | a delay or transition row of a Liberty table over its loads (every committed file, avens/export/liberty.py shape_faults) | never falls: each value at least the one at the lighter load | below (a heavier load's value under a lighter one's, by one unit of the 4th digit) | time | README Physical tables, issue 40 | `test_just_inside_passes[table_grows]` | `test_just_past_fails[table_grows]` |
 | liberty_bench | every Liberty entry against the independent bench (tb/libbench.py) | cell_rise/cell_fall 10%, rise/fall_transition 10%, setup/hold 10%, min_pulse_width 10%, min_period 10%, internal_power 20%, leakage_power 20%, pin capacitance 20% | slow and fast (a value above and below the simulation) | ratio | SPEC 10, issue 23 | `test_the_delay_tolerance_at_its_limit[high-False]` (test_libbench.py)<br>`test_the_delay_tolerance_at_its_limit[low-False]` (test_libbench.py)<br>`test_a_liberty_off_by[1.09-False]` (test_libbench.py)<br>`test_a_liberty_off_by[0.91-False]` (test_libbench.py)<br>`test_every_tolerance_at_its_limit[inside]` (test_libbench.py) | `test_the_delay_tolerance_at_its_limit[high-True]` (test_libbench.py)<br>`test_the_delay_tolerance_at_its_limit[low-True]` (test_libbench.py)<br>`test_a_liberty_off_by[1.11-True]` (test_libbench.py)<br>`test_a_liberty_off_by[0.89-True]` (test_libbench.py)<br>`test_every_tolerance_at_its_limit[past]` (test_libbench.py) |
 | liberty_limits | max_capacitance against the table loads and the output's max_transition | at least the smallest table load; no transition past max_transition below it | below the table, past the output limit | count | SPEC 10, issue 24 | `test_every_cell_is_benched[avens_s8-tt]` (test_libbench.py) | `test_a_max_capacitance_below_the_table_is_caught` (test_libbench.py)<br>`test_a_max_capacitance_past_the_output_limit_is_caught` (test_libbench.py) |
 | max_transition | an output's transitions within the table's largest input transition (avens/characterize.py limits: what max_capacitance keeps) | <= max_transition | above | time | SPEC 6, issue 24 | `test_limits_at_max_transition[inside]` (test_characterize.py) | `test_limits_at_max_transition[past]` (test_characterize.py) |
@@ -33,4 +34,4 @@ tool on a case at each side. `tests/test_gates.py` checks that every test named 
 | lc_alone | delay cost of one device drawn long (long-channel option) | <= 2% | above | ratio | SPEC 8 | `test_just_inside_passes[lc_alone]` | `test_just_past_fails[lc_alone]` |
 | lc_together | delay cost of all off-critical devices drawn long together | <= 5% | above | ratio | SPEC 8 | `test_just_inside_passes[lc_together]` | `test_just_past_fails[lc_together]` |
 
-25 gates; the cases of a judged gate are its `inside` and `past` arguments in `avens/gates.py` (1 mV for a level, 0.1% for a ratio, one for a count).
+26 gates; the cases of a judged gate are its `inside` and `past` arguments in `avens/gates.py` (1 mV for a level, 0.1% for a ratio, one for a count).
