@@ -101,9 +101,8 @@ def dont_use(libs_dir=ROOT / "libs"):
 
 def _corner_of(name):
     """The corner whose Liberty conditions are name (tt_025C_0v50 -> tt, tt_n40C_0v50 -> tt_n40C), else name."""
-    from .corners import CORNERS
-    from .export.liberty import conditions
-    return next((c for c in CORNERS if conditions(c) == name), name)
+    from .export.liberty import corner_named
+    return corner_named(name) or name
 
 
 def liberty_bench(build=ROOT / "build"):

@@ -444,13 +444,18 @@ def _refuse_faults(text, lib, corner):
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
+def corner_named(tag):
+    """The corner (avens/corners.py) whose operating conditions are tag (tt_n40C_0v50 -> tt_n40C), or None."""
+    return next((c for c in CORNERS if conditions(c) == tag), None)
+
+
 def corner_of(path):
-    """The corner (avens/corners.py) whose view a Liberty file is, from its name (<lib>__tt_n40C_0v50.lib)."""
+    """The corner whose view a Liberty file is, from its name (<lib>__tt_n40C_0v50.lib)."""
     tag = Path(path).name.split("__", 1)[-1].removesuffix(".lib")
-    for corner in CORNERS:
-        if conditions(corner) == tag:
-            return corner
-    raise AvensError(f"{Path(path).name}: no corner is named {tag}")
+    corner = corner_named(tag)
+    if corner is None:
+        raise AvensError(f"{Path(path).name}: no corner is named {tag}")
+    return corner
 
 
 def shape_faults(text, corner):
