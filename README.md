@@ -558,10 +558,13 @@ Liberty of every corner and times a chain, and that the temperature reached the 
 at 100 C and less at -40 C, and is slower at -40 C than at ss). The full set is `make corners`, run before a
 commit that changes a cell, since it does not fit CI: see "Run time".
 
-The characterizer's self check (see "Timing views") finds the tt 100 C tables too coarse for the fastest
-cells: inv_1/2/4/8, nand2_1/2 and oai21_1 miss their own off-grid re-simulation by 10-14% there (they take
-tt's table transitions, and at 100 C their edges are sharper), so they are `dont_use` in the tt 100 C
-Liberty of every slice with that number. A finer transition axis for the fast corners is the fix, not done.
+The characterizer's self check (see "Timing views") decides the rest. On the nine-point transition axes
+(2x steps) every fast cell passes it at ff and tt 100 C. (Until issue 40 the avens_s10 and avens_s12 files at ff,
+tt -40 C and tt 100 C were those of an older characterization, with five-point axes of 4x steps, on which
+inv_1/2/4/8, nand2_1/2 and oai21_1 missed by 10-14% at tt 100 C and were `dont_use` there; they are regenerated
+now.) The tri-state inverter's enable arc misses it: EN->Z cell_rise at tt 100 C by 12.0% (avens_s8), 33.3%
+(avens_s10) and 39.8% (avens_s12), and at ff by 65.9% (avens_s8) and 48.5% (avens_s12), so `tinv` is `dont_use`
+in those five files, with the arc and its numbers.
 
 **Vmin** (`make vmin`, `avens/vmin.py`): per logic cell of `avens_s8` and for the kit's `fa_1`, `xor2_1` and
 `maj3_1` (their own layout, extracted the same way), the lowest VDD in 10 mV steps at which every vector of
