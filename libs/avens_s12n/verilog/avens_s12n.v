@@ -26,7 +26,7 @@ module avens_s12n__inv_1 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (95.88, 98.71);
+        (A -=> Y) = (96.02, 98.72);
     endspecify
 endmodule
 `endcelldefine
@@ -55,7 +55,7 @@ module avens_s12n__inv_2 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (88.65, 77.05);
+        (A -=> Y) = (88.79, 77.06);
     endspecify
 endmodule
 `endcelldefine
@@ -84,7 +84,7 @@ module avens_s12n__inv_4 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (72.34, 68.31);
+        (A -=> Y) = (72.49, 68.33);
     endspecify
 endmodule
 `endcelldefine
@@ -113,7 +113,7 @@ module avens_s12n__buf_1 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (141.6, 141.3);
+        (A +=> X) = (141.7, 141.5);
     endspecify
 endmodule
 `endcelldefine
@@ -192,8 +192,10 @@ module avens_s12n__xor2 (
 `endif
     assign X = A ^ B;
     specify
-        (A => X) = (216.9, 214.9);
-        (B => X) = (207.6, 197);
+        (A -=> X) = (195.6, 181.7);
+        (A +=> X) = (216.3, 215.2);
+        (B -=> X) = (208.6, 197.5);
+        (B +=> X) = (211.3, 195.6);
     endspecify
 endmodule
 `endcelldefine
@@ -224,8 +226,10 @@ module avens_s12n__xnor2 (
 `endif
     assign Y = ~(A ^ B);
     specify
-        (A => Y) = (209.9, 220.4);
-        (B => Y) = (199.5, 214.5);
+        (A -=> Y) = (183.4, 189.7);
+        (A +=> Y) = (210.6, 224.6);
+        (B -=> Y) = (200.7, 197.7);
+        (B +=> Y) = (199.6, 214.6);
     endspecify
 endmodule
 `endcelldefine
@@ -259,10 +263,12 @@ module avens_s12n__ha (
     assign SUM  = A ^ B;
     assign COUT = A & B;
     specify
-        (A => SUM) = (221.2, 216.8);
-        (B => SUM) = (217.2, 205.1);
-        (A +=> COUT) = (203.5, 154.5);
-        (B +=> COUT) = (214.3, 158.6);
+        (A -=> SUM) = (201.4, 186.4);
+        (A +=> SUM) = (220.5, 217.2);
+        (B -=> SUM) = (218.2, 205.7);
+        (B +=> SUM) = (214.9, 197.2);
+        (A +=> COUT) = (203.6, 154.6);
+        (B +=> COUT) = (215, 158.7);
     endspecify
 endmodule
 `endcelldefine
@@ -295,9 +301,9 @@ module avens_s12n__maj3 (
 `endif
     assign X = (A & B) | (A & C) | (B & C);
     specify
-        (A +=> X) = (237.8, 248.4);
-        (B +=> X) = (230.4, 248.6);
-        (C +=> X) = (218.5, 230.4);
+        (A +=> X) = (238.4, 249.2);
+        (B +=> X) = (230.5, 250.3);
+        (C +=> X) = (218.7, 231);
     endspecify
 endmodule
 `endcelldefine
@@ -328,8 +334,9 @@ module avens_s12n__tinv (
 `endif
     notif1 (Z, A, EN);
     specify
-        (A -=> Z) = (158, 159.1);
-        (EN => Z) = (204.2, 169.9);
+        (A -=> Z) = (158, 159.3);
+        (EN -=> Z) = (38.53, 92.6);
+        (EN +=> Z) = (203.8, 174.4);
     endspecify
 endmodule
 `endcelldefine
@@ -365,12 +372,15 @@ module avens_s12n__fa_mirror28 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (444.7, 433.5);
-        (B => SUM) = (451.1, 424.6);
-        (CIN => SUM) = (417.5, 396.6);
-        (A +=> COUT) = (304.7, 327.3);
-        (B +=> COUT) = (297.9, 326.6);
-        (CIN +=> COUT) = (282.1, 305);
+        (A -=> SUM) = (446.7, 435.2);
+        (A +=> SUM) = (341.9, 340.9);
+        (B -=> SUM) = (454.5, 426.3);
+        (B +=> SUM) = (333.9, 325);
+        (CIN -=> SUM) = (423.2, 396.8);
+        (CIN +=> SUM) = (322.1, 304.6);
+        (A +=> COUT) = (305.5, 328.2);
+        (B +=> COUT) = (298.2, 328.3);
+        (CIN +=> COUT) = (282.3, 305.6);
     endspecify
 endmodule
 `endcelldefine
@@ -399,7 +409,7 @@ module avens_s12n__schmitt_inv (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (263.2, 230.6);
+        (A -=> Y) = (264, 231.5);
     endspecify
 endmodule
 `endcelldefine
@@ -428,7 +438,7 @@ module avens_s12n__schmitt_buf (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (264, 298.4);
+        (A +=> X) = (264.9, 299.7);
     endspecify
 endmodule
 `endcelldefine
@@ -457,7 +467,7 @@ module avens_s12n__schmitt_buf_lh (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (190.1, 445.1);
+        (A +=> X) = (190.2, 451.4);
     endspecify
 endmodule
 `endcelldefine
@@ -486,7 +496,7 @@ module avens_s12n__schmitt_buf_hl (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (301.5, 351.6);
+        (A +=> X) = (302.3, 354.8);
     endspecify
 endmodule
 `endcelldefine
@@ -516,10 +526,6 @@ module avens_s12n__xor_3t (
     supply0 VNB;
 `endif
     assign X = A ^ B;
-    specify
-        (A => X) = (137.4, 98.33);
-        (B => X) = (182, 214.8);
-    endspecify
 endmodule
 `endcelldefine
 
@@ -813,12 +819,15 @@ module avens_s12n__fa_tgh21 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (732.3, 531.4);
-        (B => SUM) = (722.4, 515);
-        (CIN => SUM) = (316, 184.1);
-        (A +=> COUT) = (588.4, 380.1);
-        (B +=> COUT) = (511.5, 587);
-        (CIN +=> COUT) = (165.5, 146.8);
+        (A -=> SUM) = (690.9, 608);
+        (A +=> SUM) = (731.3, 566.4);
+        (B -=> SUM) = (707.1, 600.4);
+        (B +=> SUM) = (722.4, 582.1);
+        (CIN -=> SUM) = (322.6, 162.5);
+        (CIN +=> SUM) = (109.2, 83.18);
+        (A +=> COUT) = (589.1, 572.2);
+        (B +=> COUT) = (579.8, 588.3);
+        (CIN +=> COUT) = (144.5, 139.8);
     endspecify
 endmodule
 `endcelldefine
@@ -854,12 +863,15 @@ module avens_s12n__fa_tgh25 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (790, 607.5);
-        (B => SUM) = (779.6, 591.8);
-        (CIN => SUM) = (303.6, 176.7);
-        (A +=> COUT) = (850.1, 594.3);
-        (B +=> COUT) = (836.8, 578.6);
-        (CIN +=> COUT) = (393.4, 319.6);
+        (A -=> SUM) = (739.5, 672.5);
+        (A +=> SUM) = (788.9, 621.5);
+        (B -=> SUM) = (755.9, 664);
+        (B +=> SUM) = (779.6, 636.9);
+        (CIN -=> SUM) = (314.1, 159.5);
+        (CIN +=> SUM) = (109, 83.1);
+        (A +=> COUT) = (848.8, 776.4);
+        (B +=> COUT) = (839.6, 790.6);
+        (CIN +=> COUT) = (366.5, 313.9);
     endspecify
 endmodule
 `endcelldefine
@@ -895,12 +907,15 @@ module avens_s12n__fa_tg20 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (693, 425);
-        (B => SUM) = (653.2, 470);
-        (CIN => SUM) = (288.1, 232.5);
-        (A +=> COUT) = (574.6, 436);
-        (B +=> COUT) = (387.3, 497.7);
-        (CIN +=> COUT) = (155.7, 90.77);
+        (A -=> SUM) = (474.6, 527.5);
+        (A +=> SUM) = (645.1, 438);
+        (B -=> SUM) = (681.1, 477.3);
+        (B +=> SUM) = (436.8, 562.3);
+        (CIN -=> SUM) = (282.3, 184.9);
+        (CIN +=> SUM) = (115.3, 86.7);
+        (A +=> COUT) = (532.9, 437.4);
+        (B +=> COUT) = (394.6, 525.5);
+        (CIN +=> COUT) = (122.8, 90.76);
     endspecify
 endmodule
 `endcelldefine
@@ -931,8 +946,8 @@ module avens_s12n__nand2_1 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (105.2, 169.6);
-        (B -=> Y) = (103, 160.5);
+        (A -=> Y) = (105.3, 170.1);
+        (B -=> Y) = (103.1, 160.5);
     endspecify
 endmodule
 `endcelldefine
@@ -963,8 +978,8 @@ module avens_s12n__nand2_2 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (100.3, 116.5);
-        (B -=> Y) = (96.57, 107.4);
+        (A -=> Y) = (100.4, 116.7);
+        (B -=> Y) = (96.71, 107.5);
     endspecify
 endmodule
 `endcelldefine
@@ -995,8 +1010,8 @@ module avens_s12n__nor2_1 (
 `endif
     assign Y = ~(A | B);
     specify
-        (A -=> Y) = (175.6, 103.4);
-        (B -=> Y) = (158.3, 100.7);
+        (A -=> Y) = (175.9, 103.4);
+        (B -=> Y) = (158.7, 100.7);
     endspecify
 endmodule
 `endcelldefine
@@ -1029,9 +1044,9 @@ module avens_s12n__aoi21_1 (
 `endif
     assign Y = ~((A1 & A2) | B1);
     specify
-        (A1 -=> Y) = (192.4, 179.8);
-        (A2 -=> Y) = (198.9, 189.6);
-        (B1 -=> Y) = (169.6, 102.7);
+        (A1 -=> Y) = (193.1, 179.9);
+        (A2 -=> Y) = (199.6, 190.2);
+        (B1 -=> Y) = (170, 102.7);
     endspecify
 endmodule
 `endcelldefine
@@ -1064,9 +1079,9 @@ module avens_s12n__oai21_1 (
 `endif
     assign Y = ~((A1 | A2) & B1);
     specify
-        (A1 -=> Y) = (170.7, 176.6);
-        (A2 -=> Y) = (188.9, 185.3);
-        (B1 -=> Y) = (103.4, 170.9);
+        (A1 -=> Y) = (171.1, 177.8);
+        (A2 -=> Y) = (189.2, 186.5);
+        (B1 -=> Y) = (103.6, 170.9);
     endspecify
 endmodule
 `endcelldefine
@@ -1099,9 +1114,10 @@ module avens_s12n__mux2_1 (
 `endif
     assign X = S ? A1 : A0;
     specify
-        (A0 +=> X) = (266.3, 284.5);
-        (A1 +=> X) = (235.9, 242.6);
-        (S => X) = (322.1, 334.3);
+        (A0 +=> X) = (267.6, 286.2);
+        (A1 +=> X) = (237.1, 243);
+        (S -=> X) = (323.1, 335.6);
+        (S +=> X) = (237.5, 238.2);
     endspecify
 endmodule
 `endcelldefine
@@ -1130,7 +1146,7 @@ module avens_s12n__inv_8 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (66.29, 64.91);
+        (A -=> Y) = (66.44, 64.91);
     endspecify
 endmodule
 `endcelldefine
@@ -1159,7 +1175,7 @@ module avens_s12n__clkbuf_1 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (141.6, 141.3);
+        (A +=> X) = (141.7, 141.5);
     endspecify
 endmodule
 `endcelldefine
@@ -1193,8 +1209,8 @@ module avens_s12n__dlxtp_1 (
         if (GATE) q <= D;
     assign Q = q;
     specify
-        (posedge GATE => (Q +: D)) = (261.9, 300);
-        (D +=> Q) = (259.9, 258.2);
+        (posedge GATE => (Q +: D)) = (261.9, 300.2);
+        (D +=> Q) = (260.1, 258.4);
     endspecify
 endmodule
 `endcelldefine
@@ -1228,7 +1244,7 @@ module avens_s12n__dfxtp_1 (
         q <= D;
     assign Q = q;
     specify
-        (posedge CLK => (Q +: D)) = (256.7, 338.2);
+        (posedge CLK => (Q +: D)) = (256.9, 338.3);
     endspecify
 endmodule
 `endcelldefine

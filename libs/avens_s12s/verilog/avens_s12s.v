@@ -26,7 +26,7 @@ module avens_s12s__inv_1 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (76.95, 76.63);
+        (A -=> Y) = (77.07, 76.62);
     endspecify
 endmodule
 `endcelldefine
@@ -55,7 +55,7 @@ module avens_s12s__inv_2 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (65.11, 67.9);
+        (A -=> Y) = (65.26, 67.92);
     endspecify
 endmodule
 `endcelldefine
@@ -84,7 +84,7 @@ module avens_s12s__inv_4 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (59.3, 64.34);
+        (A -=> Y) = (59.52, 64.37);
     endspecify
 endmodule
 `endcelldefine
@@ -113,7 +113,7 @@ module avens_s12s__buf_1 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (111.4, 110.3);
+        (A +=> X) = (111.4, 110.4);
     endspecify
 endmodule
 `endcelldefine
@@ -192,8 +192,10 @@ module avens_s12s__xor2 (
 `endif
     assign X = A ^ B;
     specify
-        (A => X) = (161.9, 169.9);
-        (B => X) = (157.7, 151.5);
+        (A -=> X) = (147.6, 124.3);
+        (A +=> X) = (161.2, 170.4);
+        (B -=> X) = (157.8, 137);
+        (B +=> X) = (157.7, 151.9);
     endspecify
 endmodule
 `endcelldefine
@@ -224,8 +226,10 @@ module avens_s12s__xnor2 (
 `endif
     assign Y = ~(A ^ B);
     specify
-        (A => Y) = (162.5, 159.2);
-        (B => Y) = (152.3, 152.8);
+        (A -=> Y) = (134.2, 131.2);
+        (A +=> Y) = (163, 163);
+        (B -=> Y) = (151.7, 138.2);
+        (B +=> Y) = (152.4, 153.1);
     endspecify
 endmodule
 `endcelldefine
@@ -259,10 +263,12 @@ module avens_s12s__ha (
     assign SUM  = A ^ B;
     assign COUT = A & B;
     specify
-        (A => SUM) = (164.3, 170.9);
-        (B => SUM) = (162.7, 140.5);
-        (A +=> COUT) = (154.3, 120.5);
-        (B +=> COUT) = (164.7, 124.6);
+        (A -=> SUM) = (151, 126.6);
+        (A +=> SUM) = (163.6, 171.4);
+        (B -=> SUM) = (163.5, 141);
+        (B +=> SUM) = (159.9, 152.8);
+        (A +=> COUT) = (154.4, 120.7);
+        (B +=> COUT) = (165.2, 124.8);
     endspecify
 endmodule
 `endcelldefine
@@ -295,9 +301,9 @@ module avens_s12s__maj3 (
 `endif
     assign X = (A & B) | (A & C) | (B & C);
     specify
-        (A +=> X) = (184, 199.6);
-        (B +=> X) = (176, 197.4);
-        (C +=> X) = (168.7, 183.5);
+        (A +=> X) = (184.5, 200.3);
+        (B +=> X) = (178.9, 198.8);
+        (C +=> X) = (168.8, 184.3);
     endspecify
 endmodule
 `endcelldefine
@@ -328,8 +334,9 @@ module avens_s12s__tinv (
 `endif
     notif1 (Z, A, EN);
     specify
-        (A -=> Z) = (115.4, 108.9);
-        (EN => Z) = (149.3, 118.5);
+        (A -=> Z) = (115.4, 109);
+        (EN -=> Z) = (-9.465, 88.32);
+        (EN +=> Z) = (153.3, 121.4);
     endspecify
 endmodule
 `endcelldefine
@@ -365,12 +372,15 @@ module avens_s12s__fa_mirror28 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (448.4, 385);
-        (B => SUM) = (448.6, 374.6);
-        (CIN => SUM) = (414.3, 352.9);
-        (A +=> COUT) = (239.5, 342.2);
-        (B +=> COUT) = (232.2, 336.1);
-        (CIN +=> COUT) = (222.8, 314.3);
+        (A -=> SUM) = (451.9, 386.3);
+        (A +=> SUM) = (272.9, 376.6);
+        (B -=> SUM) = (454.3, 376.1);
+        (B +=> SUM) = (265.2, 356.6);
+        (CIN -=> SUM) = (418, 352.9);
+        (CIN +=> SUM) = (253.6, 330.4);
+        (A +=> COUT) = (240, 343.8);
+        (B +=> COUT) = (234.1, 339.3);
+        (CIN +=> COUT) = (222.9, 315.4);
     endspecify
 endmodule
 `endcelldefine
@@ -399,7 +409,7 @@ module avens_s12s__schmitt_inv (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (186.7, 135.6);
+        (A -=> Y) = (187.4, 135.8);
     endspecify
 endmodule
 `endcelldefine
@@ -428,7 +438,7 @@ module avens_s12s__schmitt_buf (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (183.9, 239.2);
+        (A +=> X) = (184.1, 240.3);
     endspecify
 endmodule
 `endcelldefine
@@ -457,7 +467,7 @@ module avens_s12s__schmitt_buf_lh (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (140.7, 405.6);
+        (A +=> X) = (140.7, 411.7);
     endspecify
 endmodule
 `endcelldefine
@@ -486,7 +496,7 @@ module avens_s12s__schmitt_buf_hl (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (222.4, 303.5);
+        (A +=> X) = (222.9, 306.4);
     endspecify
 endmodule
 `endcelldefine
@@ -516,10 +526,6 @@ module avens_s12s__xor_3t (
     supply0 VNB;
 `endif
     assign X = A ^ B;
-    specify
-        (A => X) = (73.93, 75.25);
-        (B => X) = (98.45, 213.2);
-    endspecify
 endmodule
 `endcelldefine
 
@@ -813,12 +819,15 @@ module avens_s12s__fa_tgh21 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (587.1, 429.8);
-        (B => SUM) = (578.6, 316.4);
-        (CIN => SUM) = (220.1, 88.7);
-        (A +=> COUT) = (464, 316.3);
-        (B +=> COUT) = (367.4, 473.7);
-        (CIN +=> COUT) = (90.03, 91.86);
+        (A -=> SUM) = (560.8, 473.4);
+        (A +=> SUM) = (586, 445.8);
+        (B -=> SUM) = (579.1, 465.9);
+        (B +=> SUM) = (577.3, 462.8);
+        (CIN -=> SUM) = (235, 109.9);
+        (CIN +=> SUM) = (83.8, 70.26);
+        (A +=> COUT) = (465, 456.7);
+        (B +=> COUT) = (454.6, 474.3);
+        (CIN +=> COUT) = (104.2, 102.7);
     endspecify
 endmodule
 `endcelldefine
@@ -854,12 +863,15 @@ module avens_s12s__fa_tgh25 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (622.6, 476.3);
-        (B => SUM) = (610.5, 338);
-        (CIN => SUM) = (212.7, 85.8);
-        (A +=> COUT) = (654.4, 472.7);
-        (B +=> COUT) = (527.4, 645.3);
-        (CIN +=> COUT) = (260.2, 238.8);
+        (A -=> SUM) = (592.9, 511.4);
+        (A +=> SUM) = (621.8, 480.9);
+        (B -=> SUM) = (611.5, 503);
+        (B +=> SUM) = (612.8, 497.1);
+        (CIN -=> SUM) = (229.2, 108.5);
+        (CIN +=> SUM) = (83.73, 70.2);
+        (A +=> COUT) = (665.6, 628.3);
+        (B +=> COUT) = (646.6, 647.7);
+        (CIN +=> COUT) = (270.9, 248.3);
     endspecify
 endmodule
 `endcelldefine
@@ -895,12 +907,15 @@ module avens_s12s__fa_tg20 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (496.5, 295.3);
-        (B => SUM) = (504.4, 309.6);
-        (CIN => SUM) = (200.9, 120.8);
-        (A +=> COUT) = (406.2, 299.1);
-        (B +=> COUT) = (242.2, 388.9);
-        (CIN +=> COUT) = (81.29, 53.22);
+        (A -=> SUM) = (356.1, 414.4);
+        (A +=> SUM) = (511.4, 321.6);
+        (B -=> SUM) = (538.8, 342.6);
+        (B +=> SUM) = (330, 442.5);
+        (CIN -=> SUM) = (215.2, 132.4);
+        (CIN +=> SUM) = (88.57, 72.6);
+        (A +=> COUT) = (255.2, 319.5);
+        (B +=> COUT) = (288.8, 423.8);
+        (CIN +=> COUT) = (92.72, 74.48);
     endspecify
 endmodule
 `endcelldefine
@@ -931,8 +946,8 @@ module avens_s12s__nand2_1 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (83.27, 106.9);
-        (B -=> Y) = (80.54, 97.34);
+        (A -=> Y) = (83.4, 107.3);
+        (B -=> Y) = (80.67, 97.38);
     endspecify
 endmodule
 `endcelldefine
@@ -963,8 +978,8 @@ module avens_s12s__nand2_2 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (74.65, 94.03);
-        (B -=> Y) = (71.97, 84.6);
+        (A -=> Y) = (74.77, 94.26);
+        (B -=> Y) = (72.1, 84.63);
     endspecify
 endmodule
 `endcelldefine
@@ -995,8 +1010,8 @@ module avens_s12s__nor2_1 (
 `endif
     assign Y = ~(A | B);
     specify
-        (A -=> Y) = (129, 75.86);
-        (B -=> Y) = (109.2, 73.95);
+        (A -=> Y) = (129.3, 75.83);
+        (B -=> Y) = (109.5, 73.94);
     endspecify
 endmodule
 `endcelldefine
@@ -1029,9 +1044,9 @@ module avens_s12s__aoi21_1 (
 `endif
     assign Y = ~((A1 & A2) | B1);
     specify
-        (A1 -=> Y) = (140.6, 108.1);
-        (A2 -=> Y) = (148.2, 117.7);
-        (B1 -=> Y) = (119.5, 74.78);
+        (A1 -=> Y) = (141.2, 108.1);
+        (A2 -=> Y) = (148.7, 118.2);
+        (B1 -=> Y) = (119.8, 74.77);
     endspecify
 endmodule
 `endcelldefine
@@ -1064,9 +1079,9 @@ module avens_s12s__oai21_1 (
 `endif
     assign Y = ~((A1 | A2) & B1);
     specify
-        (A1 -=> Y) = (126.3, 123.8);
-        (A2 -=> Y) = (144, 130.9);
-        (B1 -=> Y) = (85.61, 117.5);
+        (A1 -=> Y) = (126.6, 124.7);
+        (A2 -=> Y) = (144.3, 131.8);
+        (B1 -=> Y) = (85.73, 117.5);
     endspecify
 endmodule
 `endcelldefine
@@ -1099,9 +1114,10 @@ module avens_s12s__mux2_1 (
 `endif
     assign X = S ? A1 : A0;
     specify
-        (A0 +=> X) = (199.4, 224.4);
-        (A1 +=> X) = (178.1, 188.1);
-        (S => X) = (243.5, 259.9);
+        (A0 +=> X) = (200.4, 225.6);
+        (A1 +=> X) = (179.2, 188.5);
+        (S -=> X) = (244.3, 261);
+        (S +=> X) = (180.4, 184.9);
     endspecify
 endmodule
 `endcelldefine
@@ -1130,7 +1146,7 @@ module avens_s12s__inv_8 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (55.48, 62.07);
+        (A -=> Y) = (55.75, 62.11);
     endspecify
 endmodule
 `endcelldefine
@@ -1159,7 +1175,7 @@ module avens_s12s__clkbuf_1 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (111.4, 110.3);
+        (A +=> X) = (111.4, 110.4);
     endspecify
 endmodule
 `endcelldefine
@@ -1194,7 +1210,7 @@ module avens_s12s__dlxtp_1 (
     assign Q = q;
     specify
         (posedge GATE => (Q +: D)) = (200, 225.3);
-        (D +=> Q) = (196.8, 199.4);
+        (D +=> Q) = (196.8, 199.8);
     endspecify
 endmodule
 `endcelldefine
@@ -1228,7 +1244,7 @@ module avens_s12s__dfxtp_1 (
         q <= D;
     assign Q = q;
     specify
-        (posedge CLK => (Q +: D)) = (214.8, 306.1);
+        (posedge CLK => (Q +: D)) = (215.5, 306.4);
     endspecify
 endmodule
 `endcelldefine
