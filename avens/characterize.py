@@ -48,6 +48,7 @@ from .verify._run import pdk_root
 SLEW = {"tt": [5e-9 * 2 ** k for k in range(9)], "ss": [30e-9 * 2 ** k for k in range(9)]}
 LOADS = [0.5e-15, 2e-15, 5e-15, 12e-15, 30e-15]
 SLEW_LO, SLEW_HI = 0.2, 0.8
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")      # an arc's delay and transition tables
 STEPS = 10           # the longest time step is the edge window / STEPS (breakpoints() sets the fine ones)
 TRTOL = 7
 OPTIONS = ""          # e.g. "bypass=1": twice as fast, but internal energy off by up to 20%
@@ -459,7 +460,7 @@ def physical(arcs, slews, loads, maxcap):
             return (f"output {o} cannot drive {LOAD * 1e15:g} fF within max_transition {max(slews) * 1e9:g} ns at the "
                     f"fastest input transition (its largest usable load: {'none' if cap is None else f'{cap * 1e15:g} fF'})")
     for a in arcs:
-        for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        for n in TABLES:
             for si, row in enumerate(a[n]):
                 if n.endswith("transition") and min(row) <= 0:
                     return f"{a['pin']}->{a['out']} {n}: a transition of {min(row) * 1e9:.4g} ns at {slews[si] * 1e9:g} ns"
@@ -472,7 +473,7 @@ def monotonic(arcs):
     value, is kept per arc as `monotonic_margin` (fa_tgh21 COUT: 48%)."""
     for a in arcs:
         margin = 0.0
-        for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        for n in TABLES:
             new = [[max(row[:li + 1]) for li in range(len(row))] for row in a[n]]
             margin = max([margin] + [x / y - 1 for rn, ro in zip(new, a[n]) for x, y in zip(rn, ro) if y > 0])
             a[n] = new

@@ -14,7 +14,7 @@ from liberty.types import Attribute, EscapedString, Group
 
 from .. import AvensError, ROOT
 from ..cells import CELLS, function
-from ..characterize import LOADS, SLEW_HI, SLEW_LO, table_slews
+from ..characterize import LOADS, SLEW_HI, SLEW_LO, TABLES, table_slews
 from ..gates import grows_with_load
 from ..corners import CORNERS, PROOF, model, temp, temp_tag
 from .lef import parse_macros
@@ -439,9 +439,6 @@ def _refuse_faults(text, lib, corner):
         raise AvensError(f"{lib_name(lib, corner)}.lib would hold {len(faults)} group(s) the characterizer does not "
                          f"write, first: {faults[0]} (characterize every cell at {corner} again and write the "
                          f"whole file: python -m avens views --corners {corner} -- {lib})")
-
-
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def corner_named(tag):
