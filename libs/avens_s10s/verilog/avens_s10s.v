@@ -26,7 +26,7 @@ module avens_s10s__inv_1 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (92.47, 86.75);
+        (A -=> Y) = (92.58, 86.76);
     endspecify
 endmodule
 `endcelldefine
@@ -55,7 +55,7 @@ module avens_s10s__inv_2 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (73.53, 73.28);
+        (A -=> Y) = (73.67, 73.29);
     endspecify
 endmodule
 `endcelldefine
@@ -84,7 +84,7 @@ module avens_s10s__inv_4 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (66.02, 67.95);
+        (A -=> Y) = (66.17, 67.97);
     endspecify
 endmodule
 `endcelldefine
@@ -113,7 +113,7 @@ module avens_s10s__buf_1 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (131.8, 131.7);
+        (A +=> X) = (131.8, 131.9);
     endspecify
 endmodule
 `endcelldefine
@@ -192,8 +192,10 @@ module avens_s10s__xor2 (
 `endif
     assign X = A ^ B;
     specify
-        (A => X) = (201.7, 210.2);
-        (B => X) = (202.5, 151.5);
+        (A -=> X) = (191, 139.3);
+        (A +=> X) = (201, 210.8);
+        (B -=> X) = (203.5, 152);
+        (B +=> X) = (196.9, 188.1);
     endspecify
 endmodule
 `endcelldefine
@@ -224,8 +226,10 @@ module avens_s10s__xnor2 (
 `endif
     assign Y = ~(A ^ B);
     specify
-        (A => Y) = (183.9, 185.2);
-        (B => Y) = (199.1, 154.8);
+        (A -=> Y) = (178.4, 149);
+        (A +=> Y) = (184.4, 188.3);
+        (B -=> Y) = (199.6, 155.8);
+        (B +=> Y) = (173.8, 180.4);
     endspecify
 endmodule
 `endcelldefine
@@ -259,10 +263,12 @@ module avens_s10s__ha (
     assign SUM  = A ^ B;
     assign COUT = A & B;
     specify
-        (A => SUM) = (204.8, 211.5);
-        (B => SUM) = (209.2, 155.4);
-        (A +=> COUT) = (175.9, 141);
-        (B +=> COUT) = (186.2, 145.9);
+        (A -=> SUM) = (195.2, 141.7);
+        (A +=> SUM) = (204.1, 212);
+        (B -=> SUM) = (210.2, 156);
+        (B +=> SUM) = (199.7, 189.2);
+        (A +=> COUT) = (176, 141.1);
+        (B +=> COUT) = (186.8, 146);
     endspecify
 endmodule
 `endcelldefine
@@ -295,9 +301,9 @@ module avens_s10s__maj3 (
 `endif
     assign X = (A & B) | (A & C) | (B & C);
     specify
-        (A +=> X) = (206.7, 252.2);
-        (B +=> X) = (199.3, 249.9);
-        (C +=> X) = (190.5, 230.7);
+        (A +=> X) = (207.4, 253.4);
+        (B +=> X) = (201.5, 252.5);
+        (C +=> X) = (190.5, 231.7);
     endspecify
 endmodule
 `endcelldefine
@@ -328,8 +334,9 @@ module avens_s10s__tinv (
 `endif
     notif1 (Z, A, EN);
     specify
-        (A -=> Z) = (150.3, 123.2);
-        (EN => Z) = (190.5, 132.1);
+        (A -=> Z) = (150.3, 123.3);
+        (EN -=> Z) = (-8.778, 100.1);
+        (EN +=> Z) = (193, 135.1);
     endspecify
 endmodule
 `endcelldefine
@@ -365,12 +372,15 @@ module avens_s10s__fa_mirror28 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (434.9, 389.6);
-        (B => SUM) = (437.4, 379.7);
-        (CIN => SUM) = (402.3, 355.7);
-        (A +=> COUT) = (254.7, 329);
-        (B +=> COUT) = (247.6, 325.5);
-        (CIN +=> COUT) = (236.3, 303.5);
+        (A -=> SUM) = (437, 390.6);
+        (A +=> SUM) = (288.2, 356.5);
+        (B -=> SUM) = (441.7, 381);
+        (B +=> SUM) = (280.3, 337.7);
+        (CIN -=> SUM) = (406.4, 355.8);
+        (CIN +=> SUM) = (268.7, 313.6);
+        (A +=> COUT) = (255.3, 330.2);
+        (B +=> COUT) = (247.9, 328);
+        (CIN +=> COUT) = (236.4, 304.4);
     endspecify
 endmodule
 `endcelldefine
@@ -399,7 +409,7 @@ module avens_s10s__schmitt_inv (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (252.6, 162.2);
+        (A -=> Y) = (253.8, 162.6);
     endspecify
 endmodule
 `endcelldefine
@@ -428,7 +438,7 @@ module avens_s10s__schmitt_buf (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (216, 300.3);
+        (A +=> X) = (216.6, 301.9);
     endspecify
 endmodule
 `endcelldefine
@@ -457,7 +467,7 @@ module avens_s10s__schmitt_buf_lh (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (138.5, 389.7);
+        (A +=> X) = (138.5, 395.3);
     endspecify
 endmodule
 `endcelldefine
@@ -486,7 +496,7 @@ module avens_s10s__schmitt_buf_hl (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (216.6, 292.2);
+        (A +=> X) = (217.1, 295.1);
     endspecify
 endmodule
 `endcelldefine
@@ -809,12 +819,15 @@ module avens_s10s__fa_tgh21 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (567.2, 416.5);
-        (B => SUM) = (560.2, 306.8);
-        (CIN => SUM) = (225.4, 106.8);
-        (A +=> COUT) = (445.9, 306.8);
-        (B +=> COUT) = (358.3, 457.3);
-        (CIN +=> COUT) = (105.8, 102.4);
+        (A -=> SUM) = (542.6, 453.4);
+        (A +=> SUM) = (565.9, 427.5);
+        (B -=> SUM) = (560.8, 446);
+        (B +=> SUM) = (557.4, 444.6);
+        (CIN -=> SUM) = (233.1, 109);
+        (CIN +=> SUM) = (83.46, 70.11);
+        (A +=> COUT) = (445.7, 440.3);
+        (B +=> COUT) = (435.5, 457.9);
+        (CIN +=> COUT) = (103.6, 103.1);
     endspecify
 endmodule
 `endcelldefine
@@ -850,12 +863,15 @@ module avens_s10s__fa_tgh25 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (600, 458.7);
-        (B => SUM) = (590, 327.6);
-        (CIN => SUM) = (213.6, 101);
-        (A +=> COUT) = (631.3, 453.6);
-        (B +=> COUT) = (505.4, 615.6);
-        (CIN +=> COUT) = (273.2, 240.2);
+        (A -=> SUM) = (572.2, 489.6);
+        (A +=> SUM) = (599.1, 461.9);
+        (B -=> SUM) = (590.7, 482.3);
+        (B +=> SUM) = (590.2, 478.9);
+        (CIN -=> SUM) = (224, 106.6);
+        (CIN +=> SUM) = (83.22, 69.97);
+        (A +=> COUT) = (629.6, 602.7);
+        (B +=> COUT) = (617.2, 621);
+        (CIN +=> COUT) = (263, 238.5);
     endspecify
 endmodule
 `endcelldefine
@@ -891,12 +907,15 @@ module avens_s10s__fa_tg20 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A => SUM) = (500.2, 293.8);
-        (B => SUM) = (488.8, 306.8);
-        (CIN => SUM) = (213.5, 145.9);
-        (A +=> COUT) = (407.3, 301.1);
-        (B +=> COUT) = (244, 377);
-        (CIN +=> COUT) = (101.2, 65.79);
+        (A -=> SUM) = (343.6, 398.1);
+        (A +=> SUM) = (492.8, 311.6);
+        (B -=> SUM) = (518.5, 329.3);
+        (B +=> SUM) = (319.5, 425.5);
+        (CIN -=> SUM) = (211.5, 130.7);
+        (CIN +=> SUM) = (88.07, 72.39);
+        (A +=> COUT) = (391.3, 309.7);
+        (B +=> COUT) = (278.9, 407.3);
+        (CIN +=> COUT) = (92.28, 74.26);
     endspecify
 endmodule
 `endcelldefine
@@ -927,8 +946,8 @@ module avens_s10s__nand2_1 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (100, 125.4);
-        (B -=> Y) = (96.87, 116.1);
+        (A -=> Y) = (100.2, 125.9);
+        (B -=> Y) = (97, 116.1);
     endspecify
 endmodule
 `endcelldefine
@@ -959,8 +978,8 @@ module avens_s10s__nand2_2 (
 `endif
     assign Y = ~(A & B);
     specify
-        (A -=> Y) = (85.51, 105.6);
-        (B -=> Y) = (82.38, 96.36);
+        (A -=> Y) = (85.62, 105.9);
+        (B -=> Y) = (82.5, 96.41);
     endspecify
 endmodule
 `endcelldefine
@@ -991,8 +1010,8 @@ module avens_s10s__nor2_1 (
 `endif
     assign Y = ~(A | B);
     specify
-        (A -=> Y) = (170.8, 83.75);
-        (B -=> Y) = (148.4, 81.73);
+        (A -=> Y) = (171.3, 83.75);
+        (B -=> Y) = (148.8, 81.71);
     endspecify
 endmodule
 `endcelldefine
@@ -1025,9 +1044,9 @@ module avens_s10s__aoi21_1 (
 `endif
     assign Y = ~((A1 & A2) | B1);
     specify
-        (A1 -=> Y) = (186.9, 128.9);
-        (A2 -=> Y) = (196.1, 138.5);
-        (B1 -=> Y) = (162.1, 82.87);
+        (A1 -=> Y) = (187.9, 128.9);
+        (A2 -=> Y) = (197.1, 139);
+        (B1 -=> Y) = (162.5, 82.87);
     endspecify
 endmodule
 `endcelldefine
@@ -1060,9 +1079,9 @@ module avens_s10s__oai21_1 (
 `endif
     assign Y = ~((A1 | A2) & B1);
     specify
-        (A1 -=> Y) = (164.7, 130.7);
-        (A2 -=> Y) = (187.5, 137.4);
-        (B1 -=> Y) = (97.4, 123.9);
+        (A1 -=> Y) = (165.1, 131.6);
+        (A2 -=> Y) = (188, 138.4);
+        (B1 -=> Y) = (97.55, 124);
     endspecify
 endmodule
 `endcelldefine
@@ -1095,9 +1114,10 @@ module avens_s10s__mux2_1 (
 `endif
     assign X = S ? A1 : A0;
     specify
-        (A0 +=> X) = (226.8, 288.4);
-        (A1 +=> X) = (203.7, 241.7);
-        (S => X) = (284.1, 327.6);
+        (A0 +=> X) = (228, 290.7);
+        (A1 +=> X) = (204.8, 242.3);
+        (S -=> X) = (285.4, 329.1);
+        (S +=> X) = (205.4, 236.5);
     endspecify
 endmodule
 `endcelldefine
@@ -1126,7 +1146,7 @@ module avens_s10s__inv_8 (
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (61.4, 65.12);
+        (A -=> Y) = (61.6, 65.13);
     endspecify
 endmodule
 `endcelldefine
@@ -1155,7 +1175,7 @@ module avens_s10s__clkbuf_1 (
 `endif
     assign X = A;
     specify
-        (A +=> X) = (131.8, 131.7);
+        (A +=> X) = (131.8, 131.9);
     endspecify
 endmodule
 `endcelldefine
@@ -1189,8 +1209,8 @@ module avens_s10s__dlxtp_1 (
         if (GATE) q <= D;
     assign Q = q;
     specify
-        (posedge GATE => (Q +: D)) = (226.1, 278.7);
-        (D +=> Q) = (223.2, 251.5);
+        (posedge GATE => (Q +: D)) = (226.2, 279);
+        (D +=> Q) = (223.3, 252);
     endspecify
 endmodule
 `endcelldefine
@@ -1224,7 +1244,7 @@ module avens_s10s__dfxtp_1 (
         q <= D;
     assign Q = q;
     specify
-        (posedge CLK => (Q +: D)) = (222.1, 303.9);
+        (posedge CLK => (Q +: D)) = (222.8, 304.1);
     endspecify
 endmodule
 `endcelldefine

@@ -23,15 +23,15 @@ output in V, then the first failing vector.
 | avens_s8 | tinv | ok 541.7 ns Z 0.482/0.015 | ok 5364 ns Z 0.496/0.009 | ok 536.3 ns Z 0.493/0.004 | ok 5.259e+04 ns Z 0.495/0.001 | ok 179.9 ns Z 0.495/0.025 |
 | avens_s8 | fa_mirror28 | ok 403.9 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1888 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 133.9 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.17e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 70.62 ns SUM 0.500/0.000, COUT 0.500/0.000 |
 | avens_s8 | schmitt_inv | ok 202.9 ns Y 0.500/-0.000; hysteresis ok 119 mV | ok 1138 ns Y 0.500/-0.000; hysteresis ok 121 mV | ok 83.44 ns Y 0.500/0.000; hysteresis ok 106 mV | ok 7769 ns Y 0.500/-0.000; hysteresis ok 134 mV | ok 44.52 ns Y 0.500/0.000; hysteresis ok 90 mV |
-| avens_s8 | schmitt_buf | ok 234.8 ns X 0.500/0.000; hysteresis ok 115 mV | ok 1119 ns X 0.500/0.000; hysteresis ok 118 mV | ok 88.06 ns X 0.500/0.000; hysteresis ok 105 mV | ok 7602 ns X 0.500/0.000; hysteresis ok 129 mV | ok 40.52 ns X 0.500/0.000; hysteresis ok 90 mV |
-| avens_s8 | schmitt_buf_lh | ok 359.2 ns X 0.500/0.000; hysteresis ok 37 mV | ok 1284 ns X 0.500/0.000; hysteresis ok 43 mV | ok 113.6 ns X 0.500/0.000; hysteresis **FAIL** 25 mV; hysteresis 24.8 mV < 5% of VDD | ok 9336 ns X 0.500/0.000; hysteresis ok 43 mV | ok 44.25 ns X 0.500/0.000; hysteresis ok 26 mV |
+| avens_s8 | schmitt_buf | ok 234.8 ns X 0.500/0.000; hysteresis ok 115 mV | ok 1119 ns X 0.500/0.000; hysteresis ok 118 mV | ok 88.06 ns X 0.500/0.000; hysteresis ok 104 mV | ok 7602 ns X 0.500/0.000; hysteresis ok 129 mV | ok 40.52 ns X 0.500/0.000; hysteresis ok 90 mV |
+| avens_s8 | schmitt_buf_lh | ok 359.2 ns X 0.500/0.000; hysteresis ok 37 mV | ok 1284 ns X 0.500/0.000; hysteresis ok 43 mV | ok 113.6 ns X 0.500/0.000; hysteresis **FAIL** 25 mV; hysteresis 24.6 mV < 5% of VDD | ok 9336 ns X 0.500/0.000; hysteresis ok 42 mV | ok 44.25 ns X 0.500/0.000; hysteresis ok 26 mV |
 | avens_s8 | schmitt_buf_hl | ok 277.1 ns X 0.500/0.000; hysteresis ok 56 mV | ok 1285 ns X 0.500/0.000; hysteresis ok 66 mV | ok 85.9 ns X 0.500/0.000; hysteresis ok 52 mV | ok 7135 ns X 0.500/0.000; hysteresis ok 64 mV | ok 45.86 ns X 0.500/0.000; hysteresis ok 40 mV |
 | avens_s8 | xor_3t | ok 244 ns X 0.462/0.091; restored ok X 0.500/0.000 | ok 1388 ns X 0.490/0.077; restored ok X 0.500/0.000 | **FAIL** 112.6 ns X 0.334/0.038; restored **FAIL** X 0.000/0.000; vector 3 01: X=0.334 V, model 1; vector 3 01: X=0.000 V, model 1 | **FAIL** 3.266e+04 ns X 0.117/0.152; restored **FAIL** X 0.000/0.000; vector 2 00: X=0.152 V, model 0; vector 3 01: X=0.000 V, model 1 | ok 98.83 ns X 0.489/0.005; restored ok X 0.500/0.000 |
 | avens_s8 | gdi_f1 | **FAIL** 1148 ns Y 0.500/0.142; restored ok Y 0.500/0.000; vector 8 00: Y=0.142 V, model 0 | **FAIL** 3746 ns Y 0.500/0.123; restored ok Y 0.500/0.000; vector 8 00: Y=0.123 V, model 0 | ok 335 ns Y 0.500/0.086; restored ok Y 0.500/0.000 | **FAIL** 1.757e+05 ns Y 0.500/0.189; restored ok Y 0.500/0.000; vector 8 00: Y=0.189 V, model 0 | ok 71.64 ns Y 0.500/0.002; restored ok Y 0.500/0.000 |
 | avens_s8 | gdi_f2 | **FAIL** 6962 ns Y 0.287/0.000; restored ok Y 0.500/0.000; vector 6 11: Y=0.287 V, model 1 | **FAIL** 6.552e+04 ns Y 0.290/0.000; restored ok Y 0.500/0.000; vector 6 11: Y=0.290 V, model 1 | **FAIL** 863.1 ns Y 0.385/0.000; restored ok Y 0.500/0.000; vector 6 11: Y=0.385 V, model 1 | **FAIL** 4.697e+05 ns Y 0.286/0.000; restored ok Y 0.500/-0.000; vector 6 11: Y=0.286 V, model 1 | ok 243.1 ns Y 0.500/0.000; restored ok Y 0.500/0.000 |
-| avens_s8 | fa_ptl8 | **FAIL** 5257 ns SUM 0.418/0.134, COUT 0.292/0.187; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 2 000: SUM=0.134 V, model 0 | **FAIL** 2.98e+04 ns SUM 0.473/0.116, COUT 0.312/0.164; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 2 000: SUM=0.116 V, model 0 | **FAIL** 1.654e+04 ns SUM 0.304/0.072, COUT 0.255/0.112; restored **FAIL** SUM 0.000/0.000, COUT 0.500/0.000; vector 1 100: SUM=0.336 V, model 1; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.534e+06 ns SUM 0.131/0.500, COUT 0.212/0.261; restored **FAIL** SUM 0.000/0.500, COUT 0.000/0.500; vector 1 100: SUM=0.131 V, model 1; vector 1 100: SUM=0.000 V, model 1 | **FAIL** 222.2 ns SUM 0.470/0.004, COUT 0.359/0.039; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 10 011: COUT=0.359 V, model 1 |
-| avens_s8 | fa_ptl8r | ok 1.796e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.04e+05 ns SUM 0.500/0.000, COUT 0.500/0.000 | **FAIL** 1.763e+04 ns SUM 0.000/0.000, COUT 0.500/0.000; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.32e+06 ns SUM 0.000/0.500, COUT 0.000/0.500; vector 1 100: SUM=0.000 V, model 1 | ok 563.5 ns SUM 0.500/0.000, COUT 0.500/0.000 |
-| avens_s8 | fa_ptl6 | **FAIL** 1.989e+04 ns SUM 0.104/0.407, COUT 0.281/0.405; restored **FAIL** SUM 0.000/0.500, COUT 0.500/0.500; vector 1 10101: SUM=0.104 V, model 1; vector 1 10101: SUM=0.000 V, model 1 | **FAIL** 1.913e+05 ns SUM 0.103/0.474, COUT 0.280/0.473; restored **FAIL** SUM 0.000/0.500, COUT 0.500/0.500; vector 1 10101: SUM=0.103 V, model 1; vector 1 10101: SUM=0.000 V, model 1 | **FAIL** 1.665e+04 ns SUM 0.221/0.153, COUT 0.352/0.155; restored **FAIL** SUM 0.000/0.000, COUT 0.500/0.000; vector 1 10101: SUM=0.221 V, model 1; vector 1 10101: SUM=0.000 V, model 1 | **FAIL** 1.433e+06 ns SUM 0.132/0.306, COUT 0.285/0.334; restored **FAIL** SUM 0.000/0.500, COUT 0.500/0.500; vector 0 00101: SUM=0.129 V, model 0; vector 1 10101: SUM=0.000 V, model 1 | **FAIL** 1.026e+04 ns SUM 0.265/0.035, COUT 0.368/0.034; restored **FAIL** SUM 0.000/0.000, COUT 0.500/0.000; vector 1 10101: SUM=0.265 V, model 1; vector 1 10101: SUM=0.000 V, model 1 |
+| avens_s8 | fa_ptl8 | **FAIL** 5257 ns SUM 0.418/0.134, COUT 0.292/0.187; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 2 000: SUM=0.134 V, model 0 | **FAIL** 2.98e+04 ns SUM 0.473/0.116, COUT 0.312/0.164; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 2 000: SUM=0.116 V, model 0 | **FAIL** 1.654e+04 ns SUM 0.304/0.072, COUT 0.255/0.112; restored **FAIL** SUM 0.000/0.000, COUT 0.500/0.000; vector 1 100: SUM=0.336 V, model 1; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.533e+06 ns SUM 0.131/0.500, COUT 0.212/0.261; restored **FAIL** SUM 0.000/0.500, COUT 0.000/0.500; vector 1 100: SUM=0.131 V, model 1; vector 1 100: SUM=0.000 V, model 1 | **FAIL** 222.2 ns SUM 0.470/0.004, COUT 0.359/0.039; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 10 011: COUT=0.359 V, model 1 |
+| avens_s8 | fa_ptl8r | ok 1.796e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.04e+05 ns SUM 0.500/0.000, COUT 0.500/0.000 | **FAIL** 1.763e+04 ns SUM 0.000/0.000, COUT 0.500/0.000; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.321e+06 ns SUM 0.000/0.500, COUT 0.000/0.500; vector 1 100: SUM=0.000 V, model 1 | ok 563.5 ns SUM 0.500/0.000, COUT 0.500/0.000 |
+| avens_s8 | fa_ptl6 | **FAIL** 1.989e+04 ns SUM 0.104/0.407, COUT 0.281/0.405; restored **FAIL** SUM 0.000/0.500, COUT 0.500/0.500; vector 1 10101: SUM=0.104 V, model 1; vector 1 10101: SUM=0.000 V, model 1 | **FAIL** 1.913e+05 ns SUM 0.103/0.474, COUT 0.280/0.473; restored **FAIL** SUM 0.000/0.500, COUT 0.500/0.500; vector 1 10101: SUM=0.103 V, model 1; vector 1 10101: SUM=0.000 V, model 1 | **FAIL** 1.665e+04 ns SUM 0.221/0.153, COUT 0.352/0.155; restored **FAIL** SUM 0.000/0.000, COUT 0.500/0.000; vector 1 10101: SUM=0.221 V, model 1; vector 1 10101: SUM=0.000 V, model 1 | **FAIL** 1.432e+06 ns SUM 0.132/0.306, COUT 0.285/0.334; restored **FAIL** SUM 0.000/0.500, COUT 0.500/0.500; vector 0 00101: SUM=0.129 V, model 0; vector 1 10101: SUM=0.000 V, model 1 | **FAIL** 1.026e+04 ns SUM 0.265/0.035, COUT 0.368/0.034; restored **FAIL** SUM 0.000/0.000, COUT 0.500/0.000; vector 1 10101: SUM=0.265 V, model 1; vector 1 10101: SUM=0.000 V, model 1 |
 | avens_s8 | fa_ptl10 | **FAIL** 1.963e+04 ns SUM 0.077/0.168, COUT 0.209/0.230; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.500; vector 2 000: SUM=0.168 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 9.515e+04 ns SUM 0.410/0.144, COUT 0.246/0.211; restored **FAIL** SUM 0.500/0.000, COUT 0.005/0.497; vector 2 000: SUM=0.144 V, model 0; vector 4 110: COUT=0.005 V, model 1 | **FAIL** 4872 ns SUM 0.128/0.100, COUT 0.213/0.156; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 3 010: SUM=0.333 V, model 1; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.86e+06 ns SUM -0.010/0.218, COUT 0.142/0.275; restored **FAIL** SUM 0.000/0.000, COUT -0.000/0.500; vector 0 000: SUM=0.109 V, model 0; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1095 ns SUM 0.479/0.002, COUT 0.360/0.042; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 4 110: COUT=0.361 V, model 1 |
 | avens_s8 | fa_gdi12 | **FAIL** 1.957e+04 ns SUM 0.075/0.167, COUT 0.111/0.224; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.167 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 1.553e+05 ns SUM 0.406/0.143, COUT 0.110/0.214; restored **FAIL** SUM 0.500/0.000, COUT 0.000/0.500; vector 2 000: SUM=0.143 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 5402 ns SUM 0.123/0.099, COUT 0.190/0.154; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 3 010: SUM=0.333 V, model 1; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.355e+06 ns SUM -0.011/0.217, COUT 0.132/0.236; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.500; vector 0 000: SUM=0.109 V, model 0; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 8627 ns SUM 0.479/0.002, COUT 0.267/0.047; restored **FAIL** SUM 0.500/0.000, COUT 0.023/0.000; vector 4 110: COUT=0.267 V, model 1; vector 4 110: COUT=0.023 V, model 1 |
 | avens_s8 | fa_serf | **FAIL** 1.977e+04 ns SUM 0.259/0.298, COUT 0.112/0.142; restored **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.252 V, model 0; vector 4 110: SUM=0.500 V, model 0 | **FAIL** 1.444e+05 ns SUM 0.262/0.427, COUT 0.114/0.123; restored **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.378 V, model 0; vector 4 110: SUM=0.500 V, model 0 | **FAIL** 2247 ns SUM 0.357/0.001, COUT 0.238/0.087; restored **FAIL** SUM 0.500/0.000, COUT 0.013/0.000; vector 4 110: COUT=0.243 V, model 1; vector 4 110: COUT=0.180 V, model 1 | **FAIL** 1.2e+06 ns SUM 0.263/0.007, COUT 0.114/0.189; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 1 100: COUT=0.131 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 3128 ns SUM 0.500/0.001, COUT 0.365/0.010; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 4 110: COUT=0.365 V, model 1 |
@@ -66,14 +66,14 @@ output in V, then the first failing vector.
 | avens_s10 | tinv | ok 546.7 ns Z 0.482/0.015 | ok 5416 ns Z 0.496/0.009 | ok 541.5 ns Z 0.493/0.004 | ok 5.314e+04 ns Z 0.495/0.001 | ok 181.6 ns Z 0.495/0.025 |
 | avens_s10 | fa_mirror28 | ok 402.3 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1880 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 133.3 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.166e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 70.37 ns SUM 0.500/0.000, COUT 0.500/0.000 |
 | avens_s10 | schmitt_inv | ok 210 ns Y 0.500/-0.000; hysteresis ok 119 mV | ok 1181 ns Y 0.500/-0.000; hysteresis ok 121 mV | ok 86.16 ns Y 0.500/0.000; hysteresis ok 106 mV | ok 8032 ns Y 0.500/-0.000; hysteresis ok 134 mV | ok 45.96 ns Y 0.500/0.000; hysteresis ok 90 mV |
-| avens_s10 | schmitt_buf | ok 239.4 ns X 0.500/0.000; hysteresis ok 115 mV | ok 1140 ns X 0.500/0.000; hysteresis ok 118 mV | ok 89.65 ns X 0.500/0.000; hysteresis ok 104 mV | ok 7741 ns X 0.500/0.000; hysteresis ok 129 mV | ok 41.12 ns X 0.500/0.000; hysteresis ok 90 mV |
+| avens_s10 | schmitt_buf | ok 239.4 ns X 0.500/0.000; hysteresis ok 115 mV | ok 1140 ns X 0.500/0.000; hysteresis ok 118 mV | ok 89.65 ns X 0.500/0.000; hysteresis ok 105 mV | ok 7741 ns X 0.500/0.000; hysteresis ok 129 mV | ok 41.12 ns X 0.500/0.000; hysteresis ok 90 mV |
 | avens_s10 | schmitt_buf_lh | ok 366.7 ns X 0.500/0.000; hysteresis ok 37 mV | ok 1310 ns X 0.500/0.000; hysteresis ok 43 mV | ok 116 ns X 0.500/0.000; hysteresis **FAIL** 25 mV; hysteresis 24.6 mV < 5% of VDD | ok 9570 ns X 0.500/0.000; hysteresis ok 43 mV | ok 45.11 ns X 0.500/0.000; hysteresis ok 26 mV |
 | avens_s10 | schmitt_buf_hl | ok 282.1 ns X 0.500/0.000; hysteresis ok 56 mV | ok 1302 ns X 0.500/0.000; hysteresis ok 66 mV | ok 87.27 ns X 0.500/0.000; hysteresis ok 52 mV | ok 7272 ns X 0.500/0.000; hysteresis ok 64 mV | ok 46.37 ns X 0.500/0.000; hysteresis ok 40 mV |
 | avens_s10 | xor_3t | ok 240.9 ns X 0.462/0.090; restored ok X 0.500/0.000 | ok 1367 ns X 0.490/0.076; restored ok X 0.500/0.000 | **FAIL** 111.9 ns X 0.334/0.037; restored **FAIL** X 0.000/0.000; vector 3 01: X=0.334 V, model 1; vector 3 01: X=0.000 V, model 1 | **FAIL** 3.175e+04 ns X 0.117/0.151; restored **FAIL** X 0.000/0.000; vector 2 00: X=0.151 V, model 0; vector 3 01: X=0.000 V, model 1 | ok 97.63 ns X 0.489/0.005; restored ok X 0.500/0.000 |
 | avens_s10 | gdi_f1 | **FAIL** 1164 ns Y 0.500/0.143; restored ok Y 0.500/0.000; vector 8 00: Y=0.143 V, model 0 | **FAIL** 3804 ns Y 0.500/0.123; restored ok Y 0.500/0.000; vector 8 00: Y=0.123 V, model 0 | ok 339.3 ns Y 0.500/0.086; restored ok Y 0.500/0.000 | **FAIL** 1.782e+05 ns Y 0.500/0.189; restored ok Y 0.500/0.000; vector 8 00: Y=0.189 V, model 0 | ok 71.81 ns Y 0.500/0.002; restored ok Y 0.500/0.000 |
 | avens_s10 | gdi_f2 | **FAIL** 7084 ns Y 0.286/0.000; restored ok Y 0.500/0.000; vector 6 11: Y=0.286 V, model 1 | **FAIL** 6.665e+04 ns Y 0.289/0.000; restored ok Y 0.500/0.000; vector 6 11: Y=0.289 V, model 1 | **FAIL** 877.3 ns Y 0.384/0.000; restored ok Y 0.500/0.000; vector 6 11: Y=0.384 V, model 1 | **FAIL** 4.778e+05 ns Y 0.286/0.000; restored ok Y 0.500/-0.000; vector 6 11: Y=0.286 V, model 1 | ok 245.9 ns Y 0.500/0.000; restored ok Y 0.500/0.000 |
 | avens_s10 | fa_ptl8 | **FAIL** 5247 ns SUM 0.418/0.135, COUT 0.292/0.187; restored **FAIL** SUM 0.500/0.000, COUT 0.500/0.027; vector 2 000: SUM=0.134 V, model 0; vector 9 001: COUT=0.027 V, model 0 | **FAIL** 3.005e+04 ns SUM 0.473/0.116, COUT 0.312/0.165; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 2 000: SUM=0.116 V, model 0 | **FAIL** 1.65e+04 ns SUM 0.304/0.072, COUT 0.255/0.112; restored **FAIL** SUM 0.000/0.000, COUT 0.500/0.000; vector 1 100: SUM=0.336 V, model 1; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.534e+06 ns SUM 0.131/0.500, COUT 0.211/0.262; restored **FAIL** SUM 0.000/0.500, COUT 0.500/0.500; vector 1 100: SUM=0.131 V, model 1; vector 1 100: SUM=0.000 V, model 1 | **FAIL** 222.3 ns SUM 0.470/0.004, COUT 0.359/0.039; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 10 011: COUT=0.359 V, model 1 |
-| avens_s10 | fa_ptl8r | ok 1.824e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.056e+05 ns SUM 0.500/0.000, COUT 0.500/0.000 | **FAIL** 1.822e+04 ns SUM 0.000/0.000, COUT 0.500/0.000; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.366e+06 ns SUM 0.000/0.500, COUT 0.000/0.500; vector 1 100: SUM=0.000 V, model 1 | ok 570.2 ns SUM 0.500/0.000, COUT 0.500/0.000 |
+| avens_s10 | fa_ptl8r | ok 1.824e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.056e+05 ns SUM 0.500/0.000, COUT 0.500/0.000 | **FAIL** 1.822e+04 ns SUM 0.000/0.000, COUT 0.500/0.000; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.365e+06 ns SUM 0.000/0.500, COUT 0.000/0.500; vector 1 100: SUM=0.000 V, model 1 | ok 570.2 ns SUM 0.500/0.000, COUT 0.500/0.000 |
 | avens_s10 | fa_ptl6 | **FAIL** 1.755e+04 ns SUM 0.103/0.411, COUT 0.280/0.409; restored **FAIL** SUM 0.000/0.500, COUT 0.500/0.500; vector 1 10101: SUM=0.103 V, model 1; vector 1 10101: SUM=0.000 V, model 1 | **FAIL** 1.965e+05 ns SUM 0.102/0.475, COUT 0.279/0.474; restored **FAIL** SUM 0.000/0.500, COUT 0.500/0.500; vector 1 10101: SUM=0.102 V, model 1; vector 1 10101: SUM=0.000 V, model 1 | **FAIL** 1.702e+04 ns SUM 0.219/0.155, COUT 0.351/0.156; restored **FAIL** SUM 0.000/0.000, COUT 0.500/0.000; vector 1 10101: SUM=0.220 V, model 1; vector 1 10101: SUM=0.000 V, model 1 | **FAIL** 1.306e+06 ns SUM 0.131/0.307, COUT 0.285/0.335; restored **FAIL** SUM 0.000/0.500, COUT 0.500/0.500; vector 0 00101: SUM=0.129 V, model 0; vector 1 10101: SUM=0.000 V, model 1 | **FAIL** 1.044e+04 ns SUM 0.265/0.035, COUT 0.368/0.034; restored **FAIL** SUM 0.000/0.000, COUT 0.500/0.000; vector 1 10101: SUM=0.265 V, model 1; vector 1 10101: SUM=0.000 V, model 1 |
 | avens_s10 | fa_ptl10 | **FAIL** 1.025e+04 ns SUM 0.077/0.168, COUT 0.207/0.230; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.500; vector 2 000: SUM=0.168 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 9.673e+04 ns SUM 0.410/0.144, COUT 0.244/0.211; restored **FAIL** SUM 0.500/0.000, COUT 0.001/0.500; vector 2 000: SUM=0.144 V, model 0; vector 4 110: COUT=0.001 V, model 1 | **FAIL** 4957 ns SUM 0.128/0.100, COUT 0.213/0.156; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 3 010: SUM=0.333 V, model 1; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.905e+06 ns SUM -0.012/0.218, COUT 0.140/0.274; restored **FAIL** SUM 0.000/0.000, COUT -0.000/0.500; vector 0 000: SUM=0.110 V, model 0; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1114 ns SUM 0.479/0.002, COUT 0.360/0.043; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 4 110: COUT=0.361 V, model 1 |
 | avens_s10 | fa_gdi12 | **FAIL** 1.647e+04 ns SUM 0.075/0.167, COUT 0.109/0.224; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.167 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 1.587e+05 ns SUM 0.406/0.144, COUT 0.109/0.214; restored **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.144 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 6112 ns SUM 0.123/0.099, COUT 0.189/0.155; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 3 010: SUM=0.333 V, model 1; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.375e+06 ns SUM -0.012/0.217, COUT 0.131/0.235; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.500; vector 0 000: SUM=0.110 V, model 0; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 8818 ns SUM 0.479/0.002, COUT 0.266/0.047; restored **FAIL** SUM 0.500/0.000, COUT 0.018/0.000; vector 4 110: COUT=0.266 V, model 1; vector 4 110: COUT=0.018 V, model 1 |
@@ -108,19 +108,19 @@ output in V, then the first failing vector.
 | avens_s12 | maj3 | ok 214.3 ns X 0.500/0.000 | ok 1055 ns X 0.500/0.000 | ok 76.22 ns X 0.500/0.000 | ok 6682 ns X 0.500/0.000 | ok 39.89 ns X 0.500/0.000 |
 | avens_s12 | tinv | ok 553 ns Z 0.482/0.015 | ok 5476 ns Z 0.496/0.009 | ok 547.4 ns Z 0.493/0.004 | ok 5.382e+04 ns Z 0.495/0.001 | ok 183.6 ns Z 0.495/0.025 |
 | avens_s12 | fa_mirror28 | ok 406.6 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1899 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 134.6 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.177e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 70.97 ns SUM 0.500/0.000, COUT 0.500/0.000 |
-| avens_s12 | schmitt_inv | ok 216.5 ns Y 0.500/-0.000; hysteresis ok 119 mV | ok 1221 ns Y 0.500/-0.000; hysteresis ok 121 mV | ok 88.68 ns Y 0.500/0.000; hysteresis ok 106 mV | ok 8271 ns Y 0.500/-0.000; hysteresis ok 134 mV | ok 47.29 ns Y 0.500/0.000; hysteresis ok 91 mV |
-| avens_s12 | schmitt_buf | ok 244.6 ns X 0.500/0.000; hysteresis ok 115 mV | ok 1165 ns X 0.500/0.000; hysteresis ok 118 mV | ok 91.5 ns X 0.500/0.000; hysteresis ok 104 mV | ok 7889 ns X 0.500/0.000; hysteresis ok 129 mV | ok 41.9 ns X 0.500/0.000; hysteresis ok 90 mV |
-| avens_s12 | schmitt_buf_lh | ok 371 ns X 0.500/0.000; hysteresis ok 37 mV | ok 1324 ns X 0.500/0.000; hysteresis ok 43 mV | ok 117.2 ns X 0.500/0.000; hysteresis **FAIL** 25 mV; hysteresis 24.6 mV < 5% of VDD | ok 9672 ns X 0.500/0.000; hysteresis ok 43 mV | ok 45.57 ns X 0.500/0.000; hysteresis ok 26 mV |
+| avens_s12 | schmitt_inv | ok 216.5 ns Y 0.500/-0.000; hysteresis ok 119 mV | ok 1221 ns Y 0.500/-0.000; hysteresis ok 121 mV | ok 88.68 ns Y 0.500/0.000; hysteresis ok 106 mV | ok 8271 ns Y 0.500/-0.000; hysteresis ok 134 mV | ok 47.29 ns Y 0.500/0.000; hysteresis ok 90 mV |
+| avens_s12 | schmitt_buf | ok 244.6 ns X 0.500/0.000; hysteresis ok 115 mV | ok 1165 ns X 0.500/0.000; hysteresis ok 118 mV | ok 91.5 ns X 0.500/0.000; hysteresis ok 105 mV | ok 7889 ns X 0.500/0.000; hysteresis ok 129 mV | ok 41.9 ns X 0.500/0.000; hysteresis ok 90 mV |
+| avens_s12 | schmitt_buf_lh | ok 371 ns X 0.500/0.000; hysteresis ok 37 mV | ok 1324 ns X 0.500/0.000; hysteresis ok 43 mV | ok 117.2 ns X 0.500/0.000; hysteresis **FAIL** 25 mV; hysteresis 24.8 mV < 5% of VDD | ok 9672 ns X 0.500/0.000; hysteresis ok 43 mV | ok 45.57 ns X 0.500/0.000; hysteresis ok 26 mV |
 | avens_s12 | schmitt_buf_hl | ok 287.4 ns X 0.500/0.000; hysteresis ok 56 mV | ok 1322 ns X 0.500/0.000; hysteresis ok 66 mV | ok 88.71 ns X 0.500/0.000; hysteresis ok 52 mV | ok 7438 ns X 0.500/0.000; hysteresis ok 64 mV | ok 46.94 ns X 0.500/0.000; hysteresis ok 40 mV |
 | avens_s12 | xor_3t | ok 240.3 ns X 0.462/0.090; restored ok X 0.500/0.000 | ok 1362 ns X 0.490/0.076; restored ok X 0.500/0.000 | **FAIL** 111.7 ns X 0.334/0.037; restored **FAIL** X 0.000/0.000; vector 3 01: X=0.334 V, model 1; vector 3 01: X=0.000 V, model 1 | **FAIL** 3.151e+04 ns X 0.117/0.151; restored **FAIL** X 0.000/0.000; vector 2 00: X=0.151 V, model 0; vector 3 01: X=0.000 V, model 1 | ok 97.35 ns X 0.489/0.005; restored ok X 0.500/0.000 |
 | avens_s12 | gdi_f1 | **FAIL** 1180 ns Y 0.500/0.143; restored ok Y 0.500/0.000; vector 8 00: Y=0.143 V, model 0 | **FAIL** 3859 ns Y 0.500/0.124; restored ok Y 0.500/0.000; vector 8 00: Y=0.124 V, model 0 | ok 343.3 ns Y 0.500/0.087; restored ok Y 0.500/0.000 | **FAIL** 1.805e+05 ns Y 0.500/0.190; restored ok Y 0.500/0.000; vector 8 00: Y=0.190 V, model 0 | ok 71.96 ns Y 0.500/0.002; restored ok Y 0.500/0.000 |
 | avens_s12 | gdi_f2 | **FAIL** 7204 ns Y 0.286/0.000; restored ok Y 0.500/0.000; vector 6 11: Y=0.286 V, model 1 | **FAIL** 6.78e+04 ns Y 0.289/0.000; restored ok Y 0.500/0.000; vector 6 11: Y=0.289 V, model 1 | **FAIL** 891.3 ns Y 0.383/0.000; restored ok Y 0.500/0.000; vector 6 11: Y=0.383 V, model 1 | **FAIL** 4.857e+05 ns Y 0.285/0.000; restored ok Y 0.500/0.000; vector 6 11: Y=0.285 V, model 1 | ok 248.6 ns Y 0.500/0.000; restored ok Y 0.500/0.000 |
-| avens_s12 | fa_ptl8 | **FAIL** 5275 ns SUM 0.418/0.135, COUT 0.292/0.188; restored **FAIL** SUM 0.500/0.000, COUT 0.500/0.233; vector 2 000: SUM=0.135 V, model 0; vector 9 001: COUT=0.233 V, model 0 | **FAIL** 3.037e+04 ns SUM 0.473/0.116, COUT 0.312/0.165; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 2 000: SUM=0.116 V, model 0 | **FAIL** 1.659e+04 ns SUM 0.304/0.072, COUT 0.255/0.113; restored **FAIL** SUM 0.000/0.000, COUT 0.500/0.000; vector 1 100: SUM=0.336 V, model 1; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.544e+06 ns SUM 0.131/0.500, COUT 0.212/0.262; restored **FAIL** SUM 0.000/0.500, COUT 0.500/0.500; vector 1 100: SUM=0.131 V, model 1; vector 1 100: SUM=0.000 V, model 1 | **FAIL** 223.4 ns SUM 0.470/0.004, COUT 0.359/0.039; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 10 011: COUT=0.359 V, model 1 |
-| avens_s12 | fa_ptl8r | ok 1.857e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.075e+05 ns SUM 0.500/0.000, COUT 0.500/0.000 | **FAIL** 1.877e+04 ns SUM 0.000/0.000, COUT 0.500/0.000; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.408e+06 ns SUM 0.000/0.500, COUT 0.000/0.500; vector 1 100: SUM=0.000 V, model 1 | ok 575.7 ns SUM 0.500/0.000, COUT 0.500/0.000 |
+| avens_s12 | fa_ptl8 | **FAIL** 5275 ns SUM 0.418/0.135, COUT 0.292/0.188; restored **FAIL** SUM 0.500/0.000, COUT 0.500/0.233; vector 2 000: SUM=0.135 V, model 0; vector 9 001: COUT=0.233 V, model 0 | **FAIL** 3.037e+04 ns SUM 0.473/0.116, COUT 0.312/0.165; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 2 000: SUM=0.116 V, model 0 | **FAIL** 1.659e+04 ns SUM 0.304/0.072, COUT 0.255/0.113; restored **FAIL** SUM 0.000/0.000, COUT 0.500/0.000; vector 1 100: SUM=0.336 V, model 1; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.543e+06 ns SUM 0.131/0.500, COUT 0.212/0.262; restored **FAIL** SUM 0.000/0.500, COUT 0.500/0.500; vector 1 100: SUM=0.131 V, model 1; vector 1 100: SUM=0.000 V, model 1 | **FAIL** 223.4 ns SUM 0.470/0.004, COUT 0.359/0.039; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 10 011: COUT=0.359 V, model 1 |
+| avens_s12 | fa_ptl8r | ok 1.857e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.075e+05 ns SUM 0.500/0.000, COUT 0.500/0.000 | **FAIL** 1.877e+04 ns SUM 0.000/0.000, COUT 0.500/0.000; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.33e+06 ns SUM 0.000/0.500, COUT 0.000/0.500; vector 1 100: SUM=0.000 V, model 1 | ok 575.7 ns SUM 0.500/0.000, COUT 0.500/0.000 |
 | avens_s12 | fa_ptl6 | **FAIL** 1.795e+04 ns SUM 0.102/0.414, COUT 0.279/0.413; restored **FAIL** SUM 0.000/0.500, COUT 0.500/0.500; vector 1 10101: SUM=0.102 V, model 1; vector 1 10101: SUM=0.000 V, model 1 | **FAIL** 1.117e+05 ns SUM 0.101/0.476, COUT 0.278/0.475; restored **FAIL** SUM 0.000/0.500, COUT 0.500/0.500; vector 1 10101: SUM=0.101 V, model 1; vector 1 10101: SUM=0.000 V, model 1 | **FAIL** 1.738e+04 ns SUM 0.218/0.156, COUT 0.350/0.158; restored **FAIL** SUM 0.000/0.000, COUT 0.500/0.000; vector 1 10101: SUM=0.218 V, model 1; vector 1 10101: SUM=0.000 V, model 1 | **FAIL** 1.281e+06 ns SUM 0.130/0.308, COUT 0.284/0.335; restored **FAIL** SUM 0.000/0.500, COUT 0.500/0.500; vector 0 00101: SUM=0.129 V, model 0; vector 1 10101: SUM=0.000 V, model 1 | **FAIL** 1.063e+04 ns SUM 0.265/0.035, COUT 0.367/0.034; restored **FAIL** SUM 0.000/0.000, COUT 0.500/0.000; vector 1 10101: SUM=0.265 V, model 1; vector 1 10101: SUM=0.000 V, model 1 |
 | avens_s12 | fa_ptl10 | **FAIL** 1.032e+04 ns SUM 0.077/0.169, COUT 0.204/0.230; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.500; vector 2 000: SUM=0.169 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 9.832e+04 ns SUM 0.409/0.145, COUT 0.243/0.212; restored **FAIL** SUM 0.500/0.000, COUT 0.000/0.500; vector 2 000: SUM=0.145 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 5044 ns SUM 0.127/0.100, COUT 0.212/0.157; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.100 V, model 0; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.952e+06 ns SUM -0.013/0.218, COUT 0.138/0.274; restored **FAIL** SUM 0.000/0.000, COUT -0.000/0.500; vector 0 000: SUM=0.109 V, model 0; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1132 ns SUM 0.479/0.002, COUT 0.360/0.043; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 4 110: COUT=0.360 V, model 1 |
-| avens_s12 | fa_gdi12 | **FAIL** 1.673e+04 ns SUM 0.074/0.168, COUT 0.108/0.224; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.168 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 1.621e+05 ns SUM 0.405/0.144, COUT 0.107/0.215; restored **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.144 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 6798 ns SUM 0.122/0.100, COUT 0.188/0.156; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 3 010: SUM=0.333 V, model 1; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.395e+06 ns SUM -0.014/0.218, COUT 0.131/0.234; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.500; vector 0 000: SUM=0.110 V, model 0; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 9004 ns SUM 0.479/0.002, COUT 0.266/0.047; restored **FAIL** SUM 0.500/0.000, COUT 0.015/0.000; vector 4 110: COUT=0.266 V, model 1; vector 4 110: COUT=0.015 V, model 1 |
-| avens_s12 | fa_serf | **FAIL** 1.609e+04 ns SUM 0.258/0.316, COUT 0.109/0.143; restored **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.274 V, model 0; vector 4 110: SUM=0.500 V, model 0 | **FAIL** 1.504e+05 ns SUM 0.260/0.437, COUT 0.112/0.124; restored **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.395 V, model 0; vector 4 110: SUM=0.500 V, model 0 | **FAIL** 2354 ns SUM 0.354/0.001, COUT 0.235/0.088; restored **FAIL** SUM 0.500/0.000, COUT 0.001/0.000; vector 4 110: COUT=0.240 V, model 1; vector 4 110: COUT=0.007 V, model 1 | **FAIL** 1.251e+06 ns SUM 0.262/0.007, COUT 0.113/0.190; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.378; vector 1 100: COUT=0.131 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 3269 ns SUM 0.500/0.001, COUT 0.365/0.010; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 4 110: COUT=0.365 V, model 1 |
+| avens_s12 | fa_gdi12 | **FAIL** 1.673e+04 ns SUM 0.074/0.168, COUT 0.108/0.224; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.168 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 1.621e+05 ns SUM 0.405/0.144, COUT 0.107/0.215; restored **FAIL** SUM 0.500/0.000, COUT 0.000/0.000; vector 2 000: SUM=0.144 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 6798 ns SUM 0.122/0.100, COUT 0.188/0.156; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.000; vector 3 010: SUM=0.333 V, model 1; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 1.395e+06 ns SUM -0.014/0.218, COUT 0.131/0.234; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.500; vector 0 000: SUM=0.109 V, model 0; vector 3 010: SUM=0.000 V, model 1 | **FAIL** 9004 ns SUM 0.479/0.002, COUT 0.266/0.047; restored **FAIL** SUM 0.500/0.000, COUT 0.015/0.000; vector 4 110: COUT=0.266 V, model 1; vector 4 110: COUT=0.015 V, model 1 |
+| avens_s12 | fa_serf | **FAIL** 1.609e+04 ns SUM 0.258/0.316, COUT 0.109/0.143; restored **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.274 V, model 0; vector 4 110: SUM=0.500 V, model 0 | **FAIL** 1.504e+05 ns SUM 0.260/0.437, COUT 0.112/0.124; restored **FAIL** SUM 0.000/0.500, COUT 0.000/0.000; vector 4 110: SUM=0.395 V, model 0; vector 4 110: SUM=0.500 V, model 0 | **FAIL** 2354 ns SUM 0.354/0.001, COUT 0.235/0.088; restored **FAIL** SUM 0.500/0.000, COUT 0.001/0.000; vector 4 110: COUT=0.240 V, model 1; vector 4 110: COUT=0.007 V, model 1 | **FAIL** 1.251e+06 ns SUM 0.262/0.007, COUT 0.113/0.190; restored **FAIL** SUM 0.000/0.000, COUT 0.000/0.377; vector 1 100: COUT=0.131 V, model 0; vector 4 110: COUT=0.000 V, model 1 | **FAIL** 3269 ns SUM 0.500/0.001, COUT 0.365/0.010; restored ok SUM 0.500/0.000, COUT 0.500/0.000; vector 4 110: COUT=0.365 V, model 1 |
 | avens_s12 | fa_tgh21 | ok 662.9 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 2471 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 205.7 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.785e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 83.15 ns SUM 0.500/0.001, COUT 0.500/0.000 |
 | avens_s12 | fa_tgh25 | ok 762.6 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 3196 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 220 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.898e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 107.5 ns SUM 0.500/0.001, COUT 0.500/0.000 |
 | avens_s12 | fa_tg20 | ok 609.5 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 2300 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 178.1 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.59e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 70.47 ns SUM 0.500/0.000, COUT 0.500/0.000 |
@@ -149,20 +149,20 @@ A cell failing its proof, or its simulation at a corner, is in that corner's Lib
 | slice | corner | file | cells with timing | dont_use |
 |---|---|---|---|---|
 | avens_s8 | tt | `avens_s8__tt_025C_0v50.lib` | 27 | xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s8 | ss | `avens_s8__ss_025C_0v50.lib` | 29 | gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s8 | ss | `avens_s8__ss_025C_0v50.lib` | 27 | xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
 | avens_s8 | ff | `avens_s8__ff_025C_0v50.lib` | 25 | tinv, schmitt_buf_lh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
 | avens_s8 | tt_n40C | `avens_s8__tt_n40C_0v50.lib` | 27 | tieh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s8 | tt_100C | `avens_s8__tt_100C_0v50.lib` | 20 | inv_1, inv_2, inv_4, tinv, gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf, nand2_1, nand2_2, oai21_1, inv_8, dlxtp_1 |
-| avens_s10 | tt | `avens_s10__tt_025C_0v50.lib` | 28 | gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s10 | ss | `avens_s10__ss_025C_0v50.lib` | 29 | gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s10 | ff | `avens_s10__ff_025C_0v50.lib` | 25 | tinv, schmitt_buf_lh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s8 | tt_100C | `avens_s8__tt_100C_0v50.lib` | 28 | tinv, gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s10 | tt | `avens_s10__tt_025C_0v50.lib` | 27 | xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s10 | ss | `avens_s10__ss_025C_0v50.lib` | 27 | xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s10 | ff | `avens_s10__ff_025C_0v50.lib` | 26 | schmitt_buf_lh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
 | avens_s10 | tt_n40C | `avens_s10__tt_n40C_0v50.lib` | 27 | tieh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s10 | tt_100C | `avens_s10__tt_100C_0v50.lib` | 20 | inv_1, inv_2, inv_4, tinv, gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf, nand2_1, nand2_2, oai21_1, inv_8, dlxtp_1 |
-| avens_s12 | tt | `avens_s12__tt_025C_0v50.lib` | 28 | gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s12 | ss | `avens_s12__ss_025C_0v50.lib` | 29 | gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s10 | tt_100C | `avens_s10__tt_100C_0v50.lib` | 28 | tinv, gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s12 | tt | `avens_s12__tt_025C_0v50.lib` | 27 | xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s12 | ss | `avens_s12__ss_025C_0v50.lib` | 27 | xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
 | avens_s12 | ff | `avens_s12__ff_025C_0v50.lib` | 25 | tinv, schmitt_buf_lh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
 | avens_s12 | tt_n40C | `avens_s12__tt_n40C_0v50.lib` | 27 | tieh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s12 | tt_100C | `avens_s12__tt_100C_0v50.lib` | 20 | inv_1, inv_2, inv_4, tinv, gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf, nand2_1, nand2_2, oai21_1, inv_8, dlxtp_1 |
+| avens_s12 | tt_100C | `avens_s12__tt_100C_0v50.lib` | 28 | tinv, gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
 
 ## Vmin per cell
 
