@@ -38,7 +38,7 @@ from its rail, as a fraction of VDD.
 
 ## avens_s8
 
-Run time 249.0 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
+Run time 407.9 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
 
 Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fa_tgh25 1, fill_1 38, fill_2 36, fill_4 34, fill_8 77, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 59, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
 
@@ -63,7 +63,7 @@ Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, 
 
 ## avens_s10
 
-Run time 282.8 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
+Run time 471.8 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
 
 Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fa_tgh25 1, fill_1 43, fill_2 38, fill_4 32, fill_8 87, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 55, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
 
@@ -88,7 +88,7 @@ Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, 
 
 ## avens_s12
 
-Run time 262.4 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
+Run time 438.9 s. Cells of the library missing from the block: none. Clock buffers CTS added: clkbuf_1 3.
 
 Placed cells: aoi21_1 3, buf_1 1, clkbuf_1 4, dfxtp_1 7, dlxtp_1 1, fa_gdi12 1, fa_mirror28 1, fa_ptl10 1, fa_ptl6 1, fa_ptl8 1, fa_ptl8r 1, fa_serf 1, fa_tg20 1, fa_tgh21 1, fa_tgh25 1, fill_1 37, fill_2 37, fill_4 46, fill_8 70, gdi_f1 1, gdi_f2 1, ha 1, inv_1 7, inv_2 1, inv_4 1, inv_8 1, maj3 5, mux2_1 1, nand2_1 6, nand2_2 1, nor2_1 3, oai21_1 1, schmitt_buf 8, schmitt_buf_hl 2, schmitt_buf_lh 2, schmitt_inv 2, tap 56, tieh 1, tiel 1, tinv 1, xnor2 5, xor2 5, xor_3t 1.
 

@@ -43,48 +43,48 @@ simulations, STA), three jobs at a time on a shared machine.
 
 | stack | slice | size um | area um^2 | Magic DRC | KLayout DRC | LVS | vectors | corner | period | levels ok | lowest high / highest low V | carry delay sim | STA | sim/STA | worst delay (arc) | energy per add fJ | job s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| rca4_fa_mirror28 | avens_s8 | 9.20 x 10.88 | 100.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.5000 / 0.00001 | 1.223 us (CIN0f->COUT3f) | 1.160 us | 1.054 | 1.331 us (CIN0f->SUM3r) | 9.48 | 49 |
-| rca4_fa_mirror28 | avens_s8 | 9.20 x 10.88 | 100.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.4999 / 0.00002 | 6.069 us (CIN0r->COUT3r) | 5.810 us | 1.045 | 6.579 us (A0r->SUM3f) | 9.61 | 49 |
-| csa4_fa_mirror28 | avens_s8 | 9.20 x 10.88 | 100.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 278.89 ns (CIN1f->COUT1f) | 261.86 ns | 1.065 | 410.22 ns (B2f->SUM2r) | 8.65 | 37 |
-| csa4_fa_mirror28 | avens_s8 | 9.20 x 10.88 | 100.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.370 us (CIN1r->COUT1r) | 1.307 us | 1.048 | 1.960 us (A0r->SUM0f) | 8.66 | 37 |
-| csa4_fa_tgh21 | avens_s8 | 8.74 x 10.88 | 95.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 132.56 ns (CIN1f->COUT1f) | 122.06 ns | 1.086 | 659.38 ns (A1r->SUM1r) | 9.27 | 27 |
-| csa4_fa_tgh21 | avens_s8 | 8.74 x 10.88 | 95.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 789.85 ns (CIN1f->COUT1f) | 732.00 ns | 1.079 | 2.457 us (A2r->SUM2f) | 9.14 | 27 |
-| rca4_fa_tgh25 | avens_s8 | 10.12 x 10.88 | 110.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00003 | 1.826 us (CIN0r->COUT3r) | 1.868 us | 0.977 | 2.117 us (A0r->COUT3r) | 9.84 | 46 |
-| rca4_fa_tgh25 | avens_s8 | 10.12 x 10.88 | 110.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.5000 / 0.00008 | 7.617 us (CIN0f->COUT3f) | 7.381 us | 1.032 | 8.961 us (A0f->COUT3f) | 9.87 | 46 |
-| csa4_fa_tgh25 | avens_s8 | 10.12 x 10.88 | 110.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 332.89 ns (CIN3r->COUT3r) | 306.80 ns | 1.085 | 770.78 ns (A2r->COUT2r) | 12.12 | 34 |
-| csa4_fa_tgh25 | avens_s8 | 10.12 x 10.88 | 110.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.583 us (CIN3f->COUT3f) | 1.428 us | 1.109 | 3.291 us (B2r->COUT2r) | 11.98 | 34 |
-| rca4_fa_tg20 | avens_s8 | 11.96 x 10.88 | 130.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00007 | 1.498 us (CIN0r->COUT3r) | 1.822 us | 0.822 | 2.026 us (A0r->SUM3f) | 9.20 | 39 |
-| rca4_fa_tg20 | avens_s8 | 11.96 x 10.88 | 130.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.4999 / 0.00004 | 6.055 us (CIN0f->COUT3f) | 6.513 us | 0.930 | 8.438 us (A0r->SUM3f) | 9.07 | 39 |
-| csa4_fa_tg20 | avens_s8 | 11.96 x 10.88 | 130.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 101.83 ns (CIN2r->COUT2r) | 92.48 ns | 1.101 | 610.06 ns (B2f->SUM2r) | 11.31 | 27 |
-| csa4_fa_tg20 | avens_s8 | 11.96 x 10.88 | 130.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 401.84 ns (CIN2r->COUT2r) | 373.70 ns | 1.075 | 2.340 us (B1f->SUM1r) | 11.19 | 27 |
-| rca4_fa_mirror28 | avens_s10 | 9.20 x 13.60 | 125.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.5000 / 0.00001 | 1.229 us (CIN0f->COUT3f) | 1.171 us | 1.049 | 1.338 us (A0f->SUM3r) | 9.59 | 52 |
-| rca4_fa_mirror28 | avens_s10 | 9.20 x 13.60 | 125.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.5000 / 0.00002 | 6.062 us (CIN0r->COUT3r) | 5.844 us | 1.037 | 6.585 us (A0r->SUM3f) | 9.71 | 52 |
-| csa4_fa_mirror28 | avens_s10 | 9.20 x 13.60 | 125.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 275.24 ns (CIN2f->COUT2f) | 261.16 ns | 1.054 | 408.42 ns (B2f->SUM2r) | 8.57 | 38 |
-| csa4_fa_mirror28 | avens_s10 | 9.20 x 13.60 | 125.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.349 us (CIN1r->COUT1r) | 1.303 us | 1.035 | 1.954 us (A0r->SUM0f) | 8.58 | 38 |
-| csa4_fa_tgh21 | avens_s10 | 8.74 x 13.60 | 118.9 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 129.94 ns (CIN1f->COUT1f) | 121.66 ns | 1.068 | 672.85 ns (A1r->SUM1r) | 9.36 | 30 |
-| csa4_fa_tgh21 | avens_s10 | 8.74 x 13.60 | 118.9 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 778.54 ns (CIN1f->COUT1f) | 733.40 ns | 1.062 | 2.499 us (A2r->SUM2f) | 9.22 | 30 |
-| rca4_fa_tgh25 | avens_s10 | 10.12 x 13.60 | 137.6 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00003 | 1.885 us (CIN0r->COUT3r) | 1.929 us | 0.977 | 2.192 us (A0r->COUT3r) | 10.04 | 49 |
-| rca4_fa_tgh25 | avens_s10 | 10.12 x 13.60 | 137.6 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.5000 / 0.00007 | 7.812 us (CIN0f->COUT3f) | 7.679 us | 1.017 | 9.325 us (A0f->COUT3f) | 10.06 | 49 |
-| csa4_fa_tgh25 | avens_s10 | 10.12 x 13.60 | 137.6 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 339.99 ns (CIN3r->COUT3r) | 315.02 ns | 1.079 | 776.72 ns (A2r->COUT2r) | 12.20 | 38 |
-| csa4_fa_tgh25 | avens_s10 | 10.12 x 13.60 | 137.6 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.618 us (CIN3f->COUT3f) | 1.480 us | 1.094 | 3.302 us (B2r->COUT2r) | 12.00 | 38 |
-| rca4_fa_tg20 | avens_s10 | 11.96 x 13.60 | 162.7 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00007 | 1.477 us (CIN0r->COUT3r) | 1.851 us | 0.798 | 2.016 us (A0r->SUM3f) | 9.17 | 38 |
-| rca4_fa_tg20 | avens_s10 | 11.96 x 13.60 | 162.7 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.4999 / 0.00004 | 5.975 us (CIN0f->COUT3f) | 6.599 us | 0.906 | 8.435 us (A0r->SUM3f) | 9.06 | 38 |
-| csa4_fa_tg20 | avens_s10 | 11.96 x 13.60 | 162.7 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 101.33 ns (CIN2r->COUT2r) | 92.69 ns | 1.093 | 617.64 ns (B2f->SUM2r) | 11.35 | 31 |
-| csa4_fa_tg20 | avens_s10 | 11.96 x 13.60 | 162.7 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 400.51 ns (CIN2r->COUT2r) | 374.50 ns | 1.069 | 2.377 us (B1f->SUM1r) | 11.24 | 31 |
-| rca4_fa_mirror28 | avens_s12 | 9.20 x 16.32 | 150.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.5000 / 0.00001 | 1.259 us (CIN0f->COUT3f) | 1.199 us | 1.050 | 1.372 us (A0f->SUM3r) | 9.83 | 52 |
-| rca4_fa_mirror28 | avens_s12 | 9.20 x 16.32 | 150.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.4999 / 0.00003 | 6.107 us (CIN0r->COUT3r) | 5.961 us | 1.024 | 6.683 us (A0r->SUM3f) | 9.92 | 52 |
-| csa4_fa_mirror28 | avens_s12 | 9.20 x 16.32 | 150.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 276.74 ns (CIN2f->COUT2f) | 263.96 ns | 1.048 | 412.55 ns (B2f->SUM2r) | 8.63 | 40 |
-| csa4_fa_mirror28 | avens_s12 | 9.20 x 16.32 | 150.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.359 us (CIN1r->COUT1r) | 1.317 us | 1.032 | 1.968 us (A0r->SUM0f) | 8.64 | 40 |
-| csa4_fa_tgh21 | avens_s12 | 8.74 x 16.32 | 142.6 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 129.03 ns (CIN1f->COUT1f) | 121.78 ns | 1.060 | 687.72 ns (A1r->SUM1r) | 9.52 | 31 |
-| csa4_fa_tgh21 | avens_s12 | 8.74 x 16.32 | 142.6 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 776.54 ns (CIN1f->COUT1f) | 737.70 ns | 1.053 | 2.551 us (A2r->SUM2f) | 9.37 | 31 |
-| rca4_fa_tgh25 | avens_s12 | 10.12 x 16.32 | 165.2 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00003 | 1.960 us (CIN0r->COUT3r) | 1.995 us | 0.983 | 2.279 us (A0r->COUT3r) | 10.31 | 53 |
-| rca4_fa_tgh25 | avens_s12 | 10.12 x 16.32 | 165.2 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.5000 / 0.00007 | 8.111 us (CIN0f->COUT3f) | 7.979 us | 1.016 | 9.568 us (A0f->COUT3f) | 10.29 | 53 |
-| csa4_fa_tgh25 | avens_s12 | 10.12 x 16.32 | 165.2 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 346.77 ns (CIN3r->COUT3r) | 323.82 ns | 1.071 | 791.35 ns (A2r->COUT2r) | 12.44 | 40 |
-| csa4_fa_tgh25 | avens_s12 | 10.12 x 16.32 | 165.2 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.651 us (CIN3f->COUT3f) | 1.536 us | 1.075 | 3.337 us (B2r->COUT2r) | 12.23 | 40 |
-| rca4_fa_tg20 | avens_s12 | 11.96 x 16.32 | 195.2 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00007 | 1.512 us (CIN0r->COUT3r) | 1.890 us | 0.800 | 2.064 us (A0r->SUM3f) | 9.33 | 39 |
-| rca4_fa_tg20 | avens_s12 | 11.96 x 16.32 | 195.2 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.4999 / 0.00005 | 6.107 us (CIN0f->COUT3f) | 6.732 us | 0.907 | 8.586 us (A0r->SUM3f) | 9.22 | 39 |
-| csa4_fa_tg20 | avens_s12 | 11.96 x 16.32 | 195.2 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 101.62 ns (CIN2r->COUT2r) | 93.36 ns | 1.088 | 628.64 ns (B2f->SUM2r) | 11.51 | 32 |
-| csa4_fa_tg20 | avens_s12 | 11.96 x 16.32 | 195.2 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 401.83 ns (CIN2r->COUT2r) | 376.90 ns | 1.066 | 2.419 us (B1f->SUM1r) | 11.41 | 32 |
+| rca4_fa_mirror28 | avens_s8 | 9.20 x 10.88 | 100.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.5000 / 0.00001 | 1.223 us (CIN0f->COUT3f) | 1.160 us | 1.054 | 1.331 us (CIN0f->SUM3r) | 9.48 | 100 |
+| rca4_fa_mirror28 | avens_s8 | 9.20 x 10.88 | 100.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.4999 / 0.00002 | 6.069 us (CIN0r->COUT3r) | 5.810 us | 1.045 | 6.579 us (A0r->SUM3f) | 9.61 | 100 |
+| csa4_fa_mirror28 | avens_s8 | 9.20 x 10.88 | 100.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 278.89 ns (CIN1f->COUT1f) | 261.86 ns | 1.065 | 410.22 ns (B2f->SUM2r) | 8.65 | 69 |
+| csa4_fa_mirror28 | avens_s8 | 9.20 x 10.88 | 100.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.370 us (CIN1r->COUT1r) | 1.307 us | 1.048 | 1.960 us (A0r->SUM0f) | 8.66 | 69 |
+| csa4_fa_tgh21 | avens_s8 | 8.74 x 10.88 | 95.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 132.56 ns (CIN1f->COUT1f) | 122.06 ns | 1.086 | 659.38 ns (A1r->SUM1r) | 9.27 | 52 |
+| csa4_fa_tgh21 | avens_s8 | 8.74 x 10.88 | 95.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 789.85 ns (CIN1f->COUT1f) | 732.00 ns | 1.079 | 2.457 us (A2r->SUM2f) | 9.14 | 52 |
+| rca4_fa_tgh25 | avens_s8 | 10.12 x 10.88 | 110.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00003 | 1.826 us (CIN0r->COUT3r) | 1.868 us | 0.977 | 2.117 us (A0r->COUT3r) | 9.84 | 79 |
+| rca4_fa_tgh25 | avens_s8 | 10.12 x 10.88 | 110.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.5000 / 0.00008 | 7.617 us (CIN0f->COUT3f) | 7.381 us | 1.032 | 8.961 us (A0f->COUT3f) | 9.87 | 79 |
+| csa4_fa_tgh25 | avens_s8 | 10.12 x 10.88 | 110.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 332.89 ns (CIN3r->COUT3r) | 306.80 ns | 1.085 | 770.78 ns (A2r->COUT2r) | 12.12 | 67 |
+| csa4_fa_tgh25 | avens_s8 | 10.12 x 10.88 | 110.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.583 us (CIN3f->COUT3f) | 1.428 us | 1.109 | 3.291 us (B2r->COUT2r) | 11.98 | 67 |
+| rca4_fa_tg20 | avens_s8 | 11.96 x 10.88 | 130.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00007 | 1.498 us (CIN0r->COUT3r) | 1.822 us | 0.822 | 2.026 us (A0r->SUM3f) | 9.20 | 60 |
+| rca4_fa_tg20 | avens_s8 | 11.96 x 10.88 | 130.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.4999 / 0.00004 | 6.055 us (CIN0f->COUT3f) | 6.513 us | 0.930 | 8.438 us (A0r->SUM3f) | 9.07 | 60 |
+| csa4_fa_tg20 | avens_s8 | 11.96 x 10.88 | 130.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 101.83 ns (CIN2r->COUT2r) | 92.48 ns | 1.101 | 610.06 ns (B2f->SUM2r) | 11.31 | 45 |
+| csa4_fa_tg20 | avens_s8 | 11.96 x 10.88 | 130.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 401.84 ns (CIN2r->COUT2r) | 373.70 ns | 1.075 | 2.340 us (B1f->SUM1r) | 11.19 | 45 |
+| rca4_fa_mirror28 | avens_s10 | 9.20 x 13.60 | 125.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.5000 / 0.00001 | 1.229 us (CIN0f->COUT3f) | 1.171 us | 1.049 | 1.338 us (A0f->SUM3r) | 9.59 | 104 |
+| rca4_fa_mirror28 | avens_s10 | 9.20 x 13.60 | 125.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.5000 / 0.00002 | 6.062 us (CIN0r->COUT3r) | 5.844 us | 1.037 | 6.585 us (A0r->SUM3f) | 9.71 | 104 |
+| csa4_fa_mirror28 | avens_s10 | 9.20 x 13.60 | 125.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 275.24 ns (CIN2f->COUT2f) | 261.16 ns | 1.054 | 408.42 ns (B2f->SUM2r) | 8.57 | 70 |
+| csa4_fa_mirror28 | avens_s10 | 9.20 x 13.60 | 125.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.349 us (CIN1r->COUT1r) | 1.303 us | 1.035 | 1.954 us (A0r->SUM0f) | 8.58 | 70 |
+| csa4_fa_tgh21 | avens_s10 | 8.74 x 13.60 | 118.9 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 129.94 ns (CIN1f->COUT1f) | 121.66 ns | 1.068 | 672.85 ns (A1r->SUM1r) | 9.36 | 47 |
+| csa4_fa_tgh21 | avens_s10 | 8.74 x 13.60 | 118.9 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 778.54 ns (CIN1f->COUT1f) | 733.40 ns | 1.062 | 2.499 us (A2r->SUM2f) | 9.22 | 47 |
+| rca4_fa_tgh25 | avens_s10 | 10.12 x 13.60 | 137.6 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00003 | 1.885 us (CIN0r->COUT3r) | 1.929 us | 0.977 | 2.192 us (A0r->COUT3r) | 10.04 | 84 |
+| rca4_fa_tgh25 | avens_s10 | 10.12 x 13.60 | 137.6 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.5000 / 0.00007 | 7.812 us (CIN0f->COUT3f) | 7.679 us | 1.017 | 9.325 us (A0f->COUT3f) | 10.06 | 84 |
+| csa4_fa_tgh25 | avens_s10 | 10.12 x 13.60 | 137.6 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 339.99 ns (CIN3r->COUT3r) | 315.02 ns | 1.079 | 776.72 ns (A2r->COUT2r) | 12.20 | 63 |
+| csa4_fa_tgh25 | avens_s10 | 10.12 x 13.60 | 137.6 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.618 us (CIN3f->COUT3f) | 1.480 us | 1.094 | 3.302 us (B2r->COUT2r) | 12.00 | 63 |
+| rca4_fa_tg20 | avens_s10 | 11.96 x 13.60 | 162.7 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00007 | 1.477 us (CIN0r->COUT3r) | 1.851 us | 0.798 | 2.016 us (A0r->SUM3f) | 9.17 | 65 |
+| rca4_fa_tg20 | avens_s10 | 11.96 x 13.60 | 162.7 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.4999 / 0.00004 | 5.975 us (CIN0f->COUT3f) | 6.599 us | 0.906 | 8.435 us (A0r->SUM3f) | 9.06 | 65 |
+| csa4_fa_tg20 | avens_s10 | 11.96 x 13.60 | 162.7 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 101.33 ns (CIN2r->COUT2r) | 92.69 ns | 1.093 | 617.64 ns (B2f->SUM2r) | 11.35 | 49 |
+| csa4_fa_tg20 | avens_s10 | 11.96 x 13.60 | 162.7 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 400.51 ns (CIN2r->COUT2r) | 374.50 ns | 1.069 | 2.377 us (B1f->SUM1r) | 11.24 | 49 |
+| rca4_fa_mirror28 | avens_s12 | 9.20 x 16.32 | 150.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.5000 / 0.00001 | 1.259 us (CIN0f->COUT3f) | 1.199 us | 1.050 | 1.372 us (A0f->SUM3r) | 9.83 | 112 |
+| rca4_fa_mirror28 | avens_s12 | 9.20 x 16.32 | 150.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.4999 / 0.00003 | 6.107 us (CIN0r->COUT3r) | 5.961 us | 1.024 | 6.683 us (A0r->SUM3f) | 9.92 | 112 |
+| csa4_fa_mirror28 | avens_s12 | 9.20 x 16.32 | 150.1 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 276.74 ns (CIN2f->COUT2f) | 263.96 ns | 1.048 | 412.55 ns (B2f->SUM2r) | 8.63 | 79 |
+| csa4_fa_mirror28 | avens_s12 | 9.20 x 16.32 | 150.1 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.359 us (CIN1r->COUT1r) | 1.317 us | 1.032 | 1.968 us (A0r->SUM0f) | 8.64 | 79 |
+| csa4_fa_tgh21 | avens_s12 | 8.74 x 16.32 | 142.6 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 129.03 ns (CIN1f->COUT1f) | 121.78 ns | 1.060 | 687.72 ns (A1r->SUM1r) | 9.52 | 56 |
+| csa4_fa_tgh21 | avens_s12 | 8.74 x 16.32 | 142.6 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 776.54 ns (CIN1f->COUT1f) | 737.70 ns | 1.053 | 2.551 us (A2r->SUM2f) | 9.37 | 56 |
+| rca4_fa_tgh25 | avens_s12 | 10.12 x 16.32 | 165.2 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00003 | 1.960 us (CIN0r->COUT3r) | 1.995 us | 0.983 | 2.279 us (A0r->COUT3r) | 10.31 | 86 |
+| rca4_fa_tgh25 | avens_s12 | 10.12 x 16.32 | 165.2 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.5000 / 0.00007 | 8.111 us (CIN0f->COUT3f) | 7.979 us | 1.016 | 9.568 us (A0f->COUT3f) | 10.29 | 86 |
+| csa4_fa_tgh25 | avens_s12 | 10.12 x 16.32 | 165.2 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.4999 / 0.00002 | 346.77 ns (CIN3r->COUT3r) | 323.82 ns | 1.071 | 791.35 ns (A2r->COUT2r) | 12.44 | 63 |
+| csa4_fa_tgh25 | avens_s12 | 10.12 x 16.32 | 165.2 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 1.651 us (CIN3f->COUT3f) | 1.536 us | 1.075 | 3.337 us (B2r->COUT2r) | 12.23 | 63 |
+| rca4_fa_tg20 | avens_s12 | 11.96 x 16.32 | 195.2 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4999 / 0.00007 | 1.512 us (CIN0r->COUT3r) | 1.890 us | 0.800 | 2.064 us (A0r->SUM3f) | 9.33 | 70 |
+| rca4_fa_tg20 | avens_s12 | 11.96 x 16.32 | 195.2 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.4999 / 0.00005 | 6.107 us (CIN0f->COUT3f) | 6.732 us | 0.907 | 8.586 us (A0r->SUM3f) | 9.22 | 70 |
+| csa4_fa_tg20 | avens_s12 | 11.96 x 16.32 | 195.2 | 0 | 0 | match | 25 + 64 | tt | 2.000 us | ok | 0.5000 / 0.00001 | 101.62 ns (CIN2r->COUT2r) | 93.36 ns | 1.088 | 628.64 ns (B2f->SUM2r) | 11.51 | 55 |
+| csa4_fa_tg20 | avens_s12 | 11.96 x 16.32 | 195.2 | 0 | 0 | match | 25 + 64 | ss | 20.000 us | ok | 0.5000 / 0.00001 | 401.83 ns (CIN2r->COUT2r) | 376.90 ns | 1.066 | 2.419 us (B1f->SUM1r) | 11.41 | 55 |
 
 ## Failing stacks (`make stacks-failing`)
 
@@ -92,12 +92,12 @@ Built and checked exactly as above; each fails for the measured reasons listed u
 
 | stack | slice | size um | area um^2 | Magic DRC | KLayout DRC | LVS | vectors | corner | period | levels ok | lowest high / highest low V | carry delay sim | STA | sim/STA | worst delay (arc) | energy per add fJ | job s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| rca4_fa_tgh21 | avens_s8 | 8.74 x 10.88 | 95.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4997 / 0.00012 | 1.454 us (CIN0f->COUT3f) | 1.876 us | 0.775 | 2.226 us (A0r->SUM3f) | 6.84 | 37 |
-| rca4_fa_tgh21 | avens_s8 | 8.74 x 10.88 | 95.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.5000 / 0.00007 | 7.528 us (CIN0f->COUT3f) | 11.668 us | 0.645 | 9.335 us (A0r->SUM3f) | 6.81 | 37 |
-| rca4_fa_ptl8r | avens_s8 | 26.22 x 10.88 | 285.3 | 0 | 0 | match | 60 + 64 | tt | 40.000 us | FAIL | -0.0000 / 0.00749 | 38.945 us (CIN0r->COUT3r) | - | - | 38.945 us (CIN0r->COUT3r) | 2218.51 | 182 |
-| rca4_fa_ptl8r | avens_s8 | 26.22 x 10.88 | 285.3 | 0 | 0 | match | 60 + 64 | ss | 400.000 us | ok | 0.4957 / 0.00259 | 273.023 us (CIN0r->COUT3r) | - | - | 273.023 us (CIN0r->COUT3r) | 4212.05 | 182 |
-| csa4_fa_ptl8r | avens_s8 | 26.22 x 10.88 | 285.3 | 0 | 0 | match | 25 + 64 | tt | 20.000 us | ok | 0.4998 / 0.00131 | 11.836 us (CIN1r->COUT1r) | - | - | 18.001 us (B2f->COUT2f) | 631.77 | 115 |
-| csa4_fa_ptl8r | avens_s8 | 26.22 x 10.88 | 285.3 | 0 | 0 | match | 25 + 64 | ss | 200.000 us | ok | 0.4997 / 0.00246 | 66.528 us (CIN1r->COUT1r) | - | - | 103.425 us (A2f->COUT2f) | 1189.63 | 115 |
+| rca4_fa_tgh21 | avens_s8 | 8.74 x 10.88 | 95.1 | 0 | 0 | match | 60 + 64 | tt | 4.000 us | ok | 0.4997 / 0.00012 | 1.454 us (CIN0f->COUT3f) | 1.876 us | 0.775 | 2.226 us (A0r->SUM3f) | 6.84 | 73 |
+| rca4_fa_tgh21 | avens_s8 | 8.74 x 10.88 | 95.1 | 0 | 0 | match | 60 + 64 | ss | 40.000 us | ok | 0.5000 / 0.00007 | 7.528 us (CIN0f->COUT3f) | 11.668 us | 0.645 | 9.329 us (A0r->SUM3f) | 6.81 | 73 |
+| rca4_fa_ptl8r | avens_s8 | 26.22 x 10.88 | 285.3 | 0 | 0 | match | 60 + 64 | tt | 40.000 us | FAIL | -0.0000 / 0.00749 | 38.945 us (CIN0r->COUT3r) | - | - | 38.945 us (CIN0r->COUT3r) | 2218.47 | 444 |
+| rca4_fa_ptl8r | avens_s8 | 26.22 x 10.88 | 285.3 | 0 | 0 | match | 60 + 64 | ss | 400.000 us | ok | 0.4957 / 0.00796 | 271.750 us (CIN0r->COUT3r) | - | - | 271.750 us (CIN0r->COUT3r) | 4214.09 | 444 |
+| csa4_fa_ptl8r | avens_s8 | 26.22 x 10.88 | 285.3 | 0 | 0 | match | 25 + 64 | tt | 20.000 us | ok | 0.4998 / 0.00131 | 11.836 us (CIN1r->COUT1r) | - | - | 18.001 us (B2f->COUT2f) | 631.77 | 280 |
+| csa4_fa_ptl8r | avens_s8 | 26.22 x 10.88 | 285.3 | 0 | 0 | match | 25 + 64 | ss | 200.000 us | ok | 0.4997 / 0.00246 | 66.529 us (CIN1r->COUT1r) | - | - | 103.425 us (A2f->COUT2f) | 1189.63 | 280 |
 | rca4_fa_tgh21 | avens_s10 | not built here (`make stacks-failing`) | | | | | | | | | | | | | | | |
 | rca4_fa_ptl8r | avens_s10 | not built here (`make stacks-failing`) | | | | | | | | | | | | | | | |
 | csa4_fa_ptl8r | avens_s10 | not built here (`make stacks-failing`) | | | | | | | | | | | | | | | |
@@ -147,10 +147,10 @@ comparison's per-cell period (`avens/compare.py` KIT_PERIOD), period/50 (1.8 V) 
 
 | chain | VDD | corner | area um^2 | vectors | period | levels ok | lowest high / highest low V | carry delay sim | worst delay (arc) | energy per add fJ | job s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 4 x sky130_fd_sc_hd__fa_1 | 1.8 | tt | 80.1 | 60 + 64 | 40.00 ns | ok | 1.7995 / 0.00122 | 1.77 ns (CIN0f->COUT3f) | 1.96 ns (CIN0f->SUM3r) | 121.70 | 47 |
-| 4 x sky130_fd_sc_hd__fa_1 | 1.8 | ss | 80.1 | 60 + 64 | 80.00 ns | ok | 1.7995 / 0.00156 | 2.45 ns (CIN0f->COUT3f) | 2.69 ns (CIN0f->SUM3r) | 119.76 | 47 |
-| 4 x sky130_fd_sc_hd__fa_1 | 0.5 | tt | 80.1 | 60 + 64 | 80.000 us | ok | 0.5000 / 0.00000 | 23.338 us (CIN0f->COUT3f) | 25.887 us (A0f->SUM3r) | 8.30 | 57 |
-| 4 x sky130_fd_sc_hd__fa_1 | 0.5 | ss | 80.1 | 60 + 64 | 800.000 us | ok | 0.5000 / 0.00008 | 294.170 us (CIN0f->COUT3f) | 327.962 us (CIN0f->SUM3r) | 8.11 | 57 |
+| 4 x sky130_fd_sc_hd__fa_1 | 1.8 | tt | 80.1 | 60 + 64 | 40.00 ns | ok | 1.7995 / 0.00122 | 1.77 ns (CIN0f->COUT3f) | 1.96 ns (CIN0f->SUM3r) | 121.70 | 70 |
+| 4 x sky130_fd_sc_hd__fa_1 | 1.8 | ss | 80.1 | 60 + 64 | 80.00 ns | ok | 1.7995 / 0.00156 | 2.45 ns (CIN0f->COUT3f) | 2.69 ns (CIN0f->SUM3r) | 119.76 | 70 |
+| 4 x sky130_fd_sc_hd__fa_1 | 0.5 | tt | 80.1 | 60 + 64 | 80.000 us | ok | 0.5000 / 0.00000 | 23.338 us (CIN0f->COUT3f) | 25.887 us (A0f->SUM3r) | 8.30 | 112 |
+| 4 x sky130_fd_sc_hd__fa_1 | 0.5 | ss | 80.1 | 60 + 64 | 800.000 us | ok | 0.5000 / 0.00008 | 294.170 us (CIN0f->COUT3f) | 327.962 us (CIN0f->SUM3r) | 8.11 | 112 |
 
 ## Failures of `make stacks`
 
