@@ -556,7 +556,12 @@ and schmitt_buf** (Makefile `CI_CELLS`; xor_3t is the reduced-swing case; `CI_SE
 Liberty of each of those cells equals its group in the committed file, that OpenSTA reads every committed
 Liberty of every corner and times a chain, and that the temperature reached the simulation (inv_1 leaks more
 at 100 C and less at -40 C, and is slower at -40 C than at ss). The full set is `make corners`, run before a
-commit that changes a cell, since it does not fit CI: see "Run time".
+commit that changes a cell, since it does not fit CI: see "Run time". The files CI does not regenerate (every
+extra-corner file of avens_s10 and avens_s12, and the goal libraries' tt and ss files, `make goals`) were last
+regenerated whole from this characterizer for issue 40 (2026-12-18; until then they were an older
+characterization's, with five-point axes and `non_unate` XOR, mux and SUM arcs). CI checks their shape on every
+run (`tests/test_views.py`, "Checks" above), not their numbers: their whole-file regeneration is a row of the
+not-met list until CI makes it.
 
 The characterizer's self check (see "Timing views") decides the rest. On the nine-point transition axes
 (2x steps) every fast cell passes it at ff and tt 100 C. (Until issue 40 the avens_s10 and avens_s12 files at ff,
