@@ -799,6 +799,12 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
   0,1`, the other six cores idle): **48.2 min, rc 0, 774 passed**, the log ending with the not-met list. Within
   SPEC 9's hour (the row is gone), over issue 27's 45 minutes. The runs above were measured with the other
   cores busy, which costs 20-25 min on 2 cores.
+- **CI with issue 40** (commit eea4efe, 2026-12-18 07:15, clean clone, empty HOME, `taskset -c 0,1`, the other
+  six cores idle): still running at **79.4 min**, in its stacks phase with pytest to come, when the session
+  stopped: over SPEC 9's hour (the not-met row, `reports/ci_time.json`, a lower bound). What issue 40 adds to CI
+  is seconds (a shape check of 27 Liberty files, 0.3-0.9 s each, and its case). The host ran slow that day:
+  the proofs took 27 min on 2 cores (11.4 the day before), and the same command on six cores (1766bad, rc 2 on
+  the committed not-met list alone, then committed) 50 min against 27-32.
 - Not in CI: the goal libraries (`make goals`; each costs about what a stretch library does, 4 min of
   proof and 6 of characterization on 2 cores), `make corners` beyond the CI subset, `make vmin` (3.2 min
   on 5 threads), `make stacks-failing` in avens_s10 and avens_s12,
