@@ -18,29 +18,6 @@ LIBS = [(lib, c) for lib in SLICES for c in PROOF]
 ALL_LIBS = [(lib, c) for lib in SLICES for c in PROOF + EXTRA]
 
 
-def _num(tok):
-    try:
-        return float(tok)
-    except ValueError:
-        return None
-
-
-def same_at_4_digits(a, b):
-    """Texts equal, numbers compared at 4 significant digits (a last-digit step of rounding allowed)."""
-    ta, tb = re.split(r"([-+0-9.eE]+)", a), re.split(r"([-+0-9.eE]+)", b)
-    if len(ta) != len(tb):
-        return False
-    for x, y in zip(ta, tb):
-        if x == y:
-            continue
-        fx, fy = _num(x), _num(y)
-        if fx is None or fy is None:
-            return False
-        if abs(fx - fy) > 1.001 * 10 ** (len(f"{max(abs(fx), abs(fy)):.3e}".split("e")[0]) - 5 + int(f"{max(abs(fx), abs(fy)):.3e}".split("e")[1])):
-            return False
-    return True
-
-
 def _all_characterized(lib, corner):
     return all((ROOT / "build" / lib / c / "char" / f"{corner}.json").exists() for c in CELLS)
 
@@ -59,7 +36,7 @@ def test_committed_liberty_is_regenerated(lib, corner):
         return
     text = liberty.library_text(lib, corner)
     committed = liberty.lib_path(lib, corner).read_text()
-    assert same_at_4_digits(committed, text), f"{name} differs from the characterization"
+    assert liberty.same_at_4_digits(committed, text), f"{name} differs from the characterization"
 
 
 @pytest.mark.parametrize("lib", list(SLICES))
@@ -121,7 +98,7 @@ def test_liberty_cells_are_regenerated(lib, corner):
         assert done, "CI characterizes a subset of avens_s8 at every extra corner (Makefile CI_CELLS)"
     for cell in done:
         fresh = str(parse_liberty(f"library(x) {{\n{cell_text(lib, corner, cell)}\n}}\n").get_groups("cell")[0])
-        assert same_at_4_digits(committed[f"{lib}__{cell}"], fresh), f"{path.name}: {cell} differs from its characterization"
+        assert liberty.same_at_4_digits(committed[f"{lib}__{cell}"], fresh), f"{path.name}: {cell} differs from its characterization"
 
 
 def test_temperature_reaches_the_simulation():
@@ -428,3 +405,44 @@ def test_liberty_writer_refuses_a_file_of_two_shapes(tmp_path, monkeypatch):
     monkeypatch.setattr(liberty, "lib_path", lambda lib, corner: copy)
     with pytest.raises(AvensError, match="characterizer does not write"):
         liberty.update("avens_s8", "tt", [])
+
+
+def _compare_cases():
+    """(file, expected verdict) from the table of the case's README (tests/fixtures/c-lib-compare, issue 41)."""
+    readme = (ROOT / "tests/fixtures/c-lib-compare/README.md").read_text()
+    rows = re.findall(r"^\|\s*(\S+\.lib)\s*\|.*\|\s*(same|differs)\s*\|\s*$", readme, re.M)
+    assert len(rows) == 5, rows
+    return rows
+
+
+@pytest.mark.parametrize("name,verdict", _compare_cases())
+def test_case_c_lib_compare(name, verdict):
+    """The case handed over with issue 41: each file against reference.lib, in both orders, by the comparison
+    the two regeneration checks above use (liberty.same_at_4_digits) gives the verdict of the case's README."""
+    d = ROOT / "tests/fixtures/c-lib-compare"
+    ref, other = (d / "reference.lib").read_text(), (d / name).read_text()
+    assert liberty.same_at_4_digits(ref, other) == (verdict == "same")
+    assert liberty.same_at_4_digits(other, ref) == (verdict == "same")
+
+
+@pytest.mark.parametrize("x", [100.0, 123.4, 1234.0, 0.002, 0.6548, 5.55, 1.0e-5, 45670.0, -19.57])
+def test_same_at_4_digits_at_its_limit(x):
+    """Equal at 4 significant digits means: the same 4 digits, or one unit of the 4th apart (a step of
+    rounding).  For values of every size and both signs, in both orders: one unit apart is the same; two
+    units, one unit of the 3rd digit, a factor 2 are not; the same number written otherwise (1e-05 and
+    0.00001) is the same; a name that differs in one digit is not.  Across a decade the unit is the larger
+    number's (9.999 and 10.00 are one step apart, 99.99 and 100.1 are not)."""
+    unit = 10.0 ** (int(f"{abs(x):.3e}".split("e")[1]) - 3)
+    up = lambda k: float(f"{x + k * unit:.4g}")                                     # noqa: E731
+    text = 'cell (avens_s8__inv_1) {{ values ("{}, 5"); }}'.format
+    for a, b, same in [(x, up(1), True), (x, up(-1), True), (x, up(2), False), (x, up(-2), False),
+                       (x, up(10), False), (x, x / 2, False), (x, x * 2, False), (x, x, True)]:
+        assert liberty.same_number(a, b) is same and liberty.same_number(b, a) is same, (a, b)
+        assert liberty.same_at_4_digits(text(f"{a:g}"), text(f"{b:g}")) is same, (a, b)
+        assert liberty.same_at_4_digits(text(f"{b:g}"), text(f"{a:g}")) is same, (a, b)
+    assert liberty.same_at_4_digits(text("1e-05"), text("0.00001"))
+    for a, b, same in [(9.999, 10.0, True), (99.99, 100.1, False), (9.998, 10.01, False), (0.0, 1e-9, False)]:
+        assert liberty.same_number(a, b) is same and liberty.same_number(b, a) is same, (a, b)
+    assert not liberty.same_at_4_digits(text("1"), text("1").replace("inv_1", "inv_2"))
+    assert not liberty.same_at_4_digits(text("1"), text("1, 2"))
+    assert not liberty.same_at_4_digits(text("1"), text("1").replace("values", "value"))

@@ -6,6 +6,7 @@ tt_n40C, tt_100C).  Units: ns, fF, V, uA, pW,
 kohm; internal energy in fJ (fF x V^2).  Numbers are rounded to 4 significant digits, so a
 regenerated file equals the committed one."""
 import json
+import re
 from pathlib import Path
 
 import sympy
@@ -64,6 +65,32 @@ def lib_path(lib, corner):
 def sig(x):
     """4 significant digits, as a plain float string."""
     return float(f"{x:.4g}")
+
+
+# a number standing alone (not a digit of a name such as avens_s8__inv_1 or 0v50, which is text)
+_NUMBER = re.compile(r"(?<![\w.])([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?![\w.])")
+
+
+def same_number(x, y):
+    """Equal at 4 significant digits: the two round to the same 4 significant digits, or differ by one unit
+    in the 4th digit of the larger (a last-digit step of rounding: 100.0 and 100.1, not 100.0 and 100.2)."""
+    rx, ry = sig(x), sig(y)
+    if rx == ry:
+        return True
+    exp = int(f"{max(abs(rx), abs(ry)):.3e}".split("e")[1])
+    return abs(rx - ry) <= 10.0 ** (exp - 3) * (1 + 1e-9)
+
+
+def same_at_4_digits(a, b):
+    """Two Liberty texts (a whole file or one cell group) are the same: everything but the numbers equal
+    character for character, every number equal at 4 significant digits (`same_number`).  The one comparison
+    of a committed Liberty with a regenerated one."""
+    ta, tb = _NUMBER.split(a), _NUMBER.split(b)
+    if len(ta) != len(tb):
+        return False
+    # split() puts the separators (text) at even places and the numbers at odd places
+    return all(x == y if i % 2 == 0 else same_number(float(x), float(y))
+               for i, (x, y) in enumerate(zip(ta, tb)))
 
 
 def _fmt(x):
