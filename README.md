@@ -805,6 +805,12 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
   is seconds (a shape check of 27 Liberty files, 0.3-0.9 s each, and its case). The host ran slow that day:
   the proofs took 27 min on 2 cores (11.4 the day before), and the same command on six cores (1766bad, rc 2 on
   the committed not-met list alone, then committed) 50 min against 27-32.
+- **CI with issue 41** (commit 2db3e50, 2026-12-18 09:57-12:11, clean clone, empty HOME, `taskset -c 0,1`;
+  the other six cores ran a clean-clone run of the same commit, 53.6 min on `taskset -c 2-7`, rc 0, for the
+  first 53.6 min and were idle after): **133.8 min, rc 0, 819 passed**, over SPEC 9's hour and over CI's
+  120-minute cut on 2 cores (the not-met row, `reports/ci_time.json`). Issue 41 adds seconds (one comparison
+  function and its cases); the host ran slow again (proofs 24 min on 2 cores, 11.4 on 2026-12-17; pytest 18.8
+  min; the sequential characterizations, dfxtp_1 10.3 min at tt, are the longest single jobs).
 - Not in CI: the goal libraries (`make goals`; each costs about what a stretch library does, 4 min of
   proof and 6 of characterization on 2 cores), `make corners` beyond the CI subset, `make vmin` (3.2 min
   on 5 threads), `make stacks-failing` in avens_s10 and avens_s12,
