@@ -125,8 +125,8 @@ def test_disable_delay_is_the_last_fall_through_10_percent():
 
 
 def test_extraction_is_written_in_a_fixed_order():
-    """Magic writes the same parasitics under other names and in another order from run to run; the
-    extraction wrapper writes them in one order, so a characterization repeats to the last digit: the built
+    """Magic writes the same parasitics under other names, in another order and with their nodes either way
+    round from run to run and folder to folder; the extraction wrapper writes them in one order, so a characterization repeats to the last digit: the built
     netlist is already in that order, and the same netlist shuffled and renamed comes out the same text."""
     import random
     import re
@@ -142,6 +142,11 @@ def test_extraction_is_written_in_a_fixed_order():
     body = [re.sub(r"^C\d+", f"C{900 - k}", x) for k, x in enumerate(body)]
     shuffled = "\n".join(lines[:head] + body + lines[tail:]) + "\n"
     assert shuffled != text and in_fixed_order(shuffled) == text
+    # and every capacitor and resistor with its two nodes the other way round (as Magic writes them when
+    # the build lies in another folder)
+    swapped = [re.sub(r"^([CR]\S*) (\S+) (\S+)", r"\1 \3 \2", x) for x in body]
+    assert sum(x != y for x, y in zip(swapped, body)) > 10
+    assert in_fixed_order("\n".join(lines[:head] + swapped + lines[tail:]) + "\n") == text
 
 
 def test_sequential_tables_go_through_the_same_finish(monkeypatch, tmp_path):

@@ -36,7 +36,8 @@ def test_committed_liberty_is_regenerated(lib, corner):
         return
     text = liberty.library_text(lib, corner)
     committed = liberty.lib_path(lib, corner).read_text()
-    assert liberty.same_at_4_digits(committed, text), f"{name} differs from the characterization"
+    diff = liberty.differences(committed, text)
+    assert not diff, f"{name} differs from the characterization (committed vs regenerated): {diff}"
 
 
 @pytest.mark.parametrize("lib", list(SLICES))
@@ -98,7 +99,8 @@ def test_liberty_cells_are_regenerated(lib, corner):
         assert done, "CI characterizes a subset of avens_s8 at every extra corner (Makefile CI_CELLS)"
     for cell in done:
         fresh = str(parse_liberty(f"library(x) {{\n{cell_text(lib, corner, cell)}\n}}\n").get_groups("cell")[0])
-        assert liberty.same_at_4_digits(committed[f"{lib}__{cell}"], fresh), f"{path.name}: {cell} differs from its characterization"
+        diff = liberty.differences(committed[f"{lib}__{cell}"], fresh)
+        assert not diff, f"{path.name}: {cell} differs from its characterization (committed vs regenerated): {diff}"
 
 
 def test_temperature_reaches_the_simulation():

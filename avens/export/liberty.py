@@ -6,6 +6,7 @@ tt_n40C, tt_100C).  Units: ns, fF, V, uA, pW,
 kohm; internal energy in fJ (fF x V^2).  Numbers are rounded to 4 significant digits, so a
 regenerated file equals the committed one."""
 import json
+import os
 import re
 from pathlib import Path
 
@@ -81,16 +82,35 @@ def same_number(x, y):
     return abs(rx - ry) <= 10.0 ** (exp - 3) * (1 + 1e-9)
 
 
+def differences(a, b, most=5):
+    """Where two Liberty texts (a whole file or one cell group) are not the same: text that differs, or a
+    number not equal at 4 significant digits (`same_number`); at most `most`, each as "line N (attribute):
+    a vs b", N the line in `a`.  Empty when they are the same."""
+    ta, tb = _NUMBER.split(a), _NUMBER.split(b)
+    found, line, group, name = [], 1, "", ""
+    # split() puts the separators (text) at even places and the numbers at odd places
+    for i, (x, y) in enumerate(zip(ta, tb)):
+        if i % 2 == 0:
+            if x != y:
+                k = len(os.path.commonprefix([x, y]))
+                found.append(f"line {line + x[:k].count(chr(10))}: text {x[k:k + 30]!r} vs {y[k:k + 30]!r}")
+            group = (re.findall(r"(\w+)\s*\([^(){}]*\)\s*\{", x) or [group])[-1]
+            name = (re.findall(r"(\w+)\s*[:(]", x) or [name])[-1]
+        elif not same_number(float(x), float(y)):
+            found.append(f"line {line} ({group} {name}): {x} vs {y}")
+        line += x.count("\n")
+        if len(found) >= most:
+            return found
+    if len(ta) != len(tb):
+        found.append(f"{(len(ta) - 1) // 2} numbers vs {(len(tb) - 1) // 2}")
+    return found
+
+
 def same_at_4_digits(a, b):
     """Two Liberty texts (a whole file or one cell group) are the same: everything but the numbers equal
     character for character, every number equal at 4 significant digits (`same_number`).  The one comparison
     of a committed Liberty with a regenerated one."""
-    ta, tb = _NUMBER.split(a), _NUMBER.split(b)
-    if len(ta) != len(tb):
-        return False
-    # split() puts the separators (text) at even places and the numbers at odd places
-    return all(x == y if i % 2 == 0 else same_number(float(x), float(y))
-               for i, (x, y) in enumerate(zip(ta, tb)))
+    return not differences(a, b, most=1)
 
 
 def _fmt(x):

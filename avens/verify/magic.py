@@ -92,10 +92,13 @@ select top cell
 
 def in_fixed_order(netlist):
     """The netlist with each subcircuit's element lines sorted by what follows the element's name
-    (continuation lines joined first), the parasitic R and C renumbered in that order.  Magic writes the
-    same elements under other names and in another order from run to run (avens_s8 nand2_1: 15 of its 39
-    capacitors); the order sets the simulator's equation order and so the fourth digit of a near-zero
-    figure (nand2_1's internal power at tt -40 C: 0.009364 in one build, 0.009354 in the next)."""
+    (continuation lines joined first, a parasitic R's or C's two nodes in name order), the parasitic R and C
+    renumbered in that order.  Magic writes the same elements under other names, in another order and with
+    a capacitor's two nodes either way round, depending on where the build lies (avens_s8 nand2_1: 15 of
+    its 39 capacitors from run to run; dlxtp_1 built under another folder: `C0 D GATE` for `C5 GATE D`);
+    the text sets the simulator's node and equation order and so the fourth digit of a near-zero figure
+    (nand2_1's internal power at tt -40 C: 0.009364 in one build, 0.009354 in the next; dlxtp_1's at tt:
+    0.9842 and 0.9832)."""
     res, body = [], None
     for line in netlist.replace("\n+", " ").splitlines():
         low = line.strip().lower()
@@ -104,7 +107,11 @@ def in_fixed_order(netlist):
             body = []
         elif low.startswith(".ends") and body is not None:
             count = {}
-            for f in sorted((x.split() for x in body), key=lambda f: (f[0][0].upper(), f[1:])):
+            elements = [x.split() for x in body]
+            for f in elements:
+                if f[0][0].upper() in "CR":   # a parasitic's nodes in name order (it has no sense)
+                    f[1:3] = sorted(f[1:3])
+            for f in sorted(elements, key=lambda f: (f[0][0].upper(), f[1:])):
                 k = f[0][0].upper()
                 if k in "CR":                 # parasitics renamed in order, so two runs write the same text
                     f[0] = f"{k}{count.setdefault(k, 0)}"
