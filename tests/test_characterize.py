@@ -149,6 +149,25 @@ def test_extraction_is_written_in_a_fixed_order():
     assert in_fixed_order("\n".join(lines[:head] + swapped + lines[tail:]) + "\n") == text
 
 
+
+@pytest.mark.parametrize("cell", ["dlxtp_1", "xor2"])
+def test_extraction_does_not_depend_on_the_folder(tmp_path, cell):
+    """The build's layout extracted again under two other folders (Magic's raw netlist there names, orders
+    and turns round its capacitors otherwise: a CI run under another folder once found 7 of dlxtp_1's
+    power values off at tt) gives the build's extraction text, so a characterization anywhere gives the
+    committed numbers."""
+    import shutil
+    from avens import ROOT
+    from avens.verify.magic import extract
+    top = f"avens_s8__{cell}"
+    built = ROOT / "build" / "avens_s8" / cell
+    for sub in ("a", "b" * 37 + "/c/d"):
+        here = tmp_path / sub
+        here.mkdir(parents=True)
+        shutil.copy(built / f"{top}.gds", here)
+        pex = extract(here / f"{top}.gds", top, here, parasitics=True)
+        assert pex.read_text() == (built / "pex" / f"{top}_pex.spice").read_text(), f"{cell} under {sub}"
+
 def test_sequential_tables_go_through_the_same_finish(monkeypatch, tmp_path):
     """Issue 40: a flip-flop's tables, as sequential.characterize measures them, are made monotonic and get
     their limits like every other cell's (characterize.finish): a clock-to-Q transition that falls with the
