@@ -558,8 +558,10 @@ Liberty of every corner and times a chain, and that the temperature reached the 
 at 100 C and less at -40 C, and is slower at -40 C than at ss). The full set is `make corners`, run before a
 commit that changes a cell, since it does not fit CI: see "Run time". The files CI does not regenerate (every
 extra-corner file of avens_s10 and avens_s12, and the goal libraries' tt and ss files, `make goals`) were last
-regenerated whole from this characterizer for issue 40 (2026-12-18; until then they were an older
-characterization's, with five-point axes and `non_unate` XOR, mux and SUM arcs). CI checks their shape on every
+regenerated whole from this characterizer on 2026-12-18 with every other committed Liberty, on the
+extraction with its parasitics' nodes in name order (issue 41: a CI run under another folder had found
+dlxtp_1's power off in the fourth digit; before issue 40 they were an older characterization's, with
+five-point axes and `non_unate` XOR, mux and SUM arcs). CI checks their shape on every
 run (`tests/test_views.py`, "Checks" above), not their numbers: their whole-file regeneration is a row of the
 not-met list until CI makes it.
 

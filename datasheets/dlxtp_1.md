@@ -33,11 +33,11 @@ Middle table point (input transition 80 ns tt / 480 ns ss, load 5 fF); worst ove
 | library | area um^2 | proof | corner | delay ns | transition ns | internal energy fJ | leakage pW mean / worst |
 |---|---|---|---|---|---|---|---|
 | avens_s8 | 11.26 | PASS | tt | 283.9 | 98.2 | 1.109 | 6.43 / 8.37 |
-| avens_s8 | 11.26 | PASS | ss | 1363.0 | 496.3 | 1.099 | 0.92 / 1.19 |
+| avens_s8 | 11.26 | PASS | ss | 1363.0 | 496.3 | 1.100 | 0.92 / 1.19 |
 | avens_s10 | 14.08 | PASS | tt | 286.5 | 99.9 | 1.155 | 6.43 / 8.37 |
 | avens_s10 | 14.08 | PASS | ss | 1370.4 | 505.3 | 1.146 | 0.92 / 1.19 |
 | avens_s12 | 16.89 | PASS | tt | 291.2 | 102.5 | 1.216 | 6.43 / 8.37 |
-| avens_s12 | 16.89 | PASS | ss | 1385.2 | 518.0 | 1.206 | 0.92 / 1.19 |
+| avens_s12 | 16.89 | PASS | ss | 1385.2 | 518.0 | 1.207 | 0.92 / 1.19 |
 
 ## Sequential timing
 

@@ -23,8 +23,8 @@ output in V, then the first failing vector.
 | avens_s8 | tinv | ok 541.7 ns Z 0.482/0.015 | ok 5364 ns Z 0.496/0.009 | ok 536.3 ns Z 0.493/0.004 | ok 5.259e+04 ns Z 0.495/0.001 | ok 179.9 ns Z 0.495/0.025 |
 | avens_s8 | fa_mirror28 | ok 403.9 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1888 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 133.9 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.17e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 70.62 ns SUM 0.500/0.000, COUT 0.500/0.000 |
 | avens_s8 | schmitt_inv | ok 202.9 ns Y 0.500/-0.000; hysteresis ok 119 mV | ok 1138 ns Y 0.500/-0.000; hysteresis ok 121 mV | ok 83.44 ns Y 0.500/0.000; hysteresis ok 106 mV | ok 7769 ns Y 0.500/-0.000; hysteresis ok 134 mV | ok 44.52 ns Y 0.500/0.000; hysteresis ok 90 mV |
-| avens_s8 | schmitt_buf | ok 234.8 ns X 0.500/0.000; hysteresis ok 115 mV | ok 1119 ns X 0.500/0.000; hysteresis ok 118 mV | ok 88.06 ns X 0.500/0.000; hysteresis ok 104 mV | ok 7602 ns X 0.500/0.000; hysteresis ok 129 mV | ok 40.52 ns X 0.500/0.000; hysteresis ok 90 mV |
-| avens_s8 | schmitt_buf_lh | ok 359.2 ns X 0.500/0.000; hysteresis ok 37 mV | ok 1284 ns X 0.500/0.000; hysteresis ok 43 mV | ok 113.6 ns X 0.500/0.000; hysteresis **FAIL** 25 mV; hysteresis 24.6 mV < 5% of VDD | ok 9336 ns X 0.500/0.000; hysteresis ok 42 mV | ok 44.25 ns X 0.500/0.000; hysteresis ok 26 mV |
+| avens_s8 | schmitt_buf | ok 234.8 ns X 0.500/0.000; hysteresis ok 115 mV | ok 1119 ns X 0.500/0.000; hysteresis ok 118 mV | ok 88.06 ns X 0.500/0.000; hysteresis ok 105 mV | ok 7602 ns X 0.500/0.000; hysteresis ok 129 mV | ok 40.52 ns X 0.500/0.000; hysteresis ok 90 mV |
+| avens_s8 | schmitt_buf_lh | ok 359.2 ns X 0.500/0.000; hysteresis ok 37 mV | ok 1284 ns X 0.500/0.000; hysteresis ok 43 mV | ok 113.6 ns X 0.500/0.000; hysteresis **FAIL** 25 mV; hysteresis 24.8 mV < 5% of VDD | ok 9336 ns X 0.500/0.000; hysteresis ok 43 mV | ok 44.25 ns X 0.500/0.000; hysteresis ok 26 mV |
 | avens_s8 | schmitt_buf_hl | ok 277.1 ns X 0.500/0.000; hysteresis ok 56 mV | ok 1285 ns X 0.500/0.000; hysteresis ok 66 mV | ok 85.9 ns X 0.500/0.000; hysteresis ok 52 mV | ok 7135 ns X 0.500/0.000; hysteresis ok 64 mV | ok 45.86 ns X 0.500/0.000; hysteresis ok 40 mV |
 | avens_s8 | xor_3t | ok 244 ns X 0.462/0.091; restored ok X 0.500/0.000 | ok 1388 ns X 0.490/0.077; restored ok X 0.500/0.000 | **FAIL** 112.6 ns X 0.334/0.038; restored **FAIL** X 0.000/0.000; vector 3 01: X=0.334 V, model 1; vector 3 01: X=0.000 V, model 1 | **FAIL** 3.266e+04 ns X 0.117/0.152; restored **FAIL** X 0.000/0.000; vector 2 00: X=0.152 V, model 0; vector 3 01: X=0.000 V, model 1 | ok 98.83 ns X 0.489/0.005; restored ok X 0.500/0.000 |
 | avens_s8 | gdi_f1 | **FAIL** 1148 ns Y 0.500/0.142; restored ok Y 0.500/0.000; vector 8 00: Y=0.142 V, model 0 | **FAIL** 3746 ns Y 0.500/0.123; restored ok Y 0.500/0.000; vector 8 00: Y=0.123 V, model 0 | ok 335 ns Y 0.500/0.086; restored ok Y 0.500/0.000 | **FAIL** 1.757e+05 ns Y 0.500/0.189; restored ok Y 0.500/0.000; vector 8 00: Y=0.189 V, model 0 | ok 71.64 ns Y 0.500/0.002; restored ok Y 0.500/0.000 |
@@ -66,8 +66,8 @@ output in V, then the first failing vector.
 | avens_s10 | tinv | ok 546.7 ns Z 0.482/0.015 | ok 5416 ns Z 0.496/0.009 | ok 541.5 ns Z 0.493/0.004 | ok 5.314e+04 ns Z 0.495/0.001 | ok 181.6 ns Z 0.495/0.025 |
 | avens_s10 | fa_mirror28 | ok 402.3 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1880 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 133.3 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.166e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 70.37 ns SUM 0.500/0.000, COUT 0.500/0.000 |
 | avens_s10 | schmitt_inv | ok 210 ns Y 0.500/-0.000; hysteresis ok 119 mV | ok 1181 ns Y 0.500/-0.000; hysteresis ok 121 mV | ok 86.16 ns Y 0.500/0.000; hysteresis ok 106 mV | ok 8032 ns Y 0.500/-0.000; hysteresis ok 134 mV | ok 45.96 ns Y 0.500/0.000; hysteresis ok 90 mV |
-| avens_s10 | schmitt_buf | ok 239.4 ns X 0.500/0.000; hysteresis ok 115 mV | ok 1140 ns X 0.500/0.000; hysteresis ok 118 mV | ok 89.65 ns X 0.500/0.000; hysteresis ok 105 mV | ok 7741 ns X 0.500/0.000; hysteresis ok 129 mV | ok 41.12 ns X 0.500/0.000; hysteresis ok 90 mV |
-| avens_s10 | schmitt_buf_lh | ok 366.7 ns X 0.500/0.000; hysteresis ok 37 mV | ok 1310 ns X 0.500/0.000; hysteresis ok 43 mV | ok 116 ns X 0.500/0.000; hysteresis **FAIL** 25 mV; hysteresis 24.6 mV < 5% of VDD | ok 9570 ns X 0.500/0.000; hysteresis ok 43 mV | ok 45.11 ns X 0.500/0.000; hysteresis ok 26 mV |
+| avens_s10 | schmitt_buf | ok 239.4 ns X 0.500/0.000; hysteresis ok 115 mV | ok 1140 ns X 0.500/0.000; hysteresis ok 118 mV | ok 89.65 ns X 0.500/0.000; hysteresis ok 104 mV | ok 7741 ns X 0.500/0.000; hysteresis ok 129 mV | ok 41.12 ns X 0.500/0.000; hysteresis ok 90 mV |
+| avens_s10 | schmitt_buf_lh | ok 366.7 ns X 0.500/0.000; hysteresis ok 37 mV | ok 1310 ns X 0.500/0.000; hysteresis ok 43 mV | ok 116 ns X 0.500/0.000; hysteresis **FAIL** 25 mV; hysteresis 24.8 mV < 5% of VDD | ok 9570 ns X 0.500/0.000; hysteresis ok 43 mV | ok 45.11 ns X 0.500/0.000; hysteresis ok 26 mV |
 | avens_s10 | schmitt_buf_hl | ok 282.1 ns X 0.500/0.000; hysteresis ok 56 mV | ok 1302 ns X 0.500/0.000; hysteresis ok 66 mV | ok 87.27 ns X 0.500/0.000; hysteresis ok 52 mV | ok 7272 ns X 0.500/0.000; hysteresis ok 64 mV | ok 46.37 ns X 0.500/0.000; hysteresis ok 40 mV |
 | avens_s10 | xor_3t | ok 240.9 ns X 0.462/0.090; restored ok X 0.500/0.000 | ok 1367 ns X 0.490/0.076; restored ok X 0.500/0.000 | **FAIL** 111.9 ns X 0.334/0.037; restored **FAIL** X 0.000/0.000; vector 3 01: X=0.334 V, model 1; vector 3 01: X=0.000 V, model 1 | **FAIL** 3.175e+04 ns X 0.117/0.151; restored **FAIL** X 0.000/0.000; vector 2 00: X=0.151 V, model 0; vector 3 01: X=0.000 V, model 1 | ok 97.63 ns X 0.489/0.005; restored ok X 0.500/0.000 |
 | avens_s10 | gdi_f1 | **FAIL** 1164 ns Y 0.500/0.143; restored ok Y 0.500/0.000; vector 8 00: Y=0.143 V, model 0 | **FAIL** 3804 ns Y 0.500/0.123; restored ok Y 0.500/0.000; vector 8 00: Y=0.123 V, model 0 | ok 339.3 ns Y 0.500/0.086; restored ok Y 0.500/0.000 | **FAIL** 1.782e+05 ns Y 0.500/0.189; restored ok Y 0.500/0.000; vector 8 00: Y=0.189 V, model 0 | ok 71.81 ns Y 0.500/0.002; restored ok Y 0.500/0.000 |
@@ -109,8 +109,8 @@ output in V, then the first failing vector.
 | avens_s12 | tinv | ok 553 ns Z 0.482/0.015 | ok 5476 ns Z 0.496/0.009 | ok 547.4 ns Z 0.493/0.004 | ok 5.382e+04 ns Z 0.495/0.001 | ok 183.6 ns Z 0.495/0.025 |
 | avens_s12 | fa_mirror28 | ok 406.6 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1899 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 134.6 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 1.177e+04 ns SUM 0.500/0.000, COUT 0.500/0.000 | ok 70.97 ns SUM 0.500/0.000, COUT 0.500/0.000 |
 | avens_s12 | schmitt_inv | ok 216.5 ns Y 0.500/-0.000; hysteresis ok 119 mV | ok 1221 ns Y 0.500/-0.000; hysteresis ok 121 mV | ok 88.68 ns Y 0.500/0.000; hysteresis ok 106 mV | ok 8271 ns Y 0.500/-0.000; hysteresis ok 134 mV | ok 47.29 ns Y 0.500/0.000; hysteresis ok 90 mV |
-| avens_s12 | schmitt_buf | ok 244.6 ns X 0.500/0.000; hysteresis ok 115 mV | ok 1165 ns X 0.500/0.000; hysteresis ok 118 mV | ok 91.5 ns X 0.500/0.000; hysteresis ok 105 mV | ok 7889 ns X 0.500/0.000; hysteresis ok 129 mV | ok 41.9 ns X 0.500/0.000; hysteresis ok 90 mV |
-| avens_s12 | schmitt_buf_lh | ok 371 ns X 0.500/0.000; hysteresis ok 37 mV | ok 1324 ns X 0.500/0.000; hysteresis ok 43 mV | ok 117.2 ns X 0.500/0.000; hysteresis **FAIL** 25 mV; hysteresis 24.8 mV < 5% of VDD | ok 9672 ns X 0.500/0.000; hysteresis ok 43 mV | ok 45.57 ns X 0.500/0.000; hysteresis ok 26 mV |
+| avens_s12 | schmitt_buf | ok 244.6 ns X 0.500/0.000; hysteresis ok 115 mV | ok 1165 ns X 0.500/0.000; hysteresis ok 118 mV | ok 91.5 ns X 0.500/0.000; hysteresis ok 104 mV | ok 7889 ns X 0.500/0.000; hysteresis ok 129 mV | ok 41.9 ns X 0.500/0.000; hysteresis ok 90 mV |
+| avens_s12 | schmitt_buf_lh | ok 371 ns X 0.500/0.000; hysteresis ok 37 mV | ok 1324 ns X 0.500/0.000; hysteresis ok 43 mV | ok 117.2 ns X 0.500/0.000; hysteresis **FAIL** 25 mV; hysteresis 24.6 mV < 5% of VDD | ok 9672 ns X 0.500/0.000; hysteresis ok 43 mV | ok 45.57 ns X 0.500/0.000; hysteresis ok 26 mV |
 | avens_s12 | schmitt_buf_hl | ok 287.4 ns X 0.500/0.000; hysteresis ok 56 mV | ok 1322 ns X 0.500/0.000; hysteresis ok 66 mV | ok 88.71 ns X 0.500/0.000; hysteresis ok 52 mV | ok 7438 ns X 0.500/0.000; hysteresis ok 64 mV | ok 46.94 ns X 0.500/0.000; hysteresis ok 40 mV |
 | avens_s12 | xor_3t | ok 240.3 ns X 0.462/0.090; restored ok X 0.500/0.000 | ok 1362 ns X 0.490/0.076; restored ok X 0.500/0.000 | **FAIL** 111.7 ns X 0.334/0.037; restored **FAIL** X 0.000/0.000; vector 3 01: X=0.334 V, model 1; vector 3 01: X=0.000 V, model 1 | **FAIL** 3.151e+04 ns X 0.117/0.151; restored **FAIL** X 0.000/0.000; vector 2 00: X=0.151 V, model 0; vector 3 01: X=0.000 V, model 1 | ok 97.35 ns X 0.489/0.005; restored ok X 0.500/0.000 |
 | avens_s12 | gdi_f1 | **FAIL** 1180 ns Y 0.500/0.143; restored ok Y 0.500/0.000; vector 8 00: Y=0.143 V, model 0 | **FAIL** 3859 ns Y 0.500/0.124; restored ok Y 0.500/0.000; vector 8 00: Y=0.124 V, model 0 | ok 343.3 ns Y 0.500/0.087; restored ok Y 0.500/0.000 | **FAIL** 1.805e+05 ns Y 0.500/0.190; restored ok Y 0.500/0.000; vector 8 00: Y=0.190 V, model 0 | ok 71.96 ns Y 0.500/0.002; restored ok Y 0.500/0.000 |
@@ -151,8 +151,8 @@ A cell failing its proof, or its simulation at a corner, is in that corner's Lib
 | avens_s8 | tt | `avens_s8__tt_025C_0v50.lib` | 27 | xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
 | avens_s8 | ss | `avens_s8__ss_025C_0v50.lib` | 27 | xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
 | avens_s8 | ff | `avens_s8__ff_025C_0v50.lib` | 25 | tinv, schmitt_buf_lh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s8 | tt_n40C | `avens_s8__tt_n40C_0v50.lib` | 27 | tieh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s8 | tt_100C | `avens_s8__tt_100C_0v50.lib` | 28 | tinv, gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s8 | tt_n40C | `avens_s8__tt_n40C_0v50.lib` | 26 | tieh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf, dfxtp_1 |
+| avens_s8 | tt_100C | `avens_s8__tt_100C_0v50.lib` | 27 | tinv, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
 | avens_s10 | tt | `avens_s10__tt_025C_0v50.lib` | 27 | xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
 | avens_s10 | ss | `avens_s10__ss_025C_0v50.lib` | 27 | xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
 | avens_s10 | ff | `avens_s10__ff_025C_0v50.lib` | 26 | schmitt_buf_lh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
