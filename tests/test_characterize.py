@@ -126,8 +126,8 @@ def test_disable_delay_is_the_last_fall_through_10_percent():
 
 def test_extraction_is_written_in_a_fixed_order():
     """Magic writes the same parasitics under other names, in another order and with their nodes either way
-    round from run to run and folder to folder; the extraction wrapper writes them in one order, so a characterization repeats to the last digit: the built
-    netlist is already in that order, and the same netlist shuffled and renamed comes out the same text."""
+    round from run to run and folder to folder; the extraction wrapper writes them in one order, so a
+    characterization repeats to the last digit: the built netlist is already in that order, and the same netlist shuffled and renamed comes out the same text."""
     import random
     import re
     from avens.verify.magic import in_fixed_order
@@ -149,7 +149,6 @@ def test_extraction_is_written_in_a_fixed_order():
     assert in_fixed_order("\n".join(lines[:head] + swapped + lines[tail:]) + "\n") == text
 
 
-
 @pytest.mark.parametrize("cell", ["dlxtp_1", "xor2"])
 def test_extraction_does_not_depend_on_the_folder(tmp_path, cell):
     """The build's layout extracted again under two other folders (Magic's raw netlist there names, orders
@@ -167,6 +166,7 @@ def test_extraction_does_not_depend_on_the_folder(tmp_path, cell):
         shutil.copy(built / f"{top}.gds", here)
         pex = extract(here / f"{top}.gds", top, here, parasitics=True)
         assert pex.read_text() == (built / "pex" / f"{top}_pex.spice").read_text(), f"{cell} under {sub}"
+
 
 def test_sequential_tables_go_through_the_same_finish(monkeypatch, tmp_path):
     """Issue 40: a flip-flop's tables, as sequential.characterize measures them, are made monotonic and get
