@@ -813,6 +813,12 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
   120-minute cut on 2 cores (the not-met row, `reports/ci_time.json`). Issue 41 adds seconds (one comparison
   function and its cases); the host ran slow again (proofs 24 min on 2 cores, 11.4 on 2026-12-17; pytest 18.8
   min; the sequential characterizations, dfxtp_1 10.3 min at tt, are the longest single jobs).
+- **CI with issue 41's fixed node order** (commit b8edf4e, 2026-12-18 18:27-20:28, clean clone, empty HOME,
+  `taskset -c 0,1`, the other six cores idle): **120.4 min, rc 0, 821 passed**, over SPEC 9's hour and at CI's
+  120-minute cut on 2 cores (the not-met row, `reports/ci_time.json`). Phases (from the build's file times):
+  proofs 25.8 min (11.4 on 2026-12-17, the host slow all day), pin access 13, the bench and the
+  characterizations to minute 69 (dfxtp_1 and dlxtp_1 the longest jobs), blocks and stacks to minute 100,
+  pytest 19.4. The same commit's CI on the check machine took 44 min.
 - Not in CI: the goal libraries (`make goals`; each costs about what a stretch library does, 4 min of
   proof and 6 of characterization on 2 cores), `make corners` beyond the CI subset, `make vmin` (3.2 min
   on 5 threads), `make stacks-failing` in avens_s10 and avens_s12,
