@@ -127,7 +127,8 @@ def test_disable_delay_is_the_last_fall_through_10_percent():
 def test_extraction_is_written_in_a_fixed_order():
     """Magic writes the same parasitics under other names, in another order and with their nodes either way
     round from run to run and folder to folder; the extraction wrapper writes them in one order, so a
-    characterization repeats to the last digit: the built netlist is already in that order, and the same netlist shuffled and renamed comes out the same text."""
+    characterization repeats to the last digit: the built netlist is already in that order, and the same
+    netlist shuffled and renamed comes out the same text."""
     import random
     import re
     from avens.verify.magic import in_fixed_order
