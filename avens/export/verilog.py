@@ -31,9 +31,28 @@ def _mid(timing, name):
     return rows[len(rows) // 2][len(rows[0]) // 2]
 
 
+def _when(expr):
+    """A Liberty `when` (`!`, `&`, `|`, parentheses, pin names) as a Verilog condition."""
+    if not re.fullmatch(r"[\w!&|() ]+", expr):
+        raise AvensError(f"when \"{expr}\": only !, &, | and parentheses are written as a Verilog condition")
+    return expr.replace("&", " && ").replace("|", " || ")
+
+
+def _ns(x):
+    """A path delay in ns, 4 digits; a negative one (a low Z released before EN's midpoint) as 0, the
+    earliest a simulator can make it."""
+    return f"{max(sig(x), 0.0):g}"
+
+
 def specify(lib, cell, corner="tt"):
     """The specify block of a cell: every timing arc of its output pins in the slice's committed Liberty,
-    at the middle point of the table (ns).  One source of timing: the Verilog follows the Liberty."""
+    at the middle point of the table (ns).  One source of timing: the Verilog follows the Liberty.
+
+    A simulator tells two paths between the same pins apart only by a condition (IEEE 1364 ignores a
+    path's polarity), so: arcs with a `when` are state-dependent paths `if (when) (A => X)`; several
+    arcs between the same pins without one stop the writer; a three-state output's enable and disable
+    arcs are one path with six delays `(EN => Z) = (t01, t10, t0z, tz1, t1z, tz0)`: z->1 and z->0 the
+    enable's cell_rise and cell_fall, 0->z and 1->z the disable's cell_rise and cell_fall."""
     cg = _liberty_cells(lib, corner).get(f"{lib}__{cell}")
     if cg is None:
         raise AvensError(f"{lib}__{cell} is not in the {corner} Liberty of {lib}")
@@ -43,17 +62,37 @@ def specify(lib, cell, corner="tt"):
         out = str(pin.args[0]).strip('"')
         if out not in fn["outputs"]:
             continue
+        arcs = {}                              # (related pin, kind) -> [(sense, when, rise, fall)]
         for t in pin.get_groups("timing"):
             r, f = _mid(t, "cell_rise"), _mid(t, "cell_fall")
             if r is None or f is None:
                 continue
             src, kind = str(t["related_pin"]).strip('"'), str(t["timing_type"])
-            if kind == "rising_edge":           # edge-sensitive: Q takes D at the clock's rising edge
-                d = next(p for p in fn["inputs"] if p != src)
-                paths.append(f"        (posedge {src} => ({out} +: {d})) = ({sig(r):g}, {sig(f):g});")
+            when = str(t["when"]).strip('"') if t["when"] is not None else None
+            arcs.setdefault((src, kind), []).append((str(t["timing_sense"]), when, r, f))
+        for (src, kind), group in arcs.items():
+            if kind == "three_state_disable":
                 continue
-            op = {"positive_unate": "+=>", "negative_unate": "-=>"}.get(str(t["timing_sense"]), "=>")
-            paths.append(f"        ({src} {op} {out}) = ({sig(r):g}, {sig(f):g});")
+            if kind == "three_state_enable":
+                dis = arcs.get((src, "three_state_disable"))
+                if len(group) != 1 or not dis or len(dis) != 1:
+                    raise AvensError(f"{lib}__{cell} {src}->{out}: a three-state output needs one "
+                                     f"three_state_enable and one three_state_disable arc in the {corner} Liberty")
+                (_, _, er, ef), (_, _, dr, df) = group[0], dis[0]
+                six = ", ".join(map(_ns, (er, ef, dr, er, df, ef)))
+                paths.append(f"        ({src} => {out}) = ({six});")
+                continue
+            if len(group) > 1 and any(w is None for _, w, _, _ in group):
+                raise AvensError(f"{lib}__{cell} {src}->{out}: {len(group)} {kind} arcs, not each with a "
+                                 "`when`: a simulator cannot tell their paths apart")
+            for sense, when, r, f in group:
+                cond = f"if ({_when(when)}) " if when and len(group) > 1 else ""
+                if kind == "rising_edge":      # edge-sensitive: Q takes D at the clock's rising edge
+                    d = next(p for p in fn["inputs"] if p != src)
+                    paths.append(f"        {cond}(posedge {src} => ({out} +: {d})) = ({_ns(r)}, {_ns(f)});")
+                    continue
+                op = {"positive_unate": "+=>", "negative_unate": "-=>"}.get(sense, "=>")
+                paths.append(f"        {cond}({src} {op} {out}) = ({_ns(r)}, {_ns(f)});")
     if not paths:
         return ""
     return "    specify\n" + "\n".join(paths) + "\n    endspecify\n"

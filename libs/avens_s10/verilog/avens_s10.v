@@ -192,10 +192,10 @@ module avens_s10__xor2 (
 `endif
     assign X = A ^ B;
     specify
-        (A -=> X) = (191.2, 178);
-        (A +=> X) = (210.6, 205.5);
-        (B -=> X) = (202.3, 192.3);
-        (B +=> X) = (205.9, 186);
+        if (B) (A -=> X) = (191.2, 178);
+        if (!B) (A +=> X) = (210.6, 205.5);
+        if (A) (B -=> X) = (202.3, 192.3);
+        if (!A) (B +=> X) = (205.9, 186);
     endspecify
 endmodule
 `endcelldefine
@@ -226,10 +226,10 @@ module avens_s10__xnor2 (
 `endif
     assign Y = ~(A ^ B);
     specify
-        (A -=> Y) = (180.9, 187.4);
-        (A +=> Y) = (202.3, 218.5);
-        (B -=> Y) = (198.4, 195.6);
-        (B +=> Y) = (191.3, 208.7);
+        if (!B) (A -=> Y) = (180.9, 187.4);
+        if (B) (A +=> Y) = (202.3, 218.5);
+        if (!A) (B -=> Y) = (198.4, 195.6);
+        if (A) (B +=> Y) = (191.3, 208.7);
     endspecify
 endmodule
 `endcelldefine
@@ -263,10 +263,10 @@ module avens_s10__ha (
     assign SUM  = A ^ B;
     assign COUT = A & B;
     specify
-        (A -=> SUM) = (195.7, 181.7);
-        (A +=> SUM) = (214, 207.1);
-        (B -=> SUM) = (209.6, 198.5);
-        (B +=> SUM) = (208.9, 187.4);
+        if (B) (A -=> SUM) = (195.7, 181.7);
+        if (!B) (A +=> SUM) = (214, 207.1);
+        if (A) (B -=> SUM) = (209.6, 198.5);
+        if (!A) (B +=> SUM) = (208.9, 187.4);
         (A +=> COUT) = (195, 149.2);
         (B +=> COUT) = (206.2, 153.1);
     endspecify
@@ -335,8 +335,7 @@ module avens_s10__tinv (
     notif1 (Z, A, EN);
     specify
         (A -=> Z) = (154.9, 156.5);
-        (EN -=> Z) = (6.925, 91.21);
-        (EN +=> Z) = (200.3, 169.9);
+        (EN => Z) = (200.3, 169.9, 6.925, 200.3, 91.21, 169.9);
     endspecify
 endmodule
 `endcelldefine
@@ -372,12 +371,12 @@ module avens_s10__fa_mirror28 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (427.8, 418.1);
-        (A +=> SUM) = (329.5, 329.7);
-        (B -=> SUM) = (435.6, 408.7);
-        (B +=> SUM) = (321.5, 314);
-        (CIN -=> SUM) = (404.3, 379.5);
-        (CIN +=> SUM) = (309.7, 293.4);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (427.8, 418.1);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (329.5, 329.7);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (435.6, 408.7);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (321.5, 314);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (404.3, 379.5);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (309.7, 293.4);
         (A +=> COUT) = (294.8, 315.8);
         (B +=> COUT) = (287.3, 316);
         (CIN +=> COUT) = (271.5, 293.2);
@@ -819,12 +818,12 @@ module avens_s10__fa_tgh21 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (654.4, 566.6);
-        (A +=> SUM) = (691, 528.8);
-        (B -=> SUM) = (670.8, 558.6);
-        (B +=> SUM) = (682.2, 543.3);
-        (CIN -=> SUM) = (319.7, 160.6);
-        (CIN +=> SUM) = (108.5, 82.84);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (654.4, 566.6);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (691, 528.8);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (670.8, 558.6);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (682.2, 543.3);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (319.7, 160.6);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (108.5, 82.84);
         (A +=> COUT) = (549.1, 538.7);
         (B +=> COUT) = (539.5, 554.6);
         (CIN +=> COUT) = (143.3, 141);
@@ -863,12 +862,12 @@ module avens_s10__fa_tgh25 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (700.1, 627.6);
-        (A +=> SUM) = (744.3, 582.9);
-        (B -=> SUM) = (716.3, 619.4);
-        (B +=> SUM) = (735, 597.8);
-        (CIN -=> SUM) = (306, 155.6);
-        (CIN +=> SUM) = (107.9, 82.58);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (700.1, 627.6);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (744.3, 582.9);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (716.3, 619.4);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (735, 597.8);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (306, 155.6);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (107.9, 82.58);
         (A +=> COUT) = (792, 723.1);
         (B +=> COUT) = (780.7, 739.5);
         (CIN +=> COUT) = (347.7, 295.2);
@@ -907,12 +906,12 @@ module avens_s10__fa_tg20 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (447, 492.7);
-        (A +=> SUM) = (605, 411.5);
-        (B -=> SUM) = (636.8, 445.8);
-        (B +=> SUM) = (412.4, 525.6);
-        (CIN -=> SUM) = (275.3, 181.2);
-        (CIN +=> SUM) = (114.2, 86.17);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (447, 492.7);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (605, 411.5);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (636.8, 445.8);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (412.4, 525.6);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (275.3, 181.2);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (114.2, 86.17);
         (A +=> COUT) = (497.3, 411);
         (B +=> COUT) = (373.3, 489.4);
         (CIN +=> COUT) = (121.8, 90.21);
@@ -1116,8 +1115,8 @@ module avens_s10__mux2_1 (
     specify
         (A0 +=> X) = (261.9, 279.8);
         (A1 +=> X) = (231.5, 236.6);
-        (S -=> X) = (313.5, 326.2);
-        (S +=> X) = (231.9, 232.1);
+        if (!A1 && A0) (S -=> X) = (313.5, 326.2);
+        if (!A0 && A1) (S +=> X) = (231.9, 232.1);
     endspecify
 endmodule
 `endcelldefine

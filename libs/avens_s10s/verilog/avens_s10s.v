@@ -192,10 +192,10 @@ module avens_s10s__xor2 (
 `endif
     assign X = A ^ B;
     specify
-        (A -=> X) = (191, 139.3);
-        (A +=> X) = (201, 210.8);
-        (B -=> X) = (203.5, 152);
-        (B +=> X) = (196.9, 188.1);
+        if (B) (A -=> X) = (191, 139.3);
+        if (!B) (A +=> X) = (201, 210.8);
+        if (A) (B -=> X) = (203.5, 152);
+        if (!A) (B +=> X) = (196.9, 188.1);
     endspecify
 endmodule
 `endcelldefine
@@ -226,10 +226,10 @@ module avens_s10s__xnor2 (
 `endif
     assign Y = ~(A ^ B);
     specify
-        (A -=> Y) = (178.4, 149);
-        (A +=> Y) = (184.4, 188.3);
-        (B -=> Y) = (199.6, 155.8);
-        (B +=> Y) = (173.8, 180.4);
+        if (!B) (A -=> Y) = (178.4, 149);
+        if (B) (A +=> Y) = (184.4, 188.3);
+        if (!A) (B -=> Y) = (199.6, 155.8);
+        if (A) (B +=> Y) = (173.8, 180.4);
     endspecify
 endmodule
 `endcelldefine
@@ -263,10 +263,10 @@ module avens_s10s__ha (
     assign SUM  = A ^ B;
     assign COUT = A & B;
     specify
-        (A -=> SUM) = (195.2, 141.7);
-        (A +=> SUM) = (204.1, 212);
-        (B -=> SUM) = (210.2, 156);
-        (B +=> SUM) = (199.7, 189.2);
+        if (B) (A -=> SUM) = (195.2, 141.7);
+        if (!B) (A +=> SUM) = (204.1, 212);
+        if (A) (B -=> SUM) = (210.2, 156);
+        if (!A) (B +=> SUM) = (199.7, 189.2);
         (A +=> COUT) = (176, 141.1);
         (B +=> COUT) = (186.8, 146);
     endspecify
@@ -335,8 +335,7 @@ module avens_s10s__tinv (
     notif1 (Z, A, EN);
     specify
         (A -=> Z) = (150.3, 123.3);
-        (EN -=> Z) = (-8.778, 100.1);
-        (EN +=> Z) = (193, 135.1);
+        (EN => Z) = (193, 135.1, 0, 193, 100.1, 135.1);
     endspecify
 endmodule
 `endcelldefine
@@ -372,12 +371,12 @@ module avens_s10s__fa_mirror28 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (437, 390.6);
-        (A +=> SUM) = (288.2, 356.5);
-        (B -=> SUM) = (441.7, 381);
-        (B +=> SUM) = (280.3, 337.7);
-        (CIN -=> SUM) = (406.4, 355.8);
-        (CIN +=> SUM) = (268.7, 313.6);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (437, 390.6);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (288.2, 356.5);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (441.7, 381);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (280.3, 337.7);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (406.4, 355.8);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (268.7, 313.6);
         (A +=> COUT) = (255.3, 330.2);
         (B +=> COUT) = (247.9, 328);
         (CIN +=> COUT) = (236.4, 304.4);
@@ -819,12 +818,12 @@ module avens_s10s__fa_tgh21 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (542.6, 453.4);
-        (A +=> SUM) = (565.9, 427.5);
-        (B -=> SUM) = (560.8, 446);
-        (B +=> SUM) = (557.4, 444.6);
-        (CIN -=> SUM) = (233.1, 109);
-        (CIN +=> SUM) = (83.46, 70.11);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (542.6, 453.4);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (565.9, 427.5);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (560.8, 446);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (557.4, 444.6);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (233.1, 109);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (83.46, 70.11);
         (A +=> COUT) = (445.7, 440.3);
         (B +=> COUT) = (435.5, 457.9);
         (CIN +=> COUT) = (103.6, 103.1);
@@ -863,12 +862,12 @@ module avens_s10s__fa_tgh25 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (572.2, 489.6);
-        (A +=> SUM) = (599.1, 461.9);
-        (B -=> SUM) = (590.7, 482.3);
-        (B +=> SUM) = (590.2, 478.9);
-        (CIN -=> SUM) = (224, 106.6);
-        (CIN +=> SUM) = (83.22, 69.97);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (572.2, 489.6);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (599.1, 461.9);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (590.7, 482.3);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (590.2, 478.9);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (224, 106.6);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (83.22, 69.97);
         (A +=> COUT) = (629.6, 602.7);
         (B +=> COUT) = (617.2, 621);
         (CIN +=> COUT) = (263, 238.5);
@@ -907,12 +906,12 @@ module avens_s10s__fa_tg20 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (343.6, 398.1);
-        (A +=> SUM) = (492.8, 311.6);
-        (B -=> SUM) = (518.5, 329.3);
-        (B +=> SUM) = (319.5, 425.5);
-        (CIN -=> SUM) = (211.5, 130.7);
-        (CIN +=> SUM) = (88.07, 72.39);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (343.6, 398.1);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (492.8, 311.6);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (518.5, 329.3);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (319.5, 425.5);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (211.5, 130.7);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (88.07, 72.39);
         (A +=> COUT) = (391.3, 309.7);
         (B +=> COUT) = (278.9, 407.3);
         (CIN +=> COUT) = (92.28, 74.26);
@@ -1116,8 +1115,8 @@ module avens_s10s__mux2_1 (
     specify
         (A0 +=> X) = (228, 290.7);
         (A1 +=> X) = (204.8, 242.3);
-        (S -=> X) = (285.4, 329.1);
-        (S +=> X) = (205.4, 236.5);
+        if (!A1 && A0) (S -=> X) = (285.4, 329.1);
+        if (!A0 && A1) (S +=> X) = (205.4, 236.5);
     endspecify
 endmodule
 `endcelldefine

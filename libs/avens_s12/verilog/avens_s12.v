@@ -192,10 +192,10 @@ module avens_s12__xor2 (
 `endif
     assign X = A ^ B;
     specify
-        (A -=> X) = (193.6, 180.1);
-        (A +=> X) = (213.6, 209.6);
-        (B -=> X) = (205.5, 195.1);
-        (B +=> X) = (208.7, 190.1);
+        if (B) (A -=> X) = (193.6, 180.1);
+        if (!B) (A +=> X) = (213.6, 209.6);
+        if (A) (B -=> X) = (205.5, 195.1);
+        if (!A) (B +=> X) = (208.7, 190.1);
     endspecify
 endmodule
 `endcelldefine
@@ -226,10 +226,10 @@ module avens_s12__xnor2 (
 `endif
     assign Y = ~(A ^ B);
     specify
-        (A -=> Y) = (182.8, 189.2);
-        (A +=> Y) = (206, 221.3);
-        (B -=> Y) = (200, 197.1);
-        (B +=> Y) = (195, 211.6);
+        if (!B) (A -=> Y) = (182.8, 189.2);
+        if (B) (A +=> Y) = (206, 221.3);
+        if (!A) (B -=> Y) = (200, 197.1);
+        if (A) (B +=> Y) = (195, 211.6);
     endspecify
 endmodule
 `endcelldefine
@@ -263,10 +263,10 @@ module avens_s12__ha (
     assign SUM  = A ^ B;
     assign COUT = A & B;
     specify
-        (A -=> SUM) = (198.9, 184.5);
-        (A +=> SUM) = (217.5, 211.6);
-        (B -=> SUM) = (214.2, 202.4);
-        (B +=> SUM) = (212.2, 191.8);
+        if (B) (A -=> SUM) = (198.9, 184.5);
+        if (!B) (A +=> SUM) = (217.5, 211.6);
+        if (A) (B -=> SUM) = (214.2, 202.4);
+        if (!A) (B +=> SUM) = (212.2, 191.8);
         (A +=> COUT) = (198.5, 151.4);
         (B +=> COUT) = (209.8, 155.5);
     endspecify
@@ -335,8 +335,7 @@ module avens_s12__tinv (
     notif1 (Z, A, EN);
     specify
         (A -=> Z) = (156.9, 158.3);
-        (EN -=> Z) = (18.56, 91.52);
-        (EN +=> Z) = (201.6, 172.5);
+        (EN => Z) = (201.6, 172.5, 18.56, 201.6, 91.52, 172.5);
     endspecify
 endmodule
 `endcelldefine
@@ -372,12 +371,12 @@ module avens_s12__fa_mirror28 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (432.1, 422.2);
-        (A +=> SUM) = (333.3, 332.6);
-        (B -=> SUM) = (440, 413);
-        (B +=> SUM) = (325.3, 316.9);
-        (CIN -=> SUM) = (408.8, 383.7);
-        (CIN +=> SUM) = (313.5, 296.3);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (432.1, 422.2);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (333.3, 332.6);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (440, 413);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (325.3, 316.9);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (408.8, 383.7);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (313.5, 296.3);
         (A +=> COUT) = (297.2, 318.4);
         (B +=> COUT) = (289.7, 318.6);
         (CIN +=> COUT) = (274, 295.9);
@@ -819,12 +818,12 @@ module avens_s12__fa_tgh21 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (668.3, 581.4);
-        (A +=> SUM) = (706.1, 541.2);
-        (B -=> SUM) = (684.6, 573.5);
-        (B +=> SUM) = (697.3, 556.8);
-        (CIN -=> SUM) = (323.7, 162.4);
-        (CIN +=> SUM) = (109, 83.11);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (668.3, 581.4);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (706.1, 541.2);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (684.6, 573.5);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (697.3, 556.8);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (323.7, 162.4);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (109, 83.11);
         (A +=> COUT) = (563.4, 550.4);
         (B +=> COUT) = (553.3, 566.4);
         (CIN +=> COUT) = (144.2, 141.3);
@@ -863,12 +862,12 @@ module avens_s12__fa_tgh25 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (711.7, 639.1);
-        (A +=> SUM) = (758.1, 592.2);
-        (B -=> SUM) = (728, 630.8);
-        (B +=> SUM) = (748.7, 607);
-        (CIN -=> SUM) = (312.7, 158.3);
-        (CIN +=> SUM) = (108.9, 83.04);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (711.7, 639.1);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (758.1, 592.2);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (728, 630.8);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (748.7, 607);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (312.7, 158.3);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (108.9, 83.04);
         (A +=> COUT) = (813.4, 742.2);
         (B +=> COUT) = (798.8, 758.2);
         (CIN +=> COUT) = (357.2, 304.6);
@@ -907,12 +906,12 @@ module avens_s12__fa_tg20 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (456.5, 503.2);
-        (A +=> SUM) = (617.5, 420.4);
-        (B -=> SUM) = (650.2, 455.2);
-        (B +=> SUM) = (420.8, 536.9);
-        (CIN -=> SUM) = (280.3, 183.9);
-        (CIN +=> SUM) = (115, 86.55);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (456.5, 503.2);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (617.5, 420.4);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (650.2, 455.2);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (420.8, 536.9);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (280.3, 183.9);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (115, 86.55);
         (A +=> COUT) = (507.8, 419.7);
         (B +=> COUT) = (379.5, 499.4);
         (CIN +=> COUT) = (122.4, 90.54);
@@ -1116,8 +1115,8 @@ module avens_s12__mux2_1 (
     specify
         (A0 +=> X) = (262.9, 280.7);
         (A1 +=> X) = (232.5, 237.6);
-        (S -=> X) = (315.9, 328.3);
-        (S +=> X) = (232.8, 233);
+        if (!A1 && A0) (S -=> X) = (315.9, 328.3);
+        if (!A0 && A1) (S +=> X) = (232.8, 233);
     endspecify
 endmodule
 `endcelldefine

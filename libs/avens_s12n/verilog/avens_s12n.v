@@ -192,10 +192,10 @@ module avens_s12n__xor2 (
 `endif
     assign X = A ^ B;
     specify
-        (A -=> X) = (195.6, 181.7);
-        (A +=> X) = (216.3, 215.2);
-        (B -=> X) = (208.6, 197.5);
-        (B +=> X) = (211.3, 195.6);
+        if (B) (A -=> X) = (195.6, 181.7);
+        if (!B) (A +=> X) = (216.3, 215.2);
+        if (A) (B -=> X) = (208.6, 197.5);
+        if (!A) (B +=> X) = (211.3, 195.6);
     endspecify
 endmodule
 `endcelldefine
@@ -226,10 +226,10 @@ module avens_s12n__xnor2 (
 `endif
     assign Y = ~(A ^ B);
     specify
-        (A -=> Y) = (183.4, 189.7);
-        (A +=> Y) = (210.6, 224.6);
-        (B -=> Y) = (200.7, 197.7);
-        (B +=> Y) = (199.6, 214.6);
+        if (!B) (A -=> Y) = (183.4, 189.7);
+        if (B) (A +=> Y) = (210.6, 224.6);
+        if (!A) (B -=> Y) = (200.7, 197.7);
+        if (A) (B +=> Y) = (199.6, 214.6);
     endspecify
 endmodule
 `endcelldefine
@@ -263,10 +263,10 @@ module avens_s12n__ha (
     assign SUM  = A ^ B;
     assign COUT = A & B;
     specify
-        (A -=> SUM) = (201.4, 186.4);
-        (A +=> SUM) = (220.5, 217.2);
-        (B -=> SUM) = (218.2, 205.7);
-        (B +=> SUM) = (214.9, 197.2);
+        if (B) (A -=> SUM) = (201.4, 186.4);
+        if (!B) (A +=> SUM) = (220.5, 217.2);
+        if (A) (B -=> SUM) = (218.2, 205.7);
+        if (!A) (B +=> SUM) = (214.9, 197.2);
         (A +=> COUT) = (203.6, 154.6);
         (B +=> COUT) = (215, 158.7);
     endspecify
@@ -335,8 +335,7 @@ module avens_s12n__tinv (
     notif1 (Z, A, EN);
     specify
         (A -=> Z) = (158, 159.3);
-        (EN -=> Z) = (38.53, 92.6);
-        (EN +=> Z) = (203.8, 174.4);
+        (EN => Z) = (203.8, 174.4, 38.53, 203.8, 92.6, 174.4);
     endspecify
 endmodule
 `endcelldefine
@@ -372,12 +371,12 @@ module avens_s12n__fa_mirror28 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (446.7, 435.2);
-        (A +=> SUM) = (341.9, 340.9);
-        (B -=> SUM) = (454.5, 426.3);
-        (B +=> SUM) = (333.9, 325);
-        (CIN -=> SUM) = (423.2, 396.8);
-        (CIN +=> SUM) = (322.1, 304.6);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (446.7, 435.2);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (341.9, 340.9);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (454.5, 426.3);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (333.9, 325);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (423.2, 396.8);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (322.1, 304.6);
         (A +=> COUT) = (305.5, 328.2);
         (B +=> COUT) = (298.2, 328.3);
         (CIN +=> COUT) = (282.3, 305.6);
@@ -819,12 +818,12 @@ module avens_s12n__fa_tgh21 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (690.9, 608);
-        (A +=> SUM) = (731.3, 566.4);
-        (B -=> SUM) = (707.1, 600.4);
-        (B +=> SUM) = (722.4, 582.1);
-        (CIN -=> SUM) = (322.6, 162.5);
-        (CIN +=> SUM) = (109.2, 83.18);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (690.9, 608);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (731.3, 566.4);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (707.1, 600.4);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (722.4, 582.1);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (322.6, 162.5);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (109.2, 83.18);
         (A +=> COUT) = (589.1, 572.2);
         (B +=> COUT) = (579.8, 588.3);
         (CIN +=> COUT) = (144.5, 139.8);
@@ -863,12 +862,12 @@ module avens_s12n__fa_tgh25 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (739.5, 672.5);
-        (A +=> SUM) = (788.9, 621.5);
-        (B -=> SUM) = (755.9, 664);
-        (B +=> SUM) = (779.6, 636.9);
-        (CIN -=> SUM) = (314.1, 159.5);
-        (CIN +=> SUM) = (109, 83.1);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (739.5, 672.5);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (788.9, 621.5);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (755.9, 664);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (779.6, 636.9);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (314.1, 159.5);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (109, 83.1);
         (A +=> COUT) = (848.8, 776.4);
         (B +=> COUT) = (839.6, 790.6);
         (CIN +=> COUT) = (366.5, 313.9);
@@ -907,12 +906,12 @@ module avens_s12n__fa_tg20 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (474.6, 527.5);
-        (A +=> SUM) = (645.1, 438);
-        (B -=> SUM) = (681.1, 477.3);
-        (B +=> SUM) = (436.8, 562.3);
-        (CIN -=> SUM) = (282.3, 184.9);
-        (CIN +=> SUM) = (115.3, 86.7);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (474.6, 527.5);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (645.1, 438);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (681.1, 477.3);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (436.8, 562.3);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (282.3, 184.9);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (115.3, 86.7);
         (A +=> COUT) = (532.9, 437.4);
         (B +=> COUT) = (394.6, 525.5);
         (CIN +=> COUT) = (122.8, 90.76);
@@ -1116,8 +1115,8 @@ module avens_s12n__mux2_1 (
     specify
         (A0 +=> X) = (267.6, 286.2);
         (A1 +=> X) = (237.1, 243);
-        (S -=> X) = (323.1, 335.6);
-        (S +=> X) = (237.5, 238.2);
+        if (!A1 && A0) (S -=> X) = (323.1, 335.6);
+        if (!A0 && A1) (S +=> X) = (237.5, 238.2);
     endspecify
 endmodule
 `endcelldefine

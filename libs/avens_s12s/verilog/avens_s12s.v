@@ -192,10 +192,10 @@ module avens_s12s__xor2 (
 `endif
     assign X = A ^ B;
     specify
-        (A -=> X) = (147.6, 124.3);
-        (A +=> X) = (161.2, 170.4);
-        (B -=> X) = (157.8, 137);
-        (B +=> X) = (157.7, 151.9);
+        if (B) (A -=> X) = (147.6, 124.3);
+        if (!B) (A +=> X) = (161.2, 170.4);
+        if (A) (B -=> X) = (157.8, 137);
+        if (!A) (B +=> X) = (157.7, 151.9);
     endspecify
 endmodule
 `endcelldefine
@@ -226,10 +226,10 @@ module avens_s12s__xnor2 (
 `endif
     assign Y = ~(A ^ B);
     specify
-        (A -=> Y) = (134.2, 131.2);
-        (A +=> Y) = (163, 163);
-        (B -=> Y) = (151.7, 138.2);
-        (B +=> Y) = (152.4, 153.1);
+        if (!B) (A -=> Y) = (134.2, 131.2);
+        if (B) (A +=> Y) = (163, 163);
+        if (!A) (B -=> Y) = (151.7, 138.2);
+        if (A) (B +=> Y) = (152.4, 153.1);
     endspecify
 endmodule
 `endcelldefine
@@ -263,10 +263,10 @@ module avens_s12s__ha (
     assign SUM  = A ^ B;
     assign COUT = A & B;
     specify
-        (A -=> SUM) = (151, 126.6);
-        (A +=> SUM) = (163.6, 171.4);
-        (B -=> SUM) = (163.5, 141);
-        (B +=> SUM) = (159.9, 152.8);
+        if (B) (A -=> SUM) = (151, 126.6);
+        if (!B) (A +=> SUM) = (163.6, 171.4);
+        if (A) (B -=> SUM) = (163.5, 141);
+        if (!A) (B +=> SUM) = (159.9, 152.8);
         (A +=> COUT) = (154.4, 120.7);
         (B +=> COUT) = (165.2, 124.8);
     endspecify
@@ -335,8 +335,7 @@ module avens_s12s__tinv (
     notif1 (Z, A, EN);
     specify
         (A -=> Z) = (115.4, 109);
-        (EN -=> Z) = (-9.465, 88.32);
-        (EN +=> Z) = (153.3, 121.4);
+        (EN => Z) = (153.3, 121.4, 0, 153.3, 88.32, 121.4);
     endspecify
 endmodule
 `endcelldefine
@@ -372,12 +371,12 @@ module avens_s12s__fa_mirror28 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (451.9, 386.3);
-        (A +=> SUM) = (272.9, 376.6);
-        (B -=> SUM) = (454.3, 376.1);
-        (B +=> SUM) = (265.2, 356.6);
-        (CIN -=> SUM) = (418, 352.9);
-        (CIN +=> SUM) = (253.6, 330.4);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (451.9, 386.3);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (272.9, 376.6);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (454.3, 376.1);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (265.2, 356.6);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (418, 352.9);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (253.6, 330.4);
         (A +=> COUT) = (240, 343.8);
         (B +=> COUT) = (234.1, 339.3);
         (CIN +=> COUT) = (222.9, 315.4);
@@ -819,12 +818,12 @@ module avens_s12s__fa_tgh21 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (560.8, 473.4);
-        (A +=> SUM) = (586, 445.8);
-        (B -=> SUM) = (579.1, 465.9);
-        (B +=> SUM) = (577.3, 462.8);
-        (CIN -=> SUM) = (235, 109.9);
-        (CIN +=> SUM) = (83.8, 70.26);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (560.8, 473.4);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (586, 445.8);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (579.1, 465.9);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (577.3, 462.8);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (235, 109.9);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (83.8, 70.26);
         (A +=> COUT) = (465, 456.7);
         (B +=> COUT) = (454.6, 474.3);
         (CIN +=> COUT) = (104.2, 102.7);
@@ -863,12 +862,12 @@ module avens_s12s__fa_tgh25 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (592.9, 511.4);
-        (A +=> SUM) = (621.8, 480.9);
-        (B -=> SUM) = (611.5, 503);
-        (B +=> SUM) = (612.8, 497.1);
-        (CIN -=> SUM) = (229.2, 108.5);
-        (CIN +=> SUM) = (83.73, 70.2);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (592.9, 511.4);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (621.8, 480.9);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (611.5, 503);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (612.8, 497.1);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (229.2, 108.5);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (83.73, 70.2);
         (A +=> COUT) = (665.6, 628.3);
         (B +=> COUT) = (646.6, 647.7);
         (CIN +=> COUT) = (270.9, 248.3);
@@ -907,12 +906,12 @@ module avens_s12s__fa_tg20 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (356.1, 414.4);
-        (A +=> SUM) = (511.4, 321.6);
-        (B -=> SUM) = (538.8, 342.6);
-        (B +=> SUM) = (330, 442.5);
-        (CIN -=> SUM) = (215.2, 132.4);
-        (CIN +=> SUM) = (88.57, 72.6);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (356.1, 414.4);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (511.4, 321.6);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (538.8, 342.6);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (330, 442.5);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (215.2, 132.4);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (88.57, 72.6);
         (A +=> COUT) = (255.2, 319.5);
         (B +=> COUT) = (288.8, 423.8);
         (CIN +=> COUT) = (92.72, 74.48);
@@ -1116,8 +1115,8 @@ module avens_s12s__mux2_1 (
     specify
         (A0 +=> X) = (200.4, 225.6);
         (A1 +=> X) = (179.2, 188.5);
-        (S -=> X) = (244.3, 261);
-        (S +=> X) = (180.4, 184.9);
+        if (!A1 && A0) (S -=> X) = (244.3, 261);
+        if (!A0 && A1) (S +=> X) = (180.4, 184.9);
     endspecify
 endmodule
 `endcelldefine

@@ -192,10 +192,10 @@ module avens_s8__xor2 (
 `endif
     assign X = A ^ B;
     specify
-        (A -=> X) = (189.2, 176.3);
-        (A +=> X) = (207.9, 201.6);
-        (B -=> X) = (199.3, 189.7);
-        (B +=> X) = (203.4, 182.2);
+        if (B) (A -=> X) = (189.2, 176.3);
+        if (!B) (A +=> X) = (207.9, 201.6);
+        if (A) (B -=> X) = (199.3, 189.7);
+        if (!A) (B +=> X) = (203.4, 182.2);
     endspecify
 endmodule
 `endcelldefine
@@ -226,10 +226,10 @@ module avens_s8__xnor2 (
 `endif
     assign Y = ~(A ^ B);
     specify
-        (A -=> Y) = (179.5, 186.1);
-        (A +=> Y) = (199.1, 216.3);
-        (B -=> Y) = (197.7, 194.9);
-        (B +=> Y) = (188.1, 206.4);
+        if (!B) (A -=> Y) = (179.5, 186.1);
+        if (B) (A +=> Y) = (199.1, 216.3);
+        if (!A) (B -=> Y) = (197.7, 194.9);
+        if (A) (B +=> Y) = (188.1, 206.4);
     endspecify
 endmodule
 `endcelldefine
@@ -263,10 +263,10 @@ module avens_s8__ha (
     assign SUM  = A ^ B;
     assign COUT = A & B;
     specify
-        (A -=> SUM) = (193, 179.5);
-        (A +=> SUM) = (210.9, 203);
-        (B -=> SUM) = (205.6, 195.1);
-        (B +=> SUM) = (206.1, 183.4);
+        if (B) (A -=> SUM) = (193, 179.5);
+        if (!B) (A +=> SUM) = (210.9, 203);
+        if (A) (B -=> SUM) = (205.6, 195.1);
+        if (!A) (B +=> SUM) = (206.1, 183.4);
         (A +=> COUT) = (192.4, 147.6);
         (B +=> COUT) = (203.6, 151.4);
     endspecify
@@ -335,8 +335,7 @@ module avens_s8__tinv (
     notif1 (Z, A, EN);
     specify
         (A -=> Z) = (153.1, 154.8);
-        (EN -=> Z) = (-0.2122, 91.11);
-        (EN +=> Z) = (199.4, 167.5);
+        (EN => Z) = (199.4, 167.5, 0, 199.4, 91.11, 167.5);
     endspecify
 endmodule
 `endcelldefine
@@ -372,12 +371,12 @@ module avens_s8__fa_mirror28 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (429.6, 419.6);
-        (A +=> SUM) = (329.3, 331.6);
-        (B -=> SUM) = (437.4, 410.3);
-        (B +=> SUM) = (321.3, 315.8);
-        (CIN -=> SUM) = (405.6, 380.7);
-        (CIN +=> SUM) = (309.5, 295.3);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (429.6, 419.6);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (329.3, 331.6);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (437.4, 410.3);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (321.3, 315.8);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (405.6, 380.7);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (309.5, 295.3);
         (A +=> COUT) = (295.6, 317);
         (B +=> COUT) = (288.1, 317.1);
         (CIN +=> COUT) = (272, 293.9);
@@ -819,12 +818,12 @@ module avens_s8__fa_tgh21 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (641.7, 552);
-        (A +=> SUM) = (676.6, 517.1);
-        (B -=> SUM) = (658.1, 544);
-        (B +=> SUM) = (667.7, 531.5);
-        (CIN -=> SUM) = (318.6, 159.9);
-        (CIN +=> SUM) = (108, 82.63);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (641.7, 552);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (676.6, 517.1);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (658.1, 544);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (667.7, 531.5);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (318.6, 159.9);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (108, 82.63);
         (A +=> COUT) = (535.9, 526.5);
         (B +=> COUT) = (527, 542.5);
         (CIN +=> COUT) = (142.6, 141.4);
@@ -863,12 +862,12 @@ module avens_s8__fa_tgh25 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (700, 629.5);
-        (A +=> SUM) = (742.2, 586.9);
-        (B -=> SUM) = (716.3, 621.4);
-        (B +=> SUM) = (733.1, 601.7);
-        (CIN -=> SUM) = (298.6, 152.8);
-        (CIN +=> SUM) = (107, 82.15);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (700, 629.5);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (742.2, 586.9);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (716.3, 621.4);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (733.1, 601.7);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (298.6, 152.8);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (107, 82.15);
         (A +=> COUT) = (786, 714.7);
         (B +=> COUT) = (774.2, 731.6);
         (CIN +=> COUT) = (339.1, 284.4);
@@ -907,12 +906,12 @@ module avens_s8__fa_tg20 (
     assign SUM  = A ^ B ^ CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
-        (A -=> SUM) = (438.4, 483.4);
-        (A +=> SUM) = (593.3, 407.3);
-        (B -=> SUM) = (624.5, 438.1);
-        (B +=> SUM) = (404.7, 515.1);
-        (CIN -=> SUM) = (270.4, 178.4);
-        (CIN +=> SUM) = (113.4, 85.79);
+        if ((!B && CIN) || (!CIN && B)) (A -=> SUM) = (438.4, 483.4);
+        if ((!B && !CIN) || (B && CIN)) (A +=> SUM) = (593.3, 407.3);
+        if ((!A && CIN) || (!CIN && A)) (B -=> SUM) = (624.5, 438.1);
+        if ((!A && !CIN) || (A && CIN)) (B +=> SUM) = (404.7, 515.1);
+        if ((!A && B) || (!B && A)) (CIN -=> SUM) = (270.4, 178.4);
+        if ((!A && !B) || (A && B)) (CIN +=> SUM) = (113.4, 85.79);
         (A +=> COUT) = (489.2, 407.5);
         (B +=> COUT) = (368.1, 480.4);
         (CIN +=> COUT) = (121.6, 90.07);
@@ -1116,8 +1115,8 @@ module avens_s8__mux2_1 (
     specify
         (A0 +=> X) = (263.2, 281.5);
         (A1 +=> X) = (232.7, 238.2);
-        (S -=> X) = (314.3, 327.6);
-        (S +=> X) = (233.1, 233.7);
+        if (!A1 && A0) (S -=> X) = (314.3, 327.6);
+        if (!A0 && A1) (S +=> X) = (233.1, 233.7);
     endspecify
 endmodule
 `endcelldefine

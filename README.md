@@ -359,6 +359,22 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
 - **Verilog**: one file per slice, each module the cell's model renamed `<slice>__<cell>`, power
   pins under `USE_POWER_PINS`, a `specify` block with the tt delays at the table's middle point
   (the flip-flop's and latch's clock arcs as edge-sensitive paths, `posedge CLK => (Q +: D)`).
+  A simulator tells two paths between the same pins apart only by a condition: it ignores a path's
+  `+`/`-` polarity (IEEE 1364), so until issue 43 the enable edges of `tinv` took its disable delays
+  (0 ns where the Liberty has 199 ns) and the XOR, XNOR, half and full adders' SUM and mux2's S paths
+  took one sense's delays for both. Now the arcs that have a Liberty `when` are state-dependent paths
+  (`if (B) (A -=> X) = ...`), several arcs between the same pins without one stop the writer, and a
+  three-state output's enable and disable arcs are one path of six delays, `(EN => Z) = (t01, t10, t0z,
+  tz1, t1z, tz0)`: z->1 and z->0 (and 0->1, 1->0) at the `three_state_enable` cell_rise and cell_fall,
+  0->z and 1->z at the `three_state_disable` cell_rise and cell_fall; a negative delay (a low Z released
+  before EN's midpoint) is written as 0, the earliest a simulator can make it.
+  `tests/test_verilog_delays.py` runs every committed library's Verilog in Icarus (`-gspecify`), each
+  cell the tt Liberty times, one input at a time both ways from every input vector (twice, so the
+  flip-flop and latch start from each state): every output change lands within 1% (or 0.01 ns) of the
+  Liberty's middle point for the one arc that applies (the toggled pin's, whose `when` holds), every arc
+  is seen for both output edges (1030 checks per library), and damaged copies (issue 43's two-path
+  three-state, the conditions dropped, rise and fall swapped, a delay 1.1% slow or fast) fail while a
+  delay 0.9% off passes; issue 43's case (`tests/fixtures/c-tinv-verilog/check_tinv.py`) runs too.
 - **Sequential cells** (`dfxtp_1`, `dlxtp_1`; `avens/sequential.py`): the Liberty has an `ff`
   (`next_state D`, `clocked_on CLK`) or `latch` (`data_in D`, `enable GATE`) group, the clock pin
   `clock : true` with `min_period` (flip-flop), `min_pulse_width_high` and (flip-flop) `min_pulse_width_low`,
