@@ -835,6 +835,13 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
   proofs 25.8 min (11.4 on 2026-12-17, the host slow all day), pin access 13, the bench and the
   characterizations to minute 69 (dfxtp_1 and dlxtp_1 the longest jobs), blocks and stacks to minute 100,
   pytest 19.4. The same commit's CI on the check machine took 44 min.
+- **CI with issue 43** (commit c93b8dd, 2026-12-18 23:25-00:14, clean clone, empty HOME, `taskset -c 0,1`;
+  the other six cores ran a clean-clone run of the same commit, 18.4 min on `taskset -c 2-7`, rc 0, 838
+  passed, for the first 18 min and were idle after): **49.2 min, rc 0, 838 passed**, within SPEC 9's hour
+  (the not-met row is gone; `reports/ci_time.json`). Proofs 9.7 min (25.8 on b8edf4e, 11.4 on 2026-12-17),
+  pytest 8.6. Issue 43 adds seconds (one Icarus run per library and its damaged copies). The same command
+  has taken 48 to 134 min on this machine as the host's speed changed from day to day: the hour holds on a
+  fast day, not on a slow one (2026-12-18 daytime, when the proofs alone took 24-27 min).
 - Not in CI: the goal libraries (`make goals`; each costs about what a stretch library does, 4 min of
   proof and 6 of characterization on 2 cores), `make corners` beyond the CI subset, `make vmin` (3.2 min
   on 5 threads), `make stacks-failing` in avens_s10 and avens_s12,

@@ -6,7 +6,7 @@ One row per figure the spec or an issue asks for that the library does not meet 
 its figure is met.
 `make release` refuses while this list holds a row.
 
-Rows: 381.
+Rows: 380.
 
 | kind | rows |
 |---|---|
@@ -19,7 +19,7 @@ Rows: 381.
 | Cells, corners and views the spec asks for that are not there | 84 |
 | Damage classes not implemented (SPEC 5) | 0 |
 | Issue goals not reached | 4 |
-| Checks CI does not run (SPEC 9, SPEC 10) | 42 |
+| Checks CI does not run (SPEC 9, SPEC 10) | 41 |
 
 ## Cells failing their proof (SPEC 4)
 
@@ -440,4 +440,3 @@ Rows: 381.
 | 378 | avens_s12n__tt_025C_0v50.lib: independent bench | 0 of 43 cells benched in this run | every cell re-measured by a bench that shares no code with the characterizer | SPEC 10, issue 23 | `make libcheck` |
 | 379 | avens_s12s__ss_025C_0v50.lib: independent bench | 0 of 43 cells benched in this run | every cell re-measured by a bench that shares no code with the characterizer | SPEC 10, issue 23 | `make libcheck` |
 | 380 | avens_s12s__tt_025C_0v50.lib: independent bench | 0 of 43 cells benched in this run | every cell re-measured by a bench that shares no code with the characterizer | SPEC 10, issue 23 | `make libcheck` |
-| 381 | CI run time | 120.4 min on 2 cores (commit b8edf4e, 2026-12-18) | within 60 min on 2 cores | SPEC 9 | `taskset -c 0,1 .ci/run on a clean clone; reports/ci_time.json` |
