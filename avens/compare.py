@@ -332,11 +332,11 @@ _TRUTH = {}
 
 def _cells(path, cache={}):
     """{cell name: group} of a Liberty file, parsed once per file and content."""
-    from liberty.parser import parse_liberty
+    from .export.liberty import cell_groups
     text = Path(path).read_text()
     key = (path, hash(text))
     if key not in cache:
-        cache[key] = {str(c.args[0]).strip('"'): c for c in parse_liberty(text).get_groups("cell")}
+        cache[key] = cell_groups(text)
     return cache[key]
 
 

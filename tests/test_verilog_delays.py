@@ -198,10 +198,6 @@ def test_case_c_tinv_verilog():
     assert all(line.endswith(" ok") for line in lines), r.stdout[-3000:]
 
 
-def _cells_of(text):
-    return {str(c.args[0]).strip('"'): c for c in parse_liberty(text).get_groups("cell")}
-
-
 def _cell_span(text, cell):
     i = text.index(f"cell (avens_s8__{cell})")
     return i, text.index("\n  cell (", i + 1)
@@ -214,6 +210,7 @@ def test_verilog_writer_refuses_paths_a_simulator_cannot_tell_apart(damage, monk
     a Verilog condition; the committed Liberty gives no error."""
     from avens import AvensError
     from avens.export import verilog
+    from avens.export.liberty import cell_groups
     text = (ROOT / "libs/avens_s8/lib/avens_s8__tt_025C_0v50.lib").read_text()
     cell = "tinv" if damage == "no_disable" else "xor2"
     i, j = _cell_span(text, cell)
@@ -226,9 +223,9 @@ def test_verilog_writer_refuses_paths_a_simulator_cannot_tell_apart(damage, monk
         body = re.sub(r'(timing_type : combinational;\s*)when : "[^"]*";', r"\1", body)
     else:
         body = body.replace('when : "B";', 'when : "B^A";')
-    monkeypatch.setattr(verilog, "_liberty_cells", lambda lib, corner: _cells_of(text))
+    monkeypatch.setattr(verilog, "_liberty_cells", lambda lib, corner: cell_groups(text))
     assert verilog.specify("avens_s8", cell)
-    monkeypatch.setattr(verilog, "_liberty_cells", lambda lib, corner: _cells_of(text[:i] + body + text[j:]))
+    monkeypatch.setattr(verilog, "_liberty_cells", lambda lib, corner: cell_groups(text[:i] + body + text[j:]))
     with pytest.raises(AvensError, match={"no_disable": "three_state_disable", "xor2_without_when": "cannot tell",
                                           "when_not_writable": "Verilog condition"}[damage]):
         verilog.specify("avens_s8", cell)

@@ -37,9 +37,14 @@ def conditions_of(section, t, vdd):
     return f"{section}_{temp_tag(t)}_{int(vdd)}v{round(vdd * 100) % 100:02d}"
 
 
+def cell_groups(text):
+    """{cell name: cell group} of a Liberty text (liberty-parser), in file order."""
+    return {str(c.args[0]).strip('"'): c for c in parse_liberty(text).get_groups("cell")}
+
+
 def cell_group_of(path, top):
     """The cell group named top in a Liberty file (liberty-parser), or a one-line error."""
-    cg = next((c for c in parse_liberty(Path(path).read_text()).get_groups("cell") if str(c.args[0]).strip('"') == top), None)
+    cg = cell_groups(Path(path).read_text()).get(top)
     if cg is None:
         raise AvensError(f"{Path(path).name} has no cell {top}")
     return cg

@@ -15,12 +15,11 @@ from .liberty import sig
 @lru_cache(maxsize=None)
 def _liberty_cells(lib, corner):
     """{cell name: cell group} of the committed Liberty of a slice at a corner."""
-    from liberty.parser import parse_liberty
-    from .liberty import lib_path
+    from .liberty import cell_groups, lib_path
     p = lib_path(lib, corner)
     if not p.exists():
         raise AvensError(f"{p.relative_to(ROOT)} does not exist: run `make` (characterization and views)")
-    return {str(c.args[0]).strip('"'): c for c in parse_liberty(p.read_text()).get_groups("cell")}
+    return cell_groups(p.read_text())
 
 
 def _mid(timing, name):
