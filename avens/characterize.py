@@ -824,9 +824,10 @@ def _off_grid(cell, lib, corner, workdir, lookup):
     return d, rows
 
 
-def self_check(cell, lib, corner, data):
+def self_check(cell, lib, corner, data, workdir=None):
     """SPEC 6 on the fresh tables: every arc re-simulated at the off-grid point within 10% of their
-    interpolation; [(arc, kind, simulated s, interpolated s, relative error)]."""
+    interpolation; [(arc, kind, simulated s, interpolated s, relative error)].  workdir: the simulation's
+    folder (build/<lib>/<cell>/spot/self_<corner> unless given)."""
     refs = {(a["pin"], a["out"], a["kind"], a["sense"]): a for a in data.get("arcs", [])}
 
     def lookup(arc, kind, slew, load):
@@ -837,4 +838,5 @@ def self_check(cell, lib, corner, data):
         if any(v is None for row in grid for v in row):
             return None
         return bilinear(data["slews"], data["loads"], grid, slew, load)
-    return _off_grid(cell, lib, corner, ROOT / "build" / lib / cell / "spot" / f"self_{corner}", lookup)[1]
+    workdir = ROOT / "build" / lib / cell / "spot" / f"self_{corner}" if workdir is None else workdir
+    return _off_grid(cell, lib, corner, workdir, lookup)[1]

@@ -189,3 +189,31 @@ def test_sequential_tables_go_through_the_same_finish(monkeypatch, tmp_path):
     row = out["arcs"][0]["rise_transition"][8]
     assert all(b >= x for x, b in zip(row, row[1:])) and row[1] == row[0]
     assert out["max_capacitance"]["Q"] == LOADS[-1]
+
+
+def test_the_self_check_catches_a_table_off_by_two(tmp_path):
+    """characterize.self_check, which characterize.run applies to every fresh combinational characterization
+    (a miss past gates.SPOT makes the cell dont_use), on CI's avens_s8 nand2_1 tt characterization: its own
+    tables pass; a copy with the last arc's cell_fall table halved fails on that arc and kind, and one with
+    the first arc's cell_rise table doubled fails on that one (too fast and too slow a table)."""
+    import copy
+    import json
+    from avens import ROOT
+    from avens.characterize import self_check
+    from avens.gates import spot_ok
+    lib, cell = "avens_s8", "nand2_1"
+    data = json.loads((ROOT / "build" / lib / cell / "char" / "tt.json").read_text())
+    assert len(data["arcs"]) >= 2
+    rows = self_check(cell, lib, "tt", data, workdir=tmp_path / "own")
+    assert len(rows) == 2 * len(data["arcs"]) and all(spot_ok(r[4]) for r in rows), rows
+
+    def name(arc):
+        return f"{arc['pin']}->{arc['out']}"
+    for k, kind, factor in ((-1, "cell_fall", 0.5), (0, "cell_rise", 2.0)):
+        bad = copy.deepcopy(data)
+        arc = bad["arcs"][k]
+        arc[kind] = [[v * factor for v in row] for row in arc[kind]]
+        rows = self_check(cell, lib, "tt", bad, workdir=tmp_path / f"{kind}_{factor}")
+        failing = [r for r in rows if not spot_ok(r[4])]
+        assert [(r[0], r[1]) for r in failing] == [(name(arc), kind)], rows
+        assert abs(failing[0][3] / failing[0][2] - factor) < 0.05 * factor, failing     # interpolated / simulated

@@ -1,0 +1,187 @@
+"""README statements of fact about the committed files, compared with those files (issue 45: "Cells wider than
+14 um (none today)" stood beside two of them, and a sentence named the tt 100 C files of every slice where the
+committed files marked none).  What is compared:
+
+- the cells the "Conventions" section names as wider than 14 um (`assemble.LU_ABUT`), against every
+  committed LEF;
+- the table of cells the characterizer's self check makes `dont_use` ("Corners, Vmin and the long-channel
+  option"), against the comments of every committed Liberty file of every library and corner;
+- every file under tests/ and every `module.function` of the flow the README names exists, so a check is
+  never credited to a file or function that is not there.
+
+Each comparison is a function run on the committed files and on copies just past its limit (one row, one cell,
+one name off), which it must find."""
+import re
+
+import pytest
+
+from avens import ROOT
+from avens.assemble import LU_ABUT
+
+README = ROOT / "README.md"
+GRID_MISS = re.compile(r'comment : "not characterized: its tables miss the cell between grid points: (\S+) (\S+) '
+                       r'simulated (\S+) ns, interpolated (\S+) ns \(([0-9.]+)%')
+
+
+# ---------------------------------------------------------------- wide cells
+def _bullet(text, start):
+    """The README bullet that begins with start, its continuation lines joined."""
+    m = re.search(rf"^- {re.escape(start)}.*?(?=^\S|^- |\Z)", text, re.M | re.S)
+    assert m, f"README has no bullet '- {start}...'"
+    return " ".join(m.group(0).split())
+
+
+def readme_wide(text=None):
+    """{cell: width um} the README's "Conventions" bullet names as wider than 14 um, and the limit it states."""
+    b = _bullet(README.read_text() if text is None else text, "Cells wider than")
+    limit = float(re.match(r"- Cells wider than ([0-9.]+) um", b).group(1))
+    names = dict((c, float(w)) for c, w in re.findall(r"`(\w+)` \(([0-9.]+) um\)", b))
+    return limit, names
+
+
+def lef_wide(libs_text, limit):
+    """{lib: {cell: width um}} of the macros wider than limit, from {lib: LEF text}."""
+    out = {}
+    for lib, text in libs_text.items():
+        sizes = {}
+        for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1", text, re.M | re.S):
+            w = float(re.search(r"SIZE ([0-9.]+) BY", m.group(2)).group(1))
+            if w > limit:
+                sizes[m.group(1).split("__", 1)[1]] = w
+        out[lib] = sizes
+    return out
+
+
+def wide_mismatches(readme_text, libs_text):
+    limit, named = readme_wide(readme_text)
+    bad = [] if limit == LU_ABUT else [f"README's limit {limit} um, assemble.LU_ABUT {LU_ABUT} um"]
+    for lib, cells in lef_wide(libs_text, LU_ABUT).items():
+        if cells != named:
+            bad.append(f"{lib}: LEF has {cells} wider than {LU_ABUT} um, README names {named}")
+    return bad
+
+
+def _lefs():
+    return {p.stem: p.read_text() for p in sorted((ROOT / "lef").glob("avens_*.lef"))}
+
+
+def test_the_wide_cells_the_readme_names_are_the_lefs():
+    libs = _lefs()
+    assert set(libs) >= {"avens_s8", "avens_s10", "avens_s12", "avens_s10s", "avens_s12n", "avens_s12s"}, libs
+    assert not wide_mismatches(README.read_text(), libs), wide_mismatches(README.read_text(), libs)
+
+
+def _resize(text, cell, width):
+    """A copy of a LEF text with cell's SIZE width set to width um."""
+    m = re.search(rf"(^MACRO \S+__{cell}\n.*?SIZE )([0-9.]+)( BY)", text, re.M | re.S)
+    return text[:m.start(2)] + f"{width:.3f}" + text[m.end(2):]
+
+
+@pytest.mark.parametrize("width,caught", [(LU_ABUT, False), (LU_ABUT + 0.005, True)])
+def test_a_cell_at_and_past_the_width_limit(width, caught):
+    """A narrow cell drawn one grid step wider than 14 um is a wide cell the README does not name (caught);
+    one exactly 14 um wide is not (inside)."""
+    libs = _lefs()
+    libs["avens_s8"] = _resize(libs["avens_s8"], "inv_1", width)
+    assert bool(wide_mismatches(README.read_text(), libs)) == caught
+
+
+def test_a_wide_cell_the_readme_drops_or_adds_is_caught():
+    text, libs = README.read_text(), _lefs()
+    dropped = re.sub(r"`fa_ptl8r` \([0-9.]+ um\)", "fa_ptl8r", text, count=1)
+    assert wide_mismatches(dropped, libs)
+    assert wide_mismatches(text.replace("`fa_ptl8` (15.64 um)", "`fa_ptl8` (15.64 um), `inv_1` (1.38 um)", 1), libs)
+    assert wide_mismatches(text.replace("`fa_ptl8` (15.64 um)", "`fa_ptl8` (15.70 um)", 1), libs)
+    narrowed = dict(libs, avens_s12n=_resize(libs["avens_s12n"], "fa_ptl8", 13.8))
+    assert wide_mismatches(text, narrowed)
+
+
+# ---------------------------------------------------------------- the self check's dont_use
+def readme_grid_misses(text=None):
+    """{(file, cell): (arc kind, simulated, interpolated, miss %)} of the README's self-check table."""
+    text = README.read_text() if text is None else text
+    head = "| Liberty file | cell | arc | simulated | interpolated | miss |"
+    assert text.count(head) == 1, "README has no (or more than one) self-check dont_use table"
+    rows = {}
+    for line in text.split(head, 1)[1].splitlines()[2:]:
+        if not line.startswith("|"):
+            break
+        f, cell, arc, sim, tab, miss = [c.strip().strip("`") for c in line.strip("|").split("|")]
+        assert (f, cell) not in rows, f"README's self-check table repeats {f} {cell}"
+        rows[(f, cell)] = (arc, sim.removesuffix(" ns"), tab.removesuffix(" ns"), miss.removesuffix("%"))
+    return rows
+
+
+def liberty_grid_misses(files):
+    """The same, from the cells' comments in {file name: Liberty text}."""
+    from avens.export.liberty import cell_groups
+    rows = {}
+    for name, text in files.items():
+        for full, group in cell_groups(text).items():
+            m = GRID_MISS.search(str(group))
+            if m:
+                arc, kind, sim, tab, miss = m.groups()
+                rows[(name, full.split("__", 1)[1])] = (f"{arc} {kind}", sim, tab, miss)
+    return rows
+
+
+def _libs():
+    files = {p.name: p.read_text() for p in sorted((ROOT / "libs").glob("avens_*/lib/*.lib"))}
+    assert len(files) >= 20, sorted(files)
+    return files
+
+
+def test_the_self_check_table_is_the_committed_files():
+    want, got = readme_grid_misses(), liberty_grid_misses(_libs())
+    assert got, "no committed Liberty comment carries the self check's miss (the comparison would be empty)"
+    assert want == got, {"README only": sorted(set(want.items()) - set(got.items())),
+                         "Liberty only": sorted(set(got.items()) - set(want.items()))}
+
+
+def test_a_self_check_row_off_is_caught():
+    """A README row dropped, or one number in it off by a digit, and a Liberty file that marks one more cell
+    by the self check, each differ."""
+    text, files = README.read_text(), _libs()
+    got = liberty_grid_misses(files)
+    row = "| `avens_s8__tt_100C_0v50.lib` | tinv | EN->Z cell_rise | 6.123 ns | 5.389 ns | 12.0% |\n"
+    assert row in text
+    assert readme_grid_misses(text.replace(row, "")) != got
+    assert readme_grid_misses(text.replace(row, row.replace("12.0%", "12.1%"))) != got
+    name = "avens_s10__ff_025C_0v50.lib"
+    grp = re.search(r"cell \(avens_s10__inv_1\) \{\n", files[name])
+    marked = dict(files)
+    marked[name] = (files[name][:grp.end()] + '    comment : "not characterized: its tables miss the cell between '
+                    'grid points: A->Y cell_rise simulated 3.1 ns, interpolated 3.5 ns (12.9% > 10%, SPEC 6)";\n'
+                    + files[name][grp.end():])
+    assert liberty_grid_misses(marked) != readme_grid_misses(text)
+
+
+# ---------------------------------------------------------------- names of tests and functions
+def named_missing(text=None):
+    """Files under tests/ and `module.function` names of the flow the README names that do not exist."""
+    import importlib
+    text = README.read_text() if text is None else text
+    bad = []
+    for p in sorted(set(re.findall(r"\btests/[\w./-]*\w", text))):
+        if not (ROOT / p).exists():
+            bad.append(p)
+    mods = {p.stem: p for p in (ROOT / "avens").rglob("*.py") if p.stem != "__init__"}
+    for mod, fn in sorted(set(re.findall(r"`(\w+)\.(\w+)`", text))):
+        if mod in mods and fn not in ("py", "json", "gds", "tcl", "make"):
+            name = ".".join(mods[mod].relative_to(ROOT).with_suffix("").parts)
+            if not hasattr(importlib.import_module(name), fn):
+                bad.append(f"{mod}.{fn}")
+    return bad
+
+
+def test_every_test_file_and_function_the_readme_names_exists():
+    assert not named_missing(), named_missing()
+
+
+def test_a_name_the_readme_gets_wrong_is_caught():
+    text = README.read_text()
+    assert "`characterize.self_check`" in text and "tests/test_libbench.py" in text
+    assert named_missing(text.replace("`characterize.self_check`", "`characterize.self_chek`", 1)) == \
+        ["characterize.self_chek"]
+    assert named_missing(text.replace("tests/test_libbench.py", "tests/test_libbenchx.py", 1)) == \
+        ["tests/test_libbenchx.py"]

@@ -353,9 +353,19 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   OpenSTA reads every Liberty without a warning and times a chain of cells (`tests/cases/chain.v`);
   the library Verilog equals the per-cell models on every vector (Icarus) and Yosys reads it
   (`read_verilog -specify`); Yosys maps `tests/cases/add4x.v` with `abc -liberty` onto each slice
-  and Icarus finds the mapped netlist equal to the RTL on all 1024 vectors; every arc of every
-  characterized cell, re-simulated between table points at avens_s8 tt, lands within 10% of the
-  Liberty's bilinear interpolation (the damaged copy with a delay table halved fails it).
+  and Icarus finds the mapped netlist equal to the RTL on all 1024 vectors.
+- **Between table points**: the characterizer's own off-grid check, `characterize.self_check`, runs inside
+  every combinational characterization (`characterize.run`; the flip-flop and latch have none). Every arc
+  of the cell is re-simulated at one point between the 2nd and 3rd transition and the 3rd and 4th load of
+  that corner, and must land within 10% of the fresh tables' bilinear interpolation, or the cell is
+  `dont_use` in that corner's Liberty. In CI it runs on the cells of `CI_CELLS` in avens_s8, at all five
+  corners; `make` and `make corners` apply it to every cell they characterize. Its 10% limit is tried just
+  inside and just past in `tests/test_gates.py` (gate `spot`), and `tests/test_characterize.py` runs it on
+  CI's nand2_1 tt tables: they pass, and a copy with one delay table halved, or one doubled, fails on that
+  arc. No test in `tests/test_views.py` re-simulates. The committed Liberty files are re-measured between
+  their table points by the independent Liberty bench (below; in CI every cell of avens_s8, avens_s10 and
+  avens_s12 at tt and ss, `tests/test_libbench.py`), and it is the bench that catches the damaged copy of
+  `reports/mutations.md` with inv_1's cell_rise table halved in the committed avens_s8 tt file.
 - **Verilog**: one file per slice, each module the cell's model renamed `<slice>__<cell>`, power
   pins under `USE_POWER_PINS`, a `specify` block with the tt delays at the table's middle point
   (the flip-flop's and latch's clock arcs as edge-sensitive paths, `posedge CLK => (Q +: D)`).
@@ -581,13 +591,23 @@ five-point axes and `non_unate` XOR, mux and SUM arcs). CI checks their shape on
 run (`tests/test_views.py`, "Checks" above), not their numbers: their whole-file regeneration is a row of the
 not-met list until CI makes it.
 
-The characterizer's self check (see "Timing views") decides the rest. On the nine-point transition axes
-(2x steps) every fast cell passes it at ff and tt 100 C. (Until issue 40 the avens_s10 and avens_s12 files at ff,
-tt -40 C and tt 100 C were those of an older characterization, with five-point axes of 4x steps, on which
-inv_1/2/4/8, nand2_1/2 and oai21_1 missed by 10-14% at tt 100 C and were `dont_use` there; they are regenerated
-now.) The tri-state inverter's enable arc misses it: EN->Z cell_rise at tt 100 C by 12.0% (avens_s8), 33.3%
-(avens_s10) and 39.8% (avens_s12), and at ff by 65.9% (avens_s8) and 48.5% (avens_s12), so `tinv` is `dont_use`
-in those five files, with the arc and its numbers.
+The characterizer's self check (see "Timing views") decides the rest. In the committed files it makes one
+cell `dont_use`, the tri-state inverter, whose enable arc its fresh tables miss between grid points, in these
+five files, each with the arc and its numbers in the cell's Liberty comment (`tests/test_readme.py` compares
+this table with the comments of every committed Liberty file, of every library and corner):
+
+| Liberty file | cell | arc | simulated | interpolated | miss |
+|---|---|---|---|---|---|
+| `avens_s8__ff_025C_0v50.lib` | tinv | EN->Z cell_rise | 2.42 ns | 4.015 ns | 65.9% |
+| `avens_s8__tt_100C_0v50.lib` | tinv | EN->Z cell_rise | 6.123 ns | 5.389 ns | 12.0% |
+| `avens_s10__tt_100C_0v50.lib` | tinv | EN->Z cell_rise | 8.72 ns | 5.817 ns | 33.3% |
+| `avens_s12__ff_025C_0v50.lib` | tinv | EN->Z cell_rise | 9.226 ns | 4.751 ns | 48.5% |
+| `avens_s12__tt_100C_0v50.lib` | tinv | EN->Z cell_rise | 10.6 ns | 6.384 ns | 39.8% |
+
+No other cell of a committed file is `dont_use` by it. inv_1/2/4/8, nand2_1/2 and oai21_1 have timing in every
+tt 100 C file: until issue 40 the avens_s10 and avens_s12 files at ff, tt -40 C and tt 100 C were those of an
+older characterization, with five-point transition axes of 4x steps, on which those seven cells missed by 10-14%
+at tt 100 C and were `dont_use` there; on the regenerated files' nine-point axes (2x steps) they pass.
 
 **Vmin** (`make vmin`, `avens/vmin.py`): per logic cell of `avens_s8` and for the kit's `fa_1`, `xor2_1` and
 `maj3_1` (their own layout, extracted the same way), the lowest VDD in 10 mV steps at which every vector of
@@ -725,9 +745,11 @@ netgen report), `sta/` (per corner: SDC, script, log), `rtl/` (Icarus), `pex/`, 
   pwell (122/16), as Magic reads them.
 - Devices: `sky130_fd_pr__nfet_01v8_lvt` under LVTN, and `sky130_fd_pr__pfet_01v8`. There is no `areaid.sc`.
 - Cells contain no taps. The `tap` cell of each slice ties the n-well to VPWR and the substrate to VGND.
-- Cells wider than 14 um (none today) meet their mirror through a tap in the abutment array.
-  Without it, the diffusion next to the abutment would sit beyond the kit's 15 um latch-up distance from
-  both taps. A placer must do the same.
+- Cells wider than 14 um (`assemble.LU_ABUT`, the kit's 15 um latch-up distance less 1 um) meet their
+  mirror through a tap in the abutment array, and have a tap on each side in the random rows. Today these are
+  `fa_ptl8` (15.64 um) and `fa_ptl8r` (25.30 um), in every library (`tests/test_readme.py` compares this list
+  with every committed LEF). Without the tap, the diffusion next to the abutment would sit beyond the kit's
+  15 um latch-up distance from both taps. A placer must do the same.
 - **Abutment: implants, LVTN and n-well are the same at every cell edge and rail.** Every cell (logic,
   fill and tap) draws nsdm and LVTN from its VGND edge and psdm to its VPWR edge, full width, so across a
   shared rail and beside any neighbour like layers meet along an edge, never only at a corner (the
