@@ -218,8 +218,8 @@ stacks: $(PY)
 
 stack-results: $(STACK_RESULTS)
 
-# make test builds the failing stacks of FAILING_SLICES only (avens_s8: about 7 CPU-minutes; all three
-# slices would add 14 more, which 2 cores cannot fit in SPEC 9's hour); the others stay rows of
+# make test builds the failing stacks of FAILING_SLICES only (avens_s8; their CPU time is the job s column of
+# reports/stacks.md: all three slices would triple it, which 2 cores cannot fit in SPEC 9's hour); the others stay rows of
 # reports/not_met.md ("not built in this run") until they run.  make stacks-failing builds every slice.
 FAILING_SLICES ?= avens_s8
 .PHONY: stack-failing-results

@@ -98,6 +98,7 @@ def main(argv):
         return 0
     if cmd == "views":
         from .corners import CORNERS, PROOF, model
+        from . import report
         from .export import liberty, verilog
         from .slices import get_slice
         corners = PROOF
@@ -111,6 +112,7 @@ def main(argv):
                     if liberty.lib_path(lib, corner).exists():
                         print(liberty.update(lib, corner, cells).relative_to(liberty.ROOT))
                 print(verilog.write(lib).relative_to(liberty.ROOT))
+            print(report.refresh_liberty_per_corner().relative_to(liberty.ROOT))
             return 0
         if args[:1] == ["--corners"]:            # views --corners C... -- SLICE...: the Liberty at those corners only
             if "--" not in args:
@@ -128,6 +130,7 @@ def main(argv):
                 print(verilog.write(lib).relative_to(liberty.ROOT))
         if corners == PROOF:
             print(liberty.report(args).relative_to(liberty.ROOT))
+        print(report.refresh_liberty_per_corner().relative_to(liberty.ROOT))
         return 0
     if cmd == "longchannel":
         from . import longchannel

@@ -267,13 +267,53 @@ def _verdict(sims, corner):
     return txt
 
 
+def liberty_per_corner(slices=None):
+    """The "Liberty per corner" section of reports/corners.md (lines): what each committed Liberty file of the
+    slices holds at every corner, read from the files (not from this build's tables), so a test can hold the
+    committed report to the committed files."""
+    from liberty.parser import parse_liberty
+    from .corners import EXTRA, PROOF
+    from .export.liberty import dont_use, lib_path
+    rows = ["## Liberty per corner", "",
+            "A cell failing its proof, or its simulation at a corner, is in that corner's Liberty with `dont_use` and why.", "",
+            "| slice | corner | file | cells with timing | dont_use |", "|---|---|---|---|---|"]
+    for lib in slices or tuple(SLICES):
+        for c in PROOF + EXTRA:
+            path = lib_path(lib, c)
+            if not path.exists():
+                rows.append(f"| {lib} | {c} | `{path.name}` (none) | - | - |")
+                continue
+            bad = [name.split("__", 1)[1] for name in dont_use(path)]
+            timed = sum(any(p.get_groups("timing") for p in g.get_groups("pin"))
+                        for g in parse_liberty(path.read_text()).get_groups("cell"))
+            rows.append(f"| {lib} | {c} | `{path.name}` | {timed} | {', '.join(bad) or '-'} |")
+    return rows
+
+
+def with_liberty_per_corner(text):
+    """reports/corners.md's text with its "Liberty per corner" section as the committed files hold now (the
+    simulation tables before it and the Vmin table after it as they were)."""
+    lines = text.splitlines()
+    start = lines.index("## Liberty per corner")
+    end = next((k for k in range(start + 1, len(lines)) if lines[k].startswith("## ")), len(lines))
+    tail = [""] + lines[end:] if end < len(lines) else []
+    return "\n".join(lines[:start] + liberty_per_corner() + tail) + "\n"
+
+
+def refresh_liberty_per_corner():
+    """Rewrite only the "Liberty per corner" section of reports/corners.md (views calls it after it rewrites
+    a Liberty file; make corners writes the whole report)."""
+    path = ROOT / "reports" / "corners.md"
+    path.write_text(with_liberty_per_corner(path.read_text()))
+    return path
+
+
 def corners(*slices):
     """reports/corners.md: every cell x slice x corner verdict of the extracted simulation (tt and ss from
     result.json, the proof; ff 25 C, tt -40 C and tt 100 C from corners.json), what each corner's Liberty
     holds, and the Vmin table if `make vmin` has run."""
     from .cells import function
     from .corners import CORNERS, EXTRA, PROOF
-    from .export.liberty import dont_use, lib_path
     slices = slices or tuple(SLICES)
     shown = PROOF + EXTRA
     names = [f"{c} ({CORNERS[c][0]} {CORNERS[c][1]} C)" for c in shown]
@@ -306,20 +346,7 @@ def corners(*slices):
                 count[c][1] += v.startswith("**FAIL")
             rows.append(f"| {lib} | {cell} | " + " | ".join(cols) + " |")
     rows += ["", "Failing cell-slices per corner: " + ", ".join(f"{c} {n[1]} of {n[0]}" for c, n in count.items()) + ".", "",
-             "## Liberty per corner", "",
-             "A cell failing its proof, or its simulation at a corner, is in that corner's Liberty with `dont_use` and why.", "",
-             "| slice | corner | file | cells with timing | dont_use |", "|---|---|---|---|---|"]
-    from liberty.parser import parse_liberty
-    for lib in slices:                        # what each committed Liberty holds (not this build's tables)
-        for c in shown:
-            path = lib_path(lib, c)
-            if not path.exists():
-                rows.append(f"| {lib} | {c} | `{path.name}` (none) | - | - |")
-                continue
-            bad = [name.split("__", 1)[1] for name in dont_use(path)]
-            timed = sum(any(p.get_groups("timing") for p in g.get_groups("pin"))
-                        for g in parse_liberty(path.read_text()).get_groups("cell"))
-            rows.append(f"| {lib} | {c} | `{path.name}` | {timed} | {', '.join(bad) or '-'} |")
+             *liberty_per_corner(slices)]
     from .vmin import RESULT, table
     if RESULT.exists():                     # make vmin's measured rows (it owns reports/vmin.json)
         rows += ["", table(json.loads(RESULT.read_text())).rstrip()]

@@ -185,3 +185,61 @@ def test_a_name_the_readme_gets_wrong_is_caught():
         ["characterize.self_chek"]
     assert named_missing(text.replace("tests/test_libbench.py", "tests/test_libbenchx.py", 1)) == \
         ["tests/test_libbenchx.py"]
+
+
+# ---------------------------------------------------------------- the bench's counts
+def _table(text, head):
+    """The rows (lists of cells) of the markdown table under the header line head (indented or not)."""
+    lines = text.splitlines()
+    at = [k for k, x in enumerate(lines) if x.strip() == head]
+    assert len(at) == 1, f"README has {len(at)} tables headed {head}"
+    rows = []
+    for x in lines[at[0] + 2:]:
+        if not x.strip().startswith("|"):
+            break
+        rows.append([c.strip() for c in x.strip().strip("|").split("|")])
+    return rows
+
+
+def readme_bench_counts(text=None):
+    text = README.read_text() if text is None else text
+    rows = _table(text, "| entry | values compared | outside the tolerance |")
+    return {r[0]: (int(r[1]), int(r[2])) for r in rows}
+
+
+def report_bench_counts(text):
+    """{entry: (compared, missed)} summed over the libraries and corners of reports/libcheck.md's table."""
+    out = {}
+    for lib, corner, entry, n, miss, _ in _table(text, "| library | corner | entry | compared | missed | worst ratio |"):
+        a, b = out.get(entry, (0, 0))
+        out[entry] = (a + int(n), b + int(miss))
+    return out
+
+
+def test_the_bench_counts_are_the_reports():
+    """reports/libcheck.md is rewritten by every CI run's bench (make test); the README's counts must follow."""
+    got = report_bench_counts((ROOT / "reports" / "libcheck.md").read_text())
+    assert got and readme_bench_counts() == got, (readme_bench_counts(), got)
+
+
+def test_a_bench_count_off_by_one_is_caught():
+    text = README.read_text()
+    row = "| rise/fall_transition | 3024 | 54 |"
+    got = report_bench_counts((ROOT / "reports" / "libcheck.md").read_text())
+    for bad in ("| rise/fall_transition | 3024 | 55 |", "| rise/fall_transition | 3023 | 54 |"):
+        assert readme_bench_counts(text.replace(row, bad)) != got
+    assert readme_bench_counts(text.replace(row + "\n", "")) != got
+
+
+# ---------------------------------------------------------------- reports/corners.md: what each Liberty holds
+def test_corners_report_says_what_each_committed_liberty_holds():
+    """The README points to reports/corners.md for what each Liberty holds; make corners writes it, but a file
+    regenerated after it (issue 45: avens_s8 tt -40 C and tt 100 C) left it naming dfxtp_1 and fa_ptl8r
+    dont_use where the committed files time them.  Its "Liberty per corner" section must be what the
+    committed files hold now (python -m avens views rewrites it with the Liberty), and a row off is caught."""
+    from avens.report import with_liberty_per_corner
+    text = (ROOT / "reports" / "corners.md").read_text()
+    assert with_liberty_per_corner(text) == text, "reports/corners.md names other dont_use cells than the Liberty"
+    row = next(x for x in text.splitlines() if x.startswith("| avens_s8 | tt_100C | `"))
+    bad = text.replace(row, row.replace(", fa_ptl8,", ", fa_ptl8, fa_ptl8r,"))
+    assert bad != text and with_liberty_per_corner(bad) != bad

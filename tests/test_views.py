@@ -176,9 +176,17 @@ def test_opensta_reads_liberty_and_times_a_chain(lib, corner, work):
     assert "data arrival time" in out and "u3" in out, out
 
 
-def test_verilog_equals_models(work):
-    """Every library module behaves as its per-cell model on all input vectors (Icarus)."""
-    lib = "avens_s8"
+VERILOG_LIBS = sorted(p.name for p in (ROOT / "libs").iterdir() if (p / "verilog" / f"{p.name}.v").exists())
+
+
+def test_every_library_has_its_verilog():
+    from avens.slices import ALL
+    assert VERILOG_LIBS == sorted(ALL), VERILOG_LIBS
+
+
+def model_mismatches(lib, path, work):
+    """Icarus: every module of the library Verilog at path against its per-cell model on all input vectors;
+    the lines it prints (MISMATCH ..., then ERRORS <n>)."""
     tb = ["`timescale 1ns/1ps", "module tb;", "  integer errs = 0;"]
     body = []
     for k, cell in enumerate(CELLS):
@@ -195,11 +203,32 @@ def test_verilog_equals_models(work):
     tb += ["  integer i;", "  initial begin"] + body + ['    $display("ERRORS %0d", errs);', "    $finish;", "  end", "endmodule"]
     (work / "tb.v").write_text("\n".join(tb) + "\n")
     models = [str(ROOT / "models" / f"{c}.v") for c in CELLS]
-    r = subprocess.run(["iverilog", "-o", str(work / "tb.vvp"), str(work / "tb.v"), str(verilog.path(lib)), *models],
+    r = subprocess.run(["iverilog", "-o", str(work / "tb.vvp"), str(work / "tb.v"), str(path), *models],
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     r = subprocess.run(["vvp", "-n", str(work / "tb.vvp")], capture_output=True, text=True)
-    assert "ERRORS 0" in r.stdout, r.stdout[-2000:]
+    return [x for x in r.stdout.splitlines() if x.startswith(("MISMATCH", "ERRORS"))]
+
+
+@pytest.mark.parametrize("lib", VERILOG_LIBS)
+def test_verilog_equals_models(lib, work):
+    """Every module of every committed library Verilog (the goal libraries too) behaves as its per-cell model
+    on all input vectors (Icarus), and Yosys reads the file, specify blocks included."""
+    r = subprocess.run(["yosys", "-q", "-p", f"read_verilog -specify -lib {verilog.path(lib)}"], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr[-2000:]
+    assert model_mismatches(lib, verilog.path(lib), work) == ["ERRORS 0"]
+
+
+def test_a_wrong_module_is_caught(work):
+    """A copy of the avens_s12n Verilog with maj3 made an AND of its three inputs (issue 42's damage (c)):
+    the three vectors with two inputs high differ, and nothing else."""
+    lib = "avens_s12n"
+    text = verilog.path(lib).read_text()
+    bad = re.sub(r"(module avens_s12n__maj3 .*?assign X = ).*?;", r"\1A & B & C;", text, count=1, flags=re.S)
+    assert bad != text
+    (work / "bad.v").write_text(bad)
+    got = model_mismatches(lib, work / "bad.v", work)
+    assert got[-1] == "ERRORS 3" and all(x.startswith("MISMATCH maj3 X ") for x in got[:-1]), got
 
 
 def _yosys_map(lib, work, top, registers=False):
@@ -231,9 +260,6 @@ def test_yosys_maps_onto_the_library_and_icarus_agrees(lib, work):
     """Yosys maps tests/cases/add4x.v with abc -liberty onto the slice library; the mapped netlist with
     the library's Verilog equals the RTL on all 2^10 input vectors."""
     mapped, _ = _yosys_map(lib, work, "add4x")
-    # Yosys reads the library Verilog too, specify blocks included
-    r = subprocess.run(["yosys", "-q", "-p", f"read_verilog -specify -lib {verilog.path(lib)}"], capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr[-2000:]
     rtl = (ROOT / "tests/cases/add4x.v").read_text().replace("module add4x", "module add4x_rtl")
     (work / "rtl.v").write_text(rtl)
     (work / "tb.v").write_text("""`timescale 1ns/1ps
@@ -326,9 +352,9 @@ endmodule
 
 @pytest.mark.parametrize("cell", SEQ)
 def test_setup_hold_with_resistors_shorted(cell, work):
-    """The setup/hold bisection runs on the extraction with its resistors shorted (capacitances kept):
-    at the fastest transitions (avens_s8, tt, D rising) both constraints are within 5% (or 2 bisection
-    steps) of those on the full R+C extraction."""
+    """The setup/hold bisection (which the characterizer runs on the full R+C extraction) on the extraction
+    with its resistors shorted (capacitances kept): at the fastest transitions (avens_s8, tt, D rising) both
+    constraints are within 5% (or 2 bisection steps) of those on the full R+C extraction."""
     from avens.sequential import rshort_check
     full, short = rshort_check(cell, "avens_s8", "tt", work)
     for a, b in zip(full, short):

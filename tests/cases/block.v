@@ -25,7 +25,8 @@ module blk_cells (input clk, input [3:0] a, input [3:0] b, input cin, input sel,
     wire hi, lo;
     LIB__tieh u_hi (.HI(hi));
     LIB__tiel u_lo (.LO(lo));
-    // reduced swing, each output through schmitt_buf (one through schmitt_inv)
+    // reduced swing, each output through schmitt_buf, fa_ptl8's through schmitt_buf_hl / _lh (matched to
+    // its weak levels), one through schmitt_inv
     wire [10:0] w;
     LIB__fa_serf   u_serf  (.A(a[1]), .B(b[1]), .CIN(cin),  .SUM(w[0]),  .COUT(w[1]));
     LIB__fa_ptl8   u_ptl8  (.A(a[2]), .B(b[2]), .CIN(cin),  .SUM(w[2]),  .COUT(w[3]));

@@ -39,7 +39,9 @@ To build the comparison with the kit's cells (after the main job): `make compare
 the same walk (issue 25): for each adder with timing, the energy per vector VDD delivers beside what a
 timer books from the committed Liberty (internal power at the bench's transition and 5 fF, C V^2 / 2 per
 output toggle, each state's leakage for a period; `avens.compare.tour_energy`), goal within 20%; a miss
-is a not-met row and `tests/test_compare.py` checks the table is current.
+is a not-met row and `tests/test_compare.py` checks that the table's Liberty column is what the committed
+Liberty books now and that every adder with timing has a row (the VDD column is the walk's own simulation,
+not re-run by the test).
 A 4-bit ripple of an adder's extraction (COUT to CIN, levels and carry delay): `python -m avens ripple fa_tgh21 avens_s8`.
 To run the damaged-copy suite alone: `make mutations`. It writes `reports/mutations.md` and fails if any damaged copy passes.
 To place, route and sign off the block of each slice: `make blocks` (`reports/blocks.md`; `make test` runs it).
@@ -87,7 +89,7 @@ To place, route and sign off the block of each slice: `make blocks` (`reports/bl
    - li1 shapes of one net that face each other closer than li.3 are filled; a notch of one polygon
      is a spacing error too.
    - Every cell is on generator v2 (generator v1, one slot per column, is gone; `reports/comparison.md`
-     gives every cell's area now and under v1). Dense cells leave the router room by their token order:
+     gives every cell's area now and, for the cells v1 had, under v1). Dense cells leave the router room by their token order:
      `fa_mirror28` (18 columns) puts COUT and SUM at the cell edges, shares one pad between two A gates
      at a rail contact, and keeps one empty column beside the pad of the sum's COUT_b gate, where COUT_b
      comes down from above the p row without crossing the input trunks.
@@ -116,7 +118,8 @@ To place, route and sign off the block of each slice: `make blocks` (`reports/bl
    stretch slices give it all to the n-well side, where the pfet row cannot use it). Their cells do not
    abut cells of the stretch libraries. There is no `avens_s10n`: the 3.40 um rows (1.02 um n, 1.315 um p)
    hold no recipe's fold at the same total widths on the 5 nm grid.
-   - **narrow**: a recipe may state a fold (`narrow()` in `inv.py`, `nand2.py`, `xor3t.py`, `fa_ptl.py`):
+   - **narrow**: a recipe may state a fold (`narrow()` in `inv.py`, `nand2.py`, `fa_ptl.py`; the last
+     folds the ptl10 and gdi12 adders' XORs with `folded()` of `xor3t.py`):
      the fewest fingers that hold the same total width in the rows the slice leaves (`compact.rooms`).
      The folded rows are placed and routed by generator v2 on the target slice (a y compaction cannot
      remove columns); `avens_s12n` puts its generator pads 30 nm under the pad track, so that a 2.0 um
@@ -173,8 +176,8 @@ and must equal their groups in the committed files; after `make`, the whole file
 (numbers at 4 significant digits: two numbers are equal when they round to the same four significant digits or are one unit of the fourth digit apart, the larger number's unit; every other character must be equal. One function makes every such comparison, `liberty.same_at_4_digits`; tests/test_views.py tries it on issue 41's case `tests/fixtures/c-lib-compare` in both orders and just inside and past its limit at values of every size; a failure names the first numbers that differ, `liberty.differences`). The equality holds on any host and in any folder because the extraction a characterization reads is one text for one layout: Magic writes the same parasitics under other names, in another order and with a capacitor's two nodes either way round depending on where the build lies, so the extraction wrapper (`magic.in_fixed_order`) puts each R's and C's nodes in name order, sorts the element lines and renumbers the parasitics (a dlxtp_1 built under another folder had differed in 7 power values at tt and 34 at ss, the node order changing the equation order; `tests/test_characterize.py` shuffles, renames and turns round a built extraction and must get its text back). In a run that did not characterize every cell of a file (CI), that
 comparison is a row of `reports/not_met.md` until it runs. The characterizer applies an off-grid test to its
 own fresh tables (`characterize.self_check`): a cell whose tables miss its own off-grid re-simulation by more
-than 10% gets no timing (`dont_use`, with the arc and the numbers in the Liberty comment and
-`reports/views.md`).
+than 10% gets no timing (`dont_use`, with the arc and the numbers in the Liberty comment and a row of
+`reports/not_met.md`; `reports/views.md` covers tt and ss only).
 
 ### The independent Liberty bench (issue 23)
 
@@ -239,24 +242,39 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   compared, the misses and the worst ratio; every miss with its numbers). Every miss is a row of the not-met
   list (one per Liberty file, cell and entry type, with the worst value); files not benched in the run are
   rows too. `tests/test_libbench.py` builds damaged Liberty copies, each caught: a factor 2 on each entry
-  type, rise and fall swapped on one arc, a sense flipped, the `when` of xor2's two sense groups swapped, a
+  type, rise and fall swapped in one cell (every arc of nor2_1), a sense flipped, the `when` of xor2's two sense groups swapped, a
   sense group dropped, a best side state put where the worst belongs, a max limit replaced by a min, and a delay table scaled 0.5% past the tolerance on each side (caught) beside
   0.5% inside (passes); since issue 25 also tinv's disable arc dropped, its enable sense flipped (negative
   and non_unate), its disable delay doubled, and fa_mirror28's COUT rise_power doubled (a two-output arc).
 
-- **What the bench finds since issue 25** (avens_s8/s10/s12 at tt and ss, `reports/libcheck.md`):
-  internal power 2292 values compared, none outside 20% (688 before issue 25: the static current in the
-  window, a held input's coupling booked to the supply, a two-output edge split evenly, dfxtp_1's 3x);
-  leakage 942, none (with the flip-flop's and latch's stored value); setup/hold 192, pulse widths 18,
-  min_period 6, limits 588, senses and types 600 (tinv's disable arcs included): none. Delays 3060, 4
-  outside 10%: fa_tg20 A->COUT cell_rise at avens_s12 tt (0.899 between grid points, as before) and tinv's
-  disable cell_fall at ss between its two slowest transitions (0.89: the released-high delay is 650 ns at
-  3840 ns and 409 at 7680, and a straight line between them misses the middle). Transitions 3024, 55
-  outside, all on the transmission-gate adders' outputs and all pessimistic (the real 20-80% transition
-  falls with the load and the monotonic table keeps the lighter load's value; issue 24). Pin capacitance
-  936, 6 outside (fa_tgh25 CIN, 1.21x: the Liberty at 5 fF on the outputs, the bench at its first point's
-  3.2 fF). The comparison walk (`python -m avens compare-energy`): what a timer books from the Liberty is
-  0.998-1.004x the energy VDD delivers, every adder, slice and corner.
+- **What the bench finds since issue 25** (avens_s8/s10/s12 at tt and ss; the sums over the libraries and
+  corners of `reports/libcheck.md`, which `tests/test_readme.py` holds this table to):
+
+  | entry | values compared | outside the tolerance |
+  |---|---|---|
+  | cell_rise/cell_fall | 3060 | 4 |
+  | rise/fall_transition | 3024 | 54 |
+  | internal_power | 2292 | 0 |
+  | leakage_power | 942 | 0 |
+  | pin capacitance | 936 | 6 |
+  | setup/hold | 192 | 0 |
+  | min_pulse_width | 18 | 0 |
+  | min_period | 6 | 0 |
+  | max_transition/max_capacitance | 588 | 0 |
+  | timing_sense/timing_type | 600 | 0 |
+
+  Internal power had 688 misses before issue 25 (the static current in the window, a held input's coupling
+  booked to the supply, a two-output edge split evenly, dfxtp_1's 3x); leakage includes the flip-flop's and
+  latch's stored value, senses and types tinv's disable arcs. The delay misses: fa_tg20 A->COUT cell_rise at
+  avens_s12 tt (0.899 between grid points, as before) and tinv's disable cell_fall at ss in each slice,
+  between its two slowest transitions (0.885-0.89: the released-high delay is 650 ns at 3840 ns and 409 at
+  7680, and a straight line between them misses the middle). The transition misses are all on the
+  transmission-gate adders' outputs (fa_tg20, fa_tgh21, fa_tgh25) and all pessimistic, up to 1.32x (the real
+  20-80% transition falls with the load and the monotonic table keeps the lighter load's value; issue 24).
+  The pin capacitance misses are fa_tgh25 CIN in avens_s8, 1.21x at tt and 1.22x at ss (the Liberty at 5 fF
+  on the outputs, the bench at its first point's 3.2 fF). The comparison walk (`python -m avens
+  compare-energy`, `reports/comparison.md`): what a timer books from the Liberty is 0.998-1.005x the energy
+  VDD delivers, every adder, slice and corner.
 - **Characterizer** (`avens/characterize.py`, `python -m avens char CELL SLICE CORNER`): our own,
   on ngspice, from the Magic R+C extraction. CharLib and lctime were considered and not used: both
   drive one simulation per table point (or per arc) through their own netlist wrappers, which at
@@ -302,7 +320,7 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   capacitance** (`pin_capacitance`): the charge the input's ideal source delivers over its edge's window
   (static current before and after the ramp's middle excluded) / VDD, every output at the spec's 5 fF,
   the largest over the states; a transmission-gate input charges what it passes to as well (fa_tgh25
-  CIN: 10.5 fF, an inverter input 2-4 fF). Measured at the tables' largest load instead (30 fF on every
+  CIN: 10.1 fF in avens_s8 tt, where inv_1's input is 1.8 fF and inv_8's 13.1 fF). Measured at the tables' largest load instead (30 fF on every
   output, 35 fF for that CIN), OpenSTA put `rca4_fa_tgh25`'s carry chain at 2.1x its simulation.
 - **Time points**: forced across each input ramp (10 per ramp) and after its middle at a spacing of
   20% of the time since it, and the output crossings are read on a monotone cubic through the samples.
@@ -345,19 +363,24 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   committed (`liberty.update`; tested). It refuses a cell not characterized at a corner the slice has a file for.
 - **Checks** (`tests/test_views.py`): every committed Liberty file, of every library (the goal libraries
   too) and corner, has the shape the characterizer writes (`liberty.shape_faults`, issue 40): the corner's
-  nine transitions and five loads in every template and table, no `non_unate` group but a clock edge's, no
+  nine transitions and five loads in every delay, transition and power template and table (a setup/hold
+  table on the two constraint transitions, a 1-D table on transitions alone), no `non_unate` group but a clock edge's, no
   delay or transition row that falls with the load (`gates.grows_with_load`); the writer refuses to write
   a file that has one (`views --cells` into a file of an older characterization's axes stops with one line:
   characterize the corner again and write the whole file), and issue 40's case
-  (`tests/fixtures/c-lib-tables/check_tables.py`) runs on the committed files; every LEF macro is a Liberty cell with the same pins and area;
-  OpenSTA reads every Liberty without a warning and times a chain of cells (`tests/cases/chain.v`);
-  the library Verilog equals the per-cell models on every vector (Icarus) and Yosys reads it
-  (`read_verilog -specify`); Yosys maps `tests/cases/add4x.v` with `abc -liberty` onto each slice
-  and Icarus finds the mapped netlist equal to the RTL on all 1024 vectors.
+  (`tests/fixtures/c-lib-tables/check_tables.py`) runs on the committed files; every LEF macro is a
+  Liberty cell with the same pins and area, and OpenSTA reads every Liberty without a warning and times a
+  chain of cells (`tests/cases/chain.v`), in every file of avens_s8, avens_s10 and avens_s12 here and in
+  the goal libraries' tt and ss files in `tests/test_retarget.py`; the Verilog of every library (the goal
+  libraries too) equals the per-cell models on every vector (Icarus; a copy with avens_s12n's maj3 made an
+  AND fails on its three vectors) and Yosys reads it (`read_verilog -specify`); Yosys maps
+  `tests/cases/add4x.v` with `abc -liberty` onto avens_s8, avens_s10 and avens_s12 and Icarus finds the
+  mapped netlist equal to the RTL on all 1024 vectors.
 - **Between table points**: the characterizer's own off-grid check, `characterize.self_check`, runs inside
   every combinational characterization (`characterize.run`; the flip-flop and latch have none). Every arc
   of the cell is re-simulated at one point between the 2nd and 3rd transition and the 3rd and 4th load of
-  that corner, and must land within 10% of the fresh tables' bilinear interpolation, or the cell is
+  that corner, and its cell_rise and cell_fall (the delays; transitions and power are the bench's) must
+  land within 10% of the fresh tables' bilinear interpolation, or the cell is
   `dont_use` in that corner's Liberty. In CI it runs on the cells of `CI_CELLS` in avens_s8, at all five
   corners; `make` and `make corners` apply it to every cell they characterize. Its 10% limit is tried just
   inside and just past in `tests/test_gates.py` (gate `spot`), and `tests/test_characterize.py` runs it on
@@ -393,9 +416,10 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   transition x clock transition, the smallest and largest of the table's transitions).
   - **Power as a timer adds it** (issue 25; OpenSTA adds an input pin's `internal_power` on each of its
     edges and an arc's on each output edge): the clock and D pins carry `internal_power` of their own (1-D
-    on the clock's or D's transition, template `pin_energy_9`): a clock rise that leaves Q (0.63 fJ at
-    avens_s8 tt), a clock fall (2.45 fJ, the mean of its states), a D edge that does not move Q; the
-    clock-to-Q arc holds the rest of the edge that moves Q (1.75 fJ in all: 0.64 pin + 1.12 arc; it was
+    on the clock's or D's transition, template `pin_energy_9`): a clock rise that leaves Q (0.65 fJ at
+    avens_s8 tt, at the middle transition), a clock fall (2.47 fJ, the mean of its states), a D edge that
+    does not move Q; the clock-to-Q arc holds the rest of the edge that moves Q (1.76 fJ in all at the table's
+    middle point: 0.65 pin + 1.11 arc; it was
     booked at 5.0 before, 3x the bench's). Static current is excluded through charge meters (a current
     read at one instant picked up the ramp's displacement current and the integrator's ringing).
   - **Leakage per stored value**: a `when` for every state of the inputs and of `IQ` (flip-flop 8, an open
@@ -426,7 +450,8 @@ simulated clock cycles).
   hand-instantiates every logic cell of the library (cell names `LIB__<cell>`, given the slice's prefix
   by the flow), a `dfxtp_1` on the end of the full-swing chain and a `dlxtp_1` (transparent while `clk`
   is high) behind it included. Reduced-swing outputs leave the block through `schmitt_buf` (one through
-  `schmitt_inv`).
+  `schmitt_inv`); fa_ptl8's and fa_ptl6's, a weak low or a weak high, through `schmitt_buf_hl` and
+  `schmitt_buf_lh`.
 - **Place and route** (`flow/block.tcl`, plain OpenROAD Tcl, wrapped by `avens/verify/openroad.py`
   `place_route`): the kit's tech LEF and `lef/<slice>.lef`, `initialize_floorplan` on the slice SITE
   (rows alternately N / FS, sharing rails), `tapcell` with the slice `tap` every 14 um (the latch-up
@@ -457,7 +482,8 @@ simulated clock cycles).
   edges and the load from it, `avens/verify/sta.py` writes each corner's SDC from it, `sta/sta_<corner>.sdc`,
   and OpenSTA reads that with `read_sdc`; `tests/test_constraints.py` compares every value with the SDC and
   SPEF files the last block run wrote, the committed Liberty headers of avens_s8, avens_s10, avens_s12,
-  this table and SPEC, and catches a copy with any one value off). The Liberty rows are what the characterizer
+  this table, and SPEC 4.3 as the flow holds it (`checks.LOAD`, `corners.PROOF`; SPEC's text is not read),
+  and catches a copy with any one value off). The Liberty rows are what the characterizer
   writes (Timing views: Indices, Thresholds); the constraints file states them, it does not set them.
 
   | constraint | tt | ss | where it comes from |
@@ -515,7 +541,9 @@ capacitance) the transmission-gate adders' STA moved from optimistic to just abo
 What fails (`FAILING`; `make stacks-failing` builds them in every slice, `make test` in avens_s8 only (the
 other two would add CPU-minutes to CI; until they run they are rows of the not-met list), `reports/stacks.md` and
 `reports/not_met.md` list each with its measured reasons, and `tests/test_stacks.py` keeps one there only
-while it still fails). All of them are DRC-clean in both decks and match LVS in all three slices; what fails is timing:
+while it still fails). In avens_s8, where CI builds them, all of them are DRC-clean in both decks and match LVS
+(`reports/stacks.md`; avens_s10 and avens_s12 are rows of the not-met list until `make stacks-failing` runs
+there); what fails is timing:
 
 - `rca4_fa_tgh21`: CIN is a transmission-gate input and COUT a transmission-gate mux output, so the ripple is
   four gates in series with no restoring stage (one RC network). It was 1.43 / 1.34x OpenSTA's sum of four
@@ -539,44 +567,29 @@ avens_s8, 0.5 V, the cell bench; the table is in `reports/stacks.md`): area 68.8
 an rca4 of 26.22 x 10.88 um (285 um^2 at avens_s8, 2.9x `rca4_fa_mirror28`) at 2.2 pJ per add at tt
 (`rca4_fa_mirror28`: 9.5 fJ).
 
-Run time per stack job (`python -m avens stack`, wall seconds, three jobs at a time on this 8-core machine at a
-load of 10-11, 2026-12-16; the `job s` column of `reports/stacks.md`), avens_s8 / s10 / s12:
-
-| stack | s8 | s10 | s12 | in `make stacks` |
-|---|---|---|---|---|
-| rca4_fa_mirror28 | 62 | 66 | 65 | yes |
-| csa4_fa_mirror28 | 45 | 48 | 45 | yes |
-| csa4_fa_tgh21 | 33 | 35 | 34 | yes |
-| rca4_fa_tgh21 | 41 | 43 | 44 | no (fails) |
-| rca4_fa_tg20 | 42 | 44 | 46 | no (fails) |
-| csa4_fa_tg20 | 32 | 34 | 34 | no (fails) |
-| rca4_fa_ptl8r | 174 | 174 | 189 | no (fails) |
-| csa4_fa_ptl8r | 126 | 120 | 115 | no (fails) |
-| kit fa_1 chain, 1.8 V / 0.5 V | 46 / 61 | | | yes |
-
-`make stacks` is now 11 jobs (2 kit chains, 3 stacks x 3 slices): 538 s of job time, about 4.5 min on two
-free cores, 50 s more than before `csa4_fa_tgh21` joined. The failing stacks (`make stacks-failing`) are
-1258 s of job time, `fa_ptl8r` 898 s of it (3 min per rca4 and 2 min per csa4: its vectors are 10x longer
-than the others', and the steps per vector are the same, so the time is in the slower transients). `make test`
-builds those of avens_s8 (about 7 CPU-minutes); all three slices would add about 7 min more on 2 cores, which
-the CI budget (52.4 min measured, "Run time") does not have. `make -j3` of all 25 jobs from nothing here took 9.4 min wall and 21.8 min of CPU (22
-jobs) plus 3.0 min wall for the last three. `make stacks STACK_SLICES=avens_s8` builds one slice.
+Run time per stack job (`python -m avens stack`, wall seconds): the `job s` column of `reports/stacks.md`, as the
+last run that wrote it measured them (they move with the host's load; `fa_ptl8r`'s are the longest, its vectors
+10x longer than the others' at the same steps per vector). `make stacks` is 23 jobs: the 7 passing stacks in
+each of the 3 slices and the 2 kit `fa_1` chains (1.8 V and 0.5 V); `make stacks-failing` is 9 (the 3 failing
+stacks x 3 slices), of which `make test` builds the 3 of avens_s8: the other 6 would not fit the CI budget
+("Run time"). `make stacks STACK_SLICES=avens_s8` builds one slice.
 
 ## Corners, Vmin and the long-channel option
 
 **Corners** (`avens/corners.py`, the one table of them). The proof (SPEC 4.3) is tt and ss at 25 C. Beside it,
-every cell of every slice is simulated from its extraction at **ff 25 C, tt -40 C and tt 100 C**
+every cell of avens_s8, avens_s10 and avens_s12 (not the goal libraries, which have tt and ss files only) is
+simulated from its extraction at **ff 25 C, tt -40 C and tt 100 C**
 (`python -m avens corners CELL SLICE`, `build/<slice>/<cell>/corners.json`) with SPEC 4.3's bounds at each
 (reduced-swing cells: 20% raw and 5% through the extracted `schmitt_buf`; Schmitt cells: hysteresis), and
 characterized into one Liberty per slice and corner, named as the kit names its views:
 `libs/<slice>/lib/<slice>__ff_025C_0v50.lib`, `__tt_n40C_0v50.lib`, `__tt_100C_0v50.lib`. A corner takes the
 vector periods and table transitions of its pace: ff and tt 100 C those of tt, tt -40 C ten times those of ss
-(at 0.5 V the pfet_01v8 is deep in subthreshold at -40 C: inv_1's worst delay is 1.7 us there against 0.28 us
+(at 0.5 V the pfet_01v8 is deep in subthreshold at -40 C: inv_1's worst delay is 1.77 us there against 0.28 us
 at ss). A cell that fails its proof or its simulation at a corner is `dont_use` in that corner's Liberty,
 with the reason; a tie cell too (`tieh` at tt -40 C holds 0.443 V under its stated load). `reports/corners.md` has every cell x slice x corner verdict, what each Liberty holds, and
 the Vmin table. `make corners` (after `make`) runs all of it.
 
-What CI runs of it (`make test`, target `ci-corners`): the extracted simulation of **every cell of `avens_s8`**
+What CI runs of it (`make test`, through `ci-views`, which holds `ci-corners`' targets): the extracted simulation of **every cell of `avens_s8`**
 at the three corners, and the characterization at the three corners of **`avens_s8` inv_1, nand2_1, xor2, xor_3t
 and schmitt_buf** (Makefile `CI_CELLS`; xor_3t is the reduced-swing case; `CI_SEQ`, the flip-flop and the latch, at tt and ss only). The tests check each verdict against its levels, that the
 Liberty of each of those cells equals its group in the committed file, that OpenSTA reads every committed
@@ -637,7 +650,7 @@ and shows LVS fails it against the schematic without the new L.
 | `avens/slices.py` | the slices as data: height, rails, n-well, implant and LVTN edges, device rows, gate-pad band, li1 pin tracks |
 | `avens/templates/` | laygo2 templates: nfet/pfet (W, L, fingers), poly and li1-met1 contacts, well/substrate taps |
 | `avens/layout.py` | the cell canvas: a laygo2 Design plus the moves a recipe needs (place, tie to a rail, pad a gate, strap, pin), and what the slice owns (rails, wells, implants, LVTN, NPC, outline) |
-| `avens/cells/` | one recipe per cell. One module serves the drives or variants of one function, e.g. `inv.py` for inv_1/2/4. `cells/__init__.py` lists the cells, their pin roles, vector periods and extra checks |
+| `avens/cells/` | one recipe per cell. One module serves the drives or variants of one function, e.g. `inv.py` for inv_1/2/4/8. `cells/__init__.py` lists the cells, their pin roles, vector periods and extra checks |
 | `avens/rows.py` | generator v2: interleaved slot rows, pad search, pin access, grid router |
 | `avens/compact.py` | the retargeting compactor, and the sizing decisions of the goal libraries (`decide`, `strong_scale`, `stacked`) |
 | `avens/sizes.py`, `schematics/sizes.json` | the sizes each goal library states for LVS, and the sized reference netlists |
@@ -651,7 +664,7 @@ and shows LVS fails it against the schematic without the new L.
 | `avens/sizing.py`, `avens/vdd.py` | the sizing bench (`make sizing`) and the VDD search of the reduced-swing cells (`make vdd`) |
 | `avens/export/gds.py` | GDS from the laygo2 objects, through gdstk |
 | `avens/export/lef.py`, `lef/` | LEF per slice library, generated from the layout by `make` and committed. Each slice has its own SITE. A pin is its whole net as a router may reach it: every li1, mcon and met1 shape connected to its label (li1 and met1 by touching, through mcon, and li1 to li1 through a gate's poly). The rails are met1; VPB/VNB are on nwell/pwell (the tap included); OBS holds only the other nets. `tinv` Z is `OUTPUT TRISTATE`. A check holds every LEF pin, both ways, and the OBS to the layout |
-| `avens/verify/openroad.py` | OpenROAD pin access on the committed LEF: `python -m avens pinaccess avens_s8 avens_s10 avens_s12` writes `reports/pinaccess.md` (per slice: cells, pins, pins without access, pins with fewer than two access points) and exits non-zero if any; `tests/test_pinaccess.py` asserts every pin has at least two |
+| `avens/verify/openroad.py` | OpenROAD pin access on the committed LEF: `python -m avens pinaccess avens_s8 avens_s10 avens_s12` writes `reports/pinaccess.md` (per slice: cells, pins, pins without access, pins with fewer than two access points) and exits non-zero if any; `tests/test_pinaccess.py` checks that every pin of every cell is counted in N and FS and that a cell with a pin short of two is FAIL in `reports/status.md` with the pin named (the two-point limit itself: `tests/test_gates_tools.py`) |
 | `avens/assemble.py` | the assemblies a cell is proven in: between two taps, the abutment array, and the seeded random rows (SPEC 4.1; `python -m avens abut SLICE [--seed N]`, `reports/abutment.md`) |
 | `avens/characterize.py` | NLDM characterization of a cell at a corner from its extraction, and its self check off the table grid |
 | `tb/libbench.py`, `tb/libbench_seq.py`, `tb/libbench/`, `avens/libcheck.py` | the independent Liberty bench (shares no code with the characterizer) and its runs over the library, `reports/libcheck.md` |
@@ -682,11 +695,12 @@ through the Schmitt buffer matched to its weak level (`FUNCTION[cell]["restore"]
 mechanism of each failure and the VDD at which it would pass are in `reports/swing.md`. `make test`
 (CI) runs the same build. It then tests that every cell is clean in DRC, LVS and originality, that
 every full-swing cell passes its simulation, that each reduced-swing verdict matches its measured
-levels, that gdi_f1 and gdi_f2 are restored by their variants and not by the other one
-(`tests/test_swing.py`), and that every damaged copy is caught.
+levels, that gdi_f1 and gdi_f2 are restored by their variants and that gdi_f2 is not restored by the
+other one, `schmitt_buf_hl` (`tests/test_swing.py`; gdi_f1 through `schmitt_buf_lh`, the other way round, is
+restored as well: measured at avens_s8 tt, 2026-12-19, and not a test), and that every damaged copy is caught.
 
-Pin access is part of a cell's verdict: `python -m avens pinaccess` (run by `make` and `make test` after
-the LEF) places each cell alone in OpenROAD, N and FS, and a pin it reaches at fewer than two points fails
+Pin access is part of a cell's verdict: `python -m avens pinaccess` (run by `make` after the LEF, and by
+`make test` on the committed LEF) places each cell alone in OpenROAD, N and FS, and a pin it reaches at fewer than two points fails
 the cell in `reports/status.md`, named. Today no cell does. `dfxtp_1` in `avens_s8` did: pin D had no
 access point (the master's output mq ran back over D's column on met1, the track above D, and left no
 room for OpenROAD's via1 pad). Both latch cores of the flip-flop are now mirrored, so mq stays between
@@ -705,12 +719,13 @@ side(s) on which a value fails, its kind and spec reference, and the function th
 `sim_sta_ok`, ...). Nothing else holds the number: the flow and the tests import it. `tests/test_gates.py`
 tries every judged gate 1 mV (a level), 0.1% (a ratio) or one (a count) inside its limit, which must pass,
 and as far past it, which must fail, on each side; `tests/test_gates_tools.py` runs the tool on a case at
-each side of a gate a tool applies: two li1 shapes at li.3 and 5 nm under it in both DRC decks (0 errors;
-Magic 2, KLayout 1), a pfet 0.9% and 1.1% off its schematic width in netgen (match; property error: the
+each side of a gate a tool applies: two li1 shapes at li.3 and 5 nm under it in both DRC decks (clean; the
+closer pair fails, every error li.3), a pfet 0.9% and 1.1% off its schematic width in netgen (match; property error: the
 kit's 1% of the two widths' mean), inv_1's diffusion 15.000 and 15.005 um from the tap's contact (Magic
-clean; one LU.2 and one LU.3), a pin with two and with one access point in OpenROAD, and ngspice's
-clock-limit condition 1 mV either side. `tests/test_libbench.py` catches a Liberty whose delays and
-transitions are 11% slow or 11% fast and passes one 9% off either way, and a max_capacitance below the
+clean; the farther fails on the latch-up rules only), a pin with two and with one access point in OpenROAD, and ngspice's
+clock-limit condition 1 mV either side. `tests/test_libbench.py` catches a Liberty whose delay and
+transition tables are 11% slow or 11% fast and passes one 9% off either way (inv_1's four tables in a copy of
+the avens_s8 tt file, judged at the points where the committed tables meet the bench within 0.5%), and a max_capacitance below the
 tables' smallest load. `reports/gates.md` (`python -m avens gates`) lists every gate, its limit and the
 tests at each side; a test checks that each one it names is collected. A tool past its time guard (a hung
 tool, never a pass mark) stops with one line naming the tool and its log.
@@ -775,7 +790,8 @@ netgen report), `sta/` (per corner: SDC, script, log), `rtl/` (Icarus), `pex/`, 
 
 **Retarget speed** (a benchmark, not a test: `make retarget` writes the seconds into `reports/retarget.md`;
 `tests/test_retarget.py` bounds the work by count, at most one placement routed and 16 y-graph solves per
-cell). Seconds per cell, the compactor's decision and layout from a cached source, this machine:
+cell, on five cell x goal-library pairs: fa_gdi12, fa_mirror28 in avens_s12s, fa_gdi12, inv_8 in avens_s12n,
+fa_tg20 in avens_s10s). Seconds per cell, the compactor's decision and layout from a cached source, this machine:
 
 | library | goal | slowest cell | seconds |
 |---|---|---|---|
@@ -786,7 +802,7 @@ cell). Seconds per cell, the compactor's decision and layout from a cached sourc
 
 Measured on this machine (8 cores, shared with other work), 2026-12-16:
 
-- **Main job** (`make -j7 results chars`: 42 cells x 3 slices proven, then characterized at tt and ss):
+- **Main job** (`make -j7 results chars`: 42 cells x 3 slices proven (43 since `fa_tgh25`), then characterized at tt and ss):
   27.4 min wall, 152 min of CPU. On 2 cores that is about 80 min: the characterization is most of it
   (`fa_ptl8r` alone about 650 s per slice and corner, `fa_mirror28` 140 s), hence CI's independent bench
   instead. `make corners` (every cell of every slice at ff, tt -40 C and tt 100 C) is of the same order again.
@@ -842,7 +858,7 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
 - **CI with issue 40** (commit eea4efe, 2026-12-18 07:15, clean clone, empty HOME, `taskset -c 0,1`, the other
   six cores idle): still running at **79.4 min**, in its stacks phase with pytest to come, when the session
   stopped: over SPEC 9's hour (the not-met row, `reports/ci_time.json`, a lower bound). What issue 40 adds to CI
-  is seconds (a shape check of 27 Liberty files, 0.3-0.9 s each, and its case). The host ran slow that day:
+  is seconds (a shape check of 21 Liberty files, 0.3-0.9 s each, and its case). The host ran slow that day:
   the proofs took 27 min on 2 cores (11.4 the day before), and the same command on six cores (1766bad, rc 2 on
   the committed not-met list alone, then committed) 50 min against 27-32.
 - **CI with issue 41** (commit 2db3e50, 2026-12-18 09:57-12:11, clean clone, empty HOME, `taskset -c 0,1`;

@@ -151,8 +151,8 @@ A cell failing its proof, or its simulation at a corner, is in that corner's Lib
 | avens_s8 | tt | `avens_s8__tt_025C_0v50.lib` | 27 | xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
 | avens_s8 | ss | `avens_s8__ss_025C_0v50.lib` | 27 | xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
 | avens_s8 | ff | `avens_s8__ff_025C_0v50.lib` | 25 | tinv, schmitt_buf_lh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
-| avens_s8 | tt_n40C | `avens_s8__tt_n40C_0v50.lib` | 26 | tieh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf, dfxtp_1 |
-| avens_s8 | tt_100C | `avens_s8__tt_100C_0v50.lib` | 27 | tinv, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s8 | tt_n40C | `avens_s8__tt_n40C_0v50.lib` | 27 | tieh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
+| avens_s8 | tt_100C | `avens_s8__tt_100C_0v50.lib` | 28 | tinv, gdi_f1, gdi_f2, fa_ptl8, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
 | avens_s10 | tt | `avens_s10__tt_025C_0v50.lib` | 27 | xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
 | avens_s10 | ss | `avens_s10__ss_025C_0v50.lib` | 27 | xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
 | avens_s10 | ff | `avens_s10__ff_025C_0v50.lib` | 26 | schmitt_buf_lh, xor_3t, gdi_f1, gdi_f2, fa_ptl8, fa_ptl8r, fa_ptl6, fa_ptl10, fa_gdi12, fa_serf |
