@@ -12,8 +12,8 @@ from avens.verify import openroad
 
 @pytest.fixture(scope="module")
 def access(tmp_path_factory):
-    """The counts of this build's `python -m avens pinaccess` run on the regenerated LEF (make test runs it
-    after the LEF step), else a run of its own."""
+    """The counts of this build's `python -m avens pinaccess` run (make runs it on the regenerated LEF, make
+    test on the committed one) if it is not older than the LEF, else a run of its own."""
     saved = {lib: openroad.access_path(lib) for lib in SLICES}
     if all(p.exists() and p.stat().st_mtime >= lef.path(lib).stat().st_mtime for lib, p in saved.items()):
         return {lib: openroad.load_access(lib) for lib in SLICES}

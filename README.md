@@ -377,17 +377,19 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   `tests/cases/add4x.v` with `abc -liberty` onto avens_s8, avens_s10 and avens_s12 and Icarus finds the
   mapped netlist equal to the RTL on all 1024 vectors.
 - **Between table points**: the characterizer's own off-grid check, `characterize.self_check`, runs inside
-  every combinational characterization (`characterize.run`; the flip-flop and latch have none). Every arc
-  of the cell is re-simulated at one point between the 2nd and 3rd transition and the 3rd and 4th load of
-  that corner, and its cell_rise and cell_fall (the delays; transitions and power are the bench's) must
-  land within 10% of the fresh tables' bilinear interpolation, or the cell is
-  `dont_use` in that corner's Liberty. In CI it runs on the cells of `CI_CELLS` in avens_s8, at all five
-  corners; `make` and `make corners` apply it to every cell they characterize. Its 10% limit is tried just
-  inside and just past in `tests/test_gates.py` (gate `spot`), and `tests/test_characterize.py` runs it on
-  CI's nand2_1 tt tables: they pass, and a copy with one delay table halved, or one doubled, fails on that
-  arc. No test in `tests/test_views.py` re-simulates. The committed Liberty files are re-measured between
-  their table points by the independent Liberty bench (below; in CI every cell of avens_s8, avens_s10 and
-  avens_s12 at tt and ss, `tests/test_libbench.py`), and it is the bench that catches the damaged copy of
+  every combinational characterization (`characterize.run`; the flip-flop and latch have none). Every arc of
+  the cell is re-simulated at one point between the 2nd and 3rd transition and the 3rd and 4th load of that
+  corner, and its cell_rise and cell_fall (the delays; transitions and power are the bench's) must land within
+  10% of the fresh tables' bilinear interpolation, or the cell is `dont_use` in that corner's Liberty. It runs
+  on each characterization that has tables (not on one already `dont_use` for its levels or its tables): in CI
+  those of the cells of `CI_CELLS` in avens_s8 at all five corners (xor_3t only at tt 100 C), in `make` and
+  `make corners` those of every cell. Its 10% limit is tried just inside and just past in
+  `tests/test_gates.py` (gate `spot`), and `tests/test_characterize.py` runs it on CI's nand2_1 tt tables:
+  they pass, and a copy with one delay table halved, or one doubled, fails on that arc. No test in
+  `tests/test_views.py` re-simulates a cell between table points (its one circuit simulation re-runs dfxtp_1's and
+  dlxtp_1's setup/hold bisection at the fastest transitions). The committed Liberty files are re-measured
+  between their table points by the independent Liberty bench (below; in CI every cell of avens_s8, avens_s10
+  and avens_s12 at tt and ss, `tests/test_libbench.py`), and it is the bench that catches the damaged copy of
   `reports/mutations.md` with inv_1's cell_rise table halved in the committed avens_s8 tt file.
 - **Verilog**: one file per slice, each module the cell's model renamed `<slice>__<cell>`, power
   pins under `USE_POWER_PINS`, a `specify` block with the tt delays at the table's middle point
@@ -543,7 +545,7 @@ other two would add CPU-minutes to CI; until they run they are rows of the not-m
 `reports/not_met.md` list each with its measured reasons, and `tests/test_stacks.py` keeps one there only
 while it still fails). In avens_s8, where CI builds them, all of them are DRC-clean in both decks and match LVS
 (`reports/stacks.md`; avens_s10 and avens_s12 are rows of the not-met list until `make stacks-failing` runs
-there); what fails is timing:
+there); what fails is timing (and, for `rca4_fa_ptl8r` at tt, its vectors):
 
 - `rca4_fa_tgh21`: CIN is a transmission-gate input and COUT a transmission-gate mux output, so the ripple is
   four gates in series with no restoring stage (one RC network). It was 1.43 / 1.34x OpenSTA's sum of four
@@ -619,8 +621,8 @@ this table with the comments of every committed Liberty file, of every library a
 
 No other cell of a committed file is `dont_use` by it. inv_1/2/4/8, nand2_1/2 and oai21_1 have timing in every
 tt 100 C file: until issue 40 the avens_s10 and avens_s12 files at ff, tt -40 C and tt 100 C were those of an
-older characterization, with five-point transition axes of 4x steps, on which those seven cells missed by 10-14%
-at tt 100 C and were `dont_use` there; on the regenerated files' nine-point axes (2x steps) they pass.
+older characterization, with five-point transition axes of 4x steps, on which those seven cells missed by 12.5-31%
+(oai21_1 the least, inv_8 the most) at tt 100 C and were `dont_use` there; on the regenerated files' nine-point axes (2x steps) they pass.
 
 **Vmin** (`make vmin`, `avens/vmin.py`): per logic cell of `avens_s8` and for the kit's `fa_1`, `xor2_1` and
 `maj3_1` (their own layout, extracted the same way), the lowest VDD in 10 mV steps at which every vector of
@@ -696,7 +698,7 @@ mechanism of each failure and the VDD at which it would pass are in `reports/swi
 (CI) runs the same build. It then tests that every cell is clean in DRC, LVS and originality, that
 every full-swing cell passes its simulation, that each reduced-swing verdict matches its measured
 levels, that gdi_f1 and gdi_f2 are restored by their variants and that gdi_f2 is not restored by the
-other one, `schmitt_buf_hl` (`tests/test_swing.py`; gdi_f1 through `schmitt_buf_lh`, the other way round, is
+other one, `schmitt_buf_hl`, at avens_s8 tt (`tests/test_swing.py`; gdi_f1 through `schmitt_buf_lh`, the other way round, is
 restored as well: measured at avens_s8 tt, 2026-12-19, and not a test), and that every damaged copy is caught.
 
 Pin access is part of a cell's verdict: `python -m avens pinaccess` (run by `make` after the LEF, and by
