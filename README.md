@@ -170,7 +170,7 @@ place in `CELLS` order, and rewrites the library Verilog; every other group stay
 What `make test` (CI) checks of them: the full characterization takes about an hour on 2 cores (the slow
 reduced-swing and restored cells dominate: `fa_ptl8r` alone is 650 s per slice and corner), so CI does not
 redo it. Instead (`make ci-views`): the **independent Liberty bench** (below) re-measures every cell of
-every slice at tt and ss against the committed files, and a cell whose proof fails must be `dont_use` there
+avens_s8, avens_s10 and avens_s12 at tt and ss against the committed files (not the goal libraries' files), and a cell whose proof fails must be `dont_use` there
 (`tests/test_libbench.py`); the cells of `CI_CELLS` in `avens_s8` are characterized in full at every corner
 and must equal their groups in the committed files; after `make`, the whole files are compared as well
 (numbers at 4 significant digits: two numbers are equal when they round to the same four significant digits or are one unit of the fourth digit apart, the larger number's unit; every other character must be equal. One function makes every such comparison, `liberty.same_at_4_digits`; tests/test_views.py tries it on issue 41's case `tests/fixtures/c-lib-compare` in both orders and just inside and past its limit at values of every size; a failure names the first numbers that differ, `liberty.differences`). The equality holds on any host and in any folder because the extraction a characterization reads is one text for one layout: Magic writes the same parasitics under other names, in another order and with a capacitor's two nodes either way round depending on where the build lies, so the extraction wrapper (`magic.in_fixed_order`) puts each R's and C's nodes in name order, sorts the element lines and renumbers the parasitics (a dlxtp_1 built under another folder had differed in 7 power values at tt and 34 at ss, the node order changing the equation order; `tests/test_characterize.py` shuffles, renames and turns round a built extraction and must get its text back). In a run that did not characterize every cell of a file (CI), that
