@@ -138,6 +138,33 @@ def _change(new, old):
     return "" if new is None or old is None else f" ({(new / old - 1) * 100:+.0f}%)"
 
 
+def strip_lines(stated, data):
+    """The report's lines on the strong goal's pfet strips, from the compactor's decisions (sizes.decided()) and
+    the measured rows (collect()): the factors of a strong library none of whose cells has two strips, and
+    each cell kept to one strip where others have two, with its worst tt delay against the stretch."""
+    out = []
+    for base, goals in HEIGHTS.items():
+        lib = goals.get("strong")
+        cells = stated.get(lib, {})
+        one = [c for c, d in cells.items() if "two stacked strips" not in d["layout"]]
+        if not one:
+            continue
+        if len(one) == len(cells):
+            f = sorted(float(re.search(r"x([\d.]+)", cells[c]["layout"]).group(1)) for c in one)
+            out += [f"- No cell of `{lib}` has two pfet strips (`compact.stacked` finds no legal split in its rows):",
+                    f"  each pfet is one wider strip, x{f[0]:.2f} to x{f[-1]:.2f}."]
+            continue
+        rows = data.get(base, {})
+
+        def change(c):
+            r = rows.get(c, {})
+            new, old = r.get("strong", {}).get("delay"), r.get("stretch", {}).get("delay")
+            return f"{c} {(new / old - 1) * 100:+.0f}%" if new and old else f"{c} (no delay)"
+        out += [f"- {len(one)} of the {len(cells)} cells of `{lib}` keep one pfet strip (`compact.stacked` finds no legal",
+                "  split); their worst tt delay against the stretch: " + ", ".join(change(c) for c in one) + "."]
+    return out
+
+
 def report(*_):
     from . import sizes
     data = collect()
@@ -222,10 +249,7 @@ def report(*_):
             "  one 2.0 um finger for two of 1.0 um) keeps the width but not the current, and the narrow cells'",
             "  rising edges are slower; a single pfet strip twice as wide (strong) gains little. The strong",
             "  goal therefore splits each pfet into two stacked strips where the cell's routing allows it.",
-            "- At 3.40 um the pfet row (1.315 um) holds no second strip of difftap.2 width beside the source",
-            "  contacts, so `avens_s10s` widens each pfet as one strip (x1.31 to x1.64) and gains a few percent.",
-            "- Strong cells whose pfets stay one strip (a route crosses a series-stack node: `fa_mirror28`,",
-            "  `fa_serf`) gain little or lose at tt, where the wider gates load their own internal nodes.",
+            ] + strip_lines(stated, data) + [
             "- `tinv`'s worst arc is the release to high impedance (EN falling), where the bench's stated hold",
             "  resistor, not the cell, moves Z: a larger cell is a larger capacitance on it. Its enabled",
             "  arcs are faster, like every other strong cell's.",

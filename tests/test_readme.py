@@ -243,3 +243,65 @@ def test_corners_report_says_what_each_committed_liberty_holds():
     row = next(x for x in text.splitlines() if x.startswith("| avens_s8 | tt_100C | `"))
     bad = text.replace(row, row.replace(", fa_ptl8,", ", fa_ptl8, fa_ptl8r,"))
     assert bad != text and with_liberty_per_corner(bad) != bad
+
+
+# ---------------------------------------------------------------- the strong goal's pfet strips
+def readme_strips(text=None):
+    """What the README's "strong" bullet says of the pfet strips: {"stacked": (cells with two strips, cells of
+    avens_s12s), "one": [avens_s12s cells kept to one strip], "s10s": (lowest, highest factor)}."""
+    text = " ".join((README.read_text() if text is None else text).split())
+    m = re.search(r"In `avens_s12s` each pfet is then split into two stacked strips.*?where the layout allows it: "
+                  r"(\d+) of its (\d+) cells; (.*?) keep one strip", text)
+    assert m, "README's strong bullet no longer says which avens_s12s cells have two pfet strips"
+    one = [c.strip() for c in re.split(r",| and ", m.group(3)) if c.strip()]
+    s = re.search(r"In `avens_s10s` no cell has two strips.*?one wider strip \(x([0-9.]+) to x([0-9.]+)\)", text)
+    assert s, "README's strong bullet no longer says how avens_s10s widens its pfets"
+    return {"stacked": (int(m.group(1)), int(m.group(2))), "one": one, "s10s": (float(s.group(1)), float(s.group(2)))}
+
+
+def sizes_strips(sizes):
+    """The same, from schematics/sizes.json's compactor decisions ({lib: {cell: {"layout": ...}}})."""
+    s12, s10 = sizes["avens_s12s"], sizes["avens_s10s"]
+    one = sorted(c for c, d in s12.items() if "two stacked strips" not in d["layout"])
+    factors = sorted(float(re.search(r"x([0-9.]+)", d["layout"]).group(1)) for d in s10.values())
+    out = {"stacked": (len(s12) - len(one), len(s12)), "one": one, "s10s": (factors[0], factors[-1])}
+    if any("two stacked strips" in d["layout"] for d in s10.values()):
+        out["s10s"] = "some avens_s10s cell has two strips"
+    return out
+
+
+def _sizes():
+    import json
+    return json.loads((ROOT / "schematics" / "sizes.json").read_text())
+
+
+def test_the_strip_sentences_are_the_compactors_decisions():
+    """The strong bullet once said every pfet is split unless a route is in the way, for both strong
+    libraries; schematics/sizes.json (held to the compactor by tests/test_retarget.py) says otherwise."""
+    got, said = sizes_strips(_sizes()), readme_strips()
+    assert dict(said, one=sorted(said["one"])) == got, (said, got)
+
+
+def test_a_strip_sentence_off_is_caught():
+    """One cell more or less in the list, a count or factor one step off, an avens_s10s cell with two strips."""
+    text, sizes = README.read_text(), _sizes()
+    got = sizes_strips(sizes)
+    said = readme_strips(text)
+
+    def same(t):
+        r = readme_strips(t)
+        return dict(r, one=sorted(r["one"])) == got
+    assert same(text)
+    one = said["one"]
+    assert not same(text.replace(f"{one[0]}, ", "", 1))
+    assert not same(text.replace(f"{one[0]}, ", f"{one[0]}, inv_1, ", 1))
+    assert not same(text.replace(f"{said['stacked'][0]} of its", f"{said['stacked'][0] - 1} of its", 1))
+    assert not same(text.replace(f"(x{said['s10s'][0]:.2f} to", f"(x{said['s10s'][0] + 0.01:.2f} to", 1))
+    import copy
+    bad = copy.deepcopy(sizes)
+    cell = next(iter(bad["avens_s10s"]))
+    bad["avens_s10s"][cell]["layout"] += ", each pfet as two stacked strips"
+    assert sizes_strips(bad) != got
+    bad = copy.deepcopy(sizes)
+    bad["avens_s12s"][one[0]]["layout"] += ", each pfet as two stacked strips"
+    assert sizes_strips(bad) != got

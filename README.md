@@ -21,10 +21,12 @@ list and runs pytest, damaged copies included. Nothing is skipped: a skipped or 
 **What is not met** is one list, `reports/not_met.md` (`python -m avens not-met`, run by `make` and `make
 test`; `.ci/run` prints it whole at its end, with its row count, whether the tests pass or not). One row per
 figure the spec or an issue asks for that the library does not meet yet: a failing cell-view, each
-`dont_use` of every committed Liberty, failing stacks, area over 1.2x, pins short of access points, cells,
+`dont_use` of a logic or tie cell in every committed Liberty (tap and fill are `dont_use` in every file by
+design, for no tool to place, and are not rows), failing stacks, area over 1.2x, pins short of access points, cells,
 corners and views the spec asks for that are not there, damage classes without a case, issue goals missed,
 every check CI does not make (such as the whole-file Liberty comparisons), and CI's own run time while it is over
-SPEC 9's hour on 2 cores (the last measurement, `reports/ci_time.json`, committed with its commit and date: CI
+SPEC 9's hour or issue 27's 45 minutes on 2 cores (`gates.CI_MINUTES`, `gates.CI_GOAL_MINUTES`, a row for
+each limit it is over; the last measurement, `reports/ci_time.json`, committed with its commit and date: CI
 cannot time itself on 2 cores). Each row has the measured
 value, the goal, its source and the command that re-measures it. It is computed from the build and the
 committed files (goals in `avens/requirements.py`, limits in `avens/gates.py`), never typed; a row goes only when its figure is met,
@@ -127,9 +129,14 @@ To place, route and sign off the block of each slice: `make blocks` (`reports/bl
    - **strong**: one width factor for every device of the cell (so the recipe's n/p, Schmitt and keeper
      ratios hold), the largest in steps of 0.01 with which the compactor finds a legal layout
      (`compact.strong_scale`; gate pads keep licon.14 from n-diffusion and licon.9 + psd.5a from
-     p-diffusion). Each pfet is then split into two stacked strips with a difftap.3 gap, the lower one
-     contacted at its top and joined by li1, as are the uncontacted nodes of series stacks
-     (`compact.stacked`), unless a route is in the way (then one strip). Why: at 0.5 V the kit's
+     p-diffusion). In `avens_s12s` each pfet is then split into two stacked strips with a difftap.3 gap,
+     the lower one contacted at its top and joined by li1, as are the uncontacted nodes of series stacks
+     (`compact.stacked`), where the layout allows it: 29 of its 38 cells; dfxtp_1, fa_mirror28, fa_ptl8r,
+     fa_serf, fa_tg20, fa_tgh21, fa_tgh25, schmitt_buf_hl and schmitt_buf_lh keep one strip (a lower strip
+     under difftap.2, no li1 over a contact column, a join within li.3 of other li1 or a licon within
+     licon.2 of another). In `avens_s10s` no cell has two strips: the 1.315 um pfet row holds no second
+     strip of difftap.2 width beside the source contacts, so each pfet is one wider strip (x1.05 to x1.85).
+     `schematics/sizes.json` says which (`tests/test_readme.py` holds these lists to it). Why: at 0.5 V the kit's
      `pfet_01v8` carries less current per um the wider it is (tt, |Vgs| = 0.5 V: 47 nA/um at W = 1.0 um,
      32 nA/um at 2.0 um), so one strip of twice the width is only 1.37x the current; two strips of
      1.0 + 0.72 um carry 1.8x.
@@ -582,7 +589,8 @@ stacks x 3 slices), of which `make test` builds the 3 of avens_s8: the other 6 w
 every cell of avens_s8, avens_s10 and avens_s12 (not the goal libraries, which have tt and ss files only) is
 simulated from its extraction at **ff 25 C, tt -40 C and tt 100 C**
 (`python -m avens corners CELL SLICE`, `build/<slice>/<cell>/corners.json`) with SPEC 4.3's bounds at each
-(reduced-swing cells: 20% raw and 5% through the extracted `schmitt_buf`; Schmitt cells: hysteresis), and
+(reduced-swing cells: 20% raw and 5% through the extracted Schmitt buffer matched to each output's weak level,
+`schmitt_buf_hl` or `schmitt_buf_lh` as the cell's `restore` in `avens/cells/__init__.py` names it; Schmitt cells: hysteresis), and
 characterized into one Liberty per slice and corner, named as the kit names its views:
 `libs/<slice>/lib/<slice>__ff_025C_0v50.lib`, `__tt_n40C_0v50.lib`, `__tt_100C_0v50.lib`. A corner takes the
 vector periods and table transitions of its pace: ff and tt 100 C those of tt, tt -40 C ten times those of ss
@@ -878,7 +886,7 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
 - **CI with issue 43** (commit c93b8dd, 2026-12-18 23:25-00:14, clean clone, empty HOME, `taskset -c 0,1`;
   the other six cores ran a clean-clone run of the same commit, 18.4 min on `taskset -c 2-7`, rc 0, 838
   passed, for the first 18 min and were idle after): **49.2 min, rc 0, 838 passed**, within SPEC 9's hour
-  (the not-met row is gone; `reports/ci_time.json`). Proofs 9.7 min (25.8 on b8edf4e, 11.4 on 2026-12-17),
+  (its not-met row is gone; `reports/ci_time.json`), over issue 27's 45 minutes (a not-met row). Proofs 9.7 min (25.8 on b8edf4e, 11.4 on 2026-12-17),
   pytest 8.6. Issue 43 adds seconds (one Icarus run per library and its damaged copies). The same command
   has taken 48 to 134 min on this machine as the host's speed changed from day to day: the hour holds on a
   fast day, not on a slow one (2026-12-18 daytime, when the proofs alone took 24-27 min).

@@ -2,7 +2,8 @@
 
 Made by `make corners` (`python -m avens corners-report`). Extracted R+C simulation, VDD 0.5 V, 5 fF per
 output, every single-input transition from every state; the bounds are SPEC 4.3's at every corner (full
-swing within 5% of the rail; reduced swing within 20%, and through the extracted `schmitt_buf` within 5%).
+swing within 5% of the rail; reduced swing within 20%, and through the extracted Schmitt buffer matched to
+each output's weak level, `schmitt_buf_hl` or `schmitt_buf_lh` (the cell's `restore`), within 5%).
 tt and ss at 25 C are the proof (`reports/status.md`); the others are reported here and decide only
 whether a cell has timing in that corner's Liberty. Vector periods: ff and tt 100 C use tt's, tt -40 C
 ten times ss's (`avens/corners.py`). Each entry: verdict, worst 50%-50% delay, worst high/low level per
