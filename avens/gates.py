@@ -32,6 +32,7 @@ LIBERTY_TOL = {"cell_rise/cell_fall": 0.10, "rise/fall_transition": 0.10, "setup
 TOUR_ENERGY_TOL = 0.20          # issue 25: the Liberty's booking of the comparison walk against VDD's energy
 CI_MINUTES = 60                 # SPEC 9: CI within 60 min on 2 cores
 CI_CORES = 2
+CI_GOAL_MINUTES = 45            # issue 27: CI (regenerating every view) within 45 min on 2 cores
 RETARGET_NARROW = 0.20          # issue 16, at avens_s12: narrow at least 20% fewer columns ...
 RETARGET_STRONG = 0.25          # ... or strong at least 25% faster at the same width
 TG_AREA = 0.8                   # issue 17, the best transmission-gate adder against sky130_fd_sc_hd__fa_1: area,
@@ -98,6 +99,10 @@ def tour_ok(ratio):
 
 def ci_time_ok(minutes, cores):
     return cores == CI_CORES and minutes <= CI_MINUTES
+
+
+def ci_goal_ok(minutes, cores):
+    return cores == CI_CORES and minutes <= CI_GOAL_MINUTES
 
 
 def retarget_ok(narrow, strong):
@@ -268,6 +273,10 @@ GATES = (
          "min", "above; another core count", "time", "SPEC 9", ci_time_ok,
          inside=((CI_MINUTES, CI_CORES), (CI_MINUTES - 0.1, CI_CORES)),
          past=((CI_MINUTES + 0.1, CI_CORES), (CI_MINUTES - 10, CI_CORES + 1))),
+    Gate("ci_goal", "the README's test command on a clean clone", f"<= {CI_GOAL_MINUTES} min on {CI_CORES} cores",
+         "min", "above; another core count", "time", "issue 27", ci_goal_ok,
+         inside=((CI_GOAL_MINUTES, CI_CORES), (CI_GOAL_MINUTES - 0.1, CI_CORES)),
+         past=((CI_GOAL_MINUTES + 0.1, CI_CORES), (CI_GOAL_MINUTES - 10, CI_CORES + 1))),
     Gate("retarget", "the retarget goals at avens_s12", f"narrow >= {RETARGET_NARROW:.0%} fewer columns or "
          f"strong >= {RETARGET_STRONG:.0%} faster", "fraction", "below (both)", "ratio", "issue 16", retarget_ok,
          inside=((RETARGET_NARROW, 0), (0, RETARGET_STRONG)),

@@ -166,8 +166,8 @@ def stacks(build=ROOT / "build", libs=tuple(SLICES)):
 
 def missing(root=ROOT):
     """SPEC 3 cells the library does not have; SPEC 6 / issue 35 Liberty corners a slice library lacks;
-    SPEC 6 antenna data in the LEF; SPEC 7 an OpenROAD-flow-scripts platform per library; SPEC 6 a datasheet
-    per cell."""
+    SPEC 6 antenna data in the LEF; SPEC 6 a dont_use list beside each library's Liberty; SPEC 7 an
+    OpenROAD-flow-scripts platform per library; SPEC 6 a datasheet per cell."""
     from .export.liberty import conditions_of
     out = []
     for cell in req.SPEC_CELLS:
@@ -187,6 +187,12 @@ def missing(root=ROOT):
         if "ANTENNAGATEAREA" not in text or "ANTENNADIFFAREA" not in text:
             out.append(_row("missing", f"lef/{lib}.lef antenna data", "no ANTENNAGATEAREA / ANTENNADIFFAREA",
                             "antenna data for every pin", "SPEC 6, issue 31", f"python -m avens lef {lib}"))
+    for lib in ALL:
+        f = req.DONT_USE_LIST.format(lib=lib)
+        if not (root / f).exists():
+            out.append(_row("missing", f, "no such file (dont_use is marked only inside each Liberty)",
+                            "the list of cells flows must not use for general logic or buffering, beside the Liberty",
+                            "SPEC 6, issue 28", f"test -f {f}"))
     for lib in ALL:
         if not (root / "platforms" / lib / "config.mk").exists():
             out.append(_row("missing", f"platforms/{lib}/config.mk", "no such file",
@@ -304,17 +310,20 @@ CI_TIME = ROOT / "reports" / "ci_time.json"
 
 
 def ci_time(path=CI_TIME):
-    """SPEC 9's run time: the last measurement of .ci/run on a clean clone on CI_CORES cores (taskset), with
-    an empty HOME (reports/ci_time.json: minutes, cores, commit, date), against CI_MINUTES."""
+    """CI's run time: the last measurement of .ci/run on a clean clone on CI_CORES cores (taskset), with an
+    empty HOME (reports/ci_time.json: minutes, cores, commit, date), against SPEC 9's CI_MINUTES and issue
+    27's CI_GOAL_MINUTES: a row for each limit it is over."""
     m = _json(path)
-    if m is None:
-        return [_row("ci", "CI run time", "not measured", f"within {gates.CI_MINUTES} min on {gates.CI_CORES} cores",
-                     "SPEC 9", f"taskset -c 0,1 .ci/run on a clean clone; reports/ci_time.json")]
-    if not gates.ci_time_ok(m["minutes"], m["cores"]):
-        return [_row("ci", "CI run time", f"{m['minutes']:.1f} min on {m['cores']} cores (commit {m['commit']}, {m['date']})",
-                     f"within {gates.CI_MINUTES} min on {gates.CI_CORES} cores", "SPEC 9",
-                     f"taskset -c 0,1 .ci/run on a clean clone; reports/ci_time.json")]
-    return []
+    how = "taskset -c 0,1 .ci/run on a clean clone; reports/ci_time.json"
+    measured = "not measured" if m is None else (f"{m['minutes']:.1f} min on {m['cores']} cores (commit {m['commit']}, "
+                                                 f"{m['date']})")
+    out = []
+    for ok, limit, source in ((m is not None and gates.ci_time_ok(m["minutes"], m["cores"]), gates.CI_MINUTES, "SPEC 9"),
+                              (m is not None and gates.ci_goal_ok(m["minutes"], m["cores"]), gates.CI_GOAL_MINUTES,
+                               "issue 27")):
+        if not ok:
+            out.append(_row("ci", "CI run time", measured, f"within {limit} min on {gates.CI_CORES} cores", source, how))
+    return out
 
 
 COLLECTORS = (cells, pins, dont_use, liberty_bench, tour_energy, area, stacks, missing, damage, goals, ci, ci_time)

@@ -49,3 +49,7 @@ TG_ADDERS = ("fa_tg20", "fa_tgh21", "fa_tgh25")
 LIBERTY_ENTRIES = ("cell_rise/cell_fall", "rise/fall_transition", "internal_power", "leakage_power",
                    "pin capacitance", "setup/hold", "min_pulse_width", "min_period", "max_transition/max_capacitance",
                    "timing_sense/timing_type")
+
+# SPEC 6 (and issue 28): the cells flows must not use for general logic or buffering, one list per library beside
+# its Liberty (the Liberty's own dont_use attributes are not that list)
+DONT_USE_LIST = "libs/{lib}/lib/{lib}__dont_use.txt"

@@ -52,7 +52,7 @@ def test_the_flow_calls_the_gates():
             "hysteresis_ok": ["avens/checks.py"], "spot_ok": ["avens/characterize.py"],
             "sim_sta_ok": ["avens/stack.py"], "area_ok": ["avens/compare.py"], "access_ok": ["avens/verify/openroad.py"],
             "drc_ok": ["avens/block.py", "avens/stack.py"], "slack_ok": ["avens/block.py"],
-            "borrow_ok": ["avens/block.py"], "tour_ok": ["avens/compare.py"], "ci_time_ok": ["avens/notmet.py"],
+            "borrow_ok": ["avens/block.py"], "tour_ok": ["avens/compare.py"], "ci_time_ok": ["avens/notmet.py"], "ci_goal_ok": ["avens/notmet.py"],
             "retarget_ok": ["avens/notmet.py"], "lc_alone_ok": ["avens/longchannel.py"],
             "lc_together_ok": ["avens/longchannel.py"], "clock_expr": ["avens/checks.py"]}
     for fn, files in uses.items():

@@ -174,6 +174,16 @@ def test_missing_cells_and_corners_are_rows():
     assert "libs/avens_s8/lib/avens_s8__tt_025C_0v50.lib" not in rows
 
 
+def test_a_missing_dont_use_list_is_a_row(tmp_path):
+    """SPEC 6's dont_use list beside the Liberty: a library without the file is a row, one with it none."""
+    listed = req.DONT_USE_LIST.format(lib="avens_s8")
+    assert listed in {r["what"] for r in notmet.missing(tmp_path)}
+    (tmp_path / listed).parent.mkdir(parents=True)
+    (tmp_path / listed).write_text("avens_s8__schmitt_buf\n")
+    rows = {r["what"] for r in notmet.missing(tmp_path)}
+    assert listed not in rows and req.DONT_USE_LIST.format(lib="avens_s10") in rows
+
+
 # ---- make release ----
 
 def test_release_refuses_while_the_list_holds_a_row(tmp_path):
@@ -205,12 +215,15 @@ def test_release_with_an_empty_list_writes_the_views(tmp_path):
 
 
 def test_ci_time_is_a_row_past_its_limit(tmp_path):
-    """SPEC 9's hour on 2 cores: a measurement 0.1 min past it is a row, 0.1 min inside none, one on other
-    cores a row (it does not say what 2 cores take), none at all a row; the committed measurement is read."""
+    """SPEC 9's hour and issue 27's 45 minutes on 2 cores: a measurement 0.1 min past a limit is a row with
+    that limit's source, 0.1 min inside none, one on other cores a row of each (it does not say what 2 cores
+    take), none at all a row of each; the committed measurement is read."""
     p = tmp_path / "ci_time.json"
-    for minutes, cores, row in ((gates.CI_MINUTES + 0.1, gates.CI_CORES, True), (gates.CI_MINUTES - 0.1, gates.CI_CORES, False),
-                                (gates.CI_MINUTES - 0.1, 8, True)):
+    hour, goal, two = gates.CI_MINUTES, gates.CI_GOAL_MINUTES, gates.CI_CORES
+    for minutes, cores, sources in ((hour + 0.1, two, ["SPEC 9", "issue 27"]), (hour - 0.1, two, ["issue 27"]),
+                                    (goal + 0.1, two, ["issue 27"]), (goal - 0.1, two, []), (goal, two, []),
+                                    (goal - 0.1, 8, ["SPEC 9", "issue 27"])):
         p.write_text(json.dumps({"minutes": minutes, "cores": cores, "commit": "x", "date": "d"}))
-        assert bool(notmet.ci_time(p)) == row, (minutes, cores)
-    assert notmet.ci_time(tmp_path / "none.json")[0]["measured"] == "not measured"
+        assert [r["source"] for r in notmet.ci_time(p)] == sources, (minutes, cores)
+    assert [r["measured"] for r in notmet.ci_time(tmp_path / "none.json")] == ["not measured"] * 2
     assert json.loads(notmet.CI_TIME.read_text())["cores"] == gates.CI_CORES

@@ -25,6 +25,22 @@ def test_sizes_table_is_the_compactors_decision():
     assert json.loads(sizes.PATH.read_text()) == json.loads(json.dumps(sizes.decided(), sort_keys=True))
 
 
+def test_the_report_says_which_strong_cells_keep_one_strip():
+    """reports/retarget.md's strip lines come from the decisions and the rows (they were typed once and went
+    stale: "x1.31 to x1.64", and fa_serf said to gain little where its own row shows -32%)."""
+    from avens.retarget import strip_lines
+    stated = {"avens_s10s": {"inv_1": {"layout": "devices x1.31"}, "fa_ptl8r": {"layout": "devices x1.05"}},
+              "avens_s12s": {"inv_1": {"layout": "devices x2.42, each pfet as two stacked strips"},
+                             "fa_serf": {"layout": "devices x2.42"}, "tieh": {"layout": "devices x1.99"}}}
+    data = {"avens_s12": {"fa_serf": {"stretch": {"delay": 16.0e-6}, "strong": {"delay": 11.0e-6}}}}
+    text = "\n".join(strip_lines(stated, data))
+    assert "No cell of `avens_s10s` has two pfet strips" in text and "x1.05 to x1.31." in text
+    assert "2 of the 3 cells of `avens_s12s` keep one pfet strip" in text
+    assert "fa_serf -31%, tieh (no delay)." in text
+    stated["avens_s10s"]["inv_1"]["layout"] += ", each pfet as two stacked strips"
+    assert "1 of the 2 cells of `avens_s10s` keep one pfet strip" in "\n".join(strip_lines(stated, data))
+
+
 def test_strong_widens_every_device_and_stacks_pfets():
     d = decide("inv_1", "avens_s12s")
     assert d["scale"] > 1.9 and d["stack"]

@@ -30,7 +30,23 @@ each limit it is over; the last measurement, `reports/ci_time.json`, committed w
 cannot time itself on 2 cores). Each row has the measured
 value, the goal, its source and the command that re-measures it. It is computed from the build and the
 committed files (goals in `avens/requirements.py`, limits in `avens/gates.py`), never typed; a row goes only when its figure is met,
-and `tests/test_notmet.py` checks that the committed list is the one `make test` gives. `make release`
+and `tests/test_notmet.py` checks that the committed list is the one `make test` gives.
+
+Which issue goals are rows: the feature issues 16, 17, 23, 24 and 27-35 were ended unfinished ("checking
+comes first"). The list carries what of them the library was measured against: issue 16's retarget goal,
+issue 17's transmission-gate adder targets, the bench misses (issues 23 and 24), issue 27's CI time, the cells
+issues 28 and 29 asked for (as missing cells), issue 30's platforms, issue 31's LEF antenna data, issue 35's
+Liberty corners, and the dont_use list beside the Liberty (SPEC 6, issue 28). Their other goals are **not
+rows**, set aside with the issues until the faults are resolved; among them issue 24's blocks' STA against simulation
+"at least as close as today"; issue 27's characterization several times cheaper (before/after CPU-minutes);
+issue 28's timing repair in the block flow and no pin beyond max_capacitance or max_transition after it;
+issue 29's second block (a registered multiplier or MAC); issue 31's routed blocks at 0 antenna violations
+and a row-end test of every cell; issue 32's long gates (L = 0.18/0.25/0.50 um, no gate refused) and
+long-channel cell variants; issue 33's 16-bit adders with and without long channels; issue 34's view tree
+(`libs/<library>/lef`), 12 KB README and argparse commands; issue 35's Vmin at ss -40 C, sf and fs and the
+blocks and stacks timed at every corner.
+
+`make release`
 writes `dist/avens-<version>.tar.gz` (`libs/`, `lef/`, `datasheets/`) and refuses, with one line naming
 the row count, while the list holds a row.
 
@@ -801,14 +817,16 @@ netgen report), `sta/` (per corner: SDC, script, log), `rtl/` (Icarus), `pex/`, 
 **Retarget speed** (a benchmark, not a test: `make retarget` writes the seconds into `reports/retarget.md`;
 `tests/test_retarget.py` bounds the work by count, at most one placement routed and 16 y-graph solves per
 cell, on five cell x goal-library pairs: fa_gdi12, fa_mirror28 in avens_s12s, fa_gdi12, inv_8 in avens_s12n,
-fa_tg20 in avens_s10s). Seconds per cell, the compactor's decision and layout from a cached source, this machine:
+fa_tg20 in avens_s10s). Seconds per cell, the compactor's decision and layout from a cached source, this machine
+(the report regenerated 2026-12-19 on 6 cores, two more busy; on 2026-12-16 the slowest were fa_ptl8r at 0.43 and
+0.40 s and the uncached folds 6.3 and 4.0 s):
 
 | library | goal | slowest cell | seconds |
 |---|---|---|---|
-| `avens_s10`, `avens_s10s` | stretch, strong | fa_ptl8r (strong) | 0.43 |
-| `avens_s12`, `avens_s12s` | stretch, strong | fa_ptl8r (strong) | 0.40 |
-| `avens_s12n` | narrow, pad choice cached | any fold | 0.03 |
-| `avens_s12n` | narrow, no cache (pad search and routing) | fa_gdi12, fa_ptl10 | 6.3, 4.0 |
+| `avens_s10`, `avens_s10s` | stretch, strong | fa_ptl8r (strong) | 0.14 |
+| `avens_s12`, `avens_s12s` | stretch, strong | fa_tg20 (strong) | 0.14 |
+| `avens_s12n` | narrow, pad choice cached | any fold | 0.01 |
+| `avens_s12n` | narrow, no cache (pad search and routing) | fa_gdi12, fa_ptl10 | 2.4, 1.3 |
 
 Measured on this machine (8 cores, shared with other work), 2026-12-16:
 

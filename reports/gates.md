@@ -29,9 +29,10 @@ tool on a case at each side. `tests/test_gates.py` checks that every test named 
 | latch_borrow | time a latch borrows against the timer's max time borrow (OpenSTA) | <= max time borrow | above | time | SPEC 7 | `test_just_inside_passes[latch_borrow]` | `test_just_past_fails[latch_borrow]` |
 | tour_energy | the Liberty's booking of the comparison walk against the energy VDD delivers | within 20% | low and high | ratio | issue 25 | `test_just_inside_passes[tour_energy]` | `test_just_past_fails[tour_energy]` |
 | ci_time | the README's test command on a clean clone | <= 60 min on 2 cores | above; another core count | time | SPEC 9 | `test_just_inside_passes[ci_time]` | `test_just_past_fails[ci_time]` |
+| ci_goal | the README's test command on a clean clone | <= 45 min on 2 cores | above; another core count | time | issue 27 | `test_just_inside_passes[ci_goal]` | `test_just_past_fails[ci_goal]` |
 | retarget | the retarget goals at avens_s12 | narrow >= 20% fewer columns or strong >= 25% faster | below (both) | ratio | issue 16 | `test_just_inside_passes[retarget]` | `test_just_past_fails[retarget]` |
 | tg_adder | the best transmission-gate adder against fa_1 (area, energy, delay) | <= 0.8x, 1.0x, 0.2x | above (each) | ratio | issue 17 | `test_just_inside_passes[tg_adder]` | `test_just_past_fails[tg_adder]` |
 | lc_alone | delay cost of one device drawn long (long-channel option) | <= 2% | above | ratio | SPEC 8 | `test_just_inside_passes[lc_alone]` | `test_just_past_fails[lc_alone]` |
 | lc_together | delay cost of all off-critical devices drawn long together | <= 5% | above | ratio | SPEC 8 | `test_just_inside_passes[lc_together]` | `test_just_past_fails[lc_together]` |
 
-26 gates; the cases of a judged gate are its `inside` and `past` arguments in `avens/gates.py` (1 mV for a level, 0.1% for a ratio, one for a count).
+27 gates; the cases of a judged gate are its `inside` and `past` arguments in `avens/gates.py` (1 mV for a level, 0.1% for a ratio, one for a count).
