@@ -59,8 +59,10 @@ def cells(build=ROOT / "build", libs=tuple(SLICES)):
 def _cell_goal(cell):
     fn = function(cell)
     if fn.get("swing") == "reduced":
-        return "levels within 20% of each rail (<= 0.10 V, >= 0.40 V) at tt and ss; restored within 5%"
-    return "DRC 0/0, LVS unique match, every vector within 5% of the rail at tt and ss"
+        lo, hi = gates.REDUCED_SWING * gates.VDD, (1 - gates.REDUCED_SWING) * gates.VDD
+        return (f"levels within {gates.REDUCED_SWING:.0%} of each rail (<= {lo:.2f} V, >= {hi:.2f} V) at tt and ss; "
+                f"restored within {gates.FULL_SWING:.0%}")
+    return f"DRC 0/0, LVS unique match, every vector within {gates.FULL_SWING:.0%} of the rail at tt and ss"
 
 
 def pins(short=None):

@@ -160,8 +160,8 @@ def strip_lines(stated, data):
             r = rows.get(c, {})
             new, old = r.get("strong", {}).get("delay"), r.get("stretch", {}).get("delay")
             return f"{c} {(new / old - 1) * 100:+.0f}%" if new and old else f"{c} (no delay)"
-        out += [f"- {len(one)} of the {len(cells)} cells of `{lib}` keep one pfet strip (`compact.stacked` finds no legal",
-                "  split); their worst tt delay against the stretch: " + ", ".join(change(c) for c in one) + "."]
+        out += [f"- {len(one)} of the {len(cells)} cells of `{lib}` with devices keep one pfet strip (`compact.stacked`",
+                "  finds no legal split); their worst tt delay against the stretch: " + ", ".join(change(c) for c in one) + "."]
     return out
 
 

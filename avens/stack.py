@@ -827,7 +827,7 @@ def report(libs, path=None):
              "  crosses four gates in series with no restoring stage, one RC network. Since issue 24 (every side state, ideal",
              "  ramps, what CIN passes to in its capacitance) OpenSTA's sum of the four arcs is above the simulation (it was",
              "  below, 1.34-1.43x, when CIN was characterized through an inv_2): at ss the chain is 0.65x OpenSTA's, below",
-             "  the 0.75 the stacks allow. `fa_tg20`'s stacks pass since then; `fa_tgh25` (`fa_tgh21` with its carry",
+             f"  the {STA_RATIO[0]} the stacks allow. `fa_tg20`'s stacks pass since then; `fa_tgh25` (`fa_tgh21` with its carry",
              "  restored by two inverters) passes.",
              "- `fa_ptl8r`: its Liberty has no timing (dont_use: COUT cannot drive 5 fF within max_transition even from",
              "  the fastest input edge), so OpenSTA finds no path; `rca4_fa_ptl8r` also fails its vectors at tt: the 4-bit",

@@ -251,7 +251,7 @@ def readme_strips(text=None):
     avens_s12s), "one": [avens_s12s cells kept to one strip], "s10s": (lowest, highest factor)}."""
     text = " ".join((README.read_text() if text is None else text).split())
     m = re.search(r"In `avens_s12s` each pfet is then split into two stacked strips.*?where the layout allows it: "
-                  r"(\d+) of its (\d+) cells; (.*?) keep one strip", text)
+                  r"(\d+) of its (\d+) cells with devices \(tap and fills have none\); (.*?) keep one strip", text)
     assert m, "README's strong bullet no longer says which avens_s12s cells have two pfet strips"
     one = [c.strip() for c in re.split(r",| and ", m.group(3)) if c.strip()]
     s = re.search(r"In `avens_s10s` no cell has two strips.*?one wider strip \(x([0-9.]+) to x([0-9.]+)\)", text)

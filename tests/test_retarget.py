@@ -35,10 +35,10 @@ def test_the_report_says_which_strong_cells_keep_one_strip():
     data = {"avens_s12": {"fa_serf": {"stretch": {"delay": 16.0e-6}, "strong": {"delay": 11.0e-6}}}}
     text = "\n".join(strip_lines(stated, data))
     assert "No cell of `avens_s10s` has two pfet strips" in text and "x1.05 to x1.31." in text
-    assert "2 of the 3 cells of `avens_s12s` keep one pfet strip" in text
+    assert "2 of the 3 cells of `avens_s12s` with devices keep one pfet strip" in text
     assert "fa_serf -31%, tieh (no delay)." in text
     stated["avens_s10s"]["inv_1"]["layout"] += ", each pfet as two stacked strips"
-    assert "1 of the 2 cells of `avens_s10s` keep one pfet strip" in "\n".join(strip_lines(stated, data))
+    assert "1 of the 2 cells of `avens_s10s` with devices keep one pfet strip" in "\n".join(strip_lines(stated, data))
 
 
 def test_strong_widens_every_device_and_stacks_pfets():

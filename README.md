@@ -4,15 +4,18 @@ A datapath cell library for SkyWater SKY130 (`$PDK_ROOT/sky130A`) at 0.5 V, laid
 rather than standard-cell rows. Each cell is drawn once, as laygo2 templates placed on laygo2 grids in
 the 2.72 um source slice `avens_s8`. The requirements are in `../shared/SPEC.md`.
 
-## Set-up on a fresh machine (Debian with Magic, netgen, KLayout, xschem, ngspice, Icarus, `PDK_ROOT` set)
+## Set-up on a fresh machine (Debian with Python 3.11, Magic, netgen, KLayout, xschem, ngspice, Icarus, Yosys, OpenROAD and OpenSTA (`sta`), `PDK_ROOT` set)
 
-Build and verify the whole library. This creates `.venv` from `pyproject.toml`, rebuilds every cell and
-writes `reports/status.md`; it exits non-zero if any cell fails:
+Build and verify the library. This creates `.venv` from `pyproject.toml`, rebuilds every cell of the
+three slice libraries `avens_s8`, `avens_s10` and `avens_s12` (the goal libraries `avens_s10s`, `avens_s12n`
+and `avens_s12s` are built by `make goals`, "Retarget goals") and writes `reports/status.md`; it exits
+non-zero if any cell fails:
 
     make -j$(nproc)
 
-Run the tests (CI runs this command through `.ci/run`). It rebuilds and proves every cell of every slice
-from source as the main job does, but checks the committed Liberty instead of re-characterizing all of it
+Run the tests (CI runs this command through `.ci/run`). It rebuilds and proves every cell of `avens_s8`,
+`avens_s10` and `avens_s12` from source as the main job does (not the goal libraries': their proof, their
+Liberty files' regeneration and their bench are rows of the not-met list until CI makes them), but checks the committed Liberty instead of re-characterizing all of it
 (see "Timing views"), builds the routed blocks and the stacks (the failing ones in avens_s8), writes the not-met
 list and runs pytest, damaged copies included. Nothing is skipped: a skipped or xfailed test fails the session:
 
@@ -66,7 +69,8 @@ To place, route and sign off the block of each slice: `make blocks` (`reports/bl
 
 ## How a cell is made
 
-1. **Source recipe, `avens_s8` only.** Each cell is drawn once, in `avens/cells/<cell>.py`, as two rows
+1. **Source recipe, `avens_s8` only.** Each cell is drawn once, in a module of `avens/cells/` (the `CELLS` table in
+   `avens/cells/__init__.py` names it; `inv.py` holds inv_1 to inv_8), as two rows
    of tokens (n row, p row) for the slot generator. Generator v2 (`avens/rows.py`) is the one to use:
    - The tokens alternate a diffusion slot per 0.46 um column (`c:NET` contact, `u` uncontacted
      diffusion, `.` nothing) and a gate slot per column boundary (`g:NET`, or `.` for a break). So a
@@ -147,16 +151,17 @@ To place, route and sign off the block of each slice: `make blocks` (`reports/bl
      (`compact.strong_scale`; gate pads keep licon.14 from n-diffusion and licon.9 + psd.5a from
      p-diffusion). In `avens_s12s` each pfet is then split into two stacked strips with a difftap.3 gap,
      the lower one contacted at its top and joined by li1, as are the uncontacted nodes of series stacks
-     (`compact.stacked`), where the layout allows it: 29 of its 38 cells; dfxtp_1, fa_mirror28, fa_ptl8r,
+     (`compact.stacked`), where the layout allows it: 29 of its 38 cells with devices (tap and fills have none); dfxtp_1, fa_mirror28, fa_ptl8r,
      fa_serf, fa_tg20, fa_tgh21, fa_tgh25, schmitt_buf_hl and schmitt_buf_lh keep one strip (a lower strip
      under difftap.2, no li1 over a contact column, a join within li.3 of other li1 or a licon within
      licon.2 of another). In `avens_s10s` no cell has two strips: the 1.315 um pfet row holds no second
      strip of difftap.2 width beside the source contacts, so each pfet is one wider strip (x1.05 to x1.85).
      `schematics/sizes.json` says which (`tests/test_readme.py` holds these lists to it). Why: at 0.5 V the kit's
-     `pfet_01v8` carries less current per um the wider it is (tt, |Vgs| = 0.5 V: 47 nA/um at W = 1.0 um,
-     32 nA/um at 2.0 um), so one strip of twice the width is only 1.37x the current; two strips of
+     `pfet_01v8` carries less current per um the wider it is from about 0.8 um up (tt, |Vgs| = 0.5 V:
+     52 nA/um at W = 0.8 um, 47 nA/um at 1.0 um, 32 nA/um at 2.0 um; `reports/retarget.md`), so one strip of twice the width is only 1.37x the current; two strips of
      1.0 + 0.72 um carry 1.8x.
-   - **Sizes for LVS**: `schematics/sizes.json` states, per goal library and cell, the reference schematic
+   - **Sizes for LVS**: `schematics/sizes.json` states, per goal library, for every cell whose devices the goal
+     resizes (every strong cell, the folded narrow ones), the reference schematic
      and the width each schematic W becomes (`"n"`/`"p"`: W nm -> W nm, the total of a device's fingers or
      strips), and single devices named by their terminals (`"devices"`), e.g. the folded XOR's inverter
      pfet. LVS compares the extraction with the xschem netlist at those widths (`avens/sizes.py`), so a
@@ -179,7 +184,8 @@ to cross the band. Area is reported, not hidden (`reports/comparison.md`).
 
 ## Timing views (Liberty, Verilog)
 
-`make` characterizes every cell of every slice at 0.5 V, 25 C, tt and ss (the other corners:
+`make` characterizes every cell of `avens_s8`, `avens_s10` and `avens_s12` (`make goals` those of the goal
+libraries) at 0.5 V, 25 C, tt and ss (the other corners:
 "Corners, Vmin and the long-channel option" below), and writes `libs/<slice>/lib/<slice>__{tt,ss}_025C_0v50.lib`
 and `libs/<slice>/verilog/<slice>.v`, laid out as the kit's `libs.ref`. Both are committed. The Verilog's
 specify delays are read from the committed tt Liberty (one source of timing).
@@ -560,9 +566,10 @@ What passes (`make stacks`): `rca4_fa_mirror28`, `csa4_fa_mirror28`, `csa4_fa_tg
 `csa4_fa_tgh25`, `rca4_fa_tg20`, `csa4_fa_tg20`, in all three slices (sim/STA, avens_s8 tt / ss: `rca4_fa_tgh25`
 0.98 / 1.03, `rca4_fa_tg20` 0.82 / 0.93, `csa4_fa_tg20` 1.10 / 1.08; `reports/stacks.md`). Since issue 24's
 Liberty (every side state, ideal ramps on the transmission-gate inputs, what those pass to in their
-capacitance) the transmission-gate adders' STA moved from optimistic to just above the simulation: before it,
-`rca4_fa_tgh25` was 1.20 / 1.13 (STA below the simulation), `rca4_fa_tg20` 1.50 / 1.75 and `csa4_fa_tg20`
-0.79 / 0.72 (both failing).
+capacitance) all three are within the 0.75-1.33 band (`gates.STA_RATIO`): before it, `rca4_fa_tgh25` was 1.20 / 1.13 and
+`rca4_fa_tg20` 1.50 / 1.75 (STA below the simulation, the latter failing), `csa4_fa_tg20` 0.79 / 0.72 (STA
+above it, failing at ss). Now `rca4_fa_tg20`'s STA is above the simulation, `csa4_fa_tg20`'s 7-9% below it
+and `rca4_fa_tgh25`'s about 3% above (tt) and below (ss) it.
 What fails (`FAILING`; `make stacks-failing` builds them in every slice, `make test` in avens_s8 only (the
 other two would add CPU-minutes to CI; until they run they are rows of the not-met list), `reports/stacks.md` and
 `reports/not_met.md` list each with its measured reasons, and `tests/test_stacks.py` keeps one there only
@@ -621,9 +628,11 @@ and schmitt_buf** (Makefile `CI_CELLS`; xor_3t is the reduced-swing case; `CI_SE
 Liberty of each of those cells equals its group in the committed file, that OpenSTA reads every committed
 Liberty of every corner and times a chain, and that the temperature reached the simulation (inv_1 leaks more
 at 100 C and less at -40 C, and is slower at -40 C than at ss). The full set is `make corners`, run before a
-commit that changes a cell, since it does not fit CI: see "Run time". The files CI does not regenerate (every
-extra-corner file of avens_s10 and avens_s12, and the goal libraries' tt and ss files, `make goals`) were last
-regenerated whole from this characterizer on 2026-12-18 with every other committed Liberty, on the
+commit that changes a cell, since it does not fit CI: see "Run time". CI regenerates no committed Liberty file whole: it
+characterizes the groups of `CI_CELLS` (and `CI_SEQ` at tt and ss) in avens_s8's files, and its bench
+re-measures the avens_s8, avens_s10 and avens_s12 tt and ss files. The rest (every other cell of the
+extra-corner files, every extra-corner file of avens_s10 and avens_s12, and the goal libraries' tt and ss
+files, `make goals`) were last regenerated whole from this characterizer on 2026-12-18 with every other committed Liberty, on the
 extraction with its parasitics' nodes in name order (issue 41: a CI run under another folder had found
 dlxtp_1's power off in the fourth digit; before issue 40 they were an older characterization's, with
 five-point axes and `non_unate` XOR, mux and SUM arcs). CI checks their shape on every
@@ -712,14 +721,16 @@ and shows LVS fails it against the schematic without the new L.
 ## What the main job decides, and what the tests decide
 
 `make` exits non-zero when any cell fails any check, and `reports/status.md` gives the measured reason.
-The reduced-swing cells (`xor_3t` and the pass-transistor/GDI adders) are measured against the 20%
+The reduced-swing cells (`xor_3t`, `gdi_f1`, `gdi_f2` and the pass-transistor/GDI adders; `"swing":
+"reduced"` in `avens/cells/__init__.py`) are measured against the 20%
 bound of SPEC 4.3 and reported as they are. At 0.5 V some of them fail it. Each output is also run
 through the Schmitt buffer matched to its weak level (`FUNCTION[cell]["restore"]`): `schmitt_buf_lh`
 (low thresholds, no n feedback: for a weak high such as gdi_f2's Y or a pass-transistor carry) or
 `schmitt_buf_hl` (high thresholds, a weak p feedback: for a weak low such as gdi_f1's Y or a 3T XOR's).
 `fa_ptl8r` is `fa_ptl8` with both buffers inside, a full-swing cell. Levels, thresholds, the
 mechanism of each failure and the VDD at which it would pass are in `reports/swing.md`. `make test`
-(CI) runs the same build. It then tests that every cell is clean in DRC, LVS and originality, that
+(CI) runs the same proofs of avens_s8, avens_s10 and avens_s12 (not `make`'s full characterization, LEF and
+views: it checks the committed ones, "Timing views"). It then tests that every cell is clean in DRC, LVS and originality, that
 every full-swing cell passes its simulation, that each reduced-swing verdict matches its measured
 levels, that gdi_f1 and gdi_f2 are restored by their variants and that gdi_f2 is not restored by the
 other one, `schmitt_buf_hl`, at avens_s8 tt (`tests/test_swing.py`; gdi_f1 through `schmitt_buf_lh`, the other way round, is
@@ -742,7 +753,7 @@ hysteresis minimum, the off-grid spot bound, the stacks' sim/STA ratio, the area
 the DRC count, netgen's width tolerance, the latch-up distance, the block's slacks and latch borrow, the
 bench's tolerance per Liberty entry, the issue goals) is one `Gate` of `avens/gates.py`: its limit, the
 side(s) on which a value fails, its kind and spec reference, and the function the flow calls (`level_ok`,
-`sim_sta_ok`, ...). Nothing else holds the number: the flow and the tests import it. `tests/test_gates.py`
+`sim_sta_ok`, ...). Nothing else holds the number: the flow and the tests import it, and the reports' texts format it from there (the characterizer's measurement definitions, such as the capture bands `sequential.HOLD_BAND` and `RAIL`, judge nothing and stay with it). `tests/test_gates.py`
 tries every judged gate 1 mV (a level), 0.1% (a ratio) or one (a count) inside its limit, which must pass,
 and as far past it, which must fail, on each side; `tests/test_gates_tools.py` runs the tool on a case at
 each side of a gate a tool applies: two li1 shapes at li.3 and 5 nm under it in both DRC decks (clean; the
@@ -909,8 +920,8 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
   has taken 48 to 134 min on this machine as the host's speed changed from day to day: the hour holds on a
   fast day, not on a slow one (2026-12-18 daytime, when the proofs alone took 24-27 min).
 - Not in CI: the goal libraries (`make goals`; each costs about what a stretch library does, 4 min of
-  proof and 6 of characterization on 2 cores), `make corners` beyond the CI subset, `make vmin` (3.2 min
-  on 5 threads), `make stacks-failing` in avens_s10 and avens_s12,
+  proof and 6 of characterization on 2 cores), `make corners` beyond the CI subset, `make vmin` (two threads,
+  `vmin.run`'s default; 3.2 min when run on 5), `make stacks-failing` in avens_s10 and avens_s12,
   `make longchannel`, `make sizing`, `make vdd`, `make compare`, `make datasheets`.
 
 What the logic check costs: since the vectors make every single-input transition from every state

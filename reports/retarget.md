@@ -43,8 +43,8 @@ On-current per device at |Vgs| = |Vds| = 0.5 V, tt, 25 C (`tb/iw.spice`, the kit
   goal therefore splits each pfet into two stacked strips where the cell's routing allows it.
 - No cell of `avens_s10s` has two pfet strips (`compact.stacked` finds no legal split in its rows):
   each pfet is one wider strip, x1.05 to x1.85.
-- 9 of the 38 cells of `avens_s12s` keep one pfet strip (`compact.stacked` finds no legal
-  split); their worst tt delay against the stretch: fa_mirror28 +4%, schmitt_buf_lh -2%, schmitt_buf_hl -10%, fa_ptl8r +0%, fa_serf -32%, fa_tgh21 -18%, fa_tgh25 -20%, fa_tg20 -18%, dfxtp_1 -7%.
+- 9 of the 38 cells of `avens_s12s` with devices keep one pfet strip (`compact.stacked`
+  finds no legal split); their worst tt delay against the stretch: fa_mirror28 +4%, schmitt_buf_lh -2%, schmitt_buf_hl -10%, fa_ptl8r +0%, fa_serf -32%, fa_tgh21 -18%, fa_tgh25 -20%, fa_tg20 -18%, dfxtp_1 -7%.
 - `tinv`'s worst arc is the release to high impedance (EN falling), where the bench's stated hold
   resistor, not the cell, moves Z: a larger cell is a larger capacitance on it. Its enabled
   arcs are faster, like every other strong cell's.
