@@ -753,7 +753,7 @@ hysteresis minimum, the off-grid spot bound, the stacks' sim/STA ratio, the area
 the DRC count, netgen's width tolerance, the latch-up distance, the block's slacks and latch borrow, the
 bench's tolerance per Liberty entry, the issue goals) is one `Gate` of `avens/gates.py`: its limit, the
 side(s) on which a value fails, its kind and spec reference, and the function the flow calls (`level_ok`,
-`sim_sta_ok`, ...). Nothing else holds the number: the flow and the tests import it, and the reports' texts format it from there (the characterizer's measurement definitions, such as the capture bands `sequential.HOLD_BAND` and `RAIL`, judge nothing and stay with it). `tests/test_gates.py`
+`sim_sta_ok`, ...). Nothing else judges with the number: the flow and the tests import it. The characterizer's measurement definitions (such as the capture bands `sequential.HOLD_BAND` and `RAIL`) judge nothing and stay with it, and some report texts state a limit in words, typed ("within 5% of the rails" in `avens/stack.py`, `avens/compare.py`, `avens/vmin.py` and `avens/report.py`; the not-met list's and `reports/swing.md`'s level bounds are formatted from `avens/gates.py`). `tests/test_gates.py`
 tries every judged gate 1 mV (a level), 0.1% (a ratio) or one (a count) inside its limit, which must pass,
 and as far past it, which must fail, on each side; `tests/test_gates_tools.py` runs the tool on a case at
 each side of a gate a tool applies: two li1 shapes at li.3 and 5 nm under it in both DRC decks (clean; the
