@@ -915,10 +915,16 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
 - **CI with issue 43** (commit c93b8dd, 2026-12-18 23:25-00:14, clean clone, empty HOME, `taskset -c 0,1`;
   the other six cores ran a clean-clone run of the same commit, 18.4 min on `taskset -c 2-7`, rc 0, 838
   passed, for the first 18 min and were idle after): **49.2 min, rc 0, 838 passed**, within SPEC 9's hour
-  (its not-met row is gone; `reports/ci_time.json`), over issue 27's 45 minutes (a not-met row). Proofs 9.7 min (25.8 on b8edf4e, 11.4 on 2026-12-17),
+  (its not-met row went, until the next measurement; `reports/ci_time.json`), over issue 27's 45 minutes. Proofs 9.7 min (25.8 on b8edf4e, 11.4 on 2026-12-17),
   pytest 8.6. Issue 43 adds seconds (one Icarus run per library and its damaged copies). The same command
   has taken 48 to 134 min on this machine as the host's speed changed from day to day: the hour holds on a
   fast day, not on a slow one (2026-12-18 daytime, when the proofs alone took 24-27 min).
+- **CI with issue 45's README checks** (commit 0a8e91e, 2026-12-20 08:27-10:44, clean clone, empty HOME,
+  `taskset -c 0,1`, the other six cores idle): **136.8 min, rc 0, 863 passed**, over SPEC 9's hour and over
+  CI's 120-minute cut on 2 cores (the not-met rows, `reports/ci_time.json`). The host was slow: proofs 27.6 min
+  (9.7 on c93b8dd), the characterizations to minute 76 (dfxtp_1 at ss 15.5 min alone), blocks and stacks to
+  minute 113, pytest 23.2 (8.6 on c93b8dd; issue 45 adds tests/test_readme.py, about 1 min). A clean-clone run
+  of 18c8418 on `taskset -c 2-7` the same morning took 60 min.
 - Not in CI: the goal libraries (`make goals`; each costs about what a stretch library does, 4 min of
   proof and 6 of characterization on 2 cores), `make corners` beyond the CI subset, `make vmin` (two threads,
   `vmin.run`'s default; 3.2 min when run on 5), `make stacks-failing` in avens_s10 and avens_s12,
