@@ -6,7 +6,7 @@ One row per figure the spec or an issue asks for that the library does not meet 
 its figure is met.
 `make release` refuses while this list holds a row.
 
-Rows: 387.
+Rows: 388.
 
 | kind | rows |
 |---|---|
@@ -19,7 +19,7 @@ Rows: 387.
 | Cells, corners and views the spec asks for that are not there | 90 |
 | Damage classes not implemented (SPEC 5) | 0 |
 | Issue goals not reached | 4 |
-| Checks CI does not run (SPEC 9, SPEC 10) | 42 |
+| Checks CI does not run (SPEC 9, SPEC 10) | 43 |
 
 ## Cells failing their proof (SPEC 4)
 
@@ -446,4 +446,5 @@ Rows: 387.
 | 384 | avens_s12n__tt_025C_0v50.lib: independent bench | 0 of 43 cells benched in this run | every cell re-measured by a bench that shares no code with the characterizer | SPEC 10, issue 23 | `make libcheck` |
 | 385 | avens_s12s__ss_025C_0v50.lib: independent bench | 0 of 43 cells benched in this run | every cell re-measured by a bench that shares no code with the characterizer | SPEC 10, issue 23 | `make libcheck` |
 | 386 | avens_s12s__tt_025C_0v50.lib: independent bench | 0 of 43 cells benched in this run | every cell re-measured by a bench that shares no code with the characterizer | SPEC 10, issue 23 | `make libcheck` |
-| 387 | CI run time | 49.2 min on 2 cores (commit c93b8dd, 2026-12-18) | within 45 min on 2 cores | issue 27 | `taskset -c 0,1 .ci/run on a clean clone; reports/ci_time.json` |
+| 387 | CI run time | 136.8 min on 2 cores (commit 0a8e91e, 2026-12-20) | within 60 min on 2 cores | SPEC 9 | `taskset -c 0,1 .ci/run on a clean clone; reports/ci_time.json` |
+| 388 | CI run time | 136.8 min on 2 cores (commit 0a8e91e, 2026-12-20) | within 45 min on 2 cores | issue 27 | `taskset -c 0,1 .ci/run on a clean clone; reports/ci_time.json` |
