@@ -44,9 +44,15 @@ LC_TOGETHER = 0.05              # ... and all long together at most 5% on the ce
 
 # ---------------------------------------------------------------- judges (called by the flow)
 
+def level_bounds(margin, vdd=VDD):
+    """(lowest high, highest low) in V: a level within margin * vdd of its rail."""
+    return (1 - margin) * vdd, margin * vdd
+
+
 def level_ok(v, want, margin, vdd=VDD):
     """An output level v (V) that should be `want` (1 or 0) is within margin * vdd of its rail."""
-    return v >= (1 - margin) * vdd if want else v <= margin * vdd
+    high, low = level_bounds(margin, vdd)
+    return v >= high if want else v <= low
 
 
 def reads_high(v, vdd=VDD):

@@ -59,7 +59,7 @@ def cells(build=ROOT / "build", libs=tuple(SLICES)):
 def _cell_goal(cell):
     fn = function(cell)
     if fn.get("swing") == "reduced":
-        lo, hi = gates.REDUCED_SWING * gates.VDD, (1 - gates.REDUCED_SWING) * gates.VDD
+        hi, lo = gates.level_bounds(gates.REDUCED_SWING)
         return (f"levels within {gates.REDUCED_SWING:.0%} of each rail (<= {lo:.2f} V, >= {hi:.2f} V) at tt and ss; "
                 f"restored within {gates.FULL_SWING:.0%}")
     return f"DRC 0/0, LVS unique match, every vector within {gates.FULL_SWING:.0%} of the rail at tt and ss"
@@ -319,13 +319,10 @@ def ci_time(path=CI_TIME):
     how = "taskset -c 0,1 .ci/run on a clean clone; reports/ci_time.json"
     measured = "not measured" if m is None else (f"{m['minutes']:.1f} min on {m['cores']} cores (commit {m['commit']}, "
                                                  f"{m['date']})")
-    out = []
-    for ok, limit, source in ((m is not None and gates.ci_time_ok(m["minutes"], m["cores"]), gates.CI_MINUTES, "SPEC 9"),
-                              (m is not None and gates.ci_goal_ok(m["minutes"], m["cores"]), gates.CI_GOAL_MINUTES,
-                               "issue 27")):
-        if not ok:
-            out.append(_row("ci", "CI run time", measured, f"within {limit} min on {gates.CI_CORES} cores", source, how))
-    return out
+    return [_row("ci", "CI run time", measured, f"within {limit} min on {gates.CI_CORES} cores", source, how)
+            for ok, limit, source in ((gates.ci_time_ok, gates.CI_MINUTES, "SPEC 9"),
+                                      (gates.ci_goal_ok, gates.CI_GOAL_MINUTES, "issue 27"))
+            if m is None or not ok(m["minutes"], m["cores"])]
 
 
 COLLECTORS = (cells, pins, dont_use, liberty_bench, tour_energy, area, stacks, missing, damage, goals, ci, ci_time)

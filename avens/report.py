@@ -171,14 +171,14 @@ def swing(slices):
     from .tech.rules import rule
     vdd_file = ROOT / "reports" / "vdd.json"
     vdd = json.loads(vdd_file.read_text())["lowest_mV"] if vdd_file.exists() else {}
-    from .gates import FULL_SWING, REDUCED_SWING, VDD
+    from .gates import FULL_SWING, REDUCED_SWING, level_bounds
     out = ["# Reduced-swing cells", "",
            "Made by `make` from the extracted (R+C) simulations, VDD 0.5 V, 25 C, 5 fF per output, every single-input",
            "transition from every state. Levels are the worst high / worst low at the end of the vectors (V); the",
-           f"bound is {(1 - REDUCED_SWING) * VDD:.2f} / {REDUCED_SWING * VDD:.2f} V ({REDUCED_SWING:.0%} of each rail). "
+           "bound is %.2f / %.2f V" % level_bounds(REDUCED_SWING) + f" ({REDUCED_SWING:.0%} of each rail). "
            "Restored: each output through the extracted Schmitt buffer",
            "matched to its weak level (schmitt_buf_lh for a weak high, schmitt_buf_hl for a weak low; thresholds",
-           f"below), bound {(1 - FULL_SWING) * VDD:.3f} / {FULL_SWING * VDD:.3f} V. `fa_ptl8r` is `fa_ptl8` with those two "
+           "below), bound %.3f / %.3f V. " % level_bounds(FULL_SWING) + "`fa_ptl8r` is `fa_ptl8` with those two "
            "buffers inside (a full-swing",
            "cell in reports/status.md).", "",
            "| slice | cell | corner | period | raw levels per output | raw | restored (buffers) | restored |",
