@@ -319,10 +319,13 @@ def ci_time(path=CI_TIME):
     how = "taskset -c 0,1 .ci/run on a clean clone; reports/ci_time.json"
     measured = "not measured" if m is None else (f"{m['minutes']:.1f} min on {m['cores']} cores (commit {m['commit']}, "
                                                  f"{m['date']})")
-    return [_row("ci", "CI run time", measured, f"within {limit} min on {gates.CI_CORES} cores", source, how)
-            for ok, limit, source in ((gates.ci_time_ok, gates.CI_MINUTES, "SPEC 9"),
-                                      (gates.ci_goal_ok, gates.CI_GOAL_MINUTES, "issue 27"))
-            if m is None or not ok(m["minutes"], m["cores"])]
+    out = []
+    for ok, limit, source in ((m is not None and gates.ci_time_ok(m["minutes"], m["cores"]), gates.CI_MINUTES, "SPEC 9"),
+                              (m is not None and gates.ci_goal_ok(m["minutes"], m["cores"]), gates.CI_GOAL_MINUTES,
+                               "issue 27")):
+        if not ok:
+            out.append(_row("ci", "CI run time", measured, f"within {limit} min on {gates.CI_CORES} cores", source, how))
+    return out
 
 
 COLLECTORS = (cells, pins, dont_use, liberty_bench, tour_energy, area, stacks, missing, damage, goals, ci, ci_time)
