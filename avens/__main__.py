@@ -306,12 +306,13 @@ def main(argv):
         if len(args) != 2:
             raise AvensError("usage: python -m avens ripple CELL SLICE")
         from . import ripple
+        from .checks import slowest_arc
         ok = True
         for corner in ("tt", "ss"):
             r = ripple.run(*args, corner)
             ok &= r["ok"]
             lv = ", ".join(f"{o} {v['low']:.4f}/{v['high']:.4f}" for o, v in r["levels"].items())
-            cw = max((a for a in r["arcs"] if a[1] == "CIN" and a[3] == "COUT"), key=lambda a: a[0], default=None)
+            cw = slowest_arc(r["arcs"], "CIN", "COUT")
             print(f"{args[1]}__{args[0]} ripple{ripple.BITS} {corner}: {'ok' if r['ok'] else 'FAIL'}, period "
                   f"{r['period'] * 1e6:g} us, worst {r['delay'] * 1e9:.0f} ns ({r['arc']}), CIN->COUT "
                   f"{cw[0] * 1e9 if cw else 0:.0f} ns, {r['energy_per_vector'] * 1e15:.2f} fJ/vector; levels {lv}")

@@ -561,3 +561,88 @@ def damaged_lvs(lib, kind, workdir):
     (workdir / f"{TOP}.def").write_text(text)
     gds = merge(lib, workdir / f"{TOP}.def", workdir / f"{TOP}.gds")
     return lvs(gds, d / "lvs" / f"{TOP}_ref.spice", workdir)
+
+
+# ---- a port swap in a cell's subcircuit line of the block's LVS netlists (issue 44): each must fail LVS ----
+# Both netlists define each cell as a subcircuit and instantiate it by position, so two ports trading places
+# on a cell's .subckt line (body untouched) move nets between device terminals in every instance.
+
+SIDES = ("layout", "reference")
+
+
+def lvs_netlists(lib):
+    """{side: path} of the block's LVS netlists as the block run wrote them: Magic's extraction of the merged
+    GDS (layout) and the routed netlist as SPICE with the cells' schematics (reference)."""
+    d = block_dir(lib) / "lvs"
+    return {"layout": d / f"{TOP}_lvs.spice", "reference": d / f"{TOP}_ref.spice"}
+
+
+def _subckt_bodies(text):
+    """{name: (ports, [element lines split])} of every subcircuit of a SPICE text (continuation lines joined)."""
+    out, name = {}, None
+    for line in text.replace("\n+", " ").splitlines():
+        f = line.split()
+        if not f:
+            continue
+        if f[0].lower() == ".subckt":
+            name = f[1]
+            out[name] = ([p for p in f[2:] if "=" not in p], [])
+        elif f[0].lower() == ".ends":
+            name = None
+        elif name and f[0][0].upper() == "X":
+            out[name][1].append([t for t in f if "=" not in t])
+    return out
+
+
+def cell_ports(text):
+    """{cell subcircuit: ports in line order} of a block LVS netlist: every subcircuit but the top."""
+    return {n: ports for n, (ports, _) in _subckt_bodies(text).items() if n != TOP}
+
+
+def _instance_nets(subs, cell):
+    if TOP not in subs or cell not in subs:
+        raise AvensError(f"the block netlist has no .subckt {TOP if TOP not in subs else cell}")
+    ports = subs[cell][0]
+    return ports, [dict(zip(ports, f[1:-1])) for f in subs[TOP][1] if f[-1] == cell]
+
+
+def instance_nets(text, cell):
+    """[{port: net}] of every instance of cell in the top subcircuit (nets by position, as netgen reads them)."""
+    return _instance_nets(_subckt_bodies(text), cell)[1]
+
+
+def swap_pairs(text, cell):
+    """(damaging, harmless): the pairs of ports of cell, in line order, whose nets differ in at least one of its
+    instances in the top (a swap moves a connection), and those on the same net in every instance (a swap changes
+    no connection, as VPWR and VPB on the one supply).  A cell with no instance has no damaging pair."""
+    from itertools import combinations
+    ports, insts = _instance_nets(_subckt_bodies(text), cell)
+    damaging, harmless = [], []
+    for a, b in combinations(ports, 2):
+        (damaging if any(i[a] != i[b] for i in insts) else harmless).append((a, b))
+    return damaging, harmless
+
+
+def port_swap_lvs(lib, workdir, side=None, cell=None, a=None, b=None):
+    """netgen on the block's existing LVS netlists (no re-extraction), with ports a and b of `.subckt <cell>`
+    swapped on one side ('layout' or 'reference'; side None: both as they are), the damaged copy and netgen's
+    files in workdir.  netgen.lvs's result, with 'final': netgen's final result line, and 'netlists': the two
+    netlists it compared ({side: path})."""
+    from . import mutate
+    if side not in (None,) + SIDES:
+        raise AvensError(f"port_swap_lvs: side {side!r} is not one of {', '.join(SIDES)}")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    paths = lvs_netlists(lib)
+    for p in paths.values():
+        if not p.exists():
+            raise AvensError(f"no {p}: the block of {lib} was not built (make blocks)")
+    if side:
+        damaged = workdir / f"{paths[side].stem}_damaged.spice"
+        damaged.write_text(mutate.swap_subckt_ports(paths[side].read_text(), cell, a, b))
+        paths[side] = damaged
+    res = netgen.lvs(paths["layout"], TOP, paths["reference"], TOP, workdir)
+    rep = Path(res["report"]).read_text()
+    res["final"] = rep.split("Final result:")[-1].strip().splitlines()[0] if "Final result:" in rep else "none"
+    res["netlists"] = {s: str(p) for s, p in paths.items()}
+    return res

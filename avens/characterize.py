@@ -36,7 +36,7 @@ from pathlib import Path
 from . import AvensError, ROOT
 from .cells import function
 from .corners import PROOF, factor, model, pace, temp
-from .checks import LOAD, VDD, _cross, complemented, gray_vectors, independent, subckt_ports
+from .checks import LOAD, VDD, _cross, complemented, gray_vectors, independent, nearest, subckt_ports
 from .gates import SPOT, spot_ok
 from .verify import icarus, ngspice
 from .verify._run import pdk_root
@@ -285,6 +285,27 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
         out["level_fails"] = sorted(set(bad))
     # each input's output-edge energies at each table point, one fit for all its arcs
     fits = {key: internal_energy(es) for key, es in energy.items()}
+    arcs = arc_tables(timed, fits, slews, loads, f"{top} {corner}")
+    out["arcs"] = arcs
+    out["leakage"] = leakage(m["char"], states, vdd)
+    out["slews"], out["loads"] = list(slews), list(loads)
+    if len(slews) > 1 and len(loads) > 1:            # tables (not a run at one point)
+        finish(out, fn)
+    arcs += disable_arcs(disabled, slews, loads)
+    arcs.sort(key=lambda a: (fn["outputs"].index(a["out"]), fn["inputs"].index(a["pin"]), a["kind"], a["sense"]))
+    if len(slews) > 1 and len(loads) > 1:
+        out["capacitance"] = pin_capacitance(fn, top, ports, net, corner, edges, slews, win, vdd, workdir, caps)
+        for p in fn["inputs"]:
+            if p not in out["capacitance"]:
+                raise AvensError(f"{top} {corner}: no edge of input {p} measured, so no capacitance")
+    return out
+
+
+def arc_tables(timed, fits, slews, loads, where):
+    """The combinational and three-state enable arcs of every timed edge.  timed: (pin, out, sign) ->
+    {(slew index, load index, out rise?): [(delay, transition, side state), ...]}; fits: (pin, slew index, load
+    index) -> {(out, rise?): internal energy}.  Each table point holds the worst (largest) delay and transition
+    of the side states measured there, point by point (tests/test_minmax.py: unequal states in both orders)."""
     arcs = []
     for (pin, o, sign), pts in timed.items():
         senses = {k[2] for k in timed if k[:2] == (pin, o)}
@@ -310,26 +331,22 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
         for name in list(t):
             if isinstance(t[name], list) and t[name] and isinstance(t[name][0], list):
                 if any(v is None for row in t[name] for v in row):
-                    raise AvensError(f"{top} {corner}: arc {pin}->{o} has no {name} at some table point")
+                    raise AvensError(f"{where}: arc {pin}->{o} has no {name} at some table point")
         arcs.append(t)
-    out["arcs"] = arcs
-    out["leakage"] = leakage(m["char"], states, vdd)
-    out["slews"], out["loads"] = list(slews), list(loads)
-    if len(slews) > 1 and len(loads) > 1:            # tables (not a run at one point)
-        finish(out, fn)
+    return arcs
+
+
+def disable_arcs(disabled, slews, loads):
+    """The three-state disable arcs: disabled: (pin, out) -> {(slew index, released from low?): [delay per
+    driven state]}; each slew's worst (largest) delay, the same at every load (the output is held: no load
+    enters)."""
+    arcs = []
     for (pin, o), pts in disabled.items():
-        # the worst state per edge; the same at every load (the output is held: no load enters)
         t = {"pin": pin, "out": o, "kind": "three_state_disable", "sense": "negative_unate", "when": [], "states": 1}
         for key, orise in (("rise", True), ("fall", False)):
             t[f"cell_{key}"] = [[max(pts[(si, orise)])] * len(loads) for si in range(len(slews))]
         arcs.append(t)
-    arcs.sort(key=lambda a: (fn["outputs"].index(a["out"]), fn["inputs"].index(a["pin"]), a["kind"], a["sense"]))
-    if len(slews) > 1 and len(loads) > 1:
-        out["capacitance"] = pin_capacitance(fn, top, ports, net, corner, edges, slews, win, vdd, workdir, caps)
-        for p in fn["inputs"]:
-            if p not in out["capacitance"]:
-                raise AvensError(f"{top} {corner}: no edge of input {p} measured, so no capacitance")
-    return out
+    return arcs
 
 
 def internal_energy(edges):
@@ -369,9 +386,13 @@ def _charge(caps, pin, inrise, m, j, e, slew, win, vdd):
     less its static current before and after the ramp's middle (a pass-transistor input may feed a DC path)."""
     half = slew / (SLEW_HI - SLEW_LO) / 2
     q = m[f"q{j}_{e % 2}"] - (m[f"qa{j}_{e % 2}"] * half + m[f"qb{j}_{e % 2}"] * (win - half))
-    c = caps.setdefault(pin, {})
-    k = "rise" if inrise else "fall"
-    c[k] = max(c.get(k, 0.0), abs(q) / vdd)
+    keep_largest(caps.setdefault(pin, {}), "rise" if inrise else "fall", abs(q) / vdd)
+
+
+def keep_largest(d, key, value):
+    """d[key] becomes the largest value given for it (0 before any): a figure written as the worst of its
+    states or cases (a pin's capacitance, a bisection's resolution, a pulse width, a table's margin)."""
+    d[key] = max(d.get(key, 0.0), value)
 
 
 def pin_capacitance(fn, top, ports, net, corner, edges, slews, win, vdd, workdir, caps=None):
@@ -477,7 +498,7 @@ def monotonic(arcs):
             new = [[max(row[:li + 1]) for li in range(len(row))] for row in a[n]]
             margin = max([margin] + [x / y - 1 for rn, ro in zip(new, a[n]) for x, y in zip(rn, ro) if y > 0])
             a[n] = new
-        a["monotonic_margin"] = max(a.get("monotonic_margin", 0.0), margin)
+        keep_largest(a, "monotonic_margin", margin)
 
 
 def short_resistors(pex, top, out):
@@ -558,8 +579,7 @@ def leakage(m, states, vdd, sequential=False):
 
 
 def _at(t, y, x):
-    n = min(range(len(t)), key=lambda k: abs(t[k] - x))
-    return y[n]
+    return y[nearest(t, x)]
 
 
 def _slope(t, y, k):
@@ -783,7 +803,7 @@ def run(cell, lib, corner):
         # a table that its own cell misses between grid points is no timing view: dont_use, with the number
         rows = self_check(cell, lib, corner, data)
         data["self_check"] = rows
-        bad = max(rows, key=lambda r: r[4], default=None)
+        bad = worst_spot(rows)
         if bad and not spot_ok(bad[4]):
             data["error"] = (f"its tables miss the cell between grid points: {bad[0]} {bad[1]} simulated "
                              f"{bad[2] * 1e9:.4g} ns, interpolated {bad[3] * 1e9:.4g} ns ({bad[4]:.1%} > {SPOT:.0%}, SPEC 6)")
@@ -791,6 +811,11 @@ def run(cell, lib, corner):
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(json.dumps(data, indent=1))
     return p
+
+
+def worst_spot(rows):
+    """The self check's row farthest from its table (the largest relative error), or None."""
+    return max(rows, key=lambda r: r[4], default=None)
 
 
 def bilinear(xs, ys, v, x, y):

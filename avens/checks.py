@@ -133,10 +133,7 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, rest
                 continue
             lv = levels[o]
             margin = REDUCED_SWING if fn.get("swing") == "reduced" else FULL_SWING      # SPEC 4.3
-            if want == 1:
-                lv["high"] = val if lv["high"] is None else min(lv["high"], val)
-            else:
-                lv["low"] = val if lv["low"] is None else max(lv["low"], val)
+            keep_worst_level(lv, want, val)
             if not level_ok(val, want, margin, vdd):
                 fails.append(f"vector {k} {''.join(str(v[i]) for i in fn['inputs'])}: {o}={val:.3f} V, model {want}")
         if fn.get("adder"):                           # COUT = AB + (A^B)CIN, from the inputs alone
@@ -152,6 +149,20 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, rest
             "energy_vdd_per_vector": cycle_energy(wavecols, T, len(vecs), vdd),
             "arcs": [(d, i, r, o, orise, v) for d, i, r, o, orise, v in arc_delays(wavecols, vecs, fn, T, vdd)],
             "toggles": sum(1 for k in range(1, len(vecs)) for o in fn["outputs"] if expect[k][o] != expect[k - 1][o])}
+
+
+def keep_worst_level(lv, want, val):
+    """lv {'high', 'low'}: the lowest level read where a 1 is wanted, the highest where a 0 (the worst of each,
+    what the level gates judge and the reports print)."""
+    if want == 1:
+        lv["high"] = val if lv["high"] is None else min(lv["high"], val)
+    else:
+        lv["low"] = val if lv["low"] is None else max(lv["low"], val)
+
+
+def nearest(t, x):
+    """The index of the sample of t nearest x."""
+    return min(range(len(t)), key=lambda n: abs(t[n] - x))
 
 
 def _cross(t, y, level, t0, t1):
@@ -176,7 +187,7 @@ def arc_delays(w, vecs, fn, T, vdd):
             y = w[f"v(out_{o.lower()})"]
             tout = _cross(t, y, vdd / 2, k * T, (k + 1) * T)
             if tin is not None and tout is not None:
-                a = min(range(len(t)), key=lambda n: abs(t[n] - (k + 1) * T))
+                a = nearest(t, (k + 1) * T)
                 arcs.append((tout - tin, i, bool(vecs[k][i]), o, y[a] > vdd / 2, vecs[k]))
     return arcs
 
@@ -185,8 +196,14 @@ def worst_delay(w, vecs, fn, T, vdd):
     arcs = arc_delays(w, vecs, fn, T, vdd)
     if not arcs:
         return 0.0, ""
-    d, i, r, o, _, _ = max(arcs, key=lambda a: a[0])
+    d, i, r, o, _, _ = slowest_arc(arcs)
     return d, f"{i}{'r' if r else 'f'}->{o}"
+
+
+def slowest_arc(arcs, inp=None, out=None):
+    """The slowest of the arcs (delay, input, rise?, output, ...), of input inp and output out where given;
+    None if there is none."""
+    return max((a for a in arcs if inp in (None, a[1]) and out in (None, a[3])), key=lambda a: a[0], default=None)
 
 
 def cycle_energy(w, T, n, vdd, inputs=()):

@@ -179,6 +179,19 @@ def case_strong_drawn_sizes(d):
         f"netgen: {drawn['verdict']} at the drawn sizes; {stated['verdict']} at the stated ones"
 
 
+def case_block_port_swap(d):
+    """The routed block of avens_s8 with ports A0 and S trading places on mux2_1's subcircuit line in Magic's
+    extraction (its body as extracted; the cell is instantiated by position, so A0's net reaches S's devices):
+    netgen, on the block's existing LVS netlists, matches the undamaged pair and fails the damaged one
+    (tests/fixtures/c-portswap)."""
+    from . import block
+    lib = "avens_s8"
+    undamaged = block.port_swap_lvs(lib, d / "undamaged")
+    r = block.port_swap_lvs(lib, d / "damaged", "layout", f"{lib}__mux2_1", "A0", "S")
+    caught = undamaged["ok"] and not r["ok"] and r["verdict"] in ("netlists do not match", "pin mismatch")
+    return caught, f"netgen: {r['final']} (undamaged: {undamaged['final']})"
+
+
 # (class, cell, slice, catching check, case)
 CASES = [
     ("1 GDI G and P swapped", "gdi_f1", "avens_s10", "LVS", case_gdi_swap),
@@ -199,6 +212,7 @@ CASES = [
     ("TG pfet removed (nfet only)", "fa_tgh21", "avens_s8", "extracted vector check (levels)", case_tg_pfet_removed),
     ("Liberty delay halved", "inv_1", "avens_s8", "independent Liberty bench", case_liberty_delay_halved),
     ("strong cell at the drawn sizes", "inv_2", "avens_s12s", "LVS properties (stated sizes)", case_strong_drawn_sizes),
+    ("ports swapped in a subcircuit line (routed block)", "mux2_1", "avens_s8", "LVS (block)", case_block_port_swap),
 ]
 MISSING = []
 

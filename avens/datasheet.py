@@ -72,6 +72,21 @@ def _mid(tab, data):
     return tab[len(data["slews"]) // 2][len(data["loads"]) // 2]
 
 
+def worst_figures(drive, d):
+    """(delay, transition, internal energy, mean leakage, largest leakage) of a characterization d: each
+    timing figure the largest over the driving arcs of the rise and fall tables' middle values."""
+    def worst(rise, fall):
+        return max(max(_mid(a[rise], d), _mid(a[fall], d)) for a in drive)
+    lk = [w for _, w in d["leakage"]]
+    return (worst("cell_rise", "cell_fall"), worst("rise_transition", "fall_transition"),
+            worst("rise_power", "fall_power"), sum(lk) / len(lk), max(lk))
+
+
+def span_ns(xs):
+    """'least .. greatest' of xs (s) in ns."""
+    return f"{min(xs) * 1e9:.1f} .. {max(xs) * 1e9:.1f}"
+
+
 def sheet(cell, pictures=True):
     fn = function(cell)
     lines = [f"# {cell}", ""]
@@ -112,12 +127,9 @@ def sheet(cell, pictures=True):
                 continue
             # the arcs that drive an output (a three-state disable arc releases it: a delay, no edge)
             drive = [a for a in d["arcs"] if "rise_transition" in a]
-            dl = max(max(_mid(a["cell_rise"], d), _mid(a["cell_fall"], d)) for a in drive)
-            tr = max(max(_mid(a["rise_transition"], d), _mid(a["fall_transition"], d)) for a in drive)
-            en = max(max(_mid(a["rise_power"], d), _mid(a["fall_power"], d)) for a in drive)
-            lk = [w for _, w in d["leakage"]]
+            dl, tr, en, leak_mean, leak_max = worst_figures(drive, d)
             lines.append(f"| {lib} | {area} | {proof} | {corner} | {dl * 1e9:.1f} | {tr * 1e9:.1f} | {en * 1e15:.3f} | "
-                         f"{sum(lk) / len(lk) * 1e12:.2f} / {max(lk) * 1e12:.2f} |")
+                         f"{leak_mean * 1e12:.2f} / {leak_max * 1e12:.2f} |")
     lines.append("")
     if fn.get("sequential"):
         lines += sequential_rows(cell, fn)
@@ -160,7 +172,7 @@ def sequential_rows(cell, fn):
             st, hd = span("setup"), span("hold")
             rows.append(f"| {lib} | {corner} | {lim['limit'] * 1e9:.0f} | " if lim.get("ok") else f"| {lib} | {corner} | FAIL | ")
             rows[-1] += (f"{_mid(arc['cell_rise'], d) * 1e9:.1f} / {_mid(arc['cell_fall'], d) * 1e9:.1f} | "
-                         f"{min(st) * 1e9:.1f} .. {max(st) * 1e9:.1f} | {min(hd) * 1e9:.1f} .. {max(hd) * 1e9:.1f} |")
+                         f"{span_ns(st)} | {span_ns(hd)} |")
     return rows + [""]
 
 

@@ -109,6 +109,12 @@ def _worst(rows):
     return max(rows, key=lambda x: float("inf") if x.get("err") is None else x["err"])
 
 
+def worst_ratio(rows):
+    """Liberty / bench of the graded row with the largest error, or None when no row has both."""
+    graded = [x for x in rows if x.get("err") is not None and x.get("ratio") is not None]
+    return max(graded, key=lambda x: x["err"])["ratio"] if graded else None
+
+
 def describe(row):
     """One line of a bench row: what, where, Liberty / bench = ratio, and its note."""
     pt = f" at {tuple(row['point'])}" if row.get("point") else ""
@@ -177,8 +183,7 @@ def report(build=ROOT / "build", path=REPORT):
             rows = by.get(entry, [])
             if not rows:
                 continue
-            graded = [x for x in rows if x.get("err") is not None and x.get("ratio") is not None]
-            worst = max(graded, key=lambda x: x["err"])["ratio"] if graded else None
+            worst = worst_ratio(rows)
             out.append(f"| {lib} | {corner} | {entry} | {len(rows)} | {sum(not x['ok'] for x in rows)} | "
                        f"{'n/a' if worst is None else f'{worst:.3g}'} |")
         if errors:

@@ -74,6 +74,17 @@ def _tt(cell, pex, work):
     return r["ok"], r["delay"], len(r["fails"])
 
 
+def costliest(chosen):
+    """The chosen slot whose long drawing alone costs the most delay (chosen: slot -> (.., .., cost)): the one
+    dropped first when the chosen together cost too much."""
+    return max(chosen, key=lambda k: chosen[k][2])
+
+
+def leak_worst(lk):
+    """The largest leakage over the states and the state it is in."""
+    return {"leak_worst": max(lk), "worst_state": lk.index(max(lk))}
+
+
 def select(cell):
     """Pick the off-critical slots of a cell (module docstring).  Returns the record kept in
     build/lc/<cell>.json: base delay, every candidate's trial, the chosen lengths and the combined delay."""
@@ -110,7 +121,7 @@ def select(cell):
         ok, d, nf = _tt(cell, pex, work / "all" / "sim")
         if lc_together_ok(d / d0 - 1) and nf <= nf0 and (ok or not ok0):
             break
-        worst = max(chosen, key=lambda k: chosen[k][2])
+        worst = costliest(chosen)
         why = (f"together {100 * (d / d0 - 1):+.1f}% on the worst delay" if not lc_together_ok(d / d0 - 1) else
                f"together {nf} failing vectors against {nf0}")
         next(t for t in trials if t["slot"] == worst)["dropped"] = why
@@ -172,7 +183,7 @@ def measure(cell, lib, pex, work):
         r = logic_sim(cell, lib, fn, pex, Path(work) / c, c)
         lk = leakage(cell, fn, pex, f"{lib}__{cell}", Path(work) / c, c)
         out[c] = {"delay": r["delay"], "arc": r["arc"], "ok": r["ok"], "leak_mean": sum(lk) / len(lk),
-                  "leak_worst": max(lk), "worst_state": lk.index(max(lk))}
+                  **leak_worst(lk)}
     return out
 
 

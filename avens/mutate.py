@@ -1,4 +1,6 @@
 """Damaged copies (SPEC 5): small, named mutations of a real cell, for the checks to catch."""
+import re
+
 import numpy as np
 from laygo2.object.physical import Rect
 
@@ -137,3 +139,28 @@ def wrong_edge(model_text):
     if "posedge" not in model_text:
         raise AvensError("the model has no posedge to damage")
     return model_text.replace("posedge", "negedge")
+
+
+def swap_subckt_ports(text, subckt, a, b):
+    """A SPICE netlist text with ports a and b of the `.subckt <subckt>` line trading places, the subcircuit's
+    body and every other line untouched: an instance, which connects by position, then has a's net on the
+    device terminals b's name reaches and b's net on a's.  The line may go on in `+` continuation lines."""
+    heads = list(re.finditer(rf"^\.subckt[ \t]+{re.escape(subckt)}(?=[ \t]|$)[^\n]*(?:\n\+[^\n]*)*", text, re.M | re.I))
+    if len(heads) != 1:
+        raise AvensError(f"swap_subckt_ports: {len(heads)} `.subckt {subckt}` lines in the netlist, not one")
+    head = heads[0]
+    # the words after `.subckt NAME` (a continuation line's `+` is no word), parameters (k=v) aside
+    words = list(re.finditer(r"(?:^\+)?(\S+)", head.group(0), re.M))[2:]
+    ports = [w for w in words if w.group(1) != "+" and "=" not in w.group(1)]
+    names = " ".join(w.group(1) for w in ports)
+    if a == b:
+        raise AvensError(f"swap_subckt_ports: {a} swapped with itself is no damage")
+    where = {p: [w for w in ports if w.group(1) == p] for p in (a, b)}
+    for p, found in where.items():
+        if len(found) != 1:
+            raise AvensError(f"swap_subckt_ports: port {p} is {'not' if not found else 'more than once'} on the "
+                             f"line of .subckt {subckt} ({names})")
+    wa, wb = sorted((where[a][0], where[b][0]), key=lambda w: w.start(1))
+    s, line = head.start(), head.group(0)
+    new = line[:wa.start(1)] + wb.group(1) + line[wa.end(1):wb.start(1)] + wa.group(1) + line[wb.end(1):]
+    return text[:s] + new + text[head.end():]

@@ -216,6 +216,12 @@ def damage():
     return out
 
 
+def best_tg(missed, twins):
+    """The transmission-gate adder of req.TG_ADDERS with the fewest goals missed (missed: cell -> list), the
+    smaller area against its kit twin breaking a tie (twins: cell -> (twin, ratio))."""
+    return min(req.TG_ADDERS, key=lambda c: (len(missed[c]), twins[c][1] if c in twins else float("inf")))
+
+
 def goals(root=ROOT):
     """Issue goals not reached: issue 16's retarget (committed reports/retarget.md) and issue 17's
     transmission-gate adder targets (committed reports/comparison.md and LEF)."""
@@ -253,7 +259,7 @@ def goals(root=ROOT):
                 miss.append((f"{corner} delay", f"{o['delay'] * 1e9:.0f} ns (fa_1 {k['delay'] * 1e9:.0f} ns)",
                              f"<= {gates.TG_DELAY:g} x fa_1's"))
         missed[cell] = miss
-    best = min(req.TG_ADDERS, key=lambda c: (len(missed[c]), twins[c][1] if c in twins else float("inf")))
+    best = best_tg(missed, twins)
     for what, measured, goal in missed[best]:
         out.append(_row("goal", f"best transmission-gate adder ({best}): {what}", measured, goal, "issue 17",
                         f"python -m avens compare fa_1 {best} avens_s8"))
@@ -328,7 +334,17 @@ def ci_time(path=CI_TIME):
     return out
 
 
-COLLECTORS = (cells, pins, dont_use, liberty_bench, tour_energy, area, stacks, missing, damage, goals, ci, ci_time)
+
+def minmax(root=ROOT):
+    """Issue 44: a min() or max() that makes a figure but has no check yet that fails when it is swapped
+    (avens/minmax.py OPEN; tests/test_minmax.py)."""
+    from . import minmax as mm
+    return [_row("ci", f"min/max without a swap test: `{sid}`", why, "a check that fails when this min and max "
+                 "change places", "issue 44", "pytest tests/test_minmax.py") for sid, why in mm.open_sites(root).items()]
+
+
+COLLECTORS = (cells, pins, dont_use, liberty_bench, tour_energy, area, stacks, missing, damage, goals, ci, ci_time,
+              minmax)
 
 
 def rows():

@@ -38,6 +38,7 @@ DAMAGE_CLASSES = (
     ("a LEF pin moved off its shape", "LEF pin moved"),
     ("a Liberty delay halved", "Liberty delay halved"),
     ("a transmission gate with its pfet removed (issue 17)", "TG pfet removed"),
+    ("two ports swapped in a cell's subcircuit line of the routed block (issue 44)", "ports swapped in a subcircuit line"),
 )
 
 # issue 17: the transmission-gate adders, the best of which meets its targets against sky130_fd_sc_hd__fa_1

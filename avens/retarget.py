@@ -165,6 +165,16 @@ def strip_lines(stated, data):
     return out
 
 
+def change_span(ch):
+    """'least% to greatest%' of relative changes ch."""
+    return f"{min(ch) * 100:+.0f}% to {max(ch) * 100:+.0f}%"
+
+
+def slowest(times):
+    """The greatest of times (seconds, or (seconds, ...) tuples): the slowest retarget."""
+    return max(times)
+
+
 def report(*_):
     from . import sizes
     data = collect()
@@ -212,7 +222,7 @@ def report(*_):
             if folded:
                 ch = [rows[c]["narrow"]["delay"] / rows[c]["stretch"]["delay"] - 1 for c in folded]
                 summary.append(f"- {base}: the {len(folded)} narrower cells change their worst tt delay by "
-                               f"{min(ch) * 100:+.0f}% to {max(ch) * 100:+.0f}% (mean {sum(ch) / len(ch) * 100:+.0f}%).")
+                               f"{change_span(ch)} (mean {sum(ch) / len(ch) * 100:+.0f}%).")
         sp = [(c, rows[c]["strong"]["delay"] / rows[c]["stretch"]["delay"]) for c in rows
               if rows[c]["strong"]["delay"] and rows[c]["stretch"]["delay"]]
         good = [(c, r) for c, r in sp if rows[c]["strong"]["ok"] and rows[c]["stretch"]["ok"]]
@@ -228,7 +238,7 @@ def report(*_):
                            + ", ".join(f"{c} {(r - 1) * 100:+.0f}%" for c, r in slow) + ".")
         secs = [(g["seconds"], c, goal) for c, row in rows.items() for goal, g in row.items() if goal != "stretch"]
         if secs:
-            s, c, goal = max(secs)
+            s, c, goal = slowest(secs)
             summary.append(f"- {base}: retargeting time per cell (the compactor's decision and layout, source cached): "
                            f"at most {s:.2f} s ({c}, {goal}).")
             if "narrow" in goals:
@@ -237,7 +247,7 @@ def report(*_):
                 summary.append(f"- {base}: the narrow folds are placed by generator v2, whose pad choice is cached in "
                                f"`build/cache/rows`; without the cache " + (", ".join(f"{c} takes {t:.1f} s" for c, t in slow.items())
                                + " (its pad search and routing, as in a source build); the other folds "
-                               if slow else "every fold takes ") + f"under 1 s (at most {max(t for t in cold.values() if t < 1):.2f} s).")
+                               if slow else "every fold takes ") + f"under 1 s (at most {slowest(t for t in cold.values() if t < 1):.2f} s).")
     iw = currents()
     p1 = dict((w, p) for w, p, _ in iw)[1000]
     why = ["## Why the numbers look as they do", "",

@@ -62,8 +62,8 @@ import re
 from pathlib import Path
 
 from . import AvensError, ROOT
-from .characterize import SLEW_HI, SLEW_LO, short_resistors, table_slews
-from .checks import LOAD, VDD, subckt_ports
+from .characterize import SLEW_HI, SLEW_LO, keep_largest, short_resistors, table_slews
+from .checks import LOAD, VDD, nearest, subckt_ports
 from .corners import model, temp
 from .verify import ngspice
 from .verify._run import pdk_root
@@ -354,7 +354,7 @@ def characterize(cell, lib, corner, fn, pex, workdir, vdd=VDD, slews=None, loads
     for j, ws in charges.items():
         for e, a, b, tin, pin in ws:
             key = "fall" if e % 2 and dk.inst[j]["kind"] != "clock" else "rise"       # clock to Q: rising clock edges
-            caps[pin][key] = max(caps[pin].get(key, 0.0), abs(_window_charge(m, f"q{j}_{e}", a, b, tin)) / vdd)
+            keep_largest(caps[pin], key, abs(_window_charge(m, f"q{j}_{e}", a, b, tin)) / vdd)
     leak = []
     for it in dk.inst:
         if it["kind"] == "leakage":
@@ -375,7 +375,7 @@ def characterize(cell, lib, corner, fn, pex, workdir, vdd=VDD, slews=None, loads
 
 def _nominal(arcs, loads):
     """Delays at 5 fF per arc kind, edge and transition: the setup criterion's reference."""
-    li = min(range(len(loads)), key=lambda i: abs(loads[i] - LOAD))
+    li = nearest(loads, LOAD)
     return {a["kind"]: {k: [row[li] for row in a[f"cell_{k}"]] for k in ("rise", "fall")} for a in arcs}
 
 
@@ -558,10 +558,10 @@ def bisections(top, fn, net, ports, corner, slews, win, vdd, nominal, workdir, p
             raise AvensError(f"{top} {corner}: {what} does not pass even at {(cs['lo'] if cs['pass'] == 'lo' else cs['hi']) * 1e9:.4g} ns")
         if (cs["pass"] == "lo" and hi == cs["hi"]) or (cs["pass"] == "hi" and lo == cs["lo"]):
             raise AvensError(f"{top} {corner}: {what} passes up to its search bound, {(cs['hi'] if cs['pass'] == 'lo' else cs['lo']) * 1e9:.4g} ns")
-        out_["resolution"][cs["what"]] = max(out_["resolution"].get(cs["what"], 0.0), hi - lo)
+        keep_largest(out_["resolution"], cs["what"], hi - lo)
         if cs["what"] in ("setup", "hold"):
             val = -(lo + hi) / 2 if cs["what"] == "setup" else (lo + hi) / 2
             out_[cs["what"]]["rise" if cs["rise"] else "fall"][CONSTRAINT_SLEWS.index(cs["di"])][CONSTRAINT_SLEWS.index(cs["ci"])] = val
         else:
-            out_["pulse"][cs["what"]] = max(out_["pulse"].get(cs["what"], 0.0), hi)
+            keep_largest(out_["pulse"], cs["what"], hi)
     return out_

@@ -478,7 +478,7 @@ def bit_arcs(wave, vecs, fn, T, vdd, ripple):
     """50%-50% delays (delay, input, input rises, output, output rises) wherever the input is the only one
     that changed in its bit (csa4: bits are independent) or in the whole stack (rca4: the carry couples
     them); vectors where more inputs changed are left out, so every arc has one cause."""
-    from .checks import _cross
+    from .checks import _cross, nearest
     t, arcs = wave["time"], []
     for k in range(1, len(vecs)):
         changed = [i for i in fn["inputs"] if vecs[k][i] != vecs[k - 1][i]]
@@ -489,7 +489,7 @@ def bit_arcs(wave, vecs, fn, T, vdd, ripple):
             i = g[0]
             outs = fn["outputs"] if ripple else [o for o in fn["outputs"] if o[-1] == i[-1]]
             tin = _cross(t, wave[f"v(in_{i.lower()})"], vdd / 2, k * T, (k + 1) * T)
-            end = min(range(len(t)), key=lambda n: abs(t[n] - (k + 1) * T))
+            end = nearest(t, (k + 1) * T)
             for o in outs:
                 y = wave[f"v(out_{o.lower()})"]
                 tout = _cross(t, y, vdd / 2, k * T, (k + 1) * T)

@@ -324,10 +324,8 @@ def combinational(h, cell, top, pex, work, pdk, reltol):
         vals.update(_deck(h, top, pex, work / "leak", pdk, reltol, leak_rows, [], [], None))
         return rows + _leakage_rows(h, cell, ins, leak_rows, vals)
     first = tabs[0]
-    max_tr = min(float(sig[o]["max_transition"] or h["max_transition"] or first[0][-1]) for o in outs)
+    max_tr, in_tr = limit_slews(sig, h, first, outs, ins)
     max_cap = {o: float(sig[o]["max_capacitance"] or first[1][-1]) for o in outs}
-    # an input may have its own, lower limit (a pass-transistor output would pass its slowest edges on slower)
-    in_tr = {p: min(max_tr, float(sig[p]["max_transition"])) for p in ins if sig[p]["max_transition"] is not None}
     # the limit point: max_transition, every output loaded alike (as the tables are), at each output's own
     # max_capacitance in turn (one point per distinct limit); each output is timed at its own
     limit_loads = sorted(set(max_cap.values()))
@@ -351,7 +349,7 @@ def combinational(h, cell, top, pex, work, pdk, reltol):
         lines, meas = [f"VHI hi 0 {vdd}"], []
         for p in ins:
             others = [q for q in ins if q != p]
-            s_p = min(slew, in_tr[p]) if k >= len(points) - len(limit_loads) and p in in_tr else slew  # a limit point
+            s_p = input_slew(slew, in_tr[p]) if k >= len(points) - len(limit_loads) and p in in_tr else slew  # a limit point
             for bits in itertools.product((0, 1), repeat=len(others)):
                 side = dict(zip(others, bits))
                 for pre in ([0.0, vdd] if p in enable_pins else [None]):
@@ -587,6 +585,48 @@ ENTRY = {"cell_rise": "cell_rise/cell_fall", "cell_fall": "cell_rise/cell_fall",
          "min_pulse_width": "min_pulse_width", "min_period": "min_period", "sense": "timing_sense/timing_type",
          "limits": "max_transition/max_capacitance"}
 
+# ---- the worst of the states, and the scales errors count against (each tried on unequal values in both
+# orders, with its min and max swapped: tests/test_minmax.py)
+
+def slowest(items):
+    """The item with the largest first field: a delay's or transition's worst state, (value, state, ...)."""
+    return max(items, key=lambda x: x[0])
+
+
+def fastest(items):
+    """The item with the smallest first field: the best state, named beside the worst."""
+    return min(items, key=lambda x: x[0])
+
+
+def largest(xs):
+    """The largest of the states' values: a pin's charge, the slowest output transition at the limit point."""
+    return max(xs)
+
+
+def energy_scale(sim, sw):
+    """What an internal energy's error counts against: the larger of it and the switching energy the timer
+    books with it (a falling output's internal energy is near zero, so its ratio means nothing)."""
+    return max(abs(sim), sw)
+
+
+def leak_scale(sim):
+    """A leakage's scale: below a thousandth of the unit (1 fW in pW) a leakage counts as zero."""
+    return max(abs(sim), LEAK_FLOOR)
+
+
+def limit_slews(sig, h, first, outs, ins):
+    """(the limit point's input transition: the least of the outputs' max_transition (else the library's
+    default, else the tables' largest), {input: its own max_transition where lower}): an input may have its
+    own, lower limit (a pass-transistor output would pass its slowest edges on slower)."""
+    max_tr = min(float(sig[o]["max_transition"] or h["max_transition"] or first[0][-1]) for o in outs)
+    return max_tr, {p: min(max_tr, float(sig[p]["max_transition"])) for p in ins if sig[p]["max_transition"] is not None}
+
+
+def input_slew(slew, limit):
+    """An input's transition at a limit point: the point's, or the input's own limit where that is lower."""
+    return min(slew, limit)
+
+
 def _row(key, what, point, lib, sim, ok=None, note="", scale=None):
     """One comparison.  With no verdict given: ok when |Liberty - bench| is within the entry's tolerance of
     `scale` (default: the bench's value; leakage: at least LEAK_FLOOR).  err is that difference over the
@@ -598,7 +638,7 @@ def _row(key, what, point, lib, sim, ok=None, note="", scale=None):
         tol = LIBERTY_TOL[entry]
         if scale is None:
             # below a thousandth of the unit (1 fW in pW) a leakage counts as zero
-            scale = max(abs(sim), LEAK_FLOOR) if entry == "leakage_power" and sim is not None else \
+            scale = leak_scale(sim) if entry == "leakage_power" and sim is not None else \
                 (abs(sim) if sim is not None else None)
         if lib is None or sim is None or not scale:
             ok, err = False, None
@@ -764,8 +804,8 @@ def _compare_comb(h, sig, ins, outs, timing, released, power, func, tri, instanc
                     rows.append(_row(name, f"{label} {name}", pt, libv, None, ok=False,
                                      note=f"the output does not cross its thresholds at {_when(side)}"))
                     continue
-                worst, wside = max(vals_, key=lambda x: x[0])
-                best, bside = min(vals_, key=lambda x: x[0])
+                worst, wside = slowest(vals_)
+                best, bside = fastest(vals_)
                 note = f"worst at {_when(wside)}"
                 if len(vals_) > 1:
                     note += f"; best {best:.4g} at {_when(bside)}" if best < worst * 0.999 else f"; alike in all {len(vals_)} states"
@@ -783,7 +823,7 @@ def _compare_comb(h, sig, ins, outs, timing, released, power, func, tri, instanc
         if k in limit_at:
             got = [m[1] for m in ms if m[1] is not None]
             if got:
-                at_limit[o] = max(at_limit.get(o, 0.0), max(got))
+                at_limit[o] = largest([at_limit.get(o, 0.0)] + got)
     rows += limit_rows(sig, outs, timing, ins, at_limit)
     # internal energy per input edge
     for (p, group, k), es in sorted(energy.items()):
@@ -793,7 +833,7 @@ def _compare_comb(h, sig, ins, outs, timing, released, power, func, tri, instanc
         slew = points[k][0]
         # the error counts against the larger of the internal energy and the switching energy the timer
         # books with it (a falling output's internal energy is near zero, so its ratio means nothing)
-        scale = max(abs(sim), sw)
+        scale = energy_scale(sim, sw)
         each = ", ".join(f"{_when(x[3])}: {x[0] / h['energy']:.3g}" for x in es)
         rows.append(_row("power", f"{p} -> {group}: internal energy", [round(slew, 4)], libv, sim, scale=scale,
                          note=f"mean of {len(es)} input edges ({each}); Liberty: the "
@@ -806,7 +846,7 @@ def _compare_comb(h, sig, ins, outs, timing, released, power, func, tri, instanc
         for inrise in (True, False):
             cs = pin_charge.get((p, inrise))
             if cs:
-                got[inrise] = max(cs)
+                got[inrise] = largest(cs)
         for attr, sim in (("rise_capacitance", got.get(True)), ("fall_capacitance", got.get(False)),
                           ("capacitance", (got[True] + got[False]) / 2 if len(got) == 2 else None)):
             if pg[attr] is None:
@@ -871,7 +911,7 @@ def _disable_rows(released, instances, points, vals, h):
                     rows.append(_row(name, f"{p}->{o} disable {name}", [round(slew, 4)], libv, None, ok=False,
                                      note=f"the driver's current does not fall to {DISABLED:.0%} at {_when(bad[0][2])}"))
                     continue
-                worst = max(mine, key=lambda m: m[0])
+                worst = slowest(mine)
                 rows.append(_row(name, f"{p}->{o} disable {name}", [round(slew, 4)], libv, worst[0],
                                  note=f"worst at {_when(worst[2])}; the driver's current into {o} held at VDD / 2 "
                                       f"down to {DISABLED:.0%}"))

@@ -38,8 +38,9 @@ What it measures, each by its own instances of the extracted cell, every input a
   states."""
 import re
 
-from libbench import (BenchError, METER, meter, LEAK_FLOOR, LIBERTY_TOL, PUSHOUT, RAIL, STEPS, WINDOW, _deck, _pwl, _row, _s,
-                      _when, boolean, grid_points, limit_rows, lookup, pins, ports, table)
+from libbench import (BenchError, METER, meter, LIBERTY_TOL, PUSHOUT, RAIL, STEPS, WINDOW, _deck, _pwl, _row, _s,
+                      _when, boolean, energy_scale, grid_points, largest, leak_scale, limit_rows, lookup, pins, ports,
+                      table)
 
 KS = (-1, 1)
 HOLD_BAND = 0.10           # a hold passes when Q stays within 10% of VDD of its old level
@@ -96,6 +97,39 @@ def sequential(h, cell, top, pex, work, pdk, reltol):
     rows += c.leakage(cell, tab, clock_arc)
     rows += c.capacitance(sig)
     return rows
+
+
+
+# ---- brackets and limits (each tried on unequal values in both orders, with its min and max swapped:
+# tests/test_minmax.py)
+
+def bracket(verdicts):
+    """(the largest value that fails, the smallest that passes), None for a side with no value: a limit
+    passes at values at or above it, so it lies between the two.  verdicts: (value, passes?) pairs."""
+    fails = [x for x, ok in verdicts if not ok]
+    works = [x for x, ok in verdicts if ok]
+    return (max(fails) if fails else None), (min(works) if works else None)
+
+
+def extent(xs):
+    """(least, greatest) of the values tried."""
+    return min(xs), max(xs)
+
+
+def constraint_step(value, tol, T):
+    """The offset step either side of a setup or hold: its tolerance of the value, never finer than
+    RESOLUTION (a step of the tolerance of clock-to-Q hid 33 ns quantization)."""
+    return max(tol * abs(value) * T, RESOLUTION)
+
+
+def later(a, b):
+    """The later of two times: a latch's D-to-Q runs from its D edge, or from when it opened if D came first."""
+    return max(a, b)
+
+
+def off_rail(x, vdd):
+    """How far a level is from its nearer rail."""
+    return min(x, vdd - x)
 
 
 class Seq:
@@ -286,7 +320,7 @@ class Seq:
                     arc_e = lookup(table(pw.get_group(f"{name}_power")), slew, load)
                     libv = pin + arc_e
                     sw = 0.5 * load * self.h["cap"] * vdd * vdd / self.h["energy"]
-                    scale = max(abs(e), sw)
+                    scale = energy_scale(e, sw)
                     rows.append(_row("power", f"{self.clk} -> {self.q} {name}: internal energy (clock pin + arc)",
                                      [round(slew, 4), round(load, 4)], libv, e, scale=scale,
                                      note=f"Liberty: clock pin {pin:.4g} + arc {arc_e:.4g}; error {abs(libv - e):.3g} "
@@ -378,7 +412,7 @@ class Seq:
                 libv = sum(x[1] for x in es) / len(es)
                 cap = float(sig[pin]["capacitance"] or 0.0)
                 sw = 0.5 * cap * self.h["cap"] * vdd * vdd / self.h["energy"]
-                scale = max(abs(sim), sw)
+                scale = energy_scale(sim, sw)
                 each = ", ".join(f"{_when({n: x for n, x in x[3].items() if n != pin})}: {x[0]:.3g}" for x in es)
                 rows.append(_row("power", what, [round(slew, 4)], libv, sim, scale=scale,
                                  note=(f"mean of {len(es)} states ({each}); " if self.pin_groups.get(pin) else
@@ -433,7 +467,7 @@ class Seq:
                     pin = self.pin_lib(self.d, want, slew, self.env(self.active, int(not want), int(not want)))
                     arc_e = lookup(table(pw.get_group(f"{name}_power")), slew, load)
                     libv = pin + arc_e
-                    scale = max(abs(e), 0.5 * load * self.h["cap"] * vdd * vdd / self.h["energy"])
+                    scale = energy_scale(e, 0.5 * load * self.h["cap"] * vdd * vdd / self.h["energy"])
                     rows.append(_row("power", f"{self.d} -> {self.q} {name}: internal energy (D pin + arc)",
                                      [round(slew, 4), round(load, 4)], libv, e, scale=scale,
                                      note=f"Liberty: D pin {pin:.4g} + arc {arc_e:.4g}; error {abs(libv - e):.3g} "
@@ -496,9 +530,7 @@ class Seq:
         vdd, T = self.vdd, self.T
         tol = LIBERTY_TOL["setup/hold"]
         c2q = self.c2q(clock_arc, sc, load)
-        # one step either side: the tolerance of the value, and never coarser than the finest a constraint is
-        # stated to where the value is small (a step of the tolerance of clock-to-Q hid 33 ns quantization)
-        step = max(tol * abs(value) * T, RESOLUTION)
+        step = constraint_step(value, tol, T)          # one step either side
         rd, rc = self.ramp(sd), self.ramp(sc)
         W = rd + rc + WINDOW * c2q
         offs = [value * T + k * step for k in KS]
@@ -560,7 +592,7 @@ class Seq:
                     end = vals.get(f"vq{jj}")
                     landed = end is not None and abs(end - new) <= HOLD_BAND * vdd
                     tq = vals.get(f"tq{jj}")
-                    since = tc if self.kind == "ff" else max(tc - o, ref_d)
+                    since = tc if self.kind == "ff" else later(tc - o, ref_d)
                     ok = landed and tq is not None and (tq - since) <= nominal * (1 + PUSHOUT)
                 elif d_rise:        # old level 0: Q must stay below 10% of VDD
                     ok = vals.get(f"mx{jj}") is not None and vals[f"mx{jj}"] <= HOLD_BAND * vdd
@@ -568,14 +600,13 @@ class Seq:
                     ok = vals.get(f"mn{jj}") is not None and vals[f"mn{jj}"] >= (1 - HOLD_BAND) * vdd
                 passes.append((o, ok))
             # a setup (hold) passes at offsets at or above its value: the boundary between the last fail and first pass
-            below = [o for o, ok in passes if not ok]
-            above = [o for o, ok in passes if ok]
-            if not above:
-                sim, why = None, f"fails at every offset up to {max(offs) / T:.4g}"
-            elif not below:
-                sim, why = None, f"passes at every offset down to {min(offs) / T:.4g}"
+            lo, hi = bracket(passes)
+            least, greatest = extent(offs)
+            if hi is None:
+                sim, why = None, f"fails at every offset up to {greatest / T:.4g}"
+            elif lo is None:
+                sim, why = None, f"passes at every offset down to {least / T:.4g}"
             else:
-                lo, hi = max(below), min(above)
                 sim, why = (lo + hi) / 2 / T, f"fails at {lo / T:.4g}, passes at {hi / T:.4g}"
             ok = (dict(passes).get(value * T + step) is True and dict(passes).get(value * T - step) is False
                   and all(ok_ == (o >= sim * T) for o, ok_ in passes) if sim is not None else False)
@@ -608,17 +639,14 @@ class Seq:
         ok_at = {}
         for j, P in enumerate(pers):
             v = [vals.get(f"v{j}_{i}") for i in range(cycles)]
-            good = None not in v and all(min(x, vdd - x) <= HOLD_BAND * vdd for x in v[2:]) and \
+            good = None not in v and all(off_rail(x, vdd) <= HOLD_BAND * vdd for x in v[2:]) and \
                 all(abs(v[i] - v[i - 1]) > (1 - 2 * HOLD_BAND) * vdd for i in range(3, cycles))
             ok_at[P] = good
-        fails = [P for P, g in ok_at.items() if not g]
-        works = [P for P, g in ok_at.items() if g]
-        sim = None
-        if works and fails and max(fails) < min(works):
-            sim = (max(fails) + min(works)) / 2 / T
+        lo, hi = bracket(ok_at.items())
+        sim = (lo + hi) / 2 / T if lo is not None and hi is not None and lo < hi else None
         ok = ok_at.get(pers[KS.index(1)]) is True and ok_at.get(pers[KS.index(-1)]) is False
-        why = (f"works from {min(works) / T:.4g}" if works else "works at none") + \
-              (f", fails at {max(fails) / T:.4g}" if fails else ", fails at none")
+        why = (f"works from {hi / T:.4g}" if hi is not None else "works at none") + \
+              (f", fails at {lo / T:.4g}" if lo is not None else ", fails at none")
         return [_row("min_period", f"{self.clk} min_period", None, period, sim, ok=ok, note=f"{why} (toggle flip-flop)")]
 
     # ---- minimum pulse widths
@@ -667,12 +695,11 @@ class Seq:
         for jj, w, new in inst:
             v = vals.get(f"vq{jj}")
             ok_at[w] = ok_at.get(w, True) and v is not None and abs(v - new) <= RAIL * vdd
-        fails = [w for w, g in ok_at.items() if not g]
-        works = [w for w, g in ok_at.items() if g]
-        sim = (max(fails) + min(works)) / 2 / T if works and fails and max(fails) < min(works) else None
+        lo, hi = bracket(ok_at.items())
+        sim = (lo + hi) / 2 / T if lo is not None and hi is not None and lo < hi else None
         ok = ok_at.get(ws[KS.index(1)]) is True and ok_at.get(ws[KS.index(-1)]) is False
-        why = (f"passes from {min(works) / T:.4g}" if works else "passes at none") + \
-              (f", fails at {max(fails) / T:.4g}" if fails else ", fails at none")
+        why = (f"passes from {hi / T:.4g}" if hi is not None else "passes at none") + \
+              (f", fails at {lo / T:.4g}" if lo is not None else ", fails at none")
         return [_row("min_pulse_width", f"{self.clk} {attr}", None, width, sim, ok=ok, note=why)]
 
     # ---- leakage: each state of the inputs and the stored value, written through the pins and held
@@ -716,7 +743,7 @@ class Seq:
             vq = vals.get(f"vq{jj}")
             if vq is None or abs(vq - vdd * env[self.state[0]]) > RAIL * vdd:
                 bad.append(f"{_when(env)} (Q at {vq} V)")
-            settled = abs(ps[1] - ps[0]) <= 0.01 * max(abs(ps[1]), LEAK_FLOOR)
+            settled = abs(ps[1] - ps[0]) <= 0.01 * leak_scale(ps[1])
             got.append((env, ps[1], settled))
         rows = []
         if bad:
@@ -747,7 +774,7 @@ class Seq:
     def capacitance(self, sig):
         rows = []
         for p in (self.clk, self.d):
-            got = {r: max(v) for (pin, r), v in self.charge.items() if pin == p and v}
+            got = {r: largest(v) for (pin, r), v in self.charge.items() if pin == p and v}
             for attr, sim in (("rise_capacitance", got.get(True)), ("fall_capacitance", got.get(False)),
                               ("capacitance", (got[True] + got[False]) / 2 if len(got) == 2 else None)):
                 if sig[p][attr] is None:

@@ -509,6 +509,24 @@ simulated clock cycles).
   proof, and the report names the cell.
 - **Damaged copies** (`tests/test_blocks.py`): the routed DEF with one `nand2_1` made a `nor2_1` (same
   pins, same width), and with the wiring of a two-pin net removed; each fails LVS.
+- **Port swaps** (issue 44; `tests/test_blocks.py`, the handed-over case `tests/fixtures/c-portswap`): both
+  netlists of the block's LVS, Magic's extraction (`lvs/blk_lvs.spice`) and the reference (`lvs/blk_ref.spice`),
+  define each cell as a subcircuit and instantiate it by position, so two ports trading places on a cell's
+  `.subckt` line, body untouched (`mutate.swap_subckt_ports`), move nets between the cell's devices in every
+  instance. netgen on the block's existing netlists (`block.port_swap_lvs`, no re-extraction) fails every such
+  swap whose two ports are on different nets in at least one instance ("Top level cell failed pin matching",
+  or "Netlists do not match"), on either side, and matches one whose ports share a net in every instance
+  (VPWR/VPB, VGND/VNB): measured on 2026-12-20 over every pair of ports of every cell, three slices, both
+  sides, 5064 of 5064 fail and 456 of 456 match (5520 netgen runs, 0.4 s each). The stacks' LVS is
+  hierarchical the same way (the adder a subcircuit, instantiated by position) and failed every such swap
+  too (1632 of 1632, the 24 built stacks, measured the same day; not a CI test). Reordering a top cell's
+  `.subckt` line changes nothing, since netgen matches a top cell's pins by name: at a cell's own LVS, where
+  the cell is the top, a port swap in its `.subckt` line is no damage (the block's and the stacks' top lines
+  reordered still match). CI runs the handed-over case and a seeded choice (`SWAP_SEED`): on the layout side
+  at avens_s8, every cell with three pairs of its signal ports (all of them if it has fewer); six damaging
+  swaps on each other slice and side; and on each slice and side one rail swap and one top-line reorder that
+  must still match (134 netgen runs, about 50 s on one core). The damaged-copy suite carries the case as
+  "ports swapped in a subcircuit line (routed block)".
 - **Constraints** (`flow/constraints.toml`, one file: `avens/block.py` reads the periods, the simulation's
   edges and the load from it, `avens/verify/sta.py` writes each corner's SDC from it, `sta/sta_<corner>.sdc`,
   and OpenSTA reads that with `read_sdc`; `tests/test_constraints.py` compares every value with the SDC and
@@ -766,6 +784,25 @@ the avens_s8 tt file, judged at the points where the committed tables meet the b
 tables' smallest load. `reports/gates.md` (`python -m avens gates`) lists every gate, its limit and the
 tests at each side; a test checks that each one it names is collected. A tool past its time guard (a hung
 tool, never a pass mark) stops with one line naming the tool and its log.
+
+**Min for max** (issue 44). Every `min()` and `max()` call of the flow (`avens/`) and of the independent bench
+(`tb/`) is classified in `avens/minmax.py`: a figure (a value written to a view or a report, or judged by a
+gate: a Liberty table point as the worst of its side states, a three-state disable delay, max_capacitance and
+max_transition, a pin's capacitance, a bisection's resolution and pulse width, the worst level, the slowest
+arc, the self check's worst spot, the bench's worst state, its scales and its limit checks, the datasheets'
+and reports' worst figures) names the check in `tests/test_minmax.py` that feeds it unequal values in both
+orders; any other (layout geometry, a simulation window, step or ramp, a worker count, a choice of table
+points) says why it is no figure. `tests/test_minmax.py` finds every call by parsing the source and fails on
+one not classified; it runs each check on the code as it is, then once per figure with that call swapped in
+the loaded module (min made max, max made min), where the check must fail (77 swaps on 2026-12-20, every one caught). The
+handed-over damage (`tests/fixtures/c-minmax/minmax.patch`, the characterizer's worst state made the best)
+is applied with `patch` to a scratch copy of the project, where the characterizer's check fails, and only
+it. A figure without a check would be a row of the not-met list (`OPEN` in `avens/minmax.py`); none is
+today. The worst slack is OpenSTA's (`sta::worst_slack_cmd max` for setup, `min` for hold, in
+`avens/verify/sta.py`): a test times `tests/cases/regchain.v` at two periods 1 us apart and finds every setup
+slack 1 us larger and the hold slack unchanged (with the two read the other way round it fails). Not
+covered: a least or greatest value computed another way than `min()`/`max()` (a sort, a comparison written
+out, numpy's `maximum` in the compactor's longest-path search).
 
 Two benches are not run by CI: `make sizing` (schematic-level searches that chose the sizes of the
 reduced-swing cells and the Schmitt variants, `reports/sizing.md`) and `make vdd` (the lowest VDD,
