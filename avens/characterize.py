@@ -236,7 +236,7 @@ def characterize(cell, lib, corner, workdir=None, vdd=VDD, slews=None, loads=Non
             "set wr_vecnames", f"tran {win / STEPS:.9g} {dk['stop']:.9g}", f"wrdata {name}.txt " + " ".join(dk["probes"]),
             ".endc", ".end", ""])
         mm, _ = ngspice.simulate(deck, workdir, f"{name}_{corner}")
-        m[name], w[name] = mm, ngspice.read_wave(workdir / f"{name}.txt")
+        m[name], w[name] = mm, ngspice.read_wave(workdir / f"{name}.txt", stop=dk["stop"])
     full = fn.get("swing", "full") == "full"
     # every timed edge: (pin, out, sign, enable?) -> {(slew index, load index, out rise?): [(delay, transition, side)]}
     timed, energy, caps, bad, disabled = {}, {}, {}, [], {}

@@ -116,7 +116,7 @@ def logic_sim(cell, lib, fn, netlist, workdir, corner, model=None, vdd=VDD, rest
         wave=wave, probes=probes)
     m, _ = ngspice.simulate(deck, workdir, f"tran_{corner}")
     expect = icarus.expected(module or cell, fn["inputs"], fn["outputs"], vecs, Path(workdir) / "model", model=model)
-    wavecols = ngspice.read_wave(Path(workdir) / wave)
+    wavecols = ngspice.read_wave(Path(workdir) / wave, stop=len(vecs) * T)
     fails, levels = [], {o: {"high": None, "low": None} for o in fn["outputs"]}
     for k, (v, e) in enumerate(zip(vecs, expect)):
         for o in fn["outputs"]:
@@ -233,10 +233,10 @@ def tie_dc(cell, lib, fn, netlist, workdir, corner, vdd=VDD, rload=TIE_LOAD_OHM)
         ports=" ".join(node(p, fn) for p in ports), subckt=top, loads="\n".join(loads),
         prints=f"let vout=v(out_{o.lower()})\necho AVENS_VOUT $&vout")
     _, out = ngspice.simulate(deck, workdir, f"dc_{corner}")
-    m = re.search(r"AVENS_VOUT\s+([-+0-9.eE]+)", out)
-    if not m:
-        raise AvensError(f"ngspice printed no output level for {cell}")
-    v = float(m.group(1))
+    rows = ngspice.read_echo(out, "AVENS_VOUT", Path(workdir) / f"dc_{corner}.log")
+    if len(rows) != 1:
+        raise AvensError(f"ngspice printed {len(rows)} output levels for {cell}, not one")
+    v = rows[0][0]
     ok = level_ok(v, 1 if high else 0, FULL_SWING, vdd)
     return {"ok": ok, "fails": [] if ok else [f"{o}={v:.3f} V under {rload:g} ohm"],
             "levels": {o: {"high" if high else "low": v}}, "load": f"{rload / 1e6:g} Mohm to the other rail + 5 fF"}
@@ -313,7 +313,7 @@ def leakage(cell, fn, netlist, top, workdir, corner, vdd=VDD):
         sources="\n".join(src), ports=" ".join(node(p, fn) for p in ports), subckt=top,
         loads="\n".join(f"CL{o} out_{o.lower()} 0 {LOAD:g}" for o in fn["outputs"]), steps="\n".join(steps))
     _, out = ngspice.simulate(deck, workdir, f"leak_{corner}")
-    vals = [float(m) for m in re.findall(r"AVENS_LEAK \d+ ([-+0-9.eE]+)", out)]
+    vals = [r[-1] for r in ngspice.read_echo(out, "AVENS_LEAK", Path(workdir) / f"leak_{corner}.log")]
     if len(vals) != len(vecs):
         raise AvensError(f"ngspice gave {len(vals)} of {len(vecs)} leakage points for {cell}")
     return vals
@@ -373,15 +373,16 @@ def clock_limit(cell, lib, fn, netlist, workdir, corner, vdd=VDD, steps=8):
             "  if ok", "    set hi = $mid", "  else", "    set lo = $mid", "  end", "end", "echo AVENS_LIMIT $hi $lo"]
     deck = "\n".join(lines + [".control", "set noaskquit", *body, ".endc", ".end", ""])
     _, out = ngspice.simulate(deck, workdir, f"clock_{corner}")
-    m = re.search(r"AVENS_HI_OK\s+([-+0-9.eE]+)", out)
-    if not m:
+    log = Path(workdir) / f"clock_{corner}.log"
+    first = ngspice.read_echo(out, "AVENS_HI_OK", log)
+    if len(first) != 1:
         raise AvensError(f"ngspice gave no clock-limit result for {top} at {corner}")
     what = "minimum clock period" if fn["sequential"] == "ff" else "minimum GATE pulse width"
-    if float(m.group(1)) < 0.5:
+    if first[0][0] < 0.5:
         return {"ok": False, "what": what, "fails": [f"fails at {hi * 1e9:g} ns ({what} search start)"], "levels": {}}
-    m = re.search(r"AVENS_LIMIT\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)", out)
-    if not m:
+    last = ngspice.read_echo(out, "AVENS_LIMIT", log)
+    if len(last) != 1 or len(last[0]) != 2:
         raise AvensError(f"ngspice ended the clock-limit bisection of {top} at {corner} without a result")
-    hi_, lo_ = float(m.group(1)), float(m.group(2))
+    hi_, lo_ = last[0]
     return {"ok": True, "what": what, "limit": hi_, "resolution": hi_ / lo_ - 1, "fails": [], "levels": {},
             "bench": "toggle (D = !Q, ideal inverter), 5 fF" if fn["sequential"] == "ff" else "pulse on GATE, 5 fF"}

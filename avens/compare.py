@@ -35,7 +35,10 @@ def kit_netlist():
 
 def kit_area(cell):
     lef = (pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef").read_text()
-    m = re.search(rf"MACRO sky130_fd_sc_hd__{cell}\s.*?SIZE ([\d.]+) BY ([\d.]+)", lef, re.S)
+    m = re.search(rf"^MACRO sky130_fd_sc_hd__{cell}\n(?:(?!^END sky130_fd_sc_hd__{cell}$).*\n)*?  SIZE (\d+(?:\.\d*)?) BY "
+                  rf"(\d+(?:\.\d*)?) ;", lef, re.M)
+    if not m:
+        raise AvensError(f"LEF sky130_fd_sc_hd.lef: no MACRO sky130_fd_sc_hd__{cell} with a readable SIZE")
     return float(m.group(1)) * float(m.group(2))
 
 
@@ -110,9 +113,11 @@ def twin_ratios(lef_text=None):
     """{cell: (kit twin, area um^2, twin area um^2, ratio)} of every avens_s8 cell with a kit twin, from an
     avens_s8 LEF text (the committed one by default)."""
     widths = _lef_widths(lef_text if lef_text is not None else (ROOT / "lef" / "avens_s8.lef").read_text())
+    lost = [c for c in TWINS if c not in widths]
+    if lost:
+        raise AvensError(f"LEF avens_s8: no MACRO avens_s8__{lost[0]} (a cell with a kit twin; its area is judged)")
     h = SLICES["avens_s8"].height / 1000
-    return {cell: (twin, widths[cell] * h, kit_area(twin), widths[cell] * h / kit_area(twin))
-            for cell, twin in TWINS.items() if cell in widths}
+    return {cell: (twin, widths[cell] * h, kit_area(twin), widths[cell] * h / kit_area(twin)) for cell, twin in TWINS.items()}
 
 
 def area_table():

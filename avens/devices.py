@@ -1,5 +1,5 @@
 """reports/devices.md: the on-currents behind the 0.5 V sizing rule, measured on the kit's models."""
-import re
+from pathlib import Path
 from string import Template
 
 from . import AvensError, ROOT
@@ -13,10 +13,10 @@ def on_currents(corner, vdds, work, w=0.42):
     deck = Template((ROOT / "tb/ion.spice").read_text()).substitute(pdk=pdk_root(), **deck_args(corner), w=w,
                                                                    vdds=" ".join(f"{v:g}" for v in vdds))
     _, out = ngspice.simulate(deck, work, f"ion_{corner}")
-    found = re.findall(r"AVENS_ION ([\d.]+) ([-+0-9.eE]+) ([-+0-9.eE]+)", out)
-    if len(found) != len(vdds):
+    found = ngspice.read_echo(out, "AVENS_ION", Path(work) / f"ion_{corner}.log")
+    if len(found) != len(vdds) or any(len(r) != 3 for r in found):
         raise AvensError(f"ngspice printed {len(found)} of {len(vdds)} on-current lines at {corner}")
-    return [(float(v), float(i_n), abs(float(i_p))) for v, i_n, i_p in found]
+    return [(v, i_n, abs(i_p)) for v, i_n, i_p in found]
 
 
 def measure(work=None):

@@ -167,6 +167,8 @@ class Gate:
     inside: tuple = ()           # judge arguments just inside the limit (each must pass)
     past: tuple = ()             # ... and just past it (each must fail)
     tests: tuple = field(default=())     # the pytest node ids of a tool gate's cases: (inside ids, past ids)
+    reads: tuple = ()            # the dotted names of the functions that read the gate's input reports (each
+                                 # raises one AvensError line on a report missing or garbled: tests/test_garbled.py)
 
 
 def _r(x, f):
@@ -182,6 +184,14 @@ def _band(margin):
 
 
 STEP = 0.001                     # a ratio or fraction just past its limit: 0.1% beyond it
+# the readers of the tools' reports and of the files the gates judge (Gate.reads)
+NG_LOG, NG_WAVE = "avens.verify.ngspice.read_log", "avens.verify.ngspice.read_wave"
+NG_ECHO = "avens.verify.ngspice.read_echo"        # the AVENS_... lines a .control section echoes
+SIM = (NG_LOG, NG_WAVE)
+MAGIC_DRC, LYRDB = "avens.verify.magic.read_drc", "avens.verify.klayout.read_lyrdb"
+ROUTE = "avens.verify.openroad.read_route"
+STA_LOG, LEF_SIZES = "avens.verify.sta.read_log", "avens.export.lef.parse_macros"
+BENCH_RESULT, CI_READ = "avens.libcheck.read_result", "avens.notmet.read_ci_time"
 TOOL = "tests/test_gates_tools.py::"
 BENCH = "tests/test_libbench.py::"
 
@@ -189,36 +199,45 @@ GATES = (
     Gate("level_full", "full-swing output level", f"within {FULL_SWING:.0%} of VDD of its rail "
          f"(>= {(1 - FULL_SWING) * VDD:g} V, <= {FULL_SWING * VDD:g} V)", "V", "high level below, low level above",
          "level", "SPEC 4.3", level_ok,
-         *_band(FULL_SWING)),
+         *_band(FULL_SWING),
+         reads=(NG_LOG,)),
     Gate("level_reduced", "reduced-swing output level", f"within {REDUCED_SWING:.0%} of each rail "
          f"(>= {(1 - REDUCED_SWING) * VDD:g} V, <= {REDUCED_SWING * VDD:g} V)", "V", "high level below, low level above",
          "level", "SPEC 4.3", level_ok,
-         *_band(REDUCED_SWING)),
+         *_band(REDUCED_SWING),
+         reads=(NG_LOG,)),
     Gate("level_restored", "reduced-swing output after its Schmitt buffer", f"within {FULL_SWING:.0%} of VDD",
          "V", "high level below, low level above", "level", "SPEC 4.3", level_ok,
-         *_band(FULL_SWING)),
+         *_band(FULL_SWING),
+         reads=(NG_LOG,)),
     Gate("tie_level", f"tie output under {TIE_LOAD_OHM / 1e6:g} Mohm to the other rail and 5 fF",
          f"within {FULL_SWING:.0%} of VDD of its rail", "V", "TIEHI below, TIELO above", "level", "SPEC 4.3", level_ok,
-         *_band(FULL_SWING)),
+         *_band(FULL_SWING),
+         reads=(NG_LOG, NG_ECHO)),
     Gate("logic_threshold", "COUT (and a block output) read as a logic value", f"1 at or above {LOGIC_THRESHOLD:.0%} "
          "of VDD", "V", "a 1 below, a 0 above", "level", "SPEC 4.3", lambda v, want: reads_high(v) == bool(want),
          inside=((LOGIC_THRESHOLD * VDD + MV, 1), (LOGIC_THRESHOLD * VDD - MV, 0)),
-         past=((LOGIC_THRESHOLD * VDD - MV, 1), (LOGIC_THRESHOLD * VDD + MV, 0))),
+         past=((LOGIC_THRESHOLD * VDD - MV, 1), (LOGIC_THRESHOLD * VDD + MV, 0)),
+         reads=(NG_LOG,)),
     Gate("hysteresis", "Schmitt hysteresis width (VIH - VIL)", f">= {HYSTERESIS:.0%} of VDD "
          f"({HYSTERESIS * VDD * 1000:g} mV)", "V", "below", "width", "SPEC 4.3", hysteresis_ok,
-         inside=((HYSTERESIS * VDD + MV,),), past=((HYSTERESIS * VDD - MV,),)),
+         inside=((HYSTERESIS * VDD + MV,),), past=((HYSTERESIS * VDD - MV,),),
+         reads=(NG_LOG,)),
     Gate("clock_limit", "a sequential cell's clock-limit run (ngspice condition)", "Q within "
          f"{FULL_SWING:.0%} of each rail (a toggle: Q moves by more than {1 - 2 * FULL_SWING:.0%} of VDD)", "V",
          "high below, low above, swing short", "level", "SPEC 4.3", None,
-         tests=((TOOL + "test_clock_limit_condition[inside]",), (TOOL + "test_clock_limit_condition[past]",))),
+         tests=((TOOL + "test_clock_limit_condition[inside]",), (TOOL + "test_clock_limit_condition[past]",)),
+         reads=(NG_LOG, NG_ECHO)),
     Gate("spot", "an arc re-simulated off the table grid against its interpolation", f"within {SPOT:.0%}",
          "ratio", "slow and fast", "ratio", "SPEC 6", spot_ok,
-         inside=((SPOT - STEP,),), past=((SPOT + STEP,),)),
+         inside=((SPOT - STEP,),), past=((SPOT + STEP,),),
+         reads=SIM),
     Gate("table_grows", "a delay or transition row of a Liberty table over its loads (every committed file, "
          "avens/export/liberty.py shape_faults)", "never falls: each value at least the one at the lighter load",
          "ns", "below (a heavier load's value under a lighter one's, by one unit of the 4th digit)", "time",
          "README Physical tables, issue 40", grows_with_load,
-         inside=(([100.0, 100.0, 100.1],),), past=(([100.0, 99.99, 100.1],),)),
+         inside=(([100.0, 100.0, 100.1],),), past=(([100.0, 99.99, 100.1],),),
+         reads=("avens.export.liberty.shape_faults",)),
     Gate("liberty_bench", "every Liberty entry against the independent bench (tb/libbench.py)",
          ", ".join(f"{k} {v:.0%}" for k, v in LIBERTY_TOL.items()), "ratio", "slow and fast (a value above and "
          "below the simulation)", "ratio", "SPEC 10, issue 23", None,
@@ -229,74 +248,93 @@ GATES = (
                 (BENCH + "test_the_delay_tolerance_at_its_limit[high-True]",
                  BENCH + "test_the_delay_tolerance_at_its_limit[low-True]",
                  BENCH + "test_a_liberty_off_by[1.11-True]", BENCH + "test_a_liberty_off_by[0.89-True]",
-                 BENCH + "test_every_tolerance_at_its_limit[past]"))),
+                 BENCH + "test_every_tolerance_at_its_limit[past]")),
+         reads=(BENCH_RESULT,)),
     Gate("liberty_limits", "max_capacitance against the table loads and the output's max_transition",
          "at least the smallest table load; no transition past max_transition below it", "fF", "below the "
          "table, past the output limit", "count", "SPEC 10, issue 24", None,
          tests=((BENCH + "test_every_cell_is_benched[avens_s8-tt]",),
                 (BENCH + "test_a_max_capacitance_below_the_table_is_caught",
-                 BENCH + "test_a_max_capacitance_past_the_output_limit_is_caught"))),
+                 BENCH + "test_a_max_capacitance_past_the_output_limit_is_caught")),
+         reads=(BENCH_RESULT,)),
     Gate("max_transition", "an output's transitions within the table's largest input transition "
          "(avens/characterize.py limits: what max_capacitance keeps)", "<= max_transition", "s", "above",
          "time", "SPEC 6, issue 24", None,
          tests=(("tests/test_characterize.py::test_limits_at_max_transition[inside]",),
-                ("tests/test_characterize.py::test_limits_at_max_transition[past]",))),
+                ("tests/test_characterize.py::test_limits_at_max_transition[past]",)),
+         reads=SIM),
     Gate("sim_sta", "a stack's simulated carry delay against OpenSTA's", f"between {STA_RATIO[0]} and "
          f"{STA_RATIO[1]}x", "ratio", "low and high", "ratio", "SPEC 7, issue 14", sim_sta_ok,
          inside=((_r(STA_RATIO[0], STEP),), (_r(STA_RATIO[1], -STEP),)),
-         past=((_r(STA_RATIO[0], -STEP),), (_r(STA_RATIO[1], STEP),), (STA_RATIO[0],), (STA_RATIO[1],))),
+         past=((_r(STA_RATIO[0], -STEP),), (_r(STA_RATIO[1], STEP),), (STA_RATIO[0],), (STA_RATIO[1],)),
+         reads=(*SIM, "avens.verify.sta.read_path")),
     Gate("area", "cell area at avens_s8 against its kit twin", f"<= {AREA_RATIO:.2f}x", "ratio", "above", "ratio",
-         "SPEC 4.4", area_ok, inside=((AREA_RATIO,), (_r(AREA_RATIO, -STEP),)), past=((_r(AREA_RATIO, STEP),),)),
+         "SPEC 4.4", area_ok, inside=((AREA_RATIO,), (_r(AREA_RATIO, -STEP),)), past=((_r(AREA_RATIO, STEP),),),
+         reads=(LEF_SIZES,)),
     Gate("access_points", "legal met1 access points of a signal pin (OpenROAD pin_access)",
          f">= {ACCESS_POINTS}", "points", "below", "count", "SPEC 4.1", access_ok,
          inside=((ACCESS_POINTS,),), past=((ACCESS_POINTS - 1,),),
-         tests=((TOOL + "test_pin_access_points[2]",), (TOOL + "test_pin_access_points[1]",))),
+         tests=((TOOL + "test_pin_access_points[2]",), (TOOL + "test_pin_access_points[1]",)),
+         reads=("avens.verify.openroad.read_access", LEF_SIZES)),
     Gate("drc", "DRC errors, Magic drc(full) and the kit's KLayout deck", f"{DRC_ERRORS}", "errors", "above",
          "count", "SPEC 4.1", drc_ok, inside=((DRC_ERRORS,),), past=((DRC_ERRORS + 1,),),
          tests=((TOOL + "test_drc_spacing[magic-at_rule]", TOOL + "test_drc_spacing[klayout-at_rule]"),
-                (TOOL + "test_drc_spacing[magic-under_rule]", TOOL + "test_drc_spacing[klayout-under_rule]"))),
+                (TOOL + "test_drc_spacing[magic-under_rule]", TOOL + "test_drc_spacing[klayout-under_rule]")),
+         reads=(MAGIC_DRC, LYRDB, ROUTE)),
     Gate("lvs_width", "a device width against the schematic's (netgen, the kit's sky130A_setup.tcl)",
          "the kit's property tolerance (1% on w and l for sky130_fd_pr__nfet_01v8_lvt and pfet_01v8, of the two "
          "widths' mean)", "ratio",
          "wider and narrower", "ratio", "SPEC 4.2", None,
          tests=((TOOL + "test_lvs_width[inside-wider]", TOOL + "test_lvs_width[inside-narrower]"),
-                (TOOL + "test_lvs_width[past-wider]", TOOL + "test_lvs_width[past-narrower]"))),
+                (TOOL + "test_lvs_width[past-wider]", TOOL + "test_lvs_width[past-narrower]")),
+         reads=("avens.verify.magic.read_netlist", "avens.verify.netgen.read_report")),
     Gate("latchup", "distance from a diffusion's far edge to its tap's contact centre, as a square (Magic LU.2, "
          "LU.3; 5 nm resolved)", f"<= {LATCHUP_UM:g} um", "um",
          "above", "distance", "SPEC 4.1", None,
-         tests=((TOOL + "test_latchup_distance[inside]",), (TOOL + "test_latchup_distance[past]",))),
+         tests=((TOOL + "test_latchup_distance[inside]",), (TOOL + "test_latchup_distance[past]",)),
+         reads=(MAGIC_DRC,)),
     Gate("ff_slack", "a block's worst setup slack at a flip-flop, and its hold slack (OpenSTA)",
          f">= {SLACK_NS:g} ns", "ns", "below", "slack", "SPEC 7", slack_ok,
-         inside=((SLACK_NS,), (SLACK_NS + 0.001,)), past=((SLACK_NS - 0.001,),)),
+         inside=((SLACK_NS,), (SLACK_NS + 0.001,)), past=((SLACK_NS - 0.001,),),
+         reads=(STA_LOG,)),
     Gate("latch_borrow", "time a latch borrows against the timer's max time borrow (OpenSTA)", "<= max time borrow",
          "ns", "above", "time", "SPEC 7", borrow_ok,
-         inside=((1000.0, 1000.0), (999.999, 1000.0)), past=((1000.001, 1000.0),)),
+         inside=((1000.0, 1000.0), (999.999, 1000.0)), past=((1000.001, 1000.0),),
+         reads=(STA_LOG,)),
     Gate("tour_energy", "the Liberty's booking of the comparison walk against the energy VDD delivers",
          f"within {TOUR_ENERGY_TOL:.0%}", "ratio", "low and high", "ratio", "issue 25", tour_ok,
          inside=((1 + TOUR_ENERGY_TOL - STEP,), (1 - TOUR_ENERGY_TOL + STEP,)),
-         past=((1 + TOUR_ENERGY_TOL + STEP,), (1 - TOUR_ENERGY_TOL - STEP,))),
+         past=((1 + TOUR_ENERGY_TOL + STEP,), (1 - TOUR_ENERGY_TOL - STEP,)),
+         reads=(*SIM, "avens.export.liberty.cell_groups", "avens.export.liberty.dont_use")),
     Gate("ci_time", "the README's test command on a clean clone", f"<= {CI_MINUTES} min on {CI_CORES} cores",
          "min", "above; another core count", "time", "SPEC 9", ci_time_ok,
          inside=((CI_MINUTES, CI_CORES), (CI_MINUTES - 0.1, CI_CORES)),
-         past=((CI_MINUTES + 0.1, CI_CORES), (CI_MINUTES - 10, CI_CORES + 1))),
+         past=((CI_MINUTES + 0.1, CI_CORES), (CI_MINUTES - 10, CI_CORES + 1)),
+         reads=(CI_READ,)),
     Gate("ci_goal", "the README's test command on a clean clone", f"<= {CI_GOAL_MINUTES} min on {CI_CORES} cores",
          "min", "above; another core count", "time", "issue 27", ci_goal_ok,
          inside=((CI_GOAL_MINUTES, CI_CORES), (CI_GOAL_MINUTES - 0.1, CI_CORES)),
-         past=((CI_GOAL_MINUTES + 0.1, CI_CORES), (CI_GOAL_MINUTES - 10, CI_CORES + 1))),
+         past=((CI_GOAL_MINUTES + 0.1, CI_CORES), (CI_GOAL_MINUTES - 10, CI_CORES + 1)),
+         reads=(CI_READ,)),
     Gate("retarget", "the retarget goals at avens_s12", f"narrow >= {RETARGET_NARROW:.0%} fewer columns or "
          f"strong >= {RETARGET_STRONG:.0%} faster", "fraction", "below (both)", "ratio", "issue 16", retarget_ok,
          inside=((RETARGET_NARROW, 0), (0, RETARGET_STRONG)),
-         past=((RETARGET_NARROW - STEP, RETARGET_STRONG - STEP), (None, None))),
+         past=((RETARGET_NARROW - STEP, RETARGET_STRONG - STEP), (None, None)),
+         reads=SIM),
     Gate("tg_adder", "the best transmission-gate adder against fa_1 (area, energy, delay)",
          f"<= {TG_AREA}x, {TG_ENERGY}x, {TG_DELAY}x", "ratio", "above (each)", "ratio", "issue 17", tg_ok,
          inside=((TG_AREA, TG_ENERGY, TG_DELAY),),
          past=((_r(TG_AREA, STEP), TG_ENERGY, TG_DELAY), (TG_AREA, _r(TG_ENERGY, STEP), TG_DELAY),
-               (TG_AREA, TG_ENERGY, _r(TG_DELAY, STEP)))),
+               (TG_AREA, TG_ENERGY, _r(TG_DELAY, STEP))),
+         reads=(*SIM, LEF_SIZES)),
     Gate("lc_alone", "delay cost of one device drawn long (long-channel option)", f"<= {LC_ALONE:.0%}",
-         "fraction", "above", "ratio", "SPEC 8", lc_alone_ok, inside=((LC_ALONE,),), past=((LC_ALONE + STEP,),)),
+         "fraction", "above", "ratio", "SPEC 8", lc_alone_ok, inside=((LC_ALONE,),), past=((LC_ALONE + STEP,),),
+         reads=SIM),
     Gate("lc_together", "delay cost of all off-critical devices drawn long together", f"<= {LC_TOGETHER:.0%}",
          "fraction", "above", "ratio", "SPEC 8", lc_together_ok, inside=((LC_TOGETHER,),),
-         past=((LC_TOGETHER + STEP,),)),
+         past=((LC_TOGETHER + STEP,),),
+         reads=SIM),
+
 )
 BY_NAME = {g.name: g for g in GATES}
 
@@ -313,22 +351,33 @@ def test_ids(gate):
     return ins, past
 
 
+def reader(name):
+    """The function a dotted name of Gate.reads names."""
+    import importlib
+    module, fn = name.rsplit(".", 1)
+    return getattr(importlib.import_module(module), fn)
+
+
 def report():
     """reports/gates.md text."""
     lines = ["# Gates at their limits", "",
              "Written by `python -m avens gates` from `avens/gates.py`, where each limit and the function the flow",
              "applies live. Each gate is tried just inside its limit (must pass) and just past it (must fail), on each",
              "side: a judged gate by `tests/test_gates.py` on the flow's own function, a gate a tool applies by the",
-             "tool on a case at each side. `tests/test_gates.py` checks that every test named here is collected.", "",
-             "| gate | what | limit | fails | kind | spec | just inside (passes) | just past (fails) |",
-             "|---|---|---|---|---|---|---|---|"]
+             "tool on a case at each side. `tests/test_gates.py` checks that every test named here is collected.",
+             "The last column names the functions that read the gate's input reports (`avens.` left out): each, fed",
+             "its report missing or garbled (cut short, a key line removed, a value it cannot read), raises one",
+             "AvensError line naming the tool and the file, never a passing value (`tests/test_garbled.py`).", "",
+             "| gate | what | limit | fails | kind | spec | just inside (passes) | just past (fails) | reads |",
+             "|---|---|---|---|---|---|---|---|---|"]
     def column(ids):        # each test by name, its file named unless it is tests/test_gates.py
         return "<br>".join(f"`{t.split('::', 1)[1]}`" + ("" if t.startswith("tests/test_gates.py") else
                                                          f" ({t.split('::')[0][6:]})") for t in ids)
     for g in GATES:
         ins, past = test_ids(g)
+        reads = "<br>".join(f"`{r.removeprefix('avens.')}`" for r in g.reads)
         lines.append(f"| {g.name} | {g.what} | {g.limit} | {g.sides} | {g.kind} | {g.spec} | {column(ins)} | "
-                     f"{column(past)} |")
+                     f"{column(past)} | {reads} |")
     lines += ["", f"{len(GATES)} gates; the cases of a judged gate are its `inside` and `past` arguments in "
               "`avens/gates.py` (1 mV for a level, 0.1% for a ratio, one for a count).", ""]
     return "\n".join(lines)

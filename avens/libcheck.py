@@ -71,15 +71,41 @@ def bench(liberty, cell, pex, workdir, out):
     if not out.exists():
         raise AvensError(f"the bench left no result for {cell} in {Path(liberty).name}: "
                          f"{(p.stderr or p.stdout).strip().splitlines()[-1:]}")
-    return json.loads(out.read_text())
+    return read_result(out)
+
+
+ROW_KEYS = {"entry": str, "what": str, "ok": bool}
+
+
+def read_result(path):
+    """One bench result (tb/libbench.py's JSON: liberty, cell, rows, and dont_use or error when it has no
+    rows).  A file missing, cut short (not JSON), without its rows, with no rows and no reason, or with a row
+    lacking its entry, name or boolean verdict, or with a number that is not one, is one AvensError line
+    naming it, never a pass."""
+    from .verify._run import report_error, report_json
+    path = Path(path)
+    tool = f"the bench's result for {'/'.join(path.parts[-4:-2])}"
+    r = report_json(path, tool)
+    if not isinstance(r, dict) or not isinstance(r.get("liberty"), str) or not isinstance(r.get("rows"), list):
+        raise report_error(tool, path, "no liberty or rows")
+    if not r["rows"] and "dont_use" not in r and not r.get("error"):
+        raise report_error(tool, path, "no rows, and neither dont_use nor an error to say why")
+    for k, row in enumerate(r["rows"]):
+        if not isinstance(row, dict) or any(not isinstance(row.get(key), t) for key, t in ROW_KEYS.items()):
+            raise report_error(tool, path, f"row {k} lacks its " + "/".join(ROW_KEYS) + f": {str(row)[:80]}")
+        num = [key for key in ("lib", "sim", "ratio", "err") if row.get(key) is not None
+               and (isinstance(row[key], bool) or not isinstance(row[key], (int, float)))]
+        if num:
+            raise report_error(tool, path, f"row {k} ({row['what']}): {num[0]} {row[num[0]]!r} is not a number")
+    return r
 
 
 def results(build=ROOT / "build"):
-    """{(lib, corner): {cell: bench result}} of every bench result in the build."""
+    """{(lib, corner): {cell: bench result}} of every bench result in the build (read_result)."""
     out = {}
     for p in sorted(Path(build).glob("*/*/bench/*.json")):
         lib, cell, corner = p.parts[-4], p.parts[-3], p.stem
-        out.setdefault((lib, corner), {})[cell] = json.loads(p.read_text())
+        out.setdefault((lib, corner), {})[cell] = read_result(p)
     return out
 
 

@@ -241,8 +241,8 @@ def by_length(corner="tt", lengths=(0.15, 0.18, 0.25, 0.5), vdd=0.5):
     lines += [".control", "op"] + [f"echo AVENS_L {l} $&i(VNon{k}) $&i(VNoff{k}) $&i(VPon{k}) $&i(VPoff{k})"
                                    for k, l in enumerate(lengths)] + [".endc", ".end", ""]
     _, out = ngspice.simulate("\n".join(lines), WORK / "by_length", f"ion_{corner}")
-    rows = [tuple(abs(float(x)) for x in m) for m in re.findall(r"AVENS_L (\S+) (\S+) (\S+) (\S+) (\S+)", out)]
-    if len(rows) != len(lengths):
+    rows = [tuple(abs(x) for x in r) for r in ngspice.read_echo(out, "AVENS_L", WORK / "by_length" / f"ion_{corner}.log")]
+    if len(rows) != len(lengths) or any(len(r) != 5 for r in rows):
         raise AvensError(f"ngspice printed {len(rows)} of {len(lengths)} length rows")
     return rows
 

@@ -66,10 +66,16 @@ def _cell_goal(cell):
 
 
 def pins(short=None):
-    """Pin placements OpenROAD reaches at fewer than ACCESS_POINTS points (the last pinaccess run)."""
+    """Pin placements OpenROAD reaches at fewer than ACCESS_POINTS points (the last pinaccess run), and a slice
+    with no pin-access result at all (its report missing is no pass)."""
     from .report import pin_failures
-    short = pin_failures() if short is None else short
+    from .verify.openroad import load_access
     out = []
+    if short is None:
+        short = pin_failures()
+        out += [_row("pins", f"{lib}: pin access", "no pin-access result in this build",
+                     f">= {gates.ACCESS_POINTS} legal met1 access points on every signal pin", "SPEC 4.1",
+                     f"python -m avens pinaccess {lib}") for lib in SLICES if load_access(lib) is None]
     for lib, macros in sorted((short or {}).items()):
         for macro, ps in sorted(macros.items()):
             for p in ps:
@@ -321,7 +327,7 @@ def ci_time(path=CI_TIME):
     """CI's run time: the last measurement of .ci/run on a clean clone on CI_CORES cores (taskset), with an
     empty HOME (reports/ci_time.json: minutes, cores, commit, date), against SPEC 9's CI_MINUTES and issue
     27's CI_GOAL_MINUTES: a row for each limit it is over."""
-    m = _json(path)
+    m = read_ci_time(path) if Path(path).exists() else None
     how = "taskset -c 0,1 .ci/run on a clean clone; reports/ci_time.json"
     measured = "not measured" if m is None else (f"{m['minutes']:.1f} min on {m['cores']} cores (commit {m['commit']}, "
                                                  f"{m['date']})")
@@ -341,6 +347,19 @@ def minmax(root=ROOT):
     from . import minmax as mm
     return [_row("ci", f"min/max without a swap test: `{sid}`", why, "a check that fails when this min and max "
                  "change places", "issue 44", "pytest tests/test_minmax.py") for sid, why in mm.open_sites(root).items()]
+
+
+def read_ci_time(path=CI_TIME):
+    """reports/ci_time.json: {minutes, cores, commit, date, how}.  A file missing, cut short (not JSON) or
+    without a number of minutes and of cores, a commit and a date is one AvensError line naming it."""
+    from .verify._run import report_error, report_json
+    m = report_json(path, "CI run time")
+    types = {"minutes": (int, float), "cores": int, "commit": str, "date": str}
+    wrong = [k for k, t in types.items() if not isinstance(m, dict) or isinstance(m.get(k), bool)
+             or not isinstance(m.get(k), t)]
+    if wrong:
+        raise report_error("CI run time", path, f"no readable {wrong[0]} ({', '.join(types)} are needed)")
+    return m
 
 
 COLLECTORS = (cells, pins, dont_use, liberty_bench, tour_energy, area, stacks, missing, damage, goals, ci, ci_time,

@@ -54,7 +54,8 @@ def currents(corner="tt", widths=WIDTHS):
     deck = Template((ROOT / "tb/iw.spice").read_text()).substitute(pdk=pdk_root(), corner=corner,
                                                                   devices="\n".join(dev), echoes="\n".join(echo))
     _, out = ngspice.simulate(deck, ROOT / "build" / "retarget", f"iw_{corner}")
-    rows = [(int(w), abs(float(p)), abs(float(n))) for w, p, n in re.findall(r"AVENS_IW (\d+) (\S+) (\S+)", out)]
+    rows = [(int(w), abs(p), abs(n)) for w, p, n in ngspice.read_echo(out, "AVENS_IW", ROOT / "build" / "retarget"
+                                                                        / f"iw_{corner}.log")]
     if len(rows) != len(widths):
         raise AvensError(f"ngspice printed {len(rows)} of {len(widths)} width lines")
     return rows

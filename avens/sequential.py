@@ -58,7 +58,6 @@ of the cell's slowest delay, at most SPAN edge windows; pulses: between one fast
 until it is no wider than RESOLUTION: 2% of its value or 1 ns, the larger (at most MAXITER runs, a
 count).  Setup and hold are the middle of the final bracket; a pulse width its passing end."""
 import json
-import re
 from pathlib import Path
 
 from . import AvensError, ROOT
@@ -306,7 +305,7 @@ def characterize(cell, lib, corner, fn, pex, workdir, vdd=VDD, slews=None, loads
         "set wr_vecnames", f"tran {win / TSTEPS:.9g} {stop:.9g}", "wrdata wave.txt " + " ".join(dk.probes),
         ".endc", ".end", ""])
     m, _ = ngspice.simulate(deck, workdir, f"char_{corner}")
-    w = ngspice.read_wave(Path(workdir) / "wave.txt")
+    w = ngspice.read_wave(Path(workdir) / "wave.txt", stop=stop)
     for it in dk.inst:                  # edge_timing reads the input as v(i<j>)
         j = it["j"]
         if it["kind"] in ("clock", "dq"):
@@ -539,8 +538,7 @@ def bisections(top, fn, net, ports, corner, slews, win, vdd, nominal, workdir, p
                       f".include {Path(net).resolve()}", f".option temp={temp(corner)} tnom=25", ".option gmin=1e-15",
                       ".options klu trtol=1 reltol=1e-4", *lines, ".control", "set noaskquit", *body, ".endc", ".end", ""])
     _, out = ngspice.simulate(deck, workdir, f"cons_{corner}")
-    res = {int(a): (int(float(d)), float(b), float(c))
-           for a, d, b, c in re.findall(r"AVENS_CONS (\d+) (\S+) ([-+0-9.eE]+) ([-+0-9.eE]+)", out)}
+    res = {int(a): (int(d), b, c) for a, d, b, c in ngspice.read_echo(out, "AVENS_CONS", Path(workdir) / f"cons_{corner}.log")}
     if len(res) != len(cases):
         raise AvensError(f"{top} {corner}: the bisection gave {len(res)} of {len(cases)} results")
     n = len(CONSTRAINT_SLEWS)

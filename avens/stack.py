@@ -517,7 +517,8 @@ def delays(arcs, kind):
 def _timing(r, workdir, corner, vecs, fn, kind, vdd):
     """Replace logic_sim's delay figures (first changed input of a vector) by bit_arcs' (one cause per arc)."""
     from .verify.ngspice import read_wave
-    arcs = bit_arcs(read_wave(Path(workdir) / f"wave_{corner}.txt"), vecs, fn, r["period"], vdd, kind == "rca4")
+    arcs = bit_arcs(read_wave(Path(workdir) / f"wave_{corner}.txt", stop=len(vecs) * r["period"]), vecs, fn, r["period"],
+                    vdd, kind == "rca4")
     r["delay"], r["arc"], r["carry_delay"], r["carry_arc"] = delays(arcs, kind)
     r.pop("arcs")
     return r
@@ -617,10 +618,10 @@ def verilog(name, lib):
 def sta(name, lib, corner, workdir, slew, load=None):
     """OpenSTA on the stack's netlist with the slice's Liberty: the worst carry-chain path (CIN0 -> COUT3,
     or one bit's CIN -> COUT), with the simulation's input slew (20-80%) and 5 fF on every output."""
-    import re
     from .checks import LOAD
     from .export import liberty
     from .verify._run import run
+    from .verify.sta import read_path
     kind, adder = parse(name)
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -631,19 +632,15 @@ def sta(name, lib, corner, workdir, slew, load=None):
            f"set_load {(load or LOAD) * 1e15:g} [all_outputs]\n"
            f"report_checks -unconstrained -path_delay max -from [get_ports {frm}] -to [get_ports {to}] -digits 4\n")
     (workdir / f"sta_{corner}.tcl").write_text(tcl)
-    out, _ = run(["sta", "-no_init", "-exit", str(workdir / f"sta_{corner}.tcl")], workdir, workdir / f"sta_{corner}.log",
-                 timeout=300)
-    bad = re.findall(r"(?im)^\s*(?:warning|error).*$", out)
-    m = re.search(r"^\s*([-\d.]+)\s+data arrival time", out, re.M)
-    if bad or not m:
-        why = bad[0].strip() if bad else out[-300:]
-        if not bad and "No paths found" in out:             # say why: a cell left uncharacterized in the Liberty
-            path = liberty.lib_path(lib, corner)
-            c = liberty.cell_group_of(path, f"{lib}__{adder}")["comment"]
-            c = str(c).strip('"') if c is not None else None
-            why = f"no path {frm} -> {to}" + (f" ({path.name}: {lib}__{adder} {c})" if c else "")
-        raise AvensError(f"OpenSTA on {lib}__{name} ({corner}): {why}")
-    return {"delay": float(m.group(1)) * 1e-9, "path": f"{frm} -> {to}"}
+    run(["sta", "-no_init", "-exit", str(workdir / f"sta_{corner}.tcl")], workdir, workdir / f"sta_{corner}.log", timeout=300)
+    arrival = read_path(workdir / f"sta_{corner}.log", frm, to)
+    if arrival is None:                                     # say why: a cell left uncharacterized in the Liberty
+        path = liberty.lib_path(lib, corner)
+        c = liberty.cell_group_of(path, f"{lib}__{adder}")["comment"]
+        c = str(c).strip('"') if c is not None else None
+        raise AvensError(f"OpenSTA on {lib}__{name} ({corner}): no path {frm} -> {to}"
+                         + (f" ({path.name}: {lib}__{adder} {c})" if c else ""))
+    return {"delay": arrival * 1e-9, "path": f"{frm} -> {to}"}
 
 
 # ---- four sky130_fd_sc_hd__fa_1 in a row, the same bench and vectors, at 1.8 V and 0.5 V

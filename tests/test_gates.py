@@ -73,16 +73,32 @@ def test_the_report_is_committed():
     assert gates.PATH.read_text() == gates.report(), "reports/gates.md differs from avens/gates.py: python -m avens gates"
 
 
+def _collected(files):
+    """(node ids pytest collects from files, its output for a failure message)."""
+    out = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider", *files],
+                         cwd=ROOT, capture_output=True, text=True)
+    return set(out.stdout.split()), out.stdout[-2000:] + out.stderr[-2000:]
+
+
 def test_every_listed_test_is_collected():
     """Every test reports/gates.md names exists and is collected (CI runs every collected test; nothing is
     skipped: tests/test_noskip.py)."""
     ids = sorted({t for g in gates.GATES for t in sum(gates.test_ids(g), [])})
-    files = sorted({t.split("::")[0] for t in ids})
-    out = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider", *files],
-                         cwd=ROOT, capture_output=True, text=True)
-    collected = set(out.stdout.split())
+    collected, out = _collected(sorted({t.split("::")[0] for t in ids}))
     missing = [t for t in ids if t not in collected]
-    assert not missing, f"named in reports/gates.md but not collected: {missing}\n{out.stdout[-2000:]}{out.stderr[-2000:]}"
+    assert not missing, f"named in reports/gates.md but not collected: {missing}\n{out}"
+
+
+def test_every_gate_names_its_readers():
+    """Every gate names at least one function that reads its input reports (Gate.reads), each exists, and
+    each has a missing-report case and at least one garbled-report case in tests/test_garbled.py, collected."""
+    assert all(g.reads for g in gates.GATES), [g.name for g in gates.GATES if not g.reads]
+    readers = sorted({r for g in gates.GATES for r in g.reads})
+    assert all(callable(gates.reader(r)) for r in readers)
+    collected, out = _collected(["tests/test_garbled.py"])
+    garbled = {t.split("[", 1)[1].rsplit("-", 1)[0] for t in collected if t.startswith("tests/test_garbled.py::test_garbled[")}
+    lacking = [r for r in readers if f"tests/test_garbled.py::test_missing[{r}]" not in collected or r not in garbled]
+    assert not lacking, f"readers without a missing and a garbled case in tests/test_garbled.py: {lacking}\n{out}"
 
 
 def test_block_timing_at_its_limits():

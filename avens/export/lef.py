@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from laygo2.object.physical import Rect, Text
 
-from .. import ROOT
+from .. import AvensError, ROOT
 from ..layout import boxes_touch
 from ..cells import CELLS, function
 
@@ -202,10 +202,24 @@ def _shapes(body):
     return out
 
 
-def parse_macros(text):
+def parse_macros(text, name="LEF text"):
     """{macro: {"pins": {signal pin: [(layer, rect)]}, "dirs": {pin: direction}, "obs": [(layer, rect)],
-    "size": (width, height) nm}}."""
+    "size": (width, height) nm}} of a LEF text (or a LEF file: a Path, named in any error).  A LEF missing, cut
+    short (no END LIBRARY, a MACRO without its END), or with a macro without a readable SIZE is one AvensError
+    line, never a library short of its cells or sizes (the area gate reads each size)."""
     import re
+    if isinstance(text, Path):
+        name = text.name
+        if not text.is_file():
+            raise AvensError(f"LEF {name}: missing")
+        text = text.read_text()
+    if not re.search(r"^END LIBRARY\s*\Z", text, re.M):
+        raise AvensError(f"LEF {name}: no END LIBRARY at its end (cut short?)")
+    opened = re.findall(r"^MACRO (\S+)$", text, re.M)
+    closed = re.findall(r"^MACRO (\S+)\n.*?^END \1$", text, re.M | re.S)
+    if opened != closed:
+        lost = next(m for k, m in enumerate(opened) if k >= len(closed) or closed[k] != m)
+        raise AvensError(f"LEF {name}: MACRO {lost} has no END {lost} (cut short?)")
     out = {}
     for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1$", text, re.M | re.S):
         pins, dirs = {}, {}
@@ -215,9 +229,11 @@ def parse_macros(text):
             if "USE SIGNAL" in p.group(2):
                 pins[p.group(1)] = _shapes(p.group(2))
         o = re.search(r"^  OBS\n(.*?)^  END$", m.group(2), re.M | re.S)
-        size = re.search(r"^  SIZE ([\d.]+) BY ([\d.]+) ;", m.group(2), re.M)
+        size = re.search(r"^  SIZE (\d+(?:\.\d*)?) BY (\d+(?:\.\d*)?) ;$", m.group(2), re.M)
+        if not size:
+            raise AvensError(f"LEF {name}: MACRO {m.group(1)} has no readable SIZE")
         out[m.group(1)] = {"pins": pins, "dirs": dirs, "obs": _shapes(o.group(1)) if o else [],
-                           "size": tuple(round(float(v) * 1000) for v in size.groups()) if size else None}
+                           "size": tuple(round(float(v) * 1000) for v in size.groups())}
     return out
 
 

@@ -11,7 +11,7 @@ import re
 from pathlib import Path
 
 import sympy
-from liberty.parser import parse_liberty
+from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
 from .. import AvensError, ROOT
@@ -37,16 +37,31 @@ def conditions_of(section, t, vdd):
     return f"{section}_{temp_tag(t)}_{int(vdd)}v{round(vdd * 100) % 100:02d}"
 
 
-def cell_groups(text):
-    """{cell name: cell group} of a Liberty text (liberty-parser), in file order."""
-    return {str(c.args[0]).strip('"'): c for c in parse_liberty(text).get_groups("cell")}
+def _library(src, name):
+    """The library group of a Liberty text, or of a file (a Path, which names it): a file missing or a text
+    liberty-parser cannot read (a file cut short) is one AvensError line naming it."""
+    if isinstance(src, Path):
+        name = src.name
+        if not src.is_file():
+            raise AvensError(f"Liberty {name}: missing")
+        src = src.read_text()
+    try:
+        return parse_liberty(src)
+    except LibertyParserError as e:
+        raise AvensError(f"Liberty {name}: liberty-parser cannot read it ({' '.join(str(e).split())}; cut short?)") \
+            from None
+
+
+def cell_groups(text, name="text"):
+    """{cell name: cell group} of a Liberty text or file (liberty-parser, _library), in file order."""
+    return {str(c.args[0]).strip('"'): c for c in _library(text, name).get_groups("cell")}
 
 
 def cell_group_of(path, top):
     """The cell group named top in a Liberty file (liberty-parser), or a one-line error."""
-    cg = cell_groups(Path(path).read_text()).get(top)
+    cg = cell_groups(Path(path)).get(top)
     if cg is None:
-        raise AvensError(f"{Path(path).name} has no cell {top}")
+        raise AvensError(f"Liberty {Path(path).name}: no cell {top}")
     return cg
 
 
@@ -54,7 +69,7 @@ def dont_use(path):
     """{cell group: its comment} of every logic or tie cell a Liberty file marks dont_use, in file order (tap and
     fill, physical cells with a cell_footprint, are dont_use by design and not listed)."""
     out = {}
-    for c in parse_liberty(Path(path).read_text()).get_groups("cell"):
+    for c in _library(Path(path), None).get_groups("cell"):
         if str(c.get("dont_use", "false")) == "true" and c.get("cell_footprint") is None:
             out[str(c.args[0]).strip('"')] = str(c.get("comment", "no reason given")).strip('"')
     return out
@@ -507,12 +522,13 @@ def corner_of(path):
     return corner
 
 
-def shape_faults(text, corner):
-    """What a Liberty text holds that the characterizer does not write (issue 40), one line each: a table or
-    template index other than the corner's (input transitions characterize.table_slews, loads LOADS,
-    constraint transitions CONSTRAINT_SLEWS of those); a non_unate timing group other than a clock edge's
-    (every combinational arc has a group per sense, README "Every side state"); a delay or transition row
-    that falls with the load (gates.grows_with_load, README "Physical tables")."""
+def shape_faults(text, corner, name="text"):
+    """What a Liberty text (or file, a Path) holds that the characterizer does not write (issue 40), one line
+    each: a table or template index other than the corner's (input transitions characterize.table_slews, loads
+    LOADS, constraint transitions CONSTRAINT_SLEWS of those); a non_unate timing group other than a clock
+    edge's (every combinational arc has a group per sense, README "Every side state"); a delay or transition
+    row that falls with the load (gates.grows_with_load, README "Physical tables").  A text liberty-parser
+    cannot read, or an index or table value that is not a number, is one AvensError line (_library)."""
     from ..sequential import CONSTRAINT_SLEWS
     slews = [sig(x * 1e9) for x in table_slews(corner)]
     want = {"index_1": slews, "index_2": [sig(x * 1e15) for x in LOADS]}
@@ -528,27 +544,31 @@ def shape_faults(text, corner):
             if got != axis:
                 out.append(f"{where}: {k} {got}, not the {corner} axis {axis}")
 
-    lb = parse_liberty(text)
-    for g in lb.get_groups("lu_table_template") + lb.get_groups("power_lut_template"):
-        axes(f"template {g.args[0]}", g)
-    for c in lb.get_groups("cell"):
-        name = str(c.args[0]).strip('"')
-        for p in c.get_groups("pin"):
-            for ip in p.get_groups("internal_power"):
-                for t in ip.groups:
-                    axes(f"{name} {p.args[0]} internal_power {t.group_name}", t)
-            for t in p.get_groups("timing"):
-                arc = f"{name} {str(t['related_pin']).strip(chr(34))}->{p.args[0]} {t['timing_type']}"
-                if str(t["timing_sense"]) == "non_unate" and str(t["timing_type"]) not in ("rising_edge", "falling_edge"):
-                    out.append(f"{arc}: timing_sense non_unate (one group per sense)")
-                for tab in t.groups:
-                    if tab.get("index_1") is None:
-                        continue                           # a scalar (a released output's transition)
-                    axes(f"{arc} {tab.group_name}", tab)
-                    if tab.group_name in TABLES:
-                        for row in tab.get_array("values").tolist():
-                            if not grows_with_load(row):
-                                out.append(f"{arc} {tab.group_name}: falls with the load ({', '.join(f'{x:g}' for x in row)})")
+    name = text.name if isinstance(text, Path) else name
+    lb = _library(text, name)
+    try:
+        for g in lb.get_groups("lu_table_template") + lb.get_groups("power_lut_template"):
+            axes(f"template {g.args[0]}", g)
+        for c in lb.get_groups("cell"):
+            cell = str(c.args[0]).strip('"')
+            for p in c.get_groups("pin"):
+                for ip in p.get_groups("internal_power"):
+                    for t in ip.groups:
+                        axes(f"{cell} {p.args[0]} internal_power {t.group_name}", t)
+                for t in p.get_groups("timing"):
+                    arc = f"{cell} {str(t['related_pin']).strip(chr(34))}->{p.args[0]} {t['timing_type']}"
+                    if str(t["timing_sense"]) == "non_unate" and str(t["timing_type"]) not in ("rising_edge", "falling_edge"):
+                        out.append(f"{arc}: timing_sense non_unate (one group per sense)")
+                    for tab in t.groups:
+                        if tab.get("index_1") is None:
+                            continue                           # a scalar (a released output's transition)
+                        axes(f"{arc} {tab.group_name}", tab)
+                        if tab.group_name in TABLES:
+                            for row in tab.get_array("values").tolist():
+                                if not grows_with_load(row):
+                                    out.append(f"{arc} {tab.group_name}: falls with the load ({', '.join(f'{x:g}' for x in row)})")
+    except ValueError as e:          # liberty-parser's float() of an index or a table value
+        raise AvensError(f"Liberty {name}: a value that is not a number ({' '.join(str(e).split())})") from None
     return out
 
 

@@ -39,6 +39,29 @@ def run(cmd, cwd, log, timeout=1800, stdin=subprocess.DEVNULL, env=None):
     return p.stdout, p.returncode
 
 
+def report_error(tool, path, why):
+    """One AvensError line naming the tool and its report file (the file's name; the words on one line)."""
+    return AvensError(f"{tool} {Path(path).name}: {' '.join(str(why).split())}")
+
+
+def report_text(path, tool):
+    """The text of a report a tool wrote; a missing one is one AvensError line naming the tool and the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise report_error(tool, path, "missing (the tool wrote no report)")
+    return path.read_text(errors="replace")
+
+
+def report_json(path, tool):
+    """The data of a JSON report; one AvensError line naming the tool and the file when it is missing or is not
+    JSON (cut short)."""
+    import json
+    try:
+        return json.loads(report_text(path, tool))
+    except ValueError as e:
+        raise report_error(tool, path, f"not readable JSON ({e}; cut short?)") from None
+
+
 def tail(text, n=5):
     lines = [l for l in text.strip().splitlines() if l.strip()]
     return " | ".join(lines[-n:])

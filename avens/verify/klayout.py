@@ -1,10 +1,10 @@
 """KLayout with the kit's sky130A_mr.drc deck (feol, beol, offgrid, floating_met)."""
-import re
+import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
 from .. import AvensError
-from ._run import pdk_root, run, tail
+from ._run import pdk_root, report_error, report_text, run, tail
 
 
 def drc(gds, top, workdir):
@@ -16,12 +16,37 @@ def drc(gds, top, workdir):
     out, _ = run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
                   "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
                   "-rd", "floating_met=1"], workdir, workdir / f"klayout_{top}.log")
-    if not report.exists():
-        raise AvensError(f"klayout DRC of {top} wrote no report: {tail(out)}")
-    text = report.read_text()
-    items = re.findall(r"<item>.*?</item>", text, re.S)
-    cats = Counter(re.search(r"<category>'?([^<']*)'?</category>", i).group(1) for i in items)
-    return {"count": len(items), "why": dict(cats)}
+    if not report.exists():                        # KLayout's own words
+        raise report_error("klayout", report, f"DRC of {top} wrote no report: {tail(out)}")
+    return read_lyrdb(report, top)
+
+
+def read_lyrdb(path, top):
+    """{'count': items, 'why': {category: items}} of a KLayout report database (XML, read by the standard
+    library's parser): each <item> of <items> counted under its <category>, which the report must declare.  A
+    report missing, cut short (unparseable XML, no <items>), of another top cell, or with an item of no or an
+    unknown category is one AvensError line naming it, never a count."""
+    text = report_text(path, "klayout")
+    try:
+        root = ET.fromstring(text)
+    except ET.ParseError as e:
+        raise report_error("klayout", path, f"DRC report of {top} is not readable XML ({e}; cut short?)") from None
+    if root.tag != "report-database" or root.findtext("top-cell") != top:
+        raise report_error("klayout", path, f"not a DRC report of {top} (root <{root.tag}>, top cell "
+                                            f"{root.findtext('top-cell')!r})")
+    declared = {c.findtext("name") for c in root.iterfind("categories//category")}
+    items = root.find("items")
+    if items is None:
+        raise report_error("klayout", path, f"DRC report of {top} has no <items> (cut short?)")
+    cats = Counter()
+    for k, item in enumerate(items.iterfind("item")):
+        cat = (item.findtext("category") or "").strip()
+        name = cat[1:-1] if len(cat) > 1 and cat[0] == cat[-1] == "'" else cat
+        if name not in declared:
+            raise report_error("klayout", path, f"DRC report of {top}: item {k} has "
+                                                + (f"an undeclared category {cat!r}" if cat else "no category"))
+        cats[name] += 1
+    return {"count": sum(cats.values()), "why": dict(cats)}
 
 
 def def_to_gds(def_path, lef_paths, cell_gds, out, top):

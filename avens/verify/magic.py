@@ -2,8 +2,7 @@
 import re
 from pathlib import Path
 
-from .. import AvensError
-from ._run import pdk_root, run, tail
+from ._run import pdk_root, report_error, report_text, run, tail
 
 
 def _magic(script, cwd, log):
@@ -16,8 +15,11 @@ def _magic(script, cwd, log):
     return out
 
 
+DRC_END = "AVENS_DRC_END"
+
+
 def drc(gds, top, workdir):
-    """Magic drc(full) on the flattened top cell. Returns {'count': n, 'why': {rule text: boxes}}."""
+    """Magic drc(full) on the flattened top cell. Returns {'count': n, 'why': {rule text: boxes}} (read_drc)."""
     gds = Path(gds).resolve()
     script = f"""gds read {gds}
 load {top}
@@ -29,17 +31,34 @@ drc style drc(full)
 drc check
 drc catchup
 puts "AVENS_DRC_COUNT [drc list count total]"
-foreach {{why boxes}} [drc listall why] {{ puts "AVENS_DRC_WHY [llength $boxes] $why" }}"""
-    out = _magic(script, workdir, Path(workdir) / f"magic_drc_{top}.log")
-    m = re.search(r"AVENS_DRC_COUNT (\d+)", out)
-    if not m:
-        raise AvensError(f"magic DRC of {top} gave no count: {tail(out)}")
-    why = {}
-    for line in out.splitlines():
-        w = re.match(r"AVENS_DRC_WHY (\d+) (.*)", line)
-        if w:
+foreach {{why boxes}} [drc listall why] {{ puts "AVENS_DRC_WHY [llength $boxes] $why" }}
+puts {DRC_END}"""
+    log = Path(workdir) / f"magic_drc_{top}.log"
+    _magic(script, workdir, log)
+    return read_drc(log, top)
+
+
+def read_drc(log, top):
+    """{'count': n, 'why': {rule text: boxes}} from a Magic DRC log: its count line, one line per rule, and the
+    end line the script prints last (a log cut short has none).  A log missing, cut short, without its count
+    or with a line it cannot read is one AvensError line, never a count."""
+    text = report_text(log, "magic")
+    count, why = None, {}
+    for line in text.splitlines():
+        if line.startswith("AVENS_DRC_COUNT"):
+            m = re.fullmatch(r"AVENS_DRC_COUNT (\d+)\s*", line)
+            if not m:
+                raise report_error("magic", log, f"DRC of {top}: unreadable count line {line.strip()!r}")
+            count = int(m.group(1))
+        elif line.startswith("AVENS_DRC_WHY"):
+            w = re.fullmatch(r"AVENS_DRC_WHY (\d+) (.*\S.*)", line)
+            if not w:
+                raise report_error("magic", log, f"DRC of {top}: unreadable rule line {line.strip()!r}")
             why[w.group(2).strip("{}")] = int(w.group(1))
-    count = int(m.group(1))
+    if count is None:
+        raise report_error("magic", log, f"DRC of {top} gave no count: {tail(text)}")
+    if DRC_END not in (l.strip() for l in text.splitlines()):
+        raise report_error("magic", log, f"DRC of {top}: no {DRC_END} line (the log is cut short)")
     return {"count": count if count or not why else sum(why.values()), "why": why}
 
 
@@ -84,10 +103,23 @@ load {top}
 select top cell
 {flatten}{body}"""
     out = _magic(script, workdir, workdir / f"magic_{name}.log")
-    if not outp.exists() or ".subckt" not in outp.read_text():
-        raise AvensError(f"magic extraction of {top} wrote no netlist: {tail(out)}")
-    outp.write_text(in_fixed_order(outp.read_text()))
+    if not outp.exists():                          # Magic's own words
+        raise report_error("magic", outp, f"extraction of {top} wrote no netlist: {tail(out)}")
+    outp.write_text(in_fixed_order(read_netlist(outp, f"{top}_flat" if flat else top)))
     return outp
+
+
+def read_netlist(path, top):
+    """The text of a netlist Magic extracted: it must hold `.subckt top` closed by `.ends` (a netlist cut short
+    has no `.ends`), else one AvensError line naming it."""
+    text = report_text(path, "magic")
+    lines = [l.split() for l in text.replace("\n+", " ").splitlines()]
+    start = next((k for k, f in enumerate(lines) if f[:2] and f[0].lower() == ".subckt" and f[1] == top), None)
+    if start is None:
+        raise report_error("magic", path, f"extraction has no .subckt {top}")
+    if not any(f[:1] and f[0].lower() == ".ends" for f in lines[start + 1:]):
+        raise report_error("magic", path, f"extraction's .subckt {top} has no .ends (the netlist is cut short)")
+    return text
 
 
 def in_fixed_order(netlist):

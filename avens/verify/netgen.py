@@ -1,8 +1,7 @@
 """netgen LVS with the kit's sky130A_setup.tcl."""
 from pathlib import Path
 
-from .. import AvensError
-from ._run import pdk_root, run, tail
+from ._run import pdk_root, report_error, report_text, run, tail
 
 
 def lvs(layout_spice, layout_top, sch_spice, sch_top, workdir):
@@ -14,12 +13,24 @@ def lvs(layout_spice, layout_top, sch_spice, sch_top, workdir):
     log, _ = run(["netgen", "-batch", "lvs", f"{Path(layout_spice).resolve()} {layout_top}",
                   f"{Path(sch_spice).resolve()} {sch_top}", str(setup), str(out_txt)],
                  workdir, workdir / f"netgen_{layout_top}.log")
-    if not out_txt.exists():
-        raise AvensError(f"netgen wrote no report for {layout_top}: {tail(log)}")
-    rep = out_txt.read_text()
-    final = rep.split("Final result:")[-1] if "Final result:" in rep else ""
+    if not out_txt.exists():                       # netgen's own words
+        raise report_error("netgen", out_txt, f"no report for {layout_top}: {tail(log)}")
+    return read_report(out_txt, layout_top)
+
+
+def read_report(path, top):
+    """{'ok', 'verdict', 'report'} of a netgen LVS report.  A report missing, or cut short before its "Final
+    result:" and the verdict after it, is one AvensError line naming it, never a verdict."""
+    rep = report_text(path, "netgen")
+    if "Final result:" not in rep:
+        raise report_error("netgen", path, f"LVS of {top}: no \"Final result:\" (the report is cut short)")
+    final = rep.split("Final result:")[-1]
+    if not final.strip():
+        raise report_error("netgen", path, f"LVS of {top}: nothing after \"Final result:\" (the report is cut short)")
     unique = "Circuits match uniquely." in final
-    prop = "Property errors were found." in rep or "property errors" in final.lower()
+    # a subcircuit's "Netlists match uniquely with property errors." too: a report cut short after the final
+    # line loses "Property errors were found.", never the subcircuit's line
+    prop = "Property errors were found." in rep or "with property errors" in rep or "property errors" in final.lower()
     if "Netlists do not match" in rep or "Netlists do not match" in final:
         verdict = "netlists do not match"
     elif "failed pin matching" in final:
@@ -30,7 +41,7 @@ def lvs(layout_spice, layout_top, sch_spice, sch_top, workdir):
         verdict = "property errors"
     else:
         verdict = "no match: " + " ".join(final.split())[:120]
-    return {"ok": verdict == "match", "verdict": verdict, "report": str(out_txt)}
+    return {"ok": verdict == "match", "verdict": verdict, "report": str(path)}
 
 
 def pins_only(layout_spice, layout_top, sch_spice, sch_top):

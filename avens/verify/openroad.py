@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import AvensError
-from ._run import need, pdk_root, run, tail
+from ._run import need, pdk_root, report_error, report_text, run, tail
 
 TECH_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 ORIENTS = ("N", "FS")
@@ -67,25 +67,37 @@ def _run_once(lef_path, cells, height, site, orient, drop, workdir, tag):
     script, d = workdir / "pin_access.py", workdir / f"{tag}.def"
     script.write_text(SCRIPT)
     d.write_text(_def(cells, height, site, orient, drop))
-    log, rc = run(["openroad", "-python", "-exit", "-no_splash", "-threads", "1", str(script),
-                  str(pdk_root() / TECH_LEF), str(Path(lef_path).resolve()), str(d)], workdir, workdir / f"{tag}.log",
-                 timeout=600)
+    run(["openroad", "-python", "-exit", "-no_splash", "-threads", "1", str(script),
+         str(pdk_root() / TECH_LEF), str(Path(lef_path).resolve()), str(d)], workdir, workdir / f"{tag}.log", timeout=600)
+    return read_access(workdir / f"{tag}.log", cells, orient, drop)
+
+
+def read_access(log, cells, orient, drop=()):
+    """A pin-access run's log (SCRIPT on the DEF of cells in orient, the (macro, pin) pairs of drop without a
+    net): ("no access", [(macro, pin)]) when it stopped at DRT-0073, else ("done", {(macro, pin): access
+    points}).  A log missing, with another error, cut short (no DONE line) or with an access-point line it
+    cannot read is one AvensError line naming it, never a count."""
+    text = report_text(log, "OpenROAD")
     inst = {f"u{k}": c[0] for k, c in enumerate(cells)}
-    no_ap = [(inst.get(i, i), p) for i, p in re.findall(r"\[ERROR DRT-0073\] No access point for (\w+)/(\S+) \(", log)]
-    errors = [l for l in log.splitlines() if re.search(r"\[ERROR |^Error|Traceback", l)]
-    where = f"{cells[0][0] if len(cells) == 1 else f'{len(cells)} cells'} ({orient})"
+    no_ap = [(inst.get(i, i), p) for i, p in re.findall(r"\[ERROR DRT-0073\] No access point for (\w+)/(\S+) \(", text)]
+    errors = [l for l in text.splitlines() if re.search(r"\[ERROR |^Error|Traceback", l)]
+    where = f"pin access on {cells[0][0] if len(cells) == 1 else f'{len(cells)} cells'} ({orient})"
     if no_ap:
         given = {(c[0], p) for c in cells for p in c[2]} - set(drop)
         if not set(no_ap) <= given:
-            raise AvensError(f"OpenROAD pin access on {where} reports a pin it was not given: {errors[0]}")
+            raise report_error("OpenROAD", log, f"{where} reports a pin it was not given: {errors[0]}")
         return "no access", no_ap
-    if errors or DONE not in log:
-        raise AvensError(f"OpenROAD pin access on {where} failed (exit {rc}): {errors[0] if errors else tail(log)}")
+    if errors or DONE not in text.splitlines():
+        raise report_error("OpenROAD", log, f"{where} failed: {errors[0] if errors else tail(text)}")
     points = {}
-    for line in log.splitlines():
+    for line in text.splitlines():
         if line.startswith("AVENS_AP "):
-            macro, pin, x, y, _layer = json.loads(line[9:])
-            points.setdefault((macro, pin), set()).add((x, y))
+            try:
+                macro, pin, x, y, _layer = json.loads(line[9:])
+                point = (int(x), int(y))
+            except (ValueError, TypeError):
+                raise report_error("OpenROAD", log, f"{where}: unreadable access point {line[9:]!r}") from None
+            points.setdefault((macro, pin), set()).add(point)
     return "done", {(c[0], p): len(points.get((c[0], p), ())) for c in cells for p in c[2] if (c[0], p) not in drop}
 
 
@@ -101,13 +113,22 @@ def cell_access(lef_path, cell, height, site, orient, workdir):
     raise AvensError(f"OpenROAD pin access on {cell[0]} ({orient}) did not settle after {attempt + 1} runs")
 
 
+def site_of(lef_path):
+    """The SITE a slice LEF file defines (one AvensError line if it has none)."""
+    if not Path(lef_path).is_file():
+        raise AvensError(f"LEF {Path(lef_path).name}: missing")
+    m = re.search(r"^SITE (\S+)$", Path(lef_path).read_text(), re.M)
+    if not m:
+        raise AvensError(f"LEF {Path(lef_path).name}: no SITE")
+    return m.group(1)
+
+
 def _cells(lef_path):
     """(site, height, [(macro, width, signal pins)]) of a LEF file."""
     from ..export import lef
-    text = Path(lef_path).read_text()
-    site = re.search(r"^SITE (\S+)$", text, re.M).group(1)
+    site = site_of(lef_path)
     cells, height = [], None
-    for macro, m in lef.parse_macros(text).items():
+    for macro, m in lef.parse_macros(Path(lef_path)).items():
         w, height = m["size"]
         cells.append((macro, w, sorted(m["pins"])))
     return site, height, cells
@@ -194,11 +215,15 @@ def save_access(lib, counts):
 
 
 def load_access(lib):
-    """The saved pin_access() result of one slice, or None."""
+    """The saved pin_access() result of one slice, or None if there is none; a file cut short or garbled is one
+    AvensError line naming it."""
     p = access_path(lib)
     if not p.exists():
         return None
-    return {m: {(o, pin): n for o, pin, n in v} for m, v in json.loads(p.read_text()).items()}
+    try:
+        return {m: {(o, pin): int(n) for o, pin, n in v} for m, v in json.loads(p.read_text()).items()}
+    except (ValueError, TypeError, AttributeError) as e:
+        raise AvensError(f"OpenROAD pin access result {p.name}: unreadable ({' '.join(str(e).split())})") from None
 
 
 # ---- place and route of a block (flow/block.tcl) ----
@@ -225,7 +250,7 @@ def place_route(netlist, top, lib, workdir, util=40, tap_distance=None, strap_pi
     for rc, f in rc_rules.items():
         if not f.is_file():
             raise AvensError(f"no OpenRCX rule file for RC corner {rc}: {f}")
-    site = re.search(r"^SITE (\S+)$", Path(lef.path(lib)).read_text(), re.M).group(1)
+    site = site_of(lef.path(lib))
     rcx = " ".join(f"{rc} {f}" for rc, f in rc_rules.items())
     params = {"tech_lef": pdk_root() / TECH_LEF, "cell_lef": Path(lef.path(lib)).resolve(),
               "liberty": Path(liberty.lib_path(lib, "tt")).resolve(), "netlist": Path(netlist).resolve(),
@@ -234,23 +259,36 @@ def place_route(netlist, top, lib, workdir, util=40, tap_distance=None, strap_pi
               "sdc": Path(sdc).resolve() if sdc else "", "rcx": rcx, "out": workdir}
     tcl = workdir / "run.tcl"
     tcl.write_text("".join(f"set {k} {{{v}}}\n" for k, v in params.items()) + f"source {ROOT / BLOCK_TCL}\n")
-    log, rc = run(["openroad", "-exit", "-no_splash", "-threads", "2", str(tcl)], workdir, workdir / "openroad.log",
-                  timeout=1800)
-    errors = [l for l in log.splitlines() if re.search(r"\[ERROR |^Error", l)]
-    if errors or "AVENS_DONE" not in log:
-        raise AvensError(f"OpenROAD place and route of {top} on {lib} failed (exit {rc}): "
-                         f"{errors[0] if errors else tail(log)}")
+    run(["openroad", "-exit", "-no_splash", "-threads", "2", str(tcl)], workdir, workdir / "openroad.log", timeout=1800)
+    res = read_route(workdir / "openroad.log", top, lib)
     spef = {rc: workdir / f"{top}_{rc}.spef" for rc in rc_rules}
-    got = spef_rules(log)
+    got = res.pop("spef_rules")
     for rc, f in rc_rules.items():
         if got.get(str(spef[rc])) != str(f) or not spef[rc].is_file():
             raise AvensError(f"OpenROAD place and route of {top} on {lib}: no SPEF {spef[rc].name} extracted with "
                              f"{f.name} in the log (extractions seen: {got or 'none'})")
-    area = re.search(r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization", log)
-    return {"def": workdir / f"{top}.def", "verilog": workdir / f"{top}_routed.v", "spef": spef,
-            "violations": int(re.search(r"AVENS_ROUTE_VIOLATIONS (\d+)", log).group(1)),
-            "utilisation": float(area.group(2)) / 100, "area_um2": float(area.group(1)),
+    return {"def": workdir / f"{top}.def", "verilog": workdir / f"{top}_routed.v", "spef": spef, **res,
             "log": workdir / "openroad.log"}
+
+
+def read_route(log, top, lib):
+    """{'violations', 'utilisation', 'area_um2', 'spef_rules'} of a flow/block.tcl OpenROAD log: detailed
+    routing's violation count, the design area line and spef_rules().  A log missing, with an error, cut short
+    (no AVENS_DONE line) or without a readable count or area line is one AvensError line naming it, never a
+    count."""
+    text = report_text(log, "OpenROAD")
+    where = f"place and route of {top} on {lib}"
+    errors = [l for l in text.splitlines() if re.search(r"\[ERROR |^Error", l)]
+    if errors or "AVENS_DONE" not in text.splitlines():
+        raise report_error("OpenROAD", log, f"{where} failed: {errors[0] if errors else tail(text)}")
+    count = re.search(r"^AVENS_ROUTE_VIOLATIONS (\d+)\s*$", text, re.M)
+    if not count:
+        raise report_error("OpenROAD", log, f"{where}: no readable AVENS_ROUTE_VIOLATIONS line")
+    area = re.search(r"^Design area (\d+(?:\.\d*)?) um\^2 (\d+(?:\.\d*)?)% utilization", text, re.M)
+    if not area:
+        raise report_error("OpenROAD", log, f"{where}: no readable Design area line")
+    return {"violations": int(count.group(1)), "utilisation": float(area.group(2)) / 100,
+            "area_um2": float(area.group(1)), "spef_rules": spef_rules(text)}
 
 
 def spef_rules(log):

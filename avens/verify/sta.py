@@ -3,9 +3,9 @@ block's constraints (flow/constraints.toml, one corner's table)."""
 import re
 from pathlib import Path
 
-from .. import AvensError
-from ._run import run, tail
+from ._run import report_error, report_text, run, tail
 
+DONE = "AVENS_STA_DONE"                  # the script's last line: a log without it is cut short
 SUPPLY_PORTS = ("VPWR", "VGND")          # the routed netlist's supply ports: neither timed nor wired with RC
 
 
@@ -60,36 +60,86 @@ def check(netlist, top, liberty, constraints, workdir, spef=None, clock_port=Non
               "puts \"AVENS_SETUP [sta::worst_slack_cmd max]\"\nputs \"AVENS_HOLD [sta::worst_slack_cmd min]\"\n"
               + ("puts AVENS_FF_SETUP\nreport_checks -path_delay max -to [all_registers -edge_triggered -data_pins] "
                  "-format end\n" if clock_port else "") +
-              "report_checks -path_delay max -format full\nreport_checks -path_delay min -format full\ncheck_setup -verbose -unconstrained_endpoints\n")
+              "report_checks -path_delay max -format full\nreport_checks -path_delay min -format full\ncheck_setup -verbose -unconstrained_endpoints\n"
+              f"puts {DONE}\n")
     tcl = workdir / f"{tag}.tcl"
     tcl.write_text(script)
-    log, rc = run(["sta", "-no_init", "-exit", str(tcl)], workdir, workdir / f"{tag}.log", timeout=600)
-    errors = [l for l in log.splitlines() if re.match(r"(Error|\[ERROR)", l)]
-    setup, hold = re.search(r"AVENS_SETUP (\S+)", log), re.search(r"AVENS_HOLD (\S+)", log)
+    log = workdir / f"{tag}.log"
+    run(["sta", "-no_init", "-exit", str(tcl)], workdir, log, timeout=600)
+    return {**read_log(log, top, spef, clock_port), "sdc": str(sdc_path),
+            "spef": str(Path(spef).resolve()) if spef else None, "log": str(log)}
+
+
+def _num(log, top, what, x):
+    try:
+        return float(x)
+    except ValueError:
+        raise report_error("OpenSTA", log, f"{top}: unreadable {what} {x!r}") from None
+
+
+def read_log(log, top, spef=None, clock_port=None):
+    """The figures of an OpenSTA log written by check()'s script: {'setup_ns', 'hold_ns', 'arrival_ns',
+    'unconstrained', 'unannotated', 'ff_setup_ns', 'borrow_ns'} (check()).  A log missing, with an error, cut
+    short (no end line: the flip-flops' slack and the borrow come before it), without its slack lines or with an
+    unreadable number is one AvensError line naming it, never a slack."""
+    text = report_text(log, "OpenSTA")
+    errors = [l for l in text.splitlines() if re.match(r"(Error|\[ERROR)", l)]
+    setup, hold = re.search(r"^AVENS_SETUP (\S+)", text, re.M), re.search(r"^AVENS_HOLD (\S+)", text, re.M)
     if errors or not setup or not hold:
-        raise AvensError(f"OpenSTA on {top} failed (exit {rc}): {errors[0] if errors else tail(log)}")
+        raise report_error("OpenSTA", log, f"{top}: {errors[0] if errors else 'no slack lines: ' + tail(text)}")
+    if DONE not in text.splitlines():
+        raise report_error("OpenSTA", log, f"{top}: no {DONE} line (the log is cut short)")
     unannotated = None
     if spef:
-        ann = re.search(r"^AVENS_ANNOTATION\n(.*?)^AVENS_ANNOTATION_END", log, re.M | re.S)
+        ann = re.search(r"^AVENS_ANNOTATION\n(.*?)^AVENS_ANNOTATION_END", text, re.M | re.S)
         m = ann and re.search(r"Found (\d+) unannotated drivers\.\n((?: \S+\n)*)Found (\d+) partially unannotated "
                               r"drivers\.\n((?: \S+\n)*)", ann.group(1))
         if not m or len(m.group(2).split()) != int(m.group(1)) or len(m.group(4).split()) != int(m.group(3)):
-            raise AvensError(f"OpenSTA on {top}: no parasitic annotation report for {Path(spef).name}: "
-                             f"{tail(ann.group(1) if ann else log)}")
+            raise report_error("OpenSTA", log, f"{top}: no parasitic annotation report for {Path(spef).name}: "
+                                               f"{tail(ann.group(1) if ann else text)}")
         # every signal driver has its wire's parasitics (the supply ports have none to have)
         unannotated = [d for d in m.group(2).split() + m.group(4).split() if d not in SUPPLY_PORTS]
         if unannotated:
-            raise AvensError(f"OpenSTA on {top}: {len(unannotated)} drivers without parasitics in "
-                             f"{Path(spef).name}: {' '.join(unannotated[:5])}")
-    arrival = re.search(r"^\s*([-\d.]+)\s+data arrival time", log, re.M)
-    unc = re.search(r"There are \d+ unconstrained endpoints\.\n((?:  \S+\n)*)", log)
+            raise report_error("OpenSTA", log, f"{top}: {len(unannotated)} drivers without parasitics in "
+                                               f"{Path(spef).name}: {' '.join(unannotated[:5])}")
+    num = lambda what, x: _num(log, top, what, x)              # noqa: E731
+    arrival = re.search(r"^\s*(\S+)\s+data arrival time", text, re.M)
+    unc = re.search(r"There are \d+ unconstrained endpoints\.\n((?:  \S+\n)*)", text)
     unc = [e for e in (unc.group(1).split() if unc else []) if e not in SUPPLY_PORTS]
-    ff = re.search(r"^AVENS_FF_SETUP\n.*?^\S+ \(\S+\)\s+[-\d.]+\s+[-\d.]+\s+([-\d.]+) \(", log, re.M | re.S)
-    borrow = re.search(r"^max time borrow\s+([-\d.]+)\s*\nactual time borrow\s+([-\d.]+)", log, re.M)
-    return {"setup_ns": float(setup.group(1)) * 1e9, "hold_ns": float(hold.group(1)) * 1e9,     # sta reports s
-            "arrival_ns": float(arrival.group(1)) if arrival else None,
+    ff = None
+    if clock_port:          # the flip-flops' endpoint table (no table: no flip-flop)
+        sec = re.search(r"^AVENS_FF_SETUP\n(.*?)(?=^Startpoint:|^" + DONE + ")", text, re.M | re.S)
+        if not sec:
+            raise report_error("OpenSTA", log, f"{top}: no AVENS_FF_SETUP section")
+        rows = re.findall(r"^\S+ \(\S+\)\s+\S+\s+\S+\s+(\S+) \(", sec.group(1), re.M)
+        if rows:
+            ff = num("flip-flop slack", rows[0])
+        elif "-----" in sec.group(1):
+            raise report_error("OpenSTA", log, f"{top}: the flip-flops' slack table has no readable row")
+    borrow = re.search(r"^max time borrow\s+(\S+)\s*\nactual time borrow\s+(\S+)", text, re.M)
+    if not borrow and re.search(r"^(max|actual) time borrow", text, re.M):
+        raise report_error("OpenSTA", log, f"{top}: unreadable time borrow lines")
+    return {"setup_ns": num("setup slack", setup.group(1)) * 1e9, "hold_ns": num("hold slack", hold.group(1)) * 1e9,
+            "arrival_ns": num("arrival", arrival.group(1)) if arrival else None,       # sta reports s above, ns here
             "unconstrained": unc, "unannotated": unannotated,
-            "ff_setup_ns": float(ff.group(1)) if ff else None,       # the flip-flops' worst setup slack alone
-            "borrow_ns": [float(borrow.group(2)), float(borrow.group(1))] if borrow else None,   # [actual, max]
-            "sdc": str(sdc_path), "spef": str(Path(spef).resolve()) if spef else None,
-            "log": str(workdir / f"{tag}.log")}
+            "ff_setup_ns": ff,                                        # the flip-flops' worst setup slack alone
+            "borrow_ns": [num("borrow", borrow.group(2)), num("max borrow", borrow.group(1))] if borrow else None}
+
+
+def read_path(log, frm, to):
+    """The arrival (ns) of the one path a stack's OpenSTA log reports (avens/stack.py sta: report_checks -from
+    frm -to to), or None when OpenSTA found no path.  A log missing, with a warning or an error, of another path,
+    cut short before its arrival or with an unreadable one is one AvensError line naming it."""
+    text = report_text(log, "OpenSTA")
+    bad = re.findall(r"(?im)^\s*(?:warning|error).*$", text)
+    if bad:
+        raise report_error("OpenSTA", log, bad[0])
+    if "No paths found." in text:
+        return None
+    start, end = re.search(r"^Startpoint: (\S+)", text, re.M), re.search(r"^Endpoint: (\S+)", text, re.M)
+    if not start or not end or (start.group(1), end.group(1)) != (frm, to):
+        raise report_error("OpenSTA", log, f"no path {frm} -> {to} reported: {tail(text)}")
+    m = re.search(r"^\s*(\S+)\s+data arrival time", text, re.M)
+    if not m:
+        raise report_error("OpenSTA", log, f"path {frm} -> {to} without its arrival (cut short?)")
+    return _num(log, f"{frm} -> {to}", "arrival", m.group(1))

@@ -804,6 +804,34 @@ slack 1 us larger and the hold slack unchanged (with the two read the other way 
 covered: a least or greatest value computed another way than `min()`/`max()` (a sort, a comparison written
 out, numpy's `maximum` in the compactor's longest-path search).
 
+**Garbled reports** (issue 44). Each gate's input reports go through a named reader (`reads` in
+`avens/gates.py`; the last column of `reports/gates.md`), which the flow calls and `tests/test_garbled.py`
+feeds a real report cut down (`tests/cases/garbled/`), the same report missing, and garbled in each way that
+matters to it: Magic's DRC log and extracted netlist (`verify.magic.read_drc`, `read_netlist`), netgen's report
+(`verify.netgen.read_report`), KLayout's lyrdb (`verify.klayout.read_lyrdb`, parsed with the standard library's
+XML parser: a report cut after `<items>` had read as 0 errors), ngspice's log, its echoed `AVENS_...` lines and
+its waveform (`verify.ngspice.read_log`, `read_echo`, `read_wave`), OpenROAD's pin-access and place-and-route
+logs (`verify.openroad.read_access`, `read_route`), OpenSTA's block and stack logs (`verify.sta.read_log`,
+`read_path`), the Liberty readers (`export.liberty.cell_groups`, `cell_group_of`, `dont_use`, `shape_faults`),
+the LEF macros and sizes (`export.lef.parse_macros`; the kit twin's in `compare.kit_area`), the independent
+bench's JSON (`libcheck.read_result`) and `reports/ci_time.json` (`notmet.read_ci_time`). Each raises one
+AvensError line naming the tool and the file when its report is missing, cut short, lacks its key line or holds
+a value it cannot read; it never returns a count, a verdict or a slack then. The good reports read to the values
+the flow used, and the readers gave the same values as the old code on every report of a full build (measured
+2026-12-20). What counts as complete: the Magic DRC and OpenSTA scripts print a last line (`AVENS_DRC_END`,
+`AVENS_STA_DONE`), so a log cut after a count of 0 no longer passes; an ngspice log shows ngspice's own end
+(its statistics, a `quit`'s "done", or its note after a .control run), and every `.meas` of the netlist and
+every `meas` of the .control section outside a loop or condition prints a finite `name = value` (one inside a
+loop may never run: a bisection's measurement of an instance already resolved); an echoed line holds finite
+numbers only, and each caller counts its lines; a waveform has its header, only full rows of numbers, a final
+newline and, where the caller gives the run's stop time (every flow caller does), a last row at it (within
+wrdata's 9 digits); a LEF ends with `END LIBRARY`, each MACRO with its END and a readable SIZE, and every cell
+with a kit twin is in it; a slice without a pin-access result is a row of the not-met list. Not checked: a
+report that is complete but from another run (a stale file); a netgen report cut after its final verdict (it
+has no end marker; a property report that lost "Property errors were found." still fails through its
+subcircuit's "with property errors" line); Icarus, Yosys and xschem output beyond what their wrappers already
+refuse (no netlist, fewer vectors printed than given).
+
 Two benches are not run by CI: `make sizing` (schematic-level searches that chose the sizes of the
 reduced-swing cells and the Schmitt variants, `reports/sizing.md`) and `make vdd` (the lowest VDD,
 in 10 mV steps, at which each reduced-swing cell passes raw and restored, `reports/vdd.json`, which
