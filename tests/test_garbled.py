@@ -32,24 +32,24 @@ def _deck(name):
 
 # reader: (its call on a report path, the committed report, a word of the tool it names)
 READERS = {
-    "avens.verify.magic.read_drc": (lambda p: magic.read_drc(p, LI3), "magic_drc_li3.log", "magic"),
+    "avens.verify.magic.read_drc": (lambda p: magic.read_drc(p, LI3), "magic_drc_li3.txt", "magic"),
     "avens.verify.magic.read_netlist": (lambda p: [l.split()[5] for l in magic.read_netlist(p, INV).splitlines()
                                                    if l.startswith("X")], "magic_inv_1_lvs.spice", "magic"),
     "avens.verify.netgen.read_report": (lambda p: netgen.read_report(p, INV), "netgen_match.txt", "netgen"),
     "avens.verify.klayout.read_lyrdb": (lambda p: klayout.read_lyrdb(p, LI3), "klayout_li3.lyrdb", "klayout"),
-    "avens.verify.ngspice.read_log": (lambda p: ngspice.read_log(p, _deck(p.stem)), "ngspice_tran_inv_1.log", "ngspice"),
+    "avens.verify.ngspice.read_log": (lambda p: ngspice.read_log(p, _deck(p.stem)), "ngspice_tran_inv_1.txt", "ngspice"),
     "avens.verify.ngspice.read_wave": (lambda p: {k: (len(v), v[0], v[-1])
                                                   for k, v in ngspice.read_wave(p, stop=WAVE_STOP).items()},
                                        "ngspice_wave_inv_1.txt", "ngspice"),
     "avens.verify.ngspice.read_echo": (lambda p: ngspice.read_echo(report_text(p, "ngspice"), "AVENS_LIMIT", p),
-                                       "ngspice_clock_dlxtp_1.log", "ngspice"),
+                                       "ngspice_clock_dlxtp_1.txt", "ngspice"),
     "avens.verify.openroad.read_access": (lambda p: openroad.read_access(p, _cells(PA_LEF, "gates_pa_2"), "N"),
-                                          "openroad_pin_access.log", "OpenROAD"),
-    "avens.verify.openroad.read_route": (lambda p: openroad.read_route(p, "blk", "avens_s8"), "openroad_route.log",
+                                          "openroad_pin_access.txt", "OpenROAD"),
+    "avens.verify.openroad.read_route": (lambda p: openroad.read_route(p, "blk", "avens_s8"), "openroad_route.txt",
                                          "OpenROAD"),
     "avens.verify.sta.read_log": (lambda p: sta.read_log(p, "blk", spef="blk_nom.spef", clock_port="clk"),
-                                  "sta_blk_tt.log", "OpenSTA"),
-    "avens.verify.sta.read_path": (lambda p: sta.read_path(p, "CIN0", "COUT0"), "sta_stack_csa4.log", "OpenSTA"),
+                                  "sta_blk_tt.txt", "OpenSTA"),
+    "avens.verify.sta.read_path": (lambda p: sta.read_path(p, "CIN0", "COUT0"), "sta_stack_csa4.txt", "OpenSTA"),
     "avens.export.liberty.cell_groups": (lambda p: list(liberty.cell_groups(p)), "avens_s8_tt_small.lib", "Liberty"),
     "avens.export.liberty.cell_group_of": (lambda p: float(liberty.cell_group_of(p, INV)["area"]),
                                            "avens_s8_tt_small.lib", "Liberty"),
@@ -124,7 +124,7 @@ GARBLED = [
     ("avens.verify.ngspice.read_echo", "cut_in_the_line", _sub(r"^AVENS_LIMIT 1.5048E-07 1.47398E-07", "AVENS_LIMIT"),
      None, "without finite numbers"),
     ("avens.verify.magic.read_drc", "cut_short_after_a_zero_count", _cut("AVENS_DRC_COUNT", keep=True),
-     "magic_drc_clean.log", "cut short"),
+     "magic_drc_clean.txt", "cut short"),
     ("avens.verify.magic.read_drc", "count_line_removed", _sub(r"^AVENS_DRC_COUNT.*\n", ""), None, "gave no count"),
     ("avens.verify.magic.read_drc", "unreadable_count", _sub(r"^AVENS_DRC_COUNT 2$", "AVENS_DRC_COUNT 2x"), None,
      "unreadable count"),
@@ -152,10 +152,10 @@ GARBLED = [
     ("avens.verify.ngspice.read_log", "unreadable_meas_value", _sub(r"^(v_y_2 += +)4\.999893e-01$", r"\g<1>-nan",
                                                                      count=1), None,
      "measurement v_y_2 of ngspice_tran_inv_1.spice: unreadable value '-nan'"),
-    ("avens.verify.ngspice.read_log", "a_control_meas_removed", _sub(r"^v1 .*\n", ""), "ngspice_clock_dlxtp_1.log",
+    ("avens.verify.ngspice.read_log", "a_control_meas_removed", _sub(r"^v1 .*\n", ""), "ngspice_clock_dlxtp_1.txt",
      "measurement v1 of ngspice_clock_dlxtp_1.spice: no value"),
     ("avens.verify.ngspice.read_log", "control_run_cut_short", _sub(r"^Note: Simulation executed.*\n", ""),
-     "ngspice_dc_tieh.log", "cut short"),
+     "ngspice_dc_tieh.txt", "cut short"),
     ("avens.verify.ngspice.read_log", "a_failed_measurement",       # as ngspice prints it: an error, then the line
      _sub(r"^v_y_2 .*\n", "\nError: measure  v_y_2  find(AT) : out of interval\n .meas tran v_y_2 find v(out_y) "
                           "at=5.98e-07 failed!\n\n", count=1), None, "Error: measure v_y_2 find(AT) : out of interval"),
@@ -249,15 +249,15 @@ def test_good_others():
     """The other committed reports: the clean DRC logs (0 errors), netgen's property errors, the
     waveform, the control-mode and DC logs, OpenROAD stopping at a pin with no access point, the dont_use
     bench result."""
-    assert magic.read_drc(CASES / "magic_drc_clean.log", CLEAN) == {"count": 0, "why": {}}
+    assert magic.read_drc(CASES / "magic_drc_clean.txt", CLEAN) == {"count": 0, "why": {}}
     assert klayout.read_lyrdb(CASES / "klayout_clean.lyrdb", CLEAN) == {"count": 0, "why": {}}
     assert netgen.read_report(CASES / "netgen_property.txt", INV)["verdict"] == "property errors"
     assert ngspice.read_wave(CASES / "ngspice_wave_inv_1.txt")["time"][-1] == WAVE_STOP      # no stop given
-    m = ngspice.read_log(CASES / "ngspice_clock_dlxtp_1.log", _deck("ngspice_clock_dlxtp_1"))
+    m = ngspice.read_log(CASES / "ngspice_clock_dlxtp_1.txt", _deck("ngspice_clock_dlxtp_1"))
     assert (m["v0"], m["v1"]) == (4.999996e-01, 1.321723e-05)        # the last run's
     assert ngspice.measures(_deck("ngspice_clock_dlxtp_1").read_text()) == ["v0", "v1"]   # not the loop's own
-    assert ngspice.read_log(CASES / "ngspice_dc_tieh.log", _deck("ngspice_dc_tieh")) == {}
-    got = openroad.read_access(CASES / "openroad_no_access.log", _cells(CASES / "avens_s8_inv_1.lef", INV), "N")
+    assert ngspice.read_log(CASES / "ngspice_dc_tieh.txt", _deck("ngspice_dc_tieh")) == {}
+    got = openroad.read_access(CASES / "openroad_no_access.txt", _cells(CASES / "avens_s8_inv_1.lef", INV), "N")
     assert got == ("no access", [(INV, "A")])
     r = libcheck.read_result(CASES / "bench_fill_2.json")
     assert (r["rows"], r["dont_use"]) == ([], "")
@@ -290,7 +290,7 @@ def test_garbled(reader, garble, report, words, tmp_path):
 def test_a_log_without_its_deck(tmp_path):
     """ngspice's log read without the deck that says what it must measure: one line naming the deck."""
     with pytest.raises(AvensError) as e:
-        ngspice.read_log(CASES / "ngspice_tran_inv_1.log", tmp_path / "ngspice_tran_inv_1.spice")
+        ngspice.read_log(CASES / "ngspice_tran_inv_1.txt", tmp_path / "ngspice_tran_inv_1.spice")
     assert "missing" in _one_line(e, "avens.verify.ngspice.read_log", "ngspice_tran_inv_1.spice")
 
 

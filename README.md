@@ -796,7 +796,7 @@ points) says why it is no figure. `tests/test_minmax.py` finds every call by par
 one not classified; it runs each check on the code as it is, then once per figure with that call swapped in
 the loaded module (min made max, max made min), where the check must fail (77 swaps on 2026-12-20, every one caught). The
 handed-over damage (`tests/fixtures/c-minmax/minmax.patch`, the characterizer's worst state made the best)
-is applied with `patch` to a scratch copy of the project, where the characterizer's check fails, and only
+is applied with `patch` (Debian's, on a fresh machine) to a scratch copy of the project, where the characterizer's check fails, and only
 it. A figure without a check would be a row of the not-met list (`OPEN` in `avens/minmax.py`); none is
 today. The worst slack is OpenSTA's (`sta::worst_slack_cmd max` for setup, `min` for hold, in
 `avens/verify/sta.py`): a test times `tests/cases/regchain.v` at two periods 1 us apart and finds every setup
@@ -806,7 +806,7 @@ out, numpy's `maximum` in the compactor's longest-path search).
 
 **Garbled reports** (issue 44). Each gate's input reports go through a named reader (`reads` in
 `avens/gates.py`; the last column of `reports/gates.md`), which the flow calls and `tests/test_garbled.py`
-feeds a real report cut down (`tests/cases/garbled/`), the same report missing, and garbled in each way that
+feeds a real report cut down (`tests/cases/garbled/`; a log kept as `.txt`, since `.gitignore` hides `*.log`), the same report missing, and garbled in each way that
 matters to it: Magic's DRC log and extracted netlist (`verify.magic.read_drc`, `read_netlist`), netgen's report
 (`verify.netgen.read_report`), KLayout's lyrdb (`verify.klayout.read_lyrdb`, parsed with the standard library's
 XML parser: a report cut after `<items>` had read as 0 errors), ngspice's log, its echoed `AVENS_...` lines and
