@@ -20,6 +20,28 @@ PA_LEF = CASES.parent / "gates_pin_access.lef"
 WAVE_STOP = 1.228e-08            # the committed waveform's last time point (its first 20 rows)
 
 
+# KLayout's reports are tool output, not committed: made here, once, by the kit's deck on the two li1 squares of
+# tests/test_gates_tools.py (spaced at li.3, and one grid step under it)
+GENERATED = {}
+
+
+@pytest.fixture(scope="module", autouse=True)
+def klayout_reports(tmp_path_factory):
+    from test_gates_tools import li_pair_gds
+    d = tmp_path_factory.mktemp("klayout")
+    for case, name in (("under_rule", "klayout_li3.lyrdb"), ("at_rule", "klayout_clean.lyrdb")):
+        gds, top = li_pair_gds(case, d)
+        klayout.drc(gds, top, d / case)
+        GENERATED[name] = d / case / f"klayout_{top}.lyrdb"
+    yield
+    GENERATED.clear()
+
+
+def _report(name):
+    """A good report: made by its tool here (GENERATED), else the committed one (tests/cases/garbled)."""
+    return GENERATED.get(name, CASES / name)
+
+
 def _cells(lef_file, macro):
     """openroad.read_access's cells: [(macro, width, signal pins)] of one macro of a LEF."""
     return [c for c in openroad._cells(lef_file)[2] if c[0] == macro]
@@ -242,7 +264,7 @@ def _one_line(e, reader, name):
 def test_good(reader):
     """Each committed report reads to the values the flow used."""
     call, name, _ = READERS[reader]
-    assert call(CASES / name) == GOOD[reader]
+    assert call(_report(name)) == GOOD[reader]
 
 
 def test_good_others():
@@ -250,7 +272,7 @@ def test_good_others():
     waveform, the control-mode and DC logs, OpenROAD stopping at a pin with no access point, the dont_use
     bench result."""
     assert magic.read_drc(CASES / "magic_drc_clean.txt", CLEAN) == {"count": 0, "why": {}}
-    assert klayout.read_lyrdb(CASES / "klayout_clean.lyrdb", CLEAN) == {"count": 0, "why": {}}
+    assert klayout.read_lyrdb(_report("klayout_clean.lyrdb"), CLEAN) == {"count": 0, "why": {}}
     assert netgen.read_report(CASES / "netgen_property.txt", INV)["verdict"] == "property errors"
     assert ngspice.read_wave(CASES / "ngspice_wave_inv_1.txt")["time"][-1] == WAVE_STOP      # no stop given
     m = ngspice.read_log(CASES / "ngspice_clock_dlxtp_1.txt", _deck("ngspice_clock_dlxtp_1"))
@@ -279,7 +301,7 @@ def test_garbled(reader, garble, report, words, tmp_path):
     call, name, _ = READERS[reader]
     name = report or name
     bad = tmp_path / name
-    text = (CASES / name).read_text()
+    text = _report(name).read_text()
     bad.write_text(garble(text))
     assert bad.read_text() != text
     with pytest.raises(AvensError) as e:

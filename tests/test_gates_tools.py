@@ -4,6 +4,7 @@ condition, OpenROAD's pin access, the Magic and KLayout DRC decks, netgen's prop
 latch-up rules.  Every limit comes from avens/gates.py, avens/tech or the kit's own files; every case runs
 in its own folder (tmp_path)."""
 import re
+from pathlib import Path
 
 import gdstk
 import pytest
@@ -125,13 +126,10 @@ def test_pin_access_points(points, tmp_path):
 DECKS = {"magic": magic.drc, "klayout": klayout.drc}
 
 
-@pytest.mark.parametrize("deck,case", [pytest.param(d, c, id=f"{d}-{c}") for c in ("at_rule", "under_rule")
-                                       for d in ("magic", "klayout")])
-def test_drc_spacing(deck, case, tmp_path):
-    """Two li1 squares (each li.1 wide and at least li.6 in area), side by side: spaced exactly li.3
-    (0.170 um) both decks count 0 errors (gates.drc_ok passes); one manufacturing-grid step (5 nm, the kit
-    tech LEF's MANUFACTURINGGRID) closer, 0.165 um, each deck counts errors (Magic 2, KLayout 1), every one
-    of them named li.3, and gates.drc_ok fails."""
+def li_pair_gds(case, folder):
+    """(GDS, top cell) of two li1 squares, each li.1 wide and at least li.6 in area, side by side: spaced exactly
+    li.3 (case "at_rule") or one manufacturing-grid step closer ("under_rule"); tests/test_garbled.py reads
+    KLayout's reports of the same two."""
     space, grid = rule("li.3"), _grid_nm()
     side = max(rule("li.1"), -(-int(rule("li.6") ** 0.5) // grid) * grid)
     while side * side < rule("li.6"):
@@ -143,9 +141,20 @@ def test_drc_spacing(deck, case, tmp_path):
         top.add(gdstk.rectangle((x0 / 1000, 0), ((x0 + side) / 1000, side / 1000), layer=layer, datatype=dtype))
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(top)
-    gds = tmp_path / f"{top.name}.gds"
+    gds = Path(folder) / f"{top.name}.gds"
     lib.write_gds(gds)
-    r = DECKS[deck](gds, top.name, tmp_path)
+    return gds, top.name
+
+
+@pytest.mark.parametrize("deck,case", [pytest.param(d, c, id=f"{d}-{c}") for c in ("at_rule", "under_rule")
+                                       for d in ("magic", "klayout")])
+def test_drc_spacing(deck, case, tmp_path):
+    """Two li1 squares (each li.1 wide and at least li.6 in area), side by side: spaced exactly li.3
+    (0.170 um) both decks count 0 errors (gates.drc_ok passes); one manufacturing-grid step (5 nm, the kit
+    tech LEF's MANUFACTURINGGRID) closer, 0.165 um, each deck counts errors (Magic 2, KLayout 1), every one
+    of them named li.3, and gates.drc_ok fails."""
+    gds, top = li_pair_gds(case, tmp_path)
+    r = DECKS[deck](gds, top, tmp_path)
     if case == "at_rule":
         assert gates.drc_ok(r["count"]), r
     else:
