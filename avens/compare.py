@@ -117,7 +117,8 @@ def twin_ratios(lef_text=None):
     if lost:
         raise AvensError(f"LEF avens_s8: no MACRO avens_s8__{lost[0]} (a cell with a kit twin; its area is judged)")
     h = SLICES["avens_s8"].height / 1000
-    return {cell: (twin, widths[cell] * h, kit_area(twin), widths[cell] * h / kit_area(twin)) for cell, twin in TWINS.items()}
+    kit = {twin: kit_area(twin) for twin in set(TWINS.values())}         # each twin's SIZE read from the kit LEF once
+    return {cell: (twin, widths[cell] * h, kit[twin], widths[cell] * h / kit[twin]) for cell, twin in TWINS.items()}
 
 
 def area_table():
