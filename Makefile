@@ -25,6 +25,7 @@ BENCH_SOURCES := tb/libbench.py tb/libbench_seq.py tb/libbench/deck.spice avens/
 SOURCES := $(filter-out $(BENCH_SOURCES),$(shell find avens tb -name '*.py' -o -name '*.spice')) \
            $(wildcard schematics/* models/*) pyproject.toml
 RESULTS  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),build/$(s)/$(c)/result.json))
+GOAL_RESULTS = $(foreach s,$(GOALS),$(foreach c,$(CELLS),build/$(s)/$(c)/result.json))
 CORNERS := tt ss
 EXTRA   := ff tt_n40C tt_100C
 CHARS    = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/$(s)/$(c)/char/$(k).json)))
@@ -39,12 +40,14 @@ CHARS_X  = $(foreach s,$(SLICES),$(foreach c,$(CELLS),$(foreach k,$(EXTRA),build
 CHARS_CI = $(foreach c,$(CI_CELLS),$(foreach k,$(CORNERS) $(EXTRA),build/avens_s8/$(c)/char/$(k).json)) \
            $(foreach c,$(CI_SEQ),$(foreach k,$(CORNERS),build/avens_s8/$(c)/char/$(k).json))
 
+# the retarget goal libraries (README, "Retarget goals"): shipped views, proven and benched by make test
 GOALS   := avens_s12n avens_s12s avens_s10s
 
 # the independent Liberty bench (tb/libbench.py, avens/libcheck.py; issue 23): every cell against the committed
 # Liberty of its library at a corner, from this build's extraction (build/<slice>/<cell>/bench/<corner>.json).
-# CI (make test) benches every cell of every slice at tt and ss; make libcheck every committed file it has a
-# build for (the extra corners; the goal libraries after make goals)
+# CI (make test) benches every cell of every committed Liberty file (BENCHES_ALL: the slices at every corner
+# they have a file for, the goal libraries at tt and ss, whose cells it proves for that); make (the main job)
+# the slices at tt and ss; make libcheck every committed file
 # One bench process per library and corner (build/<slice>/bench_<corner>.json lists its cells): its Python and
 # Liberty parser start once, not once per cell
 BENCHES  = $(foreach s,$(SLICES),$(foreach k,$(CORNERS),build/$(s)/bench_$(k).json))
@@ -69,20 +72,22 @@ build/%/result.json: $(SOURCES) | build/.start
 
 # a retarget (avens_s10, avens_s12) runs after the cell's avens_s8 run: it then finds the source's gate-pad
 # placement in build/cache/rows instead of searching for it again in parallel (fa_tg20: about 3 min each)
+# (the goal libraries too, when make test builds them beside the slices)
 ifneq ($(filter avens_s8,$(SLICES)),)
-$(foreach c,$(CELLS),$(foreach s,$(filter-out avens_s8,$(SLICES)),$(eval build/$(s)/$(c)/result.json: | build/avens_s8/$(c)/result.json)))
+$(foreach c,$(CELLS),$(foreach s,$(filter-out avens_s8,$(sort $(SLICES) $(GOALS))),$(eval build/$(s)/$(c)/result.json: | build/avens_s8/$(c)/result.json)))
 endif
 
 # a restored cell's proof reads the extraction of its Schmitt buffers in the same slice (flow.buffer_pex):
 # each buffer is verified first, and a new buffer proves the cell again
 RESTORES = $(shell $(PY) -m avens cells --restored)
-$(foreach s,$(SLICES),$(foreach p,$(RESTORES),$(eval build/$(s)/$(word 1,$(subst :, ,$(p)))/result.json: build/$(s)/$(word 2,$(subst :, ,$(p)))/result.json)))
+$(foreach s,$(sort $(SLICES) $(GOALS)),$(foreach p,$(RESTORES),$(eval build/$(s)/$(word 1,$(subst :, ,$(p)))/result.json: build/$(s)/$(word 2,$(subst :, ,$(p)))/result.json)))
 
 verify: $(PY)
 	$(MAKE) --no-print-directory results
 
-.PHONY: results chars views
+.PHONY: results goal-results chars views
 results: $(RESULTS)
+goal-results: $(GOAL_RESULTS)
 
 # NLDM characterization of a cell at a corner (build/<slice>/<cell>/char/<corner>.json), from its
 # extraction; every input an ideal ramp, in every state of the other inputs.
@@ -114,9 +119,15 @@ chars: $(PY)
 .PHONY: char-results corners corner-results ci-corners ci-views benches libcheck
 char-results: $(CHARS)
 benches: $(BENCHES)
-# CI: the independent bench of every cell of every slice at tt and ss, and the full characterization of
-# CI_CELLS in avens_s8 at every corner
-ci-views: $(BENCHES) $(SIMS_CI) $(CHARS_CI)
+# the LEF each library's layout gives (build/lef/<lib>.lef), which the committed one must equal
+# (avens/viewcheck.py); the goal libraries' too
+LEFS = $(foreach s,$(SLICES) $(GOALS),build/lef/$(s).lef)
+build/lef/%.lef: $(SOURCES) $$(foreach c,$$(CELLS),build/$$*/$$(c)/result.json) | build/.start
+	$(PY) -m avens lef --build $*
+
+# CI: the independent bench of every cell of every committed Liberty file (the goal libraries' proofs come
+# with it), and the full characterization of CI_CELLS in avens_s8 at every corner
+ci-views: $(BENCHES_ALL) $(SIMS_CI) $(CHARS_CI) $(LEFS)
 
 # the independent bench on every committed Liberty file that has a build (after make, make corners, make goals)
 libcheck: $(PY)
@@ -144,7 +155,7 @@ report: verify
 	$(MAKE) --no-print-directory benches
 	$(PY) -m avens libcheck-report
 	$(PY) -m avens devices
-	$(PY) -m avens pinaccess $(SLICES) || true
+	$(PY) -m avens pinaccess $(SLICES) $(GOALS) || true
 	st=0; $(PY) -m avens report $(SLICES) || st=1; $(MAKE) --no-print-directory abut || st=1; \
 	$(PY) -m avens not-met || st=1; rm -f build/.start; exit $$st
 
@@ -162,17 +173,19 @@ blocks: $(PY)
 	$(PY) -m avens blocks $(SLICES)
 
 # the report's exit status says whether every cell passed; the tests judge the flow and the cells
-# (tests/test_library.py), so a reported failing cell does not stop them.  CI does not re-characterize
-# every cell (about an hour on 2 cores): the independent bench (tb/libbench.py) checks every cell of every
-# slice against the committed tt and ss Liberty, and CI_CELLS of avens_s8 are characterized in full at every
-# corner (README, "Timing views");
+# (tests/test_library.py), so a reported failing cell does not stop them.  It proves the goal libraries'
+# cells too (their views are shipped).  CI does not re-characterize every cell (hours on 2 cores): the
+# independent bench (tb/libbench.py) checks every cell of every committed Liberty file, and CI_CELLS of
+# avens_s8 are characterized in full at every corner (README, "Timing views"); pytest runs the view checks
+# (avens/viewcheck.py) on the committed views and on damaged copies of them;
 # the whole-file comparisons it cannot make are rows of reports/not_met.md.  The committed LEF is not
 # rewritten here: pin access and the blocks use it as committed, and tests/test_lef.py compares it with
 # what the layout gives.  The failing stacks are built too (in FAILING_SLICES), so their test runs.
 # pytest runs one worker per core (pytest-xdist), each test file whole on one worker (their run folders are
 # tmp_path or a folder no other file uses).
-test: verify
-	$(PY) -m avens pinaccess $(SLICES) || true
+test: $(PY)
+	$(MAKE) --no-print-directory results goal-results
+	$(PY) -m avens pinaccess $(SLICES) $(GOALS) || true
 	$(MAKE) --no-print-directory ci-views block-results stack-results stack-failing-results
 	$(PY) -m avens libcheck-report
 	$(PY) -m avens devices

@@ -1,4 +1,4 @@
-"""python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | longchannel [SLICE... | --report] | char CELL SLICE CORNER | libcheck SLICE CORNER [CELL...] | libcheck-report | views [--corners CORNER... --] SLICE... | views --cells CELL... -- SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare [CELL... SLICE...] | compare-energy [SLICE...] | ripple CELL SLICE | devices | lef SLICE... | pinaccess SLICE... | sizing | vdd | block SLICE | blocks SLICE... | cells [--restored] | abut SLICE [--seed N] | area | sizes | retarget
+"""python -m avens verify CELL SLICE | corners CELL SLICE | corners-report [SLICE...] | vmin | longchannel [SLICE... | --report] | char CELL SLICE CORNER | libcheck SLICE CORNER [CELL...] | libcheck-report | views [--corners CORNER... --] SLICE... | views --cells CELL... -- SLICE... | datasheets | gds CELL SLICE | report [SLICE...] | damaged | compare [CELL... SLICE...] | compare-energy [SLICE...] | ripple CELL SLICE | devices | lef [--build] SLICE... | check-views [--work DIR] | pinaccess SLICE... | sizing | vdd | block SLICE | blocks SLICE... | cells [--restored] | abut SLICE [--seed N] | area | sizes | retarget
    | stacks [--failing] | stack NAME SLICE | stack kit VDD | stacks-report SLICE... | not-met [--print] | gates | release"""
 import json
 import sys
@@ -12,12 +12,13 @@ def _progress(cell, lib):
     import time
     from . import ROOT
     from .cells import CELLS
-    from .slices import SLICES
+    from .slices import ALL, SLICES
     start = ROOT / "build" / ".start"
     if not start.exists():
         return ""
-    done = sum((ROOT / "build" / s / c / "result.json").exists() for s in SLICES for c in CELLS)
-    return f"[{done}/{len(SLICES) * len(CELLS)}, {time.time() - float(start.read_text()):.0f} s] "
+    libs = [s for s in ALL if s in SLICES or s == lib or (ROOT / "build" / s).is_dir()]
+    done = sum((ROOT / "build" / s / c / "result.json").exists() for s in libs for c in CELLS)
+    return f"[{done}/{len(libs) * len(CELLS)}, {time.time() - float(start.read_text()):.0f} s] "
 
 
 def main(argv):
@@ -75,6 +76,9 @@ def main(argv):
         get_slice(args[0])
         model(args[1])
         return libcheck.main(args)
+    if cmd == "check-views":                  # [--work DIR]: every shipped view against this build (issue 42)
+        from . import viewcheck
+        return viewcheck.main(args)
     if cmd == "libcheck-report":
         from . import libcheck
         print(libcheck.report().relative_to(libcheck.ROOT))
@@ -175,13 +179,15 @@ def main(argv):
         for cls, caught, why in res:
             print(f"{'caught' if caught else 'PASSED'}  {cls}: {why}")
         return 0 if all(c for _, c, _ in res) else 1
-    if cmd == "lef":
+    if cmd == "lef":                          # [--build] SLICE...: lef/<lib>.lef, or build/lef/<lib>.lef to compare
         from .export import lef
+        into = None
+        if "--build" in args:
+            from .viewcheck import build_lef
+            args = [a for a in args if a != "--build"]
+            into = build_lef
         for lib in args or []:
-            p = lef.write(lib)
-            fails = lef.check(p.read_text(), lib)
-            if fails:
-                raise AvensError(f"{p.name}: {fails[0]}")
+            p = lef.write(lib, into(lib) if into else None)
             print(p.relative_to(p.parent.parent))
         return 0
     if cmd == "abut":

@@ -6,7 +6,7 @@ code with the characterizer, on every cell of a committed Liberty file and gathe
   build/<lib>/<cell>/bench/<corner>.json (the bench's own run folder beside it);
 - `python -m avens libcheck-report`: reports/libcheck.md (per library, corner and entry type the values
   compared and the worst ratio; every miss with its numbers) and build/bench/<entry>.json, written for an entry
-  type only when every cell of every stretch library was benched at tt and ss (what CI runs).
+  type only when every cell of every committed Liberty file was benched (what CI runs).
 
 Every miss is a row of the not-met list (avens/notmet.py, `misses`), one per Liberty file, cell and entry
 type, with the worst ratio."""
@@ -22,7 +22,6 @@ from .requirements import LIBERTY_ENTRIES
 
 BENCH = ROOT / "tb" / "libbench.py"
 REPORT = ROOT / "reports" / "libcheck.md"
-CI_CORNERS = ("tt", "ss")
 
 
 def result_path(lib, cell, corner, build=ROOT / "build"):
@@ -32,6 +31,29 @@ def result_path(lib, cell, corner, build=ROOT / "build"):
 def entry_path(entry, build=ROOT / "build"):
     """build/bench/<entry>.json: the record that this run compared a Liberty entry type (write_entries)."""
     return Path(build) / "bench" / f"{entry.replace('/', '_').replace(' ', '_')}.json"
+
+
+def keys(liberty):
+    """{cell group name: key} of a Liberty file: a digest of what the bench reads of it for that cell, the
+    library's own attributes and groups (units, thresholds, templates, operating conditions) and the cell's
+    group, each as liberty-parser prints it.  A bench result carries the key of the text it measured
+    (stamp): it stands for that text only, and a cell whose group or library header changed is benched again
+    (avens/viewcheck.py)."""
+    import hashlib
+    from liberty.types import Group
+    from .export.liberty import _library
+    lb = _library(liberty if isinstance(liberty, Group) else Path(liberty), None)
+    cells = [g for g in lb.groups if g.group_name == "cell"]
+    head = Group(lb.group_name, lb.args, lb.attributes, [g for g in lb.groups if g.group_name != "cell"], lb.defines)
+    head = hashlib.sha256(str(head).encode()).hexdigest()
+    return {str(g.args[0]).strip('"'): hashlib.sha256((head + str(g)).encode()).hexdigest() for g in cells}
+
+
+def stamp(out, key):
+    """Write the key of the Liberty text a bench result measured into the result (out, a bench JSON)."""
+    r = json.loads(Path(out).read_text())
+    r["key"] = key
+    Path(out).write_text(json.dumps(r, indent=1))
 
 
 def run(lib, corner, cells):
@@ -56,9 +78,11 @@ def run(lib, corner, cells):
         jf = ROOT / "build" / lib / f"bench_{corner}_jobs.json"
         jf.write_text(json.dumps(jobs, indent=1))
         subprocess.run([sys.executable, str(BENCH), str(liberty), str(jf)])
+    key = keys(liberty)
     for out, cell in zip(outs, cells):
         if not out.exists():
             raise AvensError(f"the bench left no result for {lib}__{cell} at {corner}")
+        stamp(out, key.get(f"{lib}__{cell}"))
     return outs
 
 
@@ -71,6 +95,9 @@ def bench(liberty, cell, pex, workdir, out):
     if not out.exists():
         raise AvensError(f"the bench left no result for {cell} in {Path(liberty).name}: "
                          f"{(p.stderr or p.stdout).strip().splitlines()[-1:]}")
+    read_result(out)
+    top = f"{Path(liberty).name.split('__', 1)[0]}__{cell}"
+    stamp(out, keys(liberty).get(top))
     return read_result(out)
 
 
@@ -112,8 +139,13 @@ def results(build=ROOT / "build"):
 def misses(build=ROOT / "build"):
     """[(liberty file, cell, entry, n missed, n compared, worst row)] of every bench result in the build;
     a cell the bench could not run is one miss of entry 'bench' with its error."""
+    return missed(results(build))
+
+
+def missed(res):
+    """misses() of {(lib, corner): {cell: bench result}} (results(), or what avens/viewcheck.py gathers)."""
     out = []
-    for (lib, corner), cells in sorted(results(build).items()):
+    for (lib, corner), cells in sorted(res.items()):
         for cell, r in cells.items():
             if r.get("error"):
                 out.append((r["liberty"], cell, "bench", 1, 0, {"what": "bench run", "note": r["error"], "lib": None,
@@ -154,17 +186,17 @@ def describe(row):
     return f"{row['what']}{pt}{nums}{note}"
 
 
-def coverage(build=ROOT / "build"):
-    """{(lib, corner): (cells benched, cells)} for every stretch library at the CI corners."""
+def coverage(build=ROOT / "build", libs_dir=None):
+    """{(lib, corner): (cells benched, cells)} for every committed Liberty file (make test benches them all)."""
     from .cells import CELLS
-    from .slices import SLICES
+    from .export.liberty import committed_files
     return {(lib, c): (sum(result_path(lib, cell, c, build).exists() for cell in CELLS), len(CELLS))
-            for lib in SLICES for c in CI_CORNERS}
+            for lib, c, _ in committed_files(libs_dir)}
 
 
 def write_entries(build=ROOT / "build"):
-    """build/bench/<entry>.json for each Liberty entry type, when every cell of every stretch library has
-    been benched at tt and ss: the count of values compared, the worst ratio and the misses."""
+    """build/bench/<entry>.json for each Liberty entry type, when every cell of every committed Liberty file
+    has been benched: the count of values compared and missed."""
     (Path(build) / "bench").mkdir(parents=True, exist_ok=True)
     full = all(n == m for n, m in coverage(build).values())
     written = []
@@ -187,9 +219,8 @@ def report(build=ROOT / "build", path=REPORT):
     """reports/libcheck.md from every bench result in the build."""
     res = results(build)
     head = ["# Independent Liberty bench", "",
-            "Written by `python -m avens libcheck-report` (`make test` runs the bench on every cell of avens_s8, "
-            "avens_s10 and avens_s12 at tt and ss; `make libcheck` on every committed Liberty file whose library "
-            "is built). The bench (`tb/libbench.py`, `tb/libbench_seq.py`, decks `tb/libbench/`) shares no code "
+            "Written by `python -m avens libcheck-report` (`make test` and `make libcheck` run the bench on every "
+            "cell of every committed Liberty file; `make` on avens_s8, avens_s10 and avens_s12 at tt and ss). The bench (`tb/libbench.py`, `tb/libbench_seq.py`, decks `tb/libbench/`) shares no code "
             "with the characterizer: it reads each Liberty's own units, thresholds, slew derate and limits, drives "
             "every input with an ideal ramp and re-measures the cell's R+C extraction at points between the "
             "table's grid points and at the limits, in every side-input state.", "",

@@ -173,6 +173,8 @@ NO_FIGURE = {
     "avens/layout.py:*": GEOMETRY,
     "avens/assemble.py:*": GEOMETRY,
     "avens/slices.py:_rows_slice:*": GEOMETRY,
+    "avens/viewcheck.py:first_difference: min(len(a), len(b))": "where two texts first differ (a line number in "
+                                                                  "a finding), no figure",
     "avens/export/lef.py:merged:*": GEOMETRY + " (a pin's LEF shapes; tests/test_lef.py holds them to the layout)",
     "avens/stack.py:_gap:*": GEOMETRY,
     "avens/stack.py:Stack._power:*": GEOMETRY,

@@ -40,14 +40,19 @@ def _json(p):
 
 # ---- the collectors: each returns rows, from the build and the committed files ----
 
-def cells(build=ROOT / "build", libs=tuple(SLICES)):
-    """Every cell-view of the stretch libraries (what make and make test prove) that fails or has no result."""
+def cells(build=ROOT / "build", libs=tuple(ALL)):
+    """Every cell-view that fails or has no result: of the stretch libraries (make and make test prove them)
+    and of the goal libraries (make test and make goals; a goal library with no result at all is one row of
+    ci(), its proof not made)."""
     from .report import failures
     out = []
     for lib in libs:
+        built = any((Path(build) / lib / c / "result.json").exists() for c in CELLS)
         for cell in CELLS:
             what, cmd = f"{lib}__{cell}", f"python -m avens verify {cell} {lib}"
             r = _json(Path(build) / lib / cell / "result.json")
+            if r is None and lib in VARIANTS and not built:
+                continue
             if r is None:
                 out.append(_row("cell", what, "no result in this build", "proven (DRC, LVS, extracted simulation)",
                                 "SPEC 4", cmd))
@@ -75,7 +80,7 @@ def pins(short=None):
         short = pin_failures()
         out += [_row("pins", f"{lib}: pin access", "no pin-access result in this build",
                      f">= {gates.ACCESS_POINTS} legal met1 access points on every signal pin", "SPEC 4.1",
-                     f"python -m avens pinaccess {lib}") for lib in SLICES if load_access(lib) is None]
+                     f"python -m avens pinaccess {lib}") for lib in ALL if load_access(lib) is None]
     for lib, macros in sorted((short or {}).items()):
         for macro, ps in sorted(macros.items()):
             for p in ps:
@@ -86,25 +91,25 @@ def pins(short=None):
 
 
 def _liberty_files(libs_dir):
-    """Every committed Liberty file, in library order (ALL) and then by name."""
-    order = list(ALL)
-    return sorted(Path(libs_dir).glob("*/lib/*.lib"), key=lambda p: (
-        order.index(p.parent.parent.name) if p.parent.parent.name in order else len(order), p.name))
+    """Every committed Liberty file, in library order (ALL) and then by name (liberty.committed_files)."""
+    from .export.liberty import committed_files
+    return [path for _, _, path in committed_files(libs_dir)]
 
 
 def dont_use(libs_dir=ROOT / "libs"):
     """Every logic or tie cell marked dont_use in every committed Liberty, with the comment that says why
     (tap and fill cells are dont_use by design: they are physical cells)."""
-    from .export.liberty import dont_use as marked
-    out = []
-    for path in _liberty_files(libs_dir):
-        lib = path.parent.parent.name
-        corner = path.stem.split("__", 1)[1]
-        for name, why in marked(path).items():
-            cell = name.split("__", 1)[1]
-            out.append(_row("dont_use", f"{path.name}: {cell}", why, "timing in the Liberty (not dont_use)", "SPEC 6",
-                            f"python -m avens char {cell} {lib} {_corner_of(corner)}"))
-    return out
+    return [r for path in _liberty_files(libs_dir) for r in dont_use_rows(path)]
+
+
+def dont_use_rows(path, marked=None):
+    """The dont_use rows of one Liberty file (marked: its liberty.dont_use, when read already)."""
+    from .export.liberty import dont_use
+    lib = path.parent.parent.name
+    corner = path.stem.split("__", 1)[1]
+    return [_row("dont_use", f"{path.name}: {name.split('__', 1)[1]}", why, "timing in the Liberty (not dont_use)",
+                 "SPEC 6", f"python -m avens char {name.split('__', 1)[1]} {lib} {_corner_of(corner)}")
+            for name, why in (dont_use(path) if marked is None else marked).items()]
 
 
 def _corner_of(name):
@@ -113,12 +118,13 @@ def _corner_of(name):
     return corner_named(name) or name
 
 
-def liberty_bench(build=ROOT / "build"):
+def liberty_bench(build=ROOT / "build", res=None):
     """Every cell and entry type of a committed Liberty file that the independent bench (tb/libbench.py, run
-    by this build) finds outside its tolerance, with the worst value; a cell it could not run, with why."""
+    by this build) finds outside its tolerance, with the worst value; a cell it could not run, with why.  From
+    the build's results, or from res ({(lib, corner): {cell: result}}: avens/viewcheck.py)."""
     from . import libcheck
     out = []
-    for liberty, cell, entry, n, of, worst in libcheck.misses(build):
+    for liberty, cell, entry, n, of, worst in libcheck.missed(libcheck.results(build) if res is None else res):
         lib = liberty.split("__", 1)[0]
         corner = _corner_of(liberty.split("__", 1)[1].removesuffix(".lib"))
         goal = ("the bench runs" if entry == "bench" else
@@ -399,6 +405,32 @@ def text(rs):
             out.append(f"| {n} | {_cell(r['what'])} | {_cell(r['measured'])} | {_cell(r['goal'])} | {r['source']} | "
                        f"`{r['command']}` |")
     return "\n".join(out) + "\n"
+
+
+def read_rows(path=PATH):
+    """{kind: [(what, measured)]} of a not-met list file as text() writes it (each cell as _cell wrote it).  A
+    file that is not one (no 'Rows: N.' line, a table row outside a kind's section, a count that is not the
+    rows') is one AvensError line."""
+    from . import AvensError
+    path = Path(path)
+    lines = path.read_text().splitlines() if path.exists() else []
+    titles = {title: k for k, title in KINDS.items()}
+    out, kind, n = {}, None, 0
+    for line in lines:
+        if line.startswith("## "):
+            kind = titles.get(line[3:].strip())
+            if kind is None:
+                raise AvensError(f"{path.name}: section {line[3:].strip()!r} is no kind of the not-met list")
+            continue
+        m = re.match(r"^\| (\d+) \| (.*?) \| (.*?) \| .*\|$", line)
+        if m:
+            if kind is None:
+                raise AvensError(f"{path.name}: a row before any section: {line[:80]}")
+            out.setdefault(kind, []).append((m.group(2), m.group(3)))
+            n += 1
+    if count(path) != n:
+        raise AvensError(f"{path.name}: not a not-met list (it says {count(path)} rows, holds {n})")
+    return out
 
 
 def write(path=PATH):

@@ -36,10 +36,12 @@ def _sim(r, corner):
 
 
 def pin_failures():
-    """{slice: {macro: [pin placements OpenROAD reaches at fewer than two points]}} of the last
-    `python -m avens pinaccess` run of each slice (SPEC 4.1), or None if it has not run."""
+    """{library: {macro: [pin placements OpenROAD reaches at fewer than two points]}} of the last
+    `python -m avens pinaccess` run of each library (SPEC 4.1; make and make test run the goal libraries
+    too), or None if it has not run."""
+    from .slices import ALL
     from .verify.openroad import load_access, short_pins
-    saved = {lib: load_access(lib) for lib in SLICES}
+    saved = {lib: load_access(lib) for lib in ALL}
     return {lib: short_pins(r) for lib, r in saved.items() if r is not None} or None
 
 

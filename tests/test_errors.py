@@ -41,3 +41,10 @@ def test_a_hung_tool_is_one_line(tmp_path):
     msg = str(e.value)
     assert "\n" not in msg and msg.startswith("sleep did not finish within its 0.2 s limit") and "sleep.log" in msg, msg
     assert (tmp_path / "sleep.log").exists()
+
+
+@pytest.mark.parametrize("args", [["check-views", "--work"], ["check-views", "extra"], ["lef", "--build", "avens_s9"]])
+def test_view_commands_refuse_bad_input(args):
+    """check-views with --work and no folder or an argument it does not take, lef of an unknown library: one line."""
+    rc, err = _run(*args)
+    assert rc == 2 and len(err) == 1 and ("usage: python -m avens check-views" in err[0] or "unknown slice" in err[0]), err

@@ -7,9 +7,10 @@ from avens.slices import ALL
 
 @pytest.mark.parametrize("lib", list(ALL))      # the goal libraries too
 def test_committed_lef_is_regenerated(lib):
-    text = lef.library(lib)
-    assert lef.path(lib).read_text() == text, f"lef/{lib}.lef differs from what the layout gives"
-    assert lef.check(text, lib) == []
+    """The committed LEF is the one this build's layout gives (build/lef/<lib>.lef, which make test writes
+    with `python -m avens lef --build`, checked against the layout there: lef.check; avens/viewcheck.py)."""
+    from avens import viewcheck
+    assert viewcheck.lef_findings(lib) == []
 
 
 def test_directions_and_body_pins():

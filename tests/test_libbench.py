@@ -1,5 +1,5 @@
 """The independent Liberty bench (issue 23, SPEC 10): tb/libbench.py shares no code with the characterizer,
-make test runs it on every cell of every slice at tt and ss (build/<slice>/<cell>/bench/<corner>.json), its
+make test runs it on every cell of every committed Liberty file (build/<lib>/<cell>/bench/<corner>.json), its
 misses are rows of the not-met list, and each damaged Liberty copy is caught: a factor 2 on each entry type,
 rise and fall swapped on one arc, a sense flipped, the `when` of two sense groups swapped, a sense group
 dropped, a best side state put where the worst belongs, a max limit replaced by a min; and a table scaled to
@@ -14,10 +14,10 @@ import pytest
 from avens import ROOT, libcheck, notmet
 from avens import gates, requirements as req
 from avens.cells import CELLS, function
-from avens.export.liberty import dont_use, lib_path
+from avens.export.liberty import committed_files, dont_use, lib_path
 from avens.slices import SLICES
 
-CI = [(lib, c) for lib in SLICES for c in libcheck.CI_CORNERS]
+CI = [(lib, c) for lib, c, _ in committed_files()]            # make test benches every committed Liberty file
 BENCH_FILES = [ROOT / "tb" / "libbench.py", ROOT / "tb" / "libbench_seq.py"]
 
 
@@ -38,7 +38,9 @@ def _bench(lib, cell, corner):
 
 @pytest.mark.parametrize("lib,corner", CI)
 def test_every_cell_is_benched(lib, corner):
-    """Every cell of every slice at tt and ss has a bench result from this build, with no error; a cell with
+    """Every cell of every committed Liberty file (every slice at every corner it has a file for, the goal
+    libraries at tt and ss) has a bench result from this build, made on the file as committed (its key), with
+    no error; a cell with
     timing has its delays, transitions, energies, capacitances and leakage compared, and a cell that fails
     its proof is dont_use (it has no timing to compare)."""
     marked = dont_use(lib_path(lib, corner))

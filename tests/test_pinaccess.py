@@ -1,11 +1,12 @@
-"""OpenROAD reaches every signal pin of every cell of every slice (SPEC 4.1): pin access on the committed
-LEF finds at least two access points on each pin, the cell placed N and FS."""
+"""OpenROAD reaches every signal pin of every cell of every library (SPEC 4.1; the goal libraries too, whose
+LEF is shipped): pin access on the committed LEF finds at least two access points on each pin, the cell
+placed N and FS."""
 import re
 
 import pytest
 
 from avens.cells import CELLS, function
-from avens.slices import SLICES
+from avens.slices import ALL, SLICES
 from avens.export import lef
 from avens.verify import openroad
 
@@ -14,14 +15,14 @@ from avens.verify import openroad
 def access(tmp_path_factory):
     """The counts of this build's `python -m avens pinaccess` run (make runs it on the regenerated LEF, make
     test on the committed one) if it is not older than the LEF, else a run of its own."""
-    saved = {lib: openroad.access_path(lib) for lib in SLICES}
+    saved = {lib: openroad.access_path(lib) for lib in ALL}
     if all(p.exists() and p.stat().st_mtime >= lef.path(lib).stat().st_mtime for lib, p in saved.items()):
-        return {lib: openroad.load_access(lib) for lib in SLICES}
-    return openroad.pin_access(list(SLICES), tmp_path_factory.mktemp("pinaccess"))
+        return {lib: openroad.load_access(lib) for lib in ALL}
+    return openroad.pin_access(list(ALL), tmp_path_factory.mktemp("pinaccess"))
 
 
 def test_every_pin_is_measured(access):
-    for lib in SLICES:
+    for lib in ALL:
         for cell in CELLS:
             fn = function(cell)
             got = access[lib][f"{lib}__{cell}"]

@@ -223,10 +223,13 @@ def test_the_bench_counts_are_the_reports():
 
 
 def test_a_bench_count_off_by_one_is_caught():
+    """The README's transition row with one more miss, one fewer value compared, or removed: not the report's."""
     text = README.read_text()
-    row = "| rise/fall_transition | 3024 | 54 |"
+    n, miss = readme_bench_counts(text)["rise/fall_transition"]
+    row = f"| rise/fall_transition | {n} | {miss} |"
+    assert row in text
     got = report_bench_counts((ROOT / "reports" / "libcheck.md").read_text())
-    for bad in ("| rise/fall_transition | 3024 | 55 |", "| rise/fall_transition | 3023 | 54 |"):
+    for bad in (f"| rise/fall_transition | {n} | {miss + 1} |", f"| rise/fall_transition | {n - 1} | {miss} |"):
         assert readme_bench_counts(text.replace(row, bad)) != got
     assert readme_bench_counts(text.replace(row + "\n", "")) != got
 

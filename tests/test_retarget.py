@@ -10,8 +10,6 @@ from avens.export.gds import to_gdstk, write
 from avens.retarget import fingered
 from avens.slices import get_slice
 from avens.verify import magic, netgen, xschem
-from test_views import test_liberty_matches_lef as liberty_matches_lef
-from test_views import test_opensta_reads_liberty_and_times_a_chain as opensta_chain
 
 
 def _diffs(cell):
@@ -114,16 +112,3 @@ def test_sized_netlist_names_devices_by_terminals():
     text = "XM2 X B A VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.8 nf=1 m=1\nXM3 B A X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.8 nf=1 m=1"
     out = sizes.sized_netlist(text, {"devices": [{"kind": "p", "gate": "B", "sd": ["A", "X"], "w": 1200}]})
     assert out.splitlines() == [text.splitlines()[0].replace("W=0.8", "W=1.2"), text.splitlines()[1]]
-
-
-GOAL_VIEWS = [(lib, corner) for lib in ("avens_s12n", "avens_s12s", "avens_s10s") for corner in ("tt", "ss")]
-
-
-@pytest.mark.parametrize("lib,corner", GOAL_VIEWS)
-def test_goal_liberty_matches_its_lef(lib, corner):
-    liberty_matches_lef(lib, corner)
-
-
-@pytest.mark.parametrize("lib,corner", GOAL_VIEWS)
-def test_opensta_times_a_chain_of_goal_cells(lib, corner, work):
-    opensta_chain(lib, corner, work)

@@ -12,12 +12,13 @@ from liberty.parser import parse_liberty
 from avens import ROOT, libcheck
 from avens import gates, requirements as req
 from avens.cells import CELLS, function
+from avens.corners import PROOF
 from avens.export.liberty import lib_path
 from avens.slices import SLICES
 from test_libbench import _bench, _damaged, _new_misses, _scale_tables
 
 SEQ = [c for c in CELLS if function(c).get("sequential")]
-LIBS = [(lib, corner) for lib in SLICES for corner in libcheck.CI_CORNERS]
+LIBS = [(lib, corner) for lib in SLICES for corner in PROOF]
 
 
 def _cell(lib, corner, cell):

@@ -15,34 +15,24 @@ from avens.export import lef, liberty, verilog
 from avens.slices import SLICES
 
 LIBS = [(lib, c) for lib in SLICES for c in PROOF]
-ALL_LIBS = [(lib, c) for lib in SLICES for c in PROOF + EXTRA]
+FILES = [(lib, c) for lib, c, _ in liberty.committed_files()]
 
 
 def _all_characterized(lib, corner):
     return all((ROOT / "build" / lib / c / "char" / f"{corner}.json").exists() for c in CELLS)
 
 
-@pytest.mark.parametrize("lib,corner", LIBS)
-def test_committed_liberty_is_regenerated(lib, corner):
-    """After `make` (every cell characterized) the committed Liberty is the regenerated one, whole.  A run
-    that characterizes fewer cells (CI: CI_CELLS, compared cell by cell in test_liberty_cells_are_regenerated,
-    and every cell re-measured by the independent bench, tests/test_libbench.py) has not made this check:
-    it is then a row of the not-met list (reports/not_met.md) until it runs."""
+@pytest.mark.parametrize("lib,corner", FILES)
+def test_a_file_not_regenerated_whole_is_a_row(lib, corner):
+    """After `make` (every cell characterized) the view checks compare the committed Liberty with the
+    regenerated one whole (test_liberty_file_passes_the_view_checks).  A run that characterizes fewer cells
+    (CI: CI_CELLS, compared cell by cell there) has not made that comparison: it is then a row of the not-met
+    list (reports/not_met.md) until it runs."""
     from avens import notmet
     name = liberty.lib_path(lib, corner).name
     if not _all_characterized(lib, corner):
         rows = [r for r in notmet.ci() if r["what"] == f"{name}: whole-file regeneration"]
         assert rows, f"{name} is not regenerated whole in this run and the not-met list does not say so"
-        return
-    text = liberty.library_text(lib, corner)
-    committed = liberty.lib_path(lib, corner).read_text()
-    diff = liberty.differences(committed, text)
-    assert not diff, f"{name} differs from the characterization (committed vs regenerated): {diff}"
-
-
-@pytest.mark.parametrize("lib", list(SLICES))
-def test_committed_verilog_is_regenerated(lib):
-    assert verilog.path(lib).read_text() == verilog.library_text(lib)
 
 
 def test_liberty_update_replaces_only_the_named_cells(tmp_path, monkeypatch):
@@ -83,24 +73,27 @@ def test_liberty_update_inserts_a_new_cell_in_cells_order(tmp_path, monkeypatch,
     assert copy.read_text() == src.read_text()
 
 
-@pytest.mark.parametrize("lib,corner", ALL_LIBS)
-def test_liberty_cells_are_regenerated(lib, corner):
-    """Every Liberty (tt and ss, and ff 25 C, tt -40 C and tt 100 C): named as the kit names its views, at
-    the corner's temperature, and every cell characterized in this build (CI: CI_CELLS of avens_s8 at every
-    corner; `make` and `make corners`: all) equals its group in the committed file."""
-    from avens.export.liberty import cell_text
+@pytest.mark.parametrize("lib,corner", FILES)
+def test_liberty_file_passes_the_view_checks(lib, corner, tmp_path):
+    """Every committed Liberty file (every slice at every corner it has a file for, the goal libraries at tt
+    and ss): named as the kit names its views, at the corner's temperature, and clean in the view checks
+    (avens/viewcheck.py): the independent bench's misses are the not-met list's rows, word for word; a cell
+    failing its proof is dont_use; every cell characterized in this build (CI: CI_CELLS of avens_s8 at every
+    corner; `make` and `make corners`: all) equals its group, the whole file when every cell is; the
+    characterizer's shape (issue 40: the corner's axes, a group per sense, rows that grow with the load); the
+    LEF's cells, areas and pins."""
+    from avens import viewcheck
     path = liberty.lib_path(lib, corner)
     assert path.name == f"{lib}__{dict(tt='tt_025C', ss='ss_025C', ff='ff_025C', tt_n40C='tt_n40C', tt_100C='tt_100C')[corner]}_0v50.lib"
-    lb = parse_liberty(path.read_text())
-    assert lb["nom_temperature"] == temp(corner)
-    committed = {str(c.args[0]).strip('"'): str(c) for c in lb.get_groups("cell")}
-    done = [c for c in CELLS if (ROOT / "build" / lib / c / "char" / f"{corner}.json").exists()]
-    if lib == "avens_s8":
-        assert done, "CI characterizes a subset of avens_s8 at every extra corner (Makefile CI_CELLS)"
-    for cell in done:
-        fresh = str(parse_liberty(f"library(x) {{\n{cell_text(lib, corner, cell)}\n}}\n").get_groups("cell")[0])
-        diff = liberty.differences(committed[f"{lib}__{cell}"], fresh)
-        assert not diff, f"{path.name}: {cell} differs from its characterization (committed vs regenerated): {diff}"
+    assert parse_liberty(path.read_text())["nom_temperature"] == temp(corner)
+    found = viewcheck.liberty_findings(lib, corner, path, tmp_path)
+    assert not found, "\n".join(found[:10])
+
+
+@pytest.mark.parametrize("corner", PROOF + EXTRA)
+def test_ci_characterizes_a_subset_at_every_corner(corner):
+    """CI characterizes CI_CELLS of avens_s8 at every corner (Makefile): the regeneration check above has cells to compare."""
+    assert any((ROOT / "build" / "avens_s8" / c / "char" / f"{corner}.json").exists() for c in CELLS)
 
 
 def test_temperature_reaches_the_simulation():
@@ -121,20 +114,6 @@ def test_temperature_reaches_the_simulation():
         return arc["cell_rise"][len(d["slews"]) // 2][len(d["loads"]) // 2]
     assert mid_delay("tt_100C") < mid_delay("tt") < mid_delay("ss") < mid_delay("tt_n40C")
     assert mid_delay("ff") < mid_delay("tt")
-
-
-@pytest.mark.parametrize("lib,corner", ALL_LIBS)
-def test_liberty_matches_lef(lib, corner):
-    lb = parse_liberty(liberty.lib_path(lib, corner).read_text())
-    macros = lef.parse_macros(lef.path(lib).read_text())
-    cells = {str(c.args[0]).strip('"'): c for c in lb.get_groups("cell")}
-    assert set(cells) == set(macros), "every LEF macro is a Liberty cell and no more"
-    for name, m in macros.items():
-        c = cells[name]
-        assert abs(c["area"] - m["size"][0] * m["size"][1] / 1e6) < 0.01, name
-        pins = {str(p.args[0]).strip('"') for p in c.get_groups("pin")}
-        assert pins == set(m["pins"]), f"{name}: Liberty pins {pins} vs LEF {set(m['pins'])}"
-        assert {str(p.args[0]).strip('"') for p in c.get_groups("pg_pin")} == {"VPWR", "VGND", "VPB", "VNB"}
 
 
 def test_liberty_tables_and_tristate():
@@ -166,7 +145,7 @@ def _sta(script, work):
     return r.stdout + r.stderr
 
 
-@pytest.mark.parametrize("lib,corner", ALL_LIBS)
+@pytest.mark.parametrize("lib,corner", FILES)
 def test_opensta_reads_liberty_and_times_a_chain(lib, corner, work):
     net = work / "chain.v"
     net.write_text((ROOT / "tests/cases/chain.v").read_text().replace("LIB__", f"{lib}__"))
@@ -184,39 +163,13 @@ def test_every_library_has_its_verilog():
     assert VERILOG_LIBS == sorted(ALL), VERILOG_LIBS
 
 
-def model_mismatches(lib, path, work):
-    """Icarus: every module of the library Verilog at path against its per-cell model on all input vectors;
-    the lines it prints (MISMATCH ..., then ERRORS <n>)."""
-    tb = ["`timescale 1ns/1ps", "module tb;", "  integer errs = 0;"]
-    body = []
-    for k, cell in enumerate(CELLS):
-        fn = function(cell)
-        if not fn["outputs"]:
-            continue
-        ins, outs = fn["inputs"], fn["outputs"]
-        tb += [f"  reg [{max(len(ins), 1) - 1}:0] v{k};"] + [f"  wire m{k}_{o}, l{k}_{o};" for o in outs]
-        conn = lambda pre: ", ".join([f".{p}(v{k}[{n}])" for n, p in enumerate(ins)] + [f".{o}({pre}{k}_{o})" for o in outs])
-        tb += [f"  {cell} M{k} ({conn('m')});", f"  {lib}__{cell} L{k} ({conn('l')});"]
-        body += [f"    for (i = 0; i < {2 ** len(ins)}; i = i + 1) begin v{k} = i; #1;"]
-        body += [f"      if (m{k}_{o} !== l{k}_{o}) begin errs = errs + 1; $display(\"MISMATCH {cell} {o} %b\", v{k}); end"
-                 for o in outs] + ["    end"]
-    tb += ["  integer i;", "  initial begin"] + body + ['    $display("ERRORS %0d", errs);', "    $finish;", "  end", "endmodule"]
-    (work / "tb.v").write_text("\n".join(tb) + "\n")
-    models = [str(ROOT / "models" / f"{c}.v") for c in CELLS]
-    r = subprocess.run(["iverilog", "-o", str(work / "tb.vvp"), str(work / "tb.v"), str(path), *models],
-                       capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr
-    r = subprocess.run(["vvp", "-n", str(work / "tb.vvp")], capture_output=True, text=True)
-    return [x for x in r.stdout.splitlines() if x.startswith(("MISMATCH", "ERRORS"))]
-
-
 @pytest.mark.parametrize("lib", VERILOG_LIBS)
-def test_verilog_equals_models(lib, work):
-    """Every module of every committed library Verilog (the goal libraries too) behaves as its per-cell model
-    on all input vectors (Icarus), and Yosys reads the file, specify blocks included."""
-    r = subprocess.run(["yosys", "-q", "-p", f"read_verilog -specify -lib {verilog.path(lib)}"], capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr[-2000:]
-    assert model_mismatches(lib, verilog.path(lib), work) == ["ERRORS 0"]
+def test_verilog_passes_the_view_checks(lib, work):
+    """Every committed library Verilog (the goal libraries too) is the regenerated one (models/ and the
+    committed tt Liberty's delays), Yosys reads it, specify blocks included, and every module behaves as its
+    per-cell model on all input vectors (Icarus; avens/viewcheck.py)."""
+    from avens import viewcheck
+    assert viewcheck.verilog_findings(lib, work) == []
 
 
 def test_a_wrong_module_is_caught(work):
@@ -227,6 +180,7 @@ def test_a_wrong_module_is_caught(work):
     bad = re.sub(r"(module avens_s12n__maj3 .*?assign X = ).*?;", r"\1A & B & C;", text, count=1, flags=re.S)
     assert bad != text
     (work / "bad.v").write_text(bad)
+    from avens.viewcheck import model_mismatches
     got = model_mismatches(lib, work / "bad.v", work)
     assert got[-1] == "ERRORS 3" and all(x.startswith("MISMATCH maj3 X ") for x in got[:-1]), got
 
@@ -359,19 +313,6 @@ def test_setup_hold_with_resistors_shorted(cell, work):
     full, short = rshort_check(cell, "avens_s8", "tt", work)
     for a, b in zip(full, short):
         assert abs(a - b) <= max(0.05 * abs(a), 13e-9), (full, short)
-
-
-LIB_FILES = sorted((ROOT / "libs").glob("*/lib/*.lib"))
-
-
-@pytest.mark.parametrize("path", LIB_FILES, ids=lambda p: p.name)
-def test_committed_liberty_has_the_characterizers_shape(path):
-    """Issue 40: every committed Liberty file, of every library (goal libraries included) and corner, has the
-    shape the characterizer writes: the corner's nine-point transition axis and five loads in every template
-    and table, a timing group per sense (no non_unate but a clock edge's), and no delay or transition row
-    that falls with the load (liberty.shape_faults)."""
-    faults = liberty.shape_faults(path.read_text(), liberty.corner_of(path))
-    assert not faults, f"{path.name}: {len(faults)} fault(s): " + "; ".join(faults[:4])
 
 
 def _first_row(text, cell, table):

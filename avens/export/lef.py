@@ -183,10 +183,16 @@ def path(lib):
     return ROOT / "lef" / f"{lib}.lef"
 
 
-def write(lib):
-    p = path(lib)
-    p.parent.mkdir(exist_ok=True)
-    p.write_text(library(lib))
+def write(lib, to=None):
+    """The LEF the layout gives, into lef/<lib>.lef or the path to, once it passes check() (else one line and
+    nothing written)."""
+    text = library(lib)
+    fails = check(text, lib)
+    if fails:
+        raise AvensError(f"{lib}.lef: {fails[0]}")
+    p = Path(to) if to else path(lib)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(text)
     return p
 
 

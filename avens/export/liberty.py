@@ -40,6 +40,8 @@ def conditions_of(section, t, vdd):
 def _library(src, name):
     """The library group of a Liberty text, or of a file (a Path, which names it): a file missing or a text
     liberty-parser cannot read (a file cut short) is one AvensError line naming it."""
+    if isinstance(src, Group):
+        return src                    # parsed already (avens/viewcheck.py reads each file once)
     if isinstance(src, Path):
         name = src.name
         if not src.is_file():
@@ -69,7 +71,7 @@ def dont_use(path):
     """{cell group: its comment} of every logic or tie cell a Liberty file marks dont_use, in file order (tap and
     fill, physical cells with a cell_footprint, are dont_use by design and not listed)."""
     out = {}
-    for c in _library(Path(path), None).get_groups("cell"):
+    for c in _library(path if isinstance(path, Group) else Path(path), None).get_groups("cell"):
         if str(c.get("dont_use", "false")) == "true" and c.get("cell_footprint") is None:
             out[str(c.args[0]).strip('"')] = str(c.get("comment", "no reason given")).strip('"')
     return out
@@ -511,6 +513,22 @@ def _refuse_faults(text, lib, corner):
 def corner_named(tag):
     """The corner (avens/corners.py) whose operating conditions are tag (tt_n40C_0v50 -> tt_n40C), or None."""
     return next((c for c in CORNERS if conditions(c) == tag), None)
+
+
+def committed_files(libs_dir=None):
+    """[(library, corner, path)] of every committed Liberty file (libs/<lib>/lib/*.lib), in library order
+    (slices.ALL) and then by name.  A file of a library or corner this project does not know is one line."""
+    from ..slices import ALL
+    libs_dir = Path(libs_dir) if libs_dir else ROOT / "libs"
+    order = list(ALL)
+    out = []
+    for path in sorted(libs_dir.glob("*/lib/*.lib")):
+        lib = path.parent.parent.name
+        if lib not in ALL or not path.name.startswith(f"{lib}__"):
+            raise AvensError(f"{path.relative_to(libs_dir.parent)}: not a Liberty of a library of this project "
+                             f"({', '.join(ALL)})")
+        out.append((lib, corner_of(path), path))
+    return sorted(out, key=lambda x: (order.index(x[0]), x[2].name))
 
 
 def corner_of(path):

@@ -13,11 +13,13 @@ non-zero if any cell fails:
 
     make -j$(nproc)
 
-Run the tests (CI runs this command through `.ci/run`). It rebuilds and proves every cell of `avens_s8`,
-`avens_s10` and `avens_s12` from source as the main job does (not the goal libraries': their proof, their
-Liberty files' regeneration and their bench are rows of the not-met list until CI makes them), but checks the committed Liberty instead of re-characterizing all of it
-(see "Timing views"), builds the routed blocks and the stacks (the failing ones in avens_s8), writes the not-met
-list and runs pytest, damaged copies included. Nothing is skipped: a skipped or xfailed test fails the session:
+Run the tests (CI runs this command through `.ci/run`). It rebuilds and proves every cell of every library
+whose views are shipped, `avens_s8`, `avens_s10`, `avens_s12` and the goal libraries `avens_s10s`, `avens_s12n`,
+`avens_s12s`, from source; it does not re-characterize them: it checks every committed Liberty file with the
+independent bench and regenerates the LEF and Verilog ("What CI checks of the shipped views" says what that
+catches and what it does not), builds the routed blocks and the stacks (the failing ones in avens_s8), writes
+the not-met list and runs pytest, damaged copies included. Nothing is skipped: a skipped or xfailed test fails
+the session:
 
     make -j$(nproc) test
 
@@ -171,8 +173,9 @@ To place, route and sign off the block of each slice: `make blocks` (`reports/bl
    - Build one: `make cell C=inv_4 S=avens_s12n`; all of them: `make goals` (verify, characterize, LEF,
      Liberty and Verilog of the goal libraries only, random rows; 24 min wall at `-j6` here, 96 min of CPU);
      the comparison: `make retarget` (`reports/retarget.md`). A cell added to the library must be
-     characterized in the goal libraries too: `tests/test_retarget.py` holds every goal LEF macro to a
-     Liberty cell (the stop-20 CI failed on exactly that).
+     characterized in the goal libraries too: the view checks hold every goal LEF macro to a Liberty cell
+     (the stop-20 CI failed on exactly that). `make test` proves the goal libraries' cells and benches their
+     Liberty files, but does not characterize them ("What CI checks of the shipped views").
 
 Why the slot style: cells that abut in a bit slice need every pin on a router-reachable grid point.
 Keeping devices and wires on a fixed grid makes the router and the compactor small, and makes DRC
@@ -196,13 +199,51 @@ CORNER`), regenerate the LEF (`python -m avens lef SLICE...`), then `python -m a
 SLICE...` replaces the cell's group in every committed corner file, or inserts a new cell's group at its
 place in `CELLS` order, and rewrites the library Verilog; every other group stays as committed.
 
-What `make test` (CI) checks of them: the full characterization takes about an hour on 2 cores (the slow
-reduced-swing and restored cells dominate: `fa_ptl8r` alone is 650 s per slice and corner), so CI does not
-redo it. Instead (`make ci-views`): the **independent Liberty bench** (below) re-measures every cell of
-avens_s8, avens_s10 and avens_s12 at tt and ss against the committed files (not the goal libraries' files), and a cell whose proof fails must be `dont_use` there
-(`tests/test_libbench.py`); the cells of `CI_CELLS` in `avens_s8` are characterized in full at every corner
-and must equal their groups in the committed files; after `make`, the whole files are compared as well
-(numbers at 4 significant digits: two numbers are equal when they round to the same four significant digits or are one unit of the fourth digit apart, the larger number's unit; every other character must be equal. One function makes every such comparison, `liberty.same_at_4_digits`; tests/test_views.py tries it on issue 41's case `tests/fixtures/c-lib-compare` in both orders and just inside and past its limit at values of every size; a failure names the first numbers that differ, `liberty.differences`). The equality holds on any host and in any folder because the extraction a characterization reads is one text for one layout: Magic writes the same parasitics under other names, in another order and with a capacitor's two nodes either way round depending on where the build lies, so the extraction wrapper (`magic.in_fixed_order`) puts each R's and C's nodes in name order, sorts the element lines and renumbers the parasitics (a dlxtp_1 built under another folder had differed in 7 power values at tt and 34 at ss, the node order changing the equation order; `tests/test_characterize.py` shuffles, renames and turns round a built extraction and must get its text back). In a run that did not characterize every cell of a file (CI), that
+### What CI checks of the shipped views (issue 42)
+
+`libs/` and `lef/` ship the LEF, Liberty and Verilog of six libraries: `avens_s8`, `avens_s10` and
+`avens_s12` (Liberty at tt, ss, ff, tt -40 C and tt 100 C) and the goal libraries `avens_s10s`, `avens_s12n`
+and `avens_s12s` (tt and ss): 6 LEF, 21 Liberty and 6 Verilog files. `make test` proves every cell of all
+six (DRC, LVS, extracted simulation, pin access). It does not characterize them again: the full
+characterization takes hours on 2 cores (the slow reduced-swing and restored cells dominate: `fa_ptl8r`
+alone is 650 s per slice and corner). What it checks instead are **the view checks** (`avens/viewcheck.py`,
+`python -m avens check-views`, which exits 1 with one line per finding):
+
+- **Liberty**, all 21 files: the **independent Liberty bench** (below) re-measures every cell of every file
+  from this build's extraction (`make ci-views`, `BENCHES_ALL`); every entry the file holds is compared within
+  its tolerance (`gates.LIBERTY_TOL`), each timing table at three points: the middle of its second table cell
+  (between transition indices 1 and 2 and load indices 1 and 2), of its last one, and the limit point
+  (max_transition, max_capacitance). Its misses must be the not-met list's rows, word for word, and each row
+  a miss. A bench result stands for the text it measured (`libcheck.keys`: a digest of the cell's group and
+  the library's header as liberty-parser reads them), so the checks bench again, in seconds, only a cell
+  whose text is not the one benched. A cell whose proof fails must be `dont_use`, and the `dont_use` rows
+  are the list's. The cells of `CI_CELLS` (avens_s8, every corner) and `CI_SEQ` (tt and ss) are
+  characterized and must equal their groups; the characterizer's shape (below, "Checks"); the LEF's cells,
+  areas and pins.
+- **Verilog**, all 6: equal to the one regenerated from `models/` and the committed tt Liberty, read by
+  Yosys, and every module equal to its cell's model on every input vector (Icarus).
+- **LEF**, all 6: equal to the one the layout gives (`python -m avens lef --build` writes it to
+  `build/lef/<lib>.lef` and checks it against the layout, `lef.check`).
+- pytest runs them on the committed views (`tests/test_views.py`, `test_libbench.py`, `test_lef.py`) and in
+  **damaged copies** of the tree whose `build/` is a link to this build's (`tests/test_view_damage.py`; each
+  run under a minute): the handed-over case `tests/fixtures/c-views-damage/damage.py` (as given), each of its
+  four damages alone ((a) avens_s12n nand2_1's tt cell_fall halved, (b) avens_s12 xor2's tt 100 C cell_rise
+  halved, (c) avens_s12n's Verilog maj3 made an AND, (d) avens_s10 maj3's ss cell_rise halved), and in one
+  copy a seeded damage in every file (a delay or transition table of a timed cell halved or doubled in each
+  Liberty file, a module's output inverted in each Verilog, a pin shape moved by 5 nm in each LEF); each
+  must fail the checks with the file and cell named, and the undamaged copy must pass.
+
+**What CI does not catch**, plainly: a Liberty number that CI neither re-characterizes nor reads at a bench
+point. That is a table entry outside the cells the bench interpolates in (of a 9 x 5 table, transition rows
+0 and 3-6 and load column 0, unless the limit point falls there) or an entry moved by less than its
+tolerance (10% for delays and transitions, 20% for energies, capacitances and leakage), in any cell but
+`CI_CELLS`' groups in avens_s8. Only the whole-file regeneration catches such a change (`make` for the tt
+and ss files of the three slices, `make corners` for their other corners, `make goals` for the goal
+libraries): CI does not run it, and each of the 21 files' whole-file regeneration is a row of the not-met
+list, so no release is cut before it has run.
+
+The whole-file regeneration (after `make`; per cell in CI): the committed file and the regenerated one are
+compared (numbers at 4 significant digits: two numbers are equal when they round to the same four significant digits or are one unit of the fourth digit apart, the larger number's unit; every other character must be equal. One function makes every such comparison, `liberty.same_at_4_digits`; tests/test_views.py tries it on issue 41's case `tests/fixtures/c-lib-compare` in both orders and just inside and past its limit at values of every size; a failure names the first numbers that differ, `liberty.differences`). The equality holds on any host and in any folder because the extraction a characterization reads is one text for one layout: Magic writes the same parasitics under other names, in another order and with a capacitor's two nodes either way round depending on where the build lies, so the extraction wrapper (`magic.in_fixed_order`) puts each R's and C's nodes in name order, sorts the element lines and renumbers the parasitics (a dlxtp_1 built under another folder had differed in 7 power values at tt and 34 at ss, the node order changing the equation order; `tests/test_characterize.py` shuffles, renames and turns round a built extraction and must get its text back). In a run that did not characterize every cell of a file (CI), that
 comparison is a row of `reports/not_met.md` until it runs. The characterizer applies an off-grid test to its
 own fresh tables (`characterize.self_check`): a cell whose tables miss its own off-grid re-simulation by more
 than 10% gets no timing (`dont_use`, with the arc and the numbers in the Liberty comment and a row of
@@ -276,21 +317,32 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   0.5% inside (passes); since issue 25 also tinv's disable arc dropped, its enable sense flipped (negative
   and non_unate), its disable delay doubled, and fa_mirror28's COUT rise_power doubled (a two-output arc).
 
-- **What the bench finds since issue 25** (avens_s8/s10/s12 at tt and ss; the sums over the libraries and
-  corners of `reports/libcheck.md`, which `tests/test_readme.py` holds this table to):
+- **What the bench finds** (since issue 42 every committed file: avens_s8/s10/s12 at tt, ss, ff, tt -40 C
+  and tt 100 C, the goal libraries at tt and ss; the sums over the libraries and corners of
+  `reports/libcheck.md`, which `tests/test_readme.py` holds this table to):
 
   | entry | values compared | outside the tolerance |
   |---|---|---|
-  | cell_rise/cell_fall | 3060 | 4 |
-  | rise/fall_transition | 3024 | 54 |
-  | internal_power | 2292 | 0 |
-  | leakage_power | 942 | 0 |
-  | pin capacitance | 936 | 6 |
-  | setup/hold | 192 | 0 |
-  | min_pulse_width | 18 | 0 |
-  | min_period | 6 | 0 |
-  | max_transition/max_capacitance | 588 | 0 |
-  | timing_sense/timing_type | 600 | 0 |
+  | cell_rise/cell_fall | 10836 | 149 |
+  | rise/fall_transition | 10740 | 407 |
+  | internal_power | 8322 | 13 |
+  | leakage_power | 3305 | 93 |
+  | pin capacitance | 3282 | 52 |
+  | setup/hold | 672 | 8 |
+  | min_pulse_width | 63 | 0 |
+  | min_period | 21 | 3 |
+  | max_transition/max_capacitance | 2064 | 0 |
+  | timing_sense/timing_type | 2107 | 0 |
+
+  Most misses are in the extra-corner files CI did not bench before issue 42 (each a not-met row per file,
+  cell and entry type, with the worst value; `reports/libcheck.md` lists them): at tt 100 C delays and
+  transitions of most logic cells, nearly all at the last table cell (905 ns, 19 fF), where the cells,
+  faster at 100 C than the tt axis assumes, have delays near zero or below it and the tables miss the curve
+  between 640 and 1280 ns (inv_1 A->Y cell_rise: Liberty -4.6 ns, bench 9.3), and fa_ptl8r's and xor_3t's
+  B fall_capacitance, 18-20x; at tt -40 C leakage, where the bench's operating point is still moving or the
+  flip-flop's stored value does not hold; the goal libraries' tt and ss files have their slices' kind of
+  miss (transitions of the transmission-gate adders, a few internal powers of the strong cells). Before issue 42 (avens_s8/s10/s12 at tt and ss only): delay 4 of
+  3060, transition 54 of 3024, internal power 0 of 2292, leakage 0 of 942, pin capacitance 6 of 936.
 
   Internal power had 688 misses before issue 25 (the static current in the window, a held input's coupling
   booked to the supply, a two-output edge split evenly, dfxtp_1's 3x); leakage includes the flip-flop's and
@@ -399,10 +451,10 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   characterize the corner again and write the whole file), and issue 40's case
   (`tests/fixtures/c-lib-tables/check_tables.py`) runs on the committed files; every LEF macro is a
   Liberty cell with the same pins and area, and OpenSTA reads every Liberty without a warning and times a
-  chain of cells (`tests/cases/chain.v`), in every file of avens_s8, avens_s10 and avens_s12 here and in
-  the goal libraries' tt and ss files in `tests/test_retarget.py`; the Verilog of every library (the goal
-  libraries too) equals the per-cell models on every vector (Icarus; a copy with avens_s12n's maj3 made an
-  AND fails on its three vectors) and Yosys reads it (`read_verilog -specify`); Yosys maps
+  chain of cells (`tests/cases/chain.v`), in every committed file of every library; the Verilog of every
+  library (the goal libraries too) is the regenerated one and equals the per-cell models on every vector
+  (Icarus; a copy with avens_s12n's maj3 made an AND fails on its three vectors) and Yosys reads it
+  (`read_verilog -specify`); all of these are view checks ("What CI checks of the shipped views"); Yosys maps
   `tests/cases/add4x.v` with `abc -liberty` onto avens_s8, avens_s10 and avens_s12 and Icarus finds the
   mapped netlist equal to the RTL on all 1024 vectors.
 - **Between table points**: the characterizer's own off-grid check, `characterize.self_check`, runs inside
@@ -648,14 +700,15 @@ Liberty of every corner and times a chain, and that the temperature reached the 
 at 100 C and less at -40 C, and is slower at -40 C than at ss). The full set is `make corners`, run before a
 commit that changes a cell, since it does not fit CI: see "Run time". CI regenerates no committed Liberty file whole: it
 characterizes the groups of `CI_CELLS` (and `CI_SEQ` at tt and ss) in avens_s8's files, and its bench
-re-measures the avens_s8, avens_s10 and avens_s12 tt and ss files. The rest (every other cell of the
+re-measures every cell of every committed file, the extra corners and the goal libraries' included ("What CI
+checks of the shipped views"). The files (every other cell of the
 extra-corner files, every extra-corner file of avens_s10 and avens_s12, and the goal libraries' tt and ss
 files, `make goals`) were last regenerated whole from this characterizer on 2026-12-18 with every other committed Liberty, on the
 extraction with its parasitics' nodes in name order (issue 41: a CI run under another folder had found
 dlxtp_1's power off in the fourth digit; before issue 40 they were an older characterization's, with
-five-point axes and `non_unate` XOR, mux and SUM arcs). CI checks their shape on every
-run (`tests/test_views.py`, "Checks" above), not their numbers: their whole-file regeneration is a row of the
-not-met list until CI makes it.
+five-point axes and `non_unate` XOR, mux and SUM arcs). CI checks their shape and their numbers at the
+bench's points on every run, not every number: their whole-file regeneration is a row of the not-met list
+until CI makes it.
 
 The characterizer's self check (see "Timing views") decides the rest. In the committed files it makes one
 cell `dont_use`, the tri-state inverter, whose enable arc its fresh tables miss between grid points, in these
@@ -717,11 +770,12 @@ and shows LVS fails it against the schematic without the new L.
 | `avens/sizing.py`, `avens/vdd.py` | the sizing bench (`make sizing`) and the VDD search of the reduced-swing cells (`make vdd`) |
 | `avens/export/gds.py` | GDS from the laygo2 objects, through gdstk |
 | `avens/export/lef.py`, `lef/` | LEF per slice library, generated from the layout by `make` and committed. Each slice has its own SITE. A pin is its whole net as a router may reach it: every li1, mcon and met1 shape connected to its label (li1 and met1 by touching, through mcon, and li1 to li1 through a gate's poly). The rails are met1; VPB/VNB are on nwell/pwell (the tap included); OBS holds only the other nets. `tinv` Z is `OUTPUT TRISTATE`. A check holds every LEF pin, both ways, and the OBS to the layout |
-| `avens/verify/openroad.py` | OpenROAD pin access on the committed LEF: `python -m avens pinaccess avens_s8 avens_s10 avens_s12` writes `reports/pinaccess.md` (per slice: cells, pins, pins without access, pins with fewer than two access points) and exits non-zero if any; `tests/test_pinaccess.py` checks that every pin of every cell is counted in N and FS and that a cell with a pin short of two is FAIL in `reports/status.md` with the pin named (the two-point limit itself: `tests/test_gates_tools.py`) |
+| `avens/verify/openroad.py` | OpenROAD pin access on the committed LEF: `python -m avens pinaccess avens_s8 avens_s10 avens_s12 avens_s12n avens_s12s avens_s10s` (make and make test run every library) writes `reports/pinaccess.md` (per library: cells, pins, pins without access, pins with fewer than two access points) and exits non-zero if any; `tests/test_pinaccess.py` checks that every pin of every cell of every library is counted in N and FS and that a cell with a pin short of two is FAIL in `reports/status.md` with the pin named (the two-point limit itself: `tests/test_gates_tools.py`) |
 | `avens/assemble.py` | the assemblies a cell is proven in: between two taps, the abutment array, and the seeded random rows (SPEC 4.1; `python -m avens abut SLICE [--seed N]`, `reports/abutment.md`) |
 | `avens/characterize.py` | NLDM characterization of a cell at a corner from its extraction, and its self check off the table grid |
 | `tb/libbench.py`, `tb/libbench_seq.py`, `tb/libbench/`, `avens/libcheck.py` | the independent Liberty bench (shares no code with the characterizer) and its runs over the library, `reports/libcheck.md` |
 | `avens/export/liberty.py`, `avens/export/verilog.py`, `libs/` | Liberty (written with liberty-parser) and Verilog per slice library, committed under `libs/<slice>/{lib,verilog}` |
+| `avens/viewcheck.py` | the view checks: every shipped LEF, Liberty and Verilog file against this build (`python -m avens check-views`; "What CI checks of the shipped views"), run on damaged copies by `tests/test_view_damage.py` |
 | `avens/verify/` | thin wrappers around Magic, KLayout, netgen, xschem, ngspice, Icarus, Yosys, OpenSTA and OpenROAD. Each parses its tool's own report |
 | `avens/block.py`, `flow/block.tcl`, `tests/cases/block.v` | the routed block of each slice: synthesis, OpenROAD place and route, sign-off, `reports/blocks.md` (`make blocks`) |
 | `avens/checks.py` | the checks of SPEC 4 built on those wrappers. Vector simulation against the Verilog model: the tri-state hold, the adder COUT = AB + (A^B)CIN check, and the Schmitt hysteresis ramp. Also the tie DC test and the tap body check, and the sequential cells' clock limit (`clock_limit`) |
@@ -847,6 +901,10 @@ Everything is rebuilt into `build/<library>/<cell>/`, which is not tracked:
 - `pex/`: the R+C extraction
 - `sim/<corner>/`: the decks, logs and waveforms
 - `result.json`: the figures that go into `reports/status.md`
+- `bench/<corner>.json`: the independent bench's result on the committed Liberty (with the key of the text
+  it measured), `char/<corner>.json`: the characterization
+
+and `build/lef/<library>.lef`, the LEF the layout gives, which the committed one must equal (`make test`).
 
 The routed blocks go to `build/blocks/<library>/`: `synth/` (Yosys netlist, JSON), `pnr/` (OpenROAD
 log, the tt SDC CTS reads, DEF, routed Verilog, one OpenRCX SPEF per RC corner), `blk.gds` (merged), `drc/`, `lvs/` (reference SPICE, extraction,
@@ -990,8 +1048,13 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
   (9.7 on c93b8dd), the characterizations to minute 76 (dfxtp_1 at ss 15.5 min alone), blocks and stacks to
   minute 113, pytest 23.2 (8.6 on c93b8dd; issue 45 adds tests/test_readme.py, about 1 min). A clean-clone run
   of 18c8418 on `taskset -c 2-7` the same morning took 60 min.
-- Not in CI: the goal libraries (`make goals`; each costs about what a stretch library does, 4 min of
-  proof and 6 of characterization on 2 cores), `make corners` beyond the CI subset, `make vmin` (two threads,
+- What issue 42 adds to CI (measured here on 8 cores, 2026-12-20): the goal libraries' proofs (129
+  cells, 5.9 min wall, about 40 CPU-min), the bench of the 15 files CI had not benched (about 4 CPU-min a
+  file, 60 in all; the 21 files took 11 min wall), the goal libraries' pin access (about 26 CPU-min:
+  OpenROAD runs each cell alone in each orientation) and the damaged copies' view checks (4.3 min on one
+  pytest worker); the LEF regeneration moved from pytest into make (build/lef/, 4.6 CPU-min).
+- Not in CI: the goal libraries' characterization (`make goals`; 6 min of characterization each on 2
+  cores), `make corners` beyond the CI subset, `make vmin` (two threads,
   `vmin.run`'s default; 3.2 min when run on 5), `make stacks-failing` in avens_s10 and avens_s12,
   `make longchannel`, `make sizing`, `make vdd`, `make compare`, `make datasheets`.
 
