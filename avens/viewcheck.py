@@ -263,7 +263,7 @@ def main(args):
     found = findings(work)
     for f in found:
         print(f"FINDING {f}")
-    print(f"view checks: {len(found)} finding(s)")
+    print(f"view checks of {ROOT}: {len(found)} finding(s)")
     return 1 if found else 0
 
 

@@ -43,7 +43,7 @@ def _check_views(tree, work):
     env = dict(os.environ, PYTHONPATH=str(tree))
     r = subprocess.run([sys.executable, "-m", "avens", "check-views", "--work", str(work)], cwd=tree, env=env,
                        capture_output=True, text=True, timeout=3600)
-    assert "view checks:" in r.stdout, (r.stdout + r.stderr)[-3000:]
+    assert f"view checks of {tree}:" in r.stdout, (r.stdout + r.stderr)[-3000:]      # the copy's, not this tree's
     return r.returncode, [x[len("FINDING "):] for x in r.stdout.splitlines() if x.startswith("FINDING ")]
 
 

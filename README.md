@@ -469,8 +469,8 @@ Measurements are ngspice `.meas` only (and `print` of operating-point currents).
   they pass, and a copy with one delay table halved, or one doubled, fails on that arc. No test in
   `tests/test_views.py` re-simulates a cell between table points (its one circuit simulation re-runs dfxtp_1's and
   dlxtp_1's setup/hold bisection at the fastest transitions). The committed Liberty files are re-measured
-  between their table points by the independent Liberty bench (below; in CI every cell of avens_s8, avens_s10
-  and avens_s12 at tt and ss, `tests/test_libbench.py`), and it is the bench that catches the damaged copy of
+  between their table points by the independent Liberty bench (below; in CI every cell of every committed
+  file, `tests/test_libbench.py`), and it is the bench that catches the damaged copy of
   `reports/mutations.md` with inv_1's cell_rise table halved in the committed avens_s8 tt file.
 - **Verilog**: one file per slice, each module the cell's model renamed `<slice>__<cell>`, power
   pins under `USE_POWER_PINS`, a `specify` block with the tt delays at the table's middle point
