@@ -30,8 +30,10 @@ def test_a_file_not_regenerated_whole_is_a_row(lib, corner):
     list (reports/not_met.md) until it runs."""
     from avens import notmet
     name = liberty.lib_path(lib, corner).name
-    if not _all_characterized(lib, corner):
-        rows = [r for r in notmet.ci() if r["what"] == f"{name}: whole-file regeneration"]
+    rows = [r for r in notmet.ci() if r["what"] == f"{name}: whole-file regeneration"]
+    if _all_characterized(lib, corner):
+        assert not rows, f"{name} is regenerated whole in this run, yet the not-met list says it is not"
+    else:
         assert rows, f"{name} is not regenerated whole in this run and the not-met list does not say so"
 
 
