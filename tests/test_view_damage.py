@@ -8,8 +8,8 @@ for the Liberty text it measured, so only a damaged cell is benched again.
   (a) avens_s12n nand2_1's first cell_fall table halved (tt), (b) avens_s12 xor2's first cell_rise halved
   (tt 100 C), (c) the avens_s12n Verilog of maj3 made A & B & C, (d) avens_s10 maj3's first cell_rise halved
   (ss).
-- Other inputs of the kind, in one copy, seeded (SEED): in every committed Liberty file one delay or
-  transition table of one cell with timing halved or doubled, in every library's Verilog one module's output
+- Other inputs of the kind, in one copy, seeded (SEED): in every committed Liberty file one delay,
+  transition or setup/hold table of one cell with timing halved or doubled, in every library's Verilog one module's output
   inverted, in every LEF one pin shape moved by one manufacturing grid step; each must be named."""
 import os
 import random
@@ -27,7 +27,11 @@ from avens.slices import ALL
 
 CASE = ROOT / "tests" / "fixtures" / "c-views-damage" / "damage.py"
 SEED = 42
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# the tables a damage may hit: delays, transitions, setup/hold.  Not internal power: a power table of an edge
+# whose internal energy is small beside the switching energy the timer adds (aoi21_1 B1->Y fall at avens_s8
+# tt 100 C, dlxtp_1 GATE rise_power at avens_s10 tt -40 C) can be halved within the bench's 20% of the
+# larger of the two; the README says so ("What CI does not catch")
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint")
 
 
 def _copy(dst):
@@ -77,7 +81,7 @@ def _groups(text):
 
 
 def _tables(block):
-    """(start, end) of the values of every delay or transition table of a cell group with more than one value."""
+    """(start, end) of the values of every table of TABLES in a cell group that has more than one value."""
     out = []
     for m in re.finditer(r"\b(" + "|".join(TABLES) + r") \(\w+\) \{.*?values \( \\\n(.*?)\);", block, re.S):
         if "," in m.group(2):
@@ -90,7 +94,7 @@ def _scale(text, f):
 
 
 def _damage_liberty(path, rng):
-    """One delay or transition table of one cell with timing, halved or doubled: the cell's name."""
+    """One table (TABLES) of one cell with timing, halved or doubled: the cell's name."""
     text = path.read_text()
     lib = path.name.split("__", 1)[0]
     marked = dont_use(path)

@@ -229,15 +229,21 @@ alone is 650 s per slice and corner). What it checks instead are **the view chec
   run under a minute): the handed-over case `tests/fixtures/c-views-damage/damage.py` (as given), each of its
   four damages alone ((a) avens_s12n nand2_1's tt cell_fall halved, (b) avens_s12 xor2's tt 100 C cell_rise
   halved, (c) avens_s12n's Verilog maj3 made an AND, (d) avens_s10 maj3's ss cell_rise halved), and in one
-  copy a seeded damage in every file (a delay or transition table of a timed cell halved or doubled in each
-  Liberty file, a module's output inverted in each Verilog, a pin shape moved by 5 nm in each LEF); each
-  must fail the checks with the file and cell named, and the undamaged copy must pass.
+  copy a seeded damage in every file (a delay, transition or setup/hold table of a timed cell halved or
+  doubled in each Liberty file, a module's output inverted in each Verilog, a pin shape moved by 5 nm in each
+  LEF); each must fail the checks with the file and cell named, and the undamaged copy must pass.
 
 **What CI does not catch**, plainly: a Liberty number that CI neither re-characterizes nor reads at a bench
 point. That is a table entry outside the cells the bench interpolates in (of a 9 x 5 table, transition rows
 0 and 3-6 and load column 0, unless the limit point falls there) or an entry moved by less than its
 tolerance (10% for delays and transitions, 20% for energies, capacitances and leakage), in any cell but
-`CI_CELLS`' groups in avens_s8. Only the whole-file regeneration catches such a change (`make` for the tt
+`CI_CELLS`' groups in avens_s8. An internal power table halved or doubled is missed too where its energy is
+small beside the switching energy C VDD^2 / 2 the timer adds to it: the bench holds what a timer books for an
+edge within 20% of the larger of the two, so aoi21_1's B1->Y fall_power at avens_s8 tt 100 C (0.56 fJ at
+the middle point against 2.37 fJ of switching) or dlxtp_1's GATE rise_power at avens_s10 tt -40 C (-0.07 fJ)
+can be halved unseen (every timed cell's power tables halved or doubled together are caught in each file
+tried: 82 of 82 cells in avens_s8 tt, avens_s12n ss and avens_s10 tt 100 C). Only the whole-file
+regeneration catches such a change (`make` for the tt
 and ss files of the three slices, `make corners` for their other corners, `make goals` for the goal
 libraries): CI does not run it, and each of the 21 files' whole-file regeneration is a row of the not-met
 list, so no release is cut before it has run.
