@@ -239,8 +239,8 @@ point. That is a table entry outside the cells the bench interpolates in (of a 9
 tolerance (10% for delays and transitions, 20% for energies, capacitances and leakage), in any cell but
 `CI_CELLS`' groups in avens_s8. An internal power table halved or doubled is missed too where its energy is
 small beside the switching energy C VDD^2 / 2 the timer adds to it: the bench holds what a timer books for an
-edge within 20% of the larger of the two, so aoi21_1's B1->Y fall_power at avens_s8 tt 100 C (0.56 fJ at
-the middle point against 2.37 fJ of switching) or dlxtp_1's GATE rise_power at avens_s10 tt -40 C (-0.07 fJ)
+edge within 20% of the larger of the two, so aoi21_1's B1->Y fall_power at avens_s8 tt 100 C (0.56 fJ at the
+bench's last-cell point against 2.37 fJ of switching) or dlxtp_1's GATE rise_power at avens_s10 tt -40 C (-0.07 fJ)
 can be halved unseen (every timed cell's power tables halved or doubled together are caught in each file
 tried: 82 of 82 cells in avens_s8 tt, avens_s12n ss and avens_s10 tt 100 C). Only the whole-file
 regeneration catches such a change (`make` for the tt
