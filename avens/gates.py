@@ -192,6 +192,7 @@ MAGIC_DRC, LYRDB = "avens.verify.magic.read_drc", "avens.verify.klayout.read_lyr
 ROUTE = "avens.verify.openroad.read_route"
 STA_LOG, LEF_SIZES = "avens.verify.sta.read_log", "avens.export.lef.parse_macros"
 BENCH_RESULT, CI_READ = "avens.libcheck.read_result", "avens.notmet.read_ci_time"
+NOTMET_ROWS = "avens.notmet.read_rows"          # the list the view checks hold the bench's misses to
 TOOL = "tests/test_gates_tools.py::"
 BENCH = "tests/test_libbench.py::"
 
@@ -249,7 +250,7 @@ GATES = (
                  BENCH + "test_the_delay_tolerance_at_its_limit[low-True]",
                  BENCH + "test_a_liberty_off_by[1.11-True]", BENCH + "test_a_liberty_off_by[0.89-True]",
                  BENCH + "test_every_tolerance_at_its_limit[past]")),
-         reads=(BENCH_RESULT,)),
+         reads=(BENCH_RESULT, NOTMET_ROWS)),
     Gate("liberty_limits", "max_capacitance against the table loads and the output's max_transition",
          "at least the smallest table load; no transition past max_transition below it", "fF", "below the "
          "table, past the output limit", "count", "SPEC 10, issue 24", None,

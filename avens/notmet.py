@@ -409,27 +409,29 @@ def text(rs):
 
 def read_rows(path=PATH):
     """{kind: [(what, measured)]} of a not-met list file as text() writes it (each cell as _cell wrote it).  A
-    file that is not one (no 'Rows: N.' line, a table row outside a kind's section, a count that is not the
-    rows') is one AvensError line."""
-    from . import AvensError
-    path = Path(path)
-    lines = path.read_text().splitlines() if path.exists() else []
+    file missing or that is not one (no 'Rows: N.' line, a section no kind has, a table row before any
+    section, fewer or more rows than it says: cut short) is one AvensError line naming it."""
+    from .verify._run import report_error, report_text
+    tool = "not-met list"
+    text = report_text(path, tool)
     titles = {title: k for k, title in KINDS.items()}
     out, kind, n = {}, None, 0
-    for line in lines:
+    for line in text.splitlines():
         if line.startswith("## "):
             kind = titles.get(line[3:].strip())
             if kind is None:
-                raise AvensError(f"{path.name}: section {line[3:].strip()!r} is no kind of the not-met list")
+                raise report_error(tool, path, f"section {line[3:].strip()!r} is no kind of the list")
             continue
         m = re.match(r"^\| (\d+) \| (.*?) \| (.*?) \| .*\|$", line)
         if m:
             if kind is None:
-                raise AvensError(f"{path.name}: a row before any section: {line[:80]}")
+                raise report_error(tool, path, f"a row before any section: {line[:80]}")
             out.setdefault(kind, []).append((m.group(2), m.group(3)))
             n += 1
-    if count(path) != n:
-        raise AvensError(f"{path.name}: not a not-met list (it says {count(path)} rows, holds {n})")
+    said = re.search(r"^Rows: (\d+)\.$", text, re.M)
+    if said is None or int(said.group(1)) != n:
+        raise report_error(tool, path, f"it says {said.group(1) if said else 'no number of'} rows and holds {n} "
+                           "(cut short?)")
     return out
 
 

@@ -83,6 +83,8 @@ READERS = {
                                    "bench_inv_1.json", "bench"),
     "avens.notmet.read_ci_time": (lambda p: (notmet.read_ci_time(p)["minutes"], notmet.read_ci_time(p)["cores"]),
                                   "ci_time.json", "CI"),
+    "avens.notmet.read_rows": (lambda p: {k: [w for w, _ in v] for k, v in notmet.read_rows(p).items()},
+                               "not_met_small.md", "not-met list"),
 }
 
 # what each good report reads to (the values the flow used)
@@ -117,6 +119,9 @@ GOOD = {
                                    ("max_transition/max_capacitance", True), ("internal_power", True),
                                    ("pin capacitance", True)],
     "avens.notmet.read_ci_time": (136.8, 2),
+    "avens.notmet.read_rows": {"dont_use": ["avens_s8__ff_025C_0v50.lib: tinv"],
+                               "liberty": ["avens_s12n__ss_025C_0v50.lib: fa_tg20 rise/fall_transition",
+                                           "avens_s12n__ss_025C_0v50.lib: fa_tgh21 rise/fall_transition"]},
 }
 
 
@@ -249,6 +254,12 @@ GARBLED = [
     ("avens.notmet.read_ci_time", "minutes_removed", _sub(r'^ "minutes": .*\n', ""), None, "no readable minutes"),
     ("avens.notmet.read_ci_time", "unreadable_minutes", _sub(r'^ "minutes": ([\d.]+),', r' "minutes": "\1 min",'), None,
      "no readable minutes"),
+    ("avens.notmet.read_rows", "cut_short", _cut("| 3 | avens_s12n"), None, "says 3 rows and holds 2"),
+    ("avens.notmet.read_rows", "count_removed", _sub(r"^Rows: 3\.\n", ""), None, "says no number of rows"),
+    ("avens.notmet.read_rows", "section_renamed", _sub(r"^## Liberty entries", "## Liberty rows"), None,
+     "is no kind of the list"),
+    ("avens.notmet.read_rows", "row_before_a_section", _sub(r"^## Cells without timing.*\n", ""), None,
+     "a row before any section"),
 ]
 
 

@@ -807,8 +807,8 @@ through the Schmitt buffer matched to its weak level (`FUNCTION[cell]["restore"]
 `schmitt_buf_hl` (high thresholds, a weak p feedback: for a weak low such as gdi_f1's Y or a 3T XOR's).
 `fa_ptl8r` is `fa_ptl8` with both buffers inside, a full-swing cell. Levels, thresholds, the
 mechanism of each failure and the VDD at which it would pass are in `reports/swing.md`. `make test`
-(CI) runs the same proofs of avens_s8, avens_s10 and avens_s12 (not `make`'s full characterization, LEF and
-views: it checks the committed ones, "Timing views"). It then tests that every cell is clean in DRC, LVS and originality, that
+(CI) runs the same proofs of avens_s8, avens_s10 and avens_s12, and of the goal libraries (not `make`'s full
+characterization, LEF and views: it checks the committed ones, "What CI checks of the shipped views"). It then tests that every cell is clean in DRC, LVS and originality, that
 every full-swing cell passes its simulation, that each reduced-swing verdict matches its measured
 levels, that gdi_f1 and gdi_f2 are restored by their variants and that gdi_f2 is not restored by the
 other one, `schmitt_buf_hl`, at avens_s8 tt (`tests/test_swing.py`; gdi_f1 through `schmitt_buf_lh`, the other way round, is
@@ -874,7 +874,8 @@ its waveform (`verify.ngspice.read_log`, `read_echo`, `read_wave`), OpenROAD's p
 logs (`verify.openroad.read_access`, `read_route`), OpenSTA's block and stack logs (`verify.sta.read_log`,
 `read_path`), the Liberty readers (`export.liberty.cell_groups`, `cell_group_of`, `dont_use`, `shape_faults`),
 the LEF macros and sizes (`export.lef.parse_macros`; the kit twin's in `compare.kit_area`), the independent
-bench's JSON (`libcheck.read_result`) and `reports/ci_time.json` (`notmet.read_ci_time`). Each raises one
+bench's JSON (`libcheck.read_result`), `reports/ci_time.json` (`notmet.read_ci_time`) and the not-met list
+the view checks compare the bench with (`notmet.read_rows`). Each raises one
 AvensError line naming the tool and the file when its report is missing, cut short, lacks its key line or holds
 a value it cannot read; it never returns a count, a verdict or a slack then. The good reports read to the values
 the flow used, and the readers gave the same values as the old code on every report of a full build (measured

@@ -19,7 +19,7 @@ AvensError line naming the tool and the file, never a passing value (`tests/test
 | clock_limit | a sequential cell's clock-limit run (ngspice condition) | Q within 5% of each rail (a toggle: Q moves by more than 90% of VDD) | high below, low above, swing short | level | SPEC 4.3 | `test_clock_limit_condition[inside]` (test_gates_tools.py) | `test_clock_limit_condition[past]` (test_gates_tools.py) | `verify.ngspice.read_log`<br>`verify.ngspice.read_echo` |
 | spot | an arc re-simulated off the table grid against its interpolation | within 10% | slow and fast | ratio | SPEC 6 | `test_just_inside_passes[spot]` | `test_just_past_fails[spot]` | `verify.ngspice.read_log`<br>`verify.ngspice.read_wave` |
 | table_grows | a delay or transition row of a Liberty table over its loads (every committed file, avens/export/liberty.py shape_faults) | never falls: each value at least the one at the lighter load | below (a heavier load's value under a lighter one's, by one unit of the 4th digit) | time | README Physical tables, issue 40 | `test_just_inside_passes[table_grows]` | `test_just_past_fails[table_grows]` | `export.liberty.shape_faults` |
-| liberty_bench | every Liberty entry against the independent bench (tb/libbench.py) | cell_rise/cell_fall 10%, rise/fall_transition 10%, setup/hold 10%, min_pulse_width 10%, min_period 10%, internal_power 20%, leakage_power 20%, pin capacitance 20% | slow and fast (a value above and below the simulation) | ratio | SPEC 10, issue 23 | `test_the_delay_tolerance_at_its_limit[high-False]` (test_libbench.py)<br>`test_the_delay_tolerance_at_its_limit[low-False]` (test_libbench.py)<br>`test_a_liberty_off_by[1.09-False]` (test_libbench.py)<br>`test_a_liberty_off_by[0.91-False]` (test_libbench.py)<br>`test_every_tolerance_at_its_limit[inside]` (test_libbench.py) | `test_the_delay_tolerance_at_its_limit[high-True]` (test_libbench.py)<br>`test_the_delay_tolerance_at_its_limit[low-True]` (test_libbench.py)<br>`test_a_liberty_off_by[1.11-True]` (test_libbench.py)<br>`test_a_liberty_off_by[0.89-True]` (test_libbench.py)<br>`test_every_tolerance_at_its_limit[past]` (test_libbench.py) | `libcheck.read_result` |
+| liberty_bench | every Liberty entry against the independent bench (tb/libbench.py) | cell_rise/cell_fall 10%, rise/fall_transition 10%, setup/hold 10%, min_pulse_width 10%, min_period 10%, internal_power 20%, leakage_power 20%, pin capacitance 20% | slow and fast (a value above and below the simulation) | ratio | SPEC 10, issue 23 | `test_the_delay_tolerance_at_its_limit[high-False]` (test_libbench.py)<br>`test_the_delay_tolerance_at_its_limit[low-False]` (test_libbench.py)<br>`test_a_liberty_off_by[1.09-False]` (test_libbench.py)<br>`test_a_liberty_off_by[0.91-False]` (test_libbench.py)<br>`test_every_tolerance_at_its_limit[inside]` (test_libbench.py) | `test_the_delay_tolerance_at_its_limit[high-True]` (test_libbench.py)<br>`test_the_delay_tolerance_at_its_limit[low-True]` (test_libbench.py)<br>`test_a_liberty_off_by[1.11-True]` (test_libbench.py)<br>`test_a_liberty_off_by[0.89-True]` (test_libbench.py)<br>`test_every_tolerance_at_its_limit[past]` (test_libbench.py) | `libcheck.read_result`<br>`notmet.read_rows` |
 | liberty_limits | max_capacitance against the table loads and the output's max_transition | at least the smallest table load; no transition past max_transition below it | below the table, past the output limit | count | SPEC 10, issue 24 | `test_every_cell_is_benched[avens_s8-tt]` (test_libbench.py) | `test_a_max_capacitance_below_the_table_is_caught` (test_libbench.py)<br>`test_a_max_capacitance_past_the_output_limit_is_caught` (test_libbench.py) | `libcheck.read_result` |
 | max_transition | an output's transitions within the table's largest input transition (avens/characterize.py limits: what max_capacitance keeps) | <= max_transition | above | time | SPEC 6, issue 24 | `test_limits_at_max_transition[inside]` (test_characterize.py) | `test_limits_at_max_transition[past]` (test_characterize.py) | `verify.ngspice.read_log`<br>`verify.ngspice.read_wave` |
 | sim_sta | a stack's simulated carry delay against OpenSTA's | between 0.75 and 1.33x | low and high | ratio | SPEC 7, issue 14 | `test_just_inside_passes[sim_sta]` | `test_just_past_fails[sim_sta]` | `verify.ngspice.read_log`<br>`verify.ngspice.read_wave`<br>`verify.sta.read_path` |
