@@ -1055,6 +1055,12 @@ Measured on this machine (8 cores, shared with other work), 2026-12-16:
   (9.7 on c93b8dd), the characterizations to minute 76 (dfxtp_1 at ss 15.5 min alone), blocks and stacks to
   minute 113, pytest 23.2 (8.6 on c93b8dd; issue 45 adds tests/test_readme.py, about 1 min). A clean-clone run
   of 18c8418 on `taskset -c 2-7` the same morning took 60 min.
+- **CI with issue 42** (commit ad67ced, 2026-12-20 18:38-21:13, clean clone, empty HOME, `taskset -c 0,1`; a
+  6-core clean-clone run of the same commit on cores 2-7 beside it for its first 71 min, rc 0, 1101 passed):
+  **154.3 min, rc 0, 1101 passed**, over SPEC 9's hour and CI's 120-minute cut on 2 cores (the not-met rows,
+  `reports/ci_time.json`). Proofs of 258 cells (six libraries) to minute 48, pin access of six libraries to
+  minute 65, the bench of 21 files and the CI characterizations to minute 115, blocks to 128, stacks to 139,
+  pytest 15.0 min. The 6-core run took 71.3 min.
 - What issue 42 adds to CI (measured here on 8 cores, 2026-12-20): the goal libraries' proofs (129
   cells, 5.9 min wall, about 40 CPU-min), the bench of the 15 files CI had not benched (about 4 CPU-min a
   file, 60 in all; the 21 files took 11 min wall), the goal libraries' pin access (about 26 CPU-min:

@@ -660,5 +660,5 @@ Rows: 602.
 | 598 | avens_s12s__tt_025C_0v50.lib: whole-file regeneration | 0 of 43 cells characterized in this run | the committed file equals the regenerated one | SPEC 6, SPEC 9 | `make chars views (or make corners) for avens_s12s` |
 | 599 | avens_s10: extracted simulation at ff, tt_n40C, tt_100C | 0 of 43 cells simulated in this run | every cell | SPEC 9 | `make corners` |
 | 600 | avens_s12: extracted simulation at ff, tt_n40C, tt_100C | 0 of 43 cells simulated in this run | every cell | SPEC 9 | `make corners` |
-| 601 | CI run time | 136.8 min on 2 cores (commit 0a8e91e, 2026-12-20) | within 60 min on 2 cores | SPEC 9 | `taskset -c 0,1 .ci/run on a clean clone; reports/ci_time.json` |
-| 602 | CI run time | 136.8 min on 2 cores (commit 0a8e91e, 2026-12-20) | within 45 min on 2 cores | issue 27 | `taskset -c 0,1 .ci/run on a clean clone; reports/ci_time.json` |
+| 601 | CI run time | 154.3 min on 2 cores (commit ad67ced, 2026-12-20) | within 60 min on 2 cores | SPEC 9 | `taskset -c 0,1 .ci/run on a clean clone; reports/ci_time.json` |
+| 602 | CI run time | 154.3 min on 2 cores (commit ad67ced, 2026-12-20) | within 45 min on 2 cores | issue 27 | `taskset -c 0,1 .ci/run on a clean clone; reports/ci_time.json` |
