@@ -70,10 +70,9 @@ def bench_results(lib, corner, path, work, build=None, lb=None):
     return out
 
 
-def _list_rows(kind, name, listed):
-    """The (what, measured) rows of a kind the not-met list file `listed` holds for the Liberty file name."""
-    from . import notmet
-    return {(w, m) for w, m in notmet.read_rows(listed).get(kind, []) if w.startswith(f"{name}: ")}
+def _list_rows(rows, kind, name):
+    """The (what, measured) rows of a kind the not-met list (notmet.read_rows) holds for the Liberty file name."""
+    return {(w, m) for w, m in rows.get(kind, []) if w.startswith(f"{name}: ")}
 
 
 def liberty_findings(lib, corner, path, work, build=None, listed=None):
@@ -82,7 +81,7 @@ def liberty_findings(lib, corner, path, work, build=None, listed=None):
     from .export import lef
     from .export.liberty import _library, dont_use, shape_faults
     build = Path(build or ROOT / "build")
-    listed = Path(listed or ROOT / "reports" / "not_met.md")
+    listed = notmet.read_rows(Path(listed or ROOT / "reports" / "not_met.md"))          # read once, for both kinds
     name = Path(path).name
     text = Path(path).read_text()
     lb = _library(text, name)                              # read once, handed to each check
@@ -93,7 +92,7 @@ def liberty_findings(lib, corner, path, work, build=None, listed=None):
         if r.get("error"):
             out.append(f"{name}: {cell}: the bench did not run: {r['error']}")
     have = {(notmet._cell(r["what"]), notmet._cell(r["measured"])) for r in notmet.liberty_bench(res={(lib, corner): res})}
-    want = _list_rows("liberty", name, listed)
+    want = _list_rows(listed, "liberty", name)
     for what, measured in sorted(have - want):
         out.append(f"{what}: the bench finds {measured}" + (" (the not-met list says otherwise)"
                                                           if any(w == what for w, _ in want) else
@@ -112,7 +111,7 @@ def liberty_findings(lib, corner, path, work, build=None, listed=None):
         elif not json.loads(rp.read_text())["ok"] and _top(lib, cell) not in marked:
             out.append(f"{name}: {cell} fails its proof but has timing")
     have = {(notmet._cell(r["what"]), notmet._cell(r["measured"])) for r in notmet.dont_use_rows(Path(path), marked)}
-    want = _list_rows("dont_use", name, listed)
+    want = _list_rows(listed, "dont_use", name)
     out += [f"{w}: dont_use ({m}), not a row of the not-met list" for w, m in sorted(have - want)]
     out += [f"{w}: a dont_use row of the not-met list that the file does not mark" for w, m in sorted(want - have)]
     # what this build characterized
